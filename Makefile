@@ -1,0 +1,67 @@
+# Urtide: eight-phase 400 to 600 MHz receive-clock PLL on SG13G2.
+# `make help` lists the targets. Everything generated goes under build/.
+
+SHELL      := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: the kit ihp-sg13g2 is found through it)
+endif
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON     ?= python3
+CORNER     ?= tt
+N          ?= 12
+BUILD      := build
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS   := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
+XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+RTL        := $(wildcard rtl/*.sv)
+BLOCK_BENCHES := ring_bands cp_match pfd_reset divider_range bias_op phase_buf_drive
+
+.PHONY: help netlist rtl blocks loop ring test pytest signoff pending plots clean
+
+help: ## list the targets
+	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
+
+netlist: $(NETLISTS) ## netlist every xschem leaf cell into build/cells/
+
+$(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
+	@mkdir -p $(BUILD)/cells $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD)/cells --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+rtl: $(BUILD)/rtl/pll_ctrl_cosim.vvp ## compile the control logic for d_cosim (Icarus)
+
+$(BUILD)/rtl/pll_ctrl_cosim.vvp: $(RTL)
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+blocks: netlist ## run the ring, pump, PFD, divider, bias and buffer benches at CORNER
+	@for b in $(BLOCK_BENCHES); do \
+	  echo "== $$b ($(CORNER))"; \
+	  signoff sim signoff/urtide.toml $$b --corner $(CORNER) || exit 1; \
+	done
+
+ring: netlist ## the band tuning curves at CORNER (bench ring_bands)
+	signoff sim signoff/urtide.toml ring_bands --corner $(CORNER)
+
+loop: netlist rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
+	signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N)
+
+pytest: ## the project's own tests (measurement code, logic)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: netlist rtl ## signoff run on every configuration in signoff/ (whole)
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+pending: ## print the open items (signoff/pending)
+	@echo "== signoff/pending: open items"; cat signoff/pending
+
+test: pytest signoff pending ## the test command: own tests, signoff run on every configuration, open items
+
+plots: netlist ## the PNG plots of docs/ (tuning curves, lock transient) at tt
+	$(PYTHON) benches/plot_docs.py
+
+clean: ## remove build/
+	rm -rf $(BUILD)

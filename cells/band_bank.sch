@@ -1,0 +1,66 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {band_bank: 5-bit binary capacitor bank at one ring node (coarse tuning, Fahim section 3.5.1)
+Topology: five cap_cmim of 16:8:4:2:1 unit caps (m = 16 .. 1 of one unit, for matching), each in
+series with an NMOS switch to vss. bK = 1 puts its cap on the node; code 0 = no cap = fastest band.
+The cap's PLUS pin at the node, its MINUS pin (bottom plate side) at the switch, so the plate with the
+larger parasitic is switched with its cap. An off switch leaves its cap in series with the switch
+drain junction (a fraction of a fF per unit), which adds to the node's fixed load.
+Ports: node (inout, the ring stage node), b4 b3 b2 b1 b0 (in, logic levels, msb first), vss.
+Sizes: unit cap 2.4 um x 2.4 um (9.0 fF at tt): 31 units = 279 fF against about 100 fF of node load at
+code 0, so band 31 runs at 0.26 of band 0 and the band step is 8 to 10 % at code 0 and 2 % at
+code 30, against an in-band range of 1.53 or more. Switch 0.75 um per unit cap, L = 0.13 um
+(0.75, 1.5, 3, 6, 12 um; 1.5 um fingers): Ron = 980 ohm tt, 1.3 kohm ss per unit, Ron*C = 7 to 13 ps,
+a tenth of the stage delay or less at every corner (80 ps at band 1, 0.80 V, ff). Junction areas from w, ng.
+Checked by: benches/ring_bands.py (band table fmin/fmax of every code, every corner).} -600 -1400 0 0 0.25 0.25 {}
+C {iopin.sym} -600 -1000 0 0 {name=p1 lab=node}
+C {ipin.sym} -600 -960 0 0 {name=p2 lab=b4}
+C {ipin.sym} -600 -920 0 0 {name=p3 lab=b3}
+C {ipin.sym} -600 -880 0 0 {name=p4 lab=b2}
+C {ipin.sym} -600 -840 0 0 {name=p5 lab=b1}
+C {ipin.sym} -600 -800 0 0 {name=p6 lab=b0}
+C {iopin.sym} -600 -760 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C4 model=cap_cmim w=2.4u l=2.4u m=16 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=node}
+C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=bot4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MS4 l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=bot4}
+C {lab_pin.sym} 180 0 0 0 {name=l4 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 0 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 1 {name=l7 sig_type=std_logic lab=node}
+C {lab_pin.sym} 400 30 0 1 {name=l8 sig_type=std_logic lab=bot3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MS3 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=bot3}
+C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=node}
+C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=bot2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MS2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l15 sig_type=std_logic lab=bot2}
+C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1020 30 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim w=2.4u l=2.4u m=2 spiceprefix=X}
+C {lab_pin.sym} 0 170 0 1 {name=l19 sig_type=std_logic lab=node}
+C {lab_pin.sym} 0 230 0 1 {name=l20 sig_type=std_logic lab=bot1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MS1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l21 sig_type=std_logic lab=bot1}
+C {lab_pin.sym} 180 200 0 0 {name=l22 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 220 230 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 200 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C0 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 170 0 1 {name=l25 sig_type=std_logic lab=node}
+C {lab_pin.sym} 400 230 0 1 {name=l26 sig_type=std_logic lab=bot0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MS0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l27 sig_type=std_logic lab=bot0}
+C {lab_pin.sym} 580 200 0 0 {name=l28 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 620 230 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 200 0 1 {name=l30 sig_type=std_logic lab=vss}

@@ -1,0 +1,74 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pfd: tri-state phase-frequency detector
+Ports: ref in (50 MHz reference), fb in (divider output), up out, upb out, dn out, dnb out, vdd, vss.
+Topology: two kit flip-flops sg13g2_dfrbp_1 (XFU on ref, XFD on fb), D tied high by a kit tie cell
+  (sg13g2_tiehi, placed as a netlist line: the kit's xschem library has no tiehi symbol).
+  Reset: XRST nand2 of qu and qd drives RESET_B of both flops directly. No extra delay cell: the kit flop's
+  own RESET_B-to-Q path (about 250 ps at tt) already makes the up/dn overlap 350 ps at tt (260 ff, 500 ss),
+  long enough for the steering pump to turn fully on, so the gain is linear through zero.
+  Outputs: up = inv(Q_N of XFU), upb = inv(Q of XFU), dn = inv(Q_N of XFD), dnb = inv(Q of XFD):
+  the same path for UP and DN, so the two pulse widths match; the complement lags by one stage (about 40 ps at tt).
+Sizes: kit cells, drive 1 (the pump's switch gates are about 8 fF a line).
+Wire loads (estimates): rstb 3 fF and dhi 2 fF (each to both flops), qu, qd 2 fF, qun, qdn 1 fF; capacitors of
+  value C*cap_cpara, the kit's cparasitic corner factor (signoff takes no cparasitic device in a schematic).
+Checked by: benches/pfd_reset.sp (reset pulse, up/dn widths at 0, +-100 ps, +1 ns, linearity through zero, loaded by cp).} -1400 -664 0 0 0.25 0.25 {}
+C {ipin.sym} -800 -200 0 0 {name=p1 lab=ref}
+C {ipin.sym} -800 -160 0 0 {name=p2 lab=fb}
+C {opin.sym} -800 -120 0 0 {name=p3 lab=up}
+C {opin.sym} -800 -80 0 0 {name=p4 lab=upb}
+C {opin.sym} -800 -40 0 0 {name=p5 lab=dn}
+C {opin.sym} -800 0 0 0 {name=p6 lab=dnb}
+C {iopin.sym} -800 40 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -800 80 0 0 {name=p8 lab=vss}
+C {code_shown.sym} -1200 -1000 0 0 {name=TIE only_toplevel=false value="xtie dhi vdd vss sg13g2_tiehi"}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 200 0 0 {name=XFU VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 180 0 0 {name=l1 lab=ref}
+C {lab_pin.sym} -90 200 0 0 {name=l2 lab=dhi}
+C {lab_pin.sym} -90 220 0 0 {name=l3 lab=rstb}
+C {lab_pin.sym} 90 180 0 1 {name=l4 lab=qu}
+C {lab_pin.sym} 90 200 0 1 {name=l5 lab=qun}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 200 0 0 {name=XFD VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 310 180 0 0 {name=l6 lab=fb}
+C {lab_pin.sym} 310 200 0 0 {name=l7 lab=dhi}
+C {lab_pin.sym} 310 220 0 0 {name=l8 lab=rstb}
+C {lab_pin.sym} 490 180 0 1 {name=l9 lab=qd}
+C {lab_pin.sym} 490 200 0 1 {name=l10 lab=qdn}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 200 0 0 {name=XRST VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 740 180 0 0 {name=l11 lab=qu}
+C {lab_pin.sym} 740 220 0 0 {name=l12 lab=qd}
+C {lab_pin.sym} 860 200 0 1 {name=l13 lab=rstb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 200 0 0 {name=XUP VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1160 200 0 0 {name=l14 lab=qun}
+C {lab_pin.sym} 1240 200 0 1 {name=l15 lab=up}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 200 0 0 {name=XUPB VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 200 0 0 {name=l16 lab=qu}
+C {lab_pin.sym} 1640 200 0 1 {name=l17 lab=upb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 200 0 0 {name=XDN VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1960 200 0 0 {name=l18 lab=qdn}
+C {lab_pin.sym} 2040 200 0 1 {name=l19 lab=dn}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 200 0 0 {name=XDNB VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2360 200 0 0 {name=l20 lab=qd}
+C {lab_pin.sym} 2440 200 0 1 {name=l21 lab=dnb}
+C {capa.sym} 2800 200 0 0 {name=CW1 value='3f*cap_cpara' m=1}
+C {lab_pin.sym} 2800 170 0 0 {name=l22 lab=rstb}
+C {lab_pin.sym} 2800 230 0 0 {name=l23 lab=vss}
+C {capa.sym} 0 500 0 0 {name=CW2 value='2f*cap_cpara' m=1}
+C {lab_pin.sym} 0 470 0 0 {name=l24 lab=qu}
+C {lab_pin.sym} 0 530 0 0 {name=l25 lab=vss}
+C {capa.sym} 400 500 0 0 {name=CW3 value='2f*cap_cpara' m=1}
+C {lab_pin.sym} 400 470 0 0 {name=l26 lab=qd}
+C {lab_pin.sym} 400 530 0 0 {name=l27 lab=vss}
+C {capa.sym} 800 500 0 0 {name=CW4 value='1f*cap_cpara' m=1}
+C {lab_pin.sym} 800 470 0 0 {name=l28 lab=qun}
+C {lab_pin.sym} 800 530 0 0 {name=l29 lab=vss}
+C {capa.sym} 1200 500 0 0 {name=CW5 value='1f*cap_cpara' m=1}
+C {lab_pin.sym} 1200 470 0 0 {name=l30 lab=qdn}
+C {lab_pin.sym} 1200 530 0 0 {name=l31 lab=vss}
+C {capa.sym} 1600 500 0 0 {name=CW6 value='2f*cap_cpara' m=1}
+C {lab_pin.sym} 1600 470 0 0 {name=l32 lab=dhi}
+C {lab_pin.sym} 1600 530 0 0 {name=l33 lab=vss}

@@ -1,0 +1,73 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {v2i: control voltage to ring current (Fahim, Clock Generators for SOC Processors, section 3.5.2:
+a V2I feeding a current-controlled ring; a source-degenerated NMOS for linearity)
+Topology: ibias (20 uA from the bias block) into diode MB; MF = 3 x MB gives a fixed floor of 60 uA, so
+the ring never stops; MV with rppd RV in its source adds (vctrl - Vgs(MV))/RV, growing over the
+window 0.35 .. 0.80 V. Both sink from the PMOS diode MPD (node pd), mirrored 1:6 by MPO into iout.
+en low: MSF and MSV open the two legs at their sources and MPEN pulls pd to vdd, so iout is off
+(ibias keeps flowing in MB: the bias block stays on in standby).
+Ports: vctrl (in), en (in), ibias (inout: current in), iout (out: current into the ring's vring), vdd, vss.
+Sizes: MB 4/2 um (2 fingers) and MF 3 x MB, L = 2 um for mirror accuracy. MV 80/1 um (16 fingers):
+wide so it runs near weak inversion and its 1/gm stays small against RV; it conducts a little at
+0.35 V (a smooth start of the gain). RV rppd 1 x 13 um, 3.4 kohm, body at vss: with MV it gives
+1.14 mA/V at iout (tt) and an in-band current ratio of 1.9 to 2.0 at every corner. MPD 12 and MPO 72
+devices of 4/0.35 um (2 fingers): ratio 6, about 3.5 uA/um at the top current so the output stays in
+saturation to vring = 0.91 V at ss (vdd 1.14 V); L = 0.35 um keeps the pd pole near 280 MHz.
+Switches MSF/MSV 4/0.13 um at the sources (no headroom lost), MPEN 1/0.13 um.
+Measured: iout 0.51 .. 1.02 mA (tt), 0.48 .. 0.91 (ss), 0.59 .. 1.20 mA (ff) over the window with
+vring at 0.85 V; 3 dB bandwidth of iout/vctrl 240 .. 320 MHz.
+Checked by: benches/ring_bands.py (every band's range, Kvco at 600 MHz, every corner).} -600 -1400 0 0 0.25 0.25 {}
+C {ipin.sym} -600 -1000 0 0 {name=p1 lab=vctrl}
+C {ipin.sym} -600 -960 0 0 {name=p2 lab=en}
+C {iopin.sym} -600 -920 0 0 {name=p3 lab=ibias}
+C {opin.sym} -600 -880 0 0 {name=p4 lab=iout}
+C {iopin.sym} -600 -840 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -600 -800 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MF l=2u w=4u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSF l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=en}
+C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MV l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l13 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=sv}
+C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RV w=1u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -30 0 1 {name=l17 sig_type=std_logic lab=sv}
+C {lab_pin.sym} 800 30 0 1 {name=l18 sig_type=std_logic lab=rb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MSV l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l19 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1020 30 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPD l=0.35u w=4u ng=2 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -20 200 0 0 {name=l24 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 200 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPO l=0.35u w=4u ng=2 m=72 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 230 0 1 {name=l27 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 180 200 0 0 {name=l28 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 220 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 200 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 230 0 1 {name=l31 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 380 200 0 0 {name=l32 sig_type=std_logic lab=en}
+C {lab_pin.sym} 420 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 200 0 1 {name=l34 sig_type=std_logic lab=vdd}

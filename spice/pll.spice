@@ -1,0 +1,76 @@
+* pll: the whole Urtide loop, hand-written SPICE above the leaf cells.
+*
+* Ports (subcircuit order):
+*   ref                  in   50 MHz reference (driven through the reference's own source impedance)
+*   clk0 .. clk7         out  the eight phases, clkk lags clk0 by k*45 deg, each for one 100 fF lane load
+*   band4 .. band0       in   band code (5 bits, most significant first) from the logic
+*   icp3 .. icp0         in   pump current code (= N) from the logic
+*   s2 s1 s0             in   swallow count (= N - 8) from the logic
+*   hold                 in   1 holds vctrl at vhold (band search)
+*   en_cp en_ring en_div in   enables from the logic (standby turns them off)
+*   fb                   out  divided clock (to the PFD and to the logic's lock detector)
+*   vdd vss                   supply 1.2 V +-5 %
+*
+* Topology: tri-state PFD -> current-steering charge pump with binary legs and UP/DN
+* matching amplifier -> passive filter (R-C1 in parallel with C2) -> V2I -> four-stage
+* differential current-controlled ring with a 5-bit band bank at each of its eight nodes
+* -> eight phase buffers (D2S + inverter); a ninth phase buffer on ph0/ph4 clocks the
+* divider (TSPC /2/3 prescaler + pulse-swallow counters, N = 8 + s).
+* Wire loads are written as C = estimate * cap_cpara: the body of the kit's cparasitic
+* element, which follows the kit's capacitor corner (signoff refuses cparasitic by name).
+* The beta-multiplier bias feeds the pump, the V2I and the buffers and gives vhold; its
+* enable is tied on here, since the bias stays on in standby.
+*
+* Estimated wire loads of the nets between blocks, from a floorplan of
+* about 250 um x 200 um with the filter capacitors at one side:
+*   vctrl 30 fF (pump to filter to V2I, ~150 um of Metal2/3), up/upb/dn/dnb 4 fF each
+*   (PFD next to pump, ~20 um), fb 12 fF (divider to PFD and to the logic, ~60 um),
+*   divider clock 8 fF (~40 um), vring 15 fF (V2I to ring), bias lines 10 fF each.
+* Checked by: benches/loop.py (bench loop).
+
+.subckt pll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0
++ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div fb vdd vss
+
+* bias, always on
+xbias vdd ib_cp ib_v2i vbp vhold vdd vss bias
+
+* phase detection and pump
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb icp3 icp2 icp1 icp0 en_cp ib_cp vctrl vdd vss cp
+
+* loop filter and its hold switch (holdb from a kit inverter)
+xholdb hold holdb vdd vss sg13g2_inv_1
+xlpf vctrl hold holdb vhold vss lpf
+
+* oscillator
+xv2i vctrl en_ring ib_v2i vring vdd vss v2i
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 en_ring vring vdd vss ring
+
+* phase buffers: phk and its complement ph(k+4)
+xbuf0 ph0 ph4 clk0 vbp vdd vss phase_buf
+xbuf1 ph1 ph5 clk1 vbp vdd vss phase_buf
+xbuf2 ph2 ph6 clk2 vbp vdd vss phase_buf
+xbuf3 ph3 ph7 clk3 vbp vdd vss phase_buf
+xbuf4 ph4 ph0 clk4 vbp vdd vss phase_buf
+xbuf5 ph5 ph1 clk5 vbp vdd vss phase_buf
+xbuf6 ph6 ph2 clk6 vbp vdd vss phase_buf
+xbuf7 ph7 ph3 clk7 vbp vdd vss phase_buf
+
+* divider clock buffer and divider
+xbufd ph0 ph4 dclk vbp vdd vss phase_buf
+xdiv dclk s2 s1 s0 en_div fb vdd vss divider
+
+* estimated wire loads between blocks
+cw_vctrl vctrl vss {30f*cap_cpara}
+cw_up up vss {4f*cap_cpara}
+cw_upb upb vss {4f*cap_cpara}
+cw_dn dn vss {4f*cap_cpara}
+cw_dnb dnb vss {4f*cap_cpara}
+cw_fb fb vss {12f*cap_cpara}
+cw_dclk dclk vss {8f*cap_cpara}
+cw_vring vring vss {15f*cap_cpara}
+cw_ibcp ib_cp vss {10f*cap_cpara}
+cw_ibv2i ib_v2i vss {10f*cap_cpara}
+cw_vbp vbp vss {10f*cap_cpara}
+cw_vhold vhold vss {10f*cap_cpara}
+.ends pll

@@ -1,0 +1,100 @@
+* ring: four-stage differential current-controlled ring with a 5-bit band bank at each node
+*
+* Topology (Fahim, Clock Generators for SOC Processors, section 3.5.2: the V2I feeds the ring's
+* supply node; section 3.5.1: coarse tuning by capacitor bands). Four ring_stage in a loop, each
+* a pseudo-differential delay cell whose PMOS sources sit at vring, the current-fed supply that
+* the v2i block drives: the ring's frequency follows the V2I current (f ~ I / (8 C V)) and its
+* swing is 0 .. v(vring). Stage k takes (ph(k-1), ph(k+3)) to (phk, ph(k+4)); the last stage
+* closes the loop with its outputs crossed (outp = ph4, outn = ph0), the inversion that a
+* four-stage differential ring needs. So phk lags ph0 by k*45 deg and ph(k+4) is the complement
+* of phk (transient runs near 600 MHz at tt, ss, ff while designing: every phase within 0.1 deg
+* of k*45 deg, duty 49.9 to 50.0 %; the ring_phases bench holds the spacing row).
+* Eight band_bank (one per node) share the code b4..b0: code 0 = no cap = fastest band.
+*
+* Ports: ph0 .. ph7 (out, phases), b4 b3 b2 b1 b0 (in, band code, msb first), en (in, high =
+* run), vring (inout: the ring supply, fed by v2i.iout), vdd (supplies the two small enable
+* inverters only), vss.
+*
+* Start-up and en. The ring has a second, static state: all phk equal to ph(k+4) (a latched
+* common-mode pattern), stable because the stage latch is weaker than the main inverters. It
+* must be started in its differential mode. Two NMOS holds pull ph0 and ph7 low: that pattern is
+* differential on three of the four stage pairs and releases as a travelling edge. They are on
+*   - while en is low (xmh0e, xmh7e, gate enb = not en): en low stops the ring even with the
+*     V2I still on (checked at tt, ss, ff with vctrl = 0.8 V, band 0), and
+*   - while vring is still rising (xmh0v, xmh7v, gate vrlow): vrlow comes from a skewed inverter
+*     on vring (trip 0.51 .. 0.58 V over the corners; in operation vring >= 0.73 V and vrlow
+*     <= 60 mV, 0.6 uA at most), so after standby (V2I off, vring near 0) the holds stay on
+*     until vring is up and the ring powers up in the held differential pattern.
+*   Holds released at once with en (an earlier cut held ph0 and ph3) let the ring wake into the
+*   common-mode state at ss. Now: wake from long and 1 ns standby, bands 0 and 31, vctrl 0.35
+*   and 0.80 V, tt/ss/ff: differential every time, first edge 5 to 13 ns after en.
+* Dummies: the same two switch drains (4 um + 2 um) on ph1..ph6, gates at vss, so every node has
+* the same junction load (without them the phase spacing was 0.3 deg off at ph6; with them the
+* eight phases are within 0.1 deg of k*45 deg at tt, ss and ff).
+*
+* Loads and sizes:
+*   - xcdec: 1 pF cap_cmim (25 um x 25 um) on vring: ripple at 600 MHz (tt) falls from 10 mV
+*     to 4 mV p-p; the vring pole (about 0.22 kohm of ring resistance, dV/dI, against 1 pF
+*     and the ring's own capacitance) stays above 500 MHz, far above the loop.
+*   - Estimated wire loads (capacitors of the estimate times cap_cpara, the body of the kit's
+*     cparasitic, which signoff refuses by name): 5 fF on each phase node (stage to stage, to its
+*     band bank and to its phase buffer, about 60 um of Metal2/3 at 0.08 fF/um), 10 fF on vring
+*     (the V2I output and the four stages' sources, about 100 um of wide Metal).
+*   - The phase buffers' inputs are not here: the bench loads each node with them.
+*   - Enable inverter 1/0.5 um; vring-sense inverter PMOS 0.15/1 um, NMOS 0.15/4 um (skewed up,
+*     weak, a static current under 1 uA); holds 4 um (en) and 2 um (vring), L = 0.13 um, strong
+*     enough to hold a node low against a stage with the full V2I current.
+* Junction areas: every MOS leaves as/ad/ps/pd at 0, so the kit's wrapper computes them from w
+* and ng (fingers as a layout would draw them).
+* Devices: 92 MOS (32 in the stages, 40 band switches, 20 enable/hold/dummy), 41 cap_cmim.
+* Checked by: benches/ring_bands.py (signoff bench ring_bands: every band's range, Kvco and
+* power at 600 MHz, every corner).
+.subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd vss
+xs1 ph0 ph4 ph1 ph5 vring vdd vss ring_stage
+xs2 ph1 ph5 ph2 ph6 vring vdd vss ring_stage
+xs3 ph2 ph6 ph3 ph7 vring vdd vss ring_stage
+xs4 ph3 ph7 ph4 ph0 vring vdd vss ring_stage
+xb0 ph0 b4 b3 b2 b1 b0 vss band_bank
+xb1 ph1 b4 b3 b2 b1 b0 vss band_bank
+xb2 ph2 b4 b3 b2 b1 b0 vss band_bank
+xb3 ph3 b4 b3 b2 b1 b0 vss band_bank
+xb4 ph4 b4 b3 b2 b1 b0 vss band_bank
+xb5 ph5 b4 b3 b2 b1 b0 vss band_bank
+xb6 ph6 b4 b3 b2 b1 b0 vss band_bank
+xb7 ph7 b4 b3 b2 b1 b0 vss band_bank
+* enable: enb = not en; vrlow is high while vring is below about 0.55 V (both from vdd)
+xmienp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmienn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmvsp vrlow vring vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+xmvsn vrlow vring vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1
+* holds: ph0 and ph7 low while en is low or vring is still rising
+xmh0e ph0 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmh0v ph0 vrlow vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmh7e ph7 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmh7v ph7 vrlow vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* dummies: the same two switch drains on the other six nodes, gates at vss
+xmd1a ph1 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd1b ph1 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmd2a ph2 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd2b ph2 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmd3a ph3 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd3b ph3 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmd4a ph4 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd4b ph4 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmd5a ph5 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd5b ph5 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmd6a ph6 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd6b ph6 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* vring decoupling
+xcdec vring vss cap_cmim w=25u l=25u m=1
+* estimated wire loads
+cw0 ph0 vss {5f*cap_cpara}
+cw1 ph1 vss {5f*cap_cpara}
+cw2 ph2 vss {5f*cap_cpara}
+cw3 ph3 vss {5f*cap_cpara}
+cw4 ph4 vss {5f*cap_cpara}
+cw5 ph5 vss {5f*cap_cpara}
+cw6 ph6 vss {5f*cap_cpara}
+cw7 ph7 vss {5f*cap_cpara}
+cwr vring vss {10f*cap_cpara}
+.ends ring

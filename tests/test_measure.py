@@ -1,0 +1,532 @@
+"""Tests of urtide.measure: signals with known answers, worst/best picked in both
+orders, and garbled inputs that must raise."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from urtide import measure as m
+from urtide.spice import read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
+T_REF = 20e-9            # 50 MHz reference period
+PS = 1e-12
+
+
+def uneven_time(t_stop, dt, seed=1):
+    """A time grid from 0 to t_stop with steps between 0.5 and 1.5 dt, like ngspice's."""
+    rng = np.random.default_rng(seed)
+    steps = dt * (0.5 + rng.random(int(1.2 * t_stop / dt) + 10))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < t_stop]
+    return np.append(t, t_stop)
+
+
+def sine_clock(t, f, t0):
+    """0.6 + 0.6 sin(2 pi f (t - t0)): rises through 0.6 V at t0 + k/f."""
+    return 0.6 + 0.6 * np.sin(2 * np.pi * f * (t - t0))
+
+
+def edge_train(n, start, period=T_REF):
+    return start + period * np.arange(n)
+
+
+# ---------------------------------------------------------------- crossings
+
+def test_crossings_sine_rise_and_fall():
+    f, t0 = 500e6, 0.3e-9
+    t = uneven_time(20e-9, 1e-11)
+    v = sine_clock(t, f, t0)
+    rise = m.crossings(t, v, 0.6, "rise")
+    fall = m.crossings(t, v, 0.6, "fall")
+    k = np.arange(rise.size)
+    assert rise.size == 10 and fall.size == 10
+    np.testing.assert_allclose(rise, t0 + k / f, atol=0.05 * PS)
+    np.testing.assert_allclose(fall, t0 + (np.arange(fall.size) + 0.5) / f, atol=0.05 * PS)
+
+
+def test_crossings_off_centre_level():
+    # 0.9 V = 0.6 + 0.6 sin(x) at x = pi/6 rising and 5 pi/6 falling
+    f, t0 = 500e6, 0.0
+    t = uneven_time(10e-9, 2e-12)
+    v = sine_clock(t, f, t0)
+    rise = m.crossings(t, v, 0.9, "rise")
+    fall = m.crossings(t, v, 0.9, "fall")
+    np.testing.assert_allclose(rise[:3], np.arange(3) / f + 1 / (12 * f), atol=0.2 * PS)
+    np.testing.assert_allclose(fall[:3], np.arange(3) / f + 5 / (12 * f), atol=0.2 * PS)
+
+
+def test_crossings_interpolate_between_two_samples():
+    # from 0 V at 1 ns to 1.2 V at 2 ns: 0.3 V is crossed at 1.25 ns
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([0.0, 0.0, 1.2, 1.2])
+    np.testing.assert_allclose(m.crossings(t, v, 0.3), [1.25e-9], rtol=1e-12)
+    assert m.crossings(t, v, 0.3, "fall").size == 0
+    np.testing.assert_allclose(m.crossings(t, v[::-1].copy(), 0.3, "fall"), [1.75e-9],
+                               rtol=1e-12)
+
+
+def test_crossings_sample_on_level_counts_once():
+    t = np.arange(5) * 1e-9
+    v = np.array([0.0, 0.6, 0.6, 1.2, 1.2])
+    np.testing.assert_allclose(m.crossings(t, v, 0.6), [1e-9])
+
+
+def test_crossings_hysteresis_rejects_ripple():
+    t = np.arange(6) * 1e-9
+    v = np.array([0.0, 0.7, 0.5, 0.7, 1.2, 1.2])
+    assert m.crossings(t, v, 0.6).size == 2
+    got = m.crossings(t, v, 0.6, hysteresis=0.2)
+    assert got.size == 1
+    np.testing.assert_allclose(got, [0.6 / 0.7 * 1e-9])
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0], [0.0]),
+    ([0.0, 1e-9, 2e-9], [0.0, np.nan, 1.2]),
+    ([0.0, np.nan, 2e-9], [0.0, 0.6, 1.2]),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.2]),
+    ([0.0, 2e-9, 1e-9], [0.0, 0.6, 1.2]),
+    ([0.0, 1e-9, 1e-9], [0.0, 0.6, 1.2]),
+    (None, [0.0, 1.2]),
+    ([[0.0, 1e-9]], [[0.0, 1.2]]),
+    (["a", "b"], [0.0, 1.2]),
+])
+def test_crossings_garbled_waveform_raises(t, v):
+    with pytest.raises(ValueError):
+        m.crossings(t, v, 0.6)
+
+
+@pytest.mark.parametrize("kw", [dict(level=np.nan), dict(level=None),
+                                dict(level=0.6, edge="up"),
+                                dict(level=0.6, hysteresis=-0.1)])
+def test_crossings_garbled_options_raise(kw):
+    with pytest.raises(ValueError):
+        m.crossings([0.0, 1e-9], [0.0, 1.2], **kw)
+
+
+def test_crossings_refuses_time_restart_from_file():
+    w = read_wrdata(CASES / "edges_time_restarts.txt", ["v(ref)", "v(fb)"])
+    with pytest.raises(ValueError, match="strictly increase"):
+        m.crossings(w["time"], w["v(ref)"], 0.6)
+
+
+# ---------------------------------------------------------------- phase_errors
+
+def test_phase_errors_fb_late_is_positive():
+    ref = edge_train(30, 1e-9)
+    t_r, e = m.phase_errors(ref, ref + 150 * PS, T_REF)
+    np.testing.assert_array_equal(t_r, ref)
+    np.testing.assert_allclose(e, 150 * PS, atol=1e-6 * PS)
+
+
+def test_phase_errors_fb_early_is_negative():
+    ref = edge_train(30, 1e-9)
+    _, e = m.phase_errors(ref, ref - 150 * PS, T_REF)
+    np.testing.assert_allclose(e, -150 * PS, atol=1e-6 * PS)
+
+
+def test_phase_errors_takes_nearest_edge():
+    ref = edge_train(10, 40e-9)
+    _, e = m.phase_errors(ref, ref + 0.4 * T_REF, T_REF)
+    np.testing.assert_allclose(e, 0.4 * T_REF, rtol=1e-9)
+    # 0.6 period late is 0.4 period early for the next reference edge
+    _, e = m.phase_errors(ref, ref + 0.6 * T_REF, T_REF)
+    np.testing.assert_allclose(e, -0.4 * T_REF, rtol=1e-9)
+
+
+def test_phase_errors_from_waveforms():
+    # trapezoidal clocks with 80 ps edges on an uneven grid; fb 150 ps late
+    t = uneven_time(400e-9, 5 * PS)
+
+    def clock(delay):
+        ph = ((t - 1e-9 - delay) % T_REF)
+        return 1.2 * np.clip(ph / 80e-12, 0, 1) * (ph < 10e-9) + \
+            1.2 * np.clip(1 - (ph - 10e-9) / 80e-12, 0, 1) * (ph >= 10e-9)
+
+    ref = m.crossings(t, clock(0.0), 0.6)
+    fb = m.crossings(t, clock(150 * PS), 0.6)
+    t_r, e = m.phase_errors(ref, fb, T_REF)
+    assert t_r.size >= 19
+    np.testing.assert_allclose(e, 150 * PS, atol=0.5 * PS)
+    assert m.static_phase_error(e) == pytest.approx(150 * PS, abs=0.5 * PS)
+
+
+def test_phase_errors_from_wrdata_case():
+    w = read_wrdata(CASES / "edges_fb_150ps_late.txt", ["v(ref)", "v(fb)"])
+    ref = m.crossings(w["time"], w["v(ref)"], 0.6)
+    fb = m.crossings(w["time"], w["v(fb)"], 0.6)
+    np.testing.assert_allclose(ref, 1.05e-9 + T_REF * np.arange(4), atol=1e-6 * PS)
+    t_r, e = m.phase_errors(ref, fb, T_REF)
+    assert t_r.size == 4
+    np.testing.assert_allclose(e, 150 * PS, atol=1e-6 * PS)
+
+
+def test_phase_errors_drops_one_unmatched_edge_at_each_end():
+    ref = edge_train(12, 1e-9)
+    fb = ref[1:-1] + 150 * PS            # divider starts one cycle late, record ends early
+    t_r, e = m.phase_errors(ref, fb, T_REF)
+    np.testing.assert_array_equal(t_r, ref[1:-1])
+    np.testing.assert_allclose(e, 150 * PS, atol=1e-6 * PS)
+
+
+def test_phase_errors_too_many_unmatched_at_an_end_raises():
+    ref = edge_train(12, 1e-9)
+    with pytest.raises(ValueError, match="leading"):
+        m.phase_errors(ref, ref[2:] + 150 * PS, T_REF)
+    with pytest.raises(ValueError, match="trailing"):
+        m.phase_errors(ref, ref[:-2] + 150 * PS, T_REF)
+    # allowed when the caller says so
+    t_r, _ = m.phase_errors(ref, ref[2:] + 150 * PS, T_REF, max_unmatched_end=2)
+    assert t_r.size == 10
+
+
+def test_phase_errors_missing_edge_in_the_middle_raises():
+    ref = edge_train(12, 1e-9)
+    fb = np.delete(ref + 150 * PS, 5)
+    with pytest.raises(ValueError, match="reference edge 5"):
+        m.phase_errors(ref, fb, T_REF)
+
+
+def test_phase_errors_extra_feedback_edge_raises():
+    ref = edge_train(12, 1e-9)
+    fb = np.sort(np.append(ref + 150 * PS, ref[6] + 0.5 * T_REF))
+    with pytest.raises(ValueError, match="slipped"):
+        m.phase_errors(ref, fb, T_REF)
+    # a feedback at twice the reference frequency is a miscount, not a lock
+    fb2 = edge_train(24, 1e-9 + 150 * PS, T_REF / 2)
+    with pytest.raises(ValueError, match="slipped"):
+        m.phase_errors(ref, fb2, T_REF)
+
+
+def test_phase_errors_wrong_period_raises():
+    ref = edge_train(12, 1e-9)
+    with pytest.raises(ValueError, match="period"):
+        m.phase_errors(ref, ref + 150 * PS, 2 * T_REF)
+    with pytest.raises(ValueError, match="period"):
+        m.phase_errors(ref, ref + 150 * PS, T_REF / 2)
+
+
+@pytest.mark.parametrize("ref, fb, period", [
+    ([], [1e-9], T_REF),
+    ([1e-9], [], T_REF),
+    ([1e-9, np.nan], [1.1e-9, 21.1e-9], T_REF),
+    ([1e-9, 21e-9], [21.1e-9, 1.1e-9], T_REF),
+    ([21e-9, 1e-9], [1.1e-9, 21.1e-9], T_REF),
+    ([1e-9, 21e-9], [1.1e-9, 21.1e-9], 0.0),
+    ([1e-9, 21e-9], [1.1e-9, 21.1e-9], np.nan),
+    ([1e-9, 21e-9], [100e-9, 120e-9], T_REF),
+])
+def test_phase_errors_garbled_raises(ref, fb, period):
+    with pytest.raises(ValueError):
+        m.phase_errors(ref, fb, period)
+
+
+# ---------------------------------------------------------------- static_phase_error
+
+def test_static_phase_error_is_magnitude_of_mean():
+    wobble = 10 * PS * np.array([1, -1] * 10)
+    assert m.static_phase_error(150 * PS + wobble) == pytest.approx(150 * PS, rel=1e-9)
+    assert m.static_phase_error(-150 * PS + wobble) == pytest.approx(150 * PS, rel=1e-9)
+    # mean, not the largest value or the mean magnitude
+    assert m.static_phase_error([100 * PS, -60 * PS]) == pytest.approx(20 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("e", [[], [np.nan, 1e-12], None, [[1e-12]]])
+def test_static_phase_error_garbled_raises(e):
+    with pytest.raises(ValueError):
+        m.static_phase_error(e)
+
+
+# ---------------------------------------------------------------- lock_figure
+
+def lock_run(n=100, err=10 * PS):
+    """n reference cycles of a run ending at n*T_REF, errors err, locked high."""
+    ref = edge_train(n, 0.5e-9)
+    errors = np.full(n, err)
+    lt = uneven_time(n * T_REF, 0.5e-9)
+    lv = np.full(lt.size, 1.2)
+    return ref, errors, lt, lv, n * T_REF
+
+
+def test_lock_figure_locked_run_is_1():
+    assert m.lock_figure(*lock_run()) == 1
+    assert m.lock_figure(*lock_run(err=-79 * PS)) == 1
+
+
+def test_lock_figure_error_limit_uses_magnitude():
+    assert m.lock_figure(*lock_run(err=81 * PS)) == 0
+    assert m.lock_figure(*lock_run(err=-81 * PS)) == 0
+
+
+@pytest.mark.parametrize("k", [80, 99])        # first and last edge of the window
+def test_lock_figure_one_large_error_in_window_is_0(k):
+    ref, e, lt, lv, t_end = lock_run()
+    e[k] = 120 * PS
+    assert m.lock_figure(ref, e, lt, lv, t_end) == 0
+
+
+def test_lock_figure_large_error_before_window_is_ignored():
+    ref, e, lt, lv, t_end = lock_run()
+    e[79] = 500 * PS                        # cycle 79 ends where the last 20 begin
+    e[:50] = 3e-9
+    assert m.lock_figure(ref, e, lt, lv, t_end) == 1
+
+
+@pytest.mark.parametrize("where", ["early", "late"])
+def test_lock_figure_locked_drop_in_window_is_0(where):
+    ref, e, lt, lv, t_end = lock_run()
+    win = np.nonzero(lt >= t_end - 20 * T_REF)[0]
+    lv[win[1] if where == "early" else win[-1]] = 0.1
+    assert m.lock_figure(ref, e, lt, lv, t_end) == 0
+
+
+def test_lock_figure_locked_drop_before_window_is_ignored():
+    ref, e, lt, lv, t_end = lock_run()
+    lv[lt < t_end - 20.5 * T_REF] = 0.0
+    assert m.lock_figure(ref, e, lt, lv, t_end) == 1
+
+
+def test_lock_figure_window_length_follows_n_cycles():
+    ref, e, lt, lv, t_end = lock_run()
+    e[75] = 120 * PS                        # outside 20 cycles, inside 30
+    assert m.lock_figure(ref, e, lt, lv, t_end, n_cycles=20) == 1
+    assert m.lock_figure(ref, e, lt, lv, t_end, n_cycles=30) == 0
+
+
+def test_lock_figure_without_data_for_the_window_raises():
+    ref, e, lt, lv, t_end = lock_run()
+    with pytest.raises(ValueError, match="cover"):          # locked record ends early
+        m.lock_figure(ref, e, lt[lt < t_end - 5 * T_REF], lv[lt < t_end - 5 * T_REF], t_end)
+    with pytest.raises(ValueError, match="reference edges"):  # errors end early
+        m.lock_figure(ref[:-5], e[:-5], lt, lv, t_end)
+    # one missing edge at the end (fb past the run's end) is allowed
+    assert m.lock_figure(ref[:-1], e[:-1], lt, lv, t_end) == 1
+
+
+@pytest.mark.parametrize("change", [
+    lambda a: a.update(errors=a["errors"][:-1]),
+    lambda a: a.update(errors=np.where(np.arange(100) == 90, np.nan, a["errors"])),
+    lambda a: a.update(ref_times=a["ref_times"][::-1].copy()),
+    lambda a: a.update(locked_v=a["locked_v"][:-1]),
+    lambda a: a.update(locked_t=a["locked_t"][::-1].copy()),
+    lambda a: a.update(locked_v=np.full_like(a["locked_v"], np.nan)),
+    lambda a: a.update(errors=[], ref_times=[]),
+    lambda a: a.update(n_cycles=20.5),
+    lambda a: a.update(n_cycles=0),
+    lambda a: a.update(limit=-80e-12),
+    lambda a: a.update(t_end=np.nan),
+])
+def test_lock_figure_garbled_raises(change):
+    ref, e, lt, lv, t_end = lock_run()
+    args = dict(ref_times=ref, errors=e, locked_t=lt, locked_v=lv, t_end=t_end)
+    change(args)
+    with pytest.raises(ValueError):
+        m.lock_figure(**args)
+
+
+# ---------------------------------------------------------------- spur_dbc
+
+F_C, F_M = 500e6, 50e6
+SPAN = 10 * T_REF            # 10 offset periods, 100 carrier periods
+
+
+def test_spur_am_sidebands_at_minus_40_dbc():
+    t = uneven_time(SPAN + 20e-9, 10 * PS, seed=2)
+    mod = 0.02                                    # sidebands of mod/2 each: -40 dBc
+    v = 0.6 + 0.5 * (1 + mod * np.cos(2 * np.pi * F_M * t)) * np.sin(2 * np.pi * F_C * t)
+    lo, hi = m.sidebands_dbc(t, v, F_C, F_M, 10e-9, 10e-9 + SPAN)
+    assert lo == pytest.approx(-40.0, abs=0.5)
+    assert hi == pytest.approx(-40.0, abs=0.5)
+    assert m.spur_dbc(t, v, F_C, F_M, 10e-9, 10e-9 + SPAN) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_spur_pm_on_a_square_clock():
+    # phase-modulated soft square wave: beta = 0.02 rad gives J1/J0 = -40.0 dBc
+    t = uneven_time(SPAN + 20e-9, 5 * PS, seed=3)
+    phi = 2 * np.pi * F_C * t + 0.02 * np.sin(2 * np.pi * F_M * t)
+    v = 0.6 + 0.6 * np.tanh(4 * np.sin(phi))
+    got = m.spur_dbc(t, v, F_C, F_M, 5e-9, 5e-9 + SPAN)
+    assert got == pytest.approx(-40.0, abs=0.5)
+
+
+def sideband_pair(lo_dbc, hi_dbc):
+    t = uneven_time(SPAN, 10 * PS, seed=4)
+    a_lo, a_hi = 10 ** (lo_dbc / 20), 10 ** (hi_dbc / 20)
+    v = (np.sin(2 * np.pi * F_C * t) + a_lo * np.sin(2 * np.pi * (F_C - F_M) * t + 0.3)
+         + a_hi * np.sin(2 * np.pi * (F_C + F_M) * t + 1.1))
+    return t, v
+
+
+@pytest.mark.parametrize("lo, hi", [(-40.0, -30.0), (-30.0, -40.0)])
+def test_spur_takes_the_larger_sideband_either_side(lo, hi):
+    t, v = sideband_pair(lo, hi)
+    got_lo, got_hi = m.sidebands_dbc(t, v, F_C, F_M, 0.0, SPAN)
+    assert got_lo == pytest.approx(lo, abs=0.1)
+    assert got_hi == pytest.approx(hi, abs=0.1)
+    assert m.spur_dbc(t, v, F_C, F_M, 0.0, SPAN) == pytest.approx(-30.0, abs=0.1)
+
+
+def test_spur_window_must_hold_whole_periods():
+    t, v = sideband_pair(-40.0, -40.0)
+    with pytest.raises(ValueError, match="whole number"):       # 9.5 offset periods
+        m.spur_dbc(t, v, F_C, F_M, 0.0, 9.5 * T_REF)
+    with pytest.raises(ValueError, match="whole number"):       # carrier 102.5 periods
+        m.spur_dbc(t, v, 512.5e6, F_M, 0.0, SPAN)
+    with pytest.raises(ValueError, match="at least 2"):
+        m.spur_dbc(t, v, F_C, F_M, 0.0, T_REF)
+
+
+def test_spur_wrong_carrier_raises():
+    t, v = sideband_pair(-40.0, -40.0)
+    with pytest.raises(ValueError, match="peaks"):
+        m.spur_dbc(t, v, 2 * F_C, F_M, 0.0, SPAN)
+    with pytest.raises(ValueError, match="peaks"):
+        m.spur_dbc(t, v, F_C / 2, F_M, 0.0, SPAN)
+
+
+@pytest.mark.parametrize("change", [
+    lambda a: a.update(v=np.where(np.arange(a["v"].size) == 7, np.nan, a["v"])),
+    lambda a: a.update(v=a["v"][:-1]),
+    lambda a: a.update(t=a["t"][::-1].copy()),
+    lambda a: a.update(t=[], v=[]),
+    lambda a: a.update(t_stop=SPAN + 20e-9),                 # past the record
+    lambda a: a.update(t_start=-20e-9, t_stop=SPAN - 20e-9),  # before it
+    lambda a: a.update(t_start=SPAN, t_stop=0.0),
+    lambda a: a.update(f_offset=0.0),
+    lambda a: a.update(f_offset=F_C * 2),
+    lambda a: a.update(f_carrier=np.nan),
+    lambda a: a.update(v=np.full_like(a["v"], 0.6)),          # constant
+])
+def test_spur_garbled_raises(change):
+    t, v = sideband_pair(-40.0, -40.0)
+    args = dict(t=t, v=v, f_carrier=F_C, f_offset=F_M, t_start=0.0, t_stop=SPAN)
+    change(args)
+    with pytest.raises(ValueError):
+        m.spur_dbc(**args)
+
+
+# ---------------------------------------------------------------- mean_power
+
+def test_mean_power_ngspice_sign_at_1v2():
+    # the source delivers 1 mA + 0.5 mA ripple at 50 MHz: ngspice reads it negative
+    t = uneven_time(400e-9, 20 * PS, seed=5)
+    i_src = -(1e-3 + 0.5e-3 * np.sin(2 * np.pi * 50e6 * t))
+    p = m.mean_power(t, i_src, 1.2, 100e-9, 300e-9)
+    assert p == pytest.approx(1.2e-3, rel=1e-4)
+    assert m.mean_power(t, -i_src, 1.2, 100e-9, 300e-9, convention="drawn") == \
+        pytest.approx(1.2e-3, rel=1e-4)
+
+
+def test_mean_power_window_between_samples():
+    # i drawn = 1 mA + 1 mA/us * t: mean over [t1, t2] is 1 mA + (t1 + t2)/2 * 1 mA/us
+    t = np.array([0.0, 0.3e-6, 0.45e-6, 1.0e-6, 2.0e-6])
+    i_src = -(1e-3 + 1e3 * t)
+    t1, t2 = 0.2e-6, 1.7e-6
+    want = 1.2 * (1e-3 + 1e3 * (t1 + t2) / 2)
+    assert m.mean_power(t, i_src, 1.2, t1, t2) == pytest.approx(want, rel=1e-12)
+
+
+def test_mean_power_supply_waveform():
+    t = uneven_time(200e-9, 50 * PS, seed=6)
+    vdd = 1.2 + 0.05 * np.sin(2 * np.pi * 50e6 * t)
+    assert m.mean_power(t, np.full(t.size, -2e-3), vdd, 0.0, 200e-9) == \
+        pytest.approx(2.4e-3, rel=1e-4)
+
+
+def test_mean_power_wrong_sign_raises():
+    t = uneven_time(100e-9, 50 * PS)
+    with pytest.raises(ValueError, match="sign"):
+        m.mean_power(t, np.full(t.size, 1e-3), 1.2, 0.0, 100e-9)          # ngspice: delivers < 0
+    with pytest.raises(ValueError, match="sign"):
+        m.mean_power(t, np.full(t.size, -1e-3), 1.2, 0.0, 100e-9, convention="drawn")
+    with pytest.raises(ValueError, match="sign"):
+        m.mean_power(t, np.zeros(t.size), 1.2, 0.0, 100e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda a: a.update(i_supply=np.where(np.arange(a["t"].size) == 3, np.nan, a["i_supply"])),
+    lambda a: a.update(i_supply=a["i_supply"][1:]),
+    lambda a: a.update(t=a["t"][::-1].copy()),
+    lambda a: a.update(t=[], i_supply=[]),
+    lambda a: a.update(t_stop=200e-9),
+    lambda a: a.update(t_start=50e-9, t_stop=50e-9),
+    lambda a: a.update(vdd=np.nan),
+    lambda a: a.update(vdd=-1.2),
+    lambda a: a.update(vdd=np.full(5, 1.2)),
+    lambda a: a.update(convention="magnitude"),
+])
+def test_mean_power_garbled_raises(change):
+    t = uneven_time(100e-9, 50 * PS)
+    args = dict(t=t, i_supply=np.full(t.size, -1e-3), vdd=1.2, t_start=0.0, t_stop=100e-9)
+    change(args)
+    with pytest.raises(ValueError):
+        m.mean_power(**args)
+
+
+# ---------------------------------------------------------------- band_figures
+
+def test_band_figures_known_margins():
+    bands = [(0, 390.0, 470.0), (1, 430.0, 510.0)]
+    got = m.band_figures(bands, [450.0, 480.0])
+    # 450: min(60, 20, 20, 60) = 20 MHz; 480: min(90, -10, 50, 30) = -10 MHz
+    assert got["targets_in_two_bands"] == 1
+    assert got["margin_pct"] == pytest.approx([20 / 450 * 100, -10 / 480 * 100])
+    assert got["band_margin_pct"] == pytest.approx(-10 / 480 * 100)
+    # the worst target decides, in either order
+    assert m.band_figures(bands, [480.0, 450.0])["band_margin_pct"] == \
+        pytest.approx(-10 / 480 * 100)
+    ok = m.band_figures(bands, [450.0, 440.0])
+    assert ok["targets_in_two_bands"] == 2
+    assert ok["band_margin_pct"] == pytest.approx(10 / 440 * 100)
+
+
+@pytest.mark.parametrize("bands, pair", [
+    ([(0, 400.0, 520.0), (1, 440.0, 500.0), (2, 450.0, 600.0)], (0, 1)),
+    ([(0, 450.0, 600.0), (1, 440.0, 500.0), (2, 400.0, 520.0)], (1, 2)),
+])
+def test_band_figures_best_pair_either_order(bands, pair):
+    # at 460 MHz one pair leaves 20 MHz, the other 10 MHz: the best (20) counts
+    got = m.band_figures(bands, [460.0])
+    assert got["band_margin_pct"] == pytest.approx(20 / 460 * 100)
+    assert got["best_pair"] == [pair]
+    # bands listed in any order give the same answer
+    assert m.band_figures(bands[::-1], [460.0])["band_margin_pct"] == \
+        pytest.approx(20 / 460 * 100)
+
+
+def test_band_figures_pair_must_be_adjacent():
+    # 500 MHz is inside bands 0 and 2 but not 1: no adjacent pair holds it
+    bands = [(0, 450.0, 550.0), (1, 300.0, 400.0), (2, 480.0, 560.0)]
+    got = m.band_figures(bands, [500.0])
+    assert got["targets_in_two_bands"] == 0
+    assert got["band_margin_pct"] < 0
+    # best pair (1, 2): min(200, -100, 20, 60) = -100; pair (0, 1): -100 too
+    assert got["band_margin_pct"] == pytest.approx(-100 / 500 * 100)
+
+
+def test_band_figures_edge_is_inside():
+    got = m.band_figures([(3, 400.0, 450.0), (4, 400.0, 500.0)], [400.0])
+    assert got["targets_in_two_bands"] == 1
+    assert got["band_margin_pct"] == 0.0
+
+
+@pytest.mark.parametrize("bands, targets", [
+    ([(0, 470.0, 390.0), (1, 430.0, 510.0)], [450.0]),         # fmin > fmax
+    ([(0, 390.0, 470.0), (0, 430.0, 510.0)], [450.0]),         # duplicate code
+    ([(0, 390.0, 470.0), (2, 430.0, 510.0)], [450.0]),         # not consecutive
+    ([(0, 390.0, 470.0), (1.5, 430.0, 510.0)], [450.0]),       # code not an integer
+    ([(0, 390.0, np.nan), (1, 430.0, 510.0)], [450.0]),
+    ([(0, 390.0, 470.0), (1, 430.0)], [450.0]),                # short row
+    ([(0, 390.0, 470.0)], [450.0]),                            # one band
+    ([], [450.0]),
+    (None, [450.0]),
+    ([(0, 390.0, 470.0), (1, 430.0, 510.0)], []),
+    ([(0, 390.0, 470.0), (1, 430.0, 510.0)], [np.nan]),
+    ([(0, 390.0, 470.0), (1, 430.0, 510.0)], [-450.0]),
+])
+def test_band_figures_garbled_raises(bands, targets):
+    with pytest.raises(ValueError):
+        m.band_figures(bands, targets)

@@ -1,0 +1,1 @@
+"""Urtide's own bench and measurement code (the ngspice runner, the figures)."""

@@ -1,0 +1,468 @@
+"""Urtide's measurements: simulated waveforms in, figures out.
+
+Every function here checks its input and raises ValueError on anything it can't
+measure honestly: a missing or empty array, NaN or infinity, arrays of unequal
+length, time that does not strictly increase, a window outside the record, or a
+window that does not hold a whole number of periods. None of them returns a zero
+or an empty figure in place of a failure.
+
+Units are SI unless a name says otherwise: seconds, volts, amperes, watts, hertz;
+band edges and targets in MHz (band_figures), spurs in dBc.
+
+Waveforms are what ngspice writes with wrdata (urtide.spice.read_wrdata): one
+time array and one value array per vector, time strictly increasing, steps not
+uniform.
+"""
+
+import math
+
+import numpy as np
+
+__all__ = [
+    "crossings",
+    "phase_errors",
+    "static_phase_error",
+    "lock_figure",
+    "sidebands_dbc",
+    "spur_dbc",
+    "mean_power",
+    "band_figures",
+]
+
+
+# ---------------------------------------------------------------- input checks
+
+def _array(name, x, min_len=1):
+    """x as a 1-D float array of finite values with at least min_len entries."""
+    if x is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name} is not numeric: {exc}") from exc
+    if a.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {a.shape}")
+    if a.size < min_len:
+        raise ValueError(f"{name} has {a.size} values, at least {min_len} needed")
+    if not np.all(np.isfinite(a)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return a
+
+
+def _increasing(name, a):
+    """Raise unless a strictly increases (time, or a list of edge times)."""
+    if a.size > 1 and not np.all(np.diff(a) > 0):
+        k = int(np.argmax(np.diff(a) <= 0))
+        raise ValueError(f"{name} does not strictly increase (index {k}: "
+                         f"{a[k]!r} then {a[k + 1]!r})")
+
+
+def _waveform(t, v, tname="t", vname="v"):
+    """Checked (t, v): equal lengths, at least two samples, time increasing."""
+    t = _array(tname, t, min_len=2)
+    v = _array(vname, v, min_len=2)
+    if t.size != v.size:
+        raise ValueError(f"{tname} has {t.size} samples but {vname} has {v.size}")
+    _increasing(tname, t)
+    return t, v
+
+
+def _scalar(name, x, positive=False):
+    """x as a finite float (and > 0 when positive)."""
+    if x is None or isinstance(x, (bool, np.bool_)):
+        raise ValueError(f"{name} is missing or not a number: {x!r}")
+    try:
+        f = float(x)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name} is not a number: {x!r}") from exc
+    if not math.isfinite(f):
+        raise ValueError(f"{name} is not finite: {x!r}")
+    if positive and f <= 0:
+        raise ValueError(f"{name} must be positive, got {f!r}")
+    return f
+
+
+def _integer(name, x, minimum):
+    """x as an int >= minimum (a bool or a float is refused)."""
+    if isinstance(x, (bool, np.bool_)) or not isinstance(x, (int, np.integer)):
+        raise ValueError(f"{name} must be an integer, got {x!r}")
+    if x < minimum:
+        raise ValueError(f"{name} must be >= {minimum}, got {x!r}")
+    return int(x)
+
+
+def _window(t, t_start, t_stop):
+    """Checked window [t_start, t_stop] inside the record t."""
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if not t_stop > t_start:
+        raise ValueError(f"window [{t_start!r}, {t_stop!r}] is empty or reversed")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window [{t_start!r}, {t_stop!r}] lies outside the record "
+                         f"[{t[0]!r}, {t[-1]!r}]")
+    return t_start, t_stop
+
+
+# ---------------------------------------------------------------- edges
+
+def crossings(t, v, level, edge="rise", hysteresis=0.0):
+    """Times (s) at which v crosses level, by linear interpolation between samples.
+
+    edge="rise": v goes from below level (v[i] < level) to at or above it
+    (v[i+1] >= level); edge="fall": from above (v[i] > level) to at or below it.
+    The crossing time is t[i] + (level - v[i]) / (v[i+1] - v[i]) * (t[i+1] - t[i]).
+
+    hysteresis (V, >= 0): when positive, a rising crossing counts only if v was
+    at or below level - hysteresis since the last counted rising crossing (and
+    mirrored for falling), so ripple on a slow edge gives one edge, not three.
+
+    Returns a numpy array of times, increasing; it is empty when v never crosses
+    level that way (callers that need edges must check, and the functions below
+    reject an empty edge list).
+    """
+    t, v = _waveform(t, v)
+    level = _scalar("level", level)
+    hysteresis = _scalar("hysteresis", hysteresis)
+    if hysteresis < 0:
+        raise ValueError(f"hysteresis must be >= 0, got {hysteresis!r}")
+    if edge == "rise":
+        s = v - level
+    elif edge == "fall":
+        s = level - v          # a fall of v is a rise of -v
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    if hysteresis > 0 and idx.size:
+        armed_at = np.nonzero(s <= -hysteresis)[0]      # samples far enough below
+        keep = []
+        last = -1                                       # index of last counted edge
+        for i in idx:
+            # is there an arming sample in (last, i]?
+            j = np.searchsorted(armed_at, last, side="right")
+            if j < armed_at.size and armed_at[j] <= i:
+                keep.append(i)
+                last = i
+        idx = np.asarray(keep, dtype=int)
+    frac = -s[idx] / (s[idx + 1] - s[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+# ---------------------------------------------------------------- phase
+
+def phase_errors(t_ref, t_fb, period, max_unmatched_end=1, period_tol=0.05):
+    """Reference-to-feedback phase error (s) at each reference edge.
+
+    For each reference edge t_ref[k], the nearest feedback edge t_fb[j] is taken;
+    the error is t_fb[j] - t_ref[k] (feedback later than reference = positive).
+    The nearest edge is in reach when |error| <= period / 2 (ties go to the later
+    feedback edge).
+
+    Rule for a reference edge with no feedback edge in reach: it is dropped only
+    when it belongs to the leading run of unmatched edges before the first
+    matched one, or the trailing run after the last matched one, and that run is
+    at most max_unmatched_end edges long (default 1: the divider's first edge may
+    come just after the record starts, the last feedback edge may fall past its
+    end). Any other unmatched edge (a missing or slipped cycle in the middle)
+    raises ValueError.
+
+    period (s) is the reference period; every interval of t_ref must be within
+    period_tol (relative) of it, which catches a period off by a factor of 2.
+    Consecutive matched reference edges must take consecutive feedback edges: a
+    feedback edge claimed twice or an extra one between them (a slipped cycle, a
+    divider miscount) raises ValueError.
+
+    Returns (ref_times, errors): the matched reference edge times and their
+    errors, both numpy arrays in seconds.
+    """
+    t_ref = _array("t_ref", t_ref)
+    t_fb = _array("t_fb", t_fb)
+    _increasing("t_ref", t_ref)
+    _increasing("t_fb", t_fb)
+    period = _scalar("period", period, positive=True)
+    period_tol = _scalar("period_tol", period_tol, positive=True)
+    max_unmatched_end = _integer("max_unmatched_end", max_unmatched_end, 0)
+    if t_ref.size > 1:
+        d = np.diff(t_ref)
+        bad = np.abs(d - period) > period_tol * period
+        if np.any(bad):
+            k = int(np.argmax(bad))
+            raise ValueError(f"reference interval {d[k]!r} s at edge {k} is not the "
+                             f"period {period!r} s (tolerance {period_tol:.0%})")
+
+    # nearest feedback edge: candidates just before and at/after each reference edge
+    j_hi = np.searchsorted(t_fb, t_ref, side="left")       # first fb >= ref
+    j_lo = j_hi - 1
+    has_hi = j_hi < t_fb.size
+    has_lo = j_lo >= 0
+    e_hi = np.where(has_hi, t_fb[np.minimum(j_hi, t_fb.size - 1)] - t_ref, np.inf)
+    e_lo = np.where(has_lo, t_fb[np.maximum(j_lo, 0)] - t_ref, -np.inf)
+    use_hi = np.abs(e_hi) <= np.abs(e_lo)
+    err = np.where(use_hi, e_hi, e_lo)
+    jj = np.where(use_hi, j_hi, j_lo)
+    matched = np.abs(err) <= period / 2
+
+    if not np.any(matched):
+        raise ValueError("no reference edge has a feedback edge within half a period")
+    first = int(np.argmax(matched))
+    last = int(matched.size - 1 - np.argmax(matched[::-1]))
+    if first > max_unmatched_end or (matched.size - 1 - last) > max_unmatched_end:
+        raise ValueError(f"{first} leading and {matched.size - 1 - last} trailing "
+                         f"reference edges have no feedback edge in reach "
+                         f"(at most {max_unmatched_end} allowed at each end)")
+    inner = matched[first:last + 1]
+    if not np.all(inner):
+        k = first + int(np.argmin(inner))
+        raise ValueError(f"reference edge {k} at {t_ref[k]!r} s has no feedback edge "
+                         f"within half a period (missing or slipped cycle)")
+    sel = slice(first, last + 1)
+    steps = np.diff(jj[sel])
+    if np.any(steps != 1):
+        k = first + int(np.argmax(steps != 1))
+        what = "claimed by two reference edges" if steps[k - first] < 1 else \
+            "skipped between two reference edges"
+        raise ValueError(f"after reference edge {k} at {t_ref[k]!r} s a feedback edge "
+                         f"is {what} (slipped cycle)")
+    return t_ref[sel].copy(), err[sel].copy()
+
+
+def static_phase_error(errors):
+    """Static phase error: |mean(errors)|, in the unit of errors (s from phase_errors).
+
+    The caller chooses the edges (e.g. the settled part of the run); an empty or
+    non-finite list raises ValueError.
+    """
+    e = _array("errors", errors)
+    return float(abs(np.mean(e)))
+
+
+def lock_figure(ref_times, errors, locked_t, locked_v, t_end, n_cycles=20,
+                limit=80e-12, period=20e-9, vth=0.6):
+    """Lock figure: 1 when locked over the last n_cycles reference cycles, else 0.
+
+    Window: [t_end - n_cycles * period, t_end] (s). The result is 1 when
+      - every sample of the lock detector's output locked_v (V) whose time
+        locked_t lies in the window is above vth (high = locked), and
+      - every phase error (s) whose reference edge ref_times lies in the window
+        has |error| < limit (s).
+    Otherwise 0.
+
+    It raises ValueError, instead of answering, when the data can't decide:
+    locked_t does not cover the window (to 1 % of a period at each end), or the
+    window holds fewer than n_cycles - 1 reference edges with an error (one edge
+    may be missing at the end, see phase_errors), or the inputs are garbled.
+    """
+    ref_times = _array("ref_times", ref_times)
+    errors = _array("errors", errors)
+    if ref_times.size != errors.size:
+        raise ValueError(f"ref_times has {ref_times.size} values but errors has "
+                         f"{errors.size}")
+    _increasing("ref_times", ref_times)
+    locked_t, locked_v = _waveform(locked_t, locked_v, "locked_t", "locked_v")
+    t_end = _scalar("t_end", t_end)
+    n_cycles = _integer("n_cycles", n_cycles, 1)
+    limit = _scalar("limit", limit, positive=True)
+    period = _scalar("period", period, positive=True)
+    vth = _scalar("vth", vth)
+
+    t0 = t_end - n_cycles * period
+    tol = 0.01 * period
+    if locked_t[0] > t0 + tol or locked_t[-1] < t_end - tol:
+        raise ValueError(f"locked record [{locked_t[0]!r}, {locked_t[-1]!r}] s does not "
+                         f"cover the window [{t0!r}, {t_end!r}] s")
+    in_v = (locked_t >= t0) & (locked_t <= t_end)
+    if np.count_nonzero(in_v) < 2:
+        raise ValueError("fewer than two locked samples in the window")
+    in_e = (ref_times >= t0) & (ref_times <= t_end)
+    if np.count_nonzero(in_e) < n_cycles - 1:
+        raise ValueError(f"only {np.count_nonzero(in_e)} reference edges with an "
+                         f"error in the last {n_cycles} cycles (need {n_cycles - 1})")
+    held = bool(np.all(locked_v[in_v] > vth))
+    small = bool(np.all(np.abs(errors[in_e]) < limit))
+    return 1 if (held and small) else 0
+
+
+# ---------------------------------------------------------------- spectrum
+
+def _whole_periods(name, f, span):
+    """Number of periods of f in span; raise unless it is an integer (to 1e-6)."""
+    n = f * span
+    k = round(n)
+    if k < 1 or abs(n - k) > 1e-6 * max(1.0, n):
+        raise ValueError(f"the window of {span!r} s holds {n!r} periods of {name} "
+                         f"{f!r} Hz, not a whole number")
+    return int(k)
+
+
+def sidebands_dbc(t, v, f_carrier, f_offset, t_start, t_stop, n_samples=None):
+    """The sidebands at f_carrier - f_offset and f_carrier + f_offset, in dBc.
+
+    v (any unit) is resampled by linear interpolation onto n_samples uniform
+    points over [t_start, t_stop) (default: at least the record's own samples in
+    the window and at least 8 points a period of f_carrier + f_offset); its mean
+    is removed, a Hann window applied, and the FFT taken. The window length
+    t_stop - t_start must hold a whole number K >= 2 of offset periods and a
+    whole number of carrier periods, so both tones fall on bins (ValueError
+    otherwise); the Hann window then puts no carrier energy on the bins K away.
+    Each sideband is 20 log10(|X(f_carrier -+ f_offset)| / |X(f_carrier)|).
+
+    The carrier bin must be the largest of the spectrum above DC (a check that
+    f_carrier is the signal's frequency, not twice or half of it).
+
+    Returns (lower_dbc, upper_dbc).
+    """
+    t, v = _waveform(t, v)
+    f_carrier = _scalar("f_carrier", f_carrier, positive=True)
+    f_offset = _scalar("f_offset", f_offset, positive=True)
+    if not f_offset < f_carrier:
+        raise ValueError(f"f_offset {f_offset!r} Hz is not below f_carrier "
+                         f"{f_carrier!r} Hz")
+    t_start, t_stop = _window(t, t_start, t_stop)
+    span = t_stop - t_start
+    k_off = _whole_periods("f_offset", f_offset, span)
+    k_car = _whole_periods("f_carrier", f_carrier, span)
+    if k_off < 2:
+        raise ValueError(f"the window holds {k_off} offset period(s); at least 2 needed")
+    in_w = np.count_nonzero((t >= t_start) & (t < t_stop))
+    if n_samples is None:
+        n_samples = max(in_w, int(math.ceil(8 * (f_carrier + f_offset) * span)))
+    n_samples = _integer("n_samples", n_samples, 2)
+    if n_samples < 2 * (k_car + k_off) + 2:
+        raise ValueError(f"{n_samples} samples can't resolve {f_carrier + f_offset!r} Hz "
+                         f"in {span!r} s")
+    tu = t_start + span * np.arange(n_samples) / n_samples
+    vu = np.interp(tu, t, v)
+    vu = vu - vu.mean()
+    w = np.hanning(n_samples + 1)[:-1]      # periodic Hann: no leakage 2 bins away
+    mag = np.abs(np.fft.rfft(vu * w))
+    car = mag[k_car]
+    if not car > 0:
+        raise ValueError("the carrier bin is empty (constant signal?)")
+    peak = int(np.argmax(mag[1:])) + 1
+    if peak != k_car:
+        raise ValueError(f"the spectrum peaks at {peak / span!r} Hz, not at f_carrier "
+                         f"{f_carrier!r} Hz")
+    lo, hi = mag[k_car - k_off], mag[k_car + k_off]
+    if not (lo > 0 and hi > 0):
+        raise ValueError("a sideband bin is exactly zero: the signal is not a measured "
+                         "waveform")
+    return float(20 * np.log10(lo / car)), float(20 * np.log10(hi / car))
+
+
+def spur_dbc(t, v, f_carrier, f_offset, t_start, t_stop, n_samples=None):
+    """The larger of the two sidebands at f_carrier +- f_offset, in dBc.
+
+    Same definition, window rules and checks as sidebands_dbc, which gives the
+    two sidebands apart.
+    """
+    return max(sidebands_dbc(t, v, f_carrier, f_offset, t_start, t_stop, n_samples))
+
+
+# ---------------------------------------------------------------- power
+
+def mean_power(t, i_supply, vdd, t_start, t_stop, convention="ngspice"):
+    """Average power (W) delivered by a supply over [t_start, t_stop].
+
+    P = (1 / (t_stop - t_start)) * integral of vdd * i_drawn dt, by the trapezoidal
+    rule on the record's samples, with the values at t_start and t_stop
+    interpolated linearly. vdd (V) is a number or an array on t.
+
+    convention says what i_supply (A) is:
+      "ngspice": the current through the supply's voltage source as ngspice
+                 gives it, i(vdd), from its + node through the source; a source
+                 that delivers power reads negative, so i_drawn = -i_supply.
+      "drawn":   the current drawn from the supply, positive when it delivers.
+    A mean power at or below zero means the sign convention or the probe is
+    wrong and raises ValueError (a supply that only sinks is not measured here).
+    """
+    t, i = _waveform(t, i_supply, "t", "i_supply")
+    if convention == "ngspice":
+        i_drawn = -i
+    elif convention == "drawn":
+        i_drawn = i
+    else:
+        raise ValueError(f"convention must be 'ngspice' or 'drawn', got {convention!r}")
+    if np.ndim(vdd) == 0:
+        vdd_v = np.full_like(t, _scalar("vdd", vdd, positive=True))
+    else:
+        vdd_v = _array("vdd", vdd)
+        if vdd_v.size != t.size:
+            raise ValueError(f"vdd has {vdd_v.size} samples but t has {t.size}")
+        if np.any(vdd_v <= 0):
+            raise ValueError("vdd is not positive everywhere")
+    t_start, t_stop = _window(t, t_start, t_stop)
+    p = vdd_v * i_drawn
+    inner = (t > t_start) & (t < t_stop)
+    tw = np.concatenate(([t_start], t[inner], [t_stop]))
+    pw = np.concatenate(([np.interp(t_start, t, p)], p[inner], [np.interp(t_stop, t, p)]))
+    energy = float(np.sum(0.5 * (pw[1:] + pw[:-1]) * np.diff(tw)))
+    power = energy / (t_stop - t_start)
+    if not power > 0:
+        raise ValueError(f"mean power {power!r} W is not positive: check the sign "
+                         f"convention ({convention!r}) and the probe")
+    return power
+
+
+# ---------------------------------------------------------------- bands
+
+def band_figures(bands, targets_mhz):
+    """Coverage of target frequencies by pairs of adjacent bands.
+
+    bands: list of (code, fmin_mhz, fmax_mhz), the ring's frequency range (MHz)
+    at each band code over the control window; codes must be consecutive
+    integers (any order), none repeated, fmin <= fmax. targets_mhz: the target
+    frequencies (MHz), positive.
+
+    A band contains f when fmin <= f <= fmax. For a target f and an adjacent
+    pair (k, k+1), d = min(f - fmin_k, fmax_k - f, f - fmin_k+1, fmax_k+1 - f):
+    the least signed distance (MHz) to an edge of either band, >= 0 exactly when
+    both contain f. A target's margin is max over pairs of d, / f * 100 (%).
+
+    Returns a dict:
+      targets_in_two_bands  number of targets that some adjacent pair both contain
+      band_margin_pct       least margin over targets (%, negative when a target
+                            is not inside two adjacent bands)
+      margin_pct            list: each target's margin (%), in the order given
+      best_pair             list: each target's best pair (k, k+1)
+    """
+    if bands is None:
+        raise ValueError("bands is missing")
+    rows = list(bands)
+    if len(rows) < 2:
+        raise ValueError(f"{len(rows)} band(s) given; two adjacent bands need at least 2")
+    table = {}
+    for r in rows:
+        if len(r) != 3:
+            raise ValueError(f"band {r!r} is not (code, fmin_mhz, fmax_mhz)")
+        code, fmin, fmax = r
+        code = _integer("band code", code, 0)
+        fmin = _scalar(f"fmin of band {code}", fmin, positive=True)
+        fmax = _scalar(f"fmax of band {code}", fmax, positive=True)
+        if fmin > fmax:
+            raise ValueError(f"band {code}: fmin {fmin!r} MHz > fmax {fmax!r} MHz")
+        if code in table:
+            raise ValueError(f"band code {code} appears twice")
+        table[code] = (fmin, fmax)
+    codes = sorted(table)
+    if codes[-1] - codes[0] + 1 != len(codes):
+        raise ValueError(f"band codes {codes} are not consecutive")
+    targets = _array("targets_mhz", targets_mhz)
+    if np.any(targets <= 0):
+        raise ValueError("targets_mhz must be positive")
+
+    margin = []
+    best_pair = []
+    for f in targets:
+        best, pair = -math.inf, None
+        for k in codes[:-1]:
+            (a0, a1), (b0, b1) = table[k], table[k + 1]
+            d = min(f - a0, a1 - f, f - b0, b1 - f)
+            if d > best:
+                best, pair = d, (k, k + 1)
+        margin.append(float(best / f * 100.0))
+        best_pair.append(pair)
+    return {
+        "targets_in_two_bands": int(sum(1 for m in margin if m >= 0)),
+        "band_margin_pct": float(min(margin)),
+        "margin_pct": margin,
+        "best_pair": best_pair,
+    }

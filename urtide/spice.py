@@ -1,0 +1,128 @@
+"""Running ngspice for Urtide's command benches.
+
+A command bench (see signoff/urtide.toml) is started by signoff with the corner in
+its environment: SIGNOFF_HEADER (models, temperature, the .param vdd line),
+SIGNOFF_NETLIST (the subcircuits of the bench's leaf cells) and SIGNOFF_DIR (the
+bench's own run folder). The functions here write a deck into that folder, run
+ngspice on one thread, and fail loudly: a deck that ngspice rejects, a simulation
+that stops early, or a measurement that ngspice could not make is an error, never
+a zero.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines of an ngspice log that mean the run can't be trusted.
+_FATAL = re.compile(
+    r"(^\s*error|fatal|aborted|timestep too small|singular matrix|"
+    r"could not find|unknown subckt|no such vector|measure .* failed|"
+    r"doAnalyses|simulation\(s\) aborted|is not a valid)",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, or its output could not be read."""
+
+
+def corner_env():
+    """The corner signoff gives a command bench, as a dict; missing keys fail."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+            "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise SpiceError("not started by signoff: missing " + ", ".join(missing))
+    env = {k: os.environ[k] for k in need}
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["temp"] = float(env["SIGNOFF_TEMP"])
+    env["dir"] = Path(env["SIGNOFF_DIR"])
+    return env
+
+
+def spiceinit_text():
+    """The kit's ngspice set-up (OSDI models, sourcepath), on one thread."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SpiceError("PDK_ROOT is not set: the kit can't be found")
+    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    osdi = pdk / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = osdi / name
+        if not path.exists():
+            raise SpiceError(f"kit model {path} is missing")
+        lines.append(f"osdi {path}")
+    lines.append("setcs sourcepath = ( $sourcepath "
+                 f"{pdk}/libs.tech/ngspice/models {pdk}/libs.ref/sg13g2_stdcell/spice )")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, folder, name="run", timeout_s=None):
+    """Write deck_text to folder/name.sp and run ngspice in batch there.
+
+    Returns the log text. Raises SpiceError when ngspice exits non-zero, prints
+    an error, or does not reach the end of its control block (the deck must
+    echo 'urtide_done' as its last control line).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
+                              stderr=subprocess.STDOUT, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines() if _FATAL.search(ln)]
+    if proc.returncode != 0 or bad or "urtide_done" not in text:
+        tail = "\n".join(bad[:10] or text.splitlines()[-15:])
+        raise SpiceError(f"ngspice run {deck} failed (exit {proc.returncode}):\n{tail}")
+    return text
+
+
+def read_wrdata(path, names):
+    """Read an ngspice 'wrdata' file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays: 'time' (or the scale) and each of names, in
+    the order given to wrdata. A missing file, a header that does not name the
+    expected vectors, or a ragged row fails.
+    """
+    import numpy as np
+
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"waveform file {path} is missing")
+    with open(path) as fh:
+        header = fh.readline().split()
+        if len(header) != len(names) + 1 or \
+                [h.lower() for h in header[1:]] != [n.lower() for n in names]:
+            raise SpiceError(f"{path}: header {header} does not name {names}")
+        try:
+            data = np.loadtxt(fh, ndmin=2)
+        except ValueError as exc:
+            raise SpiceError(f"{path}: unreadable row: {exc}") from exc
+    if data.shape[0] < 2 or data.shape[1] != len(names) + 1:
+        raise SpiceError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    out = {"time": data[:, 0]}
+    for k, n in enumerate(names):
+        out[n] = data[:, k + 1]
+    return out
+
+
+def meas_values(log_text, names):
+    """Values of ngspice 'meas' results named in names, from a log.
+
+    A missing one fails; a name printed more than once (a bench that measures in a loop
+    must use distinct names) fails too.
+    """
+    vals = {}
+    for n in names:
+        found = re.findall(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE)
+        if len(found) != 1:
+            raise SpiceError(f"measurement {n} appears {len(found)} times in the ngspice log")
+        vals[n] = float(found[0])
+    return vals

@@ -1,0 +1,22 @@
+# Test cases written for Urtide's measurement tests
+
+Small inputs in ngspice `wrdata` format (`set wr_singlescale`, `set wr_vecnames`:
+a header naming the vectors, then one row a time point), written for
+tests/test_measure.py; no simulation made them.
+
+- `edges_fb_150ps_late.txt`: `v(ref)`, a 50 MHz 0 to 1.2 V clock with 100 ps
+  linear edges, rising edges starting at 1 ns + k * 20 ns (k = 0..3), 10 ns high;
+  `v(fb)`, the same clock 150 ps later. Rising 0.6 V crossings: ref at
+  1.05 ns + k * 20 ns, fb at 1.20 ns + k * 20 ns, so each phase error is +150 ps.
+- `edges_time_restarts.txt`: the first 17 rows of the file above written twice,
+  as when two runs are pasted into one file; time goes backwards at row 18 and
+  every measurement must refuse it.
+
+Written for tests/test_rtl.py:
+
+- `pll_ctrl_tb.sv`: the self-checking SystemVerilog bench of rtl/pll_ctrl.sv under Icarus
+  (reset values, register writes and reads, N clamping, lock at the reference frequency and
+  not at 15/16 or 17/16 of it, loss of lock); it prints `failures`, `cases` and
+  `unknown_outputs`.
+- `pll_ctrl_band_no_reset.patch`: a deliberate test bug applied to a copy of the logic (the
+  band register loses its reset), which the bench must catch as an unknown output.
