@@ -9,7 +9,7 @@ cp_match: charge pump UP/DN matching, leakage and net charge over the control wi
 *   out held by a voltage source (the loop filter's place). UP current = current into that source.
 * Pulse width tw: the PFD's up/dn overlap at the typical corner (benches/pfd_reset.sp, reset_pulse_ps).
 
-.param tw=350p
+.param tw=410p
 .param tedge=50p
 
 Vdd vdd 0 {vdd}

@@ -67,13 +67,29 @@ def preset(ring, env, fout, folder):
     """
     vmid = 0.5 * (ring.VMIN + ring.VMAX)
     fmid = {}
+    top = len(ring.CODES) - 1
+
+    def guess(code):
+        # the period grows about linearly with the band's capacitance, so with the code:
+        # interpolate 1/f between the two end bands (measured first)
+        p0, p1 = 1.0 / fmid[0], 1.0 / fmid[top]
+        return 1.0 / (p0 + (p1 - p0) * code / top)
 
     def f_at(code):
         if code not in fmid:
-            r = ring.points_run(env, code, [vmid], fout, folder, f"band{code:02d}")
+            if code in (0, top):
+                # the end bands: fout is only a rough guess (a band may run at half or
+                # twice it), so a window three times longer than needed
+                fg, margin = (2.0 * fout if code == 0 else 0.5 * fout), 3.0
+            else:
+                fg, margin = guess(code), 1.5
+            r = ring.points_run(env, code, [vmid], fg, folder, f"band{code:02d}",
+                                margin=margin)
             fmid[code] = r[0]["f"]
         return fmid[code]
 
+    f_at(0)
+    f_at(top)
     lo, hi = 0, len(ring.CODES) - 1
     if not f_at(hi) <= fout <= f_at(lo):
         raise SpiceError(f"{fout / 1e6:.0f} MHz lies outside the bands at vctrl = {vmid} V")
@@ -85,7 +101,8 @@ def preset(ring, env, fout, folder):
             hi = mid
     band = min((lo, hi), key=lambda c: abs(np.log(f_at(c) / fout)))
     vs = [ring.VMIN + (ring.VMAX - ring.VMIN) * j / 4 for j in range(5)]
-    res = ring.points_run(env, band, vs, fout, folder, "window")
+    # the band spans about +-30 % over the window: a window 1.6 times fout's six periods
+    res = ring.points_run(env, band, vs, fout, folder, "window", margin=1.6)
     vctrl = ring.interp_v(vs, [r["f"] for r in res], fout)
     return band, vctrl
 
@@ -160,6 +177,10 @@ def deck(env, band, ndiv, vctrl, tdref, tstop, ref_on, wave):
         f" v(xpll.ph0)=0 v(xpll.ph4)={0.6 * vdd:.3f}",
         ".control",
         "set num_threads=1",
+        "* the co-simulated logic makes ngspice cut the truncation-error tolerance trtol from",
+        "* 7 to 1 (about 2.7 times the time points); xtrtol keeps the analog default, 7: over",
+        "* the first 54 ns the fb edges moved by 10 to 21 ps and the ring period by 0.3 ps",
+        "set xtrtol=7",
         "save v(ref) v(fb) v(locked) v(clk0) i(vdd) v(xpll.vctrl)",
         f"tran {STEP:.3e} {tstop:.6e} 0 {STEP:.3e}",
         "set wr_singlescale",

@@ -40,9 +40,9 @@ def tuning_plot(plt):
     if not rows:
         raise SystemExit(f"{path} holds no points")
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    codes = sorted({int(r["code"]) for r in rows})
+    codes = sorted({int(r["band"]) for r in rows})
     for c in codes:
-        pts = sorted((float(r["vctrl_v"]), float(r["f_mhz"])) for r in rows if int(r["code"]) == c)
+        pts = sorted((float(r["vctrl_v"]), float(r["f_mhz"])) for r in rows if int(r["band"]) == c)
         v, f = zip(*pts)
         ax.plot(v, f, lw=0.9, color=plt.cm.viridis(c / max(codes)))
     for target in (400, 450, 500, 550, 600):
@@ -56,7 +56,7 @@ def tuning_plot(plt):
 
 
 def lock_plot(plt):
-    folder = SIM / "urtide.sim.loop" / "spec" / "loop" / "tt"
+    folder = SIM / "urtide.sim.loop" / "spec" / "loop" / "tt_ndiv_12"
     names = ["v(ref)", "v(fb)", "v(locked)", "v(clk0)", "i(vdd)", "v(xpll.vctrl)"]
     w = read_wrdata(folder / "loop.txt", names)
     t = w["time"]

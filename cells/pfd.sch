@@ -8,13 +8,15 @@ T {pfd: tri-state phase-frequency detector
 Ports: ref in (50 MHz reference), fb in (divider output), up out, upb out, dn out, dnb out, vdd, vss.
 Topology: two kit flip-flops sg13g2_dfrbp_1 (XFU on ref, XFD on fb), D tied high by a kit tie cell
   (sg13g2_tiehi, placed as a netlist line: the kit's xschem library has no tiehi symbol).
-  Reset: XRST nand2 of qu and qd drives RESET_B of both flops directly. No extra delay cell: the kit flop's
-  own RESET_B-to-Q path (about 250 ps at tt) already makes the up/dn overlap 350 ps at tt (260 ff, 500 ss),
-  long enough for the steering pump to turn fully on, so the gain is linear through zero.
+  Reset: XRST nand2 of qu and qd, then XRD (kit buffer sg13g2_buf_1) drives RESET_B of both flops. The
+  buffer is the reset path's delay: the kit flops clear at different speeds (RESET_B-to-Q about 250 ps at tt),
+  and without it the first flop to clear ends the reset pulse while the other is still clearing. With it the
+  pulse outlasts the slower flop's clearing, and the up/dn overlap (about 0.4 ns at tt) is long enough for the
+  steering pump to turn fully on, so the gain is linear through zero (no dead zone).
   Outputs: up = inv(Q_N of XFU), upb = inv(Q of XFU), dn = inv(Q_N of XFD), dnb = inv(Q of XFD):
   the same path for UP and DN, so the two pulse widths match; the complement lags by one stage (about 40 ps at tt).
 Sizes: kit cells, drive 1 (the pump's switch gates are about 8 fF a line).
-Wire loads (estimates): rstb 3 fF and dhi 2 fF (each to both flops), qu, qd 2 fF, qun, qdn 1 fF; capacitors of
+Wire loads (estimates): rst0 1 fF, rstb 3 fF and dhi 2 fF (each to both flops), qu, qd 2 fF, qun, qdn 1 fF; capacitors of
   value C*cap_cpara, the kit's cparasitic corner factor (signoff takes no cparasitic device in a schematic).
 Checked by: benches/pfd_reset.sp (reset pulse, up/dn widths at 0, +-100 ps, +1 ns, linearity through zero, loaded by cp).} -1400 -664 0 0 0.25 0.25 {}
 C {ipin.sym} -800 -200 0 0 {name=p1 lab=ref}
@@ -41,7 +43,7 @@ C {lab_pin.sym} 490 200 0 1 {name=l10 lab=qdn}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 200 0 0 {name=XRST VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 740 180 0 0 {name=l11 lab=qu}
 C {lab_pin.sym} 740 220 0 0 {name=l12 lab=qd}
-C {lab_pin.sym} 860 200 0 1 {name=l13 lab=rstb}
+C {lab_pin.sym} 860 200 0 1 {name=l13 lab=rst0}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 200 0 0 {name=XUP VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1160 200 0 0 {name=l14 lab=qun}
 C {lab_pin.sym} 1240 200 0 1 {name=l15 lab=up}
@@ -72,3 +74,9 @@ C {lab_pin.sym} 1200 530 0 0 {name=l31 lab=vss}
 C {capa.sym} 1600 500 0 0 {name=CW6 value='2f*cap_cpara' m=1}
 C {lab_pin.sym} 1600 470 0 0 {name=l32 lab=dhi}
 C {lab_pin.sym} 1600 530 0 0 {name=l33 lab=vss}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 800 700 0 0 {name=XRD VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 760 700 0 0 {name=l40 lab=rst0}
+C {lab_pin.sym} 840 700 0 1 {name=l41 lab=rstb}
+C {capa.sym} 2400 500 0 0 {name=CW9 value='1f*cap_cpara' m=1}
+C {lab_pin.sym} 2400 470 0 0 {name=l42 lab=rst0}
+C {lab_pin.sym} 2400 530 0 0 {name=l43 lab=vss}
