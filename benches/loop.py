@@ -222,9 +222,17 @@ def main():
         tdref += TREF
     tstop = tdref + RUN_CYCLES * TREF + 1e-9
 
+    print(f"band_preset = {band}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
     wave = folder / "loop.txt"
     run(deck(env, band, ndiv, vctrl, tdref, tstop, True, wave.name), folder, name="loop")
-    w = read_wrdata(wave, WAVE_NAMES)
+    for name, value in figures(read_wrdata(wave, WAVE_NAMES), vdd, fout):
+        print(f"{name} = {value}")
+
+
+def figures(w, vdd, fout):
+    """The loop's figures from its waveforms, as (name, formatted value) pairs. A slip
+    in the last window gives locked = 0 and no static phase error (its row then fails)."""
     t = w["time"]
     t_ref = measure.crossings(t, w["v(ref)"], vdd / 2, "rise")
     t_fb = measure.crossings(t, w["v(fb)"], vdd / 2, "rise")
@@ -236,12 +244,21 @@ def main():
     if abs(err0[0]) < 200e-12:
         raise SpiceError(f"the loop started with {err0[0] * 1e12:.0f} ps, not 200 ps or more")
     keep = t_ref > t_end - (WINDOW_CYCLES + 2) * TREF
-    refw, errw = measure.phase_errors(t_ref[keep], t_fb[t_fb > t_ref[keep][0] - TREF], TREF)
-    locked = measure.lock_figure(refw, errw, t, w["v(locked)"], t_end,
-                                 n_cycles=WINDOW_CYCLES, limit=80e-12, period=TREF,
-                                 vth=vdd / 2)
-    inwin = refw >= t_end - WINDOW_CYCLES * TREF
-    spe = measure.static_phase_error(errw[inwin])
+    try:
+        refw, errw = measure.phase_errors(t_ref[keep], t_fb[t_fb > t_ref[keep][0] - TREF],
+                                          TREF)
+    except ValueError as exc:
+        # fb slips against ref in the window: not locked, and no static phase error
+        print(f"loop: no phase error in the last window ({exc})", file=sys.stderr)
+        refw = None
+    if refw is None:
+        locked, spe = 0, None
+    else:
+        locked = measure.lock_figure(refw, errw, t, w["v(locked)"], t_end,
+                                     n_cycles=WINDOW_CYCLES, limit=80e-12, period=TREF,
+                                     vth=vdd / 2)
+        inwin = refw >= t_end - WINDOW_CYCLES * TREF
+        spe = measure.static_phase_error(errw[inwin])
     t0 = t_end - WINDOW_CYCLES * TREF
     spur = measure.spur_dbc(t, w["v(clk0)"], fout, FREF, t0, t_end)
     power = measure.mean_power(t, w["i(vdd)"], vdd, t0, t_end)
@@ -254,15 +271,14 @@ def main():
     except ValueError:
         settle = None          # a cycle slip while settling: printed as not measured
 
-    print(f"band_preset = {band}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"initial_phase_error_ps = {err0[0] * 1e12:.1f}")
+    out = [("initial_phase_error_ps", f"{err0[0] * 1e12:.1f}")]
     if settle is not None:
-        print(f"settle_us = {settle * 1e6:.3f}")
-    print(f"locked = {locked}")
-    print(f"static_phase_error_ps = {spe * 1e12:.2f}")
-    print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+        out.append(("settle_us", f"{settle * 1e6:.3f}"))
+    out.append(("locked", f"{locked}"))
+    if spe is not None:
+        out.append(("static_phase_error_ps", f"{spe * 1e12:.2f}"))
+    out += [("ref_spur_dbc", f"{spur:.2f}"), ("power_mw", f"{power * 1e3:.3f}")]
+    return out
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 """Make the PNG plots of docs/ from bench runs at the typical corner.
 
   docs/tuning_tt.png   every band's frequency over the control window (bench ring_bands,
-                       7 vctrl points a band: URTIDE_RING_POINTS=7)
+                       5 vctrl points a band: URTIDE_RING_POINTS=5)
   docs/lock_tt.png     the loop's phase error and vctrl from its preset start (bench loop)
 
 Each plot runs its bench through `signoff sim` first (the bench's own run folder) unless
@@ -86,7 +86,7 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     if not args.no_run:
-        sim("ring_bands", {"URTIDE_RING_POINTS": "7"})
+        sim("ring_bands", {"URTIDE_RING_POINTS": "5"})
         sim("loop", at="ndiv=12")
     tuning_plot(plt)
     lock_plot(plt)

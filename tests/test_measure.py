@@ -530,3 +530,20 @@ def test_band_figures_edge_is_inside():
 def test_band_figures_garbled_raises(bands, targets):
     with pytest.raises(ValueError):
         m.band_figures(bands, targets)
+
+
+def test_read_wrdata_merges_repeated_time_points():
+    names = ["v(ref)", "v(fb)"]
+    plain = read_wrdata(CASES / "edges_fb_150ps_late.txt", names)
+    w = read_wrdata(CASES / "edges_repeated_time.txt", names)
+    assert len(w["time"]) == len(plain["time"])
+    assert np.all(np.diff(w["time"]) > 0)
+    t_ref = m.crossings(w["time"], w["v(ref)"], 0.6, "rise")
+    t_fb = m.crossings(w["time"], w["v(fb)"], 0.6, "rise")
+    _, err = m.phase_errors(t_ref, t_fb, 20e-9)
+    assert np.allclose(err, 150e-12, atol=1e-15)
+
+
+def test_read_wrdata_keeps_a_time_that_goes_back():
+    w = read_wrdata(CASES / "edges_time_restarts.txt", ["v(ref)", "v(fb)"])
+    assert np.any(np.diff(w["time"]) < 0)

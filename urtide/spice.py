@@ -88,8 +88,9 @@ def read_wrdata(path, names):
     """Read an ngspice 'wrdata' file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of numpy arrays: 'time' (or the scale) and each of names, in
-    the order given to wrdata. A missing file, a header that does not name the
-    expected vectors, or a ragged row fails.
+    the order given to wrdata. Rows that repeat the previous row's time are merged
+    (the last kept). A missing file, a header that does not name the expected
+    vectors, or a ragged row fails.
     """
     import numpy as np
 
@@ -107,6 +108,14 @@ def read_wrdata(path, names):
             raise SpiceError(f"{path}: unreadable row: {exc}") from exc
     if data.shape[0] < 2 or data.shape[1] != len(names) + 1:
         raise SpiceError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    # ngspice can write one time point several times (seen at time steps under the
+    # printed precision, in decks with XSPICE bridges): of rows with equal times, the
+    # last is kept. A time that goes back (a restarted analysis) is left for the
+    # measurement code to refuse.
+    t = data[:, 0]
+    keep = np.ones(len(t), dtype=bool)
+    keep[:-1] = t[1:] != t[:-1]
+    data = data[keep]
     out = {"time": data[:, 0]}
     for k, n in enumerate(names):
         out[n] = data[:, k + 1]

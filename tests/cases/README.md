@@ -20,3 +20,6 @@ Written for tests/test_rtl.py:
   `unknown_outputs`.
 - `pll_ctrl_band_no_reset.patch`: a deliberate test bug applied to a copy of the logic (the
   band register loses its reset), which the bench must catch as an unknown output.
+- `edges_repeated_time.txt`: `edges_fb_150ps_late.txt` with its 3rd and 10th time points each
+  written three times, as ngspice wrote some points of the loop decks; reading must merge
+  them and still give +150 ps.
