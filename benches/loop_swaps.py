@@ -129,7 +129,9 @@ def deck(env, variant):
         "vdd vdd 0 {vdd}",
         f"vref refs 0 pulse(0 {{vdd}} 5n 100p 100p {TREF / 2 - 100e-12:.5e} {TREF:.5e})",
         "rref refs ref 50",
-        ".model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        "* bridges into the behavioural blocks: 20 % hysteresis (without it, the lpf variant",
+        "* stalled at 0.907 us, time stepping stuck at one point)",
+        ".model adcb adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)",
         ".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
     ]
     lines += pfd(variant == "pfd") + cp(variant == "cp") + lpf(variant == "lpf")
@@ -181,12 +183,22 @@ def main():
     env = corner_env()
     with cf.ThreadPoolExecutor(max_workers=3) as pool:
         futs = {v: pool.submit(one, env, v) for v in VARIANTS}
-        res = {v: f.result() for v, f in futs.items()}
+        res, failed = {}, []
+        for v, f in futs.items():
+            try:
+                res[v] = f.result()
+            except (SpiceError, ValueError, OSError) as exc:
+                print(f"loop_swaps: variant {v} failed: {exc}", file=sys.stderr)
+                failed.append(v)
     for v in VARIANTS:
+        if v in failed:
+            continue
         for k in ("settle_us", "error_ps", "locked"):
             if k in res[v]:
                 fmt = "d" if k == "locked" else ".3f" if k == "settle_us" else ".1f"
                 print(f"swap_{v}_{k} = {res[v][k]:{fmt}}")
+    if failed:
+        raise SpiceError("variants failed: " + ", ".join(failed))
 
 
 if __name__ == "__main__":

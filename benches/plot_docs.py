@@ -47,9 +47,12 @@ def tuning_plot(plt):
         ax.plot(v, f, lw=0.9, color=plt.cm.viridis(c / max(codes)))
     for target in (400, 450, 500, 550, 600):
         ax.axhline(target, color="0.6", lw=0.6, ls="--")
-    ax.set_xlabel("vctrl (V)")
+    sm = plt.cm.ScalarMappable(cmap=plt.cm.viridis,
+                               norm=plt.Normalize(vmin=min(codes), vmax=max(codes)))
+    fig.colorbar(sm, ax=ax, label="band code (0 = no capacitor)")
+    ax.set_xlabel("vctrl (V), the pump's control window")
     ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title("Urtide ring: 32 bands at tt (schematic), bench ring_bands")
+    ax.set_title("Urtide ring, 32 bands, tt, schematic (bench ring_bands)", fontsize=10)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(ROOT / "docs" / "tuning_tt.png")
@@ -66,9 +69,15 @@ def lock_plot(plt):
     ref, err = measure.phase_errors(t_ref, t_fb, 20e-9)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     a1.plot((ref - t_ref[0]) * 1e6, err * 1e12, ".-", ms=3)
-    a1.axhspan(-80, 80, color="g", alpha=0.1)
+    a1.axhspan(-80, 80, color="g", alpha=0.1, label="|error| < 80 ps")
+    up = np.nonzero(w["v(locked)"] > vdd / 2)[0]
+    if len(up):
+        t_lock = (t[up[0]] - t_ref[0]) * 1e6
+        for a in (a1, a2):
+            a.axvline(t_lock, color="0.4", lw=0.8, ls=":")
+        a1.text(t_lock, a1.get_ylim()[1] * 0.85, " locked rises", fontsize=8)
     a1.set_ylabel("phase error fb - ref (ps)")
-    a1.set_title("Urtide loop at tt, N = 12 (transistors), bench loop")
+    a1.set_title("Urtide loop, tt, N = 12, schematic transistors (bench loop)", fontsize=10)
     a1.grid(alpha=0.3)
     a2.plot((t - t_ref[0]) * 1e6, w["v(xpll.vctrl)"], lw=0.8)
     a2.set_ylabel("vctrl (V)")

@@ -58,7 +58,42 @@ the lane loads, and the digital bridges of the co-simulated logic.
 
 ## Results
 
-RESULTS_TABLE
+Figures of this first loop, each from a `signoff sim` run of its bench on the schematic
+netlists (transistors, estimated wire loads; nothing is extracted yet): `signoff sim
+signoff/urtide.toml BENCH --corner C`, with `--at ndiv=12` for the loop. CI's `signoff run`
+runs the same benches at every corner and prints them again. Unmet rows are in
+`signoff/pending`, with the reason.
+
+| Row (specification) | Limit | tt | ss | ff | Kind | Bench |
+|---|---|---|---|---|---|---|
+| lock_typical: the loop locks from a preset start with a phase error | locked = 1 at tt | **1** (met) | | | schematic | loop |
+| lock_corners | locked = 1 at every corner | 1 | **0, unmet** | 1 | schematic | loop |
+| static_phase_error | at most 80 ps | 62.3 ps | **118.1 ps, unmet** | 23.5 ps | schematic | loop |
+| ref_spur (50 MHz offset) | at most -32 dBc | -72.5 dBc | -69.0 dBc | -79.3 dBc | schematic | loop |
+| power (600 MHz, eight 100 fF loads) | at most 14 mW at tt | 4.00 mW | (3.36 mW) | (4.88 mW) | schematic | loop |
+| range: 400..600 MHz targets each in two adjacent bands | 5 targets, after extraction | 5 | 5 | 5 | schematic (extraction open) | ring_bands |
+| range_margin (stretch) | at least 3 % | 20.31 % | 16.40 % | 21.82 % | schematic | ring_bands |
+| model_agreement, jitter, bandwidth, peaking, relock, model_parameters | | not built: the loop model and the noise budget come next | | | | |
+| phase_spacing | at most 10 ps | not built: bench ring_phases | | | | |
+| logic_bench, logic_cases, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not built: the logic's bench and flow | | | | |
+
+Other figures of the same runs (no row of their own): at tt the loop settled to under
+80 ps in 0.78 us from its first reference edge, from a start of +250 ps (fb late); it
+settled in 0.06 us at ff, and at ss its error crossed zero, undershot to -358 ps and came
+back towards -111 ps (the unmet rows). Band presets from the ring bench's deck: band 10,
+vctrl 0.5633 V at tt; band 7, 0.5782 V at ss; band 16, 0.5708 V at ff. The ring at tt
+(ring_bands, run with URTIDE_RING_POINTS=5): band 0 spans 868 to 1414 MHz, band 31 228 to 376 MHz over vctrl 0.35 to
+0.80 V; 600 MHz in band 9 at vctrl 0.5217 V with 700 MHz/V; ring and V2I draw 0.99 mW there. The pump (cp_match, N = 12):
+UP 30.94 uA, DN 30.90 uA at tt; worst UP/DN mismatch over the window 0.30 % (tt), 0.25 %
+(ss), 0.36 % (ff). The PFD (pfd_reset, tt): reset overlap 411 ps, gain 1.005 through zero,
+linearity 0.17 ps over +-150 ps.
+
+![tuning curves](docs/tuning_tt.png)
+
+![lock transient](docs/lock_tt.png)
+
+Both plots are made by `make plots` (benches/plot_docs.py) from the runs of ring_bands (five
+vctrl points a band) and loop at tt.
 
 ## Commands
 
@@ -68,7 +103,11 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
     make test                    # the project's tests, signoff run on every configuration, open items
 
 `make loop` runs the bench `loop` through `signoff sim` (not a sign-off) and prints its
-figures; its run folder is `build/signoff/urtide.sim.loop/`. LOOP_TIME
+figures; its run folder is `build/signoff/urtide.sim.loop/`. The loop bench takes about 55 minutes on one core (typical corner: preset search
+3.6 min, first-edge run 1.5 min, 80 reference cycles of the whole loop 49 min; the machine
+shared with other runs); `signoff run` runs the three corners side by side. CI therefore
+takes about an hour, over the 30 minutes that it aims at: the longest part is the transistor
+loop, which must reach lock at every corner.
 
 Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`), `rtl`,
 `blocks` (the ring, pump, PFD, divider, bias and buffer benches at `CORNER`), `ring`,

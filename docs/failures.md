@@ -20,6 +20,33 @@ are named by bench, corner and command.
   mode (spice/ring.spice, start-up notes). Benches without the holds' sequence start the ring
   with `.ic` on ph0 low and ph4 high.
 
+## Block swaps (bench loop_swaps, `signoff sim signoff/urtide.toml loop_swaps --corner tt`)
+
+The behavioural loop, brought to the loop's present values, with one block at a time on
+transistors (the variants run side by side, not one swap on top of the other: a whole
+transistor loop takes an hour). No swap broke lock. First run (bridges into the behavioural
+blocks at vdd/2, no hysteresis): every variant locked but lpf. Second run (20 % hysteresis):
+
+| variant | settled (us) | mean error, last 20 cycles (ps) | locked |
+|---|---|---|---|
+| all behavioural | 0.805 | 22.3 | 1 |
+| pfd | 0.825 | 25.6 | 1 |
+| cp | 0.825 | 22.3 | 1 |
+| lpf | 0.805 | 21.5 | 1 |
+| vco (bias, v2i, ring, nine buffers) | 0.765 | 6.5 | 1 |
+| div | first run: locked, about -8 ps in its last cycles; second run: aborted | | |
+
+- **The lpf variant stalled at 0.907 us.** First run: ngspice stayed at one time point
+  (9119 progress lines at 9.07455e-07 s). Cause: a bridge into the behavioural blocks with
+  equal low and high thresholds (vdd/2): a node resting at the threshold makes the event
+  loop toggle without advancing. Fix: 20 % hysteresis (0.4 and 0.6 vdd) in this development
+  deck; the lpf variant then locked. The IP's loop deck keeps vdd/2 on ref and fb, whose
+  edges are driven and do not rest at the threshold.
+- **The div variant aborted in the second run.** `Timestep too small; time = 2.86093e-07
+  ... trouble with node "vdd#branch"`, with the hysteresis bridges. Not fixed: the same
+  variant locked in the first run, and the whole transistor loop (bench loop) runs this
+  divider without it. Open in this development bench.
+
 ## Closed loop on transistors (bench loop, `signoff sim signoff/urtide.toml loop --corner tt`)
 
 - **The band preset search stopped: `measure tc_ when(WHEN): out of interval`.** First run of
@@ -34,3 +61,14 @@ are named by bench, corner and command.
   control block keeps the analog default; over 54 ns the first fb edges moved by at most
   21 ps in 53 ns (0.04 %) and the ring period by 0.3 ps in 2.41 ns. The whole loop takes
   LOOP_MINUTES minutes on one core.
+- **The loop at ss did not lock: its phase error settled near -111 ps, over the 80 ps
+  limit.** Run: `signoff sim signoff/urtide.toml loop --corner ss` (80 cycles; the last 20
+  from -130 to -114 ps, fitted to -111 ps with a time constant of 13 cycles); at tt the same
+  figure is -62 ps and at ff -23 ps, all with fb early. Cause, from the figures (not yet
+  proved by a bench of its own): two parts that grow as the gates slow. The pump's net
+  charge per cycle with UP and DN on together (benches/cp_match.sp: 0.23, 0.88 and 1.51 fC
+  at ff, tt, ss), which the loop cancels by a phase offset of q / I_cp (7, 28 and 50 ps);
+  and the PFD's two output paths: UP's PMOS switch is driven from the flop's Q through one
+  inverter, DN's NMOS switch from Q_N through one inverter, and the flop's Q_N edge lags its
+  Q edge, so DN turns on later than UP for the same input timing and the loop answers with
+  fb early. Not fixed yet: the static phase error and lock rows stay open at ss.
