@@ -3,7 +3,9 @@
 
 Measures, on the transistor schematic of bias + v2i + ring (ring_stage, band_bank):
   - every band's frequency range over the control window: fmin at vctrl = 0.35 V,
-    fmax at vctrl = 0.80 V, for band codes 0 to 31;
+    fmax at vctrl = 0.80 V, for band codes 0 to 31. The window is the one over which
+    the charge pump keeps its sources saturated and UP matched to DN (cells/cp.sch,
+    benches/cp_match.sp: within 0.4 % from 0.35 to 0.80 V at tt, ss and ff);
   - targets_in_two_bands and band_margin_pct for 400, 450, 500, 550, 600 MHz
     (urtide.measure.band_figures: a target counts when an adjacent pair k, k+1
     both contain it);

@@ -106,8 +106,9 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
 figures; its run folder is `build/signoff/urtide.sim.loop/`. The loop bench takes about 55 minutes on one core (typical corner: preset search
 3.6 min, first-edge run 1.5 min, 80 reference cycles of the whole loop 49 min; the machine
 shared with other runs); `signoff run` runs the three corners side by side. CI therefore
-takes about an hour, over the 30 minutes that it aims at: the longest part is the transistor
-loop, which must reach lock at every corner.
+takes about 75 minutes (on a clean clone: 60 s of tests, then 4340 s for the spec check of
+`signoff run`, the ff loop the last to finish), over the 30 minutes that it aims at: the
+longest part is the transistor loop, which must reach lock at every corner.
 
 Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`), `rtl`,
 `blocks` (the ring, pump, PFD, divider, bias and buffer benches at `CORNER`), `ring`,

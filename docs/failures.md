@@ -60,7 +60,7 @@ blocks at vdd/2, no hysteresis): every variant locked but lpf. Second run (20 % 
   time points (830 against 303 over the first 6 ns). Fix: `set xtrtol=7` in the deck's
   control block keeps the analog default; over 54 ns the first fb edges moved by at most
   21 ps in 53 ns (0.04 %) and the ring period by 0.3 ps in 2.41 ns. The whole loop takes
-  LOOP_MINUTES minutes on one core.
+  about 55 minutes on one core (run `signoff sim signoff/urtide.toml loop --corner tt`).
 - **The loop at ss did not lock: its phase error settled near -111 ps, over the 80 ps
   limit.** Run: `signoff sim signoff/urtide.toml loop --corner ss` (80 cycles; the last 20
   from -130 to -114 ps, fitted to -111 ps with a time constant of 13 cycles); at tt the same
