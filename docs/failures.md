@@ -64,11 +64,13 @@ blocks at vdd/2, no hysteresis): every variant locked but lpf. Second run (20 % 
 - **The loop at ss did not lock: its phase error settled near -111 ps, over the 80 ps
   limit.** Run: `signoff sim signoff/urtide.toml loop --corner ss` (80 cycles; the last 20
   from -130 to -114 ps, fitted to -111 ps with a time constant of 13 cycles); at tt the same
-  figure is -62 ps and at ff -23 ps, all with fb early. Cause, from the figures (not yet
-  proved by a bench of its own): two parts that grow as the gates slow. The pump's net
-  charge per cycle with UP and DN on together (benches/cp_match.sp: 0.23, 0.88 and 1.51 fC
-  at ff, tt, ss), which the loop cancels by a phase offset of q / I_cp (7, 28 and 50 ps);
-  and the PFD's two output paths: UP's PMOS switch is driven from the flop's Q through one
-  inverter, DN's NMOS switch from Q_N through one inverter, and the flop's Q_N edge lags its
-  Q edge, so DN turns on later than UP for the same input timing and the loop answers with
-  fb early. Not fixed yet: the static phase error and lock rows stay open at ss.
+  figure is -62 ps and at ff -23 ps, all with fb early. Cause: not found yet. What is
+  known: (1) the pump's net charge per cycle with UP and DN pulsed together on aligned
+  edges (benches/cp_match.sp: 0.23, 0.88 and 1.51 fC at ff, tt, ss), which the loop cancels
+  by a phase offset of q / I_cp, accounts for 7, 28 and 50 ps of it; (2) the PFD's UP
+  command to the pump (upb, from the flop's Q) reaches its switch 43 ps after DN's (dn, from
+  Q_N) at zero phase error, with widths equal within 2.5 ps (416.1 and 413.6 ps; tt,
+  benches/pfd_reset.sp with the upb and dn edges measured, run by hand in a scratch folder,
+  not a committed bench). Equal widths carry equal charge, so (2) alone moves no charge; it
+  may change the pump's net charge against the aligned-edge figure of (1), which is not
+  measured yet. Not fixed: the static phase error and lock rows stay open at ss.
