@@ -69,7 +69,7 @@ def lock_plot(plt):
     ref, err = measure.phase_errors(t_ref, t_fb, 20e-9)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     a1.plot((ref - t_ref[0]) * 1e6, err * 1e12, ".-", ms=3)
-    a1.axhspan(-80, 80, color="g", alpha=0.1, label="|error| < 80 ps")
+    a1.axhspan(-80, 80, color="g", alpha=0.1)
     up = np.nonzero(w["v(locked)"] > vdd / 2)[0]
     if len(up):
         t_lock = (t[up[0]] - t_ref[0]) * 1e6
