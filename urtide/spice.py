@@ -16,13 +16,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Lines of an ngspice log that mean the run can't be trusted.
+# Lines of an ngspice log that mean the run can't be trusted. 'no such command' is a
+# mistyped control line (ngspice skips it and goes on); 'warning from checkvalid' is a
+# print or plot of a vector that does not exist; a 'stop when' ends the analysis with
+# 'doAnalyses: pause requested' and '<analysis> simulation interrupted' (see run()).
 _FATAL = re.compile(
     r"(^\s*error|fatal|aborted|timestep too small|singular matrix|"
     r"could not find|unknown subckt|no such vector|measure .* failed|"
-    r"doAnalyses|simulation\(s\) aborted|is not a valid)",
+    r"doAnalyses|simulation\(s\) aborted|simulation interrupted|is not a valid|"
+    r"no such command|warning from checkvalid)",
     re.IGNORECASE,
 )
+
+# The two lines with which ngspice reports a 'stop when ...' that was met: the only
+# lines of _FATAL that run(expect_stop=True) accepts.
+_STOP_LINES = re.compile(r"^\s*(doAnalyses: pause requested|\w+ simulation interrupted)\s*$")
+
+# The marker that the deck echoes as its last control line, alone on its line.
+_DONE = re.compile(r"^urtide_done\s*$", re.MULTILINE)
 
 
 class SpiceError(RuntimeError):
@@ -60,12 +71,19 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, folder, name="run", timeout_s=None):
+def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
     """Write deck_text to folder/name.sp and run ngspice in batch there.
 
     Returns the log text. Raises SpiceError when ngspice exits non-zero, prints
-    an error, or does not reach the end of its control block (the deck must
-    echo 'urtide_done' as its last control line).
+    an error (a line of _FATAL), does not reach the end of its control block (the
+    deck must echo 'urtide_done' as its last control line; the log must hold it
+    alone on a line), or runs longer than timeout_s seconds (when given).
+
+    A deck that ends its analysis at an event with 'stop when ...' makes ngspice
+    print 'doAnalyses: pause requested' and 'tran simulation interrupted'. That is
+    an error unless the caller says the deck stops on purpose (expect_stop=True);
+    then those two lines are accepted, every other error line still fails, and a
+    run that was not interrupted (the event never came) fails too.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -74,13 +92,29 @@ def run(deck_text, folder, name="run", timeout_s=None):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=timeout_s)
+        try:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
+                                  stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired as exc:
+            raise SpiceError(f"ngspice run {deck} did not end within {timeout_s} s") from exc
     text = log.read_text(errors="replace")
-    bad = [ln for ln in text.splitlines() if _FATAL.search(ln)]
-    if proc.returncode != 0 or bad or "urtide_done" not in text:
-        tail = "\n".join(bad[:10] or text.splitlines()[-15:])
-        raise SpiceError(f"ngspice run {deck} failed (exit {proc.returncode}):\n{tail}")
+    lines = text.splitlines()
+    bad = [ln for ln in lines if _FATAL.search(ln)]
+    stopped = [ln for ln in lines if _STOP_LINES.match(ln)]
+    if expect_stop:
+        bad = [ln for ln in bad if not _STOP_LINES.match(ln)]
+    problems = []
+    if proc.returncode != 0:
+        problems.append(f"exit code {proc.returncode}")
+    if bad:
+        problems.append("error lines in the log")
+    if not _DONE.search(text):
+        problems.append("no 'urtide_done' line: the control block did not reach its end")
+    if expect_stop and not any("simulation interrupted" in ln for ln in stopped):
+        problems.append("the deck was to stop at an event ('stop when'), but ran to its end")
+    if problems:
+        tail = "\n".join(bad[:10] or lines[-15:])
+        raise SpiceError(f"ngspice run {deck} failed ({'; '.join(problems)}):\n{tail}")
     return text
 
 
@@ -90,7 +124,8 @@ def read_wrdata(path, names):
     Returns a dict of numpy arrays: 'time' (or the scale) and each of names, in
     the order given to wrdata. Rows that repeat the previous row's time are merged
     (the last kept). A missing file, a header that does not name the expected
-    vectors, or a ragged row fails.
+    vectors in that order, fewer than two rows, a ragged or unreadable row, or rows
+    with more or fewer columns than the header fail.
     """
     import numpy as np
 
@@ -102,12 +137,16 @@ def read_wrdata(path, names):
         if len(header) != len(names) + 1 or \
                 [h.lower() for h in header[1:]] != [n.lower() for n in names]:
             raise SpiceError(f"{path}: header {header} does not name {names}")
-        try:
-            data = np.loadtxt(fh, ndmin=2)
-        except ValueError as exc:
-            raise SpiceError(f"{path}: unreadable row: {exc}") from exc
-    if data.shape[0] < 2 or data.shape[1] != len(names) + 1:
-        raise SpiceError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+        rows = [ln for ln in fh if ln.strip()]
+    if len(rows) < 2:
+        raise SpiceError(f"{path}: {len(rows)} rows under the header, at least 2 needed")
+    try:
+        data = np.loadtxt(rows, ndmin=2)
+    except ValueError as exc:
+        raise SpiceError(f"{path}: unreadable row: {exc}") from exc
+    if data.shape[1] != len(names) + 1:
+        raise SpiceError(f"{path}: rows of {data.shape[1]} columns under a header of "
+                         f"{len(names) + 1}")
     # ngspice can write one time point several times (seen at time steps under the
     # printed precision, in decks with XSPICE bridges): of rows with equal times, the
     # last is kept. A time that goes back (a restarted analysis) is left for the
