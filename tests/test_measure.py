@@ -547,3 +547,283 @@ def test_read_wrdata_merges_repeated_time_points():
 def test_read_wrdata_keeps_a_time_that_goes_back():
     w = read_wrdata(CASES / "edges_time_restarts.txt", ["v(ref)", "v(fb)"])
     assert np.any(np.diff(w["time"]) < 0)
+
+
+# ---------------------------------------------------------------- spur: window, leakage
+
+F_OUT = 600e6
+SPAN_LOOP = 20 * T_REF           # the loop's window: 20 reference cycles, 240 carrier cycles
+
+
+def test_spur_off_bin_carrier_leaks_nothing_with_the_hann_window():
+    # a clean 600 MHz clock running 40 ppm fast: 0.0096 bins off its bin in 400 ns. With
+    # the Hann window the bins 20 away read about -117 dBc; without it the carrier's
+    # leakage reads about -66 dBc there.
+    t = uneven_time(SPAN_LOOP + 40e-9, 10 * PS, seed=7)
+    v = 0.57 + 0.57 * np.sin(2 * np.pi * F_OUT * (1 + 40e-6) * t + 0.3)
+    assert m.spur_dbc(t, v, F_OUT, 1 / T_REF, 20e-9, 20e-9 + SPAN_LOOP) < -100
+
+
+def test_spur_off_bin_carrier_known_sidebands():
+    # -80 dBc sidebands at +-50 MHz on the same off-bin carrier read -80 dBc (about -65
+    # dBc without the window, where the leakage adds to them)
+    t = uneven_time(SPAN_LOOP + 40e-9, 10 * PS, seed=7)
+    f = F_OUT * (1 + 40e-6)
+    a = 1e-4
+    v = 0.57 + 0.57 * (np.sin(2 * np.pi * f * t + 0.3)
+                       + a * np.sin(2 * np.pi * (f - 50e6) * t + 1.0)
+                       + a * np.sin(2 * np.pi * (f + 50e6) * t + 2.0))
+    lo, hi = m.sidebands_dbc(t, v, F_OUT, 50e6, 20e-9, 20e-9 + SPAN_LOOP)
+    assert lo == pytest.approx(-80.0, abs=0.5)
+    assert hi == pytest.approx(-80.0, abs=0.5)
+
+
+@pytest.mark.parametrize("at_1, at_2, want", [(-40.0, -30.0, -40.0), (-30.0, -50.0, -30.0)])
+def test_spur_is_taken_at_the_offset_not_twice_it(at_1, at_2, want):
+    # sidebands at +-f_offset and, unequal to them, at +-2 f_offset: the spur reads the first
+    t = uneven_time(SPAN + 20e-9, 10 * PS, seed=8)
+    a1, a2 = 10 ** (at_1 / 20), 10 ** (at_2 / 20)
+    v = np.sin(2 * np.pi * F_C * t)
+    for k, a in ((1, a1), (2, a2)):
+        v = v + a * (np.sin(2 * np.pi * (F_C - k * F_M) * t + 0.4 * k)
+                     + np.sin(2 * np.pi * (F_C + k * F_M) * t + 0.9 * k))
+    assert m.spur_dbc(t, v, F_C, F_M, 10e-9, 10e-9 + SPAN) == pytest.approx(want, abs=0.2)
+
+
+# ---------------------------------------------------------------- loop_figures
+
+VDD_SS = 1.14                    # the supply's low end: a figure that assumes 1.2 V fails
+T_FIRST = 7e-9                   # the first reference edge
+
+
+def clock(t, rises, vdd, period=T_REF, edge=100 * PS):
+    """A 0-to-vdd clock on the time grid t rising through vdd / 2 at each time in rises
+    (linear 100 ps edges), high for 0.3 period or half the time to the next rise."""
+    rises = np.asarray(rises, dtype=float)
+    nxt = np.append(rises[1:], rises[-1] + period)
+    falls = rises + np.minimum(0.3 * period, 0.5 * (nxt - rises))
+    bx, by = [t[0]], [0.0]
+    for r, f in zip(rises, falls):
+        bx += [r - edge / 2, r + edge / 2, f - edge / 2, f + edge / 2]
+        by += [0.0, vdd, vdd, 0.0]
+    bx.append(max(t[-1], bx[-1] + 1e-12))
+    by.append(0.0)
+    return np.interp(t, bx, by)
+
+
+def loop_run(errors, vdd=VDD_SS, locked_from=0.1e-6, tail=0.6, fb_edit=None,
+             spur_1=-40.0, spur_2=-30.0, i_before=-8e-3, i_window=-5e-3, window=20):
+    """A closed-loop record with known answers.
+
+    ref rises at T_FIRST + k T_REF (k = 0 .. len(errors) - 1); fb at each ref edge plus
+    errors[k] (fb late > 0), then fb_edit(list of fb rises) may drop or add edges; the
+    record ends tail periods after the last ref edge. locked goes high at locked_from.
+    clk0 is a 600 MHz sine with sidebands of spur_1 dBc at +-50 MHz and spur_2 dBc at
+    +-100 MHz. The supply source reads i_before (A, ngspice's sign) up to the window's
+    start and i_window, with a 50 MHz ripple of 1 mA, after it.
+    Returns (arguments for loop_figures, the window's start and end).
+    """
+    n = len(errors)
+    t_ref = T_FIRST + T_REF * np.arange(n)
+    t_stop = t_ref[-1] + tail * T_REF
+    t = uneven_time(t_stop, 10 * PS, seed=11)
+    fb = list(t_ref + np.asarray(errors))
+    if fb_edit:
+        fb = sorted(fb_edit(fb))
+    last = n - 1 if tail >= 0.5 else n - 2
+    t_end = t_ref[last] + 0.5 * T_REF
+    t0 = t_end - window * T_REF
+    a1, a2 = 10 ** (spur_1 / 20), 10 ** (spur_2 / 20)
+    ph = 2 * np.pi * F_OUT * t
+    clk0 = np.sin(ph)
+    for k, a in ((1, a1), (2, a2)):
+        wm = 2 * np.pi * k * 50e6 * t
+        clk0 = clk0 + a * (np.sin(ph - wm + 0.3 * k) + np.sin(ph + wm + 0.7 * k))
+    i_sup = np.where(t < t0, i_before, i_window + 1e-3 * np.sin(2 * np.pi * 50e6 * t))
+    # fb's edges are slower than ref's (200 ps against 100 ps): a threshold other than
+    # vdd / 2 moves the errors
+    args = dict(t=t, v_ref=clock(t, t_ref, vdd), v_fb=clock(t, fb, vdd, edge=200 * PS),
+                v_locked=np.where(t >= locked_from, vdd, 0.0),
+                v_clk0=vdd / 2 * (1 + clk0), i_supply=i_sup, vdd=vdd,
+                fref=1 / T_REF, fout=F_OUT, window_cycles=window)
+    return args, (t0, t_end)
+
+
+# 300 ps at the start, 85 ps at edge 7 (79 ps at edge 6), then under 80 ps from edge 8 on;
+# 40 +- 5 ps in the last 20 of 40 cycles
+SETTLING = [300, 250, 200, 150, 120, 90, 79, 85, 60, 50] + [45] * 10 + [40 + 5 * (-1) ** k
+                                                                         for k in range(20)]
+SETTLING = [e * PS for e in SETTLING]
+
+
+def test_loop_figures_locked_known_answers():
+    args, (t0, t_end) = loop_run(SETTLING)
+    f = m.loop_figures(**args)
+    assert f["locked"] == 1
+    assert f["initial_phase_error_s"] == pytest.approx(300 * PS, abs=0.1 * PS)
+    assert f["static_phase_error_s"] == pytest.approx(40 * PS, abs=0.1 * PS)
+    # the window's power: 5 mA at 1.14 V (8 mA before it would read more)
+    assert f["power_w"] == pytest.approx(5e-3 * VDD_SS, rel=1e-4)
+    # the spur at 50 MHz (-40 dBc), not at 100 MHz (-30 dBc)
+    assert f["ref_spur_dbc"] == pytest.approx(-40.0, abs=0.3)
+    # settled at edge 8, eight periods after the first reference edge (edge 7, the last
+    # over 80 ps, is seven; from t = 0 it would be 7 ns more)
+    assert f["settle_s"] == pytest.approx(8 * T_REF, abs=1 * PS)
+    assert f["window_s"] == pytest.approx((t0, t_end), abs=1e-15)
+    assert t_end == pytest.approx(T_FIRST + 39.5 * T_REF)
+    assert f["notes"] == []
+
+
+def test_loop_figures_spur_at_the_reference_either_way():
+    args, _ = loop_run(SETTLING, spur_1=-30.0, spur_2=-50.0)
+    assert m.loop_figures(**args)["ref_spur_dbc"] == pytest.approx(-30.0, abs=0.3)
+
+
+def test_loop_figures_power_follows_the_window():
+    args, _ = loop_run(SETTLING, i_before=-2e-3, i_window=-6e-3)
+    assert m.loop_figures(**args)["power_w"] == pytest.approx(6e-3 * VDD_SS, rel=1e-4)
+
+
+@pytest.mark.parametrize("errors_ps, settled_at", [
+    ([300, 79, 85, 79] + [40] * 30, 3),        # under, over, under: the last over counts
+    ([300, 200, 100] + [40] * 31, 3),
+    ([300] + [40] * 33, 1),                    # settled at the second edge
+    ([300, -300, 300, -90] + [-40] * 30, 4),   # errors of either sign
+])
+def test_loop_figures_settle_is_the_first_edge_that_stays_under(errors_ps, settled_at):
+    args, _ = loop_run([e * PS for e in errors_ps])
+    f = m.loop_figures(**args)
+    assert f["settle_s"] == pytest.approx(settled_at * T_REF, abs=1 * PS)
+
+
+def test_loop_figures_not_settled_at_the_end():
+    # under 80 ps for a while, then 100 ps at the last edge: not settled, not locked
+    args, _ = loop_run([300 * PS] + [40 * PS] * 32 + [100 * PS])
+    f = m.loop_figures(**args)
+    assert f["settle_s"] is None
+    assert f["locked"] == 0
+    assert any("not settled" in n for n in f["notes"])
+
+
+@pytest.mark.parametrize("start_ps, ok", [(210, True), (190, False), (-300, False),
+                                          (-210, False), (0, False)])
+def test_loop_figures_start_must_be_fb_late_by_200ps(start_ps, ok):
+    args, _ = loop_run([start_ps * PS] + [40 * PS] * 33)
+    if ok:
+        f = m.loop_figures(**args)
+        assert f["initial_phase_error_s"] == pytest.approx(start_ps * PS, abs=0.1 * PS)
+    else:
+        with pytest.raises(ValueError, match="fb late"):
+            m.loop_figures(**args)
+
+
+def test_loop_figures_start_threshold_is_a_parameter():
+    args, _ = loop_run([150 * PS] + [40 * PS] * 33)
+    f = m.loop_figures(**args, min_start_error=100e-12)
+    assert f["initial_phase_error_s"] == pytest.approx(150 * PS, abs=0.1 * PS)
+
+
+def test_loop_figures_first_edge_without_fb_raises():
+    # fb's first edge is missing: the start can't be measured
+    args, _ = loop_run([300 * PS] * 3 + [40 * PS] * 31, fb_edit=lambda fb: fb[1:])
+    with pytest.raises(ValueError, match="start"):
+        m.loop_figures(**args)
+
+
+@pytest.mark.parametrize("k", [15, 25, 39])        # before the window, in it, its last edge
+def test_loop_figures_missing_fb_edge(k):
+    args, _ = loop_run(SETTLING, fb_edit=lambda fb: fb[:k] + fb[k + 1:])
+    f = m.loop_figures(**args)
+    if k < 20:
+        # a slip while settling: still locked in the window; settled after the slip
+        assert f["locked"] == 1
+        assert f["static_phase_error_s"] == pytest.approx(40 * PS, abs=0.1 * PS)
+        assert f["settle_s"] == pytest.approx((k + 1) * T_REF, abs=1 * PS)
+    else:
+        assert f["locked"] == 0
+        assert f["static_phase_error_s"] is None
+        assert any("slip" in n for n in f["notes"])
+        if k == 39:
+            assert f["settle_s"] is None
+        else:
+            assert f["settle_s"] == pytest.approx((k + 1) * T_REF, abs=1 * PS)
+
+
+def test_loop_figures_extra_fb_edge_in_the_window_is_not_locked():
+    # a glitch: an extra fb edge half a period after edge 30 (every error stays 40 ps)
+    args, _ = loop_run(SETTLING, fb_edit=lambda fb: fb + [fb[30] + 0.5 * T_REF])
+    f = m.loop_figures(**args)
+    assert f["locked"] == 0 and f["static_phase_error_s"] is None
+    assert any("slip" in n for n in f["notes"])
+    assert f["settle_s"] == pytest.approx(31 * T_REF, abs=1 * PS)
+
+
+def test_loop_figures_error_over_limit_in_window():
+    errors = SETTLING[:-1] + [-100 * PS]          # the window's last edge: -100 ps
+    f = m.loop_figures(**loop_run(errors)[0])
+    assert f["locked"] == 0
+    assert f["static_phase_error_s"] == pytest.approx(abs(sum(SETTLING[20:39]) - 100 * PS)
+                                                      / 20, abs=0.1 * PS)
+    errors = SETTLING[:20] + [-85 * PS] + SETTLING[21:]    # the window's first edge
+    assert m.loop_figures(**loop_run(errors)[0])["locked"] == 0
+    errors = SETTLING[:19] + [500 * PS] + SETTLING[20:]    # the edge just before it
+    assert m.loop_figures(**loop_run(errors)[0])["locked"] == 1
+
+
+@pytest.mark.parametrize("locked_from, want", [
+    (T_FIRST + 19.4 * T_REF, 1),      # rises before the window (it starts at 19.5 periods)
+    (T_FIRST + 19.6 * T_REF, 0),      # rises just inside it
+    (T_FIRST + 39.4 * T_REF, 0),      # rises at the window's end
+])
+def test_loop_figures_lock_detector_must_hold_the_window(locked_from, want):
+    args, _ = loop_run(SETTLING, locked_from=locked_from)
+    assert m.loop_figures(**args)["locked"] == want
+
+
+def test_loop_figures_window_ends_half_a_period_after_a_held_edge():
+    # the record ends 0.3 period after the last ref edge: the window ends half a period
+    # after the edge before, so the last edge's 200 ps is outside it
+    args, (t0, t_end) = loop_run(SETTLING[:-1] + [200 * PS], tail=0.3)
+    f = m.loop_figures(**args)
+    assert f["window_s"][1] == pytest.approx(T_FIRST + 38.5 * T_REF, abs=1e-15)
+    assert f["locked"] == 1
+    # with 0.6 period after it, the last edge is in the window
+    args, _ = loop_run(SETTLING[:-1] + [200 * PS], tail=0.6)
+    assert m.loop_figures(**args)["locked"] == 0
+
+
+def test_loop_figures_window_length_follows_window_cycles():
+    errors = SETTLING[:12] + [120 * PS] + SETTLING[13:]    # 27 cycles before the end
+    assert m.loop_figures(**loop_run(errors, window=20)[0])["locked"] == 1
+    assert m.loop_figures(**loop_run(errors, window=30)[0])["locked"] == 0
+
+
+def test_loop_figures_vdd_sets_the_thresholds():
+    # at 1.26 V the same run reads the same, with power at 1.26 V
+    f = m.loop_figures(**loop_run(SETTLING, vdd=1.26)[0])
+    assert f["locked"] == 1
+    assert f["power_w"] == pytest.approx(5e-3 * 1.26, rel=1e-4)
+    assert f["static_phase_error_s"] == pytest.approx(40 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda a: a.update(fout=575e6), "whole multiple"),
+    (lambda a: a.update(fref=25e6), "period"),
+    (lambda a: a.update(fref=100e6), "period"),
+    (lambda a: a.update(window_cycles=40), "window"),
+    (lambda a: a.update(v_fb=np.zeros_like(a["t"])), "fb never"),
+    (lambda a: a.update(v_ref=np.zeros_like(a["t"])), "reference never"),
+    (lambda a: a.update(v_fb=a["v_fb"][:-1]), "samples"),
+    (lambda a: a.update(i_supply=None), "missing"),
+    (lambda a: a.update(v_clk0=np.where(np.arange(a["t"].size) == 9, np.nan, a["v_clk0"])),
+     "NaN"),
+    (lambda a: a.update(t=a["t"][::-1].copy()), "increase"),
+    (lambda a: a.update(i_supply=-a["i_supply"]), "sign"),
+    (lambda a: a.update(vdd=0.0), "positive"),
+    (lambda a: a.update(window_cycles=20.0), "integer"),
+])
+def test_loop_figures_garbled_raises(change, match):
+    args, _ = loop_run(SETTLING)
+    change(args)
+    with pytest.raises(ValueError, match=match):
+        m.loop_figures(**args)

@@ -19,6 +19,7 @@ import math
 import numpy as np
 
 __all__ = [
+    "CycleSlip",
     "crossings",
     "phase_errors",
     "static_phase_error",
@@ -27,7 +28,16 @@ __all__ = [
     "spur_dbc",
     "mean_power",
     "band_figures",
+    "loop_figures",
 ]
+
+
+class CycleSlip(ValueError):
+    """Reference and feedback edges do not pair one to one: a feedback edge is missing,
+    extra or claimed twice, or lies more than half a period from every reference edge
+    (a slipped cycle, a divider miscount, a stopped divider). Garbled input raises a
+    plain ValueError; this one means the waveforms are readable and the loop is not
+    locked in that stretch."""
 
 
 # ---------------------------------------------------------------- input checks
@@ -149,6 +159,34 @@ def crossings(t, v, level, edge="rise", hysteresis=0.0):
 
 # ---------------------------------------------------------------- phase
 
+def _nearest_feedback(t_ref, t_fb):
+    """For each reference edge, the nearest feedback edge: (errors, indices).
+
+    errors[k] = t_fb[j] - t_ref[k] for the nearest j (a tie goes to the later edge),
+    indices[k] = j. Inputs are checked, increasing, non-empty arrays.
+    """
+    j_hi = np.searchsorted(t_fb, t_ref, side="left")       # first fb >= ref
+    j_lo = j_hi - 1
+    has_hi = j_hi < t_fb.size
+    has_lo = j_lo >= 0
+    e_hi = np.where(has_hi, t_fb[np.minimum(j_hi, t_fb.size - 1)] - t_ref, np.inf)
+    e_lo = np.where(has_lo, t_fb[np.maximum(j_lo, 0)] - t_ref, -np.inf)
+    use_hi = np.abs(e_hi) <= np.abs(e_lo)
+    return np.where(use_hi, e_hi, e_lo), np.where(use_hi, j_hi, j_lo)
+
+
+def _check_period(t_ref, period, period_tol):
+    """Raise unless every interval of the reference edges t_ref is within period_tol
+    (relative) of period: a period off by a factor of 2 is refused."""
+    if t_ref.size > 1:
+        d = np.diff(t_ref)
+        bad = np.abs(d - period) > period_tol * period
+        if np.any(bad):
+            k = int(np.argmax(bad))
+            raise ValueError(f"reference interval {d[k]!r} s at edge {k} is not the "
+                             f"period {period!r} s (tolerance {period_tol:.0%})")
+
+
 def phase_errors(t_ref, t_fb, period, max_unmatched_end=1, period_tol=0.05):
     """Reference-to-feedback phase error (s) at each reference edge.
 
@@ -163,16 +201,18 @@ def phase_errors(t_ref, t_fb, period, max_unmatched_end=1, period_tol=0.05):
     at most max_unmatched_end edges long (default 1: the divider's first edge may
     come just after the record starts, the last feedback edge may fall past its
     end). Any other unmatched edge (a missing or slipped cycle in the middle)
-    raises ValueError.
+    raises CycleSlip.
 
     period (s) is the reference period; every interval of t_ref must be within
     period_tol (relative) of it, which catches a period off by a factor of 2.
     Consecutive matched reference edges must take consecutive feedback edges: a
     feedback edge claimed twice or an extra one between them (a slipped cycle, a
-    divider miscount) raises ValueError.
+    divider miscount) raises CycleSlip.
 
     Returns (ref_times, errors): the matched reference edge times and their
-    errors, both numpy arrays in seconds.
+    errors, both numpy arrays in seconds. The failures of pairing (unmatched,
+    skipped or doubly claimed edges) raise CycleSlip, a ValueError; garbled input
+    (empty, NaN, not increasing, a wrong period) raises a plain ValueError.
     """
     t_ref = _array("t_ref", t_ref)
     t_fb = _array("t_fb", t_fb)
@@ -181,47 +221,32 @@ def phase_errors(t_ref, t_fb, period, max_unmatched_end=1, period_tol=0.05):
     period = _scalar("period", period, positive=True)
     period_tol = _scalar("period_tol", period_tol, positive=True)
     max_unmatched_end = _integer("max_unmatched_end", max_unmatched_end, 0)
-    if t_ref.size > 1:
-        d = np.diff(t_ref)
-        bad = np.abs(d - period) > period_tol * period
-        if np.any(bad):
-            k = int(np.argmax(bad))
-            raise ValueError(f"reference interval {d[k]!r} s at edge {k} is not the "
-                             f"period {period!r} s (tolerance {period_tol:.0%})")
+    _check_period(t_ref, period, period_tol)
 
-    # nearest feedback edge: candidates just before and at/after each reference edge
-    j_hi = np.searchsorted(t_fb, t_ref, side="left")       # first fb >= ref
-    j_lo = j_hi - 1
-    has_hi = j_hi < t_fb.size
-    has_lo = j_lo >= 0
-    e_hi = np.where(has_hi, t_fb[np.minimum(j_hi, t_fb.size - 1)] - t_ref, np.inf)
-    e_lo = np.where(has_lo, t_fb[np.maximum(j_lo, 0)] - t_ref, -np.inf)
-    use_hi = np.abs(e_hi) <= np.abs(e_lo)
-    err = np.where(use_hi, e_hi, e_lo)
-    jj = np.where(use_hi, j_hi, j_lo)
+    err, jj = _nearest_feedback(t_ref, t_fb)
     matched = np.abs(err) <= period / 2
 
     if not np.any(matched):
-        raise ValueError("no reference edge has a feedback edge within half a period")
+        raise CycleSlip("no reference edge has a feedback edge within half a period")
     first = int(np.argmax(matched))
     last = int(matched.size - 1 - np.argmax(matched[::-1]))
     if first > max_unmatched_end or (matched.size - 1 - last) > max_unmatched_end:
-        raise ValueError(f"{first} leading and {matched.size - 1 - last} trailing "
-                         f"reference edges have no feedback edge in reach "
-                         f"(at most {max_unmatched_end} allowed at each end)")
+        raise CycleSlip(f"{first} leading and {matched.size - 1 - last} trailing "
+                        f"reference edges have no feedback edge in reach "
+                        f"(at most {max_unmatched_end} allowed at each end)")
     inner = matched[first:last + 1]
     if not np.all(inner):
         k = first + int(np.argmin(inner))
-        raise ValueError(f"reference edge {k} at {t_ref[k]!r} s has no feedback edge "
-                         f"within half a period (missing or slipped cycle)")
+        raise CycleSlip(f"reference edge {k} at {t_ref[k]!r} s has no feedback edge "
+                        f"within half a period (missing or slipped cycle)")
     sel = slice(first, last + 1)
     steps = np.diff(jj[sel])
     if np.any(steps != 1):
         k = first + int(np.argmax(steps != 1))
         what = "claimed by two reference edges" if steps[k - first] < 1 else \
             "skipped between two reference edges"
-        raise ValueError(f"after reference edge {k} at {t_ref[k]!r} s a feedback edge "
-                         f"is {what} (slipped cycle)")
+        raise CycleSlip(f"after reference edge {k} at {t_ref[k]!r} s a feedback edge "
+                        f"is {what} (slipped cycle)")
     return t_ref[sel].copy(), err[sel].copy()
 
 
@@ -465,4 +490,147 @@ def band_figures(bands, targets_mhz):
         "band_margin_pct": float(min(margin)),
         "margin_pct": margin,
         "best_pair": best_pair,
+    }
+
+
+# ---------------------------------------------------------------- the loop
+
+def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
+                 window_cycles=20, limit=80e-12, min_start_error=200e-12):
+    """Lock, settling and the loop's figures from one closed-loop run.
+
+    Inputs: one time record t (s) and on it the reference v_ref, the divided clock
+    v_fb, the lock detector's output v_locked, one output phase v_clk0 (V) and the
+    current i_supply (A) through the supply's voltage source, as ngspice gives it
+    (negative when the source delivers; see mean_power). vdd (V) is the corner's
+    supply, fref (Hz) the reference frequency, fout (Hz) the output frequency, a
+    whole multiple of fref.
+
+    Edges: rising crossings of vdd / 2 (crossings). Phase error at a reference edge:
+    the nearest fb edge minus that ref edge (s), fb late positive (phase_errors).
+    The run's first reference edge is where the loop starts: its error is the
+    initial phase error.
+
+    Window: the last window_cycles reference cycles, [t_end - window_cycles / fref,
+    t_end], where t_end is half a period after the last reference edge whose half
+    period after it the record still holds. It holds window_cycles reference edges.
+    In it:
+      locked               1 when the lock detector holds v_locked above vdd / 2 and
+                           every phase error is under limit (lock_figure); 0 when
+                           not, and 0 when the edges slip in the window (a feedback
+                           edge missing, extra or out of reach: CycleSlip)
+      static_phase_error_s |mean phase error| over the window's reference edges
+                           (static_phase_error); None on a slip in the window
+      ref_spur_dbc         the larger sideband of v_clk0 at fout +- fref, in dBc,
+                           over the window (spur_dbc: Hann window, whole periods)
+      power_w              mean power from the supply over the window (mean_power)
+    Over the run, from its first reference edge:
+      initial_phase_error_s  the phase error at the first reference edge
+      settle_s             time from the first reference edge to the first reference
+                           edge k from which every phase error stays under limit
+                           and each next edge takes the next fb edge (no slip), up
+                           to the window's last reference edge; None when the error
+                           at that last edge is not under limit (the run ends
+                           unsettled)
+    Also window_s: (t_start, t_end) of the window, and notes: a list of sentences
+    saying why locked is 0 by a slip or a figure is None.
+
+    Raises ValueError when the run can't be measured: garbled or missing arrays,
+    fout not a whole multiple of fref, reference edges not 1 / fref apart, a run
+    shorter than the window plus one reference edge before it, a first reference
+    edge with no fb edge within half a period, and a start with the wrong sign or
+    under min_start_error (s): the loop must start with fb late by at least that.
+    """
+    t, v_ref = _waveform(t, v_ref, "t", "v_ref")
+    pairs = {"v_fb": v_fb, "v_locked": v_locked, "v_clk0": v_clk0, "i_supply": i_supply}
+    w = {}
+    for name, x in pairs.items():
+        w[name] = _waveform(t, x, "t", name)[1]
+    vdd = _scalar("vdd", vdd, positive=True)
+    fref = _scalar("fref", fref, positive=True)
+    fout = _scalar("fout", fout, positive=True)
+    window_cycles = _integer("window_cycles", window_cycles, 2)
+    limit = _scalar("limit", limit, positive=True)
+    min_start_error = _scalar("min_start_error", min_start_error, positive=True)
+    ratio = fout / fref
+    if abs(ratio - round(ratio)) > 1e-9 * ratio or round(ratio) < 1:
+        raise ValueError(f"fout {fout!r} Hz is not a whole multiple of fref {fref!r} Hz")
+    period = 1.0 / fref
+    half = vdd / 2
+
+    t_ref = crossings(t, v_ref, half, "rise")
+    t_fb = crossings(t, w["v_fb"], half, "rise")
+    if t_ref.size == 0:
+        raise ValueError("the reference never rises through vdd / 2")
+    if t_fb.size == 0:
+        raise ValueError("fb never rises through vdd / 2")
+    _check_period(t_ref, period, 0.05)      # the tolerance of phase_errors
+
+    # the start: the first reference edge and its nearest fb edge
+    err_all, jj_all = _nearest_feedback(t_ref, t_fb)
+    e0 = float(err_all[0])
+    if abs(e0) > period / 2:
+        raise ValueError(f"the first reference edge at {t_ref[0]!r} s has no fb edge "
+                         f"within half a period: the start can't be measured")
+    if e0 < min_start_error:
+        raise ValueError(f"the loop started with a phase error of {e0 * 1e12:.1f} ps; it "
+                         f"must start with fb late by {min_start_error * 1e12:.0f} ps or "
+                         f"more (fb edge minus ref edge > 0)")
+
+    # the window: the last window_cycles reference cycles
+    last = t_ref.size - 1
+    while last >= 0 and t_ref[last] + 0.5 * period > t[-1]:
+        last -= 1
+    if last < 0:
+        raise ValueError("the record ends within half a period of every reference edge")
+    t_end = float(t_ref[last] + 0.5 * period)
+    t0 = t_end - window_cycles * period
+    in_win = (t_ref >= t0) & (t_ref <= t_end)
+    if not t0 > t_ref[0]:
+        raise ValueError(f"the run holds {last + 1} reference edges: a window of "
+                         f"{window_cycles} cycles needs at least {window_cycles + 1}, "
+                         f"the first before the window")
+    notes = []
+    try:
+        ref_w, err_w = phase_errors(t_ref[in_win], t_fb, period, max_unmatched_end=0)
+    except CycleSlip as exc:
+        notes.append(f"the edges slip in the window: {exc}")
+        locked, spe = 0, None
+    else:
+        locked = lock_figure(ref_w, err_w, t, w["v_locked"], t_end,
+                             n_cycles=window_cycles, limit=limit, period=period,
+                             vth=half)
+        spe = static_phase_error(err_w)
+
+    spur = spur_dbc(t, w["v_clk0"], fout, fref, t0, t_end)
+    power = mean_power(t, w["i_supply"], vdd, t0, t_end, convention="ngspice")
+
+    # settling: over the reference edges up to the window's end, the first edge from
+    # which every error is under limit and every next edge takes the next fb edge
+    n = last + 1
+    good = np.abs(err_all[:n]) < limit
+    linked = np.ones(n, dtype=bool)          # linked[k]: edge k pairs on from k - 1
+    linked[1:] = np.diff(jj_all[:n]) == 1
+    settled_from = None
+    for k in range(n - 1, -1, -1):
+        if not good[k]:
+            break
+        settled_from = k
+        if not linked[k]:
+            break
+    if settled_from is None:
+        settle = None
+        notes.append(f"not settled: the error at the window's last reference edge is "
+                     f"{err_all[n - 1] * 1e12:.1f} ps, not under {limit * 1e12:.0f} ps")
+    else:
+        settle = float(t_ref[settled_from] - t_ref[0])
+    return {
+        "locked": locked,
+        "static_phase_error_s": spe,
+        "ref_spur_dbc": spur,
+        "power_w": power,
+        "initial_phase_error_s": e0,
+        "settle_s": settle,
+        "window_s": (t0, t_end),
+        "notes": notes,
     }
