@@ -612,10 +612,11 @@ def clock(t, rises, vdd, period=T_REF, edge=100 * PS):
 
 
 def loop_run(errors, vdd=VDD_SS, locked_from=0.1e-6, tail=0.6, fb_edit=None,
-             spur_1=-40.0, spur_2=-30.0, i_before=-8e-3, i_window=-5e-3, window=20):
+             spur_1=-40.0, spur_2=-30.0, i_before=-8e-3, i_window=-5e-3, window=20,
+             t_first=T_FIRST):
     """A closed-loop record with known answers.
 
-    ref rises at T_FIRST + k T_REF (k = 0 .. len(errors) - 1); fb at each ref edge plus
+    ref rises at t_first + k T_REF (k = 0 .. len(errors) - 1); fb at each ref edge plus
     errors[k] (fb late > 0), then fb_edit(list of fb rises) may drop or add edges; the
     record ends tail periods after the last ref edge. locked goes high at locked_from.
     clk0 is a 600 MHz sine with sidebands of spur_1 dBc at +-50 MHz and spur_2 dBc at
@@ -624,7 +625,7 @@ def loop_run(errors, vdd=VDD_SS, locked_from=0.1e-6, tail=0.6, fb_edit=None,
     Returns (arguments for loop_figures, the window's start and end).
     """
     n = len(errors)
-    t_ref = T_FIRST + T_REF * np.arange(n)
+    t_ref = t_first + T_REF * np.arange(n)
     t_stop = t_ref[-1] + tail * T_REF
     t = uneven_time(t_stop, 10 * PS, seed=11)
     fb = list(t_ref + np.asarray(errors))
@@ -804,6 +805,16 @@ def test_loop_figures_vdd_sets_the_thresholds():
     assert f["locked"] == 1
     assert f["power_w"] == pytest.approx(5e-3 * 1.26, rel=1e-4)
     assert f["static_phase_error_s"] == pytest.approx(40 * PS, abs=0.1 * PS)
+
+
+def test_loop_figures_window_must_start_after_the_first_edge():
+    # 34 reference edges, the first at 15 ns: a 33-cycle window starts at 25 ns, after
+    # it; a 34-cycle window would start at 5 ns, inside the record but before the start
+    args, _ = loop_run(SETTLING[:34], t_first=15e-9, window=33)
+    assert m.loop_figures(**args)["window_s"][0] == pytest.approx(25e-9, abs=1e-15)
+    args, _ = loop_run(SETTLING[:34], t_first=15e-9, window=34)
+    with pytest.raises(ValueError, match="window of 34 cycles"):
+        m.loop_figures(**args)
 
 
 @pytest.mark.parametrize("change, match", [
