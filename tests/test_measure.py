@@ -838,3 +838,24 @@ def test_loop_figures_garbled_raises(change, match):
     change(args)
     with pytest.raises(ValueError, match=match):
         m.loop_figures(**args)
+
+
+# ---------------------------------------------------------------- edge_period
+
+def test_edge_period_known_answer():
+    assert m.edge_period(edge_train(30, 7e-9)) == pytest.approx(T_REF, rel=1e-12)
+    assert m.edge_period(edge_train(2, 7e-9, 2.5e-9)) == pytest.approx(2.5e-9, rel=1e-12)
+    # 1 % of jitter on each interval is within the tolerance
+    e = edge_train(10, 0.0) + np.array([0, 1, -1, 1, -1, 1, -1, 1, -1, 0]) * 0.1e-9
+    assert m.edge_period(e) == pytest.approx(T_REF, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [
+    np.delete(edge_train(30, 7e-9), 12),                      # a missing edge
+    np.sort(np.append(edge_train(30, 7e-9), 250e-9)),         # an extra one
+    [7e-9], [], None, [7e-9, np.nan, 47e-9],
+    edge_train(30, 7e-9)[::-1].copy(),
+])
+def test_edge_period_gap_or_garbled_raises(edges):
+    with pytest.raises(ValueError):
+        m.edge_period(edges)

@@ -276,3 +276,53 @@ def test_kit_is_here():
     # the runner's set-up needs the kit: say so plainly when it is not there
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: the runner's tests need the kit"
     assert "osdi" in spice.spiceinit_text()
+
+
+# ---------------------------------------------------------------- deck_param
+
+def write_run(folder, header_vdd="1.14", deck_extra=(), header_extra=()):
+    """A run folder as signoff leaves a command bench's: a header with the corner's
+    .param vdd, and a deck that includes it by absolute path and a netlist by a quoted
+    relative one."""
+    (folder / "sub").mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join([
+        "* ss corner", ".lib /nokit/models/cornerMOSlv.lib mos_ss", ".temp 105",
+        f".param vdd={header_vdd}", *header_extra]) + "\n")
+    (folder / "sub" / "cells.spice").write_text(".subckt r2 a b\nr1 a b 1k\n.ends\n"
+                                                 ".param rload = 2k\n")
+    deck = folder / "loop.sp"
+    deck.write_text("\n".join([
+        "* loop deck", f".include {folder / 'header.spice'}", '.include "sub/cells.spice"',
+        "vdd vdd 0 {vdd}", *deck_extra, ".end"]) + "\n")
+    return deck
+
+
+def test_deck_param_from_an_included_header(tmp_path):
+    deck = write_run(tmp_path)
+    assert spice.deck_param(deck, "vdd") == 1.14
+    assert spice.deck_param(deck, "VDD") == 1.14
+    # a parameter of the deck itself, with spaces around '='
+    deck2 = write_run(tmp_path / "b", deck_extra=[".param  fref = 50e6  ndiv=12"])
+    assert spice.deck_param(deck2, "fref") == 50e6
+    assert spice.deck_param(deck2, "ndiv") == 12.0
+
+
+@pytest.mark.parametrize("kw, match", [
+    (dict(header_extra=[".param vdd=1.26"]), "2 times"),          # defined twice
+    (dict(deck_extra=[".PARAM vdd = 1.2"]), "2 times"),
+    (dict(header_vdd="{1.2*0.95}"), "plain number"),               # an expression
+])
+def test_deck_param_ambiguous_or_garbled_raises(tmp_path, kw, match):
+    with pytest.raises(SpiceError, match=match):
+        spice.deck_param(write_run(tmp_path, **kw), "vdd")
+
+
+def test_deck_param_missing_raises(tmp_path):
+    deck = write_run(tmp_path)
+    with pytest.raises(SpiceError, match="0 times"):
+        spice.deck_param(deck, "vss")
+    (tmp_path / "header.spice").unlink()                 # the include is gone
+    with pytest.raises(SpiceError, match="missing"):
+        spice.deck_param(deck, "vdd")
+    with pytest.raises(SpiceError, match="missing"):
+        spice.deck_param(tmp_path / "none.sp", "vdd")

@@ -21,6 +21,7 @@ import numpy as np
 __all__ = [
     "CycleSlip",
     "crossings",
+    "edge_period",
     "phase_errors",
     "static_phase_error",
     "lock_figure",
@@ -158,6 +159,21 @@ def crossings(t, v, level, edge="rise", hysteresis=0.0):
 
 
 # ---------------------------------------------------------------- phase
+
+def edge_period(edges, period_tol=0.05):
+    """The period (s) of a train of edges: (last - first) / (number - 1).
+
+    At least two edges, strictly increasing, and every interval within period_tol
+    (relative) of that period: a missing or extra edge fails (ValueError), so the
+    result is never an average over a gap.
+    """
+    e = _array("edges", edges, min_len=2)
+    _increasing("edges", e)
+    period_tol = _scalar("period_tol", period_tol, positive=True)
+    period = float((e[-1] - e[0]) / (e.size - 1))
+    _check_period(e, period, period_tol)
+    return period
+
 
 def _nearest_feedback(t_ref, t_fb):
     """For each reference edge, the nearest feedback edge: (errors, indices).

@@ -174,3 +174,54 @@ def meas_values(log_text, names):
             raise SpiceError(f"measurement {n} appears {len(found)} times in the ngspice log")
         vals[n] = float(found[0])
     return vals
+
+
+_PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
+_INCLUDE_LINE = re.compile(r"^\s*\.inc(?:lude)?\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE)
+
+
+def deck_param(deck_path, name):
+    """The value of '.param NAME=VALUE' in a deck or in a file it includes, as a float.
+
+    The deck and the files of its '.include' lines (nested, relative to the including
+    file's folder; quoted or not) are read; '.lib' sections (the kit's models) are not.
+    Exactly one definition of name must be found (case-insensitive), and its value
+    must be a plain number: a missing file, no definition, two definitions, or a value
+    that is an expression fails.
+    """
+    found = []
+    seen = set()
+
+    def scan(path):
+        path = Path(path).resolve()
+        if path in seen:
+            return
+        seen.add(path)
+        if not path.exists():
+            raise SpiceError(f"{path} (looking for .param {name}) is missing")
+        for ln in path.read_text(errors="replace").splitlines():
+            m = _INCLUDE_LINE.match(ln)
+            if m:
+                inc = m.group(1).strip("\"'")
+                scan(inc if Path(inc).is_absolute() else path.parent / inc)
+                continue
+            m = _PARAM_LINE.match(ln)
+            if not m:
+                continue
+            body = re.sub(r"\s*=\s*", "=", m.group(1))
+            for item in body.split():
+                key, eq, value = item.partition("=")
+                if eq and key.lower() == name.lower():
+                    found.append((path, value))
+
+    scan(deck_path)
+    if len(found) != 1:
+        where = ", ".join(f"{p.name}={v}" for p, v in found)
+        raise SpiceError(f".param {name} is defined {len(found)} times in {deck_path} and "
+                         f"its includes (one needed){': ' + where if found else ''}")
+    value = found[0][1].strip("{}'\"")
+    try:
+        return float(value)
+    except ValueError as exc:
+        raise SpiceError(f".param {name}={found[0][1]} in {found[0][0]} is not a plain "
+                         f"number") from exc
