@@ -4,7 +4,13 @@ Every function here checks its input and raises ValueError on anything it can't
 measure honestly: a missing or empty array, NaN or infinity, arrays of unequal
 length, time that does not strictly increase, a window outside the record, or a
 window that does not hold a whole number of periods. None of them returns a zero
-or an empty figure in place of a failure.
+or an empty figure in place of a failure. Edges that do not pair one to one (a
+slipped cycle) raise CycleSlip, a ValueError of its own, so that loop_figures can
+tell a loop out of lock from a record it can't read; loop_figures gives None for
+the two figures that a slip or an unsettled run leaves undefined, and says why.
+
+The loop's lock and settling are defined once, in loop_figures: the transistor
+loop's bench reads its figures from it.
 
 Units are SI unless a name says otherwise: seconds, volts, amperes, watts, hertz;
 band edges and targets in MHz (band_figures), spurs in dBc.

@@ -23,3 +23,8 @@ Written for tests/test_rtl.py:
 - `edges_repeated_time.txt`: `edges_fb_150ps_late.txt` with its 3rd and 10th time points each
   written three times, as ngspice wrote some points of the loop decks; reading must merge
   them and still give +150 ps.
+
+Not kept here: tests/test_spice.py writes its tiny decks (a pulse, 1 kOhm and 1 pF; no kit
+models) and reads what ngspice writes from them in pytest's temporary folder, and the tests
+of urtide.measure.loop_figures and of the spur's window build their waveforms as arrays
+in the test, each with its known answer in a comment.
