@@ -19,7 +19,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subck
 RTL        := $(wildcard rtl/*.sv)
 BLOCK_BENCHES := ring_bands cp_match pfd_reset divider_range bias_op phase_buf_drive
 
-.PHONY: help netlist rtl blocks loop ring test pytest signoff pending plots clean
+.PHONY: help netlist rtl logic blocks loop ring test pytest signoff pending plots clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -31,11 +31,16 @@ $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	$(XSCHEM) -o $(BUILD)/cells --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-rtl: $(BUILD)/rtl/pll_ctrl_cosim.vvp ## compile the control logic for d_cosim (Icarus)
+rtl: $(BUILD)/rtl/pll_ctrl_cosim.vvp ## lint the control logic (Verilator -Wall), check it for latches (Yosys), compile it for d_cosim (Icarus)
 
 $(BUILD)/rtl/pll_ctrl_cosim.vvp: $(RTL)
 	@mkdir -p $(BUILD)/rtl
+	verilator --lint-only -Wall rtl/pll_ctrl.sv
+	yosys -q -l $(BUILD)/rtl/yosys.log -p 'read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; select -assert-none t:$$dlatch* t:$$_DLATCH*'
 	iverilog -g2012 -o $@ $(RTL)
+
+logic: ## the logic bench: pll_ctrl around the loop model at every corner, and its Icarus reset test (signoff sim)
+	signoff sim signoff/urtide.toml logic
 
 blocks: netlist ## run the ring, pump, PFD, divider, bias and buffer benches at CORNER
 	@for b in $(BLOCK_BENCHES); do \

@@ -4,13 +4,20 @@ Urtide cosim_smoke: pll_ctrl co-simulated in ngspice through d_cosim (Icarus)
 *   codes_valid_ns (first time en_ring is high: when the logic's values reach the
 *   analog side), codes_steady (1 = no code moves after that), locked_at_us (when
 *   locked rises; the deck stops with an error if it never rises or falls again)
+* For the logic built with -DSTART_TRACKING, the start that the transistor loop uses:
+* pll_ctrl starts in TRACK (hold 0, en_cp, en_ring, en_div 1, the preset codes) and its
+* lock detector raises locked at the 27th reference rising edge after its reset is
+* released, with fb at the reference's frequency. Without -DSTART_TRACKING the logic
+* runs its start-up from BIAS (ring off), which this deck does not follow.
 * Run from the folder that holds pll_ctrl_cosim.vvp (ngspice opens it relative to its
 * working folder, not the deck's), built from rtl/ with the presets to check, e.g.
 * from the project root:
 *   mkdir -p build/rtl
-*   iverilog -g2012 -DBAND=13 -DNDIV=12 -o build/rtl/pll_ctrl_cosim.vvp \
+*   iverilog -g2012 -DBAND=13 -DNDIV=12 -DSTART_TRACKING -o build/rtl/pll_ctrl_cosim.vvp \
 *     rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
 *   cd build/rtl && ngspice -b ../../benches/cosim_smoke.sp
+* With -DOP_PRESET, write `~` before the d_cosim output nodes whose bit is 1 in the line
+* that `vvp pll_ctrl_cosim.vvp +print_preset` prints (tests/test_rtl.py does).
 * Not a sign-off bench (not in signoff/urtide.toml): it sets vdd itself.
 * No transistors: a 50 MHz ref and an fb at the same frequency, 3 ns later, each
 * through a 50 ohm source into the adc_bridge's input node (100 fF), 100 ps edges.
@@ -99,7 +106,7 @@ let s_code = s_w[last]
 let en_code = en_w[last]
 let hold_code = hold_w[last]
 let search_fail_code = sf_w[last]
-* first sample with en_ring high (the enables are on out of reset at any preset):
+* first sample with en_ring high (START_TRACKING: the enables are on out of reset):
 * the moment the logic's values reach the analog side
 let t_valid = vecmin(time + (1 - (v(en_ring) gt vth)))
 * from 50 ps after that on, no code may differ from its final value

@@ -1,69 +1,188 @@
-// pll_ctrl: Urtide's control logic, first cut.
+// pll_ctrl: Urtide's control logic. Start-up sequencer, frequency detector, binary
+// band search, lock and loss-of-lock detection, standby and wake, register block.
+// Synthesisable SystemVerilog; one clock domain for the logic (clk_ref, the 50 MHz
+// reference) and a small counter domain on fb (the divider's output).
 //
-// What it does
-//   - Register block, written and read in the clk_ref domain:
-//       addr 0  control   bit 0 en_cp, bit 1 en_ring, bit 2 en_div (read/write);
-//                         bit 3 reserved for the band search's start (written
-//                         value ignored, reads 0); bits 7:4 read 0.
-//       addr 1  band      bits 4:0 band code (read/write); bits 7:5 ignored, read 0.
-//       addr 2  ndiv      N, 8 bits. A write outside 8..12 is CLAMPED: 0..7 gives 8,
-//                         13..255 gives 12. Reads return N. icp = N, s = N - 8.
-//       addr 3  status    read only, writes ignored: bit 0 locked, bit 1 search_fail,
-//                         bit 2 reads 0, bits 7:3 band.
-//     Reset values come from parameters (BAND_RESET, NDIV_RESET, EN_RESET), so the
-//     codes are right as soon as reset is asserted. NDIV_RESET is clamped like a write.
-//   - Lock detector (frequency comparison), driving `locked`:
-//       fb clocks a 6-bit binary counter whose registered Gray code is sampled
-//       through two flops in the clk_ref domain (one bit changes per fb edge, so a
-//       sample is the count or the count one edge earlier). Every 16 clk_ref cycles
-//       (one window) the sampled count is differenced with the previous window's.
-//       A window passes when its count c is 16 +-1 (15..17) AND, with the window
-//       before, c_prev + c is 32 +-1 (31..33). The pair test is what rejects fb at
-//       15/16 or 17/16 of clk_ref: each of those windows counts 15 or 17, but two
-//       of them count 30 or 34. (Sampling makes each window's count uncertain by
-//       +-1; the uncertainty of the middle sample cancels in the pair.)
-//       locked rises at the end of the second passing window in a row and falls at
-//       the end of the first window that fails. The first window after reset only
-//       takes the baseline count. Timing from rst_n rising, fb at clk_ref's
-//       frequency: locked rises at the 50th clk_ref rising edge (2 edges of reset
-//       synchroniser, then 3 windows: baseline, first pass, second pass).
-//       Accepted: a steady frequency error up to about +-3 % (one edge in 32);
-//       rejected: +-6.25 % (one edge in 16) and beyond; in between it may go either
-//       way. When fb's frequency passes through the accepted band (e.g. a jump from
-//       15/16 straight to 17/16 puts 16 edges in one window), locked may pulse for
-//       one window. A 6-bit count aliases only for fb at 79..81 edges a window
-//       (about 5x clk_ref), far above what the divider makes.
-//   - Resets: rst_n is asynchronous, active low, and resets every flop directly
-//     (so a reset is seen on the level of rst_n, from time 0 in a two-state
-//     simulator too). Its release is brought into each domain by a two-flop
-//     synchroniser (clk_ref, and fb for the fb counter) whose output enables every
-//     state change of that domain: at the asynchronous release each flop's D equals
-//     its reset value, so a release close to a clock edge changes nothing.
+// ---------------------------------------------------------------- sequencer states
+// Outputs {hold, en_cp, en_ring, en_div} in each state; every output is a flop,
+// loaded from the next state, so no output glitches on a state change.
+//   BIAS     1 0 0 0  after reset: the bias settles, the filter is held at vhold
+//                     (counted wait, BIAS_CYCLES = 64 reference cycles, 1.28 us: the
+//                     bias reaches 90 % of its currents before its 1 us supply ramp
+//                     ends and wakes within 0.15 us at every corner, bench bias_op)
+//   RING     1 0 1 1  ring and divider on, filter held (RING_CYCLES = 128, 2.56 us:
+//                     vctrl reaches vhold through R1 C1 and vhold's 7.9 kOhm source,
+//                     a time constant of about 0.6 us, to within 2 % of its start
+//                     offset; the band step it must resolve is 2 % or more)
+//   STEP     1 0 1 1  one search step (below); five of them, then VERIFY if the code is 0
+//   VERIFY   1 0 1 1  one more count, at code 0 only (is band 0 fast enough?)
+//   DIV_OFF  1 0 1 0  one reference cycle: the divider is stopped and cleared
+//   DIV_ON   0 0 1 1  one reference cycle: the divider is released at a reference
+//                     rising edge, so its first fb edge comes one reference period
+//                     later, close to a reference edge; the hold is released with the
+//                     pump still off (vctrl floats at vhold, or at its kept value)
+//   TRACK    0 1 1 1  the loop runs; the lock detector drives `locked`
+//   WAKE     0 0 1 0  after standby: the ring restarts (WAKE_CYCLES = 2), then DIV_ON
+//   STANDBY  0 0 0 0  ring, pump and divider off; bias on; the band code is kept and
+//                     vctrl stays on the filter capacitors (hold off, pump off)
+//   FAIL     1 0 0 0  the search failed: see search_fail below
+// Every state that waits is counted in reference cycles, so nothing waits for an fb
+// edge: without fb the search counts 0, ends at code 0, VERIFY counts 0 and the
+// sequencer goes to FAIL; in TRACK without fb no cycle counts one edge, and the lock
+// time-out fires. Without a reference the logic does not clock: the fb-domain
+// watchdog below then forces the safe outputs.
 //
-// Not built yet (the ports are here so that they slot in): the start-up sequencer,
-// the frequency detector and binary band search (hold = 0 and search_fail = 0 in
-// this cut), standby entry and wake.
+// ------------------------------------------------------------ frequency detector
+// fb clocks a 5-bit binary counter and its registered Gray code. clk_ref's FALLING
+// edge samples the Gray code (first synchroniser flop), its rising edge re-times it
+// (second flop, half a reference period to settle), and each rising edge takes the
+// difference with the sample one reference period before: delta = the fb edges in
+// the last reference period, sampled half a period away from the reference edges.
+// At lock fb's edges sit at the reference's rising edges, so that sample is exact:
+// delta = 1 in every cycle. In the search fb's phase is arbitrary and each sample is
+// the count or the count one edge earlier; the sum of the deltas over a window of W
+// cycles telescopes to the fb edges in W reference periods, within one.
+// Window W = WINDOW_CYCLES = 64. A step decides "too fast" when the sum exceeds W.
+// That is certain when fb is faster than the reference, and a "too slow" decision is
+// certain when fb is slower than (W + 1)/W of it: the only wrong decisions fall within
+// 1/W = 1.6 % above the target, under the smallest band step near 600 MHz (about 2 to
+// 4 %), so the search ends at most one band from the code that an exact count would
+// give. W = 32 (3.1 %) would not be under that step; W = 128 would double the time.
+// Search time: 5 steps of SETTLE_CYCLES (4) + W cycles = 340 reference cycles, 6.8 us
+// (plus 68 cycles of VERIFY when the code is 0). Fahim, Clock Generators for SOC
+// Processors, section 3.5.1, gives b reference periods for a b-bit binary search
+// whose detector counts the oscillator itself for one reference period; this one
+// counts the divided clock, N = 8..12 times slower, and needs 1/W = 1.6 % where one
+// reference period of the oscillator would resolve only 1/N, 8 to 12 %: hence a
+// window of 64 periods a step.
+// The 5-bit count aliases at 32 fb edges a reference period (1.6 GHz), far above fb's
+// top of about 180 MHz (the top band divided by 8); the window sum saturates at 255.
 //
-// Clocks: clk_ref (50 MHz reference) and fb (the divider's output) are asynchronous
-// to each other; the only path between them is the Gray count through the two-flop
-// synchroniser (and the fb domain's reset, which is rst_n itself).
+// ------------------------------------------------------------------ band search
+// Binary search, most significant bit first (Fahim, section 3.5.1): the code starts
+// at 0, each step sets its bit, waits SETTLE_CYCLES = 4 with the filter held, counts a
+// window, and keeps the bit if the ring is too fast (code 0 is the fastest band; a
+// higher code adds capacitance). After the five steps the code is the highest code
+// whose band, at vhold, runs faster than the target (within the detector's 1.6 %).
+//   search_fail: a reference that no band reaches at vhold. Final code 31 (band 31 was
+//   still too fast: the reference is slower than the slowest band), or final code 0
+//   and VERIFY counting fewer than W edges at code 0 (the reference is faster than
+//   the fastest band). The sequencer then goes to FAIL, the safe state: filter held at
+//   vhold, pump off, ring and divider off (no clock of a wrong frequency reaches the
+//   lanes, and the divider is never driven past its range), bias on, band = the end
+//   code that failed (0 or 31), locked 0, search_fail 1 until a new start.
 //
-// Checked by: tests/cases/pll_ctrl_tb.sv (run by tests/test_rtl.py), and in
-// co-simulation by benches/cosim_smoke.sp through rtl/pll_ctrl_cosim.sv.
+// ---------------------------------------------------------- lock and loss of lock
+// In TRACK the detector's window is one reference period and its tolerance 0: a
+// window passes when delta = 1. `locked` rises after LOCK_CYCLES = 24 windows in a row
+// pass, counted from the second rising edge in TRACK (the first only takes a
+// baseline). From reset with START_TRACKING, or from entering TRACK, with fb locked:
+// locked rises at the 27th clk_ref rising edge (START_TRACKING: 2 edges of reset
+// synchroniser, 1 baseline edge, 24 windows); from DIV_ON, at the 25th edge after
+// DIV_ON's (its first fb edge comes one period after the release). Both are within
+// 30 reference cycles of the detector's start.
+// `locked` falls at the first window that fails: a missing or extra fb edge (a cycle
+// slip) drops it at the first or second clk_ref rising edge after the slipped fb edge
+// would have come; a frequency error drops it when the phase error reaches half a
+// reference period, after 1/(2 e) periods from zero phase error: at 1 % within 50
+// reference cycles (51 edges with the sampling), 1 us at 50 MHz.
+// After a loss of lock (while the loop stays in TRACK) locked needs RELOCK_CYCLES = 128
+// passing windows to rise again: longer than the 100 periods between the slips of a
+// steady 1 % error, so such an error never shows locked after its first slip. (A
+// steady error under about 2 % can show locked before its first slip, 1/(2 e) periods
+// from zero phase error, right after TRACK is entered; its first slip then drops it.)
+// A loss of lock sets the sticky status bit lol. The control bit lol_restart chooses
+// what follows: 1 (reset value) restarts the search (RING, then the five steps); 0
+// keeps the band and the loop running, and locked rises again by the rule above.
+// Lock time-out: TRACK without locked for ACQ_TIMEOUT = 512 cycles (10.2 us) counts as
+// a loss of lock (lol set, then the same policy).
+//
+// ------------------------------------------------------------ standby and wake
+// Standby (control bit standby = 1) is taken from every state but BIAS (which ends
+// first) at the next rising edge: ring, pump and divider off at once, hold off, so
+// vctrl stays on the filter capacitors where the loop left it (the pump is off and
+// the hold switch open: nothing drives it but leakage). A search under way ends
+// there: the code is marked not valid (status code_valid = 0). Wake (standby = 0):
+// with a valid code (a finished search, or a band written by software), WAKE starts
+// the ring with the pump off for 2 cycles, DIV_ON releases the divider at a reference
+// edge, so that fb's first edge lands about one reference period later, near a
+// reference edge, and TRACK switches the pump on: the loop starts with vctrl at its
+// old value and a small phase error, and needs no search. Without a valid code, wake
+// runs the whole search from RING. (Chosen over pulling vctrl to vhold, which would
+// start the relock up to a band step off in frequency.)
+//
+// -------------------------------------------------------------------- registers
+// Written at clk_ref's rising edge while reg_we = 1; reg_rdata is combinational from
+// reg_addr. reg_addr is 4 bits wide (the ports of the block table give 2).
+//   0 control  b0 start (write 1: restart from RING, a new search or the manual band;
+//                 ignored in BIAS and in standby; reads 0), b1 standby (r/w, reset 0),
+//                 b2 manual (r/w, reset 0: 1 = no search, use the band register),
+//                 b3 lol_restart (r/w, reset LOL_RESTART_RESET = 1); b7:4 read 0.
+//   1 band     b4:0 the band code. A write sets it (and code_valid) at once, except
+//                 during a search (STEP, VERIFY), when it is refused and wr_refused set.
+//   2 ndiv     N, 8..12: s = N - 8, icp = the table's code for N. A write outside 8..12
+//                 is refused (N unchanged) and sets wr_refused.
+//   3 status   b0 locked, b1 search_fail, b2 busy (BIAS to DIV_ON, WAKE: a start-up,
+//                 a search or a wake under way), b3 lol (sticky loss of lock), b4
+//                 wr_refused (sticky), b5 ref_lost (sticky: the watchdog saw the
+//                 reference stop), b6 standby (in STANDBY now), b7 code_valid.
+//                 Writing 1 to b3, b4, b5 clears them; other bits are read only.
+//   4..8       pump code table: b3:0 the icp code for N = 8..12 (r/w).
+//   9..15      read 0, writes ignored.
+// Reset values: BAND_RESET, NDIV_RESET (clamped to 8..12), LOL_RESTART_RESET, and the
+// table's ICP_N8..ICP_N12, in the marked block of parameters below.
+//
+// ------------------------------------------------------------ clocks and resets
+// clk_ref and fb are asynchronous. They cross only here:
+//   fb -> clk_ref: the 5-bit Gray count (one bit changes per fb edge), first flop on
+//     clk_ref's falling edge, second on its rising edge (two-flop synchroniser).
+//   fb -> clk_ref: the watchdog's ref_lost flag, two clk_ref flops; clk_ref -> fb:
+//     its acknowledge, two fb flops (four-phase handshake).
+//   clk_ref -> fb: a toggle that changes every 2 reference cycles, two fb flops, for
+//     the watchdog: 32 fb edges without a change of it mean that the reference has
+//     stopped (fb at its top, 180 MHz, sees a change every 8 edges or fewer; the
+//     reference would have to be 14 times slower than fb to trip it while running).
+//     While the flag is up, hold is forced to 1, en_cp and locked to 0 (one gate on
+//     flop outputs of the two domains, so no glitch): the filter goes to vhold, the
+//     ring runs on in its band. When the reference returns, the clk_ref domain takes
+//     the flag as a loss of lock (search states restart from RING; TRACK follows
+//     lol_restart), sets ref_lost, and acknowledges.
+// rst_n is asynchronous and active low; it resets every flop at once. Its release is
+// brought into the clk_ref domain by two flops whose output enables every state
+// change there. The fb domain has no such synchroniser: its counters leave reset at
+// 0, and the first count changes only bit 0 of each (binary 1, Gray 1), so a release
+// close to an fb edge can only make that edge count or not.
+//
+// Checked by: the logic bench (benches/logic.py runs benches/logic/logic_tb.sv, closed
+// around the loop model, in a Verilator binary, and the Icarus reset test
+// benches/logic/reset_tb.sv); in co-simulation by benches/cosim_smoke.sp through
+// rtl/pll_ctrl_cosim.sv.
 
 `timescale 1ps / 1ps
 `default_nettype none
 
 module pll_ctrl #(
-    parameter logic [4:0] BAND_RESET = 5'd16,  // band code out of reset
-    parameter int         NDIV_RESET = 12,     // N out of reset (clamped to 8..12)
-    parameter logic [2:0] EN_RESET   = 3'b111  // {en_div, en_ring, en_cp} out of reset
+    // ===================== PUMP CODE TABLE: RESET VALUES ======================
+    // The pump's icp code (legs 8:4:2:1) for each N. Placeholder values: icp = N,
+    // until the codes from the measured oscillator gain are put in here.
+    parameter logic [3:0] ICP_N8  = 4'd8,
+    parameter logic [3:0] ICP_N9  = 4'd9,
+    parameter logic [3:0] ICP_N10 = 4'd10,
+    parameter logic [3:0] ICP_N11 = 4'd11,
+    parameter logic [3:0] ICP_N12 = 4'd12,
+    // ==========================================================================
+    parameter logic [4:0] BAND_RESET        = 5'd16,  // band code out of reset
+    parameter int         NDIV_RESET        = 12,     // N out of reset (clamped to 8..12)
+    parameter bit         LOL_RESTART_RESET = 1'b1,   // control bit lol_restart out of reset
+    // 1: start in TRACK with the reset codes (the state after a search), code valid;
+    // for a loop started near lock (co-simulation). 0: the whole start-up.
+    parameter bit         START_TRACKING    = 1'b0
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       fb,
     input  logic       reg_we,
-    input  logic [1:0] reg_addr,
+    input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata,
     output logic [4:0] band,
@@ -77,26 +196,74 @@ module pll_ctrl #(
     output logic       search_fail
 );
 
-  // ---------------------------------------------------------------- constants
-  localparam int CW = 6;  // fb counter width
+  // ------------------------------------------------------------------ timing
+  localparam int BIAS_CYCLES   = 64;
+  localparam int RING_CYCLES   = 128;
+  localparam int SETTLE_CYCLES = 4;
+  localparam int WINDOW_CYCLES = 64;
+  localparam int WAKE_CYCLES   = 2;
+  localparam int LOCK_CYCLES   = 24;
+  localparam int RELOCK_CYCLES = 128;
+  localparam int ACQ_TIMEOUT   = 512;
+  localparam int WD_EDGES      = 32;  // fb edges without a reference toggle change
+
+  localparam int STEP_CYCLES = SETTLE_CYCLES + WINDOW_CYCLES;
+  localparam int TW = 10;  // timer: up to ACQ_TIMEOUT - 1
+  localparam int CW = 5;   // fb counter
+
+  localparam logic [TW-1:0] T_BIAS_END = TW'(BIAS_CYCLES - 1);
+  localparam logic [TW-1:0] T_RING_END = TW'(RING_CYCLES - 1);
+  localparam logic [TW-1:0] T_SETTLE   = TW'(SETTLE_CYCLES);
+  localparam logic [TW-1:0] T_STEP_END = TW'(STEP_CYCLES - 1);
+  localparam logic [TW-1:0] T_WAKE_END = TW'(WAKE_CYCLES - 1);
+  localparam logic [TW-1:0] T_ACQ_END  = TW'(ACQ_TIMEOUT - 1);
+  localparam logic [7:0]    WIN        = 8'(WINDOW_CYCLES);
+  localparam logic [7:0]    NEED_LOCK  = 8'(LOCK_CYCLES);
+  localparam logic [7:0]    NEED_RELOCK = 8'(RELOCK_CYCLES);
+  localparam logic [5:0]    WD_MAX     = 6'(WD_EDGES);
+
+  // ---------------------------------------------------------------- registers
+  localparam logic [3:0] A_CTRL = 4'd0, A_BAND = 4'd1, A_NDIV = 4'd2, A_STATUS = 4'd3;
+  localparam logic [3:0] A_ICP8 = 4'd4, A_ICP9 = 4'd5, A_ICP10 = 4'd6, A_ICP11 = 4'd7;
+  localparam logic [3:0] A_ICP12 = 4'd8;
 
   localparam int NDIV_CLAMPED = (NDIV_RESET < 8) ? 8 : (NDIV_RESET > 12) ? 12 : NDIV_RESET;
-  localparam logic [7:0] NDIV_RESET_CODE = NDIV_CLAMPED[7:0];
-  // For N in 8..12 (binary 1000..1100), N - 8 is N's three low bits.
-  localparam logic [2:0] S_RESET = NDIV_RESET_CODE[2:0];
+  localparam logic [2:0] S_RESET = 3'(NDIV_CLAMPED - 8);
 
-  // window limits: one window 16 +-1 fb edges, two windows 32 +-1
-  localparam logic [CW-1:0] WIN_MIN = 15;
-  localparam logic [CW-1:0] WIN_MAX = 17;
-  localparam logic [CW:0]   PAIR_MIN = 31;
-  localparam logic [CW:0]   PAIR_MAX = 33;
+  // ------------------------------------------------------------------- states
+  typedef enum logic [3:0] {
+    ST_BIAS    = 4'd0,
+    ST_RING    = 4'd1,
+    ST_STEP    = 4'd2,
+    ST_VERIFY  = 4'd3,
+    ST_DIV_OFF = 4'd4,
+    ST_DIV_ON  = 4'd5,
+    ST_TRACK   = 4'd6,
+    ST_WAKE    = 4'd7,
+    ST_STANDBY = 4'd8,
+    ST_FAIL    = 4'd9
+  } state_t;
 
-  // s code (N - 8) for a written N, clamped to 8..12
-  function automatic logic [2:0] s_of_n(input logic [7:0] n);
-    if (n < 8'd8) s_of_n = 3'd0;
-    else if (n > 8'd12) s_of_n = 3'd4;
-    else s_of_n = n[2:0];
+  localparam state_t RESET_STATE = START_TRACKING ? ST_TRACK : ST_BIAS;
+
+  // {hold, en_cp, en_ring, en_div} of a state
+  function automatic logic [3:0] outs_of(input state_t st);
+    case (st)
+      ST_BIAS:    outs_of = 4'b1000;
+      ST_RING:    outs_of = 4'b1011;
+      ST_STEP:    outs_of = 4'b1011;
+      ST_VERIFY:  outs_of = 4'b1011;
+      ST_DIV_OFF: outs_of = 4'b1010;
+      ST_DIV_ON:  outs_of = 4'b0011;
+      ST_TRACK:   outs_of = 4'b0111;
+      ST_WAKE:    outs_of = 4'b0010;
+      ST_STANDBY: outs_of = 4'b0000;
+      ST_FAIL:    outs_of = 4'b1000;
+      default:    outs_of = 4'b1000;
+    endcase
   endfunction
+
+  localparam logic [3:0] RESET_OUTS = outs_of(RESET_STATE);
 
   function automatic logic [CW-1:0] bin2gray(input logic [CW-1:0] b);
     bin2gray = b ^ (b >> 1);
@@ -109,124 +276,473 @@ module pll_ctrl #(
     gray2bin = b;
   endfunction
 
-  // ------------------------------------------------ reset synchroniser, clk_ref
-  logic [1:0] rst_ref_sync;
-  logic       run_ref;  // reset released in the clk_ref domain
-
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) rst_ref_sync <= 2'b00;
-    else rst_ref_sync <= {rst_ref_sync[0], 1'b1};
-
-  assign run_ref = rst_ref_sync[1];
-
-  // ------------------------------------------------------------ register block
-  logic [2:0] en_q;    // {en_div, en_ring, en_cp}
-  logic [4:0] band_q;
-  logic [2:0] s_q;     // N - 8
-
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) begin
-      en_q   <= EN_RESET;
-      band_q <= BAND_RESET;
-      s_q    <= S_RESET;
-    end else if (run_ref && reg_we) begin
-      case (reg_addr)
-        2'd0:    en_q <= reg_wdata[2:0];
-        2'd1:    band_q <= reg_wdata[4:0];
-        2'd2:    s_q <= s_of_n(reg_wdata);
-        default: ;  // addr 3: status, read only
-      endcase
-    end
-
-  always_comb
-    case (reg_addr)
-      2'd0:    reg_rdata = {5'b00000, en_q};
-      2'd1:    reg_rdata = {3'b000, band_q};
-      2'd2:    reg_rdata = 8'd8 + {5'b00000, s_q};
-      default: reg_rdata = {band_q, 1'b0, search_fail, locked};
-    endcase
-
-  assign band        = band_q;
-  assign s           = s_q;
-  assign icp         = 4'd8 + {1'b0, s_q};
-  assign en_cp       = en_q[0];
-  assign en_ring     = en_q[1];
-  assign en_div      = en_q[2];
-  assign hold        = 1'b0;  // band search not built yet
-  assign search_fail = 1'b0;  // band search not built yet
-
-  // ------------------------------------------------- fb domain: Gray counter
-  logic [1:0]    rst_fb_sync;
-  logic          run_fb;  // reset released in the fb domain
+  // ================================================================ fb domain
   logic [CW-1:0] fb_bin;
   logic [CW-1:0] fb_gray;  // registered: one bit changes per fb edge
-
-  always_ff @(posedge fb or negedge rst_n)
-    if (!rst_n) rst_fb_sync <= 2'b00;
-    else rst_fb_sync <= {rst_fb_sync[0], 1'b1};
-
-  assign run_fb = rst_fb_sync[1];
 
   always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) begin
       fb_bin  <= '0;
       fb_gray <= '0;
-    end else if (run_fb) begin
+    end else begin
       fb_bin  <= fb_bin + 1'b1;
       fb_gray <= bin2gray(fb_bin + 1'b1);
     end
 
-  // ------------------------------------- clk_ref domain: sample, window, lock
-  logic [CW-1:0] gray_s1, gray_s2;  // two-flop synchroniser of the Gray count
-  logic [3:0]    win_cnt;           // clk_ref cycle within the window
-  logic [CW-1:0] count_last;        // binary fb count at the previous window end
-  logic [CW-1:0] c_prev;            // previous window's count
-  logic          have_base;         // a baseline count has been taken
-  logic          have_prev;         // c_prev holds a real window's count
-  logic          locked_q;
+  // reference watchdog and the ref_lost handshake
+  logic       ref_tog;                   // clk_ref domain: changes every 2 cycles
+  logic       ack_q;                     // clk_ref domain: acknowledge of ref_lost
+  logic       tog_s1, tog_s2, tog_s3;    // fb domain
+  logic       ack_s1, ack_s2;            // fb domain
+  logic [5:0] wd_cnt;                    // fb edges since the last toggle change
+  logic       rl_flag;                   // fb domain: the reference has stopped
 
-  logic [CW-1:0] count_now, c_now;
-  logic [CW:0]   pair;
-  logic          now_ok, prev_ok, pair_ok;
-
-  assign count_now = gray2bin(gray_s2);
-  assign c_now     = count_now - count_last;
-  assign pair      = {1'b0, c_prev} + {1'b0, c_now};
-  assign now_ok    = (c_now >= WIN_MIN) && (c_now <= WIN_MAX);
-  assign prev_ok   = (c_prev >= WIN_MIN) && (c_prev <= WIN_MAX);
-  assign pair_ok   = (pair >= PAIR_MIN) && (pair <= PAIR_MAX);
-
-  always_ff @(posedge clk_ref or negedge rst_n)
+  always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) begin
-      gray_s1 <= '0;
-      gray_s2 <= '0;
-    end else if (run_ref) begin
-      gray_s1 <= fb_gray;
-      gray_s2 <= gray_s1;
+      tog_s1  <= 1'b0;
+      tog_s2  <= 1'b0;
+      tog_s3  <= 1'b0;
+      ack_s1  <= 1'b0;
+      ack_s2  <= 1'b0;
+      wd_cnt  <= '0;
+      rl_flag <= 1'b0;
+    end else begin
+      tog_s1 <= ref_tog;
+      tog_s2 <= tog_s1;
+      tog_s3 <= tog_s2;
+      ack_s1 <= ack_q;
+      ack_s2 <= ack_s1;
+      if (tog_s2 != tog_s3) wd_cnt <= '0;
+      else if (wd_cnt != WD_MAX) wd_cnt <= wd_cnt + 1'b1;
+      if (wd_cnt == WD_MAX) rl_flag <= 1'b1;
+      else if (ack_s2) rl_flag <= 1'b0;
     end
 
+  // ============================================================ clk_ref domain
+  // reset release synchroniser
+  logic [1:0] rst_ref_sync;
+  logic       run;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) rst_ref_sync <= 2'b00;
+    else rst_ref_sync <= {rst_ref_sync[0], 1'b1};
+
+  assign run = rst_ref_sync[1];
+
+  // fb count sampler: falling edge, then rising edge; delta over one period
+  logic [CW-1:0] smp_n, smp_p, smp_prev;
+  logic [CW-1:0] delta;
+
+  always_ff @(negedge clk_ref or negedge rst_n)
+    if (!rst_n) smp_n <= '0;
+    else smp_n <= fb_gray;
+
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
-      win_cnt    <= '0;
-      count_last <= '0;
-      c_prev     <= '0;
-      have_base  <= 1'b0;
-      have_prev  <= 1'b0;
-      locked_q   <= 1'b0;
-    end else if (run_ref) begin
-      win_cnt <= win_cnt + 1'b1;
-      if (win_cnt == 4'd15) begin  // end of a window
-        count_last <= count_now;
-        have_base  <= 1'b1;
-        if (have_base) begin
-          c_prev    <= c_now;
-          have_prev <= 1'b1;
-          locked_q  <= have_prev && prev_ok && now_ok && pair_ok;
+      smp_p    <= '0;
+      smp_prev <= '0;
+    end else begin
+      smp_p    <= smp_n;
+      smp_prev <= smp_p;
+    end
+
+  assign delta = gray2bin(smp_p) - gray2bin(smp_prev);
+
+  // watchdog toggle and the ref_lost flag brought in
+  logic [1:0] ref_div;
+  logic       rl_r1, rl_r2;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      ref_div <= 2'b00;
+      rl_r1   <= 1'b0;
+      rl_r2   <= 1'b0;
+      ack_q   <= 1'b0;
+    end else begin
+      ref_div <= ref_div + 1'b1;
+      rl_r1   <= rl_flag;
+      rl_r2   <= rl_r1;
+      ack_q   <= rl_r2;
+    end
+
+  assign ref_tog = ref_div[1];
+
+  // ------------------------------------------------------ state and registers
+  state_t     state_q, state_d;
+  logic [TW-1:0] timer_q, timer_d;
+  logic [4:0] band_q, band_d;
+  logic [2:0] bit_q, bit_d;         // search step: the bit under test
+  logic [7:0] acc_q, acc_d;         // window sum of the deltas (saturating)
+  logic [7:0] good_q, good_d;       // passing windows in a row (saturating)
+  logic       skip_q, skip_d;       // TRACK: first cycle takes the baseline
+  logic       lost_q, lost_d;       // TRACK: a loss of lock since entering it
+  logic       locked_q, locked_d;
+  logic       fail_q, fail_d;       // search_fail
+  logic       valid_q, valid_d;     // code_valid
+  logic       standby_q, standby_d;
+  logic       manual_q, manual_d;
+  logic       lolr_q, lolr_d;       // lol_restart
+  logic       lol_q, lol_d;         // sticky loss of lock
+  logic       refused_q, refused_d; // sticky wr_refused
+  logic       rlost_q, rlost_d;     // sticky ref_lost
+  logic [2:0] s_q, s_d;             // N - 8
+  logic [4:0][3:0] icp_tab_q, icp_tab_d;  // [N - 8]
+  logic [3:0] outs_q;               // {hold, en_cp, en_ring, en_div}
+
+  logic       start_req;
+  logic       ev_rl;
+  logic       slip, timeout;
+  logic [7:0] acc_next;
+  logic       fast;
+  logic [4:0] code_final;
+  logic       busy, in_standby;
+
+  logic [8:0] acc_sum;
+  logic       w_start, w_standby, w_manual, w_lolr, w_clr_lol, w_clr_refused, w_clr_rlost;
+  logic [4:0] w_band;
+  logic [3:0] w_icp;
+  logic [2:0] w_s;
+  logic       w_n_ok;
+  logic [3:0] icp8, icp9, icp10, icp11, icp12;  // the table's entries
+
+  assign ev_rl = rl_r2 && !ack_q;
+
+  // the window sum with this cycle's delta, saturating at 255
+  assign acc_sum    = {1'b0, acc_q} + {4'b0000, delta};
+  assign acc_next   = acc_sum[8] ? 8'hFF : acc_sum[7:0];
+  assign fast       = acc_next > WIN;
+  assign code_final = fast ? band_q : (band_q & ~(5'd1 << bit_q));
+
+  // fields of a written word
+  assign {w_lolr, w_manual, w_standby, w_start} = reg_wdata[3:0];
+  assign {w_clr_rlost, w_clr_refused, w_clr_lol} = reg_wdata[5:3];
+  assign w_band = reg_wdata[4:0];
+  assign w_icp  = reg_wdata[3:0];
+  assign w_s    = reg_wdata[2:0];
+  assign {icp12, icp11, icp10, icp9, icp8} = icp_tab_q;
+  assign w_n_ok = (reg_wdata >= 8'd8) && (reg_wdata <= 8'd12);
+
+  always_comb begin
+    state_d     = state_q;
+    timer_d     = timer_q;
+    band_d      = band_q;
+    bit_d       = bit_q;
+    acc_d       = acc_q;
+    good_d      = good_q;
+    skip_d      = skip_q;
+    lost_d      = lost_q;
+    locked_d    = locked_q;
+    fail_d      = fail_q;
+    valid_d     = valid_q;
+    standby_d   = standby_q;
+    manual_d    = manual_q;
+    lolr_d      = lolr_q;
+    lol_d       = lol_q;
+    refused_d   = refused_q;
+    rlost_d     = rlost_q;
+    s_d         = s_q;
+    icp_tab_d   = icp_tab_q;
+    start_req   = 1'b0;
+    slip        = 1'b0;
+    timeout     = 1'b0;
+
+    // ---- register writes
+    if (reg_we) begin
+      case (reg_addr)
+        A_CTRL: begin
+          start_req = w_start;
+          standby_d = w_standby;
+          manual_d  = w_manual;
+          lolr_d    = w_lolr;
+        end
+        A_BAND: begin
+          if (state_q == ST_STEP || state_q == ST_VERIFY) refused_d = 1'b1;
+          else begin
+            band_d  = w_band;
+            valid_d = 1'b1;
+          end
+        end
+        A_NDIV: begin
+          if (w_n_ok) s_d = w_s;
+          else refused_d = 1'b1;
+        end
+        A_STATUS: begin
+          if (w_clr_lol) lol_d = 1'b0;
+          if (w_clr_refused) refused_d = 1'b0;
+          if (w_clr_rlost) rlost_d = 1'b0;
+        end
+        A_ICP8:  icp_tab_d[0] = w_icp;
+        A_ICP9:  icp_tab_d[1] = w_icp;
+        A_ICP10: icp_tab_d[2] = w_icp;
+        A_ICP11: icp_tab_d[3] = w_icp;
+        A_ICP12: icp_tab_d[4] = w_icp;
+        default: ;
+      endcase
+    end
+
+    // ---- the sequencer
+    case (state_q)
+      ST_BIAS: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == T_BIAS_END) begin
+          timer_d = '0;
+          if (standby_q) state_d = ST_STANDBY;
+          else state_d = ST_RING;
         end
       end
+
+      ST_RING: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == T_RING_END) begin
+          timer_d = '0;
+          if (manual_q) begin
+            valid_d = 1'b1;
+            state_d = ST_DIV_OFF;
+          end else begin
+            band_d  = 5'b10000;
+            bit_d   = 3'd4;
+            acc_d   = '0;
+            valid_d = 1'b0;
+            state_d = ST_STEP;
+          end
+        end
+      end
+
+      ST_STEP: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q >= T_SETTLE) acc_d = acc_next;
+        if (timer_q == T_STEP_END) begin
+          timer_d = '0;
+          acc_d   = '0;
+          if (bit_q != 3'd0) begin
+            band_d = code_final | (5'd1 << (bit_q - 1'b1));
+            bit_d  = bit_q - 1'b1;
+          end else begin
+            band_d = code_final;
+            if (code_final == 5'd31) begin
+              fail_d  = 1'b1;
+              state_d = ST_FAIL;
+            end else if (code_final == 5'd0) begin
+              state_d = ST_VERIFY;
+            end else begin
+              valid_d = 1'b1;
+              state_d = ST_DIV_OFF;
+            end
+          end
+        end
+      end
+
+      ST_VERIFY: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q >= T_SETTLE) acc_d = acc_next;
+        if (timer_q == T_STEP_END) begin
+          timer_d = '0;
+          acc_d   = '0;
+          if (acc_next < WIN) begin
+            fail_d  = 1'b1;
+            state_d = ST_FAIL;
+          end else begin
+            valid_d = 1'b1;
+            state_d = ST_DIV_OFF;
+          end
+        end
+      end
+
+      ST_DIV_OFF: state_d = ST_DIV_ON;
+
+      ST_DIV_ON: begin
+        state_d  = ST_TRACK;
+        timer_d  = '0;
+        good_d   = '0;
+        skip_d   = 1'b1;
+        lost_d   = 1'b0;
+        locked_d = 1'b0;
+      end
+
+      ST_WAKE: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == T_WAKE_END) begin
+          timer_d = '0;
+          state_d = ST_DIV_ON;
+        end
+      end
+
+      ST_TRACK: begin
+        if (skip_q) skip_d = 1'b0;
+        else if (delta == 5'd1) begin
+          if (good_q != 8'hFF) good_d = good_q + 1'b1;
+          if ((good_q + 1'b1) >= (lost_q ? NEED_RELOCK : NEED_LOCK)) locked_d = 1'b1;
+        end else begin
+          good_d = '0;
+          if (locked_q) begin
+            locked_d = 1'b0;
+            slip     = 1'b1;
+          end
+        end
+        timer_d = locked_q ? '0 : timer_q + 1'b1;
+        if (!locked_q && timer_q == T_ACQ_END) timeout = 1'b1;
+        if (slip || timeout) begin
+          lol_d = 1'b1;
+          if (lolr_q) begin
+            state_d  = ST_RING;
+            timer_d  = '0;
+            fail_d   = 1'b0;
+            locked_d = 1'b0;
+          end else begin
+            lost_d   = 1'b1;
+            good_d   = '0;
+            timer_d  = '0;
+            locked_d = 1'b0;
+          end
+        end
+      end
+
+      ST_STANDBY: begin
+        if (!standby_q) begin
+          timer_d = '0;
+          if (valid_q || manual_q) state_d = ST_WAKE;
+          else begin
+            state_d = ST_RING;
+            fail_d  = 1'b0;
+          end
+        end
+      end
+
+      ST_FAIL: ;
+
+      default: begin
+        state_d = ST_FAIL;
+        fail_d  = 1'b1;
+      end
+    endcase
+
+    // ---- events, lowest priority first (a later one overrides)
+    if (ev_rl) begin
+      case (state_q)
+        ST_RING, ST_STEP, ST_VERIFY, ST_DIV_OFF, ST_DIV_ON, ST_WAKE: begin
+          rlost_d  = 1'b1;
+          state_d  = ST_RING;
+          timer_d  = '0;
+          acc_d    = '0;
+          locked_d = 1'b0;
+        end
+        ST_TRACK: begin
+          rlost_d  = 1'b1;
+          lol_d    = 1'b1;
+          locked_d = 1'b0;
+          good_d   = '0;
+          timer_d  = '0;
+          if (lolr_q) begin
+            state_d = ST_RING;
+            fail_d  = 1'b0;
+          end else begin
+            state_d = ST_TRACK;
+            lost_d  = 1'b1;
+            skip_d  = 1'b1;
+          end
+        end
+        default: rlost_d = 1'b1;
+      endcase
+    end
+    if (start_req && !standby_d && state_q != ST_BIAS) begin
+      state_d  = ST_RING;
+      timer_d  = '0;
+      acc_d    = '0;
+      fail_d   = 1'b0;
+      locked_d = 1'b0;
+    end
+    if (standby_d && state_q != ST_STANDBY && state_q != ST_BIAS) begin
+      state_d  = ST_STANDBY;
+      timer_d  = '0;
+      acc_d    = '0;
+      locked_d = 1'b0;
+      if (state_q == ST_STEP || state_q == ST_VERIFY) valid_d = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      state_q   <= RESET_STATE;
+      timer_q   <= '0;
+      band_q    <= BAND_RESET;
+      bit_q     <= 3'd4;
+      acc_q     <= '0;
+      good_q    <= '0;
+      skip_q    <= 1'b1;
+      lost_q    <= 1'b0;
+      locked_q  <= 1'b0;
+      fail_q    <= 1'b0;
+      valid_q   <= START_TRACKING;
+      standby_q <= 1'b0;
+      manual_q  <= 1'b0;
+      lolr_q    <= LOL_RESTART_RESET;
+      lol_q     <= 1'b0;
+      refused_q <= 1'b0;
+      rlost_q   <= 1'b0;
+      s_q       <= S_RESET;
+      icp_tab_q <= {ICP_N12, ICP_N11, ICP_N10, ICP_N9, ICP_N8};
+      outs_q    <= RESET_OUTS;
+    end else if (run) begin
+      state_q   <= state_d;
+      timer_q   <= timer_d;
+      band_q    <= band_d;
+      bit_q     <= bit_d;
+      acc_q     <= acc_d;
+      good_q    <= good_d;
+      skip_q    <= skip_d;
+      lost_q    <= lost_d;
+      locked_q  <= locked_d;
+      fail_q    <= fail_d;
+      valid_q   <= valid_d;
+      standby_q <= standby_d;
+      manual_q  <= manual_d;
+      lolr_q    <= lolr_d;
+      lol_q     <= lol_d;
+      refused_q <= refused_d;
+      rlost_q   <= rlost_d;
+      s_q       <= s_d;
+      icp_tab_q <= icp_tab_d;
+      outs_q    <= outs_of(state_d);
     end
 
-  assign locked = locked_q;
+  // ------------------------------------------------------------------ outputs
+  always_comb
+    case (s_q)
+      3'd0:    icp = icp8;
+      3'd1:    icp = icp9;
+      3'd2:    icp = icp10;
+      3'd3:    icp = icp11;
+      default: icp = icp12;
+    endcase
+
+  assign band        = band_q;
+  assign s           = s_q;
+  assign hold        = outs_q[3] | rl_flag;
+  assign en_cp       = outs_q[2] & ~rl_flag;
+  assign en_ring     = outs_q[1];
+  assign en_div      = outs_q[0];
+  assign locked      = locked_q & ~rl_flag;
+  assign search_fail = fail_q;
+
+  assign busy = (state_q == ST_BIAS) || (state_q == ST_RING) || (state_q == ST_STEP) ||
+                (state_q == ST_VERIFY) || (state_q == ST_DIV_OFF) ||
+                (state_q == ST_DIV_ON) || (state_q == ST_WAKE);
+  assign in_standby = (state_q == ST_STANDBY);
+
+  always_comb
+    case (reg_addr)
+      A_CTRL:   reg_rdata = {4'b0000, lolr_q, manual_q, standby_q, 1'b0};
+      A_BAND:   reg_rdata = {3'b000, band_q};
+      A_NDIV:   reg_rdata = 8'd8 + {5'b00000, s_q};
+      A_STATUS: reg_rdata = {valid_q, in_standby, rlost_q, refused_q, lol_q, busy,
+                             search_fail, locked};
+      A_ICP8:   reg_rdata = {4'b0000, icp8};
+      A_ICP9:   reg_rdata = {4'b0000, icp9};
+      A_ICP10:  reg_rdata = {4'b0000, icp10};
+      A_ICP11:  reg_rdata = {4'b0000, icp11};
+      A_ICP12:  reg_rdata = {4'b0000, icp12};
+      default:  reg_rdata = 8'h00;
+    endcase
 
 endmodule
 

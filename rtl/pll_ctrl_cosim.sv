@@ -9,28 +9,40 @@
 //                logic ties it to 0.
 //   dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div,
 //                 locked, search_fail}
-// Presets, set at compile time (defaults in brackets):
+// Compile defines (defaults in brackets):
 //   -DBAND=<0..31> [16]   band code out of reset
-//   -DNDIV=<8..12> [12]   N out of reset: icp = N, s = N - 8
+//   -DNDIV=<8..12> [12]   N out of reset: s = N - 8, icp = pll_ctrl's pump code table
+//                         entry for N (its reset parameters)
 //   A preset out of range stops the simulation with $fatal (pll_ctrl itself would
 //   clamp N; here a wrong preset is a bench error).
+//   -DSTART_TRACKING      pll_ctrl starts in TRACK, the state after a search: hold 0,
+//                         en_cp, en_ring, en_div 1, band = BAND, code valid, and its
+//                         lock detector counts from the start, so `locked` rises by
+//                         the logic's own rule (27th clk_ref rising edge after the
+//                         reset is released, with fb locked). Without it pll_ctrl
+//                         runs its whole start-up from BIAS (ring off, hold 1).
 //   -DOP_PRESET           see "Operating point" below.
+// Plusarg (Icarus): `vvp pll_ctrl_cosim.vvp +print_preset` prints one line
+//   `preset_dout = <18 binary digits, msb first>`, the value of dout out of reset for
+//   the defines given, and exits 0: the bits that a deck writes with `~`. A build
+//   for Verilator leaves it out (see below).
 // Reset: a power-on reset pulls pll_ctrl's rst_n low at simulation time 0 (the
 // falling edge is made at time 0 with #0, after every process has started, so the
-// registers hold their preset values from time 0) and lets it go at 1 ps; rst_n
-// also follows din's rst bit. pll_ctrl lets its logic run two clk_ref rising edges
-// after that, so the codes never pass through an unknown or default value.
+// registers hold their reset values from time 0) and lets it go at 1 ps; rst_n also
+// follows din's rst bit. pll_ctrl lets its logic run two clk_ref rising edges after
+// that, so the codes never pass through an unknown or default value.
 // dout is held at 0 until 1 ps, then carries the codes. 0 is what d_cosim itself
 // drives at ngspice's operating point; and d_cosim drops the outputs of the
 // co-simulator's first evaluation (Verilator's runs at time 0 with its registers
-// still 0: a 1 there, e.g. icp3 from icp = 8 + s, was never passed on).
+// still 0).
 // Operating point: d_cosim drives every output 0 at ngspice's operating point and
 // passes the Verilog values on only after the first time step (about 60 ps in
 // benches/cosim_smoke.sp). With -DOP_PRESET, dout carries each bit XOR its preset
-// value (the value out of reset: BAND, N, N - 8, hold 0, enables 1, locked 0,
-// search_fail 0), and the deck writes `~node` in d_cosim's output list for exactly
-// the bits whose preset is 1: the operating point then sees the preset codes, and
-// no output moves at the start. A `~` missing or extra gives that bit inverted.
+// (dout out of reset, taken from pll_ctrl's outputs at 1 ps while its reset is
+// held, the value that +print_preset prints), and the deck writes `~node` in
+// d_cosim's output list for exactly the bits whose preset is 1: the operating point
+// then sees the preset codes, and no output moves at the start. A `~` missing or
+// extra gives that bit inverted.
 // The register port is not brought out: the codes are the presets.
 
 `timescale 1ps / 1ps
@@ -51,28 +63,28 @@ module pll_ctrl_cosim (
   localparam int BAND_PRESET = `BAND;
   localparam int NDIV_PRESET = `NDIV;
   localparam logic [4:0] BAND_CODE = BAND_PRESET[4:0];
-  localparam logic [3:0] NDIV_CODE = NDIV_PRESET[3:0];
-
-  // value of dout out of reset
-  localparam logic [17:0] PRESET = {
-    BAND_CODE, NDIV_CODE, NDIV_CODE[2:0], 1'b0, 3'b111, 1'b0, 1'b0
-  };
+`ifdef START_TRACKING
+  localparam bit TRACKING = 1'b1;
+`else
+  localparam bit TRACKING = 1'b0;
+`endif
 `ifdef OP_PRESET
   localparam bit OP_PRESET_ON = 1'b1;
 `else
   localparam bit OP_PRESET_ON = 1'b0;
 `endif
-  localparam logic [17:0] OUT_XOR = OP_PRESET_ON ? PRESET : 18'd0;
 
-  logic       clk_ref, fb, rst;
-  logic       por_n;
-  logic       out_on;
-  logic       rst_n;
-  logic [7:0] reg_rdata;
-  logic [4:0] band;
-  logic [3:0] icp;
-  logic [2:0] s;
-  logic       hold, en_cp, en_ring, en_div, locked, search_fail;
+  logic        clk_ref, fb, rst;
+  logic        por_n;
+  logic        out_on;
+  logic        rst_n;
+  logic [ 7:0] reg_rdata;
+  logic [ 4:0] band;
+  logic [ 3:0] icp;
+  logic [ 2:0] s;
+  logic        hold, en_cp, en_ring, en_div, locked, search_fail;
+  logic [17:0] codes;
+  logic [17:0] preset;  // codes out of reset, taken at 1 ps
 
   assign {clk_ref, fb, rst} = din;
 
@@ -87,23 +99,33 @@ module pll_ctrl_cosim (
   initial begin
     por_n  = 1'b1;
     out_on = 1'b0;
+    preset = 18'd0;
     #0 por_n = 1'b0;
-    #1 por_n = 1'b1;
+    #1 preset = codes;
+`ifndef VERILATOR
+    // Icarus only: under d_cosim a Verilator build that calls $test$plusargs hung at
+    // the start of the transient (tests/test_rtl.py, ngspice 45, Verilator 5.046)
+    if ($test$plusargs("print_preset")) begin
+      $display("preset_dout = %b", preset);
+      $finish(0);
+    end
+`endif
+    por_n  = 1'b1;
     out_on = 1'b1;
   end
 
   assign rst_n = por_n & ~rst;
 
   pll_ctrl #(
-      .BAND_RESET(BAND_CODE),
-      .NDIV_RESET(NDIV_PRESET),
-      .EN_RESET  (3'b111)
+      .BAND_RESET    (BAND_CODE),
+      .NDIV_RESET    (NDIV_PRESET),
+      .START_TRACKING(TRACKING)
   ) u_ctrl (
       .clk_ref    (clk_ref),
       .rst_n      (rst_n),
       .fb         (fb),
       .reg_we     (1'b0),
-      .reg_addr   (2'd3),
+      .reg_addr   (4'd3),
       .reg_wdata  (8'd0),
       .reg_rdata  (reg_rdata),
       .band       (band),
@@ -117,8 +139,8 @@ module pll_ctrl_cosim (
       .search_fail(search_fail)
   );
 
-  assign dout = out_on ? ({band, icp, s, hold, en_cp, en_ring, en_div, locked, search_fail}
-                          ^ OUT_XOR) : 18'd0;
+  assign codes = {band, icp, s, hold, en_cp, en_ring, en_div, locked, search_fail};
+  assign dout  = out_on ? (codes ^ (OP_PRESET_ON ? preset : 18'd0)) : 18'd0;
 
   // reg_rdata (the status word) is not brought out.
   /* verilator lint_off UNUSEDSIGNAL */

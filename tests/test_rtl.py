@@ -1,13 +1,17 @@
-"""Tests of the control logic in rtl/.
+"""Tests of the control logic's own code in rtl/ and of the logic bench's script.
 
-- The Icarus bench tests/cases/pll_ctrl_tb.sv passes on rtl/pll_ctrl.sv, and fails
-  when an output is unknown after reset (a deliberate bug patched into a copy).
-- benches/cosim_smoke.sp co-simulates rtl/pll_ctrl_cosim.sv in ngspice through
-  d_cosim (Icarus, and Verilator through vlnggen) and prints the preset codes and
-  the time locked rises.
+- rtl/pll_ctrl.sv is lint clean under Verilator -Wall and synthesises with no latch
+  (Yosys); the latch check fails on a module that has one.
+- rtl/pll_ctrl_cosim.sv: +print_preset prints dout's value out of reset for the
+  defines given; benches/cosim_smoke.sp co-simulates it (built with -DSTART_TRACKING)
+  in ngspice through d_cosim with Icarus and with Verilator (vlnggen), and with
+  -DOP_PRESET and the `~` that +print_preset gives, the operating point has the codes.
+- benches/logic.py: its figure parser, and its refusal to run without its files.
+The logic bench itself (its cases and figures) is signoff's bench `logic`, not a test.
 A missing tool fails a test; nothing here is skipped.
 """
 
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -17,14 +21,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
-CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "cosim_smoke.sp"
 COSIM_SOURCES = [RTL / "pll_ctrl_cosim.sv", RTL / "pll_ctrl.sv"]
 
-# Time locked rises in the smoke deck: pll_ctrl asserts locked at the 50th clk_ref
-# rising edge after its reset is released (at 1 ps); the deck's ref crosses vdd/2
-# first at 2.05 ns and then every 20 ns.
-LOCK_AT_US = (2.05 + 49 * 20.0) * 1e-3
+# Time locked rises in the smoke deck: with START_TRACKING pll_ctrl raises locked at the
+# 27th clk_ref rising edge after its reset is released (at 1 ps), as its header states;
+# the deck's ref crosses vdd/2 first at 2.05 ns and then every 20 ns.
+LOCK_AT_US = (2.05 + 26 * 20.0) * 1e-3
 
 # The model line of the smoke deck, and the one that loads a vlnggen library.
 ICARUS_MODEL = 'simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"]'
@@ -39,6 +42,8 @@ DOUT_NODES = (
     + ["icp3_d", "icp2_d", "icp1_d", "icp0_d", "s2_d", "s1_d", "s0_d"]
     + ["hold_d", "en_cp_d", "en_ring_d", "en_div_d", "locked_d", "search_fail_d"]
 )
+
+LATCH_CHECK = "select -assert-none t:$dlatch* t:$_DLATCH*"
 
 
 def tool(name):
@@ -70,66 +75,99 @@ def figures(text, names):
     return found
 
 
-# ------------------------------------------------------------ Icarus bench
-
-BENCH_FIGURES = ["failures", "cases", "unknown_outputs"]
-
-
-def run_bench(tmp_path, ctrl_source):
-    vvp_file = tmp_path / "pll_ctrl_tb.vvp"
-    build = run(
-        [tool("iverilog"), "-g2012", "-Wall", "-o", vvp_file, CASES / "pll_ctrl_tb.sv",
-         ctrl_source],
-        tmp_path,
-    )
-    assert build.returncode == 0, build.stdout + build.stderr
-    return run([tool("vvp"), "-n", vvp_file], tmp_path)
-
-
-def test_bench_passes(tmp_path):
-    result = run_bench(tmp_path, RTL / "pll_ctrl.sv")
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    figs = figures(log, BENCH_FIGURES)
-    assert figs == {"failures": 0, "cases": 17, "unknown_outputs": 0}, log
-    assert "FAIL" not in log
-    # lock timing, as stated in rtl/pll_ctrl.sv's header
-    assert "info: locked rose 50 clk_ref edges after rst_n rose" in log
-
-
-def test_unknown_output_after_reset_fails_the_bench(tmp_path):
-    patch = CASES / "pll_ctrl_band_no_reset.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    broken = tmp_path / "pll_ctrl.sv"
-    applied = run(
-        [tool("patch"), "-s", "--fuzz=0", "-o", broken, RTL / "pll_ctrl.sv", patch],
-        tmp_path,
-    )
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert broken.read_text() != (RTL / "pll_ctrl.sv").read_text()
-    result = run_bench(tmp_path, broken)
-    log = result.stdout + result.stderr
-    assert result.returncode != 0, log
-    figs = figures(log, BENCH_FIGURES)
-    assert figs["unknown_outputs"] >= 1 and figs["failures"] >= 1, log
-    assert "output band is unknown" in log
-
-
-def test_missing_figure_fails():
-    good = "failures = 0\ncases = 17\nunknown_outputs = 0\n"
-    assert figures(good, BENCH_FIGURES)["cases"] == 17
-    with pytest.raises(AssertionError):
-        figures("failures = 0\ncases = 17\n", BENCH_FIGURES)
-    with pytest.raises(AssertionError):
-        figures(good + "failures = 0\n", BENCH_FIGURES)
-    with pytest.raises(ValueError):
-        figures("failures = none\ncases = 17\nunknown_outputs = 0\n", BENCH_FIGURES)
-
-
 def test_missing_tool_fails(monkeypatch):
     monkeypatch.setenv("PATH", "")
     with pytest.raises(pytest.fail.Exception):
         tool("iverilog")
+
+
+def test_smoke_figure_reader():
+    good = "band_code = 13\nicp_code = 12\n"
+    assert figures(good, ["band_code", "icp_code"]) == {"band_code": 13, "icp_code": 12}
+    with pytest.raises(AssertionError):
+        figures("band_code = 13\n", ["band_code", "icp_code"])
+    with pytest.raises(AssertionError):
+        figures(good + "band_code = 13\n", ["band_code", "icp_code"])
+    with pytest.raises(ValueError):
+        figures("band_code = x\nicp_code = 12\n", ["band_code", "icp_code"])
+
+
+# ------------------------------------------------------------ lint and latches
+
+def test_lint_clean(tmp_path):
+    result = run([tool("verilator"), "--lint-only", "-Wall", RTL / "pll_ctrl.sv"], tmp_path)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "%Warning" not in log and "%Error" not in log, log
+
+
+def yosys_latch_check(tmp_path, source, top):
+    return run([tool("yosys"), "-q", "-p",
+                f"read_slang {source}; synth -top {top}; {LATCH_CHECK}"], tmp_path)
+
+
+def test_no_latch(tmp_path):
+    result = yosys_latch_check(tmp_path, RTL / "pll_ctrl.sv", "pll_ctrl")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_latch_check_catches_a_latch(tmp_path):
+    src = tmp_path / "has_latch.sv"
+    src.write_text(
+        "module has_latch (input logic en, input logic d, output logic q);\n"
+        "  always_latch if (en) q = d;\n"
+        "endmodule\n"
+    )
+    result = yosys_latch_check(tmp_path, src, "has_latch")
+    assert result.returncode != 0, result.stdout + result.stderr
+
+
+# ------------------------------------------------------------ the cosim wrapper
+
+def preset_bits(band, ndiv, tracking):
+    """dout out of reset, most significant first, with the default pump code table
+    (icp = N): tracking hold 0 and the enables 1; the cold start hold 1 and all off."""
+    bits = [(band >> (4 - i)) & 1 for i in range(5)]
+    bits += [(ndiv >> (3 - i)) & 1 for i in range(4)]
+    bits += [((ndiv - 8) >> (2 - i)) & 1 for i in range(3)]
+    bits += [0, 1, 1, 1, 0, 0] if tracking else [1, 0, 0, 0, 0, 0]
+    return "".join(str(b) for b in bits)
+
+
+def build_vvp(folder, band, ndiv, *defines):
+    out = folder / "pll_ctrl_cosim.vvp"
+    build = run(
+        [tool("iverilog"), "-g2012", f"-DBAND={band}", f"-DNDIV={ndiv}",
+         *[f"-D{d}" for d in defines], "-o", out, *COSIM_SOURCES],
+        folder,
+    )
+    assert build.returncode == 0, build.stdout + build.stderr
+    return out
+
+
+def print_preset(folder, vvp_file):
+    result = run([tool("vvp"), "-n", vvp_file, "+print_preset"], folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [l for l in result.stdout.splitlines() if l.strip()]
+    assert len(lines) == 1, result.stdout
+    m = re.fullmatch(r"preset_dout = ([01]{18})", lines[0])
+    assert m, lines[0]
+    return m.group(1)
+
+
+@pytest.mark.parametrize("band, ndiv, tracking", [(13, 12, True), (6, 8, True),
+                                                  (13, 12, False), (27, 10, False)])
+def test_print_preset(tmp_path, band, ndiv, tracking):
+    defines = ["START_TRACKING"] if tracking else []
+    vvp_file = build_vvp(tmp_path, band, ndiv, *defines)
+    assert print_preset(tmp_path, vvp_file) == preset_bits(band, ndiv, tracking)
+
+
+def test_preset_out_of_range_is_refused(tmp_path):
+    vvp_file = build_vvp(tmp_path, 13, 13, "START_TRACKING")
+    result = run([tool("vvp"), "-n", vvp_file, "+print_preset"], tmp_path)
+    assert result.returncode != 0
+    assert "NDIV=13 is outside 8..12" in result.stdout + result.stderr
 
 
 # ---------------------------------------------------- ngspice co-simulation
@@ -138,16 +176,6 @@ SMOKE_FIGURES = [
     "band_code", "icp_code", "s_code", "en_code", "hold_code", "search_fail_code",
     "codes_valid_ns", "codes_steady", "locked_at_us",
 ]
-
-
-def build_vvp(folder, band, ndiv, *defines):
-    out = folder / "pll_ctrl_cosim.vvp"
-    build = run(
-        [tool("iverilog"), "-g2012", "-Wall", f"-DBAND={band}", f"-DNDIV={ndiv}",
-         *[f"-D{d}" for d in defines], "-o", out, *COSIM_SOURCES],
-        folder,
-    )
-    assert build.returncode == 0, build.stdout + build.stderr
 
 
 def run_deck(folder, deck_text=None):
@@ -176,33 +204,46 @@ def check_smoke(result, band, ndiv):
 
 @pytest.mark.parametrize("band, ndiv", [(13, 12), (6, 8)])
 def test_cosim_smoke_icarus(tmp_path, band, ndiv):
-    build_vvp(tmp_path, band, ndiv)
+    build_vvp(tmp_path, band, ndiv, "START_TRACKING")
     figs = check_smoke(run_deck(tmp_path), band, ndiv)
     assert figs["codes_valid_ns"] > 0  # d_cosim gives 0 at the operating point
 
 
-def test_cosim_op_preset(tmp_path):
-    """With -DOP_PRESET and `~` on the preset-1 bits, the operating point has the codes."""
-    band, ndiv = 13, 12
-    preset = (
-        [(band >> (4 - i)) & 1 for i in range(5)]
-        + [(ndiv >> (3 - i)) & 1 for i in range(4)]
-        + [((ndiv - 8) >> (2 - i)) & 1 for i in range(3)]
-        + [0, 1, 1, 1, 0, 0]
-    )
-    text = DECK.read_text()
+def with_tildes(text, preset):
+    """The deck's text with `~` before the d_cosim output nodes whose preset bit is 1."""
     lines = text.splitlines(keepends=True)
     start = next(i for i, l in enumerate(lines) if l.startswith("actrl "))
     end = next(i for i in range(start, len(lines)) if "] pll_ctrl_cosim" in lines[i])
     block = "".join(lines[start:end + 1])
     for node, bit in zip(DOUT_NODES, preset):
-        if bit:
+        if bit == "1":
             block, count = re.subn(rf"(?<![\w~]){node}\b", "~" + node, block)
             assert count == 1, node
-    build_vvp(tmp_path, band, ndiv, "OP_PRESET")
-    result = run_deck(tmp_path, "".join(lines[:start]) + block + "".join(lines[end + 1:]))
-    figs = check_smoke(result, band, ndiv)
+    return "".join(lines[:start]) + block + "".join(lines[end + 1:])
+
+
+def test_cosim_op_preset(tmp_path):
+    """With -DOP_PRESET and `~` on the bits that +print_preset gives as 1, the operating
+    point has the codes and nothing moves at the start."""
+    band, ndiv = 13, 12
+    vvp_file = build_vvp(tmp_path, band, ndiv, "START_TRACKING", "OP_PRESET")
+    preset = print_preset(tmp_path, vvp_file)
+    assert preset == preset_bits(band, ndiv, True)
+    figs = check_smoke(run_deck(tmp_path, with_tildes(DECK.read_text(), preset)), band, ndiv)
     assert figs["codes_valid_ns"] == 0
+
+
+def test_cosim_op_preset_wrong_tilde_shows(tmp_path):
+    """A `~` missing on one preset-1 bit (band3) gives that bit inverted."""
+    band, ndiv = 13, 12
+    vvp_file = build_vvp(tmp_path, band, ndiv, "START_TRACKING", "OP_PRESET")
+    preset = print_preset(tmp_path, vvp_file)
+    assert preset[1] == "1"
+    wrong = preset[:1] + "0" + preset[2:]
+    result = run_deck(tmp_path, with_tildes(DECK.read_text(), wrong))
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert figures(log, ["band_code"])["band_code"] == band - 8, log
 
 
 def test_cosim_smoke_without_vvp_fails(tmp_path):
@@ -219,7 +260,8 @@ def test_cosim_smoke_verilator(tmp_path):
     shutil.copy(RTL / "pll_ctrl_cosim.sv", tmp_path / "pll_ctrl_cosim.v")
     build = run(
         [tool("ngspice"), "vlnggen", "--", "--timing", f"-DBAND={band}", f"-DNDIV={ndiv}",
-         "--top-module", "pll_ctrl_cosim", "pll_ctrl_cosim.v", RTL / "pll_ctrl.sv"],
+         "-DSTART_TRACKING", "--top-module", "pll_ctrl_cosim", "pll_ctrl_cosim.v",
+         RTL / "pll_ctrl.sv"],
         tmp_path,
     )
     assert (tmp_path / "pll_ctrl_cosim.so").exists(), build.stdout + build.stderr
@@ -227,3 +269,36 @@ def test_cosim_smoke_verilator(tmp_path):
     assert text.count(ICARUS_MODEL) == 1 and text.count(ICARUS_CHECK) == 1
     text = text.replace(ICARUS_MODEL, VERILATOR_MODEL).replace(ICARUS_CHECK, VERILATOR_CHECK)
     check_smoke(run_deck(tmp_path, text), band, ndiv)
+
+
+# ---------------------------------------------------- the logic bench's script
+
+def _logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+logic_bench = _logic_bench()
+
+
+def test_logic_figures_parser():
+    names = ("vl_failures", "vl_cases")
+    text = "case tt: x passed\nvl_failures = 3\nvl_cases = 24\n"
+    assert logic_bench.figures(text, names) == {"vl_failures": 3, "vl_cases": 24}
+    with pytest.raises(logic_bench.BenchError, match="missing"):
+        logic_bench.figures("vl_failures = 3\n", names)
+    with pytest.raises(logic_bench.BenchError, match="twice"):
+        logic_bench.figures(text + "vl_cases = 24\n", names)
+    with pytest.raises(logic_bench.BenchError, match="not a count"):
+        logic_bench.figures("vl_failures = 3\nvl_cases = 2.5\n", names)
+    # a figure only counts as a whole line
+    with pytest.raises(logic_bench.BenchError, match="missing"):
+        logic_bench.figures("vl_failures = 3\ninfo: vl_cases = 24 here\n", names)
+
+
+def test_logic_bench_refuses_a_missing_model(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(logic_bench.BenchError, match="missing"):
+        logic_bench.main(["--model", str(tmp_path / "no_model.sv")])

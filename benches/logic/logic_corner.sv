@@ -1,0 +1,949 @@
+// logic_corner: one corner of the logic bench. pll_ctrl (rtl/pll_ctrl.sv, default
+// parameters) closed around the loop model (model/pll_model.sv) with one corner's
+// committed parameter file; a reference source; a synthetic fb for the lock detector's
+// own cases. Instantiated three times by logic_tb (tt, ss, ff), which runs them side
+// by side and adds up their counts.
+//
+// Cases counted in `cases` (the row logic_cases):
+//   search and lock at N = 8..12 (5 a corner): from reset, the whole start-up. Checked:
+//     the bias wait (ring off), the filter held and the pump off through the search,
+//     five trial codes, most significant bit first, each step setting one bit and
+//     keeping the decisions before it; each decision against the model's own ring
+//     frequency during that step (kept when the ring is too fast; either way allowed
+//     only within the detector's 1/64 above the target); the final code against the
+//     band table that this bench measures on the model at vhold (the code's band
+//     faster than the target, the next band slower than the target + 1/64); the
+//     divider released before the pump; locked rising within the lock time-out; the
+//     phase error under 50 ps for 20 reference cycles within 3 us after locked rose;
+//     locked then held for 2 us.
+//   unreachable reference, faster than band 0 (N = 12) and slower than band 31 (N = 8)
+//     at vhold, by 5 % of the table's frequency (2 a corner): search_fail, the end code
+//     (0 or 31), the safe state (hold 1, pump, ring and divider off, locked 0, not
+//     busy) held for 2 us, the hold never released; then the reference back at
+//     50 MHz and a start write: the search runs again and the loop locks.
+//   standby with wake (1 a corner, N = 10): lock, standby for 5 us (ring, pump and
+//     divider off within 2 cycles, hold off, band kept, no fb edge, status bits),
+//     wake: no search (hold stays 0, the band never moves), the divider released
+//     before the pump, locked rising, and the phase error under 50 ps for 20 cycles
+//     within 3 us of the wake write (the specification's relock row; its own figure
+//     is the model bench's).
+// Other cases (in `others`), by corner to share the run time: tt: N written out of
+// range, a band write during the search, the pump code table; a cycle slip with the
+// restart policy; a 1 % frequency error on the lock detector (synthetic fb). ss:
+// standby during a search; a cycle slip with the keep-band policy; fb stopped. ff: the
+// reference stopped.
+// Every check that fails prints one line `FAIL [corner: case] what (at t)` and counts
+// in `failures`; a case ends with a line `case ... passed` or `case ... MISSED`.
+
+`timescale 1ps / 1fs
+`default_nettype none
+
+module logic_corner #(
+    parameter string CORNER     = "tt",
+    parameter string PARAM_FILE = "model/params/tt.txt",
+    parameter int    PART       = 0  // which of the other cases: 0 tt, 1 ss, 2 ff
+) (
+    output int failures,
+    output int cases,
+    output int others,
+    output bit done
+);
+
+  localparam real TREF   = 20000.0;  // ps, 50 MHz
+  localparam real WIN    = 64.0;     // the detector's window (pll_ctrl header)
+  localparam real EPS    = 0.002;    // the bench's own margin on frequencies
+  localparam int  ACQ    = 512;      // pll_ctrl's lock time-out, cycles
+
+  // ---------------------------------------------------------------- reference
+  real ref_period = TREF;
+  bit  ref_run = 1'b1;
+  real ref_jump = 0.0;  // added once to a low phase (a phase step of the reference)
+  logic ref_clk = 1'b0;
+
+  always begin
+    if (!ref_run) begin
+      ref_clk = 1'b0;
+      @(posedge ref_run);
+    end
+    ref_clk = 1'b1;
+    #(ref_period / 2.0);
+    ref_clk = 1'b0;
+    #(ref_period / 2.0 + ref_jump);
+    ref_jump = 0.0;
+  end
+
+  // ---------------------------------------------------------------- DUT, model
+  logic       rst_n = 1'b0;
+  logic       reg_we = 1'b0;
+  logic [3:0] reg_addr = 4'd3;
+  logic [7:0] reg_wdata = 8'd0;
+  logic [7:0] reg_rdata;
+  logic [4:0] band;
+  logic [3:0] icp;
+  logic [2:0] s;
+  logic hold, en_cp, en_ring, en_div, locked, search_fail;
+  logic fb_dut;
+
+  pll_ctrl dut (
+      .clk_ref(ref_clk), .rst_n(rst_n), .fb(fb_dut), .reg_we(reg_we), .reg_addr(reg_addr),
+      .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .band(band), .icp(icp), .s(s),
+      .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .locked(locked),
+      .search_fail(search_fail)
+  );
+
+  // the model's inputs: from the DUT, or from the bench while it measures the bands
+  bit         tab_mode = 1'b0;
+  logic [4:0] tab_band = 5'd0;
+  logic [4:0] m_band;
+  logic [3:0] m_icp;
+  logic [2:0] m_s;
+  logic m_hold, m_en_cp, m_en_ring, m_en_div;
+  logic fb_model;
+  real vctrl_v, fvco_hz, phase_err_s;
+
+  assign m_band    = tab_mode ? tab_band : band;
+  assign m_icp     = tab_mode ? 4'd0 : icp;
+  assign m_s       = tab_mode ? 3'd0 : s;
+  assign m_hold    = tab_mode ? 1'b1 : hold;
+  assign m_en_cp   = tab_mode ? 1'b0 : en_cp;
+  assign m_en_ring = tab_mode ? 1'b1 : en_ring;
+  assign m_en_div  = tab_mode ? 1'b1 : en_div;
+
+  pll_model #(.PARAM_FILE(PARAM_FILE)) model (
+      .ref_clk(ref_clk), .band(m_band), .icp(m_icp), .s(m_s), .hold(m_hold),
+      .en_cp(m_en_cp), .en_ring(m_en_ring), .en_div(m_en_div), .fb(fb_model),
+      .vctrl_v(vctrl_v), .fvco_hz(fvco_hz), .phase_err_s(phase_err_s)
+  );
+
+  // fb into the DUT: 0 the model's, 1 the synthetic one, 2 none (held low)
+  int fb_sel = 0;
+  logic fb_syn = 1'b0;
+  assign fb_dut = (fb_sel == 0) ? fb_model : (fb_sel == 1) ? fb_syn : 1'b0;
+
+  // Synthetic fb: in mode 0 locked to the reference, a rising edge syn_offset after each
+  // reference rising edge while en_div was 1 one period before (a divider's first edge
+  // comes one period after its release); in mode 1 free-running at syn_period from the
+  // last locked edge on.
+  int  syn_mode = 0;
+  real syn_offset = 200.0;
+  real syn_period = TREF;
+  bit  en_div_prev = 1'b0;
+
+  always begin
+    if (syn_mode == 0) begin
+      @(posedge ref_clk);
+      #(syn_offset);
+      if (syn_mode == 0) begin
+        if (en_div_prev && en_div) begin
+          fb_syn = 1'b1;
+          #(TREF / 2.0);
+          fb_syn = 1'b0;
+        end
+        en_div_prev = en_div;
+      end
+    end else begin
+      #(syn_period - TREF / 2.0);
+      fb_syn = 1'b1;
+      #(TREF / 2.0);
+      fb_syn = 1'b0;
+    end
+  end
+
+  // ------------------------------------------------------------- bookkeeping
+  string case_name = "";
+  int    case_fail_start = 0;
+
+  function automatic real t_us();
+    return $realtime * 1e-6;
+  endfunction
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL [%s: %s] %s (at %0.3f us)", CORNER, case_name, what, t_us());
+    end
+  endtask
+
+  task automatic begin_case(input string name, input bit counted);
+    case_name = name;
+    case_fail_start = failures;
+    if (counted) cases++;
+    else others++;
+    $display("case %s: %s (at %0.3f us)", CORNER, name, t_us());
+  endtask
+
+  task automatic end_case();
+    if (failures == case_fail_start) $display("case %s: %s passed", CORNER, case_name);
+    else $display("case %s: %s MISSED (%0d failed checks)", CORNER, case_name,
+                  failures - case_fail_start);
+  endtask
+
+  task automatic info(input string what);
+    $display("info %s: %s: %s", CORNER, case_name, what);
+  endtask
+
+  // ---------------------------------------------------------------- monitors
+  // Invariants, sampled every nanosecond: the pump never runs while the filter is
+  // held, nor without the ring and the divider.
+  bit monitor_on = 1'b0;
+  int bad_hold_cp = 0, bad_cp_off = 0;
+  always begin
+    #1000;
+    if (monitor_on && rst_n) begin
+      if (hold && en_cp) begin
+        if (bad_hold_cp == 0) check(1'b0, "en_cp 1 while hold 1");
+        bad_hold_cp++;
+      end
+      if (en_cp && !(en_ring && en_div)) begin
+        if (bad_cp_off == 0) check(1'b0, "en_cp 1 with the ring or the divider off");
+        bad_cp_off++;
+      end
+    end
+  end
+
+  // Search recorder: at every falling edge of the reference while the filter is held
+  // and the ring runs, the band code (a new entry when it differs from the last one)
+  // and the model's ring frequency (the last 60 samples of each entry are averaged).
+  // The search's first trial is code 16, which may already be the code at the ring's
+  // start: the trials are the entries from the first 16 on. Also counts hold's rising
+  // edges, band changes and fb edges.
+  localparam int NAVG = 60;
+  bit         rec_on = 1'b0;
+  int         nrec = 0;
+  logic [4:0] rec_code[12];
+  real        rec_f[12][NAVG];
+  int         rec_n[12];
+  int         hold_rises = 0, band_moves = 0, fb_edges = 0;
+
+  always @(band) if (rec_on) band_moves++;
+  always @(posedge hold) if (rec_on) hold_rises++;
+  always @(posedge fb_dut) if (rec_on) fb_edges++;
+
+  always @(negedge ref_clk) begin
+    if (rec_on && hold && en_ring && rst_n) begin
+      if ((nrec == 0 || band != rec_code[nrec-1]) && nrec < 12) begin
+        rec_code[nrec] = band;
+        rec_n[nrec] = 0;
+        nrec++;
+      end
+      if (band == rec_code[nrec-1]) begin
+        rec_f[nrec-1][rec_n[nrec-1] % NAVG] = fvco_hz;
+        rec_n[nrec-1]++;
+      end
+    end
+  end
+
+  task automatic rec_start();
+    nrec = 0;
+    hold_rises = 0;
+    band_moves = 0;
+    fb_edges = 0;
+    rec_on = 1'b1;
+  endtask
+
+  // the recorded trials: entries from the first code 16 on
+  function automatic int first_trial();
+    for (int i = 0; i < nrec; i++) if (rec_code[i] == 5'd16) return i;
+    return nrec;
+  endfunction
+
+  function automatic int ntrials();
+    return nrec - first_trial();
+  endfunction
+
+  // mean ring frequency of trial k (Hz), over its last NAVG samples
+  function automatic real trial_f(input int k);
+    int i, m;
+    real sum;
+    i = first_trial() + k;
+    m = (rec_n[i] < NAVG) ? rec_n[i] : NAVG;
+    sum = 0.0;
+    for (int j = 0; j < m; j++) sum += rec_f[i][j];
+    return (m > 0) ? sum / m : 0.0;
+  endfunction
+
+  // ------------------------------------------------------------------- helpers
+  task automatic cycles(input int n);
+    repeat (n) @(posedge ref_clk);
+  endtask
+
+  task automatic wr(input logic [3:0] a, input logic [7:0] d);
+    @(negedge ref_clk);
+    reg_addr  = a;
+    reg_wdata = d;
+    reg_we    = 1'b1;
+    @(posedge ref_clk);
+    #1;
+    reg_we   = 1'b0;
+    reg_addr = 4'd3;
+  endtask
+
+  task automatic rd(input logic [3:0] a, output logic [7:0] d);
+    reg_addr = a;
+    #1;
+    d = reg_rdata;
+    reg_addr = 4'd3;
+  endtask
+
+  // reset, then 3 rising edges: pll_ctrl takes writes from the third edge after rst_n
+  task automatic do_reset();
+    rst_n = 1'b0;
+    #50000;
+    rst_n = 1'b1;
+    cycles(3);
+  endtask
+
+  // wait up to n reference cycles for locked (or search_fail) to take a value
+  task automatic wait_locked(input bit v, input int n, output int got);
+    got = -1;
+    for (int i = 1; i <= n; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (locked === v) begin
+        got = i;
+        break;
+      end
+    end
+  endtask
+
+  task automatic wait_fail(input int n, output int got);
+    got = -1;
+    for (int i = 1; i <= n; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (search_fail === 1'b1) begin
+        got = i;
+        break;
+      end
+    end
+  endtask
+
+  // wait up to n cycles for hold to fall (the search released the loop)
+  task automatic wait_release(input int n, output int got);
+    got = -1;
+    for (int i = 1; i <= n; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (hold === 1'b0 && en_ring === 1'b1) begin
+        got = i;
+        break;
+      end
+    end
+  endtask
+
+  // Time (us) from now until the phase error has stayed under 50 ps for 20 reference
+  // cycles in a row, sampled at the reference's falling edges; -1 if not within n cycles.
+  task automatic settle_time(input real t0_us, input int n, output real t_settle_us);
+    int run;
+    real t_first;
+    run = 0;
+    t_first = 0.0;
+    t_settle_us = -1.0;
+    for (int i = 0; i < n; i++) begin
+      @(negedge ref_clk);
+      if (phase_err_s < 50e-12 && phase_err_s > -50e-12 && locked === 1'b1) begin
+        if (run == 0) t_first = t_us();
+        run++;
+        if (run >= 20) begin
+          t_settle_us = t_first - t0_us;
+          break;
+        end
+      end else run = 0;
+    end
+  endtask
+
+  // locked must stay 1 for n cycles
+  task automatic hold_lock(input int n, input string what);
+    int drops;
+    drops = 0;
+    for (int i = 0; i < n; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (locked !== 1'b1) drops++;
+    end
+    check(drops == 0, $sformatf("locked fell in %0d of %0d cycles %s", drops, n, what));
+  endtask
+
+  // ----------------------------------------------------- the model's band table
+  real ftab[32];  // ring frequency at vhold, band by band (Hz)
+
+  task automatic measure_table();
+    real sum;
+    tab_mode = 1'b1;
+    tab_band = 5'd16;
+    #3000000;  // 3 us: the held filter settles at vhold
+    for (int b = 0; b < 32; b++) begin
+      tab_band = 5'(b);
+      #200000;
+      sum = 0.0;
+      for (int k = 0; k < 100; k++) begin
+        #1000;
+        sum += fvco_hz;
+      end
+      ftab[b] = sum / 100.0;
+    end
+    tab_mode = 1'b0;
+    $display("info %s: band table at vhold: band 0 %0.1f MHz, band 16 %0.1f MHz, band 31 %0.1f MHz",
+             CORNER, ftab[0] * 1e-6, ftab[16] * 1e-6, ftab[31] * 1e-6);
+    for (int b = 0; b < 31; b++)
+      if (!(ftab[b] > ftab[b+1])) begin
+        failures++;
+        $display("FAIL [%s: band table] band %0d (%0.1f MHz) not faster than band %0d (%0.1f MHz)",
+                 CORNER, b, ftab[b] * 1e-6, b + 1, ftab[b+1] * 1e-6);
+      end
+  endtask
+
+  // -------------------------------------------------------- search and its checks
+  // Runs from a reset (or a start write already made) to the release or the failure
+  // and checks the search's trace. fref_hz: the reference; n: N. Returns the final code
+  // and whether it failed.
+  task automatic check_search(input int n, input real fref_hz, input logic [4:0] fin,
+                              input bit failed);
+    real target, r;
+    logic [4:0] expect_trial;
+    bit d;
+    int nt, i0;
+    target = n * fref_hz;
+    nt = ntrials();
+    i0 = first_trial();
+    check(nt >= 5, $sformatf("%0d trial codes recorded while held, expected 5", nt));
+    if (nt >= 5) begin
+      expect_trial = 5'b10000;
+      for (int k = 0; k < 5; k++) begin
+        check(rec_code[i0+k] == expect_trial,
+              $sformatf("trial %0d is code %0d, expected %0d", k, rec_code[i0+k], expect_trial));
+        d = fin[4-k];
+        r = trial_f(k) / target;
+        check(rec_n[i0+k] >= 40, $sformatf("trial %0d held only %0d cycles", k, rec_n[i0+k]));
+        if (r > 1.0 + 1.0 / WIN + EPS)
+          check(d == 1'b1, $sformatf("trial %0d (code %0d): ring %0.4f of the target, too fast, but bit %0d cleared",
+                                     k, rec_code[i0+k], r, 4 - k));
+        if (r < 1.0 - EPS)
+          check(d == 1'b0, $sformatf("trial %0d (code %0d): ring %0.4f of the target, too slow, but bit %0d kept",
+                                     k, rec_code[i0+k], r, 4 - k));
+        if (k < 4) expect_trial = (rec_code[i0+k] & ~(5'd1 << (4 - k))) | (5'(d) << (4 - k)) |
+                                  (5'd1 << (3 - k));
+      end
+      check(nt <= 6, $sformatf("%0d codes recorded while held, expected 5 or 6", nt));
+    end
+    if (!failed) begin
+      if (fin != 5'd0)
+        check(ftab[fin] > target * (1.0 - EPS),
+              $sformatf("final band %0d runs %0.2f MHz at vhold, under the target %0.2f MHz",
+                        fin, ftab[fin] * 1e-6, target * 1e-6));
+      else
+        check(ftab[0] > target * (1.0 - 1.0 / WIN - EPS),
+              $sformatf("final band 0 runs %0.2f MHz, short of the target %0.2f MHz",
+                        ftab[0] * 1e-6, target * 1e-6));
+      check(fin != 5'd31, "final band 31 without search_fail");
+      if (fin != 5'd31)
+        check(ftab[fin+1] < target * (1.0 + 1.0 / WIN + EPS),
+              $sformatf("band %0d runs %0.2f MHz at vhold, over the target %0.2f MHz + 1/64: band %0d was not the highest fast code",
+                        fin + 1, ftab[fin+1] * 1e-6, target * 1e-6, fin));
+    end
+  endtask
+
+  // From reset: start-up, search, release, lock. Returns through ok whether it locked.
+  task automatic start_search_lock(input int n, input bit check_lock, output bit ok);
+    int got, e;
+    logic [7:0] d;
+    logic [4:0] fin;
+    real t_lock, t_set;
+    ok = 1'b0;
+    rec_on = 1'b0;
+    monitor_on = 1'b0;
+    do_reset();
+    monitor_on = 1'b1;
+    rec_start();
+    wr(4'd2, 8'(n));
+    rd(4'd2, d);
+    check(d == 8'(n), $sformatf("ndiv reads %0d after writing %0d", d, n));
+    // bias wait: ring off, filter held
+    check(en_ring === 1'b0 && hold === 1'b1 && en_cp === 1'b0,
+          "after reset: not ring off, hold on, pump off");
+    e = 0;
+    for (int i = 0; i < 300; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (en_ring === 1'b1) break;
+      e++;
+    end
+    check(e >= 60, $sformatf("the ring came on %0d cycles after reset (bias wait)", e));
+    check(hold === 1'b1 && en_div === 1'b1 && en_cp === 1'b0,
+          "ring on: not hold on, divider on, pump off");
+    // search until the release or the failure
+    got = -1;
+    for (int i = 1; i <= 800; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (search_fail === 1'b1 || (hold === 1'b0)) begin
+        got = i;
+        break;
+      end
+    end
+    check(got > 0, "no release and no search_fail within 800 cycles of the ring's start");
+    fin = band;
+    if (got > 0 && search_fail !== 1'b1) begin
+      check_search(n, 1e12 / ref_period, fin, 1'b0);
+      check(en_cp === 1'b0, "pump on in the cycle the hold was released");
+      info($sformatf("final band %0d, released %0d cycles after the ring started", fin, got));
+      if (check_lock) begin
+        t_lock = t_us();
+        wait_locked(1'b1, ACQ + 50, e);
+        check(e > 0, "locked did not rise within the lock time-out");
+        if (e > 0) begin
+          info($sformatf("locked rose %0d cycles after the release", e));
+          settle_time(t_us(), 150, t_set);
+          check(t_set >= 0.0, "phase error not under 50 ps for 20 cycles within 3 us of lock");
+          if (t_set >= 0.0)
+            info($sformatf("phase error under 50 ps %0.3f us after locked rose", t_set));
+          hold_lock(100, "after settling");
+          check(band == fin, "band moved after the release");
+          check(hold_rises == 0, "hold rose again after the search");
+          ok = (e > 0) && (t_set >= 0.0);
+        end
+      end else ok = 1'b1;
+    end else if (got > 0) begin
+      check(1'b0, $sformatf("search_fail with a reachable reference (end code %0d)", band));
+    end
+  endtask
+
+  // ---------------------------------------------------------------- the cases
+  task automatic case_search_lock(input int n);
+    bit ok;
+    begin_case($sformatf("search and lock, N=%0d", n), 1'b1);
+    ref_period = TREF;
+    start_search_lock(n, 1'b1, ok);
+    end_case();
+  endtask
+
+  task automatic case_unreachable(input bit too_fast);
+    int n, got, e;
+    real fref;
+    bit ok, released;
+    logic [7:0] d;
+    string side;
+    n = too_fast ? 12 : 8;
+    fref = too_fast ? ftab[0] * 1.05 / n : ftab[31] * 0.95 / n;
+    if (too_fast) side = "faster than band 0";
+    else side = "slower than band 31";
+    begin_case($sformatf("unreachable reference, %s (N=%0d, %0.3f MHz)", side, n,
+                         fref * 1e-6), 1'b1);
+    ref_period = 1e12 / fref;
+    rec_on = 1'b0;
+    do_reset();
+    rec_start();
+    wr(4'd2, 8'(n));
+    released = 1'b0;
+    wait_fail(1200, got);
+    check(got > 0, "search_fail did not rise within 1200 cycles of reset");
+    if (got > 0) begin
+      check_search(n, fref, band, 1'b1);
+      check(band == (too_fast ? 5'd0 : 5'd31),
+            $sformatf("end code %0d, expected %0d", band, too_fast ? 0 : 31));
+      info($sformatf("search_fail after %0d cycles, end code %0d", got, band));
+      // safe state, held
+      for (int i = 0; i < 100; i++) begin
+        @(posedge ref_clk);
+        #1;
+        if (!(hold === 1'b1 && en_cp === 1'b0 && en_ring === 1'b0 && en_div === 1'b0 &&
+              locked === 1'b0 && search_fail === 1'b1)) begin
+          check(1'b0, $sformatf("not in the safe state %0d cycles after search_fail", i));
+          break;
+        end
+      end
+      rd(4'd3, d);
+      check(d[2] == 1'b0 && d[1] == 1'b1 && d[0] == 1'b0,
+            $sformatf("status reads %b after the failure", d));
+      check(hold_rises == 0 && fb_edges > 0, "hold released during the failed search");
+      // recovery: reference back at 50 MHz, a start write
+      ref_period = TREF;
+      cycles(4);
+      rec_start();
+      wr(4'd0, 8'h09);  // start, lol_restart kept
+      check(search_fail === 1'b0, "search_fail still 1 after a start write");
+      wait_release(900, e);
+      check(e > 0, "no release after the start write with a 50 MHz reference");
+      if (e > 0) begin
+        check_search(n, 1e12 / ref_period, band, 1'b0);
+        wait_locked(1'b1, ACQ + 50, e);
+        check(e > 0, "no lock after the start write");
+      end
+    end
+    ok = 1'b1;
+    end_case();
+  endtask
+
+  task automatic case_standby_wake();
+    bit ok;
+    int e, moves, rises;
+    logic [4:0] kept;
+    logic [7:0] d;
+    real t_wake, t_set;
+    begin_case("standby with wake, N=10", 1'b1);
+    ref_period = TREF;
+    start_search_lock(10, 1'b1, ok);
+    check(ok, "no lock before standby");
+    kept = band;
+    rd(4'd3, d);
+    wr(4'd0, 8'h0A);  // standby, lol_restart kept
+    cycles(1);
+    #1;
+    check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b0,
+          $sformatf("standby: hold %b en_cp %b en_ring %b en_div %b", hold, en_cp, en_ring,
+                    en_div));
+    check(locked === 1'b0, "locked in standby");
+    check(band == kept, "band changed in standby");
+    rd(4'd3, d);
+    check(d[6] == 1'b1 && d[7] == 1'b1 && d[2] == 1'b0 && d[3] == 1'b0,
+          $sformatf("status in standby reads %b", d));
+    cycles(2);
+    rec_start();
+    #5000000;
+    check(fb_edges == 0, $sformatf("%0d fb edges in standby", fb_edges));
+    check(fvco_hz == 0.0, "the model's ring runs in standby");
+    check(en_ring === 1'b0 && band == kept, "ring on or band moved during standby");
+    // wake
+    rec_start();
+    wr(4'd0, 8'h08);
+    t_wake = t_us() - TREF * 1e-6 / 2.0;  // the write took effect at the last rising edge
+    wait_locked(1'b1, 200, e);
+    check(e > 0, "locked did not rise within 200 cycles of the wake");
+    if (e > 0) info($sformatf("locked rose %0d cycles after the wake write", e));
+    settle_time(t_wake, 200, t_set);
+    check(t_set >= 0.0 && t_set <= 3.0,
+          $sformatf("relock to under 50 ps took %0.3f us (at most 3 us)", t_set));
+    info($sformatf("relock from the wake write to a phase error under 50 ps: %0.3f us", t_set));
+    moves = band_moves;
+    rises = hold_rises;
+    check(moves == 0 && rises == 0,
+          $sformatf("a search ran on wake: %0d band moves, %0d hold rises", moves, rises));
+    check(band == kept, "band after the wake differs from the kept code");
+    hold_lock(100, "after the wake");
+    end_case();
+  endtask
+
+  // -------------------------------------------------------- other cases (robustness)
+  task automatic case_registers();
+    logic [7:0] d;
+    int e;
+    begin_case("N written out of range, band written during the search, pump code table", 1'b0);
+    ref_period = TREF;
+    rec_on = 1'b0;
+    do_reset();
+    wr(4'd2, 8'd10);
+    rd(4'd2, d);
+    check(d == 8'd10, $sformatf("ndiv reads %0d after 10", d));
+    rd(4'd3, d);
+    check(d[4] == 1'b0, "wr_refused set after a valid N");
+    for (int k = 0; k < 6; k++) begin
+      logic [7:0] bad;
+      case (k)
+        0: bad = 8'd0;
+        1: bad = 8'd7;
+        2: bad = 8'd13;
+        3: bad = 8'd16;
+        4: bad = 8'd128;
+        default: bad = 8'd255;
+      endcase
+      wr(4'd2, bad);
+      rd(4'd2, d);
+      check(d == 8'd10, $sformatf("N write %0d: ndiv reads %0d, expected 10 (refused)", bad, d));
+      check(s == 3'd2 && icp == 4'd10, $sformatf("N write %0d: s %0d icp %0d", bad, s, icp));
+      rd(4'd3, d);
+      check(d[4] == 1'b1, $sformatf("N write %0d: wr_refused not set", bad));
+    end
+    wr(4'd3, 8'h10);  // clear wr_refused
+    rd(4'd3, d);
+    check(d[4] == 1'b0, "wr_refused not cleared by writing 1");
+    wr(4'd2, 8'd9);
+    rd(4'd2, d);
+    check(d == 8'd9 && s == 3'd1 && icp == 4'd9, $sformatf("N write 9: reads %0d", d));
+    rd(4'd3, d);
+    check(d[4] == 1'b0, "wr_refused set by a valid N");
+    // pump code table: reset values icp = N, then a write for N = 9
+    for (int k = 0; k < 5; k++) begin
+      rd(4'(4 + k), d);
+      check(d == 8'(8 + k), $sformatf("pump code for N=%0d reads %0d", 8 + k, d));
+    end
+    wr(4'd5, 8'hF3);
+    rd(4'd5, d);
+    check(d == 8'd3 && icp == 4'd3, $sformatf("pump code N=9 written 3: reads %0d, icp %0d", d, icp));
+    wr(4'd2, 8'd12);
+    check(icp == 4'd12, $sformatf("N=12: icp %0d", icp));
+    wr(4'd2, 8'd9);
+    check(icp == 4'd3, $sformatf("back to N=9: icp %0d", icp));
+    wr(4'd5, 8'd9);
+    // band written during the search (its second step): refused
+    rec_start();
+    for (int i = 0; i < 800; i++) begin
+      @(posedge ref_clk);
+      if (ntrials() >= 2) break;
+    end
+    check(ntrials() >= 2, "the search did not reach its second step");
+    cycles(10);
+    d = {3'b000, band};
+    wr(4'd1, 8'd3);
+    check(band == d[4:0], $sformatf("band write during the search taken: band %0d", band));
+    rd(4'd3, d);
+    check(d[4] == 1'b1 && d[2] == 1'b1, $sformatf("band write during the search: status %b", d));
+    end_case();
+  endtask
+
+  task automatic case_slip(input bit restart);
+    bit ok;
+    int e, e2;
+    logic [4:0] kept;
+    logic [7:0] d;
+    string policy;
+    if (restart) policy = "restart policy";
+    else policy = "keep-band policy";
+    begin_case($sformatf("loss of lock by a cycle slip and recovery, %s", policy), 1'b0);
+    ref_period = TREF;
+    if (restart) begin
+      start_search_lock(12, 1'b1, ok);
+    end else begin
+      rec_on = 1'b0;
+      do_reset();
+      wr(4'd0, 8'h00);  // lol_restart = 0
+      wr(4'd2, 8'd12);
+      wait_release(900, e);
+      wait_locked(1'b1, ACQ + 50, e);
+      ok = e > 0;
+      cycles(200);
+    end
+    check(ok, "no lock before the slip");
+    kept = band;
+    rd(4'd3, d);
+    check(d[3] == 1'b0, "lol set before the slip");
+    // a reference period stretched by 0.75 of a period: fb slips against it
+    @(posedge ref_clk);
+    rec_start();
+    ref_jump = 0.75 * TREF;
+    wait_locked(1'b0, 10, e);
+    // the fb edge 20 ns after the last normal reference edge has no reference edge
+    // against it: pll_ctrl drops locked at the third rising edge after that edge
+    check(e > 0 && e <= 3, $sformatf("locked fell at the %0d th rising edge after the slip (at most the 3rd)", e));
+    rd(4'd3, d);
+    check(d[3] == 1'b1, "lol not set by the slip");
+    if (restart) begin
+      wait_release(900, e2);
+      check(e2 > 0 && hold_rises == 1, $sformatf("no new search after the slip (%0d hold rises)",
+                                                 hold_rises));
+      wait_locked(1'b1, ACQ + 50, e2);
+      check(e2 > 0, "no relock after the new search");
+    end else begin
+      wait_locked(1'b1, ACQ + 50, e2);
+      check(e2 > 0, "no relock with the kept band");
+      if (e2 > 0) info($sformatf("locked rose again %0d cycles after it fell", e2));
+      check(e2 >= 128, $sformatf("relocked after %0d cycles, under the 128 windows after a loss", e2));
+      check(hold_rises == 0 && band == kept, "a search ran under the keep-band policy");
+    end
+    rd(4'd3, d);
+    check(d[3] == 1'b1, "lol not sticky");
+    wr(4'd3, 8'h08);
+    rd(4'd3, d);
+    check(d[3] == 1'b0, "lol not cleared by writing 1");
+    end_case();
+  endtask
+
+  task automatic case_freq_error();
+    int e, x, rises, dropped, lim;
+    logic [7:0] d;
+    begin_case("lock detector: exact fb, then 1 % frequency error, both signs (synthetic fb)", 1'b0);
+    ref_period = TREF;
+    rec_on = 1'b0;
+    fb_sel = 1;
+    syn_mode = 0;
+    do_reset();
+    wr(4'd0, 8'h04);  // manual band, lol_restart = 0
+    // wait for the divider's release (DIV_ON), then count edges to locked
+    x = -1;
+    for (int i = 0; i < 400; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (en_div === 1'b1 && hold === 1'b0) begin
+        x = i;
+        break;
+      end
+    end
+    check(x >= 0, "no release in manual mode");
+    wait_locked(1'b1, 60, e);
+    info($sformatf("locked rose at rising edge %0d after the one that released the divider", e));
+    check(e == 26, $sformatf("locked rose at edge %0d after the release, expected 26", e));
+    for (int sgn = 0; sgn < 2; sgn++) begin
+      if (sgn == 1) begin
+        syn_mode = 0;  // exact again: locked after 128 windows (a loss came before)
+        wait_locked(1'b1, 200, e);
+        check(e >= 128, $sformatf("relock after %0d cycles (expected at least 128)", e));
+      end
+      // fb free-running 1 % fast (then slow), its first edge one period after the last
+      @(posedge ref_clk);
+      #(syn_offset + 1.0);
+      syn_period = (sgn == 0) ? TREF / 1.01 : TREF / 0.99;
+      syn_mode = 1;
+      wait_locked(1'b0, 80, e);
+      info($sformatf("%s1 %%: locked fell %0d cycles after the error started",
+                     sgn == 0 ? "+" : "-", e));
+      // pll_ctrl: the phase error reaches half a period (from its start, syn_offset),
+      // then up to 2.5 periods to the falling-edge sample and through the synchroniser
+      lim = $ceil(((sgn == 0) ? (TREF / 2.0 + syn_offset) : (TREF / 2.0 - syn_offset)) /
+                  (TREF * 0.01 / ((sgn == 0) ? 1.01 : 0.99)) + 2.5);
+      check(e > 0 && e <= lim, $sformatf("1 %% error: locked fell after %0d cycles (at most %0d)", e, lim));
+      rises = 0;
+      dropped = 0;
+      for (int i = 0; i < 1000; i++) begin
+        @(posedge ref_clk);
+        #1;
+        if (locked === 1'b1) rises++;
+      end
+      check(rises == 0, $sformatf("locked high %0d of 1000 cycles with a steady 1 %% error", rises));
+    end
+    rd(4'd3, d);
+    check(d[3] == 1'b1, "lol not set by the frequency error");
+    fb_sel = 0;
+    syn_mode = 0;
+    end_case();
+  endtask
+
+  task automatic case_standby_in_search();
+    int e, n;
+    logic [7:0] d;
+    real t_set;
+    begin_case("standby during a search, then wake (a whole new search)", 1'b0);
+    ref_period = TREF;
+    rec_on = 1'b0;
+    do_reset();
+    rec_start();
+    wr(4'd2, 8'd11);
+    // wait for the third trial code
+    for (int i = 0; i < 800; i++) begin
+      @(posedge ref_clk);
+      if (ntrials() >= 3) break;
+    end
+    check(ntrials() >= 3, "the search did not reach its third step");
+    cycles(10);
+    wr(4'd0, 8'h0A);
+    #1;
+    check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b0,
+          "standby during the search: ring, divider, pump, hold not all off");
+    rd(4'd3, d);
+    check(d[2] == 1'b0 && d[6] == 1'b1 && d[7] == 1'b0,
+          $sformatf("status after standby in the search reads %b (busy 0, standby 1, code_valid 0)", d));
+    n = band_moves;
+    cycles(100);
+    check(band_moves == n, "the search went on in standby");
+    rec_start();
+    wr(4'd0, 8'h08);
+    wait_release(900, e);
+    check(e > 0, "no release after the wake");
+    check(ntrials() >= 5, $sformatf("wake without a valid code: %0d trial codes, expected a whole search", ntrials()));
+    if (e > 0) check_search(11, 1e12 / ref_period, band, 1'b0);
+    wait_locked(1'b1, ACQ + 50, e);
+    check(e > 0, "no lock after the wake");
+    end_case();
+  endtask
+
+  task automatic case_fb_stopped();
+    bit ok;
+    int e;
+    logic [7:0] d;
+    begin_case("fb stopped while locked: loss of lock, search without fb, FAIL; fb back, start", 1'b0);
+    ref_period = TREF;
+    start_search_lock(9, 1'b1, ok);
+    check(ok, "no lock before fb stopped");
+    @(posedge ref_clk);
+    fb_sel = 2;
+    wait_locked(1'b0, 10, e);
+    check(e > 0 && e <= 3, $sformatf("locked fell %0d cycles after fb stopped", e));
+    wait_fail(128 + 6 * 68 + 100, e);
+    check(e > 0, "search_fail did not rise without fb");
+    check(band == 5'd0, $sformatf("end code %0d without fb, expected 0", band));
+    cycles(2);
+    check(hold === 1'b1 && en_cp === 1'b0 && en_ring === 1'b0 && en_div === 1'b0,
+          "not in the safe state without fb");
+    rd(4'd3, d);
+    check(d[3] == 1'b1 && d[1] == 1'b1, $sformatf("status after fb stopped reads %b", d));
+    fb_sel = 0;
+    wr(4'd0, 8'h09);
+    wait_release(900, e);
+    check(e > 0, "no release after fb came back");
+    wait_locked(1'b1, ACQ + 50, e);
+    check(e > 0, "no lock after fb came back");
+    end_case();
+  endtask
+
+  task automatic case_ref_stopped();
+    bit ok, forced;
+    int e;
+    logic [7:0] d;
+    real t0;
+    begin_case("reference stopped while locked for 3 us, then back", 1'b0);
+    ref_period = TREF;
+    start_search_lock(10, 1'b1, ok);
+    check(ok, "no lock before the reference stopped");
+    @(negedge ref_clk);
+    ref_run = 1'b0;
+    t0 = t_us();
+    forced = 1'b0;
+    for (int i = 0; i < 3000; i++) begin
+      #1000;
+      if (hold === 1'b1 && en_cp === 1'b0 && locked === 1'b0) begin
+        forced = 1'b1;
+        info($sformatf("safe outputs forced %0.3f us after the reference stopped", t_us() - t0));
+        break;
+      end
+    end
+    check(forced, "hold, en_cp, locked not forced within 3 us of the reference stopping");
+    #(3000000 - (t_us() - t0) * 1e6);
+    check(hold === 1'b1 && en_cp === 1'b0 && locked === 1'b0, "safe outputs not held while the reference is stopped");
+    rec_start();
+    ref_run = 1'b1;
+    cycles(10);
+    rd(4'd3, d);
+    check(d[5] == 1'b1 && d[3] == 1'b1, $sformatf("status after the reference came back reads %b", d));
+    wait_release(900, e);
+    check(e > 0 && hold_rises >= 0, "no release after the reference came back");
+    wait_locked(1'b1, ACQ + 50, e);
+    check(e > 0, "no relock after the reference came back");
+    wr(4'd3, 8'h38);
+    rd(4'd3, d);
+    check(d[5:3] == 3'b000, $sformatf("sticky bits not cleared: status %b", d));
+    end_case();
+  endtask
+
+  // ------------------------------------------------------------------ sequence
+  initial begin
+    failures = 0;
+    cases = 0;
+    others = 0;
+    done = 1'b0;
+    rst_n = 1'b0;
+    case_name = "band table";
+    measure_table();
+    for (int n = 8; n <= 12; n++) case_search_lock(n);
+    case_unreachable(1'b1);
+    case_unreachable(1'b0);
+    case_standby_wake();
+    case (PART)
+      0: begin
+        case_registers();
+        case_slip(1'b1);
+        case_freq_error();
+      end
+      1: begin
+        case_standby_in_search();
+        case_slip(1'b0);
+        case_fb_stopped();
+      end
+      default: begin
+        case_ref_stopped();
+      end
+    endcase
+    rst_n = 1'b0;
+    done = 1'b1;
+  end
+
+endmodule
+
+`default_nettype wire
