@@ -7,8 +7,8 @@ reference with 100 ps edges through 50 ohm, the supply, and a 100 fF lane load o
 the eight phases. Nothing else is ideal.
 
 Steps, all at the corner signoff gives (SIGNOFF_CORNER, SIGNOFF_NDIV):
- 1. Preset: the ring bench's own deck (bias + V2I + ring) finds the band whose window
-    holds f = 50 MHz * N nearest its middle, and the vctrl for f in it.
+ 1. Preset: the ring deck (urtide.ring: bias + V2I + ring + the ring's loads) gives the
+    band that serves f = 50 MHz * N (urtide.ring.serving_band) and the vctrl for f in it.
  2. The logic is compiled with those presets (band, N): its registers come out of reset
     with them, and the operating point sees them.
  3. A short run with the reference held low finds the first rising edge of fb; the
@@ -27,7 +27,6 @@ Phase errors are measured between 50 % crossings of ref and fb (urtide.measure).
 Exits non-zero when a simulation or a measurement fails.
 """
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -37,7 +36,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from urtide import measure  # noqa: E402
+from urtide import measure, ring  # noqa: E402
 from urtide.spice import ROOT, SpiceError, corner_env, read_wrdata, run  # noqa: E402
 
 FREF = 50e6
@@ -49,60 +48,40 @@ LANE_LOAD = "100f"
 STEP = 25e-12                # largest time step (about 67 a cycle at 600 MHz)
 
 
-def load_ring_bench():
-    """The ring_bands bench module (its deck and frequency measurement)."""
-    path = ROOT / "benches" / "ring_bands.py"
-    spec = importlib.util.spec_from_file_location("ring_bands", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+def preset(env, fout, folder):
+    """Band and vctrl presets for fout from the ring deck (urtide.ring) at this corner.
 
-
-def preset(ring, env, fout, folder):
-    """Band and vctrl presets for fout from the ring bench's deck at this corner.
-
-    The band: the one whose frequency at the middle of the control window is nearest
-    fout (a binary search over the codes, frequency falling as the code rises). The
-    vctrl: interpolated from five points over that band's window.
+    The band: urtide.ring.serving_band, the rule every bench uses, over a binary search
+    that measures a band's two window ends. The vctrl: interpolated from five points over
+    that band's window.
     """
-    vmid = 0.5 * (ring.VMIN + ring.VMAX)
-    fmid = {}
-    top = len(ring.CODES) - 1
+    top = ring.CODES[-1]
+    ends = {}
 
     def guess(code):
         # the period grows about linearly with the band's capacitance, so with the code:
-        # interpolate 1/f between the two end bands (measured first)
-        p0, p1 = 1.0 / fmid[0], 1.0 / fmid[top]
+        # interpolate 1/f of the window's middle between the two end bands (measured first)
+        p0, p1 = 2.0 / sum(ends[0]), 2.0 / sum(ends[top])
         return 1.0 / (p0 + (p1 - p0) * code / top)
 
-    def f_at(code):
-        if code not in fmid:
+    def range_of(code):
+        if code not in ends:
             if code in (0, top):
                 # the end bands: fout is only a rough guess (a band may run at half or
                 # twice it), so a window three times longer than needed
                 fg, margin = (2.0 * fout if code == 0 else 0.5 * fout), 3.0
             else:
                 fg, margin = guess(code), 1.5
-            r = ring.points_run(env, code, [vmid], fg, folder, f"band{code:02d}",
-                                margin=margin)
-            fmid[code] = r[0]["f"]
-        return fmid[code]
+            r = ring.points_run(env, code, [ring.VMIN, ring.VMAX], [0.75 * fg, 1.25 * fg],
+                                folder, f"band{code:02d}", margin=margin)
+            ends[code] = (r[0]["f"], r[1]["f"])
+        return ends[code]
 
-    f_at(0)
-    f_at(top)
-    lo, hi = 0, len(ring.CODES) - 1
-    if not f_at(hi) <= fout <= f_at(lo):
-        raise SpiceError(f"{fout / 1e6:.0f} MHz lies outside the bands at vctrl = {vmid} V")
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if f_at(mid) >= fout:
-            lo = mid
-        else:
-            hi = mid
-    band = min((lo, hi), key=lambda c: abs(np.log(f_at(c) / fout)))
+    band = ring.serving_band(range_of, fout)
     vs = [ring.VMIN + (ring.VMAX - ring.VMIN) * j / 4 for j in range(5)]
-    # the band spans about +-30 % over the window: a window 1.6 times fout's six periods
-    res = ring.points_run(env, band, vs, fout, folder, "window", margin=1.6)
+    fmin, fmax = ends[band]
+    fg = [fmin + (fmax - fmin) * (v - ring.VMIN) / (ring.VMAX - ring.VMIN) for v in vs]
+    res = ring.points_run(env, band, vs, fg, folder, "window", margin=1.3)
     vctrl = ring.interp_v(vs, [r["f"] for r in res], fout)
     return band, vctrl
 
@@ -205,8 +184,7 @@ def main():
     vdd = env["vdd"]
     fout = FREF * ndiv
 
-    ring = load_ring_bench()
-    band, vctrl = preset(ring, env, fout, folder / "preset")
+    band, vctrl = preset(env, fout, folder / "preset")
     build_logic(folder, band, ndiv)
 
     # first rising edge of fb with the reference held low

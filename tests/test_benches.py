@@ -1,5 +1,5 @@
-"""Tests of the measurement helpers inside the command benches (ring_bands: interp_v and the
-parse of its 'ringres' lines). Inputs are written here, with known answers."""
+"""Tests of the measurement helpers inside the command benches (loop: figures). Inputs are
+written here, with known answers."""
 
 import importlib.util
 from pathlib import Path
@@ -9,68 +9,6 @@ import pytest
 from urtide.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def _ring():
-    spec = importlib.util.spec_from_file_location("ring_bands", ROOT / "benches" / "ring_bands.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-ring = _ring()
-
-
-def test_interp_v_known_answer():
-    # f = 400 + 1000 * (v - 0.35) MHz: 600 MHz at 0.55 V
-    vs = [0.35, 0.45, 0.55, 0.65]
-    fs = [400e6 + 1e9 * (v - 0.35) for v in vs]
-    assert ring.interp_v(vs, fs, 600e6) == pytest.approx(0.55, abs=1e-9)
-    assert ring.interp_v(vs, fs, 450e6) == pytest.approx(0.40, abs=1e-9)
-
-
-def test_interp_v_falling_curve_either_order():
-    vs = [0.3, 0.5]
-    assert ring.interp_v(vs, [500e6, 300e6], 400e6) == pytest.approx(0.4)
-    assert ring.interp_v(vs, [300e6, 500e6], 400e6) == pytest.approx(0.4)
-
-
-def test_interp_v_target_outside_raises():
-    with pytest.raises(SpiceError, match="not reached"):
-        ring.interp_v([0.35, 0.8], [400e6, 500e6], 600e6)
-
-
-def _line(tag, ta, tb, tc):
-    return f"ringres {tag} {ta:.6e} {tb:.6e} {tc:.6e} 1e-3 0.8 0.84 -0.01"
-
-
-def test_parse_frequency_from_crossings():
-    # six periods of 2 ns: 500 MHz; the half counts agree
-    log = "\n".join(["noise", _line("p0", 10e-9, 16e-9, 22e-9)])
-    res = ring.parse(log, ["p0"])
-    assert res["p0"]["f"] == pytest.approx(500e6)
-    assert res["p0"]["i"] == pytest.approx(1e-3)
-
-
-def test_parse_unsettled_run_raises():
-    # first half 3 periods in 6 ns, second half in 6.1 ns: 1.6 % apart
-    with pytest.raises(SpiceError, match="not settled"):
-        ring.parse(_line("p0", 10e-9, 16e-9, 22.1e-9), ["p0"])
-
-
-def test_parse_crossings_out_of_order_raise():
-    with pytest.raises(SpiceError, match="out of order"):
-        ring.parse(_line("p0", 10e-9, 9e-9, 22e-9), ["p0"])
-
-
-def test_parse_missing_run_raises():
-    with pytest.raises(SpiceError, match="no result"):
-        ring.parse(_line("p0", 10e-9, 16e-9, 22e-9), ["p0", "p1"])
-
-
-def test_parse_garbled_number_raises():
-    with pytest.raises(ValueError):
-        ring.parse("ringres p0 1e-8 x 2.2e-8 1e-3 0.8 0.84 -0.01", ["p0"])
 
 
 # ------------------------------------------------------------ loop bench figures

@@ -1,0 +1,151 @@
+"""Tests of urtide.ring: interp_v, the parse of the 'ringres' lines, and the band rule
+serving_band. Inputs are written here, with known answers."""
+
+import pytest
+
+from urtide import ring
+from urtide.spice import SpiceError
+
+
+def test_interp_v_known_answer():
+    # f = 400 + 1000 * (v - 0.35) MHz: 600 MHz at 0.55 V
+    vs = [0.35, 0.45, 0.55, 0.65]
+    fs = [400e6 + 1e9 * (v - 0.35) for v in vs]
+    assert ring.interp_v(vs, fs, 600e6) == pytest.approx(0.55, abs=1e-9)
+    assert ring.interp_v(vs, fs, 450e6) == pytest.approx(0.40, abs=1e-9)
+
+
+def test_interp_v_falling_curve_either_order():
+    vs = [0.3, 0.5]
+    assert ring.interp_v(vs, [500e6, 300e6], 400e6) == pytest.approx(0.4)
+    assert ring.interp_v(vs, [300e6, 500e6], 400e6) == pytest.approx(0.4)
+
+
+def test_interp_v_target_outside_raises():
+    with pytest.raises(SpiceError, match="not reached"):
+        ring.interp_v([0.35, 0.8], [400e6, 500e6], 600e6)
+
+
+def _line(tag, ta, tb, tc):
+    return f"ringres {tag} {ta:.6e} {tb:.6e} {tc:.6e} 1e-3 0.8 0.84 -0.01"
+
+
+def test_parse_frequency_from_crossings():
+    # six periods of 2 ns: 500 MHz; the half counts agree
+    log = "\n".join(["noise", _line("p0", 10e-9, 16e-9, 22e-9)])
+    res = ring.parse(log, ["p0"])
+    assert res["p0"]["f"] == pytest.approx(500e6)
+    assert res["p0"]["i"] == pytest.approx(1e-3)
+    assert res["p0"]["vring"] == pytest.approx(0.8)
+
+
+def test_parse_counts_the_periods_it_is_given():
+    # four periods of 2 ns between ta and tc: 500 MHz with nper = 4 (not 6 / 8 ns)
+    res = ring.parse(_line("p0", 10e-9, 14e-9, 18e-9), ["p0"], nper=4)
+    assert res["p0"]["f"] == pytest.approx(500e6)
+
+
+def test_parse_odd_period_count_raises():
+    with pytest.raises(ValueError, match="even"):
+        ring.parse(_line("p0", 10e-9, 14e-9, 18e-9), ["p0"], nper=5)
+
+
+def test_parse_unsettled_run_raises():
+    # first half 3 periods in 6 ns, second half in 6.1 ns: 1.6 % apart
+    with pytest.raises(SpiceError, match="not settled"):
+        ring.parse(_line("p0", 10e-9, 16e-9, 22.1e-9), ["p0"])
+
+
+def test_parse_crossings_out_of_order_raise():
+    with pytest.raises(SpiceError, match="out of order"):
+        ring.parse(_line("p0", 10e-9, 9e-9, 22e-9), ["p0"])
+
+
+def test_parse_missing_run_raises():
+    with pytest.raises(SpiceError, match="no result"):
+        ring.parse(_line("p0", 10e-9, 16e-9, 22e-9), ["p0", "p1"])
+
+
+def test_parse_garbled_number_raises():
+    with pytest.raises(ValueError):
+        ring.parse("ringres p0 1e-8 x 2.2e-8 1e-3 0.8 0.84 -0.01", ["p0"])
+
+
+# ---------------------------------------------------------------- serving_band
+
+def _table(n=32, f0=1100.0, ratio=0.955, span=0.5):
+    """Band k: middle f0 * ratio**k MHz, range +-span/2 of its middle (falling with k)."""
+    out = {}
+    for k in range(n):
+        m = f0 * ratio ** k
+        out[k] = (m * (1 - span / 2), m * (1 + span / 2))
+    return out
+
+
+def test_serving_band_picks_the_band_with_the_target_nearest_the_window_middle():
+    t = _table()
+    # band 13's middle is 1100 * 0.955**13 = 604.6 MHz, band 14's 577.4 MHz: 600 MHz is
+    # nearer band 13's middle (off by 0.015 of its span, against 0.078 for band 14)
+    assert ring.serving_band(lambda c: t[c], 600.0) == 13
+    # 580 MHz: band 14 (0.009) before band 13 (0.081)
+    assert ring.serving_band(lambda c: t[c], 580.0) == 14
+
+
+def test_serving_band_searches_few_bands():
+    t = _table()
+    asked = []
+
+    def range_of(c):
+        asked.append(c)
+        return t[c]
+
+    ring.serving_band(range_of, 600.0)
+    assert 0 in asked and 31 in asked
+    assert len(set(asked)) <= 8          # the two ends and a binary search of 32 codes
+
+
+def test_serving_band_same_band_from_a_full_table():
+    # the table from the ring_bands sweep and the search of the loop bench give one band
+    t = _table()
+    full = {c: t[c] for c in range(32)}
+    for target in (400.0, 450.0, 500.0, 550.0, 600.0):
+        assert ring.serving_band(full.__getitem__, target) == \
+            ring.serving_band(lambda c: t[c], target)
+
+
+def test_serving_band_uses_the_span_not_only_the_middle():
+    # band 0 (95..105, middle 100, span 10), band 1 (78..118, middle 98, span 40): 99.4 MHz
+    # is nearer band 0's middle (0.6 against 1.4 MHz) but nearer the window's middle in
+    # band 1 (0.035 of its span against 0.06): band 1
+    t = {0: (95.0, 105.0), 1: (78.0, 118.0)}
+    assert ring.serving_band(t.__getitem__, 99.4, codes=[0, 1]) == 1
+    # the spans the other way round: band 0 (80..120), band 1 (94..104, middle 99):
+    # 99.4 MHz is nearer band 1's middle, but 0.015 of band 0's span against 0.04: band 0
+    t = {0: (80.0, 120.0), 1: (94.0, 104.0)}
+    assert ring.serving_band(t.__getitem__, 99.4, codes=[0, 1]) == 0
+
+
+def test_serving_band_target_beyond_the_fastest_middle_takes_band_0():
+    t = _table()
+    assert ring.serving_band(lambda c: t[c], 1200.0) == 0
+
+
+def test_serving_band_target_in_no_band_raises():
+    t = _table()
+    with pytest.raises(ValueError, match="does not hold"):
+        ring.serving_band(lambda c: t[c], 3000.0)
+
+
+def test_serving_band_rising_middles_raise():
+    t = _table()
+    with pytest.raises(ValueError, match="do not fall"):
+        ring.serving_band(lambda c: t[31 - c], 600.0)
+
+
+def test_serving_band_garbled_range_raises():
+    t = _table()
+    t[15] = (700.0, 600.0)          # fmax below fmin, in a band the search reads
+    with pytest.raises(ValueError, match="not rising"):
+        ring.serving_band(lambda c: t[c], 600.0)
+    with pytest.raises(ValueError, match="positive"):
+        ring.serving_band(lambda c: _table()[c], float("nan"))

@@ -1,0 +1,256 @@
+"""The ring deck and its frequency measurement, shared by the benches that need the ring alone.
+
+The deck (deck_head) is the oscillator as spice/pll.spice builds it: the bias block, the
+V2I, the ring (four ring_stage, eight band_bank) and the loads that the ring's nodes see
+in the loop (ring_node_loads: eight phase buffers, each with its 100 fF lane load, and
+the ninth phase buffer that clocks the divider). The bias block feeds the V2I and the
+buffers' vbp; its pump output ib_cp is loaded by a diode-connected NMOS standing in for
+the pump's input diode. vctrl comes through 1 kohm with 1 pF, the band bits and en
+through 1 kohm from {vdd}-level sources. Ring and V2I draw from vdd through a 0 V
+ammeter (vsense); the bias and the buffers straight from vdd.
+
+Frequency: zero crossings of v(ph0) - v(ph4) after start-up (the ring is kicked with .ic
+on ph0 and ph4; everything else starts from the operating point), over nper periods;
+the first and the second half must agree within 0.5 % (settled) or the run fails. Each
+run's time step is a fraction of the period expected for it (an ngspice expression, so
+one deck can chain runs whose guesses come from the runs before).
+
+The band that serves a target frequency (serving_band) is ONE rule, used by every bench:
+the bands' middles (fmin + fmax) / 2 over the control window fall as the code rises; of
+the two adjacent bands whose middles bracket the target, the one in which the target's
+vctrl, interpolated linearly between the window's ends, lies nearer the middle of the
+window. It needs a band's window ends only, so a bench that holds the whole table and a
+bench that searches a few bands give the same band.
+"""
+
+import math
+from dataclasses import dataclass
+
+from urtide.spice import ROOT, SpiceError, run
+
+VMIN, VMAX = 0.35, 0.80          # control window (V): the pump's matched window
+CODES = list(range(32))          # band codes, 0 = fastest band
+LANE_LOAD = "100f"               # each phase buffer's lane load
+SAVES = "save v(ph0) v(ph4) v(ph1) v(vring) i(vsense)"
+
+
+@dataclass(frozen=True)
+class Accuracy:
+    """How one frequency run is made: nper periods measured after settle periods (and at
+    least min_settle_s), steps time steps a period at most."""
+    nper: int = 6
+    settle: int = 3
+    steps: int = 50
+    min_settle_s: float = 2e-9
+
+
+ACCURATE = Accuracy()
+
+
+# ---------------------------------------------------------------- the deck
+
+def ring_node_loads():
+    """THE LOADS ON THE RING'S NODES, as in spice/pll.spice: one phase buffer on each
+    pair (phk, ph(k+4)) driving a lane load, and the divider's clock buffer on ph0/ph4
+    (its output dclk loaded by 10 fF, about the divider's clock input). The one place
+    where the ring deck's loads are written."""
+    lines = ["* loads on the ring nodes: phase buffers with their lane loads, as in spice/pll.spice"]
+    for k in range(8):
+        lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vbp vdd 0 phase_buf",
+                  f"cl{k} clk{k} 0 {LANE_LOAD}"]
+    lines += ["* the divider's clock buffer", "xbufd ph0 ph4 dclk vbp vdd 0 phase_buf",
+              "cld dclk 0 10f"]
+    return lines
+
+
+def deck_head(env, title):
+    """Title, includes and the circuit (bias + V2I + ring + loads), without .control."""
+    vdd = env["vdd"]
+    lines = [
+        f"* ring ({title}): bias + v2i + ring with band banks + phase-buffer loads, "
+        f"corner {env['SIGNOFF_CORNER']}",
+        "* measures: ring frequency from zero crossings of v(ph0)-v(ph4), supply current "
+        "of ring + v2i (vsense)",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'spice' / 'ring.spice'}",
+        ".options method=trap",
+        "vdd vdd 0 {vdd}",
+        "* ring and v2i draw through this ammeter; the bias and the buffers straight from vdd",
+        "vsense vdd vdd_ro 0",
+        "xbias bias_en ib_cp ib_v2i vbp vhold vdd 0 bias",
+        "rbias_en vdd bias_en 1k",
+        "* ib_cp load: the pump's input diode stand-in",
+        "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 1k",
+        f"vvc vc_src 0 {VMIN}",
+        "rvc vc_src vctrl 1k",
+        "cvc vctrl 0 1p",
+    ]
+    for b in range(5):
+        lines += [f"vb{b} b{b}_src 0 0", f"rb{b} b{b}_src b{b} 1k"]
+    lines += [
+        "xv2i vctrl en ib_v2i vring vdd_ro 0 v2i",
+        "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd_ro 0 ring",
+    ]
+    lines += ring_node_loads()
+    lines.append(f".ic v(ph0)=0 v(ph4)={0.7 * vdd:.3f}")
+    return lines
+
+
+def set_code(code, vdd):
+    """alter lines that put band code on b4..b0."""
+    return [f"alter vb{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)]
+
+
+def run_block(tag, fest, margin, acc=ACCURATE):
+    """Control lines for one transient. fest is an expression for the expected
+    frequency (Hz); margin widens the time window and shortens the step. Echoes
+    'ringres TAG ta tb tc iavg vring vmax vmin' and keeps the frequency in the
+    control variable f_TAG (variables outlive 'destroy all', vectors do not)."""
+    return [
+        f"let fe_ = {fest}",
+        f"let tmax_ = 1/({acc.steps}*fe_*{margin})",
+        f"let tset_ = {acc.settle}*{margin}/fe_",
+        f"if tset_ < {acc.min_settle_s:.3e}",
+        f"let tset_ = {acc.min_settle_s:.3e}",
+        "end",
+        f"let tstop_ = tset_ + ({acc.nper}+1)*{margin}/fe_",
+        "set tmax_s = $&tmax_",
+        "set tset_s = $&tset_",
+        "set tstop_s = $&tstop_",
+        "tran $tmax_s $tstop_s 0 $tmax_s",
+        "let vd_ = v(ph0) - v(ph4)",
+        "meas tran ta_ when vd_=0 rise=1 td=$tset_s",
+        f"meas tran tb_ when vd_=0 rise={acc.nper // 2 + 1} td=$tset_s",
+        f"meas tran tc_ when vd_=0 rise={acc.nper + 1} td=$tset_s",
+        "meas tran ia_ avg i(vsense) from=$&ta_ to=$&tc_",
+        "meas tran vra_ avg v(vring) from=$&ta_ to=$&tc_",
+        "meas tran vrx_ max v(ph1) from=$&ta_ to=$&tc_",
+        "meas tran vrn_ min v(ph1) from=$&ta_ to=$&tc_",
+        f"echo ringres {tag} $&ta_ $&tb_ $&tc_ $&ia_ $&vra_ $&vrx_ $&vrn_",
+        f"let ff_ = {acc.nper}/(tc_ - ta_)",
+        f"set f_{tag} = $&ff_",
+        "destroy all",
+    ]
+
+
+def parse(log, tags, nper=ACCURATE.nper):
+    """Results per tag from the 'ringres' lines of a log: dict with f (Hz), i (A drawn),
+    vring, vmax, vmin (V). nper: the periods each run measured (an even number)."""
+    if nper < 2 or nper % 2:
+        raise ValueError(f"nper must be an even number of periods, got {nper!r}")
+    res = {}
+    for ln in log.splitlines():
+        p = ln.split()
+        if len(p) == 9 and p[0] == "ringres":
+            ta, tb, tc, ia, vr, vx, vn = (float(x) for x in p[2:])
+            if not (tc > tb > ta > 0):
+                raise SpiceError(f"run {p[1]}: crossings {ta} {tb} {tc} out of order")
+            f = nper / (tc - ta)
+            f1 = (nper // 2) / (tb - ta)
+            f2 = (nper // 2) / (tc - tb)
+            if abs(f1 - f2) > 0.005 * f:
+                raise SpiceError(f"run {p[1]}: not settled ({f1 / 1e6:.1f} then "
+                                 f"{f2 / 1e6:.1f} MHz)")
+            res[p[1]] = {"f": f, "i": ia, "vring": vr, "vmax": vx, "vmin": vn}
+    missing = [t for t in tags if t not in res]
+    if missing:
+        raise SpiceError(f"no result for runs {missing[:5]}")
+    return res
+
+
+def control_head():
+    return [".control", "set num_threads=1", SAVES]
+
+
+def control_tail():
+    return ["echo urtide_done", ".endc", ".end"]
+
+
+def points_run(env, code, vlist, fguess, folder, name, margin=1.3, acc=ACCURATE):
+    """One band at several vctrl values, in one deck; fguess: expected frequency (Hz) of
+    each point, or one value for all. Returns the list of results (parse's dicts)."""
+    if not isinstance(fguess, (list, tuple)):
+        fguess = [fguess] * len(vlist)
+    vdd = env["vdd"]
+    ctl = control_head() + set_code(code, vdd)
+    tags = []
+    for j, v in enumerate(vlist):
+        tag = f"p{j}"
+        ctl.append(f"alter vvc dc = {v:.5f}")
+        ctl += run_block(tag, f"{fguess[j]:.6e}", margin, acc)
+        tags.append(tag)
+    ctl += control_tail()
+    log = run("\n".join(deck_head(env, name) + ctl) + "\n", folder, name=name)
+    res = parse(log, tags, acc.nper)
+    return [res[t] for t in tags]
+
+
+# ---------------------------------------------------------------- band rule and vctrl
+
+def interp_v(vs, fs, target):
+    """vctrl at which the piecewise-linear f(v) through (vs, fs) reaches target."""
+    for k in range(len(vs) - 1):
+        f0, f1 = fs[k], fs[k + 1]
+        if (f0 - target) * (f1 - target) <= 0 and f1 != f0:
+            return vs[k] + (target - f0) * (vs[k + 1] - vs[k]) / (f1 - f0)
+    raise SpiceError(f"{target / 1e6:.0f} MHz is not reached between vctrl "
+                     f"{vs[0]:.3f} and {vs[-1]:.3f} V (f {fs[0] / 1e6:.1f} .. "
+                     f"{fs[-1] / 1e6:.1f} MHz)")
+
+
+def _offcentre(fmin, fmax, target):
+    """Distance of the target's interpolated vctrl from the window's middle, as a share
+    of the window (0 = middle, 0.5 = an end)."""
+    return abs(target - 0.5 * (fmin + fmax)) / (fmax - fmin)
+
+
+def serving_band(range_of, target, codes=CODES):
+    """The band that serves target (Hz or MHz, in range_of's unit): see the module header.
+
+    range_of(code) returns (fmin, fmax), the band's frequencies at the window's ends; it
+    is called for the end codes and then for the codes a binary search needs. A band
+    whose fmax is not above its fmin, middles that do not fall with the code among the
+    bands looked at, or a chosen band that does not hold the target, fails.
+    """
+    codes = sorted(codes)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError(f"band codes {codes} are not two or more consecutive codes")
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise ValueError(f"target {target!r} is not a positive frequency")
+    seen = {}
+
+    def mid(code):
+        if code not in seen:
+            fmin, fmax = (float(x) for x in range_of(code))
+            if not (math.isfinite(fmin) and math.isfinite(fmax) and fmax > fmin > 0):
+                raise ValueError(f"band {code}: range {fmin!r} .. {fmax!r} is not rising")
+            seen[code] = (fmin, fmax)
+        return 0.5 * sum(seen[code])
+
+    lo, hi = codes[0], codes[-1]
+    if mid(lo) <= mid(hi):
+        raise ValueError(f"band middles do not fall with the code ({lo}: {mid(lo)!r}, "
+                         f"{hi}: {mid(hi)!r})")
+    if target >= mid(lo):
+        pick = [lo]
+    elif target <= mid(hi):
+        pick = [hi]
+    else:
+        while hi - lo > 1:
+            m = (lo + hi) // 2
+            if not mid(hi) < mid(m) < mid(lo):
+                raise ValueError(f"band middles do not fall with the code at {lo}, {m}, {hi}")
+            if mid(m) >= target:
+                lo = m
+            else:
+                hi = m
+        pick = [lo, hi]
+    band = min(pick, key=lambda c: (_offcentre(*seen[c], target), c))
+    fmin, fmax = seen[band]
+    if not fmin <= target <= fmax:
+        raise ValueError(f"band {band} ({fmin!r} .. {fmax!r}) is the nearest to {target!r} "
+                         f"and does not hold it")
+    return band
