@@ -205,7 +205,7 @@ module pll_ctrl #(
   localparam int LOCK_CYCLES   = 24;
   localparam int RELOCK_CYCLES = 128;
   localparam int ACQ_TIMEOUT   = 512;
-  localparam int WD_EDGES      = 32;  // fb edges without a reference toggle change
+  localparam int WD_EDGES      = 16;  // fb edges without a change of the reference's Gray pair
 
   localparam int STEP_CYCLES = SETTLE_CYCLES + WINDOW_CYCLES;
   localparam int TW = 10;  // timer: up to ACQ_TIMEOUT - 1
@@ -290,29 +290,29 @@ module pll_ctrl #(
     end
 
   // reference watchdog and the ref_lost handshake
-  logic       ref_tog;                   // clk_ref domain: changes every 2 cycles
+  logic [1:0] ref_gray;                  // clk_ref domain: Gray pair, a step every 2 cycles
   logic       ack_q;                     // clk_ref domain: acknowledge of ref_lost
-  logic       tog_s1, tog_s2, tog_s3;    // fb domain
+  logic [1:0] rg_s1, rg_s2, rg_s3;       // fb domain
   logic       ack_s1, ack_s2;            // fb domain
-  logic [5:0] wd_cnt;                    // fb edges since the last toggle change
+  logic [5:0] wd_cnt;                    // fb edges since the last change of the pair
   logic       rl_flag;                   // fb domain: the reference has stopped
 
   always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) begin
-      tog_s1  <= 1'b0;
-      tog_s2  <= 1'b0;
-      tog_s3  <= 1'b0;
+      rg_s1   <= 2'b00;
+      rg_s2   <= 2'b00;
+      rg_s3   <= 2'b00;
       ack_s1  <= 1'b0;
       ack_s2  <= 1'b0;
       wd_cnt  <= '0;
       rl_flag <= 1'b0;
     end else begin
-      tog_s1 <= ref_tog;
-      tog_s2 <= tog_s1;
-      tog_s3 <= tog_s2;
+      rg_s1  <= ref_gray;
+      rg_s2  <= rg_s1;
+      rg_s3  <= rg_s2;
       ack_s1 <= ack_q;
       ack_s2 <= ack_s1;
-      if (tog_s2 != tog_s3) wd_cnt <= '0;
+      if (rg_s2 != rg_s3) wd_cnt <= '0;
       else if (wd_cnt != WD_MAX) wd_cnt <= wd_cnt + 1'b1;
       if (wd_cnt == WD_MAX) rl_flag <= 1'b1;
       else if (ack_s2) rl_flag <= 1'b0;
@@ -348,13 +348,13 @@ module pll_ctrl #(
 
   assign delta = gray2bin(smp_p) - gray2bin(smp_prev);
 
-  // watchdog toggle and the ref_lost flag brought in
-  logic [1:0] ref_div;
+  // the watchdog's Gray pair and the ref_lost flag brought in
+  logic [2:0] ref_div;
   logic       rl_r1, rl_r2;
 
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
-      ref_div <= 2'b00;
+      ref_div <= 3'b000;
       rl_r1   <= 1'b0;
       rl_r2   <= 1'b0;
       ack_q   <= 1'b0;
@@ -365,7 +365,12 @@ module pll_ctrl #(
       ack_q   <= rl_r2;
     end
 
-  assign ref_tog = ref_div[1];
+  // registered Gray code of ref_div[2:1]: one bit changes every 2 cycles
+  logic [1:0] ref_gray_q;
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) ref_gray_q <= 2'b00;
+    else ref_gray_q <= {ref_div[2], ref_div[2] ^ ref_div[1]};
+  assign ref_gray = ref_gray_q;
 
   // ------------------------------------------------------ state and registers
   state_t     state_q, state_d;
@@ -705,6 +710,13 @@ module pll_ctrl #(
       outs_q    <= outs_of(state_d);
     end
 
+  // en_div changes at the falling edge after its state's rising edge: the divider is
+  // released half a reference period after DIV_ON's edge (see DIV_ON in the header)
+  logic en_div_n;
+  always_ff @(negedge clk_ref or negedge rst_n)
+    if (!rst_n) en_div_n <= RESET_OUTS[0];
+    else en_div_n <= outs_q[0];
+
   // ------------------------------------------------------------------ outputs
   always_comb
     case (s_q)
@@ -720,7 +732,7 @@ module pll_ctrl #(
   assign hold        = outs_q[3] | rl_flag;
   assign en_cp       = outs_q[2] & ~rl_flag;
   assign en_ring     = outs_q[1];
-  assign en_div      = outs_q[0];
+  assign en_div      = en_div_n;
   assign locked      = locked_q & ~rl_flag;
   assign search_fail = fail_q;
 

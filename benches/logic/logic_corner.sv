@@ -121,25 +121,21 @@ module logic_corner #(
   assign fb_dut = (fb_sel == 0) ? fb_model : (fb_sel == 1) ? fb_syn : 1'b0;
 
   // Synthetic fb: in mode 0 locked to the reference, a rising edge syn_offset after each
-  // reference rising edge while en_div was 1 one period before (a divider's first edge
-  // comes one period after its release); in mode 1 free-running at syn_period from the
-  // last locked edge on.
+  // reference rising edge while en_div is 1 (pll_ctrl releases the divider at a falling
+  // edge: the first such edge is the next rising edge's); in mode 1 free-running at
+  // syn_period from the last locked edge on.
   int  syn_mode = 0;
   real syn_offset = 200.0;
   real syn_period = TREF;
-  bit  en_div_prev = 1'b0;
 
   always begin
     if (syn_mode == 0) begin
       @(posedge ref_clk);
       #(syn_offset);
-      if (syn_mode == 0) begin
-        if (en_div_prev && en_div) begin
-          fb_syn = 1'b1;
-          #(TREF / 2.0);
-          fb_syn = 1'b0;
-        end
-        en_div_prev = en_div;
+      if (syn_mode == 0 && en_div) begin
+        fb_syn = 1'b1;
+        #(TREF / 2.0);
+        fb_syn = 1'b0;
       end
     end else begin
       #(syn_period - TREF / 2.0);
@@ -183,12 +179,13 @@ module logic_corner #(
   endtask
 
   // ---------------------------------------------------------------- monitors
-  // Invariants, sampled every nanosecond: the pump never runs while the filter is
-  // held, nor without the ring and the divider.
+  // Invariants, checked 1 ps after every change of the four enables (they change
+  // together at a reference edge, or by the watchdog): the pump never runs while the
+  // filter is held, nor without the ring and the divider.
   bit monitor_on = 1'b0;
   int bad_hold_cp = 0, bad_cp_off = 0;
-  always begin
-    #1000;
+  always @(hold, en_cp, en_ring, en_div) begin
+    #1;
     if (monitor_on && rst_n) begin
       if (hold && en_cp) begin
         if (bad_hold_cp == 0) check(1'b0, "en_cp 1 while hold 1");
@@ -469,6 +466,8 @@ module logic_corner #(
       e++;
     end
     check(e >= 60, $sformatf("the ring came on %0d cycles after reset (bias wait)", e));
+    @(negedge ref_clk);
+    #1;  // en_div changes at the falling edge
     check(hold === 1'b1 && en_div === 1'b1 && en_cp === 1'b0,
           "ring on: not hold on, divider on, pump off");
     // search until the release or the failure
@@ -588,6 +587,7 @@ module logic_corner #(
     rd(4'd3, d);
     wr(4'd0, 8'h0A);  // standby, lol_restart kept
     cycles(1);
+    @(negedge ref_clk);
     #1;
     check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b0,
           $sformatf("standby: hold %b en_cp %b en_ring %b en_div %b", hold, en_cp, en_ring,
@@ -757,20 +757,21 @@ module logic_corner #(
     syn_mode = 0;
     do_reset();
     wr(4'd0, 8'h04);  // manual band, lol_restart = 0
-    // wait for the divider's release (DIV_ON), then count edges to locked
+    // wait for TRACK's first rising edge (the pump comes on), then count the edges to
+    // locked: pll_ctrl's header gives the 26th rising edge counted from that one
     x = -1;
     for (int i = 0; i < 400; i++) begin
       @(posedge ref_clk);
       #1;
-      if (en_div === 1'b1 && hold === 1'b0) begin
+      if (en_cp === 1'b1) begin
         x = i;
         break;
       end
     end
     check(x >= 0, "no release in manual mode");
     wait_locked(1'b1, 60, e);
-    info($sformatf("locked rose at rising edge %0d after the one that released the divider", e));
-    check(e == 26, $sformatf("locked rose at edge %0d after the release, expected 26", e));
+    info($sformatf("locked rose at rising edge %0d counted from TRACK's first", e + 1));
+    check(e + 1 == 26, $sformatf("locked rose at edge %0d counted from TRACK's first, expected 26", e + 1));
     for (int sgn = 0; sgn < 2; sgn++) begin
       if (sgn == 1) begin
         syn_mode = 0;  // exact again: locked after 128 windows (a loss came before)
@@ -824,6 +825,8 @@ module logic_corner #(
     check(ntrials() >= 3, "the search did not reach its third step");
     cycles(10);
     wr(4'd0, 8'h0A);
+    @(posedge ref_clk);
+    @(negedge ref_clk);
     #1;
     check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b0,
           "standby during the search: ring, divider, pump, hold not all off");
