@@ -1,11 +1,13 @@
 """The logic bench (signoff bench `logic`, no corners): rtl/pll_ctrl.sv closed around the
 loop model, and its reset test.
 
-1. benches/logic/logic_tb.sv (three benches/logic/logic_corner.sv, one for each corner's
-   committed model parameters model/params/{tt,ss,ff}.txt) with rtl/pll_ctrl.sv and the
-   model model/pll_model.sv, compiled into a Verilator binary (--binary --timing, 2 build
-   jobs, the C++ compiled at -O0: the run is short and the compile is most of the time)
-   and run from the project's root (the model opens its parameter file from there).
+1. benches/logic/logic_tb.sv (benches/logic/logic_corner.sv: pll_ctrl closed around the
+   model) with rtl/pll_ctrl.sv and the model model/pll_model.sv, compiled once into a
+   Verilator binary (--binary --timing, 2 build jobs, the C++ compiled at -O0: at -O1 the
+   compile took 2.4 times as long and saved less than it cost) and run from the project's
+   root three times, two at a time, with +corner=NAME +model_params=model/params/NAME.txt
+   for NAME = tt, ss, ff (the corners' committed model parameters); the counts of the
+   three runs are added up.
 2. benches/logic/reset_tb.sv with rtl/pll_ctrl.sv and rtl/pll_ctrl_cosim.sv under Icarus
    (iverilog -g2012, vvp).
 
@@ -18,10 +20,11 @@ when a check failed, 2 when a file or tool is missing, a build fails, a simulato
 or a figure is missing from its log.
 
 For development, `--model FILE` compiles another model file in place of
-model/pll_model.sv (the parameter files are then not required).
+model/pll_model.sv.
 """
 
 import argparse
+import concurrent.futures
 import os
 import re
 import resource
@@ -34,7 +37,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl"
 MODEL = ROOT / "model" / "pll_model.sv"
-PARAMS = [ROOT / "model" / "params" / f"{c}.txt" for c in ("tt", "ss", "ff")]
+CORNERS = ("tt", "ss", "ff")
+PARAMS = [ROOT / "model" / "params" / f"{c}.txt" for c in CORNERS]
 
 VL_FIGURES = ("vl_failures", "vl_cases", "vl_others")
 RESET_FIGURES = ("failures", "unknown_outputs")
@@ -103,9 +107,7 @@ def main(argv=None):
 
     model = args.model.resolve() if args.model else MODEL
     needed = [BENCH / "logic_tb.sv", BENCH / "logic_corner.sv", BENCH / "reset_tb.sv",
-              RTL / "pll_ctrl.sv", RTL / "pll_ctrl_cosim.sv", model]
-    if args.model is None:
-        needed += PARAMS
+              RTL / "pll_ctrl.sv", RTL / "pll_ctrl_cosim.sv", model] + PARAMS
     missing = [str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
                for p in needed if not p.is_file()]
     if missing:
@@ -128,11 +130,22 @@ def main(argv=None):
         print(text[-4000:])
         raise BenchError(f"the Verilator build failed (exit {rc})")
     t_build = cpu_seconds() - t0
-    rc, text = run([binary], ROOT, out / "logic_tb.log", timeout=1200)
-    echo(text, VL_FIGURES)
-    vl = figures(text, VL_FIGURES)
-    if rc != 0 and vl["vl_failures"] == 0:
-        raise BenchError(f"the Verilator bench exited {rc} with no failed check")
+
+    def one_corner(corner):
+        return run([binary, f"+corner={corner}", f"+model_params=model/params/{corner}.txt"],
+                   ROOT, out / f"logic_tb_{corner}.log", timeout=1200)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(one_corner, CORNERS))
+    vl = {n: 0 for n in VL_FIGURES}
+    for corner, (rc, text) in zip(CORNERS, results):
+        print(f"== logic_tb, corner {corner}")
+        echo(text, VL_FIGURES)
+        got = figures(text, VL_FIGURES)
+        if rc != 0 and got["vl_failures"] == 0:
+            raise BenchError(f"the Verilator bench at {corner} exited {rc} with no failed check")
+        for n in VL_FIGURES:
+            vl[n] += got[n]
     t_vl = cpu_seconds() - t0 - t_build
 
     # 2. the Icarus reset test
@@ -152,9 +165,10 @@ def main(argv=None):
 
     failures = vl["vl_failures"] + rs["failures"]
     print(f"info: CPU time of the child processes: Verilator build {t_build:.1f} s, "
-          f"bench run {t_vl:.1f} s, reset test {t_all - t_build - t_vl:.1f} s, "
+          f"bench runs (3 corners) {t_vl:.1f} s, reset test {t_all - t_build - t_vl:.1f} s, "
           f"total {t_all:.1f} s")
     print(f"info: other cases (bad inputs) run: {vl['vl_others']}")
+    print("== figures")
     print(f"failures = {failures}")
     print(f"cases = {vl['vl_cases']}")
     print(f"unknown_outputs = {rs['unknown_outputs']}")

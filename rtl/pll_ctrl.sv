@@ -11,16 +11,28 @@
 //                     bias reaches 90 % of its currents before its 1 us supply ramp
 //                     ends and wakes within 0.15 us at every corner, bench bias_op)
 //   RING     1 0 1 1  ring and divider on, filter held (RING_CYCLES = 128, 2.56 us:
-//                     vctrl reaches vhold through R1 C1 and vhold's 7.9 kOhm source,
-//                     a time constant of about 0.6 us, to within 2 % of its start
-//                     offset; the band step it must resolve is 2 % or more)
+//                     C1 follows vhold through R1, the hold switch and vhold's source,
+//                     7.5 + 7.9 kOhm and a few kOhm into 40 pF, a time constant of
+//                     about 0.7 us by the lpf and bias headers: 3.7 of them leave
+//                     under 3 % of a start offset, so after a loss of lock vctrl is
+//                     back at vhold within a few mV before the search counts)
 //   STEP     1 0 1 1  one search step (below); five of them, then VERIFY if the code is 0
 //   VERIFY   1 0 1 1  one more count, at code 0 only (is band 0 fast enough?)
 //   DIV_OFF  1 0 1 0  one reference cycle: the divider is stopped and cleared
-//   DIV_ON   0 0 1 1  one reference cycle: the divider is released at a reference
-//                     rising edge, so its first fb edge comes one reference period
-//                     later, close to a reference edge; the hold is released with the
-//                     pump still off (vctrl floats at vhold, or at its kept value)
+//   DIV_ON   0 0 1 1  one reference cycle: the hold is released with the pump still
+//                     off (vctrl floats at vhold, or at its kept value), and the
+//                     divider is released at the reference's FALLING edge in it (en_div
+//                     is the one output whose flop runs on that edge: it follows the
+//                     state half a period late, on and off). The divider's first fb
+//                     edge comes its first count after the release, which the loop
+//                     model's tt parameters give as 5.6 ring cycles (provisional): at
+//                     N = 12..8 that is 0.47 to 0.7 of a reference period, so a release
+//                     half a period before a rising edge puts the first fb edge within
+//                     -0.3 to +4.4 ns of it (a release at the rising edge would put it
+//                     9 to 14 ns late). The logic bench prints the relock time of a
+//                     wake at every N and corner; with the model's provisional tt
+//                     parameters, a development run gave 0.24 to 1.14 us with this
+//                     release and 1.20 to 1.30 us with a rising-edge one (N = 12..8).
 //   TRACK    0 1 1 1  the loop runs; the lock detector drives `locked`
 //   WAKE     0 0 1 0  after standby: the ring restarts (WAKE_CYCLES = 2), then DIV_ON
 //   STANDBY  0 0 0 0  ring, pump and divider off; bias on; the band code is kept and
@@ -60,9 +72,10 @@
 //
 // ------------------------------------------------------------------ band search
 // Binary search, most significant bit first (Fahim, section 3.5.1): the code starts
-// at 0, each step sets its bit, waits SETTLE_CYCLES = 4 with the filter held, counts a
-// window, and keeps the bit if the ring is too fast (code 0 is the fastest band; a
-// higher code adds capacitance). After the five steps the code is the highest code
+// at 0, each step sets its bit, lets SETTLE_CYCLES = 4 rising edges pass with the
+// filter held (the first counted period starts 2.5 periods after the band changed),
+// counts a window, and keeps the bit if the ring is too fast (code 0 is the fastest
+// band; a higher code adds capacitance). After the five steps the code is the highest code
 // whose band, at vhold, runs faster than the target (within the detector's 1.6 %).
 //   search_fail: a reference that no band reaches at vhold. Final code 31 (band 31 was
 //   still too fast: the reference is slower than the slowest band), or final code 0
@@ -74,18 +87,21 @@
 //
 // ---------------------------------------------------------- lock and loss of lock
 // In TRACK the detector's window is one reference period and its tolerance 0: a
-// window passes when delta = 1. `locked` rises after LOCK_CYCLES = 24 windows in a row
-// pass, counted from the second rising edge in TRACK (the first only takes a
-// baseline). From reset with START_TRACKING, or from entering TRACK, with fb locked:
-// locked rises at the 27th clk_ref rising edge (START_TRACKING: 2 edges of reset
-// synchroniser, 1 baseline edge, 24 windows); from DIV_ON, at the 25th edge after
-// DIV_ON's (its first fb edge comes one period after the release). Both are within
-// 30 reference cycles of the detector's start.
+// window passes when delta = 1. `locked` rises when LOCK_CYCLES = 24 windows in a row
+// have passed; the first rising edge in TRACK only takes a baseline. With fb locked:
+//   from reset with START_TRACKING (the detector starts at rst_n's rise): at the 27th
+//   clk_ref rising edge after rst_n rises (2 edges of reset synchroniser, 1 baseline,
+//   24 windows);
+//   from DIV_ON: at the 26th rising edge counted from the one that enters TRACK (1
+//   baseline, 1 period for the first fb edge after the release, 24 windows).
+// Both are within 30 reference cycles of the detector's start. (Checked: the logic
+// bench's synthetic-fb case gives 26, the co-simulation smoke test 27.)
 // `locked` falls at the first window that fails: a missing or extra fb edge (a cycle
-// slip) drops it at the first or second clk_ref rising edge after the slipped fb edge
-// would have come; a frequency error drops it when the phase error reaches half a
-// reference period, after 1/(2 e) periods from zero phase error: at 1 % within 50
-// reference cycles (51 edges with the sampling), 1 us at 50 MHz.
+// slip) is seen by the first falling-edge sample after it, and locked falls at the
+// second rising edge after that sample: within 2.5 reference periods of the slipped
+// edge. A frequency error e drops it when the phase error has moved by half a
+// reference period, 1/(2 e) periods: at 1 % from zero phase error, at most 53
+// reference cycles (50.5 to the half period, 2.5 to the sample and the state), 1.06 us.
 // After a loss of lock (while the loop stays in TRACK) locked needs RELOCK_CYCLES = 128
 // passing windows to rise again: longer than the 100 periods between the slips of a
 // steady 1 % error, so such an error never shows locked after its first slip. (A
@@ -104,10 +120,10 @@
 // the hold switch open: nothing drives it but leakage). A search under way ends
 // there: the code is marked not valid (status code_valid = 0). Wake (standby = 0):
 // with a valid code (a finished search, or a band written by software), WAKE starts
-// the ring with the pump off for 2 cycles, DIV_ON releases the divider at a reference
-// edge, so that fb's first edge lands about one reference period later, near a
-// reference edge, and TRACK switches the pump on: the loop starts with vctrl at its
-// old value and a small phase error, and needs no search. Without a valid code, wake
+// the ring with the pump off for 2 cycles, DIV_ON releases the divider at a falling
+// edge, so that fb's first edge lands near the next rising edge (see DIV_ON), and
+// TRACK switches the pump on at that rising edge: the loop starts with vctrl at its old
+// value and a small phase error, and needs no search. Without a valid code, wake
 // runs the whole search from RING. (Chosen over pulling vctrl to vhold, which would
 // start the relock up to a band step off in frequency.)
 //
@@ -138,10 +154,17 @@
 //     clk_ref's falling edge, second on its rising edge (two-flop synchroniser).
 //   fb -> clk_ref: the watchdog's ref_lost flag, two clk_ref flops; clk_ref -> fb:
 //     its acknowledge, two fb flops (four-phase handshake).
-//   clk_ref -> fb: a toggle that changes every 2 reference cycles, two fb flops, for
-//     the watchdog: 32 fb edges without a change of it mean that the reference has
-//     stopped (fb at its top, 180 MHz, sees a change every 8 edges or fewer; the
-//     reference would have to be 14 times slower than fb to trip it while running).
+//   clk_ref -> fb: a registered 2-bit Gray count that steps every 2 reference cycles
+//     (one bit changes at a time), two fb flops, for the watchdog: WD_EDGES = 16 fb
+//     edges without a change of it mean that the reference has stopped. A running
+//     reference changes it every 40 ns: fb at its top, about 180 MHz, sees a change
+//     every 8 edges or fewer, 10 with the synchroniser, under 16. fb slower than the
+//     Gray count's period, 160 ns, can alias with it and raise the flag falsely: that
+//     needs fb under 6.25 MHz, far below the slowest band at the bottom of vctrl's
+//     window divided by 12, and ends in a restart. Detection time: 16 fb edges plus
+//     the synchroniser; with the reference stopped the pump pulls vctrl down and fb
+//     slows, so it is longer than 16 fb periods at lock (the logic bench's reference-
+//     stopped case prints it).
 //     While the flag is up, hold is forced to 1, en_cp and locked to 0 (one gate on
 //     flop outputs of the two domains, so no glitch): the filter goes to vhold, the
 //     ring runs on in its band. When the reference returns, the clk_ref domain takes

@@ -1,8 +1,10 @@
 // logic_corner: one corner of the logic bench. pll_ctrl (rtl/pll_ctrl.sv, default
 // parameters) closed around the loop model (model/pll_model.sv) with one corner's
 // committed parameter file; a reference source; a synthetic fb for the lock detector's
-// own cases. Instantiated three times by logic_tb (tt, ss, ff), which runs them side
-// by side and adds up their counts.
+// own cases. Instantiated once by logic_tb; the corner is chosen at run time with the
+// plusargs +corner=NAME (tt, ss or ff) and +model_params=model/params/NAME.txt (the
+// model's own plusarg for its parameter file), so that one build serves the three
+// corners (benches/logic.py runs it once a corner and adds up the counts).
 //
 // Cases counted in `cases` (the row logic_cases):
 //   search and lock at N = 8..12 (5 a corner): from reset, the whole start-up. Checked:
@@ -15,7 +17,8 @@
 //     faster than the target, the next band slower than the target + 1/64); the
 //     divider released before the pump; locked rising within the lock time-out; the
 //     phase error under 50 ps for 20 reference cycles within 3 us after locked rose;
-//     locked then held for 2 us.
+//     locked then held for 2 us; then a 1 us standby and a wake: no search, and the
+//     phase error under 50 ps for 20 cycles within 3 us of the wake write (printed).
 //   unreachable reference, faster than band 0 (N = 12) and slower than band 31 (N = 8)
 //     at vhold, by 5 % of the table's frequency (2 a corner): search_fail, the end code
 //     (0 or 31), the safe state (hold 1, pump, ring and divider off, locked 0, not
@@ -38,11 +41,7 @@
 `timescale 1ps / 1fs
 `default_nettype none
 
-module logic_corner #(
-    parameter string CORNER     = "tt",
-    parameter string PARAM_FILE = "model/params/tt.txt",
-    parameter int    PART       = 0  // which of the other cases: 0 tt, 1 ss, 2 ff
-) (
+module logic_corner (
     output int failures,
     output int cases,
     output int others,
@@ -53,6 +52,11 @@ module logic_corner #(
   localparam real WIN    = 64.0;     // the detector's window (pll_ctrl header)
   localparam real EPS    = 0.002;    // the bench's own margin on frequencies
   localparam int  ACQ    = 512;      // pll_ctrl's lock time-out, cycles
+
+  // the corner (plusargs, checked at time 0 by the sequence below)
+  string CORNER = "";
+  string param_file = "";
+  int    PART = 0;  // which of the other cases: 0 tt, 1 ss, 2 ff
 
   // ---------------------------------------------------------------- reference
   real ref_period = TREF;
@@ -109,7 +113,8 @@ module logic_corner #(
   assign m_en_ring = tab_mode ? 1'b1 : en_ring;
   assign m_en_div  = tab_mode ? 1'b1 : en_div;
 
-  pll_model #(.PARAM_FILE(PARAM_FILE)) model (
+  // PARAM_FILE is overridden by the plusarg +model_params (checked below)
+  pll_model #(.PARAM_FILE("model/params/tt.txt")) model (
       .ref_clk(ref_clk), .band(m_band), .icp(m_icp), .s(m_s), .hold(m_hold),
       .en_cp(m_en_cp), .en_ring(m_en_ring), .en_div(m_en_div), .fb(fb_model),
       .vctrl_v(vctrl_v), .fvco_hz(fvco_hz), .phase_err_s(phase_err_s)
@@ -507,12 +512,32 @@ module logic_corner #(
     end
   endtask
 
+  // A short standby (1 us) and a wake from lock: no search, and the phase error under
+  // 50 ps for 20 cycles within 3 us of the wake write.
+  task automatic short_wake();
+    logic [4:0] kept;
+    real t_wake, t_set;
+    kept = band;
+    wr(4'd0, 8'h0A);
+    #1000000;
+    rec_start();
+    wr(4'd0, 8'h08);
+    t_wake = t_us() - TREF * 1e-6 / 2.0;
+    settle_time(t_wake, 200, t_set);
+    check(t_set >= 0.0 && t_set <= 3.0,
+          $sformatf("relock after a 1 us standby took %0.3f us (at most 3 us)", t_set));
+    info($sformatf("relock after a 1 us standby: %0.3f us", t_set));
+    check(band_moves == 0 && hold_rises == 0 && band == kept, "a search ran on wake");
+    rec_on = 1'b0;
+  endtask
+
   // ---------------------------------------------------------------- the cases
   task automatic case_search_lock(input int n);
     bit ok;
     begin_case($sformatf("search and lock, N=%0d", n), 1'b1);
     ref_period = TREF;
     start_search_lock(n, 1'b1, ok);
+    if (ok) short_wake();
     end_case();
   endtask
 
@@ -922,6 +947,15 @@ module logic_corner #(
     others = 0;
     done = 1'b0;
     rst_n = 1'b0;
+    if (!$value$plusargs("corner=%s", CORNER))
+      $fatal(1, "logic_corner: no +corner=NAME (tt, ss or ff)");
+    if (CORNER == "tt") PART = 0;
+    else if (CORNER == "ss") PART = 1;
+    else if (CORNER == "ff") PART = 2;
+    else $fatal(1, "logic_corner: +corner=%s is not tt, ss or ff", CORNER);
+    if (!$value$plusargs("model_params=%s", param_file) ||
+        param_file != {"model/params/", CORNER, ".txt"})
+      $fatal(1, "logic_corner: +model_params must be model/params/%s.txt", CORNER);
     case_name = "band table";
     measure_table();
     for (int n = 8; n <= 12; n++) case_search_lock(n);

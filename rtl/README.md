@@ -2,39 +2,88 @@
 
 | File | What it is |
 |---|---|
-| `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic (first cut): register block, lock detector. The band search, sequencer, standby and frequency detector are not built yet: `hold` and `search_fail` are 0, and their ports are already there. The header has the register map and the lock detector's timing. |
-| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only. It has one input vector, `din[2:0] = {clk_ref, fb, rst}`, and one output vector, `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Presets are set at compile time: `-DBAND=0..31`, `-DNDIV=8..12`. There is also the option `-DOP_PRESET`, described below. |
+| `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header has the states, windows, tolerances and timings, the register map and the clock-domain crossings; this page sums them up. |
+| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
-Its tests: `tests/test_rtl.py` runs the Icarus bench `tests/cases/pll_ctrl_tb.sv` and the
-co-simulation deck `benches/cosim_smoke.sp`.
+Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
+around the loop model `model/pll_model.sv` at every corner's committed parameters, in a
+Verilator binary, and the Icarus reset test `benches/logic/reset_tb.sv`), and by
+`tests/test_rtl.py` (lint, latches, the wrapper's presets, the co-simulation deck
+`benches/cosim_smoke.sp` with Icarus and Verilator). `make rtl` lints the logic
+(`verilator --lint-only -Wall`), checks it for latches (Yosys: `read_slang`, `synth -top
+pll_ctrl`, no `$dlatch`) and compiles the wrapper; `make logic` runs the bench through
+`signoff sim`.
 
-## Register map (clk_ref domain)
+## Ports
 
-| addr | name | bits |
-|---|---|---|
-| 0 | control | 0 en_cp, 1 en_ring, 2 en_div (read/write); 3 reserved for the search start (written value ignored, reads 0); 7:4 read 0 |
-| 1 | band | 4:0 band (read/write); 7:5 ignored, read 0 |
-| 2 | ndiv | N. A write outside 8..12 is clamped: 0..7 gives 8, 13..255 gives 12. icp = N, s = N - 8 |
-| 3 | status | read only: 0 locked, 1 search_fail, 2 reads 0, 7:3 band |
+As in the block table, except that `reg_addr` is 4 bits wide (`reg_addr[3:0]`): the
+register block has nine registers.
 
-The reset values are the parameters `BAND_RESET` (16), `NDIV_RESET` (12, clamped the same way) and
-`EN_RESET` (3'b111). `rst_n` resets every flop asynchronously. The logic runs two clk_ref rising
-edges after `rst_n` rises.
+## Sequencer
+
+From reset: BIAS (64 reference cycles, ring off, filter held at vhold), RING (128 cycles,
+ring and divider on, filter held), five search steps (STEP) and, at code 0 only, one more
+count (VERIFY), DIV_OFF and DIV_ON (the divider stopped for a cycle, then released at a
+falling edge of the reference with the hold released and the pump still off), TRACK (the
+loop runs, the pump is on). STANDBY, WAKE and FAIL as below. Every wait is counted in
+reference cycles; without fb the search ends in FAIL, and in TRACK the lock time-out
+(512 cycles) fires. Without a reference an fb-domain watchdog (16 fb edges without the
+reference's Gray pair moving) forces hold = 1, en_cp = 0 and locked = 0.
+
+## Frequency detector and band search
+
+fb's 5-bit Gray count is sampled on clk_ref's falling edge (exact at lock, where fb's edges
+sit on the rising edges) and re-timed on its rising edge; each step counts a window of 64
+reference cycles and keeps its bit when the count exceeds 64 (the ring is too fast; code 0
+is the fastest band). Wrong decisions can only fall within 1/64 = 1.6 % above the target,
+under the smallest band step near 600 MHz. Search: 5 × 68 cycles = 6.8 us. A reference that
+no band reaches at vhold (final code 31, or code 0 counting under 64) raises `search_fail`;
+the safe state FAIL holds the filter at vhold with the pump, ring and divider off and the
+band at the failing end code, until a start write.
 
 ## Lock detector
 
-A 6-bit Gray counter runs on fb. It is sampled through two flops in the clk_ref domain and
-differenced once per window of 16 clk_ref cycles. A window passes when its count is 15..17 and
-its count plus the count of the window before is 31..33. The pair test is what rejects fb at
-15/16 or 17/16 of clk_ref: each such window counts 15 or 17, so two of them count 30 or 34.
+In TRACK: a window of one reference period, tolerance 0 (one fb edge each period).
+`locked` rises after 24 passing windows: with START_TRACKING at the 27th clk_ref rising edge
+after the reset is released, from DIV_ON at the 26th edge counted from TRACK's first;
+both within 30 reference cycles. It falls within 2.5 reference periods of a slipped fb edge,
+and for a 1 % frequency error within 53 cycles from zero phase error. After a loss of lock
+in TRACK, 128 passing windows are needed (longer than the 100-cycle slip period of a 1 %
+error). A loss of lock (or the lock time-out) sets the sticky `lol` bit; `lol_restart`
+chooses between a new search (1, reset value) and keeping the band with the loop running (0).
 
-- `locked` rises at the end of the second passing window in a row. From `rst_n` rising, that is
-  the 50th clk_ref rising edge: 2 edges of synchroniser, a baseline window, then two windows.
-  When fb returns, it rises 32 to 48 edges later.
-- `locked` falls at the end of the first window that fails. If fb stops, that is within 2
-  windows (15 edges in the bench). A jump to 15/16 or 17/16 drops it after 32 edges.
-- A frequency that passes through the accepted band can make `locked` pulse for one window.
-  That happens, for example, on a jump from 15/16 straight to 17/16.
+## Standby and wake
+
+Standby (control bit 1) turns ring, pump and divider off at once and opens the hold switch:
+vctrl stays on the filter capacitors, the band code is kept, the bias stays on. A search
+under way ends (code not valid). Wake with a valid code: WAKE (ring on, 2 cycles), DIV_ON
+(divider released at a falling edge, so its first edge falls near the next rising edge),
+TRACK: no search. Without a valid code, wake runs the whole search.
+
+## Register map (clk_ref domain; written at clk_ref's rising edge while reg_we = 1)
+
+| addr | name | bits |
+|---|---|---|
+| 0 | control | 0 start (write 1: restart from RING, a new search or the manual band; ignored in BIAS and in standby; reads 0), 1 standby, 2 manual (no search: use the band register), 3 lol_restart (reset `LOL_RESTART_RESET` = 1); 7:4 read 0 |
+| 1 | band | 4:0 the band code; a write sets it and marks it valid at once, except during a search, when it is refused and `wr_refused` set |
+| 2 | ndiv | N = 8..12 (s = N - 8; icp = the table's code for N); a write outside 8..12 is refused (N unchanged) and sets `wr_refused` |
+| 3 | status | 0 locked, 1 search_fail, 2 busy (start-up, search or wake under way), 3 lol (sticky), 4 wr_refused (sticky), 5 ref_lost (sticky), 6 in standby, 7 code_valid; write 1 to bits 3..5 to clear them |
+| 4..8 | pump code table | 3:0 the icp code for N = 8, 9, 10, 11, 12 |
+| 9..15 | | read 0, writes ignored |
+
+Reset values are parameters of `pll_ctrl`: `BAND_RESET` (16), `NDIV_RESET` (12, clamped to
+8..12), `LOL_RESTART_RESET` (1), `START_TRACKING` (0), and the pump code table
+`ICP_N8`..`ICP_N12` in one marked block at the top of the parameter list (today icp = N;
+the codes from the measured oscillator gain go there). `rst_n` resets every flop
+asynchronously; the clk_ref domain runs from the third clk_ref rising edge after `rst_n`
+rises (two-flop release synchroniser), and takes register writes from then on.
+
+## Clock domains
+
+clk_ref and fb cross only through: the fb Gray count (falling-edge flop, then rising-edge
+flop in the clk_ref domain), the watchdog's ref_lost flag (two clk_ref flops) and its
+acknowledge (two fb flops), and the reference's 2-bit Gray pair into the watchdog (two fb
+flops). The watchdog's flag gates hold, en_cp and locked through one gate each.
 
 ## Build
 
@@ -42,20 +91,19 @@ Icarus 13.0, the `iverilog` on PATH. ngspice's 13.0 runtime refuses a vvp file m
 older Icarus.
 
     mkdir -p build/rtl
-    iverilog -g2012 -DBAND=13 -DNDIV=12 -o build/rtl/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
-    iverilog -g2012 -o build/rtl/pll_ctrl_tb.vvp tests/cases/pll_ctrl_tb.sv rtl/pll_ctrl.sv && vvp -n build/rtl/pll_ctrl_tb.vvp
-
-The bench prints `failures = N`, `cases = N` and `unknown_outputs = N`. If anything failed, it
-exits with code 1.
+    iverilog -g2012 -DBAND=13 -DNDIV=12 -DSTART_TRACKING -o build/rtl/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
+    vvp -n build/rtl/pll_ctrl_cosim.vvp +print_preset    # preset_dout = 011011100100011100
 
 Verilator 5.046 through ngspice's `vlnggen`. vlnggen names its library after the first `*.v`
 argument. Given only `.sv` files it writes a hidden `.so`, so copy the wrapper to a `.v` name
 first:
 
     cd build/rtl && cp ../../rtl/pll_ctrl_cosim.sv pll_ctrl_cosim.v
-    ngspice vlnggen -- --timing -DBAND=13 -DNDIV=12 --top-module pll_ctrl_cosim pll_ctrl_cosim.v ../../rtl/pll_ctrl.sv
+    ngspice vlnggen -- --timing -DBAND=13 -DNDIV=12 -DSTART_TRACKING --top-module pll_ctrl_cosim pll_ctrl_cosim.v ../../rtl/pll_ctrl.sv
 
 This writes `pll_ctrl_cosim.so`. `--timing` is needed for the wrapper's power-on delays.
+`+print_preset` is left out of a Verilator build: with it, the library hung at the start of
+ngspice's transient (Verilator 5.046, ngspice 45).
 
 ## In a deck
 
@@ -70,6 +118,9 @@ This writes `pll_ctrl_cosim.so`. `--timing` is needed for the wrapper's power-on
 
 For Verilator, use `simulation="./pll_ctrl_cosim.so"` and no `sim_args`.
 
+- A loop started near lock builds the logic with `-DSTART_TRACKING`: TRACK from reset (hold
+  0, en_cp, en_ring, en_div 1, the preset codes, code valid), the lock detector counting
+  from the start. Without it the logic runs its whole start-up from BIAS (ring off).
 - ngspice resolves the vvp (or `.so`) path against its working folder, not the deck's folder.
   Run the deck from the folder that holds the file (e.g. `build/rtl`).
 - If the file is missing, ngspice can hang at the start of the transient. A deck should check
@@ -85,9 +136,8 @@ For Verilator, use `simulation="./pll_ctrl_cosim.so"` and no `sim_args`.
 At the operating point, d_cosim drives every output to 0. The Verilog values reach ngspice
 only from the first time step: about 60 ps in `benches/cosim_smoke.sp`.
 
-To start from the preset codes at the operating point, compile with `-DOP_PRESET`. In the
-d_cosim output list, write `~node` for exactly the bits whose preset is 1: the band bits of
-BAND, the icp bits of N, the s bits of N - 8, and en_cp, en_ring, en_div. For BAND=13, NDIV=12
-that is `~band3_d ~band2_d ~band0_d ~icp3_d ~icp2_d ~s2_d ~en_cp_d ~en_ring_d ~en_div_d`. The
-operating point then has the codes, and no output moves at the start. A `~` that is missing or
-extra inverts that bit.
+To start from the preset codes at the operating point, compile with `-DOP_PRESET`: dout then
+carries each bit XOR its value out of reset. In the d_cosim output list, write `~node` for
+exactly the bits that `vvp pll_ctrl_cosim.vvp +print_preset` prints as 1 (most significant
+first, in the order of dout). The operating point then has the codes, and no output moves
+at the start. A `~` that is missing or extra inverts that bit.
