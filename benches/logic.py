@@ -15,9 +15,13 @@ Prints each simulator's log, then the figures
     failures = N         failed checks of both benches (a hang counts as one)
     cases = N            the cases of the row logic_cases
     unknown_outputs = N  outputs found x or z after reset in the Icarus reset test
-and the CPU time of the compile and the runs (of this script's child processes). Exits 1
-when a check failed, 2 when a file or tool is missing, a build fails, a simulator crashes
-or a figure is missing from its log.
+and the CPU time of the compile and the runs (of this script's child processes). Exits 2,
+with no figure, when a file or tool is missing, a build fails, a simulator crashes (exits
+non-zero with no failed check), times out, or leaves a figure out of its log. Once it has
+printed its figures it exits 0 even when checks failed: a failed check shows as failures
+above 0, which fails the row logic_bench. (signoff takes no figure from a command that
+exits non-zero; `signoff run --only faults` showed that such an exit turns the planted
+fault's failed checks into a run without a value, which is not a catch.)
 
 For development, `--model FILE` compiles another model file in place of
 model/pll_model.sv.
@@ -147,6 +151,7 @@ def main(argv=None):
         for n in VL_FIGURES:
             vl[n] += got[n]
     t_vl = cpu_seconds() - t0 - t_build
+    shutil.rmtree(vl_dir)  # 160 MB of objects; the logs stay
 
     # 2. the Icarus reset test
     vvp_file = out / "reset_tb.vvp"
@@ -172,7 +177,9 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"cases = {vl['vl_cases']}")
     print(f"unknown_outputs = {rs['unknown_outputs']}")
-    return 1 if failures else 0
+    if failures:
+        print(f"logic: {failures} failed checks (listed above as FAIL lines)")
+    return 0
 
 
 if __name__ == "__main__":

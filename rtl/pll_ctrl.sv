@@ -57,9 +57,11 @@
 // Window W = WINDOW_CYCLES = 64. A step decides "too fast" when the sum exceeds W.
 // That is certain when fb is faster than the reference, and a "too slow" decision is
 // certain when fb is slower than (W + 1)/W of it: the only wrong decisions fall within
-// 1/W = 1.6 % above the target, under the smallest band step near 600 MHz (about 2 to
-// 4 %), so the search ends at most one band from the code that an exact count would
-// give. W = 32 (3.1 %) would not be under that step; W = 128 would double the time.
+// 1/W = 1.6 % above the target, under the smallest band step of the table (about 2 to
+// 4 % at its high-code, slow end; 4.8 to 5 % near 600 MHz in the loop model's
+// provisional tt parameters), so the search ends at most one band from the code that
+// an exact count would give. W = 32 (3.1 %) would not be under the smallest step;
+// W = 128 would double the search time for no band that needs it.
 // Search time: 5 steps of SETTLE_CYCLES (4) + W cycles = 340 reference cycles, 6.8 us
 // (plus 68 cycles of VERIFY when the code is 0). Fahim, Clock Generators for SOC
 // Processors, section 3.5.1, gives b reference periods for a b-bit binary search

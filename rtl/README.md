@@ -36,7 +36,7 @@ fb's 5-bit Gray count is sampled on clk_ref's falling edge (exact at lock, where
 sit on the rising edges) and re-timed on its rising edge; each step counts a window of 64
 reference cycles and keeps its bit when the count exceeds 64 (the ring is too fast; code 0
 is the fastest band). Wrong decisions can only fall within 1/64 = 1.6 % above the target,
-under the smallest band step near 600 MHz. Search: 5 × 68 cycles = 6.8 us. A reference that
+under the smallest band step of the table (2 to 4 % at its slow end). Search: 5 × 68 cycles = 6.8 us. A reference that
 no band reaches at vhold (final code 31, or code 0 counting under 64) raises `search_fail`;
 the safe state FAIL holds the filter at vhold with the pump, ring and divider off and the
 band at the failing end code, until a start write.
