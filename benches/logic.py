@@ -17,7 +17,8 @@ Prints each simulator's log, then the figures
     unknown_outputs = N  outputs found x or z after reset in the Icarus reset test
 and the CPU time of the compile and the runs (of this script's child processes). Exits 2,
 with no figure, when a file or tool is missing, a build fails, a simulator crashes (exits
-non-zero with no failed check), times out, or leaves a figure out of its log. Once it has
+non-zero: the benches end with $finish whatever their checks gave), times out, or leaves
+a figure out of its log. Once it has
 printed its figures it exits 0 even when checks failed: a failed check shows as failures
 above 0, which fails the row logic_bench. (signoff takes no figure from a command that
 exits non-zero; `signoff run --only faults` showed that such an exit turns the planted
@@ -146,8 +147,8 @@ def main(argv=None):
         print(f"== logic_tb, corner {corner}")
         echo(text, VL_FIGURES)
         got = figures(text, VL_FIGURES)
-        if rc != 0 and got["vl_failures"] == 0:
-            raise BenchError(f"the Verilator bench at {corner} exited {rc} with no failed check")
+        if rc != 0:
+            raise BenchError(f"the Verilator bench at {corner} exited {rc}")
         for n in VL_FIGURES:
             vl[n] += got[n]
     t_vl = cpu_seconds() - t0 - t_build
@@ -164,8 +165,8 @@ def main(argv=None):
     rc, text = run([tool("vvp"), "-n", vvp_file], ROOT, out / "reset_tb.log", timeout=1200)
     echo(text, RESET_FIGURES)
     rs = figures(text, RESET_FIGURES)
-    if rc != 0 and rs["failures"] == 0:
-        raise BenchError(f"the reset test exited {rc} with no failed check")
+    if rc != 0:
+        raise BenchError(f"the reset test exited {rc}")
     t_all = cpu_seconds() - t0
 
     failures = vl["vl_failures"] + rs["failures"]

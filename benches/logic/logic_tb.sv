@@ -6,8 +6,10 @@
 //   vl_cases = N      the cases of the row logic_cases (search and lock at every N,
 //                     the unreachable references, standby with wake)
 //   vl_others = N     the other cases (bad inputs), whose failures count in vl_failures
-// and ends with $fatal when a check failed or the harness did not finish within its
-// simulated-time limit (a hang is a failure).
+// and ends with $finish (exit 0) either way: benches/logic.py reads the figures. A
+// harness that does not finish within its simulated-time limit counts as a failed
+// check (a hang is a failure); a $fatal (e.g. the model's, on a bad parameter file)
+// exits non-zero with no figures, which the script reports as a crash.
 
 `timescale 1ps / 1fs
 `default_nettype none
@@ -42,7 +44,6 @@ module logic_tb;
     $display("vl_failures = %0d", failures);
     $display("vl_cases = %0d", c);
     $display("vl_others = %0d", o);
-    if (failures != 0) $fatal(1, "logic_tb: %0d failed checks", failures);
     $finish;
   end
 

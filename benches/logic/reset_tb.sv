@@ -14,8 +14,8 @@
 // every nanosecond and on every change, from the first reset on (the cosim wrapper's
 // dout from 1 ps, when it starts to drive). Each port found x or z once counts in
 // unknown_outputs and as a failed check.
-// Prints one line a failed check, then `failures = N` and `unknown_outputs = N`; ends
-// with $fatal (exit code 1) when anything failed.
+// Prints one line a failed check, then `failures = N` and `unknown_outputs = N`, and
+// ends with $finish (exit 0) either way: benches/logic.py reads the figures.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -220,7 +220,6 @@ module reset_tb;
     sample_unknown();
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
-    if (failures != 0) $fatal(1, "reset_tb: %0d failed checks", failures);
     $finish;
   end
 
