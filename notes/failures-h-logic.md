@@ -42,7 +42,8 @@ tt, not committed, while the model's own were not there yet).
   3 us. The development stub model had clamped vctrl and hidden it.
 - Fix: 16 fb edges, and a registered 2-bit Gray count of the reference (a step every 2
   cycles) in place of the toggle, so that a slow fb aliases with it only under 6.25 MHz.
-  The case then passed (safe outputs forced 0.58 us after the stop, development ff copy).
+  The case then passed (safe outputs forced 0.58 us after the stop with the development
+  ff copy, 0.725 us with the model's provisional ff file).
 
 ## Releasing the divider at a rising edge started the loop half a period off
 - Symptom: on wake from standby the model's phase error started at +9 to +14 ns (N = 12..8)
@@ -56,6 +57,21 @@ tt, not committed, while the model's own were not there yet).
   +3.8 ns and the relock 0.24 to 1.14 us in the same development run; the logic bench
   prints 0.60 to 1.14 us after a 1 us standby at N = 12..8. To revisit when the divider's
   first-count latency is measured (it sets which edge is best).
+
+## A failed check hid the bench's figures from signoff (`tool:` kind of find)
+- Symptom: `signoff run signoff/urtide.toml --only faults`: "fail fault_logic: no item of
+  spec:logic_bench went from pass to fail (error logic_bench: 1 of 1 runs gave no value:
+  ... the command of bench logic exited with 1)". After the script exited 0, the same run
+  gave "... the command of bench logic printed: FATAL: .../reset_tb.sv:223: reset_tb: 1
+  failed checks".
+- Cause: signoff takes no figure from a command bench that exits non-zero or prints a
+  FATAL line (the $fatal that the SV benches called on a failed check); the planted bug's
+  failed checks then counted as a run without a value, which is no catch.
+- Fix: both SV benches end with $finish whatever their checks gave, and benches/logic.py
+  exits 0 once it has printed its figures (a crash, a missing file or a missing figure is
+  still exit 2 with no figures). The next `signoff run --only faults`: "PASS faults 1 of 1".
+  This departs from a bench that exits non-zero on a failed check: with signoff, that would
+  make the failures figure unreadable.
 
 ## Stated lock-detector timings were short by one or two cycles
 - Symptom: logic bench: a cycle slip dropped locked at the third rising edge after the
@@ -84,7 +100,9 @@ tt, not committed, while the model's own were not there yet).
   model, -O0 build 69 s + run 43 to 69 s, -O1 build 165 s + run 11 s (machine shared, load
   7 to 10).
 - Fix: one harness built once and run once a corner with the model's `+model_params`
-  plusarg; C++ at -O0. Whole bench 99 s of CPU (build 53 s, three runs 37 s, reset test 9
-  s; `benches/logic.py`'s own report of its child processes, load 10).
+  plusarg; C++ at -O0. Whole bench 98 s of CPU with the model's provisional tt, ss, ff
+  files (build 50 s, three runs 38 s, reset test 10 s: `benches/logic.py`'s own report of
+  its child processes inside `signoff sim signoff/urtide.toml logic`, machine load 11;
+  `/usr/bin/time -v` of that signoff sim: 95 s user, 5 s system).
 - The Icarus reset test first took 17 s (a `$sformatf` for every port every nanosecond); it
   now builds the unknown mask first and formats only a new unknown port: 6 to 9 s.
