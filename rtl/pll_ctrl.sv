@@ -117,8 +117,9 @@
 //
 // ------------------------------------------------------------ standby and wake
 // Standby (control bit standby = 1) is taken from every state but BIAS (which ends
-// first) at the next rising edge: ring, pump and divider off at once, hold off, so
-// vctrl stays on the filter capacitors where the loop left it (the pump is off and
+// first) at the next rising edge: ring and pump off and hold off at that edge, the
+// divider half a period later (en_div's falling-edge flop), so vctrl stays on the
+// filter capacitors where the loop left it (the pump is off and
 // the hold switch open: nothing drives it but leakage). A search under way ends
 // there: the code is marked not valid (status code_valid = 0). Wake (standby = 0):
 // with a valid code (a finished search, or a band written by software), WAKE starts

@@ -54,7 +54,8 @@ chooses between a new search (1, reset value) and keeping the band with the loop
 
 ## Standby and wake
 
-Standby (control bit 1) turns ring, pump and divider off at once and opens the hold switch:
+Standby (control bit 1) turns ring and pump off and opens the hold switch at the next rising
+edge (the divider half a period later):
 vctrl stays on the filter capacitors, the band code is kept, the bias stays on. A search
 under way ends (code not valid). Wake with a valid code: WAKE (ring on, 2 cycles), DIV_ON
 (divider released at a falling edge, so its first edge falls near the next rising edge),
