@@ -12,14 +12,6 @@ tests/test_measure.py; no simulation made them.
   as when two runs are pasted into one file; time goes backwards at row 18 and
   every measurement must refuse it.
 
-Written for tests/test_rtl.py:
-
-- `pll_ctrl_tb.sv`: the self-checking SystemVerilog bench of rtl/pll_ctrl.sv under Icarus
-  (reset values, register writes and reads, N clamping, lock at the reference frequency and
-  not at 15/16 or 17/16 of it, loss of lock); it prints `failures`, `cases` and
-  `unknown_outputs`.
-- `pll_ctrl_band_no_reset.patch`: a deliberate test bug applied to a copy of the logic (the
-  band register loses its reset), which the bench must catch as an unknown output.
 - `edges_repeated_time.txt`: `edges_fb_150ps_late.txt` with its 3rd and 10th time points each
   written three times, as ngspice wrote some points of the loop decks; reading must merge
   them and still give +150 ps.
