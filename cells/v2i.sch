@@ -7,21 +7,34 @@ E {}
 T {v2i: control voltage to ring current (Fahim, Clock Generators for SOC Processors, section 3.5.2:
 a V2I feeding a current-controlled ring; a source-degenerated NMOS for linearity)
 Topology: ibias (20 uA from the bias block) into diode MB; MF = 3 x MB gives a fixed floor of 60 uA, so
-the ring never stops; MV with rppd RV in its source adds (vctrl - Vgs(MV))/RV, growing over the
-window 0.35 .. 0.80 V. Both sink from the PMOS diode MPD (node pd), mirrored 1:6 by MPO into iout.
+the ring never stops. MB's source goes through MSB, an always-on copy of the floor leg's switch (gate at vdd),
+and MSF is three MSB units as MF is three MB units: both sources sit at the same drop, so the floor is
+3 x ibias. MV with rppd RV in its source adds (vctrl - Vgs(MV))/RV, growing over the window 0.35 .. 0.80 V.
+Both sink from the PMOS diode MPD (node pd), mirrored 1:6 by MPO into iout.
 en low: MSF and MSV open the two legs at their sources and MPEN pulls pd to vdd, so iout is off
-(ibias keeps flowing in MB: the bias block stays on in standby).
+(ibias keeps flowing in MB through MSB: the bias block stays on in standby).
 Ports: vctrl (in), en (in), ibias (inout: current in), iout (out: current into the ring's vring), vdd, vss.
 Sizes: MB 4/2 um (2 fingers) and MF 3 x MB, L = 2 um for mirror accuracy. MV 80/1 um (16 fingers):
 wide so it runs near weak inversion and its 1/gm stays small against RV; it conducts a little at
 0.35 V (a smooth start of the gain). RV rppd 1 x 13 um, 3.4 kohm, body at vss: with MV it gives
-1.14 mA/V at iout (tt) and an in-band current ratio of 1.9 to 2.0 at every corner. MPD 12 and MPO 72
-devices of 4/0.35 um (2 fingers): ratio 6, about 3.5 uA/um at the top current so the output stays in
-saturation to vring = 0.91 V at ss (vdd 1.14 V); L = 0.35 um keeps the pd pole near 280 MHz.
-Switches MSF/MSV 4/0.13 um at the sources (no headroom lost), MPEN 1/0.13 um.
-Measured: iout 0.51 .. 1.02 mA (tt), 0.48 .. 0.91 (ss), 0.59 .. 1.20 mA (ff) over the window with
-vring at 0.85 V; 3 dB bandwidth of iout/vctrl 240 .. 320 MHz.
-Checked by: benches/ring_bands.py (every band's range, Kvco at 600 MHz, every corner).} -600 -1400 0 0 0.25 0.25 {}
+1.14 mA/V at iout (tt, mean over the window, vring 0.85 V) and an in-band current ratio of 1.85 to 1.97
+(ss, ff; v2i_window, vring 0.80 V). MPD 12 and MPO 72 devices of 4/0.35 um (2 fingers): ratio 6,
+about 3.5 uA/um at the top current so the output stays in saturation to vring = 0.91 V at ss (vdd 1.14 V);
+L = 0.35 um keeps the pd pole near 280 MHz.
+Switches at the sources (no headroom lost): MSB 4/0.13 um (2 fingers) and MSF m=3 of it, the same current
+density, so the same drop: 3.30 and 3.47 mV at tt, 4.20 and 4.32 mV at ss (v2i_window). An earlier cut had
+MSF 4/0.13 um and no MSB: its unmatched 9.6 mV drop (tt) took 8 to 9 % off the floor (iout at vctrl 0,
+vring 0.80 V: 343 / 320 / 396 uA then, 373 / 347 / 432 uA now at tt / ss / ff; v2i_window on both cuts).
+MSV 4/0.13 um in series with RV: no mirror compares this leg with another, so it costs gain, not
+matching: its on-resistance adds 4.9 / 5.9 / 4.7 % to RV's (tt / ss / ff, msv_share_pct of v2i_window), so
+the V2I's gain is lower by up to that share than RV alone would set, and that part follows the MOS corner,
+not the resistor's. The loop is designed from the measured gain, with it (ring_bands). MPEN 1/0.13 um.
+Measured (v2i_window, vring held at 0.80 V): iout 0.543 .. 1.064 mA (tt), 0.513 .. 0.949 (ss),
+0.634 .. 1.247 mA (ff) over the window; iout falls by 0.13 (0.35 V) to 0.26 mA/V (0.80 V) of vring from
+0.75 to 0.85 V (tt), the mirror's output conductance. Not rerun on this cut: the 3 dB bandwidth of
+iout/vctrl, 240 .. 320 MHz on the earlier one.
+Checked by: benches/ring_bands.py (every band's range, Kvco at 600 MHz, every corner); its output current
+window by benches/ring_core.py window (bench v2i_window).} -600 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -1000 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -600 -960 0 0 {name=p2 lab=en}
 C {iopin.sym} -600 -920 0 0 {name=p3 lab=ibias}
@@ -31,14 +44,14 @@ C {iopin.sym} -600 -800 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MF l=2u w=4u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSF l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSF l=0.13u w=4u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=vss}
@@ -71,3 +84,8 @@ C {lab_pin.sym} 420 230 0 1 {name=l31 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 380 200 0 0 {name=l32 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 200 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MSB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l35 sig_type=std_logic lab=sb}
+C {lab_pin.sym} -20 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 430 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=l38 sig_type=std_logic lab=vss}
