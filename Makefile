@@ -19,7 +19,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subck
 RTL        := $(wildcard rtl/*.sv)
 BLOCK_BENCHES := ring_bands cp_match pfd_reset divider_range bias_op phase_buf_drive
 
-.PHONY: help netlist rtl blocks loop ring test pytest signoff pending plots clean
+.PHONY: help netlist ring-netlist rtl blocks loop ring test pytest signoff pending plots clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -30,6 +30,18 @@ $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	@mkdir -p $(BUILD)/cells $(HOME)/.xschem
 	$(XSCHEM) -o $(BUILD)/cells --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+ring-netlist: $(BUILD)/ring/ring.spice ## the ring cell (ring_stage, band_bank, spice/ring.spice) as one schematic file for signoff/ring.toml
+
+$(BUILD)/ring/ring.spice: $(BUILD)/cells/ring_stage.spice $(BUILD)/cells/band_bank.spice spice/ring.spice
+	@mkdir -p $(BUILD)/ring
+	{ echo "* ring: the ring with its band switches as one cell (built by make ring-netlist from"; \
+	  echo "* build/cells/ring_stage.spice, build/cells/band_bank.spice and spice/ring.spice)"; \
+	  cat $^; } > $@.tmp
+	@for s in ring_stage band_bank ring; do \
+	  grep -q "^\.subckt $$s " $@.tmp || { echo "$@ has no .subckt $$s"; rm -f $@.tmp; exit 1; }; \
+	done
+	mv $@.tmp $@
 
 rtl: $(BUILD)/rtl/pll_ctrl_cosim.vvp ## compile the control logic for d_cosim (Icarus)
 
@@ -52,7 +64,7 @@ loop: netlist rtl ## the whole transistor loop at CORNER and N: lock, static pha
 pytest: ## the project's own tests (measurement code, logic)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist rtl ## signoff run on every configuration in signoff/ (whole)
+signoff: netlist ring-netlist rtl ## signoff run on every configuration in signoff/ (whole)
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 pending: ## print the open items (signoff/pending)
