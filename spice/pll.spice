@@ -15,7 +15,8 @@
 * matching amplifier -> passive filter (R-C1 in parallel with C2) -> V2I -> four-stage
 * differential current-controlled ring with a 5-bit band bank at each of its eight nodes
 * -> eight phase buffers (D2S + inverter); a ninth phase buffer on ph0/ph4 clocks the
-* divider (TSPC /2/3 prescaler + pulse-swallow counters, N = 8 + s).
+* divider (TSPC /2/3 prescaler + pulse-swallow counters, N = 8 + s), with a matching dummy
+* load on the other six phases.
 * Wire loads are written as C = estimate * cap_cpara: the body of the kit's cparasitic
 * element, which follows the kit's capacitor corner (signoff refuses cparasitic by name).
 * The beta-multiplier bias feeds the pump, the V2I and the buffers and gives vhold; its
@@ -56,8 +57,22 @@ xbuf5 ph5 ph1 clk5 vbp vdd vss phase_buf
 xbuf6 ph6 ph2 clk6 vbp vdd vss phase_buf
 xbuf7 ph7 ph3 clk7 vbp vdd vss phase_buf
 
-* divider clock buffer and divider
+* divider clock buffer and divider. The ninth phase buffer puts one more buffer input on ph0 (its
+* inp) and ph4 (its inn); a dummy on each of the other six phases stands for it, so every node
+* carries three buffer inputs. The dummy: a cap_cmim of 1.36 um x 1.36 um (about 3.0 fF), no
+* transistor added to the loop; of 2.5, 3.0 and 3.5 fF tried at tt in scratch runs, 3.0 fF left
+* the least spacing error. The eight phases' largest adjacent-spacing error from T/8 at the lane
+* loads, nominal devices, 600 MHz (bench ring_spacing, urtide.ring's deck with these loads,
+* `signoff sim signoff/urtide.toml ring_spacing --corner C`): 0.41 / 0.71 / 0.33 ps at
+* tt / ss / ff with the dummies, 1.24 / 1.72 / 0.97 ps without them (at the ring's nodes
+* 0.34 / 0.61 / 0.32 against 0.87 / 1.01 / 0.79 ps).
 xbufd ph0 ph4 dclk vbp vdd vss phase_buf
+xcd1 ph1 vss cap_cmim w=1.36u l=1.36u m=1
+xcd2 ph2 vss cap_cmim w=1.36u l=1.36u m=1
+xcd3 ph3 vss cap_cmim w=1.36u l=1.36u m=1
+xcd5 ph5 vss cap_cmim w=1.36u l=1.36u m=1
+xcd6 ph6 vss cap_cmim w=1.36u l=1.36u m=1
+xcd7 ph7 vss cap_cmim w=1.36u l=1.36u m=1
 xdiv dclk s2 s1 s0 en_div fb vdd vss divider
 
 * estimated wire loads between blocks

@@ -49,17 +49,25 @@ ACCURATE = Accuracy()
 
 # ---------------------------------------------------------------- the deck
 
+# The dummy that stands for one phase-buffer input: spice/pll.spice puts one on each of
+# ph1, ph2, ph3 (for the divider's clock buffer's inp on ph0) and ph5, ph6, ph7 (for its
+# inn on ph4), so that every node carries three buffer inputs.
+DUMMY_LOAD = "cap_cmim w=1.36u l=1.36u"
+DUMMY_NODES = (1, 2, 3, 5, 6, 7)
+
+
 def ring_node_loads():
     """THE LOADS ON THE RING'S NODES, as in spice/pll.spice: one phase buffer on each
-    pair (phk, ph(k+4)) driving a lane load, and the divider's clock buffer on ph0/ph4
-    (its output dclk loaded by 10 fF, about the divider's clock input). The one place
-    where the ring deck's loads are written."""
+    pair (phk, ph(k+4)) driving a lane load, the divider's clock buffer on ph0/ph4 (its
+    output dclk loaded by 10 fF, about the divider's clock input), and its dummies on the
+    other six nodes (DUMMY_LOAD). The one place where the ring deck's loads are written."""
     lines = ["* loads on the ring nodes: phase buffers with their lane loads, as in spice/pll.spice"]
     for k in range(8):
         lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vbp vdd 0 phase_buf",
                   f"cl{k} clk{k} 0 {LANE_LOAD}"]
-    lines += ["* the divider's clock buffer", "xbufd ph0 ph4 dclk vbp vdd 0 phase_buf",
-              "cld dclk 0 10f"]
+    lines += ["* the divider's clock buffer, and its dummies on the other six nodes",
+              "xbufd ph0 ph4 dclk vbp vdd 0 phase_buf", "cld dclk 0 10f"]
+    lines += [f"xcd{k} ph{k} 0 {DUMMY_LOAD}" for k in DUMMY_NODES]
     return lines
 
 
