@@ -1,19 +1,84 @@
 #!/usr/bin/env python3
 """ring_core: the ring with its band switches alone, fed by a bench current source.
 
-Two command benches share this file:
+Three command benches share this file (each prints 'name = value' lines only for its
+figures and exits non-zero when a simulation or a measurement fails):
 
-  ring_core   (signoff/ring.toml, kind analog, cell ring; row ring_range)
-              python3 benches/ring_core.py
-  v2i_window  (signoff/urtide.toml, cells bias and v2i; no row reads it)
-              python3 benches/ring_core.py window
+  ring_core          signoff/ring.toml (kind analog), cell ring, row ring_range:
+                     python3 benches/ring_core.py
+  ring_core_buffers  the same with the phase buffers themselves as the loads (the check
+                     of ring_core's load; no row reads it):
+                     python3 benches/ring_core.py --loads buffers
+  v2i_window         signoff/urtide.toml, cells bias, v2i, ring_stage, band_bank: the
+                     current window that ring_core feeds (no row reads it):
+                     python3 benches/ring_core.py window
+  ring_spacing       signoff/urtide.toml, cells bias, v2i, ring_stage, band_bank,
+                     phase_buf: the eight phases' spacing with the ring deck's loads,
+                     nominal devices (no row reads it): python3 benches/ring_core.py spacing
 
-v2i_window measures the current window that the V2I delivers at the corner: a DC
-operating point of the bias block and the V2I, with the V2I's output held by a voltage
-source at levels over the ring's operating range of vring, at vctrl = 0.35 and 0.80 V
-(the ends of the control window of the loop and of ring_bands) and at vctrl = 0 (the
-floor current alone). Prints iout_vcVVV_vrRRR_ua for each pair, ifloor_vr800_ua, the
-drops over the floor legs' source switches and MSV's share of the degeneration.
+ring_core. The ring cell of signoff/ring.toml ($SIGNOFF_NETLIST: the schematic of
+spice/ring.spice with ring_stage and band_bank, built by `make ring-netlist`, or the
+extracted layout once drawn) and nothing else of the IP: its supply node vring fed by
+a bench current source (the V2I's place), en and the band code b4..b0 through 1 kohm
+from {vdd}-level sources, vdd to its enable and vring-sense inverters. Every band is
+run at both ends of the V2I's current window at the corner (WINDOW_A), and prints
+  targets_in_two_bands, band_margin_pct  urtide.measure.band_figures over the window,
+                                         for 400, 450, 500, 550 and 600 MHz
+  fmin_bNN_mhz, fmax_bNN_mhz             each band at the window's low and high end
+  iring_min_ma, iring_max_ma             the window fed
+  vring_lo_*_v, vring_hi_*_v             the mean vring over the bands at each end
+
+The window (WINDOW_A): the V2I's iout at vctrl = 0.35 and 0.80 V (the control window of
+the loop and of ring_bands) with vring at its operating level, that is with the V2I
+driving this ring: iout_lo_ma, iout_hi_ma of `signoff sim signoff/urtide.toml v2i_window
+--corner C` (bands 0 and 31 agree within 0.15 %; vring 0.765 / 0.891 V at tt, 0.796 /
+0.917 V at ss, 0.741 / 0.868 V at ff, the same levels that ring_core's vring_lo/hi show):
+  tt 0.547 .. 1.037 mA, ss 0.514 .. 0.904 mA, ff 0.643 .. 1.227 mA.
+At ss the top end is 5 % under the V2I's 0.949 mA into a held 0.80 V: its output mirror
+has 0.22 V left at vring 0.92 V (iout_vc080_vr* of the same run). Rerun v2i_window and
+restate the window when the V2I, the bias block or the ring changes.
+
+The loads: kit capacitors. Each phase node carries what spice/pll.spice puts on it:
+three phase-buffer inputs (phk is one buffer's inp and another's inn, and ph0/ph4 the
+divider clock buffer's, the other six its dummy), here as three of the dummy's
+cap_cmim unit (urtide.ring.DUMMY_LOAD, m = 3). Why not the buffers' own devices: with
+them (ring_core_buffers: nine phase buffers with their lane loads, the dummies, vbp
+from a bench PMOS diode at 20 uA) the bench took 428 / 385 / 449 CPU-s at tt / ss / ff
+against 54 / 68 / 71 (below), far past its 3 CPU-minutes, before the extracted ring
+adds its own cost. Against the buffers' own devices the capacitors move every band edge
+by -0.5 .. -0.1 % (tt), -1.5 .. -0.4 % (ss) and -0.1 .. +0.8 % (ff), and band_margin_pct
+by -0.50, +0.46 and -0.12 points (ring_core against ring_core_buffers, `signoff sim
+signoff/ring.toml BENCH --corner C`).
+
+Frequency: urtide.ring's measurement (run_block, parse: zero crossings of
+v(ph0) - v(ph4) after a kick by .ic, halves of the run within 0.5 %) at CHEAP accuracy:
+4 periods measured after 2 (at least 2 ns), 30 steps a period. Checked once against
+FINE (8 periods after 6, 120 steps a period; URTIDE_CORE_FINE=1) at tt: every band edge
+within 0.28 %, band_margin_pct 19.67 against 19.97 %, 5 targets in both. CPU time of
+`signoff sim signoff/ring.toml ring_core --corner C` (/usr/bin/time, user, the machine
+shared): 54 s at tt, 68 s at ss, 71 s at ff; the FINE run 320 s at tt.
+
+v2i_window. (1) DC operating points of the bias block and the V2I with its output held
+by a voltage source at vring = 0.60 .. 0.95 V, at vctrl = 0, 0.35 and 0.80 V: prints
+iout_vcVVV_vrRRR_ua, ifloor_vr800_ua (vctrl 0: the floor alone), msf_drop_mv and
+msb_drop_mv (the floor legs' source-switch drops, vctrl 0.35 V, vring 0.80 V) and
+msv_share_pct (MSV's on-resistance over RV's, vctrl 0.80 V). (2) A transient of the
+bias block and the V2I driving the ring cell, loaded as in ring_core, through a 0 V
+ammeter into vring, bands 0 and 31 at vctrl 0.35 and 0.80 V: prints iout_lo_ma,
+iout_hi_ma (mean over both bands), their spread between the bands, vring_lo_v,
+vring_hi_v.
+
+ring_spacing. The ring deck of urtide.ring (bias, V2I, ring, and the loads of
+urtide.ring.ring_node_loads, as spice/pll.spice has them), preset to 600 MHz by the
+loop bench's preset (urtide.ring.serving_band and the vctrl interpolated in that band);
+then one transient of 30 ns with a 10 ps step, edges counted from 15 ns. Prints
+spacing_lane_ps (the largest deviation of an adjacent spacing from T/8 at the lane
+loads' 50 % rising crossings), spacing_node_ps (the same at the ring nodes, from the
+rising zero crossings of phk - ph(k+4)), each spacing's error, f_mhz, band, vctrl_v,
+period_drift_ps (the mean period of the second half of the counted edges minus the
+first's; over 1 ps the run fails as unsettled), and duty_{lane,node}_{min,max}_pct, the
+share of the period each phase spends high (phk above ph(k+4) at the nodes), least and
+largest of the eight.
 """
 
 import os
@@ -24,15 +89,139 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from urtide.spice import ROOT, SpiceError, corner_env, run  # noqa: E402
+from urtide import ring as rdeck  # noqa: E402
+from urtide.spice import SpiceError, corner_env, run  # noqa: E402
 
-VMIN, VMAX = 0.35, 0.80            # control window (V), as in ring_bands
-NPER = 4                           # periods measured a run
-SETTLE_PERIODS = 2                 # periods skipped after the kick (at least 2 ns)
-STEPS_PER_PERIOD = 30
+VMIN, VMAX = rdeck.VMIN, rdeck.VMAX   # control window (V) of the loop and of ring_bands
+TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]
+CODES = rdeck.CODES
+
+# The V2I's current window at each corner (A), from v2i_window (see the module header).
+WINDOW_A = {
+    "tt": (0.547e-3, 1.037e-3),
+    "ss": (0.514e-3, 0.904e-3),
+    "ff": (0.643e-3, 1.227e-3),
+}
+
+# Each phase node's load: three phase-buffer inputs, each as the dummy's cap_cmim unit.
+LOAD_UNIT = rdeck.DUMMY_LOAD
+LOADS_PER_NODE = 3
+
+# each frequency run: 4 periods measured after 2 (at least 2 ns), 30 steps a period
+CHEAP = rdeck.Accuracy(nper=4, settle=2, steps=30)
 # URTIDE_CORE_FINE=1: the convergence check's run (finer steps, longer runs)
-FINE = {"NPER": 8, "SETTLE_PERIODS": 6, "STEPS_PER_PERIOD": 120}
+FINE = rdeck.Accuracy(nper=8, settle=6, steps=120)
+
 VRING_LEVELS = [0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95]   # held vring (V)
+
+SPACING_F = 600e6           # the ring's frequency for the spacing run (Hz)
+SPACING_STOP = 30e-9        # length of the spacing run (s)
+SPACING_FROM = 15e-9        # edges counted from here (s)
+SPACING_STEP = 10e-12       # largest time step (s): 167 a period at 600 MHz
+SPACING_DRIFT = 1e-12       # largest period drift over the counted edges (s)
+
+
+def accuracy():
+    """CHEAP, or FINE when URTIDE_CORE_FINE=1; any other value fails."""
+    fine = os.environ.get("URTIDE_CORE_FINE", "0")
+    if fine not in ("0", "1"):
+        raise SpiceError("URTIDE_CORE_FINE must be 0 or 1")
+    return FINE if fine == "1" else CHEAP
+
+
+# ---------------------------------------------------------------- ring_core
+
+def core_deck_head(env, loads="cap"):
+    """The ring cell alone: current source into vring, band code and en through 1 kohm,
+    each phase node loaded (loads = "cap": kit capacitors; "buffers": the phase
+    buffers of spice/pll.spice, their lane loads and dummies, for the check)."""
+    lines = [
+        f"* ring_core: the ring alone, fed by a bench current source, "
+        f"corner {env['SIGNOFF_CORNER']}",
+        "* measures: ring frequency from zero crossings of v(ph0)-v(ph4), mean v(vring)",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+    ]
+    if loads == "buffers":
+        lines.append(f".include {rdeck.ROOT / 'build' / 'cells' / 'phase_buf.spice'}")
+    lines += [
+        ".options method=trap",
+        "vdd vdd 0 {vdd}",
+        "* the ring's vdd pin (enable and vring-sense inverters) draws through this ammeter",
+        "vsense vdd vdd_ro 0",
+        "* the bench current source into vring (the V2I's place)",
+        f"iring 0 vring dc {WINDOW_A[env['SIGNOFF_CORNER']][0]:.4e}",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 1k",
+    ]
+    for b in range(5):
+        lines += [f"vb{b} b{b}_src 0 0", f"rb{b} b{b}_src b{b} 1k"]
+    lines.append("xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd_ro 0 ring")
+    if loads == "cap":
+        for k in range(8):
+            lines.append(f"xcl{k} ph{k} 0 {LOAD_UNIT} m={LOADS_PER_NODE}")
+    elif loads == "buffers":
+        lines += ["* vbp: a bench PMOS diode at 20 uA, decoupled to vdd (the bias block's unit)",
+                  "ibp vbp 0 dc 20u",
+                  "xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2",
+                  "xcbp vdd vbp cap_cmim w=26u l=26u"]
+        lines += rdeck.ring_node_loads()
+    else:
+        raise SpiceError(f"unknown load {loads!r}")
+    lines.append(f".ic v(ph0)=0 v(ph4)={0.7 * env['vdd']:.3f}")
+    return lines
+
+
+def main_core(loads="cap"):
+    from urtide.measure import band_figures
+
+    env = corner_env()
+    corner = env["SIGNOFF_CORNER"]
+    if corner not in WINDOW_A:
+        raise SpiceError(f"no current window stated for corner {corner!r}")
+    ilo, ihi = WINDOW_A[corner]
+    acc = accuracy()
+    vdd = env["vdd"]
+    ctl = rdeck.control_head()
+    tags = []
+    for code in CODES:
+        ctl += rdeck.set_code(code, vdd)
+        for j, cur in enumerate((ilo, ihi)):
+            tag = f"c{code}i{j}"
+            ctl.append(f"alter iring dc = {cur:.4e}")
+            if code >= 2:
+                est, margin = f"($f_c{code - 1}i{j}*$f_c{code - 1}i{j}/$f_c{code - 2}i{j})", 1.1
+            elif code == 1:
+                est, margin = f"(0.93*$f_c0i{j})", 1.4
+            elif j == 0:
+                est, margin = "1.0e9", 2.2
+            else:
+                est, margin = f"($f_c0i0*{ihi / ilo:.4f})", 1.6
+            ctl += rdeck.run_block(tag, est, margin, acc)
+            tags.append(tag)
+    ctl += rdeck.control_tail()
+    log = run("\n".join(core_deck_head(env, loads) + ctl) + "\n", env["dir"], name="core")
+    res = rdeck.parse(log, tags, acc.nper)
+    bands = []
+    for c in CODES:
+        lo, hi = res[f"c{c}i0"]["f"] / 1e6, res[f"c{c}i1"]["f"] / 1e6
+        if not hi > lo:
+            raise SpiceError(f"band {c}: frequency does not rise with the current "
+                             f"({lo:.1f} then {hi:.1f} MHz)")
+        bands.append((c, lo, hi))
+    figs = band_figures(bands, TARGETS_MHZ)
+    vr_lo = [res[f"c{c}i0"]["vring"] for c in CODES]
+    vr_hi = [res[f"c{c}i1"]["vring"] for c in CODES]
+    out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
+           ("band_margin_pct", f"{figs['band_margin_pct']:.2f}")]
+    out += [(f"fmin_b{c:02d}_mhz", f"{lo:.1f}") for c, lo, _ in bands]
+    out += [(f"fmax_b{c:02d}_mhz", f"{hi:.1f}") for c, _, hi in bands]
+    out += [("iring_min_ma", f"{ilo * 1e3:.3f}"), ("iring_max_ma", f"{ihi * 1e3:.3f}"),
+            ("vring_lo_min_v", f"{min(vr_lo):.4f}"), ("vring_lo_max_v", f"{max(vr_lo):.4f}"),
+            ("vring_hi_min_v", f"{min(vr_hi):.4f}"), ("vring_hi_max_v", f"{max(vr_hi):.4f}")]
+    for name, value in out:
+        print(f"{name} = {value}")
+    return 0
 
 
 # ---------------------------------------------------------------- v2i_window
@@ -90,17 +279,17 @@ def parse_window(log):
     return res
 
 
-def window_ring_deck(env, rm):
+def window_ring_deck(env):
     """Transient deck: bias + V2I driving the ring cell (loaded as in ring_core), the
     V2I's output through the ammeter vsense into vring; bands 0 and 31 at each end of
-    the control window. rm: the module with the ring deck's frequency measurement."""
+    the control window."""
     vdd = env["vdd"]
     lines = [
         f"* v2i_window (ring): the V2I driving the ring, corner {env['SIGNOFF_CORNER']}",
         "* measures: mean i(vsense) (the V2I's iout into vring) and mean v(vring)",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'spice' / 'ring.spice'}",
+        f".include {rdeck.ROOT / 'spice' / 'ring.spice'}",
         ".options method=trap",
         "vdd vdd 0 {vdd}",
         "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
@@ -116,13 +305,13 @@ def window_ring_deck(env, rm):
     for k in range(8):
         lines.append(f"xcl{k} ph{k} 0 {LOAD_UNIT} m={LOADS_PER_NODE}")
     lines.append(f".ic v(ph0)=0 v(ph4)={0.7 * vdd:.3f}")
-    ctl = [".control", "set num_threads=1", "save v(ph0) v(ph4) v(ph1) v(vring) i(vsense)"]
+    ctl = rdeck.control_head()
     for code, fguess in ((0, (0.9e9, 1.4e9)), (31, (0.24e9, 0.39e9))):
-        ctl += rm.set_code(code, vdd)
+        ctl += rdeck.set_code(code, vdd)
         for j, vc in enumerate((VMIN, VMAX)):
             ctl.append(f"alter vvc dc = {vc}")
-            ctl += rm.run_block(f"w{code}v{j}", f"{fguess[j]:.3e}", 1.6)
-    ctl += ["echo urtide_done", ".endc", ".end"]
+            ctl += rdeck.run_block(f"w{code}v{j}", f"{fguess[j]:.3e}", 1.6, accuracy())
+    ctl += rdeck.control_tail()
     return "\n".join(lines + ctl) + "\n", [f"w{c}v{j}" for c in (0, 31) for j in (0, 1)]
 
 
@@ -144,12 +333,8 @@ def main_window():
             ("msf_drop_mv", f"{sf * 1e3:.2f}"), ("msb_drop_mv", f"{sb * 1e3:.2f}"),
             ("msv_share_pct", f"{100 * rb / (sv - rb):.2f}")]
     # the V2I driving the ring: its iout with vring at the level the ring sets
-    rm = ring_measure()
-    rm.STEPS_PER_PERIOD = STEPS_PER_PERIOD
-    rm.NPER = NPER
-    rm.SETTLE_PERIODS = SETTLE_PERIODS
-    deck, tags = window_ring_deck(env, rm)
-    rr = rm.parse(run(deck, env["dir"], name="window_ring"), tags)
+    deck, tags = window_ring_deck(env)
+    rr = rdeck.parse(run(deck, env["dir"], name="window_ring"), tags, accuracy().nper)
     for j, name in ((0, "lo"), (1, "hi")):
         cur = [rr[f"w{c}v{j}"]["i"] for c in (0, 31)]
         vr = [rr[f"w{c}v{j}"]["vring"] for c in (0, 31)]
@@ -158,139 +343,6 @@ def main_window():
         out += [(f"iout_{name}_ma", f"{np.mean(cur) * 1e3:.4f}"),
                 (f"iout_{name}_spread_pct", f"{100 * (max(cur) - min(cur)) / np.mean(cur):.2f}"),
                 (f"vring_{name}_v", f"{np.mean(vr):.4f}")]
-    for name, value in out:
-        print(f"{name} = {value}")
-    return 0
-
-# ---------------------------------------------------------------- ring_core
-
-TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]
-CODES = list(range(32))
-
-# The V2I's current window at each corner (A): iout at vctrl = 0.35 and 0.80 V with
-# vring at its operating level (see the module header).
-WINDOW_A = {
-    "tt": (0.547e-3, 1.037e-3),
-    "ss": (0.514e-3, 0.904e-3),
-    "ff": (0.643e-3, 1.227e-3),
-}
-
-# Each phase node's load (see the module header): three phase-buffer inputs, each as
-# the dummy's cap_cmim unit of spice/pll.spice.
-LOAD_UNIT = "cap_cmim w=1.36u l=1.36u"
-LOADS_PER_NODE = 3
-
-
-def ring_measure():
-    """The module that holds the ring deck's frequency measurement (run_block, parse)."""
-    import importlib.util
-    path = Path(__file__).resolve().parent / "ring_bands.py"
-    spec = importlib.util.spec_from_file_location("ring_bands", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-def core_deck_head(env, loads="cap"):
-    """The ring cell alone: current source into vring, band code and en through 1 kohm,
-    each phase node loaded (loads = "cap": kit capacitors; "buffers": the phase
-    buffers of spice/pll.spice, their lane loads and dummies, for the check)."""
-    lines = [
-        f"* ring_core: the ring alone, fed by a bench current source, corner {env['SIGNOFF_CORNER']}",
-        "* measures: ring frequency from zero crossings of v(ph0)-v(ph4), mean v(vring)",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-    ]
-    if loads == "buffers":
-        lines.append(f".include {ROOT / 'build' / 'cells' / 'phase_buf.spice'}")
-    lines += [
-        ".options method=trap",
-        "vdd vdd 0 {vdd}",
-        "* the ring's vdd pin (enable and vring-sense inverters) draws through this ammeter",
-        "vsense vdd vdd_ro 0",
-        "* the bench current source into vring (the V2I's place)",
-        f"iring 0 vring dc {WINDOW_A[env['SIGNOFF_CORNER']][0]:.4e}",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 1k",
-    ]
-    for b in range(5):
-        lines += [f"vb{b} b{b}_src 0 0", f"rb{b} b{b}_src b{b} 1k"]
-    lines.append("xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd_ro 0 ring")
-    if loads == "cap":
-        for k in range(8):
-            lines.append(f"xcl{k} ph{k} 0 {LOAD_UNIT} m={LOADS_PER_NODE}")
-    elif loads == "buffers":
-        lines += ["* vbp: a bench PMOS diode at 20 uA, decoupled to vdd (the bias block's unit)",
-                  "ibp vbp 0 dc 20u",
-                  "xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2",
-                  "xcbp vdd vbp cap_cmim w=26u l=26u"]
-        for k in range(8):
-            lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vbp vdd 0 phase_buf",
-                      f"cl{k} clk{k} 0 100f"]
-        lines += ["xbufd ph0 ph4 dclk vbp vdd 0 phase_buf", "cld dclk 0 10f"]
-        for k in (1, 2, 3, 5, 6, 7):
-            lines.append(f"xcd{k} ph{k} 0 {LOAD_UNIT}")
-    else:
-        raise SpiceError(f"unknown load {loads!r}")
-    lines.append(f".ic v(ph0)=0 v(ph4)={0.7 * env['vdd']:.3f}")
-    return lines
-
-
-def main_core(loads="cap"):
-    from urtide.measure import band_figures
-
-    env = corner_env()
-    corner = env["SIGNOFF_CORNER"]
-    if corner not in WINDOW_A:
-        raise SpiceError(f"no current window stated for corner {corner!r}")
-    ilo, ihi = WINDOW_A[corner]
-    rm = ring_measure()
-    rm.STEPS_PER_PERIOD = STEPS_PER_PERIOD
-    rm.NPER = NPER
-    rm.SETTLE_PERIODS = SETTLE_PERIODS
-    if os.environ.get("URTIDE_CORE_FINE", "0") not in ("0", "1"):
-        raise SpiceError("URTIDE_CORE_FINE must be 0 or 1")
-    if os.environ.get("URTIDE_CORE_FINE") == "1":
-        for k, v in FINE.items():
-            setattr(rm, k, v)
-    vdd = env["vdd"]
-    ctl = [".control", "set num_threads=1", "save v(ph0) v(ph4) v(ph1) v(vring) i(vsense)"]
-    tags = []
-    for code in CODES:
-        ctl += rm.set_code(code, vdd)
-        for j, cur in enumerate((ilo, ihi)):
-            tag = f"c{code}i{j}"
-            ctl.append(f"alter iring dc = {cur:.4e}")
-            if code >= 2:
-                est, margin = f"($f_c{code - 1}i{j}*$f_c{code - 1}i{j}/$f_c{code - 2}i{j})", 1.1
-            elif code == 1:
-                est, margin = f"(0.93*$f_c0i{j})", 1.4
-            elif j == 0:
-                est, margin = "1.0e9", 2.2
-            else:
-                est, margin = f"($f_c0i0*{ihi / ilo:.4f})", 1.6
-            ctl += rm.run_block(tag, est, margin)
-            tags.append(tag)
-    ctl += ["echo urtide_done", ".endc", ".end"]
-    log = run("\n".join(core_deck_head(env, loads) + ctl) + "\n", env["dir"], name="core")
-    res = rm.parse(log, tags)
-    bands = []
-    for c in CODES:
-        lo, hi = res[f"c{c}i0"]["f"] / 1e6, res[f"c{c}i1"]["f"] / 1e6
-        if not hi > lo:
-            raise SpiceError(f"band {c}: frequency does not rise with the current "
-                             f"({lo:.1f} then {hi:.1f} MHz)")
-        bands.append((c, lo, hi))
-    figs = band_figures(bands, TARGETS_MHZ)
-    vr_lo = [res[f"c{c}i0"]["vring"] for c in CODES]
-    vr_hi = [res[f"c{c}i1"]["vring"] for c in CODES]
-    out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
-           ("band_margin_pct", f"{figs['band_margin_pct']:.2f}")]
-    out += [(f"fmin_b{c:02d}_mhz", f"{lo:.1f}") for c, lo, _ in bands]
-    out += [(f"fmax_b{c:02d}_mhz", f"{hi:.1f}") for c, _, hi in bands]
-    out += [("iring_min_ma", f"{ilo * 1e3:.3f}"), ("iring_max_ma", f"{ihi * 1e3:.3f}"),
-            ("vring_lo_min_v", f"{min(vr_lo):.4f}"), ("vring_lo_max_v", f"{max(vr_lo):.4f}"),
-            ("vring_hi_min_v", f"{min(vr_hi):.4f}"), ("vring_hi_max_v", f"{max(vr_hi):.4f}")]
     for name, value in out:
         print(f"{name} = {value}")
     return 0
@@ -354,15 +406,117 @@ def spacing_errors(offsets, period):
     err = nxt - off - period / 8
     return err, float(np.max(np.abs(err)))
 
+
+def duty_pct(rise, fall, period):
+    """Share (%) of the period that a signal spends high: for each rising edge but the
+    last, the first falling edge after it, minus it, over period; the mean of those.
+    Each falling edge must come before the next rising edge (a missing or extra edge
+    fails)."""
+    r = np.asarray(rise, dtype=float)
+    f = np.asarray(fall, dtype=float)
+    if r.ndim != 1 or f.ndim != 1 or r.size < 2 or f.size < 1:
+        raise ValueError("need at least two rising and one falling edge")
+    if not (np.all(np.isfinite(r)) and np.all(np.isfinite(f))):
+        raise ValueError("edge times must be finite")
+    if not (np.isfinite(period) and period > 0):
+        raise ValueError(f"period {period!r} is not positive")
+    j = np.searchsorted(f, r[:-1], side="right")
+    if np.any(j >= f.size):
+        raise ValueError("a rising edge has no falling edge after it")
+    hi = f[j] - r[:-1]
+    if np.any(f[j] >= r[1:]):
+        raise ValueError("a falling edge is missing between two rising edges")
+    return float(100 * np.mean(hi) / period)
+
+
+def main_spacing():
+    """ring_spacing (see the module header)."""
+    import importlib.util
+
+    from urtide.measure import crossings
+    from urtide.spice import read_wrdata
+
+    env = corner_env()
+    folder = env["dir"]
+    spec = importlib.util.spec_from_file_location("loop", rdeck.ROOT / "benches" / "loop.py")
+    loop = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop)
+    band, vctrl = loop.preset(env, SPACING_F, folder)
+    vdd = env["vdd"]
+    head = rdeck.deck_head(env, "spacing")
+    # the deck's vctrl and band sources, set to the preset (each must be there once)
+    values = {"vvc": f"vc_src 0 {vctrl:.5f}"}
+    values.update({f"vb{b}": f"b{b}_src 0 {vdd if (band >> b) & 1 else 0.0}" for b in range(5)})
+    for name, value in values.items():
+        hits = [i for i, ln in enumerate(head) if ln.split()[:1] == [name]]
+        if len(hits) != 1:
+            raise SpiceError(f"the ring deck has {len(hits)} sources named {name}, not one")
+        head[hits[0]] = f"{name} {value}"
+    names = [f"v(clk{k})" for k in range(8)] + [f"v(ph{k})" for k in range(8)]
+    ctl = [".control", "set num_threads=1", "save " + " ".join(names),
+           f"tran {SPACING_STEP:.3e} {SPACING_STOP:.3e} 0 {SPACING_STEP:.3e}",
+           "set wr_singlescale", "set wr_vecnames", "wrdata phases.txt " + " ".join(names)]
+    ctl += rdeck.control_tail()
+    run("\n".join(head + ctl) + "\n", folder, name="spacing")
+    d = read_wrdata(folder / "phases.txt", names)
+    t = d["time"]
+
+    def edges(v, level):
+        e = crossings(t, v, level, "rise")
+        return e[e >= SPACING_FROM]
+
+    def edges_fall(v, level):
+        e = crossings(t, v, level, "fall")
+        return e[e >= SPACING_FROM]
+
+    lane = [edges(d[f"v(clk{k})"], vdd / 2) for k in range(8)]
+    node = [edges(d[f"v(ph{k})"] - d[f"v(ph{(k + 4) % 8})"], 0.0) for k in range(8)]
+    per, off_lane = phase_offsets(lane)
+    per_n, off_node = phase_offsets(node)
+    if abs(per_n - per) > 1e-4 * per:
+        raise SpiceError(f"ring nodes' period {per_n!r} s differs from the lane loads' {per!r} s")
+    e0 = lane[0]
+    half = e0.size // 2
+    drift = float(np.mean(np.diff(e0[half:])) - np.mean(np.diff(e0[:half + 1])))
+    if abs(drift) > SPACING_DRIFT:
+        raise SpiceError(f"the period drifts by {drift * 1e12:.2f} ps over the counted edges "
+                         f"(not settled)")
+    err_lane, worst_lane = spacing_errors(off_lane, per)
+    err_node, worst_node = spacing_errors(off_node, per)
+    duty_lane = [duty_pct(lane[k], edges_fall(d[f"v(clk{k})"], vdd / 2), per) for k in range(8)]
+    duty_node = [duty_pct(node[k], edges_fall(d[f"v(ph{k})"] - d[f"v(ph{(k + 4) % 8})"], 0.0),
+                          per) for k in range(8)]
+    out = [("spacing_lane_ps", f"{worst_lane * 1e12:.2f}"),
+           ("spacing_node_ps", f"{worst_node * 1e12:.2f}"),
+           ("f_mhz", f"{1e-6 / per:.1f}"), ("band", f"{band}"), ("vctrl_v", f"{vctrl:.4f}"),
+           ("period_drift_ps", f"{drift * 1e12:.3f}"),
+           ("duty_lane_min_pct", f"{min(duty_lane):.2f}"),
+           ("duty_lane_max_pct", f"{max(duty_lane):.2f}"),
+           ("duty_node_min_pct", f"{min(duty_node):.2f}"),
+           ("duty_node_max_pct", f"{max(duty_node):.2f}")]
+    for where, err in (("lane", err_lane), ("node", err_node)):
+        out += [(f"spacing_{where}_{k}{(k + 1) % 8}_ps", f"{e * 1e12:.2f}")
+                for k, e in enumerate(err)]
+    for name, value in out:
+        print(f"{name} = {value}")
+    return 0
+
+
+def main(argv):
+    if argv == []:
+        return main_core("cap")
+    if argv == ["--loads", "buffers"]:
+        return main_core("buffers")
+    if argv == ["window"]:
+        return main_window()
+    if argv == ["spacing"]:
+        return main_spacing()
+    raise SpiceError(f"unknown arguments {argv}: none, '--loads buffers', 'window' or 'spacing'")
+
+
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] == ["window"]:
-            sys.exit(main_window())
-        if sys.argv[1:] == []:
-            sys.exit(main_core("cap"))
-        if sys.argv[1:] == ["--loads", "buffers"]:
-            sys.exit(main_core("buffers"))
-        raise SpiceError(f"unknown arguments {sys.argv[1:]}")
-    except (SpiceError, ValueError, OSError) as exc:
+        sys.exit(main(sys.argv[1:]))
+    except (SpiceError, ValueError, KeyError, OSError) as exc:
         print(f"ring_core failed: {exc}", file=sys.stderr)
         sys.exit(1)

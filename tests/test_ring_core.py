@@ -162,3 +162,85 @@ def test_core_deck_loads_every_phase_alike():
     assert len(loads) == 8
     assert len({ln.split(None, 2)[2] for ln in loads}) == 1
     assert {ln.split()[1] for ln in loads} == {f"ph{k}" for k in range(8)}
+
+
+# ---------------------------------------------------------------- duty
+
+def test_duty_known_answer():
+    rise = 1e-9 + np.arange(10) * T
+    assert core.duty_pct(rise, rise + 0.3 * T, T) == pytest.approx(30.0)
+    assert core.duty_pct(rise, rise + 0.7 * T, T) == pytest.approx(70.0)
+
+
+def test_duty_first_fall_before_first_rise_is_skipped():
+    rise = 1e-9 + np.arange(10) * T
+    fall = np.concatenate(([rise[0] - 0.5 * T], rise + 0.45 * T))
+    assert core.duty_pct(rise, fall, T) == pytest.approx(45.0)
+
+
+def test_duty_missing_fall_fails():
+    rise = 1e-9 + np.arange(10) * T
+    fall = np.delete(rise + 0.5 * T, 4)
+    with pytest.raises(ValueError, match="missing"):
+        core.duty_pct(rise, fall, T)
+
+
+def test_duty_garbled_input_fails():
+    with pytest.raises(ValueError):
+        core.duty_pct([1e-9], [1.5e-9], T)
+    with pytest.raises(ValueError):
+        core.duty_pct([1e-9, 2e-9], [], T)
+    with pytest.raises(ValueError):
+        core.duty_pct([1e-9, 2e-9], [1.5e-9], 0.0)
+    with pytest.raises(ValueError, match="no falling edge"):
+        core.duty_pct([1e-9, 2e-9, 3e-9], [0.5e-9], T)
+
+
+# ---------------------------------------------------------------- loads alike
+
+def test_ring_node_loads_give_every_node_three_buffer_inputs():
+    from urtide import ring
+
+    count = {f"ph{k}": 0 for k in range(8)}
+    for ln in ring.ring_node_loads():
+        p = ln.split()
+        if not p or p[0].startswith("*"):
+            continue
+        if p[-1] == "phase_buf":
+            count[p[1]] += 1            # inp
+            count[p[2]] += 1            # inn
+        elif p[0].startswith("xcd"):
+            assert " ".join(p[3:]) == ring.DUMMY_LOAD
+            count[p[1]] += 1
+    assert count == {f"ph{k}": 3 for k in range(8)}
+
+
+def test_core_deck_with_buffers_uses_the_ring_decks_loads():
+    from urtide import ring
+
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "vdd": 1.2}
+    lines = core.core_deck_head(env, "buffers")
+    loads = ring.ring_node_loads()
+    i = lines.index(loads[0])
+    assert lines[i:i + len(loads)] == loads
+
+
+def test_pll_spice_loads_the_ring_nodes_as_the_ring_deck_does():
+    from urtide import ring
+
+    def node_loads(lines):
+        """{node: sorted list of ('buf', pin) or ('cap', size)} for the ring's nodes."""
+        out = {f"ph{k}": [] for k in range(8)}
+        for ln in lines:
+            p = ln.split()
+            if not p or p[0].startswith("*"):
+                continue
+            if p[-1] == "phase_buf":
+                out[p[1]].append(("buf", "inp"))
+                out[p[2]].append(("buf", "inn"))
+            elif p[0].startswith("xcd") and p[1] in out:
+                out[p[1]].append(("cap", " ".join(q for q in p[3:] if q != "m=1")))
+        return {k: sorted(v) for k, v in out.items()}
+
+    text = (ROOT / "spice" / "pll.spice").read_text().splitlines()
+    assert node_loads(text) == node_loads(ring.ring_node_loads())
