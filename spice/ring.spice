@@ -7,8 +7,11 @@
 * swing is 0 .. v(vring). Stage k takes (ph(k-1), ph(k+3)) to (phk, ph(k+4)); the last stage
 * closes the loop with its outputs crossed (outp = ph4, outn = ph0), the inversion that a
 * four-stage differential ring needs. So phk lags ph0 by k*45 deg and ph(k+4) is the complement
-* of phk (transient runs near 600 MHz at tt, ss, ff while designing: every phase within 0.1 deg
-* of k*45 deg, duty 49.9 to 50.0 %; the ring_phases bench holds the spacing row).
+* of phk. With its nodes loaded as spice/pll.spice loads them (bench ring_spacing: nominal
+* devices, 600 MHz, `signoff sim signoff/urtide.toml ring_spacing --corner C`), every adjacent
+* spacing at the nodes (zero crossings of phk - ph(k+4)) is within 0.34 / 0.61 / 0.32 ps of T/8
+* at tt / ss / ff (0.07 / 0.13 / 0.07 deg), and phk is above ph(k+4) for 49.99 to 50.01 % of
+* the period (tt); the ring_phases bench holds the spacing row, under mismatch.
 * Eight band_bank (one per node) share the code b4..b0: code 0 = no cap = fastest band.
 *
 * Ports: ph0 .. ph7 (out, phases), b4 b3 b2 b1 b0 (in, band code, msb first), en (in, high =
@@ -29,8 +32,8 @@
 *   common-mode state at ss. Now: wake from long and 1 ns standby, bands 0 and 31, vctrl 0.35
 *   and 0.80 V, tt/ss/ff: differential every time, first edge 5 to 13 ns after en.
 * Dummies: the same two switch drains (4 um + 2 um) on ph1..ph6, gates at vss, so every node has
-* the same junction load (without them the phase spacing was 0.3 deg off at ph6; with them the
-* eight phases are within 0.1 deg of k*45 deg at tt, ss and ff).
+* the same junction load (ring_spacing at tt on a copy without them: adjacent spacings within
+* 1.52 ps of T/8 at the nodes, 2.26 ps at the lane loads, against 0.34 and 0.41 ps with them).
 *
 * Loads and sizes:
 *   - xcdec: 1 pF cap_cmim (25 um x 25 um) on vring: ripple at 600 MHz (tt) falls from 10 mV
@@ -40,7 +43,10 @@
 *     cparasitic, which signoff refuses by name): 5 fF on each phase node (stage to stage, to its
 *     band bank and to its phase buffer, about 60 um of Metal2/3 at 0.08 fF/um), 10 fF on vring
 *     (the V2I output and the four stages' sources, about 100 um of wide Metal).
-*   - The phase buffers' inputs are not here: the bench loads each node with them.
+*   - The phase buffers' inputs are not here: spice/pll.spice puts three buffer inputs on every
+*     node (two phase buffers', and the divider clock buffer's on ph0/ph4 or its dummy on the
+*     others), and the benches load each node as it does (urtide.ring.ring_node_loads; ring_core
+*     with three kit-capacitor units a node).
 *   - Enable inverter 1/0.5 um; vring-sense inverter PMOS 0.15/1 um, NMOS 0.15/4 um (skewed up,
 *     weak, a static current under 1 uA); holds 4 um (en) and 2 um (vring), L = 0.13 um, strong
 *     enough to hold a node low against a stage with the full V2I current.
@@ -48,7 +54,9 @@
 * and ng (fingers as a layout would draw them).
 * Devices: 92 MOS (32 in the stages, 40 band switches, 20 enable/hold/dummy), 41 cap_cmim.
 * Checked by: benches/ring_bands.py (signoff bench ring_bands: every band's range, Kvco and
-* power at 600 MHz, every corner).
+* power at 600 MHz, every corner); benches/ring_core.py (signoff/ring.toml bench ring_core: this
+* cell alone over the V2I's current window, every corner; signoff/urtide.toml bench
+* ring_spacing: the eight phases' spacing).
 .subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd vss
 xs1 ph0 ph4 ph1 ph5 vring vdd vss ring_stage
 xs2 ph1 ph5 ph2 ph6 vring vdd vss ring_stage
