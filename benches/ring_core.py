@@ -33,7 +33,9 @@ the loop and of ring_bands) with vring at its operating level, that is with the 
 driving this ring: iout_lo_ma, iout_hi_ma of `signoff sim signoff/urtide.toml v2i_window
 --corner C` (bands 0 and 31 agree within 0.15 %; vring 0.765 / 0.891 V at tt, 0.796 /
 0.917 V at ss, 0.741 / 0.868 V at ff, the same levels that ring_core's vring_lo/hi show):
-  tt 0.547 .. 1.037 mA, ss 0.514 .. 0.904 mA, ff 0.643 .. 1.227 mA.
+  tt 0.547 .. 1.037 mA, ss 0.514 .. 0.904 mA, ff 0.643 .. 1.227 mA
+(with FINE accuracy, URTIDE_CORE_FINE=1, at tt: 0.5472 .. 1.0369 mA against 0.5473 ..
+1.0372 mA).
 At ss the top end is 5 % under the V2I's 0.949 mA into a held 0.80 V: its output mirror
 has 0.22 V left at vring 0.92 V (iout_vc080_vr* of the same run). Rerun v2i_window and
 restate the window when the V2I, the bias block or the ring changes.
