@@ -22,13 +22,19 @@ a whole period.  Precharged stage 1 um PMOS, 1.5 um + 1.5 um NMOS (fast fall of 
 clk-to-q1 rise).  n-latch PMOS 2.5 um (ng 2) drives about 8 um of gate on q1; its NMOS 1 um + 1 um.
 FF2 is lighter (it drives only the q2 inverter): 1.5 um PMOS pair, 0.5 um NMOS, 1 um stage 2,
 1 um / 0.6 um n-latch; q2 inverter 1.5 / 0.75 um drives 2.8 um of FF1 gate.
-Output chain q1 - inv 2 / 1 um - inv 5 / 2.5 um (ng 2) drives the six count flip-flop clock pins of
-swallow (about 11 um of gate plus 7 fF of wire), fanout near 3 a stage: clk to out 221 to 233 ps at ss.
+Output chain q1 - inv 2 / 1 um - inv 5 / 2.5 um (ng 2) drives the swallow clock line: its three flops'
+clock gates and its clkb inverter, about 9.6 um of gate, plus 5 fF of wire (sized for the first swallow's
+six kit flops, about 11 um plus 7 fF), fanout below 3 a stage: clk to out 215 to 227 ps at ss (scratch run
+of the divider_range stimulus with the nodes saved, 3.0 GHz, N = 10).
+Speed at ss (scratch runs): alone, with mc held high and 20 fF on out, it divides by 3 up to 3.5 GHz and
+by 4 at 3.6 GHz; in the divider it counts right up to 3.45 GHz and fails first at 3.5 GHz (N = 9 to 11), in a
+divide-by-2 cycle that follows a divide-by-3 one: a1 starts that cycle at 0.4 V instead of 0 and is 0.53 V
+at the edge that reads it, though mc fell 176 ps after out rose.  This stage, not mc, sets the ceiling.
 Junction areas and perimeters are left 0, so the kit wrapper computes them from w and ng.
 Wire loads, capacitors of C times cap_cpara (the kit's cparasitic corner factor; signoff takes no
 cparasitic device in a schematic): clk 2 fF (clock line across both flip-flops), q1 1 fF (to FF1, FF2 and
 the output chain); the out and mc routes to swallow are in spice/divider.spice.
-Checked by: benches/divider_range.sp (count at every N from 0.3 to 3 GHz, power, fb duty).} -900 -1500 0 0 0.25 0.25 {}
+Checked by: benches/divider_range.sp (count at every N at 0.3 GHz, 50 N and 3.3 GHz, power, fb high time).} -900 -1500 0 0 0.25 0.25 {}
 C {ipin.sym} -900 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -900 -250 0 0 {name=p2 lab=mc}
 C {opin.sym} -900 -200 0 0 {name=p3 lab=out}

@@ -8,44 +8,52 @@
 *   vdd vss        supplies
 *
 * Topology: pulse-swallow divider.  tspc_presc (cells/tspc_presc.sch) is a TSPC divide-by-2/3
-* dual-modulus prescaler: mc = 1 divides by 3, mc = 0 by 2.  swallow (cells/swallow.sch) holds,
-* in kit standard cells clocked by the prescaler's output, a program counter of P = 4 prescaler
-* cycles (two-flop Johnson counter) and a swallow counter (thermometer shift register loaded with s
-* at the program counter's terminal count) whose head is mc: in s of the four cycles the prescaler
-* swallows one extra input pulse, so one fb period is 3s + 2(4 - s) = 8 + s input periods.
+* dual-modulus prescaler: mc = 1 divides by 3, mc = 0 by 2.  swallow (cells/swallow.sch) holds, in
+* static CMOS clocked by the prescaler's output, a program counter of P = 4 prescaler cycles (a
+* two-flop Johnson counter) and the swallow count: at every count edge a decision flop loads whether
+* s is above the threshold that the program counter's state stands for (0, 2, 3, 1 over the four
+* states), and its output is mc, so s of the four cycles swallow one extra input pulse and one fb
+* period is 3s + 2(4 - s) = 8 + s input periods.  The flops are the project's own leaf cells
+* (cells/dffs.sch with set, cells/dff.sch without), sharing one clock inverter and one set inverter.
 *
 * Reasons:
 * - Only the prescaler runs at the input rate, so only it is dynamic (TSPC); the counters run at
-*   half the input rate or less and are static kit cells with reset (en).
-* - Modulus-control timing: the counters clock on the prescaler output's rising edge (its q1 rising)
-*   and the prescaler reads mc two input periods later; mc is a flop output (Q_N, the quicker one),
-*   so the path is clk-to-out of the prescaler plus one clock-to-Q: 490 to 500 ps at ss (wcs
-*   capacitors), inside the 667 ps window at 3 GHz; the count fails first between 3.1 and 3.2 GHz
-*   at ss.  Every other counter path is one gate between flops.
-* - fb is the Q of a Johnson-counter flop (clean edge, jitter of one flop), high for two prescaler
-*   cycles (4 to 6 input periods), so the PFD's clock pin never sees a sliver.
-* - The reset state is the terminal count, so the first clock after en rises loads s and every fb
-*   period from the first fb edge on is N input periods.
+*   half the input rate or less and are static CMOS with reset (en).
+* - Simulation cost: the loop is simulated whole on transistors, and its cost per Newton iteration
+*   follows its MOS count.  The counters are 78 MOS (the first version, of six kit flops, three
+*   mux2 and four gates: 264): the divider is 106 MOS, the loop 505 (691 before).
+* - Modulus-control timing: the counters clock on the prescaler output's rising edge and the
+*   prescaler reads mc two input periods later.  mc is a flop output; the decision it loads was
+*   made during the previous cycle.  mc settles 344 to 403 ps after the input edge at ss (scratch
+*   run of the divider_range stimulus, 3.0 GHz, N = 10), inside the 667 ps window at 3 GHz; the
+*   first version took 490 to 500 ps and failed first between 3.1 and 3.2 GHz.  Now the count is
+*   right up to 3.45 GHz at ss and fails first at 3.5 GHz, in the prescaler itself (its header).
+* - fb is a flop output through a driver of the kit flop's Q strength (clean edge, the PFD's clock
+*   pin sees the edge it saw before), high for two prescaler cycles (4 to 6 input periods).
+* - The reset state is part of the counting cycle and the swallow decision is made afresh every
+*   cycle, so there is nothing to load: every fb period from the first fb edge after en is N input
+*   periods.  en is released asynchronously to clk; a release close to a count edge can change
+*   only one counter flop at that edge (the other holds its reset value), so the counter counts
+*   either that edge or the next and the periods from the first fb edge are right either way.
+*   During reset the decision flop keeps loading s > 0 (mc = 1 for s > 0), which is harmless.
 *
 * Wire loads (estimated), capacitors of C times cap_cpara, the kit's cparasitic corner factor (as in
 * the cells, where signoff takes no cparasitic device): pout, the prescaler output to the swallow
-* clock line, about 20 um: 2 fF; mc back to the prescaler, about 20 um: 2 fF.  The clock line inside swallow and
-* the clock inside the prescaler are in their schematics; the fb route to the PFD belongs to the level
-* that places both (the bench puts 10 fF on it).
+* clock line, about 20 um: 2 fF; mc back to the prescaler, about 20 um: 2 fF.  The clock lines inside
+* swallow and the clock inside the prescaler are in their schematics; the fb route to the PFD belongs
+* to the level that places both (the bench puts 10 fF on it).
 *
 * Cells: tspc_presc and swallow come from their netlists (build/cells/NAME.spice, made by
-* 'make netlist'); include those, and the kit's standard cells, before this file.
-* Transistors: 28 in tspc_presc, 264 in swallow (six sg13g2_dfrbp_1 of 34, three mux2 of 12,
-* nand2 4, nor3 6, or2 6, a21o 8): 292.
-* en is released asynchronously to clk; a release on a count edge can split the first count, but
-* every counter state is legal and the swallow counter reloads each fb period, so it is right again
-* within two fb periods.  During reset mc = 1 (the prescaler divides by 3), which is harmless.
-* Measured by divider_range (schematic, transient): every N counts right at every tested input
-* from 0.3 to 3.0 GHz at tt, ss and ff (scratch runs past the list at N = 9 and 11: tt 4.0 GHz and
-* ff 4.5 GHz pass; ss fails first between 3.1 and 3.2 GHz at N = 9); at 600 MHz, N = 12: fb high
-* 9.98 ns, first fb edge 9.6 to 9.9 ns after en, divider power 74 uW tt, 67 uW ss, 85 uW ff.
-* Checked by: benches/divider_range.sp (count at every N from 0.3 to 3 GHz, first fb edge after en,
-* fb high time and power at 600 MHz, N = 12).
+* 'make netlist'; swallow's holds dffs and dff); include those, and the kit's standard cells for
+* the bench's parts, before this file.
+* Transistors: 28 in tspc_presc, 78 in swallow (two dffs of 20, one dff of 16, 22 in the clock,
+* set and fb inverters, the decision gate and its inverter): 106.
+* Measured by divider_range (schematic, transient; signoff sim signoff/urtide.toml divider_range
+* --corner C): every N counts right at 0.3 GHz, at 50 N and at 3.3 GHz at tt, ss and ff; at
+* 600 MHz, N = 12: fb high 9.96 ns (tt), 9.95 (ss), 9.97 (ff); first fb edge 7.1 ns (tt), 7.3 (ss),
+* 7.0 (ff) after en; divider power 43 uW tt, 40 uW ss, 50 uW ff (the first version: 74 uW at tt).
+* Checked by: benches/divider_range.sp (count at every N at 0.3 GHz, 50 N and 3.3 GHz, first fb edge
+* after en, fb high time and power at 600 MHz, N = 12).
 
 .subckt divider clk s2 s1 s0 en fb vdd vss
 xpresc clk mc pout vdd vss tspc_presc
