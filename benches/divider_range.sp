@@ -1,23 +1,41 @@
-divider_range: Urtide divider counts right at every N from 300 MHz to 3 GHz
-* measures: for each N = 8..12 and input frequency 0.3, 50*N (the locked VCO), 1.5, 2.0, 2.5 and
-*   3.0 GHz, four fb periods from the first fb edge after en rises, each held to N input periods
-*   (within a quarter input period: a miscount is a whole one).  Prints, in MHz, nNN_fmax_ok_mhz:
-*   the highest tested frequency up to which every tested frequency divided right (0 if 300 MHz
-*   fails), and fmax_ok_mhz, the least of them; at 600 MHz with N = 12: fb_high_ns (fb high time),
-*   fb_first_ns (first fb rising edge after en crosses vdd/2), divider_power_uw (the divider's own
-*   supply over four whole fb periods).
+divider_range: Urtide divider counts right at every N over 300 MHz to 3 GHz, with 10 % margin
+* measures: for each N = 8..12, the fb periods from the first fb edge after en rises, each held to N
+*   input periods (within a quarter input period: a miscount is a whole one), at three input
+*   frequencies: 0.3 GHz (the first period), 50*N, the locked VCO (the first period; the first two at
+*   N = 12), and 3.3 GHz, the top of the range with 10 % margin (the first two periods: the second is
+*   the steady state, preceded by a whole period).  Prints, in MHz, nNN_fmax_ok_mhz: the highest
+*   tested frequency up to which every tested frequency divided right (0 if 300 MHz fails), and
+*   fmax_ok_mhz, the least of them (3300: right at all three); at 600 MHz with N = 12: fb_high_ns (fb
+*   high time in the second period), fb_first_ns (first fb rising edge after en crosses vdd/2),
+*   divider_power_uw (the divider's own supply over the two fb periods).
+* Why these points: a miscount from timing (the modulus control, the counters' paths, the
+*   prescaler's charging) comes as the input gets faster, where every path has less time, and one
+*   from the prescaler's dynamic nodes leaking as it gets slower, where they hold longest; so the low
+*   end of the range, the locked VCO and the margin point bound it.  A scratch run of this deck with
+*   the list widened to 0.3, 50*N, 1.0, 1.5, 2.0, 2.5, 3.0, 3.3, 3.45 and 3.5 GHz, both periods
+*   checked at each: every point counted right at every N up to 3.5 GHz at tt and
+*   ff, and up to 3.45 GHz at ss, where 3.5 GHz miscounts at N = 9 to 11 (the prescaler's limit: its
+*   header).
+*   One period is not enough near the limit: the first version of the counters (six kit flops), run
+*   in a scratch copy of this deck at ss, counted its first period right at 3.3 GHz and its second
+*   wrong at N = 9 and 10.
 * Stimulus: a pulse source with 60 ps edges through 50 ohm into two sg13g2_inv_2 (the phase buffer's
 *   rail-to-rail output stage stands in as the driver); en from a kit inverter; s2..s0 through 1 kohm
 *   (static register bits).  Load: 10 fF of fb route and the PFD's sg13g2_dfrbp_1 clock pin.
-* Cells: tspc_presc and swallow, through spice/divider.spice.
-* Run: signoff sim signoff/urtide.toml divider_range --corner tt (also ss, ff).
-* Limits are counts: tran step at most 1/20 of the input period (1/40 moved no count: the ss
-*   boundary stayed between 3.1 and 3.2 GHz), stop after 4.5 N + 8 input periods.
+* Cells: tspc_presc and swallow (with its flops dffs and dff), through spice/divider.spice.
+* Run: signoff sim signoff/urtide.toml divider_range --corner tt (also ss, ff).  CPU time (user time
+*   of /usr/bin/time -v, on a machine shared with other runs, load average 3 to 6 on 8 cores): tt 80 s,
+*   ss 77 s, ff 79 s.  The first version of this bench (six frequencies, four periods) took 1003 s at
+*   tt on the first version of the counters (load average near 10).
+* Limits are counts: tran step at most 1/20 of the input period (1/10 moved the ss limit: N = 11 then
+*   passed 3.5 GHz); en rises 0.3 ns + 1.3 input periods
+*   in; each run stops 10 input periods plus the checked fb periods after that (the first fb edge
+*   came within 7 input periods of en in scratch runs at every corner, N and frequency of this list).
 
 .include $ROOT/spice/divider.spice
 
 .param fin=600e6 sv2=1 sv1=0 sv0=0
-.param ten={1n + 2.3/fin}
+.param ten={0.3n + 1.3/fin}
 .options method=trap
 
 * supplies: drivers and load apart from the divider, so its power is its own
@@ -65,11 +83,17 @@ foreach n 8 9 10 11 12
   let fop = 50e6*$n
   set okrun = 1
   set fmaxn = 0
-  foreach f 300e6 $&fop 1.5e9 2e9 2.5e9 3e9
+  foreach f 300e6 $&fop 3.3e9
     alterparam fin = $f
     reset
-    let tstp = 1/$f/20
-    let tstop = 1e-9 + 2.3/$f + (4.5*$n + 8)/$f
+    let tin = 1/$f
+    let nn = $n
+    * fb periods checked: the first after en; also the second (the steady state, preceded by a
+    * whole period) at the margin point, where the timing is close, and in the figures' run
+    let fig = (nn eq 12) and (abs($f - 600e6) lt 1e6)
+    let kp = 1 + (fig or ($f gt 2.9e9))
+    let tstp = tin/20
+    let tstop = 0.3e-9 + (1.3 + 10 + kp*nn)*tin
     save v(fb) v(en) v(vdiv) i(vdiv)
     tran $&tstp $&tstop
     * rising and falling crossings of vdd/2, interpolated between samples
@@ -86,16 +110,13 @@ foreach n 8 9 10 11 12
     let cdn = nint(avg(dn)*idx)
     let tx = ta + (vth - fa)/((fbb - fa)*(up + dn) + 1 - up - dn)*(tb - ta)
     let nup = vecmax(cup)
-    let tin = 1/$f
-    let nn = $n
-    let ok = nup ge 5
-    foreach k 1 2 3 4 5
+    let ok = nup ge kp + 1
+    foreach k 1 2 3
       let r$k = mean(tx*up*(cup eq $k))*length(up)
     end
-    foreach k 1 2 3 4
-      let kk = $k + 1
-      let per = mean(tx*up*(cup eq kk))*length(up) - r$k
-      let ok = ok and (abs(per - nn*tin) lt 0.25*tin)
+    let ok = ok and (abs(r2 - r1 - nn*tin) lt 0.25*tin)
+    if kp eq 2
+      let ok = ok and (abs(r3 - r2 - nn*tin) lt 0.25*tin)
     end
     if ok
       if $okrun = 1
@@ -104,11 +125,11 @@ foreach n 8 9 10 11 12
     else
       set okrun = 0
     end
-    if (nn eq 12) and (abs($f - 600e6) lt 1e6)
-      * fb high time: third rising edge to the third falling edge (fb starts low)
-      let f3 = mean(tx*dn*(cdn eq 3))*length(dn)
-      let hi = (f3 - r3)*1e9
-      let hiok = ok and (f3 gt r3) and (f3 lt r4)
+    if fig
+      * fb high time: second rising edge to the second falling edge (fb starts low)
+      let f2 = mean(tx*dn*(cdn eq 2))*length(dn)
+      let hi = (f2 - r2)*1e9
+      let hiok = ok and (f2 gt r2) and (f2 lt r3)
       set fbhigh = $&hi
       set fbhighok = $&hiok
       * first fb edge after en crosses vdd/2
@@ -122,12 +143,12 @@ foreach n 8 9 10 11 12
       let latok = ok and (vecmax(ecnt) eq 1) and (te1 gt 0)
       set fbfirst = $&lat
       set fbfirstok = $&latok
-      * divider supply power over four whole fb periods (edge 1 to edge 5), trapezoid rule
+      * divider supply power over two whole fb periods (edge 1 to edge 3), trapezoid rule
       let ia = i(vdiv)[0,np-2]
       let ib = i(vdiv)[1,np-1]
-      let win = (ta ge r1) and (tb le r5)
+      let win = (ta ge r1) and (tb le r3)
       let charge = mean((ia + ib)/2*(tb - ta)*win)*length(win)
-      let pw = -charge*2*vth/(r5 - r1)*1e6
+      let pw = -charge*2*vth/(r3 - r1)*1e6
       set divpower = $&pw
     end
   end
