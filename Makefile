@@ -19,7 +19,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subck
 RTL        := $(wildcard rtl/*.sv)
 BLOCK_BENCHES := ring_bands cp_match pfd_reset divider_range bias_op phase_buf_drive
 
-.PHONY: help netlist rtl logic blocks loop ring test pytest signoff pending plots clean
+.PHONY: help netlist rtl model model-params model-plot logic blocks loop ring test pytest signoff pending plots clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -53,6 +53,20 @@ ring: netlist ## the band tuning curves at CORNER (bench ring_bands)
 
 loop: netlist rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
 	signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N)
+
+model: netlist ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
+	signoff sim signoff/urtide.toml model --corner $(CORNER)
+
+model-params: netlist ## regenerate the committed model parameters model/params/{tt,ss,ff}.txt from bench model's block runs
+	@for c in tt ss ff; do \
+	  echo "== model ($$c)"; \
+	  signoff sim signoff/urtide.toml model --corner $$c || exit 1; \
+	  $(PYTHON) model/gen_params.py --corner $$c \
+	    --install $(BUILD)/signoff/urtide.sim.model/spec/model/$$c/params_$$c.txt || exit 1; \
+	done
+
+model-plot: ## the closed-loop response over N at tt from the committed parameters (docs/closed_loop_tt.png)
+	$(PYTHON) benches/plot_model.py
 
 pytest: ## the project's own tests (measurement code, logic)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -143,10 +143,101 @@ module pll_model #(
     $fatal(1, "pll_model: %s", msg);
   endtask
 
+  // Fields are split and checked by hand: $sscanf's return value differs between the
+  // simulators (Verilator 5.046 returns -1 when the input ends before the last
+  // conversion, Icarus the number converted), and "%g" stops at the first character that
+  // is not a number (7.5k would read as 7.5).
+  bit field_bad;
+
+  // (compared digit by digit: Icarus 13 gave "e" <= "9" true for strings)
+  function automatic bit is_digit(input string c);
+    return c == "0" || c == "1" || c == "2" || c == "3" || c == "4" || c == "5" || c == "6"
+        || c == "7" || c == "8" || c == "9";
+  endfunction
+
+  // a decimal number: [sign] digits [. digits] [e|E [sign] digits], some digit before e
+  function automatic bit is_number(input string tok);
+    int i, n, nd;
+    string c;
+    n = tok.len();
+    i = 0;
+    nd = 0;
+    if (i < n && (tok.substr(i, i) == "+" || tok.substr(i, i) == "-")) i++;
+    while (i < n && is_digit(tok.substr(i, i))) begin i++; nd++; end
+    if (i < n && tok.substr(i, i) == ".") begin
+      i++;
+      while (i < n && is_digit(tok.substr(i, i))) begin i++; nd++; end
+    end
+    if (nd == 0) return 0;
+    if (i < n && (tok.substr(i, i) == "e" || tok.substr(i, i) == "E")) begin
+      i++;
+      if (i < n && (tok.substr(i, i) == "+" || tok.substr(i, i) == "-")) i++;
+      nd = 0;
+      while (i < n && is_digit(tok.substr(i, i))) begin i++; nd++; end
+      if (nd == 0) return 0;
+    end
+    return i == n;
+  endfunction
+
+  function automatic real to_real(input string tok);
+    real x;
+    int n;
+    x = 0.0;
+    if (!is_number(tok)) begin
+      field_bad = 1;
+      return 0.0;
+    end
+    n = $sscanf(tok, "%g", x);
+    return x;
+  endfunction
+
+  function automatic int to_int(input string tok, input int lo, input int hi);
+    int x, n;
+    x = 0;
+    if (tok.len() == 0) field_bad = 1;
+    for (int i = 0; i < tok.len(); i++) if (!is_digit(tok.substr(i, i))) field_bad = 1;
+    if (field_bad) return 0;
+    n = $sscanf(tok, "%d", x);
+    if (x < lo || x > hi) field_bad = 1;
+    return x;
+  endfunction
+
+  // the blank-separated fields of a line (at most 6 kept; nf counts them all)
+  string fld[6];
+  int nf;
+
+  task automatic split(input string line);
+    int i, n;
+    string c, cur, tab, nl, cr;
+    // (Icarus 13 reads the escape \r in a string literal as the letter r: the blanks are
+    // made from their codes)
+    tab = $sformatf("%c", 8'd9);
+    nl = $sformatf("%c", 8'd10);
+    cr = $sformatf("%c", 8'd13);
+    nf = 0;
+    cur = "";
+    n = line.len();
+    for (int k = 0; k < 6; k++) fld[k] = "";
+    for (i = 0; i <= n; i++) begin
+      if (i < n) c = line.substr(i, i);
+      else c = " ";
+      if (c == " " || c == tab || c == nl || c == cr) begin
+        if (cur.len() > 0) begin
+          if (nf < 6) fld[nf] = cur;
+          nf++;
+          cur = "";
+        end
+      end else begin
+        cur = {cur, c};
+      end
+    end
+  endtask
+
   task automatic read_params(input string path);
     int fd, n, k, lineno;
-    string line, kind, name;
+    string line, f0, f1, f2, f3, f4, where;
     real a, b, c;
+    bit dup;
     fd = $fopen(path, "r");
     if (fd == 0) fail({"cannot open parameter file ", path});
     for (int i = 0; i < NBAND; i++) ring_n[i] = 0;
@@ -158,51 +249,70 @@ module pll_model #(
       n = $fgets(line, fd);
       if (n <= 0) break;
       lineno++;
-      n = $sscanf(line, "%s", kind);
-      if (n != 1) continue;                      // blank line
-      if (kind.substr(0, 0) == "#") continue;    // comment
-      if (kind == "scalar") begin
-        n = $sscanf(line, "%s %s %g", kind, name, a);
-        if (n != 3) fail($sformatf("%s line %0d: 'scalar NAME VALUE' expected", path, lineno));
-        if (name == "r1_ohm") begin r1 = a; have_r1 = 1; end
-        else if (name == "c1_f") begin c1 = a; have_c1 = 1; end
-        else if (name == "c2_f") begin c2 = a; have_c2 = 1; end
-        else if (name == "vhold_v") begin vhold = a; have_vhold = 1; end
-        else if (name == "rhold_ohm") begin rhold = a; have_rhold = 1; end
-        else if (name == "pfd_overlap_s") begin t_ovl = a; have_ovl = 1; end
-        else if (name == "div_delay_s") begin t_div = a; have_div = 1; end
-        else if (name == "div_first_cycles") begin div_first = a; have_first = 1; end
-        else if (name == "ring_start_s") begin t_ring_start = a; have_start = 1; end
-        else fail($sformatf("%s line %0d: unknown scalar %s", path, lineno, name));
-      end else if (kind == "ring") begin
-        n = $sscanf(line, "%s %d %g %g", kind, k, a, b);
-        if (n != 4 || k < 0 || k >= NBAND || !(b > 0.0))
-          fail($sformatf("%s line %0d: 'ring BAND VCTRL_V FREQ_HZ' expected", path, lineno));
-        if (ring_n[k] >= MAXP) fail($sformatf("%s line %0d: too many points", path, lineno));
+      where = $sformatf("%s line %0d", path, lineno);
+      split(line);
+      n = nf;
+      if (n < 1) continue;                       // blank line
+      f0 = fld[0];
+      f1 = fld[1];
+      f2 = fld[2];
+      f3 = fld[3];
+      f4 = fld[4];
+      if (f0.substr(0, 0) == "#") continue;      // comment
+      field_bad = 0;
+      if (f0 == "scalar") begin
+        if (n != 3) fail({where, ": 'scalar NAME VALUE' expected"});
+        a = to_real(f2);
+        if (field_bad) fail({where, ": ", f2, " is not a number"});
+        dup = 0;
+        if (f1 == "r1_ohm") begin dup = have_r1; r1 = a; have_r1 = 1; end
+        else if (f1 == "c1_f") begin dup = have_c1; c1 = a; have_c1 = 1; end
+        else if (f1 == "c2_f") begin dup = have_c2; c2 = a; have_c2 = 1; end
+        else if (f1 == "vhold_v") begin dup = have_vhold; vhold = a; have_vhold = 1; end
+        else if (f1 == "rhold_ohm") begin dup = have_rhold; rhold = a; have_rhold = 1; end
+        else if (f1 == "pfd_overlap_s") begin dup = have_ovl; t_ovl = a; have_ovl = 1; end
+        else if (f1 == "div_delay_s") begin dup = have_div; t_div = a; have_div = 1; end
+        else if (f1 == "div_first_cycles") begin dup = have_first; div_first = a; have_first = 1; end
+        else if (f1 == "ring_start_s") begin dup = have_start; t_ring_start = a; have_start = 1; end
+        else fail({where, ": unknown scalar ", f1});
+        if (dup) fail({where, ": scalar ", f1, " given twice"});
+      end else if (f0 == "ring") begin
+        if (n != 4) fail({where, ": 'ring BAND VCTRL_V FREQ_HZ' expected"});
+        k = to_int(f1, 0, NBAND - 1);
+        a = to_real(f2);
+        b = to_real(f3);
+        if (field_bad || !(b > 0.0)) fail({where, ": 'ring BAND VCTRL_V FREQ_HZ' expected"});
+        if (ring_n[k] >= MAXP) fail({where, ": too many points"});
         if (ring_n[k] > 0 && !(a > ring_v[k][ring_n[k]-1]))
-          fail($sformatf("%s line %0d: band %0d points not in rising vctrl", path, lineno, k));
+          fail($sformatf("%s: band %0d points not in rising vctrl", where, k));
         ring_v[k][ring_n[k]] = a;
         ring_f[k][ring_n[k]] = b;
         ring_n[k]++;
-      end else if (kind == "leg") begin
-        n = $sscanf(line, "%s %d %g %g %g", kind, k, a, b, c);
-        if (n != 5 || k < 0 || k > 3 || b < 0.0 || c < 0.0)
-          fail($sformatf("%s line %0d: 'leg BIT VCTRL_V IUP_A IDN_A' expected", path, lineno));
-        if (leg_n[k] >= MAXP) fail($sformatf("%s line %0d: too many points", path, lineno));
+      end else if (f0 == "leg") begin
+        if (n != 5) fail({where, ": 'leg BIT VCTRL_V IUP_A IDN_A' expected"});
+        k = to_int(f1, 0, 3);
+        a = to_real(f2);
+        b = to_real(f3);
+        c = to_real(f4);
+        if (field_bad || b < 0.0 || c < 0.0)
+          fail({where, ": 'leg BIT VCTRL_V IUP_A IDN_A' expected"});
+        if (leg_n[k] >= MAXP) fail({where, ": too many points"});
         if (leg_n[k] > 0 && !(a > leg_v[k][leg_n[k]-1]))
-          fail($sformatf("%s line %0d: leg %0d points not in rising vctrl", path, lineno, k));
+          fail($sformatf("%s: leg %0d points not in rising vctrl", where, k));
         leg_v[k][leg_n[k]] = a;
         leg_up[k][leg_n[k]] = b;
         leg_dn[k][leg_n[k]] = c;
         leg_n[k]++;
-      end else if (kind == "qnet") begin
-        n = $sscanf(line, "%s %d %g", kind, k, a);
-        if (n != 3 || k < 0 || k > 15)
-          fail($sformatf("%s line %0d: 'qnet CODE CHARGE_C' expected", path, lineno));
+      end else if (f0 == "qnet") begin
+        if (n != 3) fail({where, ": 'qnet CODE CHARGE_C' expected"});
+        k = to_int(f1, 0, 15);
+        a = to_real(f2);
+        if (field_bad) fail({where, ": 'qnet CODE CHARGE_C' expected"});
+        if (have_qnet[k]) fail($sformatf("%s: qnet of code %0d given twice", where, k));
         qnet[k] = a;
         have_qnet[k] = 1;
       end else begin
-        fail($sformatf("%s line %0d: unknown record %s", path, lineno, kind));
+        fail({where, ": unknown record ", f0});
       end
     end
     $fclose(fd);

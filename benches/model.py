@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""model: the loop model at one corner (command bench, run by signoff at every corner).
+
+1. Measures the model's parameters afresh on the block schematics at the corner
+   (model/gen_params.py measure_corner; urtide/blocks.py has the decks): the ring at vhold
+   for every band and over the control window for the two bands next to each target, the
+   pump's legs, the PFD's reset overlap and the net charge per cycle, R1, C1, C2, vhold and
+   the hold path, the divider's delay, the ring's start after en. At most two ngspice runs
+   at a time. The fresh set is written to $SIGNOFF_DIR/params_CORNER.txt (the file that
+   `make model-params` installs as model/params/CORNER.txt).
+2. parameter_drift_pct: the largest difference between the committed set
+   model/params/CORNER.txt and the fresh one (urtide.model.drift_pct: each value on its own
+   scale; the worst is named on stderr).
+3. bw_min_mhz, bw_max_mhz, peaking_db: the loop's equations (urtide.model, Fahim, Clock
+   Generators for SOC Processors, section 2.3) on the fresh set, over N = 8..12 and over
+   both bands next to each N's target (50 MHz N), each N with the pump code of the register
+   block's table (pll_ctrl_cosim +print_preset): I_cp the mean of UP and DN, K_vco the
+   band's slope, both at the lock vctrl.
+4. relock_us: rtl/pll_ctrl.sv around the model (model/pll_relock_tb.sv, Icarus) with the
+   fresh set, N = 12: lock, 5 us of standby, wake; the time from the wake write to the
+   first reference edge from which the phase error stays under 50 ps
+   (urtide.model.relock_figures).
+Also printed: cpu_s (CPU time of this script and its children, all in). rj_ps is not
+printed: it comes with the noise budget.
+Exits 1 when a simulation, a measurement or a file fails (nothing is printed as a figure
+then but what was already measured).
+"""
+
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+
+import gen_params  # noqa: E402  (model/gen_params.py)
+from urtide import model  # noqa: E402
+from urtide.spice import SpiceError, corner_env  # noqa: E402
+
+RELOCK_N = 12
+
+
+def two_at_a_time(jobs):
+    """Run independent jobs, two at a time (each runs one ngspice); results in order."""
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = [ex.submit(j) for j in jobs]
+        return [f.result() for f in futs]
+
+
+def cpu_s():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def main():
+    env = corner_env()
+    corner = env["SIGNOFF_CORNER"]
+    folder = env["dir"]
+    committed_path = model.PARAMS_DIR / f"{corner}.txt"
+    committed = model.read_params(committed_path)
+
+    fresh, info = gen_params.measure_corner(env, folder / "blocks", committed,
+                                            runner=two_at_a_time)
+    command = f"signoff sim signoff/urtide.toml model --corner {corner}"
+    fresh_path = folder / f"params_{corner}.txt"
+    fresh_path.write_text(model.format_params(fresh, gen_params.header(env, info, command)))
+    for name, t in info["steps"].items():
+        print(f"model: {name} simulations {t:.1f} CPU-s", file=sys.stderr)
+
+    drift, what = model.drift_pct(committed, fresh)
+    print(f"model: largest drift from {committed_path.name}: {what}", file=sys.stderr)
+
+    table = model.pump_code_table(folder / "logic")
+    cases = []
+    for n in range(8, 13):
+        lo, hi = info["pairs"][n * model.FREF]
+        cases += [(lo, n, table[n]), (hi, n, table[n])]
+    figs = model.loop_figures(fresh, cases)
+    for f in figs:
+        print(f"model: N = {f['ndiv']} band {f['band']} code {f['code']}: vctrl "
+              f"{f['vctrl']:.4f} V, I_cp {f['i_cp'] * 1e6:.2f} uA, K_vco "
+              f"{f['k_vco'] / 1e6:.1f} MHz/V, bw {f['bw_hz'] / 1e6:.3f} MHz, peaking "
+              f"{f['peaking_db']:.3f} dB", file=sys.stderr)
+    bw = [f["bw_hz"] for f in figs]
+    pk = [f["peaking_db"] for f in figs]
+
+    relock = model.run_relock(fresh_path, folder / "relock", ndiv=RELOCK_N)
+    print(f"model: relock at N = {RELOCK_N} in band {relock['band']}, last error "
+          f"{relock['last_error_s'] * 1e12:.1f} ps", file=sys.stderr)
+
+    out = [("parameter_drift_pct", f"{drift:.3f}"),
+           ("bw_min_mhz", f"{min(bw) / 1e6:.3f}"),
+           ("bw_max_mhz", f"{max(bw) / 1e6:.3f}"),
+           ("peaking_db", f"{max(pk):.3f}"),
+           ("relock_us", f"{relock['relock_s'] * 1e6:.3f}"),
+           ("cpu_s", f"{cpu_s():.1f}")]
+    for name, value in out:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SpiceError, model.ParamError, ValueError, RuntimeError, OSError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

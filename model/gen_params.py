@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""gen_params: the loop model's parameter set of one corner, from block runs at that corner.
+
+measure_corner(env, folder) runs the block measurements of urtide.blocks at the corner that
+signoff gives and returns the set (urtide.model.Params) with the facts of the run. Bench
+`model` (benches/model.py) calls it and writes the fresh set into its run folder as
+params_CORNER.txt, with a header that says it is generated, by what and from which run.
+
+Installing a fresh set as the committed one (the target `make model-params`, which first
+runs bench model at the corner):
+    python3 model/gen_params.py --install RUN_FOLDER/params_CORNER.txt --corner CORNER
+checks that the file reads back, that its header names CORNER, and copies it to
+model/params/CORNER.txt with one more header line naming the file it came from.
+
+What the set holds, and from which circuit (urtide/blocks.py has the decks):
+  r1_ohm c1_f c2_f      the lpf cell's admittance, hold = 0 (fit_filter)
+  vhold_v rhold_ohm     the bias block's vhold through the lpf's hold switch
+  pfd_overlap_s         the PFD's reset overlap with aligned edges, loaded by the pump
+  div_delay_s           clock-to-fb delay of spice/divider.spice at 600 MHz, N = 12
+  div_first_cycles      clock cycles from en to the edge that makes the first fb rise
+  ring_start_s          when a ring at its period after start-up would have started, after en
+  ring B V F            every band at vhold; the two adjacent bands whose vhold frequencies
+                        bracket each target (400 .. 600 MHz) also at the window's ends and
+                        at vhold -/+ 0.09 V on the side where the band locks
+                        (blocks.window_points)
+  leg K V IUP IDN       each pump leg alone, at blocks.LEG_POINTS, fed by the bias block
+  qnet C Q              net charge per reference cycle of the PFD driving the pump at
+                        aligned edges, output at vhold: measured at QNET_CODE; every other
+                        code 1..15 is that charge times code / QNET_CODE (the pump's legs
+                        and their switches are unit multiples, so both the UP/DN mismatch
+                        and the switches' charge scale with the code; stated in the file)
+"""
+
+import argparse
+import datetime
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from urtide import blocks, model, ring  # noqa: E402
+
+QNET_CODE = 12           # the pump code whose net charge is measured (today's code at N = 12)
+
+
+def _child_cpu():
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
+def _tree_state():
+    """The commit of the working tree and whether it has changes (for the header)."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {head}" + (" with uncommitted changes" if dirty.strip() else "")
+
+
+def measure_corner(env, folder, committed=None, runner=None, qnet_code=QNET_CODE):
+    """The corner's parameter set and the facts of the run.
+
+    committed: the committed set of this corner, used only for the ring runs' frequency
+    guesses (a run whose guess was too high is repeated with a wider window, so a wrong
+    guess costs time, not a wrong figure). runner runs a list of independent jobs (the
+    bench runs two at a time). Returns (Params, info) where info holds the bands near each
+    target ({target: (lo, hi)}) and the CPU time of each step's simulations (s).
+    """
+    folder = Path(folder)
+    info = {"steps": {}}
+
+    def step(name, fn):
+        t0 = _child_cpu()
+        out = fn()
+        info["steps"][name] = _child_cpu() - t0
+        return out
+
+    vhold, rhold = step("hold", lambda: blocks.hold_values(env, folder))
+    r1, c1, c2 = step("lpf", lambda: blocks.filter_values(env, folder))
+    legs = step("legs", lambda: blocks.pump_legs(env, folder))
+
+    def guess_vhold(code):
+        if committed is not None:
+            return model.ring_frequency(committed, code, vhold)
+        return blocks.generic_guess(code)
+
+    f_vhold = step("ring_vhold", lambda: blocks.ring_at_vhold(env, vhold, folder, guess_vhold,
+                                                              runner))
+    pairs = {t: blocks.adjacent_pair(f_vhold, t) for t in blocks.TARGETS_HZ}
+    near = {}
+    for lo, hi in pairs.values():
+        near[lo] = True          # the faster band: it locks below vhold
+        near[hi] = False
+    if len(near) != 2 * len(pairs):
+        raise blocks.SpiceError(f"two targets share a band: {pairs}")
+
+    def guess_window(code, v):
+        if committed is not None and len(committed.ring[code][0]) >= 3:
+            return model.ring_frequency(committed, code, v)
+        return blocks.window_guess(f_vhold[code], vhold, v)
+
+    curves = step("ring_window", lambda: blocks.ring_curves(env, near, f_vhold, vhold, folder,
+                                                            guess_window, runner))
+    # each target inside both bands of its pair over the window
+    for t, (lo, hi) in pairs.items():
+        for c in (lo, hi):
+            fmin, fmax = curves[c][blocks.VMIN], curves[c][blocks.VMAX]
+            if not fmin <= t <= fmax:
+                raise blocks.SpiceError(f"band {c} ({fmin / 1e6:.1f} .. {fmax / 1e6:.1f} MHz) "
+                                        f"does not hold {t / 1e6:.0f} MHz")
+    band600 = pairs[600e6][0]
+    start_s = step("ring_start", lambda: blocks.ring_start(env, band600, vhold, folder))
+    overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, [qnet_code], vhold))
+    div_delay, div_first = step("divider", lambda: blocks.divider_timing(env, folder))
+
+    p = model.Params()
+    p.scalars = dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
+                     pfd_overlap_s=overlap, div_delay_s=div_delay, div_first_cycles=div_first,
+                     ring_start_s=start_s)
+    for c in ring.CODES:
+        pts = {vhold: f_vhold[c]}
+        pts.update(curves.get(c, {}))
+        vs = sorted(pts)
+        p.ring[c] = (vs, [pts[v] for v in vs])
+    p.legs = {k: legs[k] for k in range(4)}
+    for code in range(1, 16):
+        p.qnet[code] = q[qnet_code] * code / qnet_code
+    model.parse_params(model.format_params(p, ["check"]))
+    info["pairs"] = pairs
+    info["qnet_code"] = qnet_code
+    return p, info
+
+
+def header(env, info, command):
+    """The generated file's first lines: that it is generated, by what, from which run."""
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    pairs = ", ".join(f"{t / 1e6:.0f} MHz: {lo}/{hi}" for t, (lo, hi) in info["pairs"].items())
+    return [
+        f"# Urtide loop model parameters, corner {env['SIGNOFF_CORNER']} (process "
+        f"{os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {env['vdd']} V, {env['temp']} C).",
+        "# GENERATED: do not edit. Written by model/gen_params.py (measure_corner) in bench",
+        f"# model: {command}",
+        f"# Run: {env['dir']}, {when}, {_tree_state()}; the block schematics of that tree.",
+        f"# Bands near each target (vhold pair, also measured over the window): {pairs}.",
+        f"# qnet: measured at code {info['qnet_code']}; the other codes are that charge times "
+        f"code / {info['qnet_code']}.",
+        "# Install as model/params/CORNER.txt: make model-params (model/gen_params.py --install).",
+    ]
+
+
+def install(src, corner):
+    """Copy a fresh set to model/params/CORNER.txt after checking it."""
+    src = Path(src)
+    text = src.read_text()
+    model.parse_params(text, str(src))
+    first = text.splitlines()[0] if text else ""
+    if f"corner {corner} " not in first or "GENERATED" not in text.splitlines()[1]:
+        raise SystemExit(f"{src}: its header is not a generated set of corner {corner}")
+    lines = text.splitlines()
+    lines.insert(4, f"# Installed from {src} by model/gen_params.py --install.")
+    dst = model.PARAMS_DIR / f"{corner}.txt"
+    dst.write_text("\n".join(lines) + "\n")
+    model.read_params(dst)
+    print(f"installed {dst}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--install", required=True, help="a fresh set written by bench model")
+    ap.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
+    a = ap.parse_args()
+    install(a.install, a.corner)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,133 @@
+// pll_relock_tb: the logic (rtl/pll_ctrl.sv, its reset values) closed around the loop
+// model, for the relock figure of bench model (simulation only).
+//
+// Sequence: reset; write N (+tb_ndiv, default 12) to the ndiv register; start; the logic's
+// own start-up and band search, then the loop until `locked` has held for +tb_locked_us
+// (default 2 us); standby (control register: standby = 1, lol_restart kept) for
+// +tb_standby_us (default 5 us); wake (standby = 0); run +tb_after_us (default 6 us).
+// The reference is an ideal 50 MHz clock. Prints (for urtide.model.relock_figures):
+//   tb_locked T        time locked rose before standby (s)
+//   tb_standby T       the reference edge at which the standby write took effect (s)
+//   tb_wake T          the reference edge at which the wake write took effect (s)
+//   tb_band B1 B2      band code before standby and at the end
+//   tb_hold_rises K    rises of hold after the wake (a search would raise it)
+//   tb_done
+// and, with +model_print_edges (passed to the model), every ref and fb rising edge. A
+// lock that does not come within 60 us stops the run with $fatal.
+
+`timescale 1ps / 1fs
+`default_nettype none
+
+module pll_relock_tb;
+  localparam real TREF_PS = 20000.0;
+
+  logic       ref_clk = 1'b0;
+  logic       rst_n = 1'b1;  // pulled low at 1 ps: a falling edge that every flop sees
+  logic       reg_we = 1'b0;
+  logic [3:0] reg_addr = 4'd3;
+  logic [7:0] reg_wdata = 8'd0;
+  logic [7:0] reg_rdata;
+  logic [4:0] band;
+  logic [3:0] icp;
+  logic [2:0] s;
+  logic       hold, en_cp, en_ring, en_div, locked, search_fail;
+  logic       fb;
+  real        vctrl_v, fvco_hz, phase_err_s;
+
+  int  ndiv, hold_rises;
+  real locked_us, standby_us, after_us;
+  logic [4:0] band_before;
+  bit  counting;
+
+  pll_ctrl ctrl (
+      .clk_ref(ref_clk), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
+      .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .band(band), .icp(icp), .s(s),
+      .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .locked(locked),
+      .search_fail(search_fail)
+  );
+
+  pll_model model (
+      .ref_clk(ref_clk), .band(band), .icp(icp), .s(s), .hold(hold), .en_cp(en_cp),
+      .en_ring(en_ring), .en_div(en_div), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
+      .phase_err_s(phase_err_s)
+  );
+
+  always #(TREF_PS / 2.0) ref_clk = ~ref_clk;
+
+  always @(posedge hold) if (counting) hold_rises++;
+
+  // +tb_trace: the logic's outputs whenever they change
+  initial
+    if ($test$plusargs("tb_trace"))
+      forever begin
+        @(band or icp or s or hold or en_cp or en_ring or en_div or locked or search_fail);
+        $display("tb_trace %.6f us band %0d icp %0d s %0d hold %b en %b%b%b locked %b fail %b",
+                 now_s() * 1e6, band, icp, s, hold, en_cp, en_ring, en_div, locked, search_fail,
+                 " vctrl %.4f f %.2f MHz", vctrl_v, fvco_hz / 1e6);
+      end
+
+  // a register write, taking effect at the rising edge it returns after
+  task automatic wr(input logic [3:0] a, input logic [7:0] d);
+    @(negedge ref_clk);
+    reg_addr = a;
+    reg_wdata = d;
+    reg_we = 1'b1;
+    @(posedge ref_clk);
+    #1;
+    reg_we = 1'b0;
+    reg_addr = 4'd3;
+  endtask
+
+  function automatic real now_s();
+    realtime t;
+    t = $realtime;
+    return t / 1.0e12;
+  endfunction
+
+  initial begin
+    ndiv = 12;
+    locked_us = 2.0;
+    standby_us = 5.0;
+    after_us = 6.0;
+    if ($value$plusargs("tb_ndiv=%d", ndiv)) ;
+    if ($value$plusargs("tb_locked_us=%g", locked_us)) ;
+    if ($value$plusargs("tb_standby_us=%g", standby_us)) ;
+    if ($value$plusargs("tb_after_us=%g", after_us)) ;
+    if (ndiv < 8 || ndiv > 12) $fatal(1, "pll_relock_tb: +tb_ndiv=%0d is outside 8..12", ndiv);
+    hold_rises = 0;
+    counting = 0;
+    #1 rst_n = 1'b0;
+    #(3.3 * TREF_PS);
+    rst_n = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    wr(4'd2, ndiv[7:0]);
+    wr(4'd0, 8'h09);  // start, lol_restart kept
+    fork
+      begin
+        wait (locked === 1'b1);
+      end
+      begin
+        #(60.0e6);
+        $fatal(1, "pll_relock_tb: no lock within 60 us of the start");
+      end
+    join_any
+    disable fork;
+    $display("tb_locked %.15e", now_s());
+    #(locked_us * 1.0e6);
+    if (locked !== 1'b1) $fatal(1, "pll_relock_tb: lock lost before standby");
+    band_before = band;
+    wr(4'd0, 8'h0A);  // standby, lol_restart kept
+    $display("tb_standby %.15e", now_s() - 1.0e-12);
+    #(standby_us * 1.0e6);
+    counting = 1;
+    wr(4'd0, 8'h08);  // wake
+    $display("tb_wake %.15e", now_s() - 1.0e-12);
+    #(after_us * 1.0e6);
+    $display("tb_band %0d %0d", band_before, band);
+    $display("tb_hold_rises %0d", hold_rises);
+    $display("tb_done");
+    $finish;
+  end
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,504 @@
+"""Tests of the loop model: the equations (urtide/model.py) on known answers, the parameter
+file reader, the SystemVerilog model (model/pll_model.sv) against the equations, and the
+arithmetic of the block measurements (urtide/blocks.py) and of the model bench.
+
+Known answers are typed in from the closed forms of the second-order loop (Fahim, Clock
+Generators for SOC Processors, section 2.3) with the values worked by hand in each test.
+A missing tool fails a test; nothing here is skipped.
+"""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from urtide import blocks, model
+from urtide.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+IDEAL = CASES / "params_ideal.txt"
+
+# the first loop's values (README): 30 uA at N = 12, 700 MHz/V, 7.5 kOhm, 40 pF, 2 pF
+ICP, KVCO, N, R1, C1, C2 = 30e-6, 700e6, 12, 7.5e3, 40e-12, 2e-12
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+# ---------------------------------------------------------------- equations
+
+def test_second_order_values_by_hand():
+    # omega_n = sqrt(30e-6 * 700e6 / (12 * 40e-12)) = sqrt(4.375e13) = 6.6144e6 rad/s
+    # zeta = 0.5 * 7.5e3 * 40e-12 * 6.6144e6 = 0.99216
+    wn, zeta = model.second_order(ICP, KVCO, N, R1, C1)
+    assert wn == pytest.approx(6.6144e6, rel=1e-4)
+    assert zeta == pytest.approx(0.99216, rel=1e-4)
+    # a factor of 2 in I_cp or K_vco moves omega_n by sqrt 2: outside these tolerances
+    assert model.second_order(2 * ICP, KVCO, N, R1, C1)[0] != pytest.approx(6.6144e6, rel=0.2)
+    assert model.second_order(ICP, 2 * KVCO, N, R1, C1)[0] != pytest.approx(6.6144e6, rel=0.2)
+
+
+def test_second_order_closed_forms_by_hand():
+    # zeta = 0.5: a = 1 + 2 zeta^2 = 1.5, omega_3dB / omega_n = sqrt(1.5 + sqrt(3.25)) = 1.8174
+    assert model.bandwidth_second_order(2 * math.pi, 0.5) == pytest.approx(1.8174, rel=1e-4)
+    # zeta = 0.5: a = 1, x* = (sqrt 3 - 1) = 0.73205, |H|^2 = 1.73205 / (0.0718 + 0.73205)
+    # = 2.1547, peaking 3.3339 dB
+    assert model.peaking_second_order(0.5) == pytest.approx(3.3339, abs=1e-3)
+    assert model.peaking_second_order(1.0) < model.peaking_second_order(0.5)
+
+
+@pytest.mark.parametrize("zeta_scale", [0.5, 1.0, 2.0])
+def test_bandwidth_and_peaking_match_second_order_without_c2(zeta_scale):
+    # with C2 a millionth of C1 the third-order loop is the second-order one
+    r1 = R1 * zeta_scale
+    c2 = C1 * 1e-6
+    wn, zeta = model.second_order(ICP, KVCO, N, r1, C1)
+    bw = model.bandwidth_3db(ICP, KVCO, N, r1, C1, c2)
+    assert bw == pytest.approx(model.bandwidth_second_order(wn, zeta), rel=2e-3)
+    pk = model.peaking_db(ICP, KVCO, N, r1, C1, c2)
+    assert pk == pytest.approx(model.peaking_second_order(zeta), abs=5e-3)
+    # a factor of 2 in I_cp or in K_vco fails the same comparison
+    for loop in ((2 * ICP, KVCO), (ICP, 2 * KVCO)):
+        bw2 = model.bandwidth_3db(*loop, N, r1, C1, c2)
+        assert bw2 != pytest.approx(model.bandwidth_second_order(wn, zeta), rel=0.1)
+
+
+def test_closed_loop_is_one_at_low_frequency_and_falls_above():
+    s = 2j * math.pi * np.array([1e2, 1e9])
+    h = model.closed_loop(s, ICP, KVCO, N, R1, C1, C2)
+    assert abs(h[0]) == pytest.approx(1.0, abs=1e-6)
+    assert abs(h[1]) < 0.01
+    e = model.error_transfer(s, ICP, KVCO, N, R1, C1, C2)
+    assert np.allclose(h + e, 1.0)
+
+
+def test_c2_adds_peaking_and_lowers_phase_margin():
+    pk0 = model.peaking_db(ICP, KVCO, N, R1, C1, C1 * 1e-6)
+    pk = model.peaking_db(ICP, KVCO, N, R1, C1, C2)
+    assert pk > pk0
+
+
+def test_step_response_ct_second_order_closed_form():
+    # without C2: e(t) = e0 exp(-zeta wn t) (cos wd t - zeta / sqrt(1 - zeta^2) sin wd t)
+    r1 = R1 * 0.5
+    wn, zeta = model.second_order(ICP, KVCO, N, r1, C1)
+    t = np.linspace(0, 3e-6, 301)
+    e = model.step_response_ct(t, 300e-12, ICP, KVCO, N, r1, C1, 0.0)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    ref = 300e-12 * np.exp(-zeta * wn * t) * (np.cos(wd * t)
+                                               - zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    assert np.max(np.abs(e - ref)) < 1e-3 * 300e-12
+    e2 = model.step_response_ct(t, 300e-12, 2 * ICP, KVCO, N, r1, C1, 0.0)
+    assert np.max(np.abs(e2 - ref)) > 0.05 * 300e-12
+
+
+def test_step_response_dt_matches_ct_when_the_loop_is_slow():
+    # bandwidth far below f_ref: the sampled loop is the continuous one, sampled
+    icp = ICP / 100
+    e_dt = model.step_response_dt(200, 300e-12, icp, KVCO, N, R1 * 10, C1, C2)
+    t = np.arange(200) / model.FREF
+    e_ct = model.step_response_ct(t, 300e-12, icp, KVCO, N, R1 * 10, C1, C2)
+    assert e_dt[0] == 300e-12
+    assert np.max(np.abs(e_dt - e_ct)) < 0.02 * 300e-12
+
+
+def test_step_response_dt_settles_and_fails_without_c2():
+    e = model.step_response_dt(150, 300e-12, ICP, KVCO, N, R1, C1, C2)
+    assert abs(e[-1]) < 1e-3 * 300e-12
+    with pytest.raises(ValueError):
+        model.step_response_dt(10, 300e-12, ICP, KVCO, N, R1, C1, 0.0)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, float("nan"), None])
+def test_equations_refuse_bad_values(bad):
+    with pytest.raises((ValueError, TypeError)):
+        model.bandwidth_3db(bad, KVCO, N, R1, C1, C2)
+    with pytest.raises((ValueError, TypeError)):
+        model.open_loop_gain(1j, ICP, bad, N, R1, C1, C2)
+
+
+# ---------------------------------------------------------------- parameter file
+
+def test_ideal_file_reads_and_round_trips(tmp_path):
+    p = model.read_params(IDEAL)
+    assert p["r1_ohm"] == 7.5e3
+    assert len(p.ring) == 32 and len(p.ring[10][0]) == 5
+    text = model.format_params(p, ["a header line"])
+    q = model.parse_params(text)
+    assert model.drift_pct(p, q) == (0.0, "")
+
+
+def _garble(tmp_path, old, new):
+    text = IDEAL.read_text()
+    assert old in text
+    path = tmp_path / "bad.txt"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+GARBLED = [
+    ("scalar r1_ohm 7.5e3", "scalar r1_ohm 7.5k"),           # not a number
+    ("scalar r1_ohm 7.5e3", ""),                               # missing scalar
+    ("scalar c2_f 2e-12", "scalar c2_ff 2e-12"),               # unknown scalar
+    ("ring 10 0.46 537e6", "ring 10 0.30 537e6"),              # points not rising
+    ("ring 31 0.55 2.8e8", ""),                                # a band with no point
+    ("ring 5 0.55 8.8e8", "ring 5 0.55 -8.8e8"),               # negative frequency
+    ("leg 2 0.2 10.0e-6 10.0e-6", "leg 2 0.2 10.0e-6"),        # short record
+    ("qnet 3 0", "bogus 3 0"),                                 # unknown record
+    ("ring 12 0.55 5.5e8", "ring 32 0.55 5.5e8"),              # band out of range
+]
+
+
+@pytest.mark.parametrize("old,new", GARBLED)
+def test_garbled_file_fails_in_python(tmp_path, old, new):
+    with pytest.raises(model.ParamError):
+        model.read_params(_garble(tmp_path, old, new))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(model.ParamError):
+        model.read_params(tmp_path / "none.txt")
+
+
+def test_drift_each_value_on_its_scale():
+    p = model.read_params(IDEAL)
+    q = model.read_params(IDEAL)
+    q.ring[10][1][2] *= 1.01
+    d, what = model.drift_pct(p, q)
+    assert d == pytest.approx(1.0, rel=1e-6) and "band 10" in what
+    q = model.read_params(IDEAL)
+    q.scalars["c1_f"] *= 0.97
+    assert model.drift_pct(p, q)[0] == pytest.approx(3.0, rel=1e-6)
+    # a charge on the scale of I_up * overlap = 30 uA * 400 ps = 12 fC
+    q = model.read_params(IDEAL)
+    q.qnet[12] = 0.24e-15
+    assert model.drift_pct(p, q)[0] == pytest.approx(2.0, rel=1e-6)
+    # both orders give the same figure
+    assert model.drift_pct(q, p)[0] == pytest.approx(2.0, rel=1e-6)
+    q = model.read_params(IDEAL)
+    q.legs[3][1][0] *= 0.5          # a leg of half its weight: 50 % of the leg's scale
+    assert model.drift_pct(p, q)[0] == pytest.approx(50.0, rel=1e-6)
+    q = model.read_params(IDEAL)
+    del q.qnet[15]
+    with pytest.raises(ValueError):
+        model.drift_pct(p, q)
+    # a band measured at other points of the same curve: no drift
+    q = model.read_params(IDEAL)
+    q.ring[10] = ([0.40, 0.60, 0.75], [600e6 + 700e6 * (v - 0.55) for v in (0.40, 0.60, 0.75)])
+    assert model.drift_pct(p, q)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+# ---------------------------------------------------------------- ring and pump
+
+def test_ring_frequency_of_a_line_and_its_gain():
+    p = model.read_params(IDEAL)
+    for v in (0.3, 0.35, 0.5, 0.55, 0.62, 0.8, 0.9):
+        assert model.ring_frequency(p, 10, v) == pytest.approx(600e6 + 700e6 * (v - 0.55))
+        assert model.ring_gain(p, 10, v) == pytest.approx(700e6, rel=1e-9)
+    assert model.ring_gain(p, 11, 0.6) == pytest.approx(650e6, rel=1e-9)
+    # a one-point band borrows the shape of the nearest band with three points (band 10)
+    assert model.shape_band(p, 12) == 10 and model.shape_band(p, 9) == 10
+    assert model.ring_frequency(p, 12, 0.55) == pytest.approx(5.5e8)
+    assert model.ring_frequency(p, 12, 0.8) == pytest.approx(5.5e8 * 775 / 600)
+    assert model.lock_vctrl(p, 10, 600e6) == pytest.approx(0.55, abs=1e-9)
+
+
+def test_ring_hermite_through_points_and_slope_is_its_derivative():
+    p = model.read_params(IDEAL)
+    p.ring[10] = ([0.35, 0.46, 0.55, 0.69, 0.80], [450e6, 540e6, 600e6, 690e6, 750e6])
+    for v, f in zip(*p.ring[10]):
+        assert model.ring_frequency(p, 10, v) == pytest.approx(f)
+    for v in (0.40, 0.5, 0.6, 0.75):
+        h = 1e-6
+        fd = (model.ring_frequency(p, 10, v + h) - model.ring_frequency(p, 10, v - h)) / (2 * h)
+        assert model.ring_gain(p, 10, v) == pytest.approx(fd, rel=1e-5)
+
+
+def test_pump_current_sums_the_legs_set():
+    p = model.read_params(IDEAL)
+    assert model.pump_current(p, 12, 0.5) == pytest.approx((30e-6, 30e-6))
+    assert model.pump_current(p, 5, 0.5) == pytest.approx((12.5e-6, 12.5e-6))
+    p.legs[0] = ([0.2, 1.0], [1e-6, 3e-6], [2e-6, 2e-6])
+    assert model.pump_current(p, 1, 0.6) == pytest.approx((2e-6, 2e-6))
+    with pytest.raises(ValueError):
+        model.pump_current(p, 16, 0.5)
+
+
+def test_loop_values_at_lock():
+    p = model.read_params(IDEAL)
+    i_cp, k_vco, v = model.loop_values(p, 10, 12, 12)
+    assert (i_cp, k_vco, v) == pytest.approx((30e-6, 700e6, 0.55))
+
+
+# ---------------------------------------------------------------- the SystemVerilog model
+
+def _sv_vs_equations(params, tmp_path, e0=300e-12, cycles=80):
+    p = model.read_params(params)
+    start = model.step_start(p, 10, 12, 12, e0)
+    ref, err = model.sv_phase_errors(params, start, cycles, tmp_path)
+    i_cp, k_vco, _ = model.loop_values(p, 10, 12, 12)
+    loop = (i_cp, k_vco, 12, p["r1_ohm"], p["c1_f"], p["c2_f"])
+    return p, ref, err, loop
+
+
+def test_sv_step_response_matches_sampled_equations(tmp_path):
+    tool("iverilog")
+    tool("vvp")
+    p, ref, err, loop = _sv_vs_equations(IDEAL, tmp_path)
+    assert len(err) >= 79
+    assert err[0] == pytest.approx(300e-12, abs=0.5e-12)
+    assert np.all(np.diff(ref) == pytest.approx(20e-9, abs=1e-15))
+    eq = model.step_response_dt(len(err), err[0], *loop)
+    worst = np.max(np.abs(err - eq)) / err[0]
+    assert worst < 0.03, f"SV model and equations differ by {worst:.1%} of the step"
+    # the same comparison fails with a factor of 2 in I_cp or in K_vco
+    for k in (0, 1):
+        bad = list(loop)
+        bad[k] *= 2
+        eq2 = model.step_response_dt(len(err), err[0], *bad)
+        assert np.max(np.abs(err - eq2)) / err[0] > 0.05
+
+
+def test_sv_fb_late_and_early_both_settle(tmp_path):
+    tool("iverilog")
+    for e0 in (200e-12, -200e-12):
+        p, ref, err, loop = _sv_vs_equations(IDEAL, tmp_path / f"e{e0 > 0}", e0=e0, cycles=60)
+        assert np.sign(err[0]) == np.sign(e0)
+        eq = model.step_response_dt(len(err), err[0], *loop)
+        assert np.max(np.abs(err - eq)) < 0.03 * abs(e0)
+
+
+def test_sv_committed_tt_set_against_equations(tmp_path):
+    # the committed tt set: the error after a step settles to the static offset of its net
+    # charge, -qnet / I_cp; the response about that offset follows the equations
+    tool("iverilog")
+    params = model.PARAMS_DIR / "tt.txt"
+    p = model.read_params(params)
+    band = [b for b in sorted(p.ring) if len(p.ring[b][0]) >= 3
+            and p.ring[b][1][0] <= 600e6 <= p.ring[b][1][-1]][0]
+    code = 12
+    start = model.step_start(p, band, 12, code, 300e-12)
+    ref, err = model.sv_phase_errors(params, start, 100, tmp_path)
+    i_cp, k_vco, v = model.loop_values(p, band, 12, code)
+    off = -p.qnet[code] / i_cp
+    loop = (i_cp, k_vco, 12, p["r1_ohm"], p["c1_f"], p["c2_f"])
+    eq = off + model.step_response_dt(len(err), err[0] - off, *loop)
+    assert np.max(np.abs(err - eq)) < 0.05 * abs(err[0] - off)
+
+
+@pytest.mark.parametrize("old,new", GARBLED[:4] + GARBLED[7:])
+def test_garbled_file_fails_in_sv(tmp_path, old, new):
+    tool("iverilog")
+    bad = _garble(tmp_path, old, new)
+    vvp = model.build_step_tb(tmp_path)
+    proc = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={bad}", "+tb_cycles=2"],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert "pll_model: error" in proc.stdout
+    assert "tb_done" not in proc.stdout
+
+
+def _standby_run(tmp_path):
+    tool("iverilog")
+    vvp = tmp_path / "sb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(CASES / "pll_model_standby_tb.sv"),
+                    str(ROOT / "model" / "pll_model.sv")], check=True)
+    proc = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={IDEAL}", "+model_vctrl0=0.55"],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert "tb_done" in proc.stdout, proc.stdout + proc.stderr
+    out = {}
+    for ln in proc.stdout.splitlines():
+        f = ln.split()
+        if f and f[0] == "phase":
+            out[f[1]] = dict(edges=int(f[3]), fvco=float(f[5]), v=float(f[7]), vmid=float(f[9]),
+                             fb=f[11])
+        elif f and f[0] == "first_fb_ps":
+            out["first"] = float(f[1])
+    return out
+
+
+def test_sv_standby_stops_ring_and_divider_and_keeps_vctrl(tmp_path):
+    r = _standby_run(tmp_path)
+    assert r["run"]["edges"] == 100                      # 2 us at 50 MHz
+    sb = r["standby"]
+    assert sb["edges"] == 0 and sb["fvco"] == 0.0 and sb["fb"] == "0"
+    assert sb["v"] == pytest.approx(r["run"]["v"], abs=1e-5)
+    assert r["wake"]["edges"] == 100 and r["wake"]["fvco"] == pytest.approx(600, rel=1e-3)
+    d0 = r["div0"]
+    assert d0["edges"] == 0 and d0["fb"] == "0" and d0["fvco"] > 0
+    assert d0["v"] == pytest.approx(d0["vmid"], abs=1e-6)   # pump off: vctrl holds
+    # first fb edge: div_first_cycles (4) ring periods at 600 MHz plus div_delay_s (0.4 ns)
+    assert r["first"] == pytest.approx(4 / 600e6 * 1e12 + 400, abs=2)
+
+
+def test_sv_hold_pulls_vctrl_to_vhold(tmp_path):
+    r = _standby_run(tmp_path)
+    assert r["hold"]["v"] == pytest.approx(0.55, abs=1e-4)
+
+
+def test_sv_runs_under_verilator(tmp_path):
+    tool("verilator")
+    p = model.read_params(IDEAL)
+    start = model.step_start(p, 10, 12, 12, 300e-12)
+    ref_i, err_i = model.sv_phase_errors(IDEAL, start, 20, tmp_path / "icarus")
+    obj = tmp_path / "obj"
+    build = subprocess.run(["verilator", "--binary", "--timing", "-j", "2", "-CFLAGS", "-O0",
+                            "-Mdir", str(obj), "--top-module", "pll_model_step_tb", "-o", "step"]
+                           + [str(s) for s in model.SV_SOURCES], capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout[-2000:] + build.stderr[-2000:]
+    args = [f"+model_params={IDEAL}", "+tb_band=10", "+tb_icp=12", "+tb_s=4", "+tb_cycles=20",
+            "+tb_tref=2e-08", "+tb_ref_first=2e-08", f"+model_vctrl0={start['vctrl_v']:.12f}",
+            f"+model_fb_first={20e-9 + 300e-12:.15e}", "+model_print_edges"]
+    proc = subprocess.run([str(obj / "step")] + args, capture_output=True, text=True)
+    assert "tb_done" in proc.stdout, proc.stdout[-2000:]
+    t_ref = [float(x.split()[3]) for x in proc.stdout.splitlines() if x.startswith("pll_model edge ref")]
+    t_fb = [float(x.split()[3]) for x in proc.stdout.splitlines() if x.startswith("pll_model edge fb")]
+    from urtide import measure
+    ref_v, err_v = measure.phase_errors(np.array(t_ref), np.array(t_fb), 20e-9)
+    assert np.max(np.abs(err_v - err_i)) < 1e-15      # the two simulators agree to 1 fs
+
+
+# ---------------------------------------------------------------- the logic and the bench
+
+def test_preset_icp_reads_the_icp_field():
+    assert model.preset_icp("preset_dout = 100001100100011100") == 12
+    assert model.preset_icp("preset_dout = 100001000000011100") == 8
+    with pytest.raises(ValueError):
+        model.preset_icp("preset_dout = 10000110010001110")     # 17 digits
+    with pytest.raises(ValueError):
+        model.preset_icp("preset = 100001100100011100")
+
+
+def _relock_log(t_wake, errors, band=(9, 9), rises=0, done=True):
+    lines = [f"tb_locked 1e-05", f"tb_standby 1.3e-05", f"tb_wake {t_wake:.15e}"]
+    for k, e in enumerate(errors):
+        t = t_wake + 10e-9 + k * 20e-9
+        lines += [f"pll_model edge ref {t:.15e}", f"pll_model edge fb {t + e:.15e}"]
+    lines += [f"tb_band {band[0]} {band[1]}", f"tb_hold_rises {rises}"]
+    if done:
+        lines.append("tb_done")
+    return "\n".join(lines) + "\n"
+
+
+def test_relock_figure_known_answer():
+    errs = [400e-12 * 0.8 ** k for k in range(120)]      # under 50 ps from k = 10
+    k_in = next(k for k, e in enumerate(errs) if e < 50e-12)
+    r = model.relock_figures(_relock_log(20e-6, errs))
+    assert r["relock_s"] == pytest.approx(10e-9 + k_in * 20e-9, abs=1e-15)
+    # fb early by the same amounts: the same figure
+    r2 = model.relock_figures(_relock_log(20e-6, [-e for e in errs]))
+    assert r2["relock_s"] == pytest.approx(r["relock_s"], abs=1e-15)
+    # one late excursion over 50 ps moves the figure past it
+    errs3 = list(errs)
+    errs3[40] = 60e-12
+    r3 = model.relock_figures(_relock_log(20e-6, errs3))
+    assert r3["relock_s"] == pytest.approx(10e-9 + 41 * 20e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("kw", [dict(band=(9, 10)), dict(rises=1), dict(done=False)])
+def test_relock_figure_refuses_a_bad_run(kw):
+    errs = [400e-12 * 0.8 ** k for k in range(120)]
+    with pytest.raises(ValueError):
+        model.relock_figures(_relock_log(20e-6, errs, **kw))
+
+
+def test_relock_figure_needs_a_held_lock():
+    errs = [400e-12 * 0.8 ** k for k in range(30)]       # 20 edges under 50 ps only
+    with pytest.raises(ValueError):
+        model.relock_figures(_relock_log(20e-6, errs))
+
+
+# ---------------------------------------------------------------- block arithmetic
+
+def test_fit_filter_known_answer_and_garbage():
+    f = np.array(blocks.FILTER_FREQS)
+    w = 2 * np.pi * f
+    y = 1j * w * 2e-12 + 1j * w * 40e-12 / (1 + 1j * w * 7.5e3 * 40e-12)
+    assert blocks.fit_filter(f, y) == pytest.approx((7.5e3, 40e-12, 2e-12), rel=1e-6)
+    # C1 and C2 swapped give other values, not the same ones
+    y2 = 1j * w * 40e-12 + 1j * w * 2e-12 / (1 + 1j * w * 7.5e3 * 2e-12)
+    assert blocks.fit_filter(f, y2) == pytest.approx((7.5e3, 2e-12, 40e-12), rel=1e-6)
+    with pytest.raises(ValueError):
+        blocks.fit_filter(f[:2], y[:2])
+    with pytest.raises(ValueError):
+        blocks.fit_filter(f, y * (1 + 0.05 * np.cos(np.arange(len(f)) * 2.0)))  # no R-C fits
+    with pytest.raises(ValueError):
+        blocks.fit_filter(f, np.where(np.arange(len(f)) == 3, np.nan, y))
+
+
+def test_hold_figures_known_answer():
+    assert blocks.hold_figures(0.57, 0.59, 2e-6, 0.55, -2e-6) == pytest.approx((0.57, 1e4))
+    with pytest.raises(ValueError):
+        blocks.hold_figures(0.57, 0.55, 2e-6, 0.59, -2e-6)     # points swapped
+    with pytest.raises(ValueError):
+        blocks.hold_figures(0.57, 0.59, -2e-6, 0.55, 2e-6)     # negative resistance
+
+
+def test_divider_figures_known_answer():
+    t_clk = 1e-9 + np.arange(40) / 600e6
+    t_en = 1.3e-9
+    # first fb from clock edge 4 (counting from the first after en), 460 ps later
+    t_fb = np.array([t_clk[4] + 460e-12, t_clk[16] + 460e-12])
+    d, first = blocks.divider_figures(t_clk, t_en, t_fb, 12)
+    assert d == pytest.approx(460e-12, abs=1e-15)
+    assert first == pytest.approx((t_clk[4] - t_en) * 600e6, rel=1e-9)
+    with pytest.raises(SpiceError):
+        blocks.divider_figures(t_clk, t_en, np.array([t_clk[4], t_clk[15]]) + 460e-12, 12)
+    with pytest.raises(SpiceError):      # a delay near the period: the edge is ambiguous
+        blocks.divider_figures(t_clk, t_en, np.array([t_clk[4] + 1.5e-9]), 12)
+    with pytest.raises(SpiceError):
+        blocks.divider_figures(t_clk, t_en, np.array([]), 12)
+
+
+def test_start_delay_known_answer():
+    t_en, start, period = 1e-9, 3e-9, 1.6e-9
+    tc = t_en + start + np.arange(10) * period
+    assert blocks.start_delay(t_en, tc) == pytest.approx(start, abs=1e-15)
+    with pytest.raises(SpiceError):
+        blocks.start_delay(t_en, tc[:4])
+    with pytest.raises(SpiceError):
+        blocks.start_delay(t_en + 5e-9, tc)
+
+
+def test_chain_frequencies_known_answer_and_failures():
+    segs = blocks.chain_schedule([(3, 0.5, 600e6), (4, 0.5, 500e6), (5, 0.6, 450e6)], 1.2, 1e-9)
+    # crossings: 600 MHz, then 500, then 450 MHz, each from its segment's start
+    tc = []
+    for s, f in zip(segs, (600e6, 500e6, 450e6)):
+        t = s.t_step + 0.3 / f
+        while t < s.t_end:
+            tc.append(t)
+            t += 1 / f
+    got = blocks.chain_frequencies(np.array(tc), segs)
+    assert got == pytest.approx([600e6, 500e6, 450e6], rel=1e-9)
+    # a band slower than its guess leaves too few crossings: None
+    short = [t for t in tc if not (segs[1].t_step < t < segs[1].t_end)]
+    assert blocks.chain_frequencies(np.array(short), segs)[1] is None
+    # the measured period 20 % off the one before it (a ring that changed mode): fails
+    bad = np.array(tc)
+    k = np.nonzero(bad > segs[2].t_step)[0][2]
+    bad[k:] += 0.2 / 450e6
+    with pytest.raises(SpiceError):
+        blocks.chain_frequencies(bad, segs)
+    with pytest.raises(ValueError):
+        blocks.chain_frequencies(np.array(tc)[::-1], segs)
+
+
+def test_pwl_steps_in_time():
+    text = blocks._pwl([(0.0, 0.0), (1e-9, 1.2), (2e-9, 1.2), (3e-9, 0.0)])
+    assert text == "pwl(0 0 1.000000e-09 0 1.050000e-09 1.2 3.000000e-09 1.2 3.050000e-09 0)"
+
+
+def test_adjacent_pair_brackets_the_target():
+    f = [1.0e9, 0.9e9, 0.8e9, 0.7e9]
+    assert blocks.adjacent_pair(f, 0.85e9) == (1, 2)
+    assert blocks.adjacent_pair(f, 0.9e9) == (1, 2)
+    with pytest.raises(ValueError):
+        blocks.adjacent_pair(f, 1.1e9)

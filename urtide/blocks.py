@@ -1,0 +1,664 @@
+"""Block measurements at one corner: the loop model's parameters (bench model).
+
+Each function runs its blocks' transistor schematics in ngspice at the corner that signoff
+gives (SIGNOFF_HEADER, SIGNOFF_NETLIST; urtide.spice.run), and returns SI figures. The
+arithmetic that turns simulator output into a parameter is in small pure functions
+(chain_frequencies, start_delay, fit_filter, hold_figures, divider_figures, adjacent_pair),
+which the tests hold to known answers.
+
+What is measured, and on which circuit:
+  ring      the ring deck of urtide.ring (bias + V2I + ring + the phase-buffer loads), its
+            band and vctrl sources stepping through several points in one transient
+            (ring_chain): every band at vhold (ring_at_vhold), and, for the two bands whose
+            vhold frequencies bracket each target (adjacent_pair), the window's ends and
+            one point 0.09 V from vhold on the side where the band locks (ring_curves).
+            ring_start: the ring deck with en rising.
+  pump      the pump (cells/cp.sch) fed by the bias block's ib_cp, UP and DN commands
+            through kit inverters as in benches/cp_match.sp, its output held by a source:
+            each leg alone (codes 1, 2, 4, 8), UP and DN currents from 0 V to vdd
+            (pump_legs, dc sweeps).
+  pfd+pump  the PFD (cells/pfd.sch) driving the pump, ref and fb from 100 ps sources
+            through kit buffers with their edges aligned, the output held at vhold: the
+            reset overlap (the narrower of the up and dn pulses) and the net charge into
+            the output in the second reference cycle (pfd_pump).
+  lpf       the filter cell with hold = 0, an ac source on vctrl: R1, C1 and C2 fitted
+            to its admittance (filter_values, fit_filter); with hold = 1 and the bias
+            block's vhold: vhold and the hold path's resistance (hold_values).
+  divider   spice/divider.spice clocked at 600 MHz through two kit inverters, N = 12, en
+            rising from a kit inverter: the delay from a clock edge to fb and the clock
+            cycles from en to the first fb edge (divider_timing, divider_figures).
+"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from urtide import measure, ring
+from urtide.spice import ROOT, SpiceError, meas_values, read_wrdata, run
+
+VMIN, VMAX = ring.VMIN, ring.VMAX
+# vctrl points of the pump legs (V): the window, and beyond it to the rails (where a
+# source has no headroom left) for the loop's excursions; vdd itself is added at each corner
+LEG_POINTS = [0.0, 0.10, 0.20, 0.30, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80, 0.90, 1.00, 1.10]
+LEG_STEP = 0.01
+TARGETS_HZ = [400e6, 450e6, 500e6, 550e6, 600e6]
+FREF = 50e6
+
+
+
+def _check(cond, msg):
+    if not cond:
+        raise SpiceError(msg)
+
+
+# ---------------------------------------------------------------- ring
+
+# Chained ring runs: one transient holds several (band, vctrl) points one after the other
+# (the band bits and vctrl step between them), so the ring starts once a run and each
+# point costs about four periods. After a step the first whole period is skipped (after a
+# band step it was up to 5 % long, the next ones within 0.3 % of each other: the vhold
+# sweep at tt) and the next MEAS_PERIODS are measured. Checks: the measured periods agree
+# within MEAS_TOL, the skipped one within STEP_TOL (a gross failure: a ring that stopped or
+# changed mode). The first point of a chain skips START_SETTLE_PERIODS after the .ic kick.
+STEPS_PER_PERIOD = 25            # largest time step: this share of the fastest guess
+SETTLE_PERIODS = 1
+MEAS_PERIODS = 1
+START_SETTLE_PERIODS = 3
+VCTRL_SETTLE_S = 5e-9            # vctrl comes through 1 kohm with 1 pF: five time constants
+MEAS_TOL = 0.01
+STEP_TOL = 0.15
+CHAIN_OPTIONS = "option chgtol=1e-13"
+EN_RISE_S = 1e-9                 # en's step in the ring_start run
+CHAIN_START_S = 1e-9             # a chain's first point starts here, after the .ic kick
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One point of a chain: band code, vctrl, the time its inputs step (s) and the end of
+    its window (s), and the whole periods to skip before measuring."""
+    code: int
+    vctrl: float
+    t_step: float
+    t_end: float
+    settle: int
+
+
+def chain_schedule(points, margin, start_s, start_settle=START_SETTLE_PERIODS):
+    """Segments for points [(code, vctrl, f_guess)] run in that order from the ring's
+    start at start_s: each lasts (its settling + MEAS_PERIODS + 1) guessed periods (the
+    part period after the step, the skipped ones, the measured ones), times margin, plus
+    VCTRL_SETTLE_S when vctrl steps."""
+    segs = []
+    t = start_s
+    for k, (code, v, fg) in enumerate(points):
+        if not (fg > 0 and math.isfinite(fg)):
+            raise ValueError(f"point {k}: frequency guess {fg!r}")
+        settle = start_settle if k == 0 else SETTLE_PERIODS
+        extra = VCTRL_SETTLE_S if (k > 0 and v != points[k - 1][1]) else 0.0
+        dur = margin * (extra + (settle + MEAS_PERIODS + 1.0) / fg)
+        segs.append(Segment(int(code), float(v), t, t + dur, settle))
+        t += dur
+    return segs
+
+
+def chain_frequencies(t_cross, segments):
+    """Frequency (Hz) of each segment from the rising zero crossings t_cross of
+    ph0 - ph4, or None where the segment holds too few crossings.
+
+    In a segment [t_step, t_end) the crossings c0, c1, ... after t_step are taken (c0 ends
+    the part period in which the inputs stepped); with s = the segment's settle, the
+    frequency is MEAS_PERIODS / (c[s + MEAS_PERIODS] - c[s]). The measured periods must
+    agree within MEAS_TOL and the one before them, c[s] - c[s - 1], within STEP_TOL of
+    their mean, else the run fails.
+    """
+    t_cross = np.asarray(t_cross, dtype=float)
+    if t_cross.ndim != 1 or not np.all(np.isfinite(t_cross)):
+        raise ValueError("crossings must be a one-dimensional array of finite times")
+    if t_cross.size > 1 and not np.all(np.diff(t_cross) > 0):
+        raise ValueError("crossings are not increasing")
+    out = []
+    for seg in segments:
+        if seg.settle < 1:
+            raise ValueError("a segment must skip at least one period")
+        c = t_cross[(t_cross > seg.t_step) & (t_cross < seg.t_end)]
+        if c.size < seg.settle + MEAS_PERIODS + 1:
+            out.append(None)
+            continue
+        per = np.diff(c[seg.settle - 1:seg.settle + MEAS_PERIODS + 1])
+        before, meas = per[0], per[1:]
+        mean = meas.mean()
+        where = f"band {seg.code} at {seg.vctrl:.3f} V: periods " + \
+            ", ".join(f"{x * 1e12:.1f}" for x in per) + " ps"
+        if meas.max() - meas.min() > MEAS_TOL * mean:
+            raise SpiceError(where + f": the measured ones differ by over {MEAS_TOL:.0%}")
+        if abs(before - mean) > STEP_TOL * mean:
+            raise SpiceError(where + f": the first differs by over {STEP_TOL:.0%}")
+        out.append(MEAS_PERIODS / (c[seg.settle + MEAS_PERIODS] - c[seg.settle]))
+    return out
+
+
+def _pwl(times_values, edge=50e-12):
+    """PWL points for a source that steps to each (t, value) in turn (value at 0 first)."""
+    pts = [f"0 {times_values[0][1]:.6g}"]
+    prev = times_values[0][1]
+    for t, v in times_values[1:]:
+        if v != prev:
+            pts.append(f"{t:.6e} {prev:.6g} {t + edge:.6e} {v:.6g}")
+            prev = v
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def _replace_once(text, old, new):
+    _check(text.count(old) == 1, f"the ring deck's line {old!r} is not found once")
+    return text.replace(old, new)
+
+
+def chain_deck(env, segments, tmax, wave, from_en=False):
+    """The ring deck (urtide.ring.deck_head) with its band and vctrl sources stepping
+    through the segments, and (from_en) en rising at EN_RISE_S, in one transient."""
+    vdd = env["vdd"]
+    text = "\n".join(ring.deck_head(env, "chained points")) + "\n"
+    for b in range(5):
+        tv = [(s.t_step, vdd if (s.code >> b) & 1 else 0.0) for s in segments]
+        text = _replace_once(text, f"vb{b} b{b}_src 0 0\n", f"vb{b} b{b}_src 0 {_pwl(tv)}\n")
+    tv = [(s.t_step, s.vctrl) for s in segments]
+    text = _replace_once(text, f"vvc vc_src 0 {VMIN}\n", f"vvc vc_src 0 {_pwl(tv)}\n")
+    if from_en:
+        text = _replace_once(text, "ven en_src 0 {vdd}\n",
+                             f"ven en_src 0 pulse(0 {{vdd}} {EN_RISE_S - 50e-12:.4e} 100p 100p 1 2)\n")
+    tstop = segments[-1].t_end
+    ctl = [".control", "set num_threads=1", CHAIN_OPTIONS, "save v(ph0) v(ph4) v(en)",
+           f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}", "set wr_singlescale",
+           "set wr_vecnames", f"wrdata {wave} v(ph0) v(ph4) v(en)", "echo urtide_done",
+           ".endc", ".end"]
+    return text + "\n".join(ctl) + "\n"
+
+
+def ring_chain(env, points, folder, name, margin=1.03):
+    """Frequencies (Hz) of points [(code, vctrl, f_guess)], run in that order in one
+    chained transient (the ring kicked by the deck's .ic); points that did not get their
+    periods (a guess too high) are run again in a chain of their own with twice the
+    margin."""
+    segs = chain_schedule(points, margin, CHAIN_START_S)
+    tmax = min(1.0 / p[2] for p in points) / STEPS_PER_PERIOD
+    wave = f"{name}.txt"
+    run(chain_deck(env, segs, tmax, wave), folder, name=name)
+    w = read_wrdata(Path(folder) / wave, ["v(ph0)", "v(ph4)", "v(en)"])
+    tc = measure.crossings(w["time"], w["v(ph0)"] - w["v(ph4)"], 0.0, "rise")
+    freqs = chain_frequencies(tc, segs)
+    bad = [k for k, f in enumerate(freqs) if f is None]
+    if bad:
+        _check(margin < 2.0, f"{name}: points {bad} got too few periods with margin {margin}")
+        again = ring_chain(env, [points[k] for k in bad], folder, name + "r", margin * 2.0)
+        for k, f in zip(bad, again):
+            freqs[k] = f
+    return freqs
+
+
+START_RUN_S = 14e-9              # the start run: en rises at EN_RISE_S, then this long
+
+
+def ring_start(env, code, vctrl, folder):
+    """ring_start_s: the ring deck with en rising at EN_RISE_S (band code, vctrl held):
+    start_delay of its crossings. The V2I and the bias are still settling then (the
+    periods still shrink by about 0.3 % a period at tt), so the figure is the start
+    of a ring at the period of crossings 3 to 5, to about a period."""
+    vdd = env["vdd"]
+    seg = Segment(int(code), float(vctrl), 0.0, EN_RISE_S + START_RUN_S, 0)
+    wave = "ring_start.txt"
+    f_fast = 1.3e9
+    run(chain_deck(env, [seg], 1 / (f_fast * STEPS_PER_PERIOD), wave, from_en=True), folder,
+        name="ring_start")
+    w = read_wrdata(Path(folder) / wave, ["v(ph0)", "v(ph4)", "v(en)"])
+    t_e = measure.crossings(w["time"], w["v(en)"], vdd / 2, "rise")
+    _check(len(t_e) == 1, f"en crossed vdd/2 {len(t_e)} times")
+    tc = measure.crossings(w["time"], w["v(ph0)"] - w["v(ph4)"], 0.0, "rise")
+    return start_delay(t_e[0], tc[tc > t_e[0]])
+
+
+def start_delay(t_en, t_cross, k0=3, k0_end=5):
+    """When a ring at its steady frequency would have started, after en (s).
+
+    t_cross: rising zero crossings of ph0 - ph4 after en rose at t_en. The steady period
+    T is taken over crossings k0..k0_end; the start is t_cross[k0] - k0 * T - t_en
+    (crossing 0 of a ring that had run at T from the start). Fails with fewer than
+    k0_end + 1 crossings, or a crossing before en.
+    """
+    t_cross = np.asarray(t_cross, dtype=float)
+    _check(t_cross.ndim == 1 and t_cross.size > k0_end, f"{t_cross.size} crossings, "
+           f"{k0_end + 1} needed")
+    _check(np.all(np.isfinite(t_cross)) and np.all(np.diff(t_cross) > 0),
+           "crossings are not increasing")
+    _check(t_cross[0] > t_en, "a crossing comes before en rose")
+    period = (t_cross[k0_end] - t_cross[k0]) / (k0_end - k0)
+    return float(t_cross[k0] - k0 * period - t_en)
+
+
+def generic_guess(code):
+    """A frequency guess for a band at vhold when no committed set is at hand: 1/f
+    linear in the code from 1.15 GHz (band 0) to 300 MHz (band 31), the first loop's tt
+    figures."""
+    p0, p31 = 1 / 1.15e9, 1 / 300e6
+    return 1.0 / (p0 + (p31 - p0) * code / 31)
+
+
+VHOLD_GROUP = 8                  # bands a chain in the vhold sweep
+
+
+def ring_at_vhold(env, vhold, folder, guess=generic_guess, runner=None):
+    """Frequency (Hz) of every band at vctrl = vhold: a list of 32 values. Chains of
+    VHOLD_GROUP bands, fastest first, each with its own time step; guess(code) gives each
+    band's guess. runner runs a list of jobs (default: one after the other)."""
+    _check(VMIN <= vhold <= VMAX, f"vhold {vhold!r} V is outside the control window")
+    groups = [ring.CODES[i:i + VHOLD_GROUP] for i in range(0, len(ring.CODES), VHOLD_GROUP)]
+    jobs = [(lambda g=g, k=k: ring_chain(env, [(c, vhold, guess(c)) for c in g], folder,
+                                         f"ring_vhold{k}"))
+            for k, g in enumerate(groups)]
+    f = [x for r in (runner or _serial)(jobs) for x in r]
+    for c in ring.CODES[1:]:
+        _check(f[c] < f[c - 1], f"band {c} ({f[c]:.4g} Hz) is not slower than band {c - 1}")
+    return f
+
+
+def _serial(jobs):
+    return [j() for j in jobs]
+
+
+# vctrl points of a band's curve over the window, besides vhold (which the sweep gives):
+# the window's ends, and one point INNER_DV from vhold on the side where the band locks
+# to its target (below vhold for the faster band of a pair, above it for the slower)
+WINDOW_ENDS = [VMIN, VMAX]
+INNER_DV = 0.09
+
+
+def window_points(vhold, faster):
+    """The vctrl points measured for a band besides vhold: the window's ends and
+    vhold -/+ INNER_DV (faster: the band runs at or above its target at vhold, so it locks
+    below vhold)."""
+    inner = vhold - INNER_DV if faster else vhold + INNER_DV
+    return sorted(WINDOW_ENDS + [round(inner, 6)])
+
+
+def window_guess(f_vhold, vhold, v):
+    """A band's frequency at v from its frequency at vhold: the band spans about -30 to
+    +30 % over the window (ring_bands at tt)."""
+    return f_vhold * (1 + 0.6 * (v - vhold) / (VMAX - VMIN))
+
+
+def ring_curves(env, bands, f_vhold, vhold, folder, guess=None, runner=None):
+    """Frequency (Hz) of each band at its window points: bands = {code: faster (bool)};
+    returns {code: {vctrl: f}}. One chain a vctrl value (its bands fastest first);
+    guess(code, v) or window_guess gives each point's guess."""
+    guess = guess or (lambda c, v: window_guess(f_vhold[c], vhold, v))
+    pts = {c: window_points(vhold, fast) for c, fast in bands.items()}
+    values = sorted({v for vs in pts.values() for v in vs})
+    jobs, keys = [], []
+    for j, v in enumerate(values):
+        codes = sorted(c for c in pts if v in pts[c])
+        keys.append((v, codes))
+        jobs.append(lambda v=v, j=j, codes=codes: ring_chain(
+            env, [(c, v, guess(c, v)) for c in codes], folder, f"ring_window{j}"))
+    res = (runner or _serial)(jobs)
+    out = {c: {} for c in pts}
+    for (v, codes), fs in zip(keys, res):
+        for c, f in zip(codes, fs):
+            out[c][v] = f
+    for c in out:
+        curve = dict(out[c])
+        curve[vhold] = f_vhold[c]
+        vs = sorted(curve)
+        fs = [curve[v] for v in vs]
+        _check(all(b > a for a, b in zip(fs, fs[1:])),
+               f"band {c}: frequency does not rise with vctrl: {fs}")
+    return out
+
+
+def adjacent_pair(f_vhold, target):
+    """The two adjacent bands whose frequencies at vhold bracket target: (k, k + 1) with
+    f(k) >= target > f(k + 1) (codes rise as the bands slow down)."""
+    for k in range(len(f_vhold) - 1):
+        if f_vhold[k] >= target > f_vhold[k + 1]:
+            return k, k + 1
+    raise ValueError(f"{target!r} Hz is not between two bands at vhold "
+                     f"({f_vhold[0]!r} .. {f_vhold[-1]!r})")
+
+
+# ---------------------------------------------------------------- pump
+
+def _pump_stimulus(with_pfd):
+    """Bias block into the pump's ibias; icp3..0 and en through 1 kohm from sources."""
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
+        "* ib_v2i load: the V2I's input diode stand-in",
+        "xmvd ib_v2i ib_v2i 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1",
+        "* the phase buffers' vbp load: one unit",
+        "xmbp vbpd vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1",
+        "rbpd vbpd 0 10k",
+    ]
+    for b in range(4):
+        lines += [f"vc{b} c{b} 0 0", f"rc{b} c{b} icp{b} 1k"]
+    lines += ["ven cen 0 {vdd}", "ren cen en 1k", "vout out 0 dc 0.575",
+              "xdut up upb dn dnb icp3 icp2 icp1 icp0 en ib_cp out vdd 0 cp"]
+    if not with_pfd:
+        lines += [
+            "* UP and DN commands through kit inverters (upb one stage later), as in cp_match",
+            "vsu su 0 0", "vsd sd 0 0", "rsu su sui 1k", "rsd sd sdi 1k",
+            "xu1 sun sui vdd 0 sg13g2_inv_1", "xu2 up sun vdd 0 sg13g2_inv_1",
+            "xu3 sup sun vdd 0 sg13g2_inv_1", "xu4 upb sup vdd 0 sg13g2_inv_1",
+            "xd1 sdn sdi vdd 0 sg13g2_inv_1", "xd2 dn sdn vdd 0 sg13g2_inv_1",
+            "xd3 sdp sdn vdd 0 sg13g2_inv_1", "xd4 dnb sdp vdd 0 sg13g2_inv_1",
+        ]
+    return lines
+
+
+def set_icp(code, vdd):
+    return [f"alter vc{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(4)]
+
+
+def pump_legs(env, folder):
+    """Each leg alone (bit k: code 2^k): {k: (points, i_up list, i_dn list)} in A, at
+    LEG_POINTS and at vdd: one dc sweep of the held output from 0 to vdd in LEG_STEP for
+    each leg and direction (vdd is a whole number of steps at every corner)."""
+    vdd = env["vdd"]
+    npts = int(round(vdd / LEG_STEP)) + 1
+    _check(abs((npts - 1) * LEG_STEP - vdd) < 1e-9, f"vdd {vdd} V is not on the {LEG_STEP} V grid")
+    _check(vdd > LEG_POINTS[-1] + 0.01, f"vdd {vdd} V is not above the last leg point")
+    points = list(LEG_POINTS) + [vdd]
+    lines = [f"* pump legs: each leg alone, UP and DN currents, corner {env['SIGNOFF_CORNER']}",
+             "* measures: i(vout) over dc sweeps of the held output",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             ".options method=trap"] + _pump_stimulus(False)
+    ctl = [".control", "set num_threads=1", "set numdgt=12"]
+    # plots: leg k's UP sweep is dc(2k+1), its DN sweep dc(2k+2)
+    for k in range(4):
+        ctl += set_icp(1 << k, vdd)
+        ctl += [f"alter vsu dc = {vdd}", "alter vsd dc = 0",
+                f"dc vout 0 {vdd} {LEG_STEP}", f"let up{k} = i(vout)",
+                "alter vsu dc = 0", f"alter vsd dc = {vdd}",
+                f"dc vout 0 {vdd} {LEG_STEP}", f"let dn{k} = -i(vout)"]
+    names = []
+    for k in range(4):
+        ctl += [f"let lenu{k} = length(dc{2 * k + 1}.up{k})",
+                f"let lend{k} = length(dc{2 * k + 2}.dn{k})", f"print lenu{k} lend{k}"]
+        names += [f"lenu{k}", f"lend{k}"]
+        for j, v in enumerate(points):
+            idx = int(round(v / LEG_STEP))
+            _check(abs(idx * LEG_STEP - v) < 1e-9, f"{v} V is not on the sweep's grid")
+            # printed values carry numdgt digits (echo would give six)
+            ctl += [f"let iu{k}_{j} = dc{2 * k + 1}.up{k}[{idx}]",
+                    f"let id{k}_{j} = dc{2 * k + 2}.dn{k}[{idx}]", f"print iu{k}_{j} id{k}_{j}"]
+            names += [f"iu{k}_{j}", f"id{k}_{j}"]
+    ctl += ["echo urtide_done", ".endc", ".end"]
+    log = run("\n".join(lines + ctl) + "\n", folder, name="pump_legs")
+    got = meas_values(log, names)
+    out = {}
+    for k in range(4):
+        _check(int(got[f"lenu{k}"]) == npts and int(got[f"lend{k}"]) == npts,
+               f"leg {k}: sweeps of {got[f'lenu{k}']} and {got[f'lend{k}']} points, "
+               f"{npts} expected")
+        # at a rail the source facing it has no headroom: its current may be ~0 or a
+        # leakage of either sign; it is clamped at 0 (the model takes currents >= 0)
+        ups = [max(got[f"iu{k}_{j}"], 0.0) for j in range(len(points))]
+        dns = [max(got[f"id{k}_{j}"], 0.0) for j in range(len(points))]
+        for v, up, dn in zip(points, ups, dns):
+            if VMIN <= v <= VMAX:
+                _check(up > 0 and dn > 0, f"leg {k} at {v} V: UP {up!r} A, DN {dn!r} A")
+        out[k] = (points, ups, dns)
+    return out
+
+
+PFD_PERIOD = 20e-9       # the loop's reference period
+PFD_CYCLES = 2           # cycles run; the net charge is taken over the last
+
+
+def pfd_pump(env, folder, codes, vout):
+    """The PFD driving the pump with aligned ref and fb edges, output held at vout.
+
+    Returns (overlap_s, {code: qnet_c}): the reset overlap (the narrower of the up and
+    dn pulses, the same at every code: the largest difference among codes must be under
+    5 ps) and the net charge into the output over the last reference cycle.
+    """
+    vdd = env["vdd"]
+    t_edge = 2e-9
+    t_from = t_edge + (PFD_CYCLES - 1) * PFD_PERIOD - 1e-9
+    tstop = t_from + PFD_PERIOD + 0.1e-9
+    lines = [f"* pfd driving the pump, aligned edges, corner {env['SIGNOFF_CORNER']}",
+             "* measures: up/dn pulse widths and the net charge into the held output per cycle",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             ".options method=trap"] + _pump_stimulus(True)
+    lines = [ln.replace("vout out 0 dc 0.575", f"vout out 0 dc {vout:.4f}") for ln in lines]
+    lines += [
+        "* ref and fb: 100 ps edges through kit buffers, aligned",
+        f"vref refs 0 pulse(0 {{vdd}} {t_edge:.3e} 100p 100p {PFD_PERIOD / 2 - 100e-12:.4e} "
+        f"{PFD_PERIOD:.3e})",
+        f"vfb fbs 0 pulse(0 {{vdd}} {t_edge:.3e} 100p 100p {PFD_PERIOD / 2 - 100e-12:.4e} "
+        f"{PFD_PERIOD:.3e})",
+        "xbr ref refs vdd 0 sg13g2_buf_1", "xbf fb fbs vdd 0 sg13g2_buf_1",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "* the pump's switch lines see their wire loads, as in spice/pll.spice",
+        "cw_up up 0 {4f*cap_cpara}", "cw_upb upb 0 {4f*cap_cpara}",
+        "cw_dn dn 0 {4f*cap_cpara}", "cw_dnb dnb 0 {4f*cap_cpara}",
+    ]
+    ctl = [".control", "set num_threads=1", "set numdgt=12", "save v(up) v(dn) i(vout)"]
+    for code in codes:
+        ctl += set_icp(code, vdd)
+        ctl += [
+            "tran 5p {:.4e} 0 20p".format(tstop),
+            f"meas tran tur when v(up)={vdd / 2} rise=1 td={t_from:.4e}",
+            f"meas tran tuf when v(up)={vdd / 2} fall=1 td={t_from:.4e}",
+            f"meas tran tdr when v(dn)={vdd / 2} rise=1 td={t_from:.4e}",
+            f"meas tran tdf when v(dn)={vdd / 2} fall=1 td={t_from:.4e}",
+            f"meas tran qn integ i(vout) from={t_from:.4e} to={t_from + PFD_PERIOD:.4e}",
+            f"let wu{code} = tuf - tur", f"let wd{code} = tdf - tdr",
+            f"let ok{code} = (tur gt {t_from:.4e}) and (tdr gt {t_from:.4e})",
+            f"let q{code} = qn", f"print wu{code} wd{code} ok{code} q{code}",
+            "destroy all",
+        ]
+    ctl += ["echo urtide_done", ".endc", ".end"]
+    _check(t_from + PFD_PERIOD <= tstop + 1e-15, "the charge window runs past the run")
+    log = run("\n".join(lines + ctl) + "\n", folder, name="pfd_pump")
+    got = meas_values(log, [f"{x}{c}" for c in codes for x in ("wu", "wd", "ok", "q")])
+    widths, q = {}, {}
+    for code in codes:
+        wu, wd = got[f"wu{code}"], got[f"wd{code}"]
+        _check(got[f"ok{code}"] == 1 and wu > 0 and wd > 0,
+               f"code {code}: up/dn pulses not found in the last cycle ({wu!r}, {wd!r})")
+        widths[code] = min(wu, wd)
+        q[code] = got[f"q{code}"]
+    w = [widths[c] for c in codes]
+    _check(max(w) - min(w) < 5e-12, f"reset overlap differs among codes: {w}")
+    return float(np.mean(w)), {c: q[c] for c in codes}
+
+
+# ---------------------------------------------------------------- filter and hold
+
+def fit_filter(freqs, y):
+    """R1, C1, C2 of R1-C1 in parallel with C2 from its admittance y at freqs (Hz).
+
+    Y = jwC2 + jwC1 / (1 + jw R1 C1). With tau = R1 C1, Ct = C1 + C2 and P = C2 tau,
+    Y (1 + jw tau) = jw Ct - w^2 P, i.e. Y = jw Ct - w^2 P - jw tau Y: linear in
+    (Ct, P, tau), solved by least squares over the real and imaginary parts. Then
+    C2 = P / tau, C1 = Ct - C2, R1 = tau / C1. Needs three or more frequencies; a fit
+    whose values are not all positive, or that leaves a residue over 1e-3 of |Y|, fails.
+    """
+    f = np.asarray(freqs, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if f.ndim != 1 or f.size < 3 or y.shape != f.shape:
+        raise ValueError(f"need three or more frequencies and as many admittances, got "
+                         f"{f.shape} and {y.shape}")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y)) and np.all(f > 0)):
+        raise ValueError("frequencies and admittances must be finite, frequencies positive")
+    w = 2 * np.pi * f
+    # columns: Ct, P, tau; rows: each equation over |Y| so that every frequency counts
+    a = np.stack([1j * w, -w ** 2 + 0j, -1j * w * y], axis=1) / np.abs(y)[:, None]
+    b = y / np.abs(y)
+    a_r = np.concatenate([a.real, a.imag])
+    b_r = np.concatenate([b.real, b.imag])
+    scale = np.max(np.abs(a_r), axis=0)
+    sol, *_ = np.linalg.lstsq(a_r / scale, b_r, rcond=None)
+    ct, p, tau = sol / scale
+    if not (ct > 0 and p > 0 and tau > 0):
+        raise ValueError(f"fit gave Ct {ct!r}, P {p!r}, tau {tau!r}: not all positive")
+    c2 = p / tau
+    c1 = ct - c2
+    if not c1 > 0:
+        raise ValueError(f"fit gave C1 = {c1!r}")
+    r1 = tau / c1
+    model = 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r1 * c1)
+    res = np.max(np.abs(model - y) / np.abs(y))
+    if res > 1e-3:
+        raise ValueError(f"R1-C1 in parallel with C2 does not fit the admittance "
+                         f"(worst residue {res:.2e} of |Y|)")
+    return float(r1), float(c1), float(c2)
+
+
+FILTER_FREQS = [1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 1e8]
+
+
+def filter_values(env, folder):
+    """(R1, C1, C2) of the lpf cell at the corner, hold = 0, vctrl biased at 0.575 V."""
+    vdd = env["vdd"]
+    lines = [f"* lpf: admittance at vctrl with hold = 0, corner {env['SIGNOFF_CORNER']}",
+             "* measures: i(vac) over an ac analysis at FILTER_FREQS",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             "vdd vdd 0 {vdd}",
+             "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
+             "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
+             "xmvd ib_v2i ib_v2i 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1",
+             "vhold_c hold 0 0", "vholdb_c holdb 0 {vdd}",
+             "vac vctrl 0 dc 0.575 ac 1",
+             "xlpf vctrl hold holdb vhold 0 lpf"]
+    ctl = [".control", "set num_threads=1", "set numdgt=12"]
+    for k, fr in enumerate(FILTER_FREQS):
+        ctl += [f"ac lin 1 {fr:.4e} {fr:.4e}",
+                f"let yr{k} = real(-i(vac))", f"let yi{k} = imag(-i(vac))",
+                f"print yr{k} yi{k}", "destroy all"]
+    ctl += ["echo urtide_done", ".endc", ".end"]
+    log = run("\n".join(lines + ctl) + "\n", folder, name="lpf_ac")
+    n = len(FILTER_FREQS)
+    got = meas_values(log, [f"y{x}{k}" for k in range(n) for x in ("r", "i")])
+    _check(vdd > 0, "vdd")
+    return fit_filter(FILTER_FREQS, [complex(got[f"yr{k}"], got[f"yi{k}"]) for k in range(n)])
+
+
+def hold_figures(v_open, v_plus, i_plus, v_minus, i_minus):
+    """vhold (the open-circuit vctrl with hold = 1) and the hold path's resistance from
+    two forced points: R = (v_plus - v_minus) / (i_plus - i_minus), currents into vctrl's
+    source (flowing towards vhold when v > vhold). Fails unless the points straddle
+    v_open and R is positive."""
+    for name, x in (("v_open", v_open), ("v_plus", v_plus), ("i_plus", i_plus),
+                    ("v_minus", v_minus), ("i_minus", i_minus)):
+        if not (isinstance(x, (int, float)) and math.isfinite(x)):
+            raise ValueError(f"{name} is not a finite number: {x!r}")
+    if not v_minus < v_open < v_plus:
+        raise ValueError(f"forced points {v_minus!r}, {v_plus!r} do not straddle {v_open!r}")
+    r = (v_plus - v_minus) / (i_plus - i_minus) if i_plus != i_minus else float("inf")
+    if not (r > 0 and math.isfinite(r)):
+        raise ValueError(f"hold resistance {r!r} is not positive")
+    return float(v_open), float(r)
+
+
+def hold_values(env, folder, di=2e-6):
+    """(vhold_v, rhold_ohm): the bias block's vhold through the lpf's hold switch (hold = 1),
+    from vctrl open and with +-di forced into it."""
+    lines = [f"* lpf hold path: bias vhold through the hold switch, corner {env['SIGNOFF_CORNER']}",
+             "* measures: v(vctrl) open, and with a current forced into it either way",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             "vdd vdd 0 {vdd}",
+             "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
+             "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
+             "xmvd ib_v2i ib_v2i 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1",
+             "vhold_c hold 0 {vdd}", "vholdb_c holdb 0 0",
+             "iforce 0 vctrl dc 0",
+             "xlpf vctrl hold holdb vhold 0 lpf"]
+    ctl = [".control", "set num_threads=1", "set numdgt=12",
+           "op", "let vopen = v(vctrl)", "print vopen",
+           f"alter iforce dc = {di:.3e}", "op", "let vplus = v(vctrl)", "print vplus",
+           f"alter iforce dc = {-di:.3e}", "op", "let vminus = v(vctrl)", "print vminus",
+           "echo urtide_done", ".endc", ".end"]
+    log = run("\n".join(lines + ctl) + "\n", folder, name="hold_op")
+    got = meas_values(log, ["vopen", "vplus", "vminus"])
+    return hold_figures(got["vopen"], got["vplus"], di, got["vminus"], -di)
+
+
+# ---------------------------------------------------------------- divider
+
+def divider_figures(t_clk, t_en, t_fb, ndiv):
+    """(delay_s, first_cycles) from clock rises t_clk, en's rise t_en and fb rises t_fb.
+
+    The clock edge that makes fb rise is the last one before it; the delay is the time
+    from it to fb (the clock period must exceed the delay: a delay over 0.7 of the period
+    fails). Consecutive fb rises, where there are several, must be ndiv clock periods
+    apart (within a quarter period). first_cycles = (t_fb[0] - delay - t_en) / T: the clock cycles from en to
+    the edge that makes the first fb rise.
+    """
+    t_clk = np.asarray(t_clk, dtype=float)
+    t_fb = np.asarray(t_fb, dtype=float)
+    _check(t_clk.ndim == 1 and t_clk.size >= 4, "fewer than 4 clock edges")
+    _check(t_fb.ndim == 1 and t_fb.size >= 1, "no fb edge")
+    _check(np.all(np.diff(t_clk) > 0) and np.all(np.diff(t_fb) > 0), "edges not increasing")
+    period = float(np.median(np.diff(t_clk)))
+    for a, b in zip(t_fb, t_fb[1:]):
+        _check(abs((b - a) - ndiv * period) < 0.25 * period,
+               f"fb period {(b - a) * 1e9:.3f} ns is not {ndiv} clock periods")
+    delays = []
+    for tf in t_fb:
+        before = t_clk[t_clk < tf]
+        _check(before.size > 0, "an fb edge before the first clock edge")
+        delays.append(tf - before[-1])
+    delay = float(np.mean(delays))
+    _check(max(delays) - min(delays) < 5e-12, f"fb delays differ: {delays}")
+    # a delay near a whole period could be the next edge's: the clock must be slower
+    _check(delay < 0.7 * period, f"delay {delay * 1e12:.0f} ps is near the clock period "
+           f"{period * 1e12:.0f} ps: the edge that makes fb is ambiguous")
+    _check(t_fb[0] > t_en, "fb rose before en")
+    return delay, float((t_fb[0] - delay - t_en) / period)
+
+
+DIV_CLOCK_HZ = 600e6     # the loop's clock at N = 12; its period must exceed the delay
+
+
+def divider_timing(env, folder, ndiv=12):
+    """(div_delay_s, div_first_cycles) of spice/divider.spice at N = ndiv, from the first
+    fb edge after en."""
+    vdd = env["vdd"]
+    tclk = 1.0 / DIV_CLOCK_HZ
+    t_en = 2e-9 + 0.3 * tclk
+    s = ndiv - 8
+    # the first fb edge only (4 clock cycles after en at tt, N = 12): the count itself is
+    # held by bench divider_range
+    tstop = t_en + 9 * tclk
+    wave = "divider.txt"
+    lines = [f"* divider timing: clock-to-fb delay and first fb after en, corner "
+             f"{env['SIGNOFF_CORNER']}",
+             "* measures: rising edges of clk, en and fb (wrdata)",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'spice' / 'divider.spice'}",
+             ".options method=trap",
+             "vdd vdd 0 {vdd}",
+             f"vclk ck0 0 pulse(0 {{vdd}} {0.5 * tclk:.4e} 60p 60p {0.5 * tclk - 60e-12:.4e} "
+             f"{tclk:.4e})",
+             "rclk ck0 ck0r 50",
+             "xck1 ck1 ck0r vdd 0 sg13g2_inv_1", "xck2 clk ck1 vdd 0 sg13g2_inv_1",
+             f"ven enb0 0 pulse({{vdd}} 0 {t_en:.4e} 100p 100p 1 2)", "ren enb0 enb 1k",
+             "xen en enb vdd 0 sg13g2_inv_1"]
+    for b in range(3):
+        lines += [f"vs{b} s{b}r 0 {vdd if (s >> b) & 1 else 0.0}", f"rs{b} s{b}r s{b} 1k"]
+    lines += ["xdut clk s2 s1 s0 en fb vdd 0 divider",
+              "* load: the fb route and the PFD's flip-flop clock pin",
+              "cw_fb fb 0 '10f*cap_cpara'",
+              "xpfdq pfdq pfdqn fb vdd vdd vdd 0 sg13g2_dfrbp_1"]
+    ctl = [".control", "set num_threads=1", "set numdgt=12", "save v(clk) v(en) v(fb)",
+           f"tran {tclk / 25:.4e} {tstop:.4e} 0 {tclk / 25:.4e}",
+           "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} v(clk) v(en) v(fb)",
+           "echo urtide_done", ".endc", ".end"]
+    run("\n".join(lines + ctl) + "\n", folder, name="divider")
+    w = read_wrdata(folder / wave, ["v(clk)", "v(en)", "v(fb)"])
+    t_c = measure.crossings(w["time"], w["v(clk)"], vdd / 2, "rise")
+    t_e = measure.crossings(w["time"], w["v(en)"], vdd / 2, "rise")
+    t_f = measure.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
+    _check(len(t_e) == 1, f"en crossed vdd/2 {len(t_e)} times")
+    return divider_figures(t_c, t_e[0], t_f, ndiv)

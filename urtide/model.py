@@ -1,0 +1,751 @@
+"""Urtide's loop equations, and the parameter file that they share with the SystemVerilog model.
+
+The loop (Fahim, Clock Generators for SOC Processors, sections 2.3 and 2.4): a tri-state PFD
+and a charge pump of current I_cp, a filter of R1 in series with C1 in parallel with C2, a
+ring of gain K_vco (Hz/V) at its operating point, a divider N. Phases are reference-edge
+times in seconds (fb edge minus ref edge; fb late > 0); the loop's equations are the same in
+radians, since the factor 2 pi f_ref cancels.
+
+Symbols and units: I_cp (A), K_vco (Hz/V), R1 (ohm), C1 and C2 (F), N, f_ref (Hz), s (rad/s).
+Derived: C_t = C1 + C2, tau_z = R1 C1 (the zero), tau_p = R1 C1 C2 / C_t (the pole),
+K = I_cp K_vco / (N C_t) (the loop constant, 1/s^2).
+
+Continuous time (section 2.3):
+  Z(s)   = (1 + s tau_z) / (s C_t (1 + s tau_p))                      filter_impedance
+  G(s)   = I_cp Z(s) K_vco / (N s) = K (1 + s tau_z) / (s^2 (1 + s tau_p))   open_loop_gain
+  H(s)   = G / (1 + G): fb phase over ref phase (the output's is N H) closed_loop
+  E(s)   = 1 / (1 + G): phase error over a ref phase step               error_transfer
+  the -3 dB bandwidth (|H| = 1/sqrt 2) and the peaking (max |H|, dB)  bandwidth_3db, peaking_db
+  the error after a step e0: e(t) = e0 L^-1{E(s)/s}, by partial fractions  step_response_ct
+Discrete time (section 2.4): the loop sampled at the reference edges. Between edges the
+filter and the fb phase evolve freely, x' = M x with x = (v1, v2, e): C1 v1' = (v2 - v1)/R1,
+C2 v2' = (v1 - v2)/R1, e' = -(K_vco / f_out) v2 (vctrl above the lock point makes fb early;
+f_out = N f_ref). At each ref edge the pump puts the charge I_cp e_k on C2 (the pulse is
+short against the period), so x_{k+1} = exp(M T) (x_k + (0, I_cp e_k / C2, 0)):
+step_response_dt.
+The second-order loop without C2 (closed forms, used by the tests):
+  omega_n = sqrt(I_cp K_o / (2 pi N C1)) with K_o = 2 pi K_vco, zeta = (tau_z / 2) omega_n;
+  H(s) = (2 zeta omega_n s + omega_n^2) / (s^2 + 2 zeta omega_n s + omega_n^2);
+  omega_3dB = omega_n sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)).
+
+Parameter files (model/params/{tt,ss,ff}.txt): read_params; the format is written in each
+file's header and in model/pll_model.sv, which reads the same file. The ring's curve
+f(band, vctrl) and the pump's current are interpolated here exactly as the SystemVerilog
+model does (ring_frequency, pump_current).
+
+The SystemVerilog model's step response: sv_phase_errors runs model/pll_model_step_tb.sv in
+Icarus and returns its phase error at each reference edge (the function that the loop bench
+compares with the transistor loop).
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS_DIR = ROOT / "model" / "params"
+NBAND = 32
+MAXP = 24                    # points a band or a leg at most (as the SystemVerilog model)
+SCALARS = ("r1_ohm", "c1_f", "c2_f", "vhold_v", "rhold_ohm", "pfd_overlap_s",
+           "div_delay_s", "div_first_cycles", "ring_start_s")
+FREF = 50e6
+
+
+# ---------------------------------------------------------------- parameter file
+
+@dataclass
+class Params:
+    """One corner's parameter set, as the file holds it (SI units)."""
+    scalars: dict = field(default_factory=dict)
+    ring: dict = field(default_factory=dict)      # band -> (list of vctrl, list of f)
+    legs: dict = field(default_factory=dict)      # bit -> (vctrl, i_up, i_dn) lists
+    qnet: dict = field(default_factory=dict)      # pump code -> charge per cycle (C)
+    header: list = field(default_factory=list)    # the comment lines at the file's head
+
+    def __getitem__(self, name):
+        return self.scalars[name]
+
+
+class ParamError(ValueError):
+    """A parameter file that can't be read as the format says."""
+
+
+def _num(tok, path, lineno):
+    try:
+        x = float(tok)
+    except ValueError:
+        raise ParamError(f"{path} line {lineno}: {tok!r} is not a number") from None
+    if not math.isfinite(x):
+        raise ParamError(f"{path} line {lineno}: {tok!r} is not finite")
+    return x
+
+
+def _int(tok, path, lineno, lo, hi):
+    if not re.fullmatch(r"[0-9]+", tok) or not lo <= int(tok) <= hi:
+        raise ParamError(f"{path} line {lineno}: {tok!r} is not an integer in {lo}..{hi}")
+    return int(tok)
+
+
+def parse_params(text, path="<text>"):
+    """A Params from a parameter file's text; any line outside the format fails.
+
+    Records (fields separated by blanks; a line whose first field starts with '#' is a
+    comment; blank lines are skipped):
+      scalar NAME VALUE            NAME one of SCALARS, each exactly once
+      ring BAND VCTRL_V FREQ_HZ    BAND 0..31, f > 0, a band's points in rising vctrl
+      leg BIT VCTRL_V IUP_A IDN_A  BIT 0..3, currents >= 0, points in rising vctrl
+      qnet CODE CHARGE_C           CODE 0..15, once each
+    Every band and every leg needs at least one point, and some band three (to lend
+    its shape to the bands measured at one point).
+    """
+    p = Params()
+    for lineno, line in enumerate(text.splitlines(), 1):
+        f = line.split()
+        if not f:
+            continue
+        if f[0].startswith("#"):
+            if not p.scalars and not p.ring and not p.legs and not p.qnet:
+                p.header.append(line)
+            continue
+        kind = f[0]
+        if kind == "scalar":
+            if len(f) != 3:
+                raise ParamError(f"{path} line {lineno}: 'scalar NAME VALUE' expected")
+            if f[1] not in SCALARS:
+                raise ParamError(f"{path} line {lineno}: unknown scalar {f[1]!r}")
+            if f[1] in p.scalars:
+                raise ParamError(f"{path} line {lineno}: scalar {f[1]} given twice")
+            p.scalars[f[1]] = _num(f[2], path, lineno)
+        elif kind == "ring":
+            if len(f) != 4:
+                raise ParamError(f"{path} line {lineno}: 'ring BAND VCTRL_V FREQ_HZ' expected")
+            b = _int(f[1], path, lineno, 0, NBAND - 1)
+            v, fr = _num(f[2], path, lineno), _num(f[3], path, lineno)
+            if not fr > 0:
+                raise ParamError(f"{path} line {lineno}: frequency {fr!r} is not positive")
+            vs, fs = p.ring.setdefault(b, ([], []))
+            if vs and not v > vs[-1]:
+                raise ParamError(f"{path} line {lineno}: band {b} points not in rising vctrl")
+            if len(vs) >= MAXP:
+                raise ParamError(f"{path} line {lineno}: band {b} has over {MAXP} points")
+            vs.append(v)
+            fs.append(fr)
+        elif kind == "leg":
+            if len(f) != 5:
+                raise ParamError(f"{path} line {lineno}: 'leg BIT VCTRL_V IUP_A IDN_A' expected")
+            k = _int(f[1], path, lineno, 0, 3)
+            v, iu, idn = (_num(x, path, lineno) for x in f[2:])
+            if iu < 0 or idn < 0:
+                raise ParamError(f"{path} line {lineno}: a leg current is negative")
+            vs, ius, ids = p.legs.setdefault(k, ([], [], []))
+            if vs and not v > vs[-1]:
+                raise ParamError(f"{path} line {lineno}: leg {k} points not in rising vctrl")
+            if len(vs) >= MAXP:
+                raise ParamError(f"{path} line {lineno}: leg {k} has over {MAXP} points")
+            vs.append(v)
+            ius.append(iu)
+            ids.append(idn)
+        elif kind == "qnet":
+            if len(f) != 3:
+                raise ParamError(f"{path} line {lineno}: 'qnet CODE CHARGE_C' expected")
+            c = _int(f[1], path, lineno, 0, 15)
+            if c in p.qnet:
+                raise ParamError(f"{path} line {lineno}: qnet of code {c} given twice")
+            p.qnet[c] = _num(f[2], path, lineno)
+        else:
+            raise ParamError(f"{path} line {lineno}: unknown record {kind!r}")
+    missing = [n for n in SCALARS if n not in p.scalars]
+    if missing:
+        raise ParamError(f"{path}: scalars missing: {' '.join(missing)}")
+    for n in ("r1_ohm", "c1_f", "c2_f", "rhold_ohm", "div_first_cycles"):
+        if not p.scalars[n] > 0:
+            raise ParamError(f"{path}: {n} must be positive")
+    for n in ("pfd_overlap_s", "div_delay_s", "ring_start_s"):
+        if p.scalars[n] < 0:
+            raise ParamError(f"{path}: {n} must not be negative")
+    for b in range(NBAND):
+        if b not in p.ring:
+            raise ParamError(f"{path}: band {b} has no point")
+    if not any(len(v[0]) >= 3 for v in p.ring.values()):
+        raise ParamError(f"{path}: no band has three points")
+    for k in range(4):
+        if k not in p.legs:
+            raise ParamError(f"{path}: pump leg {k} has no point")
+    return p
+
+
+def read_params(path):
+    """The parameter set in the file at path (see parse_params)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"parameter file {path} is missing")
+    return parse_params(path.read_text(), str(path))
+
+
+def format_params(p, header_lines):
+    """The text of a parameter file: header_lines (each made a comment), the format's
+    description, then the records in the order scalars, ring, leg, qnet."""
+    out = ["# " + h if not h.startswith("#") else h for h in header_lines]
+    out += [
+        "#",
+        "# Format (read by model/pll_model.sv and urtide/model.py): one record a line, fields",
+        "# separated by blanks, SI units; a line whose first field starts with '#' is a comment.",
+        "#   scalar NAME VALUE                 r1_ohm c1_f c2_f vhold_v rhold_ohm pfd_overlap_s",
+        "#                                     div_delay_s div_first_cycles ring_start_s",
+        "#   ring BAND VCTRL_V FREQ_HZ         ring frequency; a band's points in rising vctrl",
+        "#   leg BIT VCTRL_V IUP_A IDN_A       pump leg BIT (weight 2^BIT) alone, UP and DN currents",
+        "#   qnet CODE CHARGE_C                net charge into vctrl per reference cycle, aligned edges",
+    ]
+    for n in SCALARS:
+        out.append(f"scalar {n} {p.scalars[n]:.9e}")
+    for b in sorted(p.ring):
+        for v, f in zip(*p.ring[b]):
+            out.append(f"ring {b} {v:.9g} {f:.9e}")
+    for k in sorted(p.legs):
+        for v, iu, idn in zip(*p.legs[k]):
+            out.append(f"leg {k} {v:.9g} {iu:.9e} {idn:.9e}")
+    for c in sorted(p.qnet):
+        out.append(f"qnet {c} {p.qnet[c]:.9e}")
+    text = "\n".join(out) + "\n"
+    parse_params(text, "<formatted>")   # what is written must read back
+    return text
+
+
+def drift_pct(committed, fresh):
+    """Largest difference between two parameter sets, in % (parameter_drift_pct).
+
+    The sets are compared as the model reads them, at the fresh set's points: a scalar
+    against the committed scalar; a ring frequency against the committed set's
+    ring_frequency of that band at that vctrl (so a band measured at other points, or at
+    one point, is compared through its curve), on the committed value; a leg current
+    against the committed leg interpolated at that vctrl, on the leg's largest committed
+    current (so that points near the rails count on the leg's scale); a net charge
+    against the committed one of the same code, on the charge that the code's UP current
+    moves in one reset overlap, I_up * pfd_overlap_s (the charge scale of a cycle). Both
+    sets must hold net charges of the same codes.
+    Returns (pct, what): the largest difference and the name of the value.
+    """
+    worst = (0.0, "")
+
+    def put(d, what):
+        nonlocal worst
+        if d > worst[0]:
+            worst = (d, what)
+
+    for n in SCALARS:
+        a, b = committed.scalars[n], fresh.scalars[n]
+        scale = abs(a) if a != 0 else 1.0
+        put(100 * abs(b - a) / scale, n)
+    for band in sorted(fresh.ring):
+        for v, f in zip(*fresh.ring[band]):
+            fc = ring_frequency(committed, band, v)
+            put(100 * abs(f - fc) / fc, f"ring band {band} at {v:.3f} V")
+    for k in sorted(fresh.legs):
+        vc, uc, dc = committed.legs[k]
+        scale = max(max(uc), max(dc))
+        if not scale > 0:
+            raise ValueError(f"leg {k} of the committed set carries no current")
+        for v, u, d in zip(*fresh.legs[k]):
+            put(100 * abs(u - float(np.interp(v, vc, uc))) / scale, f"leg {k} UP at {v:.3f} V")
+            put(100 * abs(d - float(np.interp(v, vc, dc))) / scale, f"leg {k} DN at {v:.3f} V")
+    if sorted(committed.qnet) != sorted(fresh.qnet):
+        raise ValueError("the two sets hold net charges of different codes")
+    v_mid = committed.scalars["vhold_v"]
+    for c in sorted(committed.qnet):
+        iup, _ = pump_current(committed, c, v_mid)
+        scale = iup * committed.scalars["pfd_overlap_s"]
+        if not scale > 0:
+            raise ValueError(f"code {c}: no charge scale (I_up {iup!r})")
+        put(100 * abs(fresh.qnet[c] - committed.qnet[c]) / scale, f"qnet of code {c}")
+    return worst
+
+
+# ---------------------------------------------------------------- ring and pump
+
+def _slopes(v, f):
+    """Slopes of the Hermite curve at its points: the parabola through each point and its
+    neighbours (one-sided parabolas at the ends); two points: the line's slope."""
+    n = len(v)
+    if n == 2:
+        d = (f[1] - f[0]) / (v[1] - v[0])
+        return [d, d]
+    m = []
+    for i in range(n):
+        if i == 0:
+            h0, h1 = v[1] - v[0], v[2] - v[1]
+            d0, d1 = (f[1] - f[0]) / h0, (f[2] - f[1]) / h1
+            m.append(d0 + (d0 - d1) * h0 / (h0 + h1))
+        elif i == n - 1:
+            h0, h1 = v[n - 2] - v[n - 3], v[n - 1] - v[n - 2]
+            d0, d1 = (f[n - 2] - f[n - 3]) / h0, (f[n - 1] - f[n - 2]) / h1
+            m.append(d1 + (d1 - d0) * h1 / (h0 + h1))
+        else:
+            h0, h1 = v[i] - v[i - 1], v[i + 1] - v[i]
+            d0, d1 = (f[i] - f[i - 1]) / h0, (f[i + 1] - f[i]) / h1
+            m.append((h1 * d0 + h0 * d1) / (h0 + h1))
+    return m
+
+
+def _curve(v, f, x, deriv=False):
+    """The band's curve (or its slope) at x: cubic Hermite between points, straight lines
+    with the end slopes beyond them."""
+    m = _slopes(v, f)
+    n = len(v)
+    if x <= v[0]:
+        return m[0] if deriv else f[0] + m[0] * (x - v[0])
+    if x >= v[-1]:
+        return m[-1] if deriv else f[-1] + m[-1] * (x - v[-1])
+    i = 0
+    while i < n - 2 and x > v[i + 1]:
+        i += 1
+    h = v[i + 1] - v[i]
+    t = (x - v[i]) / h
+    if deriv:
+        return ((6 * t * t - 6 * t) * f[i] + (3 * t * t - 4 * t + 1) * h * m[i]
+                + (-6 * t * t + 6 * t) * f[i + 1] + (3 * t * t - 2 * t) * h * m[i + 1]) / h
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * f[i] + (t ** 3 - 2 * t ** 2 + t) * h * m[i]
+            + (-2 * t ** 3 + 3 * t ** 2) * f[i + 1] + (t ** 3 - t ** 2) * h * m[i + 1])
+
+
+def vhold_frequencies(p):
+    """Each band's frequency at its point nearest vhold_v (the point the vhold sweep
+    measured): a list of 32."""
+    vh = p["vhold_v"]
+    out = []
+    for b in range(NBAND):
+        vs, fs = p.ring[b]
+        out.append(fs[min(range(len(vs)), key=lambda i: abs(vs[i] - vh))])
+    return out
+
+
+def shape_band(p, band):
+    """The band whose curve a band measured at one point borrows: the nearest band (by
+    code) with three or more points, ties to the lower code; a band of two or more
+    points is its own."""
+    if len(p.ring[band][0]) >= 2:
+        return band
+    cands = [b for b in sorted(p.ring) if len(p.ring[b][0]) >= 3]
+    return min(cands, key=lambda b: (abs(b - band), b))
+
+
+def ring_frequency(p, band, vctrl):
+    """f(band, vctrl) (Hz), as model/pll_model.sv computes it (module header): the band's
+    own curve, or its one point times the shape f_r(v) / f_r(v_point) of shape_band; floored
+    at a tenth of the band's lowest point."""
+    v, f = p.ring[band]
+    if len(v) >= 2:
+        x = _curve(v, f, vctrl)
+    else:
+        r = shape_band(p, band)
+        vr, fr = p.ring[r]
+        x = f[0] * _curve(vr, fr, vctrl) / _curve(vr, fr, v[0])
+    return max(x, 0.1 * min(f))
+
+
+def ring_gain(p, band, vctrl):
+    """K_vco = df/dvctrl (Hz/V) of ring_frequency at vctrl (analytic, from the same curve)."""
+    v, f = p.ring[band]
+    if len(v) >= 2:
+        return _curve(v, f, vctrl, deriv=True)
+    r = shape_band(p, band)
+    vr, fr = p.ring[r]
+    return f[0] * _curve(vr, fr, vctrl, deriv=True) / _curve(vr, fr, v[0])
+
+
+def lock_vctrl(p, band, f_target, lo=0.0, hi=1.4):
+    """vctrl at which the band runs at f_target, by bisection over [lo, hi] (V)."""
+    a, b = lo, hi
+    fa, fb = ring_frequency(p, band, a) - f_target, ring_frequency(p, band, b) - f_target
+    if fa * fb > 0:
+        raise ValueError(f"band {band} does not reach {f_target:.6g} Hz between {lo} and {hi} V")
+    for _ in range(200):
+        m = 0.5 * (a + b)
+        fm = ring_frequency(p, band, m) - f_target
+        if fa * fm <= 0:
+            b = m
+        else:
+            a, fa = m, fm
+        if b - a < 1e-12:
+            break
+    return 0.5 * (a + b)
+
+
+def pump_current(p, code, vctrl):
+    """(I_up, I_dn) (A) of pump code at vctrl: the sum of the legs set in code, each leg
+    interpolated linearly over its points and held at the end values beyond them."""
+    if not (isinstance(code, int) and 0 <= code <= 15):
+        raise ValueError(f"pump code {code!r} is not 0..15")
+    iu = idn = 0.0
+    for k in range(4):
+        if (code >> k) & 1:
+            v, u, d = p.legs[k]
+            iu += float(np.interp(vctrl, v, u))
+            idn += float(np.interp(vctrl, v, d))
+    return iu, idn
+
+
+# ---------------------------------------------------------------- continuous time (2.3)
+
+def _check_loop(i_cp, k_vco, n, r1, c1, c2):
+    for name, x in (("I_cp", i_cp), ("K_vco", k_vco), ("N", n), ("R1", r1), ("C1", c1)):
+        if not (isinstance(x, (int, float, np.floating)) and math.isfinite(x) and x > 0):
+            raise ValueError(f"{name} must be a positive number, got {x!r}")
+    if not (math.isfinite(c2) and c2 >= 0):
+        raise ValueError(f"C2 must be zero or positive, got {c2!r}")
+
+
+def filter_impedance(s, r1, c1, c2):
+    """Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))) (ohm)."""
+    ct = c1 + c2
+    return (1 + s * r1 * c1) / (s * ct * (1 + s * r1 * c1 * c2 / ct))
+
+
+def open_loop_gain(s, i_cp, k_vco, n, r1, c1, c2):
+    """G(s) = I_cp Z(s) K_vco / (N s): the PFD and pump (I_cp per unit of phase error in
+    seconds... as 2 pi f_ref rad), the filter, the ring (2 pi K_vco rad/s/V) and the
+    divider; in reference-edge seconds the factors 2 pi f_ref cancel."""
+    _check_loop(i_cp, k_vco, n, r1, c1, c2)
+    return i_cp * filter_impedance(s, r1, c1, c2) * k_vco / (n * s)
+
+
+def closed_loop(s, i_cp, k_vco, n, r1, c1, c2):
+    """H(s) = G / (1 + G): fb phase over ref phase (1 at low frequency)."""
+    g = open_loop_gain(s, i_cp, k_vco, n, r1, c1, c2)
+    return g / (1 + g)
+
+
+def error_transfer(s, i_cp, k_vco, n, r1, c1, c2):
+    """E(s) = 1 / (1 + G): phase error over ref phase."""
+    return 1 / (1 + open_loop_gain(s, i_cp, k_vco, n, r1, c1, c2))
+
+
+def _mag(f, *loop):
+    return abs(closed_loop(2j * math.pi * f, *loop))
+
+
+def peaking_db(i_cp, k_vco, n, r1, c1, c2):
+    """Peaking: 20 log10 of max |H(j 2 pi f)| (dB), found over a log grid then refined."""
+    loop = (i_cp, k_vco, n, r1, c1, c2)
+    f = np.logspace(2, 10, 1601)
+    mag = np.abs(closed_loop(2j * np.pi * f, *loop))
+    k = int(np.argmax(mag))
+    a, b = f[max(k - 1, 0)], f[min(k + 1, len(f) - 1)]
+    gr = (math.sqrt(5) - 1) / 2
+    for _ in range(100):                      # golden-section search on the peak
+        x1, x2 = b - gr * (b - a), a + gr * (b - a)
+        if _mag(x1, *loop) > _mag(x2, *loop):
+            b = x2
+        else:
+            a = x1
+    return 20 * math.log10(max(_mag(0.5 * (a + b), *loop), 1.0))
+
+
+def bandwidth_3db(i_cp, k_vco, n, r1, c1, c2):
+    """The -3 dB bandwidth (Hz): the frequency above the peak at which |H| = 1/sqrt(2)."""
+    loop = (i_cp, k_vco, n, r1, c1, c2)
+    f = np.logspace(2, 10, 1601)
+    mag = np.abs(closed_loop(2j * np.pi * f, *loop))
+    k0 = int(np.argmax(mag))
+    below = np.nonzero(mag[k0:] < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise ValueError("|H| does not fall below -3 dB under 10 GHz")
+    k = k0 + int(below[0])
+    a, b = f[k - 1], f[k]
+    for _ in range(100):
+        m = math.sqrt(a * b)
+        if _mag(m, *loop) > 1 / math.sqrt(2):
+            a = m
+        else:
+            b = m
+    return math.sqrt(a * b)
+
+
+def step_response_ct(t, e0, i_cp, k_vco, n, r1, c1, c2):
+    """Phase error e(t) (s) after a reference step that leaves the error e0 at t = 0:
+    e(t) = e0 L^-1{E(s) / s}, E(s)/s = (s + tau_p s^2) / (tau_p s^3 + s^2 + K tau_z s + K),
+    by partial fractions over the poles (a double pole fails: perturb the values)."""
+    _check_loop(i_cp, k_vco, n, r1, c1, c2)
+    ct = c1 + c2
+    tz, tp = r1 * c1, r1 * c1 * c2 / ct
+    kk = i_cp * k_vco / (n * ct)
+    num = np.array([tp, 1.0, 0.0]) if tp > 0 else np.array([1.0, 0.0])
+    den = np.array([tp, 1.0, kk * tz, kk]) if tp > 0 else np.array([1.0, kk * tz, kk])
+    poles = np.roots(den)
+    dden = np.polyder(den)
+    if np.min(np.abs(np.polyval(dden, poles))) < 1e-12 * np.max(np.abs(den)):
+        raise ValueError("E(s)/s has a double pole")
+    res = np.polyval(num, poles) / np.polyval(dden, poles)
+    t = np.asarray(t, dtype=float)
+    e = np.real(np.sum(res[:, None] * np.exp(poles[:, None] * t[None, :]), axis=0))
+    return e0 * e
+
+
+def second_order(i_cp, k_vco, n, r1, c1):
+    """(omega_n, zeta) of the loop without C2: omega_n = sqrt(I_cp K_o / (2 pi N C1)),
+    K_o = 2 pi K_vco, zeta = (R1 C1 / 2) omega_n."""
+    _check_loop(i_cp, k_vco, n, r1, c1, 0.0)
+    wn = math.sqrt(i_cp * 2 * math.pi * k_vco / (2 * math.pi * n * c1))
+    return wn, 0.5 * r1 * c1 * wn
+
+
+def bandwidth_second_order(wn, zeta):
+    """Closed form of the -3 dB bandwidth (Hz) of the second-order loop:
+    omega_3dB = omega_n sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1))."""
+    a = 1 + 2 * zeta ** 2
+    return wn * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
+
+
+def peaking_second_order(zeta):
+    """Closed form of the second-order loop's peaking (dB). With x = (omega/omega_n)^2 and
+    a = 4 zeta^2, |H|^2 = (1 + a x) / ((1 - x)^2 + a x), largest at
+    x* = (sqrt(1 + 2a) - 1) / a."""
+    a = 4 * zeta ** 2
+    x = (math.sqrt(1 + 2 * a) - 1) / a
+    return 10 * math.log10((1 + a * x) / ((1 - x) ** 2 + a * x))
+
+
+# ---------------------------------------------------------------- discrete time (2.4)
+
+def _expm(a):
+    """exp(a) of a small matrix: scaling and squaring with a 20-term Taylor series."""
+    a = np.asarray(a, dtype=float)
+    nrm = np.max(np.sum(np.abs(a), axis=1))
+    k = max(0, int(math.ceil(math.log2(nrm / 0.25))) if nrm > 0.25 else 0)
+    b = a / (2 ** k)
+    out = np.eye(len(a))
+    term = np.eye(len(a))
+    for j in range(1, 21):
+        term = term @ b / j
+        out = out + term
+    for _ in range(k):
+        out = out @ out
+    return out
+
+
+def step_response_dt(n_edges, e0, i_cp, k_vco, n, r1, c1, c2, f_ref=FREF):
+    """Phase error at each of n_edges reference edges (s), the first being e0, of the loop
+    sampled at its reference edges (module header): x_{k+1} = exp(M T)(x_k + b e_k)."""
+    _check_loop(i_cp, k_vco, n, r1, c1, c2)
+    if not c2 > 0:
+        raise ValueError("the sampled loop needs C2 > 0 (the pump's charge lands on C2)")
+    f_out = n * f_ref
+    m = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0],
+                  [1 / (r1 * c2), -1 / (r1 * c2), 0.0],
+                  [0.0, -k_vco / f_out, 0.0]])
+    phi = _expm(m / f_ref)
+    x = np.array([0.0, 0.0, float(e0)])
+    out = []
+    for _ in range(int(n_edges)):
+        out.append(x[2])
+        x = x + np.array([0.0, i_cp * x[2] / c2, 0.0])
+        x = phi @ x
+    return np.array(out)
+
+
+# ---------------------------------------------------------------- the loop at a corner
+
+def loop_values(p, band, ndiv, code, f_ref=FREF):
+    """(I_cp, K_vco, vctrl) of the loop locked at N f_ref in band with pump code: I_cp the
+    mean of UP and DN at the lock vctrl, K_vco the band's slope there."""
+    v = lock_vctrl(p, band, ndiv * f_ref)
+    iu, idn = pump_current(p, code, v)
+    return 0.5 * (iu + idn), ring_gain(p, band, v), v
+
+
+def loop_figures(p, cases, f_ref=FREF):
+    """Bandwidth and peaking of each case (band, N, pump code): a list of dicts with band,
+    ndiv, code, vctrl, i_cp, k_vco, bw_hz, peaking_db."""
+    out = []
+    for band, ndiv, code in cases:
+        i_cp, k_vco, v = loop_values(p, band, ndiv, code, f_ref)
+        loop = (i_cp, k_vco, ndiv, p["r1_ohm"], p["c1_f"], p["c2_f"])
+        out.append(dict(band=band, ndiv=ndiv, code=code, vctrl=v, i_cp=i_cp, k_vco=k_vco,
+                        bw_hz=bandwidth_3db(*loop), peaking_db=peaking_db(*loop)))
+    return out
+
+
+# ---------------------------------------------------------------- the SystemVerilog model
+
+SV_SOURCES = [ROOT / "model" / "pll_model_step_tb.sv", ROOT / "model" / "pll_model.sv"]
+
+
+def build_step_tb(folder):
+    """Compile the step testbench and the model with Icarus into folder/step_tb.vvp."""
+    if shutil.which("iverilog") is None:
+        raise RuntimeError("iverilog is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / "step_tb.vvp"
+    proc = subprocess.run(["iverilog", "-g2012", "-o", str(out)] + [str(s) for s in SV_SOURCES],
+                          capture_output=True, text=True)
+    if proc.returncode != 0 or not out.exists():
+        raise RuntimeError("iverilog failed: " + proc.stderr.strip())
+    return out
+
+
+def sv_phase_errors(params_path, start, n_cycles, folder, f_ref=FREF):
+    """The SystemVerilog model's phase error (s) at each reference edge from a start.
+
+    start: dict with band, ndiv (8..12), code (pump code), vctrl_v (both capacitors) and
+    initial_error_s (fb's first edge minus ref's first edge in a free run; fb late > 0).
+    The reference (period 1/f_ref) has its first edge at 20 ns; fb's first free-run edge
+    is put initial_error_s after it (+model_fb_first). Errors are measured from the edges
+    the model prints (+model_print_edges) by urtide.measure.phase_errors, as the loop bench
+    measures the transistor loop. Returns (ref_times, errors), numpy arrays.
+    """
+    from urtide import measure
+
+    folder = Path(folder).resolve()
+    vvp = build_step_tb(folder)
+    t_first = 20e-9
+    for key in ("band", "ndiv", "code", "vctrl_v", "initial_error_s"):
+        if key not in start:
+            raise ValueError(f"start has no {key}")
+    ndiv = int(start["ndiv"])
+    if not 8 <= ndiv <= 12:
+        raise ValueError(f"N = {ndiv} is outside 8..12")
+    args = ["vvp", "-n", str(vvp), f"+model_params={Path(params_path).resolve()}",
+            f"+tb_band={int(start['band'])}", f"+tb_icp={int(start['code'])}",
+            f"+tb_s={ndiv - 8}", f"+tb_cycles={int(n_cycles)}", f"+tb_tref={1 / f_ref:.15e}",
+            f"+tb_ref_first={t_first:.15e}", f"+model_vctrl0={float(start['vctrl_v']):.12f}",
+            f"+model_fb_first={t_first + float(start['initial_error_s']):.15e}",
+            "+model_print_edges"]
+    proc = subprocess.run(args, capture_output=True, text=True, cwd=folder)
+    (folder / "step_tb.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or "tb_done" not in proc.stdout or "error" in proc.stdout:
+        raise RuntimeError(f"the model's step run failed (exit {proc.returncode}): "
+                           + (proc.stdout + proc.stderr).strip()[-2000:])
+    t_ref, t_fb = [], []
+    for ln in proc.stdout.splitlines():
+        f = ln.split()
+        if len(f) == 4 and f[:2] == ["pll_model", "edge"]:
+            (t_ref if f[2] == "ref" else t_fb).append(float(f[3]))
+    return measure.phase_errors(np.array(t_ref), np.array(t_fb), 1 / f_ref)
+
+
+def step_start(p, band, ndiv, code, initial_error_s, f_ref=FREF):
+    """A start at the lock vctrl of band for N f_ref (the loop bench's preset)."""
+    return dict(band=band, ndiv=ndiv, code=code, vctrl_v=lock_vctrl(p, band, ndiv * f_ref),
+                initial_error_s=initial_error_s)
+
+
+# ---------------------------------------------------------------- the logic around the model
+
+COSIM = [ROOT / "rtl" / "pll_ctrl_cosim.sv", ROOT / "rtl" / "pll_ctrl.sv"]
+
+
+def preset_icp(preset_line):
+    """The icp code in a `preset_dout = <18 binary digits>` line of pll_ctrl_cosim
+    (dout = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked,
+    search_fail}, most significant first)."""
+    m = re.fullmatch(r"\s*preset_dout = ([01]{18})\s*", preset_line)
+    if not m:
+        raise ValueError(f"not a preset_dout line: {preset_line!r}")
+    return int(m.group(1)[5:9], 2)
+
+
+def pump_code_table(folder):
+    """{N: icp code} of the register block's table at reset, N = 8..12: pll_ctrl_cosim
+    built with -DNDIV=N -DSTART_TRACKING, read by `vvp ... +print_preset`."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("iverilog or vvp is not on PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    table = {}
+    for n in range(8, 13):
+        out = folder / f"cosim_n{n}.vvp"
+        proc = subprocess.run(["iverilog", "-g2012", f"-DNDIV={n}", "-DSTART_TRACKING", "-o",
+                               str(out)] + [str(s) for s in COSIM], capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise RuntimeError("iverilog failed on pll_ctrl_cosim: " + proc.stderr.strip())
+        proc = subprocess.run(["vvp", "-n", str(out), "+print_preset"], capture_output=True,
+                              text=True, cwd=folder)
+        lines = [ln for ln in proc.stdout.splitlines() if ln.startswith("preset_dout")]
+        if proc.returncode != 0 or len(lines) != 1:
+            raise RuntimeError(f"pll_ctrl_cosim +print_preset (N = {n}) printed "
+                               f"{proc.stdout.strip()!r}")
+        table[n] = preset_icp(lines[0])
+    return table
+
+
+RELOCK_SOURCES = [ROOT / "model" / "pll_relock_tb.sv", ROOT / "model" / "pll_model.sv",
+                  ROOT / "rtl" / "pll_ctrl.sv"]
+RELOCK_LIMIT_S = 50e-12
+RELOCK_HOLD_CYCLES = 50
+
+
+def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLES,
+                   f_ref=FREF):
+    """Relock after the wake from a pll_relock_tb log (with +model_print_edges).
+
+    The phase error at each reference edge after the wake (urtide.measure.phase_errors,
+    the edges before fb's first being unmatched); relock_s = the first edge from which
+    every error is under limit, minus the wake time. At least hold_cycles edges must
+    follow it, the band must be the same before standby and at the end, and hold must
+    not have risen after the wake (a search). Returns dict relock_s, band, hold_rises,
+    t_wake; anything missing or unmet fails.
+    """
+    from urtide import measure
+
+    t_ref, t_fb, tags = [], [], {}
+    for ln in log_text.splitlines():
+        f = ln.split()
+        if len(f) == 4 and f[:2] == ["pll_model", "edge"] and f[2] in ("ref", "fb"):
+            (t_ref if f[2] == "ref" else t_fb).append(float(f[3]))
+        elif f and f[0] in ("tb_wake", "tb_standby", "tb_locked", "tb_band", "tb_hold_rises"):
+            if f[0] in tags:
+                raise ValueError(f"{f[0]} appears twice in the log")
+            tags[f[0]] = f[1:]
+    if "tb_done" not in log_text:
+        raise ValueError("the relock run did not finish (no tb_done)")
+    for k in ("tb_wake", "tb_band", "tb_hold_rises"):
+        if k not in tags:
+            raise ValueError(f"the relock log has no {k} line")
+    t_wake = float(tags["tb_wake"][0])
+    b0, b1 = (int(x) for x in tags["tb_band"])
+    rises = int(tags["tb_hold_rises"][0])
+    if b0 != b1:
+        raise ValueError(f"the band moved from {b0} to {b1} over standby and wake")
+    if rises:
+        raise ValueError(f"hold rose {rises} times after the wake: a search ran")
+    t_ref = np.array([t for t in t_ref if t > t_wake])
+    t_fb = np.array([t for t in t_fb if t > t_wake])
+    if t_fb.size == 0:
+        raise ValueError("no fb edge after the wake")
+    ref, err = measure.phase_errors(t_ref, t_fb, 1 / f_ref, max_unmatched_end=6)
+    bad = np.nonzero(np.abs(err) >= limit)[0]
+    k = int(bad[-1]) + 1 if bad.size else 0
+    if ref.size - k < hold_cycles:
+        raise ValueError(f"the phase error was under {limit * 1e12:.0f} ps for the last "
+                         f"{ref.size - k} edges only, not {hold_cycles}")
+    return dict(relock_s=float(ref[k] - t_wake), band=b0, hold_rises=rises, t_wake=t_wake,
+                last_error_s=float(err[-1]))
+
+
+def run_relock(params_path, folder, ndiv=12, standby_us=5.0, after_us=6.0):
+    """pll_relock_tb in Icarus with the parameter set at params_path: relock_figures of its
+    log (the log is kept in folder as relock_nN.log)."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("iverilog or vvp is not on PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "relock_tb.vvp"
+    proc = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(s) for s in RELOCK_SOURCES],
+                          capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise RuntimeError("iverilog failed on the relock bench: " + proc.stderr.strip())
+    proc = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={Path(params_path).resolve()}",
+                           f"+tb_ndiv={ndiv}", f"+tb_standby_us={standby_us}",
+                           f"+tb_after_us={after_us}", "+model_print_edges"],
+                          capture_output=True, text=True, cwd=folder)
+    log = proc.stdout + proc.stderr
+    (folder / f"relock_n{ndiv}.log").write_text(log)
+    if proc.returncode != 0 or "error" in proc.stdout or "FATAL" in log:
+        raise RuntimeError(f"the relock run failed (exit {proc.returncode}): " + log[-1500:])
+    return relock_figures(log)
