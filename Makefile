@@ -58,9 +58,11 @@ model: netlist ## the loop model at CORNER: block runs, parameter drift, bandwid
 	signoff sim signoff/urtide.toml model --corner $(CORNER)
 
 model-params: netlist ## regenerate the committed model parameters model/params/{tt,ss,ff}.txt from bench model's block runs
+	@# signoff sim exits non-zero when a row is missed (the drift from the old set is one);
+	@# the set is installed only if the bench wrote it (signoff empties the run folder first)
 	@for c in tt ss ff; do \
 	  echo "== model ($$c)"; \
-	  signoff sim signoff/urtide.toml model --corner $$c || exit 1; \
+	  signoff sim signoff/urtide.toml model --corner $$c || echo "== signoff sim exited $$? at $$c"; \
 	  $(PYTHON) model/gen_params.py --corner $$c \
 	    --install $(BUILD)/signoff/urtide.sim.model/spec/model/$$c/params_$$c.txt || exit 1; \
 	done

@@ -19,7 +19,9 @@
 4. relock_us: rtl/pll_ctrl.sv around the model (model/pll_relock_tb.sv, Icarus) with the
    fresh set, N = 12: lock, 5 us of standby, wake; the time from the wake write to the
    first reference edge from which the phase error stays under 50 ps
-   (urtide.model.relock_figures).
+   (urtide.model.relock_figures). When the error never stays under 50 ps in the 6 us
+   after the wake (a static phase error over 50 ps), relock_us is not printed, so its row
+   fails, and stderr gives the error the loop settled to.
 Also printed: cpu_s (CPU time of this script and its children, all in). rj_ps is not
 printed: it comes with the noise budget.
 Exits 1 when a simulation, a measurement or a file fails (nothing is printed as a figure
@@ -84,20 +86,26 @@ def main():
         print(f"model: N = {f['ndiv']} band {f['band']} code {f['code']}: vctrl "
               f"{f['vctrl']:.4f} V, I_cp {f['i_cp'] * 1e6:.2f} uA, K_vco "
               f"{f['k_vco'] / 1e6:.1f} MHz/V, bw {f['bw_hz'] / 1e6:.3f} MHz, peaking "
-              f"{f['peaking_db']:.3f} dB", file=sys.stderr)
+              f"{f['peaking_db']:.3f} dB (sampled loop {f['peaking_sampled_db']:.3f} dB)",
+              file=sys.stderr)
     bw = [f["bw_hz"] for f in figs]
     pk = [f["peaking_db"] for f in figs]
-
-    relock = model.run_relock(fresh_path, folder / "relock", ndiv=RELOCK_N)
-    print(f"model: relock at N = {RELOCK_N} in band {relock['band']}, last error "
-          f"{relock['last_error_s'] * 1e12:.1f} ps", file=sys.stderr)
 
     out = [("parameter_drift_pct", f"{drift:.3f}"),
            ("bw_min_mhz", f"{min(bw) / 1e6:.3f}"),
            ("bw_max_mhz", f"{max(bw) / 1e6:.3f}"),
-           ("peaking_db", f"{max(pk):.3f}"),
-           ("relock_us", f"{relock['relock_s'] * 1e6:.3f}"),
-           ("cpu_s", f"{cpu_s():.1f}")]
+           ("peaking_db", f"{max(pk):.3f}")]
+    try:
+        relock = model.run_relock(fresh_path, folder / "relock", ndiv=RELOCK_N)
+    except model.NoRelock as exc:
+        # the run went through but the error never stayed under 50 ps: there is no relock
+        # time to print, so row relock has no value (it fails) and the others are judged
+        print(f"model: no relock at N = {RELOCK_N}: {exc}", file=sys.stderr)
+    else:
+        print(f"model: relock at N = {RELOCK_N} in band {relock['band']}, last error "
+              f"{relock['last_error_s'] * 1e12:.1f} ps", file=sys.stderr)
+        out.append(("relock_us", f"{relock['relock_s'] * 1e6:.3f}"))
+    out.append(("cpu_s", f"{cpu_s():.1f}"))
     for name, value in out:
         print(f"{name} = {value}")
     return 0

@@ -33,7 +33,7 @@ def main():
     f = np.logspace(5, 8, 600)
     fig, ax = plt.subplots(figsize=(7, 4.2))
     for n in range(8, 13):
-        for band, style in zip(blocks.adjacent_pair(f_vhold, n * model.FREF), ("-", "--")):
+        for (band, _), style in zip(blocks.adjacent_pair(f_vhold, n * model.FREF), ("-", "--")):
             i_cp, k_vco, v = model.loop_values(p, band, n, table[n])
             loop = (i_cp, k_vco, n, p["r1_ohm"], p["c1_f"], p["c2_f"])
             h = np.abs(model.closed_loop(2j * np.pi * f, *loop))

@@ -94,13 +94,12 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_code=QNET_CODE
 
     f_vhold = step("ring_vhold", lambda: blocks.ring_at_vhold(env, vhold, folder, guess_vhold,
                                                               runner))
-    pairs = {t: blocks.adjacent_pair(f_vhold, t) for t in blocks.TARGETS_HZ}
-    near = {}
-    for lo, hi in pairs.values():
-        near[lo] = True          # the faster band: it locks below vhold
-        near[hi] = False
-    if len(near) != 2 * len(pairs):
-        raise blocks.SpiceError(f"two targets share a band: {pairs}")
+    near, pairs = {}, {}
+    for t in blocks.TARGETS_HZ:
+        (lo, side_lo), (hi, side_hi) = blocks.adjacent_pair(f_vhold, t)
+        near.setdefault(lo, set()).add(side_lo)
+        near.setdefault(hi, set()).add(side_hi)
+        pairs[t] = (lo, hi)
 
     def guess_window(code, v):
         if committed is not None and len(committed.ring[code][0]) >= 3:
@@ -148,7 +147,8 @@ def header(env, info, command):
         f"{os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {env['vdd']} V, {env['temp']} C).",
         "# GENERATED: do not edit. Written by model/gen_params.py (measure_corner) in bench",
         f"# model: {command}",
-        f"# Run: {env['dir']}, {when}, {_tree_state()}; the block schematics of that tree.",
+        f"# Run: {os.path.relpath(env['dir'], ROOT)}, {when}, {_tree_state()}; the block "
+        "schematics of that tree.",
         f"# Bands near each target (vhold pair, also measured over the window): {pairs}.",
         f"# qnet: measured at code {info['qnet_code']}; the other codes are that charge times "
         f"code / {info['qnet_code']}.",

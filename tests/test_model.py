@@ -411,7 +411,11 @@ def test_relock_figure_refuses_a_bad_run(kw):
 
 def test_relock_figure_needs_a_held_lock():
     errs = [400e-12 * 0.8 ** k for k in range(30)]       # 20 edges under 50 ps only
-    with pytest.raises(ValueError):
+    with pytest.raises(model.NoRelock):
+        model.relock_figures(_relock_log(20e-6, errs))
+    # settled at -69 ps (a static phase error over the limit): no relock
+    errs = [-69e-12 - 400e-12 * 0.8 ** k for k in range(120)]
+    with pytest.raises(model.NoRelock):
         model.relock_figures(_relock_log(20e-6, errs))
 
 
@@ -498,7 +502,48 @@ def test_pwl_steps_in_time():
 
 def test_adjacent_pair_brackets_the_target():
     f = [1.0e9, 0.9e9, 0.8e9, 0.7e9]
-    assert blocks.adjacent_pair(f, 0.85e9) == (1, 2)
-    assert blocks.adjacent_pair(f, 0.9e9) == (1, 2)
+    assert blocks.adjacent_pair(f, 0.85e9) == ((1, "below"), (2, "above"))
+    assert blocks.adjacent_pair(f, 0.9e9) == ((1, "below"), (2, "above"))
+    # every band faster than the target at vhold: the two slowest, both lock below vhold
+    assert blocks.adjacent_pair(f, 0.6e9) == ((2, "below"), (3, "below"))
+    assert blocks.adjacent_pair(f, 1.1e9) == ((0, "above"), (1, "above"))
     with pytest.raises(ValueError):
-        blocks.adjacent_pair(f, 1.1e9)
+        blocks.adjacent_pair([0.7e9, 0.8e9], 0.75e9)      # not falling with the code
+
+
+def test_step_error_pct_known_answer():
+    loop = [300e-12, 200e-12, 100e-12, 0.0]
+    mdl = [300e-12, 230e-12, 90e-12, 5e-12]
+    assert model.step_error_pct(loop, mdl) == pytest.approx(10.0)
+    # a larger miss later in the run is the one that counts, either sign
+    assert model.step_error_pct(loop, [300e-12, 200e-12, 100e-12, -60e-12]) == pytest.approx(20.0)
+    # fb early: the same share
+    assert model.step_error_pct([-x for x in loop], [-x for x in mdl]) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        model.step_error_pct([0.0, 1e-12], mdl)
+    with pytest.raises(ValueError):
+        model.step_error_pct(loop, [300e-12])
+    with pytest.raises(ValueError):
+        model.step_error_pct(loop, [300e-12, float("nan")])
+
+
+def test_window_points_each_side():
+    assert blocks.window_points(0.57, {"below"}) == pytest.approx([0.35, 0.48, 0.80])
+    assert blocks.window_points(0.57, {"above"}) == pytest.approx([0.35, 0.66, 0.80])
+    assert blocks.window_points(0.57, {"below", "above"}) == pytest.approx([0.35, 0.48, 0.66, 0.80])
+    with pytest.raises(ValueError):
+        blocks.window_points(0.57, {"left"})
+
+
+def test_sampled_closed_loop_is_one_at_dc_and_matches_ct_when_slow():
+    h = model.closed_loop_sampled([1.0], ICP, KVCO, N, R1, C1, C2)
+    assert abs(h[0]) == pytest.approx(1.0, abs=1e-6)
+    # a slow loop (I_cp / 100, R1 * 10): the sampled and continuous responses agree
+    loop = (ICP / 100, KVCO, N, R1 * 10, C1, C2)
+    f = np.array([1e4, 5e4, 2e5, 1e6])
+    hs = model.closed_loop_sampled(f, *loop)
+    hc = model.closed_loop(2j * np.pi * f, *loop)
+    assert np.max(np.abs(np.abs(hs) - np.abs(hc))) < 0.01
+    assert model.peaking_sampled_db(*loop) == pytest.approx(model.peaking_db(*loop), abs=0.05)
+    # the first loop's values: sampling adds peaking
+    assert model.peaking_sampled_db(ICP, KVCO, N, R1, C1, C2) > model.peaking_db(ICP, KVCO, N, R1, C1, C2)

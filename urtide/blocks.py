@@ -273,12 +273,17 @@ WINDOW_ENDS = [VMIN, VMAX]
 INNER_DV = 0.09
 
 
-def window_points(vhold, faster):
-    """The vctrl points measured for a band besides vhold: the window's ends and
-    vhold -/+ INNER_DV (faster: the band runs at or above its target at vhold, so it locks
-    below vhold)."""
-    inner = vhold - INNER_DV if faster else vhold + INNER_DV
-    return sorted(WINDOW_ENDS + [round(inner, 6)])
+def window_points(vhold, sides):
+    """The vctrl points measured for a band besides vhold: the window's ends and, for each
+    side in sides, vhold - INNER_DV ("below": the band runs at or above a target at vhold,
+    so it locks below vhold) or vhold + INNER_DV ("above"). A band next to two targets
+    has both."""
+    pts = list(WINDOW_ENDS)
+    for side in sorted(set(sides)):
+        if side not in ("below", "above"):
+            raise ValueError(f"side {side!r} is not 'below' or 'above'")
+        pts.append(round(vhold - INNER_DV if side == "below" else vhold + INNER_DV, 6))
+    return sorted(pts)
 
 
 def window_guess(f_vhold, vhold, v):
@@ -288,11 +293,11 @@ def window_guess(f_vhold, vhold, v):
 
 
 def ring_curves(env, bands, f_vhold, vhold, folder, guess=None, runner=None):
-    """Frequency (Hz) of each band at its window points: bands = {code: faster (bool)};
-    returns {code: {vctrl: f}}. One chain a vctrl value (its bands fastest first);
-    guess(code, v) or window_guess gives each point's guess."""
+    """Frequency (Hz) of each band at its window points: bands = {code: sides} (see
+    window_points); returns {code: {vctrl: f}}. One chain a vctrl value (its bands fastest
+    first); guess(code, v) or window_guess gives each point's guess."""
     guess = guess or (lambda c, v: window_guess(f_vhold[c], vhold, v))
-    pts = {c: window_points(vhold, fast) for c, fast in bands.items()}
+    pts = {c: window_points(vhold, sides) for c, sides in bands.items()}
     values = sorted({v for vs in pts.values() for v in vs})
     jobs, keys = [], []
     for j, v in enumerate(values):
@@ -316,13 +321,27 @@ def ring_curves(env, bands, f_vhold, vhold, folder, guess=None, runner=None):
 
 
 def adjacent_pair(f_vhold, target):
-    """The two adjacent bands whose frequencies at vhold bracket target: (k, k + 1) with
-    f(k) >= target > f(k + 1) (codes rise as the bands slow down)."""
-    for k in range(len(f_vhold) - 1):
+    """The two adjacent bands next to target at vhold, and the side of vhold on which each
+    locks to it: ((k, side), (k + 1, side)).
+
+    Codes rise as the bands slow down. Where f(k) >= target > f(k + 1) the pair is (k, k + 1),
+    k locking below vhold and k + 1 above. Where every band runs faster than target at vhold
+    the pair is the two slowest bands, both locking below vhold; where every band runs
+    slower, the two fastest, both above (whether they hold the target over the window is
+    the caller's check)."""
+    n = len(f_vhold)
+    if n < 2 or any(b >= a for a, b in zip(f_vhold, f_vhold[1:])):
+        raise ValueError("band frequencies at vhold must fall as the code rises")
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise ValueError(f"target {target!r} is not a positive frequency")
+    if target <= f_vhold[-1]:
+        return (n - 2, "below"), (n - 1, "below")
+    if target > f_vhold[0]:
+        return (0, "above"), (1, "above")
+    for k in range(n - 1):
         if f_vhold[k] >= target > f_vhold[k + 1]:
-            return k, k + 1
-    raise ValueError(f"{target!r} Hz is not between two bands at vhold "
-                     f"({f_vhold[0]!r} .. {f_vhold[-1]!r})")
+            return (k, "below"), (k + 1, "above")
+    raise ValueError(f"no pair of bands found for {target!r}")
 
 
 # ---------------------------------------------------------------- pump
@@ -573,7 +592,10 @@ def hold_values(env, folder, di=2e-6):
              "xmvd ib_v2i ib_v2i 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1",
              "vhold_c hold 0 {vdd}", "vholdb_c holdb 0 0",
              "iforce 0 vctrl dc 0",
-             "xlpf vctrl hold holdb vhold 0 lpf"]
+             "xlpf vctrl hold holdb vhold 0 lpf",
+             "* a first guess for the filter's nodes (without it the first operating point at",
+             "* ff met a singular matrix at R1's internal node before gmin stepping solved it)",
+             ".nodeset v(vctrl)=0.575 v(xlpf.nrc)=0.575"]
     ctl = [".control", "set num_threads=1", "set numdgt=12",
            "op", "let vopen = v(vctrl)", "print vopen",
            f"alter iforce dc = {di:.3e}", "op", "let vplus = v(vctrl)", "print vplus",

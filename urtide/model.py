@@ -548,6 +548,35 @@ def step_response_dt(n_edges, e0, i_cp, k_vco, n, r1, c1, c2, f_ref=FREF):
     return np.array(out)
 
 
+def closed_loop_sampled(f, i_cp, k_vco, n, r1, c1, c2, f_ref=FREF):
+    """H(z) of the sampled loop at z = exp(j 2 pi f / f_ref): fb timing over ref timing.
+
+    With x = (v1, v2, phi) (phi: fb's timing) and the pump's charge I_cp (phi_k - r_k) on
+    C2 at each edge, x_{k+1} = P (I + B C) x_k - P B r_k, P = exp(M T), B = (0, I_cp/C2, 0),
+    C = (0, 0, 1); H(z) = C (z I - P (I + B C))^-1 (-P B). H(1) = 1."""
+    _check_loop(i_cp, k_vco, n, r1, c1, c2)
+    f_out = n * f_ref
+    m = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0],
+                  [1 / (r1 * c2), -1 / (r1 * c2), 0.0],
+                  [0.0, -k_vco / f_out, 0.0]])
+    p = _expm(m / f_ref)
+    b = np.array([[0.0], [i_cp / c2], [0.0]])
+    c = np.array([[0.0, 0.0, 1.0]])
+    a = p @ (np.eye(3) + b @ c)
+    out = []
+    for fk in np.atleast_1d(np.asarray(f, dtype=float)):
+        z = np.exp(2j * np.pi * fk / f_ref)
+        out.append((c @ np.linalg.solve(z * np.eye(3) - a, -p @ b))[0, 0])
+    return np.array(out)
+
+
+def peaking_sampled_db(i_cp, k_vco, n, r1, c1, c2, f_ref=FREF):
+    """Peaking (dB) of the sampled loop: max |H(z)| up to f_ref / 2, on a fine log grid."""
+    f = np.logspace(3, math.log10(f_ref / 2), 2000)
+    return float(20 * np.log10(max(np.max(np.abs(closed_loop_sampled(f, i_cp, k_vco, n, r1,
+                                                                      c1, c2, f_ref))), 1.0)))
+
+
 # ---------------------------------------------------------------- the loop at a corner
 
 def loop_values(p, band, ndiv, code, f_ref=FREF):
@@ -560,13 +589,15 @@ def loop_values(p, band, ndiv, code, f_ref=FREF):
 
 def loop_figures(p, cases, f_ref=FREF):
     """Bandwidth and peaking of each case (band, N, pump code): a list of dicts with band,
-    ndiv, code, vctrl, i_cp, k_vco, bw_hz, peaking_db."""
+    ndiv, code, vctrl, i_cp, k_vco, bw_hz, peaking_db (continuous time, the rows' figures)
+    and peaking_sampled_db (the sampled loop's, for the record)."""
     out = []
     for band, ndiv, code in cases:
         i_cp, k_vco, v = loop_values(p, band, ndiv, code, f_ref)
         loop = (i_cp, k_vco, ndiv, p["r1_ohm"], p["c1_f"], p["c2_f"])
         out.append(dict(band=band, ndiv=ndiv, code=code, vctrl=v, i_cp=i_cp, k_vco=k_vco,
-                        bw_hz=bandwidth_3db(*loop), peaking_db=peaking_db(*loop)))
+                        bw_hz=bandwidth_3db(*loop), peaking_db=peaking_db(*loop),
+                        peaking_sampled_db=peaking_sampled_db(*loop, f_ref=f_ref)))
     return out
 
 
@@ -674,6 +705,10 @@ def pump_code_table(folder):
     return table
 
 
+class NoRelock(ValueError):
+    """The relock run went through, but the phase error never stayed under the limit."""
+
+
 RELOCK_SOURCES = [ROOT / "model" / "pll_relock_tb.sv", ROOT / "model" / "pll_model.sv",
                   ROOT / "rtl" / "pll_ctrl.sv"]
 RELOCK_LIMIT_S = 50e-12
@@ -722,8 +757,9 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
     bad = np.nonzero(np.abs(err) >= limit)[0]
     k = int(bad[-1]) + 1 if bad.size else 0
     if ref.size - k < hold_cycles:
-        raise ValueError(f"the phase error was under {limit * 1e12:.0f} ps for the last "
-                         f"{ref.size - k} edges only, not {hold_cycles}")
+        raise NoRelock(f"the phase error was under {limit * 1e12:.0f} ps for the last "
+                       f"{ref.size - k} edges only, not {hold_cycles}; the last ten errors "
+                       f"{', '.join(f'{x * 1e12:.1f}' for x in err[-10:])} ps")
     return dict(relock_s=float(ref[k] - t_wake), band=b0, hold_rises=rises, t_wake=t_wake,
                 last_error_s=float(err[-1]))
 
@@ -749,3 +785,20 @@ def run_relock(params_path, folder, ndiv=12, standby_us=5.0, after_us=6.0):
     if proc.returncode != 0 or "error" in proc.stdout or "FATAL" in log:
         raise RuntimeError(f"the relock run failed (exit {proc.returncode}): " + log[-1500:])
     return relock_figures(log)
+
+
+def step_error_pct(err_loop, err_model):
+    """The largest difference between the transistor loop's and the model's phase error at
+    each reference edge, as a share of the loop's initial error (%), over the edges both
+    have (both lists start at the first reference edge of the same start). Needs two or
+    more edges each and an initial error that is not zero."""
+    a = np.asarray(err_loop, dtype=float)
+    b = np.asarray(err_model, dtype=float)
+    if a.ndim != 1 or b.ndim != 1 or a.size < 2 or b.size < 2:
+        raise ValueError("need two or more phase errors from each")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("phase errors must be finite")
+    if a[0] == 0:
+        raise ValueError("the loop's initial phase error is zero: no step to compare")
+    n = min(a.size, b.size)
+    return float(100 * np.max(np.abs(a[:n] - b[:n])) / abs(a[0]))

@@ -1,0 +1,57 @@
+# model: Urtide's loop model
+
+One parameter set a corner, read by two forms of the loop that cannot drift apart:
+
+| File | What it is |
+|---|---|
+| `pll_model.sv` | Real-number SystemVerilog model of the analog loop (PFD with its reset overlap, pump legs and net charge per cycle, R1-C1 parallel C2 with the hold switch to vhold, ring f(band, vctrl) from the band table, divider N = 8 + s with its delay, standby). Exact edge times: the filter is solved in closed form between events, the ring's phase integrated, the next fb edge found by Newton's method. Runs under Icarus 13 (`iverilog -g2012`) and Verilator 5 (`--binary --timing`). Its header has the port list, the starting state and the plusargs. |
+| `params/{tt,ss,ff}.txt` | The committed parameter sets (generated; the file's first lines say by what and from which run). |
+| `gen_params.py` | The generator: `measure_corner` runs the block measurements of `urtide/blocks.py` at a corner (bench `model` calls it); `--install` copies a fresh set from a bench run into `params/`. |
+| `pll_model_step_tb.sv` | The model alone with constant codes, from a chosen start: the phase-step run (`urtide.model.sv_phase_errors`). |
+| `pll_relock_tb.sv` | The logic `rtl/pll_ctrl.sv` around the model: search, lock, standby, wake (the relock figure of bench `model`). |
+
+The equations are in `urtide/model.py` (Fahim, *Clock Generators for SOC Processors*,
+sections 2.3 and 2.4): open-loop gain, closed-loop transfer, -3 dB bandwidth, peaking, and
+the phase-step response in continuous and in sampled time. The same module reads the
+parameter file exactly as the SystemVerilog model does.
+
+## Parameter file
+
+Plain text, one record a line, fields separated by blanks, SI units; a line whose first field
+starts with `#` is a comment (the generated header is comments).
+
+    scalar NAME VALUE            r1_ohm c1_f c2_f vhold_v rhold_ohm pfd_overlap_s
+                                 div_delay_s div_first_cycles ring_start_s (each once)
+    ring BAND VCTRL_V FREQ_HZ    band 0..31, a band's points in rising vctrl
+    leg BIT VCTRL_V IUP_A IDN_A  pump leg BIT (weight 2^BIT) alone, points in rising vctrl
+    qnet CODE CHARGE_C           net charge into vctrl per reference cycle at aligned edges
+
+Every band and leg needs a point, some band three. A record outside this grammar, a number
+that is not a whole decimal number (`7.5k`), a point out of order or a missing scalar stops
+both readers (tests/test_model.py holds them to the same garbled files).
+
+## Starting the model for a phase step
+
+    iverilog -g2012 -o step.vvp model/pll_model_step_tb.sv model/pll_model.sv
+    vvp -n step.vvp +model_params=model/params/tt.txt +tb_band=10 +tb_icp=12 +tb_s=4 \
+        +model_vctrl0=0.5657 +tb_ref_first=20e-9 +model_fb_first=20.3e-9 +model_print_edges
+
+`+model_vctrl0` puts vctrl on both capacitors; `+model_fb_first` places the divider's count
+so that, in a free run, fb's first rising edge comes at that time (here 300 ps after the first
+reference edge: fb late). `+model_print_edges` prints every ref and fb rising edge;
+`+model_print_errors` prints the error of each PFD cycle. From Python:
+
+    from urtide import model
+    p = model.read_params("model/params/tt.txt")
+    start = dict(band=10, ndiv=12, code=12, vctrl_v=0.5657, initial_error_s=300e-12)
+    ref_times, errors = model.sv_phase_errors("model/params/tt.txt", start, 80, "build/step")
+
+`errors` is the model's phase error at each reference edge (fb edge minus ref edge, s),
+measured from the printed edges by `urtide.measure.phase_errors`, as the loop bench measures
+the transistor loop.
+
+## Commands
+
+    make model CORNER=tt     # bench model at one corner (signoff sim)
+    make model-params        # regenerate params/{tt,ss,ff}.txt from bench model's runs
+    make model-plot          # docs/closed_loop_tt.png from params/tt.txt
