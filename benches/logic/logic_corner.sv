@@ -1,8 +1,10 @@
 // logic_corner: one corner of the logic bench. pll_ctrl (rtl/pll_ctrl.sv, default
 // parameters) closed around the loop model (model/pll_model.sv) with one corner's
 // committed parameter file; a reference source; a synthetic fb for the lock detector's
-// own cases. Instantiated three times by logic_tb (tt, ss, ff), which runs them side
-// by side and adds up their counts.
+// own cases. Instantiated once by logic_tb; the corner is chosen at run time with the
+// plusargs +corner=NAME (tt, ss or ff) and +model_params=model/params/NAME.txt (the
+// model's own plusarg for its parameter file), so that one build serves the three
+// corners (benches/logic.py runs it once a corner and adds up the counts).
 //
 // Cases counted in `cases` (the row logic_cases):
 //   search and lock at N = 8..12 (5 a corner): from reset, the whole start-up. Checked:
@@ -15,7 +17,8 @@
 //     faster than the target, the next band slower than the target + 1/64); the
 //     divider released before the pump; locked rising within the lock time-out; the
 //     phase error under 50 ps for 20 reference cycles within 3 us after locked rose;
-//     locked then held for 2 us.
+//     locked then held for 2 us; then a 1 us standby and a wake: no search, and the
+//     phase error under 50 ps for 20 cycles within 3 us of the wake write (printed).
 //   unreachable reference, faster than band 0 (N = 12) and slower than band 31 (N = 8)
 //     at vhold, by 5 % of the table's frequency (2 a corner): search_fail, the end code
 //     (0 or 31), the safe state (hold 1, pump, ring and divider off, locked 0, not
@@ -38,11 +41,7 @@
 `timescale 1ps / 1fs
 `default_nettype none
 
-module logic_corner #(
-    parameter string CORNER     = "tt",
-    parameter string PARAM_FILE = "model/params/tt.txt",
-    parameter int    PART       = 0  // which of the other cases: 0 tt, 1 ss, 2 ff
-) (
+module logic_corner (
     output int failures,
     output int cases,
     output int others,
@@ -53,6 +52,11 @@ module logic_corner #(
   localparam real WIN    = 64.0;     // the detector's window (pll_ctrl header)
   localparam real EPS    = 0.002;    // the bench's own margin on frequencies
   localparam int  ACQ    = 512;      // pll_ctrl's lock time-out, cycles
+
+  // the corner (plusargs, checked at time 0 by the sequence below)
+  string CORNER = "";
+  string param_file = "";
+  int    PART = 0;  // which of the other cases: 0 tt, 1 ss, 2 ff
 
   // ---------------------------------------------------------------- reference
   real ref_period = TREF;
@@ -109,7 +113,8 @@ module logic_corner #(
   assign m_en_ring = tab_mode ? 1'b1 : en_ring;
   assign m_en_div  = tab_mode ? 1'b1 : en_div;
 
-  pll_model #(.PARAM_FILE(PARAM_FILE)) model (
+  // PARAM_FILE is overridden by the plusarg +model_params (checked below)
+  pll_model #(.PARAM_FILE("model/params/tt.txt")) model (
       .ref_clk(ref_clk), .band(m_band), .icp(m_icp), .s(m_s), .hold(m_hold),
       .en_cp(m_en_cp), .en_ring(m_en_ring), .en_div(m_en_div), .fb(fb_model),
       .vctrl_v(vctrl_v), .fvco_hz(fvco_hz), .phase_err_s(phase_err_s)
@@ -121,25 +126,21 @@ module logic_corner #(
   assign fb_dut = (fb_sel == 0) ? fb_model : (fb_sel == 1) ? fb_syn : 1'b0;
 
   // Synthetic fb: in mode 0 locked to the reference, a rising edge syn_offset after each
-  // reference rising edge while en_div was 1 one period before (a divider's first edge
-  // comes one period after its release); in mode 1 free-running at syn_period from the
-  // last locked edge on.
+  // reference rising edge while en_div is 1 (pll_ctrl releases the divider at a falling
+  // edge: the first such edge is the next rising edge's); in mode 1 free-running at
+  // syn_period from the last locked edge on.
   int  syn_mode = 0;
   real syn_offset = 200.0;
   real syn_period = TREF;
-  bit  en_div_prev = 1'b0;
 
   always begin
     if (syn_mode == 0) begin
       @(posedge ref_clk);
       #(syn_offset);
-      if (syn_mode == 0) begin
-        if (en_div_prev && en_div) begin
-          fb_syn = 1'b1;
-          #(TREF / 2.0);
-          fb_syn = 1'b0;
-        end
-        en_div_prev = en_div;
+      if (syn_mode == 0 && en_div) begin
+        fb_syn = 1'b1;
+        #(TREF / 2.0);
+        fb_syn = 1'b0;
       end
     end else begin
       #(syn_period - TREF / 2.0);
@@ -183,12 +184,13 @@ module logic_corner #(
   endtask
 
   // ---------------------------------------------------------------- monitors
-  // Invariants, sampled every nanosecond: the pump never runs while the filter is
-  // held, nor without the ring and the divider.
+  // Invariants, checked 1 ps after every change of the four enables (they change
+  // together at a reference edge, or by the watchdog): the pump never runs while the
+  // filter is held, nor without the ring and the divider.
   bit monitor_on = 1'b0;
   int bad_hold_cp = 0, bad_cp_off = 0;
-  always begin
-    #1000;
+  always @(hold, en_cp, en_ring, en_div) begin
+    #1;
     if (monitor_on && rst_n) begin
       if (hold && en_cp) begin
         if (bad_hold_cp == 0) check(1'b0, "en_cp 1 while hold 1");
@@ -469,6 +471,8 @@ module logic_corner #(
       e++;
     end
     check(e >= 60, $sformatf("the ring came on %0d cycles after reset (bias wait)", e));
+    @(negedge ref_clk);
+    #1;  // en_div changes at the falling edge
     check(hold === 1'b1 && en_div === 1'b1 && en_cp === 1'b0,
           "ring on: not hold on, divider on, pump off");
     // search until the release or the failure
@@ -508,12 +512,32 @@ module logic_corner #(
     end
   endtask
 
+  // A short standby (1 us) and a wake from lock: no search, and the phase error under
+  // 50 ps for 20 cycles within 3 us of the wake write.
+  task automatic short_wake();
+    logic [4:0] kept;
+    real t_wake, t_set;
+    kept = band;
+    wr(4'd0, 8'h0A);
+    #1000000;
+    rec_start();
+    wr(4'd0, 8'h08);
+    t_wake = t_us() - TREF * 1e-6 / 2.0;
+    settle_time(t_wake, 200, t_set);
+    check(t_set >= 0.0 && t_set <= 3.0,
+          $sformatf("relock after a 1 us standby took %0.3f us (at most 3 us)", t_set));
+    info($sformatf("relock after a 1 us standby: %0.3f us", t_set));
+    check(band_moves == 0 && hold_rises == 0 && band == kept, "a search ran on wake");
+    rec_on = 1'b0;
+  endtask
+
   // ---------------------------------------------------------------- the cases
   task automatic case_search_lock(input int n);
     bit ok;
     begin_case($sformatf("search and lock, N=%0d", n), 1'b1);
     ref_period = TREF;
     start_search_lock(n, 1'b1, ok);
+    if (ok) short_wake();
     end_case();
   endtask
 
@@ -588,6 +612,7 @@ module logic_corner #(
     rd(4'd3, d);
     wr(4'd0, 8'h0A);  // standby, lol_restart kept
     cycles(1);
+    @(negedge ref_clk);
     #1;
     check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b0,
           $sformatf("standby: hold %b en_cp %b en_ring %b en_div %b", hold, en_cp, en_ring,
@@ -757,20 +782,21 @@ module logic_corner #(
     syn_mode = 0;
     do_reset();
     wr(4'd0, 8'h04);  // manual band, lol_restart = 0
-    // wait for the divider's release (DIV_ON), then count edges to locked
+    // wait for TRACK's first rising edge (the pump comes on), then count the edges to
+    // locked: pll_ctrl's header gives the 26th rising edge counted from that one
     x = -1;
     for (int i = 0; i < 400; i++) begin
       @(posedge ref_clk);
       #1;
-      if (en_div === 1'b1 && hold === 1'b0) begin
+      if (en_cp === 1'b1) begin
         x = i;
         break;
       end
     end
     check(x >= 0, "no release in manual mode");
     wait_locked(1'b1, 60, e);
-    info($sformatf("locked rose at rising edge %0d after the one that released the divider", e));
-    check(e == 26, $sformatf("locked rose at edge %0d after the release, expected 26", e));
+    info($sformatf("locked rose at rising edge %0d counted from TRACK's first", e + 1));
+    check(e + 1 == 26, $sformatf("locked rose at edge %0d counted from TRACK's first, expected 26", e + 1));
     for (int sgn = 0; sgn < 2; sgn++) begin
       if (sgn == 1) begin
         syn_mode = 0;  // exact again: locked after 128 windows (a loss came before)
@@ -824,6 +850,8 @@ module logic_corner #(
     check(ntrials() >= 3, "the search did not reach its third step");
     cycles(10);
     wr(4'd0, 8'h0A);
+    @(posedge ref_clk);
+    @(negedge ref_clk);
     #1;
     check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b0,
           "standby during the search: ring, divider, pump, hold not all off");
@@ -919,6 +947,15 @@ module logic_corner #(
     others = 0;
     done = 1'b0;
     rst_n = 1'b0;
+    if (!$value$plusargs("corner=%s", CORNER))
+      $fatal(1, "logic_corner: no +corner=NAME (tt, ss or ff)");
+    if (CORNER == "tt") PART = 0;
+    else if (CORNER == "ss") PART = 1;
+    else if (CORNER == "ff") PART = 2;
+    else $fatal(1, "logic_corner: +corner=%s is not tt, ss or ff", CORNER);
+    if (!$value$plusargs("model_params=%s", param_file) ||
+        param_file != {"model/params/", CORNER, ".txt"})
+      $fatal(1, "logic_corner: +model_params must be model/params/%s.txt", CORNER);
     case_name = "band table";
     measure_table();
     for (int n = 8; n <= 12; n++) case_search_lock(n);
