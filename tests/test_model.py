@@ -547,3 +547,22 @@ def test_sampled_closed_loop_is_one_at_dc_and_matches_ct_when_slow():
     assert model.peaking_sampled_db(*loop) == pytest.approx(model.peaking_db(*loop), abs=0.05)
     # the first loop's values: sampling adds peaking
     assert model.peaking_sampled_db(ICP, KVCO, N, R1, C1, C2) > model.peaking_db(ICP, KVCO, N, R1, C1, C2)
+
+
+def test_relock_figure_takes_a_slip_while_settling():
+    errs = [400e-12 * 0.8 ** k for k in range(120)]
+    log = _relock_log(20e-6, errs)
+    # an extra fb edge 5 ns after the 3rd reference edge: a slip early in the relock
+    t3 = 20e-6 + 10e-9 + 3 * 20e-9
+    lines = log.splitlines()
+    lines.insert(11, f"pll_model edge fb {t3 + 5e-9:.15e}")    # after fb edge 3
+    r = model.relock_figures("\n".join(lines) + "\n")
+    k_in = next(k for k, e in enumerate(errs) if e < 50e-12)
+    assert r["relock_s"] == pytest.approx(10e-9 + k_in * 20e-9, abs=1e-15)
+
+
+def test_nearest_errors_known_answer():
+    ref, err = model.nearest_errors([0.0, 20e-9, 40e-9], [1e-9, 19e-9, 45e-9])
+    assert err == pytest.approx([1e-9, -1e-9, 5e-9])
+    with pytest.raises(ValueError):
+        model.nearest_errors([0.0, 0.0], [1e-9])

@@ -715,19 +715,33 @@ RELOCK_LIMIT_S = 50e-12
 RELOCK_HOLD_CYCLES = 50
 
 
+def nearest_errors(t_ref, t_fb):
+    """fb minus ref (s) at each reference edge, with the nearest fb edge (ties to the later).
+    Unlike urtide.measure.phase_errors it takes a cycle slip (a relock may slip while it
+    settles): each reference edge just gets its nearest fb edge."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    t_fb = np.asarray(t_fb, dtype=float)
+    if t_ref.size == 0 or t_fb.size == 0:
+        raise ValueError("no reference or no fb edges")
+    if np.any(np.diff(t_ref) <= 0) or np.any(np.diff(t_fb) <= 0):
+        raise ValueError("edge times do not increase")
+    j = np.searchsorted(t_fb, t_ref)
+    hi = np.where(j < t_fb.size, t_fb[np.minimum(j, t_fb.size - 1)] - t_ref, np.inf)
+    lo = np.where(j > 0, t_fb[np.maximum(j - 1, 0)] - t_ref, -np.inf)
+    return t_ref, np.where(np.abs(hi) <= np.abs(lo), hi, lo)
+
+
 def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLES,
                    f_ref=FREF):
     """Relock after the wake from a pll_relock_tb log (with +model_print_edges).
 
-    The phase error at each reference edge after the wake (urtide.measure.phase_errors,
-    the edges before fb's first being unmatched); relock_s = the first edge from which
+    The phase error at each reference edge after the wake from fb's first edge on
+    (nearest_errors: a slip while it settles is taken); relock_s = the first edge from which
     every error is under limit, minus the wake time. At least hold_cycles edges must
     follow it, the band must be the same before standby and at the end, and hold must
     not have risen after the wake (a search). Returns dict relock_s, band, hold_rises,
     t_wake; anything missing or unmet fails.
     """
-    from urtide import measure
-
     t_ref, t_fb, tags = [], [], {}
     for ln in log_text.splitlines():
         f = ln.split()
@@ -753,7 +767,7 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
     t_fb = np.array([t for t in t_fb if t > t_wake])
     if t_fb.size == 0:
         raise ValueError("no fb edge after the wake")
-    ref, err = measure.phase_errors(t_ref, t_fb, 1 / f_ref, max_unmatched_end=6)
+    ref, err = nearest_errors(t_ref[t_ref > t_fb[0] - 0.5 / f_ref], t_fb)
     bad = np.nonzero(np.abs(err) >= limit)[0]
     k = int(bad[-1]) + 1 if bad.size else 0
     if ref.size - k < hold_cycles:
