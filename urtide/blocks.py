@@ -197,7 +197,7 @@ def ring_chain(env, points, folder, name, margin=1.03):
     return freqs
 
 
-START_RUN_S = 14e-9              # the start run: en rises at EN_RISE_S, then this long
+START_RUN_S = 18e-9              # the start run: en rises at EN_RISE_S, then this long
 
 
 def ring_start(env, code, vctrl, folder):

@@ -76,3 +76,23 @@ Each entry: what was seen, its cause, the fix, and the run that showed it.
 - **`echo $&x` in ngspice prints six significant digits.** Figures are printed with
   `print` (numdgt digits) and read by urtide.spice.meas_values. In a control block, `>` in
   a `let` is an output redirect: comparisons use `gt`.
+
+## Relock with the logic (bench model, relock_us)
+
+- **At ss the model never relocks to under 50 ps.** `signoff sim signoff/urtide.toml model
+  --corner ss` (logic before its merge at c944d57): after the wake the error settled at
+  -68.7 ps and stayed there; the net charge per cycle of the PFD and pump at ss (1.98 fC at
+  code 12, 28.9 uA) gives a static offset of -q/I_cp = -68.4 ps, over the 50 ps of the
+  row. Cause: the pump's net charge (the same cause as the transistor loop's static phase
+  error at ss, which the PFD and pump redesign addresses). Not fixed here: bench model then
+  prints no relock_us (its row fails) and says why on stderr; the other rows are judged.
+- **After the wake a cycle slips (tt, logic of 3478883).** In standby the reference keeps
+  clocking the PFD, so UP is set and stays set (fb has stopped); when the logic turns the
+  pump on, UP pumps until fb's first edge, about 17 ns of full current (0.5 pC into C2),
+  the ring runs near 690 MHz for some cycles and fb slips a cycle before the loop settles.
+  The relock figure took this as a crash at first (urtide.measure.phase_errors refuses a
+  slip). Fix in the figure: relock_figures pairs each reference edge with its nearest fb
+  edge (urtide.model.nearest_errors), so a slip while settling is taken; relock at tt
+  1.48 us with this logic (1.32 us with the logic before it). The kick itself is the PFD's
+  behaviour and the logic's wake order: a change for their owners (reset the PFD in
+  standby, or enable the pump at fb's first edge).
