@@ -65,8 +65,10 @@ def main():
     committed_path = model.PARAMS_DIR / f"{corner}.txt"
     committed = model.read_params(committed_path)
 
+    table = model.pump_code_table(folder / "logic")
     fresh, info = gen_params.measure_corner(env, folder / "blocks", committed,
-                                            runner=two_at_a_time)
+                                            runner=two_at_a_time,
+                                            qnet_codes=(min(table.values()), max(table.values())))
     command = f"signoff sim signoff/urtide.toml model --corner {corner}"
     fresh_path = folder / f"params_{corner}.txt"
     fresh_path.write_text(model.format_params(fresh, gen_params.header(env, info, command)))
@@ -76,7 +78,6 @@ def main():
     drift, what = model.drift_pct(committed, fresh)
     print(f"model: largest drift from {committed_path.name}: {what}", file=sys.stderr)
 
-    table = model.pump_code_table(folder / "logic")
     cases = []
     for n in range(8, 13):
         lo, hi = info["pairs"][n * model.FREF]

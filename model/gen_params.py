@@ -25,10 +25,13 @@ What the set holds, and from which circuit (urtide/blocks.py has the decks):
                         (blocks.window_points)
   leg K V IUP IDN       each pump leg alone, at blocks.LEG_POINTS, fed by the bias block
   qnet C Q              net charge per reference cycle of the PFD driving the pump at
-                        aligned edges, output at vhold: measured at QNET_CODE; every other
-                        code 1..15 is that charge times code / QNET_CODE (the pump's legs
-                        and their switches are unit multiples, so both the UP/DN mismatch
-                        and the switches' charge scale with the code; stated in the file)
+                        aligned edges, output at vhold: measured at the smallest and the
+                        largest code of the register block's pump code table; every other
+                        code 1..15 on the straight line through those two. (blocks.pfd_pump
+                        at tt on the first-cut pump, run once by hand: codes 8, 10, 12 gave
+                        0.597, 0.876, 1.149 fC; the line through 8 and 12 gives 0.873 fC at
+                        10, while code 12 scaled by 8/12 would give 0.766 fC at 8.) Stated in
+                        the file.
 """
 
 import argparse
@@ -45,7 +48,7 @@ if str(ROOT) not in sys.path:
 
 from urtide import blocks, model, ring  # noqa: E402
 
-QNET_CODE = 12           # the pump code whose net charge is measured (today's code at N = 12)
+QNET_CODES = (8, 12)     # the pump codes whose net charge is measured (the table's ends)
 
 
 def _child_cpu():
@@ -65,13 +68,15 @@ def _tree_state():
     return f"commit {head}" + (" with uncommitted changes" if dirty.strip() else "")
 
 
-def measure_corner(env, folder, committed=None, runner=None, qnet_code=QNET_CODE):
+def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_CODES):
     """The corner's parameter set and the facts of the run.
 
     committed: the committed set of this corner, used only for the ring runs' frequency
     guesses (a run whose guess was too high is repeated with a wider window, so a wrong
     guess costs time, not a wrong figure). runner runs a list of independent jobs (the
-    bench runs two at a time). Returns (Params, info) where info holds the bands near each
+    bench runs two at a time). qnet_codes: the two codes whose net charge is measured (the
+    table's smallest and largest; one code alone gives a charge proportional to the code).
+    Returns (Params, info) where info holds the bands near each
     target ({target: (lo, hi)}) and the CPU time of each step's simulations (s).
     """
     folder = Path(folder)
@@ -117,7 +122,10 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_code=QNET_CODE
                                         f"does not hold {t / 1e6:.0f} MHz")
     band600 = pairs[600e6][0]
     start_s = step("ring_start", lambda: blocks.ring_start(env, band600, vhold, folder))
-    overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, [qnet_code], vhold))
+    codes = sorted(set(int(c) for c in qnet_codes))
+    if not codes or not all(1 <= c <= 15 for c in codes) or len(codes) > 2:
+        raise ValueError(f"qnet codes {qnet_codes!r}: one or two codes of 1..15")
+    overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, codes, vhold))
     div_delay, div_first = step("divider", lambda: blocks.divider_timing(env, folder))
 
     p = model.Params()
@@ -131,11 +139,23 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_code=QNET_CODE
         p.ring[c] = (vs, [pts[v] for v in vs])
     p.legs = {k: legs[k] for k in range(4)}
     for code in range(1, 16):
-        p.qnet[code] = q[qnet_code] * code / qnet_code
+        p.qnet[code] = qnet_line(q, code)
     model.parse_params(model.format_params(p, ["check"]))
     info["pairs"] = pairs
-    info["qnet_code"] = qnet_code
+    info["qnet_codes"] = codes
     return p, info
+
+
+def qnet_line(measured, code):
+    """The net charge of code from the measured ones {code: charge}: the straight line through
+    two, or proportional to the code from one."""
+    cs = sorted(measured)
+    if len(cs) == 1:
+        return measured[cs[0]] * code / cs[0]
+    if len(cs) != 2 or cs[0] == cs[1]:
+        raise ValueError(f"one or two measured codes needed, got {cs}")
+    a, b = cs
+    return measured[a] + (measured[b] - measured[a]) * (code - a) / (b - a)
 
 
 def header(env, info, command):
@@ -150,8 +170,8 @@ def header(env, info, command):
         f"# Run: {os.path.relpath(env['dir'], ROOT)}, {when}, {_tree_state()}; the block "
         "schematics of that tree.",
         f"# Bands near each target (vhold pair, also measured over the window): {pairs}.",
-        f"# qnet: measured at code {info['qnet_code']}; the other codes are that charge times "
-        f"code / {info['qnet_code']}.",
+        f"# qnet: measured at code(s) {', '.join(str(c) for c in info['qnet_codes'])}; the other "
+        "codes on the straight line through them (one code: proportional to the code).",
         "# Install as model/params/CORNER.txt: make model-params (model/gen_params.py --install).",
     ]
 

@@ -566,3 +566,16 @@ def test_nearest_errors_known_answer():
     assert err == pytest.approx([1e-9, -1e-9, 5e-9])
     with pytest.raises(ValueError):
         model.nearest_errors([0.0, 0.0], [1e-9])
+
+
+def test_qnet_line_through_two_codes_and_one():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gen_params", ROOT / "model" / "gen_params.py")
+    gp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gp)
+    q = {8: 0.6e-15, 12: 1.2e-15}
+    assert gp.qnet_line(q, 10) == pytest.approx(0.9e-15)
+    assert gp.qnet_line(q, 4) == pytest.approx(0.0, abs=1e-30)
+    assert gp.qnet_line({12: 1.2e-15}, 6) == pytest.approx(0.6e-15)
+    with pytest.raises(ValueError):
+        gp.qnet_line({}, 3)
