@@ -10,7 +10,7 @@
    `make model-params` installs as model/params/CORNER.txt).
 2. parameter_drift_pct: the largest difference between the committed set
    model/params/CORNER.txt and the fresh one (urtide.model.drift_pct: each value on its own
-   scale; the worst is named on stderr).
+   scale, the net charge at the codes measured; the worst is named on stderr).
 3. bw_min_mhz, bw_max_mhz, peaking_db: the loop's equations (urtide.model, Fahim, Clock
    Generators for SOC Processors, section 2.3) on the fresh set, over N = 8..12 and over
    both bands next to each N's target (50 MHz N), each N with the pump code of the register
@@ -75,7 +75,7 @@ def main():
     for name, t in info["steps"].items():
         print(f"model: {name} simulations {t:.1f} CPU-s", file=sys.stderr)
 
-    drift, what = model.drift_pct(committed, fresh)
+    drift, what = model.drift_pct(committed, fresh, qnet_codes=info["qnet_codes"])
     print(f"model: largest drift from {committed_path.name}: {what}", file=sys.stderr)
 
     cases = []

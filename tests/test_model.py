@@ -186,6 +186,12 @@ def test_drift_each_value_on_its_scale():
     q = model.read_params(IDEAL)
     q.legs[3][1][0] *= 0.5          # a leg of half its weight: 50 % of the leg's scale
     assert model.drift_pct(p, q)[0] == pytest.approx(50.0, rel=1e-6)
+    # only the measured codes count when they are named
+    assert model.drift_pct(p, q, qnet_codes=[8])[0] == pytest.approx(50.0, rel=1e-6)
+    q = model.read_params(IDEAL)
+    q.qnet[3] = 1e-15
+    assert model.drift_pct(p, q, qnet_codes=[8, 12])[0] == 0.0
+    assert model.drift_pct(p, q)[0] > 0
     q = model.read_params(IDEAL)
     del q.qnet[15]
     with pytest.raises(ValueError):
@@ -579,3 +585,13 @@ def test_qnet_line_through_two_codes_and_one():
     assert gp.qnet_line({12: 1.2e-15}, 6) == pytest.approx(0.6e-15)
     with pytest.raises(ValueError):
         gp.qnet_line({}, 3)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_sets_read_and_say_they_are_generated(corner):
+    path = model.PARAMS_DIR / f"{corner}.txt"
+    p = model.read_params(path)
+    head = path.read_text().splitlines()[:3]
+    assert f"corner {corner} " in head[0] and "GENERATED" in head[1]
+    assert "model/gen_params.py" in head[1] and f"--corner {corner}" in head[2]
+    assert len(p.qnet) == 15

@@ -217,7 +217,7 @@ def format_params(p, header_lines):
     return text
 
 
-def drift_pct(committed, fresh):
+def drift_pct(committed, fresh, qnet_codes=None):
     """Largest difference between two parameter sets, in % (parameter_drift_pct).
 
     The sets are compared as the model reads them, at the fresh set's points: a scalar
@@ -227,8 +227,10 @@ def drift_pct(committed, fresh):
     against the committed leg interpolated at that vctrl, on the leg's largest committed
     current (so that points near the rails count on the leg's scale); a net charge
     against the committed one of the same code, on the charge that the code's UP current
-    moves in one reset overlap, I_up * pfd_overlap_s (the charge scale of a cycle). Both
-    sets must hold net charges of the same codes.
+    moves in one reset overlap, I_up * pfd_overlap_s (the charge scale of a cycle), for
+    the codes in qnet_codes (the measured ones: the others are drawn from them, and a code
+    far from them would magnify their change) or, by default, every code. Both sets must
+    hold net charges of the same codes.
     Returns (pct, what): the largest difference and the name of the value.
     """
     worst = (0.0, "")
@@ -257,7 +259,10 @@ def drift_pct(committed, fresh):
     if sorted(committed.qnet) != sorted(fresh.qnet):
         raise ValueError("the two sets hold net charges of different codes")
     v_mid = committed.scalars["vhold_v"]
-    for c in sorted(committed.qnet):
+    codes = sorted(committed.qnet) if qnet_codes is None else sorted(set(qnet_codes))
+    for c in codes:
+        if c not in committed.qnet:
+            raise ValueError(f"no net charge of code {c} in the sets")
         iup, _ = pump_current(committed, c, v_mid)
         scale = iup * committed.scalars["pfd_overlap_s"]
         if not scale > 0:
