@@ -6,100 +6,269 @@ cells between them), the control logic co-simulated through d_cosim (Icarus), a 
 reference with 100 ps edges through 50 ohm, the supply, and a 100 fF lane load on each of
 the eight phases. Nothing else is ideal.
 
-Steps, all at the corner signoff gives (SIGNOFF_CORNER, SIGNOFF_NDIV):
- 1. Preset: the ring deck (urtide.ring: bias + V2I + ring + the ring's loads) gives the
-    band that serves f = 50 MHz * N (urtide.ring.serving_band) and the vctrl for f in it.
- 2. The logic is compiled with those presets (band, N): its registers come out of reset
-    with them, and the operating point sees them.
- 3. A short run with the reference held low finds the first rising edge of fb; the
-    reference's first rising edge is then put INITIAL_ERROR before it, so the loop starts
-    with that phase error (fb late).
- 4. The loop runs for RUN_CYCLES reference cycles; the figures come from the last
-    WINDOW_CYCLES of them:
+Steps, all at the corner signoff gives (SIGNOFF_CORNER, SIGNOFF_NDIV; a missing
+SIGNOFF_NDIV fails), each a function of its own that returns what the next needs:
+ 1. preset(): the ring deck (urtide.ring: bias + V2I + ring + the ring's loads, as in
+    spice/pll.spice) gives the band that serves f = 50 MHz * N (urtide.ring.serving_band,
+    from cheap runs of the window's ends) and the vctrl for f in it (urtide.ring.vctrl_for:
+    three runs with the loop's own time step and tolerances). Those runs read the ring 3
+    to 17 ns after it starts, as the loop starts 4 ns after it: the loop starts with the
+    phase error alone. (The ring then runs faster as it warms up, about 0.15 % over the
+    first 300 ns at tt, and the loop tracks that: the band bank's floating bottom plates,
+    docs/failures.md.)
+ 2. build_logic(): the logic is compiled with those presets (band, N): its registers come
+    out of reset with them, and the operating point sees them.
+ 3. start(): the loop deck with the reference held low runs until fb's first rising edge
+    (ngspice 'stop when'; about 4 ns at tt). The reference's first rising edge is put
+    INITIAL_ERROR before it (fb late: a positive error, as urtide.measure defines it).
+ 4. closed_loop(): the loop runs for RUN_CYCLES reference cycles: the lock detector's
+    stated rise time, then the WINDOW_CYCLES window, and a margin. figures() takes:
       locked                 1 when the lock detector holds `locked` and every
-                             reference-to-feedback phase error is under 80 ps
-      static_phase_error_ps  magnitude of the mean phase error
+                             reference-to-feedback phase error is under 80 ps, over
+                             the last WINDOW_CYCLES cycles
+      static_phase_error_ps  magnitude of the mean phase error over them
       ref_spur_dbc           larger sideband of clk0 at +-50 MHz from the carrier
       power_mw               mean power from vdd (logic not included: it is co-simulated)
-    and initial_phase_error_ps, settle_us (last time the error was over 80 ps),
-    band_preset, vctrl_preset_v for the record.
+    and initial_phase_error_ps, settle_us (time from the first reference edge to the
+    first edge of the settled run, the edge after the last error of 80 ps or more),
+    band_preset, vctrl_preset_v, vctrl_settled_v (mean vctrl over the window) for the
+    record.
 Phase errors are measured between 50 % crossings of ref and fb (urtide.measure).
+
+Numerics (NUMERICS; the convergence run, URTIDE_LOOP_CONVERGENCE=1, halves the time
+step and every tolerance): trap integration, a largest time step of 33 ps (the step
+binds every time point: 618 points a reference cycle at tt), chgtol 1e-13 (no rejected
+time points), Sparse (KLU's operating point prints a singular-matrix warning, which the
+log check refuses). The figures are printed to the digits that the convergence run
+supports (the bench's [[bench]] comment names the runs).
+
 Exits non-zero when a simulation or a measurement fails.
 """
 
 import os
+import re
 import subprocess
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from urtide import measure, ring  # noqa: E402
-from urtide.spice import ROOT, SpiceError, corner_env, read_wrdata, run  # noqa: E402
+from urtide import measure, ring, spice  # noqa: E402
+from urtide.spice import ROOT, SpiceError, corner_env, read_wrdata  # noqa: E402
 
 FREF = 50e6
 TREF = 1.0 / FREF
 INITIAL_ERROR = 300e-12      # reference edge this long before fb's first edge (fb late)
-RUN_CYCLES = 80              # reference cycles simulated after the first reference edge
+# The logic's start. Without START_TRACKING (the logic as it is): the registers come out
+# of reset with the presets and the lock detector of rtl/pll_ctrl.sv raises `locked` at
+# the 50th clk_ref rising edge after reset when fb is at the reference frequency
+# (rtl/README.md). With START_TRACKING (pll_ctrl_cosim's -DSTART_TRACKING): the
+# sequencer starts tracking with the presets and `locked` rises within 30 reference
+# cycles of the start (the bound that the logic's interface gives).
+START_TRACKING = False
+LOCK_RISE_CYCLES = 30 if START_TRACKING else 50
 WINDOW_CYCLES = 20           # cycles the figures are taken over (the last ones)
+MARGIN_CYCLES = 3            # cycles between the detector's rise and the window
+RUN_CYCLES = LOCK_RISE_CYCLES + WINDOW_CYCLES + MARGIN_CYCLES
 LANE_LOAD = "100f"
-STEP = 25e-12                # largest time step (about 67 a cycle at 600 MHz)
 
 
-def preset(env, fout, folder):
+@dataclass(frozen=True)
+class Numerics:
+    """ngspice's time step and tolerances for the loop deck and the preset's accurate
+    ring runs."""
+    step: float = 33e-12     # largest time step (about 50 a ring period at 600 MHz)
+    reltol: float = 1e-3
+    abstol: float = 1e-12
+    vntol: float = 1e-6
+    chgtol: float = 1e-13
+    trtol: float = 7.0
+    klu: bool = False
+
+    def options(self):
+        return (f".options method=trap reltol={self.reltol:g} abstol={self.abstol:g} "
+                f"vntol={self.vntol:g} chgtol={self.chgtol:g} trtol={self.trtol:g}"
+                + (" klu" if self.klu else ""))
+
+    def halved(self):
+        return replace(self, step=self.step / 2, reltol=self.reltol / 2,
+                       abstol=self.abstol / 2, vntol=self.vntol / 2,
+                       chgtol=self.chgtol / 2, trtol=self.trtol / 2)
+
+
+NUMERICS = Numerics()
+SEARCH, TABLE = ring.SEARCH, ring.TABLE
+PERIOD_OFFSET = 11.0         # the ring's period grows as (code + 11) (ring_bands, tt)
+
+
+def numerics_from_env():
+    """NUMERICS, or its convergence-run form when URTIDE_LOOP_CONVERGENCE is 1."""
+    flag = os.environ.get("URTIDE_LOOP_CONVERGENCE", "0")
+    if flag not in ("0", "1"):
+        raise SpiceError(f"URTIDE_LOOP_CONVERGENCE must be 0 or 1, got {flag!r}")
+    return NUMERICS.halved() if flag == "1" else NUMERICS
+
+
+def ndiv_from_env():
+    """N from SIGNOFF_NDIV (the row's parameter ndiv); missing or outside 8..12 fails."""
+    raw = os.environ.get("SIGNOFF_NDIV")
+    if raw is None or not raw.strip():
+        raise SpiceError("SIGNOFF_NDIV is not set: the loop bench runs at the row's ndiv")
+    try:
+        value = float(raw)
+    except ValueError as exc:
+        raise SpiceError(f"SIGNOFF_NDIV = {raw!r} is not a number") from exc
+    if value != int(value) or not 8 <= value <= 12:
+        raise SpiceError(f"SIGNOFF_NDIV = {raw!r} is not an integer N in 8..12")
+    return int(value)
+
+
+# ---------------------------------------------------------------- ngspice runs
+
+# When a 'stop when' condition ends a run, ngspice prints the condition, then a line
+# 'doAnalyses: MESSAGE' and 'tran simulation interrupted'. MESSAGE is 'pause requested' in
+# a plain deck; in the loop deck (with its XSPICE devices) it reads 'Too many iterations
+# without convergence' even when no time point was rejected, and the waveform up to the
+# stop is that of the same deck run on without the stop (start run at tt: fb's first
+# edge at 4.0513 ns in both). Those two lines, right after the condition, are the stop.
+# (the condition may follow ngspice's progress output on the same line)
+_STOP_MET = re.compile(r"\d+\s*:\s*condition met: stop\b", re.IGNORECASE)
+_STOP_TAIL = (re.compile(r"^\s*doAnalyses: ", re.IGNORECASE),
+              re.compile(r"^\s*tran simulation interrupted\s*$", re.IGNORECASE))
+
+
+def log_faults(text, event_stop=False):
+    """The lines of an ngspice log that void the run (urtide.spice's rule). With
+    event_stop the run must end at its 'stop when' condition, and the two lines that
+    ngspice prints right after that condition are accepted."""
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    accepted = set()
+    met = False
+    for k, ln in enumerate(lines):
+        if event_stop and _STOP_MET.search(ln):
+            tail = lines[k + 1:k + 3]
+            if len(tail) == 2 and all(p.match(t) for p, t in zip(_STOP_TAIL, tail)):
+                accepted.update((k + 1, k + 2))
+                met = True
+    bad = [ln for k, ln in enumerate(lines) if spice._FATAL.search(ln) and k not in accepted]
+    if event_stop and not met:
+        bad.append("the run did not end at its 'stop when' event")
+    return bad
+
+
+def run_deck(deck_text, folder, name, event_stop=False):
+    """urtide.spice.run, for decks that may end at a 'stop when' event."""
+    if not event_stop:
+        return spice.run(deck_text, folder, name=name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.spiceinit_text())
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=fh,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = log_faults(text, event_stop=True)
+    if proc.returncode != 0 or bad or "urtide_done" not in text:
+        tail = "\n".join(bad[:10] or text.splitlines()[-15:])
+        raise SpiceError(f"ngspice run {deck_path} failed (exit {proc.returncode}):\n{tail}")
+    return text
+
+
+# ---------------------------------------------------------------- 1. preset
+
+@dataclass(frozen=True)
+class Preset:
+    band: int
+    vctrl: float             # V, for f in the ring deck
+    kvco: float              # Hz/V there, from the accurate runs
+
+
+def preset(env, fout, folder, num=NUMERICS):
     """Band and vctrl presets for fout from the ring deck (urtide.ring) at this corner.
 
-    The band: urtide.ring.serving_band, the rule every bench uses, over a binary search
-    that measures a band's two window ends. The vctrl: interpolated from five points over
-    that band's window.
+    The band: urtide.ring.serving_band, whose binary search reads the window's ends of
+    five or six bands, each from two SEARCH runs (1 % is enough to tell bands 4 % apart).
+    The vctrl and the gain there: urtide.ring.vctrl_for, a TABLE run at the middle of
+    the window and three accurate runs with the loop's time step and tolerances, 3 to
+    17 ns after the ring starts, as the loop starts 4 ns after it.
     """
-    top = ring.CODES[-1]
     ends = {}
 
     def guess(code):
-        # the period grows about linearly with the band's capacitance, so with the code:
-        # interpolate 1/f of the window's middle between the two end bands (measured first)
-        p0, p1 = 2.0 / sum(ends[0]), 2.0 / sum(ends[top])
-        return 1.0 / (p0 + (p1 - p0) * code / top)
+        """Expected frequency (Hz) at the middle of the window, and the run's margin."""
+        mids = {c: 0.5 * sum(e) for c, e in ends.items()}
+        if not mids:
+            return fout, 2.0
+        if len(mids) == 1:
+            # one band measured: the period grows about linearly with the code, as
+            # (code + PERIOD_OFFSET) (ring_bands at tt)
+            (c1, f1), = mids.items()
+            return f1 * (c1 + PERIOD_OFFSET) / (code + PERIOD_OFFSET), 1.5
+        near = sorted(mids, key=lambda c: abs(c - code))[:2]
+        (ca, cb) = sorted(near)
+        pa, pb = 1.0 / mids[ca], 1.0 / mids[cb]
+        return 1.0 / (pa + (pb - pa) * (code - ca) / (cb - ca)), 1.25
 
     def range_of(code):
         if code not in ends:
-            if code in (0, top):
-                # the end bands: fout is only a rough guess (a band may run at half or
-                # twice it), so a window three times longer than needed
-                fg, margin = (2.0 * fout if code == 0 else 0.5 * fout), 3.0
-            else:
-                fg, margin = guess(code), 1.5
+            fg, margin = guess(code)
             r = ring.points_run(env, code, [ring.VMIN, ring.VMAX], [0.75 * fg, 1.25 * fg],
-                                folder, f"band{code:02d}", margin=margin)
+                                folder, f"band{code:02d}", margin=margin, acc=SEARCH,
+                                options=num.options())
             ends[code] = (r[0]["f"], r[1]["f"])
         return ends[code]
 
     band = ring.serving_band(range_of, fout)
-    vs = [ring.VMIN + (ring.VMAX - ring.VMIN) * j / 4 for j in range(5)]
-    fmin, fmax = ends[band]
-    fg = [fmin + (fmax - fmin) * (v - ring.VMIN) / (ring.VMAX - ring.VMIN) for v in vs]
-    res = ring.points_run(env, band, vs, fg, folder, "window", margin=1.3)
-    vctrl = ring.interp_v(vs, [r["f"] for r in res], fout)
-    return band, vctrl
+    steps = max(8, round(1.0 / (num.step * fout)))
+    acc = ring.Accuracy(nper=8, settle=3, steps=steps, min_settle_s=3e-9)
+    pt = ring.vctrl_for(env, band, ends[band], fout, folder, TABLE, acc, num.options())
+    return Preset(band, pt.vctrl, pt.kvco)
 
 
-def build_logic(folder, band, ndiv):
-    """Compile the logic with its presets into folder/pll_ctrl_cosim.vvp."""
+# ---------------------------------------------------------------- 2. logic
+
+def build_logic(folder, band, ndiv, tracking=START_TRACKING):
+    """Compile the logic with its presets into folder/pll_ctrl_cosim.vvp; returns the
+    preset value of each output (most significant first, pll_ctrl_cosim's dout)."""
     out = Path(folder) / "pll_ctrl_cosim.vvp"
-    cmd = ["iverilog", "-g2012", f"-DBAND={band}", f"-DNDIV={ndiv}", "-DOP_PRESET",
-           "-o", str(out), str(ROOT / "rtl" / "pll_ctrl_cosim.sv"),
-           str(ROOT / "rtl" / "pll_ctrl.sv")]
+    defines = [f"-DBAND={band}", f"-DNDIV={ndiv}", "-DOP_PRESET"]
+    if tracking:
+        defines.append("-DSTART_TRACKING")
+    cmd = ["iverilog", "-g2012", *defines, "-o", str(out),
+           str(ROOT / "rtl" / "pll_ctrl_cosim.sv"), str(ROOT / "rtl" / "pll_ctrl.sv")]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0 or not out.exists():
         raise SpiceError("iverilog failed: " + proc.stderr.strip())
-    return out
+    if not tracking:
+        return code_bits(band, ndiv)
+    proc = subprocess.run(["vvp", "-n", out.name, "+print_preset"], cwd=out.parent,
+                          capture_output=True, text=True, timeout=60)
+    if proc.returncode != 0:
+        raise SpiceError(f"vvp +print_preset failed (exit {proc.returncode}): "
+                         + proc.stderr.strip())
+    return parse_preset(proc.stdout)
+
+
+def parse_preset(text):
+    """The 18 preset bits from the one 'preset_dout = <18 binary digits>' line that
+    pll_ctrl_cosim prints with +print_preset; none, two, or a garbled one fails."""
+    found = re.findall(r"^\s*preset_dout\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise SpiceError(f"{len(found)} 'preset_dout' lines from the logic, not one")
+    if not re.fullmatch(r"[01]{18}", found[0]):
+        raise SpiceError(f"preset_dout {found[0]!r} is not 18 binary digits")
+    return [int(c) for c in found[0]]
 
 
 def code_bits(band, ndiv):
-    """Preset value of each logic output, most significant first (pll_ctrl_cosim's dout)."""
+    """Preset value of each logic output, most significant first (pll_ctrl_cosim's dout),
+    for the logic without START_TRACKING: its registers out of reset."""
     bits = [(band >> k) & 1 for k in range(4, -1, -1)]
     bits += [(ndiv >> k) & 1 for k in range(3, -1, -1)]
     s = ndiv - 8
@@ -110,10 +279,15 @@ def code_bits(band, ndiv):
 
 OUT_NODES = ["band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
              "s2", "s1", "s0", "hold", "en_cp", "en_ring", "en_div", "locked", "search_fail"]
+WAVE_NAMES = ["v(ref)", "v(fb)", "v(locked)", "v(clk0)", "i(vdd)", "v(xpll.vctrl)"]
 
 
-def deck(env, band, ndiv, vctrl, tdref, tstop, ref_on, wave):
-    """The loop deck. ref_on False holds the reference low (the first-edge run)."""
+# ---------------------------------------------------------------- the loop deck
+
+def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=NUMERICS, stop_at_fb=False):
+    """The loop deck. bits: the logic's preset outputs (build_logic); ref_on False holds
+    the reference low (the start run); stop_at_fb ends the run at fb's first rising
+    edge."""
     vdd = env["vdd"]
     if ref_on:
         vref = (f"vref refs 0 pulse(0 {vdd} {tdref:.6e} 100p 100p "
@@ -121,7 +295,9 @@ def deck(env, band, ndiv, vctrl, tdref, tstop, ref_on, wave):
     else:
         vref = "vref refs 0 0"
     d_out = []
-    for node, bit in zip(OUT_NODES, code_bits(band, ndiv)):
+    if len(bits) != len(OUT_NODES):
+        raise SpiceError(f"{len(bits)} preset bits for {len(OUT_NODES)} logic outputs")
+    for node, bit in zip(OUT_NODES, bits):
         d_out.append(("~" if bit else "") + node + "_d")
     lines = [
         f"* loop: the whole Urtide loop on transistors, corner {env['SIGNOFF_CORNER']}, N = {ndiv}",
@@ -132,7 +308,7 @@ def deck(env, band, ndiv, vctrl, tdref, tstop, ref_on, wave):
         f".include {ROOT / 'spice' / 'ring.spice'}",
         f".include {ROOT / 'spice' / 'divider.spice'}",
         f".include {ROOT / 'spice' / 'pll.spice'}",
-        ".options method=trap",
+        num.options(),
         "vdd vdd 0 {vdd}",
         "* 50 MHz reference: 100 ps edges through 50 ohm",
         vref,
@@ -152,19 +328,23 @@ def deck(env, band, ndiv, vctrl, tdref, tstop, ref_on, wave):
         "aout [" + " ".join(n + "_d" for n in OUT_NODES) + "] [" + " ".join(OUT_NODES) + "] from_logic",
         ".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
         "* preset control voltage (both filter capacitors) and a kick for the ring",
-        f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlpf.nrc)={vctrl:.4f}"
+        f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.nrc)={vctrl:.5f}"
         f" v(xpll.ph0)=0 v(xpll.ph4)={0.6 * vdd:.3f}",
         ".control",
         "set num_threads=1",
         "* the co-simulated logic makes ngspice cut the truncation-error tolerance trtol from",
-        "* 7 to 1 (about 2.7 times the time points); xtrtol keeps the analog default, 7: over",
-        "* the first 54 ns the fb edges moved by 10 to 21 ps and the ring period by 0.3 ps",
-        "set xtrtol=7",
-        "save v(ref) v(fb) v(locked) v(clk0) i(vdd) v(xpll.vctrl)",
-        f"tran {STEP:.3e} {tstop:.6e} 0 {STEP:.3e}",
+        "* 7 to 1 (about 2.7 times the time points); xtrtol keeps the analog one",
+        f"set xtrtol={num.trtol:g}",
+        "save " + " ".join(WAVE_NAMES),
+    ]
+    if stop_at_fb:
+        lines.append(f"stop when v(fb) > {vdd / 2:.4f}")
+    lines += [
+        f"tran {num.step:.4e} {tstop:.6e} 0 {num.step:.4e}",
+        "rusage traniter tranpoints trantime accept rejected",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {wave} v(ref) v(fb) v(locked) v(clk0) i(vdd) v(xpll.vctrl)",
+        f"wrdata {wave} " + " ".join(WAVE_NAMES),
         "echo urtide_done",
         ".endc",
         ".end",
@@ -172,39 +352,60 @@ def deck(env, band, ndiv, vctrl, tdref, tstop, ref_on, wave):
     return "\n".join(lines) + "\n"
 
 
-WAVE_NAMES = ["v(ref)", "v(fb)", "v(locked)", "v(clk0)", "i(vdd)", "v(xpll.vctrl)"]
+# ---------------------------------------------------------------- 3. start
+
+@dataclass(frozen=True)
+class Start:
+    vctrl: float             # V, the preset that the loop starts from
+    t_fb: float              # s, fb's first rising edge with the reference held low
+    tdref: float             # s, the reference's first rising edge
+
+
+def start(env, bits, ndiv, pre, folder, num=NUMERICS):
+    """The start run: the loop deck with the reference held low, to fb's first rising
+    edge ('stop when'); the reference's first rising edge goes INITIAL_ERROR before it."""
+    vdd = env["vdd"]
+    fout = FREF * ndiv
+    wave = Path(folder) / "start.txt"
+    run_deck(deck(env, bits, ndiv, pre.vctrl, 0.0, 2.2 * ndiv / fout + 10e-9, False,
+                  wave.name, num, stop_at_fb=True), folder, "start", event_stop=True)
+    w = read_wrdata(wave, WAVE_NAMES)
+    t_fb = measure.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
+    if len(t_fb) == 0:
+        raise SpiceError("fb never rose in the start run")
+    tdref = t_fb[0] - INITIAL_ERROR
+    if tdref < 0.5e-9:
+        tdref += TREF
+    return Start(pre.vctrl, t_fb[0], tdref)
+
+
+# ---------------------------------------------------------------- 4. the closed loop
+
+def closed_loop(env, bits, ndiv, st, folder, num=NUMERICS, cycles=RUN_CYCLES):
+    """The closed-loop run from the start st; returns its waveforms."""
+    tstop = st.tdref + cycles * TREF + 1e-9
+    wave = Path(folder) / "loop.txt"
+    run_deck(deck(env, bits, ndiv, st.vctrl, st.tdref, tstop, True, wave.name, num),
+             folder, "loop")
+    return read_wrdata(wave, WAVE_NAMES)
 
 
 def main():
     env = corner_env()
-    ndiv = int(float(os.environ.get("SIGNOFF_NDIV", "12")))
-    if not 8 <= ndiv <= 12:
-        raise SpiceError(f"N = {ndiv} is outside 8..12")
+    ndiv = ndiv_from_env()
+    num = numerics_from_env()
     folder = env["dir"]
     vdd = env["vdd"]
     fout = FREF * ndiv
 
-    band, vctrl = preset(env, fout, folder / "preset")
-    build_logic(folder, band, ndiv)
+    pre = preset(env, fout, folder / "preset", num)
+    bits = build_logic(folder, pre.band, ndiv)
+    st = start(env, bits, ndiv, pre, folder, num)
+    w = closed_loop(env, bits, ndiv, st, folder, num)
 
-    # first rising edge of fb with the reference held low
-    first = folder / "first.txt"
-    run(deck(env, band, ndiv, vctrl, 0.0, 2.2 * ndiv / fout + 10e-9, False, first.name),
-        folder, name="first")
-    w = read_wrdata(first, WAVE_NAMES)
-    t_fb = measure.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
-    if len(t_fb) == 0:
-        raise SpiceError("fb never rose in the first-edge run")
-    tdref = t_fb[0] - INITIAL_ERROR
-    if tdref < 0.5e-9:
-        tdref += TREF
-    tstop = tdref + RUN_CYCLES * TREF + 1e-9
-
-    print(f"band_preset = {band}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    wave = folder / "loop.txt"
-    run(deck(env, band, ndiv, vctrl, tdref, tstop, True, wave.name), folder, name="loop")
-    for name, value in figures(read_wrdata(wave, WAVE_NAMES), vdd, fout):
+    print(f"band_preset = {pre.band}")
+    print(f"vctrl_preset_v = {st.vctrl:.4f}")
+    for name, value in figures(w, vdd, fout):
         print(f"{name} = {value}")
 
 
@@ -219,8 +420,9 @@ def figures(w, vdd, fout):
         t_end = t_ref[-2] + 0.5 * TREF
     # the first error (the start) and the errors of the last window
     ref0, err0 = measure.phase_errors(t_ref[:3], t_fb[t_fb < t_ref[2] + TREF], TREF)
-    if abs(err0[0]) < 200e-12:
-        raise SpiceError(f"the loop started with {err0[0] * 1e12:.0f} ps, not 200 ps or more")
+    if err0[0] < 200e-12:
+        raise SpiceError(f"the loop started with {err0[0] * 1e12:.0f} ps, not fb late by "
+                         f"200 ps or more")
     keep = t_ref > t_end - (WINDOW_CYCLES + 2) * TREF
     try:
         refw, errw = measure.phase_errors(t_ref[keep], t_fb[t_fb > t_ref[keep][0] - TREF],
@@ -240,12 +442,18 @@ def figures(w, vdd, fout):
     t0 = t_end - WINDOW_CYCLES * TREF
     spur = measure.spur_dbc(t, w["v(clk0)"], fout, FREF, t0, t_end)
     power = measure.mean_power(t, w["i(vdd)"], vdd, t0, t_end)
-    # settling: last reference edge whose error was 80 ps or more, over the whole run
+    inw = (t >= t0) & (t <= t_end)
+    tw, vw = t[inw], w["v(xpll.vctrl)"][inw]
+    vctrl_settled = float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+    # settling: the first reference edge after the last whose error was 80 ps or more
     settle = None
     try:
         refa, erra = measure.phase_errors(t_ref, t_fb, TREF)
-        big = refa[np.abs(erra) >= 80e-12]
-        settle = (big[-1] - t_ref[0]) if len(big) else 0.0
+        big = np.nonzero(np.abs(erra) >= 80e-12)[0]
+        if len(big) == 0:
+            settle = 0.0
+        elif big[-1] + 1 < len(refa):
+            settle = refa[big[-1] + 1] - t_ref[0]
     except ValueError:
         settle = None          # a cycle slip while settling: printed as not measured
 
@@ -255,7 +463,8 @@ def figures(w, vdd, fout):
     out.append(("locked", f"{locked}"))
     if spe is not None:
         out.append(("static_phase_error_ps", f"{spe * 1e12:.2f}"))
-    out += [("ref_spur_dbc", f"{spur:.2f}"), ("power_mw", f"{power * 1e3:.3f}")]
+    out += [("ref_spur_dbc", f"{spur:.2f}"), ("power_mw", f"{power * 1e3:.3f}"),
+            ("vctrl_settled_v", f"{vctrl_settled:.4f}")]
     return out
 
 

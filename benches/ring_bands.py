@@ -10,14 +10,26 @@ Measures, on the transistor schematic of bias + v2i + ring (ring_stage, band_ban
     (urtide.measure.band_figures: a target counts when an adjacent pair k, k+1
     both contain it);
   - the band that serves 600 MHz (band600, by urtide.ring.serving_band, the rule every
-    bench uses), its vctrl for 600 MHz (vctrl600_v), the oscillator gain there
-    (kvco600_mhz_per_v, from vctrl600 -/+ 20 mV) and the power of ring + V2I from vdd at
-    that point (ring_power600_mw).
+    bench uses), and by urtide.ring.vctrl_for its vctrl for 600 MHz (vctrl600_v), the
+    oscillator gain there (kvco600_mhz_per_v, the slope of a parabola through runs at
+    the estimate and +-20 mV) and the power of ring + V2I from vdd (ring_power600_mw).
 
 The deck and the frequency measurement are urtide.ring's (its header): bias + V2I +
 ring + the loads that the ring's nodes see in the loop. One deck holds the whole band
-sweep; each run's time step and window follow the frequency expected from the runs
-before it (ngspice control variables).
+sweep; each run's window follows the frequency expected from the runs before it
+(ngspice control variables), its time step that guess (the first band's runs, whose
+guess is rough, a step shortened by the window's margin too).
+
+Accuracy (NUMERICS). Table runs: two periods measured after two (and at least 2 ns),
+30 time steps a period at most, chgtol 1e-13 (no rejected time points); the 600 MHz
+point: eight periods after three (at least 3 ns), 50 steps a period (33 ps, the loop
+bench's step). The convergence run (URTIDE_RING_CONVERGENCE=1: twice the steps, every
+tolerance halved) moves the figures by less than the digits printed (the [[bench]]
+comment of signoff/urtide.toml names the runs). Every frequency is the ring's as it
+starts (3 to 10 ns after the operating point, 3 to 17 ns for the 600 MHz point): the
+switched-off band capacitors' floating bottom plates pump up as it runs: the ring at
+600 MHz was 0.15 % faster after 300 ns (this deck run by hand for 400 ns, tt, band 10,
+vctrl 0.5636 V, 33 ps step; docs/failures.md: the ring runs faster the longer it runs).
 
 Environment: signoff's SIGNOFF_* variables (urtide.spice.corner_env);
 URTIDE_RING_POINTS = number of vctrl points per band (default 2: the window
@@ -31,6 +43,7 @@ simulation or measurement fails.
 import csv
 import os
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -43,8 +56,47 @@ TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]
 DV_KVCO = 0.02                   # vctrl step either side of the 600 MHz point (V)
 
 
-def sweep(env, vpoints, folder):
-    """Every band at every vctrl point, in one deck. Returns {(code, j): result}."""
+@dataclass(frozen=True)
+class Numerics:
+    """The table's runs (TABLE: few periods, 30 steps a period) and the 600 MHz point's
+    (POINT: the loop bench's time step, benches/loop.py), with the deck's tolerances.
+    The convergence run (URTIDE_RING_CONVERGENCE=1) doubles the steps a period and
+    halves every tolerance."""
+    table: ring.Accuracy = ring.TABLE
+    point: ring.Accuracy = ring.Accuracy(nper=8, settle=3, steps=50, min_settle_s=3e-9)
+    reltol: float = 1e-3
+    abstol: float = 1e-12
+    vntol: float = 1e-6
+    chgtol: float = 1e-13
+    trtol: float = 7.0
+
+    def options(self):
+        return (f".options method=trap reltol={self.reltol:g} abstol={self.abstol:g} "
+                f"vntol={self.vntol:g} chgtol={self.chgtol:g} trtol={self.trtol:g}")
+
+    def halved(self):
+        return replace(self, table=replace(self.table, steps=2 * self.table.steps),
+                       point=replace(self.point, steps=2 * self.point.steps),
+                       reltol=self.reltol / 2, abstol=self.abstol / 2,
+                       vntol=self.vntol / 2, chgtol=self.chgtol / 2, trtol=self.trtol / 2)
+
+
+NUMERICS = Numerics()
+
+
+def numerics_from_env():
+    """NUMERICS, or its convergence-run form when URTIDE_RING_CONVERGENCE is 1."""
+    flag = os.environ.get("URTIDE_RING_CONVERGENCE", "0")
+    if flag not in ("0", "1"):
+        raise SpiceError(f"URTIDE_RING_CONVERGENCE must be 0 or 1, got {flag!r}")
+    return NUMERICS.halved() if flag == "1" else NUMERICS
+
+
+def sweep(env, vpoints, folder, num=NUMERICS):
+    """Every band at every vctrl point, in one deck. Returns {(code, j): result}.
+    Each run's frequency is guessed from the runs before it: the first band's from a
+    wide window (margin 2.2, the step shortened as much), the next ones by extrapolating
+    the two bands before (margin 1.1 on the window, the step from the guess itself)."""
     vdd = env["vdd"]
     ctl = ring.control_head()
     tags = []
@@ -54,18 +106,21 @@ def sweep(env, vpoints, folder):
             tag = f"c{code}v{j}"
             ctl.append(f"alter vvc dc = {v:.4f}")
             if code >= 2:
-                est, margin = f"($f_c{code - 1}v{j}*$f_c{code - 1}v{j}/$f_c{code - 2}v{j})", 1.1
+                est, margin, sm = (f"($f_c{code - 1}v{j}*$f_c{code - 1}v{j}/$f_c{code - 2}v{j})",
+                                   1.1, 1.0)
             elif code == 1:
-                est, margin = f"(0.93*$f_c0v{j})", 1.4
+                est, margin, sm = f"(0.93*$f_c0v{j})", 1.3, 1.0
             elif j == 0:
-                est, margin = "1.2e9", 2.2
+                est, margin, sm = "1.2e9", 2.2, 2.2
             else:
-                est, margin = f"($f_c0v{j - 1}*{1 + 1.5 * (v - vpoints[j - 1]):.4f})", 1.6
-            ctl += ring.run_block(tag, est, margin)
+                est, margin, sm = (f"($f_c0v{j - 1}*{1 + 1.5 * (v - vpoints[j - 1]):.4f})",
+                                   1.6, 1.6)
+            ctl += ring.run_block(tag, est, margin, num.table, step_margin=sm)
             tags.append(tag)
     ctl += ring.control_tail()
-    log = run("\n".join(ring.deck_head(env, "band sweep") + ctl) + "\n", folder, name="sweep")
-    res = ring.parse(log, tags)
+    log = run("\n".join(ring.deck_head(env, "band sweep", num.options()) + ctl) + "\n", folder,
+              name="sweep")
+    res = ring.parse(log, tags, num.table.nper)
     return {(c, j): res[f"c{c}v{j}"] for c in CODES for j in range(len(vpoints))}
 
 
@@ -73,13 +128,14 @@ def main():
     from urtide.measure import band_figures
 
     env = corner_env()
+    num = numerics_from_env()
     folder = env["dir"]
     npts = int(os.environ.get("URTIDE_RING_POINTS", "2"))
     if npts < 2:
         raise SpiceError("URTIDE_RING_POINTS must be at least 2")
     vpoints = [VMIN + (VMAX - VMIN) * j / (npts - 1) for j in range(npts)]
 
-    res = sweep(env, vpoints, folder)
+    res = sweep(env, vpoints, folder, num)
     bands = []
     for c in CODES:
         fs = [res[(c, j)]["f"] / 1e6 for j in range(npts)]
@@ -99,31 +155,20 @@ def main():
 
     # The band that serves 600 MHz, by the rule every bench uses (urtide.ring).
     band600 = ring.serving_band(lambda c: bands[c][1:], 600.0)
-    # vctrl for 600 MHz: five points over the window, then three around the
-    # crossing, then the gain and power run at the interpolated point.
-    vs = [VMIN + (VMAX - VMIN) * j / 4 for j in range(5)]
+    # vctrl for 600 MHz, the gain and the current there (urtide.ring.vctrl_for)
     _, fmin6, fmax6 = bands[band600]
-    guess = [1e6 * (fmin6 + (fmax6 - fmin6) * (v - VMIN) / (VMAX - VMIN)) for v in vs]
-    r0 = ring.points_run(env, band600, vs, guess, folder, "search")
-    v_est = ring.interp_v(vs, [r["f"] for r in r0], 600e6)
-    vlist = [max(VMIN, v_est - 0.015), v_est, min(VMAX, v_est + 0.015)]
-    r1 = ring.points_run(env, band600, vlist, 600e6, folder, "refine", margin=1.15)
-    v600 = ring.interp_v(vlist, [r["f"] for r in r1], 600e6)
-    r2 = ring.points_run(env, band600, [v600 - DV_KVCO, v600, v600 + DV_KVCO], 600e6,
-                         folder, "kvco", margin=1.15)
-    f_mid = r2[1]["f"]
-    if abs(f_mid - 600e6) > 0.005 * 600e6:
-        raise SpiceError(f"vctrl {v600:.4f} V gives {f_mid / 1e6:.2f} MHz, not 600 MHz")
-    kvco = (r2[2]["f"] - r2[0]["f"]) / (2 * DV_KVCO) / 1e6
-    power_mw = env["vdd"] * r2[1]["i"] * 1e3
-    if not (kvco > 0 and power_mw > 0):
-        raise SpiceError(f"kvco {kvco} MHz/V or power {power_mw} mW is not positive")
+    pt = ring.vctrl_for(env, band600, (1e6 * fmin6, 1e6 * fmax6), 600e6, folder, num.table,
+                        num.point, num.options(), dv=DV_KVCO)
+    v600, kvco, power_mw = pt.vctrl, pt.kvco / 1e6, env["vdd"] * pt.i * 1e3
+    near = min(range(3), key=lambda k: abs(pt.vlist[k] - v600))
+    r2 = pt.results
 
+    runs = ", ".join(f"{v:.4f} V {r['f'] / 1e6:.2f} MHz" for v, r in zip(pt.vlist, r2))
     with open(folder / "ring600.txt", "w") as fh:
-        fh.write(f"band {band600} vctrl {v600:.4f} V f {f_mid / 1e6:.2f} MHz\n"
-                 f"vring mean {r2[1]['vring']:.4f} V, ph1 swing {r2[1]['vmin']:.4f} .. "
-                 f"{r2[1]['vmax']:.4f} V\n"
-                 f"ring + v2i current {r2[1]['i'] * 1e3:.4f} mA\n")
+        fh.write(f"band {band600} vctrl {v600:.4f} V for 600 MHz (parabola through {runs})\n"
+                 f"nearest run ({pt.vlist[near]:.4f} V): vring mean {r2[near]['vring']:.4f} V, "
+                 f"ph1 swing {r2[near]['vmin']:.4f} .. {r2[near]['vmax']:.4f} V\n"
+                 f"ring + v2i current {pt.i * 1e3:.4f} mA\n")
 
     out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
            ("band_margin_pct", f"{figs['band_margin_pct']:.2f}")]

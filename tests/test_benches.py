@@ -51,8 +51,10 @@ def test_loop_figures_locked_known_answers():
     assert float(figs["static_phase_error_ps"]) == pytest.approx(40, abs=0.5)
     assert float(figs["power_mw"]) == pytest.approx(6.0, rel=1e-3)
     assert float(figs["ref_spur_dbc"]) < -60
-    # settled at the fourth reference edge: the third edge (40 ns after the first) was the last at 300 ps
-    assert float(figs["settle_us"]) == pytest.approx(0.040, abs=1e-3)
+    # the third edge (40 ns after the first) was the last at 300 ps: settled from the
+    # fourth, 60 ns after the first
+    assert float(figs["settle_us"]) == pytest.approx(0.060, abs=1e-3)
+    assert float(figs["vctrl_settled_v"]) == pytest.approx(0.56, abs=1e-4)
 
 
 def test_loop_figures_error_over_80ps_is_not_locked():
@@ -69,3 +71,107 @@ def test_loop_figures_locked_low_in_window_is_not_locked():
 def test_loop_figures_small_start_error_raises():
     with pytest.raises(SpiceError, match="200 ps"):
         loop.figures(_loop_waves(150e-12, 40e-12), 1.2, 600e6)
+
+
+def test_loop_figures_start_with_fb_early_raises():
+    # the intended start is fb late (a positive error); fb 300 ps early is a bench fault
+    with pytest.raises(SpiceError, match="fb late"):
+        loop.figures(_loop_waves(-300e-12, 40e-12), 1.2, 600e6)
+
+
+def test_loop_figures_settle_from_the_last_bad_edge():
+    # 300 ps for three edges, 100 ps (still over 80 ps) until the error steps again at
+    # the crest after the sixth edge; 40 ps after: the last bad edge is the sixth
+    # (100 ns after the first), settled from the seventh (120 ns)
+    import numpy as np
+    w = _loop_waves(300e-12, 100e-12)
+    t, t0, T = w["time"], 1e-9, 20e-9
+    e = np.where(t < t0 + 2 * T + T / 4, 300e-12, np.where(t < t0 + 5 * T + T / 4, 100e-12,
+                                                          40e-12))
+    w["v(fb)"] = 0.6 + 0.6 * np.sin(2 * np.pi * (t - t0 - e) / T)
+    figs = dict(loop.figures(w, 1.2, 600e6))
+    assert float(figs["settle_us"]) == pytest.approx(0.120, abs=1e-3)
+    assert figs["locked"] == "1"
+
+
+# ------------------------------------------------------------ loop bench set-up
+
+def test_ndiv_from_env(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NDIV", "11.0")
+    assert loop.ndiv_from_env() == 11
+    monkeypatch.setenv("SIGNOFF_NDIV", "8")
+    assert loop.ndiv_from_env() == 8
+
+
+@pytest.mark.parametrize("raw", [None, "", "13", "7", "10.5", "twelve"])
+def test_ndiv_missing_or_wrong_fails(monkeypatch, raw):
+    if raw is None:
+        monkeypatch.delenv("SIGNOFF_NDIV", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_NDIV", raw)
+    with pytest.raises(SpiceError, match="SIGNOFF_NDIV"):
+        loop.ndiv_from_env()
+
+
+def test_convergence_numerics_halve_step_and_tolerances(monkeypatch):
+    monkeypatch.setenv("URTIDE_LOOP_CONVERGENCE", "1")
+    n = loop.numerics_from_env()
+    assert n.step == pytest.approx(loop.NUMERICS.step / 2)
+    assert n.reltol == pytest.approx(loop.NUMERICS.reltol / 2)
+    assert n.chgtol == pytest.approx(loop.NUMERICS.chgtol / 2)
+    assert n.trtol == pytest.approx(loop.NUMERICS.trtol / 2)
+    monkeypatch.setenv("URTIDE_LOOP_CONVERGENCE", "0")
+    assert loop.numerics_from_env() == loop.NUMERICS
+    monkeypatch.setenv("URTIDE_LOOP_CONVERGENCE", "yes")
+    with pytest.raises(SpiceError):
+        loop.numerics_from_env()
+
+
+_STOPPED = """Initial Transient Solution
+ Reference value :  3.90148e-09 Reference value :  4.03804e-097 : condition met: stop  when v(fb) > 0.6
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+urtide_done
+"""
+
+
+def test_log_faults_accept_an_event_stop():
+    assert loop.log_faults(_STOPPED, event_stop=True) == []
+    # without event_stop the same log is refused (urtide.spice's rule)
+    assert loop.log_faults(_STOPPED, event_stop=False)
+
+
+def test_log_faults_event_stop_still_refuses_errors():
+    bad = _STOPPED + "Error: timestep too small; time = 2.8e-07\n"
+    assert any("timestep too small" in ln for ln in loop.log_faults(bad, event_stop=True))
+
+
+def test_log_faults_event_stop_refuses_a_failure_away_from_the_stop():
+    # the same message where no stop condition was met before it is a failure
+    log = ("Initial Transient Solution\ndoAnalyses: Too many iterations without convergence\n"
+           "tran simulation interrupted\n1 : condition met: stop  when v(fb) > 0.6\n"
+           "urtide_done\n")
+    bad = loop.log_faults(log, event_stop=True)
+    assert any("Too many iterations" in ln for ln in bad)
+
+
+def test_log_faults_event_stop_needs_the_event():
+    log = "Initial Transient Solution\nurtide_done\n"
+    assert loop.log_faults(log, event_stop=True) == [
+        "the run did not end at its 'stop when' event"]
+
+
+def test_parse_preset_known_answer():
+    bits = loop.parse_preset("VCD info\npreset_dout = 010101100100011100\n")
+    assert bits == [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0]
+    # the logic without START_TRACKING: the same bits as its registers out of reset
+    assert loop.code_bits(10, 12) == bits
+
+
+@pytest.mark.parametrize("text", [
+    "", "preset_dout = 0101\n", "preset_dout = 01010110010001110x\n",
+    "preset_dout = 010101100100011100\npreset_dout = 010101100100011100\n"])
+def test_parse_preset_missing_or_garbled_fails(text):
+    with pytest.raises(SpiceError, match="preset_dout"):
+        loop.parse_preset(text)

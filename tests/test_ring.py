@@ -99,9 +99,11 @@ def test_serving_band_searches_few_bands():
         asked.append(c)
         return t[c]
 
-    ring.serving_band(range_of, 600.0)
-    assert 0 in asked and 31 in asked
-    assert len(set(asked)) <= 8          # the two ends and a binary search of 32 codes
+    assert ring.serving_band(range_of, 600.0) == 13
+    # a binary search of 32 codes (five middles) and the other band of the final pair;
+    # the end bands are not needed
+    assert 0 not in asked and 31 not in asked
+    assert len(set(asked)) <= 6
 
 
 def test_serving_band_same_band_from_a_full_table():
@@ -128,6 +130,8 @@ def test_serving_band_uses_the_span_not_only_the_middle():
 def test_serving_band_target_beyond_the_fastest_middle_takes_band_0():
     t = _table()
     assert ring.serving_band(lambda c: t[c], 1200.0) == 0
+    # and below the slowest band's middle, band 31 (middle 1100 * 0.955**31 = 263.3 MHz)
+    assert ring.serving_band(lambda c: t[c], 250.0) == 31
 
 
 def test_serving_band_target_in_no_band_raises():
@@ -149,3 +153,21 @@ def test_serving_band_garbled_range_raises():
         ring.serving_band(lambda c: t[c], 600.0)
     with pytest.raises(ValueError, match="positive"):
         ring.serving_band(lambda c: _table()[c], float("nan"))
+
+
+def test_parabola_v_known_answer():
+    # f = 400 + 800 (v - 0.35) + 400 (v - 0.35)^2 MHz: 600 MHz where (v - 0.35) = 0.2247
+    f = lambda v: 1e6 * (400 + 800 * (v - 0.35) + 400 * (v - 0.35) ** 2)  # noqa: E731
+    vs = [0.35, 0.575, 0.80]
+    v = ring.parabola_v(vs, [f(x) for x in vs], 600e6)
+    assert v == pytest.approx(0.35 + (-800 + (800 ** 2 + 4 * 400 * 200) ** 0.5) / 800, abs=1e-9)
+    with pytest.raises(SpiceError, match="no single vctrl"):
+        ring.parabola_v(vs, [f(x) for x in vs], 900e6)
+    # the points in the other order of vctrl are refused, not read as a falling curve
+    with pytest.raises(ValueError, match="rising vctrl"):
+        ring.parabola_v(vs[::-1], [f(x) for x in vs[::-1]], 600e6)
+
+
+def test_parabola_v_straight_line():
+    vs = [0.4, 0.5, 0.6]
+    assert ring.parabola_v(vs, [500e6, 600e6, 700e6], 650e6) == pytest.approx(0.55, abs=1e-9)

@@ -1,11 +1,12 @@
 """The ring deck and its frequency measurement, shared by the benches that need the ring alone.
 
 The deck (deck_head) is the oscillator as spice/pll.spice builds it: the bias block, the
-V2I, the ring (four ring_stage, eight band_bank) and the loads that the ring's nodes see
-in the loop (ring_node_loads: eight phase buffers, each with its 100 fF lane load, and
-the ninth phase buffer that clocks the divider). The bias block feeds the V2I and the
-buffers' vbp; its pump output ib_cp is loaded by a diode-connected NMOS standing in for
-the pump's input diode. vctrl comes through 1 kohm with 1 pF, the band bits and en
+V2I, the ring (four ring_stage, eight band_bank), the wire loads that spice/pll.spice puts
+on their nets, and the loads that the ring's nodes see in the loop (ring_node_loads:
+eight phase buffers, each with its 100 fF lane load, and the ninth phase buffer that
+clocks the divider, with the divider's input). The bias block feeds the V2I and
+the buffers' vbp; its pump output ib_cp is loaded by a diode-connected NMOS standing in
+for the pump's input diode. vctrl comes through 1 kohm with 1 pF, the band bits and en
 through 1 kohm from {vdd}-level sources. Ring and V2I draw from vdd through a 0 V
 ammeter (vsense); the bias and the buffers straight from vdd.
 
@@ -26,12 +27,15 @@ bench that searches a few bands give the same band.
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from urtide.spice import ROOT, SpiceError, run
 
 VMIN, VMAX = 0.35, 0.80          # control window (V): the pump's matched window
 CODES = list(range(32))          # band codes, 0 = fastest band
 LANE_LOAD = "100f"               # each phase buffer's lane load
 SAVES = "save v(ph0) v(ph4) v(ph1) v(vring) i(vsense)"
+OPTIONS = ".options method=trap"
 
 
 @dataclass(frozen=True)
@@ -45,26 +49,35 @@ class Accuracy:
 
 
 ACCURATE = Accuracy()
+# the band table's runs (ring_bands) and the loop bench's band search
+TABLE = Accuracy(nper=2, settle=2, steps=30, min_settle_s=2e-9)
+SEARCH = Accuracy(nper=4, settle=1, steps=20, min_settle_s=2e-9)
 
 
 # ---------------------------------------------------------------- the deck
 
 def ring_node_loads():
-    """THE LOADS ON THE RING'S NODES, as in spice/pll.spice: one phase buffer on each
-    pair (phk, ph(k+4)) driving a lane load, and the divider's clock buffer on ph0/ph4
-    (its output dclk loaded by 10 fF, about the divider's clock input). The one place
+    """THE LOADS ON THE RING'S NODES, as in spice/pll.spice: one phase buffer on each pair
+    (phk, ph(k+4)) driving a lane load, and the divider's clock buffer on ph0/ph4 driving
+    the divider's input over the dclk wire of spice/pll.spice; the divider's input is 10 fF,
+    about the prescaler's clock gates (a deck with tspc_presc itself there, mc low, and the
+    wire loads of spice/pll.spice ran within 0.01 MHz of one with 10 fF and without those
+    wires at 600 MHz: tt, band 10, 10 ns windows over a 100 ns transient). The one place
     where the ring deck's loads are written."""
-    lines = ["* loads on the ring nodes: phase buffers with their lane loads, as in spice/pll.spice"]
+    lines = ["* loads on the ring nodes: phase buffers with lane loads, as in spice/pll.spice"]
     for k in range(8):
         lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vbp vdd 0 phase_buf",
                   f"cl{k} clk{k} 0 {LANE_LOAD}"]
-    lines += ["* the divider's clock buffer", "xbufd ph0 ph4 dclk vbp vdd 0 phase_buf",
+    lines += ["* the divider's clock buffer, its wire and the divider's input",
+              "xbufd ph0 ph4 dclk vbp vdd 0 phase_buf",
+              "cw_dclk dclk 0 {8f*cap_cpara}",
               "cld dclk 0 10f"]
     return lines
 
 
-def deck_head(env, title):
-    """Title, includes and the circuit (bias + V2I + ring + loads), without .control."""
+def deck_head(env, title, options=OPTIONS):
+    """Title, includes and the circuit (bias + V2I + ring + loads), without .control;
+    options: the deck's .options line."""
     vdd = env["vdd"]
     lines = [
         f"* ring ({title}): bias + v2i + ring with band banks + phase-buffer loads, "
@@ -74,12 +87,12 @@ def deck_head(env, title):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice' / 'ring.spice'}",
-        ".options method=trap",
+        options,
         "vdd vdd 0 {vdd}",
         "* ring and v2i draw through this ammeter; the bias and the buffers straight from vdd",
         "vsense vdd vdd_ro 0",
-        "xbias bias_en ib_cp ib_v2i vbp vhold vdd 0 bias",
-        "rbias_en vdd bias_en 1k",
+        "* the bias block, enabled as in spice/pll.spice",
+        "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
         "* ib_cp load: the pump's input diode stand-in",
         "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
         "ven en_src 0 {vdd}",
@@ -93,6 +106,11 @@ def deck_head(env, title):
     lines += [
         "xv2i vctrl en ib_v2i vring vdd_ro 0 v2i",
         "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd_ro 0 ring",
+        "* the wire loads of spice/pll.spice on the oscillator's nets",
+        "cw_vring vring 0 {15f*cap_cpara}",
+        "cw_ibv2i ib_v2i 0 {10f*cap_cpara}",
+        "cw_ibcp ib_cp 0 {10f*cap_cpara}",
+        "cw_vbp vbp 0 {10f*cap_cpara}",
     ]
     lines += ring_node_loads()
     lines.append(f".ic v(ph0)=0 v(ph4)={0.7 * vdd:.3f}")
@@ -104,14 +122,17 @@ def set_code(code, vdd):
     return [f"alter vb{b} dc = {vdd if (code >> b) & 1 else 0.0}" for b in range(5)]
 
 
-def run_block(tag, fest, margin, acc=ACCURATE):
+def run_block(tag, fest, margin, acc=ACCURATE, step_margin=None):
     """Control lines for one transient. fest is an expression for the expected
-    frequency (Hz); margin widens the time window and shortens the step. Echoes
+    frequency (Hz); margin widens the time window, step_margin (default: margin)
+    shortens the step, for a guess that may be low. Echoes
     'ringres TAG ta tb tc iavg vring vmax vmin' and keeps the frequency in the
     control variable f_TAG (variables outlive 'destroy all', vectors do not)."""
+    if step_margin is None:
+        step_margin = margin
     return [
         f"let fe_ = {fest}",
-        f"let tmax_ = 1/({acc.steps}*fe_*{margin})",
+        f"let tmax_ = 1/({acc.steps}*fe_*{step_margin})",
         f"let tset_ = {acc.settle}*{margin}/fe_",
         f"if tset_ < {acc.min_settle_s:.3e}",
         f"let tset_ = {acc.min_settle_s:.3e}",
@@ -169,9 +190,11 @@ def control_tail():
     return ["echo urtide_done", ".endc", ".end"]
 
 
-def points_run(env, code, vlist, fguess, folder, name, margin=1.3, acc=ACCURATE):
+def points_run(env, code, vlist, fguess, folder, name, margin=1.3, acc=ACCURATE,
+               options=OPTIONS):
     """One band at several vctrl values, in one deck; fguess: expected frequency (Hz) of
-    each point, or one value for all. Returns the list of results (parse's dicts)."""
+    each point, or one value for all; options: the deck's .options line. Returns the
+    list of results (parse's dicts)."""
     if not isinstance(fguess, (list, tuple)):
         fguess = [fguess] * len(vlist)
     vdd = env["vdd"]
@@ -183,7 +206,7 @@ def points_run(env, code, vlist, fguess, folder, name, margin=1.3, acc=ACCURATE)
         ctl += run_block(tag, f"{fguess[j]:.6e}", margin, acc)
         tags.append(tag)
     ctl += control_tail()
-    log = run("\n".join(deck_head(env, name) + ctl) + "\n", folder, name=name)
+    log = run("\n".join(deck_head(env, name, options) + ctl) + "\n", folder, name=name)
     res = parse(log, tags, acc.nper)
     return [res[t] for t in tags]
 
@@ -201,6 +224,57 @@ def interp_v(vs, fs, target):
                      f"{fs[-1] / 1e6:.1f} MHz)")
 
 
+def parabola_v(vs, fs, target):
+    """vctrl where the parabola through three points (vs rising) reaches target, inside
+    [vs[0], vs[2]]; none or two there fails."""
+    if len(vs) != 3 or len(fs) != 3 or not vs[0] < vs[1] < vs[2]:
+        raise ValueError(f"three points with rising vctrl needed, got {vs!r}")
+    a, b, c = np.polyfit(vs, fs, 2)
+    roots = np.roots([a, b, c - target]) if a != 0 else np.array([(target - c) / b])
+    inside = [float(r.real) for r in roots
+              if abs(r.imag) < 1e-12 and vs[0] - 1e-9 <= r.real <= vs[2] + 1e-9]
+    if len(inside) != 1:
+        raise SpiceError(f"{target / 1e6:.1f} MHz: no single vctrl in {vs[0]:.3f} .. "
+                         f"{vs[2]:.3f} V on the band's curve (f {[f / 1e6 for f in fs]})")
+    return inside[0]
+
+
+@dataclass(frozen=True)
+class Point:
+    """A band's operating point for a target: vctrl (V), gain kvco (Hz/V) and the ring +
+    V2I current i (A) there, and the three runs it came from (vlist, results)."""
+    vctrl: float
+    kvco: float
+    i: float
+    vlist: tuple
+    results: tuple
+
+
+def vctrl_for(env, code, ends, target, folder, cheap, accurate, options=OPTIONS, dv=0.02):
+    """The operating point of band `code` at frequency target (Hz), the same way for every
+    bench: ends = (fmin, fmax) at the window's ends (Hz); a run of accuracy cheap at the
+    window's middle and a parabola through the three give an estimate; three runs of
+    accuracy accurate at the estimate and +-dv, and a parabola through them, give
+    vctrl, the gain (its slope there) and the current (interpolated)."""
+    fmin, fmax = ends
+    vmid = 0.5 * (VMIN + VMAX)
+    fm = points_run(env, code, [vmid], 0.5 * (fmin + fmax), folder, "middle", margin=1.2,
+                    acc=cheap, options=options)[0]["f"]
+    v_est = parabola_v([VMIN, vmid, VMAX], [fmin, fm, fmax], target)
+    vlist = [v_est - dv, v_est, v_est + dv]
+    res = points_run(env, code, vlist, [target * (1 + 1.1 * (v - v_est)) for v in vlist],
+                     folder, "point", margin=1.1, acc=accurate, options=options)
+    fs = [r["f"] for r in res]
+    v = parabola_v(vlist, fs, target)
+    a2, a1, _ = np.polyfit(vlist, fs, 2)
+    kvco = 2 * a2 * v + a1
+    i = float(np.polyval(np.polyfit(vlist, [r["i"] for r in res], 2), v))
+    if not (kvco > 0 and i > 0):
+        raise SpiceError(f"band {code} at {v:.4f} V: gain {kvco!r} Hz/V or current {i!r} A "
+                         f"is not positive")
+    return Point(v, kvco, i, tuple(vlist), tuple(res))
+
+
 def _offcentre(fmin, fmax, target):
     """Distance of the target's interpolated vctrl from the window's middle, as a share
     of the window (0 = middle, 0.5 = an end)."""
@@ -211,9 +285,10 @@ def serving_band(range_of, target, codes=CODES):
     """The band that serves target (Hz or MHz, in range_of's unit): see the module header.
 
     range_of(code) returns (fmin, fmax), the band's frequencies at the window's ends; it
-    is called for the end codes and then for the codes a binary search needs. A band
-    whose fmax is not above its fmin, middles that do not fall with the code among the
-    bands looked at, or a chosen band that does not hold the target, fails.
+    is called for the codes that a binary search over the middles needs (five of 32, and
+    the other band of the final pair), not for the end codes unless the search reaches
+    them. A band whose fmax is not above its fmin, middles that do not fall with the code
+    among the bands looked at, or a chosen band that does not hold the target, fails.
     """
     codes = sorted(codes)
     if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
@@ -228,25 +303,29 @@ def serving_band(range_of, target, codes=CODES):
             if not (math.isfinite(fmin) and math.isfinite(fmax) and fmax > fmin > 0):
                 raise ValueError(f"band {code}: range {fmin!r} .. {fmax!r} is not rising")
             seen[code] = (fmin, fmax)
+            looked = sorted(seen)
+            m = [0.5 * sum(seen[c]) for c in looked]
+            if any(b >= a for a, b in zip(m, m[1:])):
+                raise ValueError("band middles do not fall with the code: "
+                                 + ", ".join(f"{c}: {x!r}" for c, x in zip(looked, m)))
         return 0.5 * sum(seen[code])
 
+    # invariant: the target is above the middle of every band past hi and below that of
+    # every band before lo, among the bands looked at
     lo, hi = codes[0], codes[-1]
-    if mid(lo) <= mid(hi):
-        raise ValueError(f"band middles do not fall with the code ({lo}: {mid(lo)!r}, "
-                         f"{hi}: {mid(hi)!r})")
-    if target >= mid(lo):
+    while hi - lo > 1:
+        m = (lo + hi) // 2
+        if mid(m) >= target:
+            lo = m
+        else:
+            hi = m
+    mid(lo)
+    mid(hi)
+    if target >= mid(lo) and lo == codes[0]:
         pick = [lo]
-    elif target <= mid(hi):
+    elif target <= mid(hi) and hi == codes[-1]:
         pick = [hi]
     else:
-        while hi - lo > 1:
-            m = (lo + hi) // 2
-            if not mid(hi) < mid(m) < mid(lo):
-                raise ValueError(f"band middles do not fall with the code at {lo}, {m}, {hi}")
-            if mid(m) >= target:
-                lo = m
-            else:
-                hi = m
         pick = [lo, hi]
     band = min(pick, key=lambda c: (_offcentre(*seen[c], target), c))
     fmin, fmax = seen[band]
