@@ -96,3 +96,21 @@ Each entry: what was seen, its cause, the fix, and the run that showed it.
   1.48 us with this logic (1.32 us with the logic before it). The kick itself is the PFD's
   behaviour and the logic's wake order: a change for their owners (reset the PFD in
   standby, or enable the pump at fb's first edge).
+
+## Bench model's cost and figures (runs of this branch)
+
+- CPU time a corner, the bench's own count (cpu_s: the script and its children, all in):
+  `make model CORNER=tt|ss|ff` after the parameters were regenerated (commit f7e4673):
+  115.8 s tt, 100.3 s ss, 119.7 s ff, with the machine's load average near 4; earlier
+  runs under a load average near 10 took 127 to 205 s (the first, 205 s, before the window
+  points were cut from four to three a band). The ring runs are about two thirds of it.
+
+## The planted circuit fault (not committed: the pump's redesign is not merged here)
+
+- A patched copy (build/faultcopy, `patch -p1`) with the DN source of pump leg 3 drawn with
+  7 units in place of 8 (cells/cp.sch, MND3 m=8 to m=7): `signoff sim signoff/urtide.toml
+  model --corner tt` gave parameter_drift_pct 12.3 % (worst: the net charge of code 8),
+  row model_parameters missed; bw_max 2.70 MHz (2.81 without it), and no relock (the
+  error settled at -77.5 ps). With leg 2 drawn with 3 units in place of 4 the drift was
+  20.7 %. The same patch applies to the redesigned pump's schematic (offset 13 lines,
+  `patch --dry-run`).
