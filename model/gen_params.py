@@ -23,7 +23,7 @@ What the set holds, and from which circuit (urtide/blocks.py has the decks):
                         bracket each target (400 .. 600 MHz) also at the window's ends and
                         at vhold -/+ 0.09 V on the side where the band locks
                         (blocks.window_points)
-  leg K V IUP IDN       each pump leg alone, at blocks.LEG_POINTS, fed by the bias block
+  leg K V IUP IDN       each pump leg alone, at blocks.LEG_POINTS and vdd, fed by the bias block
   qnet C Q              net charge per reference cycle of the PFD driving the pump at
                         aligned edges, output at vhold: measured at the smallest and the
                         largest code of the register block's pump code table; every other
