@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""gen_params: the loop model's parameter set of one corner, from block runs at that corner.
+
+measure_corner(env, folder) runs the block measurements of urtide.blocks at the corner that
+signoff gives and returns the set (urtide.model.Params) with the facts of the run. Bench
+`model` (benches/model.py) calls it and writes the fresh set into its run folder as
+params_CORNER.txt, with a header that says it is generated, by what and from which run.
+
+Installing a fresh set as the committed one (the target `make model-params`, which first
+runs bench model at the corner):
+    python3 model/gen_params.py --install RUN_FOLDER/params_CORNER.txt --corner CORNER
+checks that the file reads back, that its header names CORNER, and copies it to
+model/params/CORNER.txt with one more header line naming the file it came from.
+
+What the set holds, and from which circuit (urtide/blocks.py has the decks):
+  r1_ohm c1_f c2_f      the lpf cell's admittance, hold = 0 (fit_filter)
+  vhold_v rhold_ohm     the bias block's vhold through the lpf's hold switch
+  pfd_overlap_s         the PFD's reset overlap with aligned edges, loaded by the pump
+  div_delay_s           clock-to-fb delay of spice/divider.spice at 600 MHz, N = 12
+  div_first_cycles      clock cycles from en to the edge that makes the first fb rise
+  ring_start_s          when a ring at its period after start-up would have started, after en
+  ring B V F            every band at vhold; the two adjacent bands whose vhold frequencies
+                        bracket each target (400 .. 600 MHz) also at the window's ends and
+                        at vhold -/+ 0.09 V on the side where the band locks
+                        (blocks.window_points)
+  leg K V IUP IDN       each pump leg alone, at blocks.LEG_POINTS and vdd, fed by the bias block
+  qnet C Q              net charge per reference cycle of the PFD driving the pump at
+                        aligned edges, output at vhold: measured at the smallest and the
+                        largest code of the register block's pump code table; every other
+                        code 1..15 on the straight line through those two. (blocks.pfd_pump
+                        at tt on the first-cut pump, run once by hand: codes 8, 10, 12 gave
+                        0.597, 0.876, 1.149 fC; the line through 8 and 12 gives 0.873 fC at
+                        10, while code 12 scaled by 8/12 would give 0.766 fC at 8.) Stated in
+                        the file.
+"""
+
+import argparse
+import datetime
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from urtide import blocks, model, ring  # noqa: E402
+
+QNET_CODES = (8, 12)     # the pump codes whose net charge is measured (the table's ends)
+
+
+def _child_cpu():
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
+def _tree_state():
+    """The commit of the working tree and whether it has changes (for the header)."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {head}" + (" with uncommitted changes" if dirty.strip() else "")
+
+
+def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_CODES):
+    """The corner's parameter set and the facts of the run.
+
+    committed: the committed set of this corner, used only for the ring runs' frequency
+    guesses (a run whose guess was too high is repeated with a wider window, so a wrong
+    guess costs time, not a wrong figure). runner runs a list of independent jobs (the
+    bench runs two at a time). qnet_codes: the two codes whose net charge is measured (the
+    table's smallest and largest; one code alone gives a charge proportional to the code).
+    Returns (Params, info) where info holds the bands near each
+    target ({target: (lo, hi)}) and the CPU time of each step's simulations (s).
+    """
+    folder = Path(folder)
+    info = {"steps": {}}
+
+    def step(name, fn):
+        t0 = _child_cpu()
+        out = fn()
+        info["steps"][name] = _child_cpu() - t0
+        return out
+
+    vhold, rhold = step("hold", lambda: blocks.hold_values(env, folder))
+    r1, c1, c2 = step("lpf", lambda: blocks.filter_values(env, folder))
+    legs = step("legs", lambda: blocks.pump_legs(env, folder))
+
+    def guess_vhold(code):
+        if committed is not None:
+            return model.ring_frequency(committed, code, vhold)
+        return blocks.generic_guess(code)
+
+    f_vhold = step("ring_vhold", lambda: blocks.ring_at_vhold(env, vhold, folder, guess_vhold,
+                                                              runner))
+    near, pairs = {}, {}
+    for t in blocks.TARGETS_HZ:
+        (lo, side_lo), (hi, side_hi) = blocks.adjacent_pair(f_vhold, t)
+        near.setdefault(lo, set()).add(side_lo)
+        near.setdefault(hi, set()).add(side_hi)
+        pairs[t] = (lo, hi)
+
+    def guess_window(code, v):
+        if committed is not None and len(committed.ring[code][0]) >= 3:
+            return model.ring_frequency(committed, code, v)
+        return blocks.window_guess(f_vhold[code], vhold, v)
+
+    curves = step("ring_window", lambda: blocks.ring_curves(env, near, f_vhold, vhold, folder,
+                                                            guess_window, runner))
+    # each target inside both bands of its pair over the window
+    for t, (lo, hi) in pairs.items():
+        for c in (lo, hi):
+            fmin, fmax = curves[c][blocks.VMIN], curves[c][blocks.VMAX]
+            if not fmin <= t <= fmax:
+                raise blocks.SpiceError(f"band {c} ({fmin / 1e6:.1f} .. {fmax / 1e6:.1f} MHz) "
+                                        f"does not hold {t / 1e6:.0f} MHz")
+    band600 = pairs[600e6][0]
+    start_s = step("ring_start", lambda: blocks.ring_start(env, band600, vhold, folder))
+    codes = sorted(set(int(c) for c in qnet_codes))
+    if not codes or not all(1 <= c <= 15 for c in codes) or len(codes) > 2:
+        raise ValueError(f"qnet codes {qnet_codes!r}: one or two codes of 1..15")
+    overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, codes, vhold))
+    div_delay, div_first = step("divider", lambda: blocks.divider_timing(env, folder))
+
+    p = model.Params()
+    p.scalars = dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
+                     pfd_overlap_s=overlap, div_delay_s=div_delay, div_first_cycles=div_first,
+                     ring_start_s=start_s)
+    for c in ring.CODES:
+        pts = {vhold: f_vhold[c]}
+        pts.update(curves.get(c, {}))
+        vs = sorted(pts)
+        p.ring[c] = (vs, [pts[v] for v in vs])
+    p.legs = {k: legs[k] for k in range(4)}
+    for code in range(1, 16):
+        p.qnet[code] = qnet_line(q, code)
+    model.parse_params(model.format_params(p, ["check"]))
+    info["pairs"] = pairs
+    info["qnet_codes"] = codes
+    return p, info
+
+
+def qnet_line(measured, code):
+    """The net charge of code from the measured ones {code: charge}: the straight line through
+    two, or proportional to the code from one."""
+    cs = sorted(measured)
+    if len(cs) == 1:
+        return measured[cs[0]] * code / cs[0]
+    if len(cs) != 2 or cs[0] == cs[1]:
+        raise ValueError(f"one or two measured codes needed, got {cs}")
+    a, b = cs
+    return measured[a] + (measured[b] - measured[a]) * (code - a) / (b - a)
+
+
+def header(env, info, command):
+    """The generated file's first lines: that it is generated, by what, from which run."""
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    pairs = ", ".join(f"{t / 1e6:.0f} MHz: {lo}/{hi}" for t, (lo, hi) in info["pairs"].items())
+    return [
+        f"# Urtide loop model parameters, corner {env['SIGNOFF_CORNER']} (process "
+        f"{os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {env['vdd']} V, {env['temp']} C).",
+        "# GENERATED: do not edit. Written by model/gen_params.py (measure_corner) in bench",
+        f"# model: {command}",
+        f"# Run: {os.path.relpath(env['dir'], ROOT)}, {when}, {_tree_state()}; the block "
+        "schematics of that tree.",
+        f"# Bands near each target (vhold pair, also measured over the window): {pairs}.",
+        f"# qnet: measured at code(s) {', '.join(str(c) for c in info['qnet_codes'])}; the other "
+        "codes on the straight line through them (one code: proportional to the code).",
+        "# Install as model/params/CORNER.txt: make model-params (model/gen_params.py --install).",
+    ]
+
+
+def install(src, corner):
+    """Copy a fresh set to model/params/CORNER.txt after checking it."""
+    src = Path(src)
+    text = src.read_text()
+    model.parse_params(text, str(src))
+    first = text.splitlines()[0] if text else ""
+    if f"corner {corner} " not in first or "GENERATED" not in text.splitlines()[1]:
+        raise SystemExit(f"{src}: its header is not a generated set of corner {corner}")
+    lines = text.splitlines()
+    lines.insert(4, f"# Installed from {src} by model/gen_params.py --install.")
+    dst = model.PARAMS_DIR / f"{corner}.txt"
+    dst.write_text("\n".join(lines) + "\n")
+    model.read_params(dst)
+    print(f"installed {dst}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--install", required=True, help="a fresh set written by bench model")
+    ap.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
+    a = ap.parse_args()
+    install(a.install, a.corner)
+
+
+if __name__ == "__main__":
+    main()
