@@ -19,30 +19,54 @@
 //   STEP     1 0 1 1  one search step (below); five of them, then VERIFY if the code is 0
 //   VERIFY   1 0 1 1  one more count, at code 0 only (is band 0 fast enough?)
 //   DIV_OFF  1 0 1 0  one reference cycle: the divider is stopped and cleared
-//   DIV_ON   0 0 1 1  one reference cycle: the hold is released with the pump still
-//                     off (vctrl floats at vhold, or at its kept value), and the
-//                     divider is released at the reference's FALLING edge in it (en_div
-//                     is the one output whose flop runs on that edge: it follows the
-//                     state half a period late, on and off). The divider's first fb
-//                     edge comes its first count after the release, which the loop
-//                     model's tt parameters give as 5.6 ring cycles (provisional): at
-//                     N = 12..8 that is 0.47 to 0.7 of a reference period, so a release
-//                     half a period before a rising edge puts the first fb edge within
-//                     -0.3 to +4.4 ns of it (a release at the rising edge would put it
-//                     9 to 14 ns late). The logic bench prints the relock time of a
-//                     wake at every N and corner; with the model's provisional tt
-//                     parameters, a development run gave 0.24 to 1.14 us with this
-//                     release and 1.20 to 1.30 us with a rising-edge one (N = 12..8).
-//   TRACK    0 1 1 1  the loop runs; the lock detector drives `locked`
-//   WAKE     0 0 1 0  after standby: the ring restarts (WAKE_CYCLES = 2), then DIV_ON
+//   RELEASE  0 0 1 0  one reference cycle: the hold is released with the pump and the
+//                     divider still off (vctrl floats at vhold, or at its kept value)
+//   TRACK    0 1 1 1  the loop runs; the lock detector drives `locked`. The pump and the
+//                     divider come on at the same rising edge of the reference, the one
+//                     that enters TRACK (the release rule below).
+//   WAKE     0 0 1 0  after standby: the ring restarts (WAKE_CYCLES = 2), then RELEASE
 //   STANDBY  0 0 0 0  ring, pump and divider off; bias on; the band code is kept and
 //                     vctrl stays on the filter capacitors (hold off, pump off)
 //   FAIL     1 0 0 0  the search failed: see search_fail below
 // Every state that waits is counted in reference cycles, so nothing waits for an fb
-// edge: without fb the search counts 0, ends at code 0, VERIFY counts 0 and the
-// sequencer goes to FAIL; in TRACK without fb no cycle counts one edge, and the lock
-// time-out fires. Without a reference the logic does not clock: the fb-domain
-// watchdog below then forces the safe outputs.
+// edge: without fb the search counts 0, ends at code 0, VERIFY counts 0, the end-band
+// trial in band 0 (below) sees no fb edge, its time-out fires and the sequencer goes to
+// FAIL; in TRACK without fb no cycle counts one edge, and the lock time-out fires.
+// Without a reference the logic does not clock: the fb-domain watchdog below then
+// forces the safe outputs.
+//
+// The release rule (from a search and on a wake alike). While the divider is stopped fb
+// is low, and every rising edge of the reference sets the PFD's UP flip-flop: UP is set,
+// stale, when the divider is released. The divider's first fb edge comes its first-edge
+// latency L after the release: div_first_cycles = 3.98 ring cycles plus div_delay (0.33
+// to 0.62 ns) in the model parameters of the three corners, which the closed loop makes
+// 6.6 to 10.2 ns at N = 12..8 (the logic bench prints it at every wake: 6.61 to 9.79 ns
+// at ff, 6.79 to 10.00 at tt, 7.01 to 10.22 at ss; the pump, on during the first count,
+// speeds the ring a little). The divider is therefore released at the rising edge E
+// where the pump turns on: fb's first edge comes L after E and resets the UP that E
+// holds, so the PFD pairs it with E, the pump's first pulse (UP, L long) has the sign
+// of the true error (fb late), and every later fb edge pairs with the reference edge
+// before it. Stated rule: the first fb edge follows the reference edge at which the
+// pump turns on by less than one reference period, at every N and corner. The start
+// error is +L (fb late), 0.33 to 0.51 of a reference period: under half a period at
+// N = 9..12; at N = 8, the longest latency, 0.490 (ff), 0.500 (tt) and 0.511 (ss) of a
+// period, where the nearest reference edge to fb's first edge may be the next one but
+// the PFD, which pairs edges in order, still sees +L. Its reason is the latency and the
+// logic's clock: a release can only be timed by the reference's two edges, and only a
+// release at E puts the first fb edge after the edge that the PFD pairs it with, with
+// margin (9.8 ns or more to the next one) at every N and corner. The previous rule, a
+// release at the falling edge before E, put the first edge L - 10 ns from E: before E
+// at N = 9..12 (about -3 ns at N = 12, tt), where it cleared the stale UP with the pump
+// off; E then set UP again and the PFD paired it with fb's second edge about 17 ns
+// later, so the pump ran 17 ns at full current and fb slipped a cycle (at N = 8 it put
+// the first edge 0.3 to 0.6 ns after E by the parameters' latency, a margin that a ring
+// 3 to 6 % fast closes).
+// Relock from standby with this rule (the specification's 3 us): bench model's
+// relock_us (N = 12, 5 us standby, its own block runs' parameters) 1.28 us at tt and
+// 0.94 us at ff, none at ss, where the loop's static phase error stays at -68.8 ps
+// (`signoff sim signoff/urtide.toml model --corner C`); the logic bench's wakes after a
+// 1 us standby at N = 8..12, on the committed parameters: 1.18 to 1.34 us at tt, 0.96
+// to 1.40 us at ff, none at ss.
 //
 // ------------------------------------------------------------ frequency detector
 // fb clocks a 5-bit binary counter and its registered Gray code. clk_ref's FALLING
@@ -57,10 +81,11 @@
 // Window W = WINDOW_CYCLES = 64. A step decides "too fast" when the sum exceeds W.
 // That is certain when fb is faster than the reference, and a "too slow" decision is
 // certain when fb is slower than (W + 1)/W of it: the only wrong decisions fall within
-// 1/W = 1.6 % above the target, under the smallest band step of the table (about 2 to
-// 4 % at its high-code, slow end; 4.8 to 5 % near 600 MHz in the loop model's
-// provisional tt parameters), so the search ends at most one band from the code that
-// an exact count would give. W = 32 (3.1 %) would not be under the smallest step;
+// 1/W = 1.6 % above the target, under the smallest band step of the table (2.3 % at
+// ff, 2.4 % at tt and ss, at its high-code, slow end, between the bands' frequencies at
+// vhold in the committed model parameters), so the search ends at most one band from
+// the code that an exact count would give. W = 32 (3.1 %) would not be under the
+// smallest step;
 // W = 128 would double the search time for no band that needs it.
 // Search time: 5 steps of SETTLE_CYCLES (4) + W cycles = 340 reference cycles, 6.8 us
 // (plus 68 cycles of VERIFY when the code is 0). Fahim, Clock Generators for SOC
@@ -79,13 +104,36 @@
 // counts a window, and keeps the bit if the ring is too fast (code 0 is the fastest
 // band; a higher code adds capacitance). After the five steps the code is the highest code
 // whose band, at vhold, runs faster than the target (within the detector's 1.6 %).
-//   search_fail: a reference that no band reaches at vhold. Final code 31 (band 31 was
-//   still too fast: the reference is slower than the slowest band), or final code 0
-//   and VERIFY counting fewer than W edges at code 0 (the reference is faster than
-//   the fastest band). The sequencer then goes to FAIL, the safe state: filter held at
-//   vhold, pump off, ring and divider off (no clock of a wrong frequency reaches the
-//   lanes, and the divider is never driven past its range), bias on, band = the end
-//   code that failed (0 or 31), locked 0, search_fail 1 until a new start.
+//   End-band trial. A search that ends at an end code is not yet a failure: final code
+//   31 (band 31 still too fast at vhold: the target is slower than the slowest band
+//   there) or final code 0 with VERIFY counting fewer than W edges (band 0 too slow at
+//   vhold). A target can still lie inside that band over the control window, with
+//   vctrl off vhold (at ff, 400 MHz is inside bands 30 and 31 over the window, while
+//   band 31 runs 408 MHz at vhold). The sequencer then releases the loop in the end
+//   band as after any search (DIV_OFF, RELEASE, TRACK: the code is not yet valid, busy
+//   stays 1, a band write is refused) and lets the lock detector decide: the trial
+//   passes when locked rises, which in the trial needs RELOCK_CYCLES = 128 passing
+//   windows in a row (not 24: a steady frequency error e shows 1/(2 e) passing windows
+//   before its first slip, so 128 windows pass only for e under 0.4 %, where 24 would
+//   pass up to about 2 %: an end band that falls just short of the target is not
+//   taken for a lock). Then code_valid is set, busy falls and the loop runs on in TRACK
+//   as after any search. The trial's time-out is the lock time-out, ACQ_TIMEOUT = 512
+//   reference cycles counted from the rising edge that enters TRACK: if locked has not
+//   risen 512 cycles after that edge, the trial fails.
+//   search_fail: the end-band trial did not lock within its time-out: the reference
+//   lies beyond what the end band reaches (the logic bench's unreachable references
+//   lie 10 % beyond what it reaches over all of vctrl, 0 V to the supply, which is 35
+//   to 59 % beyond its reach over the control window at the three corners). A target
+//   that the end band reaches only outside the control window (vctrl under 0.35 or
+//   over 0.8 V, where the pump is not matched) can lock in the trial and is not
+//   flagged. The sequencer then goes to FAIL, the safe state: filter held at vhold,
+//   pump off, ring and divider off (no clock of a wrong frequency reaches the lanes),
+//   bias on, band = the end code that failed (0 or 31), locked 0, search_fail 1 until
+//   a new start. During the trial the ring runs in the end band with vctrl wherever
+//   the pump takes it: band 0 runs 1.41 GHz at 0.8 V at tt and 1.68 GHz at ff in the
+//   committed model parameters (bench model's ring runs), and 1.86 and 2.29 GHz at the
+//   supply by the model's straight-line extension of the curve past 0.8 V: under the
+//   3.3 GHz at which the divider counts right at every corner (bench divider_range).
 //
 // ---------------------------------------------------------- lock and loss of lock
 // In TRACK the detector's window is one reference period and its tolerance 0: a
@@ -94,7 +142,7 @@
 //   from reset with START_TRACKING (the detector starts at rst_n's rise): at the 27th
 //   clk_ref rising edge after rst_n rises (2 edges of reset synchroniser, 1 baseline,
 //   24 windows);
-//   from DIV_ON: at the 26th rising edge counted from the one that enters TRACK (1
+//   from RELEASE: at the 26th rising edge counted from the one that enters TRACK (1
 //   baseline, 1 period for the first fb edge after the release, 24 windows).
 // Both are within 30 reference cycles of the detector's start. (Checked: the logic
 // bench's synthetic-fb case gives 26, the co-simulation smoke test 27.)
@@ -113,20 +161,23 @@
 // what follows: 1 (reset value) restarts the search (RING, then the five steps); 0
 // keeps the band and the loop running, and locked rises again by the rule above.
 // Lock time-out: TRACK without locked for ACQ_TIMEOUT = 512 cycles (10.2 us) counts as
-// a loss of lock (lol set, then the same policy).
+// a loss of lock (lol set, then the same policy), except in the end-band trial of a
+// search, where it is the trial's failure (search_fail and FAIL, lol not set; see band
+// search). A reference lost during the trial restarts the search, as in the search's
+// other states.
 //
 // ------------------------------------------------------------ standby and wake
 // Standby (control bit standby = 1) is taken from every state but BIAS (which ends
-// first) at the next rising edge: ring and pump off and hold off at that edge, the
-// divider half a period later (en_div's falling-edge flop), so vctrl stays on the
-// filter capacitors where the loop left it (the pump is off and
-// the hold switch open: nothing drives it but leakage). A search under way ends
-// there: the code is marked not valid (status code_valid = 0). Wake (standby = 0):
-// with a valid code (a finished search, or a band written by software), WAKE starts
-// the ring with the pump off for 2 cycles, DIV_ON releases the divider at a falling
-// edge, so that fb's first edge lands near the next rising edge (see DIV_ON), and
-// TRACK switches the pump on at that rising edge: the loop starts with vctrl at its old
-// value and a small phase error, and needs no search. Without a valid code, wake
+// first) at the next rising edge: ring, pump and divider off and hold off at that edge,
+// so vctrl stays on the filter capacitors where the loop left it (the pump is off and
+// the hold switch open: nothing drives it but leakage). A search under way (its end-band
+// trial included) ends there: the code is marked not valid (status code_valid = 0).
+// Wake (standby = 0): with a valid code (a finished search, or a band written by
+// software), WAKE starts the ring with the pump off for 2 cycles, RELEASE waits one
+// more, and TRACK switches the pump and the divider on at the same rising edge (the
+// release rule above): the loop starts with vctrl at its old value and fb late by the
+// divider's first-edge latency, paired with that edge, and needs no search. Without a
+// valid code, wake
 // runs the whole search from RING. (Chosen over pulling vctrl to vhold, which would
 // start the relock up to a band step off in frequency.)
 //
@@ -138,11 +189,13 @@
 //                 b2 manual (r/w, reset 0: 1 = no search, use the band register),
 //                 b3 lol_restart (r/w, reset LOL_RESTART_RESET = 1); b7:4 read 0.
 //   1 band     b4:0 the band code. A write sets it (and code_valid) at once, except
-//                 during a search (STEP, VERIFY), when it is refused and wr_refused set.
+//                 during a search (STEP, VERIFY and the end-band trial), when it is
+//                 refused and wr_refused set.
 //   2 ndiv     N, 8..12: s = N - 8, icp = the table's code for N. A write outside 8..12
 //                 is refused (N unchanged) and sets wr_refused.
-//   3 status   b0 locked, b1 search_fail, b2 busy (BIAS to DIV_ON, WAKE: a start-up,
-//                 a search or a wake under way), b3 lol (sticky loss of lock), b4
+//   3 status   b0 locked, b1 search_fail, b2 busy (BIAS to RELEASE, WAKE, and TRACK
+//                 in the end-band trial: a start-up, a search or a wake under way), b3
+//                 lol (sticky loss of lock), b4
 //                 wr_refused (sticky), b5 ref_lost (sticky: the watchdog saw the
 //                 reference stop), b6 standby (in STANDBY now), b7 code_valid.
 //                 Writing 1 to b3, b4, b5 clears them; other bits are read only.
@@ -263,7 +316,7 @@ module pll_ctrl #(
     ST_STEP    = 4'd2,
     ST_VERIFY  = 4'd3,
     ST_DIV_OFF = 4'd4,
-    ST_DIV_ON  = 4'd5,
+    ST_RELEASE = 4'd5,
     ST_TRACK   = 4'd6,
     ST_WAKE    = 4'd7,
     ST_STANDBY = 4'd8,
@@ -280,7 +333,7 @@ module pll_ctrl #(
       ST_STEP:    outs_of = 4'b1011;
       ST_VERIFY:  outs_of = 4'b1011;
       ST_DIV_OFF: outs_of = 4'b1010;
-      ST_DIV_ON:  outs_of = 4'b0011;
+      ST_RELEASE: outs_of = 4'b0010;
       ST_TRACK:   outs_of = 4'b0111;
       ST_WAKE:    outs_of = 4'b0010;
       ST_STANDBY: outs_of = 4'b0000;
@@ -407,6 +460,7 @@ module pll_ctrl #(
   logic [7:0] good_q, good_d;       // passing windows in a row (saturating)
   logic       skip_q, skip_d;       // TRACK: first cycle takes the baseline
   logic       lost_q, lost_d;       // TRACK: a loss of lock since entering it
+  logic       trial_q, trial_d;     // TRACK: the end-band trial of a search
   logic       locked_q, locked_d;
   logic       fail_q, fail_d;       // search_fail
   logic       valid_q, valid_d;     // code_valid
@@ -462,6 +516,7 @@ module pll_ctrl #(
     good_d      = good_q;
     skip_d      = skip_q;
     lost_d      = lost_q;
+    trial_d     = trial_q;
     locked_d    = locked_q;
     fail_d      = fail_q;
     valid_d     = valid_q;
@@ -487,7 +542,7 @@ module pll_ctrl #(
           lolr_d    = w_lolr;
         end
         A_BAND: begin
-          if (state_q == ST_STEP || state_q == ST_VERIFY) refused_d = 1'b1;
+          if (state_q == ST_STEP || state_q == ST_VERIFY || trial_q) refused_d = 1'b1;
           else begin
             band_d  = w_band;
             valid_d = 1'b1;
@@ -551,8 +606,8 @@ module pll_ctrl #(
           end else begin
             band_d = code_final;
             if (code_final == 5'd31) begin
-              fail_d  = 1'b1;
-              state_d = ST_FAIL;
+              trial_d = 1'b1;  // band 31 still too fast at vhold: the end-band trial
+              state_d = ST_DIV_OFF;
             end else if (code_final == 5'd0) begin
               state_d = ST_VERIFY;
             end else begin
@@ -570,8 +625,8 @@ module pll_ctrl #(
           timer_d = '0;
           acc_d   = '0;
           if (acc_next < WIN) begin
-            fail_d  = 1'b1;
-            state_d = ST_FAIL;
+            trial_d = 1'b1;  // band 0 still too slow at vhold: the end-band trial
+            state_d = ST_DIV_OFF;
           end else begin
             valid_d = 1'b1;
             state_d = ST_DIV_OFF;
@@ -579,9 +634,9 @@ module pll_ctrl #(
         end
       end
 
-      ST_DIV_OFF: state_d = ST_DIV_ON;
+      ST_DIV_OFF: state_d = ST_RELEASE;
 
-      ST_DIV_ON: begin
+      ST_RELEASE: begin
         state_d  = ST_TRACK;
         timer_d  = '0;
         good_d   = '0;
@@ -594,7 +649,7 @@ module pll_ctrl #(
         timer_d = timer_q + 1'b1;
         if (timer_q == T_WAKE_END) begin
           timer_d = '0;
-          state_d = ST_DIV_ON;
+          state_d = ST_RELEASE;
         end
       end
 
@@ -602,7 +657,13 @@ module pll_ctrl #(
         if (skip_q) skip_d = 1'b0;
         else if (delta == 5'd1) begin
           if (good_q != 8'hFF) good_d = good_q + 1'b1;
-          if ((good_q + 1'b1) >= (lost_q ? NEED_RELOCK : NEED_LOCK)) locked_d = 1'b1;
+          if ((good_q + 1'b1) >= ((lost_q || trial_q) ? NEED_RELOCK : NEED_LOCK)) begin
+            locked_d = 1'b1;
+            if (trial_q) begin  // the end-band trial locked: the search is done
+              trial_d = 1'b0;
+              valid_d = 1'b1;
+            end
+          end
         end else begin
           good_d = '0;
           if (locked_q) begin
@@ -612,7 +673,13 @@ module pll_ctrl #(
         end
         timer_d = locked_q ? '0 : timer_q + 1'b1;
         if (!locked_q && timer_q == T_ACQ_END) timeout = 1'b1;
-        if (slip || timeout) begin
+        if (trial_q && timeout) begin  // the end-band trial did not lock: search_fail
+          trial_d  = 1'b0;
+          fail_d   = 1'b1;
+          locked_d = 1'b0;
+          timer_d  = '0;
+          state_d  = ST_FAIL;
+        end else if (slip || timeout) begin
           lol_d = 1'b1;
           if (lolr_q) begin
             state_d  = ST_RING;
@@ -650,14 +717,22 @@ module pll_ctrl #(
     // ---- events, lowest priority first (a later one overrides)
     if (ev_rl) begin
       case (state_q)
-        ST_RING, ST_STEP, ST_VERIFY, ST_DIV_OFF, ST_DIV_ON, ST_WAKE: begin
+        ST_RING, ST_STEP, ST_VERIFY, ST_DIV_OFF, ST_RELEASE, ST_WAKE: begin
           rlost_d  = 1'b1;
           state_d  = ST_RING;
           timer_d  = '0;
           acc_d    = '0;
           locked_d = 1'b0;
+          trial_d  = 1'b0;
         end
-        ST_TRACK: begin
+        ST_TRACK: if (trial_q) begin  // in the end-band trial: the search restarts
+          rlost_d  = 1'b1;
+          state_d  = ST_RING;
+          timer_d  = '0;
+          acc_d    = '0;
+          locked_d = 1'b0;
+          trial_d  = 1'b0;
+        end else begin
           rlost_d  = 1'b1;
           lol_d    = 1'b1;
           locked_d = 1'b0;
@@ -681,13 +756,15 @@ module pll_ctrl #(
       acc_d    = '0;
       fail_d   = 1'b0;
       locked_d = 1'b0;
+      trial_d  = 1'b0;
     end
     if (standby_d && state_q != ST_STANDBY && state_q != ST_BIAS) begin
       state_d  = ST_STANDBY;
       timer_d  = '0;
       acc_d    = '0;
       locked_d = 1'b0;
-      if (state_q == ST_STEP || state_q == ST_VERIFY) valid_d = 1'b0;
+      trial_d  = 1'b0;
+      if (state_q == ST_STEP || state_q == ST_VERIFY || trial_q) valid_d = 1'b0;
     end
   end
 
@@ -701,6 +778,7 @@ module pll_ctrl #(
       good_q    <= '0;
       skip_q    <= 1'b1;
       lost_q    <= 1'b0;
+      trial_q   <= 1'b0;
       locked_q  <= 1'b0;
       fail_q    <= 1'b0;
       valid_q   <= START_TRACKING;
@@ -722,6 +800,7 @@ module pll_ctrl #(
       good_q    <= good_d;
       skip_q    <= skip_d;
       lost_q    <= lost_d;
+      trial_q   <= trial_d;
       locked_q  <= locked_d;
       fail_q    <= fail_d;
       valid_q   <= valid_d;
@@ -735,13 +814,6 @@ module pll_ctrl #(
       icp_tab_q <= icp_tab_d;
       outs_q    <= outs_of(state_d);
     end
-
-  // en_div changes at the falling edge after its state's rising edge: the divider is
-  // released half a reference period after DIV_ON's edge (see DIV_ON in the header)
-  logic en_div_n;
-  always_ff @(negedge clk_ref or negedge rst_n)
-    if (!rst_n) en_div_n <= RESET_OUTS[0];
-    else en_div_n <= outs_q[0];
 
   // ------------------------------------------------------------------ outputs
   always_comb
@@ -758,13 +830,14 @@ module pll_ctrl #(
   assign hold        = outs_q[3] | rl_flag;
   assign en_cp       = outs_q[2] & ~rl_flag;
   assign en_ring     = outs_q[1];
-  assign en_div      = en_div_n;
+  assign en_div      = outs_q[0];
   assign locked      = locked_q & ~rl_flag;
   assign search_fail = fail_q;
 
   assign busy = (state_q == ST_BIAS) || (state_q == ST_RING) || (state_q == ST_STEP) ||
                 (state_q == ST_VERIFY) || (state_q == ST_DIV_OFF) ||
-                (state_q == ST_DIV_ON) || (state_q == ST_WAKE);
+                (state_q == ST_RELEASE) || (state_q == ST_WAKE) ||
+                (state_q == ST_TRACK && trial_q);
   assign in_standby = (state_q == ST_STANDBY);
 
   always_comb

@@ -23,12 +23,23 @@ register block has nine registers.
 
 From reset: BIAS (64 reference cycles, ring off, filter held at vhold), RING (128 cycles,
 ring and divider on, filter held), five search steps (STEP) and, at code 0 only, one more
-count (VERIFY), DIV_OFF and DIV_ON (the divider stopped for a cycle, then released at a
-falling edge of the reference with the hold released and the pump still off), TRACK (the
-loop runs, the pump is on). STANDBY, WAKE and FAIL as below. Every wait is counted in
-reference cycles; without fb the search ends in FAIL, and in TRACK the lock time-out
-(512 cycles) fires. Without a reference an fb-domain watchdog (16 fb edges without the
-reference's Gray pair moving) forces hold = 1, en_cp = 0 and locked = 0.
+count (VERIFY), DIV_OFF (the divider stopped for a cycle), RELEASE (the hold released, the
+pump and the divider still off, one cycle), TRACK (the loop runs: the pump and the divider
+come on at the same rising edge of the reference). STANDBY, WAKE and FAIL as below. Every
+wait is counted in reference cycles; without fb the search ends in the end-band trial at
+code 0, whose time-out leads to FAIL, and in TRACK the lock time-out (512 cycles) fires.
+Without a reference an fb-domain watchdog (16 fb edges without the reference's Gray pair
+moving) forces hold = 1, en_cp = 0 and locked = 0.
+
+Why the divider comes on with the pump: while it is stopped, fb is low and every
+reference edge sets the PFD's UP flip-flop. Released at the edge where the pump turns on,
+the divider's first fb edge comes its first-edge latency later (6.6 to 10.2 ns at N = 12..8
+in the logic bench's wakes: 0.33 to 0.51 of a reference period, the most at N = 8, ss),
+resets that UP and is paired with that edge: the loop starts with fb late by the latency,
+and the pump's first pulse has the right sign. Released half a period earlier (the
+previous rule), the first fb edge came before that reference edge at N = 9..12 and cleared
+the stale UP with the pump off, so the PFD paired the reference edge with fb's second
+edge, about 17 ns later: a pump kick of 17 ns at full current and a slipped cycle.
 
 ## Frequency detector and band search
 
@@ -36,16 +47,26 @@ fb's 5-bit Gray count is sampled on clk_ref's falling edge (exact at lock, where
 sit on the rising edges) and re-timed on its rising edge; each step counts a window of 64
 reference cycles and keeps its bit when the count exceeds 64 (the ring is too fast; code 0
 is the fastest band). Wrong decisions can only fall within 1/64 = 1.6 % above the target,
-under the smallest band step of the table (2 to 4 % at its slow end). Search: 5 × 68 cycles = 6.8 us. A reference that
-no band reaches at vhold (final code 31, or code 0 counting under 64) raises `search_fail`;
-the safe state FAIL holds the filter at vhold with the pump, ring and divider off and the
-band at the failing end code, until a start write.
+under the smallest band step of the table (2.3 to 2.4 % at its slow end, in the committed
+model parameters). Search: 5 × 68 cycles = 6.8 us.
+
+A search that ends at an end code (final code 31 with band 31 still too fast at vhold, or
+code 0 with VERIFY counting under 64) runs the end-band trial: the loop is released in
+that band as after any search, with the code not yet valid and `busy` still 1, and the
+lock detector decides. The trial passes when `locked` rises, which in the trial needs 128
+passing windows in a row (a frequency error over 0.4 % cannot show them); it fails when
+`locked` has not risen 512 reference cycles after the edge that enters TRACK (the lock
+time-out). Only then is `search_fail` raised: the safe state FAIL holds the filter at
+vhold with the pump, ring and divider off and the band at the failing end code, until a
+start write. (At ff, 400 MHz lies inside bands 30 and 31 over the control window while
+band 31 runs 408 MHz at vhold: that search ends at code 31 and the trial locks.)
 
 ## Lock detector
 
 In TRACK: a window of one reference period, tolerance 0 (one fb edge each period).
-`locked` rises after 24 passing windows: with START_TRACKING at the 27th clk_ref rising edge
-after the reset is released, from DIV_ON at the 26th edge counted from TRACK's first;
+`locked` rises after 24 passing windows (128 in the end-band trial): with START_TRACKING at
+the 27th clk_ref rising edge after the reset is released, from RELEASE at the 26th edge
+counted from TRACK's first;
 both within 30 reference cycles. It falls within 2.5 reference periods of a slipped fb edge,
 and for a 1 % frequency error within 53 cycles from zero phase error. After a loss of lock
 in TRACK, 128 passing windows are needed (longer than the 100-cycle slip period of a 1 %
@@ -54,21 +75,23 @@ chooses between a new search (1, reset value) and keeping the band with the loop
 
 ## Standby and wake
 
-Standby (control bit 1) turns ring and pump off and opens the hold switch at the next rising
-edge (the divider half a period later):
-vctrl stays on the filter capacitors, the band code is kept, the bias stays on. A search
-under way ends (code not valid). Wake with a valid code: WAKE (ring on, 2 cycles), DIV_ON
-(divider released at a falling edge, so its first edge falls near the next rising edge),
-TRACK: no search. Without a valid code, wake runs the whole search.
+Standby (control bit 1) turns ring, pump and divider off and opens the hold switch at the
+next rising edge: vctrl stays on the filter capacitors, the band code is kept, the bias
+stays on. A search under way (its end-band trial included) ends (code not valid). Wake with
+a valid code: WAKE (ring on, 2 cycles), RELEASE (1 cycle), TRACK (pump and divider on at
+the same edge, as above): no search. Without a valid code, wake runs the whole search.
+Relock from the wake to a phase error under 50 ps, in the logic bench (1 us standby, N = 8
+to 12): 1.18 to 1.34 us at tt, 0.96 to 1.40 us at ff; none at ss, where the loop's static
+phase error stays at -63 to -69 ps (model/pll_relock_tb at N = 8 and 12).
 
 ## Register map (clk_ref domain; written at clk_ref's rising edge while reg_we = 1)
 
 | addr | name | bits |
 |---|---|---|
 | 0 | control | 0 start (write 1: restart from RING, a new search or the manual band; ignored in BIAS and in standby; reads 0), 1 standby, 2 manual (no search: use the band register), 3 lol_restart (reset `LOL_RESTART_RESET` = 1); 7:4 read 0 |
-| 1 | band | 4:0 the band code; a write sets it and marks it valid at once, except during a search, when it is refused and `wr_refused` set |
+| 1 | band | 4:0 the band code; a write sets it and marks it valid at once, except during a search (its end-band trial included), when it is refused and `wr_refused` set |
 | 2 | ndiv | N = 8..12 (s = N - 8; icp = the table's code for N); a write outside 8..12 is refused (N unchanged) and sets `wr_refused` |
-| 3 | status | 0 locked, 1 search_fail, 2 busy (start-up, search or wake under way), 3 lol (sticky), 4 wr_refused (sticky), 5 ref_lost (sticky), 6 in standby, 7 code_valid; write 1 to bits 3..5 to clear them |
+| 3 | status | 0 locked, 1 search_fail, 2 busy (start-up, search with its end-band trial, or wake under way), 3 lol (sticky), 4 wr_refused (sticky), 5 ref_lost (sticky), 6 in standby, 7 code_valid; write 1 to bits 3..5 to clear them |
 | 4..8 | pump code table | 3:0 the icp code for N = 8, 9, 10, 11, 12 |
 | 9..15 | | read 0, writes ignored |
 
