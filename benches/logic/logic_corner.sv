@@ -4,7 +4,10 @@
 // own cases. Instantiated once by logic_tb; the corner is chosen at run time with the
 // plusargs +corner=NAME (tt, ss or ff) and +model_params=model/params/NAME.txt (the
 // model's own plusarg for its parameter file), so that one build serves the three
-// corners (benches/logic.py runs it once a corner and adds up the counts).
+// corners (benches/logic.py runs it once a corner and adds up the counts). The
+// references of the end-band cases come from the model itself, by hierarchical
+// reference: its ring curve model.f_ring(band, vctrl), its vhold and the last point of
+// its pump table.
 //
 // Cases counted in `cases` (the row logic_cases):
 //   search and lock at N = 8..12 (5 a corner): from reset, the whole start-up. Checked:
@@ -14,27 +17,48 @@
 //     frequency during that step (kept when the ring is too fast; either way allowed
 //     only within the detector's 1/64 above the target); the final code against the
 //     band table that this bench measures on the model at vhold (the code's band
-//     faster than the target, the next band slower than the target + 1/64); the
-//     divider released before the pump; locked rising within the lock time-out; the
-//     phase error under 50 ps for 20 reference cycles within 3 us after locked rose;
-//     locked then held for 2 us; then a 1 us standby and a wake: no search, and the
-//     phase error under 50 ps for 20 cycles within 3 us of the wake write (printed).
+//     faster than the target, the next band slower than the target + 1/64), and
+//     whether the end-band trial ran (pll_ctrl's busy bit in TRACK: only at an end
+//     code, 31, or 0 with band 0 short of the target); the hold released with the pump
+//     and the divider off, then the pump and the divider on at the same rising edge;
+//     locked rising within the lock time-out (after more than 128 cycles in a trial);
+//     the phase error under 50 ps for 20 reference cycles within 3 us after locked
+//     rose; locked then held for 2 us; then, whenever it locked, a 1 us standby and a
+//     wake: no search, the pump on at the divider's release, fb's first edge after
+//     that reference edge within a period (printed), and the phase error under 50 ps
+//     for 20 cycles within 3 us of the wake write (printed). At ff, N = 8 (400 MHz)
+//     is the end-band trial of band 31 (408 MHz at vhold) that locks.
 //   unreachable reference, faster than band 0 (N = 12) and slower than band 31 (N = 8)
-//     at vhold, by 5 % of the table's frequency (2 a corner): search_fail, the end code
-//     (0 or 31), the safe state (hold 1, pump, ring and divider off, locked 0, not
-//     busy) held for 2 us, the hold never released; then the reference back at
-//     50 MHz and a start write: the search runs again and the loop locks.
+//     (2 a corner): a target UNREACH_MARGIN = 10 % beyond the end band's frequency at
+//     the end of vctrl's whole range in the model (band 0 at the top of the pump's
+//     table, the supply, where the model's UP current is 0; band 31 at 0 V), which is
+//     35 to 59 % beyond the band's reach over the control window (printed). Checked:
+//     the search's trace, the end code (0 or 31), the release for the end-band trial
+//     (busy), no lock, search_fail at the trial's time-out (512 cycles after TRACK's
+//     first edge), the safe state (hold 1, pump, ring and divider off, locked 0, not
+//     busy, the end code) held for 100 cycles, the hold raised once (at the end of
+//     the trial); then the reference back at 50 MHz and a start write: the search runs
+//     again and the loop locks.
+//   end-band trial that locks, band 0 (N = 12) and band 31 (N = 8) (2 a corner): a
+//     target that the end band reaches inside the control window but not at vhold, its
+//     frequency halfway from vhold to the window's end (0.8 V for band 0, 0.35 V for
+//     band 31), the reference = target / N. Checked: the search's trace, the end
+//     code, the trial (busy), locked after more than 128 and fewer than 512 cycles, then
+//     busy 0, code_valid 1, no search_fail, locked held for 200 cycles, vctrl inside
+//     the control window, the band kept.
 //   standby with wake (1 a corner, N = 10): lock, standby for 5 us (ring, pump and
 //     divider off within 2 cycles, hold off, band kept, no fb edge, status bits),
-//     wake: no search (hold stays 0, the band never moves), the divider released
-//     before the pump, locked rising, and the phase error under 50 ps for 20 cycles
-//     within 3 us of the wake write (the specification's relock row; its own figure
-//     is the model bench's).
+//     wake: no search (hold stays 0, the band never moves), the pump on at the
+//     divider's release, fb's first edge within a period of it, locked rising, and the
+//     phase error under 50 ps for 20 cycles within 3 us of the wake write (the
+//     specification's relock row; its own figure is the model bench's).
 // Other cases (in `others`), by corner to share the run time: tt: N written out of
 // range, a band write during the search, the pump code table; a cycle slip with the
 // restart policy; a 1 % frequency error on the lock detector (synthetic fb). ss:
-// standby during a search; a cycle slip with the keep-band policy; fb stopped. ff: the
-// reference stopped.
+// standby during a search; a cycle slip with the keep-band policy; fb stopped (the new
+// search ends in the end-band trial at code 0, which sees no fb edge: search_fail at
+// its time-out). ff: the reference stopped; standby during the end-band trial of N = 8
+// (a band write refused in it, then a whole new search on wake).
 // Every check that fails prints one line `FAIL [corner: case] what (at t)` and counts
 // in `failures`; a case ends with a line `case ... passed` or `case ... MISSED`.
 
@@ -52,6 +76,13 @@ module logic_corner (
   localparam real WIN    = 64.0;     // the detector's window (pll_ctrl header)
   localparam real EPS    = 0.002;    // the bench's own margin on frequencies
   localparam int  ACQ    = 512;      // pll_ctrl's lock time-out, cycles
+  localparam int  NEED_TRIAL = 128;  // pll_ctrl: passing windows the end-band trial needs
+  // the control window (V), the pump's matched window (urtide/ring.py, VMIN and VMAX)
+  localparam real VWIN_LO = 0.35;
+  localparam real VWIN_HI = 0.80;
+  // how far the unreachable references lie beyond the end band's reach over vctrl's
+  // whole range (0 V to the top of the pump's table): 10 % of the frequency
+  localparam real UNREACH_MARGIN = 0.10;
 
   // the corner (plusargs, checked at time 0 by the sequence below)
   string CORNER = "";
@@ -126,9 +157,10 @@ module logic_corner (
   assign fb_dut = (fb_sel == 0) ? fb_model : (fb_sel == 1) ? fb_syn : 1'b0;
 
   // Synthetic fb: in mode 0 locked to the reference, a rising edge syn_offset after each
-  // reference rising edge while en_div is 1 (pll_ctrl releases the divider at a falling
-  // edge: the first such edge is the next rising edge's); in mode 1 free-running at
-  // syn_period from the last locked edge on.
+  // reference rising edge while en_div is 1 (pll_ctrl releases the divider at the rising
+  // edge where the pump turns on: the first such edge is syn_offset after that edge, a
+  // locked divider with no first-edge latency); in mode 1 free-running at syn_period from
+  // the last locked edge on.
   int  syn_mode = 0;
   real syn_offset = 200.0;
   real syn_period = TREF;
@@ -215,10 +247,11 @@ module logic_corner (
   logic [4:0] rec_code[12];
   real        rec_f[12][NAVG];
   int         rec_n[12];
-  int         hold_rises = 0, band_moves = 0, fb_edges = 0;
+  int         hold_rises = 0, band_moves = 0, fb_edges = 0, locked_rises = 0;
 
   always @(band) if (rec_on) band_moves++;
   always @(posedge hold) if (rec_on) hold_rises++;
+  always @(posedge locked) if (rec_on) locked_rises++;
   always @(posedge fb_dut) if (rec_on) fb_edges++;
 
   always @(negedge ref_clk) begin
@@ -238,6 +271,7 @@ module logic_corner (
   task automatic rec_start();
     nrec = 0;
     hold_rises = 0;
+    locked_rises = 0;
     band_moves = 0;
     fb_edges = 0;
     rec_on = 1'b1;
@@ -263,6 +297,19 @@ module logic_corner (
     for (int j = 0; j < m; j++) sum += rec_f[i][j];
     return (m > 0) ? sum / m : 0.0;
   endfunction
+
+  // First fb edge after the divider's release: its delay from the reference edge at
+  // which en_div rose, and whether the pump came on (and the hold was off) at that edge.
+  real t_div_on = -1.0;        // ps
+  real first_fb_delay = -1.0;  // ps; -1 until fb's first edge after the release
+  bit  cp_with_div = 1'b0;
+  always @(posedge en_div) begin
+    t_div_on = $realtime;
+    first_fb_delay = -1.0;
+    #1 cp_with_div = (en_cp === 1'b1) && (hold === 1'b0);
+  end
+  always @(posedge fb_dut)
+    if (first_fb_delay < 0.0 && t_div_on >= 0.0) first_fb_delay = $realtime - t_div_on;
 
   // ------------------------------------------------------------------- helpers
   task automatic cycles(input int n);
@@ -396,11 +443,11 @@ module logic_corner (
   endtask
 
   // -------------------------------------------------------- search and its checks
-  // Runs from a reset (or a start write already made) to the release or the failure
-  // and checks the search's trace. fref_hz: the reference; n: N. Returns the final code
-  // and whether it failed.
+  // Checks the search's trace (the codes recorded while the filter was held) and its final
+  // code. fref_hz: the reference; n: N; fin: the final code; trial: whether the search
+  // ended in the end-band trial (pll_ctrl's busy bit in TRACK, see after_release).
   task automatic check_search(input int n, input real fref_hz, input logic [4:0] fin,
-                              input bit failed);
+                              input bit trial);
     real target, r;
     logic [4:0] expect_trial;
     bit d;
@@ -428,21 +475,47 @@ module logic_corner (
       end
       check(nt <= 6, $sformatf("%0d codes recorded while held, expected 5 or 6", nt));
     end
-    if (!failed) begin
-      if (fin != 5'd0)
-        check(ftab[fin] > target * (1.0 - EPS),
-              $sformatf("final band %0d runs %0.2f MHz at vhold, under the target %0.2f MHz",
-                        fin, ftab[fin] * 1e-6, target * 1e-6));
+    // the final code, and whether the end-band trial had to run
+    if (fin == 5'd31) begin
+      // band 31 too fast at vhold: the last step's decision above checked that
+      check(trial, "final code 31 released without the end-band trial");
+    end else if (fin == 5'd0) begin
+      if (trial)
+        check(ftab[0] < target * (1.0 + 1.0 / WIN + EPS),
+              $sformatf("end-band trial at code 0, but band 0 runs %0.2f MHz at vhold, over the target %0.2f MHz + 1/64",
+                        ftab[0] * 1e-6, target * 1e-6));
       else
         check(ftab[0] > target * (1.0 - 1.0 / WIN - EPS),
-              $sformatf("final band 0 runs %0.2f MHz, short of the target %0.2f MHz",
+              $sformatf("final band 0 runs %0.2f MHz, short of the target %0.2f MHz, and no end-band trial",
                         ftab[0] * 1e-6, target * 1e-6));
-      check(fin != 5'd31, "final band 31 without search_fail");
-      if (fin != 5'd31)
-        check(ftab[fin+1] < target * (1.0 + 1.0 / WIN + EPS),
-              $sformatf("band %0d runs %0.2f MHz at vhold, over the target %0.2f MHz + 1/64: band %0d was not the highest fast code",
-                        fin + 1, ftab[fin+1] * 1e-6, target * 1e-6, fin));
+    end else begin
+      check(!trial, $sformatf("end-band trial after the final code %0d, not an end code", fin));
+      check(ftab[fin] > target * (1.0 - EPS),
+            $sformatf("final band %0d runs %0.2f MHz at vhold, under the target %0.2f MHz",
+                      fin, ftab[fin] * 1e-6, target * 1e-6));
     end
+    if (fin != 5'd31)
+      check(ftab[fin+1] < target * (1.0 + 1.0 / WIN + EPS),
+            $sformatf("band %0d runs %0.2f MHz at vhold, over the target %0.2f MHz + 1/64: band %0d was not the highest fast code",
+                      fin + 1, ftab[fin+1] * 1e-6, target * 1e-6, fin));
+  endtask
+
+  // Called 1 ps after the rising edge at which hold was seen 0 (the release, pump and
+  // divider still off). At the next rising edge the pump and the divider come on together
+  // (pll_ctrl's TRACK); its busy bit then says whether this is the search's end-band
+  // trial (busy until the trial locks). Returns 1 ps after that edge.
+  task automatic after_release(output bit trial);
+    logic [7:0] d;
+    check(en_cp === 1'b0 && en_div === 1'b0,
+          $sformatf("in the cycle the hold was released: en_cp %b en_div %b (both 0 expected)",
+                    en_cp, en_div));
+    @(posedge ref_clk);
+    #1;
+    check(en_cp === 1'b1 && en_div === 1'b1 && hold === 1'b0,
+          $sformatf("one cycle after the release: hold %b en_cp %b en_div %b (pump and divider on together expected)",
+                    hold, en_cp, en_div));
+    rd(4'd3, d);
+    trial = d[2];
   endtask
 
   // From reset: start-up, search, release, lock. Returns through ok whether it locked.
@@ -450,7 +523,8 @@ module logic_corner (
     int got, e;
     logic [7:0] d;
     logic [4:0] fin;
-    real t_lock, t_set;
+    bit trial;
+    real t_set;
     ok = 1'b0;
     rec_on = 1'b0;
     monitor_on = 1'b0;
@@ -471,8 +545,6 @@ module logic_corner (
       e++;
     end
     check(e >= 60, $sformatf("the ring came on %0d cycles after reset (bias wait)", e));
-    @(negedge ref_clk);
-    #1;  // en_div changes at the falling edge
     check(hold === 1'b1 && en_div === 1'b1 && en_cp === 1'b0,
           "ring on: not hold on, divider on, pump off");
     // search until the release or the failure
@@ -488,15 +560,24 @@ module logic_corner (
     check(got > 0, "no release and no search_fail within 800 cycles of the ring's start");
     fin = band;
     if (got > 0 && search_fail !== 1'b1) begin
-      check_search(n, 1e12 / ref_period, fin, 1'b0);
-      check(en_cp === 1'b0, "pump on in the cycle the hold was released");
-      info($sformatf("final band %0d, released %0d cycles after the ring started", fin, got));
+      after_release(trial);
+      check_search(n, 1e12 / ref_period, fin, trial);
+      if (trial) info($sformatf("final band %0d, released %0d cycles after the ring started: the end-band trial",
+                                fin, got));
+      else info($sformatf("final band %0d, released %0d cycles after the ring started", fin, got));
       if (check_lock) begin
-        t_lock = t_us();
         wait_locked(1'b1, ACQ + 50, e);
         check(e > 0, "locked did not rise within the lock time-out");
         if (e > 0) begin
-          info($sformatf("locked rose %0d cycles after the release", e));
+          info($sformatf("locked rose %0d cycles after TRACK's first edge", e));
+          if (trial) begin
+            check(e > NEED_TRIAL && e < ACQ,
+                  $sformatf("end-band trial: locked rose %0d cycles after TRACK's first edge, expected %0d to %0d",
+                            e, NEED_TRIAL + 1, ACQ - 1));
+            rd(4'd3, d);
+            check(d[2] == 1'b0 && d[7] == 1'b1 && d[1] == 1'b0,
+                  $sformatf("after the end-band trial locked: status %b (busy 0, code_valid 1, search_fail 0)", d));
+          end
           settle_time(t_us(), 150, t_set);
           check(t_set >= 0.0, "phase error not under 50 ps for 20 cycles within 3 us of lock");
           if (t_set >= 0.0)
@@ -512,6 +593,33 @@ module logic_corner (
     end
   endtask
 
+  // After a wake write that took effect at t_wake_us: waits (at most 10 reference cycles)
+  // for the divider's release and fb's first edge after it; checks that the pump came on
+  // at the release's reference edge and that fb's first edge followed that edge within a
+  // period (the PFD, whose UP is set, pairs the two); prints the delay.
+  task automatic check_wake_release(input real t_wake_us);
+    int i;
+    bit seen;
+    seen = 1'b0;
+    for (i = 0; i < 10; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (t_div_on * 1e-6 > t_wake_us && first_fb_delay >= 0.0) begin
+        seen = 1'b1;
+        break;
+      end
+    end
+    check(seen, "no divider release and first fb edge within 10 cycles of the wake");
+    if (seen) begin
+      check(cp_with_div, "the pump did not come on at the reference edge of the divider's release");
+      check(first_fb_delay > 0.0 && first_fb_delay < TREF,
+            $sformatf("fb's first edge %0.3f ns after the release's reference edge (0 to %0.1f ns expected)",
+                      first_fb_delay * 1e-3, TREF * 1e-3));
+      info($sformatf("fb's first edge after the wake: %0.3f ns after the reference edge of the release (%0.3f of a period)",
+                     first_fb_delay * 1e-3, first_fb_delay / TREF));
+    end
+  endtask
+
   // A short standby (1 us) and a wake from lock: no search, and the phase error under
   // 50 ps for 20 cycles within 3 us of the wake write.
   task automatic short_wake();
@@ -523,6 +631,7 @@ module logic_corner (
     rec_start();
     wr(4'd0, 8'h08);
     t_wake = t_us() - TREF * 1e-6 / 2.0;
+    check_wake_release(t_wake);
     settle_time(t_wake, 200, t_set);
     check(t_set >= 0.0 && t_set <= 3.0,
           $sformatf("relock after a 1 us standby took %0.3f us (at most 3 us)", t_set));
@@ -537,49 +646,88 @@ module logic_corner (
     begin_case($sformatf("search and lock, N=%0d", n), 1'b1);
     ref_period = TREF;
     start_search_lock(n, 1'b1, ok);
-    if (ok) short_wake();
+    // the wake runs whenever the loop locked, also when its phase error did not settle
+    if (ok || locked === 1'b1) short_wake();
     end_case();
   endtask
 
+  // The end band's frequency in the model at its extreme over vctrl from v0 to v1 (V):
+  // the largest (want_max) or the smallest, on 1001 points (the model's own f_ring).
+  function automatic real band_extreme(input int b, input real v0, input real v1,
+                                       input bit want_max);
+    real x, best;
+    best = want_max ? 0.0 : 1.0e30;
+    for (int k = 0; k <= 1000; k++) begin
+      x = model.f_ring(b, v0 + (v1 - v0) * k / 1000.0);
+      if (want_max ? (x > best) : (x < best)) best = x;
+    end
+    return best;
+  endfunction
+
+  // The top of vctrl's range in the model: the last point of the pump's table (the
+  // supply), where the model's UP current is 0, so the pump cannot take vctrl past it.
+  function automatic real vctrl_top();
+    return model.leg_v[0][model.leg_n[0] - 1];
+  endfunction
+
+  // Unreachable reference: the end band (0 for a target too fast, 31 too slow) cannot
+  // reach it anywhere in vctrl's range (0 V to vctrl_top), by UNREACH_MARGIN. The search
+  // ends at the end code, the end-band trial releases the loop, its time-out fires
+  // (search_fail at the ACQ-th rising edge of TRACK), and the safe state follows.
   task automatic case_unreachable(input bit too_fast);
-    int n, got, e;
-    real fref;
-    bit ok, released;
+    int n, b, rel, got, e;
+    real fref, f_win, f_all, vtop;
+    bit trial;
     logic [7:0] d;
     string side;
     n = too_fast ? 12 : 8;
-    fref = too_fast ? ftab[0] * 1.05 / n : ftab[31] * 0.95 / n;
+    b = too_fast ? 0 : 31;
+    vtop = vctrl_top();
+    f_win = too_fast ? band_extreme(0, VWIN_LO, VWIN_HI, 1'b1) : band_extreme(31, VWIN_LO, VWIN_HI, 1'b0);
+    f_all = too_fast ? band_extreme(0, 0.0, vtop, 1'b1) : band_extreme(31, 0.0, vtop, 1'b0);
+    fref = (too_fast ? f_all * (1.0 + UNREACH_MARGIN) : f_all * (1.0 - UNREACH_MARGIN)) / n;
     if (too_fast) side = "faster than band 0";
     else side = "slower than band 31";
     begin_case($sformatf("unreachable reference, %s (N=%0d, %0.3f MHz)", side, n,
                          fref * 1e-6), 1'b1);
+    info($sformatf("band %0d reaches %0.1f MHz over the control window (%0.2f to %0.2f V) and %0.1f MHz over 0 to %0.2f V; the target %0.1f MHz is %0.1f %% beyond the window's reach",
+                   b, f_win * 1e-6, VWIN_LO, VWIN_HI, f_all * 1e-6, vtop, n * fref * 1e-6,
+                   100.0 * (too_fast ? n * fref / f_win - 1.0 : 1.0 - n * fref / f_win)));
     ref_period = 1e12 / fref;
     rec_on = 1'b0;
     do_reset();
     rec_start();
     wr(4'd2, 8'(n));
-    released = 1'b0;
-    wait_fail(1200, got);
-    check(got > 0, "search_fail did not rise within 1200 cycles of reset");
-    if (got > 0) begin
-      check_search(n, fref, band, 1'b1);
-      check(band == (too_fast ? 5'd0 : 5'd31),
-            $sformatf("end code %0d, expected %0d", band, too_fast ? 0 : 31));
-      info($sformatf("search_fail after %0d cycles, end code %0d", got, band));
+    wait_release(1200, rel);
+    check(rel > 0, "no release for the end-band trial within 1200 cycles of reset");
+    if (rel > 0) begin
+      check(band == 5'(b), $sformatf("end code %0d, expected %0d", band, b));
+      after_release(trial);
+      check(trial, "the release after the search is not the end-band trial (busy 0)");
+      check_search(n, fref, band, trial);
+      wait_fail(ACQ + 10, got);
+      check(got == ACQ,
+            $sformatf("search_fail rose %0d cycles after TRACK's first edge, expected %0d (the trial's time-out)",
+                      got, ACQ));
+      check(locked_rises == 0, $sformatf("locked rose %0d times in the failed trial", locked_rises));
+      info($sformatf("search_fail %0d cycles after the end-band trial's first edge, end code %0d", got, band));
+    end
+    if (rel > 0 && got > 0) begin
       // safe state, held
       for (int i = 0; i < 100; i++) begin
         @(posedge ref_clk);
         #1;
         if (!(hold === 1'b1 && en_cp === 1'b0 && en_ring === 1'b0 && en_div === 1'b0 &&
-              locked === 1'b0 && search_fail === 1'b1)) begin
+              locked === 1'b0 && search_fail === 1'b1 && band == 5'(b))) begin
           check(1'b0, $sformatf("not in the safe state %0d cycles after search_fail", i));
           break;
         end
       end
       rd(4'd3, d);
-      check(d[2] == 1'b0 && d[1] == 1'b1 && d[0] == 1'b0,
+      check(d[2] == 1'b0 && d[1] == 1'b1 && d[0] == 1'b0 && d[7] == 1'b0,
             $sformatf("status reads %b after the failure", d));
-      check(hold_rises == 0 && fb_edges > 0, "hold released during the failed search");
+      check(hold_rises == 1 && fb_edges > 0,
+            $sformatf("hold rose %0d times (once expected: the end of the trial)", hold_rises));
       // recovery: reference back at 50 MHz, a start write
       ref_period = TREF;
       cycles(4);
@@ -589,12 +737,62 @@ module logic_corner (
       wait_release(900, e);
       check(e > 0, "no release after the start write with a 50 MHz reference");
       if (e > 0) begin
-        check_search(n, 1e12 / ref_period, band, 1'b0);
+        after_release(trial);
+        check_search(n, 1e12 / ref_period, band, trial);
         wait_locked(1'b1, ACQ + 50, e);
         check(e > 0, "no lock after the start write");
       end
     end
-    ok = 1'b1;
+    end_case();
+  endtask
+
+  // End-band trial that locks: a target that the end band (0 or 31) reaches inside the
+  // control window but not at vhold: the band's frequency halfway from vhold to the
+  // window's end (VWIN_HI for band 0 at N = 12, VWIN_LO for band 31 at N = 8). The
+  // search ends at the end code, the trial releases the loop and locks; the code is then
+  // valid and vctrl inside the window.
+  task automatic case_end_trial(input bit at_zero);
+    int n, b, rel, e;
+    real vstar, target, fref;
+    bit trial;
+    logic [7:0] d;
+    n = at_zero ? 12 : 8;
+    b = at_zero ? 0 : 31;
+    vstar = (model.vhold + (at_zero ? VWIN_HI : VWIN_LO)) / 2.0;
+    target = model.f_ring(b, vstar);
+    fref = target / n;
+    begin_case($sformatf("end-band trial that locks, band %0d (N=%0d, %0.3f MHz: band %0d at %0.3f V)",
+                         b, n, fref * 1e-6, b, vstar), 1'b1);
+    ref_period = 1e12 / fref;
+    rec_on = 1'b0;
+    do_reset();
+    rec_start();
+    wr(4'd2, 8'(n));
+    wait_release(1200, rel);
+    check(rel > 0, "no release within 1200 cycles of reset");
+    if (rel > 0) begin
+      check(band == 5'(b), $sformatf("end code %0d, expected %0d", band, b));
+      after_release(trial);
+      check(trial, "the release after the search is not the end-band trial (busy 0)");
+      check_search(n, fref, band, trial);
+      wait_locked(1'b1, ACQ + 10, e);
+      check(e > 0, "the end-band trial did not lock");
+      check(search_fail === 1'b0, "search_fail in a trial that locks");
+      if (e > 0) begin
+        check(e > NEED_TRIAL && e < ACQ,
+              $sformatf("locked rose %0d cycles after the trial's first edge, expected %0d to %0d", e,
+                        NEED_TRIAL + 1, ACQ - 1));
+        rd(4'd3, d);
+        check(d[2] == 1'b0 && d[7] == 1'b1 && d[1] == 1'b0,
+              $sformatf("after the trial locked: status %b (busy 0, code_valid 1, search_fail 0)", d));
+        hold_lock(200, "after the trial locked");
+        check(vctrl_v > VWIN_LO && vctrl_v < VWIN_HI,
+              $sformatf("vctrl %0.4f V at lock, outside the control window", vctrl_v));
+        check(band == 5'(b) && hold_rises == 0, "band moved or hold rose after the trial");
+        info($sformatf("locked %0d cycles after the trial's first edge; 200 cycles later vctrl %0.4f V, phase error %0.1f ps",
+                       e, vctrl_v, phase_err_s * 1e12));
+      end
+    end
     end_case();
   endtask
 
@@ -632,9 +830,10 @@ module logic_corner (
     rec_start();
     wr(4'd0, 8'h08);
     t_wake = t_us() - TREF * 1e-6 / 2.0;  // the write took effect at the last rising edge
+    check_wake_release(t_wake);
     wait_locked(1'b1, 200, e);
     check(e > 0, "locked did not rise within 200 cycles of the wake");
-    if (e > 0) info($sformatf("locked rose %0d cycles after the wake write", e));
+    if (e > 0) info($sformatf("locked rose %0.3f us after the wake write", t_us() - t_wake));
     settle_time(t_wake, 200, t_set);
     check(t_set >= 0.0 && t_set <= 3.0,
           $sformatf("relock to under 50 ps took %0.3f us (at most 3 us)", t_set));
@@ -834,6 +1033,7 @@ module logic_corner (
 
   task automatic case_standby_in_search();
     int e, n;
+    bit trial;
     logic [7:0] d;
     real t_set;
     begin_case("standby during a search, then wake (a whole new search)", 1'b0);
@@ -866,14 +1066,63 @@ module logic_corner (
     wait_release(900, e);
     check(e > 0, "no release after the wake");
     check(ntrials() >= 5, $sformatf("wake without a valid code: %0d trial codes, expected a whole search", ntrials()));
-    if (e > 0) check_search(11, 1e12 / ref_period, band, 1'b0);
+    if (e > 0) begin
+      after_release(trial);
+      check_search(11, 1e12 / ref_period, band, trial);
+    end
     wait_locked(1'b1, ACQ + 50, e);
     check(e > 0, "no lock after the wake");
     end_case();
   endtask
 
+  // ff only: N = 8 (400 MHz) ends its search at code 31 and runs the end-band trial.
+  task automatic case_standby_in_trial();
+    int e, rel;
+    bit trial;
+    logic [7:0] d;
+    begin_case("standby during the end-band trial, then wake (a whole new search)", 1'b0);
+    ref_period = TREF;
+    rec_on = 1'b0;
+    do_reset();
+    rec_start();
+    wr(4'd2, 8'd8);
+    wait_release(900, rel);
+    check(rel > 0 && band == 5'd31, $sformatf("no release at code 31 (band %0d)", band));
+    if (rel > 0) begin
+      after_release(trial);
+      check(trial, "N = 8 at ff: the release is not the end-band trial");
+      cycles(20);
+      check(locked === 1'b0, "locked 20 cycles into the trial");
+      wr(4'd1, 8'd5);
+      rd(4'd3, d);
+      check(band == 5'd31 && d[4] == 1'b1, $sformatf("band write in the trial: band %0d, status %b", band, d));
+      wr(4'd3, 8'h10);
+      wr(4'd0, 8'h0A);
+      @(posedge ref_clk);
+      #1;
+      rd(4'd3, d);
+      check(en_ring === 1'b0 && en_cp === 1'b0 && en_div === 1'b0 && hold === 1'b0,
+            "standby in the trial: ring, pump, divider, hold not all off");
+      check(d[2] == 1'b0 && d[6] == 1'b1 && d[7] == 1'b0 && d[1] == 1'b0,
+            $sformatf("status after standby in the trial reads %b (busy 0, standby 1, code_valid 0, search_fail 0)", d));
+      cycles(50);
+      rec_start();
+      wr(4'd0, 8'h08);
+      wait_release(900, e);
+      check(e > 0, "no release after the wake");
+      check(ntrials() >= 5, $sformatf("wake after standby in the trial: %0d trial codes, expected a whole search", ntrials()));
+      if (e > 0) begin
+        after_release(trial);
+        check_search(8, 1e12 / ref_period, band, trial);
+        wait_locked(1'b1, ACQ + 10, e);
+        check(e > NEED_TRIAL, $sformatf("no lock of the end-band trial after the wake (%0d)", e));
+      end
+    end
+    end_case();
+  endtask
+
   task automatic case_fb_stopped();
-    bit ok;
+    bit ok, trial;
     int e;
     logic [7:0] d;
     begin_case("fb stopped while locked: loss of lock, search without fb, FAIL; fb back, start", 1'b0);
@@ -884,9 +1133,18 @@ module logic_corner (
     fb_sel = 2;
     wait_locked(1'b0, 10, e);
     check(e > 0 && e <= 3, $sformatf("locked fell %0d cycles after fb stopped", e));
-    wait_fail(128 + 6 * 68 + 100, e);
-    check(e > 0, "search_fail did not rise without fb");
+    // the new search counts no fb edge: code 0, VERIFY too slow, the end-band trial at
+    // code 0 (no fb edge either), its time-out, search_fail
+    wait_release(128 + 6 * 68 + 100, e);
+    check(e > 0, "no release for the end-band trial without fb");
     check(band == 5'd0, $sformatf("end code %0d without fb, expected 0", band));
+    if (e > 0) begin
+      after_release(trial);
+      check(trial, "the release without fb is not the end-band trial (busy 0)");
+    end
+    wait_fail(ACQ + 10, e);
+    check(e == ACQ, $sformatf("search_fail rose %0d cycles after the trial's first edge without fb, expected %0d",
+                              e, ACQ));
     cycles(2);
     check(hold === 1'b1 && en_cp === 1'b0 && en_ring === 1'b0 && en_div === 1'b0,
           "not in the safe state without fb");
@@ -961,6 +1219,8 @@ module logic_corner (
     for (int n = 8; n <= 12; n++) case_search_lock(n);
     case_unreachable(1'b1);
     case_unreachable(1'b0);
+    case_end_trial(1'b1);
+    case_end_trial(1'b0);
     case_standby_wake();
     case (PART)
       0: begin
@@ -975,6 +1235,7 @@ module logic_corner (
       end
       default: begin
         case_ref_stopped();
+        case_standby_in_trial();
       end
     endcase
     rst_n = 1'b0;
