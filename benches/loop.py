@@ -11,9 +11,9 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
  1. preset(): the ring deck (urtide.ring: bias + V2I + ring + the ring's loads, as in
     spice/pll.spice) gives the band that serves f = 50 MHz * N (urtide.ring.serving_band,
     from cheap runs of the window's ends) and the vctrl for f in it (urtide.ring.vctrl_for:
-    three runs with the loop's own time step and tolerances). Those runs read the ring 3
-    to 17 ns after it starts, as the loop starts 4 ns after it: the loop starts with the
-    phase error alone. (The ring then runs faster as it warms up, about 0.15 % over the
+    three runs with the loop's own time step and tolerances). Those runs read the ring 5
+    to 19 ns after it starts, as the loop starts 4 to 9 ns after it: the loop starts with
+    the phase error alone. (The ring then runs faster as it warms up, about 0.15 % over the
     first 300 ns at tt, and the loop tracks that: the band bank's floating bottom plates,
     docs/failures.md.)
  2. build_logic(): the logic is compiled with those presets (band, N): its registers come
@@ -21,8 +21,8 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
  3. start(): the loop deck with the reference held low runs until fb's first rising edge
     (ngspice 'stop when'; about 4 ns at tt). The reference's first rising edge is put
     INITIAL_ERROR before it (fb late: a positive error, as urtide.measure defines it).
- 4. closed_loop(): the loop runs for RUN_CYCLES reference cycles: the lock detector's
-    stated rise time, then the WINDOW_CYCLES window, and a margin. figures() takes:
+ 4. closed_loop(): the loop runs for RUN_CYCLES reference cycles and a half: the lock
+    detector's stated rise time, a margin, then the WINDOW_CYCLES window. figures() takes:
       locked                 1 when the lock detector holds `locked` and every
                              reference-to-feedback phase error is under 80 ps, over
                              the last WINDOW_CYCLES cycles
@@ -71,7 +71,10 @@ INITIAL_ERROR = 300e-12      # reference edge this long before fb's first edge (
 START_TRACKING = False
 LOCK_RISE_CYCLES = 30 if START_TRACKING else 50
 WINDOW_CYCLES = 20           # cycles the figures are taken over (the last ones)
-MARGIN_CYCLES = 3            # cycles between the detector's rise and the window
+MARGIN_CYCLES = 1
+# The run: RUN_CYCLES reference cycles after the first reference edge, and half a cycle
+# more, so that the window of figures() ends half a cycle after the last edge and starts
+# 1.5 + MARGIN_CYCLES cycles after the edge at which `locked` rises.
 RUN_CYCLES = LOCK_RISE_CYCLES + WINDOW_CYCLES + MARGIN_CYCLES
 LANE_LOAD = "100f"
 
@@ -81,6 +84,7 @@ class Numerics:
     """ngspice's time step and tolerances for the loop deck and the preset's accurate
     ring runs."""
     step: float = 33e-12     # largest time step (about 50 a ring period at 600 MHz)
+    corner_gap: float = 66e-12   # the reference's extra corners (ref_source)
     reltol: float = 1e-3
     abstol: float = 1e-12
     vntol: float = 1e-6
@@ -193,10 +197,10 @@ def preset(env, fout, folder, num=NUMERICS):
     """Band and vctrl presets for fout from the ring deck (urtide.ring) at this corner.
 
     The band: urtide.ring.serving_band, whose binary search reads the window's ends of
-    five or six bands, each from two SEARCH runs (1 % is enough to tell bands 4 % apart).
+    four to six bands, each from two SEARCH runs (1 % is enough to tell bands 4 % apart).
     The vctrl and the gain there: urtide.ring.vctrl_for, a TABLE run at the middle of
-    the window and three accurate runs with the loop's time step and tolerances, 3 to
-    17 ns after the ring starts, as the loop starts 4 ns after it.
+    the window and three accurate runs with the loop's time step and tolerances, 5 to
+    19 ns after the ring starts, as the loop starts 4 to 9 ns after it.
     """
     ends = {}
 
@@ -226,7 +230,7 @@ def preset(env, fout, folder, num=NUMERICS):
 
     band = ring.serving_band(range_of, fout)
     steps = max(8, round(1.0 / (num.step * fout)))
-    acc = ring.Accuracy(nper=8, settle=3, steps=steps, min_settle_s=3e-9)
+    acc = ring.Accuracy(nper=8, settle=3, steps=steps, min_settle_s=5e-9)
     pt = ring.vctrl_for(env, band, ends[band], fout, folder, TABLE, acc, num.options())
     return Preset(band, pt.vctrl, pt.kvco)
 
@@ -284,14 +288,53 @@ WAVE_NAMES = ["v(ref)", "v(fb)", "v(locked)", "v(clk0)", "i(vdd)", "v(xpll.vctrl
 
 # ---------------------------------------------------------------- the loop deck
 
+REF_EDGE = 100e-12           # the reference's rise and fall times
+REFINE_BEFORE, REFINE_AFTER = 300e-12, 750e-12
+
+
+def ref_source(vdd, tdref, tstop, gap):
+    """The reference: 0 to vdd, REF_EDGE edges, 50 % duty, first rising edge starting at
+    tdref, as a PWL whose flat parts carry extra corners every `gap` from REFINE_BEFORE
+    before to REFINE_AFTER after each rising edge. The corners change no value; each is a
+    time point for ngspice, so the PFD's and the pump's pulses, which start at the
+    reference's and fb's edges and end one reset delay (about 0.4 ns) after the later one,
+    are integrated with short steps while the rest of the cycle keeps the largest step.
+    (pfd + cp + lpf by hand, tt, fb 62 ps early from a kit buffer: the net charge per
+    cycle was 0.03 fC from a 4 ps step's with 33 ps and corners every 66 ps, 0.6 fC off with
+    the 33 ps step alone, against 30 uA * 1 ps = 0.03 fC a picosecond of phase.)"""
+    if gap <= 0:
+        raise SpiceError(f"corner gap {gap!r} s is not positive")
+    pts = [(0.0, 0.0)]
+    k = 0
+    while True:
+        te = tdref + k * TREF                          # start of the k-th rising edge
+        if te > tstop:
+            break
+        lo = max(pts[-1][0] + 1e-13, te - REFINE_BEFORE)
+        x = lo
+        while x < te - 1e-13:
+            pts.append((x, 0.0))
+            x += gap
+        pts += [(te, 0.0), (te + REF_EDGE, vdd)]
+        x = te + REF_EDGE + gap
+        while x < te + REF_EDGE + REFINE_AFTER:
+            pts.append((x, vdd))
+            x += gap
+        tf = te + TREF / 2
+        pts += [(tf, vdd), (tf + REF_EDGE, 0.0)]
+        k += 1
+    pts = [(t, v) for t, v in pts if t <= tstop + TREF]
+    rows = [" ".join(f"{t:.7e} {v:g}" for t, v in pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    return "vref refs 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
 def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=NUMERICS, stop_at_fb=False):
     """The loop deck. bits: the logic's preset outputs (build_logic); ref_on False holds
     the reference low (the start run); stop_at_fb ends the run at fb's first rising
     edge."""
     vdd = env["vdd"]
     if ref_on:
-        vref = (f"vref refs 0 pulse(0 {vdd} {tdref:.6e} 100p 100p "
-                f"{TREF / 2 - 100e-12:.6e} {TREF:.6e})")
+        vref = ref_source(vdd, tdref, tstop, num.corner_gap)
     else:
         vref = "vref refs 0 0"
     d_out = []
@@ -310,7 +353,7 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=NUMERICS, stop_
         f".include {ROOT / 'spice' / 'pll.spice'}",
         num.options(),
         "vdd vdd 0 {vdd}",
-        "* 50 MHz reference: 100 ps edges through 50 ohm",
+        "* 50 MHz reference: 100 ps edges through 50 ohm (corners on its flat parts: ref_source)",
         vref,
         "rref refs ref 50",
         "xpll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0",
@@ -383,7 +426,7 @@ def start(env, bits, ndiv, pre, folder, num=NUMERICS):
 
 def closed_loop(env, bits, ndiv, st, folder, num=NUMERICS, cycles=RUN_CYCLES):
     """The closed-loop run from the start st; returns its waveforms."""
-    tstop = st.tdref + cycles * TREF + 1e-9
+    tstop = st.tdref + (cycles + 0.5) * TREF + 0.2e-9
     wave = Path(folder) / "loop.txt"
     run_deck(deck(env, bits, ndiv, st.vctrl, st.tdref, tstop, True, wave.name, num),
              folder, "loop")

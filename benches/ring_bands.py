@@ -20,13 +20,13 @@ sweep; each run's window follows the frequency expected from the runs before it
 (ngspice control variables), its time step that guess (the first band's runs, whose
 guess is rough, a step shortened by the window's margin too).
 
-Accuracy (NUMERICS). Table runs: two periods measured after two (and at least 2 ns),
+Accuracy (NUMERICS). Table runs: four periods measured after two (and at least 4 ns),
 30 time steps a period at most, chgtol 1e-13 (no rejected time points); the 600 MHz
-point: eight periods after three (at least 3 ns), 50 steps a period (33 ps, the loop
+point: eight periods after three (at least 5 ns), 50 steps a period (33 ps, the loop
 bench's step). The convergence run (URTIDE_RING_CONVERGENCE=1: twice the steps, every
 tolerance halved) moves the figures by less than the digits printed (the [[bench]]
 comment of signoff/urtide.toml names the runs). Every frequency is the ring's as it
-starts (3 to 10 ns after the operating point, 3 to 17 ns for the 600 MHz point): the
+starts (4 to 14 ns after the operating point, 5 to 19 ns for the 600 MHz point): the
 switched-off band capacitors' floating bottom plates pump up as it runs: the ring at
 600 MHz was 0.15 % faster after 300 ns (this deck run by hand for 400 ns, tt, band 10,
 vctrl 0.5636 V, 33 ps step; docs/failures.md: the ring runs faster the longer it runs).
@@ -63,7 +63,7 @@ class Numerics:
     The convergence run (URTIDE_RING_CONVERGENCE=1) doubles the steps a period and
     halves every tolerance."""
     table: ring.Accuracy = ring.TABLE
-    point: ring.Accuracy = ring.Accuracy(nper=8, settle=3, steps=50, min_settle_s=3e-9)
+    point: ring.Accuracy = ring.Accuracy(nper=8, settle=3, steps=50, min_settle_s=5e-9)
     reltol: float = 1e-3
     abstol: float = 1e-12
     vntol: float = 1e-6
@@ -120,7 +120,7 @@ def sweep(env, vpoints, folder, num=NUMERICS):
     ctl += ring.control_tail()
     log = run("\n".join(ring.deck_head(env, "band sweep", num.options()) + ctl) + "\n", folder,
               name="sweep")
-    res = ring.parse(log, tags, num.table.nper)
+    res = ring.parse(log, tags, num.table.nper, num.table.settle_tol)
     return {(c, j): res[f"c{c}v{j}"] for c in CODES for j in range(len(vpoints))}
 
 
@@ -170,12 +170,15 @@ def main():
                  f"ph1 swing {r2[near]['vmin']:.4f} .. {r2[near]['vmax']:.4f} V\n"
                  f"ring + v2i current {pt.i * 1e3:.4f} mA\n")
 
+    # digits: what the convergence run supports (band edges moved by up to 4.1 MHz,
+    # 0.37 %; the margin by 0.2 points; vctrl600 by 0.8 mV; the gain by 0.6 MHz/V; the
+    # power by 0.002 mW: tt, the [[bench]] comment's runs)
     out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
-           ("band_margin_pct", f"{figs['band_margin_pct']:.2f}")]
-    out += [(f"fmin_b{c:02d}_mhz", f"{fmin:.1f}") for c, fmin, _ in bands]
-    out += [(f"fmax_b{c:02d}_mhz", f"{fmax:.1f}") for c, _, fmax in bands]
-    out += [("kvco600_mhz_per_v", f"{kvco:.1f}"), ("band600", f"{band600}"),
-            ("vctrl600_v", f"{v600:.4f}"), ("ring_power600_mw", f"{power_mw:.3f}")]
+           ("band_margin_pct", f"{figs['band_margin_pct']:.0f}")]
+    out += [(f"fmin_b{c:02d}_mhz", f"{round(fmin, -1):.0f}") for c, fmin, _ in bands]
+    out += [(f"fmax_b{c:02d}_mhz", f"{round(fmax, -1):.0f}") for c, _, fmax in bands]
+    out += [("kvco600_mhz_per_v", f"{kvco:.0f}"), ("band600", f"{band600}"),
+            ("vctrl600_v", f"{v600:.3f}"), ("ring_power600_mw", f"{power_mw:.2f}")]
     for name, value in out:
         print(f"{name} = {value}")
     return 0

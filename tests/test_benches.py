@@ -175,3 +175,33 @@ def test_parse_preset_known_answer():
 def test_parse_preset_missing_or_garbled_fails(text):
     with pytest.raises(SpiceError, match="preset_dout"):
         loop.parse_preset(text)
+
+
+def _pwl_points(line):
+    import re
+    body = line[line.index("pwl(") + 4:line.rindex(")")].replace("\n+", " ")
+    vals = [float(x) for x in body.split()]
+    return vals[0::2], vals[1::2]
+
+
+def test_ref_source_is_the_pulse_with_extra_corners():
+    import numpy as np
+    vdd, tdref, tstop, gap = 1.2, 3.8e-9, 130e-9, 66e-12
+    ts, vs = _pwl_points(loop.ref_source(vdd, tdref, tstop, gap))
+    assert all(b > a for a, b in zip(ts, ts[1:]))
+    t = np.linspace(0.0, tstop, 200001)
+    v = np.interp(t, ts, vs)
+    # the pulse: rises from tdref + k T over 100 ps, falls from tdref + k T + T/2
+    ph = np.mod(t - tdref, 20e-9)
+    want = np.where(ph < 100e-12, vdd * ph / 100e-12,
+                    np.where(ph < 10e-9, vdd, np.where(ph < 10.1e-9, vdd * (1 - (ph - 10e-9) / 100e-12), 0.0)))
+    want = np.where(t < tdref, 0.0, want)
+    assert np.max(np.abs(v - want)) < 1e-6
+    # corners every gap from 300 ps before to 750 ps after each rising edge
+    near = [x for x in ts if 3.8e-9 - 300e-12 - 1e-15 <= x <= 3.8e-9 + 850e-12 + 1e-15]
+    assert len(near) >= int(1.05e-9 / gap)
+
+
+def test_ref_source_refuses_a_zero_gap():
+    with pytest.raises(SpiceError, match="gap"):
+        loop.ref_source(1.2, 3.8e-9, 100e-9, 0.0)

@@ -171,3 +171,50 @@ def test_parabola_v_known_answer():
 def test_parabola_v_straight_line():
     vs = [0.4, 0.5, 0.6]
     assert ring.parabola_v(vs, [500e6, 600e6, 700e6], 650e6) == pytest.approx(0.55, abs=1e-9)
+
+
+def _bracket_rule(table, target):
+    """The rule of urtide.ring.serving_band written out over a whole table."""
+    mids = {c: 0.5 * (a + b) for c, (a, b) in table.items()}
+    codes = sorted(table)
+    if target >= mids[codes[0]]:
+        pick = [codes[0]]
+    elif target <= mids[codes[-1]]:
+        pick = [codes[-1]]
+    else:
+        k = max(c for c in codes if mids[c] >= target)
+        pick = [k, k + 1]
+    return min(pick, key=lambda c: (abs(target - mids[c]) / (table[c][1] - table[c][0]), c))
+
+
+@pytest.mark.parametrize("ratio,span", [(0.955, 0.5), (0.97, 0.3), (0.93, 0.8)])
+def test_serving_band_search_agrees_with_the_rule_over_a_whole_table(ratio, span):
+    t = _table(ratio=ratio, span=span)
+    lo_f, hi_f = t[31][0], t[0][1]
+    for k in range(200):
+        target = lo_f + (hi_f - lo_f) * (k + 0.5) / 200
+        want = _bracket_rule(t, target)
+        fmin, fmax = t[want]
+        if not fmin <= target <= fmax:
+            continue
+        assert ring.serving_band(lambda c: t[c], target) == want, target
+
+
+def test_serving_band_bends_in_the_period_do_not_break_the_search():
+    # periods not linear in the code (a kink at band 8): the search still finds the
+    # bracket of the whole table
+    t = {}
+    for c in range(32):
+        m = 1000.0 / (1 + 0.02 * c + (0.05 * (c - 8) if c > 8 else 0.0))
+        t[c] = (0.75 * m, 1.25 * m)
+    for target in (950.0, 870.0, 700.0, 520.0, 430.0):
+        assert ring.serving_band(lambda c: t[c], target) == _bracket_rule(t, target)
+
+
+def test_parse_settle_tolerance_is_the_runs():
+    # halves of 500 and 505 MHz (1 % apart): refused at 0.5 %, taken at 1.5 %
+    log = _line("p0", 10e-9, 16e-9, 21.94e-9)
+    with pytest.raises(SpiceError, match="not settled"):
+        ring.parse(log, ["p0"], settle_tol=0.005)
+    res = ring.parse(log, ["p0"], settle_tol=0.015)
+    assert res["p0"]["f"] == pytest.approx(6 / 11.94e-9)

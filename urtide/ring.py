@@ -41,17 +41,24 @@ OPTIONS = ".options method=trap"
 @dataclass(frozen=True)
 class Accuracy:
     """How one frequency run is made: nper periods measured after settle periods (and at
-    least min_settle_s), steps time steps a period at most."""
+    least min_settle_s), steps time steps a period at most; the run's two halves must
+    agree within settle_tol (relative)."""
     nper: int = 6
     settle: int = 3
     steps: int = 50
     min_settle_s: float = 2e-9
+    settle_tol: float = 0.005
 
 
 ACCURATE = Accuracy()
-# the band table's runs (ring_bands) and the loop bench's band search
-TABLE = Accuracy(nper=2, settle=2, steps=30, min_settle_s=2e-9)
-SEARCH = Accuracy(nper=4, settle=1, steps=20, min_settle_s=2e-9)
+# the band table's runs (ring_bands) and the loop bench's band search. The ring settles
+# from its kick within about 10 ns (ss, band 3, vctrl 0.35 V: 622, 613, 610, 609, 608 MHz
+# over its first periods, the ring deck by hand with a 33 ps step), so every run skips
+# 4 ns at least; at 30 steps a period one crossing can be read 27 ps off (ss, the same
+# band: two single periods read 599.9 and 607.1 MHz where the 33 ps run gave 610 and
+# 609), so the halves are two periods each and may differ by 1 %
+TABLE = Accuracy(nper=4, settle=2, steps=30, min_settle_s=4e-9, settle_tol=0.01)
+SEARCH = Accuracy(nper=4, settle=2, steps=20, min_settle_s=4e-9, settle_tol=0.01)
 
 
 # ---------------------------------------------------------------- the deck
@@ -157,9 +164,10 @@ def run_block(tag, fest, margin, acc=ACCURATE, step_margin=None):
     ]
 
 
-def parse(log, tags, nper=ACCURATE.nper):
+def parse(log, tags, nper=ACCURATE.nper, settle_tol=ACCURATE.settle_tol):
     """Results per tag from the 'ringres' lines of a log: dict with f (Hz), i (A drawn),
-    vring, vmax, vmin (V). nper: the periods each run measured (an even number)."""
+    vring, vmax, vmin (V). nper: the periods each run measured (an even number); the
+    frequencies of its two halves must agree within settle_tol (relative)."""
     if nper < 2 or nper % 2:
         raise ValueError(f"nper must be an even number of periods, got {nper!r}")
     res = {}
@@ -172,7 +180,7 @@ def parse(log, tags, nper=ACCURATE.nper):
             f = nper / (tc - ta)
             f1 = (nper // 2) / (tb - ta)
             f2 = (nper // 2) / (tc - tb)
-            if abs(f1 - f2) > 0.005 * f:
+            if abs(f1 - f2) > settle_tol * f:
                 raise SpiceError(f"run {p[1]}: not settled ({f1 / 1e6:.1f} then "
                                  f"{f2 / 1e6:.1f} MHz)")
             res[p[1]] = {"f": f, "i": ia, "vring": vr, "vmax": vx, "vmin": vn}
@@ -207,7 +215,7 @@ def points_run(env, code, vlist, fguess, folder, name, margin=1.3, acc=ACCURATE,
         tags.append(tag)
     ctl += control_tail()
     log = run("\n".join(deck_head(env, name, options) + ctl) + "\n", folder, name=name)
-    res = parse(log, tags, acc.nper)
+    res = parse(log, tags, acc.nper, acc.settle_tol)
     return [res[t] for t in tags]
 
 
@@ -310,11 +318,25 @@ def serving_band(range_of, target, codes=CODES):
                                  + ", ".join(f"{c}: {x!r}" for c, x in zip(looked, m)))
         return 0.5 * sum(seen[code])
 
-    # invariant: the target is above the middle of every band past hi and below that of
-    # every band before lo, among the bands looked at
+    # invariant: the target is below the middle of every looked-at band up to lo and
+    # above that of every looked-at band from hi on. The next band looked at is the one
+    # where the period, interpolated linearly in the code between the nearest bands
+    # looked at, gives the target (a bisection until two are known); each step narrows
+    # (lo, hi), so the bracket found is the one that bisection finds.
     lo, hi = codes[0], codes[-1]
     while hi - lo > 1:
+        known = sorted(c for c in seen if lo <= c <= hi)
         m = (lo + hi) // 2
+        if len(known) >= 2:
+            ca, cb = known[0], known[-1]
+            pa, pb = 1.0 / mid(ca), 1.0 / mid(cb)
+            guess = ca + (1.0 / target - pa) * (cb - ca) / (pb - pa)
+            m = min(hi - 1, max(lo + 1, int(round(guess))))
+            if m in seen:       # already looked at: step towards the target
+                m = m + 1 if mid(m) >= target else m - 1
+                m = min(hi - 1, max(lo + 1, m))
+                if m in seen:
+                    m = (lo + hi) // 2
         if mid(m) >= target:
             lo = m
         else:
