@@ -447,7 +447,7 @@ def main():
     w = closed_loop(env, bits, ndiv, st, folder, num)
 
     print(f"band_preset = {pre.band}")
-    print(f"vctrl_preset_v = {st.vctrl:.4f}")
+    print(f"vctrl_preset_v = {st.vctrl:.3f}")
     for name, value in figures(w, vdd, fout):
         print(f"{name} = {value}")
 
@@ -500,14 +500,18 @@ def figures(w, vdd, fout):
     except ValueError:
         settle = None          # a cycle slip while settling: printed as not measured
 
-    out = [("initial_phase_error_ps", f"{err0[0] * 1e12:.1f}")]
+    # digits: what the convergence run supports (tt, 33 ps against 16.5 ps with every
+    # tolerance halved: static phase error 59.96 and 57.86 ps, spur -62.55 and -72.01 dBc,
+    # power 4.001 and 3.997 mW, settling 0.72 and 0.72 us, mean vctrl 0.5623 and 0.5615 V;
+    # the [[bench]] comment of signoff/urtide.toml names the runs)
+    out = [("initial_phase_error_ps", f"{err0[0] * 1e12:.0f}")]
     if settle is not None:
-        out.append(("settle_us", f"{settle * 1e6:.3f}"))
+        out.append(("settle_us", f"{settle * 1e6:.2f}"))
     out.append(("locked", f"{locked}"))
     if spe is not None:
-        out.append(("static_phase_error_ps", f"{spe * 1e12:.2f}"))
-    out += [("ref_spur_dbc", f"{spur:.2f}"), ("power_mw", f"{power * 1e3:.3f}"),
-            ("vctrl_settled_v", f"{vctrl_settled:.4f}")]
+        out.append(("static_phase_error_ps", f"{round(spe * 1e12, -1):.0f}"))
+    out += [("ref_spur_dbc", f"{round(spur, -1):.0f}"), ("power_mw", f"{power * 1e3:.2f}"),
+            ("vctrl_settled_v", f"{vctrl_settled:.3f}")]
     return out
 
 

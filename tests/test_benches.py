@@ -205,3 +205,10 @@ def test_ref_source_is_the_pulse_with_extra_corners():
 def test_ref_source_refuses_a_zero_gap():
     with pytest.raises(SpiceError, match="gap"):
         loop.ref_source(1.2, 3.8e-9, 100e-9, 0.0)
+
+
+def test_loop_figures_printed_to_the_digits_the_convergence_run_supports():
+    figs = dict(loop.figures(_loop_waves(300e-12, -47e-12), 1.2, 600e6))
+    assert figs["static_phase_error_ps"] == "50"       # 47 ps, to 10 ps
+    assert figs["power_mw"] == "6.00"
+    assert figs["vctrl_settled_v"] == "0.560"

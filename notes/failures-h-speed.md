@@ -62,3 +62,73 @@ named so here.
 - **Not fixed here** (a ring design matter, not a bench one): holding the bottom plates of the
   off capacitors (a weak pull to vdd or to vss through the switch's complement) would remove
   the drift; the time constant comes from leakage, so it is longest at the cold corner.
+
+## The 33 ps step put the pump's charge 0.6 fC a cycle off
+
+- **Seen:** the loop bench at tt with a 33 ps largest step and chgtol 1e-13: static phase error
+  67.69 ps; its convergence run (16.5 ps, every tolerance halved: `URTIDE_LOOP_CONVERGENCE=1
+  signoff sim signoff/urtide.toml loop --corner tt --at ndiv=12`): 55.92 ps; reference spur
+  -72.67 against -75.49 dBc.
+- **Cause:** the PFD's and the pump's pulses (about 0.47 ns a cycle) integrated with 33 ps steps.
+  A deck by hand with bias + pfd + cp + lpf (+ v2i as vctrl's load), the reference a pulse
+  through 50 ohm and fb from two kit buffers on a sine (no breakpoint at fb, as in the loop),
+  fb 62 ps early, tt: net charge per cycle -0.430 fC with a 4.1 ps step, -0.419 fC with 8.25 ps,
+  -0.457 fC with 16.5 ps, +0.169 fC with 33 ps (0.6 fC = 20 ps of phase at 30 uA); chgtol
+  (1e-13 or 1e-14) changed nothing there, the largest step binds every time point. The fb
+  crossing itself read 2.9 ps early at 33 ps.
+- **Fix:** the reference is written as a PWL with extra corners on its flat parts every 66 ps
+  from 300 ps before to 750 ps after each rising edge (benches/loop.py, ref_source): -0.463 fC
+  in the same deck with 33 ps (7.7 % more time points, 9 % more iterations). Corners every 33 ps
+  were worse (-0.26 fC, and unsteady from cycle to cycle): each corner restarts ngspice's step
+  small and at first order.
+
+## One period read 27 ps off at 30 steps a period (ss)
+
+- **Seen:** `signoff sim signoff/urtide.toml ring_bands --corner ss` failed: `run c3v0: not
+  settled (599.9 then 607.1 MHz)` with two single-period halves; the loop bench's band search
+  at ss failed the same way (`608.7 then 605.6 MHz`, measured from 3.4 ns).
+- **Cause:** the ring settles from its kick over about 10 ns (ss, band 3, vctrl 0.35 V: 622,
+  613, 610, 609, 608, 608 MHz period by period, the ring deck by hand with a 33 ps step), and
+  with 30 steps a period a linear crossing can be 27 ps off (that run read 1.667 ns where the
+  33 ps run read 1.640 ns).
+- **Fix:** table and search runs skip at least 4 ns, measure four periods and take halves of
+  two periods within 1 % (urtide.ring TABLE, SEARCH).
+
+## The divider's first period was N - 1 in one run
+
+- **Seen:** the convergence run of the loop at tt: phase error +249.6 ps at the first
+  reference edge, -1465.6 ps at the second (fb one ring period early), then the loop pulled
+  back over about 10 cycles and locked. The run with the bench's own numerics started
+  +247.7 ps, +204.6 ps.
+- **Cause:** with -DOP_PRESET en_div is 1 from the operating point, so the divider's counters
+  start in whatever state the operating point gives their latches (fb's first edge came at
+  4.05 ns in one start run and 9.06 ns in another whose vctrl preset differed by 10 uV); the
+  first fb period is then not always N.
+- **Not fixed here:** the divider (or the logic's start) needs a defined first count for a
+  start "with the phase error alone". benches/loop.py measures the start at the first edge.
+
+## The reference's corners put a numerical spur on clk0
+
+- **Seen:** loop bench at tt with the corners of ref_source: reference spur -62.55 dBc with the
+  33 ps step, -72.01 dBc in its convergence run (16.5 ps, tolerances halved); without the
+  corners -72.67 and -75.49 dBc.
+- **Cause:** the corners make the time step short for about 1 ns of every reference cycle,
+  and the ring's numerical phase error follows the step, so it is modulated at 50 MHz;
+  -62.5 dBc is a phase modulation of about 0.4 ps at 600 MHz.
+- **Fix:** none that is cheap; the spur is printed to 10 dB (`-60`), the static phase error
+  (59.96 against 57.86 ps) to 10 ps. The specification's limit for the spur is -32 dBc.
+
+## Runs of the loop bench on this branch (figures as printed then)
+
+| run | numerics | locked | static phase error | spur | power | settle | CPU (user) |
+|---|---|---|---|---|---|---|---|
+| tt | 33 ps, chgtol 1e-13, 73 cycles | 1 | 67.69 ps | -72.67 dBc | 4.002 mW | 0.88 us | 1940 s |
+| tt convergence | 16.5 ps, tolerances halved | 1 | 55.92 ps | -75.49 dBc | 3.997 mW | 0.42 us | 3229 s |
+| tt | 33 ps + reference corners, 71.5 cycles | 1 | 59.96 ps | -62.55 dBc | 4.001 mW | 0.72 us | 1577 s |
+| tt convergence | 16.5 ps + corners, tolerances halved | 1 | 57.86 ps | -72.01 dBc | 3.997 mW | 0.72 us | 2827 s |
+| ss | 33 ps + corners, 71.5 cycles | 0 | 124.72 ps | -59.76 dBc | 3.365 mW | (over 80 ps to the end) | 1661 s |
+
+Each `signoff sim signoff/urtide.toml loop --corner C --at ndiv=12` (with
+`URTIDE_LOOP_CONVERGENCE=1` for the convergence runs), user time from `/usr/bin/time -v`, on
+the machine shared with other runs. At ss the error undershot to -345 ps at the 16th edge and
+ended at -115 ps, still rising (the open static phase error at ss).
