@@ -127,6 +127,7 @@ named so here.
 | tt | 33 ps + reference corners, 71.5 cycles | 1 | 59.96 ps | -62.55 dBc | 4.001 mW | 0.72 us | 1577 s |
 | tt convergence | 16.5 ps + corners, tolerances halved | 1 | 57.86 ps | -72.01 dBc | 3.997 mW | 0.72 us | 2827 s |
 | ss | 33 ps + corners, 71.5 cycles | 0 | 124.72 ps | -59.76 dBc | 3.365 mW | (over 80 ps to the end) | 1661 s |
+| ff | 33 ps + corners, 71.5 cycles, printed to the supported digits | 1 | 30 ps | -60 dBc | 4.89 mW | 0.56 us | 1688 s |
 
 Each `signoff sim signoff/urtide.toml loop --corner C --at ndiv=12` (with
 `URTIDE_LOOP_CONVERGENCE=1` for the convergence runs), user time from `/usr/bin/time -v`, on
