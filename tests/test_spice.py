@@ -16,7 +16,7 @@ import numpy as np
 import pytest
 
 from urtide import spice
-from urtide.spice import SpiceError, meas_values, read_wrdata, run
+from urtide.spice import SpiceError, meas_values, read_wrdata, run, stop_lines
 
 TAU = 1e-9                      # 1 kOhm * 1 pF
 T_STEP = 1e-9                   # the pulse rises at 1 ns (1 ps edge)
@@ -326,3 +326,32 @@ def test_deck_param_missing_raises(tmp_path):
         spice.deck_param(deck, "vdd")
     with pytest.raises(SpiceError, match="missing"):
         spice.deck_param(tmp_path / "none.sp", "vdd")
+
+
+# ---------------------------------------------------------------- stop_lines
+
+def test_stop_lines_accepts_the_two_lines_after_the_condition():
+    # as the loop deck (d_cosim, bridges) prints a met stop: another doAnalyses message
+    lines = ["Reference value :  4.00000e-09",
+             "1 : condition met: stop  when v(fb) > 0.6000",
+             "doAnalyses: Too many iterations without convergence",
+             "",
+             "tran simulation interrupted",
+             "urtide_done"]
+    accepted, found = stop_lines(lines)
+    assert found and accepted == {2, 4}
+
+
+def test_stop_lines_refuses_the_lines_without_a_met_condition():
+    lines = ["doAnalyses: Too many iterations without convergence",
+             "tran simulation interrupted"]
+    assert stop_lines(lines) == (set(), False)
+
+
+def test_stop_lines_refuses_other_lines_after_the_condition():
+    # the condition, then an error before the interruption: nothing is accepted
+    lines = ["1 : condition met: stop when v(fb) > 0.6",
+             "Error: timestep too small",
+             "doAnalyses: Too many iterations without convergence",
+             "tran simulation interrupted"]
+    assert stop_lines(lines) == (set(), False)

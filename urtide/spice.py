@@ -28,9 +28,17 @@ _FATAL = re.compile(
     re.IGNORECASE,
 )
 
-# The two lines with which ngspice reports a 'stop when ...' that was met: the only
+# A 'stop when ...' that was met: ngspice prints 'N : condition met: stop ...' (after its
+# progress output, on the same line at times), then 'doAnalyses: MESSAGE' and '<analysis>
+# simulation interrupted'. MESSAGE is 'pause requested' in a plain deck; in a deck with
+# XSPICE devices (the loop deck's d_cosim and bridges) it reads 'Too many iterations
+# without convergence' although no time point was rejected, and the waveform up to the
+# stop is that of the same deck run on without the stop (loop deck, start run at tt: fb's
+# first edge at 4.0513 ns in both). The two lines right after the condition are the only
 # lines of _FATAL that run(expect_stop=True) accepts.
-_STOP_LINES = re.compile(r"^\s*(doAnalyses: pause requested|\w+ simulation interrupted)\s*$")
+_STOP_MET = re.compile(r"\d+\s*:\s*condition met: stop\b", re.IGNORECASE)
+_STOP_TAIL = (re.compile(r"^\s*doAnalyses: ", re.IGNORECASE),
+              re.compile(r"^\s*\w+ simulation interrupted\s*$", re.IGNORECASE))
 
 # The marker that the deck echoes as its last control line, alone on its line.
 _DONE = re.compile(r"^urtide_done\s*$", re.MULTILINE)
@@ -80,10 +88,11 @@ def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
     alone on a line), or runs longer than timeout_s seconds (when given).
 
     A deck that ends its analysis at an event with 'stop when ...' makes ngspice
-    print 'doAnalyses: pause requested' and 'tran simulation interrupted'. That is
-    an error unless the caller says the deck stops on purpose (expect_stop=True);
-    then those two lines are accepted, every other error line still fails, and a
-    run that was not interrupted (the event never came) fails too.
+    print the condition, then 'doAnalyses: ...' and 'tran simulation interrupted'.
+    That is an error unless the caller says the deck stops on purpose
+    (expect_stop=True); then those two lines, right after the condition, are
+    accepted, every other error line still fails, and a run whose condition was not
+    met (the event never came) fails too.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -99,10 +108,8 @@ def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
             raise SpiceError(f"ngspice run {deck} did not end within {timeout_s} s") from exc
     text = log.read_text(errors="replace")
     lines = text.splitlines()
-    bad = [ln for ln in lines if _FATAL.search(ln)]
-    stopped = [ln for ln in lines if _STOP_LINES.match(ln)]
-    if expect_stop:
-        bad = [ln for ln in bad if not _STOP_LINES.match(ln)]
+    accepted, stopped = stop_lines(lines) if expect_stop else (set(), False)
+    bad = [ln for k, ln in enumerate(lines) if _FATAL.search(ln) and k not in accepted]
     problems = []
     if proc.returncode != 0:
         problems.append(f"exit code {proc.returncode}")
@@ -110,12 +117,28 @@ def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
         problems.append("error lines in the log")
     if not _DONE.search(text):
         problems.append("no 'urtide_done' line: the control block did not reach its end")
-    if expect_stop and not any("simulation interrupted" in ln for ln in stopped):
+    if expect_stop and not stopped:
         problems.append("the deck was to stop at an event ('stop when'), but ran to its end")
     if problems:
         tail = "\n".join(bad[:10] or lines[-15:])
         raise SpiceError(f"ngspice run {deck} failed ({'; '.join(problems)}):\n{tail}")
     return text
+
+
+def stop_lines(lines):
+    """The indices of the two lines that report a met 'stop when' (the non-blank lines
+    right after each 'condition met: stop' line, when they are 'doAnalyses: ...' and
+    '... simulation interrupted'), and whether such a stop was found."""
+    accepted = set()
+    found = False
+    for k, ln in enumerate(lines):
+        if not _STOP_MET.search(ln):
+            continue
+        tail = [j for j in range(k + 1, len(lines)) if lines[j].strip()][:2]
+        if len(tail) == 2 and all(p.match(lines[j]) for p, j in zip(_STOP_TAIL, tail)):
+            accepted.update(tail)
+            found = True
+    return accepted, found
 
 
 def read_wrdata(path, names):
