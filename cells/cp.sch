@@ -5,15 +5,17 @@ V {}
 S {}
 E {}
 T {cp: current-steering charge pump with replica-feedback UP/DN matching (Fahim, section 3.4, Fig. 3-13 and 3-14)
-Ports: up upb dn dnb (in, from the PFD), icp3..icp0 (in, leg code N = 8..12), en (in, 1 = on), ibias (in, 20 uA
-  from the bias block into diode MNREF), out (inout, loop filter node vctrl), vdd, vss.
+Ports: up upb dn dnb (in, from the PFD), icp3..icp0 (in, leg code from the register block: 1000 at every N,
+  see cells/lpf.sch), en (in, 1 = on), ibias (in, 20 uA from the bias block into diode MNREF), out (inout,
+  loop filter node vctrl), vdd, vss.
 Topology: I_unit = 2.5 uA = ibias / 8. DN: NMOS sources MND3..0 (8:4:2:1 units) off vbn; UP: PMOS sources
   MPU3..0 (8:4:2:1) off vpu. Legs are switched at the gate (MNG/MNO, MPG/MPO, icpb from XI3..0), so no switch
   sits in the current path. Each leg steers its current with its own switches, sized per unit:
   MS2 (upb) to out, MS1 (up) to dummy; MS4 (dn) from out, MS3 (dnb) from dummy. Both off: UP flows through
   dummy into DN. XAB holds dummy at v(out) (unity-gain buffer, CD 2 pF on dummy for the switching transients).
   Replica (Fig. 3-14): MPR (4 units), always-on switches MPRS/MNRS of the same per-unit size, MNR (4 units);
-  XAM drives vpu so that v(fr) = v(out): the replica's PMOS and NMOS carry the same current at the same drain
+  XAM drives vpu so that v(fr) follows v(out), within its systematic offset (9.5 to 10.2 mV at tt, ss and ff,
+  cp_match fr_offset_mv): the replica's PMOS and NMOS carry the same current at nearly the same drain
   voltages as the main legs, so UP = DN over the window. CC 2 pF with RZ 10 kOhm (rppd) from fr to vpu:
   Miller compensation of that loop; RZ moves the right-half-plane zero.
 Sizes and why:
@@ -21,19 +23,30 @@ Sizes and why:
     I(0.8 V)/I(0.35 V) is 1.11 at L=2u against 1.17 at L=1u; saturated from 0.25 V.
   PMOS unit w=2u l=1u: saturated down to vsd = 0.2 V (out up to 0.94 V at 1.14 V), current within 2 % from
     vsd 0.2 to 0.8 V.
-  Steering switches l=0.13u, PMOS 0.3u and NMOS 0.2u per unit (minimum charge); per-unit switches keep the
-    current density in every switch equal to the replica's, so matching does not move with N.
+  Steering switches per unit: PMOS w=0.15u l=0.26u, NMOS w=0.15u l=0.3u, and the replica's always-on MPRS/MNRS
+    alike. Why: a pair steers on its gates' crossing only where each switch has overdrive to spare; with
+    minimum switches (PMOS 0.3u/0.13u, NMOS 0.2u/0.13u) it was 0.16 V (PMOS, out = 0.35 V) and 0.14 V (NMOS,
+    out = 0.80 V) at ss, so a pair steered to whichever gate moved first and any skew in the PFD's pairs became
+    net charge. The longer devices have a lower threshold in this kit (0.48 V PMOS, 0.36 to 0.39 V NMOS at ss,
+    against 0.52 to 0.54 V at L = 0.13u) and a smaller W/L: overdrive at least 0.31 V (PMOS) and 0.24 V
+    (NMOS) over the window at ss (operating point, scratch run). The PMOS's W/L is bounded by the
+    compliance: at out = 0.80 V the source node sits at 0.92 V at ss, under the 0.94 V that keeps the PMOS
+    source saturated (vsd 0.2 V at 1.14 V). Per-unit switches keep the current density in every switch
+    equal to the replica's, so matching does not move with the code.
   MNREF 8 units (20 uA); MNA 6 units (15 uA) into MPA (6 PMOS units); MPA2 4 units = 10 uA for XAB; MPA1
-    w=2u l=5u, about 0.5 uA for XAM (low gm: loop unity gain 2..5 MHz, phase margin above 60 deg at every corner).
+    w=2u l=5u, about 0.5 uA for XAM (low gm: loop unity gain 2..5 MHz, phase margin above 60 deg at every corner,
+    as found with the minimum steering switches; not rerun since the replica's switches were resized).
   CVBN 0.6 pF holds vbn against switching kicks. MNS passes ibias when en = 1.
   en low: MNS opens the 20 uA input, MNPD pulls vbn to vss, MPAPU turns the amplifier bias off, both
     cp_amp outputs go to vdd: no source conducts, out is high impedance.
-Compliance window held: UP/DN matched within 0.4 % from 0.35 to 0.80 V at tt, ss and ff (benches/cp_match.sp).
+Compliance window held: UP/DN matched within 0.4 % from 0.35 to 0.80 V at tt, ss and ff (benches/cp_match.sp,
+  codes 1100 and 1000).
 Junction areas and perimeters: left 0, computed by the kit's sg13_lv_nmos/pmos wrapper from w and ng.
 Wire loads (estimates): vpu, vbn 8 fF (about 80 um along the legs), out, dummy 6 fF, up/upb/dn/dnb 3 fF
   (fan-out to 16 switches), ccz 20 fF (bottom plate of CC), fr 3 fF; capacitors of value C*cap_cpara, the kit's
   cparasitic corner factor (signoff takes no cparasitic device in a schematic).
-Checked by: benches/cp_match.sp.} -1400 -1038 0 0 0.25 0.25 {}
+Checked by: benches/cp_match.sp (matching, leakage, net charge driven by the PFD), benches/pfd_cp_offset.sp
+  (net charge against input offset with the PFD and the filter).} -1400 -1038 0 0 0.25 0.25 {}
 C {ipin.sym} -800 -200 0 0 {name=p1 lab=up}
 C {ipin.sym} -800 -160 0 0 {name=p2 lab=upb}
 C {ipin.sym} -800 -120 0 0 {name=p3 lab=dn}
@@ -126,22 +139,22 @@ C {lab_pin.sym} 20 830 0 1 {name=l59 lab=gp3}
 C {lab_pin.sym} -20 800 0 0 {name=l60 lab=icp3}
 C {lab_pin.sym} 20 770 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MS1_3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MS1_3 l=0.26u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 830 0 1 {name=l63 lab=pu3}
 C {lab_pin.sym} 380 800 0 0 {name=l64 lab=up}
 C {lab_pin.sym} 420 770 0 1 {name=l65 lab=dummy}
 C {lab_pin.sym} 420 800 0 1 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS2_3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MS2_3 l=0.26u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 830 0 1 {name=l67 lab=pu3}
 C {lab_pin.sym} 780 800 0 0 {name=l68 lab=upb}
 C {lab_pin.sym} 820 770 0 1 {name=l69 lab=out}
 C {lab_pin.sym} 820 800 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MS3_3 l=0.13u w=0.2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MS3_3 l=0.3u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l71 lab=pd3}
 C {lab_pin.sym} 1180 800 0 0 {name=l72 lab=dnb}
 C {lab_pin.sym} 1220 830 0 1 {name=l73 lab=dummy}
 C {lab_pin.sym} 1220 800 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MS4_3 l=0.13u w=0.2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MS4_3 l=0.3u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 1 {name=l75 lab=pd3}
 C {lab_pin.sym} 1580 800 0 0 {name=l76 lab=dn}
 C {lab_pin.sym} 1620 830 0 1 {name=l77 lab=out}
@@ -179,22 +192,22 @@ C {lab_pin.sym} 1220 1130 0 1 {name=l101 lab=gp2}
 C {lab_pin.sym} 1180 1100 0 0 {name=l102 lab=icp2}
 C {lab_pin.sym} 1220 1070 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 1220 1100 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=MS1_2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=MS1_2 l=0.26u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1130 0 1 {name=l105 lab=pu2}
 C {lab_pin.sym} 1580 1100 0 0 {name=l106 lab=up}
 C {lab_pin.sym} 1620 1070 0 1 {name=l107 lab=dummy}
 C {lab_pin.sym} 1620 1100 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MS2_2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MS2_2 l=0.26u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1130 0 1 {name=l109 lab=pu2}
 C {lab_pin.sym} 1980 1100 0 0 {name=l110 lab=upb}
 C {lab_pin.sym} 2020 1070 0 1 {name=l111 lab=out}
 C {lab_pin.sym} 2020 1100 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=MS3_2 l=0.13u w=0.2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=MS3_2 l=0.3u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1070 0 1 {name=l113 lab=pd2}
 C {lab_pin.sym} 2380 1100 0 0 {name=l114 lab=dnb}
 C {lab_pin.sym} 2420 1130 0 1 {name=l115 lab=dummy}
 C {lab_pin.sym} 2420 1100 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1100 0 0 {name=MS4_2 l=0.13u w=0.2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1100 0 0 {name=MS4_2 l=0.3u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1070 0 1 {name=l117 lab=pd2}
 C {lab_pin.sym} 2780 1100 0 0 {name=l118 lab=dn}
 C {lab_pin.sym} 2820 1130 0 1 {name=l119 lab=out}
@@ -232,22 +245,22 @@ C {lab_pin.sym} 2420 1430 0 1 {name=l143 lab=gp1}
 C {lab_pin.sym} 2380 1400 0 0 {name=l144 lab=icp1}
 C {lab_pin.sym} 2420 1370 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 2420 1400 0 1 {name=l146 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1400 0 0 {name=MS1_1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1400 0 0 {name=MS1_1 l=0.26u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1430 0 1 {name=l147 lab=pu1}
 C {lab_pin.sym} 2780 1400 0 0 {name=l148 lab=up}
 C {lab_pin.sym} 2820 1370 0 1 {name=l149 lab=dummy}
 C {lab_pin.sym} 2820 1400 0 1 {name=l150 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MS2_1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MS2_1 l=0.26u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l151 lab=pu1}
 C {lab_pin.sym} -20 1700 0 0 {name=l152 lab=upb}
 C {lab_pin.sym} 20 1670 0 1 {name=l153 lab=out}
 C {lab_pin.sym} 20 1700 0 1 {name=l154 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MS3_1 l=0.13u w=0.2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MS3_1 l=0.3u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1670 0 1 {name=l155 lab=pd1}
 C {lab_pin.sym} 380 1700 0 0 {name=l156 lab=dnb}
 C {lab_pin.sym} 420 1730 0 1 {name=l157 lab=dummy}
 C {lab_pin.sym} 420 1700 0 1 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MS4_1 l=0.13u w=0.2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MS4_1 l=0.3u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1670 0 1 {name=l159 lab=pd1}
 C {lab_pin.sym} 780 1700 0 0 {name=l160 lab=dn}
 C {lab_pin.sym} 820 1730 0 1 {name=l161 lab=out}
@@ -285,22 +298,22 @@ C {lab_pin.sym} 420 2030 0 1 {name=l185 lab=gp0}
 C {lab_pin.sym} 380 2000 0 0 {name=l186 lab=icp0}
 C {lab_pin.sym} 420 1970 0 1 {name=l187 lab=vdd}
 C {lab_pin.sym} 420 2000 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MS1_0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MS1_0 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2030 0 1 {name=l189 lab=pu0}
 C {lab_pin.sym} 780 2000 0 0 {name=l190 lab=up}
 C {lab_pin.sym} 820 1970 0 1 {name=l191 lab=dummy}
 C {lab_pin.sym} 820 2000 0 1 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MS2_0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MS2_0 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2030 0 1 {name=l193 lab=pu0}
 C {lab_pin.sym} 1180 2000 0 0 {name=l194 lab=upb}
 C {lab_pin.sym} 1220 1970 0 1 {name=l195 lab=out}
 C {lab_pin.sym} 1220 2000 0 1 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MS3_0 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MS3_0 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 1 {name=l197 lab=pd0}
 C {lab_pin.sym} 1580 2000 0 0 {name=l198 lab=dnb}
 C {lab_pin.sym} 1620 2030 0 1 {name=l199 lab=dummy}
 C {lab_pin.sym} 1620 2000 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MS4_0 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MS4_0 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1970 0 1 {name=l201 lab=pd0}
 C {lab_pin.sym} 1980 2000 0 0 {name=l202 lab=dn}
 C {lab_pin.sym} 2020 2030 0 1 {name=l203 lab=out}
@@ -310,12 +323,12 @@ C {lab_pin.sym} 2420 2030 0 1 {name=l205 lab=rp}
 C {lab_pin.sym} 2380 2000 0 0 {name=l206 lab=vpu}
 C {lab_pin.sym} 2420 1970 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 2420 2000 0 1 {name=l208 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2000 0 0 {name=MPRS l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2000 0 0 {name=MPRS l=0.26u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 2030 0 1 {name=l209 lab=rp}
 C {lab_pin.sym} 2780 2000 0 0 {name=l210 lab=vss}
 C {lab_pin.sym} 2820 1970 0 1 {name=l211 lab=fr}
 C {lab_pin.sym} 2820 2000 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MNRS l=0.13u w=0.2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MNRS l=0.3u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 1 {name=l213 lab=rn}
 C {lab_pin.sym} -20 2300 0 0 {name=l214 lab=vdd}
 C {lab_pin.sym} 20 2330 0 1 {name=l215 lab=fr}
