@@ -4,18 +4,27 @@
 *   ref                  in   50 MHz reference (driven through the reference's own source impedance)
 *   clk0 .. clk7         out  the eight phases, clkk lags clk0 by k*45 deg, each for one 100 fF lane load
 *   band4 .. band0       in   band code (5 bits, most significant first) from the logic
-*   icp3 .. icp0         in   pump current code (= N) from the logic
+*   icp3 .. icp0         in   pump current code from the logic's table (1000 at every N, cells/lpf.sch)
 *   s2 s1 s0             in   swallow count (= N - 8) from the logic
 *   hold                 in   1 holds vctrl at vhold (band search)
 *   en_cp en_ring en_div in   enables from the logic (standby turns them off)
-*   fb                   out  divided clock (to the PFD and to the logic's lock detector)
+*   fb                   out  divided clock as the PFD sees it (after the fb driver; to the logic's lock detector)
 *   vdd vss                   supply 1.2 V +-5 %
 *
 * Topology: tri-state PFD -> current-steering charge pump with binary legs and UP/DN
 * matching amplifier -> passive filter (R-C1 in parallel with C2) -> V2I -> four-stage
 * differential current-controlled ring with a 5-bit band bank at each of its eight nodes
 * -> eight phase buffers (D2S + inverter); a ninth phase buffer on ph0/ph4 clocks the
-* divider (TSPC /2/3 prescaler + pulse-swallow counters, N = 8 + s).
+* divider (TSPC /2/3 prescaler + pulse-swallow counters, N = 8 + s). The divider's output
+* (fb_div, the Q of a drive-1 kit flop, a 180 ps edge at ss) reaches the PFD through a kit
+* sg13g2_buf_2 placed next to it (xfbdrv): the PFD's fb flop then sees an edge like the
+* reference's (fb 41 / 58 / 82 ps 10-90 % at ff / tt / ss against the reference's 80 ps,
+* benches/pfd_cp_offset.sp), since a slower fb edge delays that flop's clock-to-Q (39 ps
+* late at ss with the divider's own edge), about 0.4 ps per ps of 10-90 % time. Drive 2
+* rather than 4 or 1 (scratch runs of pfd_cp_offset at pump code 1100, zero of the net
+* charge at ss / tt / ff): sg13g2_buf_4 0.0 / +7.1 / +13.6 ps (fb 64 / 46 / 35 ps),
+* sg13g2_buf_2 -8.5 / +1.7 / +9.5 ps, sg13g2_buf_1 -28.7 ps at ss (143 ps edge). With the
+* loop's code 1000 and drive 2: -7.4 / +4.9 / +13.3 ps (pfd_cp_offset).
 * Wire loads are written as C = estimate * cap_cpara: the body of the kit's cparasitic
 * element, which follows the kit's capacitor corner (signoff refuses cparasitic by name).
 * The beta-multiplier bias feeds the pump, the V2I and the buffers and gives vhold; its
@@ -24,9 +33,11 @@
 * Estimated wire loads of the nets between blocks, from a floorplan of
 * about 250 um x 200 um with the filter capacitors at one side:
 *   vctrl 30 fF (pump to filter to V2I, ~150 um of Metal2/3), up/upb/dn/dnb 4 fF each
-*   (PFD next to pump, ~20 um), fb 12 fF (divider to PFD and to the logic, ~60 um),
+*   (PFD next to pump, ~20 um), fb_div 12 fF (divider to the fb driver at the PFD, ~60 um),
+*   fb 10 fF (driver to the PFD and on to the logic),
 *   divider clock 8 fF (~40 um), vring 15 fF (V2I to ring), bias lines 10 fF each.
-* Checked by: benches/loop.py (bench loop).
+* Checked by: benches/loop.py (bench loop); the PFD, pump, filter and fb driver together by
+* benches/pfd_cp_offset.sp (its fb driver and wire loads are these: keep the two alike).
 
 .subckt pll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0
 + icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div fb vdd vss
@@ -58,7 +69,10 @@ xbuf7 ph7 ph3 clk7 vbp vdd vss phase_buf
 
 * divider clock buffer and divider
 xbufd ph0 ph4 dclk vbp vdd vss phase_buf
-xdiv dclk s2 s1 s0 en_div fb vdd vss divider
+xdiv dclk s2 s1 s0 en_div fb_div vdd vss divider
+
+* fb driver next to the PFD
+xfbdrv fb_div fb vdd vss sg13g2_buf_2
 
 * estimated wire loads between blocks
 cw_vctrl vctrl vss {30f*cap_cpara}
@@ -66,7 +80,8 @@ cw_up up vss {4f*cap_cpara}
 cw_upb upb vss {4f*cap_cpara}
 cw_dn dn vss {4f*cap_cpara}
 cw_dnb dnb vss {4f*cap_cpara}
-cw_fb fb vss {12f*cap_cpara}
+cw_fbdiv fb_div vss {12f*cap_cpara}
+cw_fb fb vss {10f*cap_cpara}
 cw_dclk dclk vss {8f*cap_cpara}
 cw_vring vring vss {15f*cap_cpara}
 cw_ibcp ib_cp vss {10f*cap_cpara}
