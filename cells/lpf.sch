@@ -6,34 +6,43 @@ S {}
 E {}
 T {lpf: second-order passive loop filter with hold switch
 Ports: vctrl inout (pump output, V2I input), hold in (1 = tie vctrl to vhold, during the band search),
-  holdb in (complement of hold), vhold in (about 0.575 V from the bias block), vss.
+  holdb in (complement of hold), vhold in (about 0.479 vdd from the bias block), vss.
 Topology: R1 in series with C1 from vctrl to vss, C2 from vctrl to vss; transmission gate MHN/MHP
   between vctrl and vhold.
-Sizes, from the measured oscillator gain (ring_bands at tt: Kvco about 690 MHz/V at 600 MHz) and a pump of
-  2.5 uA per unit of N (Icp/N fixed, so the loop does not move with N): K = Icp*Kvco/(2*pi*N) = 1.73e3 A/(V*s)
-  per V. Crossover w_c ~ K*R1: 2 MHz for R1 = 7.5 kOhm; zero 1/(R1*C1) = 0.53 MHz; pole 1/(R1*C1*C2/(C1+C2))
-  = 11 MHz; damping (R1/2)*sqrt(K*C1) = 0.96; phase margin about 64 deg, kept when Kvco, Icp, R and C move by
-  their corner spread.
-  R1 = 7.5 kOhm: rppd w=1u l=28.75u (260 ohm/sq plus heads: 70 + 260 * 28.75/1.006 = 7.5 kOhm typical).
-  C1 = 40.0 pF: cap_cmim unit w=l=28.8u (1.249 pF at 1.5 fF/um2 plus 40 aF/um edge) times m=32.
-  C2 = 2.00 pF: cap_cmim w=l=36.5u (C1/C2 = 20).
-  MHN, MHP w=2u l=0.13u: on resistance a few kOhm at vhold, small against R1 (C1 settles through R1 in 0.3 us).
-  MHP's n-well is tied to vhold (the cell has no vdd port): with vctrl in 0.35..0.80 V the drain junction
-  is forward biased by at most 0.23 V, which leaks well under a pA.
+Sizes, from the third-order charge-pump loop (Fahim, Clock Generators for SOC Processors, section 2.3)
+  with the measured oscillator gain and a pump code of 1000 at every N (cells/cp.sch: 20.6 uA at tt):
+  the ring's gain at the operating point grows in proportion to its frequency (ring_bands, band nearest
+  each target: Kvco/N = 54 MHz/V within 1 % over N = 8..12 at tt, 48 to 49 at ss, 54 to 55 at ff), so
+  Icp*Kvco/N is held by a constant pump current. Over the corners (Icp, Kvco and the rppd and cap_cmim
+  corners, res/cap wcs at ss, bcs at ff) and a band either side of the nearest (Kvco -9 % .. +9 %), the
+  equations give a closed-loop peaking of 0.90 dB at most (ff) and a -3 dB bandwidth of 2.2 to 2.9 MHz.
+  Zero 1/(R1*C1) = 0.21 MHz; pole 1/(R1*C1*C2/(C1+C2)) = 8.5 MHz; C1/C2 = 40.
+  R1 = 11.0 kOhm: rppd w=1u l=42.55u (11.00 kOhm at tt, 12.28 at ss, 9.84 at ff: DC operating point
+    of the kit model, scratch run).
+  C1 = 69.9 pF: cap_cmim unit w=l=28.8u (1.249 pF at 1.5 fF/um2 plus 40 aF/um edge) times m=56.
+  C2 = 1.75 pF: cap_cmim w=l=34.1u. MIM area of the filter 47700 um2.
+  MHN, MHP w=2u l=0.13u: on resistance a few kOhm at vhold, small against R1; while held, C1 follows vhold
+    through R1 with R1*C1 = 0.77 us at tt.
+  MHP's n-well is tied to vhold (the cell has no vdd port): with vctrl above vhold its drain junction
+  is forward biased. Leakage with the hold off (cp_match, lpf_leak_pa, the worst over 0.35 .. 0.80 V):
+  0.8 pA at tt, 2.3 pA at ff, 0.2 nA at ss, where it is 2 pA at 0.575 V, 39 pA at 0.70 V and 0.2 nA
+  at 0.80 V (the same sweep printed, scratch run). 0.2 nA for a 20 ns reference cycle is 4 aC,
+  0.2 ps of static phase error at 20 uA: negligible against the pump's net charge.
 Wire load: CW1 5 fF on vctrl (estimate), a capacitor of value C*cap_cpara (the kit's cparasitic corner factor).
-Checked by: the loop benches (no block bench of its own).} -1400 -686 0 0 0.25 0.25 {}
+Checked by: benches/cp_match.sp (leakage with the hold off), benches/pfd_cp_offset.sp (the filter as the pump's
+  load), the loop benches.} -1400 -686 0 0 0.25 0.25 {}
 C {iopin.sym} -800 -200 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -800 -160 0 0 {name=p2 lab=hold}
 C {ipin.sym} -800 -120 0 0 {name=p3 lab=holdb}
 C {iopin.sym} -800 -80 0 0 {name=p4 lab=vhold}
 C {iopin.sym} -800 -40 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=1u l=28.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=1u l=42.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 230 0 0 {name=l2 lab=nrc}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=28.8u l=28.8u m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=28.8u l=28.8u m=56 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l3 lab=nrc}
 C {lab_pin.sym} 400 230 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2 model=cap_cmim w=34.1u l=34.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 800 230 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MHN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
