@@ -1,23 +1,27 @@
 cp_match: charge pump UP/DN matching, leakage and net charge over the control window
-* measures: icp_up_ua, icp_dn_ua (out = 0.575 V, N = 12), icp8_ua (mean of UP and DN at 0.575 V, N = 8),
-*   mismatch_pct (worst |UP - DN| / DN over out = 0.35 .. 0.80 V, N = 12 and N = 8),
-*   net_on_na (worst |net| with UP and DN both on, both N), leak_na (worst |net| with both off, both N),
-*   leak_en0_na (worst |i(out)| with en = 0), qnet_fc (net charge into out per 50 MHz cycle with UP and DN
-*   pulsed together for the PFD's reset width, out = 0.575 V, N = 12).
-* Stimulus: ibias from a 20 uA bench current source; up/upb/dn/dnb from kit inverters (up two stages,
-*   upb three stages from the same command, as in the PFD); icp3..icp0 and en through 1 kOhm from bench sources;
+* measures: icp_up_ua, icp_dn_ua (out = 0.575 V, code 1100), icp8_ua (mean of UP and DN at 0.575 V, code
+*   1000), mismatch_pct (worst |UP - DN| / DN over out = 0.35 .. 0.80 V, codes 1100 and 1000),
+*   net_on_na (worst |net| with UP and DN both on, both codes), leak_na (worst |net| with both off, both
+*   codes), leak_en0_na (worst |i(out)| with en = 0), fr_offset_mv (worst v(fr) - v(out) of the replica
+*   loop over the window, code 1100, UP and DN on), qnet_fc (net charge into out per 50 MHz cycle of a
+*   second pump driven by the PFD itself, ref and fb with equal edges at the same time, out = 0.575 V,
+*   code 1000, the loop's: the pump's and the PFD's own share of the static phase error, without the
+*   divider's edge);
+*   lpf_leak_pa (worst |current| into the loop filter, cells/lpf.sch, with its hold off, vctrl swept over
+*   0.35 .. 0.80 V by its own source, vhold at 0.479 vdd as the bias block gives it).
+* Stimulus of the dc sweeps: ibias from a 20 uA bench current source; up/upb/dn/dnb static, from kit
+*   inverters driven by bench sources through 1 kOhm; icp3..icp0 and en through 1 kOhm from bench sources;
 *   out held by a voltage source (the loop filter's place). UP current = current into that source.
-* Pulse width tw: the PFD's up/dn overlap at the typical corner (benches/pfd_reset.sp, reset_pulse_ps).
-
-.param tw=410p
-.param tedge=50p
+* Stimulus of qnet_fc: the PFD (cells/pfd.sch) with ref and fb each a 100 ps-edge source through 50 ohm
+*   (the loop bench's reference), both rising at the same time, driving its own pump (Xdut2, same codes, its
+*   own 20 uA) with the loop deck's 4 fF line loads; Xdut2's out held at 0.575 V by its own source.
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 
-* UP and DN commands (dc levels for the sweeps, pulses for the transient)
-Vsu su 0 dc 0 pulse(0 {vdd} 2n {tedge} {tedge} {tw} 20n)
-Vsd sd 0 dc 0 pulse(0 {vdd} 2n {tedge} {tedge} {tw} 20n)
+* UP and DN commands for the dc sweeps (static levels)
+Vsu su 0 dc 0
+Vsd sd 0 dc 0
 Rsu su sui 1k
 Rsd sd sdi 1k
 XU1 sun sui vdd 0 sg13g2_inv_1
@@ -28,11 +32,6 @@ XD1 sdn sdi vdd 0 sg13g2_inv_1
 XD2 dn sdn vdd 0 sg13g2_inv_1
 XD3 sdp sdn vdd 0 sg13g2_inv_1
 XD4 dnb sdp vdd 0 sg13g2_inv_1
-* the pfd's output inverters see a similar second gate load: a kit inverter on each line
-XLU1 nc1 up vdd 0 sg13g2_inv_1
-XLU2 nc2 upb vdd 0 sg13g2_inv_1
-XLD1 nc3 dn vdd 0 sg13g2_inv_1
-XLD2 nc4 dnb vdd 0 sg13g2_inv_1
 
 * leg code N = 12 (icp3 icp2 = 1), en = 1
 V3 c3 0 {vdd}
@@ -49,6 +48,27 @@ Ren cen en 1k
 Vout out 0 dc 0.575
 
 Xdut up upb dn dnb icp3 icp2 icp1 icp0 en ibias out vdd 0 cp
+
+* the PFD and a second pump for qnet_fc: ref and fb with equal edges, rising together at 10 ns
+Vref refs 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+Vfb fbs 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+Rref refs ref 50
+Rfb fbs fb 50
+Xpfd ref fb pup pupb pdn pdnb vdd 0 pfd
+cw_up pup 0 {4f*cap_cpara}
+cw_upb pupb 0 {4f*cap_cpara}
+cw_dn pdn 0 {4f*cap_cpara}
+cw_dnb pdnb 0 {4f*cap_cpara}
+Iref2 vdd ibias2 20u
+Vout2 out2 0 dc 0.575
+Xdut2 pup pupb pdn pdnb icp3 icp2 icp1 icp0 en ibias2 out2 vdd 0 cp
+
+* the loop filter with its hold off (hold low, holdb high), for its leakage
+Vlk vlk 0 dc 0.575
+Vhd hold 0 0
+Vhb holdb 0 {vdd}
+Vvh vhold 0 {0.479*vdd}
+Xlpf vlk hold holdb vhold 0 lpf
 
 .options method=trap
 .control
@@ -74,6 +94,7 @@ alter Vsu dc = $vh
 alter Vsd dc = $vh
 dc Vout 0.35 0.80 0.025
 let on12 = i(vout)
+let fro = v(xdut.fr) - v(out)
 
 * ---- N = 8 ----
 alter V2 dc = 0
@@ -102,6 +123,10 @@ alter Vsd dc = 0
 dc Vout 0.35 0.80 0.025
 let offen = i(vout)
 
+* ---- the filter's leakage ----
+dc Vlk 0.35 0.80 0.025
+let lkf = i(vlk)
+
 * figures (index 9 of the sweep is out = 0.575 V)
 let icp_up_ua = dc1.up12[9] * 1e6
 let icp_dn_ua = dc2.dn12[9] * 1e6
@@ -111,10 +136,12 @@ let mm8 = vecmax(abs(dc5.up8 - dc6.dn8) / dc6.dn8)
 let mismatch_pct = 100 * max(mm12, mm8)
 let leak_na = 1e9 * max(vecmax(abs(dc3.off12)), vecmax(abs(dc7.off8)))
 let net_on_na = 1e9 * max(vecmax(abs(dc4.on12)), vecmax(abs(dc8.on8)))
-let leak_en0_na = 1e9 * vecmax(abs(offen))
+let leak_en0_na = 1e9 * vecmax(abs(dc9.offen))
+let fr_offset_mv = 1e3 * vecmax(abs(dc4.fro))
+let lpf_leak_pa = 1e12 * vecmax(abs(dc10.lkf))
 
 * a sweep that did not run leaves a short vector: no figures then
-let nok = (length(dc1.up12) eq 19) and (length(dc6.dn8) eq 19) and (length(offen) eq 19)
+let nok = (length(dc1.up12) eq 19) and (length(dc6.dn8) eq 19) and (length(dc9.offen) eq 19) and (length(dc10.lkf) eq 19)
 set sweeps_ok = "$&nok"
 set f1 = "$&icp_up_ua"
 set f2 = "$&icp_dn_ua"
@@ -123,15 +150,18 @@ set f4 = "$&mismatch_pct"
 set f5 = "$&net_on_na"
 set f6 = "$&leak_na"
 set f7 = "$&leak_en0_na"
+set f8 = "$&fr_offset_mv"
+set f9 = "$&lpf_leak_pa"
 
-* ---- net charge per cycle: UP and DN pulsed together, N = 12, out = 0.575 V ----
+* ---- net charge per cycle of the PFD-driven pump, code 1000, out = 0.575 V ----
+alter V2 dc = 0
 alter Ven dc = $vh
 alter Vsu dc = 0
 alter Vsd dc = 0
-* saved from 40 ns: three whole cycles (pulses at 42, 62 and 82 ns) after the start-up cycles
-tran 2p 100n 40n
-let qrun = integ(i(vout))
-let qnet_fc = qrun[length(qrun) - 1] / 3 * 1e15
+* edges at 10, 30, 50 and 70 ns: the first cycle warms up, three whole cycles from 20 to 80 ns
+tran 10p 80n 0 10p
+meas tran qsum integ i(vout2) from=20n to=80n
+let qnet_fc = qsum / 3 * 1e15
 
 if $sweeps_ok = 1
   echo "icp_up_ua = $f1"
@@ -141,6 +171,8 @@ if $sweeps_ok = 1
   echo "net_on_na = $f5"
   echo "leak_na = $f6"
   echo "leak_en0_na = $f7"
+  echo "fr_offset_mv = $f8"
+  echo "lpf_leak_pa = $f9"
   echo "qnet_fc = $&qnet_fc"
 else
   echo "cp_match: a dc sweep is incomplete, no figures"

@@ -2,19 +2,22 @@ pfd_reset: PFD reset pulse, up/dn widths and linearity through zero, loaded by t
 * measures: reset_pulse_ps (up/dn overlap at zero phase error: the narrower of the two pulses),
 *   width_skew_ps (up width minus dn width at zero phase error),
 *   pfd_gain (slope of up width minus dn width against the phase error fb - ref, least squares over
-*   -150 .. +150 ps; 1 is ideal), linearity_ps (worst distance of up minus dn width from that line),
+*   -150 .. +150 ps in 50 ps steps; 1 is ideal), linearity_ps (worst distance of up minus dn width from
+*   that line),
 *   up_width_p1000_ps (up width with fb 1 ns late), dn_width_m1000_ps (dn width with fb 1 ns early).
 * Stimulus: ref and fb from 100 ps-edge sources through kit buffers (real edges into the PFD).
-*   ref has a 20 ns period; fb's period is 25 ps longer, so fb - ref steps by 25 ps a cycle:
-*   cycle 1 (-175 ps) warms up, cycles 2 .. 14 give -150 .. +150 ps. A second pair of sources
-*   (ref1, fb1) gives the +-1 ns cases in a second run.
-* Load: the pump itself (cells/cp.sch) at N = 12 with its output held at 0.575 V, the middle of the
-*   control window, and its 20 uA bias from a bench source.
+*   ref has a 20 ns period; fb's period is 50 ps longer, so fb - ref steps by 50 ps a cycle:
+*   cycle 1 (-200 ps) warms up, cycles 2 .. 8 give -150 .. +150 ps. Two more short runs (fb moved)
+*   give the +-1 ns cases.
+* Load: the pump itself (cells/cp.sch) at pump code 1000 (the code for every N) with its output held at
+*   0.575 V, the middle of the control window, and its 20 uA bias from a bench source; the loop deck's
+*   4 fF wire load on each line.
+* Time step: 10 ps at most (the PFD's edges are 30 to 80 ps).
 * Widths: from the rising to the falling vdd/2 crossing of up and of dn, inside each cycle.
 
 .param tref=20n
-.param tdfb={5n - 175p}
-.param tperfb={tref + 25p}
+.param tdfb={5n - 200p}
+.param tperfb={tref + 50p}
 
 Vdd vdd 0 {vdd}
 Vref refs 0 pulse(0 {vdd} 5n 100p 100p 9.9n {tref})
@@ -23,11 +26,15 @@ XBR ref refs vdd 0 sg13g2_buf_1
 XBF fb fbs vdd 0 sg13g2_buf_1
 
 Xdut ref fb up upb dn dnb vdd 0 pfd
+cw_up up 0 {4f*cap_cpara}
+cw_upb upb 0 {4f*cap_cpara}
+cw_dn dn 0 {4f*cap_cpara}
+cw_dnb dnb 0 {4f*cap_cpara}
 
-* the pump as the load: N = 12 (icp3 icp2 = 1), en = 1
+* the pump as the load: code 1000 (icp3 = 1), en = 1
 Iref vdd ibias 20u
 V3 c3 0 {vdd}
-V2 c2 0 {vdd}
+V2 c2 0 0
 V1 c1 0 0
 V0 c0 0 0
 Ven cen 0 {vdd}
@@ -43,9 +50,9 @@ Xcp up upb dn dnb icp3 icp2 icp1 icp0 en ibias out vdd 0 cp
 .control
 set num_threads=1
 save v(up) v(dn) v(ref) v(fb) v(vdd)
-tran 2p 290n
+tran 10p 170n 0 10p
 let vh = 0.5 * v(vdd)[0]
-let npt = 13
+let npt = 7
 let off = vector(npt)
 let wu = vector(npt)
 let wd = vector(npt)
@@ -58,7 +65,7 @@ while k < npt
   meas tran tuf when v(up)=$&th fall=1 td=$&t0
   meas tran tdr when v(dn)=$&th rise=1 td=$&t0
   meas tran tdf when v(dn)=$&th fall=1 td=$&t0
-  let off[k] = -150e-12 + k * 25e-12
+  let off[k] = -150e-12 + k * 50e-12
   let wu[k] = tuf - tur
   let wd[k] = tdf - tdr
   let k = k + 1
@@ -69,8 +76,8 @@ let mn = mean(net)
 let pfd_gain = mean((off - mo) * (net - mn)) / mean((off - mo) * (off - mo))
 let lin = abs(net - (mn + pfd_gain * (off - mo)))
 let linearity_ps = vecmax(lin) * 1e12
-let reset_pulse_ps = min(wu[6], wd[6]) * 1e12
-let width_skew_ps = (wu[6] - wd[6]) * 1e12
+let reset_pulse_ps = min(wu[3], wd[3]) * 1e12
+let width_skew_ps = (wu[3] - wd[3]) * 1e12
 set g1 = "$&pfd_gain"
 set g2 = "$&linearity_ps"
 set g3 = "$&reset_pulse_ps"
@@ -80,7 +87,7 @@ set g4 = "$&width_skew_ps"
 alterparam tdfb = 6n
 alterparam tperfb = 20n
 reset
-tran 2p 30n
+tran 10p 30n 0 10p
 let vh = 0.5 * v(vdd)[0]
 let th = $&vh
 meas tran tur when v(up)=$&th rise=1 td=22n
@@ -89,7 +96,7 @@ let up_width_p1000_ps = (tuf - tur) * 1e12
 set g5 = "$&up_width_p1000_ps"
 alterparam tdfb = 4n
 reset
-tran 2p 30n
+tran 10p 30n 0 10p
 let vh = 0.5 * v(vdd)[0]
 let th = $&vh
 meas tran tdr when v(dn)=$&th rise=1 td=21n
