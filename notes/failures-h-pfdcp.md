@@ -1,0 +1,67 @@
+# Design failures: PFD-to-pump interface and loop filter
+
+Failures met while redesigning the PFD's outputs, the pump's switches, the fb driver and the
+loop filter, ready for docs/failures.md. Runs are named by bench, corner and command; "scratch"
+runs are hand-run decks in build/ (not committed), named here by what they held.
+
+## PFD and pump (bench pfd_cp_offset, `signoff sim signoff/urtide.toml pfd_cp_offset --corner C`)
+
+- **Static phase error at ss: the PFD's pairs were skewed against the pump's switch orientation.**
+  Seen: the loop at ss settled near -111 ps (fb early). Cause: in the kit flip-flop Q comes one
+  inverter after Q_N; the PFD took up and dn from Q_N and upb and dnb from Q, so each pair was
+  skewed by 52 to 65 ps at ss (scratch skew run, 50 % crossings), and the pump, whose UP output
+  switch sat on the late line (upb) and DN's on the early line (dn), lengthened UP and shortened
+  DN. With the reference through 50 ohm and fb through a drive-4 buffer (the divider's slow edge
+  taken out), the zero of the net charge was still at -64 ps at ss (first run of pfd_cp_offset
+  on the old PFD and pump). Fix: the pump's window is made of the edges that turn each pair's
+  conducting switch off (up and upb rising for UP, dnb and dn falling for DN); the PFD now makes
+  them through like gates in both flops (up = inv(Q_N), upb = inv(Q); dn = inv(inv(Q)),
+  dnb = inv(inv(Q_N))) and slows each Q_N by two dummy inverter loads, so each pair's edges cross
+  within 8 ps at ss and ff. Zero of the net charge after the fix (pump code 1000, fb driver
+  sg13g2_buf_2): -7.4 ps ss, +4.9 ps tt, +13.3 ps ff.
+- **Cross-coupled inverters on the PFD's pairs made it worse.** Seen: with a pair of kit
+  inverters cross-coupled on each output pair (old line assignment), the set edges lined up
+  (within 3 ps) but the reset edges stayed 13 to 26 ps apart, and the zero moved from -64 to
+  -72 ps at ss (scratch runs of pfd_cp_offset). Cause: the net charge follows like edges (both
+  rising for UP, both falling for DN), not the pair's crossing, and the fight between the
+  latch and the drivers changes those edges unequally. Not used.
+- **Putting both output switches on the late line of their pairs was not enough.** Seen: with
+  equal pair skews on UP and DN (ideal-source scratch deck, 40 ps), the net charge was 0.22 fC at
+  ss but 0.75 fC at ff; with skewed but structurally different UP and DN drivers the zero moved
+  between -14 and +24 ps at ss (scratch variants). Cause: UP (PMOS pair) and DN (NMOS pair)
+  answer a given skew differently, and differently at each corner. Fix: pairs that cross
+  together (above), with the structural symmetry kept for what is left.
+- **The steering switches had too little overdrive.** Seen: minimum switches (PMOS 0.3/0.13 um,
+  NMOS 0.2/0.13 um) had 0.16 V (PMOS, out = 0.35 V) and 0.14 V (NMOS, out = 0.80 V) of overdrive
+  at ss (operating point with the kit model's threshold, scratch run), so each pair steered as
+  soon as either gate moved. Fix: PMOS 0.15/0.26 um and NMOS 0.15/0.3 um per unit (the longer
+  devices have a lower threshold in this kit): at least 0.31 V and 0.24 V at ss, with the PMOS's
+  source node at 0.92 V at out = 0.80 V, under the 0.94 V compliance. The zero of the net charge
+  with equal input edges then stays within -5.5 .. +4.9 ps over out = 0.35 .. 0.80 V at tt, ss
+  and ff, against -11.8 .. +5.8 ps with minimum switches (scratch runs, code 1100).
+- **The fb driver's strength moves the zero.** Seen: with sg13g2_buf_4 next to the PFD the fb
+  edge (35 ps 10-90 % at ff, 64 ps at ss) ran ahead of the reference's 80 ps and the zero went
+  to +13.6 ps at ff (code 1100); with sg13g2_buf_1 it went to -28.7 ps at ss (143 ps edge). Cause:
+  a slower clock edge delays a kit flop's clock-to-Q, about 0.4 ps per ps of 10-90 % time at ss
+  and ff. Fix: sg13g2_buf_2 (41 to 82 ps over the corners). Open: the reference's edge in the
+  bench is the same at every corner and the fb edge is not, so this residual (most of the
+  +13 ps at ff) stays; a PFD input stage with a smaller slew sensitivity was not found (kit
+  buffers on both PFD inputs left it unchanged: +8.7 against +8.1 ps at ff, scratch runs).
+- **A 20 ps time step was not enough at ff.** Seen: the zero of pfd_cp_offset at ff moved from
+  +7.9 ps (20 ps step) to +12.4 ps (10 ps step), and the fb edge read 40.5 against 34.6 ps.
+  Cause: the fb edge (35 ps) is under two steps long. Fix: 10 ps step; fewer swept cycles
+  (one warm-up cycle and seven offsets, 30 ps apart) keep the bench near two CPU-minutes.
+- **A leakage sweep in pfd_cp_offset needed gmin stepping.** Seen: a dc sweep of a second filter
+  in the PFD bench started with "Dynamic gmin stepping failed" and model range warnings. Cause:
+  the whole deck's operating point without the transient's initial conditions (flip-flops,
+  pump amplifiers). Fix: the filter's leakage is measured in cp_match, whose dc operating point
+  converges directly (lpf_leak_pa).
+
+## Loop filter (scratch loop equations, Fahim, section 2.3)
+
+- **Peaking over the specification's limit before any corner moved it.** Seen: R1 7.5 kOhm,
+  C1 40 pF, C2 2 pF with Icp = 2.5 uA x N gave 1.54 dB at tt, N = 12 (690 MHz/V) and about
+  2.1 dB at N = 8. Cause: the ring's gain grows with frequency, so Icp proportional to N made
+  the loop gain at N = 8 about 0.66 of N = 12's. Fix: one pump code (1000) at every N, since
+  Kvco/N is 54 MHz/V within 1 % over N at tt (ring_bands); R1 11.0 kOhm, C1 69.9 pF, C2 1.75 pF:
+  at most 0.90 dB and 2.2 to 2.9 MHz over the corners, N and a band either side.
