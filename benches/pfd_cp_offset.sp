@@ -15,7 +15,8 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   sg13g2_dfrbp_1 (the divider's output flop, swallow's XJ1) toggles on a 100 MHz clock (a kit
 *   buffer from a 100 ps-edge source), so its Q is a 50 MHz clock; Q is loaded as in the divider
 *   (swallow's terminal-count nand2 and 12 fF of wire to the PFD), then drives the fb driver
-*   (sg13g2_buf_2, as xfbdrv in spice/pll.spice: keep the two alike) and its 10 fF of wire.
+*   (two sg13g2_buf_1 in parallel, as xfbdrv0/xfbdrv1 in spice/pll.spice: keep the two alike) and
+*   its 10 fF of wire.
 * Sweep: the fb clock's period is dstep/2 longer than half the reference's, so fb - ref grows by
 *   dstep a reference cycle. A first short run measures the delay from the fb clock to fb; the
 *   sweep then starts nwarm cycles before the offset off0. Every cycle's offset and charge are
@@ -48,7 +49,8 @@ XDF fbd fbdn clkd fbdn rstb vdd 0 sg13g2_dfrbp_1
 XTCL tcl fbd fbdn vdd 0 sg13g2_nand2_1
 cw_fbd fbd 0 {12f*cap_cpara}
 * fb driver next to the PFD (spice/pll.spice, xfbdrv) and the fb wire
-XFBD fb fbd vdd 0 sg13g2_buf_2
+XFBD0 fb fbd vdd 0 sg13g2_buf_1
+XFBD1 fb fbd vdd 0 sg13g2_buf_1
 cw_fb fb 0 {10f*cap_cpara}
 
 Xpfd ref fb up upb dn dnb vdd 0 pfd

@@ -16,15 +16,15 @@
 * differential current-controlled ring with a 5-bit band bank at each of its eight nodes
 * -> eight phase buffers (D2S + inverter); a ninth phase buffer on ph0/ph4 clocks the
 * divider (TSPC /2/3 prescaler + pulse-swallow counters, N = 8 + s). The divider's output
-* (fb_div, the Q of a drive-1 kit flop, a 180 ps edge at ss) reaches the PFD through a kit
-* sg13g2_buf_2 placed next to it (xfbdrv): the PFD's fb flop then sees an edge like the
-* reference's (fb 41 / 58 / 82 ps 10-90 % at ff / tt / ss against the reference's 80 ps,
-* benches/pfd_cp_offset.sp), since a slower fb edge delays that flop's clock-to-Q (39 ps
-* late at ss with the divider's own edge), about 0.4 ps per ps of 10-90 % time. Drive 2
-* rather than 4 or 1 (scratch runs of pfd_cp_offset at pump code 1100, zero of the net
-* charge at ss / tt / ff): sg13g2_buf_4 0.0 / +7.1 / +13.6 ps (fb 64 / 46 / 35 ps),
+* (fb_div, the Q of a drive-1 kit flop, a 180 ps edge at ss) reaches the PFD through a
+* drive-2 fb driver placed next to it (xfbdrv0/xfbdrv1): the PFD's fb flop then sees an edge
+* like the reference's (fb 40 / 57 / 83 ps 10-90 % at ff / tt / ss against the reference's
+* 80 ps, benches/pfd_cp_offset.sp), since a slower fb edge delays that flop's clock-to-Q
+* (39 ps late at ss with the divider's own edge), about 0.4 ps per ps of 10-90 % time.
+* Drive 2 rather than 4 or 1 (scratch runs of pfd_cp_offset at pump code 1100, zero of the
+* net charge at ss / tt / ff): sg13g2_buf_4 0.0 / +7.1 / +13.6 ps (fb 64 / 46 / 35 ps),
 * sg13g2_buf_2 -8.5 / +1.7 / +9.5 ps, sg13g2_buf_1 -28.7 ps at ss (143 ps edge). With the
-* loop's code 1000 and drive 2: -7.4 / +4.9 / +13.3 ps (pfd_cp_offset).
+* loop's code 1000 and the driver below: -8.0 / +4.6 / +13.3 ps (pfd_cp_offset).
 * Wire loads are written as C = estimate * cap_cpara: the body of the kit's cparasitic
 * element, which follows the kit's capacitor corner (signoff refuses cparasitic by name).
 * The beta-multiplier bias feeds the pump, the V2I and the buffers and gives vhold; its
@@ -71,8 +71,10 @@ xbuf7 ph7 ph3 clk7 vbp vdd vss phase_buf
 xbufd ph0 ph4 dclk vbp vdd vss phase_buf
 xdiv dclk s2 s1 s0 en_div fb_div vdd vss divider
 
-* fb driver next to the PFD
-xfbdrv fb_div fb vdd vss sg13g2_buf_2
+* fb driver next to the PFD: two kit sg13g2_buf_1 in parallel, the drive of one sg13g2_buf_2
+* (the kit cells that reach this level are those the leaf cells use, and no cell uses buf_2)
+xfbdrv0 fb_div fb vdd vss sg13g2_buf_1
+xfbdrv1 fb_div fb vdd vss sg13g2_buf_1
 
 * estimated wire loads between blocks
 cw_vctrl vctrl vss {30f*cap_cpara}
