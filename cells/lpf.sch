@@ -20,7 +20,7 @@ Sizes, from the third-order charge-pump loop (Fahim, Clock Generators for SOC Pr
   R1 = 11.0 kOhm: rppd w=1u l=42.55u (11.00 kOhm at tt, 12.28 at ss, 9.84 at ff: DC operating point
     of the kit model, scratch run).
   C1 = 69.9 pF: cap_cmim unit w=l=28.8u (1.249 pF at 1.5 fF/um2 plus 40 aF/um edge) times m=56.
-  C2 = 1.75 pF: cap_cmim w=l=34.1u. MIM area of the filter 47700 um2.
+  C2 = 1.75 pF: cap_cmim w=l=34.1u. MIM plate area of the filter 47600 um2 (56 squares of 28.8 um, one of 34.1 um).
   MHN, MHP w=2u l=0.13u: on resistance a few kOhm at vhold, small against R1; while held, C1 follows vhold
     through R1 with R1*C1 = 0.77 us at tt.
   MHP's n-well is tied to vhold (the cell has no vdd port): with vctrl above vhold its drain junction

@@ -26,7 +26,8 @@ Outputs, and why: the pump's net charge follows the time between the two edges t
   switch (upb, dn) sits on the Q side of its pair: the two windows match by construction.
   Delay matching: two dummy kit inverters on each Q_N (XLU1/XLU2, XLD1/XLD2, outputs open) slow Q_N
   by about the inverter that Q comes through, so each pair's two edges cross together: pair skews within
-  8 ps at ss and ff (scratch skew run, 50 % crossings), against 52 to 65 ps without them.
+  11 ps at tt, ss and ff (scratch skew run, 50 % crossings, loaded by the pump), against 52 to 65 ps at ss
+  with the former outputs.
 Sizes: kit cells, drive 1 (the pump's switch gates are about 8 fF a line).
 Wire loads (estimates): rst0 1 fF, rstb 3 fF and dhi 2 fF (each to both flops), qu, qd 2 fF, qun, qdn,
   dnx, dnbx 1 fF; capacitors of value C*cap_cpara, the kit's cparasitic corner factor (signoff takes no

@@ -17,8 +17,8 @@ runs are hand-run decks in build/ (not committed), named here by what they held.
   conducting switch off (up and upb rising for UP, dnb and dn falling for DN); the PFD now makes
   them through like gates in both flops (up = inv(Q_N), upb = inv(Q); dn = inv(inv(Q)),
   dnb = inv(inv(Q_N))) and slows each Q_N by two dummy inverter loads, so each pair's edges cross
-  within 8 ps at ss and ff. Zero of the net charge after the fix (pump code 1000, fb driver
-  sg13g2_buf_2): -7.4 ps ss, +4.9 ps tt, +13.3 ps ff.
+  within 11 ps at tt, ss and ff (scratch skew run). Zero of the net charge after the fix (pump
+  code 1000, the drive-2 fb driver): -8.0 ps ss, +4.6 ps tt, +13.3 ps ff.
 - **Cross-coupled inverters on the PFD's pairs made it worse.** Seen: with a pair of kit
   inverters cross-coupled on each output pair (old line assignment), the set edges lined up
   (within 3 ps) but the reset edges stayed 13 to 26 ps apart, and the zero moved from -64 to
@@ -43,10 +43,17 @@ runs are hand-run decks in build/ (not committed), named here by what they held.
   edge (35 ps 10-90 % at ff, 64 ps at ss) ran ahead of the reference's 80 ps and the zero went
   to +13.6 ps at ff (code 1100); with sg13g2_buf_1 it went to -28.7 ps at ss (143 ps edge). Cause:
   a slower clock edge delays a kit flop's clock-to-Q, about 0.4 ps per ps of 10-90 % time at ss
-  and ff. Fix: sg13g2_buf_2 (41 to 82 ps over the corners). Open: the reference's edge in the
+  and ff. Fix: a drive-2 driver (40 to 83 ps over the corners). Open: the reference's edge in the
   bench is the same at every corner and the fb edge is not, so this residual (most of the
   +13 ps at ff) stays; a PFD input stage with a smaller slew sensitivity was not found (kit
   buffers on both PFD inputs left it unchanged: +8.7 against +8.1 ps at ff, scratch runs).
+- **The loop bench could not find the fb driver's kit cell.** Seen: `signoff sim
+  signoff/urtide.toml loop --corner ss --at ndiv=12` stopped in its first-edge run with
+  `unknown subckt: xpll.xfbdrv xpll.fb_div fb vdd 0 sg13g2_buf_2`. Cause: a command bench gets
+  the kit's standard cells that the listed leaf cells use, and no leaf cell uses sg13g2_buf_2;
+  spice/pll.spice is included beside them. Fix: the driver is two sg13g2_buf_1 in parallel (the
+  drive of one sg13g2_buf_2; pfd_cp_offset: -8.0 / +4.6 / +13.3 ps against -7.4 / +4.9 / +13.3 ps
+  with sg13g2_buf_2). A single drive-2 cell needs a leaf cell that carries it.
 - **A 20 ps time step was not enough at ff.** Seen: the zero of pfd_cp_offset at ff moved from
   +7.9 ps (20 ps step) to +12.4 ps (10 ps step), and the fb edge read 40.5 against 34.6 ps.
   Cause: the fb edge (35 ps) is under two steps long. Fix: 10 ps step; fewer swept cycles
