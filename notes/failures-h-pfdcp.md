@@ -54,6 +54,19 @@ runs are hand-run decks in build/ (not committed), named here by what they held.
   spice/pll.spice is included beside them. Fix: the driver is two sg13g2_buf_1 in parallel (the
   drive of one sg13g2_buf_2; pfd_cp_offset: -8.0 / +4.6 / +13.3 ps against -7.4 / +4.9 / +13.3 ps
   with sg13g2_buf_2). A single drive-2 cell needs a leaf cell that carries it.
+- **The whole loop deck's operating point no longer converged.** Seen: `signoff sim
+  signoff/urtide.toml loop --corner ss --at ndiv=12` (and tt) stopped in the first-edge run:
+  dynamic gmin, true gmin and source stepping all failed, "Transient op failed, timestep too
+  small". Cause: not one block. In scratch copies of the tt first-edge deck (0.5 ns) the
+  operating point converged with the old cells and the new fb driver, with the new cells and
+  the old pll.spice, and with the new pump alone (by source stepping), but failed with the new
+  PFD alone and with the new filter alone (R1 and C1 changed, nothing else) under the new
+  driver. With the whole new design it converged at tt and ss once `.options rshunt=1e10` was
+  added. So the deck's operating point is ill-conditioned and small changes move the Newton
+  path; nodes without a DC path in some states (the TSPC prescaler's dynamic nodes, the kit
+  flops' latches) are the likely cause, not shown. Fix needed in benches/loop.py (not a file
+  of this work): a shunt conductance on every node, `rshunt=1e10` (10 GOhm: 57 pA at vctrl,
+  1 aC a reference cycle). The confirmation runs here used it through a scratch configuration.
 - **A 20 ps time step was not enough at ff.** Seen: the zero of pfd_cp_offset at ff moved from
   +7.9 ps (20 ps step) to +12.4 ps (10 ps step), and the fb edge read 40.5 against 34.6 ps.
   Cause: the fb edge (35 ps) is under two steps long. Fix: 10 ps step; fewer swept cycles
