@@ -49,8 +49,8 @@ xbias vdd ib_cp ib_v2i vbp vhold vdd vss bias
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp3 icp2 icp1 icp0 en_cp ib_cp vctrl vdd vss cp
 
-* loop filter and its hold switch (holdb from a kit inverter)
-xholdb hold holdb vdd vss sg13g2_inv_1
+* loop filter and its hold switch (holdb from a kit inverter; kit cells take the output first)
+xholdb holdb hold vdd vss sg13g2_inv_1
 xlpf vctrl hold holdb vhold vss lpf
 
 * oscillator
@@ -73,8 +73,8 @@ xdiv dclk s2 s1 s0 en_div fb_div vdd vss divider
 
 * fb driver next to the PFD: two kit sg13g2_buf_1 in parallel, the drive of one sg13g2_buf_2
 * (the kit cells that reach this level are those the leaf cells use, and no cell uses buf_2)
-xfbdrv0 fb_div fb vdd vss sg13g2_buf_1
-xfbdrv1 fb_div fb vdd vss sg13g2_buf_1
+xfbdrv0 fb fb_div vdd vss sg13g2_buf_1
+xfbdrv1 fb fb_div vdd vss sg13g2_buf_1
 
 * estimated wire loads between blocks
 cw_vctrl vctrl vss {30f*cap_cpara}

@@ -54,19 +54,20 @@ runs are hand-run decks in build/ (not committed), named here by what they held.
   spice/pll.spice is included beside them. Fix: the driver is two sg13g2_buf_1 in parallel (the
   drive of one sg13g2_buf_2; pfd_cp_offset: -8.0 / +4.6 / +13.3 ps against -7.4 / +4.9 / +13.3 ps
   with sg13g2_buf_2). A single drive-2 cell needs a leaf cell that carries it.
-- **The whole loop deck's operating point no longer converged.** Seen: `signoff sim
-  signoff/urtide.toml loop --corner ss --at ndiv=12` (and tt) stopped in the first-edge run:
-  dynamic gmin, true gmin and source stepping all failed, "Transient op failed, timestep too
-  small". Cause: not one block. In scratch copies of the tt first-edge deck (0.5 ns) the
-  operating point converged with the old cells and the new fb driver, with the new cells and
-  the old pll.spice, and with the new pump alone (by source stepping), but failed with the new
-  PFD alone and with the new filter alone (R1 and C1 changed, nothing else) under the new
-  driver. With the whole new design it converged at tt and ss once `.options rshunt=1e10` was
-  added. So the deck's operating point is ill-conditioned and small changes move the Newton
-  path; nodes without a DC path in some states (the TSPC prescaler's dynamic nodes, the kit
-  flops' latches) are the likely cause, not shown. Fix needed in benches/loop.py (not a file
-  of this work): a shunt conductance on every node, `rshunt=1e10` (10 GOhm: 57 pA at vctrl,
-  1 aC a reference cycle). The confirmation runs here used it through a scratch configuration.
+- **The fb driver was wired backwards, and so was the filter's holdb inverter.** Seen: `signoff
+  sim signoff/urtide.toml loop --corner ss --at ndiv=12` (and tt) stopped in the first-edge run:
+  dynamic gmin, true gmin and source stepping all failed ("Transient op failed, timestep too
+  small"); with a shunt on every node (`.options rshunt=1e10`, scratch configuration) the
+  operating point converged but fb sat at 0.055 V and never rose. Cause: kit cells take their
+  output first (`sg13g2_buf_1 X A VDD VSS`); the driver lines had the divider's output as X, so
+  the two buffers drove fb_div against the divider's flop and left fb undriven. The same slip
+  was in the line before it, `xholdb hold holdb vdd vss sg13g2_inv_1`: the inverter drove the
+  logic's hold line (against its bridge) and left holdb, the gate of the hold switch's PMOS,
+  floating: 0.59 V in an operating point of the former loop deck at tt (scratch run), so the
+  hold switch was neither on nor off and the inverter sat at its switching point. Fix: output
+  first in both lines (`xholdb holdb hold ...`, `xfbdrv0 fb fb_div ...`). Scratch trials
+  before the cause was found (the operating point failing or not as the PFD, the filter and
+  the driver were swapped one at a time) are void: all had the reversed lines.
 - **A 20 ps time step was not enough at ff.** Seen: the zero of pfd_cp_offset at ff moved from
   +7.9 ps (20 ps step) to +12.4 ps (10 ps step), and the fb edge read 40.5 against 34.6 ps.
   Cause: the fb edge (35 ps) is under two steps long. Fix: 10 ps step; fewer swept cycles
