@@ -23,9 +23,9 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   measured (50 % crossings of ref and fb at the PFD's inputs; the ammeter's current integrated
 *   over the reference cycle centred on the ref edge); offset_zero_ps is where the least-squares
 *   line through the swept cycles crosses zero, and must lie inside the sweep.
-* Time step: 10 ps at most. The fb edge is 41 ps at ff; with 20 ps the zero moved by 4.5 ps at ff
+* Time step: 10 ps at most. The fb edge is 40 ps at ff; with 20 ps the zero moved by 4.5 ps at ff
 *   (scratch runs), with 10 ps the least-squares residual stays under 0.05 fC.
-* Run time: 1.9 to 2.3 CPU-minutes a corner (signoff sim under /usr/bin/time: 114 s ss, 135 s tt, 112 s ff).
+* Run time: about 2 CPU-minutes a corner (signoff sim under /usr/bin/time: 113 s ss, 115 s tt, 118 s ff).
 
 .param vc0=0.575
 * the sweep's timing: set from the control block's constants (alterparam) before each run
