@@ -5,7 +5,7 @@ cp_match: charge pump UP/DN matching, leakage and net charge over the control wi
 *   codes), leak_en0_na (worst |i(out)| with en = 0), fr_offset_mv (worst v(fr) - v(out) of the replica
 *   loop over the window, code 1100, UP and DN on), qnet_fc (net charge into out per 50 MHz cycle of a
 *   second pump driven by the PFD itself, ref and fb with equal edges at the same time, out = 0.575 V,
-*   code 1000, the loop's: the pump's and the PFD's own share of the static phase error, without the
+*   code 1100, the loop's: the pump's and the PFD's own share of the static phase error, without the
 *   divider's edge);
 *   lpf_leak_pa (worst |current| into the loop filter, cells/lpf.sch, with its hold off, vctrl swept over
 *   0.35 .. 0.80 V by its own source, vhold at 0.479 vdd as the bias block gives it).
@@ -153,8 +153,7 @@ set f7 = "$&leak_en0_na"
 set f8 = "$&fr_offset_mv"
 set f9 = "$&lpf_leak_pa"
 
-* ---- net charge per cycle of the PFD-driven pump, code 1000, out = 0.575 V ----
-alter V2 dc = 0
+* ---- net charge per cycle of the PFD-driven pump, code 1100, out = 0.575 V ----
 alter Ven dc = $vh
 alter Vsu dc = 0
 alter Vsd dc = 0

@@ -5,7 +5,7 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   the offset: the pump current seen through the PFD), lin_fc (worst distance of a cycle's charge
 *   from that line), offset_lo_ps and offset_hi_ps (the offsets swept), edge_ref_ps and edge_fb_ps
 *   (10-90 % rise times at the PFD's inputs).
-* Circuit: the PFD (cells/pfd.sch) drives the pump (cells/cp.sch, pump code 1000) into the loop
+* Circuit: the PFD (cells/pfd.sch) drives the pump (cells/cp.sch, pump code 1100) into the loop
 *   filter (cells/lpf.sch, hold off), with the loop deck's wire loads on up/upb/dn/dnb and vctrl;
 *   a 0 V ammeter between the pump's out and vctrl gives the charge. The filter starts at 0.575 V,
 *   near the loop's vctrl at every corner (band presets of benches/loop.py: 0.563 V tt, 0.578 V ss,
@@ -25,7 +25,7 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   line through the swept cycles crosses zero, and must lie inside the sweep.
 * Time step: 10 ps at most. The fb edge is 40 ps at ff; with 20 ps the zero moved by 4.5 ps at ff
 *   (scratch runs), with 10 ps the least-squares residual stays under 0.05 fC.
-* Run time: about 2 CPU-minutes a corner (signoff sim under /usr/bin/time: 113 s ss, 115 s tt, 118 s ff).
+* Run time: 1.6 to 1.8 CPU-minutes a corner (signoff sim under /usr/bin/time: 101 s ss, 104 s tt, 96 s ff).
 
 .param vc0=0.575
 * the sweep's timing: set from the control block's constants (alterparam) before each run
@@ -59,10 +59,10 @@ cw_upb upb 0 {4f*cap_cpara}
 cw_dn dn 0 {4f*cap_cpara}
 cw_dnb dnb 0 {4f*cap_cpara}
 
-* pump: code 1000 (the code for every N, cells/lpf.sch), enabled, 20 uA bias
+* pump: code 1100 (the code for every N, cells/lpf.sch), enabled, 20 uA bias
 Iref vdd ibias 20u
 V3 c3 0 {vdd}
-V2 c2 0 0
+V2 c2 0 {vdd}
 V1 c1 0 0
 V0 c0 0 0
 Ven cen 0 {vdd}

@@ -9,11 +9,11 @@ pfd_reset: PFD reset pulse, up/dn widths and linearity through zero, loaded by t
 *   ref has a 20 ns period; fb's period is 50 ps longer, so fb - ref steps by 50 ps a cycle:
 *   cycle 1 (-200 ps) warms up, cycles 2 .. 8 give -150 .. +150 ps. Two more short runs (fb moved)
 *   give the +-1 ns cases.
-* Load: the pump itself (cells/cp.sch) at pump code 1000 (the code for every N) with its output held at
+* Load: the pump itself (cells/cp.sch) at pump code 1100 (the code for every N) with its output held at
 *   0.575 V, the middle of the control window, and its 20 uA bias from a bench source; the loop deck's
 *   4 fF wire load on each line.
 * Time step: 10 ps at most (it was 2 ps: 12 minutes at ss). Run time 1.5 to 1.8 CPU-minutes a corner
-*   (signoff sim under /usr/bin/time: 92 s ss, 104 s tt, 90 s ff).
+*   (signoff sim under /usr/bin/time: 86 s ss, 84 s tt, 89 s ff).
 * Widths: from the rising to the falling vdd/2 crossing of up and of dn, inside each cycle.
 
 .param tref=20n
@@ -32,10 +32,10 @@ cw_upb upb 0 {4f*cap_cpara}
 cw_dn dn 0 {4f*cap_cpara}
 cw_dnb dnb 0 {4f*cap_cpara}
 
-* the pump as the load: code 1000 (icp3 = 1), en = 1
+* the pump as the load: code 1100 (icp3 icp2 = 1), en = 1
 Iref vdd ibias 20u
 V3 c3 0 {vdd}
-V2 c2 0 0
+V2 c2 0 {vdd}
 V1 c1 0 0
 V0 c0 0 0
 Ven cen 0 {vdd}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cp: current-steering charge pump with replica-feedback UP/DN matching (Fahim, section 3.4, Fig. 3-13 and 3-14)
-Ports: up upb dn dnb (in, from the PFD), icp3..icp0 (in, leg code from the register block: 1000 at every N,
+Ports: up upb dn dnb (in, from the PFD), icp3..icp0 (in, leg code from the register block: 1100 at every N,
   see cells/lpf.sch), en (in, 1 = on), ibias (in, 20 uA from the bias block into diode MNREF), out (inout,
   loop filter node vctrl), vdd, vss.
 Topology: I_unit = 2.5 uA = ibias / 8. DN: NMOS sources MND3..0 (8:4:2:1 units) off vbn; UP: PMOS sources

@@ -10,24 +10,30 @@ Ports: vctrl inout (pump output, V2I input), hold in (1 = tie vctrl to vhold, du
 Topology: R1 in series with C1 from vctrl to vss, C2 from vctrl to vss; transmission gate MHN/MHP
   between vctrl and vhold.
 Sizes, from the third-order charge-pump loop (Fahim, Clock Generators for SOC Processors, section 2.3)
-  with the measured oscillator gain and a pump code of 1000 at every N (cells/cp.sch: 20.6 uA at tt):
+  with the measured oscillator gain and a pump code of 1100 at every N (cells/cp.sch: 31 uA at tt):
   the ring's gain at the operating point grows in proportion to its frequency (ring_bands, band nearest
   each target: Kvco/N = 54 MHz/V within 1 % over N = 8..12 at tt, 48 to 49 at ss, 54 to 55 at ff), so
   Icp*Kvco/N is held by a constant pump current. Over the corners (Icp, Kvco and the rppd and cap_cmim
   corners, res/cap wcs at ss, bcs at ff) and a band either side of the nearest (Kvco -9 % .. +9 %), the
-  equations give a closed-loop peaking of 0.90 dB at most (ff) and a -3 dB bandwidth of 2.2 to 2.9 MHz.
-  Zero 1/(R1*C1) = 0.21 MHz; pole 1/(R1*C1*C2/(C1+C2)) = 8.5 MHz; C1/C2 = 40.
-  R1 = 11.0 kOhm: rppd w=1u l=42.55u (11.00 kOhm at tt, 12.28 at ss, 9.84 at ff: DC operating point
-    of the kit model, scratch run).
-  C1 = 69.9 pF: cap_cmim unit w=l=28.8u (1.249 pF at 1.5 fF/um2 plus 40 aF/um edge) times m=56.
-  C2 = 1.75 pF: cap_cmim w=l=34.1u. MIM plate area of the filter 47600 um2 (56 squares of 28.8 um, one of 34.1 um).
+  equations give a closed-loop peaking of 1.05 dB at most (ff) and a -3 dB bandwidth of 2.6 to 3.5 MHz.
+  Zero 1/(2*pi*R1*C1) = 0.30 MHz; pole 1/(2*pi*R1*C1*C2/(C1+C2)) = 12.4 MHz; C1/C2 = 40.
+  Why not more damping: the loop's slowest pole sits near the zero, and the time constant R1*C1
+  (0.53 us at tt, 0.64 us at ss) is how fast a preset or standby error on C1 settles. A filter with
+  0.90 dB of peaking at most (R1 11 kOhm, C1 70 pF, C2 1.75 pF, for code 1000) had 0.77 / 0.95 us: the
+  transistor loop at ss (run at code 1100) was still -88 ps off 60 reference cycles after its start
+  (bench loop, `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=12`).
+  R1 = 8.75 kOhm: rppd w=1u l=33.8u (8.75 kOhm at tt, 9.77 at ss, 7.83 at ff: DC operating point of the
+    kit model, scratch run).
+  C1 = 59.9 pF: cap_cmim unit w=l=28.8u (1.249 pF at 1.5 fF/um2 plus 40 aF/um edge) times m=48.
+  C2 = 1.50 pF: cap_cmim w=l=31.6u. MIM plate area of the filter 40800 um2 (48 squares of 28.8 um, one of
+    31.6 um).
   MHN, MHP w=2u l=0.13u: on resistance a few kOhm at vhold, small against R1; while held, C1 follows vhold
-    through R1 with R1*C1 = 0.77 us at tt.
+    through R1 with R1*C1 = 0.53 us at tt.
   MHP's n-well is tied to vhold (the cell has no vdd port): with vctrl above vhold its drain junction
   is forward biased. Leakage with the hold off (cp_match, lpf_leak_pa, the worst over 0.35 .. 0.80 V):
   0.8 pA at tt, 2.3 pA at ff, 0.2 nA at ss, where it is 2 pA at 0.575 V, 39 pA at 0.70 V and 0.2 nA
   at 0.80 V (the same sweep printed, scratch run). 0.2 nA for a 20 ns reference cycle is 4 aC,
-  0.2 ps of static phase error at 20 uA: negligible against the pump's net charge.
+  0.13 ps of static phase error at 31 uA: negligible against the pump's net charge.
 Wire load: CW1 5 fF on vctrl (estimate), a capacitor of value C*cap_cpara (the kit's cparasitic corner factor).
 Checked by: benches/cp_match.sp (leakage with the hold off), benches/pfd_cp_offset.sp (the filter as the pump's
   load), the loop benches.} -1400 -686 0 0 0.25 0.25 {}
@@ -36,13 +42,13 @@ C {ipin.sym} -800 -160 0 0 {name=p2 lab=hold}
 C {ipin.sym} -800 -120 0 0 {name=p3 lab=holdb}
 C {iopin.sym} -800 -80 0 0 {name=p4 lab=vhold}
 C {iopin.sym} -800 -40 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=1u l=42.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=1u l=33.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 230 0 0 {name=l2 lab=nrc}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=28.8u l=28.8u m=56 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=28.8u l=28.8u m=48 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l3 lab=nrc}
 C {lab_pin.sym} 400 230 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2 model=cap_cmim w=34.1u l=34.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 800 230 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MHN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

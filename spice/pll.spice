@@ -4,7 +4,7 @@
 *   ref                  in   50 MHz reference (driven through the reference's own source impedance)
 *   clk0 .. clk7         out  the eight phases, clkk lags clk0 by k*45 deg, each for one 100 fF lane load
 *   band4 .. band0       in   band code (5 bits, most significant first) from the logic
-*   icp3 .. icp0         in   pump current code from the logic's table (1000 at every N, cells/lpf.sch)
+*   icp3 .. icp0         in   pump current code from the logic's table (1100 at every N, cells/lpf.sch)
 *   s2 s1 s0             in   swallow count (= N - 8) from the logic
 *   hold                 in   1 holds vctrl at vhold (band search)
 *   en_cp en_ring en_div in   enables from the logic (standby turns them off)
@@ -24,7 +24,7 @@
 * Drive 2 rather than 4 or 1 (scratch runs of pfd_cp_offset at pump code 1100, zero of the
 * net charge at ss / tt / ff): sg13g2_buf_4 0.0 / +7.1 / +13.6 ps (fb 64 / 46 / 35 ps),
 * sg13g2_buf_2 -8.5 / +1.7 / +9.5 ps, sg13g2_buf_1 -28.7 ps at ss (143 ps edge). With the
-* loop's code 1000 and the driver below: -8.0 / +4.6 / +13.3 ps (pfd_cp_offset).
+* loop's code 1100 and the driver below: -9.1 / +2.2 / +10.8 ps (pfd_cp_offset).
 * Wire loads are written as C = estimate * cap_cpara: the body of the kit's cparasitic
 * element, which follows the kit's capacitor corner (signoff refuses cparasitic by name).
 * The beta-multiplier bias feeds the pump, the V2I and the buffers and gives vhold; its

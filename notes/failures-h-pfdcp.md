@@ -18,7 +18,7 @@ runs are hand-run decks in build/ (not committed), named here by what they held.
   them through like gates in both flops (up = inv(Q_N), upb = inv(Q); dn = inv(inv(Q)),
   dnb = inv(inv(Q_N))) and slows each Q_N by two dummy inverter loads, so each pair's edges cross
   within 11 ps at tt, ss and ff (scratch skew run). Zero of the net charge after the fix (pump
-  code 1000, the drive-2 fb driver): -8.0 ps ss, +4.6 ps tt, +13.3 ps ff.
+  code 1100, the drive-2 fb driver): -9.1 ps ss, +2.2 ps tt, +10.8 ps ff.
 - **Cross-coupled inverters on the PFD's pairs made it worse.** Seen: with a pair of kit
   inverters cross-coupled on each output pair (old line assignment), the set edges lined up
   (within 3 ps) but the reset edges stayed 13 to 26 ps apart, and the zero moved from -64 to
@@ -52,8 +52,9 @@ runs are hand-run decks in build/ (not committed), named here by what they held.
   `unknown subckt: xpll.xfbdrv xpll.fb_div fb vdd 0 sg13g2_buf_2`. Cause: a command bench gets
   the kit's standard cells that the listed leaf cells use, and no leaf cell uses sg13g2_buf_2;
   spice/pll.spice is included beside them. Fix: the driver is two sg13g2_buf_1 in parallel (the
-  drive of one sg13g2_buf_2; pfd_cp_offset: -8.0 / +4.6 / +13.3 ps against -7.4 / +4.9 / +13.3 ps
-  with sg13g2_buf_2). A single drive-2 cell needs a leaf cell that carries it.
+  drive of one sg13g2_buf_2; pfd_cp_offset at code 1000: -8.0 / +4.6 / +13.3 ps at ss / tt / ff
+  against -7.4 / +4.9 / +13.3 ps with sg13g2_buf_2). A single drive-2 cell needs a leaf cell that
+  carries it.
 - **The fb driver was wired backwards, and so was the filter's holdb inverter.** Seen: `signoff
   sim signoff/urtide.toml loop --corner ss --at ndiv=12` (and tt) stopped in the first-edge run:
   dynamic gmin, true gmin and source stepping all failed ("Transient op failed, timestep too
@@ -78,11 +79,22 @@ runs are hand-run decks in build/ (not committed), named here by what they held.
   pump amplifiers). Fix: the filter's leakage is measured in cp_match, whose dc operating point
   converges directly (lpf_leak_pa).
 
-## Loop filter (scratch loop equations, Fahim, section 2.3)
+## Loop filter (scratch loop equations, Fahim, section 2.3; bench loop)
 
 - **Peaking over the specification's limit before any corner moved it.** Seen: R1 7.5 kOhm,
   C1 40 pF, C2 2 pF with Icp = 2.5 uA x N gave 1.54 dB at tt, N = 12 (690 MHz/V) and about
   2.1 dB at N = 8. Cause: the ring's gain grows with frequency, so Icp proportional to N made
-  the loop gain at N = 8 about 0.66 of N = 12's. Fix: one pump code (1000) at every N, since
-  Kvco/N is 54 MHz/V within 1 % over N at tt (ring_bands); R1 11.0 kOhm, C1 69.9 pF, C2 1.75 pF:
-  at most 0.90 dB and 2.2 to 2.9 MHz over the corners, N and a band either side.
+  the loop gain at N = 8 about 0.66 of N = 12's. Fix: one pump code at every N, since Kvco/N is
+  54 MHz/V within 1 % over N at tt (ring_bands), and a filter with more damping (below).
+- **Too much damping left the transistor loop at ss unsettled.** Seen: the first redesign (code
+  1000, R1 11.0 kOhm, C1 69.9 pF, C2 1.75 pF: at most 0.90 dB in the equations) ran in the
+  transistor loop at ss (at code 1100, the logic's present table) from +250 ps through -176 ps
+  and was still -88 ps off 60 reference cycles after the start, -63 ps at the end; locked = 0,
+  static_phase_error_ps = 73.4 over the last 20 cycles (`signoff sim signoff/urtide.toml loop
+  --corner ss --at ndiv=12`); a fit of the tail gave -5 to -15 ps as its end, with a time
+  constant of 1.0 to 1.1 us. At tt the same filter locked (24.8 ps, still settling). Cause: the
+  preset vctrl of the loop bench was about 4 mV off the locked value at ss, and C1 must be
+  moved by that much through R1: the tail's phase error is about T_ref * dV / (Icp * R1) and it
+  decays with R1*C1 (0.95 us at ss). With the peaking held, that time constant only shrinks
+  with a higher bandwidth. Fix: code 1100, R1 8.75 kOhm, C1 59.9 pF, C2 1.50 pF: at most 1.05 dB,
+  2.6 to 3.5 MHz, R1*C1 0.53 us tt, 0.64 us ss.
