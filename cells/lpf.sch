@@ -15,7 +15,7 @@ Sizes, from the third-order charge-pump loop (Fahim, Clock Generators for SOC Pr
   each target: Kvco/N = 54 MHz/V within 1 % over N = 8..12 at tt, 48 to 49 at ss, 54 to 55 at ff), so
   Icp*Kvco/N is held by a constant pump current. Over the corners (Icp, Kvco and the rppd and cap_cmim
   corners, res/cap wcs at ss, bcs at ff) and a band either side of the nearest (Kvco -9 % .. +9 %), the
-  equations give a closed-loop peaking of 1.05 dB at most (ff) and a -3 dB bandwidth of 2.6 to 3.5 MHz.
+  equations give a closed-loop peaking of 1.06 dB at most (ff) and a -3 dB bandwidth of 2.6 to 3.5 MHz.
   Zero 1/(2*pi*R1*C1) = 0.30 MHz; pole 1/(2*pi*R1*C1*C2/(C1+C2)) = 12.4 MHz; C1/C2 = 40.
   Why not more damping: the loop's slowest pole sits near the zero, and the time constant R1*C1
   (0.53 us at tt, 0.64 us at ss) is how fast a preset or standby error on C1 settles. A filter with

@@ -96,5 +96,5 @@ runs are hand-run decks in build/ (not committed), named here by what they held.
   preset vctrl of the loop bench was about 4 mV off the locked value at ss, and C1 must be
   moved by that much through R1: the tail's phase error is about T_ref * dV / (Icp * R1) and it
   decays with R1*C1 (0.95 us at ss). With the peaking held, that time constant only shrinks
-  with a higher bandwidth. Fix: code 1100, R1 8.75 kOhm, C1 59.9 pF, C2 1.50 pF: at most 1.05 dB,
+  with a higher bandwidth. Fix: code 1100, R1 8.75 kOhm, C1 59.9 pF, C2 1.50 pF: at most 1.06 dB,
   2.6 to 3.5 MHz, R1*C1 0.53 us tt, 0.64 us ss.
