@@ -21,6 +21,8 @@
 //                         the logic's own rule (27th clk_ref rising edge after the
 //                         reset is released, with fb locked). Without it pll_ctrl
 //                         runs its whole start-up from BIAS (ring off, hold 1).
+//                         The preset of en_div is 0 here (see "Operating point"): the
+//                         divider is released at 1 ps, as TRACK's entry releases it.
 //   -DOP_PRESET           see "Operating point" below.
 // Plusarg (Icarus): `vvp pll_ctrl_cosim.vvp +print_preset` prints one line
 //   `preset_dout = <18 binary digits, msb first>`, the value of dout out of reset for
@@ -43,6 +45,12 @@
 // d_cosim's output list for exactly the bits whose preset is 1: the operating point
 // then sees the preset codes, and no output moves at the start. A `~` missing or
 // extra gives that bit inverted.
+// With -DSTART_TRACKING the preset of en_div is 0, not its value out of reset: the
+// operating point sees en_div = 0, so the divider sits in its reset state (its static
+// counter flops set, fb low), and en_div rises when dout is first driven (1 ps plus
+// d_cosim's delay): the divider starts counting from that state, as after the release
+// at TRACK's entry, not from whatever state the operating point gives its flops (the
+// loop bench's first fb period was one input period short in a run from such a state).
 // The register port is not brought out: the codes are the presets.
 
 `timescale 1ps / 1ps
@@ -101,7 +109,7 @@ module pll_ctrl_cosim (
     out_on = 1'b0;
     preset = 18'd0;
     #0 por_n = 1'b0;
-    #1 preset = codes;
+    #1 preset = TRACKING ? (codes & ~18'b100) : codes;  // en_div is dout[2]
 `ifndef VERILATOR
     // Icarus only: under d_cosim a Verilator build that calls $test$plusargs hung at
     // the start of the transient (tests/test_rtl.py, ngspice 45, Verilator 5.046)

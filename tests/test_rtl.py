@@ -125,12 +125,13 @@ def test_latch_check_catches_a_latch(tmp_path):
 # ------------------------------------------------------------ the cosim wrapper
 
 def preset_bits(band, ndiv, tracking):
-    """dout out of reset, most significant first, with the default pump code table
-    (icp = N): tracking hold 0 and the enables 1; the cold start hold 1 and all off."""
+    """The preset of dout, most significant first, with the default pump code table
+    (icp = N): tracking hold 0, en_cp and en_ring 1, en_div 0 (released at 1 ps, so
+    that the divider starts from its reset state); the cold start hold 1 and all off."""
     bits = [(band >> (4 - i)) & 1 for i in range(5)]
     bits += [(ndiv >> (3 - i)) & 1 for i in range(4)]
     bits += [((ndiv - 8) >> (2 - i)) & 1 for i in range(3)]
-    bits += [0, 1, 1, 1, 0, 0] if tracking else [1, 0, 0, 0, 0, 0]
+    bits += [0, 1, 1, 0, 0, 0] if tracking else [1, 0, 0, 0, 0, 0]
     return "".join(str(b) for b in bits)
 
 
