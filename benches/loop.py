@@ -16,23 +16,34 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     the phase error alone. (The ring then runs faster as it warms up, about 0.15 % over the
     first 300 ns at tt, and the loop tracks that: the band bank's floating bottom plates,
     docs/failures.md.)
- 2. build_logic(): the logic is compiled with those presets (band, N): its registers come
-    out of reset with them, and the operating point sees them.
+ 2. build_logic(): the logic is compiled with those presets (band, N) to start
+    tracking (-DSTART_TRACKING: hold 0, pump, ring and divider on, the pump code of the
+    register block's table for N) with its lock detector counting from the start;
+    `vvp +print_preset` gives the outputs' preset, which the operating point sees
+    (-DOP_PRESET). The divider's enable rises at 1 ps, so the divider counts from its
+    reset state.
  3. start(): the loop deck with the reference held low runs until fb's first rising edge
     (ngspice 'stop when'; about 4 ns at tt). The reference's first rising edge is put
     INITIAL_ERROR before it (fb late: a positive error, as urtide.measure defines it).
  4. closed_loop(): the loop runs for RUN_CYCLES reference cycles and a half: the lock
-    detector's stated rise time, a margin, then the WINDOW_CYCLES window. figures() takes:
+    detector's stated rise (27 edges), a margin, then the WINDOW_CYCLES window. Beside it
+    (a second ngspice run at a time) model_parameters() measures the model's parameters
+    afresh at the corner on the block schematics (model/gen_params.py, as bench model).
+    urtide.measure.loop_figures gives, over the last WINDOW_CYCLES cycles:
       locked                 1 when the lock detector holds `locked` and every
-                             reference-to-feedback phase error is under 80 ps, over
-                             the last WINDOW_CYCLES cycles
-      static_phase_error_ps  magnitude of the mean phase error over them
+                             reference-to-feedback phase error is under 80 ps
+      static_phase_error_ps  magnitude of the mean phase error
       ref_spur_dbc           larger sideband of clk0 at +-50 MHz from the carrier
       power_mw               mean power from vdd (logic not included: it is co-simulated)
-    and initial_phase_error_ps, settle_us (time from the first reference edge to the
-    first edge of the settled run, the edge after the last error of 80 ps or more),
-    band_preset, vctrl_preset_v, vctrl_settled_v (mean vctrl over the window) for the
-    record.
+    and, over the run, initial_phase_error_ps and settle_us (from the first reference
+    edge to the first edge from which every error stays under 80 ps).
+ 5. The comparison: the real-number model (model/pll_model.sv, Icarus) on the fresh
+    parameters, from the same start (band, N, pump code, the measured initial error,
+    vctrl at the model's lock point), gives its phase error at each reference edge;
+    step_error_pct is the largest difference from the transistor loop's, as a share of
+    the initial error (urtide.model.step_error_pct).
+Also printed for the record: band_preset, pump_code, vctrl_preset_v, vctrl_settled_v
+(mean vctrl over the window).
 Phase errors are measured between 50 % crossings of ref and fb (urtide.measure).
 
 Numerics (NUMERICS; the convergence run, URTIDE_LOOP_CONVERGENCE=1, halves the time
@@ -49,6 +60,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -56,25 +68,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from urtide import measure, ring, spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import gen_params  # noqa: E402  (model/gen_params.py)
+from urtide import measure, model, ring, spice  # noqa: E402
 from urtide.spice import ROOT, SpiceError, corner_env, read_wrdata  # noqa: E402
 
 FREF = 50e6
 TREF = 1.0 / FREF
 INITIAL_ERROR = 300e-12      # reference edge this long before fb's first edge (fb late)
-# The logic's start. Without START_TRACKING (the logic as it is): the registers come out
-# of reset with the presets and the lock detector of rtl/pll_ctrl.sv raises `locked` at
-# the 50th clk_ref rising edge after reset when fb is at the reference frequency
-# (rtl/README.md). With START_TRACKING (pll_ctrl_cosim's -DSTART_TRACKING): the
-# sequencer starts tracking with the presets and `locked` rises within 30 reference
-# cycles of the start (the bound that the logic's interface gives).
-START_TRACKING = False
-LOCK_RISE_CYCLES = 30 if START_TRACKING else 50
+# The logic's start: pll_ctrl_cosim built with -DSTART_TRACKING starts in TRACK with the
+# presets (band, N, the pump code of the register block's table for N), and its lock
+# detector counts from the start: `locked` rises at the 27th reference rising edge after
+# its reset is released (at 1 ps), with fb locked (rtl/pll_ctrl.sv header, lock detector).
+# The divider's enable is 0 at the operating point and rises at 1 ps, so the divider
+# starts counting from its reset state (rtl/pll_ctrl_cosim.sv).
+START_TRACKING = True
+LOCK_RISE_CYCLES = 27
 WINDOW_CYCLES = 20           # cycles the figures are taken over (the last ones)
 MARGIN_CYCLES = 1
 # The run: RUN_CYCLES reference cycles after the first reference edge, and half a cycle
-# more, so that the window of figures() ends half a cycle after the last edge and starts
-# 1.5 + MARGIN_CYCLES cycles after the edge at which `locked` rises.
+# more, so that the window ends half a cycle after the last edge and starts at least
+# MARGIN_CYCLES cycles after the edge at which `locked` rises.
 RUN_CYCLES = LOCK_RISE_CYCLES + WINDOW_CYCLES + MARGIN_CYCLES
 LANE_LOAD = "100f"
 
@@ -130,60 +145,6 @@ def ndiv_from_env():
     return int(value)
 
 
-# ---------------------------------------------------------------- ngspice runs
-
-# When a 'stop when' condition ends a run, ngspice prints the condition, then a line
-# 'doAnalyses: MESSAGE' and 'tran simulation interrupted'. MESSAGE is 'pause requested' in
-# a plain deck; in the loop deck (with its XSPICE devices) it reads 'Too many iterations
-# without convergence' even when no time point was rejected, and the waveform up to the
-# stop is that of the same deck run on without the stop (start run at tt: fb's first
-# edge at 4.0513 ns in both). Those two lines, right after the condition, are the stop.
-# (the condition may follow ngspice's progress output on the same line)
-_STOP_MET = re.compile(r"\d+\s*:\s*condition met: stop\b", re.IGNORECASE)
-_STOP_TAIL = (re.compile(r"^\s*doAnalyses: ", re.IGNORECASE),
-              re.compile(r"^\s*tran simulation interrupted\s*$", re.IGNORECASE))
-
-
-def log_faults(text, event_stop=False):
-    """The lines of an ngspice log that void the run (urtide.spice's rule). With
-    event_stop the run must end at its 'stop when' condition, and the two lines that
-    ngspice prints right after that condition are accepted."""
-    lines = [ln for ln in text.splitlines() if ln.strip()]
-    accepted = set()
-    met = False
-    for k, ln in enumerate(lines):
-        if event_stop and _STOP_MET.search(ln):
-            tail = lines[k + 1:k + 3]
-            if len(tail) == 2 and all(p.match(t) for p, t in zip(_STOP_TAIL, tail)):
-                accepted.update((k + 1, k + 2))
-                met = True
-    bad = [ln for k, ln in enumerate(lines) if spice._FATAL.search(ln) and k not in accepted]
-    if event_stop and not met:
-        bad.append("the run did not end at its 'stop when' event")
-    return bad
-
-
-def run_deck(deck_text, folder, name, event_stop=False):
-    """urtide.spice.run, for decks that may end at a 'stop when' event."""
-    if not event_stop:
-        return spice.run(deck_text, folder, name=name)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit_text())
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck_text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=fh,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = log_faults(text, event_stop=True)
-    if proc.returncode != 0 or bad or "urtide_done" not in text:
-        tail = "\n".join(bad[:10] or text.splitlines()[-15:])
-        raise SpiceError(f"ngspice run {deck_path} failed (exit {proc.returncode}):\n{tail}")
-    return text
-
-
 # ---------------------------------------------------------------- 1. preset
 
 @dataclass(frozen=True)
@@ -237,20 +198,18 @@ def preset(env, fout, folder, num=NUMERICS):
 
 # ---------------------------------------------------------------- 2. logic
 
-def build_logic(folder, band, ndiv, tracking=START_TRACKING):
-    """Compile the logic with its presets into folder/pll_ctrl_cosim.vvp; returns the
-    preset value of each output (most significant first, pll_ctrl_cosim's dout)."""
+def build_logic(folder, band, ndiv):
+    """Compile the logic with its presets (-DSTART_TRACKING, -DOP_PRESET) into
+    folder/pll_ctrl_cosim.vvp; returns the preset value of each output, most significant
+    first (pll_ctrl_cosim's dout), as `vvp ... +print_preset` gives it."""
     out = Path(folder) / "pll_ctrl_cosim.vvp"
-    defines = [f"-DBAND={band}", f"-DNDIV={ndiv}", "-DOP_PRESET"]
-    if tracking:
-        defines.append("-DSTART_TRACKING")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    defines = [f"-DBAND={band}", f"-DNDIV={ndiv}", "-DOP_PRESET", "-DSTART_TRACKING"]
     cmd = ["iverilog", "-g2012", *defines, "-o", str(out),
            str(ROOT / "rtl" / "pll_ctrl_cosim.sv"), str(ROOT / "rtl" / "pll_ctrl.sv")]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0 or not out.exists():
         raise SpiceError("iverilog failed: " + proc.stderr.strip())
-    if not tracking:
-        return code_bits(band, ndiv)
     proc = subprocess.run(["vvp", "-n", out.name, "+print_preset"], cwd=out.parent,
                           capture_output=True, text=True, timeout=60)
     if proc.returncode != 0:
@@ -270,15 +229,11 @@ def parse_preset(text):
     return [int(c) for c in found[0]]
 
 
-def code_bits(band, ndiv):
-    """Preset value of each logic output, most significant first (pll_ctrl_cosim's dout),
-    for the logic without START_TRACKING: its registers out of reset."""
-    bits = [(band >> k) & 1 for k in range(4, -1, -1)]
-    bits += [(ndiv >> k) & 1 for k in range(3, -1, -1)]
-    s = ndiv - 8
-    bits += [(s >> k) & 1 for k in range(2, -1, -1)]
-    bits += [0, 1, 1, 1, 0, 0]          # hold en_cp en_ring en_div locked search_fail
-    return bits
+def pump_code(bits):
+    """The pump code (icp3..icp0) among the preset bits (dout[12:9])."""
+    if len(bits) != 18:
+        raise SpiceError(f"{len(bits)} preset bits, not 18")
+    return int("".join(str(b) for b in bits[5:9]), 2)
 
 
 OUT_NODES = ["band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
@@ -410,8 +365,8 @@ def start(env, bits, ndiv, pre, folder, num=NUMERICS):
     vdd = env["vdd"]
     fout = FREF * ndiv
     wave = Path(folder) / "start.txt"
-    run_deck(deck(env, bits, ndiv, pre.vctrl, 0.0, 2.2 * ndiv / fout + 10e-9, False,
-                  wave.name, num, stop_at_fb=True), folder, "start", event_stop=True)
+    spice.run(deck(env, bits, ndiv, pre.vctrl, 0.0, 2.2 * ndiv / fout + 10e-9, False,
+                   wave.name, num, stop_at_fb=True), folder, name="start", expect_stop=True)
     w = read_wrdata(wave, WAVE_NAMES)
     t_fb = measure.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
     if len(t_fb) == 0:
@@ -428,9 +383,37 @@ def closed_loop(env, bits, ndiv, st, folder, num=NUMERICS, cycles=RUN_CYCLES):
     """The closed-loop run from the start st; returns its waveforms."""
     tstop = st.tdref + (cycles + 0.5) * TREF + 0.2e-9
     wave = Path(folder) / "loop.txt"
-    run_deck(deck(env, bits, ndiv, st.vctrl, st.tdref, tstop, True, wave.name, num),
-             folder, "loop")
+    spice.run(deck(env, bits, ndiv, st.vctrl, st.tdref, tstop, True, wave.name, num),
+              folder, name="loop")
     return read_wrdata(wave, WAVE_NAMES)
+
+
+# ---------------------------------------------------------------- 5. the model
+
+def model_parameters(env, folder):
+    """The model's parameters measured afresh at this corner on the block schematics
+    (model/gen_params.py measure_corner, one ngspice run at a time), written to
+    folder/params_CORNER.txt; returns that path and the set."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = env["SIGNOFF_CORNER"]
+    committed = model.read_params(model.PARAMS_DIR / f"{corner}.txt")
+    p, info = gen_params.measure_corner(env, folder / "blocks", committed)
+    path = folder / f"params_{corner}.txt"
+    command = f"signoff sim signoff/urtide.toml loop --corner {corner}"
+    path.write_text(model.format_params(p, gen_params.header(env, info, command)))
+    return path, p
+
+
+def model_errors(params_path, p, band, ndiv, code, initial_error, n_cycles, folder):
+    """The real-number model's phase error at each reference edge, started as the
+    transistor loop: the same band, N and pump code, the initial phase error that the
+    transistor loop measured at its first reference edge, and vctrl at the model's own
+    lock point for 50 MHz * N in that band (the transistor loop starts at its ring
+    deck's: both start with the phase error alone)."""
+    start = model.step_start(p, band, ndiv, code, initial_error, FREF)
+    _, err = model.sv_phase_errors(params_path, start, n_cycles, folder, FREF)
+    return err
 
 
 def main():
@@ -443,81 +426,70 @@ def main():
 
     pre = preset(env, fout, folder / "preset", num)
     bits = build_logic(folder, pre.band, ndiv)
+    code = pump_code(bits)
     st = start(env, bits, ndiv, pre, folder, num)
-    w = closed_loop(env, bits, ndiv, st, folder, num)
+    # the closed loop and the model's block measurements side by side (two ngspice runs)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_loop = ex.submit(closed_loop, env, bits, ndiv, st, folder, num)
+        f_par = ex.submit(model_parameters, env, folder / "model")
+        w = f_loop.result()
+        params_path, p = f_par.result()
 
-    print(f"band_preset = {pre.band}")
-    print(f"vctrl_preset_v = {st.vctrl:.3f}")
-    for name, value in figures(w, vdd, fout):
-        print(f"{name} = {value}")
-
-
-def figures(w, vdd, fout):
-    """The loop's figures from its waveforms, as (name, formatted value) pairs. A slip
-    in the last window gives locked = 0 and no static phase error (its row then fails)."""
+    figs = measure.loop_figures(w["time"], w["v(ref)"], w["v(fb)"], w["v(locked)"],
+                                w["v(clk0)"], w["i(vdd)"], vdd, FREF, fout,
+                                window_cycles=WINDOW_CYCLES)
+    for note in figs["notes"]:
+        print(f"loop: {note}", file=sys.stderr)
     t = w["time"]
     t_ref = measure.crossings(t, w["v(ref)"], vdd / 2, "rise")
     t_fb = measure.crossings(t, w["v(fb)"], vdd / 2, "rise")
-    t_end = t_ref[-1] + 0.5 * TREF
-    if t_end > t[-1]:
-        t_end = t_ref[-2] + 0.5 * TREF
-    # the first error (the start) and the errors of the last window
-    ref0, err0 = measure.phase_errors(t_ref[:3], t_fb[t_fb < t_ref[2] + TREF], TREF)
-    if err0[0] < 200e-12:
-        raise SpiceError(f"the loop started with {err0[0] * 1e12:.0f} ps, not fb late by "
-                         f"200 ps or more")
-    keep = t_ref > t_end - (WINDOW_CYCLES + 2) * TREF
+    step_error = None
     try:
-        refw, errw = measure.phase_errors(t_ref[keep], t_fb[t_fb > t_ref[keep][0] - TREF],
-                                          TREF)
-    except ValueError as exc:
-        # fb slips against ref in the window: not locked, and no static phase error
-        print(f"loop: no phase error in the last window ({exc})", file=sys.stderr)
-        refw = None
-    if refw is None:
-        locked, spe = 0, None
+        _, err_loop = measure.phase_errors(t_ref, t_fb, TREF)
+    except measure.CycleSlip as exc:
+        print(f"loop: no step comparison, the transistor loop slips ({exc})", file=sys.stderr)
     else:
-        locked = measure.lock_figure(refw, errw, t, w["v(locked)"], t_end,
-                                     n_cycles=WINDOW_CYCLES, limit=80e-12, period=TREF,
-                                     vth=vdd / 2)
-        inwin = refw >= t_end - WINDOW_CYCLES * TREF
-        spe = measure.static_phase_error(errw[inwin])
-    t0 = t_end - WINDOW_CYCLES * TREF
-    spur = measure.spur_dbc(t, w["v(clk0)"], fout, FREF, t0, t_end)
-    power = measure.mean_power(t, w["i(vdd)"], vdd, t0, t_end)
-    inw = (t >= t0) & (t <= t_end)
+        err_model = model_errors(params_path, p, pre.band, ndiv, code,
+                                 figs["initial_phase_error_s"], len(err_loop),
+                                 folder / "model" / "step")
+        step_error = model.step_error_pct(err_loop, err_model)
+    t0, t1 = figs["window_s"]
+    inw = (t >= t0) & (t <= t1)
     tw, vw = t[inw], w["v(xpll.vctrl)"][inw]
     vctrl_settled = float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
-    # settling: the first reference edge after the last whose error was 80 ps or more
-    settle = None
-    try:
-        refa, erra = measure.phase_errors(t_ref, t_fb, TREF)
-        big = np.nonzero(np.abs(erra) >= 80e-12)[0]
-        if len(big) == 0:
-            settle = 0.0
-        elif big[-1] + 1 < len(refa):
-            settle = refa[big[-1] + 1] - t_ref[0]
-    except ValueError:
-        settle = None          # a cycle slip while settling: printed as not measured
 
-    # digits: what the convergence run supports (tt, 33 ps against 16.5 ps with every
-    # tolerance halved: static phase error 59.96 and 57.86 ps, spur -62.55 and -72.01 dBc,
-    # power 4.001 and 3.997 mW, settling 0.72 and 0.72 us, mean vctrl 0.5623 and 0.5615 V;
-    # the [[bench]] comment of signoff/urtide.toml names the runs)
-    out = [("initial_phase_error_ps", f"{err0[0] * 1e12:.0f}")]
-    if settle is not None:
-        out.append(("settle_us", f"{settle * 1e6:.2f}"))
-    out.append(("locked", f"{locked}"))
-    if spe is not None:
-        out.append(("static_phase_error_ps", f"{round(spe * 1e12, -1):.0f}"))
-    out += [("ref_spur_dbc", f"{round(spur, -1):.0f}"), ("power_mw", f"{power * 1e3:.2f}"),
+    print(f"band_preset = {pre.band}")
+    print(f"pump_code = {code}")
+    print(f"vctrl_preset_v = {st.vctrl:.3f}")
+    for name, value in printed(figs, step_error, vctrl_settled):
+        print(f"{name} = {value}")
+
+
+def printed(figs, step_error, vctrl_settled):
+    """The figures as (name, text) pairs, to the digits that the convergence run supports
+    (tt, 33 ps against 16.5 ps with every tolerance halved: static phase error 59.96 and
+    57.86 ps, spur -62.55 and -72.01 dBc, power 4.001 and 3.997 mW, settling 0.72 and
+    0.72 us, mean vctrl 0.5623 and 0.5615 V; the [[bench]] comment of signoff/urtide.toml
+    names the runs). A figure that loop_figures leaves None is not printed, so its row
+    fails."""
+    out = [("initial_phase_error_ps", f"{figs['initial_phase_error_s'] * 1e12:.0f}")]
+    if figs["settle_s"] is not None:
+        out.append(("settle_us", f"{figs['settle_s'] * 1e6:.2f}"))
+    out.append(("locked", f"{figs['locked']}"))
+    if figs["static_phase_error_s"] is not None:
+        out.append(("static_phase_error_ps",
+                    f"{round(figs['static_phase_error_s'] * 1e12, -1):.0f}"))
+    out += [("ref_spur_dbc", f"{round(figs['ref_spur_dbc'], -1):.0f}"),
+            ("power_mw", f"{figs['power_w'] * 1e3:.2f}"),
             ("vctrl_settled_v", f"{vctrl_settled:.3f}")]
+    if step_error is not None:
+        out.append(("step_error_pct", f"{step_error:.0f}"))
     return out
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SpiceError, ValueError, OSError) as exc:
+    except (SpiceError, ValueError, RuntimeError, OSError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
