@@ -76,7 +76,7 @@ from urtide.spice import ROOT, SpiceError, corner_env, read_wrdata  # noqa: E402
 
 FREF = 50e6
 TREF = 1.0 / FREF
-INITIAL_ERROR = 300e-12      # reference edge this long before fb's first edge (fb late)
+INITIAL_ERROR = 300e-12      # reference's 50 % crossing this long before fb's first edge (fb late)
 # The logic's start: pll_ctrl_cosim built with -DSTART_TRACKING starts in TRACK with the
 # presets (band, N, the pump code of the register block's table for N), and its lock
 # detector counts from the start: `locked` rises at the 27th reference rising edge after
@@ -371,7 +371,10 @@ def start(env, bits, ndiv, pre, folder, num=NUMERICS):
     t_fb = measure.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
     if len(t_fb) == 0:
         raise SpiceError("fb never rose in the start run")
-    tdref = t_fb[0] - INITIAL_ERROR
+    # the source's ramp starts half an edge before its 50 % crossing (the 50 ohm into the
+    # PFD's input adds a few ps more: the run at tt measured 235 ps when the ramp, not its
+    # middle, was put 300 ps before fb)
+    tdref = t_fb[0] - INITIAL_ERROR - REF_EDGE / 2
     if tdref < 0.5e-9:
         tdref += TREF
     return Start(pre.vctrl, t_fb[0], tdref)
