@@ -23,8 +23,10 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   measured (50 % crossings of ref and fb at the PFD's inputs; the ammeter's current integrated
 *   over the reference cycle centred on the ref edge); offset_zero_ps is where the least-squares
 *   line through the swept cycles crosses zero, and must lie inside the sweep.
-* Time step: 10 ps at most. The fb edge is 40 ps at ff; with 20 ps the zero moved by 4.5 ps at ff
-*   (scratch runs), with 10 ps the least-squares residual stays under 0.05 fC.
+* Time step: 10 ps at most. The fb edge is 40 ps at ff; with 20 ps the zero moved by 4.5 ps at ff;
+*   with 7 ps it moved from the 10 ps figure by 0.7 ps at ff and 0.04 ps at ss (scratch runs at code
+*   1100); the least-squares residual stays under 0.05 fC. A 5 ps run at ff stopped with 'timestep too
+*   small' at 19.6 ns (node vvh#branch; scratch run), the 10 and 7 ps runs did not.
 * Run time: 1.6 to 1.8 CPU-minutes a corner (signoff sim under /usr/bin/time: 101 s ss, 104 s tt, 96 s ff).
 
 .param vc0=0.575
