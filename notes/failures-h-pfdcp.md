@@ -98,3 +98,9 @@ runs are hand-run decks in build/ (not committed), named here by what they held.
   decays with R1*C1 (0.95 us at ss). With the peaking held, that time constant only shrinks
   with a higher bandwidth. Fix: code 1100, R1 8.75 kOhm, C1 59.9 pF, C2 1.50 pF: at most 1.06 dB,
   2.6 to 3.5 MHz, R1*C1 0.53 us tt, 0.64 us ss.
+  In the transistor loop (`signoff sim signoff/urtide.toml loop --corner C --at ndiv=12`, code
+  1100): ss locked = 1, static_phase_error_ps = 56.6 over the last 20 cycles, still settling
+  (-45 ps at the end; a fit of the tail ends at -16 to -23 ps with a time constant of 0.55 to
+  0.63 us); tt locked = 1, 17.7 ps, still settling (-10 ps at the end; fit -1 to -4 ps).
+  Open: at ss the 80-cycle run ends before the tail has settled; the preset's vctrl error
+  (about 4 mV at ss) sets the tail.
