@@ -17,7 +17,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 RTL        := $(wildcard rtl/*.sv)
-BLOCK_BENCHES := ring_bands cp_match pfd_reset divider_range bias_op phase_buf_drive
+BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_op phase_buf_drive
 
 .PHONY: help netlist ring-netlist rtl model model-params model-plot logic blocks loop ring test pytest signoff pending plots clean
 

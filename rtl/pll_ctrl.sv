@@ -242,12 +242,20 @@
 
 module pll_ctrl #(
     // ===================== PUMP CODE TABLE: RESET VALUES ======================
-    // The pump's icp code (legs 8:4:2:1) for each N. Placeholder values: icp = N,
-    // until the codes from the measured oscillator gain are put in here.
-    parameter logic [3:0] ICP_N8  = 4'd8,
-    parameter logic [3:0] ICP_N9  = 4'd9,
-    parameter logic [3:0] ICP_N10 = 4'd10,
-    parameter logic [3:0] ICP_N11 = 4'd11,
+    // The pump's icp code (legs 8:4:2:1 of the 2.5 uA unit) for each N, by the law that
+    // holds the loop gain Icp * Kvco / N within +-10 % over N = 8..12 at tt, so that the
+    // bandwidth does not move with N. This ring's gain at the lock point grows in
+    // proportion to its frequency: Kvco of the band nearest each target, 429, 489, 548,
+    // 594 and 650 MHz/V at 400..600 MHz (bench ring_bands at tt, the clean-clone CI run
+    // of commit 0781e2c), so Kvco / N is 54 MHz/V within 1 %, and the law is a constant
+    // current, not a current proportional to N: code 1100 (30 uA) at every N gives
+    // Icp * Kvco / N = 1658, 1680, 1694, 1669 and 1675 uA * MHz/V at N = 8..12 (+-1.1 %),
+    // with the pump's unit measured at 2.576 uA (bench cp_match at tt). The filter
+    // (cells/lpf.sch) is sized for this current.
+    parameter logic [3:0] ICP_N8  = 4'd12,
+    parameter logic [3:0] ICP_N9  = 4'd12,
+    parameter logic [3:0] ICP_N10 = 4'd12,
+    parameter logic [3:0] ICP_N11 = 4'd12,
     parameter logic [3:0] ICP_N12 = 4'd12,
     // ==========================================================================
     parameter logic [4:0] BAND_RESET        = 5'd16,  // band code out of reset

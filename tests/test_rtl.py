@@ -124,12 +124,16 @@ def test_latch_check_catches_a_latch(tmp_path):
 
 # ------------------------------------------------------------ the cosim wrapper
 
+PUMP_CODE = 12   # the register block's table at reset: code 1100 at every N (rtl/pll_ctrl.sv)
+
+
 def preset_bits(band, ndiv, tracking):
-    """The preset of dout, most significant first, with the default pump code table
-    (icp = N): tracking hold 0, en_cp and en_ring 1, en_div 0 (released at 1 ps, so
-    that the divider starts from its reset state); the cold start hold 1 and all off."""
+    """The preset of dout, most significant first, with the reset pump code table
+    (PUMP_CODE at every N): tracking hold 0, en_cp and en_ring 1, en_div 0 (released at
+    1 ps, so that the divider starts from its reset state); the cold start hold 1 and all
+    off."""
     bits = [(band >> (4 - i)) & 1 for i in range(5)]
-    bits += [(ndiv >> (3 - i)) & 1 for i in range(4)]
+    bits += [(PUMP_CODE >> (3 - i)) & 1 for i in range(4)]
     bits += [((ndiv - 8) >> (2 - i)) & 1 for i in range(3)]
     bits += [0, 1, 1, 0, 0, 0] if tracking else [1, 0, 0, 0, 0, 0]
     return "".join(str(b) for b in bits)
@@ -193,7 +197,7 @@ def check_smoke(result, band, ndiv):
     assert result.returncode == 0, log
     figs = figures(log, SMOKE_FIGURES)
     assert figs["band_code"] == band, log
-    assert figs["icp_code"] == ndiv, log
+    assert figs["icp_code"] == PUMP_CODE, log
     assert figs["s_code"] == ndiv - 8, log
     assert figs["en_code"] == 7, log
     assert figs["hold_code"] == 0 and figs["search_fail_code"] == 0, log

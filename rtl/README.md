@@ -97,8 +97,10 @@ phase error stays at -63 to -69 ps (model/pll_relock_tb at N = 8 and 12).
 
 Reset values are parameters of `pll_ctrl`: `BAND_RESET` (16), `NDIV_RESET` (12, clamped to
 8..12), `LOL_RESTART_RESET` (1), `START_TRACKING` (0), and the pump code table
-`ICP_N8`..`ICP_N12` in one marked block at the top of the parameter list (today icp = N;
-the codes from the measured oscillator gain go there). `rst_n` resets every flop
+`ICP_N8`..`ICP_N12` in one marked block at the top of the parameter list: code 1100 (30 uA)
+at every N, from the measured oscillator gain (the block's comment gives the figures: this
+ring's gain grows in proportion to its frequency, so Icp * Kvco / N is held by a constant
+current). `rst_n` resets every flop
 asynchronously; the clk_ref domain runs from the third clk_ref rising edge after `rst_n`
 rises (two-flop release synchroniser), and takes register writes from then on.
 
