@@ -1,7 +1,12 @@
 # Design failures
 
-Each failure met while designing Urtide: what was seen, its cause, and the fix. The runs
-are named by bench, corner and command.
+Each failure met while designing Urtide: what was seen (in bold), its cause, the fix, and the
+run that showed it, named by bench, corner and command (`signoff sim signoff/urtide.toml BENCH
+--corner C` after `make netlist`; C is tt, ss or ff). A "scratch run" is a deck run outside
+signoff under build/ (a copy of a bench's deck with more nodes saved or a part changed, or a
+smaller deck named by what it held); it is not committed, and its figures are not those of a
+committed bench. "Not fixed" marks what is still open. Simulator, kit and sign-off quirks met
+on the way are in the last section, *Tool facts met*.
 
 ## Behavioural loop (benches/loop_behavioural.sp, plain ngspice)
 
@@ -10,7 +15,339 @@ are named by bench, corner and command.
   data, clk, set, reset, and the reset net had been given third. Fix: reset on the fourth
   port; the next run (ref 400 ps late) settled from -408 ps to within 25 ps in about 0.7 us.
 
-## Ring (spice/ring.spice, bench ring_bands)
+## PFD-to-pump interface (cells/pfd.sch, cells/cp.sch, the fb driver in spice/pll.spice; bench pfd_cp_offset)
+
+Bench pfd_cp_offset (`signoff sim signoff/urtide.toml pfd_cp_offset --corner C`) gives the
+zero of the net charge per reference cycle against the input offset, the static phase error
+that the loop settles to.
+
+- **The zero of the net charge sat at -64 ps at ss.** Cause: in the kit flip-flop Q comes one
+  inverter after Q_N; the PFD took up and dn from Q_N and upb and dnb from Q, so each pair was
+  skewed by 52 to 65 ps at ss (scratch skew run, 50 % crossings), and the pump, whose UP output
+  switch sat on the late line (upb) and DN's on the early line (dn), lengthened UP and
+  shortened DN. Run: the first run of pfd_cp_offset on the old PFD and pump, reference through
+  50 ohm, fb through a drive-4 buffer (the divider's slow edge taken out). Fix: the pump's
+  window is made of the edges that turn each pair's conducting switch off (up and upb rising
+  for UP, dnb and dn falling for DN); the PFD makes them through like gates in both flops
+  (up = inv(Q_N), upb = inv(Q); dn = inv(inv(Q)), dnb = inv(inv(Q_N))) and slows each Q_N by
+  two dummy inverter loads, so each pair's edges cross within 11 ps at tt, ss and ff (scratch
+  skew run). Zero after the fix (pump code 1100, the drive-2 fb driver, pfd_cp_offset): -9.1 ps
+  ss, +2.2 ps tt, +10.8 ps ff.
+- **Cross-coupled inverters on the PFD's pairs moved the zero from -64 to -72 ps at ss.** With
+  a pair of kit inverters cross-coupled on each output pair (old line assignment) the set
+  edges lined up within 3 ps, but the reset edges stayed 13 to 26 ps apart (scratch runs of
+  pfd_cp_offset). Cause: the net charge follows like edges (both rising for UP, both falling
+  for DN), not the pair's crossing, and the fight between the latch and the drivers changes
+  those edges unequally. Not used.
+- **Both output switches on the late line of their pairs: 0.22 fC at ss but 0.75 fC at ff.**
+  Equal pair skews on UP and DN (40 ps, ideal-source scratch deck); with skewed but
+  structurally different UP and DN drivers the zero moved between -14 and +24 ps at ss
+  (scratch variants). Cause: UP (PMOS pair) and DN (NMOS pair) answer a given skew
+  differently, and differently at each corner. Fix: pairs that cross together (above), with
+  the structural symmetry kept for what is left.
+- **Minimum steering switches had 0.16 V (PMOS) and 0.14 V (NMOS) of overdrive at ss.** PMOS
+  0.3/0.13 um at out = 0.35 V, NMOS 0.2/0.13 um at out = 0.80 V (operating point with the kit
+  model's threshold, scratch run), so each pair steered as soon as either gate moved. Fix:
+  PMOS 0.15/0.26 um and NMOS 0.15/0.3 um per unit (the longer devices have a lower threshold
+  in this kit): at least 0.31 V and 0.24 V at ss, the PMOS's source node at 0.92 V at
+  out = 0.80 V, under the 0.94 V compliance. The zero with equal input edges then stays within
+  -5.5 .. +4.9 ps over out = 0.35 .. 0.80 V at tt, ss and ff, against -11.8 .. +5.8 ps with
+  minimum switches (scratch runs, code 1100).
+- **The fb driver's strength moved the zero: +13.6 ps at ff with sg13g2_buf_4, -28.7 ps at ss
+  with sg13g2_buf_1.** The buf_4's fb edge (35 ps 10-90 % at ff, 64 ps at ss) ran ahead of the
+  reference's 80 ps; the buf_1's was 143 ps at ss (code 1100). Cause: a slower clock edge
+  delays a kit flop's clock-to-Q, about 0.4 ps per ps of 10-90 % time at ss and ff. Fix: a
+  drive-2 driver (40 to 83 ps over the corners), made of two sg13g2_buf_1 in parallel (next
+  note). Not fixed: the reference's edge in the bench is the same at every corner and the fb
+  edge is not, so this residual (most of the +13 ps at ff) stays; a PFD input stage with a
+  smaller slew sensitivity was not found (kit buffers on both PFD inputs left it unchanged:
+  +8.7 against +8.1 ps at ff, scratch runs).
+- **The loop bench could not find the fb driver's kit cell: `unknown subckt: xpll.xfbdrv
+  xpll.fb_div fb vdd 0 sg13g2_buf_2`.** Run: `signoff sim signoff/urtide.toml loop --corner ss
+  --at ndiv=12`, in its first-edge run. Cause: a command bench gets only the kit standard
+  cells that its listed leaf cells use (*Tool facts met*), and no leaf cell uses
+  sg13g2_buf_2. Fix: the driver is two sg13g2_buf_1 in parallel (pfd_cp_offset at code 1000:
+  -8.0 / +4.6 / +13.3 ps at ss / tt / ff, against -7.4 / +4.9 / +13.3 ps with sg13g2_buf_2).
+  A single drive-2 cell needs a leaf cell that carries it.
+- **The loop's first-edge run found no operating point at ss and tt** (dynamic gmin, true gmin
+  and source stepping all failed, "Transient op failed, timestep too small"; with
+  `.options rshunt=1e10`, a scratch configuration, it converged but fb sat at 0.055 V and never
+  rose). Run: `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=12` (and tt). Cause:
+  kit cells take their output first (`sg13g2_buf_1 X A VDD VSS`); the fb driver lines had the
+  divider's output as X, so the two buffers drove fb_div against the divider's flop and left fb
+  undriven. The line before them, `xholdb hold holdb vdd vss sg13g2_inv_1`, had the same slip:
+  the inverter drove the logic's hold line against its bridge and left holdb, the gate of the
+  hold switch's PMOS, floating (0.59 V in an operating point of the former loop deck at tt,
+  scratch run). Fix: output first in both lines (`xholdb holdb hold ...`, `xfbdrv0 fb fb_div
+  ...`). The scratch trials made before the cause was found (PFD, filter and driver swapped one
+  at a time) are void: all had the reversed lines.
+- **At ff the zero moved from +7.9 ps with a 20 ps time step to +12.4 ps with 10 ps** (the fb
+  edge read 40.5 against 34.6 ps; pfd_cp_offset at ff). Cause: the fb edge (35 ps) is under two
+  steps long. Fix: a 10 ps step; fewer swept cycles (one warm-up cycle and seven offsets, 30 ps
+  apart) keep the bench near two CPU-minutes.
+- **A dc sweep of a second filter in pfd_cp_offset started with "Dynamic gmin stepping
+  failed"** and model range warnings. Cause: the whole deck's operating point without the
+  transient's initial conditions (flip-flops, pump amplifiers). Fix: the filter's leakage is
+  measured in cp_match, whose dc operating point converges directly (lpf_leak_pa).
+
+## Loop filter (cells/lpf.sch; the loop equations of Fahim, Clock Generators for SOC Processors, section 2.3; bench loop)
+
+- **The first filter's peaking was over the specification's limit at tt: 1.54 dB at N = 12,
+  about 2.1 dB at N = 8.** R1 7.5 kOhm, C1 40 pF, C2 2 pF with Icp = 2.5 uA x N (690 MHz/V at
+  N = 12; scratch run of the loop equations). Cause: the ring's gain grows with frequency, so
+  Icp proportional to N made the loop gain at N = 8 about 0.66 of N = 12's. Fix: one pump code
+  at every N, since Kvco/N is 54 MHz/V within 1 % over N at tt (ring_bands), and a filter with
+  more damping (next note).
+- **Too much damping left the transistor loop at ss unsettled: locked = 0,
+  static_phase_error_ps = 73.4.** The first redesign (code 1000, R1 11.0 kOhm, C1 69.9 pF,
+  C2 1.75 pF: at most 0.90 dB in the equations), run at code 1100 (the logic's table then),
+  went from +250 ps through -176 ps, was still -88 ps off 60 reference cycles after the start
+  and -63 ps at the end; a fit of the tail gave -5 to -15 ps as its end, with a time constant
+  of 1.0 to 1.1 us. At tt the same filter locked (24.8 ps, still settling). Run: `signoff sim
+  signoff/urtide.toml loop --corner ss --at ndiv=12`. Cause: the loop bench's preset vctrl was
+  about 4 mV off the locked value at ss, and C1 must be moved by that much through R1: the
+  tail's phase error is about T_ref * dV / (Icp * R1) and decays with R1*C1 (0.95 us at ss);
+  with the peaking held, that time constant only shrinks with a higher bandwidth. Fix: code
+  1100, R1 8.75 kOhm, C1 59.9 pF, C2 1.50 pF: at most 1.06 dB, 2.6 to 3.5 MHz, R1*C1 0.53 us tt,
+  0.64 us ss. In the transistor loop (`signoff sim signoff/urtide.toml loop --corner C --at
+  ndiv=12`, code 1100): ss locked = 1, static_phase_error_ps = 56.6 over the last 20 cycles,
+  still settling (-45 ps at the end; a fit of the tail ends at -16 to -23 ps with a time
+  constant of 0.55 to 0.63 us); tt locked = 1, 17.7 ps, still settling (-10 ps at the end; fit
+  -1 to -4 ps). Not fixed: at ss the 80-cycle run ends before the tail has settled; the
+  preset's vctrl error (about 4 mV at ss) sets the tail.
+
+## Divider (cells/swallow.sch, cells/dffs.sch, cells/dff.sch; bench divider_range)
+
+Runs of the pulse-swallow counters' redesign; the scratch runs are copies of the
+divider_range stimulus with internal nodes saved.
+
+- **The count failed at 3.4 GHz at ss (N = 9: an fb period of 10 input periods).** First cut:
+  three flops of the set type, mc taken from the decision flop's slave NAND; mc fell 226 ps
+  after the count edge (rose at 152 ps). Cause: the slave's s node rises only once clkb has
+  fallen (its PMOS pass device waits for the clock inverter, 63 to 68 ps at ss in that cut),
+  and the NAND then drives the whole mc load (about 2.8 um of prescaler gate and 2 fF of route)
+  from a slow input. Fix: the decision flop without set (cells/dff.sch), slave gate
+  0.8 / 1.2 um, an output inverter 2 / 1 um that drives mc, and the decision's inverter moved in
+  front of the flop: mc rose 129 ps and fell 176 ps after the count edge (ss, 3.0 GHz, N = 10).
+  The flop's q through one more inverter to mc made mc rise later (248 ps) and helped nothing.
+  Runs: scratch, ss, 3.0 to 3.6 GHz.
+- **With that fix the count failed at 3.5 GHz at ss (N = 9 to 11; N = 8 and 12 pass; 3.45 GHz
+  holds).** A decision flop whose slave is a clocked inverter driving mc made mc fall 47 to
+  70 ps after the count edge, and the count still failed at 3.5 GHz: the ceiling is the
+  prescaler, not mc. Cause: in a divide-by-2 cycle after a divide-by-3 one, tspc_presc's a1
+  starts at 0.4 V instead of 0 and is 0.53 V at the edge that reads it; alone, with mc held
+  high and 20 fF on out, the prescaler divides by 3 up to 3.5 GHz and by 4 at 3.6 GHz. Not
+  fixed (the prescaler's sizes are as they were): the margin over the 3 GHz top of the range is
+  15 % at ss. Runs: scratch, ss; and the widened scratch sweep of divider_range (tt, ss, ff).
+- **With the clocked-inverter slave the decision path came close: the master settled 614 ps
+  after the count edge at 3.5 GHz, ss (next count edge at 571 ps).** Cause: the complex gate,
+  its inverter and the master take 110 to 190 ps each at ss (a fan-out-of-4 inverter takes
+  110 ps there, scratch run). Kept the static-output flop: the master settles 449 to 515 ps
+  after the count edge at 3.0 GHz, before the next count edge at 667 ps. Run: scratch, ss.
+- **Checking one fb period missed miscounts near the limit.** The first version of the
+  counters (six kit flops) counted right at 3.3 GHz at N = 9 and 10 at ss when only the first
+  period after en was checked, and wrong when the second was checked too. Cause: the cycles
+  before the first fb edge (reset, then the release) are not the steady state, and the
+  marginal timing depends on the cycles before. Fix: the margin point (3.3 GHz) and the
+  figures' run check two periods; the 0.3 GHz and 50 N points, far from any timing limit,
+  check the first. Runs: scratch decks dr_old_ss (one period, then two), ss.
+- **divider_range took 1003 CPU-s at tt** (`signoff sim signoff/urtide.toml divider_range
+  --corner tt` on the first version, six frequencies and four periods each, load average near
+  10). Cause: a run costs about its number of simulated input periods (the edges set the time
+  steps, 125 to 180 Newton iterations an input period), and the first version's counters cost
+  about twice as much CPU an iteration (4.0 against 1.8 ms, divider-alone deck, tt). Newton
+  iterations a simulated ns follow the circuit's events, not its size (the loop deck ran 196
+  with the first counters and 194 with the new ones); the MOS count sets the cost of each. Fix:
+  the new counters, three frequencies (0.3 GHz, 50 N, 3.3 GHz; reasons and a one-off widened
+  sweep in the bench's header), two periods only where they matter, en released after 1.3
+  input periods: 80, 77 and 79 CPU-s at tt, ss and ff (load average 3 to 6).
+- **With a tran step of 1/10 of the input period, N = 11 passed 3.5 GHz at ss**, which fails at
+  1/20. Kept 1/20. Run: scratch scan, ss.
+
+## Control logic (rtl/pll_ctrl.sv; bench logic)
+
+Bench logic: `python3 benches/logic.py`, run as `make netlist rtl && signoff sim
+signoff/urtide.toml logic` (no corners: it runs tt, ss and ff on the committed model
+parameters model/params/{tt,ss,ff}.txt; logs in build/signoff/urtide.sim.logic/spec/logic/).
+The notes up to the bench's CPU time were run on the loop model's first cut with provisional tt
+parameters (ss and ff from development copies scaled from tt, not committed); the notes from the
+wake kick on, on the generated parameters.
+
+- **The reference watchdog did not force hold, en_cp and locked within 3 us of the reference
+  stopping** (logic bench, case "reference stopped", ff). Cause: the watchdog counted 32 fb
+  edges without a change of a reference toggle; with the reference gone the PFD holds DN, the
+  pump pulls vctrl down, and the model's ring slows towards its floor (a tenth of the band's
+  lowest point), so 32 fb edges took longer than 3 us. The development stub model had clamped
+  vctrl and hidden it. Fix: 16 fb edges, and a registered 2-bit Gray count of the reference (a
+  step every 2 cycles) in place of the toggle, so that a slow fb aliases with it only under
+  6.25 MHz. The safe outputs were then forced 0.58 us after the stop with the development ff
+  copy, 0.725 us with the model's provisional ff file.
+- **On wake the model's phase error started at +9 to +14 ns (N = 12..8) and relock to under
+  50 ps took 1.20 to 1.30 us** (development run of the wake sequence, model at tt). Cause: the
+  model's divider gives its first fb edge 5.6 ring cycles after en_div rises (provisional
+  parameter div_first_cycles), 0.47 to 0.7 of a reference period at N = 12..8; the sequencer
+  had assumed a full count. Fix then: en_div from a flop on clk_ref's falling edge, releasing
+  the divider half a period before the pump comes on (first errors -0.27 to +3.8 ns, relock
+  0.24 to 1.14 us; logic bench 0.60 to 1.14 us after a 1 us standby at N = 12..8). Superseded
+  by the wake kick (below), on the measured latency.
+- **A cycle slip dropped locked at the third rising edge after the last normal reference edge,
+  and a 1 % error from a +200 ps start after 53 cycles** (logic bench), where the header said
+  the first or second edge and 51 cycles. Cause: the header left out the falling-edge sample's
+  half period and the state register. Fix: the header states 2.5 reference periods from the
+  slipped edge, and 53 cycles for 1 % from zero phase error; the bench computes its bound from
+  the start phase.
+- **Every search case of the first logic bench failed "trial 0 is code ..."** once writes were
+  taken. Cause: the recorder logged band changes, and the first trial code (16) is the reset
+  code, so it made no change. Fix: the recorder logs the band at every falling edge while the
+  filter is held; the trials are the entries from the first code 16 on.
+- **"ndiv reads 12 after writing 8" in every case of the first logic bench run.** Cause: the
+  bench wrote at the first rising edge after rst_n rose; pll_ctrl takes writes from the third
+  (two-flop release synchroniser), as stated. Fix: the bench waits three edges after a reset.
+- **The logic bench's Verilator build of three harnesses (one per corner) was 15 MB of C++ and
+  87 s of CPU** (at the default optimisation with the development stub; 72 s at -O1; with the
+  model, -O0 build 69 s + run 43 to 69 s, -O1 build 165 s + run 11 s; machine load 7 to 10).
+  Fix: one harness built once and run once a corner with the model's `+model_params` plusarg;
+  C++ at -O0. The whole bench: 98 s of CPU with the model's provisional tt, ss, ff files (build
+  50 s, three runs 38 s, reset test 10 s: benches/logic.py's own report of its child processes
+  inside `signoff sim signoff/urtide.toml logic`, machine load 11; `/usr/bin/time -v` of that
+  signoff sim: 95 s user, 5 s system). The Icarus reset test first took 17 s (a `$sformatf` for
+  every port every nanosecond); it builds the unknown mask first and formats only a new unknown
+  port: 6 to 9 s.
+- **The wake kick: fb's first edge came about 3 ns before the reference edge at N = 12 (tt),
+  the pump ran 17 ns at full current, and fb slipped a cycle.** Seen with the generated
+  parameters and the falling-edge release: the PFD paired that reference edge with fb's
+  second edge about 17 ns later. Relock by urtide.model.run_relock on model/params (logic of
+  that time): tt 0.88 / 1.28 / 1.48 us at N = 8 / 10 / 12, ff 0.96 / 1.02 us at N = 10 / 12
+  (ff N = 8: no lock, the search failed). Cause: in standby (and while the divider is stopped)
+  the reference keeps setting the PFD's UP; the divider's first-edge latency (3.98 ring cycles
+  plus 0.33 to 0.62 ns) is under half a period at N = 9..12, so a release half a period before
+  the edge put fb's first edge before it. Fix: the divider is released at the rising edge where
+  the pump turns on (TRACK's first edge; en_div is a plain rising-edge output, the
+  falling-edge flop is gone; the old DIV_ON state is RELEASE: hold off, pump and divider off).
+  fb's first edge comes the latency after that edge and pairs with it: logic bench 6.61 to
+  9.79 ns at ff, 6.79 to 10.00 ns at tt, 7.01 to 10.22 ns at ss (N = 12..8), 0.33 to 0.51 of a
+  period. At N = 8 it is 0.490 (ff), 0.500 (tt), 0.511 (ss) of a period: not under half a
+  period at ss; the PFD still pairs it with the edge where the pump turns on (within one
+  period, as the rule states). Relock after the fix: bench model relock_us (N = 12) 1.28 us tt,
+  0.94 us ff, none at ss; logic bench (1 us standby, N = 8..12) 1.18 to 1.34 us tt, 0.96 to
+  1.40 us ff; run_relock on model/params tt 1.16 / 1.32 us, ff 1.38 / 0.94 us at N = 8 / 12. At
+  N = 8 it is slower than before (start error +10 ns in place of about +0.4 ns), but the old
+  rule's 0.3 to 0.6 ns margin at N = 8 was closed by a ring 3 to 6 % fast.
+- **search_fail with a reachable reference at ff, N = 8 (end code 31).** Logic bench, case
+  "search and lock, N=8" at ff; also "unreachable reference, slower than band 31" at ff: no
+  release after the start write with a 50 MHz reference (the recovery at N = 8 failed the same
+  way); 2 of the 12 failed checks of that run. Cause: the search raised search_fail whenever it
+  ended at code 31 (band 31 still too fast at vhold) or at code 0 with VERIFY too slow; at ff
+  band 31 runs 408 MHz at vhold, so 400 MHz was flagged, although it lies inside bands 30 and
+  31 over the control window (the loop locks there with vctrl under vhold). Fix: the end-band
+  trial (rtl/pll_ctrl.sv, header "band search"): an end code releases the loop in that band
+  (code not valid, busy 1, band writes refused); the trial passes when `locked` rises, which in
+  the trial needs 128 passing windows (so a frequency error over 0.4 % cannot pass); it fails
+  when `locked` has not risen 512 reference cycles after the edge that enters TRACK (the lock
+  time-out), and only then is search_fail raised and FAIL taken. After the fix: ff N = 8 ends
+  at code 31, the trial locks 129 cycles after TRACK's first edge, relock after a 1 us standby
+  1.40 us.
+- **The bench's unreachable references were reachable in the end band** (e.g. ff, N = 8,
+  48.479 MHz, a 387.8 MHz target, inside band 31's 296 to 489 MHz over the control window at
+  ff), so the end-band trial would lock and the case could not test search_fail. Cause: the
+  references lay 5 % beyond the end band's frequency at vhold, not beyond what the band reaches
+  with vctrl free. Fix: 10 % beyond the end band's frequency at the end of vctrl's whole range
+  in the model (band 0 at the last point of the pump's table, the supply, where the model's UP
+  current is 0; band 31 at 0 V), from model.f_ring: 35 to 59 % beyond the band's reach over the
+  control window (printed by the bench: tt 45.0 and 57.9 %, ss 35.2 and 51.9 %, ff 50.0 and
+  59.0 %). New cases, the end-band trial that locks at both ends at every corner (target: the
+  end band halfway from vhold to the window's end): all 6 passed, locked 129 to 146 cycles
+  after TRACK's first edge.
+- **The lock detector case saw locked at edge 27 in place of 26 (tt).** Cause: the synthetic
+  fb had been made to skip its edge at the release's own reference edge. Fix: the synthetic fb
+  gives its first edge syn_offset after the release's edge.
+- **`search_fail rose at edge 513 of TRACK, expected 512` (tt and ff).** Cause: the bench
+  expected the trial's time-out one edge early; it fires 512 cycles after TRACK's first edge.
+  Fix: the checks count from that edge.
+- **Not fixed (not the logic's): 15 failed checks of the logic bench, all at ss.** The model's
+  static phase error at ss (about -63 to -69 ps, from the pump's net charge) keeps every ss case
+  that waits for a phase error under 50 ps from passing: search and lock N = 8..12 (phase error
+  not under 50 ps within 3 us of lock; relock after a 1 us standby), standby with wake N = 10 (3
+  checks) and fb stopped (2 checks: the lock before fb stops). While they stand, row logic_bench
+  fails without the planted fault too; the fault itself was checked on a patched copy
+  (build/faultcopy, `patch -p1 < tests/faults/search_lsb_inverted.patch`, `signoff sim
+  signoff/urtide.toml logic`): 132 failed checks against 15 without it. The net charge is the
+  cause of the transistor loop's ss error too (*Closed loop on transistors*); the committed
+  model parameters (model/params, generated at commit 97c671e) were measured before the
+  PFD-to-pump redesign.
+
+## Loop model and its parameters (model/pll_model.sv, urtide/blocks.py, model/gen_params.py; bench model)
+
+Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model CORNER=C`).
+
+- **The model hung at its first internal event** (first step run of
+  model/pll_model_step_tb.sv, Icarus, stopped after 10 minutes). Cause: the kernel treats an
+  event as due when it is within a tolerance of now, and the tolerance was 2e-18 s while the
+  simulator's precision (timescale 1ps/1fs) rounds every wake-up to 1 fs: a wake-up 0.5 fs
+  early found nothing due and re-armed a delay of 0, for ever. Fix: a 2 fs tolerance; the same
+  run then took 2.2 s for 80 reference cycles. The simulator quirks met in the model (Icarus 13,
+  Verilator 5.046) are in *Tool facts met*.
+- **A ring started from en drifts for tens of ns** (urtide/blocks.py, tt): in a chained run
+  started by en, the period fell 0.3 % a period at 9 to 11 ns and 0.05 % a period at 20 ns (the
+  V2I and the bias settling). Fix: the frequency chains start the ring with the deck's `.ic`
+  kick, whose runs settle within two periods; ring_start_s comes from a separate short run from
+  en.
+- **Ring runs cost three to four times the known figure**: the ring deck (218 MOS with the nine
+  phase buffers) took 12 to 19 ms a time point (about 4.5 iterations a point), against about
+  4.4 ms from 20 us a transistor a step, at a machine load average near 10. The first version
+  (separate runs of 6 periods, 50 steps) needed about 7 s a point: 32 bands at vhold took
+  237 s. Fix, in steps measured at tt: points chained in one transient a group (the ring starts
+  once), one period skipped after a step and one measured, `option chgtol=1e-13` (it removed
+  about 60 % of the time points of a single run), 25 steps a period at the fastest point of a
+  chain.
+- **The cheap ring runs are within 0.3 %, not the 0.2 % hoped for** (once, tt). Against
+  urtide.ring.ACCURATE (separate runs, 6 periods after 3, 50 steps, default tolerances), a chain
+  of bands 8 to 15 at vhold read band 10 0.25 % low and band 15 0.12 % low at 30 steps a period,
+  0.27 % and 0.19 % low at 25; with chgtol 3e-14 at 30 steps, 0.08 % and 0.01 % low at 1.6 times
+  the CPU time. The default-tolerance single runs at 30 steps read within 0.02 %. The bias is
+  nearly the same at the points of one band, so the oscillator gain (a difference) moves less.
+- **The first period after a band step is long**: up to 1.6 % at vhold and 5.2 % at 0.35 V
+  (bands 15 to 17, four band bits switching); the next periods agree within 0.05 %. Fix: one
+  period is skipped after a step; it must agree with the measured one within 15 % (a gross
+  check: a ring that stopped or changed mode).
+- **The pump's net charge depends on the time step.** PFD driving the pump at aligned edges,
+  code 12, tt: 1.127 fC with a 5 ps largest step, 1.149 fC with 20 ps, 0.485 fC with 50 ps and
+  3.78 fC with 200 ps; the reset overlap 408.6, 411.6, 429.2 and 490.9 ps. Over four cycles
+  (20 ps) the last cycle's charge was 1.103 fC against 1.149 in the second (the pump's
+  amplifiers recover over several cycles). Kept: 20 ps, the second cycle (11 to 14 CPU-s a
+  code), measured at one code and scaled with the code for the others. (The parameters now
+  measure the net charge at codes 8 and 12 and put the others on the line through them:
+  model/params header.)
+- **Not fixed in the committed parameters: at ss the model never relocks to under 50 ps.**
+  `signoff sim signoff/urtide.toml model --corner ss` (logic before its merge at c944d57): after
+  the wake the error settled at -68.7 ps and stayed there; the net charge per cycle of the PFD
+  and pump at ss (1.98 fC at code 12, 28.9 uA) gives a static offset of -q/I_cp = -68.4 ps, over
+  the 50 ps of the row. Cause: the pump's net charge, the same as the transistor loop's static
+  phase error at ss, which the PFD-to-pump redesign addresses. Bench model then prints no
+  relock_us (its row fails) and says why on stderr; the other rows are judged.
+- **After the wake a cycle slipped (tt, logic of 3478883), and the relock figure took it as a
+  crash.** In standby the reference keeps clocking the PFD, so UP is set and stays set (fb has
+  stopped); when the logic turns the pump on, UP pumps until fb's first edge, about 17 ns of
+  full current (0.5 pC into C2), the ring runs near 690 MHz for some cycles and fb slips a
+  cycle before the loop settles; urtide.measure.phase_errors refuses a slip. Fix in the figure:
+  relock_figures pairs each reference edge with its nearest fb edge
+  (urtide.model.nearest_errors), so a slip while settling is taken: relock at tt 1.48 us with
+  this logic (1.32 us with the logic before it). The kick itself was fixed in the logic's wake
+  order (*Control logic*, the wake kick).
+- **Bench model's CPU time, the bench's own count** (cpu_s: the script and its children):
+  `make model CORNER=tt|ss|ff` after the parameters were regenerated (commit f7e4673): 115.8 s
+  tt, 100.3 s ss, 119.7 s ff, at a machine load average near 4; earlier runs under a load
+  average near 10 took 127 to 205 s (the first, 205 s, before the window points were cut from
+  four to three a band). The ring runs are about two thirds of it.
+- **The planted circuit fault** (a pump leg of the wrong weight), now `[[fault]]
+  fault_circuit_model_row` (tests/faults/cp_dn_leg_short.patch: MND3, the largest DN leg,
+  m = 8 to m = 7). Before it was committed it ran on a patched copy (build/faultcopy,
+  `patch -p1`) of the pump before its redesign: `signoff sim signoff/urtide.toml model --corner
+  tt` gave parameter_drift_pct 12.3 % (worst: the net charge of code 8), row model_parameters
+  missed; bw_max 2.70 MHz (2.81 without it), and no relock (the error settled at -77.5 ps).
+  With leg 2 drawn with 3 units in place of 4 the drift was 20.7 %.
+
+## Ring (spice/ring.spice, cells/band_bank.sch; bench ring_bands)
 
 - **The ring woke into a static common-mode state.** Seen in the ring's start-up runs at ss:
   every phk settled equal to ph(k+4) and nothing oscillated. Cause: the pattern is stable
@@ -19,58 +356,327 @@ are named by bench, corner and command.
   ph0 and ph7, released only when vring has risen, which starts the ring in its differential
   mode (spice/ring.spice, start-up notes). Benches without the holds' sequence start the ring
   with `.ic` on ph0 low and ph4 high.
+- **The ring bench and the loop picked different bands for 600 MHz: band 9 and band 10, from
+  the same deck.** benches/ring_bands.py took the band whose range has 600 MHz nearest its
+  geometric middle, benches/loop.py the band whose frequency at the middle of the control
+  window is nearest 600 MHz. Cause: two rules in two files; the loop bench loaded the ring bench
+  by file path. Fix: urtide/ring.py holds the ring deck, its frequency measurement and one rule,
+  serving_band: of the two adjacent bands whose window middles (fmin + fmax) / 2 bracket the
+  target, the one where the target's linearly interpolated vctrl is nearer the middle of the
+  window. Both benches call it: band 10 at tt (`signoff sim signoff/urtide.toml ring_bands
+  --corner tt`, and the loop bench's preset).
+- **`run c3v0: not settled (599.9 then 607.1 MHz)`** (`signoff sim signoff/urtide.toml
+  ring_bands --corner ss`, two single-period halves); the loop bench's band search at ss failed
+  the same way (`608.7 then 605.6 MHz`, measured from 3.4 ns). Cause: the ring settles from its
+  kick over about 10 ns (ss, band 3, vctrl 0.35 V: 622, 613, 610, 609, 608, 608 MHz period by
+  period, scratch run of the ring deck with a 33 ps step), and with 30 steps a period a linear
+  crossing can be 27 ps off (that run read 1.667 ns where the 33 ps run read 1.640 ns). Fix:
+  table and search runs skip at least 4 ns, measure four periods and take halves of two periods
+  within 1 % (urtide.ring TABLE, SEARCH).
+- **The ring runs faster the longer it runs: 599.74 MHz over 10 to 20 ns after the start,
+  600.31 MHz over 80 to 90 ns, 600.6 to 600.7 MHz from 300 ns on** (scratch run of the ring
+  deck at tt, band 10, vctrl 0.5636 V, 33 ps step, one transient of 400 ns, 10 ns windows; a
+  numerical wobble of about +-0.1 MHz between windows); a time constant of about 80 ns. The
+  open loop deck (the loop deck with the PFD's fb input tied low and the reference low, scratch
+  copy of spice/pll.spice) follows the same curve within 0.1 MHz over 20 ns windows up to 140
+  ns. Cause: the bottom plates of the band bank's switched-off capacitors (bot0..bot4 behind an
+  off NMOS) float: the operating point leaves them at 0 V; the ring's swing pumps them through
+  the drain junctions, and they settle by the off switches' leakage. A preset of the bias node
+  vbp to its settled value (`.ic`) changed nothing (vbp follows the bias within nanoseconds),
+  so the slow node is not the bias. Effect: the ring bench measures 5 to 15 ns after the start,
+  so it reads the ring as it starts, 0.15 % (0.9 MHz, about 1.4 mV of vctrl) below the ring
+  after 300 ns at tt; the loop starts from that and tracks the drift (the 1.5 mV between the
+  preset and the settled vctrl at tt). The loop bench presets for the ring as it starts (the
+  loop starts 4 ns after the operating point). Not fixed (a ring design matter): holding the
+  bottom plates of the off capacitors (a weak pull to vdd or to vss through the switch's
+  complement) would remove the drift; the time constant comes from leakage, so it is longest at
+  the cold corner.
 
-## Block swaps (bench loop_swaps, `signoff sim signoff/urtide.toml loop_swaps --corner tt`)
+## Ring's loads, the V2I and the ring configuration (cells/v2i.sch, spice/pll.spice, urtide.ring.ring_node_loads; benches v2i_window, ring_spacing; signoff/ring.toml, bench ring_core)
 
-The behavioural loop, brought to the loop's present values, with one block at a time on
-transistors (the variants run side by side, not one swap on top of the other: a whole
-transistor loop takes an hour). No swap broke lock. First run (bridges into the behavioural
-blocks at vdd/2, no hysteresis): every variant locked but lpf. Second run (20 % hysteresis):
+- **The V2I's floor current was 8 to 9 % low: 343 / 320 / 396 uA at tt / ss / ff against
+  6 x 60 uA meant** (iout at vctrl = 0, the floor alone, vring 0.80 V; the DC points of
+  v2i_window, `signoff sim signoff/urtide.toml v2i_window --corner C`, run on the earlier cut
+  with its netlist in a scratch copy of the deck). Cause: the floor leg MF had its enable switch
+  MSF (4/0.13 um) in its source, 9.6 mV at tt, and the diode MB that it mirrors had none, so MF
+  ran at a Vgs 9.6 mV short of MB's. Fix: MSB, an always-on copy of the switch (gate at vdd) in
+  MB's source, and MSF made three of it (m = 3) as MF is three MB: the two drops are 3.30 and
+  3.47 mV at tt, 4.20 and 4.32 mV at ss, and the floor is 373 / 347 / 432 uA. The window's low
+  end rose by about 5.6 % (tt, vring 0.80 V: 514 to 543 uA), its high end by 2.7 %. The MV
+  leg's switch MSV has no mirror to match; it adds 4.7 to 5.9 % to RV (msv_share_pct), a loss
+  of gain that the measured gain includes.
+- **The divider's clock buffer loaded two of the eight ring nodes: the largest adjacent-spacing
+  error at the lane loads was 1.24 / 1.72 / 0.97 ps at tt / ss / ff** (0.87 / 1.01 / 0.79 ps at
+  the ring nodes, the long spacings 3->4 and 7->0 around the loaded stage; ring_spacing, nominal
+  devices, 600 MHz, `signoff sim signoff/urtide.toml ring_spacing --corner C`, on a scratch
+  copy with the dummies taken out). Cause: the ninth phase buffer (xbufd) puts one more buffer
+  input on ph0 and ph4 only; two headers disagreed on what it cost (phase_buf: 3.4 ps for a
+  1 kOhm source; spice/ring.spice: within 0.1 deg). Fix: a cap_cmim of 1.36 um x 1.36 um (about
+  3.0 fF) on each of the other six nodes (no transistor added to the loop), sized by matching
+  the buffers' own input (dummies of 2.5, 3.0 and 3.5 fF in scratch runs at tt: 0.45, 0.37 and
+  0.55 ps at the lane loads): 0.41 / 0.71 / 0.33 ps at the lane loads and 0.34 / 0.61 / 0.32 ps
+  at the nodes. The same bench on a copy without the ring's own hold dummies (xmd*, tt):
+  2.26 ps at the lane loads, 1.52 ps at the nodes: the hold dummies are needed too.
+- **At ss the V2I's top current is 5 % short of its held-vring figure** (no failure; for the
+  record). v2i_window at ss: 0.949 mA into a held 0.80 V, 0.904 mA when it drives the ring
+  (vring 0.917 V, vdd 1.14 V: the output mirror MPO has 0.22 V left). The window that ring_core
+  feeds is the driven one; the range row is still met on the schematic at ss (band_margin_pct
+  16.01 %, ring_core). Not changed: it narrows the window's top at the slow corner only.
 
-| variant | settled (us) | mean error, last 20 cycles (ps) | locked |
-|---|---|---|---|
-| all behavioural | 0.805 | 22.3 | 1 |
-| pfd | 0.825 | 25.6 | 1 |
-| cp | 0.825 | 22.3 | 1 |
-| lpf | 0.805 | 21.5 | 1 |
-| vco (bias, v2i, ring, nine buffers) | 0.765 | 6.5 | 1 |
-| div | first run: locked, about -8 ps in its last cycles; second run: aborted | | |
+## Block swaps (bench loop_swaps, now removed)
 
-- **The lpf variant stalled at 0.907 us.** First run: ngspice stayed at one time point
-  (9119 progress lines at 9.07455e-07 s). Cause: a bridge into the behavioural blocks with
-  equal low and high thresholds (vdd/2): a node resting at the threshold makes the event
-  loop toggle without advancing. Fix: 20 % hysteresis (0.4 and 0.6 vdd) in this development
-  deck; the lpf variant then locked. The IP's loop deck keeps vdd/2 on ref and fb, whose
-  edges are driven and do not rest at the threshold.
-- **The div variant aborted in the second run.** `Timestep too small; time = 2.86093e-07
-  ... trouble with node "vdd#branch"`, with the hysteresis bridges. Not fixed: the same
-  variant locked in the first run, and the whole transistor loop (bench loop) runs this
-  divider without it. Open in this development bench.
+Bench loop_swaps ran the behavioural loop, at the loop's values of that time, with one block
+at a time on transistors (variants side by side, not one swap on top of the other). Its
+findings: no swap broke lock; in the second run (20 % hysteresis) every variant but div locked,
+settled in 0.765 to 0.825 us with a mean error over the last 20 cycles of 6.5 ps (vco: bias,
+v2i, ring, nine buffers) to 25.6 ps (pfd), 22.3 ps all behavioural; div locked in the first
+run (about -8 ps in its last cycles).
 
-## Closed loop on transistors (bench loop, `signoff sim signoff/urtide.toml loop --corner tt`)
+- **The lpf variant stalled at 0.907 us** (first run: 9119 progress lines at 9.07455e-07 s).
+  Cause: a bridge into the behavioural blocks with equal low and high thresholds (vdd/2): a
+  node resting at the threshold makes the event loop toggle without advancing. Fix: 20 %
+  hysteresis (0.4 and 0.6 vdd) in that development deck; the lpf variant then locked. The IP's
+  loop deck keeps vdd/2 on ref and fb, whose edges are driven and do not rest at the threshold.
+- **The div variant aborted in the second run**: `Timestep too small; time = 2.86093e-07 ...`,
+  the trouble node being the supply source's current, with the hysteresis bridges. Not fixed:
+  the bench is gone; the whole transistor loop (bench loop) runs this divider without it.
 
-- **The band preset search stopped: `measure tc_ when(WHEN): out of interval`.** First run of
-  the bench, 5 s in. Cause: the search measured each band with a time window sized for
+## Closed loop on transistors (bench loop, `signoff sim signoff/urtide.toml loop --corner C --at ndiv=12`)
+
+- **The loop at ss did not lock: its phase error settled near -111 ps, over the 80 ps limit.**
+  Run: `signoff sim signoff/urtide.toml loop --corner ss` (80 cycles; the last 20 from -130 to
+  -114 ps, fitted to -111 ps with a time constant of 13 cycles); at tt the same figure was -62
+  ps and at ff -23 ps, all with fb early. Cause, found and measured by bench pfd_cp_offset
+  (*PFD-to-pump interface*): the PFD's output pairs were skewed (52 to 65 ps at ss) against the
+  pump's switch orientation, which lengthened UP and shortened DN (zero of the net charge at
+  -64 ps at ss with the divider's slow edge taken out), and the PFD's two inputs had unequal
+  edges (a slower clock edge delays a kit flop's clock-to-Q, about 0.4 ps per ps of 10-90 %
+  time at ss and ff). Fix: the PFD's pairs made of like edges and delay-matched, steering
+  switches with the overdrive they need at ss, and a drive-2 fb driver: zero -9.1 / +2.2 /
+  +10.8 ps at ss / tt / ff; with the final filter the loop at ss locks (locked = 1,
+  static_phase_error_ps = 56.6, still settling). Not fixed: at ss the run ends before the tail
+  has settled (*Loop filter*). Earlier figures in this note are not from a committed bench: a
+  timing of the PFD's UP and DN commands (upb 43 ps after dn at zero phase error, widths 416.1
+  and 413.6 ps, tt) came from benches/pfd_reset.sp with extra measurements, run outside signoff
+  in a scratch folder. The pump's net charge with UP and DN pulsed together on aligned edges
+  (benches/cp_match.sp before it was driven by the PFD's own edges: 0.23, 0.88 and 1.51 fC at
+  ff, tt, ss) accounted for 7, 28 and 50 ps.
+- **The band preset search stopped: `measure tc_ when(WHEN): out of interval`** (first run of
+  the bench, 5 s in). Cause: the search measured each band with a time window sized for
   600 MHz, and a band running near 300 MHz at mid-window vctrl did not give its six periods
-  inside it. Fix: the search runs use a window four times longer (margin 4), wide enough for a
-  band at half or twice the guess.
-- **The loop deck ran at about 100 minutes for 1.66 us.** Second run: the 54 ns first-edge
-  run alone took 180 s. Cause: the co-simulated logic makes ngspice cut its truncation-error
-  tolerance trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), which tripled the
-  time points (830 against 303 over the first 6 ns). Fix: `set xtrtol=7` in the deck's
-  control block keeps the analog default; over 54 ns the first fb edges moved by at most
-  21 ps in 53 ns (0.04 %) and the ring period by 0.3 ps in 2.41 ns. The whole loop takes
-  about 55 minutes on one core (run `signoff sim signoff/urtide.toml loop --corner tt`).
-- **The loop at ss did not lock: its phase error settled near -111 ps, over the 80 ps
-  limit.** Run: `signoff sim signoff/urtide.toml loop --corner ss` (80 cycles; the last 20
-  from -130 to -114 ps, fitted to -111 ps with a time constant of 13 cycles); at tt the same
-  figure is -62 ps and at ff -23 ps, all with fb early. Cause: not found yet. What is
-  known: (1) the pump's net charge per cycle with UP and DN pulsed together on aligned
-  edges (benches/cp_match.sp: 0.23, 0.88 and 1.51 fC at ff, tt, ss), which the loop cancels
-  by a phase offset of q / I_cp, accounts for 7, 28 and 50 ps of it; (2) the PFD's UP
-  command to the pump (upb, from the flop's Q) reaches its switch 43 ps after DN's (dn, from
-  Q_N) at zero phase error, with widths equal within 2.5 ps (416.1 and 413.6 ps; tt,
-  benches/pfd_reset.sp with the upb and dn edges measured, run by hand in a scratch folder,
-  not a committed bench). Equal widths carry equal charge, so (2) alone moves no charge; it
-  may change the pump's net charge against the aligned-edge figure of (1), which is not
-  measured yet. Not fixed: the static phase error and lock rows stay open at ss.
+  inside it. Fix then: windows four times longer. Now the preset's band comes from
+  urtide.ring.serving_band (*Ring*), reading the window's ends of four to six bands from
+  SEARCH runs, each run's window from the frequency guessed for its band (benches/loop.py,
+  preset); the fixed margin of four is gone.
+- **The divider's first period was N - 1 in one run:** in the convergence run at tt the phase
+  error was +249.6 ps at the first reference edge and -1465.6 ps at the second (fb one ring
+  period early), then the loop pulled back over about 10 cycles and locked; the run with the
+  bench's own numerics started +247.7 ps, +204.6 ps. Cause: with -DOP_PRESET en_div was 1 from
+  the operating point, so the divider's counters started in whatever state the operating point
+  gave their latches (fb's first edge at 4.05 ns in one start run and 9.06 ns in another whose
+  vctrl preset differed by 10 uV). Fix (later, commit a4941de): with -DSTART_TRACKING the
+  preset of en_div is 0 at the operating point and en_div rises at 1 ps, so the divider counts
+  from its reset state (rtl/pll_ctrl_cosim.sv, "Operating point"); no run after it is recorded
+  here.
+
+## Loop bench: cost and numerics (benches/loop.py)
+
+The loop deck's first cost failure, the XSPICE cut of trtol, is in *Tool facts met*.
+
+- **The first-edge run simulated 50 ns after the edge it looked for:** it ran 2.2 N / f + 10 ns
+  = 54 ns of the whole loop, and fb's first rising edge came at 4.05 ns (tt, band 10). Cause: a
+  fixed stop time, sized for a divider that starts counting from zero; the divider's reset
+  state is its terminal count, so its first edge comes after a few input clocks. Fix: `stop
+  when v(fb) > vdd/2` ends the run at the edge (the runner's handling of the stop: *Tool facts
+  met*); the waveform up to the stop is the same as that of the deck run on without the stop
+  (fb's first edge at 4.0513 ns in both, scratch run at tt). Start run: 557 iterations, 7 s
+  (was 1.5 minutes).
+- **The 33 ps step put the pump's charge 0.6 fC a cycle off:** the loop bench at tt with a
+  33 ps largest step and chgtol 1e-13 gave a static phase error of 67.69 ps, its convergence run
+  (16.5 ps, every tolerance halved: `URTIDE_LOOP_CONVERGENCE=1 signoff sim signoff/urtide.toml
+  loop --corner tt --at ndiv=12`) 55.92 ps; reference spur -72.67 against -75.49 dBc. Cause:
+  the PFD's and the pump's pulses (about 0.47 ns a cycle) integrated with 33 ps steps. A
+  scratch deck of bias + pfd + cp + lpf (+ v2i as vctrl's load), the reference a pulse through
+  50 ohm and fb from two kit buffers on a sine (no breakpoint at fb, as in the loop), fb 62 ps
+  early, tt: net charge per cycle -0.430 fC with a 4.1 ps step, -0.419 fC with 8.25 ps,
+  -0.457 fC with 16.5 ps, +0.169 fC with 33 ps (0.6 fC = 20 ps of phase at 30 uA); chgtol
+  (1e-13 or 1e-14) changed nothing there, the largest step binds every time point. The fb
+  crossing itself read 2.9 ps early at 33 ps. Fix: the reference is a PWL with extra corners on
+  its flat parts every 66 ps from 300 ps before to 750 ps after each rising edge
+  (benches/loop.py, ref_source): -0.463 fC in the same deck with 33 ps (7.7 % more time points,
+  9 % more iterations). Corners every 33 ps were worse (-0.26 fC, and unsteady from cycle to
+  cycle): each corner restarts ngspice's step small and at first order.
+- **The reference's corners put a numerical spur on clk0: -62.55 dBc with the 33 ps step,
+  -72.01 dBc in its convergence run** (loop bench at tt; 16.5 ps, tolerances halved); without
+  the corners -72.67 and -75.49 dBc. Cause: the corners make the time step short for about 1 ns
+  of every reference cycle, and the ring's numerical phase error follows the step, so it is
+  modulated at 50 MHz; -62.5 dBc is a phase modulation of about 0.4 ps at 600 MHz. Not fixed
+  (nothing cheap found): the spur is printed to 10 dB (`-60`), the static phase error (59.96
+  against 57.86 ps) to 10 ps. The specification's limit for the spur is -32 dBc.
+
+Runs of the loop bench with these numerics, before the PFD-to-pump and filter redesign
+(figures as printed then; each `signoff sim signoff/urtide.toml loop --corner C --at ndiv=12`,
+with `URTIDE_LOOP_CONVERGENCE=1` for the convergence runs; user time from `/usr/bin/time -v`,
+machine shared with other runs):
+
+| run | numerics | locked | static phase error | spur | power | settle | CPU (user) |
+|---|---|---|---|---|---|---|---|
+| tt | 33 ps, chgtol 1e-13, 73 cycles | 1 | 67.69 ps | -72.67 dBc | 4.002 mW | 0.88 us | 1940 s |
+| tt convergence | 16.5 ps, tolerances halved | 1 | 55.92 ps | -75.49 dBc | 3.997 mW | 0.42 us | 3229 s |
+| tt | 33 ps + reference corners, 71.5 cycles | 1 | 59.96 ps | -62.55 dBc | 4.001 mW | 0.72 us | 1577 s |
+| tt convergence | 16.5 ps + corners, tolerances halved | 1 | 57.86 ps | -72.01 dBc | 3.997 mW | 0.72 us | 2827 s |
+| ss | 33 ps + corners, 71.5 cycles | 0 | 124.72 ps | -59.76 dBc | 3.365 mW | (over 80 ps to the end) | 1661 s |
+| ff | 33 ps + corners, 71.5 cycles, printed to the supported digits | 1 | 30 ps | -60 dBc | 4.89 mW | 0.56 us | 1688 s |
+
+At ss the error undershot to -345 ps at the 16th edge and ended at -115 ps, still rising (the
+ss static phase error of *Closed loop on transistors*, since found). The settling figures of
+this table use the old definition, one reference period early (*Runner and measurements*).
+
+## Runner and measurements (urtide/spice.py, urtide/measure.py, the benches' error handling)
+
+Found by a test with a known answer or by a mutation of the code (a change made to the file,
+the tests run, the file restored from git; `python3 -m pytest tests` at each step, no bench
+run), except where a run is named.
+
+- **A time-out escaped as subprocess.TimeoutExpired.** The benches catch SpiceError,
+  ValueError and OSError, so a timed-out run ended in a traceback, not the bench's failure line
+  (the exit code was non-zero all the same). Fix: run() raises SpiceError.
+- **The loop's settling time was one reference cycle early.** benches/loop.py's settle_us was
+  the last reference edge with an error of 80 ps or more; the loop is settled from the next
+  edge. Fix: urtide.measure.loop_figures gives settle_s, the time from the first reference edge
+  to the first edge from which every error stays under 80 ps and the edges pair one to one up
+  to the window's end. Every settling figure made with the old definition reads one reference
+  period (20 ns) early.
+- **A loop that started with fb early passed the start check.** benches/loop.py tested
+  abs(initial error) >= 200 ps, so -300 ps (fb early) passed. Fix: loop_figures requires the
+  error at the first reference edge to be +200 ps or more (fb late), and the first edge to have
+  an fb edge within half a period.
+- **No test caught a spur without its window, a spur at twice the reference, or the power of
+  the whole run:** mutations of urtide/measure.py and of the loop's figures passed every test.
+  Fix: known-answer tests (a clean 600 MHz clock 40 ppm off its bin, read under -100 dBc with
+  the Hann window, about -66 dBc without; sidebands at 50 and 100 MHz of unequal level, in both
+  orders; a supply current that changes at the window's start).
+- **ring_spacing's first run crashed after its 6-minute preset** on a mistyped vector name
+  (`KeyError: 'v(ph4'`), which the bench's error handler did not list, so Python printed a
+  traceback (exit 1, not a pass). Fix: the name, and KeyError among the errors that the bench
+  reports as a failure.
+
+## Tool facts met
+
+Each: the quirk, what it broke, and the way round.
+
+### ngspice 45
+
+- **XSPICE devices cut the truncation-error tolerance trtol from 7 to 1** ("Reducing trtol to 1
+  for xspice 'A' devices"). Broke: the loop deck with the co-simulated logic ran at about
+  100 minutes for 1.66 us (second run of bench loop, tt; the 54 ns first-edge run alone took
+  180 s): the time points tripled (830 against 303 over the first 6 ns). Way round: `set
+  xtrtol=7` in the deck's control block keeps the analog default; over 54 ns the first fb edges
+  moved by at most 21 ps in 53 ns (0.04 %) and the ring period by 0.3 ps in 2.41 ns. The whole
+  loop then took about 55 minutes on one core (`signoff sim signoff/urtide.toml loop --corner
+  tt`); its present run time is in the bench's comment in signoff/urtide.toml.
+- **At a met `stop when` ngspice prints `doAnalyses: pause requested` (plain deck) or
+  `doAnalyses: Too many iterations without convergence` (the loop deck, with XSPICE devices,
+  even with no time point rejected), then `tran simulation interrupted`.** Broke: the runner's
+  log scan refused any `doAnalyses` line, so a deck that stops on purpose could not pass. Way
+  round: run(..., expect_stop=True) in urtide/spice.py accepts exactly the two lines right
+  after the condition, whatever doAnalyses says, still fails on any other error line or exit
+  code, and fails when the deck did not stop (the event never came); without it a stop stays
+  an error. Tested both ways; benches/loop.py's first-edge run uses it.
+- **A mistyped control line and a `print` of a missing vector only warn:** a deck with `sett
+  xtrtol=7` ran, exited 0 and echoed its end marker (`sett: no such command available in
+  ngspice`, the setting not made); a `print` of a vector that does not exist printed only
+  `Warning from checkvalid: ...`. Broke: the runner passed both. Way round: both patterns in
+  urtide/spice.py's log scan; tests/test_spice.py runs each deck and must see SpiceError.
+- **With `.options klu` the loop deck's operating point prints `Warning: singular matrix: check
+  node xpll.xdiv.xswallow.xm1.net6`** before gmin stepping succeeds (KLU's first factorisation;
+  Sparse does not report it). Broke: urtide/spice.py refuses any `singular matrix` line. Way
+  round: the loop deck runs with Sparse (KLU was worth about 3 %).
+- **`echo $&x` prints six significant digits; in a control block `>` in a `let` is an output
+  redirect.** Broke: figures' digits and comparisons in the block measurements. Way round:
+  figures printed with `print` (numdgt digits) and read by urtide.spice.meas_values;
+  comparisons use `gt`.
+
+### Icarus Verilog 13
+
+- **Icarus 13 refused the first register block:** `iverilog -g2012` errors on a whole
+  unpacked-array assignment from an assignment pattern (the type of `icp_tab_q` doesn't match
+  the context type) and on an enum from `?:` ("This assignment requires an explicit cast" on
+  `state_d = cond ? ST_A : ST_B`), and many `sorry: constant selects in always_* processes`
+  warnings. Way round: the pump code table is a packed array; enum assignments use if/else;
+  the fields of a written word, the window sum and the table's entries are continuous
+  assignments outside `always_comb`. Lint (Verilator -Wall) and Yosys stay clean.
+- **Two calls of an automatic task that forks a timer (`fork ... join_none`) both saw the
+  second call's arguments.** Broke: a cancellable timer in the real-number model. Way round
+  (portable to Verilator too): the kernel waits with `fork #(d); @(inputs); join_any; disable
+  fork;`.
+- **`$isunknown({band, icp, s, hold, en_cp, en_ring, en_div, ref_clk})` gave 1 at 200 ns in a
+  standby run with every bit 0 or 1** (printed with %b). Broke: the model's unknown-input
+  check. Way round: `(^{...}) === 1'bx`.
+- **A declaration's initial value makes no event.** Broke: model/pll_relock_tb.sv declared
+  `logic rst_n = 1'b0`; the fb-domain flops (reset asynchronously, clocked only by fb) never
+  saw a falling rst_n and stayed x until the count reached the search, and the logic's band
+  went to x. Way round: rst_n starts at 1 and falls at 1 ps. A two-state simulator such as
+  Verilator does not show this; an Icarus bench of the logic that starts its reset the same way
+  would.
+
+### Icarus 13 and Verilator 5.046: the parameter reader
+
+- **`$sscanf` and string handling differ or are wrong:** with `scalar r1_ohm 7.5k`,
+  `$sscanf(line, "%s %s %g")` read 7.5 and stopped at the k in Icarus, so a garbled parameter
+  file was read as good; Verilator returns -1 from `$sscanf` when the input ends before the
+  last conversion (Icarus the number converted); Icarus reads the escape `\r` in a string
+  literal as the letter r, and compared strings wrongly (`"e" <= "9"` true). Way round: the
+  model's file reader splits fields by hand (blanks made from their character codes) and
+  checks each number against the grammar [sign] digits [. digits] [e [sign] digits] digit by
+  digit; every garbled case of tests/test_model.py fails in both Python and the SystemVerilog
+  model.
+
+### Verilator 5.046
+
+- **A comment whose first word is `verilator` is a directive:** the header line `// Verilator,
+  closed around ...` stopped `verilator --lint-only -Wall rtl/pll_ctrl.sv` with
+  `%Error-BADVLTPRAGMA: Unknown verilator comment`. Way round: no comment line of rtl/ or
+  benches/logic/ starts with that word.
+- **`$test$plusargs` hung the co-simulation:** tests/test_rtl.py::test_cosim_smoke_verilator
+  timed out (600 s), ngspice hanging at the start of the transient with the vlnggen library of
+  the wrapper, while the Icarus build of the same wrapper ran. Found by removing parts of the
+  wrapper: the `+print_preset` block alone made the Verilator library hang under d_cosim
+  (ngspice 45); why was not found. Way round: the block is left out of a Verilator build
+  (`ifndef VERILATOR`); `+print_preset` is a vvp feature. The test passed again
+  (tests/test_rtl.py, 18 passed).
+- **`$realtime * 1.0e-12` is evaluated with `$realtime` truncated to whole time units (ps):**
+  a five-line test gave 1.234e-9 where `$realtime / 1e12` and a `realtime` variable gave
+  1.234568e-9. Broke: the model's step run stopped with "Inactive region did not converge" (the
+  kernel's "now" fell behind the wake-up time and re-armed a zero delay). Way round:
+  `$realtime` is taken into a `realtime` variable first; Icarus and Verilator then print the
+  same phase errors to 15 digits (tests/test_model.py, test_sv_runs_under_verilator).
+- **`x <= #(d) v` blocked the process for d.** Broke: the model's timer; way round: the
+  fork/join_any timer above.
+
+### signoff
+
+- **A deck bench's `cell` list may hold only cells that the deck instantiates:** listing dffs
+  and dff (which swallow's netlist holds) gave `SIGNOFF ERROR: the deck of bench divider_range
+  does not instantiate dffs, dff`. Way round: they stand in `[library] cells` only.
+- **A command bench gets only the kit standard cells that its listed leaf cells use.** Broke:
+  the loop bench's first-edge run (`unknown subckt ... sg13g2_buf_2`, *PFD-to-pump interface*).
+  Way round: the fb driver is two sg13g2_buf_1, a cell the leaf cells use.
+- **Two `signoff sim` runs of one bench at once refuse to share a folder, at one corner or at
+  different corners:** `another run is using build/signoff/urtide.sim.divider_range; give
+  another --out` (and the same for ring_bands). The run folder is per bench, not per corner.
+  Way round: `--out build/signoff/NAME` for each run started beside another.
+- **signoff takes no figure from a command bench that exits non-zero or prints a FATAL line.**
+  Broke: `signoff run signoff/urtide.toml --only faults` gave "fail fault_logic: no item of
+  spec:logic_bench went from pass to fail (error logic_bench: 1 of 1 runs gave no value: ...
+  the command of bench logic exited with 1)", and after the script exited 0, "... printed:
+  FATAL: .../reset_tb.sv:223: reset_tb: 1 failed checks": the planted bug's failed checks
+  counted as a run without a value, which is no catch. Way round: both SV benches end with
+  $finish whatever their checks gave, and benches/logic.py exits 0 once it has printed its
+  figures (a crash, a missing file or a missing figure is still exit 2 with no figures). The
+  next `signoff run --only faults`: "PASS faults 1 of 1". This departs from a bench that exits
+  non-zero on a failed check: with signoff, that would make the failures figure unreadable.
+- **`signoff run signoff/urtide.toml --only faults` later started a clean run of every row**
+  (`--only =spec`, with the transistor loop benches, -j 8), stopped after 20 minutes. Way
+  round: the fault was checked on a patched copy with `signoff sim` (*Control logic*, the
+  failed checks at ss).
