@@ -11,12 +11,15 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   near the loop's vctrl at every corner (band presets of benches/loop.py: 0.563 V tt, 0.578 V ss,
 *   0.571 V ff); it moves by under 0.3 mV over the run. The pump's 20 uA bias: a bench source.
 * ref: 100 ps edges through 50 ohm, as benches/loop.py.
-* fb: the divider's output stage and the fb driver of spice/pll.spice. A kit flip-flop
-*   sg13g2_dfrbp_1 (the divider's output flop, swallow's XJ1) toggles on a 100 MHz clock (a kit
-*   buffer from a 100 ps-edge source), so its Q is a 50 MHz clock; Q is loaded as in the divider
-*   (swallow's terminal-count nand2 and 12 fF of wire to the PFD), then drives the fb driver
-*   (two sg13g2_buf_1 in parallel, as xfbdrv0/xfbdrv1 in spice/pll.spice: keep the two alike) and
-*   its 10 fF of wire.
+* fb: the divider's output stage and the fb driver of spice/pll.spice. The program counter's
+*   second flop (cells/dffs.sch, swallow's XF1) drives swallow's fb inverter (MPFB/MNFB, the same
+*   sizes), whose output is fed back to the flop's d, so it toggles on a 100 MHz clock and fb_div
+*   is a 50 MHz clock. The flop's clock and clkb come through swallow's clock inverter (MPCK/MNCK)
+*   from a kit buffer on a 100 ps-edge source; its set through swallow's set inverter, released
+*   by en at 1 ns (fb_div low until the first clock edge). fb_div is loaded as in the divider:
+*   the counter's first flop's d (a second dffs, XF0) and 12 fF of wire to the fb driver (two
+*   sg13g2_buf_1 in parallel, as xfbdrv0/xfbdrv1 in spice/pll.spice: keep the two alike) and its
+*   10 fF of wire.
 * Sweep: the fb clock's period is dstep/2 longer than half the reference's, so fb - ref grows by
 *   dstep a reference cycle. A first short run measures the delay from the fb clock to fb; the
 *   sweep then starts nwarm cycles before the offset off0. Every cycle's offset and charge are
@@ -27,7 +30,8 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   with 7 ps it moved from the 10 ps figure by 0.7 ps at ff and 0.04 ps at ss (scratch runs at code
 *   1100); the least-squares residual stays under 0.05 fC. A 5 ps run at ff stopped with 'timestep too
 *   small' at 19.6 ns (node vvh#branch; scratch run), the 10 and 7 ps runs did not.
-* Run time: 1.6 to 1.8 CPU-minutes a corner (signoff sim under /usr/bin/time: 101 s ss, 104 s tt, 96 s ff).
+* Run time: about 1.9 CPU-minutes a corner (signoff sim under /usr/bin/time: 115 s ss, 111 s tt,
+*   110 s ff, user + system).
 
 .param vc0=0.575
 * the sweep's timing: set from the control block's constants (alterparam) before each run
@@ -41,14 +45,22 @@ Vdd vdd 0 {vdd}
 Vref refs 0 pulse(0 {vdd} 10n 100p 100p {tref/2 - 100p} {tref})
 Rref refs ref 50
 
-* divider output stage: a toggling kit flop, clocked through a kit buffer
+* divider output stage (cells/swallow.sch): clock inverter, set inverter, the counter's second
+* flop toggling through the fb inverter, and the first flop's d as fb_div's load
 Vclk clks 0 pulse(0 {vdd} {tclk0} 100p 100p {tref/4 - 100p + dstep/4} {tref/2 + dstep/2})
 XCB clkd clks vdd 0 sg13g2_buf_1
+XMPCK clkb clkd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XMNCK clkb clkd 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+cw_clk clkd 0 {3f*cap_cpara}
+cw_clkb clkb 0 {3f*cap_cpara}
 Vrst rsts 0 pulse(0 {vdd} 1n 100p 100p 1 2)
-Rrst rsts rstb 1k
-XDF fbd fbdn clkd fbdn rstb vdd 0 sg13g2_dfrbp_1
-* the divider's own load on its output: swallow's terminal-count nand2 (XTCG) and the wire
-XTCL tcl fbd fbdn vdd 0 sg13g2_nand2_1
+Rrst rsts en_div 1k
+XMPST set en_div vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XMNST set en_div 0 0 sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XF1 fbd clkd clkb en_div set q1 vdd 0 dffs
+XMPFB fbd q1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMNFB fbd q1 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XF0 fbd clkd clkb en_div set q0 vdd 0 dffs
 cw_fbd fbd 0 {12f*cap_cpara}
 * fb driver next to the PFD (spice/pll.spice, xfbdrv) and the fb wire
 XFBD0 fb fbd vdd 0 sg13g2_buf_1

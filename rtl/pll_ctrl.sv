@@ -244,13 +244,15 @@ module pll_ctrl #(
     // ===================== PUMP CODE TABLE: RESET VALUES ======================
     // The pump's icp code (legs 8:4:2:1 of the 2.5 uA unit) for each N, by the law that
     // holds the loop gain Icp * Kvco / N within +-10 % over N = 8..12 at tt, so that the
-    // bandwidth does not move with N. This ring's gain at the lock point grows in
-    // proportion to its frequency: Kvco of the band nearest each target, 429, 489, 548,
-    // 594 and 650 MHz/V at 400..600 MHz (bench ring_bands at tt, the clean-clone CI run
-    // of commit 0781e2c), so Kvco / N is 54 MHz/V within 1 %, and the law is a constant
-    // current, not a current proportional to N: code 1100 (30 uA) at every N gives
-    // Icp * Kvco / N = 1658, 1680, 1694, 1669 and 1675 uA * MHz/V at N = 8..12 (+-1.1 %),
-    // with the pump's unit measured at 2.576 uA (bench cp_match at tt). The filter
+    // bandwidth does not move with N. This ring's gain at the lock point grows about in
+    // proportion to its frequency: Kvco in the band that serves each target (urtide.ring's
+    // rule), 423, 434, 506, 589 and 629 MHz/V at 400..600 MHz, so Kvco / N stays near
+    // 52 MHz/V, and the law is a constant current, not a current proportional to N: code
+    // 1100 at every N gives Icp * Kvco / N = 1631, 1493, 1566, 1653 and 1615 uA * MHz/V at
+    // N = 8..12 (+-5.1 %; +-7.1 % over both bands near each target), with Icp 30.8 to
+    // 31.1 uA at the lock point (bench model at tt, `signoff sim signoff/urtide.toml model
+    // --corner tt`, its per-case lines, on the tree after the bias's output diode and the
+    // band bank's plate holds). The filter
     // (cells/lpf.sch) is sized for this current.
     parameter logic [3:0] ICP_N8  = 4'd12,
     parameter logic [3:0] ICP_N9  = 4'd12,

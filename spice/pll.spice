@@ -26,7 +26,8 @@
 * Drive 2 rather than 4 or 1 (scratch runs of pfd_cp_offset at pump code 1100, zero of the
 * net charge at ss / tt / ff): sg13g2_buf_4 0.0 / +7.1 / +13.6 ps (fb 64 / 46 / 35 ps),
 * sg13g2_buf_2 -8.5 / +1.7 / +9.5 ps, sg13g2_buf_1 -28.7 ps at ss (143 ps edge). With the
-* loop's code 1100 and the driver below: -9.1 / +2.2 / +10.8 ps (pfd_cp_offset).
+* loop's code 1100 and the driver below: -9.1 / +2.3 / +10.9 ps (pfd_cp_offset, fb from the
+* divider's own output stage: a dffs flop through swallow's fb inverter).
 * Wire loads are written as C = estimate * cap_cpara: the body of the kit's cparasitic
 * element, which follows the kit's capacitor corner (signoff refuses cparasitic by name).
 * The beta-multiplier bias feeds the pump, the V2I and the buffers and gives vhold; its

@@ -16,7 +16,7 @@
 *
 * Ports: ph0 .. ph7 (out, phases), b4 b3 b2 b1 b0 (in, band code, msb first), en (in, high =
 * run), vring (inout: the ring supply, fed by v2i.iout), vdd (supplies the two small enable
-* inverters only), vss.
+* inverters and the n-well of the band banks' plate holds; carries no ring current), vss.
 *
 * Start-up and en. The ring has a second, static state: all phk equal to ph(k+4) (a latched
 * common-mode pattern), stable because the stage latch is weaker than the main inverters. It
@@ -62,14 +62,14 @@ xs1 ph0 ph4 ph1 ph5 vring vdd vss ring_stage
 xs2 ph1 ph5 ph2 ph6 vring vdd vss ring_stage
 xs3 ph2 ph6 ph3 ph7 vring vdd vss ring_stage
 xs4 ph3 ph7 ph4 ph0 vring vdd vss ring_stage
-xb0 ph0 b4 b3 b2 b1 b0 vss band_bank
-xb1 ph1 b4 b3 b2 b1 b0 vss band_bank
-xb2 ph2 b4 b3 b2 b1 b0 vss band_bank
-xb3 ph3 b4 b3 b2 b1 b0 vss band_bank
-xb4 ph4 b4 b3 b2 b1 b0 vss band_bank
-xb5 ph5 b4 b3 b2 b1 b0 vss band_bank
-xb6 ph6 b4 b3 b2 b1 b0 vss band_bank
-xb7 ph7 b4 b3 b2 b1 b0 vss band_bank
+xb0 ph0 b4 b3 b2 b1 b0 vss vdd band_bank
+xb1 ph1 b4 b3 b2 b1 b0 vss vdd band_bank
+xb2 ph2 b4 b3 b2 b1 b0 vss vdd band_bank
+xb3 ph3 b4 b3 b2 b1 b0 vss vdd band_bank
+xb4 ph4 b4 b3 b2 b1 b0 vss vdd band_bank
+xb5 ph5 b4 b3 b2 b1 b0 vss vdd band_bank
+xb6 ph6 b4 b3 b2 b1 b0 vss vdd band_bank
+xb7 ph7 b4 b3 b2 b1 b0 vss vdd band_bank
 * enable: enb = not en; vrlow is high while vring is below about 0.55 V (both from vdd)
 xmienp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xmienn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -151,7 +151,8 @@ module reset_tb;
   task automatic check_reset_values(input string when);
     check(band[0] === 5'd16 && icp[0] === 4'd12 && s[0] === 3'd4 && ctl(0) === 4'b1000,
           $sformatf("%s: d0 band %0d icp %0d s %0d ctl %b", when, band[0], icp[0], s[0], ctl(0)));
-    check(band[1] === 5'd19 && icp[1] === 4'd11 && s[1] === 3'd3 && ctl(1) === 4'b0111,
+    // d1 runs the register block's default pump table: code 12 (1100) at every N
+    check(band[1] === 5'd19 && icp[1] === 4'd12 && s[1] === 3'd3 && ctl(1) === 4'b0111,
           $sformatf("%s: d1 band %0d icp %0d s %0d ctl %b", when, band[1], icp[1], s[1], ctl(1)));
     check(band[2] === 5'd0 && icp[2] === 4'd1 && s[2] === 3'd0 && ctl(2) === 4'b1000,
           $sformatf("%s: d2 band %0d icp %0d s %0d ctl %b", when, band[2], icp[2], s[2], ctl(2)));

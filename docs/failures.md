@@ -379,18 +379,29 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
   numerical wobble of about +-0.1 MHz between windows); a time constant of about 80 ns. The
   open loop deck (the loop deck with the PFD's fb input tied low and the reference low, scratch
   copy of spice/pll.spice) follows the same curve within 0.1 MHz over 20 ns windows up to 140
-  ns. Cause: the bottom plates of the band bank's switched-off capacitors (bot0..bot4 behind an
-  off NMOS) float: the operating point leaves them at 0 V; the ring's swing pumps them through
-  the drain junctions, and they settle by the off switches' leakage. A preset of the bias node
-  vbp to its settled value (`.ic`) changed nothing (vbp follows the bias within nanoseconds),
-  so the slow node is not the bias. Effect: the ring bench measures 5 to 15 ns after the start,
-  so it reads the ring as it starts, 0.15 % (0.9 MHz, about 1.4 mV of vctrl) below the ring
-  after 300 ns at tt; the loop starts from that and tracks the drift (the 1.5 mV between the
-  preset and the settled vctrl at tt). The loop bench presets for the ring as it starts (the
-  loop starts 4 ns after the operating point). Not fixed (a ring design matter): holding the
-  bottom plates of the off capacitors (a weak pull to vdd or to vss through the switch's
-  complement) would remove the drift; the time constant comes from leakage, so it is longest at
-  the cold corner.
+  ns. Effect: the ring bench measures 5 to 15 ns after the start, so it read the ring 0.15 %
+  (0.9 MHz, about 1.4 mV of vctrl) slow against the ring after 300 ns at tt, and the loop
+  tracked that drift from its preset: the 1.5 mV at tt and 4 mV at ss between the preset and
+  the settled vctrl, the slow tails of the lock transient, and the ss loop that missed its
+  static phase error (140 ps) and its lock (cause first put on the floating plates alone).
+  Two causes, measured apart (scratch runs of the ring deck at tt, band 10, vctrl 0.5636 V,
+  300 ns, frequency in 10 ns windows, with the cells changed in scratch copies):
+  - the bias block's reference recovering from the phase buffers' kick: the nine buffers'
+    tail gates (about 3 pF) hung on the core's own gate line vbp; once the ring ran, vbp fell
+    by 1.0 mV over about 300 ns and ib_v2i (the V2I's floor) rose by 0.6 mV with it, which
+    made most of the drift (608.0 to 609.0 MHz; an `.ic` on vbp does not help, as the shift
+    comes after the start). With the buffers on a separate diode fed from the core (cells
+    bias, MP7/MN3), ib_v2i stayed at its settled value from the start and the drift fell to
+    608.90 to 609.02 MHz;
+  - the band bank's switched-off bottom plates, which float: the operating point leaves them
+    at 0 V, the ring's swing pumps them through the off switches' junctions and they settle by
+    leakage (0.10 to 0.17 V over 180 ns on one node's plates). With a minimum PMOS from each
+    plate to its node, gated by the same bit (cells band_bank, MH0..MH4), the drift left was
+    the bias's.
+  Fix: both. With both, the ring deck at tt and ss (band 8, vctrl 0.56 V, 250 ns) holds its
+  frequency within 0.003 % from 5 ns after the start on (5 ns windows); the first 5 ns carry
+  the kick's own start. The holds' junctions lowered the band frequencies by about 0.4 %
+  (band 10, tt); the bias draws 20 uA more (166 uW at tt).
 
 ## Ring's loads, the V2I and the ring configuration (cells/v2i.sch, spice/pll.spice, urtide.ring.ring_node_loads; benches v2i_window, ring_spacing; signoff/ring.toml, bench ring_core)
 
