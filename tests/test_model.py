@@ -555,6 +555,23 @@ def test_sampled_closed_loop_is_one_at_dc_and_matches_ct_when_slow():
     assert model.peaking_sampled_db(ICP, KVCO, N, R1, C1, C2) > model.peaking_db(ICP, KVCO, N, R1, C1, C2)
 
 
+def test_relock_figure_drops_a_last_reference_edge_without_its_fb():
+    # the run ends 3 ps after the last reference edge, before its fb edge (6.9 ps late):
+    # that edge is left out, not paired with the fb edge a period earlier
+    errs = [400e-12 * 0.8 ** k for k in range(80)] + [6.9e-12] * 40
+    log = _relock_log(20e-6, errs)
+    lines = log.splitlines()
+    last_fb = max(i for i, ln in enumerate(lines) if ln.startswith("pll_model edge fb"))
+    del lines[last_fb]
+    r = model.relock_figures("\n".join(lines) + "\n")
+    k_in = next(k for k, e in enumerate(errs) if e < 50e-12)
+    assert r["relock_s"] == pytest.approx(10e-9 + k_in * 20e-9, abs=1e-15)
+    assert r["last_error_s"] == pytest.approx(6.9e-12, abs=1e-15)
+    # and a first fb edge without a reference edge before it does not shift the pairing
+    r0 = model.relock_figures(log)
+    assert r0["relock_s"] == pytest.approx(r["relock_s"], abs=1e-15)
+
+
 def test_relock_figure_takes_a_slip_while_settling():
     errs = [400e-12 * 0.8 ** k for k in range(120)]
     log = _relock_log(20e-6, errs)

@@ -740,8 +740,8 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
                    f_ref=FREF):
     """Relock after the wake from a pll_relock_tb log (with +model_print_edges).
 
-    The phase error at each reference edge after the wake from fb's first edge on
-    (nearest_errors: a slip while it settles is taken); relock_s = the first edge from which
+    The phase error at each reference edge after the wake from fb's first edge on, up to
+    fb's last (nearest_errors: a slip while it settles is taken); relock_s = the first edge from which
     every error is under limit, minus the wake time. At least hold_cycles edges must
     follow it, the band must be the same before standby and at the end, and hold must
     not have risen after the wake (a search). Returns dict relock_s, band, hold_rises,
@@ -772,7 +772,11 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
     t_fb = np.array([t for t in t_fb if t > t_wake])
     if t_fb.size == 0:
         raise ValueError("no fb edge after the wake")
-    ref, err = nearest_errors(t_ref[t_ref > t_fb[0] - 0.5 / f_ref], t_fb)
+    # reference edges from half a period before fb's first edge to half a period after its
+    # last: a run that ends between a reference edge and its fb edge leaves that reference
+    # edge without its partner, and the nearest fb would be a whole period off
+    keep = (t_ref > t_fb[0] - 0.5 / f_ref) & (t_ref < t_fb[-1] + 0.5 / f_ref)
+    ref, err = nearest_errors(t_ref[keep], t_fb)
     bad = np.nonzero(np.abs(err) >= limit)[0]
     k = int(bad[-1]) + 1 if bad.size else 0
     if ref.size - k < hold_cycles:

@@ -346,6 +346,12 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
   tt` gave parameter_drift_pct 12.3 % (worst: the net charge of code 8), row model_parameters
   missed; bw_max 2.70 MHz (2.81 without it), and no relock (the error settled at -77.5 ps).
   With leg 2 drawn with 3 units in place of 4 the drift was 20.7 %.
+- **No relock at ff: "the phase error was under 50 ps for the last 0 edges only"**, the last
+  ten errors 6.9 ps and then -19993.1 ps (`make model-params`, bench model at ff, commit
+  fb73a90 with the ring's drift fix). Cause: the relock run ended 3 ps after a reference edge,
+  before that edge's fb; urtide.model.relock_figures paired it with the fb a period earlier.
+  Fix: reference edges after fb's last edge (by more than half a period) are left out, as those
+  before its first already were; a test with the last fb edge removed (tests/test_model.py).
 
 ## Ring (spice/ring.spice, cells/band_bank.sch; bench ring_bands)
 
@@ -489,6 +495,17 @@ run (about -8 ps in its last cycles).
   preset of en_div is 0 at the operating point and en_div rises at 1 ps, so the divider counts
   from its reset state (rtl/pll_ctrl_cosim.sv, "Operating point"); no run after it is recorded
   here.
+
+- **With the redesigned PFD, pump and filter the ss loop still missed: locked = 0, static phase
+  error 140 ps, step_error_pct 69 % (32 % at tt)** (`signoff sim signoff/urtide.toml loop
+  --corner ss --at ndiv=12`, commit fb73a90's tree before the ring's drift fix). Cause: the
+  preset vctrl, read from the ring bench 5 to 19 ns after the ring starts, was 4 mV above the
+  vctrl that the loop settled to (0.568 against 0.564 V; 1.5 mV at tt): the ring drifted for
+  hundreds of ns after its start (*Ring*, the ring's slow drift), and the loop's slow tail
+  (R1*C1 about 0.6 us at ss) carried that frequency error through the run. Fix: the drift's
+  two causes (the bias block's output diode, the band bank's plate holds). Then, on commit
+  5077be8's tree: preset and settled vctrl equal to the millivolt at every corner, static
+  phase error 10 / 20 / 10 ps, step_error_pct 5 / 4 / 6 % at tt / ss / ff, locked at all three.
 
 ## Loop bench: cost and numerics (benches/loop.py)
 
