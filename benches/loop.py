@@ -43,7 +43,7 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     step_error_pct is the largest difference from the transistor loop's, as a share of
     the initial error (urtide.model.step_error_pct).
 Also printed for the record: band_preset, pump_code, vctrl_preset_v, vctrl_settled_v
-(mean vctrl over the window).
+(mean vctrl over the window) and vctrl_shift_mv (the settled minus the preset vctrl).
 Phase errors are measured between 50 % crossings of ref and fb (urtide.measure).
 
 Numerics (NUMERICS; the convergence run, URTIDE_LOOP_CONVERGENCE=1, halves the time
@@ -463,19 +463,22 @@ def main():
 
     print(f"band_preset = {pre.band}")
     print(f"pump_code = {code}")
-    print(f"vctrl_preset_v = {st.vctrl:.3f}")
-    for name, value in printed(figs, step_error, vctrl_settled):
+    for name, value in printed(figs, step_error, st.vctrl, vctrl_settled):
         print(f"{name} = {value}")
 
 
-def printed(figs, step_error, vctrl_settled):
+def printed(figs, step_error, vctrl_preset, vctrl_settled):
     """The figures as (name, text) pairs, to the digits that the convergence run supports
-    (tt, 33 ps against 16.5 ps with every tolerance halved: static phase error 59.96 and
-    57.86 ps, spur -62.55 and -72.01 dBc, power 4.001 and 3.997 mW, settling 0.72 and
-    0.72 us, mean vctrl 0.5623 and 0.5615 V; the [[bench]] comment of signoff/urtide.toml
-    names the runs). A figure that loop_figures leaves None is not printed, so its row
-    fails."""
-    out = [("initial_phase_error_ps", f"{figs['initial_phase_error_s'] * 1e12:.0f}")]
+    (tt, commit 5077be8's tree, 33 ps against 16.5 ps with every tolerance halved: static
+    phase error 11.0 and 8.7 ps, spur -59.9 and -66.7 dBc, power 4.006 and 4.003 mW,
+    initial error 289.7 and 297.9 ps, settling 0.08 us in both, step error 5 and 3 %, the
+    preset vctrl 0.5535 and 0.5527 V, the settled vctrl 0.14 and 0.02 mV above it; the
+    [[bench]] comment of signoff/urtide.toml names the runs): phase errors to 10 ps, the
+    spur to 10 dB, power to 0.01 mW, the step error to 5 %, vctrl to 10 mV and its shift
+    from the preset to the settled loop to 1 mV. A figure that loop_figures leaves None is
+    not printed, so its row fails."""
+    out = [("initial_phase_error_ps",
+            f"{round(figs['initial_phase_error_s'] * 1e12, -1):.0f}")]
     if figs["settle_s"] is not None:
         out.append(("settle_us", f"{figs['settle_s'] * 1e6:.2f}"))
     out.append(("locked", f"{figs['locked']}"))
@@ -484,9 +487,11 @@ def printed(figs, step_error, vctrl_settled):
                     f"{round(figs['static_phase_error_s'] * 1e12, -1):.0f}"))
     out += [("ref_spur_dbc", f"{round(figs['ref_spur_dbc'], -1):.0f}"),
             ("power_mw", f"{figs['power_w'] * 1e3:.2f}"),
-            ("vctrl_settled_v", f"{vctrl_settled:.3f}")]
+            ("vctrl_preset_v", f"{vctrl_preset:.2f}"),
+            ("vctrl_settled_v", f"{vctrl_settled:.2f}"),
+            ("vctrl_shift_mv", f"{(vctrl_settled - vctrl_preset) * 1e3:.0f}")]
     if step_error is not None:
-        out.append(("step_error_pct", f"{step_error:.0f}"))
+        out.append(("step_error_pct", f"{5 * round(step_error / 5):.0f}"))
     return out
 
 

@@ -11,8 +11,10 @@ The cap's PLUS pin at the node, its MINUS pin (bottom plate side) at the switch,
 larger parasitic is switched with its cap. An off switch leaves its cap in series with the switch
 drain junction (a fraction of a fF per unit), which adds to the node's fixed load.
 Hold: MH0..MH4, one minimum PMOS from each bottom plate to the node, gate at the same bit. bK = 0
-(cap off): MH on, a resistance of hundreds of kOhm that holds the floating plate at the node's mean
-level and is far above the cap's 2 kOhm at 600 MHz, so the cap stays out of the node's load. bK = 1:
+(cap off): MH on with its gate at 0 V and its channel at the node's level, so it conducts in the
+upper part of the swing only (10 mV across it at tt: 5 MOhm at 0.4 V, 75 kOhm at 0.6 V, 18 kOhm
+at 0.8 V; scratch DC sweep of the device alone): it holds the floating plate near the node's level,
+and ties a little of the off cap to the node near the swing's top. bK = 1:
 MH off (gate at vdd), the NMOS holds the plate at vss. Why: without it the off plates started at 0 V
 from the operating point, the ring's swing pumped them through the switch junctions, and they settled
 by leakage over hundreds of ns: a slow drift of the ring's frequency after every start or band change
@@ -24,8 +26,10 @@ code 0, so band 31 runs at 0.26 of band 0 and the band step is 8 to 10 % at code
 code 30, against an in-band range of 1.53 or more. Switch 0.75 um per unit cap, L = 0.13 um
 (0.75, 1.5, 3, 6, 12 um; 1.5 um fingers): Ron = 980 ohm tt, 1.3 kohm ss per unit, Ron*C = 7 to 13 ps,
 a tenth of the stage delay or less at every corner (80 ps at band 1, 0.80 V, ff). Hold MH: sg13_lv_pmos
-w=0.15u l=0.13u, the smallest device: its junctions add about 0.2 fF a bit to the node (the band
-frequencies fell by about 0.4 %, band 10, tt). Junction areas from w, ng (the kit's wrapper).
+w=0.15u l=0.13u, the smallest device: with its junctions and its conduction near the swing's top
+the band frequencies fell by about 0.4 % (band 10, tt, scratch runs of the ring deck with and without
+the holds) and the range margin by about one point (ring_bands). Junction areas from w, ng (the kit's
+wrapper).
 Checked by: benches/ring_bands.py (band table fmin/fmax of every code, every corner).} -600 -1400 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -1000 0 0 {name=p1 lab=node}
 C {ipin.sym} -600 -960 0 0 {name=p2 lab=b4}

@@ -113,20 +113,25 @@ def _figs(spe_ps=47.0, spur=-64.0, power=6.0e-3):
 
 
 def test_printed_to_the_digits_the_convergence_run_supports():
-    out = dict(loop.printed(_figs(), 7.4, 0.5604))
+    out = dict(loop.printed(_figs(), 7.4, 0.5576, 0.5604))
     assert out["static_phase_error_ps"] == "50"        # 47 ps, to 10 ps
     assert out["ref_spur_dbc"] == "-60"                # -64 dBc, to 10 dB
     assert out["power_mw"] == "6.00"
-    assert out["initial_phase_error_ps"] == "301"
+    assert out["initial_phase_error_ps"] == "300"      # 301 ps, to 10 ps
     assert out["settle_us"] == "0.12"
-    assert out["vctrl_settled_v"] == "0.560"
-    assert out["step_error_pct"] == "7"
+    assert out["vctrl_preset_v"] == "0.56"
+    assert out["vctrl_settled_v"] == "0.56"
+    assert out["vctrl_shift_mv"] == "3"                # settled minus preset: 2.8 mV
+    assert out["step_error_pct"] == "5"                # 7.4 %, to 5 %
     assert out["locked"] == "1"
+    # the shift's sign: a settled vctrl below the preset is negative
+    assert dict(loop.printed(_figs(), 7.4, 0.5604, 0.5576))["vctrl_shift_mv"] == "-3"
+    assert dict(loop.printed(_figs(), 8.0, 0.56, 0.56))["step_error_pct"] == "10"
 
 
 def test_printed_leaves_out_what_was_not_measured():
-    out = dict(loop.printed(_figs(spe_ps=None), None, 0.56))
+    out = dict(loop.printed(_figs(spe_ps=None), None, 0.56, 0.56))
     assert "static_phase_error_ps" not in out and "step_error_pct" not in out
     figs = _figs()
     figs["settle_s"] = None
-    assert "settle_us" not in dict(loop.printed(figs, 3.0, 0.56))
+    assert "settle_us" not in dict(loop.printed(figs, 3.0, 0.56, 0.56))

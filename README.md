@@ -6,127 +6,189 @@ Urtide is an eight-phase receive clock for the serial lanes of an SG13G2 1.2 V c
 pick the phase that samples their data best. It is an integer-N charge-pump PLL around a
 four-stage differential current-controlled ring; a 5-bit MIM capacitor bank at each of the
 ring's eight nodes splits its range into 32 bands, so the ring's own gain stays low and the
-loop's bandwidth (about 2 MHz, a pump scaled with N) does not move with N. A band is chosen
-by a binary search with the filter held (Fahim, *Clock Generators for SOC Processors*,
-section 3.5.1); in standby the band code is kept, so the clock relocks without a new search.
-The control logic is synthesisable SystemVerilog, co-simulated with the transistors.
+loop's bandwidth (about 3 MHz) does not move with N. A band is chosen by a binary search
+with the filter held (Fahim, *Clock Generators for SOC Processors*, section 3.5.1); in
+standby the band code is kept, so the clock relocks without a new search. The control logic
+is synthesisable SystemVerilog, co-simulated with the transistors through ngspice's
+`d_cosim`; a real-number model of the loop, with parameters measured from the blocks at each
+corner, carries what the transistor loop is too slow for.
 
-**State.** This is the first closed loop: every analog block is a first-cut transistor
-schematic, the loop locks at the typical corner, and most rows of the specification are
-still open (see *Results* and `signoff/pending`). Nothing is drawn yet. The band search,
-sequencer, standby and frequency detector are not built: the logic's register block
-presets the band and N, and its lock detector drives `locked`.
+**State.** Every analog block is a transistor schematic with estimated wire loads; the logic
+(sequencer, frequency detector, band search, lock and loss of lock, standby and wake,
+register block) is whole; the loop model and its equations are built and held to the
+transistor loop. The transistor loop locks at tt, ss and ff. Nothing is drawn yet: the ring's
+layout, the noise budget (jitter rows), the eight phases under mismatch, the logic's
+OpenROAD flow and the datasheet are open, each listed in `signoff/pending`.
+
+## Sign-off
+
+The project's sign-off is this machine's `signoff` command (`signoff help`): `signoff run
+signoff/urtide.toml` and `signoff run signoff/ring.toml` run the benches at every corner and
+hold each figure to the specification's limits (`signoff/*.limits.toml`, locked copies of
+the specification's, never edited here). Its last line is the verdict: only `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list,
+`signoff/pending`, which CI prints. The project writes no check of its own for what the
+command checks.
 
 ## Block diagram
 
 ```
  ref 50 MHz ─►┌─────┐ up,upb ┌──────────┐ vctrl ┌─────┐      ┌──────────────────────┐ ph0..ph7 ┌────────────┐
   (50 ohm)    │ pfd │───────►│ cp       │──┬───►│ v2i │─────►│ ring                 │─────────►│ phase_buf  │─► clk0..clk7
-        fb ──►│     │ dn,dnb │ legs 1:2:│  │    └─────┘      │ 4 × ring_stage       │          │ × 8, each  │   100 fF each
-              └─────┘───────►│ 4:8, amp │ lpf (R–C1 ∥ C2,    │ 8 × band_bank (5 bit)│          │ D2S + inv  │
-                 ▲           └──────────┘  hold to vhold)    └──────────┬───────────┘          └────────────┘
-                 │ fb            ▲ icp3..0 = N                           │ ph0/ph4 through a ninth phase_buf
+        fb ──►│     │ dn,dnb │ legs 8:4:│  │    └─────┘      │ 4 × ring_stage       │          │ × 8, each  │   100 fF each
+     (fb      └─────┘───────►│ 2:1, amp │ lpf (R1–C1 ∥ C2,   │ 8 × band_bank (5 bit)│          │ D2S + inv  │
+      driver)    ▲           └──────────┘  hold to vhold)    └──────────┬───────────┘          └────────────┘
+                 │ fb            ▲ icp3..0 (pump code table)             │ ph0/ph4 through a ninth phase_buf
               ┌──┴───────────────┴──┐  s2..0 = N - 8     ┌─────────────▼──────────┐
               │ divider: tspc_presc │◄───────────────────│ dclk                   │
               │ ÷2/3 + P=4, S=0..4  │                    └────────────────────────┘
               └─────────────────────┘
-   pll_ctrl (SystemVerilog): register block (band, N, enables) and lock detector now;
-   band search, sequencer, standby and frequency detector to come (their ports are there)
+   pll_ctrl (SystemVerilog): sequencer, frequency detector, binary band search, lock and loss
+   of lock, standby and wake, register block (band, N, pump code table, status)
    bias (beta multiplier with start-up): 20 uA to the pump and the V2I, vbp to the buffers, vhold
 ```
 
 | Block | File | What it is |
 |---|---|---|
-| pfd | `cells/pfd.sch` | tri-state PFD of two kit flip-flops; a kit buffer in the reset path |
-| cp, cp_amp | `cells/cp.sch`, `cells/cp_amp.sch` | current-steering pump, legs 8:4:2:1 units of 2.5 uA switched by icp = N; replica amplifier matches UP to DN (Fahim, section 3.4); a unity buffer holds the dummy node at vctrl |
-| lpf | `cells/lpf.sch` | R1 = 7.5 kOhm (rppd) with C1 = 40 pF, C2 = 2 pF (cap_cmim); transmission gate to vhold for the search |
+| pfd | `cells/pfd.sch` | tri-state PFD of two kit flip-flops; complementary outputs made of like, delay-matched edges; a kit buffer in the reset path |
+| cp, cp_amp | `cells/cp.sch`, `cells/cp_amp.sch` | current-steering pump, legs 8:4:2:1 units of 2.5 uA switched by the pump code; replica amplifier matches UP to DN (Fahim, section 3.4); a unity buffer holds the dummy node at vctrl |
+| lpf | `cells/lpf.sch` | R1 = 8.75 kOhm (rppd) with C1 = 59.9 pF, C2 = 1.50 pF (cap_cmim); transmission gate to vhold for the search |
 | v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current |
-| ring_stage, band_bank | `cells/ring_stage.sch`, `cells/band_bank.sch` | pseudo-differential current-starved stage with weak cross-coupling; 5-bit binary cap_cmim bank with NMOS switches |
-| ring | `spice/ring.spice` | four stages, eight banks |
+| ring_stage, band_bank | `cells/ring_stage.sch`, `cells/band_bank.sch` | pseudo-differential current-starved stage with weak cross-coupling; 5-bit binary cap_cmim bank with NMOS switches, and a minimum PMOS that holds each switched-off capacitor's bottom plate at its node |
+| ring | `spice/ring.spice` | four stages, eight banks, start-up holds |
 | phase_buf | `cells/phase_buf.sch` | differential-to-single-ended converter and inverters |
-| bias | `cells/bias.sch` | beta multiplier with start-up |
-| tspc_presc, swallow | `cells/tspc_presc.sch`, `cells/swallow.sch` | TSPC ÷2/3 prescaler; pulse-swallow counters of kit cells |
-| divider, pll | `spice/divider.spice`, `spice/pll.spice` | the levels above the leaf cells |
-| pll_ctrl | `rtl/pll_ctrl.sv`, `rtl/pll_ctrl_cosim.sv` | the logic, and its wrapper for ngspice's d_cosim (Icarus) |
+| bias | `cells/bias.sch` | beta multiplier with start-up; the phase buffers' vbp from a separate diode, so their switching does not reach the reference |
+| tspc_presc, swallow, dffs, dff | `cells/tspc_presc.sch`, `cells/swallow.sch`, `cells/dffs.sch`, `cells/dff.sch` | TSPC ÷2/3 prescaler; pulse-swallow counters (a two-flop Johnson program counter and a decision flop) of static master-slave flops, with and without set |
+| divider, pll | `spice/divider.spice`, `spice/pll.spice` | the levels above the leaf cells; the drive-2 fb driver next to the PFD |
+| pll_ctrl | `rtl/pll_ctrl.sv`, `rtl/pll_ctrl_cosim.sv` | the logic, and its wrapper for ngspice's d_cosim (Icarus); `rtl/README.md` has the register map and the timings |
+| loop model | `model/pll_model.sv`, `urtide/model.py`, `model/params/{tt,ss,ff}.txt` | real-number SystemVerilog model of the analog loop, the loop's equations in Python, and the parameters of each corner (generated by `model/gen_params.py`) |
 
 Each file's header gives its topology and the reason for each size. Schematics carry the
 kit's junction areas (computed by its MOS wrappers from w and ng) and estimated wire loads,
 written as capacitors of value estimate × `cap_cpara`, the kit's parasitic-capacitance corner
 factor. No ideal source, switch, delay or amplifier stands between the blocks; in the loop
 deck the only ideal parts are the supply, the reference source (100 ps edges through 50 ohm),
-the lane loads, and the digital bridges of the co-simulated logic.
+the lane loads, and the digital bridges of the co-simulated logic. Ports follow the
+specification's block list; `band_bank` has one port more than a bank needs for its
+switches, `vdd`, the n-well of its plate holds, and `pll_ctrl` has a 4-bit `reg_addr`
+(`rtl/README.md`).
+
+**The pump's law.** The register block holds a pump code for each N, chosen so that the loop
+gain Icp·Kvco/N stays within ±10 % over N = 8..12 at tt, and with it the bandwidth. This
+ring's gain at the lock point grows about in proportion to its frequency: 423, 434, 506, 589
+and 629 MHz/V in the band that serves 400..600 MHz at tt, so Kvco/N stays near 52 MHz/V, and
+the law comes out as a **constant current, not a current proportional to N**: code 1100
+(about 31 uA at the lock point) at every N gives Icp·Kvco/N = 1631, 1493, 1566, 1653 and
+1615 uA·MHz/V at N = 8..12 (±5.1 %; ±7.1 % over both bands near each target). Figures from
+bench model at tt (`signoff sim signoff/urtide.toml model --corner tt`, its per-case lines,
+commit 5077be8); the table and its figures are in `rtl/pll_ctrl.sv`'s header.
 
 ## Results
 
-Figures of this first loop, each from a `signoff sim` run of its bench on the schematic
-netlists (transistors, estimated wire loads; nothing is extracted yet): `signoff sim
-signoff/urtide.toml BENCH --corner C`, with `--at ndiv=12` for the loop. CI's `signoff run`
-runs the same benches at every corner and prints them again. Unmet rows are in
-`signoff/pending`, with the reason.
+Each figure below comes from a `signoff sim` run of its bench on the schematic netlists
+(transistors, estimated wire loads; nothing is extracted yet), made on the tree of commit
+5077be8 (bench model at ss and ff on 3b2d911, after a fix of its relock figure): `signoff sim signoff/urtide.toml BENCH --corner C`, with `--at ndiv=12` for the
+loop, `signoff sim signoff/ring.toml ring_core --corner C` for the ring alone, `signoff
+sim signoff/urtide.toml logic` for the logic. CI's `signoff run` runs the same benches at
+every corner and prints them again. Kinds: *schematic* (transistor schematics), *model*
+(the loop model on parameters measured from the schematics at that corner). Open rows are
+in `signoff/pending`, with the reason.
 
 | Row (specification) | Limit | tt | ss | ff | Kind | Bench |
 |---|---|---|---|---|---|---|
-| lock_typical: the loop locks from a preset start with a phase error | locked = 1 at tt | **1** (met) | | | schematic | loop |
-| lock_corners | locked = 1 at every corner | 1 | **0, unmet** | 1 | schematic | loop |
-| static_phase_error | at most 80 ps | 62.3 ps | **118.1 ps, unmet** | 23.5 ps | schematic | loop |
-| ref_spur (50 MHz offset) | at most -32 dBc | -72.5 dBc | -69.0 dBc | -79.3 dBc | schematic | loop |
-| power (600 MHz, eight 100 fF loads) | at most 14 mW at tt | 4.00 mW | (3.36 mW) | (4.88 mW) | schematic | loop |
-| range: 400..600 MHz targets each in two adjacent bands | 5 targets, after extraction | 5 | 5 | 5 | schematic (extraction open) | ring_bands |
-| range_margin (stretch) | at least 3 % | 20.31 % | 16.40 % | 21.82 % | schematic | ring_bands |
-| model_agreement, jitter, bandwidth, peaking, relock, model_parameters | | not built: the loop model and the noise budget come next | | | | |
-| phase_spacing | at most 10 ps | not built: bench ring_phases | | | | |
-| logic_bench, logic_cases, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not built: the logic's bench and flow | | | | |
+| lock_typical: the loop locks from a preset start with a phase error | locked = 1 at tt | 1 | | | schematic | loop |
+| lock_corners | locked = 1 at every corner | 1 | 1 | 1 | schematic | loop |
+| static_phase_error | at most 80 ps | 10 ps | 20 ps | 10 ps | schematic | loop |
+| ref_spur (50 MHz offset) | at most -32 dBc | -60 dBc | -60 dBc | -60 dBc | schematic | loop |
+| power (600 MHz, eight 100 fF loads; logic not included) | at most 14 mW at tt | 4.01 mW | (3.38 mW) | (4.87 mW) | schematic | loop |
+| model_agreement: model against transistor loop on the phase step | at most 20 % | 5 % | 5 % | 5 % | schematic and model | loop |
+| bandwidth_min over N = 8..12 and the two bands near each target | at least 0.8 MHz | 2.74 MHz | 2.64 MHz | 2.74 MHz | model | model |
+| bandwidth_max | at most 4.5 MHz | 3.18 MHz | 3.26 MHz | 3.09 MHz | model | model |
+| peaking | at most 1.5 dB | 0.93 dB | 0.82 dB | 1.09 dB | model | model |
+| relock: wake from standby with the kept band to under 50 ps | at most 3 us | 1.64 us | 2.02 us | 1.34 us | model | model |
+| model_parameters: fresh block runs against the committed set | at most 2 % | 0.26 % | 0.21 % | 0.19 % | schematic | model |
+| range: 400..600 MHz targets each in two adjacent bands | 5 targets | 5 | 5 | 5 | schematic | ring_bands |
+| range_margin (stretch) | at least 3 % | 19 % | 16 % | 20 % | schematic | ring_bands |
+| ring_range (configuration ring): the ring alone | 5 targets, extracted | 5 | 5 | 5 | schematic (open: not drawn) | ring_core |
+| logic_bench: failed checks | 0 | 0 | | | logic | logic |
+| logic_cases: cases run (search and lock at N = 8..12 at every corner, the unreachable references, standby and wake, bad inputs) | at least 17 | 30 | | | logic | logic |
+| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | logic | logic |
+| jitter, jitter_stretch | | open: the noise budget is not built | | | | model |
+| phase_spacing | at most 10 ps | open: bench ring_phases is not built | | | | ring_phases |
+| logic_setup_slack, logic_hold_slack, logic_routed | | open: the logic's OpenROAD flow is not built | | | | flow |
 
-Other figures of the same runs (no row of their own): at tt the loop settled to under
-80 ps in 0.78 us from its first reference edge, from a start of +250 ps (fb late); it
-settled in 0.06 us at ff, and at ss its error crossed zero, undershot to -358 ps and came
-back towards -111 ps (the unmet rows). Band presets from the ring bench's deck: band 10,
-vctrl 0.5633 V at tt; band 7, 0.5782 V at ss; band 16, 0.5708 V at ff. The ring at tt
-(ring_bands, run with URTIDE_RING_POINTS=5): band 0 spans 868 to 1414 MHz, band 31 228 to 376 MHz over vctrl 0.35 to
-0.80 V; 600 MHz in band 9 at vctrl 0.5217 V with 700 MHz/V; ring and V2I draw 0.99 mW there. The pump (cp_match, N = 12):
-UP 30.94 uA, DN 30.90 uA at tt; worst UP/DN mismatch over the window 0.30 % (tt), 0.25 %
-(ss), 0.36 % (ff). The PFD (pfd_reset, tt): reset overlap 411 ps, gain 1.005 through zero,
-linearity 0.17 ps over +-150 ps.
+The loop's figures are printed to the digits that its convergence run supports (the loop
+bench's comment in `signoff/urtide.toml`: tt, step and every tolerance halved): phase errors
+to 10 ps, the spur to 10 dB, power to 0.01 mW, the step error to 5 % (the runs above printed it to 1 %: 5 / 4 / 6 % at tt /
+ss / ff, which that rounding gives as 5 % at each corner). Faults: `fault_logic` (the search decides its last step, bit 0, the wrong way
+round: `tests/faults/search_lsb_inverted.patch`) must fail the logic bench, and
+`fault_circuit_model_row` (the pump's largest DN leg one unit short,
+`tests/faults/cp_dn_leg_short.patch`) must fail row model_parameters; `signoff run` applies
+each patch to a copy and checks that it is caught.
+
+Other figures of the same runs (no row of their own): the loop started with the reference about
+290 ps before fb at each corner and stayed under 80 ps from 0.08 / 0.10 / 0.08 us (tt / ss /
+ff) after its first reference edge; the vctrl that it settled to lay within 1 mV of its
+preset at every corner (0.55 / 0.57 / 0.56 V; bands 10 / 7 / 16), so it started with the
+phase error alone. The PFD, pump and filter with the
+loop's own edges (pfd_cp_offset): zero of the net charge per reference cycle at -9.1 / +2.3 /
++10.9 ps at ss / tt / ff.
+
+The specification's own example, `make loop CORNER=ss N=11` (550 MHz at the slow corner, on
+the tree of commit 5077be8): locked = 1, static_phase_error_ps = 20, ref_spur_dbc = -60,
+power_mw = 3.27, and a step error of 3 % (5 % at the bench's present rounding; band 8,
+vctrl preset and settled 0.54 V within 1 mV, start about 290 ps, under 80 ps from 0.08 us
+on); 13.6 CPU-minutes.
 
 ![tuning curves](docs/tuning_tt.png)
 
 ![lock transient](docs/lock_tt.png)
 
-Both plots are made by `make plots` (benches/plot_docs.py) from the runs of ring_bands (five
-vctrl points a band) and loop at tt.
+![closed-loop response over N](docs/closed_loop_tt.png)
+
+The tuning curves and the lock transient are made by `make plots` (benches/plot_docs.py)
+from runs of ring_bands (five vctrl points a band) and loop at tt; the closed-loop response
+by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt. The
+three PNGs of `docs/` come from runs on the tree of commit 5077be8.
 
 ## Commands
 
 Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
 
-    make loop CORNER=tt N=12     # the whole transistor loop: locked, static phase error, spur, power
-    make test                    # the project's tests, signoff run on every configuration, open items
+    make test                    # the test command: own tests, signoff run on every configuration, open items
+    make loop CORNER=ss N=11     # the whole transistor loop: locked, static phase error, spur, power, model agreement
+    make model CORNER=tt         # the loop model: parameter drift, bandwidth, peaking, relock
+    make logic                   # the logic's bench around the model, and its reset test
 
-`make loop` runs the bench `loop` through `signoff sim` (not a sign-off) and prints its
-figures; its run folder is `build/signoff/urtide.sim.loop/`. The loop bench takes about 55 minutes on one core (typical corner: preset search
-3.6 min, first-edge run 1.5 min, 80 reference cycles of the whole loop 49 min; the machine
-shared with other runs); `signoff run` runs the three corners side by side. CI therefore
-takes about 75 minutes (on a clean clone: 60 s of tests, then 4340 s for the spec check of
-`signoff run`, the ff loop the last to finish), over the 30 minutes that it aims at: the
-longest part is the transistor loop, which must reach lock at every corner.
+`make loop`, `make model` and `make logic` run their bench through `signoff sim` (not a
+sign-off) and print its figures; their run folders are `build/signoff/urtide.sim.BENCH/`.
+The loop bench takes about 14 CPU-minutes a corner (two ngspice runs at a time: the loop,
+and the model's block runs beside it). `.ci/run` prints its wall time and its CPU time
+(user + system of every child) at the end.
 
-Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`), `rtl`,
-`blocks` (the ring, pump, PFD, divider, bias and buffer benches at `CORNER`), `ring`,
-`pytest`, `signoff`, `pending`, `plots` (the PNGs of `docs/`), `clean`.
+Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`),
+`ring-netlist` (the ring as one cell for `signoff/ring.toml`), `rtl` (lint, latch check,
+co-simulation build), `blocks` (the block benches at `CORNER`), `ring`, `model-params`
+(regenerates `model/params/` from bench model's block runs), `model-plot`, `plots`,
+`pytest`, `signoff`, `pending`, `clean`.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| `signoff` (this machine's sign-off command) | runs the benches at every corner and holds each figure to the specification's limits. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
+| `signoff` (this machine's sign-off command) | runs the benches at every corner and holds each figure to the specification's limits; only its last line `SIGNOFF PASS` is signed off |
 | ngspice 45 (with d_cosim) | every simulation |
 | xschem | netlists the leaf cells |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic, in co-simulation and in its bench |
-| Python 3 with numpy, pytest, matplotlib | command benches, measurement code, tests, plots |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic in co-simulation, its reset test, the model's step and relock runs |
+| Verilator 5 | lint of the logic (`-Wall`), the logic's bench around the model |
+| Yosys (with `read_slang`) | the logic's latch check |
+| Python 3 with numpy, pytest, matplotlib | command benches, measurement code, the loop's equations, tests, plots |
+| patch, GNU time | the faults' patches; CI's timing |
 | the IHP SG13G2 kit under `PDK_ROOT` | devices, models, standard cells |
 
-`.ci/run` installs what is missing (apt: make, git; pip: `requirements.txt`), checks that
-the tools above are on PATH, and runs `make test`.
+`.ci/run` installs what is missing (apt: make, git, patch, time; pip: `requirements.txt`),
+checks that the other tools are on PATH, runs `make test`, and prints its wall time and CPU
+time (user + system of every child).
 
 ## Folder layout
 
@@ -135,9 +197,10 @@ the tools above are on PATH, and runs `make test`.
 | `cells/` | xschem leaf schematics (one block a file) and `xschemrc` |
 | `spice/` | hand-written SPICE above the leaf cells: ring, divider, pll |
 | `rtl/` | the control logic and its d_cosim wrapper (`rtl/README.md`: register map, lock detector) |
-| `benches/` | ngspice decks and command benches; `loop_behavioural.sp` is the development deck of the loop on behavioural blocks |
-| `urtide/` | measurement code (crossings, phase error, lock, spur, power, band figures) and the ngspice runner of the command benches |
-| `tests/` | tests of the measurement code and the logic; `tests/cases/` their inputs |
-| `signoff/` | `urtide.toml` (benches, cells), `urtide.limits.toml` (the specification's limits, locked: never edited here), `pending` (open items) |
+| `model/` | the real-number model, its step and relock benches, the parameter generator and the committed parameters |
+| `benches/` | ngspice decks and command benches (`benches/logic/`: the logic's bench); `loop_behavioural.sp` is the development deck of the loop on behavioural blocks |
+| `urtide/` | measurement code (crossings, phase error, lock, spur, power), the ring deck and its band rule, the blocks' runs for the model, the loop's equations, and the ngspice runner |
+| `tests/` | tests of the project's own code; `tests/cases/` their inputs, `tests/faults/` the planted bugs |
+| `signoff/` | `urtide.toml`, `ring.toml` (benches, cells, faults), `*.limits.toml` (the specification's limits, locked), `pending` (open items) |
 | `docs/` | `failures.md` (design failures: symptom, cause, fix) and the plots |
 | `build/` | everything generated (not committed) |
