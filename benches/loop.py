@@ -14,8 +14,8 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     three runs with the loop's own time step and tolerances). Those runs read the ring 5
     to 19 ns after it starts, as the loop starts 4 to 9 ns after it: the loop starts with
     the phase error alone. The ring holds its frequency within 0.003 % from 5 ns after its
-    start on (the bias block's separate output diode and the band bank's plate holds;
-    docs/failures.md, the ring's slow drift).
+    start on at tt (from 10 ns at ss: the bias block's separate output diode and the band
+    bank's plate holds; docs/failures.md, the ring's slow drift).
  2. build_logic(): the logic is compiled with those presets (band, N) to start
     tracking (-DSTART_TRACKING: hold 0, pump, ring and divider on, the pump code of the
     register block's table for N) with its lock detector counting from the start;

@@ -404,9 +404,9 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
     leakage (0.10 to 0.17 V over 180 ns on one node's plates). With a minimum PMOS from each
     plate to its node, gated by the same bit (cells band_bank, MH0..MH4), the drift left was
     the bias's.
-  Fix: both. With both, the ring deck at tt and ss (band 8, vctrl 0.56 V, 250 ns) holds its
-  frequency within 0.003 % from 5 ns after the start on (5 ns windows); the first 5 ns carry
-  the kick's own start. The holds' junctions lowered the band frequencies by about 0.4 %
+  Fix: both. With both, the ring deck (band 8, vctrl 0.56 V, 250 ns) holds its frequency
+  within 0.003 % from 5 ns after the start on at tt (5 ns windows) and from 10 ns on at ss
+  (10 ns windows; 0.002 %); the first window carries the kick's own start. The holds' junctions lowered the band frequencies by about 0.4 %
   (band 10, tt); the bias draws 20 uA more (166 uW at tt).
 
 ## Ring's loads, the V2I and the ring configuration (cells/v2i.sch, spice/pll.spice, urtide.ring.ring_node_loads; benches v2i_window, ring_spacing; signoff/ring.toml, bench ring_core)
