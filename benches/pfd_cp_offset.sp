@@ -8,8 +8,8 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 * Circuit: the PFD (cells/pfd.sch) drives the pump (cells/cp.sch, pump code 1100) into the loop
 *   filter (cells/lpf.sch, hold off), with the loop deck's wire loads on up/upb/dn/dnb and vctrl;
 *   a 0 V ammeter between the pump's out and vctrl gives the charge. The filter starts at 0.575 V,
-*   near the loop's vctrl at every corner (band presets of benches/loop.py: 0.563 V tt, 0.578 V ss,
-*   0.571 V ff); it moves by under 0.3 mV over the run. The pump's 20 uA bias: a bench source.
+*   near the loop's vctrl at every corner (the loop's presets at N = 12: 0.553 V tt, 0.569 V ss,
+*   0.559 V ff, bench loop on commit 5077be8's tree); it moves by under 0.3 mV over the run. The pump's 20 uA bias: a bench source.
 * ref: 100 ps edges through 50 ohm, as benches/loop.py.
 * fb: the divider's output stage and the fb driver of spice/pll.spice. The program counter's
 *   second flop (cells/dffs.sch, swallow's XF1) drives swallow's fb inverter (MPFB/MNFB, the same

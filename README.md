@@ -164,10 +164,10 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
 sign-off) and print its figures; their run folders are `build/signoff/urtide.sim.BENCH/`.
 The loop bench takes about 14 CPU-minutes a corner (two ngspice runs at a time: the loop,
 and the model's block runs beside it). `.ci/run` prints its wall time and its CPU time
-(user + system of every child) at the end: 21.7 minutes and 82.3 CPU-minutes on a clean
-clone of commit 64ae8d7 on this machine (8 cores, shared), against CI's budget of 30 minutes
-on 8 cores and 120 CPU-minutes (the three loop corners, 14 CPU-minutes each, run side by
-side).
+(user + system of every child) at the end: 18.2 minutes and 72.9 CPU-minutes on a clean
+clone of commit 58a00cd on this machine (8 cores), against CI's budget of 30 minutes on 8
+cores and 120 CPU-minutes (the three loop corners, 14 CPU-minutes each, run side by side);
+its `signoff run` printed the figures of the results table again, to the same digits.
 
 Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`),
 `ring-netlist` (the ring as one cell for `signoff/ring.toml`), `rtl` (lint, latch check,
