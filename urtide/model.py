@@ -48,6 +48,8 @@ from pathlib import Path
 
 import numpy as np
 
+from urtide import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS_DIR = ROOT / "model" / "params"
 NBAND = 32
@@ -635,7 +637,6 @@ def sv_phase_errors(params_path, start, n_cycles, folder, f_ref=FREF):
     the model prints (+model_print_edges) by urtide.measure.phase_errors, as the loop bench
     measures the transistor loop. Returns (ref_times, errors), numpy arrays.
     """
-    from urtide import measure
 
     folder = Path(folder).resolve()
     vvp = build_step_tb(folder)
@@ -730,10 +731,8 @@ def nearest_errors(t_ref, t_fb):
         raise ValueError("no reference or no fb edges")
     if np.any(np.diff(t_ref) <= 0) or np.any(np.diff(t_fb) <= 0):
         raise ValueError("edge times do not increase")
-    j = np.searchsorted(t_fb, t_ref)
-    hi = np.where(j < t_fb.size, t_fb[np.minimum(j, t_fb.size - 1)] - t_ref, np.inf)
-    lo = np.where(j > 0, t_fb[np.maximum(j - 1, 0)] - t_ref, -np.inf)
-    return t_ref, np.where(np.abs(hi) <= np.abs(lo), hi, lo)
+    err, _ = measure._nearest_feedback(t_ref, t_fb)     # the loop bench's own pairing
+    return t_ref, err
 
 
 def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLES,
