@@ -274,7 +274,12 @@ wake kick on, on the generated parameters.
   signoff/urtide.toml logic`): 132 failed checks against 15 without it. The net charge is the
   cause of the transistor loop's ss error too (*Closed loop on transistors*); the committed
   model parameters (model/params, generated at commit 97c671e) were measured before the
-  PFD-to-pump redesign.
+  PFD-to-pump redesign. Since fixed: with the parameters regenerated after the ring's drift fix
+  (`make model-params`, commit 5077be8) the ss cases pass, and the bench runs with 0 failures.
+- **The reset test failed 4 checks after the pump table became code 1100 at every N:** `in reset:
+  d1 band 19 icp 12 s 3 ctl 0111` (`signoff sim signoff/urtide.toml logic`, commit fb73a90's
+  tree). Cause: benches/logic/reset_tb.sv still expected the old table's code for N = 11 (icp
+  = 11) from its instance on the default table. Fix: it expects the register block's code 12.
 
 ## Loop model and its parameters (model/pll_model.sv, urtide/blocks.py, model/gen_params.py; bench model)
 
@@ -704,6 +709,15 @@ Each: the quirk, what it broke, and the way round.
   figures (a crash, a missing file or a missing figure is still exit 2 with no figures). The
   next `signoff run --only faults`: "PASS faults 1 of 1". This departs from a bench that exits
   non-zero on a failed check: with signoff, that would make the failures figure unreadable.
+- **A row that fails with no pending row stops the whole CI: `FAIL spec ... fail ring_range:
+  ring has no layout yet; met on the schematic`**, `SIGNOFF FAIL ring`, make exit 2 after
+  158 s (the clean-clone CI of the commit before 5077be8). Cause: signoff/ring.toml's row had
+  no `ring:spec:ring_range` row in signoff/pending. Fix: the row is listed, with its figures on
+  the schematic.
+- **A stretch row is a note, not a fail, so its pending row is refused:** `fail
+  pending/jitter_stretch: nothing fails under the pending row urtide:spec:jitter_stretch:
+  remove the row` (clean-clone CI of 64ae8d7). Fix: the jitter row's reason says that
+  jitter_stretch has no value either; the stretch row has no row of its own.
 - **`signoff run signoff/urtide.toml --only faults` later started a clean run of every row**
   (`--only =spec`, with the transistor loop benches, -j 8), stopped after 20 minutes. Way
   round: the fault was checked on a patched copy with `signoff sim` (*Control logic*, the
