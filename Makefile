@@ -24,7 +24,7 @@ BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
 
-netlist: $(NETLISTS) ## netlist every xschem leaf cell into build/cells/
+netlist: $(NETLISTS) $(BUILD)/ring/ring.spice ## netlist every xschem leaf cell into build/cells/, and the ring cell
 
 $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	@mkdir -p $(BUILD)/cells $(HOME)/.xschem

@@ -303,7 +303,6 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=NUMERICS, stop_
         "*   reference spur and power (benches/loop.py)",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'spice' / 'ring.spice'}",
         f".include {ROOT / 'spice' / 'divider.spice'}",
         f".include {ROOT / 'spice' / 'pll.spice'}",
         num.options(),

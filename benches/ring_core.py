@@ -9,10 +9,10 @@ figures and exits non-zero when a simulation or a measurement fails):
   ring_core_buffers  the same with the phase buffers themselves as the loads (the check
                      of ring_core's load; no row reads it):
                      python3 benches/ring_core.py --loads buffers
-  v2i_window         signoff/urtide.toml, cells bias, v2i, ring_stage, band_bank: the
+  v2i_window         signoff/urtide.toml, cells bias, v2i, ring: the
                      current window that ring_core feeds (no row reads it):
                      python3 benches/ring_core.py window
-  ring_spacing       signoff/urtide.toml, cells bias, v2i, ring_stage, band_bank,
+  ring_spacing       signoff/urtide.toml, cells bias, v2i, ring,
                      phase_buf: the eight phases' spacing with the ring deck's loads,
                      nominal devices (no row reads it): python3 benches/ring_core.py spacing
 
@@ -291,7 +291,6 @@ def window_ring_deck(env):
         "* measures: mean i(vsense) (the V2I's iout into vring) and mean v(vring)",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {rdeck.ROOT / 'spice' / 'ring.spice'}",
         ".options method=trap",
         "vdd vdd 0 {vdd}",
         "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",

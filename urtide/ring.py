@@ -102,7 +102,6 @@ def deck_head(env, title, options=OPTIONS):
         "of ring + v2i (vsense)",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'spice' / 'ring.spice'}",
         options,
         "vdd vdd 0 {vdd}",
         "* ring and v2i draw through this ammeter; the bias and the buffers straight from vdd",
