@@ -95,7 +95,7 @@ def numerics_from_env():
 def sweep(env, vpoints, folder, num=NUMERICS):
     """Every band at every vctrl point, in one deck. Returns {(code, j): result}.
     Each run's frequency is guessed from the runs before it: the first band's from a
-    wide window (margin 2.2, the step shortened as much), the next ones by extrapolating
+    wide window (0.9 GHz, margin 2.6: 350 MHz to 2.3 GHz; the step shortened as much), the next ones by extrapolating
     the two bands before (margin 1.1 on the window, the step from the guess itself)."""
     vdd = env["vdd"]
     ctl = ring.control_head()
@@ -111,7 +111,7 @@ def sweep(env, vpoints, folder, num=NUMERICS):
             elif code == 1:
                 est, margin, sm = f"(0.93*$f_c0v{j})", 1.3, 1.0
             elif j == 0:
-                est, margin, sm = "1.2e9", 2.2, 2.2
+                est, margin, sm = "0.9e9", 2.6, 2.6
             else:
                 est, margin, sm = (f"($f_c0v{j - 1}*{1 + 1.5 * (v - vpoints[j - 1]):.4f})",
                                    1.6, 1.6)
