@@ -1,0 +1,417 @@
+# ring: layout of the ring with its band switches (spice/ring.spice with cells/ring_stage.sch
+# and cells/band_bank.sch), drawn in Magic on the kit's device generators.
+# Run by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring.tcl
+# Writes build/layout/ring.gds (top cell ring). Every wire is drawn here; devices are the kit's
+# generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim).
+#
+# (floorplan header: see FLOORPLAN below)
+
+# ---------------------------------------------------------------------------------------------
+# Helpers: coordinates in um on the 5 nm grid
+# ---------------------------------------------------------------------------------------------
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc R {layer x1 y1 x2 y2} {
+    set xa [q [expr {min($x1, $x2)}]]; set xb [q [expr {max($x1, $x2)}]]
+    set ya [q [expr {min($y1, $y2)}]]; set yb [q [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+# horizontal and vertical wires of width w
+proc H {layer x1 x2 y w} { R $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc V {layer x y1 y2 w} { R $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+# a square of side s centred at (x, y)
+proc SQ {layer x y s} { R $layer [expr {$x - $s / 2.0}] [expr {$y - $s / 2.0}] [expr {$x + $s / 2.0}] [expr {$y + $s / 2.0}] }
+
+# Via n joins metal n and metal n+1 (n = 1..4: Via1..Via4, 5: TopVia1 to TopMetal1).
+# Pads: 0.3 um squares on a wire end; 'stack' makes inner pads 0.4 um (metal area rule).
+proc via {n x y {pb 0.3} {pt 0.3}} {
+    if {$n <= 4} {
+        SQ m$n $x $y $pb
+        SQ m[expr {$n + 1}] $x $y $pt
+        SQ via$n $x $y 0.2
+    } else {
+        SQ m5 $x $y 0.62
+        SQ m6 $x $y 1.64
+        SQ via5 $x $y 0.62
+    }
+}
+proc stack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} {
+        set pb [expr {$n == $from ? 0.3 : 0.4}]
+        set pt [expr {$n + 1 == $to ? 0.3 : 0.4}]
+        if {$n == 5} { error "stack: no via above metal6" }
+        via $n $x $y $pb $pt
+    }
+}
+
+# a port label on metal: a box of side s centred at x y on layer (which must be drawn there)
+proc pin {name layer x y {s 0.2}} {
+    box [q [expr {$x - $s / 2.0}]]um [q [expr {$y - $s / 2.0}]]um [q [expr {$x + $s / 2.0}]]um [q [expr {$y + $s / 2.0}]]um
+    label $name c $layer
+    port make
+}
+
+# ---------------------------------------------------------------------------------------------
+# Devices: each distinct generator call is made once; its cell is then placed with getcell.
+# A device's geometry is read from its own labels (D, S, G or D0, S1, ..., G), in the
+# generator's coordinates, whose origin is the device's centre.
+# ---------------------------------------------------------------------------------------------
+array set devcache {}
+array set devlabel {}
+proc devcell {type args} {
+    global devcache devlabel
+    set key "$type $args"
+    if {[info exists devcache($key)]} { return $devcache($key) }
+    global cur
+    set parent $cur
+    box 0 0 0 0
+    eval magic::gencell sg13g2::$type gentmp $args
+    set child [instance list celldef gentmp]
+    select cell gentmp
+    delete
+    load $child
+    select top cell
+    set devlabel($child,bbox) [box values]
+    foreach l {D S G D0 S1} {
+        box 0 0 0 0
+        if {[catch {findlabel $l}]} continue
+        set v [box values]
+        if {$v ne "0 0 0 0"} {
+            # a generator's label is a 5 nm box whose lower left corner is the terminal's centre
+            set devlabel($child,$l) [list [lindex $v 0] [lindex $v 1]]
+        }
+    }
+    load $parent
+    set devcache($key) $child
+    return $child
+}
+# Place device cell 'cell' as instance 'name' with its origin at (x, y); flip = mirror in x.
+# Returns a dict: x y of the origin, flip, and the device's geometry in the parent's
+# coordinates: sd (list of contact x, left to right), ysd (contact row y), g (gate bar x y).
+proc dev {cell name x y {flip 0}} {
+    global devlabel
+    set bb $devlabel($cell,bbox)
+    set llx [lindex $bb 0]; set lly [lindex $bb 1]
+    set urx [lindex $bb 2]
+    box [q [expr {$x + $llx}]]um [q [expr {$y + $lly}]]um [q [expr {$x + $llx}]]um [q [expr {$y + $lly}]]um
+    getcell $cell
+    identify $name
+    select cell $name
+    if {$flip} { sideways }
+    # getcell may align a generator's fixed box rather than its extent: move it into place
+    moveto $name [expr {$flip ? $x - $urx : $x + $llx}] [expr {$y + $lly}]
+    select clear
+    set sgn [expr {$flip ? -1.0 : 1.0}]
+    set d [dict create x $x y $y flip $flip]
+    if {[info exists devlabel($cell,D0)]} {
+        set x0 [lindex $devlabel($cell,D0) 0]
+        set p [expr {[lindex $devlabel($cell,S1) 0] - $x0}]
+        set n [expr {round(2.0 * (-$x0) / $p)}]
+        set sd {}
+        for {set k 0} {$k <= $n} {incr k} { lappend sd [q [expr {$x + $sgn * ($x0 + $k * $p)}]] }
+        if {$flip} { set sd [lreverse $sd] }
+        dict set d sd $sd
+        dict set d ysd [q [expr {$y + [lindex $devlabel($cell,D0) 1]}]]
+    } elseif {[info exists devlabel($cell,D)]} {
+        set xd [q [expr {$x + $sgn * [lindex $devlabel($cell,D) 0]}]]
+        set xs [q [expr {$x + $sgn * [lindex $devlabel($cell,S) 0]}]]
+        dict set d sd [lsort -real [list $xd $xs]]
+        dict set d xd $xd
+        dict set d xs $xs
+        dict set d ysd [q [expr {$y + [lindex $devlabel($cell,D) 1]}]]
+    }
+    if {[info exists devlabel($cell,G)]} {
+        dict set d gx [q [expr {$x + $sgn * [lindex $devlabel($cell,G) 0]}]]
+        dict set d gy [q [expr {$y + [lindex $devlabel($cell,G) 1]}]]
+    }
+    dict set d bb [list [q [expr {$x + $llx}]] [q [expr {$y + $lly}]] [q [expr {$x + $urx}]] [q [expr {$y + [lindex $bb 3]}]]]
+    return $d
+}
+
+# move instance 'name' so that its bounding box's lower left corner is at x y
+proc moveto {name x y} {
+    select cell $name
+    set b [box values]
+    set dx [q [expr {$x - [lindex $b 0]}]]
+    set dy [q [expr {$y - [lindex $b 1]}]]
+    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+    select cell $name
+    set b [box values]
+    if {abs([lindex $b 0] - $x) > 0.001 || abs([lindex $b 1] - $y) > 0.001} {
+        error "moveto $name: at [lindex $b 0] [lindex $b 1], not $x $y"
+    }
+}
+proc begin {name} {
+    global cur
+    set cur $name
+    load $name -force
+    box 0 0 0 0
+}
+proc place {cell name x y {orient N}} {
+    # place a drawn sub-cell with its lower left corner (of its own coordinates 0,0) at x y;
+    # orient N, FN (mirrored in x), FS (mirrored in y), S (both)
+    box [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $cell
+    identify $name
+    select cell $name
+    if {$orient eq "FN" || $orient eq "S"} { sideways }
+    if {$orient eq "FS" || $orient eq "S"} { upsidedown }
+    moveto $name $x $y
+    select clear
+}
+
+# ---------------------------------------------------------------------------------------------
+# Half stage: one inverter (MP, MN: gate in, drain out) and one latch half (MLP, MLN: gate gl,
+# drain out), PMOS sources at vring, NMOS sources at vss. x = 0 is the stage's outer edge,
+# x = 6.5 its centre line; y = 0 is the edge toward the phase bus, where the pins in (x 0.5),
+# out (x 1.5) and gl (x 5.5) end on Metal2.
+# ---------------------------------------------------------------------------------------------
+set HW 6.5
+set HH 10.5
+proc draw_half {} {
+    global HW HH
+    begin ring_half
+    set cP  [devcell sg13_lv_pmos w 2.5 l 0.15 nf 6 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
+    set cN  [devcell sg13_lv_nmos w 3 l 0.15 nf 2 topc 1 botc 0 viagate 0 viasrc 0 conn_gates 1]
+    set cLP [devcell sg13_lv_pmos w 2.25 l 0.15 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
+    set cLN [devcell sg13_lv_nmos w 0.9 l 0.15 nf 1 topc 1 botc 0 viagate 0 viasrc 0]
+    set mp  [dev $cP  mp  2.25 7.575]
+    set mn  [dev $cN  mn  2.25 3.345]
+    set mlp [dev $cLP mlp 4.75 7.7]
+    set mln [dev $cLN mln 4.75 2.295]
+    # rails: vss (ptap) at the bus side, vring (ntap in the n-well) at the far side
+    R psd 0 0.85 $HW 1.35
+    R psc 0.2 0.95 [expr {$HW - 0.2}] 1.25
+    R m1 0 0.75 $HW 1.45
+    R nwell 0 6.1 $HW 10.25
+    R nsd 0.3 9.4 [expr {$HW - 0.3}] 9.9
+    R nsc 0.45 9.5 [expr {$HW - 0.45}] 9.8
+    R m1 0 9.3 $HW 10.0
+    R m2 0 9.3 $HW 10.0
+    foreach x {0.75 1.75 2.75 3.75 4.75 5.75} { via 1 $x 9.65 }
+    # sources to the rails
+    set sdp [dict get $mp sd]
+    foreach k {1 3 5} { V m1 [lindex $sdp $k] [dict get $mp ysd] 9.5 0.26 }
+    V m1 [dict get $mlp xs] [dict get $mlp ysd] 9.5 0.26
+    V m1 [lindex [dict get $mn sd] 1] 1.2 [dict get $mn ysd] 0.26
+    V m1 [dict get $mln xs] 1.2 [dict get $mln ysd] 0.26
+    # drains to the out bar (Metal2, y 5.6)
+    foreach k {0 2 4 6} { V m2 [lindex $sdp $k] 5.6 [dict get $mp ysd] 0.2 }
+    foreach k {0 2} { V m2 [lindex [dict get $mn sd] $k] 5.6 [dict get $mn ysd] 0.2 }
+    V m2 [dict get $mlp xd] 5.6 [dict get $mlp ysd] 0.2
+    V m2 [dict get $mln xd] 5.6 [dict get $mln ysd] 0.2
+    H m2 [expr {[lindex $sdp 0] - 0.1}] [expr {[dict get $mlp xd] + 0.1}] 5.6 0.3
+    # in: the two gate bars joined by Metal1 at the NMOS's first gate, and to the pin at x 0.5
+    V m1 [dict get $mn gx] [dict get $mn gy] [dict get $mp gy] 0.2
+    H m1 0.4 [dict get $mn gx] 5.5 0.2
+    V m1 0.5 4.15 5.6 0.2
+    stack 0.5 4.3 1 3
+    # gl: the latch gate bars joined at their gate, and to the pin at x 5.5
+    V m1 [dict get $mln gx] [dict get $mln gy] [dict get $mlp gy] 0.2
+    H m1 [dict get $mln gx] 5.6 4.0 0.2
+    stack 5.5 4.0 1 3
+    # out: from the bar
+    via 2 1.5 5.6
+    # the three pins: Metal3 down to y 0.4, Metal2 to the edge
+    foreach {x ytop} {0.5 4.3 1.5 5.6 5.5 4.0} {
+        V m3 $x 0.4 $ytop 0.3
+        via 2 $x 0.4
+        V m2 $x 0 0.55 0.3
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Stage: two halves, the second mirrored about the centre line (x 6.5): the A half drives outn
+# from inp, the B half outp from inn; each latch gate gl is a pin joined to the other side's
+# output through the phase bus. Pins at y = 0 from left to right:
+#   inp 0.5, outn 1.5, gl_a 5.5 (= outp), gl_b 7.5 (= outn), outp 11.5, inn 12.5.
+# ---------------------------------------------------------------------------------------------
+proc draw_stage {} {
+    global HW
+    begin ring_stage_l
+    place ring_half ha 0 0
+    place ring_half hb $HW 0 FN
+}
+
+# ---------------------------------------------------------------------------------------------
+# Band bank: one phase node's 5-bit bank (cells/band_bank.sch) and the node's hold or dummy
+# pair (spice/ring.spice). x 0..18, y = 0 at the phase bus, where the node pin (x 8.5) ends on
+# Metal2. Bottom to top:
+#   y  0.4 ..  2.0  TopMetal1 strap joining the four columns' top plates, node via stack
+#   y  2.8 .. 35.8  the MIM array, 4 columns of 2.4 x 2.4 um units at 4.2 um pitch: columns
+#                   0-1 the 16 units of b4, column 2 the 8 of b3, column 3 from the bottom the
+#                   4 of b2, the 2 of b1, the 1 of b0 and a place that takes the node's upper
+#                   via stack; b1's and b2's bottom plates leave by Metal4 in a lane right of
+#                   the array (x 16.8 .. 17.8)
+#   y 35.8 .. 37.8  bottom-plate risers to Metal2
+#   y 38.0 .. 40.3  the hold PMOS (one per bit, n-well at vdd with its ntaps), node line below
+#   y 41.0 .. 45.0  nine Metal3 lines shared by the row of banks: vdd b0 b1 b2 b3 b4 vss enb vrlow
+#   y 45.6 .. 48.4  the switch NMOS and the hold/dummy pair, gates toward the lines
+#   y 48.7 .. 49.4  vss rail over its ptap
+# kind hold: the pair's gates on enb (4 um) and vrlow (2 um); kind dummy: both on vss.
+# ---------------------------------------------------------------------------------------------
+set BW 18.0
+set BH 49.6
+set YC 2.8
+set LINES {vdd b0 b1 b2 b3 b4 vss enb vrlow}
+proc lineY {name} { global LINES; return [expr {41.0 + 0.5 * [lsearch $LINES $name]}] }
+
+# origin y of a device whose diffusion starts at ybot (contacts are at the diffusion's centre)
+proc dev_at {cell name x ybot w {flip 0}} {
+    global devlabel
+    if {[info exists devlabel($cell,D0)]} { set ly [lindex $devlabel($cell,D0) 1] } else { set ly [lindex $devlabel($cell,D) 1] }
+    return [dev $cell $name $x [q [expr {$ybot + $w / 2.0 - $ly}]] $flip]
+}
+
+proc draw_bank {kind} {
+    global BW BH YC
+    begin band_bank_$kind
+    # --- MIM array: plates' left edges at 0.4 + 4.2 k; units' rows at YC + 4.2 r
+    set c8 [devcell cap_cmim w 2.4 l 2.4 nx 1 ny 8]
+    set c4 [devcell cap_cmim w 2.4 l 2.4 nx 1 ny 4]
+    set c2 [devcell cap_cmim w 2.4 l 2.4 nx 1 ny 2]
+    set c1 [devcell cap_cmim w 2.4 l 2.4 nx 1 ny 1]
+    # column centres; a column of n units from row r0 has its centre at YC - 0.3 + 4.2 (r0 + n / 2)
+    set xc {2.2 6.4 10.6 14.8}
+    proc ymid {r0 n} { global YC; return [expr {$YC - 0.3 + 4.2 * ($r0 + $n / 2.0)}] }
+    dev $c8 c4a [lindex $xc 0] [ymid 0 8]
+    dev $c8 c4b [lindex $xc 1] [ymid 0 8]
+    dev $c8 c3  [lindex $xc 2] [ymid 0 8]
+    dev $c4 c2  [lindex $xc 3] [ymid 0 4]
+    # (the generator's bottom-plate tabs reach half a space past an array's end: b1's and b0's
+    # units sit 0.6 and 0.9 um above the 4.2 um rows, so that no tab meets the next group's)
+    dev $c2 c1  [lindex $xc 3] [expr {[ymid 4 2] + 0.6}]
+    dev $c1 c0  [lindex $xc 3] [expr {[ymid 6 1] + 0.9}]
+    set ya [expr {$YC + 33.0}]
+    # top plates (node): each column's TopMetal1 down to a strap under the array, column 3's
+    # three pieces joined and up to the upper via stack
+    foreach x $xc { V m6 $x 0.18 [expr {$YC + 1.8}] 2.0 }
+    H m6 [expr {[lindex $xc 0] - 1.0}] [expr {[lindex $xc 3] + 1.0}] 1.0 1.64
+    V m6 [lindex $xc 3] [expr {$YC + 1.8}] [expr {$YC + 31.2 + 0.82}] 2.0
+    # node: lower via stack and pin at x 8.5
+    via 5 8.5 1.0
+    stack 8.5 1.0 2 5
+    V m2 8.5 0 1.0 0.3
+    # node: upper via stack in column 3's empty place, Metal1 up to the node line
+    set xn 14.8
+    set yn [expr {$YC + 31.2}]
+    via 5 $xn $yn
+    stack $xn $yn 1 5
+    V m1 $xn $yn 38.3 0.3
+    H m1 1.46 16.75 38.3 0.3
+    # --- bottom plates to the risers (Metal2 at x: b4 4.3, b3 10.6, b0 13.3, b1 14.5, b2 15.7)
+    R m5 3.8 [expr {$ya - 0.8}] 4.8 37.0
+    stack 4.3 36.7 2 5
+    R m5 10.1 [expr {$ya - 0.8}] 11.1 37.0
+    stack 10.6 36.7 2 5
+    # b0: its unit's plate up through the empty place
+    R m5 13.1 [expr {$YC + 29.0}] 13.9 37.0
+    stack 13.3 36.7 2 5
+    # b1: from its upper unit's plate right to the lane, Metal4 up, Metal3 left to x 14.5
+    R m5 16.4 [expr {$YC + 22.9}] 17.25 [expr {$YC + 23.9}]
+    via 4 17.0 [expr {$YC + 23.4}]
+    V m4 17.0 [expr {$YC + 23.4}] 36.4 0.2
+    via 3 17.0 36.4
+    H m3 14.5 17.0 36.4 0.3
+    via 2 14.5 36.4
+    # b2: from its top unit's plate, lane at x 17.6, Metal3 left to x 15.7
+    R m5 16.4 [expr {$YC + 14.1}] 17.85 [expr {$YC + 15.1}]
+    via 4 17.6 [expr {$YC + 14.6}]
+    V m4 17.6 [expr {$YC + 14.6}] 37.2 0.2
+    via 3 17.6 37.2
+    H m3 15.7 17.6 37.2 0.3
+    via 2 15.7 37.2
+    # --- devices
+    set cS4 [devcell sg13_lv_nmos w 1.5 l 0.13 nf 8 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
+    set cS3 [devcell sg13_lv_nmos w 1.5 l 0.13 nf 4 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
+    set cS2 [devcell sg13_lv_nmos w 1.5 l 0.13 nf 2 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
+    set cS1 [devcell sg13_lv_nmos w 1.5 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
+    set cS0 [devcell sg13_lv_nmos w 0.75 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
+    set cHA [devcell sg13_lv_nmos w 2 l 0.13 nf 2 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
+    set cHB [devcell sg13_lv_nmos w 2 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
+    set cH  [devcell sg13_lv_pmos w 0.15 l 0.13 nf 1 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
+    set yb 46.4
+    set yh 39.5
+    # bit: switch cell, width, switch origin x, bottom-plate vertical x
+    set bits [list \
+        b4 $cS4 1.5  4.3  4.3 \
+        b3 $cS3 1.5  10.6 10.6 \
+        b2 $cS2 1.5  16.555 15.7 \
+        b1 $cS1 1.5  15.1 14.5 \
+        b0 $cS0 0.75 13.9 13.3 ]
+    foreach {b cell w xs xv} $bits {
+        set s [dev_at $cell s$b $xs $yb $w]
+        set g [dict get $s gx]
+        set gy [dict get $s gy]
+        set sd [dict get $s sd]
+        set ys [dict get $s ysd]
+        # drains (even contacts) down to a bar at y 45.6, joined to the bottom-plate vertical
+        set ds {}
+        for {set k 0} {$k < [llength $sd]} {incr k 2} { lappend ds [lindex $sd $k] }
+        if {[llength $sd] == 2} { set ds [list [dict get $s xd]]; set ss [list [dict get $s xs]] } else {
+            set ss {}
+            for {set k 1} {$k < [llength $sd]} {incr k 2} { lappend ss [lindex $sd $k] }
+        }
+        foreach x $ds { V m2 $x 45.6 $ys 0.2 }
+        set xl [expr {min([lindex $ds 0], $xv) - 0.1}]
+        set xr [expr {max([lindex $ds end], $xv) + 0.1}]
+        H m2 $xl $xr 45.6 0.3
+        # sources up to the vss rail
+        foreach x $ss { V m1 $x $ys 49.0 0.26 }
+        # hold PMOS with its gate on the same Metal1 vertical as the switch's gate
+        set h [dev $cH h$b $g $yh]
+        set hd [dict get $h xd]
+        set hs [dict get $h xs]
+        set hy [dict get $h ysd]
+        V m1 $hd 38.85 $hy 0.26
+        via 1 $hd 38.85
+        H m2 $hd $xv 38.85 0.3
+        V m1 $hs 38.3 $hy 0.26
+        # the bit's Metal1 gate vertical from the hold's gate to the switch's gate bar
+        V m1 $g [dict get $h gy] $gy 0.2
+        stack $g [lineY $b] 1 3
+        # bottom-plate vertical from its riser to the drain bar
+        set yr [expr {$b eq "b1" ? 36.4 : ($b eq "b2" ? 37.2 : 36.7)}]
+        V m2 $xv $yr 45.6 0.2
+    }
+    # hold or dummy pair: A (2 x 2 um) at x 1.1, B (2 um) at x 8.0; drains to the node line
+    set a [dev_at $cHA sa 1.1 $yb 2.0]
+    set sd [dict get $a sd]
+    set ys [dict get $a ysd]
+    foreach k {0 2} { V m2 [lindex $sd $k] 45.6 $ys 0.2 }
+    H m2 [expr {[lindex $sd 0] - 0.1}] [expr {[lindex $sd 2] + 0.1}] 45.6 0.3
+    V m2 [lindex $sd 2] 38.3 45.6 0.2
+    via 1 [lindex $sd 2] 38.3
+    V m1 [lindex $sd 1] $ys 49.0 0.26
+    set bb [dev_at $cHB sb 8.0 $yb 2.0]
+    V m2 [dict get $bb xd] 45.6 [dict get $bb ysd] 0.2
+    H m2 7.2 [expr {[dict get $bb xd] + 0.1}] 45.6 0.3
+    V m2 7.3 38.3 45.6 0.2
+    via 1 7.3 38.3
+    V m1 [dict get $bb xs] [dict get $bb ysd] 49.0 0.26
+    if {$kind eq "hold"} { set la enb; set lb vrlow } else { set la vss; set lb vss }
+    V m1 [dict get $a gx] [lineY $la] [dict get $a gy] 0.2
+    stack [dict get $a gx] [lineY $la] 1 3
+    V m1 [dict get $bb gx] [lineY $lb] [dict get $bb gy] 0.2
+    stack [dict get $bb gx] [lineY $lb] 1 3
+    # hold n-well (vdd) across the bank, ntaps tied to the vdd line
+    R nwell 0 38.7 $BW 40.35
+    foreach x {6.0 12.0} {
+        R nsd [expr {$x - 0.25}] 39.25 [expr {$x + 0.25}] 39.75
+        R nsc [expr {$x - 0.1}] 39.4 [expr {$x + 0.1}] 39.6
+        V m1 $x 39.3 [lineY vdd] 0.3
+        stack $x [lineY vdd] 1 3
+    }
+    # the vss line joined to the vss rail
+    stack 12.5 [lineY vss] 1 3
+    V m1 12.5 [lineY vss] 49.0 0.3
+    # the nine lines, and the vss rail over its ptap
+    global LINES
+    foreach l $LINES { H m3 0 $BW [lineY $l] 0.25 }
+    R psd 0 48.75 $BW 49.25
+    R psc 0.3 48.85 [expr {$BW - 0.3}] 49.15
+    R m1 0 48.7 $BW $BH
+}
