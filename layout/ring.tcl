@@ -415,3 +415,195 @@ proc draw_bank {kind} {
     R psc 0.3 48.85 [expr {$BW - 0.3}] 49.15
     R m1 0 48.7 $BW $BH
 }
+
+# ---------------------------------------------------------------------------------------------
+# Top cell ring
+# ---------------------------------------------------------------------------------------------
+set X0 4.0          ;# stages' left edge (top row; the bottom row is 0.5 um to the right)
+set XB 31.0         ;# banks' left edge (top row)
+set YB0 $BH         ;# phase bus: bottom edge (the bottom row's cells end here) ...
+set YB1 [expr {$BH + 8.7}]   ;# ... and top edge (the top row's cells start here)
+set XT 94.5         ;# phase tracks' right end (past the last bank pin)
+set XL 104.5        ;# first vertical of the right lane
+set XR 109.0        ;# block's right edge
+# bus element k (0 = top shield, 2 i + 1 = track of ph i, 2 i = shield) centre y
+proc busY {k} { global YB1; return [expr {$YB1 - 0.35 - 0.5 * $k}] }
+proc trackY {i} { return [busY [expr {2 * $i + 1}]] }
+# a stub: Metal2 across the whole bus at x, joined to the track of phase i
+proc stub {x i} {
+    global YB0 YB1
+    V m2 $x $YB0 $YB1 0.2
+    # the stub and the track are the via's pads (each runs on past it)
+    SQ via2 $x [trackY $i] 0.2
+}
+
+proc draw_top {} {
+    global X0 XB YB0 YB1 BH BW XT XL XR HW LINES
+    begin ring
+    # --- stages: s1 s2 over the bus, s4 s3 under it (mirrored, 0.5 um to the right)
+    #     stage: {name x y orient inp inn outp outn}
+    set stages [list \
+        [list s1 $X0 $YB1 N 0 4 1 5] \
+        [list s2 [expr {$X0 + 2 * $HW}] $YB1 N 1 5 2 6] \
+        [list s4 [expr {$X0 + 0.5}] [expr {$YB0 - 10.25}] FS 3 7 4 0] \
+        [list s3 [expr {$X0 + 0.5 + 2 * $HW}] [expr {$YB0 - 10.25}] FS 2 6 3 7]]
+    foreach s $stages {
+        lassign $s n x y o inp inn outp outn
+        place ring_stage_l $n $x $y $o
+        # pins: inp 0.5, outn 1.5, gl_a 5.5 (outp), gl_b 7.5 (outn), outp 11.5, inn 12.5
+        foreach {dx ph} [list 0.5 $inp 1.5 $outn 5.5 $outp 7.5 $outn 11.5 $outp 12.5 $inn] {
+            stub [expr {$x + $dx}] $ph
+        }
+    }
+    # --- banks: ph0..ph3 over the bus, ph7 ph6 ph5 ph4 under it; ph0 and ph7 carry the holds
+    draw_bank hold
+    draw_bank dummy
+    begin ring
+    set banks [list 0 1 2 3 7 6 5 4]
+    for {set k 0} {$k < 8} {incr k} {
+        set ph [lindex $banks $k]
+        set kind [expr {$ph == 0 || $ph == 7 ? "hold" : "dummy"}]
+        if {$k < 4} {
+            set x [expr {$XB + $BW * $k}]
+            place band_bank_$kind b$ph $x $YB1 N
+        } else {
+            set x [expr {$XB + 0.5 + $BW * ($k - 4)}]
+            place band_bank_$kind b$ph $x 0 FS
+        }
+        stub [expr {$x + 8.5}] $ph
+    }
+    # --- the bus: eight tracks from the left edge (the phase ports) to XT, shields between
+    #     and outside them, joined to the vss spine
+    for {set k 0} {$k <= 16} {incr k} {
+        if {$k % 2} { H m3 0 $XT [busY $k] 0.2 } else { H m3 0.4 $XT [busY $k] 0.2; via 3 2.8 [busY $k] 0.3 0.3 }
+    }
+    # --- spines at the left edge: vring (Metal4, x 0 .. 1.6) and vss (Metal4, x 2.0 .. 3.6)
+    set ydt [expr {$YB1 + 12.0}]            ;# decoupling MIM's plate, lower edge
+    set ydc [expr {$ydt + 13.1}]            ;# and centre
+    R m4 0 12.0 1.6 [expr {$ydc + 1.6}]
+    R m4 2.0 0 3.6 [expr {$YB1 + $BH}]
+    # stage rails to the spines: vss rails (Metal1 at the bus side), vring rails (Metal1 and
+    # Metal2 at the far side), for the upper and the lower (mirrored) pair
+    foreach {xs yvss yvr} [list $X0 [expr {$YB1 + 1.1}] [expr {$YB1 + 9.65}] \
+                               [expr {$X0 + 0.5}] [expr {$YB0 - 1.1}] [expr {$YB0 - 9.65}]] {
+        H m1 2.0 $xs $yvss 0.7
+        foreach x {2.45 3.15} { stack $x $yvss 1 4 }
+        H m1 0 $xs $yvr 0.7
+        H m2 0 $xs $yvr 0.7
+        foreach x {0.45 1.15} { via 1 $x $yvr; stack $x $yvr 2 4 }
+    }
+    # bank rows' vss rails (the far edges) to the vss spine
+    H m1 2.4 $XB [expr {$YB1 + 49.15}] 0.9
+    stack 2.8 [expr {$YB1 + 49.15}] 1 4
+    H m1 2.4 [expr {$XB + 0.5}] 0.45 0.9
+    stack 2.8 0.45 1 4
+    # --- vring decoupling: 25 x 25 um MIM over the upper stages; top plate (vring) to the vring
+    #     spine, bottom plate (vss) to the vss spine
+    set cd [devcell cap_cmim w 25 l 25 nx 1 ny 1]
+    dev $cd cdec [expr {$X0 + 13.1}] $ydc
+    H m6 0 [expr {$X0 + 1.5}] $ydc 3.0
+    foreach y [list [expr {$ydc - 0.8}] [expr {$ydc + 0.8}]] { via 5 0.85 $y; via 4 0.85 $y 0.62 0.3 }
+    H m5 2.4 [expr {$X0 + 0.6}] [expr {$ydt + 3.0}] 2.0
+    foreach y [list [expr {$ydt + 2.5}] [expr {$ydt + 3.5}]] { via 4 2.8 $y 0.3 0.3 }
+    # --- enable and vring-sense inverters under the lower stages, on the lower row's lines
+    draw_inverters
+    # --- the lines of the two bank rows joined in the right lane; ports on the upper row's
+    set i 0
+    foreach l $LINES {
+        set yt [expr {$YB1 + 41.0 + 0.5 * $i}]
+        set yb [expr {$BH - 41.0 - 0.5 * $i}]
+        set x [expr {$XL + 0.5 * $i}]
+        H m3 [expr {$XB + 4 * $BW - 0.1}] $XR $yt 0.25
+        H m3 [expr {$XB + 0.5 + 4 * $BW - 0.1}] [expr {$x + 0.15}] $yb 0.25
+        V m4 $x $yb $yt 0.2
+        via 3 $x $yt 0.3 0.3
+        via 3 $x $yb 0.3 0.3
+        if {$l ni {enb vrlow}} { pin $l m3 [expr {$XR - 0.15}] $yt 0.2 }
+        incr i
+    }
+    # --- ports
+    for {set i 0} {$i < 8} {incr i} { pin ph$i m3 0.1 [trackY $i] 0.2 }
+    pin vring m4 0.3 [expr {$YB0 + 4.0}] 0.4
+}
+
+# enable inverter (en -> enb, PMOS 1 um, NMOS 0.5 um) and vring-sense inverter (vring -> vrlow,
+# PMOS 0.15/1 um, NMOS 0.15/4 um), x 5 .. 28, y 11 .. 18.6; their outputs go down to the lower
+# row's enb and vrlow lines, their supplies to its vdd and vss lines
+proc draw_inverters {} {
+    global BH XB
+    set y_vdd [expr {$BH - 41.0}]
+    set y_vss [expr {$BH - 44.0}]
+    set y_enb [expr {$BH - 44.5}]
+    set y_vrl [expr {$BH - 45.0}]
+    foreach y [list $y_vdd $y_vss $y_enb $y_vrl] { H m3 5.5 [expr {$XB + 0.6}] $y 0.25 }
+    # ptap rail (vss) and ntap rail (vdd)
+    R psd 5.0 11.1 28.0 11.5
+    R psc 5.3 11.2 27.7 11.4
+    R m1 5.0 11.0 28.0 11.6
+    V m1 6.0 $y_vss 11.3 0.3
+    stack 6.0 $y_vss 1 3
+    R nwell 5.0 15.3 28.0 18.6
+    R nsd 5.5 17.8 27.5 18.2
+    R nsc 5.8 17.9 27.2 18.1
+    R m1 5.0 17.7 28.0 18.3
+    via 1 7.0 18.0
+    V m2 7.0 $y_vdd 18.0 0.3
+    via 2 7.0 $y_vdd
+    set pairs [list \
+        [list sense 12.0 [devcell sg13_lv_nmos w 0.15 l 4 nf 1 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0] \
+                         [devcell sg13_lv_pmos w 0.15 l 1 nf 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0] $y_vrl] \
+        [list enable 22.0 [devcell sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0] \
+                          [devcell sg13_lv_pmos w 1.0 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0] $y_enb]]
+    foreach p $pairs {
+        lassign $p name x cn cp yout
+        set n [dev $cn ${name}_n $x 12.7]
+        set m [dev $cp ${name}_p $x 16.3]
+        # drains: Metal1 out of the device (below the NMOS, above the PMOS) to a Via1
+        set xn [dict get $n xd]
+        set xp [dict get $m xd]
+        V m1 $xn 12.05 [dict get $n ysd] 0.26
+        via 1 $xn 12.05
+        V m1 $xp [dict get $m ysd] 17.2 0.26
+        via 1 $xp 17.2
+        # gates joined
+        V m1 $x [dict get $n gy] [dict get $m gy] 0.2
+        # sources to the rails
+        V m1 [dict get $n xs] 11.3 [dict get $n ysd] 0.26
+        V m1 [dict get $m xs] [dict get $m ysd] 18.0 0.26
+        # drains joined by Metal2, and down to the output's line
+        V m2 $xn 12.05 14.6 0.2
+        H m2 [expr {min($xn, $xp) - 0.1}] [expr {max($xn, $xp) + 0.1}] 14.6 0.2
+        V m2 $xp 14.6 17.2 0.2
+        V m2 $xn $yout 12.05 0.2
+        via 2 $xn $yout
+    }
+    # vring into the sense inverter: Metal1 to the vring spine
+    H m1 0.6 12.0 14.0 0.2
+    stack 0.8 14.0 1 4
+    # en from the left edge on Metal3 into the enable inverter
+    H m1 22.0 23.0 14.3 0.2
+    stack 22.9 14.3 1 3
+    V m3 22.9 14.3 20.5 0.3
+    H m3 0 22.9 20.5 0.3
+    pin en m3 0.1 20.5 0.2
+}
+
+# ---------------------------------------------------------------------------------------------
+# Main: draw and write build/layout/ring.gds; any error exits 1
+# (a script that sets ring_procs_only before sourcing this file gets the procedures alone)
+# ---------------------------------------------------------------------------------------------
+if {[info exists ring_procs_only]} return
+if {[catch {
+    draw_half
+    draw_stage
+    draw_top
+    load ring
+    select top cell
+    puts "ring.tcl: top cell ring, bounding box [box values] um"
+    file mkdir build/layout
+    gds write build/layout/ring.gds
+} err]} {
+    puts stderr "ring.tcl: $err"
+    exit 1
+}
+exit 0

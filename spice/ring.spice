@@ -39,10 +39,10 @@
 *   - xcdec: 1 pF cap_cmim (25 um x 25 um) on vring: ripple at 600 MHz (tt) falls from 10 mV
 *     to 4 mV p-p; the vring pole (about 0.22 kohm of ring resistance, dV/dI, against 1 pF
 *     and the ring's own capacitance) stays above 500 MHz, far above the loop.
-*   - Estimated wire loads (capacitors of the estimate times cap_cpara, the body of the kit's
-*     cparasitic, which signoff refuses by name): 5 fF on each phase node (stage to stage, to its
-*     band bank and to its phase buffer, about 60 um of Metal2/3 at 0.08 fF/um), 10 fF on vring
-*     (the V2I output and the four stages' sources, about 100 um of wide Metal).
+*   - Wiring: the ring's own wiring is drawn (layout/ring.tcl, `make layout`) and comes from
+*     the extraction of that layout (signoff/ring.toml, cell ring: Magic, capacitance only), so
+*     this netlist carries no estimated wire loads; the wires beyond the drawn block (to the
+*     phase buffers and the V2I) are the level above's.
 *   - The phase buffers' inputs are not here: spice/pll.spice puts three buffer inputs on every
 *     node (two phase buffers', and the divider clock buffer's on ph0/ph4 or its dummy on the
 *     others), and the benches load each node as it does (urtide.ring.ring_node_loads; ring_core
@@ -95,14 +95,4 @@ xmd6a ph6 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 xmd6b ph6 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * vring decoupling
 xcdec vring vss cap_cmim w=25u l=25u m=1
-* estimated wire loads
-cw0 ph0 vss {5f*cap_cpara}
-cw1 ph1 vss {5f*cap_cpara}
-cw2 ph2 vss {5f*cap_cpara}
-cw3 ph3 vss {5f*cap_cpara}
-cw4 ph4 vss {5f*cap_cpara}
-cw5 ph5 vss {5f*cap_cpara}
-cw6 ph6 vss {5f*cap_cpara}
-cw7 ph7 vss {5f*cap_cpara}
-cwr vring vss {10f*cap_cpara}
 .ends ring
