@@ -167,7 +167,7 @@ proc place {cell name x y {orient N}} {
 # Half stage: one inverter (MP, MN: gate in, drain out) and one latch half (MLP, MLN: gate gl,
 # drain out), PMOS sources at vring, NMOS sources at vss. x = 0 is the stage's outer edge,
 # x = 6.5 its centre line; y = 0 is the edge toward the phase bus, where the pins in (x 0.5),
-# out (x 1.5) and gl (x 5.5) end on Metal2.
+# out (x 2.5) and gl (x 4.5) end on Metal2.
 # ---------------------------------------------------------------------------------------------
 set HW 6.5
 set HH 10.5
@@ -209,14 +209,17 @@ proc draw_half {} {
     H m1 0.4 [dict get $mn gx] 5.5 0.2
     V m1 0.5 4.15 5.6 0.2
     stack 0.5 4.3 1 3
-    # gl: the latch gate bars joined at their gate, and to the pin at x 5.5
+    # gl: the latch gate bars joined at their gate, to x 5.5, Metal3 down and over to the pin
+    # at x 4.5 (the latch drains' Metal2 leaves no room for a via at x 4.5)
     V m1 [dict get $mln gx] [dict get $mln gy] [dict get $mlp gy] 0.2
     H m1 [dict get $mln gx] 5.6 4.0 0.2
     stack 5.5 4.0 1 3
+    V m3 5.5 1.0 4.0 0.3
+    H m3 4.35 5.65 1.0 0.3
     # out: from the bar
-    via 2 1.5 5.6
+    via 2 2.5 5.6
     # the three pins: Metal3 down to y 0.4, Metal2 to the edge
-    foreach {x ytop} {0.5 4.3 1.5 5.6 5.5 4.0} {
+    foreach {x ytop} {0.5 4.3 2.5 5.6 4.5 1.0} {
         V m3 $x 0.4 $ytop 0.3
         via 2 $x 0.4
         V m2 $x 0 0.55 0.3
@@ -226,8 +229,8 @@ proc draw_half {} {
 # ---------------------------------------------------------------------------------------------
 # Stage: two halves, the second mirrored about the centre line (x 6.5): the A half drives outn
 # from inp, the B half outp from inn; each latch gate gl is a pin joined to the other side's
-# output through the phase bus. Pins at y = 0 from left to right:
-#   inp 0.5, outn 1.5, gl_a 5.5 (= outp), gl_b 7.5 (= outn), outp 11.5, inn 12.5.
+# output through the phase bus. Pins at y = 0 from left to right, 2 um apart but the middle:
+#   inp 0.5, outn 2.5, gl_a 4.5 (= outp), gl_b 8.5 (= outn), outp 10.5, inn 12.5.
 # ---------------------------------------------------------------------------------------------
 proc draw_stage {} {
     global HW
@@ -419,39 +422,53 @@ proc draw_bank {kind} {
 # ---------------------------------------------------------------------------------------------
 # Top cell ring
 # ---------------------------------------------------------------------------------------------
-set X0 4.0          ;# stages' left edge (top row; the bottom row is 0.5 um to the right)
-set XB 31.0         ;# banks' left edge (top row)
+set X0 4.0          ;# stages' left edge (top row; the bottom row is 1 um to the right)
+set SP 14.0         ;# stage pitch
+set XB 34.0         ;# banks' left edge (top row; the bottom row is 1 um to the right)
 set YB0 $BH         ;# phase bus: bottom edge (the bottom row's cells end here) ...
 set YB1 [expr {$BH + 8.7}]   ;# ... and top edge (the top row's cells start here)
-set XT 94.5         ;# phase tracks' right end (past the last bank pin)
-set XL 104.5        ;# first vertical of the right lane
-set XR 109.0        ;# block's right edge
+set XT 99.0         ;# phase tracks' right end (past the last bank pin's guard)
+set XL 108.5        ;# first vertical of the right lane
+set XR 113.0        ;# block's right edge
 # bus element k (0 = top shield, 2 i + 1 = track of ph i, 2 i = shield) centre y
 proc busY {k} { global YB1; return [expr {$YB1 - 0.35 - 0.5 * $k}] }
 proc trackY {i} { return [busY [expr {2 * $i + 1}]] }
-# a stub: Metal2 across the whole bus at x, joined to the track of phase i
+# a stub: Metal2 across the whole bus at x, joined to the track of phase i; its guards (vss
+# stubs 0.5 um to either side, joined to every shield) are drawn once all stubs are known
+set stubs {}
 proc stub {x i} {
-    global YB0 YB1
+    global YB0 YB1 stubs
     V m2 $x $YB0 $YB1 0.2
     # the stub and the track are the via's pads (each runs on past it)
     SQ via2 $x [trackY $i] 0.2
+    lappend stubs $x
+}
+proc guards {} {
+    global YB0 YB1 stubs
+    set gs {}
+    foreach x $stubs { lappend gs [q [expr {$x - 0.5}]] [q [expr {$x + 0.5}]] }
+    foreach g [lsort -real -unique $gs] {
+        if {[lsearch -real $stubs $g] >= 0} { error "guard at $g falls on a stub" }
+        V m2 $g $YB0 $YB1 0.2
+        for {set k 0} {$k <= 16} {incr k 2} { SQ via2 $g [busY $k] 0.2 }
+    }
 }
 
 proc draw_top {} {
-    global X0 XB YB0 YB1 BH BW XT XL XR HW LINES
+    global X0 SP XB YB0 YB1 BH BW XT XL XR HW LINES
     begin ring
-    # --- stages: s1 s2 over the bus, s4 s3 under it (mirrored, 0.5 um to the right)
+    # --- stages: s1 s2 over the bus, s4 s3 under it (mirrored, 1 um to the right)
     #     stage: {name x y orient inp inn outp outn}
     set stages [list \
         [list s1 $X0 $YB1 N 0 4 1 5] \
-        [list s2 [expr {$X0 + 2 * $HW}] $YB1 N 1 5 2 6] \
-        [list s4 [expr {$X0 + 0.5}] [expr {$YB0 - 10.25}] FS 3 7 4 0] \
-        [list s3 [expr {$X0 + 0.5 + 2 * $HW}] [expr {$YB0 - 10.25}] FS 2 6 3 7]]
+        [list s2 [expr {$X0 + $SP}] $YB1 N 1 5 2 6] \
+        [list s4 [expr {$X0 + 1.0}] [expr {$YB0 - 10.25}] FS 3 7 4 0] \
+        [list s3 [expr {$X0 + 1.0 + $SP}] [expr {$YB0 - 10.25}] FS 2 6 3 7]]
     foreach s $stages {
         lassign $s n x y o inp inn outp outn
         place ring_stage_l $n $x $y $o
-        # pins: inp 0.5, outn 1.5, gl_a 5.5 (outp), gl_b 7.5 (outn), outp 11.5, inn 12.5
-        foreach {dx ph} [list 0.5 $inp 1.5 $outn 5.5 $outp 7.5 $outn 11.5 $outp 12.5 $inn] {
+        # pins: inp 0.5, outn 2.5, gl_a 4.5 (outp), gl_b 8.5 (outn), outp 10.5, inn 12.5
+        foreach {dx ph} [list 0.5 $inp 2.5 $outn 4.5 $outp 8.5 $outn 10.5 $outp 12.5 $inn] {
             stub [expr {$x + $dx}] $ph
         }
     }
@@ -467,11 +484,12 @@ proc draw_top {} {
             set x [expr {$XB + $BW * $k}]
             place band_bank_$kind b$ph $x $YB1 N
         } else {
-            set x [expr {$XB + 0.5 + $BW * ($k - 4)}]
+            set x [expr {$XB + 1.0 + $BW * ($k - 4)}]
             place band_bank_$kind b$ph $x 0 FS
         }
         stub [expr {$x + 8.5}] $ph
     }
+    guards
     # --- the bus: eight tracks from the left edge (the phase ports) to XT, shields between
     #     and outside them, joined to the vss spine
     for {set k 0} {$k <= 16} {incr k} {
@@ -485,17 +503,19 @@ proc draw_top {} {
     # stage rails to the spines: vss rails (Metal1 at the bus side), vring rails (Metal1 and
     # Metal2 at the far side), for the upper and the lower (mirrored) pair
     foreach {xs yvss yvr} [list $X0 [expr {$YB1 + 1.1}] [expr {$YB1 + 9.65}] \
-                               [expr {$X0 + 0.5}] [expr {$YB0 - 1.1}] [expr {$YB0 - 9.65}]] {
-        H m1 2.0 $xs $yvss 0.7
+                               [expr {$X0 + 1.0}] [expr {$YB0 - 1.1}] [expr {$YB0 - 9.65}]] {
+        # (drawn along the whole pair: the rails also bridge the 1 um between the stages)
+        set xe [expr {$xs + $SP + 2 * $HW}]
+        H m1 2.0 $xe $yvss 0.7
         foreach x {2.45 3.15} { stack $x $yvss 1 4 }
-        H m1 0 $xs $yvr 0.7
-        H m2 0 $xs $yvr 0.7
+        H m1 0 $xe $yvr 0.7
+        H m2 0 $xe $yvr 0.7
         foreach x {0.45 1.15} { via 1 $x $yvr; stack $x $yvr 2 4 }
     }
     # bank rows' vss rails (the far edges) to the vss spine
     H m1 2.4 $XB [expr {$YB1 + 49.15}] 0.9
     stack 2.8 [expr {$YB1 + 49.15}] 1 4
-    H m1 2.4 [expr {$XB + 0.5}] 0.45 0.9
+    H m1 2.4 [expr {$XB + 1.0}] 0.45 0.9
     stack 2.8 0.45 1 4
     # --- vring decoupling: 25 x 25 um MIM over the upper stages; top plate (vring) to the vring
     #     spine, bottom plate (vss) to the vss spine
@@ -514,7 +534,7 @@ proc draw_top {} {
         set yb [expr {$BH - 41.0 - 0.5 * $i}]
         set x [expr {$XL + 0.5 * $i}]
         H m3 [expr {$XB + 4 * $BW - 0.1}] $XR $yt 0.25
-        H m3 [expr {$XB + 0.5 + 4 * $BW - 0.1}] [expr {$x + 0.15}] $yb 0.25
+        H m3 [expr {$XB + 1.0 + 4 * $BW - 0.1}] [expr {$x + 0.15}] $yb 0.25
         V m4 $x $yb $yt 0.2
         via 3 $x $yt 0.3 0.3
         via 3 $x $yb 0.3 0.3
@@ -535,7 +555,7 @@ proc draw_inverters {} {
     set y_vss [expr {$BH - 44.0}]
     set y_enb [expr {$BH - 44.5}]
     set y_vrl [expr {$BH - 45.0}]
-    foreach y [list $y_vdd $y_vss $y_enb $y_vrl] { H m3 5.5 [expr {$XB + 0.6}] $y 0.25 }
+    foreach y [list $y_vdd $y_vss $y_enb $y_vrl] { H m3 5.5 [expr {$XB + 1.1}] $y 0.25 }
     # ptap rail (vss) and ntap rail (vdd)
     R psd 5.0 11.1 28.0 11.5
     R psc 5.3 11.2 27.7 11.4
