@@ -18,8 +18,10 @@ NETLISTS   := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 RTL        := $(wildcard rtl/*.sv)
 BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_op phase_buf_drive
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: help netlist ring-netlist rtl model model-params model-plot logic blocks loop ring test pytest signoff pending plots clean
+.PHONY: help netlist ring-netlist layout layout-png rtl model model-params model-plot logic blocks loop ring test pytest signoff pending plots clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -42,6 +44,17 @@ $(BUILD)/ring/ring.spice: $(BUILD)/cells/ring_stage.spice $(BUILD)/cells/band_ba
 	  grep -q "^\.subckt $$s " $@.tmp || { echo "$@ has no .subckt $$s"; rm -f $@.tmp; exit 1; }; \
 	done
 	mv $@.tmp $@
+
+layout: $(BUILD)/layout/ring.gds ## draw the ring with its band switches (layout/ring.tcl in Magic) into build/layout/ring.gds
+
+$(BUILD)/layout/ring.gds: layout/ring.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null
+	@test -s $@ || { echo "layout/ring.tcl wrote no $@"; exit 1; }
+
+layout-png: $(BUILD)/layout/ring.gds ## the layout plot docs/layout.png from build/layout/ring.gds (KLayout's Python module)
+	$(KLAYOUT_PY) layout/plot_layout.py $< docs/layout.png
 
 rtl: $(BUILD)/rtl/pll_ctrl_cosim.vvp ## lint the control logic (Verilator -Wall), check it for latches (Yosys), compile it for d_cosim (Icarus)
 
@@ -85,7 +98,7 @@ model-plot: ## the closed-loop response over N at tt from the committed paramete
 pytest: ## the project's own tests (measurement code, logic)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist ring-netlist rtl ## signoff run on every configuration in signoff/ (whole)
+signoff: netlist ring-netlist layout rtl ## signoff run on every configuration in signoff/ (whole)
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 pending: ## print the open items (signoff/pending)

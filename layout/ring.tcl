@@ -2,11 +2,58 @@
 # and cells/band_bank.sch), drawn in Magic on the kit's device generators.
 # Run by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring.tcl
-# Writes build/layout/ring.gds (top cell ring). Every wire is drawn here; devices are the kit's
-# generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim).
+# Writes build/layout/ring.gds, top cell ring, 113 x 107.9 um. The devices are the kit's
+# generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim); every wire is drawn here.
+# Ports (labels on metal in the top cell, each at the block's edge), in the schematic's order:
+#   ph0 .. ph7   Metal3, left edge (the phase tracks' ends)
+#   b4 .. b0     Metal3, right edge (the upper bank row's code lines)
+#   en           Metal3, left edge;  vring  Metal4, left edge (the vring spine)
+#   vdd, vss     Metal3, right edge (the upper bank row's vdd and vss lines)
 #
-# (floorplan header: see FLOORPLAN below)
-
+# Floorplan (x to the right, y up; the phase bus runs along the middle):
+#
+#   +------------------------------------------------------------------------------+---+
+#   | decap MIM 25x25 |  bank ph0  |  bank ph1  |  bank ph2  |  bank ph3  (N)         | l |
+#   | (vring / vss)   |            |            |            |                        | a |
+#   | s1      s2 (N)  |            |            |            |                        | n |
+#   |==== phase bus: 8 Metal3 tracks ph0..ph7, vss shields between and outside =======| e |
+#   | s4      s3 (FS) |  bank ph7  |  bank ph6  |  bank ph5  |  bank ph4  (FS)        |   |
+#   | en, vring-sense inverters                                                        |   |
+#   +------------------------------------------------------------------------------+---+
+#   left edge: vring spine (Metal4) and vss spine (Metal4); right: the code-line lane
+#
+# Why:
+# - One bus for all eight phase nodes. Every node is one Metal3 track of the same length
+#   (from the left edge to x 99), and every connection to a node is a Metal2 stub across the
+#   whole bus height, whichever row it comes from and whichever track it joins. Each node has
+#   the same four stubs: its driving half stage's out, the latch gate (gl) of the other half
+#   of that stage, the next stage's in, and its bank. So every node has the same layers and
+#   the same lengths, whatever the node; no hop is shorter than another.
+# - Shields: a vss Metal3 line between and outside the tracks, and a vss Metal2 guard 0.5 um
+#   to each side of every stub, joined to every shield: no stub or track runs beside another
+#   phase. (Without the guards, the two rows' stubs sat 0.3 um apart and the phase-to-phase
+#   coupling ran from 0.1 to 3.8 fF a pair, unevenly; signoff extract, tree of e37277b.)
+# - Stages: s1 s2 over the bus and s4 s3 under it, the 2x2 folded ring (each stage's
+#   neighbour in the square is the next stage). All four are one cell made of two mirrored
+#   halves; the lower pair is the same cell mirrored about the bus, so the gates run the same
+#   way in every stage and every stage sees the bus alike. The stage's cross-coupled latch
+#   gates are pins joined to the other side's output on the bus, which keeps the two halves
+#   mirror images (no crossing inside the stage).
+# - Banks beside their nodes, in two rows of four, the lower row mirrored about the bus; each
+#   bank carries its node's hold (ph0, ph7) or dummy pair (the others), the same devices in the
+#   same place, so every node has the same junctions. The MIM units are 2.4 x 2.4 um at 4.2 um
+#   pitch; a bank's 16 parallel units match the schematic's m = 16 (LVS merges them).
+# - Wells and taps: each half stage has its ptap (vss) under its NMOS and its ntap in the
+#   stage n-well at vring, 1 um from the devices; the holds' n-well (vdd) runs along each bank
+#   row with its ntaps, the switches' ptap along the row's vss rail; the inverters have both.
+# - vring: a Metal4 spine (1.6 um) at the left edge feeds the stages' vring rails (Metal1 and
+#   Metal2, 0.7 um, two via stacks each end) and the 25 x 25 um decoupling MIM over the upper
+#   stages; vss: a Metal4 spine (1.6 um) beside it, joined to the stages' rails, the shields,
+#   the banks' vss rails and the decap's bottom plate.
+# - The codes, vdd, vss, enb and vrlow run as nine Metal3 lines along each bank row; the two
+#   rows' lines meet in the lane at the right edge, where the ports are.
+# - Generator widths: the generator's w is per finger (a 6-finger w = 2.5 um PMOS is the
+#   schematic's w = 15u ng = 6; LVS, signoff/ring.toml).
 # ---------------------------------------------------------------------------------------------
 # Helpers: coordinates in um on the 5 nm grid
 # ---------------------------------------------------------------------------------------------

@@ -53,6 +53,9 @@
 * Junction areas: every MOS leaves as/ad/ps/pd at 0, so the kit's wrapper computes them from w
 * and ng (fingers as a layout would draw them).
 * Devices: 92 MOS (32 in the stages, 40 band switches, 20 enable/hold/dummy), 41 cap_cmim.
+* Layout: layout/ring.tcl (`make layout`, build/layout/ring.gds) draws exactly this netlist;
+* signoff/ring.toml checks it (DRC in the kit's KLayout deck, LVS by Magic and netgen) and
+* simulates its extraction (capacitance) on bench ring_core.
 * Checked by: benches/ring_bands.py (signoff bench ring_bands: every band's range, Kvco and
 * power at 600 MHz, every corner); benches/ring_core.py (signoff/ring.toml bench ring_core: this
 * cell alone over the V2I's current window, every corner; signoff/urtide.toml bench
