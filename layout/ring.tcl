@@ -30,9 +30,13 @@
 #   of that stage, the next stage's in, and its bank. So every node has the same layers and
 #   the same lengths, whatever the node; no hop is shorter than another.
 # - Shields: a vss Metal3 line between and outside the tracks, and a vss Metal2 guard 0.5 um
-#   to each side of every stub, joined to every shield: no stub or track runs beside another
-#   phase. (Without the guards, the two rows' stubs sat 0.3 um apart and the phase-to-phase
-#   coupling ran from 0.1 to 3.8 fF a pair, unevenly; signoff extract, tree of e37277b.)
+#   to each side of every stub, joined to every shield: in the bus no stub or track runs
+#   beside another phase. (Without the guards, the two rows' stubs sat 0.3 um apart and the
+#   phase-to-phase coupling ran from 0.1 to 3.8 fF a pair, unevenly; signoff extract, tree
+#   of e37277b.) What couples phases now: inside each stage its in, out and gl wires (the same
+#   in every stage), and the top plates of neighbouring banks, 1.7 fF a pair, which the four
+#   middle banks' nodes have twice and the four row ends' once (signoff extract, layout of
+#   a7d17e8: every node 76.9 to 77.6 fF of wiring, 50.9 to 52.3 fF of it to vss).
 # - Stages: s1 s2 over the bus and s4 s3 under it, the 2x2 folded ring (each stage's
 #   neighbour in the square is the next stage). All four are one cell made of two mirrored
 #   halves; the lower pair is the same cell mirrored about the bus, so the gates run the same
@@ -44,10 +48,10 @@
 #   same place, so every node has the same junctions. The MIM units are 2.4 x 2.4 um at 4.2 um
 #   pitch; a bank's 16 parallel units match the schematic's m = 16 (LVS merges them).
 # - Wells and taps: each half stage has its ptap (vss) under its NMOS and its ntap in the
-#   stage n-well at vring, 1 um from the devices; the holds' n-well (vdd) runs along each bank
+#   stage n-well at vring, within 0.5 um of the devices; the holds' n-well (vdd) runs along each bank
 #   row with its ntaps, the switches' ptap along the row's vss rail; the inverters have both.
 # - vring: a Metal4 spine (1.6 um) at the left edge feeds the stages' vring rails (Metal1 and
-#   Metal2, 0.7 um, two via stacks each end) and the 25 x 25 um decoupling MIM over the upper
+#   Metal2, 0.7 um, two via stacks at the spine) and the 25 x 25 um decoupling MIM over the upper
 #   stages; vss: a Metal4 spine (1.6 um) beside it, joined to the stages' rails, the shields,
 #   the banks' vss rails and the decap's bottom plate.
 # - The codes, vdd, vss, enb and vrlow run as nine Metal3 lines along each bank row; the two
@@ -290,7 +294,7 @@ proc draw_stage {} {
 # Band bank: one phase node's 5-bit bank (cells/band_bank.sch) and the node's hold or dummy
 # pair (spice/ring.spice). x 0..18, y = 0 at the phase bus, where the node pin (x 8.5) ends on
 # Metal2. Bottom to top:
-#   y  0.4 ..  2.0  TopMetal1 strap joining the four columns' top plates, node via stack
+#   y  0.2 ..  1.8  TopMetal1 strap joining the four columns' top plates, node via stack
 #   y  2.8 .. 35.8  the MIM array, 4 columns of 2.4 x 2.4 um units at 4.2 um pitch: columns
 #                   0-1 the 16 units of b4, column 2 the 8 of b3, column 3 from the bottom the
 #                   4 of b2, the 2 of b1, the 1 of b0 and a place that takes the node's upper
