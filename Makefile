@@ -67,22 +67,22 @@ $(BUILD)/rtl/pll_ctrl_cosim.vvp: $(RTL)
 logic: ## the logic bench: pll_ctrl around the loop model at every corner, and its Icarus reset test (signoff sim)
 	signoff sim signoff/urtide.toml logic
 
-blocks: netlist ## run the ring, pump, PFD, divider, bias and buffer benches at CORNER
+blocks: netlist layout ## run the ring, pump, PFD, divider, bias and buffer benches at CORNER
 	@for b in $(BLOCK_BENCHES); do \
 	  echo "== $$b ($(CORNER))"; \
 	  signoff sim signoff/urtide.toml $$b --corner $(CORNER) || exit 1; \
 	done
 
-ring: netlist ## the band tuning curves at CORNER (bench ring_bands)
+ring: netlist layout ## the band tuning curves at CORNER (bench ring_bands)
 	signoff sim signoff/urtide.toml ring_bands --corner $(CORNER)
 
-loop: netlist rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
+loop: netlist layout rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
 	signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N)
 
-model: netlist ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
+model: netlist layout ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
 	signoff sim signoff/urtide.toml model --corner $(CORNER)
 
-model-params: netlist ## regenerate the committed model parameters model/params/{tt,ss,ff}.txt from bench model's block runs
+model-params: netlist layout ## regenerate the committed model parameters model/params/{tt,ss,ff}.txt from bench model's block runs
 	@# signoff sim exits non-zero when a row is missed (the drift from the old set is one);
 	@# the set is installed only if the bench wrote it (signoff empties the run folder first)
 	@for c in tt ss ff; do \
@@ -106,7 +106,7 @@ pending: ## print the open items (signoff/pending)
 
 test: pytest signoff pending ## the test command: own tests, signoff run on every configuration, open items
 
-plots: netlist ## the PNG plots of docs/ (tuning curves, lock transient) at tt
+plots: netlist layout ## the PNG plots of docs/ (tuning curves, lock transient) at tt
 	$(PYTHON) benches/plot_docs.py
 
 clean: ## remove build/
