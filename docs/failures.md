@@ -445,6 +445,34 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
   feeds is the driven one; the range row is still met on the schematic at ss (band_margin_pct
   16.01 %, ring_core). Not changed: it narrows the window's top at the slow corner only.
 
+## Ring layout (layout/ring.tcl; signoff/ring.toml, bench ring_core)
+
+- **Phases coupled unevenly, 0.1 to 3.8 fF a pair.** The two bank rows' Metal2 stubs sat
+  0.3 um apart across the phase bus (signoff extract, tree of e37277b). Fix: a vss guard
+  0.5 um to each side of every stub, and the stage pins 2 um apart.
+- **The b1 and b2 bottom plates shorted.** The cap_cmim generator's bottom-plate tab reaches
+  half a spacing past the end of an array, so two arrays stacked 0.6 um apart touched. Fix:
+  the b1 and b0 units moved 0.6 and 0.9 um up.
+- **Magic: "can't overlap between subcells".** A Via1 placed on a generator's own contact.
+  Fix: Metal1 run out of the device first, the via beside it.
+- **TopMetal1 spacing errors** (kit's KLayout deck): a strap 1.58 um from the units' top
+  plates. Fix: moved.
+- **en shorted to enb** (LVS): a via stack's Metal2 pad sat on the enable inverter's drain.
+  Fix: moved.
+- **The extracted ring is slower than the schematic's** by about 0.6 at band 0 (band 0 at
+  0.35 V: 517 MHz extracted against 870 MHz on the schematic, tt; ss 462 against 830 MHz), as
+  expected of an extraction: each phase node carries 77 fF of wiring (52 fF of it to vss, the
+  bus tracks between their vss shields), against the 5 fF that the schematic estimated. The
+  targets stay inside two adjacent bands at every corner (ring_core: margin 19 / 9.6 / 21 %,
+  layout of a7d17e8), the loop's gain at the serving band barely moves (bench model at tt on
+  the extraction: bandwidth 2.62 to 3.15 MHz, peaking 0.95 dB, against 2.74 to 3.18 MHz and
+  0.93 dB), so neither the ring nor the filter was resized.
+- **ring_bands measured no band at tt on the extraction:** `measure tc_ when(WHEN) : out of
+  interval` (signoff sim ... ring_bands --corner tt, layout of a7d17e8). Cause: the first
+  band's run was sized for a ring of 545 MHz at least (guess 1.2 GHz, margin 2.2), and the
+  extracted band 0 ran at 517 MHz at 0.35 V. Fix (c9c84c5): guess 0.9 GHz, margin 2.6 (350 MHz
+  to 2.3 GHz); tt then gave 5 targets, margin 19 %.
+
 ## Block swaps (bench loop_swaps, now removed)
 
 Bench loop_swaps ran the behavioural loop, at the loop's values of that time, with one block
