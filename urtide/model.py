@@ -17,6 +17,17 @@ Continuous time (section 2.3):
   E(s)   = 1 / (1 + G): phase error over a ref phase step               error_transfer
   the -3 dB bandwidth (|H| = 1/sqrt 2) and the peaking (max |H|, dB)  bandwidth_3db, peaking_db
   the error after a step e0: e(t) = e0 L^-1{E(s)/s}, by partial fractions  step_response_ct
+Noise transfers (the same loop; output timing in seconds, equal at fb and at the output;
+urtide/noise.py shapes each noise source with them):
+  a timing noise at ref (or at fb, the divider's): H(s)                closed_loop
+  the ring's own timing noise (free-running, in seconds): E(s)         error_transfer
+  a noise current i_n into vctrl from the pump (A, averaged over the cycle):
+      t_out / i_n = -H(s) / (I_cp f_ref)                               pump_noise_transfer
+  a noise voltage v_n added at vctrl (a ring input-referred noise):
+      t_out / v_n = -(K_vco / (N f_ref s)) E(s)                         vctrl_noise_transfer
+  R1's noise voltage in series with R1 reaches vctrl (pump open) as
+      D(s) = Z_C2 / (R1 + Z_C1 + Z_C2) = C1 / (C1 + C2 + s R1 C1 C2)     r1_noise_to_vctrl
+      t_out / v_n = D(s) (-(K_vco / (N f_ref s)) E(s))                  r1_noise_transfer
 Discrete time (section 2.4): the loop sampled at the reference edges. Between edges the
 filter and the fb phase evolve freely, x' = M x with x = (v1, v2, e): C1 v1' = (v2 - v1)/R1,
 C2 v2' = (v1 - v2)/R1, e' = -(K_vco / f_out) v2 (vctrl above the lock point makes fb early;
@@ -430,6 +441,32 @@ def closed_loop(s, i_cp, k_vco, n, r1, c1, c2):
 def error_transfer(s, i_cp, k_vco, n, r1, c1, c2):
     """E(s) = 1 / (1 + G): phase error over ref phase."""
     return 1 / (1 + open_loop_gain(s, i_cp, k_vco, n, r1, c1, c2))
+
+
+def pump_noise_transfer(s, i_cp, k_vco, n, r1, c1, c2, f_ref=FREF):
+    """Output timing (s) over a noise current into vctrl at the pump's output (A, its
+    average over the reference cycle): -H(s) / (I_cp f_ref). The pump's average current
+    for a phase error e (s, fb late > 0) is I_cp f_ref e, so i_n acts as an error of
+    i_n / (I_cp f_ref); the loop answers with fb early, hence the sign."""
+    return -closed_loop(s, i_cp, k_vco, n, r1, c1, c2) / (i_cp * f_ref)
+
+
+def vctrl_noise_transfer(s, i_cp, k_vco, n, r1, c1, c2, f_ref=FREF):
+    """Output timing (s) over a noise voltage added at vctrl (V): -(K_vco / (N f_ref s)) E(s).
+    vctrl above the lock point makes the ring fast and fb early (the module header)."""
+    return -(k_vco / (n * f_ref * s)) * error_transfer(s, i_cp, k_vco, n, r1, c1, c2)
+
+
+def r1_noise_to_vctrl(s, r1, c1, c2):
+    """vctrl over a noise voltage in series with R1, the pump's output open:
+    D(s) = Z_C2 / (R1 + Z_C1 + Z_C2) = C1 / (C1 + C2 + s R1 C1 C2)."""
+    return c1 / (c1 + c2 + s * r1 * c1 * c2)
+
+
+def r1_noise_transfer(s, i_cp, k_vco, n, r1, c1, c2, f_ref=FREF):
+    """Output timing (s) over R1's noise voltage (V): D(s) times vctrl_noise_transfer."""
+    return r1_noise_to_vctrl(s, r1, c1, c2) * vctrl_noise_transfer(s, i_cp, k_vco, n, r1,
+                                                                     c1, c2, f_ref)
 
 
 def _mag(f, *loop):
