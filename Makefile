@@ -19,7 +19,7 @@ XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subck
 RTL        := $(wildcard rtl/*.sv)
 BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_op phase_buf_drive
 
-.PHONY: help netlist ring-netlist rtl model model-params model-plot logic blocks loop ring test pytest signoff pending plots clean
+.PHONY: help netlist ring-netlist rtl model model-params model-plot budget noise-plot logic blocks loop ring test pytest signoff pending plots clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -81,6 +81,14 @@ model-params: netlist ## regenerate the committed model parameters model/params/
 
 model-plot: ## the closed-loop response over N at tt from the committed parameters (docs/closed_loop_tt.png)
 	$(PYTHON) benches/plot_model.py
+
+budget: netlist ## the noise budget at CORNER (bench budget): rj_ps (an estimate), each source's share, the ring's FoM and L at 1 MHz; keeps its table in build/noise/
+	signoff sim signoff/urtide.toml budget --corner $(CORNER)
+	@mkdir -p $(BUILD)/noise
+	cp $(BUILD)/signoff/urtide.sim.budget/spec/budget/$(CORNER)/phase_noise_$(CORNER).txt $(BUILD)/noise/
+
+noise-plot: ## the phase noise by source at tt and at the worst corner (docs/phase_noise_*.png) from the tables of make budget at tt, ss and ff
+	$(PYTHON) benches/plot_noise.py $(BUILD)/noise
 
 pytest: ## the project's own tests (measurement code, logic)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

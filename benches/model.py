@@ -22,8 +22,13 @@
    (urtide.model.relock_figures). When the error never stays under 50 ps in the 6 us
    after the wake (a static phase error over 50 ps), relock_us is not printed, so its row
    fails, and stderr gives the error the loop settled to.
-Also printed: cpu_s (CPU time of this script and its children, all in). rj_ps is not
-printed: it comes with the noise budget.
+5. rj_ps: the noise budget (urtide/noise.py, the same code as bench budget, run here
+   afresh: benches share no results) on the fresh set: the band and the ring deck's vctrl
+   for 600 MHz as the loop bench finds them, the ring's ISF from charge kicks, .noise of
+   its sources, the loop at N = 12 with the table's pump code; integrated random jitter,
+   10 kHz to 25 MHz at 600 MHz, an ESTIMATE from simulated sensitivities and device noise.
+   When the ring's figure of merit beats the physical bound the bench fails (no rj_ps).
+Also printed: cpu_s (CPU time of this script and its children, all in).
 Exits 1 when a simulation, a measurement or a file fails (nothing is printed as a figure
 then but what was already measured).
 """
@@ -39,7 +44,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 import gen_params  # noqa: E402  (model/gen_params.py)
-from urtide import model  # noqa: E402
+from urtide import model, noise  # noqa: E402
 from urtide.spice import SpiceError, corner_env  # noqa: E402
 
 RELOCK_N = 12
@@ -106,6 +111,14 @@ def main():
         print(f"model: relock at N = {RELOCK_N} in band {relock['band']}, last error "
               f"{relock['last_error_s'] * 1e12:.1f} ps", file=sys.stderr)
         out.append(("relock_us", f"{relock['relock_s'] * 1e6:.3f}"))
+    band600, vctrl600 = noise.loop_preset(env, folder / "budget_preset")
+    budget, facts = noise.run_budget(env, folder / "budget", fresh, band600, vctrl600,
+                                     table[noise.NDIV], runner=two_at_a_time)
+    print(f"model: noise budget in band {band600} (ring deck vctrl {vctrl600:.4f} V): ring FoM "
+          f"{budget.fom_db:.1f} dB, free-running L(1 MHz) {budget.l_ring_1mhz:.1f} dBc/Hz; "
+          + ", ".join(f"{s} {100 * budget.shares[s]:.1f} %" for s in noise.SOURCES),
+          file=sys.stderr)
+    out.append(("rj_ps", f"{budget.rj_s * 1e12:.2f}"))
     out.append(("cpu_s", f"{cpu_s():.1f}"))
     for name, value in out:
         print(f"{name} = {value}")

@@ -18,25 +18,35 @@ S_phi = (2 pi f0)^2 S_t (dBc/Hz), f0 the output frequency.
    the phase by Gamma(x) q / q_max; here h(x) = -Gamma(x) / (2 pi f0 q_max) directly, with
    no q_max). The ring deck of urtide.ring (bias, V2I, ring, the loop's loads) at its
    600 MHz operating point, trap, STEPS_PER_CYCLE steps a cycle: an unkicked run U, then a
-   kicked run K with triangular current pulses of charge KICK_Q_C, each kick (m + 1/N)
-   cycles after the one before (m = SLOT_CYCLES), so that N kicks step through the cycle
-   at the instants x_j = j / N, each placed on U's own crossings. Kick j's shift is the
-   mean of (t_K - t_U) over the crossings of all eight phase pairs in the half cycle
-   before the next kick, minus the same before kick j (isf_shifts); h_j = shift / q.
+   kicked run K with triangular current pulses of charge KICK_Q_C (bench sources), each
+   kick (SLOT_CYCLES + 1/N) cycles after the one before, so that N kicks step through the
+   cycle at the instants x_j = j / N, each placed on U's own crossings (kick_schedule).
+   t_K - t_U at the zero crossings of all eight phase pairs gives the shift that the
+   kicks have left so far; each kick's shift is the step of its settled level
+   (isf_shifts). A kick's shift settles in two parts: fast ones, gone within half a cycle,
+   and one slow mode (time constant tau, about half a period in bench budget at tt: the
+   tail after the last kick is one exponential), which has not died out when the next kick comes. So
+   in each kick's window (half a cycle after it to the next kick) the level is L of the
+   fit t_K - t_U = L + B exp(-(t - t_j) / tau), tau fitted on the last kick's long tail
+   (tail_tau); h_j = shift_j / q.
    Node classes that carry noise: a phase node (ph0; by the ring's symmetry phk has
    h_k(x) = h_0(x - k/8), so one node stands for all eight) and vring, the supply node
    where the V2I's current and the stage PMOS's source currents meet (the V2I's noise
    enters there, and each PMOS carries its drain noise from vring into its phase node).
-   One extra kick of charge 2 q at x = LINEARITY_PHASE checks linearity (within LIN_TOL).
+   The last kick, of charge 2 q at x = LINEARITY_PHASE, checks linearity against the
+   kick of q there (within LIN_TOL; it also checks the slow mode's fit, since the 2 q
+   kick's window is long and the q kick's short).
 2. Device noise (the same paper, the section on cyclostationary noise sources: a source
    i(t) = i_0(t) alpha(x) acts through Gamma(x) alpha(x)). Each device that drives ph0
-   (a stage's main and latch NMOS and PMOS), biased by DC sources at the terminal
-   voltages that U gives at each instant x_j, its drain current read through a 0 V source
-   and a unit CCVS, `.noise` from 1e4 to 1e11 Hz: its white part W(x) (A^2/Hz) is the
-   value at WHITE_HZ, its flicker part F(x, f) = S(x, f) - W(x) (>= 0).
+   (a stage's main and latch NMOS and PMOS, read from the ring_stage subcircuit), biased
+   by DC sources at the terminal voltages that U gives at each instant x_j, its drain
+   current read through a 0 V source and a unit CCVS, `.noise` from 1e4 to 1e10 Hz: its
+   white part W(x) (A^2/Hz) is its least value over WHITE_BAND_HZ (white_and_flicker),
+   its flicker part F(x, f) = S(x, f) - W(x) (>= 0).
    The V2I's output current into vring at the operating point (vring held by a DC source
    at U's mean level) and the bias block's share of it, from the per-device contributions
-   of `.noise` (noise_groups), over the same grid and at the harmonics k f0.
+   of `.noise` (noise_groups, which also splits each device's flicker components from its
+   thermal ones), over the same grid and at the harmonics k f0.
 3. The ring's timing noise, free-running (cyclostationary white and flicker; the same
    paper, the sections on white and on 1/f noise, with <.> the mean over the cycle):
      device of a phase node:  S_t(f) = ( <h_e^2 W> + <h_e sqrt(F(f))>^2 ) / (2 pi f)^2
@@ -46,10 +56,12 @@ S_phi = (2 pi f0)^2 S_t (dBc/Hz), f0 the output frequency.
      stationary source into vring (V2I, bias): with c_k the Fourier coefficients of h_vring,
        S_t(f) = ( |c_0|^2 S(f) + 2 sum_{k>=1} |c_k|^2 S(k f0) ) / (2 pi f)^2
        (stationary_timing_psd).
-   The ring's figure of merit (the 1/f^2 part, where only the white terms count):
-     FoM = -L(df) + 20 log10(f0 / df) - 10 log10(P / 1 mW), P = vdd times the mean supply
-   current of the V2I and the ring (the deck's ammeter). A ring of CMOS inverters can't
-   do better than about 165 dB at room temperature: its noise is set by kT/P alone
+   The ring's figure of merit in its 1/f^2 part, from the white terms alone (the stage
+   devices' W, the V2I's and the bias's thermal components at df = 1 MHz and their noise
+   at the harmonics):
+     FoM = -L_white(df) + 20 log10(f0 / df) - 10 log10(P / 1 mW), P = vdd times the mean
+   supply current of the V2I and the ring (the deck's ammeter). A ring of CMOS inverters
+   can't do better than about 165 dB at room temperature: its noise is set by kT/P alone
    (Abidi, Phase Noise and Jitter in CMOS Ring Oscillators, the section on the inverter
    ring's phase noise in the 1/f^2 region). A ring that beats FOM_BOUND_DB here fails: the
    estimate is not physical (check_fom).
@@ -74,14 +86,14 @@ S_phi = (2 pi f0)^2 S_t (dBc/Hz), f0 the output frequency.
 5. rj = sqrt( integral from F_LO to F_HI of S_t,out(f) df ), the integral over a log grid
    with each segment a power law (integrated_rms); each source's share is its part of rj^2.
 
-Not included (each estimated as small against the stage devices, not simulated): the band
-banks' switch noise through their capacitors, the phase-node holds and dummies (off), the
-gate-induced noise of the stage devices, the PFD's own jitter, and the phase buffers'
-jitter on the lane outputs.
+Not included (not simulated): the band banks' switch noise through their capacitors (by
+hand, 4 k T R_on (2 pi f0 C)^2 with R_on ~ 150 ohm and C ~ 70 fF is about 1/500 of a main
+stage device's white noise), the phase-node holds and dummies (off), the stage devices'
+gate-induced noise, the PFD's own jitter, and the phase buffers' jitter on the lane
+outputs (outside the loop).
 """
 
 import math
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -1143,6 +1155,8 @@ def read_table(path):
             rows.append(ln.split())
     if cols is None or "rj_ps" not in head or "f0_hz" not in head or "corner" not in head:
         raise NoiseError(f"{path}: header lines missing")
+    if any(len(r) != len(cols) + 1 for r in rows):
+        raise NoiseError(f"{path}: rows do not have {len(cols) + 1} columns")
     try:
         a = np.array(rows, dtype=float)
     except ValueError:
@@ -1163,3 +1177,13 @@ def loop_preset(env, folder, f_out=F_OUT):
     spec.loader.exec_module(loop)
     pre = loop.preset(env, f_out, Path(folder))
     return pre.band, pre.vctrl
+
+
+def worst_corner(rj_by_corner):
+    """The corner of the largest rj ({corner: rj}); an empty or non-finite set fails."""
+    if not rj_by_corner:
+        raise NoiseError("no corner to pick from")
+    for c, v in rj_by_corner.items():
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise NoiseError(f"corner {c}: rj {v!r} is not a finite number")
+    return max(rj_by_corner, key=lambda c: rj_by_corner[c])

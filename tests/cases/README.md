@@ -20,3 +20,17 @@ Not kept here: tests/test_spice.py writes its tiny decks (a pulse, 1 kOhm and 1 
 models) and reads what ngspice writes from them in pytest's temporary folder, and the tests
 of urtide.measure.loop_figures and of the spur's window build their waveforms as arrays
 in the test, each with its known answer in a comment.
+
+Written for tests/test_noise.py (the noise budget, urtide/noise.py); no simulation made them:
+
+- `noise_three_devices_rawfile.txt`: a noise plot in ngspice's ASCII raw format (`set
+  filetype=ascii`, `write`), 2 frequencies (1 kHz, 1 MHz), three devices with per-device
+  contributions as `noise ... pts_per_summary` writes them: `xbias.xm1` (total 5e-10 and
+  4e-10 V/sqrt(Hz): flicker 3e-10 and 0, thermal 4e-10, and a second, zero flicker vector of
+  the same name, as the kit's PSP gives), `xv2i.xm2` (2e-10 thermal at both) and a resistor
+  `xbias.xr1` whose components' names hold blanks (`nr1_body 1/f noise` 1.2e-10 and 0,
+  `nr1_body thermal noise` 0.5e-10); onoise_spectrum is their root sum of squares. Known
+  group densities: bias 2.669e-19 and 1.625e-19 A^2/Hz (flicker 1.044e-19 and 0), v2i
+  4e-20 at both.
+- `noise_ring_stage.spice`: the ring_stage subcircuit as xschem netlists cells/ring_stage.sch
+  (its eight MOS typed in), for the stage's device roles and their mirror check.
