@@ -111,12 +111,13 @@ def main():
             f"{corner}{'' if flag == '0' else ', URTIDE_BUDGET_CONVERGENCE=' + flag}), on the "
             f"committed model parameters model/params/{corner}.txt; band {band}"]
     noise.write_table(folder / f"phase_noise_{corner}.txt", b, facts, head)
-    out = [("rj_ps", f"{b.rj_s * 1e12:.2f}")]
+    # digits: as the convergence runs support them (signoff/urtide.toml, bench budget)
+    out = [("rj_ps", f"{b.rj_s * 1e12:.1f}")]
     out += [(f"share_{s}_pct", f"{100 * b.shares[s]:.1f}") for s in noise.SOURCES]
     out += [("fom_db", f"{b.fom_db:.1f}"), ("l_ring_1mhz_dbc", f"{b.l_ring_1mhz:.1f}"),
-            ("isf_linearity", f"{facts['linearity']:.3f}"),
-            ("power_mw", f"{facts['power_w'] * 1e3:.3f}"), ("f0_mhz", f"{facts['f0'] / 1e6:.2f}"),
-            ("band", f"{band}"), ("cpu_s", f"{cpu_s():.1f}")]
+            ("isf_linearity", f"{facts['linearity']:.2f}"),
+            ("power_mw", f"{facts['power_w'] * 1e3:.2f}"), ("f0_mhz", f"{facts['f0'] / 1e6:.1f}"),
+            ("band", f"{band}"), ("cpu_s", f"{cpu_s():.0f}")]
     for name, value in out:
         print(f"{name} = {value}")
     return 0

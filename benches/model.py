@@ -118,7 +118,7 @@ def main():
           f"{budget.fom_db:.1f} dB, free-running L(1 MHz) {budget.l_ring_1mhz:.1f} dBc/Hz; "
           + ", ".join(f"{s} {100 * budget.shares[s]:.1f} %" for s in noise.SOURCES),
           file=sys.stderr)
-    out.append(("rj_ps", f"{budget.rj_s * 1e12:.2f}"))
+    out.append(("rj_ps", f"{budget.rj_s * 1e12:.1f}"))    # the digits of bench budget's convergence runs
     out.append(("cpu_s", f"{cpu_s():.1f}"))
     for name, value in out:
         print(f"{name} = {value}")

@@ -101,7 +101,7 @@ def test_isf_shifts_refuses_bad_runs():
     u, k = synthetic_runs(kicks, np.full(17, 1e-12), 0.6 * T, 0.0, 30)
     cu, ck = noise.merged_crossings(u), noise.merged_crossings(k)
     stop = u["time"][-1] - T
-    with pytest.raises(NoiseError, match="crossings before t_stop"):
+    with pytest.raises(NoiseError, match="do not pair"):      # a crossing lost in K
         noise.isf_shifts(cu, np.delete(ck, 50), kicks, stop, T / 16, 0.5 * T)
     with pytest.raises(NoiseError, match="do not pair"):
         noise.isf_shifts(cu, np.where(np.arange(ck.size) == 50, ck + T / 10, ck), kicks, stop,

@@ -244,9 +244,9 @@ def isf_shifts(t_u, t_k, kicks, t_stop, max_shift_s, settle_s, guard_s=0.0, tau_
     """The settled timing shift (s) that each kick leaves, from crossings of the unkicked (t_u)
     and the kicked run (t_k).
 
-    Both crossing lists (every phase pair, merged and sorted) are cut at t_stop and paired
-    by index: they must be as many, and every pair within max_shift_s. d = t_k - t_u at
-    each crossing. Kick j's window runs from settle_s after it to guard_s before kick j + 1
+    Both crossing lists (every phase pair, merged and sorted) are paired by index from the
+    start (the runs are one until the first kick) and cut at t_stop; every pair must lie
+    within max_shift_s. d = t_k - t_u at each crossing. Kick j's window runs from settle_s after it to guard_s before kick j + 1
     (the last kick's to t_stop), with min_crossings or more; in it, the level that d settles
     to is its mean (tau_s None) or, where a slow mode of time constant tau_s has not died
     out by the next kick, L of the fit d = L + B exp(-(t - t_j) / tau_s) (_level: the slow
@@ -265,9 +265,14 @@ def isf_shifts(t_u, t_k, kicks, t_stop, max_shift_s, settle_s, guard_s=0.0, tau_
         raise NoiseError("settle_s and max_shift_s must be positive, guard_s not negative")
     if kk[-1] >= t_stop:
         raise NoiseError("a kick comes after t_stop")
-    tu, tk = tu[tu < t_stop], tk[tk < t_stop]
-    if tu.size != tk.size:
-        raise NoiseError(f"the runs hold {tu.size} and {tk.size} crossings before t_stop")
+    # the runs are one until the first kick, so their crossings pair by index from the
+    # start; a crossing lost or gained in one run shows as a pair far apart
+    m = min(tu.size, tk.size)
+    tu, tk = tu[:m], tk[:m]
+    keep = (tu < t_stop) & (tk < t_stop)
+    if not np.all(keep[:np.count_nonzero(keep)]):
+        raise NoiseError("crossings do not pair before t_stop")
+    tu, tk = tu[keep], tk[keep]
     d = tk - tu
     if np.max(np.abs(d)) > max_shift_s:
         raise NoiseError(f"a crossing moved by {np.max(np.abs(d)) * 1e12:.2f} ps, over "
@@ -748,13 +753,12 @@ def measure_isf(env, band, vctrl, folder, f_guess=F_OUT, n=N_KICKS, steps=STEPS_
     k = _isf_run(env, band, vctrl, folder, "isf_k", tstop, step, pulses)
     t_stop = min(u_end, float(k["time"][-1])) - period
     cu, ck = merged_crossings(u), merged_crossings(k)
-    n_cu = np.count_nonzero(cu < t_stop)
-    if n_cu != np.count_nonzero(ck < t_stop):
-        raise NoiseError("the kicked and the unkicked run hold different crossings")
+    m = min(cu.size, ck.size)
+    pair = (cu[:m] < t_stop) & (ck[:m] < t_stop)
     # the slow mode's time constant from the last kick's tail (its window is long)
-    sel = cu[:n_cu] >= kicks_t[-1] + SETTLE_CYCLES * period
-    tau = tail_tau(cu[:n_cu][sel], (ck[:n_cu] - cu[:n_cu])[sel], kicks_t[-1],
-                   0.05 * period, 10 * period)
+    sel = pair & (cu[:m] >= kicks_t[-1] + SETTLE_CYCLES * period)
+    tau = tail_tau(cu[:m][sel], (ck[:m] - cu[:m])[sel], kicks_t[-1], 0.05 * period,
+                   10 * period)
     shifts, _ = isf_shifts(cu, ck, kicks_t, t_stop, max_shift_s=period / 16,
                            settle_s=SETTLE_CYCLES * period, guard_s=base, tau_s=tau)
     h_node = shifts[:n] / q
@@ -848,9 +852,9 @@ def _raw_noise(env, lines, out_node, sweeps, folder, name, groups):
     return out
 
 
-def v2i_noise(env, vctrl, vring, f0, folder):
+def v2i_noise(env, vctrl, vring, f0, folder, n_harm=N_HARMONICS):
     """The V2I's output current noise into vring (held at vring by a DC source), with the
-    bias block's share: for the grid and for the harmonics f0 .. N_HARMONICS f0, each
+    bias block's share: for the grid and for the harmonics f0 .. n_harm f0, each
     {"bias": PSD, "v2i": PSD} (A^2/Hz; the rest, the bench's 1 kohm, must be nil)."""
     lines = _noise_deck_head(env, "the V2I's output current noise into vring")
     lines += ["vdd vdd 0 {vdd}",
@@ -862,7 +866,7 @@ def v2i_noise(env, vctrl, vring, f0, folder):
               "vam iout vr 0", f"vr vr 0 {vring:.6f}", "hm nout 0 vam 1",
               "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
     sweeps = [f"dec {NOISE_PER_DEC} {NOISE_START_HZ:g} {GRID_STOP_HZ:g}",
-              f"lin {N_HARMONICS} {f0:.9e} {N_HARMONICS * f0:.9e}"]
+              f"lin {n_harm} {f0:.9e} {n_harm * f0:.9e}"]
     res = _raw_noise(env, lines, "nout", sweeps, folder, "v2i_noise",
                      {"bias": ".xbias.", "v2i": ".xv2i."})
     return _check_groups(res, ("bias", "v2i"))
@@ -1092,7 +1096,8 @@ def run_budget(env, folder, params, band, vctrl_ring, code, runner=None, isf_opt
     devices = stage_devices(text)
     nets = ph0_stage_nets((ROOT / "spice" / "ring.spice").read_text())
     jobs = [lambda: device_noise(env, devices, nets, isf.bias, folder),
-            lambda: v2i_noise(env, vctrl_ring, isf.vring_mean, f0, folder),
+            lambda: v2i_noise(env, vctrl_ring, isf.vring_mean, f0, folder,
+                              min(N_HARMONICS, isf.n // 2 - 1)),
             lambda: pump_noise(env, code, v_lock, folder),
             lambda: fb_edge_jitter(env, folder)]
     (fd, sdev), v2i, pump, (sig_fb, fb_info) = (runner or (lambda js: [j() for j in js]))(jobs)
