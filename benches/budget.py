@@ -33,7 +33,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
 
+import gen_params  # noqa: E402  (model/gen_params.py: the tree's state for the table's header)
 from urtide import model, noise  # noqa: E402
 from urtide.spice import SpiceError, corner_env  # noqa: E402
 
@@ -109,7 +111,8 @@ def main():
             "(urtide/noise.py)",
             f"written by benches/budget.py (signoff sim signoff/urtide.toml budget --corner "
             f"{corner}{'' if flag == '0' else ', URTIDE_BUDGET_CONVERGENCE=' + flag}), on the "
-            f"committed model parameters model/params/{corner}.txt; band {band}"]
+            f"committed model parameters model/params/{corner}.txt; band {band}",
+            f"tree {gen_params._tree_state()}"]
     noise.write_table(folder / f"phase_noise_{corner}.txt", b, facts, head)
     # digits: as the convergence runs support them (signoff/urtide.toml, bench budget)
     out = [("rj_ps", f"{b.rj_s * 1e12:.1f}")]

@@ -82,7 +82,9 @@ S_phi = (2 pi f0)^2 S_t (dBc/Hz), f0 the output frequency.
    none). The divider: the fb driver's edge jitter from `.noise` of that output stage at
    its edge (fb_edge_jitter), times sqrt(DIV_STAGES) for the gate stages of the fb edge's
    path, an estimate stated as such; white, one sample a reference period: S_t = 2 sigma^2
-   / f_ref.
+   / f_ref. The bias block's noise reaches both the ring (through the V2I) and the pump;
+   the two paths are summed as if uncorrelated (the pump's path is under 0.1 % of rj^2 in
+   bench budget at tt, ss and ff).
 5. rj = sqrt( integral from F_LO to F_HI of S_t,out(f) df ), the integral over a log grid
    with each segment a power law (integrated_rms); each source's share is its part of rj^2.
 
@@ -1151,7 +1153,7 @@ def read_table(path):
     for ln in path.read_text().splitlines():
         if ln.startswith("# columns: f_hz then L_dbc_hz of: "):
             cols = ln.split(": ", 2)[2].split()
-        elif ln.startswith("# rj_ps ") or ln.startswith("# f0_hz ") or ln.startswith("# corner "):
+        elif ln.startswith(("# rj_ps ", "# f0_hz ", "# corner ", "# tree ")):
             k, v = ln[2:].split(None, 1)
             head[k] = v.strip()
         elif ln.startswith("#") or not ln.strip():
