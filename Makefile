@@ -21,7 +21,7 @@ BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: help netlist ring-netlist layout layout-png rtl model model-params model-plot logic blocks loop ring test pytest signoff pending plots clean
+.PHONY: help netlist ring-netlist layout layout-png rtl model model-params model-plot budget noise-plot logic blocks loop ring test pytest signoff pending plots clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -94,6 +94,14 @@ model-params: netlist layout ## regenerate the committed model parameters model/
 
 model-plot: ## the closed-loop response over N at tt from the committed parameters (docs/closed_loop_tt.png)
 	$(PYTHON) benches/plot_model.py
+
+budget: netlist layout ## the noise budget at CORNER (bench budget): rj_ps (an estimate), each source's share, the ring's FoM and L at 1 MHz; keeps its table in build/noise/
+	signoff sim signoff/urtide.toml budget --corner $(CORNER)
+	@mkdir -p $(BUILD)/noise
+	cp $(BUILD)/signoff/urtide.sim.budget/spec/budget/$(CORNER)/phase_noise_$(CORNER).txt $(BUILD)/noise/
+
+noise-plot: ## the phase noise by source at tt and at the worst corner (docs/phase_noise_*.png) from the tables of make budget at tt, ss and ff
+	$(PYTHON) benches/plot_noise.py $(BUILD)/noise
 
 pytest: ## the project's own tests (measurement code, logic)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
