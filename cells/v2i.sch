@@ -11,6 +11,15 @@ the ring never stops. MB's source goes through MSB, an always-on copy of the flo
 and MSF is three MSB units as MF is three MB units: both sources sit at the same drop, so the floor is
 3 x ibias. MV with rppd RV in its source adds (vctrl - Vgs(MV))/RV, growing over the window 0.35 .. 0.80 V.
 Both sink from the PMOS diode MPD (node pd), mirrored 1:6 by MPO into iout.
+Bias filter: MF's gate (ibf) is MB's gate (ibias) through RF with MCF to vss, a low-pass at about
+0.4 MHz, so the bias block's current noise and MB's own, multiplied by 18 into the ring, are cut
+above it, where the loop no longer suppresses the ring's noise (bench budget at tt, schematic ring:
+the bias through the V2I was 75 % of the jitter estimate, 18.4 ps in all, before this filter).
+RF rppd 0.5 x 77 um (about 40 kohm; its own thermal noise at ibf is about that of the bias current
+through MB's 1/gm); MCF an NMOS gate capacitor of 8 x 10/10 um (about 10 pF, in inversion at MB's
+Vgs; six times the density of a cap_cmim). The time constant (about 0.4 us, 0.5 us at ss) settles
+within the logic's first two waits (BIAS and RING, 3.8 us) after the bias starts, and ibf holds
+through standby (the bias block and MB stay on), so the wake is not slowed.
 en low: MSF and MSV open the two legs at their sources and MPEN pulls pd to vdd, so iout is off
 (ibias keeps flowing in MB through MSB: the bias block stays on in standby).
 Ports: vctrl (in), en (in), ibias (inout: current in), iout (out: current into the ring's vring), vdd, vss.
@@ -48,7 +57,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MF l=2u w=4u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSF l=0.13u w=4u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
@@ -89,3 +98,11 @@ C {lab_pin.sym} 20 370 0 1 {name=l35 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -20 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RF w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 1 {name=l39 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1200 30 0 1 {name=l40 sig_type=std_logic lab=ibf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MCF l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 0 0 0 {name=l42 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 1420 30 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=l44 sig_type=std_logic lab=vss}
