@@ -24,7 +24,10 @@
    fails, and stderr gives the error the loop settled to.
 5. rj_ps: the noise budget (urtide/noise.py, the same code as bench budget, run here
    afresh: benches share no results) on the fresh set: the band and the ring deck's vctrl
-   for 600 MHz as the loop bench finds them, the ring's ISF from charge kicks, .noise of
+   for 600 MHz from the fresh set's curves of the two bands next to 600 MHz
+   (urtide.noise.band_from_params: the one whose lock vctrl is nearer the window's middle,
+   with no ring run of its own; bench budget finds them as the loop bench does), the
+   ring's ISF from charge kicks, .noise of
    its sources, the loop at N = 12 with the table's pump code; integrated random jitter,
    10 kHz to 25 MHz at 600 MHz, an ESTIMATE from simulated sensitivities and device noise.
    When the ring's figure of merit beats the physical bound the bench fails (no rj_ps).
@@ -111,7 +114,7 @@ def main():
         print(f"model: relock at N = {RELOCK_N} in band {relock['band']}, last error "
               f"{relock['last_error_s'] * 1e12:.1f} ps", file=sys.stderr)
         out.append(("relock_us", f"{relock['relock_s'] * 1e6:.3f}"))
-    band600, vctrl600 = noise.loop_preset(env, folder / "budget_preset")
+    band600, vctrl600 = noise.band_from_params(fresh, info["pairs"][noise.NDIV * model.FREF])
     budget, facts = noise.run_budget(env, folder / "budget", fresh, band600, vctrl600,
                                      table[noise.NDIV], runner=two_at_a_time)
     print(f"model: noise budget in band {band600} (ring deck vctrl {vctrl600:.4f} V): ring FoM "
