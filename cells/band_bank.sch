@@ -24,7 +24,10 @@ holds' n-well).
 Sizes: unit cap 2.4 um x 2.4 um (9.0 fF at tt): 31 units = 279 fF against about 100 fF of node load at
 code 0, so band 31 runs at 0.26 of band 0 and the band step is 8 to 10 % at code 0 and 2 % at
 code 30, against an in-band range of 1.53 or more. Switch 0.75 um per unit cap, L = 0.13 um
-(0.75, 1.5, 3, 6, 12 um; 1.5 um fingers): Ron = 980 ohm tt, 1.3 kohm ss per unit, Ron*C = 7 to 13 ps,
+(0.75, 1.5, 3, 6, 12 um; one finger each up to 6 um, b4 two 6 um fingers, so that the extracted layout
+has few instances): Ron per unit = 0.96 / 1.30 / 0.82 kohm for b0 at tt / ss / ff, 0.83 / 1.09 / 0.72
+kohm for b4 and b3 (the model gives wide fingers about 10 % more current per um than 1.5 um ones;
+DC operating point of the switches alone at 10 mV, gate at vdd, scratch deck), so Ron*C = 6 to 13 ps,
 a tenth of the stage delay or less at every corner (80 ps at band 1, 0.80 V, ff). Hold MH: sg13_lv_pmos
 w=0.15u l=0.13u, the smallest device: with its junctions and its conduction near the swing's top
 the band frequencies fell by about 0.4 % (band 10, tt, scratch runs of the ring deck with and without
@@ -42,7 +45,7 @@ C {iopin.sym} -600 -720 0 0 {name=p8 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C4 model=cap_cmim w=2.4u l=2.4u m=16 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=node}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=bot4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MS4 l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MS4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=bot4}
 C {lab_pin.sym} 180 0 0 0 {name=l4 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=vss}
@@ -50,7 +53,7 @@ C {lab_pin.sym} 220 0 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l7 sig_type=std_logic lab=node}
 C {lab_pin.sym} 400 30 0 1 {name=l8 sig_type=std_logic lab=bot3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MS3 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MS3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=bot3}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=vss}
@@ -58,7 +61,7 @@ C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=node}
 C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=bot2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MS2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MS2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l15 sig_type=std_logic lab=bot2}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1020 30 0 1 {name=l17 sig_type=std_logic lab=vss}

@@ -20,7 +20,9 @@ through its wells. Cost: the ring PMOS sit in their own n-well at vring (its wel
 to the vring decoupling).
 Sizes: L = 0.15 um on all devices, the shortest above the kit minimum (flicker); L = 0.2 um cost
 22 to 30 % of speed, and the slow corner then misses its top band. MNA/MNB 6 um (2 fingers),
-MPA/MPB 15 um (6 fingers): P/N = 2.5 because the kit PMOS gives about a quarter of the NMOS current
+MPA/MPB 15 um (2 fingers of 7.5 um, so that the extracted layout has few instances; against 6
+fingers of 2.5 um the model gives 2 % less current at |Vgs| 0.8 V, |Vds| 0.4 V, tt: DC operating point
+of the device alone, scratch deck): P/N = 2.5 because the kit PMOS gives about a quarter of the NMOS current
 at 0.8 V; this width sets the top frequency at ss (band 0 to 1.18 GHz at vring 0.91 V) and, with
 the load, the ring current: 0.71 mA at 600 MHz (tt). Latch MNLN/MNLP 0.9 um, MPLN/MPLP 2.25 um
 (0.15 of main; 0.25 was 7 % slower at ss). Junction areas: left 0, so the kit wrapper computes as/ad/ps/pd
@@ -40,7 +42,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPA l=0.15u w=15u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPA l=0.15u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 -30 0 1 {name=l7 sig_type=std_logic lab=vring}
@@ -50,7 +52,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPB l=0.15u w=15u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPB l=0.15u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 -30 0 1 {name=l15 sig_type=std_logic lab=vring}

@@ -2,7 +2,7 @@
 # and cells/band_bank.sch), drawn in Magic on the kit's device generators.
 # Run by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring.tcl
-# Writes build/layout/ring.gds, top cell ring, 113 x 107.9 um. The devices are the kit's
+# Writes build/layout/ring.gds, top cell ring, 113 x 116.9 um. The devices are the kit's
 # generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim); every wire is drawn here.
 # Ports (labels on metal in the top cell, each at the block's edge), in the schematic's order:
 #   ph0 .. ph7   Metal3, left edge (the phase tracks' ends)
@@ -56,8 +56,14 @@
 #   the banks' vss rails and the decap's bottom plate.
 # - The codes, vdd, vss, enb and vrlow run as nine Metal3 lines along each bank row; the two
 #   rows' lines meet in the lane at the right edge, where the ports are.
-# - Generator widths: the generator's w is per finger (a 6-finger w = 2.5 um PMOS is the
-#   schematic's w = 15u ng = 6; LVS, signoff/ring.toml).
+# - Generator widths: the generator's w is per finger (a 2-finger w = 7.5 um PMOS is the
+#   schematic's w = 15u ng = 2; LVS, signoff/ring.toml).
+# - Fingers: wide and few (stage PMOS 2 x 7.5 um, b4 2 x 6 um, b3 6 um, b2 3 um, holds and
+#   dummies 4 and 2 um), since every finger is one instance of the flat extraction and the
+#   simulation's cost follows the instance count. A two-finger device has its drain in the
+#   middle (the generator's S1 contact, which gets the Via1s) and its sources outside, as the
+#   kit's wrapper assumes for the schematic (ad = W z2/2): the stage PMOS's drain on the phase
+#   node, b4's on its bottom plate. The stage NMOS (2 x 3 um) keeps its drains outside.
 # ---------------------------------------------------------------------------------------------
 # Helpers: coordinates in um on the 5 nm grid
 # ---------------------------------------------------------------------------------------------
@@ -218,18 +224,22 @@ proc place {cell name x y {orient N}} {
 # Half stage: one inverter (MP, MN: gate in, drain out) and one latch half (MLP, MLN: gate gl,
 # drain out), PMOS sources at vring, NMOS sources at vss. x = 0 is the stage's outer edge,
 # x = 6.5 its centre line; y = 0 is the edge toward the phase bus, where the pins in (x 0.5),
-# out (x 2.5) and gl (x 4.5) end on Metal2.
+# out (x 2.5) and gl (x 4.5) end on Metal2; y = HT (15.25) the far edge, the n-well's, with the
+# vring rail along it (centre YR). The inverter's PMOS (two 7.5 um fingers) sets the height.
 # ---------------------------------------------------------------------------------------------
 set HW 6.5
-set HH 10.5
+set HT 15.25
+set YR [expr {$HT - 0.6}]
 proc draw_half {} {
-    global HW HH
+    global HW HT YR
     begin ring_half
-    set cP  [devcell sg13_lv_pmos w 2.5 l 0.15 nf 6 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
+    # (the PMOS's drain is its middle contact, the generator's S1, which gets the Via1s; its
+    # sources are the two outer contacts)
+    set cP  [devcell sg13_lv_pmos w 7.5 l 0.15 nf 2 topc 0 botc 1 viagate 0 viasrc 1 viadrn 0 conn_gates 1]
     set cN  [devcell sg13_lv_nmos w 3 l 0.15 nf 2 topc 1 botc 0 viagate 0 viasrc 0 conn_gates 1]
     set cLP [devcell sg13_lv_pmos w 2.25 l 0.15 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
     set cLN [devcell sg13_lv_nmos w 0.9 l 0.15 nf 1 topc 1 botc 0 viagate 0 viasrc 0]
-    set mp  [dev $cP  mp  2.25 7.575]
+    set mp  [dev $cP  mp  2.25 10.075]
     set mn  [dev $cN  mn  2.25 3.345]
     set mlp [dev $cLP mlp 4.75 7.7]
     set mln [dev $cLN mln 4.75 2.295]
@@ -237,24 +247,24 @@ proc draw_half {} {
     R psd 0 0.85 $HW 1.35
     R psc 0.2 0.95 [expr {$HW - 0.2}] 1.25
     R m1 0 0.75 $HW 1.45
-    R nwell 0 6.1 $HW 10.25
-    R nsd 0.3 9.4 [expr {$HW - 0.3}] 9.9
-    R nsc 0.45 9.5 [expr {$HW - 0.45}] 9.8
-    R m1 0 9.3 $HW 10.0
-    R m2 0 9.3 $HW 10.0
-    foreach x {0.75 1.75 2.75 3.75 4.75 5.75} { via 1 $x 9.65 }
+    R nwell 0 6.1 $HW $HT
+    R nsd 0.3 [expr {$YR - 0.25}] [expr {$HW - 0.3}] [expr {$YR + 0.25}]
+    R nsc 0.45 [expr {$YR - 0.15}] [expr {$HW - 0.45}] [expr {$YR + 0.15}]
+    R m1 0 [expr {$YR - 0.35}] $HW [expr {$YR + 0.35}]
+    R m2 0 [expr {$YR - 0.35}] $HW [expr {$YR + 0.35}]
+    foreach x {0.75 1.75 2.75 3.75 4.75 5.75} { via 1 $x $YR }
     # sources to the rails
     set sdp [dict get $mp sd]
-    foreach k {1 3 5} { V m1 [lindex $sdp $k] [dict get $mp ysd] 9.5 0.26 }
-    V m1 [dict get $mlp xs] [dict get $mlp ysd] 9.5 0.26
+    foreach k {0 2} { V m1 [lindex $sdp $k] [dict get $mp ysd] [expr {$YR - 0.15}] 0.26 }
+    V m1 [dict get $mlp xs] [dict get $mlp ysd] [expr {$YR - 0.15}] 0.26
     V m1 [lindex [dict get $mn sd] 1] 1.2 [dict get $mn ysd] 0.26
     V m1 [dict get $mln xs] 1.2 [dict get $mln ysd] 0.26
     # drains to the out bar (Metal2, y 5.6)
-    foreach k {0 2 4 6} { V m2 [lindex $sdp $k] 5.6 [dict get $mp ysd] 0.2 }
+    V m2 [lindex $sdp 1] 5.6 [dict get $mp ysd] 0.2
     foreach k {0 2} { V m2 [lindex [dict get $mn sd] $k] 5.6 [dict get $mn ysd] 0.2 }
     V m2 [dict get $mlp xd] 5.6 [dict get $mlp ysd] 0.2
     V m2 [dict get $mln xd] 5.6 [dict get $mln ysd] 0.2
-    H m2 [expr {[lindex $sdp 0] - 0.1}] [expr {[dict get $mlp xd] + 0.1}] 5.6 0.3
+    H m2 [expr {[lindex [dict get $mn sd] 0] - 0.1}] [expr {[dict get $mlp xd] + 0.1}] 5.6 0.3
     # in: the two gate bars joined by Metal1 at the NMOS's first gate, and to the pin at x 0.5
     V m1 [dict get $mn gx] [dict get $mn gy] [dict get $mp gy] 0.2
     H m1 0.4 [dict get $mn gx] 5.5 0.2
@@ -303,12 +313,14 @@ proc draw_stage {} {
 #   y 35.8 .. 37.8  bottom-plate risers to Metal2
 #   y 38.0 .. 40.3  the hold PMOS (one per bit, n-well at vdd with its ntaps), node line below
 #   y 41.0 .. 45.0  nine Metal3 lines shared by the row of banks: vdd b0 b1 b2 b3 b4 vss enb vrlow
-#   y 45.6 .. 48.4  the switch NMOS and the hold/dummy pair, gates toward the lines
-#   y 48.7 .. 49.4  vss rail over its ptap
+#   y 45.6 .. 52.9  the switch NMOS and the hold/dummy pair, gates toward the lines; the
+#                   tallest fingers (b4's two and b3's one, 6 um) set the height
+#   y 53.2 .. 54.1  vss rail over its ptap
 # kind hold: the pair's gates on enb (4 um) and vrlow (2 um); kind dummy: both on vss.
 # ---------------------------------------------------------------------------------------------
 set BW 18.0
-set BH 49.6
+set BH 54.1
+set YV [expr {$BH - 0.6}]   ;# the vss rail's centre line, where the sources end
 set YC 2.8
 set LINES {vdd b0 b1 b2 b3 b4 vss enb vrlow}
 proc lineY {name} { global LINES; return [expr {41.0 + 0.5 * [lsearch $LINES $name]}] }
@@ -321,7 +333,7 @@ proc dev_at {cell name x ybot w {flip 0}} {
 }
 
 proc draw_bank {kind} {
-    global BW BH YC
+    global BW BH YC YV
     begin band_bank_$kind
     # --- MIM array: plates' left edges at 0.4 + 4.2 k; units' rows at YC + 4.2 r
     set c8 [devcell cap_cmim w 2.4 l 2.4 nx 1 ny 8]
@@ -379,21 +391,24 @@ proc draw_bank {kind} {
     H m3 15.7 17.6 37.2 0.3
     via 2 15.7 37.2
     # --- devices
-    set cS4 [devcell sg13_lv_nmos w 1.5 l 0.13 nf 8 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
-    set cS3 [devcell sg13_lv_nmos w 1.5 l 0.13 nf 4 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
-    set cS2 [devcell sg13_lv_nmos w 1.5 l 0.13 nf 2 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
+    # (b4's drain is its middle contact, the generator's S1, with the Via1s; its sources the
+    # two outer ones)
+    set cS4 [devcell sg13_lv_nmos w 6 l 0.13 nf 2 topc 0 botc 1 viagate 0 viasrc 1 viadrn 0 conn_gates 1]
+    set cS3 [devcell sg13_lv_nmos w 6 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
+    set cS2 [devcell sg13_lv_nmos w 3 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
     set cS1 [devcell sg13_lv_nmos w 1.5 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
     set cS0 [devcell sg13_lv_nmos w 0.75 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
-    set cHA [devcell sg13_lv_nmos w 2 l 0.13 nf 2 topc 0 botc 1 viagate 0 viasrc 0 conn_gates 1]
+    set cHA [devcell sg13_lv_nmos w 4 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
     set cHB [devcell sg13_lv_nmos w 2 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0]
     set cH  [devcell sg13_lv_pmos w 0.15 l 0.13 nf 1 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
     set yb 46.4
     set yh 39.5
-    # bit: switch cell, width, switch origin x, bottom-plate vertical x
+    # bit: switch cell, finger width, switch origin x, bottom-plate vertical x (each switch's
+    # gate at x 2.515, 9.835, 16.3, 15.1, 13.9 for b4 .. b0, over its hold PMOS)
     set bits [list \
-        b4 $cS4 1.5  4.3  4.3 \
-        b3 $cS3 1.5  10.6 10.6 \
-        b2 $cS2 1.5  16.555 15.7 \
+        b4 $cS4 6.0  2.77 4.3 \
+        b3 $cS3 6.0  9.835 10.6 \
+        b2 $cS2 3.0  16.3 15.7 \
         b1 $cS1 1.5  15.1 14.5 \
         b0 $cS0 0.75 13.9 13.3 ]
     foreach {b cell w xs xv} $bits {
@@ -402,19 +417,18 @@ proc draw_bank {kind} {
         set gy [dict get $s gy]
         set sd [dict get $s sd]
         set ys [dict get $s ysd]
-        # drains (even contacts) down to a bar at y 45.6, joined to the bottom-plate vertical
-        set ds {}
-        for {set k 0} {$k < [llength $sd]} {incr k 2} { lappend ds [lindex $sd $k] }
+        # drain (one finger: the generator's D; two: the middle contact) down to a bar at
+        # y 45.6, joined to the bottom-plate vertical; sources up to the vss rail
         if {[llength $sd] == 2} { set ds [list [dict get $s xd]]; set ss [list [dict get $s xs]] } else {
-            set ss {}
-            for {set k 1} {$k < [llength $sd]} {incr k 2} { lappend ss [lindex $sd $k] }
+            set ds [list [lindex $sd 1]]
+            set ss [list [lindex $sd 0] [lindex $sd 2]]
         }
         foreach x $ds { V m2 $x 45.6 $ys 0.2 }
         set xl [expr {min([lindex $ds 0], $xv) - 0.1}]
         set xr [expr {max([lindex $ds end], $xv) + 0.1}]
         H m2 $xl $xr 45.6 0.3
         # sources up to the vss rail
-        foreach x $ss { V m1 $x $ys 49.0 0.26 }
+        foreach x $ss { V m1 $x $ys $YV 0.26 }
         # hold PMOS with its gate on the same Metal1 vertical as the switch's gate
         set h [dev $cH h$b $g $yh]
         set hd [dict get $h xd]
@@ -431,21 +445,21 @@ proc draw_bank {kind} {
         set yr [expr {$b eq "b1" ? 36.4 : ($b eq "b2" ? 37.2 : 36.7)}]
         V m2 $xv $yr 45.6 0.2
     }
-    # hold or dummy pair: A (2 x 2 um) at x 1.1, B (2 um) at x 8.0; drains to the node line
-    set a [dev_at $cHA sa 1.1 $yb 2.0]
-    set sd [dict get $a sd]
+    # hold or dummy pair: A (4 um) with its gate at x 0.845, B (2 um) at x 8.0; drains to the
+    # node line (A's by a bar at y 45.6 and a Metal2 vertical at x 1.61)
+    set a [dev_at $cHA sa 0.845 $yb 4.0]
     set ys [dict get $a ysd]
-    foreach k {0 2} { V m2 [lindex $sd $k] 45.6 $ys 0.2 }
-    H m2 [expr {[lindex $sd 0] - 0.1}] [expr {[lindex $sd 2] + 0.1}] 45.6 0.3
-    V m2 [lindex $sd 2] 38.3 45.6 0.2
-    via 1 [lindex $sd 2] 38.3
-    V m1 [lindex $sd 1] $ys 49.0 0.26
+    V m2 [dict get $a xd] 45.6 $ys 0.2
+    H m2 [expr {[dict get $a xd] - 0.1}] 1.71 45.6 0.3
+    V m2 1.61 38.3 45.6 0.2
+    via 1 1.61 38.3
+    V m1 [dict get $a xs] $ys $YV 0.26
     set bb [dev_at $cHB sb 8.0 $yb 2.0]
     V m2 [dict get $bb xd] 45.6 [dict get $bb ysd] 0.2
     H m2 7.2 [expr {[dict get $bb xd] + 0.1}] 45.6 0.3
     V m2 7.3 38.3 45.6 0.2
     via 1 7.3 38.3
-    V m1 [dict get $bb xs] [dict get $bb ysd] 49.0 0.26
+    V m1 [dict get $bb xs] [dict get $bb ysd] $YV 0.26
     if {$kind eq "hold"} { set la enb; set lb vrlow } else { set la vss; set lb vss }
     V m1 [dict get $a gx] [lineY $la] [dict get $a gy] 0.2
     stack [dict get $a gx] [lineY $la] 1 3
@@ -461,13 +475,13 @@ proc draw_bank {kind} {
     }
     # the vss line joined to the vss rail
     stack 12.5 [lineY vss] 1 3
-    V m1 12.5 [lineY vss] 49.0 0.3
+    V m1 12.5 [lineY vss] $YV 0.3
     # the nine lines, and the vss rail over its ptap
     global LINES
     foreach l $LINES { H m3 0 $BW [lineY $l] 0.25 }
-    R psd 0 48.75 $BW 49.25
-    R psc 0.3 48.85 [expr {$BW - 0.3}] 49.15
-    R m1 0 48.7 $BW $BH
+    R psd 0 [expr {$YV - 0.25}] $BW [expr {$YV + 0.25}]
+    R psc 0.3 [expr {$YV - 0.15}] [expr {$BW - 0.3}] [expr {$YV + 0.15}]
+    R m1 0 [expr {$YV - 0.3}] $BW $BH
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -506,15 +520,15 @@ proc guards {} {
 }
 
 proc draw_top {} {
-    global X0 SP XB YB0 YB1 BH BW XT XL XR HW LINES
+    global X0 SP XB YB0 YB1 BH BW XT XL XR HW HT YR LINES
     begin ring
     # --- stages: s1 s2 over the bus, s4 s3 under it (mirrored, 1 um to the right)
     #     stage: {name x y orient inp inn outp outn}
     set stages [list \
         [list s1 $X0 $YB1 N 0 4 1 5] \
         [list s2 [expr {$X0 + $SP}] $YB1 N 1 5 2 6] \
-        [list s4 [expr {$X0 + 1.0}] [expr {$YB0 - 10.25}] FS 3 7 4 0] \
-        [list s3 [expr {$X0 + 1.0 + $SP}] [expr {$YB0 - 10.25}] FS 2 6 3 7]]
+        [list s4 [expr {$X0 + 1.0}] [expr {$YB0 - $HT}] FS 3 7 4 0] \
+        [list s3 [expr {$X0 + 1.0 + $SP}] [expr {$YB0 - $HT}] FS 2 6 3 7]]
     foreach s $stages {
         lassign $s n x y o inp inn outp outn
         place ring_stage_l $n $x $y $o
@@ -547,14 +561,14 @@ proc draw_top {} {
         if {$k % 2} { H m3 0 $XT [busY $k] 0.2 } else { H m3 0.4 $XT [busY $k] 0.2; via 3 2.8 [busY $k] 0.3 0.3 }
     }
     # --- spines at the left edge: vring (Metal4, x 0 .. 1.6) and vss (Metal4, x 2.0 .. 3.6)
-    set ydt [expr {$YB1 + 12.0}]            ;# decoupling MIM's plate, lower edge
+    set ydt [expr {$YB1 + $HT + 1.75}]      ;# decoupling MIM's plate, lower edge
     set ydc [expr {$ydt + 13.1}]            ;# and centre
     R m4 0 12.0 1.6 [expr {$ydc + 1.6}]
     R m4 2.0 0 3.6 [expr {$YB1 + $BH}]
     # stage rails to the spines: vss rails (Metal1 at the bus side), vring rails (Metal1 and
     # Metal2 at the far side), for the upper and the lower (mirrored) pair
-    foreach {xs yvss yvr} [list $X0 [expr {$YB1 + 1.1}] [expr {$YB1 + 9.65}] \
-                               [expr {$X0 + 1.0}] [expr {$YB0 - 1.1}] [expr {$YB0 - 9.65}]] {
+    foreach {xs yvss yvr} [list $X0 [expr {$YB1 + 1.1}] [expr {$YB1 + $YR}] \
+                               [expr {$X0 + 1.0}] [expr {$YB0 - 1.1}] [expr {$YB0 - $YR}]] {
         # (drawn along the whole pair: the rails also bridge the 1 um between the stages)
         set xe [expr {$xs + $SP + 2 * $HW}]
         H m1 2.0 $xe $yvss 0.7
@@ -564,8 +578,8 @@ proc draw_top {} {
         foreach x {0.45 1.15} { via 1 $x $yvr; stack $x $yvr 2 4 }
     }
     # bank rows' vss rails (the far edges) to the vss spine
-    H m1 2.4 $XB [expr {$YB1 + 49.15}] 0.9
-    stack 2.8 [expr {$YB1 + 49.15}] 1 4
+    H m1 2.4 $XB [expr {$YB1 + $BH - 0.45}] 0.9
+    stack 2.8 [expr {$YB1 + $BH - 0.45}] 1 4
     H m1 2.4 [expr {$XB + 1.0}] 0.45 0.9
     stack 2.8 0.45 1 4
     # --- vring decoupling: 25 x 25 um MIM over the upper stages; top plate (vring) to the vring
@@ -598,27 +612,30 @@ proc draw_top {} {
 }
 
 # enable inverter (en -> enb, PMOS 1 um, NMOS 0.5 um) and vring-sense inverter (vring -> vrlow,
-# PMOS 0.15/1 um, NMOS 0.15/4 um), x 5 .. 28, y 11 .. 18.6; their outputs go down to the lower
-# row's enb and vrlow lines, their supplies to its vdd and vss lines
+# PMOS 0.15/1 um, NMOS 0.15/4 um), x 5 .. 28, y Y0 .. Y0 + 7.6 with Y0 = BH - 38.6 (the lower
+# row's lines keep their place above them); their outputs go down to the lower row's enb and
+# vrlow lines, their supplies to its vdd and vss lines
 proc draw_inverters {} {
     global BH XB
     set y_vdd [expr {$BH - 41.0}]
     set y_vss [expr {$BH - 44.0}]
     set y_enb [expr {$BH - 44.5}]
     set y_vrl [expr {$BH - 45.0}]
+    set y0 [expr {$BH - 38.6}]
+    proc Y {d} { upvar 1 y0 y0; return [expr {$y0 + $d}] }
     foreach y [list $y_vdd $y_vss $y_enb $y_vrl] { H m3 5.5 [expr {$XB + 1.1}] $y 0.25 }
     # ptap rail (vss) and ntap rail (vdd)
-    R psd 5.0 11.1 28.0 11.5
-    R psc 5.3 11.2 27.7 11.4
-    R m1 5.0 11.0 28.0 11.6
-    V m1 6.0 $y_vss 11.3 0.3
+    R psd 5.0 [Y 0.1] 28.0 [Y 0.5]
+    R psc 5.3 [Y 0.2] 27.7 [Y 0.4]
+    R m1 5.0 [Y 0.0] 28.0 [Y 0.6]
+    V m1 6.0 $y_vss [Y 0.3] 0.3
     stack 6.0 $y_vss 1 3
-    R nwell 5.0 15.3 28.0 18.6
-    R nsd 5.5 17.8 27.5 18.2
-    R nsc 5.8 17.9 27.2 18.1
-    R m1 5.0 17.7 28.0 18.3
-    via 1 7.0 18.0
-    V m2 7.0 $y_vdd 18.0 0.3
+    R nwell 5.0 [Y 4.3] 28.0 [Y 7.6]
+    R nsd 5.5 [Y 6.8] 27.5 [Y 7.2]
+    R nsc 5.8 [Y 6.9] 27.2 [Y 7.1]
+    R m1 5.0 [Y 6.7] 28.0 [Y 7.3]
+    via 1 7.0 [Y 7.0]
+    V m2 7.0 $y_vdd [Y 7.0] 0.3
     via 2 7.0 $y_vdd
     set pairs [list \
         [list sense 12.0 [devcell sg13_lv_nmos w 0.15 l 4 nf 1 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0] \
@@ -627,36 +644,36 @@ proc draw_inverters {} {
                           [devcell sg13_lv_pmos w 1.0 l 0.13 nf 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0] $y_enb]]
     foreach p $pairs {
         lassign $p name x cn cp yout
-        set n [dev $cn ${name}_n $x 12.7]
-        set m [dev $cp ${name}_p $x 16.3]
+        set n [dev $cn ${name}_n $x [Y 1.7]]
+        set m [dev $cp ${name}_p $x [Y 5.3]]
         # drains: Metal1 out of the device (below the NMOS, above the PMOS) to a Via1
         set xn [dict get $n xd]
         set xp [dict get $m xd]
-        V m1 $xn 12.05 [dict get $n ysd] 0.26
-        via 1 $xn 12.05
-        V m1 $xp [dict get $m ysd] 17.2 0.26
-        via 1 $xp 17.2
+        V m1 $xn [Y 1.05] [dict get $n ysd] 0.26
+        via 1 $xn [Y 1.05]
+        V m1 $xp [dict get $m ysd] [Y 6.2] 0.26
+        via 1 $xp [Y 6.2]
         # gates joined
         V m1 $x [dict get $n gy] [dict get $m gy] 0.2
         # sources to the rails
-        V m1 [dict get $n xs] 11.3 [dict get $n ysd] 0.26
-        V m1 [dict get $m xs] [dict get $m ysd] 18.0 0.26
+        V m1 [dict get $n xs] [Y 0.3] [dict get $n ysd] 0.26
+        V m1 [dict get $m xs] [dict get $m ysd] [Y 7.0] 0.26
         # drains joined by Metal2, and down to the output's line
-        V m2 $xn 12.05 14.6 0.2
-        H m2 [expr {min($xn, $xp) - 0.1}] [expr {max($xn, $xp) + 0.1}] 14.6 0.2
-        V m2 $xp 14.6 17.2 0.2
-        V m2 $xn $yout 12.05 0.2
+        V m2 $xn [Y 1.05] [Y 3.6] 0.2
+        H m2 [expr {min($xn, $xp) - 0.1}] [expr {max($xn, $xp) + 0.1}] [Y 3.6] 0.2
+        V m2 $xp [Y 3.6] [Y 6.2] 0.2
+        V m2 $xn $yout [Y 1.05] 0.2
         via 2 $xn $yout
     }
     # vring into the sense inverter: Metal1 to the vring spine
-    H m1 0.6 12.0 14.0 0.2
-    stack 0.8 14.0 1 4
+    H m1 0.6 12.0 [Y 3.0] 0.2
+    stack 0.8 [Y 3.0] 1 4
     # en from the left edge on Metal3 into the enable inverter
-    H m1 22.0 23.0 14.3 0.2
-    stack 22.9 14.3 1 3
-    V m3 22.9 14.3 20.5 0.3
-    H m3 0 22.9 20.5 0.3
-    pin en m3 0.1 20.5 0.2
+    H m1 22.0 23.0 [Y 3.3] 0.2
+    stack 22.9 [Y 3.3] 1 3
+    V m3 22.9 [Y 3.3] [Y 9.5] 0.3
+    H m3 0 22.9 [Y 9.5] 0.3
+    pin en m3 0.1 [Y 9.5] 0.2
 }
 
 # ---------------------------------------------------------------------------------------------

@@ -31,8 +31,8 @@
 *   Holds released at once with en (an earlier cut held ph0 and ph3) let the ring wake into the
 *   common-mode state at ss. Now: wake from long and 1 ns standby, bands 0 and 31, vctrl 0.35
 *   and 0.80 V, tt/ss/ff: differential every time, first edge 5 to 13 ns after en.
-* Dummies: the same two switch drains (4 um + 2 um) on ph1..ph6, gates at vss, so every node has
-* the same junction load (ring_spacing at tt on a copy without them: adjacent spacings within
+* Dummies: the same two switch drains (4 um + 2 um, one finger each, as the holds) on ph1..ph6,
+* gates at vss, so every node has the same junction load (ring_spacing at tt on a copy without them: adjacent spacings within
 * 1.52 ps of T/8 at the nodes, 2.26 ps at the lane loads, against 0.34 and 0.41 ps with them).
 *
 * Loads and sizes:
@@ -52,7 +52,11 @@
 *     enough to hold a node low against a stage with the full V2I current.
 * Junction areas: every MOS leaves as/ad/ps/pd at 0, so the kit's wrapper computes them from w
 * and ng (fingers as a layout would draw them).
-* Devices: 92 MOS (32 in the stages, 40 band switches, 20 enable/hold/dummy), 41 cap_cmim.
+* Devices: 132 MOS (32 in the stages, 40 band switches, 40 plate holds, 20 enable/hold/dummy),
+* 41 cap_cmim. The extracted layout has 156 MOS instances, one a finger (48 in the stages, 48
+* band switches, 40 plate holds, 20 enable/hold/dummy), and 249 cap_cmim units
+* (build/extracted/ring.spice of `signoff extract signoff/ring.toml ring`): the switches, the
+* stages' PMOS and the 4 um holds and dummies have wide fingers to keep that count low.
 * Layout: layout/ring.tcl (`make layout`, build/layout/ring.gds) draws exactly this netlist;
 * signoff/ring.toml checks it (DRC in the kit's KLayout deck, LVS by Magic and netgen) and
 * simulates its extraction (capacitance) on bench ring_core.
@@ -79,22 +83,22 @@ xmienn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmvsp vrlow vring vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1
 xmvsn vrlow vring vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1
 * holds: ph0 and ph7 low while en is low or vring is still rising
-xmh0e ph0 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmh0e ph0 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xmh0v ph0 vrlow vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmh7e ph7 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmh7e ph7 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xmh7v ph7 vrlow vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * dummies: the same two switch drains on the other six nodes, gates at vss
-xmd1a ph1 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd1a ph1 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xmd1b ph1 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmd2a ph2 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd2a ph2 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xmd2b ph2 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmd3a ph3 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd3a ph3 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xmd3b ph3 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmd4a ph4 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd4a ph4 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xmd4b ph4 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmd5a ph5 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd5a ph5 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xmd5b ph5 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmd6a ph6 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xmd6a ph6 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xmd6b ph6 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * vring decoupling
 xcdec vring vss cap_cmim w=25u l=25u m=1
