@@ -2,7 +2,7 @@
 # and cells/band_bank.sch), drawn in Magic on the kit's device generators.
 # Run by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring.tcl
-# Writes build/layout/ring.gds, top cell ring, 113 x 116.9 um. The devices are the kit's
+# Writes build/layout/ring.gds, top cell ring, 113 x 121.7 um. The devices are the kit's
 # generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim); every wire is drawn here.
 # Ports (labels on metal in the top cell, each at the block's edge), in the schematic's order:
 #   ph0 .. ph7   Metal3, left edge (the phase tracks' ends)
@@ -29,14 +29,21 @@
 #   the same four stubs: its driving half stage's out, the latch gate (gl) of the other half
 #   of that stage, the next stage's in, and its bank. So every node has the same layers and
 #   the same lengths, whatever the node; no hop is shorter than another.
+# - Bus pitch 0.8 um (BP): tracks and shields 0.2 um wide with 0.6 um gaps. Against 0.3 um
+#   gaps (0.5 um pitch) every node's wiring fell from 75.1..75.9 to 66.5..67.2 fF, and its
+#   part to vss from 50.8..52.2 to 42.0..43.4 fF, for 4.8 um more height; at 0.7, 0.9, 1.0 and
+#   1.2 um pitch the longer stubs gave part of it back (67.2..67.9, 66.7..67.4, 67.4..68.1 and
+#   69.7..70.4 fF). Figures: signoff extract signoff/ring.toml ring, tree of a9e6306 with BP
+#   set to each value.
 # - Shields: a vss Metal3 line between and outside the tracks, and a vss Metal2 guard 0.5 um
 #   to each side of every stub, joined to every shield: in the bus no stub or track runs
 #   beside another phase. (Without the guards, the two rows' stubs sat 0.3 um apart and the
 #   phase-to-phase coupling ran from 0.1 to 3.8 fF a pair, unevenly; signoff extract, tree
 #   of e37277b.) What couples phases now: inside each stage its in, out and gl wires (the same
 #   in every stage), and the top plates of neighbouring banks, 1.7 fF a pair, which the four
-#   middle banks' nodes have twice and the four row ends' once (signoff extract, layout of
-#   a7d17e8: every node 76.9 to 77.6 fF of wiring, 50.9 to 52.3 fF of it to vss).
+#   middle banks' nodes have twice and the four row ends' once (signoff extract signoff/ring.toml
+#   ring, tree of a9e6306 with BP 0.8: every node 66.5 to 67.2 fF of wiring, 42.0 to 43.4 fF of
+#   it to vss; 76.9 to 77.6 fF with six-finger PMOS and 0.5 um bus pitch, layout of a7d17e8).
 # - Stages: s1 s2 over the bus and s4 s3 under it, the 2x2 folded ring (each stage's
 #   neighbour in the square is the next stage). All four are one cell made of two mirrored
 #   halves; the lower pair is the same cell mirrored about the bus, so the gates run the same
@@ -491,12 +498,13 @@ set X0 4.0          ;# stages' left edge (top row; the bottom row is 1 um to the
 set SP 14.0         ;# stage pitch
 set XB 34.0         ;# banks' left edge (top row; the bottom row is 1 um to the right)
 set YB0 $BH         ;# phase bus: bottom edge (the bottom row's cells end here) ...
-set YB1 [expr {$BH + 8.7}]   ;# ... and top edge (the top row's cells start here)
+set BP 0.8          ;# phase bus pitch: 0.2 um lines, 0.6 um gaps
+set YB1 [expr {$BH + 0.7 + 16 * $BP}]   ;# ... and top edge (the top row's cells start here)
 set XT 99.0         ;# phase tracks' right end (past the last bank pin's guard)
 set XL 108.5        ;# first vertical of the right lane
 set XR 113.0        ;# block's right edge
 # bus element k (0 = top shield, 2 i + 1 = track of ph i, 2 i = shield) centre y
-proc busY {k} { global YB1; return [expr {$YB1 - 0.35 - 0.5 * $k}] }
+proc busY {k} { global YB1 BP; return [expr {$YB1 - 0.35 - $BP * $k}] }
 proc trackY {i} { return [busY [expr {2 * $i + 1}]] }
 # a stub: Metal2 across the whole bus at x, joined to the track of phase i; its guards (vss
 # stubs 0.5 um to either side, joined to every shield) are drawn once all stubs are known
