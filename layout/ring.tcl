@@ -70,7 +70,15 @@
 #   simulation's cost follows the instance count. A two-finger device has its drain in the
 #   middle (the generator's S1 contact, which gets the Via1s) and its sources outside, as the
 #   kit's wrapper assumes for the schematic (ad = W z2/2): the stage PMOS's drain on the phase
-#   node, b4's on its bottom plate. The stage NMOS (2 x 3 um) keeps its drains outside.
+#   node, b4's on its bottom plate. The stage NMOS (2 x 3 um) keeps its drains outside. The
+#   extraction has 156 MOS instances (276 with the earlier 1.5 and 2.5 um fingers), and each
+#   phase node 8.50 um2 of junction area and 56.8 um of junction perimeter (9.25 um2 and 64.6
+#   um before): the ad/as and pd/ps that touch the node in build/extracted/ring.spice of
+#   signoff extract signoff/ring.toml ring, layout of 8781776 against 84d6ee7.
+# - Result (ring_core, `signoff sim signoff/ring.toml ring_core --corner C`, layout of 8781776):
+#   5 targets in two bands at tt / ss / ff, band_margin_pct 20 / 15 / 21 %, 63 / 63 / 52 CPU-s
+#   (tree of 84d6ee7, narrow fingers and 0.5 um bus pitch: 19 and 10 % at tt and ss, 137 and
+#   102 CPU-s). The margins to whole points: ring_core's CHEAP and FINE runs differ by 0.3.
 # ---------------------------------------------------------------------------------------------
 # Helpers: coordinates in um on the 5 nm grid
 # ---------------------------------------------------------------------------------------------
