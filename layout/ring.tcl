@@ -33,8 +33,8 @@
 #   gaps (0.5 um pitch) every node's wiring fell from 75.1..75.9 to 66.5..67.2 fF, and its
 #   part to vss from 50.8..52.2 to 42.0..43.4 fF, for 4.8 um more height; at 0.7, 0.9, 1.0 and
 #   1.2 um pitch the longer stubs gave part of it back (67.2..67.9, 66.7..67.4, 67.4..68.1 and
-#   69.7..70.4 fF). Figures: signoff extract signoff/ring.toml ring, tree of a9e6306 with BP
-#   set to each value.
+#   69.7..70.4 fF). Figures: signoff extract signoff/ring.toml ring, layout of 8781776 with BP
+#   set to each value (0.5 um: the layout of a9e6306).
 # - Shields: a vss Metal3 line between and outside the tracks, and a vss Metal2 guard 0.5 um
 #   to each side of every stub, joined to every shield: in the bus no stub or track runs
 #   beside another phase. (Without the guards, the two rows' stubs sat 0.3 um apart and the
@@ -42,8 +42,8 @@
 #   of e37277b.) What couples phases now: inside each stage its in, out and gl wires (the same
 #   in every stage), and the top plates of neighbouring banks, 1.7 fF a pair, which the four
 #   middle banks' nodes have twice and the four row ends' once (signoff extract signoff/ring.toml
-#   ring, tree of a9e6306 with BP 0.8: every node 66.5 to 67.2 fF of wiring, 42.0 to 43.4 fF of
-#   it to vss; 76.9 to 77.6 fF with six-finger PMOS and 0.5 um bus pitch, layout of a7d17e8).
+#   ring, layout of 8781776: every node 66.5 to 67.2 fF of wiring, 42.0 to 43.4 fF of it to
+#   vss; 76.9 to 77.6 fF with six-finger PMOS and 0.5 um bus pitch, layout of a7d17e8).
 # - Stages: s1 s2 over the bus and s4 s3 under it, the 2x2 folded ring (each stage's
 #   neighbour in the square is the next stage). All four are one cell made of two mirrored
 #   halves; the lower pair is the same cell mirrored about the bus, so the gates run the same
