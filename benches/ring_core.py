@@ -31,9 +31,11 @@ run at both ends of the V2I's current window at the corner (WINDOW_A), and print
 The window (WINDOW_A): the V2I's iout at vctrl = 0.35 and 0.80 V (the control window of
 the loop and of ring_bands) with vring at its operating level, that is with the V2I
 driving this ring: iout_lo_ma, iout_hi_ma of `signoff sim signoff/urtide.toml v2i_window
---corner C` (bands 0 and 31 agree within 0.15 %; vring 0.765 / 0.891 V at tt, 0.796 /
-0.917 V at ss, 0.741 / 0.868 V at ff, the same levels that ring_core's vring_lo/hi show):
-  tt 0.547 .. 1.037 mA, ss 0.514 .. 0.904 mA, ff 0.643 .. 1.227 mA
+--corner C` on the extracted ring (layout of 8781776; ss with the tree of 9601b1a):
+vring 0.767 / 0.894 V at tt, 0.798 / 0.919 V at ss, 0.743 / 0.870 V at ff:
+  tt 0.547 .. 1.036 mA, ss 0.513 .. 0.901 mA, ff 0.642 .. 1.226 mA
+(on the schematic ring, before the layout: tt 0.547 .. 1.037, ss 0.514 .. 0.904, ff 0.643 ..
+1.227 mA)
 (with FINE accuracy, URTIDE_CORE_FINE=1, at tt: 0.5472 .. 1.0369 mA against 0.5473 ..
 1.0372 mA).
 At ss the top end is 5 % under the V2I's 0.949 mA into a held 0.80 V: its output mirror
@@ -100,9 +102,9 @@ CODES = rdeck.CODES
 
 # The V2I's current window at each corner (A), from v2i_window (see the module header).
 WINDOW_A = {
-    "tt": (0.547e-3, 1.037e-3),
-    "ss": (0.514e-3, 0.904e-3),
-    "ff": (0.643e-3, 1.227e-3),
+    "tt": (0.547e-3, 1.036e-3),
+    "ss": (0.513e-3, 0.901e-3),
+    "ff": (0.642e-3, 1.226e-3),
 }
 
 # Each phase node's load: three phase-buffer inputs, each as the dummy's cap_cmim unit.
@@ -307,7 +309,9 @@ def window_ring_deck(env):
         lines.append(f"xcl{k} ph{k} 0 {LOAD_UNIT} m={LOADS_PER_NODE}")
     lines.append(f".ic v(ph0)=0 v(ph4)={0.7 * vdd:.3f}")
     ctl = rdeck.control_head()
-    for code, fguess in ((0, (0.9e9, 1.4e9)), (31, (0.24e9, 0.39e9))):
+    # guesses for the extracted ring (band 0 about 0.6 of the schematic's), each run good
+    # for 1.6 times slower or faster than its guess
+    for code, fguess in ((0, (0.62e9, 1.0e9)), (31, (0.2e9, 0.33e9))):
         ctl += rdeck.set_code(code, vdd)
         for j, vc in enumerate((VMIN, VMAX)):
             ctl.append(f"alter vvc dc = {vc}")
