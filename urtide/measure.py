@@ -35,6 +35,7 @@ __all__ = [
     "spur_dbc",
     "mean_power",
     "band_figures",
+    "phase_spacing",
     "loop_figures",
 ]
 
@@ -512,6 +513,86 @@ def band_figures(bands, targets_mhz):
         "band_margin_pct": float(min(margin)),
         "margin_pct": margin,
         "best_pair": best_pair,
+    }
+
+
+# ---------------------------------------------------------------- eight phases
+
+def phase_spacing(t, phases, level, spread_tol, period_tol=0.01):
+    """Spacing errors of eight phases, each from its rising crossings of level.
+
+    t: the time record (s); phases: eight waveforms on it (V), phase k expected to
+    lag phase 0 by k/8 of a period; level: the crossing level (V).
+
+    The chain of one period: from an edge c0 of phase 0, c1 is the first edge of
+    phase 1 after c0, c2 the first of phase 2 after c1, ..., c7 the first of phase
+    7 after c6, and c8 the first of phase 0 after c7, which must be the edge of
+    phase 0 right after c0 (else the phases are out of order: a swapped, inverted or
+    missing phase makes the chain skip a period, and that fails). Spacing k of that
+    chain is c(k+1) - ck (spacing 7: phase 0 of the next period after phase 7); its
+    period is c8 - c0. Every edge of phase 0 whose chain the record holds starts one;
+    a chain that runs past the record's end is left out (only the last can).
+
+    Over the chains: T is the mean period, and each spacing's mean minus T/8 is its
+    error. Every chain's period must lie within period_tol (relative) of T, and each
+    spacing's largest minus least over the chains must be at most spread_tol (s): a
+    record that has not settled, or has a missing or extra edge, fails. At least two
+    chains are needed.
+
+    Returns a dict: period_s (T), errors_s (eight errors, spacing k = phase k to
+    phase k+1), worst_s (the largest magnitude among them), worst_index (its k; the
+    first of equal ones), chains (the number of chains), spread_s (the largest
+    spread of a spacing over the chains).
+    """
+    if phases is None:
+        raise ValueError("phases is missing")
+    phases = list(phases)
+    if len(phases) != 8:
+        raise ValueError(f"{len(phases)} phases given, eight needed")
+    spread_tol = _scalar("spread_tol", spread_tol, positive=True)
+    period_tol = _scalar("period_tol", period_tol, positive=True)
+    edges = [crossings(t, v, level, "rise") for v in phases]
+    e0 = edges[0]
+    chains = []
+    for j in range(e0.size - 1):
+        c = [e0[j]]
+        for k in list(range(1, 8)) + [0]:
+            e = edges[k]
+            i = np.searchsorted(e, c[-1], side="right")
+            if i >= e.size:
+                c = None                    # the record ends inside this chain
+                break
+            c.append(float(e[i]))
+        if c is None:
+            break
+        if c[8] != e0[j + 1]:
+            raise ValueError(f"the phases are out of order: the chain from phase 0's edge "
+                             f"at {e0[j]!r} s reaches phase 0 again at {c[8]!r} s, not at "
+                             f"its next edge {e0[j + 1]!r} s")
+        chains.append(c)
+    if len(chains) < 2:
+        raise ValueError(f"{len(chains)} whole chain(s) of eight phases in the record, "
+                         f"at least 2 needed")
+    c = np.asarray(chains)
+    spacing = np.diff(c, axis=1)                 # chains x 8
+    periods = c[:, 8] - c[:, 0]
+    period = float(np.mean(periods))
+    if np.any(np.abs(periods - period) > period_tol * period):
+        raise ValueError(f"a chain's period is not within {period_tol:.1%} of the mean "
+                         f"{period!r} s")
+    spread = float(np.max(np.max(spacing, axis=0) - np.min(spacing, axis=0)))
+    if spread > spread_tol:
+        raise ValueError(f"a spacing moves by {spread!r} s over the chains, more than "
+                         f"{spread_tol!r} s: the record has not settled")
+    errors = np.mean(spacing, axis=0) - period / 8
+    k = int(np.argmax(np.abs(errors)))
+    return {
+        "period_s": period,
+        "errors_s": errors,
+        "worst_s": float(abs(errors[k])),
+        "worst_index": k,
+        "chains": len(chains),
+        "spread_s": spread,
     }
 
 
