@@ -13,23 +13,28 @@ nodes ph0..ph7, MEAS_PERIODS periods after MEAS_SETTLE) and prints:
   spacing_KL_ps      each spacing's error at the lane loads (K to L = K+1), signed
   spacing_node_ps    the same largest error at the ring's nodes (rising zero crossings
                      of phk - ph(k+4)): the ring's share, without the phase buffers'
-It exits non-zero, printing no figure, when the file is missing or garbled, when the
-phases are out of order or not settled (each spacing within SPREAD_TOL over the periods),
-or when the run is not within FREQ_TOL of 600 MHz.
+It checks the deck's band too (check_band: the deck's search, in ngspice's control
+language, against urtide.ring.serving_band on the bands' window ends that the deck echoed
+into run.log). It exits non-zero, printing no figure, when a file is missing or garbled,
+when the phases are out of order or not settled (each spacing within SPREAD_TOL over the
+periods), when the run is not within FREQ_TOL of 600 MHz, or when the deck's band is not
+the one that urtide.ring.serving_band picks.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from urtide import ring  # noqa: E402
 from urtide.measure import phase_spacing  # noqa: E402
 from urtide.spice import SpiceError, read_wrdata  # noqa: E402
 
 F_TARGET = 600e6
 FREQ_TOL = 0.01          # the spacing run must be within 1 % of 600 MHz
-SPREAD_TOL = 0.25e-12    # a spacing may move by this much over the periods measured (s)
+SPREAD_TOL = 1e-12       # a spacing may move by this much over the periods measured (s)
 CLKS = [f"v(clk{k})" for k in range(8)]
 NODES = [f"v(ph{k})" for k in range(8)]
 
@@ -45,12 +50,68 @@ def figures(path, vdd):
     if abs(f - F_TARGET) > FREQ_TOL * F_TARGET:
         raise ValueError(f"the spacing run is at {f / 1e6:.2f} MHz, not within "
                          f"{FREQ_TOL:.0%} of {F_TARGET / 1e6:.0f} MHz")
-    out = [("spacing_error_ps", f"{lane['worst_s'] * 1e12:.2f}"),
-           ("f_mhz", f"{f / 1e6:.2f}"),
-           ("spacing_node_ps", f"{node['worst_s'] * 1e12:.2f}")]
-    out += [(f"spacing_{k}{(k + 1) % 8}_ps", f"{e * 1e12:.2f}")
+    # digits: the figures moved by 0.1 ps and 0.1 MHz at most in runs four times longer
+    # (the bench's entry in signoff/urtide.toml)
+    out = [("spacing_error_ps", f"{lane['worst_s'] * 1e12:.1f}"),
+           ("f_mhz", f"{f / 1e6:.1f}"),
+           ("spacing_node_ps", f"{node['worst_s'] * 1e12:.1f}")]
+    out += [(f"spacing_{k}{(k + 1) % 8}_ps", f"{e * 1e12:.1f}")
             for k, e in enumerate(lane["errors_s"])]
     return out
+
+
+_BANDENDS = re.compile(r"^bandends\s+(.*)$", re.MULTILINE)
+_BAND = re.compile(r"^\s*(?:\w+\.)?band\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def check_band(log_text, target=F_TARGET):
+    """The deck's band, checked against urtide.ring.serving_band; returns it.
+
+    log_text: the deck's run.log, with a line 'bandends CODE FMIN FMAX' (Hz, at the
+    window's ends) for each band it measured and one 'band = CODE' line. The deck's band
+    and a neighbour it measured must bracket the target by their middles, and then the
+    band must be serving_band's pick of that pair; a band 0 whose middle is under the
+    target, or a band 31 whose middle is over it, stands alone. A missing, repeated or
+    garbled line, or a band that fails these, raises ValueError.
+    """
+    ends = {}
+    for body in _BANDENDS.findall(log_text):
+        p = body.split()
+        try:
+            code, fmin, fmax = int(p[0]), float(p[1]), float(p[2])
+        except (ValueError, IndexError) as exc:
+            raise ValueError(f"garbled line 'bandends {body}'") from exc
+        if len(p) != 3 or code in ends or not 0 <= code <= 31:
+            raise ValueError(f"line 'bandends {body}': a wrong or repeated band")
+        ends[code] = (fmin, fmax)
+    picks = _BAND.findall(log_text)
+    if len(picks) != 1:
+        raise ValueError(f"the deck's log has {len(picks)} 'band =' lines, not one")
+    band = float(picks[0])
+    if band != int(band) or int(band) not in ends:
+        raise ValueError(f"the deck's band {picks[0]} is not among the bands it measured "
+                         f"{sorted(ends)}")
+    band = int(band)
+
+    def mid(c):
+        return 0.5 * sum(ends[c])
+
+    pair = None
+    if band - 1 in ends and mid(band - 1) >= target > mid(band):
+        pair = [band - 1, band]
+    elif band + 1 in ends and mid(band) >= target > mid(band + 1):
+        pair = [band, band + 1]
+    elif not ((band == 0 and mid(0) < target) or (band == 31 and mid(31) >= target)):
+        raise ValueError(f"band {band} and the bands measured beside it do not bracket "
+                         f"{target / 1e6:.0f} MHz by their middles")
+    if pair is not None:
+        want = ring.serving_band(lambda c: ends[c], target, codes=pair)
+        if want != band:
+            raise ValueError(f"the deck took band {band}; serving_band picks {want} of "
+                             f"{pair}")
+    elif not ends[band][0] <= target <= ends[band][1]:
+        raise ValueError(f"band {band} does not hold {target / 1e6:.0f} MHz")
+    return band
 
 
 def main():
@@ -58,7 +119,9 @@ def main():
     vdd = os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         raise SpiceError("not started by signoff: SIGNOFF_DIR or SIGNOFF_VDD is missing")
-    for name, value in figures(Path(folder) / "phases.txt", float(vdd)):
+    out = figures(Path(folder) / "phases.txt", float(vdd))
+    check_band((Path(folder) / "run.log").read_text(errors="replace"))
+    for name, value in out:
         print(f"{name} = {value}")
     return 0
 

@@ -7,26 +7,36 @@ ring_phases: the eight phases' spacing at the lane loads, 600 MHz, one mismatch 
 * included) line for line: a deck can't import Python, so the two must agree, and
 * tests/test_ring_phases.py fails when they do not (edit both together).
 *
-* Steps, in the control block (each a transient from the operating point; the ring kicked by .ic):
+* Steps, in the control block (each a transient from the operating point, the ring kicked by
+* .ic; every run's length, step and count are settings below, in periods and counts):
 *  1. the band that serves 600 MHz, by urtide.ring.serving_band's rule: the bands' middles
 *     (f(0.35 V) + f(0.80 V)) / 2 fall as the code rises; of the two adjacent bands whose
 *     middles bracket the target, the one in which the target's vctrl, interpolated linearly
 *     between the window's ends, lies nearer the middle of the window (a target above band
-*     0's middle takes band 0, below band 31's band 31). The bracket is found from band 15 on,
-*     each next band from the period interpolated in the code between the nearest bands
-*     measured (one band: the period grows as code + 11, ring_bands at tt); with monotonic
-*     middles this is the bracket that serving_band's bisection finds, since only one
-*     exists. Two runs a band (urtide.ring.SEARCH: 4 periods after 2 and at least 4 ns,
-*     20 steps a period; the halves within 1 %); at most 8 bands, else the deck fails.
-*  2. vctrl for 600 MHz in that band: the straight line between the window's ends, then two
-*     secant steps (urtide.ring.TABLE runs: 30 steps a period, the halves within 1 %).
-*  3. the spacing run at that vctrl: MEAS_SETTLE periods, then MEAS_PERIODS periods written
-*     (the clk and ph waveforms, phases.txt) at MEAS_STEPS steps a period of 600 MHz.
+*     0's middle takes band 0, below band 31's band 31). The bracket is looked for from band
+*     15 on (serving_band's first look), each next band from the period interpolated in the
+*     code between the nearest bands measured either side (one side only: the period scaled
+*     as code + 11, ring_bands at tt); with middles that fall with the code only one bracket
+*     exists, so it is the one serving_band's bisection finds. Two runs a band, at the
+*     window's ends, each as urtide.ring.run_block with SEARCH accuracy (4 periods after 2
+*     and at least 4 ns, 20 steps a period, the halves within 1 %), with ngspice's trtol at
+*     50, so that the step follows the 20 steps a period (scratch runs of an earlier cut of
+*     this deck, tt, nominal devices: the band ends moved by 0.04 to 0.4 % against trtol 7,
+*     far under the 4 % between bands, and the deck took 17 500 Newton iterations against
+*     21 800); at most 8 bands. Each band's ends are echoed ('bandends'), and the post script checks the
+*     deck's band against urtide.ring.serving_band on them.
+*  2. vctrl for 600 MHz in that band: one run (TABLE accuracy: 30 steps a period, trtol 7) at
+*     the straight line's vctrl between the window's ends, then the parabola through the
+*     three points (urtide.ring.vctrl_for's estimate) solved for 600 MHz.
+*  3. the spacing run at that vctrl: meas_settle periods of 600 MHz, then meas_periods
+*     periods written (clk0..clk7 and ph0..ph7, phases.txt), meas_steps steps a period.
 * The post script (benches/ring_phases.py, urtide.measure.phase_spacing) reads phases.txt:
 * the 50 % crossings of clk0..clk7, the spacings clk(k+1) after clkk and clk0 after clk7,
 * each minus T/8 of this run's own period; spacing_error_ps is the largest magnitude.
-* Any step that fails echoes an error line and writes no phases.txt, so no figure is
-* printed.
+* Numerics: chgtol 1e-13 in every run (no rejected time points, as in the loop bench).
+* Any step that fails echoes an error line and writes no phases.txt, so that the post script
+* fails and no spacing figure is printed; the runs are bounded by count (maxruns).
+* Accuracy and time: see the bench's entry in signoff/urtide.toml (the runs that made them).
 .options method=trap
 * ---- begin: the circuit of urtide.ring.deck_head (keep the two alike)
 vdd vdd 0 {vdd}
@@ -76,16 +86,24 @@ cl6 clk6 0 100f
 xbuf7 ph7 ph3 clk7 vbp vdd 0 phase_buf
 cl7 clk7 0 100f
 * the divider's clock buffer, its wire and the divider's input, and the
-* buffer's dummies on the other six nodes
+* buffer's seven dummies, each output loaded as the divider's input
 xbufd ph0 ph4 dclk vbp vdd 0 phase_buf
 cw_dclk dclk 0 {8f*cap_cpara}
 cld dclk 0 10f
-xcd1 ph1 0 cap_cmim w=1.36u l=1.36u
-xcd2 ph2 0 cap_cmim w=1.36u l=1.36u
-xcd3 ph3 0 cap_cmim w=1.36u l=1.36u
-xcd5 ph5 0 cap_cmim w=1.36u l=1.36u
-xcd6 ph6 0 cap_cmim w=1.36u l=1.36u
-xcd7 ph7 0 cap_cmim w=1.36u l=1.36u
+xbdm40 ph4 ph0 dm40 vbp vdd 0 phase_buf
+xcdm40 dm40 0 cap_cmim w=2.53u l=2.53u
+xbdm15 ph1 ph5 dm15 vbp vdd 0 phase_buf
+xcdm15 dm15 0 cap_cmim w=2.53u l=2.53u
+xbdm51 ph5 ph1 dm51 vbp vdd 0 phase_buf
+xcdm51 dm51 0 cap_cmim w=2.53u l=2.53u
+xbdm26 ph2 ph6 dm26 vbp vdd 0 phase_buf
+xcdm26 dm26 0 cap_cmim w=2.53u l=2.53u
+xbdm62 ph6 ph2 dm62 vbp vdd 0 phase_buf
+xcdm62 dm62 0 cap_cmim w=2.53u l=2.53u
+xbdm37 ph3 ph7 dm37 vbp vdd 0 phase_buf
+xcdm37 dm37 0 cap_cmim w=2.53u l=2.53u
+xbdm73 ph7 ph3 dm73 vbp vdd 0 phase_buf
+xcdm73 dm73 0 cap_cmim w=2.53u l=2.53u
 .ic v(ph0)=0 v(ph4)={0.7*vdd}
 * ---- end: the circuit of urtide.ring.deck_head
 
@@ -104,6 +122,15 @@ let trtol_search = 50
 let meas_settle = 4
 let meas_periods = 4
 let meas_steps = 120
+* each frequency run (urtide.ring.run_block with SEARCH and TABLE accuracy): nper periods
+* measured after settle_per (and at least min_settle s), halves within settle_tol; steps a
+* period at most: search_steps for the band search, table_steps for the vctrl run
+let nper = 4
+let settle_per = 2
+let min_settle = 4e-9
+let settle_tol = 0.01
+let search_steps = 20
+let table_steps = 30
 * ---- state. Every let between a tran and its 'destroy all' goes to that run's plot and
 * dies with it; what a run found is carried out in control variables (set), and the state
 * below (made in the const plot) is updated only after the destroy.
@@ -139,7 +166,7 @@ while (stage < 3) & (bad eq 0) & (nrun < maxruns)
     else
       let vset = vhi
     end
-    let steps = 20
+    let steps = search_steps
     * guesses: the first band's low end broad; its high end from its low end; any other
     * band from the nearest band measured, its period scaled as (code + poff)
     if nband eq 0
@@ -173,7 +200,7 @@ while (stage < 3) & (bad eq 0) & (nrun < maxruns)
   else
     let cset = band
     let vset = vn
-    let steps = 30
+    let steps = table_steps
     let fe = ftgt
     let marg = 1.1
   end
@@ -202,11 +229,11 @@ while (stage < 3) & (bad eq 0) & (nrun < maxruns)
   * one frequency run (urtide.ring.run_block): 4 periods after 2 (and at least 4 ns); the
   * rising zero crossings c0..c4 of ph0 - ph4 after the settling time
   let tmax = 1/(steps*fe*marg)
-  let tset = 2*marg/fe
-  if tset < 4e-9
-    let tset = 4e-9
+  let tset = settle_per*marg/fe
+  if tset < min_settle
+    let tset = min_settle
   end
-  let tstop = tset + 5*marg/fe
+  let tstop = tset + (nper + 1)*marg/fe
   set tmax_s = $&tmax
   set tstop_s = $&tstop
   tran $tmax_s $tstop_s 0 $tmax_s
@@ -218,29 +245,29 @@ while (stage < 3) & (bad eq 0) & (nrun < maxruns)
   let t1 = time[1,nv-1]
   let rx = (x0 lt 0)*(x1 ge 0)*(t0 ge tset)
   let tx = t0 + (0 - x0)*(t1 - t0)/(x1 - x0 + 1 - rx)
-  let cr = vector(5)*0
+  let cr = vector(nper + 1)*0
   let prev = 0
   let kk = 0
-  while kk < 5
+  while kk < nper + 1
     let sel = rx*(tx gt prev)
     let cr[kk] = vecmin(tx*sel + 1*(1 - sel))
     let prev = cr[kk]
     let kk = kk + 1
   end
-  let fr = 4/(cr[4] - cr[0])
-  let f1 = 2/(cr[2] - cr[0])
-  let f2 = 2/(cr[4] - cr[2])
+  let fr = nper/(cr[nper] - cr[0])
+  let f1 = (nper/2)/(cr[nper/2] - cr[0])
+  let f2 = (nper/2)/(cr[nper] - cr[nper/2])
   set fr_s = $&fr
   set ok_s = 1
-  if cr[4] >= 1
+  if cr[nper] >= 1
     set ok_s = 0
   end
-  if abs(f1 - f2) > 0.01*fr
+  if abs(f1 - f2) > settle_tol*fr
     set ok_s = 0
   end
   destroy all
   if $ok_s eq 0
-    echo "Error: ring_phases: band $&cset at $&vset V: too few crossings, or the halves differ by over 1 %"
+    echo "Error: ring_phases: band $&cset at $&vset V: too few crossings, or its halves differ"
     let bad = 1
   end
   let fr = $fr_s
@@ -256,6 +283,9 @@ while (stage < 3) & (bad eq 0) & (nrun < maxruns)
       let seen[code] = 1
       let nband = nband + 1
       let mid = (fa[code] + fb[code])/2
+      let fac = fa[code]
+      let fbc = fb[code]
+      echo "bandends $&code $&fac $&fbc"
       if (fb[code] <= fa[code]) | (fa[code] <= 0)
         echo "Error: ring_phases: band $&code does not rise with vctrl"
         let bad = 1

@@ -15,8 +15,8 @@
 * matching amplifier -> passive filter (R-C1 in parallel with C2) -> V2I -> four-stage
 * differential current-controlled ring with a 5-bit band bank at each of its eight nodes
 * -> eight phase buffers (D2S + inverter); a ninth phase buffer on ph0/ph4 clocks the
-* divider (TSPC /2/3 prescaler + pulse-swallow counters, N = 8 + s), with a matching dummy
-* load on the other six phases. The divider's output (fb_div, the Q of one of the
+* divider (TSPC /2/3 prescaler + pulse-swallow counters, N = 8 + s), and seven dummy phase
+* buffers on the other ordered pairs load every phase node alike. The divider's output (fb_div, the Q of one of the
 * counters' own static flops, cells/dffs.sch; the kit flop that it replaced gave a 180 ps
 * edge at ss) reaches the PFD through a drive-2 fb driver placed next to it
 * (xfbdrv0/xfbdrv1): the PFD's fb flop then sees an edge
@@ -70,22 +70,29 @@ xbuf5 ph5 ph1 clk5 vbp vdd vss phase_buf
 xbuf6 ph6 ph2 clk6 vbp vdd vss phase_buf
 xbuf7 ph7 ph3 clk7 vbp vdd vss phase_buf
 
-* divider clock buffer and divider. The ninth phase buffer puts one more buffer input on ph0 (its
-* inp) and ph4 (its inn); a dummy on each of the other six phases stands for it, so every node
-* carries three buffer inputs. The dummy: a cap_cmim of 1.36 um x 1.36 um (about 3.0 fF), no
-* transistor added to the loop; of 2.5, 3.0 and 3.5 fF tried at tt in scratch runs, 3.0 fF left
-* the least spacing error. The eight phases' largest adjacent-spacing error from T/8 at the lane
-* loads, nominal devices, 600 MHz (bench ring_spacing, urtide.ring's deck with these loads,
-* `signoff sim signoff/urtide.toml ring_spacing --corner C`): 0.41 / 0.71 / 0.33 ps at
-* tt / ss / ff with the dummies, 1.24 / 1.72 / 0.97 ps without them (at the ring's nodes
-* 0.34 / 0.61 / 0.32 against 0.87 / 1.01 / 0.79 ps).
+* divider clock buffer and divider. The ninth phase buffer (xbufd) puts one more buffer input
+* on ph0 (its inp) and ph4 (its inn). Seven dummy phase buffers, one on each other ordered pair
+* (phk, ph(k+4)), make every node the inp of two buffers and the inn of two, each with its
+* complement as the other input: the loads of the eight nodes are then the same devices in the
+* same roles, whatever the buffer's inp and inn load (a D2S input with its swinging drain against
+* one at the mirror's diode). Each dummy's output carries a cap_cmim of 2.53 um x 2.53 um (about
+* 10 fF, the divider's input, urtide.ring.DUMMY_OUT_LOAD). Bench ring_phases holds the spacing
+* row on these loads (urtide.ring.ring_node_loads, the ring deck's copy of them).
 xbufd ph0 ph4 dclk vbp vdd vss phase_buf
-xcd1 ph1 vss cap_cmim w=1.36u l=1.36u m=1
-xcd2 ph2 vss cap_cmim w=1.36u l=1.36u m=1
-xcd3 ph3 vss cap_cmim w=1.36u l=1.36u m=1
-xcd5 ph5 vss cap_cmim w=1.36u l=1.36u m=1
-xcd6 ph6 vss cap_cmim w=1.36u l=1.36u m=1
-xcd7 ph7 vss cap_cmim w=1.36u l=1.36u m=1
+xbdm40 ph4 ph0 dm40 vbp vdd vss phase_buf
+xbdm15 ph1 ph5 dm15 vbp vdd vss phase_buf
+xbdm51 ph5 ph1 dm51 vbp vdd vss phase_buf
+xbdm26 ph2 ph6 dm26 vbp vdd vss phase_buf
+xbdm62 ph6 ph2 dm62 vbp vdd vss phase_buf
+xbdm37 ph3 ph7 dm37 vbp vdd vss phase_buf
+xbdm73 ph7 ph3 dm73 vbp vdd vss phase_buf
+xcdm40 dm40 vss cap_cmim w=2.53u l=2.53u m=1
+xcdm15 dm15 vss cap_cmim w=2.53u l=2.53u m=1
+xcdm51 dm51 vss cap_cmim w=2.53u l=2.53u m=1
+xcdm26 dm26 vss cap_cmim w=2.53u l=2.53u m=1
+xcdm62 dm62 vss cap_cmim w=2.53u l=2.53u m=1
+xcdm37 dm37 vss cap_cmim w=2.53u l=2.53u m=1
+xcdm73 dm73 vss cap_cmim w=2.53u l=2.53u m=1
 xdiv dclk s2 s1 s0 en_div fb_div vdd vss divider
 
 * fb driver next to the PFD: two kit sg13g2_buf_1 in parallel, the drive of one sg13g2_buf_2

@@ -198,21 +198,29 @@ def test_duty_garbled_input_fails():
 
 # ---------------------------------------------------------------- loads alike
 
-def test_ring_node_loads_give_every_node_three_buffer_inputs():
+def test_ring_node_loads_give_every_node_two_inp_and_two_inn():
     from urtide import ring
 
-    count = {f"ph{k}": 0 for k in range(8)}
+    count = {f"ph{k}": [0, 0] for k in range(8)}
+    caps = {}
     for ln in ring.ring_node_loads():
         p = ln.split()
         if not p or p[0].startswith("*"):
             continue
         if p[-1] == "phase_buf":
-            count[p[1]] += 1            # inp
-            count[p[2]] += 1            # inn
-        elif p[0].startswith("xcd"):
-            assert " ".join(p[3:]) == ring.DUMMY_LOAD
-            count[p[1]] += 1
-    assert count == {f"ph{k}": 3 for k in range(8)}
+            count[p[1]][0] += 1         # inp
+            count[p[2]][1] += 1         # inn
+            assert int(p[1][2:]) % 4 == int(p[2][2:]) % 4     # inn is inp's complement
+        elif p[1] in count:
+            raise AssertionError(f"a load on a ring node that is not a buffer input: {ln}")
+        else:
+            caps[p[1]] = " ".join(p[3:])
+    assert count == {f"ph{k}": [2, 2] for k in range(8)}
+    assert ring.BUFFER_INPUTS_PER_NODE == 4
+    # every dummy's output loaded as the divider's input, by the kit capacitor
+    dummies = [ln.split()[3] for ln in ring.ring_node_loads() if ln.startswith("xbdm")]
+    assert len(dummies) == 7
+    assert all(caps[d] == ring.DUMMY_OUT_LOAD for d in dummies)
 
 
 def test_core_deck_with_buffers_uses_the_ring_decks_loads():

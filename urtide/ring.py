@@ -63,31 +63,47 @@ SEARCH = Accuracy(nper=4, settle=2, steps=20, min_settle_s=4e-9, settle_tol=0.01
 
 # ---------------------------------------------------------------- the deck
 
-# The dummy that stands for one phase-buffer input: spice/pll.spice puts one on each of
-# ph1, ph2, ph3 (for the divider's clock buffer's inp on ph0) and ph5, ph6, ph7 (for its
-# inn on ph4), so that every node carries three buffer inputs.
+# The divider's clock buffer (a phase_buf on ph0/ph4, its inp on ph0 and its inn on ph4)
+# and its seven dummies, real phase_buf cells too: one on each ordered pair (phk, ph(k+4)),
+# so that every node is the inp of two buffers and the inn of two (each with its
+# complement as the other input), whatever the buffer's inp and inn load (the D2S pair's
+# input node with the Miller effect of its swinging drain, the other one at the mirror's
+# diode, are not alike). Each dummy's output carries DUMMY_OUT_LOAD, a kit capacitor of
+# the divider's input (about 10 fF, DIVIDER_INPUT): cap_cmim 2.53 um x 2.53 um is
+# 1.5 fF/um2 x 6.40 um2 + 40 aF/um x 10.1 um = 10.0 fF at typical.
+DIVIDER_INPUT = "10f"
+DUMMY_OUT_LOAD = "cap_cmim w=2.53u l=2.53u"
+DUMMY_PAIRS = ((4, 0), (1, 5), (5, 1), (2, 6), (6, 2), (3, 7), (7, 3))
+BUFFER_INPUTS_PER_NODE = 4
+# A kit capacitor of about one phase buffer's input (3.0 fF; it stood for the divider's
+# clock buffer on the other six nodes before the dummies were phase buffers). No longer in
+# spice/pll.spice or in this deck; benches/ring_core.py loads the ring alone with it.
 DUMMY_LOAD = "cap_cmim w=1.36u l=1.36u"
-DUMMY_NODES = (1, 2, 3, 5, 6, 7)
 
 
 def ring_node_loads():
     """THE LOADS ON THE RING'S NODES, as in spice/pll.spice: one phase buffer on each pair
     (phk, ph(k+4)) driving a lane load, the divider's clock buffer on ph0/ph4 driving the
-    divider's input over the dclk wire of spice/pll.spice, and its dummies on the other six
-    nodes (DUMMY_LOAD). The divider's input is 10 fF, about the prescaler's clock gates (a
-    deck with tspc_presc itself there, mc low, and the wire loads of spice/pll.spice ran
-    within 0.01 MHz of one with 10 fF and without those wires at 600 MHz: tt, band 10, 10 ns
-    windows over a 100 ns transient). The one place where the ring deck's loads are written."""
+    divider's input over the dclk wire of spice/pll.spice, and its seven dummies on the
+    other ordered pairs (DUMMY_PAIRS), each driving DUMMY_OUT_LOAD: every node carries
+    BUFFER_INPUTS_PER_NODE buffer inputs, two as inp and two as inn. The divider's input is
+    10 fF, about the prescaler's clock gates (a deck with tspc_presc itself there, mc low,
+    and the wire loads of spice/pll.spice ran within 0.01 MHz of one with 10 fF and without
+    those wires at 600 MHz: tt, band 10, 10 ns windows over a 100 ns transient). The one
+    place where the ring deck's loads are written; benches/ring_phases.sp holds a copy of
+    the deck that tests/test_ring_phases.py holds to this one."""
     lines = ["* loads on the ring nodes: phase buffers with lane loads, as in spice/pll.spice"]
     for k in range(8):
         lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vbp vdd 0 phase_buf",
                   f"cl{k} clk{k} 0 {LANE_LOAD}"]
     lines += ["* the divider's clock buffer, its wire and the divider's input, and the",
-              "* buffer's dummies on the other six nodes",
+              "* buffer's seven dummies, each output loaded as the divider's input",
               "xbufd ph0 ph4 dclk vbp vdd 0 phase_buf",
               "cw_dclk dclk 0 {8f*cap_cpara}",
-              "cld dclk 0 10f"]
-    lines += [f"xcd{k} ph{k} 0 {DUMMY_LOAD}" for k in DUMMY_NODES]
+              f"cld dclk 0 {DIVIDER_INPUT}"]
+    for p, n in DUMMY_PAIRS:
+        lines += [f"xbdm{p}{n} ph{p} ph{n} dm{p}{n} vbp vdd 0 phase_buf",
+                  f"xcdm{p}{n} dm{p}{n} 0 {DUMMY_OUT_LOAD}"]
     return lines
 
 
