@@ -3,10 +3,12 @@
 The deck (deck_head) is the oscillator as spice/pll.spice builds it: the bias block, the
 V2I, the ring (four ring_stage, eight band_bank), the wire loads that spice/pll.spice puts
 on their nets, and the loads that the ring's nodes see in the loop (ring_node_loads:
-eight phase buffers, each with its 100 fF lane load, and the ninth phase buffer that
-clocks the divider, with the divider's input). The bias block feeds the V2I and
-the buffers' vbp; its pump output ib_cp is loaded by a diode-connected NMOS standing in
-for the pump's input diode. vctrl comes through 1 kohm with 1 pF, the band bits and en
+eight phase buffers, each with its 100 fF lane load, the ninth phase buffer that clocks
+the divider, with the divider's input, and its seven dummy phase buffers). The deck of
+bench ring_phases (benches/ring_phases.sp) holds a copy of this circuit, since a deck
+can't import Python: tests/test_ring_phases.py holds the two alike, so edit both together.
+The bias block feeds the V2I and the buffers' vbp; its pump output ib_cp is loaded by a
+diode-connected NMOS standing in for the pump's input diode. vctrl comes through 1 kohm with 1 pF, the band bits and en
 through 1 kohm from {vdd}-level sources. Ring and V2I draw from vdd through a 0 V
 ammeter (vsense); the bias and the buffers straight from vdd.
 
