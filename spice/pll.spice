@@ -16,8 +16,8 @@
 * differential current-controlled ring with a 5-bit band bank at each of its eight nodes
 * -> eight phase buffers (D2S + inverter); a ninth phase buffer on ph0/ph4 clocks the
 * divider (TSPC /2/3 prescaler + pulse-swallow counters, N = 8 + s), and seven dummy phase
-* buffers on the other ordered pairs load every phase node alike. The divider's output (fb_div, the Q of one of the
-* counters' own static flops, cells/dffs.sch; the kit flop that it replaced gave a 180 ps
+* buffers on the other ordered pairs load every phase node alike. The divider's output
+* (fb_div, the Q of one of the counters' own static flops, cells/dffs.sch; the kit flop that it replaced gave a 180 ps
 * edge at ss) reaches the PFD through a drive-2 fb driver placed next to it
 * (xfbdrv0/xfbdrv1): the PFD's fb flop then sees an edge
 * like the reference's (fb 40 / 57 / 83 ps 10-90 % at ff / tt / ss against the reference's
@@ -77,7 +77,14 @@ xbuf7 ph7 ph3 clk7 vbp vdd vss phase_buf
 * same roles, whatever the buffer's inp and inn load (a D2S input with its swinging drain against
 * one at the mirror's diode). Each dummy's output carries a cap_cmim of 2.53 um x 2.53 um (about
 * 10 fF, the divider's input, urtide.ring.DUMMY_OUT_LOAD). Bench ring_phases holds the spacing
-* row on these loads (urtide.ring.ring_node_loads, the ring deck's copy of them).
+* row on these loads (urtide.ring.ring_node_loads, the ring deck's copy of them). Nominal
+* devices, tt, 600 MHz: the largest spacing error 0.35 ps at the lane loads and 0.32 ps at the
+* nodes (the deck of bench ring_phases, tree of 57e32bb; `signoff sim signoff/urtide.toml
+* ring_phases --corner tt --samples 0` prints them as 0.3 and 0.3), against 0.51 and 0.46 ps
+* with the 3.0 fF cap_cmim dummies on six nodes that these replace (tree of 99af0ca). The dummies draw 1.41 mW at tt, 600 MHz (202 uW
+* each; the ring_phases deck by hand with their own supply), and bench loop's power_mw rose
+* from 4.0 to 5.45 mW (`signoff sim signoff/urtide.toml loop --corner tt --at ndiv=12`, tree
+* of 3fc8595).
 xbufd ph0 ph4 dclk vbp vdd vss phase_buf
 xbdm40 ph4 ph0 dm40 vbp vdd vss phase_buf
 xbdm15 ph1 ph5 dm15 vbp vdd vss phase_buf
