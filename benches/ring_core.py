@@ -43,10 +43,12 @@ has 0.22 V left at vring 0.92 V (iout_vc080_vr* of the same run). Rerun v2i_wind
 restate the window when the V2I, the bias block or the ring changes.
 
 The loads: kit capacitors. Each phase node carries what spice/pll.spice puts on it:
-three phase-buffer inputs (phk is one buffer's inp and another's inn, and ph0/ph4 the
-divider clock buffer's, the other six its dummy), here as three of the dummy's
-cap_cmim unit (urtide.ring.DUMMY_LOAD, m = 3). Why not the buffers' own devices: with
-them (ring_core_buffers: nine phase buffers with their lane loads, the dummies, vbp
+four phase-buffer inputs (phk is the inp of two buffers and the inn of two: its own phase
+buffer, its complement's, and the divider clock buffer or a dummy phase buffer on each
+ordered pair), here as four of a cap_cmim unit of about 3.0 fF (urtide.ring.DUMMY_LOAD,
+m = urtide.ring.BUFFER_INPUTS_PER_NODE). Why not the buffers' own devices: with them
+(ring_core_buffers, on the loads of before the dummy phase buffers, three inputs a node:
+nine phase buffers with their lane loads, the dummies, vbp
 from a bench PMOS diode at 20 uA) the bench took 428 / 385 / 449 CPU-s at tt / ss / ff
 against 54 / 68 / 71 (below), far past its 3 CPU-minutes, before the extracted ring
 adds its own cost. Against the buffers' own devices the capacitors move every band edge
@@ -107,9 +109,9 @@ WINDOW_A = {
     "ff": (0.642e-3, 1.226e-3),
 }
 
-# Each phase node's load: three phase-buffer inputs, each as the dummy's cap_cmim unit.
+# Each phase node's load: its phase-buffer inputs, each as a cap_cmim unit of about 3.0 fF.
 LOAD_UNIT = rdeck.DUMMY_LOAD
-LOADS_PER_NODE = 3
+LOADS_PER_NODE = rdeck.BUFFER_INPUTS_PER_NODE
 
 # each frequency run: 4 periods measured after 2 (at least 2 ns), 30 steps a period
 CHEAP = rdeck.Accuracy(nper=4, settle=2, steps=30)
