@@ -31,9 +31,9 @@ run at both ends of the V2I's current window at the corner (WINDOW_A), and print
 The window (WINDOW_A): the V2I's iout at vctrl = 0.35 and 0.80 V (the control window of
 the loop and of ring_bands) with vring at its operating level, that is with the V2I
 driving this ring: iout_lo_ma, iout_hi_ma of `signoff sim signoff/urtide.toml v2i_window
---corner C` on the extracted ring (layout of 8781776; ss with the tree of 9601b1a):
-vring 0.767 / 0.894 V at tt, 0.798 / 0.919 V at ss, 0.743 / 0.870 V at ff:
-  tt 0.547 .. 1.036 mA, ss 0.513 .. 0.901 mA, ff 0.642 .. 1.226 mA
+--corner C` on the extracted ring (layout of 8781776, four buffer inputs a node; tree of
+cc2fcc0): vring 0.767 / 0.894 V at tt, 0.798 / 0.919 V at ss, 0.743 / 0.870 V at ff:
+  tt 0.547 .. 1.036 mA, ss 0.513 .. 0.901 mA, ff 0.641 .. 1.225 mA
 (on the schematic ring, before the layout: tt 0.547 .. 1.037, ss 0.514 .. 0.904, ff 0.643 ..
 1.227 mA)
 (with FINE accuracy, URTIDE_CORE_FINE=1, at tt: 0.5472 .. 1.0369 mA against 0.5473 ..
@@ -106,7 +106,7 @@ CODES = rdeck.CODES
 WINDOW_A = {
     "tt": (0.547e-3, 1.036e-3),
     "ss": (0.513e-3, 0.901e-3),
-    "ff": (0.642e-3, 1.226e-3),
+    "ff": (0.641e-3, 1.225e-3),
 }
 
 # Each phase node's load: its phase-buffer inputs, each as a cap_cmim unit of about 3.0 fF.
