@@ -473,6 +473,78 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
   extracted band 0 ran at 517 MHz at 0.35 V. Fix (c9c84c5): guess 0.9 GHz, margin 2.6 (350 MHz
   to 2.3 GHz); tt then gave 5 targets, margin 19 %.
 
+- **The extraction cost 1.5 to 2.5 times the schematic's CPU.** Magic extracts each finger as
+  a device: 276 MOS instances against 92 devices of the schematic (ring_core 155 CPU-s against
+  60, the loop 20.6 against 14.2 CPU-minutes at tt, layout of a7d17e8), past CI's budget.
+  Merging the extraction's parallel fingers into one device of ng fingers is not exact with
+  this kit: its wrapper treats a device's as/ad and the fringe capacitance per finger, and a
+  scratch run of the ring deck with the fingers merged ran 7 % fast (4 % slow without
+  pre_layout=0). Fix: fewer, wider fingers in the schematic and the layout (stage PMOS 2 x 7.5
+  um, b4 2 x 6 um, b3 and b2 one finger, the 4 um holds and dummies one finger): 156 MOS
+  instances, ring_core 52 to 63 CPU-s a corner, ring_bands 3.3 CPU-minutes at tt (layout of
+  8781776).
+- **Two-finger drains on the outer contacts.** The first redraw kept the rule that even
+  contacts are drains, so the stage PMOS's drain took both end diffusions: each node's
+  junction grew to 10.75 um2 and 72.4 um. Fix: the drain on the middle contact (8.50 um2,
+  56.8 um).
+- **The phase bus's 0.3 um gaps to its shields.** Each node's wiring was 75 fF, 51 fF of it to
+  vss. A bus pitch of 0.8 um (0.6 um gaps) gave 66.5 to 67.2 fF (0.7, 0.9, 1.0 and 1.2 um
+  gave more, the stubs growing longer): band 0 at tt from 517 to 554 MHz at 0.35 V.
+
+## Noise budget (urtide/noise.py; benches budget and model)
+
+- **The jitter estimate was 18.4 / 18.6 / 16.2 ps at tt / ss / ff** (bench budget, schematic
+  ring, tree of b5e38dd), over the specification's 12 ps. Cause: the bias block's current
+  noise (MP1, MN1, MN2, R1 of the beta multiplier), multiplied by 18 in the V2I (3 in MF, 6 in
+  the output mirror), was 70 to 76 % of rj^2, the V2I's own 23 to 28 %, the ring stages under
+  1 %. Fix: an RC low-pass (rppd 40 kohm, 10 pF NMOS gate capacitor, about 0.4 MHz) between
+  MB's gate and MF's in the V2I: 8.3 ps at tt, 9.6 ps at ss (bench budget on the extraction of
+  the first layout). The V2I's output mirror (MPD, its flicker and thermal noise) is now the
+  largest source.
+- **Kicks read by window means came out 8 % short** (linearity check 1.118): a kick's shift
+  settles with a slow mode of about 0.52 periods. Fix: each kick's settled level fitted as
+  L + B exp(-t / tau), tau from the last kick's long tail (linearity 1.007).
+- **The white level of a device held by DC sources rises as f^2 above about 1 GHz.** Fix: the
+  white level is the least value over 1 to 10 GHz, not the top of the sweep.
+- **`wrdata` of a noise plot with per-device contributions mislabels its columns** (645 names
+  for 565 columns: r3_cmc names hold blanks). Fix: `write` in ASCII raw format.
+- **`pytest.approx`'s default absolute tolerance (1e-12) passes any two noise densities.**
+  Fix: every comparison of densities gives abs=0.
+- **With 97 kicks the kicked run's last crossing moved past the cut**, and the two runs'
+  counts differed. Fix: crossings paired by index from the start.
+
+## Eight phases under mismatch (bench ring_phases, spice/pll.spice's loads)
+
+- **The spacing row is missed: 15.9 ps, the worst of 20 samples at tt, 8 of them over 10 ps**
+  (`signoff sim signoff/urtide.toml ring_phases --corner tt`, schematic ring, tree of 57e32bb;
+  nominal devices 0.35 ps). Scratch decks with the kit's mismatch left on in one group of
+  devices at a time (6 seeds a group; mm_ok=0 on the rest), rms spacing error at the lane
+  loads: all devices 6.3 ps, the phase buffers alone 4.7 ps (each of their stages about 2 ps,
+  half of it the kit's per-device 2 nm length and 4 nm width deviation, which does not shrink
+  with W or m and bites the L = 0.13 um devices), the ring stages alone 2.8 ps (their main
+  inverters), the band banks nil. Resizes of the phase buffer alone (buffer mismatch only, 6
+  seeds): mirror at 4 times the area 4.84 ps, inverters at twice the width 4.26 ps, tail x 2
+  and feedback resistor / 2 5.65 ps, inverters at L = 0.18 um 4.49 ps, the whole cell x 2
+  3.48 ps (+3 mW over 16 buffers): none reaches the 2.4 ps the buffer's share would need.
+  Open: both the phase buffer and the ring stage's main inverters need less mismatch.
+- **Only the divider's buffer loaded ph0 and ph4.** Fix: seven dummy phase buffers, one on
+  each other ordered pair, so every node is the inp of two buffers and the inn of two (nominal
+  spacing 0.35 ps against 0.51 ps with the 3 fF dummies; +1.41 mW at tt, 600 MHz). The ring
+  ran slower (band 10's middle 606 to 597 MHz) and the committed model parameters drifted 2.2
+  to 3.1 %, over the 2 % row: regenerated.
+- **At 60 steps a period the lane crossings moved 1 to 2 ps from period to period.** Fix: 120
+  steps a period (240 agreed within 0.1 ps).
+- **A settling tolerance of 0.25 ps failed 5 of 20 samples**: under mismatch the lane spacings
+  move up to 0.33 ps between periods. Fix: 1 ps.
+- **ngspice .control:** a `let` made between a `tran` and `destroy all` dies with that run's
+  plot (state must live in the const plot); `meas` prints `name = value` lines that signoff
+  takes as figures (the deck finds crossings with vector operations instead); signoff strips
+  the deck's indentation; an unbounded `while` in a scratch copy ran 182 transients (the deck
+  bounds its runs by count).
+- **Kit mismatch model:** mm_ok=0 on one device changes every other device's random draw (the
+  group attribution is statistical); a `.param` after the model libraries overrides the kit's
+  mismatch sizes; dl and dw are drawn once a device, whatever its W and m.
+
 ## Block swaps (bench loop_swaps, now removed)
 
 Bench loop_swaps ran the behavioural loop, at the loop's values of that time, with one block
