@@ -12,14 +12,18 @@ and MSF is three MSB units as MF is three MB units: both sources sit at the same
 3 x ibias. MV with rppd RV in its source adds (vctrl - Vgs(MV))/RV, growing over the window 0.35 .. 0.80 V.
 Both sink from the PMOS diode MPD (node pd), mirrored 1:6 by MPO into iout.
 Bias filter: MF's gate (ibf) is MB's gate (ibias) through RF with MCF to vss, a low-pass at about
-0.4 MHz, so the bias block's current noise and MB's own, multiplied by 18 into the ring, are cut
-above it, where the loop no longer suppresses the ring's noise (bench budget at tt, schematic ring:
-the bias through the V2I was 75 % of the jitter estimate, 18.4 ps in all, before this filter).
-RF rppd 0.5 x 77 um (about 40 kohm; its own thermal noise at ibf is about that of the bias current
-through MB's 1/gm); MCF an NMOS gate capacitor of 8 x 10/10 um (about 10 pF, in inversion at MB's
-Vgs; six times the density of a cap_cmim). The time constant (about 0.4 us, 0.5 us at ss) settles
-within the logic's first two waits (BIAS and RING, 3.8 us) after the bias starts, and ibf holds
-through standby (the bias block and MB stay on), so the wake is not slowed.
+160 kHz, so the bias block's current noise and MB's own, multiplied by 18 into the ring, are cut
+above it, where the loop no longer suppresses the ring's noise (bench budget, schematic ring: the
+bias through the V2I was 75 % of the jitter estimate, 18.4 ps at tt, before any filter; bench model
+on the extraction with a 0.4 MHz filter: 34 % of 10.9 ps at tt, 12.0 ps at ss).
+RF rppd 0.5 x 192 um (about 100 kohm); MCF an NMOS gate capacitor of 8 x 10/10 um (about 10 pF,
+in inversion at MB's Vgs; six times the density of a cap_cmim). MRS (NMOS 2/0.13 um, gate enb
+from the inverter MIP/MIN, 1 and 0.5/0.13 um; a PMOS with its gate at 0 V stayed off at ibias's
+0.46 V) shorts RF while en is low: at start-up (the logic's BIAS wait, ring off) and in standby
+ibf follows ibias, so the 1 us time constant does not hold back a start or a wake: 3.84 us after
+a 1 us supply ramp (BIAS and RING waits; en at 1.28 us) iout is 0.1 % (tt) and 0.25 % (ss) short
+of its final value (a scratch deck of bias and V2I, vctrl 0.56 V, vring held at 0.8 V). RF carries
+no DC, so opening MRS at en leaves ibf where it is (its gate step couples about 0.1 mV onto MCF).
 en low: MSF and MSV open the two legs at their sources and MPEN pulls pd to vdd, so iout is off
 (ibias keeps flowing in MB through MSB: the bias block stays on in standby).
 Ports: vctrl (in), en (in), ibias (inout: current in), iout (out: current into the ring's vring), vdd, vss.
@@ -98,7 +102,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l35 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -20 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RF w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RF w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l39 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1200 30 0 1 {name=l40 sig_type=std_logic lab=ibf}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MCF l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -106,3 +110,18 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 0 0 0 {name=l42 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 1420 30 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l45 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1580 0 0 0 {name=l46 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1620 30 0 1 {name=l47 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 1620 0 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=l50 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1820 30 0 1 {name=l51 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1820 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l53 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1980 0 0 0 {name=l54 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2020 30 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 0 0 1 {name=l56 sig_type=std_logic lab=vss}

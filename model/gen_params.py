@@ -37,6 +37,7 @@ What the set holds, and from which circuit (urtide/blocks.py has the decks):
 import argparse
 import datetime
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -158,6 +159,16 @@ def qnet_line(measured, code):
     return measured[a] + (measured[b] - measured[a]) * (code - a) / (b - a)
 
 
+def _netlist_kind(env):
+    """What the run simulated: the block schematics of the tree, and the ring's extracted
+    layout when $SIGNOFF_NETLIST holds signoff's extraction of it (its '* ring, extracted
+    by Magic' line)."""
+    text = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    if re.search(r"^\* ring, extracted by Magic\s*$", text, re.MULTILINE):
+        return "the block schematics of that tree, the ring's extracted layout"
+    return "the block schematics of that tree"
+
+
 def header(env, info, command):
     """The generated file's first lines: that it is generated, by what, from which run."""
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -167,8 +178,8 @@ def header(env, info, command):
         f"{os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {env['vdd']} V, {env['temp']} C).",
         "# GENERATED: do not edit. Written by model/gen_params.py (measure_corner) in bench",
         f"# model: {command}",
-        f"# Run: {os.path.relpath(env['dir'], ROOT)}, {when}, {_tree_state()}; the block "
-        "schematics of that tree.",
+        f"# Run: {os.path.relpath(env['dir'], ROOT)}, {when}, {_tree_state()}; "
+        f"{_netlist_kind(env)}.",
         f"# Bands near each target (vhold pair, also measured over the window): {pairs}.",
         f"# qnet: measured at code(s) {', '.join(str(c) for c in info['qnet_codes'])}; the other "
         "codes on the straight line through them (one code: proportional to the code).",
