@@ -245,14 +245,14 @@ module pll_ctrl #(
     // The pump's icp code (legs 8:4:2:1 of the 2.5 uA unit) for each N, by the law that
     // holds the loop gain Icp * Kvco / N within +-10 % over N = 8..12 at tt, so that the
     // bandwidth does not move with N. This ring's gain at the lock point grows about in
-    // proportion to its frequency: Kvco in the band that serves each target (urtide.ring's
-    // rule), 423, 434, 506, 589 and 629 MHz/V at 400..600 MHz, so Kvco / N stays near
-    // 52 MHz/V, and the law is a constant current, not a current proportional to N: code
-    // 1100 at every N gives Icp * Kvco / N = 1631, 1493, 1566, 1653 and 1615 uA * MHz/V at
-    // N = 8..12 (+-5.1 %; +-7.1 % over both bands near each target), with Icp 30.8 to
-    // 31.1 uA at the lock point (bench model at tt, `signoff sim signoff/urtide.toml model
-    // --corner tt`, its per-case lines, on the tree after the bias's output diode and the
-    // band bank's plate holds). The filter
+    // proportion to its frequency: Kvco in the two bands next to each target, 417 / 406,
+    // 494 / 450, 556 / 462, 609 / 555 and 635 / 621 MHz/V at 400..600 MHz, so Kvco / N
+    // stays near 50 MHz/V, and the law is a constant current, not a current proportional
+    // to N: code 1100 at every N gives Icp * Kvco / N = 1609 / 1573, 1695 / 1550,
+    // 1708 / 1434, 1709 / 1565 and 1632 / 1610 uA * MHz/V at N = 8..12 (1434 to 1709,
+    // +-8.7 % about their middle), with Icp 30.7 to 31.1 uA at the lock point (bench model
+    // at tt on the ring's extracted layout, `signoff sim signoff/urtide.toml model
+    // --corner tt`, its per-case lines, tree of c8f2e7b). The filter
     // (cells/lpf.sch) is sized for this current.
     parameter logic [3:0] ICP_N8  = 4'd12,
     parameter logic [3:0] ICP_N9  = 4'd12,
