@@ -1076,13 +1076,19 @@ module logic_corner (
     end_case();
   endtask
 
-  // ff only: N = 8 (400 MHz) ends its search at code 31 and runs the end-band trial.
+  // ff only: N = 8 with the target of case_end_trial at band 31 (band 31's frequency
+  // halfway from vhold to VWIN_LO: reached in the window, not at vhold), so the search
+  // ends at code 31 and runs the end-band trial. (An earlier cut took 400 MHz itself,
+  // which band 31 of the schematic ring overshot at ff at vhold; the extracted ring's
+  // band 31 does not.)
   task automatic case_standby_in_trial();
     int e, rel;
     bit trial;
     logic [7:0] d;
+    real fref;
     begin_case("standby during the end-band trial, then wake (a whole new search)", 1'b0);
-    ref_period = TREF;
+    fref = model.f_ring(31, (model.vhold + VWIN_LO) / 2.0) / 8;
+    ref_period = 1e12 / fref;
     rec_on = 1'b0;
     do_reset();
     rec_start();
@@ -1091,7 +1097,7 @@ module logic_corner (
     check(rel > 0 && band == 5'd31, $sformatf("no release at code 31 (band %0d)", band));
     if (rel > 0) begin
       after_release(trial);
-      check(trial, "N = 8 at ff: the release is not the end-band trial");
+      check(trial, "N = 8 at band 31's target: the release is not the end-band trial");
       cycles(20);
       check(locked === 1'b0, "locked 20 cycles into the trial");
       wr(4'd1, 8'd5);
