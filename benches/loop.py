@@ -27,8 +27,11 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     INITIAL_ERROR before it (fb late: a positive error, as urtide.measure defines it).
  4. closed_loop(): the loop runs for RUN_CYCLES reference cycles and a half: the lock
     detector's stated rise (27 edges), a margin, then the WINDOW_CYCLES window. Beside it
-    (a second ngspice run at a time) model_parameters() measures the model's parameters
-    afresh at the corner on the block schematics (model/gen_params.py, as bench model).
+    (a second ngspice run at a time) model_parameters() measures afresh at the corner
+    what the model's step response reads (model/gen_params.py measure_for_step: the
+    scalars, the pump's legs and net charge as bench model measures them, and the preset
+    band at vhold and over the window; the other 31 bands, which a step in one band never
+    reads, are the committed set's, and the written set says so).
     urtide.measure.loop_figures gives, over the last WINDOW_CYCLES cycles:
       locked                 1 when the lock detector holds `locked` and every
                              reference-to-feedback phase error is under 80 ps
@@ -392,15 +395,17 @@ def closed_loop(env, bits, ndiv, st, folder, num=NUMERICS, cycles=RUN_CYCLES):
 
 # ---------------------------------------------------------------- 5. the model
 
-def model_parameters(env, folder):
-    """The model's parameters measured afresh at this corner on the block schematics
-    (model/gen_params.py measure_corner, one ngspice run at a time), written to
-    folder/params_CORNER.txt; returns that path and the set."""
+def model_parameters(env, folder, band):
+    """The model's parameters that its step response in band reads, measured afresh at
+    this corner (model/gen_params.py measure_for_step: every scalar, leg and net charge,
+    and band at vhold and over the window, one ngspice run at a time; the other bands,
+    which the step never reads, the committed set's), written to folder/params_CORNER.txt;
+    returns that path and the set."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = env["SIGNOFF_CORNER"]
     committed = model.read_params(model.PARAMS_DIR / f"{corner}.txt")
-    p, info = gen_params.measure_corner(env, folder / "blocks", committed)
+    p, info = gen_params.measure_for_step(env, folder / "blocks", committed, band)
     path = folder / f"params_{corner}.txt"
     command = f"signoff sim signoff/urtide.toml loop --corner {corner}"
     path.write_text(model.format_params(p, gen_params.header(env, info, command)))
@@ -433,7 +438,7 @@ def main():
     # the closed loop and the model's block measurements side by side (two ngspice runs)
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_loop = ex.submit(closed_loop, env, bits, ndiv, st, folder, num)
-        f_par = ex.submit(model_parameters, env, folder / "model")
+        f_par = ex.submit(model_parameters, env, folder / "model", pre.band)
         w = f_loop.result()
         params_path, p = f_par.result()
 

@@ -147,6 +147,73 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_COD
     return p, info
 
 
+COPIED_MARK = "Copied from the committed set, not measured"
+
+
+def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_CODES):
+    """The parameter set that the model's step response from a preset start reads, measured
+    afresh at the corner (bench loop's comparison), and the facts of the run.
+
+    The step from a preset start stays in one band: the set holds that band measured as
+    measure_corner measures it (at vhold, at the window's ends and at vhold -/+ INNER_DV),
+    and every scalar, leg and net charge measured as there; the other 31 bands, which the
+    step never reads, are the committed set's, and info["copied_bands"] says so. This
+    skips the vhold sweep of all 32 bands and the window runs of the other nine bands,
+    about 85 % of measure_corner's CPU time."""
+    folder = Path(folder)
+    info = {"steps": {}}
+
+    def step(name, fn):
+        t0 = _child_cpu()
+        out = fn()
+        info["steps"][name] = _child_cpu() - t0
+        return out
+
+    if band not in ring.CODES:
+        raise ValueError(f"band {band!r} is not a band code")
+    vhold, rhold = step("hold", lambda: blocks.hold_values(env, folder))
+    r1, c1, c2 = step("lpf", lambda: blocks.filter_values(env, folder))
+    legs = step("legs", lambda: blocks.pump_legs(env, folder))
+    f_guess = model.ring_frequency(committed, band, vhold)
+    f_vhold = {band: step("ring_vhold", lambda: blocks.ring_chain(
+        env, [(band, vhold, f_guess)], folder, "ring_vhold_band")[0])}
+
+    def guess_window(code, v):
+        if len(committed.ring[code][0]) >= 3:
+            return model.ring_frequency(committed, code, v)
+        return blocks.window_guess(f_vhold[code], vhold, v)
+
+    curves = step("ring_window", lambda: blocks.ring_curves(
+        env, {band: {"below", "above"}}, f_vhold, vhold, folder, guess_window, runner))
+    start_s = step("ring_start", lambda: blocks.ring_start(env, band, vhold, folder))
+    codes = sorted(set(int(c) for c in qnet_codes))
+    if not codes or not all(1 <= c <= 15 for c in codes) or len(codes) > 2:
+        raise ValueError(f"qnet codes {qnet_codes!r}: one or two codes of 1..15")
+    overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, codes, vhold))
+    div_delay, div_first = step("divider", lambda: blocks.divider_timing(env, folder))
+
+    p = model.Params()
+    p.scalars = dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
+                     pfd_overlap_s=overlap, div_delay_s=div_delay, div_first_cycles=div_first,
+                     ring_start_s=start_s)
+    for c in ring.CODES:
+        if c == band:
+            pts = {vhold: f_vhold[c]}
+            pts.update(curves[c])
+            vs = sorted(pts)
+            p.ring[c] = (vs, [pts[v] for v in vs])
+        else:
+            p.ring[c] = (list(committed.ring[c][0]), list(committed.ring[c][1]))
+    p.legs = {k: legs[k] for k in range(4)}
+    for code in range(1, 16):
+        p.qnet[code] = qnet_line(q, code)
+    model.parse_params(model.format_params(p, ["check"]))
+    info["pairs"] = {}
+    info["qnet_codes"] = codes
+    info["copied_bands"] = [c for c in ring.CODES if c != band]
+    return p, info
+
+
 def qnet_line(measured, code):
     """The net charge of code from the measured ones {code: charge}: the straight line through
     two, or proportional to the code from one."""
@@ -173,14 +240,22 @@ def header(env, info, command):
     """The generated file's first lines: that it is generated, by what, from which run."""
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     pairs = ", ".join(f"{t / 1e6:.0f} MHz: {lo}/{hi}" for t, (lo, hi) in info["pairs"].items())
+    copied = info.get("copied_bands")
+    fn = "measure_for_step" if copied else "measure_corner"
+    if copied:
+        kept = [c for c in ring.CODES if c not in copied]
+        bands_line = (f"# {COPIED_MARK}: bands {', '.join(str(c) for c in copied)} (the step "
+                      f"runs in band {', '.join(str(c) for c in kept)}, measured afresh).")
+    else:
+        bands_line = f"# Bands near each target (vhold pair, also measured over the window): {pairs}."
     return [
         f"# Urtide loop model parameters, corner {env['SIGNOFF_CORNER']} (process "
         f"{os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {env['vdd']} V, {env['temp']} C).",
-        "# GENERATED: do not edit. Written by model/gen_params.py (measure_corner) in bench",
+        f"# GENERATED: do not edit. Written by model/gen_params.py ({fn}) in bench",
         f"# model: {command}",
         f"# Run: {os.path.relpath(env['dir'], ROOT)}, {when}, {_tree_state()}; "
         f"{_netlist_kind(env)}.",
-        f"# Bands near each target (vhold pair, also measured over the window): {pairs}.",
+        bands_line,
         f"# qnet: measured at code(s) {', '.join(str(c) for c in info['qnet_codes'])}; the other "
         "codes on the straight line through them (one code: proportional to the code).",
         "# Install as model/params/CORNER.txt: make model-params (model/gen_params.py --install).",
@@ -195,6 +270,9 @@ def install(src, corner):
     first = text.splitlines()[0] if text else ""
     if f"corner {corner} " not in first or "GENERATED" not in text.splitlines()[1]:
         raise SystemExit(f"{src}: its header is not a generated set of corner {corner}")
+    if COPIED_MARK in text:
+        raise SystemExit(f"{src}: a step comparison's set (bands copied from the committed "
+                         "set) is not a corner's set")
     lines = text.splitlines()
     lines.insert(4, f"# Installed from {src} by model/gen_params.py --install.")
     dst = model.PARAMS_DIR / f"{corner}.txt"

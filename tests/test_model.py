@@ -612,3 +612,42 @@ def test_committed_sets_read_and_say_they_are_generated(corner):
     assert f"corner {corner} " in head[0] and "GENERATED" in head[1]
     assert "model/gen_params.py" in head[1] and f"--corner {corner}" in head[2]
     assert len(p.qnet) == 15
+
+
+def _gen_params():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gen_params", ROOT / "model" / "gen_params.py")
+    gp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gp)
+    return gp
+
+
+def test_step_set_header_says_which_bands_are_copied_and_install_refuses_it(tmp_path,
+                                                                            monkeypatch):
+    gp = _gen_params()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* ring, extracted by Magic\n.subckt ring a b\n.ends\n")
+    env = {"SIGNOFF_CORNER": "tt", "vdd": 1.2, "temp": 27.0, "dir": tmp_path,
+           "SIGNOFF_NETLIST": str(netlist)}
+    info = {"pairs": {}, "qnet_codes": [8, 12], "copied_bands": [c for c in range(32) if c != 3]}
+    head = gp.header(env, info, "signoff sim signoff/urtide.toml loop --corner tt")
+    assert "measure_for_step" in head[1]
+    assert "the ring's extracted layout" in head[3]
+    assert gp.COPIED_MARK in head[4] and "band 3, measured afresh" in head[4]
+    assert "bands 0, 1, 2, 4," in head[4]
+    # a step comparison's set is never installed as a corner's set
+    p = model.read_params(model.PARAMS_DIR / "tt.txt")
+    src = tmp_path / "params_tt.txt"
+    src.write_text(model.format_params(p, head))
+    monkeypatch.setattr(model, "PARAMS_DIR", tmp_path / "params")
+    with pytest.raises(SystemExit):
+        gp.install(src, "tt")
+    # a corner's set (no copied bands) is: its header names the pairs instead
+    info2 = {"pairs": {600e6: (3, 4)}, "qnet_codes": [8, 12]}
+    head2 = gp.header(env, info2, "signoff sim signoff/urtide.toml model --corner tt")
+    assert "measure_corner" in head2[1] and "600 MHz: 3/4" in head2[4]
+    assert all(gp.COPIED_MARK not in h for h in head2)
+    (tmp_path / "params").mkdir()
+    src.write_text(model.format_params(p, head2))
+    gp.install(src, "tt")
+    assert (tmp_path / "params" / "tt.txt").exists()
