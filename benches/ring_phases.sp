@@ -104,6 +104,15 @@ xbdm37 ph3 ph7 dm37 vbp vdd 0 phase_buf
 xcdm37 dm37 0 cap_cmim w=2.53u l=2.53u
 xbdm73 ph7 ph3 dm73 vbp vdd 0 phase_buf
 xcdm73 dm73 0 cap_cmim w=2.53u l=2.53u
+* each phase's wire from the drawn ring's edge to its four buffer inputs (spice/pll.spice's estimate)
+cw_ph0 ph0 0 {4f*cap_cpara}
+cw_ph1 ph1 0 {4f*cap_cpara}
+cw_ph2 ph2 0 {4f*cap_cpara}
+cw_ph3 ph3 0 {4f*cap_cpara}
+cw_ph4 ph4 0 {4f*cap_cpara}
+cw_ph5 ph5 0 {4f*cap_cpara}
+cw_ph6 ph6 0 {4f*cap_cpara}
+cw_ph7 ph7 0 {4f*cap_cpara}
 .ic v(ph0)=0 v(ph4)={0.7*vdd}
 * ---- end: the circuit of urtide.ring.deck_head
 

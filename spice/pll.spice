@@ -107,7 +107,9 @@ xdiv dclk s2 s1 s0 en_div fb_div vdd vss divider
 xfbdrv0 fb fb_div vdd vss sg13g2_buf_1
 xfbdrv1 fb fb_div vdd vss sg13g2_buf_1
 
-* estimated wire loads between blocks
+* estimated wire loads between blocks (the drawn ring's own wiring comes from its extraction;
+* cw_ph0..7: each phase from the ring's edge to its four buffer inputs, about 50 um of
+* Metal3 at 0.08 fF/um)
 cw_vctrl vctrl vss {30f*cap_cpara}
 cw_up up vss {4f*cap_cpara}
 cw_upb upb vss {4f*cap_cpara}
@@ -117,6 +119,14 @@ cw_fbdiv fb_div vss {12f*cap_cpara}
 cw_fb fb vss {10f*cap_cpara}
 cw_dclk dclk vss {8f*cap_cpara}
 cw_vring vring vss {15f*cap_cpara}
+cw_ph0 ph0 vss {4f*cap_cpara}
+cw_ph1 ph1 vss {4f*cap_cpara}
+cw_ph2 ph2 vss {4f*cap_cpara}
+cw_ph3 ph3 vss {4f*cap_cpara}
+cw_ph4 ph4 vss {4f*cap_cpara}
+cw_ph5 ph5 vss {4f*cap_cpara}
+cw_ph6 ph6 vss {4f*cap_cpara}
+cw_ph7 ph7 vss {4f*cap_cpara}
 cw_ibcp ib_cp vss {10f*cap_cpara}
 cw_ibv2i ib_v2i vss {10f*cap_cpara}
 cw_vbp vbp vss {10f*cap_cpara}

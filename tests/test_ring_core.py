@@ -212,10 +212,15 @@ def test_ring_node_loads_give_every_node_two_inp_and_two_inn():
             count[p[2]][1] += 1         # inn
             assert int(p[1][2:]) % 4 == int(p[2][2:]) % 4     # inn is inp's complement
         elif p[1] in count:
-            raise AssertionError(f"a load on a ring node that is not a buffer input: {ln}")
+            # besides the buffer inputs, only the estimated wire, alike on every node
+            assert p[0] == f"cw_{p[1]}" and p[3] == "{" + ring.PHASE_WIRE + "*cap_cpara}", \
+                f"a load on a ring node that is not a buffer input or its wire: {ln}"
+            wires = caps.setdefault("wires", set())
+            wires.add(p[1])
         else:
             caps[p[1]] = " ".join(p[3:])
     assert count == {f"ph{k}": [2, 2] for k in range(8)}
+    assert caps.pop("wires") == set(count)
     assert ring.BUFFER_INPUTS_PER_NODE == 4
     # every dummy's output loaded as the divider's input, by the kit capacitor
     dummies = [ln.split()[3] for ln in ring.ring_node_loads() if ln.startswith("xbdm")]

@@ -77,6 +77,10 @@ DIVIDER_INPUT = "10f"
 DUMMY_OUT_LOAD = "cap_cmim w=2.53u l=2.53u"
 DUMMY_PAIRS = ((4, 0), (1, 5), (5, 1), (2, 6), (6, 2), (3, 7), (7, 3))
 BUFFER_INPUTS_PER_NODE = 4
+# The estimated wire of each phase node from the drawn ring's edge to its buffers (about
+# 50 um of Metal3 at 0.08 fF/um; spice/pll.spice's cw_ph0..7): the ring's own wiring is
+# its extraction's.
+PHASE_WIRE = "4f"
 # A kit capacitor of about one phase buffer's input (3.0 fF; it stood for the divider's
 # clock buffer on the other six nodes before the dummies were phase buffers). No longer in
 # spice/pll.spice or in this deck; benches/ring_core.py loads the ring alone with it.
@@ -92,7 +96,8 @@ def ring_node_loads():
     10 fF, about the prescaler's clock gates (a deck with tspc_presc itself there, mc low,
     and the wire loads of spice/pll.spice ran within 0.01 MHz of one with 10 fF and without
     those wires at 600 MHz: tt, band 10, 10 ns windows over a 100 ns transient). The one
-    place where the ring deck's loads are written; benches/ring_phases.sp holds a copy of
+    place where the ring deck's loads are written (with each phase's estimated wire to its
+    buffers, PHASE_WIRE); benches/ring_phases.sp holds a copy of
     the deck that tests/test_ring_phases.py holds to this one."""
     lines = ["* loads on the ring nodes: phase buffers with lane loads, as in spice/pll.spice"]
     for k in range(8):
@@ -106,6 +111,9 @@ def ring_node_loads():
     for p, n in DUMMY_PAIRS:
         lines += [f"xbdm{p}{n} ph{p} ph{n} dm{p}{n} vbp vdd 0 phase_buf",
                   f"xcdm{p}{n} dm{p}{n} 0 {DUMMY_OUT_LOAD}"]
+    lines += ["* each phase's wire from the drawn ring's edge to its four buffer inputs "
+              "(spice/pll.spice's estimate)"]
+    lines += [f"cw_ph{k} ph{k} 0 {{{PHASE_WIRE}*cap_cpara}}" for k in range(8)]
     return lines
 
 

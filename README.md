@@ -13,12 +13,15 @@ is synthesisable SystemVerilog, co-simulated with the transistors through ngspic
 `d_cosim`; a real-number model of the loop, with parameters measured from the blocks at each
 corner, carries what the transistor loop is too slow for.
 
-**State.** Every analog block is a transistor schematic with estimated wire loads; the logic
+**State.** The ring with its band switches is drawn in Magic (`layout/ring.tcl`), passes the
+kit's DRC and LVS, and every bench that holds it simulates its extraction (capacitance);
+every other analog block is a transistor schematic with estimated wire loads. The logic
 (sequencer, frequency detector, band search, lock and loss of lock, standby and wake,
 register block) is whole; the loop model and its equations are built and held to the
-transistor loop. The transistor loop locks at tt, ss and ff. Nothing is drawn yet: the ring's
-layout, the noise budget (jitter rows), the eight phases under mismatch, the logic's
-OpenROAD flow and the datasheet are open, each listed in `signoff/pending`.
+transistor loop, which locks at tt, ss and ff on the extracted ring. The noise budget gives
+the jitter estimate at every corner. Open (`signoff/pending`): the eight phases' spacing
+under mismatch (bench ring_phases is built; the row is missed), the logic's OpenROAD flow,
+the second circuit fault and the datasheet.
 
 ## Sign-off
 
@@ -53,10 +56,10 @@ command checks.
 | pfd | `cells/pfd.sch` | tri-state PFD of two kit flip-flops; complementary outputs made of like, delay-matched edges; a kit buffer in the reset path |
 | cp, cp_amp | `cells/cp.sch`, `cells/cp_amp.sch` | current-steering pump, legs 8:4:2:1 units of 2.5 uA switched by the pump code; replica amplifier matches UP to DN (Fahim, section 3.4); a unity buffer holds the dummy node at vctrl |
 | lpf | `cells/lpf.sch` | R1 = 8.75 kOhm (rppd) with C1 = 59.9 pF, C2 = 1.50 pF (cap_cmim); transmission gate to vhold for the search |
-| v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current |
+| v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current; its floor mirror's gate through a 160 kHz RC (switched out while the ring is off), which keeps the bias block's noise out of the ring |
 | ring_stage, band_bank | `cells/ring_stage.sch`, `cells/band_bank.sch` | pseudo-differential current-starved stage with weak cross-coupling; 5-bit binary cap_cmim bank with NMOS switches, and a minimum PMOS that holds each switched-off capacitor's bottom plate at its node |
-| ring | `spice/ring.spice` | four stages, eight banks, start-up holds |
-| phase_buf | `cells/phase_buf.sch` | differential-to-single-ended converter and inverters |
+| ring | `spice/ring.spice`, `layout/ring.tcl` | four stages, eight banks, start-up holds; drawn in Magic on the kit's device generators (the one drawn block), extracted for every bench that holds it |
+| phase_buf | `cells/phase_buf.sch` | differential-to-single-ended converter and inverters; sixteen in the loop: eight to the lanes, one clocking the divider and seven dummies, so every ring node is the inp of two and the inn of two |
 | bias | `cells/bias.sch` | beta multiplier with start-up; the phase buffers' vbp from a separate diode, so their switching does not reach the reference |
 | tspc_presc, swallow, dffs, dff | `cells/tspc_presc.sch`, `cells/swallow.sch`, `cells/dffs.sch`, `cells/dff.sch` | TSPC ÷2/3 prescaler; pulse-swallow counters (a two-flop Johnson program counter and a decision flop) of static master-slave flops, with and without set |
 | divider, pll | `spice/divider.spice`, `spice/pll.spice` | the levels above the leaf cells; the drive-2 fb driver next to the PFD |
@@ -66,7 +69,9 @@ command checks.
 Each file's header gives its topology and the reason for each size. Schematics carry the
 kit's junction areas (computed by its MOS wrappers from w and ng) and estimated wire loads,
 written as capacitors of value estimate × `cap_cpara`, the kit's parasitic-capacitance corner
-factor. No ideal source, switch, delay or amplifier stands between the blocks; in the loop
+factor. The drawn ring has no estimated loads: its own wiring comes from signoff's
+extraction of its layout (Magic, capacitance only); the wires between it and the other blocks
+stay estimates in `spice/pll.spice`. No ideal source, switch, delay or amplifier stands between the blocks; in the loop
 deck the only ideal parts are the supply, the reference source (100 ps edges through 50 ohm),
 the lane loads, and the digital bridges of the co-simulated logic. Ports follow the
 specification's block list; `band_bank` has one port more than a bank needs for its
