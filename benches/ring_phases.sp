@@ -14,10 +14,14 @@ ring_phases: the eight phases' spacing at the lane loads, 600 MHz, one mismatch 
 *     middles bracket the target, the one in which the target's vctrl, interpolated linearly
 *     between the window's ends, lies nearer the middle of the window (a target above band
 *     0's middle takes band 0, below band 31's band 31). The bracket is looked for from band
-*     15 on (serving_band's first look), each next band from the period interpolated in the
-*     code between the nearest bands measured either side (one side only: the period scaled
-*     as code + 11, ring_bands at tt); with middles that fall with the code only one bracket
-*     exists, so it is the one serving_band's bisection finds. Two runs a band, at the
+*     4 on (600 MHz at tt lies in bands 3 and 4 of the extracted ring; a sample's mismatch
+*     moves it by a band at most), each next band from the period interpolated in the code
+*     between the nearest bands measured either side (one side only: the period scaled as
+*     code + 19, the extracted ring at tt: band ends of a ring_phases sample, clean-clone
+*     CI of e2f5240, bands 2, 3, 4, 6 and 15); with middles that fall with the code only one
+*     bracket exists, so it is the one serving_band's bisection finds. (Started at band 15
+*     with code + 11, the schematic ring's, the search took five bands, ten runs, about 60 %
+*     of a sample's time on the extracted ring.) Two runs a band, at the
 *     window's ends, each as urtide.ring.run_block with SEARCH accuracy (4 periods after 2
 *     and at least 4 ns, 20 steps a period, the halves within 1 %), with ngspice's trtol at
 *     50, so that the step follows the 20 steps a period (scratch runs of an earlier cut of
@@ -123,7 +127,7 @@ save v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(clk0) v(cl
 let ftgt = 600e6
 let vlo = 0.35
 let vhi = 0.80
-let poff = 11
+let poff = 19
 let maxbands = 8
 let maxruns = 2*maxbands + 1
 * the search runs' truncation-error factor (ngspice's trtol; the default 7 for the others)
@@ -148,7 +152,7 @@ let fb = vector(32)*0
 let seen = vector(32)*0
 let lo = -1
 let hi = 32
-let code = 15
+let code = 4
 let nband = 0
 let band = -1
 let stage = 1
@@ -181,7 +185,7 @@ while (stage < 3) & (bad eq 0) & (nrun < maxruns)
     if nband eq 0
       let marg = 1.3
       if j eq 0
-        let fe = 0.5*ftgt
+        let fe = 0.75*ftgt
         let marg = 2.0
       else
         let fe = 1.5*fa[code]
