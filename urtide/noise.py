@@ -114,7 +114,8 @@ F_LO, F_HI = 1e4, 25e6            # the row's integration band (Hz)
 # ---- the ISF measurement
 KICK_Q_C = 1e-15                 # charge of one kick (C): about 1 % of a phase node's swing
 N_KICKS = 16                     # kicks per node class, evenly over one cycle (N/8 an integer)
-SLOT_CYCLES = 1                  # whole cycles between kicks (plus 1/N)
+SLOT_CYCLES = 2                  # whole cycles between kicks (plus 1/N): at ss a slot of one cycle left
+                                 # the 2 q kick 3.2 % off twice the q kick (bench model at ss, tree of e4af646)
 STEPS_PER_CYCLE = 200
 SETTLE_S = 5e-9                  # the first kick after this (the ring's start, the deck's .ic)
 SETTLE_CYCLES = 0.5              # a kick's window starts this long after it (the fast modes)

@@ -80,13 +80,59 @@ switches, `vdd`, the n-well of its plate holds, and `pll_ctrl` has a 4-bit `reg_
 
 **The pump's law.** The register block holds a pump code for each N, chosen so that the loop
 gain Icp·Kvco/N stays within ±10 % over N = 8..12 at tt, and with it the bandwidth. This
-ring's gain at the lock point grows about in proportion to its frequency: 423, 434, 506, 589
-and 629 MHz/V in the band that serves 400..600 MHz at tt, so Kvco/N stays near 52 MHz/V, and
-the law comes out as a **constant current, not a current proportional to N**: code 1100
-(about 31 uA at the lock point) at every N gives Icp·Kvco/N = 1631, 1493, 1566, 1653 and
-1615 uA·MHz/V at N = 8..12 (±5.1 %; ±7.1 % over both bands near each target). Figures from
-bench model at tt (`signoff sim signoff/urtide.toml model --corner tt`, its per-case lines,
-commit 5077be8); the table and its figures are in `rtl/pll_ctrl.sv`'s header.
+ring's gain at the lock point grows about in proportion to its frequency (417 / 406, 494 /
+450, 556 / 462, 609 / 555 and 635 / 621 MHz/V in the two bands next to 400..600 MHz at tt),
+so Kvco/N stays near 50 MHz/V, and the law comes out as a **constant current, not a current
+proportional to N**: code 1100 (about 31 uA at the lock point) at every N gives Icp·Kvco/N
+from 1434 to 1709 uA·MHz/V over both bands near each target (±8.7 % about their middle).
+Figures from bench model at tt on the ring's extracted layout (`signoff sim
+signoff/urtide.toml model --corner tt`, its per-case lines, tree of c8f2e7b); the table and
+its figures are in `rtl/pll_ctrl.sv`'s header.
+
+## The drawn ring
+
+![ring layout](docs/layout.png)
+
+`layout/ring.tcl` draws the ring with its band switches in Magic on the kit's device
+generators (`make layout`, build/layout/ring.gds, 113 × 121.7 um; the GDS is built, never
+committed); `make layout-png` draws the PNG above from it (`layout/plot_layout.py`, KLayout's
+Python module). The floorplan, with the reason for each choice in the script's header: the
+four stages as a 2 × 2 folded ring at the left (each hop a neighbour), the eight phase nodes
+as one Metal3 bus of equal tracks with vss shields, every connection to a node a Metal2 stub
+of the same length across the whole bus, each node's band bank beside the bus (two mirrored
+rows of four, each with its node's start-up hold or the matching dummy), the 25 × 25 um vring
+decoupling MIM over the upper stages, vring and vss as wide Metal4 spines. `signoff run
+signoff/ring.toml` checks it: zero errors in the kit's KLayout DRC deck, an LVS match with
+the schematic (Magic and netgen, 173 devices, 17 ports), capacitance extraction, and row
+ring_range on the extracted ring alone. Every phase node carries 66.5 to 67.2 fF of extracted
+wiring (42.0 to 43.4 fF of it to vss; `signoff extract signoff/ring.toml ring`, layout of
+8781776), against the 5 fF that the schematic estimated: the extracted ring runs at about
+0.62 of the schematic's speed in band 0 (bench ring_bands at tt, band 0 at 0.35 V: 540 MHz on
+the extraction, tree of c8f2e7b, against 870 MHz on the schematic, tree of 0d9c2aa), and
+every target still lies inside two adjacent bands at every corner. The fault `fault_layout`
+(`tests/faults/bank_b0_gate_on_b1.patch`: every bank's b0 switch and plate hold on the b1
+line) must fail LVS.
+
+## The noise budget
+
+`make budget CORNER=C` (bench budget, `urtide/noise.py`) estimates the random jitter: the
+ring's impulse sensitivity from 16 small charge kicks a node class (a phase node, which
+stands for all eight, and vring, where the V2I's current enters) in one transient of the
+extracted ring at 600 MHz (trap, 200 steps a cycle), `.noise` of each stage device at the
+cycle's bias points, of the V2I with the bias block, of the pump (gated by its reset overlap)
+and of the fb driver; the filter resistor's 4kTR; a reference of -140 dBc/Hz at 10 kHz
+falling to a -150 dBc/Hz floor (assumed: a specification of the source outside the IP); each
+shaped by the loop model's transfer functions at N = 12 and integrated from 10 kHz to 25 MHz.
+**rj_ps is an estimate from simulated sensitivities and device noise, not the jitter of a
+noiseless run.** Bench model prints it at every corner (row jitter). The implied figure of
+merit of the free-running ring is printed with it, and a ring better than the physical bound
+for ring oscillators (165 dB) fails the bench. The largest source is the V2I's output mirror
+(its MPD); the bias block's noise, 18 times multiplied into the ring, was 75 % of the first
+estimate (18.4 ps at tt) until the V2I filtered its floor mirror's gate (160 kHz).
+
+![phase noise by source, tt](docs/phase_noise_tt.png)
+
+![phase noise by source, ss](docs/phase_noise_ss.png)
 
 ## Results
 
