@@ -220,8 +220,10 @@ clone of commit 58a00cd on this machine (8 cores), against CI's budget of 30 min
 cores and 120 CPU-minutes (the three loop corners, 14 CPU-minutes each, run side by side);
 its `signoff run` printed the figures of the results table again, to the same digits.
 
-Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`),
-`ring-netlist` (the ring as one cell for `signoff/ring.toml`), `rtl` (lint, latch check,
+Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`, and the ring
+cell), `ring-netlist` (the ring as one cell), `layout` (the ring's GDS from
+`layout/ring.tcl`), `layout-png`, `budget` (the noise budget at `CORNER`), `noise-plot` (the
+phase-noise PNGs from `make budget`'s tables at tt, ss and ff), `rtl` (lint, latch check,
 co-simulation build), `blocks` (the block benches at `CORNER`), `ring`, `model-params`
 (regenerates `model/params/` from bench model's block runs), `model-plot`, `plots`,
 `pytest`, `signoff`, `pending`, `clean`.
@@ -233,6 +235,8 @@ co-simulation build), `blocks` (the block benches at `CORNER`), `ring`, `model-p
 | `signoff` (this machine's sign-off command) | runs the benches at every corner and holds each figure to the specification's limits; only its last line `SIGNOFF PASS` is signed off |
 | ngspice 45 (with d_cosim) | every simulation |
 | xschem | netlists the leaf cells |
+| Magic 8.3 | draws the ring (`layout/ring.tcl`); signoff's extraction and LVS use it too |
+| netgen, KLayout (with its Python module) | signoff's LVS and the kit's DRC deck; the layout PNG |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic in co-simulation, its reset test, the model's step and relock runs |
 | Verilator 5 | lint of the logic (`-Wall`), the logic's bench around the model |
 | Yosys (with `read_slang`) | the logic's latch check |
@@ -250,10 +254,11 @@ time (user + system of every child).
 |---|---|
 | `cells/` | xschem leaf schematics (one block a file) and `xschemrc` |
 | `spice/` | hand-written SPICE above the leaf cells: ring, divider, pll |
+| `layout/` | the Magic Tcl that draws the ring, and the script that plots its GDS |
 | `rtl/` | the control logic and its d_cosim wrapper (`rtl/README.md`: register map, lock detector) |
 | `model/` | the real-number model, its step and relock benches, the parameter generator and the committed parameters |
 | `benches/` | ngspice decks and command benches (`benches/logic/`: the logic's bench); `loop_behavioural.sp` is the development deck of the loop on behavioural blocks |
-| `urtide/` | measurement code (crossings, phase error, lock, spur, power), the ring deck and its band rule, the blocks' runs for the model, the loop's equations, and the ngspice runner |
+| `urtide/` | measurement code (crossings, phase error, lock, spur, power, phase spacing), the ring deck and its band rule, the blocks' runs for the model, the loop's equations, the noise budget, and the ngspice runner |
 | `tests/` | tests of the project's own code; `tests/cases/` their inputs, `tests/faults/` the planted bugs |
 | `signoff/` | `urtide.toml`, `ring.toml` (benches, cells, faults), `*.limits.toml` (the specification's limits, locked), `pending` (open items) |
 | `docs/` | `failures.md` (design failures: symptom, cause, fix) and the plots |

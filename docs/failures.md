@@ -513,6 +513,18 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
 - **With 97 kicks the kicked run's last crossing moved past the cut**, and the two runs'
   counts differed. Fix: crossings paired by index from the start.
 
+- **The V2I's filter switch, a PMOS with its gate at 0 V, stayed off** at ibias's 0.46 V
+  (its body at vdd): 1.28 us after a 1 us supply ramp ibf was at 0.26 V, and the V2I's
+  current still 10 % short at 6 us (tt; a scratch deck of bias and V2I). Fix: an NMOS switch
+  driven by enb from a small inverter: 0.1 % (tt) and 0.25 % (ss) short at 3.84 us, the end
+  of the logic's BIAS and RING waits.
+- **The budget's linearity check failed at ss once the phases' wire estimates were in**:
+  `not linear: the kick of 2 q shifted the crossings by 0.968 times twice the kick of q
+  (within 3% needed)` (bench model at ss, tree of e4af646, kicks one cycle apart). Half the
+  charge gave 0.951 and 24 kicks 0.967, so the error was the kicks' short windows, not
+  nonlinearity. Fix: kicks two cycles apart (rj 10.4 ps at ss; 8 kicks two cycles apart
+  gave 10.5 ps).
+
 ## Eight phases under mismatch (bench ring_phases, spice/pll.spice's loads)
 
 - **The spacing row is missed: 15.9 ps, the worst of 20 samples at tt, 8 of them over 10 ps**
@@ -544,6 +556,28 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
 - **Kit mismatch model:** mm_ok=0 on one device changes every other device's random draw (the
   group attribution is statistical); a `.param` after the model libraries overrides the kit's
   mismatch sizes; dl and dw are drawn once a device, whatever its W and m.
+
+- **The spacing bench took about 72 s a sample on the extraction** (clean-clone CI of
+  e2f5240: 20 samples, about 24 CPU-minutes): its band search started at band 15 with the
+  schematic ring's period law (code + 11) and looked at five bands (ten runs, about 60 % of a
+  sample). Fix: the search starts at band 4 with the extracted ring's law (code + 19): about
+  40 s a sample (`signoff sim ... ring_phases --corner tt --samples 2`, machine shared).
+
+## CI budget
+
+- **The clean-clone CI of e2f5240 took 132.5 CPU-minutes and 28.9 minutes** (budget 120 and
+  30), with other runs on the machine beside it. Its parts: the three loop corners about 17
+  CPU-minutes each, ring_bands about 6 each, bench model about 5 each and as much again in
+  the circuit fault's rerun, the 20 spacing samples about 24. Fixes: the loop bench's model
+  comparison measures only what a step in the preset band reads
+  (gen_params.measure_for_step, not the 32-band vhold sweep and the window runs of nine other
+  bands), the spacing bench's search (above), the noise budget's band and vctrl from bench
+  model's fresh set instead of a preset search of its own.
+- **The logic bench failed 10 checks at ff on the extracted ring's parameters**: its case
+  "standby during the end-band trial" took 400 MHz at N = 8 as a target that band 31
+  overshoots at ff at vhold, which held for the schematic ring; the extracted ring's band 31
+  reaches 400 MHz, so the search ended at band 5 and no trial ran. Fix: the case takes band
+  31's end-band target as the end-band trial case does (0 failures, 30 cases).
 
 ## Block swaps (bench loop_swaps, now removed)
 
