@@ -281,6 +281,12 @@ wake kick on, on the generated parameters.
   tree). Cause: benches/logic/reset_tb.sv still expected the old table's code for N = 11 (icp
   = 11) from its instance on the default table. Fix: it expects the register block's code 12.
 
+- **The logic bench failed 10 checks at ff on the extracted ring's parameters**: its case
+  "standby during the end-band trial" took 400 MHz at N = 8 as a target that band 31
+  overshoots at ff at vhold, which held for the schematic ring; the extracted ring's band 31
+  reaches 400 MHz, so the search ended at band 5 and no trial ran. Fix: the case takes band
+  31's end-band target as the end-band trial case does (0 failures, 30 cases).
+
 ## Loop model and its parameters (model/pll_model.sv, urtide/blocks.py, model/gen_params.py; bench model)
 
 Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model CORNER=C`).
@@ -573,12 +579,6 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
   (gen_params.measure_for_step, not the 32-band vhold sweep and the window runs of nine other
   bands), the spacing bench's search (above), the noise budget's band and vctrl from bench
   model's fresh set instead of a preset search of its own.
-- **The logic bench failed 10 checks at ff on the extracted ring's parameters**: its case
-  "standby during the end-band trial" took 400 MHz at N = 8 as a target that band 31
-  overshoots at ff at vhold, which held for the schematic ring; the extracted ring's band 31
-  reaches 400 MHz, so the search ended at band 5 and no trial ran. Fix: the case takes band
-  31's end-band target as the end-band trial case does (0 failures, 30 cases).
-
 ## Block swaps (bench loop_swaps, now removed)
 
 Bench loop_swaps ran the behavioural loop, at the loop's values of that time, with one block
