@@ -34,15 +34,14 @@ Wire loads (estimates): d2s, x1, x2 0.5 fF each (short, inside the cell), capaci
 Figures (phase_buf_drive, schematic, tt / ss / ff): delay 210 / 294 / 159 ps, duty 50.1 to 52.0 %, delay change
   between 0..0.6 V and 0..0.9 V inputs 2.8 / 3.4 / 1.2 ps, 291 / 252 / 322 uW at 600 MHz with 100 fF (budget 350),
   input 2.8 to 4.2 fF.
-Not checked by a project bench: the delay spread between copies under the kit's mismatch models, about 2.6 ps sigma at
-  tt (eight copies, six seeds); it enters the spacing of the eight phases.
-The ninth copy: a ninth phase_buf on ph0/ph4 clocks the divider, so those two nodes carry one more buffer input than
-  the others; spice/pll.spice puts a dummy on the other six (cap_cmim 1.36 um x 1.36 um, about 3.0 fF, the size
-  that matched this input in scratch runs at tt). With the ring's nodes loaded as spice/pll.spice loads them
-  (bench ring_spacing, nominal devices, 600 MHz; `signoff sim signoff/urtide.toml ring_spacing --corner C`), the
-  largest error of an adjacent spacing from T/8 at the lane loads is 0.41 / 0.71 / 0.33 ps at tt / ss / ff with the
-  dummies and was 1.24 / 1.72 / 0.97 ps without them (the same bench on a copy without the dummies), the two
-  spacings around the loaded stage (3->4, 7->0) the long ones.
+The delay spread between copies under the kit's mismatch models, about 2.6 ps sigma at tt (eight copies, six
+  seeds, scratch runs), enters the spacing of the eight phases: bench ring_phases measures that row (the phase
+  buffers' mismatch alone gave 4.7 ps rms of spacing error at the lanes, scratch decks at tt).
+Sixteen copies in the loop: eight to the lanes, a ninth on ph0/ph4 that clocks the divider, and seven dummies,
+  one on each other ordered pair (phk, ph(k+4)), each output loaded as the divider's input, so every ring node
+  is the inp of two copies and the inn of two (spice/pll.spice; urtide.ring.ring_node_loads). Nominal devices,
+  tt, 600 MHz: the largest adjacent-spacing error at the lane loads 0.35 ps (the deck of bench ring_phases,
+  tree of 57e32bb), against 0.51 ps with 3.0 fF cap_cmim dummies on six nodes, the arrangement before.
 Checked by: benches/phase_buf_drive.sp (bench phase_buf_drive).
 } -1200 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -1200 -600 0 0 {name=p1 lab=inp}

@@ -7,11 +7,12 @@
 * swing is 0 .. v(vring). Stage k takes (ph(k-1), ph(k+3)) to (phk, ph(k+4)); the last stage
 * closes the loop with its outputs crossed (outp = ph4, outn = ph0), the inversion that a
 * four-stage differential ring needs. So phk lags ph0 by k*45 deg and ph(k+4) is the complement
-* of phk. With its nodes loaded as spice/pll.spice loads them (bench ring_spacing: nominal
-* devices, 600 MHz, `signoff sim signoff/urtide.toml ring_spacing --corner C`), every adjacent
-* spacing at the nodes (zero crossings of phk - ph(k+4)) is within 0.34 / 0.61 / 0.32 ps of T/8
-* at tt / ss / ff (0.07 / 0.13 / 0.07 deg), and phk is above ph(k+4) for 49.99 to 50.01 % of
-* the period (tt); the ring_phases bench holds the spacing row, under mismatch.
+* of phk. With its nodes loaded as spice/pll.spice loads them and nominal devices, every
+* adjacent spacing at the lane loads is within 0.35 ps of T/8 at 600 MHz, 0.32 ps at the nodes
+* (the deck of bench ring_phases, schematic ring, tt, tree of 57e32bb); bench ring_phases
+* holds the spacing row, under mismatch. (The earlier figures of bench ring_spacing, 0.34 /
+* 0.61 / 0.32 ps at tt / ss / ff at the nodes, were made on the schematic ring with three
+* buffer inputs a node, before the layout; not rerun since.)
 * Eight band_bank (one per node) share the code b4..b0: code 0 = no cap = fastest band.
 *
 * Ports: ph0 .. ph7 (out, phases), b4 b3 b2 b1 b0 (in, band code, msb first), en (in, high =
@@ -43,10 +44,10 @@
 *     the extraction of that layout (signoff/ring.toml, cell ring: Magic, capacitance only), so
 *     this netlist carries no estimated wire loads; the wires beyond the drawn block (to the
 *     phase buffers and the V2I) are the level above's.
-*   - The phase buffers' inputs are not here: spice/pll.spice puts three buffer inputs on every
-*     node (two phase buffers', and the divider clock buffer's on ph0/ph4 or its dummy on the
-*     others), and the benches load each node as it does (urtide.ring.ring_node_loads; ring_core
-*     with three kit-capacitor units a node).
+*   - The phase buffers' inputs are not here: spice/pll.spice puts four buffer inputs on every
+*     node (the inp of two phase buffers and the inn of two: the lanes' buffers, the divider's
+*     clock buffer and its seven dummies), and the benches load each node as it does
+*     (urtide.ring.ring_node_loads; ring_core with four kit-capacitor units a node).
 *   - Enable inverter 1/0.5 um; vring-sense inverter PMOS 0.15/1 um, NMOS 0.15/4 um (skewed up,
 *     weak, a static current under 1 uA); holds 4 um (en) and 2 um (vring), L = 0.13 um, strong
 *     enough to hold a node low against a stage with the full V2I current.
