@@ -36,7 +36,6 @@ Exits 1 when a simulation, a measurement or a file fails (nothing is printed as 
 then but what was already measured).
 """
 
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor

@@ -448,17 +448,9 @@ def main_spacing():
     spec = importlib.util.spec_from_file_location("loop", rdeck.ROOT / "benches" / "loop.py")
     loop = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop)
-    band, vctrl = loop.preset(env, SPACING_F, folder)
-    vdd = env["vdd"]
-    head = rdeck.deck_head(env, "spacing")
-    # the deck's vctrl and band sources, set to the preset (each must be there once)
-    values = {"vvc": f"vc_src 0 {vctrl:.5f}"}
-    values.update({f"vb{b}": f"b{b}_src 0 {vdd if (band >> b) & 1 else 0.0}" for b in range(5)})
-    for name, value in values.items():
-        hits = [i for i, ln in enumerate(head) if ln.split()[:1] == [name]]
-        if len(hits) != 1:
-            raise SpiceError(f"the ring deck has {len(hits)} sources named {name}, not one")
-        head[hits[0]] = f"{name} {value}"
+    pre = loop.preset(env, SPACING_F, folder)
+    band, vctrl, vdd = pre.band, pre.vctrl, env["vdd"]
+    head = rdeck.deck_at(env, band, vctrl, "spacing")
     names = [f"v(clk{k})" for k in range(8)] + [f"v(ph{k})" for k in range(8)]
     ctl = [".control", "set num_threads=1", "save " + " ".join(names),
            f"tran {SPACING_STEP:.3e} {SPACING_STOP:.3e} 0 {SPACING_STEP:.3e}",

@@ -103,7 +103,7 @@ from pathlib import Path
 import numpy as np
 
 from urtide import measure, model, ring
-from urtide.spice import ROOT, SpiceError, read_wrdata, run
+from urtide.spice import ROOT, read_wrdata, run
 
 K_BOLTZMANN = 1.380649e-23
 F_REF = model.FREF
@@ -688,25 +688,11 @@ class Isf:
     tau_s: float = 0.0                   # the slow mode's time constant (tail_tau)
 
 
-def _ring_deck_at(env, band, vctrl, title):
-    """urtide.ring.deck_head with its vctrl and band sources set (each found once)."""
-    vdd = env["vdd"]
-    head = ring.deck_head(env, title)
-    values = {"vvc": f"vc_src 0 {vctrl:.6f}"}
-    values.update({f"vb{b}": f"b{b}_src 0 {vdd if (band >> b) & 1 else 0.0}" for b in range(5)})
-    for name, value in values.items():
-        hits = [i for i, ln in enumerate(head) if ln.split()[:1] == [name]]
-        if len(hits) != 1:
-            raise SpiceError(f"the ring deck has {len(hits)} sources named {name}, not one")
-        head[hits[0]] = f"{name} {value}"
-    return head
-
-
 WAVE_NAMES = [f"v(ph{k})" for k in range(8)] + ["v(vring)", "i(vsense)"]
 
 
 def _isf_run(env, band, vctrl, folder, name, tstop, step, kicks=None):
-    head = _ring_deck_at(env, band, vctrl, name)
+    head = ring.deck_at(env, band, vctrl, name)
     if kicks:
         head.append("* charge kicks: triangular current pulses (bench sources)")
         for node, pts in kicks.items():

@@ -224,6 +224,21 @@ def parse(log, tags, nper=ACCURATE.nper, settle_tol=ACCURATE.settle_tol):
     return res
 
 
+def deck_at(env, band, vctrl, title):
+    """deck_head with its vctrl and band sources set to vctrl and band (each source must be
+    there once)."""
+    vdd = env["vdd"]
+    head = deck_head(env, title)
+    values = {"vvc": f"vc_src 0 {vctrl:.6f}"}
+    values.update({f"vb{b}": f"b{b}_src 0 {vdd if (band >> b) & 1 else 0.0}" for b in range(5)})
+    for name, value in values.items():
+        hits = [i for i, ln in enumerate(head) if ln.split()[:1] == [name]]
+        if len(hits) != 1:
+            raise SpiceError(f"the ring deck has {len(hits)} sources named {name}, not one")
+        head[hits[0]] = f"{name} {value}"
+    return head
+
+
 def control_head():
     return [".control", "set num_threads=1", SAVES]
 
