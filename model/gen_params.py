@@ -129,19 +129,15 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_COD
     overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, codes, vhold))
     div_delay, div_first = step("divider", lambda: blocks.divider_timing(env, folder))
 
-    p = model.Params()
-    p.scalars = dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
-                     pfd_overlap_s=overlap, div_delay_s=div_delay, div_first_cycles=div_first,
-                     ring_start_s=start_s)
+    points = {}
     for c in ring.CODES:
         pts = {vhold: f_vhold[c]}
         pts.update(curves.get(c, {}))
         vs = sorted(pts)
-        p.ring[c] = (vs, [pts[v] for v in vs])
-    p.legs = {k: legs[k] for k in range(4)}
-    for code in range(1, 16):
-        p.qnet[code] = qnet_line(q, code)
-    model.parse_params(model.format_params(p, ["check"]))
+        points[c] = (vs, [pts[v] for v in vs])
+    p = _assemble(dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
+                       pfd_overlap_s=overlap, div_delay_s=div_delay,
+                       div_first_cycles=div_first, ring_start_s=start_s), points, legs, q)
     info["pairs"] = pairs
     info["qnet_codes"] = codes
     return p, info
@@ -192,26 +188,32 @@ def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_
     overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, codes, vhold))
     div_delay, div_first = step("divider", lambda: blocks.divider_timing(env, folder))
 
-    p = model.Params()
-    p.scalars = dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
-                     pfd_overlap_s=overlap, div_delay_s=div_delay, div_first_cycles=div_first,
-                     ring_start_s=start_s)
-    for c in ring.CODES:
-        if c == band:
-            pts = {vhold: f_vhold[c]}
-            pts.update(curves[c])
-            vs = sorted(pts)
-            p.ring[c] = (vs, [pts[v] for v in vs])
-        else:
-            p.ring[c] = (list(committed.ring[c][0]), list(committed.ring[c][1]))
-    p.legs = {k: legs[k] for k in range(4)}
-    for code in range(1, 16):
-        p.qnet[code] = qnet_line(q, code)
-    model.parse_params(model.format_params(p, ["check"]))
+    points = {c: (list(committed.ring[c][0]), list(committed.ring[c][1])) for c in ring.CODES}
+    pts = {vhold: f_vhold[band]}
+    pts.update(curves[band])
+    vs = sorted(pts)
+    points[band] = (vs, [pts[v] for v in vs])
+    p = _assemble(dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
+                       pfd_overlap_s=overlap, div_delay_s=div_delay,
+                       div_first_cycles=div_first, ring_start_s=start_s), points, legs, q)
     info["pairs"] = {}
     info["qnet_codes"] = codes
     info["copied_bands"] = [c for c in ring.CODES if c != band]
     return p, info
+
+
+def _assemble(scalars, points, legs, q):
+    """A parameter set from its measured parts: the scalars, each band's (vctrl list,
+    frequency list), the legs and the measured net charges (the other codes on their
+    line); it must read back."""
+    p = model.Params()
+    p.scalars = scalars
+    p.ring = dict(points)
+    p.legs = {k: legs[k] for k in range(4)}
+    for code in range(1, 16):
+        p.qnet[code] = qnet_line(q, code)
+    model.parse_params(model.format_params(p, ["check"]))
+    return p
 
 
 def qnet_line(measured, code):
