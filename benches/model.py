@@ -30,7 +30,8 @@
    ring's ISF from charge kicks, .noise of
    its sources, the loop at N = 12 with the table's pump code; integrated random jitter,
    10 kHz to 25 MHz at 600 MHz, an ESTIMATE from simulated sensitivities and device noise.
-   When the ring's figure of merit beats the physical bound the bench fails (no rj_ps).
+   The free-running ring's implied figure of merit is printed with it (fom_db); when it
+   beats the physical bound for ring oscillators the bench fails (no rj_ps).
 Also printed: cpu_s (CPU time of this script and its children, all in).
 Exits 1 when a simulation, a measurement or a file fails (nothing is printed as a figure
 then but what was already measured).
@@ -121,6 +122,7 @@ def main():
           + ", ".join(f"{s} {100 * budget.shares[s]:.1f} %" for s in noise.SOURCES),
           file=sys.stderr)
     out.append(("rj_ps", f"{budget.rj_s * 1e12:.1f}"))    # the digits of bench budget's convergence runs
+    out.append(("fom_db", f"{budget.fom_db:.1f}"))        # the free-running ring's, beside its bound
     out.append(("cpu_s", f"{cpu_s():.1f}"))
     for name, value in out:
         print(f"{name} = {value}")
