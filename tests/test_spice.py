@@ -355,3 +355,18 @@ def test_stop_lines_refuses_other_lines_after_the_condition():
              "doAnalyses: Too many iterations without convergence",
              "tran simulation interrupted"]
     assert stop_lines(lines) == (set(), False)
+
+
+def test_write_spiceinit_is_atomic_and_idempotent(tmp_path):
+    from urtide import spice
+
+    path = spice.write_spiceinit(tmp_path)
+    text = path.read_text()
+    assert text == spice.spiceinit_text() and "set num_threads=1" in text
+    ino = path.stat().st_ino
+    spice.write_spiceinit(tmp_path)                 # same text: the file is left alone
+    assert path.stat().st_ino == ino
+    path.write_text("garbled\n")                     # a stale or cut file is replaced whole
+    spice.write_spiceinit(tmp_path)
+    assert path.read_text() == text
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]   # no temporary file left

@@ -12,6 +12,7 @@ a zero.
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,6 +80,22 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
+def write_spiceinit(folder):
+    """Put the kit's .spiceinit in folder, atomically (a file of another name, then
+    os.replace), and only when it is missing or differs: two ngspice runs that share a
+    folder (two at a time, as the benches run them) otherwise raced, one reading the file
+    while the other had truncated it, and ngspice then ran without the kit's OSDI models
+    ('Unknown model type psp103va', bench model at tt in the clean-clone CI of 040c9e3)."""
+    path = Path(folder) / ".spiceinit"
+    text = spiceinit_text()
+    if path.exists() and path.read_text() == text:
+        return path
+    tmp = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+    return path
+
+
 def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
     """Write deck_text to folder/name.sp and run ngspice in batch there.
 
@@ -96,7 +113,7 @@ def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit_text())
+    write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
