@@ -112,7 +112,9 @@ def main():
             f"written by benches/budget.py (signoff sim signoff/urtide.toml budget --corner "
             f"{corner}{'' if flag == '0' else ', URTIDE_BUDGET_CONVERGENCE=' + flag}), on the "
             f"committed model parameters model/params/{corner}.txt; band {band}",
-            f"tree {gen_params._tree_state()}"]
+            f"tree {gen_params._tree_state()}",
+            "netlist " + ("ring extracted" if "extracted layout" in gen_params._netlist_kind(env)
+                          else "schematic")]
     noise.write_table(folder / f"phase_noise_{corner}.txt", b, facts, head)
     # digits: as the convergence runs support them (signoff/urtide.toml, bench budget)
     out = [("rj_ps", f"{b.rj_s * 1e12:.1f}")]

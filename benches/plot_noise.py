@@ -47,7 +47,7 @@ def plot(path, out):
     ax.legend(fontsize=6.5, ncol=2, loc="upper right")
     ax.set_title(f"Phase noise at {float(head['f0_hz']) / 1e6:.0f} MHz by source, corner "
                  f"{head['corner']}: rj {float(head['rj_ps']):.1f} ps (10 kHz-25 MHz)\n"
-                 f"estimate from ISF and .noise (bench budget, schematic; "
+                 f"estimate from ISF and .noise (bench budget, {head.get('netlist', 'netlist not stated')}; "
                  f"{head.get('tree', 'tree not stated')})", fontsize=8.5)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

@@ -1140,7 +1140,7 @@ def read_table(path):
     for ln in path.read_text().splitlines():
         if ln.startswith("# columns: f_hz then L_dbc_hz of: "):
             cols = ln.split(": ", 2)[2].split()
-        elif ln.startswith(("# rj_ps ", "# f0_hz ", "# corner ", "# tree ")):
+        elif ln.startswith(("# rj_ps ", "# f0_hz ", "# corner ", "# tree ", "# netlist ")):
             k, v = ln[2:].split(None, 1)
             head[k] = v.strip()
         elif ln.startswith("#") or not ln.strip():
