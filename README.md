@@ -136,54 +136,69 @@ estimate (18.4 ps at tt) until the V2I filtered its floor mirror's gate (160 kHz
 
 ## Results
 
-Each figure below comes from a `signoff sim` run of its bench on the schematic netlists
-(transistors, estimated wire loads; nothing is extracted yet), made on the tree of commit
-5077be8 (bench model at ss and ff on 3b2d911, after a fix of its relock figure): `signoff sim signoff/urtide.toml BENCH --corner C`, with `--at ndiv=12` for the
-loop, `signoff sim signoff/ring.toml ring_core --corner C` for the ring alone, `signoff
-sim signoff/urtide.toml logic` for the logic. CI's `signoff run` runs the same benches at
-every corner and prints them again. Kinds: *schematic* (transistor schematics), *model*
-(the loop model on parameters measured from the schematics at that corner). Open rows are
-in `signoff/pending`, with the reason.
+Each figure below comes from the `signoff run` of the clean-clone `.ci/run` of commit ccc9cc0
+(`build/signoff/urtide/spec/table.md` and `values.csv` of that run), which ran every bench at
+every corner; the same benches run alone by `signoff sim signoff/urtide.toml BENCH --corner
+C` (`--at ndiv=12` for the loop). Kinds: *extracted* (the ring's extracted layout, every other
+block a transistor schematic with estimated wire loads: signoff's table calls these "on the
+schematic", since not every block is drawn), *schematic*, *model* (the loop model on
+parameters measured at that corner on the same netlists). Open rows are in
+`signoff/pending`, with the reason.
 
 | Row (specification) | Limit | tt | ss | ff | Kind | Bench |
 |---|---|---|---|---|---|---|
-| lock_typical: the loop locks from a preset start with a phase error | locked = 1 at tt | 1 | | | schematic | loop |
-| lock_corners | locked = 1 at every corner | 1 | 1 | 1 | schematic | loop |
-| static_phase_error | at most 80 ps | 10 ps | 20 ps | 10 ps | schematic | loop |
-| ref_spur (50 MHz offset) | at most -32 dBc | -60 dBc | -60 dBc | -60 dBc | schematic | loop |
-| power (600 MHz, eight 100 fF loads; logic not included) | at most 14 mW at tt | 4.01 mW | (3.38 mW) | (4.87 mW) | schematic | loop |
-| model_agreement: model against transistor loop on the phase step | at most 20 % | 5 % | 5 % | 5 % | schematic and model | loop |
-| bandwidth_min over N = 8..12 and the two bands near each target | at least 0.8 MHz | 2.74 MHz | 2.64 MHz | 2.74 MHz | model | model |
-| bandwidth_max | at most 4.5 MHz | 3.18 MHz | 3.26 MHz | 3.09 MHz | model | model |
-| peaking | at most 1.5 dB | 0.93 dB | 0.82 dB | 1.09 dB | model | model |
-| relock: wake from standby with the kept band to under 50 ps | at most 3 us | 1.64 us | 2.02 us | 1.34 us | model | model |
-| model_parameters: fresh block runs against the committed set | at most 2 % | 0.26 % | 0.21 % | 0.19 % | schematic | model |
-| range: 400..600 MHz targets each in two adjacent bands | 5 targets | 5 | 5 | 5 | schematic | ring_bands |
-| range_margin (stretch) | at least 3 % | 19 % | 16 % | 20 % | schematic | ring_bands |
-| ring_range (configuration ring): the ring alone | 5 targets, extracted | 5 | 5 | 5 | schematic (open: not drawn) | ring_core |
+| lock_typical: the loop locks from a preset start with a phase error | locked = 1 at tt | 1 | | | extracted | loop |
+| lock_corners | locked = 1 at every corner | 1 | 1 | 1 | extracted | loop |
+| static_phase_error | at most 80 ps | 10 ps | 20 ps | 10 ps | extracted | loop |
+| ref_spur (50 MHz offset) | at most -32 dBc | -60 dBc | -60 dBc | -60 dBc | extracted | loop |
+| power (600 MHz, eight 100 fF loads; logic not included) | at most 14 mW at tt | 5.47 mW | | | extracted | loop |
+| model_agreement: model against transistor loop on the phase step | at most 20 % | 5 % | 5 % | 5 % | extracted and model | loop |
+| bandwidth_min over N = 8..12 and the two bands near each target | at least 0.8 MHz | 2.584 MHz | 2.506 MHz | 2.498 MHz | model | model |
+| bandwidth_max | at most 4.5 MHz | 3.315 MHz | 3.128 MHz | 3.181 MHz | model | model |
+| peaking | at most 1.5 dB | 0.964 dB | 0.850 dB | 1.164 dB | model | model |
+| relock: wake from standby with the kept band to under 50 ps | at most 3 us | 1.64 us | 2.04 us | 1.34 us | model | model |
+| model_parameters: fresh block runs against the committed set | at most 2 % | 0.487 % | 0.371 % | 0.390 % | extracted | model |
+| jitter: integrated random jitter, 10 kHz to 25 MHz at 600 MHz (an estimate from the noise budget) | at most 12 ps | 9.5 ps | 10.4 ps | 8.3 ps | model | model |
+| jitter_stretch (stretch) | at most 10 ps | 9.5 ps | 10.4 ps (missed) | 8.3 ps | model | model |
+| range: 400..600 MHz targets each in two adjacent bands | 5 targets | 5 | 5 | 5 | extracted | ring_bands |
+| range_margin (stretch) | at least 3 % | 20 % | 13 % | 20 % | extracted | ring_bands |
+| ring_range (configuration ring): the drawn ring alone | 5 targets | 5 | 5 | 5 | extracted | ring_core |
+| phase_spacing: the eight phases' spacing, 20 mismatch samples | at most 10 ps | 17.0 ps (missed; open) | | | extracted | ring_phases |
 | logic_bench: failed checks | 0 | 0 | | | logic | logic |
 | logic_cases: cases run (search and lock at N = 8..12 at every corner, the unreachable references, standby and wake, bad inputs) | at least 17 | 30 | | | logic | logic |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | logic | logic |
-| jitter, jitter_stretch | | open: the noise budget is not built | | | | model |
-| phase_spacing | at most 10 ps | open: bench ring_phases is not built | | | | ring_phases |
 | logic_setup_slack, logic_hold_slack, logic_routed | | open: the logic's OpenROAD flow is not built | | | | flow |
 
-The loop's figures are printed to the digits that its convergence run supports (the loop
-bench's comment in `signoff/urtide.toml`: tt, step and every tolerance halved): phase errors
-to 10 ps, the spur to 10 dB, power to 0.01 mW, the step error to 5 % (the runs above printed it to 1 %: 5 / 4 / 6 % at tt /
-ss / ff, which that rounding gives as 5 % at each corner). Faults: `fault_logic` (the search decides its last step, bit 0, the wrong way
-round: `tests/faults/search_lsb_inverted.patch`) must fail the logic bench, and
-`fault_circuit_model_row` (the pump's largest DN leg one unit short,
-`tests/faults/cp_dn_leg_short.patch`) must fail row model_parameters; `signoff run` applies
-each patch to a copy and checks that it is caught.
+`signoff run signoff/ring.toml` in the same CI: SIGNOFF PASS (DRC, LVS, extraction, ring_range
+on bench ring_core, fault_layout caught; ring.area_um2 = 13752). ring_core's margins on
+the extracted ring alone (tree of cc2fcc0, `signoff sim signoff/ring.toml ring_core --corner
+C`): 19 / 14 / 21 % at tt / ss / ff. The loop's figures are printed to the digits that its
+convergence run supports (the loop bench's comment in `signoff/urtide.toml`): phase errors
+to 10 ps, the spur to 10 dB, power to 0.01 mW, the step error to 5 %; rj_ps to 0.1 ps (bench
+budget's convergence runs). Faults, each applied to a copy by `signoff run` and caught in
+that CI: `fault_logic` (the search decides its last step, bit 0, the wrong way round:
+`tests/faults/search_lsb_inverted.patch`) fails the logic bench; `fault_circuit_model_row`
+(the pump's largest DN leg one unit short, `tests/faults/cp_dn_leg_short.patch`) fails row
+model_parameters; `fault_layout` (every bank's b0 switch on the b1 line,
+`tests/faults/bank_b0_gate_on_b1.patch`) fails LVS.
 
-Other figures of the same runs (no row of their own): the loop started with the reference about
-290 ps before fb at each corner and stayed under 80 ps from 0.08 / 0.10 / 0.08 us (tt / ss /
-ff) after its first reference edge; the vctrl that it settled to lay within 1 mV of its
-preset at every corner (0.55 / 0.57 / 0.56 V; bands 10 / 7 / 16), so it started with the
-phase error alone. The PFD, pump and filter with the
-loop's own edges (pfd_cp_offset): zero of the net charge per reference cycle at -9.1 / +2.3 /
-+10.9 ps at ss / tt / ff.
+The eight phases under mismatch (bench ring_phases, 20 fixed-seed samples at tt, extracted
+ring, the same CI): worst 17.0 ps (sample 13), least 5.2 ps, spread 11.8 ps, mean 9.5 ps,
+standard deviation 3.4 ps, 7 samples over 10 ps; with nominal devices 0.35 ps (the deck on
+the schematic ring, tree of 57e32bb). Scratch decks with mismatch left on in one group of
+devices at a time put about three quarters of the variance in the phase buffers and a
+quarter in the ring stages' main inverters (`docs/failures.md`); the row stays open.
+
+The noise budget at 600 MHz (bench model in the same CI; bench budget at tt, ss, ff on the
+tree of ccc9cc0 gave 9.6 / 10.5 / 8.3 ps with the committed parameters): the V2I's output
+mirror about 77 %, the bias block through the V2I about 16 %, R1 3 %, the ring stages 2 %;
+the free-running ring's L(1 MHz) -90.7 / -90.6 / -91.3 dBc/Hz and its implied figure of merit
+about 150 dB, under the 165 dB bound for ring oscillators.
+
+Other figures of the same runs (no row of their own): the loop started with the reference
+280 to 290 ps before fb at each corner and stayed under 80 ps from 0.08 us after its first
+reference edge; the vctrl that it settled to lay within 1 mV of its preset at every corner
+(0.58 / 0.56 / 0.57 V; bands 3 / 0 / 8 at tt / ss / ff).
 
 The specification's own example, `make loop CORNER=ss N=11` (550 MHz at the slow corner, on
 the tree of commit 5077be8): locked = 1, static_phase_error_ps = 20, ref_spur_dbc = -60,
@@ -213,12 +228,15 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
 
 `make loop`, `make model` and `make logic` run their bench through `signoff sim` (not a
 sign-off) and print its figures; their run folders are `build/signoff/urtide.sim.BENCH/`.
-The loop bench takes about 14 CPU-minutes a corner (two ngspice runs at a time: the loop,
-and the model's block runs beside it). `.ci/run` prints its wall time and its CPU time
-(user + system of every child) at the end: 18.2 minutes and 72.9 CPU-minutes on a clean
-clone of commit 58a00cd on this machine (8 cores), against CI's budget of 30 minutes on 8
-cores and 120 CPU-minutes (the three loop corners, 14 CPU-minutes each, run side by side);
-its `signoff run` printed the figures of the results table again, to the same digits.
+The loop bench takes 15 to 19 CPU-minutes a corner on the extracted ring (two ngspice runs at
+a time: the loop, and beside it the block runs of what the model's step response reads),
+bench model 4 to 7 with its noise budget. `.ci/run` prints its wall time and its CPU time
+(user + system of every child) at the end: 28.4 minutes and 115.5 CPU-minutes on a clean
+clone of commit ccc9cc0 on this machine (8 cores; three budget runs of about 5 CPU-minutes
+each shared the machine for its first 9 minutes), against CI's budget of 30 minutes on 8
+cores and 120 CPU-minutes. The clean-clone CI of 040c9e3 took 25.8 minutes and 110.1
+CPU-minutes alone on the machine, but failed: bench model at tt lost its kit models to a race
+on `.spiceinit` (`docs/failures.md`), fixed in ccc9cc0.
 
 Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`, and the ring
 cell), `ring-netlist` (the ring as one cell), `layout` (the ring's GDS from
