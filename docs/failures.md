@@ -728,6 +728,14 @@ run), except where a run is named.
   traceback (exit 1, not a pass). Fix: the name, and KeyError among the errors that the bench
   reports as a failure.
 
+- **Bench model at tt lost the kit's models in the clean-clone CI of 040c9e3**: `Unknown model
+  type psp103va` in the noise budget's pump deck, then `Unable to find definition of model`,
+  so every model row at tt gave no value and the circuit fault could catch nothing. Cause:
+  the runner wrote `.spiceinit` before every ngspice run, and two runs sharing a folder (the
+  budget's noise decks, two at a time) raced: one read the file while the other had
+  truncated it. Fix (ccc9cc0): `.spiceinit` written once per folder content, atomically
+  (another name, then os.replace).
+
 ## Tool facts met
 
 Each: the quirk, what it broke, and the way round.
