@@ -73,7 +73,7 @@ def tuning_plot(plt, csv_path, out):
     fig.colorbar(sm, ax=ax, label="band code (0 = no capacitor)")
     ax.set_xlabel("vctrl (V), the pump's control window")
     ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title(f"Urtide ring, {len(codes)} bands, {CORNER}, schematic (bench ring_bands)",
+    ax.set_title(f"Urtide ring, {len(codes)} bands, {CORNER}, ring extracted (bench ring_bands)",
                  fontsize=10)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -100,7 +100,7 @@ def lock_plot(plt, folder, out):
         a1.text(t_lock, a1.get_ylim()[1] * 0.85, " locked rises", fontsize=8)
     a1.set_ylabel("phase error fb - ref (ps)")
     a1.set_title(f"Urtide loop, {CORNER}, {vdd:g} V, N = {NDIV}, reference "
-                 f"{1e-6 / period:.3g} MHz, schematic (bench loop)", fontsize=10)
+                 f"{1e-6 / period:.3g} MHz, ring extracted (bench loop)", fontsize=10)
     a1.grid(alpha=0.3)
     a2.plot((t - t_ref[0]) * 1e6, w["v(xpll.vctrl)"], lw=0.8)
     a2.set_ylabel("vctrl (V)")

@@ -201,10 +201,9 @@ reference edge; the vctrl that it settled to lay within 1 mV of its preset at ev
 (0.58 / 0.56 / 0.57 V; bands 3 / 0 / 8 at tt / ss / ff).
 
 The specification's own example, `make loop CORNER=ss N=11` (550 MHz at the slow corner, on
-the tree of commit 5077be8): locked = 1, static_phase_error_ps = 20, ref_spur_dbc = -60,
-power_mw = 3.27, and a step error of 3 % (5 % at the bench's present rounding; band 8,
-vctrl preset and settled 0.54 V within 1 mV, start about 290 ps, under 80 ps from 0.08 us
-on); 13.6 CPU-minutes.
+the extracted ring; circuits and benches of ccc9cc0): locked = 1, static_phase_error_ps = 20,
+ref_spur_dbc = -60, power_mw = 4.36, step_error_pct = 5 (band 1, vctrl preset and settled
+0.54 V within 1 mV, start 290 ps, under 80 ps from 0.08 us on); 13.5 CPU-minutes.
 
 ![tuning curves](docs/tuning_tt.png)
 
@@ -214,8 +213,10 @@ on); 13.6 CPU-minutes.
 
 The tuning curves and the lock transient are made by `make plots` (benches/plot_docs.py)
 from runs of ring_bands (five vctrl points a band) and loop at tt; the closed-loop response
-by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt. The
-three PNGs of `docs/` come from runs on the tree of commit 5077be8.
+by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt. These
+three PNGs come from runs on the extracted ring with the circuits and benches of ccc9cc0
+(`make plots`, `make model-plot`); the layout and phase-noise PNGs are made as their sections
+say.
 
 ## Commands
 
