@@ -21,7 +21,7 @@ BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: help netlist ring-netlist layout layout-png rtl model model-params model-plot budget noise-plot logic blocks loop ring test pytest signoff pending plots clean
+.PHONY: help netlist ring-netlist layout layout-png rtl model model-params model-plot budget noise-plot logic blocks loop ring test pytest signoff pending plots datasheet clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -107,7 +107,15 @@ pytest: ## the project's own tests (measurement code, logic)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: netlist ring-netlist layout rtl ## signoff run on every configuration in signoff/ (whole)
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@# each run is stamped (build/signoff/NAME/run.txt: commit, clean or dirty, dates, command,
+	@# exit status, hashes of its report) for make datasheet, which refuses a run without one
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff; \
+	  rc=0; signoff run $$c || rc=$$?; \
+	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc; \
+	  [ $$rc -eq 0 ] || exit $$rc; \
+	done
 
 pending: ## print the open items (signoff/pending)
 	@echo "== signoff/pending: open items"; cat signoff/pending
@@ -116,6 +124,9 @@ test: pytest signoff pending ## the test command: own tests, signoff run on ever
 
 plots: netlist layout ## the PNG plots of docs/ (tuning curves, lock transient) at tt
 	$(PYTHON) benches/plot_docs.py
+
+datasheet: ## docs/datasheet.md and the README's results block from the stamped sign-off run in RUN (default build/signoff; ALLOW_DIRTY=1 accepts a run of a dirty tree and says so)
+	$(PYTHON) docs/datasheet.py --run $(or $(RUN),$(BUILD)/signoff) $(if $(ALLOW_DIRTY),--allow-dirty)
 
 clean: ## remove build/
 	rm -rf $(BUILD)
