@@ -34,3 +34,21 @@ Written for tests/test_noise.py (the noise budget, urtide/noise.py); no simulati
   4e-20 at both.
 - `noise_ring_stage.spice`: the ring_stage subcircuit as xschem netlists cells/ring_stage.sch
   (its eight MOS typed in), for the stage's device roles and their mirror check.
+
+Written for tests/test_datasheet.py (the datasheet generator, docs/datasheet.py); no run made
+them:
+
+- `datasheet/mini.limits.toml`, `datasheet/mini.toml`, `datasheet/pending`: a limits file of
+  five rows on three corners (a max row met, a min row missed, a min row met, a max row of
+  three mismatch samples at tt, missed and open, a stretch row met; each row's `about` gives
+  its worst), its configuration (one schematic cell on benches blk and model) and an open
+  list.
+- `datasheet/run/mini/`: the run folder of that configuration as `signoff run` leaves one:
+  `spec/values.csv`, `spec/table.md`, `report.json`, the lines `figure = value` that the
+  benches print (`spec/BENCH/WHERE/command.log` or `post.log`), and the stamp `run.txt`
+  with the SHA-256 of the three stamped files (a test that changes one of them rewrites it).
+  Known answers: delay worst 47.1 ps at ss, margin +2.9 ps; fmin worst 95 MHz at ss, margin
+  -5 MHz; bw worst 1.8 MHz at ss, margin +0.8 MHz; spread worst 12.5 ps in sample 2, margin
+  -2.5 ps.
+- `datasheet/regs_reset_tb.sv`: holds pll_ctrl in reset in Icarus and prints every
+  address's read-back word, against the generator's register table.
