@@ -44,7 +44,8 @@ row on bench model is "model", on bench logic "model (RTL around the loop model)
 the reset test, "RTL (Icarus)", on bench flow "routed logic", on any other bench "extracted
 CELL, other blocks schematic" when the bench holds an extracted cell (a [[cell]] with a
 layout and parasitics, or any drawn cell in a configuration of kind analog), "extracted"
-when every cell it holds is, else "schematic".
+when every cell it holds is, else "schematic"; the loop bench's step comparison
+(loop.step_error_pct, the transistor loop against the model) adds ", against the model".
 """
 
 import argparse
@@ -166,10 +167,13 @@ def kind_of(cfg, spec):
              if c.get("layout") and (cfg["kind"] == "analog" or c.get("parasitics"))}
     extracted = [c for c in cells if c in drawn]
     if extracted and len(extracted) == len(cells):
-        return "extracted"
-    if extracted:
-        return "extracted " + ", ".join(extracted) + ", other blocks schematic"
-    return "schematic"
+        kind = "extracted"
+    elif extracted:
+        kind = "extracted " + ", ".join(extracted) + ", other blocks schematic"
+    else:
+        kind = "schematic"
+    # the loop bench's step comparison is the transistor loop against the loop model
+    return kind + ", against the model" if spec["figure"] == "loop.step_error_pct" else kind
 
 
 # ---------------------------------------------------------------- the stamp
@@ -466,7 +470,7 @@ def fmt_margin(m, sh, unit):
     if "=" in unit:
         return "- (a flag)"
     sign = "+" if m >= 0 else "\u2212"
-    text = f"{sign}{abs(m)} {unit}"
+    text = f"{sign}{abs(m)} {'pp' if unit == '%' else unit}".rstrip()
     if sh is not None:
         text += f" ({sign}{abs(sh):.0f} % of the limit)"
     return text
@@ -978,7 +982,8 @@ def render(ctx):
       "layout, with every other block a transistor schematic with estimated wire loads); "
       "*extracted* (configuration ring, kind analog: the drawn ring alone, extracted); *model "
       "(RTL around the loop model)* (the logic bench); *RTL (Icarus)* (the reset test); "
-      "*routed logic* (bench flow). "
+      "*routed logic* (bench flow); the row model_agreement compares the transistor loop "
+      "with the model (\"against the model\"). "
       "signoff's own table and values.csv label the models configuration's transistor rows "
       "\"schematic\" because not every cell on their benches is drawn (its notes list the "
       "cells simulated from their SPICE netlists), while the ring, the one drawn cell, has a "
@@ -993,7 +998,8 @@ def render(ctx):
               "includes). A value per corner is the row's worst there (over the mismatch "
               "samples where the row has them); the margin is the worst value's distance to "
               "the limit, positive when met, and as a share of the limit for linear "
-              "quantities. Figures carry the digits that each bench prints.")
+              "quantities (pp: percentage points, the margin of a row in %). Figures carry the "
+              "digits that each bench prints.")
             a("")
         for r in runs:
             corners = [c["name"] for c in r["cfg"]["corner"]]
@@ -1192,9 +1198,11 @@ def conditions(cfgs):
             "same": same}
 
 
-def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pending=None):
+def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pending=None,
+          outputs=()):
     """Everything the datasheet shows. configs: the configuration files (default
-    signoff/*.toml but the limits); pending: the open list (default signoff/pending)."""
+    signoff/*.toml but the limits); pending: the open list (default signoff/pending);
+    outputs: the files that this run writes, left out of the tree's own changes."""
     run_dir = Path(run_dir)
     if not run_dir.is_dir():
         fail(f"run folder {run_dir} is missing")
@@ -1219,6 +1227,8 @@ def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pen
         runs.append({"name": cfg["_name"], "cfg": cfg, "stamp": stamp, "report": report,
                      "rows": rows})
     commit, dirty = tree_state(root)
+    mine = {rel(Path(o).resolve()) for o in outputs}
+    dirty = [d for d in dirty if d[3:].strip() not in mine]
     ctx = {"root": root, "runs": runs, "pending": pending, "run_arg": run_arg or str(run_dir),
            "here": (commit, bool(dirty)), "pll_ports": pll_ports(root),
            "ctrl_ports": ctrl_ports(root), "registers": register_map(root),
@@ -1255,7 +1265,8 @@ def main(argv=None):
         ap.add_argument("--pending", help="the open list (default signoff/pending)")
         a = ap.parse_args(argv)
         run = Path(a.run) if Path(a.run).is_absolute() else Path.cwd() / a.run
-        ctx = build(run, ROOT, a.allow_dirty, a.run, a.config, a.pending)
+        ctx = build(run, ROOT, a.allow_dirty, a.run, a.config, a.pending,
+                    outputs=[a.out] + ([a.readme] if a.readme else []))
         text = render(ctx)
         readme = None
         if a.readme:

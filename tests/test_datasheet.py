@@ -120,6 +120,7 @@ def test_margin_sign():
     assert ds.margin("min", 100, "95") == Decimal("-5")
     assert ds.margin("min", 1.0, "1.8") == Decimal("0.8")
     assert ds.margin("max", -32, "-60") == Decimal("28")
+    assert ds.fmt_margin(Decimal("-1.5"), Decimal("-75"), "%") == "\u22121.5 pp (\u221275 % of the limit)"
     assert ds.share(Decimal("2"), 80, "ps") == 2.5
     assert ds.share(Decimal("28"), -32, "dBc") is None       # no share of a log unit
     assert ds.share(Decimal("0"), 0, "ns") is None
@@ -309,6 +310,7 @@ def test_kinds_of_the_configurations():
     assert kind["ring_bands.targets_in_two_bands"] == "extracted ring, other blocks schematic"
     assert kind["loop.static_phase_error_ps"] == "extracted ring, other blocks schematic"
     assert kind["ring_phases.spacing_error_ps"] == "extracted ring, other blocks schematic"
+    assert kind["loop.step_error_pct"] == "extracted ring, other blocks schematic, against the model"
     assert kind["model.rj_ps"] == "model"
     assert kind["logic.failures"] == "model (RTL around the loop model)"
     assert kind["logic.unknown_outputs"] == "RTL (Icarus)"
