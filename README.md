@@ -165,7 +165,7 @@ Summary of docs/datasheet.md (rows of the specification; the datasheet has every
 | ref_spur | at most -32 dBc | -60 dBc at tt ndiv=12 | extracted ring, other blocks schematic | met |
 | lock_typical | at least 1 (1 = locked) | 1 (1 = locked) at tt ndiv=12 | extracted ring, other blocks schematic | met |
 | lock_corners | at least 1 (1 = locked) | 1 (1 = locked) at tt ndiv=12 | extracted ring, other blocks schematic | met |
-| model_agreement | at most 20 % | 5 % at tt ndiv=12 | extracted ring, other blocks schematic | met |
+| model_agreement | at most 20 % | 5 % at tt ndiv=12 | extracted ring, other blocks schematic, against the model | met |
 | model_parameters | at most 2 % | 0.487 % at tt | model | met |
 | logic_bench | at most 0 failed checks | 0 failed checks at tt | model (RTL around the loop model) | met |
 | logic_cases | at least 17 cases | 30 cases at tt | model (RTL around the loop model) | met |
