@@ -908,7 +908,7 @@ def render(ctx):
         if r["stamp"]["tree"] == "dirty":
             a(f"- **The tree of the {r['name']} run was dirty** (made with --allow-dirty); "
               f"changes: {'; '.join(r['stamp']['dirty']) or 'not listed'}.")
-    a(f"- Run folder: `{ctx['run_arg']}` (`NAME/spec/values.csv`, `spec/table.md`, "
+    a(f"- Run folder: {ctx['run_arg']} (`NAME/spec/values.csv`, `spec/table.md`, "
       f"`report.json`, each bench's printed lines under `spec/BENCH/`, and the stamp `NAME/run.txt`).")
     a("- The pins, the register map, the rows' words and limits, the open list and the plots "
       "are read from the tree where make datasheet ran, the figures from the run; "
@@ -1231,7 +1231,10 @@ def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pen
     here = {c: [f for f in git(root, "diff", "--name-only", c, "--", *TREE_INPUTS).split()
                 if f not in {rel(Path(o).resolve()) for o in outputs}]
             for c in sorted({r["stamp"]["commit"] for r in runs})}
-    ctx = {"root": root, "runs": runs, "pending": pending, "run_arg": run_arg or str(run_dir),
+    shown = f"`{rel(run_dir)}`"
+    if Path(rel(run_dir)).is_absolute():   # outside the tree: no absolute path in the datasheet
+        shown = "a folder outside the tree, `.../" + "/".join(run_dir.resolve().parts[-2:]) + "`"
+    ctx = {"root": root, "runs": runs, "pending": pending, "run_arg": shown,
            "here": here, "pll_ports": pll_ports(root),
            "ctrl_ports": ctrl_ports(root), "registers": register_map(root),
            "conditions": conditions(cfgs), "plots": plots(root)}
