@@ -902,9 +902,12 @@ def render(ctx):
         a(f"| {r['name']} (`{r['cfg']['_path']}`, kind {r['cfg']['kind']}) | `{st['command']}` | "
           f"{tree} | {st['date']} | {st['exit']} | SIGNOFF {r['report']['verdict']} |")
     a("")
+    notes = {}
     for r in runs:
         for n in r["stamp"]["note"]:
-            a(f"- Stamp of {r['name']}: {n}")
+            notes.setdefault(n, []).append(r["name"])
+    for n, names in notes.items():
+        a(f"- Stamp{'s' if len(names) > 1 else ''} of {' and '.join(names)}: {n}.")
         if r["stamp"]["tree"] == "dirty":
             a(f"- **The tree of the {r['name']} run was dirty** (made with --allow-dirty); "
               f"changes: {'; '.join(r['stamp']['dirty']) or 'not listed'}.")
