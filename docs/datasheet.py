@@ -908,6 +908,7 @@ def render(ctx):
             notes.setdefault(n, []).append(r["name"])
     for n, names in notes.items():
         a(f"- Stamp{'s' if len(names) > 1 else ''} of {' and '.join(names)}: {n}.")
+    for r in runs:
         if r["stamp"]["tree"] == "dirty":
             a(f"- **The tree of the {r['name']} run was dirty** (made with --allow-dirty); "
               f"changes: {'; '.join(r['stamp']['dirty']) or 'not listed'}.")
