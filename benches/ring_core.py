@@ -80,7 +80,10 @@ loop bench's preset (urtide.ring.serving_band and the vctrl interpolated in that
 then one transient of 30 ns with a 10 ps step, edges counted from 15 ns. Prints
 spacing_lane_ps (the largest deviation of an adjacent spacing from T/8 at the lane
 loads' 50 % rising crossings), spacing_node_ps (the same at the ring nodes, from the
-rising zero crossings of phk - ph(k+4)), each spacing's error, f_mhz, band, vctrl_v,
+rising zero crossings of phk - ph(k+4)), each spacing's error (both from
+urtide.measure.phase_spacing, as bench ring_phases measures them: each spacing's mean
+over the counted periods minus T/8, a spacing that moves by over 1 ps between periods
+or phases out of order fail), f_mhz, band, vctrl_v,
 period_drift_ps (the mean period of the second half of the counted edges minus the
 first's; over 1 ps the run fails as unsettled), and duty_{lane,node}_{min,max}_pct, the
 share of the period each phase spends high (phk above ph(k+4) at the nodes), least and
@@ -125,6 +128,7 @@ SPACING_STOP = 30e-9        # length of the spacing run (s)
 SPACING_FROM = 15e-9        # edges counted from here (s)
 SPACING_STEP = 10e-12       # largest time step (s): 167 a period at 600 MHz
 SPACING_DRIFT = 1e-12       # largest period drift over the counted edges (s)
+SPACING_SPREAD = 1e-12      # a spacing may move by this much over the counted periods (s)
 
 
 def accuracy():
@@ -357,63 +361,6 @@ def main_window():
 
 # ---------------------------------------------------------------- phase spacing
 
-def phase_offsets(edges, period_tol=0.02):
-    """Mean offset of each of eight phases after phase 0, from their rising edges.
-
-    edges: eight increasing arrays of edge times (s), phase k expected to lag phase 0
-    by k/8 of a period. The period T is the mean interval of phase 0's edges; every
-    phase's intervals must lie within period_tol (relative) of T (a phase that runs
-    at another frequency, or a missing edge, fails). For each edge e of phase 0 but
-    the last, phase k's edge nearest e + k*T/8 is taken; it must lie within T/16 of
-    there (a phase out of order, swapped with a neighbour, fails).
-
-    Returns (T, offsets): offsets[k] is the mean of those edge times minus e (s),
-    offsets[0] = 0.
-    """
-    if edges is None or len(edges) != 8:
-        raise ValueError("edges must hold the rising edges of eight phases")
-    arrs = []
-    for k, e in enumerate(edges):
-        a = np.asarray(e, dtype=float)
-        if a.ndim != 1 or a.size < 3 or not np.all(np.isfinite(a)):
-            raise ValueError(f"phase {k}: need at least three finite edge times")
-        if np.any(np.diff(a) <= 0):
-            raise ValueError(f"phase {k}: edge times do not increase")
-        arrs.append(a)
-    T = float(np.mean(np.diff(arrs[0])))
-    for k, a in enumerate(arrs):
-        d = np.diff(a)
-        if np.any(np.abs(d - T) > period_tol * T):
-            raise ValueError(f"phase {k}: an edge interval is not the period {T!r} s "
-                             f"(within {period_tol:.0%})")
-    e0 = arrs[0][:-1]
-    offsets = [0.0]
-    for k in range(1, 8):
-        want = e0 + k * T / 8
-        a = arrs[k]
-        j = np.clip(np.searchsorted(a, want), 1, a.size - 1)
-        near = np.where(np.abs(a[j] - want) <= np.abs(a[j - 1] - want), a[j], a[j - 1])
-        if np.any(np.abs(near - want) > T / 16):
-            raise ValueError(f"phase {k}: an edge is more than T/16 from {k}/8 of a "
-                             f"period after phase 0 (phases out of order?)")
-        offsets.append(float(np.mean(near - e0)))
-    return T, np.asarray(offsets)
-
-
-def spacing_errors(offsets, period):
-    """Adjacent-phase spacing errors (s): spacing k is phase k+1's offset minus phase
-    k's (phase 8 = phase 0 one period on), minus period/8. Returns (errors, worst):
-    the eight errors and the largest magnitude among them."""
-    off = np.asarray(offsets, dtype=float)
-    if off.shape != (8,) or not np.all(np.isfinite(off)):
-        raise ValueError("offsets must be eight finite values")
-    if not (np.isfinite(period) and period > 0):
-        raise ValueError(f"period {period!r} is not positive")
-    nxt = np.append(off[1:], off[0] + period)
-    err = nxt - off - period / 8
-    return err, float(np.max(np.abs(err)))
-
-
 def duty_pct(rise, fall, period):
     """Share (%) of the period that a signal spends high: for each rising edge but the
     last, the first falling edge after it, minus it, over period; the mean of those.
@@ -440,7 +387,7 @@ def main_spacing():
     """ring_spacing (see the module header)."""
     import importlib.util
 
-    from urtide.measure import crossings
+    from urtide.measure import crossings, phase_spacing
     from urtide.spice import read_wrdata
 
     env = corner_env()
@@ -468,20 +415,29 @@ def main_spacing():
         e = crossings(t, v, level, "fall")
         return e[e >= SPACING_FROM]
 
+    keep = t >= SPACING_FROM
+    tk = t[keep]
+    lane_v = [d[f"v(clk{k})"][keep] for k in range(8)]
+    node_v = [(d[f"v(ph{k})"] - d[f"v(ph{(k + 4) % 8})"])[keep] for k in range(8)]
+    try:
+        lane_fig = phase_spacing(tk, lane_v, vdd / 2, SPACING_SPREAD)
+        node_fig = phase_spacing(tk, node_v, 0.0, SPACING_SPREAD)
+    except ValueError as exc:
+        raise SpiceError(f"spacing: {exc}") from exc
+    per = lane_fig["period_s"]
+    if abs(node_fig["period_s"] - per) > 1e-4 * per:
+        raise SpiceError(f"ring nodes' period {node_fig['period_s']!r} s differs from the "
+                         f"lane loads' {per!r} s")
     lane = [edges(d[f"v(clk{k})"], vdd / 2) for k in range(8)]
     node = [edges(d[f"v(ph{k})"] - d[f"v(ph{(k + 4) % 8})"], 0.0) for k in range(8)]
-    per, off_lane = phase_offsets(lane)
-    per_n, off_node = phase_offsets(node)
-    if abs(per_n - per) > 1e-4 * per:
-        raise SpiceError(f"ring nodes' period {per_n!r} s differs from the lane loads' {per!r} s")
     e0 = lane[0]
     half = e0.size // 2
     drift = float(np.mean(np.diff(e0[half:])) - np.mean(np.diff(e0[:half + 1])))
     if abs(drift) > SPACING_DRIFT:
         raise SpiceError(f"the period drifts by {drift * 1e12:.2f} ps over the counted edges "
                          f"(not settled)")
-    err_lane, worst_lane = spacing_errors(off_lane, per)
-    err_node, worst_node = spacing_errors(off_node, per)
+    err_lane, worst_lane = lane_fig["errors_s"], lane_fig["worst_s"]
+    err_node, worst_node = node_fig["errors_s"], node_fig["worst_s"]
     duty_lane = [duty_pct(lane[k], edges_fall(d[f"v(clk{k})"], vdd / 2), per) for k in range(8)]
     duty_node = [duty_pct(node[k], edges_fall(d[f"v(ph{k})"] - d[f"v(ph{(k + 4) % 8})"], 0.0),
                           per) for k in range(8)]

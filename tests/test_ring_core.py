@@ -1,5 +1,7 @@
-"""Tests of benches/ring_core.py's own measurement code: the V2I window's parse and the
-eight phases' spacing. Inputs are written here, with known answers."""
+"""Tests of benches/ring_core.py's own measurement code: the V2I window's parse, the duty
+cycle and the decks' loads. Inputs are written here, with known answers. (Bench
+ring_spacing measures the spacing with urtide.measure.phase_spacing, tested in
+tests/test_ring_phases.py.)"""
 
 import importlib.util
 from pathlib import Path
@@ -65,86 +67,6 @@ def test_parse_window_current_of_wrong_sign_fails():
 def test_parse_window_garbled_line_fails():
     with pytest.raises(SpiceError, match="garbled"):
         core.parse_window(_window_log() + "\nwinres 0.8 0.35 1e-3")
-
-
-# ---------------------------------------------------------------- phase spacing
-
-def _edges(shift=None, n=12, t0=5e-9):
-    """Eight phases at T, phase k at k*T/8 plus shift[k]."""
-    shift = shift or {}
-    base = t0 + np.arange(n) * T
-    return [base + k * T / 8 + shift.get(k, 0.0) for k in range(8)]
-
-
-def test_spacing_known_answer_one_phase_late():
-    # phase 3 late by 2 ps: spacing 2->3 is 2 ps long, 3->4 2 ps short
-    per, off = core.phase_offsets(_edges({3: 2e-12}))
-    assert per == pytest.approx(T, rel=1e-9)
-    assert off[3] == pytest.approx(3 * T / 8 + 2e-12, abs=1e-15)
-    err, worst = core.spacing_errors(off, per)
-    assert err[2] == pytest.approx(2e-12, abs=1e-15)
-    assert err[3] == pytest.approx(-2e-12, abs=1e-15)
-    assert np.all(np.abs(np.delete(err, [2, 3])) < 1e-15)
-    assert worst == pytest.approx(2e-12, abs=1e-15)
-
-
-def test_spacing_wraps_from_phase7_to_phase0():
-    # phase 7 early by 1.5 ps: spacing 7->0 (one period on) is 1.5 ps long
-    per, off = core.phase_offsets(_edges({7: -1.5e-12}))
-    err, worst = core.spacing_errors(off, per)
-    assert err[7] == pytest.approx(1.5e-12, abs=1e-15)
-    assert err[6] == pytest.approx(-1.5e-12, abs=1e-15)
-    assert worst == pytest.approx(1.5e-12, abs=1e-15)
-
-
-@pytest.mark.parametrize("shift,worst", [({2: 3e-12, 5: -1e-12}, 3e-12),
-                                         ({2: -1e-12, 5: 3e-12}, 3e-12),
-                                         ({2: 1e-12, 5: -3e-12}, 3e-12)])
-def test_spacing_worst_is_largest_magnitude_either_order(shift, worst):
-    per, off = core.phase_offsets(_edges(shift))
-    assert core.spacing_errors(off, per)[1] == pytest.approx(worst, abs=1e-15)
-
-
-def test_spacing_ignores_a_common_delay():
-    per, off = core.phase_offsets(_edges({k: 7e-12 for k in range(8)}))
-    assert core.spacing_errors(off, per)[1] < 1e-15
-
-
-def test_spacing_swapped_phases_fail():
-    e = _edges()
-    e[1], e[2] = e[2], e[1]
-    with pytest.raises(ValueError, match="out of order"):
-        core.phase_offsets(e)
-
-
-def test_spacing_phase_at_twice_the_frequency_fails():
-    e = _edges(n=24)
-    e[4] = 5e-9 + 4 * T / 8 + np.arange(24) * T / 2
-    with pytest.raises(ValueError, match="not the period"):
-        core.phase_offsets(e)
-
-
-def test_spacing_missing_edge_fails():
-    e = _edges()
-    e[6] = np.delete(e[6], 5)
-    with pytest.raises(ValueError, match="not the period"):
-        core.phase_offsets(e)
-
-
-@pytest.mark.parametrize("bad", [None, [], [np.arange(12.0)] * 7,
-                                 [np.array([1.0, 2.0])] * 8,
-                                 [np.array([3.0, 2.0, 1.0])] * 8,
-                                 [np.array([1.0, np.nan, 3.0])] * 8])
-def test_spacing_garbled_input_fails(bad):
-    with pytest.raises(ValueError):
-        core.phase_offsets(bad)
-
-
-def test_spacing_errors_garbled_input_fails():
-    with pytest.raises(ValueError):
-        core.spacing_errors(np.zeros(7), T)
-    with pytest.raises(ValueError):
-        core.spacing_errors(np.zeros(8), -T)
 
 
 # ---------------------------------------------------------------- deck
