@@ -21,7 +21,7 @@ BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: help netlist ring-netlist layout layout-png rtl model model-params model-plot budget noise-plot logic blocks loop ring test pytest signoff pending plots clean
+.PHONY: help netlist ring-netlist layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks loop ring test pytest signoff pending plots clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -66,6 +66,9 @@ $(BUILD)/rtl/pll_ctrl_cosim.vvp: $(RTL)
 
 logic: ## the logic bench: pll_ctrl around the loop model at every corner, and its Icarus reset test (signoff sim)
 	signoff sim signoff/urtide.toml logic
+
+flow: ## the logic through the kit's stock OpenROAD flow (flow/run.py): synthesis to the routed design in build/flow/, worst slack at slow and fast, routing violations
+	$(PYTHON) flow/run.py
 
 blocks: netlist layout ## run the ring, pump, PFD, divider, bias and buffer benches at CORNER
 	@for b in $(BLOCK_BENCHES); do \

@@ -34,3 +34,15 @@ Written for tests/test_noise.py (the noise budget, urtide/noise.py); no simulati
   4e-20 at both.
 - `noise_ring_stage.spice`: the ring_stage subcircuit as xschem netlists cells/ring_stage.sch
   (its eight MOS typed in), for the stage's device roles and their mirror check.
+
+For tests/test_flow.py (urtide/flow.py, the readers of bench flow):
+
+- `flow_drc_two.rpt`: the first two entries (two Metal2 shorts) of a detailed-router DRC
+  report of pll_ctrl, from a scratch openroad run of `detailed_route -droute_end_iter 1` on
+  the flow's global route (its report had 101 entries); known count 2.
+- `flow_route_two.log`: route-log lines written for the test: two 'Number of violations'
+  lines (390, then the final 2) and two antenna checks (3 nets, then the final 1).
+- `flow_antenna_one.log`: one violating net in the layout of OpenROAD's antenna report
+  (`check_antennas -report_file`), written for the test; known count 1.
+- `flow_sta_slow.log`, `flow_sta_fast.log`: the worst-slack lines of flow/sta.tcl, written
+  for the test: setup 0.4300 and hold 0.3203 ns at slow, 1.3064 and 0.1034 ns at fast.
