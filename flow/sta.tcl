@@ -48,6 +48,7 @@ if {$text ne ""} {
   error "flow/sta.tcl: check_setup at $corner is not clean"
 }
 
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_checks -path_delay max -group_path_count 5 -format end
 report_checks -path_delay min -group_path_count 5 -format end
 report_checks -path_delay max -digits 3

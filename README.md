@@ -134,6 +134,34 @@ estimate (18.4 ps at tt) until the V2I filtered its floor mirror's gate (160 kHz
 
 ![phase noise by source, ss](docs/phase_noise_ss.png)
 
+## The logic's flow
+
+`make flow` (bench flow, `flow/run.py`; needs `FLOW_HOME`, the flow scripts' folder) takes `rtl/pll_ctrl.sv` through the stock
+OpenROAD-flow-scripts of this machine (`$FLOW_HOME/Makefile`, platform ihp-sg13g2, target
+finish) with `flow/config.mk` as its design configuration: synthesis with Yosys's
+`read_slang` (the flow's own SYNTH_HDL_FRONTEND = slang), floorplan, placement, clock tree,
+global and detailed routing, fillers, the finished design (6_final). Every file it writes
+is under `build/flow/` (WORK_HOME, FLOW_VARIANT base); the folder is emptied first, and a
+run that writes into `$FLOW_HOME` fails. The flow repairs at the kit's slow and fast
+corners (CORNERS, the kit's sg13g2_stdcell Liberty), builds the clock tree with leaves of 8
+sinks at most, sources the SDC again once the tree is built so that the port budgets count
+from the registers' mean clock arrival (`flow/post_cts.tcl`), and routes on tracks of the
+cells' grid (`flow/make_tracks.tcl`, `flow/fastroute.tcl`), with two threads.
+
+The constraints (`flow/pll_ctrl.sdc`): clk_ref at 20 ns; fb at 3.0 ns, the ring's largest
+recorded frequency (2.29 GHz) divided by 8, with margin; each crossing of the logic's
+header (the fb Gray count into its falling-edge flop, the watchdog's flag and its
+acknowledge, the reference's Gray pair) bounded by set_max_delay on its first synchroniser
+flop and no other path between the clocks excepted; every port's delay and its load or
+driver from its neighbour (the band banks' switch gates, the pump's and divider's inputs,
+the fb driver, the register interface), with the reason beside each. Then `flow/sta.tcl`
+times 6_final.odb in openroad at the slow and at the fast corner, one loaded at a time,
+with parasitics extracted afresh and a 5 % derate, early and late; `urtide/flow.py` reads
+the router's DRC report and the last antenna check, each against the route log's own
+count.
+
+Figures (`signoff sim signoff/urtide.toml flow`, FIGURES_RUN): FIGURES_LINE
+
 ## Results
 
 Each figure below comes from the `signoff run` of the clean-clone `.ci/run` of commit ccc9cc0
@@ -226,6 +254,7 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
     make loop CORNER=ss N=11     # the whole transistor loop: locked, static phase error, spur, power, model agreement
     make model CORNER=tt         # the loop model: parameter drift, bandwidth, peaking, relock
     make logic                   # the logic's bench around the model, and its reset test
+    make flow                    # the logic through the stock OpenROAD flow: slack at slow and fast, routing violations
 
 `make loop`, `make model` and `make logic` run their bench through `signoff sim` (not a
 sign-off) and print its figures; their run folders are `build/signoff/urtide.sim.BENCH/`.
@@ -258,7 +287,8 @@ co-simulation build), `blocks` (the block benches at `CORNER`), `ring`, `model-p
 | netgen, KLayout (with its Python module) | signoff's LVS and the kit's DRC deck; the layout PNG |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic in co-simulation, its reset test, the model's step and relock runs |
 | Verilator 5 | lint of the logic (`-Wall`), the logic's bench around the model |
-| Yosys (with `read_slang`) | the logic's latch check |
+| Yosys (with `read_slang`) | the logic's latch check; synthesis in the OpenROAD flow |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD | the logic's flow to the routed design, and its timing at slow and fast |
 | Python 3 with numpy, pytest, matplotlib | command benches, measurement code, the loop's equations, tests, plots |
 | patch, GNU time | the faults' patches; CI's timing |
 | the IHP SG13G2 kit under `PDK_ROOT` | devices, models, standard cells |
@@ -275,6 +305,7 @@ time (user + system of every child).
 | `spice/` | hand-written SPICE above the leaf cells: ring, divider, pll |
 | `layout/` | the Magic Tcl that draws the ring, and the script that plots its GDS |
 | `rtl/` | the control logic and its d_cosim wrapper (`rtl/README.md`: register map, lock detector) |
+| `flow/` | the logic's OpenROAD flow: its configuration, SDC, the script of bench flow and its timing session |
 | `model/` | the real-number model, its step and relock benches, the parameter generator and the committed parameters |
 | `benches/` | ngspice decks and command benches (`benches/logic/`: the logic's bench); `loop_behavioural.sp` is the development deck of the loop on behavioural blocks |
 | `urtide/` | measurement code (crossings, phase error, lock, spur, power, phase spacing), the ring deck and its band rule, the blocks' runs for the model, the loop's equations, the noise budget, and the ngspice runner |
