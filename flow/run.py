@@ -43,8 +43,9 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "pll_ctrl"
 # The corners of the timing, each with its Liberty (the kit's sg13g2_stdcell) and the
 # wiring's factor on resistance and capacitance: the platform's extraction rules are one
-# nominal set, widened by 11 % each way for the wiring's spread (the slow corner's
-# wiring slow, the fast corner's fast).
+# nominal set, widened by 11 % each way for the wiring's spread (the slow corner's wiring
+# slow, the fast corner's fast), as far from nominal as the RC corners of this machine's
+# sign-off timing (`signoff help timing`: about 11 % for IHP).
 CORNERS = {
     "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.11),
     "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.89),
