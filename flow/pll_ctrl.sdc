@@ -15,8 +15,9 @@ create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 # fb: the divider's output at its fastest, the ring's fastest band divided by N = 8. The
 # largest ring frequency in the project's records: 2.29 GHz, band 0 at the supply by the
 # loop model's straight-line extension past the control window at ff, and 1.68 GHz at the
-# window's top, 0.8 V (rtl/pll_ctrl.sv's header, band search: the model parameters of the
-# tree of 4b0d71a, before the ring was extracted). The extracted ring runs 1060 MHz in
+# window's top, 0.8 V (rtl/pll_ctrl.sv's header, band search: bench model's ring runs as
+# written at commit 4b0d71a, on the block schematics, before the ring was drawn and
+# extracted). The extracted ring runs 1060 MHz in
 # band 0 at the top of the V2I's window at ff (bench ring_core, fmax_b00_mhz = 1060.5 at
 # 1.225 mA: `signoff sim signoff/ring.toml ring_core --corner ff`, tree of 820b3d2).
 # 2.29 GHz / 8 = 286 MHz; with margin, 333 MHz (3.0 ns): 16 % over that, 2.5 times the
