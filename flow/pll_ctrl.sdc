@@ -84,7 +84,8 @@ set_load 0.015 [get_ports {locked search_fail reg_rdata[*]}]
 set outside [at_mean_arrival clk_ref]
 # The register interface: the host's registers on clk_ref, whose clock-to-output, bus
 # wiring and buffering at the slow corner take up to a fifth of the period; at least
-# 0.1 ns (a kit flop's clock-to-output at the fast corner).
+# 0.1 ns, under a kit flop's least clock-to-output at the fast corner (sg13g2_dfrbpq_1:
+# 0.106 ns in the kit's fast Liberty, its smallest slew and load).
 set bus_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 set bus_max 4.0
 set_input_delay {*}$outside -max $bus_max $bus_inputs
