@@ -160,11 +160,11 @@ with parasitics extracted afresh and a 5 % derate, early and late; `urtide/flow.
 the router's DRC report and the last antenna check, each against the route log's own
 count.
 
-Figures (`signoff sim signoff/urtide.toml flow`, commit e7f3f17): setup_slack_ns = 0.358
+Figures (`signoff sim signoff/urtide.toml flow`, commit ad619f8; the same at e7f3f17): setup_slack_ns = 0.358
 (slow; 1.279 at fast), hold_slack_ns = 0.100 (fast; 0.308 at slow), route_violations = 0
 (no router DRC violation, no antenna violation); all three rows met. 1,045 cells after
-synthesis, 41 % of their area in flip-flops. 207 CPU-s (196 s user, 11 s system; 144 s wall
-on two threads), about 140 CPU-s of it in the detailed router. The worst setup paths are
+synthesis, 41 % of their area in flip-flops. 217 CPU-s (206 s user, 11 s system; 155 s wall
+on two threads; 207 CPU-s at e7f3f17), about 140 CPU-s of it in the detailed router. The worst setup paths are
 the pump code icp3..icp0 (the table's mux after the flops, 2 ns of budget), the worst hold
 path the watchdog's flag in the fb domain.
 
@@ -201,7 +201,7 @@ parameters measured at that corner on the same netlists). Open rows are in
 | logic_bench: failed checks | 0 | 0 | | | logic | logic |
 | logic_cases: cases run (search and lock at N = 8..12 at every corner, the unreachable references, standby and wake, bad inputs) | at least 17 | 30 | | | logic | logic |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | logic | logic |
-| logic_setup_slack, logic_hold_slack, logic_routed (not from that CI: bench flow, commit e7f3f17, section The logic's flow) | at least 0 ns, at least 0 ns, at most 0 | 0.358 ns, 0.100 ns, 0 | | | routed logic | flow |
+| logic_setup_slack, logic_hold_slack, logic_routed (not from that CI: bench flow, commit ad619f8, section The logic's flow) | at least 0 ns, at least 0 ns, at most 0 | 0.358 ns, 0.100 ns, 0 | | | routed logic | flow |
 
 `signoff run signoff/ring.toml` in the same CI: SIGNOFF PASS (DRC, LVS, extraction, ring_range
 on bench ring_core, fault_layout caught; ring.area_um2 = 13752). ring_core's margins on
