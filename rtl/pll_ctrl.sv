@@ -95,7 +95,8 @@
 // reference period of the oscillator would resolve only 1/N, 8 to 12 %: hence a
 // window of 64 periods a step.
 // The 5-bit count aliases at 32 fb edges a reference period (1.6 GHz), far above fb's
-// top of about 180 MHz (the top band divided by 8); the window sum saturates at 255.
+// top (the top band divided by 8: about 133 MHz on the drawn ring at ff, 290 MHz at
+// most on the schematic ring's extension above); the window sum saturates at 255.
 //
 // ------------------------------------------------------------------ band search
 // Binary search, most significant bit first (Fahim, section 3.5.1): the code starts
@@ -130,9 +131,11 @@
 //   pump off, ring and divider off (no clock of a wrong frequency reaches the lanes),
 //   bias on, band = the end code that failed (0 or 31), locked 0, search_fail 1 until
 //   a new start. During the trial the ring runs in the end band with vctrl wherever
-//   the pump takes it: band 0 runs 1.41 GHz at 0.8 V at tt and 1.68 GHz at ff in the
-//   committed model parameters (bench model's ring runs), and 1.86 and 2.29 GHz at the
-//   supply by the model's straight-line extension of the curve past 0.8 V: under the
+//   the pump takes it: the drawn ring's band 0 runs 871 MHz at tt and 1061 MHz at ff at
+//   the top of the V2I's window (extracted, bench ring_core of the ring's configuration,
+//   tree of 820b3d2); on the block schematics, before the ring was drawn, it ran 1.41 and
+//   1.68 GHz at 0.8 V, and 1.86 and 2.29 GHz at the supply by the model's straight-line
+//   extension past 0.8 V (bench model's ring runs, tree of 4b0d71a): each under the
 //   3.3 GHz at which the divider counts right at every corner (bench divider_range).
 //
 // ---------------------------------------------------------- lock and loss of lock
@@ -213,8 +216,9 @@
 //   clk_ref -> fb: a registered 2-bit Gray count that steps every 2 reference cycles
 //     (one bit changes at a time), two fb flops, for the watchdog: WD_EDGES = 16 fb
 //     edges without a change of it mean that the reference has stopped. A running
-//     reference changes it every 40 ns: fb at its top, about 180 MHz, sees a change
-//     every 8 edges or fewer, 10 with the synchroniser, under 16. fb slower than the
+//     reference changes it every 40 ns: fb at 200 MHz sees a change every 8 edges or
+//     fewer, 10 with the synchroniser, under 16 (fb at its top: about 133 MHz on the
+//     drawn ring at ff, fewer edges still). fb slower than the
 //     Gray count's period, 160 ns, can alias with it and raise the flag falsely: that
 //     needs fb under 6.25 MHz, far below the slowest band at the bottom of vctrl's
 //     window divided by 12, and ends in a restart. Detection time: 16 fb edges plus
