@@ -864,3 +864,25 @@ Each: the quirk, what it broke, and the way round.
   (`--only =spec`, with the transistor loop benches, -j 8), stopped after 20 minutes. Way
   round: the fault was checked on a patched copy with `signoff sim` (*Control logic*, the
   failed checks at ss).
+
+## The logic's flow (bench flow: flow/, urtide/flow.py)
+
+- **-16.6 ns of setup slack on the outputs `hold` and `en_cp`, and the flow's repair gave up
+  (RSZ-0062)** on the first run of the stock flow. Cause: OpenSTA subtracts a port's output
+  delay from a `set_max_delay` that ends at that port, so the 2 ns bound of the control
+  outputs minus their 18 ns output delay left -16 ns. Fix: each bound is 2 ns plus that port's
+  own output delay (flow/pll_ctrl.sdc). Bench flow then gave setup 0.358 ns, hold 0.100 ns, 0
+  routing violations (`signoff sim signoff/urtide.toml flow`, commit ad619f8).
+
+## The second circuit fault (fault_circuit)
+
+- **No cheap bench with a row held the ring's slips without crashing.** The first candidate,
+  the band bank's MIM unit drawn at a quarter of its area in both the schematic and
+  layout/ring.tcl, broke the drawing (TopMetal1 too near the smaller plates, 48 DRC errors;
+  LVS: cap top plates on the phase ports) and ring_core's runs measured nothing (scratch
+  worktree, `signoff run signoff/ring.toml`, 18 CPU-minutes). A slip that reorders the
+  bands (bit order, a missing array) makes ring_core's guesses from the bands before go wrong,
+  and a run that measures too few periods is a crash, which signoff does not count as a catch.
+  The fault went to the bias instead: its start-up device gated by vbn leaves the bias at zero
+  current (bias_op: ib_cp 0.0003 / 0.001 / 0.0003 uA at tt / ss / ff), which two of the
+  project's own rows on bench bias_op (2 CPU-s a corner) catch.
