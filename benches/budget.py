@@ -7,7 +7,7 @@ equations. Steps, at the corner that signoff gives:
  1. The band and the ring deck's vctrl for 600 MHz, as the loop bench finds them
     (urtide.noise.loop_preset: benches/loop.py preset()).
  2. The ring's ISF (urtide.noise.measure_isf): the ring deck there, an unkicked and a
-    kicked transient (trap, 200 steps a cycle), 16 kicks a node class, two cycles apart (ph0, vring) and one
+    kicked transient (trap, 200 steps a cycle), 8 kicks a node class, two cycles apart (ph0, vring) and one
     of twice the charge (the linearity check).
  3. .noise of the stage devices at the cycle's bias points, of the V2I's output into
     vring, of the pump with UP and DN on, and of the fb driver (two ngspice runs at a time).

@@ -113,7 +113,9 @@ F_LO, F_HI = 1e4, 25e6            # the row's integration band (Hz)
 
 # ---- the ISF measurement
 KICK_Q_C = 1e-15                 # charge of one kick (C): about 1 % of a phase node's swing
-N_KICKS = 16                     # kicks per node class, evenly over one cycle (N/8 an integer)
+N_KICKS = 8                      # kicks per node class, evenly over one cycle (N/8 an integer); 16
+                                 # gave 10.5 ps against these 10.6 ps at ss for 64 CPU-s more
+                                 # (make budget CORNER=ss, tree of 18a3a1b with each setting)
 SLOT_CYCLES = 2                  # whole cycles between kicks (plus 1/N): at ss a slot of one cycle left
                                  # the 2 q kick 3.2 % off twice the q kick (bench model at ss, tree of e4af646)
 STEPS_PER_CYCLE = 200
