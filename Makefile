@@ -21,12 +21,12 @@ BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: help netlist ring-netlist layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks loop ring test pytest signoff pending plots datasheet clean
+.PHONY: help netlist ring-netlist pfd-netlist layout pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks loop ring test pytest signoff pending plots datasheet clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
 
-netlist: $(NETLISTS) $(BUILD)/ring/ring.spice ## netlist every xschem leaf cell into build/cells/, and the ring cell
+netlist: $(NETLISTS) $(BUILD)/ring/ring.spice $(BUILD)/pfd/pfd.spice ## netlist every xschem leaf cell into build/cells/, the ring cell and the drawn PFD's schematic
 
 $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	@mkdir -p $(BUILD)/cells $(HOME)/.xschem
@@ -45,6 +45,18 @@ $(BUILD)/ring/ring.spice: $(BUILD)/cells/ring_stage.spice $(BUILD)/cells/band_ba
 	done
 	mv $@.tmp $@
 
+pfd-netlist: $(BUILD)/pfd/pfd.spice ## the drawn PFD's schematic for signoff/pfd.toml: build/cells/pfd.spice without its wire-load estimates, which the extraction replaces
+
+$(BUILD)/pfd/pfd.spice: $(BUILD)/cells/pfd.spice
+	@mkdir -p $(BUILD)/pfd
+	@grep -q '^CW[0-9]* .*cap_cpara' $< || { echo "$< has no wire-load estimate (CW* of C*cap_cpara) to drop"; exit 1; }
+	{ echo "* pfd as drawn (built by make pfd-netlist from build/cells/pfd.spice): the schematic"; \
+	  echo "* without its wire-load estimates (CW*), which the drawn block's extraction replaces"; \
+	  grep -v '^CW[0-9]* .*cap_cpara' $<; } > $@.tmp
+	@! grep -qi '^c' $@.tmp || { echo "$@ still holds a capacitor"; rm -f $@.tmp; exit 1; }
+	@grep -q '^\.subckt pfd ' $@.tmp || { echo "$@ has no .subckt pfd"; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
 layout: $(BUILD)/layout/ring.gds ## draw the ring with its band switches (layout/ring.tcl in Magic) into build/layout/ring.gds
 
 $(BUILD)/layout/ring.gds: layout/ring.tcl
@@ -52,6 +64,14 @@ $(BUILD)/layout/ring.gds: layout/ring.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null
 	@test -s $@ || { echo "layout/ring.tcl wrote no $@"; exit 1; }
+
+pfd-layout: $(BUILD)/layout/pfd.gds ## draw the PFD from the kit's standard cells (layout/pfd.tcl in Magic) into build/layout/pfd.gds
+
+$(BUILD)/layout/pfd.gds: layout/pfd.tcl layout/ring.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd.tcl < /dev/null
+	@test -s $@ || { echo "layout/pfd.tcl wrote no $@"; exit 1; }
 
 layout-png: $(BUILD)/layout/ring.gds ## the layout plot docs/layout.png from build/layout/ring.gds (KLayout's Python module)
 	$(KLAYOUT_PY) layout/plot_layout.py $< docs/layout.png
@@ -109,7 +129,7 @@ noise-plot: ## the phase noise by source at tt and at the worst corner (docs/pha
 pytest: ## the project's own tests (measurement code, logic)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist ring-netlist layout rtl ## signoff run on every configuration in signoff/ (whole)
+signoff: netlist ring-netlist pfd-netlist layout pfd-layout rtl ## signoff run on every configuration in signoff/ (whole)
 	@# each run is stamped (build/signoff/NAME/run.txt: commit, clean or dirty, dates, command,
 	@# exit status, hashes of its report) for make datasheet, which refuses a run without one
 	@for c in $(CONFIGS); do \
