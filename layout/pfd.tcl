@@ -31,20 +31,38 @@
 #   inv(inv(Q_N))): the UP row has a fill cell where DN has its first inverter, and the DN
 #   row's qd and qdn Metal3 tracks run on, as open stubs, to the x where the UP row's qu and
 #   qun tracks end, so each of the four flop outputs has the same Metal3 length (qu, qd 5.36 um;
-#   qun, qdn 10.06 um) and the same Metal2 stubs at its pins.
+#   qun, qdn 10.06 um) and the same Metal2 stubs at its pins. DN's inverter pairs are joined on
+#   Metal1 alone (a strap from the first one's Y into the second one's A, where the abutting
+#   cells have no other Metal1), out of the way of the qd and qdn tracks above them.
 # - The cells the two flops share sit in the middle row between them: the reset NAND under the
-#   flops' Q (qu comes down on Metal2 from the UP row, qd up from the DN row, each 3.78 um, at
-#   x 14.875 and 13.915: its A and B inputs), the reset buffer under both RESET_B pins (one
-#   Metal2 line at x 2.41 from RESET_B of XFD through the buffer's output to RESET_B of XFU),
-#   the tie cell beside it (one Metal2 line at x 0.43 through both D pins). ref and fb enter
-#   each row at the left edge on the same Metal3 track.
+#   flops' Q (qu comes down on Metal2 from the UP row at x 14.875 to its A input, qd up from the
+#   DN row at x 13.915 to its B input), the reset buffer under both RESET_B pins (one Metal2 line
+#   at x 2.41 from RESET_B of XFD through the buffer's output to RESET_B of XFU), the tie cell
+#   beside it (one Metal2 line at x 0.43 through both D pins). qu's line crosses the UP row's
+#   Q_N track on its way down; qd's also starts under the DN row's Q_N track, so each Q line
+#   crosses its own Q_N line once, and qu's runs on past its pin so that both are 4.875 um long.
+#   ref and fb enter each row at the left edge on the same Metal3 track.
 # - The middle row is FS, so the three rows share their rails (vss at y 0 and 7.56, vdd at 3.78
-#   and 11.34); the rails are joined by Metal2 straps (vdd at x 5.5 and 12.4, vss at x 3.3 and
-#   9.0). The kit's cells carry their own well and substrate ties; the gaps hold
-#   sg13g2_fill_1/2/4/8 (no decap: it would add devices that the schematic does not have).
-# - Wiring: Metal1 only inside the kit's cells; Via1 on a pin's Metal1 where a 0.3 um pad fits;
-#   Metal2 for short vertical stubs and the lines that cross rows; Metal3 for the tracks along
-#   a row.
+#   and 11.34); the rails are joined by Metal2 straps (vdd at x 5.5 and 10.0, vss at x 3.3 and
+#   9.0), each across all three rows and clear of the flop outputs' tracks (x 11.53 on), so both
+#   flop rows have the same straps over them. The kit's cells carry their own well and substrate
+#   ties; the gaps hold sg13g2_fill_1/2/4/8 (no decap: it would add devices that the schematic
+#   does not have).
+# - Wiring: Via1 on a pin's Metal1 where a 0.3 um pad fits; Metal2 for short vertical stubs
+#   (as wide as their pads, 0.3 um) and the lines that cross rows; Metal3 for the tracks along
+#   a row; Metal1 of the top cell only for the DN pairs' straps and the rails' ends at the ports.
+# - Result (signoff run signoff/pfd.toml --only drc,lvs,pex, tree of cd38ae9 + this change): DRC
+#   clean, LVS match (100 devices), 62.4 fF of wiring. Each line and its counterpart in the
+#   other row, extracted: qu / qd 2.92 / 2.93 fF, qun / qdn 3.03 / 3.04 fF, up / dnb 0.65 / 0.65
+#   fF, upb / dn 0.89 / 0.91 fF, dnx / dnbx 0.94 / 0.93 fF. The first drawing (layout of cd38ae9:
+#   the vdd straps over the UP and middle rows alone, at x 5.5 and 12.4, one of them across qu's
+#   and qun's tracks; DN's pairs joined on Metal2 under the qd and qdn tracks; qd's line not
+#   across qdn's) had qu / qd 2.84 / 2.75, qun / qdn 3.09 / 2.89, up / dnb 0.65 / 0.77 fF, and
+#   the window skew of bench pfd_pulse at tt / ss / ff was -1.73 / -2.42 / -1.32 ps against
+#   -1.40 / -2.03 / -1.12 ps now (`signoff sim signoff/pfd.toml pfd_pulse --corner C`). The
+#   schematic's (build/cells/pfd.spice, with its wire estimates, in pfd_pulse's deck: scratch
+#   run) is +0.81 / +1.09 / +0.74 ps: its estimates are not the extraction's loads (qun, qdn 1 fF
+#   on the sheet against 3.0 fF extracted, and no wiring inside the kit's cells).
 # ---------------------------------------------------------------------------------------------
 set ring_procs_only 1
 source [file join [file dirname [info script]] ring.tcl]
@@ -161,15 +179,15 @@ proc draw_pfd {} {
         to3 $b1 A $yq
         H m3 [Px $f Q] [Px XUPB A] $yq 0.2
     }
-    # DN's second inverters: dnx (XDN1 -> XDN) and dnbx (XDNB1 -> XDNB), Metal2 from the
-    # first inverter's output over to the second's input
+    # DN's second inverters: dnx (XDN1 -> XDN) and dnbx (XDNB1 -> XDNB) on Metal1 alone, a
+    # strap at the A pin's height from the first inverter's Y bar into the second's A pin (the
+    # abutting cells have no other Metal1 there); on Metal2 they ran under the qd and qdn tracks
+    set ys [expr {1.685}]
     foreach {i1 i2} {XDN1 XDN XDNB1 XDNB} {
-        lassign [P $i1 Y] xa ya
-        lassign [P $i2 A] xb yb
-        via 1 $xa $ya
-        via 1 $xb $yb
-        H m2 $xa [expr {$xb + 0.1}] $ya 0.2
-        V m2 $xb $yb $ya 0.2
+        lassign $::INST($i1) c x1 r
+        set xy [q [expr {$x1 + 0.855}]]
+        set xa [q [expr {[Px $i2 A] + 0.1}]]
+        R m1 $xy [expr {$ys - 0.085}] $xa [expr {$ys + 0.085}]
     }
     # --- outputs to the right edge on Metal3: the reset-edge lines (upb, dn) 0.5 um over the
     #     output's Via1 (row base + 3.1), the set-edge lines (up, dnb) 0.5 um under it (+ 2.1)
@@ -179,20 +197,25 @@ proc draw_pfd {} {
         H m3 [Px $i Y] $bx1 $y 0.2
         set out($net) $y
     }
-    # --- reset: qu down to XRST's A, qd up to its B (Metal2, each from its Q track); the
-    #     middle row's pins are not halfway between the rows, so qd's line runs on past B by
-    #     the difference and both lines have the same length
+    # --- reset: qu down to XRST's A, qd up to its B (Metal2, each from its Q track). qu's line
+    #     crosses the UP row's Q_N track on its way down; qd's runs on down across the DN row's
+    #     Q_N track by the same reach (to yqn - 0.255), so that each Q line crosses its own Q_N
+    #     line once. The middle row's pins are not halfway between the rows: the shorter line
+    #     runs on past its pin by the difference, so both lines have the same length.
     set yqu [expr {2 * $ROWH + $YQ}]
     set yqd $YQ
+    set yqd0 [expr {1.255 - 0.255}]
     lassign [P XRST A] xa ya
     lassign [P XRST B] xb yb
-    set ext [q [expr {($yqu - $ya) - ($yb - $yqd)}]]
-    if {$ext < 0} { error "reset lines: qu's is the shorter" }
+    set lu [expr {$yqu - $ya}]
+    set ld [expr {$yb - $yqd0}]
+    set extu [q [expr {max(0.0, $ld - $lu)}]]
+    set extd [q [expr {max(0.0, $lu - $ld)}]]
     via 1 $xa $ya
-    V m2 $xa $ya $yqu 0.2
+    V m2 $xa [expr {$ya - $extu}] $yqu 0.2
     via 2 $xa $yqu
     via 1 $xb $yb
-    V m2 $xb $yqd [expr {$yb + $ext}] 0.2
+    V m2 $xb $yqd0 [expr {$yb + $extd}] 0.2
     via 2 $xb $yqd
     # rst0: XRST's Y to XRD's A on a Metal3 track at y 4.4
     to3 XRST Y 4.4
@@ -218,12 +241,12 @@ proc draw_pfd {} {
         H m3 $bx0 $x $y 0.2
         set in($net) $y
     }
-    # --- supplies: Metal2 straps join the rails (Via1 on each rail)
-    foreach {x y1 y2} [list 5.5 $ROWH [expr {3 * $ROWH}] 12.4 $ROWH [expr {3 * $ROWH}] \
-                            3.3 0 [expr {2 * $ROWH}] 9.0 0 [expr {2 * $ROWH}]] {
-        via 1 $x $y1
-        via 1 $x $y2
-        V m2 $x $y1 $y2 0.3
+    # --- supplies: Metal2 straps join the rails (Via1 on each rail of their own net), each
+    #     across all three rows, so that both flop rows have the same straps over them
+    foreach {x ys} [list 5.5 [list $ROWH [expr {3 * $ROWH}]] 10.0 [list $ROWH [expr {3 * $ROWH}]] \
+                         3.3 [list 0 [expr {2 * $ROWH}]] 9.0 [list 0 [expr {2 * $ROWH}]]] {
+        foreach y $ys { via 1 $x $y }
+        V m2 $x 0 [expr {3 * $ROWH}] 0.3
     }
     # the rails carried on to the block's left edge for the ports
     foreach y [list [expr {3 * $ROWH}] [expr {2 * $ROWH}]] { R m1 $bx0 [expr {$y - 0.22}] 0 [expr {$y + 0.22}] }
