@@ -73,8 +73,9 @@ $(BUILD)/layout/pfd.gds: layout/pfd.tcl layout/ring.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd.tcl < /dev/null
 	@test -s $@ || { echo "layout/pfd.tcl wrote no $@"; exit 1; }
 
-layout-png: $(BUILD)/layout/ring.gds ## the layout plot docs/layout.png from build/layout/ring.gds (KLayout's Python module)
-	$(KLAYOUT_PY) layout/plot_layout.py $< docs/layout.png
+layout-png: $(BUILD)/layout/ring.gds $(BUILD)/layout/pfd.gds ## the layout plots docs/layout.png (the ring) and docs/layout_pfd.png (the PFD) from build/layout/ (KLayout's Python module)
+	$(KLAYOUT_PY) layout/plot_layout.py $(BUILD)/layout/ring.gds docs/layout.png
+	$(KLAYOUT_PY) layout/plot_layout.py $(BUILD)/layout/pfd.gds docs/layout_pfd.png 600
 
 rtl: $(BUILD)/rtl/pll_ctrl_cosim.vvp ## lint the control logic (Verilator -Wall), check it for latches (Yosys), compile it for d_cosim (Icarus)
 

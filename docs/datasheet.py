@@ -840,6 +840,8 @@ PLOTS = [
      "`make budget CORNER=ss` (and tt, ff), then `make noise-plot` (benches/plot_noise.py)"),
     ("layout.png", "the ring with its band switches, drawn in Magic", "layout (the drawn ring)",
      "`make layout`, then `make layout-png` (layout/plot_layout.py, KLayout's Python module)"),
+    ("layout_pfd.png", "the PFD, drawn in Magic from the kit's standard cells", "layout (the drawn PFD)",
+     "`make pfd-layout`, then `make layout-png` (layout/plot_layout.py, KLayout's Python module)"),
 ]
 
 

@@ -2,6 +2,9 @@
 """plot_layout: draw a GDS layout to a PNG with KLayout's Python module (make layout-png).
 
     $PYTHON_EXE layout/plot_layout.py build/layout/ring.gds docs/layout.png
+    $PYTHON_EXE layout/plot_layout.py build/layout/pfd.gds docs/layout_pfd.png 600
+
+The optional third argument is the image's width in pixels (default 1100).
 
 Draws the top cell, all levels flattened, with one fill colour for each drawn layer of the
 SG13G2 stack below (layer/datatype numbers of the kit's layer table), and the GDS's own
@@ -29,7 +32,7 @@ LAYERS = {
 WIDTH_PX = 1100
 
 
-def plot(gds, png):
+def plot(gds, png, width_px=WIDTH_PX):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -61,12 +64,15 @@ def plot(gds, png):
         raise SystemExit(f"plot_layout: {gds} has none of the plotted layers")
     box = tops[0].dbbox()
     view.zoom_box(box.enlarged(1.0, 1.0))
-    height = int(WIDTH_PX * (box.height() + 2.0) / (box.width() + 2.0))
-    view.save_image(png, WIDTH_PX, height)
+    height = int(width_px * (box.height() + 2.0) / (box.width() + 2.0))
+    view.save_image(png, width_px, height)
     print(f"plot_layout: {png} from {gds} (cell {tops[0].name}, {box.width():.1f} x {box.height():.1f} um)")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_layout.py LAYOUT.gds OUT.png")
-    plot(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_layout.py LAYOUT.gds OUT.png [WIDTH_PX]")
+    width = int(sys.argv[3]) if len(sys.argv) == 4 else WIDTH_PX
+    if width < 100:
+        raise SystemExit(f"plot_layout: width {width} px is too small")
+    plot(sys.argv[1], sys.argv[2], width)
