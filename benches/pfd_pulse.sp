@@ -23,7 +23,10 @@ pfd_pulse: the drawn PFD's reset pulse and UP/DN skews at zero phase error, load
 *   ss, 0.735 / 0.539 V at ff). The pump itself is not drawn, and a row's bench holds only drawn
 *   cells; pfd_reset has the whole pump as the load on the schematic.
 * Widths: from the rising to the falling vdd/2 crossing of up and of dn, in the second cycle.
-* Time step: 10 ps at most, as pfd_reset.
+* Time step: 10 ps at most, as pfd_reset; a 5 ps run at tt moved reset_pulse_ps by 0.5 ps,
+*   width_skew_ps by 0.1 ps and window_skew_ps by 0.05 ps, and a run of four cycles gave the
+*   second cycle's figures in the third and fourth to the printed digits (scratch runs with the
+*   whole pump as the load, layout of cd38ae9): the pulse holds to 1 ps, the skews to 0.1 ps.
 
 .param tref=20n
 

@@ -58,10 +58,10 @@
 #   the vdd straps over the UP and middle rows alone, at x 5.5 and 12.4, one of them across qu's
 #   and qun's tracks; DN's pairs joined on Metal2 under the qd and qdn tracks; qd's line not
 #   across qdn's) had qu / qd 2.84 / 2.75, qun / qdn 3.09 / 2.89, up / dnb 0.65 / 0.77 fF, and
-#   the window skew of bench pfd_pulse at tt / ss / ff was -1.73 / -2.42 / -1.32 ps against
-#   -1.40 / -2.03 / -1.12 ps now (`signoff sim signoff/pfd.toml pfd_pulse --corner C`). The
+#   the window skew of bench pfd_pulse at tt / ss / ff was -1.7 / -2.4 / -1.3 ps against
+#   -1.4 / -2.0 / -1.1 ps now (`signoff sim signoff/pfd.toml pfd_pulse --corner C`). The
 #   schematic's (build/cells/pfd.spice, with its wire estimates, in pfd_pulse's deck: scratch
-#   run) is +0.81 / +1.09 / +0.74 ps: its estimates are not the extraction's loads (qun, qdn 1 fF
+#   run) is +0.8 / +1.1 / +0.7 ps: its estimates are not the extraction's loads (qun, qdn 1 fF
 #   on the sheet against 3.0 fF extracted, and no wiring inside the kit's cells).
 # ---------------------------------------------------------------------------------------------
 set ring_procs_only 1

@@ -28,7 +28,8 @@ the datasheet. The logic's OpenROAD flow is built (bench flow), and its three ro
 The project's sign-off is this machine's `signoff` command (`signoff help`): `signoff run
 signoff/urtide.toml` and `signoff run signoff/ring.toml` run the benches at every corner and
 hold each figure to the specification's limits (`signoff/*.limits.toml`, locked copies of
-the specification's, never edited here). Its last line is the verdict: only `SIGNOFF PASS`
+the specification's, never edited here); `signoff run signoff/pfd.toml` holds the drawn PFD
+to the project's own rows. Its last line is the verdict: only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 `signoff/pending`, which CI prints. The project writes no check of its own for what the
 command checks.
@@ -112,6 +113,54 @@ the extraction, tree of c8f2e7b, against 870 MHz on the schematic, tree of 0d9c2
 every target still lies inside two adjacent bands at every corner. The fault `fault_layout`
 (`tests/faults/bank_b0_gate_on_b1.patch`: every bank's b0 switch and plate hold on the b1
 line) must fail LVS.
+
+## The drawn PFD
+
+![PFD layout](docs/layout_pfd.png)
+
+`layout/pfd.tcl` draws the PFD (`cells/pfd.sch`) in Magic from the kit's standard cells as the
+kit ships them (sg13g2_stdcell's GDS, read unchanged), every wire drawn by the script (`make
+pfd-layout`, build/layout/pfd.gds, 23.0 × 12.0 um, 275 um2; built, never committed); `make
+layout-png` draws the PNG above (`docs/layout_pfd.png`). Three rows share their rails: the UP
+row (XFU on ref, its two Q_N dummies, XUPB and XUP) on top, the DN row (XFD on fb, its dummies,
+XDN1/XDN and XDNB1/XDNB) at the bottom, the same row translated, and between them the cells
+that the flops share (the reset NAND under both Q outputs, the reset buffer under both RESET_B
+pins, the tie cell). The pump's UP window (up rising to upb rising) and DN window (dnb falling
+to dn falling) leave from the same columns on the same Metal3 to the right edge, and each flop
+output has the same Metal3 and Metal2 as its counterpart in the other row; the reasons are in
+the script's header. Extracted, each line and its counterpart differ by 0.02 fF or less (qu /
+qd 2.92 / 2.93 fF, qun / qdn 3.03 / 3.04 fF, up / dnb 0.65 / 0.65 fF, upb / dn 0.89 / 0.91 fF;
+62.4 fF of wiring in all; `signoff run signoff/pfd.toml`, tree of 792331a).
+
+Its configuration is `signoff/pfd.toml` (kind analog), the project's own: no locked limits
+file exists for the drawn PFD, so the file holds the kind, the kit, the loop's three corners
+and its rows. Its schematic is `cells/pfd.sch`'s netlist without the sheet's wire-load
+estimates (`make pfd-netlist`, build/pfd/pfd.spice), which LVS refuses as ideal elements and
+the extraction replaces. Bench pfd_pulse (`benches/pfd_pulse.sp`) runs the extracted PFD
+alone at zero phase error: ref and fb through kit buffers, each line loaded by the pump's 15
+steering switches at the pump's operating point, the pump's own 3 fF fan-out estimate and the
+loop deck's 4 fF for the route to the pump; two reference cycles, about 4 CPU-s a corner. Rows
+(`signoff run signoff/pfd.toml`, tree of 792331a, tt / ss / ff; to the digits that the bench's
+time-step run supports, 1 ps for the pulse and 0.1 ps for the skews):
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| reset_pulse: UP/DN overlap at zero phase error | 250 to 750 ps | 420 | 600 | 301 |
+| width_skew: up width minus dn width | -12 to 12 ps | -8.2 | -10.7 | -9.4 |
+| window_skew: the pump's UP window minus its DN window | -5 to 5 ps | -1.4 | -2.0 | -1.1 |
+
+On the schematic, bench pfd_reset (the whole pump as the load, `signoff sim
+signoff/urtide.toml pfd_reset --corner C`, tree of 75fa5da) gives a reset pulse of 407 /
+576 / 294 ps and a width skew of -6.6 / -9.5 / -7.8 ps; pfd_pulse's deck on that schematic
+(a scratch run) gives window skews of +0.8 / +1.1 / +0.7 ps. The width skew is the kit
+flop's (Q comes one inverter after Q_N, and DN has one inverter more than UP); the pump's
+charge follows the windows, whose skew is the static offset that the drawing can add. The
+whole configuration (DRC, LVS, extraction, pfd_pulse at three corners and the fault) took
+22.7 s user and 1.5 s system time (7.4 s elapsed; `/usr/bin/time signoff run
+signoff/pfd.toml`, tree of 792331a). The fault `fault_pfd_ports`
+(`tests/faults/pfd_up_dn_ports_swapped.patch`: the ports up and dn labelled on each other's
+track) fails LVS. The PFD stays a schematic in `signoff/urtide.toml` (the loop, the model and
+the block benches): only `signoff/pfd.toml` signs off the drawn PFD in this step.
 
 ## The noise budget
 
@@ -284,7 +333,8 @@ on `.spiceinit` (`docs/failures.md`), fixed in ccc9cc0.
 
 Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`, and the ring
 cell), `ring-netlist` (the ring as one cell), `layout` (the ring's GDS from
-`layout/ring.tcl`), `layout-png`, `budget` (the noise budget at `CORNER`), `noise-plot` (the
+`layout/ring.tcl`), `pfd-netlist` (the drawn PFD's schematic), `pfd-layout` (the PFD's GDS
+from `layout/pfd.tcl`), `layout-png`, `budget` (the noise budget at `CORNER`), `noise-plot` (the
 phase-noise PNGs from `make budget`'s tables at tt, ss and ff), `rtl` (lint, latch check,
 co-simulation build), `blocks` (the block benches at `CORNER`), `ring`, `model-params`
 (regenerates `model/params/` from bench model's block runs), `model-plot`, `plots`,
@@ -317,13 +367,13 @@ time (user + system of every child).
 |---|---|
 | `cells/` | xschem leaf schematics (one block a file) and `xschemrc` |
 | `spice/` | hand-written SPICE above the leaf cells: ring, divider, pll |
-| `layout/` | the Magic Tcl that draws the ring, and the script that plots its GDS |
+| `layout/` | the Magic Tcl that draws the ring and the PFD, and the script that plots a GDS |
 | `rtl/` | the control logic and its d_cosim wrapper (`rtl/README.md`: register map, lock detector) |
 | `flow/` | the logic's OpenROAD flow: its configuration, SDC, the script of bench flow and its timing session |
 | `model/` | the real-number model, its step and relock benches, the parameter generator and the committed parameters |
 | `benches/` | ngspice decks and command benches (`benches/logic/`: the logic's bench); `loop_behavioural.sp` is the development deck of the loop on behavioural blocks |
 | `urtide/` | measurement code (crossings, phase error, lock, spur, power, phase spacing), the ring deck and its band rule, the blocks' runs for the model, the loop's equations, the noise budget, and the ngspice runner |
 | `tests/` | tests of the project's own code; `tests/cases/` their inputs, `tests/faults/` the planted bugs |
-| `signoff/` | `urtide.toml`, `ring.toml` (benches, cells, faults), `*.limits.toml` (the specification's limits, locked), `pending` (open items) |
+| `signoff/` | `urtide.toml`, `ring.toml` (benches, cells, faults), `pfd.toml` (the drawn PFD, with its own rows), `*.limits.toml` (the specification's limits, locked), `pending` (open items) |
 | `docs/` | `failures.md` (design failures: symptom, cause, fix) and the plots |
 | `build/` | everything generated (not committed) |
