@@ -416,31 +416,50 @@ def sample_of(where):
     return int(m.group(1)) if m else 0
 
 
-def worst(entries, sense, corners):
+def worst(entries, sense, corners, limit=None):
     """The worst of (where, text) entries: the largest for a max row, the least for a min
-    row; among equal values the first corner in the limits' order, then the lowest sample,
+    row, the one nearest a bound (the least margin) for a band row (limit = (min, max));
+    among equal values the first corner in the limits' order, then the lowest sample,
     whatever the order of the entries."""
-    if sense not in ("max", "min"):
-        fail(f"sense {sense!r} is neither max nor min")
+    if sense not in ("max", "min", "band"):
+        fail(f"sense {sense!r} is neither max, min nor band")
     if not entries:
         fail("no value to take the worst of")
     ordered = sorted(entries, key=lambda e: (corners.index(e[0].split()[0]), sample_of(e[0])))
     best = ordered[0]
     for e in ordered[1:]:
-        if (Decimal(e[1]) > Decimal(best[1])) if sense == "max" else (Decimal(e[1]) < Decimal(best[1])):
+        if sense == "band":
+            worse = margin(sense, limit, e[1]) < margin(sense, limit, best[1])
+        elif sense == "max":
+            worse = Decimal(e[1]) > Decimal(best[1])
+        else:
+            worse = Decimal(e[1]) < Decimal(best[1])
+        if worse:
             best = e
     return best
 
 
 def margin(sense, limit, text):
     """Distance to the limit in the row's unit, positive when met: limit - value for a max
-    row, value - limit for a min row (Decimal, so the digits are those printed)."""
+    row, value - limit for a min row, the lesser of the two for a band row (limit = (min,
+    max)) (Decimal, so the digits are those printed)."""
+    if sense == "band":
+        lo, hi = limit
+        return min(margin("min", lo, text), margin("max", hi, text))
     try:
         lim = Decimal(str(limit))
         val = Decimal(text)
     except InvalidOperation:
         fail(f"margin of {text!r} to {limit!r}: not numbers")
     return lim - val if sense == "max" else val - lim
+
+
+def nearer_bound(sense, limit, text):
+    """The bound that a value's margin is taken to: the limit itself, or a band's nearer end."""
+    if sense != "band":
+        return limit
+    lo, hi = limit
+    return lo if margin("min", lo, text) <= margin("max", hi, text) else hi
 
 
 def share(m, limit, unit):
@@ -450,9 +469,14 @@ def share(m, limit, unit):
 
 
 def sense_of(spec):
+    """("max", max), ("min", min), or ("band", (min, max)) for a row with both."""
     has = [k for k in ("max", "min") if k in spec]
-    if len(has) != 1:
-        fail(f"row {spec['name']}: needs exactly one of max and min, has {has}")
+    if not has:
+        fail(f"row {spec['name']}: has neither max nor min")
+    if len(has) == 2:
+        if not spec["min"] < spec["max"]:
+            fail(f"row {spec['name']}: min {spec['min']} is not below max {spec['max']}")
+        return "band", (spec["min"], spec["max"])
     return has[0], spec[has[0]]
 
 
@@ -465,6 +489,8 @@ def with_unit(text, unit):
 
 def fmt_limit(spec):
     sense, lim = sense_of(spec)
+    if sense == "band":
+        return f"from {lim[0]} to {with_unit(lim[1], spec.get('unit', ''))}"
     return f"{'at most' if sense == 'max' else 'at least'} {with_unit(lim, spec.get('unit', ''))}"
 
 
@@ -543,11 +569,11 @@ def collect_rows(cfg, folder, values, table, report, pending):
         for c in corners:
             at_c = [e for e in entries if e[0].split()[0] == c]
             if at_c:
-                r["by_corner"][c] = worst(at_c, sense, corners)
+                r["by_corner"][c] = worst(at_c, sense, corners, lim)
                 r["samples"][c] = sum(1 for e in at_c if sample_of(e[0]))
-        r["worst"] = worst(entries, sense, corners)
+        r["worst"] = worst(entries, sense, corners, lim)
         r["margin"] = margin(sense, lim, r["worst"][1])
-        r["share"] = share(r["margin"], lim, spec.get("unit", ""))
+        r["share"] = share(r["margin"], nearer_bound(sense, lim, r["worst"][1]), spec.get("unit", ""))
         try:
             table_worst = Decimal(tab["Worst"])
         except InvalidOperation:

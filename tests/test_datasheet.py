@@ -126,6 +126,33 @@ def test_margin_sign():
     assert ds.share(Decimal("0"), 0, "ns") is None
 
 
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_worst_margin_and_limit(order):
+    # a band row (min and max): the worst is the value nearest either bound
+    c = ["tt", "ss", "ff"]
+    e = [("tt", "420"), ("ss", "600"), ("ff", "301")][::order]
+    assert ds.worst(e, "band", c, (250, 750)) == ("ff", "301")     # 51 from 250, 150 from 750
+    assert ds.worst(e, "band", c, (250, 640)) == ("ss", "600")     # 40 from 640, 51 from 250
+    assert ds.margin("band", (250, 750), "301") == Decimal("51")
+    assert ds.margin("band", (-12, 12), "-10.7") == Decimal("1.3")
+    assert ds.margin("band", (-5, 5), "5.5") == Decimal("-0.5")
+    assert ds.nearer_bound("band", (-12, 12), "-10.7") == -12
+    assert ds.nearer_bound("band", (250, 750), "700") == 750
+    spec = {"name": "pulse", "min": 250, "max": 750, "unit": "ps"}
+    assert ds.sense_of(spec) == ("band", (250, 750))
+    assert ds.fmt_limit(spec) == "from 250 to 750 ps"
+    assert ds.fmt_limit({"name": "d", "max": 50, "unit": "ns"}) == "at most 50 ns"
+
+
+def test_band_refusals():
+    with pytest.raises(ds.DatasheetError):
+        ds.sense_of({"name": "inverted", "min": 5, "max": -5})
+    with pytest.raises(ds.DatasheetError):
+        ds.sense_of({"name": "unbounded"})
+    with pytest.raises(ds.DatasheetError):
+        ds.margin("band", (0, 1), "garbled")
+
 # ---------------------------------------------------------------- refusals
 
 def expect_fail(run, tmp_path, capsys, words, *extra):
