@@ -152,9 +152,11 @@ time-step run supports, 1 ps for the pulse and 0.1 ps for the skews):
 On the schematic, bench pfd_reset (the whole pump as the load, `signoff sim
 signoff/urtide.toml pfd_reset --corner C`, tree of 75fa5da) gives a reset pulse of 407 /
 576 / 294 ps and a width skew of -6.6 / -9.5 / -7.8 ps; pfd_pulse's deck on that schematic
-(a scratch run) gives window skews of +0.8 / +1.1 / +0.7 ps. The width skew is the kit
-flop's (Q comes one inverter after Q_N, and DN has one inverter more than UP); the pump's
-charge follows the windows, whose skew is the static offset that the drawing can add. The
+(a scratch run) gives window skews of +0.8 / +1.1 / +0.7 ps. The width skew is there on
+the schematic already (Q comes one inverter after Q_N in the kit flop, and DN has one inverter
+more than UP); the pump's net charge follows the windows (`cells/pfd.sch`'s header), whose
+skew the extraction moves by about -2 to -3 ps, the drawn block's part of the loop's static
+offset. The
 whole configuration (DRC, LVS, extraction, pfd_pulse at three corners and the fault) took
 22.7 s user and 1.5 s system time (7.4 s elapsed; `/usr/bin/time signoff run
 signoff/pfd.toml`, tree of 792331a). The fault `fault_pfd_ports`
