@@ -131,6 +131,10 @@ def load_config(path, root=ROOT):
         for key, val in part.items():
             if key == "include":
                 continue
+            if key == "spec" and isinstance(val, list):
+                # a row written in the configuration itself is the project's own; a row of
+                # an included limits file is the specification's
+                val = [dict(x, _own=part is top) if isinstance(x, dict) else x for x in val]
             if isinstance(val, list) and isinstance(merged.get(key), list):
                 merged[key] = merged[key] + val
             else:
@@ -1028,8 +1032,11 @@ def render(ctx):
         a("## Stretch rows (they gate nothing)" if stretch else "## Specification")
         a("")
         if not stretch:
-            a("Each row of the specification (the locked limits that each configuration "
-              "includes). A value per corner is the row's worst there (over the mismatch "
+            a("Each row of the specification (the locked limits that a configuration "
+              "includes), and the project's own rows, marked (own row): rows that a "
+              "configuration writes itself, on blocks or figures that the specification does "
+              "not bound (signoff/pfd.toml includes no limits file, so all of its rows are "
+              "the project's own). A value per corner is the row's worst there (over the mismatch "
               "samples where the row has them); the margin is the worst value's distance to "
               "the limit, positive when met, and as a share of the limit for linear "
               "quantities (pp: percentage points, the margin of a row in %). Figures carry the "
@@ -1150,7 +1157,8 @@ def render(ctx):
 
 def row_cells(x, corners):
     unit = x["spec"].get("unit", "")
-    cells = [f"{x['name']}", md(x["spec"].get("about", "")), md(fmt_limit(x["spec"]))]
+    cells = [f"{x['name']}" + (" (own row)" if x["spec"].get("_own") else ""),
+             md(x["spec"].get("about", "")), md(fmt_limit(x["spec"]))]
     for c in corners:
         if c not in x["by_corner"]:
             cells.append("-" if c not in x["corners"] else "no value")
@@ -1182,7 +1190,7 @@ def readme_block(ctx):
     runs = ctx["runs"]
     L = [README_BEGIN,
          "",
-         f"Summary of docs/datasheet.md (rows of the specification; the datasheet has every "
+         f"Summary of docs/datasheet.md (rows of the specification and the project's own rows; the datasheet has every "
          f"corner, the margins and the stretch rows), from the sign-off run of the tree of "
          f"{', '.join(sorted({r['stamp']['commit'][:7] for r in runs}))} "
          f"({'; '.join(r['stamp']['command'] for r in runs)}; {runs[0]['stamp']['date']}):",
@@ -1198,6 +1206,8 @@ def readme_block(ctx):
             if x["pending"] is not None:
                 st += ", open"
             name = x["name"] if r["name"] == "urtide" else f"{x['name']} ({r['name']})"
+            if x["spec"].get("_own"):
+                name += " (own row)"
             L.append(f"| {name} | {md(fmt_limit(x['spec']))} | {worst_txt} | {x['kind']} | {st} |")
     L += ["", README_END]
     return "\n".join(L)

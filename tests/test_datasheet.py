@@ -346,3 +346,13 @@ def test_kinds_of_the_configurations():
     # a models configuration whose ring had no parasitics would simulate it as a schematic
     bare = dict(cfg, cell=[dict(c, parasitics="") for c in cfg["cell"]])
     assert ds.kind_of(bare, cfg["spec"][0]) == "schematic"
+
+
+def test_rows_written_in_the_configuration_are_the_projects_own(tmp_path):
+    (tmp_path / "lim.toml").write_text(
+        'kind = "models"\n[[corner]]\nname = "tt"\n'
+        '[[spec]]\nname = "a"\nfigure = "blk.x"\nmax = 1\n')
+    cfg = tmp_path / "c.toml"
+    cfg.write_text('include = "lim.toml"\n[[spec]]\nname = "b"\nfigure = "blk.y"\nmin = 0\n')
+    rows = {x["name"]: x["_own"] for x in ds.load_config(cfg, root=tmp_path)["spec"]}
+    assert rows == {"a": False, "b": True}
