@@ -13,8 +13,8 @@ pfd_reset: PFD reset pulse, up/dn widths and linearity through zero, loaded by t
 *   0.575 V, the middle of the control window, and its 20 uA bias from a bench source; the loop deck's
 *   4 fF wire load on each line.
 * Time step: 10 ps at most (it was 2 ps: 12 minutes at ss); a 5 ps run at tt moved reset_pulse_ps by
-*   0.5 ps, pfd_gain by 0.0001 and linearity_ps by 0.01 ps (scratch run). Run time 1.4 to 1.5 CPU-minutes a corner
-*   (signoff sim under /usr/bin/time: 86 s ss, 84 s tt, 89 s ff).
+*   0.5 ps, pfd_gain by 0.0001 and linearity_ps by 0.01 ps (scratch run). Run time (signoff sim under /usr/bin/time,
+*   user + system): 86 s ss, 84 s tt, 89 s ff on an earlier tree; 41 s at tt on the tree of ff9b866.
 * Widths: from the rising to the falling vdd/2 crossing of up and of dn, inside each cycle.
 
 .param tref=20n

@@ -886,3 +886,25 @@ Each: the quirk, what it broke, and the way round.
   The fault went to the bias instead: its start-up device gated by vbn leaves the bias at zero
   current (bias_op: ib_cp 0.0003 / 0.001 / 0.0003 uA at tt / ss / ff), which two of the
   project's own rows on bench bias_op (2 CPU-s a corner) catch.
+
+## The drawn PFD (layout/pfd.tcl, signoff/pfd.toml)
+
+- **LVS refused the schematic's wire-load capacitors** (CW1..CW11 of cells/pfd.sch, the
+  estimates that the loop's schematic PFD carries) as ideal elements. Fix: the drawn PFD's
+  schematic is the sheet's netlist without them (`make pfd-netlist`, which fails if a
+  capacitor remains). Found then: the extraction's loads exceed the sheet's estimates (qu/qd
+  2.9 against 2 fF, qun/qdn 3.0 against 1 fF, the reset line about 8 against 3 fF); the loop
+  of signoff/urtide.toml still holds the schematic PFD with the sheet's estimates (not
+  changed here: every loop figure and the model's parameters would move).
+- **Metal2 notches (M2.b)**: a Via1 and a Via2 pad on a 0.2 um wire. Fix: stubs drawn 0.3 um
+  wide, as wide as the pads; a stacked via's 0.4 um pad too near its neighbour's: the output
+  tracks moved 0.5 um off the pin.
+- **ngspice `.control`: `>` is a redirect** ("ambiguous output redirect"). Fix: `gt`/`lt`.
+- **A bench that holds an undrawn cell fails an analog configuration's rows** ("cp has no
+  layout yet"). Fix: bench pfd_pulse loads the PFD with the pump's input switch devices
+  themselves, their other terminals at the pump's tt node voltages (the bench's header).
+- **UP/DN asymmetry in the first drawing** (window skew -1.7 / -2.4 / -1.3 ps at tt / ss / ff):
+  vdd straps crossed only the UP tracks, DN's inverter pairs were joined on Metal2 under the
+  qd track, and only qu's reset line crossed its own Q_N track. Fix: straps across all three
+  rows, DN's pairs joined on Metal1, qd's line across its Q_N track too: -1.4 / -2.0 / -1.1
+  ps (`signoff run signoff/pfd.toml`, tree of 792331a).
