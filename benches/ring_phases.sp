@@ -14,11 +14,14 @@ ring_phases: the eight phases' spacing at the lane loads, 600 MHz, one mismatch 
 *     middles bracket the target, the one in which the target's vctrl, interpolated linearly
 *     between the window's ends, lies nearer the middle of the window (a target above band
 *     0's middle takes band 0, below band 31's band 31). The bracket is looked for from band
-*     4 on (600 MHz at tt lies in bands 3 and 4 of the extracted ring; a sample's mismatch
-*     moves it by a band at most), each next band from the period interpolated in the code
+*     1 on (the 20 samples of `signoff sim signoff/urtide.toml ring_phases --corner tt`,
+*     extracted ring, tree of 820b3d2 with the phase buffer of 9ac1e7d, took bands 0 and 1;
+*     started at band 4 the search measured bands 4, 1 and 0, six runs, where two bands
+*     serve), each next band from the period interpolated in the code
 *     between the nearest bands measured either side (one side only: the period scaled as
 *     code + 19, the extracted ring at tt: band ends of a ring_phases sample, clean-clone
-*     CI of e2f5240, bands 2, 3, 4, 6 and 15); with middles that fall with the code only one
+*     CI of e2f5240, bands 2, 3, 4, 6 and 15; with the phase buffer of 9ac1e7d, bands 4, 1
+*     and 0 of sample 1 gave 20 to 21 and 19.5); with middles that fall with the code only one
 *     bracket exists, so it is the one serving_band's bisection finds. (Started at band 15
 *     with code + 11, the schematic ring's, the search took five bands, ten runs, about 60 %
 *     of a sample's time on the extracted ring.) Two runs a band, at the
@@ -152,7 +155,7 @@ let fb = vector(32)*0
 let seen = vector(32)*0
 let lo = -1
 let hi = 32
-let code = 4
+let code = 1
 let nband = 0
 let band = -1
 let stage = 1
