@@ -84,7 +84,17 @@ xbuf7 ph7 ph3 clk7 vbp vdd vss phase_buf
 * with the 3.0 fF cap_cmim dummies on six nodes that these replace (tree of 99af0ca). The dummies draw 1.41 mW at tt, 600 MHz (202 uW
 * each; the ring_phases deck by hand with their own supply), and bench loop's power_mw rose
 * from 4.0 to 5.45 mW (`signoff sim signoff/urtide.toml loop --corner tt --at ndiv=12`, tree
-* of 3fc8595).
+* of 3fc8595). With the phase buffer resized against mismatch (cells/phase_buf.sch, commit
+* 9ac1e7d: 240 uA tail, a larger pair) each buffer draws about 220 uW more (465 uW with a
+* 10 fF load, 547 uW with 100 fF, nominal devices, tt, inputs replayed from the ring's nodes:
+* a scratch deck), bench loop's power_mw is 9.06 mW (the same command, tree of 77d6774), and
+* the ring runs about 9 % slower (the inputs 8.1 to 9.6 fF against 2.8 to 4.2 fF). On the
+* extracted ring the nominal devices give 1.7 ps at the lane loads and 1.6 ps at the nodes
+* (`signoff sim signoff/urtide.toml ring_phases --corner tt --samples 0`, tree of 77d6774),
+* the spacings 2->3, 3->4, 6->7 and 7->0 the largest (-1.3, +1.7, -1.2, +1.4 ps); a scratch
+* deck of the same circuit (band 1 or 2 held, vctrl 0.45 or 0.55 V, spacings over 10 ns after
+* 10 ns) gave that pattern with the earlier buffer too (2.0 ps at band 1, 1.7 ps at band 2, at
+* the lane loads): it is the drawn ring's, not the buffers'.
 xbufd ph0 ph4 dclk vbp vdd vss phase_buf
 xbdm40 ph4 ph0 dm40 vbp vdd vss phase_buf
 xbdm15 ph1 ph5 dm15 vbp vdd vss phase_buf
