@@ -32,8 +32,10 @@ Sizes:
     sizes spread 2.0 ps with 200 uA and 2.4 ps with 100 uA (slower d2s and nm edges).
   M1, M2 sg13_lv_pmos w=3.5u l=0.2u ng=2, body at vdd: the pair's dl share (L) and delvto share (area); input 8.1 to
     9.6 fF (phase_buf_drive, ss / ff; 2.8 to 4.2 fF before), which slows the ring: 553 against 608 MHz in band 2 at
-    vctrl 0.55 V at tt with the sizes before (the ring deck of bench ring_phases by hand, nominal devices), and
-    bench ring_bands's margin at ss is 4 % (13 % before). A pair of w=2.5u l=0.18u gave 1.8 ps of spread and 584 MHz,
+    vctrl 0.55 V at tt with the sizes before (the ring deck of bench ring_phases by hand, nominal devices); bench
+    ring_bands's band_margin_pct is 21 / 4 / 21 % at tt / ss / ff, 5 targets in two bands at each (`signoff sim
+    signoff/urtide.toml ring_bands --corner C`, tree of 820b3d2 + this cut; 20 / 13 / 20 % in the clean-clone CI of
+    ccc9cc0): the pair was not made larger for that. A pair of w=2.5u l=0.18u gave 1.8 ps of spread and 584 MHz,
     w=4u l=0.2u 1.6 ps and 541 MHz (scratch runs, the other sizes this cut's or near them).
   M3, M4 sg13_lv_nmos w=3u l=0.8u ng=2: a long mirror with a large overdrive: its current error for a given delvto
     is small (in the sizes before, w=3u l=0.3u: 1.1 and 1.3 ps of the spread; w=1.5u l=0.6u 0.7 and 0.9 ps).
