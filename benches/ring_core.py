@@ -45,7 +45,7 @@ restate the window when the V2I, the bias block or the ring changes.
 The loads: kit capacitors. Each phase node carries what spice/pll.spice puts on it:
 four phase-buffer inputs (phk is the inp of two buffers and the inn of two: its own phase
 buffer, its complement's, and the divider clock buffer or a dummy phase buffer on each
-ordered pair), here as four of a cap_cmim unit of about 3.0 fF (urtide.ring.DUMMY_LOAD,
+ordered pair), here as four of a cap_cmim unit of about 7.4 fF (urtide.ring.DUMMY_LOAD,
 m = urtide.ring.BUFFER_INPUTS_PER_NODE). Why not the buffers' own devices: with them
 (ring_core_buffers, on the loads of before the dummy phase buffers, three inputs a node:
 nine phase buffers with their lane loads, the dummies, vbp
@@ -112,7 +112,7 @@ WINDOW_A = {
     "ff": (0.641e-3, 1.225e-3),
 }
 
-# Each phase node's load: its phase-buffer inputs, each as a cap_cmim unit of about 3.0 fF.
+# Each phase node's load: its phase-buffer inputs, each as a cap_cmim unit of about 7.4 fF.
 LOAD_UNIT = rdeck.DUMMY_LOAD
 LOADS_PER_NODE = rdeck.BUFFER_INPUTS_PER_NODE
 

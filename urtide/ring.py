@@ -81,10 +81,14 @@ BUFFER_INPUTS_PER_NODE = 4
 # 50 um of Metal3 at 0.08 fF/um; spice/pll.spice's cw_ph0..7): the ring's own wiring is
 # its extraction's.
 PHASE_WIRE = "4f"
-# A kit capacitor of about one phase buffer's input (3.0 fF; it stood for the divider's
-# clock buffer on the other six nodes before the dummies were phase buffers). No longer in
-# spice/pll.spice or in this deck; benches/ring_core.py loads the ring alone with it.
-DUMMY_LOAD = "cap_cmim w=1.36u l=1.36u"
+# A kit capacitor that loads a ring node as one phase buffer's input does (cells/phase_buf.sch
+# as resized against mismatch: cap_cmim 2.17 x 2.17 um, about 7.4 fF; four of them a node ran
+# the ring deck at 553.2 MHz against 553.0 MHz with the buffers themselves, tt, band 2, vctrl
+# 0.55 V, scratch deck, tree of 77d6774; the buffer's small-signal input is 8.9 fF at tt,
+# phase_buf_drive's cin_ff, but its gates load the node less over the large swing). Before the
+# resize it was 1.36 x 1.36 um, 3.0 fF. Not in spice/pll.spice or in this deck;
+# benches/ring_core.py loads the ring alone with it.
+DUMMY_LOAD = "cap_cmim w=2.17u l=2.17u"
 
 
 def ring_node_loads():

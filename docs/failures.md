@@ -908,3 +908,37 @@ Each: the quirk, what it broke, and the way round.
   qd track, and only qu's reset line crossed its own Q_N track. Fix: straps across all three
   rows, DN's pairs joined on Metal1, qd's line across its Q_N track too: -1.4 / -2.0 / -1.1
   ps (`signoff run signoff/pfd.toml`, tree of 792331a).
+
+## The spacing row, third attempt (cells/phase_buf.sch; bench ring_phases)
+
+- **Attempt 3 met the row: 9.3 ps, the worst of 20 samples at tt (2.7 to 9.3 ps, mean 6.4,
+  sigma 1.8; 17.0 ps with 7 over 10 before)** (`signoff sim signoff/urtide.toml ring_phases
+  --corner tt`, tree of 77d6774, extracted ring). Cause of the miss: the phase buffer's timed
+  (rising) lane edge spread 3.2 ps per copy, mostly the kit's per-instance 2 nm length
+  deviation on its L = 0.13 um PMOS (2.4 to 2.9 % of current per 2 nm; 0.9 to 1.0 % at
+  0.2 um) and the mirror's high gm/I: MP3 1.5, M2 1.4, MP1 1.4, M4 1.3, M3 1.1, MN2 1.0 ps
+  (a deterministic deck with one kit sigma of each device's dl, dw, delvto and factuo in its
+  own copy, at tt, inputs replayed from the ring's nodes). Fix: the timed edge's PMOS at
+  L = 0.2 um, a long mirror (L = 0.8 um), a 240 uA tail, a 3.5/0.2 um pair: 1.6 ps per copy.
+  Costs: loop power 5.47 to 9.06 mW at tt (the row's limit 14), the ring about 9 % slower
+  (ring_bands' margin 21 / 4 / 21 % at tt / ss / ff against 20 / 13 / 20; the stretch row's
+  bound is 3 %: a pair of 4/0.2 um would have crossed it), the model's parameters
+  regenerated (the old set drifted 9.4 to 10.7 %). The margin to the row is 0.7 ps.
+- **A 40-copy Monte Carlo of one seed reads a sigma only to about +-11 %**: single-knob
+  resizes of the buffer sat inside that noise (one run read 2.6 ps where the deterministic
+  deck gave 3.2). Fix: the deterministic sensitivity deck for design choices, the bench for
+  the row.
+- **Rejected on the way:** one inverter after the D2S (the lane swung 0.04 to 1.11 V with a
+  4 mV/ps edge); two inverters with the output on M2's side (the timed edge then runs through
+  the mirror turning off: 4.1 to 5.1 ps); each finger a separate instance (2.73 ps per copy,
+  about 30 instances a buffer instead of 11: every transient slower).
+- **The band search from band 4 measured three bands a sample on the slower ring.** Fix: it
+  starts at band 1 (bands 0 and 1 serve 600 MHz at tt): about 21 CPU-s a sample.
+- **`signoff sim` without `-j` runs a bench's samples on every core** (eight ngspice runs at
+  once, on a shared machine). Way round: `-j 2` by hand.
+- **The extracted ring has a systematic spacing pattern of 1.6 to 1.8 ps** with nominal
+  devices (spacings 2->3, 3->4, 6->7, 7->0), the same with either buffer: a fixed part of the
+  row's budget, from the drawn ring.
+- **ring_core's stand-in loads were the old buffer's input** (cap_cmim 1.36 um, 3.0 fF) after
+  the resize. Fix: urtide.ring.DUMMY_LOAD is cap_cmim 2.17 um (about 7.4 fF: the ring deck
+  ran 553.2 MHz with four a node against 553.0 MHz with the buffers themselves).
