@@ -410,7 +410,21 @@ def printed(folder, bench, where, name, value):
         fail(f"{rel(run)}: {name} = {found!r} is not a number")
     if not same:
         fail(f"{rel(run)}: {name} printed {found}, values.csv has {value}")
-    return found
+    return shown(found)
+
+
+SHOWN_DIGITS = 5   # significant digits kept of a figure printed in full (ngspice's print)
+
+
+def shown(text):
+    """A printed figure as the datasheet shows it: as printed, unless the bench printed it
+    in exponent form or with more than SHOWN_DIGITS + 1 significant digits (ngspice's print
+    of a vector, e.g. 2.2105601503e+01), which is shown to SHOWN_DIGITS significant digits as
+    signoff's table shows it (22.106)."""
+    mant = text.lstrip("+-").split("e")[0].split("E")[0].replace(".", "").lstrip("0")
+    if "e" not in text.lower() and len(mant) <= SHOWN_DIGITS + 1:
+        return text
+    return f"{float(text):.{SHOWN_DIGITS}g}"
 
 
 # ---------------------------------------------------------------- figures
@@ -582,7 +596,10 @@ def collect_rows(cfg, folder, values, table, report, pending):
             table_worst = Decimal(tab["Worst"])
         except InvalidOperation:
             fail(f"signoff's table: row {name}'s worst {tab['Worst']!r} is not a number")
-        if table_worst != Decimal(r["worst"][1]):
+        # signoff's table rounds a figure to its own digits: the worst must agree to within
+        # half a unit of the table's last digit
+        half_ulp = Decimal(5).scaleb(table_worst.as_tuple().exponent - 1)
+        if abs(table_worst - Decimal(r["worst"][1])) > half_ulp:
             fail(f"row {name}: the worst here, {r['worst'][1]} at {r['worst'][0]}, is not "
                  f"signoff's table's {tab['Worst']} at {tab['Where']}")
         if (r["margin"] >= 0) != (word == "met"):

@@ -356,3 +356,10 @@ def test_rows_written_in_the_configuration_are_the_projects_own(tmp_path):
     cfg.write_text('include = "lim.toml"\n[[spec]]\nname = "b"\nfigure = "blk.y"\nmin = 0\n')
     rows = {x["name"]: x["_own"] for x in ds.load_config(cfg, root=tmp_path)["spec"]}
     assert rows == {"a": False, "b": True}
+
+
+@pytest.mark.parametrize("text,want", [("2.2105601503e+01", "22.106"), ("22.106", "22.106"),
+                                       ("0.951", "0.951"), ("20", "20"), ("-60", "-60"),
+                                       ("1.2345678", "1.2346"), ("0.100", "0.100")])
+def test_a_figure_printed_in_full_is_shown_to_five_digits(text, want):
+    assert ds.shown(text) == want
