@@ -249,14 +249,15 @@ module pll_ctrl #(
     // The pump's icp code (legs 8:4:2:1 of the 2.5 uA unit) for each N, by the law that
     // holds the loop gain Icp * Kvco / N within +-10 % over N = 8..12 at tt, so that the
     // bandwidth does not move with N. This ring's gain at the lock point grows about in
-    // proportion to its frequency: Kvco in the two bands next to each target, 417 / 406,
-    // 494 / 450, 556 / 462, 609 / 555 and 635 / 621 MHz/V at 400..600 MHz, so Kvco / N
+    // proportion to its frequency: Kvco in the two bands next to each target, 454 / 425,
+    // 508 / 441, 550 / 491, 596 / 571 and 680 / 637 MHz/V at 400..600 MHz, so Kvco / N
     // stays near 50 MHz/V, and the law is a constant current, not a current proportional
-    // to N: code 1100 at every N gives Icp * Kvco / N = 1609 / 1573, 1695 / 1550,
-    // 1708 / 1434, 1709 / 1565 and 1632 / 1610 uA * MHz/V at N = 8..12 (1434 to 1709,
-    // +-8.7 % about their middle), with Icp 30.7 to 31.1 uA at the lock point (bench model
-    // at tt on the ring's extracted layout, `signoff sim signoff/urtide.toml model
-    // --corner tt`, its per-case lines, tree of c8f2e7b). The filter
+    // to N: code 1100 at every N gives Icp * Kvco / N = 1749 / 1647, 1731 / 1516,
+    // 1701 / 1525, 1667 / 1608 and 1739 / 1643 uA * MHz/V at N = 8..12 (1516 to 1749,
+    // +-7.1 % about their middle), with Icp 30.7 to 31.1 uA at the lock point (bench model
+    // at tt on the ring's extracted layout with the phase buffer resized against mismatch,
+    // `signoff sim signoff/urtide.toml model --corner tt`, its per-case lines, tree of
+    // e5afef6; +-8.7 % with the earlier buffer, tree of c8f2e7b). The filter
     // (cells/lpf.sch) is sized for this current.
     parameter logic [3:0] ICP_N8  = 4'd12,
     parameter logic [3:0] ICP_N9  = 4'd12,

@@ -13,23 +13,29 @@ is synthesisable SystemVerilog, co-simulated with the transistors through ngspic
 `d_cosim`; a real-number model of the loop, with parameters measured from the blocks at each
 corner, carries what the transistor loop is too slow for.
 
-**State.** The ring with its band switches is drawn in Magic (`layout/ring.tcl`), passes the
-kit's DRC and LVS, and every bench that holds it simulates its extraction (capacitance);
-every other analog block is a transistor schematic with estimated wire loads. The logic
-(sequencer, frequency detector, band search, lock and loss of lock, standby and wake,
-register block) is whole; the loop model and its equations are built and held to the
-transistor loop, which locks at tt, ss and ff on the extracted ring. The noise budget gives
-the jitter estimate at every corner. Open (`signoff/pending`): the eight phases' spacing
-under mismatch (bench ring_phases is built; the row is missed), the second circuit fault and
-the datasheet. The logic's OpenROAD flow is built (bench flow), and its three rows are met.
+**State.** Every binding row of the specification is built and met in the last clean-clone
+CI, SIGNOFF PASS on each configuration (Results below; the datasheet, `docs/datasheet.md`,
+has each figure at each corner with its kind and run); the stretch row jitter_stretch is
+missed at ss (10.4 against 10 ps). Two blocks are drawn in Magic and signed off on their extraction: the ring with its
+band switches (`layout/ring.tcl`, `signoff/ring.toml`; every bench that holds it simulates
+its extraction, and `lef/ring.lef` is its LEF abstract for integration) and the PFD
+(`layout/pfd.tcl`, `signoff/pfd.toml`, the project's own rows; the loop still holds the PFD's
+schematic). Every other analog block is a transistor schematic with estimated wire loads. The
+logic (sequencer, frequency detector, band search, lock and loss of lock, standby and wake,
+register block) is whole and goes through the kit's stock OpenROAD flow (bench flow); the
+loop model and its equations are held to the transistor loop, which locks at tt, ss and ff;
+the noise budget gives the jitter estimate at every corner. The four faults of the
+specification (two in circuits, one in the logic, one in the ring's layout) and one more in
+the PFD's layout are planted and caught. Open (`signoff/pending`): the ring's supply regulator,
+which the specification names as later work, is not built.
 
 ## Sign-off
 
 The project's sign-off is this machine's `signoff` command (`signoff help`): `signoff run
 signoff/urtide.toml` and `signoff run signoff/ring.toml` run the benches at every corner and
 hold each figure to the specification's limits (`signoff/*.limits.toml`, locked copies of
-the specification's, never edited here); `signoff run signoff/pfd.toml` holds the drawn PFD
-to the project's own rows. Its last line is the verdict: only `SIGNOFF PASS`
+the specification's, never edited here) and to the project's own two rows on the bias;
+`signoff run signoff/pfd.toml` holds the drawn PFD to the project's own rows. Its last line is the verdict: only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 `signoff/pending`, which CI prints. The project writes no check of its own for what the
 command checks.
@@ -81,13 +87,13 @@ switches, `vdd`, the n-well of its plate holds, and `pll_ctrl` has a 4-bit `reg_
 
 **The pump's law.** The register block holds a pump code for each N, chosen so that the loop
 gain Icp·Kvco/N stays within ±10 % over N = 8..12 at tt, and with it the bandwidth. This
-ring's gain at the lock point grows about in proportion to its frequency (417 / 406, 494 /
-450, 556 / 462, 609 / 555 and 635 / 621 MHz/V in the two bands next to 400..600 MHz at tt),
+ring's gain at the lock point grows about in proportion to its frequency (454 / 425, 508 /
+441, 550 / 491, 596 / 571 and 680 / 637 MHz/V in the two bands next to 400..600 MHz at tt),
 so Kvco/N stays near 50 MHz/V, and the law comes out as a **constant current, not a current
 proportional to N**: code 1100 (about 31 uA at the lock point) at every N gives Icp·Kvco/N
-from 1434 to 1709 uA·MHz/V over both bands near each target (±8.7 % about their middle).
-Figures from bench model at tt on the ring's extracted layout (`signoff sim
-signoff/urtide.toml model --corner tt`, its per-case lines, tree of c8f2e7b); the table and
+from 1516 to 1749 uA·MHz/V over both bands near each target (±7.1 % about their middle).
+Figures from bench model at tt on the ring's extracted layout with the resized phase buffer
+(`signoff sim signoff/urtide.toml model --corner tt`, its per-case lines, tree of e5afef6); the table and
 its figures are in `rtl/pll_ctrl.sv`'s header.
 
 ## The drawn ring
@@ -175,7 +181,7 @@ the block benches): only `signoff/pfd.toml` signs off the drawn PFD in this step
 ## The noise budget
 
 `make budget CORNER=C` (bench budget, `urtide/noise.py`) estimates the random jitter: the
-ring's impulse sensitivity from 16 small charge kicks a node class (a phase node, which
+ring's impulse sensitivity from 8 small charge kicks a node class (a phase node, which
 stands for all eight, and vring, where the V2I's current enters) in one transient of the
 extracted ring at 600 MHz (trap, 200 steps a cycle), `.noise` of each stage device at the
 cycle's bias points, of the V2I with the bias block, of the pump (gated by its reset overlap)
@@ -187,7 +193,9 @@ noiseless run.** Bench model prints it at every corner (row jitter). The implied
 merit of the free-running ring is printed with it, and a ring better than the physical bound
 for ring oscillators (165 dB) fails the bench. The largest source is the V2I's output mirror
 (its MPD); the bias block's noise, 18 times multiplied into the ring, was 75 % of the first
-estimate (18.4 ps at tt) until the V2I filtered its floor mirror's gate (160 kHz).
+estimate (18.4 ps at tt) until the V2I filtered its floor mirror's gate (160 kHz). The
+plots below come from `make budget CORNER=C` at tt, ss and ff on the circuits of c214f49
+(9.6 / 10.5 / 8.5 ps), then `make noise-plot`.
 
 ![phase noise by source, tt](docs/phase_noise_tt.png)
 
@@ -225,86 +233,106 @@ Figures (`signoff sim signoff/urtide.toml flow`, commit ad619f8; the same at e7f
 synthesis, 41 % of their area in flip-flops. 217 CPU-s (206 s user, 11 s system; 155 s wall
 on two threads; 207 CPU-s at e7f3f17), about 140 CPU-s of it in the detailed router. The worst setup paths are
 the pump code icp3..icp0 (the table's mux after the flops, 2 ns of budget), the worst hold
-path the watchdog's flag in the fb domain.
+path the watchdog's flag in the fb domain. The clean-clone CI of c214f49 gave the same three
+figures (bench flow in `signoff run signoff/urtide.toml`; 194 s user and 10 s system of its
+child processes).
 
 ## Results
 
-Each figure below comes from the `signoff run` of the clean-clone `.ci/run` of commit ccc9cc0
-(`build/signoff/urtide/spec/table.md` and `values.csv` of that run), which ran every bench at
-every corner; the same benches run alone by `signoff sim signoff/urtide.toml BENCH --corner
-C` (`--at ndiv=12` for the loop). Kinds: *extracted* (the ring's extracted layout, every other
-block a transistor schematic with estimated wire loads: signoff's table calls these "on the
-schematic", since not every block is drawn), *schematic*, *model* (the loop model on
-parameters measured at that corner on the same netlists). Open rows are in
-`signoff/pending`, with the reason.
+Each figure below comes from the `signoff run` of each configuration in the clean-clone
+`.ci/run` of commit c214f49 (its run folder's `spec/table.md`, `values.csv` and
+`report.json`, stamped by `make signoff`), which ran every bench at every corner: SIGNOFF
+PASS on signoff/urtide.toml, signoff/ring.toml and signoff/pfd.toml. The same benches run
+alone by `signoff sim signoff/urtide.toml BENCH --corner C` (`--at ndiv=12` for the loop).
+`docs/datasheet.md` (`make datasheet RUN=...` on that run folder) has every row at every
+corner with its margin, kind and run; the block below is its summary. Kinds: *extracted
+ring, other blocks schematic* (a bench that holds the ring simulates its extracted layout;
+every other block is a transistor schematic with estimated wire loads: signoff's table calls
+these "on the schematic", since not every block is drawn), *schematic*, *extracted* (a drawn
+block alone), *model* (the loop model on parameters measured at that corner on the same
+netlists). The stretch row jitter_stretch (10 ps) is missed at ss (10.4 ps); it gates
+nothing.
 
 <!-- results: generated by make datasheet (docs/datasheet.py); do not edit by hand -->
 
-Summary of docs/datasheet.md (rows of the specification; the datasheet has every corner, the margins and the stretch rows), from the sign-off run of the tree of ccc9cc0 (signoff run signoff/urtide.toml; signoff run signoff/ring.toml; 2026-12-20):
+Summary of docs/datasheet.md (rows of the specification and the project's own rows; the datasheet has every corner, the margins and the stretch rows), from the sign-off run of the tree of c214f49 (signoff run signoff/urtide.toml; signoff run signoff/pfd.toml; signoff run signoff/ring.toml; 2026-12-20T05:04:57Z):
 
 | Row | Limit | Worst (corner) | Kind | Status |
 |---|---|---|---|---|
 | range | at least 5 targets | 5 targets at tt | extracted ring, other blocks schematic | met |
-| range_margin | at least 3 % | 13 % at ss | extracted ring, other blocks schematic | met (stretch) |
+| range_margin | at least 3 % | 4 % at ss | extracted ring, other blocks schematic | met (stretch) |
 | jitter | at most 12 ps | 10.4 ps at ss | model | met |
 | jitter_stretch | at most 10 ps | 10.4 ps at ss | model | missed (stretch) |
-| power | at most 14 mW | 5.47 mW at tt ndiv=12 | extracted ring, other blocks schematic | met |
-| bandwidth_min | at least 0.8 MHz | 2.498 MHz at ff | model | met |
-| bandwidth_max | at most 4.5 MHz | 3.315 MHz at tt | model | met |
-| peaking | at most 1.5 dB | 1.164 dB at ff | model | met |
-| relock | at most 3 us | 2.040 us at ss | model | met |
+| power | at most 14 mW | 9.06 mW at tt ndiv=12 | extracted ring, other blocks schematic | met |
+| bandwidth_min | at least 0.8 MHz | 2.123 MHz at ss | model | met |
+| bandwidth_max | at most 4.5 MHz | 3.231 MHz at tt | model | met |
+| peaking | at most 1.5 dB | 1.123 dB at ff | model | met |
+| relock | at most 3 us | 2.120 us at ss | model | met |
 | static_phase_error | at most 80 ps | 20 ps at ss ndiv=12 | extracted ring, other blocks schematic | met |
-| phase_spacing | at most 10 ps | 17.0 ps at tt sample 13 | extracted ring, other blocks schematic | missed, open |
+| phase_spacing | at most 10 ps | 9.3 ps at tt sample 13 | extracted ring, other blocks schematic | met |
 | ref_spur | at most -32 dBc | -60 dBc at tt ndiv=12 | extracted ring, other blocks schematic | met |
 | lock_typical | at least 1 (1 = locked) | 1 (1 = locked) at tt ndiv=12 | extracted ring, other blocks schematic | met |
 | lock_corners | at least 1 (1 = locked) | 1 (1 = locked) at tt ndiv=12 | extracted ring, other blocks schematic | met |
-| model_agreement | at most 20 % | 5 % at tt ndiv=12 | extracted ring, other blocks schematic, against the model | met |
-| model_parameters | at most 2 % | 0.487 % at tt | model | met |
+| model_agreement | at most 20 % | 10 % at ff ndiv=12 | extracted ring, other blocks schematic, against the model | met |
+| model_parameters | at most 2 % | 0.509 % at ff | model | met |
 | logic_bench | at most 0 failed checks | 0 failed checks at tt | model (RTL around the loop model) | met |
 | logic_cases | at least 17 cases | 30 cases at tt | model (RTL around the loop model) | met |
 | logic_reset | at most 0 outputs | 0 outputs at tt | RTL (Icarus) | met |
-| logic_setup_slack | at least 0 ns | not measured | routed logic | not measured, open |
-| logic_hold_slack | at least 0 ns | not measured | routed logic | not measured, open |
-| logic_routed | at most 0 violations | not measured | routed logic | not measured, open |
+| logic_setup_slack | at least 0 ns | 0.358 ns at tt | routed logic | met |
+| logic_hold_slack | at least 0 ns | 0.100 ns at tt | routed logic | met |
+| logic_routed | at most 0 violations | 0 violations at tt | routed logic | met |
+| bias_current (own row) | from 17 to 23 uA | 22.106 uA at ff | schematic | met |
+| bias_start (own row) | at most 1.28 us | 0.951 us at ss | schematic | met |
+| reset_pulse (pfd) (own row) | from 250 to 750 ps | 301.06 ps at ff | extracted | met |
+| width_skew (pfd) (own row) | from -12 to 12 ps | -10.71 ps at ss | extracted | met |
+| window_skew (pfd) (own row) | from -5 to 5 ps | -2.03 ps at ss | extracted | met |
 | ring_range (ring) | at least 5 targets | 5 targets at tt | extracted | met |
 
 <!-- end results -->
 
-`signoff run signoff/ring.toml` in the same CI: SIGNOFF PASS (DRC, LVS, extraction, ring_range
-on bench ring_core, fault_layout caught; ring.area_um2 = 13752). ring_core's margins on
-the extracted ring alone (tree of cc2fcc0, `signoff sim signoff/ring.toml ring_core --corner
-C`): 19 / 14 / 21 % at tt / ss / ff. The loop's figures are printed to the digits that its
-convergence run supports (the loop bench's comment in `signoff/urtide.toml`): phase errors
-to 10 ps, the spur to 10 dB, power to 0.01 mW, the step error to 5 %; rj_ps to 0.1 ps (bench
-budget's convergence runs). Faults, each applied to a copy by `signoff run` and caught in
-that CI: `fault_logic` (the search decides its last step, bit 0, the wrong way round:
-`tests/faults/search_lsb_inverted.patch`) fails the logic bench; `fault_circuit_model_row`
-(the pump's largest DN leg one unit short, `tests/faults/cp_dn_leg_short.patch`) fails row
-model_parameters; `fault_layout` (every bank's b0 switch on the b1 line,
-`tests/faults/bank_b0_gate_on_b1.patch`) fails LVS.
+In the same CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
+abstract and its committed copy, ring_range on bench ring_core, fault_layout caught);
+ring_core's margins on the extracted ring alone 18.5 / 2.7 / 20.5 % at tt / ss / ff (the ss
+figure is thin: the phase buffer's resize, which met the spacing row, slowed the ring by
+about 9 %). `signoff run signoff/pfd.toml` SIGNOFF PASS (the drawn PFD's section). The loop's
+figures are printed to the digits that its convergence run supports (the loop bench's
+comment in `signoff/urtide.toml`): phase errors to 10 ps, the spur to 10 dB, power to 0.01
+mW, the step error to 5 %; rj_ps to 0.1 ps (bench budget's convergence runs). Faults, each
+applied to a copy by `signoff run` and caught in that CI: `fault_logic` (the search decides
+its last step, bit 0, the wrong way round: `tests/faults/search_lsb_inverted.patch`) fails
+the logic bench; `fault_circuit_model_row` (the pump's largest DN leg one unit short,
+`tests/faults/cp_dn_leg_short.patch`) fails row model_parameters (11.0 to 11.9 %);
+`fault_circuit` (the bias's start-up device gated by vbn, so the bias never starts:
+`tests/faults/bias_startup_gate_on_vbn.patch`) fails the project's own row bias_current on
+bench bias_op; `fault_layout` (every bank's b0 switch on the b1 line,
+`tests/faults/bank_b0_gate_on_b1.patch`) fails LVS of the ring; `fault_pfd_ports` (the PFD's
+up and dn ports swapped) fails LVS of the PFD.
 
 The eight phases under mismatch (bench ring_phases, 20 fixed-seed samples at tt, extracted
-ring, the same CI): worst 17.0 ps (sample 13), least 5.2 ps, spread 11.8 ps, mean 9.5 ps,
-standard deviation 3.4 ps, 7 samples over 10 ps; with nominal devices 0.35 ps (the deck on
-the schematic ring, tree of 57e32bb). Scratch decks with mismatch left on in one group of
-devices at a time put about three quarters of the variance in the phase buffers and a
-quarter in the ring stages' main inverters (`docs/failures.md`); the row stays open.
+ring, the same CI): worst 9.3 ps (sample 13), least 2.7 ps, mean 6.4 ps, standard deviation
+1.8 ps (the 20 samples' post.log), none over the row's 10 ps; with nominal devices 1.7 ps
+(`signoff sim signoff/urtide.toml ring_phases --corner tt --samples 0`, tree of 77d6774), a
+systematic pattern of the drawn ring. The row was met by the third attempt, a resize of the phase buffer against
+mismatch (`docs/failures.md`): its timed edge's PMOS at L = 0.2 um, a long mirror, a 240 uA
+tail; it costs 3.6 mW (power 9.06 mW at tt, 5.47 before) and slows the ring by about 9 %.
 
-The noise budget at 600 MHz (bench model in the same CI; bench budget at tt, ss, ff on the
-tree of ccc9cc0 gave 9.6 / 10.5 / 8.3 ps with the committed parameters): the V2I's output
-mirror about 77 %, the bias block through the V2I about 16 %, R1 3 %, the ring stages 2 %;
-the free-running ring's L(1 MHz) -90.7 / -90.6 / -91.3 dBc/Hz and its implied figure of merit
-about 150 dB, under the 165 dB bound for ring oscillators.
+The noise budget at 600 MHz (bench model in the same CI, 8 charge kicks a node class; bench
+budget at tt, ss, ff on the tree of c214f49 gave 9.6 / 10.5 / 8.5 ps with the committed
+parameters): the V2I's output mirror about 78 %, the bias block through the V2I about 16 %,
+R1 3 %, the ring stages 1 to 2 %; the free-running ring's L(1 MHz) -90.5 / -91.4 / -91.1
+dBc/Hz and its implied figure of merit about 150 dB, under the 165 dB bound for ring
+oscillators.
 
 Other figures of the same runs (no row of their own): the loop started with the reference
-280 to 290 ps before fb at each corner and stayed under 80 ps from 0.08 us after its first
+290 ps before fb at each corner and stayed under 80 ps from 0.08 to 0.10 us after its first
 reference edge; the vctrl that it settled to lay within 1 mV of its preset at every corner
-(0.58 / 0.56 / 0.57 V; bands 3 / 0 / 8 at tt / ss / ff).
+(vctrl_shift_mv = 0; 0.58 / 0.67 / 0.55 V preset; bands 1 / 0 / 5 at tt / ss / ff).
 
 The specification's own example, `make loop CORNER=ss N=11` (550 MHz at the slow corner, on
-the extracted ring; circuits and benches of ccc9cc0): locked = 1, static_phase_error_ps = 20,
-ref_spur_dbc = -60, power_mw = 4.36, step_error_pct = 5 (band 1, vctrl preset and settled
-0.54 V within 1 mV, start 290 ps, under 80 ps from 0.08 us on); 13.5 CPU-minutes.
+the extracted ring; run as `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=11`,
+circuits of c214f49): locked = 1, static_phase_error_ps = 20, ref_spur_dbc = -60, power_mw =
+6.83, step_error_pct = 5 (band 0, vctrl preset and settled 0.57 V within 1 mV, start 290 ps,
+under 80 ps from 0.08 us on); 9.4 CPU-minutes.
 
 ![tuning curves](docs/tuning_tt.png)
 
@@ -315,9 +343,8 @@ ref_spur_dbc = -60, power_mw = 4.36, step_error_pct = 5 (band 1, vctrl preset an
 The tuning curves and the lock transient are made by `make plots` (benches/plot_docs.py)
 from runs of ring_bands (five vctrl points a band) and loop at tt; the closed-loop response
 by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt. These
-three PNGs come from runs on the extracted ring with the circuits and benches of ccc9cc0
-(`make plots`, `make model-plot`); the layout and phase-noise PNGs are made as their sections
-say.
+three PNGs come from runs on the extracted ring with the circuits of c214f49; the layout and
+phase-noise PNGs are made as their sections say.
 
 ## Commands
 
@@ -331,15 +358,15 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
 
 `make loop`, `make model` and `make logic` run their bench through `signoff sim` (not a
 sign-off) and print its figures; their run folders are `build/signoff/urtide.sim.BENCH/`.
-The loop bench takes 15 to 19 CPU-minutes a corner on the extracted ring (two ngspice runs at
-a time: the loop, and beside it the block runs of what the model's step response reads),
-bench model 4 to 7 with its noise budget. `.ci/run` prints its wall time and its CPU time
-(user + system of every child) at the end: 28.4 minutes and 115.5 CPU-minutes on a clean
-clone of commit ccc9cc0 on this machine (8 cores; three budget runs of about 5 CPU-minutes
-each shared the machine for its first 9 minutes), against CI's budget of 30 minutes on 8
-cores and 120 CPU-minutes. The clean-clone CI of 040c9e3 took 25.8 minutes and 110.1
-CPU-minutes alone on the machine, but failed: bench model at tt lost its kit models to a race
-on `.spiceinit` (`docs/failures.md`), fixed in ccc9cc0.
+The loop bench takes 10 to 18 CPU-minutes a corner on the extracted ring (two ngspice runs at
+a time: the loop, and beside it the block runs of what the model's step response reads; 617
+/ 666 / 1059 CPU-s at tt / ss / ff, tree of e5afef6), bench model about 4 with its noise
+budget (cpu_s 229 / 209 / 244 in the CI below). `.ci/run` prints its wall time and its CPU
+time (user + system of every child) at the end: 21.9 minutes and 84.3 CPU-minutes on a clean
+clone of commit c214f49 on this machine (8 cores, nothing else running), against CI's
+budget of 30 minutes on 8 cores and 120 CPU-minutes (28.4 minutes and 115.5 CPU-minutes on
+ccc9cc0; since then the noise budget uses half the charge kicks, the spacing samples take
+about 21 CPU-s each against 31, and the loop at tt and ss ran in fewer CPU-seconds).
 
 Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`, and the ring
 cell), `ring-netlist` (the ring as one cell), `layout` (the ring's GDS from
