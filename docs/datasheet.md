@@ -215,23 +215,23 @@ Each plot with its kind and what made it (these are made by make targets, not by
 
 ![tuning curves of every band (32) over the control window, tt](tuning_tt.png)
 
-*tuning curves of every band (32) over the control window, tt* (extracted ring, other blocks schematic): made by `make plots` (benches/plot_docs.py) from bench ring_bands at tt, five vctrl points a band; the PNG of commit 820b3d2, changed in the tree since.
+*tuning curves of every band (32) over the control window, tt* (extracted ring, other blocks schematic): made by `make plots` (benches/plot_docs.py) from bench ring_bands at tt, five vctrl points a band; the PNG of commit 0fbe9e0.
 
 ![the lock transient: phase error and vctrl from the preset start, tt, N = 12](lock_tt.png)
 
-*the lock transient: phase error and vctrl from the preset start, tt, N = 12* (extracted ring, other blocks schematic): made by `make plots` (benches/plot_docs.py) from bench loop at tt, N = 12; the PNG of commit 820b3d2, changed in the tree since.
+*the lock transient: phase error and vctrl from the preset start, tt, N = 12* (extracted ring, other blocks schematic): made by `make plots` (benches/plot_docs.py) from bench loop at tt, N = 12; the PNG of commit 0fbe9e0.
 
 ![closed-loop response over N = 8 to 12 (both bands near each target), tt](closed_loop_tt.png)
 
-*closed-loop response over N = 8 to 12 (both bands near each target), tt* (model): made by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt; the PNG of commit 820b3d2, changed in the tree since.
+*closed-loop response over N = 8 to 12 (both bands near each target), tt* (model): made by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt; the PNG of commit 0fbe9e0.
 
 ![phase noise by source at tt (an estimate from the ring's ISF and .noise)](phase_noise_tt.png)
 
-*phase noise by source at tt (an estimate from the ring's ISF and .noise)* (model (noise budget on the extracted ring)): made by `make budget CORNER=tt`, then `make noise-plot` (benches/plot_noise.py); the PNG of commit 1b88221, changed in the tree since.
+*phase noise by source at tt (an estimate from the ring's ISF and .noise)* (model (noise budget on the extracted ring)): made by `make budget CORNER=tt`, then `make noise-plot` (benches/plot_noise.py); the PNG of commit 0fbe9e0.
 
 ![phase noise by source at ss, the worst corner (an estimate)](phase_noise_ss.png)
 
-*phase noise by source at ss, the worst corner (an estimate)* (model (noise budget on the extracted ring)): made by `make budget CORNER=ss` (and tt, ff), then `make noise-plot` (benches/plot_noise.py); the PNG of commit 1b88221, changed in the tree since.
+*phase noise by source at ss, the worst corner (an estimate)* (model (noise budget on the extracted ring)): made by `make budget CORNER=ss` (and tt, ff), then `make noise-plot` (benches/plot_noise.py); the PNG of commit 0fbe9e0.
 
 ![the ring with its band switches, drawn in Magic](layout.png)
 
