@@ -363,8 +363,11 @@ a time: the loop, and beside it the block runs of what the model's step response
 / 666 / 1059 CPU-s at tt / ss / ff, tree of e5afef6), bench model about 4 with its noise
 budget (cpu_s 229 / 209 / 244 in the CI below). `.ci/run` prints its wall time and its CPU
 time (user + system of every child) at the end: 21.9 minutes and 84.3 CPU-minutes on a clean
-clone of commit c214f49 on this machine (8 cores, nothing else running), against CI's
-budget of 30 minutes on 8 cores and 120 CPU-minutes (28.4 minutes and 115.5 CPU-minutes on
+clone of commit c214f49 on this machine (8 cores, nothing else running), and 29.8 minutes
+and 102.4 CPU-minutes on a clean clone of daa517d (the same circuits and benches, every
+figure the same; the machine ran slower: the loop's transient at ff took 983 against 628 s,
+and the loop at ff, the longest run, starts only when one of the first eight runs ends),
+against CI's budget of 30 minutes on 8 cores and 120 CPU-minutes (28.4 minutes and 115.5 CPU-minutes on
 ccc9cc0; since then the noise budget uses half the charge kicks, the spacing samples take
 about 21 CPU-s each against 31, and the loop at tt and ss ran in fewer CPU-seconds).
 
