@@ -942,3 +942,14 @@ Each: the quirk, what it broke, and the way round.
 - **ring_core's stand-in loads were the old buffer's input** (cap_cmim 1.36 um, 3.0 fF) after
   the resize. Fix: urtide.ring.DUMMY_LOAD is cap_cmim 2.17 um (about 7.4 fF: the ring deck
   ran 553.2 MHz with four a node against 553.0 MHz with the buffers themselves).
+
+## CI's time
+
+- **`signoff run -j 9` (one more than the cores) went over CI's CPU budget: 127.1 CPU-minutes,
+  26.6 minutes wall** (clean-clone CI of f539996), against 102.4 CPU-minutes and 29.8 minutes
+  without it (daa517d) and 84.3 and 21.9 (c214f49), the same circuits and benches each time.
+  It was meant to start the loop's third corner, the longest run, with the first eight
+  instead of 3.8 minutes later; with eleven ngspice processes on eight cores each ran slower
+  in CPU time (the loop's transient at tt 917 against 687 s). Reverted: signoff picks its own
+  number of runs. The machine's own speed also varies between runs (the loop's transient at
+  ff 628 s in the CI of c214f49, 983 s in that of daa517d).
