@@ -20,6 +20,11 @@ RTL        := $(wildcard rtl/*.sv)
 BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_op phase_buf_drive
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+# Runs that signoff starts at once: one more than the cores, so that the third corner of the
+# longest bench (the loop at ff, 10 to 16 minutes) starts with the first eight runs instead of
+# waiting for one of them to end (the clean-clone CI of daa517d: it started 3.8 minutes late
+# and ended the spec group, 22 of the run's 29.8 minutes).
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 .PHONY: help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks loop ring test pytest signoff pending plots datasheet clean
 
@@ -151,8 +156,8 @@ signoff: netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff r
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff; \
-	  rc=0; signoff run $$c || rc=$$?; \
-	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc; \
+	  rc=0; signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
+	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS); \
 	  [ $$rc -eq 0 ] || exit $$rc; \
 	done
 

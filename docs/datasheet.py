@@ -218,7 +218,7 @@ def stamp_begin(config, run):
     return run / f"{name}.begin"
 
 
-def stamp_end(config, run, exit_status):
+def stamp_end(config, run, exit_status, jobs=None):
     name = config_name(config)
     folder = run / name
     begin_path = run / f"{name}.begin"
@@ -240,7 +240,7 @@ def stamp_end(config, run, exit_status):
     lines = [
         "# Stamp of a signoff run: written by make signoff (docs/datasheet.py stamp) after the run",
         f"config: {rel(ROOT / config) if not Path(config).is_absolute() else config}",
-        f"command: signoff run {config}",
+        f"command: signoff run {'-j ' + str(jobs) + ' ' if jobs else ''}{config}",
         f"exit: {exit_status}",
         f"commit: {begin['commit']}",
         f"tree: {'clean' if clean else 'dirty'}",
@@ -1309,12 +1309,13 @@ def main(argv=None):
             ap.add_argument("--run", default="build/signoff")
             if argv[0] == "stamp":
                 ap.add_argument("--exit", type=int, required=True)
+                ap.add_argument("--jobs", type=int, help="the run's -j, for its command line")
             a = ap.parse_args(argv[1:])
             run = Path(a.run) if Path(a.run).is_absolute() else ROOT / a.run
             if argv[0] == "stamp-begin":
                 p = stamp_begin(a.config, run)
             else:
-                p = stamp_end(a.config, run, a.exit)
+                p = stamp_end(a.config, run, a.exit, a.jobs)
             print(f"datasheet: wrote {rel(p)}")
             return 0
         ap = argparse.ArgumentParser(prog="datasheet.py", description=__doc__.split("\n")[0])

@@ -363,3 +363,13 @@ def test_rows_written_in_the_configuration_are_the_projects_own(tmp_path):
                                        ("1.2345678", "1.2346"), ("0.100", "0.100")])
 def test_a_figure_printed_in_full_is_shown_to_five_digits(text, want):
     assert ds.shown(text) == want
+
+
+def test_stamp_records_the_runs_jobs(tmp_path):
+    run = tmp_path / "signoff"
+    ds.stamp_begin("tests/cases/datasheet/mini.toml", run)
+    shutil.copytree(CASE / "run" / "mini", run / "mini")
+    (run / "mini" / "run.txt").unlink()
+    ds.stamp_end("tests/cases/datasheet/mini.toml", run, 0, jobs=9)
+    st = ds.read_stamp(run / "mini", allow_dirty=True)
+    assert st["command"] == "signoff run -j 9 tests/cases/datasheet/mini.toml"
