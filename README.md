@@ -399,7 +399,9 @@ co-simulation build), `blocks` (the block benches at `CORNER`), `ring`, `model-p
 
 `.ci/run` installs what is missing (apt: make, git, patch, time; pip: `requirements.txt`),
 checks that the other tools are on PATH, runs `make test`, and prints its wall time and CPU
-time (user + system of every child).
+time (user + system of every child). `make signoff` (inside `make test`) runs each `signoff
+run` with `-j` one more than the cores (`SIGNOFF_JOBS`), so that the loop's third corner, the
+longest run, starts with the others, and stamps each run for `make datasheet`.
 
 ## Folder layout
 
