@@ -366,8 +366,11 @@ time (user + system of every child) at the end: 21.9 minutes and 84.3 CPU-minute
 clone of commit c214f49 on this machine (8 cores, nothing else running), and 29.8 minutes
 and 102.4 CPU-minutes on a clean clone of daa517d (the same circuits and benches, every
 figure the same; the machine ran slower: the loop's transient at ff took 983 against 628 s,
-and the loop at ff, the longest run, starts only when one of the first eight runs ends),
-against CI's budget of 30 minutes on 8 cores and 120 CPU-minutes (28.4 minutes and 115.5 CPU-minutes on
+and the loop at ff, the longest run, started only when one of the first eight runs ended),
+against CI's budget of 30 minutes on 8 cores and 120 CPU-minutes. Later in the same session
+the machine ran slower still, and CI went over its CPU budget: 26.6 minutes and 127.1
+CPU-minutes on f539996 (with `make signoff`'s `-j`, below), 33.0 and 127.4 on e2abb9b
+(without it); every figure was the same in all four runs (`docs/failures.md`, CI's time) (28.4 minutes and 115.5 CPU-minutes on
 ccc9cc0; since then the noise budget uses half the charge kicks, the spacing samples take
 about 21 CPU-s each against 31, and the loop at tt and ss ran in fewer CPU-seconds).
 

@@ -945,11 +945,16 @@ Each: the quirk, what it broke, and the way round.
 
 ## CI's time
 
-- **`signoff run -j 9` (one more than the cores) went over CI's CPU budget: 127.1 CPU-minutes,
-  26.6 minutes wall** (clean-clone CI of f539996), against 102.4 CPU-minutes and 29.8 minutes
-  without it (daa517d) and 84.3 and 21.9 (c214f49), the same circuits and benches each time.
-  It was meant to start the loop's third corner, the longest run, with the first eight
-  instead of 3.8 minutes later; with eleven ngspice processes on eight cores each ran slower
-  in CPU time (the loop's transient at tt 917 against 687 s). Reverted: signoff picks its own
-  number of runs. The machine's own speed also varies between runs (the loop's transient at
-  ff 628 s in the CI of c214f49, 983 s in that of daa517d).
+- **CI went over its budget on this machine as its speed fell during the session: 33.0
+  minutes and 127.4 CPU-minutes** (clean-clone CI of e2abb9b), against 21.9 and 84.3 on
+  c214f49 and 29.8 and 102.4 on daa517d, the same circuits and benches each time and every
+  figure the same; the loop's transient at tt took 533, 687 and 869 s of ngspice's own time in
+  those three runs. Not fixed: the CPU budget holds on the machine's faster hours only. The
+  largest parts are the loop (three corners, 10 to 18 CPU-minutes each), bench model (six
+  runs with the circuit fault), ring_bands and the 20 spacing samples.
+- **The loop's third corner started 3.8 minutes after the others** (signoff starts one run a
+  core, in row order: ring_bands, model and two loop corners fill the eight cores) and ended
+  the spec group. Fix: `make signoff` gives signoff `-j` one more than the cores
+  (SIGNOFF_JOBS): 26.6 minutes and 127.1 CPU-minutes on f539996 (the same slow hour as
+  e2abb9b's 33.0 and 127.4 without it). It was reverted once on the reading that it cost the
+  CPU; the run without it showed the same CPU, so it was put back.
