@@ -27,7 +27,8 @@ loop model and its equations are held to the transistor loop, which locks at tt,
 the noise budget gives the jitter estimate at every corner. The four faults of the
 specification (two in circuits, one in the logic, one in the ring's layout) and one more in
 the PFD's layout are planted and caught. Open (`signoff/pending`): the ring's supply regulator,
-which the specification names as later work, is not built.
+which the specification names as later work, is not built. Not met: CI's CPU budget in this
+machine's slow hours (127 against 120 CPU-minutes; 84 in its fast ones: Commands below).
 
 ## Sign-off
 
@@ -370,9 +371,10 @@ and the loop at ff, the longest run, started only when one of the first eight ru
 against CI's budget of 30 minutes on 8 cores and 120 CPU-minutes. Later in the same session
 the machine ran slower still, and CI went over its CPU budget: 26.6 minutes and 127.1
 CPU-minutes on f539996 (with `make signoff`'s `-j`, below), 33.0 and 127.4 on e2abb9b
-(without it); every figure was the same in all four runs (`docs/failures.md`, CI's time) (28.4 minutes and 115.5 CPU-minutes on
-ccc9cc0; since then the noise budget uses half the charge kicks, the spacing samples take
-about 21 CPU-s each against 31, and the loop at tt and ss ran in fewer CPU-seconds).
+(without it); every figure was the same in all four runs (`docs/failures.md`, CI's time).
+The clean-clone CI of ccc9cc0 took 28.4 minutes and 115.5 CPU-minutes; since then the noise
+budget uses half the charge kicks and the spacing samples take about 21 CPU-s each against
+31.
 
 Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`, and the ring
 cell), `ring-netlist` (the ring as one cell), `layout` (the ring's GDS from
