@@ -14,8 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 # ---------------------------------------------------------------- slack
 
 def test_slack_known_values():
-    assert flow.parse_slack((CASES / "flow_sta_slow.log").read_text(), "slow") == (0.43, 0.3203)
-    assert flow.parse_slack((CASES / "flow_sta_fast.log").read_text(), "fast") == (1.3064, 0.1034)
+    assert flow.parse_slack((CASES / "flow_sta_slow.txt").read_text(), "slow") == (0.43, 0.3203)
+    assert flow.parse_slack((CASES / "flow_sta_fast.txt").read_text(), "fast") == (1.3064, 0.1034)
 
 
 def test_slack_negative_value_keeps_its_sign():
@@ -61,7 +61,7 @@ def test_slack_garbled_fails(text):
 def test_drc_known_count_against_log():
     assert flow.count_drc((CASES / "flow_drc_two.rpt").read_text()) == 2
     # the log's last 'Number of violations' (2), not the first iteration's 390
-    assert flow.route_drc(CASES / "flow_drc_two.rpt", CASES / "flow_route_two.log") == 2
+    assert flow.route_drc(CASES / "flow_drc_two.rpt", CASES / "flow_route_two.txt") == 2
 
 
 def test_drc_empty_report_is_zero_only_if_the_log_says_so(tmp_path):
@@ -71,12 +71,12 @@ def test_drc_empty_report_is_zero_only_if_the_log_says_so(tmp_path):
     log0.write_text("[INFO DRT-0199]   Number of violations = 0.\n")
     assert flow.route_drc(empty, log0) == 0
     with pytest.raises(flow.FlowReportError):
-        flow.route_drc(empty, CASES / "flow_route_two.log")  # the log says 2
+        flow.route_drc(empty, CASES / "flow_route_two.txt")  # the log says 2
 
 
 def test_drc_missing_report_or_log_fails(tmp_path):
     with pytest.raises(flow.FlowReportError):
-        flow.route_drc(tmp_path / "none.rpt", CASES / "flow_route_two.log")
+        flow.route_drc(tmp_path / "none.rpt", CASES / "flow_route_two.txt")
     log = tmp_path / "route.log"
     log.write_text("no router summary here\n")
     with pytest.raises(flow.FlowReportError):
@@ -98,16 +98,16 @@ def test_drc_garbled_fails(text):
 # ---------------------------------------------------------------- antennas
 
 def test_antenna_known_count_against_log():
-    assert flow.count_antenna_nets((CASES / "flow_antenna_one.log").read_text()) == 1
+    assert flow.count_antenna_nets((CASES / "flow_antenna_one.txt").read_text()) == 1
     # the last 'Found N net violations' (1, the final check), not the repair's 3
-    assert flow.route_antennas(CASES / "flow_antenna_one.log", CASES / "flow_route_two.log") == 1
+    assert flow.route_antennas(CASES / "flow_antenna_one.txt", CASES / "flow_route_two.txt") == 1
 
 
 def test_antenna_empty_report_against_log(tmp_path):
     empty = tmp_path / "drt_antennas.log"
     empty.write_text("")
     with pytest.raises(flow.FlowReportError):
-        flow.route_antennas(empty, CASES / "flow_route_two.log")  # the log says 1
+        flow.route_antennas(empty, CASES / "flow_route_two.txt")  # the log says 1
     log0 = tmp_path / "route.log"
     log0.write_text("[INFO ANT-0002] Found 0 net violations.\n")
     assert flow.route_antennas(empty, log0) == 0
@@ -115,6 +115,6 @@ def test_antenna_empty_report_against_log(tmp_path):
 
 def test_antenna_missing_or_garbled_fails(tmp_path):
     with pytest.raises(flow.FlowReportError):
-        flow.route_antennas(tmp_path / "none.log", CASES / "flow_route_two.log")
+        flow.route_antennas(tmp_path / "none.log", CASES / "flow_route_two.txt")
     with pytest.raises(flow.FlowReportError):
         flow.count_antenna_nets("[1]  Metal3:\n  PAR:  412.50*  Ratio:  200.00  (Area)\n")

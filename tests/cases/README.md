@@ -43,7 +43,9 @@ them:
   three mismatch samples at tt, missed and open, a stretch row met; each row's `about` gives
   its worst), its configuration (one schematic cell on benches blk and model) and an open
   list.
-- `datasheet/run/mini/`: the run folder of that configuration as `signoff run` leaves one:
+- `datasheet/run/mini/`: written by hand for the tests, no run made it (its `command.log` and
+  `post.log` carry signoff's file names, which the generator reads): the run folder of that
+  configuration as `signoff run` leaves one:
   `spec/values.csv`, `spec/table.md`, `report.json`, the lines `figure = value` that the
   benches print (`spec/BENCH/WHERE/command.log` or `post.log`), and the stamp `run.txt`
   with the SHA-256 of the three stamped files (a test that changes one of them rewrites it).
@@ -58,9 +60,9 @@ For tests/test_flow.py (urtide/flow.py, the readers of bench flow):
 - `flow_drc_two.rpt`: the first two entries (two Metal2 shorts) of a detailed-router DRC
   report of pll_ctrl, from a scratch openroad run of `detailed_route -droute_end_iter 1` on
   the flow's global route (its report had 101 entries); known count 2.
-- `flow_route_two.log`: route-log lines written for the test: two 'Number of violations'
+- `flow_route_two.txt`: route-log lines written for the test: two 'Number of violations'
   lines (390, then the final 2) and two antenna checks (3 nets, then the final 1).
-- `flow_antenna_one.log`: one violating net in the layout of OpenROAD's antenna report
+- `flow_antenna_one.txt`: one violating net in the layout of OpenROAD's antenna report
   (`check_antennas -report_file`), written for the test; known count 1.
-- `flow_sta_slow.log`, `flow_sta_fast.log`: the worst-slack lines of flow/sta.tcl, written
+- `flow_sta_slow.txt`, `flow_sta_fast.txt`: the worst-slack lines of flow/sta.tcl, written
   for the test: setup 0.4300 and hold 0.3203 ns at slow, 1.3064 and 0.1034 ns at fast.
