@@ -25,8 +25,10 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 # waiting for one of them to end (the clean-clone CI of daa517d: it started 3.8 minutes late
 # and ended the spec group, 22 of the run's 29.8 minutes).
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# GNU time: user, system and elapsed seconds of a command and its children, for the usage table
+TIMED      := /usr/bin/time -f '%U %S %e'
 
-.PHONY: help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks loop ring test pytest signoff pending plots datasheet clean
+.PHONY: usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks loop ring test pytest signoff pending plots datasheet clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -147,19 +149,25 @@ budget: netlist layout ## the noise budget at CORNER (bench budget): rj_ps (an e
 noise-plot: ## the phase noise by source at tt and at the worst corner (docs/phase_noise_*.png) from the tables of make budget at tt, ss and ff
 	$(PYTHON) benches/plot_noise.py $(BUILD)/noise
 
-pytest: ## the project's own tests (measurement code, logic)
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+pytest: ## the project's own tests (measurement code, logic); GNU time writes their CPU and wall time to build/usage/pytest.time
+	@mkdir -p $(BUILD)/usage
+	$(TIMED) -o $(BUILD)/usage/pytest.time $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff run on every configuration in signoff/ (whole)
 	@# each run is stamped (build/signoff/NAME/run.txt: commit, clean or dirty, dates, command,
-	@# exit status, hashes of its report) for make datasheet, which refuses a run without one
+	@# exit status, hashes of its report) for make datasheet, which refuses a run without one;
+	@# GNU time writes each run's CPU and wall time to build/usage/NAME.time (urtide/usage.py)
+	@mkdir -p $(BUILD)/usage
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff; \
-	  rc=0; signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
+	  rc=0; $(TIMED) -o $(BUILD)/usage/$$(basename $$c .toml).time signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
 	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS); \
 	  [ $$rc -eq 0 ] || exit $$rc; \
 	done
+
+usage: ## the usage table of the last make test: each bench run's CPU and wall time against its time-out, each signoff run's and pytest's (urtide/usage.py)
+	$(PYTHON) urtide/usage.py table $(BUILD)
 
 pending: ## print the open items (signoff/pending)
 	@echo "== signoff/pending: open items"; cat signoff/pending

@@ -76,5 +76,7 @@ alter ivh dc = 1e-6
 op
 let vhold_rout_kohm = ($vh0s - v(vhold))/1e-6/1e3
 print vhold_rout_kohm
+* the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
+shell python3 $ROOT/urtide/usage.py ngspice
 .endc
 .end

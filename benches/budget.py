@@ -17,7 +17,7 @@ equations. Steps, at the corner that signoff gives:
 Prints: rj_ps (10 kHz to 25 MHz at 600 MHz), share_SOURCE_pct (each source's share of
 rj^2), fom_db (the ring's figure of merit in its 1/f^2 part), l_ring_1mhz_dbc (the
 free-running ring's phase noise at 1 MHz), isf_linearity (the 2 q kick's shift over twice
-the q kick's), power_mw (V2I and ring), f0_mhz, band, cpu_s. Writes
+the q kick's), power_mw (V2I and ring), f0_mhz, band; and its usage (urtide.usage). Writes
 $SIGNOFF_DIR/phase_noise_CORNER.txt (the phase noise by source, for benches/plot_noise.py).
 Exits 1, with no rj_ps, when a simulation or a measurement fails, or when the ring's
 figure of merit beats the physical bound (the estimate is then not physical).
@@ -26,9 +26,7 @@ spacing (2 cycles between kicks): the convergence runs; unset or 0: the bench's 
 """
 
 import os
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,23 +35,11 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import gen_params  # noqa: E402  (model/gen_params.py: the tree's state for the table's header)
 from urtide import model, noise  # noqa: E402
-from urtide.spice import SpiceError, corner_env  # noqa: E402
+from urtide.spice import SpiceError, corner_env, two_at_a_time  # noqa: E402
+from urtide.usage import run_main  # noqa: E402
 
 CONVERGENCE = {"0": {}, "steps": {"steps": 400}, "kicks": {"n": 48},
                "spacing": {"slot_cycles": 2}}
-
-
-def two_at_a_time(jobs):
-    """Run independent jobs, two at a time (each runs one ngspice); results in order."""
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = [ex.submit(j) for j in jobs]
-        return [f.result() for f in futs]
-
-
-def cpu_s():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def isf_options():
@@ -122,16 +108,12 @@ def main():
     out += [("fom_db", f"{b.fom_db:.1f}"), ("l_ring_1mhz_dbc", f"{b.l_ring_1mhz:.1f}"),
             ("isf_linearity", f"{facts['linearity']:.2f}"),
             ("power_mw", f"{facts['power_w'] * 1e3:.2f}"), ("f0_mhz", f"{facts['f0'] / 1e6:.1f}"),
-            ("band", f"{band}"), ("cpu_s", f"{cpu_s():.0f}")]
+            ("band", f"{band}")]
     for name, value in out:
         print(f"{name} = {value}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, noise.NoiseError, model.ParamError, ValueError, RuntimeError,
-            OSError) as exc:
-        print(f"budget bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_main(main, "budget bench", (SpiceError, noise.NoiseError, model.ParamError,
+                                             ValueError, RuntimeError, OSError)))

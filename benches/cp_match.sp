@@ -176,5 +176,7 @@ if $sweeps_ok = 1
 else
   echo "cp_match: a dc sweep is incomplete, no figures"
 end
+* the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
+shell python3 $ROOT/urtide/usage.py ngspice
 .endc
 .end

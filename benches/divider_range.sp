@@ -171,5 +171,7 @@ if $fbfirstok = 1
   echo "fb_first_ns = $fbfirst"
   echo "divider_power_uw = $divpower"
 end
+* the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
+shell python3 $ROOT/urtide/usage.py ngspice
 .endc
 .end

@@ -39,6 +39,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from urtide.usage import run_main  # noqa: E402
+
 BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl"
 MODEL = ROOT / "model" / "pll_model.sv"
@@ -184,8 +188,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as exc:
-        print(f"logic: error: {exc}")
-        sys.exit(2)
+    sys.exit(run_main(main, "logic", (BenchError,)))

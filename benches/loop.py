@@ -76,6 +76,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import gen_params  # noqa: E402  (model/gen_params.py)
 from urtide import measure, model, ring, spice  # noqa: E402
 from urtide.spice import ROOT, SpiceError, corner_env, read_wrdata  # noqa: E402
+from urtide.usage import run_main  # noqa: E402
 
 FREF = 50e6
 TREF = 1.0 / FREF
@@ -500,8 +501,4 @@ def printed(figs, step_error, vctrl_preset, vctrl_settled):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError, RuntimeError, OSError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_main(main, "loop bench", (SpiceError, ValueError, RuntimeError, OSError)))

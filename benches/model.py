@@ -32,14 +32,12 @@
    10 kHz to 25 MHz at 600 MHz, an ESTIMATE from simulated sensitivities and device noise.
    The free-running ring's implied figure of merit is printed with it (fom_db); when it
    beats the physical bound for ring oscillators the bench fails (no rj_ps).
-Also printed: cpu_s (CPU time of this script and its children, all in).
+Also printed: the bench's usage, cpu_s and wall_s (urtide.usage).
 Exits 1 when a simulation, a measurement or a file fails (nothing is printed as a figure
 then but what was already measured).
 """
 
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,22 +46,10 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import gen_params  # noqa: E402  (model/gen_params.py)
 from urtide import model, noise  # noqa: E402
-from urtide.spice import SpiceError, corner_env  # noqa: E402
+from urtide.spice import SpiceError, corner_env, two_at_a_time  # noqa: E402
+from urtide.usage import run_main  # noqa: E402
 
 RELOCK_N = 12
-
-
-def two_at_a_time(jobs):
-    """Run independent jobs, two at a time (each runs one ngspice); results in order."""
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = [ex.submit(j) for j in jobs]
-        return [f.result() for f in futs]
-
-
-def cpu_s():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def main():
@@ -123,15 +109,11 @@ def main():
           file=sys.stderr)
     out.append(("rj_ps", f"{budget.rj_s * 1e12:.1f}"))    # the digits of bench budget's convergence runs
     out.append(("fom_db", f"{budget.fom_db:.1f}"))        # the free-running ring's, beside its bound
-    out.append(("cpu_s", f"{cpu_s():.1f}"))
     for name, value in out:
         print(f"{name} = {value}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, model.ParamError, ValueError, RuntimeError, OSError) as exc:
-        print(f"model bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_main(main, "model bench", (SpiceError, model.ParamError, ValueError,
+                                            RuntimeError, OSError)))

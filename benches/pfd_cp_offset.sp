@@ -192,5 +192,7 @@ else
   print off
   print q
 end
+* the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
+shell python3 $ROOT/urtide/usage.py ngspice
 .endc
 .end

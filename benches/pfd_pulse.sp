@@ -88,5 +88,7 @@ let reset_pulse_ps = min(up_width_ps, dn_width_ps)
 let width_skew_ps = up_width_ps - dn_width_ps
 let window_skew_ps = ((tubr - tur) - (tdf - tdbf)) * 1e12
 print reset_pulse_ps width_skew_ps window_skew_ps up_width_ps dn_width_ps
+* the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
+shell python3 $ROOT/urtide/usage.py ngspice
 .endc
 .end

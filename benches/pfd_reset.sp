@@ -112,5 +112,7 @@ echo reset_pulse_ps = $g3
 echo width_skew_ps = $g4
 echo up_width_p1000_ps = $g5
 echo dn_width_m1000_ps = $g6
+* the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
+shell python3 $ROOT/urtide/usage.py ngspice
 .endc
 .end

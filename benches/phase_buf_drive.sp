@@ -187,5 +187,7 @@ else
   print duty_f600_s06_pct duty_f600_s09_pct duty_f1500_s06_pct duty_f1500_s09_pct
   print buf_power_1500_uw cin_inn_ff
 end
+* the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
+shell python3 $ROOT/urtide/usage.py ngspice
 .endc
 .end

@@ -51,6 +51,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from urtide import ring  # noqa: E402
 from urtide.ring import CODES, VMAX, VMIN  # noqa: E402
 from urtide.spice import SpiceError, corner_env, run  # noqa: E402
+from urtide.usage import run_main  # noqa: E402
 
 TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]
 DV_KVCO = 0.02                   # vctrl step either side of the 600 MHz point (V)
@@ -185,8 +186,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, ValueError, OSError) as exc:
-        print(f"ring_bands failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_main(main, "ring_bands", (SpiceError, ValueError, OSError)))

@@ -470,8 +470,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (SpiceError, ValueError, KeyError, OSError) as exc:
-        print(f"ring_core failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_main(lambda: main(sys.argv[1:]), "ring_core",
+                      (SpiceError, ValueError, KeyError, OSError)))

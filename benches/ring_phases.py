@@ -31,6 +31,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from urtide import ring  # noqa: E402
 from urtide.measure import phase_spacing  # noqa: E402
 from urtide.spice import SpiceError, read_wrdata  # noqa: E402
+from urtide.usage import run_main  # noqa: E402
 
 F_TARGET = 600e6
 FREQ_TOL = 0.01          # the spacing run must be within 1 % of 600 MHz
@@ -127,8 +128,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, ValueError, OSError) as exc:
-        print(f"ring_phases failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_main(main, "ring_phases", (SpiceError, ValueError, OSError), post=True))

@@ -434,5 +434,7 @@ if bad eq 0
   let vctrl_v = vn
   print band vctrl_v
 end
+* the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
+shell python3 $ROOT/urtide/usage.py ngspice
 .endc
 .end

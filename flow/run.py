@@ -37,6 +37,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from urtide.flow import FlowReportError, parse_slack, route_antennas, route_drc, worst_slack  # noqa: E402
+from urtide.usage import run_main  # noqa: E402
 
 WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
@@ -157,8 +158,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (FlowError, FlowReportError, OSError) as e:
-        print(f"flow: {e}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_main(main, "flow", (FlowError, FlowReportError, OSError)))

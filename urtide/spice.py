@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -140,6 +141,13 @@ def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
         tail = "\n".join(bad[:10] or lines[-15:])
         raise SpiceError(f"ngspice run {deck} failed ({'; '.join(problems)}):\n{tail}")
     return text
+
+
+def two_at_a_time(jobs):
+    """Run independent jobs, two at a time (each runs one ngspice); results in order."""
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = [ex.submit(j) for j in jobs]
+        return [f.result() for f in futs]
 
 
 def stop_lines(lines):

@@ -66,3 +66,15 @@ For tests/test_flow.py (urtide/flow.py, the readers of bench flow):
   (`check_antennas -report_file`), written for the test; known count 1.
 - `flow_sta_slow.txt`, `flow_sta_fast.txt`: the worst-slack lines of flow/sta.tcl, written
   for the test: setup 0.4300 and hold 0.3203 ns at slow, 1.3064 and 0.1034 ns at fast.
+
+Written for tests/test_usage.py (the usage records and CI's table, urtide/usage.py); no run
+made them:
+
+- `usage/signoff/mini.toml`: a configuration of two corners (tt, ss) and two benches, `cmd`
+  (minutes = 3) and `deckb` (a deck with a post script, signoff's default time-out).
+- `usage/tree/`: a run tree as `make test` leaves it (signoff/mini/ with its report.json,
+  spec runs and one fault run; usage/ with GNU time's files). Its records: cmd at tt 60 s of
+  CPU, 50 s of wall; cmd at ss 30 s, 70 s (39 % of 3 minutes: over a third); deckb at tt two
+  samples, 20 s + 0.5 s (post) and 40 s + 1.5 s of CPU, 21.6 s and 43.4 s of wall; the fault
+  run fault_x holds a log without a record. usage/mini.time: 500 s user, 100 s system,
+  400 s elapsed (after GNU time's line for a non-zero exit); usage/pytest.time: 50, 10, 80 s.
