@@ -192,7 +192,7 @@ def run_deck(folder, deck_text=None):
     return run([tool("ngspice"), "-b", deck], folder)
 
 
-def check_smoke(result, band, ndiv):
+def check_smoke(result, band, ndiv, lock_at_us=LOCK_AT_US):
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     figs = figures(log, SMOKE_FIGURES)
@@ -203,7 +203,7 @@ def check_smoke(result, band, ndiv):
     assert figs["hold_code"] == 0 and figs["search_fail_code"] == 0, log
     assert figs["codes_steady"] == 1, log
     assert 0 <= figs["codes_valid_ns"] < 0.2, log
-    assert abs(figs["locked_at_us"] - LOCK_AT_US) < 0.005, log
+    assert abs(figs["locked_at_us"] - lock_at_us) < 0.005, log
     return figs
 
 
@@ -212,6 +212,20 @@ def test_cosim_smoke_icarus(tmp_path, band, ndiv):
     build_vvp(tmp_path, band, ndiv, "START_TRACKING")
     figs = check_smoke(run_deck(tmp_path), band, ndiv)
     assert figs["codes_valid_ns"] > 0  # d_cosim gives 0 at the operating point
+
+
+def test_cosim_lock_start(tmp_path):
+    """With -DLOCK_START=12 the detector holds 12 windows as counted: locked rises at the
+    15th clk_ref rising edge after the reset is released, 12 edges before the 27th."""
+    build_vvp(tmp_path, 13, 12, "START_TRACKING", "LOCK_START=12")
+    check_smoke(run_deck(tmp_path), 13, 12, lock_at_us=(2.05 + 14 * 20.0) * 1e-3)
+
+
+def test_lock_start_out_of_range_is_refused(tmp_path):
+    vvp_file = build_vvp(tmp_path, 13, 12, "START_TRACKING", "LOCK_START=24")
+    result = run([tool("vvp"), "-n", vvp_file, "+print_preset"], tmp_path)
+    assert result.returncode != 0
+    assert "LOCK_START=24 is outside 0..23" in result.stdout + result.stderr
 
 
 def with_tildes(text, preset):
