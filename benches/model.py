@@ -22,6 +22,13 @@
    (urtide.model.relock_figures). When the error never stays under 50 ps in the 6 us
    after the wake (a static phase error over 50 ps), relock_us is not printed, so its row
    fails, and stderr gives the error the loop settled to.
+   relock_long_us: the same after a standby long enough for vctrl to settle where the
+   standby state leaves it. standby_vctrl_v, that point, from the transistors at the
+   corner (urtide.blocks.standby_vctrl: the PFD's state with the reference running and fb
+   stopped, then the operating point of the bias, pump, filter, V2I and ring in the
+   logic's standby outputs, which the relock run prints); the relock run again with the
+   model's vctrl set there at the end of the standby (+tb_wake_vctrl). Not printed when
+   the loop does not relock with the kept band (the row fails; stderr says why).
 5. rj_ps: the noise budget (urtide/noise.py, the same code as bench budget, run here
    afresh: benches share no results) on the fresh set: the band and the ring deck's vctrl
    for 600 MHz from the fresh set's curves of the two bands next to 600 MHz
@@ -45,7 +52,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 import gen_params  # noqa: E402  (model/gen_params.py)
-from urtide import model, noise  # noqa: E402
+from urtide import blocks, model, noise  # noqa: E402
 from urtide.spice import SpiceError, corner_env, two_at_a_time  # noqa: E402
 from urtide.usage import run_main  # noqa: E402
 
@@ -100,6 +107,21 @@ def main():
         print(f"model: relock at N = {RELOCK_N} in band {relock['band']}, last error "
               f"{relock['last_error_s'] * 1e12:.1f} ps", file=sys.stderr)
         out.append(("relock_us", f"{relock['relock_s'] * 1e6:.3f}"))
+        outs = relock["standby_outs"]
+        if outs is None:
+            raise RuntimeError("the relock run printed no standby outputs")
+        v_eq, (up, dn) = blocks.standby_vctrl(env, folder / "standby", outs)
+        print(f"model: standby outputs {outs}, the PFD's state up {up} dn {dn}: vctrl settles "
+              f"at {v_eq:.4f} V", file=sys.stderr)
+        out.append(("standby_vctrl_v", f"{v_eq:.3f}"))
+        try:
+            long = model.run_relock(fresh_path, folder / "relock_long", ndiv=RELOCK_N,
+                                    wake_vctrl=v_eq)
+        except model.NoRelock as exc:
+            print(f"model: no relock with the kept band after a long standby (vctrl "
+                  f"{v_eq:.4f} V at the wake): {exc}", file=sys.stderr)
+        else:
+            out.append(("relock_long_us", f"{long['relock_s'] * 1e6:.3f}"))
     band600, vctrl600 = noise.band_from_params(fresh, info["pairs"][noise.NDIV * model.FREF])
     budget, facts = noise.run_budget(env, folder / "budget", fresh, band600, vctrl600,
                                      table[noise.NDIV], runner=two_at_a_time)

@@ -550,6 +550,21 @@ module pll_model #(
     set_v2_form();
   endtask
 
+  // For benches: both capacitors to v (V) now, as a standby longer than the bench's run
+  // leaves them (the bench computes where); called while the ring is stopped, so no fb
+  // edge is predicted from the old trajectory. The next event re-predicts (jump).
+  task automatic set_vctrl(input real v);
+    realtime rt;
+    rt = $realtime;
+    advance(rt / 1.0e12);
+    if (ring_run) fail("set_vctrl while the ring runs");
+    v1 = v;
+    v2 = v;
+    set_v2_form();
+    jump = 1;
+    set_outputs();
+  endtask
+
   // pump current and filter coefficients for the present state
   task automatic resegment();
     i_pump = 0.0;

@@ -5,9 +5,15 @@
 // own start-up and band search, then the loop until `locked` has held for +tb_locked_us
 // (default 2 us); standby (control register: standby = 1, lol_restart kept) for
 // +tb_standby_us (default 5 us); wake (standby = 0); run +tb_after_us (default 6 us).
+// +tb_wake_vctrl=V: at the end of the standby, before the wake, both of the model's
+// capacitors are set to V (pll_model's set_vctrl): where a standby longer than the run
+// leaves vctrl (bench model computes it from the transistors).
 // The reference is an ideal 50 MHz clock. Prints (for urtide.model.relock_figures):
 //   tb_locked T        time locked rose before standby (s)
 //   tb_standby T       the reference edge at which the standby write took effect (s)
+//   tb_standby_outs H E R D C  the logic's hold, en_cp, en_ring, en_div and icp (decimal)
+//                      at the end of the standby
+//   tb_wake_vctrl V    with +tb_wake_vctrl: the vctrl set before the wake
 //   tb_wake T          the reference edge at which the wake write took effect (s)
 //   tb_band B1 B2      band code before standby and at the end
 //   tb_hold_rises K    rises of hold after the wake (a search would raise it)
@@ -35,7 +41,8 @@ module pll_relock_tb;
   real        vctrl_v, fvco_hz, phase_err_s;
 
   int  ndiv, hold_rises;
-  real locked_us, standby_us, after_us;
+  real locked_us, standby_us, after_us, wake_vctrl;
+  bit  set_wake;
   logic [4:0] band_before;
   bit  counting;
 
@@ -93,6 +100,7 @@ module pll_relock_tb;
     if ($value$plusargs("tb_locked_us=%g", locked_us)) ;
     if ($value$plusargs("tb_standby_us=%g", standby_us)) ;
     if ($value$plusargs("tb_after_us=%g", after_us)) ;
+    set_wake = $value$plusargs("tb_wake_vctrl=%g", wake_vctrl);
     if (ndiv < 8 || ndiv > 12) $fatal(1, "pll_relock_tb: +tb_ndiv=%0d is outside 8..12", ndiv);
     hold_rises = 0;
     counting = 0;
@@ -119,6 +127,11 @@ module pll_relock_tb;
     wr(4'd0, 8'h0A);  // standby, lol_restart kept
     $display("tb_standby %.15e", now_s() - 1.0e-12);
     #(standby_us * 1.0e6);
+    $display("tb_standby_outs %0d %0d %0d %0d %0d", hold, en_cp, en_ring, en_div, icp);
+    if (set_wake) begin
+      model.set_vctrl(wake_vctrl);
+      $display("tb_wake_vctrl %.6f", wake_vctrl);
+    end
     counting = 1;
     wr(4'd0, 8'h08);  // wake
     $display("tb_wake %.15e", now_s() - 1.0e-12);

@@ -415,6 +415,28 @@ def test_relock_figure_refuses_a_bad_run(kw):
         model.relock_figures(_relock_log(20e-6, errs, **kw))
 
 
+@pytest.mark.parametrize("kw", [dict(band=(9, 10)), dict(rises=1)])
+def test_relock_figure_without_the_kept_band_is_no_relock(kw):
+    # a moved band or a search after the wake is no relock with the kept band
+    errs = [400e-12 * 0.8 ** k for k in range(120)]
+    with pytest.raises(model.NoRelock):
+        model.relock_figures(_relock_log(20e-6, errs, **kw))
+
+
+def test_standby_outs():
+    log = _relock_log(20e-6, [400e-12 * 0.8 ** k for k in range(120)])
+    assert model.relock_figures(log)["standby_outs"] is None
+    log = log.replace("tb_band", "tb_standby_outs 1 0 0 0 12\ntb_band")
+    assert model.relock_figures(log)["standby_outs"] == dict(hold=1, en_cp=0, en_ring=0,
+                                                              en_div=0, icp=12)
+    assert model.standby_outs(["0", "1", "0", "1", "3"]) == dict(hold=0, en_cp=1, en_ring=0,
+                                                                 en_div=1, icp=3)
+    for bad in (["1", "0", "0", "0"], ["2", "0", "0", "0", "12"], ["1", "0", "0", "0", "16"],
+                ["1", "0", "x", "0", "12"]):
+        with pytest.raises(ValueError):
+            model.standby_outs(bad)
+
+
 def test_relock_figure_needs_a_held_lock():
     errs = [400e-12 * 0.8 ** k for k in range(30)]       # 20 edges under 50 ps only
     with pytest.raises(model.NoRelock):
@@ -426,6 +448,20 @@ def test_relock_figure_needs_a_held_lock():
 
 
 # ---------------------------------------------------------------- block arithmetic
+
+def test_pfd_levels():
+    # UP set (the reference ran, fb stopped), DN clear; and the other way round
+    assert blocks.pfd_levels(1.19, 0.01, 0.0, 1.2, 1.2) == (1, 0)
+    assert blocks.pfd_levels(0.0, 1.14, 1.13, 0.02, 1.14) == (0, 1)
+    with pytest.raises(ValueError):
+        blocks.pfd_levels(0.6, 0.6, 0.0, 1.2, 1.2)          # up at no logic level
+    with pytest.raises(ValueError):
+        blocks.pfd_levels(1.2, 1.2, 0.0, 1.2, 1.2)          # up and upb both high
+    with pytest.raises(ValueError):
+        blocks.pfd_levels(1.2, 0.0, 0.0, 0.0, 1.2)          # dn and dnb both low
+    with pytest.raises(ValueError):
+        blocks.pfd_levels(float("nan"), 0.0, 0.0, 1.2, 1.2)
+
 
 def test_fit_filter_known_answer_and_garbage():
     f = np.array(blocks.FILTER_FREQS)

@@ -606,6 +606,108 @@ def hold_values(env, folder, di=2e-6):
     return hold_figures(got["vopen"], got["vplus"], di, got["vminus"], -di)
 
 
+# ---------------------------------------------------------------- standby
+
+STANDBY_PFD_CYCLES = 3           # reference cycles the PFD runs with fb stopped
+LEVEL_TOL = 0.1                  # a logic line within this share of vdd of a rail
+
+
+def pfd_levels(v_up, v_upb, v_dn, v_dnb, vdd):
+    """(up, dn) bits of the PFD's state from its four output voltages: each line within
+    LEVEL_TOL of vdd from a rail, upb the complement of up and dnb of dn, else fails."""
+    bits = []
+    for name, v in (("up", v_up), ("upb", v_upb), ("dn", v_dn), ("dnb", v_dnb)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise ValueError(f"{name} is not a finite voltage: {v!r}")
+        if v <= LEVEL_TOL * vdd:
+            bits.append(0)
+        elif v >= (1 - LEVEL_TOL) * vdd:
+            bits.append(1)
+        else:
+            raise ValueError(f"{name} at {v:.3f} V is at no logic level (vdd {vdd} V)")
+    up, upb, dn, dnb = bits
+    if up == upb or dn == dnb:
+        raise ValueError(f"the PFD's pairs are not complementary: up {up} upb {upb}, "
+                         f"dn {dn} dnb {dnb}")
+    return up, dn
+
+
+def standby_vctrl(env, folder, outs):
+    """Where the standby state leaves vctrl: (vctrl_v, (up, dn)).
+
+    outs: the logic's outputs in standby (hold, en_cp, en_ring, icp; model.standby_outs).
+    1. The PFD's state in standby: the reference keeps running and fb is stopped (the ring,
+       and with it the divider, is off). The PFD with 100 ps edges through kit buffers on
+       ref (50 MHz) and on fb (held low), loaded by the pump (en = en_cp, code icp) as in
+       pfd_pump, runs STANDBY_PFD_CYCLES reference cycles; its outputs at the end give
+       its state (pfd_levels).
+    2. The operating point of the blocks that touch vctrl, in that state: the bias block,
+       the pump with its switch lines held at the PFD's levels, the filter with its hold
+       switch (hold from the logic, holdb from a kit inverter, as in spice/pll.spice), the
+       V2I (en = en_ring) and the ring it feeds. Nothing else holds vctrl, so the
+       operating point is where it settles in a standby longer than every leakage time
+       constant (the leakage currents of the off pump, hold switch and V2I, at this
+       corner's temperature)."""
+    vdd = env["vdd"]
+    head = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    hold, en_cp, en_ring, icp = outs["hold"], outs["en_cp"], outs["en_ring"], outs["icp"]
+    lvl = lambda bit: vdd if bit else 0.0      # noqa: E731
+    # 1. the PFD with fb stopped
+    t_edge = 2e-9
+    tstop = t_edge + STANDBY_PFD_CYCLES * PFD_PERIOD
+    lines = [f"* standby: the PFD's state with the reference running and fb stopped, corner "
+             f"{env['SIGNOFF_CORNER']}", "* measures: up, upb, dn, dnb at the end",
+             *head, ".options method=trap"] + _pump_stimulus(True)
+    lines = [ln.replace("ven cen 0 {vdd}", f"ven cen 0 {lvl(en_cp)}") for ln in lines]
+    lines += [
+        "* ref: 100 ps edges through a kit buffer; fb held low through one",
+        f"vref refs 0 pulse(0 {{vdd}} {t_edge:.3e} 100p 100p {PFD_PERIOD / 2 - 100e-12:.4e} "
+        f"{PFD_PERIOD:.3e})",
+        "vfb fbs 0 0",
+        "xbr ref refs vdd 0 sg13g2_buf_1", "xbf fb fbs vdd 0 sg13g2_buf_1",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "cw_up up 0 {4f*cap_cpara}", "cw_upb upb 0 {4f*cap_cpara}",
+        "cw_dn dn 0 {4f*cap_cpara}", "cw_dnb dnb 0 {4f*cap_cpara}",
+    ]
+    ctl = [".control", "set num_threads=1", "set numdgt=12", *set_icp(icp, vdd),
+           "save v(up) v(upb) v(dn) v(dnb)", f"tran 10p {tstop:.4e} 0 20p"]
+    names = []
+    for n in ("up", "upb", "dn", "dnb"):
+        ctl += [f"meas tran s_{n} find v({n}) at={tstop - 1e-9:.4e}"]
+        names.append(f"s_{n}")
+    ctl += ["echo urtide_done", ".endc", ".end"]
+    got = meas_values(run("\n".join(lines + ctl) + "\n", folder, name="standby_pfd"), names)
+    up, dn = pfd_levels(got["s_up"], got["s_upb"], got["s_dn"], got["s_dnb"], vdd)
+    # 2. the operating point in that state
+    lines = [f"* standby: vctrl's operating point in the logic's standby state, corner "
+             f"{env['SIGNOFF_CORNER']}", "* measures: v(vctrl)", *head,
+             "vdd vdd 0 {vdd}",
+             "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
+             "* the phase buffers' vbp load: one unit",
+             "xmbp vbpd vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1",
+             "rbpd vbpd 0 10k",
+             f"vup up 0 {lvl(up)}", f"vupb upb 0 {lvl(1 - up)}",
+             f"vdn dn 0 {lvl(dn)}", f"vdnb dnb 0 {lvl(1 - dn)}",
+             *[f"vc{b} icp{b} 0 {lvl((icp >> b) & 1)}" for b in range(4)],
+             f"ven en_cp 0 {lvl(en_cp)}", f"vhd hold 0 {lvl(hold)}",
+             f"ver en_ring 0 {lvl(en_ring)}",
+             "xcp up upb dn dnb icp3 icp2 icp1 icp0 en_cp ib_cp vctrl vdd 0 cp",
+             "xholdb holdb hold vdd 0 sg13g2_inv_1",
+             "xlpf vctrl hold holdb vhold 0 lpf",
+             "xv2i vctrl en_ring ib_v2i vring vdd 0 v2i",
+             "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 0 0 0 0 en_ring vring vdd 0 ring"]
+    ctl = [".control", "set num_threads=1", "set numdgt=12", "op",
+           "let vctrl_eq = v(vctrl)", "let vnrc_eq = v(xlpf.nrc)", "print vctrl_eq vnrc_eq",
+           "echo urtide_done", ".endc", ".end"]
+    got = meas_values(run("\n".join(lines + ctl) + "\n", folder, name="standby_op"),
+                      ["vctrl_eq", "vnrc_eq"])
+    v = got["vctrl_eq"]
+    _check(-0.05 <= v <= vdd + 0.05 and abs(got["vnrc_eq"] - v) < 1e-3,
+           f"vctrl {v!r} V and the filter's inner node {got['vnrc_eq']!r} V at the standby's "
+           f"operating point: not a settled filter inside the supply")
+    return float(v), (up, dn)
+
+
 # ---------------------------------------------------------------- divider
 
 def divider_figures(t_clk, t_en, t_fb, ndiv):

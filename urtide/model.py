@@ -749,7 +749,8 @@ def pump_code_table(folder):
 
 
 class NoRelock(ValueError):
-    """The relock run went through, but the phase error never stayed under the limit."""
+    """The relock run went through, but the loop did not relock with the kept band: the
+    phase error never stayed under the limit, the band moved, or a search ran."""
 
 
 RELOCK_SOURCES = [ROOT / "model" / "pll_relock_tb.sv", ROOT / "model" / "pll_model.sv",
@@ -788,7 +789,8 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
         f = ln.split()
         if len(f) == 4 and f[:2] == ["pll_model", "edge"] and f[2] in ("ref", "fb"):
             (t_ref if f[2] == "ref" else t_fb).append(float(f[3]))
-        elif f and f[0] in ("tb_wake", "tb_standby", "tb_locked", "tb_band", "tb_hold_rises"):
+        elif f and f[0] in ("tb_wake", "tb_standby", "tb_locked", "tb_band", "tb_hold_rises",
+                            "tb_standby_outs", "tb_wake_vctrl"):
             if f[0] in tags:
                 raise ValueError(f"{f[0]} appears twice in the log")
             tags[f[0]] = f[1:]
@@ -800,10 +802,11 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
     t_wake = float(tags["tb_wake"][0])
     b0, b1 = (int(x) for x in tags["tb_band"])
     rises = int(tags["tb_hold_rises"][0])
+    outs = standby_outs(tags.get("tb_standby_outs"))
     if b0 != b1:
-        raise ValueError(f"the band moved from {b0} to {b1} over standby and wake")
+        raise NoRelock(f"the band moved from {b0} to {b1} over standby and wake")
     if rises:
-        raise ValueError(f"hold rose {rises} times after the wake: a search ran")
+        raise NoRelock(f"hold rose {rises} times after the wake: a search ran")
     t_ref = np.array([t for t in t_ref if t > t_wake])
     t_fb = np.array([t for t in t_fb if t > t_wake])
     if t_fb.size == 0:
@@ -820,12 +823,29 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
                        f"{ref.size - k} edges only, not {hold_cycles}; the last ten errors "
                        f"{', '.join(f'{x * 1e12:.1f}' for x in err[-10:])} ps")
     return dict(relock_s=float(ref[k] - t_wake), band=b0, hold_rises=rises, t_wake=t_wake,
-                last_error_s=float(err[-1]))
+                last_error_s=float(err[-1]), standby_outs=outs)
 
 
-def run_relock(params_path, folder, ndiv=12, standby_us=5.0, after_us=6.0):
+def standby_outs(fields):
+    """The logic's outputs at the end of the standby from the fields of pll_relock_tb's
+    'tb_standby_outs HOLD EN_CP EN_RING EN_DIV ICP' line: a dict of those names (bits 0/1,
+    icp 0..15), or None when the log has no such line; a garbled line fails."""
+    if fields is None:
+        return None
+    names = ("hold", "en_cp", "en_ring", "en_div", "icp")
+    if len(fields) != len(names) or not all(re.fullmatch(r"\d+", x) for x in fields):
+        raise ValueError(f"tb_standby_outs {' '.join(fields)!r}: five whole numbers expected")
+    out = dict(zip(names, (int(x) for x in fields)))
+    if any(out[n] not in (0, 1) for n in names[:4]) or not 0 <= out["icp"] <= 15:
+        raise ValueError(f"tb_standby_outs {' '.join(fields)!r}: bits or a 4-bit code expected")
+    return out
+
+
+def run_relock(params_path, folder, ndiv=12, standby_us=5.0, after_us=6.0, wake_vctrl=None):
     """pll_relock_tb in Icarus with the parameter set at params_path: relock_figures of its
-    log (the log is kept in folder as relock_nN.log)."""
+    log (the log is kept in folder as relock_nN.log). wake_vctrl (V): vctrl on both of the
+    model's capacitors at the end of the standby, where a standby longer than the run leaves
+    it (+tb_wake_vctrl)."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RuntimeError("iverilog or vvp is not on PATH")
     folder = Path(folder).resolve()
@@ -837,7 +857,8 @@ def run_relock(params_path, folder, ndiv=12, standby_us=5.0, after_us=6.0):
         raise RuntimeError("iverilog failed on the relock bench: " + proc.stderr.strip())
     proc = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={Path(params_path).resolve()}",
                            f"+tb_ndiv={ndiv}", f"+tb_standby_us={standby_us}",
-                           f"+tb_after_us={after_us}", "+model_print_edges"],
+                           f"+tb_after_us={after_us}", "+model_print_edges"]
+                          + ([] if wake_vctrl is None else [f"+tb_wake_vctrl={wake_vctrl:.6f}"]),
                           capture_output=True, text=True, cwd=folder)
     log = proc.stdout + proc.stderr
     (folder / f"relock_n{ndiv}.log").write_text(log)
