@@ -16,7 +16,9 @@
 //   tb_wake_vctrl V    with +tb_wake_vctrl: the vctrl set before the wake
 //   tb_wake T          the reference edge at which the wake write took effect (s)
 //   tb_band B1 B2      band code before standby and at the end
-//   tb_hold_rises K    rises of hold after the wake (a search would raise it)
+//   tb_hold_rises K    rises of hold after the wake
+//   tb_searches K      rises of en_div with hold high after the wake: the divider runs
+//                      under a held filter only in a search (RING, STEP, VERIFY)
 //   tb_done
 // and, with +model_print_edges (passed to the model), every ref and fb rising edge. A
 // lock that does not come within 60 us stops the run with $fatal.
@@ -40,7 +42,7 @@ module pll_relock_tb;
   logic       fb;
   real        vctrl_v, fvco_hz, phase_err_s;
 
-  int  ndiv, hold_rises;
+  int  ndiv, hold_rises, searches;
   real locked_us, standby_us, after_us, wake_vctrl;
   bit  set_wake;
   logic [4:0] band_before;
@@ -62,6 +64,7 @@ module pll_relock_tb;
   always #(TREF_PS / 2.0) ref_clk = ~ref_clk;
 
   always @(posedge hold) if (counting) hold_rises++;
+  always @(posedge en_div) if (counting && hold === 1'b1) searches++;
 
   // +tb_trace: the logic's outputs whenever they change
   initial
@@ -103,6 +106,7 @@ module pll_relock_tb;
     set_wake = $value$plusargs("tb_wake_vctrl=%g", wake_vctrl);
     if (ndiv < 8 || ndiv > 12) $fatal(1, "pll_relock_tb: +tb_ndiv=%0d is outside 8..12", ndiv);
     hold_rises = 0;
+    searches = 0;
     counting = 0;
     #1 rst_n = 1'b0;
     #(3.3 * TREF_PS);
@@ -138,6 +142,7 @@ module pll_relock_tb;
     #(after_us * 1.0e6);
     $display("tb_band %0d %0d", band_before, band);
     $display("tb_hold_rises %0d", hold_rises);
+    $display("tb_searches %0d", searches);
     $display("tb_done");
     $finish;
   end

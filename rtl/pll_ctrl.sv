@@ -20,13 +20,13 @@
 //   VERIFY   1 0 1 1  one more count, at code 0 only (is band 0 fast enough?)
 //   DIV_OFF  1 0 1 0  one reference cycle: the divider is stopped and cleared
 //   RELEASE  0 0 1 0  one reference cycle: the hold is released with the pump and the
-//                     divider still off (vctrl floats at vhold, or at its kept value)
+//                     divider still off (vctrl floats at vhold)
 //   TRACK    0 1 1 1  the loop runs; the lock detector drives `locked`. The pump and the
 //                     divider come on at the same rising edge of the reference, the one
 //                     that enters TRACK (the release rule below).
-//   WAKE     0 0 1 0  after standby: the ring restarts (WAKE_CYCLES = 2), then RELEASE
-//   STANDBY  0 0 0 0  ring, pump and divider off; bias on; the band code is kept and
-//                     vctrl stays on the filter capacitors (hold off, pump off)
+//   WAKE     1 0 1 0  after standby: the ring restarts (WAKE_CYCLES = 2), then RELEASE
+//   STANDBY  1 0 0 0  ring, pump and divider off; bias on; the band code is kept and
+//                     the filter is held at vhold
 //   FAIL     1 0 0 0  the search failed: see search_fail below
 // Every state that waits is counted in reference cycles, so nothing waits for an fb
 // edge: without fb the search counts 0, ends at code 0, VERIFY counts 0, the end-band
@@ -61,12 +61,8 @@
 // later, so the pump ran 17 ns at full current and fb slipped a cycle (at N = 8 it put
 // the first edge 0.3 to 0.6 ns after E by the parameters' latency, a margin that a ring
 // 3 to 6 % fast closes).
-// Relock from standby with this rule (the specification's 3 us): bench model's
-// relock_us (N = 12, 5 us standby, its own block runs' parameters) 1.28 us at tt and
-// 0.94 us at ff, none at ss, where the loop's static phase error stays at -68.8 ps
-// (`signoff sim signoff/urtide.toml model --corner C`); the logic bench's wakes after a
-// 1 us standby at N = 8..12, on the committed parameters: 1.18 to 1.34 us at tt, 0.96
-// to 1.40 us at ff, none at ss.
+// Relock from standby with this rule: bench model's relock_us and relock_long_us, and
+// the logic bench's wakes, print it (the README's results).
 //
 // ------------------------------------------------------------ frequency detector
 // fb clocks a 5-bit binary counter and its registered Gray code. clk_ref's FALLING
@@ -171,18 +167,19 @@
 //
 // ------------------------------------------------------------ standby and wake
 // Standby (control bit standby = 1) is taken from every state but BIAS (which ends
-// first) at the next rising edge: ring, pump and divider off and hold off at that edge,
-// so vctrl stays on the filter capacitors where the loop left it (the pump is off and
-// the hold switch open: nothing drives it but leakage). A search under way (its end-band
-// trial included) ends there: the code is marked not valid (status code_valid = 0).
+// first) at the next rising edge: ring, pump and divider off and hold on at that edge,
+// so the filter is held at vhold for as long as the standby lasts. (A floating vctrl
+// drifts with the leakage of the off pump, whose UP the running reference keeps set:
+// after a long standby it sat at 0.90 to 1.08 V on the transistors, from where the loop
+// relocked in up to 3.7 us; bench model's standby_vctrl_v.) A search under way (its
+// end-band trial included) ends there: the code is marked not valid (status code_valid = 0).
 // Wake (standby = 0): with a valid code (a finished search, or a band written by
-// software), WAKE starts the ring with the pump off for 2 cycles, RELEASE waits one
-// more, and TRACK switches the pump and the divider on at the same rising edge (the
-// release rule above): the loop starts with vctrl at its old value and fb late by the
-// divider's first-edge latency, paired with that edge, and needs no search. Without a
-// valid code, wake
-// runs the whole search from RING. (Chosen over pulling vctrl to vhold, which would
-// start the relock up to a band step off in frequency.)
+// software), WAKE starts the ring with the pump off and the filter still held for 2
+// cycles, RELEASE releases the hold for one more, and TRACK switches the pump and the
+// divider on at the same rising edge (the release rule above): the loop starts from
+// vhold in the kept band, as after a search, and needs no search; the kept band runs
+// within a band step of the target at vhold. Without a valid code, wake runs the
+// whole search from RING.
 //
 // -------------------------------------------------------------------- registers
 // Written at clk_ref's rising edge while reg_we = 1; reg_rdata is combinational from
@@ -354,8 +351,8 @@ module pll_ctrl #(
       ST_DIV_OFF: outs_of = 4'b1010;
       ST_RELEASE: outs_of = 4'b0010;
       ST_TRACK:   outs_of = 4'b0111;
-      ST_WAKE:    outs_of = 4'b0010;
-      ST_STANDBY: outs_of = 4'b0000;
+      ST_WAKE:    outs_of = 4'b1010;
+      ST_STANDBY: outs_of = 4'b1000;
       ST_FAIL:    outs_of = 4'b1000;
       default:    outs_of = 4'b1000;
     endcase

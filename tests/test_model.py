@@ -382,12 +382,13 @@ def test_preset_icp_reads_the_icp_field():
         model.preset_icp("preset = 100001100100011100")
 
 
-def _relock_log(t_wake, errors, band=(9, 9), rises=0, done=True):
+def _relock_log(t_wake, errors, band=(9, 9), rises=0, done=True, searches=0):
     lines = [f"tb_locked 1e-05", f"tb_standby 1.3e-05", f"tb_wake {t_wake:.15e}"]
     for k, e in enumerate(errors):
         t = t_wake + 10e-9 + k * 20e-9
         lines += [f"pll_model edge ref {t:.15e}", f"pll_model edge fb {t + e:.15e}"]
-    lines += [f"tb_band {band[0]} {band[1]}", f"tb_hold_rises {rises}"]
+    lines += [f"tb_band {band[0]} {band[1]}", f"tb_hold_rises {rises}",
+              f"tb_searches {searches}"]
     if done:
         lines.append("tb_done")
     return "\n".join(lines) + "\n"
@@ -415,7 +416,7 @@ def test_relock_figure_refuses_a_bad_run(kw):
         model.relock_figures(_relock_log(20e-6, errs, **kw))
 
 
-@pytest.mark.parametrize("kw", [dict(band=(9, 10)), dict(rises=1)])
+@pytest.mark.parametrize("kw", [dict(band=(9, 10)), dict(rises=1), dict(searches=1)])
 def test_relock_figure_without_the_kept_band_is_no_relock(kw):
     # a moved band or a search after the wake is no relock with the kept band
     errs = [400e-12 * 0.8 ** k for k in range(120)]

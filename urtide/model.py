@@ -780,9 +780,10 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
     The phase error at each reference edge after the wake from fb's first edge on, up to
     fb's last (nearest_errors: a slip while it settles is taken); relock_s = the first edge from which
     every error is under limit, minus the wake time. At least hold_cycles edges must
-    follow it, the band must be the same before standby and at the end, and hold must
-    not have risen after the wake (a search). Returns dict relock_s, band, hold_rises,
-    t_wake; anything missing or unmet fails.
+    follow it, the band must be the same before standby and at the end, and no search may
+    have run after the wake (hold rising, or the divider on under a held filter). Returns
+    dict relock_s, band, hold_rises, t_wake, last_error_s, standby_outs; a log with a
+    line missing fails; a relock not made with the kept band is NoRelock.
     """
     t_ref, t_fb, tags = [], [], {}
     for ln in log_text.splitlines():
@@ -790,23 +791,25 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
         if len(f) == 4 and f[:2] == ["pll_model", "edge"] and f[2] in ("ref", "fb"):
             (t_ref if f[2] == "ref" else t_fb).append(float(f[3]))
         elif f and f[0] in ("tb_wake", "tb_standby", "tb_locked", "tb_band", "tb_hold_rises",
-                            "tb_standby_outs", "tb_wake_vctrl"):
+                            "tb_searches", "tb_standby_outs", "tb_wake_vctrl"):
             if f[0] in tags:
                 raise ValueError(f"{f[0]} appears twice in the log")
             tags[f[0]] = f[1:]
     if "tb_done" not in log_text:
         raise ValueError("the relock run did not finish (no tb_done)")
-    for k in ("tb_wake", "tb_band", "tb_hold_rises"):
+    for k in ("tb_wake", "tb_band", "tb_hold_rises", "tb_searches"):
         if k not in tags:
             raise ValueError(f"the relock log has no {k} line")
     t_wake = float(tags["tb_wake"][0])
     b0, b1 = (int(x) for x in tags["tb_band"])
     rises = int(tags["tb_hold_rises"][0])
+    searches = int(tags["tb_searches"][0])
     outs = standby_outs(tags.get("tb_standby_outs"))
     if b0 != b1:
         raise NoRelock(f"the band moved from {b0} to {b1} over standby and wake")
-    if rises:
-        raise NoRelock(f"hold rose {rises} times after the wake: a search ran")
+    if rises or searches:
+        raise NoRelock(f"a search ran after the wake: hold rose {rises} times, the divider "
+                       f"ran {searches} times under a held filter")
     t_ref = np.array([t for t in t_ref if t > t_wake])
     t_fb = np.array([t for t in t_fb if t > t_wake])
     if t_fb.size == 0:

@@ -47,8 +47,8 @@
 //     busy 0, code_valid 1, no search_fail, locked held for 200 cycles, vctrl inside
 //     the control window, the band kept.
 //   standby with wake (1 a corner, N = 10): lock, standby for 5 us (ring, pump and
-//     divider off within 2 cycles, hold off, band kept, no fb edge, status bits),
-//     wake: no search (hold stays 0, the band never moves), the pump on at the
+//     divider off within 2 cycles, hold on, band kept, no fb edge, status bits),
+//     wake: no search (the band never moves, hold never rises), the pump on at the
 //     divider's release, fb's first edge within a period of it, locked rising, and the
 //     phase error under 50 ps for 20 cycles within 3 us of the wake write (the
 //     specification's relock row; its own figure is the model bench's).
@@ -812,9 +812,9 @@ module logic_corner (
     cycles(1);
     @(negedge ref_clk);
     #1;
-    check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b0,
-          $sformatf("standby: hold %b en_cp %b en_ring %b en_div %b", hold, en_cp, en_ring,
-                    en_div));
+    check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b1,
+          $sformatf("standby: hold %b en_cp %b en_ring %b en_div %b (1 0 0 0 expected)", hold,
+                    en_cp, en_ring, en_div));
     check(locked === 1'b0, "locked in standby");
     check(band == kept, "band changed in standby");
     rd(4'd3, d);
@@ -1054,8 +1054,8 @@ module logic_corner (
     @(posedge ref_clk);
     @(negedge ref_clk);
     #1;
-    check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b0,
-          "standby during the search: ring, divider, pump, hold not all off");
+    check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b1,
+          "standby during the search: ring, divider, pump not all off, or hold off");
     rd(4'd3, d);
     check(d[2] == 1'b0 && d[6] == 1'b1 && d[7] == 1'b0,
           $sformatf("status after standby in the search reads %b (busy 0, standby 1, code_valid 0)", d));
@@ -1108,8 +1108,8 @@ module logic_corner (
       @(posedge ref_clk);
       #1;
       rd(4'd3, d);
-      check(en_ring === 1'b0 && en_cp === 1'b0 && en_div === 1'b0 && hold === 1'b0,
-            "standby in the trial: ring, pump, divider, hold not all off");
+      check(en_ring === 1'b0 && en_cp === 1'b0 && en_div === 1'b0 && hold === 1'b1,
+            "standby in the trial: ring, pump, divider not all off, or hold off");
       check(d[2] == 1'b0 && d[6] == 1'b1 && d[7] == 1'b0 && d[1] == 1'b0,
             $sformatf("status after standby in the trial reads %b (busy 0, standby 1, code_valid 0, search_fail 0)", d));
       cycles(50);
