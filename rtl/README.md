@@ -3,7 +3,7 @@
 | File | What it is |
 |---|---|
 | `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header has the states, windows, tolerances and timings, the register map and the clock-domain crossings; this page sums them up. |
-| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
+| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
 Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
 around the loop model `model/pll_model.sv` at every corner's committed parameters, in a
@@ -17,7 +17,10 @@ pll_ctrl`, no `$dlatch`) and compiles the wrapper; `make logic` runs the bench t
 ## Ports
 
 As in the block table, except that `reg_addr` is 4 bits wide (`reg_addr[3:0]`): the
-register block has nine registers.
+register block has nine registers. `rst_n` resets every flop asynchronously. Hold `rst_n`
+low until vdd is within its range: the ring starts differentially only when `en_ring`
+rises with the supply up (its start-up holds, spice/ring.spice), and the reset holds
+`en_ring` low.
 
 ## Sequencer
 
@@ -65,8 +68,8 @@ band 31 runs 408 MHz at vhold: that search ends at code 31 and the trial locks.)
 
 In TRACK: a window of one reference period, tolerance 0 (one fb edge each period).
 `locked` rises after 24 passing windows (128 in the end-band trial): with START_TRACKING at
-the 27th clk_ref rising edge after the reset is released, from RELEASE at the 26th edge
-counted from TRACK's first;
+the 27th clk_ref rising edge after the reset is released (LOCK_START windows sooner), from
+RELEASE at the 26th edge counted from TRACK's first;
 both within 30 reference cycles. It falls within 2.5 reference periods of a slipped fb edge,
 and for a 1 % frequency error within 53 cycles from zero phase error. After a loss of lock
 in TRACK, 128 passing windows are needed (longer than the 100-cycle slip period of a 1 %
@@ -75,14 +78,19 @@ chooses between a new search (1, reset value) and keeping the band with the loop
 
 ## Standby and wake
 
-Standby (control bit 1) turns ring, pump and divider off and opens the hold switch at the
-next rising edge: vctrl stays on the filter capacitors, the band code is kept, the bias
-stays on. A search under way (its end-band trial included) ends (code not valid). Wake with
-a valid code: WAKE (ring on, 2 cycles), RELEASE (1 cycle), TRACK (pump and divider on at
-the same edge, as above): no search. Without a valid code, wake runs the whole search.
-Relock from the wake to a phase error under 50 ps, in the logic bench (1 us standby, N = 8
-to 12): 1.18 to 1.34 us at tt, 0.96 to 1.40 us at ff; none at ss, where the loop's static
-phase error stays at -63 to -69 ps (model/pll_relock_tb at N = 8 and 12).
+Standby (control bit 1) turns ring, pump and divider off and closes the hold switch at
+the next rising edge: the filter is held at vhold for as long as the standby lasts, the
+band code is kept, the bias stays on. (A floating vctrl drifts: the running reference
+keeps the PFD's UP set, and the off pump leaks through its UP switches; on the
+transistors it settled at 0.90 to 1.08 V, from where the loop relocked in up to 3.7 us.)
+A search under way (its end-band trial included) ends (code not valid). Wake with a valid
+code: WAKE (ring on, filter still held, 2 cycles), RELEASE (hold open, 1 cycle), TRACK
+(pump and divider on at the same edge, as above): no search; the loop starts from vhold
+in the kept band, as after a search. Without a valid code, wake runs the whole search.
+The relock figure holds for a standby of any length (the filter is held at vhold
+throughout; the bias stays on); the README's results give it (bench model at N = 12, after
+5 us and after a standby long enough to settle), and the logic bench prints its wakes
+after 1 us.
 
 ## Register map (clk_ref domain; written at clk_ref's rising edge while reg_we = 1)
 
