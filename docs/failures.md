@@ -958,3 +958,30 @@ Each: the quirk, what it broke, and the way round.
   (SIGNOFF_JOBS): 26.6 minutes and 127.1 CPU-minutes on f539996 (the same slow hour as
   e2abb9b's 33.0 and 127.4 without it). It was reverted once on the reading that it cost the
   CPU; the run without it showed the same CPU, so it was put back.
+- **Bench ring_bands timed out at 15 minutes in the clean-clone CI of 27ec810** (8-core
+  machine of this kind, Intel Xeon at 2.0 GHz: 56 / 61 / 52 of its 64 runs done at tt / ss /
+  ff; the whole CI 50.7 minutes and 205.6 CPU-minutes). Cause: each bench's time-out had been
+  set from runs on faster or quieter machines, with little margin over its wall time in a
+  whole CI. Fix: every bench's minutes is at least three times its wall time in a whole
+  clean-clone CI (ring_bands 60, loop 120, model and budget 40, flow 25, logic 15, ring_core
+  20); every bench run records its own CPU and wall time and .ci/run prints them in one
+  table against each time-out (urtide/usage.py). Of the CPU: the loop bench's lock detector
+  starts with 12 of its 24 windows counted (36.5 reference cycles a run, not 48.5: 918
+  against 1105 CPU-s at tt, the same figures; `signoff sim signoff/urtide.toml loop --corner
+  tt --at ndiv=12`). Not fixed here: the CPU budget; the README gives the CI's figures and
+  the levers left.
+
+## Standby (rtl/pll_ctrl.sv; bench model)
+
+- **After a long standby the relock took 3.74 / 3.56 / 2.80 us at tt / ss / ff**, against
+  3 us (row relock_long_standby, `signoff sim signoff/urtide.toml model --corner C` on the
+  tree of 3b7d660). Cause: standby left vctrl floating, and the running reference, with fb
+  stopped, keeps the PFD's UP set, so the off pump's UP switches connect its leaking legs to
+  vctrl: the standby state's operating point on the transistors put vctrl at 1.046 / 0.904 /
+  1.083 V. The benches had passed because their standbys were 1 and 5 us long and the model
+  held vctrl exactly through standby. Fix: the logic holds the filter at vhold in STANDBY
+  and WAKE (hold on; RELEASE opens it), so the wake starts from vhold in the kept band, as
+  after a search: standby_vctrl_v 0.573 / 0.543 / 0.602 V, relock_long_us 2.20 / 2.96 / 1.60
+  us, relock_us 2.20 / 2.94 / 1.60 us (the same command on the tree of 28b218c). Not fixed:
+  the margin at ss is 0.04 us; the loop's slow tail (the filter's zero, R1 C1 = 0.64 us at
+  ss) sets it.
