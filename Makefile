@@ -8,6 +8,10 @@ $(error PDK_ROOT is not set: the kit ihp-sg13g2 is found through it)
 endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
+# One thread a process: numpy's OpenBLAS otherwise starts a thread a core in every bench
+# script (importing numpy took 1.0 CPU-s with them and 0.3 without, on 8 cores)
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 PYTHON     ?= python3
 CORNER     ?= tt
 N          ?= 12

@@ -100,6 +100,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from urtide import ring as rdeck  # noqa: E402
 from urtide.spice import SpiceError, corner_env, run  # noqa: E402
+from urtide.usage import run_main  # noqa: E402
 
 VMIN, VMAX = rdeck.VMIN, rdeck.VMAX   # control window (V) of the loop and of ring_bands
 TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]

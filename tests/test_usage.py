@@ -183,3 +183,21 @@ def test_ngspice_record_without_ngspice_fails():
                           capture_output=True, text=True)
     assert proc.returncode == 1
     assert "no process named ngspice" in proc.stderr
+
+
+@pytest.mark.parametrize("script, label", [
+    ("benches/ring_bands.py", "ring_bands"), ("benches/loop.py", "loop bench"),
+    ("benches/model.py", "model bench"), ("benches/budget.py", "budget bench"),
+    ("benches/ring_core.py", "ring_core"), ("benches/ring_phases.py", "ring_phases")])
+def test_command_bench_without_signoff_fails_and_records(script, label):
+    """Each command bench (and the spacing post script), started without signoff's
+    environment, imports, fails with its label, and still records its usage."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    proc = subprocess.run([sys.executable, str(ROOT / script)], capture_output=True,
+                          text=True, env=env, cwd=ROOT, timeout=120)
+    assert proc.returncode == 1, proc.stderr
+    assert f"{label} failed:" in proc.stderr
+    got = usage.parse_usage(proc.stdout)
+    pre = "post_" if script.endswith("ring_phases.py") else ""
+    assert set(got) == {pre + "cpu_s", pre + "wall_s"}
+
