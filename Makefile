@@ -9,9 +9,9 @@ endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 # One thread a process: numpy's OpenBLAS otherwise starts a thread a core in every bench
-# script (importing numpy took 1.0 CPU-s with them and 0.3 without, on 8 cores)
+# script (importing numpy took 1.0 CPU-s with them and 0.3 without, on 8 cores). Not
+# OMP_NUM_THREADS: nproc honours it, and SIGNOFF_JOBS below counts the cores with nproc.
 export OPENBLAS_NUM_THREADS := 1
-export OMP_NUM_THREADS := 1
 PYTHON     ?= python3
 CORNER     ?= tt
 N          ?= 12
