@@ -42,19 +42,13 @@ At ss the top end is 5 % under the V2I's 0.949 mA into a held 0.80 V: its output
 has 0.22 V left at vring 0.92 V (iout_vc080_vr* of the same run). Rerun v2i_window and
 restate the window when the V2I, the bias block or the ring changes.
 
-The loads: kit capacitors. Each phase node carries what spice/pll.spice puts on it:
-four phase-buffer inputs (phk is the inp of two buffers and the inn of two: its own phase
-buffer, its complement's, and the divider clock buffer or a dummy phase buffer on each
-ordered pair), here as four of a cap_cmim unit of about 7.4 fF (urtide.ring.DUMMY_LOAD,
-m = urtide.ring.BUFFER_INPUTS_PER_NODE). Why not the buffers' own devices: with them
-(ring_core_buffers, on the loads of before the dummy phase buffers, three inputs a node:
-nine phase buffers with their lane loads, the dummies, vbp
-from a bench PMOS diode at 20 uA) the bench took 428 / 385 / 449 CPU-s at tt / ss / ff
-against 54 / 68 / 71 (below), far past its 3 CPU-minutes, before the extracted ring
-adds its own cost. Against the buffers' own devices the capacitors move every band edge
-by -0.5 .. -0.1 % (tt), -1.5 .. -0.4 % (ss) and -0.1 .. +0.8 % (ff), and band_margin_pct
-by -0.50, +0.46 and -0.12 points (ring_core against ring_core_buffers, `signoff sim
-signoff/ring.toml BENCH --corner C`).
+The loads: kit capacitors. Each phase node carries the phase-buffer inputs that
+spice/pll.spice puts on it: two (phk is the inp of its own phase buffer and the inn of its
+complement's), here as two of a cap_cmim unit (urtide.ring.DUMMY_LOAD, m =
+urtide.ring.BUFFER_INPUTS_PER_NODE; the wire from the ring's bus end to them is the level
+above's). Why not the buffers' own devices: with them and their lane loads the bench costs
+several times as much, before the extracted ring adds its own cost; ring_core_buffers
+(`signoff sim signoff/ring.toml ring_core_buffers --corner C`) is the check of the stand-in.
 
 Frequency: urtide.ring's measurement (run_block, parse: zero crossings of
 v(ph0) - v(ph4) after a kick by .ic, halves of the run within 0.5 %) at CHEAP accuracy:
@@ -172,10 +166,6 @@ def core_deck_head(env, loads="cap"):
         for k in range(8):
             lines.append(f"xcl{k} ph{k} 0 {LOAD_UNIT} m={LOADS_PER_NODE}")
     elif loads == "buffers":
-        lines += ["* vbp: a bench PMOS diode at 20 uA, decoupled to vdd (the bias block's unit)",
-                  "ibp vbp 0 dc 20u",
-                  "xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2",
-                  "xcbp vdd vbp cap_cmim w=26u l=26u"]
         lines += rdeck.ring_node_loads()
     else:
         raise SpiceError(f"unknown load {loads!r}")

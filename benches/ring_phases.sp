@@ -76,50 +76,48 @@ cw_ibv2i ib_v2i 0 {10f*cap_cpara}
 cw_ibcp ib_cp 0 {10f*cap_cpara}
 cw_vbp vbp 0 {10f*cap_cpara}
 * loads on the ring nodes: phase buffers with lane loads, as in spice/pll.spice
-xbuf0 ph0 ph4 clk0 vbp vdd 0 phase_buf
+xbuf0 ph0 ph4 clk0 en vdd 0 phase_buf
 cl0 clk0 0 100f
-xbuf1 ph1 ph5 clk1 vbp vdd 0 phase_buf
+cw_dclk0 clk0 0 {8f*cap_cpara}
+xbuf1 ph1 ph5 clk1 en vdd 0 phase_buf
 cl1 clk1 0 100f
-xbuf2 ph2 ph6 clk2 vbp vdd 0 phase_buf
+cw_dclk1 clk1 0 {8f*cap_cpara}
+xbuf2 ph2 ph6 clk2 en vdd 0 phase_buf
 cl2 clk2 0 100f
-xbuf3 ph3 ph7 clk3 vbp vdd 0 phase_buf
+cw_dclk2 clk2 0 {8f*cap_cpara}
+xbuf3 ph3 ph7 clk3 en vdd 0 phase_buf
 cl3 clk3 0 100f
-xbuf4 ph4 ph0 clk4 vbp vdd 0 phase_buf
+cw_dclk3 clk3 0 {8f*cap_cpara}
+xbuf4 ph4 ph0 clk4 en vdd 0 phase_buf
 cl4 clk4 0 100f
-xbuf5 ph5 ph1 clk5 vbp vdd 0 phase_buf
+cw_dclk4 clk4 0 {8f*cap_cpara}
+xbuf5 ph5 ph1 clk5 en vdd 0 phase_buf
 cl5 clk5 0 100f
-xbuf6 ph6 ph2 clk6 vbp vdd 0 phase_buf
+cw_dclk5 clk5 0 {8f*cap_cpara}
+xbuf6 ph6 ph2 clk6 en vdd 0 phase_buf
 cl6 clk6 0 100f
-xbuf7 ph7 ph3 clk7 vbp vdd 0 phase_buf
+cw_dclk6 clk6 0 {8f*cap_cpara}
+xbuf7 ph7 ph3 clk7 en vdd 0 phase_buf
 cl7 clk7 0 100f
-* the divider's clock buffer, its wire and the divider's input, and the
-* buffer's seven dummies, each output loaded as the divider's input
-xbufd ph0 ph4 dclk vbp vdd 0 phase_buf
-cw_dclk dclk 0 {8f*cap_cpara}
-cld dclk 0 10f
-xbdm40 ph4 ph0 dm40 vbp vdd 0 phase_buf
-xcdm40 dm40 0 cap_cmim w=2.53u l=2.53u
-xbdm15 ph1 ph5 dm15 vbp vdd 0 phase_buf
-xcdm15 dm15 0 cap_cmim w=2.53u l=2.53u
-xbdm51 ph5 ph1 dm51 vbp vdd 0 phase_buf
-xcdm51 dm51 0 cap_cmim w=2.53u l=2.53u
-xbdm26 ph2 ph6 dm26 vbp vdd 0 phase_buf
-xcdm26 dm26 0 cap_cmim w=2.53u l=2.53u
-xbdm62 ph6 ph2 dm62 vbp vdd 0 phase_buf
-xcdm62 dm62 0 cap_cmim w=2.53u l=2.53u
-xbdm37 ph3 ph7 dm37 vbp vdd 0 phase_buf
-xcdm37 dm37 0 cap_cmim w=2.53u l=2.53u
-xbdm73 ph7 ph3 dm73 vbp vdd 0 phase_buf
-xcdm73 dm73 0 cap_cmim w=2.53u l=2.53u
-* each phase's wire from the drawn ring's edge to its four buffer inputs (spice/pll.spice's estimate)
-cw_ph0 ph0 0 {4f*cap_cpara}
-cw_ph1 ph1 0 {4f*cap_cpara}
-cw_ph2 ph2 0 {4f*cap_cpara}
-cw_ph3 ph3 0 {4f*cap_cpara}
-cw_ph4 ph4 0 {4f*cap_cpara}
-cw_ph5 ph5 0 {4f*cap_cpara}
-cw_ph6 ph6 0 {4f*cap_cpara}
-cw_ph7 ph7 0 {4f*cap_cpara}
+cw_dclk7 clk7 0 {8f*cap_cpara}
+* lane 0 clocks the divider (its input); the other lanes carry the same load
+cld clk0 0 10f
+xcdm1 clk1 0 cap_cmim w=2.53u l=2.53u
+xcdm2 clk2 0 cap_cmim w=2.53u l=2.53u
+xcdm3 clk3 0 cap_cmim w=2.53u l=2.53u
+xcdm4 clk4 0 cap_cmim w=2.53u l=2.53u
+xcdm5 clk5 0 cap_cmim w=2.53u l=2.53u
+xcdm6 clk6 0 cap_cmim w=2.53u l=2.53u
+xcdm7 clk7 0 cap_cmim w=2.53u l=2.53u
+* each phase's wire from the drawn ring's bus end to its two buffer inputs (spice/pll.spice's estimate)
+cw_ph0 ph0 0 {10f*cap_cpara}
+cw_ph1 ph1 0 {10f*cap_cpara}
+cw_ph2 ph2 0 {10f*cap_cpara}
+cw_ph3 ph3 0 {10f*cap_cpara}
+cw_ph4 ph4 0 {10f*cap_cpara}
+cw_ph5 ph5 0 {10f*cap_cpara}
+cw_ph6 ph6 0 {10f*cap_cpara}
+cw_ph7 ph7 0 {10f*cap_cpara}
 .ic v(ph0)=0 v(ph4)={0.7*vdd}
 * ---- end: the circuit of urtide.ring.deck_head
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tspc_presc: TSPC divide-by-2/3 dual-modulus prescaler (Urtide divider, first stage)
-Ports: clk (in, full-swing clock from the ninth phase_buf), mc (in, modulus control from swallow),
+Ports: clk (in, full-swing clock: lane 0's phase_buf output), mc (in, modulus control from swallow),
 out (out, divided clock for the swallow counters, rising edge = count edge), vdd, vss (supplies).
 mc = 1: divide by 3.  mc = 0: divide by 2.
 Topology: two true-single-phase-clock flip-flops, each a p-latch (clocked PMOS), a precharged

@@ -82,12 +82,12 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l19 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1020 30 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPD l=0.35u w=4u ng=2 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPD l=0.7u w=8u ng=4 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -20 200 0 0 {name=l24 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPO l=0.35u w=4u ng=2 m=72 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPO l=0.7u w=8u ng=4 m=72 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 1 {name=l27 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 180 200 0 0 {name=l28 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 220 170 0 1 {name=l29 sig_type=std_logic lab=vdd}

@@ -71,10 +71,12 @@ set_load 0.023 [get_ports {s[*]}]
 #   spice/pll.spice): 6.4 fF
 set_load 0.027 [get_ports hold]
 #   en_cp: the pump's and its two amplifiers' enables (cells/cp.sch, cp_amp.sch): 23.4 fF;
-#   en_ring: the V2I's and the ring's (cells/v2i.sch, spice/ring.spice): 35.0 fF; en_div:
-#   the divider's (spice/divider.spice, cells/swallow.sch): 7.1 fF
+#   en_ring: the V2I's and the ring's (cells/v2i.sch, spice/ring.spice): 35.0 fF, and the
+#   eight phase buffers' enables, 0.83 fF each (cells/phase_buf.sch; the same deck on its
+#   netlist), with 8 fF more of wire along the buffers' row; en_div: the divider's
+#   (spice/divider.spice, cells/swallow.sch): 7.1 fF
 set_load 0.044 [get_ports en_cp]
-set_load 0.055 [get_ports en_ring]
+set_load 0.070 [get_ports en_ring]
 set_load 0.028 [get_ports en_div]
 #   locked, search_fail, reg_rdata: the host's register interface, which is outside the
 #   IP: a kit flop's D input (a few fF) and 10 fF of wire stand for it.

@@ -1,7 +1,7 @@
 * divider: Urtide feedback divider, N = 2P + S = 8 + s (P = 4, s = 0..4), so N = 8..12
 *
 * Ports, in order:
-*   clk       in   full-swing VCO clock from the ninth phase_buf (ph0/ph4), 0.3 to 3 GHz
+*   clk       in   full-swing VCO clock: lane 0's phase_buf output clk0, 0.3 to 3 GHz
 *   s2 s1 s0  in   swallow count s = 0..4 (N - 8), static between register writes; s > 4 acts as 4
 *   en        in   1 = count; 0 = counters held in reset, fb low (standby)
 *   fb        out  divided clock to the PFD: its rising edge is the timing edge

@@ -48,10 +48,10 @@
 *     the extraction of that layout (signoff/ring.toml, cell ring: Magic, capacitance only), so
 *     this netlist carries no estimated wire loads; the wires beyond the drawn block (to the
 *     phase buffers and the V2I) are the level above's.
-*   - The phase buffers' inputs are not here: spice/pll.spice puts four buffer inputs on every
-*     node (the inp of two phase buffers and the inn of two: the lanes' buffers, the divider's
-*     clock buffer and its seven dummies), and the benches load each node as it does
-*     (urtide.ring.ring_node_loads; ring_core with four kit-capacitor units a node).
+*   - The phase buffers' inputs are not here: spice/pll.spice puts two buffer inputs on every
+*     node (the inp of one phase buffer and the inn of another), and the benches load each
+*     node as it does (urtide.ring.ring_node_loads; ring_core with two kit-capacitor units a
+*     node).
 *   - Enable inverter 1/0.5 um; vring-sense inverter PMOS 0.15/1 um, NMOS 0.15/4 um (skewed up,
 *     weak, a static current under 1 uA); holds 4 um (en) and 2 um (vring), L = 0.13 um, strong
 *     enough to hold a node low against a stage with the full V2I current.

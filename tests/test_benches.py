@@ -135,3 +135,57 @@ def test_printed_leaves_out_what_was_not_measured():
     figs = _figs()
     figs["settle_s"] = None
     assert "settle_us" not in dict(loop.printed(figs, 3.0, 0.56, 0.56))
+
+
+# ------------------------------------------------------------ standby bench figures
+
+def _standby():
+    spec = importlib.util.spec_from_file_location("standby_bench",
+                                                  ROOT / "benches" / "standby.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+standby = _standby()
+
+
+def test_standby_figures_known_answer():
+    import numpy as np
+    tstop = standby.RUN_CYCLES / standby.FREF
+    t = np.linspace(0.0, tstop, 2001)
+    # 0.2 mA drawn (ngspice reads it negative) over the window, 5 mA before it: 0.24 mW at
+    # 1.2 V; lanes at 10 mV, one of them at 30 mV and another at -5 mV in the window
+    t0 = tstop - standby.WINDOW_CYCLES / standby.FREF
+    i = np.where(t >= t0, -0.2e-3, -5e-3)
+    lanes = [np.full_like(t, 0.01) for _ in range(8)]
+    lanes[3] = np.where(t >= t0, 0.03, 1.0)
+    lanes[6] = np.where(t >= t0, -0.005, 0.01)
+    p, high, low = standby.figures(t, i, lanes, 1.2, tstop)
+    assert p == pytest.approx(0.24e-3, rel=1e-3)
+    assert high == pytest.approx(0.03)
+    assert low == pytest.approx(-0.005)
+
+
+def test_standby_figures_sign_and_empty_window_fail():
+    import numpy as np
+    tstop = standby.RUN_CYCLES / standby.FREF
+    t = np.linspace(0.0, tstop, 201)
+    lanes = [np.zeros_like(t)] * 8
+    with pytest.raises(ValueError):          # a supply that sinks: the probe's sign is wrong
+        standby.figures(t, np.full_like(t, 1e-3), lanes, 1.2, tstop)
+    with pytest.raises(ValueError):          # no sample inside the window
+        standby.figures(np.array([0.0, 1e-9]), np.array([-1e-3, -1e-3]),
+                        [np.zeros(2)] * 8, 1.2, tstop)
+
+
+def test_standby_deck_drives_the_logic_outputs():
+    env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
+    outs = dict(hold=1, en_cp=0, en_ring=0, en_div=0, icp=12)
+    text, _ = standby.deck(env, outs, 5, 12)
+    src = {ln.split()[0]: float(ln.split()[3]) for ln in text.splitlines()
+           if ln.startswith("v_")}
+    assert src["v_hold"] == 1.2 and src["v_en_cp"] == 0 and src["v_en_ring"] == 0
+    assert [src[f"v_icp{b}"] for b in range(4)] == [0, 0, 1.2, 1.2]      # 1100
+    assert [src[f"v_band{b}"] for b in range(5)] == [1.2, 0, 1.2, 0, 0]  # 5
+    assert [src[f"v_s{b}"] for b in range(3)] == [0, 0, 1.2]             # N - 8 = 4

@@ -120,7 +120,7 @@ def test_duty_garbled_input_fails():
 
 # ---------------------------------------------------------------- loads alike
 
-def test_ring_node_loads_give_every_node_two_inp_and_two_inn():
+def test_ring_node_loads_give_every_node_one_inp_and_one_inn():
     from urtide import ring
 
     count = {f"ph{k}": [0, 0] for k in range(8)}
@@ -140,14 +140,16 @@ def test_ring_node_loads_give_every_node_two_inp_and_two_inn():
             wires = caps.setdefault("wires", set())
             wires.add(p[1])
         else:
-            caps[p[1]] = " ".join(p[3:])
-    assert count == {f"ph{k}": [2, 2] for k in range(8)}
+            caps.setdefault(p[1], []).append(" ".join(p[3:]))
+    assert count == {f"ph{k}": [1, 1] for k in range(8)}
     assert caps.pop("wires") == set(count)
-    assert ring.BUFFER_INPUTS_PER_NODE == 4
-    # every dummy's output loaded as the divider's input, by the kit capacitor
-    dummies = [ln.split()[3] for ln in ring.ring_node_loads() if ln.startswith("xbdm")]
-    assert len(dummies) == 7
-    assert all(caps[d] == ring.DUMMY_OUT_LOAD for d in dummies)
+    assert ring.BUFFER_INPUTS_PER_NODE == 1 + 1
+    # every lane output: its lane load and the dclk wire; lane 0 the divider's input, every
+    # other lane the kit capacitor that stands in for it
+    assert sorted(caps) == [f"clk{k}" for k in range(8)]
+    for k in range(8):
+        extra = ring.DIVIDER_INPUT if k == 0 else ring.DUMMY_OUT_LOAD
+        assert sorted(caps[f"clk{k}"]) == sorted([ring.LANE_LOAD, "{8f*cap_cpara}", extra])
 
 
 def test_core_deck_with_buffers_uses_the_ring_decks_loads():

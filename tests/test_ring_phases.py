@@ -373,19 +373,20 @@ def test_check_band_garbled_log_fails():
         post.check_band(_log(BANDS, 10, extra="bandends 10 4.65E+08 7.47E+08\n"))
 
 
-def test_pll_spice_dummy_outputs_are_the_ring_decks():
-    # the seven dummy phase buffers of spice/pll.spice, their pairs and their output loads,
-    # as urtide.ring.ring_node_loads writes them
+def test_pll_spice_lane_loads_are_the_ring_decks():
+    # the buffers of spice/pll.spice on the pairs (phk, ph(k+4)), enabled with the ring, the
+    # divider on clk0 and its stand-in on every other lane, as urtide.ring.ring_node_loads
     text = (ROOT / "spice" / "pll.spice").read_text().splitlines()
-    bufs = {}
-    caps = {}
+    bufs, caps = {}, {}
+    div = None
     for ln in text:
         p = ln.split()
-        if p and p[0].startswith("xbdm"):
-            assert p[-1] == "phase_buf"
-            bufs[p[3]] = (p[1], p[2])
+        if p and p[-1] == "phase_buf":
+            bufs[p[3]] = (p[1], p[2], p[4])
         elif p and p[0].startswith("xcdm"):
             caps[p[1]] = " ".join(q for q in p[3:] if q != "m=1")
-    want = {f"dm{a}{b}": (f"ph{a}", f"ph{b}") for a, b in ring.DUMMY_PAIRS}
-    assert bufs == want
-    assert caps == {d: ring.DUMMY_OUT_LOAD for d in want}
+        elif p and p[-1] == "divider":
+            div = p[1]
+    assert bufs == {f"clk{k}": (f"ph{k}", f"ph{(k + 4) % 8}", "en_ring") for k in range(8)}
+    assert div == "clk0"
+    assert caps == {f"clk{k}": ring.DUMMY_OUT_LOAD for k in range(1, 8)}

@@ -3,11 +3,11 @@
 The deck (deck_head) is the oscillator as spice/pll.spice builds it: the bias block, the
 V2I, the ring (four ring_stage, eight band_bank), the wire loads that spice/pll.spice puts
 on their nets, and the loads that the ring's nodes see in the loop (ring_node_loads:
-eight phase buffers, each with its 100 fF lane load, the ninth phase buffer that clocks
-the divider, with the divider's input, and its seven dummy phase buffers). The deck of
+eight phase buffers, each with its 100 fF lane load, lane 0's output with the divider's
+input and every other lane with its stand-in). The deck of
 bench ring_phases (benches/ring_phases.sp) holds a copy of this circuit, since a deck
 can't import Python: tests/test_ring_phases.py holds the two alike, so edit both together.
-The bias block feeds the V2I and the buffers' vbp; its pump output ib_cp is loaded by a
+The bias block feeds the V2I (its vbp output has no consumer); its pump output ib_cp is loaded by a
 diode-connected NMOS standing in for the pump's input diode. vctrl comes through 1 kohm with 1 pF, the band bits and en
 through 1 kohm from {vdd}-level sources. Ring and V2I draw from vdd through a 0 V
 ammeter (vsense); the bias and the buffers straight from vdd.
@@ -65,57 +65,42 @@ SEARCH = Accuracy(nper=4, settle=2, steps=20, min_settle_s=4e-9, settle_tol=0.01
 
 # ---------------------------------------------------------------- the deck
 
-# The divider's clock buffer (a phase_buf on ph0/ph4, its inp on ph0 and its inn on ph4)
-# and its seven dummies, real phase_buf cells too: one on each ordered pair (phk, ph(k+4)),
-# so that every node is the inp of two buffers and the inn of two (each with its
-# complement as the other input), whatever the buffer's inp and inn load (the D2S pair's
-# input node with the Miller effect of its swinging drain, the other one at the mirror's
-# diode, are not alike). Each dummy's output carries DUMMY_OUT_LOAD, a kit capacitor of
-# the divider's input (about 10 fF, DIVIDER_INPUT): cap_cmim 2.53 um x 2.53 um is
-# 1.5 fF/um2 x 6.40 um2 + 40 aF/um x 10.1 um = 10.0 fF at typical.
+# The eight phase buffers, one on each ordered pair (phk, ph(k+4)), so that every node is the
+# inp of one buffer and the inn of another; each output carries its lane load, and lane 0's
+# also the divider's input over the dclk wire, so every other lane carries the same: the
+# wire estimate and DUMMY_OUT_LOAD, a kit capacitor of the divider's input (about 10 fF,
+# DIVIDER_INPUT): cap_cmim 2.53 um x 2.53 um is 1.5 fF/um2 x 6.40 um2 + 40 aF/um x 10.1 um
+# = 10.0 fF at typical.
 DIVIDER_INPUT = "10f"
 DUMMY_OUT_LOAD = "cap_cmim w=2.53u l=2.53u"
-DUMMY_PAIRS = ((4, 0), (1, 5), (5, 1), (2, 6), (6, 2), (3, 7), (7, 3))
-BUFFER_INPUTS_PER_NODE = 4
-# The estimated wire of each phase node from the drawn ring's edge to its buffers (about
-# 50 um of Metal3 at 0.08 fF/um; spice/pll.spice's cw_ph0..7): the ring's own wiring is
-# its extraction's.
-PHASE_WIRE = "4f"
-# A kit capacitor that loads a ring node as one phase buffer's input does (cells/phase_buf.sch
-# as resized against mismatch: cap_cmim 2.17 x 2.17 um, about 7.4 fF; four of them a node ran
-# the ring deck at 553.2 MHz against 553.0 MHz with the buffers themselves, tt, band 2, vctrl
-# 0.55 V, scratch deck, tree of 77d6774; the buffer's small-signal input is 8.9 fF at tt,
-# phase_buf_drive's cin_ff, but its gates load the node less over the large swing). Before the
-# resize it was 1.36 x 1.36 um, 3.0 fF. Not in spice/pll.spice or in this deck;
-# benches/ring_core.py loads the ring alone with it.
+BUFFER_INPUTS_PER_NODE = 2
+# The estimated wire of each phase node from the drawn ring's bus end to its two buffer
+# inputs (about 15 um of shielded Metal3 at the drawn bus's extracted density, 0.66 fF/um;
+# spice/pll.spice's cw_ph0..7): the ring's own wiring is its extraction's.
+PHASE_WIRE = "10f"
+# A kit capacitor that loads a ring node as one phase buffer's input does (cells/phase_buf.sch:
+# its input inverter's gates). Not in spice/pll.spice or in this deck; benches/ring_core.py
+# loads the ring alone with it.
 DUMMY_LOAD = "cap_cmim w=2.17u l=2.17u"
 
 
 def ring_node_loads():
     """THE LOADS ON THE RING'S NODES, as in spice/pll.spice: one phase buffer on each pair
-    (phk, ph(k+4)) driving a lane load, the divider's clock buffer on ph0/ph4 driving the
-    divider's input over the dclk wire of spice/pll.spice, and its seven dummies on the
-    other ordered pairs (DUMMY_PAIRS), each driving DUMMY_OUT_LOAD: every node carries
-    BUFFER_INPUTS_PER_NODE buffer inputs, two as inp and two as inn. The divider's input is
-    10 fF, about the prescaler's clock gates (a deck with tspc_presc itself there, mc low,
-    and the wire loads of spice/pll.spice ran within 0.01 MHz of one with 10 fF and without
-    those wires at 600 MHz: tt, band 10, 10 ns windows over a 100 ns transient). The one
-    place where the ring deck's loads are written (with each phase's estimated wire to its
-    buffers, PHASE_WIRE); benches/ring_phases.sp holds a copy of
-    the deck that tests/test_ring_phases.py holds to this one."""
+    (phk, ph(k+4)), enabled with the ring, driving a lane load; lane 0 also drives the
+    divider's input (DIVIDER_INPUT) over the dclk wire, and every other lane the same wire
+    estimate and DUMMY_OUT_LOAD: every node carries BUFFER_INPUTS_PER_NODE buffer inputs, one
+    as inp and one as inn. The one place where the ring deck's loads are written (with each
+    phase's estimated wire to its buffers, PHASE_WIRE); benches/ring_phases.sp holds a copy
+    of the deck that tests/test_ring_phases.py holds to this one."""
     lines = ["* loads on the ring nodes: phase buffers with lane loads, as in spice/pll.spice"]
     for k in range(8):
-        lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vbp vdd 0 phase_buf",
-                  f"cl{k} clk{k} 0 {LANE_LOAD}"]
-    lines += ["* the divider's clock buffer, its wire and the divider's input, and the",
-              "* buffer's seven dummies, each output loaded as the divider's input",
-              "xbufd ph0 ph4 dclk vbp vdd 0 phase_buf",
-              "cw_dclk dclk 0 {8f*cap_cpara}",
-              f"cld dclk 0 {DIVIDER_INPUT}"]
-    for p, n in DUMMY_PAIRS:
-        lines += [f"xbdm{p}{n} ph{p} ph{n} dm{p}{n} vbp vdd 0 phase_buf",
-                  f"xcdm{p}{n} dm{p}{n} 0 {DUMMY_OUT_LOAD}"]
-    lines += ["* each phase's wire from the drawn ring's edge to its four buffer inputs "
+        lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} en vdd 0 phase_buf",
+                  f"cl{k} clk{k} 0 {LANE_LOAD}",
+                  f"cw_dclk{k} clk{k} 0 {{8f*cap_cpara}}"]
+    lines += ["* lane 0 clocks the divider (its input); the other lanes carry the same load",
+              f"cld clk0 0 {DIVIDER_INPUT}"]
+    lines += [f"xcdm{k} clk{k} 0 {DUMMY_OUT_LOAD}" for k in range(1, 8)]
+    lines += ["* each phase's wire from the drawn ring's bus end to its two buffer inputs "
               "(spice/pll.spice's estimate)"]
     lines += [f"cw_ph{k} ph{k} 0 {{{PHASE_WIRE}*cap_cpara}}" for k in range(8)]
     return lines

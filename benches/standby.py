@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""standby: the whole loop on transistors in the logic's standby state (command bench, run by
+signoff at every corner; the project's own row standby_power reads it).
+
+The logic's outputs in standby come from the logic itself: pll_relock_tb (rtl/pll_ctrl.sv
+around the loop model on model/params/CORNER.txt, N = 12) locks, enters standby and prints
+its outputs at the end of the standby (urtide.model.run_relock: standby_outs, and the band
+it kept). The deck: spice/pll.spice with each of those outputs on its pin from a source at
+0 or vdd through 1 kohm, s = N - 8, the kept band; the reference running, 50 MHz with
+100 ps edges through 50 ohm (the PFD, whose UP the reference keeps setting, is in the
+deck); a 100 fF lane load on each output. The run: RUN_CYCLES reference cycles from the
+operating point (trap, the largest step MAX_STEP), the figures over the last
+WINDOW_CYCLES:
+  standby_power_mw   mean power from vdd (every analog block; the logic is not in the deck)
+  lane_high_v        the highest level of any lane output over the window (the outputs park
+                     low)
+  lane_low_v         the lowest
+Also printed: standby_band, the kept band. Exits non-zero when a simulation or a
+measurement fails.
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from urtide import measure, model, spice  # noqa: E402
+from urtide.spice import SpiceError, corner_env, read_wrdata  # noqa: E402
+from urtide.usage import run_main  # noqa: E402
+
+FREF = 50e6
+NDIV = 12
+RUN_CYCLES = 5
+WINDOW_CYCLES = 2
+MAX_STEP = 100e-12
+LANE_LOAD = "100f"
+WAVES = ["i(vdd)"] + [f"v(clk{k})" for k in range(8)]
+
+
+def deck(env, outs, band, ndiv):
+    """The loop deck in the standby state outs (model.standby_outs) with the kept band."""
+    vdd = env["vdd"]
+    levels = {"hold": outs["hold"], "en_cp": outs["en_cp"], "en_ring": outs["en_ring"],
+              "en_div": outs["en_div"]}
+    levels.update({f"icp{b}": (outs["icp"] >> b) & 1 for b in range(4)})
+    levels.update({f"s{b}": ((ndiv - 8) >> b) & 1 for b in range(3)})
+    levels.update({f"band{b}": (band >> b) & 1 for b in range(5)})
+    per = 1.0 / FREF
+    tstop = RUN_CYCLES * per
+    lines = [
+        f"* standby: the whole loop in the logic's standby state, corner {env['SIGNOFF_CORNER']}",
+        "* measures: the supply current and the lane outputs",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'spice' / 'divider.spice'}",
+        f".include {ROOT / 'spice' / 'pll.spice'}",
+        ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-13",
+        "vdd vdd 0 {vdd}",
+        "* 50 MHz reference: 100 ps edges through 50 ohm",
+        f"vref refs 0 pulse(0 {{vdd}} 1n 100p 100p {per / 2 - 100e-12:.4e} {per:.4e})",
+        "rref refs ref 50",
+        "xpll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0",
+        "+ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div fb vdd 0 pll",
+        "* lane loads",
+    ]
+    lines += [f"cl{k} clk{k} 0 {LANE_LOAD}" for k in range(8)]
+    lines.append("* the logic's outputs in standby, each from a source through 1 kohm")
+    for name, bit in sorted(levels.items()):
+        lines += [f"v_{name} {name}_s 0 {vdd if bit else 0.0}", f"r_{name} {name}_s {name} 1k"]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(WAVES),
+        f"tran {MAX_STEP:.3e} {tstop:.4e} 0 {MAX_STEP:.3e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata standby.txt " + " ".join(WAVES),
+        "echo urtide_done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", tstop
+
+
+def figures(t, i_vdd, lanes, vdd, tstop):
+    """(power_w, lane_high_v, lane_low_v) over the last WINDOW_CYCLES of the run."""
+    t0 = tstop - WINDOW_CYCLES / FREF
+    p = measure.mean_power(t, i_vdd, vdd, t0, tstop)
+    inw = (t >= t0) & (t <= tstop)
+    if np.count_nonzero(inw) < 2:
+        raise ValueError("fewer than two samples in the window")
+    high = max(float(np.max(v[inw])) for v in lanes)
+    low = min(float(np.min(v[inw])) for v in lanes)
+    return p, high, low
+
+
+def main():
+    env = corner_env()
+    folder = env["dir"]
+    corner = env["SIGNOFF_CORNER"]
+    relock = model.run_relock(model.PARAMS_DIR / f"{corner}.txt", folder / "logic", ndiv=NDIV)
+    outs = relock["standby_outs"]
+    if outs is None:
+        raise SpiceError("the logic's relock run printed no standby outputs")
+    text, tstop = deck(env, outs, relock["band"], NDIV)
+    spice.run(text, folder, name="standby")
+    w = read_wrdata(folder / "standby.txt", WAVES)
+    p, high, low = figures(w["time"], w["i(vdd)"], [w[f"v(clk{k})"] for k in range(8)],
+                           env["vdd"], tstop)
+    print(f"standby: the logic's outputs {outs}, band {relock['band']}", file=sys.stderr)
+    print(f"standby_band = {relock['band']}")
+    print(f"standby_power_mw = {p * 1e3:.3f}")
+    print(f"lane_high_v = {high:.3f}")
+    print(f"lane_low_v = {low:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run_main(main, "standby bench", (SpiceError, model.NoRelock, ValueError,
+                                              RuntimeError, OSError)))
