@@ -1,17 +1,18 @@
 phase_buf_drive: phase buffer delay, duty cycle, swing sensitivity, power and input capacitance
 * measures: delay_ps duty_pct delay_swing_ps buf_power_uw cin_ff, and per case
-*   delay_fF_sS_ps, duty_fF_sS_pct (F = 600 or 1500 MHz, S = 06 or 09 for a 0..0.6 V or a
-*   0..0.9 V input swing), buf_power_1500_uw, cin_inn_ff.
-* Four copies of phase_buf at once, each on its own supply: x1 600 MHz 0.6 V, x2 600 MHz 0.9 V,
-*   x3 1.5 GHz 0.6 V, x4 1.5 GHz 0.9 V. Inputs: complementary pulses 0..swing (common mode
+*   delay_fF_sS_ps, duty_fF_sS_pct (F = 600 or 1500 MHz, S = 07 or 095 for a 0..0.7 V or a
+*   0..0.95 V input swing: the ring nodes swing from 0 to vring, 0.74 to 0.92 V over the control
+*   window and the corners, bench v2i_window), buf_power_1500_uw, cin_inn_ff.
+* Four copies of phase_buf at once, each on its own supply: x1 600 MHz 0.7 V, x2 600 MHz 0.95 V,
+*   x3 1.5 GHz 0.7 V, x4 1.5 GHz 0.95 V. Inputs: complementary pulses 0..swing (common mode
 *   swing/2, as the ring gives), 80 ps edges, through 1 kOhm each (the ring's stage output).
 *   Load: one 100 fF lane load (cap_cmim 8.1 um x 8.1 um) on each out.
 *   en: tied to vdd (each copy on).
 * Definitions (1 ps grid, windows of whole periods after 4.4 ns):
 *   delay = mean time from the inp-inn crossing (rising, at the pins) to out's rising 50 % crossing;
 *   duty = share of the period out spends above vdd/2; delay_ps and duty_pct are the worst
-*   case (largest delay; duty farthest from 50 %); delay_swing_ps = the larger |delay(0.9 V) -
-*   delay(0.6 V)| of the two frequencies; buf_power_uw = the larger of the two 600 MHz copies
+*   case (largest delay; duty farthest from 50 %); delay_swing_ps = the larger |delay(0.95 V) -
+*   delay(0.7 V)| of the two frequencies; buf_power_uw = the larger of the two 600 MHz copies
 *   (supply power, 100 fF load included); cin_ff = charge into inp on its rising edges / swing,
 *   mean over the window, larger of the two 600 MHz copies.
 .options method=trap
@@ -21,34 +22,34 @@ phase_buf_drive: phase buffer delay, duty cycle, swing sensitivity, power and in
 * the buffers' enable, on
 ven en 0 {vdd}
 
-* copy 1: 600 MHz, 0.6 V
+* copy 1: 600 MHz, 0.7 V
 vdd1 vdd1 0 {vdd}
-vp1 sp1 0 pulse(0 0.6 {td} {tr} {tr} {per6/2-tr} {per6})
-vn1 sn1 0 pulse(0.6 0 {td} {tr} {tr} {per6/2-tr} {per6})
+vp1 sp1 0 pulse(0 0.7 {td} {tr} {tr} {per6/2-tr} {per6})
+vn1 sn1 0 pulse(0.7 0 {td} {tr} {tr} {per6/2-tr} {per6})
 rp1 sp1 inp1 {rs}
 rn1 sn1 inn1 {rs}
 x1 inp1 inn1 out1 en vdd1 0 phase_buf
 xl1 out1 0 cap_cmim w=8.1u l=8.1u
-* copy 2: 600 MHz, 0.9 V
+* copy 2: 600 MHz, 0.95 V
 vdd2 vdd2 0 {vdd}
-vp2 sp2 0 pulse(0 0.9 {td} {tr} {tr} {per6/2-tr} {per6})
-vn2 sn2 0 pulse(0.9 0 {td} {tr} {tr} {per6/2-tr} {per6})
+vp2 sp2 0 pulse(0 0.95 {td} {tr} {tr} {per6/2-tr} {per6})
+vn2 sn2 0 pulse(0.95 0 {td} {tr} {tr} {per6/2-tr} {per6})
 rp2 sp2 inp2 {rs}
 rn2 sn2 inn2 {rs}
 x2 inp2 inn2 out2 en vdd2 0 phase_buf
 xl2 out2 0 cap_cmim w=8.1u l=8.1u
-* copy 3: 1.5 GHz, 0.6 V
+* copy 3: 1.5 GHz, 0.7 V
 vdd3 vdd3 0 {vdd}
-vp3 sp3 0 pulse(0 0.6 {td} {tr} {tr} {per15/2-tr} {per15})
-vn3 sn3 0 pulse(0.6 0 {td} {tr} {tr} {per15/2-tr} {per15})
+vp3 sp3 0 pulse(0 0.7 {td} {tr} {tr} {per15/2-tr} {per15})
+vn3 sn3 0 pulse(0.7 0 {td} {tr} {tr} {per15/2-tr} {per15})
 rp3 sp3 inp3 {rs}
 rn3 sn3 inn3 {rs}
 x3 inp3 inn3 out3 en vdd3 0 phase_buf
 xl3 out3 0 cap_cmim w=8.1u l=8.1u
-* copy 4: 1.5 GHz, 0.9 V
+* copy 4: 1.5 GHz, 0.95 V
 vdd4 vdd4 0 {vdd}
-vp4 sp4 0 pulse(0 0.9 {td} {tr} {tr} {per15/2-tr} {per15})
-vn4 sn4 0 pulse(0.9 0 {td} {tr} {tr} {per15/2-tr} {per15})
+vp4 sp4 0 pulse(0 0.95 {td} {tr} {tr} {per15/2-tr} {per15})
+vn4 sn4 0 pulse(0.95 0 {td} {tr} {tr} {per15/2-tr} {per15})
 rp4 sp4 inp4 {rs}
 rn4 sn4 inn4 {rs}
 x4 inp4 inn4 out4 en vdd4 0 phase_buf
@@ -125,14 +126,14 @@ end
 if bad > 0
   echo "Error: phase_buf_drive: an out edge is missing, or out lags inp by more than a period"
 else
-  let delay_f600_s06_ps = dl1
-  let delay_f600_s09_ps = dl2
-  let delay_f1500_s06_ps = dl3
-  let delay_f1500_s09_ps = dl4
-  let duty_f600_s06_pct = du1
-  let duty_f600_s09_pct = du2
-  let duty_f1500_s06_pct = du3
-  let duty_f1500_s09_pct = du4
+  let delay_f600_s07_ps = dl1
+  let delay_f600_s095_ps = dl2
+  let delay_f1500_s07_ps = dl3
+  let delay_f1500_s095_ps = dl4
+  let duty_f600_s07_pct = du1
+  let duty_f600_s095_pct = du2
+  let duty_f1500_s07_pct = du3
+  let duty_f1500_s095_pct = du4
   let delay_ps = dl1
   if dl2 > delay_ps
     let delay_ps = dl2
@@ -170,17 +171,17 @@ else
   let q2 = mean(iinp2[ia6,ib6]*(iinp2[ia6,ib6] gt 0))*(ib6 - ia6 + 1)*1e-12/6
   let qn1 = mean(iinn1[ia6,ib6]*(iinn1[ia6,ib6] gt 0))*(ib6 - ia6 + 1)*1e-12/6
   let qn2 = mean(iinn2[ia6,ib6]*(iinn2[ia6,ib6] gt 0))*(ib6 - ia6 + 1)*1e-12/6
-  let cin_ff = q1/0.6*1e15
-  if q2/0.9*1e15 > cin_ff
-    let cin_ff = q2/0.9*1e15
+  let cin_ff = q1/0.7*1e15
+  if q2/0.95*1e15 > cin_ff
+    let cin_ff = q2/0.95*1e15
   end
-  let cin_inn_ff = qn1/0.6*1e15
-  if qn2/0.9*1e15 > cin_inn_ff
-    let cin_inn_ff = qn2/0.9*1e15
+  let cin_inn_ff = qn1/0.7*1e15
+  if qn2/0.95*1e15 > cin_inn_ff
+    let cin_inn_ff = qn2/0.95*1e15
   end
   print delay_ps duty_pct delay_swing_ps buf_power_uw cin_ff
-  print delay_f600_s06_ps delay_f600_s09_ps delay_f1500_s06_ps delay_f1500_s09_ps
-  print duty_f600_s06_pct duty_f600_s09_pct duty_f1500_s06_pct duty_f1500_s09_pct
+  print delay_f600_s07_ps delay_f600_s095_ps delay_f1500_s07_ps delay_f1500_s095_ps
+  print duty_f600_s07_pct duty_f600_s095_pct duty_f1500_s07_pct duty_f1500_s095_pct
   print buf_power_1500_uw cin_inn_ff
 end
 * the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)

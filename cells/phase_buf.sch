@@ -4,22 +4,50 @@ K {}
 V {}
 S {}
 E {}
-T {phase_buf: pseudo-differential phase buffer, CMOS, with an enable; drives one 100 fF lane load (Urtide)
+T {phase_buf: pseudo-differential CMOS phase buffer with an enable; drives one 100 fF lane load (Urtide)
 Ports: inp (in: ring phase k), inn (in: ring phase k+4, the complement), out (out: rail to rail, in phase with inp),
   en (in: 1 = on; the logic's en_ring), vdd, vss (supply).
-Topology: an input inverter on each phase, MPA/MNA on inp (node a) and MPB/MNB on inn (node b), then a chain of three
-  inverters from a (MP1/MN1 to x1, MP2/MN2 to x2, MP3/MN3 to out); b drives a copy of the first inverter (MPD/MND, its
-  output xd open), so a and b, and with them inp and inn, carry the same devices: every ring node is the inp of one
-  buffer and the inn of another, and sees the same load in both roles. The ring's nodes swing from 0 to vring (0.77 to
-  0.89 V over the control window at tt, bench ring_bands), so each input inverter's NMOS turns fully off and on while
-  its PMOS, at 0.3 to 0.4 V of source-gate voltage when its input is high, only weakens: no stage needs a bias or a
-  tail current, and the power is the edges' own.
+Topology: an input inverter on each phase, MPA/MNA on inp (node a) and MPB/MNB on inn (node b), then three inverters
+  from a (MP1/MN1 to x1, MP2/MN2 to x2, MP3/MN3 to out); b drives a copy of the first one (MPD/MND, its output xd
+  open), so a and b, and with them inp and inn, carry the same devices: every ring node is the inp of one buffer and
+  the inn of another and sees the same load in both roles. The ring's nodes swing from 0 to vring (0.74 to 0.92 V over
+  the control window and the corners, bench v2i_window), so each input inverter's NMOS turns fully off and on while its
+  PMOS, at 0.2 to 0.5 V of source-gate voltage when its input is high, only weakens: no stage needs a bias or a tail
+  current, and the power is that of the edges.
   en low: MPE and MPEB pull a and b to vdd, so out parks low; the ring is stopped then (its nodes near 0 V), so the
-  input inverters' NMOS are off and no static current flows. MPEB is there for b to match a.
+  input inverters' NMOS are off and no static current flows. MPEB is there so that b carries what a carries.
+  Compared with the cell before (a PMOS differential pair on a 240 uA tail from the bias's vbp, an NMOS mirror, a
+  transimpedance inverter with a 4.4 kOhm rppd in feedback, two inverters), phase_buf_drive at tt / ss / ff:
+                         D2S with feedback (before)       this cell
+    delay at 600 MHz     253 / 336 / 197 ps               292 / 380 / 230 ps (0.7 V input)
+    duty at 600 MHz      51.6 to 52.5 %                   49.2 to 57.6 %
+    delay, swing 0.7 to 0.95 V (0.6 to 0.9 V before)   3.8 to 4.4 ps   59 to 102 ps: the input inverters switch at their
+                                                       threshold, not at inp's crossing with inn; every node swings alike
+    power at 600 MHz     522 / 411 / 657 uW               202 / 185 / 226 uW (100 fF lane load in both)
+    input                8.9 / 8.1 / 9.6 fF               9.2 / 8.6 / 9.8 fF
+    static current       240 uA tail and the RF current   none (only with an input high: the weakened PMOS)
+  The delay's dependence on the swing is common to the eight buffers (the ring's nodes swing alike), so the spacing
+  sees only its mismatch part; the power is what the spacing row's first cell cost (the loop drew 9.06 mW at tt).
 The rising lane edge (the one bench ring_phases times) runs MNA (a falls) -> MP1 (x1 rises) -> MN2 (x2 falls) -> MP3
   (out rises): each at L = 0.2 um, where a PMOS's current moves about 1 % per 2 nm of the kit's per-instance length
   deviation (2.4 to 2.9 % at 0.13 um).
-Sizes (TO BE FILLED)} -1200 -1500 0 0 0.25 0.25 {}
+Sizes:
+  MPA, MPB sg13_lv_pmos w=1u l=0.2u; MNA, MNB sg13_lv_nmos w=2u l=0.2u: the input inverter's threshold near the middle
+    of the ring's swing (49 to 52 % duty at 0.7 V), its NMOS the timed device, at L = 0.2 um for the kit's dl.
+  MP1 w=3u l=0.2u, MN1 w=1.5u l=0.2u; MP2 w=3u l=0.13u, MN2 w=3u l=0.2u; MP3 w=12u l=0.2u ng=2, MN3 w=6u l=0.13u ng=2:
+    a taper of about 3 from a into the 100 fF lane load; the timed devices (MP1, MN2, MP3) at L = 0.2 um.
+  MPD, MND as MP1, MN1 (the copy on b). MPE, MPEB w=0.3u l=0.13u: off in operation, they only hold a and b high in
+    standby (0.83 fF on en a buffer).
+  Junction areas: left 0; the kit's sg13_lv_nmos/pmos wrapper computes as/ad/ps/pd from w and ng.
+Wire loads (estimates): a, b, x1, xd, x2 0.5 fF each (short, inside the cell), capacitors of value C*cap_cpara, the kit's
+  cparasitic corner factor (signoff takes no cparasitic device in a schematic). The ring's phase nets carry their own
+  wire estimate (spice/pll.spice); the 100 fF lane load includes the lane's wire.
+Figures: phase_buf_drive, schematic (`signoff sim signoff/urtide.toml phase_buf_drive --corner C`).
+MISMATCH: TO FILL
+Eight copies in the loop, one a lane (spice/pll.spice); lane 0's output also clocks the divider, and every other lane
+  carries the same extra load (urtide.ring.ring_node_loads).
+Checked by: benches/phase_buf_drive.sp (bench phase_buf_drive); bench ring_phases (the row phase_spacing); bench
+  standby (the parked outputs and the standby power).} -1200 -1500 0 0 0.25 0.25 {}
 C {ipin.sym} -1200 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -1200 -560 0 0 {name=p2 lab=inn}
 C {opin.sym} -1200 -520 0 0 {name=p3 lab=out}

@@ -31,9 +31,13 @@ Sizes: MB 4/2 um (2 fingers) and MF 3 x MB, L = 2 um for mirror accuracy. MV 80/
 wide so it runs near weak inversion and its 1/gm stays small against RV; it conducts a little at
 0.35 V (a smooth start of the gain). RV rppd 1 x 13 um, 3.4 kohm, body at vss: with MV it gives
 1.14 mA/V at iout (tt, mean over the window, vring 0.85 V) and an in-band current ratio of 1.85 to 1.97
-(ss, ff; v2i_window, vring 0.80 V). MPD 12 and MPO 72 devices of 4/0.35 um (2 fingers): ratio 6,
-about 3.5 uA/um at the top current so the output stays in saturation to vring = 0.91 V at ss (vdd 1.14 V);
-L = 0.35 um keeps the pd pole near 280 MHz.
+(ss, ff; v2i_window, vring 0.80 V). MPD 12 and MPO 72 devices of 8/0.7 um (4 fingers): ratio 6,
+about 1.7 uA/um at the top current so the output stays in saturation to vring = 0.91 V at ss (vdd 1.14 V).
+L = 0.7 um, twice the 0.35 um of the cut before at the same W/L (the same current density and headroom): four
+times the gate area, a quarter of the mirror's flicker noise, which was about 78 % of the jitter estimate (bench
+model's noise budget); the pd pole lands at iout/vctrl's 3 dB bandwidth of 70 MHz (tt) and 60 MHz (ss), 18
+times the loop's bandwidth and more (301 MHz with 0.35 um; scratch AC runs of the bias block and the V2I,
+vring held at 0.82 V, vctrl 0.58 V).
 Switches at the sources (no headroom lost): MSB 4/0.13 um (2 fingers) and MSF m=3 of it, the same current
 density, so the same drop: 3.30 and 3.47 mV at tt, 4.20 and 4.32 mV at ss (v2i_window). An earlier cut had
 MSF 4/0.13 um and no MSB: its unmatched 9.6 mV drop (tt) took 8 to 9 % off the floor (iout at vctrl 0,
@@ -44,8 +48,8 @@ the V2I's gain is lower by up to that share than RV alone would set, and that pa
 not the resistor's. The loop is designed from the measured gain, with it (ring_bands). MPEN 1/0.13 um.
 Measured (v2i_window, vring held at 0.80 V): iout 0.543 .. 1.064 mA (tt), 0.513 .. 0.949 (ss),
 0.634 .. 1.247 mA (ff) over the window; iout falls by 0.13 (0.35 V) to 0.26 mA/V (0.80 V) of vring from
-0.75 to 0.85 V (tt), the mirror's output conductance. Not rerun on this cut: the 3 dB bandwidth of
-iout/vctrl, 240 .. 320 MHz on the earlier one.
+0.75 to 0.85 V (tt), the mirror's output conductance (figures of the 0.35 um mirror; v2i_window
+reruns them).
 Checked by: benches/ring_bands.py (every band's range, Kvco at 600 MHz, every corner); its output current
 window by benches/ring_core.py window (bench v2i_window).} -600 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -1000 0 0 {name=p1 lab=vctrl}
