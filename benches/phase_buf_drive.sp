@@ -7,7 +7,9 @@ phase_buf_drive: phase buffer delay, duty cycle, swing sensitivity, power and in
 *   x3 1.5 GHz 0.7 V, x4 1.5 GHz 0.95 V. Inputs: complementary pulses 0..swing (common mode
 *   swing/2, as the ring gives), 80 ps edges, through 1 kOhm each (the ring's stage output).
 *   Load: one 100 fF lane load (cap_cmim 8.1 um x 8.1 um) on each out.
-*   en: tied to vdd (each copy on).
+*   vbp: a bench PMOS diode (sg13_lv_pmos w=4u l=1u ng=2) at 20 uA with a 1 pF cap_cmim to vdd,
+*   as the bias block's vbp (its mirror diode and decoupling), shared by the four copies; en:
+*   tied to vdd (each copy on).
 * Definitions (1 ps grid, windows of whole periods after 4.4 ns):
 *   delay = mean time from the inp-inn crossing (rising, at the pins) to out's rising 50 % crossing;
 *   duty = share of the period out spends above vdd/2; delay_ps and duty_pct are the worst
@@ -19,6 +21,11 @@ phase_buf_drive: phase buffer delay, duty cycle, swing sensitivity, power and in
 .param tr=80p rs=1k
 .param per6=1.6667n per15=0.66667n td=0.2n
 
+* vbp generator (bench): 20 uA into a PMOS diode, decoupled to vdd
+vddb vddb 0 {vdd}
+ibp vbp 0 dc 20u
+xpbp vbp vbp vddb vddb sg13_lv_pmos w=4u l=1u ng=2
+xcbp vddb vbp cap_cmim w=26u l=26u
 * the buffers' enable, on
 ven en 0 {vdd}
 
@@ -28,7 +35,7 @@ vp1 sp1 0 pulse(0 0.7 {td} {tr} {tr} {per6/2-tr} {per6})
 vn1 sn1 0 pulse(0.7 0 {td} {tr} {tr} {per6/2-tr} {per6})
 rp1 sp1 inp1 {rs}
 rn1 sn1 inn1 {rs}
-x1 inp1 inn1 out1 en vdd1 0 phase_buf
+x1 inp1 inn1 out1 vbp en vdd1 0 phase_buf
 xl1 out1 0 cap_cmim w=8.1u l=8.1u
 * copy 2: 600 MHz, 0.95 V
 vdd2 vdd2 0 {vdd}
@@ -36,7 +43,7 @@ vp2 sp2 0 pulse(0 0.95 {td} {tr} {tr} {per6/2-tr} {per6})
 vn2 sn2 0 pulse(0.95 0 {td} {tr} {tr} {per6/2-tr} {per6})
 rp2 sp2 inp2 {rs}
 rn2 sn2 inn2 {rs}
-x2 inp2 inn2 out2 en vdd2 0 phase_buf
+x2 inp2 inn2 out2 vbp en vdd2 0 phase_buf
 xl2 out2 0 cap_cmim w=8.1u l=8.1u
 * copy 3: 1.5 GHz, 0.7 V
 vdd3 vdd3 0 {vdd}
@@ -44,7 +51,7 @@ vp3 sp3 0 pulse(0 0.7 {td} {tr} {tr} {per15/2-tr} {per15})
 vn3 sn3 0 pulse(0.7 0 {td} {tr} {tr} {per15/2-tr} {per15})
 rp3 sp3 inp3 {rs}
 rn3 sn3 inn3 {rs}
-x3 inp3 inn3 out3 en vdd3 0 phase_buf
+x3 inp3 inn3 out3 vbp en vdd3 0 phase_buf
 xl3 out3 0 cap_cmim w=8.1u l=8.1u
 * copy 4: 1.5 GHz, 0.95 V
 vdd4 vdd4 0 {vdd}
@@ -52,7 +59,7 @@ vp4 sp4 0 pulse(0 0.95 {td} {tr} {tr} {per15/2-tr} {per15})
 vn4 sn4 0 pulse(0.95 0 {td} {tr} {tr} {per15/2-tr} {per15})
 rp4 sp4 inp4 {rs}
 rn4 sn4 inn4 {rs}
-x4 inp4 inn4 out4 en vdd4 0 phase_buf
+x4 inp4 inn4 out4 vbp en vdd4 0 phase_buf
 xl4 out4 0 cap_cmim w=8.1u l=8.1u
 
 .control

@@ -166,6 +166,10 @@ def core_deck_head(env, loads="cap"):
         for k in range(8):
             lines.append(f"xcl{k} ph{k} 0 {LOAD_UNIT} m={LOADS_PER_NODE}")
     elif loads == "buffers":
+        lines += ["* vbp: a bench PMOS diode at 20 uA, decoupled to vdd (the bias block's unit)",
+                  "ibp vbp 0 dc 20u",
+                  "xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2",
+                  "xcbp vdd vbp cap_cmim w=26u l=26u"]
         lines += rdeck.ring_node_loads()
     else:
         raise SpiceError(f"unknown load {loads!r}")

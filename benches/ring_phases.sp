@@ -76,28 +76,28 @@ cw_ibv2i ib_v2i 0 {10f*cap_cpara}
 cw_ibcp ib_cp 0 {10f*cap_cpara}
 cw_vbp vbp 0 {10f*cap_cpara}
 * loads on the ring nodes: phase buffers with lane loads, as in spice/pll.spice
-xbuf0 ph0 ph4 clk0 en vdd 0 phase_buf
+xbuf0 ph0 ph4 clk0 vbp en vdd 0 phase_buf
 cl0 clk0 0 100f
 cw_dclk0 clk0 0 {8f*cap_cpara}
-xbuf1 ph1 ph5 clk1 en vdd 0 phase_buf
+xbuf1 ph1 ph5 clk1 vbp en vdd 0 phase_buf
 cl1 clk1 0 100f
 cw_dclk1 clk1 0 {8f*cap_cpara}
-xbuf2 ph2 ph6 clk2 en vdd 0 phase_buf
+xbuf2 ph2 ph6 clk2 vbp en vdd 0 phase_buf
 cl2 clk2 0 100f
 cw_dclk2 clk2 0 {8f*cap_cpara}
-xbuf3 ph3 ph7 clk3 en vdd 0 phase_buf
+xbuf3 ph3 ph7 clk3 vbp en vdd 0 phase_buf
 cl3 clk3 0 100f
 cw_dclk3 clk3 0 {8f*cap_cpara}
-xbuf4 ph4 ph0 clk4 en vdd 0 phase_buf
+xbuf4 ph4 ph0 clk4 vbp en vdd 0 phase_buf
 cl4 clk4 0 100f
 cw_dclk4 clk4 0 {8f*cap_cpara}
-xbuf5 ph5 ph1 clk5 en vdd 0 phase_buf
+xbuf5 ph5 ph1 clk5 vbp en vdd 0 phase_buf
 cl5 clk5 0 100f
 cw_dclk5 clk5 0 {8f*cap_cpara}
-xbuf6 ph6 ph2 clk6 en vdd 0 phase_buf
+xbuf6 ph6 ph2 clk6 vbp en vdd 0 phase_buf
 cl6 clk6 0 100f
 cw_dclk6 clk6 0 {8f*cap_cpara}
-xbuf7 ph7 ph3 clk7 en vdd 0 phase_buf
+xbuf7 ph7 ph3 clk7 vbp en vdd 0 phase_buf
 cl7 clk7 0 100f
 cw_dclk7 clk7 0 {8f*cap_cpara}
 * lane 0 clocks the divider (its input); the other lanes carry the same load

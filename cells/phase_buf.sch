@@ -4,138 +4,186 @@ K {}
 V {}
 S {}
 E {}
-T {phase_buf: pseudo-differential CMOS phase buffer with an enable; drives one 100 fF lane load (Urtide)
+T {phase_buf: differential-to-single-ended converter and inverter chain; drives one 100 fF lane load (Urtide)
 Ports: inp (in: ring phase k), inn (in: ring phase k+4, the complement), out (out: rail to rail, in phase with inp),
-  en (in: 1 = on; the logic's en_ring), vdd, vss (supply).
-Topology: an input inverter on each phase, MPA/MNA on inp (node a) and MPB/MNB on inn (node b), then three inverters
-  from a (MP1/MN1 to x1, MP2/MN2 to x2, MP3/MN3 to out); b drives a copy of the first one (MPD/MND, its output xd
-  open), so a and b, and with them inp and inn, carry the same devices: every ring node is the inp of one buffer and
-  the inn of another and sees the same load in both roles. The ring's nodes swing from 0 to vring (0.74 to 0.92 V over
-  the control window and the corners, bench v2i_window), so each input inverter's NMOS turns fully off and on while its
-  PMOS, at 0.2 to 0.5 V of source-gate voltage when its input is high, only weakens: no stage needs a bias or a tail
-  current, and the power is that of the edges.
-  en low: MPE and MPEB pull a and b to vdd, so out parks low; the ring is stopped then (its nodes near 0 V), so the
-  input inverters' NMOS are off and no static current flows. MPEB is there so that b carries what a carries.
-  Compared with the cell before (a PMOS differential pair on a 240 uA tail from the bias's vbp, an NMOS mirror, a
-  transimpedance inverter with a 4.4 kOhm rppd in feedback, two inverters), phase_buf_drive at tt / ss / ff:
-                         D2S with feedback (before)       this cell
-    delay at 600 MHz     253 / 336 / 197 ps               292 / 380 / 230 ps (0.7 V input)
-    duty at 600 MHz      51.6 to 52.5 %                   49.2 to 57.6 %
-    delay, swing 0.7 to 0.95 V (0.6 to 0.9 V before)   3.8 to 4.4 ps   59 to 102 ps: the input inverters switch at their
-                                                       threshold, not at inp's crossing with inn; every node swings alike
-    power at 600 MHz     522 / 411 / 657 uW               202 / 185 / 226 uW (100 fF lane load in both)
-    input                8.9 / 8.1 / 9.6 fF               9.2 / 8.6 / 9.8 fF
-    static current       240 uA tail and the RF current   none (only with an input high: the weakened PMOS)
-  The delay's dependence on the swing is common to the eight buffers (the ring's nodes swing alike), so the spacing
-  sees only its mismatch part; the power is what the spacing row's first cell cost (the loop drew 9.06 mW at tt).
-The rising lane edge (the one bench ring_phases times) runs MNA (a falls) -> MP1 (x1 rises) -> MN2 (x2 falls) -> MP3
-  (out rises): each at L = 0.2 um, where a PMOS's current moves about 1 % per 2 nm of the kit's per-instance length
-  deviation (2.4 to 2.9 % at 0.13 um).
+  vbp (in: the bias block's PMOS mirror gate line), vdd, vss (supply).
+Topology: PMOS pair M1 (inp) / M2 (inn) on the tail MT (twelve vbp units, 240 uA); NMOS mirror M3 (diode, on M2's side)
+  / M4; the D2S output d2s is on M1's side (it falls as inp rises). Inverter I1 (MP1/MN1) with the feedback resistor RF
+  from x1 back to d2s: the pair's output current returns through RF into I1's output, so d2s swings only about
+  0.41..0.84 V around I1's threshold, M1 and M4 stay saturated, and the tail node stays near 1.1 V whatever the input
+  swing (without RF the tail rose to a swing-dependent level in the d2s-high state: 7 to 10 ps of swing dependence and
+  a 54 to 61 % duty; in the sizes before this cut the delay spread below grew from 3.2 to 4.0 ps). I2 and I3 drive
+  the load. An odd chain, hence d2s on the inp side; three inverters, not one: I1 with RF is a transimpedance stage whose output moves slowly (a scratch cut with
+  I1 alone driving the lane load reached only 0.04..1.11 V with a 4 mV/ps edge).
+The rising lane edge (the one bench ring_phases times) runs M2 -> nm -> M4 (the mirror turning on) -> d2s falls ->
+  MP1 -> x1 rises -> MN2 -> x2 falls -> MP3 -> out rises; the devices of the other edge (M1 off, MN1, MP2, MN3) hardly
+  move it. Its spread under the kit's mismatch, each device's share from one kit sigma of its dl, dw, delvto and
+  factuo in a copy of its own (linear sensitivity, nominal models, tt, inputs replayed from the ring nodes of a
+  ring_phases sample, scratch decks): 1.6 ps sigma, against 3.2 ps in the sizes before this cut (M2 1.4, MP3 1.5,
+  MP1 1.4, M4 1.3, M3 1.1, MN2 1.0 ps then; now M2 0.7, MP1 0.8, M4 0.6, MP3 0.6, MN2 0.5, M3 0.5 ps); the falling
+  edge 3.7 ps against 4.2 ps. The kit's per-instance deviations l = agauss(l, 2 nm), w = agauss(w, 4 nm) do not shrink
+  with w or m: at L = 0.13 um a PMOS's current moves 2.4 to 2.9 % per 2 nm (0.26 % for an NMOS at Vgs 1.2 V), at
+  0.2 um 0.9 to 1.0 %, at 0.3 um 0.5 to 0.6 % (DC operating points, tt, scratch deck); so the PMOS on the timed edge
+  are at L = 0.2 um or more, and the NMOS MN2 at 0.19 um for area. Each device here is one instance with its ng
+  fingers (one draw of dl and dw for all its fingers), as the cell is simulated; a drawn cell would give each finger
+  its own draw (Magic extracts one instance a finger), so the simulated spread of dl and dw is the larger one.
 Sizes:
-  MPA, MPB sg13_lv_pmos w=1u l=0.2u; MNA, MNB sg13_lv_nmos w=2u l=0.2u: the input inverter's threshold near the middle
-    of the ring's swing (49 to 52 % duty at 0.7 V), its NMOS the timed device, at L = 0.2 um for the kit's dl.
-  MP1 w=3u l=0.2u, MN1 w=1.5u l=0.2u; MP2 w=3u l=0.13u, MN2 w=3u l=0.2u; MP3 w=12u l=0.2u ng=2, MN3 w=6u l=0.13u ng=2:
-    a taper of about 3 from a into the 100 fF lane load; the timed devices (MP1, MN2, MP3) at L = 0.2 um.
-  MPD, MND as MP1, MN1 (the copy on b). MPE, MPEB w=0.3u l=0.13u: off in operation, they only hold a and b high in
-    standby (0.83 fF on en a buffer).
+  MT  sg13_lv_pmos w=4u l=1u ng=2 m=12: twelve units of vbp (the shared 20 uA unit), 240 uA: an earlier cut of these
+    sizes spread 2.0 ps with 200 uA and 2.4 ps with 100 uA (slower d2s and nm edges).
+  M1, M2 sg13_lv_pmos w=3.5u l=0.2u ng=2, body at vdd: the pair's dl share (L) and delvto share (area); input 8.1 to
+    9.6 fF (phase_buf_drive, ss / ff; 2.8 to 4.2 fF before), which slows the ring: 553 against 608 MHz in band 2 at
+    vctrl 0.55 V at tt with the sizes before (the ring deck of bench ring_phases by hand, nominal devices); bench
+    ring_bands's band_margin_pct is 21 / 4 / 21 % at tt / ss / ff, 5 targets in two bands at each (`signoff sim
+    signoff/urtide.toml ring_bands --corner C`, tree of 820b3d2 + this cut; 20 / 13 / 20 % in the clean-clone CI of
+    ccc9cc0): the pair was not made larger for that. A pair of w=2.5u l=0.18u gave 1.8 ps of spread and 584 MHz,
+    w=4u l=0.2u 1.6 ps and 541 MHz (scratch runs, the other sizes this cut's or near them).
+  M3, M4 sg13_lv_nmos w=3u l=0.8u ng=2: a long mirror with a large overdrive: its current error for a given delvto
+    is small (in the sizes before, w=3u l=0.3u: 1.1 and 1.3 ps of the spread; w=1.5u l=0.6u 0.7 and 0.9 ps).
+  RF  rppd w=0.5u l=8.4u (about 4.4 kOhm): 240 uA x RF sets the d2s levels as 100 uA x 10.5 kOhm did.
+  I1  MP1 w=16u l=0.2u ng=4, MN1 w=3.2u l=0.13u: MP1 pulls x1 up on the timed edge (its dl share, L); MN1 only carries
+    the RF current on the other edge.
+  I2  MN2 w=10u l=0.19u ng=2 (pulls x2 down on the timed edge: area for delvto), MP2 w=9.6u l=0.13u ng=2.
+  I3  MP3 w=16u l=0.2u ng=4 (pulls out up into 100 fF on the timed edge: L for dl), MN3 w=10u l=0.13u ng=2.
+  The widths and lengths of the mirror, I1..I3 and RF came from a coordinate search on the spread above (steps of
+  0.75 and 1.33, the falling edge's spread held under 4.2 ps, power under 600 uW, delay under 380 ps); the pair and MP1
+  were then set by hand, and every size rounded.
   Junction areas: left 0; the kit's sg13_lv_nmos/pmos wrapper computes as/ad/ps/pd from w and ng.
-Wire loads (estimates): a, b, x1, xd, x2 0.5 fF each (short, inside the cell), capacitors of value C*cap_cpara, the kit's
+Wire loads (estimates): d2s, x1, x2 0.5 fF each (short, inside the cell), capacitors of value C*cap_cpara, the kit's
   cparasitic corner factor (signoff takes no cparasitic device in a schematic). The ring's phase nets carry their own
-  wire estimate (spice/pll.spice); the 100 fF lane load includes the lane's wire.
-Figures: phase_buf_drive, schematic (`signoff sim signoff/urtide.toml phase_buf_drive --corner C`).
-MISMATCH: TO FILL
-Eight copies in the loop, one a lane (spice/pll.spice); lane 0's output also clocks the divider, and every other lane
-  carries the same extra load (urtide.ring.ring_node_loads).
-Checked by: benches/phase_buf_drive.sp (bench phase_buf_drive); bench ring_phases (the row phase_spacing); bench
-  standby (the parked outputs and the standby power).} -1200 -1500 0 0 0.25 0.25 {}
+  wire estimate; the 100 fF lane load includes the lane's wire.
+Figures (phase_buf_drive, schematic, tt / ss / ff, `signoff sim signoff/urtide.toml phase_buf_drive --corner C`, tree of
+  820b3d2 + this cut): delay 253 / 336 / 197 ps, duty at 600 MHz 51.6 to 52.0 / 52.1 to 52.5 / 51.8 to 52.4 % (at
+  1.5 GHz up to 55.9 / 58.2 / 56.1 %), delay change between 0..0.6 V and 0..0.9 V inputs 3.9 / 3.8 / 4.4 ps,
+  522 / 411 / 657 uW at 600 MHz with 100 fF, input 8.9 / 8.1 / 9.6 fF (inp; inn 8.7 / 8.4 / 8.9 fF).
+Bench ring_phases (the row phase_spacing, 20 fixed-seed mismatch samples at tt, extracted ring, `signoff sim
+  signoff/urtide.toml ring_phases --corner tt`, tree of 820b3d2 + this cut): largest spacing error 9.3 ps, the 20
+  samples 2.7 to 9.3 ps; at the ring nodes 2.0 to 5.3 ps; the sizes before: 17.0 ps, 5.2 to 17.0 ps, 7 samples over
+  10 ps (the same command, tree of 820b3d2).
+Sixteen copies in the loop: eight to the lanes, a ninth on ph0/ph4 that clocks the divider, and seven dummies,
+  one on each other ordered pair (phk, ph(k+4)), each output loaded as the divider's input, so every ring node
+  is the inp of two copies and the inn of two (spice/pll.spice; urtide.ring.ring_node_loads). Nominal devices,
+  tt, 600 MHz, the sizes before this cut: the largest adjacent-spacing error at the lane loads 0.35 ps (the deck of
+  bench ring_phases, tree of 57e32bb), against 0.51 ps with 3.0 fF cap_cmim dummies on six nodes, the arrangement
+  before.
+Checked by: benches/phase_buf_drive.sp (bench phase_buf_drive); bench ring_phases (the row phase_spacing).
+} -1200 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -1200 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -1200 -560 0 0 {name=p2 lab=inn}
 C {opin.sym} -1200 -520 0 0 {name=p3 lab=out}
-C {ipin.sym} -1200 -480 0 0 {name=p4 lab=en}
+C {ipin.sym} -1200 -480 0 0 {name=p4 lab=vbp}
+C {ipin.sym} -1200 -460 0 0 {name=p7 lab=en}
 C {iopin.sym} -1200 -440 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -1200 -400 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -600 0 0 {name=MPA l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} -780 -570 0 1 {name=l3 lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -600 0 0 {name=MT l=1u w=4u ng=2 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 -570 0 1 {name=l1 lab=tail}
+C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=vbk}
+C {lab_pin.sym} -780 -630 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -780 -600 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 -600 0 0 {name=MNA l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -520 -630 0 1 {name=l5 lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 -600 0 0 {name=M1 l=0.2u w=3.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 -570 0 1 {name=l5 lab=d2s}
 C {lab_pin.sym} -560 -600 0 0 {name=l6 lab=inp}
-C {lab_pin.sym} -520 -570 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} -520 -600 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 -600 0 0 {name=MPB l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -260 -630 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} -520 -630 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} -520 -600 0 1 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 -600 0 0 {name=M2 l=0.2u w=3.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 -570 0 1 {name=l9 lab=nm}
 C {lab_pin.sym} -300 -600 0 0 {name=l10 lab=inn}
-C {lab_pin.sym} -260 -570 0 1 {name=l11 lab=b}
+C {lab_pin.sym} -260 -630 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} -260 -600 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -600 0 0 {name=MNB l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 0 -630 0 1 {name=l13 lab=b}
-C {lab_pin.sym} -40 -600 0 0 {name=l14 lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -600 0 0 {name=M3 l=0.8u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 -630 0 1 {name=l13 lab=nm}
+C {lab_pin.sym} -40 -600 0 0 {name=l14 lab=nm}
 C {lab_pin.sym} 0 -570 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 0 -600 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -600 0 0 {name=MPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -630 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 220 -600 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 260 -570 0 1 {name=l19 lab=a}
-C {lab_pin.sym} 260 -600 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=MPEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -630 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 480 -600 0 0 {name=l22 lab=en}
-C {lab_pin.sym} 520 -570 0 1 {name=l23 lab=b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -600 0 0 {name=M4 l=0.8u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -630 0 1 {name=l17 lab=d2s}
+C {lab_pin.sym} 220 -600 0 0 {name=l18 lab=nm}
+C {lab_pin.sym} 260 -570 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 260 -600 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=MP1 l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -570 0 1 {name=l21 lab=x1}
+C {lab_pin.sym} 480 -600 0 0 {name=l22 lab=d2s}
+C {lab_pin.sym} 520 -630 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 520 -600 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -380 0 0 {name=MP1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 -410 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} -820 -380 0 0 {name=l26 lab=a}
-C {lab_pin.sym} -780 -350 0 1 {name=l27 lab=x1}
-C {lab_pin.sym} -780 -380 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 -380 0 0 {name=MN1 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -520 -410 0 1 {name=l29 lab=x1}
-C {lab_pin.sym} -560 -380 0 0 {name=l30 lab=a}
-C {lab_pin.sym} -520 -350 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} -520 -380 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 -380 0 0 {name=MPD l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -260 -410 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} -300 -380 0 0 {name=l34 lab=b}
-C {lab_pin.sym} -260 -350 0 1 {name=l35 lab=xd}
-C {lab_pin.sym} -260 -380 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -380 0 0 {name=MND l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 0 -410 0 1 {name=l37 lab=xd}
-C {lab_pin.sym} -40 -380 0 0 {name=l38 lab=b}
-C {lab_pin.sym} 0 -350 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 0 -380 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -380 0 0 {name=MP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -410 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 220 -380 0 0 {name=l42 lab=x1}
-C {lab_pin.sym} 260 -350 0 1 {name=l43 lab=x2}
-C {lab_pin.sym} 260 -380 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -380 0 0 {name=MN2 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -410 0 1 {name=l45 lab=x2}
-C {lab_pin.sym} 480 -380 0 0 {name=l46 lab=x1}
-C {lab_pin.sym} 520 -350 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 520 -380 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -160 0 0 {name=MP3 l=0.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 -190 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} -820 -160 0 0 {name=l50 lab=x2}
-C {lab_pin.sym} -780 -130 0 1 {name=l51 lab=out}
-C {lab_pin.sym} -780 -160 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 -160 0 0 {name=MN3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -520 -190 0 1 {name=l53 lab=out}
-C {lab_pin.sym} -560 -160 0 0 {name=l54 lab=x2}
-C {lab_pin.sym} -520 -130 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} -520 -160 0 1 {name=l56 lab=vss}
-C {capa.sym} -800 120 0 0 {name=CW_a value='0.5f*cap_cpara' m=1}
-C {lab_pin.sym} -800 90 0 1 {name=l57 lab=a}
-C {lab_pin.sym} -800 150 0 1 {name=l58 lab=vss}
-C {capa.sym} -540 120 0 0 {name=CW_b value='0.5f*cap_cpara' m=1}
-C {lab_pin.sym} -540 90 0 1 {name=l59 lab=b}
-C {lab_pin.sym} -540 150 0 1 {name=l60 lab=vss}
-C {capa.sym} -280 120 0 0 {name=CW_x1 value='0.5f*cap_cpara' m=1}
-C {lab_pin.sym} -280 90 0 1 {name=l61 lab=x1}
-C {lab_pin.sym} -280 150 0 1 {name=l62 lab=vss}
-C {capa.sym} -20 120 0 0 {name=CW_xd value='0.5f*cap_cpara' m=1}
-C {lab_pin.sym} -20 90 0 1 {name=l63 lab=xd}
-C {lab_pin.sym} -20 150 0 1 {name=l64 lab=vss}
-C {capa.sym} 240 120 0 0 {name=CW_x2 value='0.5f*cap_cpara' m=1}
-C {lab_pin.sym} 240 90 0 1 {name=l65 lab=x2}
-C {lab_pin.sym} 240 150 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -380 0 0 {name=MN1 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 -410 0 1 {name=l25 lab=x1}
+C {lab_pin.sym} -820 -380 0 0 {name=l26 lab=d2s}
+C {lab_pin.sym} -780 -350 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} -780 -380 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 -380 0 0 {name=MP2 l=0.13u w=9.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 -350 0 1 {name=l29 lab=x2}
+C {lab_pin.sym} -560 -380 0 0 {name=l30 lab=x1}
+C {lab_pin.sym} -520 -410 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} -520 -380 0 1 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 -380 0 0 {name=MN2 l=0.19u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -260 -410 0 1 {name=l33 lab=x2}
+C {lab_pin.sym} -300 -380 0 0 {name=l34 lab=x1}
+C {lab_pin.sym} -260 -350 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} -260 -380 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -380 0 0 {name=MP3 l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 0 -350 0 1 {name=l37 lab=out}
+C {lab_pin.sym} -40 -380 0 0 {name=l38 lab=x2}
+C {lab_pin.sym} 0 -410 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 0 -380 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -380 0 0 {name=MN3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -410 0 1 {name=l41 lab=out}
+C {lab_pin.sym} 220 -380 0 0 {name=l42 lab=x2}
+C {lab_pin.sym} 260 -350 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 260 -380 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/rppd.sym} 500 -380 0 0 {name=RF w=0.5u l=7.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -410 0 1 {name=l45 lab=x1}
+C {lab_pin.sym} 500 -350 0 1 {name=l46 lab=rfd}
+C {capa.sym} -800 -160 0 0 {name=CW_d2s value='0.5f*cap_cpara' m=1}
+C {lab_pin.sym} -800 -190 0 1 {name=l47 lab=d2s}
+C {lab_pin.sym} -800 -130 0 1 {name=l48 lab=vss}
+C {capa.sym} -540 -160 0 0 {name=CW_x1 value='0.5f*cap_cpara' m=1}
+C {lab_pin.sym} -540 -190 0 1 {name=l49 lab=x1}
+C {lab_pin.sym} -540 -130 0 1 {name=l50 lab=vss}
+C {capa.sym} -280 -160 0 0 {name=CW_x2 value='0.5f*cap_cpara' m=1}
+C {lab_pin.sym} -280 -190 0 1 {name=l51 lab=x2}
+C {lab_pin.sym} -280 -130 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 100 0 0 {name=MTGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 70 0 1 {name=l101 lab=vbk}
+C {lab_pin.sym} -820 100 0 0 {name=l102 lab=en}
+C {lab_pin.sym} -780 130 0 1 {name=l103 lab=vbp}
+C {lab_pin.sym} -780 100 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 100 0 0 {name=MTGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 70 0 1 {name=l105 lab=vbp}
+C {lab_pin.sym} -560 100 0 0 {name=l106 lab=enb}
+C {lab_pin.sym} -520 130 0 1 {name=l107 lab=vbk}
+C {lab_pin.sym} -520 100 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 100 0 0 {name=MPUB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 70 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} -300 100 0 0 {name=l110 lab=en}
+C {lab_pin.sym} -260 130 0 1 {name=l111 lab=vbk}
+C {lab_pin.sym} -260 100 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 100 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 70 0 1 {name=l113 lab=rfd}
+C {lab_pin.sym} -40 100 0 0 {name=l114 lab=en}
+C {lab_pin.sym} 0 130 0 1 {name=l115 lab=d2s}
+C {lab_pin.sym} 0 100 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 320 0 0 {name=MRP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 290 0 1 {name=l117 lab=d2s}
+C {lab_pin.sym} -820 320 0 0 {name=l118 lab=enb}
+C {lab_pin.sym} -780 350 0 1 {name=l119 lab=rfd}
+C {lab_pin.sym} -780 320 0 1 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 320 0 0 {name=MPUD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 290 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} -560 320 0 0 {name=l122 lab=en}
+C {lab_pin.sym} -520 350 0 1 {name=l123 lab=d2s}
+C {lab_pin.sym} -520 320 0 1 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 320 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 290 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} -300 320 0 0 {name=l126 lab=en}
+C {lab_pin.sym} -260 350 0 1 {name=l127 lab=enb}
+C {lab_pin.sym} -260 320 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 320 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 290 0 1 {name=l129 lab=enb}
+C {lab_pin.sym} -40 320 0 0 {name=l130 lab=en}
+C {lab_pin.sym} 0 350 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 0 320 0 1 {name=l132 lab=vss}
+C {capa.sym} -800 600 0 0 {name=CW_rfd value='0.5f*cap_cpara' m=1}
+C {lab_pin.sym} -800 570 0 1 {name=l133 lab=rfd}
+C {lab_pin.sym} -800 630 0 1 {name=l134 lab=vss}
+C {capa.sym} -540 600 0 0 {name=CW_vbk value='0.5f*cap_cpara' m=1}
+C {lab_pin.sym} -540 570 0 1 {name=l135 lab=vbk}
+C {lab_pin.sym} -540 630 0 1 {name=l136 lab=vss}

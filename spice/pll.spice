@@ -14,8 +14,8 @@
 * Topology: tri-state PFD -> current-steering charge pump with binary legs and UP/DN
 * matching amplifier -> passive filter (R-C1 in parallel with C2) -> V2I -> four-stage
 * differential current-controlled ring with a 5-bit band bank at each of its eight nodes
-* -> eight phase buffers (pseudo-differential CMOS converter and inverters, enabled with the
-* ring); lane 0's output also clocks the divider (TSPC /2/3 prescaler + pulse-swallow
+* -> eight phase buffers (D2S + inverters, enabled with the ring); lane 0's output also
+* clocks the divider (TSPC /2/3 prescaler + pulse-swallow
 * counters, N = 8 + s), and every other lane carries the same extra load. The divider's output
 * (fb_div, the Q of one of the counters' own static flops, cells/dffs.sch; the kit flop that it replaced gave a 180 ps
 * edge at ss) reaches the PFD through a drive-2 fb driver placed next to it
@@ -31,8 +31,8 @@
 * Wire loads are written as C = estimate * cap_cpara: the body of the kit's cparasitic
 * element, which follows the kit's capacitor corner (signoff refuses cparasitic by name).
 * The beta-multiplier bias feeds the pump and the V2I and gives vhold; its enable is tied on
-* here, since the bias stays on in standby. Its vbp output (a diode of its own, for the
-* tails of the earlier phase buffers) has no consumer now.
+* here, since the bias stays on in standby; its vbp output (a diode of its own) biases the
+* phase buffers' tails.
 *
 * Estimated wire loads of the nets between blocks, from a floorplan of
 * about 250 um x 200 um with the filter capacitors at one side:
@@ -64,16 +64,17 @@ xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 en_ring vrin
 
 * phase buffers: phk and its complement ph(k+4), enabled with the ring (in standby the ring is
 * stopped and the buffers park their outputs low). Every node is the inp of one buffer and the
-* inn of another (phk is the inn of buffer k+4), and the buffer's two inputs carry the same
-* devices (cells/phase_buf.sch), so the eight nodes are loaded alike.
-xbuf0 ph0 ph4 clk0 en_ring vdd vss phase_buf
-xbuf1 ph1 ph5 clk1 en_ring vdd vss phase_buf
-xbuf2 ph2 ph6 clk2 en_ring vdd vss phase_buf
-xbuf3 ph3 ph7 clk3 en_ring vdd vss phase_buf
-xbuf4 ph4 ph0 clk4 en_ring vdd vss phase_buf
-xbuf5 ph5 ph1 clk5 en_ring vdd vss phase_buf
-xbuf6 ph6 ph2 clk6 en_ring vdd vss phase_buf
-xbuf7 ph7 ph3 clk7 en_ring vdd vss phase_buf
+* inn of another (phk is the inn of buffer k+4), so every node carries one input in each
+* role: the eight nodes are loaded alike whatever the buffer's inp and inn load (a D2S input
+* with its swinging drain against one at the mirror's diode).
+xbuf0 ph0 ph4 clk0 vbp en_ring vdd vss phase_buf
+xbuf1 ph1 ph5 clk1 vbp en_ring vdd vss phase_buf
+xbuf2 ph2 ph6 clk2 vbp en_ring vdd vss phase_buf
+xbuf3 ph3 ph7 clk3 vbp en_ring vdd vss phase_buf
+xbuf4 ph4 ph0 clk4 vbp en_ring vdd vss phase_buf
+xbuf5 ph5 ph1 clk5 vbp en_ring vdd vss phase_buf
+xbuf6 ph6 ph2 clk6 vbp en_ring vdd vss phase_buf
+xbuf7 ph7 ph3 clk7 vbp en_ring vdd vss phase_buf
 
 * divider: clocked by lane 0's output clk0 over the dclk wire (cw_dclk0, about 40 um). Each
 * other lane output carries the same extra load, the wire estimate and a cap_cmim of the

@@ -382,11 +382,11 @@ def test_pll_spice_lane_loads_are_the_ring_decks():
     for ln in text:
         p = ln.split()
         if p and p[-1] == "phase_buf":
-            bufs[p[3]] = (p[1], p[2], p[4])
+            bufs[p[3]] = (p[1], p[2], p[4], p[5])
         elif p and p[0].startswith("xcdm"):
             caps[p[1]] = " ".join(q for q in p[3:] if q != "m=1")
         elif p and p[-1] == "divider":
             div = p[1]
-    assert bufs == {f"clk{k}": (f"ph{k}", f"ph{(k + 4) % 8}", "en_ring") for k in range(8)}
+    assert bufs == {f"clk{k}": (f"ph{k}", f"ph{(k + 4) % 8}", "vbp", "en_ring") for k in range(8)}
     assert div == "clk0"
     assert caps == {f"clk{k}": ring.DUMMY_OUT_LOAD for k in range(1, 8)}

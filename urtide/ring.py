@@ -7,7 +7,7 @@ eight phase buffers, each with its 100 fF lane load, lane 0's output with the di
 input and every other lane with its stand-in). The deck of
 bench ring_phases (benches/ring_phases.sp) holds a copy of this circuit, since a deck
 can't import Python: tests/test_ring_phases.py holds the two alike, so edit both together.
-The bias block feeds the V2I (its vbp output has no consumer); its pump output ib_cp is loaded by a
+The bias block feeds the V2I and the buffers' vbp; its pump output ib_cp is loaded by a
 diode-connected NMOS standing in for the pump's input diode. vctrl comes through 1 kohm with 1 pF, the band bits and en
 through 1 kohm from {vdd}-level sources. Ring and V2I draw from vdd through a 0 V
 ammeter (vsense); the bias and the buffers straight from vdd.
@@ -79,8 +79,9 @@ BUFFER_INPUTS_PER_NODE = 2
 # spice/pll.spice's cw_ph0..7): the ring's own wiring is its extraction's.
 PHASE_WIRE = "10f"
 # A kit capacitor that loads a ring node as one phase buffer's input does (cells/phase_buf.sch:
-# its input inverter's gates). Not in spice/pll.spice or in this deck; benches/ring_core.py
-# loads the ring alone with it.
+# cap_cmim 2.17 x 2.17 um, about 7.4 fF; the buffer's small-signal input is 8.9 fF at tt,
+# phase_buf_drive's cin_ff, but its gates load the node less over the large swing). Not in
+# spice/pll.spice or in this deck; benches/ring_core.py loads the ring alone with it.
 DUMMY_LOAD = "cap_cmim w=2.17u l=2.17u"
 
 
@@ -94,7 +95,7 @@ def ring_node_loads():
     of the deck that tests/test_ring_phases.py holds to this one."""
     lines = ["* loads on the ring nodes: phase buffers with lane loads, as in spice/pll.spice"]
     for k in range(8):
-        lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} en vdd 0 phase_buf",
+        lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vbp en vdd 0 phase_buf",
                   f"cl{k} clk{k} 0 {LANE_LOAD}",
                   f"cw_dclk{k} clk{k} 0 {{8f*cap_cpara}}"]
     lines += ["* lane 0 clocks the divider (its input); the other lanes carry the same load",
