@@ -31,16 +31,10 @@ run at both ends of the V2I's current window at the corner (WINDOW_A), and print
 The window (WINDOW_A): the V2I's iout at vctrl = 0.35 and 0.80 V (the control window of
 the loop and of ring_bands) with vring at its operating level, that is with the V2I
 driving this ring: iout_lo_ma, iout_hi_ma of `signoff sim signoff/urtide.toml v2i_window
---corner C` on the extracted ring (layout of 8781776, four buffer inputs a node; tree of
-cc2fcc0): vring 0.767 / 0.894 V at tt, 0.798 / 0.919 V at ss, 0.743 / 0.870 V at ff:
-  tt 0.547 .. 1.036 mA, ss 0.513 .. 0.901 mA, ff 0.641 .. 1.225 mA
-(on the schematic ring, before the layout: tt 0.547 .. 1.037, ss 0.514 .. 0.904, ff 0.643 ..
-1.227 mA)
-(with FINE accuracy, URTIDE_CORE_FINE=1, at tt: 0.5472 .. 1.0369 mA against 0.5473 ..
-1.0372 mA).
-At ss the top end is 5 % under the V2I's 0.949 mA into a held 0.80 V: its output mirror
-has 0.22 V left at vring 0.92 V (iout_vc080_vr* of the same run). Rerun v2i_window and
-restate the window when the V2I, the bias block or the ring changes.
+--corner C` on the extracted ring with the V2I's 0.7 um output mirror: vring 0.768 / 0.900 V
+at tt, 0.801 / 0.928 V at ss, 0.743 / 0.874 V at ff:
+  tt 0.552 .. 1.061 mA, ss 0.521 .. 0.931 mA, ff 0.642 .. 1.244 mA
+Rerun v2i_window and restate the window when the V2I, the bias block or the ring changes.
 
 The loads: kit capacitors. Each phase node carries the phase-buffer inputs that
 spice/pll.spice puts on it: two (phk is the inp of its own phase buffer and the inn of its
@@ -48,7 +42,10 @@ complement's), here as two of a cap_cmim unit (urtide.ring.DUMMY_LOAD, m =
 urtide.ring.BUFFER_INPUTS_PER_NODE; the wire from the ring's bus end to them is the level
 above's). Why not the buffers' own devices: with them and their lane loads the bench costs
 several times as much, before the extracted ring adds its own cost; ring_core_buffers
-(`signoff sim signoff/ring.toml ring_core_buffers --corner C`) is the check of the stand-in.
+(`signoff sim signoff/ring.toml ring_core_buffers --corner C`) is the check of the stand-in:
+with the eight buffers, their lane loads and each phase's 10 fF wire estimate (which
+ring_core leaves to the level above) every band edge at tt lay 2.7 to 6.8 % lower than
+with the capacitors, about what the wire's share of a node's load gives.
 
 Frequency: urtide.ring's measurement (run_block, parse: zero crossings of
 v(ph0) - v(ph4) after a kick by .ic, halves of the run within 0.5 %) at CHEAP accuracy:
@@ -102,9 +99,9 @@ CODES = rdeck.CODES
 
 # The V2I's current window at each corner (A), from v2i_window (see the module header).
 WINDOW_A = {
-    "tt": (0.547e-3, 1.036e-3),
-    "ss": (0.513e-3, 0.901e-3),
-    "ff": (0.641e-3, 1.225e-3),
+    "tt": (0.552e-3, 1.061e-3),
+    "ss": (0.521e-3, 0.931e-3),
+    "ff": (0.642e-3, 1.244e-3),
 }
 
 # Each phase node's load: its phase-buffer inputs, each as a cap_cmim unit of about 7.4 fF.

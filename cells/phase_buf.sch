@@ -76,7 +76,7 @@ C {iopin.sym} -1200 -440 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -1200 -400 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -600 0 0 {name=MT l=1u w=4u ng=2 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -570 0 1 {name=l1 lab=tail}
-C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=vbk}
+C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} -780 -630 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -780 -600 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -540 -600 0 0 {name=M1 l=0.2u w=3.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -92,12 +92,12 @@ C {lab_pin.sym} -260 -600 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -600 0 0 {name=M3 l=0.8u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -630 0 1 {name=l13 lab=nm}
 C {lab_pin.sym} -40 -600 0 0 {name=l14 lab=nm}
-C {lab_pin.sym} 0 -570 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 0 -570 0 1 {name=l15 lab=ms}
 C {lab_pin.sym} 0 -600 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -600 0 0 {name=M4 l=0.8u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -630 0 1 {name=l17 lab=d2s}
 C {lab_pin.sym} 220 -600 0 0 {name=l18 lab=nm}
-C {lab_pin.sym} 260 -570 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 260 -570 0 1 {name=l19 lab=ms}
 C {lab_pin.sym} 260 -600 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=MP1 l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -570 0 1 {name=l21 lab=x1}
@@ -141,21 +141,6 @@ C {lab_pin.sym} -540 -130 0 1 {name=l50 lab=vss}
 C {capa.sym} -280 -160 0 0 {name=CW_x2 value='0.5f*cap_cpara' m=1}
 C {lab_pin.sym} -280 -190 0 1 {name=l51 lab=x2}
 C {lab_pin.sym} -280 -130 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 100 0 0 {name=MTGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -780 70 0 1 {name=l101 lab=vbk}
-C {lab_pin.sym} -820 100 0 0 {name=l102 lab=en}
-C {lab_pin.sym} -780 130 0 1 {name=l103 lab=vbp}
-C {lab_pin.sym} -780 100 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -540 100 0 0 {name=MTGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -520 70 0 1 {name=l105 lab=vbp}
-C {lab_pin.sym} -560 100 0 0 {name=l106 lab=enb}
-C {lab_pin.sym} -520 130 0 1 {name=l107 lab=vbk}
-C {lab_pin.sym} -520 100 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 100 0 0 {name=MPUB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -260 70 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} -300 100 0 0 {name=l110 lab=en}
-C {lab_pin.sym} -260 130 0 1 {name=l111 lab=vbk}
-C {lab_pin.sym} -260 100 0 1 {name=l112 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 100 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 70 0 1 {name=l113 lab=rfd}
 C {lab_pin.sym} -40 100 0 0 {name=l114 lab=en}
@@ -184,6 +169,11 @@ C {lab_pin.sym} 0 320 0 1 {name=l132 lab=vss}
 C {capa.sym} -800 600 0 0 {name=CW_rfd value='0.5f*cap_cpara' m=1}
 C {lab_pin.sym} -800 570 0 1 {name=l133 lab=rfd}
 C {lab_pin.sym} -800 630 0 1 {name=l134 lab=vss}
-C {capa.sym} -540 600 0 0 {name=CW_vbk value='0.5f*cap_cpara' m=1}
-C {lab_pin.sym} -540 570 0 1 {name=l135 lab=vbk}
-C {lab_pin.sym} -540 630 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 540 0 0 {name=MNF l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 510 0 1 {name=l201 lab=ms}
+C {lab_pin.sym} -820 540 0 0 {name=l202 lab=en}
+C {lab_pin.sym} -780 570 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} -780 540 0 1 {name=l204 lab=vss}
+C {capa.sym} -540 540 0 0 {name=CW_ms value='0.5f*cap_cpara' m=1}
+C {lab_pin.sym} -540 510 0 1 {name=l205 lab=ms}
+C {lab_pin.sym} -540 570 0 1 {name=l206 lab=vss}

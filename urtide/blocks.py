@@ -351,6 +351,9 @@ def _pump_stimulus(with_pfd):
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
+        "* the phase buffers' vbp load: one unit",
+        "xmbp vbpd vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1",
+        "rbpd vbpd 0 10k",
         "* ib_v2i load: the V2I's input diode stand-in",
         "xmvd ib_v2i ib_v2i 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1",
     ]
@@ -680,6 +683,9 @@ def standby_vctrl(env, folder, outs):
              f"{env['SIGNOFF_CORNER']}", "* measures: v(vctrl)", *head,
              "vdd vdd 0 {vdd}",
              "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
+             "* the phase buffers' vbp load: one unit",
+             "xmbp vbpd vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1",
+             "rbpd vbpd 0 10k",
              f"vup up 0 {lvl(up)}", f"vupb upb 0 {lvl(1 - up)}",
              f"vdn dn 0 {lvl(dn)}", f"vdnb dnb 0 {lvl(1 - dn)}",
              *[f"vc{b} icp{b} 0 {lvl((icp >> b) & 1)}" for b in range(4)],

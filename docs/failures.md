@@ -985,3 +985,17 @@ Each: the quirk, what it broke, and the way round.
   us, relock_us 2.20 / 2.94 / 1.60 us (the same command on the tree of 28b218c). Not fixed:
   the margin at ss is 0.04 us; the loop's slow tail (the filter's zero, R1 C1 = 0.64 us at
   ss) sets it.
+
+## The output side (cells/phase_buf.sch, spice/pll.spice; bench ring_phases)
+
+- **A CMOS pseudo-differential phase buffer missed the spacing row: 23.0 ps, 14 of 20
+  samples over 10 ps** (an input inverter on each phase, PMOS 1/0.2 um and NMOS 2/0.2 um,
+  then three inverters; no tail and no bias; `signoff sim signoff/urtide.toml ring_phases
+  --corner tt` with eight of them; the ring's own nodes 1.8 to 5.4 ps). It drew 202 / 185 /
+  226 uW at tt / ss / ff at 600 MHz with the lane load (phase_buf_drive), against 522 / 411 /
+  657 uW for the D2S. Cause: each input inverter switches where its input crosses its own
+  threshold, set by two small devices near their threshold voltage on a slow node edge, not
+  where phk crosses ph(k+4): the adjacent spacings spread with a sigma of 5 to 8 ps. (A
+  cross-coupled NMOS-input level shifter, tried first in scratch decks, failed outright at
+  ss, -20 C with a 0.77 V input swing: its PMOS load won against the input NMOS.) Fix: the
+  D2S with its feedback inverter stays, eight of them, with an enable (the next entry).
