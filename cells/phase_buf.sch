@@ -4,69 +4,72 @@ K {}
 V {}
 S {}
 E {}
-T {phase_buf: differential-to-single-ended converter and inverter chain; drives one 100 fF lane load (Urtide)
+T {phase_buf: differential-to-single-ended converter and inverter chain, with an enable; drives one 100 fF lane load (Urtide)
 Ports: inp (in: ring phase k), inn (in: ring phase k+4, the complement), out (out: rail to rail, in phase with inp),
-  vbp (in: the bias block's PMOS mirror gate line), vdd, vss (supply).
+  vbp (in: the bias block's PMOS mirror gate line), en (in: 1 = on; the logic's en_ring), vdd, vss (supply).
 Topology: PMOS pair M1 (inp) / M2 (inn) on the tail MT (twelve vbp units, 240 uA); NMOS mirror M3 (diode, on M2's side)
-  / M4; the D2S output d2s is on M1's side (it falls as inp rises). Inverter I1 (MP1/MN1) with the feedback resistor RF
-  from x1 back to d2s: the pair's output current returns through RF into I1's output, so d2s swings only about
-  0.41..0.84 V around I1's threshold, M1 and M4 stay saturated, and the tail node stays near 1.1 V whatever the input
-  swing (without RF the tail rose to a swing-dependent level in the d2s-high state: 7 to 10 ps of swing dependence and
-  a 54 to 61 % duty; in the sizes before this cut the delay spread below grew from 3.2 to 4.0 ps). I2 and I3 drive
-  the load. An odd chain, hence d2s on the inp side; three inverters, not one: I1 with RF is a transimpedance stage whose output moves slowly (a scratch cut with
-  I1 alone driving the lane load reached only 0.04..1.11 V with a 4 mV/ps edge).
+  / M4, their sources on the footer MNF; the D2S output d2s is on M1's side (it falls as inp rises). Inverter I1
+  (MP1/MN1) with the feedback resistor RF from x1 back to d2s through the switch MRN/MRP: the pair's output current
+  returns through RF into I1's output, so d2s swings only about 0.41..0.84 V around I1's threshold, M1 and M4 stay
+  saturated, and the tail node stays near 1.1 V whatever the input swing (without RF the tail rose to a
+  swing-dependent level in the d2s-high state: 7 to 10 ps of swing dependence and a 54 to 61 % duty). I2 and I3 drive
+  the load. An odd chain, hence d2s on the inp side; three inverters, not one: I1 with RF is a transimpedance stage
+  whose output moves slowly (a scratch cut with I1 alone driving the lane load reached only 0.04..1.11 V).
+  en low (standby; the ring is stopped then, its nodes near 0 V): MNF opens the mirror's sources, so the tail's
+  current has no path to vss and stops (the pair's drains rise towards vdd); MPUD pulls d2s to vdd, so I1 holds x1
+  low and out parks low; MRN/MRP open RF's path, which would carry 0.27 mA from d2s high to x1 low. No static
+  current flows: bench standby gives 0.14 mW for the whole loop in standby at tt, 0.17 at ff. (A switch on MT's gate
+  instead left the pair conducting from a d2s held high into the mirror's diode: 65 to 77 uA a buffer.)
 The rising lane edge (the one bench ring_phases times) runs M2 -> nm -> M4 (the mirror turning on) -> d2s falls ->
   MP1 -> x1 rises -> MN2 -> x2 falls -> MP3 -> out rises; the devices of the other edge (M1 off, MN1, MP2, MN3) hardly
-  move it. Its spread under the kit's mismatch, each device's share from one kit sigma of its dl, dw, delvto and
-  factuo in a copy of its own (linear sensitivity, nominal models, tt, inputs replayed from the ring nodes of a
-  ring_phases sample, scratch decks): 1.6 ps sigma, against 3.2 ps in the sizes before this cut (M2 1.4, MP3 1.5,
-  MP1 1.4, M4 1.3, M3 1.1, MN2 1.0 ps then; now M2 0.7, MP1 0.8, M4 0.6, MP3 0.6, MN2 0.5, M3 0.5 ps); the falling
-  edge 3.7 ps against 4.2 ps. The kit's per-instance deviations l = agauss(l, 2 nm), w = agauss(w, 4 nm) do not shrink
-  with w or m: at L = 0.13 um a PMOS's current moves 2.4 to 2.9 % per 2 nm (0.26 % for an NMOS at Vgs 1.2 V), at
+  move it, and the enable's devices are off (MPUD) or common to both mirror devices (MNF) or in RF's DC path (MRN,
+  MRP). Its spread under the kit's mismatch, each device's share from one kit sigma of its dl, dw, delvto and factuo in
+  a copy of its own (linear sensitivity, nominal models, tt, inputs replayed from the ring nodes of a ring_phases
+  sample, scratch decks, the cell before the enable): 1.6 ps sigma (M2 0.7, MP1 0.8, M4 0.6, MP3 0.6, MN2 0.5, M3
+  0.5 ps); the falling edge 3.7 ps. The kit's per-instance deviations l = agauss(l, 2 nm), w = agauss(w, 4 nm) do not
+  shrink with w or m: at L = 0.13 um a PMOS's current moves 2.4 to 2.9 % per 2 nm (0.26 % for an NMOS at Vgs 1.2 V), at
   0.2 um 0.9 to 1.0 %, at 0.3 um 0.5 to 0.6 % (DC operating points, tt, scratch deck); so the PMOS on the timed edge
   are at L = 0.2 um or more, and the NMOS MN2 at 0.19 um for area. Each device here is one instance with its ng
   fingers (one draw of dl and dw for all its fingers), as the cell is simulated; a drawn cell would give each finger
   its own draw (Magic extracts one instance a finger), so the simulated spread of dl and dw is the larger one.
+Against a CMOS pseudo-differential converter (an input inverter on each phase, PMOS 1/0.2 um and NMOS 2/0.2 um, then
+  three inverters; no tail, no bias): that one drew 202 / 185 / 226 uW against this cell's 500 / 393 / 632 uW at tt /
+  ss / ff at 600 MHz with the lane load, but its input inverters switch where their input crosses their own threshold,
+  not where inp crosses inn: its delay moved by 59 to 102 ps between 0.7 and 0.95 V of input swing (this cell: 2 to 3
+  ps), and bench ring_phases with eight of them gave 23.0 ps, 14 of 20 samples over the row's 10 ps (scratch cut).
 Sizes:
   MT  sg13_lv_pmos w=4u l=1u ng=2 m=12: twelve units of vbp (the shared 20 uA unit), 240 uA: an earlier cut of these
     sizes spread 2.0 ps with 200 uA and 2.4 ps with 100 uA (slower d2s and nm edges).
-  M1, M2 sg13_lv_pmos w=3.5u l=0.2u ng=2, body at vdd: the pair's dl share (L) and delvto share (area); input 8.1 to
-    9.6 fF (phase_buf_drive, ss / ff; 2.8 to 4.2 fF before), which slows the ring: 553 against 608 MHz in band 2 at
-    vctrl 0.55 V at tt with the sizes before (the ring deck of bench ring_phases by hand, nominal devices); bench
-    ring_bands's band_margin_pct is 21 / 4 / 21 % at tt / ss / ff, 5 targets in two bands at each (`signoff sim
-    signoff/urtide.toml ring_bands --corner C`, tree of 820b3d2 + this cut; 20 / 13 / 20 % in the clean-clone CI of
-    ccc9cc0): the pair was not made larger for that. A pair of w=2.5u l=0.18u gave 1.8 ps of spread and 584 MHz,
-    w=4u l=0.2u 1.6 ps and 541 MHz (scratch runs, the other sizes this cut's or near them).
+  M1, M2 sg13_lv_pmos w=3.5u l=0.2u ng=2, body at vdd: the pair's dl share (L) and delvto share (area).
   M3, M4 sg13_lv_nmos w=3u l=0.8u ng=2: a long mirror with a large overdrive: its current error for a given delvto
-    is small (in the sizes before, w=3u l=0.3u: 1.1 and 1.3 ps of the spread; w=1.5u l=0.6u 0.7 and 0.9 ps).
-  RF  rppd w=0.5u l=8.4u (about 4.4 kOhm): 240 uA x RF sets the d2s levels as 100 uA x 10.5 kOhm did.
+    is small (w=3u l=0.3u gave 1.1 and 1.3 ps of the spread; w=1.5u l=0.6u 0.7 and 0.9 ps).
+  MNF sg13_lv_nmos w=6u l=0.13u ng=2: under both mirror devices (their sources on one node, so its drop, a few mV,
+    leaves their ratio), off in standby.
+  RF  rppd w=0.5u l=7.3u (about 3.8 kOhm) with MRN 2/0.13 um and MRP 4/0.13 um in series (about 0.6 kOhm at d2s's
+    levels): 240 uA x RF sets the d2s levels as the 4.4 kOhm of RF alone did before the switch.
+  MPUD sg13_lv_pmos w=0.3u l=0.13u: only holds d2s high in standby. MIP/MIN (0.5 and 0.3/0.13 um): enb for MRP.
   I1  MP1 w=16u l=0.2u ng=4, MN1 w=3.2u l=0.13u: MP1 pulls x1 up on the timed edge (its dl share, L); MN1 only carries
     the RF current on the other edge.
   I2  MN2 w=10u l=0.19u ng=2 (pulls x2 down on the timed edge: area for delvto), MP2 w=9.6u l=0.13u ng=2.
   I3  MP3 w=16u l=0.2u ng=4 (pulls out up into 100 fF on the timed edge: L for dl), MN3 w=10u l=0.13u ng=2.
-  The widths and lengths of the mirror, I1..I3 and RF came from a coordinate search on the spread above (steps of
-  0.75 and 1.33, the falling edge's spread held under 4.2 ps, power under 600 uW, delay under 380 ps); the pair and MP1
-  were then set by hand, and every size rounded.
+  The widths and lengths of the mirror, I1..I3 and RF came from a coordinate search on the spread above; the pair
+  and MP1 were then set by hand, and every size rounded.
   Junction areas: left 0; the kit's sg13_lv_nmos/pmos wrapper computes as/ad/ps/pd from w and ng.
-Wire loads (estimates): d2s, x1, x2 0.5 fF each (short, inside the cell), capacitors of value C*cap_cpara, the kit's
-  cparasitic corner factor (signoff takes no cparasitic device in a schematic). The ring's phase nets carry their own
-  wire estimate; the 100 fF lane load includes the lane's wire.
-Figures (phase_buf_drive, schematic, tt / ss / ff, `signoff sim signoff/urtide.toml phase_buf_drive --corner C`, tree of
-  820b3d2 + this cut): delay 253 / 336 / 197 ps, duty at 600 MHz 51.6 to 52.0 / 52.1 to 52.5 / 51.8 to 52.4 % (at
-  1.5 GHz up to 55.9 / 58.2 / 56.1 %), delay change between 0..0.6 V and 0..0.9 V inputs 3.9 / 3.8 / 4.4 ps,
-  522 / 411 / 657 uW at 600 MHz with 100 fF, input 8.9 / 8.1 / 9.6 fF (inp; inn 8.7 / 8.4 / 8.9 fF).
-Bench ring_phases (the row phase_spacing, 20 fixed-seed mismatch samples at tt, extracted ring, `signoff sim
-  signoff/urtide.toml ring_phases --corner tt`, tree of 820b3d2 + this cut): largest spacing error 9.3 ps, the 20
-  samples 2.7 to 9.3 ps; at the ring nodes 2.0 to 5.3 ps; the sizes before: 17.0 ps, 5.2 to 17.0 ps, 7 samples over
-  10 ps (the same command, tree of 820b3d2).
-Sixteen copies in the loop: eight to the lanes, a ninth on ph0/ph4 that clocks the divider, and seven dummies,
-  one on each other ordered pair (phk, ph(k+4)), each output loaded as the divider's input, so every ring node
-  is the inp of two copies and the inn of two (spice/pll.spice; urtide.ring.ring_node_loads). Nominal devices,
-  tt, 600 MHz, the sizes before this cut: the largest adjacent-spacing error at the lane loads 0.35 ps (the deck of
-  bench ring_phases, tree of 57e32bb), against 0.51 ps with 3.0 fF cap_cmim dummies on six nodes, the arrangement
-  before.
-Checked by: benches/phase_buf_drive.sp (bench phase_buf_drive); bench ring_phases (the row phase_spacing).
-} -1200 -1400 0 0 0.25 0.25 {}
+Wire loads (estimates): d2s, x1, x2, rfd, ms 0.5 fF each (short, inside the cell), capacitors of value C*cap_cpara,
+  the kit's cparasitic corner factor (signoff takes no cparasitic device in a schematic). The ring's phase nets carry
+  their own wire estimate; the 100 fF lane load includes the lane's wire.
+Figures (phase_buf_drive, schematic, tt / ss / ff, `signoff sim signoff/urtide.toml phase_buf_drive --corner C`, 0..0.7
+  and 0..0.95 V inputs, the ring's swing range): delay 281 / 375 / 216 ps, duty at 600 MHz 51.4 to 51.6 /
+  51.4 to 51.5 / 51.7 to 52.0 % (at 1.5 GHz up to 54.7 / 54.7 / 55.4 %), delay change between the two swings 2.2 / 2.8 /
+  1.8 ps, 500 / 393 / 632 uW at 600 MHz with 100 fF, input 8.6 / 7.8 / 9.3 fF (inp; inn 8.4 / 8.0 / 8.7 fF).
+Bench ring_phases (the row phase_spacing, 20 fixed-seed mismatch samples at tt, extracted ring, eight of these buffers,
+  `signoff sim signoff/urtide.toml ring_phases --corner tt`): largest spacing error 9.8 ps, the 20 samples 2.8 to 9.8
+  ps (sigma 1.7); at the ring nodes 1.8 to 5.3 ps.
+Eight copies in the loop, one a lane (spice/pll.spice): every ring node is the inp of one and the inn of another, so
+  each node carries one input in each role (the D2S's two inputs load differently: M1's drain swings, M2's sits at
+  the mirror's diode). Lane 0's output also clocks the divider; every other lane carries the same extra load.
+Checked by: benches/phase_buf_drive.sp (bench phase_buf_drive); bench ring_phases (the row phase_spacing); bench
+  standby (the parked outputs and the standby power).} -1200 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -1200 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -1200 -560 0 0 {name=p2 lab=inn}
 C {opin.sym} -1200 -520 0 0 {name=p3 lab=out}

@@ -197,7 +197,10 @@ def ring_chain(env, points, folder, name, margin=1.03):
     return freqs
 
 
-START_RUN_S = 18e-9              # the start run: en rises at EN_RISE_S, then this long
+# the start run: en rises at EN_RISE_S, then this long (the V2I's 0.7 um output mirror
+# starts the ring about 2 ns later than its 0.35 um one did: the first crossing 6.4 ns after
+# en at ss, band 0 at vhold, and six crossings are needed)
+START_RUN_S = 24e-9
 
 
 def ring_start(env, code, vctrl, folder):
