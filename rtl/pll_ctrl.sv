@@ -246,16 +246,15 @@ module pll_ctrl #(
     // The pump's icp code (legs 8:4:2:1 of the 2.5 uA unit) for each N, by the law that
     // holds the loop gain Icp * Kvco / N within +-10 % over N = 8..12 at tt, so that the
     // bandwidth does not move with N. This ring's gain at the lock point grows about in
-    // proportion to its frequency: Kvco in the two bands next to each target, 454 / 425,
-    // 508 / 441, 550 / 491, 596 / 571 and 680 / 637 MHz/V at 400..600 MHz, so Kvco / N
+    // proportion to its frequency: Kvco in the two bands next to each target, 430 / 423,
+    // 508 / 436, 557 / 526, 640 / 607 and 689 / 657 MHz/V at 400..600 MHz, so Kvco / N
     // stays near 50 MHz/V, and the law is a constant current, not a current proportional
-    // to N: code 1100 at every N gives Icp * Kvco / N = 1749 / 1647, 1731 / 1516,
-    // 1701 / 1525, 1667 / 1608 and 1739 / 1643 uA * MHz/V at N = 8..12 (1516 to 1749,
-    // +-7.1 % about their middle), with Icp 30.7 to 31.1 uA at the lock point (bench model
-    // at tt on the ring's extracted layout with the phase buffer resized against mismatch,
-    // `signoff sim signoff/urtide.toml model --corner tt`, its per-case lines, tree of
-    // e5afef6; +-8.7 % with the earlier buffer, tree of c8f2e7b). The filter
-    // (cells/lpf.sch) is sized for this current.
+    // to N: code 1100 at every N gives Icp * Kvco / N = 1662 / 1642, 1743 / 1506,
+    // 1717 / 1631, 1784 / 1707 and 1759 / 1693 uA * MHz/V at N = 8..12 (1506 to 1784,
+    // +-8.4 % about their middle), with Icp 30.6 to 31.1 uA at the lock point (bench model
+    // at tt on the ring's extracted layout with eight phase buffers, `signoff sim
+    // signoff/urtide.toml model --corner tt`, its per-case lines; the README names the
+    // run). The filter (cells/lpf.sch) is sized for this current.
     parameter logic [3:0] ICP_N8  = 4'd12,
     parameter logic [3:0] ICP_N9  = 4'd12,
     parameter logic [3:0] ICP_N10 = 4'd12,
@@ -336,7 +335,8 @@ module pll_ctrl #(
     ST_TRACK   = 4'd6,
     ST_WAKE    = 4'd7,
     ST_STANDBY = 4'd8,
-    ST_FAIL    = 4'd9
+    ST_FAIL    = 4'd9,
+    ST_NEAR    = 4'd10
   } state_t;
 
   localparam state_t RESET_STATE = START_TRACKING ? ST_TRACK : ST_BIAS;
@@ -348,6 +348,7 @@ module pll_ctrl #(
       ST_RING:    outs_of = 4'b1011;
       ST_STEP:    outs_of = 4'b1011;
       ST_VERIFY:  outs_of = 4'b1011;
+      ST_NEAR:    outs_of = 4'b1011;
       ST_DIV_OFF: outs_of = 4'b1010;
       ST_RELEASE: outs_of = 4'b0010;
       ST_TRACK:   outs_of = 4'b0111;
@@ -473,6 +474,8 @@ module pll_ctrl #(
   logic [4:0] band_q, band_d;
   logic [2:0] bit_q, bit_d;         // search step: the bit under test
   logic [7:0] acc_q, acc_d;         // window sum of the deltas (saturating)
+  logic [7:0] cnt_q, cnt_d;         // the last step's count, kept for the nearest-band step
+  logic       hi_q, hi_d;           // 1: cnt_q is the count of the slower band of the pair
   logic [7:0] good_q, good_d;       // passing windows in a row (saturating)
   logic       skip_q, skip_d;       // TRACK: first cycle takes the baseline
   logic       lost_q, lost_d;       // TRACK: a loss of lock since entering it
@@ -514,6 +517,11 @@ module pll_ctrl #(
   assign fast       = acc_next > WIN;
   assign code_final = fast ? band_q : (band_q & ~(5'd1 << bit_q));
 
+  // a count's distance from the window's WIN edges (the target's count)
+  function automatic logic [7:0] off_win(input logic [7:0] c);
+    return (c >= WIN) ? (c - WIN) : (WIN - c);
+  endfunction
+
   // fields of a written word
   assign {w_lolr, w_manual, w_standby, w_start} = reg_wdata[3:0];
   assign {w_clr_rlost, w_clr_refused, w_clr_lol} = reg_wdata[5:3];
@@ -529,6 +537,8 @@ module pll_ctrl #(
     band_d      = band_q;
     bit_d       = bit_q;
     acc_d       = acc_q;
+    cnt_d       = cnt_q;
+    hi_d        = hi_q;
     good_d      = good_q;
     skip_d      = skip_q;
     lost_d      = lost_q;
@@ -621,14 +631,17 @@ module pll_ctrl #(
             bit_d  = bit_q - 1'b1;
           end else begin
             band_d = code_final;
+            cnt_d  = acc_next;      // the count of the code just tried, band_q
+            hi_d   = !fast;         // not fast: band_q is the slower band of the pair
             if (code_final == 5'd31) begin
               trial_d = 1'b1;  // band 31 still too fast at vhold: the end-band trial
               state_d = ST_DIV_OFF;
             end else if (code_final == 5'd0) begin
               state_d = ST_VERIFY;
             end else begin
-              valid_d = 1'b1;
-              state_d = ST_DIV_OFF;
+              // the nearest-band step counts the other band of the pair (code_final, code_final + 1)
+              if (fast) band_d = code_final + 5'd1;
+              state_d = ST_NEAR;
             end
           end
         end
@@ -644,9 +657,31 @@ module pll_ctrl #(
             trial_d = 1'b1;  // band 0 still too slow at vhold: the end-band trial
             state_d = ST_DIV_OFF;
           end else begin
+            // band 0 against band 1, whose count the last step kept (hi_q = 1 there)
+            if (hi_q && off_win(cnt_q) < off_win(acc_next)) band_d = 5'd1;
             valid_d = 1'b1;
             state_d = ST_DIV_OFF;
           end
+        end
+      end
+
+      ST_NEAR: begin
+        // counts the pair's other band; keeps the one whose count is nearer the window's
+        // (a tie keeps the faster band, code k)
+        timer_d = timer_q + 1'b1;
+        if (timer_q >= T_SETTLE) acc_d = acc_next;
+        if (timer_q == T_STEP_END) begin
+          timer_d = '0;
+          acc_d   = '0;
+          if (hi_q) begin
+            // cnt_q: band k + 1 (band_q + 1); acc_next: band k (band_q)
+            if (off_win(cnt_q) < off_win(acc_next)) band_d = band_q + 5'd1;
+          end else begin
+            // cnt_q: band k (band_q - 1); acc_next: band k + 1 (band_q)
+            if (!(off_win(acc_next) < off_win(cnt_q))) band_d = band_q - 5'd1;
+          end
+          valid_d = 1'b1;
+          state_d = ST_DIV_OFF;
         end
       end
 
@@ -791,6 +826,8 @@ module pll_ctrl #(
       band_q    <= BAND_RESET;
       bit_q     <= 3'd4;
       acc_q     <= '0;
+      cnt_q     <= '0;
+      hi_q      <= 1'b0;
       good_q    <= START_TRACKING ? 8'(LOCK_START) : '0;
       skip_q    <= 1'b1;
       lost_q    <= 1'b0;
@@ -813,6 +850,8 @@ module pll_ctrl #(
       band_q    <= band_d;
       bit_q     <= bit_d;
       acc_q     <= acc_d;
+      cnt_q     <= cnt_d;
+      hi_q      <= hi_d;
       good_q    <= good_d;
       skip_q    <= skip_d;
       lost_q    <= lost_d;

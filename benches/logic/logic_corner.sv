@@ -448,20 +448,29 @@ module logic_corner (
   // ended in the end-band trial (pll_ctrl's busy bit in TRACK, see after_release).
   task automatic check_search(input int n, input real fref_hz, input logic [4:0] fin,
                               input bit trial);
-    real target, r;
-    logic [4:0] expect_trial;
-    bit d;
+    real target, r, da, db;
+    logic [4:0] expect_trial, t4, kbin, other;
+    bit d, d4;
     int nt, i0;
     target = n * fref_hz;
     nt = ntrials();
     i0 = first_trial();
     check(nt >= 5, $sformatf("%0d trial codes recorded while held, expected 5", nt));
+    kbin = fin;
     if (nt >= 5) begin
+      // the binary search's decisions: each from the code that the next step tries; the
+      // last one (bit 0) from the code the nearest-band step or VERIFY counts next (the
+      // pair's other band: t4 + 1 after a fast t4, t4 - 1 after a slow one), or from the
+      // final code where no such step ran (31: the end-band trial)
+      t4 = rec_code[i0+4];
+      if (nt >= 6) d4 = (rec_code[i0+5] == t4 + 5'd1);
+      else d4 = (fin == t4);
+      kbin = d4 ? t4 : (t4 & ~5'd1);
       expect_trial = 5'b10000;
       for (int k = 0; k < 5; k++) begin
         check(rec_code[i0+k] == expect_trial,
               $sformatf("trial %0d is code %0d, expected %0d", k, rec_code[i0+k], expect_trial));
-        d = fin[4-k];
+        d = kbin[4-k];
         r = trial_f(k) / target;
         check(rec_n[i0+k] >= 40, $sformatf("trial %0d held only %0d cycles", k, rec_n[i0+k]));
         if (r > 1.0 + 1.0 / WIN + EPS)
@@ -473,31 +482,40 @@ module logic_corner (
         if (k < 4) expect_trial = (rec_code[i0+k] & ~(5'd1 << (4 - k))) | (5'(d) << (4 - k)) |
                                   (5'd1 << (3 - k));
       end
-      check(nt <= 6, $sformatf("%0d codes recorded while held, expected 5 or 6", nt));
+      // the five steps, the pair's other band, and the final band if the step went back
+      check(nt <= 7, $sformatf("%0d codes recorded while held, expected 5 to 7", nt));
     end
     // the final code, and whether the end-band trial had to run
-    if (fin == 5'd31) begin
+    if (kbin == 5'd31) begin
       // band 31 too fast at vhold: the last step's decision above checked that
-      check(trial, "final code 31 released without the end-band trial");
-    end else if (fin == 5'd0) begin
-      if (trial)
-        check(ftab[0] < target * (1.0 + 1.0 / WIN + EPS),
-              $sformatf("end-band trial at code 0, but band 0 runs %0.2f MHz at vhold, over the target %0.2f MHz + 1/64",
-                        ftab[0] * 1e-6, target * 1e-6));
-      else
-        check(ftab[0] > target * (1.0 - 1.0 / WIN - EPS),
-              $sformatf("final band 0 runs %0.2f MHz, short of the target %0.2f MHz, and no end-band trial",
-                        ftab[0] * 1e-6, target * 1e-6));
+      check(trial && fin == 5'd31, $sformatf("binary search at code 31, final code %0d released %s",
+                                             fin, trial ? "in the end-band trial" : "without the end-band trial"));
+    end else if (kbin == 5'd0 && trial) begin
+      check(fin == 5'd0, $sformatf("end-band trial at code %0d, not 0", fin));
+      check(ftab[0] < target * (1.0 + 1.0 / WIN + EPS),
+            $sformatf("end-band trial at code 0, but band 0 runs %0.2f MHz at vhold, over the target %0.2f MHz + 1/64",
+                      ftab[0] * 1e-6, target * 1e-6));
     end else begin
+      // the nearest-band step: of the pair (kbin, kbin + 1), the band that runs nearer the
+      // target at vhold, within the detector's resolution on both counts
       check(!trial, $sformatf("end-band trial after the final code %0d, not an end code", fin));
-      check(ftab[fin] > target * (1.0 - EPS),
-            $sformatf("final band %0d runs %0.2f MHz at vhold, under the target %0.2f MHz",
-                      fin, ftab[fin] * 1e-6, target * 1e-6));
-    end
-    if (fin != 5'd31)
-      check(ftab[fin+1] < target * (1.0 + 1.0 / WIN + EPS),
+      check(fin == kbin || fin == kbin + 5'd1,
+            $sformatf("final code %0d is not of the pair %0d, %0d", fin, kbin, kbin + 5'd1));
+      other = (fin == kbin) ? kbin + 5'd1 : kbin;
+      da = ftab[fin] / target - 1.0;
+      db = ftab[other] / target - 1.0;
+      if (da < 0.0) da = -da;
+      if (db < 0.0) db = -db;
+      check(da <= db + 2.0 / WIN + EPS,
+            $sformatf("final band %0d runs %0.2f MHz at vhold, band %0d %0.2f MHz: not the nearer to the target %0.2f MHz",
+                      fin, ftab[fin] * 1e-6, other, ftab[other] * 1e-6, target * 1e-6));
+      check(ftab[kbin] > target * (1.0 - EPS),
+            $sformatf("band %0d of the binary search runs %0.2f MHz at vhold, under the target %0.2f MHz",
+                      kbin, ftab[kbin] * 1e-6, target * 1e-6));
+      check(ftab[kbin+1] < target * (1.0 + 1.0 / WIN + EPS),
             $sformatf("band %0d runs %0.2f MHz at vhold, over the target %0.2f MHz + 1/64: band %0d was not the highest fast code",
-                      fin + 1, ftab[fin+1] * 1e-6, target * 1e-6, fin));
+                      kbin + 1, ftab[kbin+1] * 1e-6, target * 1e-6, kbin));
+    end
   endtask
 
   // Called 1 ps after the rising edge at which hold was seen 0 (the release, pump and
