@@ -16,7 +16,9 @@
 //                     about 0.7 us by the lpf and bias headers: 3.7 of them leave
 //                     under 3 % of a start offset, so after a loss of lock vctrl is
 //                     back at vhold within a few mV before the search counts)
-//   STEP     1 0 1 1  one search step (below); five of them, then VERIFY if the code is 0
+//   STEP     1 0 1 1  one search step (below); five of them, then NEAR, or VERIFY if the
+//                     code is 0
+//   NEAR     1 0 1 1  one more count: the other band of the last pair (below)
 //   VERIFY   1 0 1 1  one more count, at code 0 only (is band 0 fast enough?)
 //   DIV_OFF  1 0 1 0  one reference cycle: the divider is stopped and cleared
 //   RELEASE  0 0 1 0  one reference cycle: the hold is released with the pump and the
@@ -99,8 +101,16 @@
 // at 0, each step sets its bit, lets SETTLE_CYCLES = 4 rising edges pass with the
 // filter held (the first counted period starts 2.5 periods after the band changed),
 // counts a window, and keeps the bit if the ring is too fast (code 0 is the fastest
-// band; a higher code adds capacitance). After the five steps the code is the highest code
-// whose band, at vhold, runs faster than the target (within the detector's 1.6 %).
+// band; a higher code adds capacitance). After the five steps the code k is the highest
+// code whose band, at vhold, runs faster than the target (within the detector's 1.6 %).
+//   Nearest-band step (NEAR). The search has counted one band of the pair (k, k + 1): k
+//   when the last step kept its bit, k + 1 when it cleared it. NEAR counts the other one
+//   and keeps the band whose count is nearer the window's W (a tie keeps k): the loop is
+//   released with the band that runs nearer the target at vhold, half a band step away
+//   at most, not up to a whole step and the detector's 1.6 % (at ss, N = 10, band 2 ran
+//   0.4 % fast at vhold and band 1, which the binary steps kept, 6 %: the wake from
+//   vhold then took 3.00 us in band 1 to relock). At code 0, VERIFY's count of band 0
+//   and the last step's count of band 1 make the same choice.
 //   End-band trial. A search that ends at an end code is not yet a failure: final code
 //   31 (band 31 still too fast at vhold: the target is slower than the slowest band
 //   there) or final code 0 with VERIFY counting fewer than W edges (band 0 too slow at

@@ -25,8 +25,8 @@ rises with the supply up (its start-up holds, spice/ring.spice), and the reset h
 ## Sequencer
 
 From reset: BIAS (64 reference cycles, ring off, filter held at vhold), RING (128 cycles,
-ring and divider on, filter held), five search steps (STEP) and, at code 0 only, one more
-count (VERIFY), DIV_OFF (the divider stopped for a cycle), RELEASE (the hold released, the
+ring and divider on, filter held), five search steps (STEP) and one more count, the
+nearest-band step (NEAR) or, at code 0, VERIFY, DIV_OFF (the divider stopped for a cycle), RELEASE (the hold released, the
 pump and the divider still off, one cycle), TRACK (the loop runs: the pump and the divider
 come on at the same rising edge of the reference). STANDBY, WAKE and FAIL as below. Every
 wait is counted in reference cycles; without fb the search ends in the end-band trial at
@@ -50,8 +50,11 @@ fb's 5-bit Gray count is sampled on clk_ref's falling edge (exact at lock, where
 sit on the rising edges) and re-timed on its rising edge; each step counts a window of 64
 reference cycles and keeps its bit when the count exceeds 64 (the ring is too fast; code 0
 is the fastest band). Wrong decisions can only fall within 1/64 = 1.6 % above the target,
-under the smallest band step of the table (2.3 to 2.4 % at its slow end, in the committed
-model parameters). Search: 5 × 68 cycles = 6.8 us.
+under the smallest band step of the table (at its slow end, in the committed model
+parameters). After the five steps a sixth count (NEAR) takes the other band of the last
+pair (k, k + 1) and keeps the one whose count is nearer 64: the loop is released in the
+band that runs nearer the target at vhold (the wake starts there too). Search: 6 × 68
+cycles = 8.2 us.
 
 A search that ends at an end code (final code 31 with band 31 still too fast at vhold, or
 code 0 with VERIFY counting under 64) runs the end-band trial: the loop is released in
