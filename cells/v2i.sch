@@ -46,10 +46,9 @@ MSV 4/0.13 um in series with RV: no mirror compares this leg with another, so it
 matching: its on-resistance adds 4.9 / 5.9 / 4.7 % to RV's (tt / ss / ff, msv_share_pct of v2i_window), so
 the V2I's gain is lower by up to that share than RV alone would set, and that part follows the MOS corner,
 not the resistor's. The loop is designed from the measured gain, with it (ring_bands). MPEN 1/0.13 um.
-Measured (v2i_window, vring held at 0.80 V): iout 0.543 .. 1.064 mA (tt), 0.513 .. 0.949 (ss),
-0.634 .. 1.247 mA (ff) over the window; iout falls by 0.13 (0.35 V) to 0.26 mA/V (0.80 V) of vring from
-0.75 to 0.85 V (tt), the mirror's output conductance (figures of the 0.35 um mirror; v2i_window
-reruns them).
+Measured (v2i_window, vring held at 0.80 V): iout 0.549 .. 1.081 mA (tt), 0.521 .. 0.968 (ss),
+0.636 .. 1.258 mA (ff) over the window; iout falls by 0.08 (0.35 V) to 0.16 mA/V (0.80 V) of vring from
+0.75 to 0.85 V (tt), the mirror's output conductance (0.13 to 0.26 mA/V with the 0.35 um mirror).
 Checked by: benches/ring_bands.py (every band's range, Kvco at 600 MHz, every corner); its output current
 window by benches/ring_core.py window (bench v2i_window).} -600 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -1000 0 0 {name=p1 lab=vctrl}
