@@ -999,3 +999,31 @@ Each: the quirk, what it broke, and the way round.
   cross-coupled NMOS-input level shifter, tried first in scratch decks, failed outright at
   ss, -20 C with a 0.77 V input swing: its PMOS load won against the input NMOS.) Fix: the
   D2S with its feedback inverter stays, eight of them, with an enable (the next entry).
+- **The D2S buffer with its tail gated drew 65 to 77 uA each in standby** (bench standby: 0.80
+  / 0.49 / 1.48 mW for the loop at tt / ss / ff, against the project's 0.5 mW). The second
+  attempt on the output side: eight D2S buffers, each with a switch on its tail's gate and
+  d2s held high in standby. Cause: with the ring stopped the inputs sit at 0 V, so the PMOS
+  pair conducts from the d2s pull-up through the tail node into the mirror's diode. Fix (the
+  third attempt): a footer under the mirror's two sources instead of the tail switch, so the
+  pull-up's path ends there: 0.143 / 0.127 / 0.173 mW (the same bench), the lanes at 0 V.
+  Spacing (bench ring_phases, 20 samples at tt): 9.9 ps worst with the tail switch, 9.8 ps
+  with the footer (2.8 to 9.8, sigma 1.7): the specification's row met, the project's 8 ps
+  target not (the three attempts: 23.0, 9.9, 9.8 ps). Power (bench loop at tt, N = 12):
+  5.62 mW, against 9.06 with sixteen buffers; the 5 mW target is not met: the eight tails
+  (240 uA each, what the spread of 1.6 ps a buffer needs; 200 and 100 uA gave 2.0 and 2.4
+  ps) are about 4 mW of it, and the CMOS buffer that would draw a third of that missed the
+  spacing row (the three attempts: that buffer, not run in the loop; the D2S with the tail
+  switch; the D2S with the footer).
+- **The wake from vhold relocked in 3.02 us at ss, N = 10** (the logic bench's standby case,
+  on the parameters of the eight-buffer ring: 3.00 us in model/pll_relock_tb). Cause: the
+  band search keeps the highest code that counts faster than the target; band 2 ran 0.4 %
+  fast at vhold, inside the detector's 1/64, so the search kept band 1, 6 % fast, and the
+  wake from vhold started a band step away. Fix: a nearest-band step after the binary steps
+  (rtl/pll_ctrl.sv, ST_NEAR): the relock from vhold is at most 2.62 us over N = 8 to 12 at
+  tt, ss, ff (model/pll_relock_tb, committed parameters; 2.24 us at ss, N = 10, band 2).
+- **The ring's start run saw five crossings at ss, six needed** (bench model: "5 crossings, 6
+  needed"). Cause: the V2I's 0.7 um output mirror starts the ring about 2 ns later (its
+  first crossing 6.4 ns after en at ss). Fix: the start run is 24 ns long, not 18.
+- **The pump's DC sweep met a singular matrix at ss** (bench model, pump_legs) once the vbp
+  load stand-in had been taken out of the pump's deck for buffers that no longer used vbp.
+  Fix: the D2S buffers use vbp again, and the deck keeps its stand-in load.
