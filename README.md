@@ -7,16 +7,18 @@ pick the phase that samples their data best. It is an integer-N charge-pump PLL 
 four-stage differential current-controlled ring; a 5-bit MIM capacitor bank at each of the
 ring's eight nodes splits its range into 32 bands, so the ring's own gain stays low and the
 loop's bandwidth (about 3 MHz) does not move with N. A band is chosen by a binary search
-with the filter held (Fahim, *Clock Generators for SOC Processors*, section 3.5.1); in
-standby the band code is kept, so the clock relocks without a new search. The control logic
+with the filter held (Fahim, *Clock Generators for SOC Processors*, section 3.5.1), and a
+last count that keeps the nearer of the final pair of bands; in standby the band code is
+kept and the filter held, so the clock relocks without a new search after a standby of any
+length. The control logic
 is synthesisable SystemVerilog, co-simulated with the transistors through ngspice's
 `d_cosim`; a real-number model of the loop, with parameters measured from the blocks at each
 corner, carries what the transistor loop is too slow for.
 
 **State.** Every binding row of the specification is built and met in the last clean-clone
-CI, SIGNOFF PASS on each configuration (Results below; the datasheet, `docs/datasheet.md`,
-has each figure at each corner with its kind and run); the stretch row jitter_stretch is
-missed at ss (10.4 against 10 ps). Two blocks are drawn in Magic and signed off on their extraction: the ring with its
+CI, SIGNOFF OPEN on signoff/urtide.toml (only rows of the open list fail) and SIGNOFF PASS on
+the others (Results below; the datasheet, `docs/datasheet.md`, has each figure at each
+corner with its kind and run); the stretch rows are met. Two blocks are drawn in Magic and signed off on their extraction: the ring with its
 band switches (`layout/ring.tcl`, `signoff/ring.toml`; every bench that holds it simulates
 its extraction, and `lef/ring.lef` is its LEF abstract for integration) and the PFD
 (`layout/pfd.tcl`, `signoff/pfd.toml`, the project's own rows; the loop still holds the PFD's
@@ -27,8 +29,10 @@ loop model and its equations are held to the transistor loop, which locks at tt,
 the noise budget gives the jitter estimate at every corner. The four faults of the
 specification (two in circuits, one in the logic, one in the ring's layout) and one more in
 the PFD's layout are planted and caught. Open (`signoff/pending`): the ring's supply regulator,
-which the specification names as later work, is not built. Not met: CI's CPU budget in this
-machine's slow hours (127 against 120 CPU-minutes; 84 in its fast ones: Commands below).
+which the specification names as later work, is not built; the configuration of the
+crossings of process, supply and temperature (signoff/pvt.toml) is not built; two targets
+of the project's own on the output side are missed after three attempts each (the spacing,
+9.8 against 8 ps; the power, 5.62 against 5 mW); CI's CPU budget (Commands below).
 
 ## Sign-off
 
@@ -48,14 +52,15 @@ command checks.
   (50 ohm)    │ pfd │───────►│ cp       │──┬───►│ v2i │─────►│ ring                 │─────────►│ phase_buf  │─► clk0..clk7
         fb ──►│     │ dn,dnb │ legs 8:4:│  │    └─────┘      │ 4 × ring_stage       │          │ × 8, each  │   100 fF each
      (fb      └─────┘───────►│ 2:1, amp │ lpf (R1–C1 ∥ C2,   │ 8 × band_bank (5 bit)│          │ D2S + inv  │
-      driver)    ▲           └──────────┘  hold to vhold)    └──────────┬───────────┘          └────────────┘
-                 │ fb            ▲ icp3..0 (pump code table)             │ ph0/ph4 through a ninth phase_buf
-              ┌──┴───────────────┴──┐  s2..0 = N - 8     ┌─────────────▼──────────┐
-              │ divider: tspc_presc │◄───────────────────│ dclk                   │
-              │ ÷2/3 + P=4, S=0..4  │                    └────────────────────────┘
+      driver)    ▲           └──────────┘  hold to vhold)    └──────────────────────┘          └─────┬──────┘
+                 │ fb            ▲ icp3..0 (pump code table)                                               │ clk0 (lane 0)
+              ┌──┴───────────────┴──┐  s2..0 = N - 8                                                      │
+              │ divider: tspc_presc │◄────────────────────────────────────────────────────────────────────┘
+              │ ÷2/3 + P=4, S=0..4  │
               └─────────────────────┘
-   pll_ctrl (SystemVerilog): sequencer, frequency detector, binary band search, lock and loss
-   of lock, standby and wake, register block (band, N, pump code table, status)
+   pll_ctrl (SystemVerilog): sequencer, frequency detector, binary band search with a
+   nearest-band step, lock and loss of lock, standby and wake, register block (band, N,
+   pump code table, status)
    bias (beta multiplier with start-up): 20 uA to the pump and the V2I, vbp to the buffers, vhold
 ```
 
@@ -64,10 +69,10 @@ command checks.
 | pfd | `cells/pfd.sch` | tri-state PFD of two kit flip-flops; complementary outputs made of like, delay-matched edges; a kit buffer in the reset path |
 | cp, cp_amp | `cells/cp.sch`, `cells/cp_amp.sch` | current-steering pump, legs 8:4:2:1 units of 2.5 uA switched by the pump code; replica amplifier matches UP to DN (Fahim, section 3.4); a unity buffer holds the dummy node at vctrl |
 | lpf | `cells/lpf.sch` | R1 = 8.75 kOhm (rppd) with C1 = 59.9 pF, C2 = 1.50 pF (cap_cmim); transmission gate to vhold for the search |
-| v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current; its floor mirror's gate through a 160 kHz RC (switched out while the ring is off), which keeps the bias block's noise out of the ring |
+| v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current; its floor mirror's gate through a 160 kHz RC (switched out while the ring is off), which keeps the bias block's noise out of the ring; its output mirror at L = 0.7 um for its flicker noise |
 | ring_stage, band_bank | `cells/ring_stage.sch`, `cells/band_bank.sch` | pseudo-differential current-starved stage with weak cross-coupling; 5-bit binary cap_cmim bank with NMOS switches, and a minimum PMOS that holds each switched-off capacitor's bottom plate at its node |
 | ring | `spice/ring.spice`, `layout/ring.tcl` | four stages, eight banks, start-up holds; drawn in Magic on the kit's device generators (the one drawn block), extracted for every bench that holds it |
-| phase_buf | `cells/phase_buf.sch` | differential-to-single-ended converter and inverters; sixteen in the loop: eight to the lanes, one clocking the divider and seven dummies, so every ring node is the inp of two and the inn of two |
+| phase_buf | `cells/phase_buf.sch` | differential-to-single-ended converter and inverters, with an enable that stops its tail current and parks its output low in standby; eight in the loop, one a lane, so every ring node is the inp of one and the inn of another; lane 0's output also clocks the divider, and every other lane carries the same extra load |
 | bias | `cells/bias.sch` | beta multiplier with start-up; the phase buffers' vbp from a separate diode, so their switching does not reach the reference |
 | tspc_presc, swallow, dffs, dff | `cells/tspc_presc.sch`, `cells/swallow.sch`, `cells/dffs.sch`, `cells/dff.sch` | TSPC ÷2/3 prescaler; pulse-swallow counters (a two-flop Johnson program counter and a decision flop) of static master-slave flops, with and without set |
 | divider, pll | `spice/divider.spice`, `spice/pll.spice` | the levels above the leaf cells; the drive-2 fb driver next to the PFD |
@@ -88,14 +93,14 @@ switches, `vdd`, the n-well of its plate holds, and `pll_ctrl` has a 4-bit `reg_
 
 **The pump's law.** The register block holds a pump code for each N, chosen so that the loop
 gain Icp·Kvco/N stays within ±10 % over N = 8..12 at tt, and with it the bandwidth. This
-ring's gain at the lock point grows about in proportion to its frequency (454 / 425, 508 /
-441, 550 / 491, 596 / 571 and 680 / 637 MHz/V in the two bands next to 400..600 MHz at tt),
+ring's gain at the lock point grows about in proportion to its frequency (430 / 423, 508 /
+436, 557 / 526, 640 / 607 and 689 / 657 MHz/V in the two bands next to 400..600 MHz at tt),
 so Kvco/N stays near 50 MHz/V, and the law comes out as a **constant current, not a current
 proportional to N**: code 1100 (about 31 uA at the lock point) at every N gives Icp·Kvco/N
-from 1516 to 1749 uA·MHz/V over both bands near each target (±7.1 % about their middle).
-Figures from bench model at tt on the ring's extracted layout with the resized phase buffer
-(`signoff sim signoff/urtide.toml model --corner tt`, its per-case lines, tree of e5afef6); the table and
-its figures are in `rtl/pll_ctrl.sv`'s header.
+from 1506 to 1784 uA·MHz/V over both bands near each target (±8.4 % about their middle).
+Figures from bench model at tt on the ring's extracted layout with eight phase buffers (its
+per-case lines in the clean-clone CI that Results names); the table and its figures are in
+`rtl/pll_ctrl.sv`'s header.
 
 ## The drawn ring
 
