@@ -18,19 +18,15 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     bank's plate holds; docs/failures.md, the ring's slow drift).
  2. build_logic(): the logic is compiled with those presets (band, N) to start
     tracking (-DSTART_TRACKING: hold 0, pump, ring and divider on, the pump code of the
-    register block's table for N) with its lock detector counting from the start,
-    LOCK_START of its 24 windows held as counted (-DLOCK_START, a preset like the band
-    and vctrl: the detector still counts the other 12 passing windows before `locked`
-    rises, and drops it at the first failing one; the logic bench counts all 24 from
-    zero); `vvp +print_preset` gives the outputs' preset, which the operating point sees
+    register block's table for N) with its lock detector counting from the start;
+    `vvp +print_preset` gives the outputs' preset, which the operating point sees
     (-DOP_PRESET). The divider's enable rises at 1 ps, so the divider counts from its
     reset state.
  3. start(): the loop deck with the reference held low runs until fb's first rising edge
     (ngspice 'stop when'; about 4 ns at tt). The reference's first rising edge is put
     INITIAL_ERROR before it (fb late: a positive error, as urtide.measure defines it).
  4. closed_loop(): the loop runs for RUN_CYCLES reference cycles and a half: the lock
-    detector's stated rise (27 - LOCK_START edges), a margin, then the WINDOW_CYCLES
-    window. Beside it
+    detector's stated rise (27 edges), a margin, then the WINDOW_CYCLES window. Beside it
     (a second ngspice run at a time) model_parameters() measures afresh at the corner
     what the model's step response reads (model/gen_params.py measure_for_step: the
     scalars, the pump's legs and net charge as bench model measures them, and the preset
@@ -88,16 +84,15 @@ INITIAL_ERROR = 300e-12      # reference's 50 % crossing this long before fb's f
 # The logic's start: pll_ctrl_cosim built with -DSTART_TRACKING starts in TRACK with the
 # presets (band, N, the pump code of the register block's table for N), and its lock
 # detector counts from the start: `locked` rises at the 27th reference rising edge after
-# its reset is released (at 1 ps), with fb locked (rtl/pll_ctrl.sv header, lock detector),
-# less LOCK_START: the windows that it holds as counted out of reset. With 12 the window
-# starts 16 cycles after the first reference edge, when the step's tail has fallen to a
-# few ps (the tt run of 27ec810: its phase errors were -11 ps at cycles 10 to 13, -4 ps
-# in the mean over cycles 16 to 35 and -2 ps over cycles 28 to 47, its window then).
+# its reset is released (at 1 ps), with fb locked (rtl/pll_ctrl.sv header, lock detector).
+# The window, the last 20 of 48.5 cycles, then sits past the step's slow tail: a run with
+# the detector preset to rise 12 edges sooner, its window from cycle 16, read -34 ps in the
+# window's mean at ss, where the error was still moving from -43 ps at cycle 15 to -25 ps
+# at cycle 36 (the eight-buffer ring; docs/failures.md, CI's time).
 # The divider's enable is 0 at the operating point and rises at 1 ps, so the divider
 # starts counting from its reset state (rtl/pll_ctrl_cosim.sv).
 START_TRACKING = True
-LOCK_START = 12
-LOCK_RISE_CYCLES = 27 - LOCK_START
+LOCK_RISE_CYCLES = 27
 WINDOW_CYCLES = 20           # cycles the figures are taken over (the last ones)
 MARGIN_CYCLES = 1
 # The run: RUN_CYCLES reference cycles after the first reference edge, and half a cycle
@@ -217,8 +212,7 @@ def build_logic(folder, band, ndiv):
     first (pll_ctrl_cosim's dout), as `vvp ... +print_preset` gives it."""
     out = Path(folder) / "pll_ctrl_cosim.vvp"
     out.parent.mkdir(parents=True, exist_ok=True)
-    defines = [f"-DBAND={band}", f"-DNDIV={ndiv}", f"-DLOCK_START={LOCK_START}", "-DOP_PRESET",
-               "-DSTART_TRACKING"]
+    defines = [f"-DBAND={band}", f"-DNDIV={ndiv}", "-DOP_PRESET", "-DSTART_TRACKING"]
     cmd = ["iverilog", "-g2012", *defines, "-o", str(out),
            str(ROOT / "rtl" / "pll_ctrl_cosim.sv"), str(ROOT / "rtl" / "pll_ctrl.sv")]
     proc = subprocess.run(cmd, capture_output=True, text=True)

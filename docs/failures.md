@@ -965,11 +965,13 @@ Each: the quirk, what it broke, and the way round.
   whole CI. Fix: every bench's minutes is at least three times its wall time in a whole
   clean-clone CI (ring_bands 60, loop 120, model and budget 40, flow 25, logic 15, ring_core
   20); every bench run records its own CPU and wall time and .ci/run prints them in one
-  table against each time-out (urtide/usage.py). Of the CPU: the loop bench's lock detector
-  starts with 12 of its 24 windows counted (36.5 reference cycles a run, not 48.5: 918
-  against 1105 CPU-s at tt, the same figures; `signoff sim signoff/urtide.toml loop --corner
-  tt --at ndiv=12`). Not fixed here: the CPU budget; the README gives the CI's figures and
-  the levers left.
+  table against each time-out (urtide/usage.py). Tried and taken back: the loop bench's
+  lock detector preset to rise 12 edges sooner, for 36.5 reference cycles a run, not 48.5
+  (918 against 1105 CPU-s at tt, the same figures on the sixteen-buffer ring). On the
+  eight-buffer ring its window sat on the step's slow tail: at ss the error went from -43
+  ps at cycle 15 to -25 ps at cycle 36, and the window's mean, the static phase error, read
+  -34 ps. Not fixed here: the CPU budget; the README gives the CI's figures and the levers
+  left.
 
 ## Standby (rtl/pll_ctrl.sv; bench model)
 

@@ -3,7 +3,7 @@
 | File | What it is |
 |---|---|
 | `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header has the states, windows, tolerances and timings, the register map and the clock-domain crossings; this page sums them up. |
-| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
+| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
 Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
 around the loop model `model/pll_model.sv` at every corner's committed parameters, in a
@@ -71,7 +71,7 @@ band 31 runs 408 MHz at vhold: that search ends at code 31 and the trial locks.)
 
 In TRACK: a window of one reference period, tolerance 0 (one fb edge each period).
 `locked` rises after 24 passing windows (128 in the end-band trial): with START_TRACKING at
-the 27th clk_ref rising edge after the reset is released (LOCK_START windows sooner), from
+the 27th clk_ref rising edge after the reset is released, from
 RELEASE at the 26th edge counted from TRACK's first;
 both within 30 reference cycles. It falls within 2.5 reference periods of a slipped fb edge,
 and for a 1 % frequency error within 53 cycles from zero phase error. After a loss of lock
