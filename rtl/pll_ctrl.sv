@@ -199,7 +199,7 @@
 //                 b2 manual (r/w, reset 0: 1 = no search, use the band register),
 //                 b3 lol_restart (r/w, reset LOL_RESTART_RESET = 1); b7:4 read 0.
 //   1 band     b4:0 the band code. A write sets it (and code_valid) at once, except
-//                 during a search (STEP, VERIFY and the end-band trial), when it is
+//                 during a search (STEP, NEAR, VERIFY and the end-band trial), when it is
 //                 refused and wr_refused set.
 //   2 ndiv     N, 8..12: s = N - 8, icp = the table's code for N. A write outside 8..12
 //                 is refused (N unchanged) and sets wr_refused.
@@ -574,7 +574,8 @@ module pll_ctrl #(
           lolr_d    = w_lolr;
         end
         A_BAND: begin
-          if (state_q == ST_STEP || state_q == ST_VERIFY || trial_q) refused_d = 1'b1;
+          if (state_q == ST_STEP || state_q == ST_VERIFY || state_q == ST_NEAR || trial_q)
+            refused_d = 1'b1;
           else begin
             band_d  = w_band;
             valid_d = 1'b1;
@@ -774,7 +775,7 @@ module pll_ctrl #(
     // ---- events, lowest priority first (a later one overrides)
     if (ev_rl) begin
       case (state_q)
-        ST_RING, ST_STEP, ST_VERIFY, ST_DIV_OFF, ST_RELEASE, ST_WAKE: begin
+        ST_RING, ST_STEP, ST_VERIFY, ST_NEAR, ST_DIV_OFF, ST_RELEASE, ST_WAKE: begin
           rlost_d  = 1'b1;
           state_d  = ST_RING;
           timer_d  = '0;
@@ -821,7 +822,8 @@ module pll_ctrl #(
       acc_d    = '0;
       locked_d = 1'b0;
       trial_d  = 1'b0;
-      if (state_q == ST_STEP || state_q == ST_VERIFY || trial_q) valid_d = 1'b0;
+      if (state_q == ST_STEP || state_q == ST_VERIFY || state_q == ST_NEAR || trial_q)
+        valid_d = 1'b0;
     end
   end
 
@@ -896,7 +898,7 @@ module pll_ctrl #(
   assign search_fail = fail_q;
 
   assign busy = (state_q == ST_BIAS) || (state_q == ST_RING) || (state_q == ST_STEP) ||
-                (state_q == ST_VERIFY) || (state_q == ST_DIV_OFF) ||
+                (state_q == ST_VERIFY) || (state_q == ST_NEAR) || (state_q == ST_DIV_OFF) ||
                 (state_q == ST_RELEASE) || (state_q == ST_WAKE) ||
                 (state_q == ST_TRACK && trial_q);
   assign in_standby = (state_q == ST_STANDBY);

@@ -32,7 +32,8 @@ the PFD's layout are planted and caught. Open (`signoff/pending`): the ring's su
 which the specification names as later work, is not built; the configuration of the
 crossings of process, supply and temperature (signoff/pvt.toml) is not built; two targets
 of the project's own on the output side are missed after three attempts each (the spacing,
-9.8 against 8 ps; the power, 5.62 against 5 mW); CI's CPU budget (Commands below).
+9.8 against 8 ps; the power, 5.62 against 5 mW); CI's CPU budget, 147 against 120
+CPU-minutes (Commands below).
 
 ## Sign-off
 
@@ -176,10 +177,7 @@ signoff/urtide.toml pfd_reset --corner C`, tree of 75fa5da) gives a reset pulse 
 the schematic already (Q comes one inverter after Q_N in the kit flop, and DN has one inverter
 more than UP); the pump's net charge follows the windows (`cells/pfd.sch`'s header), whose
 skew the extraction moves by about -2 to -3 ps, the drawn block's part of the loop's static
-offset. The
-whole configuration (DRC, LVS, extraction, pfd_pulse at three corners and the fault) took
-22.7 s user and 1.5 s system time (7.4 s elapsed; `/usr/bin/time signoff run
-signoff/pfd.toml`, tree of 792331a). The fault `fault_pfd_ports`
+offset. Its CPU and wall time: the usage table of `.ci/run` (Commands). The fault `fault_pfd_ports`
 (`tests/faults/pfd_up_dn_ports_swapped.patch`: the ports up and dn labelled on each other's
 track) fails LVS. The PFD stays a schematic in `signoff/urtide.toml` (the loop, the model and
 the block benches): only `signoff/pfd.toml` signs off the drawn PFD in this step.
@@ -197,11 +195,13 @@ shaped by the loop model's transfer functions at N = 12 and integrated from 10 k
 **rj_ps is an estimate from simulated sensitivities and device noise, not the jitter of a
 noiseless run.** Bench model prints it at every corner (row jitter). The implied figure of
 merit of the free-running ring is printed with it, and a ring better than the physical bound
-for ring oscillators (165 dB) fails the bench. The largest source is the V2I's output mirror
-(its MPD); the bias block's noise, 18 times multiplied into the ring, was 75 % of the first
-estimate (18.4 ps at tt) until the V2I filtered its floor mirror's gate (160 kHz). The
-plots below come from `make budget CORNER=C` at tt, ss and ff on the circuits of c214f49
-(9.6 / 10.5 / 8.5 ps), then `make noise-plot`.
+for ring oscillators (165 dB) fails the bench. The largest source is the V2I (about 70 %);
+its output mirror at L = 0.7 um (0.35 um before) brought the estimate from 9.6 / 10.4 / 8.4
+to 8.0 / 8.8 / 7.2 ps at tt / ss / ff; the bias block's noise, 18 times multiplied into the
+ring, was 75 % of the first estimate (18.4 ps at tt) until the V2I filtered its floor
+mirror's gate (160 kHz). The plots below come from `make budget CORNER=C` at tt, ss and ff
+on the tree of 776811e (8.1 / 8.8 / 7.2 ps; its circuits are those of the Results' run),
+then `make noise-plot`.
 
 ![phase noise by source, tt](docs/phase_noise_tt.png)
 
@@ -233,22 +233,20 @@ with parasitics extracted afresh and a 5 % derate, early and late; `urtide/flow.
 the router's DRC report and the last antenna check, each against the route log's own
 count.
 
-Figures (`signoff sim signoff/urtide.toml flow`, commit ad619f8; the same at e7f3f17): setup_slack_ns = 0.358
-(slow; 1.279 at fast), hold_slack_ns = 0.100 (fast; 0.308 at slow), route_violations = 0
-(no router DRC violation, no antenna violation); all three rows met. 1,045 cells after
-synthesis, 41 % of their area in flip-flops. 217 CPU-s (206 s user, 11 s system; 155 s wall
-on two threads; 207 CPU-s at e7f3f17), about 140 CPU-s of it in the detailed router. The worst setup paths are
-the pump code icp3..icp0 (the table's mux after the flops, 2 ns of budget), the worst hold
-path the watchdog's flag in the fb domain. The clean-clone CI of c214f49 gave the same three
-figures (bench flow in `signoff run signoff/urtide.toml`; 194 s user and 10 s system of its
-child processes).
+Figures (bench flow in the clean-clone CI of b772bcd): setup_slack_ns = 0.282 (slow; 1.260
+at fast), hold_slack_ns = 0.097 (fast; 0.308 at slow), route_violations = 0 (no router DRC
+violation, no antenna violation); all three rows met. 1,293 cells after synthesis (1,045
+before the nearest-band step). The worst setup paths are the pump code icp3..icp0 (the
+table's mux after the flops, 2 ns of budget), the worst hold path the watchdog's flag in the
+fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 
 ## Results
 
 Each figure below comes from the `signoff run` of each configuration in the clean-clone
-`.ci/run` of commit c214f49 (its run folder's `spec/table.md`, `values.csv` and
+`.ci/run` of commit b772bcd (its run folder's `spec/table.md`, `values.csv` and
 `report.json`, stamped by `make signoff`), which ran every bench at every corner: SIGNOFF
-PASS on signoff/urtide.toml, signoff/ring.toml and signoff/pfd.toml. The same benches run
+OPEN on signoff/urtide.toml (the two targets of the open list failed, nothing else),
+SIGNOFF PASS on signoff/ring.toml and signoff/pfd.toml. The same benches run
 alone by `signoff sim signoff/urtide.toml BENCH --corner C` (`--at ndiv=12` for the loop).
 `docs/datasheet.md` (`make datasheet RUN=...` on that run folder) has every row at every
 corner with its margin, kind and run; the block below is its summary. Kinds: *extracted
@@ -256,39 +254,43 @@ ring, other blocks schematic* (a bench that holds the ring simulates its extract
 every other block is a transistor schematic with estimated wire loads: signoff's table calls
 these "on the schematic", since not every block is drawn), *schematic*, *extracted* (a drawn
 block alone), *model* (the loop model on parameters measured at that corner on the same
-netlists). The stretch row jitter_stretch (10 ps) is missed at ss (10.4 ps); it gates
-nothing.
+netlists). The stretch rows are met.
 
 <!-- results: generated by make datasheet (docs/datasheet.py); do not edit by hand -->
 
-Summary of docs/datasheet.md (rows of the specification and the project's own rows; the datasheet has every corner, the margins and the stretch rows), from the sign-off run of the tree of c214f49 (signoff run signoff/urtide.toml; signoff run signoff/pfd.toml; signoff run signoff/ring.toml; 2026-12-20T05:04:57Z):
+Summary of docs/datasheet.md (rows of the specification and the project's own rows; the datasheet has every corner, the margins and the stretch rows), from the sign-off run of the tree of b772bcd (signoff run -j 9 signoff/urtide.toml; signoff run -j 9 signoff/pfd.toml; signoff run -j 9 signoff/ring.toml; 2026-12-20T12:49:37Z):
 
 | Row | Limit | Worst (corner) | Kind | Status |
 |---|---|---|---|---|
 | range | at least 5 targets | 5 targets at tt | extracted ring, other blocks schematic | met |
-| range_margin | at least 3 % | 4 % at ss | extracted ring, other blocks schematic | met (stretch) |
-| jitter | at most 12 ps | 10.4 ps at ss | model | met |
-| jitter_stretch | at most 10 ps | 10.4 ps at ss | model | missed (stretch) |
-| power | at most 14 mW | 9.06 mW at tt ndiv=12 | extracted ring, other blocks schematic | met |
-| bandwidth_min | at least 0.8 MHz | 2.123 MHz at ss | model | met |
-| bandwidth_max | at most 4.5 MHz | 3.231 MHz at tt | model | met |
-| peaking | at most 1.5 dB | 1.123 dB at ff | model | met |
-| relock | at most 3 us | 2.120 us at ss | model | met |
+| range_margin | at least 3 % | 10 % at ss | extracted ring, other blocks schematic | met (stretch) |
+| jitter | at most 12 ps | 8.8 ps at ss | model | met |
+| jitter_stretch | at most 10 ps | 8.8 ps at ss | model | met (stretch) |
+| power | at most 14 mW | 5.62 mW at tt ndiv=12 | extracted ring, other blocks schematic | met |
+| bandwidth_min | at least 0.8 MHz | 2.431 MHz at ss | model | met |
+| bandwidth_max | at most 4.5 MHz | 3.370 MHz at ff | model | met |
+| peaking | at most 1.5 dB | 1.105 dB at ff | model | met |
+| relock | at most 3 us | 2.540 us at ss | model | met |
 | static_phase_error | at most 80 ps | 20 ps at ss ndiv=12 | extracted ring, other blocks schematic | met |
-| phase_spacing | at most 10 ps | 9.3 ps at tt sample 13 | extracted ring, other blocks schematic | met |
+| phase_spacing | at most 10 ps | 9.8 ps at tt sample 10 | extracted ring, other blocks schematic | met |
 | ref_spur | at most -32 dBc | -60 dBc at tt ndiv=12 | extracted ring, other blocks schematic | met |
 | lock_typical | at least 1 (1 = locked) | 1 (1 = locked) at tt ndiv=12 | extracted ring, other blocks schematic | met |
 | lock_corners | at least 1 (1 = locked) | 1 (1 = locked) at tt ndiv=12 | extracted ring, other blocks schematic | met |
 | model_agreement | at most 20 % | 10 % at ff ndiv=12 | extracted ring, other blocks schematic, against the model | met |
-| model_parameters | at most 2 % | 0.509 % at ff | model | met |
+| model_parameters | at most 2 % | 0.400 % at ff | model | met |
 | logic_bench | at most 0 failed checks | 0 failed checks at tt | model (RTL around the loop model) | met |
 | logic_cases | at least 17 cases | 30 cases at tt | model (RTL around the loop model) | met |
 | logic_reset | at most 0 outputs | 0 outputs at tt | RTL (Icarus) | met |
-| logic_setup_slack | at least 0 ns | 0.358 ns at tt | routed logic | met |
-| logic_hold_slack | at least 0 ns | 0.100 ns at tt | routed logic | met |
+| logic_setup_slack | at least 0 ns | 0.282 ns at tt | routed logic | met |
+| logic_hold_slack | at least 0 ns | 0.097 ns at tt | routed logic | met |
 | logic_routed | at most 0 violations | 0 violations at tt | routed logic | met |
 | bias_current (own row) | from 17 to 23 uA | 22.106 uA at ff | schematic | met |
 | bias_start (own row) | at most 1.28 us | 0.951 us at ss | schematic | met |
+| relock_long_standby (own row) | at most 3 us | 2.560 us at ss | model | met |
+| standby_power (own row) | at most 0.5 mW | 0.173 mW at ff | extracted ring, other blocks schematic | met |
+| power_target (own row) | at most 5 mW | 5.62 mW at tt ndiv=12 | extracted ring, other blocks schematic | missed, open |
+| spacing_target (own row) | at most 8 ps | 9.8 ps at tt sample 10 | extracted ring, other blocks schematic | missed, open |
+| range_margin_ss (own row) | at least 5 % | 10 % at ss | extracted ring, other blocks schematic | met |
 | reset_pulse (pfd) (own row) | from 250 to 750 ps | 301.06 ps at ff | extracted | met |
 | width_skew (pfd) (own row) | from -12 to 12 ps | -10.71 ps at ss | extracted | met |
 | window_skew (pfd) (own row) | from -5 to 5 ps | -2.03 ps at ss | extracted | met |
@@ -298,15 +300,14 @@ Summary of docs/datasheet.md (rows of the specification and the project's own ro
 
 In the same CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
 abstract and its committed copy, ring_range on bench ring_core, fault_layout caught);
-ring_core's margins on the extracted ring alone 18.5 / 2.7 / 20.5 % at tt / ss / ff (the ss
-figure is thin: the phase buffer's resize, which met the spacing row, slowed the ring by
-about 9 %). `signoff run signoff/pfd.toml` SIGNOFF PASS (the drawn PFD's section). The loop's
-figures are printed to the digits that its convergence run supports (the loop bench's
-comment in `signoff/urtide.toml`): phase errors to 10 ps, the spur to 10 dB, power to 0.01
-mW, the step error to 5 %; rj_ps to 0.1 ps (bench budget's convergence runs). Faults, each
-applied to a copy by `signoff run` and caught in that CI: `fault_logic` (the search decides
-its last step, bit 0, the wrong way round: `tests/faults/search_lsb_inverted.patch`) fails
-the logic bench; `fault_circuit_model_row` (the pump's largest DN leg one unit short,
+ring_core's margins on the extracted ring alone 20.0 / 15.0 / 21.2 % at tt / ss / ff.
+`signoff run signoff/pfd.toml` SIGNOFF PASS (the drawn PFD's section). The loop's figures
+are printed to the digits that its convergence run supports (the loop bench's comment in
+`signoff/urtide.toml`): phase errors to 10 ps, the spur to 10 dB, power to 0.01 mW, the
+step error to 5 %; rj_ps to 0.1 ps (bench budget's convergence runs). Faults, each applied
+to a copy by `signoff run` and caught in that CI: `fault_logic` (the search decides its last
+step, bit 0, the wrong way round: `tests/faults/search_lsb_inverted.patch`) fails the logic
+bench; `fault_circuit_model_row` (the pump's largest DN leg one unit short,
 `tests/faults/cp_dn_leg_short.patch`) fails row model_parameters (11.0 to 11.9 %);
 `fault_circuit` (the bias's start-up device gated by vbn, so the bias never starts:
 `tests/faults/bias_startup_gate_on_vbn.patch`) fails the project's own row bias_current on
@@ -314,31 +315,41 @@ bench bias_op; `fault_layout` (every bank's b0 switch on the b1 line,
 `tests/faults/bank_b0_gate_on_b1.patch`) fails LVS of the ring; `fault_pfd_ports` (the PFD's
 up and dn ports swapped) fails LVS of the PFD.
 
-The eight phases under mismatch (bench ring_phases, 20 fixed-seed samples at tt, extracted
-ring, the same CI): worst 9.3 ps (sample 13), least 2.7 ps, mean 6.4 ps, standard deviation
-1.8 ps (the 20 samples' post.log), none over the row's 10 ps; with nominal devices 1.7 ps
-(`signoff sim signoff/urtide.toml ring_phases --corner tt --samples 0`, tree of 77d6774), a
-systematic pattern of the drawn ring. The row was met by the third attempt, a resize of the phase buffer against
-mismatch (`docs/failures.md`): its timed edge's PMOS at L = 0.2 um, a long mirror, a 240 uA
-tail; it costs 3.6 mW (power 9.06 mW at tt, 5.47 before) and slows the ring by about 9 %.
+The output side (eight phase buffers, `cells/phase_buf.sch`; `docs/failures.md`, the output
+side): the power at tt and 600 MHz is 5.62 mW (9.06 with the sixteen buffers before), 4.53 /
+7.17 mW at ss / ff; in standby (bench standby, the project's own row) 0.143 / 0.127 / 0.173
+mW at tt / ss / ff, with every lane output at 0 V. The eight phases under mismatch (bench
+ring_phases, 20 fixed-seed samples at tt, the same CI): worst 9.8 ps (sample 10), least 2.8
+ps, mean 6.0 ps, standard deviation 1.7 ps (the 20 samples' post.log), none over the row's
+10 ps, two over the project's 8 ps target; with nominal devices 1.6 ps (`signoff sim
+signoff/urtide.toml ring_phases --corner tt --samples 0`, tree of 0d65dc6, the same
+circuits), a systematic pattern of the drawn ring. The range at ss: band_margin_pct 10 %
+(4 % before), 600 MHz in bands 0 and 1 at vctrl 0.61 V.
 
-The noise budget at 600 MHz (bench model in the same CI, 8 charge kicks a node class; bench
-budget at tt, ss, ff on the tree of c214f49 gave 9.6 / 10.5 / 8.5 ps with the committed
-parameters): the V2I's output mirror about 78 %, the bias block through the V2I about 16 %,
-R1 3 %, the ring stages 1 to 2 %; the free-running ring's L(1 MHz) -90.5 / -91.4 / -91.1
-dBc/Hz and its implied figure of merit about 150 dB, under the 165 dB bound for ring
+Standby and wake: a standby holds the filter at vhold, and the band search's last count
+keeps the nearer of its final pair of bands, so the wake relocks from vhold half a band
+step away at most. Bench model: relock_us 1.42 / 2.54 / 1.26 us at tt / ss / ff (N = 12, 5
+us standby) and relock_long_us, from where the standby state leaves vctrl on the
+transistors (vhold: 0.573 / 0.543 / 0.602 V), 1.42 / 2.56 / 1.26 us; the logic bench's wakes
+after a 1 us standby at N = 8 to 12 are printed in its log (0 failures).
+
+The noise budget at 600 MHz (bench model in the same CI, 8 charge kicks a node class): 8.0 /
+8.8 / 7.2 ps at tt / ss / ff; the V2I about 70 %, the bias block through the V2I about 22 %,
+R1 4 %, the ring stages 2 to 3 %; the free-running ring's L(1 MHz) -92.5 / -92.9 / -93.0
+dBc/Hz and its implied figure of merit about 149 to 150 dB, under the 165 dB bound for ring
 oscillators.
 
 Other figures of the same runs (no row of their own): the loop started with the reference
-290 ps before fb at each corner and stayed under 80 ps from 0.08 to 0.10 us after its first
+280 to 290 ps before fb at each corner and stayed under 80 ps from 0.08 us after its first
 reference edge; the vctrl that it settled to lay within 1 mV of its preset at every corner
-(vctrl_shift_mv = 0; 0.58 / 0.67 / 0.55 V preset; bands 1 / 0 / 5 at tt / ss / ff).
+(vctrl_shift_mv = 0; 0.57 / 0.61 / 0.56 V preset; bands 2 / 0 / 7 at tt / ss / ff).
 
 The specification's own example, `make loop CORNER=ss N=11` (550 MHz at the slow corner, on
 the extracted ring; run as `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=11`,
-circuits of c214f49): locked = 1, static_phase_error_ps = 20, ref_spur_dbc = -60, power_mw =
-6.83, step_error_pct = 5 (band 0, vctrl preset and settled 0.57 V within 1 mV, start 290 ps,
-under 80 ps from 0.08 us on); 9.4 CPU-minutes.
+circuits of 776811e, with the loop run 36.5 reference cycles long, the bench as it was
+then): locked = 1, static_phase_error_ps = 30, ref_spur_dbc = -60, power_mw = 4.36,
+step_error_pct = 5 (band 1, vctrl preset and settled 0.57 V within 1 mV, start 290 ps,
+under 80 ps from 0.08 us on).
 
 ![tuning curves](docs/tuning_tt.png)
 
@@ -348,9 +359,11 @@ under 80 ps from 0.08 us on); 9.4 CPU-minutes.
 
 The tuning curves and the lock transient are made by `make plots` (benches/plot_docs.py)
 from runs of ring_bands (five vctrl points a band) and loop at tt; the closed-loop response
-by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt. These
-three PNGs come from runs on the extracted ring with the circuits of c214f49; the layout and
-phase-noise PNGs are made as their sections say.
+by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt. The
+tuning curves come from a ring_bands run on the tree of 776811e, the lock transient from the
+loop's run at tt in the CI above (`plot_docs.py --no-run` on a copy of its folder), the
+closed-loop response from the committed parameters; the circuits are those of b772bcd. The
+layout and phase-noise PNGs are made as their sections say.
 
 ## Commands
 
@@ -364,22 +377,19 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
 
 `make loop`, `make model` and `make logic` run their bench through `signoff sim` (not a
 sign-off) and print its figures; their run folders are `build/signoff/urtide.sim.BENCH/`.
-The loop bench takes 10 to 18 CPU-minutes a corner on the extracted ring (two ngspice runs at
-a time: the loop, and beside it the block runs of what the model's step response reads; 617
-/ 666 / 1059 CPU-s at tt / ss / ff, tree of e5afef6), bench model about 4 with its noise
-budget (cpu_s 229 / 209 / 244 in the CI below). `.ci/run` prints its wall time and its CPU
-time (user + system of every child) at the end: 21.9 minutes and 84.3 CPU-minutes on a clean
-clone of commit c214f49 on this machine (8 cores, nothing else running), and 29.8 minutes
-and 102.4 CPU-minutes on a clean clone of daa517d (the same circuits and benches, every
-figure the same; the machine ran slower: the loop's transient at ff took 983 against 628 s,
-and the loop at ff, the longest run, started only when one of the first eight runs ended),
-against CI's budget of 30 minutes on 8 cores and 120 CPU-minutes. Later in the same session
-the machine ran slower still, and CI went over its CPU budget: 26.6 minutes and 127.1
-CPU-minutes on f539996 (with `make signoff`'s `-j`, below), 33.0 and 127.4 on e2abb9b
-(without it); every figure was the same in all four runs (`docs/failures.md`, CI's time).
-The clean-clone CI of ccc9cc0 took 28.4 minutes and 115.5 CPU-minutes; since then the noise
-budget uses half the charge kicks and the spacing samples take about 21 CPU-s each against
-31.
+`.ci/run` prints at its end the usage table (`make usage`, `urtide/usage.py`): the CPU
+(user + system) and wall time of every bench run at every corner and in every fault run, as
+each run records them, against the bench's time-out, the CPU of each `signoff run` and of
+pytest as make timed them, and then its own wall and CPU time. The clean-clone CI of
+b772bcd on this machine (8 cores): **29.7 minutes and 147.1 CPU-minutes, against CI's
+budget of 30 minutes and 120 CPU-minutes: the CPU budget is not met** (open list:
+ci_budget). Its table: the loop 53.5 CPU-minutes (three corners, 15.7 to 20.3 each), bench
+model 37.1 (six runs: three corners, and three more for the circuit fault that moves a model
+row), ring_bands 21.7, the 20 spacing samples 13.5, the flow 9.9, ring_core 4.5, the rest
+under 3; every bench's longest run took at most 26 % of its time-out. The levers left: the
+loop's cost (about 640 transistors for 48.5 reference cycles; its window must sit past the
+step's slow tail), bench model's (run six times), ring_bands's 64 transients, each from its
+own operating point, and the phase buffers' device count.
 
 Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`, and the ring
 cell), `ring-netlist` (the ring as one cell), `layout` (the ring's GDS from
@@ -388,7 +398,7 @@ from `layout/pfd.tcl`), `layout-png`, `budget` (the noise budget at `CORNER`), `
 phase-noise PNGs from `make budget`'s tables at tt, ss and ff), `rtl` (lint, latch check,
 co-simulation build), `blocks` (the block benches at `CORNER`), `ring`, `model-params`
 (regenerates `model/params/` from bench model's block runs), `model-plot`, `plots`,
-`pytest`, `signoff`, `pending`, `clean`.
+`pytest`, `signoff`, `usage` (the usage table of the last `make test`), `pending`, `clean`.
 
 ## Tools
 
@@ -404,12 +414,12 @@ co-simulation build), `blocks` (the block benches at `CORNER`), `ring`, `model-p
 | Yosys (with `read_slang`) | the logic's latch check; synthesis in the OpenROAD flow |
 | OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD | the logic's flow to the routed design, and its timing at slow and fast |
 | Python 3 with numpy, pytest, matplotlib | command benches, measurement code, the loop's equations, tests, plots |
-| patch, GNU time | the faults' patches; CI's timing |
+| patch, GNU time | the faults' patches; the CPU and wall time of each signoff run and of pytest |
 | the IHP SG13G2 kit under `PDK_ROOT` | devices, models, standard cells |
 
 `.ci/run` installs what is missing (apt: make, git, patch, time; pip: `requirements.txt`),
-checks that the other tools are on PATH, runs `make test`, and prints its wall time and CPU
-time (user + system of every child). `make signoff` (inside `make test`) runs each `signoff
+checks that the other tools are on PATH, runs `make test`, prints the usage table, and its
+wall time and CPU time (user + system of every child). `make signoff` (inside `make test`) runs each `signoff
 run` with `-j` one more than the cores (`SIGNOFF_JOBS`), so that the loop's third corner, the
 longest run, starts with the others, and stamps each run for `make datasheet`.
 
@@ -424,8 +434,8 @@ longest run, starts with the others, and stamps each run for `make datasheet`.
 | `rtl/` | the control logic and its d_cosim wrapper (`rtl/README.md`: register map, lock detector) |
 | `flow/` | the logic's OpenROAD flow: its configuration, SDC, the script of bench flow and its timing session |
 | `model/` | the real-number model, its step and relock benches, the parameter generator and the committed parameters |
-| `benches/` | ngspice decks and command benches (`benches/logic/`: the logic's bench); `loop_behavioural.sp` is the development deck of the loop on behavioural blocks |
-| `urtide/` | measurement code (crossings, phase error, lock, spur, power, phase spacing), the ring deck and its band rule, the blocks' runs for the model, the loop's equations, the noise budget, and the ngspice runner |
+| `benches/` | ngspice decks and command benches (`benches/logic/`: the logic's bench; `standby.py`: the loop in the logic's standby state); `loop_behavioural.sp` is the development deck of the loop on behavioural blocks |
+| `urtide/` | measurement code (crossings, phase error, lock, spur, power, phase spacing), the ring deck and its band rule, the blocks' runs for the model, the loop's equations, the noise budget, the ngspice runner, and the benches' usage records with CI's table of them |
 | `tests/` | tests of the project's own code; `tests/cases/` their inputs, `tests/faults/` the planted bugs |
 | `signoff/` | `urtide.toml`, `ring.toml` (benches, cells, faults), `pfd.toml` (the drawn PFD, with its own rows), `*.limits.toml` (the specification's limits, locked), `pending` (open items) |
 | `docs/` | `failures.md` (design failures: symptom, cause, fix) and the plots |

@@ -973,6 +973,17 @@ Each: the quirk, what it broke, and the way round.
   -34 ps. Not fixed here: the CPU budget; the README gives the CI's figures and the levers
   left.
 
+- **A clean-clone CI ran two simulations at a time** (the CI of f06b359, stopped after 10
+  minutes with only ring_bands running). Cause: make exported OMP_NUM_THREADS = 1 for the
+  benches' numpy, and nproc honours it, so SIGNOFF_JOBS (nproc + 1) came out 2. Fix: make
+  exports OPENBLAS_NUM_THREADS = 1 only (numpy's import took 1.0 CPU-s with a thread a core
+  and 0.3 with one).
+- **CI's CPU over its budget, with every figure recorded**: the clean-clone CI of c00377b
+  (sixteen phase buffers) 31.3 minutes and 161.0 CPU-minutes, SIGNOFF PASS on each
+  configuration; of b772bcd (eight buffers, the nearest-band step) 29.7 minutes and 147.1
+  CPU-minutes, SIGNOFF OPEN on signoff/urtide.toml (only the open list's two targets failed).
+  Not fixed: the 120 CPU-minutes (the README names the levers left; open list ci_budget).
+
 ## Standby (rtl/pll_ctrl.sv; bench model)
 
 - **After a long standby the relock took 3.74 / 3.56 / 2.80 us at tt / ss / ff**, against
