@@ -322,8 +322,8 @@ mW at tt / ss / ff, with every lane output at 0 V. The eight phases under mismat
 ring_phases, 20 fixed-seed samples at tt, the same CI): worst 9.8 ps (sample 10), least 2.8
 ps, mean 6.0 ps, standard deviation 1.7 ps (the 20 samples' post.log), none over the row's
 10 ps, two over the project's 8 ps target; with nominal devices 1.6 ps (`signoff sim
-signoff/urtide.toml ring_phases --corner tt --samples 0`, tree of 0d65dc6, the same
-circuits), a systematic pattern of the drawn ring. The range at ss: band_margin_pct 10 %
+signoff/urtide.toml ring_phases --corner tt --samples 0`, tree of b772bcd), a systematic
+pattern of the drawn ring. The range at ss: band_margin_pct 10 %
 (4 % before), 600 MHz in bands 0 and 1 at vctrl 0.61 V.
 
 Standby and wake: a standby holds the filter at vhold, and the band search's last count
@@ -345,11 +345,10 @@ reference edge; the vctrl that it settled to lay within 1 mV of its preset at ev
 (vctrl_shift_mv = 0; 0.57 / 0.61 / 0.56 V preset; bands 2 / 0 / 7 at tt / ss / ff).
 
 The specification's own example, `make loop CORNER=ss N=11` (550 MHz at the slow corner, on
-the extracted ring; run as `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=11`,
-circuits of 776811e, with the loop run 36.5 reference cycles long, the bench as it was
-then): locked = 1, static_phase_error_ps = 30, ref_spur_dbc = -60, power_mw = 4.36,
-step_error_pct = 5 (band 1, vctrl preset and settled 0.57 V within 1 mV, start 290 ps,
-under 80 ps from 0.08 us on).
+the extracted ring; run as `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=11`
+on the tree of b772bcd): locked = 1, static_phase_error_ps = 20, ref_spur_dbc = -60,
+power_mw = 4.36, step_error_pct = 5 (band 1, vctrl preset and settled 0.57 V within 1 mV,
+start 290 ps, under 80 ps from 0.08 us on); 13.5 CPU-minutes.
 
 ![tuning curves](docs/tuning_tt.png)
 
