@@ -131,8 +131,8 @@ For the chip's integration, `make lef` writes the ring's LEF abstract (`layout/r
 in Magic: the block's size, each port's labelled metal as its pin with its direction and
 use, everything else under obstructions); the committed copy `lef/ring.lef` must equal the
 built one, and signoff checks the abstract against the layout (`signoff run
-signoff/ring.toml`, checks lef and rebuilt: PASS on the tree of d3908a6 + the LEF, 142
-CPU-s for the whole configuration). The phases and vring are ANALOG pins: a router must
+signoff/ring.toml`, checks lef and rebuilt: PASS in the clean-clone CI that Results names).
+The phases and vring are ANALOG pins: a router must
 take each phase only to its buffers with equal wires, and vring only to the V2I.
 
 ## The drawn PFD
@@ -160,7 +160,7 @@ estimates (`make pfd-netlist`, build/pfd/pfd.spice), which LVS refuses as ideal 
 the extraction replaces. Bench pfd_pulse (`benches/pfd_pulse.sp`) runs the extracted PFD
 alone at zero phase error: ref and fb through kit buffers, each line loaded by the pump's 15
 steering switches at the pump's operating point, the pump's own 3 fF fan-out estimate and the
-loop deck's 4 fF for the route to the pump; two reference cycles, about 4 CPU-s a corner. Rows
+loop deck's 4 fF for the route to the pump; two reference cycles. Rows
 (`signoff run signoff/pfd.toml`, tree of 792331a, tt / ss / ff; to the digits that the bench's
 time-step run supports, 1 ps for the pulse and 0.1 ps for the skews):
 
