@@ -981,7 +981,8 @@ Each: the quirk, what it broke, and the way round.
 - **CI's CPU over its budget, with every figure recorded**: the clean-clone CI of c00377b
   (sixteen phase buffers) 31.3 minutes and 161.0 CPU-minutes, SIGNOFF PASS on each
   configuration; of b772bcd (eight buffers, the nearest-band step) 29.7 minutes and 147.1
-  CPU-minutes, SIGNOFF OPEN on signoff/urtide.toml (only the open list's two targets failed).
+  CPU-minutes, and of 06f0f58 29.6 and 142.3, SIGNOFF OPEN on signoff/urtide.toml (only the
+  open list's two targets failed).
   Not fixed: the 120 CPU-minutes (the README names the levers left; open list ci_budget).
 
 ## Standby (rtl/pll_ctrl.sv; bench model)
