@@ -262,7 +262,7 @@ def ref_source(vdd, tdref, tstop, gap):
     time point for ngspice, so the PFD's and the pump's pulses, which start at the
     reference's and fb's edges and end one reset delay (about 0.4 ns) after the later one,
     are integrated with short steps while the rest of the cycle keeps the largest step.
-    (pfd + cp + lpf by hand, tt, fb 62 ps early from a kit buffer: the net charge per
+    (a scratch deck of pfd + cp + lpf, tt, fb 62 ps early from a kit buffer: the net charge per
     cycle was 0.03 fC from a 4 ps step's with 33 ps and corners every 66 ps, 0.6 fC off with
     the 33 ps step alone, against 30 uA * 1 ps = 0.03 fC a picosecond of phase.)"""
     if gap <= 0:

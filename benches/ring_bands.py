@@ -28,7 +28,7 @@ tolerance halved) moves the figures by less than the digits printed (the [[bench
 comment of signoff/urtide.toml names the runs). Every frequency is the ring's as it
 starts (4 to 14 ns after the operating point, 5 to 19 ns for the 600 MHz point): the
 switched-off band capacitors' floating bottom plates pump up as it runs: the ring at
-600 MHz was 0.15 % faster after 300 ns (this deck run by hand for 400 ns, tt, band 10,
+600 MHz was 0.15 % faster after 300 ns (a scratch run of this deck for 400 ns, tt, band 10,
 vctrl 0.5636 V, 33 ps step; docs/failures.md: the ring runs faster the longer it runs).
 
 Environment: signoff's SIGNOFF_* variables (urtide.spice.corner_env);

@@ -53,7 +53,7 @@ Sizes:
   I2  MN2 w=10u l=0.19u ng=2 (pulls x2 down on the timed edge: area for delvto), MP2 w=9.6u l=0.13u ng=2.
   I3  MP3 w=16u l=0.2u ng=4 (pulls out up into 100 fF on the timed edge: L for dl), MN3 w=10u l=0.13u ng=2.
   The widths and lengths of the mirror, I1..I3 and RF came from a coordinate search on the spread above; the pair
-  and MP1 were then set by hand, and every size rounded.
+  and MP1 were then set outside the search, and every size rounded.
   Junction areas: left 0; the kit's sg13_lv_nmos/pmos wrapper computes as/ad/ps/pd from w and ng.
 Wire loads (estimates): d2s, x1, x2, rfd, ms 0.5 fF each (short, inside the cell), capacitors of value C*cap_cpara,
   the kit's cparasitic corner factor (signoff takes no cparasitic device in a schematic). The ring's phase nets carry

@@ -28,7 +28,7 @@ What the set holds, and from which circuit (urtide/blocks.py has the decks):
                         aligned edges, output at vhold: measured at the smallest and the
                         largest code of the register block's pump code table; every other
                         code 1..15 on the straight line through those two. (blocks.pfd_pump
-                        at tt on the first-cut pump, run once by hand: codes 8, 10, 12 gave
+                        at tt on the first-cut pump, one scratch run: codes 8, 10, 12 gave
                         0.597, 0.876, 1.149 fC; the line through 8 and 12 gives 0.873 fC at
                         10, while code 12 scaled by 8/12 would give 0.766 fC at 8.) Stated in
                         the file.

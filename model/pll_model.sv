@@ -143,7 +143,7 @@ module pll_model #(
     $fatal(1, "pll_model: %s", msg);
   endtask
 
-  // Fields are split and checked by hand: $sscanf's return value differs between the
+  // Fields are split and checked character by character, not by $sscanf: $sscanf's return value differs between the
   // simulators (Verilator 5.046 returns -1 when the input ends before the last
   // conversion, Icarus the number converted), and "%g" stops at the first character that
   // is not a number (7.5k would read as 7.5).

@@ -18,7 +18,7 @@
 //   tb_band B1 B2      band code before standby and at the end
 //   tb_hold_rises K    rises of hold after the wake
 //   tb_searches K      rises of en_div with hold high after the wake: the divider runs
-//                      under a held filter only in a search (RING, STEP, VERIFY)
+//                      under a held filter only in a search (RING, STEP, NEAR, VERIFY)
 //   tb_done
 // and, with +model_print_edges (passed to the model), every ref and fb rising edge. A
 // lock that does not come within 60 us stops the run with $fatal.

@@ -3,7 +3,7 @@ file reader, the SystemVerilog model (model/pll_model.sv) against the equations,
 arithmetic of the block measurements (urtide/blocks.py) and of the model bench.
 
 Known answers are typed in from the closed forms of the second-order loop (Fahim, Clock
-Generators for SOC Processors, section 2.3) with the values worked by hand in each test.
+Generators for SOC Processors, section 2.3) with the values worked out in each test's comments.
 A missing tool fails a test; nothing here is skipped.
 """
 
@@ -35,7 +35,7 @@ def tool(name):
 
 # ---------------------------------------------------------------- equations
 
-def test_second_order_values_by_hand():
+def test_second_order_worked_values():
     # omega_n = sqrt(30e-6 * 700e6 / (12 * 40e-12)) = sqrt(4.375e13) = 6.6144e6 rad/s
     # zeta = 0.5 * 7.5e3 * 40e-12 * 6.6144e6 = 0.99216
     wn, zeta = model.second_order(ICP, KVCO, N, R1, C1)
@@ -46,7 +46,7 @@ def test_second_order_values_by_hand():
     assert model.second_order(ICP, 2 * KVCO, N, R1, C1)[0] != pytest.approx(6.6144e6, rel=0.2)
 
 
-def test_second_order_closed_forms_by_hand():
+def test_second_order_closed_forms_worked():
     # zeta = 0.5: a = 1 + 2 zeta^2 = 1.5, omega_3dB / omega_n = sqrt(1.5 + sqrt(3.25)) = 1.8174
     assert model.bandwidth_second_order(2 * math.pi, 0.5) == pytest.approx(1.8174, rel=1e-4)
     # zeta = 0.5: a = 1, x* = (sqrt 3 - 1) = 0.73205, |H|^2 = 1.73205 / (0.0718 + 0.73205)

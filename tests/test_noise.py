@@ -172,11 +172,11 @@ def test_pmos_sees_node_minus_vring_and_eight_nodes():
     out = noise.ring_timing_psd([1e6], h0, h0.copy(), devs, n_nodes=1)
     assert out["p"][0] == 0.0
     assert out["n"][0] == near(np.mean(h0 ** 2 * w) / (2 * np.pi * 1e6) ** 2)
-    # eight nodes: node k's PMOS sees h_vring(x + k/8); summed by hand
+    # eight nodes: node k's PMOS sees h_vring(x + k/8); the eight terms summed in the test
     hv = 300 * np.cos(4 * np.pi * x) - 900
     out = noise.ring_timing_psd([1e6], h0, hv, devs, n_nodes=8)
-    by_hand = sum(np.mean((h0 - np.roll(hv, -2 * k)) ** 2 * w) for k in range(8))
-    assert out["p"][0] == near(by_hand / (2 * np.pi * 1e6) ** 2, rel=1e-12)
+    summed = sum(np.mean((h0 - np.roll(hv, -2 * k)) ** 2 * w) for k in range(8))
+    assert out["p"][0] == near(summed / (2 * np.pi * 1e6) ** 2, rel=1e-12)
     assert out["n"][0] == near(8 * np.mean(h0 ** 2 * w) / (2 * np.pi * 1e6) ** 2)
     with pytest.raises(NoiseError, match="multiple of 8"):
         noise.ring_timing_psd([1e6], h0[:12], hv[:12], {}, n_nodes=8)

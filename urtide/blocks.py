@@ -349,20 +349,27 @@ def adjacent_pair(f_vhold, target):
 
 # ---------------------------------------------------------------- pump
 
-def _pump_stimulus(with_pfd):
-    """Bias block into the pump's ibias; icp3..0 and en through 1 kohm from sources."""
-    lines = [
+def _bias_lines():
+    """The supply and the bias block, with one unit of the phase buffers' load on vbp."""
+    return [
         "vdd vdd 0 {vdd}",
         "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
         "* the phase buffers' vbp load: one unit",
         "xmbp vbpd vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1",
         "rbpd vbpd 0 10k",
+    ]
+
+
+def _pump_stimulus(with_pfd, en="{vdd}"):
+    """Bias block into the pump's ibias; icp3..0 from sources through 1 kohm, and en (its
+    level: a number of volts, or the default, the deck's {vdd}) the same way."""
+    lines = _bias_lines() + [
         "* ib_v2i load: the V2I's input diode stand-in",
         "xmvd ib_v2i ib_v2i 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1",
     ]
     for b in range(4):
         lines += [f"vc{b} c{b} 0 0", f"rc{b} c{b} icp{b} 1k"]
-    lines += ["ven cen 0 {vdd}", "ren cen en 1k", "vout out 0 dc 0.575",
+    lines += [f"ven cen 0 {en}", "ren cen en 1k", "vout out 0 dc 0.575",
               "xdut up upb dn dnb icp3 icp2 icp1 icp0 en ib_cp out vdd 0 cp"]
     if not with_pfd:
         lines += [
@@ -660,8 +667,7 @@ def standby_vctrl(env, folder, outs):
     tstop = t_edge + STANDBY_PFD_CYCLES * PFD_PERIOD
     lines = [f"* standby: the PFD's state with the reference running and fb stopped, corner "
              f"{env['SIGNOFF_CORNER']}", "* measures: up, upb, dn, dnb at the end",
-             *head, ".options method=trap"] + _pump_stimulus(True)
-    lines = [ln.replace("ven cen 0 {vdd}", f"ven cen 0 {lvl(en_cp)}") for ln in lines]
+             *head, ".options method=trap"] + _pump_stimulus(True, en=lvl(en_cp))
     lines += [
         "* ref: 100 ps edges through a kit buffer; fb held low through one",
         f"vref refs 0 pulse(0 {{vdd}} {t_edge:.3e} 100p 100p {PFD_PERIOD / 2 - 100e-12:.4e} "
@@ -683,12 +689,7 @@ def standby_vctrl(env, folder, outs):
     up, dn = pfd_levels(got["s_up"], got["s_upb"], got["s_dn"], got["s_dnb"], vdd)
     # 2. the operating point in that state
     lines = [f"* standby: vctrl's operating point in the logic's standby state, corner "
-             f"{env['SIGNOFF_CORNER']}", "* measures: v(vctrl)", *head,
-             "vdd vdd 0 {vdd}",
-             "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
-             "* the phase buffers' vbp load: one unit",
-             "xmbp vbpd vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1",
-             "rbpd vbpd 0 10k",
+             f"{env['SIGNOFF_CORNER']}", "* measures: v(vctrl)", *head, *_bias_lines(),
              f"vup up 0 {lvl(up)}", f"vupb upb 0 {lvl(1 - up)}",
              f"vdn dn 0 {lvl(dn)}", f"vdnb dnb 0 {lvl(1 - dn)}",
              *[f"vc{b} icp{b} 0 {lvl((icp >> b) & 1)}" for b in range(4)],

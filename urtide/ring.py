@@ -55,7 +55,7 @@ class Accuracy:
 ACCURATE = Accuracy()
 # the band table's runs (ring_bands) and the loop bench's band search. The ring settles
 # from its kick within about 10 ns (ss, band 3, vctrl 0.35 V: 622, 613, 610, 609, 608 MHz
-# over its first periods, the ring deck by hand with a 33 ps step), so every run skips
+# over its first periods, a scratch run of the ring deck with a 33 ps step), so every run skips
 # 4 ns at least; at 30 steps a period one crossing can be read 27 ps off (ss, the same
 # band: two single periods read 599.9 and 607.1 MHz where the 33 ps run gave 610 and
 # 609), so the halves are two periods each and may differ by 1 %

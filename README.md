@@ -32,7 +32,7 @@ the PFD's layout are planted and caught. Open (`signoff/pending`): the ring's su
 which the specification names as later work, is not built; the configuration of the
 crossings of process, supply and temperature (signoff/pvt.toml) is not built; two targets
 of the project's own on the output side are missed after three attempts each (the spacing,
-9.8 against 8 ps; the power, 5.62 against 5 mW); CI's CPU budget, 147 against 120
+9.8 against 8 ps; the power, 5.62 against 5 mW); CI's CPU budget, 142 against 120
 CPU-minutes (Commands below).
 
 ## Sign-off

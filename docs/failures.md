@@ -802,7 +802,7 @@ Each: the quirk, what it broke, and the way round.
   file was read as good; Verilator returns -1 from `$sscanf` when the input ends before the
   last conversion (Icarus the number converted); Icarus reads the escape `\r` in a string
   literal as the letter r, and compared strings wrongly (`"e" <= "9"` true). Way round: the
-  model's file reader splits fields by hand (blanks made from their character codes) and
+  model's file reader splits fields itself (blanks made from their character codes) and
   checks each number against the grammar [sign] digits [. digits] [e [sign] digits] digit by
   digit; every garbled case of tests/test_model.py fails in both Python and the SystemVerilog
   model.
@@ -935,7 +935,7 @@ Each: the quirk, what it broke, and the way round.
 - **The band search from band 4 measured three bands a sample on the slower ring.** Fix: it
   starts at band 1 (bands 0 and 1 serve 600 MHz at tt): about 21 CPU-s a sample.
 - **`signoff sim` without `-j` runs a bench's samples on every core** (eight ngspice runs at
-  once, on a shared machine). Way round: `-j 2` by hand.
+  once, on a shared machine). Way round: `signoff sim -j 2`.
 - **The extracted ring has a systematic spacing pattern of 1.6 to 1.8 ps** with nominal
   devices (spacings 2->3, 3->4, 6->7, 7->0), the same with either buffer: a fixed part of the
   row's budget, from the drawn ring.
@@ -973,6 +973,11 @@ Each: the quirk, what it broke, and the way round.
   -34 ps. Not fixed here: the CPU budget; the README gives the CI's figures and the levers
   left.
 
+- **A clean-clone CI of the tree before f06b359 failed in bench ring_core: NameError on
+  run_main**, which the bench called without importing it (the change that gave every
+  bench its usage record). The tests imported each bench's module but never ran one. Fix: the import, and
+  a test that starts every command bench without signoff's environment and expects its own
+  failure message and its usage record.
 - **A clean-clone CI ran two simulations at a time** (the CI of f06b359, stopped after 10
   minutes with only ring_bands running). Cause: make exported OMP_NUM_THREADS = 1 for the
   benches' numpy, and nproc honours it, so SIGNOFF_JOBS (nproc + 1) came out 2. Fix: make

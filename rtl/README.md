@@ -26,9 +26,10 @@ rises with the supply up (its start-up holds, spice/ring.spice), and the reset h
 
 From reset: BIAS (64 reference cycles, ring off, filter held at vhold), RING (128 cycles,
 ring and divider on, filter held), five search steps (STEP) and one more count, the
-nearest-band step (NEAR) or, at code 0, VERIFY, DIV_OFF (the divider stopped for a cycle), RELEASE (the hold released, the
-pump and the divider still off, one cycle), TRACK (the loop runs: the pump and the divider
-come on at the same rising edge of the reference). STANDBY, WAKE and FAIL as below. Every
+nearest-band step (NEAR) or, at code 0, VERIFY, DIV_OFF (the divider stopped for a
+cycle), RELEASE (the hold released, the pump and the divider still off, one cycle), TRACK
+(the loop runs: the pump and the divider come on at the same rising edge of the
+reference). STANDBY, WAKE and FAIL as below. Every
 wait is counted in reference cycles; without fb the search ends in the end-band trial at
 code 0, whose time-out leads to FAIL, and in TRACK the lock time-out (512 cycles) fires.
 Without a reference an fb-domain watchdog (16 fb edges without the reference's Gray pair
@@ -71,9 +72,8 @@ band 31 runs 408 MHz at vhold: that search ends at code 31 and the trial locks.)
 
 In TRACK: a window of one reference period, tolerance 0 (one fb edge each period).
 `locked` rises after 24 passing windows (128 in the end-band trial): with START_TRACKING at
-the 27th clk_ref rising edge after the reset is released, from
-RELEASE at the 26th edge counted from TRACK's first;
-both within 30 reference cycles. It falls within 2.5 reference periods of a slipped fb edge,
+the 27th clk_ref rising edge after the reset is released, from RELEASE at the 26th edge
+counted from TRACK's first; both within 30 reference cycles. It falls within 2.5 reference periods of a slipped fb edge,
 and for a 1 % frequency error within 53 cycles from zero phase error. After a loss of lock
 in TRACK, 128 passing windows are needed (longer than the 100-cycle slip period of a 1 %
 error). A loss of lock (or the lock time-out) sets the sticky `lol` bit; `lol_restart`

@@ -43,7 +43,7 @@ them:
   three mismatch samples at tt, missed and open, a stretch row met; each row's `about` gives
   its worst), its configuration (one schematic cell on benches blk and model) and an open
   list.
-- `datasheet/run/mini/`: written by hand for the tests, no run made it (its `command.log` and
+- `datasheet/run/mini/`: written for the tests, no run made it (its `command.log` and
   `post.log` carry signoff's file names, which the generator reads): the run folder of that
   configuration as `signoff run` leaves one:
   `spec/values.csv`, `spec/table.md`, `report.json`, the lines `figure = value` that the
