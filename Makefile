@@ -15,8 +15,11 @@ export OPENBLAS_NUM_THREADS := 1
 PYTHON     ?= python3
 CORNER     ?= tt
 N          ?= 12
+CORNERS    ?= tt ss ff ss_cold ff_hot
 BUILD      := build
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Configurations run beside the others at the lowest priority (make signoff)
+LOW_PRIORITY := signoff/pvt.toml
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -132,14 +135,17 @@ loop: netlist layout rtl ## the whole transistor loop at CORNER and N: lock, sta
 model: netlist layout ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
 	signoff sim signoff/urtide.toml model --corner $(CORNER)
 
-model-params: netlist layout ## regenerate the committed model parameters model/params/{tt,ss,ff}.txt from bench model's block runs
+model-params: netlist layout ## regenerate the committed model parameters model/params/{tt,ss,ff,ss_cold,ff_hot}.txt from bench model's block runs (CORNERS to choose some)
 	@# signoff sim exits non-zero when a row is missed (the drift from the old set is one);
-	@# the set is installed only if the bench wrote it (signoff empties the run folder first)
-	@for c in tt ss ff; do \
-	  echo "== model ($$c)"; \
-	  signoff sim signoff/urtide.toml model --corner $$c || echo "== signoff sim exited $$? at $$c"; \
+	@# the set is installed only if the bench wrote it (signoff empties the run folder first).
+	@# tt, ss and ff are signoff/urtide.toml's corners, ss_cold and ff_hot signoff/pvt.toml's.
+	@for c in $(CORNERS); do \
+	  case $$c in ss_cold|ff_hot) cfg=pvt ;; *) cfg=urtide ;; esac; \
+	  echo "== model ($$c, signoff/$$cfg.toml)"; \
+	  signoff sim signoff/$$cfg.toml model --corner $$c --out $(BUILD)/signoff/model-params.$$c \
+	    || echo "== signoff sim exited $$? at $$c"; \
 	  $(PYTHON) model/gen_params.py --corner $$c \
-	    --install $(BUILD)/signoff/urtide.sim.model/spec/model/$$c/params_$$c.txt || exit 1; \
+	    --install $(BUILD)/signoff/model-params.$$c/spec/model/$$c/params_$$c.txt || exit 1; \
 	done
 
 model-plot: ## the closed-loop response over N at tt from the committed parameters (docs/closed_loop_tt.png)
@@ -160,15 +166,34 @@ pytest: ## the project's own tests (measurement code, logic); GNU time writes th
 signoff: netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff run on every configuration in signoff/ (whole)
 	@# each run is stamped (build/signoff/NAME/run.txt: commit, clean or dirty, dates, command,
 	@# exit status, hashes of its report) for make datasheet, which refuses a run without one;
-	@# GNU time writes each run's CPU and wall time to build/usage/NAME.time (urtide/usage.py)
+	@# GNU time writes each run's CPU and wall time to build/usage/NAME.time (urtide/usage.py).
+	@# The configurations of LOW_PRIORITY run beside the others at the lowest priority (nice
+	@# 19), so that they take the cores the others leave idle (signoff/urtide.toml's loop
+	@# corners hold three cores for most of its run); their output is printed at the end.
 	@mkdir -p $(BUILD)/usage
-	@for c in $(CONFIGS); do \
+	@for c in $(LOW_PRIORITY); do \
+	  n=$$(basename $$c .toml); rm -f $(BUILD)/usage/$$n.rc; \
+	  ( $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff; \
+	    rc=0; nice -n 19 $(TIMED) -o $(BUILD)/usage/$$n.time signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
+	    $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS); \
+	    echo $$rc > $(BUILD)/usage/$$n.rc ) > $(BUILD)/usage/$$n.out 2>&1 & \
+	done; \
+	status=0; \
+	for c in $(filter-out $(LOW_PRIORITY),$(CONFIGS)); do \
 	  echo "== signoff run $$c"; \
 	  $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff; \
 	  rc=0; $(TIMED) -o $(BUILD)/usage/$$(basename $$c .toml).time signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
 	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS); \
-	  [ $$rc -eq 0 ] || exit $$rc; \
-	done
+	  [ $$rc -eq 0 ] || { status=$$rc; break; }; \
+	done; \
+	wait; \
+	for c in $(LOW_PRIORITY); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c (at the lowest priority, beside the others)"; cat $(BUILD)/usage/$$n.out; \
+	  rc=$$(cat $(BUILD)/usage/$$n.rc 2>/dev/null || echo 1); \
+	  [ "$$rc" -eq 0 ] || { echo "== signoff run $$c exited $$rc"; [ $$status -ne 0 ] || status=$$rc; }; \
+	done; \
+	exit $$status
 
 usage: ## the usage table of the last make test: each bench run's CPU and wall time against its time-out, each signoff run's and pytest's (urtide/usage.py)
 	$(PYTHON) urtide/usage.py table $(BUILD)

@@ -5,9 +5,10 @@ loop model, and its reset test.
    model) with rtl/pll_ctrl.sv and the model model/pll_model.sv, compiled once into a
    Verilator binary (--binary --timing, 2 build jobs, the C++ compiled at -O0: at -O1 the
    compile took 2.4 times as long and saved less than it cost) and run from the project's
-   root three times, two at a time, with +corner=NAME +model_params=model/params/NAME.txt
-   for NAME = tt, ss, ff (the corners' committed model parameters); the counts of the
-   three runs are added up.
+   root once a corner, two at a time, with +corner=NAME +model_params=model/params/NAME.txt
+   for NAME = tt, ss, ff, ss_cold, ff_hot (urtide.model.CORNERS: the committed model
+   parameters of signoff/urtide.toml's corners and of the crossings of signoff/pvt.toml);
+   the counts of the runs are added up.
 2. benches/logic/reset_tb.sv with rtl/pll_ctrl.sv and rtl/pll_ctrl_cosim.sv under Icarus
    (iverilog -g2012, vvp).
 
@@ -41,12 +42,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from urtide.model import CORNERS  # noqa: E402  (every corner with committed parameters)
 from urtide.usage import run_main  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl"
 MODEL = ROOT / "model" / "pll_model.sv"
-CORNERS = ("tt", "ss", "ff")
 PARAMS = [ROOT / "model" / "params" / f"{c}.txt" for c in CORNERS]
 
 VL_FIGURES = ("vl_failures", "vl_cases", "vl_others")

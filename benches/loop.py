@@ -85,15 +85,20 @@ INITIAL_ERROR = 300e-12      # reference's 50 % crossing this long before fb's f
 # presets (band, N, the pump code of the register block's table for N), and its lock
 # detector counts from the start: `locked` rises at the 27th reference rising edge after
 # its reset is released (at 1 ps), with fb locked (rtl/pll_ctrl.sv header, lock detector).
-# The window, the last 20 of 48.5 cycles, then sits past the step's slow tail: a run with
-# the detector preset to rise 12 edges sooner, its window from cycle 16, read -34 ps in the
-# window's mean at ss, where the error was still moving from -43 ps at cycle 15 to -25 ps
-# at cycle 36 (the eight-buffer ring; docs/failures.md, CI's time).
+# The window is the last 10 of 38.5 cycles. The error is then still on the step's slow
+# tail, so a shorter run reads a larger static phase error. The clean-clone CI's loop runs
+# of 06f0f58 (48.5 cycles, window 20) were read again with their waveforms cut at 38.5
+# cycles and a 10-cycle window. The static phase error read 10 / 30 / 10 ps at tt / ss / ff
+# against the printed 10 / 20 / 10 ps (magnitudes of the window means 10.0 / 27.5 / 11.3 ps
+# against 6.2 / 23.7 / 9.2 ps). Lock, spur, power and settling read the same to the digits
+# printed.
+# A window from cycle 16 (the detector preset to rise 12 edges sooner) read -34 ps at ss
+# (docs/failures.md, CI's time).
 # The divider's enable is 0 at the operating point and rises at 1 ps, so the divider
 # starts counting from its reset state (rtl/pll_ctrl_cosim.sv).
 START_TRACKING = True
 LOCK_RISE_CYCLES = 27
-WINDOW_CYCLES = 20           # cycles the figures are taken over (the last ones)
+WINDOW_CYCLES = 10           # cycles the figures are taken over (the last ones)
 MARGIN_CYCLES = 1
 # The run: RUN_CYCLES reference cycles after the first reference edge, and half a cycle
 # more, so that the window ends half a cycle after the last edge and starts at least

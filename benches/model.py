@@ -70,7 +70,7 @@ def main():
     fresh, info = gen_params.measure_corner(env, folder / "blocks", committed,
                                             runner=two_at_a_time,
                                             qnet_codes=(min(table.values()), max(table.values())))
-    command = f"signoff sim signoff/urtide.toml model --corner {corner}"
+    command = f"signoff sim {model.config_of(corner)} model --corner {corner}"
     fresh_path = folder / f"params_{corner}.txt"
     fresh_path.write_text(model.format_params(fresh, gen_params.header(env, info, command)))
     for name, t in info["steps"].items():

@@ -5,7 +5,8 @@ Measures, on the transistor schematic of bias + v2i + ring (ring_stage, band_ban
   - every band's frequency range over the control window: fmin at vctrl = 0.35 V,
     fmax at vctrl = 0.80 V, for band codes 0 to 31. The window is the one over which
     the charge pump keeps its sources saturated and UP matched to DN (cells/cp.sch,
-    benches/cp_match.sp: within 0.4 % from 0.35 to 0.80 V at tt, ss and ff);
+    benches/cp_match.sp: within 0.4 % from 0.35 to 0.80 V at tt, ss and ff, 0.18 and
+    0.33 % at ss_cold and ff_hot, `signoff sim signoff/pvt.toml cp_match --corner C`);
   - targets_in_two_bands and band_margin_pct for 400, 450, 500, 550, 600 MHz
     (urtide.measure.band_figures: a target counts when an adjacent pair k, k+1
     both contain it);
@@ -13,6 +14,9 @@ Measures, on the transistor schematic of bias + v2i + ring (ring_stage, band_ban
     bench uses), and by urtide.ring.vctrl_for its vctrl for 600 MHz (vctrl600_v), the
     oscillator gain there (kvco600_mhz_per_v, the slope of a parabola through runs at
     the estimate and +-20 mV) and the power of ring + V2I from vdd (ring_power600_mw).
+    When 600 MHz lies in no band, those four are not printed (stderr says so), and the
+    range figures count it out like any target held by fewer than two bands: a missed
+    target is a figure, not a failure of the bench (table_figures, point_band).
 
 The deck and the frequency measurement are urtide.ring's (its header): bias + V2I +
 ring + the loads that the ring's nodes see in the loop. One deck holds the whole band
@@ -54,6 +58,7 @@ from urtide.spice import SpiceError, corner_env, run  # noqa: E402
 from urtide.usage import run_main  # noqa: E402
 
 TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]
+POINT_MHZ = 600.0                # the point of the gain and power figures
 DV_KVCO = 0.02                   # vctrl step either side of the 600 MHz point (V)
 
 
@@ -125,9 +130,59 @@ def sweep(env, vpoints, folder, num=NUMERICS):
     return {(c, j): res[f"c{c}v{j}"] for c in CODES for j in range(len(vpoints))}
 
 
-def main():
+def table_figures(bands):
+    """The range rows' figures and the band table, as (name, text) pairs, from bands:
+    [(code, fmin_mhz, fmax_mhz)] over the control window. A target that lies in no band,
+    or in one band only, is counted out of targets_in_two_bands and makes band_margin_pct
+    negative (urtide.measure.band_figures); it is never an error.
+    Digits: what the convergence run supports (band edges moved by up to 4.1 MHz, 0.37 %;
+    the margin by 0.2 points: tt, the [[bench]] comment's runs)."""
     from urtide.measure import band_figures
 
+    figs = band_figures(bands, TARGETS_MHZ)
+    out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
+           ("band_margin_pct", f"{figs['band_margin_pct']:.0f}")]
+    out += [(f"fmin_b{c:02d}_mhz", f"{round(fmin, -1):.0f}") for c, fmin, _ in bands]
+    out += [(f"fmax_b{c:02d}_mhz", f"{round(fmax, -1):.0f}") for c, _, fmax in bands]
+    return out
+
+
+def point_band(bands, target_mhz=POINT_MHZ):
+    """The band that serves target_mhz by urtide.ring.serving_band, or None when no band's
+    range holds it (fmin <= target <= fmax). bands as table_figures's, indexed by code."""
+    if not any(fmin <= target_mhz <= fmax for _, fmin, fmax in bands):
+        return None
+    return ring.serving_band(lambda c: bands[c][1:], target_mhz)
+
+
+def describe_top(bands):
+    """The fastest band's range, for the message when the point lies in no band."""
+    c, fmin, fmax = max(bands, key=lambda b: b[2])
+    return f"the fastest, band {c}, spans {fmin:.1f} .. {fmax:.1f} MHz"
+
+
+def point_figures(env, bands, band600, folder, num=NUMERICS):
+    """vctrl for 600 MHz in band600 (urtide.ring.vctrl_for), the gain there and the power
+    of ring + V2I, as (name, text) pairs; writes folder/ring600.txt.
+    Digits: vctrl600 moved by 0.8 mV in the convergence run, the gain by 0.6 MHz/V, the
+    power by 0.002 mW (tt)."""
+    _, fmin6, fmax6 = bands[band600]
+    pt = ring.vctrl_for(env, band600, (1e6 * fmin6, 1e6 * fmax6), POINT_MHZ * 1e6, folder,
+                        num.table, num.point, num.options(), dv=DV_KVCO)
+    v600, kvco, power_mw = pt.vctrl, pt.kvco / 1e6, env["vdd"] * pt.i * 1e3
+    near = min(range(3), key=lambda k: abs(pt.vlist[k] - v600))
+    r2 = pt.results
+    runs = ", ".join(f"{v:.4f} V {r['f'] / 1e6:.2f} MHz" for v, r in zip(pt.vlist, r2))
+    with open(Path(folder) / "ring600.txt", "w") as fh:
+        fh.write(f"band {band600} vctrl {v600:.4f} V for 600 MHz (parabola through {runs})\n"
+                 f"nearest run ({pt.vlist[near]:.4f} V): vring mean {r2[near]['vring']:.4f} V, "
+                 f"ph1 swing {r2[near]['vmin']:.4f} .. {r2[near]['vmax']:.4f} V\n"
+                 f"ring + v2i current {pt.i * 1e3:.4f} mA\n")
+    return [("kvco600_mhz_per_v", f"{kvco:.0f}"), ("band600", f"{band600}"),
+            ("vctrl600_v", f"{v600:.3f}"), ("ring_power600_mw", f"{power_mw:.2f}")]
+
+
+def main():
     env = corner_env()
     num = numerics_from_env()
     folder = env["dir"]
@@ -152,34 +207,16 @@ def main():
                 w.writerow([c, f"{v:.4f}", f"{r['f'] / 1e6:.3f}", f"{r['vring']:.4f}",
                             f"{r['i'] * 1e3:.4f}"])
 
-    figs = band_figures(bands, TARGETS_MHZ)
-
-    # The band that serves 600 MHz, by the rule every bench uses (urtide.ring).
-    band600 = ring.serving_band(lambda c: bands[c][1:], 600.0)
-    # vctrl for 600 MHz, the gain and the current there (urtide.ring.vctrl_for)
-    _, fmin6, fmax6 = bands[band600]
-    pt = ring.vctrl_for(env, band600, (1e6 * fmin6, 1e6 * fmax6), 600e6, folder, num.table,
-                        num.point, num.options(), dv=DV_KVCO)
-    v600, kvco, power_mw = pt.vctrl, pt.kvco / 1e6, env["vdd"] * pt.i * 1e3
-    near = min(range(3), key=lambda k: abs(pt.vlist[k] - v600))
-    r2 = pt.results
-
-    runs = ", ".join(f"{v:.4f} V {r['f'] / 1e6:.2f} MHz" for v, r in zip(pt.vlist, r2))
-    with open(folder / "ring600.txt", "w") as fh:
-        fh.write(f"band {band600} vctrl {v600:.4f} V for 600 MHz (parabola through {runs})\n"
-                 f"nearest run ({pt.vlist[near]:.4f} V): vring mean {r2[near]['vring']:.4f} V, "
-                 f"ph1 swing {r2[near]['vmin']:.4f} .. {r2[near]['vmax']:.4f} V\n"
-                 f"ring + v2i current {pt.i * 1e3:.4f} mA\n")
-
-    # digits: what the convergence run supports (band edges moved by up to 4.1 MHz,
-    # 0.37 %; the margin by 0.2 points; vctrl600 by 0.8 mV; the gain by 0.6 MHz/V; the
-    # power by 0.002 mW: tt, the [[bench]] comment's runs)
-    out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
-           ("band_margin_pct", f"{figs['band_margin_pct']:.0f}")]
-    out += [(f"fmin_b{c:02d}_mhz", f"{round(fmin, -1):.0f}") for c, fmin, _ in bands]
-    out += [(f"fmax_b{c:02d}_mhz", f"{round(fmax, -1):.0f}") for c, _, fmax in bands]
-    out += [("kvco600_mhz_per_v", f"{kvco:.0f}"), ("band600", f"{band600}"),
-            ("vctrl600_v", f"{v600:.3f}"), ("ring_power600_mw", f"{power_mw:.2f}")]
+    out = table_figures(bands)
+    # The band that serves 600 MHz, by the rule every bench uses (urtide.ring), and the
+    # point there; none when 600 MHz lies in no band (row range then reads the count).
+    band600 = point_band(bands)
+    if band600 is None:
+        print(f"ring_bands: 600 MHz lies in no band ({describe_top(bands)}): no 600 MHz point, "
+              "so band600, vctrl600_v, kvco600_mhz_per_v and ring_power600_mw are not printed",
+              file=sys.stderr)
+    else:
+        out += point_figures(env, bands, band600, folder, num)
     for name, value in out:
         print(f"{name} = {value}")
     return 0

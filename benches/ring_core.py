@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 """ring_core: the ring with its band switches alone, fed by a bench current source.
 
-Three command benches share this file (each prints 'name = value' lines only for its
+Four command benches share this file (each prints 'name = value' lines only for its
 figures and exits non-zero when a simulation or a measurement fails):
 
-  ring_core          signoff/ring.toml (kind analog), cell ring, row ring_range:
+  ring_core          signoff/ring.toml (kind analog) and signoff/pvt.toml (the
+                     crossings ss_cold, ff_hot), cell ring, row ring_range:
                      python3 benches/ring_core.py
   ring_core_buffers  the same with the phase buffers themselves as the loads (the check
                      of ring_core's load; no row reads it):
                      python3 benches/ring_core.py --loads buffers
-  v2i_window         signoff/urtide.toml, cells bias, v2i, ring: the
-                     current window that ring_core feeds (no row reads it):
+  v2i_window         signoff/urtide.toml and signoff/pvt.toml, cells bias, v2i, ring:
+                     the current window that ring_core feeds (no row reads it):
                      python3 benches/ring_core.py window
   ring_spacing       signoff/urtide.toml, cells bias, v2i, ring,
                      phase_buf: the eight phases' spacing with the ring deck's loads,
@@ -31,9 +32,11 @@ run at both ends of the V2I's current window at the corner (WINDOW_A), and print
 The window (WINDOW_A): the V2I's iout at vctrl = 0.35 and 0.80 V (the control window of
 the loop and of ring_bands) with vring at its operating level, that is with the V2I
 driving this ring: iout_lo_ma, iout_hi_ma of `signoff sim signoff/urtide.toml v2i_window
---corner C` on the extracted ring with the V2I's 0.7 um output mirror: vring 0.768 / 0.900 V
-at tt, 0.801 / 0.928 V at ss, 0.743 / 0.874 V at ff:
-  tt 0.552 .. 1.061 mA, ss 0.521 .. 0.931 mA, ff 0.642 .. 1.244 mA
+--corner C` (signoff/pvt.toml for ss_cold and ff_hot) on the extracted ring with the V2I of
+the crossings' cut (floor 3.5 ibias, RV 11 um): vring 0.797 / 0.935 V at tt, 0.831 /
+0.958 V at ss, 0.772 / 0.910 V at ff, 0.788 / 0.933 V at ss_cold, 0.809 / 0.939 V at ff_hot:
+  tt 0.648 .. 1.224 mA, ss 0.608 .. 1.046 mA, ff 0.758 .. 1.444 mA,
+  ss_cold 0.399 .. 0.909 mA, ff_hot 1.017 .. 1.641 mA
 Rerun v2i_window and restate the window when the V2I, the bias block or the ring changes.
 
 The loads: kit capacitors. Each phase node carries the phase-buffer inputs that
@@ -99,9 +102,11 @@ CODES = rdeck.CODES
 
 # The V2I's current window at each corner (A), from v2i_window (see the module header).
 WINDOW_A = {
-    "tt": (0.552e-3, 1.061e-3),
-    "ss": (0.521e-3, 0.931e-3),
-    "ff": (0.642e-3, 1.244e-3),
+    "tt": (0.648e-3, 1.224e-3),
+    "ss": (0.608e-3, 1.046e-3),
+    "ff": (0.758e-3, 1.444e-3),
+    "ss_cold": (0.399e-3, 0.909e-3),
+    "ff_hot": (1.017e-3, 1.641e-3),
 }
 
 # Each phase node's load: its phase-buffer inputs, each as a cap_cmim unit of about 7.4 fF.
@@ -174,9 +179,22 @@ def core_deck_head(env, loads="cap"):
     return lines
 
 
-def main_core(loads="cap"):
+def core_figures(bands):
+    """The range figures and the band table, as (name, text) pairs, from bands:
+    [(code, fmin_mhz, fmax_mhz)] over the current window. A target that lies in no band,
+    or in one band only, is counted out of targets_in_two_bands and makes band_margin_pct
+    negative (urtide.measure.band_figures); it is never an error."""
     from urtide.measure import band_figures
 
+    figs = band_figures(bands, TARGETS_MHZ)
+    out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
+           ("band_margin_pct", f"{figs['band_margin_pct']:.2f}")]
+    out += [(f"fmin_b{c:02d}_mhz", f"{lo:.1f}") for c, lo, _ in bands]
+    out += [(f"fmax_b{c:02d}_mhz", f"{hi:.1f}") for c, _, hi in bands]
+    return out
+
+
+def main_core(loads="cap"):
     env = corner_env()
     corner = env["SIGNOFF_CORNER"]
     if corner not in WINDOW_A:
@@ -196,7 +214,9 @@ def main_core(loads="cap"):
             elif code == 1:
                 est, margin = f"(0.93*$f_c0i{j})", 1.4
             elif j == 0:
-                est, margin = "1.0e9", 2.2
+                # 1 GHz within 3 times either way: the first run of the sweep, which
+                # nothing before it guesses (2.2 missed band 0 at ss_cold, about 390 MHz)
+                est, margin = "1.0e9", 3.0
             else:
                 est, margin = f"($f_c0i0*{ihi / ilo:.4f})", 1.6
             ctl += rdeck.run_block(tag, est, margin, acc)
@@ -211,13 +231,9 @@ def main_core(loads="cap"):
             raise SpiceError(f"band {c}: frequency does not rise with the current "
                              f"({lo:.1f} then {hi:.1f} MHz)")
         bands.append((c, lo, hi))
-    figs = band_figures(bands, TARGETS_MHZ)
     vr_lo = [res[f"c{c}i0"]["vring"] for c in CODES]
     vr_hi = [res[f"c{c}i1"]["vring"] for c in CODES]
-    out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
-           ("band_margin_pct", f"{figs['band_margin_pct']:.2f}")]
-    out += [(f"fmin_b{c:02d}_mhz", f"{lo:.1f}") for c, lo, _ in bands]
-    out += [(f"fmax_b{c:02d}_mhz", f"{hi:.1f}") for c, _, hi in bands]
+    out = core_figures(bands)
     out += [("iring_min_ma", f"{ilo * 1e3:.3f}"), ("iring_max_ma", f"{ihi * 1e3:.3f}"),
             ("vring_lo_min_v", f"{min(vr_lo):.4f}"), ("vring_lo_max_v", f"{max(vr_lo):.4f}"),
             ("vring_hi_min_v", f"{min(vr_hi):.4f}"), ("vring_hi_max_v", f"{max(vr_hi):.4f}")]

@@ -15,20 +15,29 @@ Sizes, from the third-order charge-pump loop (Fahim, Clock Generators for SOC Pr
   each target: Kvco/N = 54 MHz/V within 1 % over N = 8..12 at tt, 48 to 49 at ss, 54 to 55 at ff), so
   Icp*Kvco/N is held by a constant pump current. Over the corners (Icp, Kvco and the rppd and cap_cmim
   corners, res/cap wcs at ss, bcs at ff) and a band either side of the nearest (Kvco -9 % .. +9 %), the
-  equations give a closed-loop peaking of 1.06 dB at most (ff) and a -3 dB bandwidth of 2.6 to 3.5 MHz.
-  Zero 1/(2*pi*R1*C1) = 0.30 MHz; pole 1/(2*pi*R1*C1*C2/(C1+C2)) = 12.4 MHz; C1/C2 = 40.
+  equations gave a closed-loop peaking of 1.06 dB at most (ff) and a -3 dB bandwidth of 2.6 to 3.5 MHz with
+  C1 = 48 units; with 41 units bench model gives peaking of 1.00 to 1.34 dB and bandwidths of 2.36 to 3.28 MHz
+  over the five corners (tt, ss, ff, ss_cold, ff_hot; the cut of the crossings' V2I).
+  Zero 1/(2*pi*R1*C1) = 0.36 MHz; pole 1/(2*pi*R1*C1*C2/(C1+C2)) = 12.5 MHz; C1/C2 = 34.
   Why not more damping: the loop's slowest pole sits near the zero, and the time constant R1*C1
-  (0.53 us at tt, 0.64 us at ss) is how fast a preset or standby error on C1 settles. A filter with
-  0.90 dB of peaking at most (R1 11 kOhm, C1 70 pF, C2 1.75 pF, for code 1000) had 0.77 / 0.95 us: the
-  transistor loop at ss (run at code 1100) was still -88 ps off 60 reference cycles after its start
-  (bench loop, `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=12`).
+  (0.45 us at tt, 0.55 us at ss, 0.54 us at ss_cold) is how fast a preset or standby error on C1
+  settles. After a wake the phase error, once the frequency is caught, decays with it from up to half a
+  reference period: the relock time is about 5.3 R1*C1 plus the catch. With C1 = 48 units (0.53 / 0.64 /
+  0.63 us) bench model gave relock_us 3.04 at ss_cold against the row's 3 us (the wake from vhold, 0.544 V,
+  to band 0's 600 MHz point at 0.672 V); the model's equations and relock run on that corner's fresh set
+  with C1 scaled gave 2.54 us with 0.85 of C1 and 2.36 us with 0.80, for a peaking at ff of 1.35 and
+  1.42 dB (limit 1.5): 41 units (0.854) taken; bench model on the filter then gave relock 1.74 / 0.40 /
+  1.36 / 2.56 / 1.28 us at tt / ss / ff / ss_cold / ff_hot. A filter with 0.90 dB of peaking at most
+  (R1 11 kOhm, C1 70 pF, C2 1.75 pF, for code 1000) had 0.77 / 0.95 us: the transistor loop at ss (run
+  at code 1100) was still -88 ps off 60 reference cycles after its start (bench loop, `signoff sim
+  signoff/urtide.toml loop --corner ss --at ndiv=12`).
   R1 = 8.75 kOhm: rppd w=1u l=33.8u (8.75 kOhm at tt, 9.77 at ss, 7.83 at ff: DC operating point of the
     kit model, scratch run).
-  C1 = 59.9 pF: cap_cmim unit w=l=28.8u (1.249 pF at 1.5 fF/um2 plus 40 aF/um edge) times m=48.
-  C2 = 1.50 pF: cap_cmim w=l=31.6u. MIM plate area of the filter 40800 um2 (48 squares of 28.8 um, one of
+  C1 = 51.2 pF: cap_cmim unit w=l=28.8u (1.249 pF at 1.5 fF/um2 plus 40 aF/um edge) times m=41.
+  C2 = 1.50 pF: cap_cmim w=l=31.6u. MIM plate area of the filter 35000 um2 (41 squares of 28.8 um, one of
     31.6 um).
   MHN, MHP w=2u l=0.13u: on resistance a few kOhm at vhold, small against R1; while held, C1 follows vhold
-    through R1 with R1*C1 = 0.53 us at tt.
+    through R1 with R1*C1 = 0.45 us at tt.
   MHP's n-well is tied to vhold (the cell has no vdd port): with vctrl above vhold its drain junction
   is forward biased. Leakage with the hold off (cp_match, lpf_leak_pa, the worst over 0.35 .. 0.80 V):
   0.8 pA at tt, 2.3 pA at ff, 0.2 nA at ss, where it is 2 pA at 0.575 V, 39 pA at 0.70 V and 0.2 nA
@@ -45,7 +54,7 @@ C {iopin.sym} -800 -40 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=1u l=33.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 230 0 0 {name=l2 lab=nrc}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=28.8u l=28.8u m=48 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=28.8u l=28.8u m=41 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l3 lab=nrc}
 C {lab_pin.sym} 400 230 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}

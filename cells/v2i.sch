@@ -6,13 +6,13 @@ S {}
 E {}
 T {v2i: control voltage to ring current (Fahim, Clock Generators for SOC Processors, section 3.5.2:
 a V2I feeding a current-controlled ring; a source-degenerated NMOS for linearity)
-Topology: ibias (20 uA from the bias block) into diode MB; MF = 3 x MB gives a fixed floor of 60 uA, so
-the ring never stops. MB's source goes through MSB, an always-on copy of the floor leg's switch (gate at vdd),
-and MSF is three MSB units as MF is three MB units: both sources sit at the same drop, so the floor is
-3 x ibias. MV with rppd RV in its source adds (vctrl - Vgs(MV))/RV, growing over the window 0.35 .. 0.80 V.
+Topology: ibias (20 uA from the bias block) into diode MB (two units); MF, seven units, = 3.5 x MB gives a
+fixed floor of 70 uA, so the ring never stops. MB's source goes through MSB, always-on copies of the floor leg's
+switch (gate at vdd), two units as MB has two, and MSF is seven as MF is seven: both sources sit at the same
+drop, so the floor is 3.5 x ibias. MV with rppd RV in its source adds (vctrl - Vgs(MV))/RV, growing over the window 0.35 .. 0.80 V.
 Both sink from the PMOS diode MPD (node pd), mirrored 1:6 by MPO into iout.
 Bias filter: MF's gate (ibf) is MB's gate (ibias) through RF with MCF to vss, a low-pass at about
-160 kHz, so the bias block's current noise and MB's own, multiplied by 18 into the ring, are cut
+160 kHz, so the bias block's current noise and MB's own, multiplied by 21 into the ring, are cut
 above it, where the loop no longer suppresses the ring's noise (bench budget, schematic ring: the
 bias through the V2I was 75 % of the jitter estimate, 18.4 ps at tt, before any filter; bench model
 on the extraction with a 0.4 MHz filter: 34 % of 10.9 ps at tt, 12.0 ps at ss).
@@ -27,28 +27,46 @@ no DC, so opening MRS at en leaves ibf where it is (its gate step couples about 
 en low: MSF and MSV open the two legs at their sources and MPEN pulls pd to vdd, so iout is off
 (ibias keeps flowing in MB through MSB: the bias block stays on in standby).
 Ports: vctrl (in), en (in), ibias (inout: current in), iout (out: current into the ring's vring), vdd, vss.
-Sizes: MB 4/2 um (2 fingers) and MF 3 x MB, L = 2 um for mirror accuracy. MV 80/1 um (16 fingers):
+Sizes: MB two and MF seven units of 4/2 um (2 fingers each), L = 2 um for mirror accuracy. MV 80/1 um (16 fingers):
 wide so it runs near weak inversion and its 1/gm stays small against RV; it conducts a little at
-0.35 V (a smooth start of the gain). RV rppd 1 x 13 um, 3.4 kohm, body at vss: with MV it gives
-1.14 mA/V at iout (tt, mean over the window, vring 0.85 V) and an in-band current ratio of 1.85 to 1.97
-(ss, ff; v2i_window, vring 0.80 V). MPD 12 and MPO 72 devices of 8/0.7 um (4 fingers): ratio 6,
-about 1.7 uA/um at the top current so the output stays in saturation to vring = 0.91 V at ss (vdd 1.14 V).
+0.35 V (a smooth start of the gain). RV rppd 1 x 11 um, about 2.9 kohm, body at vss: with MV it gives
+1.35 mA/V at iout (tt, mean over the window, vring 0.85 V) and an in-band current ratio of 1.84 to 1.95
+(ss, ff), 2.38 at ss_cold and 1.65 at ff_hot (v2i_window, vring 0.80 V).
+Why 3.5 x ibias and 11 um (the crossings of process, supply and temperature): ibias comes from the constant-gm
+bias, so it falls at slow and cold and rises at fast and hot (about 14 to 31 uA from ss_cold to ff_hot with the
+cut before, from its floor of 254 and 564 uA). With a floor of 3 x ibias and RV 13 um, ring_bands at ss_cold
+put 600 MHz in no band (band 0 320 .. 620, band 1 300 .. 590 MHz: 4 targets, margin -2 %; ff_hot: 5, 14 %).
+The floor's share of the current decides the bottom of the window at ff_hot, where 400 MHz lies in bands 30
+and 31, and the gain's share its top at ss_cold, where 600 MHz lies in bands 0 and 1. Trials, band_margin_pct at
+ss_cold / ff_hot (`signoff sim signoff/pvt.toml ring_bands --corner C` on scratch copies of the tree):
+3.5 x ibias and 12 um 5 / 10 %; 3 x and 11 um 4 / 15 %; 3.5 x and 11 um 8 / 8 % (taken); 4 x and 12 um
+7 / 6 %. More current at the same frequency costs power: the ring and V2I at 600 MHz drew 1.62 mW at ff_hot
+before and 1.88 mW now (ring_bands). MPD 12 and MPO 72 devices of 8/0.7 um (4 fingers): ratio 6,
+about 1.9 uA/um at the top current; at ss (vdd 1.14 V) the output leaves saturation near the top of the window:
+iout at vctrl 0.80 V falls by 1.7 % from vring 0.85 to 0.90 V and by 3.4 % from 0.90 to 0.95 V, and the ring
+sits at 0.958 V there (v2i_window at ss). At ss_cold (1.14 V, -20 C) the ring sits at 0.933 V at the window's
+top, 0.207 V under vdd, and iout falls by 2.2 % from vring 0.90 to 0.95 V (v2i_window, signoff/pvt.toml). The
+noise budget with this mirror: rj 7.9 / 8.7 / 7.0 / 9.8 / 6.3 ps at tt / ss / ff / ss_cold / ff_hot (bench
+model), under the stretch row's 10 ps at all five, so the mirror was not lengthened again.
 L = 0.7 um, twice the 0.35 um of the cut before at the same W/L (the same current density and headroom): four
 times the gate area, a quarter of the mirror's flicker noise, which was about 78 % of the jitter estimate (bench
 model's noise budget); the pd pole lands at iout/vctrl's 3 dB bandwidth of 70 MHz (tt) and 60 MHz (ss), 18
 times the loop's bandwidth and more (301 MHz with 0.35 um; scratch AC runs of the bias block and the V2I,
-vring held at 0.82 V, vctrl 0.58 V).
-Switches at the sources (no headroom lost): MSB 4/0.13 um (2 fingers) and MSF m=3 of it, the same current
-density, so the same drop: 3.30 and 3.47 mV at tt, 4.20 and 4.32 mV at ss (v2i_window). An earlier cut had
+vring held at 0.82 V, vctrl 0.58 V, on the cut with a floor of 3 x ibias and RV 13 um: not rerun since; the pd
+node now carries up to 15 % more current, which raises gm(MPD) and that pole).
+Switches at the sources (no headroom lost): MSB two units of 4/0.13 um (2 fingers) and MSF seven, the same
+current density, so the same drop: 1.65 and 1.80 mV at tt, 2.10 and 2.24 mV at ss (v2i_window). An earlier cut had
 MSF 4/0.13 um and no MSB: its unmatched 9.6 mV drop (tt) took 8 to 9 % off the floor (iout at vctrl 0,
-vring 0.80 V: 343 / 320 / 396 uA then, 373 / 347 / 432 uA now at tt / ss / ff; v2i_window on both cuts).
+vring 0.80 V: 343 / 320 / 396 uA then, 373 / 347 / 432 uA with matched drops and a floor of 3 x ibias, 455 /
+424 / 526 uA now at tt / ss / ff, 306 uA at ss_cold and 685 uA at ff_hot; v2i_window on each cut).
 MSV 4/0.13 um in series with RV: no mirror compares this leg with another, so it costs gain, not
-matching: its on-resistance adds 4.9 / 5.9 / 4.7 % to RV's (tt / ss / ff, msv_share_pct of v2i_window), so
+matching: its on-resistance adds 5.8 / 7.0 / 5.6 % to RV's (tt / ss / ff, msv_share_pct of v2i_window), so
 the V2I's gain is lower by up to that share than RV alone would set, and that part follows the MOS corner,
 not the resistor's. The loop is designed from the measured gain, with it (ring_bands). MPEN 1/0.13 um.
-Measured (v2i_window, vring held at 0.80 V): iout 0.549 .. 1.081 mA (tt), 0.521 .. 0.968 (ss),
-0.636 .. 1.258 mA (ff) over the window; iout falls by 0.08 (0.35 V) to 0.16 mA/V (0.80 V) of vring from
-0.75 to 0.85 V (tt), the mirror's output conductance (0.13 to 0.26 mA/V with the 0.35 um mirror).
+Measured (v2i_window, vring held at 0.80 V): iout 0.648 .. 1.258 mA (tt), 0.611 .. 1.123 (ss),
+0.755 .. 1.470 mA (ff), 0.398 .. 0.946 mA (ss_cold), 1.018 .. 1.677 mA (ff_hot) over the window; iout falls
+by 0.10 (0.35 V) to 0.19 mA/V (0.80 V) of vring from 0.75 to 0.85 V (tt), the mirror's output conductance
+(0.13 to 0.26 mA/V with the 0.35 um mirror).
 Checked by: benches/ring_bands.py (every band's range, Kvco at 600 MHz, every corner); its output current
 window by benches/ring_core.py window (bench v2i_window).} -600 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -1000 0 0 {name=p1 lab=vctrl}
@@ -57,17 +75,17 @@ C {iopin.sym} -600 -920 0 0 {name=p3 lab=ibias}
 C {opin.sym} -600 -880 0 0 {name=p4 lab=iout}
 C {iopin.sym} -600 -840 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 -800 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=2u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MF l=2u w=4u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MF l=2u w=4u ng=2 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSF l=0.13u w=4u ng=2 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSF l=0.13u w=4u ng=2 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=vss}
@@ -77,7 +95,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l13 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RV w=1u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RV w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l17 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 800 30 0 1 {name=l18 sig_type=std_logic lab=rb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MSV l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -100,7 +118,7 @@ C {lab_pin.sym} 420 230 0 1 {name=l31 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 380 200 0 0 {name=l32 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 200 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MSB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MSB l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l35 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -20 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l37 sig_type=std_logic lab=vss}

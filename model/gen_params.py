@@ -286,7 +286,7 @@ def install(src, corner):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--install", required=True, help="a fresh set written by bench model")
-    ap.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
+    ap.add_argument("--corner", required=True, choices=list(model.CORNERS))
     a = ap.parse_args()
     install(a.install, a.corner)
 

@@ -23,7 +23,15 @@
 //           the end points a straight line with the end slope); two points: a straight
 //           line; one point (the band measured at vhold only): that point times the shape
 //           f(v)/f(v_point) of the nearest band with three or more points (ties to the
-//           lower code). Frequencies are floored at a tenth of the band's lowest point.
+//           lower code). Frequencies are floored at half the band's lowest point: below
+//           the control window the V2I's gain device turns off and its floor current
+//           alone, 0.67 to 0.77 of its current at vctrl = 0.35 V at every corner with
+//           vring held at 0.80 V (bench v2i_window at tt, ss, ff, ss_cold, ff_hot), feeds the
+//           ring, so a band's frequency flattens there instead of falling along the end
+//           slope. (A tenth, the floor before, let band 31 reach 36.7 MHz at 0 V at
+//           ss_cold, where the end slope is steep: the logic bench's unreachable reference
+//           10 % below that, 4.1 MHz, was slower than the logic's reference watchdog
+//           allows, and the search restarted on a 'stopped' reference.)
 //           The ring's phase is the integral of f over time (Gauss-Legendre, 4 points on
 //           each piece of at most 10 ns, with vctrl exact at each point; pieces of 2.5 ns
 //           moved no phase error of an 80-cycle step run of pll_model_step_tb by more
@@ -337,7 +345,7 @@ module pll_model #(
       if (n == 0) fail($sformatf("%s: band %0d has no point", path, b));
       lo = ring_f[b][0];
       for (int i = 1; i < n; i++) if (ring_f[b][i] < lo) lo = ring_f[b][i];
-      ring_floor[b] = 0.1 * lo;
+      ring_floor[b] = 0.5 * lo;
       if (n == 2) begin
         d0 = (ring_f[b][1] - ring_f[b][0]) / (ring_v[b][1] - ring_v[b][0]);
         ring_m[b][0] = d0;

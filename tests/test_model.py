@@ -688,3 +688,16 @@ def test_step_set_header_says_which_bands_are_copied_and_install_refuses_it(tmp_
     src.write_text(model.format_params(p, head2))
     gp.install(src, "tt")
     assert (tmp_path / "params" / "tt.txt").exists()
+
+
+def test_config_of_each_corner():
+    # the crossings are signoff/pvt.toml's, the others signoff/urtide.toml's
+    assert model.config_of("ss_cold") == "signoff/pvt.toml"
+    assert model.config_of("ff_hot") == "signoff/pvt.toml"
+    for c in ("tt", "ss", "ff"):
+        assert model.config_of(c) == "signoff/urtide.toml"
+    with pytest.raises(model.ParamError):
+        model.config_of("ss_hot")
+    # every corner with committed parameters has its file
+    for c in model.CORNERS:
+        assert (model.PARAMS_DIR / f"{c}.txt").is_file()

@@ -181,3 +181,32 @@ def test_pll_spice_loads_the_ring_nodes_as_the_ring_deck_does():
 
     text = (ROOT / "spice" / "pll.spice").read_text().splitlines()
     assert node_loads(text) == node_loads(ring.ring_node_loads())
+
+
+# ---------------------------------------------------------------- range figures
+
+def test_core_figures_count_a_target_in_no_band():
+    # the planted case (as tests/test_ring_bands.py's): band k spans 301 / (1 + 0.055 k) ..
+    # 583 / (1 + 0.055 k) MHz, so 600 MHz lies in no band and 550 MHz in bands 0 and 1:
+    # 4 targets; 600's best pair (0, 1) has band 1's top 552.6 MHz, -7.90 %
+    bands = [(k, 301.0 / (1 + 0.055 * k), 583.0 / (1 + 0.055 * k)) for k in range(32)]
+    out = dict(core.core_figures(bands))
+    assert out["targets_in_two_bands"] == "4"
+    assert out["band_margin_pct"] == "-7.90"
+    assert out["fmax_b00_mhz"] == "583.0" and out["fmin_b01_mhz"] == "285.3"
+
+
+def test_core_window_has_every_corner_of_row_ring_range():
+    # ring_core runs wherever row ring_range does: every corner of signoff/ring.limits.toml
+    # and the corners the row names in signoff/pvt.limits.toml (the crossings)
+    import tomllib
+    want = set()
+    for name in ("ring.limits.toml", "pvt.limits.toml"):
+        cfg = tomllib.loads((ROOT / "signoff" / name).read_text())
+        all_corners = [c["name"] for c in cfg["corner"]]
+        for row in cfg["spec"]:
+            if row["figure"] == "ring_core.targets_in_two_bands":
+                want |= set(row.get("corners", all_corners))
+    assert want and want <= set(core.WINDOW_A)
+    for lo, hi in core.WINDOW_A.values():
+        assert 0 < lo < hi

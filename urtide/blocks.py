@@ -43,6 +43,13 @@ VMIN, VMAX = ring.VMIN, ring.VMAX
 # source has no headroom left) for the loop's excursions; vdd itself is added at each corner
 LEG_POINTS = [0.0, 0.10, 0.20, 0.30, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80, 0.90, 1.00, 1.10]
 LEG_STEP = 0.01
+# ngspice's shunt from every node to ground in the legs' dc sweeps: inside the pump, the
+# node between the amplifier's compensation capacitor and its zero resistor (cp's ccz) is
+# tied in DC by that resistor alone, and at ff_hot the first iteration of a sweep left the
+# matrix singular there ("singular matrix: check node n.xdut.xrz.nr1#i1", bench model at
+# ff_hot; gmin stepping then converged). 1e12 ohm draws 1.3 pA at 1.26 V, a millionth of
+# the smallest leg current measured (a unit leg, about 2 uA).
+LEG_RSHUNT = 1e12
 TARGETS_HZ = [400e6, 450e6, 500e6, 550e6, 600e6]
 FREF = 50e6
 
@@ -399,7 +406,7 @@ def pump_legs(env, folder):
     lines = [f"* pump legs: each leg alone, UP and DN currents, corner {env['SIGNOFF_CORNER']}",
              "* measures: i(vout) over dc sweeps of the held output",
              f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-             ".options method=trap"] + _pump_stimulus(False)
+             f".options method=trap rshunt={LEG_RSHUNT:g}"] + _pump_stimulus(False)
     ctl = [".control", "set num_threads=1", "set numdgt=12"]
     # plots: leg k's UP sweep is dc(2k+1), its DN sweep dc(2k+2)
     for k in range(4):

@@ -63,11 +63,19 @@ from urtide import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS_DIR = ROOT / "model" / "params"
+# The corners whose parameters are committed (model/params/CORNER.txt): the three of
+# signoff/urtide.toml and the crossings of signoff/pvt.toml.
+CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
+CROSSINGS = ("ss_cold", "ff_hot")
+
 NBAND = 32
 MAXP = 24                    # points a band or a leg at most (as the SystemVerilog model)
 SCALARS = ("r1_ohm", "c1_f", "c2_f", "vhold_v", "rhold_ohm", "pfd_overlap_s",
            "div_delay_s", "div_first_cycles", "ring_start_s")
 FREF = 50e6
+# A band's frequency is floored at this share of its lowest point, as model/pll_model.sv
+# floors it (its header: the V2I's floor current below the control window).
+RING_FLOOR_SHARE = 0.5
 
 
 # ---------------------------------------------------------------- parameter file
@@ -87,6 +95,14 @@ class Params:
 
 class ParamError(ValueError):
     """A parameter file that can't be read as the format says."""
+
+
+def config_of(corner):
+    """The configuration whose corner this is: signoff/pvt.toml for the crossings,
+    signoff/urtide.toml for the others (a corner not in CORNERS fails)."""
+    if corner not in CORNERS:
+        raise ParamError(f"corner {corner!r} has no committed parameters ({', '.join(CORNERS)})")
+    return "signoff/pvt.toml" if corner in CROSSINGS else "signoff/urtide.toml"
 
 
 def _num(tok, path, lineno):
@@ -355,7 +371,7 @@ def shape_band(p, band):
 def ring_frequency(p, band, vctrl):
     """f(band, vctrl) (Hz), as model/pll_model.sv computes it (module header): the band's
     own curve, or its one point times the shape f_r(v) / f_r(v_point) of shape_band; floored
-    at a tenth of the band's lowest point."""
+    at RING_FLOOR_SHARE of the band's lowest point."""
     v, f = p.ring[band]
     if len(v) >= 2:
         x = _curve(v, f, vctrl)
@@ -363,7 +379,7 @@ def ring_frequency(p, band, vctrl):
         r = shape_band(p, band)
         vr, fr = p.ring[r]
         x = f[0] * _curve(vr, fr, vctrl) / _curve(vr, fr, v[0])
-    return max(x, 0.1 * min(f))
+    return max(x, RING_FLOOR_SHARE * min(f))
 
 
 def ring_gain(p, band, vctrl):

@@ -2,9 +2,10 @@
 // parameters) closed around the loop model (model/pll_model.sv) with one corner's
 // committed parameter file; a reference source; a synthetic fb for the lock detector's
 // own cases. Instantiated once by logic_tb; the corner is chosen at run time with the
-// plusargs +corner=NAME (tt, ss or ff) and +model_params=model/params/NAME.txt (the
-// model's own plusarg for its parameter file), so that one build serves the three
-// corners (benches/logic.py runs it once a corner and adds up the counts). The
+// plusargs +corner=NAME (tt, ss, ff, or the crossings ss_cold and ff_hot) and
+// +model_params=model/params/NAME.txt (the model's own plusarg for its parameter file), so
+// that one build serves every corner (benches/logic.py runs it once a corner and adds up
+// the counts). The
 // references of the end-band cases come from the model itself, by hierarchical
 // reference: its ring curve model.f_ring(band, vctrl), its vhold and the last point of
 // its pump table.
@@ -26,13 +27,13 @@
 //     rose; locked then held for 2 us; then, whenever it locked, a 1 us standby and a
 //     wake: no search, the pump on at the divider's release, fb's first edge after
 //     that reference edge within a period (printed), and the phase error under 50 ps
-//     for 20 cycles within 3 us of the wake write (printed). At ff, N = 8 (400 MHz)
-//     is the end-band trial of band 31 (408 MHz at vhold) that locks.
+//     for 20 cycles within 3 us of the wake write (printed). At ff_hot, N = 8 (400 MHz)
+//     is the end-band trial of band 31 (441 MHz at vhold) that locks.
 //   unreachable reference, faster than band 0 (N = 12) and slower than band 31 (N = 8)
 //     (2 a corner): a target UNREACH_MARGIN = 10 % beyond the end band's frequency at
 //     the end of vctrl's whole range in the model (band 0 at the top of the pump's
 //     table, the supply, where the model's UP current is 0; band 31 at 0 V), which is
-//     35 to 59 % beyond the band's reach over the control window (printed). Checked:
+//     32 to 50 % beyond the band's reach over the control window (printed). Checked:
 //     the search's trace, the end code (0 or 31), the release for the end-band trial
 //     (busy), no lock, search_fail at the trial's time-out (512 cycles after TRACK's
 //     first edge), the safe state (hold 1, pump, ring and divider off, locked 0, not
@@ -52,13 +53,13 @@
 //     divider's release, fb's first edge within a period of it, locked rising, and the
 //     phase error under 50 ps for 20 cycles within 3 us of the wake write (the
 //     specification's relock row; its own figure is the model bench's).
-// Other cases (in `others`), by corner to share the run time: tt: N written out of
-// range, a band write during the search, the pump code table; a cycle slip with the
-// restart policy; a 1 % frequency error on the lock detector (synthetic fb). ss:
-// standby during a search; a cycle slip with the keep-band policy; fb stopped (the new
-// search ends in the end-band trial at code 0, which sees no fb edge: search_fail at
-// its time-out). ff: the reference stopped; standby during the end-band trial of N = 8
-// (a band write refused in it, then a whole new search on wake).
+// Other cases (in `others`), by corner to share the run time (none at the crossings):
+// tt: N written out of range, a band write during the search, the pump code table; a
+// cycle slip with the restart policy; a 1 % frequency error on the lock detector
+// (synthetic fb). ss: standby during a search; a cycle slip with the keep-band policy;
+// fb stopped (the new search ends in the end-band trial at code 0, which sees no fb
+// edge: search_fail at its time-out). ff: the reference stopped; standby during the
+// end-band trial of N = 8 (a band write refused in it, then a whole new search on wake).
 // Every check that fails prints one line `FAIL [corner: case] what (at t)` and counts
 // in `failures`; a case ends with a line `case ... passed` or `case ... MISSED`.
 
@@ -87,7 +88,7 @@ module logic_corner (
   // the corner (plusargs, checked at time 0 by the sequence below)
   string CORNER = "";
   string param_file = "";
-  int    PART = 0;  // which of the other cases: 0 tt, 1 ss, 2 ff
+  int    PART = 0;  // which of the other cases: 0 tt, 1 ss, 2 ff, 3 none (the crossings)
 
   // ---------------------------------------------------------------- reference
   real ref_period = TREF;
@@ -1231,11 +1232,12 @@ module logic_corner (
     done = 1'b0;
     rst_n = 1'b0;
     if (!$value$plusargs("corner=%s", CORNER))
-      $fatal(1, "logic_corner: no +corner=NAME (tt, ss or ff)");
+      $fatal(1, "logic_corner: no +corner=NAME (tt, ss, ff, ss_cold or ff_hot)");
     if (CORNER == "tt") PART = 0;
     else if (CORNER == "ss") PART = 1;
     else if (CORNER == "ff") PART = 2;
-    else $fatal(1, "logic_corner: +corner=%s is not tt, ss or ff", CORNER);
+    else if (CORNER == "ss_cold" || CORNER == "ff_hot") PART = 3;
+    else $fatal(1, "logic_corner: +corner=%s is not tt, ss, ff, ss_cold or ff_hot", CORNER);
     if (!$value$plusargs("model_params=%s", param_file) ||
         param_file != {"model/params/", CORNER, ".txt"})
       $fatal(1, "logic_corner: +model_params must be model/params/%s.txt", CORNER);
@@ -1258,10 +1260,11 @@ module logic_corner (
         case_slip(1'b0);
         case_fb_stopped();
       end
-      default: begin
+      2: begin
         case_ref_stopped();
         case_standby_in_trial();
       end
+      default: ;  // the crossings: the cases of every corner only
     endcase
     rst_n = 1'b0;
     done = 1'b1;

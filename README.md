@@ -26,11 +26,15 @@ schematic). Every other analog block is a transistor schematic with estimated wi
 logic (sequencer, frequency detector, band search, lock and loss of lock, standby and wake,
 register block) is whole and goes through the kit's stock OpenROAD flow (bench flow); the
 loop model and its equations are held to the transistor loop, which locks at tt, ss and ff;
-the noise budget gives the jitter estimate at every corner. The four faults of the
+the noise budget gives the jitter estimate at every corner. The crossings of process, supply
+and temperature, ss_cold (slow, 1.14 V, -20 C) and ff_hot (fast, 1.26 V, 105 C), where the
+oscillator's range and the loop's bandwidth take their extremes, are signed off in
+`signoff/pvt.toml`: the range on the oscillator and on the drawn ring alone, and the model's
+rows (bandwidth, peaking, relock, jitter, the parameter check); the logic bench closes its
+loops around the model parameters of all five corners. The four faults of the
 specification (two in circuits, one in the logic, one in the ring's layout) and one more in
 the PFD's layout are planted and caught. Open (`signoff/pending`): the ring's supply regulator,
-which the specification names as later work, is not built; the configuration of the
-crossings of process, supply and temperature (signoff/pvt.toml) is not built; two targets
+which the specification names as later work, is not built; two targets
 of the project's own on the output side are missed after three attempts each (the spacing,
 9.8 against 8 ps; the power, 5.62 against 5 mW); CI's CPU budget, 142 against 120
 CPU-minutes (Commands below).
@@ -41,6 +45,8 @@ The project's sign-off is this machine's `signoff` command (`signoff help`): `si
 signoff/urtide.toml` and `signoff run signoff/ring.toml` run the benches at every corner and
 hold each figure to the specification's limits (`signoff/*.limits.toml`, locked copies of
 the specification's, never edited here) and to the project's own two rows on the bias;
+`signoff run signoff/pvt.toml` does the same at the crossings ss_cold and ff_hot (`make
+signoff` runs it beside the others at the lowest priority, on the cores they leave idle);
 `signoff run signoff/pfd.toml` holds the drawn PFD to the project's own rows. Its last line is the verdict: only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 `signoff/pending`, which CI prints. The project writes no check of its own for what the

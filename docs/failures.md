@@ -990,6 +990,18 @@ Each: the quirk, what it broke, and the way round.
   open list's two targets failed).
   Not fixed: the 120 CPU-minutes (the README names the levers left; open list ci_budget).
 
+- **The fourth attempt on CI's CPU: the loop's window of 20 reference cycles, then 10.** The
+  loop ran 48.5 reference cycles, the lock detector's 27 edges, a margin and a window of 20.
+  Its waveforms in the clean-clone CI of 06f0f58, cut at 38.5 cycles and read with a
+  10-cycle window, gave the same lock, spur, power and settling to the digits printed and
+  static phase errors of 10 / 30 / 10 ps at tt / ss / ff, against the 10 / 20 / 10 ps it
+  printed. The error is still on the step's slow tail there, so the shorter run reads a
+  larger error (window means 10.0 / 27.5 / 11.3 ps against 6.2 / 23.7 / 9.2 ps; scratch
+  read of those files with urtide.measure.loop_figures). Taken: 38.5 cycles (benches/loop.py).
+  A run of the loop at ss (`signoff sim signoff/urtide.toml loop --corner ss --at ndiv=12`,
+  the tree of 1346bb5 with the change) printed 30 ps in 769 CPU-s against 936 s for the
+  CI's 48.5 cycles.
+
 ## Standby (rtl/pll_ctrl.sv; bench model)
 
 - **After a long standby the relock took 3.74 / 3.56 / 2.80 us at tt / ss / ff**, against
@@ -1046,3 +1058,60 @@ Each: the quirk, what it broke, and the way round.
 - **The pump's DC sweep met a singular matrix at ss** (bench model, pump_legs) once the vbp
   load stand-in had been taken out of the pump's deck for buffers that no longer used vbp.
   Fix: the D2S buffers use vbp again, and the deck keeps its stand-in load.
+
+## The crossings of process, supply and temperature (signoff/pvt.toml; benches ring_bands, ring_core, model, logic)
+
+The corners of signoff/pvt.limits.toml: ss_cold (ss, 1.14 V, -20 C, wcs passives) and ff_hot
+(ff, 1.26 V, 105 C, bcs). Runs named `pvt` below are `signoff sim signoff/pvt.toml BENCH --corner
+C`, on the tree of 1346bb5 with the changes of this section, or on scratch copies of it with a
+trial's sizes.
+
+- **At ss_cold 600 MHz lay in no band, and bench ring_bands stopped instead of printing its
+  count** ("band 0 ... is the nearest to 600.0 and does not hold it"). The table (pvt): band 0
+  320 .. 620 MHz, band 1 300 .. 590 MHz, so 4 targets in two bands, margin -2 %; at ff_hot
+  5 targets, 14 %. Cause of the stop: the 600 MHz point's band came from
+  urtide.ring.serving_band, which fails when no band holds the target. Fix: the range figures
+  come from the table first, and the 600 MHz point is measured only when some band holds 600
+  MHz (benches/ring_bands.py, table_figures and point_band; a planted case in
+  tests/test_ring_bands.py and tests/test_ring_core.py). Cause of the range: the bias
+  block's unit current is constant-gm, so it falls at slow and cold and rises at fast and
+  hot: the V2I's floor, 3 x ibias mirrored 1:6, was 254 uA at ss_cold and 564 uA at ff_hot
+  (v2i_window, pvt), about 14 and 31 uA of ibias. The floor's share of the ring current
+  sets the bottom of the range at ff_hot (400 MHz in bands 30 and 31) and the gain's share
+  the top at ss_cold (600 MHz in bands 0 and 1). Fix: the floor 3.5 x ibias (MB two units,
+  MF seven) and RV 11 um (1.35 mA/V at tt against 1.14), after four trials (band_margin_pct
+  at ss_cold / ff_hot, ring_bands, pvt): 3.5 x and 12 um 5 / 10 %; 3 x and 11 um 4 / 15 %; 3.5
+  x and 11 um 8 / 8 % (taken); 4 x and 12 um 7 / 6 %. ring_bands then gave 20 / 15 / 21 % at
+  tt / ss / ff (`signoff sim signoff/urtide.toml ring_bands --corner C`), and ring_core 19.59
+  / 15.02 / 20.40 % (signoff/ring.toml) and 13.38 / 5.45 % at ss_cold / ff_hot (pvt), all with
+  5 targets. 600 MHz at ss_cold lies in band 0 at vctrl 0.668 V.
+- **ring_core's first run missed band 0 at ss_cold** ("tc_ ... out of interval", then every
+  run after it, which guess from it): its window, 1 GHz within 2.2 times, did not reach the
+  ring alone at 0.40 mA, about 390 MHz. Fix: within 3 times.
+- **The pump's legs deck met a singular matrix at ff_hot** (bench model, pvt: "singular
+  matrix: check node n.xdut.xrz.nr1#i1", the first iteration of a leg's DC sweep; gmin
+  stepping then converged). Cause: inside the pump, the node between the amplifier's
+  compensation capacitor and its zero resistor is tied in DC by that resistor alone. Fix:
+  ngspice's rshunt of 1e12 ohm in that deck (urtide/blocks.py, LEG_RSHUNT): 1.3 pA a node,
+  a millionth of a unit leg's current.
+- **Relock from standby took 3.04 us at ss_cold** against the row's 3 us (bench model, pvt, on
+  the V2I above and the filter's C1 of 48 units). Cause: the wake starts from vhold, 0.544 V,
+  and 600 MHz locks in band 0 at 0.672 V, so the ring starts 90 MHz slow; once the frequency
+  is caught the phase error, up to half a reference period, decays with R1 C1 (0.63 us
+  there): from 9.4 ns at 0.32 us after the wake to 50 ps at 3.04 us. The model's equations and
+  relock run on that corner's fresh set, C1 scaled (scratch runs of urtide.model.loop_figures
+  and run_relock): 0.85 of C1 2.54 us with a peaking of 1.35 dB at ff, 0.80 2.36 us with 1.42
+  dB (limit 1.5). Fix: C1 41 units (cells/lpf.sch); bench model then gave relock 1.74 / 0.40 /
+  1.36 / 2.56 / 1.28 us and peaking 1.11 / 1.00 / 1.34 / 1.05 / 1.30 dB at tt / ss / ff /
+  ss_cold / ff_hot.
+- **The logic bench's unreachable reference at ss_cold restarted the search forever**
+  (`signoff sim signoff/urtide.toml logic`: "no release for the end-band trial within 1200
+  cycles of reset"). Cause: the case puts the reference 10 % below band 31's reach over vctrl's
+  whole range in the model, and the model let band 31 fall along its end slope to 36.7 MHz at
+  0 V (a floor of a tenth of the band's lowest point): the 4.1 MHz reference was slower than
+  the logic's watchdog allows against fb in the search's first band (16 fb edges in two
+  reference cycles), which took it for a stopped reference. Fix: the model floors a band at
+  half its lowest point, as the V2I's floor current alone, 0.67 to 0.77 of its current at
+  0.35 V (v2i_window at the five corners), holds the ring below the window
+  (model/pll_model.sv, urtide.model.RING_FLOOR_SHARE): the reference at ss_cold is 10.6 MHz,
+  and the bench has no failure at any of the five corners.
