@@ -1020,14 +1020,15 @@ def render(ctx):
     a("")
     oc = ctx["conditions"]
     a(f"Supply {oc['vnom']} V {oc['vtol']}, temperature {oc['tmin']} to {oc['tmax']} C, "
-      f"reference 50 MHz, N = 8 to 12. The specification's corners (each configuration's "
-      f"[[corner]] entries{'; the same in ' + ', '.join(oc['same']) if oc['same'] else ''}):")
+      f"reference 50 MHz, N = 8 to 12. The specification's corners (the [[corner]] entries "
+      f"of every configuration; a corner of one name is the same in each that holds it):")
     a("")
-    a("| Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors | HBT |")
-    a("|---|---|---|---|---|---|---|")
+    a("| Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors | HBT | In |")
+    a("|---|---|---|---|---|---|---|---|")
     for c in oc["corners"]:
         a(f"| {c['name']} | {c.get('process', '')} | {c.get('vdd', '')} | {c.get('temp', '')} | "
-          f"{c.get('res', 'typical')} | {c.get('cap', 'typical')} | {c.get('hbt', 'typical')} |")
+          f"{c.get('res', 'typical')} | {c.get('cap', 'typical')} | {c.get('hbt', 'typical')} | "
+          f"{', '.join(oc['where'][c['name']])} |")
     a("")
     a("## Kinds")
     a("")
@@ -1242,21 +1243,32 @@ def rewrite_readme(path, block):
 # ---------------------------------------------------------------- main
 
 def conditions(cfgs):
-    base = cfgs[0]["corner"]
-    same = []
-    for c in cfgs[1:]:
-        if c["corner"] != base:
-            fail(f"{c['_path']}'s corners differ from {cfgs[0]['_path']}'s")
-        same.append(c["_path"])
-    vdds = [c["vdd"] for c in base]
-    temps = [c["temp"] for c in base]
-    nom = next((c["vdd"] for c in base if c.get("process") == "tt"), None)
+    """The corners of every configuration, each once, in the order met (the main
+    configuration's first), with the configurations that hold it; a corner name that two
+    configurations define differently fails. The supply's nominal value is the tt corner's,
+    its tolerance and the temperature range those of all the corners."""
+    corners, where = [], {}
+    for cfg in cfgs:
+        for c in cfg["corner"]:
+            name = c["name"]
+            if name in where:
+                first = next(x for x in corners if x["name"] == name)
+                if first != c:
+                    fail(f"{cfg['_path']}: corner {name} differs from the one of "
+                         f"{where[name][0]}")
+                where[name].append(cfg["_path"])
+            else:
+                corners.append(c)
+                where[name] = [cfg["_path"]]
+    vdds = [c["vdd"] for c in corners]
+    temps = [c["temp"] for c in corners]
+    nom = next((c["vdd"] for c in corners if c.get("process") == "tt"), None)
     if nom is None:
         fail(f"{cfgs[0]['_path']}: no corner of process tt for the nominal supply")
     lo, hi = (nom - min(vdds)) / nom * 100, (max(vdds) - nom) / nom * 100
     tol = f"+-{lo:.0f} %" if round(lo) == round(hi) else f"-{lo:.0f} / +{hi:.0f} %"
-    return {"corners": base, "vnom": nom, "vtol": tol, "tmin": min(temps), "tmax": max(temps),
-            "same": same}
+    return {"corners": corners, "where": where, "vnom": nom, "vtol": tol,
+            "tmin": min(temps), "tmax": max(temps)}
 
 
 def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pending=None,
@@ -1269,8 +1281,8 @@ def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pen
         fail(f"run folder {run_dir} is missing")
     cfgs = [load_config(Path(p), root) for p in (configs or config_paths(root))]
     pending = read_pending(Path(pending) if pending else root / "signoff" / "pending")
-    # the main configuration (kind models) first
-    cfgs.sort(key=lambda c: (c["kind"] != "models", c["_name"]))
+    # the main configuration (the project's, urtide) first, then the other models ones
+    cfgs.sort(key=lambda c: (c["_name"] != "urtide", c["kind"] != "models", c["_name"]))
     runs = []
     for cfg in cfgs:
         folder = run_dir / cfg["_name"]

@@ -373,3 +373,27 @@ def test_stamp_records_the_runs_jobs(tmp_path):
     ds.stamp_end("tests/cases/datasheet/mini.toml", run, 0, jobs=9)
     st = ds.read_stamp(run / "mini", allow_dirty=True)
     assert st["command"] == "signoff run -j 9 tests/cases/datasheet/mini.toml"
+
+
+def _cfg(path, corners):
+    return {"_path": path, "corner": corners}
+
+
+def test_conditions_join_the_corners_of_every_configuration():
+    tt = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+    ss = {"name": "ss", "process": "ss", "vdd": 1.14, "temp": 105}
+    cold = {"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -20}
+    hot = {"name": "ff_hot", "process": "ff", "vdd": 1.26, "temp": 105}
+    oc = ds.conditions([_cfg("a.toml", [tt, ss]), _cfg("b.toml", [dict(tt), cold, hot])])
+    assert [c["name"] for c in oc["corners"]] == ["tt", "ss", "ss_cold", "ff_hot"]
+    assert oc["where"]["tt"] == ["a.toml", "b.toml"] and oc["where"]["ff_hot"] == ["b.toml"]
+    # 1.14 and 1.26 V around 1.2 V: 5 % either way; -20 to 105 C from both files
+    assert oc["vnom"] == 1.2 and oc["vtol"] == "+-5 %"
+    assert (oc["tmin"], oc["tmax"]) == (-20, 105)
+
+
+def test_conditions_refuse_two_corners_of_one_name():
+    tt = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+    other = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
+    with pytest.raises(ds.DatasheetError, match="corner tt differs"):
+        ds.conditions([_cfg("a.toml", [tt]), _cfg("b.toml", [other])])

@@ -1000,7 +1000,10 @@ Each: the quirk, what it broke, and the way round.
   read of those files with urtide.measure.loop_figures). Taken: 38.5 cycles (benches/loop.py).
   A run of the loop at ss (`signoff sim signoff/urtide.toml loop --corner ss --at ndiv=12`,
   the tree of 1346bb5 with the change) printed 30 ps in 769 CPU-s against 936 s for the
-  CI's 48.5 cycles.
+  CI's 48.5 cycles. The clean-clone CI of 5245e97 (the crossings' V2I and filter, and
+  signoff/pvt.toml run beside the others at the lowest priority): 24.8 minutes and 154.1
+  CPU-minutes, the loop 41.4 of them (54.2 before), signoff/pvt.toml 29.1. Not fixed: the
+  120 CPU-minutes (open list ci_budget).
 
 ## Standby (rtl/pll_ctrl.sv; bench model)
 
