@@ -206,8 +206,10 @@ its output mirror at L = 0.7 um (0.35 um before) brought the estimate from 9.6 /
 to 8.0 / 8.8 / 7.2 ps at tt / ss / ff; the bias block's noise, 18 times multiplied into the
 ring (21 times since the crossings' V2I), was 75 % of the first estimate (18.4 ps at tt) until the V2I filtered its floor
 mirror's gate (160 kHz). The plots below come from `make budget CORNER=C` at tt, ss and ff
-on the tree of 5245e97 (`signoff sim signoff/urtide.toml budget --corner C`, then `make
-noise-plot`).
+on the tree of b4819ac, whose circuits are those of 5245e97 (`signoff sim signoff/urtide.toml
+budget --corner C`, then `make noise-plot`): 8.4 / 8.7 / 7.1 ps at tt / ss / ff (bench
+budget finds its band as the loop bench does, band 4 at tt, where bench model's rule takes
+band 5 and gives 7.9 ps).
 
 ![phase noise by source, tt](docs/phase_noise_tt.png)
 
@@ -385,8 +387,9 @@ start 290 ps, under 80 ps from 0.08 us on); 13.5 CPU-minutes.
 The tuning curves and the lock transient are made by `make plots` (benches/plot_docs.py)
 from runs of ring_bands (five vctrl points a band) and loop at tt; the closed-loop response
 by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt. The
-tuning curves come from a ring_bands run at tt on the tree of 5245e97 (`URTIDE_RING_POINTS=5
-signoff sim signoff/urtide.toml ring_bands --corner tt`), the lock transient from the loop's
+tuning curves come from a ring_bands run at tt on the tree of 5245e97, with uncommitted changes
+to the docs only (`URTIDE_RING_POINTS=5 signoff sim signoff/urtide.toml ring_bands --corner
+tt`), the lock transient from the loop's
 run at tt in the CI above (`plot_docs.py --no-run` on its run folder), the closed-loop
 response from the committed parameters; the circuits are those of 5245e97. The layout and
 phase-noise PNGs are made as their sections say.
