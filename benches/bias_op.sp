@@ -5,10 +5,13 @@ bias_op: beta-multiplier bias, supply-ramp start-up and operating points
 *   t90_from_ramp_start_us (the same crossing counted from the ramp's start); with en low, at
 *   the DC operating point: ib_cp_off_ua ib_v2i_off_ua ivbp_off_ua bias_off_power_uw; with en
 *   high, two DC operating points 1 uA apart drawn from vhold: vhold_rout_kohm
-* loads: ib_cp and ib_v2i each into a 20 uA diode-connected sg13_lv_nmos w=2u l=1u, as in the
-*   charge pump and the V2I; vbp drives one phase_buf-like sg13_lv_pmos w=4u l=1u ng=2 (source at
-*   its own supply, drain into the same kind of diode); vhold into the filter's 27 pF
-*   (cap_cmim, as the loop filter's C1 + C2 would load it during the band search).
+* loads: each output into its consumers' own input devices: ib_cp into the pump's enable
+*   switch and reference diode (cells/cp.sch: MNS 2/0.13 um, MNREF 8 x 1/2 um), ib_v2i into the
+*   V2I's (cells/v2i.sch: MB 2 x 4/2 um over MSB 2 x 4/0.13 um); vbp into the gates of the
+*   eight phase buffers' tails (cells/phase_buf.sch: MT, 12 vbp units each, 96 units, sources
+*   and drains at their own supply, so they load vbp by their gates only) and one more unit
+*   whose drain current is measured (ivbp_ua); vhold into the filter's C1 + C2 (cells/lpf.sch:
+*   51.2 + 1.5 pF at tt, one cap_cmim of the same area), as during the band search.
 .options method=trap
 
 * supplies: bias supply and a separate one for the vbp test device, both ramped 0 to vdd in 1 us
@@ -21,17 +24,22 @@ ren ens en 1k
 
 xbias en ib_cp ib_v2i vbp vhold vdd 0 bias
 
-* consumers: a 20 uA NMOS diode each (current through a 0 V ammeter)
+* consumers, each current through a 0 V ammeter: the pump's input (switch on: gate at the
+* supply) and the V2I's (its MSB gate at the supply)
 vmcp ib_cp ncp 0
-xncp ncp ncp 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xncps ncp vdd ncpd 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xncp ncpd ncpd 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=8
 vmv2i ib_v2i nv2i 0
-xnv2i nv2i nv2i 0 0 sg13_lv_nmos w=2u l=1u ng=1
-* one phase_buf-like tail on vbp
+xnv2i nv2i nv2i nv2is 0 sg13_lv_nmos w=4u l=2u ng=2 m=2
+xnv2is nv2is vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=2
+* the eight phase buffers' tails on vbp (gates only), and one unit measured
+xpvbl vddl vbp vddl vddl sg13_lv_pmos w=4u l=1u ng=2 m=96
 xpvb dvb vbp vddl vddl sg13_lv_pmos w=4u l=1u ng=2
 vmvb dvb nvb 0
 xnvb nvb nvb 0 0 sg13_lv_nmos w=2u l=1u ng=1
-* loop filter load on vhold (27 pF), and a test current (0 but in the last operating point)
-xcf vhold 0 cap_cmim w=134u l=134u
+* loop filter load on vhold (C1 + C2, 52.7 pF at 1.5 fF/um2), and a test current (0 but in
+* the last operating point)
+xcf vhold 0 cap_cmim w=187u l=187u
 ivh vhold 0 dc 0
 
 .control

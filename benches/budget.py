@@ -15,8 +15,9 @@ equations. Steps, at the corner that signoff gives:
     (model/params/CORNER.txt), in that band, with the pump code of the register block's
     table for N = 12 (pll_ctrl_cosim +print_preset).
 Prints: rj_ps (10 kHz to 25 MHz at 600 MHz), share_SOURCE_pct (each source's share of
-rj^2), fom_db (the ring's figure of merit in its 1/f^2 part), l_ring_1mhz_dbc (the
-free-running ring's phase noise at 1 MHz), isf_linearity (the 2 q kick's shift over twice
+rj^2), fom_white_db (the ring's figure of merit from its white noise alone, its 1/f^2
+part), l_ring_1mhz_with_flicker_dbc (the free-running ring's phase noise at 1 MHz, flicker
+included, so a FoM taken from it is lower), isf_linearity (the 2 q kick's shift over twice
 the q kick's), power_mw (V2I and ring), f0_mhz, band; and its usage (urtide.usage). Writes
 $SIGNOFF_DIR/phase_noise_CORNER.txt (the phase noise by source, for benches/plot_noise.py).
 Exits 1, with no rj_ps, when a simulation or a measurement fails, or when the ring's
@@ -72,7 +73,7 @@ def report(b, facts, corner, prefix):
     for k, v in b.info["per_device"].items():
         say(f"ring stage devices {k}: {v * 1e12:.3f} ps rms in the loop")
     say(f"free-running ring: L(1 MHz) {b.l_ring_1mhz:.1f} dBc/Hz (white part alone "
-        f"{b.info['l_white_1mhz']:.1f} dBc/Hz), FoM {b.fom_db:.1f} dB (bound "
+        f"{b.info['l_white_1mhz']:.1f} dBc/Hz), FoM from the white part {b.fom_db:.1f} dB (bound "
         f"{noise.FOM_BOUND_DB:.0f} dB)")
     for s in noise.SOURCES:
         say(f"source {s}: {100 * b.shares[s]:.2f} % of rj^2, "
@@ -105,7 +106,8 @@ def main():
     # digits: as the convergence runs support them (signoff/urtide.toml, bench budget)
     out = [("rj_ps", f"{b.rj_s * 1e12:.1f}")]
     out += [(f"share_{s}_pct", f"{100 * b.shares[s]:.1f}") for s in noise.SOURCES]
-    out += [("fom_db", f"{b.fom_db:.1f}"), ("l_ring_1mhz_dbc", f"{b.l_ring_1mhz:.1f}"),
+    out += [("fom_white_db", f"{b.fom_db:.1f}"),
+            ("l_ring_1mhz_with_flicker_dbc", f"{b.l_ring_1mhz:.1f}"),
             ("isf_linearity", f"{facts['linearity']:.2f}"),
             ("power_mw", f"{facts['power_w'] * 1e3:.2f}"), ("f0_mhz", f"{facts['f0'] / 1e6:.1f}"),
             ("band", f"{band}")]

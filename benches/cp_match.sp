@@ -17,6 +17,10 @@ cp_match: charge pump UP/DN matching, leakage and net charge over the control wi
 *   own 20 uA) with the loop deck's 4 fF line loads; Xdut2's out held at 0.575 V by its own source.
 
 Vdd vdd 0 {vdd}
+* An ideal 20 uA reference, not the bias block: this bench measures the pump's own matching
+* and leakage, and the bias block's corner spread (19.2 to 22.1 uA, bench bias_op; about 14
+* to 31 uA at the crossings) would move every current with it. The loop benches and bench
+* model feed the pump from the bias block.
 Iref vdd ibias 20u
 
 * UP and DN commands for the dc sweeps (static levels)

@@ -42,7 +42,9 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     edge to the first edge from which every error stays under 80 ps).
  5. The comparison: the real-number model (model/pll_model.sv, Icarus) on the fresh
     parameters, from the same start (band, N, pump code, the measured initial error,
-    vctrl at the model's lock point), gives its phase error at each reference edge;
+    vctrl at the model's lock point less the transistor loop's settling shift: its preset
+    less the vctrl it settled to over the window), gives its phase error at each
+    reference edge;
     step_error_pct is the largest difference from the transistor loop's, as a share of
     the initial error (urtide.model.step_error_pct).
 Also printed for the record: band_preset, pump_code, vctrl_preset_v, vctrl_settled_v
@@ -50,11 +52,14 @@ Also printed for the record: band_preset, pump_code, vctrl_preset_v, vctrl_settl
 Phase errors are measured between 50 % crossings of ref and fb (urtide.measure).
 
 Numerics (NUMERICS; the convergence run, URTIDE_LOOP_CONVERGENCE=1, halves the time
-step and every tolerance): trap integration, a largest time step of 33 ps (the step
-binds every time point: 618 points a reference cycle at tt), chgtol 1e-13 (no rejected
-time points), Sparse (KLU's operating point prints a singular-matrix warning, which the
-log check refuses). The figures are printed to the digits that the convergence run
-supports (the bench's [[bench]] comment names the runs).
+step and every tolerance): trap integration, a largest time step of 33 ps (the step binds
+most time points: about 670 accepted a reference cycle at tt, with the reference's extra
+corners), chgtol 1e-13, Sparse (KLU's operating point prints a singular-matrix warning,
+which the log check refuses). ngspice still rejects some time points: 1364 of 27664 at tt,
+none of 25976 at ss, 6804 of 35335 at ff (loop.log's rusage in the clean-clone CI of
+5245e97). The figures are printed to the digits that the convergence run supports
+(printed() names that run: it was made on the tree of 5077be8, an older circuit, and has
+not been rerun on the present one).
 
 Exits non-zero when a simulation or a measurement fails.
 """
@@ -422,13 +427,16 @@ def model_parameters(env, folder, band):
     return path, p
 
 
-def model_errors(params_path, p, band, ndiv, code, initial_error, n_cycles, folder):
+def model_errors(params_path, p, band, ndiv, code, initial_error, n_cycles, folder,
+                 vctrl_offset=0.0):
     """The real-number model's phase error at each reference edge, started as the
     transistor loop: the same band, N and pump code, the initial phase error that the
     transistor loop measured at its first reference edge, and vctrl at the model's own
-    lock point for 50 MHz * N in that band (the transistor loop starts at its ring
-    deck's: both start with the phase error alone)."""
-    start = model.step_start(p, band, ndiv, code, initial_error, FREF)
+    lock point for 50 MHz * N in that band plus vctrl_offset, the transistor loop's preset
+    less the vctrl it settled to. The transistor loop starts at its ring deck's vctrl, a
+    fraction of a mV from where its loop settles, which adds a small frequency step to the
+    phase step; the offset gives the model the same one."""
+    start = model.step_start(p, band, ndiv, code, initial_error, FREF, vctrl_offset)
     _, err = model.sv_phase_errors(params_path, start, n_cycles, folder, FREF)
     return err
 
@@ -460,6 +468,10 @@ def main():
     t = w["time"]
     t_ref = measure.crossings(t, w["v(ref)"], vdd / 2, "rise")
     t_fb = measure.crossings(t, w["v(fb)"], vdd / 2, "rise")
+    t0, t1 = figs["window_s"]
+    inw = (t >= t0) & (t <= t1)
+    tw, vw = t[inw], w["v(xpll.vctrl)"][inw]
+    vctrl_settled = float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
     step_error = None
     try:
         _, err_loop = measure.phase_errors(t_ref, t_fb, TREF)
@@ -468,12 +480,8 @@ def main():
     else:
         err_model = model_errors(params_path, p, pre.band, ndiv, code,
                                  figs["initial_phase_error_s"], len(err_loop),
-                                 folder / "model" / "step")
+                                 folder / "model" / "step", st.vctrl - vctrl_settled)
         step_error = model.step_error_pct(err_loop, err_model)
-    t0, t1 = figs["window_s"]
-    inw = (t >= t0) & (t <= t1)
-    tw, vw = t[inw], w["v(xpll.vctrl)"][inw]
-    vctrl_settled = float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
 
     print(f"band_preset = {pre.band}")
     print(f"pump_code = {code}")

@@ -37,7 +37,8 @@
    ring's ISF from charge kicks, .noise of
    its sources, the loop at N = 12 with the table's pump code; integrated random jitter,
    10 kHz to 25 MHz at 600 MHz, an ESTIMATE from simulated sensitivities and device noise.
-   The free-running ring's implied figure of merit is printed with it (fom_db); when it
+   The free-running ring's implied figure of merit, from its white noise alone, is printed
+   with it (fom_white_db; the L(1 MHz) on stderr includes flicker); when it
    beats the physical bound for ring oscillators the bench fails (no rj_ps).
 Also printed: the bench's usage, cpu_s and wall_s (urtide.usage).
 Exits 1 when a simulation, a measurement or a file fails (nothing is printed as a figure
@@ -126,11 +127,12 @@ def main():
     budget, facts = noise.run_budget(env, folder / "budget", fresh, band600, vctrl600,
                                      table[noise.NDIV], runner=two_at_a_time)
     print(f"model: noise budget in band {band600} (ring deck vctrl {vctrl600:.4f} V): ring FoM "
-          f"{budget.fom_db:.1f} dB, free-running L(1 MHz) {budget.l_ring_1mhz:.1f} dBc/Hz; "
+          f"(white part) {budget.fom_db:.1f} dB, free-running L(1 MHz, flicker included) "
+          f"{budget.l_ring_1mhz:.1f} dBc/Hz; "
           + ", ".join(f"{s} {100 * budget.shares[s]:.1f} %" for s in noise.SOURCES),
           file=sys.stderr)
     out.append(("rj_ps", f"{budget.rj_s * 1e12:.1f}"))    # the digits of bench budget's convergence runs
-    out.append(("fom_db", f"{budget.fom_db:.1f}"))        # the free-running ring's, beside its bound
+    out.append(("fom_white_db", f"{budget.fom_db:.1f}"))  # the free-running ring's, white part, beside its bound
     for name, value in out:
         print(f"{name} = {value}")
     return 0

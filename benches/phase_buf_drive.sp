@@ -7,9 +7,11 @@ phase_buf_drive: phase buffer delay, duty cycle, swing sensitivity, power and in
 *   x3 1.5 GHz 0.7 V, x4 1.5 GHz 0.95 V. Inputs: complementary pulses 0..swing (common mode
 *   swing/2, as the ring gives), 80 ps edges, through 1 kOhm each (the ring's stage output).
 *   Load: one 100 fF lane load (cap_cmim 8.1 um x 8.1 um) on each out.
-*   vbp: a bench PMOS diode (sg13_lv_pmos w=4u l=1u ng=2) at 20 uA with a 1 pF cap_cmim to vdd,
-*   as the bias block's vbp (its mirror diode and decoupling), shared by the four copies; en:
-*   tied to vdd (each copy on).
+*   vbp: a bench PMOS diode (sg13_lv_pmos w=4u l=1u ng=2) at 20 uA, as the bias block's MP7,
+*   with a 1 pF cap_cmim to vdd that the block's vbp does not have (its 1 pF C1 sits on the
+*   core's own line vbpc; vbp carries MP7 and about 60 fF of wire: cells/bias.sch), so this
+*   bench holds vbp steadier than the block does; shared by the four copies; en: tied to vdd
+*   (each copy on).
 * Definitions (1 ps grid, windows of whole periods after 4.4 ns):
 *   delay = mean time from the inp-inn crossing (rising, at the pins) to out's rising 50 % crossing;
 *   duty = share of the period out spends above vdd/2; delay_ps and duty_pct are the worst

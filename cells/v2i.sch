@@ -28,7 +28,9 @@ en low: MSF and MSV open the two legs at their sources and MPEN pulls pd to vdd,
 (ibias keeps flowing in MB through MSB: the bias block stays on in standby).
 Ports: vctrl (in), en (in), ibias (inout: current in), iout (out: current into the ring's vring), vdd, vss.
 Sizes: MB two and MF seven units of 4/2 um (2 fingers each), L = 2 um for mirror accuracy. MV 80/1 um (16 fingers):
-wide so it runs near weak inversion and its 1/gm stays small against RV; it conducts a little at
+wide so it runs near weak inversion, which keeps its 1/gm down; it is not small against RV: the
+measured gain, 1.35 mA/V at iout, is 0.65 of the 6/RV = 2.1 mA/V that RV alone would give (MV's 1/gm
+and MSV's on-resistance take the rest); it conducts a little at
 0.35 V (a smooth start of the gain). RV rppd 1 x 11 um, about 2.9 kohm, body at vss: with MV it gives
 1.35 mA/V at iout (tt, mean over the window, vring 0.85 V) and an in-band current ratio of 1.84 to 1.95
 (ss, ff), 2.38 at ss_cold and 1.65 at ff_hot (v2i_window, vring 0.80 V).

@@ -11,11 +11,12 @@
 //                     bias reaches 90 % of its currents before its 1 us supply ramp
 //                     ends and wakes within 0.15 us at every corner, bench bias_op)
 //   RING     1 0 1 1  ring and divider on, filter held (RING_CYCLES = 128, 2.56 us:
-//                     C1 follows vhold through R1, the hold switch and vhold's source,
-//                     7.5 + 7.9 kOhm and a few kOhm into 40 pF, a time constant of
-//                     about 0.7 us by the lpf and bias headers: 3.7 of them leave
-//                     under 3 % of a start offset, so after a loss of lock vctrl is
-//                     back at vhold within a few mV before the search counts)
+//                     C1 follows vhold through R1 and the hold path (the hold switch
+//                     and vhold's source), 8.75 + 10.0 kOhm into 51.2 pF at tt, a time
+//                     constant of about 0.97 us (the committed model parameters of tt):
+//                     2.6 of them leave 7 % of a start offset, 18 mV of a 0.25 V one
+//                     after a loss of lock, when the first search step counts; each
+//                     later step counts 1.36 us later, the last 5.4 us later)
 //   STEP     1 0 1 1  one search step (below); five of them, then NEAR, or VERIFY if the
 //                     code is 0
 //   NEAR     1 0 1 1  one more count: the other band of the last pair (below)

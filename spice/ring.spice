@@ -8,9 +8,11 @@
 * closes the loop with its outputs crossed (outp = ph4, outn = ph0), the inversion that a
 * four-stage differential ring needs. So phk lags ph0 by k*45 deg and ph(k+4) is the complement
 * of phk. With its nodes loaded as spice/pll.spice loads them and nominal devices, every
-* adjacent spacing at the lane loads is within 0.35 ps of T/8 at 600 MHz, 0.32 ps at the nodes
-* (the deck of bench ring_phases, schematic ring, tt, tree of 57e32bb); bench ring_phases
-* holds the spacing row, under mismatch. (The earlier figures of bench ring_spacing, 0.34 /
+* adjacent spacing at the lane loads is within 0.35 ps of T/8 at 600 MHz, 0.32 ps at the nodes,
+* on this schematic (the deck of bench ring_phases, tt, tree of 57e32bb); the drawn ring's
+* extraction gives 1.6 ps at the lane loads (`signoff sim signoff/urtide.toml ring_phases
+* --corner tt --samples 0`, tree of b772bcd), a systematic pattern of its wiring. Bench
+* ring_phases holds the spacing row, under mismatch. (The earlier figures of bench ring_spacing, 0.34 /
 * 0.61 / 0.32 ps at tt / ss / ff at the nodes, were made on the schematic ring with three
 * buffer inputs a node, before the layout; not rerun since.)
 * Eight band_bank (one per node) share the code b4..b0: code 0 = no cap = fastest band.

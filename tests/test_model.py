@@ -701,3 +701,13 @@ def test_config_of_each_corner():
     # every corner with committed parameters has its file
     for c in model.CORNERS:
         assert (model.PARAMS_DIR / f"{c}.txt").is_file()
+
+
+def test_step_start_adds_the_offset_to_the_lock_point():
+    # band 10 of the ideal set is 600 MHz at 0.55 V, 700 MHz/V: the lock vctrl for
+    # 12 x 50 MHz is 0.55 V; an offset of -0.3 mV starts 0.3 mV below it, +0.3 mV above
+    p = model.read_params(IDEAL)
+    for off in (-0.3e-3, 0.0, 0.3e-3):
+        st = model.step_start(p, 10, 12, 12, 300e-12, vctrl_offset_v=off)
+        assert st["vctrl_v"] == pytest.approx(0.55 + off, abs=1e-9)
+        assert (st["band"], st["ndiv"], st["code"], st["initial_error_s"]) == (10, 12, 12, 300e-12)

@@ -719,9 +719,12 @@ def sv_phase_errors(params_path, start, n_cycles, folder, f_ref=FREF):
     return measure.phase_errors(np.array(t_ref), np.array(t_fb), 1 / f_ref)
 
 
-def step_start(p, band, ndiv, code, initial_error_s, f_ref=FREF):
-    """A start at the lock vctrl of band for N f_ref (the loop bench's preset)."""
-    return dict(band=band, ndiv=ndiv, code=code, vctrl_v=lock_vctrl(p, band, ndiv * f_ref),
+def step_start(p, band, ndiv, code, initial_error_s, f_ref=FREF, vctrl_offset_v=0.0):
+    """A start at the lock vctrl of band for N f_ref, plus vctrl_offset_v (the loop bench
+    gives the offset of its own start from where its loop settled, so that the model starts
+    with the same frequency error as well as the same phase error)."""
+    return dict(band=band, ndiv=ndiv, code=code,
+                vctrl_v=lock_vctrl(p, band, ndiv * f_ref) + vctrl_offset_v,
                 initial_error_s=initial_error_s)
 
 

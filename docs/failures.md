@@ -264,7 +264,9 @@ wake kick on, on the generated parameters.
 - **`search_fail rose at edge 513 of TRACK, expected 512` (tt and ff).** Cause: the bench
   expected the trial's time-out one edge early; it fires 512 cycles after TRACK's first edge.
   Fix: the checks count from that edge.
-- **Not fixed (not the logic's): 15 failed checks of the logic bench, all at ss.** The model's
+- **Not fixed (not the logic's): 15 failed checks of the logic bench, all at ss.** (Fixed
+  later by the PFD-to-pump redesign, *PFD-to-pump interface* above: the logic bench has
+  had no failure at ss since; 0 at the five corners in the clean-clone CI of 5245e97.) The model's
   static phase error at ss (about -63 to -69 ps, from the pump's net charge) keeps every ss case
   that waits for a phase error under 50 ps from passing: search and lock N = 8..12 (phase error
   not under 50 ps within 3 us of lock; relock after a 1 us standby), standby with wake N = 10 (3
@@ -330,6 +332,8 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
   measure the net charge at codes 8 and 12 and put the others on the line through them:
   model/params header.)
 - **Not fixed in the committed parameters: at ss the model never relocks to under 50 ps.**
+  (Fixed later by the same redesign: bench model's relock_us at ss is 0.42 us in the
+  clean-clone CI of 5245e97.)
   `signoff sim signoff/urtide.toml model --corner ss` (logic before its merge at c944d57): after
   the wake the error settled at -68.7 ps and stayed there; the net charge per cycle of the PFD
   and pump at ss (1.98 fC at code 12, 28.9 uA) gives a static offset of -q/I_cp = -68.4 ps, over
@@ -646,6 +650,15 @@ run (about -8 ps in its last cycles).
   5077be8's tree: preset and settled vctrl equal to the millivolt at every corner, static
   phase error 10 / 20 / 10 ps, step_error_pct 5 / 4 / 6 % at tt / ss / ff, locked at all three.
 
+- **The model's step response started without the transistor loop's small frequency step.**
+  The model started at its own lock point; the transistor loop starts at its ring deck's
+  vctrl, a fraction of a mV from where its loop settles, which adds a frequency step to the
+  phase step, so row model_agreement compared unlike starts. Fix: the model starts at its
+  lock point plus the transistor loop's preset less its settled vctrl (benches/loop.py,
+  model_errors; urtide.model.step_start). step_error_pct 5 and 10 % at tt and ff before,
+  5 and 5 % after (`signoff sim signoff/urtide.toml loop --corner C --at ndiv=12`, the tree
+  of 3b9c44b with the change).
+
 ## Loop bench: cost and numerics (benches/loop.py)
 
 The loop deck's first cost failure, the XSPICE cut of trtol, is in *Tool facts met*.
@@ -945,7 +958,7 @@ Each: the quirk, what it broke, and the way round.
 
 ## CI's time
 
-- **CI went over its budget on this machine as its speed fell during the session: 33.0
+- **CI went over its budget on this machine as its speed fell over the hours of these runs: 33.0
   minutes and 127.4 CPU-minutes** (clean-clone CI of e2abb9b), against 21.9 and 84.3 on
   c214f49 and 29.8 and 102.4 on daa517d, the same circuits and benches each time and every
   figure the same; the loop's transient at tt took 533, 687 and 869 s of ngspice's own time in
@@ -1118,3 +1131,18 @@ trial's sizes.
   0.35 V (v2i_window at the five corners), holds the ring below the window
   (model/pll_model.sv, urtide.model.RING_FLOOR_SHARE): the reference at ss_cold is 10.6 MHz,
   and the bench has no failure at any of the five corners.
+
+## Start-up with the supply (spice/ring.spice's start-up holds; not fixed)
+
+- **With en high while vdd ramps, the ring comes up in its latched common-mode pattern and
+  stays there** (known from spice/ring.spice's start-up notes; reproduced on the tree of
+  5245e97). Scratch decks of the ring deck of urtide.ring (bias, V2I, the extracted ring and
+  its loads, tt, band 10, vctrl held at 0.575 V, en and the band lines following the supply
+  from 0 V, no initial condition): after a 200 ns ramp and after a 2 us ramp, ph0 = ph4
+  (0.737 and 0.785 V) and no crossing of ph0 - ph4 in the last 100 ns of a run 300 ns past
+  the ramp, vring 0.761 / 0.812 V. Cause: the start-up holds arm only while en is low or
+  vrlow is high, and vrlow, an inverter from vdd on vring, stays low when vring rises with
+  the supply. Not fixed: the logic's reset sequence starts the ring with en rising after its
+  bias wait, which starts it differentially once the supply is up (rtl/README: hold rst_n
+  low until vdd is up); a ramp or a dip with en high, or a release of rst_n before the
+  supply is up, leaves a latched ring.

@@ -65,12 +65,18 @@ passing windows in a row (a frequency error over 0.4 % cannot show them); it fai
 `locked` has not risen 512 reference cycles after the edge that enters TRACK (the lock
 time-out). Only then is `search_fail` raised: the safe state FAIL holds the filter at
 vhold with the pump, ring and divider off and the band at the failing end code, until a
-start write. (At ff, 400 MHz lies inside bands 30 and 31 over the control window while
-band 31 runs 408 MHz at vhold: that search ends at code 31 and the trial locks.)
+start write. (At ff_hot, 400 MHz lies inside bands 30 and 31 over the control window while
+band 31 runs 441 MHz at vhold: that search ends at code 31 and the trial locks; at ff it
+ends at band 29: the logic bench at the five corners on the committed model parameters of
+3b9c44b.)
 
 ## Lock detector
 
-In TRACK: a window of one reference period, tolerance 0 (one fb edge each period).
+In TRACK: a window of one reference period, tolerance 0 (one fb edge each period). So
+`locked` is a frequency lock: it counts fb edges and says nothing of their phase. The
+benches add their own phase criteria: the loop bench's `locked` figure also needs every
+reference-to-feedback phase error under 80 ps over its window; the logic and model benches
+time the phase error under 50 ps for 20 reference cycles.
 `locked` rises after 24 passing windows (128 in the end-band trial): with START_TRACKING at
 the 27th clk_ref rising edge after the reset is released, from RELEASE at the 26th edge
 counted from TRACK's first; both within 30 reference cycles. It falls within 2.5 reference periods of a slipped fb edge,
