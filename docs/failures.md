@@ -1018,6 +1018,13 @@ Each: the quirk, what it broke, and the way round.
   CPU-minutes, the loop 41.4 of them (54.2 before), signoff/pvt.toml 29.1. Not fixed: the
   120 CPU-minutes (open list ci_budget).
 
+- **Three benches of signoff/pvt.toml took over a third of their time-out** in the clean-clone
+  CI of c659f60 (ring_bands 21.8 of 60 minutes, ring_core 14.6 of 40, model 18.5 of 60, all
+  at ss_cold), which ran 28.5 minutes and 177.0 CPU-minutes against 24.8 and 154.1 for the
+  same circuits in the CI of 5245e97: every bench took about 15 % more CPU (the loop at tt
+  15.7 against 13.6 CPU-minutes), the machine's speed again, and pvt's benches wait for a
+  core at the lowest priority. Fix: minutes 90, 60 and 75.
+
 ## Standby (rtl/pll_ctrl.sv; bench model)
 
 - **After a long standby the relock took 3.74 / 3.56 / 2.80 us at tt / ss / ff**, against
