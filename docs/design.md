@@ -162,8 +162,10 @@ fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 
 ## Results in detail
 
-From the clean-clone `.ci/run` of 5245e97 that the README's Results names, unless a figure
-names another run. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
+From the clean-clone `.ci/run` of dbbc5d3 that the README's Results names, unless a figure
+names another run (its figures are those of the CI of 5245e97, the same circuits, but for
+bias_op's, whose bench now loads each output with its consumers' devices, and the step
+comparison's at ff, 5 % against 10 %). In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
 abstract and its committed copy, ring_range on bench ring_core, fault_layout caught);
 ring_core's margins on the extracted ring alone 19.6 / 15.0 / 20.4 % at tt / ss / ff, and
 13.4 / 5.5 % at ss_cold / ff_hot in `signoff run signoff/pvt.toml` (SIGNOFF PASS).

@@ -1023,7 +1023,9 @@ Each: the quirk, what it broke, and the way round.
   at ss_cold), which ran 28.5 minutes and 177.0 CPU-minutes against 24.8 and 154.1 for the
   same circuits in the CI of 5245e97: every bench took about 15 % more CPU (the loop at tt
   15.7 against 13.6 CPU-minutes), the machine's speed again, and pvt's benches wait for a
-  core at the lowest priority. Fix: minutes 90, 60 and 75.
+  core at the lowest priority. Fix: minutes 90, 60 and 75. The clean-clone CI of dbbc5d3:
+  28.6 minutes and 171.1 CPU-minutes, every bench's longest run at most 23 % of its
+  time-out. Not fixed: the 120 CPU-minutes (open list ci_budget).
 
 ## Standby (rtl/pll_ctrl.sv; bench model)
 
