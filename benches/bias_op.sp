@@ -12,6 +12,12 @@ bias_op: beta-multiplier bias, supply-ramp start-up and operating points
 *   and drains at their own supply, so they load vbp by their gates only) and one more unit
 *   whose drain current is measured (ivbp_ua); vhold into the filter's C1 + C2 (cells/lpf.sch:
 *   51.2 + 1.5 pF at tt, one cap_cmim of the same area), as during the band search.
+* Convergence (a scratch copy of this deck as the clean-clone CI of dbbc5d3 ran it, with a
+*   largest step of 0.25 ns and reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-15, at tt,
+*   ss and ff): ib_cp_ua moved by under 1e-8 of itself and t90_from_ramp_start_us not at all
+*   (it lies on the 1 ns grid of the figures, so its third decimal is that grid); wake_us
+*   moved from 0.051 to 0.028 us at tt (0.132 to 0.130 at ss, 0.019 at ff both times): it is
+*   good to a few tens of ns only, and no row reads it.
 .options method=trap
 
 * supplies: bias supply and a separate one for the vbp test device, both ramped 0 to vdd in 1 us
