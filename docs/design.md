@@ -239,7 +239,8 @@ from runs of ring_bands (five vctrl points a band) and loop at tt; the closed-lo
 by `make model-plot` (benches/plot_model.py) from the committed model parameters of tt. The
 tuning curves come from a ring_bands run at tt on the tree of 5245e97, with uncommitted changes
 to the docs only (`URTIDE_RING_POINTS=5 signoff sim signoff/urtide.toml ring_bands --corner
-tt`), the lock transient from the loop's
-run at tt in the CI above (`plot_docs.py --no-run` on its run folder), the closed-loop
-response from the committed parameters; the circuits are those of 5245e97. The layout and
+tt`), the lock transient from the loop's run at tt in the clean-clone CI of 5245e97
+(`plot_docs.py --no-run` on its run folder; the loop's figures there equal dbbc5d3's but the
+step comparison's at ff), the closed-loop response from the committed parameters; the
+circuits are those of 5245e97, the same in dbbc5d3. The layout and
 phase-noise PNGs are made as their sections say.
