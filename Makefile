@@ -15,7 +15,9 @@ export OPENBLAS_NUM_THREADS := 1
 PYTHON     ?= python3
 CORNER     ?= tt
 N          ?= 12
-CORNERS    ?= tt ss ff ss_cold ff_hot
+# Every corner with committed model parameters, and the configuration of each: urtide.model
+# (CORNERS, config_of), read only when a recipe uses them
+CORNERS    ?= $(shell $(PYTHON) -c 'from urtide.model import CORNERS; print(*CORNERS)')
 BUILD      := build
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Configurations run beside the others at the lowest priority (make signoff)
@@ -34,6 +36,11 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 # GNU time: user, system and elapsed seconds of a command and its children, for the usage table
 TIMED      := /usr/bin/time -f '%U %S %e'
+# One stamped, timed signoff run of the configuration in the shell variable c, its exit
+# status left in rc; $(1) goes before the timed command (make signoff: nice for LOW_PRIORITY)
+SIGNOFF_ONE = $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff; \
+	  rc=0; $(1) $(TIMED) -o $(BUILD)/usage/$$(basename $$c .toml).time signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
+	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS)
 
 .PHONY: usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks loop ring test pytest signoff pending plots datasheet clean
 
@@ -138,11 +145,11 @@ model: netlist layout ## the loop model at CORNER: block runs, parameter drift, 
 model-params: netlist layout ## regenerate the committed model parameters model/params/{tt,ss,ff,ss_cold,ff_hot}.txt from bench model's block runs (CORNERS to choose some)
 	@# signoff sim exits non-zero when a row is missed (the drift from the old set is one);
 	@# the set is installed only if the bench wrote it (signoff empties the run folder first).
-	@# tt, ss and ff are signoff/urtide.toml's corners, ss_cold and ff_hot signoff/pvt.toml's.
+	@# each corner with its configuration (urtide.model.config_of).
 	@for c in $(CORNERS); do \
-	  case $$c in ss_cold|ff_hot) cfg=pvt ;; *) cfg=urtide ;; esac; \
-	  echo "== model ($$c, signoff/$$cfg.toml)"; \
-	  signoff sim signoff/$$cfg.toml model --corner $$c --out $(BUILD)/signoff/model-params.$$c \
+	  cfg=$$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$$c'))") || exit 1; \
+	  echo "== model ($$c, $$cfg)"; \
+	  signoff sim $$cfg model --corner $$c --out $(BUILD)/signoff/model-params.$$c \
 	    || echo "== signoff sim exited $$? at $$c"; \
 	  $(PYTHON) model/gen_params.py --corner $$c \
 	    --install $(BUILD)/signoff/model-params.$$c/spec/model/$$c/params_$$c.txt || exit 1; \
@@ -173,17 +180,13 @@ signoff: netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff r
 	@mkdir -p $(BUILD)/usage
 	@for c in $(LOW_PRIORITY); do \
 	  n=$$(basename $$c .toml); rm -f $(BUILD)/usage/$$n.rc; \
-	  ( $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff; \
-	    rc=0; nice -n 19 $(TIMED) -o $(BUILD)/usage/$$n.time signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
-	    $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS); \
+	  ( $(call SIGNOFF_ONE,nice -n 19); \
 	    echo $$rc > $(BUILD)/usage/$$n.rc ) > $(BUILD)/usage/$$n.out 2>&1 & \
 	done; \
 	status=0; \
 	for c in $(filter-out $(LOW_PRIORITY),$(CONFIGS)); do \
 	  echo "== signoff run $$c"; \
-	  $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff; \
-	  rc=0; $(TIMED) -o $(BUILD)/usage/$$(basename $$c .toml).time signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
-	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS); \
+	  $(call SIGNOFF_ONE,); \
 	  [ $$rc -eq 0 ] || { status=$$rc; break; }; \
 	done; \
 	wait; \

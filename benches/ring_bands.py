@@ -53,6 +53,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from urtide import ring  # noqa: E402
+from urtide.measure import range_lines  # noqa: E402
 from urtide.ring import CODES, VMAX, VMIN  # noqa: E402
 from urtide.spice import SpiceError, corner_env, run  # noqa: E402
 from urtide.usage import run_main  # noqa: E402
@@ -131,20 +132,12 @@ def sweep(env, vpoints, folder, num=NUMERICS):
 
 
 def table_figures(bands):
-    """The range rows' figures and the band table, as (name, text) pairs, from bands:
-    [(code, fmin_mhz, fmax_mhz)] over the control window. A target that lies in no band,
-    or in one band only, is counted out of targets_in_two_bands and makes band_margin_pct
-    negative (urtide.measure.band_figures); it is never an error.
-    Digits: what the convergence run supports (band edges moved by up to 4.1 MHz, 0.37 %;
-    the margin by 0.2 points: tt, the [[bench]] comment's runs)."""
-    from urtide.measure import band_figures
-
-    figs = band_figures(bands, TARGETS_MHZ)
-    out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
-           ("band_margin_pct", f"{figs['band_margin_pct']:.0f}")]
-    out += [(f"fmin_b{c:02d}_mhz", f"{round(fmin, -1):.0f}") for c, fmin, _ in bands]
-    out += [(f"fmax_b{c:02d}_mhz", f"{round(fmax, -1):.0f}") for c, _, fmax in bands]
-    return out
+    """The range rows' figures and the band table (urtide.measure.range_lines) from bands:
+    [(code, fmin_mhz, fmax_mhz)] over the control window; a target in no band is a count,
+    not an error. Digits: what the convergence run supports (band edges moved by up to 4.1
+    MHz, 0.37 %, so to 10 MHz; the margin by 0.2 points, so to 1 %: tt, the [[bench]]
+    comment's runs)."""
+    return range_lines(bands, TARGETS_MHZ, 0, lambda f: f"{round(f, -1):.0f}")
 
 
 def point_band(bands, target_mhz=POINT_MHZ):

@@ -93,6 +93,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from urtide import ring as rdeck  # noqa: E402
+from urtide.measure import range_lines  # noqa: E402
 from urtide.spice import SpiceError, corner_env, run  # noqa: E402
 from urtide.usage import run_main  # noqa: E402
 
@@ -180,18 +181,10 @@ def core_deck_head(env, loads="cap"):
 
 
 def core_figures(bands):
-    """The range figures and the band table, as (name, text) pairs, from bands:
-    [(code, fmin_mhz, fmax_mhz)] over the current window. A target that lies in no band,
-    or in one band only, is counted out of targets_in_two_bands and makes band_margin_pct
-    negative (urtide.measure.band_figures); it is never an error."""
-    from urtide.measure import band_figures
-
-    figs = band_figures(bands, TARGETS_MHZ)
-    out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
-           ("band_margin_pct", f"{figs['band_margin_pct']:.2f}")]
-    out += [(f"fmin_b{c:02d}_mhz", f"{lo:.1f}") for c, lo, _ in bands]
-    out += [(f"fmax_b{c:02d}_mhz", f"{hi:.1f}") for c, _, hi in bands]
-    return out
+    """The range figures and the band table (urtide.measure.range_lines) from bands:
+    [(code, fmin_mhz, fmax_mhz)] over the current window; a target in no band is a count,
+    not an error."""
+    return range_lines(bands, TARGETS_MHZ, 2, lambda f: f"{f:.1f}")
 
 
 def main_core(loads="cap"):

@@ -859,3 +859,17 @@ def test_edge_period_known_answer():
 def test_edge_period_gap_or_garbled_raises(edges):
     with pytest.raises(ValueError):
         m.edge_period(edges)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_lines_known_answer_and_digits(order):
+    # bands 0 (500 .. 700 MHz) and 1 (450 .. 610 MHz): 600 MHz lies in both, 10 MHz from
+    # band 1's top (1.667 %); 460 MHz lies in band 1 only (its best pair's margin -8.70 %)
+    bands = [(0, 500.0, 700.0), (1, 450.0, 610.0)][::order]
+    out = dict(m.range_lines(bands, [600.0, 460.0], 2, lambda f: f"{f:.0f}"))
+    assert out["targets_in_two_bands"] == "1"
+    assert out["band_margin_pct"] == "-8.70"
+    assert (out["fmin_b00_mhz"], out["fmax_b01_mhz"]) == ("500", "610")
+    assert dict(m.range_lines(bands, [600.0], 1, str))["band_margin_pct"] == "1.7"
+    with pytest.raises(ValueError):
+        m.range_lines([(0, 700.0, 500.0), (1, 450.0, 610.0)], [600.0], 1, str)

@@ -518,6 +518,20 @@ def band_figures(bands, targets_mhz):
 
 # ---------------------------------------------------------------- eight phases
 
+
+def range_lines(bands, targets_mhz, margin_digits, edge):
+    """The range rows' figures and the band table as (name, text) pairs, for a bench to
+    print: targets_in_two_bands, band_margin_pct (margin_digits decimals), then fmin_bNN_mhz
+    and fmax_bNN_mhz of every band, each formatted by edge(f_mhz). bands and targets as
+    band_figures takes them; a target that lies in no band, or in one band only, is counted
+    out and makes the margin negative, never an error."""
+    figs = band_figures(bands, targets_mhz)
+    out = [("targets_in_two_bands", f"{figs['targets_in_two_bands']}"),
+           ("band_margin_pct", f"{figs['band_margin_pct']:.{int(margin_digits)}f}")]
+    out += [(f"fmin_b{c:02d}_mhz", edge(fmin)) for c, fmin, _ in bands]
+    out += [(f"fmax_b{c:02d}_mhz", edge(fmax)) for c, _, fmax in bands]
+    return out
+
 def phase_spacing(t, phases, level, spread_tol, period_tol=0.01):
     """Spacing errors of eight phases, each from its rising crossings of level.
 
