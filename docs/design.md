@@ -162,7 +162,7 @@ fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 
 ## Results in detail
 
-From the clean-clone `.ci/run` of dbbc5d3 that the README's Results names, unless a figure
+From the clean-clone `.ci/run` of f6dad98 that the README's Results names, unless a figure
 names another run (its figures are those of the CI of 5245e97, the same circuits, but for
 bias_op's, whose bench now loads each output with its consumers' devices, and the step
 comparison's at ff, 5 % against 10 %). In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
@@ -240,7 +240,7 @@ by `make model-plot` (benches/plot_model.py) from the committed model parameters
 tuning curves come from a ring_bands run at tt on the tree of 5245e97, with uncommitted changes
 to the docs only (`URTIDE_RING_POINTS=5 signoff sim signoff/urtide.toml ring_bands --corner
 tt`), the lock transient from the loop's run at tt in the clean-clone CI of 5245e97
-(`plot_docs.py --no-run` on its run folder; the loop's figures there equal dbbc5d3's but the
+(`plot_docs.py --no-run` on its run folder; the loop's figures there equal f6dad98's but the
 step comparison's at ff), the closed-loop response from the committed parameters; the
-circuits are those of 5245e97, the same in dbbc5d3. The layout and
+circuits are those of 5245e97, the same in f6dad98. The layout and
 phase-noise PNGs are made as their sections say.

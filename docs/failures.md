@@ -1025,7 +1025,9 @@ Each: the quirk, what it broke, and the way round.
   15.7 against 13.6 CPU-minutes), the machine's speed again, and pvt's benches wait for a
   core at the lowest priority. Fix: minutes 90, 60 and 75. The clean-clone CI of dbbc5d3:
   28.6 minutes and 171.1 CPU-minutes, every bench's longest run at most 23 % of its
-  time-out. Not fixed: the 120 CPU-minutes (open list ci_budget).
+  time-out; of f6dad98 (the same benches and circuits) 30.4 minutes and 190.8 CPU-minutes,
+  at most 27 %. Not fixed: the 120 CPU-minutes, and on the machine's slower hours the 30
+  minutes (open list ci_budget).
 
 ## Standby (rtl/pll_ctrl.sv; bench model)
 
