@@ -42,7 +42,7 @@ SIGNOFF_ONE = $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff
 	  rc=0; $(1) $(TIMED) -o $(BUILD)/usage/$$(basename $$c .toml).time signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
 	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS)
 
-.PHONY: usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks loop ring test pytest signoff pending plots datasheet clean
+.PHONY: usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start loop ring test pytest signoff pending plots datasheet clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -66,7 +66,7 @@ $(BUILD)/ring/ring.spice: $(BUILD)/cells/ring_stage.spice $(BUILD)/cells/band_ba
 	done
 	mv $@.tmp $@
 
-pfd-netlist: $(BUILD)/pfd/pfd.spice ## the drawn PFD's schematic for signoff/pfd.toml: build/cells/pfd.spice without its wire-load estimates, which the extraction replaces
+pfd-netlist: $(BUILD)/pfd/pfd.spice ## the drawn PFD's schematic for signoff/pfd.toml and signoff/urtide.toml: build/cells/pfd.spice without its wire-load estimates, which the extraction replaces
 
 $(BUILD)/pfd/pfd.spice: $(BUILD)/cells/pfd.spice
 	@mkdir -p $(BUILD)/pfd
@@ -127,7 +127,7 @@ logic: ## the logic bench: pll_ctrl around the loop model at every corner, and i
 flow: ## the logic through the kit's stock OpenROAD flow (flow/run.py): synthesis to the routed design in build/flow/, worst slack at slow and fast, routing violations
 	$(PYTHON) flow/run.py
 
-blocks: netlist layout ## run the ring, pump, PFD, divider, bias and buffer benches at CORNER
+blocks: netlist layout pfd-layout ## run the ring, pump, PFD, divider, bias and buffer benches at CORNER
 	@for b in $(BLOCK_BENCHES); do \
 	  echo "== $$b ($(CORNER))"; \
 	  signoff sim signoff/urtide.toml $$b --corner $(CORNER) || exit 1; \
@@ -136,13 +136,16 @@ blocks: netlist layout ## run the ring, pump, PFD, divider, bias and buffer benc
 ring: netlist layout ## the band tuning curves at CORNER (bench ring_bands)
 	signoff sim signoff/urtide.toml ring_bands --corner $(CORNER)
 
-loop: netlist layout rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
+start: netlist layout ## the oscillator path's start at CORNER (bench ring_start): supply ramps, a dip, the start kicker
+	signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") ring_start --corner $(CORNER)
+
+loop: netlist layout pfd-layout rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
 	signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N)
 
-model: netlist layout ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
+model: netlist layout pfd-layout ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
 	signoff sim signoff/urtide.toml model --corner $(CORNER)
 
-model-params: netlist layout ## regenerate the committed model parameters model/params/{tt,ss,ff,ss_cold,ff_hot}.txt from bench model's block runs (CORNERS to choose some)
+model-params: netlist layout pfd-layout ## regenerate the committed model parameters model/params/{tt,ss,ff,ss_cold,ff_hot}.txt from bench model's block runs (CORNERS to choose some)
 	@# signoff sim exits non-zero when a row is missed (the drift from the old set is one);
 	@# the set is installed only if the bench wrote it (signoff empties the run folder first).
 	@# each corner with its configuration (urtide.model.config_of).
@@ -158,7 +161,7 @@ model-params: netlist layout ## regenerate the committed model parameters model/
 model-plot: ## the closed-loop response over N at tt from the committed parameters (docs/closed_loop_tt.png)
 	$(PYTHON) benches/plot_model.py
 
-budget: netlist layout ## the noise budget at CORNER (bench budget): rj_ps (an estimate), each source's share, the ring's FoM and L at 1 MHz; keeps its table in build/noise/
+budget: netlist layout pfd-layout ## the noise budget at CORNER (bench budget): rj_ps (an estimate), each source's share, the ring's FoM and L at 1 MHz; keeps its table in build/noise/
 	signoff sim signoff/urtide.toml budget --corner $(CORNER)
 	@mkdir -p $(BUILD)/noise
 	cp $(BUILD)/signoff/urtide.sim.budget/spec/budget/$(CORNER)/phase_noise_$(CORNER).txt $(BUILD)/noise/
@@ -206,7 +209,7 @@ pending: ## print the open items (signoff/pending)
 
 test: pytest signoff pending ## the test command: own tests, signoff run on every configuration, open items
 
-plots: netlist layout ## the PNG plots of docs/ (tuning curves, lock transient) at tt
+plots: netlist layout pfd-layout ## the PNG plots of docs/ (tuning curves, lock transient) at tt
 	$(PYTHON) benches/plot_docs.py
 
 datasheet: ## docs/datasheet.md and the README's results block from the stamped sign-off run in RUN (default build/signoff; ALLOW_DIRTY=1 accepts a run of a dirty tree and says so)

@@ -12,12 +12,21 @@ bias_op: beta-multiplier bias, supply-ramp start-up and operating points
 *   and drains at their own supply, so they load vbp by their gates only) and one more unit
 *   whose drain current is measured (ivbp_ua); vhold into the filter's C1 + C2 (cells/lpf.sch:
 *   51.2 + 1.5 pF at tt, one cap_cmim of the same area), as during the band search.
-* Convergence (a scratch copy of this deck as the clean-clone CI of dbbc5d3 ran it, with a
-*   largest step of 0.25 ns and reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-15, at tt,
-*   ss and ff): ib_cp_ua moved by under 1e-8 of itself and t90_from_ramp_start_us not at all
-*   (it lies on the 1 ns grid of the figures, so its third decimal is that grid); wake_us
-*   moved from 0.051 to 0.028 us at tt (0.132 to 0.130 at ss, 0.019 at ff both times): it is
-*   good to a few tens of ns only, and no row reads it.
+* Digits: each figure is printed to what its convergence run supports (ngspice on copies of
+*   signoff sim's run folder of this bench at tt, ss and ff, tree of this change: the transient's
+*   step halved and quartered, 0.5 and 0.25 ns, on a grid of the same step, with reltol 1e-4,
+*   abstol 1e-13, vntol 1e-7, chgtol 1e-15). The three currents moved by under 5e-8 uA and equal
+*   the DC operating point with en high to 1e-7 uA (the window 3.5 to 4 us is settled): printed
+*   to 0.001 uA. vhold_v moved by under 2e-7 V: printed to 0.1 mV (vhold itself is still
+*   settling on its 52.7 pF there: the DC operating point lies 0.3 / 1.2 / 0.06 mV higher at
+*   tt / ss / ff). bias_power_uw moved by under 1e-5 uW: printed to 0.01 uW. The operating
+*   points' figures (the off state, vhold_rout_kohm) moved by under 2e-5 of themselves: printed
+*   to three significant digits. t90_from_ramp_start_us is read on the run's grid, 1 ns (the
+*   last sample below 90 % plus one sample): on the 0.5 and 0.25 ns grids it came 0 and 0.25 ns
+*   earlier at tt, 0.5 ns at ss and 0 at ff, so its third decimal is the grid's and may move by
+*   one: it and startup_us are printed to 0.01 us. wake_us moved from 0.051 to 0.028 and
+*   0.0275 us at tt (0.132 to 0.1305 and 0.130 at ss, 0.019 at ff all three times): good to a
+*   few tens of ns, printed to 0.1 us; no row reads it.
 .options method=trap
 
 * supplies: bias supply and a separate one for the vbp test device, both ramped 0 to vdd in 1 us
@@ -56,7 +65,6 @@ let ib_cp_off_ua = i(vmcp)*1e6
 let ib_v2i_off_ua = i(vmv2i)*1e6
 let ivbp_off_ua = i(vmvb)*1e6
 let bias_off_power_uw = -i(vsup)*v(vdd)*1e6
-print ib_cp_off_ua ib_v2i_off_ua ivbp_off_ua bias_off_power_uw
 * start-up from all nodes at 0, then steady state; figures from a 1 ns uniform grid
 * (vector arithmetic, no meas, so that the log holds the figures only)
 tran 1n 7u uic
@@ -79,7 +87,6 @@ end
 * wake: the last time after 5 us (sample 5000) that ib_cp is below 90 % of its steady value
 let wbelow = i(vmcp)[5000,7000] lt (0.9e-6*ib_cp_ua)
 let wake_us = (vecmax(time[5000,7000]*wbelow) + 1e-9 - 5e-6)*1e6
-print ib_cp_ua ib_v2i_ua ivbp_ua vhold_v bias_power_uw startup_us wake_us t90_from_ramp_start_us
 * vhold's output resistance: en high, DC, then 1 uA drawn from vhold
 let vdd_final = v(vdd)[3900]
 alter ven dc = $&vdd_final
@@ -89,7 +96,58 @@ set vh0s = $&vh0
 alter ivh dc = 1e-6
 op
 let vhold_rout_kohm = ($vh0s - v(vhold))/1e-6/1e3
-print vhold_rout_kohm
+* every figure into this plot (the off state's from op1, the transient's from the linearized
+* tran2), then each to its digits (the header): a count of decimals, or 10 plus a count of
+* significant digits; trailing zeros kept
+foreach fmt_fig ib_cp_off_ua ib_v2i_off_ua ivbp_off_ua bias_off_power_uw
+  let $fmt_fig = op1.$fmt_fig
+end
+foreach fmt_fig ib_cp_ua ib_v2i_ua ivbp_ua vhold_v bias_power_uw startup_us wake_us t90_from_ramp_start_us
+  let $fmt_fig = tran2.$fmt_fig
+end
+compose fmt_nd values 13 13 13 13 3 3 3 4 2 2 1 2 13
+let fmt_j = 0
+foreach fmt_fig ib_cp_off_ua ib_v2i_off_ua ivbp_off_ua bias_off_power_uw ib_cp_ua ib_v2i_ua ivbp_ua vhold_v bias_power_uw startup_us wake_us t90_from_ramp_start_us vhold_rout_kohm
+  let fmt_x = $fmt_fig
+  let fmt_d = fmt_nd[fmt_j]
+  let fmt_j = fmt_j + 1
+  if fmt_d gt 9
+    let fmt_g = fmt_d - 10
+    let fmt_d = 0
+    if fmt_x ne 0
+      let fmt_d = fmt_g - 1 - floor(log10(abs(fmt_x)))
+    end
+    if fmt_d lt 0
+      let fmt_d = 0
+    end
+  end
+  let fmt_sc = 1
+  let fmt_q = 0
+  while fmt_q lt fmt_d
+    let fmt_sc = fmt_sc * 10
+    let fmt_q = fmt_q + 1
+  end
+  let fmt_k = nint(abs(fmt_x) * fmt_sc)
+  let fmt_ki = floor(fmt_k / fmt_sc)
+  let fmt_kf = fmt_k - fmt_sc * fmt_ki
+  set fmt_s = ""
+  if (fmt_x lt 0) and (fmt_k gt 0)
+    set fmt_s = "-"
+  end
+  set fmt_a = "$&fmt_ki"
+  if fmt_d gt 0
+    set fmt_p = ""
+    let fmt_lim = fmt_sc / 10
+    while (fmt_kf lt fmt_lim) and (fmt_lim gt 1)
+      set fmt_p = "{$fmt_p}0"
+      let fmt_lim = fmt_lim / 10
+    end
+    set fmt_b = "$&fmt_kf"
+    echo "$fmt_fig = {$fmt_s}{$fmt_a}.{$fmt_p}{$fmt_b}"
+  else
+    echo "$fmt_fig = {$fmt_s}{$fmt_a}"
+  end
+end
 * the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
 shell python3 $ROOT/urtide/usage.py ngspice
 .endc

@@ -176,7 +176,7 @@ def main(argv=None):
 
     failures = vl["vl_failures"] + rs["failures"]
     print(f"info: CPU time of the child processes: Verilator build {t_build:.1f} s, "
-          f"bench runs (3 corners) {t_vl:.1f} s, reset test {t_all - t_build - t_vl:.1f} s, "
+          f"bench runs ({len(CORNERS)} corners) {t_vl:.1f} s, reset test {t_all - t_build - t_vl:.1f} s, "
           f"total {t_all:.1f} s")
     print(f"info: other cases (bad inputs) run: {vl['vl_others']}")
     print("== figures")

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """loop: the whole Urtide loop on transistors at one corner (command bench, run by signoff).
 
-The deck holds spice/pll.spice (every analog block as its transistor schematic, kit
+The deck holds spice/pll.spice (every analog block on transistors: the drawn ring and PFD
+from signoff's extraction of their layouts, the other blocks as their schematics, kit
 cells between them), the control logic co-simulated through d_cosim (Icarus), a 50 MHz
 reference with 100 ps edges through 50 ohm, the supply, and a 100 fF lane load on each of
 the eight phases. Nothing else is ideal.
@@ -35,11 +36,35 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     urtide.measure.loop_figures gives, over the last WINDOW_CYCLES cycles:
       locked                 1 when the lock detector holds `locked` and every
                              reference-to-feedback phase error is under 80 ps
-      static_phase_error_ps  magnitude of the mean phase error
+      static_phase_error_ps  magnitude of the mean phase error (the row's figure)
+      static_phase_drift_ps_per_cycle  slope of the least-squares line through the
+                             window's per-cycle phase errors, signed (positive: the
+                             error grows), ps a reference cycle
+      static_phase_settled   1 when |drift| * WINDOW_CYCLES is under 2 ps, else 0
       ref_spur_dbc           larger sideband of clk0 at +-50 MHz from the carrier
       power_mw               mean power from vdd (logic not included: it is co-simulated)
     and, over the run, initial_phase_error_ps and settle_us (from the first reference
     edge to the first edge from which every error stays under 80 ps).
+    The settled bound, 2 ps over the window: the static error is printed to 10 ps (what
+    the convergence run supports) against the row's 80 ps; in a window whose error moves
+    by under 2 ps the line through the errors stays within 1 ps, a tenth of the printed
+    digit, of their mean, so that mean is the error the loop settled to, to that digit.
+    The bound is on the window's own movement, not on the distance still to go (drift *
+    tau on a decay of time constant tau): the fit gives that.
+    The tail fit, beside them: the per-cycle errors of the last 2 * WINDOW_CYCLES
+    reference edges (edges 19 to 38 of the run: after the loop is under 80 ps and after
+    the step's undershoot, which peaks at edge 14 at tt, ss and ff at N = 12; loop_figures
+    checks that the loop had settled by the stretch's first edge) fitted to
+    e(k) = a + b exp(-k / tau) (urtide.measure.tail_fit, numpy least squares):
+      static_phase_fit_ps    the asymptote a, signed (fb late positive)
+      static_phase_fit_tau_cycles  tau, in reference cycles
+    Neither is printed when the fit gives no asymptote; the reason goes to stderr: the fit
+    does not converge (tau runs to the search's end: a straight tail, or one that bends
+    away from a decay), tau is over twice the stretch (the asymptote would lie further
+    beyond the stretch than the stretch reaches), or the asymptote's standard error is
+    over 2 ps (so that two standard errors stay under half the printed 10 ps). A tail flat
+    within its noise prints its mean as static_phase_fit_ps, with no tau. The row's figure
+    and limit stay the window mean's: the figures beside it tell whether it had settled.
  5. The comparison: the real-number model (model/pll_model.sv, Icarus) on the fresh
     parameters, from the same start (band, N, pump code, the measured initial error,
     vctrl at the model's lock point less the transistor loop's settling shift: its preset
@@ -80,7 +105,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import gen_params  # noqa: E402  (model/gen_params.py)
 from urtide import measure, model, ring, spice  # noqa: E402
-from urtide.spice import ROOT, SpiceError, corner_env, read_wrdata  # noqa: E402
+from urtide.spice import KIT_CELLS, ROOT, SpiceError, corner_env, read_wrdata  # noqa: E402
 from urtide.usage import run_main  # noqa: E402
 
 FREF = 50e6
@@ -321,6 +346,7 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=NUMERICS, stop_
         "*   reference spur and power (benches/loop.py)",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
+        KIT_CELLS,
         f".include {ROOT / 'spice' / 'divider.spice'}",
         f".include {ROOT / 'spice' / 'pll.spice'}",
         num.options(),
@@ -342,9 +368,11 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=NUMERICS, stop_
         '.model pll_ctrl_cosim d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p',
         "aout [" + " ".join(n + "_d" for n in OUT_NODES) + "] [" + " ".join(OUT_NODES) + "] from_logic",
         ".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
-        "* preset control voltage (both filter capacitors) and a kick for the ring",
+        "* preset control voltage (both filter capacitors), a kick for the ring, and the start",
+        "* kicker's timer empty (its state after a running fb; in a DC operating point with fb",
+        "* static the timer would stand at its trip point)",
         f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.nrc)={vctrl:.5f}"
-        f" v(xpll.ph0)=0 v(xpll.ph4)={0.6 * vdd:.3f}",
+        f" v(xpll.ph0)=0 v(xpll.ph4)={0.6 * vdd:.3f} v(xpll.xkick.x)=0",
         ".control",
         "set num_threads=1",
         "* the co-simulated logic makes ngspice cut the truncation-error tolerance trtol from",
@@ -465,6 +493,8 @@ def main():
                                 window_cycles=WINDOW_CYCLES)
     for note in figs["notes"]:
         print(f"loop: {note}", file=sys.stderr)
+    if figs.get("fit_note"):
+        print(f"loop: {figs['fit_note']}", file=sys.stderr)
     t = w["time"]
     t_ref = measure.crossings(t, w["v(ref)"], vdd / 2, "rise")
     t_fb = measure.crossings(t, w["v(fb)"], vdd / 2, "rise")
@@ -497,8 +527,10 @@ def printed(figs, step_error, vctrl_preset, vctrl_settled):
     preset vctrl 0.5535 and 0.5527 V, the settled vctrl 0.14 and 0.02 mV above it; the
     [[bench]] comment of signoff/urtide.toml names the runs): phase errors to 10 ps, the
     spur to 10 dB, power to 0.01 mW, the step error to 5 %, vctrl to 10 mV and its shift
-    from the preset to the settled loop to 1 mV. A figure that loop_figures leaves None is
-    not printed, so its row fails."""
+    from the preset to the settled loop to 1 mV. The window's drift (0.1 ps a cycle, 1 ps
+    over the window), the tail fit's asymptote (10 ps, as every phase error) and its tau
+    (1 cycle) are printed for the record; the convergence run did not measure them. A
+    figure that loop_figures leaves None is not printed, so its row fails."""
     out = [("initial_phase_error_ps",
             f"{round(figs['initial_phase_error_s'] * 1e12, -1):.0f}")]
     if figs["settle_s"] is not None:
@@ -507,6 +539,22 @@ def printed(figs, step_error, vctrl_preset, vctrl_settled):
     if figs["static_phase_error_s"] is not None:
         out.append(("static_phase_error_ps",
                     f"{round(figs['static_phase_error_s'] * 1e12, -1):.0f}"))
+    # beside it, from the same record (the module's header): the window's drift, whether
+    # it settled, and the tail fit's asymptote and time constant; each left out when
+    # loop_figures gives None (the fit's reason goes to stderr)
+    drift = figs.get("static_phase_drift_s")
+    if drift is not None:
+        # (a rounded -0.0 is printed as 0.0)
+        out.append(("static_phase_drift_ps_per_cycle",
+                    f"{round(drift * 1e12, 1) or 0.0:.1f}"))
+    if figs.get("static_phase_settled") is not None:
+        out.append(("static_phase_settled", f"{figs['static_phase_settled']}"))
+    if figs.get("static_phase_fit_s") is not None:
+        out.append(("static_phase_fit_ps",
+                    f"{round(figs['static_phase_fit_s'] * 1e12, -1) or 0.0:.0f}"))
+    if figs.get("static_phase_fit_tau_cycles") is not None:
+        out.append(("static_phase_fit_tau_cycles",
+                    f"{figs['static_phase_fit_tau_cycles']:.0f}"))
     out += [("ref_spur_dbc", f"{round(figs['ref_spur_dbc'], -1):.0f}"),
             ("power_mw", f"{figs['power_w'] * 1e3:.2f}"),
             ("vctrl_preset_v", f"{vctrl_preset:.2f}"),

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """model: the loop model at one corner (command bench, run by signoff at every corner).
 
-1. Measures the model's parameters afresh on the block schematics at the corner
+1. Measures the model's parameters afresh on the blocks at the corner (the drawn ring and PFD
+   extracted, the others their schematics)
    (model/gen_params.py measure_corner; urtide/blocks.py has the decks): the ring at vhold
    for every band and over the control window for the two bands next to each target, the
    pump's legs, the PFD's reset overlap and the net charge per cycle, R1, C1, C2, vhold and
@@ -59,6 +60,53 @@ from urtide.usage import run_main  # noqa: E402
 
 RELOCK_N = 12
 
+# The printed digits of each figure (decimals in the figure's unit), and why. Two convergence
+# runs at tt decide them, each against the same run as the bench makes it:
+# (a) the ring runs of step 1 (urtide.blocks ring_at_vhold and ring_curves, which give every
+#     ring frequency of the set) with 50 steps a period instead of STEPS_PER_PERIOD = 25 and
+#     reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-14, on the netlists of the last
+#     clean-clone CI's bench model run (the ring, V2I and bias of the present circuit; the
+#     runs as the bench makes them gave that CI's fresh set exactly); the fresh set with its
+#     ring replaced by the finer one, through the same code. The ring frequencies rose by up
+#     to 0.35 % (band 0 at vhold), K_vco (a band's slope) moved by up to 0.8 %.
+# (b) a copy of the pfd_pump run (urtide.blocks.pfd_pump: the reset overlap and the net charge)
+#     of a bench model run on the present circuit, PFD extracted, with its largest step 10 ps
+#     instead of 20 ps, with the tolerances of (a), and with both.
+# The other parameters come from DC sweeps, operating points and an AC fit.
+# - bw_min_mhz, bw_max_mhz: (a) moved them by 0.006 and 0.021 MHz: to 0.1 MHz.
+# - peaking_db: (a) moved it by 0.002 dB: to 0.01 dB.
+# - parameter_drift_pct: each term is one parameter's difference between the committed and
+#   the fresh set, measured alike, so an error of the numerics that both share cancels: the
+#   ring frequencies' 0.35 % of (a) (the largest term at every corner in the last clean-clone
+#   CI) and the reset overlap's, 422.3 ps against 420.3 ps with half the step in (b). To
+#   0.1 %, which holds for those terms. Not for the net charge: (b) gave qnet of code 12 as
+#   0.57 fC at the bench's numerics against 0.04 to 0.07 fC with half the step, the tighter
+#   tolerances or both, an error of 4 % of the charge scale that the drift divides by (I_up
+#   times the overlap, 13 fC); urtide.blocks.pfd_pump has since taken the 10 ps step
+#   (PFD_MAX_STEP), so the qnet term's numerics are those of the converged run.
+# - relock_us, relock_long_us: the time from the wake to a reference edge, the edges 20 ns
+#   apart (urtide.model.relock_figures), so the figure lies on that grid and is uncertain by
+#   one edge: to 0.01 us, the digit of the grid. The ring of (a) moved the relock at tt from
+#   1.92 to 1.12 us on the fresh set of that bench model run on the present circuit (1.76 to
+#   0.96 us on the clean-clone CI's): the search took band 5 instead of band 4 (both hold
+#   600 MHz), a choice that a shift of the frequencies by under 0.35 % decided, so the figure
+#   rests on that choice far more than on its second decimal.
+# - standby_vctrl_v: an operating point (urtide.blocks.standby_vctrl) that no run of its own
+#   tested; bench bias_op's operating points held to 2e-5 of themselves with tighter
+#   tolerances: to 1 mV, as before.
+# - rj_ps: the digits of bench budget's convergence runs (signoff/urtide.toml's [[bench]]
+#   budget): to 0.1 ps; fom_white_db beside it: to 0.1 dB.
+PRINT_DIGITS = {"parameter_drift_pct": 1, "bw_min_mhz": 1, "bw_max_mhz": 1, "peaking_db": 2,
+                "relock_us": 2, "standby_vctrl_v": 3, "relock_long_us": 2, "rj_ps": 1,
+                "fom_white_db": 1}
+
+
+def printed(name, value):
+    """The figure name's value (in its unit) as the bench prints it: PRINT_DIGITS[name]
+    decimals, a rounded -0 as 0."""
+    d = PRINT_DIGITS[name]
+    return f"{round(float(value), d) + 0.0:.{d}f}"
+
 
 def main():
     env = corner_env()
@@ -94,10 +142,10 @@ def main():
     bw = [f["bw_hz"] for f in figs]
     pk = [f["peaking_db"] for f in figs]
 
-    out = [("parameter_drift_pct", f"{drift:.3f}"),
-           ("bw_min_mhz", f"{min(bw) / 1e6:.3f}"),
-           ("bw_max_mhz", f"{max(bw) / 1e6:.3f}"),
-           ("peaking_db", f"{max(pk):.3f}")]
+    out = [("parameter_drift_pct", printed("parameter_drift_pct", drift)),
+           ("bw_min_mhz", printed("bw_min_mhz", min(bw) / 1e6)),
+           ("bw_max_mhz", printed("bw_max_mhz", max(bw) / 1e6)),
+           ("peaking_db", printed("peaking_db", max(pk)))]
     try:
         relock = model.run_relock(fresh_path, folder / "relock", ndiv=RELOCK_N)
     except model.NoRelock as exc:
@@ -107,14 +155,14 @@ def main():
     else:
         print(f"model: relock at N = {RELOCK_N} in band {relock['band']}, last error "
               f"{relock['last_error_s'] * 1e12:.1f} ps", file=sys.stderr)
-        out.append(("relock_us", f"{relock['relock_s'] * 1e6:.3f}"))
+        out.append(("relock_us", printed("relock_us", relock["relock_s"] * 1e6)))
         outs = relock["standby_outs"]
         if outs is None:
             raise RuntimeError("the relock run printed no standby outputs")
         v_eq, (up, dn) = blocks.standby_vctrl(env, folder / "standby", outs)
         print(f"model: standby outputs {outs}, the PFD's state up {up} dn {dn}: vctrl settles "
               f"at {v_eq:.4f} V", file=sys.stderr)
-        out.append(("standby_vctrl_v", f"{v_eq:.3f}"))
+        out.append(("standby_vctrl_v", printed("standby_vctrl_v", v_eq)))
         try:
             long = model.run_relock(fresh_path, folder / "relock_long", ndiv=RELOCK_N,
                                     wake_vctrl=v_eq)
@@ -122,7 +170,7 @@ def main():
             print(f"model: no relock with the kept band after a long standby (vctrl "
                   f"{v_eq:.4f} V at the wake): {exc}", file=sys.stderr)
         else:
-            out.append(("relock_long_us", f"{long['relock_s'] * 1e6:.3f}"))
+            out.append(("relock_long_us", printed("relock_long_us", long["relock_s"] * 1e6)))
     band600, vctrl600 = noise.band_from_params(fresh, info["pairs"][noise.NDIV * model.FREF])
     budget, facts = noise.run_budget(env, folder / "budget", fresh, band600, vctrl600,
                                      table[noise.NDIV], runner=two_at_a_time)
@@ -131,8 +179,9 @@ def main():
           f"{budget.l_ring_1mhz:.1f} dBc/Hz; "
           + ", ".join(f"{s} {100 * budget.shares[s]:.1f} %" for s in noise.SOURCES),
           file=sys.stderr)
-    out.append(("rj_ps", f"{budget.rj_s * 1e12:.1f}"))    # the digits of bench budget's convergence runs
-    out.append(("fom_white_db", f"{budget.fom_db:.1f}"))  # the free-running ring's, white part, beside its bound
+    out.append(("rj_ps", printed("rj_ps", budget.rj_s * 1e12)))
+    # the free-running ring's figure of merit, white part, beside its bound
+    out.append(("fom_white_db", printed("fom_white_db", budget.fom_db)))
     for name, value in out:
         print(f"{name} = {value}")
     return 0

@@ -62,10 +62,13 @@ XMPFB fbd q1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMNFB fbd q1 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XF0 fbd clkd clkb en_div set q0 vdd 0 dffs
 cw_fbd fbd 0 {12f*cap_cpara}
-* fb driver next to the PFD (spice/pll.spice, xfbdrv) and the fb wire
+* fb driver next to the PFD (spice/pll.spice, xfbdrv), the fb wire, and the start kicker's fb
+* inputs (cells/ring_kick.sch, as spice/pll.spice loads fb with it; its timer held empty here:
+* en_div low, vbp at vdd, ren open)
 XFBD0 fb fbd vdd 0 sg13g2_buf_1
 XFBD1 fb fbd vdd 0 sg13g2_buf_1
-cw_fb fb 0 {10f*cap_cpara}
+cw_fb fb 0 {12f*cap_cpara}
+Xkick fb 0 0 ren_open vdd vdd 0 ring_kick
 
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 cw_up up 0 {4f*cap_cpara}

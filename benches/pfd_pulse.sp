@@ -20,13 +20,35 @@ pfd_pulse: the drawn PFD's reset pulse and UP/DN skews at zero phase error, load
 *   enabled legs' (icp3, icp2: 12 units) sources at 0.778 V (PMOS) and 0.515 V (NMOS), the
 *   disabled legs' (3 units) and the dummy node at 0.574 V, from an operating point of the pump's
 *   schematic at tt with the PFD's idle levels (scratch run of cells/cp.sch; 0.818 / 0.465 V at
-*   ss, 0.735 / 0.539 V at ff). The pump itself is not drawn, and a row's bench holds only drawn
-*   cells; pfd_reset has the whole pump as the load on the schematic.
+*   ss, 0.735 / 0.539 V at ff).
+* Why not the pump itself: this bench's configuration, signoff/pfd.toml, judges the drawn PFD
+*   on extracted netlists only, and the pump and the filter are not drawn. Listed there as cells
+*   with no layout (layout = ""), cp and lpf make signoff's spec check fail every row that reads
+*   this bench ("cp, lpf has no layout yet; met on the schematic") and judge it on the schematics
+*   alone, the PFD's too (signoff run --only spec of a scratch copy of the configuration, tree of
+*   this change), so the rows would stand open instead of signed off. The switches, written into
+*   this deck as kit devices, are the nearest load that the configuration holds. The whole pump
+*   instead (cells/cp.sch at code 1100, enabled, from an ideal 20 uA reference as in
+*   benches/cp_match.sp, into the loop filter, cells/lpf.sch, hold off, from 0.575 V, with the
+*   30 fF vctrl estimate of benches/pfd_cp_offset.sp; the route's 4 fF kept, the 3 fF being in the
+*   pump's own schematic) with the same extracted PFD, at tt / ss / ff (signoff sim of that
+*   scratch configuration, tree of this change): reset_pulse_ps 420 / 600 / 302 against this
+*   deck's 420 / 600 / 301, width_skew_ps -6 / -9 / -8 against -8 / -11 / -9, window_skew_ps
+*   -1.3 / -1.9 / -1.0 against -1.4 / -2.0 / -1.1. The switches at fixed levels read the width
+*   skew 1.7 / 1.3 / 1.6 ps and the window skew 0.1 ps further from zero than the whole pump
+*   (those differences moved by 0.05 ps at most in the convergence runs below, made of both
+*   decks), so both rows read the figure nearer their bounds; they read the pulse 0.6 / 0.3 /
+*   0.7 ps shorter.
 * Widths: from the rising to the falling vdd/2 crossing of up and of dn, in the second cycle.
-* Time step: 10 ps at most, as pfd_reset; a 5 ps run at tt moved reset_pulse_ps by 0.5 ps,
-*   width_skew_ps by 0.1 ps and window_skew_ps by 0.05 ps, and a run of four cycles gave the
-*   second cycle's figures in the third and fourth to the printed digits (scratch runs with the
-*   whole pump as the load, layout of cd38ae9): the pulse holds to 1 ps, the skews to 0.1 ps.
+* Time step: 10 ps at most, as pfd_reset. Convergence (ngspice on a copy of signoff sim's run
+*   folder of this bench with the largest step 5 ps and reltol 1e-4, abstol 1e-13, vntol 1e-7,
+*   chgtol 1e-15, at tt, ss and ff, tree of this change): reset_pulse_ps moved by 0.5 / 0.3 /
+*   0.6 ps, the widths by 0.8 ps at most, width_skew_ps by 0.13 / 0.03 / 0.12 ps and
+*   window_skew_ps by 0.01 / 0.05 / 0.00 ps; runs of three and four cycles gave the second
+*   cycle's figures in the third and the fourth to 0.01 ps. So the pulse, the widths and the
+*   width skew are printed to 1 ps (the width skew's 0.1 ps digit moved by more than one), the
+*   window skew to 0.1 ps. The measures write their edge times to /dev/null, so that the log
+*   holds the figures at those digits only.
 
 .param tref=20n
 
@@ -69,12 +91,19 @@ save v(up) v(dn) v(upb) v(dnb) v(vdd)
 tran 10p 27n 0 10p
 let vh = 0.5 * v(vdd)[0]
 let th = $&vh
-meas tran tur when v(up)=$&th rise=1 td=23n
-meas tran tuf when v(up)=$&th fall=1 td=23n
-meas tran tdr when v(dn)=$&th rise=1 td=23n
-meas tran tdf when v(dn)=$&th fall=1 td=23n
-meas tran tubr when v(upb)=$&th rise=1 td=23n
-meas tran tdbf when v(dnb)=$&th fall=1 td=23n
+* each edge starts at 0, so that a measure that fails leaves a value that the check below refuses
+let tur = 0
+let tuf = 0
+let tdr = 0
+let tdf = 0
+let tubr = 0
+let tdbf = 0
+meas tran tur when v(up)=$&th rise=1 td=23n > /dev/null
+meas tran tuf when v(up)=$&th fall=1 td=23n > /dev/null
+meas tran tdr when v(dn)=$&th rise=1 td=23n > /dev/null
+meas tran tdf when v(dn)=$&th fall=1 td=23n > /dev/null
+meas tran tubr when v(upb)=$&th rise=1 td=23n > /dev/null
+meas tran tdbf when v(dnb)=$&th fall=1 td=23n > /dev/null
 * a measure that failed keeps an old value: each edge must lie in the measured cycle
 let ok = (tur gt 23e-9) and (tuf gt tur) and (tdr gt 23e-9) and (tdf gt tdr) and (tuf lt 27e-9) and (tdf lt 27e-9)
 let ok = ok and (tubr gt tur) and (tubr lt 27e-9) and (tdbf gt 23e-9) and (tdbf lt tdf)
@@ -87,7 +116,40 @@ let dn_width_ps = (tdf - tdr) * 1e12
 let reset_pulse_ps = min(up_width_ps, dn_width_ps)
 let width_skew_ps = up_width_ps - dn_width_ps
 let window_skew_ps = ((tubr - tur) - (tdf - tdbf)) * 1e12
-print reset_pulse_ps width_skew_ps window_skew_ps up_width_ps dn_width_ps
+* each figure to its digits (the header's convergence run): nd decimals, trailing zeros kept
+compose fmt_nd values 0 0 1 0 0
+let fmt_j = 0
+foreach fmt_fig reset_pulse_ps width_skew_ps window_skew_ps up_width_ps dn_width_ps
+  let fmt_x = $fmt_fig
+  let fmt_d = fmt_nd[fmt_j]
+  let fmt_j = fmt_j + 1
+  let fmt_sc = 1
+  let fmt_q = 0
+  while fmt_q lt fmt_d
+    let fmt_sc = fmt_sc * 10
+    let fmt_q = fmt_q + 1
+  end
+  let fmt_k = nint(abs(fmt_x) * fmt_sc)
+  let fmt_ki = floor(fmt_k / fmt_sc)
+  let fmt_kf = fmt_k - fmt_sc * fmt_ki
+  set fmt_s = ""
+  if (fmt_x lt 0) and (fmt_k gt 0)
+    set fmt_s = "-"
+  end
+  set fmt_a = "$&fmt_ki"
+  if fmt_d gt 0
+    set fmt_p = ""
+    let fmt_lim = fmt_sc / 10
+    while (fmt_kf lt fmt_lim) and (fmt_lim gt 1)
+      set fmt_p = "{$fmt_p}0"
+      let fmt_lim = fmt_lim / 10
+    end
+    set fmt_b = "$&fmt_kf"
+    echo "$fmt_fig = {$fmt_s}{$fmt_a}.{$fmt_p}{$fmt_b}"
+  else
+    echo "$fmt_fig = {$fmt_s}{$fmt_a}"
+  end
+end
 * the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
 shell python3 $ROOT/urtide/usage.py ngspice
 .endc

@@ -55,6 +55,7 @@ def deck(env, outs, band, ndiv):
         "* measures: the supply current and the lane outputs",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
+        spice.KIT_CELLS,
         f".include {ROOT / 'spice' / 'divider.spice'}",
         f".include {ROOT / 'spice' / 'pll.spice'}",
         ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-13",

@@ -42,10 +42,15 @@ Kinds. signoff's values.csv labels the models configuration's transistor rows "s
 (not every cell on their benches is drawn); the kind here comes from the configuration: a
 row on bench model is "model", on bench logic "model (RTL around the loop model)" except
 the reset test, "RTL (Icarus)", on bench flow "routed logic", on any other bench "extracted
-CELL, other blocks schematic" when the bench holds an extracted cell (a [[cell]] with a
-layout and parasitics, or any drawn cell in a configuration of kind analog), "extracted"
-when every cell it holds is, else "schematic"; the loop bench's step comparison
-(loop.step_error_pct, the transistor loop against the model) adds ", against the model".
+CELL, other blocks schematic" when the bench holds extracted cells (a [[cell]] with a
+layout and parasitics, or any drawn cell in a configuration of kind analog; named in the
+configuration's order, "extracted ring and pfd, ..." for two), "extracted" when every cell
+it holds is, else "schematic"; the loop bench's step comparison (loop.step_error_pct, the
+transistor loop against the model) adds ", against the model". Since the kinds come from
+the configuration, the run must have simulated the same cells from their layouts: its
+folder's netlists/ holds CELL.spice for a cell that it extracted and CELL.schematic.spice
+for one that it took from its schematic, and a run that extracted other cells than the
+configuration draws (a run older than the configuration's drawn cells) is refused.
 """
 
 import argparse
@@ -153,6 +158,43 @@ def bench_of(figure):
     return figure.split(".", 1)
 
 
+def join_and(words):
+    """'a', 'a and b', 'a, b and c'."""
+    words = list(words)
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
+
+
+def drawn_cells(cfg):
+    """The cells that the configuration simulates from their extracted layouts, in its
+    [[cell]] order: a [[cell]] with a layout, and in a configuration of kind models also
+    with parasitics (without them, signoff simulates its schematic)."""
+    return [c["name"] for c in cfg.get("cell", [])
+            if c.get("layout") and (cfg["kind"] == "analog" or c.get("parasitics"))]
+
+
+def check_run_cells(cfg, folder):
+    """The run in folder extracted the cells that the configuration draws, and no other of
+    its cells: netlists/CELL.spice is signoff's extraction of a cell, CELL.schematic.spice
+    its schematic; a cell that no bench of the run held has neither."""
+    nl = folder / "netlists"
+    if not nl.is_dir():
+        fail(f"{rel(nl)} is missing: which cells the run extracted is unknown")
+    lib = cfg.get("library", {}).get("cells", [])
+    names = list(dict.fromkeys(list(lib) + [c["name"] for c in cfg.get("cell", [])]))
+    drawn = set(drawn_cells(cfg))
+    wrong = []
+    for c in names:
+        ext, sch = (nl / f"{c}.spice").is_file(), (nl / f"{c}.schematic.spice").is_file()
+        if ext and sch:
+            fail(f"{rel(nl)} holds both {c}.spice and {c}.schematic.spice")
+        if (ext and c not in drawn) or (sch and c in drawn):
+            wrong.append(f"{c} {'extracted' if ext else 'from its schematic'}")
+    if wrong:
+        fail(f"{rel(folder)}: the run simulated {', '.join(wrong)}, while {cfg['_path']} draws "
+             f"{join_and(sorted(drawn)) or 'no cell'}: the kinds come from the configuration, "
+             f"so this run is not of it (rerun it)")
+
+
 def kind_of(cfg, spec):
     """The row's kind, from the configuration (see the module's docstring)."""
     bench, name = bench_of(spec["figure"])
@@ -169,13 +211,11 @@ def kind_of(cfg, spec):
     cells = [cells] if isinstance(cells, str) else list(cells or [])
     if not cells:
         fail(f"{cfg['_path']}: bench {bench} lists no cell, so the kind of row {spec['name']} is unknown")
-    drawn = {c["name"] for c in cfg.get("cell", [])
-             if c.get("layout") and (cfg["kind"] == "analog" or c.get("parasitics"))}
-    extracted = [c for c in cells if c in drawn]
+    extracted = [c for c in drawn_cells(cfg) if c in cells]
     if extracted and len(extracted) == len(cells):
         kind = "extracted"
     elif extracted:
-        kind = "extracted " + ", ".join(extracted) + ", other blocks schematic"
+        kind = "extracted " + join_and(extracted) + ", other blocks schematic"
     else:
         kind = "schematic"
     # the loop bench's step comparison is the transistor loop against the loop model
@@ -629,7 +669,9 @@ PLL_DOMAINS = {
 # pll_ctrl's ports (module header of rtl/pll_ctrl.sv): meaning and domain.
 CTRL_PORTS = {
     "clk_ref": ("clock", "the 50 MHz reference: the logic's clock"),
-    "rst_n": ("asynchronous", "reset, active low; released into clk_ref by two flops"),
+    "rst_n": ("asynchronous", "reset, active low; released into clk_ref by two flops; holding "
+              "it low until vdd is within its range is recommended (a ring that comes up "
+              "latched is restarted by the start kicker and the logic)"),
     "fb": ("fb clock", "the divided clock from the pll cell (frequency detector, lock, watchdog)"),
     "reg_we": ("clk_ref", "register write enable, sampled at clk_ref's rising edge"),
     "reg_addr": ("clk_ref", "register address (register map below)"),
@@ -718,8 +760,8 @@ def ctrl_ports(root):
 REGISTERS = [
     (0, "control", "A_CTRL", "{4'b0000, lolr_q, manual_q, standby_q, 1'b0}", [
         ("0", "start", "w", "0",
-         "write 1: restart from RING (a new search, or the manual band); ignored in BIAS and "
-         "in standby; reads 0"),
+         "write 1: restart the ring (RESTART, 4 cycles with en_ring low, when it runs), then "
+         "RING (a new search, or the manual band); ignored in BIAS and in standby; reads 0"),
         ("1", "standby", "r/w", "standby_q",
          "1: standby (ring, pump and divider off, bias on, band code kept)"),
         ("2", "manual", "r/w", "manual_q", "1: no search, use the band register"),
@@ -927,6 +969,34 @@ def md(s):
     return str(s).replace("|", "\\|")
 
 
+# The words for each drawn cell of the main configuration in "What it is"; a drawn cell
+# without words here is an error, so that the text never names fewer blocks than are drawn.
+DRAWN_WORDS = {
+    "ring": "the ring with its band switches (on the kit's device generators)",
+    "pfd": "the PFD (from the kit's standard cells)",
+}
+COUNT_WORDS = {2: "Two", 3: "Three", 4: "Four"}
+
+
+def drawn_sentence(cfg):
+    """Which blocks the main configuration simulates from their layouts, from its [[cell]]
+    tables (drawn_cells)."""
+    drawn = drawn_cells(cfg)
+    missing = [c for c in drawn if c not in DRAWN_WORDS]
+    if missing or len(drawn) > max(COUNT_WORDS):
+        fail(f"{GENERATOR} has no words for the drawn cells {missing or drawn} of {cfg['_path']}")
+    if not drawn:
+        return "No block is drawn yet: every bench simulates the transistor schematics."
+    words = [DRAWN_WORDS[c] for c in drawn]
+    if len(drawn) == 1:
+        return (f"{words[0][0].upper()}{words[0][1:]} is the one drawn block (Magic); every "
+                "bench that holds it simulates its extraction (capacitance), every other block "
+                "its transistor schematic.")
+    return (f"{COUNT_WORDS[len(drawn)]} blocks are drawn in Magic, {join_and(words)}; every "
+            "bench that holds one of them simulates its extraction (capacitance), every other "
+            "block its transistor schematic.")
+
+
 def render(ctx):
     L = []
     a = L.append
@@ -982,9 +1052,8 @@ def render(ctx):
       "filter held (Fahim, *Clock Generators for SOC Processors*, section 3.5.1), and is kept "
       "in standby, so the clock relocks without a new search. The control logic (pll_ctrl) is "
       "synthesisable SystemVerilog; a real-number model of the loop, with parameters measured "
-      "from the blocks at each corner, carries what the transistor loop is too slow for. The "
-      "ring with its band switches is the one drawn block (Magic); every bench that holds it "
-      "simulates its extraction (capacitance).")
+      "from the blocks at each corner, carries what the transistor loop is too slow for. "
+      + drawn_sentence(runs[0]["cfg"]))
     a("")
     a("## Pins")
     a("")
@@ -1032,19 +1101,30 @@ def render(ctx):
     a("")
     a("## Kinds")
     a("")
+    main = runs[0]["cfg"]
+    drawn = drawn_cells(main)
+    alone = [r["name"] for r in runs if r["cfg"]["kind"] == "analog"]
     a("Each figure's kind comes from the configuration: *model* (bench model: the loop model "
       "and the noise budget on parameters from block simulations at that corner); *extracted "
-      "ring, other blocks schematic* (a bench that holds the ring, simulated from its extracted "
-      "layout, with every other block a transistor schematic with estimated wire loads); "
-      "*extracted* (configuration ring, kind analog: the drawn ring alone, extracted); *model "
-      "(RTL around the loop model)* (the logic bench); *RTL (Icarus)* (the reset test); "
-      "*routed logic* (bench flow); the row model_agreement compares the transistor loop "
-      "with the model (\"against the model\"). "
+      "CELLS, other blocks schematic* (a bench that holds drawn cells, named in the kind, "
+      "simulated from their extracted layouts, with every other block a transistor schematic "
+      "with estimated wire loads); *extracted* ("
+      + (f"configuration{'s' if len(alone) > 1 else ''} {join_and(alone)}, kind analog: "
+         "the drawn block alone, extracted" if alone else "every cell of the bench drawn and "
+         "extracted")
+      + "); *model (RTL around the loop model)* (the logic bench); *RTL (Icarus)* (the reset "
+      "test); *routed logic* (bench flow); the row model_agreement compares the transistor "
+      "loop with the model (\"against the model\"). "
       "signoff's own table and values.csv label the models configuration's transistor rows "
       "\"schematic\" because not every cell on their benches is drawn (its notes list the "
-      "cells simulated from their SPICE netlists), while the ring, the one drawn cell, has a "
-      "layout and parasitics = \"c\" in signoff/urtide.toml and is simulated from its "
-      "extraction on every bench that holds it, so this datasheet names the kind per bench.")
+      "cells simulated from their SPICE netlists), while "
+      + (f"the drawn cells {join_and(drawn)} each have a layout and parasitics = \"c\" in "
+         f"{main['_path']} and are simulated from their extraction on every bench that holds "
+         "them" if len(drawn) > 1 else
+         f"the drawn cell {drawn[0]} has a layout and parasitics = \"c\" in {main['_path']} "
+         "and is simulated from its extraction on every bench that holds it" if drawn else
+         f"no cell of {main['_path']} is drawn yet")
+      + ", so this datasheet names the kind per bench.")
     a("")
     for stretch in (False, True):
         a("## Stretch rows (they gate nothing)" if stretch else "## Specification")
@@ -1291,6 +1371,7 @@ def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pen
         stamp = read_stamp(folder, allow_dirty)
         if stamp["config"] != cfg["_path"]:
             fail(f"{rel(folder / STAMP)}: stamp of {stamp['config']}, not of {cfg['_path']}")
+        check_run_cells(cfg, folder)
         report = read_report(folder / "report.json")
         if report["name"] != cfg["_name"]:
             fail(f"{rel(folder / 'report.json')}: report of {report['name']}, not {cfg['_name']}")

@@ -229,13 +229,17 @@ def qnet_line(measured, code):
 
 
 def _netlist_kind(env):
-    """What the run simulated: the block schematics of the tree, and the ring's extracted
-    layout when $SIGNOFF_NETLIST holds signoff's extraction of it (its '* ring, extracted
-    by Magic' line)."""
+    """What the run simulated: the block schematics of the tree, and the extracted layout of
+    each cell that $SIGNOFF_NETLIST holds signoff's extraction of (its '* CELL, extracted by
+    Magic' line: the ring, the PFD)."""
     text = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    if re.search(r"^\* ring, extracted by Magic\s*$", text, re.MULTILINE):
-        return "the block schematics of that tree, the ring's extracted layout"
-    return "the block schematics of that tree"
+    drawn = re.findall(r"^\* (\w+), extracted by Magic\s*$", text, re.MULTILINE)
+    if not drawn:
+        return "the block schematics of that tree"
+    names = [{"ring": "the ring's", "pfd": "the PFD's"}.get(c, f"{c}'s") for c in drawn]
+    which = " and ".join(names)
+    return (f"the block schematics of that tree, {which} extracted "
+            f"layout{'s' if len(names) > 1 else ''}")
 
 
 def header(env, info, command):

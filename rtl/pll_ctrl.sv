@@ -31,10 +31,28 @@
 //   STANDBY  1 0 0 0  ring, pump and divider off; bias on; the band code is kept and
 //                     the filter is held at vhold
 //   FAIL     1 0 0 0  the search failed: see search_fail below
+//   RESTART  1 0 0 0  RESTART_CYCLES = 4 (80 ns), then RING: every entry to RING from a
+//                     state with en_ring high (a loss of lock with lol_restart = 1, a start
+//                     write, a lost reference, the restarts below) comes through here; from
+//                     BIAS, STANDBY and FAIL (en_ring already low) RING follows at once
 // Every state that waits is counted in reference cycles, so nothing waits for an fb
-// edge: without fb the search counts 0, ends at code 0, VERIFY counts 0, the end-band
-// trial in band 0 (below) sees no fb edge, its time-out fires and the sequencer goes to
-// FAIL; in TRACK without fb no cycle counts one edge, and the lock time-out fires.
+// edge: without fb the starts are retried (below), then the search counts 0, ends at
+// code 0, VERIFY counts 0, the end-band trial in band 0 sees no fb edge, its time-out
+// fires and the sequencer goes to FAIL; in TRACK the lock time-out fires.
+// Ring restarts. The ring has a second, static state (latched common mode, no clock):
+// its start-up holds (spice/ring.spice) arm only while en is low, so a ring that came up
+// latched with en_ring high (a supply ramp or dip) stays latched until en_ring falls.
+// RESTART's 4 cycles give the holds over ten times the few ns they need to pull ph0 and
+// ph7 low, for 3 % of RING's 2.56 us. Retry: RING's end with no fb edge in its last
+// RING_QUIET = 64 cycles (a running ring's first fb edge comes within about 25 ns of
+// en_ring, then 17 MHz or more: 21 edges or more there) goes through RESTART to RING
+// again, START_TRIES = 3 starts in all; a start that sees fb clears the count; after
+// the third the search goes on without fb as above. Stopped ring: in TRACK,
+// TRACK_QUIET = 16 windows in a row with delta = 0 (fb at 17 MHz leaves 2 at most)
+// restart the ring through RESTART whatever lol_restart says, and set lol (not in the
+// end-band trial): lol_restart = 0 keeps the band and the loop for a loop that still
+// runs, but a latched ring never starts in TRACK. The rule is off after starts that all
+// gave no fb (the trial's time-out, or manual mode's lock time-out, then decide).
 // Without a reference the logic does not clock: the fb-domain watchdog below then
 // forces the safe outputs.
 //
@@ -168,7 +186,7 @@
 // steady error under about 2 % can show locked before its first slip, 1/(2 e) periods
 // from zero phase error, right after TRACK is entered; its first slip then drops it.)
 // A loss of lock sets the sticky status bit lol. The control bit lol_restart chooses
-// what follows: 1 (reset value) restarts the search (RING, then the five steps); 0
+// what follows: 1 (reset value) restarts the search (RESTART, RING, the steps); 0
 // keeps the band and the loop running, and locked rises again by the rule above.
 // Lock time-out: TRACK without locked for ACQ_TIMEOUT = 512 cycles (10.2 us) counts as
 // a loss of lock (lol set, then the same policy), except in the end-band trial of a
@@ -195,7 +213,7 @@
 // -------------------------------------------------------------------- registers
 // Written at clk_ref's rising edge while reg_we = 1; reg_rdata is combinational from
 // reg_addr. reg_addr is 4 bits wide (the ports of the block table give 2).
-//   0 control  b0 start (write 1: restart from RING, a new search or the manual band;
+//   0 control  b0 start (write 1: restart through RESTART, a new search or the manual band;
 //                 ignored in BIAS and in standby; reads 0), b1 standby (r/w, reset 0),
 //                 b2 manual (r/w, reset 0: 1 = no search, use the band register),
 //                 b3 lol_restart (r/w, reset LOL_RESTART_RESET = 1); b7:4 read 0.
@@ -204,9 +222,9 @@
 //                 refused and wr_refused set.
 //   2 ndiv     N, 8..12: s = N - 8, icp = the table's code for N. A write outside 8..12
 //                 is refused (N unchanged) and sets wr_refused.
-//   3 status   b0 locked, b1 search_fail, b2 busy (BIAS to RELEASE, WAKE, and TRACK
-//                 in the end-band trial: a start-up, a search or a wake under way), b3
-//                 lol (sticky loss of lock), b4
+//   3 status   b0 locked, b1 search_fail, b2 busy (BIAS to RELEASE, WAKE, RESTART,
+//                 and TRACK in the end-band trial: a start-up, a search or a wake under
+//                 way), b3 lol (sticky loss of lock), b4
 //                 wr_refused (sticky), b5 ref_lost (sticky: the watchdog saw the
 //                 reference stop), b6 standby (in STANDBY now), b7 code_valid.
 //                 Writing 1 to b3, b4, b5 clears them; other bits are read only.
@@ -307,6 +325,10 @@ module pll_ctrl #(
   localparam int RELOCK_CYCLES = 128;
   localparam int ACQ_TIMEOUT   = 512;
   localparam int WD_EDGES      = 16;  // fb edges without a change of the reference's Gray pair
+  localparam int RESTART_CYCLES = 4;  // en_ring low before RING (from a state with it high)
+  localparam int RING_QUIET    = 64;  // RING: no fb edge in its last 64 cycles: a failed start
+  localparam int START_TRIES   = 3;   // starts in all (3 at most: tries_q is 2 bits)
+  localparam int TRACK_QUIET   = 16;  // TRACK: 16 windows in a row without fb: a stopped ring
 
   localparam int STEP_CYCLES = SETTLE_CYCLES + WINDOW_CYCLES;
   localparam int TW = 10;  // timer: up to ACQ_TIMEOUT - 1
@@ -318,6 +340,11 @@ module pll_ctrl #(
   localparam logic [TW-1:0] T_STEP_END = TW'(STEP_CYCLES - 1);
   localparam logic [TW-1:0] T_WAKE_END = TW'(WAKE_CYCLES - 1);
   localparam logic [TW-1:0] T_ACQ_END  = TW'(ACQ_TIMEOUT - 1);
+  localparam logic [TW-1:0] T_RESTART_END = TW'(RESTART_CYCLES - 1);
+  localparam logic [6:0]    Q_RING     = 7'(RING_QUIET);
+  localparam logic [6:0]    Q_TRACK    = 7'(TRACK_QUIET);
+  localparam logic [1:0]    TRIES_LAST = 2'(START_TRIES - 1);  // tries_q in the last start
+  localparam logic [1:0]    TRIES_OUT  = 2'd3;  // every start gave no fb
   localparam logic [7:0]    WIN        = 8'(WINDOW_CYCLES);
   localparam logic [7:0]    NEED_LOCK  = 8'(LOCK_CYCLES);
   localparam logic [7:0]    NEED_RELOCK = 8'(RELOCK_CYCLES);
@@ -343,7 +370,8 @@ module pll_ctrl #(
     ST_WAKE    = 4'd7,
     ST_STANDBY = 4'd8,
     ST_FAIL    = 4'd9,
-    ST_NEAR    = 4'd10
+    ST_NEAR    = 4'd10,
+    ST_RESTART = 4'd11
   } state_t;
 
   localparam state_t RESET_STATE = START_TRACKING ? ST_TRACK : ST_BIAS;
@@ -362,6 +390,7 @@ module pll_ctrl #(
       ST_WAKE:    outs_of = 4'b1010;
       ST_STANDBY: outs_of = 4'b1000;
       ST_FAIL:    outs_of = 4'b1000;
+      ST_RESTART: outs_of = 4'b1000;
       default:    outs_of = 4'b1000;
     endcase
   endfunction
@@ -496,13 +525,16 @@ module pll_ctrl #(
   logic       lol_q, lol_d;         // sticky loss of lock
   logic       refused_q, refused_d; // sticky wr_refused
   logic       rlost_q, rlost_d;     // sticky ref_lost
+  logic [6:0] quiet_q, quiet_d;     // cycles in a row with no fb edge (delta = 0), saturating
+  logic [1:0] tries_q, tries_d;     // restarts by RING's retry rule; TRIES_OUT: no start gave fb
   logic [2:0] s_q, s_d;             // N - 8
   logic [4:0][3:0] icp_tab_q, icp_tab_d;  // [N - 8]
   logic [3:0] outs_q;               // {hold, en_cp, en_ring, en_div}
 
   logic       start_req;
   logic       ev_rl;
-  logic       slip, timeout;
+  logic       slip, timeout, stopped;
+  logic [6:0] quiet_next;
   logic [7:0] acc_next;
   logic       fast;
   logic [4:0] code_final;
@@ -517,6 +549,9 @@ module pll_ctrl #(
   logic [3:0] icp8, icp9, icp10, icp11, icp12;  // the table's entries
 
   assign ev_rl = rl_r2 && !ack_q;
+
+  // cycles in a row without an fb edge, this cycle's delta included
+  assign quiet_next = (delta != '0) ? 7'd0 : (quiet_q == 7'h7F) ? quiet_q : quiet_q + 1'b1;
 
   // the window sum with this cycle's delta, saturating at 255
   assign acc_sum    = {1'b0, acc_q} + {4'b0000, delta};
@@ -559,11 +594,14 @@ module pll_ctrl #(
     lol_d       = lol_q;
     refused_d   = refused_q;
     rlost_d     = rlost_q;
+    quiet_d     = quiet_next;
+    tries_d     = tries_q;
     s_d         = s_q;
     icp_tab_d   = icp_tab_q;
     start_req   = 1'b0;
     slip        = 1'b0;
     timeout     = 1'b0;
+    stopped     = 1'b0;
 
     // ---- register writes
     if (reg_we) begin
@@ -606,6 +644,7 @@ module pll_ctrl #(
         timer_d = timer_q + 1'b1;
         if (timer_q == T_BIAS_END) begin
           timer_d = '0;
+          tries_d = '0;
           if (standby_q) state_d = ST_STANDBY;
           else state_d = ST_RING;
         end
@@ -613,8 +652,14 @@ module pll_ctrl #(
 
       ST_RING: begin
         timer_d = timer_q + 1'b1;
-        if (timer_q == T_RING_END) begin
+        if (timer_q == T_RING_END && quiet_next >= Q_RING && tries_q < TRIES_LAST) begin
+          // no fb edge in the last RING_QUIET cycles: the ring may be latched; start it again
           timer_d = '0;
+          tries_d = tries_q + 1'b1;
+          state_d = ST_RESTART;
+        end else if (timer_q == T_RING_END) begin
+          timer_d = '0;
+          tries_d = (quiet_next >= Q_RING) ? TRIES_OUT : 2'd0;
           if (manual_q) begin
             valid_d = 1'b1;
             state_d = ST_DIV_OFF;
@@ -693,6 +738,14 @@ module pll_ctrl #(
         end
       end
 
+      ST_RESTART: begin
+        timer_d = timer_q + 1'b1;
+        if (timer_q == T_RESTART_END) begin
+          timer_d = '0;
+          state_d = ST_RING;
+        end
+      end
+
       ST_DIV_OFF: state_d = ST_RELEASE;
 
       ST_RELEASE: begin
@@ -702,6 +755,7 @@ module pll_ctrl #(
         skip_d   = 1'b1;
         lost_d   = 1'b0;
         locked_d = 1'b0;
+        quiet_d  = '0;
       end
 
       ST_WAKE: begin
@@ -732,7 +786,18 @@ module pll_ctrl #(
         end
         timer_d = locked_q ? '0 : timer_q + 1'b1;
         if (!locked_q && timer_q == T_ACQ_END) timeout = 1'b1;
-        if (trial_q && timeout) begin  // the end-band trial did not lock: search_fail
+        // a ring that ran in its start and gives no fb now has stopped (latched): restart
+        // it whatever lol_restart says; one whose starts all gave none is left to the rules
+        stopped = (quiet_next >= Q_TRACK) && (tries_q != TRIES_OUT);
+        if (stopped) begin
+          if (!trial_q) lol_d = 1'b1;
+          state_d  = ST_RESTART;
+          timer_d  = '0;
+          tries_d  = '0;
+          fail_d   = 1'b0;
+          locked_d = 1'b0;
+          trial_d  = 1'b0;
+        end else if (trial_q && timeout) begin  // the end-band trial did not lock: search_fail
           trial_d  = 1'b0;
           fail_d   = 1'b1;
           locked_d = 1'b0;
@@ -741,8 +806,9 @@ module pll_ctrl #(
         end else if (slip || timeout) begin
           lol_d = 1'b1;
           if (lolr_q) begin
-            state_d  = ST_RING;
+            state_d  = ST_RESTART;
             timer_d  = '0;
+            tries_d  = '0;
             fail_d   = 1'b0;
             locked_d = 1'b0;
           end else begin
@@ -757,6 +823,7 @@ module pll_ctrl #(
       ST_STANDBY: begin
         if (!standby_q) begin
           timer_d = '0;
+          tries_d = '0;
           if (valid_q || manual_q) state_d = ST_WAKE;
           else begin
             state_d = ST_RING;
@@ -778,16 +845,18 @@ module pll_ctrl #(
       case (state_q)
         ST_RING, ST_STEP, ST_VERIFY, ST_NEAR, ST_DIV_OFF, ST_RELEASE, ST_WAKE: begin
           rlost_d  = 1'b1;
-          state_d  = ST_RING;
+          state_d  = ST_RESTART;
           timer_d  = '0;
+          tries_d  = '0;
           acc_d    = '0;
           locked_d = 1'b0;
           trial_d  = 1'b0;
         end
         ST_TRACK: if (trial_q) begin  // in the end-band trial: the search restarts
           rlost_d  = 1'b1;
-          state_d  = ST_RING;
+          state_d  = ST_RESTART;
           timer_d  = '0;
+          tries_d  = '0;
           acc_d    = '0;
           locked_d = 1'b0;
           trial_d  = 1'b0;
@@ -798,7 +867,8 @@ module pll_ctrl #(
           good_d   = '0;
           timer_d  = '0;
           if (lolr_q) begin
-            state_d = ST_RING;
+            state_d = ST_RESTART;
+            tries_d = '0;
             fail_d  = 1'b0;
           end else begin
             state_d = ST_TRACK;
@@ -810,8 +880,11 @@ module pll_ctrl #(
       endcase
     end
     if (start_req && !standby_d && state_q != ST_BIAS) begin
-      state_d  = ST_RING;
+      // en_ring low (FAIL, STANDBY): RING at once; else through RESTART (anew if under way)
+      if (state_q == ST_FAIL || state_q == ST_STANDBY) state_d = ST_RING;
+      else state_d = ST_RESTART;
       timer_d  = '0;
+      tries_d  = '0;
       acc_d    = '0;
       fail_d   = 1'b0;
       locked_d = 1'b0;
@@ -850,6 +923,8 @@ module pll_ctrl #(
       lol_q     <= 1'b0;
       refused_q <= 1'b0;
       rlost_q   <= 1'b0;
+      quiet_q   <= '0;
+      tries_q   <= '0;
       s_q       <= S_RESET;
       icp_tab_q <= {ICP_N12, ICP_N11, ICP_N10, ICP_N9, ICP_N8};
       outs_q    <= RESET_OUTS;
@@ -874,6 +949,8 @@ module pll_ctrl #(
       lol_q     <= lol_d;
       refused_q <= refused_d;
       rlost_q   <= rlost_d;
+      quiet_q   <= quiet_d;
+      tries_q   <= tries_d;
       s_q       <= s_d;
       icp_tab_q <= icp_tab_d;
       outs_q    <= outs_of(state_d);
@@ -900,7 +977,7 @@ module pll_ctrl #(
 
   assign busy = (state_q == ST_BIAS) || (state_q == ST_RING) || (state_q == ST_STEP) ||
                 (state_q == ST_VERIFY) || (state_q == ST_NEAR) || (state_q == ST_DIV_OFF) ||
-                (state_q == ST_RELEASE) || (state_q == ST_WAKE) ||
+                (state_q == ST_RELEASE) || (state_q == ST_WAKE) || (state_q == ST_RESTART) ||
                 (state_q == ST_TRACK && trial_q);
   assign in_standby = (state_q == ST_STANDBY);
 

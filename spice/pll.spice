@@ -14,6 +14,7 @@
 * Topology: tri-state PFD -> current-steering charge pump with binary legs and UP/DN
 * matching amplifier -> passive filter (R-C1 in parallel with C2) -> V2I -> four-stage
 * differential current-controlled ring with a 5-bit band bank at each of its eight nodes
+* (its en through the start kicker, which restarts a ring whose fb has stopped)
 * -> eight phase buffers (D2S + inverters, enabled with the ring); lane 0's output also
 * clocks the divider (TSPC /2/3 prescaler + pulse-swallow
 * counters, N = 8 + s), and every other lane carries the same extra load. The divider's output
@@ -38,7 +39,8 @@
 * about 250 um x 200 um with the filter capacitors at one side:
 *   vctrl 30 fF (pump to filter to V2I, ~150 um of Metal2/3), up/upb/dn/dnb 4 fF each
 *   (PFD next to pump, ~20 um), fb_div 12 fF (divider to the fb driver at the PFD, ~60 um),
-*   fb 10 fF (driver to the PFD and on to the logic),
+*   fb 12 fF (driver to the PFD, the start kicker and on to the logic), ren 2 fF (the
+*   kicker next to the ring, ~20 um),
 *   divider clock 8 fF (~40 um, and the same on every other lane), vring 15 fF (V2I to ring),
 *   bias lines 10 fF each, each phase 10 fF (below).
 * Checked by: benches/loop.py (bench loop); the PFD, pump, filter and fb driver together by
@@ -60,7 +62,12 @@ xlpf vctrl hold holdb vhold vss lpf
 
 * oscillator
 xv2i vctrl en_ring ib_v2i vring vdd vss v2i
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 en_ring vring vdd vss ring
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 ren vring vdd vss ring
+* start kicker between the logic's en_ring and the ring's en: it holds the ring for about 10 ns
+* when fb has stopped for a few hundred ns while the divider counts (cells/ring_kick.sch), so a
+* ring that came up in its latched common-mode state starts again; the V2I and the buffers stay
+* on en_ring
+xkick fb en_div en_ring ren vbp vdd vss ring_kick
 
 * phase buffers: phk and its complement ph(k+4), enabled with the ring (in standby the ring is
 * stopped and the buffers park their outputs low). Every node is the inp of one buffer and the
@@ -114,7 +121,8 @@ cw_upb upb vss {4f*cap_cpara}
 cw_dn dn vss {4f*cap_cpara}
 cw_dnb dnb vss {4f*cap_cpara}
 cw_fbdiv fb_div vss {12f*cap_cpara}
-cw_fb fb vss {10f*cap_cpara}
+cw_fb fb vss {12f*cap_cpara}
+cw_ren ren vss {2f*cap_cpara}
 cw_vring vring vss {15f*cap_cpara}
 cw_ph0 ph0 vss {10f*cap_cpara}
 cw_ph1 ph1 vss {10f*cap_cpara}

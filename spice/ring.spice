@@ -35,9 +35,11 @@
 *   common-mode state at ss. Now: wake from long and 1 ns standby, bands 0 and 31, vctrl 0.35
 *   and 0.80 V, tt/ss/ff: differential every time, first edge 5 to 13 ns after en.
 *   The holds arm only while en is low: with en already high while vdd ramps, vring follows the
-*   supply, vrlow never rises, and the ring comes up in the latched common-mode pattern. Hold
-*   the logic's rst_n low until vdd is within its range: the ring starts differentially only
-*   when en rises with the supply up.
+*   supply, vrlow never rises, and the ring can come up in the latched common-mode pattern.
+*   The level above drives en through the start kicker (cells/ring_kick.sch in spice/pll.spice),
+*   which pulls en low for about 10 ns once fb has stopped for a few hundred ns, so the holds
+*   arm and the ring starts again; the logic also restarts a ring that gives no fb (rtl/README).
+*   Holding the logic's rst_n low until vdd is within its range remains the recommendation.
 * Dummies: the same two switch drains (4 um + 2 um, one finger each, as the holds) on ph1..ph6,
 * gates at vss, so every node has the same junction load (ring_spacing at tt on a copy without them: adjacent spacings within
 * 1.52 ps of T/8 at the nodes, 2.26 ps at the lane loads, against 0.34 and 0.41 ps with them).

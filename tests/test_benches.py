@@ -189,3 +189,34 @@ def test_standby_deck_drives_the_logic_outputs():
     assert [src[f"v_icp{b}"] for b in range(4)] == [0, 0, 1.2, 1.2]      # 1100
     assert [src[f"v_band{b}"] for b in range(5)] == [1.2, 0, 1.2, 0, 0]  # 5
     assert [src[f"v_s{b}"] for b in range(3)] == [0, 0, 1.2]             # N - 8 = 4
+
+
+# ------------------------------------------------------------ model bench figures
+
+def _model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+model_bench = _model_bench()
+
+
+def test_model_bench_prints_to_the_digits_of_its_convergence_run():
+    p = model_bench.printed
+    # a relock time is a count of 20 ns reference edges (plus the bench's 1 ps before the edge)
+    assert p("relock_us", 88 * 0.02 + 1e-6) == "1.76"
+    assert p("relock_long_us", 127 * 0.02 + 1e-6) == "2.54"
+    assert p("bw_min_mhz", 2.5692) == "2.6"                # to 0.1 MHz
+    assert p("bw_max_mhz", 3.3384) == "3.3"
+    assert p("peaking_db", 1.1245) == "1.12"               # to 0.01 dB
+    assert p("parameter_drift_pct", 0.357) == "0.4"        # to 0.1 %
+    assert p("parameter_drift_pct", 14.582) == "14.6"
+    assert p("standby_vctrl_v", 0.57276) == "0.573"
+    assert p("rj_ps", 7.94) == "7.9"
+    assert p("fom_white_db", 148.82) == "148.8"
+    # a figure that rounds to zero from below is printed without its sign
+    assert p("standby_vctrl_v", -0.0004) == "0.000"
+    with pytest.raises(KeyError):
+        p("no_such_figure", 1.0)

@@ -1,7 +1,7 @@
 """Tests of the datasheet generator docs/datasheet.py on a small run folder written for them
 (tests/cases/datasheet/: a limits file of five rows, its configuration, an open list, and a
-run folder with values.csv, table.md, report.json, the benches' printed lines and a stamp;
-no run made it). Known answers are in the rows' `about` and below; no sign-off row's figure
+run folder with values.csv, table.md, report.json, the benches' printed lines, the netlists
+that it simulated and a stamp; no run made it). Known answers are in the rows' `about` and below; no sign-off row's figure
 is asserted."""
 
 import hashlib
@@ -330,22 +330,58 @@ def test_pending_row_not_in_limits_fails(tmp_path, capsys):
 
 
 def test_kinds_of_the_configurations():
-    """The kind of each bench's rows from signoff/urtide.toml and signoff/ring.toml."""
+    """The kind of each bench's rows from signoff/urtide.toml, signoff/ring.toml and
+    signoff/pfd.toml: the loop configuration's drawn cells are the ring and the PFD."""
     cfg = ds.load_config(ROOT / "signoff" / "urtide.toml")
     ring = ds.load_config(ROOT / "signoff" / "ring.toml")
+    pfd = ds.load_config(ROOT / "signoff" / "pfd.toml")
+    assert ds.drawn_cells(cfg) == ["ring", "pfd"]
     kind = {s["figure"]: ds.kind_of(cfg, s) for s in cfg["spec"]}
     assert kind["ring_bands.targets_in_two_bands"] == "extracted ring, other blocks schematic"
-    assert kind["loop.static_phase_error_ps"] == "extracted ring, other blocks schematic"
+    assert kind["loop.static_phase_error_ps"] == "extracted ring and pfd, other blocks schematic"
+    assert kind["standby.standby_power_mw"] == "extracted ring and pfd, other blocks schematic"
     assert kind["ring_phases.spacing_error_ps"] == "extracted ring, other blocks schematic"
-    assert kind["loop.step_error_pct"] == "extracted ring, other blocks schematic, against the model"
+    assert kind["loop.step_error_pct"] == \
+        "extracted ring and pfd, other blocks schematic, against the model"
     assert kind["model.rj_ps"] == "model"
     assert kind["logic.failures"] == "model (RTL around the loop model)"
     assert kind["logic.unknown_outputs"] == "RTL (Icarus)"
     assert kind["flow.setup_slack_ns"] == "routed logic"
     assert [ds.kind_of(ring, s) for s in ring["spec"]] == ["extracted"]
-    # a models configuration whose ring had no parasitics would simulate it as a schematic
+    assert {ds.kind_of(pfd, s) for s in pfd["spec"]} == {"extracted"}
+    # a models configuration whose drawn cells had no parasitics would simulate them as
+    # schematics
     bare = dict(cfg, cell=[dict(c, parasitics="") for c in cfg["cell"]])
+    assert ds.drawn_cells(bare) == []
     assert ds.kind_of(bare, cfg["spec"][0]) == "schematic"
+    # the text of "What it is" names every drawn block of the loop configuration
+    text = ds.drawn_sentence(cfg)
+    assert text.startswith("Two blocks are drawn in Magic, the ring") and "the PFD" in text
+    one = dict(cfg, cell=[c for c in cfg["cell"] if c["name"] == "ring"])
+    assert "is the one drawn block" in ds.drawn_sentence(one)
+    with pytest.raises(ds.DatasheetError, match="no words for the drawn cells"):
+        ds.drawn_sentence(dict(cfg, cell=cfg["cell"] + [dict(cfg["cell"][0], name="lpf")]))
+
+
+def test_run_that_extracted_other_cells_than_the_configuration_draws_fails(tmp_path, capsys):
+    """The kinds come from the configuration: a run that took a cell from its schematic
+    while the configuration draws it (or the other way round) is refused, as is a run
+    folder without netlists/."""
+    run = copy_run(tmp_path)
+    nl = run / "mini" / "netlists"
+    (nl / "a.schematic.spice").rename(nl / "a.spice")
+    expect_fail(run, tmp_path, capsys, "the run simulated a extracted, while")
+    shutil.rmtree(nl)
+    expect_fail(run, tmp_path, capsys, "which cells the run extracted is unknown")
+    folder = tmp_path / "f"
+    (folder / "netlists").mkdir(parents=True)
+    (folder / "netlists" / "pfd.schematic.spice").write_text("")
+    (folder / "netlists" / "ring.spice").write_text("")
+    cfg = ds.load_config(ROOT / "signoff" / "urtide.toml")
+    with pytest.raises(ds.DatasheetError, match="pfd from its schematic"):
+        ds.check_run_cells(cfg, folder)
+    (folder / "netlists" / "pfd.schematic.spice").rename(folder / "netlists" / "pfd.spice")
+    ds.check_run_cells(cfg, folder)
 
 
 def test_rows_written_in_the_configuration_are_the_projects_own(tmp_path):

@@ -873,3 +873,279 @@ def test_range_lines_known_answer_and_digits(order):
     assert dict(m.range_lines(bands, [600.0], 1, str))["band_margin_pct"] == "1.7"
     with pytest.raises(ValueError):
         m.range_lines([(0, 700.0, 500.0), (1, 450.0, 610.0)], [600.0], 1, str)
+
+
+# ---------------------------------------------------------------- start_figures
+
+VDD_S = 1.2
+T_S = np.arange(0.0, 1.0e-6, 50e-12)        # 1 us record, 50 ps samples
+
+
+def start_record(f_ring=500e6, t_osc=300e-9, sign=1.0, fb_on=True, dips=()):
+    """vd: 0 V (latched) until t_osc, then +-0.7 V at f_ring; fb: a 50 MHz square wave while
+    the ring runs; ren: high but for 10 ns dips starting at the times in dips."""
+    run = T_S >= t_osc
+    vd = np.where(run, sign * 0.7 * np.sin(2 * np.pi * f_ring * (T_S - t_osc)), 0.0)
+    fb = np.where(run & fb_on & (((T_S - t_osc) * 50e6) % 1.0 < 0.5), VDD_S, 0.0)
+    ren = np.full_like(T_S, VDD_S)
+    for t0 in dips:
+        ren[(T_S >= t0) & (T_S < t0 + 10e-9)] = 0.0
+    return vd, fb, ren
+
+
+def start(vd, fb, ren, t_up=100e-9, window=100e-9, min_periods=10, min_fb_edges=1):
+    return m.start_figures(T_S, vd, fb, ren, VDD_S, t_up, window, min_periods, 0.4,
+                           min_fb_edges)
+
+
+def test_start_figures_known_answer():
+    r = start(*start_record(dips=(50e-9, 280e-9)))
+    # 500 MHz over the last 100 ns: 50 upward crossings (one either side of the edges)
+    assert r["runs"] and abs(r["periods"] - 50) <= 1
+    assert r["fb_edges"] == 5
+    assert r["t_run"] == pytest.approx(200e-9, abs=2e-9)
+    # the dip before t_up is not a kick; the one after it is
+    assert r["kicks"] == 1
+    # half the frequency: half the periods (a factor of 2 is caught)
+    r2 = start(*start_record(f_ring=250e6))
+    assert abs(r2["periods"] - 25) <= 1 and r2["runs"]
+    # either sign of the pair
+    assert start(*start_record(sign=-1.0))["runs"]
+
+
+def test_start_figures_latched_held_or_silent_fail():
+    vd, fb, ren = start_record()
+    latched = np.full_like(T_S, 0.01) * np.sin(2 * np.pi * 500e6 * T_S)  # noise-sized
+    assert not start(latched, fb, ren)["runs"]
+    held = np.full_like(T_S, -0.7)
+    r = start(held, fb, ren)
+    assert not r["runs"] and r["t_run"] is None and r["periods"] == 0
+    # the ring runs but fb is silent (the divider stopped): not a start
+    vd2, fb2, ren2 = start_record(fb_on=False)
+    assert not start(vd2, fb2, ren2)["runs"]
+    assert start(vd2, fb2, ren2, min_fb_edges=0)["runs"]
+    # started too late for the window to hold enough periods
+    assert not start(*start_record(t_osc=985e-9))["runs"]
+
+
+@pytest.mark.parametrize("bad", ["short_record", "nan", "length", "reversed"])
+def test_start_figures_garbled_raises(bad):
+    vd, fb, ren = start_record()
+    t = T_S
+    t_up = 100e-9
+    if bad == "short_record":
+        t_up = 950e-9                        # the window would start before t_up
+    elif bad == "nan":
+        vd = vd.copy()
+        vd[100] = np.nan
+    elif bad == "length":
+        fb = fb[:-1]
+    elif bad == "reversed":
+        t = T_S[::-1].copy()
+    with pytest.raises(ValueError):
+        m.start_figures(t, vd, fb, ren, VDD_S, t_up, 100e-9, 10, 0.4, 1)
+
+
+# ---------------------------------- the window's drift, its settled flag, the tail fit
+
+K20 = np.arange(20.0)
+REF20 = T_FIRST + T_REF * (19 + K20)          # edges 19 to 38 of a run
+
+
+def decay_ps(a_ps, b_ps, tau, k=K20):
+    """e(k) = a + b exp(-k / tau), in s from ps."""
+    return (a_ps + b_ps * np.exp(-k / tau)) * PS
+
+
+def test_phase_drift_known_answers():
+    up = (-30 + 0.47 * K20) * PS
+    assert m.phase_drift(REF20, up, T_REF) == pytest.approx(0.47 * PS, rel=1e-9)
+    # the sign: an error that shrinks from above drifts negative
+    assert m.phase_drift(REF20, (30 - 0.47 * K20) * PS, T_REF) == pytest.approx(-0.47 * PS,
+                                                                                 rel=1e-9)
+    flat = np.full(20, -12 * PS)
+    assert m.phase_drift(REF20, flat, T_REF) == pytest.approx(0.0, abs=1e-20)
+    # per reference cycle: a missing edge keeps its place
+    keep = K20 != 7
+    assert m.phase_drift(REF20[keep], up[keep], T_REF) == pytest.approx(0.47 * PS, rel=1e-9)
+    # the same edges read with a period twice as long span half the cycles (factor 2)
+    assert m.phase_drift(REF20, up, 2 * T_REF) == pytest.approx(0.94 * PS, rel=1e-9)
+    # least squares: numpy's line through the points, noise and all
+    rng = np.random.default_rng(5)
+    noisy = decay_ps(-7, -30, 6) + rng.normal(0, 1 * PS, 20)
+    assert m.phase_drift(REF20, noisy, T_REF) == pytest.approx(np.polyfit(K20, noisy, 1)[0],
+                                                               rel=1e-9)
+
+
+@pytest.mark.parametrize("drift_ps, cycles, want", [
+    (0.19, 10, 1), (-0.19, 10, 1), (0.0, 10, 1),
+    (0.21, 10, 0), (-0.21, 10, 0),            # either sign
+    (0.19, 20, 0),                             # twice the window: 3.8 ps over it
+    (1.01, 10, 0),
+])
+def test_window_settled_bound(drift_ps, cycles, want):
+    assert m.window_settled(drift_ps * PS, cycles, 2 * PS) == want
+
+
+def test_window_settled_bound_is_a_parameter():
+    assert m.window_settled(0.3 * PS, 10, 4 * PS) == 1
+    assert m.window_settled(0.3 * PS, 10, 2 * PS) == 0
+
+
+@pytest.mark.parametrize("a_ps, b_ps, tau", [
+    (-7, -30, 6),        # an undershoot recovering to a negative offset
+    (7, -30, 6),         # the offset's sign
+    (-7, 30, 6),         # falling to it
+    (-7, -30, 3),        # half and twice the time constant
+    (-7, -30, 12),
+    (-20, 40, 2.0),
+])
+def test_tail_fit_recovers_a_known_decay(a_ps, b_ps, tau):
+    r = m.tail_fit(REF20, decay_ps(a_ps, b_ps, tau), T_REF)
+    assert r["kind"] == "exponential" and r["reason"] is None
+    assert r["asymptote_s"] == pytest.approx(a_ps * PS, abs=0.01 * PS)
+    assert r["amplitude_s"] == pytest.approx(b_ps * PS, abs=0.01 * PS)
+    assert r["tau_cycles"] == pytest.approx(tau, rel=1e-3)
+
+
+def test_tail_fit_with_noise_and_a_missing_edge():
+    rng = np.random.default_rng(3)
+    e = decay_ps(-7, -30, 6) + rng.normal(0, 0.2 * PS, 20)
+    r = m.tail_fit(REF20, e, T_REF)
+    assert r["kind"] == "exponential"
+    assert r["asymptote_s"] == pytest.approx(-7 * PS, abs=0.5 * PS)
+    assert 0 < r["sigma_s"] < 0.5 * PS
+    assert r["tau_cycles"] == pytest.approx(6, rel=0.1)
+    # k counts reference cycles, so a missing edge does not bend the decay
+    keep = K20 != 4
+    r = m.tail_fit(REF20[keep], decay_ps(-7, -30, 6)[keep], T_REF)
+    assert r["asymptote_s"] == pytest.approx(-7 * PS, abs=0.01 * PS)
+    assert r["tau_cycles"] == pytest.approx(6, rel=1e-3)
+
+
+def test_tail_fit_flat_tail_is_its_mean():
+    r = m.tail_fit(REF20, np.full(20, -12 * PS), T_REF)
+    assert r["kind"] == "flat" and r["tau_cycles"] is None
+    assert r["asymptote_s"] == pytest.approx(-12 * PS, abs=1e-3 * PS)
+    assert "flat" in r["reason"]
+    # flat within its noise: +-0.3 ps about -12 ps
+    r = m.tail_fit(REF20, (-12 + 0.3 * (-1) ** K20) * PS, T_REF)
+    assert r["kind"] == "flat"
+    assert r["asymptote_s"] == pytest.approx(-12 * PS, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("shape", ["linear", "bends_away"])
+def test_tail_fit_straight_or_bending_tail_does_not_converge(shape):
+    if shape == "linear":
+        e = (-30 + 0.47 * K20) * PS
+    else:
+        e = (-30 + 0.05 * K20 ** 2) * PS      # rising ever faster: no offset to reach
+    r = m.tail_fit(REF20, e, T_REF)
+    assert r["kind"] is None and r["asymptote_s"] is None
+    assert "does not converge" in r["reason"]
+
+
+def test_tail_fit_too_slow_a_decay_is_not_extrapolated():
+    # tau = 60 cycles over a stretch of 19: the stretch saw 27 % of the decay
+    r = m.tail_fit(REF20, decay_ps(-7, -30, 60), T_REF)
+    assert r["kind"] is None and r["asymptote_s"] is None
+    assert "over 2 times the stretch" in r["reason"]
+    # allowed with a looser bound, and then exact
+    r = m.tail_fit(REF20, decay_ps(-7, -30, 60), T_REF, max_tau_span=4.0)
+    assert r["asymptote_s"] == pytest.approx(-7 * PS, abs=0.01 * PS)
+
+
+def test_tail_fit_ill_conditioned_gives_no_asymptote():
+    # a slow decay under 1.5 ps of noise (this seed: 6.5 ps of standard error)
+    rng = np.random.default_rng(0)
+    e = decay_ps(-7, -20, 12) + rng.normal(0, 1.5 * PS, 20)
+    r = m.tail_fit(REF20, e, T_REF)
+    assert r["kind"] is None and r["asymptote_s"] is None
+    assert "standard error" in r["reason"]
+    assert r["sigma_s"] > 2 * PS
+    # with the bound loosened the asymptote is given, and its error is the sigma's size
+    r = m.tail_fit(REF20, e, T_REF, max_sigma=10 * PS)
+    assert r["kind"] == "exponential"
+    assert abs(r["asymptote_s"] + 7 * PS) < 2 * r["sigma_s"]
+
+
+@pytest.mark.parametrize("bad", ["nan", "few", "length", "order", "period"])
+def test_drift_and_tail_fit_garbled_raise(bad):
+    ref, err, period = REF20.copy(), decay_ps(-7, -30, 6), T_REF
+    n_drift, n_fit = 20, 20
+    if bad == "nan":
+        err[5] = np.nan
+    elif bad == "few":
+        n_drift, n_fit = 2, 5                 # a line needs 3 edges, the fit 6
+    elif bad == "length":
+        err = err[:-1]
+    elif bad == "order":
+        ref = ref[::-1].copy()
+    elif bad == "period":
+        period = 0.0
+    with pytest.raises(ValueError):
+        m.phase_drift(ref[:n_drift], err[:n_drift], period)
+    with pytest.raises(ValueError):
+        m.tail_fit(ref[:n_fit], err[:n_fit], period)
+
+
+@pytest.mark.parametrize("args", [(np.nan, 10, 2 * PS), (None, 10, 2 * PS),
+                                  (0.1 * PS, 0, 2 * PS), (0.1 * PS, 10.0, 2 * PS),
+                                  (0.1 * PS, 10, 0.0), (0.1 * PS, 10, -2 * PS)])
+def test_window_settled_garbled_raises(args):
+    with pytest.raises(ValueError):
+        m.window_settled(*args)
+
+
+def tail_run(tau, window=10):
+    """300 ps at the start, then from edge 4 on a decay from -40 ps to -7 ps."""
+    k = np.arange(40.0)
+    errors = [300, 250, 150, 60] + list(-7 - 33 * np.exp(-(k[4:] - 4) / tau))
+    return [e * PS for e in errors], loop_run([e * PS for e in errors], window=window)[0]
+
+
+@pytest.mark.parametrize("tau, settled", [(8, 1), (16, 0)])
+def test_loop_figures_drift_settled_and_tail_fit(tau, settled):
+    errors, args = tail_run(tau)
+    f = m.loop_figures(**args)
+    # the window: edges 30 to 39; the tail: the last 20 edges, 20 to 39
+    want = np.polyfit(np.arange(10.0), np.array(errors[30:]), 1)[0]
+    assert f["static_phase_drift_s"] == pytest.approx(want, rel=1e-6)
+    assert f["static_phase_drift_s"] > 0
+    assert f["static_phase_settled"] == settled
+    assert f["tail_edges"] == (20, 39)
+    assert f["static_phase_fit_s"] == pytest.approx(-7 * PS, abs=0.02 * PS)
+    assert f["static_phase_fit_tau_cycles"] == pytest.approx(tau, rel=1e-2)
+    assert f["fit_note"] is None
+    # the row's figure is still the window mean's magnitude
+    assert f["static_phase_error_s"] == pytest.approx(abs(np.mean(errors[30:])),
+                                                      abs=0.01 * PS)
+
+
+def test_loop_figures_tail_flat_or_unsettled_or_too_short():
+    # SETTLING's last 20 edges: 40 +- 5 ps, flat within its noise; the alternation reads a
+    # slope over the 10-cycle window of -0.30 ps a cycle (3 ps over it: not settled)
+    f = m.loop_figures(**loop_run(SETTLING, window=10)[0])
+    assert f["static_phase_fit_s"] == pytest.approx(40 * PS, abs=0.01 * PS)
+    assert f["static_phase_fit_tau_cycles"] is None and "flat" in f["fit_note"]
+    assert f["static_phase_drift_s"] == pytest.approx(-25 / 82.5 * PS, rel=1e-6)
+    assert f["static_phase_settled"] == 0
+    # a 20-cycle window's tail is the whole run: not settled (edge 8) by its first edge
+    f = m.loop_figures(**loop_run(SETTLING)[0])
+    assert f["static_phase_fit_s"] is None and f["tail_edges"] is None
+    assert "not settled" in f["fit_note"]
+    assert f["notes"] == []                   # the fit's note is its own
+    # a tail longer than the run
+    f = m.loop_figures(**loop_run(SETTLING, window=10)[0], tail_cycles=41)
+    assert f["static_phase_fit_s"] is None and "fewer than" in f["fit_note"]
+    with pytest.raises(ValueError):
+        m.loop_figures(**loop_run(SETTLING, window=10)[0], tail_cycles=5)
+    with pytest.raises(ValueError):
+        m.loop_figures(**loop_run(SETTLING, window=10)[0], settled_bound=0.0)
+
+
+def test_loop_figures_slip_in_the_window_leaves_drift_and_settled_none():
+    args, _ = loop_run(SETTLING, fb_edit=lambda fb: fb[:25] + fb[26:])
+    f = m.loop_figures(**args)
+    assert f["static_phase_drift_s"] is None and f["static_phase_settled"] is None
+    assert f["static_phase_fit_s"] is None

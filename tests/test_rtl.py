@@ -6,6 +6,9 @@
   defines given; benches/cosim_smoke.sp co-simulates it (built with -DSTART_TRACKING)
   in ngspice through d_cosim with Icarus and with Verilator (vlnggen), and with
   -DOP_PRESET and the `~` that +print_preset gives, the operating point has the codes.
+- the ring's restarts (tests/cases/restart_tb.sv, Icarus, a synthetic ring that can come
+  up latched): RESTART, RING's retry, the stopped-ring rule in TRACK and FAIL after the
+  last start, cycle for cycle, and the lock-from-reset and wake timings unchanged by them.
 - benches/logic.py: its figure parser, and its refusal to run without its files.
 The logic bench itself (its cases and figures) is signoff's bench `logic`, not a test.
 A missing tool fails a test; nothing here is skipped.
@@ -274,6 +277,59 @@ def test_cosim_smoke_verilator(tmp_path):
     assert text.count(ICARUS_MODEL) == 1 and text.count(ICARUS_CHECK) == 1
     text = text.replace(ICARUS_MODEL, VERILATOR_MODEL).replace(ICARUS_CHECK, VERILATOR_CHECK)
     check_smoke(run_deck(tmp_path, text), band, ndiv)
+
+
+# ------------------------------------------------------------ the ring's restarts
+
+RESTART_TB = ROOT / "tests" / "cases" / "restart_tb.sv"
+
+# pll_ctrl's counts (its header), in rising edges of clk_ref: the release synchroniser 2,
+# BIAS 64, RING 128, a search of six counts of 68 cycles (five steps and NEAR or VERIFY),
+# DIV_OFF 1; locked at the 26th edge counted from TRACK's first; WAKE 2; RESTART 4; the
+# lock time-out 512; TRACK_QUIET 16 windows without fb.
+RING_ON = 2 + 64                      # en_ring's first rise after the release of rst_n
+RING_TO_RELEASE = 128 + 6 * 68 + 1    # RING's entry to RELEASE's (hold falls)
+RESTART_SPAN = 4 + 128                # one restart: RESTART, then RING again
+RESTART_FIGURES = {
+    # no latched start: the timings of the sequence without RESTART
+    "ring_on_cycles": RING_ON,
+    "release_cycles": RING_ON + RING_TO_RELEASE,
+    "lock_cycles": RING_ON + RING_TO_RELEASE + 26,
+    # wake: STANDBY sees the write one edge later, WAKE 2, RELEASE 1, then TRACK (pump on)
+    "wake_cp_cycles": 1 + 2 + 1,
+    "wake_lock_cycles": 1 + 2 + 1 + 25,
+    # a start write in TRACK: en_ring low for RESTART's 4 cycles, then a whole RING
+    "start_restart_cycles": 4,
+    "start_release_cycles": RING_TO_RELEASE,
+    # one and two latched starts: one RESTART_SPAN more each
+    "latched1_release_cycles": RING_ON + RESTART_SPAN + RING_TO_RELEASE,
+    "latched1_lock_cycles": RING_ON + RESTART_SPAN + RING_TO_RELEASE + 26,
+    "latched2_lock_cycles": RING_ON + 2 * RESTART_SPAN + RING_TO_RELEASE + 26,
+    # never starts: three starts, the search, the end-band trial at code 0, its time-out
+    "never_fail_cycles": RING_ON + 2 * RESTART_SPAN + RING_TO_RELEASE + 1 + 512,
+    # mended, a start write in FAIL: RING at once, then the search and lock
+    "mended_lock_cycles": RING_TO_RELEASE + 26,
+    # the ring latched in TRACK half a period after a reference edge: the first window
+    # without fb decides at the 3rd rising edge; lol_restart 0 waits for 16 such windows
+    "track_latched_lolr1_cycles": 3,
+    "track_latched_lolr1_restart_cycles": 4,
+    "track_latched_lolr0_cycles": 16 + 2,
+    "track_latched_lolr0_restart_cycles": 4,
+}
+
+
+def test_ring_restarts(tmp_path):
+    vvp_file = tmp_path / "restart_tb.vvp"
+    build = run([tool("iverilog"), "-g2012", "-o", vvp_file, RESTART_TB, RTL / "pll_ctrl.sv"],
+                tmp_path)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", vvp_file], tmp_path)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    figs = figures(log, list(RESTART_FIGURES) + ["failures"])
+    assert figs["failures"] == 0, log
+    got = {k: figs[k] for k in RESTART_FIGURES}
+    assert got == RESTART_FIGURES, log
 
 
 # ---------------------------------------------------- the logic bench's script

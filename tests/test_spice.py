@@ -162,6 +162,22 @@ def test_run_expected_stop_still_fails_on_other_errors(tmp_path):
         run(stop_deck(extra=["echo urtide_done", "quit 3"]), tmp_path, expect_stop=True)
 
 
+def test_run_optional_stop_passes_whether_or_not_the_event_comes(tmp_path):
+    log = run(stop_deck(), tmp_path / "met", expect_stop=True, stop_optional=True)
+    assert "simulation interrupted" in log
+    w = read_wrdata(tmp_path / "met" / "w.txt", ["v(in)", "v(out)"])
+    assert w["time"][-1] == pytest.approx(T_HALF, abs=25e-12)
+    run(stop_deck(level="5"), tmp_path / "never", expect_stop=True, stop_optional=True)
+    w = read_wrdata(tmp_path / "never" / "w.txt", ["v(in)", "v(out)"])
+    assert w["time"][-1] == pytest.approx(30e-9, abs=1e-12)
+
+
+def test_run_optional_stop_still_fails_on_other_errors(tmp_path):
+    with pytest.raises(SpiceError, match="error lines"):
+        run(stop_deck(extra=["meas tran t_bad when v(out)=5"]), tmp_path, expect_stop=True,
+            stop_optional=True)
+
+
 # ---------------------------------------------------------------- read_wrdata
 
 @pytest.fixture

@@ -1,6 +1,7 @@
 """Block measurements at one corner: the loop model's parameters (bench model).
 
-Each function runs its blocks' transistor schematics in ngspice at the corner that signoff
+Each function runs its blocks on transistors (the drawn ring and PFD as signoff's
+extraction of their layouts, the others as their schematics) in ngspice at the corner that signoff
 gives (SIGNOFF_HEADER, SIGNOFF_NETLIST; urtide.spice.run), and returns SI figures. The
 arithmetic that turns simulator output into a parameter is in small pure functions
 (chain_frequencies, start_delay, fit_filter, hold_figures, divider_figures, adjacent_pair),
@@ -36,7 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from urtide import measure, ring
-from urtide.spice import ROOT, SpiceError, meas_values, read_wrdata, run
+from urtide.spice import KIT_CELLS, ROOT, SpiceError, meas_values, read_wrdata, run
 
 VMIN, VMAX = ring.VMIN, ring.VMAX
 # vctrl points of the pump legs (V): the window, and beyond it to the rails (where a
@@ -405,7 +406,7 @@ def pump_legs(env, folder):
     points = list(LEG_POINTS) + [vdd]
     lines = [f"* pump legs: each leg alone, UP and DN currents, corner {env['SIGNOFF_CORNER']}",
              "* measures: i(vout) over dc sweeps of the held output",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
              f".options method=trap rshunt={LEG_RSHUNT:g}"] + _pump_stimulus(False)
     ctl = [".control", "set num_threads=1", "set numdgt=12"]
     # plots: leg k's UP sweep is dc(2k+1), its DN sweep dc(2k+2)
@@ -448,6 +449,13 @@ def pump_legs(env, folder):
 
 PFD_PERIOD = 20e-9       # the loop's reference period
 PFD_CYCLES = 2           # cycles run; the net charge is taken over the last
+# The net charge is a small difference of two pulses' charges: with a 20 ps largest step it
+# read 0.57 fC at code 1100 at tt on the drawn PFD, where a 10 ps step gave 0.04 to 0.07 fC, as
+# did tighter tolerances (scratch reruns of this deck, tree after 75fdef0 with the PFD
+# extracted). The 10 ps step is taken; the tighter tolerances (reltol 1e-4, abstol 1e-13,
+# vntol 1e-7, chgtol 1e-15) are not: with them the operating point failed at ss_cold.
+PFD_MAX_STEP = "10p"
+PFD_OPTIONS = ".options method=trap"
 
 
 def pfd_pump(env, folder, codes, vout):
@@ -463,8 +471,8 @@ def pfd_pump(env, folder, codes, vout):
     tstop = t_from + PFD_PERIOD + 0.1e-9
     lines = [f"* pfd driving the pump, aligned edges, corner {env['SIGNOFF_CORNER']}",
              "* measures: up/dn pulse widths and the net charge into the held output per cycle",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-             ".options method=trap"] + _pump_stimulus(True)
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
+             PFD_OPTIONS] + _pump_stimulus(True)
     lines = [ln.replace("vout out 0 dc 0.575", f"vout out 0 dc {vout:.4f}") for ln in lines]
     lines += [
         "* ref and fb: 100 ps edges through kit buffers, aligned",
@@ -482,7 +490,7 @@ def pfd_pump(env, folder, codes, vout):
     for code in codes:
         ctl += set_icp(code, vdd)
         ctl += [
-            "tran 5p {:.4e} 0 20p".format(tstop),
+            "tran 5p {:.4e} 0 {}".format(tstop, PFD_MAX_STEP),
             f"meas tran tur when v(up)={vdd / 2} rise=1 td={t_from:.4e}",
             f"meas tran tuf when v(up)={vdd / 2} fall=1 td={t_from:.4e}",
             f"meas tran tdr when v(dn)={vdd / 2} rise=1 td={t_from:.4e}",
@@ -559,7 +567,7 @@ def filter_values(env, folder):
     vdd = env["vdd"]
     lines = [f"* lpf: admittance at vctrl with hold = 0, corner {env['SIGNOFF_CORNER']}",
              "* measures: i(vac) over an ac analysis at FILTER_FREQS",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
              "vdd vdd 0 {vdd}",
              "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
              "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
@@ -602,7 +610,7 @@ def hold_values(env, folder, di=2e-6):
     from vctrl open and with +-di forced into it."""
     lines = [f"* lpf hold path: bias vhold through the hold switch, corner {env['SIGNOFF_CORNER']}",
              "* measures: v(vctrl) open, and with a current forced into it either way",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
              "vdd vdd 0 {vdd}",
              "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
              "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
@@ -666,7 +674,7 @@ def standby_vctrl(env, folder, outs):
        constant (the leakage currents of the off pump, hold switch and V2I, at this
        corner's temperature)."""
     vdd = env["vdd"]
-    head = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    head = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS]
     hold, en_cp, en_ring, icp = outs["hold"], outs["en_cp"], outs["en_ring"], outs["icp"]
     lvl = lambda bit: vdd if bit else 0.0      # noqa: E731
     # 1. the PFD with fb stopped
@@ -770,7 +778,7 @@ def divider_timing(env, folder, ndiv=12):
     lines = [f"* divider timing: clock-to-fb delay and first fb after en, corner "
              f"{env['SIGNOFF_CORNER']}",
              "* measures: rising edges of clk, en and fb (wrdata)",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
              f".include {ROOT / 'spice' / 'divider.spice'}",
              ".options method=trap",
              "vdd vdd 0 {vdd}",

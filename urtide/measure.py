@@ -7,7 +7,8 @@ window that does not hold a whole number of periods. None of them returns a zero
 or an empty figure in place of a failure. Edges that do not pair one to one (a
 slipped cycle) raise CycleSlip, a ValueError of its own, so that loop_figures can
 tell a loop out of lock from a record it can't read; loop_figures gives None for
-the two figures that a slip or an unsettled run leaves undefined, and says why.
+the figures that a slip, an unsettled run or a tail without a fit leaves undefined,
+and says why.
 
 The loop's lock and settling are defined once, in loop_figures: the transistor
 loop's bench reads its figures from it.
@@ -31,12 +32,16 @@ __all__ = [
     "phase_errors",
     "static_phase_error",
     "lock_figure",
+    "phase_drift",
+    "window_settled",
+    "tail_fit",
     "sidebands_dbc",
     "spur_dbc",
     "mean_power",
     "band_figures",
     "phase_spacing",
     "loop_figures",
+    "start_figures",
 ]
 
 
@@ -329,6 +334,162 @@ def lock_figure(ref_times, errors, locked_t, locked_v, t_end, n_cycles=20,
     return 1 if (held and small) else 0
 
 
+def _cycle_record(ref_times, errors, period, min_points):
+    """Checked (k, e): each error's reference cycle k = (ref_times - ref_times[0]) /
+    period (a gap of a missing edge keeps its place) and the errors, at least min_points
+    of each, equal lengths, the edge times strictly increasing."""
+    ref_times = _array("ref_times", ref_times)
+    errors = _array("errors", errors)
+    if ref_times.size != errors.size:
+        raise ValueError(f"ref_times has {ref_times.size} values but errors has "
+                         f"{errors.size}")
+    if ref_times.size < min_points:
+        raise ValueError(f"{ref_times.size} cycles, at least {min_points} needed")
+    _increasing("ref_times", ref_times)
+    period = _scalar("period", period, positive=True)
+    return (ref_times - ref_times[0]) / period, errors
+
+
+def phase_drift(ref_times, errors, period):
+    """Drift of the phase error (s per reference cycle): the slope of the least-squares
+    line through errors (s) against each edge's reference cycle, (ref_times -
+    ref_times[0]) / period. Positive when the error grows. At least three edges (a
+    line through two has no residual to judge it by); unequal lengths, NaN or edge times
+    that do not increase raise ValueError."""
+    k, e = _cycle_record(ref_times, errors, period, 3)
+    kc = k - k.mean()
+    return float(np.sum(kc * (e - e.mean())) / np.sum(kc * kc))
+
+
+def window_settled(drift, window_cycles, bound):
+    """1 when the error moves by less than bound (s) over the window at its drift
+    (s per cycle, phase_drift), |drift| * window_cycles < bound; else 0."""
+    drift = _scalar("drift", drift)
+    window_cycles = _integer("window_cycles", window_cycles, 1)
+    bound = _scalar("bound", bound, positive=True)
+    return 1 if abs(drift) * window_cycles < bound else 0
+
+
+_FIT_SCALE = 1e12            # the fit works in ps, so its sums are of order one
+
+
+def tail_fit(ref_times, errors, period, max_tau_span=2.0, max_sigma=2e-12, min_points=6,
+             n_grid=801):
+    """The asymptote of e(k) = a + b exp(-k / tau) fitted by least squares to a tail of
+    phase errors (s), k the reference cycle from the first edge ((ref_times -
+    ref_times[0]) / period).
+
+    Method (numpy only): for a given tau the model is linear in (a, b), so the sum of
+    squares is minimised over (a, b) by linear least squares at each tau of a geometric
+    grid of n_grid values from 0.1 cycle to 20 times the stretch's span (k[-1]), then by
+    golden-section search in log tau between the best point's neighbours.
+
+    Outcomes, in this order (kind):
+      "flat"         the exponential's decay across the stretch, |b| (1 - exp(-span /
+                     tau)), is under three times the fit's residual rms (or under 1 fs):
+                     the tail holds no decay that its noise does not; the asymptote is
+                     the stretch's mean and tau is None.
+      None           no asymptote, and reason says why:
+                     - the best tau is at an end of the grid (the fit does not
+                       converge: a straight tail runs to the upper end, a tail that
+                       bends away from a decay too);
+                     - tau > max_tau_span * span (the stretch saw less than 1 -
+                       exp(-1 / max_tau_span) of the decay, 39 % at 2: the asymptote
+                       would lie further beyond the stretch's end than the change the
+                       stretch saw, times 1.5 at 2);
+                     - the linearised fit is singular, or the asymptote's standard error
+                       (from the residuals and the Jacobian of (a, b, tau)) is over
+                       max_sigma (s) (ill-conditioned).
+      "exponential"  the fit's a, b, tau.
+    Returns a dict: kind, asymptote_s (None when kind is None), tau_cycles (the best tau,
+    also the refused one when kind is None; None when flat), amplitude_s (b), sigma_s
+    (the asymptote's standard error, 0 for data that the model fits exactly; None when
+    the fit stopped before it), reason (a sentence when kind is None or "flat", else
+    None).
+    Garbled input raises ValueError: fewer than min_points (at least 4) edges, unequal
+    lengths, NaN, edge times that do not increase.
+    """
+    min_points = _integer("min_points", min_points, 4)
+    k, e_s = _cycle_record(ref_times, errors, period, min_points)
+    max_tau_span = _scalar("max_tau_span", max_tau_span, positive=True)
+    max_sigma = _scalar("max_sigma", max_sigma, positive=True)
+    n_grid = _integer("n_grid", n_grid, 3)
+    e = e_s * _FIT_SCALE
+    n, span = e.size, float(k[-1])
+    ones = np.ones(n)
+
+    def solve(tau):
+        x = np.exp(-k / tau)
+        design = np.column_stack((ones, x))
+        coef, *_ = np.linalg.lstsq(design, e, rcond=None)
+        r = e - design @ coef
+        return float(r @ r), float(coef[0]), float(coef[1])
+
+    taus = np.geomspace(0.1, 20.0 * span, n_grid)
+    rss = np.array([solve(tau)[0] for tau in taus])
+    i = int(np.argmin(rss))
+    lo, hi = np.log(taus[max(i - 1, 0)]), np.log(taus[min(i + 1, n_grid - 1)])
+    g = (math.sqrt(5.0) - 1.0) / 2.0
+    x1, x2 = hi - g * (hi - lo), lo + g * (hi - lo)
+    f1, f2 = solve(math.exp(x1))[0], solve(math.exp(x2))[0]
+    for _ in range(80):
+        if f1 <= f2:
+            hi, x2, f2 = x2, x1, f1
+            x1 = hi - g * (hi - lo)
+            f1 = solve(math.exp(x1))[0]
+        else:
+            lo, x1, f1 = x1, x2, f2
+            x2 = lo + g * (hi - lo)
+            f2 = solve(math.exp(x2))[0]
+    tau = math.exp(0.5 * (lo + hi))
+    if rss[i] < solve(tau)[0]:
+        tau = float(taus[i])
+    r2, a, b = solve(tau)
+    s = math.sqrt(max(r2, 0.0) / (n - 3))
+    out = {"kind": None, "asymptote_s": None, "tau_cycles": tau,
+           "amplitude_s": b / _FIT_SCALE, "sigma_s": None, "reason": None}
+
+    decay = abs(b) * (1.0 - math.exp(-span / tau))
+    if decay < max(3.0 * s, 1e-3):
+        mean = float(np.mean(e))
+        out.update(kind="flat", asymptote_s=mean / _FIT_SCALE, tau_cycles=None,
+                   amplitude_s=0.0,
+                   sigma_s=float(np.std(e, ddof=1)) / math.sqrt(n) / _FIT_SCALE,
+                   reason=f"the tail is flat: the fit's decay across it, {decay:.3g} ps, "
+                          f"is under three times its residual rms ({s:.3g} ps); the "
+                          f"asymptote is the tail's mean")
+        return out
+    if i in (0, n_grid - 1):
+        end = "lower" if i == 0 else "upper"
+        out["reason"] = (f"the fit does not converge: its best time constant lies at the "
+                         f"search's {end} end ({taus[i]:.3g} cycles over a stretch of "
+                         f"{span:.3g}): the tail is not a decay to an offset"
+                         + (" (it runs straight or bends away)" if i else ""))
+        return out
+    if tau > max_tau_span * span:
+        out["reason"] = (f"the fit's time constant, {tau:.3g} cycles, is over "
+                         f"{max_tau_span:g} times the stretch's {span:.3g}: its asymptote "
+                         f"({a:.3g} ps) lies further beyond the stretch than the stretch "
+                         f"reaches")
+        return out
+    x = np.exp(-k / tau)
+    jac = np.column_stack((ones, x, b * k * x / tau ** 2))
+    cond = np.linalg.cond(jac / np.linalg.norm(jac, axis=0))
+    if not math.isfinite(cond) or cond > 1e10:
+        out["reason"] = (f"the fit is ill-conditioned: its Jacobian's condition number is "
+                         f"{cond:.3g}")
+        return out
+    sigma = s * math.sqrt(float(np.linalg.inv(jac.T @ jac)[0, 0]))
+    out["sigma_s"] = sigma / _FIT_SCALE
+    if sigma > max_sigma * _FIT_SCALE:
+        out["reason"] = (f"the fit is ill-conditioned: its asymptote ({a:.3g} ps, tau "
+                         f"{tau:.3g} cycles) has a standard error of {sigma:.3g} ps, over "
+                         f"{max_sigma * _FIT_SCALE:g} ps")
+        return out
+    out.update(kind="exponential", asymptote_s=a / _FIT_SCALE)
+    return out
+
+
 # ---------------------------------------------------------------- spectrum
 
 def _whole_periods(name, f, span):
@@ -613,7 +774,8 @@ def phase_spacing(t, phases, level, spread_tol, period_tol=0.01):
 # ---------------------------------------------------------------- the loop
 
 def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
-                 window_cycles=20, limit=80e-12, min_start_error=200e-12):
+                 window_cycles=20, limit=80e-12, min_start_error=200e-12,
+                 settled_bound=2e-12, tail_cycles=None):
     """Lock, settling and the loop's figures from one closed-loop run.
 
     Inputs: one time record t (s) and on it the reference v_ref, the divided clock
@@ -641,6 +803,12 @@ def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
       ref_spur_dbc         the larger sideband of v_clk0 at fout +- fref, in dBc,
                            over the window (spur_dbc: Hann window, whole periods)
       power_w              mean power from the supply over the window (mean_power)
+      static_phase_drift_s the slope of the least-squares line through the window's
+                           phase errors, s per reference cycle (phase_drift); None on
+                           a slip in the window
+      static_phase_settled 1 when |drift| * window_cycles < settled_bound (s), else 0
+                           (window_settled): whether the window's mean is the settled
+                           error; None on a slip in the window
     Over the run, from its first reference edge:
       initial_phase_error_s  the phase error at the first reference edge
       settle_s             time from the first reference edge to the first reference
@@ -649,8 +817,23 @@ def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
                            to the window's last reference edge; None when the error
                            at that last edge is not under limit (the run ends
                            unsettled)
+    The tail: the last tail_cycles reference edges up to the window's last one
+    (tail_cycles defaults to 2 * window_cycles), every one at or after the edge that
+    settle_s names:
+      static_phase_fit_s   the asymptote a of e(k) = a + b exp(-k / tau) fitted to the
+                           tail's errors (tail_fit), signed; None when the run holds no
+                           such tail (too short, or not settled by the tail's first edge)
+                           or the fit gives none (does not converge, too slow a decay to
+                           extrapolate, ill-conditioned)
+      static_phase_fit_tau_cycles  the fit's tau (reference cycles); None when the fit
+                           gives no asymptote or finds the tail flat (its mean is then the
+                           asymptote)
+      tail_edges           (first, last) indices of the tail's reference edges in the
+                           run, None without a tail
+      fit_note             the sentence saying why static_phase_fit_s is None or the tail
+                           is flat; None for an exponential fit
     Also window_s: (t_start, t_end) of the window, and notes: a list of sentences
-    saying why locked is 0 by a slip or a figure is None.
+    saying why locked is 0 by a slip or a figure above the tail's is None.
 
     Raises ValueError when the run can't be measured: garbled or missing arrays,
     fout not a whole multiple of fref, reference edges not 1 / fref apart, a run
@@ -669,6 +852,9 @@ def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
     window_cycles = _integer("window_cycles", window_cycles, 2)
     limit = _scalar("limit", limit, positive=True)
     min_start_error = _scalar("min_start_error", min_start_error, positive=True)
+    settled_bound = _scalar("settled_bound", settled_bound, positive=True)
+    tail_cycles = 2 * window_cycles if tail_cycles is None else \
+        _integer("tail_cycles", tail_cycles, 6)
     ratio = fout / fref
     if abs(ratio - round(ratio)) > 1e-9 * ratio or round(ratio) < 1:
         raise ValueError(f"fout {fout!r} Hz is not a whole multiple of fref {fref!r} Hz")
@@ -712,12 +898,14 @@ def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
         ref_w, err_w = phase_errors(t_ref[in_win], t_fb, period, max_unmatched_end=0)
     except CycleSlip as exc:
         notes.append(f"the edges slip in the window: {exc}")
-        locked, spe = 0, None
+        locked, spe, drift, settled = 0, None, None, None
     else:
         locked = lock_figure(ref_w, err_w, t, w["v_locked"], t_end,
                              n_cycles=window_cycles, limit=limit, period=period,
                              vth=half)
         spe = static_phase_error(err_w)
+        drift = phase_drift(ref_w, err_w, period)
+        settled = window_settled(drift, window_cycles, settled_bound)
 
     spur = spur_dbc(t, w["v_clk0"], fout, fref, t0, t_end)
     power = mean_power(t, w["i_supply"], vdd, t0, t_end, convention="ngspice")
@@ -741,6 +929,24 @@ def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
                      f"{err_all[n - 1] * 1e12:.1f} ps, not under {limit * 1e12:.0f} ps")
     else:
         settle = float(t_ref[settled_from] - t_ref[0])
+
+    # the tail: from settled_from on every error is under limit and every edge takes the
+    # next fb edge, so the tail's errors are err_all's there
+    first = n - tail_cycles
+    fit, tau, tail_edges = None, None, None
+    if first < 0:
+        fit_note = (f"no tail fit: the run holds {n} reference edges to the window's end, "
+                    f"fewer than the tail's {tail_cycles}")
+    elif settled_from is None or settled_from > first:
+        fit_note = (f"no tail fit: the loop had not settled by the tail's first edge "
+                    f"({first})")
+    else:
+        tail_edges = (first, n - 1)
+        r = tail_fit(t_ref[first:n], err_all[first:n], period)
+        fit = r["asymptote_s"]
+        tau = r["tau_cycles"] if r["kind"] == "exponential" else None
+        fit_note = None if r["reason"] is None else \
+            f"tail fit over edges {first} to {n - 1}: {r['reason']}"
     return {
         "locked": locked,
         "static_phase_error_s": spe,
@@ -748,6 +954,72 @@ def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
         "power_w": power,
         "initial_phase_error_s": e0,
         "settle_s": settle,
+        "static_phase_drift_s": drift,
+        "static_phase_settled": settled,
+        "static_phase_fit_s": fit,
+        "static_phase_fit_tau_cycles": tau,
+        "tail_edges": tail_edges,
+        "fit_note": fit_note,
         "window_s": (t0, t_end),
         "notes": notes,
     }
+
+
+# ---------------------------------------------------------------- start-up
+
+def start_figures(t, vd, fb, ren, vdd, t_up, window, min_periods, min_swing, min_fb_edges):
+    """Whether the ring runs differentially at the end of a start-up record, and how it got
+    there (bench ring_start).
+
+    t: time (s); vd: v(ph0) - v(ph4) (V); fb: the divider's output (V); ren: the ring's
+    enable as the ring sees it (V); vdd: the supply's level (V); t_up: when the supply and
+    the enable are both up (s); window: the stretch at the record's end that is judged (s).
+
+    The ring runs when, over [t_end - window, t_end]: vd crosses 0 upward at least
+    min_periods times (hysteresis min_swing / 2: a crossing counts only after vd went below
+    -min_swing / 2, so noise on a latched pattern does not count), vd reaches both
+    +min_swing / 2 and -min_swing / 2, and fb rises through vdd / 2 at least min_fb_edges
+    times; and the window starts at or after t_up (a record that ends before t_up +
+    window is refused: it cannot tell). A latched ring (vd near 0, every phk equal to
+    ph(k+4)) and a held ring (vd static at one sign) both fail.
+
+    Returns a dict: runs (bool), periods and fb_edges (counted in the window), kicks (falls
+    of ren through vdd / 2 after t_up: the times the kicker, or anything else, held the
+    ring), t_run (s: the last upward crossing of vd before the window that follows a gap
+    of more than the window without one, from t_up: the time from t_up to the
+    oscillation that the window judges; None when the ring does not run).
+    """
+    t, vd = _waveform(t, vd, "t", "vd")
+    for name, x in (("fb", fb), ("ren", ren)):
+        a = _array(name, x, min_len=2)
+        if a.size != t.size:
+            raise ValueError(f"t has {t.size} samples but {name} has {a.size}")
+    fb = np.asarray(fb, dtype=float)
+    ren = np.asarray(ren, dtype=float)
+    vdd = _scalar("vdd", vdd, positive=True)
+    t_up = _scalar("t_up", t_up)
+    window = _scalar("window", window, positive=True)
+    min_swing = _scalar("min_swing", min_swing, positive=True)
+    min_periods = _integer("min_periods", min_periods, 1)
+    min_fb_edges = _integer("min_fb_edges", min_fb_edges, 0)
+    t_end = t[-1]
+    if t_end - window < t_up:
+        raise ValueError(f"the record ends at {t_end!r} s, before t_up + window "
+                         f"({t_up + window!r} s): it cannot tell whether the ring runs")
+    half = min_swing / 2
+    ups = crossings(t, vd, 0.0, "rise", hysteresis=half)
+    in_win = ups[ups >= t_end - window]
+    m = t >= t_end - window
+    swing_ok = vd[m].max() >= half and vd[m].min() <= -half
+    fb_up = crossings(t, fb, vdd / 2, "rise")
+    fb_n = int(np.sum(fb_up >= t_end - window))
+    after = t >= t_up
+    ren_falls = crossings(t[after], ren[after], vdd / 2, "fall") if after.sum() >= 2 else []
+    runs = bool(in_win.size >= min_periods and swing_ok and fb_n >= min_fb_edges)
+    t_run = None
+    if runs:
+        gaps = np.nonzero(np.diff(ups) > window)[0]
+        first = ups[gaps[-1] + 1] if gaps.size else ups[0]
+        t_run = max(first - t_up, 0.0)
+    return {"runs": runs, "periods": int(in_win.size), "fb_edges": fb_n,
+            "kicks": int(len(ren_falls)), "t_run": t_run}

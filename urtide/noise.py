@@ -103,7 +103,7 @@ from pathlib import Path
 import numpy as np
 
 from urtide import measure, model, ring
-from urtide.spice import ROOT, read_wrdata, run
+from urtide.spice import KIT_CELLS, ROOT, read_wrdata, run
 
 K_BOLTZMANN = 1.380649e-23
 F_REF = model.FREF
@@ -780,7 +780,7 @@ def measure_isf(env, band, vctrl, folder, f_guess=F_OUT, n=N_KICKS, steps=STEPS_
 def _noise_deck_head(env, title):
     return [f"* {title}, corner {env['SIGNOFF_CORNER']}",
             "* measures: output current noise through a 0 V source and a unit CCVS (.noise)",
-            f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+            f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
             NOISE_OPTIONS]
 
 
@@ -940,12 +940,12 @@ def fb_edge_jitter(env, folder):
     s_i = float(r["sfb"][0]) ** 2
     lines = [f"* fb driver edge, corner {env['SIGNOFF_CORNER']}",
              "* measures: the slope of fb at vdd/2",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
              ".options method=trap", "vdd vdd 0 {vdd}",
              "vin fin 0 pulse(0 {vdd} 0.2n 100p 100p 2n 4n)", "rin fin find 50",
              "xi0 fbd find vdd 0 sg13g2_inv_1", "xi1 fbdd fbd vdd 0 sg13g2_inv_1",
              "xb0 fb fbdd vdd 0 sg13g2_buf_1", "xb1 fb fbdd vdd 0 sg13g2_buf_1",
-             "cw_fb fb 0 '10f*cap_cpara'",
+             "cw_fb fb 0 '12f*cap_cpara'",
              "xpfdq pfdq pfdqn fb vdd vdd vdd 0 sg13g2_dfrbp_1"]
     ctl = [".control", "set num_threads=1", "save v(fb)", "tran 1p 1.5n 0 1p",
            f"meas tran ta when v(fb)={0.4 * vdd:.4f} rise=1",

@@ -46,6 +46,14 @@ _STOP_TAIL = (re.compile(r"^\s*doAnalyses: ", re.IGNORECASE),
 _DONE = re.compile(r"^urtide_done\s*$", re.MULTILINE)
 
 
+# The kit's standard cells that a deck places itself (spice/pll.spice's fb driver and hold
+# inverter, the block decks' edge buffers and flops): signoff's $SIGNOFF_NETLIST brings the
+# kit cells of the schematics it holds, and a drawn cell's extraction brings none, so every
+# deck that places kit cells includes the kit's netlist of them (found on the sourcepath that
+# spiceinit_text sets; a cell defined in both is taken once, with ngspice's warning).
+KIT_CELLS = ".include sg13g2_stdcell.spice"
+
+
 class SpiceError(RuntimeError):
     """ngspice failed, or its output could not be read."""
 
@@ -97,7 +105,7 @@ def write_spiceinit(folder):
     return path
 
 
-def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
+def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False, stop_optional=False):
     """Write deck_text to folder/name.sp and run ngspice in batch there.
 
     Returns the log text. Raises SpiceError when ngspice exits non-zero, prints
@@ -110,7 +118,9 @@ def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
     That is an error unless the caller says the deck stops on purpose
     (expect_stop=True); then those two lines, right after the condition, are
     accepted, every other error line still fails, and a run whose condition was not
-    met (the event never came) fails too.
+    met (the event never came) fails too, unless stop_optional=True: then a deck that
+    may stop at its event (a bench that ends a run once it has seen what it needs, and
+    judges the record whether it stopped or not) passes either way.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -135,7 +145,7 @@ def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False):
         problems.append("error lines in the log")
     if not _DONE.search(text):
         problems.append("no 'urtide_done' line: the control block did not reach its end")
-    if expect_stop and not stopped:
+    if expect_stop and not stopped and not stop_optional:
         problems.append("the deck was to stop at an event ('stop when'), but ran to its end")
     if problems:
         tail = "\n".join(bad[:10] or lines[-15:])

@@ -53,12 +53,27 @@
 //     divider's release, fb's first edge within a period of it, locked rising, and the
 //     phase error under 50 ps for 20 cycles within 3 us of the wake write (the
 //     specification's relock row; its own figure is the model bench's).
+//   the latched ring (5 a corner; the bench's latched ring below: fb silent with en_ring
+//     high until en_ring has been low for a reference period and rises again):
+//     latched at its first start from power-up, N = 12, no register write; latched at
+//     its first two starts, N = 10; latched in TRACK with lol_restart 1 (N = 11) and 0
+//     (N = 9); never starting, N = 12. Checked: each restart after RING's 128 cycles
+//     (from power-up) with en_ring low for RESTART's 4 cycles, hold 1 and the pump and
+//     the divider off; the release exactly the restarts' 132 cycles each after the
+//     search's usual 537 from en_ring's first rise; in TRACK en_ring falling at the 3rd
+//     rising edge after fb's stop (lol_restart 1: the loss of lock) or the 18th (0: the
+//     stopped-ring rule), lol set; then the search's checks, lock, the phase error
+//     under 50 ps, locked held. A ring that never starts: 3 starts (2 restarts), the
+//     end-band trial at code 0 without a restart in it, search_fail at its time-out, the
+//     safe state, no fb edge at all; then the ring mended and a start write: RING at
+//     once (no RESTART from FAIL), the search, lock, no restart.
 // Other cases (in `others`), by corner to share the run time (none at the crossings):
 // tt: N written out of range, a band write during the search, the pump code table; a
 // cycle slip with the restart policy; a 1 % frequency error on the lock detector
 // (synthetic fb). ss: standby during a search; a cycle slip with the keep-band policy;
-// fb stopped (the new search ends in the end-band trial at code 0, which sees no fb
-// edge: search_fail at its time-out). ff: the reference stopped; standby during the
+// fb stopped at the DUT (the loss of lock's restart and two retries, each start without
+// fb; the search ends in the end-band trial at code 0, which sees no fb edge:
+// search_fail at its time-out). ff: the reference stopped; standby during the
 // end-band trial of N = 8 (a band write refused in it, then a whole new search on wake).
 // Every check that fails prints one line `FAIL [corner: case] what (at t)` and counts
 // in `failures`; a case ends with a line `case ... passed` or `case ... MISSED`.
@@ -78,6 +93,16 @@ module logic_corner (
   localparam real EPS    = 0.002;    // the bench's own margin on frequencies
   localparam int  ACQ    = 512;      // pll_ctrl's lock time-out, cycles
   localparam int  NEED_TRIAL = 128;  // pll_ctrl: passing windows the end-band trial needs
+  // pll_ctrl's restarts of the ring: RING's wait, RESTART's length (en_ring low), the starts
+  // in all before the search goes on without fb, TRACK's cycles without fb for a stopped ring
+  localparam int  RING_WAIT = 128;
+  localparam int  RESTART = 4;
+  localparam int  STARTS = 3;
+  localparam int  TRACK_QUIET = 16;
+  localparam int  BIAS_WAIT = 64;  // pll_ctrl's BIAS
+  // RING's entry to the release (hold falls) in a search that ends with NEAR or VERIFY:
+  // RING, five steps and one more count of 68 cycles, DIV_OFF
+  localparam int  TO_RELEASE = RING_WAIT + 6 * 68 + 1;
   // the control window (V), the pump's matched window (urtide/ring.py, VMIN and VMAX)
   localparam real VWIN_LO = 0.35;
   localparam real VWIN_HI = 0.80;
@@ -134,6 +159,7 @@ module logic_corner (
   logic [3:0] m_icp;
   logic [2:0] m_s;
   logic m_hold, m_en_cp, m_en_ring, m_en_div;
+  bit   ring_en = 1'b0;  // the model's en_ring: the logic's, held low while the ring is latched
   logic fb_model;
   real vctrl_v, fvco_hz, phase_err_s;
 
@@ -142,7 +168,7 @@ module logic_corner (
   assign m_s       = tab_mode ? 3'd0 : s;
   assign m_hold    = tab_mode ? 1'b1 : hold;
   assign m_en_cp   = tab_mode ? 1'b0 : en_cp;
-  assign m_en_ring = tab_mode ? 1'b1 : en_ring;
+  assign m_en_ring = tab_mode ? 1'b1 : ring_en;
   assign m_en_div  = tab_mode ? 1'b1 : en_div;
 
   // PARAM_FILE is overridden by the plusarg +model_params (checked below)
@@ -151,6 +177,40 @@ module logic_corner (
       .en_cp(m_en_cp), .en_ring(m_en_ring), .en_div(m_en_div), .fb(fb_model),
       .vctrl_v(vctrl_v), .fvco_hz(fvco_hz), .phase_err_s(phase_err_s)
   );
+
+  // The latched ring: the ring's second, static state (spice/ring.spice: every phk equal to
+  // ph(k+4), no clock). A start is a rise of en_ring after it was low for at least one
+  // reference period (the ring's holds re-armed); while latch_starts > 0 a start comes up
+  // latched and takes one from latch_starts, and with latch_starts = 0 it runs. A rise
+  // after less than a period low leaves the ring as it was. A toggle of latch_kick latches
+  // a running ring (en_ring high) at once. While it is latched the model's en_ring is held
+  // low: its ring stops and fb stays low, with the logic's en_ring high.
+  int   latch_starts = 0;
+  bit   latch_kick = 1'b0;
+  bit   ring_latched = 1'b0;
+  int   latched_starts = 0; // starts that came up latched, since rec_start
+  bit   kick_last = 1'b0;
+  logic en_ring_last = 1'b0;
+  real  t_ring_low = 0.0;   // ps: when en_ring last fell
+
+  always @(en_ring, latch_kick) begin
+    if (en_ring === 1'b1 && en_ring_last !== 1'b1) begin
+      if ($realtime - t_ring_low >= TREF) begin
+        ring_latched = (latch_starts > 0);
+        if (latch_starts > 0) begin
+          latch_starts--;
+          latched_starts++;
+        end
+      end
+    end else if (en_ring !== 1'b1 && en_ring_last === 1'b1) begin
+      t_ring_low = $realtime;
+    end else if (en_ring === 1'b1 && latch_kick != kick_last) begin
+      ring_latched = 1'b1;
+    end
+    kick_last = latch_kick;
+    en_ring_last = en_ring;
+    ring_en = (en_ring === 1'b1) && !ring_latched;
+  end
 
   // fb into the DUT: 0 the model's, 1 the synthetic one, 2 none (held low)
   int fb_sel = 0;
@@ -269,7 +329,40 @@ module logic_corner (
     end
   end
 
+  // en_ring's falls since rec_start: the high stretch before each fall and the low one
+  // after it (reference periods; -1 until it ends), and whether 1 ps after the fall the
+  // outputs were those of RESTART, FAIL or STANDBY (hold 1, pump and divider off)
+  localparam int NLOW = 16;
+  int  n_low = 0;
+  real hi_len[NLOW], lo_len[NLOW];
+  bit  lo_outs[NLOW];
+  real t_en_rise = -1.0, t_en_fall = -1.0, t_hold_fall = -1.0, t_en_first = -1.0;
+  always @(posedge en_ring)
+    if (rec_on) begin
+      t_en_rise = $realtime;
+      if (t_en_first < 0.0) t_en_first = $realtime;
+      if (n_low > 0 && n_low <= NLOW) lo_len[n_low-1] = ($realtime - t_en_fall) / ref_period;
+    end
+  always @(negedge en_ring)
+    if (rec_on && rst_n) begin
+      t_en_fall = $realtime;
+      if (n_low < NLOW) begin
+        hi_len[n_low] = (t_en_rise >= 0.0) ? ($realtime - t_en_rise) / ref_period : -1.0;
+        lo_len[n_low] = -1.0;
+      end
+      n_low++;
+      #1;
+      if (n_low <= NLOW) lo_outs[n_low-1] = (hold === 1'b1 && en_cp === 1'b0 && en_div === 1'b0);
+    end
+  always @(negedge hold) if (rec_on) t_hold_fall = $realtime;
+
   task automatic rec_start();
+    n_low = 0;
+    t_en_rise = -1.0;
+    t_en_fall = -1.0;
+    t_hold_fall = -1.0;
+    t_en_first = -1.0;
+    latched_starts = 0;
     nrec = 0;
     hold_rises = 0;
     locked_rises = 0;
@@ -866,6 +959,214 @@ module logic_corner (
     end_case();
   endtask
 
+  // ------------------------------------------------- the latched ring and its restarts
+  // Checks the en_ring falls recorded since rec_start, from the first on: k restarts, each
+  // after a RING of RING_WAIT cycles with no fb (the first one's high stretch is checked
+  // only when first_ring), and each RESTART cycles low with hold 1 and the pump and the
+  // divider off.
+  task automatic check_restarts(input int k, input bit first_ring, input string when);
+    check(n_low == k, $sformatf("%0d falls of en_ring %s, expected %0d restarts", n_low, when, k));
+    for (int i = 0; i < k && i < n_low && i < NLOW; i++) begin
+      if (i > 0 || first_ring)
+        check($rtoi(hi_len[i] + 0.5) == RING_WAIT,
+              $sformatf("restart %0d after %0.2f cycles of en_ring high, expected RING's %0d", i + 1,
+                        hi_len[i], RING_WAIT));
+      check($rtoi(lo_len[i] + 0.5) == RESTART,
+            $sformatf("restart %0d held en_ring low %0.2f cycles, expected %0d", i + 1, lo_len[i], RESTART));
+      check(lo_outs[i], $sformatf("restart %0d: not hold 1 with the pump and the divider off", i + 1));
+    end
+  endtask
+
+  // After the release (1 ps after its edge, hold seen 0): the search's checks, lock, the
+  // phase error under 50 ps for 20 cycles within 3 us, locked held for 100 cycles.
+  task automatic release_to_lock(input int n, output bit ok);
+    bit trial;
+    int e;
+    real t_set;
+    logic [4:0] fin;
+    ok = 1'b0;
+    fin = band;
+    after_release(trial);
+    check_search(n, 1e12 / ref_period, fin, trial);
+    wait_locked(1'b1, ACQ + 50, e);
+    check(e > 0, "locked did not rise within the lock time-out");
+    if (e > 0 && trial)
+      check(e > NEED_TRIAL, $sformatf("end-band trial: locked after %0d cycles", e));
+    if (e > 0) begin
+      settle_time(t_us(), 150, t_set);
+      check(t_set >= 0.0, "phase error not under 50 ps for 20 cycles within 3 us of lock");
+      hold_lock(100, "after settling");
+      check(band == fin, "band moved after the release");
+      ok = t_set >= 0.0;
+    end
+  endtask
+
+  // A ring that comes up latched at its first nlatch starts from power-up (rst_n released
+  // with en_ring's first rise latched, as with the supply still ramping), N = n (0: no
+  // register write at all, the reset N = 12). The logic must restart it nlatch times
+  // (RING with no fb, RESTART, RING), then search and lock with no other write.
+  task automatic case_latched_start(input int nlatch, input int n);
+    int rel, nn, to_rel;
+    bit ok;
+    logic [7:0] d;
+    string starts, writes;
+    nn = (n == 0) ? 12 : n;
+    if (nlatch == 1) starts = "start";
+    else starts = "starts";
+    if (n == 0) writes = ", no register write";
+    else writes = "";
+    begin_case($sformatf("ring latched at its first %0d %s from power-up, N=%0d%s", nlatch, starts, nn,
+                         writes), 1'b1);
+    ref_period = TREF;
+    rec_on = 1'b0;
+    monitor_on = 1'b0;
+    latch_starts = nlatch;
+    do_reset();
+    monitor_on = 1'b1;
+    rec_start();
+    if (n != 0) wr(4'd2, 8'(n));
+    wait_release(BIAS_WAIT + nlatch * (RING_WAIT + RESTART) + TO_RELEASE + 50, rel);
+    check(rel > 0, "no release after the latched starts");
+    check(latched_starts == nlatch, $sformatf("bench: %0d starts came up latched, expected %0d",
+                                              latched_starts, nlatch));
+    check_restarts(nlatch, 1'b1, "before the release");
+    if (rel > 0) begin
+      // en_ring's first rise (the first RING) to the release: the restarts, then a search
+      to_rel = $rtoi((t_hold_fall - t_en_first) / ref_period + 0.5);
+      info($sformatf("released %0d cycles after en_ring's first rise (%0d restarts)", to_rel, nlatch));
+      check(to_rel == nlatch * (RING_WAIT + RESTART) + TO_RELEASE,
+            $sformatf("released %0d cycles after en_ring's first rise, expected %0d", to_rel,
+                      nlatch * (RING_WAIT + RESTART) + TO_RELEASE));
+      release_to_lock(nn, ok);
+      check(ok, "no lock after the restarts");
+      rd(4'd3, d);
+      check(d[3] == 1'b0 && d[1] == 1'b0 && d[2] == 1'b0 && d[7] == 1'b1,
+            $sformatf("status after the restarts and lock reads %b (lol 0, search_fail 0, busy 0, code_valid 1)", d));
+      check(hold_rises == 0, $sformatf("hold rose %0d times after the release", hold_rises));
+    end
+    end_case();
+  endtask
+
+  // The ring latches while the loop is locked (fb stops, en_ring high). lol_restart 1: the
+  // loss of lock restarts it at once; 0: the stopped-ring rule does, TRACK_QUIET cycles
+  // without an fb edge. Either way RESTART, RING, a new search and lock, no register write.
+  task automatic case_latch_in_track(input bit restart, input int n);
+    bit ok;
+    int e, fall, rel;
+    logic [7:0] d;
+    begin_case($sformatf("ring latched in TRACK (fb stops, en_ring high), lol_restart %0d, N=%0d",
+                         restart, n), 1'b1);
+    ref_period = TREF;
+    latch_starts = 0;
+    start_search_lock(n, 1'b1, ok);
+    check(ok, "no lock before the ring latched");
+    if (!restart) wr(4'd0, 8'h00);  // lol_restart = 0 (no start)
+    rd(4'd3, d);
+    check(d[3] == 1'b0, "lol set before the ring latched");
+    // the ring latches half a period after a reference edge, away from fb's edges: fb's
+    // last edge is the one at that reference edge, counted at the next rising edge
+    @(negedge ref_clk);
+    #1;
+    rec_start();
+    latch_kick = !latch_kick;
+    e = -1;
+    fall = -1;
+    for (int i = 1; i <= TRACK_QUIET + 40; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (e < 0 && locked !== 1'b1) e = i;
+      if (en_ring === 1'b0) begin
+        fall = i;
+        break;
+      end
+    end
+    check(e > 0 && e <= 3, $sformatf("locked fell at the %0d th rising edge after the ring latched (at most the 3rd)", e));
+    // fb's first missing edge (at the first rising edge) is seen by the falling-edge sample
+    // after it, and its window decides at the second rising edge after that sample (pll_ctrl's
+    // header): the 3rd. lol_restart 1: that first window without fb restarts the ring; 0:
+    // TRACK_QUIET such windows in a row do, at the (TRACK_QUIET + 2) th rising edge
+    if (restart)
+      check(fall == 3, $sformatf("en_ring fell at the %0d th rising edge after the ring latched (the loss of lock's restart: the 3rd)", fall));
+    else
+      check(fall == TRACK_QUIET + 2,
+            $sformatf("en_ring fell at the %0d th rising edge after the ring latched (the stopped-ring rule: the %0d th)", fall,
+                      TRACK_QUIET + 2));
+    info($sformatf("en_ring fell at the %0d th rising edge after the ring latched", fall));
+    rd(4'd3, d);
+    check(d[3] == 1'b1, $sformatf("lol not set by the stopped ring: status %b", d));
+    wait_release(RESTART + TO_RELEASE + 50, rel);
+    check(rel > 0, "no release after the restart");
+    check_restarts(1, 1'b0, "after the ring latched in TRACK");
+    if (rel > 0) begin
+      release_to_lock(n, ok);
+      check(ok, "no lock after the restart");
+    end
+    rd(4'd3, d);
+    check(d[3] == 1'b1, "lol not sticky");
+    wr(4'd3, 8'h08);
+    if (!restart) wr(4'd0, 8'h08);  // lol_restart back to 1
+    end_case();
+  endtask
+
+  // A ring that never starts (every start latched): STARTS starts (STARTS - 1 restarts),
+  // then the search without fb, the end-band trial at code 0, its time-out, search_fail and
+  // the safe state; then the ring mended and a start write: RING at once (en_ring was low
+  // in FAIL), a search and lock.
+  task automatic case_never_starts();
+    int rel, got, e;
+    bit trial, ok;
+    logic [7:0] d;
+    begin_case("ring that never starts: FAIL after its starts; mended, a start write locks (N=12)", 1'b1);
+    ref_period = TREF;
+    rec_on = 1'b0;
+    monitor_on = 1'b0;
+    latch_starts = 1000;
+    do_reset();
+    monitor_on = 1'b1;
+    rec_start();
+    wait_release(BIAS_WAIT + (STARTS - 1) * (RING_WAIT + RESTART) + TO_RELEASE + 50, rel);
+    check(rel > 0, "no release for the end-band trial after the starts without fb");
+    check_restarts(STARTS - 1, 1'b1, "before the end-band trial");
+    check(latched_starts == STARTS, $sformatf("%0d starts, expected %0d", latched_starts, STARTS));
+    check(band == 5'd0, $sformatf("end code %0d without fb, expected 0", band));
+    if (rel > 0) begin
+      after_release(trial);
+      check(trial, "the release without fb is not the end-band trial (busy 0)");
+      wait_fail(ACQ + 10, got);
+      check(got == ACQ, $sformatf("search_fail rose %0d cycles after the trial's first edge, expected %0d",
+                                  got, ACQ));
+      check(n_low == STARTS, $sformatf("%0d falls of en_ring up to FAIL, expected %0d (the restarts and FAIL's)",
+                                       n_low, STARTS));
+    end
+    check(fb_edges == 0, $sformatf("%0d fb edges from a ring that never starts", fb_edges));
+    for (int i = 0; i < 100; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (!(hold === 1'b1 && en_cp === 1'b0 && en_ring === 1'b0 && en_div === 1'b0 &&
+            search_fail === 1'b1 && locked === 1'b0)) begin
+        check(1'b0, $sformatf("not in the safe state %0d cycles after search_fail", i));
+        break;
+      end
+    end
+    rd(4'd3, d);
+    check(d[1] == 1'b1 && d[2] == 1'b0 && d[3] == 1'b0 && d[7] == 1'b0,
+          $sformatf("status in FAIL reads %b (search_fail 1, busy 0, lol 0, code_valid 0)", d));
+    // mended: the next start runs
+    latch_starts = 0;
+    rec_start();
+    wr(4'd0, 8'h09);  // start, lol_restart kept
+    check(en_ring === 1'b1 && search_fail === 1'b0,
+          "the start write from FAIL did not start the ring at its edge (RING at once)");
+    wait_release(TO_RELEASE + 50, rel);
+    check(rel > 0, "no release after the start write with the ring mended");
+    if (rel > 0) begin
+      release_to_lock(12, ok);
+      check(ok, "no lock after the start write with the ring mended");
+    end
+    check(n_low == 0, $sformatf("%0d restarts after the ring was mended", n_low));
+    end_case();
+  endtask
+
   // -------------------------------------------------------- other cases (robustness)
   task automatic case_registers();
     logic [7:0] d;
@@ -1151,18 +1452,21 @@ module logic_corner (
     bit ok, trial;
     int e;
     logic [7:0] d;
-    begin_case("fb stopped while locked: loss of lock, search without fb, FAIL; fb back, start", 1'b0);
+    begin_case("fb stopped while locked: loss of lock, restarts and search without fb, FAIL; fb back, start", 1'b0);
     ref_period = TREF;
     start_search_lock(9, 1'b1, ok);
     check(ok, "no lock before fb stopped");
     @(posedge ref_clk);
+    rec_start();
     fb_sel = 2;
     wait_locked(1'b0, 10, e);
     check(e > 0 && e <= 3, $sformatf("locked fell %0d cycles after fb stopped", e));
-    // the new search counts no fb edge: code 0, VERIFY too slow, the end-band trial at
-    // code 0 (no fb edge either), its time-out, search_fail
-    wait_release(128 + 6 * 68 + 100, e);
+    // the loss of lock restarts the ring (RESTART, RING); no start gives fb: STARTS starts
+    // in all, then the search counts no fb edge: code 0, VERIFY too slow, the end-band
+    // trial at code 0 (no fb edge either), its time-out, search_fail
+    wait_release(STARTS * (RESTART + RING_WAIT) + TO_RELEASE - RING_WAIT + 100, e);
     check(e > 0, "no release for the end-band trial without fb");
+    check_restarts(STARTS, 1'b0, "from fb's stop to the end-band trial (the loss of lock's and the retries)");
     check(band == 5'd0, $sformatf("end code %0d without fb, expected 0", band));
     if (e > 0) begin
       after_release(trial);
@@ -1249,6 +1553,11 @@ module logic_corner (
     case_end_trial(1'b1);
     case_end_trial(1'b0);
     case_standby_wake();
+    case_latched_start(1, 0);
+    case_latched_start(2, 10);
+    case_latch_in_track(1'b1, 11);
+    case_latch_in_track(1'b0, 9);
+    case_never_starts();
     case (PART)
       0: begin
         case_registers();

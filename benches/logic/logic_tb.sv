@@ -1,11 +1,11 @@
 // logic_tb: the logic bench's top. One logic_corner harness: pll_ctrl closed around the
 // loop model with one corner's committed parameter file, the corner given at run time
 // (+corner=NAME +model_params=model/params/NAME.txt; benches/logic.py runs the binary
-// once for each of tt, ss, ff). Prints
+// once for each corner of urtide.model.CORNERS). Prints
 //   vl_failures = N   failed checks (band table included)
 //   vl_cases = N      the cases of the row logic_cases (search and lock at every N,
 //                     the unreachable references, the end-band trials that lock,
-//                     standby with wake)
+//                     standby with wake, the latched ring's restarts)
 //   vl_others = N     the other cases (bad inputs), whose failures count in vl_failures
 // and ends with $finish (exit 0) either way: benches/logic.py reads the figures. A
 // harness that does not finish within its simulated-time limit counts as a failed

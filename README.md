@@ -98,11 +98,13 @@ signoff/pfd.toml. The same benches run alone by `signoff sim signoff/urtide.toml
 `docs/datasheet.md` (`make datasheet RUN=...` on that run folder) has every row at every
 corner with its margin, kind and run; the block above is its summary; `docs/design.md`
 (*Results in detail*) has the other figures of the same runs. Kinds: *extracted
-ring, other blocks schematic* (a bench that holds the ring simulates its extracted layout;
-every other block is a transistor schematic with estimated wire loads: signoff's table calls
-these "on the schematic", since not every block is drawn), *schematic*, *extracted* (a drawn
-block alone), *model* (the loop model on parameters measured at that corner on the same
-netlists). The stretch rows are met.
+CELLS, other blocks schematic* (a bench simulates the extracted layout of each drawn block
+that it holds, named in the kind; every other block is a transistor schematic with estimated
+wire loads: signoff's table calls these "on the schematic", since not every block is drawn),
+*schematic*, *extracted* (a drawn block alone), *model* (the loop model on parameters
+measured at that corner on the same netlists). In the run of f6dad98 the loop's
+configuration held the PFD's schematic: its kinds name the ring alone; signoff/urtide.toml
+now gives the PFD with its layout too. The stretch rows are met.
 
 ## Commands
 
@@ -120,10 +122,10 @@ Every binding row of the specification is built and met in the last clean-clone
 CI, SIGNOFF OPEN on signoff/urtide.toml (only rows of the open list fail) and SIGNOFF PASS on
 the others (Results above; the datasheet, `docs/datasheet.md`, has each figure at each
 corner with its kind and run); the stretch rows are met. Two blocks are drawn in Magic and signed off on their extraction: the ring with its
-band switches (`layout/ring.tcl`, `signoff/ring.toml`; every bench that holds it simulates
-its extraction, and `lef/ring.lef` is its LEF abstract for integration) and the PFD
-(`layout/pfd.tcl`, `signoff/pfd.toml`, the project's own rows; the loop still holds the PFD's
-schematic). Every other analog block is a transistor schematic with estimated wire loads. The
+band switches (`layout/ring.tcl`, `signoff/ring.toml`; `lef/ring.lef` is its LEF abstract
+for integration) and the PFD (`layout/pfd.tcl`, `signoff/pfd.toml`, the project's own
+rows); every bench that holds either, the loop's among them, simulates its extraction. Every
+other analog block is a transistor schematic with estimated wire loads. The
 logic (sequencer, frequency detector, band search, lock and loss of lock, standby and wake,
 register block) is whole and goes through the kit's stock OpenROAD flow (bench flow); the
 loop model and its equations are held to the transistor loop, which locks at tt, ss and ff;
@@ -132,7 +134,11 @@ and temperature, ss_cold (slow, 1.14 V, -20 C) and ff_hot (fast, 1.26 V, 105 C),
 oscillator's range and the loop's bandwidth take their extremes, are signed off in
 `signoff/pvt.toml`: the range on the oscillator and on the drawn ring alone, and the model's
 rows (bandwidth, peaking, relock, jitter, the parameter check); the logic bench closes its
-loops around the model parameters of all five corners. The four faults of the
+loops around the model parameters of all five corners. The ring starts from any power-up: a ring that comes up latched in its
+common-mode state (its enable high while the supply ramps or dips) is started again by the start
+kicker (`cells/ring_kick.sch`) and by the logic's ring restarts (`rtl/README.md`), held by bench
+ring_start (row start_failures, the project's own) at all five corners and by the logic bench's
+latched-ring cases. The four faults of the
 specification (two in circuits, one in the logic, one in the ring's layout) and one more in
 the PFD's layout are planted and caught. Open (`signoff/pending`): the ring's supply regulator,
 which the specification names as later work, is not built; two targets
@@ -158,12 +164,13 @@ command checks.
 
 | Block | File | What it is |
 |---|---|---|
-| pfd | `cells/pfd.sch` | tri-state PFD of two kit flip-flops; complementary outputs made of like, delay-matched edges; a kit buffer in the reset path |
+| pfd | `cells/pfd.sch`, `layout/pfd.tcl` | tri-state PFD of two kit flip-flops; complementary outputs made of like, delay-matched edges; a kit buffer in the reset path; drawn in Magic from the kit's standard cells, extracted for every bench that holds it |
 | cp, cp_amp | `cells/cp.sch`, `cells/cp_amp.sch` | current-steering pump, legs 8:4:2:1 units of 2.5 uA switched by the pump code; replica amplifier matches UP to DN (Fahim, section 3.4); a unity buffer holds the dummy node at vctrl |
 | lpf | `cells/lpf.sch` | R1 = 8.75 kOhm (rppd) with C1 = 51.2 pF, C2 = 1.50 pF (cap_cmim); transmission gate to vhold for the search |
 | v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current of 3.5 times the bias's unit; its floor mirror's gate through a 160 kHz RC (switched out while the ring is off), which keeps the bias block's noise out of the ring; its output mirror at L = 0.7 um for its flicker noise |
 | ring_stage, band_bank | `cells/ring_stage.sch`, `cells/band_bank.sch` | pseudo-differential current-starved stage with weak cross-coupling; 5-bit binary cap_cmim bank with NMOS switches, and a minimum PMOS that holds each switched-off capacitor's bottom plate at its node |
-| ring | `spice/ring.spice`, `layout/ring.tcl` | four stages, eight banks, start-up holds; drawn in Magic on the kit's device generators (the one drawn block), extracted for every bench that holds it |
+| ring | `spice/ring.spice`, `layout/ring.tcl` | four stages, eight banks, start-up holds; drawn in Magic on the kit's device generators, extracted for every bench that holds it |
+| ring_kick | `cells/ring_kick.sch` | start kicker between the logic's en_ring and the ring's en: a missing-edge timer on fb (two switched capacitors, so it times out alike whichever level fb stops at) that holds the ring for about 10 ns when fb has stopped for a few hundred ns while the divider counts, so that a ring that came up latched in its common-mode state starts again |
 | phase_buf | `cells/phase_buf.sch` | differential-to-single-ended converter and inverters, with an enable that stops its tail current and parks its output low in standby; eight in the loop, one a lane, so every ring node is the inp of one and the inn of another; lane 0's output also clocks the divider, and every other lane carries the same extra load |
 | bias | `cells/bias.sch` | beta multiplier with start-up; the phase buffers' vbp from a separate diode, so their switching does not reach the reference |
 | tspc_presc, swallow, dffs, dff | `cells/tspc_presc.sch`, `cells/swallow.sch`, `cells/dffs.sch`, `cells/dff.sch` | TSPC ÷2/3 prescaler; pulse-swallow counters (a two-flop Johnson program counter and a decision flop) of static master-slave flops, with and without set |
@@ -174,9 +181,11 @@ command checks.
 Each file's header gives its topology and the reason for each size. Schematics carry the
 kit's junction areas (computed by its MOS wrappers from w and ng) and estimated wire loads,
 written as capacitors of value estimate × `cap_cpara`, the kit's parasitic-capacitance corner
-factor. The drawn ring has no estimated loads: its own wiring comes from signoff's
-extraction of its layout (Magic, capacitance only); the wires between it and the other blocks
-stay estimates in `spice/pll.spice`. No ideal source, switch, delay or amplifier stands between the blocks; in the loop
+factor. The drawn blocks, the ring and the PFD, have no estimated loads: their own wiring
+comes from signoff's extraction of their layouts (Magic, capacitance only; the PFD's
+schematic for it is `cells/pfd.sch`'s netlist without the sheet's estimates, `make
+pfd-netlist`); the wires between them and the other blocks stay estimates in
+`spice/pll.spice`. No ideal source, switch, delay or amplifier stands between the blocks; in the loop
 deck the only ideal parts are the supply, the reference source (100 ps edges through 50 ohm),
 the lane loads, and the digital bridges of the co-simulated logic. Ports follow the
 specification's block list; `band_bank` has one port more than a bank needs for its
@@ -199,10 +208,11 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
     make loop CORNER=ss N=11     # the whole transistor loop: locked, static phase error, spur, power, model agreement
     make model CORNER=tt         # the loop model: parameter drift, bandwidth, peaking, relock
     make logic                   # the logic's bench around the model, and its reset test
+    make start CORNER=ss_cold    # the oscillator path's start: supply ramps and a dip, the start kicker
     make flow                    # the logic through the stock OpenROAD flow: slack at slow and fast, routing violations
 
-`make loop`, `make model` and `make logic` run their bench through `signoff sim` (not a
-sign-off) and print its figures; their run folders are `build/signoff/urtide.sim.BENCH/`.
+`make loop`, `make model`, `make logic` and `make start` run their bench through `signoff sim` (not a
+sign-off) and print its figures; their run folders are `build/signoff/CONFIG.sim.BENCH/` (`urtide`, or `pvt` for `make start` at ss_cold and ff_hot).
 `.ci/run` prints at its end the usage table (`make usage`, `urtide/usage.py`): the CPU
 (user + system) and wall time of every bench run at every corner and in every fault run, as
 each run records them, against the bench's time-out, the CPU of each `signoff run` and of
@@ -223,8 +233,8 @@ transistors), bench model's (run eight times, half of it the noise budget's two 
 transients), ring_bands's 64 transients at five corners, and the phase buffers' device
 count.
 
-Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`, and the ring
-cell), `ring-netlist` (the ring as one cell), `layout` (the ring's GDS from
+Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`, the ring
+cell and the drawn PFD's schematic), `ring-netlist` (the ring as one cell), `layout` (the ring's GDS from
 `layout/ring.tcl`), `lef` (its LEF abstract), `pfd-netlist` (the drawn PFD's schematic), `pfd-layout` (the PFD's GDS
 from `layout/pfd.tcl`), `layout-png`, `budget` (the noise budget at `CORNER`), `noise-plot` (the
 phase-noise PNGs from `make budget`'s tables at tt, ss and ff), `rtl` (lint, latch check,
@@ -239,7 +249,7 @@ co-simulation build), `blocks` (the block benches at `CORNER`), `ring`, `model-p
 | `signoff` (this machine's sign-off command) | runs the benches at every corner and holds each figure to the specification's limits; only its last line `SIGNOFF PASS` is signed off |
 | ngspice 45 (with d_cosim) | every simulation |
 | xschem | netlists the leaf cells |
-| Magic 8.3 | draws the ring (`layout/ring.tcl`); signoff's extraction and LVS use it too |
+| Magic 8.3 | draws the ring and the PFD (`layout/ring.tcl`, `layout/pfd.tcl`); signoff's extraction and LVS use it too |
 | netgen, KLayout (with its Python module) | signoff's LVS and the kit's DRC deck; the layout PNG |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic in co-simulation, its reset test, the model's step and relock runs |
 | Verilator 5 | lint of the logic (`-Wall`), the logic's bench around the model |

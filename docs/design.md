@@ -15,9 +15,9 @@ so Kvco/N stays near 50 MHz/V, and the law comes out as a **constant current, no
 proportional to N**: code 1100 (about 31 uA at the lock point) at every N gives Icp·Kvco/N
 from 1382 to 1784 uA·MHz/V over both bands near each target (±12.7 % about their middle,
 outside the ±10 % aim since the crossings' V2I; ±8.4 % before). Figures from bench model
-at tt on the ring's extracted layout (its per-case lines in the clean-clone CI that Results
-names); the table and its figures, from before the crossings' V2I, are in `rtl/pll_ctrl.sv`'s
-header.
+at tt on the ring's extracted layout and the PFD's schematic (its per-case lines in the
+clean-clone CI that Results names, before the loop took the drawn PFD); the table and its
+figures, from before the crossings' V2I, are in `rtl/pll_ctrl.sv`'s header.
 
 ## The drawn ring
 
@@ -52,6 +52,35 @@ built one, and signoff checks the abstract against the layout (`signoff run
 signoff/ring.toml`, checks lef and rebuilt: PASS in the clean-clone CI that the README's Results names).
 The phases and vring are ANALOG pins: a router must
 take each phase only to its buffers with equal wires, and vring only to the V2I.
+
+## The ring's start
+
+The ring has a second, static state, every phk equal to ph(k+4) (a latched common-mode pattern:
+the four single-ended paths make an even loop), and its start-up holds, which pull ph0 and ph7
+low so that it starts as a travelling edge, arm only while its en is low (`spice/ring.spice`).
+A ring given its enable while the supply ramps or dips can come up latched and, with en still
+high, stay there (docs/failures.md, Start-up with the supply). Two layers start it again, each
+on its own:
+
+- The start kicker (`cells/ring_kick.sch`), between the logic's en_ring and the ring's en in
+  `spice/pll.spice`: a timer on fb that two switched capacitors empty at every fb edge,
+  whichever level fb stops at, and that trips after a few hundred ns without an edge while the
+  divider counts; the trip holds the ring's en low for about 10 ns and empties the timer, so a
+  ring that does not start is kicked again a whole time-out later. It needs neither the logic
+  nor the reference. Its sizes and their reasons, with the scratch runs that measured its
+  time-outs, kick lengths and the fb rate it leaves alone, are in its schematic.
+- The logic (`rtl/README.md`, Ring restarts): RESTART (en_ring low for 4 reference cycles) on
+  every entry to RING with the ring running, a retry of a start that gives no fb edge (three
+  starts in all before the search goes on to FAIL), and a restart of a ring that stops in
+  TRACK whatever lol_restart says. The logic bench's latched-ring cases hold these with the
+  loop model and no kicker.
+
+Bench ring_start (`benches/ring_start.py`, row start_failures at every corner of
+`signoff/urtide.toml` and `signoff/pvt.toml`) runs the oscillator path with the kicker (bias,
+V2I, extracted ring, lane 0's phase buffer, divider at N = 12, fb driver) through supply ramps
+of 200 ns and 2 us with the enable high and low, a dip to 0.6 V and back, and bands 0, 10 and
+31 at both ends of the control window, and judges the ring's last 200 ns. The README's Results
+name the run that holds its figures; each case's line is in the run folder's cases.txt.
 
 ## The drawn PFD
 
@@ -89,7 +118,7 @@ time-step run supports, 1 ps for the pulse and 0.1 ps for the skews):
 | window_skew: the pump's UP window minus its DN window | -5 to 5 ps | -1.4 | -2.0 | -1.1 |
 
 On the schematic, bench pfd_reset (the whole pump as the load, `signoff sim
-signoff/urtide.toml pfd_reset --corner C`, tree of 75fa5da) gives a reset pulse of 407 /
+signoff/urtide.toml pfd_reset --corner C` in the configuration of the tree of 75fa5da) gives a reset pulse of 407 /
 576 / 294 ps and a width skew of -6.6 / -9.5 / -7.8 ps; pfd_pulse's deck on that schematic
 (a scratch run) gives window skews of +0.8 / +1.1 / +0.7 ps. The width skew is there on
 the schematic already (Q comes one inverter after Q_N in the kit flop, and DN has one inverter
@@ -97,8 +126,21 @@ more than UP); the pump's net charge follows the windows (`cells/pfd.sch`'s head
 skew the extraction moves by about -2 to -3 ps, the drawn block's part of the loop's static
 offset. Its CPU and wall time: the usage table of `.ci/run` (Commands). The fault `fault_pfd_ports`
 (`tests/faults/pfd_up_dn_ports_swapped.patch`: the ports up and dn labelled on each other's
-track) fails LVS. The PFD stays a schematic in `signoff/urtide.toml` (the loop, the model and
-the block benches): only `signoff/pfd.toml` signs off the drawn PFD in this step.
+track) fails LVS.
+
+In `signoff/urtide.toml` the PFD is given with its layout as the ring is (a `[[cell]]` with
+parasitics = "c" on the same schematic, build/pfd/pfd.spice), so every bench there that
+holds it simulates its extraction: the loop, standby, the model's block runs of the PFD and
+the pump (and with them the overlap that the noise budget's gated pump source takes from the
+model parameters, once those are made again) and the block benches pfd_reset, pfd_cp_offset
+and cp_match; `signoff/pfd.toml` holds its DRC, LVS
+and rows. At tt, on the extraction against the schematic with its wire-load estimates (the
+configuration before the PFD's `[[cell]]`; `signoff sim CONFIG BENCH --corner tt`, both on
+the tree of 75fdef0 with that table added, scratch runs): pfd_reset's reset pulse 420
+against 407 ps, its width skew -6.5 against -6.6 ps and its gain through zero 1.010 against
+1.011; pfd_cp_offset's zero of the net charge +2.2 against +2.3 ps (gain 31.7 against 32.0
+uA); cp_match's net charge per cycle of the PFD-driven pump 0.04 against 0.12 fC, its
+pump-only figures unchanged (mismatch 0.31 %, UP 31.07 uA).
 
 ## The noise budget
 
@@ -165,7 +207,10 @@ fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 From the clean-clone `.ci/run` of f6dad98 that the README's Results names, unless a figure
 names another run (its figures are those of the CI of 5245e97, the same circuits, but for
 bias_op's, whose bench now loads each output with its consumers' devices, and the step
-comparison's at ff, 5 % against 10 %). In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
+comparison's at ff, 5 % against 10 %). In those runs the loop's configuration held the PFD's
+schematic (with its wire-load estimates) and the ring's extraction: the figures below of the
+loop, the model, standby and the noise budget (on the model's parameters) are of the
+schematic PFD. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
 abstract and its committed copy, ring_range on bench ring_core, fault_layout caught);
 ring_core's margins on the extracted ring alone 19.6 / 15.0 / 20.4 % at tt / ss / ff, and
 13.4 / 5.5 % at ss_cold / ff_hot in `signoff run signoff/pvt.toml` (SIGNOFF PASS).
@@ -222,8 +267,20 @@ loop's window is its last 10 of 38.5 reference cycles (20 of 48.5 before: `failu
 CI's time), where the error is still on the step's slow tail: the static phase error read
 there (10 / 30 / 10 ps) is larger than where the tail ends.
 
+Beside the window's mean the loop bench prints how far the window had settled and the
+tail's fit (`benches/loop.py`'s header: the drift of a least-squares line over the window,
+settled when it moves under 2 ps over it, and the asymptote of a + b exp(-k / tau) over the
+last 20 reference edges). The CI of f6dad98's loop records, re-read by that code (the tree
+of 75fdef0 with the figures added; no new run), give signed window means of -11.5 / -26.8 /
+-12.3 ps at tt / ss / ff (fb early), drifts of +1.22 / +1.01 / +0.53 ps a cycle (12 / 10 /
+5 ps over the window: static_phase_settled = 0 at every corner) and no fit at any: at tt
+the tail runs straight and steepens (the fit does not converge), at ss its best time
+constant, 190 cycles, is ten times the stretch, and at ff the asymptote (-6 ps) has a
+standard error of 2.6 ps. No corner's window had settled; its settled error needs a longer
+run.
+
 The specification's own example, `make loop CORNER=ss N=11` (550 MHz at the slow corner, on
-the extracted ring; run as `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=11`
+the extracted ring and the PFD's schematic; run as `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=11`
 on the tree of b772bcd, before the crossings' V2I and filter, with a window of 20 cycles): locked = 1, static_phase_error_ps = 20, ref_spur_dbc = -60,
 power_mw = 4.36, step_error_pct = 5 (band 1, vctrl preset and settled 0.57 V within 1 mV,
 start 290 ps, under 80 ps from 0.08 us on); 13.5 CPU-minutes.

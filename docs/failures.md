@@ -1143,7 +1143,7 @@ trial's sizes.
   (model/pll_model.sv, urtide.model.RING_FLOOR_SHARE): the reference at ss_cold is 10.6 MHz,
   and the bench has no failure at any of the five corners.
 
-## Start-up with the supply (spice/ring.spice's start-up holds; not fixed)
+## Start-up with the supply (spice/ring.spice's start-up holds; fixed by the start kicker, cells/ring_kick.sch, and the logic's ring restarts)
 
 - **With en high while vdd ramps, the ring comes up in its latched common-mode pattern and
   stays there** (known from spice/ring.spice's start-up notes; reproduced on the tree of
@@ -1156,4 +1156,55 @@ trial's sizes.
   the supply. Not fixed: the logic's reset sequence starts the ring with en rising after its
   bias wait, which starts it differentially once the supply is up (rtl/README: hold rst_n
   low until vdd is up); a ramp or a dip with en high, or a release of rst_n before the
-  supply is up, leaves a latched ring.
+  supply is up, leaves a latched ring. Fixed later, in two layers: the start kicker
+  (cells/ring_kick.sch, between en_ring and the ring's en in spice/pll.spice) holds the ring
+  for about 10 ns once fb has stopped for a few hundred ns while the divider counts, and the
+  logic restarts the ring (RESTART, en_ring low for 4 cycles) on every entry to RING with the
+  ring running, retries a start without fb, and restarts a ring that stops in TRACK
+  (rtl/README, Ring restarts). Bench ring_start (row start_failures) runs the oscillator path
+  with the kicker at every corner; the logic bench's latched-ring cases run the logic alone.
+- **The kicker's first cut timed out sooner with fb stopped high than low, and kicked a
+  running fb at 8 MHz** (one switched capacitor, emptied while fb was high and shared with the
+  timer while it was low; scratch transients of the cell with the bias block and fb from a
+  source): 245 ns stopped high against 354 ns stopped low at tt, and x reached the trip point
+  with fb at 8 MHz at tt and ff_hot. Cause: stopped high, the timer charged its own 97 fF alone;
+  stopped low, with the switched 48 fF too, and a running fb's long low phase charged both.
+  Fix: two switched capacitors, one for each level of fb, each of about 100 fF against the
+  timer's 20 fF: the same time-out either way (274 / 317 / 219 / 390 / 185 ns at tt / ss / ff
+  / ss_cold / ff_hot), and fb at 8 MHz takes x to 0.52 V at most (ff_hot) against the 0.73 V
+  threshold.
+- **The kicker's second cut kicked again 63 ns later at ss_cold** (its kick was the Schmitt
+  trigger's output while x fell from the upper to the lower threshold through a weak device):
+  the kick ended at the lower threshold, and the switched capacitor then shared its charge back
+  into x, which began its next time-out from about 0.55 V. Fix: a stretch node (y, drained
+  through a long device) sets the kick's length, 6 to 16 ns over the corners, and the kick
+  empties x at once, so each time-out starts from 0 V.
+- **A DC operating point with the kicker enabled does not converge** ("Transient op failed",
+  the first ring_start runs of the dip, which start from an operating point at full supply
+  with fb static): with fb static its timer has no DC state but its trip point, where the
+  kick empties it. Fix: decks that start from an operating point with en_div high set the
+  timer empty (.ic v(xkick.x)=0: bench ring_start's dip, bench loop), the state that a
+  running fb keeps it in.
+- **Trap integration failed in three of the thirty ring_start runs** (timestep too small at the
+  bias block's vbn or vbpc after a kick or the dip: ff and ff_hot, band 31 at 0.35 V after the
+  200 ns ramp; ss_cold, the dip), and at ff_hot still with a 200 ps step; Gear with a 500 ps
+  step then failed once (ss_cold, band 31 at 0.35 V, the 200 ns ramp, at xbias.vbpc). Fix:
+  bench ring_start integrates with Gear and a 200 ps largest step (its header), which ran
+  every case at the five corners.
+- **The model's net charge per cycle was not converged** (found reading bench model's digits:
+  urtide.blocks.pfd_pump, the PFD driving the pump with aligned edges): with a 20 ps largest
+  step it gave 0.57 fC at code 1100 at tt, where a 10 ps step gave 0.04 to 0.07 fC, as did
+  tighter tolerances. Fix: a 10 ps step (PFD_MAX_STEP); the tighter tolerances were tried as
+  well and dropped, since with them the deck's operating point failed at ss_cold. The model
+  parameters of the five corners were measured again with it.
+- **With the drawn PFD in the loop the kit's standard cells went missing** (bench loop at tt:
+  "unknown subckt ... sg13g2_buf_1", the fb driver of spice/pll.spice): signoff brings the kit
+  cells of the schematics it holds, and the PFD's extraction brings none, so the cells that
+  the level above and the block decks place themselves were no longer in the netlist. Fix:
+  every deck that places kit cells includes the kit's netlist of them (urtide.spice.KIT_CELLS).
+- **At ff_hot the ring released by en at the bottom of the window stayed held** (bench ring_start,
+  band 0 at 0.35 V, en rising 100 ns after a 200 ns ramp): ph0 at 0.14 V and ph4 at 0.57 V
+  for 188 ns after en, vring near the trip point of the ring's vrlow detector (0.51 to 0.58 V
+  over the corners), whose holds then stay partly on; the kicker's kick started it. Not
+  changed in the ring (its vrlow inverter is inside the drawn block); the logic releases the
+  ring at vhold, the middle of the window, and the kicker covers the bottom.

@@ -9,7 +9,8 @@ Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_t
 around the loop model `model/pll_model.sv` at every corner's committed parameters, in a
 Verilator binary, and the Icarus reset test `benches/logic/reset_tb.sv`), and by
 `tests/test_rtl.py` (lint, latches, the wrapper's presets, the co-simulation deck
-`benches/cosim_smoke.sp` with Icarus and Verilator). `make rtl` lints the logic
+`benches/cosim_smoke.sp` with Icarus and Verilator, and the ring's restarts cycle for cycle
+with a synthetic ring, `tests/cases/restart_tb.sv`). `make rtl` lints the logic
 (`verilator --lint-only -Wall`), checks it for latches (Yosys: `read_slang`, `synth -top
 pll_ctrl`, no `$dlatch`) and compiles the wrapper; `make logic` runs the bench through
 `signoff sim`.
@@ -17,10 +18,13 @@ pll_ctrl`, no `$dlatch`) and compiles the wrapper; `make logic` runs the bench t
 ## Ports
 
 As in the block table, except that `reg_addr` is 4 bits wide (`reg_addr[3:0]`): the
-register block has nine registers. `rst_n` resets every flop asynchronously. Hold `rst_n`
-low until vdd is within its range: the ring starts differentially only when `en_ring`
-rises with the supply up (its start-up holds, spice/ring.spice), and the reset holds
-`en_ring` low.
+register block has nine registers. `rst_n` resets every flop asynchronously. Holding
+`rst_n` low until vdd is within its range is recommended, no longer a condition: the ring
+starts differentially when `en_ring` rises with the supply up (its start-up holds,
+spice/ring.spice), and the reset holds `en_ring` low; a ring that comes up latched anyway
+(`en_ring` high while the supply ramps or dips) is restarted by the ring's start kicker
+within a few hundred ns (cells/ring_kick.sch, bench ring_start) and, failing that, by the
+logic (Ring restarts, below), at a cost of 2.64 us a restart.
 
 ## Sequencer
 
@@ -29,9 +33,10 @@ ring and divider on, filter held), five search steps (STEP) and one more count, 
 nearest-band step (NEAR) or, at code 0, VERIFY, DIV_OFF (the divider stopped for a
 cycle), RELEASE (the hold released, the pump and the divider still off, one cycle), TRACK
 (the loop runs: the pump and the divider come on at the same rising edge of the
-reference). STANDBY, WAKE and FAIL as below. Every
-wait is counted in reference cycles; without fb the search ends in the end-band trial at
-code 0, whose time-out leads to FAIL, and in TRACK the lock time-out (512 cycles) fires.
+reference). STANDBY, WAKE and FAIL as below; RESTART under Ring restarts. Every
+wait is counted in reference cycles; without fb the starts are retried, then the search
+ends in the end-band trial at code 0, whose time-out leads to FAIL, and in TRACK the lock
+time-out (512 cycles) fires.
 Without a reference an fb-domain watchdog (16 fb edges without the reference's Gray pair
 moving) forces hold = 1, en_cp = 0 and locked = 0.
 
@@ -44,6 +49,48 @@ and the pump's first pulse has the right sign. Released half a period earlier (t
 previous rule), the first fb edge came before that reference edge at N = 9..12 and cleared
 the stale UP with the pump off, so the PFD paired the reference edge with fb's second
 edge, about 17 ns later: a pump kick of 17 ns at full current and a slipped cycle.
+
+## Ring restarts
+
+The ring has a second, static state: a latched common-mode pattern (every phk equal to
+ph(k+4)) with no clock. Its start-up holds arm only while `en_ring` is low, so a ring that
+comes up latched with `en_ring` high (a supply ramp or dip, a reset released before the
+supply is up) stays latched until `en_ring` falls. The logic therefore drops `en_ring`
+before every start of a ring that may have run:
+
+- RESTART (hold 1, pump, ring and divider off: {hold, en_cp, en_ring, en_div} = 1000) for
+  4 reference cycles (80 ns), then RING. Every entry to RING from a state in which
+  `en_ring` is high comes through it: a loss of lock or the lock time-out with
+  `lol_restart` = 1, a start write while the ring runs (a start write in RESTART starts
+  its 4 cycles anew), a lost reference in the search states or in TRACK, and the two rules
+  below. Entries with `en_ring` already low go to RING at once, cycle for cycle as before:
+  BIAS after reset, STANDBY (a wake without a valid code, or a start write that ends the
+  standby), FAIL (a start write). Why 4 cycles: the holds need a few ns to pull ph0 and
+  ph7 low; 80 ns is over ten times that at every corner and costs 3 % of RING's 2.56 us.
+  (From FAIL a start write comes one cycle after FAIL's entry at the earliest: 20 ns low.)
+- Retry of a start without fb: at RING's end (its 128 cycles), no fb edge in its last 64
+  cycles means the start gave no clock: RESTART and RING again, 3 starts in all (2
+  restarts, 2.64 us each). A running ring's first fb edge comes within about 25 ns of
+  `en_ring` (the ring's first edge 5 to 13 ns after it, the divider's about 10 ns later),
+  and fb then runs at 17 MHz or more: 21 edges or more in those 64 cycles, which start
+  1.28 us after `en_ring`. A start that sees fb clears the count. After the third start
+  without fb the sequence goes on as before: the search counts no fb, ends at code 0, the
+  end-band trial sees no fb edge and its time-out leads to FAIL (`search_fail`); a start
+  write from FAIL begins a new set of 3 starts.
+- Stopped ring in TRACK: 16 windows in a row with no fb edge (delta = 0; fb at its slowest,
+  17 MHz, leaves 2 at most) restart the ring through RESTART and RING whatever
+  `lol_restart` says, and set `lol` as a loss of lock does (not in the end-band trial, where
+  no lock was lost). `lol_restart` = 0 keeps the band and the loop for a loop that still
+  runs; a latched ring gives no fb however long the loop waits, so keeping it would leave
+  the clock stopped for good. With `lol_restart` = 1 the loss of lock itself restarts the
+  ring first, at the first window without fb (the 3rd rising edge after the missing edge);
+  with 0 the rule does at the 18th. The rule is off when the last RING's starts all gave no
+  fb: then the end-band trial's time-out (FAIL) or, in manual mode, the lock time-out
+  decides, as before.
+
+No status bit or counter was added: the register map of `docs/datasheet.py` names every
+bit of the status word, and the restarts show as `busy` (RESTART counts as a start-up)
+and, in TRACK, as `lol`.
 
 ## Frequency detector and band search
 
@@ -83,7 +130,8 @@ counted from TRACK's first; both within 30 reference cycles. It falls within 2.5
 and for a 1 % frequency error within 53 cycles from zero phase error. After a loss of lock
 in TRACK, 128 passing windows are needed (longer than the 100-cycle slip period of a 1 %
 error). A loss of lock (or the lock time-out) sets the sticky `lol` bit; `lol_restart`
-chooses between a new search (1, reset value) and keeping the band with the loop running (0).
+chooses between a new search (1, reset value: RESTART, RING, the search) and keeping the
+band with the loop running (0), except for a stopped ring (Ring restarts, above).
 
 ## Standby and wake
 
@@ -105,10 +153,10 @@ after 1 us.
 
 | addr | name | bits |
 |---|---|---|
-| 0 | control | 0 start (write 1: restart from RING, a new search or the manual band; ignored in BIAS and in standby; reads 0), 1 standby, 2 manual (no search: use the band register), 3 lol_restart (reset `LOL_RESTART_RESET` = 1); 7:4 read 0 |
+| 0 | control | 0 start (write 1: restart, a new search or the manual band: through RESTART when `en_ring` is high or in RESTART, RING at once from FAIL or STANDBY; ignored in BIAS and in standby; reads 0), 1 standby, 2 manual (no search: use the band register), 3 lol_restart (reset `LOL_RESTART_RESET` = 1); 7:4 read 0 |
 | 1 | band | 4:0 the band code; a write sets it and marks it valid at once, except during a search (its end-band trial included), when it is refused and `wr_refused` set |
 | 2 | ndiv | N = 8..12 (s = N - 8; icp = the table's code for N); a write outside 8..12 is refused (N unchanged) and sets `wr_refused` |
-| 3 | status | 0 locked, 1 search_fail, 2 busy (start-up, search with its end-band trial, or wake under way), 3 lol (sticky), 4 wr_refused (sticky), 5 ref_lost (sticky), 6 in standby, 7 code_valid; write 1 to bits 3..5 to clear them |
+| 3 | status | 0 locked, 1 search_fail, 2 busy (start-up or restart (RESTART), search with its end-band trial, or wake under way), 3 lol (sticky), 4 wr_refused (sticky), 5 ref_lost (sticky), 6 in standby, 7 code_valid; write 1 to bits 3..5 to clear them |
 | 4..8 | pump code table | 3:0 the icp code for N = 8, 9, 10, 11, 12 |
 | 9..15 | | read 0, writes ignored |
 

@@ -78,3 +78,10 @@ made them:
   samples, 20 s + 0.5 s (post) and 40 s + 1.5 s of CPU, 21.6 s and 43.4 s of wall; the fault
   run fault_x holds a log without a record. usage/mini.time: 500 s user, 100 s system,
   400 s elapsed (after GNU time's line for a non-zero exit); usage/pytest.time: 50, 10, 80 s.
+
+Written for tests/test_rtl.py:
+
+- `restart_tb.sv`: rtl/pll_ctrl.sv with a synthetic 50 MHz fb that can come up latched (no fb
+  while en_ring stays high, fb again once en_ring has been low a reference cycle and risen);
+  it prints the timings of the ring restarts (lock from reset, the retry spans, FAIL) that
+  the test holds to the logic's constants.
