@@ -97,10 +97,13 @@ class Case:
     vctrl: float
 
 
+# The 2 us ramp with the enable high runs the ring through most of the ramp, so it takes the
+# slowest band and end (band 31 at 0.35 V: about a fifth of the periods of band 0 at 0.80 V,
+# which the 200 ns ramp takes instead); every band meets both ends of the window.
 CASES = [
-    Case("ramp200n_en_high_b31_lo", "ramp", 200e-9, True, 31, ring.VMIN),
+    Case("ramp200n_en_high_b0_hi", "ramp", 200e-9, True, 0, ring.VMAX),
     Case("ramp200n_en_high_b10_hi", "ramp", 200e-9, True, 10, ring.VMAX),
-    Case("ramp2u_en_high_b0_hi", "ramp", 2e-6, True, 0, ring.VMAX),
+    Case("ramp2u_en_high_b31_lo", "ramp", 2e-6, True, 31, ring.VMIN),
     Case("ramp200n_en_low_b0_lo", "ramp", 200e-9, False, 0, ring.VMIN),
     Case("ramp2u_en_low_b31_hi", "ramp", 2e-6, False, 31, ring.VMAX),
     Case("dip_en_high_b10_lo", "dip", 0.0, True, 10, ring.VMIN),

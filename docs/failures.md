@@ -1208,3 +1208,12 @@ trial's sizes.
   over the corners), whose holds then stay partly on; the kicker's kick started it. Not
   changed in the ring (its vrlow inverter is inside the drawn block); the logic releases the
   ring at vhold, the middle of the window, and the kicker covers the bottom.
+- **With the drawn PFD the transistor loop at ss started with DN set** (the clean-clone CI of
+  the kicker's commit: bench loop at ss, step_error_pct 605 against 5 before, static phase
+  error 50 ps against 30): the loop deck starts from a DC operating point, where the PFD's two
+  flip-flops take whatever state the solver finds; the schematic PFD's came out reset, the
+  extraction's with DN set at ss, so the pump pulled vctrl from 0.557 to 0.466 V before the
+  first reference edge and the phase error rose to 1.96 ns before the loop pulled it back.
+  Fix: the loop deck sets both flip-flop outputs (qu, qd) in its initial condition, so the
+  reset NAND clears both in the operating point, and the loop starts with UP and DN low (a
+  scratch rerun of that deck: vctrl moved 0.7 mV before the first reference edge).
