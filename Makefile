@@ -3,14 +3,18 @@
 
 SHELL      := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
+# Every target but help needs the kit (make alone runs help)
 ifndef PDK_ROOT
+ifneq ($(filter-out help,$(or $(MAKECMDGOALS),help)),)
 $(error PDK_ROOT is not set: the kit ihp-sg13g2 is found through it)
+endif
 endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 # One thread a process: numpy's OpenBLAS otherwise starts a thread a core in every bench
-# script (importing numpy took 1.0 CPU-s with them and 0.3 without, on 8 cores). Not
-# OMP_NUM_THREADS: nproc honours it, and SIGNOFF_JOBS below counts the cores with nproc.
+# script, and its import alone then costs about three times as much (docs/failures.md, CI's
+# time). Not OMP_NUM_THREADS: nproc honours it, and SIGNOFF_JOBS below counts the cores with
+# nproc.
 export OPENBLAS_NUM_THREADS := 1
 PYTHON     ?= python3
 CORNER     ?= tt
@@ -30,9 +34,8 @@ BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 # Runs that signoff starts at once: one more than the cores, so that the third corner of the
-# longest bench (the loop at ff, 10 to 16 minutes) starts with the first eight runs instead of
-# waiting for one of them to end (the clean-clone CI of daa517d: it started 3.8 minutes late
-# and ended the spec group, 22 of the run's 29.8 minutes).
+# longest bench (the loop at ff) starts with the first eight runs instead of waiting for one
+# of them to end and so ending the spec group late (docs/failures.md, CI's time).
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 # GNU time: user, system and elapsed seconds of a command and its children, for the usage table
 TIMED      := /usr/bin/time -f '%U %S %e'
@@ -44,8 +47,17 @@ SIGNOFF_ONE = $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff
 
 .PHONY: usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start loop ring test pytest signoff pending plots datasheet clean
 
-help: ## list the targets
-	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
+help: ## list the targets (needs no PDK_ROOT)
+	@echo 'Urtide: make TARGET [CORNER=tt|ss|ff] [N=8..12]; every target but help needs PDK_ROOT.'
+	@echo 'make test is the whole sign-off: the own tests (pytest), signoff run on every'
+	@echo 'configuration of signoff/ (all of its checks and rows), then the open items.'
+	@echo
+	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F '\t' \
+	  '{ n = split($$2, w, " "); line = sprintf("  %-13s", $$1); len = length(line); \
+	     for (i = 1; i <= n; i++) { \
+	       if (len + 1 + length(w[i]) > 99) { print line; line = sprintf("%15s", ""); len = 15 } \
+	       line = line " " w[i]; len += 1 + length(w[i]) } \
+	     print line }'
 
 netlist: $(NETLISTS) $(BUILD)/ring/ring.spice $(BUILD)/pfd/pfd.spice ## netlist every xschem leaf cell into build/cells/, the ring cell and the drawn PFD's schematic
 
@@ -169,7 +181,7 @@ budget: netlist layout pfd-layout ## the noise budget at CORNER (bench budget): 
 noise-plot: ## the phase noise by source at tt and at the worst corner (docs/phase_noise_*.png) from the tables of make budget at tt, ss and ff
 	$(PYTHON) benches/plot_noise.py $(BUILD)/noise
 
-pytest: ## the project's own tests (measurement code, logic); GNU time writes their CPU and wall time to build/usage/pytest.time
+pytest: ## the project's own tests (measurement code, logic); GNU time records their run time in build/usage/pytest.time
 	@mkdir -p $(BUILD)/usage
 	$(TIMED) -o $(BUILD)/usage/pytest.time $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
@@ -201,13 +213,13 @@ signoff: netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff r
 	done; \
 	exit $$status
 
-usage: ## the usage table of the last make test: each bench run's CPU and wall time against its time-out, each signoff run's and pytest's (urtide/usage.py)
+usage: ## the usage table of the last make test: each bench run's processor and elapsed time against its time-out, each signoff run's and pytest's (urtide/usage.py)
 	$(PYTHON) urtide/usage.py table $(BUILD)
 
 pending: ## print the open items (signoff/pending)
 	@echo "== signoff/pending: open items"; cat signoff/pending
 
-test: pytest signoff pending ## the test command: own tests, signoff run on every configuration, open items
+test: pytest signoff pending ## the whole sign-off (the test command): the own tests, signoff run on every configuration, the open items
 
 plots: netlist layout pfd-layout ## the PNG plots of docs/ (tuning curves, lock transient) at tt
 	$(PYTHON) benches/plot_docs.py

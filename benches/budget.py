@@ -5,7 +5,7 @@ An ESTIMATE from simulated sensitivities and device noise (ngspice has no period
 analysis and its devices are silent in transient): urtide/noise.py has the method and its
 equations. Steps, at the corner that signoff gives:
  1. The band and the ring deck's vctrl for 600 MHz, as the loop bench finds them
-    (urtide.noise.loop_preset: benches/loop.py preset()).
+    (urtide.ring.preset).
  2. The ring's ISF (urtide.noise.measure_isf): the ring deck there, an unkicked and a
     kicked transient (trap, 200 steps a cycle), 8 kicks a node class, two cycles apart (ph0, vring) and one
     of twice the charge (the linearity check).
@@ -26,28 +26,16 @@ Environment: URTIDE_BUDGET_CONVERGENCE = steps (400 steps a cycle), kicks (48 a 
 spacing (2 cycles between kicks): the convergence runs; unset or 0: the bench's own.
 """
 
-import os
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "model"))
-
-import gen_params  # noqa: E402  (model/gen_params.py: the tree's state for the table's header)
-from urtide import model, noise  # noqa: E402
-from urtide.spice import SpiceError, corner_env, two_at_a_time  # noqa: E402
-from urtide.usage import run_main  # noqa: E402
+from urtide import bench, logic, model, noise, params, ring
 
 CONVERGENCE = {"0": {}, "steps": {"steps": 400}, "kicks": {"n": 48},
                "spacing": {"slot_cycles": 2}}
 
 
 def isf_options():
-    flag = os.environ.get("URTIDE_BUDGET_CONVERGENCE", "0")
-    if flag not in CONVERGENCE:
-        raise SpiceError(f"URTIDE_BUDGET_CONVERGENCE must be one of {sorted(CONVERGENCE)}, "
-                         f"got {flag!r}")
+    flag = bench.flag("URTIDE_BUDGET_CONVERGENCE", tuple(CONVERGENCE))
     return flag, CONVERGENCE[flag]
 
 
@@ -82,15 +70,16 @@ def report(b, facts, corner, prefix):
 
 
 def main():
-    env = corner_env()
+    env = bench.corner_env()
     corner = env["SIGNOFF_CORNER"]
     folder = env["dir"]
     flag, opts = isf_options()
-    params = model.read_params(model.PARAMS_DIR / f"{corner}.txt")
-    code = model.pump_code_table(folder / "logic")[noise.NDIV]
-    band, vctrl = noise.loop_preset(env, folder / "preset")
-    b, facts = noise.run_budget(env, folder / "noise", params, band, vctrl, code,
-                                runner=two_at_a_time, isf_opts=opts)
+    committed = model.read_params(model.PARAMS_DIR / f"{corner}.txt")
+    code = logic.pump_code_table(folder / "logic")[noise.NDIV]
+    pre = ring.preset(env, noise.F_OUT, folder / "preset")
+    band, vctrl = pre.band, pre.vctrl
+    b, facts = noise.run_budget(env, folder / "noise", committed, band, vctrl, code,
+                                runner=bench.two_at_a_time, isf_opts=opts)
     report(b, facts, corner, "budget")
     head = [f"corner {corner}",
             f"Urtide phase noise by source at the output, {facts['f0'] / 1e6:.2f} MHz, N = "
@@ -99,8 +88,8 @@ def main():
             f"written by benches/budget.py (signoff sim signoff/urtide.toml budget --corner "
             f"{corner}{'' if flag == '0' else ', URTIDE_BUDGET_CONVERGENCE=' + flag}), on the "
             f"committed model parameters model/params/{corner}.txt; band {band}",
-            f"tree {gen_params._tree_state()}",
-            "netlist " + ("ring extracted" if "extracted layout" in gen_params._netlist_kind(env)
+            f"tree {params.tree_state()}",
+            "netlist " + ("ring extracted" if "extracted layout" in params.netlist_kind(env)
                           else "schematic")]
     noise.write_table(folder / f"phase_noise_{corner}.txt", b, facts, head)
     # digits: as the convergence runs support them (signoff/urtide.toml, bench budget)
@@ -111,11 +100,9 @@ def main():
             ("isf_linearity", f"{facts['linearity']:.2f}"),
             ("power_mw", f"{facts['power_w'] * 1e3:.2f}"), ("f0_mhz", f"{facts['f0'] / 1e6:.1f}"),
             ("band", f"{band}")]
-    for name, value in out:
-        print(f"{name} = {value}")
+    bench.print_figures(out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(run_main(main, "budget bench", (SpiceError, noise.NoiseError, model.ParamError,
-                                             ValueError, RuntimeError, OSError)))
+    sys.exit(bench.run(main, "budget bench"))

@@ -16,7 +16,7 @@ Prints each simulator's log, then the figures
     failures = N         failed checks of both benches (a hang counts as one)
     cases = N            the cases of the row logic_cases
     unknown_outputs = N  outputs found x or z after reset in the Icarus reset test
-and the CPU time of the compile and the runs (of this script's child processes). Exits 2,
+and the CPU time of the compile and the runs (of this script's child processes). Exits 1,
 with no figure, when a file or tool is missing, a build fails, a simulator crashes (exits
 non-zero: the benches end with $finish whatever their checks gave), times out, or leaves
 a figure out of its log. Once it has
@@ -30,20 +30,15 @@ model/pll_model.sv.
 """
 
 import argparse
-import concurrent.futures
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from urtide.model import CORNERS  # noqa: E402  (every corner with committed parameters)
-from urtide.usage import run_main  # noqa: E402
+from urtide import bench
+from urtide.model import CORNERS, ROOT   # every corner with committed parameters
 
 BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl"
@@ -55,7 +50,7 @@ RESET_FIGURES = ("failures", "unknown_outputs")
 FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 
 
-class BenchError(Exception):
+class BenchError(RuntimeError):
     """The bench could not run: it has no figures to give."""
 
 
@@ -105,11 +100,6 @@ def echo(text, skip):
         print(line)
 
 
-def cpu_seconds():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--model", type=Path, help="another model file (development)")
@@ -125,7 +115,7 @@ def main(argv=None):
 
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     out.mkdir(parents=True, exist_ok=True)
-    t0 = cpu_seconds()
+    t0 = bench.child_cpu_s()
 
     # 1. the Verilator bench around the model
     vl_dir = out / "vl"
@@ -139,14 +129,13 @@ def main(argv=None):
     if rc != 0 or not binary.is_file():
         print(text[-4000:])
         raise BenchError(f"the Verilator build failed (exit {rc})")
-    t_build = cpu_seconds() - t0
+    t_build = bench.child_cpu_s() - t0
 
     def one_corner(corner):
         return run([binary, f"+corner={corner}", f"+model_params=model/params/{corner}.txt"],
                    ROOT, out / f"logic_tb_{corner}.log", timeout=1200)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(one_corner, CORNERS))
+    results = bench.two_at_a_time([lambda c=c: one_corner(c) for c in CORNERS])
     vl = {n: 0 for n in VL_FIGURES}
     for corner, (rc, text) in zip(CORNERS, results):
         print(f"== logic_tb, corner {corner}")
@@ -156,7 +145,7 @@ def main(argv=None):
             raise BenchError(f"the Verilator bench at {corner} exited {rc}")
         for n in VL_FIGURES:
             vl[n] += got[n]
-    t_vl = cpu_seconds() - t0 - t_build
+    t_vl = bench.child_cpu_s() - t0 - t_build
     shutil.rmtree(vl_dir)  # 160 MB of objects; the logs stay
 
     # 2. the Icarus reset test
@@ -172,7 +161,7 @@ def main(argv=None):
     rs = figures(text, RESET_FIGURES)
     if rc != 0:
         raise BenchError(f"the reset test exited {rc}")
-    t_all = cpu_seconds() - t0
+    t_all = bench.child_cpu_s() - t0
 
     failures = vl["vl_failures"] + rs["failures"]
     print(f"info: CPU time of the child processes: Verilator build {t_build:.1f} s, "
@@ -180,13 +169,12 @@ def main(argv=None):
           f"total {t_all:.1f} s")
     print(f"info: other cases (bad inputs) run: {vl['vl_others']}")
     print("== figures")
-    print(f"failures = {failures}")
-    print(f"cases = {vl['vl_cases']}")
-    print(f"unknown_outputs = {rs['unknown_outputs']}")
+    bench.print_figures([("failures", failures), ("cases", vl["vl_cases"]),
+                         ("unknown_outputs", rs["unknown_outputs"])])
     if failures:
         print(f"logic: {failures} failed checks (listed above as FAIL lines)")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(run_main(main, "logic", (BenchError,)))
+    sys.exit(bench.run(main, "logic"))

@@ -9,15 +9,15 @@ the eight phases. Nothing else is ideal.
 
 Steps, all at the corner signoff gives (SIGNOFF_CORNER, SIGNOFF_NDIV; a missing
 SIGNOFF_NDIV fails), each a function of its own that returns what the next needs:
- 1. preset(): the ring deck (urtide.ring: bias + V2I + ring + the ring's loads, as in
-    spice/pll.spice) gives the band that serves f = 50 MHz * N (urtide.ring.serving_band,
+ 1. urtide.ring.preset: the ring deck (urtide.ring: bias + V2I + ring + the ring's loads,
+    as in spice/pll.spice) gives the band that serves f = 50 MHz * N (urtide.ring.serving_band,
     from cheap runs of the window's ends) and the vctrl for f in it (urtide.ring.vctrl_for:
     three runs with the loop's own time step and tolerances). Those runs read the ring 5
     to 19 ns after it starts, as the loop starts 4 to 9 ns after it: the loop starts with
     the phase error alone. The ring holds its frequency within 0.003 % from 5 ns after its
     start on at tt (from 10 ns at ss: the bias block's separate output diode and the band
     bank's plate holds; docs/failures.md, the ring's slow drift).
- 2. build_logic(): the logic is compiled with those presets (band, N) to start
+ 2. urtide.logic.build_logic: the logic is compiled with those presets (band, N) to start
     tracking (-DSTART_TRACKING: hold 0, pump, ring and divider on, the pump code of the
     register block's table for N) with its lock detector counting from the start;
     `vvp +print_preset` gives the outputs' preset, which the operating point sees
@@ -29,7 +29,7 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
  4. closed_loop(): the loop runs for RUN_CYCLES reference cycles and a half: the lock
     detector's stated rise (27 edges), a margin, then the WINDOW_CYCLES window. Beside it
     (a second ngspice run at a time) model_parameters() measures afresh at the corner
-    what the model's step response reads (model/gen_params.py measure_for_step: the
+    what the model's step response reads (urtide.params.measure_for_step: the
     scalars, the pump's legs and net charge as bench model measures them, and the preset
     band at vhold and over the window; the other 31 bands, which a step in one band never
     reads, are the committed set's, and the written set says so).
@@ -76,37 +76,28 @@ Also printed for the record: band_preset, pump_code, vctrl_preset_v, vctrl_settl
 (mean vctrl over the window) and vctrl_shift_mv (the settled minus the preset vctrl).
 Phase errors are measured between 50 % crossings of ref and fb (urtide.measure).
 
-Numerics (NUMERICS; the convergence run, URTIDE_LOOP_CONVERGENCE=1, halves the time
-step and every tolerance): trap integration, a largest time step of 33 ps (the step binds
-most time points: about 670 accepted a reference cycle at tt, with the reference's extra
-corners), chgtol 1e-13, Sparse (KLU's operating point prints a singular-matrix warning,
-which the log check refuses). ngspice still rejects some time points: 1364 of 27664 at tt,
-none of 25976 at ss, 6804 of 35335 at ff (loop.log's rusage in the clean-clone CI of
-5245e97). The figures are printed to the digits that the convergence run supports
-(printed() names that run: it was made on the tree of 5077be8, an older circuit, and has
-not been rerun on the present one).
+Numerics (urtide.ring.NUMERICS; the convergence run, URTIDE_LOOP_CONVERGENCE=1, halves the
+time step and every tolerance): trap integration, a largest time step of 33 ps (the step
+binds most time points: about 670 accepted a reference cycle at tt, with the reference's
+extra corners), chgtol 1e-13, Sparse (KLU's operating point prints a singular-matrix
+warning, which the log check refuses). ngspice still rejects some time points: 1364 of
+27664 at tt, none of 25976 at ss, 6804 of 35335 at ff (the rusage line of loop.log, N = 12).
+The figures are printed to the digits that the convergence run supports (printed() names
+that run: it was made on an older circuit and has not been rerun on the present one).
 
 Exits non-zero when a simulation or a measurement fails.
 """
 
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import numpy as np
 
-import numpy as np  # noqa: E402
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-
-import gen_params  # noqa: E402  (model/gen_params.py)
-from urtide import measure, model, ring, spice  # noqa: E402
-from urtide.spice import KIT_CELLS, ROOT, SpiceError, corner_env, read_wrdata  # noqa: E402
-from urtide.usage import run_main  # noqa: E402
+from urtide import bench, logic, measure, model, params, ring, spice
+from urtide.spice import KIT_CELLS, ROOT, SpiceError, read_wrdata
 
 FREF = 50e6
 TREF = 1.0 / FREF
@@ -116,14 +107,13 @@ INITIAL_ERROR = 300e-12      # reference's 50 % crossing this long before fb's f
 # detector counts from the start: `locked` rises at the 27th reference rising edge after
 # its reset is released (at 1 ps), with fb locked (rtl/pll_ctrl.sv header, lock detector).
 # The window is the last 10 of 38.5 cycles. The error is then still on the step's slow
-# tail, so a shorter run reads a larger static phase error. The clean-clone CI's loop runs
-# of 06f0f58 (48.5 cycles, window 20) were read again with their waveforms cut at 38.5
-# cycles and a 10-cycle window. The static phase error read 10 / 30 / 10 ps at tt / ss / ff
-# against the printed 10 / 20 / 10 ps (magnitudes of the window means 10.0 / 27.5 / 11.3 ps
-# against 6.2 / 23.7 / 9.2 ps). Lock, spur, power and settling read the same to the digits
-# printed.
+# tail, so a shorter run reads a larger static phase error: this bench's runs of 48.5
+# cycles (window 20), their waveforms cut at 38.5 cycles and read with a 10-cycle window,
+# gave a static phase error of 10 / 30 / 10 ps at tt / ss / ff against their own 10 / 20 /
+# 10 ps (magnitudes of the window means 10.0 / 27.5 / 11.3 ps against 6.2 / 23.7 / 9.2 ps);
+# lock, spur, power and settling read the same to the digits printed.
 # A window from cycle 16 (the detector preset to rise 12 edges sooner) read -34 ps at ss
-# (docs/failures.md, CI's time).
+# (docs/failures.md).
 # The divider's enable is 0 at the operating point and rises at 1 ps, so the divider
 # starts counting from its reset state (rtl/pll_ctrl_cosim.sv).
 START_TRACKING = True
@@ -137,41 +127,10 @@ RUN_CYCLES = LOCK_RISE_CYCLES + WINDOW_CYCLES + MARGIN_CYCLES
 LANE_LOAD = "100f"
 
 
-@dataclass(frozen=True)
-class Numerics:
-    """ngspice's time step and tolerances for the loop deck and the preset's accurate
-    ring runs."""
-    step: float = 33e-12     # largest time step (about 50 a ring period at 600 MHz)
-    corner_gap: float = 66e-12   # the reference's extra corners (ref_source)
-    reltol: float = 1e-3
-    abstol: float = 1e-12
-    vntol: float = 1e-6
-    chgtol: float = 1e-13
-    trtol: float = 7.0
-    klu: bool = False
-
-    def options(self):
-        return (f".options method=trap reltol={self.reltol:g} abstol={self.abstol:g} "
-                f"vntol={self.vntol:g} chgtol={self.chgtol:g} trtol={self.trtol:g}"
-                + (" klu" if self.klu else ""))
-
-    def halved(self):
-        return replace(self, step=self.step / 2, reltol=self.reltol / 2,
-                       abstol=self.abstol / 2, vntol=self.vntol / 2,
-                       chgtol=self.chgtol / 2, trtol=self.trtol / 2)
-
-
-NUMERICS = Numerics()
-SEARCH, TABLE = ring.SEARCH, ring.TABLE
-PERIOD_OFFSET = 11.0         # the ring's period grows as (code + 11) (ring_bands, tt)
-
-
 def numerics_from_env():
-    """NUMERICS, or its convergence-run form when URTIDE_LOOP_CONVERGENCE is 1."""
-    flag = os.environ.get("URTIDE_LOOP_CONVERGENCE", "0")
-    if flag not in ("0", "1"):
-        raise SpiceError(f"URTIDE_LOOP_CONVERGENCE must be 0 or 1, got {flag!r}")
-    return NUMERICS.halved() if flag == "1" else NUMERICS
+    """urtide.ring.NUMERICS, or its convergence-run form when URTIDE_LOOP_CONVERGENCE is 1."""
+    halve = bench.flag("URTIDE_LOOP_CONVERGENCE") == "1"
+    return ring.NUMERICS.halved() if halve else ring.NUMERICS
 
 
 def ndiv_from_env():
@@ -188,99 +147,6 @@ def ndiv_from_env():
     return int(value)
 
 
-# ---------------------------------------------------------------- 1. preset
-
-@dataclass(frozen=True)
-class Preset:
-    band: int
-    vctrl: float             # V, for f in the ring deck
-    kvco: float              # Hz/V there, from the accurate runs
-
-
-def preset(env, fout, folder, num=NUMERICS):
-    """Band and vctrl presets for fout from the ring deck (urtide.ring) at this corner.
-
-    The band: urtide.ring.serving_band, whose binary search reads the window's ends of
-    four to six bands, each from two SEARCH runs (1 % is enough to tell bands 4 % apart).
-    The vctrl and the gain there: urtide.ring.vctrl_for, a TABLE run at the middle of
-    the window and three accurate runs with the loop's time step and tolerances, 5 to
-    19 ns after the ring starts, as the loop starts 4 to 9 ns after it.
-    """
-    ends = {}
-
-    def guess(code):
-        """Expected frequency (Hz) at the middle of the window, and the run's margin."""
-        mids = {c: 0.5 * sum(e) for c, e in ends.items()}
-        if not mids:
-            return fout, 2.0
-        if len(mids) == 1:
-            # one band measured: the period grows about linearly with the code, as
-            # (code + PERIOD_OFFSET) (ring_bands at tt)
-            (c1, f1), = mids.items()
-            return f1 * (c1 + PERIOD_OFFSET) / (code + PERIOD_OFFSET), 1.5
-        near = sorted(mids, key=lambda c: abs(c - code))[:2]
-        (ca, cb) = sorted(near)
-        pa, pb = 1.0 / mids[ca], 1.0 / mids[cb]
-        return 1.0 / (pa + (pb - pa) * (code - ca) / (cb - ca)), 1.25
-
-    def range_of(code):
-        if code not in ends:
-            fg, margin = guess(code)
-            r = ring.points_run(env, code, [ring.VMIN, ring.VMAX], [0.75 * fg, 1.25 * fg],
-                                folder, f"band{code:02d}", margin=margin, acc=SEARCH,
-                                options=num.options())
-            ends[code] = (r[0]["f"], r[1]["f"])
-        return ends[code]
-
-    band = ring.serving_band(range_of, fout)
-    steps = max(8, round(1.0 / (num.step * fout)))
-    acc = ring.Accuracy(nper=8, settle=3, steps=steps, min_settle_s=5e-9)
-    pt = ring.vctrl_for(env, band, ends[band], fout, folder, TABLE, acc, num.options())
-    return Preset(band, pt.vctrl, pt.kvco)
-
-
-# ---------------------------------------------------------------- 2. logic
-
-def build_logic(folder, band, ndiv):
-    """Compile the logic with its presets (-DSTART_TRACKING, -DOP_PRESET) into
-    folder/pll_ctrl_cosim.vvp; returns the preset value of each output, most significant
-    first (pll_ctrl_cosim's dout), as `vvp ... +print_preset` gives it."""
-    out = Path(folder) / "pll_ctrl_cosim.vvp"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    defines = [f"-DBAND={band}", f"-DNDIV={ndiv}", "-DOP_PRESET", "-DSTART_TRACKING"]
-    cmd = ["iverilog", "-g2012", *defines, "-o", str(out),
-           str(ROOT / "rtl" / "pll_ctrl_cosim.sv"), str(ROOT / "rtl" / "pll_ctrl.sv")]
-    proc = subprocess.run(cmd, capture_output=True, text=True)
-    if proc.returncode != 0 or not out.exists():
-        raise SpiceError("iverilog failed: " + proc.stderr.strip())
-    proc = subprocess.run(["vvp", "-n", out.name, "+print_preset"], cwd=out.parent,
-                          capture_output=True, text=True, timeout=60)
-    if proc.returncode != 0:
-        raise SpiceError(f"vvp +print_preset failed (exit {proc.returncode}): "
-                         + proc.stderr.strip())
-    return parse_preset(proc.stdout)
-
-
-def parse_preset(text):
-    """The 18 preset bits from the one 'preset_dout = <18 binary digits>' line that
-    pll_ctrl_cosim prints with +print_preset; none, two, or a garbled one fails."""
-    found = re.findall(r"^\s*preset_dout\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise SpiceError(f"{len(found)} 'preset_dout' lines from the logic, not one")
-    if not re.fullmatch(r"[01]{18}", found[0]):
-        raise SpiceError(f"preset_dout {found[0]!r} is not 18 binary digits")
-    return [int(c) for c in found[0]]
-
-
-def pump_code(bits):
-    """The pump code (icp3..icp0) among the preset bits (dout[12:9])."""
-    if len(bits) != 18:
-        raise SpiceError(f"{len(bits)} preset bits, not 18")
-    return int("".join(str(b) for b in bits[5:9]), 2)
-
-
-OUT_NODES = ["band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
-             "s2", "s1", "s0", "hold", "en_cp", "en_ring", "en_div", "locked", "search_fail"]
 WAVE_NAMES = ["v(ref)", "v(fb)", "v(locked)", "v(clk0)", "i(vdd)", "v(xpll.vctrl)"]
 
 
@@ -326,26 +192,25 @@ def ref_source(vdd, tdref, tstop, gap):
     return "vref refs 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
-def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=NUMERICS, stop_at_fb=False):
-    """The loop deck. bits: the logic's preset outputs (build_logic); ref_on False holds
-    the reference low (the start run); stop_at_fb ends the run at fb's first rising
-    edge."""
+def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=ring.NUMERICS, stop_at_fb=False):
+    """The loop deck. bits: the logic's preset outputs (urtide.logic.build_logic); ref_on
+    False holds the reference low (the start run); stop_at_fb ends the run at fb's first
+    rising edge."""
     vdd = env["vdd"]
     if ref_on:
         vref = ref_source(vdd, tdref, tstop, num.corner_gap)
     else:
         vref = "vref refs 0 0"
     d_out = []
-    if len(bits) != len(OUT_NODES):
-        raise SpiceError(f"{len(bits)} preset bits for {len(OUT_NODES)} logic outputs")
-    for node, bit in zip(OUT_NODES, bits):
+    if len(bits) != len(logic.OUT_NODES):
+        raise SpiceError(f"{len(bits)} preset bits for {len(logic.OUT_NODES)} logic outputs")
+    for node, bit in zip(logic.OUT_NODES, bits):
         d_out.append(("~" if bit else "") + node + "_d")
     lines = [
         f"* loop: the whole Urtide loop on transistors, corner {env['SIGNOFF_CORNER']}, N = {ndiv}",
         "* measures: ref, fb, locked, clk0 and the supply current, for phase error, lock,",
         "*   reference spur and power (benches/loop.py)",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
+        *spice.corner_includes(env),
         KIT_CELLS,
         f".include {ROOT / 'spice' / 'divider.spice'}",
         f".include {ROOT / 'spice' / 'pll.spice'}",
@@ -354,8 +219,7 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=NUMERICS, stop_
         "* 50 MHz reference: 100 ps edges through 50 ohm (corners on its flat parts: ref_source)",
         vref,
         "rref refs ref 50",
-        "xpll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0",
-        "+ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div fb vdd 0 pll",
+        *logic.pll_instance(),
         "* lane loads",
     ]
     lines += [f"cl{k} clk{k} 0 {LANE_LOAD}" for k in range(8)]
@@ -366,7 +230,8 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=NUMERICS, stop_
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         "actrl [ref_d fb_d rst_d] [" + " ".join(d_out) + "] pll_ctrl_cosim",
         '.model pll_ctrl_cosim d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p',
-        "aout [" + " ".join(n + "_d" for n in OUT_NODES) + "] [" + " ".join(OUT_NODES) + "] from_logic",
+        "aout [" + " ".join(n + "_d" for n in logic.OUT_NODES) + "] [" + " ".join(logic.OUT_NODES)
+        + "] from_logic",
         ".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
         "* preset control voltage (both filter capacitors), a kick for the ring, the start",
         "* kicker's timer empty (its state after a running fb; in a DC operating point with fb",
@@ -409,7 +274,7 @@ class Start:
     tdref: float             # s, the reference's first rising edge
 
 
-def start(env, bits, ndiv, pre, folder, num=NUMERICS):
+def start(env, bits, ndiv, pre, folder, num=ring.NUMERICS):
     """The start run: the loop deck with the reference held low, to fb's first rising
     edge ('stop when'); the reference's first rising edge goes INITIAL_ERROR before it."""
     vdd = env["vdd"]
@@ -432,7 +297,7 @@ def start(env, bits, ndiv, pre, folder, num=NUMERICS):
 
 # ---------------------------------------------------------------- 4. the closed loop
 
-def closed_loop(env, bits, ndiv, st, folder, num=NUMERICS, cycles=RUN_CYCLES):
+def closed_loop(env, bits, ndiv, st, folder, num=ring.NUMERICS, cycles=RUN_CYCLES):
     """The closed-loop run from the start st; returns its waveforms."""
     tstop = st.tdref + (cycles + 0.5) * TREF + 0.2e-9
     wave = Path(folder) / "loop.txt"
@@ -445,7 +310,7 @@ def closed_loop(env, bits, ndiv, st, folder, num=NUMERICS, cycles=RUN_CYCLES):
 
 def model_parameters(env, folder, band):
     """The model's parameters that its step response in band reads, measured afresh at
-    this corner (model/gen_params.py measure_for_step: every scalar, leg and net charge,
+    this corner (urtide.params.measure_for_step: every scalar, leg and net charge,
     and band at vhold and over the window, one ngspice run at a time; the other bands,
     which the step never reads, the committed set's), written to folder/params_CORNER.txt;
     returns that path and the set."""
@@ -453,10 +318,10 @@ def model_parameters(env, folder, band):
     folder.mkdir(parents=True, exist_ok=True)
     corner = env["SIGNOFF_CORNER"]
     committed = model.read_params(model.PARAMS_DIR / f"{corner}.txt")
-    p, info = gen_params.measure_for_step(env, folder / "blocks", committed, band)
+    p, info = params.measure_for_step(env, folder / "blocks", committed, band)
     path = folder / f"params_{corner}.txt"
     command = f"signoff sim signoff/urtide.toml loop --corner {corner}"
-    path.write_text(model.format_params(p, gen_params.header(env, info, command)))
+    path.write_text(model.format_params(p, params.header(env, info, command)))
     return path, p
 
 
@@ -470,21 +335,21 @@ def model_errors(params_path, p, band, ndiv, code, initial_error, n_cycles, fold
     fraction of a mV from where its loop settles, which adds a small frequency step to the
     phase step; the offset gives the model the same one."""
     start = model.step_start(p, band, ndiv, code, initial_error, FREF, vctrl_offset)
-    _, err = model.sv_phase_errors(params_path, start, n_cycles, folder, FREF)
+    _, err = logic.sv_phase_errors(params_path, start, n_cycles, folder, FREF)
     return err
 
 
 def main():
-    env = corner_env()
+    env = bench.corner_env()
     ndiv = ndiv_from_env()
     num = numerics_from_env()
     folder = env["dir"]
     vdd = env["vdd"]
     fout = FREF * ndiv
 
-    pre = preset(env, fout, folder / "preset", num)
-    bits = build_logic(folder, pre.band, ndiv)
-    code = pump_code(bits)
+    pre = ring.preset(env, fout, folder / "preset", num)
+    bits = logic.build_logic(folder, pre.band, ndiv)
+    code = logic.pump_code(bits)
     st = start(env, bits, ndiv, pre, folder, num)
     # the closed loop and the model's block measurements side by side (two ngspice runs)
     with ThreadPoolExecutor(max_workers=2) as ex:
@@ -518,15 +383,13 @@ def main():
                                  folder / "model" / "step", st.vctrl - vctrl_settled)
         step_error = model.step_error_pct(err_loop, err_model)
 
-    print(f"band_preset = {pre.band}")
-    print(f"pump_code = {code}")
-    for name, value in printed(figs, step_error, st.vctrl, vctrl_settled):
-        print(f"{name} = {value}")
+    bench.print_figures([("band_preset", pre.band), ("pump_code", code)]
+                        + printed(figs, step_error, st.vctrl, vctrl_settled))
 
 
 def printed(figs, step_error, vctrl_preset, vctrl_settled):
     """The figures as (name, text) pairs, to the digits that the convergence run supports
-    (tt, commit 5077be8's tree, 33 ps against 16.5 ps with every tolerance halved: static
+    (tt, on an older circuit, 33 ps against 16.5 ps with every tolerance halved: static
     phase error 11.0 and 8.7 ps, spur -59.9 and -66.7 dBc, power 4.006 and 4.003 mW,
     initial error 289.7 and 297.9 ps, settling 0.08 us in both, step error 5 and 3 %, the
     preset vctrl 0.5535 and 0.5527 V, the settled vctrl 0.14 and 0.02 mV above it; the
@@ -571,4 +434,4 @@ def printed(figs, step_error, vctrl_preset, vctrl_settled):
 
 
 if __name__ == "__main__":
-    sys.exit(run_main(main, "loop bench", (SpiceError, ValueError, RuntimeError, OSError)))
+    sys.exit(bench.run(main, "loop bench"))

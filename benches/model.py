@@ -3,7 +3,7 @@
 
 1. Measures the model's parameters afresh on the blocks at the corner (the drawn ring and PFD
    extracted, the others their schematics)
-   (model/gen_params.py measure_corner; urtide/blocks.py has the decks): the ring at vhold
+   (urtide.params.measure_corner; urtide/blocks.py has the decks): the ring at vhold
    for every band and over the control window for the two bands next to each target, the
    pump's legs, the PFD's reset overlap and the net charge per cycle, R1, C1, C2, vhold and
    the hold path, the divider's delay, the ring's start after en. At most two ngspice runs
@@ -20,7 +20,7 @@
 4. relock_us: rtl/pll_ctrl.sv around the model (model/pll_relock_tb.sv, Icarus) with the
    fresh set, N = 12: lock, 5 us of standby, wake; the time from the wake write to the
    first reference edge from which the phase error stays under 50 ps
-   (urtide.model.relock_figures). When the error never stays under 50 ps in the 6 us
+   (urtide.logic.relock_figures). When the error never stays under 50 ps in the 6 us
    after the wake (a static phase error over 50 ps), relock_us is not printed, so its row
    fails, and stderr gives the error the loop settled to.
    relock_long_us: the same after a standby long enough for vctrl to settle where the
@@ -47,16 +47,9 @@ then but what was already measured).
 """
 
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "model"))
-
-import gen_params  # noqa: E402  (model/gen_params.py)
-from urtide import blocks, model, noise  # noqa: E402
-from urtide.spice import SpiceError, corner_env, two_at_a_time  # noqa: E402
-from urtide.usage import run_main  # noqa: E402
+from urtide import bench, blocks, logic, model, noise, params
+from urtide.bench import two_at_a_time
 
 RELOCK_N = 12
 
@@ -64,10 +57,10 @@ RELOCK_N = 12
 # runs at tt decide them, each against the same run as the bench makes it:
 # (a) the ring runs of step 1 (urtide.blocks ring_at_vhold and ring_curves, which give every
 #     ring frequency of the set) with 50 steps a period instead of STEPS_PER_PERIOD = 25 and
-#     reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-14, on the netlists of the last
-#     clean-clone CI's bench model run (the ring, V2I and bias of the present circuit; the
-#     runs as the bench makes them gave that CI's fresh set exactly); the fresh set with its
-#     ring replaced by the finer one, through the same code. The ring frequencies rose by up
+#     reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-14, on the netlists of a bench model
+#     run (the ring, V2I and bias of the present circuit; the runs as the bench makes them
+#     gave that run's fresh set exactly); the fresh set with its ring replaced by the finer
+#     one, through the same code. The ring frequencies rose by up
 #     to 0.35 % (band 0 at vhold), K_vco (a band's slope) moved by up to 0.8 %.
 # (b) a copy of the pfd_pump run (urtide.blocks.pfd_pump: the reset overlap and the net charge)
 #     of a bench model run on the present circuit, PFD extracted, with its largest step 10 ps
@@ -77,23 +70,23 @@ RELOCK_N = 12
 # - peaking_db: (a) moved it by 0.002 dB: to 0.01 dB.
 # - parameter_drift_pct: each term is one parameter's difference between the committed and
 #   the fresh set, measured alike, so an error of the numerics that both share cancels: the
-#   ring frequencies' 0.35 % of (a) (the largest term at every corner in the last clean-clone
-#   CI) and the reset overlap's, 422.3 ps against 420.3 ps with half the step in (b). To
+#   ring frequencies' 0.35 % of (a) (the largest term at every corner in this bench) and the
+#   reset overlap's, 422.3 ps against 420.3 ps with half the step in (b). To
 #   0.1 %, which holds for those terms. Not for the net charge: (b) gave qnet of code 12 as
 #   0.57 fC at the bench's numerics against 0.04 to 0.07 fC with half the step, the tighter
 #   tolerances or both, an error of 4 % of the charge scale that the drift divides by (I_up
-#   times the overlap, 13 fC); urtide.blocks.pfd_pump has since taken the 10 ps step
-#   (PFD_MAX_STEP), so the qnet term's numerics are those of the converged run.
+#   times the overlap, 13 fC); urtide.blocks.pfd_pump takes the 10 ps step (PFD_MAX_STEP),
+#   so the qnet term's numerics are those of the converged run.
 # - relock_us, relock_long_us: the time from the wake to a reference edge, the edges 20 ns
-#   apart (urtide.model.relock_figures), so the figure lies on that grid and is uncertain by
+#   apart (urtide.logic.relock_figures), so the figure lies on that grid and is uncertain by
 #   one edge: to 0.01 us, the digit of the grid. The ring of (a) moved the relock at tt from
 #   1.92 to 1.12 us on the fresh set of that bench model run on the present circuit (1.76 to
-#   0.96 us on the clean-clone CI's): the search took band 5 instead of band 4 (both hold
+#   0.96 us on another run's fresh set): the search took band 5 instead of band 4 (both hold
 #   600 MHz), a choice that a shift of the frequencies by under 0.35 % decided, so the figure
 #   rests on that choice far more than on its second decimal.
 # - standby_vctrl_v: an operating point (urtide.blocks.standby_vctrl) that no run of its own
 #   tested; bench bias_op's operating points held to 2e-5 of themselves with tighter
-#   tolerances: to 1 mV, as before.
+#   tolerances: to 1 mV.
 # - rj_ps: the digits of bench budget's convergence runs (signoff/urtide.toml's [[bench]]
 #   budget): to 0.1 ps; fom_white_db beside it: to 0.1 dB.
 PRINT_DIGITS = {"parameter_drift_pct": 1, "bw_min_mhz": 1, "bw_max_mhz": 1, "peaking_db": 2,
@@ -109,19 +102,19 @@ def printed(name, value):
 
 
 def main():
-    env = corner_env()
+    env = bench.corner_env()
     corner = env["SIGNOFF_CORNER"]
     folder = env["dir"]
     committed_path = model.PARAMS_DIR / f"{corner}.txt"
     committed = model.read_params(committed_path)
 
-    table = model.pump_code_table(folder / "logic")
-    fresh, info = gen_params.measure_corner(env, folder / "blocks", committed,
-                                            runner=two_at_a_time,
-                                            qnet_codes=(min(table.values()), max(table.values())))
+    table = logic.pump_code_table(folder / "logic")
+    fresh, info = params.measure_corner(env, folder / "blocks", committed,
+                                        runner=two_at_a_time,
+                                        qnet_codes=(min(table.values()), max(table.values())))
     command = f"signoff sim {model.config_of(corner)} model --corner {corner}"
     fresh_path = folder / f"params_{corner}.txt"
-    fresh_path.write_text(model.format_params(fresh, gen_params.header(env, info, command)))
+    fresh_path.write_text(model.format_params(fresh, params.header(env, info, command)))
     for name, t in info["steps"].items():
         print(f"model: {name} simulations {t:.1f} CPU-s", file=sys.stderr)
 
@@ -147,8 +140,8 @@ def main():
            ("bw_max_mhz", printed("bw_max_mhz", max(bw) / 1e6)),
            ("peaking_db", printed("peaking_db", max(pk)))]
     try:
-        relock = model.run_relock(fresh_path, folder / "relock", ndiv=RELOCK_N)
-    except model.NoRelock as exc:
+        relock = logic.run_relock(fresh_path, folder / "relock", ndiv=RELOCK_N)
+    except logic.NoRelock as exc:
         # the run went through but the error never stayed under 50 ps: there is no relock
         # time to print, so row relock has no value (it fails) and the others are judged
         print(f"model: no relock at N = {RELOCK_N}: {exc}", file=sys.stderr)
@@ -164,9 +157,9 @@ def main():
               f"at {v_eq:.4f} V", file=sys.stderr)
         out.append(("standby_vctrl_v", printed("standby_vctrl_v", v_eq)))
         try:
-            long = model.run_relock(fresh_path, folder / "relock_long", ndiv=RELOCK_N,
+            long = logic.run_relock(fresh_path, folder / "relock_long", ndiv=RELOCK_N,
                                     wake_vctrl=v_eq)
-        except model.NoRelock as exc:
+        except logic.NoRelock as exc:
             print(f"model: no relock with the kept band after a long standby (vctrl "
                   f"{v_eq:.4f} V at the wake): {exc}", file=sys.stderr)
         else:
@@ -182,11 +175,9 @@ def main():
     out.append(("rj_ps", printed("rj_ps", budget.rj_s * 1e12)))
     # the free-running ring's figure of merit, white part, beside its bound
     out.append(("fom_white_db", printed("fom_white_db", budget.fom_db)))
-    for name, value in out:
-        print(f"{name} = {value}")
+    bench.print_figures(out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(run_main(main, "model bench", (SpiceError, model.ParamError, ValueError,
-                                            RuntimeError, OSError)))
+    sys.exit(bench.run(main, "model bench"))

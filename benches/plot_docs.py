@@ -20,12 +20,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import numpy as np
 
-import numpy as np  # noqa: E402
-
-from urtide import measure  # noqa: E402
-from urtide.spice import ROOT, SpiceError, deck_param, read_wrdata  # noqa: E402
+from urtide import measure
+from urtide.spice import ROOT, SpiceError, deck_param, read_wrdata
 
 SIM = ROOT / "build" / "signoff"
 CORNER = "tt"

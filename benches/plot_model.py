@@ -8,15 +8,10 @@ of urtide.model.closed_loop at the lock vctrl, with the -3 dB bandwidth marked. 
 title names the file's generating run (its header's first line). Run: make model-plot.
 """
 
-import sys
-from pathlib import Path
+import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-import numpy as np  # noqa: E402
-
-from urtide import blocks, model  # noqa: E402
+from urtide import blocks, logic, model
+from urtide.model import ROOT
 
 OUT = ROOT / "docs" / "closed_loop_tt.png"
 
@@ -28,7 +23,7 @@ def main():
 
     path = model.PARAMS_DIR / "tt.txt"
     p = model.read_params(path)
-    table = model.pump_code_table(ROOT / "build" / "plot_model")
+    table = logic.pump_code_table(ROOT / "build" / "plot_model")
     f_vhold = model.vhold_frequencies(p)
     f = np.logspace(5, 8, 600)
     fig, ax = plt.subplots(figsize=(7, 4.2))

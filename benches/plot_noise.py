@@ -15,10 +15,8 @@ holds the two of the tables plotted. Run: make noise-plot.
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from urtide import noise  # noqa: E402
+from urtide import noise
+from urtide.spice import ROOT
 
 CORNERS = ("tt", "ss", "ff")
 LABELS = {"ring_stages": "ring stages", "ring_v2i": "V2I into vring",

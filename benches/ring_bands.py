@@ -35,7 +35,7 @@ switched-off band capacitors' floating bottom plates pump up as it runs: the rin
 600 MHz was 0.15 % faster after 300 ns (a scratch run of this deck for 400 ns, tt, band 10,
 vctrl 0.5636 V, 33 ps step; docs/failures.md: the ring runs faster the longer it runs).
 
-Environment: signoff's SIGNOFF_* variables (urtide.spice.corner_env);
+Environment: signoff's SIGNOFF_* variables (urtide.bench.corner_env);
 URTIDE_RING_POINTS = number of vctrl points per band (default 2: the window
 ends); more points are written to $SIGNOFF_DIR/tuning.csv for the tuning plot
 (tuning.csv always holds the points measured).
@@ -50,13 +50,10 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from urtide import ring  # noqa: E402
-from urtide.measure import range_lines  # noqa: E402
-from urtide.ring import CODES, VMAX, VMIN  # noqa: E402
-from urtide.spice import SpiceError, corner_env, run  # noqa: E402
-from urtide.usage import run_main  # noqa: E402
+from urtide import bench, ring
+from urtide.measure import range_lines
+from urtide.ring import CODES, VMAX, VMIN
+from urtide.spice import SpiceError, run
 
 TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]
 POINT_MHZ = 600.0                # the point of the gain and power figures
@@ -66,26 +63,20 @@ DV_KVCO = 0.02                   # vctrl step either side of the 600 MHz point (
 @dataclass(frozen=True)
 class Numerics:
     """The table's runs (TABLE: few periods, 30 steps a period) and the 600 MHz point's
-    (POINT: the loop bench's time step, benches/loop.py), with the deck's tolerances.
-    The convergence run (URTIDE_RING_CONVERGENCE=1) doubles the steps a period and
-    halves every tolerance."""
+    (POINT: the loop bench's time step), with the loop deck's tolerances (tol:
+    urtide.ring.NUMERICS, whose time step these runs do not use). The convergence run
+    (URTIDE_RING_CONVERGENCE=1) doubles the steps a period and halves every tolerance."""
     table: ring.Accuracy = ring.TABLE
     point: ring.Accuracy = ring.Accuracy(nper=8, settle=3, steps=50, min_settle_s=5e-9)
-    reltol: float = 1e-3
-    abstol: float = 1e-12
-    vntol: float = 1e-6
-    chgtol: float = 1e-13
-    trtol: float = 7.0
+    tol: ring.Numerics = ring.NUMERICS
 
     def options(self):
-        return (f".options method=trap reltol={self.reltol:g} abstol={self.abstol:g} "
-                f"vntol={self.vntol:g} chgtol={self.chgtol:g} trtol={self.trtol:g}")
+        return self.tol.options()
 
     def halved(self):
         return replace(self, table=replace(self.table, steps=2 * self.table.steps),
                        point=replace(self.point, steps=2 * self.point.steps),
-                       reltol=self.reltol / 2, abstol=self.abstol / 2,
-                       vntol=self.vntol / 2, chgtol=self.chgtol / 2, trtol=self.trtol / 2)
+                       tol=self.tol.halved())
 
 
 NUMERICS = Numerics()
@@ -93,10 +84,7 @@ NUMERICS = Numerics()
 
 def numerics_from_env():
     """NUMERICS, or its convergence-run form when URTIDE_RING_CONVERGENCE is 1."""
-    flag = os.environ.get("URTIDE_RING_CONVERGENCE", "0")
-    if flag not in ("0", "1"):
-        raise SpiceError(f"URTIDE_RING_CONVERGENCE must be 0 or 1, got {flag!r}")
-    return NUMERICS.halved() if flag == "1" else NUMERICS
+    return NUMERICS.halved() if bench.flag("URTIDE_RING_CONVERGENCE") == "1" else NUMERICS
 
 
 def sweep(env, vpoints, folder, num=NUMERICS):
@@ -176,7 +164,7 @@ def point_figures(env, bands, band600, folder, num=NUMERICS):
 
 
 def main():
-    env = corner_env()
+    env = bench.corner_env()
     num = numerics_from_env()
     folder = env["dir"]
     npts = int(os.environ.get("URTIDE_RING_POINTS", "2"))
@@ -210,10 +198,9 @@ def main():
               file=sys.stderr)
     else:
         out += point_figures(env, bands, band600, folder, num)
-    for name, value in out:
-        print(f"{name} = {value}")
+    bench.print_figures(out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(run_main(main, "ring_bands", (SpiceError, ValueError, OSError)))
+    sys.exit(bench.run(main, "ring_bands"))

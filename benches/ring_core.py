@@ -54,9 +54,8 @@ Frequency: urtide.ring's measurement (run_block, parse: zero crossings of
 v(ph0) - v(ph4) after a kick by .ic, halves of the run within 0.5 %) at CHEAP accuracy:
 4 periods measured after 2 (at least 2 ns), 30 steps a period. Checked once against
 FINE (8 periods after 6, 120 steps a period; URTIDE_CORE_FINE=1) at tt: every band edge
-within 0.28 %, band_margin_pct 19.67 against 19.97 %, 5 targets in both. CPU time of
-`signoff sim signoff/ring.toml ring_core --corner C` (/usr/bin/time, user, the machine
-shared): 54 s at tt, 68 s at ss, 71 s at ff; the FINE run 320 s at tt.
+within 0.28 %, band_margin_pct 19.67 against 19.97 %, 5 targets in both; the FINE run
+costs several times the CPU.
 
 v2i_window. (1) DC operating points of the bias block and the V2I with its output held
 by a voltage source at vring = 0.60 .. 0.95 V, at vctrl = 0, 0.35 and 0.80 V: prints
@@ -70,7 +69,7 @@ vring_hi_v.
 
 ring_spacing. The ring deck of urtide.ring (bias, V2I, ring, and the loads of
 urtide.ring.ring_node_loads, as spice/pll.spice has them), preset to 600 MHz by the
-loop bench's preset (urtide.ring.serving_band and the vctrl interpolated in that band);
+loop bench's preset (urtide.ring.preset: serving_band and vctrl_for in that band);
 then one transient of 30 ns with a 10 ps step, edges counted from 15 ns. Prints
 spacing_lane_ps (the largest deviation of an adjacent spacing from T/8 at the lane
 loads' 50 % rising crossings), spacing_node_ps (the same at the ring nodes, from the
@@ -84,18 +83,14 @@ share of the period each phase spends high (phk above ph(k+4) at the nodes), lea
 largest of the eight.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from urtide import ring as rdeck  # noqa: E402
-from urtide.measure import range_lines  # noqa: E402
-from urtide.spice import SpiceError, corner_env, run  # noqa: E402
-from urtide.usage import run_main  # noqa: E402
+from urtide import bench
+from urtide import ring as rdeck
+from urtide.measure import crossings, phase_spacing, range_lines
+from urtide.spice import SpiceError, corner_includes, read_wrdata, run
 
 VMIN, VMAX = rdeck.VMIN, rdeck.VMAX   # control window (V) of the loop and of ring_bands
 TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]
@@ -131,10 +126,7 @@ SPACING_SPREAD = 1e-12      # a spacing may move by this much over the counted p
 
 def accuracy():
     """CHEAP, or FINE when URTIDE_CORE_FINE=1; any other value fails."""
-    fine = os.environ.get("URTIDE_CORE_FINE", "0")
-    if fine not in ("0", "1"):
-        raise SpiceError("URTIDE_CORE_FINE must be 0 or 1")
-    return FINE if fine == "1" else CHEAP
+    return FINE if bench.flag("URTIDE_CORE_FINE") == "1" else CHEAP
 
 
 # ---------------------------------------------------------------- ring_core
@@ -147,24 +139,21 @@ def core_deck_head(env, loads="cap"):
         f"* ring_core: the ring alone, fed by a bench current source, "
         f"corner {env['SIGNOFF_CORNER']}",
         "* measures: ring frequency from zero crossings of v(ph0)-v(ph4), mean v(vring)",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
+        *corner_includes(env),
     ]
     if loads == "buffers":
         lines.append(f".include {rdeck.ROOT / 'build' / 'cells' / 'phase_buf.spice'}")
     lines += [
-        ".options method=trap",
+        rdeck.OPTIONS,
         "vdd vdd 0 {vdd}",
         "* the ring's vdd pin (enable and vring-sense inverters) draws through this ammeter",
-        "vsense vdd vdd_ro 0",
+        rdeck.AMMETER,
         "* the bench current source into vring (the V2I's place)",
         f"iring 0 vring dc {WINDOW_A[env['SIGNOFF_CORNER']][0]:.4e}",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 1k",
+        *rdeck.enable_lines(),
+        *rdeck.band_lines(),
+        rdeck.RING_CELL,
     ]
-    for b in range(5):
-        lines += [f"vb{b} b{b}_src 0 0", f"rb{b} b{b}_src b{b} 1k"]
-    lines.append("xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd_ro 0 ring")
     if loads == "cap":
         for k in range(8):
             lines.append(f"xcl{k} ph{k} 0 {LOAD_UNIT} m={LOADS_PER_NODE}")
@@ -176,7 +165,7 @@ def core_deck_head(env, loads="cap"):
         lines += rdeck.ring_node_loads()
     else:
         raise SpiceError(f"unknown load {loads!r}")
-    lines.append(f".ic v(ph0)=0 v(ph4)={0.7 * env['vdd']:.3f}")
+    lines.append(rdeck.kick(env["vdd"]))
     return lines
 
 
@@ -188,7 +177,7 @@ def core_figures(bands):
 
 
 def main_core(loads="cap"):
-    env = corner_env()
+    env = bench.corner_env()
     corner = env["SIGNOFF_CORNER"]
     if corner not in WINDOW_A:
         raise SpiceError(f"no current window stated for corner {corner!r}")
@@ -230,8 +219,7 @@ def main_core(loads="cap"):
     out += [("iring_min_ma", f"{ilo * 1e3:.3f}"), ("iring_max_ma", f"{ihi * 1e3:.3f}"),
             ("vring_lo_min_v", f"{min(vr_lo):.4f}"), ("vring_lo_max_v", f"{max(vr_lo):.4f}"),
             ("vring_hi_min_v", f"{min(vr_hi):.4f}"), ("vring_hi_max_v", f"{max(vr_hi):.4f}")]
-    for name, value in out:
-        print(f"{name} = {value}")
+    bench.print_figures(out)
     return 0
 
 
@@ -242,8 +230,7 @@ def window_deck(env):
     lines = [
         f"* v2i_window: the V2I's output current into a held vring, corner {env['SIGNOFF_CORNER']}",
         "* measures: i(vr) (the V2I's iout) and the floor and MV legs' source nodes",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
+        *corner_includes(env),
         "vdd vdd 0 {vdd}",
         "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
         "* ib_cp load: the pump's input diode stand-in (as in ring_bands)",
@@ -298,9 +285,8 @@ def window_ring_deck(env):
     lines = [
         f"* v2i_window (ring): the V2I driving the ring, corner {env['SIGNOFF_CORNER']}",
         "* measures: mean i(vsense) (the V2I's iout into vring) and mean v(vring)",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        ".options method=trap",
+        *corner_includes(env),
+        rdeck.OPTIONS,
         "vdd vdd 0 {vdd}",
         "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
         "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
@@ -314,7 +300,7 @@ def window_ring_deck(env):
     lines.append("xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd 0 ring")
     for k in range(8):
         lines.append(f"xcl{k} ph{k} 0 {LOAD_UNIT} m={LOADS_PER_NODE}")
-    lines.append(f".ic v(ph0)=0 v(ph4)={0.7 * vdd:.3f}")
+    lines.append(rdeck.kick(vdd))
     ctl = rdeck.control_head()
     # guesses for the extracted ring (band 0 about 0.6 of the schematic's), each run good
     # for 1.6 times slower or faster than its guess
@@ -328,7 +314,7 @@ def window_ring_deck(env):
 
 
 def main_window():
-    env = corner_env()
+    env = bench.corner_env()
     log = run(window_deck(env), env["dir"], name="window")
     res = parse_window(log)
     out = []
@@ -355,8 +341,7 @@ def main_window():
         out += [(f"iout_{name}_ma", f"{np.mean(cur) * 1e3:.4f}"),
                 (f"iout_{name}_spread_pct", f"{100 * (max(cur) - min(cur)) / np.mean(cur):.2f}"),
                 (f"vring_{name}_v", f"{np.mean(vr):.4f}")]
-    for name, value in out:
-        print(f"{name} = {value}")
+    bench.print_figures(out)
     return 0
 
 
@@ -386,17 +371,9 @@ def duty_pct(rise, fall, period):
 
 def main_spacing():
     """ring_spacing (see the module header)."""
-    import importlib.util
-
-    from urtide.measure import crossings, phase_spacing
-    from urtide.spice import read_wrdata
-
-    env = corner_env()
+    env = bench.corner_env()
     folder = env["dir"]
-    spec = importlib.util.spec_from_file_location("loop", rdeck.ROOT / "benches" / "loop.py")
-    loop = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loop)
-    pre = loop.preset(env, SPACING_F, folder)
+    pre = rdeck.preset(env, SPACING_F, folder)
     band, vctrl, vdd = pre.band, pre.vctrl, env["vdd"]
     head = rdeck.deck_at(env, band, vctrl, "spacing")
     names = [f"v(clk{k})" for k in range(8)] + [f"v(ph{k})" for k in range(8)]
@@ -453,8 +430,7 @@ def main_spacing():
     for where, err in (("lane", err_lane), ("node", err_node)):
         out += [(f"spacing_{where}_{k}{(k + 1) % 8}_ps", f"{e * 1e12:.2f}")
                 for k, e in enumerate(err)]
-    for name, value in out:
-        print(f"{name} = {value}")
+    bench.print_figures(out)
     return 0
 
 
@@ -471,5 +447,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(run_main(lambda: main(sys.argv[1:]), "ring_core",
-                      (SpiceError, ValueError, KeyError, OSError)))
+    sys.exit(bench.run(lambda: main(sys.argv[1:]), "ring_core"))

@@ -26,12 +26,9 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from urtide import ring  # noqa: E402
-from urtide.measure import phase_spacing  # noqa: E402
-from urtide.spice import SpiceError, read_wrdata  # noqa: E402
-from urtide.usage import run_main  # noqa: E402
+from urtide import bench, ring
+from urtide.measure import phase_spacing
+from urtide.spice import SpiceError, read_wrdata
 
 F_TARGET = 600e6
 FREQ_TOL = 0.01          # the spacing run must be within 1 % of 600 MHz
@@ -122,10 +119,9 @@ def main():
         raise SpiceError("not started by signoff: SIGNOFF_DIR or SIGNOFF_VDD is missing")
     out = figures(Path(folder) / "phases.txt", float(vdd))
     check_band((Path(folder) / "run.log").read_text(errors="replace"))
-    for name, value in out:
-        print(f"{name} = {value}")
+    bench.print_figures(out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(run_main(main, "ring_phases", (SpiceError, ValueError, OSError), post=True))
+    sys.exit(bench.run(main, "ring_phases", post=True))

@@ -11,8 +11,8 @@ en, with the wire loads of spice/pll.spice on their nets. The deck is urtide.rin
 its 10 fF stand-in; the seven other buffers are each replaced by the ring deck's kit-capacitor
 stand-in of a buffer input on each of their two nodes (urtide.ring.DUMMY_LOAD, as bench
 ring_core loads the ring), since the start is the ring's and eight buffers cost two and a
-half times the CPU of one (scratch runs of the 200 ns ramp at tt: 210 s against 79 s, the
-same start); the enable and the band lines follow the supply (en high) or stay low until
+half times the CPU of one (the 200 ns ramp at tt, which starts the same with either); the
+enable and the band lines follow the supply (en high) or stay low until
 EN_DELAY after the ramp (en low); vctrl comes from a source through 1 kohm with 1 pF, at
 either end of the control window.
 
@@ -44,15 +44,10 @@ a measurement fails (a case whose ring does not start is a figure, not a failure
 
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from urtide import ring  # noqa: E402
-from urtide.measure import start_figures  # noqa: E402
-from urtide.spice import KIT_CELLS, SpiceError, corner_env, read_wrdata, run, two_at_a_time  # noqa: E402
-from urtide.usage import run_main  # noqa: E402
+from urtide import bench, ring
+from urtide.measure import start_figures
+from urtide.spice import KIT_CELLS, ROOT, SpiceError, read_wrdata, run
 
 NDIV = 12
 EN_DELAY = 100e-9        # en low: it rises this long after the ramp's end
@@ -79,8 +74,11 @@ TSTEP = "200p"           # the largest step; the ring's edges set the step while
 # at xbias.vbn or vbpc: ff and ff_hot, band 31 at 0.35 V, the 200 ns ramp; ss_cold, the dip),
 # at ff_hot still with a 200 ps step and at ff with the detector below taken out; Gear with a
 # 500 ps step then failed once (ss_cold, band 31 at 0.35 V, the 200 ns ramp, at xbias.vbpc)
-# and ran it with 200 ps (scratch reruns of those decks).
-OPTIONS = ".options method=gear"
+# and ran it with 200 ps, and once more at tt with 200 ps (band 31 at 0.35 V, the 2 us ramp,
+# xbias.vbpc again), which rshunt 1e12 ohm (every node to ground; 1 pA at 1 V, against the
+# kicker's 0.2 uA timer current, the smallest current here) ran to the same start where
+# gmin 1e-10 or itl4 100 did not (scratch reruns of those decks).
+OPTIONS = ".options method=gear rshunt=1e12"
 STOP_MARGIN = 1.05       # the run stops 5 % past WINDOW of running, so the record holds WINDOW
 DETECT_TAU = 10e-9
 DETECT_LEVEL = 0.05      # V/ns of the lowpassed |d(ph0 - ph4)/dt|: 0.13 at 53 MHz, 0.36 at 130
@@ -226,8 +224,8 @@ def run_case(env, case):
 
 
 def main():
-    env = corner_env()
-    results = two_at_a_time([lambda c=c: run_case(env, c) for c in CASES])
+    env = bench.corner_env()
+    results = bench.two_at_a_time([lambda c=c: run_case(env, c) for c in CASES])
     with open(env["dir"] / "cases.txt", "w") as fh:
         for c, r in zip(CASES, results):
             t_run = "-" if r["t_run"] is None else f"{r['t_run'] * 1e9:.0f} ns"
@@ -240,13 +238,13 @@ def main():
         print("ring_start: the ring does not run at the end of " + ", ".join(fails),
               file=sys.stderr)
     times = [r["t_run"] for r in results if r["t_run"] is not None]
-    print(f"start_failures = {len(fails)}")
-    print(f"start_cases = {len(CASES)}")
-    print(f"start_kicks_max = {max(r['kicks'] for r in results)}")
+    out = [("start_failures", len(fails)), ("start_cases", len(CASES)),
+           ("start_kicks_max", max(r["kicks"] for r in results))]
     if times:
-        print(f"start_time_max_us = {max(times) * 1e6:.2f}")
+        out.append(("start_time_max_us", f"{max(times) * 1e6:.2f}"))
+    bench.print_figures(out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(run_main(main, "ring_start", (SpiceError, ValueError, OSError)))
+    sys.exit(bench.run(main, "ring_start"))

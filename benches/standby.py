@@ -4,7 +4,7 @@ signoff at every corner; the project's own row standby_power reads it).
 
 The logic's outputs in standby come from the logic itself: pll_relock_tb (rtl/pll_ctrl.sv
 around the loop model on model/params/CORNER.txt, N = 12) locks, enters standby and prints
-its outputs at the end of the standby (urtide.model.run_relock: standby_outs, and the band
+its outputs at the end of the standby (urtide.logic.run_relock: standby_outs, and the band
 it kept). The deck: spice/pll.spice with each of those outputs on its pin from a source at
 0 or vdd through 1 kohm, s = N - 8, the kept band; the reference running, 50 MHz with
 100 ps edges through 50 ohm (the PFD, whose UP the reference keeps setting, is in the
@@ -20,16 +20,11 @@ measurement fails.
 """
 
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+import numpy as np
 
-import numpy as np  # noqa: E402
-
-from urtide import measure, model, spice  # noqa: E402
-from urtide.spice import SpiceError, corner_env, read_wrdata  # noqa: E402
-from urtide.usage import run_main  # noqa: E402
+from urtide import bench, logic, measure, model, spice
+from urtide.spice import ROOT, SpiceError, read_wrdata
 
 FREF = 50e6
 NDIV = 12
@@ -41,20 +36,17 @@ WAVES = ["i(vdd)"] + [f"v(clk{k})" for k in range(8)]
 
 
 def deck(env, outs, band, ndiv):
-    """The loop deck in the standby state outs (model.standby_outs) with the kept band."""
+    """The loop deck in the standby state outs (urtide.logic.standby_outs) with the kept
+    band."""
     vdd = env["vdd"]
-    levels = {"hold": outs["hold"], "en_cp": outs["en_cp"], "en_ring": outs["en_ring"],
-              "en_div": outs["en_div"]}
-    levels.update({f"icp{b}": (outs["icp"] >> b) & 1 for b in range(4)})
-    levels.update({f"s{b}": ((ndiv - 8) >> b) & 1 for b in range(3)})
-    levels.update({f"band{b}": (band >> b) & 1 for b in range(5)})
+    levels = logic.control_bits(band, outs["icp"], ndiv, outs["hold"], outs["en_cp"],
+                                outs["en_ring"], outs["en_div"])
     per = 1.0 / FREF
     tstop = RUN_CYCLES * per
     lines = [
         f"* standby: the whole loop in the logic's standby state, corner {env['SIGNOFF_CORNER']}",
         "* measures: the supply current and the lane outputs",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
+        *spice.corner_includes(env),
         spice.KIT_CELLS,
         f".include {ROOT / 'spice' / 'divider.spice'}",
         f".include {ROOT / 'spice' / 'pll.spice'}",
@@ -63,8 +55,7 @@ def deck(env, outs, band, ndiv):
         "* 50 MHz reference: 100 ps edges through 50 ohm",
         f"vref refs 0 pulse(0 {{vdd}} 1n 100p 100p {per / 2 - 100e-12:.4e} {per:.4e})",
         "rref refs ref 50",
-        "xpll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0",
-        "+ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div fb vdd 0 pll",
+        *logic.pll_instance(),
         "* lane loads",
     ]
     lines += [f"cl{k} clk{k} 0 {LANE_LOAD}" for k in range(8)]
@@ -99,10 +90,10 @@ def figures(t, i_vdd, lanes, vdd, tstop):
 
 
 def main():
-    env = corner_env()
+    env = bench.corner_env()
     folder = env["dir"]
     corner = env["SIGNOFF_CORNER"]
-    relock = model.run_relock(model.PARAMS_DIR / f"{corner}.txt", folder / "logic", ndiv=NDIV)
+    relock = logic.run_relock(model.PARAMS_DIR / f"{corner}.txt", folder / "logic", ndiv=NDIV)
     outs = relock["standby_outs"]
     if outs is None:
         raise SpiceError("the logic's relock run printed no standby outputs")
@@ -112,13 +103,11 @@ def main():
     p, high, low = figures(w["time"], w["i(vdd)"], [w[f"v(clk{k})"] for k in range(8)],
                            env["vdd"], tstop)
     print(f"standby: the logic's outputs {outs}, band {relock['band']}", file=sys.stderr)
-    print(f"standby_band = {relock['band']}")
-    print(f"standby_power_mw = {p * 1e3:.3f}")
-    print(f"lane_high_v = {high:.3f}")
-    print(f"lane_low_v = {low:.3f}")
+    bench.print_figures([("standby_band", relock["band"]),
+                         ("standby_power_mw", f"{p * 1e3:.3f}"),
+                         ("lane_high_v", f"{high:.3f}"), ("lane_low_v", f"{low:.3f}")])
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(run_main(main, "standby bench", (SpiceError, model.NoRelock, ValueError,
-                                              RuntimeError, OSError)))
+    sys.exit(bench.run(main, "standby bench"))

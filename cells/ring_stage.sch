@@ -23,10 +23,10 @@ Sizes: L = 0.15 um on all devices, the shortest above the kit minimum (flicker);
 MPA/MPB 15 um (2 fingers of 7.5 um, so that the extracted layout has few instances; against 6
 fingers of 2.5 um the model gives 2 % less current at |Vgs| 0.8 V, |Vds| 0.4 V, tt: DC operating point
 of the device alone, scratch deck): P/N = 2.5 because the kit PMOS gives about a quarter of the NMOS current
-at 0.8 V; this width sets the top frequency at ss and, with the load, the ring current (first-cut
-schematic of b540954, six fingers, before the bands' holds and the layout: band 0 to 1.18 GHz at
-vring 0.91 V at ss, 0.71 mA at 600 MHz at tt; the extracted layout of 8781776 reaches 747 MHz in
-band 0 at vring 0.92 V at ss, ring_core). Latch MNLN/MNLP 0.9 um, MPLN/MPLP 2.25 um
+at 0.8 V; this width sets the top frequency at ss and, with the load, the ring current (the
+first-cut schematic, six fingers, before the bands' holds and the layout: band 0 to 1.18 GHz at
+vring 0.91 V at ss, 0.71 mA at 600 MHz at tt; the drawn ring's extraction reaches 747 MHz in
+band 0 at vring 0.92 V at ss, bench ring_core of signoff/ring.toml). Latch MNLN/MNLP 0.9 um, MPLN/MPLP 2.25 um
 (0.15 of main; 0.25 was 7 % slower at ss). Junction areas: left 0, so the kit wrapper computes as/ad/ps/pd
 from w and ng. Simulated near 600 MHz at tt, ss, ff: phases within 0.1 deg of 45 deg steps, duty 49.9 to 50.0 %.
 Known property: the ring has a static common-mode state (every phk equal to ph(k+4)); the ring's

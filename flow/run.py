@@ -33,11 +33,10 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from urtide.flow import FlowReportError, parse_slack, route_antennas, route_drc, worst_slack
+from urtide.usage import run_main
 
-from urtide.flow import FlowReportError, parse_slack, route_antennas, route_drc, worst_slack  # noqa: E402
-from urtide.usage import run_main  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"

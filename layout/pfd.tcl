@@ -51,18 +51,18 @@
 # - Wiring: Via1 on a pin's Metal1 where a 0.3 um pad fits; Metal2 for short vertical stubs
 #   (as wide as their pads, 0.3 um) and the lines that cross rows; Metal3 for the tracks along
 #   a row; Metal1 of the top cell only for the DN pairs' straps and the rails' ends at the ports.
-# - Result (signoff run signoff/pfd.toml --only drc,lvs,pex, tree of cd38ae9 + this change): DRC
-#   clean, LVS match (100 devices), 62.4 fF of wiring. Each line and its counterpart in the
-#   other row, extracted: qu / qd 2.92 / 2.93 fF, qun / qdn 3.03 / 3.04 fF, up / dnb 0.65 / 0.65
-#   fF, upb / dn 0.89 / 0.91 fF, dnx / dnbx 0.94 / 0.93 fF. The first drawing (layout of cd38ae9:
-#   the vdd straps over the UP and middle rows alone, at x 5.5 and 12.4, one of them across qu's
-#   and qun's tracks; DN's pairs joined on Metal2 under the qd and qdn tracks; qd's line not
-#   across qdn's) had qu / qd 2.84 / 2.75, qun / qdn 3.09 / 2.89, up / dnb 0.65 / 0.77 fF, and
-#   the window skew of bench pfd_pulse at tt / ss / ff was -1.7 / -2.4 / -1.3 ps against
-#   -1.4 / -2.0 / -1.1 ps now (`signoff sim signoff/pfd.toml pfd_pulse --corner C`). The
-#   schematic's (build/cells/pfd.spice, with its wire estimates, in pfd_pulse's deck: scratch
-#   run) is +0.8 / +1.1 / +0.7 ps: its estimates are not the extraction's loads (qun, qdn 1 fF
-#   on the sheet against 3.0 fF extracted, and no wiring inside the kit's cells).
+# - Result (`signoff run signoff/pfd.toml --only drc,lvs,pex`): DRC clean, LVS match (100
+#   devices), 62.4 fF of wiring. Each line and its counterpart in the other row, extracted:
+#   qu / qd 2.92 / 2.93 fF, qun / qdn 3.03 / 3.04 fF, up / dnb 0.65 / 0.65 fF, upb / dn 0.89 /
+#   0.91 fF, dnx / dnbx 0.94 / 0.93 fF. The first drawing (the vdd straps over the UP and
+#   middle rows alone, at x 5.5 and 12.4, one of them across qu's and qun's tracks; DN's pairs
+#   joined on Metal2 under the qd and qdn tracks; qd's line not across qdn's) had qu / qd 2.84
+#   / 2.75, qun / qdn 3.09 / 2.89, up / dnb 0.65 / 0.77 fF, and the window skew of bench
+#   pfd_pulse at tt / ss / ff was -1.7 / -2.4 / -1.3 ps against -1.4 / -2.0 / -1.1 ps now
+#   (`signoff sim signoff/pfd.toml pfd_pulse --corner C`). The schematic's
+#   (build/cells/pfd.spice, with its wire estimates, in pfd_pulse's deck: scratch run) is +0.8
+#   / +1.1 / +0.7 ps: its estimates are not the extraction's loads (qun, qdn 1 fF on the sheet
+#   against 3.0 fF extracted, and no wiring inside the kit's cells).
 # ---------------------------------------------------------------------------------------------
 set ring_procs_only 1
 source [file join [file dirname [info script]] ring.tcl]

@@ -33,17 +33,18 @@
 #   gaps (0.5 um pitch) every node's wiring fell from 75.1..75.9 to 66.5..67.2 fF, and its
 #   part to vss from 50.8..52.2 to 42.0..43.4 fF, for 4.8 um more height; at 0.7, 0.9, 1.0 and
 #   1.2 um pitch the longer stubs gave part of it back (67.2..67.9, 66.7..67.4, 67.4..68.1 and
-#   69.7..70.4 fF). Figures: signoff extract signoff/ring.toml ring, layout of 8781776 with BP
-#   set to each value (0.5 um: the layout of a9e6306).
+#   69.7..70.4 fF). Figures: `signoff extract signoff/ring.toml ring` on this layout with BP
+#   set to each value.
 # - Shields: a vss Metal3 line between and outside the tracks, and a vss Metal2 guard 0.5 um
 #   to each side of every stub, joined to every shield: in the bus no stub or track runs
-#   beside another phase. (Without the guards, the two rows' stubs sat 0.3 um apart and the
-#   phase-to-phase coupling ran from 0.1 to 3.8 fF a pair, unevenly; signoff extract, tree
-#   of e37277b.) What couples phases now: inside each stage its in, out and gl wires (the same
-#   in every stage), and the top plates of neighbouring banks, 1.7 fF a pair, which the four
-#   middle banks' nodes have twice and the four row ends' once (signoff extract signoff/ring.toml
-#   ring, layout of 8781776: every node 66.5 to 67.2 fF of wiring, 42.0 to 43.4 fF of it to
-#   vss; 76.9 to 77.6 fF with six-finger PMOS and 0.5 um bus pitch, layout of a7d17e8).
+#   beside another phase. (In the first drawing, without the guards, the two rows' stubs sat
+#   0.3 um apart and the phase-to-phase coupling ran from 0.1 to 3.8 fF a pair, unevenly;
+#   `signoff extract signoff/ring.toml ring`.) What couples phases now: inside each stage its
+#   in, out and gl wires (the same in every stage), and the top plates of neighbouring banks,
+#   1.7 fF a pair, which the four middle banks' nodes have twice and the four row ends' once
+#   (`signoff extract signoff/ring.toml ring` on this layout: every node 66.5 to 67.2 fF of
+#   wiring, 42.0 to 43.4 fF of it to vss; 76.9 to 77.6 fF in the earlier drawing with
+#   six-finger PMOS and 0.5 um bus pitch).
 # - Stages: s1 s2 over the bus and s4 s3 under it, the 2x2 folded ring (each stage's
 #   neighbour in the square is the next stage). All four are one cell made of two mirrored
 #   halves; the lower pair is the same cell mirrored about the bus, so the gates run the same
@@ -74,11 +75,12 @@
 #   extraction has 156 MOS instances (276 with the earlier 1.5 and 2.5 um fingers), and each
 #   phase node 8.50 um2 of junction area and 56.8 um of junction perimeter (9.25 um2 and 64.6
 #   um before): the ad/as and pd/ps that touch the node in build/extracted/ring.spice of
-#   signoff extract signoff/ring.toml ring, layout of 8781776 against 84d6ee7.
-# - Result (ring_core, `signoff sim signoff/ring.toml ring_core --corner C`, layout of 8781776):
-#   5 targets in two bands at tt / ss / ff, band_margin_pct 20 / 15 / 21 %, 63 / 63 / 52 CPU-s
-#   (tree of 84d6ee7, narrow fingers and 0.5 um bus pitch: 19 and 10 % at tt and ss, 137 and
-#   102 CPU-s). The margins to whole points: ring_core's CHEAP and FINE runs differ by 0.3.
+#   `signoff extract signoff/ring.toml ring`, this layout against the narrow fingers'.
+# - Result (ring_core, `signoff sim signoff/ring.toml ring_core --corner C`, this layout when
+#   it was drawn): 5 targets in two bands at tt / ss / ff, band_margin_pct 20 / 15 / 21 %
+#   (narrow fingers and 0.5 um bus pitch: 19 and 10 % at tt and ss), in about half the run
+#   time of the narrow fingers at tt and two thirds at ss. The margins to whole points:
+#   ring_core's CHEAP and FINE runs differ by 0.3.
 # ---------------------------------------------------------------------------------------------
 # Helpers: coordinates in um on the 5 nm grid
 # ---------------------------------------------------------------------------------------------

@@ -1,271 +1,21 @@
 #!/usr/bin/env python3
-"""gen_params: the loop model's parameter set of one corner, from block runs at that corner.
+"""gen_params: install a fresh parameter set of the loop model as a corner's committed one.
 
-measure_corner(env, folder) runs the block measurements of urtide.blocks at the corner that
-signoff gives and returns the set (urtide.model.Params) with the facts of the run. Bench
-`model` (benches/model.py) calls it and writes the fresh set into its run folder as
-params_CORNER.txt, with a header that says it is generated, by what and from which run.
-
-Installing a fresh set as the committed one (the target `make model-params`, which first
-runs bench model at the corner):
+The set is measured by bench `model` (benches/model.py, through urtide.params
+measure_corner, which has what the set holds and from which circuit) and written into that
+bench's run folder as params_CORNER.txt. The target `make model-params` runs the bench at a
+corner, then
     python3 model/gen_params.py --install RUN_FOLDER/params_CORNER.txt --corner CORNER
-checks that the file reads back, that its header names CORNER, and copies it to
-model/params/CORNER.txt with one more header line naming the file it came from.
-
-What the set holds, and from which circuit (urtide/blocks.py has the decks):
-  r1_ohm c1_f c2_f      the lpf cell's admittance, hold = 0 (fit_filter)
-  vhold_v rhold_ohm     the bias block's vhold through the lpf's hold switch
-  pfd_overlap_s         the PFD's reset overlap with aligned edges, loaded by the pump
-  div_delay_s           clock-to-fb delay of spice/divider.spice at 600 MHz, N = 12
-  div_first_cycles      clock cycles from en to the edge that makes the first fb rise
-  ring_start_s          when a ring at its period after start-up would have started, after en
-  ring B V F            every band at vhold; the two adjacent bands whose vhold frequencies
-                        bracket each target (400 .. 600 MHz) also at the window's ends and
-                        at vhold -/+ 0.09 V on the side where the band locks
-                        (blocks.window_points)
-  leg K V IUP IDN       each pump leg alone, at blocks.LEG_POINTS and vdd, fed by the bias block
-  qnet C Q              net charge per reference cycle of the PFD driving the pump at
-                        aligned edges, output at vhold: measured at the smallest and the
-                        largest code of the register block's pump code table; every other
-                        code 1..15 on the straight line through those two. (blocks.pfd_pump
-                        at tt on the first-cut pump, one scratch run: codes 8, 10, 12 gave
-                        0.597, 0.876, 1.149 fC; the line through 8 and 12 gives 0.873 fC at
-                        10, while code 12 scaled by 8/12 would give 0.766 fC at 8.) Stated in
-                        the file.
+which checks that the file reads back, that its header names CORNER and says it is
+generated, and that it is a corner's set (not a step comparison's, whose bands are partly
+copied), and copies it to model/params/CORNER.txt with one more header line naming the
+file it came from.
 """
 
 import argparse
-import datetime
-import os
-import re
-import resource
-import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from urtide import blocks, model, ring  # noqa: E402
-
-QNET_CODES = (8, 12)     # the pump codes whose net charge is measured (the table's ends)
-
-
-def _child_cpu():
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return ru.ru_utime + ru.ru_stime
-
-
-def _tree_state():
-    """The commit of the working tree and whether it has changes (for the header)."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    return f"commit {head}" + (" with uncommitted changes" if dirty.strip() else "")
-
-
-def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_CODES):
-    """The corner's parameter set and the facts of the run.
-
-    committed: the committed set of this corner, used only for the ring runs' frequency
-    guesses (a run whose guess was too high is repeated with a wider window, so a wrong
-    guess costs time, not a wrong figure). runner runs a list of independent jobs (the
-    bench runs two at a time). qnet_codes: the two codes whose net charge is measured (the
-    table's smallest and largest; one code alone gives a charge proportional to the code).
-    Returns (Params, info) where info holds the bands near each
-    target ({target: (lo, hi)}) and the CPU time of each step's simulations (s).
-    """
-    folder = Path(folder)
-    info = {"steps": {}}
-
-    def step(name, fn):
-        t0 = _child_cpu()
-        out = fn()
-        info["steps"][name] = _child_cpu() - t0
-        return out
-
-    vhold, rhold = step("hold", lambda: blocks.hold_values(env, folder))
-    r1, c1, c2 = step("lpf", lambda: blocks.filter_values(env, folder))
-    legs = step("legs", lambda: blocks.pump_legs(env, folder))
-
-    def guess_vhold(code):
-        if committed is not None:
-            return model.ring_frequency(committed, code, vhold)
-        return blocks.generic_guess(code)
-
-    f_vhold = step("ring_vhold", lambda: blocks.ring_at_vhold(env, vhold, folder, guess_vhold,
-                                                              runner))
-    near, pairs = {}, {}
-    for t in blocks.TARGETS_HZ:
-        (lo, side_lo), (hi, side_hi) = blocks.adjacent_pair(f_vhold, t)
-        near.setdefault(lo, set()).add(side_lo)
-        near.setdefault(hi, set()).add(side_hi)
-        pairs[t] = (lo, hi)
-
-    def guess_window(code, v):
-        if committed is not None and len(committed.ring[code][0]) >= 3:
-            return model.ring_frequency(committed, code, v)
-        return blocks.window_guess(f_vhold[code], vhold, v)
-
-    curves = step("ring_window", lambda: blocks.ring_curves(env, near, f_vhold, vhold, folder,
-                                                            guess_window, runner))
-    # each target inside both bands of its pair over the window
-    for t, (lo, hi) in pairs.items():
-        for c in (lo, hi):
-            fmin, fmax = curves[c][blocks.VMIN], curves[c][blocks.VMAX]
-            if not fmin <= t <= fmax:
-                raise blocks.SpiceError(f"band {c} ({fmin / 1e6:.1f} .. {fmax / 1e6:.1f} MHz) "
-                                        f"does not hold {t / 1e6:.0f} MHz")
-    band600 = pairs[600e6][0]
-    start_s = step("ring_start", lambda: blocks.ring_start(env, band600, vhold, folder))
-    codes = sorted(set(int(c) for c in qnet_codes))
-    if not codes or not all(1 <= c <= 15 for c in codes) or len(codes) > 2:
-        raise ValueError(f"qnet codes {qnet_codes!r}: one or two codes of 1..15")
-    overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, codes, vhold))
-    div_delay, div_first = step("divider", lambda: blocks.divider_timing(env, folder))
-
-    points = {}
-    for c in ring.CODES:
-        pts = {vhold: f_vhold[c]}
-        pts.update(curves.get(c, {}))
-        vs = sorted(pts)
-        points[c] = (vs, [pts[v] for v in vs])
-    p = _assemble(dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
-                       pfd_overlap_s=overlap, div_delay_s=div_delay,
-                       div_first_cycles=div_first, ring_start_s=start_s), points, legs, q)
-    info["pairs"] = pairs
-    info["qnet_codes"] = codes
-    return p, info
-
-
-COPIED_MARK = "Copied from the committed set, not measured"
-
-
-def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_CODES):
-    """The parameter set that the model's step response from a preset start reads, measured
-    afresh at the corner (bench loop's comparison), and the facts of the run.
-
-    The step from a preset start stays in one band: the set holds that band measured as
-    measure_corner measures it (at vhold, at the window's ends and at vhold -/+ INNER_DV),
-    and every scalar, leg and net charge measured as there; the other 31 bands, which the
-    step never reads, are the committed set's, and info["copied_bands"] says so. This
-    skips the vhold sweep of all 32 bands and the window runs of the other nine bands,
-    about 85 % of measure_corner's CPU time."""
-    folder = Path(folder)
-    info = {"steps": {}}
-
-    def step(name, fn):
-        t0 = _child_cpu()
-        out = fn()
-        info["steps"][name] = _child_cpu() - t0
-        return out
-
-    if band not in ring.CODES:
-        raise ValueError(f"band {band!r} is not a band code")
-    vhold, rhold = step("hold", lambda: blocks.hold_values(env, folder))
-    r1, c1, c2 = step("lpf", lambda: blocks.filter_values(env, folder))
-    legs = step("legs", lambda: blocks.pump_legs(env, folder))
-    f_guess = model.ring_frequency(committed, band, vhold)
-    f_vhold = {band: step("ring_vhold", lambda: blocks.ring_chain(
-        env, [(band, vhold, f_guess)], folder, "ring_vhold_band")[0])}
-
-    def guess_window(code, v):
-        if len(committed.ring[code][0]) >= 3:
-            return model.ring_frequency(committed, code, v)
-        return blocks.window_guess(f_vhold[code], vhold, v)
-
-    curves = step("ring_window", lambda: blocks.ring_curves(
-        env, {band: {"below", "above"}}, f_vhold, vhold, folder, guess_window, runner))
-    start_s = step("ring_start", lambda: blocks.ring_start(env, band, vhold, folder))
-    codes = sorted(set(int(c) for c in qnet_codes))
-    if not codes or not all(1 <= c <= 15 for c in codes) or len(codes) > 2:
-        raise ValueError(f"qnet codes {qnet_codes!r}: one or two codes of 1..15")
-    overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, codes, vhold))
-    div_delay, div_first = step("divider", lambda: blocks.divider_timing(env, folder))
-
-    points = {c: (list(committed.ring[c][0]), list(committed.ring[c][1])) for c in ring.CODES}
-    pts = {vhold: f_vhold[band]}
-    pts.update(curves[band])
-    vs = sorted(pts)
-    points[band] = (vs, [pts[v] for v in vs])
-    p = _assemble(dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
-                       pfd_overlap_s=overlap, div_delay_s=div_delay,
-                       div_first_cycles=div_first, ring_start_s=start_s), points, legs, q)
-    info["pairs"] = {}
-    info["qnet_codes"] = codes
-    info["copied_bands"] = [c for c in ring.CODES if c != band]
-    return p, info
-
-
-def _assemble(scalars, points, legs, q):
-    """A parameter set from its measured parts: the scalars, each band's (vctrl list,
-    frequency list), the legs and the measured net charges (the other codes on their
-    line); it must read back."""
-    p = model.Params()
-    p.scalars = scalars
-    p.ring = dict(points)
-    p.legs = {k: legs[k] for k in range(4)}
-    for code in range(1, 16):
-        p.qnet[code] = qnet_line(q, code)
-    model.parse_params(model.format_params(p, ["check"]))
-    return p
-
-
-def qnet_line(measured, code):
-    """The net charge of code from the measured ones {code: charge}: the straight line through
-    two, or proportional to the code from one."""
-    cs = sorted(measured)
-    if len(cs) == 1:
-        return measured[cs[0]] * code / cs[0]
-    if len(cs) != 2 or cs[0] == cs[1]:
-        raise ValueError(f"one or two measured codes needed, got {cs}")
-    a, b = cs
-    return measured[a] + (measured[b] - measured[a]) * (code - a) / (b - a)
-
-
-def _netlist_kind(env):
-    """What the run simulated: the block schematics of the tree, and the extracted layout of
-    each cell that $SIGNOFF_NETLIST holds signoff's extraction of (its '* CELL, extracted by
-    Magic' line: the ring, the PFD)."""
-    text = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    drawn = re.findall(r"^\* (\w+), extracted by Magic\s*$", text, re.MULTILINE)
-    if not drawn:
-        return "the block schematics of that tree"
-    names = [{"ring": "the ring's", "pfd": "the PFD's"}.get(c, f"{c}'s") for c in drawn]
-    which = " and ".join(names)
-    return (f"the block schematics of that tree, {which} extracted "
-            f"layout{'s' if len(names) > 1 else ''}")
-
-
-def header(env, info, command):
-    """The generated file's first lines: that it is generated, by what, from which run."""
-    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    pairs = ", ".join(f"{t / 1e6:.0f} MHz: {lo}/{hi}" for t, (lo, hi) in info["pairs"].items())
-    copied = info.get("copied_bands")
-    fn = "measure_for_step" if copied else "measure_corner"
-    if copied:
-        kept = [c for c in ring.CODES if c not in copied]
-        bands_line = (f"# {COPIED_MARK}: bands {', '.join(str(c) for c in copied)} (the step "
-                      f"runs in band {', '.join(str(c) for c in kept)}, measured afresh).")
-    else:
-        bands_line = f"# Bands near each target (vhold pair, also measured over the window): {pairs}."
-    return [
-        f"# Urtide loop model parameters, corner {env['SIGNOFF_CORNER']} (process "
-        f"{os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {env['vdd']} V, {env['temp']} C).",
-        f"# GENERATED: do not edit. Written by model/gen_params.py ({fn}) in bench",
-        f"# model: {command}",
-        f"# Run: {os.path.relpath(env['dir'], ROOT)}, {when}, {_tree_state()}; "
-        f"{_netlist_kind(env)}.",
-        bands_line,
-        f"# qnet: measured at code(s) {', '.join(str(c) for c in info['qnet_codes'])}; the other "
-        "codes on the straight line through them (one code: proportional to the code).",
-        "# Install as model/params/CORNER.txt: make model-params (model/gen_params.py --install).",
-    ]
+from urtide import model, params
 
 
 def install(src, corner):
@@ -276,7 +26,7 @@ def install(src, corner):
     first = text.splitlines()[0] if text else ""
     if f"corner {corner} " not in first or "GENERATED" not in text.splitlines()[1]:
         raise SystemExit(f"{src}: its header is not a generated set of corner {corner}")
-    if COPIED_MARK in text:
+    if params.COPIED_MARK in text:
         raise SystemExit(f"{src}: a step comparison's set (bands copied from the committed "
                          "set) is not a corner's set")
     lines = text.splitlines()

@@ -2,265 +2,71 @@
 // band search, lock and loss-of-lock detection, standby and wake, register block.
 // Synthesisable SystemVerilog; one clock domain for the logic (clk_ref, the 50 MHz
 // reference) and a small counter domain on fb (the divider's output).
+// This header states the states, their timings and the rules with their reasons in
+// short; rtl/README.md has the derivations, the register map and the clock crossings.
 //
 // ---------------------------------------------------------------- sequencer states
 // Outputs {hold, en_cp, en_ring, en_div} in each state; every output is a flop,
 // loaded from the next state, so no output glitches on a state change.
-//   BIAS     1 0 0 0  after reset: the bias settles, the filter is held at vhold
-//                     (counted wait, BIAS_CYCLES = 64 reference cycles, 1.28 us: the
-//                     bias reaches 90 % of its currents before its 1 us supply ramp
-//                     ends and wakes within 0.15 us at every corner, bench bias_op)
-//   RING     1 0 1 1  ring and divider on, filter held (RING_CYCLES = 128, 2.56 us:
-//                     C1 follows vhold through R1 and the hold path (the hold switch
-//                     and vhold's source), 8.75 + 10.0 kOhm into 51.2 pF at tt, a time
-//                     constant of about 0.97 us (the committed model parameters of tt):
-//                     2.6 of them leave 7 % of a start offset, 18 mV of a 0.25 V one
-//                     after a loss of lock, when the first search step counts; each
-//                     later step counts 1.36 us later, the last 5.4 us later)
-//   STEP     1 0 1 1  one search step (below); five of them, then NEAR, or VERIFY if the
-//                     code is 0
-//   NEAR     1 0 1 1  one more count: the other band of the last pair (below)
+//   BIAS     1 0 0 0  after reset, BIAS_CYCLES = 64 (1.28 us): the bias reaches 90 % of
+//                     its currents before its 1 us supply ramp ends, at every corner
+//                     (bench bias_op)
+//   RING     1 0 1 1  ring and divider on, filter held, RING_CYCLES = 128 (2.56 us):
+//                     2.6 time constants of the filter's settling to vhold before the
+//                     first search step counts
+//   STEP     1 0 1 1  five search steps of SETTLE_CYCLES = 4 + WINDOW_CYCLES = 64
+//   NEAR     1 0 1 1  one more count: the other band of the last pair; the nearer is kept
 //   VERIFY   1 0 1 1  one more count, at code 0 only (is band 0 fast enough?)
 //   DIV_OFF  1 0 1 0  one reference cycle: the divider is stopped and cleared
-//   RELEASE  0 0 1 0  one reference cycle: the hold is released with the pump and the
-//                     divider still off (vctrl floats at vhold)
-//   TRACK    0 1 1 1  the loop runs; the lock detector drives `locked`. The pump and the
-//                     divider come on at the same rising edge of the reference, the one
-//                     that enters TRACK (the release rule below).
+//   RELEASE  0 0 1 0  one reference cycle: the hold released, pump and divider still off
+//   TRACK    0 1 1 1  the loop runs; the pump and the divider come on at the same rising
+//                     edge (the release rule); the lock detector drives `locked`
 //   WAKE     1 0 1 0  after standby: the ring restarts (WAKE_CYCLES = 2), then RELEASE
-//   STANDBY  1 0 0 0  ring, pump and divider off; bias on; the band code is kept and
-//                     the filter is held at vhold
-//   FAIL     1 0 0 0  the search failed: see search_fail below
+//   STANDBY  1 0 0 0  ring, pump and divider off; bias on; band kept; filter at vhold
+//   FAIL     1 0 0 0  the end-band trial did not lock (search_fail): the safe state
 //   RESTART  1 0 0 0  RESTART_CYCLES = 4 (80 ns), then RING: every entry to RING from a
-//                     state with en_ring high (a loss of lock with lol_restart = 1, a start
-//                     write, a lost reference, the restarts below) comes through here; from
-//                     BIAS, STANDBY and FAIL (en_ring already low) RING follows at once
-// Every state that waits is counted in reference cycles, so nothing waits for an fb
-// edge: without fb the starts are retried (below), then the search counts 0, ends at
-// code 0, VERIFY counts 0, the end-band trial in band 0 sees no fb edge, its time-out
-// fires and the sequencer goes to FAIL; in TRACK the lock time-out fires.
-// Ring restarts. The ring has a second, static state (latched common mode, no clock):
-// its start-up holds (spice/ring.spice) arm only while en is low, so a ring that came up
-// latched with en_ring high (a supply ramp or dip) stays latched until en_ring falls.
-// RESTART's 4 cycles give the holds over ten times the few ns they need to pull ph0 and
-// ph7 low, for 3 % of RING's 2.56 us. Retry: RING's end with no fb edge in its last
-// RING_QUIET = 64 cycles (a running ring's first fb edge comes within about 25 ns of
-// en_ring, then 17 MHz or more: 21 edges or more there) goes through RESTART to RING
-// again, START_TRIES = 3 starts in all; a start that sees fb clears the count; after
-// the third the search goes on without fb as above. Stopped ring: in TRACK,
-// TRACK_QUIET = 16 windows in a row with delta = 0 (fb at 17 MHz leaves 2 at most)
-// restart the ring through RESTART whatever lol_restart says, and set lol (not in the
-// end-band trial): lol_restart = 0 keeps the band and the loop for a loop that still
-// runs, but a latched ring never starts in TRACK. The rule is off after starts that all
-// gave no fb (the trial's time-out, or manual mode's lock time-out, then decide).
-// Without a reference the logic does not clock: the fb-domain watchdog below then
-// forces the safe outputs.
+//                     state with en_ring high comes through here, since the ring's
+//                     start-up holds arm only while en_ring is low; from BIAS, STANDBY
+//                     and FAIL RING follows at once
+// Every wait is counted in reference cycles, so nothing waits for an fb edge; without a
+// reference the logic does not clock, and the fb-domain watchdog forces the safe outputs.
 //
-// The release rule (from a search and on a wake alike). While the divider is stopped fb
-// is low, and every rising edge of the reference sets the PFD's UP flip-flop: UP is set,
-// stale, when the divider is released. The divider's first fb edge comes its first-edge
-// latency L after the release: div_first_cycles = 3.98 ring cycles plus div_delay (0.33
-// to 0.62 ns) in the model parameters of the three corners, which the closed loop makes
-// 6.6 to 10.2 ns at N = 12..8 (the logic bench prints it at every wake: 6.61 to 9.79 ns
-// at ff, 6.79 to 10.00 at tt, 7.01 to 10.22 at ss; the pump, on during the first count,
-// speeds the ring a little). The divider is therefore released at the rising edge E
-// where the pump turns on: fb's first edge comes L after E and resets the UP that E
-// holds, so the PFD pairs it with E, the pump's first pulse (UP, L long) has the sign
-// of the true error (fb late), and every later fb edge pairs with the reference edge
-// before it. Stated rule: the first fb edge follows the reference edge at which the
-// pump turns on by less than one reference period, at every N and corner. The start
-// error is +L (fb late), 0.33 to 0.51 of a reference period: under half a period at
-// N = 9..12; at N = 8, the longest latency, 0.490 (ff), 0.500 (tt) and 0.511 (ss) of a
-// period, where the nearest reference edge to fb's first edge may be the next one but
-// the PFD, which pairs edges in order, still sees +L. Its reason is the latency and the
-// logic's clock: a release can only be timed by the reference's two edges, and only a
-// release at E puts the first fb edge after the edge that the PFD pairs it with, with
-// margin (9.8 ns or more to the next one) at every N and corner. The previous rule, a
-// release at the falling edge before E, put the first edge L - 10 ns from E: before E
-// at N = 9..12 (about -3 ns at N = 12, tt), where it cleared the stale UP with the pump
-// off; E then set UP again and the PFD paired it with fb's second edge about 17 ns
-// later, so the pump ran 17 ns at full current and fb slipped a cycle (at N = 8 it put
-// the first edge 0.3 to 0.6 ns after E by the parameters' latency, a margin that a ring
-// 3 to 6 % fast closes).
-// Relock from standby with this rule: bench model's relock_us and relock_long_us, and
-// the logic bench's wakes, print it (the README's results).
-//
-// ------------------------------------------------------------ frequency detector
-// fb clocks a 5-bit binary counter and its registered Gray code. clk_ref's FALLING
-// edge samples the Gray code (first synchroniser flop), its rising edge re-times it
-// (second flop, half a reference period to settle), and each rising edge takes the
-// difference with the sample one reference period before: delta = the fb edges in
-// the last reference period, sampled half a period away from the reference edges.
-// At lock fb's edges sit at the reference's rising edges, so that sample is exact:
-// delta = 1 in every cycle. In the search fb's phase is arbitrary and each sample is
-// the count or the count one edge earlier; the sum of the deltas over a window of W
-// cycles telescopes to the fb edges in W reference periods, within one.
-// Window W = WINDOW_CYCLES = 64. A step decides "too fast" when the sum exceeds W.
-// That is certain when fb is faster than the reference, and a "too slow" decision is
-// certain when fb is slower than (W + 1)/W of it: the only wrong decisions fall within
-// 1/W = 1.6 % above the target, under the smallest band step of the table (2.3 % at
-// ff, 2.4 % at tt and ss, at its high-code, slow end, between the bands' frequencies at
-// vhold in the committed model parameters), so the search ends at most one band from
-// the code that an exact count would give. W = 32 (3.1 %) would not be under the
-// smallest step;
-// W = 128 would double the search time for no band that needs it.
-// Search time: 5 steps of SETTLE_CYCLES (4) + W cycles = 340 reference cycles, 6.8 us
-// (plus 68 cycles of VERIFY when the code is 0). Fahim, Clock Generators for SOC
-// Processors, section 3.5.1, gives b reference periods for a b-bit binary search
-// whose detector counts the oscillator itself for one reference period; this one
-// counts the divided clock, N = 8..12 times slower, and needs 1/W = 1.6 % where one
-// reference period of the oscillator would resolve only 1/N, 8 to 12 %: hence a
-// window of 64 periods a step.
-// The 5-bit count aliases at 32 fb edges a reference period (1.6 GHz), far above fb's
-// top (the top band divided by 8: about 133 MHz on the drawn ring at ff, 290 MHz at
-// most on the schematic ring's extension above); the window sum saturates at 255.
-//
-// ------------------------------------------------------------------ band search
-// Binary search, most significant bit first (Fahim, section 3.5.1): the code starts
-// at 0, each step sets its bit, lets SETTLE_CYCLES = 4 rising edges pass with the
-// filter held (the first counted period starts 2.5 periods after the band changed),
-// counts a window, and keeps the bit if the ring is too fast (code 0 is the fastest
-// band; a higher code adds capacitance). After the five steps the code k is the highest
-// code whose band, at vhold, runs faster than the target (within the detector's 1.6 %).
-//   Nearest-band step (NEAR). The search has counted one band of the pair (k, k + 1): k
-//   when the last step kept its bit, k + 1 when it cleared it. NEAR counts the other one
-//   and keeps the band whose count is nearer the window's W (a tie keeps k): the loop is
-//   released with the band that runs nearer the target at vhold, half a band step away
-//   at most, not up to a whole step and the detector's 1.6 % (at ss, N = 10, band 2 ran
-//   0.4 % fast at vhold and band 1, which the binary steps kept, 6 %: the wake from
-//   vhold then took 3.00 us in band 1 to relock). At code 0, VERIFY's count of band 0
-//   and the last step's count of band 1 make the same choice.
-//   End-band trial. A search that ends at an end code is not yet a failure: final code
-//   31 (band 31 still too fast at vhold: the target is slower than the slowest band
-//   there) or final code 0 with VERIFY counting fewer than W edges (band 0 too slow at
-//   vhold). A target can still lie inside that band over the control window, with
-//   vctrl off vhold (at ff, 400 MHz is inside bands 30 and 31 over the window, while
-//   band 31 runs 408 MHz at vhold). The sequencer then releases the loop in the end
-//   band as after any search (DIV_OFF, RELEASE, TRACK: the code is not yet valid, busy
-//   stays 1, a band write is refused) and lets the lock detector decide: the trial
-//   passes when locked rises, which in the trial needs RELOCK_CYCLES = 128 passing
-//   windows in a row (not 24: a steady frequency error e shows 1/(2 e) passing windows
-//   before its first slip, so 128 windows pass only for e under 0.4 %, where 24 would
-//   pass up to about 2 %: an end band that falls just short of the target is not
-//   taken for a lock). Then code_valid is set, busy falls and the loop runs on in TRACK
-//   as after any search. The trial's time-out is the lock time-out, ACQ_TIMEOUT = 512
-//   reference cycles counted from the rising edge that enters TRACK: if locked has not
-//   risen 512 cycles after that edge, the trial fails.
-//   search_fail: the end-band trial did not lock within its time-out: the reference
-//   lies beyond what the end band reaches (the logic bench's unreachable references
-//   lie 10 % beyond what it reaches over all of vctrl, 0 V to the supply, which is 35
-//   to 59 % beyond its reach over the control window at the three corners). A target
-//   that the end band reaches only outside the control window (vctrl under 0.35 or
-//   over 0.8 V, where the pump is not matched) can lock in the trial and is not
-//   flagged. The sequencer then goes to FAIL, the safe state: filter held at vhold,
-//   pump off, ring and divider off (no clock of a wrong frequency reaches the lanes),
-//   bias on, band = the end code that failed (0 or 31), locked 0, search_fail 1 until
-//   a new start. During the trial the ring runs in the end band with vctrl wherever
-//   the pump takes it: the drawn ring's band 0 runs 871 MHz at tt and 1061 MHz at ff at
-//   the top of the V2I's window (extracted, bench ring_core of the ring's configuration,
-//   tree of 820b3d2); on the block schematics, before the ring was drawn, it ran 1.41 and
-//   1.68 GHz at 0.8 V, and 1.86 and 2.29 GHz at the supply by the model's straight-line
-//   extension past 0.8 V (bench model's ring runs, tree of 4b0d71a): each under the
-//   3.3 GHz at which the divider counts right at every corner (bench divider_range).
-//
-// ---------------------------------------------------------- lock and loss of lock
-// In TRACK the detector's window is one reference period and its tolerance 0: a
-// window passes when delta = 1. `locked` rises when LOCK_CYCLES = 24 windows in a row
-// have passed; the first rising edge in TRACK only takes a baseline. With fb locked:
-//   from reset with START_TRACKING (the detector starts at rst_n's rise): at the 27th
-//   clk_ref rising edge after rst_n rises (2 edges of reset synchroniser, 1 baseline,
-//   24 windows);
-//   from RELEASE: at the 26th rising edge counted from the one that enters TRACK (1
-//   baseline, 1 period for the first fb edge after the release, 24 windows).
-// Both are within 30 reference cycles of the detector's start. (Checked: the logic
-// bench's synthetic-fb case gives 26, the co-simulation smoke test 27.)
-// `locked` falls at the first window that fails: a missing or extra fb edge (a cycle
-// slip) is seen by the first falling-edge sample after it, and locked falls at the
-// second rising edge after that sample: within 2.5 reference periods of the slipped
-// edge. A frequency error e drops it when the phase error has moved by half a
-// reference period, 1/(2 e) periods: at 1 % from zero phase error, at most 53
-// reference cycles (50.5 to the half period, 2.5 to the sample and the state), 1.06 us.
-// After a loss of lock (while the loop stays in TRACK) locked needs RELOCK_CYCLES = 128
-// passing windows to rise again: longer than the 100 periods between the slips of a
-// steady 1 % error, so such an error never shows locked after its first slip. (A
-// steady error under about 2 % can show locked before its first slip, 1/(2 e) periods
-// from zero phase error, right after TRACK is entered; its first slip then drops it.)
-// A loss of lock sets the sticky status bit lol. The control bit lol_restart chooses
-// what follows: 1 (reset value) restarts the search (RESTART, RING, the steps); 0
-// keeps the band and the loop running, and locked rises again by the rule above.
-// Lock time-out: TRACK without locked for ACQ_TIMEOUT = 512 cycles (10.2 us) counts as
-// a loss of lock (lol set, then the same policy), except in the end-band trial of a
-// search, where it is the trial's failure (search_fail and FAIL, lol not set; see band
-// search). A reference lost during the trial restarts the search, as in the search's
-// other states.
-//
-// ------------------------------------------------------------ standby and wake
-// Standby (control bit standby = 1) is taken from every state but BIAS (which ends
-// first) at the next rising edge: ring, pump and divider off and hold on at that edge,
-// so the filter is held at vhold for as long as the standby lasts. (A floating vctrl
-// drifts with the leakage of the off pump, whose UP the running reference keeps set:
-// after a long standby it sat at 0.90 to 1.08 V on the transistors, from where the loop
-// relocked in up to 3.7 us; bench model's standby_vctrl_v.) A search under way (its
-// end-band trial included) ends there: the code is marked not valid (status code_valid = 0).
-// Wake (standby = 0): with a valid code (a finished search, or a band written by
-// software), WAKE starts the ring with the pump off and the filter still held for 2
-// cycles, RELEASE releases the hold for one more, and TRACK switches the pump and the
-// divider on at the same rising edge (the release rule above): the loop starts from
-// vhold in the kept band, as after a search, and needs no search; the kept band runs
-// within a band step of the target at vhold. Without a valid code, wake runs the
-// whole search from RING.
-//
-// -------------------------------------------------------------------- registers
-// Written at clk_ref's rising edge while reg_we = 1; reg_rdata is combinational from
-// reg_addr. reg_addr is 4 bits wide (the ports of the block table give 2).
-//   0 control  b0 start (write 1: restart through RESTART, a new search or the manual band;
-//                 ignored in BIAS and in standby; reads 0), b1 standby (r/w, reset 0),
-//                 b2 manual (r/w, reset 0: 1 = no search, use the band register),
-//                 b3 lol_restart (r/w, reset LOL_RESTART_RESET = 1); b7:4 read 0.
-//   1 band     b4:0 the band code. A write sets it (and code_valid) at once, except
-//                 during a search (STEP, NEAR, VERIFY and the end-band trial), when it is
-//                 refused and wr_refused set.
-//   2 ndiv     N, 8..12: s = N - 8, icp = the table's code for N. A write outside 8..12
-//                 is refused (N unchanged) and sets wr_refused.
-//   3 status   b0 locked, b1 search_fail, b2 busy (BIAS to RELEASE, WAKE, RESTART,
-//                 and TRACK in the end-band trial: a start-up, a search or a wake under
-//                 way), b3 lol (sticky loss of lock), b4
-//                 wr_refused (sticky), b5 ref_lost (sticky: the watchdog saw the
-//                 reference stop), b6 standby (in STANDBY now), b7 code_valid.
-//                 Writing 1 to b3, b4, b5 clears them; other bits are read only.
-//   4..8       pump code table: b3:0 the icp code for N = 8..12 (r/w).
-//   9..15      read 0, writes ignored.
-// Reset values: BAND_RESET, NDIV_RESET (clamped to 8..12), LOL_RESTART_RESET, and the
-// table's ICP_N8..ICP_N12, in the marked block of parameters below.
-//
-// ------------------------------------------------------------ clocks and resets
-// clk_ref and fb are asynchronous. They cross only here:
-//   fb -> clk_ref: the 5-bit Gray count (one bit changes per fb edge), first flop on
-//     clk_ref's falling edge, second on its rising edge (two-flop synchroniser).
-//   fb -> clk_ref: the watchdog's ref_lost flag, two clk_ref flops; clk_ref -> fb:
-//     its acknowledge, two fb flops (four-phase handshake).
-//   clk_ref -> fb: a registered 2-bit Gray count that steps every 2 reference cycles
-//     (one bit changes at a time), two fb flops, for the watchdog: WD_EDGES = 16 fb
-//     edges without a change of it mean that the reference has stopped. A running
-//     reference changes it every 40 ns: fb at 200 MHz sees a change every 8 edges or
-//     fewer, 10 with the synchroniser, under 16 (fb at its top: about 133 MHz on the
-//     drawn ring at ff, fewer edges still). fb slower than the
-//     Gray count's period, 160 ns, can alias with it and raise the flag falsely: that
-//     needs fb under 6.25 MHz, far below the slowest band at the bottom of vctrl's
-//     window divided by 12, and ends in a restart. Detection time: 16 fb edges plus
-//     the synchroniser; with the reference stopped the pump pulls vctrl down and fb
-//     slows, so it is longer than 16 fb periods at lock (the logic bench's reference-
-//     stopped case prints it).
-//     While the flag is up, hold is forced to 1, en_cp and locked to 0 (one gate on
-//     flop outputs of the two domains, so no glitch): the filter goes to vhold, the
-//     ring runs on in its band. When the reference returns, the clk_ref domain takes
-//     the flag as a loss of lock (search states restart from RING; TRACK follows
-//     lol_restart), sets ref_lost, and acknowledges.
-// rst_n is asynchronous and active low; it resets every flop at once. Its release is
-// brought into the clk_ref domain by two flops whose output enables every state
-// change there. The fb domain has no such synchroniser: its counters leave reset at
-// 0, and the first count changes only bit 0 of each (binary 1, Gray 1), so a release
-// close to an fb edge can only make that edge count or not.
+// ------------------------------------------------------------------------ rules
+// - Release rule: the divider is released at the rising edge where the pump turns on.
+//   While it is stopped every reference edge sets the PFD's UP; its first fb edge, 6.6
+//   to 10.2 ns later (the logic bench prints it at every wake), resets the UP of that
+//   edge, so the pump's first pulse has the sign of the true error (fb late) and no
+//   cycle slips.
+// - Ring restarts: a latched ring gives no fb and never starts by itself. RING's end
+//   with no fb edge in its last RING_QUIET = 64 cycles goes through RESTART to RING
+//   again, START_TRIES = 3 starts in all; in TRACK, TRACK_QUIET = 16 windows in a row
+//   without fb restart the ring whatever lol_restart says.
+// - Frequency detector: fb's 5-bit Gray count, sampled at clk_ref's falling edge (exact
+//   at lock) and re-timed at its rising edge. A step keeps its bit ("too fast") when its
+//   window's count exceeds W = 64: wrong decisions fall only within 1/W = 1.6 % above the
+//   target, under the smallest band step.
+// - Band search: binary, most significant bit first, code 0 the fastest band, then NEAR.
+//   A search that ends at code 0 or 31 runs the end-band trial: the loop released in
+//   that band, passed when locked rises (RELOCK_CYCLES = 128 windows: a frequency error
+//   over 0.4 % cannot show them), failed (FAIL) ACQ_TIMEOUT = 512 cycles after TRACK's
+//   first edge.
+// - Lock: windows of one reference period, tolerance 0. locked rises after LOCK_CYCLES =
+//   24 passing windows (the 27th clk_ref rising edge after rst_n with START_TRACKING: 2
+//   of reset synchroniser, 1 baseline, 24 windows; the 26th from TRACK's first edge), and
+//   after RELOCK_CYCLES = 128 once lock was lost in TRACK; it falls at the first window
+//   that fails. A loss of lock sets lol; lol_restart = 1 restarts the search, 0 keeps the
+//   band and the loop. TRACK without locked for ACQ_TIMEOUT = 512 cycles is a loss of
+//   lock (in the end-band trial, its failure).
+// - Standby: taken from every state but BIAS at the next rising edge, the filter held
+//   at vhold; a wake with a valid code needs no search (WAKE, RELEASE, TRACK).
+// - Registers (written at clk_ref's rising edge while reg_we = 1; reg_rdata
+//   combinational): 0 control, 1 band, 2 ndiv, 3 status, 4..8 the pump code table,
+//   9..15 read 0. Reset values in the marked block of parameters below.
+// - Clocks: clk_ref and fb cross only through the fb Gray count (two flops), the
+//   watchdog's ref_lost flag and its acknowledge (two flops each way), and the
+//   reference's 2-bit Gray pair (two fb flops; WD_EDGES = 16 fb edges without a change
+//   of it: the reference has stopped). rst_n is asynchronous and active low; its release
+//   is brought into clk_ref by two flops.
 //
 // Checked by: the logic bench (benches/logic.py runs benches/logic/logic_tb.sv, closed
 // around the loop model, in a Verilator binary, and the Icarus reset test

@@ -9,12 +9,12 @@
 * four-stage differential ring needs. So phk lags ph0 by k*45 deg and ph(k+4) is the complement
 * of phk. With its nodes loaded as spice/pll.spice loads them and nominal devices, every
 * adjacent spacing at the lane loads is within 0.35 ps of T/8 at 600 MHz, 0.32 ps at the nodes,
-* on this schematic (the deck of bench ring_phases, tt, tree of 57e32bb); the drawn ring's
-* extraction gives 1.6 ps at the lane loads (`signoff sim signoff/urtide.toml ring_phases
-* --corner tt --samples 0`, tree of b772bcd), a systematic pattern of its wiring. Bench
-* ring_phases holds the spacing row, under mismatch. (The earlier figures of bench ring_spacing, 0.34 /
-* 0.61 / 0.32 ps at tt / ss / ff at the nodes, were made on the schematic ring with three
-* buffer inputs a node, before the layout; not rerun since.)
+* on this schematic (the deck of bench ring_phases at tt, the schematic ring in place of the
+* drawn one); the drawn ring's extraction gives 1.6 ps at the lane loads (`signoff sim
+* signoff/urtide.toml ring_phases --corner tt --samples 0`), a systematic pattern of its
+* wiring. Bench ring_phases holds the spacing row, under mismatch. (The earlier figures of
+* bench ring_spacing, 0.34 / 0.61 / 0.32 ps at tt / ss / ff at the nodes, were made on the
+* schematic ring with three buffer inputs a node, before the layout; not rerun since.)
 * Eight band_bank (one per node) share the code b4..b0: code 0 = no cap = fastest band.
 *
 * Ports: ph0 .. ph7 (out, phases), b4 b3 b2 b1 b0 (in, band code, msb first), en (in, high =

@@ -1,29 +1,19 @@
-"""Tests of the helpers inside the loop bench (benches/loop.py): the preset bits, the
-reference source, the environment, the printed digits. Inputs are written here, with
-known answers; the loop's figures themselves are urtide.measure.loop_figures
-(tests/test_measure.py)."""
-
-import importlib.util
-from pathlib import Path
+"""Tests of the helpers inside the benches loop, standby and model (benches/loop.py,
+standby.py, model.py): the reference source, the environment, the decks' logic lines, the
+printed digits. Inputs are written here, with known answers; the loop's figures themselves
+are urtide.measure.loop_figures (tests/test_measure.py), the logic's preset
+urtide.logic's (tests/test_model.py)."""
 
 import pytest
 
+from benches import loop
+from benches import model as model_bench
+from benches import standby
+from urtide import logic, ring
 from urtide.spice import SpiceError
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 # ------------------------------------------------------------ loop bench figures
-
-def _loop():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-loop = _loop()
-
 
 def test_ndiv_from_env(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NDIV", "11.0")
@@ -45,35 +35,15 @@ def test_ndiv_missing_or_wrong_fails(monkeypatch, raw):
 def test_convergence_numerics_halve_step_and_tolerances(monkeypatch):
     monkeypatch.setenv("URTIDE_LOOP_CONVERGENCE", "1")
     n = loop.numerics_from_env()
-    assert n.step == pytest.approx(loop.NUMERICS.step / 2)
-    assert n.reltol == pytest.approx(loop.NUMERICS.reltol / 2)
-    assert n.chgtol == pytest.approx(loop.NUMERICS.chgtol / 2)
-    assert n.trtol == pytest.approx(loop.NUMERICS.trtol / 2)
+    assert n.step == pytest.approx(ring.NUMERICS.step / 2)
+    assert n.reltol == pytest.approx(ring.NUMERICS.reltol / 2)
+    assert n.chgtol == pytest.approx(ring.NUMERICS.chgtol / 2)
+    assert n.trtol == pytest.approx(ring.NUMERICS.trtol / 2)
     monkeypatch.setenv("URTIDE_LOOP_CONVERGENCE", "0")
-    assert loop.numerics_from_env() == loop.NUMERICS
+    assert loop.numerics_from_env() == ring.NUMERICS
     monkeypatch.setenv("URTIDE_LOOP_CONVERGENCE", "yes")
     with pytest.raises(SpiceError):
         loop.numerics_from_env()
-
-
-def test_parse_preset_known_answer():
-    bits = loop.parse_preset("VCD info\npreset_dout = 010101100100011000\n")
-    assert bits == [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 0, 0]
-    assert loop.pump_code(bits) == 12          # dout[12:9] = 1100
-    assert loop.pump_code([0] * 5 + [0, 0, 1, 1] + [0] * 9) == 3
-
-
-def test_pump_code_refuses_a_short_preset():
-    with pytest.raises(SpiceError, match="17 preset bits"):
-        loop.pump_code([0] * 17)
-
-
-@pytest.mark.parametrize("text", [
-    "", "preset_dout = 0101\n", "preset_dout = 01010110010001110x\n",
-    "preset_dout = 010101100100011100\npreset_dout = 010101100100011100\n"])
-def test_parse_preset_missing_or_garbled_fails(text):
-    with pytest.raises(SpiceError, match="preset_dout"):
-        loop.parse_preset(text)
 
 
 def _pwl_points(line):
@@ -137,17 +107,22 @@ def test_printed_leaves_out_what_was_not_measured():
     assert "settle_us" not in dict(loop.printed(figs, 3.0, 0.56, 0.56))
 
 
+def test_loop_deck_takes_the_logic_outputs_in_dout_order():
+    env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
+    bits = [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 0, 0]
+    text = loop.deck(env, bits, 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
+    lines = text.splitlines()
+    actrl = next(ln for ln in lines if ln.startswith("actrl "))
+    # a preset bit of 1 inverts its output's digital node: the operating point sees the preset
+    assert actrl.split("[")[2].split("]")[0].split() == [
+        ("~" if b else "") + n + "_d" for n, b in zip(logic.OUT_NODES, bits)]
+    k = lines.index(logic.pll_instance()[0])
+    assert lines[k + 1] == logic.pll_instance()[1]
+    with pytest.raises(SpiceError, match="17 preset bits"):
+        loop.deck(env, bits[:17], 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
+
+
 # ------------------------------------------------------------ standby bench figures
-
-def _standby():
-    spec = importlib.util.spec_from_file_location("standby_bench",
-                                                  ROOT / "benches" / "standby.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-standby = _standby()
 
 
 def test_standby_figures_known_answer():
@@ -189,18 +164,12 @@ def test_standby_deck_drives_the_logic_outputs():
     assert [src[f"v_icp{b}"] for b in range(4)] == [0, 0, 1.2, 1.2]      # 1100
     assert [src[f"v_band{b}"] for b in range(5)] == [1.2, 0, 1.2, 0, 0]  # 5
     assert [src[f"v_s{b}"] for b in range(3)] == [0, 0, 1.2]             # N - 8 = 4
+    # every control input of the pll, and nothing else, is driven
+    assert sorted(name[2:] for name in src) == sorted(logic.CONTROL)
+    assert logic.pll_instance()[1] in text
 
 
 # ------------------------------------------------------------ model bench figures
-
-def _model_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-model_bench = _model_bench()
 
 
 def test_model_bench_prints_to_the_digits_of_its_convergence_run():

@@ -1,14 +1,15 @@
-"""Tests of the datasheet generator docs/datasheet.py on a small run folder written for them
-(tests/cases/datasheet/: a limits file of five rows, its configuration, an open list, and a
-run folder with values.csv, table.md, report.json, the benches' printed lines, the netlists
-that it simulated and a stamp; no run made it). Known answers are in the rows' `about` and below; no sign-off row's figure
-is asserted."""
+"""Tests of the datasheet generator docs/datasheet.py and its parts (docs/sheet/) on a small
+run folder written for them (tests/cases/datasheet/: a limits file of five rows, its
+configuration, an open list, and a run folder with values.csv, table.md, report.json, the
+benches' printed lines, the netlists that it simulated and a stamp; no run made it). Known
+answers are in the rows' `about` and below; no sign-off row's figure is asserted."""
 
 import hashlib
 import importlib.util
 import re
 import shutil
 import subprocess
+import sys
 from decimal import Decimal
 from pathlib import Path
 
@@ -20,14 +21,24 @@ CONFIG = CASE / "mini.toml"
 PENDING = CASE / "pending"
 
 
-def _gen():
-    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "docs" / "datasheet.py")
+def _load(name, path, package=False):
+    """A module (or a package, with its folder as the place of its parts) from its file,
+    registered under its name so that later imports find it."""
+    where = [str(path.parent)] if package else None
+    spec = importlib.util.spec_from_file_location(name, path, submodule_search_locations=where)
     mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
     spec.loader.exec_module(mod)
     return mod
 
 
-ds = _gen()
+# docs/datasheet.py imports its parts from docs/sheet/, which Python finds in the script's own
+# folder when it runs as a script; here the package is loaded from its file first.
+_load("sheet", ROOT / "docs" / "sheet" / "__init__.py", package=True)
+ds = _load("datasheet", ROOT / "docs" / "datasheet.py")
+from sheet import common, render, tree  # noqa: E402
+from sheet import run as reading  # noqa: E402
+from sheet import stamp as stamping  # noqa: E402
 
 
 def copy_run(tmp_path):
@@ -56,7 +67,7 @@ def run_main(run, tmp_path, *extra):
 
 
 def rows_of(run, **kw):
-    ctx = ds.build(run, ds.ROOT, configs=[CONFIG], pending=PENDING, **kw)
+    ctx = ds.build(run, common.ROOT, configs=[CONFIG], pending=PENDING, **kw)
     return {r["name"]: r for r in ctx["runs"][0]["rows"]}, ctx
 
 
@@ -106,24 +117,24 @@ def test_worst_in_both_orders(tmp_path):
 def test_worst_function(order):
     c = ["tt", "ss", "ff"]
     e = [("tt", "3"), ("ss", "5"), ("ff", "4")][::order]
-    assert ds.worst(e, "max", c) == ("ss", "5")
-    assert ds.worst(e, "min", c) == ("tt", "3")
+    assert reading.worst(e, "max", c) == ("ss", "5")
+    assert reading.worst(e, "min", c) == ("tt", "3")
     tie = [("ff", "5"), ("tt", "5.0"), ("ss", "2")][::order]
-    assert ds.worst(tie, "max", c)[0] == "tt"                # equal: the first corner
+    assert reading.worst(tie, "max", c)[0] == "tt"                # equal: the first corner
     s = [("tt sample 10", "7"), ("tt sample 2", "9"), ("tt sample 3", "9")][::order]
-    assert ds.worst(s, "max", c) == ("tt sample 2", "9")
+    assert reading.worst(s, "max", c) == ("tt sample 2", "9")
 
 
 def test_margin_sign():
-    assert ds.margin("max", 50, "47.1") == Decimal("2.9")
-    assert ds.margin("max", 10, "12.5") == Decimal("-2.5")
-    assert ds.margin("min", 100, "95") == Decimal("-5")
-    assert ds.margin("min", 1.0, "1.8") == Decimal("0.8")
-    assert ds.margin("max", -32, "-60") == Decimal("28")
-    assert ds.fmt_margin(Decimal("-1.5"), Decimal("-75"), "%") == "\u22121.5 pp (\u221275 % of the limit)"
-    assert ds.share(Decimal("2"), 80, "ps") == 2.5
-    assert ds.share(Decimal("28"), -32, "dBc") is None       # no share of a log unit
-    assert ds.share(Decimal("0"), 0, "ns") is None
+    assert reading.margin("max", 50, "47.1") == Decimal("2.9")
+    assert reading.margin("max", 10, "12.5") == Decimal("-2.5")
+    assert reading.margin("min", 100, "95") == Decimal("-5")
+    assert reading.margin("min", 1.0, "1.8") == Decimal("0.8")
+    assert reading.margin("max", -32, "-60") == Decimal("28")
+    assert render.fmt_margin(Decimal("-1.5"), Decimal("-75"), "%") == "\u22121.5 pp (\u221275 % of the limit)"
+    assert reading.share(Decimal("2"), 80, "ps") == 2.5
+    assert reading.share(Decimal("28"), -32, "dBc") is None       # no share of a log unit
+    assert reading.share(Decimal("0"), 0, "ns") is None
 
 
 
@@ -132,26 +143,26 @@ def test_band_worst_margin_and_limit(order):
     # a band row (min and max): the worst is the value nearest either bound
     c = ["tt", "ss", "ff"]
     e = [("tt", "420"), ("ss", "600"), ("ff", "301")][::order]
-    assert ds.worst(e, "band", c, (250, 750)) == ("ff", "301")     # 51 from 250, 150 from 750
-    assert ds.worst(e, "band", c, (250, 640)) == ("ss", "600")     # 40 from 640, 51 from 250
-    assert ds.margin("band", (250, 750), "301") == Decimal("51")
-    assert ds.margin("band", (-12, 12), "-10.7") == Decimal("1.3")
-    assert ds.margin("band", (-5, 5), "5.5") == Decimal("-0.5")
-    assert ds.nearer_bound("band", (-12, 12), "-10.7") == -12
-    assert ds.nearer_bound("band", (250, 750), "700") == 750
+    assert reading.worst(e, "band", c, (250, 750)) == ("ff", "301")     # 51 from 250, 150 from 750
+    assert reading.worst(e, "band", c, (250, 640)) == ("ss", "600")     # 40 from 640, 51 from 250
+    assert reading.margin("band", (250, 750), "301") == Decimal("51")
+    assert reading.margin("band", (-12, 12), "-10.7") == Decimal("1.3")
+    assert reading.margin("band", (-5, 5), "5.5") == Decimal("-0.5")
+    assert reading.nearer_bound("band", (-12, 12), "-10.7") == -12
+    assert reading.nearer_bound("band", (250, 750), "700") == 750
     spec = {"name": "pulse", "min": 250, "max": 750, "unit": "ps"}
-    assert ds.sense_of(spec) == ("band", (250, 750))
-    assert ds.fmt_limit(spec) == "from 250 to 750 ps"
-    assert ds.fmt_limit({"name": "d", "max": 50, "unit": "ns"}) == "at most 50 ns"
+    assert reading.sense_of(spec) == ("band", (250, 750))
+    assert render.fmt_limit(spec) == "from 250 to 750 ps"
+    assert render.fmt_limit({"name": "d", "max": 50, "unit": "ns"}) == "at most 50 ns"
 
 
 def test_band_refusals():
-    with pytest.raises(ds.DatasheetError):
-        ds.sense_of({"name": "inverted", "min": 5, "max": -5})
-    with pytest.raises(ds.DatasheetError):
-        ds.sense_of({"name": "unbounded"})
-    with pytest.raises(ds.DatasheetError):
-        ds.margin("band", (0, 1), "garbled")
+    with pytest.raises(common.DatasheetError):
+        reading.sense_of({"name": "inverted", "min": 5, "max": -5})
+    with pytest.raises(common.DatasheetError):
+        reading.sense_of({"name": "unbounded"})
+    with pytest.raises(common.DatasheetError):
+        reading.margin("band", (0, 1), "garbled")
 
 # ---------------------------------------------------------------- refusals
 
@@ -241,11 +252,11 @@ def test_status_against_margin_fails(tmp_path, capsys):
 
 def test_stamp_begin_and_end(tmp_path):
     run = tmp_path / "signoff"
-    ds.stamp_begin("tests/cases/datasheet/mini.toml", run)
+    stamping.stamp_begin("tests/cases/datasheet/mini.toml", run)
     shutil.copytree(CASE / "run" / "mini", run / "mini")
     (run / "mini" / "run.txt").unlink()
-    ds.stamp_end("tests/cases/datasheet/mini.toml", run, 1)
-    st = ds.read_stamp(run / "mini", allow_dirty=True)
+    stamping.stamp_end("tests/cases/datasheet/mini.toml", run, 1)
+    st = stamping.read_stamp(run / "mini", allow_dirty=True)
     head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"], capture_output=True,
                           text=True, check=True).stdout.strip()
     assert st["commit"] == head and st["exit"] == "1"
@@ -254,26 +265,26 @@ def test_stamp_begin_and_end(tmp_path):
 
 
 def test_stamp_without_begin_fails(tmp_path):
-    with pytest.raises(ds.DatasheetError, match="stamp-begin"):
-        ds.stamp_end("tests/cases/datasheet/mini.toml", tmp_path, 0)
+    with pytest.raises(common.DatasheetError, match="stamp-begin"):
+        stamping.stamp_end("tests/cases/datasheet/mini.toml", tmp_path, 0)
 
 
 # ---------------------------------------------------------------- pins, registers, README
 
 def test_pins_cover_the_subckt_and_drift_fails(tmp_path):
-    groups = ds.pll_ports(ROOT)
+    groups = tree.pll_ports(ROOT)
     assert groups[0][:2] == ("ref", "in") and groups[-1][:2] == ("vdd vss", "supply")
     (tmp_path / "spice").mkdir()
     text = (ROOT / "spice" / "pll.spice").read_text()
     cut = re.sub(r"^\*\s+fb\s+out .*\n", "", text, flags=re.M)
     assert cut != text
     (tmp_path / "spice" / "pll.spice").write_text(cut)
-    with pytest.raises(ds.DatasheetError, match="port comment lines name"):
-        ds.pll_ports(tmp_path)
+    with pytest.raises(common.DatasheetError, match="port comment lines name"):
+        tree.pll_ports(tmp_path)
 
 
 def test_ctrl_ports_cover_the_module():
-    names = [p[0].split("[")[0] for p in ds.ctrl_ports(ROOT)]
+    names = [p[0].split("[")[0] for p in tree.ctrl_ports(ROOT)]
     assert names[:3] == ["clk_ref", "rst_n", "fb"] and "reg_rdata" in names
 
 
@@ -287,8 +298,8 @@ def test_register_table_drift_fails(tmp_path, old, new, words):
     text = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
     assert old in text
     (tmp_path / "rtl" / "pll_ctrl.sv").write_text(text.replace(old, new))
-    with pytest.raises(ds.DatasheetError, match=re.escape(words)):
-        ds.register_map(tmp_path)
+    with pytest.raises(common.DatasheetError, match=re.escape(words)):
+        tree.register_map(tmp_path)
 
 
 def test_register_resets_against_icarus(tmp_path):
@@ -299,7 +310,7 @@ def test_register_resets_against_icarus(tmp_path):
     out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True).stdout
     read = {int(a): int(v, 16) for a, v in re.findall(r"^addr (\d+) = ([0-9a-f]{2})$", out, re.M)}
     assert sorted(read) == list(range(16)), out
-    table = {addr: word for addr, _name, word, _f in ds.register_map(ROOT)}
+    table = {addr: word for addr, _name, word, _f in tree.register_map(ROOT)}
     assert sorted(table) == list(range(9))
     for addr in range(16):
         assert read[addr] == table.get(addr, 0), f"address {addr}: Icarus {read[addr]:02x}"
@@ -307,16 +318,16 @@ def test_register_resets_against_icarus(tmp_path):
 
 def test_readme_block(tmp_path):
     p = tmp_path / "README.md"
-    p.write_text(f"# T\n\nbefore\n{ds.README_BEGIN}\nold\n{ds.README_END}\nafter\n")
-    text = ds.rewrite_readme(p, f"{ds.README_BEGIN}\nnew\n{ds.README_END}")
-    assert text == f"# T\n\nbefore\n{ds.README_BEGIN}\nnew\n{ds.README_END}\nafter\n"
+    p.write_text(f"# T\n\nbefore\n{render.README_BEGIN}\nold\n{render.README_END}\nafter\n")
+    text = render.rewrite_readme(p, f"{render.README_BEGIN}\nnew\n{render.README_END}")
+    assert text == f"# T\n\nbefore\n{render.README_BEGIN}\nnew\n{render.README_END}\nafter\n"
     p.write_text("# T\n\nno markers\n")
-    with pytest.raises(ds.DatasheetError, match="needs one"):
-        ds.rewrite_readme(p, "x")
+    with pytest.raises(common.DatasheetError, match="needs one"):
+        render.rewrite_readme(p, "x")
 
 
 def test_plots_listed():
-    names = [p[0] for p in ds.plots(ROOT)]
+    names = [p[0] for p in tree.plots(ROOT)]
     assert sorted(names) == sorted(q.name for q in (ROOT / "docs").glob("*.png"))
 
 
@@ -332,11 +343,11 @@ def test_pending_row_not_in_limits_fails(tmp_path, capsys):
 def test_kinds_of_the_configurations():
     """The kind of each bench's rows from signoff/urtide.toml, signoff/ring.toml and
     signoff/pfd.toml: the loop configuration's drawn cells are the ring and the PFD."""
-    cfg = ds.load_config(ROOT / "signoff" / "urtide.toml")
-    ring = ds.load_config(ROOT / "signoff" / "ring.toml")
-    pfd = ds.load_config(ROOT / "signoff" / "pfd.toml")
-    assert ds.drawn_cells(cfg) == ["ring", "pfd"]
-    kind = {s["figure"]: ds.kind_of(cfg, s) for s in cfg["spec"]}
+    cfg = common.load_config(ROOT / "signoff" / "urtide.toml")
+    ring = common.load_config(ROOT / "signoff" / "ring.toml")
+    pfd = common.load_config(ROOT / "signoff" / "pfd.toml")
+    assert common.drawn_cells(cfg) == ["ring", "pfd"]
+    kind = {s["figure"]: reading.kind_of(cfg, s) for s in cfg["spec"]}
     assert kind["ring_bands.targets_in_two_bands"] == "extracted ring, other blocks schematic"
     assert kind["loop.static_phase_error_ps"] == "extracted ring and pfd, other blocks schematic"
     assert kind["standby.standby_power_mw"] == "extracted ring and pfd, other blocks schematic"
@@ -347,20 +358,20 @@ def test_kinds_of_the_configurations():
     assert kind["logic.failures"] == "model (RTL around the loop model)"
     assert kind["logic.unknown_outputs"] == "RTL (Icarus)"
     assert kind["flow.setup_slack_ns"] == "routed logic"
-    assert [ds.kind_of(ring, s) for s in ring["spec"]] == ["extracted"]
-    assert {ds.kind_of(pfd, s) for s in pfd["spec"]} == {"extracted"}
+    assert [reading.kind_of(ring, s) for s in ring["spec"]] == ["extracted"]
+    assert {reading.kind_of(pfd, s) for s in pfd["spec"]} == {"extracted"}
     # a models configuration whose drawn cells had no parasitics would simulate them as
     # schematics
     bare = dict(cfg, cell=[dict(c, parasitics="") for c in cfg["cell"]])
-    assert ds.drawn_cells(bare) == []
-    assert ds.kind_of(bare, cfg["spec"][0]) == "schematic"
+    assert common.drawn_cells(bare) == []
+    assert reading.kind_of(bare, cfg["spec"][0]) == "schematic"
     # the text of "What it is" names every drawn block of the loop configuration
-    text = ds.drawn_sentence(cfg)
+    text = render.drawn_sentence(cfg)
     assert text.startswith("Two blocks are drawn in Magic, the ring") and "the PFD" in text
     one = dict(cfg, cell=[c for c in cfg["cell"] if c["name"] == "ring"])
-    assert "is the one drawn block" in ds.drawn_sentence(one)
-    with pytest.raises(ds.DatasheetError, match="no words for the drawn cells"):
-        ds.drawn_sentence(dict(cfg, cell=cfg["cell"] + [dict(cfg["cell"][0], name="lpf")]))
+    assert "is the one drawn block" in render.drawn_sentence(one)
+    with pytest.raises(common.DatasheetError, match="no words for the drawn cells"):
+        render.drawn_sentence(dict(cfg, cell=cfg["cell"] + [dict(cfg["cell"][0], name="lpf")]))
 
 
 def test_run_that_extracted_other_cells_than_the_configuration_draws_fails(tmp_path, capsys):
@@ -377,11 +388,11 @@ def test_run_that_extracted_other_cells_than_the_configuration_draws_fails(tmp_p
     (folder / "netlists").mkdir(parents=True)
     (folder / "netlists" / "pfd.schematic.spice").write_text("")
     (folder / "netlists" / "ring.spice").write_text("")
-    cfg = ds.load_config(ROOT / "signoff" / "urtide.toml")
-    with pytest.raises(ds.DatasheetError, match="pfd from its schematic"):
-        ds.check_run_cells(cfg, folder)
+    cfg = common.load_config(ROOT / "signoff" / "urtide.toml")
+    with pytest.raises(common.DatasheetError, match="pfd from its schematic"):
+        reading.check_run_cells(cfg, folder)
     (folder / "netlists" / "pfd.schematic.spice").rename(folder / "netlists" / "pfd.spice")
-    ds.check_run_cells(cfg, folder)
+    reading.check_run_cells(cfg, folder)
 
 
 def test_rows_written_in_the_configuration_are_the_projects_own(tmp_path):
@@ -390,7 +401,7 @@ def test_rows_written_in_the_configuration_are_the_projects_own(tmp_path):
         '[[spec]]\nname = "a"\nfigure = "blk.x"\nmax = 1\n')
     cfg = tmp_path / "c.toml"
     cfg.write_text('include = "lim.toml"\n[[spec]]\nname = "b"\nfigure = "blk.y"\nmin = 0\n')
-    rows = {x["name"]: x["_own"] for x in ds.load_config(cfg, root=tmp_path)["spec"]}
+    rows = {x["name"]: x["_own"] for x in common.load_config(cfg, root=tmp_path)["spec"]}
     assert rows == {"a": False, "b": True}
 
 
@@ -398,16 +409,16 @@ def test_rows_written_in_the_configuration_are_the_projects_own(tmp_path):
                                        ("0.951", "0.951"), ("20", "20"), ("-60", "-60"),
                                        ("1.2345678", "1.2346"), ("0.100", "0.100")])
 def test_a_figure_printed_in_full_is_shown_to_five_digits(text, want):
-    assert ds.shown(text) == want
+    assert reading.shown(text) == want
 
 
 def test_stamp_records_the_runs_jobs(tmp_path):
     run = tmp_path / "signoff"
-    ds.stamp_begin("tests/cases/datasheet/mini.toml", run)
+    stamping.stamp_begin("tests/cases/datasheet/mini.toml", run)
     shutil.copytree(CASE / "run" / "mini", run / "mini")
     (run / "mini" / "run.txt").unlink()
-    ds.stamp_end("tests/cases/datasheet/mini.toml", run, 0, jobs=9)
-    st = ds.read_stamp(run / "mini", allow_dirty=True)
+    stamping.stamp_end("tests/cases/datasheet/mini.toml", run, 0, jobs=9)
+    st = stamping.read_stamp(run / "mini", allow_dirty=True)
     assert st["command"] == "signoff run -j 9 tests/cases/datasheet/mini.toml"
 
 
@@ -420,7 +431,7 @@ def test_conditions_join_the_corners_of_every_configuration():
     ss = {"name": "ss", "process": "ss", "vdd": 1.14, "temp": 105}
     cold = {"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -20}
     hot = {"name": "ff_hot", "process": "ff", "vdd": 1.26, "temp": 105}
-    oc = ds.conditions([_cfg("a.toml", [tt, ss]), _cfg("b.toml", [dict(tt), cold, hot])])
+    oc = reading.conditions([_cfg("a.toml", [tt, ss]), _cfg("b.toml", [dict(tt), cold, hot])])
     assert [c["name"] for c in oc["corners"]] == ["tt", "ss", "ss_cold", "ff_hot"]
     assert oc["where"]["tt"] == ["a.toml", "b.toml"] and oc["where"]["ff_hot"] == ["b.toml"]
     # 1.14 and 1.26 V around 1.2 V: 5 % either way; -20 to 105 C from both files
@@ -431,5 +442,17 @@ def test_conditions_join_the_corners_of_every_configuration():
 def test_conditions_refuse_two_corners_of_one_name():
     tt = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
     other = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
-    with pytest.raises(ds.DatasheetError, match="corner tt differs"):
-        ds.conditions([_cfg("a.toml", [tt]), _cfg("b.toml", [other])])
+    with pytest.raises(common.DatasheetError, match="corner tt differs"):
+        reading.conditions([_cfg("a.toml", [tt]), _cfg("b.toml", [other])])
+
+
+def test_script_runs_from_its_own_folder(tmp_path):
+    """`python3 docs/datasheet.py` finds its parts (docs/sheet/) with no sys.path edit, and
+    writes what main() writes in process."""
+    out = tmp_path / "script.md"
+    r = subprocess.run([sys.executable, str(ROOT / "docs" / "datasheet.py"),
+                        "--run", str(CASE / "run"), "--config", str(CONFIG), "--pending", str(PENDING), "--readme", "",
+                        "--out", str(out)], capture_output=True, text=True, cwd=tmp_path)
+    assert r.returncode == 0, r.stderr
+    rc, here = run_main(CASE / "run", tmp_path)
+    assert rc == 0 and out.read_text() == here.read_text()

@@ -7,7 +7,9 @@ Generators for SOC Processors, section 2.3) with the values worked out in each t
 A missing tool fails a test; nothing here is skipped.
 """
 
+import importlib
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -15,7 +17,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urtide import blocks, model
+from urtide import blocks, logic, model, params
 from urtide.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -249,7 +251,7 @@ def test_loop_values_at_lock():
 def _sv_vs_equations(params, tmp_path, e0=300e-12, cycles=80):
     p = model.read_params(params)
     start = model.step_start(p, 10, 12, 12, e0)
-    ref, err = model.sv_phase_errors(params, start, cycles, tmp_path)
+    ref, err = logic.sv_phase_errors(params, start, cycles, tmp_path)
     i_cp, k_vco, _ = model.loop_values(p, 10, 12, 12)
     loop = (i_cp, k_vco, 12, p["r1_ohm"], p["c1_f"], p["c2_f"])
     return p, ref, err, loop
@@ -292,7 +294,7 @@ def test_sv_committed_tt_set_against_equations(tmp_path):
             and p.ring[b][1][0] <= 600e6 <= p.ring[b][1][-1]][0]
     code = 12
     start = model.step_start(p, band, 12, code, 300e-12)
-    ref, err = model.sv_phase_errors(params, start, 100, tmp_path)
+    ref, err = logic.sv_phase_errors(params, start, 100, tmp_path)
     i_cp, k_vco, v = model.loop_values(p, band, 12, code)
     off = -p.qnet[code] / i_cp
     loop = (i_cp, k_vco, 12, p["r1_ohm"], p["c1_f"], p["c2_f"])
@@ -304,7 +306,7 @@ def test_sv_committed_tt_set_against_equations(tmp_path):
 def test_garbled_file_fails_in_sv(tmp_path, old, new):
     tool("iverilog")
     bad = _garble(tmp_path, old, new)
-    vvp = model.build_step_tb(tmp_path)
+    vvp = logic.build_step_tb(tmp_path)
     proc = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={bad}", "+tb_cycles=2"],
                           capture_output=True, text=True, cwd=tmp_path)
     assert "pll_model: error" in proc.stdout
@@ -353,11 +355,11 @@ def test_sv_runs_under_verilator(tmp_path):
     tool("verilator")
     p = model.read_params(IDEAL)
     start = model.step_start(p, 10, 12, 12, 300e-12)
-    ref_i, err_i = model.sv_phase_errors(IDEAL, start, 20, tmp_path / "icarus")
+    ref_i, err_i = logic.sv_phase_errors(IDEAL, start, 20, tmp_path / "icarus")
     obj = tmp_path / "obj"
     build = subprocess.run(["verilator", "--binary", "--timing", "-j", "2", "-CFLAGS", "-O0",
                             "-Mdir", str(obj), "--top-module", "pll_model_step_tb", "-o", "step"]
-                           + [str(s) for s in model.SV_SOURCES], capture_output=True, text=True)
+                           + [str(s) for s in logic.SV_SOURCES], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout[-2000:] + build.stderr[-2000:]
     args = [f"+model_params={IDEAL}", "+tb_band=10", "+tb_icp=12", "+tb_s=4", "+tb_cycles=20",
             "+tb_tref=2e-08", "+tb_ref_first=2e-08", f"+model_vctrl0={start['vctrl_v']:.12f}",
@@ -373,13 +375,45 @@ def test_sv_runs_under_verilator(tmp_path):
 
 # ---------------------------------------------------------------- the logic and the bench
 
-def test_preset_icp_reads_the_icp_field():
-    assert model.preset_icp("preset_dout = 100001100100011100") == 12
-    assert model.preset_icp("preset_dout = 100001000000011100") == 8
-    with pytest.raises(ValueError):
-        model.preset_icp("preset_dout = 10000110010001110")     # 17 digits
-    with pytest.raises(ValueError):
-        model.preset_icp("preset = 100001100100011100")
+def test_parse_preset_and_the_pump_code_known_answer():
+    bits = logic.parse_preset("VCD info\npreset_dout = 010101100100011000\n")
+    assert bits == [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 0, 0]
+    assert logic.pump_code(bits) == 12          # dout[12:9] = 1100
+    assert logic.pump_code(logic.parse_preset("preset_dout = 100001000000011100")) == 8
+    assert logic.pump_code([0] * 5 + [0, 0, 1, 1] + [0] * 9) == 3
+    assert logic.OUT_NODES[logic.ICP] == ("icp3", "icp2", "icp1", "icp0")
+
+
+def test_pump_code_refuses_a_short_preset():
+    with pytest.raises(logic.LogicError, match="17 preset bits"):
+        logic.pump_code([0] * 17)
+
+
+@pytest.mark.parametrize("text", [
+    "", "preset_dout = 0101\n", "preset_dout = 01010110010001110x\n",
+    "preset_dout = 10000110010001110\n", "preset = 100001100100011100\n",
+    "preset_dout = 010101100100011100\npreset_dout = 010101100100011100\n"])
+def test_parse_preset_missing_or_garbled_fails(text):
+    with pytest.raises(logic.LogicError, match="preset_dout"):
+        logic.parse_preset(text)
+
+
+def test_control_bits_and_the_pll_instance():
+    bits = logic.control_bits(5, 12, 12, 1, 0, 1, 0)
+    assert sorted(bits) == sorted(logic.CONTROL)
+    assert [bits[f"band{b}"] for b in range(5)] == [1, 0, 1, 0, 0]
+    assert [bits[f"icp{b}"] for b in range(4)] == [0, 0, 1, 1]
+    assert [bits[f"s{b}"] for b in range(3)] == [0, 0, 1]            # N - 8 = 4
+    assert (bits["hold"], bits["en_cp"], bits["en_ring"], bits["en_div"]) == (1, 0, 1, 0)
+    # spice/pll.spice's pll: ref, eight lanes, the control inputs in dout order, fb
+    words = " ".join(logic.pll_instance()).replace("+ ", "").split()
+    assert words[:10] == ["xpll", "ref"] + [f"clk{k}" for k in range(8)]
+    assert words[10:-4] == list(logic.CONTROL)
+    assert words[-4:] == ["fb", "vdd", "0", "pll"]
+    pll = (ROOT / "spice" / "pll.spice").read_text()
+    sub = re.search(r"^\.subckt pll (.*(?:\n\+.*)*)", pll, re.MULTILINE).group(1)
+    pins = sub.replace("\n+", " ").split()
+    assert pins[:-1] == words[1:-2] and pins[-1] == "vss"   # each pin on its own node's name
 
 
 def _relock_log(t_wake, errors, band=(9, 9), rises=0, done=True, searches=0):
@@ -397,15 +431,15 @@ def _relock_log(t_wake, errors, band=(9, 9), rises=0, done=True, searches=0):
 def test_relock_figure_known_answer():
     errs = [400e-12 * 0.8 ** k for k in range(120)]      # under 50 ps from k = 10
     k_in = next(k for k, e in enumerate(errs) if e < 50e-12)
-    r = model.relock_figures(_relock_log(20e-6, errs))
+    r = logic.relock_figures(_relock_log(20e-6, errs))
     assert r["relock_s"] == pytest.approx(10e-9 + k_in * 20e-9, abs=1e-15)
     # fb early by the same amounts: the same figure
-    r2 = model.relock_figures(_relock_log(20e-6, [-e for e in errs]))
+    r2 = logic.relock_figures(_relock_log(20e-6, [-e for e in errs]))
     assert r2["relock_s"] == pytest.approx(r["relock_s"], abs=1e-15)
     # one late excursion over 50 ps moves the figure past it
     errs3 = list(errs)
     errs3[40] = 60e-12
-    r3 = model.relock_figures(_relock_log(20e-6, errs3))
+    r3 = logic.relock_figures(_relock_log(20e-6, errs3))
     assert r3["relock_s"] == pytest.approx(10e-9 + 41 * 20e-9, abs=1e-15)
 
 
@@ -413,39 +447,39 @@ def test_relock_figure_known_answer():
 def test_relock_figure_refuses_a_bad_run(kw):
     errs = [400e-12 * 0.8 ** k for k in range(120)]
     with pytest.raises(ValueError):
-        model.relock_figures(_relock_log(20e-6, errs, **kw))
+        logic.relock_figures(_relock_log(20e-6, errs, **kw))
 
 
 @pytest.mark.parametrize("kw", [dict(band=(9, 10)), dict(rises=1), dict(searches=1)])
 def test_relock_figure_without_the_kept_band_is_no_relock(kw):
     # a moved band or a search after the wake is no relock with the kept band
     errs = [400e-12 * 0.8 ** k for k in range(120)]
-    with pytest.raises(model.NoRelock):
-        model.relock_figures(_relock_log(20e-6, errs, **kw))
+    with pytest.raises(logic.NoRelock):
+        logic.relock_figures(_relock_log(20e-6, errs, **kw))
 
 
 def test_standby_outs():
     log = _relock_log(20e-6, [400e-12 * 0.8 ** k for k in range(120)])
-    assert model.relock_figures(log)["standby_outs"] is None
+    assert logic.relock_figures(log)["standby_outs"] is None
     log = log.replace("tb_band", "tb_standby_outs 1 0 0 0 12\ntb_band")
-    assert model.relock_figures(log)["standby_outs"] == dict(hold=1, en_cp=0, en_ring=0,
+    assert logic.relock_figures(log)["standby_outs"] == dict(hold=1, en_cp=0, en_ring=0,
                                                               en_div=0, icp=12)
-    assert model.standby_outs(["0", "1", "0", "1", "3"]) == dict(hold=0, en_cp=1, en_ring=0,
+    assert logic.standby_outs(["0", "1", "0", "1", "3"]) == dict(hold=0, en_cp=1, en_ring=0,
                                                                  en_div=1, icp=3)
     for bad in (["1", "0", "0", "0"], ["2", "0", "0", "0", "12"], ["1", "0", "0", "0", "16"],
                 ["1", "0", "x", "0", "12"]):
         with pytest.raises(ValueError):
-            model.standby_outs(bad)
+            logic.standby_outs(bad)
 
 
 def test_relock_figure_needs_a_held_lock():
     errs = [400e-12 * 0.8 ** k for k in range(30)]       # 20 edges under 50 ps only
-    with pytest.raises(model.NoRelock):
-        model.relock_figures(_relock_log(20e-6, errs))
+    with pytest.raises(logic.NoRelock):
+        logic.relock_figures(_relock_log(20e-6, errs))
     # settled at -69 ps (a static phase error over the limit): no relock
     errs = [-69e-12 - 400e-12 * 0.8 ** k for k in range(120)]
-    with pytest.raises(model.NoRelock):
-        model.relock_figures(_relock_log(20e-6, errs))
+    with pytest.raises(logic.NoRelock):
+        logic.relock_figures(_relock_log(20e-6, errs))
 
 
 # ---------------------------------------------------------------- block arithmetic
@@ -600,12 +634,12 @@ def test_relock_figure_drops_a_last_reference_edge_without_its_fb():
     lines = log.splitlines()
     last_fb = max(i for i, ln in enumerate(lines) if ln.startswith("pll_model edge fb"))
     del lines[last_fb]
-    r = model.relock_figures("\n".join(lines) + "\n")
+    r = logic.relock_figures("\n".join(lines) + "\n")
     k_in = next(k for k, e in enumerate(errs) if e < 50e-12)
     assert r["relock_s"] == pytest.approx(10e-9 + k_in * 20e-9, abs=1e-15)
     assert r["last_error_s"] == pytest.approx(6.9e-12, abs=1e-15)
     # and a first fb edge without a reference edge before it does not shift the pairing
-    r0 = model.relock_figures(log)
+    r0 = logic.relock_figures(log)
     assert r0["relock_s"] == pytest.approx(r["relock_s"], abs=1e-15)
 
 
@@ -616,29 +650,25 @@ def test_relock_figure_takes_a_slip_while_settling():
     t3 = 20e-6 + 10e-9 + 3 * 20e-9
     lines = log.splitlines()
     lines.insert(11, f"pll_model edge fb {t3 + 5e-9:.15e}")    # after fb edge 3
-    r = model.relock_figures("\n".join(lines) + "\n")
+    r = logic.relock_figures("\n".join(lines) + "\n")
     k_in = next(k for k, e in enumerate(errs) if e < 50e-12)
     assert r["relock_s"] == pytest.approx(10e-9 + k_in * 20e-9, abs=1e-15)
 
 
 def test_nearest_errors_known_answer():
-    ref, err = model.nearest_errors([0.0, 20e-9, 40e-9], [1e-9, 19e-9, 45e-9])
+    ref, err = logic.nearest_errors([0.0, 20e-9, 40e-9], [1e-9, 19e-9, 45e-9])
     assert err == pytest.approx([1e-9, -1e-9, 5e-9])
     with pytest.raises(ValueError):
-        model.nearest_errors([0.0, 0.0], [1e-9])
+        logic.nearest_errors([0.0, 0.0], [1e-9])
 
 
 def test_qnet_line_through_two_codes_and_one():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("gen_params", ROOT / "model" / "gen_params.py")
-    gp = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gp)
     q = {8: 0.6e-15, 12: 1.2e-15}
-    assert gp.qnet_line(q, 10) == pytest.approx(0.9e-15)
-    assert gp.qnet_line(q, 4) == pytest.approx(0.0, abs=1e-30)
-    assert gp.qnet_line({12: 1.2e-15}, 6) == pytest.approx(0.6e-15)
+    assert params.qnet_line(q, 10) == pytest.approx(0.9e-15)
+    assert params.qnet_line(q, 4) == pytest.approx(0.0, abs=1e-30)
+    assert params.qnet_line({12: 1.2e-15}, 6) == pytest.approx(0.6e-15)
     with pytest.raises(ValueError):
-        gp.qnet_line({}, 3)
+        params.qnet_line({}, 3)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -647,30 +677,22 @@ def test_committed_sets_read_and_say_they_are_generated(corner):
     p = model.read_params(path)
     head = path.read_text().splitlines()[:3]
     assert f"corner {corner} " in head[0] and "GENERATED" in head[1]
-    assert "model/gen_params.py" in head[1] and f"--corner {corner}" in head[2]
+    assert "(measure_corner) in bench" in head[1] and f"--corner {corner}" in head[2]
     assert len(p.qnet) == 15
-
-
-def _gen_params():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("gen_params", ROOT / "model" / "gen_params.py")
-    gp = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gp)
-    return gp
 
 
 def test_step_set_header_says_which_bands_are_copied_and_install_refuses_it(tmp_path,
                                                                             monkeypatch):
-    gp = _gen_params()
+    gp = importlib.import_module("model.gen_params")     # the command-line installer
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* ring, extracted by Magic\n.subckt ring a b\n.ends\n")
     env = {"SIGNOFF_CORNER": "tt", "vdd": 1.2, "temp": 27.0, "dir": tmp_path,
            "SIGNOFF_NETLIST": str(netlist)}
     info = {"pairs": {}, "qnet_codes": [8, 12], "copied_bands": [c for c in range(32) if c != 3]}
-    head = gp.header(env, info, "signoff sim signoff/urtide.toml loop --corner tt")
-    assert "measure_for_step" in head[1]
+    head = params.header(env, info, "signoff sim signoff/urtide.toml loop --corner tt")
+    assert "urtide/params.py (measure_for_step)" in head[1]
     assert "the ring's extracted layout" in head[3]
-    assert gp.COPIED_MARK in head[4] and "band 3, measured afresh" in head[4]
+    assert params.COPIED_MARK in head[4] and "band 3, measured afresh" in head[4]
     assert "bands 0, 1, 2, 4," in head[4]
     # a step comparison's set is never installed as a corner's set
     p = model.read_params(model.PARAMS_DIR / "tt.txt")
@@ -681,9 +703,9 @@ def test_step_set_header_says_which_bands_are_copied_and_install_refuses_it(tmp_
         gp.install(src, "tt")
     # a corner's set (no copied bands) is: its header names the pairs instead
     info2 = {"pairs": {600e6: (3, 4)}, "qnet_codes": [8, 12]}
-    head2 = gp.header(env, info2, "signoff sim signoff/urtide.toml model --corner tt")
+    head2 = params.header(env, info2, "signoff sim signoff/urtide.toml model --corner tt")
     assert "measure_corner" in head2[1] and "600 MHz: 3/4" in head2[4]
-    assert all(gp.COPIED_MARK not in h for h in head2)
+    assert all(params.COPIED_MARK not in h for h in head2)
     (tmp_path / "params").mkdir()
     src.write_text(model.format_params(p, head2))
     gp.install(src, "tt")

@@ -416,17 +416,9 @@ def test_table_round_trip_and_bad_tables(tmp_path):
 
 # ---------------------------------------------------------------- the budget bench's options
 
-def _budget_bench():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("budget_bench", ROOT / "benches" / "budget.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
 def test_budget_convergence_flag(monkeypatch):
+    from benches import budget as bench
     from urtide.spice import SpiceError
-    bench = _budget_bench()
     monkeypatch.delenv("URTIDE_BUDGET_CONVERGENCE", raising=False)
     assert bench.isf_options() == ("0", {})
     monkeypatch.setenv("URTIDE_BUDGET_CONVERGENCE", "kicks")

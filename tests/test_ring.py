@@ -218,3 +218,49 @@ def test_parse_settle_tolerance_is_the_runs():
         ring.parse(log, ["p0"], settle_tol=0.005)
     res = ring.parse(log, ["p0"], settle_tol=0.015)
     assert res["p0"]["f"] == pytest.approx(6 / 11.94e-9)
+
+
+# ---------------------------------------------------------------- the loop's preset
+
+def _fake_ngspice(f_of, decks):
+    """A stand-in for urtide.spice.run in the ring deck: each run's 'ringres' line from the
+    deck's band code and vctrl, on the curve f_of(code, vctrl), over the periods it counts."""
+    import re
+
+    def run(text, folder, name="run", **kw):
+        decks.append(name)
+        code, v, nper, lines = 0, None, None, []
+        for ln in text.splitlines():
+            if m := re.match(r"alter vb(\d) dc = (\S+)", ln):
+                bit = 1 << int(m.group(1))
+                code = code | bit if float(m.group(2)) > 0 else code & ~bit
+            elif m := re.match(r"alter vvc dc = (\S+)", ln):
+                v = float(m.group(1))
+            elif m := re.match(r"meas tran tc_ when vd_=0 rise=(\d+)", ln):
+                nper = int(m.group(1)) - 1
+            elif m := re.match(r"echo ringres (\S+)", ln):
+                f = f_of(code, v)
+                lines.append(_line(m.group(1), 1e-8, 1e-8 + (nper // 2) / f, 1e-8 + nper / f))
+        return "\n".join(lines + ["urtide_done"]) + "\n"
+
+    return run
+
+
+def test_preset_finds_the_serving_band_and_its_vctrl(monkeypatch, tmp_path):
+    # bands 4.5 % apart, each rising 50 % over the window, straight in vctrl: the band is
+    # serving_band's on the same curve, the vctrl and the gain the curve's own (to the six
+    # digits of the crossing times in the log)
+    def f_of(code, v):
+        return 1.0e9 / 1.045 ** code * (0.75 + (v - ring.VMIN) / (ring.VMAX - ring.VMIN) * 0.5)
+
+    decks = []
+    monkeypatch.setattr(ring, "run", _fake_ngspice(f_of, decks))
+    env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
+    pre = ring.preset(env, 600e6, tmp_path)
+    want = ring.serving_band(lambda c: (f_of(c, ring.VMIN), f_of(c, ring.VMAX)), 600e6)
+    assert pre.band == want
+    assert f_of(pre.band, pre.vctrl) == pytest.approx(600e6, rel=2e-5)
+    assert pre.kvco == pytest.approx(f_of(pre.band, 1.0) - f_of(pre.band, 0.0), rel=1e-3)
+    # a few bands' window ends (SEARCH runs), then the middle and the three accurate runs
+    assert 4 <= sum(d.startswith("band") for d in decks) <= 7
+    assert decks[-2:] == ["middle", "point"]

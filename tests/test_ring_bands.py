@@ -3,23 +3,9 @@ table_figures, point_band): a target that lies in no band is counted out, never 
 The tables are written here, each with its known answer; the counting itself is
 urtide.measure.band_figures (tests/test_measure.py)."""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def _bench():
-    spec = importlib.util.spec_from_file_location("ring_bands_bench",
-                                                  ROOT / "benches" / "ring_bands.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-rb = _bench()
+from benches import ring_bands as rb
 
 
 def table(top_mhz, bottom_mhz, step=0.055):

@@ -3,25 +3,11 @@ cycle and the decks' loads. Inputs are written here, with known answers. (Bench
 ring_spacing measures the spacing with urtide.measure.phase_spacing, tested in
 tests/test_ring_phases.py.)"""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from urtide.spice import SpiceError
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def _core():
-    spec = importlib.util.spec_from_file_location("ring_core", ROOT / "benches" / "ring_core.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-core = _core()
+from benches import ring_core as core
+from urtide.spice import ROOT, SpiceError
 T = 1.6e-9                  # 625 MHz
 
 

@@ -3,13 +3,13 @@ benches/ring_phases.py (its file reading and figures), and the deck benches/ring
 against urtide.ring (its circuit and its run settings must be urtide.ring's). Inputs are
 written here, with known answers; no simulation is run."""
 
-import importlib.util
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import ring_phases as post
 from urtide import measure as m
 from urtide import ring
 from urtide.spice import SpiceError
@@ -19,17 +19,6 @@ DECK = ROOT / "benches" / "ring_phases.sp"
 PS = 1e-12
 T = 1.0 / 600e6
 VDD = 1.2
-
-
-def _post():
-    spec = importlib.util.spec_from_file_location("ring_phases_post",
-                                                  ROOT / "benches" / "ring_phases.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-post = _post()
 
 
 def uneven_time(t_stop, dt, seed=3):

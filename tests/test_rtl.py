@@ -14,13 +14,15 @@ The logic bench itself (its cases and figures) is signoff's bench `logic`, not a
 A missing tool fails a test; nothing here is skipped.
 """
 
-import importlib.util
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from benches import logic as logic_bench
+from urtide import logic
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -39,12 +41,8 @@ VERILATOR_MODEL = 'simulation="./pll_ctrl_cosim.so"'
 ICARUS_CHECK = "fopen sim_fh pll_ctrl_cosim.vvp"
 VERILATOR_CHECK = "fopen sim_fh pll_ctrl_cosim.so"
 
-# d_cosim output nodes of the smoke deck, most significant bit first.
-DOUT_NODES = (
-    ["band4_d", "band3_d", "band2_d", "band1_d", "band0_d"]
-    + ["icp3_d", "icp2_d", "icp1_d", "icp0_d", "s2_d", "s1_d", "s0_d"]
-    + ["hold_d", "en_cp_d", "en_ring_d", "en_div_d", "locked_d", "search_fail_d"]
-)
+# d_cosim output nodes of the smoke deck, most significant bit first (the loop deck's too).
+DOUT_NODES = [n + "_d" for n in logic.OUT_NODES]
 
 LATCH_CHECK = "select -assert-none t:$dlatch* t:$_DLATCH*"
 
@@ -169,6 +167,18 @@ def test_print_preset(tmp_path, band, ndiv, tracking):
     defines = ["START_TRACKING"] if tracking else []
     vvp_file = build_vvp(tmp_path, band, ndiv, *defines)
     assert print_preset(tmp_path, vvp_file) == preset_bits(band, ndiv, tracking)
+
+
+def test_preset_through_urtide_logic(tmp_path):
+    """urtide.logic builds and reads the preset as the loop deck's logic and as the register
+    block's pump code table (what benches loop, model and budget take from it)."""
+    bits = logic.build_logic(tmp_path / "loop", 13, 12)
+    assert "".join(str(b) for b in bits) == preset_bits(13, 12, True)
+    assert (tmp_path / "loop" / "pll_ctrl_cosim.vvp").is_file()   # the loop deck's d_cosim file
+    assert logic.pump_code(bits) == PUMP_CODE
+    assert logic.pump_code_table(tmp_path / "table") == {n: PUMP_CODE for n in range(8, 13)}
+    with pytest.raises(logic.LogicError, match="failed"):       # N = 13: the RTL refuses it
+        logic.preset_bits(tmp_path / "n13", 13)
 
 
 def test_preset_out_of_range_is_refused(tmp_path):
@@ -333,15 +343,6 @@ def test_ring_restarts(tmp_path):
 
 
 # ---------------------------------------------------- the logic bench's script
-
-def _logic_bench():
-    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-logic_bench = _logic_bench()
 
 
 def test_logic_figures_parser():

@@ -267,18 +267,6 @@ def test_meas_values_missing_or_repeated_raises():
 
 # ---------------------------------------------------------------- the environment
 
-def test_corner_env_outside_signoff_raises(monkeypatch):
-    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-              "SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        monkeypatch.setenv(k, "1.14" if k == "SIGNOFF_VDD" else "x")
-    monkeypatch.setenv("SIGNOFF_TEMP", "105")
-    env = spice.corner_env()
-    assert env["vdd"] == 1.14 and env["temp"] == 105.0
-    monkeypatch.delenv("SIGNOFF_VDD")
-    with pytest.raises(SpiceError, match="SIGNOFF_VDD"):
-        spice.corner_env()
-
-
 def test_spiceinit_without_kit_raises(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SpiceError, match="PDK_ROOT"):

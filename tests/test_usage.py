@@ -189,7 +189,7 @@ def test_ngspice_record_without_ngspice_fails():
     ("benches/ring_bands.py", "ring_bands"), ("benches/loop.py", "loop bench"),
     ("benches/model.py", "model bench"), ("benches/budget.py", "budget bench"),
     ("benches/ring_core.py", "ring_core"), ("benches/ring_phases.py", "ring_phases"),
-    ("benches/standby.py", "standby bench")])
+    ("benches/standby.py", "standby bench"), ("benches/ring_start.py", "ring_start")])
 def test_command_bench_without_signoff_fails_and_records(script, label):
     """Each command bench (and the spacing post script), started without signoff's
     environment, imports, fails with its label, and still records its usage."""

@@ -451,9 +451,9 @@ PFD_PERIOD = 20e-9       # the loop's reference period
 PFD_CYCLES = 2           # cycles run; the net charge is taken over the last
 # The net charge is a small difference of two pulses' charges: with a 20 ps largest step it
 # read 0.57 fC at code 1100 at tt on the drawn PFD, where a 10 ps step gave 0.04 to 0.07 fC, as
-# did tighter tolerances (scratch reruns of this deck, tree after 75fdef0 with the PFD
-# extracted). The 10 ps step is taken; the tighter tolerances (reltol 1e-4, abstol 1e-13,
-# vntol 1e-7, chgtol 1e-15) are not: with them the operating point failed at ss_cold.
+# did tighter tolerances (reruns of this deck with the PFD extracted). The 10 ps step is
+# taken; the tighter tolerances (reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-15) are
+# not: with them the operating point failed at ss_cold.
 PFD_MAX_STEP = "10p"
 PFD_OPTIONS = ".options method=trap"
 
@@ -660,7 +660,7 @@ def pfd_levels(v_up, v_upb, v_dn, v_dnb, vdd):
 def standby_vctrl(env, folder, outs):
     """Where the standby state leaves vctrl: (vctrl_v, (up, dn)).
 
-    outs: the logic's outputs in standby (hold, en_cp, en_ring, icp; model.standby_outs).
+    outs: the logic's outputs in standby (hold, en_cp, en_ring, icp; urtide.logic.standby_outs).
     1. The PFD's state in standby: the reference keeps running and fb is stopped (the ring,
        and with it the divider, is off). The PFD with 100 ps edges through kit buffers on
        ref (50 MHz) and on fb (held low), loaded by the pump (en = en_cp, code icp) as in

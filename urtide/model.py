@@ -44,22 +44,17 @@ file's header and in model/pll_model.sv, which reads the same file. The ring's c
 f(band, vctrl) and the pump's current are interpolated here exactly as the SystemVerilog
 model does (ring_frequency, pump_current).
 
-The SystemVerilog model's step response: sv_phase_errors runs model/pll_model_step_tb.sv in
-Icarus and returns its phase error at each reference edge (the function that the loop bench
-compares with the transistor loop).
+The step comparison: step_start is the model's start from the transistor loop's (urtide.logic
+sv_phase_errors runs the SystemVerilog model from it), step_error_pct the largest difference
+between the two loops' phase errors. The Icarus runs are urtide.logic's.
 """
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-
-from urtide import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS_DIR = ROOT / "model" / "params"
@@ -661,63 +656,7 @@ def loop_figures(p, cases, f_ref=FREF):
     return out
 
 
-# ---------------------------------------------------------------- the SystemVerilog model
-
-SV_SOURCES = [ROOT / "model" / "pll_model_step_tb.sv", ROOT / "model" / "pll_model.sv"]
-
-
-def build_step_tb(folder):
-    """Compile the step testbench and the model with Icarus into folder/step_tb.vvp."""
-    if shutil.which("iverilog") is None:
-        raise RuntimeError("iverilog is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    out = folder / "step_tb.vvp"
-    proc = subprocess.run(["iverilog", "-g2012", "-o", str(out)] + [str(s) for s in SV_SOURCES],
-                          capture_output=True, text=True)
-    if proc.returncode != 0 or not out.exists():
-        raise RuntimeError("iverilog failed: " + proc.stderr.strip())
-    return out
-
-
-def sv_phase_errors(params_path, start, n_cycles, folder, f_ref=FREF):
-    """The SystemVerilog model's phase error (s) at each reference edge from a start.
-
-    start: dict with band, ndiv (8..12), code (pump code), vctrl_v (both capacitors) and
-    initial_error_s (fb's first edge minus ref's first edge in a free run; fb late > 0).
-    The reference (period 1/f_ref) has its first edge at 20 ns; fb's first free-run edge
-    is put initial_error_s after it (+model_fb_first). Errors are measured from the edges
-    the model prints (+model_print_edges) by urtide.measure.phase_errors, as the loop bench
-    measures the transistor loop. Returns (ref_times, errors), numpy arrays.
-    """
-
-    folder = Path(folder).resolve()
-    vvp = build_step_tb(folder)
-    t_first = 20e-9
-    for key in ("band", "ndiv", "code", "vctrl_v", "initial_error_s"):
-        if key not in start:
-            raise ValueError(f"start has no {key}")
-    ndiv = int(start["ndiv"])
-    if not 8 <= ndiv <= 12:
-        raise ValueError(f"N = {ndiv} is outside 8..12")
-    args = ["vvp", "-n", str(vvp), f"+model_params={Path(params_path).resolve()}",
-            f"+tb_band={int(start['band'])}", f"+tb_icp={int(start['code'])}",
-            f"+tb_s={ndiv - 8}", f"+tb_cycles={int(n_cycles)}", f"+tb_tref={1 / f_ref:.15e}",
-            f"+tb_ref_first={t_first:.15e}", f"+model_vctrl0={float(start['vctrl_v']):.12f}",
-            f"+model_fb_first={t_first + float(start['initial_error_s']):.15e}",
-            "+model_print_edges"]
-    proc = subprocess.run(args, capture_output=True, text=True, cwd=folder)
-    (folder / "step_tb.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or "tb_done" not in proc.stdout or "error" in proc.stdout:
-        raise RuntimeError(f"the model's step run failed (exit {proc.returncode}): "
-                           + (proc.stdout + proc.stderr).strip()[-2000:])
-    t_ref, t_fb = [], []
-    for ln in proc.stdout.splitlines():
-        f = ln.split()
-        if len(f) == 4 and f[:2] == ["pll_model", "edge"]:
-            (t_ref if f[2] == "ref" else t_fb).append(float(f[3]))
-    return measure.phase_errors(np.array(t_ref), np.array(t_fb), 1 / f_ref)
-
+# ---------------------------------------------------------------- the step comparison
 
 def step_start(p, band, ndiv, code, initial_error_s, f_ref=FREF, vctrl_offset_v=0.0):
     """A start at the lock vctrl of band for N f_ref, plus vctrl_offset_v (the loop bench
@@ -726,167 +665,6 @@ def step_start(p, band, ndiv, code, initial_error_s, f_ref=FREF, vctrl_offset_v=
     return dict(band=band, ndiv=ndiv, code=code,
                 vctrl_v=lock_vctrl(p, band, ndiv * f_ref) + vctrl_offset_v,
                 initial_error_s=initial_error_s)
-
-
-# ---------------------------------------------------------------- the logic around the model
-
-COSIM = [ROOT / "rtl" / "pll_ctrl_cosim.sv", ROOT / "rtl" / "pll_ctrl.sv"]
-
-
-def preset_icp(preset_line):
-    """The icp code in a `preset_dout = <18 binary digits>` line of pll_ctrl_cosim
-    (dout = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked,
-    search_fail}, most significant first)."""
-    m = re.fullmatch(r"\s*preset_dout = ([01]{18})\s*", preset_line)
-    if not m:
-        raise ValueError(f"not a preset_dout line: {preset_line!r}")
-    return int(m.group(1)[5:9], 2)
-
-
-def pump_code_table(folder):
-    """{N: icp code} of the register block's table at reset, N = 8..12: pll_ctrl_cosim
-    built with -DNDIV=N -DSTART_TRACKING, read by `vvp ... +print_preset`."""
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise RuntimeError("iverilog or vvp is not on PATH")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    table = {}
-    for n in range(8, 13):
-        out = folder / f"cosim_n{n}.vvp"
-        proc = subprocess.run(["iverilog", "-g2012", f"-DNDIV={n}", "-DSTART_TRACKING", "-o",
-                               str(out)] + [str(s) for s in COSIM], capture_output=True, text=True)
-        if proc.returncode != 0:
-            raise RuntimeError("iverilog failed on pll_ctrl_cosim: " + proc.stderr.strip())
-        proc = subprocess.run(["vvp", "-n", str(out), "+print_preset"], capture_output=True,
-                              text=True, cwd=folder)
-        lines = [ln for ln in proc.stdout.splitlines() if ln.startswith("preset_dout")]
-        if proc.returncode != 0 or len(lines) != 1:
-            raise RuntimeError(f"pll_ctrl_cosim +print_preset (N = {n}) printed "
-                               f"{proc.stdout.strip()!r}")
-        table[n] = preset_icp(lines[0])
-    return table
-
-
-class NoRelock(ValueError):
-    """The relock run went through, but the loop did not relock with the kept band: the
-    phase error never stayed under the limit, the band moved, or a search ran."""
-
-
-RELOCK_SOURCES = [ROOT / "model" / "pll_relock_tb.sv", ROOT / "model" / "pll_model.sv",
-                  ROOT / "rtl" / "pll_ctrl.sv"]
-RELOCK_LIMIT_S = 50e-12
-RELOCK_HOLD_CYCLES = 50
-
-
-def nearest_errors(t_ref, t_fb):
-    """fb minus ref (s) at each reference edge, with the nearest fb edge (ties to the later).
-    Unlike urtide.measure.phase_errors it takes a cycle slip (a relock may slip while it
-    settles): each reference edge just gets its nearest fb edge."""
-    t_ref = np.asarray(t_ref, dtype=float)
-    t_fb = np.asarray(t_fb, dtype=float)
-    if t_ref.size == 0 or t_fb.size == 0:
-        raise ValueError("no reference or no fb edges")
-    if np.any(np.diff(t_ref) <= 0) or np.any(np.diff(t_fb) <= 0):
-        raise ValueError("edge times do not increase")
-    err, _ = measure._nearest_feedback(t_ref, t_fb)     # the loop bench's own pairing
-    return t_ref, err
-
-
-def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLES,
-                   f_ref=FREF):
-    """Relock after the wake from a pll_relock_tb log (with +model_print_edges).
-
-    The phase error at each reference edge after the wake from fb's first edge on, up to
-    fb's last (nearest_errors: a slip while it settles is taken); relock_s = the first edge from which
-    every error is under limit, minus the wake time. At least hold_cycles edges must
-    follow it, the band must be the same before standby and at the end, and no search may
-    have run after the wake (hold rising, or the divider on under a held filter). Returns
-    dict relock_s, band, hold_rises, t_wake, last_error_s, standby_outs; a log with a
-    line missing fails; a relock not made with the kept band is NoRelock.
-    """
-    t_ref, t_fb, tags = [], [], {}
-    for ln in log_text.splitlines():
-        f = ln.split()
-        if len(f) == 4 and f[:2] == ["pll_model", "edge"] and f[2] in ("ref", "fb"):
-            (t_ref if f[2] == "ref" else t_fb).append(float(f[3]))
-        elif f and f[0] in ("tb_wake", "tb_standby", "tb_locked", "tb_band", "tb_hold_rises",
-                            "tb_searches", "tb_standby_outs", "tb_wake_vctrl"):
-            if f[0] in tags:
-                raise ValueError(f"{f[0]} appears twice in the log")
-            tags[f[0]] = f[1:]
-    if "tb_done" not in log_text:
-        raise ValueError("the relock run did not finish (no tb_done)")
-    for k in ("tb_wake", "tb_band", "tb_hold_rises", "tb_searches"):
-        if k not in tags:
-            raise ValueError(f"the relock log has no {k} line")
-    t_wake = float(tags["tb_wake"][0])
-    b0, b1 = (int(x) for x in tags["tb_band"])
-    rises = int(tags["tb_hold_rises"][0])
-    searches = int(tags["tb_searches"][0])
-    outs = standby_outs(tags.get("tb_standby_outs"))
-    if b0 != b1:
-        raise NoRelock(f"the band moved from {b0} to {b1} over standby and wake")
-    if rises or searches:
-        raise NoRelock(f"a search ran after the wake: hold rose {rises} times, the divider "
-                       f"ran {searches} times under a held filter")
-    t_ref = np.array([t for t in t_ref if t > t_wake])
-    t_fb = np.array([t for t in t_fb if t > t_wake])
-    if t_fb.size == 0:
-        raise ValueError("no fb edge after the wake")
-    # reference edges from half a period before fb's first edge to half a period after its
-    # last: a run that ends between a reference edge and its fb edge leaves that reference
-    # edge without its partner, and the nearest fb would be a whole period off
-    keep = (t_ref > t_fb[0] - 0.5 / f_ref) & (t_ref < t_fb[-1] + 0.5 / f_ref)
-    ref, err = nearest_errors(t_ref[keep], t_fb)
-    bad = np.nonzero(np.abs(err) >= limit)[0]
-    k = int(bad[-1]) + 1 if bad.size else 0
-    if ref.size - k < hold_cycles:
-        raise NoRelock(f"the phase error was under {limit * 1e12:.0f} ps for the last "
-                       f"{ref.size - k} edges only, not {hold_cycles}; the last ten errors "
-                       f"{', '.join(f'{x * 1e12:.1f}' for x in err[-10:])} ps")
-    return dict(relock_s=float(ref[k] - t_wake), band=b0, hold_rises=rises, t_wake=t_wake,
-                last_error_s=float(err[-1]), standby_outs=outs)
-
-
-def standby_outs(fields):
-    """The logic's outputs at the end of the standby from the fields of pll_relock_tb's
-    'tb_standby_outs HOLD EN_CP EN_RING EN_DIV ICP' line: a dict of those names (bits 0/1,
-    icp 0..15), or None when the log has no such line; a garbled line fails."""
-    if fields is None:
-        return None
-    names = ("hold", "en_cp", "en_ring", "en_div", "icp")
-    if len(fields) != len(names) or not all(re.fullmatch(r"\d+", x) for x in fields):
-        raise ValueError(f"tb_standby_outs {' '.join(fields)!r}: five whole numbers expected")
-    out = dict(zip(names, (int(x) for x in fields)))
-    if any(out[n] not in (0, 1) for n in names[:4]) or not 0 <= out["icp"] <= 15:
-        raise ValueError(f"tb_standby_outs {' '.join(fields)!r}: bits or a 4-bit code expected")
-    return out
-
-
-def run_relock(params_path, folder, ndiv=12, standby_us=5.0, after_us=6.0, wake_vctrl=None):
-    """pll_relock_tb in Icarus with the parameter set at params_path: relock_figures of its
-    log (the log is kept in folder as relock_nN.log). wake_vctrl (V): vctrl on both of the
-    model's capacitors at the end of the standby, where a standby longer than the run leaves
-    it (+tb_wake_vctrl)."""
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise RuntimeError("iverilog or vvp is not on PATH")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / "relock_tb.vvp"
-    proc = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(s) for s in RELOCK_SOURCES],
-                          capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise RuntimeError("iverilog failed on the relock bench: " + proc.stderr.strip())
-    proc = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={Path(params_path).resolve()}",
-                           f"+tb_ndiv={ndiv}", f"+tb_standby_us={standby_us}",
-                           f"+tb_after_us={after_us}", "+model_print_edges"]
-                          + ([] if wake_vctrl is None else [f"+tb_wake_vctrl={wake_vctrl:.6f}"]),
-                          capture_output=True, text=True, cwd=folder)
-    log = proc.stdout + proc.stderr
-    (folder / f"relock_n{ndiv}.log").write_text(log)
-    if proc.returncode != 0 or "error" in proc.stdout or "FATAL" in log:
-        raise RuntimeError(f"the relock run failed (exit {proc.returncode}): " + log[-1500:])
-    return relock_figures(log)
 
 
 def step_error_pct(err_loop, err_model):

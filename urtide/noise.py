@@ -114,10 +114,10 @@ F_LO, F_HI = 1e4, 25e6            # the row's integration band (Hz)
 # ---- the ISF measurement
 KICK_Q_C = 1e-15                 # charge of one kick (C): about 1 % of a phase node's swing
 N_KICKS = 8                      # kicks per node class, evenly over one cycle (N/8 an integer); 16
-                                 # gave 10.5 ps against these 10.6 ps at ss for 64 CPU-s more
-                                 # (make budget CORNER=ss, tree of 18a3a1b with each setting)
+                                 # gave rj 10.5 ps against these 10.6 ps (bench budget at ss), for
+                                 # a kicked run twice as long
 SLOT_CYCLES = 2                  # whole cycles between kicks (plus 1/N): at ss a slot of one cycle left
-                                 # the 2 q kick 3.2 % off twice the q kick (bench model at ss, tree of e4af646)
+                                 # the 2 q kick 3.2 % off twice the q kick (bench model at ss)
 STEPS_PER_CYCLE = 200
 SETTLE_S = 5e-9                  # the first kick after this (the ring's start, the deck's .ic)
 SETTLE_CYCLES = 0.5              # a kick's window starts this long after it (the fast modes)
@@ -1160,19 +1160,6 @@ def read_table(path):
     if a.ndim != 2 or a.shape[0] < 2 or a.shape[1] != len(cols) + 1:
         raise NoiseError(f"{path}: rows do not have {len(cols) + 1} columns")
     return head, cols, a
-
-
-def loop_preset(env, folder, f_out=F_OUT):
-    """The band and the ring deck's vctrl for f_out, found as the loop bench finds them
-    (benches/loop.py preset(): urtide.ring.serving_band, then urtide.ring.vctrl_for)."""
-    import importlib.util
-
-    spec = importlib.util.spec_from_file_location("urtide_loop_bench",
-                                                  ROOT / "benches" / "loop.py")
-    loop = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loop)
-    pre = loop.preset(env, f_out, Path(folder))
-    return pre.band, pre.vctrl
 
 
 def band_from_params(params, pair, f_out=F_OUT, window=(ring.VMIN, ring.VMAX)):

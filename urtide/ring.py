@@ -24,14 +24,20 @@ the two adjacent bands whose middles bracket the target, the one in which the ta
 vctrl, interpolated linearly between the window's ends, lies nearer the middle of the
 window. It needs a band's window ends only, so a bench that holds the whole table and a
 bench that searches a few bands give the same band.
+
+The loop's preset (preset): the band that serves a frequency, found by serving_band from
+cheap runs of a few bands' window ends, and the vctrl for the frequency in it (vctrl_for)
+from runs with the loop deck's own time step and tolerances (NUMERICS), read 5 to 19 ns
+after the ring starts, as the loop starts 4 to 9 ns after it. The loop bench presets its
+loop with it, bench budget its noise budget and bench ring_spacing its phase spacing run.
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from urtide.spice import ROOT, SpiceError, run
+from urtide.spice import ROOT, SpiceError, corner_includes, run
 
 VMIN, VMAX = 0.35, 0.80          # control window (V): the pump's matched window
 CODES = list(range(32))          # band codes, 0 = fastest band
@@ -107,36 +113,51 @@ def ring_node_loads():
     return lines
 
 
+# The ring cell in the ring decks (this one and bench ring_core's): its vdd pin (the enable
+# and vring-sense inverters) on vdd_ro, which the ammeter vsense feeds from vdd; en and the
+# band code b4..b0 each through 1 kohm from a {vdd}-level source (ven, vbB), whose dc a
+# control block alters (set_code).
+RING_CELL = "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd_ro 0 ring"
+AMMETER = "vsense vdd vdd_ro 0"
+
+
+def enable_lines():
+    return ["ven en_src 0 {vdd}", "ren en_src en 1k"]
+
+
+def band_lines():
+    return [ln for b in range(5) for ln in (f"vb{b} b{b}_src 0 0", f"rb{b} b{b}_src b{b} 1k")]
+
+
+def kick(vdd):
+    """The start: ph0 and ph4 apart by .ic, every other node from the operating point."""
+    return f".ic v(ph0)=0 v(ph4)={0.7 * vdd:.3f}"
+
+
 def deck_head(env, title, options=OPTIONS):
     """Title, includes and the circuit (bias + V2I + ring + loads), without .control;
     options: the deck's .options line."""
-    vdd = env["vdd"]
     lines = [
         f"* ring ({title}): bias + v2i + ring with band banks + phase-buffer loads, "
         f"corner {env['SIGNOFF_CORNER']}",
         "* measures: ring frequency from zero crossings of v(ph0)-v(ph4), supply current "
         "of ring + v2i (vsense)",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
+        *corner_includes(env),
         options,
         "vdd vdd 0 {vdd}",
         "* ring and v2i draw through this ammeter; the bias and the buffers straight from vdd",
-        "vsense vdd vdd_ro 0",
+        AMMETER,
         "* the bias block, enabled as in spice/pll.spice",
         "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
         "* ib_cp load: the pump's input diode stand-in",
         "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 1k",
+        *enable_lines(),
         f"vvc vc_src 0 {VMIN}",
         "rvc vc_src vctrl 1k",
         "cvc vctrl 0 1p",
-    ]
-    for b in range(5):
-        lines += [f"vb{b} b{b}_src 0 0", f"rb{b} b{b}_src b{b} 1k"]
-    lines += [
+        *band_lines(),
         "xv2i vctrl en ib_v2i vring vdd_ro 0 v2i",
-        "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd_ro 0 ring",
+        RING_CELL,
         "* the wire loads of spice/pll.spice on the oscillator's nets",
         "cw_vring vring 0 {15f*cap_cpara}",
         "cw_ibv2i ib_v2i 0 {10f*cap_cpara}",
@@ -144,7 +165,7 @@ def deck_head(env, title, options=OPTIONS):
         "cw_vbp vbp 0 {10f*cap_cpara}",
     ]
     lines += ring_node_loads()
-    lines.append(f".ic v(ph0)=0 v(ph4)={0.7 * vdd:.3f}")
+    lines.append(kick(env["vdd"]))
     return lines
 
 
@@ -394,3 +415,82 @@ def serving_band(range_of, target, codes=CODES):
         raise ValueError(f"band {band} ({fmin!r} .. {fmax!r}) is the nearest to {target!r} "
                          f"and does not hold it")
     return band
+
+
+# ---------------------------------------------------------------- the loop's preset
+
+@dataclass(frozen=True)
+class Numerics:
+    """ngspice's time step and tolerances for the loop deck (bench loop) and the preset's
+    accurate ring runs; halved() is the convergence run's (URTIDE_LOOP_CONVERGENCE=1)."""
+    step: float = 33e-12     # largest time step (about 50 a ring period at 600 MHz)
+    corner_gap: float = 66e-12   # the reference's extra corners (bench loop's ref_source)
+    reltol: float = 1e-3
+    abstol: float = 1e-12
+    vntol: float = 1e-6
+    chgtol: float = 1e-13
+    trtol: float = 7.0
+    klu: bool = False
+
+    def options(self):
+        return (f".options method=trap reltol={self.reltol:g} abstol={self.abstol:g} "
+                f"vntol={self.vntol:g} chgtol={self.chgtol:g} trtol={self.trtol:g}"
+                + (" klu" if self.klu else ""))
+
+    def halved(self):
+        return replace(self, step=self.step / 2, reltol=self.reltol / 2,
+                       abstol=self.abstol / 2, vntol=self.vntol / 2,
+                       chgtol=self.chgtol / 2, trtol=self.trtol / 2)
+
+
+NUMERICS = Numerics()
+PERIOD_OFFSET = 11.0         # the ring's period grows as (code + 11) (bench ring_bands, tt)
+
+
+@dataclass(frozen=True)
+class Preset:
+    band: int
+    vctrl: float             # V, for f in the ring deck
+    kvco: float              # Hz/V there, from the accurate runs
+
+
+def preset(env, fout, folder, num=NUMERICS):
+    """Band and vctrl presets for fout from the ring deck at this corner (the module
+    header: the loop's preset).
+
+    The band: serving_band, whose binary search reads the window's ends of four to six
+    bands, each from two SEARCH runs (1 % is enough to tell bands 4 % apart). The vctrl
+    and the gain there: vctrl_for, a TABLE run at the middle of the window and three
+    accurate runs with num's time step and tolerances, 5 to 19 ns after the ring starts,
+    as the loop starts 4 to 9 ns after it.
+    """
+    ends = {}
+
+    def guess(code):
+        """Expected frequency (Hz) at the middle of the window, and the run's margin."""
+        mids = {c: 0.5 * sum(e) for c, e in ends.items()}
+        if not mids:
+            return fout, 2.0
+        if len(mids) == 1:
+            # one band measured: the period grows about linearly with the code, as
+            # (code + PERIOD_OFFSET)
+            (c1, f1), = mids.items()
+            return f1 * (c1 + PERIOD_OFFSET) / (code + PERIOD_OFFSET), 1.5
+        near = sorted(mids, key=lambda c: abs(c - code))[:2]
+        (ca, cb) = sorted(near)
+        pa, pb = 1.0 / mids[ca], 1.0 / mids[cb]
+        return 1.0 / (pa + (pb - pa) * (code - ca) / (cb - ca)), 1.25
+
+    def range_of(code):
+        if code not in ends:
+            fg, margin = guess(code)
+            r = points_run(env, code, [VMIN, VMAX], [0.75 * fg, 1.25 * fg], folder,
+                           f"band{code:02d}", margin=margin, acc=SEARCH, options=num.options())
+            ends[code] = (r[0]["f"], r[1]["f"])
+        return ends[code]
+
+    band = serving_band(range_of, fout)
+    steps = max(8, round(1.0 / (num.step * fout)))
+    acc = Accuracy(nper=8, settle=3, steps=steps, min_settle_s=5e-9)
+    pt = vctrl_for(env, band, ends[band], fout, folder, TABLE, acc, num.options())
+    return Preset(band, pt.vctrl, pt.kvco)

@@ -1,19 +1,16 @@
-"""Running ngspice for Urtide's command benches.
+"""Running ngspice for Urtide's benches.
 
-A command bench (see signoff/urtide.toml) is started by signoff with the corner in
-its environment: SIGNOFF_HEADER (models, temperature, the .param vdd line),
-SIGNOFF_NETLIST (the subcircuits of the bench's leaf cells) and SIGNOFF_DIR (the
-bench's own run folder). The functions here write a deck into that folder, run
-ngspice on one thread, and fail loudly: a deck that ngspice rejects, a simulation
-that stops early, or a measurement that ngspice could not make is an error, never
-a zero.
+A bench (urtide.bench has its shell: the corner that signoff gives, the two-at-a-time
+runner, the exit) writes a deck into its run folder; the functions here run ngspice on one
+thread there and fail loudly: a deck that ngspice rejects, a simulation that stops early,
+or a measurement that ngspice could not make is an error, never a zero. They also read
+what ngspice wrote (wrdata files, meas results, a deck's .param values).
 """
 
 import os
 import re
 import subprocess
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,18 +55,10 @@ class SpiceError(RuntimeError):
     """ngspice failed, or its output could not be read."""
 
 
-def corner_env():
-    """The corner signoff gives a command bench, as a dict; missing keys fail."""
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-            "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [k for k in need if not os.environ.get(k)]
-    if missing:
-        raise SpiceError("not started by signoff: missing " + ", ".join(missing))
-    env = {k: os.environ[k] for k in need}
-    env["vdd"] = float(env["SIGNOFF_VDD"])
-    env["temp"] = float(env["SIGNOFF_TEMP"])
-    env["dir"] = Path(env["SIGNOFF_DIR"])
-    return env
+def corner_includes(env):
+    """A deck's lines that include the corner signoff gives a bench (urtide.bench
+    corner_env): its header (models, temperature, .param vdd) and its netlist."""
+    return [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
 
 
 def spiceinit_text():
@@ -94,7 +83,7 @@ def write_spiceinit(folder):
     os.replace), and only when it is missing or differs: two ngspice runs that share a
     folder (two at a time, as the benches run them) otherwise raced, one reading the file
     while the other had truncated it, and ngspice then ran without the kit's OSDI models
-    ('Unknown model type psp103va', bench model at tt in the clean-clone CI of 040c9e3)."""
+    ('Unknown model type psp103va')."""
     path = Path(folder) / ".spiceinit"
     text = spiceinit_text()
     if path.exists() and path.read_text() == text:
@@ -151,13 +140,6 @@ def run(deck_text, folder, name="run", timeout_s=None, expect_stop=False, stop_o
         tail = "\n".join(bad[:10] or lines[-15:])
         raise SpiceError(f"ngspice run {deck} failed ({'; '.join(problems)}):\n{tail}")
     return text
-
-
-def two_at_a_time(jobs):
-    """Run independent jobs, two at a time (each runs one ngspice); results in order."""
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = [ex.submit(j) for j in jobs]
-        return [f.result() for f in futs]
 
 
 def stop_lines(lines):

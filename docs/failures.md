@@ -1190,7 +1190,10 @@ trial's sizes.
   200 ns ramp; ss_cold, the dip), and at ff_hot still with a 200 ps step; Gear with a 500 ps
   step then failed once (ss_cold, band 31 at 0.35 V, the 200 ns ramp, at xbias.vbpc). Fix:
   bench ring_start integrates with Gear and a 200 ps largest step (its header), which ran
-  every case at the five corners.
+  every case at the five corners; with the 2 us ramp moved to band 31 at 0.35 V it failed once
+  more at tt (the clean-clone CI of 327ffd9: xbias.vbpc at 2.03 us), and rshunt 1e12 ohm ran
+  that deck where gmin 1e-10 and itl4 100 did not; the bench takes it too (five corners, no
+  failure, scratch runs of the bench).
 - **The model's net charge per cycle was not converged** (found reading bench model's digits:
   urtide.blocks.pfd_pump, the PFD driving the pump with aligned edges): with a 20 ps largest
   step it gave 0.57 fC at code 1100 at tt, where a 10 ps step gave 0.04 to 0.07 fC, as did

@@ -5,9 +5,9 @@ One parameter set a corner, read by two forms of the loop that cannot drift apar
 | File | What it is |
 |---|---|
 | `pll_model.sv` | Real-number SystemVerilog model of the analog loop (PFD with its reset overlap, pump legs and net charge per cycle, R1-C1 parallel C2 with the hold switch to vhold, ring f(band, vctrl) from the band table, divider N = 8 + s with its delay, standby). Exact edge times: the filter is solved in closed form between events, the ring's phase integrated, the next fb edge found by Newton's method. Runs under Icarus 13 (`iverilog -g2012`) and Verilator 5 (`--binary --timing`). Its header has the port list, the starting state and the plusargs. |
-| `params/{tt,ss,ff}.txt` | The committed parameter sets (generated; the file's first lines say by what and from which run). |
-| `gen_params.py` | The generator: `measure_corner` runs the block measurements of `urtide/blocks.py` at a corner (bench `model` calls it); `--install` copies a fresh set from a bench run into `params/`. |
-| `pll_model_step_tb.sv` | The model alone with constant codes, from a chosen start: the phase-step run (`urtide.model.sv_phase_errors`). |
+| `params/{tt,ss,ff,ss_cold,ff_hot}.txt` | The committed parameter sets (generated; the file's first lines say by what and from which run). |
+| `gen_params.py` | The installer: `--install` copies a fresh set from a bench run into `params/`; the measurement itself is `urtide.params.measure_corner`, which runs the block measurements of `urtide/blocks.py` at a corner (bench `model` calls it). |
+| `pll_model_step_tb.sv` | The model alone with constant codes, from a chosen start: the phase-step run (`urtide.logic.sv_phase_errors`). |
 | `pll_relock_tb.sv` | The logic `rtl/pll_ctrl.sv` around the model: search, lock, standby, wake (the relock figure of bench `model`). |
 
 The equations are in `urtide/model.py` (Fahim, *Clock Generators for SOC Processors*,
@@ -41,10 +41,10 @@ so that, in a free run, fb's first rising edge comes at that time (here 300 ps a
 reference edge: fb late). `+model_print_edges` prints every ref and fb rising edge;
 `+model_print_errors` prints the error of each PFD cycle. From Python:
 
-    from urtide import model
+    from urtide import logic, model
     p = model.read_params("model/params/tt.txt")
     start = dict(band=10, ndiv=12, code=12, vctrl_v=0.5657, initial_error_s=300e-12)
-    ref_times, errors = model.sv_phase_errors("model/params/tt.txt", start, 80, "build/step")
+    ref_times, errors = logic.sv_phase_errors("model/params/tt.txt", start, 80, "build/step")
 
 `errors` is the model's phase error at each reference edge (fb edge minus ref edge, s),
 measured from the printed edges by `urtide.measure.phase_errors`, as the loop bench measures

@@ -2,7 +2,7 @@
 
 | File | What it is |
 |---|---|
-| `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header has the states, windows, tolerances and timings, the register map and the clock-domain crossings; this page sums them up. |
+| `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header states the states, their timings and the rules in short, with their reasons; this page has their derivations, the register map and the clock-domain crossings. |
 | `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
 Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
@@ -40,15 +40,64 @@ time-out (512 cycles) fires.
 Without a reference an fb-domain watchdog (16 fb edges without the reference's Gray pair
 moving) forces hold = 1, en_cp = 0 and locked = 0.
 
-Why the divider comes on with the pump: while it is stopped, fb is low and every
-reference edge sets the PFD's UP flip-flop. Released at the edge where the pump turns on,
-the divider's first fb edge comes its first-edge latency later (6.6 to 10.2 ns at N = 12..8
-in the logic bench's wakes: 0.33 to 0.51 of a reference period, the most at N = 8, ss),
-resets that UP and is paired with that edge: the loop starts with fb late by the latency,
-and the pump's first pulse has the right sign. Released half a period earlier (the
-previous rule), the first fb edge came before that reference edge at N = 9..12 and cleared
-the stale UP with the pump off, so the PFD paired the reference edge with fb's second
-edge, about 17 ns later: a pump kick of 17 ns at full current and a slipped cycle.
+### States
+
+The outputs {hold, en_cp, en_ring, en_div} of each state; every output is a flop, loaded
+from the next state, so no output glitches on a state change.
+
+| State | Outputs | What it does, and for how long |
+|---|---|---|
+| BIAS | 1 0 0 0 | After reset: the bias settles, the filter is held at vhold. A counted wait, BIAS_CYCLES = 64 reference cycles, 1.28 us: the bias reaches 90 % of its currents before its 1 us supply ramp ends, and wakes within 0.15 us, at every corner (bench bias_op). |
+| RING | 1 0 1 1 | Ring and divider on, filter held. RING_CYCLES = 128, 2.56 us: C1 follows vhold through R1 and the hold path (the hold switch and vhold's source), 8.75 + 10.0 kOhm into 51.2 pF at tt, a time constant of about 0.97 us (the committed model parameters of tt); 2.6 of them leave 7 % of a start offset, 18 mV of a 0.25 V one after a loss of lock, when the first search step counts; each later step counts 1.36 us later, the last 5.4 us later. |
+| STEP | 1 0 1 1 | One search step (Frequency detector and band search); five of them, then NEAR, or VERIFY if the code is 0. |
+| NEAR | 1 0 1 1 | One more count: the other band of the last pair. |
+| VERIFY | 1 0 1 1 | One more count, at code 0 only (is band 0 fast enough?). |
+| DIV_OFF | 1 0 1 0 | One reference cycle: the divider is stopped and cleared. |
+| RELEASE | 0 0 1 0 | One reference cycle: the hold is released with the pump and the divider still off (vctrl floats at vhold). |
+| TRACK | 0 1 1 1 | The loop runs; the lock detector drives `locked`. The pump and the divider come on at the same rising edge of the reference, the one that enters TRACK (the release rule, below). |
+| WAKE | 1 0 1 0 | After standby: the ring restarts (WAKE_CYCLES = 2), then RELEASE. |
+| STANDBY | 1 0 0 0 | Ring, pump and divider off; bias on; the band code is kept and the filter is held at vhold. |
+| FAIL | 1 0 0 0 | The search failed (`search_fail`, the end-band trial below). |
+| RESTART | 1 0 0 0 | RESTART_CYCLES = 4 (80 ns), then RING: every entry to RING from a state with en_ring high (a loss of lock with lol_restart = 1, a start write, a lost reference, the restarts below) comes through here; from BIAS, STANDBY and FAIL (en_ring already low) RING follows at once. |
+
+Every state that waits is counted in reference cycles, so nothing waits for an fb edge:
+without fb the starts are retried (Ring restarts), then the search counts 0, ends at code 0,
+VERIFY counts 0, the end-band trial in band 0 sees no fb edge, its time-out fires and the
+sequencer goes to FAIL; in TRACK the lock time-out fires. Without a reference the logic
+does not clock: the fb-domain watchdog (Clock domains) then forces the safe outputs.
+
+### The release rule (from a search and on a wake alike)
+
+While the divider is stopped fb is low, and every rising edge of the reference sets the
+PFD's UP flip-flop: UP is set, stale, when the divider is released. The divider's first fb
+edge comes its first-edge latency L after the release: div_first_cycles = 3.98 ring cycles
+plus div_delay (0.33 to 0.62 ns) in the model parameters of the three corners, which the
+closed loop makes 6.6 to 10.2 ns at N = 12..8 (the logic bench prints it at every wake; one
+run of it printed 6.61 to 9.79 ns at ff, 6.79 to 10.00 at tt, 7.01 to 10.22 at ss; the
+pump, on during the first count, speeds the ring a little). The divider is therefore
+released at the rising edge E where the pump turns on: fb's first edge comes L after E and
+resets the UP that E holds, so the PFD pairs it with E, the pump's first pulse (UP, L long)
+has the sign of the true error (fb late), and every later fb edge pairs with the reference
+edge before it.
+
+Stated rule: the first fb edge follows the reference edge at which the pump turns on by
+less than one reference period, at every N and corner. The start error is +L (fb late),
+0.33 to 0.51 of a reference period: under half a period at N = 9..12; at N = 8, the longest
+latency, 0.490 (ff), 0.500 (tt) and 0.511 (ss) of a period, where the nearest reference edge
+to fb's first edge may be the next one but the PFD, which pairs edges in order, still sees
++L. Its reason is the latency and the logic's clock: a release can only be timed by the
+reference's two edges, and only a release at E puts the first fb edge after the edge that
+the PFD pairs it with, with margin (9.8 ns or more to the next one) at every N and corner.
+
+The previous rule, a release at the falling edge before E, put the first edge L - 10 ns
+from E: before E at N = 9..12 (about -3 ns at N = 12, tt), where it cleared the stale UP
+with the pump off; E then set UP again and the PFD paired it with fb's second edge about 17
+ns later, so the pump ran 17 ns at full current and fb slipped a cycle (at N = 8 it put the
+first edge 0.3 to 0.6 ns after E by the parameters' latency, a margin that a ring 3 to 6 %
+fast closes).
+
+Relock from standby with this rule: bench model's relock_us and relock_long_us, and the
+logic bench's wakes, print it (the README's results).
 
 ## Ring restarts
 
@@ -88,76 +137,187 @@ before every start of a ring that may have run:
   fb: then the end-band trial's time-out (FAIL) or, in manual mode, the lock time-out
   decides, as before.
 
-No status bit or counter was added: the register map of `docs/datasheet.py` names every
+No status bit or counter was added: the datasheet's register map (docs/sheet/tree.py) names every
 bit of the status word, and the restarts show as `busy` (RESTART counts as a start-up)
 and, in TRACK, as `lol`.
 
 ## Frequency detector and band search
 
-fb's 5-bit Gray count is sampled on clk_ref's falling edge (exact at lock, where fb's edges
-sit on the rising edges) and re-timed on its rising edge; each step counts a window of 64
-reference cycles and keeps its bit when the count exceeds 64 (the ring is too fast; code 0
-is the fastest band). Wrong decisions can only fall within 1/64 = 1.6 % above the target,
-under the smallest band step of the table (at its slow end, in the committed model
-parameters). After the five steps a sixth count (NEAR) takes the other band of the last
-pair (k, k + 1) and keeps the one whose count is nearer 64: the loop is released in the
+In short: fb's 5-bit Gray count is sampled on clk_ref's falling edge (exact at lock, where
+fb's edges sit on the rising edges) and re-timed on its rising edge; each step counts a
+window of 64 reference cycles and keeps its bit when the count exceeds 64 (the ring is too
+fast; code 0 is the fastest band). Wrong decisions can only fall within 1/64 = 1.6 % above
+the target, under the smallest band step of the table (at its slow end, in the committed
+model parameters). After the five steps a sixth count (NEAR) takes the other band of the
+last pair (k, k + 1) and keeps the one whose count is nearer 64: the loop is released in the
 band that runs nearer the target at vhold (the wake starts there too). Search: 6 × 68
 cycles = 8.2 us.
 
-A search that ends at an end code (final code 31 with band 31 still too fast at vhold, or
-code 0 with VERIFY counting under 64) runs the end-band trial: the loop is released in
-that band as after any search, with the code not yet valid and `busy` still 1, and the
-lock detector decides. The trial passes when `locked` rises, which in the trial needs 128
-passing windows in a row (a frequency error over 0.4 % cannot show them); it fails when
-`locked` has not risen 512 reference cycles after the edge that enters TRACK (the lock
-time-out). Only then is `search_fail` raised: the safe state FAIL holds the filter at
-vhold with the pump, ring and divider off and the band at the failing end code, until a
-start write. (At ff_hot, 400 MHz lies inside bands 30 and 31 over the control window while
-band 31 runs 441 MHz at vhold: that search ends at code 31 and the trial locks; at ff it
-ends at band 29: the logic bench at the five corners on the committed model parameters of
-3b9c44b.)
+### Frequency detector
+
+fb clocks a 5-bit binary counter and its registered Gray code. clk_ref's falling edge
+samples the Gray code (first synchroniser flop), its rising edge re-times it (second flop,
+half a reference period to settle), and each rising edge takes the difference with the
+sample one reference period before: delta = the fb edges in the last reference period,
+sampled half a period away from the reference edges. At lock fb's edges sit at the
+reference's rising edges, so that sample is exact: delta = 1 in every cycle. In the search
+fb's phase is arbitrary and each sample is the count or the count one edge earlier; the sum
+of the deltas over a window of W cycles telescopes to the fb edges in W reference periods,
+within one.
+
+Window W = WINDOW_CYCLES = 64. A step decides "too fast" when the sum exceeds W. That is
+certain when fb is faster than the reference, and a "too slow" decision is certain when fb
+is slower than (W + 1)/W of it: the only wrong decisions fall within 1/W = 1.6 % above the
+target, under the smallest band step of the table (2.3 % at ff, 2.4 % at tt and ss, at its
+high-code, slow end, between the bands' frequencies at vhold in the committed model
+parameters), so the search ends at most one band from the code that an exact count would
+give. W = 32 (3.1 %) would not be under the smallest step; W = 128 would double the search
+time for no band that needs it.
+
+Search time: 5 steps of SETTLE_CYCLES (4) + W cycles = 340 reference cycles, 6.8 us, plus
+the sixth count of 68 cycles (NEAR, or VERIFY when the code is 0). Fahim, *Clock Generators
+for SOC Processors*, section 3.5.1, gives b reference periods for a b-bit binary search whose
+detector counts the oscillator itself for one reference period; this one counts the divided
+clock, N = 8..12 times slower, and needs 1/W = 1.6 % where one reference period of the
+oscillator would resolve only 1/N, 8 to 12 %: hence a window of 64 periods a step.
+
+The 5-bit count aliases at 32 fb edges a reference period (1.6 GHz), far above fb's top (the
+top band divided by 8: about 133 MHz on the drawn ring at ff, 290 MHz at most on the
+schematic ring's extension past 0.8 V, End-band trial below); the window sum saturates at
+255.
+
+### Band search
+
+Binary search, most significant bit first (Fahim, section 3.5.1): the code starts at 0,
+each step sets its bit, lets SETTLE_CYCLES = 4 rising edges pass with the filter held (the
+first counted period starts 2.5 periods after the band changed), counts a window, and keeps
+the bit if the ring is too fast (code 0 is the fastest band; a higher code adds
+capacitance). After the five steps the code k is the highest code whose band, at vhold,
+runs faster than the target (within the detector's 1.6 %).
+
+Nearest-band step (NEAR). The search has counted one band of the pair (k, k + 1): k when
+the last step kept its bit, k + 1 when it cleared it. NEAR counts the other one and keeps
+the band whose count is nearer the window's W (a tie keeps k): the loop is released with
+the band that runs nearer the target at vhold, half a band step away at most, not up to a
+whole step and the detector's 1.6 % (at ss, N = 10, band 2 ran 0.4 % fast at vhold and band
+1, which the binary steps kept, 6 %: the wake from vhold then took 3.00 us in band 1 to
+relock). At code 0, VERIFY's count of band 0 and the last step's count of band 1 make the
+same choice.
+
+### End-band trial and search_fail
+
+A search that ends at an end code is not yet a failure: final code 31 (band 31 still too
+fast at vhold: the target is slower than the slowest band there) or final code 0 with VERIFY
+counting fewer than W edges (band 0 too slow at vhold). A target can still lie inside that
+band over the control window, with vctrl off vhold (at ff_hot, 400 MHz lies inside bands 30
+and 31 over the control window while band 31 runs 441 MHz at vhold: that search ends at code
+31 and the trial locks; at ff it ends at band 29: the logic bench at the five corners on the
+committed model parameters, `signoff sim signoff/urtide.toml logic`; on an earlier set of
+ff's parameters, 400 MHz lay inside bands 30 and 31 there while band 31 ran 408 MHz at
+vhold). The sequencer then releases the loop in the end band as after any search (DIV_OFF,
+RELEASE, TRACK: the code is not yet valid, `busy` stays 1, a band write is refused) and lets
+the lock detector decide.
+
+The trial passes when `locked` rises, which in the trial needs RELOCK_CYCLES = 128 passing
+windows in a row (not 24: a steady frequency error e shows 1/(2 e) passing windows before
+its first slip, so 128 windows pass only for e under 0.4 %, where 24 would pass up to about
+2 %: an end band that falls just short of the target is not taken for a lock). Then
+`code_valid` is set, `busy` falls and the loop runs on in TRACK as after any search. The
+trial's time-out is the lock time-out, ACQ_TIMEOUT = 512 reference cycles counted from the
+rising edge that enters TRACK: if `locked` has not risen 512 cycles after that edge, the
+trial fails.
+
+`search_fail`: the end-band trial did not lock within its time-out: the reference lies
+beyond what the end band reaches (the logic bench's unreachable references lie 10 % beyond
+what it reaches over all of vctrl, 0 V to the supply, which is 35 to 59 % beyond its reach
+over the control window at the three corners). A target that the end band reaches only
+outside the control window (vctrl under 0.35 or over 0.8 V, where the pump is not matched)
+can lock in the trial and is not flagged. The sequencer then goes to FAIL, the safe state:
+filter held at vhold, pump off, ring and divider off (no clock of a wrong frequency reaches
+the lanes), bias on, band = the end code that failed (0 or 31), `locked` 0, `search_fail` 1
+until a new start write.
+
+During the trial the ring runs in the end band with vctrl wherever the pump takes it: the
+drawn ring's band 0 runs 871 MHz at tt and 1061 MHz at ff at the top of the V2I's window
+(extracted: bench ring_core of signoff/ring.toml, `signoff sim signoff/ring.toml ring_core
+--corner C`); on the block schematics, before the ring was drawn, it ran 1.41 and 1.68 GHz
+at 0.8 V, and 1.86 and 2.29 GHz at the supply by the model's straight-line extension past
+0.8 V (bench model's ring runs on those schematics): each under the 3.3 GHz at which the
+divider counts right at every corner (bench divider_range).
 
 ## Lock detector
 
-In TRACK: a window of one reference period, tolerance 0 (one fb edge each period). So
-`locked` is a frequency lock: it counts fb edges and says nothing of their phase. The
-benches add their own phase criteria: the loop bench's `locked` figure also needs every
-reference-to-feedback phase error under 80 ps over its window; the logic and model benches
-time the phase error under 50 ps for 20 reference cycles.
-`locked` rises after 24 passing windows (128 in the end-band trial): with START_TRACKING at
-the 27th clk_ref rising edge after the reset is released, from RELEASE at the 26th edge
-counted from TRACK's first; both within 30 reference cycles. It falls within 2.5 reference periods of a slipped fb edge,
-and for a 1 % frequency error within 53 cycles from zero phase error. After a loss of lock
-in TRACK, 128 passing windows are needed (longer than the 100-cycle slip period of a 1 %
-error). A loss of lock (or the lock time-out) sets the sticky `lol` bit; `lol_restart`
-chooses between a new search (1, reset value: RESTART, RING, the search) and keeping the
-band with the loop running (0), except for a stopped ring (Ring restarts, above).
+In TRACK the detector's window is one reference period and its tolerance 0: a window passes
+when delta = 1 (one fb edge each period). So `locked` is a frequency lock: it counts fb
+edges and says nothing of their phase. The benches add their own phase criteria: the loop
+bench's `locked` figure also needs every reference-to-feedback phase error under 80 ps over
+its window; the logic and model benches time the phase error under 50 ps for 20 reference
+cycles.
+
+`locked` rises when LOCK_CYCLES = 24 windows in a row have passed (128 in the end-band
+trial); the first rising edge in TRACK only takes a baseline. With fb locked:
+
+- from reset with START_TRACKING (the detector starts at rst_n's rise): at the 27th clk_ref
+  rising edge after rst_n rises (2 edges of reset synchroniser, 1 baseline, 24 windows);
+- from RELEASE: at the 26th rising edge counted from the one that enters TRACK (1 baseline,
+  1 period for the first fb edge after the release, 24 windows).
+
+Both are within 30 reference cycles of the detector's start (checked: the logic bench's
+synthetic-fb case gives 26, the co-simulation smoke test 27).
+
+`locked` falls at the first window that fails: a missing or extra fb edge (a cycle slip) is
+seen by the first falling-edge sample after it, and `locked` falls at the second rising edge
+after that sample: within 2.5 reference periods of the slipped edge. A frequency error e
+drops it when the phase error has moved by half a reference period, 1/(2 e) periods: at 1 %
+from zero phase error, at most 53 reference cycles (50.5 to the half period, 2.5 to the
+sample and the state), 1.06 us. After a loss of lock (while the loop stays in TRACK)
+`locked` needs RELOCK_CYCLES = 128 passing windows to rise again: longer than the 100
+periods between the slips of a steady 1 % error, so such an error never shows `locked` after
+its first slip. (A steady error under about 2 % can show `locked` before its first slip,
+1/(2 e) periods from zero phase error, right after TRACK is entered; its first slip then
+drops it.)
+
+A loss of lock sets the sticky status bit `lol`. The control bit `lol_restart` chooses what
+follows: 1 (reset value) restarts the search (RESTART, RING, the steps); 0 keeps the band and
+the loop running, and `locked` rises again by the rule above; except for a stopped ring
+(Ring restarts, above). Lock time-out: TRACK without `locked` for ACQ_TIMEOUT = 512 cycles
+(10.2 us) counts as a loss of lock (`lol` set, then the same policy), except in the end-band
+trial of a search, where it is the trial's failure (`search_fail` and FAIL, `lol` not set).
+A reference lost during the trial restarts the search, as in the search's other states.
 
 ## Standby and wake
 
-Standby (control bit 1) turns ring, pump and divider off and closes the hold switch at
-the next rising edge: the filter is held at vhold for as long as the standby lasts, the
-band code is kept, the bias stays on. (A floating vctrl drifts: the running reference
-keeps the PFD's UP set, and the off pump leaks through its UP switches; on the
-transistors it settled at 0.90 to 1.08 V, from where the loop relocked in up to 3.7 us.)
-A search under way (its end-band trial included) ends (code not valid). Wake with a valid
-code: WAKE (ring on, filter still held, 2 cycles), RELEASE (hold open, 1 cycle), TRACK
-(pump and divider on at the same edge, as above): no search; the loop starts from vhold
-in the kept band, as after a search. Without a valid code, wake runs the whole search.
-The relock figure holds for a standby of any length (the filter is held at vhold
-throughout; the bias stays on); the README's results give it (bench model at N = 12, after
-5 us and after a standby long enough to settle), and the logic bench prints its wakes
-after 1 us.
+Standby (control bit 1) is taken from every state but BIAS (which ends first) at the next
+rising edge: ring, pump and divider off and the hold switch closed at that edge, so the
+filter is held at vhold for as long as the standby lasts, the band code is kept, the bias
+stays on. (A floating vctrl drifts: the running reference keeps the PFD's UP set, and the
+off pump leaks through its UP switches; after a long standby it sat at 0.90 to 1.08 V on the
+transistors, from where the loop relocked in up to 3.7 us: bench model's standby_vctrl_v.)
+A search under way (its end-band trial included) ends there: the code is marked not valid
+(status `code_valid` = 0).
+
+Wake (standby = 0) with a valid code (a finished search, or a band written by software):
+WAKE starts the ring with the pump off and the filter still held for 2 cycles, RELEASE
+releases the hold for one more, and TRACK switches the pump and the divider on at the same
+rising edge (the release rule above): the loop starts from vhold in the kept band, as after a
+search, and needs no search; the kept band runs within a band step of the target at vhold.
+Without a valid code, wake runs the whole search from RING. The relock figure holds for a
+standby of any length (the filter is held at vhold throughout; the bias stays on); the
+README's results give it (bench model at N = 12, after 5 us and after a standby long enough
+to settle), and the logic bench prints its wakes after 1 us.
 
 ## Register map (clk_ref domain; written at clk_ref's rising edge while reg_we = 1)
 
+reg_rdata is combinational from reg_addr. reg_addr is 4 bits wide (the ports of the block
+table give 2).
+
 | addr | name | bits |
 |---|---|---|
-| 0 | control | 0 start (write 1: restart, a new search or the manual band: through RESTART when `en_ring` is high or in RESTART, RING at once from FAIL or STANDBY; ignored in BIAS and in standby; reads 0), 1 standby, 2 manual (no search: use the band register), 3 lol_restart (reset `LOL_RESTART_RESET` = 1); 7:4 read 0 |
-| 1 | band | 4:0 the band code; a write sets it and marks it valid at once, except during a search (its end-band trial included), when it is refused and `wr_refused` set |
+| 0 | control | 0 start (write 1: restart, a new search or the manual band: through RESTART when `en_ring` is high or in RESTART, RING at once from FAIL or STANDBY; ignored in BIAS and in standby; reads 0), 1 standby (r/w, reset 0), 2 manual (r/w, reset 0: no search, use the band register), 3 lol_restart (r/w, reset `LOL_RESTART_RESET` = 1); 7:4 read 0 |
+| 1 | band | 4:0 the band code; a write sets it and marks it valid (`code_valid`) at once, except during a search (STEP, NEAR, VERIFY and the end-band trial), when it is refused and `wr_refused` set |
 | 2 | ndiv | N = 8..12 (s = N - 8; icp = the table's code for N); a write outside 8..12 is refused (N unchanged) and sets `wr_refused` |
-| 3 | status | 0 locked, 1 search_fail, 2 busy (start-up or restart (RESTART), search with its end-band trial, or wake under way), 3 lol (sticky), 4 wr_refused (sticky), 5 ref_lost (sticky), 6 in standby, 7 code_valid; write 1 to bits 3..5 to clear them |
-| 4..8 | pump code table | 3:0 the icp code for N = 8, 9, 10, 11, 12 |
+| 3 | status | 0 locked, 1 search_fail, 2 busy (BIAS to RELEASE, WAKE, RESTART, and TRACK in the end-band trial: a start-up, a restart, a search or a wake under way), 3 lol (sticky loss of lock), 4 wr_refused (sticky), 5 ref_lost (sticky: the watchdog saw the reference stop), 6 in standby (in STANDBY now), 7 code_valid; write 1 to bits 3..5 to clear them; the other bits are read only |
+| 4..8 | pump code table | 3:0 the icp code for N = 8, 9, 10, 11, 12 (r/w) |
 | 9..15 | | read 0, writes ignored |
 
 Reset values are parameters of `pll_ctrl`: `BAND_RESET` (16), `NDIV_RESET` (12, clamped to
@@ -171,10 +331,34 @@ rises (two-flop release synchroniser), and takes register writes from then on.
 
 ## Clock domains
 
-clk_ref and fb cross only through: the fb Gray count (falling-edge flop, then rising-edge
-flop in the clk_ref domain), the watchdog's ref_lost flag (two clk_ref flops) and its
-acknowledge (two fb flops), and the reference's 2-bit Gray pair into the watchdog (two fb
-flops). The watchdog's flag gates hold, en_cp and locked through one gate each.
+clk_ref and fb are asynchronous. They cross only here:
+
+- fb -> clk_ref: the 5-bit Gray count (one bit changes per fb edge), first flop on clk_ref's
+  falling edge, second on its rising edge (two-flop synchroniser).
+- fb -> clk_ref: the watchdog's ref_lost flag, two clk_ref flops; clk_ref -> fb: its
+  acknowledge, two fb flops (four-phase handshake).
+- clk_ref -> fb: a registered 2-bit Gray count that steps every 2 reference cycles (one bit
+  changes at a time), two fb flops, for the watchdog: WD_EDGES = 16 fb edges without a
+  change of it mean that the reference has stopped.
+
+The watchdog. A running reference changes the Gray pair every 40 ns: fb at 200 MHz sees a
+change every 8 edges or fewer, 10 with the synchroniser, under 16 (fb at its top: about 133
+MHz on the drawn ring at ff, fewer edges still). fb slower than the Gray count's period,
+160 ns, can alias with it and raise the flag falsely: that needs fb under 6.25 MHz, far
+below the slowest band at the bottom of vctrl's window divided by 12, and ends in a restart.
+Detection time: 16 fb edges plus the synchroniser; with the reference stopped the pump pulls
+vctrl down and fb slows, so it is longer than 16 fb periods at lock (the logic bench's
+reference-stopped case prints it). While the flag is up, hold is forced to 1, en_cp and
+locked to 0 (one gate on flop outputs of the two domains, so no glitch): the filter goes to
+vhold, the ring runs on in its band. When the reference returns, the clk_ref domain takes
+the flag as a loss of lock (search states restart from RING; TRACK follows `lol_restart`),
+sets `ref_lost`, and acknowledges.
+
+Resets. rst_n is asynchronous and active low; it resets every flop at once. Its release is
+brought into the clk_ref domain by two flops whose output enables every state change there.
+The fb domain has no such synchroniser: its counters leave reset at 0, and the first count
+changes only bit 0 of each (binary 1, Gray 1), so a release close to an fb edge can only
+make that edge count or not.
 
 ## Build
 
