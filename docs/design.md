@@ -79,8 +79,15 @@ Bench ring_start (`benches/ring_start.py`, row start_failures at every corner of
 `signoff/urtide.toml` and `signoff/pvt.toml`) runs the oscillator path with the kicker (bias,
 V2I, extracted ring, lane 0's phase buffer, divider at N = 12, fb driver) through supply ramps
 of 200 ns and 2 us with the enable high and low, a dip to 0.6 V and back, and bands 0, 10 and
-31 at both ends of the control window, and judges the ring's last 200 ns. The README's Results
-name the run that holds its figures; each case's line is in the run folder's cases.txt.
+31 at both ends of the control window, and judges the ring's last 200 ns. In the clean-clone
+CI of c8a8d71: no failure at any of the five corners; every case with the enable high through
+a 200 ns ramp came up latched and was kicked once, running 0.22 / 0.31 / 0.40 / 0.43 / 0.24 us
+after the ramp at ff / tt / ss / ss_cold / ff_hot (the bias's start, then the kicker's
+time-out); the 2 us ramps, the enable rising after a ramp and the dip needed no kick, but at
+ff_hot an earlier cut of the bench saw band 0 at 0.35 V stay held after its enable rose
+(docs/failures.md). The thinnest case: at ss_cold, band 31 at 0.35 V at the end of the 2 us
+ramp ran at about 60 MHz (the bias still settling), 12 periods and one fb edge in the 200 ns
+judged (cases.txt of that run folder).
 
 ## The drawn PFD
 
@@ -195,22 +202,28 @@ with parasitics extracted afresh and a 5 % derate, early and late; `urtide/flow.
 the router's DRC report and the last antenna check, each against the route log's own
 count.
 
-Figures (bench flow in the clean-clone CI of 5245e97): setup_slack_ns = 0.301 (slow; 1.263
-at fast), hold_slack_ns = 0.110 (fast; 0.335 at slow), route_violations = 0 (no router DRC
-violation, no antenna violation); all three rows met. 1,301 cells after synthesis (1,045
-before the nearest-band step). The worst setup paths are the pump code icp3..icp0 (the
+Figures (bench flow in the clean-clone CI of c8a8d71, the logic with its ring restarts):
+setup_slack_ns = 0.280 (slow), hold_slack_ns = 0.099 (fast), route_violations = 0 (no router
+DRC violation, no antenna violation); all three rows met. Before the ring restarts (the CI of
+5245e97): 0.301 (slow; 1.263 at fast) and 0.110 (fast; 0.335 at slow), 1,301 cells after
+synthesis (1,045 before the nearest-band step). The worst setup paths are the pump code icp3..icp0 (the
 table's mux after the flops, 2 ns of budget), the worst hold path the watchdog's flag in the
 fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 
 ## Results in detail
 
-From the clean-clone `.ci/run` of f6dad98 that the README's Results names, unless a figure
-names another run (its figures are those of the CI of 5245e97, the same circuits, but for
-bias_op's, whose bench now loads each output with its consumers' devices, and the step
-comparison's at ff, 5 % against 10 %). In those runs the loop's configuration held the PFD's
-schematic (with its wire-load estimates) and the ring's extraction: the figures below of the
-loop, the model, standby and the noise budget (on the model's parameters) are of the
-schematic PFD. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
+The README's Results and docs/datasheet.md hold the rows of the clean-clone `.ci/run` of
+c8a8d71 (the drawn PFD in the loop, the start kicker, the model parameters measured again).
+The figures below come from the clean-clone `.ci/run` of f6dad98, before those changes,
+unless a figure names another run (its figures are those of the CI of 5245e97, the same
+circuits, but for bias_op's, whose bench now loads each output with its consumers' devices,
+and the step comparison's at ff, 5 % against 10 %). In those runs the loop's configuration
+held the PFD's schematic (with its wire-load estimates) and the ring's extraction: the
+figures below of the loop, the model, standby and the noise budget (on the model's
+parameters) are of the schematic PFD; the CI of c8a8d71 gave the loop's static phase error
+10 / 30 / 0 ps and its step comparison 10 % at tt / ss / ff, bench model's relock 1.76 / 0.42
+/ 1.38 / 2.58 / 1.30 us at tt / ss / ff / ss_cold / ff_hot, and the same jitter to 0.1 ps;
+its datasheet has every figure. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
 abstract and its committed copy, ring_range on bench ring_core, fault_layout caught);
 ring_core's margins on the extracted ring alone 19.6 / 15.0 / 20.4 % at tt / ss / ff, and
 13.4 / 5.5 % at ss_cold / ff_hot in `signoff run signoff/pvt.toml` (SIGNOFF PASS).

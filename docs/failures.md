@@ -1029,6 +1029,15 @@ Each: the quirk, what it broke, and the way round.
   at most 27 %. Not fixed: the 120 CPU-minutes, and on the machine's slower hours the 30
   minutes (open list ci_budget).
 
+- **The ring's start bench added a third to CI's CPU: 253.9 CPU-minutes and 34.4 minutes**
+  (clean-clone CI of c8a8d71, against 190.8 and 30.4 in that of f6dad98). Bench ring_start
+  runs six transient cases a corner at five corners, 68.8 CPU-minutes (10.2 to 17.2 a corner),
+  and signoff/pvt.toml's share ended last at the lowest priority, 33.4 wall-minutes. Two
+  cuts of it: the 2 us ramp with the enable high moved from band 0 at 0.80 V to band 31 at
+  0.35 V (the slowest ring, fewer periods through the ramp), and its row at the crossings
+  restricted to ss_cold and ff_hot (signoff/pvt.toml had also run it at tt, 13.6 CPU-minutes,
+  in the CI of 7e856ab). Not met: listed in signoff/pending (ci_budget) with the levers left.
+
 ## Standby (rtl/pll_ctrl.sv; bench model)
 
 - **After a long standby the relock took 3.74 / 3.56 / 2.80 us at tt / ss / ff**, against
