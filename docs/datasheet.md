@@ -223,6 +223,7 @@ Other open items of signoff/pending (parts not built), word for word:
 
 - **regulator**: "not built: the ring's supply regulator that the specification names as later work, as a mode that the register block selects (no circuit, bench or row yet)"
 - **ci_budget**: "missed after four recorded attempts (docs/failures.md, CI's time: one OpenBLAS thread a process; eight phase buffers, not sixteen; the loop's lock-detector preset, taken back; the loop's window of 10 cycles, taken): 253.9 CPU-minutes and 34.4 wall-minutes in the clean-clone CI of c8a8d71 on an 8-core machine of this kind (usage table of .ci/run), against 120 CPU-minutes and 30 minutes; bench ring_start (the ring's start from any power-up, six transient cases a corner at five corners) added 68.8 CPU-minutes to the 190.8 of the CI of f6dad98; levers left: the loop's three corners (49.2), ring_start (68.8), bench model's eight runs with the circuit fault that moves a model row and the crossings (55.2), ring_bands at five corners (38.8), the 20 spacing samples (13.8)"
+- **pfd_pulse_load**: "tool: signoff/pfd.toml cannot hold the pump (cp, cp_amp, lpf) as cells beside the drawn PFD and still judge the PFD's rows on its extraction (a scratch copy with them as cells without layouts judged every row "met on the schematic"), so bench pfd_pulse loads the PFD with the pump's steering switches as kit devices, not with the pump itself; stand-in own check: the same deck with the whole pump (cp at code 1100 from an ideal 20 uA reference into lpf, hold off; scratch runs on the tree after 75fdef0) gave reset_pulse 420 / 600 / 302 ps, width_skew -6.5 / -9.4 / -7.8 ps, window_skew -1.3 / -1.9 / -1.0 ps at tt / ss / ff, every row met, the switch load reading both skews further from zero"
 
 ## Faults caught
 
