@@ -16,13 +16,21 @@ export PDK := ihp-sg13g2
 # time). Not OMP_NUM_THREADS: nproc honours it, and SIGNOFF_JOBS below counts the cores with
 # nproc.
 export OPENBLAS_NUM_THREADS := 1
-PYTHON     ?= python3
+# The Python of every recipe and bench: a virtual environment of the project's own in
+# build/venv (make builds it first: the packages of requirements.txt that the machine's
+# python3 lacks, and the package urtide editable from this checkout, nothing fetched for
+# it), first on PATH, so that signoff starts the benches' python3 from it too. A fresh
+# clone needs no step before `make loop` or `make test`; .ci/run goes the same way.
+BUILD      := build
+VENV       := $(BUILD)/venv
+PY_READY   := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON     := $(CURDIR)/$(VENV)/bin/python3
 CORNER     ?= tt
 N          ?= 12
 # Every corner with committed model parameters, and the configuration of each: urtide.model
 # (CORNERS, config_of), read only when a recipe uses them
 CORNERS    ?= $(shell $(PYTHON) -c 'from urtide.model import CORNERS; print(*CORNERS)')
-BUILD      := build
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Configurations run beside the others at the lowest priority (make signoff)
 LOW_PRIORITY := signoff/pvt.toml
@@ -45,7 +53,7 @@ SIGNOFF_ONE = $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff
 	  rc=0; $(1) $(TIMED) -o $(BUILD)/usage/$$(basename $$c .toml).time signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
 	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS)
 
-.PHONY: usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start loop ring test pytest signoff pending plots datasheet clean
+.PHONY: venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start loop ring test pytest signoff pending plots datasheet clean
 
 help: ## list the targets (needs no PDK_ROOT)
 	@echo 'Urtide: make TARGET [CORNER=tt|ss|ff] [N=8..12]; every target but help needs PDK_ROOT.'
@@ -58,6 +66,16 @@ help: ## list the targets (needs no PDK_ROOT)
 	       if (len + 1 + length(w[i]) > 99) { print line; line = sprintf("%15s", ""); len = 15 } \
 	       line = line " " w[i]; len += 1 + length(w[i]) } \
 	     print line }'
+
+venv: $(PY_READY) ## the project's Python in build/venv (every target that runs Python builds it first)
+
+$(PY_READY): requirements.txt pyproject.toml urtide/_build.py
+	@command -v python3 >/dev/null || { echo "python3 is not on PATH"; exit 1; }
+	rm -rf $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check --no-index --no-deps -e .
+	$(VENV)/bin/python3 -c 'import urtide, numpy' && touch $@
 
 netlist: $(NETLISTS) $(BUILD)/ring/ring.spice $(BUILD)/pfd/pfd.spice ## netlist every xschem leaf cell into build/cells/, the ring cell and the drawn PFD's schematic
 
@@ -133,31 +151,31 @@ $(BUILD)/rtl/pll_ctrl_cosim.vvp: $(RTL)
 	yosys -q -l $(BUILD)/rtl/yosys.log -p 'read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; select -assert-none t:$$dlatch* t:$$_DLATCH*'
 	iverilog -g2012 -o $@ $(RTL)
 
-logic: ## the logic bench: pll_ctrl around the loop model at every corner, and its Icarus reset test (signoff sim)
+logic: $(PY_READY) ## the logic bench: pll_ctrl around the loop model at every corner, and its Icarus reset test (signoff sim)
 	signoff sim signoff/urtide.toml logic
 
-flow: ## the logic through the kit's stock OpenROAD flow (flow/run.py): synthesis to the routed design in build/flow/, worst slack at slow and fast, routing violations
+flow: $(PY_READY) ## the logic through the kit's stock OpenROAD flow (flow/run.py): synthesis to the routed design in build/flow/, worst slack at slow and fast, routing violations
 	$(PYTHON) flow/run.py
 
-blocks: netlist layout pfd-layout ## run the ring, pump, PFD, divider, bias and buffer benches at CORNER
+blocks: $(PY_READY) netlist layout pfd-layout ## run the ring, pump, PFD, divider, bias and buffer benches at CORNER
 	@for b in $(BLOCK_BENCHES); do \
 	  echo "== $$b ($(CORNER))"; \
 	  signoff sim signoff/urtide.toml $$b --corner $(CORNER) || exit 1; \
 	done
 
-ring: netlist layout ## the band tuning curves at CORNER (bench ring_bands)
+ring: $(PY_READY) netlist layout ## the band tuning curves at CORNER (bench ring_bands)
 	signoff sim signoff/urtide.toml ring_bands --corner $(CORNER)
 
-start: netlist layout ## the oscillator path's start at CORNER (bench ring_start): supply ramps, a dip, the start kicker
+start: $(PY_READY) netlist layout ## the oscillator path's start at CORNER (bench ring_start): supply ramps, a dip, the start kicker
 	signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") ring_start --corner $(CORNER)
 
-loop: netlist layout pfd-layout rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
+loop: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
 	signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N)
 
-model: netlist layout pfd-layout ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
+model: $(PY_READY) netlist layout pfd-layout ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
 	signoff sim signoff/urtide.toml model --corner $(CORNER)
 
-model-params: netlist layout pfd-layout ## regenerate the committed model parameters model/params/{tt,ss,ff,ss_cold,ff_hot}.txt from bench model's block runs (CORNERS to choose some)
+model-params: $(PY_READY) netlist layout pfd-layout ## regenerate the committed model parameters model/params/{tt,ss,ff,ss_cold,ff_hot}.txt from bench model's block runs (CORNERS to choose some)
 	@# signoff sim exits non-zero when a row is missed (the drift from the old set is one);
 	@# the set is installed only if the bench wrote it (signoff empties the run folder first).
 	@# each corner with its configuration (urtide.model.config_of).
@@ -170,22 +188,22 @@ model-params: netlist layout pfd-layout ## regenerate the committed model parame
 	    --install $(BUILD)/signoff/model-params.$$c/spec/model/$$c/params_$$c.txt || exit 1; \
 	done
 
-model-plot: ## the closed-loop response over N at tt from the committed parameters (docs/closed_loop_tt.png)
+model-plot: $(PY_READY) ## the closed-loop response over N at tt from the committed parameters (docs/closed_loop_tt.png)
 	$(PYTHON) benches/plot_model.py
 
-budget: netlist layout pfd-layout ## the noise budget at CORNER (bench budget): rj_ps (an estimate), each source's share, the ring's FoM and L at 1 MHz; keeps its table in build/noise/
+budget: $(PY_READY) netlist layout pfd-layout ## the noise budget at CORNER (bench budget): rj_ps (an estimate), each source's share, the ring's FoM and L at 1 MHz; keeps its table in build/noise/
 	signoff sim signoff/urtide.toml budget --corner $(CORNER)
 	@mkdir -p $(BUILD)/noise
 	cp $(BUILD)/signoff/urtide.sim.budget/spec/budget/$(CORNER)/phase_noise_$(CORNER).txt $(BUILD)/noise/
 
-noise-plot: ## the phase noise by source at tt and at the worst corner (docs/phase_noise_*.png) from the tables of make budget at tt, ss and ff
+noise-plot: $(PY_READY) ## the phase noise by source at tt and at the worst corner (docs/phase_noise_*.png) from the tables of make budget at tt, ss and ff
 	$(PYTHON) benches/plot_noise.py $(BUILD)/noise
 
-pytest: ## the project's own tests (measurement code, logic); GNU time records their run time in build/usage/pytest.time
+pytest: $(PY_READY) ## the project's own tests (measurement code, logic); GNU time records their run time in build/usage/pytest.time
 	@mkdir -p $(BUILD)/usage
 	$(TIMED) -o $(BUILD)/usage/pytest.time $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff run on every configuration in signoff/ (whole)
+signoff: $(PY_READY) netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff run on every configuration in signoff/ (whole)
 	@# each run is stamped (build/signoff/NAME/run.txt: commit, clean or dirty, dates, command,
 	@# exit status, hashes of its report) for make datasheet, which refuses a run without one;
 	@# GNU time writes each run's CPU and wall time to build/usage/NAME.time (urtide/usage.py).
@@ -213,7 +231,7 @@ signoff: netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff r
 	done; \
 	exit $$status
 
-usage: ## the usage table of the last make test: each bench run's processor and elapsed time against its time-out, each signoff run's and pytest's (urtide/usage.py)
+usage: $(PY_READY) ## the usage table of the last make test: each bench run's processor and elapsed time against its time-out, each signoff run's and pytest's (urtide/usage.py)
 	$(PYTHON) urtide/usage.py table $(BUILD)
 
 pending: ## print the open items (signoff/pending)
@@ -221,10 +239,10 @@ pending: ## print the open items (signoff/pending)
 
 test: pytest signoff pending ## the whole sign-off (the test command): the own tests, signoff run on every configuration, the open items
 
-plots: netlist layout pfd-layout ## the PNG plots of docs/ (tuning curves, lock transient) at tt
+plots: $(PY_READY) netlist layout pfd-layout ## the PNG plots of docs/ (tuning curves, lock transient) at tt
 	$(PYTHON) benches/plot_docs.py
 
-datasheet: ## docs/datasheet.md and the README's results block from the stamped sign-off run in RUN (default build/signoff; ALLOW_DIRTY=1 accepts a run of a dirty tree and says so)
+datasheet: $(PY_READY) ## docs/datasheet.md and the README's results block from the stamped sign-off run in RUN (default build/signoff; ALLOW_DIRTY=1 accepts a run of a dirty tree and says so)
 	$(PYTHON) docs/datasheet.py --run $(or $(RUN),$(BUILD)/signoff) $(if $(ALLOW_DIRTY),--allow-dirty)
 
 clean: ## remove build/
