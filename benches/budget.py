@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""budget: Urtide's noise budget at one corner (command bench; no row reads it).
+"""budget: Urtide's noise budget at one corner (command bench, run by signoff at every corner
+of signoff/urtide.toml and signoff/pvt.toml; rows jitter and jitter_stretch read its rj_ps).
 
 An ESTIMATE from simulated sensitivities and device noise (ngspice has no periodic noise
 analysis and its devices are silent in transient): urtide/noise.py has the method and its
@@ -13,7 +14,10 @@ equations. Steps, at the corner that signoff gives:
     vring, of the pump with UP and DN on, and of the fb driver (two ngspice runs at a time).
  4. The loop at N = 12 on the committed model parameters of the corner
     (model/params/CORNER.txt), in that band, with the pump code of the register block's
-    table for N = 12 (pll_ctrl_cosim +print_preset).
+    table for N = 12 (pll_ctrl_cosim +print_preset). The loop's parameters (the pump's
+    current, the band's gain at the lock point, R1, C1, C2, the reset overlap) are read
+    from the committed set, not measured here: row model_parameters (bench model) holds
+    that set to the one measured afresh at the corner, within its limit.
 Prints: rj_ps (10 kHz to 25 MHz at 600 MHz), share_SOURCE_pct (each source's share of
 rj^2), fom_white_db (the ring's figure of merit from its white noise alone, its 1/f^2
 part), l_ring_1mhz_with_flicker_dbc (the free-running ring's phase noise at 1 MHz, flicker
@@ -40,7 +44,7 @@ def isf_options():
 
 
 def report(b, facts, corner, prefix):
-    """stderr lines of the budget's facts (both benches print them)."""
+    """stderr lines of the budget's facts."""
     isf = facts["isf"]
     say = lambda s: print(f"{prefix}: {s}", file=sys.stderr)  # noqa: E731
     say(f"band {facts['band']}, ring deck vctrl {facts['vctrl_ring']:.4f} V, f0 "

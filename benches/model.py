@@ -30,17 +30,8 @@
    logic's standby outputs, which the relock run prints); the relock run again with the
    model's vctrl set there at the end of the standby (+tb_wake_vctrl). Not printed when
    the loop does not relock with the kept band (the row fails; stderr says why).
-5. rj_ps: the noise budget (urtide/noise.py, the same code as bench budget, run here
-   afresh: benches share no results) on the fresh set: the band and the ring deck's vctrl
-   for 600 MHz from the fresh set's curves of the two bands next to 600 MHz
-   (urtide.noise.band_from_params: the one whose lock vctrl is nearer the window's middle,
-   with no ring run of its own; bench budget finds them as the loop bench does), the
-   ring's ISF from charge kicks, .noise of
-   its sources, the loop at N = 12 with the table's pump code; integrated random jitter,
-   10 kHz to 25 MHz at 600 MHz, an ESTIMATE from simulated sensitivities and device noise.
-   The free-running ring's implied figure of merit, from its white noise alone, is printed
-   with it (fom_white_db; the L(1 MHz) on stderr includes flicker); when it
-   beats the physical bound for ring oscillators the bench fails (no rj_ps).
+The noise budget and its jitter figure are bench budget's (benches/budget.py), not this
+bench's: the fault that reruns this bench at every corner does not carry it.
 Also printed: the bench's usage, cpu_s and wall_s (urtide.usage).
 Exits 1 when a simulation, a measurement or a file fails (nothing is printed as a figure
 then but what was already measured).
@@ -48,7 +39,7 @@ then but what was already measured).
 
 import sys
 
-from urtide import bench, blocks, logic, model, noise, params
+from urtide import bench, blocks, logic, model, params
 from urtide.bench import two_at_a_time
 
 RELOCK_N = 12
@@ -87,11 +78,8 @@ RELOCK_N = 12
 # - standby_vctrl_v: an operating point (urtide.blocks.standby_vctrl) that no run of its own
 #   tested; bench bias_op's operating points held to 2e-5 of themselves with tighter
 #   tolerances: to 1 mV.
-# - rj_ps: the digits of bench budget's convergence runs (signoff/urtide.toml's [[bench]]
-#   budget): to 0.1 ps; fom_white_db beside it: to 0.1 dB.
 PRINT_DIGITS = {"parameter_drift_pct": 1, "bw_min_mhz": 1, "bw_max_mhz": 1, "peaking_db": 2,
-                "relock_us": 2, "standby_vctrl_v": 3, "relock_long_us": 2, "rj_ps": 1,
-                "fom_white_db": 1}
+                "relock_us": 2, "standby_vctrl_v": 3, "relock_long_us": 2}
 
 
 def printed(name, value):
@@ -164,17 +152,6 @@ def main():
                   f"{v_eq:.4f} V at the wake): {exc}", file=sys.stderr)
         else:
             out.append(("relock_long_us", printed("relock_long_us", long["relock_s"] * 1e6)))
-    band600, vctrl600 = noise.band_from_params(fresh, info["pairs"][noise.NDIV * model.FREF])
-    budget, facts = noise.run_budget(env, folder / "budget", fresh, band600, vctrl600,
-                                     table[noise.NDIV], runner=two_at_a_time)
-    print(f"model: noise budget in band {band600} (ring deck vctrl {vctrl600:.4f} V): ring FoM "
-          f"(white part) {budget.fom_db:.1f} dB, free-running L(1 MHz, flicker included) "
-          f"{budget.l_ring_1mhz:.1f} dBc/Hz; "
-          + ", ".join(f"{s} {100 * budget.shares[s]:.1f} %" for s in noise.SOURCES),
-          file=sys.stderr)
-    out.append(("rj_ps", printed("rj_ps", budget.rj_s * 1e12)))
-    # the free-running ring's figure of merit, white part, beside its bound
-    out.append(("fom_white_db", printed("fom_white_db", budget.fom_db)))
     bench.print_figures(out)
     return 0
 

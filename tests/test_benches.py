@@ -183,8 +183,6 @@ def test_model_bench_prints_to_the_digits_of_its_convergence_run():
     assert p("parameter_drift_pct", 0.357) == "0.4"        # to 0.1 %
     assert p("parameter_drift_pct", 14.582) == "14.6"
     assert p("standby_vctrl_v", 0.57276) == "0.573"
-    assert p("rj_ps", 7.94) == "7.9"
-    assert p("fom_white_db", 148.82) == "148.8"
     # a figure that rounds to zero from below is printed without its sign
     assert p("standby_vctrl_v", -0.0004) == "0.000"
     with pytest.raises(KeyError):

@@ -354,7 +354,7 @@ def test_kinds_of_the_configurations():
     assert kind["ring_phases.spacing_error_ps"] == "extracted ring, other blocks schematic"
     assert kind["loop.step_error_pct"] == \
         "extracted ring and pfd, other blocks schematic, against the model"
-    assert kind["model.rj_ps"] == "model"
+    assert kind["budget.rj_ps"] == "model"
     assert kind["logic.failures"] == "model (RTL around the loop model)"
     assert kind["logic.unknown_outputs"] == "RTL (Icarus)"
     assert kind["flow.setup_slack_ns"] == "routed logic"

@@ -178,7 +178,8 @@ def render(ctx):
     drawn = drawn_cells(main)
     alone = [r["name"] for r in runs if r["cfg"]["kind"] == "analog"]
     a("Each figure's kind comes from the configuration: *model* (bench model: the loop model "
-      "and the noise budget on parameters from block simulations at that corner); *extracted "
+      "on parameters from block simulations at that corner; bench budget: the noise budget, "
+      "an estimate from simulated sensitivities and device noise); *extracted "
       "CELLS, other blocks schematic* (a bench that holds drawn cells, named in the kind, "
       "simulated from their extracted layouts, with every other block a transistor schematic "
       "with estimated wire loads); *extracted* ("

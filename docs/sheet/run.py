@@ -4,7 +4,7 @@ status; and the corners of the configurations.
 
 Kinds: signoff's values.csv labels the models configuration's transistor rows "schematic"
 (not every cell on their benches is drawn); the kind here comes from the configuration: a
-row on bench model is "model", on bench logic "model (RTL around the loop model)" except
+row on bench model or on bench budget (the noise budget, an estimate) is "model", on bench logic "model (RTL around the loop model)" except
 the reset test, "RTL (Icarus)", on bench flow "routed logic", on any other bench "extracted
 CELL, other blocks schematic" when the bench holds extracted cells (a [[cell]] with a
 layout and parasitics, or any drawn cell in a configuration of kind analog; named in the
@@ -60,7 +60,7 @@ def check_run_cells(cfg, folder):
 def kind_of(cfg, spec):
     """The row's kind, from the configuration (see the module's docstring)."""
     bench, name = bench_of(spec["figure"])
-    if bench == "model":
+    if bench in ("model", "budget"):
         return "model"
     if bench == "logic":
         return "RTL (Icarus)" if name == "unknown_outputs" else "model (RTL around the loop model)"
