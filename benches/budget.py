@@ -6,7 +6,8 @@ An ESTIMATE from simulated sensitivities and device noise (ngspice has no period
 analysis and its devices are silent in transient): urtide/noise.py has the method and its
 equations. Steps, at the corner that signoff gives:
  1. The band and the ring deck's vctrl for 600 MHz, as the loop bench finds them
-    (urtide.ring.preset).
+    (urtide.preset.search_preset: the band that the logic's search chooses on the corner's
+    committed parameters, and the vctrl in it from ring deck runs).
  2. The ring's ISF (urtide.noise.measure_isf): the ring deck there, an unkicked and a
     kicked transient (trap, 200 steps a cycle), 8 kicks a node class, two cycles apart (ph0, vring) and one
     of twice the charge (the linearity check).
@@ -32,7 +33,7 @@ spacing (2 cycles between kicks): the convergence runs; unset or 0: the bench's 
 
 import sys
 
-from urtide import bench, logic, model, noise, params, ring
+from urtide import bench, logic, model, noise, params, preset
 
 CONVERGENCE = {"0": {}, "steps": {"steps": 400}, "kicks": {"n": 48},
                "spacing": {"slot_cycles": 2}}
@@ -80,7 +81,7 @@ def main():
     flag, opts = isf_options()
     committed = model.read_params(model.PARAMS_DIR / f"{corner}.txt")
     code = logic.pump_code_table(folder / "logic")[noise.NDIV]
-    pre = ring.preset(env, noise.F_OUT, folder / "preset")
+    pre = preset.search_preset(env, noise.F_OUT, folder / "preset")
     band, vctrl = pre.band, pre.vctrl
     b, facts = noise.run_budget(env, folder / "noise", committed, band, vctrl, code,
                                 runner=bench.two_at_a_time, isf_opts=opts)

@@ -9,10 +9,12 @@ the eight phases. Nothing else is ideal.
 
 Steps, all at the corner signoff gives (SIGNOFF_CORNER, SIGNOFF_NDIV; a missing
 SIGNOFF_NDIV fails), each a function of its own that returns what the next needs:
- 1. urtide.ring.preset: the ring deck (urtide.ring: bias + V2I + ring + the ring's loads,
-    as in spice/pll.spice) gives the band that serves f = 50 MHz * N (urtide.ring.serving_band,
-    from cheap runs of the window's ends) and the vctrl for f in it (urtide.ring.vctrl_for:
-    three runs with the loop's own time step and tolerances). Those runs read the ring 5
+ 1. urtide.preset.search_preset: the band that the logic's search chooses for f = 50 MHz * N
+    at the corner (urtide.logic.search_band: rtl/pll_ctrl.sv around the loop model on the
+    corner's committed parameters, the rule every bench takes), and the vctrl for f in it on
+    the ring deck (urtide.ring: bias + V2I + ring + the ring's loads, as in spice/pll.spice;
+    urtide.ring.vctrl_for: three runs with the loop's own time step and tolerances). Those
+    runs read the ring 5
     to 19 ns after it starts, as the loop starts 4 to 9 ns after it: the loop starts with
     the phase error alone. The ring holds its frequency within 0.003 % from 5 ns after its
     start on at tt (from 10 ns at ss: the bias block's separate output diode and the band
@@ -96,34 +98,38 @@ from pathlib import Path
 
 import numpy as np
 
-from urtide import bench, logic, measure, model, params, ring, spice
+from urtide import bench, blocks, logic, measure, model, params, preset, ring, spice
 from urtide.spice import KIT_CELLS, ROOT, SpiceError, read_wrdata
 
 FREF = 50e6
 TREF = 1.0 / FREF
 INITIAL_ERROR = 300e-12      # reference's 50 % crossing this long before fb's first edge (fb late)
-# The logic's start: pll_ctrl_cosim built with -DSTART_TRACKING starts in TRACK with the
-# presets (band, N, the pump code of the register block's table for N), and its lock
-# detector counts from the start: `locked` rises at the 27th reference rising edge after
-# its reset is released (at 1 ps), with fb locked (rtl/pll_ctrl.sv header, lock detector).
-# The window is the last 10 of 38.5 cycles. The error is then still on the step's slow
-# tail, so a shorter run reads a larger static phase error: this bench's runs of 48.5
-# cycles (window 20), their waveforms cut at 38.5 cycles and read with a 10-cycle window,
-# gave a static phase error of 10 / 30 / 10 ps at tt / ss / ff against their own 10 / 20 /
-# 10 ps (magnitudes of the window means 10.0 / 27.5 / 11.3 ps against 6.2 / 23.7 / 9.2 ps);
-# lock, spur, power and settling read the same to the digits printed.
-# A window from cycle 16 (the detector preset to rise 12 edges sooner) read -34 ps at ss
-# (docs/failures.md).
+# The step run. The logic: pll_ctrl_cosim built with -DSTART_TRACKING starts in TRACK with
+# the presets (band, N, the pump code of the register block's table for N), and with
+# -DLOCK_START=12 its lock detector holds 12 of its 24 windows as counted out of reset, so
+# `locked` rises at the 15th reference rising edge after its reset is released (at 1 ps)
+# with fb locked (rtl/pll_ctrl.sv header, lock detector), 12 edges sooner than from zero.
+# The run: LOCK_RISE_CYCLES, a margin of MARGIN_CYCLES, then the WINDOW_CYCLES window whose
+# lock the row reads, and half a cycle more, so that the window ends half a cycle after the
+# last edge. The step's undershoot peaks at edge 14 at tt, ss and ff (N = 12), before the
+# window. The step run's window is on the step's slow tail (its error moved by 0.7 to 1.2
+# ps a cycle at its last 10 of 38.5 cycles), so the static phase error, the spur and the
+# power come from the settled run.
+# The settled run: from the settled state (SETTLED_LEAD cycles before its window, then the
+# window): both filter capacitors at the vctrl that the step run's window says the ring
+# needs for 50 MHz * N (urtide.measure.settled_vctrl), no phase step, fb's first edge at
+# the input offset where the pump's net charge per reference cycle is zero (bench
+# pfd_cp_offset's deck, urtide.blocks.pump_offset, run here at the corner).
 # The divider's enable is 0 at the operating point and rises at 1 ps, so the divider
 # starts counting from its reset state (rtl/pll_ctrl_cosim.sv).
 START_TRACKING = True
-LOCK_RISE_CYCLES = 27
+LOCK_START = 12
+LOCK_RISE_CYCLES = 27 - LOCK_START
 WINDOW_CYCLES = 10           # cycles the figures are taken over (the last ones)
 MARGIN_CYCLES = 1
-# The run: RUN_CYCLES reference cycles after the first reference edge, and half a cycle
-# more, so that the window ends half a cycle after the last edge and starts at least
-# MARGIN_CYCLES cycles after the edge at which `locked` rises.
-RUN_CYCLES = LOCK_RISE_CYCLES + WINDOW_CYCLES + MARGIN_CYCLES
+STEP_CYCLES = LOCK_RISE_CYCLES + WINDOW_CYCLES + MARGIN_CYCLES
+SETTLED_LEAD = 3
+SETTLED_CYCLES = SETTLED_LEAD + WINDOW_CYCLES
 LANE_LOAD = "100f"
 
 
@@ -269,40 +275,43 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=ring.NUMERICS, 
 
 @dataclass(frozen=True)
 class Start:
-    vctrl: float             # V, the preset that the loop starts from
+    vctrl: float             # V, the control voltage that the loop starts from
     t_fb: float              # s, fb's first rising edge with the reference held low
     tdref: float             # s, the reference's first rising edge
 
 
-def start(env, bits, ndiv, pre, folder, num=ring.NUMERICS):
-    """The start run: the loop deck with the reference held low, to fb's first rising
-    edge ('stop when'); the reference's first rising edge goes INITIAL_ERROR before it."""
+def start(env, bits, ndiv, vctrl, error, folder, name, num=ring.NUMERICS):
+    """A start run: the loop deck from vctrl with the reference held low, to fb's first
+    rising edge ('stop when'); the reference's first rising edge goes `error` before it
+    (fb late by error: INITIAL_ERROR for the step run, the pump's zero offset for the
+    settled one)."""
     vdd = env["vdd"]
     fout = FREF * ndiv
-    wave = Path(folder) / "start.txt"
-    spice.run(deck(env, bits, ndiv, pre.vctrl, 0.0, 2.2 * ndiv / fout + 10e-9, False,
-                   wave.name, num, stop_at_fb=True), folder, name="start", expect_stop=True)
+    wave = Path(folder) / f"{name}.txt"
+    spice.run(deck(env, bits, ndiv, vctrl, 0.0, 2.2 * ndiv / fout + 10e-9, False,
+                   wave.name, num, stop_at_fb=True), folder, name=name, expect_stop=True)
     w = read_wrdata(wave, WAVE_NAMES)
     t_fb = measure.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
     if len(t_fb) == 0:
-        raise SpiceError("fb never rose in the start run")
+        raise SpiceError(f"fb never rose in the start run {name}")
     # the source's ramp starts half an edge before its 50 % crossing (the 50 ohm into the
     # PFD's input adds a few ps more: the run at tt measured 235 ps when the ramp, not its
     # middle, was put 300 ps before fb)
-    tdref = t_fb[0] - INITIAL_ERROR - REF_EDGE / 2
+    tdref = t_fb[0] - error - REF_EDGE / 2
     if tdref < 0.5e-9:
         tdref += TREF
-    return Start(pre.vctrl, t_fb[0], tdref)
+    return Start(vctrl, t_fb[0], tdref)
 
 
 # ---------------------------------------------------------------- 4. the closed loop
 
-def closed_loop(env, bits, ndiv, st, folder, num=ring.NUMERICS, cycles=RUN_CYCLES):
-    """The closed-loop run from the start st; returns its waveforms."""
+def closed_loop(env, bits, ndiv, st, folder, name, cycles, num=ring.NUMERICS):
+    """A closed-loop run of `cycles` reference cycles and a half from the start st; returns
+    its waveforms."""
     tstop = st.tdref + (cycles + 0.5) * TREF + 0.2e-9
-    wave = Path(folder) / "loop.txt"
+    wave = Path(folder) / f"{name}.txt"
     spice.run(deck(env, bits, ndiv, st.vctrl, st.tdref, tstop, True, wave.name, num),
-              folder, name="loop")
+              folder, name=name)
     return read_wrdata(wave, WAVE_NAMES)
 
 
@@ -339,6 +348,24 @@ def model_errors(params_path, p, band, ndiv, code, initial_error, n_cycles, fold
     return err
 
 
+def window_vctrl(w, window_s):
+    """The time average of vctrl over a window (s, s) of a record."""
+    t = w["time"]
+    t0, t1 = window_s
+    inw = (t >= t0) & (t <= t1)
+    tw, vw = t[inw], w["v(xpll.vctrl)"][inw]
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def side_runs(env, folder, band, vctrl):
+    """What runs beside the step run, one ngspice at a time: the model's parameters for the
+    comparison (model_parameters) and the pump's zero offset at the corner
+    (urtide.blocks.pump_offset, with the filter at vctrl)."""
+    params_path, p = model_parameters(env, folder / "model", band)
+    offset = blocks.pump_offset(env, folder / "offset", vctrl)
+    return params_path, p, offset
+
+
 def main():
     env = bench.corner_env()
     ndiv = ndiv_from_env()
@@ -347,31 +374,47 @@ def main():
     vdd = env["vdd"]
     fout = FREF * ndiv
 
-    pre = ring.preset(env, fout, folder / "preset", num)
-    bits = logic.build_logic(folder, pre.band, ndiv)
+    pre = preset.search_preset(env, fout, folder / "preset", num)
+    bits = logic.build_logic(folder, pre.band, ndiv, lock_start=LOCK_START)
     code = logic.pump_code(bits)
-    st = start(env, bits, ndiv, pre, folder, num)
-    # the closed loop and the model's block measurements side by side (two ngspice runs)
+    st = start(env, bits, ndiv, pre.vctrl, INITIAL_ERROR, folder, "start", num)
+    # the step run and, beside it, the model's block measurements and the pump's offset
+    # (two ngspice runs at a time)
     with ThreadPoolExecutor(max_workers=2) as ex:
-        f_loop = ex.submit(closed_loop, env, bits, ndiv, st, folder, num)
-        f_par = ex.submit(model_parameters, env, folder / "model", pre.band)
+        f_loop = ex.submit(closed_loop, env, bits, ndiv, st, folder, "step", STEP_CYCLES, num)
+        f_side = ex.submit(side_runs, env, folder, pre.band, pre.vctrl)
         w = f_loop.result()
-        params_path, p = f_par.result()
+        params_path, p, offset = f_side.result()
 
     figs = measure.loop_figures(w["time"], w["v(ref)"], w["v(fb)"], w["v(locked)"],
                                 w["v(clk0)"], w["i(vdd)"], vdd, FREF, fout,
                                 window_cycles=WINDOW_CYCLES)
     for note in figs["notes"]:
-        print(f"loop: {note}", file=sys.stderr)
-    if figs.get("fit_note"):
-        print(f"loop: {figs['fit_note']}", file=sys.stderr)
+        print(f"loop: step run: {note}", file=sys.stderr)
+    if figs["static_phase_drift_s"] is None:
+        raise SpiceError("the step run slips in its window: no settled state to start from")
+    v_window = window_vctrl(w, figs["window_s"])
+    v_settled = measure.settled_vctrl(v_window, figs["static_phase_drift_s"], fout, FREF,
+                                      pre.kvco)
+    print(f"loop: step run's window: error {figs['static_phase_mean_s'] * 1e12:.1f} ps "
+          f"moving {figs['static_phase_drift_s'] * 1e12:.2f} ps a cycle, vctrl "
+          f"{v_window:.5f} V; settled vctrl {v_settled:.5f} V; the pump's zero offset "
+          f"{offset['offset_zero_ps']:.1f} ps", file=sys.stderr)
+
+    # the settled run
+    st2 = start(env, bits, ndiv, v_settled, offset["offset_zero_ps"] * 1e-12, folder,
+                "settled_start", num)
+    w2 = closed_loop(env, bits, ndiv, st2, folder, "settled", SETTLED_CYCLES, num)
+    sfigs = measure.settled_figures(w2["time"], w2["v(ref)"], w2["v(fb)"], w2["v(clk0)"],
+                                    w2["i(vdd)"], vdd, FREF, fout,
+                                    window_cycles=WINDOW_CYCLES)
+    for note in sfigs["notes"]:
+        print(f"loop: settled run: {note}", file=sys.stderr)
+
+    # the step comparison against the model
     t = w["time"]
     t_ref = measure.crossings(t, w["v(ref)"], vdd / 2, "rise")
     t_fb = measure.crossings(t, w["v(fb)"], vdd / 2, "rise")
-    t0, t1 = figs["window_s"]
-    inw = (t >= t0) & (t <= t1)
-    tw, vw = t[inw], w["v(xpll.vctrl)"][inw]
-    vctrl_settled = float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
     step_error = None
     try:
         _, err_loop = measure.phase_errors(t_ref, t_fb, TREF)
@@ -380,51 +423,45 @@ def main():
     else:
         err_model = model_errors(params_path, p, pre.band, ndiv, code,
                                  figs["initial_phase_error_s"], len(err_loop),
-                                 folder / "model" / "step", st.vctrl - vctrl_settled)
+                                 folder / "model" / "step", st.vctrl - v_settled)
         step_error = model.step_error_pct(err_loop, err_model)
 
     bench.print_figures([("band_preset", pre.band), ("pump_code", code)]
-                        + printed(figs, step_error, st.vctrl, vctrl_settled))
+                        + printed(figs, sfigs, step_error, st.vctrl, v_settled,
+                                  offset["offset_zero_ps"] * 1e-12))
 
 
-def printed(figs, step_error, vctrl_preset, vctrl_settled):
-    """The figures as (name, text) pairs, to the digits that the convergence run supports
-    (tt, on an older circuit, 33 ps against 16.5 ps with every tolerance halved: static
-    phase error 11.0 and 8.7 ps, spur -59.9 and -66.7 dBc, power 4.006 and 4.003 mW,
-    initial error 289.7 and 297.9 ps, settling 0.08 us in both, step error 5 and 3 %, the
-    preset vctrl 0.5535 and 0.5527 V, the settled vctrl 0.14 and 0.02 mV above it; the
-    [[bench]] comment of signoff/urtide.toml names the runs): phase errors to 10 ps, the
-    spur to 10 dB, power to 0.01 mW, the step error to 5 %, vctrl to 10 mV and its shift
-    from the preset to the settled loop to 1 mV. The window's drift (0.1 ps a cycle, 1 ps
-    over the window), the tail fit's asymptote (10 ps, as every phase error) and its tau
-    (1 cycle) are printed for the record; the convergence run did not measure them. A
-    figure that loop_figures leaves None is not printed, so its row fails."""
+def printed(figs, sfigs, step_error, vctrl_preset, vctrl_settled, offset):
+    """The figures as (name, text) pairs: figs the step run's (loop_figures), sfigs the
+    settled run's (settled_figures). Digits: what the convergence run supports (tt, on an
+    older circuit, 33 ps against 16.5 ps with every tolerance halved: static phase error
+    11.0 and 8.7 ps, spur -59.9 and -66.7 dBc, power 4.006 and 4.003 mW, initial error 289.7
+    and 297.9 ps, settling 0.08 us in both, step error 5 and 3 %, the preset vctrl 0.5535 and
+    0.5527 V, the settled vctrl 0.14 and 0.02 mV above it; the [[bench]] comment of
+    signoff/urtide.toml names the runs): phase errors to 10 ps, the spur to 10 dB, power to
+    0.01 mW, the step error to 5 %, vctrl to 10 mV and its shift from the preset to the
+    settled loop to 1 mV. The settled window's drift (0.1 ps a cycle, 1 ps over the window)
+    and the pump's offset (10 ps, as every phase error) are printed for the record; the
+    convergence run did not measure them. A figure left None is not printed, so its row
+    fails."""
     out = [("initial_phase_error_ps",
             f"{round(figs['initial_phase_error_s'] * 1e12, -1):.0f}")]
     if figs["settle_s"] is not None:
         out.append(("settle_us", f"{figs['settle_s'] * 1e6:.2f}"))
     out.append(("locked", f"{figs['locked']}"))
-    if figs["static_phase_error_s"] is not None:
+    if sfigs["static_phase_error_s"] is not None:
         out.append(("static_phase_error_ps",
-                    f"{round(figs['static_phase_error_s'] * 1e12, -1):.0f}"))
-    # beside it, from the same record (the module's header): the window's drift, whether
-    # it settled, and the tail fit's asymptote and time constant; each left out when
-    # loop_figures gives None (the fit's reason goes to stderr)
-    drift = figs.get("static_phase_drift_s")
-    if drift is not None:
+                    f"{round(sfigs['static_phase_error_s'] * 1e12, -1):.0f}"))
+    # beside it, from the same record: the settled window's drift and whether it stayed
+    # within the settled bound (left out on a slip in the window)
+    if sfigs["static_phase_drift_s"] is not None:
         # (a rounded -0.0 is printed as 0.0)
         out.append(("static_phase_drift_ps_per_cycle",
-                    f"{round(drift * 1e12, 1) or 0.0:.1f}"))
-    if figs.get("static_phase_settled") is not None:
-        out.append(("static_phase_settled", f"{figs['static_phase_settled']}"))
-    if figs.get("static_phase_fit_s") is not None:
-        out.append(("static_phase_fit_ps",
-                    f"{round(figs['static_phase_fit_s'] * 1e12, -1) or 0.0:.0f}"))
-    if figs.get("static_phase_fit_tau_cycles") is not None:
-        out.append(("static_phase_fit_tau_cycles",
-                    f"{figs['static_phase_fit_tau_cycles']:.0f}"))
-    out += [("ref_spur_dbc", f"{round(figs['ref_spur_dbc'], -1):.0f}"),
-            ("power_mw", f"{figs['power_w'] * 1e3:.2f}"),
+                    f"{round(sfigs['static_phase_drift_s'] * 1e12, 1) or 0.0:.1f}"))
+        out.append(("static_phase_settled", f"{sfigs['static_phase_settled']}"))
+    out += [("ref_spur_dbc", f"{round(sfigs['ref_spur_dbc'], -1):.0f}"),
+            ("power_mw", f"{sfigs['power_w'] * 1e3:.2f}"),
+            ("pump_offset_ps", f"{round(offset * 1e12, -1) or 0.0:.0f}"),
             ("vctrl_preset_v", f"{vctrl_preset:.2f}"),
             ("vctrl_settled_v", f"{vctrl_settled:.2f}"),
             ("vctrl_shift_mv", f"{(vctrl_settled - vctrl_preset) * 1e3:.0f}")]

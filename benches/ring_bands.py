@@ -10,30 +10,30 @@ Measures, on the transistor schematic of bias + v2i + ring (ring_stage, band_ban
   - targets_in_two_bands and band_margin_pct for 400, 450, 500, 550, 600 MHz
     (urtide.measure.band_figures: a target counts when an adjacent pair k, k+1
     both contain it);
-  - the band that serves 600 MHz (band600, by urtide.ring.serving_band, the rule every
+  - the band that the logic's search chooses for 600 MHz at the corner (band600, by
+    urtide.preset.search_band on the corner's committed model parameters, the rule every
     bench uses), and by urtide.ring.vctrl_for its vctrl for 600 MHz (vctrl600_v), the
     oscillator gain there (kvco600_mhz_per_v, the slope of a parabola through runs at
     the estimate and +-20 mV) and the power of ring + V2I from vdd (ring_power600_mw).
-    When 600 MHz lies in no band, those four are not printed (stderr says so), and the
-    range figures count it out like any target held by fewer than two bands: a missed
-    target is a figure, not a failure of the bench (table_figures, point_band).
+    When that band's range in this table does not hold 600 MHz, those four are not
+    printed (stderr says so), and the range figures count a target in no band out like
+    any target held by fewer than two bands: a missed target is a figure, not a failure
+    of the bench (table_figures, point_band).
 
 The deck and the frequency measurement are urtide.ring's (its header): bias + V2I +
-ring + the loads that the ring's nodes see in the loop. One deck holds the whole band
-sweep; each run's window follows the frequency expected from the runs before it
-(ngspice control variables), its time step that guess (the first band's runs, whose
-guess is rough, a step shortened by the window's margin too).
+ring + the loads that the ring's nodes see in the loop. The table is urtide.ring.band_table,
+the one every bench measures it with (bench model's ring parameters, the loop's fresh ones):
+a transient a control level and group of eight codes, the band stepping through the codes
+in rising order, each code's settle after its step and two measured periods
+(urtide.ring.BAND_TABLE), each point's frequency guessed from the corner's committed model
+parameters (a guess too high only costs a rerun of that code). Two chains run at a time.
 
-Accuracy (NUMERICS). Table runs: four periods measured after two (and at least 4 ns),
-30 time steps a period at most, chgtol 1e-13 (no rejected time points); the 600 MHz
-point: eight periods after three (at least 5 ns), 50 steps a period (33 ps, the loop
-bench's step). The convergence run (URTIDE_RING_CONVERGENCE=1: twice the steps, every
-tolerance halved) moves the figures by less than the digits printed (the [[bench]]
-comment of signoff/urtide.toml names the runs). Every frequency is the ring's as it
-starts (4 to 14 ns after the operating point, 5 to 19 ns for the 600 MHz point): the
-switched-off band capacitors' floating bottom plates pump up as it runs: the ring at
-600 MHz was 0.15 % faster after 300 ns (a scratch run of this deck for 400 ns, tt, band 10,
-vctrl 0.5636 V, 33 ps step; docs/failures.md: the ring runs faster the longer it runs).
+Accuracy (NUMERICS). Table: 30 time steps a period of each chain's fastest guess at most,
+chgtol 1e-13 (no rejected time points); the 600 MHz point: eight periods after three (at
+least 5 ns), 50 steps a period (33 ps, the loop bench's step). The convergence run
+(URTIDE_RING_CONVERGENCE=1: twice the steps, the settles and the count of the table, twice
+the point's steps, every tolerance halved) moves the figures by less than the digits printed
+(the [[bench]] comment of signoff/urtide.toml names the runs).
 
 Environment: signoff's SIGNOFF_* variables (urtide.bench.corner_env);
 URTIDE_RING_POINTS = number of vctrl points per band (default 2: the window
@@ -50,10 +50,10 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from urtide import bench, ring
+from urtide import bench, model, preset, ring
 from urtide.measure import range_lines
 from urtide.ring import CODES, VMAX, VMIN
-from urtide.spice import SpiceError, run
+from urtide.spice import SpiceError
 
 TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]
 POINT_MHZ = 600.0                # the point of the gain and power figures
@@ -62,11 +62,12 @@ DV_KVCO = 0.02                   # vctrl step either side of the 600 MHz point (
 
 @dataclass(frozen=True)
 class Numerics:
-    """The table's runs (TABLE: few periods, 30 steps a period) and the 600 MHz point's
-    (POINT: the loop bench's time step), with the loop deck's tolerances (tol:
+    """The table's chains (table: urtide.ring.BAND_TABLE) and the 600 MHz point's runs
+    (point: the loop bench's time step), with the loop deck's tolerances (tol:
     urtide.ring.NUMERICS, whose time step these runs do not use). The convergence run
-    (URTIDE_RING_CONVERGENCE=1) doubles the steps a period and halves every tolerance."""
-    table: ring.Accuracy = ring.TABLE
+    (URTIDE_RING_CONVERGENCE=1) doubles the table's steps, settles and count and the
+    point's steps, and halves every tolerance."""
+    table: ring.Chain = ring.BAND_TABLE
     point: ring.Accuracy = ring.Accuracy(nper=8, settle=3, steps=50, min_settle_s=5e-9)
     tol: ring.Numerics = ring.NUMERICS
 
@@ -74,7 +75,7 @@ class Numerics:
         return self.tol.options()
 
     def halved(self):
-        return replace(self, table=replace(self.table, steps=2 * self.table.steps),
+        return replace(self, table=self.table.doubled(),
                        point=replace(self.point, steps=2 * self.point.steps),
                        tol=self.tol.halved())
 
@@ -88,35 +89,14 @@ def numerics_from_env():
 
 
 def sweep(env, vpoints, folder, num=NUMERICS):
-    """Every band at every vctrl point, in one deck. Returns {(code, j): result}.
-    Each run's frequency is guessed from the runs before it: the first band's from a
-    wide window (0.9 GHz, margin 2.6: 350 MHz to 2.3 GHz; the step shortened as much), the next ones by extrapolating
-    the two bands before (margin 1.1 on the window, the step from the guess itself)."""
-    vdd = env["vdd"]
-    ctl = ring.control_head()
-    tags = []
-    for code in CODES:
-        ctl += ring.set_code(code, vdd)
-        for j, v in enumerate(vpoints):
-            tag = f"c{code}v{j}"
-            ctl.append(f"alter vvc dc = {v:.4f}")
-            if code >= 2:
-                est, margin, sm = (f"($f_c{code - 1}v{j}*$f_c{code - 1}v{j}/$f_c{code - 2}v{j})",
-                                   1.1, 1.0)
-            elif code == 1:
-                est, margin, sm = f"(0.93*$f_c0v{j})", 1.3, 1.0
-            elif j == 0:
-                est, margin, sm = "0.9e9", 2.6, 2.6
-            else:
-                est, margin, sm = (f"($f_c0v{j - 1}*{1 + 1.5 * (v - vpoints[j - 1]):.4f})",
-                                   1.6, 1.6)
-            ctl += ring.run_block(tag, est, margin, num.table, step_margin=sm)
-            tags.append(tag)
-    ctl += ring.control_tail()
-    log = run("\n".join(ring.deck_head(env, "band sweep", num.options()) + ctl) + "\n", folder,
-              name="sweep")
-    res = ring.parse(log, tags, num.table.nper, num.table.settle_tol)
-    return {(c, j): res[f"c{c}v{j}"] for c in CODES for j in range(len(vpoints))}
+    """Every band at every vctrl point: urtide.ring.band_table, two chains at a time, each
+    point guessed from the corner's committed model parameters. Returns {(code, j):
+    result}."""
+    committed = model.read_params(preset.committed_path(env))
+    res = ring.band_table(env, [(c, v) for v in vpoints for c in CODES], folder, "sweep",
+                          lambda c, v: model.ring_frequency(committed, c, v),
+                          runner=bench.two_at_a_time, acc=num.table, options=num.options())
+    return {(c, j): res[(c, v)] for c in CODES for j, v in enumerate(vpoints)}
 
 
 def table_figures(bands):
@@ -128,12 +108,11 @@ def table_figures(bands):
     return range_lines(bands, TARGETS_MHZ, 0, lambda f: f"{round(f, -1):.0f}")
 
 
-def point_band(bands, target_mhz=POINT_MHZ):
-    """The band that serves target_mhz by urtide.ring.serving_band, or None when no band's
-    range holds it (fmin <= target <= fmax). bands as table_figures's, indexed by code."""
-    if not any(fmin <= target_mhz <= fmax for _, fmin, fmax in bands):
-        return None
-    return ring.serving_band(lambda c: bands[c][1:], target_mhz)
+def point_band(bands, band, target_mhz=POINT_MHZ):
+    """band when its range in bands (table_figures's, indexed by code) holds target_mhz
+    (fmin <= target <= fmax), else None."""
+    _, fmin, fmax = bands[band]
+    return band if fmin <= target_mhz <= fmax else None
 
 
 def describe_top(bands):
@@ -149,7 +128,7 @@ def point_figures(env, bands, band600, folder, num=NUMERICS):
     power by 0.002 mW (tt)."""
     _, fmin6, fmax6 = bands[band600]
     pt = ring.vctrl_for(env, band600, (1e6 * fmin6, 1e6 * fmax6), POINT_MHZ * 1e6, folder,
-                        num.table, num.point, num.options(), dv=DV_KVCO)
+                        ring.TABLE, num.point, num.options(), dv=DV_KVCO)
     v600, kvco, power_mw = pt.vctrl, pt.kvco / 1e6, env["vdd"] * pt.i * 1e3
     near = min(range(3), key=lambda k: abs(pt.vlist[k] - v600))
     r2 = pt.results
@@ -189,13 +168,16 @@ def main():
                             f"{r['i'] * 1e3:.4f}"])
 
     out = table_figures(bands)
-    # The band that serves 600 MHz, by the rule every bench uses (urtide.ring), and the
-    # point there; none when 600 MHz lies in no band (row range then reads the count).
-    band600 = point_band(bands)
+    # The band that the search chooses for 600 MHz, by the rule every bench uses
+    # (urtide.preset), and the point there; none when that band does not hold 600 MHz here
+    # (row range then reads the count).
+    chosen = preset.search_band(env, POINT_MHZ * 1e6, folder)
+    band600 = point_band(bands, chosen)
     if band600 is None:
-        print(f"ring_bands: 600 MHz lies in no band ({describe_top(bands)}): no 600 MHz point, "
-              "so band600, vctrl600_v, kvco600_mhz_per_v and ring_power600_mw are not printed",
-              file=sys.stderr)
+        print(f"ring_bands: the search's band {chosen} ({bands[chosen][1]:.1f} .. "
+              f"{bands[chosen][2]:.1f} MHz) does not hold 600 MHz ({describe_top(bands)}): no "
+              "600 MHz point, so band600, vctrl600_v, kvco600_mhz_per_v and ring_power600_mw "
+              "are not printed", file=sys.stderr)
     else:
         out += point_figures(env, bands, band600, folder, num)
     bench.print_figures(out)

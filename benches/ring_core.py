@@ -68,8 +68,8 @@ iout_hi_ma (mean over both bands), their spread between the bands, vring_lo_v,
 vring_hi_v.
 
 ring_spacing. The ring deck of urtide.ring (bias, V2I, ring, and the loads of
-urtide.ring.ring_node_loads, as spice/pll.spice has them), preset to 600 MHz by the
-loop bench's preset (urtide.ring.preset: serving_band and vctrl_for in that band);
+spice/ring_harness.spice's osc_lanes, as spice/pll.spice has them), preset to 600 MHz by the
+loop bench's preset (urtide.preset.search_preset: the search's band and vctrl_for in it);
 then one transient of 30 ns with a 10 ps step, edges counted from 15 ns. Prints
 spacing_lane_ps (the largest deviation of an adjacent spacing from T/8 at the lane
 loads' 50 % rising crossings), spacing_node_ps (the same at the ring nodes, from the
@@ -87,7 +87,7 @@ import sys
 
 import numpy as np
 
-from urtide import bench
+from urtide import bench, preset
 from urtide import ring as rdeck
 from urtide.measure import crossings, phase_spacing, range_lines
 from urtide.spice import SpiceError, corner_includes, read_wrdata, run
@@ -142,7 +142,8 @@ def core_deck_head(env, loads="cap"):
         *corner_includes(env),
     ]
     if loads == "buffers":
-        lines.append(f".include {rdeck.ROOT / 'build' / 'cells' / 'phase_buf.spice'}")
+        lines += [f".include {rdeck.ROOT / 'build' / 'cells' / 'phase_buf.spice'}",
+                  f".include {rdeck.HARNESS}"]
     lines += [
         rdeck.OPTIONS,
         "vdd vdd 0 {vdd}",
@@ -162,7 +163,7 @@ def core_deck_head(env, loads="cap"):
                   "ibp vbp 0 dc 20u",
                   "xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2",
                   "xcbp vdd vbp cap_cmim w=26u l=26u"]
-        lines += rdeck.ring_node_loads()
+        lines.append(rdeck.OSC_LANES)
     else:
         raise SpiceError(f"unknown load {loads!r}")
     lines.append(rdeck.kick(env["vdd"]))
@@ -373,7 +374,7 @@ def main_spacing():
     """ring_spacing (see the module header)."""
     env = bench.corner_env()
     folder = env["dir"]
-    pre = rdeck.preset(env, SPACING_F, folder)
+    pre = preset.search_preset(env, SPACING_F, folder)
     band, vctrl, vdd = pre.band, pre.vctrl, env["vdd"]
     head = rdeck.deck_at(env, band, vctrl, "spacing")
     names = [f"v(clk{k})" for k in range(8)] + [f"v(ph{k})" for k in range(8)]

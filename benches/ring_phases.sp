@@ -2,10 +2,11 @@ ring_phases: the eight phases' spacing at the lane loads, 600 MHz, one mismatch 
 * measures: (this deck) band, vctrl_v; (its post script, benches/ring_phases.py)
 *   spacing_error_ps, f_mhz and each spacing's error at the lane loads and at the ring's nodes
 *
-* The oscillator as spice/pll.spice builds it, with the loads its ring nodes see there.
-* The circuit between the two marker lines below is urtide.ring.deck_head's (ring_node_loads
-* included) line for line: a deck can't import Python, so the two must agree, and
-* tests/test_ring_phases.py fails when they do not (edit both together).
+* The oscillator as spice/pll.spice builds it, with the loads its ring nodes see there: the
+* subcircuits osc_core and osc_lanes of spice/ring_harness.spice. The lines between the two
+* marker lines below (the harness, the sources, the two instances, the kick) are
+* urtide.ring.deck_head's line for line: a deck can't import Python, so the two must agree,
+* and tests/test_ring_phases.py fails when they do not (edit both together).
 *
 * Steps, in the control block (each a transient from the operating point, the ring kicked by
 * .ic; every run's length, step and count are settings below, in periods and counts):
@@ -46,13 +47,10 @@ ring_phases: the eight phases' spacing at the lane loads, 600 MHz, one mismatch 
 * Accuracy and time: see the bench's entry in signoff/urtide.toml (the runs that made them).
 .options method=trap
 * ---- begin: the circuit of urtide.ring.deck_head (keep the two alike)
+.include $ROOT/spice/ring_harness.spice
 vdd vdd 0 {vdd}
-* ring and v2i draw through this ammeter; the bias and the buffers straight from vdd
+* the V2I and the ring draw through this ammeter; the bias and the buffers straight from vdd
 vsense vdd vdd_ro 0
-* the bias block, enabled as in spice/pll.spice
-xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias
-* ib_cp load: the pump's input diode stand-in
-xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 ven en_src 0 {vdd}
 ren en_src en 1k
 vvc vc_src 0 0.35
@@ -68,56 +66,8 @@ vb3 b3_src 0 0
 rb3 b3_src b3 1k
 vb4 b4_src 0 0
 rb4 b4_src b4 1k
-xv2i vctrl en ib_v2i vring vdd_ro 0 v2i
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd_ro 0 ring
-* the wire loads of spice/pll.spice on the oscillator's nets
-cw_vring vring 0 {15f*cap_cpara}
-cw_ibv2i ib_v2i 0 {10f*cap_cpara}
-cw_ibcp ib_cp 0 {10f*cap_cpara}
-cw_vbp vbp 0 {10f*cap_cpara}
-* loads on the ring nodes: phase buffers with lane loads, as in spice/pll.spice
-xbuf0 ph0 ph4 clk0 vbp en vdd 0 phase_buf
-cl0 clk0 0 100f
-cw_dclk0 clk0 0 {8f*cap_cpara}
-xbuf1 ph1 ph5 clk1 vbp en vdd 0 phase_buf
-cl1 clk1 0 100f
-cw_dclk1 clk1 0 {8f*cap_cpara}
-xbuf2 ph2 ph6 clk2 vbp en vdd 0 phase_buf
-cl2 clk2 0 100f
-cw_dclk2 clk2 0 {8f*cap_cpara}
-xbuf3 ph3 ph7 clk3 vbp en vdd 0 phase_buf
-cl3 clk3 0 100f
-cw_dclk3 clk3 0 {8f*cap_cpara}
-xbuf4 ph4 ph0 clk4 vbp en vdd 0 phase_buf
-cl4 clk4 0 100f
-cw_dclk4 clk4 0 {8f*cap_cpara}
-xbuf5 ph5 ph1 clk5 vbp en vdd 0 phase_buf
-cl5 clk5 0 100f
-cw_dclk5 clk5 0 {8f*cap_cpara}
-xbuf6 ph6 ph2 clk6 vbp en vdd 0 phase_buf
-cl6 clk6 0 100f
-cw_dclk6 clk6 0 {8f*cap_cpara}
-xbuf7 ph7 ph3 clk7 vbp en vdd 0 phase_buf
-cl7 clk7 0 100f
-cw_dclk7 clk7 0 {8f*cap_cpara}
-* lane 0 clocks the divider (its input); the other lanes carry the same load
-cld clk0 0 10f
-xcdm1 clk1 0 cap_cmim w=2.53u l=2.53u
-xcdm2 clk2 0 cap_cmim w=2.53u l=2.53u
-xcdm3 clk3 0 cap_cmim w=2.53u l=2.53u
-xcdm4 clk4 0 cap_cmim w=2.53u l=2.53u
-xcdm5 clk5 0 cap_cmim w=2.53u l=2.53u
-xcdm6 clk6 0 cap_cmim w=2.53u l=2.53u
-xcdm7 clk7 0 cap_cmim w=2.53u l=2.53u
-* each phase's wire from the drawn ring's bus end to its two buffer inputs (spice/pll.spice's estimate)
-cw_ph0 ph0 0 {10f*cap_cpara}
-cw_ph1 ph1 0 {10f*cap_cpara}
-cw_ph2 ph2 0 {10f*cap_cpara}
-cw_ph3 ph3 0 {10f*cap_cpara}
-cw_ph4 ph4 0 {10f*cap_cpara}
-cw_ph5 ph5 0 {10f*cap_cpara}
-cw_ph6 ph6 0 {10f*cap_cpara}
-cw_ph7 ph7 0 {10f*cap_cpara}
+xosc vctrl en en b4 b3 b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vring vdd_ro vdd 0 osc_core
+xlanes ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vbp en vdd 0 osc_lanes
 .ic v(ph0)=0 v(ph4)={0.7*vdd}
 * ---- end: the circuit of urtide.ring.deck_head
 

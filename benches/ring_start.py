@@ -6,15 +6,24 @@ The circuit is the oscillator path of spice/pll.spice: the bias block, the V2I, 
 (signoff's extraction), the divider (s = 4, N = 12, the slowest fb and so the start kicker's
 hardest case in operation) clocked by lane 0's phase buffer, the fb driver (two kit
 sg13g2_buf_1), and the start kicker (cells/ring_kick.sch) between the enable and the ring's
-en, with the wire loads of spice/pll.spice on their nets. The deck is urtide.ring's ring deck
-(its header) with these changes: lane 0's phase buffer drives the divider itself instead of
-its 10 fF stand-in; the seven other buffers are each replaced by the ring deck's kit-capacitor
-stand-in of a buffer input on each of their two nodes (urtide.ring.DUMMY_LOAD, as bench
-ring_core loads the ring), since the start is the ring's and eight buffers cost two and a
-half times the CPU of one (the 200 ns ramp at tt, which starts the same with either); the
-enable and the band lines follow the supply (en high) or stay low until
-EN_DELAY after the ramp (en low); vctrl comes from a source through 1 kohm with 1 pF, at
-either end of the control window.
+en, with the wire loads of spice/pll.spice on their nets. The deck places the core of the ring
+deck, spice/ring_harness.spice's osc_core (bias, V2I, ring, their wire loads, the pump's
+input-diode stand-in; the ring's en from the kicker), with its sources (urtide.ring), and of
+the lanes only what the start needs: lane 0's phase buffer, its lane load and dclk wire,
+driving the divider itself; each phase's wire; the seven other buffers each replaced by the
+ring deck's kit-capacitor stand-in of a buffer input on each of their two nodes
+(urtide.ring.DUMMY_LOAD, as bench ring_core loads the ring), since the start is the ring's
+and eight buffers cost two and a half times the CPU of one (the 200 ns ramp at tt, which
+starts the same with either). The enable and the band lines follow the supply (en high) or
+stay low until EN_DELAY after the ramp (en low); vctrl comes from a source through 1 kohm
+with 1 pF, at either end of the control window.
+
+Devices (MOS): the ring 156 (extracted, with its 249 band capacitors), the bias 21, the V2I 13,
+the pump's diode stand-in 1, lane 0's buffer 17, the divider 106 (prescaler 28, swallow
+counters 22 and their three flops 56), the kicker 30, the fb driver 8 (two kit buffers): 352,
+each in the start or the kick (the bias starts the V2I, which starts the ring; the kicker
+watches fb, which lane 0's buffer and the divider make from the ring, and holds the ring's
+en). The seven stand-in capacitors and the wire loads are the rest.
 
 Cases (CASES), each from every node at 0 V unless said:
   ramp 200 ns and 2 us from 0 V with the enable high (it follows the supply) and low (it rises
@@ -22,15 +31,26 @@ Cases (CASES), each from every node at 0 V unless said:
   ring started by the ring deck's initial condition at full supply); bands 0, 10 and 31, each
   at both ends of the control window (0.35 and 0.80 V).
 
-Each run: a bench-side detector (B sources, not part of the IP; smooth functions, sqrt and
-tanh, in place of abs and a comparison) lowpasses |d(v(ph0) - v(ph4))/dt| over DETECT_TAU,
-and a second node integrates the time that it stays above DETECT_LEVEL after t_up (the time
-at which the supply and the enable are both up); the run stops ('stop when') once that has
-lasted STOP_MARGIN x WINDOW, or ends RUN_AFTER after t_up. The verdict is
-urtide.measure.start_figures on the record: over its last WINDOW, v(ph0) - v(ph4) crosses 0
-upward at least MIN_PERIODS times with at least MIN_SWING peak to peak, and fb rises at
-least once. A latched ring (ph0 = ph4) or a held one fails; so does a run whose record ends
+The verdict is urtide.measure.start_figures on the record: over its last WINDOW, v(ph0) -
+v(ph4) crosses 0 upward at least MIN_PERIODS times with at least MIN_SWING peak to peak
+(each crossing after the difference was at or below -MIN_SWING / 2), and fb rises through
+vdd / 2 at least MIN_FB_EDGES times; t_up is the time at which the supply and the enable are
+both up. A latched ring (ph0 = ph4) or a held one fails; so does a run whose record ends
 before t_up + WINDOW.
+
+The early end: each case ends at the first decision time (t_up + WINDOW, then every
+CHECK_STEP) at which its record already holds that verdict, or at t_up + RUN_AFTER. At each
+decision time the transient stops ('stop when'), the control block counts over the record's
+last WINDOW the rises of a bench-side Schmitt trigger on v(ph0) - v(ph4) (a B source, not
+part of the IP: node sch driven to 1 while the difference is above +MIN_SWING / 2, to 0
+while it is below -MIN_SWING / 2, holding between; smooth tanh switches, so its current has
+no step for the solver) and fb's rises through vdd / 2, and ends the run when there are
+MIN_PERIODS + 1 and MIN_FB_EDGES of them; else it resumes. That suffices for the verdict:
+each rise of the trigger in the window after its first comes after a fall below
+-MIN_SWING / 2 in the window, so between them v(ph0) - v(ph4) crosses 0 upward once with
+the hysteresis that start_figures counts, and reached both +-MIN_SWING / 2; fb's rises are
+counted on the samples as start_figures counts them. start_figures then judges the record
+as it stands, whether it ended early or ran to its end (the judging is unchanged).
 
 Prints:
   start_failures   cases whose ring does not run at the end (row start_failures, max 0)
@@ -42,14 +62,17 @@ Each case's result goes to cases.txt in the run folder. Exits non-zero when a si
 a measurement fails (a case whose ring does not start is a figure, not a failure).
 """
 
+import math
+import re
 import sys
 from dataclasses import dataclass
 
 from urtide import bench, ring
 from urtide.measure import start_figures
-from urtide.spice import KIT_CELLS, ROOT, SpiceError, read_wrdata, run
+from urtide.spice import KIT_CELLS, ROOT, SpiceError, corner_includes, read_wrdata, run
 
 NDIV = 12
+LANE_LOAD = "100f"       # lane 0's load, as spice/ring_harness.spice's osc_lanes
 EN_DELAY = 100e-9        # en low: it rises this long after the ramp's end
 DIP_START = 50e-9        # the dip: from the supply's level, down in DIP_EDGE, DIP_HOLD at
 DIP_EDGE = 20e-9         # DIP_LOW, up in DIP_EDGE
@@ -79,9 +102,14 @@ TSTEP = "200p"           # the largest step; the ring's edges set the step while
 # kicker's 0.2 uA timer current, the smallest current here) ran to the same start where
 # gmin 1e-10 or itl4 100 did not (scratch reruns of those decks).
 OPTIONS = ".options method=gear rshunt=1e12"
-STOP_MARGIN = 1.05       # the run stops 5 % past WINDOW of running, so the record holds WINDOW
-DETECT_TAU = 10e-9
-DETECT_LEVEL = 0.05      # V/ns of the lowpassed |d(ph0 - ph4)/dt|: 0.13 at 53 MHz, 0.36 at 130
+# the early end's decision times, and its Schmitt trigger: a 5 ns step overshoots the verdict
+# by at most 5 ns, a few periods of the fastest ring; the trigger's node (1 fF) follows its
+# target with a time constant of 1 fF / SCHMITT_G = 20 ps, under a tenth of the fastest ring's
+# period, and SCHMITT_EPS (20 mV) against its 0.2 V thresholds leaves it a hold between them
+# that leaks under 1e-4 of its level a period
+CHECK_STEP = 5e-9
+SCHMITT_G = 5e-5
+SCHMITT_EPS = 0.02
 WAVES = ["v(ph0)", "v(ph4)", "v(fb)", "v(ren)", "v(vdd)", "v(en)"]
 
 
@@ -125,61 +153,106 @@ def supply_and_up(case, vdd):
     raise SpiceError(f"case {case.name}: unknown supply {case.supply!r}")
 
 
-def _replace_once(lines, pred, new, what):
-    hits = [i for i, ln in enumerate(lines) if pred(ln)]
-    if len(hits) != 1:
-        raise SpiceError(f"the ring deck has {len(hits)} lines of {what}, not one")
-    lines[hits[0]] = new
+def source_lines(case, vdd):
+    """The supply (ramp or dip), the ring deck's ammeter, the enable, vctrl and the band
+    lines, and t_up: the band's 1-bits follow the supply, its 0-bits and vctrl are held."""
+    sup, en, t_up = supply_and_up(case, vdd)
+    lines = [f"vdd vdd 0 {sup}", ring.AMMETER, f"ven en_src 0 {en}", "ren en_src en 1k",
+             f"vvc vc_src 0 {case.vctrl:.6f}", "rvc vc_src vctrl 1k", "cvc vctrl 0 1p"]
+    for b in range(5):
+        lines += [f"vb{b} b{b}_src 0 {sup if (case.band >> b) & 1 else 0}",
+                  f"rb{b} b{b}_src b{b} 1k"]
+    return lines, t_up
+
+
+def checks(t_up, t_stop):
+    """The decision times: t_up + WINDOW (the first record that the verdict can judge),
+    then every CHECK_STEP to t_stop."""
+    n = int(math.floor((t_stop - t_up - WINDOW) / CHECK_STEP + 1e-9)) + 1
+    if n < 1:
+        raise SpiceError(f"the run ends at {t_stop!r} s, before its first decision")
+    return [t_up + WINDOW + k * CHECK_STEP for k in range(n)]
+
+
+def control_lines(case_name, t_up, vdd):
+    """The transient to t_up + RUN_AFTER, stopped at each decision time (checks) until the
+    record's last WINDOW holds MIN_PERIODS + 1 rises of the bench's Schmitt trigger on
+    v(ph0) - v(ph4) and MIN_FB_EDGES rises of fb through vdd / 2 (the module's header: the
+    early end), then the record written."""
+    t_stop = t_up + RUN_AFTER
+    first = checks(t_up, t_stop)[0]
+    return [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(WAVES) + " v(sch)",
+        f"let t_stop = {t_stop:.6e}",
+        f"let t_check = {first:.6e}",
+        f"let window = {WINDOW:.6e}",
+        f"let vh = {vdd / 2:.6f}",
+        "let decided = 0",
+        f"stop when time > {first:.6e}",
+        f"tran {TSTEP} {t_stop:.6e}",
+        f"let guard = {len(checks(t_up, t_stop)) + 1}",
+        "while guard > 0",
+        "  let n = length(time)",
+        "  let t_last = time[n - 1]",
+        "  if t_last >= t_stop * (1 - 1e-9)",
+        "    break",
+        "  end",
+        "  * the last WINDOW of the record: rises of the Schmitt trigger and of fb there",
+        "  let inw = time[1, n - 1] ge (t_last - window)",
+        "  let s = v(sch) gt 0.5",
+        "  let f = v(fb) ge vh",
+        "  let s_up = (s[1, n - 1] - s[0, n - 2]) gt 0.5",
+        "  let f_up = (f[1, n - 1] - f[0, n - 2]) gt 0.5",
+        "  let n_s = mean(s_up * inw) * (n - 1)",
+        "  let n_f = mean(f_up * inw) * (n - 1)",
+        f"  if (n_s > {MIN_PERIODS + 0.5}) and (n_f > {MIN_FB_EDGES - 0.5})",
+        "    let decided = 1",
+        "    break",
+        "  end",
+        f"  let t_check = t_check + {CHECK_STEP:.6e}",
+        "  set tc_s = \"$&t_check\"",
+        "  delete all",
+        "  stop when time > $tc_s",
+        "  resume",
+        "  let guard = guard - 1",
+        "end",
+        "echo early_end $&decided",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {case_name}.txt " + " ".join(WAVES),
+        "echo urtide_done",
+        ".endc",
+        ".end",
+    ]
 
 
 def deck(env, case):
     """The oscillator path's deck for one case (the header above)."""
     vdd = env["vdd"]
-    sup, en, t_up = supply_and_up(case, vdd)
-    lines = ring.deck_at(env, case.band, case.vctrl, f"start, {case.name}")
-    first = lambda name: (lambda ln: ln.split()[:1] == [name])  # noqa: E731
-    _replace_once(lines, lambda ln: ln == ring.OPTIONS, OPTIONS, "the options")
-    _replace_once(lines, first("vdd"), f"vdd vdd 0 {sup}", "the supply")
-    _replace_once(lines, first("ven"), f"ven en_src 0 {en}", "the enable")
-    for b in range(5):
-        if (case.band >> b) & 1:
-            _replace_once(lines, first(f"vb{b}"), f"vb{b} b{b}_src 0 {sup}", f"band bit {b}")
-    _replace_once(lines, lambda ln: ln.startswith("xring "),
-                  "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 ren vring vdd_ro 0 ring",
-                  "the ring")
-    _replace_once(lines, first("cld"), "* lane 0 clocks the divider itself (below)",
-                  "the divider's stand-in")
-    ic = [i for i, ln in enumerate(lines) if ln.startswith(".ic ")]
-    if len(ic) != 1:
-        raise SpiceError(f"the ring deck has {len(ic)} .ic lines, not one")
-    if case.supply != "dip":
-        lines[ic[0]] = "* from every node at 0 V"
-    else:
-        # the ring kicked into its run and the kicker's timer empty: with fb static a DC
-        # operating point has no state of the timer's loop to settle to
-        lines[ic[0]] += " v(xkick.x)=0"
-    # the seven buffers other than lane 0's become kit-capacitor stand-ins of their inputs
-    gone = {f"xbuf{k}" for k in range(1, 8)} | {f"cl{k}" for k in range(1, 8)} | \
-        {f"cw_dclk{k}" for k in range(1, 8)} | {f"xcdm{k}" for k in range(1, 8)}
-    kept = []
-    for ln in lines:
-        w = ln.split()
-        kept.append("* (stand-in below) " + ln if w[:1] and w[0] in gone else ln)
-    if sum(ln.startswith("* (stand-in below) ") for ln in kept) != len(gone):
-        raise SpiceError("the ring deck's buffer lines are not those this bench replaces")
-    lines = kept
-    # buffer 0 takes ph0 as inp and ph4 as inn; every other buffer input is a stand-in
-    lines.append("* the other buffer inputs: the ring deck's kit-capacitor stand-in, one each")
-    lines += [f"xcin{k} ph{k} 0 {ring.DUMMY_LOAD} m={1 if k in (0, 4) else 2}"
-              for k in range(8)]
+    sources, t_up = source_lines(case, vdd)
     s = NDIV - 8
-    # smooth switches (tanh) for the detector, so its current has no step for the solver
-    on = f"0.5*(1 + tanh((v(detf) - {DETECT_LEVEL:.4g})/{0.2 * DETECT_LEVEL:.4g}))"
-    late = f"0.5*(1 + tanh((time - {t_up:.4e})/1e-9))"
-    lines += [
-        "* divider on lane 0 (N = 12), fb driver and the start kicker, as in spice/pll.spice",
-        f".include {ROOT / 'spice' / 'divider.spice'}",
+    lines = [
+        f"* ring_start ({case.name}): the oscillator path's start, corner {env['SIGNOFF_CORNER']}",
+        "* measures: ph0 - ph4, fb, the ring's en (the kicker's output) over the run",
+        *corner_includes(env),
         KIT_CELLS,
+        f".include {ring.HARNESS}",
+        f".include {ROOT / 'spice' / 'divider.spice'}",
+        OPTIONS,
+        *sources,
+        "* the oscillator path's core: bias, V2I and the ring, whose en is the kicker's output",
+        f"xosc vctrl en ren b4 b3 b2 b1 b0 {ring.PHASES} vbp vring vdd_ro vdd 0 osc_core",
+        "* lane 0's phase buffer with its lane load and dclk wire, clocking the divider;",
+        "* each phase's wire to its buffers (spice/ring_harness.spice's osc_lanes)",
+        "xbuf0 ph0 ph4 clk0 vbp en vdd 0 phase_buf",
+        f"cl0 clk0 0 {LANE_LOAD}",
+        "cw_dclk0 clk0 0 {8f*cap_cpara}",
+        *[f"cw_ph{k} ph{k} 0 {{10f*cap_cpara}}" for k in range(8)],
+        "* the other buffer inputs: the ring deck's kit-capacitor stand-in, one each",
+        *[f"xcin{k} ph{k} 0 {ring.DUMMY_LOAD} m={1 if k in (0, 4) else 2}" for k in range(8)],
+        "* divider on lane 0 (N = 12), fb driver and the start kicker, as in spice/pll.spice",
         *[f"vs{b} s{b} 0 {vdd if (s >> b) & 1 else 0.0}" for b in range(3)],
         "xdiv clk0 s2 s1 s0 en fb_div vdd 0 divider",
         "xfbdrv0 fb fb_div vdd 0 sg13g2_buf_1",
@@ -188,38 +261,49 @@ def deck(env, case):
         "cw_fbdiv fb_div 0 {12f*cap_cpara}",
         "cw_fb fb 0 {12f*cap_cpara}",
         "cw_ren ren 0 {2f*cap_cpara}",
-        "* bench-side detector (not the IP): how long the ring has run since t_up",
-        "bdet det 0 v = 1e-9*(sqrt(ddt(v(ph0) - v(ph4))^2 + 1e14) - 1e7)",
-        "rdet det detf 1k",
-        f"cdet detf 0 {DETECT_TAU / 1e3:.4e}",
-        f"bok 0 okc i = {1.0 / (STOP_MARGIN * WINDOW) * 1e-13:.4e}*{on}*{late}"
-        f" - 1e-3*v(okc)*(1 - {on})",
-        "cokc okc 0 100f",
-        "rokc okc 0 1e12",
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(WAVES) + " v(okc)",
-        "stop when v(okc) > 1",
-        f"tran {TSTEP} {t_up + RUN_AFTER:.4e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {case.name}.txt " + " ".join(WAVES),
-        "echo urtide_done",
-        ".endc",
-        ".end",
+        "* bench-side Schmitt trigger on v(ph0) - v(ph4) (not the IP): sch is driven to 1 while",
+        f"* the difference is above +{MIN_SWING / 2:g} V, to 0 while below -{MIN_SWING / 2:g} V, "
+        "and holds between",
+        f"bsch 0 sch i = {SCHMITT_G:.3e}*(0.5*(1 + tanh((v(ph0) - v(ph4) - {MIN_SWING / 2:.4g})"
+        f"/{SCHMITT_EPS:.4g}))*(1 - v(sch)) - 0.5*(1 + tanh((-{MIN_SWING / 2:.4g} - v(ph0) + "
+        f"v(ph4))/{SCHMITT_EPS:.4g}))*v(sch))",
+        "csch sch 0 1f",
+        "rsch sch 0 1e12",
     ]
+    if case.supply == "dip":
+        # the ring kicked into its run and the kicker's timer empty: with fb static a DC
+        # operating point has no state of the timer's loop to settle to
+        lines.append(f"{ring.kick(vdd)} v(xkick.x)=0")
+    else:
+        lines.append("* from every node at 0 V")
+    lines += control_lines(case.name, t_up, vdd)
     return "\n".join(lines) + "\n", t_up
+
+
+def early_end(log):
+    """Whether the run ended early (its control block's 'early_end 1' line) or ran to its
+    end ('early_end 0'); a log without that line once fails."""
+    found = re.findall(r"^early_end (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise SpiceError(f"the run's log has {len(found)} early_end lines ({found[:3]}), not one "
+                         "of 0 or 1")
+    return found[0] == "1"
 
 
 def run_case(env, case):
     text, t_up = deck(env, case)
     folder = env["dir"]
-    run(text, folder, case.name, expect_stop=True, stop_optional=True)
+    log = run(text, folder, case.name, expect_stop=True, stop_optional=True)
+    early = early_end(log)
     w = read_wrdata(folder / f"{case.name}.txt", WAVES)
     r = start_figures(w["time"], w["v(ph0)"] - w["v(ph4)"], w["v(fb)"], w["v(ren)"],
                       env["vdd"], t_up, WINDOW, MIN_PERIODS, MIN_SWING, MIN_FB_EDGES)
+    if early and not r["runs"]:
+        raise SpiceError(f"case {case.name} ended early on its decision but the verdict on its "
+                         "record is that the ring does not run: the early end's count is wrong")
     r["t_end"] = float(w["time"][-1])
     r["t_up"] = t_up
+    r["early"] = early
     return r
 
 
@@ -232,7 +316,8 @@ def main():
             fh.write(f"{c.name}: runs {r['runs']}, {r['periods']} periods and {r['fb_edges']} "
                      f"fb edges in the last {WINDOW * 1e9:.0f} ns, kicks {r['kicks']}, "
                      f"running {t_run} after t_up {r['t_up'] * 1e9:.0f} ns, record to "
-                     f"{r['t_end'] * 1e9:.0f} ns\n")
+                     f"{r['t_end'] * 1e9:.0f} ns"
+                     f"{' (ended at its decision)' if r['early'] else ' (ran to its end)'}\n")
     fails = [c.name for c, r in zip(CASES, results) if not r["runs"]]
     if fails:
         print("ring_start: the ring does not run at the end of " + ", ".join(fails),

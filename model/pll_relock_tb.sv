@@ -10,6 +10,8 @@
 // leaves vctrl (bench model computes it from the transistors).
 // The reference is an ideal 50 MHz clock. Prints (for urtide.model.relock_figures):
 //   tb_locked T        time locked rose before standby (s)
+//   tb_lock_band B     the band code then: the band that the search chose (with
+//                      +tb_stop_at_lock the run ends here, after tb_done)
 //   tb_standby T       the reference edge at which the standby write took effect (s)
 //   tb_standby_outs H E R D C  the logic's hold, en_cp, en_ring, en_div and icp (decimal)
 //                      at the end of the standby
@@ -125,6 +127,11 @@ module pll_relock_tb;
     join_any
     disable fork;
     $display("tb_locked %.15e", now_s());
+    $display("tb_lock_band %0d", band);
+    if ($test$plusargs("tb_stop_at_lock")) begin
+      $display("tb_done");
+      $finish;
+    end
     #(locked_us * 1.0e6);
     if (locked !== 1'b1) $fatal(1, "pll_relock_tb: lock lost before standby");
     band_before = band;

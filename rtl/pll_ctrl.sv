@@ -101,7 +101,11 @@ module pll_ctrl #(
     parameter bit         LOL_RESTART_RESET = 1'b1,   // control bit lol_restart out of reset
     // 1: start in TRACK with the reset codes (the state after a search), code valid;
     // for a loop started near lock (co-simulation). 0: the whole start-up.
-    parameter bit         START_TRACKING    = 1'b0
+    parameter bit         START_TRACKING    = 1'b0,
+    // With START_TRACKING: passing windows that the lock detector holds as counted out of
+    // reset (0 to LOCK_CYCLES - 1), so that `locked` rises LOCK_START windows sooner in a
+    // co-simulated loop started near lock. 0 in the product.
+    parameter int         LOCK_START        = 0
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -716,7 +720,7 @@ module pll_ctrl #(
       acc_q     <= '0;
       cnt_q     <= '0;
       hi_q      <= 1'b0;
-      good_q    <= '0;
+      good_q    <= START_TRACKING ? 8'(LOCK_START) : '0;
       skip_q    <= 1'b1;
       lost_q    <= 1'b0;
       trial_q   <= 1'b0;

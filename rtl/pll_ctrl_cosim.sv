@@ -23,6 +23,9 @@
 //                         runs its whole start-up from BIAS (ring off, hold 1).
 //                         The preset of en_div is 0 here (see "Operating point"): the
 //                         divider is released at 1 ps, as TRACK's entry releases it.
+//   -DLOCK_START=<0..23> [0]  with START_TRACKING: passing windows that the lock
+//                         detector holds as counted out of reset, so `locked` rises that
+//                         many reference edges sooner (pll_ctrl's LOCK_START).
 //   -DOP_PRESET           see "Operating point" below.
 // Plusarg (Icarus): `vvp pll_ctrl_cosim.vvp +print_preset` prints one line
 //   `preset_dout = <18 binary digits, msb first>`, the value of dout out of reset for
@@ -62,6 +65,9 @@
 `ifndef NDIV
 `define NDIV 12
 `endif
+`ifndef LOCK_START
+`define LOCK_START 0
+`endif
 
 module pll_ctrl_cosim (
     input  logic [ 2:0] din,
@@ -70,6 +76,7 @@ module pll_ctrl_cosim (
 
   localparam int BAND_PRESET = `BAND;
   localparam int NDIV_PRESET = `NDIV;
+  localparam int LOCK_PRESET = `LOCK_START;
   localparam logic [4:0] BAND_CODE = BAND_PRESET[4:0];
 `ifdef START_TRACKING
   localparam bit TRACKING = 1'b1;
@@ -101,6 +108,8 @@ module pll_ctrl_cosim (
       $fatal(1, "pll_ctrl_cosim: BAND=%0d is outside 0..31", BAND_PRESET);
     if (NDIV_PRESET < 8 || NDIV_PRESET > 12)
       $fatal(1, "pll_ctrl_cosim: NDIV=%0d is outside 8..12", NDIV_PRESET);
+    if (LOCK_PRESET < 0 || LOCK_PRESET > 23)
+      $fatal(1, "pll_ctrl_cosim: LOCK_START=%0d is outside 0..23", LOCK_PRESET);
   end
 
   // Power-on reset: 1 -> 0 at time 0 (after every process has started), 1 at 1 ps.
@@ -127,7 +136,8 @@ module pll_ctrl_cosim (
   pll_ctrl #(
       .BAND_RESET    (BAND_CODE),
       .NDIV_RESET    (NDIV_PRESET),
-      .START_TRACKING(TRACKING)
+      .START_TRACKING(TRACKING),
+      .LOCK_START    (LOCK_PRESET)
   ) u_ctrl (
       .clk_ref    (clk_ref),
       .rst_n      (rst_n),

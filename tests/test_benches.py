@@ -76,17 +76,28 @@ def test_ref_source_refuses_a_zero_gap():
         loop.ref_source(1.2, 3.8e-9, 100e-9, 0.0)
 
 
-def _figs(spe_ps=47.0, spur=-64.0, power=6.0e-3):
+def _figs():
+    """The step run's figures (loop_figures'), as the bench reads them."""
     return {"initial_phase_error_s": 301.4e-12, "settle_s": 0.1234e-6, "locked": 1,
-            "static_phase_error_s": None if spe_ps is None else spe_ps * 1e-12,
-            "ref_spur_dbc": spur, "power_w": power, "window_s": (0.0, 1.0), "notes": []}
+            "window_s": (0.0, 1.0), "notes": []}
+
+
+def _sfigs(spe_ps=47.0, spur=-64.0, power=6.0e-3, drift_ps=0.04, settled=1):
+    """The settled run's figures (settled_figures')."""
+    return {"static_phase_error_s": None if spe_ps is None else spe_ps * 1e-12,
+            "static_phase_drift_s": None if drift_ps is None else drift_ps * 1e-12,
+            "static_phase_settled": settled, "ref_spur_dbc": spur, "power_w": power,
+            "window_s": (0.0, 1.0), "notes": []}
 
 
 def test_printed_to_the_digits_the_convergence_run_supports():
-    out = dict(loop.printed(_figs(), 7.4, 0.5576, 0.5604))
+    out = dict(loop.printed(_figs(), _sfigs(), 7.4, 0.5576, 0.5604, -8.6e-12))
     assert out["static_phase_error_ps"] == "50"        # 47 ps, to 10 ps
+    assert out["static_phase_drift_ps_per_cycle"] == "0.0"
+    assert out["static_phase_settled"] == "1"
     assert out["ref_spur_dbc"] == "-60"                # -64 dBc, to 10 dB
     assert out["power_mw"] == "6.00"
+    assert out["pump_offset_ps"] == "-10"              # -8.6 ps, to 10 ps
     assert out["initial_phase_error_ps"] == "300"      # 301 ps, to 10 ps
     assert out["settle_us"] == "0.12"
     assert out["vctrl_preset_v"] == "0.56"
@@ -95,16 +106,23 @@ def test_printed_to_the_digits_the_convergence_run_supports():
     assert out["step_error_pct"] == "5"                # 7.4 %, to 5 %
     assert out["locked"] == "1"
     # the shift's sign: a settled vctrl below the preset is negative
-    assert dict(loop.printed(_figs(), 7.4, 0.5604, 0.5576))["vctrl_shift_mv"] == "-3"
-    assert dict(loop.printed(_figs(), 8.0, 0.56, 0.56))["step_error_pct"] == "10"
+    assert dict(loop.printed(_figs(), _sfigs(), 7.4, 0.5604, 0.5576, 0.0))[
+        "vctrl_shift_mv"] == "-3"
+    assert dict(loop.printed(_figs(), _sfigs(), 8.0, 0.56, 0.56, 0.0))["step_error_pct"] == "10"
+    # a settled window that moved: its drift and the flag say so
+    out = dict(loop.printed(_figs(), _sfigs(drift_ps=-0.26, settled=0), 8.0, 0.56, 0.56, 0.0))
+    assert out["static_phase_drift_ps_per_cycle"] == "-0.3"
+    assert out["static_phase_settled"] == "0"
 
 
 def test_printed_leaves_out_what_was_not_measured():
-    out = dict(loop.printed(_figs(spe_ps=None), None, 0.56, 0.56))
+    out = dict(loop.printed(_figs(), _sfigs(spe_ps=None, drift_ps=None, settled=None), None,
+                            0.56, 0.56, 0.0))
     assert "static_phase_error_ps" not in out and "step_error_pct" not in out
+    assert "static_phase_settled" not in out and "static_phase_drift_ps_per_cycle" not in out
     figs = _figs()
     figs["settle_s"] = None
-    assert "settle_us" not in dict(loop.printed(figs, 3.0, 0.56, 0.56))
+    assert "settle_us" not in dict(loop.printed(figs, _sfigs(), 3.0, 0.56, 0.56, 0.0))
 
 
 def test_loop_deck_takes_the_logic_outputs_in_dout_order():

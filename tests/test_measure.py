@@ -992,91 +992,14 @@ def test_window_settled_bound_is_a_parameter():
     assert m.window_settled(0.3 * PS, 10, 2 * PS) == 0
 
 
-@pytest.mark.parametrize("a_ps, b_ps, tau", [
-    (-7, -30, 6),        # an undershoot recovering to a negative offset
-    (7, -30, 6),         # the offset's sign
-    (-7, 30, 6),         # falling to it
-    (-7, -30, 3),        # half and twice the time constant
-    (-7, -30, 12),
-    (-20, 40, 2.0),
-])
-def test_tail_fit_recovers_a_known_decay(a_ps, b_ps, tau):
-    r = m.tail_fit(REF20, decay_ps(a_ps, b_ps, tau), T_REF)
-    assert r["kind"] == "exponential" and r["reason"] is None
-    assert r["asymptote_s"] == pytest.approx(a_ps * PS, abs=0.01 * PS)
-    assert r["amplitude_s"] == pytest.approx(b_ps * PS, abs=0.01 * PS)
-    assert r["tau_cycles"] == pytest.approx(tau, rel=1e-3)
-
-
-def test_tail_fit_with_noise_and_a_missing_edge():
-    rng = np.random.default_rng(3)
-    e = decay_ps(-7, -30, 6) + rng.normal(0, 0.2 * PS, 20)
-    r = m.tail_fit(REF20, e, T_REF)
-    assert r["kind"] == "exponential"
-    assert r["asymptote_s"] == pytest.approx(-7 * PS, abs=0.5 * PS)
-    assert 0 < r["sigma_s"] < 0.5 * PS
-    assert r["tau_cycles"] == pytest.approx(6, rel=0.1)
-    # k counts reference cycles, so a missing edge does not bend the decay
-    keep = K20 != 4
-    r = m.tail_fit(REF20[keep], decay_ps(-7, -30, 6)[keep], T_REF)
-    assert r["asymptote_s"] == pytest.approx(-7 * PS, abs=0.01 * PS)
-    assert r["tau_cycles"] == pytest.approx(6, rel=1e-3)
-
-
-def test_tail_fit_flat_tail_is_its_mean():
-    r = m.tail_fit(REF20, np.full(20, -12 * PS), T_REF)
-    assert r["kind"] == "flat" and r["tau_cycles"] is None
-    assert r["asymptote_s"] == pytest.approx(-12 * PS, abs=1e-3 * PS)
-    assert "flat" in r["reason"]
-    # flat within its noise: +-0.3 ps about -12 ps
-    r = m.tail_fit(REF20, (-12 + 0.3 * (-1) ** K20) * PS, T_REF)
-    assert r["kind"] == "flat"
-    assert r["asymptote_s"] == pytest.approx(-12 * PS, abs=1e-3 * PS)
-
-
-@pytest.mark.parametrize("shape", ["linear", "bends_away"])
-def test_tail_fit_straight_or_bending_tail_does_not_converge(shape):
-    if shape == "linear":
-        e = (-30 + 0.47 * K20) * PS
-    else:
-        e = (-30 + 0.05 * K20 ** 2) * PS      # rising ever faster: no offset to reach
-    r = m.tail_fit(REF20, e, T_REF)
-    assert r["kind"] is None and r["asymptote_s"] is None
-    assert "does not converge" in r["reason"]
-
-
-def test_tail_fit_too_slow_a_decay_is_not_extrapolated():
-    # tau = 60 cycles over a stretch of 19: the stretch saw 27 % of the decay
-    r = m.tail_fit(REF20, decay_ps(-7, -30, 60), T_REF)
-    assert r["kind"] is None and r["asymptote_s"] is None
-    assert "over 2 times the stretch" in r["reason"]
-    # allowed with a looser bound, and then exact
-    r = m.tail_fit(REF20, decay_ps(-7, -30, 60), T_REF, max_tau_span=4.0)
-    assert r["asymptote_s"] == pytest.approx(-7 * PS, abs=0.01 * PS)
-
-
-def test_tail_fit_ill_conditioned_gives_no_asymptote():
-    # a slow decay under 1.5 ps of noise (this seed: 6.5 ps of standard error)
-    rng = np.random.default_rng(0)
-    e = decay_ps(-7, -20, 12) + rng.normal(0, 1.5 * PS, 20)
-    r = m.tail_fit(REF20, e, T_REF)
-    assert r["kind"] is None and r["asymptote_s"] is None
-    assert "standard error" in r["reason"]
-    assert r["sigma_s"] > 2 * PS
-    # with the bound loosened the asymptote is given, and its error is the sigma's size
-    r = m.tail_fit(REF20, e, T_REF, max_sigma=10 * PS)
-    assert r["kind"] == "exponential"
-    assert abs(r["asymptote_s"] + 7 * PS) < 2 * r["sigma_s"]
-
-
 @pytest.mark.parametrize("bad", ["nan", "few", "length", "order", "period"])
-def test_drift_and_tail_fit_garbled_raise(bad):
+def test_drift_garbled_raises(bad):
     ref, err, period = REF20.copy(), decay_ps(-7, -30, 6), T_REF
-    n_drift, n_fit = 20, 20
+    n_drift = 20
     if bad == "nan":
         err[5] = np.nan
     elif bad == "few":
-        n_drift, n_fit = 2, 5                 # a line needs 3 edges, the fit 6
+        n_drift = 2                           # a line needs 3 edges
     elif bad == "length":
         err = err[:-1]
     elif bad == "order":
@@ -1085,8 +1008,6 @@ def test_drift_and_tail_fit_garbled_raise(bad):
         period = 0.0
     with pytest.raises(ValueError):
         m.phase_drift(ref[:n_drift], err[:n_drift], period)
-    with pytest.raises(ValueError):
-        m.tail_fit(ref[:n_fit], err[:n_fit], period)
 
 
 @pytest.mark.parametrize("args", [(np.nan, 10, 2 * PS), (None, 10, 2 * PS),
@@ -1105,47 +1026,83 @@ def tail_run(tau, window=10):
 
 
 @pytest.mark.parametrize("tau, settled", [(8, 1), (16, 0)])
-def test_loop_figures_drift_settled_and_tail_fit(tau, settled):
+def test_loop_figures_drift_and_settled(tau, settled):
     errors, args = tail_run(tau)
     f = m.loop_figures(**args)
-    # the window: edges 30 to 39; the tail: the last 20 edges, 20 to 39
+    # the window: edges 30 to 39
     want = np.polyfit(np.arange(10.0), np.array(errors[30:]), 1)[0]
     assert f["static_phase_drift_s"] == pytest.approx(want, rel=1e-6)
     assert f["static_phase_drift_s"] > 0
     assert f["static_phase_settled"] == settled
-    assert f["tail_edges"] == (20, 39)
-    assert f["static_phase_fit_s"] == pytest.approx(-7 * PS, abs=0.02 * PS)
-    assert f["static_phase_fit_tau_cycles"] == pytest.approx(tau, rel=1e-2)
-    assert f["fit_note"] is None
-    # the row's figure is still the window mean's magnitude
     assert f["static_phase_error_s"] == pytest.approx(abs(np.mean(errors[30:])),
                                                       abs=0.01 * PS)
+    assert f["static_phase_mean_s"] == pytest.approx(np.mean(errors[30:]), abs=0.01 * PS)
+    assert f["static_phase_mean_s"] < 0
 
 
-def test_loop_figures_tail_flat_or_unsettled_or_too_short():
-    # SETTLING's last 20 edges: 40 +- 5 ps, flat within its noise; the alternation reads a
-    # slope over the 10-cycle window of -0.30 ps a cycle (3 ps over it: not settled)
+def test_loop_figures_alternating_window_is_not_settled():
+    # SETTLING's last edges: 40 +- 5 ps; the alternation reads a slope over the 10-cycle
+    # window of -0.30 ps a cycle (3 ps over it: not settled)
     f = m.loop_figures(**loop_run(SETTLING, window=10)[0])
-    assert f["static_phase_fit_s"] == pytest.approx(40 * PS, abs=0.01 * PS)
-    assert f["static_phase_fit_tau_cycles"] is None and "flat" in f["fit_note"]
     assert f["static_phase_drift_s"] == pytest.approx(-25 / 82.5 * PS, rel=1e-6)
     assert f["static_phase_settled"] == 0
-    # a 20-cycle window's tail is the whole run: not settled (edge 8) by its first edge
-    f = m.loop_figures(**loop_run(SETTLING)[0])
-    assert f["static_phase_fit_s"] is None and f["tail_edges"] is None
-    assert "not settled" in f["fit_note"]
-    assert f["notes"] == []                   # the fit's note is its own
-    # a tail longer than the run
-    f = m.loop_figures(**loop_run(SETTLING, window=10)[0], tail_cycles=41)
-    assert f["static_phase_fit_s"] is None and "fewer than" in f["fit_note"]
-    with pytest.raises(ValueError):
-        m.loop_figures(**loop_run(SETTLING, window=10)[0], tail_cycles=5)
+    assert f["notes"] == []
     with pytest.raises(ValueError):
         m.loop_figures(**loop_run(SETTLING, window=10)[0], settled_bound=0.0)
+
+
+# ---------------------------------------------------------------- settled run
+
+def settled_args(errors, **kw):
+    args, win = loop_run(errors, window=10, **kw)
+    del args["v_locked"]
+    return args, win
+
+
+@pytest.mark.parametrize("offset_ps", [12.0, -15.0])
+def test_settled_figures_known_answers_either_sign(offset_ps):
+    # a run at its settled error, of either sign (the step run's 200 ps start is not asked)
+    errors = [offset_ps * PS] * 14
+    args, (t0, t_end) = settled_args(errors)
+    f = m.settled_figures(**args)
+    assert f["start_phase_error_s"] == pytest.approx(offset_ps * PS, abs=0.05 * PS)
+    assert f["static_phase_mean_s"] == pytest.approx(offset_ps * PS, abs=0.05 * PS)
+    assert f["static_phase_error_s"] == pytest.approx(abs(offset_ps) * PS, abs=0.05 * PS)
+    assert abs(f["static_phase_drift_s"]) < 0.01 * PS and f["static_phase_settled"] == 1
+    assert f["window_s"] == pytest.approx((t0, t_end))
+    assert f["ref_spur_dbc"] == pytest.approx(-40.0, abs=0.5)
+    assert f["power_w"] == pytest.approx(5e-3 * VDD_SS, rel=1e-3)
+
+
+def test_settled_figures_drift_and_short_run():
+    # 0.3 ps a cycle over the 10-cycle window: 3 ps, over the 2 ps bound
+    errors = [(20 + 0.3 * k) * PS for k in range(14)]
+    f = m.settled_figures(**settled_args(errors)[0])
+    assert f["static_phase_drift_s"] == pytest.approx(0.3 * PS, rel=1e-3)
+    assert f["static_phase_settled"] == 0
+    with pytest.raises(ValueError, match="window"):
+        m.settled_figures(**settled_args([10 * PS] * 10)[0])
+
+
+@pytest.mark.parametrize("drift_ps, want_mv", [(1.0, 0.075), (-1.0, -0.075), (0.0, 0.0)])
+def test_settled_vctrl_known_answers(drift_ps, want_mv):
+    # fb 1 ps later each 20 ns cycle: the ring 600 MHz x 5e-5 = 30 kHz slow; at 400 MHz/V
+    # that is 0.075 mV of vctrl to add
+    v = m.settled_vctrl(0.55, drift_ps * PS, 600e6, 50e6, 400e6)
+    assert (v - 0.55) * 1e3 == pytest.approx(want_mv, rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", [dict(kvco=0.0), dict(kvco=-4e8), dict(drift=float("nan")),
+                                 dict(v_mean=None), dict(f_ref=0.0)])
+def test_settled_vctrl_garbled_raises(bad):
+    args = dict(v_mean=0.55, drift=1e-12, f_out=600e6, f_ref=50e6, kvco=4e8)
+    args.update(bad)
+    with pytest.raises(ValueError):
+        m.settled_vctrl(**args)
 
 
 def test_loop_figures_slip_in_the_window_leaves_drift_and_settled_none():
     args, _ = loop_run(SETTLING, fb_edit=lambda fb: fb[:25] + fb[26:])
     f = m.loop_figures(**args)
     assert f["static_phase_drift_s"] is None and f["static_phase_settled"] is None
-    assert f["static_phase_fit_s"] is None
+    assert f["static_phase_mean_s"] is None

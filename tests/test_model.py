@@ -548,35 +548,6 @@ def test_start_delay_known_answer():
         blocks.start_delay(t_en + 5e-9, tc)
 
 
-def test_chain_frequencies_known_answer_and_failures():
-    segs = blocks.chain_schedule([(3, 0.5, 600e6), (4, 0.5, 500e6), (5, 0.6, 450e6)], 1.2, 1e-9)
-    # crossings: 600 MHz, then 500, then 450 MHz, each from its segment's start
-    tc = []
-    for s, f in zip(segs, (600e6, 500e6, 450e6)):
-        t = s.t_step + 0.3 / f
-        while t < s.t_end:
-            tc.append(t)
-            t += 1 / f
-    got = blocks.chain_frequencies(np.array(tc), segs)
-    assert got == pytest.approx([600e6, 500e6, 450e6], rel=1e-9)
-    # a band slower than its guess leaves too few crossings: None
-    short = [t for t in tc if not (segs[1].t_step < t < segs[1].t_end)]
-    assert blocks.chain_frequencies(np.array(short), segs)[1] is None
-    # the measured period 20 % off the one before it (a ring that changed mode): fails
-    bad = np.array(tc)
-    k = np.nonzero(bad > segs[2].t_step)[0][2]
-    bad[k:] += 0.2 / 450e6
-    with pytest.raises(SpiceError):
-        blocks.chain_frequencies(bad, segs)
-    with pytest.raises(ValueError):
-        blocks.chain_frequencies(np.array(tc)[::-1], segs)
-
-
-def test_pwl_steps_in_time():
-    text = blocks._pwl([(0.0, 0.0), (1e-9, 1.2), (2e-9, 1.2), (3e-9, 0.0)])
-    assert text == "pwl(0 0 1.000000e-09 0 1.050000e-09 1.2 3.000000e-09 1.2 3.050000e-09 0)"
-
-
 def test_adjacent_pair_brackets_the_target():
     f = [1.0e9, 0.9e9, 0.8e9, 0.7e9]
     assert blocks.adjacent_pair(f, 0.85e9) == ((1, "below"), (2, "above"))

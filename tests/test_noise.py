@@ -429,25 +429,3 @@ def test_budget_convergence_flag(monkeypatch):
             bench.isf_options()
 
 
-# ---------------------------------------------------------------- band_from_params
-
-def test_band_from_params_picks_the_band_nearer_the_window_middle():
-    p = model.read_params(CASES / "params_ideal.txt")
-    # 600 MHz: band 10 at 0.55 V (0.025 V from the middle 0.575 V); band 11 (450 MHz at
-    # 0.35 V, 650 MHz/V) at 0.581 V (0.006 V from it): band 11, in either order of the pair
-    for pair in ((10, 11), (11, 10)):
-        band, v = noise.band_from_params(p, pair, 600e6)
-        assert band == 11
-        assert v == pytest.approx(0.35 + 150e6 / 650e6, abs=1e-6)
-    # 620 MHz: band 10 at 0.5786 V (nearly the middle), band 11 at 0.6115 V: band 10
-    band, v = noise.band_from_params(p, (11, 10), 620e6)
-    assert band == 10
-    assert model.ring_frequency(p, 10, v) == pytest.approx(620e6, rel=1e-9)
-
-
-def test_band_from_params_refuses_bad_pairs_and_unreachable_targets():
-    p = model.read_params(CASES / "params_ideal.txt")
-    with pytest.raises(NoiseError):
-        noise.band_from_params(p, (10, 12), 600e6)
-    with pytest.raises(NoiseError):
-        noise.band_from_params(p, (10, 11), 5e9)

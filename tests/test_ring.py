@@ -1,6 +1,8 @@
 """Tests of urtide.ring: interp_v, the parse of the 'ringres' lines, and the band rule
-serving_band. Inputs are written here, with known answers."""
+serving_band, the preset, and the band table's schedule, windows and deck. Inputs are written
+here, with known answers."""
 
+import numpy as np
 import pytest
 
 from urtide import ring
@@ -246,21 +248,100 @@ def _fake_ngspice(f_of, decks):
     return run
 
 
-def test_preset_finds_the_serving_band_and_its_vctrl(monkeypatch, tmp_path):
-    # bands 4.5 % apart, each rising 50 % over the window, straight in vctrl: the band is
-    # serving_band's on the same curve, the vctrl and the gain the curve's own (to the six
-    # digits of the crossing times in the log)
+def test_preset_finds_the_vctrl_in_the_given_band(monkeypatch, tmp_path):
+    # bands 4.5 % apart, each rising 50 % over the window, straight in vctrl: in the band
+    # given, the vctrl and the gain are the curve's own (to the six digits of the crossing
+    # times in the log), whichever of the two bands that hold 600 MHz is given
     def f_of(code, v):
         return 1.0e9 / 1.045 ** code * (0.75 + (v - ring.VMIN) / (ring.VMAX - ring.VMIN) * 0.5)
 
-    decks = []
-    monkeypatch.setattr(ring, "run", _fake_ngspice(f_of, decks))
     env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
-    pre = ring.preset(env, 600e6, tmp_path)
-    want = ring.serving_band(lambda c: (f_of(c, ring.VMIN), f_of(c, ring.VMAX)), 600e6)
-    assert pre.band == want
-    assert f_of(pre.band, pre.vctrl) == pytest.approx(600e6, rel=2e-5)
-    assert pre.kvco == pytest.approx(f_of(pre.band, 1.0) - f_of(pre.band, 0.0), rel=1e-3)
-    # a few bands' window ends (SEARCH runs), then the middle and the three accurate runs
-    assert 4 <= sum(d.startswith("band") for d in decks) <= 7
-    assert decks[-2:] == ["middle", "point"]
+    for band in (11, 12):
+        decks = []
+        monkeypatch.setattr(ring, "run", _fake_ngspice(f_of, decks))
+        ends = (f_of(band, ring.VMIN), f_of(band, ring.VMAX))
+        pre = ring.preset(env, band, ends, 600e6, tmp_path)
+        assert pre.band == band
+        assert f_of(band, pre.vctrl) == pytest.approx(600e6, rel=2e-5)
+        assert pre.kvco == pytest.approx(f_of(band, 1.0) - f_of(band, 0.0), rel=1e-3)
+        # the middle run and the three accurate runs, nothing else
+        assert decks == ["middle", "point"]
+
+
+# ---------------------------------------------------------------- the band table
+
+def test_released_units_and_settle_periods():
+    # bit k of the bank is 2^k units: the units switched off by a step, and the settle
+    assert ring.released_units(3, 4) == 3            # bits 0 and 1 off, bit 2 on
+    assert ring.released_units(2, 3) == 0            # bit 0 on only
+    assert ring.released_units(15, 16) == 15
+    assert ring.released_units(4, 3) == 4            # the other way: bit 2 off
+    acc = ring.BAND_TABLE
+    assert ring.settle_periods(None, 0, acc) == acc.start_settle
+    assert ring.settle_periods(2, 3, acc) == 2
+    assert ring.settle_periods(0, 1, acc) == 2
+    assert ring.settle_periods(1, 2, acc) == 2 + 2        # 1 unit: ceil(2 log2 2) = 2
+    assert ring.settle_periods(3, 4, acc) == 2 + 4        # 3 units: ceil(2 log2 4) = 4
+    assert ring.settle_periods(7, 8, acc) == 2 + 6
+    assert ring.settle_periods(15, 16, acc) == 2 + 8
+    with pytest.raises(ValueError):
+        ring.released_units(3, 32)
+    with pytest.raises(ValueError):
+        ring.released_units(-1, 3)
+
+
+def test_table_windows_known_answer_and_failures():
+    acc = ring.BAND_TABLE
+    fs = {3: 600e6, 4: 500e6, 5: 450e6}
+    segs = ring.table_schedule([3, 4, 5], 0.5, fs.get, acc, start_s=1e-9)
+    assert [s.settle for s in segs] == [acc.start_settle, 6, 2]
+    # crossings: 600 MHz, then 500, then 450 MHz, each from its segment's start
+    tc = []
+    for s in segs:
+        f = fs[s.code]
+        t = s.t_step + 0.3 / f
+        while t < s.t_end:
+            tc.append(t)
+            t += 1 / f
+    got = ring.table_windows(np.array(tc), segs, acc)
+    assert [g[2] for g in got] == pytest.approx([600e6, 500e6, 450e6], rel=1e-9)
+    # each measured stretch: acc.meas periods, starting settle periods after the first crossing
+    for s, (ta, tb, f) in zip(segs, got):
+        assert (tb - ta) * f == pytest.approx(acc.meas)
+        assert ta == pytest.approx(s.t_step + 0.3 / fs[s.code] + s.settle / fs[s.code])
+    # a band slower than its guess leaves too few crossings: None
+    short = [t for t in tc if not (segs[1].t_step < t < segs[1].t_end)]
+    assert ring.table_windows(np.array(short), segs, acc)[1] is None
+    # the measured period 20 % off the one before it (a ring that changed mode): fails
+    bad = np.array(tc)
+    k = np.nonzero(bad > segs[2].t_step)[0][2]
+    bad[k:] += 0.2 / 450e6
+    with pytest.raises(SpiceError):
+        ring.table_windows(bad, segs, acc)
+    with pytest.raises(ValueError):
+        ring.table_windows(np.array(tc)[::-1], segs, acc)
+
+
+def test_table_schedule_refuses_falling_codes_and_bad_guesses():
+    with pytest.raises(ValueError, match="rising"):
+        ring.table_schedule([4, 3], 0.5, lambda c: 5e8)
+    with pytest.raises(ValueError, match="guess"):
+        ring.table_schedule([3, 4], 0.5, lambda c: 0.0)
+
+
+def test_pwl_steps_in_time():
+    text = ring._pwl([(0.0, 0.0), (1e-9, 1.2), (2e-9, 1.2), (3e-9, 0.0)])
+    assert text == "pwl(0 0 1.000000e-09 0 1.050000e-09 1.2 3.000000e-09 1.2 3.050000e-09 0)"
+
+
+def test_table_deck_steps_the_band_lines_at_one_vctrl():
+    env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
+    segs = ring.table_schedule([3, 4], 0.5, lambda c: 5e8)
+    text = ring.table_deck(env, segs, 60e-12, "w.txt")
+    assert "vvc vc_src 0 0.500000" in text
+    # bit 0 on in band 3, off in band 4; bit 2 the other way
+    assert f"vb0 b0_src 0 pwl(0 1.2 {segs[1].t_step:.6e} 1.2" in text
+    assert f"vb2 b2_src 0 pwl(0 0 {segs[1].t_step:.6e} 0" in text
+    assert "vb4 b4_src 0 pwl(0 0)" in text
+    with pytest.raises(ValueError, match="one vctrl"):
+        ring.table_deck(env, segs + ring.table_schedule([5], 0.6, lambda c: 5e8), 60e-12, "w")

@@ -1,5 +1,6 @@
 """Tests of bench ring_bands's figures from its band table (benches/ring_bands.py:
-table_figures, point_band): a target that lies in no band is counted out, never an error.
+table_figures, point_band): a target that lies in no band is counted out, never an error,
+and the 600 MHz point is taken only in a band that holds it.
 The tables are written here, each with its known answer; the counting itself is
 urtide.measure.band_figures (tests/test_measure.py)."""
 
@@ -24,28 +25,22 @@ def test_600_mhz_in_no_band_is_a_count_not_a_crash():
     assert out["targets_in_two_bands"] == "4"
     assert out["band_margin_pct"] == "-8"
     assert out["fmax_b00_mhz"] == "580" and out["fmin_b00_mhz"] == "300"
-    assert rb.point_band(bands) is None
+    assert rb.point_band(bands, 0) is None
     assert "band 0" in rb.describe_top(bands) and "583.0" in rb.describe_top(bands)
 
 
-def test_600_mhz_held_gives_the_serving_band():
-    # band 0 641 MHz at its top, 600 MHz above every band's middle: band 0 serves it
-    # (urtide.ring.serving_band's end rule); band 1 spans 313.8 .. 607.6, so all five
-    # targets lie in two bands, the least margin 600's in band 1: 7.6 / 600 = 1.27 %.
+def test_600_mhz_held_in_the_searchs_band_gives_its_point():
+    # band 0 641 MHz at its top; band 1 spans 313.8 .. 607.6, so all five targets lie in
+    # two bands, the least margin 600's in band 1: 7.6 / 600 = 1.27 %. The point is taken
+    # in the band the search chose when that band holds 600 MHz (band 0 or 1 here), and in
+    # none when it does not (band 2 tops out at 578.8 MHz)
     bands = table(641.0, 331.0)
     out = dict(rb.table_figures(bands))
     assert out["targets_in_two_bands"] == "5"
     assert out["band_margin_pct"] == "1"
-    assert rb.point_band(bands) == 0
-
-
-def test_point_band_in_the_middle_of_the_table():
-    # top 1200 MHz: 600 MHz lies between the middles of two inner bands; the band that
-    # serves it holds it and is not an end band
-    bands = table(1200.0, 620.0)
-    b = rb.point_band(bands)
-    assert b is not None and 0 < b < 31
-    assert bands[b][1] <= 600.0 <= bands[b][2]
+    assert rb.point_band(bands, 0) == 0
+    assert rb.point_band(bands, 1) == 1
+    assert rb.point_band(bands, 2) is None
 
 
 def test_garbled_table_fails():

@@ -1,5 +1,5 @@
 """Tests of benches/ring_core.py's own measurement code: the V2I window's parse, the duty
-cycle and the decks' loads. Inputs are written here, with known answers. (Bench
+cycle and the decks' loads (the harness's own: tests/test_ring_harness.py). Inputs are written here, with known answers. (Bench
 ring_spacing measures the spacing with urtide.measure.phase_spacing, tested in
 tests/test_ring_phases.py.)"""
 
@@ -106,67 +106,14 @@ def test_duty_garbled_input_fails():
 
 # ---------------------------------------------------------------- loads alike
 
-def test_ring_node_loads_give_every_node_one_inp_and_one_inn():
-    from urtide import ring
-
-    count = {f"ph{k}": [0, 0] for k in range(8)}
-    caps = {}
-    for ln in ring.ring_node_loads():
-        p = ln.split()
-        if not p or p[0].startswith("*"):
-            continue
-        if p[-1] == "phase_buf":
-            count[p[1]][0] += 1         # inp
-            count[p[2]][1] += 1         # inn
-            assert int(p[1][2:]) % 4 == int(p[2][2:]) % 4     # inn is inp's complement
-        elif p[1] in count:
-            # besides the buffer inputs, only the estimated wire, alike on every node
-            assert p[0] == f"cw_{p[1]}" and p[3] == "{" + ring.PHASE_WIRE + "*cap_cpara}", \
-                f"a load on a ring node that is not a buffer input or its wire: {ln}"
-            wires = caps.setdefault("wires", set())
-            wires.add(p[1])
-        else:
-            caps.setdefault(p[1], []).append(" ".join(p[3:]))
-    assert count == {f"ph{k}": [1, 1] for k in range(8)}
-    assert caps.pop("wires") == set(count)
-    assert ring.BUFFER_INPUTS_PER_NODE == 1 + 1
-    # every lane output: its lane load and the dclk wire; lane 0 the divider's input, every
-    # other lane the kit capacitor that stands in for it
-    assert sorted(caps) == [f"clk{k}" for k in range(8)]
-    for k in range(8):
-        extra = ring.DIVIDER_INPUT if k == 0 else ring.DUMMY_OUT_LOAD
-        assert sorted(caps[f"clk{k}"]) == sorted([ring.LANE_LOAD, "{8f*cap_cpara}", extra])
-
-
-def test_core_deck_with_buffers_uses_the_ring_decks_loads():
+def test_core_deck_with_buffers_places_the_harness_lanes():
     from urtide import ring
 
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "vdd": 1.2}
     lines = core.core_deck_head(env, "buffers")
-    loads = ring.ring_node_loads()
-    i = lines.index(loads[0])
-    assert lines[i:i + len(loads)] == loads
-
-
-def test_pll_spice_loads_the_ring_nodes_as_the_ring_deck_does():
-    from urtide import ring
-
-    def node_loads(lines):
-        """{node: sorted list of ('buf', pin) or ('cap', size)} for the ring's nodes."""
-        out = {f"ph{k}": [] for k in range(8)}
-        for ln in lines:
-            p = ln.split()
-            if not p or p[0].startswith("*"):
-                continue
-            if p[-1] == "phase_buf":
-                out[p[1]].append(("buf", "inp"))
-                out[p[2]].append(("buf", "inn"))
-            elif p[0].startswith("xcd") and p[1] in out:
-                out[p[1]].append(("cap", " ".join(q for q in p[3:] if q != "m=1")))
-        return {k: sorted(v) for k, v in out.items()}
-
-    text = (ROOT / "spice" / "pll.spice").read_text().splitlines()
-    assert node_loads(text) == node_loads(ring.ring_node_loads())
+    assert lines.count(ring.OSC_LANES) == 1 and lines.count(f".include {ring.HARNESS}") == 1
+    assert lines.count(ring.RING_CELL) == 1
+    assert not any(ln.split()[-1:] == ["osc_core"] for ln in lines)
 
 
 # ---------------------------------------------------------------- range figures

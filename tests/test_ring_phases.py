@@ -268,13 +268,16 @@ def test_deck_circuit_is_the_ring_decks():
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "HEADER", "SIGNOFF_NETLIST": "NETLIST",
            "vdd": 1.2}
     head = ring.deck_head(env, "ring_phases")
-    assert head[2:5] == [".include HEADER", ".include NETLIST", ring.OPTIONS]
+    assert head[2:5] == [".include HEADER", ".include NETLIST", f".include {ring.HARNESS}"]
+    assert head[5] == ring.OPTIONS
     options, circuit = _deck_circuit()
     assert options == ring.OPTIONS
-    # the deck kicks the ring as deck_head does, with vdd as signoff's parameter
+    # the deck includes the harness from the project's root and kicks the ring as deck_head
+    # does, with vdd as signoff's parameter
+    assert circuit[0] == ".include $ROOT/spice/ring_harness.spice"
     assert head[-1] == f".ic v(ph0)=0 v(ph4)={0.7 * 1.2:.3f}"
     assert circuit[-1] == ".ic v(ph0)=0 v(ph4)={0.7*vdd}"
-    assert circuit[:-1] == head[5:-1]
+    assert circuit[1:-1] == head[6:-1] == [*ring.source_lines(), ring.OSC_CORE, ring.OSC_LANES]
 
 
 def _deck_setting(name):
@@ -360,22 +363,3 @@ def test_check_band_garbled_log_fails():
         post.check_band(_log(BANDS, 10, extra="bandends 12 4.5E+08\n"))
     with pytest.raises(ValueError, match="repeated"):
         post.check_band(_log(BANDS, 10, extra="bandends 10 4.65E+08 7.47E+08\n"))
-
-
-def test_pll_spice_lane_loads_are_the_ring_decks():
-    # the buffers of spice/pll.spice on the pairs (phk, ph(k+4)), enabled with the ring, the
-    # divider on clk0 and its stand-in on every other lane, as urtide.ring.ring_node_loads
-    text = (ROOT / "spice" / "pll.spice").read_text().splitlines()
-    bufs, caps = {}, {}
-    div = None
-    for ln in text:
-        p = ln.split()
-        if p and p[-1] == "phase_buf":
-            bufs[p[3]] = (p[1], p[2], p[4], p[5])
-        elif p and p[0].startswith("xcdm"):
-            caps[p[1]] = " ".join(q for q in p[3:] if q != "m=1")
-        elif p and p[-1] == "divider":
-            div = p[1]
-    assert bufs == {f"clk{k}": (f"ph{k}", f"ph{(k + 4) % 8}", "vbp", "en_ring") for k in range(8)}
-    assert div == "clk0"
-    assert caps == {f"clk{k}": ring.DUMMY_OUT_LOAD for k in range(1, 8)}

@@ -227,6 +227,20 @@ def test_cosim_smoke_icarus(tmp_path, band, ndiv):
     assert figs["codes_valid_ns"] > 0  # d_cosim gives 0 at the operating point
 
 
+def test_cosim_lock_start(tmp_path):
+    """With -DLOCK_START=12 the detector holds 12 windows as counted: locked rises at the
+    15th clk_ref rising edge after the reset is released, 12 edges before the 27th."""
+    build_vvp(tmp_path, 13, 12, "START_TRACKING", "LOCK_START=12")
+    check_smoke(run_deck(tmp_path), 13, 12, lock_at_us=(2.05 + 14 * 20.0) * 1e-3)
+
+
+def test_lock_start_out_of_range_is_refused(tmp_path):
+    vvp_file = build_vvp(tmp_path, 13, 12, "START_TRACKING", "LOCK_START=24")
+    result = run([tool("vvp"), "-n", vvp_file, "+print_preset"], tmp_path)
+    assert result.returncode != 0
+    assert "LOCK_START=24 is outside 0..23" in result.stdout + result.stderr
+
+
 def with_tildes(text, preset):
     """The deck's text with `~` before the d_cosim output nodes whose preset bit is 1."""
     lines = text.splitlines(keepends=True)

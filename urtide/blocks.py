@@ -4,16 +4,17 @@ Each function runs its blocks on transistors (the drawn ring and PFD as signoff'
 extraction of their layouts, the others as their schematics) in ngspice at the corner that signoff
 gives (SIGNOFF_HEADER, SIGNOFF_NETLIST; urtide.spice.run), and returns SI figures. The
 arithmetic that turns simulator output into a parameter is in small pure functions
-(chain_frequencies, start_delay, fit_filter, hold_figures, divider_figures, adjacent_pair),
-which the tests hold to known answers.
+(start_delay, fit_filter, hold_figures, divider_figures, adjacent_pair), which the tests
+hold to known answers.
 
 What is measured, and on which circuit:
-  ring      the ring deck of urtide.ring (bias + V2I + ring + the phase-buffer loads), its
-            band and vctrl sources stepping through several points in one transient
-            (ring_chain): every band at vhold (ring_at_vhold), and, for the two bands whose
-            vhold frequencies bracket each target (adjacent_pair), the window's ends and
-            one point 0.09 V from vhold on the side where the band locks (ring_curves).
-            ring_start: the ring deck with en rising.
+  ring      the ring deck of urtide.ring (bias + V2I + ring + the phase-buffer loads), by
+            urtide.ring.band_table (the band table every bench measures the same way: a
+            transient a control level, the band stepping through the codes): every band at
+            vhold (ring_at_vhold), and, for the two bands whose vhold frequencies bracket
+            each target (adjacent_pair), the window's ends and one point 0.09 V from vhold
+            on the side where the band locks (ring_curves). ring_start: the ring deck with
+            en rising.
   pump      the pump (cells/cp.sch) fed by the bias block's ib_cp, UP and DN commands
             through kit inverters as in benches/cp_match.sp, its output held by a source:
             each leg alone (codes 1, 2, 4, 8), UP and DN currents from 0 V to vdd
@@ -37,7 +38,8 @@ from pathlib import Path
 import numpy as np
 
 from urtide import measure, ring
-from urtide.spice import KIT_CELLS, ROOT, SpiceError, meas_values, read_wrdata, run
+from urtide.spice import (KIT_CELLS, ROOT, SpiceError, corner_includes, meas_values,
+                          read_wrdata, run)
 
 VMIN, VMAX = ring.VMIN, ring.VMAX
 # vctrl points of the pump legs (V): the window, and beyond it to the rails (where a
@@ -63,166 +65,27 @@ def _check(cond, msg):
 
 # ---------------------------------------------------------------- ring
 
-# Chained ring runs: one transient holds several (band, vctrl) points one after the other
-# (the band bits and vctrl step between them), so the ring starts once a run and each
-# point costs about four periods. After a step the first whole period is skipped (after a
-# band step it was up to 5 % long, the next ones within 0.3 % of each other: the vhold
-# sweep at tt) and the next MEAS_PERIODS are measured. Checks: the measured periods agree
-# within MEAS_TOL, the skipped one within STEP_TOL (a gross failure: a ring that stopped or
-# changed mode). The first point of a chain skips START_SETTLE_PERIODS after the .ic kick.
-STEPS_PER_PERIOD = 25            # largest time step: this share of the fastest guess
-SETTLE_PERIODS = 1
-MEAS_PERIODS = 1
-START_SETTLE_PERIODS = 3
-VCTRL_SETTLE_S = 5e-9            # vctrl comes through 1 kohm with 1 pF: five time constants
-MEAS_TOL = 0.01
-STEP_TOL = 0.15
-CHAIN_OPTIONS = "option chgtol=1e-13"
-EN_RISE_S = 1e-9                 # en's step in the ring_start run
-CHAIN_START_S = 1e-9             # a chain's first point starts here, after the .ic kick
-
-
-@dataclass(frozen=True)
-class Segment:
-    """One point of a chain: band code, vctrl, the time its inputs step (s) and the end of
-    its window (s), and the whole periods to skip before measuring."""
-    code: int
-    vctrl: float
-    t_step: float
-    t_end: float
-    settle: int
-
-
-def chain_schedule(points, margin, start_s, start_settle=START_SETTLE_PERIODS):
-    """Segments for points [(code, vctrl, f_guess)] run in that order from the ring's
-    start at start_s: each lasts (its settling + MEAS_PERIODS + 1) guessed periods (the
-    part period after the step, the skipped ones, the measured ones), times margin, plus
-    VCTRL_SETTLE_S when vctrl steps."""
-    segs = []
-    t = start_s
-    for k, (code, v, fg) in enumerate(points):
-        if not (fg > 0 and math.isfinite(fg)):
-            raise ValueError(f"point {k}: frequency guess {fg!r}")
-        settle = start_settle if k == 0 else SETTLE_PERIODS
-        extra = VCTRL_SETTLE_S if (k > 0 and v != points[k - 1][1]) else 0.0
-        dur = margin * (extra + (settle + MEAS_PERIODS + 1.0) / fg)
-        segs.append(Segment(int(code), float(v), t, t + dur, settle))
-        t += dur
-    return segs
-
-
-def chain_frequencies(t_cross, segments):
-    """Frequency (Hz) of each segment from the rising zero crossings t_cross of
-    ph0 - ph4, or None where the segment holds too few crossings.
-
-    In a segment [t_step, t_end) the crossings c0, c1, ... after t_step are taken (c0 ends
-    the part period in which the inputs stepped); with s = the segment's settle, the
-    frequency is MEAS_PERIODS / (c[s + MEAS_PERIODS] - c[s]). The measured periods must
-    agree within MEAS_TOL and the one before them, c[s] - c[s - 1], within STEP_TOL of
-    their mean, else the run fails.
-    """
-    t_cross = np.asarray(t_cross, dtype=float)
-    if t_cross.ndim != 1 or not np.all(np.isfinite(t_cross)):
-        raise ValueError("crossings must be a one-dimensional array of finite times")
-    if t_cross.size > 1 and not np.all(np.diff(t_cross) > 0):
-        raise ValueError("crossings are not increasing")
-    out = []
-    for seg in segments:
-        if seg.settle < 1:
-            raise ValueError("a segment must skip at least one period")
-        c = t_cross[(t_cross > seg.t_step) & (t_cross < seg.t_end)]
-        if c.size < seg.settle + MEAS_PERIODS + 1:
-            out.append(None)
-            continue
-        per = np.diff(c[seg.settle - 1:seg.settle + MEAS_PERIODS + 1])
-        before, meas = per[0], per[1:]
-        mean = meas.mean()
-        where = f"band {seg.code} at {seg.vctrl:.3f} V: periods " + \
-            ", ".join(f"{x * 1e12:.1f}" for x in per) + " ps"
-        if meas.max() - meas.min() > MEAS_TOL * mean:
-            raise SpiceError(where + f": the measured ones differ by over {MEAS_TOL:.0%}")
-        if abs(before - mean) > STEP_TOL * mean:
-            raise SpiceError(where + f": the first differs by over {STEP_TOL:.0%}")
-        out.append(MEAS_PERIODS / (c[seg.settle + MEAS_PERIODS] - c[seg.settle]))
-    return out
-
-
-def _pwl(times_values, edge=50e-12):
-    """PWL points for a source that steps to each (t, value) in turn (value at 0 first)."""
-    pts = [f"0 {times_values[0][1]:.6g}"]
-    prev = times_values[0][1]
-    for t, v in times_values[1:]:
-        if v != prev:
-            pts.append(f"{t:.6e} {prev:.6g} {t + edge:.6e} {v:.6g}")
-            prev = v
-    return "pwl(" + " ".join(pts) + ")"
-
-
-def _replace_once(text, old, new):
-    _check(text.count(old) == 1, f"the ring deck's line {old!r} is not found once")
-    return text.replace(old, new)
-
-
-def chain_deck(env, segments, tmax, wave, from_en=False):
-    """The ring deck (urtide.ring.deck_head) with its band and vctrl sources stepping
-    through the segments, and (from_en) en rising at EN_RISE_S, in one transient."""
-    vdd = env["vdd"]
-    text = "\n".join(ring.deck_head(env, "chained points")) + "\n"
-    for b in range(5):
-        tv = [(s.t_step, vdd if (s.code >> b) & 1 else 0.0) for s in segments]
-        text = _replace_once(text, f"vb{b} b{b}_src 0 0\n", f"vb{b} b{b}_src 0 {_pwl(tv)}\n")
-    tv = [(s.t_step, s.vctrl) for s in segments]
-    text = _replace_once(text, f"vvc vc_src 0 {VMIN}\n", f"vvc vc_src 0 {_pwl(tv)}\n")
-    if from_en:
-        text = _replace_once(text, "ven en_src 0 {vdd}\n",
-                             f"ven en_src 0 pulse(0 {{vdd}} {EN_RISE_S - 50e-12:.4e} 100p 100p 1 2)\n")
-    tstop = segments[-1].t_end
-    ctl = [".control", "set num_threads=1", CHAIN_OPTIONS, "save v(ph0) v(ph4) v(en)",
-           f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}", "set wr_singlescale",
-           "set wr_vecnames", f"wrdata {wave} v(ph0) v(ph4) v(en)", "echo urtide_done",
-           ".endc", ".end"]
-    return text + "\n".join(ctl) + "\n"
-
-
-def ring_chain(env, points, folder, name, margin=1.03):
-    """Frequencies (Hz) of points [(code, vctrl, f_guess)], run in that order in one
-    chained transient (the ring kicked by the deck's .ic); points that did not get their
-    periods (a guess too high) are run again in a chain of their own with twice the
-    margin."""
-    segs = chain_schedule(points, margin, CHAIN_START_S)
-    tmax = min(1.0 / p[2] for p in points) / STEPS_PER_PERIOD
-    wave = f"{name}.txt"
-    run(chain_deck(env, segs, tmax, wave), folder, name=name)
-    w = read_wrdata(Path(folder) / wave, ["v(ph0)", "v(ph4)", "v(en)"])
-    tc = measure.crossings(w["time"], w["v(ph0)"] - w["v(ph4)"], 0.0, "rise")
-    freqs = chain_frequencies(tc, segs)
-    bad = [k for k, f in enumerate(freqs) if f is None]
-    if bad:
-        _check(margin < 2.0, f"{name}: points {bad} got too few periods with margin {margin}")
-        again = ring_chain(env, [points[k] for k in bad], folder, name + "r", margin * 2.0)
-        for k, f in zip(bad, again):
-            freqs[k] = f
-    return freqs
-
-
+# The ring's table (every band at vhold, the window points of the bands next to each target)
+# is urtide.ring.band_table's, the band table every bench measures the same way.
 # the start run: en rises at EN_RISE_S, then this long (the V2I's 0.7 um output mirror
 # starts the ring about 2 ns later than its 0.35 um one did: the first crossing 6.4 ns after
 # en at ss, band 0 at vhold, and six crossings are needed)
 START_RUN_S = 24e-9
+START_STEPS = 25                 # its largest step: this share of a 1.3 GHz period
 
 
 def ring_start(env, code, vctrl, folder):
-    """ring_start_s: the ring deck with en rising at EN_RISE_S (band code, vctrl held):
-    start_delay of its crossings. The V2I and the bias are still settling then (the
+    """ring_start_s: the ring deck with en rising at urtide.ring.EN_RISE_S (band code, vctrl
+    held): start_delay of its crossings. The V2I and the bias are still settling then (the
     periods still shrink by about 0.3 % a period at tt), so the figure is the start
     of a ring at the period of crossings 3 to 5, to about a period."""
     vdd = env["vdd"]
-    seg = Segment(int(code), float(vctrl), 0.0, EN_RISE_S + START_RUN_S, 0)
+    seg = ring.Segment(int(code), float(vctrl), 0.0, ring.EN_RISE_S + START_RUN_S, 0)
     wave = "ring_start.txt"
     f_fast = 1.3e9
-    run(chain_deck(env, [seg], 1 / (f_fast * STEPS_PER_PERIOD), wave, from_en=True), folder,
+    run(ring.table_deck(env, [seg], 1 / (f_fast * START_STEPS), wave, from_en=True), folder,
         name="ring_start")
-    w = read_wrdata(Path(folder) / wave, ["v(ph0)", "v(ph4)", "v(en)"])
+    w = read_wrdata(Path(folder) / wave, ring.TABLE_WAVES)
     t_e = measure.crossings(w["time"], w["v(en)"], vdd / 2, "rise")
     _check(len(t_e) == 1, f"en crossed vdd/2 {len(t_e)} times")
     tc = measure.crossings(w["time"], w["v(ph0)"] - w["v(ph4)"], 0.0, "rise")
@@ -255,26 +118,17 @@ def generic_guess(code):
     return 1.0 / (p0 + (p31 - p0) * code / 31)
 
 
-VHOLD_GROUP = 8                  # bands a chain in the vhold sweep
-
-
 def ring_at_vhold(env, vhold, folder, guess=generic_guess, runner=None):
-    """Frequency (Hz) of every band at vctrl = vhold: a list of 32 values. Chains of
-    VHOLD_GROUP bands, fastest first, each with its own time step; guess(code) gives each
-    band's guess. runner runs a list of jobs (default: one after the other)."""
+    """Frequency (Hz) of every band at vctrl = vhold: a list of 32 values, from
+    urtide.ring.band_table; guess(code) gives each band's guess. runner runs a list of
+    jobs (default: one after the other)."""
     _check(VMIN <= vhold <= VMAX, f"vhold {vhold!r} V is outside the control window")
-    groups = [ring.CODES[i:i + VHOLD_GROUP] for i in range(0, len(ring.CODES), VHOLD_GROUP)]
-    jobs = [(lambda g=g, k=k: ring_chain(env, [(c, vhold, guess(c)) for c in g], folder,
-                                         f"ring_vhold{k}"))
-            for k, g in enumerate(groups)]
-    f = [x for r in (runner or _serial)(jobs) for x in r]
+    res = ring.band_table(env, [(c, vhold) for c in ring.CODES], folder, "ring_vhold",
+                          lambda c, v: guess(c), runner)
+    f = [res[(c, vhold)]["f"] for c in ring.CODES]
     for c in ring.CODES[1:]:
         _check(f[c] < f[c - 1], f"band {c} ({f[c]:.4g} Hz) is not slower than band {c - 1}")
     return f
-
-
-def _serial(jobs):
-    return [j() for j in jobs]
 
 
 # vctrl points of a band's curve over the window, besides vhold (which the sweep gives):
@@ -305,22 +159,13 @@ def window_guess(f_vhold, vhold, v):
 
 def ring_curves(env, bands, f_vhold, vhold, folder, guess=None, runner=None):
     """Frequency (Hz) of each band at its window points: bands = {code: sides} (see
-    window_points); returns {code: {vctrl: f}}. One chain a vctrl value (its bands fastest
-    first); guess(code, v) or window_guess gives each point's guess."""
+    window_points); returns {code: {vctrl: f}}, from urtide.ring.band_table; guess(code, v)
+    or window_guess gives each point's guess."""
     guess = guess or (lambda c, v: window_guess(f_vhold[c], vhold, v))
     pts = {c: window_points(vhold, sides) for c, sides in bands.items()}
-    values = sorted({v for vs in pts.values() for v in vs})
-    jobs, keys = [], []
-    for j, v in enumerate(values):
-        codes = sorted(c for c in pts if v in pts[c])
-        keys.append((v, codes))
-        jobs.append(lambda v=v, j=j, codes=codes: ring_chain(
-            env, [(c, v, guess(c, v)) for c in codes], folder, f"ring_window{j}"))
-    res = (runner or _serial)(jobs)
-    out = {c: {} for c in pts}
-    for (v, codes), fs in zip(keys, res):
-        for c, f in zip(codes, fs):
-            out[c][v] = f
+    res = ring.band_table(env, [(c, v) for c, vs in pts.items() for v in vs], folder,
+                          "ring_window", guess, runner)
+    out = {c: {v: res[(c, v)]["f"] for v in vs} for c, vs in pts.items()}
     for c in out:
         curve = dict(out[c])
         curve[vhold] = f_vhold[c]
@@ -805,3 +650,40 @@ def divider_timing(env, folder, ndiv=12):
     t_f = measure.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
     _check(len(t_e) == 1, f"en crossed vdd/2 {len(t_e)} times")
     return divider_figures(t_c, t_e[0], t_f, ndiv)
+
+
+# ---------------------------------------------------------------- the pump's zero offset
+
+OFFSET_DECK = ROOT / "benches" / "pfd_cp_offset.sp"
+OFFSET_FIGURES = ("offset_zero_ps", "qzero_fc", "gain_ua")
+
+
+def offset_deck(env, vctrl, deck_text=None):
+    """Bench pfd_cp_offset's deck (benches/pfd_cp_offset.sp, its header: the PFD, the pump at
+    code 1100 and the filter with the loop's own reference and divider edges, the net charge
+    per reference cycle over an input-offset sweep) as a command bench runs it: the corner's
+    includes and the kit's cells after its title line (signoff supplies them to the deck
+    bench), its filter started at vctrl instead of the deck's 0.575 V, and its control
+    block's usage line (signoff's run of the deck reads it) replaced by the end marker."""
+    text = OFFSET_DECK.read_text() if deck_text is None else deck_text
+    lines = text.splitlines()
+    title, body = lines[0], lines[1:]
+    param = [i for i, ln in enumerate(body) if ln.strip().startswith(".param vc0=")]
+    usage = [i for i, ln in enumerate(body) if "urtide/usage.py ngspice" in ln]
+    if len(param) != 1 or len(usage) != 1:
+        raise SpiceError(f"{OFFSET_DECK.name}: {len(param)} '.param vc0=' lines and "
+                         f"{len(usage)} usage lines, not one of each")
+    body[param[0]] = f".param vc0={vctrl:.6f}"
+    body[usage[0]] = "echo urtide_done"
+    if body[usage[0] - 1].startswith("* the run's usage"):
+        del body[usage[0] - 1]
+    return "\n".join([title, *corner_includes(env), KIT_CELLS, *body]) + "\n"
+
+
+def pump_offset(env, folder, vctrl):
+    """{offset_zero_ps, qzero_fc, gain_ua}: bench pfd_cp_offset's figures at this corner with
+    the filter at vctrl (offset_deck): the input offset (fb late > 0) at which the net
+    charge into the filter per reference cycle is zero, the charge at zero offset and the
+    slope. A deck that prints no figure (its zero outside the sweep) fails."""
+    log = run(offset_deck(env, vctrl), folder, name="pump_offset")
+    return meas_values(log, OFFSET_FIGURES)

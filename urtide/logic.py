@@ -59,12 +59,14 @@ def compile_sv(sources, folder, name, defines=(), what=None):
     return out
 
 
-def preset_bits(folder, ndiv, band=None, op_preset=False, name="pll_ctrl_cosim"):
+def preset_bits(folder, ndiv, band=None, op_preset=False, name="pll_ctrl_cosim", lock_start=0):
     """The outputs' preset (OUT_NODES' bits, most significant first) of pll_ctrl_cosim
-    built into folder/NAME.vvp with -DNDIV=ndiv -DSTART_TRACKING, and -DBAND=band and
-    -DOP_PRESET when given, as `vvp -n NAME.vvp +print_preset` in folder prints it."""
+    built into folder/NAME.vvp with -DNDIV=ndiv -DSTART_TRACKING, and -DBAND=band,
+    -DOP_PRESET and -DLOCK_START=lock_start when given, as `vvp -n NAME.vvp +print_preset`
+    in folder prints it."""
     defines = ([] if band is None else [f"-DBAND={band}"]) + [f"-DNDIV={ndiv}"]
     defines += (["-DOP_PRESET"] if op_preset else []) + ["-DSTART_TRACKING"]
+    defines += [f"-DLOCK_START={lock_start}"] if lock_start else []
     out = compile_sv(COSIM, folder, name, defines, "pll_ctrl_cosim")
     try:
         proc = subprocess.run(["vvp", "-n", out.name, "+print_preset"], cwd=out.parent,
@@ -115,11 +117,12 @@ def control_bits(band, icp, ndiv, hold, en_cp, en_ring, en_div):
     return bits
 
 
-def build_logic(folder, band, ndiv):
+def build_logic(folder, band, ndiv, lock_start=0):
     """The loop deck's logic: pll_ctrl_cosim with its presets (band, N: -DSTART_TRACKING,
-    -DOP_PRESET) compiled into folder/pll_ctrl_cosim.vvp, the file that the deck's d_cosim
-    loads; returns the preset bits (preset_bits)."""
-    return preset_bits(folder, ndiv, band=band, op_preset=True)
+    -DOP_PRESET, and the lock detector's -DLOCK_START when given) compiled into
+    folder/pll_ctrl_cosim.vvp, the file that the deck's d_cosim loads; returns the preset
+    bits (preset_bits)."""
+    return preset_bits(folder, ndiv, band=band, op_preset=True, lock_start=lock_start)
 
 
 def pump_code_table(folder):
@@ -273,6 +276,36 @@ def standby_outs(fields):
     if any(out[n] not in (0, 1) for n in names[:4]) or not 0 <= out["icp"] <= 15:
         raise ValueError(f"tb_standby_outs {' '.join(fields)!r}: bits or a 4-bit code expected")
     return out
+
+
+def lock_band(log_text):
+    """The band code of pll_relock_tb's 'tb_lock_band B' line (the band the search chose, when
+    `locked` first rose); a log without that line once, or unfinished, fails."""
+    found = re.findall(r"^tb_lock_band (\S+)\s*$", log_text, re.MULTILINE)
+    if "tb_done" not in log_text:
+        raise ValueError("the search run did not finish (no tb_done)")
+    if len(found) != 1 or not re.fullmatch(r"\d+", found[0]) or not 0 <= int(found[0]) <= 31:
+        raise ValueError(f"the search run's log has {len(found)} tb_lock_band lines "
+                         f"({found[:3]}), not one band code")
+    return int(found[0])
+
+
+def search_band(params_path, folder, ndiv=12):
+    """THE BAND A BENCH RUNS IN at 50 MHz * ndiv: the one that the logic's band search chooses
+    (rtl/pll_ctrl.sv from reset, its binary search and nearest-band step, closed around the
+    loop model, model/pll_relock_tb.sv in Icarus) on the parameter set at params_path, read
+    when `locked` first rises (+tb_stop_at_lock). The rule every bench that runs at a target
+    frequency takes, so that each runs in the band the search gives; bench model's relock
+    runs the same search to its end."""
+    vvp = compile_sv(RELOCK_SOURCES, folder, "search_tb", what="the search bench")
+    proc = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={Path(params_path).resolve()}",
+                           f"+tb_ndiv={ndiv}", "+tb_stop_at_lock"],
+                          capture_output=True, text=True, cwd=vvp.parent)
+    log = proc.stdout + proc.stderr
+    (vvp.parent / f"search_n{ndiv}.log").write_text(log)
+    if proc.returncode != 0 or "error" in proc.stdout or "FATAL" in log:
+        raise LogicError(f"the search run failed (exit {proc.returncode}): " + log[-1500:])
+    return lock_band(log)
 
 
 def run_relock(params_path, folder, ndiv=12, standby_us=5.0, after_us=6.0, wake_vctrl=None):

@@ -370,128 +370,6 @@ def window_settled(drift, window_cycles, bound):
     return 1 if abs(drift) * window_cycles < bound else 0
 
 
-_FIT_SCALE = 1e12            # the fit works in ps, so its sums are of order one
-
-
-def tail_fit(ref_times, errors, period, max_tau_span=2.0, max_sigma=2e-12, min_points=6,
-             n_grid=801):
-    """The asymptote of e(k) = a + b exp(-k / tau) fitted by least squares to a tail of
-    phase errors (s), k the reference cycle from the first edge ((ref_times -
-    ref_times[0]) / period).
-
-    Method (numpy only): for a given tau the model is linear in (a, b), so the sum of
-    squares is minimised over (a, b) by linear least squares at each tau of a geometric
-    grid of n_grid values from 0.1 cycle to 20 times the stretch's span (k[-1]), then by
-    golden-section search in log tau between the best point's neighbours.
-
-    Outcomes, in this order (kind):
-      "flat"         the exponential's decay across the stretch, |b| (1 - exp(-span /
-                     tau)), is under three times the fit's residual rms (or under 1 fs):
-                     the tail holds no decay that its noise does not; the asymptote is
-                     the stretch's mean and tau is None.
-      None           no asymptote, and reason says why:
-                     - the best tau is at an end of the grid (the fit does not
-                       converge: a straight tail runs to the upper end, a tail that
-                       bends away from a decay too);
-                     - tau > max_tau_span * span (the stretch saw less than 1 -
-                       exp(-1 / max_tau_span) of the decay, 39 % at 2: the asymptote
-                       would lie further beyond the stretch's end than the change the
-                       stretch saw, times 1.5 at 2);
-                     - the linearised fit is singular, or the asymptote's standard error
-                       (from the residuals and the Jacobian of (a, b, tau)) is over
-                       max_sigma (s) (ill-conditioned).
-      "exponential"  the fit's a, b, tau.
-    Returns a dict: kind, asymptote_s (None when kind is None), tau_cycles (the best tau,
-    also the refused one when kind is None; None when flat), amplitude_s (b), sigma_s
-    (the asymptote's standard error, 0 for data that the model fits exactly; None when
-    the fit stopped before it), reason (a sentence when kind is None or "flat", else
-    None).
-    Garbled input raises ValueError: fewer than min_points (at least 4) edges, unequal
-    lengths, NaN, edge times that do not increase.
-    """
-    min_points = _integer("min_points", min_points, 4)
-    k, e_s = _cycle_record(ref_times, errors, period, min_points)
-    max_tau_span = _scalar("max_tau_span", max_tau_span, positive=True)
-    max_sigma = _scalar("max_sigma", max_sigma, positive=True)
-    n_grid = _integer("n_grid", n_grid, 3)
-    e = e_s * _FIT_SCALE
-    n, span = e.size, float(k[-1])
-    ones = np.ones(n)
-
-    def solve(tau):
-        x = np.exp(-k / tau)
-        design = np.column_stack((ones, x))
-        coef, *_ = np.linalg.lstsq(design, e, rcond=None)
-        r = e - design @ coef
-        return float(r @ r), float(coef[0]), float(coef[1])
-
-    taus = np.geomspace(0.1, 20.0 * span, n_grid)
-    rss = np.array([solve(tau)[0] for tau in taus])
-    i = int(np.argmin(rss))
-    lo, hi = np.log(taus[max(i - 1, 0)]), np.log(taus[min(i + 1, n_grid - 1)])
-    g = (math.sqrt(5.0) - 1.0) / 2.0
-    x1, x2 = hi - g * (hi - lo), lo + g * (hi - lo)
-    f1, f2 = solve(math.exp(x1))[0], solve(math.exp(x2))[0]
-    for _ in range(80):
-        if f1 <= f2:
-            hi, x2, f2 = x2, x1, f1
-            x1 = hi - g * (hi - lo)
-            f1 = solve(math.exp(x1))[0]
-        else:
-            lo, x1, f1 = x1, x2, f2
-            x2 = lo + g * (hi - lo)
-            f2 = solve(math.exp(x2))[0]
-    tau = math.exp(0.5 * (lo + hi))
-    if rss[i] < solve(tau)[0]:
-        tau = float(taus[i])
-    r2, a, b = solve(tau)
-    s = math.sqrt(max(r2, 0.0) / (n - 3))
-    out = {"kind": None, "asymptote_s": None, "tau_cycles": tau,
-           "amplitude_s": b / _FIT_SCALE, "sigma_s": None, "reason": None}
-
-    decay = abs(b) * (1.0 - math.exp(-span / tau))
-    if decay < max(3.0 * s, 1e-3):
-        mean = float(np.mean(e))
-        out.update(kind="flat", asymptote_s=mean / _FIT_SCALE, tau_cycles=None,
-                   amplitude_s=0.0,
-                   sigma_s=float(np.std(e, ddof=1)) / math.sqrt(n) / _FIT_SCALE,
-                   reason=f"the tail is flat: the fit's decay across it, {decay:.3g} ps, "
-                          f"is under three times its residual rms ({s:.3g} ps); the "
-                          f"asymptote is the tail's mean")
-        return out
-    if i in (0, n_grid - 1):
-        end = "lower" if i == 0 else "upper"
-        out["reason"] = (f"the fit does not converge: its best time constant lies at the "
-                         f"search's {end} end ({taus[i]:.3g} cycles over a stretch of "
-                         f"{span:.3g}): the tail is not a decay to an offset"
-                         + (" (it runs straight or bends away)" if i else ""))
-        return out
-    if tau > max_tau_span * span:
-        out["reason"] = (f"the fit's time constant, {tau:.3g} cycles, is over "
-                         f"{max_tau_span:g} times the stretch's {span:.3g}: its asymptote "
-                         f"({a:.3g} ps) lies further beyond the stretch than the stretch "
-                         f"reaches")
-        return out
-    x = np.exp(-k / tau)
-    jac = np.column_stack((ones, x, b * k * x / tau ** 2))
-    cond = np.linalg.cond(jac / np.linalg.norm(jac, axis=0))
-    if not math.isfinite(cond) or cond > 1e10:
-        out["reason"] = (f"the fit is ill-conditioned: its Jacobian's condition number is "
-                         f"{cond:.3g}")
-        return out
-    sigma = s * math.sqrt(float(np.linalg.inv(jac.T @ jac)[0, 0]))
-    out["sigma_s"] = sigma / _FIT_SCALE
-    if sigma > max_sigma * _FIT_SCALE:
-        out["reason"] = (f"the fit is ill-conditioned: its asymptote ({a:.3g} ps, tau "
-                         f"{tau:.3g} cycles) has a standard error of {sigma:.3g} ps, over "
-                         f"{max_sigma * _FIT_SCALE:g} ps")
-        return out
-    out.update(kind="exponential", asymptote_s=a / _FIT_SCALE)
-    return out
-
-
-# ---------------------------------------------------------------- spectrum
-
 def _whole_periods(name, f, span):
     """Number of periods of f in span; raise unless it is an integer (to 1e-6)."""
     n = f * span
@@ -773,114 +651,51 @@ def phase_spacing(t, phases, level, spread_tol, period_tol=0.01):
 
 # ---------------------------------------------------------------- the loop
 
-def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
-                 window_cycles=20, limit=80e-12, min_start_error=200e-12,
-                 settled_bound=2e-12, tail_cycles=None):
-    """Lock, settling and the loop's figures from one closed-loop run.
-
-    Inputs: one time record t (s) and on it the reference v_ref, the divided clock
-    v_fb, the lock detector's output v_locked, one output phase v_clk0 (V) and the
-    current i_supply (A) through the supply's voltage source, as ngspice gives it
-    (negative when the source delivers; see mean_power). vdd (V) is the corner's
-    supply, fref (Hz) the reference frequency, fout (Hz) the output frequency, a
-    whole multiple of fref.
-
-    Edges: rising crossings of vdd / 2 (crossings). Phase error at a reference edge:
-    the nearest fb edge minus that ref edge (s), fb late positive (phase_errors).
-    The run's first reference edge is where the loop starts: its error is the
-    initial phase error.
-
-    Window: the last window_cycles reference cycles, [t_end - window_cycles / fref,
-    t_end], where t_end is half a period after the last reference edge whose half
-    period after it the record still holds. It holds window_cycles reference edges.
-    In it:
-      locked               1 when the lock detector holds v_locked above vdd / 2 and
-                           every phase error is under limit (lock_figure); 0 when
-                           not, and 0 when the edges slip in the window (a feedback
-                           edge missing, extra or out of reach: CycleSlip)
-      static_phase_error_s |mean phase error| over the window's reference edges
-                           (static_phase_error); None on a slip in the window
-      ref_spur_dbc         the larger sideband of v_clk0 at fout +- fref, in dBc,
-                           over the window (spur_dbc: Hann window, whole periods)
-      power_w              mean power from the supply over the window (mean_power)
-      static_phase_drift_s the slope of the least-squares line through the window's
-                           phase errors, s per reference cycle (phase_drift); None on
-                           a slip in the window
-      static_phase_settled 1 when |drift| * window_cycles < settled_bound (s), else 0
-                           (window_settled): whether the window's mean is the settled
-                           error; None on a slip in the window
-    Over the run, from its first reference edge:
-      initial_phase_error_s  the phase error at the first reference edge
-      settle_s             time from the first reference edge to the first reference
-                           edge k from which every phase error stays under limit
-                           and each next edge takes the next fb edge (no slip), up
-                           to the window's last reference edge; None when the error
-                           at that last edge is not under limit (the run ends
-                           unsettled)
-    The tail: the last tail_cycles reference edges up to the window's last one
-    (tail_cycles defaults to 2 * window_cycles), every one at or after the edge that
-    settle_s names:
-      static_phase_fit_s   the asymptote a of e(k) = a + b exp(-k / tau) fitted to the
-                           tail's errors (tail_fit), signed; None when the run holds no
-                           such tail (too short, or not settled by the tail's first edge)
-                           or the fit gives none (does not converge, too slow a decay to
-                           extrapolate, ill-conditioned)
-      static_phase_fit_tau_cycles  the fit's tau (reference cycles); None when the fit
-                           gives no asymptote or finds the tail flat (its mean is then the
-                           asymptote)
-      tail_edges           (first, last) indices of the tail's reference edges in the
-                           run, None without a tail
-      fit_note             the sentence saying why static_phase_fit_s is None or the tail
-                           is flat; None for an exponential fit
-    Also window_s: (t_start, t_end) of the window, and notes: a list of sentences
-    saying why locked is 0 by a slip or a figure above the tail's is None.
-
-    Raises ValueError when the run can't be measured: garbled or missing arrays,
-    fout not a whole multiple of fref, reference edges not 1 / fref apart, a run
-    shorter than the window plus one reference edge before it, a first reference
-    edge with no fb edge within half a period, and a start with the wrong sign or
-    under min_start_error (s): the loop must start with fb late by at least that.
-    """
-    t, v_ref = _waveform(t, v_ref, "t", "v_ref")
-    pairs = {"v_fb": v_fb, "v_locked": v_locked, "v_clk0": v_clk0, "i_supply": i_supply}
-    w = {}
-    for name, x in pairs.items():
-        w[name] = _waveform(t, x, "t", name)[1]
-    vdd = _scalar("vdd", vdd, positive=True)
+def _run_edges(t, v_ref, v_fb, vdd, fref, fout):
+    """Rising edges of ref and fb through vdd / 2 of a closed-loop record, the reference
+    period checked, and the nearest fb edge of each reference edge."""
     fref = _scalar("fref", fref, positive=True)
     fout = _scalar("fout", fout, positive=True)
-    window_cycles = _integer("window_cycles", window_cycles, 2)
-    limit = _scalar("limit", limit, positive=True)
-    min_start_error = _scalar("min_start_error", min_start_error, positive=True)
-    settled_bound = _scalar("settled_bound", settled_bound, positive=True)
-    tail_cycles = 2 * window_cycles if tail_cycles is None else \
-        _integer("tail_cycles", tail_cycles, 6)
     ratio = fout / fref
     if abs(ratio - round(ratio)) > 1e-9 * ratio or round(ratio) < 1:
         raise ValueError(f"fout {fout!r} Hz is not a whole multiple of fref {fref!r} Hz")
-    period = 1.0 / fref
     half = vdd / 2
-
     t_ref = crossings(t, v_ref, half, "rise")
-    t_fb = crossings(t, w["v_fb"], half, "rise")
+    t_fb = crossings(t, v_fb, half, "rise")
     if t_ref.size == 0:
         raise ValueError("the reference never rises through vdd / 2")
     if t_fb.size == 0:
         raise ValueError("fb never rises through vdd / 2")
-    _check_period(t_ref, period, 0.05)      # the tolerance of phase_errors
-
-    # the start: the first reference edge and its nearest fb edge
+    _check_period(t_ref, 1.0 / fref, 0.05)      # the tolerance of phase_errors
     err_all, jj_all = _nearest_feedback(t_ref, t_fb)
-    e0 = float(err_all[0])
-    if abs(e0) > period / 2:
+    if abs(err_all[0]) > 0.5 / fref:
         raise ValueError(f"the first reference edge at {t_ref[0]!r} s has no fb edge "
                          f"within half a period: the start can't be measured")
-    if e0 < min_start_error:
-        raise ValueError(f"the loop started with a phase error of {e0 * 1e12:.1f} ps; it "
-                         f"must start with fb late by {min_start_error * 1e12:.0f} ps or "
-                         f"more (fb edge minus ref edge > 0)")
+    return t_ref, t_fb, err_all, jj_all
 
-    # the window: the last window_cycles reference cycles
+
+def window_figures(t, t_ref, t_fb, v_clk0, i_supply, vdd, fref, fout, window_cycles,
+                   settled_bound):
+    """The figures over a closed-loop record's last window_cycles reference cycles,
+    [t_end - window_cycles / fref, t_end], where t_end is half a period after the last
+    reference edge whose half period after it the record still holds (it holds
+    window_cycles reference edges); t_ref, t_fb the record's rising edges (_run_edges):
+      static_phase_error_s |mean phase error| over the window's reference edges
+                           (static_phase_error); None on a slip in the window
+      static_phase_mean_s  that mean, signed (fb late positive); None on a slip
+      static_phase_drift_s the slope of the least-squares line through the window's
+                           phase errors, s per reference cycle (phase_drift); None on a
+                           slip in the window
+      static_phase_settled 1 when |drift| * window_cycles < settled_bound (s), else 0
+                           (window_settled): whether the window's mean is the settled
+                           error; None on a slip in the window
+      ref_spur_dbc         the larger sideband of v_clk0 at fout +- fref, in dBc, over the
+                           window (spur_dbc: Hann window, whole periods)
+      power_w              mean power from the supply over the window (mean_power)
+    and window_s (t_start, t_end), last (the index of the window's last reference edge),
+    ref_w and err_w (the window's edges and errors, None on a slip) and notes. A record
+    shorter than the window plus one reference edge before it raises ValueError."""
+    period = 1.0 / fref
     last = t_ref.size - 1
     while last >= 0 and t_ref[last] + 0.5 * period > t[-1]:
         last -= 1
@@ -898,21 +713,98 @@ def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
         ref_w, err_w = phase_errors(t_ref[in_win], t_fb, period, max_unmatched_end=0)
     except CycleSlip as exc:
         notes.append(f"the edges slip in the window: {exc}")
-        locked, spe, drift, settled = 0, None, None, None
+        ref_w, err_w, spe, mean, drift, settled = None, None, None, None, None, None
     else:
-        locked = lock_figure(ref_w, err_w, t, w["v_locked"], t_end,
-                             n_cycles=window_cycles, limit=limit, period=period,
-                             vth=half)
         spe = static_phase_error(err_w)
+        mean = float(np.mean(err_w))
         drift = phase_drift(ref_w, err_w, period)
         settled = window_settled(drift, window_cycles, settled_bound)
+    return {
+        "static_phase_error_s": spe,
+        "static_phase_mean_s": mean,
+        "static_phase_drift_s": drift,
+        "static_phase_settled": settled,
+        "ref_spur_dbc": spur_dbc(t, v_clk0, fout, fref, t0, t_end),
+        "power_w": mean_power(t, i_supply, vdd, t0, t_end, convention="ngspice"),
+        "window_s": (t0, t_end),
+        "last": last,
+        "ref_w": ref_w,
+        "err_w": err_w,
+        "notes": notes,
+    }
 
-    spur = spur_dbc(t, w["v_clk0"], fout, fref, t0, t_end)
-    power = mean_power(t, w["i_supply"], vdd, t0, t_end, convention="ngspice")
+
+def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
+                 window_cycles=20, limit=80e-12, min_start_error=200e-12,
+                 settled_bound=2e-12):
+    """Lock, settling and the window's figures from a closed-loop run that starts with a
+    phase error (the loop bench's step run).
+
+    Inputs: one time record t (s) and on it the reference v_ref, the divided clock
+    v_fb, the lock detector's output v_locked, one output phase v_clk0 (V) and the
+    current i_supply (A) through the supply's voltage source, as ngspice gives it
+    (negative when the source delivers; see mean_power). vdd (V) is the corner's
+    supply, fref (Hz) the reference frequency, fout (Hz) the output frequency, a
+    whole multiple of fref.
+
+    Edges: rising crossings of vdd / 2 (crossings). Phase error at a reference edge:
+    the nearest fb edge minus that ref edge (s), fb late positive (phase_errors).
+    The run's first reference edge is where the loop starts: its error is the
+    initial phase error.
+
+    Over the last window_cycles reference cycles: window_figures's figures, and
+      locked               1 when the lock detector holds v_locked above vdd / 2 and
+                           every phase error is under limit (lock_figure); 0 when
+                           not, and 0 when the edges slip in the window (a feedback
+                           edge missing, extra or out of reach: CycleSlip)
+    Over the run, from its first reference edge:
+      initial_phase_error_s  the phase error at the first reference edge
+      settle_s             time from the first reference edge to the first reference
+                           edge k from which every phase error stays under limit
+                           and each next edge takes the next fb edge (no slip), up
+                           to the window's last reference edge; None when the error
+                           at that last edge is not under limit (the run ends
+                           unsettled)
+    Also notes: a list of sentences saying why locked is 0 by a slip or the run is not
+    settled.
+
+    Raises ValueError when the run can't be measured: garbled or missing arrays,
+    fout not a whole multiple of fref, reference edges not 1 / fref apart, a run
+    shorter than the window plus one reference edge before it, a first reference
+    edge with no fb edge within half a period, and a start with the wrong sign or
+    under min_start_error (s): the loop must start with fb late by at least that.
+    """
+    t, v_ref = _waveform(t, v_ref, "t", "v_ref")
+    pairs = {"v_fb": v_fb, "v_locked": v_locked, "v_clk0": v_clk0, "i_supply": i_supply}
+    w = {}
+    for name, x in pairs.items():
+        w[name] = _waveform(t, x, "t", name)[1]
+    vdd = _scalar("vdd", vdd, positive=True)
+    window_cycles = _integer("window_cycles", window_cycles, 2)
+    limit = _scalar("limit", limit, positive=True)
+    min_start_error = _scalar("min_start_error", min_start_error, positive=True)
+    settled_bound = _scalar("settled_bound", settled_bound, positive=True)
+    t_ref, t_fb, err_all, jj_all = _run_edges(t, v_ref, w["v_fb"], vdd, fref, fout)
+    period = 1.0 / fref
+    e0 = float(err_all[0])
+    if e0 < min_start_error:
+        raise ValueError(f"the loop started with a phase error of {e0 * 1e12:.1f} ps; it "
+                         f"must start with fb late by {min_start_error * 1e12:.0f} ps or "
+                         f"more (fb edge minus ref edge > 0)")
+    out = window_figures(t, t_ref, t_fb, w["v_clk0"], w["i_supply"], vdd, fref, fout,
+                         window_cycles, settled_bound)
+    notes = out["notes"]
+    t_end = out["window_s"][1]
+    if out["err_w"] is None:
+        locked = 0
+    else:
+        locked = lock_figure(out["ref_w"], out["err_w"], t, w["v_locked"], t_end,
+                             n_cycles=window_cycles, limit=limit, period=period,
+                             vth=vdd / 2)
 
     # settling: over the reference edges up to the window's end, the first edge from
     # which every error is under limit and every next edge takes the next fb edge
-    n = last + 1
+    n = out["last"] + 1
     good = np.abs(err_all[:n]) < limit
     linked = np.ones(n, dtype=bool)          # linked[k]: edge k pairs on from k - 1
     linked[1:] = np.diff(jj_all[:n]) == 1
@@ -929,40 +821,42 @@ def loop_figures(t, v_ref, v_fb, v_locked, v_clk0, i_supply, vdd, fref, fout,
                      f"{err_all[n - 1] * 1e12:.1f} ps, not under {limit * 1e12:.0f} ps")
     else:
         settle = float(t_ref[settled_from] - t_ref[0])
+    out.update(locked=locked, initial_phase_error_s=e0, settle_s=settle)
+    return out
 
-    # the tail: from settled_from on every error is under limit and every edge takes the
-    # next fb edge, so the tail's errors are err_all's there
-    first = n - tail_cycles
-    fit, tau, tail_edges = None, None, None
-    if first < 0:
-        fit_note = (f"no tail fit: the run holds {n} reference edges to the window's end, "
-                    f"fewer than the tail's {tail_cycles}")
-    elif settled_from is None or settled_from > first:
-        fit_note = (f"no tail fit: the loop had not settled by the tail's first edge "
-                    f"({first})")
-    else:
-        tail_edges = (first, n - 1)
-        r = tail_fit(t_ref[first:n], err_all[first:n], period)
-        fit = r["asymptote_s"]
-        tau = r["tau_cycles"] if r["kind"] == "exponential" else None
-        fit_note = None if r["reason"] is None else \
-            f"tail fit over edges {first} to {n - 1}: {r['reason']}"
-    return {
-        "locked": locked,
-        "static_phase_error_s": spe,
-        "ref_spur_dbc": spur,
-        "power_w": power,
-        "initial_phase_error_s": e0,
-        "settle_s": settle,
-        "static_phase_drift_s": drift,
-        "static_phase_settled": settled,
-        "static_phase_fit_s": fit,
-        "static_phase_fit_tau_cycles": tau,
-        "tail_edges": tail_edges,
-        "fit_note": fit_note,
-        "window_s": (t0, t_end),
-        "notes": notes,
-    }
+
+def settled_figures(t, v_ref, v_fb, v_clk0, i_supply, vdd, fref, fout, window_cycles=10,
+                    settled_bound=2e-12):
+    """The window's figures (window_figures) of a closed-loop run started at its settled
+    state (the loop bench's settled run: no phase step), and start_phase_error_s, the
+    phase error at its first reference edge (either sign). Arrays and raises as
+    loop_figures."""
+    t, v_ref = _waveform(t, v_ref, "t", "v_ref")
+    w = {}
+    for name, x in {"v_fb": v_fb, "v_clk0": v_clk0, "i_supply": i_supply}.items():
+        w[name] = _waveform(t, x, "t", name)[1]
+    vdd = _scalar("vdd", vdd, positive=True)
+    window_cycles = _integer("window_cycles", window_cycles, 2)
+    settled_bound = _scalar("settled_bound", settled_bound, positive=True)
+    t_ref, t_fb, err_all, _ = _run_edges(t, v_ref, w["v_fb"], vdd, fref, fout)
+    out = window_figures(t, t_ref, t_fb, w["v_clk0"], w["i_supply"], vdd, fref, fout,
+                         window_cycles, settled_bound)
+    out["start_phase_error_s"] = float(err_all[0])
+    return out
+
+
+def settled_vctrl(v_mean, drift, f_out, f_ref, kvco):
+    """The vctrl (V) at which the ring runs at f_out, from a closed-loop window's mean vctrl
+    v_mean (V) and its phase drift (s per reference cycle, phase_drift; fb later each cycle
+    is positive). fb's period is then 1 / f_ref + drift, so the ring ran at f_out / (1 +
+    drift f_ref), f_out drift f_ref slower than f_out to first order; at the oscillator's
+    gain kvco (Hz/V, positive) that is f_out drift f_ref / kvco of vctrl:
+        v = v_mean + f_out drift f_ref / kvco."""
+    for name, x in (("v_mean", v_mean), ("drift", drift)):
+        _scalar(name, x)
+    for name, x in (("f_out", f_out), ("f_ref", f_ref), ("kvco", kvco)):
+        _scalar(name, x, positive=True)
+    return float(v_mean + f_out * drift * f_ref / kvco)
 
 
 # ---------------------------------------------------------------- start-up

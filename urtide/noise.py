@@ -1162,28 +1162,6 @@ def read_table(path):
     return head, cols, a
 
 
-def band_from_params(params, pair, f_out=F_OUT, window=(ring.VMIN, ring.VMAX)):
-    """The band and the vctrl for f_out from a corner's model parameters, with no ring run:
-    of the two adjacent bands of pair (the model bench's pair next to the target), the
-    one whose lock vctrl (urtide.model.lock_vctrl on the measured curve) lies nearer the
-    middle of the control window, as the loop's band rule (urtide.ring.serving_band) puts
-    the target nearer the middle of its band. Returns (band, vctrl). A pair that is not
-    two adjacent codes, or a band that does not reach f_out, fails."""
-    lo, hi = sorted(int(b) for b in pair)
-    if hi - lo != 1:
-        raise NoiseError(f"bands {pair} are not two adjacent codes")
-    mid = 0.5 * (window[0] + window[1])
-    cand = []
-    for b in (lo, hi):
-        try:
-            v = model.lock_vctrl(params, b, f_out)
-        except ValueError as exc:
-            raise NoiseError(f"band {b} does not reach {f_out:.6g} Hz: {exc}") from None
-        cand.append((abs(v - mid), b, v))
-    _, band, vctrl = min(cand)
-    return band, vctrl
-
-
 def worst_corner(rj_by_corner):
     """The corner of the largest rj ({corner: rj}); an empty or non-finite set fails."""
     if not rj_by_corner:

@@ -165,8 +165,8 @@ def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_
         raise ValueError(f"band {band!r} is not a band code")
     (vhold, rhold), lpf, legs = _scalar_runs(env, folder, step)
     f_guess = model.ring_frequency(committed, band, vhold)
-    f_vhold = {band: step("ring_vhold", lambda: blocks.ring_chain(
-        env, [(band, vhold, f_guess)], folder, "ring_vhold_band")[0])}
+    f_vhold = {band: step("ring_vhold", lambda: ring.band_table(
+        env, [(band, vhold)], folder, "ring_vhold_band", lambda c, v: f_guess)[(band, vhold)]["f"])}
 
     def guess_window(code, v):
         if len(committed.ring[code][0]) >= 3:

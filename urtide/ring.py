@@ -1,16 +1,17 @@
 """The ring deck and its frequency measurement, shared by the benches that need the ring alone.
 
-The deck (deck_head) is the oscillator as spice/pll.spice builds it: the bias block, the
-V2I, the ring (four ring_stage, eight band_bank), the wire loads that spice/pll.spice puts
-on their nets, and the loads that the ring's nodes see in the loop (ring_node_loads:
-eight phase buffers, each with its 100 fF lane load, lane 0's output with the divider's
-input and every other lane with its stand-in). The deck of
-bench ring_phases (benches/ring_phases.sp) holds a copy of this circuit, since a deck
-can't import Python: tests/test_ring_phases.py holds the two alike, so edit both together.
-The bias block feeds the V2I and the buffers' vbp; its pump output ib_cp is loaded by a
-diode-connected NMOS standing in for the pump's input diode. vctrl comes through 1 kohm with 1 pF, the band bits and en
-through 1 kohm from {vdd}-level sources. Ring and V2I draw from vdd through a 0 V
-ammeter (vsense); the bias and the buffers straight from vdd.
+The deck (deck_head) is the oscillator as spice/pll.spice builds it, from the subcircuits
+of spice/ring_harness.spice: osc_core (the bias block, the V2I, the ring with its four
+ring_stage and eight band_bank, the wire loads that spice/pll.spice puts on their nets,
+and a diode-connected NMOS on the bias's pump output ib_cp standing in for the pump's
+input diode) and osc_lanes (the loads that the ring's nodes see in the loop: each phase's
+wire, eight phase buffers, each with its 100 fF lane load, lane 0's output with the
+divider's input and every other lane with its stand-in). Bench ring_phases
+(benches/ring_phases.sp) places the same two subcircuits with the same sources:
+tests/test_ring_phases.py holds its source lines to source_lines(). vctrl comes through
+1 kohm with 1 pF, the band bits and en through 1 kohm from {vdd}-level sources. Ring and
+V2I draw from vdd through a 0 V ammeter (vsense); the bias and the buffers straight from
+vdd.
 
 Frequency: zero crossings of v(ph0) - v(ph4) after start-up (the ring is kicked with .ic
 on ph0 and ph4; everything else starts from the operating point), over nper periods;
@@ -18,30 +19,32 @@ the first and the second half must agree within 0.5 % (settled) or the run fails
 run's time step is a fraction of the period expected for it (an ngspice expression, so
 one deck can chain runs whose guesses come from the runs before).
 
-The band that serves a target frequency (serving_band) is ONE rule, used by every bench:
-the bands' middles (fmin + fmax) / 2 over the control window fall as the code rises; of
-the two adjacent bands whose middles bracket the target, the one in which the target's
-vctrl, interpolated linearly between the window's ends, lies nearer the middle of the
-window. It needs a band's window ends only, so a bench that holds the whole table and a
-bench that searches a few bands give the same band.
+The band a bench runs in at a target frequency is the logic's search's (urtide.preset,
+urtide.logic.search_band). serving_band here is bench ring_phases's own rule, which its
+deck (ngspice's control language, one mismatch sample a run) applies to the bands' window
+ends and its post script checks: the bands' middles (fmin + fmax) / 2 over the control
+window fall as the code rises; of the two adjacent bands whose middles bracket the
+target, the one in which the target's vctrl, interpolated linearly between the window's
+ends, lies nearer the middle of the window.
 
-The loop's preset (preset): the band that serves a frequency, found by serving_band from
-cheap runs of a few bands' window ends, and the vctrl for the frequency in it (vctrl_for)
-from runs with the loop deck's own time step and tolerances (NUMERICS), read 5 to 19 ns
-after the ring starts, as the loop starts 4 to 9 ns after it. The loop bench presets its
-loop with it, bench budget its noise budget and bench ring_spacing its phase spacing run.
+The preset (preset): the vctrl for a frequency in a given band (vctrl_for) from runs with
+the loop deck's own time step and tolerances (NUMERICS), read 5 to 19 ns after the ring
+starts, as the loop starts 4 to 9 ns after it. urtide.preset gives it the search's band;
+the loop bench presets its loop with it, bench budget its noise budget and bench
+ring_spacing its phase spacing run.
 """
 
 import math
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
-from urtide.spice import ROOT, SpiceError, corner_includes, run
+from urtide.measure import crossings
+from urtide.spice import ROOT, SpiceError, corner_includes, read_wrdata, run
 
 VMIN, VMAX = 0.35, 0.80          # control window (V): the pump's matched window
 CODES = list(range(32))          # band codes, 0 = fastest band
-LANE_LOAD = "100f"               # each phase buffer's lane load
 SAVES = "save v(ph0) v(ph4) v(ph1) v(vring) i(vsense)"
 OPTIONS = ".options method=trap"
 
@@ -59,7 +62,8 @@ class Accuracy:
 
 
 ACCURATE = Accuracy()
-# the band table's runs (ring_bands) and the loop bench's band search. The ring settles
+# the band table's runs (ring_bands) and, SEARCH, bench ring_phases's band search (its deck's
+# settings, tests/test_ring_phases.py). The ring settles
 # from its kick within about 10 ns (ss, band 3, vctrl 0.35 V: 622, 613, 610, 609, 608 MHz
 # over its first periods, a scratch run of the ring deck with a 33 ps step), so every run skips
 # 4 ns at least; at 30 steps a period one crossing can be read 27 ps off (ss, the same
@@ -71,54 +75,30 @@ SEARCH = Accuracy(nper=4, settle=2, steps=20, min_settle_s=4e-9, settle_tol=0.01
 
 # ---------------------------------------------------------------- the deck
 
-# The eight phase buffers, one on each ordered pair (phk, ph(k+4)), so that every node is the
-# inp of one buffer and the inn of another; each output carries its lane load, and lane 0's
-# also the divider's input over the dclk wire, so every other lane carries the same: the
-# wire estimate and DUMMY_OUT_LOAD, a kit capacitor of the divider's input (about 10 fF,
-# DIVIDER_INPUT): cap_cmim 2.53 um x 2.53 um is 1.5 fF/um2 x 6.40 um2 + 40 aF/um x 10.1 um
-# = 10.0 fF at typical.
-DIVIDER_INPUT = "10f"
-DUMMY_OUT_LOAD = "cap_cmim w=2.53u l=2.53u"
-BUFFER_INPUTS_PER_NODE = 2
-# The estimated wire of each phase node from the drawn ring's bus end to its two buffer
-# inputs (about 15 um of shielded Metal3 at the drawn bus's extracted density, 0.66 fF/um;
-# spice/pll.spice's cw_ph0..7): the ring's own wiring is its extraction's.
-PHASE_WIRE = "10f"
+# The oscillator path as the ring benches hold it: spice/ring_harness.spice's subcircuits
+# osc_core (bias, V2I, ring, the wire loads of spice/pll.spice on their nets, the pump's
+# input-diode stand-in) and osc_lanes (each phase's wire, the eight phase buffers with their
+# lane loads, the divider's input on lane 0 and its stand-in on every other lane). The ring's
+# V2I and ring draw from vdd_ro, which the ammeter vsense feeds from vdd; the bias and the
+# buffers draw straight from vdd. en (the V2I's, the ring's and the buffers' enable) and
+# the band code b4..b0 each through 1 kohm from a {vdd}-level source (ven, vbB), vctrl
+# through 1 kohm with 1 pF (vvc), whose dc a control block alters (set_code).
+HARNESS = ROOT / "spice" / "ring_harness.spice"
+PHASES = " ".join(f"ph{k}" for k in range(8))
+LANES = " ".join(f"clk{k}" for k in range(8))
+OSC_CORE = f"xosc vctrl en en b4 b3 b2 b1 b0 {PHASES} vbp vring vdd_ro vdd 0 osc_core"
+OSC_LANES = f"xlanes {PHASES} {LANES} vbp en vdd 0 osc_lanes"
+# The ring cell alone on the ring decks' lines (bench ring_core's deck)
+RING_CELL = f"xring {PHASES} b4 b3 b2 b1 b0 en vring vdd_ro 0 ring"
+AMMETER = "vsense vdd vdd_ro 0"
 # A kit capacitor that loads a ring node as one phase buffer's input does (cells/phase_buf.sch:
 # cap_cmim 2.17 x 2.17 um, about 7.4 fF; the buffer's small-signal input is 8.9 fF at tt,
-# phase_buf_drive's cin_ff, but its gates load the node less over the large swing). Not in
-# spice/pll.spice or in this deck; benches/ring_core.py loads the ring alone with it.
+# phase_buf_drive's cin_ff, but its gates load the node less over the large swing), and the
+# buffer inputs on each ring node in the loop (phk is the inp of one buffer and the inn of
+# another): bench ring_core loads the ring alone with them, bench ring_start every buffer
+# input but lane 0's.
 DUMMY_LOAD = "cap_cmim w=2.17u l=2.17u"
-
-
-def ring_node_loads():
-    """THE LOADS ON THE RING'S NODES, as in spice/pll.spice: one phase buffer on each pair
-    (phk, ph(k+4)), enabled with the ring, driving a lane load; lane 0 also drives the
-    divider's input (DIVIDER_INPUT) over the dclk wire, and every other lane the same wire
-    estimate and DUMMY_OUT_LOAD: every node carries BUFFER_INPUTS_PER_NODE buffer inputs, one
-    as inp and one as inn. The one place where the ring deck's loads are written (with each
-    phase's estimated wire to its buffers, PHASE_WIRE); benches/ring_phases.sp holds a copy
-    of the deck that tests/test_ring_phases.py holds to this one."""
-    lines = ["* loads on the ring nodes: phase buffers with lane loads, as in spice/pll.spice"]
-    for k in range(8):
-        lines += [f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vbp en vdd 0 phase_buf",
-                  f"cl{k} clk{k} 0 {LANE_LOAD}",
-                  f"cw_dclk{k} clk{k} 0 {{8f*cap_cpara}}"]
-    lines += ["* lane 0 clocks the divider (its input); the other lanes carry the same load",
-              f"cld clk0 0 {DIVIDER_INPUT}"]
-    lines += [f"xcdm{k} clk{k} 0 {DUMMY_OUT_LOAD}" for k in range(1, 8)]
-    lines += ["* each phase's wire from the drawn ring's bus end to its two buffer inputs "
-              "(spice/pll.spice's estimate)"]
-    lines += [f"cw_ph{k} ph{k} 0 {{{PHASE_WIRE}*cap_cpara}}" for k in range(8)]
-    return lines
-
-
-# The ring cell in the ring decks (this one and bench ring_core's): its vdd pin (the enable
-# and vring-sense inverters) on vdd_ro, which the ammeter vsense feeds from vdd; en and the
-# band code b4..b0 each through 1 kohm from a {vdd}-level source (ven, vbB), whose dc a
-# control block alters (set_code).
-RING_CELL = "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd_ro 0 ring"
-AMMETER = "vsense vdd vdd_ro 0"
+BUFFER_INPUTS_PER_NODE = 2
 
 
 def enable_lines():
@@ -134,39 +114,32 @@ def kick(vdd):
     return f".ic v(ph0)=0 v(ph4)={0.7 * vdd:.3f}"
 
 
+def source_lines():
+    """The ring deck's supply, ammeter, enable, vctrl and band sources (no circuit)."""
+    return ["vdd vdd 0 {vdd}",
+            "* the V2I and the ring draw through this ammeter; the bias and the buffers "
+            "straight from vdd",
+            AMMETER, *enable_lines(), f"vvc vc_src 0 {VMIN}", "rvc vc_src vctrl 1k",
+            "cvc vctrl 0 1p", *band_lines()]
+
+
 def deck_head(env, title, options=OPTIONS):
-    """Title, includes and the circuit (bias + V2I + ring + loads), without .control;
-    options: the deck's .options line."""
-    lines = [
-        f"* ring ({title}): bias + v2i + ring with band banks + phase-buffer loads, "
-        f"corner {env['SIGNOFF_CORNER']}",
+    """Title, includes, the sources and the oscillator path (osc_core and osc_lanes of
+    spice/ring_harness.spice), the kick, without .control; options: the deck's .options
+    line."""
+    return [
+        f"* ring ({title}): bias + v2i + ring with band banks + phase buffers and their lane "
+        f"loads, corner {env['SIGNOFF_CORNER']}",
         "* measures: ring frequency from zero crossings of v(ph0)-v(ph4), supply current "
         "of ring + v2i (vsense)",
         *corner_includes(env),
+        f".include {HARNESS}",
         options,
-        "vdd vdd 0 {vdd}",
-        "* ring and v2i draw through this ammeter; the bias and the buffers straight from vdd",
-        AMMETER,
-        "* the bias block, enabled as in spice/pll.spice",
-        "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
-        "* ib_cp load: the pump's input diode stand-in",
-        "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
-        *enable_lines(),
-        f"vvc vc_src 0 {VMIN}",
-        "rvc vc_src vctrl 1k",
-        "cvc vctrl 0 1p",
-        *band_lines(),
-        "xv2i vctrl en ib_v2i vring vdd_ro 0 v2i",
-        RING_CELL,
-        "* the wire loads of spice/pll.spice on the oscillator's nets",
-        "cw_vring vring 0 {15f*cap_cpara}",
-        "cw_ibv2i ib_v2i 0 {10f*cap_cpara}",
-        "cw_ibcp ib_cp 0 {10f*cap_cpara}",
-        "cw_vbp vbp 0 {10f*cap_cpara}",
+        *source_lines(),
+        OSC_CORE,
+        OSC_LANES,
+        kick(env["vdd"]),
     ]
-    lines += ring_node_loads()
-    lines.append(kick(env["vdd"]))
-    return lines
 
 
 def set_code(code, vdd):
@@ -444,7 +417,6 @@ class Numerics:
 
 
 NUMERICS = Numerics()
-PERIOD_OFFSET = 11.0         # the ring's period grows as (code + 11) (bench ring_bands, tt)
 
 
 @dataclass(frozen=True)
@@ -454,43 +426,261 @@ class Preset:
     kvco: float              # Hz/V there, from the accurate runs
 
 
-def preset(env, fout, folder, num=NUMERICS):
-    """Band and vctrl presets for fout from the ring deck at this corner (the module
-    header: the loop's preset).
-
-    The band: serving_band, whose binary search reads the window's ends of four to six
-    bands, each from two SEARCH runs (1 % is enough to tell bands 4 % apart). The vctrl
-    and the gain there: vctrl_for, a TABLE run at the middle of the window and three
-    accurate runs with num's time step and tolerances, 5 to 19 ns after the ring starts,
-    as the loop starts 4 to 9 ns after it.
-    """
-    ends = {}
-
-    def guess(code):
-        """Expected frequency (Hz) at the middle of the window, and the run's margin."""
-        mids = {c: 0.5 * sum(e) for c, e in ends.items()}
-        if not mids:
-            return fout, 2.0
-        if len(mids) == 1:
-            # one band measured: the period grows about linearly with the code, as
-            # (code + PERIOD_OFFSET)
-            (c1, f1), = mids.items()
-            return f1 * (c1 + PERIOD_OFFSET) / (code + PERIOD_OFFSET), 1.5
-        near = sorted(mids, key=lambda c: abs(c - code))[:2]
-        (ca, cb) = sorted(near)
-        pa, pb = 1.0 / mids[ca], 1.0 / mids[cb]
-        return 1.0 / (pa + (pb - pa) * (code - ca) / (cb - ca)), 1.25
-
-    def range_of(code):
-        if code not in ends:
-            fg, margin = guess(code)
-            r = points_run(env, code, [VMIN, VMAX], [0.75 * fg, 1.25 * fg], folder,
-                           f"band{code:02d}", margin=margin, acc=SEARCH, options=num.options())
-            ends[code] = (r[0]["f"], r[1]["f"])
-        return ends[code]
-
-    band = serving_band(range_of, fout)
+def preset(env, band, ends, fout, folder, num=NUMERICS):
+    """The vctrl for fout in band on the ring deck at this corner, and the gain there (the
+    module header: the loop's preset): vctrl_for, a TABLE run at the middle of the window
+    (ends: the band's frequencies at the window's ends, for the estimate) and three accurate
+    runs with num's time step and tolerances, 5 to 19 ns after the ring starts, as the loop
+    starts 4 to 9 ns after it. The band is the caller's (urtide.preset: the search's)."""
     steps = max(8, round(1.0 / (num.step * fout)))
     acc = Accuracy(nper=8, settle=3, steps=steps, min_settle_s=5e-9)
-    pt = vctrl_for(env, band, ends[band], fout, folder, TABLE, acc, num.options())
+    pt = vctrl_for(env, band, ends, fout, folder, TABLE, acc, num.options())
     return Preset(band, pt.vctrl, pt.kvco)
+
+
+# ---------------------------------------------------------------- the band table
+
+@dataclass(frozen=True)
+class Chain:
+    """How the band table is measured (band_table): one transient a control level and
+    group of GROUP codes, the ring kicked once, its band code stepping from one code to the
+    next in rising order (slower band) while vctrl is held; at each code the whole periods
+    after the step are skipped (settle_periods) and the next `meas` measured. steps: the
+    largest time step is the period of the group's fastest guess over this; margin widens
+    each code's time slot over its guess. The measured periods must agree within meas_tol,
+    and the one before them lie within step_tol of their mean (a gross failure: a ring
+    that stopped or changed mode)."""
+    steps: int = 30
+    start_settle: int = 3
+    settle: int = 2
+    settle_released: float = 2.0
+    meas: int = 2
+    meas_tol: float = 0.01
+    step_tol: float = 0.15
+    margin: float = 1.05
+    group: int = 8
+
+    def doubled(self):
+        """The convergence run's: twice the steps a period, the settles and the count."""
+        return replace(self, steps=2 * self.steps, start_settle=2 * self.start_settle,
+                       settle=2 * self.settle, settle_released=2 * self.settle_released,
+                       meas=2 * self.meas)
+
+
+# The settle after a band step. A capacitor switched on has its bottom plate grounded at
+# once; one switched off has its plate taken to its node's level by the minimum PMOS that
+# holds it (cells/band_bank.sch), over a few periods. Scratch chains of the ring deck at
+# tt, vctrl 0.35 V, 25 steps a period, periods after each step (MHz): 2 -> 3 (bit 0 on)
+# 488.7, 489.9, 490.2, 490.3, then flat; 3 -> 4 (3 units off) 467.2, 469.2, 469.9, 470.5,
+# 470.7, 470.7, 470.7; 7 -> 8 (7 off) 369, 397.0, 398.9, 399.8, 400.2, 400.5, 400.7, 400.7;
+# 15 -> 16 (15 off) 284, 308.9, 310.9, 311.7, 312.1, 312.3, 312.4, 312.5, 312.6: the
+# settle grows with the capacitance switched off, about as its logarithm, so a step skips
+# settle + ceil(settle_released log2(1 + units switched off)) whole periods: 2 after bit 0
+# on, 6 after 3 -> 4, 8 after 7 -> 8, 10 after 15 -> 16. Those chains measured every band
+# of that level, with 2 periods counted, within 0.04 % of bench ring_bands's single runs
+# but band 0 (-0.15 %, the chain's first point) and band 1 (-0.05 %).
+BAND_TABLE = Chain()
+
+
+def released_units(prev, code):
+    """Unit capacitors switched off when the band code steps from prev to code (bit k of
+    the bank is 2^k units, cells/band_bank.sch)."""
+    for name, c in (("prev", prev), ("code", code)):
+        if not (isinstance(c, int) and 0 <= c <= 31):
+            raise ValueError(f"{name} {c!r} is not a band code")
+    return prev & ~code
+
+
+def settle_periods(prev, code, acc=BAND_TABLE):
+    """Whole periods a chain skips at code after the step from prev (None: the chain's
+    first code, after the kick)."""
+    if prev is None:
+        return acc.start_settle
+    units = released_units(prev, code)
+    return acc.settle + (math.ceil(acc.settle_released * math.log2(1 + units)) if units else 0)
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One code of a chain: band code, vctrl, the time its band lines step (s) and the end
+    of its slot (s), and the whole periods to skip before measuring."""
+    code: int
+    vctrl: float
+    t_step: float
+    t_end: float
+    settle: int
+
+
+CHAIN_START_S = 1e-9             # a chain's first code starts here, after the .ic kick
+
+
+def table_schedule(codes, vctrl, guess, acc=BAND_TABLE, start_s=CHAIN_START_S):
+    """Segments for codes (rising) at one vctrl: each lasts margin times (its settle + meas
+    + 1) periods of its guess guess(code) (Hz): the part period after the step, the skipped
+    ones, the measured ones."""
+    codes = [int(c) for c in codes]
+    if not codes or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError(f"codes {codes} are not rising")
+    segs, t, prev = [], start_s, None
+    for c in codes:
+        fg = guess(c)
+        if not (isinstance(fg, (int, float)) and math.isfinite(fg) and fg > 0):
+            raise ValueError(f"band {c}: frequency guess {fg!r}")
+        settle = settle_periods(prev, c, acc)
+        dur = acc.margin * (settle + acc.meas + 1.0) / fg
+        segs.append(Segment(c, float(vctrl), t, t + dur, settle))
+        t += dur
+        prev = c
+    return segs
+
+
+def table_windows(t_cross, segments, acc=BAND_TABLE):
+    """Each segment's measured stretch (t_a, t_b) and frequency from the rising zero
+    crossings t_cross of ph0 - ph4, or None where the segment holds too few crossings.
+
+    In a segment [t_step, t_end) the crossings c0, c1, ... after t_step are taken (c0 ends
+    the part period in which the band stepped); with s = the segment's settle, the
+    frequency is meas / (c[s + meas] - c[s]). The measured periods must agree within
+    meas_tol and the one before them, c[s] - c[s - 1], within step_tol of their mean, else
+    the run fails."""
+    t_cross = np.asarray(t_cross, dtype=float)
+    if t_cross.ndim != 1 or not np.all(np.isfinite(t_cross)):
+        raise ValueError("crossings must be a one-dimensional array of finite times")
+    if t_cross.size > 1 and not np.all(np.diff(t_cross) > 0):
+        raise ValueError("crossings are not increasing")
+    out = []
+    for seg in segments:
+        if seg.settle < 1:
+            raise ValueError("a segment must skip at least one period")
+        c = t_cross[(t_cross > seg.t_step) & (t_cross < seg.t_end)]
+        if c.size < seg.settle + acc.meas + 1:
+            out.append(None)
+            continue
+        per = np.diff(c[seg.settle - 1:seg.settle + acc.meas + 1])
+        before, meas = per[0], per[1:]
+        mean = meas.mean()
+        where = f"band {seg.code} at {seg.vctrl:.3f} V: periods " + \
+            ", ".join(f"{x * 1e12:.1f}" for x in per) + " ps"
+        if meas.max() - meas.min() > acc.meas_tol * mean:
+            raise SpiceError(where + f": the measured ones differ by over {acc.meas_tol:.0%}")
+        if abs(before - mean) > acc.step_tol * mean:
+            raise SpiceError(where + f": the first differs by over {acc.step_tol:.0%}")
+        ta, tb = c[seg.settle], c[seg.settle + acc.meas]
+        out.append((float(ta), float(tb), acc.meas / (tb - ta)))
+    return out
+
+
+def _pwl(times_values, edge=50e-12):
+    """PWL points for a source that steps to each (t, value) in turn (value at 0 first)."""
+    pts = [f"0 {times_values[0][1]:.6g}"]
+    prev = times_values[0][1]
+    for t, v in times_values[1:]:
+        if v != prev:
+            pts.append(f"{t:.6e} {prev:.6g} {t + edge:.6e} {v:.6g}")
+            prev = v
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def _replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise SpiceError(f"the ring deck's line {old!r} is not found once")
+    return text.replace(old, new)
+
+
+TABLE_WAVES = ["v(ph0)", "v(ph4)", "v(en)", "v(vring)", "i(vsense)"]
+EN_RISE_S = 1e-9                 # en's step in a deck started from en (from_en)
+
+
+def table_deck(env, segments, tmax, wave, from_en=False, options=None):
+    """The ring deck (deck_head) with its band sources stepping through the segments at
+    their vctrl (held; one vctrl a deck), and (from_en) en rising at EN_RISE_S, in one
+    transient; TABLE_WAVES written to wave. options: the .options line (default the loop
+    deck's tolerances, NUMERICS)."""
+    vdd = env["vdd"]
+    levels = {s.vctrl for s in segments}
+    if len(levels) != 1:
+        raise ValueError(f"a table deck holds one vctrl, not {sorted(levels)}")
+    text = "\n".join(deck_head(env, "band table", options or NUMERICS.options())) + "\n"
+    for b in range(5):
+        tv = [(s.t_step, vdd if (s.code >> b) & 1 else 0.0) for s in segments]
+        text = _replace_once(text, f"vb{b} b{b}_src 0 0\n", f"vb{b} b{b}_src 0 {_pwl(tv)}\n")
+    text = _replace_once(text, f"vvc vc_src 0 {VMIN}\n",
+                         f"vvc vc_src 0 {segments[0].vctrl:.6f}\n")
+    if from_en:
+        text = _replace_once(text, "ven en_src 0 {vdd}\n",
+                             f"ven en_src 0 pulse(0 {{vdd}} {EN_RISE_S - 50e-12:.4e} 100p 100p 1 2)\n")
+    tstop = segments[-1].t_end
+    ctl = [".control", "set num_threads=1", "save " + " ".join(TABLE_WAVES),
+           f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}", "set wr_singlescale",
+           "set wr_vecnames", f"wrdata {wave} " + " ".join(TABLE_WAVES), "echo urtide_done",
+           ".endc", ".end"]
+    return text + "\n".join(ctl) + "\n"
+
+
+def _mean_over(t, x, ta, tb):
+    sel = (t >= ta) & (t <= tb)
+    ts, xs = t[sel], x[sel]
+    if ts.size < 2:
+        raise SpiceError(f"no samples between {ta!r} and {tb!r} s")
+    return float(np.trapezoid(xs, ts) / (ts[-1] - ts[0]))
+
+
+def _chain(env, vctrl, codes, guess, folder, name, acc, options, margin_scale=1.0):
+    """One chain: {code: {"f", "i", "vring"}} or None for a code that got too few periods."""
+    a = replace(acc, margin=acc.margin * margin_scale)
+    segs = table_schedule(codes, vctrl, guess, a)
+    tmax = 1.0 / (a.steps * max(guess(c) for c in codes))
+    wave = f"{name}.txt"
+    run(table_deck(env, segs, tmax, wave, options=options), folder, name=name)
+    w = read_wrdata(Path(folder) / wave, TABLE_WAVES)
+    t = w["time"]
+    tc = crossings(t, w["v(ph0)"] - w["v(ph4)"], 0.0, "rise")
+    out = {}
+    for seg, got in zip(segs, table_windows(tc, segs, a)):
+        if got is None:
+            out[seg.code] = None
+            continue
+        ta, tb, f = got
+        # i(vsense): the current from vdd through the ammeter into vdd_ro, the ring and V2I
+        out[seg.code] = {"f": f, "i": _mean_over(t, w["i(vsense)"], ta, tb),
+                         "vring": _mean_over(t, w["v(vring)"], ta, tb)}
+    return out
+
+
+def band_table(env, points, folder, name, guess, runner=None, acc=BAND_TABLE, options=None):
+    """THE BAND TABLE: the ring deck's frequency (Hz), supply current of ring + V2I (A) and
+    mean vring (V) at each (code, vctrl) of points, as {(code, vctrl): {"f", "i",
+    "vring"}}, measured the same way for every bench (bench ring_bands's table, bench
+    model's ring parameters, the loop's fresh parameters): one chain (a transient) for
+    each vctrl level and group of acc.group codes of it in rising order, each with its own
+    time step (Chain, BAND_TABLE). guess(code, vctrl) gives each point's expected
+    frequency; a code that got too few periods (a guess too high) is run again in a chain
+    of its own with twice the margin. runner runs the list of chains (default: one after
+    the other); options: the decks' .options line (table_deck)."""
+    folder = Path(folder)
+    by_level = {}
+    for c, v in points:
+        by_level.setdefault(float(v), set()).add(int(c))
+    jobs, keys = [], []
+    for j, (v, codes) in enumerate(sorted(by_level.items())):
+        codes = sorted(codes)
+        for g in range(0, len(codes), acc.group):
+            part = codes[g:g + acc.group]
+            tag = f"{name}{j}_{g // acc.group}"
+            keys.append((v, part, tag))
+            jobs.append(lambda v=v, part=part, tag=tag: _chain(
+                env, v, part, lambda c, v=v: guess(c, v), folder, tag, acc, options))
+    results = (runner or (lambda js: [fn() for fn in js]))(jobs)
+    out = {}
+    for (v, part, tag), res in zip(keys, results):
+        for c in part:
+            got = res[c]
+            if got is None:
+                again = _chain(env, v, [c], lambda c, v=v: guess(c, v), folder, f"{tag}_c{c}",
+                               acc, options, margin_scale=2.0)[c]
+                if again is None:
+                    raise SpiceError(f"band {c} at {v:.3f} V: too few periods with twice the "
+                                     "margin (its guess is far too high)")
+                got = again
+            out[(c, v)] = got
+    return out

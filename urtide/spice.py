@@ -33,11 +33,13 @@ _FATAL = re.compile(
 # XSPICE devices (the loop deck's d_cosim and bridges) it reads 'Too many iterations
 # without convergence' although no time point was rejected, and the waveform up to the
 # stop is that of the same deck run on without the stop (loop deck, start run at tt: fb's
-# first edge at 4.0513 ns in both). The two lines right after the condition are the only
-# lines of _FATAL that run(expect_stop=True) accepts.
+# first edge at 4.0513 ns in both). After a 'resume' a met stop prints 'simulation
+# interrupted' without the analysis's name (bench ring_start's decision times). The two
+# lines right after the condition are the only lines of _FATAL that run(expect_stop=True)
+# accepts.
 _STOP_MET = re.compile(r"\d+\s*:\s*condition met: stop\b", re.IGNORECASE)
 _STOP_TAIL = (re.compile(r"^\s*doAnalyses: ", re.IGNORECASE),
-              re.compile(r"^\s*\w+ simulation interrupted\s*$", re.IGNORECASE))
+              re.compile(r"^\s*(\w+ )?simulation interrupted\s*$", re.IGNORECASE))
 
 # The marker that the deck echoes as its last control line, alone on its line.
 _DONE = re.compile(r"^urtide_done\s*$", re.MULTILINE)

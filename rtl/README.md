@@ -3,7 +3,7 @@
 | File | What it is |
 |---|---|
 | `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header states the states, their timings and the rules in short, with their reasons; this page has their derivations, the register map and the clock-domain crossings. |
-| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
+| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
 Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
 around the loop model `model/pll_model.sv` at every corner's committed parameters, in a
@@ -258,7 +258,9 @@ cycles.
 trial); the first rising edge in TRACK only takes a baseline. With fb locked:
 
 - from reset with START_TRACKING (the detector starts at rst_n's rise): at the 27th clk_ref
-  rising edge after rst_n rises (2 edges of reset synchroniser, 1 baseline, 24 windows);
+  rising edge after rst_n rises (2 edges of reset synchroniser, 1 baseline, 24 windows),
+  LOCK_START edges sooner with that many windows held as counted (the 15th with 12: the
+  co-simulation smoke test);
 - from RELEASE: at the 26th rising edge counted from the one that enters TRACK (1 baseline,
   1 period for the first fb edge after the release, 24 windows).
 
