@@ -31,26 +31,29 @@ Cases (CASES), each from every node at 0 V unless said:
   ring started by the ring deck's initial condition at full supply); bands 0, 10 and 31, each
   at both ends of the control window (0.35 and 0.80 V).
 
-The verdict is urtide.measure.start_figures on the record: over its last WINDOW, v(ph0) -
+The verdict is urtide.measure.start_figures on the record: over its judged stretch, v(ph0) -
 v(ph4) crosses 0 upward at least MIN_PERIODS times with at least MIN_SWING peak to peak
 (each crossing after the difference was at or below -MIN_SWING / 2), and fb rises through
 vdd / 2 at least MIN_FB_EDGES times; t_up is the time at which the supply and the enable are
-both up. A latched ring (ph0 = ph4) or a held one fails; so does a run whose record ends
-before t_up + WINDOW.
+both up, and the stretch must lie after it. A latched ring (ph0 = ph4) or a held one fails.
 
-The early end: each case ends at the first decision time (t_up + WINDOW, then every
-CHECK_STEP) at which its record already holds that verdict, or at t_up + RUN_AFTER. At each
-decision time the transient stops ('stop when'), the control block counts over the record's
-last WINDOW the rises of a bench-side Schmitt trigger on v(ph0) - v(ph4) (a B source, not
-part of the IP: node sch driven to 1 while the difference is above +MIN_SWING / 2, to 0
-while it is below -MIN_SWING / 2, holding between; smooth tanh switches, so its current has
-no step for the solver) and fb's rises through vdd / 2, and ends the run when there are
-MIN_PERIODS + 1 and MIN_FB_EDGES of them; else it resumes. That suffices for the verdict:
-each rise of the trigger in the window after its first comes after a fall below
--MIN_SWING / 2 in the window, so between them v(ph0) - v(ph4) crosses 0 upward once with
-the hysteresis that start_figures counts, and reached both +-MIN_SWING / 2; fb's rises are
-counted on the samples as start_figures counts them. start_figures then judges the record
-as it stands, whether it ended early or ran to its end (the judging is unchanged).
+The early end: a case's verdict is decided by the first stretch after t_up in which the ring
+has run MIN_PERIODS with MIN_SWING and fb has risen, and the case ends there, at the first
+decision time (every CHECK_STEP after t_up) that finds it; a case that never finds it runs
+to t_up + RUN_AFTER, and its last WINDOW is judged. At each decision time the transient
+stops ('stop when'), the control block counts over the stretch after t_up (its last WINDOW
+once it is longer) the rises of a bench-side Schmitt trigger on v(ph0) - v(ph4) (a B
+source, not part of the IP: node sch driven to 1 while the difference is above
++MIN_SWING / 2, to 0 while it is below -MIN_SWING / 2, holding between; smooth tanh
+switches, so its current has no step for the solver) and fb's rises through vdd / 2, and
+ends the run when there are MIN_PERIODS + 1 and MIN_FB_EDGES of them; else it resumes.
+That suffices for the verdict: each rise of the trigger in the stretch after its first
+comes after a fall below -MIN_SWING / 2 in it, so between them v(ph0) - v(ph4) crosses 0
+upward once with the hysteresis that start_figures counts, and reached both +-MIN_SWING /
+2; fb's rises are counted on the samples as start_figures counts them. start_figures then
+judges the record as it stands: the stretch the decision counted for a case that ended
+early (judged_window), the last WINDOW for one that ran to its end; a case that ended early
+but is not judged to run fails the bench (the early end's count would be wrong).
 
 Prints:
   start_failures   cases whose ring does not run at the end (row start_failures, max 0)
@@ -166,19 +169,24 @@ def source_lines(case, vdd):
 
 
 def checks(t_up, t_stop):
-    """The decision times: t_up + WINDOW (the first record that the verdict can judge),
-    then every CHECK_STEP to t_stop."""
-    n = int(math.floor((t_stop - t_up - WINDOW) / CHECK_STEP + 1e-9)) + 1
+    """The decision times: every CHECK_STEP from t_up + CHECK_STEP to t_stop."""
+    n = int(math.floor((t_stop - t_up) / CHECK_STEP + 1e-9))
     if n < 1:
         raise SpiceError(f"the run ends at {t_stop!r} s, before its first decision")
-    return [t_up + WINDOW + k * CHECK_STEP for k in range(n)]
+    return [t_up + (k + 1) * CHECK_STEP for k in range(n)]
+
+
+def judged_window(t_end, t_up, early):
+    """The stretch (s) that start_figures judges: the record's last WINDOW, or, for a case
+    that ended at its decision, its stretch after t_up when that is shorter."""
+    return min(WINDOW, t_end - t_up) if early else WINDOW
 
 
 def control_lines(case_name, t_up, vdd):
     """The transient to t_up + RUN_AFTER, stopped at each decision time (checks) until the
-    record's last WINDOW holds MIN_PERIODS + 1 rises of the bench's Schmitt trigger on
-    v(ph0) - v(ph4) and MIN_FB_EDGES rises of fb through vdd / 2 (the module's header: the
-    early end), then the record written."""
+    stretch after t_up, or its last WINDOW when longer, holds MIN_PERIODS + 1 rises of the
+    bench's Schmitt trigger on v(ph0) - v(ph4) and MIN_FB_EDGES rises of fb through vdd / 2
+    (the module's header: the early end), then the record written."""
     t_stop = t_up + RUN_AFTER
     first = checks(t_up, t_stop)[0]
     return [
@@ -187,6 +195,7 @@ def control_lines(case_name, t_up, vdd):
         "save " + " ".join(WAVES) + " v(sch)",
         f"let t_stop = {t_stop:.6e}",
         f"let t_check = {first:.6e}",
+        f"let t_up = {t_up:.6e}",
         f"let window = {WINDOW:.6e}",
         f"let vh = {vdd / 2:.6f}",
         "let decided = 0",
@@ -199,8 +208,13 @@ def control_lines(case_name, t_up, vdd):
         "  if t_last >= t_stop * (1 - 1e-9)",
         "    break",
         "  end",
-        "  * the last WINDOW of the record: rises of the Schmitt trigger and of fb there",
-        "  let inw = time[1, n - 1] ge (t_last - window)",
+        "  * the stretch after t_up, at most its last WINDOW: rises of the Schmitt trigger",
+        "  * and of fb there",
+        "  let wnd = window",
+        "  if (t_last - t_up) < window",
+        "    let wnd = t_last - t_up",
+        "  end",
+        "  let inw = time[1, n - 1] ge (t_last - wnd)",
         "  let s = v(sch) gt 0.5",
         "  let f = v(fb) ge vh",
         "  let s_up = (s[1, n - 1] - s[0, n - 2]) gt 0.5",
@@ -296,14 +310,16 @@ def run_case(env, case):
     log = run(text, folder, case.name, expect_stop=True, stop_optional=True)
     early = early_end(log)
     w = read_wrdata(folder / f"{case.name}.txt", WAVES)
+    window = judged_window(float(w["time"][-1]), t_up, early)
     r = start_figures(w["time"], w["v(ph0)"] - w["v(ph4)"], w["v(fb)"], w["v(ren)"],
-                      env["vdd"], t_up, WINDOW, MIN_PERIODS, MIN_SWING, MIN_FB_EDGES)
+                      env["vdd"], t_up, window, MIN_PERIODS, MIN_SWING, MIN_FB_EDGES)
     if early and not r["runs"]:
         raise SpiceError(f"case {case.name} ended early on its decision but the verdict on its "
                          "record is that the ring does not run: the early end's count is wrong")
     r["t_end"] = float(w["time"][-1])
     r["t_up"] = t_up
     r["early"] = early
+    r["window"] = window
     return r
 
 
@@ -314,7 +330,7 @@ def main():
         for c, r in zip(CASES, results):
             t_run = "-" if r["t_run"] is None else f"{r['t_run'] * 1e9:.0f} ns"
             fh.write(f"{c.name}: runs {r['runs']}, {r['periods']} periods and {r['fb_edges']} "
-                     f"fb edges in the last {WINDOW * 1e9:.0f} ns, kicks {r['kicks']}, "
+                     f"fb edges in the last {r['window'] * 1e9:.0f} ns, kicks {r['kicks']}, "
                      f"running {t_run} after t_up {r['t_up'] * 1e9:.0f} ns, record to "
                      f"{r['t_end'] * 1e9:.0f} ns"
                      f"{' (ended at its decision)' if r['early'] else ' (ran to its end)'}\n")

@@ -280,10 +280,12 @@ def test_released_units_and_settle_periods():
     assert ring.settle_periods(None, 0, acc) == acc.start_settle
     assert ring.settle_periods(2, 3, acc) == 2
     assert ring.settle_periods(0, 1, acc) == 2
-    assert ring.settle_periods(1, 2, acc) == 2 + 2        # 1 unit: ceil(2 log2 2) = 2
-    assert ring.settle_periods(3, 4, acc) == 2 + 4        # 3 units: ceil(2 log2 4) = 4
-    assert ring.settle_periods(7, 8, acc) == 2 + 6
-    assert ring.settle_periods(15, 16, acc) == 2 + 8
+    assert ring.settle_periods(1, 2, acc) == 2 + 1        # 1 unit: ceil(log2 2) = 1
+    assert ring.settle_periods(3, 4, acc) == 2 + 2        # 3 units: ceil(log2 4) = 2
+    assert ring.settle_periods(7, 8, acc) == 2 + 3
+    assert ring.settle_periods(15, 16, acc) == 2 + 4
+    assert ring.settle_periods(4, 5, acc) == 2            # bit 0 on only
+    assert ring.settle_periods(2, 4, acc) == 2 + 2        # 2 units: ceil(log2 3) = 2
     with pytest.raises(ValueError):
         ring.released_units(3, 32)
     with pytest.raises(ValueError):
@@ -294,7 +296,7 @@ def test_table_windows_known_answer_and_failures():
     acc = ring.BAND_TABLE
     fs = {3: 600e6, 4: 500e6, 5: 450e6}
     segs = ring.table_schedule([3, 4, 5], 0.5, fs.get, acc, start_s=1e-9)
-    assert [s.settle for s in segs] == [acc.start_settle, 6, 2]
+    assert [s.settle for s in segs] == [acc.start_settle, 4, 2]
     # crossings: 600 MHz, then 500, then 450 MHz, each from its segment's start
     tc = []
     for s in segs:

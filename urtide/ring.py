@@ -453,7 +453,7 @@ class Chain:
     steps: int = 30
     start_settle: int = 3
     settle: int = 2
-    settle_released: float = 2.0
+    settle_released: float = 1.0
     meas: int = 2
     meas_tol: float = 0.01
     step_tol: float = 0.15
@@ -476,9 +476,12 @@ class Chain:
 # 15 -> 16 (15 off) 284, 308.9, 310.9, 311.7, 312.1, 312.3, 312.4, 312.5, 312.6: the
 # settle grows with the capacitance switched off, about as its logarithm, so a step skips
 # settle + ceil(settle_released log2(1 + units switched off)) whole periods: 2 after bit 0
-# on, 6 after 3 -> 4, 8 after 7 -> 8, 10 after 15 -> 16. Those chains measured every band
-# of that level, with 2 periods counted, within 0.04 % of bench ring_bands's single runs
-# but band 0 (-0.15 %, the chain's first point) and band 1 (-0.05 %).
+# on, 4 after 3 -> 4, 5 after 7 -> 8, 6 after 15 -> 16. The convergence run (doubled():
+# 60 steps a period, every settle and the count doubled) on the same level, all 32 codes:
+# this table within 0.20 % of it (mean -0.09 %, the time step's share), as bench
+# ring_bands's single runs (0.16 %) and the table with twice these settles after a release
+# (0.18 %); with one measured period instead of two, 0.20 % (scratch runs of
+# urtide.ring.band_table at tt, vctrl 0.35 V, on the ring deck of signoff's tt run).
 BAND_TABLE = Chain()
 
 
