@@ -13,7 +13,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 # One thread a process: numpy's OpenBLAS otherwise starts a thread a core in every bench
 # script, and its import alone then costs about three times as much (docs/failures.md, CI's
-# time). Not OMP_NUM_THREADS: nproc honours it, and SIGNOFF_JOBS below counts the cores with
+# time). Not OMP_NUM_THREADS: nproc honours it, and the JOBS_ counts below count the cores with
 # nproc.
 export OPENBLAS_NUM_THREADS := 1
 # The Python of every recipe and bench: a virtual environment of the project's own in
@@ -32,8 +32,18 @@ N          ?= 12
 # (CORNERS, config_of), read only when a recipe uses them
 CORNERS    ?= $(shell $(PYTHON) -c 'from urtide.model import CORNERS; print(*CORNERS)')
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Configurations run beside the others at the lowest priority (make signoff)
-LOW_PRIORITY := signoff/pvt.toml
+# make signoff runs the configurations side by side, each signoff run with its own number of
+# runs at once (-j): the models configuration signoff/urtide.toml the cores and four more, so
+# that its first twelve runs start together, the three corners of the loop (its longest
+# runs: signoff queues a configuration's runs in the order of its rows, and the loop's
+# corners come 7th, 11th and 12th) among them; the crossings (signoff/pvt.toml) half the
+# cores; the drawn blocks' configurations, short, one or two. No configuration waits at a
+# lower priority for the cores that the others leave.
+NPROC      := $(shell nproc)
+JOBS_urtide := $(shell echo $$(( $(NPROC) + 4 )))
+JOBS_pvt   := $(shell echo $$(( ($(NPROC) + 1) / 2 )))
+JOBS_ring  := 2
+JOBS_pfd   := 1
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -41,17 +51,20 @@ RTL        := $(wildcard rtl/*.sv)
 BLOCK_BENCHES := ring_bands cp_match pfd_reset pfd_cp_offset divider_range bias_op phase_buf_drive
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-# Runs that signoff starts at once: one more than the cores, so that the third corner of the
-# longest bench (the loop at ff) starts with the first eight runs instead of waiting for one
-# of them to end and so ending the spec group late (docs/failures.md, CI's time).
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 # GNU time: user, system and elapsed seconds of a command and its children, for the usage table
 TIMED      := /usr/bin/time -f '%U %S %e'
-# One stamped, timed signoff run of the configuration in the shell variable c, its exit
-# status left in rc; $(1) goes before the timed command (make signoff: nice for LOW_PRIORITY)
-SIGNOFF_ONE = $(PYTHON) docs/datasheet.py stamp-begin $$c --run $(BUILD)/signoff; \
-	  rc=0; $(1) $(TIMED) -o $(BUILD)/usage/$$(basename $$c .toml).time signoff run -j $(SIGNOFF_JOBS) $$c || rc=$$?; \
-	  $(PYTHON) docs/datasheet.py stamp $$c --run $(BUILD)/signoff --exit $$rc --jobs $(SIGNOFF_JOBS)
+# One stamped, timed signoff run of configuration $(1) with the runs at once of its JOBS_
+# entry (jobs_of), in the background: its output to BUILD/usage/NAME.out, its exit status to
+# BUILD/usage/NAME.rc
+name_of = $(basename $(notdir $(1)))
+jobs_of = $(or $(JOBS_$(call name_of,$(1))),$(NPROC))
+SIGNOFF_ONE = ( rc=0; $(PYTHON) docs/datasheet.py stamp-begin $(1) --run $(BUILD)/signoff && \
+	  $(TIMED) -o $(BUILD)/usage/$(call name_of,$(1)).time signoff run -j $(call jobs_of,$(1)) $(1) \
+	  || rc=$$?; \
+	  $(PYTHON) docs/datasheet.py stamp $(1) --run $(BUILD)/signoff --exit $$rc \
+	    --jobs $(call jobs_of,$(1)) || rc=$$?; \
+	  echo $$rc > $(BUILD)/usage/$(call name_of,$(1)).rc ) \
+	  > $(BUILD)/usage/$(call name_of,$(1)).out 2>&1 &
 
 .PHONY: venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start loop ring test pytest signoff pending plots datasheet clean
 
@@ -203,29 +216,19 @@ pytest: $(PY_READY) ## the project's own tests (measurement code, logic); GNU ti
 	@mkdir -p $(BUILD)/usage
 	$(TIMED) -o $(BUILD)/usage/pytest.time $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: $(PY_READY) netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff run on every configuration in signoff/ (whole)
+signoff: $(PY_READY) netlist ring-netlist pfd-netlist layout lef pfd-layout rtl ## signoff run on every configuration in signoff/ (whole), side by side
 	@# each run is stamped (build/signoff/NAME/run.txt: commit, clean or dirty, dates, command,
 	@# exit status, hashes of its report) for make datasheet, which refuses a run without one;
 	@# GNU time writes each run's CPU and wall time to build/usage/NAME.time (urtide/usage.py).
-	@# The configurations of LOW_PRIORITY run beside the others at the lowest priority (nice
-	@# 19), so that they take the cores the others leave idle (signoff/urtide.toml's loop
-	@# corners hold three cores for most of its run); their output is printed at the end.
+	@# The configurations run side by side (JOBS_ above), each one's output printed when all
+	@# have ended; the first that failed sets the exit status.
 	@mkdir -p $(BUILD)/usage
-	@for c in $(LOW_PRIORITY); do \
-	  n=$$(basename $$c .toml); rm -f $(BUILD)/usage/$$n.rc; \
-	  ( $(call SIGNOFF_ONE,nice -n 19); \
-	    echo $$rc > $(BUILD)/usage/$$n.rc ) > $(BUILD)/usage/$$n.out 2>&1 & \
-	done; \
+	@rm -f $(foreach c,$(CONFIGS),$(BUILD)/usage/$(call name_of,$(c)).rc)
+	@$(foreach c,$(CONFIGS),$(call SIGNOFF_ONE,$(c))) wait; \
 	status=0; \
-	for c in $(filter-out $(LOW_PRIORITY),$(CONFIGS)); do \
-	  echo "== signoff run $$c"; \
-	  $(call SIGNOFF_ONE,); \
-	  [ $$rc -eq 0 ] || { status=$$rc; break; }; \
-	done; \
-	wait; \
-	for c in $(LOW_PRIORITY); do \
+	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  echo "== signoff run $$c (at the lowest priority, beside the others)"; cat $(BUILD)/usage/$$n.out; \
+	  echo "== signoff run $$c"; cat $(BUILD)/usage/$$n.out; \
 	  rc=$$(cat $(BUILD)/usage/$$n.rc 2>/dev/null || echo 1); \
 	  [ "$$rc" -eq 0 ] || { echo "== signoff run $$c exited $$rc"; [ $$status -ne 0 ] || status=$$rc; }; \
 	done; \

@@ -47,12 +47,16 @@ RELOCK_N = 12
 # The printed digits of each figure (decimals in the figure's unit), and why. Two convergence
 # runs at tt decide them, each against the same run as the bench makes it:
 # (a) the ring runs of step 1 (urtide.blocks ring_at_vhold and ring_curves, which give every
-#     ring frequency of the set) with 50 steps a period instead of STEPS_PER_PERIOD = 25 and
-#     reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-14, on the netlists of a bench model
-#     run (the ring, V2I and bias of the present circuit; the runs as the bench makes them
-#     gave that run's fresh set exactly); the fresh set with its ring replaced by the finer
-#     one, through the same code. The ring frequencies rose by up
-#     to 0.35 % (band 0 at vhold), K_vco (a band's slope) moved by up to 0.8 %.
+#     ring frequency of the set) with 50 steps a period instead of 25 and reltol 1e-4,
+#     abstol 1e-13, vntol 1e-7, chgtol 1e-14, on the netlists of a bench model run (the
+#     ring, V2I and bias of the circuit then; the runs as the bench made them gave that
+#     run's fresh set exactly); the fresh set with its ring replaced by the finer one,
+#     through the same code. The ring frequencies rose by up to 0.35 % (band 0 at vhold),
+#     K_vco (a band's slope) moved by up to 0.8 %. That was on the chains of one skipped
+#     and one measured period after each band step, which read a band up to 1.1 % low
+#     after a step that switched capacitors off (band 16 after 15 at tt, 0.35 V); the ring
+#     runs are now urtide.ring.band_table's (its BAND_TABLE comment: within 0.20 % of twice
+#     its steps, settles and count), and (a) has not been rerun on them.
 # (b) a copy of the pfd_pump run (urtide.blocks.pfd_pump: the reset overlap and the net charge)
 #     of a bench model run on the present circuit, PFD extracted, with its largest step 10 ps
 #     instead of 20 ps, with the tolerances of (a), and with both.
