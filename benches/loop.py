@@ -21,23 +21,35 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     bank's plate holds; docs/failures.md, the ring's slow drift).
  2. urtide.logic.build_logic: the logic is compiled with those presets (band, N) to start
     tracking (-DSTART_TRACKING: hold 0, pump, ring and divider on, the pump code of the
-    register block's table for N) with its lock detector counting from the start;
-    `vvp +print_preset` gives the outputs' preset, which the operating point sees
-    (-DOP_PRESET). The divider's enable rises at 1 ps, so the divider counts from its
-    reset state.
+    register block's table for N), its lock detector holding LOCK_START of its windows as
+    counted (-DLOCK_START); `vvp +print_preset` gives the outputs' preset, which the
+    operating point sees (-DOP_PRESET). The divider's enable rises at 1 ps, so the divider
+    counts from its reset state.
  3. start(): the loop deck with the reference held low runs until fb's first rising edge
     (ngspice 'stop when'; about 4 ns at tt). The reference's first rising edge is put
     INITIAL_ERROR before it (fb late: a positive error, as urtide.measure defines it).
- 4. closed_loop(): the loop runs for RUN_CYCLES reference cycles and a half: the lock
-    detector's stated rise (27 edges), a margin, then the WINDOW_CYCLES window. Beside it
-    (a second ngspice run at a time) model_parameters() measures afresh at the corner
-    what the model's step response reads (urtide.params.measure_for_step: the
+ 4. The step run, closed_loop() for STEP_CYCLES reference cycles and a half: the lock
+    detector's rise (the 15th edge), a margin, then the WINDOW_CYCLES window. Beside it
+    (a second ngspice run at a time, side_runs) model_parameters() measures afresh at the
+    corner what the model's step response reads (urtide.params.measure_for_step: the
     scalars, the pump's legs and net charge as bench model measures them, and the preset
     band at vhold and over the window; the other 31 bands, which a step in one band never
-    reads, are the committed set's, and the written set says so).
+    reads, are the committed set's, and the written set says so), then the pump's zero
+    offset (urtide.blocks.pump_offset: bench pfd_cp_offset's deck with the filter at the
+    preset vctrl: the input offset at which the net charge per reference cycle is zero).
     urtide.measure.loop_figures gives, over the last WINDOW_CYCLES cycles:
       locked                 1 when the lock detector holds `locked` and every
                              reference-to-feedback phase error is under 80 ps
+    and, over the run, initial_phase_error_ps and settle_us (from the first reference
+    edge to the first edge from which every error stays under 80 ps). Its window is on the
+    step's slow tail (the zero's time constant R1 C1, about 22 reference cycles), so it
+    gives no static figure: its mean vctrl and its drift give the settled vctrl
+    (urtide.measure.settled_vctrl: the vctrl at which the ring runs at 50 MHz * N, at the
+    preset's oscillator gain).
+ 5. The settled run: start() again from the settled vctrl with fb's first edge at the
+    pump's zero offset, then closed_loop() for SETTLED_CYCLES cycles and a half, both
+    filter capacitors at the settled vctrl. urtide.measure.settled_figures gives, over its
+    last WINDOW_CYCLES cycles:
       static_phase_error_ps  magnitude of the mean phase error (the row's figure)
       static_phase_drift_ps_per_cycle  slope of the least-squares line through the
                              window's per-cycle phase errors, signed (positive: the
@@ -45,37 +57,18 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
       static_phase_settled   1 when |drift| * WINDOW_CYCLES is under 2 ps, else 0
       ref_spur_dbc           larger sideband of clk0 at +-50 MHz from the carrier
       power_mw               mean power from vdd (logic not included: it is co-simulated)
-    and, over the run, initial_phase_error_ps and settle_us (from the first reference
-    edge to the first edge from which every error stays under 80 ps).
     The settled bound, 2 ps over the window: the static error is printed to 10 ps (what
     the convergence run supports) against the row's 80 ps; in a window whose error moves
     by under 2 ps the line through the errors stays within 1 ps, a tenth of the printed
     digit, of their mean, so that mean is the error the loop settled to, to that digit.
-    The bound is on the window's own movement, not on the distance still to go (drift *
-    tau on a decay of time constant tau): the fit gives that.
-    The tail fit, beside them: the per-cycle errors of the last 2 * WINDOW_CYCLES
-    reference edges (edges 19 to 38 of the run: after the loop is under 80 ps and after
-    the step's undershoot, which peaks at edge 14 at tt, ss and ff at N = 12; loop_figures
-    checks that the loop had settled by the stretch's first edge) fitted to
-    e(k) = a + b exp(-k / tau) (urtide.measure.tail_fit, numpy least squares):
-      static_phase_fit_ps    the asymptote a, signed (fb late positive)
-      static_phase_fit_tau_cycles  tau, in reference cycles
-    Neither is printed when the fit gives no asymptote; the reason goes to stderr: the fit
-    does not converge (tau runs to the search's end: a straight tail, or one that bends
-    away from a decay), tau is over twice the stretch (the asymptote would lie further
-    beyond the stretch than the stretch reaches), or the asymptote's standard error is
-    over 2 ps (so that two standard errors stay under half the printed 10 ps). A tail flat
-    within its noise prints its mean as static_phase_fit_ps, with no tau. The row's figure
-    and limit stay the window mean's: the figures beside it tell whether it had settled.
- 5. The comparison: the real-number model (model/pll_model.sv, Icarus) on the fresh
-    parameters, from the same start (band, N, pump code, the measured initial error,
-    vctrl at the model's lock point less the transistor loop's settling shift: its preset
-    less the vctrl it settled to over the window), gives its phase error at each
-    reference edge;
-    step_error_pct is the largest difference from the transistor loop's, as a share of
-    the initial error (urtide.model.step_error_pct).
-Also printed for the record: band_preset, pump_code, vctrl_preset_v, vctrl_settled_v
-(mean vctrl over the window) and vctrl_shift_mv (the settled minus the preset vctrl).
+ 6. The comparison: the real-number model (model/pll_model.sv, Icarus) on the fresh
+    parameters, from the step run's start (band, N, pump code, the measured initial
+    error, vctrl at the model's lock point less the transistor loop's settling shift: its
+    preset less the settled vctrl), gives its phase error at each reference edge;
+    step_error_pct is the largest difference from the step run's, as a share of the
+    initial error (urtide.model.step_error_pct).
+Also printed for the record: band_preset, pump_code, pump_offset_ps, vctrl_preset_v,
+vctrl_settled_v and vctrl_shift_mv (the settled minus the preset vctrl).
 Phase errors are measured between 50 % crossings of ref and fb (urtide.measure).
 
 Numerics (urtide.ring.NUMERICS; the convergence run, URTIDE_LOOP_CONVERGENCE=1, halves the
@@ -83,7 +76,8 @@ time step and every tolerance): trap integration, a largest time step of 33 ps (
 binds most time points: about 670 accepted a reference cycle at tt, with the reference's
 extra corners), chgtol 1e-13, Sparse (KLU's operating point prints a singular-matrix
 warning, which the log check refuses). ngspice still rejects some time points: 1364 of
-27664 at tt, none of 25976 at ss, 6804 of 35335 at ff (the rusage line of loop.log, N = 12).
+27664 at tt, none of 25976 at ss, 6804 of 35335 at ff (the rusage line of the one run of
+48.5 cycles that the bench made before the step and the settled runs, N = 12).
 The figures are printed to the digits that the convergence run supports (printed() names
 that run: it was made on an older circuit and has not been rerun on the present one).
 

@@ -3,12 +3,12 @@
 
   docs/tuning_tt.png   every band's frequency over the control window (bench ring_bands,
                        5 vctrl points a band: URTIDE_RING_POINTS=5)
-  docs/lock_tt.png     the loop's phase error and vctrl from its preset start (bench loop,
-                       N = 12)
+  docs/lock_tt.png     the loop's phase error and vctrl from its preset start (bench loop's
+                       step run, N = 12)
 
 Each plot runs its bench through `signoff sim` first (the bench's own run folder) unless
 --no-run is given, then reads that folder. The loop's supply is the run's own: the
-`.param vdd` of its deck (loop.sp) or of the corner header that the deck includes; the
+`.param vdd` of its deck (step.sp) or of the corner header that the deck includes; the
 reference period is measured from the run's reference edges (urtide.measure.edge_period).
 Plots are 640 x 480 pixels or smaller, and a PNG over MAX_PNG_BYTES fails. Needs matplotlib.
 """
@@ -80,8 +80,8 @@ def tuning_plot(plt, csv_path, out):
 
 def lock_plot(plt, folder, out):
     folder = Path(folder)
-    vdd = deck_param(folder / "loop.sp", "vdd")
-    w = read_wrdata(folder / "loop.txt", LOOP_NAMES)
+    vdd = deck_param(folder / "step.sp", "vdd")
+    w = read_wrdata(folder / "step.txt", LOOP_NAMES)
     t = w["time"]
     t_ref = measure.crossings(t, w["v(ref)"], vdd / 2, "rise")
     t_fb = measure.crossings(t, w["v(fb)"], vdd / 2, "rise")
@@ -112,7 +112,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--no-run", action="store_true", help="plot the last runs only")
     ap.add_argument("--loop-run", default=str(LOOP_RUN),
-                    help="the loop's run folder (loop.sp, loop.txt)")
+                    help="the loop's run folder (step.sp, step.txt: its step run)")
     ap.add_argument("--ring-csv", default=str(RING_CSV), help="ring_bands' tuning.csv")
     ap.add_argument("--out", default=str(ROOT / "docs"), help="folder for the PNGs")
     args = ap.parse_args()

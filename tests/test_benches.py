@@ -205,3 +205,42 @@ def test_model_bench_prints_to_the_digits_of_its_convergence_run():
     assert p("standby_vctrl_v", -0.0004) == "0.000"
     with pytest.raises(KeyError):
         p("no_such_figure", 1.0)
+
+
+# ------------------------------------------------------------ ring_start's early end
+
+def test_ring_start_decision_times_and_judged_stretch():
+    from benches import ring_start as rs
+    t = rs.checks(200e-9, 200e-9 + 20e-9)
+    assert t == pytest.approx([205e-9, 210e-9, 215e-9, 220e-9])
+    with pytest.raises(SpiceError):
+        rs.checks(200e-9, 203e-9)
+    # a case that ended at its decision is judged over its stretch after t_up when shorter
+    # than WINDOW, one that ran to its end over its last WINDOW
+    assert rs.judged_window(230e-9, 200e-9, True) == pytest.approx(30e-9)
+    assert rs.judged_window(900e-9, 200e-9, True) == pytest.approx(rs.WINDOW)
+    assert rs.judged_window(1.8e-6, 200e-9, False) == pytest.approx(rs.WINDOW)
+
+
+def test_ring_start_early_end_line():
+    from benches import ring_start as rs
+    assert rs.early_end("x\nearly_end 1\nurtide_done\n") is True
+    assert rs.early_end("early_end 0\n") is False
+    for bad in ("no line\n", "early_end 1\nearly_end 0\n", "early_end yes\n"):
+        with pytest.raises(SpiceError):
+            rs.early_end(bad)
+
+
+def test_ring_start_deck_places_the_core_and_stops_at_decisions():
+    from benches import ring_start as rs
+    from urtide import ring
+    env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
+    text, t_up = rs.deck(env, rs.CASES[0])
+    lines = text.splitlines()
+    core = [ln for ln in lines if ln.split()[-1:] == ["osc_core"]]
+    assert len(core) == 1 and core[0].split()[3] == "ren"      # the ring's en: the kicker's
+    assert f".include {ring.HARNESS}" in lines
+    assert not any(ln.split()[-1:] == ["osc_lanes"] for ln in lines)
+    assert sum(ln.split()[-1:] == ["phase_buf"] for ln in lines) == 1
+    assert f"stop when time > {t_up + rs.CHECK_STEP:.6e}" in lines
+    assert "echo early_end $&decided" in lines

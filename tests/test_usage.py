@@ -131,6 +131,23 @@ def test_table_of_the_mini_tree():
     # the benches by CPU, the larger first: cmd 90 s (its fault run recorded none), deckb 62 s
     assert "CPU by bench, every corner and fault run in: mini/cmd 1.5, mini/deckb 1.0 " \
         "CPU-min" in lines
+    # the bars: the signoff run's 10.0 and pytest's 1.0 CPU-min, 6.7 + 1.3 min
+    assert "CI's bars, the timed parts (signoff runs and pytest): 11.0 CPU-min, within 180 " \
+        "(within the aim 120); 8.0 min (the longest signoff run and pytest), within 30" in lines
+
+
+def test_bars_line_known_answers_both_ways():
+    # two signoff runs side by side (the longer's wall counts) and pytest
+    runs = [(100 * 60.0, 20 * 60.0), (60 * 60.0, 12 * 60.0)]         # (CPU s, wall s)
+    line = usage.bars_line(runs, (60.0, 60.0))
+    assert "161.0 CPU-min, within 180 (over the aim 120); 21.0 min" in line
+    assert line.endswith("within 30")
+    line = usage.bars_line(runs[::-1] + [(30 * 60.0, 31 * 60.0)], (60.0, 60.0))
+    assert "191.0 CPU-min, over 180 (over the aim 120); 32.0 min" in line
+    assert line.endswith("over 30")
+    assert "not judged" in usage.bars_line(runs + [None], (60.0, 60.0))
+    assert "not judged" in usage.bars_line(runs, None)
+    assert "not judged" in usage.bars_line([], (60.0, 60.0))
 
 
 def test_table_fails_on_a_spec_run_without_record(tmp_path):

@@ -36,6 +36,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_MINUTES = 30.0           # signoff's time-out of a run that sets no minutes
+# CI's bars on this machine kind (8 cores): the whole CI within CPU_BAR_MIN CPU-minutes, so
+# that a 2-core machine finishes inside CI's 120 minutes, and WALL_BAR_MIN minutes; the aim
+# CPU_AIM_MIN CPU-minutes
+CPU_BAR_MIN = 180.0
+CPU_AIM_MIN = 120.0
+WALL_BAR_MIN = 30.0
 LOGS = ("command.log", "run.log", "post.log")
 _USAGE = re.compile(r"^\s*(post_)?(cpu_s|wall_s)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -316,12 +322,32 @@ def table(build, config_dir):
     tests = time_file(usage_dir / "pytest.time")
     out.append("pytest: not timed (no " + str(usage_dir / "pytest.time") + ")" if tests is None
                else f"pytest: {tests[0] / 60:.1f} CPU-min, {tests[1] / 60:.1f} wall-min")
+    out.append(bars_line([time_file(usage_dir / f"{n}.time") for n in sorted(per_config)],
+                         tests))
     if over:
         out.append(f"{len(over)} row(s) over a third of their time-out (a bench's minutes "
                    "are to be at least three times its wall time in a whole CI)")
     if not complete:
         out.append("usage table INCOMPLETE: a spec run recorded no usage")
     return "\n".join(out), complete
+
+
+def bars_line(signoff_times, tests_time):
+    """The timed parts of CI against its bars: the signoff runs' CPU and pytest's, against
+    CPU_BAR_MIN (and CPU_AIM_MIN), and the longest signoff run's wall time (make signoff
+    runs them side by side) and pytest's, against WALL_BAR_MIN; each part (CPU s, wall s),
+    as time_file reads it, or None when it was not timed, which the line says."""
+    parts = list(signoff_times) + [tests_time]
+    if not signoff_times or any(p is None for p in parts):
+        return ("CI's bars: not judged here, a signoff run or pytest was not timed (.ci/run's "
+                "last line gives the whole CI's time)")
+    cpu = sum(p[0] for p in parts) / 60
+    wall = (max(p[1] for p in signoff_times) + tests_time[1]) / 60
+    verdict = lambda x, bar: "within" if x <= bar else "over"  # noqa: E731
+    return (f"CI's bars, the timed parts (signoff runs and pytest): {cpu:.1f} CPU-min, "
+            f"{verdict(cpu, CPU_BAR_MIN)} {CPU_BAR_MIN:.0f} ({verdict(cpu, CPU_AIM_MIN)} the aim "
+            f"{CPU_AIM_MIN:.0f}); {wall:.1f} min (the longest signoff run and pytest), "
+            f"{verdict(wall, WALL_BAR_MIN)} {WALL_BAR_MIN:.0f}")
 
 
 def main(argv):

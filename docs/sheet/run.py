@@ -4,8 +4,9 @@ status; and the corners of the configurations.
 
 Kinds: signoff's values.csv labels the models configuration's transistor rows "schematic"
 (not every cell on their benches is drawn); the kind here comes from the configuration: a
-row on bench model or on bench budget (the noise budget, an estimate) is "model", on bench logic "model (RTL around the loop model)" except
-the reset test, "RTL (Icarus)", on bench flow "routed logic", on any other bench "extracted
+row on bench model or on bench budget (the noise budget, an estimate) is "model", on bench
+logic "model (RTL around the loop model)" except the reset test, "RTL (Icarus)", on bench
+flow "routed logic", on any other bench "extracted
 CELL, other blocks schematic" when the bench holds extracted cells (a [[cell]] with a
 layout and parasitics, or any drawn cell in a configuration of kind analog; named in the
 configuration's order, "extracted ring and pfd, ..." for two), "extracted" when every cell

@@ -15,6 +15,20 @@ is synthesisable SystemVerilog, co-simulated with the transistors through ngspic
 `d_cosim`; a real-number model of the loop, with parameters measured from the blocks at each
 corner, carries what the transistor loop is too slow for.
 
+## Commands
+
+Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and nothing set up before:
+make builds the project's Python first (`build/venv`: the packages of `requirements.txt` that
+the machine's python3 lacks, and this checkout's package `urtide`), then what the command
+needs.
+
+    make loop CORNER=ss N=11    # the whole transistor loop at one corner and N: lock, static phase error, spur, power
+    make test                   # CI's test command: own tests, every signoff run, the open list
+
+`signoff` is the machine's sign-off command (Sign-off below); `signoff sim
+signoff/urtide.toml BENCH --corner C` runs one bench at one corner (signoff/pvt.toml for
+ss_cold and ff_hot); the other make targets are in *Commands in detail*.
+
 ## Block diagram
 
 ```
@@ -107,16 +121,6 @@ wire loads: signoff's table calls these "on the schematic", since not every bloc
 measured at that corner on the same netlists). The ring and the PFD are drawn: the benches
 that hold them name them in their kind (ring_start holds the ring; ring_bands, ring_phases
 and ring_start hold no PFD). The stretch rows are met.
-
-## Commands
-
-Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
-
-    make test                                           # CI's test command: own tests, every signoff run, the open list
-    signoff sim signoff/urtide.toml BENCH --corner C    # one bench at one corner (signoff/pvt.toml for ss_cold, ff_hot)
-
-`signoff` is the machine's sign-off command (Sign-off below); the other make targets are in
-*Commands in detail*.
 
 ## State
 

@@ -424,6 +424,22 @@ Bench model: `signoff sim signoff/urtide.toml model --corner C` (`make model COR
   (10 ns windows; 0.002 %); the first window carries the kick's own start. The holds' junctions lowered the band frequencies by about 0.4 %
   (band 10, tt); the bias draws 20 uA more (166 uW at tt).
 
+- **The chained band runs read a band up to 1.1 % low after a step that switched capacitors
+  off.** Bench model's ring table came from chains that skipped one period after each band
+  step and measured the next; a scratch chain of the ring deck at tt, 0.35 V, with long
+  segments gave after 15 -> 16 the periods 308.9, 310.9, 311.7, 312.1, 312.3, 312.4, 312.5,
+  312.6 MHz (after 2 -> 3, a bit switched on only: 489.9, 490.2, 490.3, flat), and the
+  one-period chain read band 16 1.1 % and band 4 0.7 % under bench ring_bands's single runs.
+  Cause: a capacitor switched off has its bottom plate taken to its node's level by the
+  minimum PMOS that holds it, over a few periods, longer the more capacitance is switched
+  off. It had decided the search's band at tt: band 4 read 2.45 % fast at vhold in the
+  committed parameters, 2.8 % in a settled table, where band 5 runs 1.6 % slow. Fix: one band
+  table for every bench (urtide.ring.band_table) whose settle after a step grows with the
+  capacitance switched off (BAND_TABLE), within 0.20 % of its convergence run at tt; the
+  committed parameters regenerated on it; the search's band for 600 MHz at tt is now 5, its
+  relock 0.88 us (`signoff sim signoff/urtide.toml model --corner tt`, the run that wrote
+  the committed parameters of 2ddc0e7).
+
 ## Ring's loads, the V2I and the ring configuration (cells/v2i.sch, spice/pll.spice, urtide.ring.ring_node_loads; benches v2i_window, ring_spacing; signoff/ring.toml, bench ring_core)
 
 - **The V2I's floor current was 8 to 9 % low: 343 / 320 / 396 uA at tt / ss / ff against
@@ -659,6 +675,20 @@ run (about -8 ps in its last cycles).
   5 and 5 % after (`signoff sim signoff/urtide.toml loop --corner C --at ndiv=12`, the tree
   of 3b9c44b with the change).
 
+- **The static phase error was read on the step's slow tail: static_phase_settled = 0 at tt,
+  ss and ff.** The loop's one run of 38.5 reference cycles took the figure over its last 10,
+  where the error still moved by 0.7 to 1.2 ps a cycle (`signoff sim signoff/urtide.toml loop
+  --corner C --at ndiv=12`, the clean-clone CI of 274bc07: 1.2 ps a cycle at tt), so row
+  static_phase_error read 30 ps at ss from a tail, not the settled error. Cause: the 300 ps
+  phase step charges C1, and the loop gives that charge back with the zero's time constant
+  (R1 C1, about 22 reference cycles), far longer than the run. Fix: a second, settled run of
+  13.5 cycles (benches/loop.py): both filter capacitors at the vctrl that the step run's
+  window gives for 50 MHz * N (its mean vctrl corrected by its drift and the oscillator's
+  gain, urtide.measure.settled_vctrl), fb's first edge at the pump's zero offset (bench
+  pfd_cp_offset's deck, run in the bench). First run (tt, on the tree of aabe400): the step
+  run's window at -23.3 ps moving 0.74 ps a cycle, the settled run's window 10 ps (printed)
+  moving -0.1 ps a cycle, static_phase_settled = 1.
+
 ## Loop bench: cost and numerics (benches/loop.py)
 
 The loop deck's first cost failure, the XSPICE cut of trtol, is in *Tool facts met*.
@@ -784,6 +814,13 @@ Each: the quirk, what it broke, and the way round.
   redirect.** Broke: figures' digits and comparisons in the block measurements. Way round:
   figures printed with `print` (numdgt digits) and read by urtide.spice.meas_values;
   comparisons use `gt`.
+
+- **After `resume`, a met 'stop when' prints "simulation interrupted" without the analysis's
+  name** (bench ring_start's decision times: the first run at tt failed on the runner's log
+  check, which knew only "tran simulation interrupted"). Fix: the runner takes the line with
+  or without the name right after a met condition (urtide/spice.py, _STOP_TAIL; test).
+  `stop when` conditions stay until `delete all`: without it every `resume` stopped again at
+  once.
 
 ### Icarus Verilog 13
 
