@@ -95,6 +95,13 @@ MIN_FB_EDGES = 1
 # most), the kicker's timer (390 ns at ss_cold, cells/ring_kick.sch), a second kick, WINDOW
 RUN_AFTER = 1.6e-6
 TSTEP = "200p"           # the largest step; the ring's edges set the step while it runs
+# A case whose transient stops with ngspice's 'timestep too small' runs once more with the
+# largest step halved, RETRY_TSTEP; a second failure fails the bench. The 2 us ramp with the
+# enable high, band 31 at 0.35 V, at ff stopped so at 1.786 us, before its first decision,
+# 'trouble with node en' (the clean-clone CI of 2ddc0e7), and at 1.920 us with the bench's
+# Schmitt trigger's current set to 0; with a 100 ps step it ran to its decision (scratch
+# runs of that case's deck).
+RETRY_TSTEP = "100p"
 # Gear, not the ring deck's trap, and a 200 ps largest step: with trap the bias block's nodes
 # failed to converge in three of the thirty runs, after a kick or the dip (timestep too small
 # at xbias.vbn or vbpc: ff and ff_hot, band 31 at 0.35 V, the 200 ns ramp; ss_cold, the dip),
@@ -182,7 +189,7 @@ def judged_window(t_end, t_up, early):
     return min(WINDOW, t_end - t_up) if early else WINDOW
 
 
-def control_lines(case_name, t_up, vdd):
+def control_lines(case_name, t_up, vdd, tstep=TSTEP):
     """The transient to t_up + RUN_AFTER, stopped at each decision time (checks) until the
     stretch after t_up, or its last WINDOW when longer, holds MIN_PERIODS + 1 rises of the
     bench's Schmitt trigger on v(ph0) - v(ph4) and MIN_FB_EDGES rises of fb through vdd / 2
@@ -200,7 +207,7 @@ def control_lines(case_name, t_up, vdd):
         f"let vh = {vdd / 2:.6f}",
         "let decided = 0",
         f"stop when time > {first:.6e}",
-        f"tran {TSTEP} {t_stop:.6e}",
+        f"tran {tstep} {t_stop:.6e}",
         f"let guard = {len(checks(t_up, t_stop)) + 1}",
         "while guard > 0",
         "  let n = length(time)",
@@ -244,8 +251,9 @@ def control_lines(case_name, t_up, vdd):
     ]
 
 
-def deck(env, case):
-    """The oscillator path's deck for one case (the header above)."""
+def deck(env, case, tstep=TSTEP):
+    """The oscillator path's deck for one case (the header above), with the largest time
+    step tstep."""
     vdd = env["vdd"]
     sources, t_up = source_lines(case, vdd)
     s = NDIV - 8
@@ -292,7 +300,7 @@ def deck(env, case):
         lines.append(f"{ring.kick(vdd)} v(xkick.x)=0")
     else:
         lines.append("* from every node at 0 V")
-    lines += control_lines(case.name, t_up, vdd)
+    lines += control_lines(case.name, t_up, vdd, tstep)
     return "\n".join(lines) + "\n", t_up
 
 
@@ -307,9 +315,19 @@ def early_end(log):
 
 
 def run_case(env, case):
-    text, t_up = deck(env, case)
     folder = env["dir"]
-    log = run(text, folder, case.name, expect_stop=True, stop_optional=True)
+    text, t_up = deck(env, case)
+    retried = False
+    try:
+        log = run(text, folder, case.name, expect_stop=True, stop_optional=True)
+    except SpiceError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        print(f"ring_start: {case.name}: timestep too small with a {TSTEP} step; again with "
+              f"{RETRY_TSTEP}", file=sys.stderr)
+        text, t_up = deck(env, case, RETRY_TSTEP)
+        log = run(text, folder, case.name, expect_stop=True, stop_optional=True)
+        retried = True
     early = early_end(log)
     w = read_wrdata(folder / f"{case.name}.txt", WAVES)
     window = judged_window(float(w["time"][-1]), t_up, early)
@@ -322,6 +340,7 @@ def run_case(env, case):
     r["t_up"] = t_up
     r["early"] = early
     r["window"] = window
+    r["retried"] = retried
     return r
 
 
@@ -335,7 +354,8 @@ def main():
                      f"fb edges in the last {r['window'] * 1e9:.0f} ns, kicks {r['kicks']}, "
                      f"running {t_run} after t_up {r['t_up'] * 1e9:.0f} ns, record to "
                      f"{r['t_end'] * 1e9:.0f} ns"
-                     f"{' (ended at its decision)' if r['early'] else ' (ran to its end)'}\n")
+                     f"{' (ended at its decision)' if r['early'] else ' (ran to its end)'}"
+                     f"{f', with a {RETRY_TSTEP} step' if r['retried'] else ''}\n")
     fails = [c.name for c, r in zip(CASES, results) if not r["runs"]]
     if fails:
         print("ring_start: the ring does not run at the end of " + ", ".join(fails),

@@ -244,3 +244,28 @@ def test_ring_start_deck_places_the_core_and_stops_at_decisions():
     assert sum(ln.split()[-1:] == ["phase_buf"] for ln in lines) == 1
     assert f"stop when time > {t_up + rs.CHECK_STEP:.6e}" in lines
     assert "echo early_end $&decided" in lines
+
+
+def test_ring_start_reruns_a_case_with_half_the_step_on_timestep_too_small(monkeypatch, tmp_path):
+    from benches import ring_start as rs
+    env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N",
+           "dir": tmp_path}
+    decks = []
+
+    def fake_run(text, folder, name, **kw):
+        decks.append(text)
+        if len(decks) == 1:
+            raise SpiceError("ngspice run x failed: doAnalyses: TRAN:  Timestep too small")
+        raise SpiceError("stop here")             # the rerun's own outcome is not tested
+
+    monkeypatch.setattr(rs, "run", fake_run)
+    with pytest.raises(SpiceError, match="stop here"):
+        rs.run_case(env, rs.CASES[0])
+    assert f"tran {rs.TSTEP} " in decks[0] and f"tran {rs.RETRY_TSTEP} " in decks[1]
+    # any other failure is not rerun
+    decks.clear()
+    monkeypatch.setattr(rs, "run", lambda *a, **k: (decks.append(a[0]),
+                                                    (_ for _ in ()).throw(SpiceError("singular"))))
+    with pytest.raises(SpiceError, match="singular"):
+        rs.run_case(env, rs.CASES[0])
+    assert len(decks) == 1
