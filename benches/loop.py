@@ -122,7 +122,13 @@ LOCK_RISE_CYCLES = 27 - LOCK_START
 WINDOW_CYCLES = 10           # cycles the figures are taken over (the last ones)
 MARGIN_CYCLES = 1
 STEP_CYCLES = LOCK_RISE_CYCLES + WINDOW_CYCLES + MARGIN_CYCLES
-SETTLED_LEAD = 3
+# The settled run's lead before its window: its start still moves the error by a few ps (the
+# ring's first periods after its kick, the PFD's first cycles from reset), which the loop
+# takes about 8 reference cycles to settle at ss (the clean-clone CI of 2ddc0e7, lead 3:
+# -15.9, -2.8, 0.0, -1.4, -4.4, -7.5, -9.8, -11.0, -11.6, -11.8, -11.9, -11.9, -11.9,
+# -12.0 ps at edges 0 to 13, the window from edge 4 moving -0.7 ps a cycle; tt and ff flat
+# from edge 3 within 1 ps).
+SETTLED_LEAD = 8
 SETTLED_CYCLES = SETTLED_LEAD + WINDOW_CYCLES
 LANE_LOAD = "100f"
 

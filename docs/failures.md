@@ -681,13 +681,16 @@ run (about -8 ps in its last cycles).
   --corner C --at ndiv=12`, the clean-clone CI of 274bc07: 1.2 ps a cycle at tt), so row
   static_phase_error read 30 ps at ss from a tail, not the settled error. Cause: the 300 ps
   phase step charges C1, and the loop gives that charge back with the zero's time constant
-  (R1 C1, about 22 reference cycles), far longer than the run. Fix: a second, settled run of
-  13.5 cycles (benches/loop.py): both filter capacitors at the vctrl that the step run's
+  (R1 C1, about 22 reference cycles), far longer than the run. Fix: a second, settled run
+  (benches/loop.py): both filter capacitors at the vctrl that the step run's
   window gives for 50 MHz * N (its mean vctrl corrected by its drift and the oscillator's
   gain, urtide.measure.settled_vctrl), fb's first edge at the pump's zero offset (bench
   pfd_cp_offset's deck, run in the bench). First run (tt, on the tree of aabe400): the step
   run's window at -23.3 ps moving 0.74 ps a cycle, the settled run's window 10 ps (printed)
-  moving -0.1 ps a cycle, static_phase_settled = 1.
+  moving -0.1 ps a cycle, static_phase_settled = 1. At ss, in the clean-clone CI of 2ddc0e7,
+  the settled run's own start took about 8 cycles to settle (its window from edge 4 moved
+  -0.7 ps a cycle: static_phase_settled = 0, its last 6 edges flat at -11.9 ps within 0.1
+  ps): the lead before the window is now 8 cycles (benches/loop.py, SETTLED_LEAD).
 
 ## Loop bench: cost and numerics (benches/loop.py)
 
