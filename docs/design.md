@@ -160,7 +160,10 @@ and of the fb driver; the filter resistor's 4kTR; a reference of -140 dBc/Hz at 
 falling to a -150 dBc/Hz floor (assumed: a specification of the source outside the IP); each
 shaped by the loop model's transfer functions at N = 12 and integrated from 10 kHz to 25 MHz.
 **rj_ps is an estimate from simulated sensitivities and device noise, not the jitter of a
-noiseless run.** Bench model prints it at every corner (row jitter). The implied figure of
+noiseless run.** Bench budget prints it at every corner of signoff/urtide.toml and
+signoff/pvt.toml (rows jitter and jitter_stretch), in the band that the logic's search
+chooses for 600 MHz on the corner's committed model parameters, with the loop's parameters
+of that set (row model_parameters holds it to the fresh one of bench model). The implied figure of
 merit of the free-running ring is printed with it, and a ring better than the physical bound
 for ring oscillators (165 dB) fails the bench. The largest source is the V2I (about 70 %);
 its output mirror at L = 0.7 um (0.35 um before) brought the estimate from 9.6 / 10.4 / 8.4
@@ -169,8 +172,9 @@ ring (21 times since the crossings' V2I), was 75 % of the first estimate (18.4 p
 mirror's gate (160 kHz). The plots below come from `make budget CORNER=C` at tt, ss and ff
 on the tree of b4819ac, whose circuits are those of 5245e97 (`signoff sim signoff/urtide.toml
 budget --corner C`, then `make noise-plot`): 8.4 / 8.7 / 7.1 ps at tt / ss / ff (bench
-budget finds its band as the loop bench does, band 4 at tt, where bench model's rule takes
-band 5 and gives 7.9 ps).
+budget then found its band by the loop's old preset rule, band 4 at tt; bench model's
+budget, which the jitter rows read then, took band 5 and gave 7.9 ps). The plots were not
+made again on the present tree.
 
 ![phase noise by source, tt](phase_noise_tt.png)
 
