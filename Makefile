@@ -44,9 +44,6 @@ JOBS_urtide := $(shell echo $$(( $(NPROC) + 4 )))
 JOBS_pvt   := $(shell echo $$(( ($(NPROC) + 1) / 2 )))
 JOBS_ring  := 2
 JOBS_pfd   := 1
-# and every command bench but the loop's (urtide.bench: BENCH_NICE_ENV) lowers its own
-# priority by BENCH_NICE, so that the loop's corners, CI's longest runs, get the cores first
-BENCH_NICE := 5
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -62,8 +59,7 @@ TIMED      := /usr/bin/time -f '%U %S %e'
 name_of = $(basename $(notdir $(1)))
 jobs_of = $(or $(JOBS_$(call name_of,$(1))),$(NPROC))
 SIGNOFF_ONE = ( rc=0; $(PYTHON) docs/datasheet.py stamp-begin $(1) --run $(BUILD)/signoff && \
-	  $(TIMED) -o $(BUILD)/usage/$(call name_of,$(1)).time env URTIDE_BENCH_NICE=$(BENCH_NICE) \
-	    signoff run -j $(call jobs_of,$(1)) $(1) \
+	  $(TIMED) -o $(BUILD)/usage/$(call name_of,$(1)).time signoff run -j $(call jobs_of,$(1)) $(1) \
 	  || rc=$$?; \
 	  $(PYTHON) docs/datasheet.py stamp $(1) --run $(BUILD)/signoff --exit $$rc \
 	    --jobs $(call jobs_of,$(1)) || rc=$$?; \

@@ -471,4 +471,4 @@ def printed(figs, sfigs, step_error, vctrl_preset, vctrl_settled, offset):
 
 
 if __name__ == "__main__":
-    sys.exit(bench.run(main, "loop bench", critical=True))
+    sys.exit(bench.run(main, "loop bench"))

@@ -83,18 +83,3 @@ def test_child_cpu_counts_waited_children():
     before = bench.child_cpu_s()
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
     assert bench.child_cpu_s() > before
-
-
-def test_lower_priority_follows_the_environment(monkeypatch):
-    from urtide import bench
-    calls = []
-    monkeypatch.setattr(bench.os, "nice", lambda n: calls.append(n))
-    monkeypatch.delenv(bench.BENCH_NICE_ENV, raising=False)
-    assert bench.lower_priority(False) == 0 and calls == []
-    monkeypatch.setenv(bench.BENCH_NICE_ENV, "5")
-    assert bench.lower_priority(False) == 5 and calls == [5]
-    assert bench.lower_priority(True) == 0 and calls == [5]       # the loop keeps its own
-    for bad in ("-5", "five", "20", "1.5"):
-        monkeypatch.setenv(bench.BENCH_NICE_ENV, bad)
-        with pytest.raises(SpiceError):
-            bench.lower_priority(False)

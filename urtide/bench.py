@@ -71,28 +71,7 @@ def print_figures(pairs):
         print(f"{name} = {value}")
 
 
-# make signoff sets BENCH_NICE_ENV: every command bench but those on CI's longest path (the
-# loop, whose three corners are CI's longest runs) then lowers its own priority by that much
-# (os.nice, which needs no privilege), so that the loop's runs get their cores first while
-# the configurations run side by side (Makefile, JOBS_).
-BENCH_NICE_ENV = "URTIDE_BENCH_NICE"
-
-
-def lower_priority(critical):
-    """os.nice(N) for N in $URTIDE_BENCH_NICE (unset or 0: nothing), unless critical; a value
-    that is not a whole number from 0 to 19 fails. Returns the increment applied."""
-    raw = os.environ.get(BENCH_NICE_ENV, "0").strip() or "0"
-    if not raw.isdigit() or int(raw) > 19:
-        raise SpiceError(f"{BENCH_NICE_ENV} = {raw!r} is not a whole number from 0 to 19")
-    n = 0 if critical else int(raw)
-    if n:
-        os.nice(n)
-    return n
-
-
-def run(main, label, post=False, critical=False):
+def run(main, label, post=False):
     """A bench's exit status: main() run by urtide.usage.run_main with ERRORS (post: a
-    deck's post script, whose usage lines are post_cpu_s and post_wall_s), at the priority
-    that lower_priority sets (critical: a bench on CI's longest path keeps its own)."""
-    lower_priority(critical)
+    deck's post script, whose usage lines are post_cpu_s and post_wall_s)."""
     return usage.run_main(main, label, ERRORS, post=post)

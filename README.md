@@ -158,11 +158,11 @@ corners (*Commands in detail*).
 The project's sign-off is this machine's `signoff` command (`signoff help`): `signoff run
 signoff/urtide.toml` and `signoff run signoff/ring.toml` run the benches at every corner and
 hold each figure to the specification's limits (`signoff/*.limits.toml`, locked copies of
-the specification's, never edited here) and to the project's own two rows on the bias;
-`signoff run signoff/pvt.toml` does the same at the crossings ss_cold and ff_hot (`make
-signoff` runs it beside the others at the lowest priority, on the cores they leave idle);
-`signoff run signoff/pfd.toml` holds the drawn PFD to the project's own rows. Its last line is the verdict: only `SIGNOFF PASS`
-is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list,
+the specification's, never edited here) and to the project's own rows;
+`signoff run signoff/pvt.toml` does the same at the crossings ss_cold and ff_hot;
+`signoff run signoff/pfd.toml` holds the drawn PFD to the project's own rows (`make signoff`
+runs the four side by side). Its last line is the verdict: only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 `signoff/pending`, which CI prints. The project writes no check of its own for what the
 command checks.
 
