@@ -217,90 +217,82 @@ fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 ## Results in detail
 
 The README's Results and docs/datasheet.md hold the rows of the clean-clone `.ci/run` of
-c8a8d71 (the drawn PFD in the loop, the start kicker, the model parameters measured again).
-The figures below come from the clean-clone `.ci/run` of f6dad98, before those changes,
-unless a figure names another run (its figures are those of the CI of 5245e97, the same
-circuits, but for bias_op's, whose bench now loads each output with its consumers' devices,
-and the step comparison's at ff, 5 % against 10 %). In those runs the loop's configuration
-held the PFD's schematic (with its wire-load estimates) and the ring's extraction: the
-figures below of the loop, the model, standby and the noise budget (on the model's
-parameters) are of the schematic PFD; the CI of c8a8d71 gave the loop's static phase error
-10 / 30 / 0 ps and its step comparison 10 % at tt / ss / ff, bench model's relock 1.76 / 0.42
-/ 1.38 / 2.58 / 1.30 us at tt / ss / ff / ss_cold / ff_hot, and the same jitter to 0.1 ps;
-its datasheet has every figure. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS, extraction, the LEF
-abstract and its committed copy, ring_range on bench ring_core, fault_layout caught);
-ring_core's margins on the extracted ring alone 19.6 / 15.0 / 20.4 % at tt / ss / ff, and
-13.4 / 5.5 % at ss_cold / ff_hot in `signoff run signoff/pvt.toml` (SIGNOFF PASS).
-`signoff run signoff/pfd.toml` SIGNOFF PASS (the drawn PFD's section). The loop's figures
-are printed to the digits that its convergence run supports (the loop bench's comment in
-`signoff/urtide.toml`): phase errors to 10 ps, the spur to 10 dB, power to 0.01 mW, the
-step error to 5 %; rj_ps to 0.1 ps (bench budget's convergence runs). Faults, each applied
-to a copy by `signoff run` and caught in that CI: `fault_logic` (the search decides its last
-step, bit 0, the wrong way round: `tests/faults/search_lsb_inverted.patch`) fails the logic
-bench; `fault_circuit_model_row` (the pump's largest DN leg one unit short,
-`tests/faults/cp_dn_leg_short.patch`) fails row model_parameters (11.0 to 11.9 %);
-`fault_circuit` (the bias's start-up device gated by vbn, so the bias never starts:
+d0ec9c3; the figures below come from the same run (its run folders' command logs) unless a
+figure names another. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
+extraction, the LEF abstract and its committed copy, ring_range on bench ring_core,
+fault_layout caught), `signoff run signoff/pvt.toml` SIGNOFF PASS, `signoff run
+signoff/pfd.toml` SIGNOFF PASS (the drawn PFD's section), and `signoff run
+signoff/urtide.toml` SIGNOFF OPEN: only the open list's two targets failed. The loop's
+figures are printed to the digits that its convergence run supports (the loop bench's
+comment in `signoff/urtide.toml`): phase errors to 10 ps, the spur to 10 dB, power to 0.01
+mW, the step error to 5 %; rj_ps to 0.1 ps (bench budget's convergence runs). Faults, each
+applied to a copy by `signoff run` and caught in that CI: `fault_logic` (the search decides
+its last step, bit 0, the wrong way round: `tests/faults/search_lsb_inverted.patch`) fails
+the logic bench; `fault_circuit_model_row` (the pump's largest DN leg one unit short,
+`tests/faults/cp_dn_leg_short.patch`) fails row model_parameters; `fault_circuit` (the
+bias's start-up device gated by vbn, so the bias never starts:
 `tests/faults/bias_startup_gate_on_vbn.patch`) fails the project's own row bias_current on
 bench bias_op; `fault_layout` (every bank's b0 switch on the b1 line,
 `tests/faults/bank_b0_gate_on_b1.patch`) fails LVS of the ring; `fault_pfd_ports` (the PFD's
 up and dn ports swapped) fails LVS of the PFD.
 
-The output side (eight phase buffers, `cells/phase_buf.sch`; `failures.md` (docs/failures.md), the output
-side): the power at tt and 600 MHz is 5.74 mW (5.62 before the crossings' V2I, whose larger
-currents reach 600 MHz in a slower band; 9.06 with the sixteen buffers before that), 4.61 /
-7.38 mW at ss / ff; in standby (bench standby, the project's own row) 0.143 / 0.127 / 0.173
-mW at tt / ss / ff, with every lane output at 0 V. The eight phases under mismatch (bench
-ring_phases, 20 fixed-seed samples at tt, the same CI): worst 9.9 ps (sample 10), least 2.6
-ps, mean 5.8 ps, standard deviation 1.8 ps (the 20 samples' post.log), none over the row's
-10 ps, two over the project's 8 ps target; with nominal devices 1.6 ps (`signoff sim
-signoff/urtide.toml ring_phases --corner tt --samples 0`, tree of b772bcd), a systematic
-pattern of the drawn ring. The range: band_margin_pct 20 / 15 / 21 % at tt / ss / ff and 8 /
-8 % at ss_cold / ff_hot (bench ring_bands); 600 MHz in band 1 at vctrl 0.557 V at ss, in
-band 0 at 0.668 V at ss_cold (`failures.md` (docs/failures.md), the crossings).
+The band at 600 MHz. Every bench that runs the oscillator at a target frequency takes the
+band that the logic's search chooses there (urtide.preset: rtl/pll_ctrl.sv's binary search
+and nearest-band step around the loop model, on the corner's committed parameters): bands 5
+/ 1 / 12 at tt / ss / ff and 0 / 16 at ss_cold / ff_hot, the bands of bench model's relock
+and of bench standby; bench ring_phases keeps its own rule for each mismatch sample
+(benches/ring_phases.sp's header: bands 4 and 5 at tt). The committed parameters were
+measured again on the band table that every bench now shares (urtide.ring.band_table), whose
+settle after a band step follows the capacitance switched off; the chains before it read a
+band up to 1.1 % low after such a step, and the search's band at tt was 4 on them
+(`failures.md` (docs/failures.md), *Ring*). 600 MHz lies at vctrl 0.587 / 0.557 / 0.611 V
+at tt / ss / ff and 0.668 / 0.598 V at ss_cold / ff_hot, at 610 / 550 / 594 / 718 / 420
+MHz/V (bench ring_bands).
 
-Standby and wake: a standby holds the filter at vhold, and the band search's last count
-keeps the nearer of its final pair of bands, so the wake relocks from vhold half a band
-step away at most. Bench model: relock_us 1.76 / 0.42 / 1.36 us at tt / ss / ff and 2.54 /
-1.28 us at ss_cold / ff_hot (N = 12, 5 us standby), and relock_long_us, from where the
-standby state leaves vctrl on the transistors (vhold: 0.573 / 0.543 / 0.602 / 0.544 / 0.602
-V), 1.76 / 0.44 / 1.36 / 2.56 / 1.28 us. The relock is the phase error's decay with the
+The closed loop (bench loop, N = 12): the step run starts 290 to 300 ps late and stays
+under 80 ps from 0.08 / 0.10 / 0.10 us after its first reference edge at tt / ss / ff;
+`locked` and every error in its last 10 of 26.5 cycles hold (locked = 1); the model's step
+response agrees within 5 / 10 / 5 %. Its window still moved (-23.7 / -44.8 / -17.8 ps, 1.10
+/ 1.32 / 0.95 ps a cycle: the zero's slow tail), so the static figures come from the settled
+run: both filter capacitors at 0.58750 / 0.55665 / 0.61117 V (the step run's window vctrl
+plus its drift's share), fb's first edge at the pump's zero offset (-1.5 / -13.2 / +9.0 ps,
+bench pfd_cp_offset's deck run in the bench), 18.5 cycles: static phase error 10 / 10 / 10 ps
+(printed to 10 ps), the window's drift under 0.05 ps a cycle at each corner
+(static_phase_settled = 1), spur -60 dBc, power 5.82 / 4.61 / 7.50 mW. `make loop CORNER=ss
+N=11` on a fresh clone of ba0d115 with an empty HOME and nothing set up (the README's first
+command; 13.3 CPU-minutes) printed locked = 1, static_phase_error_ps = 10 (settled),
+ref_spur_dbc = -60, power_mw = 4.43, step_error_pct = 10, in band 2.
+
+The output side (eight phase buffers, `cells/phase_buf.sch`; `failures.md`
+(docs/failures.md), the output side): the power at tt and 600 MHz is 5.82 mW in band 5 (5.74
+in band 4 before the band table's settle); in standby (bench standby, the project's own row)
+0.143 / 0.127 / 0.174 mW at tt / ss / ff, with every lane output at 0 V. The eight phases
+under mismatch (bench ring_phases, 20 fixed-seed samples at tt): worst 9.9 ps (sample 10),
+least 2.6 ps, none over the row's 10 ps, two over the project's 8 ps target. The range:
+band_margin_pct 20 / 15 / 21 % at tt / ss / ff and 8 / 8 % at ss_cold / ff_hot (bench
+ring_bands).
+
+Standby and wake (bench model, N = 12, 5 us standby): relock_us 0.90 / 0.40 / 1.10 us at tt
+/ ss / ff and 2.58 / 1.30 us at ss_cold / ff_hot, and relock_long_us, from where the
+standby state leaves vctrl on the transistors (vhold: 0.573 / 0.543 / 0.602 / 0.544 /
+0.602 V), 0.90 / 0.40 / 1.12 / 2.60 / 1.30 us (the 1.76 us at tt before came from band 4,
+1.6 % farther from the target at vhold). The relock is the phase error's decay with the
 filter's R1 C1 once the frequency is caught (C1 of 41 units for it: `cells/lpf.sch`); the
-logic bench's wakes after a 1 us standby at N = 8 to 12 are printed in its log (0
-failures at the five corners).
+logic bench's wakes after a 1 us standby at N = 8 to 12 are printed in its log (0 failures
+at the five corners).
 
-The noise budget at 600 MHz (bench model in the same CI, 8 charge kicks a node class): 7.9 /
-8.7 / 7.0 ps at tt / ss / ff and 9.8 / 6.3 ps at ss_cold / ff_hot; the V2I 67 to 70 %, the
-bias block through the V2I 22 to 23 %, R1 4 %, the ring stages 1 to 4 %; the free-running
-ring's L(1 MHz) -92.8 / -92.9 / -93.3 / -92.2 / -94.9 dBc/Hz and its implied figure of
-merit from its white noise alone (fom_white_db) 148.4 to 149.7 dB, under the 165 dB bound for
-ring oscillators; that L(1 MHz) includes flicker, so a figure of merit taken from it would be
-lower.
+The noise budget at 600 MHz (bench budget, 8 charge kicks a node class, in the search's
+band): 8.0 / 8.7 / 6.9 ps at tt / ss / ff and 9.8 / 6.3 ps at ss_cold / ff_hot; the V2I 67
+to 70 %, the bias block through the V2I 22 to 23 %, R1 4 %, the ring stages 1 to 4 %; the
+free-running ring's L(1 MHz) -92.8 / -92.9 / -93.6 / -92.2 / -94.9 dBc/Hz and its implied
+figure of merit from its white noise alone (fom_white_db) 148.6 to 149.6 dB, under the 165
+dB bound for ring oscillators; that L(1 MHz) includes flicker, so a figure of merit taken
+from it would be lower.
 
-Other figures of the same runs (no row of their own): the loop started with the reference
-280 to 300 ps before fb at each corner and stayed under 80 ps from 0.08 us after its first
-reference edge; the vctrl that it settled to lay within 1 mV of its preset at every corner
-(vctrl_shift_mv = 0; 0.55 / 0.56 / 0.56 V preset; bands 4 / 1 / 10 at tt / ss / ff). The
-loop's window is its last 10 of 38.5 reference cycles (20 of 48.5 before: `failures.md` (docs/failures.md),
-CI's time), where the error is still on the step's slow tail: the static phase error read
-there (10 / 30 / 10 ps) is larger than where the tail ends.
-
-Beside the window's mean the loop bench prints how far the window had settled and the
-tail's fit (`benches/loop.py`'s header: the drift of a least-squares line over the window,
-settled when it moves under 2 ps over it, and the asymptote of a + b exp(-k / tau) over the
-last 20 reference edges). The CI of f6dad98's loop records, re-read by that code (the tree
-of 75fdef0 with the figures added; no new run), give signed window means of -11.5 / -26.8 /
--12.3 ps at tt / ss / ff (fb early), drifts of +1.22 / +1.01 / +0.53 ps a cycle (12 / 10 /
-5 ps over the window: static_phase_settled = 0 at every corner) and no fit at any: at tt
-the tail runs straight and steepens (the fit does not converge), at ss its best time
-constant, 190 cycles, is ten times the stretch, and at ff the asymptote (-6 ps) has a
-standard error of 2.6 ps. No corner's window had settled; its settled error needs a longer
-run.
-
-The specification's own example, `make loop CORNER=ss N=11` (550 MHz at the slow corner, on
-the extracted ring and the PFD's schematic; run as `signoff sim signoff/urtide.toml loop --corner ss --at ndiv=11`
-on the tree of b772bcd, before the crossings' V2I and filter, with a window of 20 cycles): locked = 1, static_phase_error_ps = 20, ref_spur_dbc = -60,
-power_mw = 4.36, step_error_pct = 5 (band 1, vctrl preset and settled 0.57 V within 1 mV,
-start 290 ps, under 80 ps from 0.08 us on); 13.5 CPU-minutes.
+The start (bench ring_start, six cases a corner, each ended once its verdict is decided):
+no failure at the five corners; the latest start 0.43 us after t_up (ss_cold), one kick at
+most; at ff the 2 us ramp with the enable high ran again with a 100 ps step after 'timestep
+too small' with 200 ps.
 
 ![tuning curves](tuning_tt.png)
 
@@ -315,6 +307,8 @@ tuning curves come from a ring_bands run at tt on the tree of 5245e97, with unco
 to the docs only (`URTIDE_RING_POINTS=5 signoff sim signoff/urtide.toml ring_bands --corner
 tt`), the lock transient from the loop's run at tt in the clean-clone CI of 5245e97
 (`plot_docs.py --no-run` on its run folder; the loop's figures there equal f6dad98's but the
-step comparison's at ff), the closed-loop response from the committed parameters; the
-circuits are those of 5245e97, the same in f6dad98. The layout and
-phase-noise PNGs are made as their sections say.
+step comparison's at ff; the loop was then one run of 38.5 cycles, before its split into
+the step and the settled runs), the closed-loop response from the committed parameters of
+tt as they are now (`make model-plot` on the tree of 6b3602c); the tuning curves and the lock
+transient were not made again on the present tree. The layout and phase-noise PNGs are
+made as their sections say.
