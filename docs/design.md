@@ -79,15 +79,18 @@ Bench ring_start (`benches/ring_start.py`, row start_failures at every corner of
 `signoff/urtide.toml` and `signoff/pvt.toml`) runs the oscillator path with the kicker (bias,
 V2I, extracted ring, lane 0's phase buffer, divider at N = 12, fb driver) through supply ramps
 of 200 ns and 2 us with the enable high and low, a dip to 0.6 V and back, and bands 0, 10 and
-31 at both ends of the control window, and judges the ring's last 200 ns. In the clean-clone
-CI of c8a8d71: no failure at any of the five corners; every case with the enable high through
-a 200 ns ramp came up latched and was kicked once, running 0.22 / 0.31 / 0.40 / 0.43 / 0.24 us
-after the ramp at ff / tt / ss / ss_cold / ff_hot (the bias's start, then the kicker's
-time-out); the 2 us ramps, the enable rising after a ramp and the dip needed no kick, but at
-ff_hot an earlier cut of the bench saw band 0 at 0.35 V stay held after its enable rose
-(docs/failures.md). The thinnest case: at ss_cold, band 31 at 0.35 V at the end of the 2 us
-ramp ran at about 60 MHz (the bias still settling), 12 periods and one fb edge in the 200 ns
-judged (cases.txt of that run folder).
+31 at both ends of the control window; each case ends at the first check (every 5 ns after
+the supply and the enable are up) that finds the ring running and fb risen, and is judged on
+that stretch (the bench's header). In the clean-clone CI of 64069ef: no failure at any of
+the five corners; every case with the enable high through a 200 ns ramp came up latched and
+was kicked once, running 0.22 / 0.31 / 0.41 / 0.43 / 0.24 us after the ramp at ff / tt / ss
+/ ss_cold / ff_hot (the bias's start, then the kicker's time-out); at ff_hot the enable
+rising after the 200 ns ramp with band 0 at 0.35 V was kicked once too (running 0.20 us
+after it), every other case needed no kick. At ff the 2 us ramp with the enable high ran
+with a 100 ps largest step, its retry after 'timestep too small' (docs/failures.md). The
+longest stretch to a verdict after a 2 us ramp: at ss_cold, band 31 at 0.35 V with the
+enable high, 175 ns (11 periods and one fb edge, the bias still settling; cases.txt of that
+run folder).
 
 ## The drawn PFD
 
@@ -206,7 +209,7 @@ with parasitics extracted afresh and a 5 % derate, early and late; `urtide/flow.
 the router's DRC report and the last antenna check, each against the route log's own
 count.
 
-Figures (bench flow in the clean-clone CI of c8a8d71, the logic with its ring restarts):
+Figures (bench flow in the clean-clone CIs of c8a8d71 and 64069ef, the logic with its ring restarts):
 setup_slack_ns = 0.280 (slow), hold_slack_ns = 0.099 (fast), route_violations = 0 (no router
 DRC violation, no antenna violation); all three rows met. Before the ring restarts (the CI of
 5245e97): 0.301 (slow; 1.263 at fast) and 0.110 (fast; 0.335 at slow), 1,301 cells after
@@ -217,7 +220,8 @@ fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 ## Results in detail
 
 The README's Results and docs/datasheet.md hold the rows of the clean-clone `.ci/run` of
-d0ec9c3; the figures below come from the same run (its run folders' command logs) unless a
+64069ef (whose spec/values.csv matched that of d0ec9c3 in every row, place and figure); the
+figures below come from the CI of d0ec9c3 (its run folders' command logs) unless a
 figure names another. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
 extraction, the LEF abstract and its committed copy, ring_range on bench ring_core,
 fault_layout caught), `signoff run signoff/pvt.toml` SIGNOFF PASS, `signoff run

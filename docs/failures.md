@@ -1078,6 +1078,24 @@ Each: the quirk, what it broke, and the way round.
   restricted to ss_cold and ff_hot (signoff/pvt.toml had also run it at tt, 13.6 CPU-minutes,
   in the CI of 7e856ab). Not met: listed in signoff/pending (ci_budget) with the levers left.
 
+- **The fifth attempt on CI's time: 284.7 CPU-minutes and 47.6 minutes** (clean-clone CI of
+  274bc07, this machine's kind; the issue's 306.2 and 42.0 on another hour). Cuts taken:
+  one band table for ring_bands, bench model and the loop (urtide.ring.band_table: chains of
+  8 codes, each step settled for the units it switches; ring_bands 25.1 to 16.0 CPU-minutes);
+  ring_start's cases end at their first decided verdict, on the oscillator harness alone
+  (50.2 to 14.1); the loop's step run of 26.5 cycles and a settled run of 18.5 from the
+  step's settled control voltage, not one run of 38.5 (the static phase error then read on
+  the settled run: 10 ps at each corner, against 30 ps at ss on the step's tail); the four
+  signoff configurations side by side. The clean-clone CI of 2ddc0e7: 32.5 minutes and
+  204.5 CPU-minutes, red (ring_start at ff, fixed above). Tried and taken back: every
+  command bench but the loop at a lower priority (the CI of d0ec9c3: 33.9 and 233.2, nine
+  benches over a third of their time-out while they waited). The settled run's lead of 8
+  cycles (ss settled in about 8) and ring_start's retry at ff put the loop at 61 to 66
+  CPU-minutes and ring_start at 21 to 23: the clean-clone CI of 64069ef 41.7 minutes and
+  245.6 CPU-minutes, every verdict that of 274bc07's CI, the three loop corners 30 to 36
+  wall-minutes each beside the other benches on 8 cores. Not met: 180 CPU-minutes (the aim
+  120) and 30 minutes; listed in signoff/pending (ci_budget) with the levers left.
+
 ## Standby (rtl/pll_ctrl.sv; bench model)
 
 - **After a long standby the relock took 3.74 / 3.56 / 2.80 us at tt / ss / ff**, against
@@ -1243,6 +1261,14 @@ trial's sizes.
   more at tt (the clean-clone CI of 327ffd9: xbias.vbpc at 2.03 us), and rshunt 1e12 ohm ran
   that deck where gmin 1e-10 and itl4 100 did not; the bench takes it too (five corners, no
   failure, scratch runs of the bench).
+- **The same 2 us ramp stopped again, at ff: 'timestep too small' at 1.786 us, trouble with
+  node en** (the clean-clone CI of 2ddc0e7, the bench on the oscillator harness, before its
+  first decision time). Scratch runs of that deck: with the bench's Schmitt trigger's current
+  set to 0 it stopped at 1.920 us, the same node; with a 100 ps largest step it ran to its
+  decision; with Gear's order held at 2, as it was, at 1.786 us again. Cause not found
+  beyond the deck's sensitivity to its numerics. Fix: a case that stops so runs once more
+  with the largest step halved (benches/ring_start.py, RETRY_TSTEP); in the CI of d0ec9c3
+  that case at ff ran so to its decision, every other case at the five corners with 200 ps.
 - **The model's net charge per cycle was not converged** (found reading bench model's digits:
   urtide.blocks.pfd_pump, the PFD driving the pump with aligned edges): with a 20 ps largest
   step it gave 0.57 fC at code 1100 at tt, where a 10 ps step gave 0.04 to 0.07 fC, as did
