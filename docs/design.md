@@ -81,7 +81,7 @@ V2I, extracted ring, lane 0's phase buffer, divider at N = 12, fb driver) throug
 of 200 ns and 2 us with the enable high and low, a dip to 0.6 V and back, and bands 0, 10 and
 31 at both ends of the control window; each case ends at the first check (every 5 ns after
 the supply and the enable are up) that finds the ring running and fb risen, and is judged on
-that stretch (the bench's header). In the clean-clone CI of 64069ef: no failure at any of
+that stretch (the bench's header). In the clean-clone CIs of 64069ef and 016542b: no failure at any of
 the five corners; every case with the enable high through a 200 ns ramp came up latched and
 was kicked once, running 0.22 / 0.31 / 0.41 / 0.43 / 0.24 us after the ramp at ff / tt / ss
 / ss_cold / ff_hot (the bias's start, then the kicker's time-out); at ff_hot the enable
@@ -220,7 +220,8 @@ fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 ## Results in detail
 
 The README's Results and docs/datasheet.md hold the rows of the clean-clone `.ci/run` of
-64069ef (whose spec/values.csv matched that of d0ec9c3 in every row, place and figure); the
+016542b (whose spec/values.csv matched those of 64069ef and d0ec9c3 in every row, place and
+figure); the
 figures below come from the CI of d0ec9c3 (its run folders' command logs) unless a
 figure names another. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
 extraction, the LEF abstract and its committed copy, ring_range on bench ring_core,

@@ -690,7 +690,7 @@ run (about -8 ps in its last cycles).
   moving -0.1 ps a cycle, static_phase_settled = 1. At ss, in the clean-clone CI of 2ddc0e7,
   the settled run's own start took about 8 cycles to settle (its window from edge 4 moved
   -0.7 ps a cycle: static_phase_settled = 0, its last 6 edges flat at -11.9 ps within 0.1
-  ps): the lead before the window is now 8 cycles (benches/loop.py, SETTLED_LEAD).
+  ps): the run before the window is now 8 cycles long (benches/loop.py, SETTLED_LEAD).
 
 ## Loop bench: cost and numerics (benches/loop.py)
 
@@ -1077,24 +1077,6 @@ Each: the quirk, what it broke, and the way round.
   0.35 V (the slowest ring, fewer periods through the ramp), and its row at the crossings
   restricted to ss_cold and ff_hot (signoff/pvt.toml had also run it at tt, 13.6 CPU-minutes,
   in the CI of 7e856ab). Not met: listed in signoff/pending (ci_budget) with the levers left.
-
-- **The fifth attempt on CI's time: 284.7 CPU-minutes and 47.6 minutes** (clean-clone CI of
-  274bc07, this machine's kind; the issue's 306.2 and 42.0 on another hour). Cuts taken:
-  one band table for ring_bands, bench model and the loop (urtide.ring.band_table: chains of
-  8 codes, each step settled for the units it switches; ring_bands 25.1 to 16.0 CPU-minutes);
-  ring_start's cases end at their first decided verdict, on the oscillator harness alone
-  (50.2 to 14.1); the loop's step run of 26.5 cycles and a settled run of 18.5 from the
-  step's settled control voltage, not one run of 38.5 (the static phase error then read on
-  the settled run: 10 ps at each corner, against 30 ps at ss on the step's tail); the four
-  signoff configurations side by side. The clean-clone CI of 2ddc0e7: 32.5 minutes and
-  204.5 CPU-minutes, red (ring_start at ff, fixed above). Tried and taken back: every
-  command bench but the loop at a lower priority (the CI of d0ec9c3: 33.9 and 233.2, nine
-  benches over a third of their time-out while they waited). The settled run's lead of 8
-  cycles (ss settled in about 8) and ring_start's retry at ff put the loop at 61 to 66
-  CPU-minutes and ring_start at 21 to 23: the clean-clone CI of 64069ef 41.7 minutes and
-  245.6 CPU-minutes, every verdict that of 274bc07's CI, the three loop corners 30 to 36
-  wall-minutes each beside the other benches on 8 cores. Not met: 180 CPU-minutes (the aim
-  120) and 30 minutes; listed in signoff/pending (ci_budget) with the levers left.
 
 ## Standby (rtl/pll_ctrl.sv; bench model)
 
