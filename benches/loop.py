@@ -90,8 +90,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from urtide import bench, blocks, logic, measure, model, params, preset, ring, spice
 from urtide.spice import KIT_CELLS, ROOT, SpiceError, read_wrdata
 
@@ -348,15 +346,6 @@ def model_errors(params_path, p, band, ndiv, code, initial_error, n_cycles, fold
     return err
 
 
-def window_vctrl(w, window_s):
-    """The time average of vctrl over a window (s, s) of a record."""
-    t = w["time"]
-    t0, t1 = window_s
-    inw = (t >= t0) & (t <= t1)
-    tw, vw = t[inw], w["v(xpll.vctrl)"][inw]
-    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
-
-
 def side_runs(env, folder, band, vctrl):
     """What runs beside the step run, one ngspice at a time: the model's parameters for the
     comparison (model_parameters) and the pump's zero offset at the corner
@@ -393,7 +382,7 @@ def main():
         print(f"loop: step run: {note}", file=sys.stderr)
     if figs["static_phase_drift_s"] is None:
         raise SpiceError("the step run slips in its window: no settled state to start from")
-    v_window = window_vctrl(w, figs["window_s"])
+    v_window = measure.window_mean(w["time"], w["v(xpll.vctrl)"], *figs["window_s"])
     v_settled = measure.settled_vctrl(v_window, figs["static_phase_drift_s"], fout, FREF,
                                       pre.kvco)
     print(f"loop: step run's window: error {figs['static_phase_mean_s'] * 1e12:.1f} ps "

@@ -1106,3 +1106,43 @@ def test_loop_figures_slip_in_the_window_leaves_drift_and_settled_none():
     f = m.loop_figures(**args)
     assert f["static_phase_drift_s"] is None and f["static_phase_settled"] is None
     assert f["static_phase_mean_s"] is None
+
+
+# ---------------------------------------------------------------- window_mean
+
+def test_window_mean_known_answers():
+    t = uneven_time(1e-6, 1e-9)
+    t = t[t <= 1e-6]
+    # a ramp's mean over the samples of a window is the value at their middle
+    ramp = 0.5 + 2.0 * t / 1e-6
+    sel = t[(t >= 0.2e-6) & (t <= 0.6e-6)]
+    mid = 0.5 + 2.0 * 0.5 * (sel[0] + sel[-1]) / 1e-6
+    assert m.window_mean(t, ramp, 0.2e-6, 0.6e-6) == pytest.approx(mid, rel=1e-12)
+    # twice the signal, twice the mean; a constant is itself
+    assert m.window_mean(t, 2 * ramp, 0.2e-6, 0.6e-6) == pytest.approx(2 * mid, rel=1e-12)
+    assert m.window_mean(t, np.full_like(t, 0.587), 0.1e-6, 0.9e-6) == pytest.approx(0.587)
+    # a square wave at 50 % duty: the mean over whole periods is its middle, and a later
+    # window of a signal that steps up reads higher (the window is not taken from the start)
+    tt = np.linspace(0.0, 1.0, 100001)
+    sq = np.where(np.floor(tt * 10) % 2 == 0, 1.0, 0.0)
+    assert m.window_mean(tt, sq, 0.0, 1.0) == pytest.approx(0.5, abs=1e-3)
+    step = np.where(tt < 0.5, 0.0, 1.0)
+    assert m.window_mean(tt, step, 0.6, 0.9) == pytest.approx(1.0)
+    assert m.window_mean(tt, step, 0.1, 0.4) == pytest.approx(0.0)
+
+
+def test_window_mean_garbled():
+    t = np.linspace(0.0, 1.0, 11)
+    x = np.ones(11)
+    with pytest.raises(ValueError):
+        m.window_mean(t, x[:-1], 0.0, 1.0)          # unequal lengths
+    with pytest.raises(ValueError):
+        m.window_mean(t[::-1], x, 0.0, 1.0)         # time not increasing
+    with pytest.raises(ValueError):
+        m.window_mean(t, x, 0.6, 0.4)               # reversed window
+    with pytest.raises(ValueError):
+        m.window_mean(t, x, 0.41, 0.49)             # no sample in it
+    with pytest.raises(ValueError):
+        m.window_mean(t, x, 0.45, 0.55)             # one sample
+    with pytest.raises(ValueError):
+        m.window_mean(t, x, None, 1.0)              # missing bound

@@ -219,3 +219,26 @@ def test_command_bench_without_signoff_fails_and_records(script, label):
     pre = "post_" if script.endswith("ring_phases.py") else ""
     assert set(got) == {pre + "cpu_s", pre + "wall_s"}
 
+
+
+def test_ci_bars_each_bar_both_ways():
+    assert usage.ci_bars(29.0, 119.0, 8) == (
+        "CPU within 180 CPU-min (within the aim 120); wall within 30 min on 8 cores "
+        "(this machine: 8 cores)")
+    # the CPU between the aim and the bar, the wall over: wall and CPU not swapped
+    assert usage.ci_bars(31.0, 150.0, 2) == (
+        "CPU within 180 CPU-min (over the aim 120); wall over 30 min on 8 cores "
+        "(this machine: 2 cores)")
+    assert usage.ci_bars(20.0, 181.0, 8).startswith("CPU over 180 CPU-min (over the aim 120); "
+                                                    "wall within 30")
+
+
+def test_ci_command_refuses_a_garbled_figure():
+    script = Path(usage.__file__)
+    ok = subprocess.run([sys.executable, str(script), "ci", "44.8", "271.4"],
+                        capture_output=True, text=True)
+    assert ok.returncode == 0 and ok.stdout.startswith("CPU over 180 CPU-min")
+    for args in (["ci", "x", "1"], ["ci", "nan", "1"], ["ci", "-1", "1"], ["ci", "1"]):
+        bad = subprocess.run([sys.executable, str(script), *args], capture_output=True,
+                             text=True)
+        assert bad.returncode != 0 and bad.stdout == ""

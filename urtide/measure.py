@@ -444,6 +444,27 @@ def spur_dbc(t, v, f_carrier, f_offset, t_start, t_stop, n_samples=None):
     return max(sidebands_dbc(t, v, f_carrier, f_offset, t_start, t_stop, n_samples))
 
 
+# ---------------------------------------------------------------- averages
+
+def window_mean(t, x, t_start, t_stop):
+    """The time average of x over the record's samples in [t_start, t_stop]: the
+    trapezoidal integral over those samples divided by the time from the first of them to
+    the last (no interpolation at the window's ends, so a window's mean depends only on the
+    samples in it). Garbled input raises ValueError: unequal lengths, time not increasing,
+    an empty or reversed window, fewer than two samples in it."""
+    t, x = _waveform(t, x, "t", "x")
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if not t_stop > t_start:
+        raise ValueError(f"window [{t_start!r}, {t_stop!r}] is empty or reversed")
+    sel = (t >= t_start) & (t <= t_stop)
+    ts, xs = t[sel], x[sel]
+    if ts.size < 2:
+        raise ValueError(f"{ts.size} samples between {t_start!r} and {t_stop!r} s: a mean "
+                         f"needs two")
+    return float(np.trapezoid(xs, ts) / (ts[-1] - ts[0]))
+
+
 # ---------------------------------------------------------------- power
 
 def mean_power(t, i_supply, vdd, t_start, t_stop, convention="ngspice"):

@@ -40,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from urtide.measure import crossings
+from urtide.measure import crossings, window_mean
 from urtide.spice import ROOT, SpiceError, corner_includes, read_wrdata, run
 
 VMIN, VMAX = 0.35, 0.80          # control window (V): the pump's matched window
@@ -620,14 +620,6 @@ def table_deck(env, segments, tmax, wave, from_en=False, options=None):
     return text + "\n".join(ctl) + "\n"
 
 
-def _mean_over(t, x, ta, tb):
-    sel = (t >= ta) & (t <= tb)
-    ts, xs = t[sel], x[sel]
-    if ts.size < 2:
-        raise SpiceError(f"no samples between {ta!r} and {tb!r} s")
-    return float(np.trapezoid(xs, ts) / (ts[-1] - ts[0]))
-
-
 def _chain(env, vctrl, codes, guess, folder, name, acc, options, margin_scale=1.0):
     """One chain: {code: {"f", "i", "vring"}} or None for a code that got too few periods."""
     a = replace(acc, margin=acc.margin * margin_scale)
@@ -645,8 +637,8 @@ def _chain(env, vctrl, codes, guess, folder, name, acc, options, margin_scale=1.
             continue
         ta, tb, f = got
         # i(vsense): the current from vdd through the ammeter into vdd_ro, the ring and V2I
-        out[seg.code] = {"f": f, "i": _mean_over(t, w["i(vsense)"], ta, tb),
-                         "vring": _mean_over(t, w["v(vring)"], ta, tb)}
+        out[seg.code] = {"f": f, "i": window_mean(t, w["i(vsense)"], ta, tb),
+                         "vring": window_mean(t, w["v(vring)"], ta, tb)}
     return out
 
 

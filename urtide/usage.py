@@ -350,6 +350,26 @@ def bars_line(signoff_times, tests_time):
             f"{verdict(wall, WALL_BAR_MIN)} {WALL_BAR_MIN:.0f}")
 
 
+def ci_bars(wall_min, cpu_min, cores):
+    """.ci/run's clause on the whole CI (its wall minutes and the CPU-minutes of all its
+    children, as it timed them) against the bars, on a machine of `cores` cores."""
+    verdict = lambda x, bar: "within" if x <= bar else "over"  # noqa: E731
+    return (f"CPU {verdict(cpu_min, CPU_BAR_MIN)} {CPU_BAR_MIN:.0f} CPU-min "
+            f"({verdict(cpu_min, CPU_AIM_MIN)} the aim {CPU_AIM_MIN:.0f}); wall "
+            f"{verdict(wall_min, WALL_BAR_MIN)} {WALL_BAR_MIN:.0f} min on 8 cores (this "
+            f"machine: {cores} cores)")
+
+
+def _minutes(name, text):
+    try:
+        x = float(text)
+    except ValueError as exc:
+        raise UsageError(f"{name} {text!r} is not a number of minutes") from exc
+    if not x >= 0:
+        raise UsageError(f"{name} {text!r} is not a number of minutes")
+    return x
+
+
 def main(argv):
     if argv[:1] == ["ngspice"]:
         print("\n".join(usage_lines(*usage_of(parent_named("ngspice")))), flush=True)
@@ -359,7 +379,12 @@ def main(argv):
         text, complete = table(build, ROOT / "signoff")
         print(text)
         return 0 if complete else 1
-    print("usage: python3 urtide/usage.py ngspice | table [BUILD]", file=sys.stderr)
+    if argv[:1] == ["ci"] and len(argv) == 3:
+        print(ci_bars(_minutes("wall", argv[1]), _minutes("CPU", argv[2]),
+                      len(os.sched_getaffinity(0))))
+        return 0
+    print("usage: python3 urtide/usage.py ngspice | table [BUILD] | ci WALL_MIN CPU_MIN",
+          file=sys.stderr)
     return 2
 
 
