@@ -220,8 +220,8 @@ fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 ## Results in detail
 
 The README's Results and docs/datasheet.md hold the rows of the clean-clone `.ci/run` of
-016542b (whose spec/values.csv matched those of 64069ef and d0ec9c3 in every row, place and
-figure); the
+89183b9 (whose spec/values.csv matched those of 016542b, 64069ef and d0ec9c3 in every row,
+place and figure); the
 figures below come from the CI of d0ec9c3 (its run folders' command logs) unless a
 figure names another. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
 extraction, the LEF abstract and its committed copy, ring_range on bench ring_core,
