@@ -78,6 +78,9 @@ set_load 0.027 [get_ports hold]
 set_load 0.044 [get_ports en_cp]
 set_load 0.070 [get_ports en_ring]
 set_load 0.028 [get_ports en_div]
+#   en_reg: the ring's supply regulator's enable, a small enable inverter's gates (a few fF),
+#   with 10 fF of wire (an estimate)
+set_load 0.020 [get_ports en_reg]
 #   locked, search_fail, reg_rdata: the host's register interface, which is outside the
 #   IP: a kit flop's D input (a few fF) and 10 fF of wire stand for it.
 set_load 0.015 [get_ports {locked search_fail reg_rdata[*]}]
@@ -102,7 +105,7 @@ set_output_delay {*}$outside -min 0.0 $host_outputs
 # of it: the release rule switches the pump and the divider on at one rising edge, with
 # 9.8 ns or more to the next one (rtl/pll_ctrl.sv's header), and a band change settles
 # for SETTLE_CYCLES before a count. No analog input has a hold time.
-set analog_outputs [get_ports {band[*] icp[*] s[*] hold en_cp en_ring en_div}]
+set analog_outputs [get_ports {band[*] icp[*] s[*] hold en_cp en_ring en_div en_reg}]
 set analog_max [expr {$ref_period - 2.0}]
 set_output_delay {*}$outside -max $analog_max $analog_outputs
 set_output_delay {*}$outside -min 0.0 $analog_outputs

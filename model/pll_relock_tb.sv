@@ -40,7 +40,7 @@ module pll_relock_tb;
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
-  logic       hold, en_cp, en_ring, en_div, locked, search_fail;
+  logic       hold, en_cp, en_ring, en_div, en_reg, locked, search_fail;
   logic       fb;
   real        vctrl_v, fvco_hz, phase_err_s;
 
@@ -53,8 +53,8 @@ module pll_relock_tb;
   pll_ctrl ctrl (
       .clk_ref(ref_clk), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .band(band), .icp(icp), .s(s),
-      .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .locked(locked),
-      .search_fail(search_fail)
+      .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .en_reg(en_reg),
+      .locked(locked), .search_fail(search_fail)
   );
 
   pll_model model (

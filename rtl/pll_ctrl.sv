@@ -59,6 +59,11 @@
 //   lock (in the end-band trial, its failure).
 // - Standby: taken from every state but BIAS at the next rising edge, the filter held
 //   at vhold; a wake with a valid code needs no search (WAKE, RELEASE, TRACK).
+// - Regulated mode: control bit regulate selects the ring's supply regulator; en_reg is
+//   regulate while en_ring is high, a flop loaded with the same next state as en_ring, so
+//   the regulator runs only with the ring (off in BIAS, STANDBY, FAIL and RESTART). The
+//   search, lock and standby are the same in both modes; a write of the bit takes effect
+//   at the next rising edge, and a start write after it searches in the new mode.
 // - Registers (written at clk_ref's rising edge while reg_we = 1; reg_rdata
 //   combinational): 0 control, 1 band, 2 ndiv, 3 status, 4..8 the pump code table,
 //   9..15 read 0. Reset values in the marked block of parameters below.
@@ -99,6 +104,7 @@ module pll_ctrl #(
     parameter logic [4:0] BAND_RESET        = 5'd16,  // band code out of reset
     parameter int         NDIV_RESET        = 12,     // N out of reset (clamped to 8..12)
     parameter bit         LOL_RESTART_RESET = 1'b1,   // control bit lol_restart out of reset
+    parameter bit         REGULATE_RESET    = 1'b0,   // control bit regulate out of reset
     // 1: start in TRACK with the reset codes (the state after a search), code valid;
     // for a loop started near lock (co-simulation). 0: the whole start-up.
     parameter bit         START_TRACKING    = 1'b0,
@@ -121,6 +127,7 @@ module pll_ctrl #(
     output logic       en_cp,
     output logic       en_ring,
     output logic       en_div,
+    output logic       en_reg,
     output logic       locked,
     output logic       search_fail
 );
@@ -332,6 +339,8 @@ module pll_ctrl #(
   logic       standby_q, standby_d;
   logic       manual_q, manual_d;
   logic       lolr_q, lolr_d;       // lol_restart
+  logic       reg_q, reg_d;         // regulate: the ring's supply regulator selected
+  logic       en_reg_q;             // en_reg: regulate while en_ring is high
   logic       lol_q, lol_d;         // sticky loss of lock
   logic       refused_q, refused_d; // sticky wr_refused
   logic       rlost_q, rlost_d;     // sticky ref_lost
@@ -340,6 +349,7 @@ module pll_ctrl #(
   logic [2:0] s_q, s_d;             // N - 8
   logic [4:0][3:0] icp_tab_q, icp_tab_d;  // [N - 8]
   logic [3:0] outs_q;               // {hold, en_cp, en_ring, en_div}
+  logic [3:0] outs_next;            // outs_of(state_d)
 
   logic       start_req;
   logic       ev_rl;
@@ -351,7 +361,7 @@ module pll_ctrl #(
   logic       busy, in_standby;
 
   logic [8:0] acc_sum;
-  logic       w_start, w_standby, w_manual, w_lolr, w_clr_lol, w_clr_refused, w_clr_rlost;
+  logic       w_start, w_standby, w_manual, w_lolr, w_reg, w_clr_lol, w_clr_refused, w_clr_rlost;
   logic [4:0] w_band;
   logic [3:0] w_icp;
   logic [2:0] w_s;
@@ -359,6 +369,7 @@ module pll_ctrl #(
   logic [3:0] icp8, icp9, icp10, icp11, icp12;  // the table's entries
 
   assign ev_rl = rl_r2 && !ack_q;
+  assign outs_next = outs_of(state_d);
 
   // cycles in a row without an fb edge, this cycle's delta included
   assign quiet_next = (delta != '0) ? 7'd0 : (quiet_q == 7'h7F) ? quiet_q : quiet_q + 1'b1;
@@ -375,7 +386,7 @@ module pll_ctrl #(
   endfunction
 
   // fields of a written word
-  assign {w_lolr, w_manual, w_standby, w_start} = reg_wdata[3:0];
+  assign {w_reg, w_lolr, w_manual, w_standby, w_start} = reg_wdata[4:0];
   assign {w_clr_rlost, w_clr_refused, w_clr_lol} = reg_wdata[5:3];
   assign w_band = reg_wdata[4:0];
   assign w_icp  = reg_wdata[3:0];
@@ -401,6 +412,7 @@ module pll_ctrl #(
     standby_d   = standby_q;
     manual_d    = manual_q;
     lolr_d      = lolr_q;
+    reg_d       = reg_q;
     lol_d       = lol_q;
     refused_d   = refused_q;
     rlost_d     = rlost_q;
@@ -421,6 +433,7 @@ module pll_ctrl #(
           standby_d = w_standby;
           manual_d  = w_manual;
           lolr_d    = w_lolr;
+          reg_d     = w_reg;
         end
         A_BAND: begin
           if (state_q == ST_STEP || state_q == ST_VERIFY || state_q == ST_NEAR || trial_q)
@@ -730,6 +743,8 @@ module pll_ctrl #(
       standby_q <= 1'b0;
       manual_q  <= 1'b0;
       lolr_q    <= LOL_RESTART_RESET;
+      reg_q     <= REGULATE_RESET;
+      en_reg_q  <= REGULATE_RESET & RESET_OUTS[1];
       lol_q     <= 1'b0;
       refused_q <= 1'b0;
       rlost_q   <= 1'b0;
@@ -756,6 +771,8 @@ module pll_ctrl #(
       standby_q <= standby_d;
       manual_q  <= manual_d;
       lolr_q    <= lolr_d;
+      reg_q     <= reg_d;
+      en_reg_q  <= reg_d & outs_next[1];
       lol_q     <= lol_d;
       refused_q <= refused_d;
       rlost_q   <= rlost_d;
@@ -763,7 +780,7 @@ module pll_ctrl #(
       tries_q   <= tries_d;
       s_q       <= s_d;
       icp_tab_q <= icp_tab_d;
-      outs_q    <= outs_of(state_d);
+      outs_q    <= outs_next;
     end
 
   // ------------------------------------------------------------------ outputs
@@ -782,6 +799,7 @@ module pll_ctrl #(
   assign en_cp       = outs_q[2] & ~rl_flag;
   assign en_ring     = outs_q[1];
   assign en_div      = outs_q[0];
+  assign en_reg      = en_reg_q;
   assign locked      = locked_q & ~rl_flag;
   assign search_fail = fail_q;
 
@@ -793,7 +811,7 @@ module pll_ctrl #(
 
   always_comb
     case (reg_addr)
-      A_CTRL:   reg_rdata = {4'b0000, lolr_q, manual_q, standby_q, 1'b0};
+      A_CTRL:   reg_rdata = {3'b000, reg_q, lolr_q, manual_q, standby_q, 1'b0};
       A_BAND:   reg_rdata = {3'b000, band_q};
       A_NDIV:   reg_rdata = 8'd8 + {5'b00000, s_q};
       A_STATUS: reg_rdata = {valid_q, in_standby, rlost_q, refused_q, lol_q, busy,

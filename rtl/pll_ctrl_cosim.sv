@@ -7,8 +7,8 @@
 //   din[2:0]   = {clk_ref, fb, rst}
 //                rst: active high, asynchronous; a bench that does not reset the
 //                logic ties it to 0.
-//   dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div,
-//                 locked, search_fail}
+//   dout[18:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div,
+//                 en_reg, locked, search_fail}
 // Compile defines (defaults in brackets):
 //   -DBAND=<0..31> [16]   band code out of reset
 //   -DNDIV=<8..12> [12]   N out of reset: s = N - 8, icp = pll_ctrl's pump code table
@@ -23,12 +23,15 @@
 //                         runs its whole start-up from BIAS (ring off, hold 1).
 //                         The preset of en_div is 0 here (see "Operating point"): the
 //                         divider is released at 1 ps, as TRACK's entry releases it.
+//   -DREGULATE            the control bit regulate set out of reset (pll_ctrl's
+//                         REGULATE_RESET): en_reg follows en_ring, the ring's supply
+//                         regulator on while the ring runs. Without it the direct mode.
 //   -DLOCK_START=<0..23> [0]  with START_TRACKING: passing windows that the lock
 //                         detector holds as counted out of reset, so `locked` rises that
 //                         many reference edges sooner (pll_ctrl's LOCK_START).
 //   -DOP_PRESET           see "Operating point" below.
 // Plusarg (Icarus): `vvp pll_ctrl_cosim.vvp +print_preset` prints one line
-//   `preset_dout = <18 binary digits, msb first>`, the value of dout out of reset for
+//   `preset_dout = <19 binary digits, msb first>`, the value of dout out of reset for
 //   the defines given, and exits 0: the bits that a deck writes with `~`. A build
 //   for Verilator leaves it out (see below).
 // Reset: a power-on reset pulls pll_ctrl's rst_n low at simulation time 0 (the
@@ -71,7 +74,7 @@
 
 module pll_ctrl_cosim (
     input  logic [ 2:0] din,
-    output logic [17:0] dout
+    output logic [18:0] dout
 );
 
   localparam int BAND_PRESET = `BAND;
@@ -82,6 +85,11 @@ module pll_ctrl_cosim (
   localparam bit TRACKING = 1'b1;
 `else
   localparam bit TRACKING = 1'b0;
+`endif
+`ifdef REGULATE
+  localparam bit REGULATED = 1'b1;
+`else
+  localparam bit REGULATED = 1'b0;
 `endif
 `ifdef OP_PRESET
   localparam bit OP_PRESET_ON = 1'b1;
@@ -97,9 +105,9 @@ module pll_ctrl_cosim (
   logic [ 4:0] band;
   logic [ 3:0] icp;
   logic [ 2:0] s;
-  logic        hold, en_cp, en_ring, en_div, locked, search_fail;
-  logic [17:0] codes;
-  logic [17:0] preset;  // codes out of reset, taken at 1 ps
+  logic        hold, en_cp, en_ring, en_div, en_reg, locked, search_fail;
+  logic [18:0] codes;
+  logic [18:0] preset;  // codes out of reset, taken at 1 ps
 
   assign {clk_ref, fb, rst} = din;
 
@@ -116,9 +124,9 @@ module pll_ctrl_cosim (
   initial begin
     por_n  = 1'b1;
     out_on = 1'b0;
-    preset = 18'd0;
+    preset = 19'd0;
     #0 por_n = 1'b0;
-    #1 preset = TRACKING ? (codes & ~18'b100) : codes;  // en_div is dout[2]
+    #1 preset = TRACKING ? (codes & ~19'b1000) : codes;  // en_div is dout[3]
 `ifndef VERILATOR
     // Icarus only: under d_cosim a Verilator build that calls $test$plusargs hung at
     // the start of the transient (tests/test_rtl.py, ngspice 45, Verilator 5.046)
@@ -137,6 +145,7 @@ module pll_ctrl_cosim (
       .BAND_RESET    (BAND_CODE),
       .NDIV_RESET    (NDIV_PRESET),
       .START_TRACKING(TRACKING),
+      .REGULATE_RESET(REGULATED),
       .LOCK_START    (LOCK_PRESET)
   ) u_ctrl (
       .clk_ref    (clk_ref),
@@ -153,12 +162,13 @@ module pll_ctrl_cosim (
       .en_cp      (en_cp),
       .en_ring    (en_ring),
       .en_div     (en_div),
+      .en_reg     (en_reg),
       .locked     (locked),
       .search_fail(search_fail)
   );
 
-  assign codes = {band, icp, s, hold, en_cp, en_ring, en_div, locked, search_fail};
-  assign dout  = out_on ? (codes ^ (OP_PRESET_ON ? preset : 18'd0)) : 18'd0;
+  assign codes = {band, icp, s, hold, en_cp, en_ring, en_div, en_reg, locked, search_fail};
+  assign dout  = out_on ? (codes ^ (OP_PRESET_ON ? preset : 19'd0)) : 19'd0;
 
   // reg_rdata (the status word) is not brought out.
   /* verilator lint_off UNUSEDSIGNAL */

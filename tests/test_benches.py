@@ -127,7 +127,7 @@ def test_printed_leaves_out_what_was_not_measured():
 
 def test_loop_deck_takes_the_logic_outputs_in_dout_order():
     env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
-    bits = [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 0, 0]
+    bits = [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0]
     text = loop.deck(env, bits, 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
     lines = text.splitlines()
     actrl = next(ln for ln in lines if ln.startswith("actrl "))
@@ -136,8 +136,8 @@ def test_loop_deck_takes_the_logic_outputs_in_dout_order():
         ("~" if b else "") + n + "_d" for n, b in zip(logic.OUT_NODES, bits)]
     k = lines.index(logic.pll_instance()[0])
     assert lines[k + 1] == logic.pll_instance()[1]
-    with pytest.raises(SpiceError, match="17 preset bits"):
-        loop.deck(env, bits[:17], 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
+    with pytest.raises(SpiceError, match="18 preset bits"):
+        loop.deck(env, bits[:18], 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
 
 
 # ------------------------------------------------------------ standby bench figures

@@ -376,23 +376,23 @@ def test_sv_runs_under_verilator(tmp_path):
 # ---------------------------------------------------------------- the logic and the bench
 
 def test_parse_preset_and_the_pump_code_known_answer():
-    bits = logic.parse_preset("VCD info\npreset_dout = 010101100100011000\n")
-    assert bits == [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 0, 0]
-    assert logic.pump_code(bits) == 12          # dout[12:9] = 1100
-    assert logic.pump_code(logic.parse_preset("preset_dout = 100001000000011100")) == 8
-    assert logic.pump_code([0] * 5 + [0, 0, 1, 1] + [0] * 9) == 3
+    bits = logic.parse_preset("VCD info\npreset_dout = 0101011001000110100\n")
+    assert bits == [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0]
+    assert logic.pump_code(bits) == 12          # dout[13:10] = 1100
+    assert logic.pump_code(logic.parse_preset("preset_dout = 1000010000000111000")) == 8
+    assert logic.pump_code([0] * 5 + [0, 0, 1, 1] + [0] * 10) == 3
     assert logic.OUT_NODES[logic.ICP] == ("icp3", "icp2", "icp1", "icp0")
 
 
 def test_pump_code_refuses_a_short_preset():
-    with pytest.raises(logic.LogicError, match="17 preset bits"):
-        logic.pump_code([0] * 17)
+    with pytest.raises(logic.LogicError, match="18 preset bits"):
+        logic.pump_code([0] * 18)
 
 
 @pytest.mark.parametrize("text", [
-    "", "preset_dout = 0101\n", "preset_dout = 01010110010001110x\n",
-    "preset_dout = 10000110010001110\n", "preset = 100001100100011100\n",
-    "preset_dout = 010101100100011100\npreset_dout = 010101100100011100\n"])
+    "", "preset_dout = 0101\n", "preset_dout = 010101100100011100x\n",
+    "preset_dout = 010101100100011100\n", "preset = 1000011001000111000\n",
+    "preset_dout = 0101011001000111000\npreset_dout = 0101011001000111000\n"])
 def test_parse_preset_missing_or_garbled_fails(text):
     with pytest.raises(logic.LogicError, match="preset_dout"):
         logic.parse_preset(text)

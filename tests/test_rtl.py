@@ -136,7 +136,7 @@ def preset_bits(band, ndiv, tracking):
     bits = [(band >> (4 - i)) & 1 for i in range(5)]
     bits += [(PUMP_CODE >> (3 - i)) & 1 for i in range(4)]
     bits += [((ndiv - 8) >> (2 - i)) & 1 for i in range(3)]
-    bits += [0, 1, 1, 0, 0, 0] if tracking else [1, 0, 0, 0, 0, 0]
+    bits += [0, 1, 1, 0, 0, 0, 0] if tracking else [1, 0, 0, 0, 0, 0, 0]
     return "".join(str(b) for b in bits)
 
 
@@ -156,7 +156,7 @@ def print_preset(folder, vvp_file):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = [l for l in result.stdout.splitlines() if l.strip()]
     assert len(lines) == 1, result.stdout
-    m = re.fullmatch(r"preset_dout = ([01]{18})", lines[0])
+    m = re.fullmatch(r"preset_dout = ([01]{19})", lines[0])
     assert m, lines[0]
     return m.group(1)
 
@@ -205,14 +205,14 @@ def run_deck(folder, deck_text=None):
     return run([tool("ngspice"), "-b", deck], folder)
 
 
-def check_smoke(result, band, ndiv, lock_at_us=LOCK_AT_US):
+def check_smoke(result, band, ndiv, lock_at_us=LOCK_AT_US, en_code=7):
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     figs = figures(log, SMOKE_FIGURES)
     assert figs["band_code"] == band, log
     assert figs["icp_code"] == PUMP_CODE, log
     assert figs["s_code"] == ndiv - 8, log
-    assert figs["en_code"] == 7, log
+    assert figs["en_code"] == en_code, log
     assert figs["hold_code"] == 0 and figs["search_fail_code"] == 0, log
     assert figs["codes_steady"] == 1, log
     assert 0 <= figs["codes_valid_ns"] < 0.2, log
@@ -225,6 +225,13 @@ def test_cosim_smoke_icarus(tmp_path, band, ndiv):
     build_vvp(tmp_path, band, ndiv, "START_TRACKING")
     figs = check_smoke(run_deck(tmp_path), band, ndiv)
     assert figs["codes_valid_ns"] > 0  # d_cosim gives 0 at the operating point
+
+
+def test_cosim_regulated_mode(tmp_path):
+    """With -DREGULATE the control bit regulate is set out of reset: en_reg follows
+    en_ring, high while the loop tracks (en_code 15 = en_reg, en_div, en_ring, en_cp)."""
+    build_vvp(tmp_path, 13, 12, "START_TRACKING", "REGULATE")
+    check_smoke(run_deck(tmp_path), 13, 12, en_code=15)
 
 
 def test_cosim_lock_start(tmp_path):

@@ -5,7 +5,7 @@
    the pump code icp3..icp0, the divider's s, hold, the enables, locked, search_fail).
    Built with -DNDIV=N -DSTART_TRACKING it starts tracking with the register block's
    presets for N, and `vvp ... +print_preset` prints the outputs' preset as one line
-   'preset_dout = <18 binary digits>' (preset_bits, parse_preset). -DBAND=B sets the band
+   'preset_dout = <19 binary digits>' (preset_bits, parse_preset). -DBAND=B sets the band
    preset, and -DOP_PRESET puts the preset on the outputs at the operating point
    (build_logic: the loop deck's logic). pump_code reads icp among the bits, and
    pump_code_table gives the register block's pump code for each N = 8..12.
@@ -32,7 +32,8 @@ from urtide.model import FREF, ROOT
 COSIM = [ROOT / "rtl" / "pll_ctrl_cosim.sv", ROOT / "rtl" / "pll_ctrl.sv"]
 # pll_ctrl_cosim's dout, most significant first: the nodes of the loop deck's logic outputs
 OUT_NODES = ("band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
-             "s2", "s1", "s0", "hold", "en_cp", "en_ring", "en_div", "locked", "search_fail")
+             "s2", "s1", "s0", "hold", "en_cp", "en_ring", "en_div", "en_reg", "locked",
+             "search_fail")
 ICP = slice(OUT_NODES.index("icp3"), OUT_NODES.index("icp0") + 1)
 # The control inputs of spice/pll.spice's pll, in its pin order: the outputs but locked and
 # search_fail, which leave the IP
@@ -81,18 +82,18 @@ def preset_bits(folder, ndiv, band=None, op_preset=False, name="pll_ctrl_cosim",
 
 
 def parse_preset(text):
-    """The 18 preset bits from the one 'preset_dout = <18 binary digits>' line that
+    """The 19 preset bits from the one 'preset_dout = <19 binary digits>' line that
     pll_ctrl_cosim prints with +print_preset; none, two, or a garbled one fails."""
     found = re.findall(r"^\s*preset_dout\s*=\s*(\S+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise LogicError(f"{len(found)} 'preset_dout' lines from the logic, not one")
-    if not re.fullmatch(r"[01]{18}", found[0]):
-        raise LogicError(f"preset_dout {found[0]!r} is not 18 binary digits")
+    if not re.fullmatch(r"[01]{19}", found[0]):
+        raise LogicError(f"preset_dout {found[0]!r} is not 19 binary digits")
     return [int(c) for c in found[0]]
 
 
 def pump_code(bits):
-    """The pump code (icp3..icp0) among the preset bits (dout[12:9])."""
+    """The pump code (icp3..icp0) among the preset bits (dout[13:10])."""
     if len(bits) != len(OUT_NODES):
         raise LogicError(f"{len(bits)} preset bits, not {len(OUT_NODES)}")
     return int("".join(str(b) for b in bits[ICP]), 2)

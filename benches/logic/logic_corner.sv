@@ -47,7 +47,9 @@
 //     code, the trial (busy), locked after more than 128 and fewer than 512 cycles, then
 //     busy 0, code_valid 1, no search_fail, locked held for 200 cycles, vctrl inside
 //     the control window, the band kept.
-//   standby with wake (1 a corner, N = 10): lock, standby for 5 us (ring, pump and
+//   standby with wake (2 a corner, N = 10, in the direct and in the regulated mode:
+//     control bit regulate written after reset and kept by every control write, en_reg
+//     on while tracking and after the wake, off in standby): lock, standby for 5 us (ring, pump and
 //     divider off within 2 cycles, hold on, band kept, no fb edge, status bits),
 //     wake: no search (the band never moves, hold never rises), the pump on at the
 //     divider's release, fb's first edge within a period of it, locked rising, and the
@@ -142,14 +144,14 @@ module logic_corner (
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
-  logic hold, en_cp, en_ring, en_div, locked, search_fail;
+  logic hold, en_cp, en_ring, en_div, en_reg, locked, search_fail;
   logic fb_dut;
 
   pll_ctrl dut (
       .clk_ref(ref_clk), .rst_n(rst_n), .fb(fb_dut), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .band(band), .icp(icp), .s(s),
-      .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .locked(locked),
-      .search_fail(search_fail)
+      .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .en_reg(en_reg),
+      .locked(locked), .search_fail(search_fail)
   );
 
   // the model's inputs: from the DUT, or from the bench while it measures the bands
@@ -277,14 +279,22 @@ module logic_corner (
   endtask
 
   // ---------------------------------------------------------------- monitors
-  // Invariants, checked 1 ps after every change of the four enables (they change
+  // Invariants, checked 1 ps after every change of the five enables (they change
   // together at a reference edge, or by the watchdog): the pump never runs while the
-  // filter is held, nor without the ring and the divider.
+  // filter is held, nor without the ring and the divider; the regulator is on exactly
+  // while the ring runs in the regulated mode (en_reg = control bit regulate and en_ring,
+  // the bit read from the register block's flop).
   bit monitor_on = 1'b0;
-  int bad_hold_cp = 0, bad_cp_off = 0;
-  always @(hold, en_cp, en_ring, en_div) begin
+  int bad_hold_cp = 0, bad_cp_off = 0, bad_reg = 0;
+  always @(hold, en_cp, en_ring, en_div, en_reg) begin
     #1;
     if (monitor_on && rst_n) begin
+      if (en_reg !== (dut.reg_q & en_ring)) begin
+        if (bad_reg == 0)
+          check(1'b0, $sformatf("en_reg %b with regulate %b and en_ring %b", en_reg, dut.reg_q,
+                                en_ring));
+        bad_reg++;
+      end
       if (hold && en_cp) begin
         if (bad_hold_cp == 0) check(1'b0, "en_cp 1 while hold 1");
         bad_hold_cp++;
@@ -630,7 +640,12 @@ module logic_corner (
     trial = d[2];
   endtask
 
-  // From reset: start-up, search, release, lock. Returns through ok whether it locked.
+  // The control register's mode bits that the cases write with every control write
+  // (8'h10: the regulated mode; 0: the direct mode, the reset value).
+  logic [7:0] ctl_mode = 8'h00;
+
+  // From reset: start-up, search, release, lock (the mode ctl_mode written first when it
+  // is not the reset value). Returns through ok whether it locked.
   task automatic start_search_lock(input int n, input bit check_lock, output bit ok);
     int got, e;
     logic [7:0] d;
@@ -643,6 +658,7 @@ module logic_corner (
     do_reset();
     monitor_on = 1'b1;
     rec_start();
+    if (ctl_mode != 8'h00) wr(4'd0, ctl_mode);
     wr(4'd2, 8'(n));
     rd(4'd2, d);
     check(d == 8'(n), $sformatf("ndiv reads %0d after writing %0d", d, n));
@@ -908,25 +924,33 @@ module logic_corner (
     end_case();
   endtask
 
-  task automatic case_standby_wake();
+  // regulated: the same case in the regulated mode (control bit regulate written after
+  // reset and kept by every control write); en_reg checked on in TRACK, off in standby.
+  task automatic case_standby_wake(input bit regulated);
     bit ok;
     int e, moves, rises;
     logic [4:0] kept;
     logic [7:0] d;
     real t_wake, t_set;
-    begin_case("standby with wake, N=10", 1'b1);
+    begin_case(regulated ? "standby with wake, N=10, regulated mode" : "standby with wake, N=10",
+               1'b1);
     ref_period = TREF;
+    ctl_mode = regulated ? 8'h18 : 8'h00;  // regulate with lol_restart kept at 1
     start_search_lock(10, 1'b1, ok);
     check(ok, "no lock before standby");
+    check(en_reg === regulated, $sformatf("en_reg %b while tracking", en_reg));
     kept = band;
+    rd(4'd0, d);
+    check(d[4] === regulated, $sformatf("control reads %b", d));
     rd(4'd3, d);
-    wr(4'd0, 8'h0A);  // standby, lol_restart kept
+    wr(4'd0, 8'h0A | ctl_mode);  // standby, lol_restart kept
     cycles(1);
     @(negedge ref_clk);
     #1;
     check(en_ring === 1'b0 && en_div === 1'b0 && en_cp === 1'b0 && hold === 1'b1,
           $sformatf("standby: hold %b en_cp %b en_ring %b en_div %b (1 0 0 0 expected)", hold,
                     en_cp, en_ring, en_div));
+    check(en_reg === 1'b0, "en_reg on in standby");
     check(locked === 1'b0, "locked in standby");
     check(band == kept, "band changed in standby");
     rd(4'd3, d);
@@ -940,7 +964,7 @@ module logic_corner (
     check(en_ring === 1'b0 && band == kept, "ring on or band moved during standby");
     // wake
     rec_start();
-    wr(4'd0, 8'h08);
+    wr(4'd0, 8'h08 | ctl_mode);
     t_wake = t_us() - TREF * 1e-6 / 2.0;  // the write took effect at the last rising edge
     check_wake_release(t_wake);
     wait_locked(1'b1, 200, e);
@@ -955,7 +979,9 @@ module logic_corner (
     check(moves == 0 && rises == 0,
           $sformatf("a search ran on wake: %0d band moves, %0d hold rises", moves, rises));
     check(band == kept, "band after the wake differs from the kept code");
+    check(en_reg === regulated, $sformatf("en_reg %b after the wake", en_reg));
     hold_lock(100, "after the wake");
+    ctl_mode = 8'h00;
     end_case();
   endtask
 
@@ -1552,7 +1578,8 @@ module logic_corner (
     case_unreachable(1'b0);
     case_end_trial(1'b1);
     case_end_trial(1'b0);
-    case_standby_wake();
+    case_standby_wake(1'b0);
+    case_standby_wake(1'b1);
     case_latched_start(1, 0);
     case_latched_start(2, 10);
     case_latch_in_track(1'b1, 11);

@@ -3,8 +3,8 @@
 //
 // Instances of rtl/pll_ctrl.sv: the defaults (cold start); START_TRACKING with band 19
 // and N = 11; N out of range below (3: clamped to 8) with lol_restart 0 and other pump
-// codes; N out of range above (20: clamped to 12). One rtl/pll_ctrl_cosim.sv (default
-// defines), whose dout goes to ngspice.
+// codes and the regulated mode out of reset; N out of range above (20: clamped to 12). One
+// rtl/pll_ctrl_cosim.sv (default defines), whose dout goes to ngspice.
 // Sequence: reset asserted at 5 ns with no clock edge before it; the reset values
 // checked before any clock edge; the reference and fb (a 50 MHz clock 3 ns after the
 // reference) running with the reset held; the release; 40 us of the start-up, the
@@ -37,34 +37,35 @@ module reset_tb;
   logic [4:0] band[NI];
   logic [3:0] icp[NI];
   logic [2:0] s[NI];
-  logic       hold[NI], en_cp[NI], en_ring[NI], en_div[NI], locked[NI], search_fail[NI];
+  logic       hold[NI], en_cp[NI], en_ring[NI], en_div[NI], en_reg[NI], locked[NI],
+              search_fail[NI];
 
   pll_ctrl d0 (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(rdata[0]), .band(band[0]), .icp(icp[0]), .s(s[0]),
       .hold(hold[0]), .en_cp(en_cp[0]), .en_ring(en_ring[0]), .en_div(en_div[0]),
-      .locked(locked[0]), .search_fail(search_fail[0]));
+      .en_reg(en_reg[0]), .locked(locked[0]), .search_fail(search_fail[0]));
 
   pll_ctrl #(.BAND_RESET(5'd19), .NDIV_RESET(11), .START_TRACKING(1'b1)) d1 (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(rdata[1]), .band(band[1]), .icp(icp[1]), .s(s[1]),
       .hold(hold[1]), .en_cp(en_cp[1]), .en_ring(en_ring[1]), .en_div(en_div[1]),
-      .locked(locked[1]), .search_fail(search_fail[1]));
+      .en_reg(en_reg[1]), .locked(locked[1]), .search_fail(search_fail[1]));
 
-  pll_ctrl #(.BAND_RESET(5'd0), .NDIV_RESET(3), .LOL_RESTART_RESET(1'b0),
+  pll_ctrl #(.BAND_RESET(5'd0), .NDIV_RESET(3), .LOL_RESTART_RESET(1'b0), .REGULATE_RESET(1'b1),
              .ICP_N8(4'd1), .ICP_N9(4'd2), .ICP_N10(4'd4), .ICP_N11(4'd7), .ICP_N12(4'd15)) d2 (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(rdata[2]), .band(band[2]), .icp(icp[2]), .s(s[2]),
       .hold(hold[2]), .en_cp(en_cp[2]), .en_ring(en_ring[2]), .en_div(en_div[2]),
-      .locked(locked[2]), .search_fail(search_fail[2]));
+      .en_reg(en_reg[2]), .locked(locked[2]), .search_fail(search_fail[2]));
 
   pll_ctrl #(.BAND_RESET(5'd31), .NDIV_RESET(20)) d3 (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(rdata[3]), .band(band[3]), .icp(icp[3]), .s(s[3]),
       .hold(hold[3]), .en_cp(en_cp[3]), .en_ring(en_ring[3]), .en_div(en_div[3]),
-      .locked(locked[3]), .search_fail(search_fail[3]));
+      .en_reg(en_reg[3]), .locked(locked[3]), .search_fail(search_fail[3]));
 
-  logic [17:0] dout;
+  logic [18:0] dout;
   pll_ctrl_cosim dc (.din({clk_ref, fb, ~rst_n}), .dout(dout));
 
   // ------------------------------------------------------------ bookkeeping
@@ -79,13 +80,14 @@ module reset_tb;
     end
   endtask
 
-  // 10 ports an instance, then the wrapper's dout
-  localparam int NPORTS = 10 * NI + 1;
+  // 11 ports an instance, then the wrapper's dout
+  localparam int NP = 11;
+  localparam int NPORTS = NP * NI + 1;
   bit [NPORTS-1:0] seen = '0;
   bit watching = 1'b0;
   bit watch_dout = 1'b0;
-  string pname[10] = '{"reg_rdata", "band", "icp", "s", "hold", "en_cp", "en_ring",
-                       "en_div", "locked", "search_fail"};
+  string pname[NP] = '{"reg_rdata", "band", "icp", "s", "hold", "en_cp", "en_ring",
+                       "en_div", "en_reg", "locked", "search_fail"};
 
   task automatic flag(input int k, input bit u);
     if (u && !seen[k]) begin
@@ -95,15 +97,16 @@ module reset_tb;
       if (k == NPORTS - 1)
         $display("FAIL [%s] output cosim.dout is unknown: x or z (at %0.3f ns)", phase, $realtime);
       else
-        $display("FAIL [%s] output d%0d.%s is unknown: x or z (at %0.3f ns)", phase, k / 10,
-                 pname[k%10], $realtime);
+        $display("FAIL [%s] output d%0d.%s is unknown: x or z (at %0.3f ns)", phase, k / NP,
+                 pname[k%NP], $realtime);
     end
   endtask
 
   task automatic sample_unknown();
     bit [NPORTS-2:0] u;
     for (int i = 0; i < NI; i++)
-      u[10*i +: 10] = {$isunknown(search_fail[i]), $isunknown(locked[i]),
+      u[NP*i +: NP] = {$isunknown(search_fail[i]), $isunknown(locked[i]),
+                       $isunknown(en_reg[i]),
                        $isunknown(en_div[i]), $isunknown(en_ring[i]), $isunknown(en_cp[i]),
                        $isunknown(hold[i]), $isunknown(s[i]), $isunknown(icp[i]),
                        $isunknown(band[i]), $isunknown(rdata[i])};
@@ -115,11 +118,11 @@ module reset_tb;
   always #1 if (watch_dout) flag(NPORTS - 1, $isunknown(dout));
   always @(dout) if (watch_dout) #0 flag(NPORTS - 1, $isunknown(dout));
   always @(rdata[0], band[0], icp[0], s[0], hold[0], en_cp[0], en_ring[0], en_div[0],
-           locked[0], search_fail[0], rdata[1], band[1], icp[1], s[1], hold[1], en_cp[1],
-           en_ring[1], en_div[1], locked[1], search_fail[1], rdata[2], band[2], icp[2],
-           s[2], hold[2], en_cp[2], en_ring[2], en_div[2], locked[2], search_fail[2],
-           rdata[3], band[3], icp[3], s[3], hold[3], en_cp[3], en_ring[3], en_div[3],
-           locked[3], search_fail[3])
+           en_reg[0], locked[0], search_fail[0], rdata[1], band[1], icp[1], s[1], hold[1],
+           en_cp[1], en_ring[1], en_div[1], en_reg[1], locked[1], search_fail[1], rdata[2],
+           band[2], icp[2], s[2], hold[2], en_cp[2], en_ring[2], en_div[2], en_reg[2],
+           locked[2], search_fail[2], rdata[3], band[3], icp[3], s[3], hold[3], en_cp[3],
+           en_ring[3], en_div[3], en_reg[3], locked[3], search_fail[3])
     if (watching) #0 sample_unknown();
 
   initial #0.002 watch_dout = 1'b1;  // the wrapper drives dout from 1 ps
@@ -159,8 +162,9 @@ module reset_tb;
     check(band[3] === 5'd31 && icp[3] === 4'd12 && s[3] === 3'd4 && ctl(3) === 4'b1000,
           $sformatf("%s: d3 band %0d icp %0d s %0d ctl %b", when, band[3], icp[3], s[3], ctl(3)));
     for (int i = 0; i < NI; i++)
-      check(locked[i] === 1'b0 && search_fail[i] === 1'b0,
-            $sformatf("%s: d%0d locked %b search_fail %b", when, i, locked[i], search_fail[i]));
+      check(locked[i] === 1'b0 && search_fail[i] === 1'b0 && en_reg[i] === 1'b0,
+            $sformatf("%s: d%0d locked %b search_fail %b en_reg %b", when, i, locked[i],
+                      search_fail[i], en_reg[i]));
   endtask
 
   logic [7:0] d;
@@ -174,7 +178,7 @@ module reset_tb;
     sample_unknown();
     check_reset_values("in reset");
     reg_addr = 4'd0; #0.5;
-    check(rdata[0] === 8'h08 && rdata[2] === 8'h00, $sformatf("control reads %h, %h", rdata[0], rdata[2]));
+    check(rdata[0] === 8'h08 && rdata[2] === 8'h10, $sformatf("control reads %h, %h", rdata[0], rdata[2]));
     reg_addr = 4'd3; #0.5;
     check(rdata[0] === 8'h04 && rdata[1] === 8'h80,
           $sformatf("status reads %h (busy), %h (code_valid)", rdata[0], rdata[1]));
@@ -199,6 +203,10 @@ module reset_tb;
           $sformatf("d0 after 40 us: locked %b band %0d ctl %b", locked[0], band[0], ctl(0)));
     check(locked[1] === 1'b1 && band[1] === 5'd19 && ctl(1) === 4'b0111,
           $sformatf("d1 after 40 us: locked %b band %0d ctl %b", locked[1], band[1], ctl(1)));
+    // en_reg: the regulated mode (d2's reset value) while the ring runs, low in d0
+    check(en_reg[2] === 1'b1 && en_ring[2] === 1'b1 && en_reg[0] === 1'b0,
+          $sformatf("after 40 us: d2 en_reg %b en_ring %b, d0 en_reg %b", en_reg[2], en_ring[2],
+                    en_reg[0]));
 
     phase = "reset during a search";
     reg_we = 1'b0;

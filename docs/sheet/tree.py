@@ -45,6 +45,8 @@ CTRL_PORTS = {
     "en_cp": ("clk_ref (gated by the fb-domain watchdog)", "pump enable"),
     "en_ring": ("clk_ref", "ring and V2I enable"),
     "en_div": ("clk_ref", "divider enable"),
+    "en_reg": ("clk_ref", "the ring's supply regulator on: control bit regulate while en_ring "
+               "is high (a flop of its own)"),
     "locked": ("clk_ref (gated by the fb-domain watchdog)", "the lock detector's output"),
     "search_fail": ("clk_ref", "the band search's end-band trial failed (safe state)"),
 }
@@ -119,7 +121,7 @@ def ctrl_ports(root):
 # meaning); a reset source is a flop (its reset block line), "P:NAME" (a parameter's
 # default), "0" (a constant), or "state:..." (a function of the reset state).
 REGISTERS = [
-    (0, "control", "A_CTRL", "{4'b0000, lolr_q, manual_q, standby_q, 1'b0}", [
+    (0, "control", "A_CTRL", "{3'b000, reg_q, lolr_q, manual_q, standby_q, 1'b0}", [
         ("0", "start", "w", "0",
          "write 1: restart the ring (RESTART, 4 cycles with en_ring low, when it runs), then "
          "RING (a new search, or the manual band); ignored in BIAS and in standby; reads 0"),
@@ -128,7 +130,10 @@ REGISTERS = [
         ("2", "manual", "r/w", "manual_q", "1: no search, use the band register"),
         ("3", "lol_restart", "r/w", "lolr_q",
          "after a loss of lock: 1 restarts the search, 0 keeps the band with the loop running"),
-        ("7:4", "-", "r", "0", "read 0"),
+        ("4", "regulate", "r/w", "reg_q",
+         "1: the regulated mode, the ring's supply regulator on while the ring runs (en_reg); "
+         "0: the direct mode"),
+        ("7:5", "-", "r", "0", "read 0"),
     ]),
     (1, "band", "A_BAND", "{3'b000, band_q}", [
         ("4:0", "band", "r/w", "band_q",

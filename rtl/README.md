@@ -3,7 +3,7 @@
 | File | What it is |
 |---|---|
 | `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header states the states, their timings and the rules in short, with their reasons; this page has their derivations, the register map and the clock-domain crossings. |
-| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[17:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
+| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[18:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, en_reg, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DREGULATE` (control bit regulate set out of reset), `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
 Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
 around the loop model `model/pll_model.sv` at every corner's committed parameters, in a
@@ -18,7 +18,9 @@ pll_ctrl`, no `$dlatch`) and compiles the wrapper; `make logic` runs the bench t
 ## Ports
 
 As in the block table, except that `reg_addr` is 4 bits wide (`reg_addr[3:0]`): the
-register block has nine registers. `rst_n` resets every flop asynchronously. Holding
+register block has nine registers; and one output more, `en_reg` (the ring's supply
+regulator on: control bit regulate while `en_ring` is high, a flop loaded with the same
+next state as `en_ring`, so it never runs without the ring). `rst_n` resets every flop asynchronously. Holding
 `rst_n` low until vdd is within its range is recommended, no longer a condition: the ring
 starts differentially when `en_ring` rises with the supply up (its start-up holds,
 spice/ring.spice), and the reset holds `en_ring` low; a ring that comes up latched anyway
@@ -315,7 +317,7 @@ table give 2).
 
 | addr | name | bits |
 |---|---|---|
-| 0 | control | 0 start (write 1: restart, a new search or the manual band: through RESTART when `en_ring` is high or in RESTART, RING at once from FAIL or STANDBY; ignored in BIAS and in standby; reads 0), 1 standby (r/w, reset 0), 2 manual (r/w, reset 0: no search, use the band register), 3 lol_restart (r/w, reset `LOL_RESTART_RESET` = 1); 7:4 read 0 |
+| 0 | control | 0 start (write 1: restart, a new search or the manual band: through RESTART when `en_ring` is high or in RESTART, RING at once from FAIL or STANDBY; ignored in BIAS and in standby; reads 0), 1 standby (r/w, reset 0), 2 manual (r/w, reset 0: no search, use the band register), 3 lol_restart (r/w, reset `LOL_RESTART_RESET` = 1), 4 regulate (r/w, reset `REGULATE_RESET` = 0: 1 selects the regulated mode, the ring's supply regulator on while the ring runs, output `en_reg`; 0 the direct mode); 7:5 read 0 |
 | 1 | band | 4:0 the band code; a write sets it and marks it valid (`code_valid`) at once, except during a search (STEP, NEAR, VERIFY and the end-band trial), when it is refused and `wr_refused` set |
 | 2 | ndiv | N = 8..12 (s = N - 8; icp = the table's code for N); a write outside 8..12 is refused (N unchanged) and sets `wr_refused` |
 | 3 | status | 0 locked, 1 search_fail, 2 busy (BIAS to RELEASE, WAKE, RESTART, and TRACK in the end-band trial: a start-up, a restart, a search or a wake under way), 3 lol (sticky loss of lock), 4 wr_refused (sticky), 5 ref_lost (sticky: the watchdog saw the reference stop), 6 in standby (in STANDBY now), 7 code_valid; write 1 to bits 3..5 to clear them; the other bits are read only |
@@ -388,7 +390,7 @@ ngspice's transient (Verilator 5.046, ngspice 45).
     .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
     actrl [ref_d fb_d rst_d]
     + [band4_d band3_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d s2_d s1_d s0_d
-    +  hold_d en_cp_d en_ring_d en_div_d locked_d search_fail_d] pll_ctrl_cosim
+    +  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d] pll_ctrl_cosim
     .model pll_ctrl_cosim d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p
     aout [band4_d ... search_fail_d] [band4 ... search_fail] from_logic
     .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
