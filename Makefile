@@ -66,7 +66,7 @@ SIGNOFF_ONE = ( rc=0; $(PYTHON) docs/datasheet.py stamp-begin $(1) --run $(BUILD
 	  echo $$rc > $(BUILD)/usage/$(call name_of,$(1)).rc ) \
 	  > $(BUILD)/usage/$(call name_of,$(1)).out 2>&1 &
 
-.PHONY: venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start loop ring test pytest signoff pending plots datasheet clean
+.PHONY: venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start supply loop ring test pytest signoff pending plots datasheet clean
 
 help: ## list the targets (needs no PDK_ROOT)
 	@echo 'Urtide: make TARGET [CORNER=tt|ss|ff] [N=8..12]; every target but help needs PDK_ROOT.'
@@ -181,6 +181,9 @@ ring: $(PY_READY) netlist layout ## the band tuning curves at CORNER (bench ring
 
 start: $(PY_READY) netlist layout ## the oscillator path's start at CORNER (bench ring_start): supply ramps, a dip, the start kicker
 	signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") ring_start --corner $(CORNER)
+
+supply: $(PY_READY) netlist layout ## the ring's supply pushing at CORNER (bench supply_push): DC and at 1 and 10 MHz, the time-interval error of a 5 mV tone
+	signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") supply_push --corner $(CORNER)
 
 loop: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
 	signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N)

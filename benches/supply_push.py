@@ -55,6 +55,13 @@ pushing at 1 and 10 MHz in MHz/V, the time-interval errors of a 5 mV tone in ps 
 pushes the ring 31 to 58 %/V; the 10 MHz tone of 5 mV
 moves the output by 32 to 73 ps p-p, several times the random-jitter row's 12 ps.
 
+After the bias's mend (cells/bias.sch: unit currents within 1 %/V of vdd; the same commands,
+tree of the mend, at tt and ss_cold): k_vdd 140 MHz/V (24 %/V) at tt and 230 MHz/V (39 %/V) at
+ss_cold; the tones' pushing and time-interval errors stay as they were (160 and 160 MHz/V,
+200 and 48 ps at tt; 240 and 250 MHz/V, 330 and 73 ps at ss_cold), since above the V2I's
+bias filter (about 160 kHz, cells/v2i.sch) the bias's share was cut already: what is left
+is the V2I's own supply path and the buffers', the regulated mode's work.
+
 Environment: signoff's SIGNOFF_* variables (urtide.bench.corner_env). Prints 'name = value'
 lines only for the figures; exits non-zero when any simulation or measurement fails.
 """

@@ -152,8 +152,13 @@ The ring starts from any power-up: a ring that comes up latched in its common-mo
 ring_start (row start_failures, the project's own) at all five corners and by the logic
 bench's latched-ring cases. The four faults of the specification (two in circuits, one in
 the logic, one in the ring's layout) and one more in the PFD's layout are planted and
-caught. Open (`signoff/pending`): the ring's supply regulator, which the specification
-names as later work, is not built; two targets of the project's own on the output side are
+caught. The bias's unit currents ignore the supply (row bias_supply, the project's own,
+bench bias_op at all five corners), and bench supply_push measures the ring's supply
+pushing at the 600 MHz point, DC and at 1 and 10 MHz, with the loop model's time-interval
+error of a 5 mV tone (`signoff sim signoff/urtide.toml supply_push --corner C`; no row reads
+it until the regulated mode is built, so `signoff run` does not run it). Control bit
+regulate and the logic's output en_reg select the regulated mode. Open (`signoff/pending`):
+the ring's supply regulator, which the specification names as later work, is not built; two targets of the project's own on the output side are
 missed after three attempts each (the spacing, 9.9 against 8 ps; the power, 5.82 against 5
 mW); CI's bars, 180 CPU-minutes and 30 minutes on this machine kind, are missed (the last
 clean-clone CI's figures and the levers left: *Commands in detail*).

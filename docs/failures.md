@@ -1277,3 +1277,17 @@ trial's sizes.
   Fix: the loop deck sets both flip-flop outputs (qu, qd) in its initial condition, so the
   reset NAND clears both in the operating point, and the loop starts with UP and DN low (a
   scratch rerun of that deck: vctrl moved 0.7 mV before the first reference edge).
+
+## The supply (cells/bias.sch; benches bias_op, supply_push)
+
+- **The bias moved its unit currents by 50 to 83 %/V of vdd** (bench bias_op's supply
+  figures on the cut before, ib_cp 54.5 %/V at tt, 81.3 at ss), and every current of the
+  macro with them: about 40 % of the ring's 31 to 58 %/V of supply pushing (bench
+  supply_push, commit 1ba0a26). Cause: channel-length modulation, MN2's and MP2's drains
+  followed vdd while their diodes did not. Fix: PMOS cascodes on a line that follows vdd, a
+  regulated cascode on MN2, vbp trimmed by a replica of its test device (bfdafda). Shown by:
+  `signoff sim signoff/urtide.toml bias_op --corner C`, unit_supply_pct_per_v 0.229 / 0.655 /
+  0.229 %/V at tt / ss / ff (0.98 %/V at most at the crossings, by hand on their headers).
+  The unit currents moved with the new core (ss +11.6 %, ff -9.5 %, ss_cold +6.6 %, ff_hot
+  -5.2 %), so the model parameters were regenerated; figures in other files that quote the
+  bias's currents at the crossings (cells/v2i.sch's 14 to 31 uA) predate it.
