@@ -151,6 +151,19 @@ def ndiv_from_env():
     return int(value)
 
 
+def mode_from_env():
+    """The mode from SIGNOFF_MODE (a row's parameter mode): unset or 0, the direct mode.
+    The regulated mode (1) is not built in this bench yet (signoff/pending): it fails, so
+    that no row reads the direct mode's figures as the regulated mode's; any other value
+    fails too."""
+    raw = os.environ.get("SIGNOFF_MODE", "").strip()
+    if raw in ("", "0", "0.0"):
+        return "direct"
+    if raw in ("1", "1.0"):
+        raise SpiceError("SIGNOFF_MODE = 1: the loop bench has no regulated-mode run yet")
+    raise SpiceError(f"SIGNOFF_MODE = {raw!r} is not 0 (direct) or 1 (regulated)")
+
+
 WAVE_NAMES = ["v(ref)", "v(fb)", "v(locked)", "v(clk0)", "i(vdd)", "v(xpll.vctrl)"]
 
 
@@ -358,6 +371,7 @@ def side_runs(env, folder, band, vctrl):
 def main():
     env = bench.corner_env()
     ndiv = ndiv_from_env()
+    mode_from_env()
     num = numerics_from_env()
     folder = env["dir"]
     vdd = env["vdd"]

@@ -53,6 +53,8 @@ vdd vdd 0 {vdd}
 vsense vdd vdd_ro 0
 ven en_src 0 {vdd}
 ren en_src en 1k
+vereg ereg_src 0 0
+rereg ereg_src ereg 1k
 vvc vc_src 0 0.35
 rvc vc_src vctrl 1k
 cvc vctrl 0 1p
@@ -66,7 +68,7 @@ vb3 b3_src 0 0
 rb3 b3_src b3 1k
 vb4 b4_src 0 0
 rb4 b4_src b4 1k
-xosc vctrl en en b4 b3 b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vring vdd_ro vdd 0 osc_core
+xosc vctrl en en ereg b4 b3 b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vring vdd_ro vdd 0 osc_core
 xlanes ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vbp en vdd 0 osc_lanes
 .ic v(ph0)=0 v(ph4)={0.7*vdd}
 * ---- end: the circuit of urtide.ring.deck_head

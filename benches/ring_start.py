@@ -131,6 +131,7 @@ class Case:
     en_high: bool        # the enable follows the supply (True) or rises EN_DELAY later
     band: int
     vctrl: float
+    regulated: bool = False   # the regulated mode: the regulator's enable is the enable's
 
 
 # The 2 us ramp with the enable high runs the ring through most of the ramp, so it takes the
@@ -143,6 +144,11 @@ CASES = [
     Case("ramp200n_en_low_b0_lo", "ramp", 200e-9, False, 0, ring.VMIN),
     Case("ramp2u_en_low_b31_hi", "ramp", 2e-6, False, 31, ring.VMAX),
     Case("dip_en_high_b10_lo", "dip", 0.0, True, 10, ring.VMIN),
+    # the regulated mode (the regulator's start, cells/ldo.sch): the ramp with the enables
+    # high at the window's top in band 0 (the least headroom), and the enables rising
+    # after the supply in band 31 at the window's bottom (a wake: vring starts from 0)
+    Case("ramp200n_en_high_b0_hi_reg", "ramp", 200e-9, True, 0, ring.VMAX, True),
+    Case("ramp200n_en_low_b31_lo_reg", "ramp", 200e-9, False, 31, ring.VMIN, True),
 ]
 
 
@@ -168,6 +174,7 @@ def source_lines(case, vdd):
     lines, and t_up: the band's 1-bits follow the supply, its 0-bits and vctrl are held."""
     sup, en, t_up = supply_and_up(case, vdd)
     lines = [f"vdd vdd 0 {sup}", ring.AMMETER, f"ven en_src 0 {en}", "ren en_src en 1k",
+             f"vereg ereg_src 0 {en if case.regulated else 0}", "rereg ereg_src ereg 1k",
              f"vvc vc_src 0 {case.vctrl:.6f}", "rvc vc_src vctrl 1k", "cvc vctrl 0 1p"]
     for b in range(5):
         lines += [f"vb{b} b{b}_src 0 {sup if (case.band >> b) & 1 else 0}",
@@ -267,7 +274,7 @@ def deck(env, case, tstep=TSTEP):
         OPTIONS,
         *sources,
         "* the oscillator path's core: bias, V2I and the ring, whose en is the kicker's output",
-        f"xosc vctrl en ren b4 b3 b2 b1 b0 {ring.PHASES} vbp vring vdd_ro vdd 0 osc_core",
+        f"xosc vctrl en ren ereg b4 b3 b2 b1 b0 {ring.PHASES} vbp vring vdd_ro vdd 0 osc_core",
         "* lane 0's phase buffer with its lane load and dclk wire, clocking the divider;",
         "* each phase's wire to its buffers (spice/ring_harness.spice's osc_lanes)",
         "xbuf0 ph0 ph4 clk0 vbp en vdd 0 phase_buf",
@@ -361,7 +368,9 @@ def main():
         print("ring_start: the ring does not run at the end of " + ", ".join(fails),
               file=sys.stderr)
     times = [r["t_run"] for r in results if r["t_run"] is not None]
+    fails_reg = [c.name for c, r in zip(CASES, results) if c.regulated and not r["runs"]]
     out = [("start_failures", len(fails)), ("start_cases", len(CASES)),
+           ("start_failures_regulated", len(fails_reg)),
            ("start_kicks_max", max(r["kicks"] for r in results))]
     if times:
         out.append(("start_time_max_us", f"{max(times) * 1e6:.2f}"))

@@ -1,30 +1,39 @@
 #!/usr/bin/env python3
-"""supply_push: the ring's supply pushing at the 600 MHz point (command bench, run by signoff).
+"""supply_push: the ring's supply pushing at the 600 MHz point, in the direct and in the
+regulated mode (command bench, run by signoff).
 
-The deck is the ring benches' oscillator path (urtide.ring's deck: the bias block, the
-V2I, the ring with its band banks, the eight phase buffers with their lane loads), every
-block on the one supply vdd, as in the loop; the enable and the band lines that are high
+The deck is the ring benches' oscillator path (urtide.ring's deck: the bias block, the ring's
+supply regulator with the V2I and the ring behind it, the ring's band banks, the eight phase
+buffers with their lane loads), every block on the one supply vdd, as in the loop; the
+enable, the band lines that are high and, in the regulated mode, the regulator's enable
 follow vdd, as the logic's outputs do (a voltage-controlled source on each, a bench
-stimulus), vctrl is held to ground.
+stimulus); vctrl is held to ground.
 
 The point: the band that the logic's search chooses for 600 MHz at the corner and the ring
-deck's vctrl for 600 MHz in it (urtide.preset.search_preset, the loop's preset).
+deck's vctrl for 600 MHz in it in the direct mode (urtide.preset.search_preset, the loop's
+preset). The regulated mode runs at the same band and vctrl (f0_reg_mhz: its frequency
+there).
 
-Figures:
-  - k_vdd_mhz_per_v, k_vdd_pct_per_v: the DC pushing (urtide.supply.dc_pushing) from runs
-    at vdd - 20 mV, vdd and vdd + 20 mV, each from its own operating point, 16 periods
-    settled and 40 counted (f0_mhz: the middle run's frequency).
-  - push_1mhz_mhz_per_v, push_10mhz_mhz_per_v: the pushing at 1 and 10 MHz, from one run
-    with two tones of 10 mV, 10 mV sin(2 pi 1 MHz t) + 10 mV sin(2 pi 10 MHz t), on vdd
-    from the operating point at the nominal supply: every period's frequency, fitted over
-    0.1 to 1.1 us (one period of the 1 MHz tone, ten of the 10 MHz one) with a cubic for
-    the slow nodes' drift (urtide.supply.tone_fit); the magnitudes of the transfers.
-  - tie_5mv_1mhz_ps, tie_5mv_10mhz_ps: the peak-to-peak time-interval error at the output
-    of a 5 mV tone at 1 and 10 MHz (urtide.supply.tone_tie_pp_s): the tone's pushing scaled
-    to 5 mV, through the loop at N = 12 on the corner's committed model parameters
+Figures (the suffix _reg: the regulated mode):
+  - k_vdd_mhz_per_v, k_vdd_pct_per_v, k_vdd_reg_...: the DC pushing
+    (urtide.supply.dc_pushing) from runs at vdd - 20 mV, vdd and vdd + 20 mV, each from its
+    own operating point, 16 periods settled and 40 counted (f0_mhz, f0_reg_mhz: the middle
+    runs' frequencies); k_vdd_ratio = |k_vdd_reg| / |k_vdd|.
+  - push_10mhz_reg_mhz_per_v, tie_5mv_10mhz_reg_ps: the regulated mode's pushing at 10 MHz,
+    from a run with a 10 mV tone, 10 mV sin(2 pi 10 MHz t), on vdd from the operating point
+    at the nominal supply: every period's frequency, fitted over 0.1 to 0.3 us (two of the
+    tone's periods) with a cubic for the slow nodes' drift (urtide.supply.tone_fit), the
+    magnitude of the transfer; and the peak-to-peak time-interval error at the output of a
+    5 mV tone at 10 MHz (urtide.supply.tone_tie_pp_s): the tone's pushing scaled to 5 mV,
+    through the loop at N = 12 on the corner's committed model parameters
     (model/params/CORNER.txt), in the point's band with the register block's pump code for
     N = 12 (urtide.logic.pump_code_table). The ring's pushing alone: the supply's effect on
     the pump, the PFD and the divider is not in it.
+  - With URTIDE_PUSH_TONES=full (make supply, for the datasheet; not in CI, for its time):
+    in both modes one run with two tones, 10 mV sin(2 pi 1 MHz t) + 10 mV sin(2 pi 10 MHz t),
+    fitted over 0.1 to 1.1 us (one period of the 1 MHz tone, ten of the 10 MHz one), in
+    place of the 10 MHz run: push_1mhz_mhz_per_v, push_10mhz_mhz_per_v, tie_5mv_1mhz_ps,
+    tie_5mv_10mhz_ps and the same with _reg.
 
 Accuracy: 50 time steps a period at most (33 ps, the loop bench's step) in every run, the
 ring deck's own options (trap, ngspice's default tolerances); URTIDE_PUSH_CONVERGENCE=1 runs
@@ -67,6 +76,7 @@ lines only for the figures; exits non-zero when any simulation or measurement fa
 """
 
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -76,10 +86,11 @@ from urtide.spice import SpiceError, read_wrdata, run
 F_OUT = 600e6
 NDIV = 12
 DV = 0.02                        # the DC runs' supply step either side (V)
-TONES_HZ = (1e6, 10e6)
+TONES_HZ = (1e6, 10e6)           # the two-tone run's tones (the full set)
 TONE_V = 0.01                    # each tone's amplitude on vdd (V)
 TIE_V = 0.005                    # the tone of the time-interval error figures (V)
-FIT = (0.1e-6, 1.1e-6)           # the tone fit's window (s): whole periods of both tones
+FIT = (0.1e-6, 1.1e-6)           # the two-tone fit's window (s): whole periods of both
+FIT_10M = (0.1e-6, 0.3e-6)       # the 10 MHz run's window: two periods
 STEPS = 50                       # time steps a period
 DC_ACC = ring.Accuracy(nper=40, settle=16, steps=STEPS, min_settle_s=5e-9)
 
@@ -97,12 +108,15 @@ def numerics():
     return STEPS, DC_ACC, ring.OPTIONS
 
 
-def supply_lines(head, supply, band, title):
+def supply_lines(head, supply, band, mode, title):
     """head (urtide.ring.deck_at's lines) with the supply source replaced by `supply`
-    (source lines between vdd and 0), the enable source and the band sources that are
-    high made to follow v(vdd); each source must be there once."""
+    (source lines between vdd and 0), the enable source, the band sources that are high
+    and, in the regulated mode, the regulator's enable made to follow v(vdd); each source
+    must be there once."""
+    if mode not in ring.MODES:
+        raise SpiceError(f"mode {mode!r} is not one of {ring.MODES}")
     out = []
-    seen = {"vdd": 0, "ven": 0}
+    seen = {"vdd": 0, "ven": 0, "vereg": 0}
     for ln in head:
         name = ln.split()[0] if ln.split() else ""
         if name == "vdd":
@@ -111,6 +125,10 @@ def supply_lines(head, supply, band, title):
         elif name == "ven":
             out.append("even en_src 0 vdd 0 1")
             seen["ven"] += 1
+        elif name == "vereg":
+            out.append("evereg ereg_src 0 vdd 0 1" if mode == "regulated" else
+                       "vereg ereg_src 0 0")
+            seen["vereg"] += 1
         elif name.startswith("vb") and name[2:].isdigit():
             b = int(name[2:])
             out.append(f"eb{b} b{b}_src 0 vdd 0 1" if (band >> b) & 1 else
@@ -132,29 +150,43 @@ def with_options(head, options):
     return head[:hits[0]] + [options] + head[hits[0] + 1:]
 
 
-def dc_run(env, band, vctrl, vdd, folder, name, num):
-    """The frequency (Hz) at supply vdd (V), from its own operating point; num:
+def dc_run(env, band, vctrl, vdd, mode, folder, name, num):
+    """The frequency (Hz) at supply vdd (V) in mode, from its own operating point; num:
     numerics()."""
     _, acc, options = num
     head = supply_lines(ring.deck_at(env, band, vctrl, name), [f"vdd vdd 0 {vdd:.6f}"],
-                        band, name)
+                        band, mode, name)
     ctl = ring.control_head() + ring.run_block("dc", f"{F_OUT:.6e}", 1.1, acc) + \
         ring.control_tail()
     log = run("\n".join(with_options(head, options) + ctl) + "\n", folder, name=name)
     return ring.parse(log, ["dc"], acc.nper, acc.settle_tol)["dc"]["f"]
 
 
-def tone_run(env, band, vctrl, folder, num, name="tone"):
-    """(t_mid, f) of every period in the run with the tones on vdd; num: numerics()."""
+def tone_sources(vdd, tones):
+    """The supply as sources in series from vdd down to ground, one a tone: the last
+    carries the supply's dc (the operating point's), each sin(0 or vdd, 10 mV, f_m) from
+    t = 0."""
+    fs = sorted(tones, reverse=True)
+    if not fs or len(set(fs)) != len(fs) or min(fs) <= 0:
+        raise SpiceError(f"tones {tones!r} are not distinct positive frequencies")
+    nodes = ["vdd"] + [f"vdd_t{k}" for k in range(len(fs) - 1)] + ["0"]
+    src = []
+    for k, fm in enumerate(fs):
+        name = "vdd" if k == 0 else f"vtone{k}"
+        level = f"dc {vdd:.6f} sin({vdd:.6f}" if k == len(fs) - 1 else "0 sin(0"
+        src.append(f"{name} {nodes[k]} {nodes[k + 1]} {level} {TONE_V:g} {fm:g})")
+    return src
+
+
+def tone_run(env, band, vctrl, mode, tones, window, folder, num, name):
+    """(t_mid, f) of every period in a run with 10 mV tones at `tones` (Hz) on vdd in mode,
+    from the operating point at the nominal supply, to the end of window."""
     steps, _, options = num
-    vdd = env["vdd"]
-    f_lo, f_hi = TONES_HZ
-    src = [f"vdd vdd vdd_t 0 sin(0 {TONE_V:g} {f_hi:g})",
-           f"vdd_lo vdd_t 0 dc {vdd:.6f} sin({vdd:.6f} {TONE_V:g} {f_lo:g})"]
-    head = with_options(supply_lines(ring.deck_at(env, band, vctrl, name), src, band, name),
-                        options)
+    src = tone_sources(env["vdd"], tones)
+    head = with_options(supply_lines(ring.deck_at(env, band, vctrl, name), src, band, mode,
+                                     name), options)
     step = 1.0 / (steps * F_OUT)
-    tstop = FIT[1] + 10e-9
+    tstop = window[1] + 10e-9
     wave = Path(folder) / f"{name}.txt"
     ctl = ring.control_head() + [
         f"tran {step:.4e} {tstop:.4e} 0 {step:.4e}",
@@ -166,52 +198,81 @@ def tone_run(env, band, vctrl, folder, num, name="tone"):
     return supply.period_frequencies(measure.crossings(w["time"], w["vd"], 0.0, "rise"))
 
 
+def tone_set():
+    """The tone runs: 'rows' (the default: the regulated mode's 10 MHz tone, which a row
+    reads) or 'full' (URTIDE_PUSH_TONES=full, make supply: the two-tone run in both modes,
+    1 and 10 MHz, for the datasheet)."""
+    value = os.environ.get("URTIDE_PUSH_TONES", "rows")
+    if value not in ("rows", "full"):
+        raise SpiceError(f"URTIDE_PUSH_TONES must be rows or full, got {value!r}")
+    return value
+
+
 def main():
     env = bench.corner_env()
     corner = env["SIGNOFF_CORNER"]
     folder = env["dir"]
     vdd = env["vdd"]
     num = numerics()
+    tones = tone_set()
     pre = preset.search_preset(env, F_OUT, folder / "preset")
     band, vctrl = pre.band, pre.vctrl
     vdds = [vdd - DV, vdd, vdd + DV]
-    jobs = [lambda v=v, k=k: dc_run(env, band, vctrl, v, folder, f"dc{k}", num)
-            for k, v in enumerate(vdds)]
-    jobs.append(lambda: tone_run(env, band, vctrl, folder, num))
-    *freqs, (tm, fi) = bench.two_at_a_time(jobs)
-    k, share = supply.dc_pushing(vdds, freqs)
-    fits = supply.tone_fit(tm, fi, TONES_HZ, *FIT)
-    push = {fm: supply.sine_transfer(p, TONE_V) for fm, p in fits.items()}
+    jobs, keys = [], []
+    for mode in ring.MODES:
+        for k, v in enumerate(vdds):
+            jobs.append(lambda v=v, k=k, m=mode: dc_run(env, band, vctrl, v, m, folder,
+                                                        f"dc_{m}{k}", num))
+            keys.append(("dc", mode, k))
+    runs = [("regulated", TONES_HZ, FIT)] if tones == "full" else \
+        [("regulated", (10e6,), FIT_10M)]
+    if tones == "full":
+        runs.insert(0, ("direct", TONES_HZ, FIT))
+    for mode, tn, win in runs:
+        jobs.append(lambda m=mode, tn=tn, win=win: tone_run(env, band, vctrl, m, tn, win,
+                                                            folder, num, f"tone_{m}"))
+        keys.append(("tone", mode, tn))
+    res = dict(zip(keys, bench.two_at_a_time(jobs)))
 
     committed = model.read_params(preset.committed_path(env))
     code = logic.pump_code_table(folder / "logic")[NDIV]
     i_cp, k_vco, _ = model.loop_values(committed, band, NDIV, code)
     loop = (i_cp, k_vco, NDIV, committed["r1_ohm"], committed["c1_f"], committed["c2_f"])
-    tie = {fm: supply.tone_tie_pp_s(h, TIE_V, fm, F_OUT, loop) for fm, h in push.items()}
 
-    with open(folder / "point.txt", "w") as fh:
-        fh.write(f"corner {corner}: band {band}, vctrl {vctrl:.4f} V\n")
-        for v, f in zip(vdds, freqs):
-            fh.write(f"vdd {v:.3f} V: {f / 1e6:.4f} MHz\n")
-        for fm, h in push.items():
-            fh.write(f"tone {fm / 1e6:g} MHz: pushing {h.real / 1e6:.2f} {h.imag / 1e6:+.2f}j "
-                     f"MHz/V, TIE of 5 mV {tie[fm] * 1e12:.2f} ps p-p\n")
-        fh.write(f"loop: N {NDIV}, code {code}, I_cp {i_cp * 1e6:.2f} uA, K_vco "
-                 f"{k_vco / 1e6:.1f} MHz/V\n")
+    sig = supply.significant
+    out = [("band", f"{band}"), ("vctrl_v", f"{vctrl:.3f}")]
+    lines = [f"corner {corner}: band {band}, vctrl {vctrl:.4f} V, tones {tones}",
+             f"loop: N {NDIV}, code {code}, I_cp {i_cp * 1e6:.2f} uA, K_vco "
+             f"{k_vco / 1e6:.1f} MHz/V"]
+    kdc = {}
+    for mode in ring.MODES:
+        freqs = [res[("dc", mode, k)] for k in range(3)]
+        k, share = supply.dc_pushing(vdds, freqs)
+        kdc[mode] = k
+        sfx = "" if mode == "direct" else "_reg"
+        lines += [f"{mode}: vdd {v:.3f} V: {f / 1e6:.4f} MHz" for v, f in zip(vdds, freqs)]
+        out += [(f"f0{sfx}_mhz", f"{freqs[1] / 1e6:.1f}"), (f"k_vdd{sfx}_mhz_per_v", sig(k / 1e6)),
+                (f"k_vdd{sfx}_pct_per_v", sig(100 * share))]
+    out.append(("k_vdd_ratio", sig(abs(kdc["regulated"]) / abs(kdc["direct"]))))
+    rows = []
     with open(folder / "tone.csv", "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["t_mid_s", "f_hz"])
-        w.writerows((f"{a:.6e}", f"{b:.1f}") for a, b in zip(tm, fi))
-
+        w.writerow(["mode", "t_mid_s", "f_hz"])
+        for mode, tn, win in runs:
+            tm, fi = res[("tone", mode, tn)]
+            w.writerows((mode, f"{a:.6e}", f"{b:.1f}") for a, b in zip(tm, fi))
+            sfx = "" if mode == "direct" else "_reg"
+            for fm, ph in supply.tone_fit(tm, fi, tn, *win).items():
+                h = supply.sine_transfer(ph, TONE_V)
+                tie = supply.tone_tie_pp_s(h, TIE_V, fm, F_OUT, loop)
+                lines.append(f"{mode}: tone {fm / 1e6:g} MHz: pushing {h.real / 1e6:.2f} "
+                             f"{h.imag / 1e6:+.2f}j MHz/V, TIE of 5 mV {tie * 1e12:.2f} ps p-p")
+                tag = f"{fm / 1e6:g}mhz"
+                rows += [(f"push_{tag}{sfx}_mhz_per_v", sig(abs(h) / 1e6)),
+                         (f"tie_5mv_{tag}{sfx}_ps", sig(tie * 1e12))]
+    (folder / "point.txt").write_text("\n".join(lines) + "\n")
     # Digits: two significant digits each (the header's convergence run)
-    sig = supply.significant
-    out = [("band", f"{band}"), ("vctrl_v", f"{vctrl:.3f}"), ("f0_mhz", f"{freqs[1] / 1e6:.1f}"),
-           ("k_vdd_mhz_per_v", sig(k / 1e6)), ("k_vdd_pct_per_v", sig(100 * share)),
-           ("push_1mhz_mhz_per_v", sig(abs(push[1e6]) / 1e6)),
-           ("push_10mhz_mhz_per_v", sig(abs(push[10e6]) / 1e6)),
-           ("tie_5mv_1mhz_ps", sig(tie[1e6] * 1e12)),
-           ("tie_5mv_10mhz_ps", sig(tie[10e6] * 1e12))]
-    bench.print_figures(out)
+    bench.print_figures(out + rows)
     return 0
 
 

@@ -8,6 +8,7 @@
 *   s2 s1 s0             in   swallow count (= N - 8) from the logic
 *   hold                 in   1 holds vctrl at vhold (band search)
 *   en_cp en_ring en_div in   enables from the logic (standby turns them off)
+*   en_reg               in   the ring's supply regulator on (regulated mode); 0: the direct mode
 *   fb                   out  divided clock as the PFD sees it (after the fb driver; to the logic's lock detector)
 *   vdd vss                   supply 1.2 V +-5 %
 *
@@ -42,12 +43,13 @@
 *   fb 12 fF (driver to the PFD, the start kicker and on to the logic), ren 2 fF (the
 *   kicker next to the ring, ~20 um),
 *   divider clock 8 fF (~40 um, and the same on every other lane), vring 15 fF (V2I to ring),
+*   vreg 15 fF (the regulator beside the V2I, on to the ring),
 *   bias lines 10 fF each, each phase 10 fF (below).
 * Checked by: benches/loop.py (bench loop); the PFD, pump, filter and fb driver together by
 * benches/pfd_cp_offset.sp (its fb driver and wire loads are these: keep the two alike).
 
 .subckt pll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0
-+ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div fb vdd vss
++ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div en_reg fb vdd vss
 
 * bias, always on
 xbias vdd ib_cp ib_v2i vbp vhold vdd vss bias
@@ -60,9 +62,11 @@ xcp up upb dn dnb icp3 icp2 icp1 icp0 en_cp ib_cp vctrl vdd vss cp
 xholdb holdb hold vdd vss sg13g2_inv_1
 xlpf vctrl hold holdb vhold vss lpf
 
-* oscillator
-xv2i vctrl en_ring ib_v2i vring vdd vss v2i
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 ren vring vdd vss ring
+* oscillator: the V2I and the ring on vreg, the output of the ring's supply regulator
+* (cells/ldo.sch: vreg = vring plus a fixed headroom with en_reg high, vdd with it low)
+xldo en_reg ib_v2i vring vreg vdd vss ldo
+xv2i vctrl en_ring ib_v2i vring vreg vss v2i
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 ren vring vreg vss ring
 * start kicker between the logic's en_ring and the ring's en: it holds the ring for about 10 ns
 * when fb has stopped for a few hundred ns while the divider counts (cells/ring_kick.sch), so a
 * ring that came up in its latched common-mode state starts again; the V2I and the buffers stay
@@ -124,6 +128,7 @@ cw_fbdiv fb_div vss {12f*cap_cpara}
 cw_fb fb vss {12f*cap_cpara}
 cw_ren ren vss {2f*cap_cpara}
 cw_vring vring vss {15f*cap_cpara}
+cw_vreg vreg vss {15f*cap_cpara}
 cw_ph0 ph0 vss {10f*cap_cpara}
 cw_ph1 ph1 vss {10f*cap_cpara}
 cw_ph2 ph2 vss {10f*cap_cpara}

@@ -9,15 +9,18 @@
 * ring_start drives the divider from lane 0 and stands kit capacitors in for the other
 * buffers' inputs):
 *
-* osc_core  vctrl en ren b4 b3 b2 b1 b0 ph0..ph7 vbp vring vdd_ro vdd vss
+* osc_core  vctrl en ren ereg b4 b3 b2 b1 b0 ph0..ph7 vbp vring vdd_ro vdd vss
 *   vctrl      in   the V2I's control voltage
 *   en         in   the V2I's enable (en_ring in the loop)
 *   ren        in   the ring's enable (the start kicker's output in the loop; tie to en)
+*   ereg       in   the ring's supply regulator's enable (en_reg in the loop: 1 the regulated
+*                   mode, 0 the direct mode, the regulator's pass device fully on)
 *   b4..b0     in   band code, most significant first
 *   ph0..ph7   out  the ring's nodes
 *   vbp        out  the bias block's vbp line for the phase buffers' tails
 *   vring      out  the ring's supply node (the V2I's output), for probes
-*   vdd_ro          the V2I's and the ring's supply pin (a bench's ammeter from vdd feeds it)
+*   vdd_ro          the supply pin of the regulator, behind which the V2I and the ring sit
+*                   (a bench's ammeter from vdd feeds it)
 *   vdd vss         the bias block's supply
 * osc_lanes ph0..ph7 clk0..clk7 vbp en vdd vss
 *   each phase's wire to its buffers, and the eight phase buffers, one on each ordered pair
@@ -27,23 +30,27 @@
 *
 * Loads and their sizes are spice/pll.spice's (its header gives the floorplan they come from):
 *   the bias's pump output ib_cp into a diode-connected NMOS that stands in for the pump's
-*   input diode (w = 2 um, l = 2 um); wires vring 15 fF, ib_v2i, ib_cp and vbp 10 fF each,
+*   input diode (w = 2 um, l = 2 um); wires vring 15 fF, vreg 15 fF, ib_v2i, ib_cp and vbp
+*   10 fF each,
 *   each phase node 10 fF (from the drawn ring's bus end to its two buffer inputs), each
 *   lane's dclk wire 8 fF; the divider's input 10 fF on clk0 (a deck with tspc_presc itself
 *   there ran within 0.01 MHz of one with 10 fF at 600 MHz), and on clk1..7 a kit cap_cmim
 *   of the same size, 2.53 um x 2.53 um: 1.5 fF/um2 x 6.40 um2 + 40 aF/um x 10.1 um = 10.0
 *   fF at typical. Wire loads are C = estimate * cap_cpara, as in spice/pll.spice.
 
-.subckt osc_core vctrl en ren b4 b3 b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vring
+.subckt osc_core vctrl en ren ereg b4 b3 b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vring
 + vdd_ro vdd vss
 * the bias block, enabled as in spice/pll.spice (it stays on in standby)
 xbias vdd ib_cp ib_v2i vbp vhold vdd vss bias
 * ib_cp's load: the pump's input diode stand-in
 xmcpd ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-xv2i vctrl en ib_v2i vring vdd_ro vss v2i
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 ren vring vdd_ro vss ring
+* the ring's supply regulator on vdd_ro; the V2I and the ring on its output vreg
+xldo ereg ib_v2i vring vreg vdd_ro vss ldo
+xv2i vctrl en ib_v2i vring vreg vss v2i
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 ren vring vreg vss ring
 * the wire loads of spice/pll.spice on the oscillator's nets
 cw_vring vring vss {15f*cap_cpara}
+cw_vreg vreg vss {15f*cap_cpara}
 cw_ibv2i ib_v2i vss {10f*cap_cpara}
 cw_ibcp ib_cp vss {10f*cap_cpara}
 cw_vbp vbp vss {10f*cap_cpara}

@@ -32,6 +32,18 @@ def test_ndiv_missing_or_wrong_fails(monkeypatch, raw):
         loop.ndiv_from_env()
 
 
+def test_mode_from_env(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_MODE", raising=False)
+    assert loop.mode_from_env() == "direct"
+    monkeypatch.setenv("SIGNOFF_MODE", "0")
+    assert loop.mode_from_env() == "direct"
+    # the regulated mode has no run in this bench yet: it must fail, not run the direct one
+    for raw in ("1", "1.0", "2", "regulated"):
+        monkeypatch.setenv("SIGNOFF_MODE", raw)
+        with pytest.raises(SpiceError, match="SIGNOFF_MODE"):
+            loop.mode_from_env()
+
+
 def test_convergence_numerics_halve_step_and_tolerances(monkeypatch):
     monkeypatch.setenv("URTIDE_LOOP_CONVERGENCE", "1")
     n = loop.numerics_from_env()

@@ -70,7 +70,8 @@ def test_the_harness_has_its_two_subcircuits_with_their_ports():
     assert sorted(sub) == ["osc_core", "osc_lanes"]
     phases = [f"ph{k}" for k in range(8)]
     lanes = [f"clk{k}" for k in range(8)]
-    assert sub["osc_core"][0] == ["vctrl", "en", "ren", "b4", "b3", "b2", "b1", "b0", *phases,
+    assert sub["osc_core"][0] == ["vctrl", "en", "ren", "ereg", "b4", "b3", "b2", "b1", "b0",
+                                  *phases,
                                   "vbp", "vring", "vdd_ro", "vdd", "vss"]
     assert sub["osc_lanes"][0] == [*phases, *lanes, "vbp", "en", "vdd", "vss"]
 
@@ -79,8 +80,8 @@ def test_the_core_places_the_oscillator_of_the_loop():
     core, pll = _elements("osc_core"), _pll()
     # the harness's V2I and ring draw from vdd_ro (a bench's ammeter), the loop's from vdd;
     # the V2I's enable is the loop's en_ring, the ring's the kicker's ren
-    rename = {"vdd_ro": "vdd", "en": "en_ring"}
-    for cell in ("bias", "v2i", "ring"):
+    rename = {"vdd_ro": "vdd", "en": "en_ring", "ereg": "en_reg"}
+    for cell in ("bias", "ldo", "v2i", "ring"):
         mine = {k: [rename.get(n, n) for n in v] for k, v in _block(core, cell).items()}
         theirs = _block(pll, cell)
         if cell == "ring":

@@ -144,3 +144,49 @@ def test_significant_refuses_garbage():
             s.significant(bad)
     with pytest.raises(ValueError):
         s.significant(1.0, 0)
+
+
+# ------------------------------------------------------------ the bench's deck
+
+def test_supply_lines_follow_vdd_in_each_mode():
+    from benches import supply_push
+    from urtide import ring
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N", "vdd": 1.2}
+    head = ring.deck_at(env, 5, 0.58, "t")
+    reg = supply_push.supply_lines(head, ["vdd vdd 0 1.22"], 5, "regulated", "t")
+    assert "vdd vdd 0 1.22" in reg and "even en_src 0 vdd 0 1" in reg
+    assert "evereg ereg_src 0 vdd 0 1" in reg
+    # band 5 = 00101: bits 0 and 2 follow vdd, the others are held at 0
+    assert "eb0 b0_src 0 vdd 0 1" in reg and "eb2 b2_src 0 vdd 0 1" in reg
+    assert "vb1 b1_src 0 0" in reg and "vb4 b4_src 0 0" in reg
+    direct = supply_push.supply_lines(head, ["vdd vdd 0 1.18"], 5, "direct", "t")
+    assert "vereg ereg_src 0 0" in direct and not any(ln.startswith("evereg") for ln in direct)
+    with pytest.raises(Exception, match="mode"):
+        supply_push.supply_lines(head, ["vdd vdd 0 1.2"], 5, "boosted", "t")
+    with pytest.raises(Exception, match="sources"):
+        supply_push.supply_lines([ln for ln in head if not ln.startswith("ven ")],
+                                 ["vdd vdd 0 1.2"], 5, "direct", "t")
+
+
+def test_mode_lines():
+    from urtide import ring
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N", "vdd": 1.2}
+    head = ring.deck_head(env, "t")
+    assert ring.mode_lines(head, "direct") == head
+    reg = ring.mode_lines(head, "regulated")
+    assert "vereg ereg_src 0 {vdd}" in reg and "vereg ereg_src 0 0" not in reg
+    with pytest.raises(Exception, match="mode"):
+        ring.mode_lines(head, "on")
+    with pytest.raises(Exception, match="vereg"):
+        ring.mode_lines([ln for ln in head if not ln.startswith("vereg")], "regulated")
+
+
+def test_tone_sources():
+    from benches import supply_push
+    assert supply_push.tone_sources(1.2, [10e6]) == ["vdd vdd 0 dc 1.200000 sin(1.200000 0.01 1e+07)"]
+    two = supply_push.tone_sources(1.14, [1e6, 10e6])
+    assert two == ["vdd vdd vdd_t0 0 sin(0 0.01 1e+07)",
+                   "vtone1 vdd_t0 0 dc 1.140000 sin(1.140000 0.01 1e+06)"]
+    for bad in ([], [1e6, 1e6], [0.0]):
+        with pytest.raises(Exception, match="tones"):
+            supply_push.tone_sources(1.2, bad)

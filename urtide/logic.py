@@ -37,7 +37,7 @@ OUT_NODES = ("band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1"
 ICP = slice(OUT_NODES.index("icp3"), OUT_NODES.index("icp0") + 1)
 # The control inputs of spice/pll.spice's pll, in its pin order: the outputs but locked and
 # search_fail, which leave the IP
-CONTROL = OUT_NODES[:OUT_NODES.index("en_div") + 1]
+CONTROL = OUT_NODES[:OUT_NODES.index("en_reg") + 1]
 PRESET_TIMEOUT_S = 60        # a +print_preset run prints its line at time 0 and ends
 
 
@@ -106,13 +106,13 @@ def pll_instance():
             "+ " + " ".join(CONTROL[5:]) + " fb vdd 0 pll"]
 
 
-def control_bits(band, icp, ndiv, hold, en_cp, en_ring, en_div):
+def control_bits(band, icp, ndiv, hold, en_cp, en_ring, en_div, en_reg=0):
     """{input: 0 or 1} of the pll's control inputs (CONTROL) for the band, the pump code
     icp, N (s = N - 8) and the four levels."""
     bits = {f"band{b}": (band >> b) & 1 for b in range(5)}
     bits.update({f"icp{b}": (icp >> b) & 1 for b in range(4)})
     bits.update({f"s{b}": ((ndiv - 8) >> b) & 1 for b in range(3)})
-    bits.update(hold=hold, en_cp=en_cp, en_ring=en_ring, en_div=en_div)
+    bits.update(hold=hold, en_cp=en_cp, en_ring=en_ring, en_div=en_div, en_reg=en_reg)
     if sorted(bits) != sorted(CONTROL):
         raise LogicError(f"control inputs {sorted(bits)} are not the pll's {sorted(CONTROL)}")
     return bits

@@ -86,7 +86,7 @@ SEARCH = Accuracy(nper=4, settle=2, steps=20, min_settle_s=4e-9, settle_tol=0.01
 HARNESS = ROOT / "spice" / "ring_harness.spice"
 PHASES = " ".join(f"ph{k}" for k in range(8))
 LANES = " ".join(f"clk{k}" for k in range(8))
-OSC_CORE = f"xosc vctrl en en b4 b3 b2 b1 b0 {PHASES} vbp vring vdd_ro vdd 0 osc_core"
+OSC_CORE = f"xosc vctrl en en ereg b4 b3 b2 b1 b0 {PHASES} vbp vring vdd_ro vdd 0 osc_core"
 OSC_LANES = f"xlanes {PHASES} {LANES} vbp en vdd 0 osc_lanes"
 # The ring cell alone on the ring decks' lines (bench ring_core's deck)
 RING_CELL = f"xring {PHASES} b4 b3 b2 b1 b0 en vring vdd_ro 0 ring"
@@ -102,7 +102,26 @@ BUFFER_INPUTS_PER_NODE = 2
 
 
 def enable_lines():
-    return ["ven en_src 0 {vdd}", "ren en_src en 1k"]
+    """The enable (high) and the regulator's enable ereg (low: the direct mode; mode_lines
+    sets it)."""
+    return ["ven en_src 0 {vdd}", "ren en_src en 1k", "vereg ereg_src 0 0", "rereg ereg_src ereg 1k"]
+
+
+MODES = ("direct", "regulated")
+
+
+def mode_lines(head, mode):
+    """head (deck_head's lines) in mode: 'direct' as written, 'regulated' with the
+    regulator's enable source at {vdd}; the source must be there once."""
+    if mode not in MODES:
+        raise SpiceError(f"mode {mode!r} is not one of {MODES}")
+    hits = [i for i, ln in enumerate(head) if ln.split()[:1] == ["vereg"]]
+    if len(hits) != 1:
+        raise SpiceError(f"the ring deck has {len(hits)} sources vereg, not one")
+    out = list(head)
+    if mode == "regulated":
+        out[hits[0]] = "vereg ereg_src 0 {vdd}"
+    return out
 
 
 def band_lines():

@@ -23,6 +23,7 @@ PLL_DOMAINS = {
     "s2": "clk_ref: levels from pll_ctrl's flops",
     "hold": "clk_ref: a level from pll_ctrl's flops",
     "en_cp": "clk_ref: levels from pll_ctrl's flops",
+    "en_reg": "clk_ref: a level from pll_ctrl's flops",
     "fb": "fb, the divided clock (50 MHz at lock)",
     "vdd": "supply",
 }
