@@ -85,3 +85,11 @@ Written for tests/test_rtl.py:
   while en_ring stays high, fb again once en_ring has been low a reference cycle and risen);
   it prints the timings of the ring restarts (lock from reset, the retry spans, FAIL) that
   the test holds to the logic's constants.
+
+Written for tests/test_ldo.py (urtide/ldo.py, the helpers of bench ldo_loop):
+
+- `ldo_netlist.spice`: the subcircuit ldo as xschem netlists cells/ldo.sch (build/cells/ldo.spice
+  of the tree of bench ldo_loop's first commit, its sch_path line made relative), after a small
+  subcircuit `other` that also holds a device XMP. Known answers: the pass device XMP's gate is
+  ng (which the replica XM6 shares); Tian's probe goes into ldo alone and changes XMP's gate
+  only.
