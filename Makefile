@@ -182,8 +182,8 @@ ring: $(PY_READY) netlist layout ## the band tuning curves at CORNER (bench ring
 start: $(PY_READY) netlist layout ## the oscillator path's start at CORNER (bench ring_start): supply ramps, a dip, the start kicker
 	signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") ring_start --corner $(CORNER)
 
-supply: $(PY_READY) netlist layout ## the ring's supply pushing at CORNER (bench supply_push): DC and at 1 and 10 MHz, the time-interval error of a 5 mV tone
-	signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") supply_push --corner $(CORNER)
+supply: $(PY_READY) netlist layout ## the ring's supply pushing at CORNER in both modes (bench supply_push with URTIDE_PUSH_TONES=full): DC and at 1 and 10 MHz, the time-interval error of a 5 mV tone
+	URTIDE_PUSH_TONES=full signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") supply_push --corner $(CORNER)
 
 loop: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
 	signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N)

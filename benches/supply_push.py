@@ -14,11 +14,12 @@ deck's vctrl for 600 MHz in it in the direct mode (urtide.preset.search_preset, 
 preset). The regulated mode runs at the same band and vctrl (f0_reg_mhz: its frequency
 there).
 
-Figures (the suffix _reg: the regulated mode):
-  - k_vdd_mhz_per_v, k_vdd_pct_per_v, k_vdd_reg_...: the DC pushing
-    (urtide.supply.dc_pushing) from runs at vdd - 20 mV, vdd and vdd + 20 mV, each from its
-    own operating point, 16 periods settled and 40 counted (f0_mhz, f0_reg_mhz: the middle
-    runs' frequencies); k_vdd_ratio = |k_vdd_reg| / |k_vdd|.
+Figures (the suffix _reg: the regulated mode; the rows read the regulated mode's, and only
+the regulated mode runs unless URTIDE_PUSH_TONES=full, below):
+  - k_vdd_reg_mhz_per_v, k_vdd_reg_pct_per_v (and k_vdd_... in the direct mode): the DC
+    pushing (urtide.supply.dc_pushing) from runs at vdd - 20 mV, vdd and vdd + 20 mV, each
+    from its own operating point, 16 periods settled and 40 counted (f0_reg_mhz, f0_mhz:
+    the middle runs' frequencies); with both modes, k_vdd_ratio = |k_vdd_reg| / |k_vdd|.
   - push_10mhz_reg_mhz_per_v, tie_5mv_10mhz_reg_ps: the regulated mode's pushing at 10 MHz,
     from a run with a 10 mV tone, 10 mV sin(2 pi 10 MHz t), on vdd from the operating point
     at the nominal supply: every period's frequency, fitted over 0.1 to 0.3 us (two of the
@@ -30,7 +31,7 @@ Figures (the suffix _reg: the regulated mode):
     N = 12 (urtide.logic.pump_code_table). The ring's pushing alone: the supply's effect on
     the pump, the PFD and the divider is not in it.
   - With URTIDE_PUSH_TONES=full (make supply, for the datasheet; not in CI, for its time):
-    in both modes one run with two tones, 10 mV sin(2 pi 1 MHz t) + 10 mV sin(2 pi 10 MHz t),
+    the DC runs in both modes, and in both modes one run with two tones, 10 mV sin(2 pi 1 MHz t) + 10 mV sin(2 pi 10 MHz t),
     fitted over 0.1 to 1.1 us (one period of the 1 MHz tone, ten of the 10 MHz one), in
     place of the 10 MHz run: push_1mhz_mhz_per_v, push_10mhz_mhz_per_v, tie_5mv_1mhz_ps,
     tie_5mv_10mhz_ps and the same with _reg.
@@ -199,9 +200,9 @@ def tone_run(env, band, vctrl, mode, tones, window, folder, num, name):
 
 
 def tone_set():
-    """The tone runs: 'rows' (the default: the regulated mode's 10 MHz tone, which a row
-    reads) or 'full' (URTIDE_PUSH_TONES=full, make supply: the two-tone run in both modes,
-    1 and 10 MHz, for the datasheet)."""
+    """The runs: 'rows' (the default, what the rows read: the regulated mode's DC runs and
+    its 10 MHz tone) or 'full' (URTIDE_PUSH_TONES=full, make supply: the DC runs and the
+    two-tone run, 1 and 10 MHz, in both modes, for the datasheet)."""
     value = os.environ.get("URTIDE_PUSH_TONES", "rows")
     if value not in ("rows", "full"):
         raise SpiceError(f"URTIDE_PUSH_TONES must be rows or full, got {value!r}")
@@ -218,16 +219,15 @@ def main():
     pre = preset.search_preset(env, F_OUT, folder / "preset")
     band, vctrl = pre.band, pre.vctrl
     vdds = [vdd - DV, vdd, vdd + DV]
+    modes = ring.MODES if tones == "full" else ("regulated",)
     jobs, keys = [], []
-    for mode in ring.MODES:
+    for mode in modes:
         for k, v in enumerate(vdds):
             jobs.append(lambda v=v, k=k, m=mode: dc_run(env, band, vctrl, v, m, folder,
                                                         f"dc_{m}{k}", num))
             keys.append(("dc", mode, k))
-    runs = [("regulated", TONES_HZ, FIT)] if tones == "full" else \
+    runs = [(m, TONES_HZ, FIT) for m in modes] if tones == "full" else \
         [("regulated", (10e6,), FIT_10M)]
-    if tones == "full":
-        runs.insert(0, ("direct", TONES_HZ, FIT))
     for mode, tn, win in runs:
         jobs.append(lambda m=mode, tn=tn, win=win: tone_run(env, band, vctrl, m, tn, win,
                                                             folder, num, f"tone_{m}"))
@@ -245,7 +245,7 @@ def main():
              f"loop: N {NDIV}, code {code}, I_cp {i_cp * 1e6:.2f} uA, K_vco "
              f"{k_vco / 1e6:.1f} MHz/V"]
     kdc = {}
-    for mode in ring.MODES:
+    for mode in modes:
         freqs = [res[("dc", mode, k)] for k in range(3)]
         k, share = supply.dc_pushing(vdds, freqs)
         kdc[mode] = k
@@ -253,7 +253,8 @@ def main():
         lines += [f"{mode}: vdd {v:.3f} V: {f / 1e6:.4f} MHz" for v, f in zip(vdds, freqs)]
         out += [(f"f0{sfx}_mhz", f"{freqs[1] / 1e6:.1f}"), (f"k_vdd{sfx}_mhz_per_v", sig(k / 1e6)),
                 (f"k_vdd{sfx}_pct_per_v", sig(100 * share))]
-    out.append(("k_vdd_ratio", sig(abs(kdc["regulated"]) / abs(kdc["direct"]))))
+    if "direct" in kdc:
+        out.append(("k_vdd_ratio", sig(abs(kdc["regulated"]) / abs(kdc["direct"]))))
     rows = []
     with open(folder / "tone.csv", "w", newline="") as fh:
         w = csv.writer(fh)

@@ -201,11 +201,11 @@ C {lab_pin.sym} 1540 880 0 0 {name=l148 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1580 910 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 880 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1820 880 0 0 {name=RZ w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1820 850 0 1 {name=l151 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1820 910 0 1 {name=l152 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 1820 850 0 1 {name=l151 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 1820 910 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=CZ model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1070 0 1 {name=l153 sig_type=std_logic lab=nz}
-C {lab_pin.sym} 0 1130 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 1070 0 1 {name=l153 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 0 1130 0 1 {name=l154 sig_type=std_logic lab=nz}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1070 0 1 {name=l155 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 240 1100 0 0 {name=l156 sig_type=std_logic lab=o1}

@@ -26,6 +26,15 @@ of its final value (a scratch deck of bias and V2I, vctrl 0.56 V, vring held at 
 no DC, so opening MRS at en leaves ibf where it is (its gate step couples about 0.1 mV onto MCF).
 en low: MSF and MSV open the two legs at their sources and MPEN pulls pd to vdd, so iout is off
 (ibias keeps flowing in MB through MSB: the bias block stays on in standby).
+eni: MSF, MSV and MPEN take the enable through a second inverter (MIP2/MIN2, 2 and 1/0.13 um, after
+MIP/MIN) on this block's own supply pin, so their gates sit at the level of MSB's gate (that supply)
+and not at the logic's: with the V2I on the ring's supply regulator (cells/ldo.sch, vreg 0.05 to 0.16 V
+under vdd) MSF's gate at en's vdd and MSB's at vreg unmatched the two drops, and their difference
+followed vdd: en alone moved by +-20 mV moved the ring 35 MHz/V at ss_cold (6 %/V, the regulated
+mode's 600 MHz point; the regulated mode's whole DC pushing was 3.4 %/V there, bench supply_push).
+With eni, en alone moves it 4.6 MHz/V, the whole -1.7 %/V (scratch decks of the ring deck at
+ss_cold, band 0, vctrl 0.655 V). In the direct mode the supply pin is vdd less the regulator's
+pass drop (2 to 4 mV), so eni is en's level there.
 Ports: vctrl (in), en (in), ibias (inout: current in), iout (out: current into the ring's vring), vdd, vss.
 Sizes: MB two and MF seven units of 4/2 um (2 fingers each), L = 2 um for mirror accuracy. MV 80/1 um (16 fingers):
 wide so it runs near weak inversion, which keeps its 1/gm down; it is not small against RV: the
@@ -89,7 +98,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSF l=0.13u w=4u ng=2 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=sf}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=en}
+C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=eni}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MV l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -102,7 +111,7 @@ C {lab_pin.sym} 800 -30 0 1 {name=l17 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 800 30 0 1 {name=l18 sig_type=std_logic lab=rb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MSV l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l19 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=en}
+C {lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=eni}
 C {lab_pin.sym} 1020 30 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPD l=0.7u w=8u ng=4 m=12 model=sg13_lv_pmos spiceprefix=X}
@@ -117,7 +126,7 @@ C {lab_pin.sym} 220 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 200 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l31 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 380 200 0 0 {name=l32 sig_type=std_logic lab=en}
+C {lab_pin.sym} 380 200 0 0 {name=l32 sig_type=std_logic lab=eni}
 C {lab_pin.sym} 420 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 200 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MSB l=0.13u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -148,3 +157,13 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l53 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1980 0 0 0 {name=l54 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2020 30 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MIP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 0 0 0 {name=l58 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2220 30 0 1 {name=l59 sig_type=std_logic lab=eni}
+C {lab_pin.sym} 2220 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l61 sig_type=std_logic lab=eni}
+C {lab_pin.sym} 2380 0 0 0 {name=l62 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2420 30 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 0 0 1 {name=l64 sig_type=std_logic lab=vss}
