@@ -157,7 +157,10 @@ def dc_run(env, band, vctrl, vdd, mode, folder, name, num):
     _, acc, options = num
     head = supply_lines(ring.deck_at(env, band, vctrl, name), [f"vdd vdd 0 {vdd:.6f}"],
                         band, mode, name)
-    ctl = ring.control_head() + ring.run_block("dc", f"{F_OUT:.6e}", 1.1, acc) + \
+    # the window's margin on F_OUT's period: the regulated mode runs 5 to 12 % slower than
+    # the direct mode at the same band and vctrl (f0_reg_mhz), so its window is longer
+    margin = 1.1 if mode == "direct" else 1.3
+    ctl = ring.control_head() + ring.run_block("dc", f"{F_OUT:.6e}", margin, acc, 1.1) + \
         ring.control_tail()
     log = run("\n".join(with_options(head, options) + ctl) + "\n", folder, name=name)
     return ring.parse(log, ["dc"], acc.nper, acc.settle_tol)["dc"]["f"]

@@ -4,7 +4,68 @@ K {}
 V {}
 S {}
 E {}
-T {ldo: header to come} -800 -2600 0 0 0.25 0.25 {}
+T {ldo: the ring's supply regulator (Urtide). With en high (the regulated mode) it holds vreg = 1.2 x vring, so the
+V2I's output mirror (cells/v2i.sch: MPO from vreg into vring) keeps a source-drain voltage of 0.2 x vring, 0.17 to
+0.18 V at the corners' 600 MHz points, that no longer follows vdd; with en low (the direct mode, and the logic's
+standby) the pass device is fully on and the V2I and the ring sit on vdd less a few mV, as before the regulator.
+Ports: en (in: the logic's en_reg, high = regulate), ibias (in: the V2I's input-diode gate line ib_v2i; the NMOS
+  units below copy it, 10 uA a unit of 4/2 um with 2 fingers, 5 uA a 2/2 um device), vring (in: the ring's supply
+  node, sensed only: gate loads), vreg (out: the V2I's and the ring's supply), vdd, vss.
+Topology: PMOS pass device MP from vdd to vreg. A folded-cascode error amplifier (NMOS pair M1/M2 on the tail MT,
+  PMOS fold sources MF1/MF2, cascodes MC1/MC2, NMOS mirror MN1/MN2) compares vfb = vreg / 1.2 (divider RT/RB) with
+  vring; its output o1 drives the NMOS M5, which sinks I5 from M6, a 1:40 copy of the pass device (same unit), so the
+  pass carries about 40 x I5. MCG, a common-gate PMOS whose gate comes from the PMOS diode MDR on vreg, holds M6's
+  drain near vreg, so M6 sees the pass's source-drain voltage and the ratio holds when the pass leaves saturation
+  (ss: about 60 mV across it at the 600 MHz point with vdd 20 mV low). Why a folded cascode and this
+  driver: the inputs sit at 0.85 to 0.96 V on a supply of 1.14 V; an NMOS pair into a PMOS mirror leaves its drains
+  about 50 mV at ss, and a PMOS pair cannot take 0.9 V inputs; the fold keeps the pair's drains at vdd - 0.3 V. M5
+  drives the pass's large gate (about 2 pF by its area) through M6's diode (1/gm of M6) rather than from the amplifier's
+  high-impedance output.
+Why vreg = 1.2 vring and not vring plus a fixed drop: the headroom comes from a resistor ratio, so it does not
+  depend on vdd or on ibias. 0.2 is what the supply allows: at ss the direct mode's 600 MHz point has vring 0.884 V
+  and vreg 1.059 V, 81 mV under the 1.14 V supply (bench ldo_loop's points); above vring of about 0.94 V (at ss the
+  window's top, vring 0.965 V) the pass runs out of headroom, vreg rides at vdd less the pass's drop and the ring is
+  in the direct mode's state (dropout).
+Start-up: hold = NOT (en AND NOT vrlow), vrlow from the skewed inverter MVP/MVN on vring (as spice/ring.spice's:
+  high while vring is below about 0.55 V), the gate MR1..MR4 and the inverter MH1/MH2. While hold is high MHN pulls
+  the pass's gate to vss (vreg = vdd, the V2I starts as in the direct mode), MSD opens M6's path to the gate and
+  MPU pulls o1 to vdd; when hold falls, M5 starts at its current limit (ML) with the pass fully on and the loop
+  brings vreg down to 1.2 vring from above, so vring does not fall back through the trip.
+Standby and power-down: en low opens every bias leg (MSB1, MSB2, MSBR, MTS, MSL at their sources) and the divider
+  (MDS), so the regulator draws only leakage; the pass stays fully on.
+Compensation: RZ + CZ from o1 to vss make the amplifier an integrator with a zero at 1 / (2 pi RZ CZ) = 2.1 MHz;
+  the output capacitor MCO then sets the loop's second pole, and CFF across RT adds a zero at 3.9 MHz (with the
+  pole of RT || RB at 4.6 MHz). The load is the V2I's output, a current source (0.35 to 1.5 mA over the window and
+  the corners), and the ring's supply pin (the band banks' gate lines and the enable logic: no DC current); the
+  ring's band changes its frequency, not the current that vreg supplies. Loop gain: bench ldo_loop.
+Sizes (values at tt from a scratch DC/AC deck of the kit's devices):
+  MP 120 x 10/0.13 um: the V2I's current (up to 1.5 mA at the window's top at ff_hot) with a drop of some 60 mV at
+    ss; L at the minimum for the least gate capacitance at that width (L = 0.2 um with 185 units moved the 10 MHz
+    pushing from 40 to 61 MHz/V, and 240 units raised the 10 MHz error: docs/failures.md). M6 3 units (1:40): about
+    27 uA at the 600 MHz point; a larger replica share lowered the 10 MHz error at ff and raised it at ss.
+  MCG 16/0.2 um (a small drop), MDR 2/0.2 um on MBR (5 uA), MSD 4/0.13 um, MHN 4/0.13 um, MPU 2/0.13 um: switches.
+  RT 0.5 x 64 um and RB 0.5 x 320 um rppd (32.6 and 162.6 kohm, ratio 1.2007), about 5 uA; CFF cap_cmim 29 x 29 um
+    (1.27 pF); MDS 4/0.13 um opens the divider in the direct mode.
+  Bias lines: MB1, MB2 2/2 um (5 uA each) into the PMOS diodes MPB 2/1 um (vbpf, the fold sources' gate) and MPBC
+    1/2 um (vbpc, the cascodes' gate: a long diode for a larger Vsg).
+  MT two units of 4/2 um (20 uA tail); M1, M2 16/1 um (4 fingers): wide, in weak inversion at 10 uA, for gm and
+    offset; MF1, MF2 3 x 2/1 um (15 uA each: 5 uA left through each cascode); MC1, MC2 4/0.5 um; MN1, MN2 2/2 um.
+  RZ rppd 1 x 77 um (19.9 kohm), CZ cap_cmim 50 x 50 um (3.76 pF).
+  M5 2/0.13 um; ML 4 x 4/0.5 um (2 fingers) from ibias: the driver's current limit, which sets the pass's
+    current when hold falls at a start.
+  MCO 100 x 10/10 um PMOS gate capacitor (gate at vss, channel at vreg, in inversion): 122 pF at vreg 1.05 V
+    (tt). A MOS gate holds about eight times a cap_cmim's capacitance an area.
+Wire loads (estimates, C = estimate x cap_cpara): vreg 20 fF (the pass array to the capacitor array and the V2I,
+  about 100 um), ng 15 fF (along the 120 pass units), vring 10 fF, ibias 10 fF, o1 5 fF, vfb 5 fF.
+Figures: bench ldo_loop (Tian's probe at the pass device's gate; bands 0 and 31 at the control
+  window's ends and the 600 MHz point, the ring as its measured linear load; `signoff sim signoff/urtide.toml
+  ldo_loop --corner C`, signoff/pvt.toml for the crossings, tree of 889ea73): phase margin at least 58.1 / 62.6 /
+  56.5 / 59.1 / 63.2 deg at tt / ss / ff / ss_cold / ff_hot, gain margin at least 14.7 / 16.1 / 15.5 / 15.5 / 17.5
+  dB, unity-gain frequency 17 to 20 / 14 / 20 to 23 / 1.3 to 14 / 16 to 18 MHz (1.3 MHz at ss_cold's window top,
+  20 mV above dropout); at ss the window's top (vctrl 0.80 V) is in dropout. The regulator's error |vreg - 1.2
+  vring| per volt of vdd at 10 MHz: 0.094 / 0.145 / 0.085 / 0.73 (ss_cold's top) / 0.083. Bench supply_push (the regulated mode at the direct mode's
+  600 MHz point, the same commands): see its header and the datasheet; the start from supply ramps in the
+  regulated mode: bench ring_start's regulated cases (row regulator_start).} -800 -1620 0 0 0.25 0.25 {}
 C {ipin.sym} -800 -400 0 0 {name=p1 lab=en}
 C {ipin.sym} -800 -360 0 0 {name=p2 lab=ibias}
 C {ipin.sym} -800 -320 0 0 {name=p3 lab=vring}

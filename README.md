@@ -155,15 +155,20 @@ ring_start (row start_failures, the project's own) at all five corners and by th
 bench's latched-ring cases. The four faults of the specification (two in circuits, one in
 the logic, one in the ring's layout) and one more in the PFD's layout are planted and
 caught. The bias's unit currents ignore the supply (row bias_supply, the project's own,
-bench bias_op at all five corners), and bench supply_push measures the ring's supply
-pushing at the 600 MHz point, DC and at 1 and 10 MHz, with the loop model's time-interval
-error of a 5 mV tone (`signoff sim signoff/urtide.toml supply_push --corner C`; no row reads
-it until the regulated mode is built, so `signoff run` does not run it). Control bit
-regulate and the logic's output en_reg select the regulated mode. Open (`signoff/pending`):
-the ring's supply regulator, which the specification names as later work, is not built; two targets of the project's own on the output side are
-missed after three attempts each (the spacing, 9.9 against 8 ps; the power, 5.82 against 5
-mW); CI's bars, 180 CPU-minutes and 30 minutes on this machine kind, are missed (the last
-clean-clone CI's figures and the levers left: *Commands in detail*).
+bench bias_op at all five corners). The ring's supply regulator (`cells/ldo.sch`) gives a
+regulated mode that control bit regulate selects (the logic's output en_reg): it holds the
+V2I's and the ring's supply at 1.2 times vring, so the V2I's headroom no longer follows vdd;
+in the direct mode, and in standby, its pass device is fully on. Its loop is held by bench
+ldo_loop (rows ldo_phase_margin and ldo_gain_margin, the project's own, at all five corners),
+its start by bench ring_start's regulated cases (row regulator_start), and the ring's supply
+pushing in the regulated mode by bench supply_push (rows supply_pushing_regulated and
+supply_tie_regulated; `make supply` runs both modes for the datasheet's comparison). Open
+(`signoff/pending`): the regulated mode's DC pushing and its 10 MHz tone miss the project's
+own rows at some corners (figures and attempts there and in `docs/failures.md`); the
+transistor loop and the model in the regulated mode are not built; two targets of the
+project's own on the output side are missed after three attempts each; CI's bars, 180
+CPU-minutes and 30 minutes on this machine kind, are missed (the last clean-clone CI's
+figures and the levers left: *Commands in detail*).
 
 ## Sign-off
 
@@ -185,12 +190,13 @@ command checks.
 | pfd | `cells/pfd.sch`, `layout/pfd.tcl` | tri-state PFD of two kit flip-flops; complementary outputs made of like, delay-matched edges; a kit buffer in the reset path; drawn in Magic from the kit's standard cells, extracted for every bench that holds it |
 | cp, cp_amp | `cells/cp.sch`, `cells/cp_amp.sch` | current-steering pump, legs 8:4:2:1 units of 2.5 uA switched by the pump code; replica amplifier matches UP to DN (Fahim, section 3.4); a unity buffer holds the dummy node at vctrl |
 | lpf | `cells/lpf.sch` | R1 = 8.75 kOhm (rppd) with C1 = 51.2 pF, C2 = 1.50 pF (cap_cmim); transmission gate to vhold for the search |
-| v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current of 3.5 times the bias's unit; its floor mirror's gate through a 160 kHz RC (switched out while the ring is off), which keeps the bias block's noise out of the ring; its output mirror at L = 0.7 um for its flicker noise |
+| v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current of 3.5 times the bias's unit; its floor mirror's gate through a 160 kHz RC (switched out while the ring is off), which keeps the bias block's noise out of the ring; its output mirror at L = 0.7 um for its flicker noise; its leg switches take the enable at its own supply's level |
 | ring_stage, band_bank | `cells/ring_stage.sch`, `cells/band_bank.sch` | pseudo-differential current-starved stage with weak cross-coupling; 5-bit binary cap_cmim bank with NMOS switches, and a minimum PMOS that holds each switched-off capacitor's bottom plate at its node |
 | ring | `spice/ring.spice`, `layout/ring.tcl` | four stages, eight banks, start-up holds; drawn in Magic on the kit's device generators, extracted for every bench that holds it |
 | ring_kick | `cells/ring_kick.sch` | start kicker between the logic's en_ring and the ring's en: a missing-edge timer on fb (two switched capacitors, so it times out alike whichever level fb stops at) that holds the ring for about 10 ns when fb has stopped for a few hundred ns while the divider counts, so that a ring that came up latched in its common-mode state starts again |
 | phase_buf | `cells/phase_buf.sch` | differential-to-single-ended converter and inverters, with an enable that stops its tail current and parks its output low in standby; eight in the loop, one a lane, so every ring node is the inp of one and the inn of another; lane 0's output also clocks the divider, and every other lane carries the same extra load |
 | bias | `cells/bias.sch` | beta multiplier with start-up; the phase buffers' vbp from a separate diode, so their switching does not reach the reference |
+| ldo | `cells/ldo.sch` | the ring's supply regulator: PMOS pass device driven through a 1:40 replica, folded-cascode error amplifier comparing vreg / 1.2 with vring, lead-lag compensation and a 122 pF MOS output capacitor; a start-up that holds the pass fully on until the ring's supply is up; off (pass fully on, no current) in the direct mode and in standby |
 | tspc_presc, swallow, dffs, dff | `cells/tspc_presc.sch`, `cells/swallow.sch`, `cells/dffs.sch`, `cells/dff.sch` | TSPC ÷2/3 prescaler; pulse-swallow counters (a two-flop Johnson program counter and a decision flop) of static master-slave flops, with and without set |
 | divider, pll | `spice/divider.spice`, `spice/pll.spice` | the levels above the leaf cells; the drive-2 fb driver next to the PFD |
 | pll_ctrl | `rtl/pll_ctrl.sv`, `rtl/pll_ctrl_cosim.sv` | the logic, and its wrapper for ngspice's d_cosim (Icarus); `rtl/README.md` has the register map and the timings |

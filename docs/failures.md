@@ -1291,3 +1291,54 @@ trial's sizes.
   The unit currents moved with the new core (ss +11.6 %, ff -9.5 %, ss_cold +6.6 %, ff_hot
   -5.2 %), so the model parameters were regenerated; figures in other files that quote the
   bias's currents at the crossings (cells/v2i.sch's 14 to 31 uA) predate it.
+
+## The regulated mode (cells/ldo.sch, cells/v2i.sch; benches supply_push, ldo_loop)
+
+Scratch runs here are copies of bench supply_push's decks (the ring deck of urtide.ring in
+the regulated mode at the corner's 600 MHz point of the direct mode: band and vctrl of
+urtide.preset.search_preset) with one source split or one device changed; "the LDO's pin" is
+the regulator's supply pin vdd_ro, which the deck's ammeter feeds.
+
+- **The regulated mode pushed the ring 3.4 %/V at ss_cold** (`signoff sim signoff/pvt.toml
+  supply_push --corner ss_cold`, tree of d0f9c0d; 0.94 %/V at ss, -0.6 at tt), while the
+  regulator's own pin moved it 1.2 MHz/V (scratch runs, the LDO's pin alone +-20 mV). Cause:
+  the enable alone, +-20 mV, moved it 35 MHz/V: the V2I's leg switch MSF took its gate from
+  en at the logic's level (vdd) and its matched copy MSB from the V2I's supply, now vreg, 70
+  mV lower at ss_cold (scratch runs on d0f9c0d); the unmatched drops changed the floor's 3.5 x ibias with vdd. Fix: the
+  leg switches take the enable through a second inverter on the V2I's supply (eni,
+  cells/v2i.sch, 889ea73). Shown by: the same scratch runs on 889ea73, the enable alone 4.6
+  MHz/V, everything on vdd -9.9 MHz/V (-1.7 %/V); bench supply_push's figures on the tree
+  are in its header.
+- **A singular matrix in the direct mode's operating point** (`signoff sim signoff/pvt.toml
+  supply_push --corner ff_hot`, the direct mode's run at vdd - 20 mV, d0f9c0d: ngspice's
+  "singular matrix: check node n.xosc.xldo.xrz.nr1#i2", which the runner fails). Cause: with
+  the regulator off, o1 and the node between RZ and CZ hang on the pull-up MPU alone, which
+  the operating point's homotopy passes through off; the resistor's inner node then floats.
+  Fix: CZ from o1 to the middle node, RZ from there to vss (the same series impedance), so
+  the resistor always sees vss (889ea73). Shown by: the same deck with the new cell, no
+  warning; operating points of the ring deck in both modes at the five corners and vdd
+  -60 / 0 / +60 mV from nominal, none (scratch runs).
+- **A 5 mV tone at 10 MHz in the regulated mode: 11 ps at tt, 24 ps at ss, 18 ps at
+  ss_cold** (supply_push's tie_5mv_10mhz_reg_ps, the commands above on d0f9c0d; the
+  project's own row supply_tie_regulated asks at most 10 ps; the direct mode's 32 to 73 ps).
+  Cause, by splitting the supply at tt (10 mV at 10 MHz, scratch runs on d0f9c0d): on the
+  LDO's pin alone 40.5 MHz/V (10.7 + 39.1j: it leads the tone by 75 degrees), on every other
+  supply line 6.9; of the regulator's own devices only the pass device and its replica (MP,
+  M6) carry it: with those two on a clean supply 1.7 MHz/V, with every other device of the
+  regulator clean 39.9. The regulator's loop passes 0.10 V/V of the tone at 10 MHz at tt
+  and 0.15 at ss (bench ldo_loop's error figure), near its unity-gain frequency of 14 to 20
+  MHz, and the V2I's mirror, with 0.2 x vring across it, turns that into the pushing.
+  Attempts, each the LDO's pin alone at tt (40.5 MHz/V before): a 2 pF cap_cmim from the
+  pass gate to vdd 52; the replica doubled (M6 6 units, 1:20) 39; both 48; the output
+  capacitor doubled (MCO 200 units) 38; the pass device at L = 0.2 um (185 units, M6 5) 61;
+  M5 at 8/1 um and at 4/0.5 um (its output conductance cut 4 to 8 times) 40 each. Then on
+  bench ldo_loop's AC decks (tree of 889ea73, the error figure |vreg - 1.2 vring| per volt of
+  vdd at 10 MHz, the 600 MHz point; ff 0.066, ss 0.145 before): RZ 1.5 and 2 times, ff 0.045
+  and 0.034 with the phase margin at 47 and 34 deg; the amplifier's tail and folds doubled,
+  ff 0.045 at 51 deg; the replica at 1:10 and 1:5 with its driver's limit ML scaled (I5 4 and
+  8 times, 0.1 and 0.24 mW more), ff 0.029 and 0.019 at 72 and 76 deg, but ss 0.36 and 0.77
+  (MCG, which holds M6's drain at vreg, runs out of headroom with the pass in triode; with
+  MCG and MSD scaled as well, ss 0.13 but its DC loop gain down from 38 to 22 dB); the pass
+  device doubled (240 units, the replica kept at 1:40), ff 0.12 and ss 0.22. None taken: no
+  change helped at ff and ss together with the margins kept. Not fixed:
+  supply_tie_regulated stays on the open list with its figures.
