@@ -72,6 +72,25 @@ ss_cold; the tones' pushing and time-interval errors stay as they were (160 and 
 bias filter (about 160 kHz, cells/v2i.sch) the bias's share was cut already: what is left
 is the V2I's own supply path and the buffers', the regulated mode's work.
 
+The regulated mode (the ring's supply regulator, cells/ldo.sch, at the direct mode's 600 MHz
+point; `signoff sim signoff/urtide.toml supply_push --corner C` for tt, ss, ff and `signoff
+sim signoff/pvt.toml supply_push --corner C` for ss_cold, ff_hot, tree of 889ea73, ff_hot on
+75227ff; f0_reg in MHz, k_vdd_reg in MHz/V and %/V, the 10 MHz pushing in MHz/V, the
+time-interval error of a 5 mV tone at 10 MHz in ps p-p):
+
+    corner   f0_reg  k_vdd_reg     push 10 MHz  TIE 10 MHz
+    tt       557.5   -21  -3.8 %/V   43           13
+    ss       574.7   -16  -2.8 %/V   76           23
+    ff       539.1   -6.6 -1.2 %/V   34           9.9
+    ss_cold  577.5   -8.9 -1.5 %/V   61           18
+    ff_hot   544.6   -6.5 -1.2 %/V   54           16
+
+against 22 to 39 %/V and 32 to 73 ps in the direct mode (above). The regulated ring runs 4
+to 10 % slower at the same band and vctrl (the V2I's mirror has 0.2 vring across it in
+place of vdd - vring). The DC figures come from differences of 0.1 to 0.9 MHz between runs
+that each settle from their own operating point; the convergence run above was made in the
+direct mode only, so their second digit is not backed by one.
+
 Environment: signoff's SIGNOFF_* variables (urtide.bench.corner_env). Prints 'name = value'
 lines only for the figures; exits non-zero when any simulation or measurement fails.
 """

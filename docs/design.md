@@ -152,6 +152,36 @@ against 407 ps, its width skew -6.5 against -6.6 ps and its gain through zero 1.
 uA); cp_match's net charge per cycle of the PFD-driven pump 0.04 against 0.12 fC, its
 pump-only figures unchanged (mismatch 0.31 %, UP 31.07 uA).
 
+## The ring's supply and its regulator
+
+On an SoC supply noise is the first jitter source of a ring PLL. In the direct mode every
+block sits on vdd: bench supply_push measured the ring's DC pushing at the 600 MHz point at
+22 to 39 %/V after the bias's mend (cells/bias.sch; 31 to 58 %/V before it), most of it the
+V2I's own output mirror, whose drain (vring) stays put while its source follows vdd.
+
+The regulated mode (control bit regulate, the logic's output en_reg) puts the V2I and the
+ring behind an LDO (cells/ldo.sch) that holds their supply vreg at 1.2 times vring: the V2I's
+mirror keeps a source-drain voltage of 0.2 vring, set by a resistor ratio, whatever vdd does.
+The ratio is what ss allows: at its 600 MHz point vreg sits about 80 mV under the 1.14 V
+supply, and at the control window's top the pass device runs out of headroom, where the
+ring is back in the direct mode's state. The pass device is driven through a 1:40 replica
+(M6, with a common-gate device holding its drain at vreg's level), so that the pass's own
+output conductance, large with 60 mV across it at ss, cancels; the error amplifier is a
+folded cascode, since its inputs sit at 0.85 to 0.96 V on a 1.14 V supply. The start-up
+holds the pass fully on until vring is up, so the V2I starts as in the direct mode and the
+loop brings vreg down from above. Its loop, with the ring's measured linear load at bands 0
+and 31 over the control window: phase margin at least 56 deg and gain margin at least 15 dB
+at the five corners (bench ldo_loop, tree of 889ea73).
+
+What it gives (bench supply_push, tree of 889ea73, ff_hot on 75227ff): DC pushing -1.2 to
+-3.8 %/V in the regulated mode, a sixth of the direct mode's or less; the time-interval
+error of a 5 mV tone at 10 MHz 9.9 to 23 ps, against 32 to 73 ps. Two limits of the project's
+own are missed at some corners (signoff/pending): the DC pushing within 2 %/V (tt and ss:
+what is left comes from the lines the regulator does not feed, the phase buffers' PMOS
+inputs on vdd among them), and the 10 MHz tone at most 10 ps (the regulator's loop, 14 to
+23 MHz wide, passes 0.09 to 0.15 V/V of the tone at 10 MHz; docs/failures.md lists the ten
+changes tried).
+
 ## The noise budget
 
 `make budget CORNER=C` (bench budget, `urtide/noise.py`) estimates the random jitter: the
