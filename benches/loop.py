@@ -67,6 +67,13 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     preset less the settled vctrl), gives its phase error at each reference edge;
     step_error_pct is the largest difference from the step run's, as a share of the
     initial error (urtide.model.step_error_pct).
+The regulated mode (SIGNOFF_MODE = 1, a row's parameter mode; unset or 0 the direct mode):
+the logic is built with control bit regulate set (-DREGULATE: en_reg high while the loop
+tracks, the ring's supply regulator on), the rest as above, with two differences: the
+preset's vctrl and gain are still the direct mode's ring deck's (the regulated ring runs 4
+to 10 % slower at the same vctrl, bench supply_push's f0_reg_mhz, so the step run starts
+with that frequency error besides the phase step), and there is no comparison (6), since
+the model holds the direct mode's ring.
 Also printed for the record: band_preset, pump_code, pump_offset_ps, vctrl_preset_v,
 vctrl_settled_v and vctrl_shift_mv (the settled minus the preset vctrl).
 Phase errors are measured between 50 % crossings of ref and fb (urtide.measure).
@@ -152,15 +159,14 @@ def ndiv_from_env():
 
 
 def mode_from_env():
-    """The mode from SIGNOFF_MODE (a row's parameter mode): unset or 0, the direct mode.
-    The regulated mode (1) is not built in this bench yet (signoff/pending): it fails, so
-    that no row reads the direct mode's figures as the regulated mode's; any other value
-    fails too."""
+    """The mode from SIGNOFF_MODE (a row's parameter mode): unset or 0, the direct mode;
+    1, the regulated mode (the logic built with control bit regulate set, so en_reg is high
+    while the loop tracks); any other value fails."""
     raw = os.environ.get("SIGNOFF_MODE", "").strip()
     if raw in ("", "0", "0.0"):
         return "direct"
     if raw in ("1", "1.0"):
-        raise SpiceError("SIGNOFF_MODE = 1: the loop bench has no regulated-mode run yet")
+        return "regulated"
     raise SpiceError(f"SIGNOFF_MODE = {raw!r} is not 0 (direct) or 1 (regulated)")
 
 
@@ -371,14 +377,17 @@ def side_runs(env, folder, band, vctrl):
 def main():
     env = bench.corner_env()
     ndiv = ndiv_from_env()
-    mode_from_env()
+    mode = mode_from_env()
     num = numerics_from_env()
     folder = env["dir"]
     vdd = env["vdd"]
     fout = FREF * ndiv
 
     pre = preset.search_preset(env, fout, folder / "preset", num)
-    bits = logic.build_logic(folder, pre.band, ndiv, lock_start=LOCK_START)
+    bits = logic.build_logic(folder, pre.band, ndiv, lock_start=LOCK_START,
+                             regulated=mode == "regulated")
+    if bits[logic.OUT_NODES.index("en_reg")] != (mode == "regulated"):
+        raise SpiceError(f"the logic's preset en_reg does not match the {mode} mode")
     code = logic.pump_code(bits)
     st = start(env, bits, ndiv, pre.vctrl, INITIAL_ERROR, folder, "start", num)
     # the step run and, beside it, the model's block measurements and the pump's offset
@@ -419,11 +428,16 @@ def main():
     t_ref = measure.crossings(t, w["v(ref)"], vdd / 2, "rise")
     t_fb = measure.crossings(t, w["v(fb)"], vdd / 2, "rise")
     step_error = None
+    err_loop = None
     try:
         _, err_loop = measure.phase_errors(t_ref, t_fb, TREF)
     except measure.CycleSlip as exc:
         print(f"loop: no step comparison, the transistor loop slips ({exc})", file=sys.stderr)
-    else:
+    if err_loop is not None and mode == "regulated":
+        # the model holds the direct mode's ring (model/params): no comparison
+        print("loop: no step comparison in the regulated mode (the model's ring is the "
+              "direct mode's)", file=sys.stderr)
+    elif err_loop is not None:
         err_model = model_errors(params_path, p, pre.band, ndiv, code,
                                  figs["initial_phase_error_s"], len(err_loop),
                                  folder / "model" / "step", st.vctrl - v_settled)

@@ -17,9 +17,11 @@ there).
 Figures (the suffix _reg: the regulated mode; the rows read the regulated mode's, and only
 the regulated mode runs unless URTIDE_PUSH_TONES=full, below):
   - k_vdd_reg_mhz_per_v, k_vdd_reg_pct_per_v (and k_vdd_... in the direct mode): the DC
-    pushing (urtide.supply.dc_pushing) from runs at vdd - 20 mV, vdd and vdd + 20 mV, each
-    from its own operating point, 16 periods settled and 40 counted (f0_reg_mhz, f0_mhz:
-    the middle runs' frequencies); with both modes, k_vdd_ratio = |k_vdd_reg| / |k_vdd|.
+    pushing from runs at vdd - 20 mV and vdd + 20 mV (urtide.supply.dc_pushing_pair; with
+    URTIDE_PUSH_TONES=full also one at vdd, urtide.supply.dc_pushing), each from its own
+    operating point, 16 periods settled and 40 counted (f0_reg_mhz, f0_mhz: the frequency
+    at vdd, the mean of the outer runs or the middle run); with both modes, k_vdd_ratio =
+    |k_vdd_reg| / |k_vdd|.
   - push_10mhz_reg_mhz_per_v, tie_5mv_10mhz_reg_ps: the regulated mode's pushing at 10 MHz,
     from a run with a 10 mV tone, 10 mV sin(2 pi 10 MHz t), on vdd from the operating point
     at the nominal supply: every period's frequency, fitted over 0.1 to 0.3 us (two of the
@@ -240,8 +242,10 @@ def main():
     tones = tone_set()
     pre = preset.search_preset(env, F_OUT, folder / "preset")
     band, vctrl = pre.band, pre.vctrl
-    vdds = [vdd - DV, vdd, vdd + DV]
     modes = ring.MODES if tones == "full" else ("regulated",)
+    # the rows' set: the two outer runs, their mean for the frequency at vdd
+    # (urtide.supply.dc_pushing_pair); the full set: the three runs (dc_pushing)
+    vdds = [vdd - DV, vdd, vdd + DV] if tones == "full" else [vdd - DV, vdd + DV]
     jobs, keys = [], []
     for mode in modes:
         for k, v in enumerate(vdds):
@@ -268,12 +272,16 @@ def main():
              f"{k_vco / 1e6:.1f} MHz/V"]
     kdc = {}
     for mode in modes:
-        freqs = [res[("dc", mode, k)] for k in range(3)]
-        k, share = supply.dc_pushing(vdds, freqs)
+        freqs = [res[("dc", mode, k)] for k in range(len(vdds))]
+        if len(vdds) == 3:
+            k, share = supply.dc_pushing(vdds, freqs)
+            f_mid = freqs[1]
+        else:
+            k, share, f_mid = supply.dc_pushing_pair(vdds, freqs)
         kdc[mode] = k
         sfx = "" if mode == "direct" else "_reg"
         lines += [f"{mode}: vdd {v:.3f} V: {f / 1e6:.4f} MHz" for v, f in zip(vdds, freqs)]
-        out += [(f"f0{sfx}_mhz", f"{freqs[1] / 1e6:.1f}"), (f"k_vdd{sfx}_mhz_per_v", sig(k / 1e6)),
+        out += [(f"f0{sfx}_mhz", f"{f_mid / 1e6:.1f}"), (f"k_vdd{sfx}_mhz_per_v", sig(k / 1e6)),
                 (f"k_vdd{sfx}_pct_per_v", sig(100 * share))]
     if "direct" in kdc:
         out.append(("k_vdd_ratio", sig(abs(kdc["regulated"]) / abs(kdc["direct"]))))

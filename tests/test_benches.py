@@ -37,8 +37,10 @@ def test_mode_from_env(monkeypatch):
     assert loop.mode_from_env() == "direct"
     monkeypatch.setenv("SIGNOFF_MODE", "0")
     assert loop.mode_from_env() == "direct"
-    # the regulated mode has no run in this bench yet: it must fail, not run the direct one
-    for raw in ("1", "1.0", "2", "regulated"):
+    for raw in ("1", "1.0"):
+        monkeypatch.setenv("SIGNOFF_MODE", raw)
+        assert loop.mode_from_env() == "regulated"
+    for raw in ("2", "regulated", "-1"):
         monkeypatch.setenv("SIGNOFF_MODE", raw)
         with pytest.raises(SpiceError, match="SIGNOFF_MODE"):
             loop.mode_from_env()

@@ -181,6 +181,16 @@ def test_preset_through_urtide_logic(tmp_path):
         logic.preset_bits(tmp_path / "n13", 13)
 
 
+def test_preset_regulated_through_urtide_logic(tmp_path):
+    """build_logic(regulated=True): the same preset with en_reg set (-DREGULATE), the
+    regulated mode's loop deck; the direct mode's leaves it clear."""
+    direct = logic.build_logic(tmp_path / "direct", 13, 12)
+    reg = logic.build_logic(tmp_path / "reg", 13, 12, regulated=True)
+    k = logic.OUT_NODES.index("en_reg")
+    assert direct[k] == 0 and reg[k] == 1
+    assert [b for i, b in enumerate(reg) if i != k] == [b for i, b in enumerate(direct) if i != k]
+
+
 def test_preset_out_of_range_is_refused(tmp_path):
     vvp_file = build_vvp(tmp_path, 13, 13, "START_TRACKING")
     result = run([tool("vvp"), "-n", vvp_file, "+print_preset"], tmp_path)

@@ -53,6 +53,28 @@ def test_dc_pushing_refuses_garbled_runs(vdds, freqs):
         s.dc_pushing(vdds, freqs)
 
 
+def test_dc_pushing_pair_known_slope_share_and_middle():
+    k, share, fm = s.dc_pushing_pair([1.18, 1.22], [595e6, 605e6])
+    assert k == pytest.approx(250e6)
+    assert fm == pytest.approx(600e6)
+    assert share == pytest.approx(250e6 / 600e6)
+    k2, share2, _ = s.dc_pushing_pair([1.18, 1.22], [605e6, 595e6])
+    assert k2 == pytest.approx(-250e6) and share2 == pytest.approx(-250e6 / 600e6)
+
+
+@pytest.mark.parametrize("vdds, freqs", [
+    ([1.22, 1.18], [595e6, 605e6]),                 # supplies falling
+    ([1.20, 1.20], [595e6, 605e6]),                 # no step
+    ([1.18, 1.20, 1.22], [595e6, 600e6, 605e6]),   # three runs
+    ([1.18], [595e6]),
+    ([1.18, 1.22], [595e6, float("nan")]),
+    ([1.18, 1.22], [-595e6, 605e6]),
+])
+def test_dc_pushing_pair_refuses_garbled_runs(vdds, freqs):
+    with pytest.raises(ValueError):
+        s.dc_pushing_pair(vdds, freqs)
+
+
 def test_period_frequencies_uniform_clock():
     t = np.arange(10) / F0
     tm, f = s.period_frequencies(t)

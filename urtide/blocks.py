@@ -560,6 +560,10 @@ def standby_vctrl(env, folder, outs):
              "xlpf vctrl hold holdb vhold 0 lpf",
              "xv2i vctrl en_ring ib_v2i vring vdd 0 v2i",
              "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 0 0 0 0 en_ring vring vdd 0 ring"]
+    # a first guess for the filter's two nodes at vhold's level (0.479 vdd, cells/bias.sch):
+    # without it the operating point's homotopy passed through a singular matrix at R1's
+    # inner node at ss (a warning that the runner fails; the same answer within 1e-11 V)
+    lines += [f".nodeset v(vctrl)={0.479 * vdd:.3f} v(xlpf.nrc)={0.479 * vdd:.3f}"]
     ctl = [".control", "set num_threads=1", "set numdgt=12", "op",
            "let vctrl_eq = v(vctrl)", "let vnrc_eq = v(xlpf.nrc)", "print vctrl_eq vnrc_eq",
            "echo urtide_done", ".endc", ".end"]

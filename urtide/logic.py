@@ -60,14 +60,16 @@ def compile_sv(sources, folder, name, defines=(), what=None):
     return out
 
 
-def preset_bits(folder, ndiv, band=None, op_preset=False, name="pll_ctrl_cosim", lock_start=0):
+def preset_bits(folder, ndiv, band=None, op_preset=False, name="pll_ctrl_cosim", lock_start=0,
+                regulated=False):
     """The outputs' preset (OUT_NODES' bits, most significant first) of pll_ctrl_cosim
     built into folder/NAME.vvp with -DNDIV=ndiv -DSTART_TRACKING, and -DBAND=band,
-    -DOP_PRESET and -DLOCK_START=lock_start when given, as `vvp -n NAME.vvp +print_preset`
-    in folder prints it."""
+    -DOP_PRESET, -DLOCK_START=lock_start and -DREGULATE (control bit regulate set: the
+    regulated mode) when given, as `vvp -n NAME.vvp +print_preset` in folder prints it."""
     defines = ([] if band is None else [f"-DBAND={band}"]) + [f"-DNDIV={ndiv}"]
     defines += (["-DOP_PRESET"] if op_preset else []) + ["-DSTART_TRACKING"]
     defines += [f"-DLOCK_START={lock_start}"] if lock_start else []
+    defines += ["-DREGULATE"] if regulated else []
     out = compile_sv(COSIM, folder, name, defines, "pll_ctrl_cosim")
     try:
         proc = subprocess.run(["vvp", "-n", out.name, "+print_preset"], cwd=out.parent,
@@ -118,12 +120,13 @@ def control_bits(band, icp, ndiv, hold, en_cp, en_ring, en_div, en_reg=0):
     return bits
 
 
-def build_logic(folder, band, ndiv, lock_start=0):
+def build_logic(folder, band, ndiv, lock_start=0, regulated=False):
     """The loop deck's logic: pll_ctrl_cosim with its presets (band, N: -DSTART_TRACKING,
-    -DOP_PRESET, and the lock detector's -DLOCK_START when given) compiled into
-    folder/pll_ctrl_cosim.vvp, the file that the deck's d_cosim loads; returns the preset
-    bits (preset_bits)."""
-    return preset_bits(folder, ndiv, band=band, op_preset=True, lock_start=lock_start)
+    -DOP_PRESET, the lock detector's -DLOCK_START when given, -DREGULATE for the regulated
+    mode) compiled into folder/pll_ctrl_cosim.vvp, the file that the deck's d_cosim loads;
+    returns the preset bits (preset_bits)."""
+    return preset_bits(folder, ndiv, band=band, op_preset=True, lock_start=lock_start,
+                       regulated=regulated)
 
 
 def pump_code_table(folder):

@@ -2,7 +2,8 @@
 
 DC pushing (dc_pushing). Three runs at vdd - dv, vdd and vdd + dv, each from its own
 operating point: k = (f(vdd + dv) - f(vdd - dv)) / (2 dv), in Hz/V; the middle run gives
-the share k / f(vdd) in 1/V.
+the share k / f(vdd) in 1/V. dc_pushing_pair: the same from the two outer runs, with their
+mean for f(vdd).
 
 Pushing at a tone (period_frequencies, tone_fit, sine_transfer). A run with sine tones
 a_v sin(2 pi f_m t) on vdd: each period of the ring, from one rising zero crossing of
@@ -69,6 +70,26 @@ def dc_pushing(vdds, freqs, rel_tol=1e-6):
         raise ValueError(f"frequencies must be positive: {list(f)}")
     k = (f[2] - f[0]) / (2 * dv)
     return float(k), float(k / f[1])
+
+
+def dc_pushing_pair(vdds, freqs):
+    """(k in Hz/V, k / f_mid in 1/V, f_mid in Hz) from two runs: vdds rising (vdd - dv,
+    vdd + dv), freqs their frequencies (Hz, positive); f_mid, the frequency at vdd, is
+    their mean, which is off from a run at vdd by the curvature's share, f'' dv^2 / 2 (for
+    a ring that pushes 40 %/V and whose pushing changes by as much again over a volt,
+    2e-5 of f at dv = 20 mV)."""
+    v = _finite("vdds", vdds, 2)
+    f = _finite("freqs", freqs, 2)
+    if v.size != 2 or f.size != 2:
+        raise ValueError(f"two supplies and two frequencies needed, got {v.size} and "
+                         f"{f.size}")
+    if not v[0] < v[1]:
+        raise ValueError(f"supplies must rise: {list(v)}")
+    if not np.all(f > 0):
+        raise ValueError(f"frequencies must be positive: {list(f)}")
+    k = (f[1] - f[0]) / (v[1] - v[0])
+    f_mid = 0.5 * (f[0] + f[1])
+    return float(k), float(k / f_mid), float(f_mid)
 
 
 def period_frequencies(t_cross):

@@ -1342,3 +1342,22 @@ the regulator's supply pin vdd_ro, which the deck's ammeter feeds.
   device doubled (240 units, the replica kept at 1:40), ff 0.12 and ss 0.22. None taken: no
   change helped at ff and ss together with the margins kept. Not fixed:
   supply_tie_regulated stays on the open list with its figures.
+- **The first planted regulator bug caught nothing** (the clean-clone CI of b6f4320: "no item
+  of spec:ldo_phase_margin went from pass to fail"). Cause: that patch took CZ straight to
+  vss, which left the loop with 3 deg of margin (bench ldo_loop's AC deck at ff): unstable,
+  the regulator oscillated in the bench's ring-load transients, whose two half-windows then
+  disagreed, so the bench gave no figure at tt and ss instead of a failing one. Fix: a bug
+  that keeps the loop stable and its margin under the row, RZ twice as long
+  (tests/faults/ldo_zero_resistor_doubled.patch). Shown by: `signoff sim signoff/urtide.toml
+  ldo_loop --corner C` on a patched copy, 34.5 / 38.1 deg at tt / ss.
+- **Bench model failed at ss on the standby's operating point** (the same CI: "singular
+  matrix: check node n.xlpf.xr1.nr1#i2" in standby_op, urtide/blocks.py). Cause: the
+  operating point's homotopy passed through a state with the filter's R1 unconnected; the
+  deck holds no regulator, so the V2I's new enable inverter changed the matrix's order, not
+  the circuit there. Fix: a first guess (.nodeset) for vctrl and the filter's inner node at
+  vhold's level. Shown by: the deck of that CI at the five corners, no warning, vctrl
+  within 1e-10 V of the run without it where that ran.
+- **Row model_parameters drifted 3.1 and 4.1 % at ss_cold and ff_hot** (the same CI; at
+  most 2 %): the ring's start time ring_start_s, after the V2I's enable gained an inverter
+  and the V2I and the ring a regulator's pass device in their supply. Fix: the committed
+  parameters regenerated at the five corners (`make model-params`).
