@@ -69,11 +69,12 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     initial error (urtide.model.step_error_pct).
 The regulated mode (SIGNOFF_MODE = 1, a row's parameter mode; unset or 0 the direct mode):
 the logic is built with control bit regulate set (-DREGULATE: en_reg high while the loop
-tracks, the ring's supply regulator on), the rest as above, with two differences: the
-preset's vctrl and gain are still the direct mode's ring deck's (the regulated ring runs 4
-to 10 % slower at the same vctrl, bench supply_push's f0_reg_mhz, so the step run starts
-with that frequency error besides the phase step), and there is no comparison (6), since
-the model holds the direct mode's ring.
+tracks, the ring's supply regulator on), and the preset's vctrl and gain come from the ring
+deck in the regulated mode (urtide.ring.vctrl_for's regulated form: the regulated ring runs
+4 to 10 % slower at the same vctrl, bench supply_push's f0_reg_mhz); the band is still the
+search's on the committed (direct mode's) parameters, and there is no comparison (6),
+since the model holds the direct mode's ring. (A first run at tt from the direct mode's
+preset did not lock within the step run: its spectrum peaked at 605 MHz.)
 Also printed for the record: band_preset, pump_code, pump_offset_ps, vctrl_preset_v,
 vctrl_settled_v and vctrl_shift_mv (the settled minus the preset vctrl).
 Phase errors are measured between 50 % crossings of ref and fb (urtide.measure).
@@ -383,7 +384,7 @@ def main():
     vdd = env["vdd"]
     fout = FREF * ndiv
 
-    pre = preset.search_preset(env, fout, folder / "preset", num)
+    pre = preset.search_preset(env, fout, folder / "preset", num, mode=mode)
     bits = logic.build_logic(folder, pre.band, ndiv, lock_start=LOCK_START,
                              regulated=mode == "regulated")
     if bits[logic.OUT_NODES.index("en_reg")] != (mode == "regulated"):

@@ -231,6 +231,7 @@ def _fake_ngspice(f_of, decks):
 
     def run(text, folder, name="run", **kw):
         decks.append(name)
+        regulated = "vereg ereg_src 0 {vdd}" in text.splitlines()
         code, v, nper, lines = 0, None, None, []
         for ln in text.splitlines():
             if m := re.match(r"alter vb(\d) dc = (\S+)", ln):
@@ -241,7 +242,7 @@ def _fake_ngspice(f_of, decks):
             elif m := re.match(r"meas tran tc_ when vd_=0 rise=(\d+)", ln):
                 nper = int(m.group(1)) - 1
             elif m := re.match(r"echo ringres (\S+)", ln):
-                f = f_of(code, v)
+                f = f_of(code, v, regulated) if regulated else f_of(code, v)
                 lines.append(_line(m.group(1), 1e-8, 1e-8 + (nper // 2) / f, 1e-8 + nper / f))
         return "\n".join(lines + ["urtide_done"]) + "\n"
 
@@ -266,6 +267,31 @@ def test_preset_finds_the_vctrl_in_the_given_band(monkeypatch, tmp_path):
         assert pre.kvco == pytest.approx(f_of(band, 1.0) - f_of(band, 0.0), rel=1e-3)
         # the middle run and the three accurate runs, nothing else
         assert decks == ["middle", "point"]
+
+
+def test_preset_in_the_regulated_mode_measures_its_own_ends(monkeypatch, tmp_path):
+    # the regulated ring 7 % slower at every vctrl; the ends given are the direct mode's:
+    # the regulated preset measures the window's ends and middle itself, and finds the
+    # regulated curve's vctrl for 600 MHz, above the direct curve's (and the direct mode's
+    # preset stays the direct curve's)
+    def f_of(code, v, regulated=False):
+        f = 1.0e9 / 1.045 ** code * (0.75 + (v - ring.VMIN) / (ring.VMAX - ring.VMIN) * 0.5)
+        return 0.93 * f if regulated else f
+
+    env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
+    band = 11
+    ends = (f_of(band, ring.VMIN), f_of(band, ring.VMAX))
+    decks = []
+    monkeypatch.setattr(ring, "run", _fake_ngspice(f_of, decks))
+    reg = ring.preset(env, band, ends, 600e6, tmp_path, mode="regulated")
+    assert f_of(band, reg.vctrl, True) == pytest.approx(600e6, rel=2e-5)
+    assert decks == ["ends", "point"]
+    decks.clear()
+    direct = ring.preset(env, band, ends, 600e6, tmp_path)
+    assert f_of(band, direct.vctrl) == pytest.approx(600e6, rel=2e-5)
+    assert reg.vctrl > direct.vctrl + 0.05
+    with pytest.raises(SpiceError, match="mode"):
+        ring.preset(env, band, ends, 600e6, tmp_path, mode="bypass")
 
 
 # ---------------------------------------------------------------- the band table

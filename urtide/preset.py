@@ -48,10 +48,10 @@ def search_band(env, fout, folder):
     return logic.search_band(committed_path(env), Path(folder) / "search", ndiv_of(fout))
 
 
-def search_preset(env, fout, folder, num=ring.NUMERICS):
+def search_preset(env, fout, folder, num=ring.NUMERICS, mode="direct"):
     """urtide.ring.Preset for fout: the search's band (search_band) and the ring deck's
-    vctrl and gain for fout in it (urtide.ring.preset)."""
+    vctrl and gain for fout in it (urtide.ring.preset), in the ring's supply mode mode."""
     path = committed_path(env)
     band = logic.search_band(path, Path(folder) / "search", ndiv_of(fout))
     ends = window_ends(model.read_params(path), band)
-    return ring.preset(env, band, ends, fout, folder, num)
+    return ring.preset(env, band, ends, fout, folder, num, mode=mode)

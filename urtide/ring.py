@@ -251,10 +251,10 @@ def control_tail():
 
 
 def points_run(env, code, vlist, fguess, folder, name, margin=1.3, acc=ACCURATE,
-               options=OPTIONS):
+               options=OPTIONS, mode="direct"):
     """One band at several vctrl values, in one deck; fguess: expected frequency (Hz) of
-    each point, or one value for all; options: the deck's .options line. Returns the
-    list of results (parse's dicts)."""
+    each point, or one value for all; options: the deck's .options line; mode: the ring's
+    supply mode (mode_lines). Returns the list of results (parse's dicts)."""
     if not isinstance(fguess, (list, tuple)):
         fguess = [fguess] * len(vlist)
     vdd = env["vdd"]
@@ -266,7 +266,8 @@ def points_run(env, code, vlist, fguess, folder, name, margin=1.3, acc=ACCURATE,
         ctl += run_block(tag, f"{fguess[j]:.6e}", margin, acc)
         tags.append(tag)
     ctl += control_tail()
-    log = run("\n".join(deck_head(env, name, options) + ctl) + "\n", folder, name=name)
+    head = mode_lines(deck_head(env, name, options), mode)
+    log = run("\n".join(head + ctl) + "\n", folder, name=name)
     res = parse(log, tags, acc.nper, acc.settle_tol)
     return [res[t] for t in tags]
 
@@ -310,20 +311,30 @@ class Point:
     results: tuple
 
 
-def vctrl_for(env, code, ends, target, folder, cheap, accurate, options=OPTIONS, dv=0.02):
+def vctrl_for(env, code, ends, target, folder, cheap, accurate, options=OPTIONS, dv=0.02,
+              mode="direct"):
     """The operating point of band `code` at frequency target (Hz), the same way for every
     bench: ends = (fmin, fmax) at the window's ends (Hz); a run of accuracy cheap at the
     window's middle and a parabola through the three give an estimate; three runs of
     accuracy accurate at the estimate and +-dv, and a parabola through them, give
-    vctrl, the gain (its slope there) and the current (interpolated)."""
+    vctrl, the gain (its slope there) and the current (interpolated). In the regulated
+    mode (mode_lines) the ends, which are the direct mode's, serve only as the guesses of
+    cheap runs at the window's ends beside its middle: the regulated ring runs 4 to 10 %
+    slower at the same vctrl (bench supply_push)."""
     fmin, fmax = ends
     vmid = 0.5 * (VMIN + VMAX)
-    fm = points_run(env, code, [vmid], 0.5 * (fmin + fmax), folder, "middle", margin=1.2,
-                    acc=cheap, options=options)[0]["f"]
+    if mode == "regulated":
+        r = points_run(env, code, [VMIN, vmid, VMAX], [0.9 * fmin, 0.45 * (fmin + fmax),
+                                                       0.9 * fmax],
+                       folder, "ends", margin=1.3, acc=cheap, options=options, mode=mode)
+        fmin, fm, fmax = (x["f"] for x in r)
+    else:
+        fm = points_run(env, code, [vmid], 0.5 * (fmin + fmax), folder, "middle",
+                        margin=1.2, acc=cheap, options=options, mode=mode)[0]["f"]
     v_est = parabola_v([VMIN, vmid, VMAX], [fmin, fm, fmax], target)
     vlist = [v_est - dv, v_est, v_est + dv]
     res = points_run(env, code, vlist, [target * (1 + 1.1 * (v - v_est)) for v in vlist],
-                     folder, "point", margin=1.1, acc=accurate, options=options)
+                     folder, "point", margin=1.1, acc=accurate, options=options, mode=mode)
     fs = [r["f"] for r in res]
     v = parabola_v(vlist, fs, target)
     a2, a1, _ = np.polyfit(vlist, fs, 2)
@@ -445,7 +456,7 @@ class Preset:
     kvco: float              # Hz/V there, from the accurate runs
 
 
-def preset(env, band, ends, fout, folder, num=NUMERICS):
+def preset(env, band, ends, fout, folder, num=NUMERICS, mode="direct"):
     """The vctrl for fout in band on the ring deck at this corner, and the gain there (the
     module header: the loop's preset): vctrl_for, a TABLE run at the middle of the window
     (ends: the band's frequencies at the window's ends, for the estimate) and three accurate
@@ -453,7 +464,7 @@ def preset(env, band, ends, fout, folder, num=NUMERICS):
     starts 4 to 9 ns after it. The band is the caller's (urtide.preset: the search's)."""
     steps = max(8, round(1.0 / (num.step * fout)))
     acc = Accuracy(nper=8, settle=3, steps=steps, min_settle_s=5e-9)
-    pt = vctrl_for(env, band, ends, fout, folder, TABLE, acc, num.options())
+    pt = vctrl_for(env, band, ends, fout, folder, TABLE, acc, num.options(), mode=mode)
     return Preset(band, pt.vctrl, pt.kvco)
 
 

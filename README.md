@@ -126,10 +126,12 @@ and ring_start hold no PFD). The stretch rows are met.
 
 ## State
 
-Every binding row of the specification is built and met in the last clean-clone
-CI, SIGNOFF OPEN on signoff/urtide.toml (only rows of the open list fail) and SIGNOFF PASS on
-the others (Results above; the datasheet, `docs/datasheet.md`, has each figure at each
-corner with its kind and run); the stretch rows are met. Two blocks are drawn in Magic and
+Every binding row of the specification is built. In the last clean-clone CI every one is
+met but phase_spacing, whose worst of 20 mismatch samples at tt is 10.8 against 10 ps in a
+new draw of the samples (on the open list, `signoff/pending`, with its reason); the
+configurations are SIGNOFF OPEN (only rows of the open list fail) or SIGNOFF PASS (Results
+above; the datasheet, `docs/datasheet.md`, has each figure at each corner with its kind
+and run); the stretch rows are met. Two blocks are drawn in Magic and
 signed off on their extraction: the ring with its band switches (`layout/ring.tcl`,
 `signoff/ring.toml`; `lef/ring.lef` is its LEF abstract for integration) and the PFD
 (`layout/pfd.tcl`, `signoff/pfd.toml`, the project's own rows); every bench that holds
