@@ -167,7 +167,9 @@ pushing in the regulated mode by bench supply_push (rows supply_pushing_regulate
 supply_tie_regulated; `make supply` runs both modes for the datasheet's comparison). Open
 (`signoff/pending`): the regulated mode's DC pushing and its 10 MHz tone miss the project's
 own rows at some corners (figures and attempts there and in `docs/failures.md`); the
-transistor loop and the model in the regulated mode are not built; two targets of the
+transistor loop in the regulated mode ran once, at tt outside CI, and locked (bench loop
+with SIGNOFF_MODE = 1; no row reads it, for its cost), and the loop model has no regulated
+ring; two targets of the
 project's own on the output side are missed after three attempts each; CI's bars, 180
 CPU-minutes and 30 minutes on this machine kind, are missed (the last clean-clone CI's
 figures and the levers left: *Commands in detail*).

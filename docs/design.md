@@ -182,6 +182,14 @@ inputs on vdd among them), and the 10 MHz tone at most 10 ps (the regulator's lo
 23 MHz wide, passes 0.09 to 0.15 V/V of the tone at 10 MHz; docs/failures.md lists the ten
 changes tried).
 
+The whole transistor loop in the regulated mode (bench loop with SIGNOFF_MODE = 1, its
+preset from the regulated ring; `signoff sim signoff/urtide.toml loop --corner tt --at
+ndiv=12 --at mode=1`, tree of 74c25e0, run once outside CI) locked from the 300 ps step
+within 0.1 us, with a static phase error under 10 ps, a reference spur of -60 dBc and 5.87
+mW (5.83 mW in the direct mode). Its first run, from the direct mode's preset, had not
+locked within the step run: at the direct mode's vctrl the regulated ring runs about 7 %
+slower at tt.
+
 ## The noise budget
 
 `make budget CORNER=C` (bench budget, `urtide/noise.py`) estimates the random jitter: the

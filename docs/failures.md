@@ -1361,3 +1361,10 @@ the regulator's supply pin vdd_ro, which the deck's ammeter feeds.
   most 2 %): the ring's start time ring_start_s, after the V2I's enable gained an inverter
   and the V2I and the ring a regulator's pass device in their supply. Fix: the committed
   parameters regenerated at the five corners (`make model-params`).
+- **The regulated loop did not lock within the step run** (`signoff sim signoff/urtide.toml
+  loop --corner tt --at ndiv=12 --at mode=1` on 6ba3bda: "the spectrum peaks at 605 MHz, not
+  at 600"). Cause: the preset's vctrl came from the direct mode's ring deck, where the
+  regulated ring runs about 7 % slower, so the loop started far off in frequency. Fix: the
+  preset from the ring deck in the regulated mode (urtide.ring.vctrl_for measures the
+  window's ends there, 74c25e0). Shown by: the same command on 74c25e0, locked within 0.1
+  us.
