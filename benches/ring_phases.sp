@@ -45,7 +45,7 @@ ring_phases: the eight phases' spacing at the lane loads, 600 MHz, one mismatch 
 * Any step that fails echoes an error line and writes no phases.txt, so that the post script
 * fails and no spacing figure is printed; the runs are bounded by count (maxruns).
 * Accuracy and time: see the bench's entry in signoff/urtide.toml (the runs that made them).
-.options method=trap
+.options method=trap rshunt=1e12
 * ---- begin: the circuit of urtide.ring.deck_head (keep the two alike)
 .include $ROOT/spice/ring_harness.spice
 vdd vdd 0 {vdd}

@@ -46,7 +46,13 @@ from urtide.spice import ROOT, SpiceError, corner_includes, read_wrdata, run
 VMIN, VMAX = 0.35, 0.80          # control window (V): the pump's matched window
 CODES = list(range(32))          # band codes, 0 = fastest band
 SAVES = "save v(ph0) v(ph4) v(ph1) v(vring) i(vsense)"
-OPTIONS = ".options method=trap"
+# rshunt 1e12 ohm, every node to ground (1.3 pA at 1.26 V, against the ring's milliampere and
+# the bias's 20 uA units): the operating point's homotopy passed through a singular matrix at
+# an rppd's inner node (n.xosc.xbias.xrh1.nr1#i2 in the preset's deck at ff_hot, the
+# clean-clone CI of 74c25e0; a warning that the runner fails), and with it the same deck ran
+# without one and to the same periods within 1e-5 (a scratch rerun of that deck); bench
+# ring_start and the pump's leg decks took it for the same reason
+OPTIONS = ".options method=trap rshunt=1e12"
 
 
 @dataclass(frozen=True)
@@ -436,9 +442,10 @@ class Numerics:
     klu: bool = False
 
     def options(self):
-        return (f".options method=trap reltol={self.reltol:g} abstol={self.abstol:g} "
-                f"vntol={self.vntol:g} chgtol={self.chgtol:g} trtol={self.trtol:g}"
-                + (" klu" if self.klu else ""))
+        # rshunt as in OPTIONS
+        return (f".options method=trap rshunt=1e12 reltol={self.reltol:g} "
+                f"abstol={self.abstol:g} vntol={self.vntol:g} chgtol={self.chgtol:g} "
+                f"trtol={self.trtol:g}" + (" klu" if self.klu else ""))
 
     def halved(self):
         return replace(self, step=self.step / 2, reltol=self.reltol / 2,
