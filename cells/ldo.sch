@@ -33,7 +33,7 @@ Start-up: hold = NOT (en AND NOT vrlow), vrlow from the skewed inverter MVP/MVN 
   brings vreg down to 1.2 vring from above, so vring does not fall back through the trip.
 Standby and power-down: en low opens every bias leg (MSB1, MSB2, MSBR, MTS, MSL at their sources) and the divider
   (MDS), so the regulator draws only leakage; the pass stays fully on.
-Compensation: RZ + CZ from o1 to vss make the amplifier an integrator with a zero at 1 / (2 pi RZ CZ) = 2.1 MHz;
+Compensation: CZ and RZ in series from o1 to vss (CZ on o1, so the resistor always sees vss) make the amplifier an integrator with a zero at 1 / (2 pi RZ CZ) = 2.1 MHz;
   the output capacitor MCO then sets the loop's second pole, and CFF across RT adds a zero at 3.9 MHz (with the
   pole of RT || RB at 4.6 MHz). The load is the V2I's output, a current source (0.35 to 1.5 mA over the window and
   the corners), and the ring's supply pin (the band banks' gate lines and the enable logic: no DC current); the
@@ -50,7 +50,7 @@ Sizes (values at tt from a scratch DC/AC deck of the kit's devices):
     1/2 um (vbpc, the cascodes' gate: a long diode for a larger Vsg).
   MT two units of 4/2 um (20 uA tail); M1, M2 16/1 um (4 fingers): wide, in weak inversion at 10 uA, for gm and
     offset; MF1, MF2 3 x 2/1 um (15 uA each: 5 uA left through each cascode); MC1, MC2 4/0.5 um; MN1, MN2 2/2 um.
-  RZ rppd 1 x 77 um (19.9 kohm), CZ cap_cmim 50 x 50 um (3.76 pF).
+  RZ rppd 1 x 77 um (19.9 kohm), CZ cap_cmim 50 x 50 um (3.76 pF); RZ twice as long took the phase margin to 34 to 38 deg.
   M5 2/0.13 um; ML 4 x 4/0.5 um (2 fingers) from ibias: the driver's current limit, which sets the pass's
     current when hold falls at a start.
   MCO 100 x 10/10 um PMOS gate capacitor (gate at vss, channel at vreg, in inversion): 122 pF at vreg 1.05 V

@@ -1368,3 +1368,10 @@ the regulator's supply pin vdd_ro, which the deck's ammeter feeds.
   preset from the ring deck in the regulated mode (urtide.ring.vctrl_for measures the
   window's ends there, 74c25e0). Shown by: the same command on 74c25e0, locked within 0.1
   us.
+- **signoff/pvt.toml failed at ff_hot on the preset's operating point** (the clean-clone CI
+  of 74c25e0, benches budget and supply_push: "singular matrix: check node
+  n.xosc.xbias.xrh1.nr1#i2"; the regenerated model parameters had moved the preset's
+  vctrl, and with it the homotopy's path). Cause: as above, an rppd's inner node left
+  unconnected in an intermediate state of the operating point's homotopy. Fix: rshunt 1e12
+  ohm in the ring decks' options, as bench ring_start and the pump's leg decks have it
+  (de7f3fc). Shown by: that deck with it, no warning and the same periods within 1e-5.
