@@ -210,7 +210,7 @@ command checks.
 | ring_kick | `cells/ring_kick.sch` | start kicker between the logic's en_ring and the ring's en: a missing-edge timer on fb (two switched capacitors, so it times out alike whichever level fb stops at) that holds the ring for about 10 ns when fb has stopped for a few hundred ns while the divider counts, so that a ring that came up latched in its common-mode state starts again |
 | phase_buf | `cells/phase_buf.sch` | differential-to-single-ended converter and inverters, with an enable that stops its tail current and parks its output low in standby; eight in the loop, one a lane, so every ring node is the inp of one and the inn of another; lane 0's output also clocks the divider, and every other lane carries the same extra load |
 | bias | `cells/bias.sch` | beta multiplier with start-up; the phase buffers' vbp from a separate diode, so their switching does not reach the reference |
-| ldo | `cells/ldo.sch` | the ring's supply regulator: PMOS pass device driven through a 1:40 replica, folded-cascode error amplifier comparing vreg / 1.2 with vring, lead-lag compensation and a 122 pF MOS output capacitor; a start-up that holds the pass fully on until the ring's supply is up; off (pass fully on, no current) in the direct mode and in standby |
+| ldo | `cells/ldo.sch` | the ring's supply regulator: PMOS pass device driven through a 1:40 replica, folded-cascode error amplifier comparing vreg / 1.2 with vring, series-RC compensation and a 122 pF MOS output capacitor; a start-up that holds the pass fully on until the ring's supply is up; off (pass fully on, no current) in the direct mode and in standby |
 | tspc_presc, swallow, dffs, dff | `cells/tspc_presc.sch`, `cells/swallow.sch`, `cells/dffs.sch`, `cells/dff.sch` | TSPC ÷2/3 prescaler; pulse-swallow counters (a two-flop Johnson program counter and a decision flop) of static master-slave flops, with and without set |
 | divider, pll | `spice/divider.spice`, `spice/pll.spice` | the levels above the leaf cells; the drive-2 fb driver next to the PFD |
 | pll_ctrl | `rtl/pll_ctrl.sv`, `rtl/pll_ctrl_cosim.sv` | the logic, and its wrapper for ngspice's d_cosim (Icarus); `rtl/README.md` has the register map and the timings |
