@@ -1375,3 +1375,9 @@ the regulator's supply pin vdd_ro, which the deck's ammeter feeds.
   unconnected in an intermediate state of the operating point's homotopy. Fix: rshunt 1e12
   ohm in the ring decks' options, as bench ring_start and the pump's leg decks have it
   (de7f3fc). Shown by: that deck with it, no warning and the same periods within 1e-5.
+- **Row phase_spacing missed, 10.8 ps at tt, sample 8 of 20** (the clean-clone CIs of
+  b6f4320, 74c25e0 and de7f3fc; at most 10 ps; 8.6 ps worst in that of 63955dc). Cause: the
+  ring and the phase buffers are unchanged, but the regulator's and the V2I's new devices
+  moved the order in which ngspice draws each device's mismatch, so every sample is a new
+  draw (mean 6.3 against 5.9 ps), and the worst of 20 lies near the bound in either draw.
+  Not fixed: the spread is the phase buffers' (the output side); signoff/pending holds it.
