@@ -26,8 +26,8 @@ Why vreg = 1.2 vring and not vring plus a fixed drop: the headroom comes from a 
   and vreg 1.059 V, 81 mV under the 1.14 V supply (bench ldo_loop's points); above vring of about 0.94 V (at ss the
   window's top, vring 0.965 V) the pass runs out of headroom, vreg rides at vdd less the pass's drop and the ring is
   in the direct mode's state (dropout).
-Start-up: hold = NOT (en AND NOT vrlow), vrlow from the skewed inverter MVP/MVN on vring (as spice/ring.spice's:
-  high while vring is below about 0.55 V), the gate MR1..MR4 and the inverter MH1/MH2. While hold is high MHN pulls
+Start-up: hold = NOT (en AND NOT vrlow), vrlow from the skewed inverter MVP/MVN on vring (sized as spice/ring.spice's,
+  high while vring is below about 0.55 V; this one on vdd, the ring's on vreg, the ring's vdd pin), the gate MR1..MR4 and the inverter MH1/MH2. While hold is high MHN pulls
   the pass's gate to vss (vreg = vdd, the V2I starts as in the direct mode), MSD opens M6's path to the gate and
   MPU pulls o1 to vdd; when hold falls, M5 starts at its current limit (ML) with the pass fully on and the loop
   brings vreg down to 1.2 vring from above, so vring does not fall back through the trip.
@@ -36,7 +36,8 @@ Standby and power-down: en low opens every bias leg (MSB1, MSB2, MSBR, MTS, MSL 
 Compensation: CZ and RZ in series from o1 to vss (CZ on o1, so the resistor always sees vss) make the amplifier an integrator with a zero at 1 / (2 pi RZ CZ) = 2.1 MHz;
   the output capacitor MCO then sets the loop's second pole, and CFF across RT adds a zero at 3.9 MHz (with the
   pole of RT || RB at 4.6 MHz). The load is the V2I's output, a current source (0.35 to 1.5 mA over the window and
-  the corners), and the ring's supply pin (the band banks' gate lines and the enable logic: no DC current); the
+  the corners), and the ring's vdd pin (its enable and vring-sense inverters and the n-well of the band banks' plate
+  holds, spice/ring.spice: no DC current); the
   ring's band changes its frequency, not the current that vreg supplies. Loop gain: bench ldo_loop.
 Sizes (values at tt from a scratch DC/AC deck of the kit's devices):
   MP 120 x 10/0.13 um: the V2I's current (up to 1.5 mA at the window's top at ff_hot) with a drop of some 60 mV at

@@ -17,7 +17,7 @@ above it, where the loop no longer suppresses the ring's noise (bench budget, sc
 bias through the V2I was 75 % of the jitter estimate, 18.4 ps at tt, before any filter; bench model
 on the extraction with a 0.4 MHz filter: 34 % of 10.9 ps at tt, 12.0 ps at ss).
 RF rppd 0.5 x 192 um (about 100 kohm); MCF an NMOS gate capacitor of 8 x 10/10 um (about 10 pF,
-in inversion at MB's Vgs; six times the density of a cap_cmim). MRS (NMOS 2/0.13 um, gate enb
+in inversion at MB's Vgs; about eight times the density of a cap_cmim, 1.5 fF/um2). MRS (NMOS 2/0.13 um, gate enb
 from the inverter MIP/MIN, 1 and 0.5/0.13 um; a PMOS with its gate at 0 V stayed off at ibias's
 0.46 V) shorts RF while en is low: at start-up (the logic's BIAS wait, ring off) and in standby
 ibf follows ibias, so the 1 us time constant does not hold back a start or a wake: 3.84 us after

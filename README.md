@@ -116,12 +116,9 @@ Summary of docs/datasheet.md (rows of the specification and the project's own ro
 
 <!-- end results -->
 
-Each figure above comes from the `signoff run` of each configuration in the clean-clone
-`.ci/run` of commit 63955dc (its run folder's `spec/table.md`, `values.csv` and
-`report.json`, stamped by `make signoff`), which ran every bench at every corner: SIGNOFF
-OPEN on signoff/urtide.toml (the two targets of the open list failed, nothing else),
-SIGNOFF PASS on signoff/pvt.toml (the crossings ss_cold and ff_hot), signoff/ring.toml and
-signoff/pfd.toml. The same benches run alone by `signoff sim signoff/urtide.toml BENCH
+Each figure above comes from the sign-off runs that the block's first line names (their
+run folders' `spec/table.md`, `values.csv` and `report.json`, stamped by `make signoff`);
+`make datasheet` writes the block and names the runs, and the verdicts are those runs'. The same benches run alone by `signoff sim signoff/urtide.toml BENCH
 --corner C` (`--at ndiv=12` for the loop; signoff/pvt.toml for ss_cold and ff_hot).
 `docs/datasheet.md` (`make datasheet RUN=...` on that run folder) has every row at every
 corner with its margin, kind and run; the block above is its summary; `docs/design.md`
@@ -254,33 +251,10 @@ sign-off) and print its figures; their run folders are `build/signoff/CONFIG.sim
 `.ci/run` prints at its end the usage table (`make usage`, `urtide/usage.py`): the CPU
 (user + system) and wall time of every bench run at every corner and in every fault run, as
 each run records them, against the bench's time-out, the CPU of each `signoff run` and of
-pytest as make timed them, and then its own wall and CPU time. The clean-clone CI of
-de7f3fc, with the regulator's benches (ldo_loop, supply_push's rows, ring_start's regulated
-cases, fault_regulator), took 51.4 minutes and 340.5 CPU-minutes on this machine (8 cores)
-alone (supply_push 40.6 CPU-minutes at its five corners, ldo_loop 12.2 with its fault's
-runs). The clean-clone CI of
-63955dc took 62.5 minutes and 256.0 CPU-minutes on this machine (8 cores), with a worker's
-three scratch ngspice runs beside it for its whole length, so its wall times are no measure
-of CI's (the loop 55.5 wall-minutes at ff; the time-outs were raised to three times them).
-The clean-clone CI of 89183b9, on the machine alone: **39.6 minutes and 245.5 CPU-minutes, against CI's
-bars of 30 minutes on 8 cores and 180 CPU-minutes (the aim 120): neither is met** (open
-list: ci_budget). Its table: the loop 64.2 CPU-minutes (three corners, 19.3 to 23.9 each: a
-step run of 26.5 reference cycles, a settled run of 18.5 and the pump's offset deck), bench
-model 34.5 in signoff/urtide.toml (six runs: three corners, and three more for the circuit
-fault that moves a model row) and 12.0 in signoff/pvt.toml, ring_start 21.3 and 12.7 (5.5
-to 9.6 a corner, ff with one case run twice), ring_bands 19.0 and 12.5, the 20 spacing
-samples 18.9, bench budget 11.6 and 8.0, the flow 11.0, ring_core 5.6 and 3.8, the logic
-5.0, the rest under 2. The four configurations run side by side (`make signoff`):
-signoff/urtide.toml took 187.8 CPU-minutes in 38.3 wall-minutes, signoff/pvt.toml 49.2 in
-24.5; the three loop corners, 31 to 35 wall-minutes each among the other runs, set CI's
-wall time (each a step run and then a settled run). Every bench's longest run took at most
-29 % of its time-out (the loop at ff). The CIs of 016542b and 64069ef, the same benches with
-every figure the same, took 44.8 minutes and 271.4 CPU-minutes, and 41.7 and 245.6, on
-other hours of this machine; that of 274bc07, before the band table, ring_start's early
-verdicts and the loop's two runs, 47.6 minutes and 284.7 CPU-minutes. The levers left: the
-loop's cost (about 670 transistors, two long runs a corner, one after the other), bench
-model's eight runs, ring_start's 2 us ramps at five corners, ring_bands's 64 transients at
-five corners, the spacing samples' own band searches, and the phase buffers' device count.
+pytest as make timed them, and then its own wall and CPU time against CI's bars (180
+CPU-minutes, the aim 120; 30 minutes on 8 cores). The last clean-clone CI's minutes, with
+the commit it ran and the levers left, stand in the open list's `ci_budget` row
+(`signoff/pending`, printed by `make pending`); this README keeps no older CI's figures.
 
 Other targets (`make help`): `netlist` (xschem leaf cells into `build/cells/`, the ring
 cell and the drawn PFD's schematic), `ring-netlist` (the ring as one cell), `layout` (the ring's GDS from
