@@ -28,6 +28,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON     := $(CURDIR)/$(VENV)/bin/python3
 CORNER     ?= tt
 N          ?= 12
+MC_SAMPLES ?= 100
+SHARE_SAMPLES ?= 20
+SHARE_JOBS ?= 4
 # Every corner with committed model parameters, and the configuration of each: urtide.model
 # (CORNERS, config_of), read only when a recipe uses them
 CORNERS    ?= $(shell $(PYTHON) -c 'from urtide.model import CORNERS; print(*CORNERS)')
@@ -66,7 +69,7 @@ SIGNOFF_ONE = ( rc=0; $(PYTHON) docs/datasheet.py stamp-begin $(1) --run $(BUILD
 	  echo $$rc > $(BUILD)/usage/$(call name_of,$(1)).rc ) \
 	  > $(BUILD)/usage/$(call name_of,$(1)).out 2>&1 &
 
-.PHONY: venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start supply loop ring test pytest signoff pending plots datasheet clean
+.PHONY: spacing-mc spacing-shares venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start supply loop ring test pytest signoff pending plots datasheet clean
 
 help: ## list the targets (needs no PDK_ROOT)
 	@echo 'Urtide: make TARGET [CORNER=tt|ss|ff] [N=8..12]; every target but help needs PDK_ROOT.'
@@ -126,7 +129,9 @@ layout: $(BUILD)/layout/ring.gds ## draw the ring with its band switches (layout
 $(BUILD)/layout/ring.gds: layout/ring.tcl
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null
+	@echo "== layout: drawing the ring (layout/ring.tcl in Magic; its output in $(BUILD)/layout/ring.log)"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > $(BUILD)/layout/ring.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/ring.log; echo "Magic failed on layout/ring.tcl: $(BUILD)/layout/ring.log"; exit 1; }
 	@test -s $@ || { echo "layout/ring.tcl wrote no $@"; exit 1; }
 
 lef: $(BUILD)/lef/ring.lef ## the LEF abstract of the drawn ring (layout/ring_lef.tcl in Magic) into build/lef/ring.lef; copy it to lef/ring.lef when it changes
@@ -134,7 +139,9 @@ lef: $(BUILD)/lef/ring.lef ## the LEF abstract of the drawn ring (layout/ring_le
 $(BUILD)/lef/ring.lef: $(BUILD)/layout/ring.gds layout/ring_lef.tcl
 	@mkdir -p $(BUILD)/lef
 	rm -f $@ $@.tmp
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_lef.tcl < /dev/null
+	@echo "== lef: the ring's LEF abstract (layout/ring_lef.tcl in Magic; its output in $(BUILD)/lef/ring.log)"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_lef.tcl < /dev/null > $(BUILD)/lef/ring.log 2>&1 \
+	  || { tail -20 $(BUILD)/lef/ring.log; echo "Magic failed on layout/ring_lef.tcl: $(BUILD)/lef/ring.log"; exit 1; }
 	@test -s $@ || { echo "layout/ring_lef.tcl wrote no $@"; exit 1; }
 	@for p in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd vss; do \
 	  grep -q "^  PIN $$p$$" $@ || { echo "$@ has no PIN $$p"; rm -f $@; exit 1; }; \
@@ -149,7 +156,9 @@ pfd-layout: $(BUILD)/layout/pfd.gds ## draw the PFD from the kit's standard cell
 $(BUILD)/layout/pfd.gds: layout/pfd.tcl layout/ring.tcl
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd.tcl < /dev/null
+	@echo "== pfd-layout: drawing the PFD (layout/pfd.tcl in Magic; its output in $(BUILD)/layout/pfd.log)"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd.tcl < /dev/null > $(BUILD)/layout/pfd.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/pfd.log; echo "Magic failed on layout/pfd.tcl: $(BUILD)/layout/pfd.log"; exit 1; }
 	@test -s $@ || { echo "layout/pfd.tcl wrote no $@"; exit 1; }
 
 layout-png: $(BUILD)/layout/ring.gds $(BUILD)/layout/pfd.gds ## the layout plots docs/layout.png (the ring) and docs/layout_pfd.png (the PFD) from build/layout/ (KLayout's Python module)
@@ -178,6 +187,17 @@ blocks: $(PY_READY) netlist layout pfd-layout ## run the ring, pump, PFD, divide
 
 ring: $(PY_READY) netlist layout ## the band tuning curves at CORNER (bench ring_bands)
 	signoff sim signoff/urtide.toml ring_bands --corner $(CORNER)
+
+spacing-mc: $(PY_READY) netlist layout ## bench ring_phases at tt over MC_SAMPLES (100) fixed-seed mismatch samples, seeds 1 to MC_SAMPLES (not in CI): the spread's summary (benches/spacing_mc.py)
+	@# signoff sim exits non-zero when a row is missed at a sample (the project's own 8 ps
+	@# target is a figure of the distribution here); a sample without figures fails the summary.
+	signoff sim signoff/urtide.toml ring_phases --corner tt --samples $(MC_SAMPLES) \
+	  --out $(BUILD)/signoff/spacing-mc || echo "== signoff sim exited $$? (a missed row; the summary judges the run)"
+	$(PYTHON) benches/spacing_mc.py $(BUILD)/signoff/spacing-mc/spec/ring_phases
+
+spacing-shares: $(PY_READY) ## the phase buffers' and the ring's shares of the spread: the first SHARE_SAMPLES (20) samples of make spacing-mc's run again, each with mismatch on one part alone, the same seeds, SHARE_JOBS at a time (benches/spacing_shares.py)
+	$(PYTHON) benches/spacing_shares.py $(BUILD)/signoff/spacing-mc/spec/ring_phases \
+	  $(BUILD)/spacing-shares $(SHARE_SAMPLES) $(SHARE_JOBS)
 
 start: $(PY_READY) netlist layout ## the oscillator path's start at CORNER (bench ring_start): supply ramps, a dip, the start kicker
 	signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") ring_start --corner $(CORNER)

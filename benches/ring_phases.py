@@ -13,6 +13,8 @@ nodes ph0..ph7, MEAS_PERIODS periods after MEAS_SETTLE) and prints:
   spacing_KL_ps      each spacing's error at the lane loads (K to L = K+1), signed
   spacing_node_ps    the same largest error at the ring's nodes (rising zero crossings
                      of phk - ph(k+4)): the ring's share, without the phase buffers'
+  spacing_fall_ps    the same largest error at the lane loads on the falling 50 % crossings
+                     of clk0..clk7 (for a lane that uses both edges; no row reads it)
 It checks the deck's band too (check_band: the deck's search, in ngspice's control
 language, against urtide.ring.serving_band on the bands' window ends that the deck echoed
 into run.log). It exits non-zero, printing no figure, when a file is missing or garbled,
@@ -44,6 +46,7 @@ def figures(path, vdd):
     lane = phase_spacing(t, [d[n] for n in CLKS], vdd / 2, SPREAD_TOL)
     node = phase_spacing(t, [d[NODES[k]] - d[NODES[(k + 4) % 8]] for k in range(8)], 0.0,
                          SPREAD_TOL)
+    fall = phase_spacing(t, [d[n] for n in CLKS], vdd / 2, SPREAD_TOL, edge="fall")
     f = 1.0 / lane["period_s"]
     if abs(f - F_TARGET) > FREQ_TOL * F_TARGET:
         raise ValueError(f"the spacing run is at {f / 1e6:.2f} MHz, not within "
@@ -52,7 +55,8 @@ def figures(path, vdd):
     # (the bench's entry in signoff/urtide.toml)
     out = [("spacing_error_ps", f"{lane['worst_s'] * 1e12:.1f}"),
            ("f_mhz", f"{f / 1e6:.1f}"),
-           ("spacing_node_ps", f"{node['worst_s'] * 1e12:.1f}")]
+           ("spacing_node_ps", f"{node['worst_s'] * 1e12:.1f}"),
+           ("spacing_fall_ps", f"{fall['worst_s'] * 1e12:.1f}")]
     out += [(f"spacing_{k}{(k + 1) % 8}_ps", f"{e * 1e12:.1f}")
             for k, e in enumerate(lane["errors_s"])]
     return out

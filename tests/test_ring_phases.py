@@ -30,20 +30,25 @@ def uneven_time(t_stop, dt, seed=3):
     return np.append(t, t_stop)
 
 
-def clock(t, delay, period=T, edge=100e-12, high=VDD):
-    """A 0..high clock with linear edges of `edge`, 50 % duty, whose rising edge starts at
-    delay + k * period: it crosses high/2 rising at delay + edge/2 + k * period (exactly,
-    on any grid finer than edge/2, since the crossing's neighbours lie on the edge)."""
+def clock(t, delay, period=T, edge=100e-12, high=VDD, fall_shift=0.0):
+    """A 0..high clock with linear edges of `edge`, 50 % duty (its falling edge fall_shift
+    s later than that), whose rising edge starts at delay + k * period: it crosses high/2
+    rising at delay + edge/2 + k * period and falling at delay + period/2 + fall_shift +
+    edge/2 + k * period (exactly, on any grid finer than edge/2, since the crossing's
+    neighbours lie on the edge)."""
     x = np.mod(t - delay, period)
     rise = np.clip(x / edge, 0.0, 1.0)
-    fall = np.clip((x - period / 2) / edge, 0.0, 1.0)
+    fall = np.clip((x - period / 2 - fall_shift) / edge, 0.0, 1.0)
     return high * (rise - fall)
 
 
-def eight(t, moved=None, order=range(8), period=T):
-    """Eight clocks, phase k delayed by k*period/8 (+ moved[k] s), in the order given."""
+def eight(t, moved=None, order=range(8), period=T, fall_moved=None):
+    """Eight clocks, phase k delayed by k*period/8 (+ moved[k] s; its falling edge alone a
+    further fall_moved[k] s), in the order given."""
     moved = moved or {}
-    waves = [clock(t, 0.2e-9 + k * period / 8 + moved.get(k, 0.0), period) for k in range(8)]
+    fall_moved = fall_moved or {}
+    waves = [clock(t, 0.2e-9 + k * period / 8 + moved.get(k, 0.0), period,
+                   fall_shift=fall_moved.get(k, 0.0)) for k in range(8)]
     return [waves[k] for k in order]
 
 
@@ -96,6 +101,40 @@ def test_worst_of_unequal_errors_in_both_orders(moved, errors, index):
     assert np.allclose(r["errors_s"], want, atol=1e-3 * PS)
     assert r["worst_s"] == pytest.approx(5 * PS, abs=1e-3 * PS)
     assert r["worst_index"] == index
+
+
+def test_falling_edges_known_answer_and_not_the_rising_ones():
+    # phase 5's falling edge alone 3 ps late: on falling edges spacing 4->5 is 3 ps long and
+    # 5->6 3 ps short; on rising edges nothing moved (a swapped edge would show it)
+    t = uneven_time(8 * T, 5e-12)
+    waves = eight(t, fall_moved={5: 3 * PS})
+    fall = m.phase_spacing(t, waves, VDD / 2, 0.05 * PS, edge="fall")
+    want = np.zeros(8)
+    want[4], want[5] = 3 * PS, -3 * PS
+    assert np.allclose(fall["errors_s"], want, atol=1e-3 * PS)
+    assert fall["worst_s"] == pytest.approx(3 * PS, abs=1e-3 * PS)
+    rise = m.phase_spacing(t, waves, VDD / 2, 0.05 * PS)
+    assert rise["worst_s"] < 1e-3 * PS
+    # and the other way round: a rising edge alone moved leaves the falling edges exact
+    waves = eight(t, {2: 2 * PS}, fall_moved={2: -2 * PS})
+    assert m.phase_spacing(t, waves, VDD / 2, 0.05 * PS, edge="fall")["worst_s"] < 1e-3 * PS
+    assert m.phase_spacing(t, waves, VDD / 2, 0.05 * PS)["worst_s"] == pytest.approx(
+        2 * PS, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("fall_moved,index", [({1: 5, 2: 1}, 0), ({5: -1, 6: -5}, 6)])
+def test_falling_worst_of_unequal_errors_in_both_orders(fall_moved, index):
+    t = uneven_time(8 * T, 5e-12)
+    r = m.phase_spacing(t, eight(t, fall_moved={k: d * PS for k, d in fall_moved.items()}),
+                        VDD / 2, 0.05 * PS, edge="fall")
+    assert r["worst_s"] == pytest.approx(5 * PS, abs=1e-3 * PS)
+    assert r["worst_index"] == index
+
+
+def test_phase_spacing_refuses_an_unknown_edge():
+    t = uneven_time(8 * T, 5e-12)
+    with pytest.raises(ValueError, match="edge"):
+        m.phase_spacing(t, eight(t), VDD / 2, 0.05 * PS, edge="both")
 
 
 def test_error_is_against_the_records_own_period():
@@ -206,6 +245,18 @@ def test_post_figures_known_answer(tmp_path):
     # ph6 2 ps early moves the zero crossings of ph6 - ph2 and of ph2 - ph6 by half that
     assert float(out["spacing_node_ps"]) == pytest.approx(1.0, abs=0.051)
     assert float(out["f_mhz"]) == pytest.approx(600.0, abs=0.051)
+    # the whole pulse of phase 3 moved: its falling edge too
+    assert float(out["spacing_fall_ps"]) == pytest.approx(4.0, abs=0.051)
+
+
+def test_post_falling_edge_figure_known_answer(tmp_path):
+    # clk1's falling edge alone 2.5 ps early: the falling figure sees it, the rising does not
+    t = uneven_time(6 * T, 5e-12)
+    f = tmp_path / "phases.txt"
+    _write_phases(f, t, eight(t, fall_moved={1: -2.5 * PS}), _node_waves(t))
+    out = dict(post.figures(f, VDD))
+    assert float(out["spacing_fall_ps"]) == pytest.approx(2.5, abs=0.051)
+    assert float(out["spacing_error_ps"]) == pytest.approx(0.0, abs=0.051)
 
 
 def test_post_refuses_a_run_off_600_mhz(tmp_path):

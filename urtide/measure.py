@@ -592,11 +592,12 @@ def range_lines(bands, targets_mhz, margin_digits, edge):
     out += [(f"fmax_b{c:02d}_mhz", edge(fmax)) for c, _, fmax in bands]
     return out
 
-def phase_spacing(t, phases, level, spread_tol, period_tol=0.01):
-    """Spacing errors of eight phases, each from its rising crossings of level.
+def phase_spacing(t, phases, level, spread_tol, period_tol=0.01, edge="rise"):
+    """Spacing errors of eight phases, each from its crossings of level on one edge.
 
     t: the time record (s); phases: eight waveforms on it (V), phase k expected to
-    lag phase 0 by k/8 of a period; level: the crossing level (V).
+    lag phase 0 by k/8 of a period; level: the crossing level (V); edge: "rise" (the
+    rising crossings, the default) or "fall" (the falling ones), as crossings takes it.
 
     The chain of one period: from an edge c0 of phase 0, c1 is the first edge of
     phase 1 after c0, c2 the first of phase 2 after c1, ..., c7 the first of phase
@@ -625,7 +626,9 @@ def phase_spacing(t, phases, level, spread_tol, period_tol=0.01):
         raise ValueError(f"{len(phases)} phases given, eight needed")
     spread_tol = _scalar("spread_tol", spread_tol, positive=True)
     period_tol = _scalar("period_tol", period_tol, positive=True)
-    edges = [crossings(t, v, level, "rise") for v in phases]
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    edges = [crossings(t, v, level, edge) for v in phases]
     e0 = edges[0]
     chains = []
     for j in range(e0.size - 1):

@@ -255,6 +255,80 @@ synthesis (1,045 before the nearest-band step). The worst setup paths are the pu
 table's mux after the flops, 2 ns of budget), the worst hold path the watchdog's flag in the
 fb domain. Its CPU and wall time: the usage table of `.ci/run`.
 
+## The spacing row
+
+Row phase_spacing (at most 10 ps over signoff's 20 fixed-seed mismatch samples at tt) is
+held by bench ring_phases: the extracted ring, the eight phase buffers (`cells/phase_buf.sch`)
+and their lane loads. ngspice draws every device's mismatch from one stream in the order
+of the flattened netlist, so a device added before the lanes redraws every sample: the row
+is met with margin only if the distribution over many seeds lies under the bound. `make
+spacing-mc` runs the bench over 100 samples (seeds 1 to 100, of which 1 to 20 are the
+row's) and `benches/spacing_mc.py` summarises it (`urtide/spread.py`); `make
+spacing-shares` runs the row's 20 seeds again with one part's mismatch off
+(`benches/spacing_shares.py`: the part that stays has the draws it has in the sample).
+
+| | phase buffer of 240 uA (the cut before) | phase buffer of 480 uA (this cut) |
+|---|---|---|
+| the row's 20 samples, largest | 10.8 ps (sample 8) | 8.1 ps (sample 7) |
+| 100 samples: mean of the largest | 6.24 ps | 5.25 ps |
+| 100 samples: 95th percentile | 9.6 ps | 8.1 ps |
+| 100 samples: largest | 14.0 ps (sample 77) | 10.1 ps (sample 89) |
+| samples over 10 / 9 / 8 ps | 4 / - / 23 | 1 / 2 / 8 |
+| one spacing's sigma, pooled | 3.5 ps (20 samples) | 3.0 ps |
+| the buffers' share alone (20 seeds) | 2.75 ps | 2.25 ps |
+| the ring's share alone (20 seeds) | 2.0 ps | 1.78 ps |
+| falling edges, the 20 seeds: largest / sigma | 16.3 / 5.1 ps | 14.7 / 4.5 ps |
+| eight buffers' power at 600 MHz, tt | 4.0 mW | 5.5 mW |
+
+Runs: the cut before, `signoff sim signoff/urtide.toml ring_phases --corner tt --samples 100`
+on 101e5b6 (its figures as recorded there: mean, 95th percentile, largest, the count over 8
+and 10 ps), and on the same tree its 20 samples again with their shares (scratch reruns of
+the sample decks, the method of make spacing-shares); this cut, `make spacing-mc` and `make
+spacing-shares` on the tree of this cell (the commit that brought it). A 20-sample draw of
+this cut passes the row with a probability of about 0.99^20 = 0.82, estimated from the 100
+samples (0.44 before). The margin aimed at, a CI draw's largest at most 7 ps and the 100
+samples' at most 9 ps, is not reached: 18 of the 100 samples lie over 7 ps and one over 10 ps. The row is gated, and met
+in the CI draw by 1.9 ps.
+
+Where the spread comes from (scratch runs, `docs/failures.md`, the spacing row's margin):
+- The buffer alone (120 mismatched copies driven by one replayed ring-node record): 1.93 ps
+  on its rising edge before, 1.59 ps now. Half of it came from the kit's dl and dw, which are
+  drawn once an instance whatever its width or fingers; a drawn cell is extracted one
+  instance a finger, so MP1 and MP3 are now written as four one-finger instances and the
+  pair as two two-finger instances each side.
+- The input pair's offset (about 4 mV, Pelgrom) over the ring's differential slope (about 5
+  mV/ps) sets about 0.8 ps a buffer; only area lowers it, and area is ring-node capacitance:
+  the pair keeps its gate area.
+- The ring's share: its nodes' differential crossings spread 1.5 ps a spacing, mostly from
+  the stages' main NMOS (0.45 um2 a finger at L = 0.15 um: their mismatch alone gave 1.5 ps
+  at the lanes, the main PMOS 0.86, the latches 0.2, on 8 seeds with the buffer before); the
+  lanes see 1.2 times the nodes' spread,
+  since the converter leaks the nodes' common mode, whose single-ended edges spread about 6
+  ps, into delay (an ideal tail source, a diagnostic only, gave 1.13). The drawn ring's
+  systematic pattern adds up to 1.2 ps on spacings 3 and 7, the two that end on ph4 and ph0,
+  the last stage's crossed outputs (that cause is a reading of the topology, not a
+  simulation). These are the levers left: the ring's stage NMOS area and its layout's symmetry.
+
+Levers, ranked by the buffer's rising-edge sigma gained per mW of the eight buffers (the
+scratch deck of 120 copies, seed 7; power from the same deck):
+
+| lever | sigma (ps) | eight buffers (mW) | ps a mW | kept |
+|---|---|---|---|---|
+| fingers as one-finger instances (all devices) | 1.93 to 1.73 | +0.11 | 1.8 | MP1, MP3 and the pair: each instance is one more device in every bench of the oscillator (the loop's 8 x 8 more) |
+| pair of twice the gate area, with the tail doubled and fingers | 1.56 to 1.20 | +0.94 | 0.38 | no: two bands slower ring |
+| this cut, all together | 1.93 to 1.59 | +1.38 | 0.25 | yes |
+| tail, mirror and RF path at 480 uA | 1.93 to 1.82 | +0.94 | 0.12 | yes |
+| MN1 6/0.13 um (the falling edge 6.2 to 3.0 ps) | 1.56 to 1.62 | +0.14 | -0.4 | yes, for the falling edge and the duty |
+| tail at 720 uA | 1.50 to 1.58 | +0.65 | worse | no |
+| mirror at 3/1.6 um, the same area | 1.81 to 1.94 | -0.29 | worse | no |
+| resistor ring between the buffers' d2s or x1 | worse in ring_phases | - | - | no |
+
+Cost of the margin: at tt and 600 MHz the buffers draw 1.46 mW more (bench phase_buf_drive:
+683 uW a buffer against 500), for 1 ps on the expected largest error of a draw (6.24 to 5.25
+ps), 2.7 ps on the row's draw (10.8 to 8.1 ps) and 3.9 ps on the largest of 100 (14.0 to
+10.1 ps): about 1.5 mW a ps of the expected worst case. The project's own target
+power_target (5 mW) stays on the open list with the loop's figure.
+
 ## Results in detail
 
 The README's Results and docs/datasheet.md hold the rows of the clean-clone `.ci/run` of

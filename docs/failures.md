@@ -1380,4 +1380,35 @@ the regulator's supply pin vdd_ro, which the deck's ammeter feeds.
   ring and the phase buffers are unchanged, but the regulator's and the V2I's new devices
   moved the order in which ngspice draws each device's mismatch, so every sample is a new
   draw (mean 6.3 against 5.9 ps), and the worst of 20 lies near the bound in either draw.
-  Not fixed: the spread is the phase buffers' (the output side); signoff/pending holds it.
+  Fixed later by the buffer at 480 uA (the spacing row's margin, below).
+
+## The spacing row's margin (cells/phase_buf.sch; bench ring_phases, make spacing-mc)
+
+Scratch runs (outside the project) unless a note names a bench: a deck of 120 copies of the
+buffer with the kit's mismatch, all driven by one replayed ring-node record, gives the
+buffer's own sigma (the cell's header); reruns of bench ring_phases' sample decks with one
+part's mismatch off give the shares (now benches/spacing_shares.py).
+- **The buffer's spread was larger than its header said**: 1.93 ps sigma on the rising edge,
+  not 1.6. Cause: the linear estimate left M1 and RF out; dl/dw and delvto/factuo gave
+  1.46 and 1.48 ps each alone. Fix: the header states the simulated figure and its method.
+- **Twice the tail current alone gave little** (1.93 to 1.82 ps, +0.12 mW). Cause: MT has
+  about 0.1 V across it and acts as a resistor; half the spread is dl drawn once an
+  instance. Fix: with it, MP1 and MP3 as four one-finger instances: 1.59 ps.
+- **The falling edge spread 6.2 ps and the duty went to 54 %** with the tail doubled. Cause:
+  MN1 (3.2/0.13 um) pulls x1 down against the larger RF current. Fix: MN1 6/0.13 um, 2
+  fingers: 2.99 ps, 50.6 % (scratch deck; bench phase_buf_drive 50.9 to 51.1 % at tt).
+- **A pair of twice the gate area** (1.20 ps) slowed the ring by two bands at tt (band 2 for
+  4 in bench ring_phases' deck on the same samples). Cause: 14 fF more on each ring node;
+  range_margin_goal has 10 % at ss_cold. Not kept: the pair keeps its 3.5/0.2 um.
+- **A resistor ring between the eight buffers' d2s (or x1) nodes** (phase averaging) made
+  the spread worse: sample 1 of the CI draw 3.6 to 4.8 ps at 5 kOhm, 10.8 ps at 1.5 kOhm.
+  Cause: both are low-impedance nodes of I1's feedback; the coupling moves their levels.
+  Not kept.
+- **A longer mirror** (M3/M4 3/1.6 um, the same area, twice the overdrive) spread 1.94 ps
+  against 1.81. Cause: nm slower with the same gate area at a longer L. Not kept.
+- **The buffers amplify the ring's error**: with mismatch on the ring alone, the lanes spread
+  1.23 times the ring nodes' differential crossings (2.0 against 1.5 ps), whatever the
+  buffer's sizes (1.21 to 1.29 over four cuts). Cause: the ring's single-ended edges spread
+  about 6 ps and the converter leaks their common mode into delay; an ideal tail source
+  (a diagnostic only) gave 1.13. Not fixed: the ring's main NMOS carry most of its share.
+
