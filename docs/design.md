@@ -332,10 +332,9 @@ power_target (5 mW) stays on the open list with the loop's figure.
 ## Results in detail
 
 The README's Results and docs/datasheet.md hold the rows of the clean-clone `.ci/run` of
-89183b9 (whose spec/values.csv matched those of 016542b, 64069ef and d0ec9c3 in every row,
-place and figure); the
-figures below come from the CI of d0ec9c3 (its run folders' command logs) unless a
-figure names another. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
+f9cd338 (`make datasheet` on its run folders). The figures below come from the CI of
+d0ec9c3 (its run folders' command logs), before the regulator and the phase buffer of 480
+uA, unless a figure names another run; the output side's paragraph is that of f9cd338. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
 extraction, the LEF abstract and its committed copy, ring_range on bench ring_core,
 fault_layout caught), `signoff run signoff/pvt.toml` SIGNOFF PASS, `signoff run
 signoff/pfd.toml` SIGNOFF PASS (the drawn PFD's section), and `signoff run
@@ -380,14 +379,15 @@ N=11` on a fresh clone of ba0d115 with an empty HOME and nothing set up (the REA
 command; 13.3 CPU-minutes) printed locked = 1, static_phase_error_ps = 10 (settled),
 ref_spur_dbc = -60, power_mw = 4.43, step_error_pct = 10, in band 2.
 
-The output side (eight phase buffers, `cells/phase_buf.sch`; `failures.md`
-(docs/failures.md), the output side): the power at tt and 600 MHz is 5.82 mW in band 5 (5.74
-in band 4 before the band table's settle); in standby (bench standby, the project's own row)
-0.143 / 0.127 / 0.174 mW at tt / ss / ff, with every lane output at 0 V. The eight phases
-under mismatch (bench ring_phases, 20 fixed-seed samples at tt): worst 9.9 ps (sample 10),
-least 2.6 ps, none over the row's 10 ps, two over the project's 8 ps target. The range:
-band_margin_pct 20 / 15 / 21 % at tt / ss / ff and 8 / 8 % at ss_cold / ff_hot (bench
-ring_bands).
+The output side (eight phase buffers at 480 uA, `cells/phase_buf.sch`; docs/design.md, the
+spacing row; the clean-clone CI of f9cd338): the power at tt and 600 MHz is 7.22 mW (bench
+loop, N = 12; 5.76 mW with the buffers at 240 uA in the CI of de7f3fc); in standby (bench
+standby, the project's own row) 0.162 / 0.155 / 0.185 mW at tt / ss / ff, with every lane
+output at 0 V. The eight phases under mismatch (bench ring_phases, 20 fixed-seed samples at
+tt): worst 8.1 ps (sample 7), least 1.9 ps, none over the row's 10 ps, one over the
+project's 8 ps target; at ss with nominal devices 1.8 ps (stretch row spacing_ss_nominal).
+The range: band_margin_pct 14 % at ss (range_margin_ss) and 10 / 10 % at ss_cold / ff_hot
+(range_margin_goal), bench ring_bands.
 
 Standby and wake (bench model, N = 12, 5 us standby): relock_us 0.90 / 0.40 / 1.10 us at tt
 / ss / ff and 2.58 / 1.30 us at ss_cold / ff_hot, and relock_long_us, from where the

@@ -1411,4 +1411,10 @@ part's mismatch off give the shares (now benches/spacing_shares.py).
   buffer's sizes (1.21 to 1.29 over four cuts). Cause: the ring's single-ended edges spread
   about 6 ps and the converter leaks their common mode into delay; an ideal tail source
   (a diagnostic only) gave 1.13. Not fixed: the ring's main NMOS carry most of its share.
-
+- **The regulated DC pushing at ss_cold moved from -1.6 to -1.97 %/V** with the buffer of
+  480 uA (signoff/pvt.toml's supply_pushing_regulated, within 2 %/V: met by 0.03 %/V). Cause:
+  the buffer (the old one with the new parameters: -1.6, the same point), not its input
+  capacitance (3.1 against 4.1 fF/V at tt). The pair's body on its tail: -2.3. Not fixed.
+- **The same row at ff in signoff/urtide.toml went from -1.3 to -2.3 %/V** (the row is open
+  at tt and ss already). Its band moved too, 12 to 11 on the new parameters; the two causes
+  were not run apart.
