@@ -281,10 +281,11 @@ spacing-shares` runs the row's 20 seeds again with one part's mismatch off
 | eight buffers' power at 600 MHz, tt | 4.0 mW | 5.5 mW |
 
 Runs: the cut before, `signoff sim signoff/urtide.toml ring_phases --corner tt --samples 100`
-on 101e5b6 (its figures as recorded there: mean, 95th percentile, largest, the count over 8
-and 10 ps), and on the same tree its 20 samples again with their shares (scratch reruns of
+on 101e5b6 (a run made before this work and not made again: its mean, 95th percentile,
+largest and counts over 8 and 10 ps), and on the same tree its 20 samples again with their shares (scratch reruns of
 the sample decks, the method of make spacing-shares); this cut, `make spacing-mc` and `make
-spacing-shares` on the tree of this cell (the commit that brought it). A 20-sample draw of
+spacing-shares` on the circuit of f9cd338, run before that commit (the 20 samples of its
+clean-clone CI equal the first 20 of that run to the digit). A 20-sample draw of
 this cut passes the row with a probability of about 0.99^20 = 0.82, estimated from the 100
 samples (0.44 before). The margin aimed at, a CI draw's largest at most 7 ps and the 100
 samples' at most 9 ps, is not reached: 18 of the 100 samples lie over 7 ps and one over 10 ps. The row is gated, and met
