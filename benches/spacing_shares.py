@@ -99,6 +99,9 @@ def variant(sample, out, share):
 
 
 def rerun(sample, out, share, vdd):
+    """Run the edited deck as signoff ran the sample: under signoff's own .spiceinit (which
+    urtide.spice.run would replace with the project's), then the bench's post script,
+    whose checks (the record written, settled, at 600 MHz, the band) judge the run."""
     variant(sample, out, share)
     env = dict(os.environ, ROOT=str(ROOT), SIGNOFF_DIR=str(out), SIGNOFF_VDD=str(vdd))
     with open(out / "run.log", "w") as log:

@@ -626,9 +626,7 @@ def phase_spacing(t, phases, level, spread_tol, period_tol=0.01, edge="rise"):
         raise ValueError(f"{len(phases)} phases given, eight needed")
     spread_tol = _scalar("spread_tol", spread_tol, positive=True)
     period_tol = _scalar("period_tol", period_tol, positive=True)
-    if edge not in ("rise", "fall"):
-        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
-    edges = [crossings(t, v, level, edge) for v in phases]
+    edges = [crossings(t, v, level, edge) for v in phases]      # it refuses another edge
     e0 = edges[0]
     chains = []
     for j in range(e0.size - 1):
