@@ -375,7 +375,8 @@ run: both filter capacitors at 0.58750 / 0.55665 / 0.61117 V (the step run's win
 plus its drift's share), fb's first edge at the pump's zero offset (-1.5 / -13.2 / +9.0 ps,
 bench pfd_cp_offset's deck run in the bench), 18.5 cycles: static phase error 10 / 10 / 10 ps
 (printed to 10 ps), the window's drift under 0.05 ps a cycle at each corner
-(static_phase_settled = 1), spur -60 dBc, power 5.82 / 4.61 / 7.50 mW. `make loop CORNER=ss
+(static_phase_settled = 1), spur -60 dBc, power 5.82 / 4.61 / 7.50 mW (with the phase buffer of 480 uA, the clean-clone
+CI of 91f77cf: 7.22 / 5.59 / 9.60 mW, locked = 1 and 10 ps at each corner). `make loop CORNER=ss
 N=11` on a fresh clone of ba0d115 with an empty HOME and nothing set up (the README's first
 command; 13.3 CPU-minutes) printed locked = 1, static_phase_error_ps = 10 (settled),
 ref_spur_dbc = -60, power_mw = 4.43, step_error_pct = 10, in band 2.
