@@ -76,6 +76,24 @@ def silence(text, subckt, keep_stream, ground="vss"):
     return "\n".join(out) + "\n"
 
 
+_VDD = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.I | re.M)
+
+
+def sample_vdd(run_text):
+    """The supply (V) that a sample's deck ran at: its '.param vdd=' lines (signoff writes
+    the corner's value twice), which must exist, be numbers and agree."""
+    found = _VDD.findall(run_text)
+    if not found:
+        raise ValueError("the sample's deck sets no .param vdd")
+    try:
+        values = {float(v) for v in found}
+    except ValueError as exc:
+        raise ValueError(f"a .param vdd of the sample's deck is not a number: {found}") from exc
+    if len(values) != 1:
+        raise ValueError(f"the sample's deck sets vdd to several values: {sorted(values)}")
+    return values.pop()
+
+
 def variant(sample, out, share):
     """Write sample's deck into out with mismatch on one share ('buffers' or 'ring')."""
     cells = (sample / "cells.spice").read_text()
@@ -98,10 +116,11 @@ def variant(sample, out, share):
     shutil.copy(init, out / ".spiceinit")
 
 
-def rerun(sample, out, share, vdd):
+def rerun(sample, out, share):
     """Run the edited deck as signoff ran the sample: under signoff's own .spiceinit (which
     urtide.spice.run would replace with the project's), then the bench's post script,
     whose checks (the record written, settled, at 600 MHz, the band) judge the run."""
+    vdd = sample_vdd((sample / "run.sp").read_text())
     variant(sample, out, share)
     env = dict(os.environ, ROOT=str(ROOT), SIGNOFF_DIR=str(out), SIGNOFF_VDD=str(vdd))
     with open(out / "run.log", "w") as log:
@@ -122,13 +141,15 @@ def main(argv):
     run_folder, out_folder = Path(argv[1]).resolve(), Path(argv[2]).resolve()
     seeds = sorted(read_run(run_folder))
     if len(argv) > 3:
-        seeds = seeds[:int(argv[3])]
+        want = int(argv[3])
+        if not 2 <= want <= len(seeds):
+            raise ValueError(f"{want} samples asked, the run holds {len(seeds)} (at least 2 needed)")
+        seeds = seeds[:want]
     jobs = int(argv[4]) if len(argv) > 4 else 4
-    vdd = 1.2                       # ring_phases' samples run at tt (its row's corner)
     tasks = [(run_folder / f"tt_sample_{s}", out_folder / share / f"tt_sample_{s}", share)
              for share in ("buffers", "ring") for s in seeds]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for f in [pool.submit(rerun, a, b, c, vdd) for a, b, c in tasks]:
+        for f in [pool.submit(rerun, a, b, c) for a, b, c in tasks]:
             f.result()
     for share in ("buffers", "ring"):
         for name, text in summary(read_run(out_folder / share)):

@@ -178,3 +178,20 @@ def test_silence_without_the_stream_and_its_refusals():
         spacing_shares.silence(DECK, "nosuch", keep_stream=False)
     with pytest.raises(ValueError, match="no device"):
         spacing_shares.silence(".subckt ring a vss\nc1 a vss 1f\n.ends\n", "ring", False)
+
+
+def test_sample_vdd_reads_the_decks_supply_and_refuses_disagreement():
+    assert spacing_shares.sample_vdd(".param vdd=1.14\nx\n.param vdd=1.14\n") == 1.14
+    with pytest.raises(ValueError, match="several"):
+        spacing_shares.sample_vdd(".param vdd=1.2\n.param vdd=1.26\n")
+    with pytest.raises(ValueError, match="no .param vdd"):
+        spacing_shares.sample_vdd(".param vddx=1.2\n")
+    with pytest.raises(ValueError, match="not a number"):
+        spacing_shares.sample_vdd(".param vdd={supply}\n")
+
+
+def test_shares_refuse_more_samples_than_the_run_holds(tmp_path):
+    e = [0.0] * 8
+    _write_run(tmp_path / "run", [_figs(3.0, 3.0, 1.0, e)] * 2)
+    with pytest.raises(ValueError, match="the run holds 2"):
+        spacing_shares.main(["x", str(tmp_path / "run"), str(tmp_path / "out"), "20"])
