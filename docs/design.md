@@ -333,7 +333,7 @@ power_target (5 mW) stays on the open list with the loop's figure.
 ## Results in detail
 
 The README's Results and docs/datasheet.md hold the rows of the clean-clone `.ci/run` of
-91f77cf (`make datasheet` on its run folders; every figure equal to that of f9cd338). The figures below come from the CI of
+5da1724 (`make datasheet` on its run folders; every figure equal to those of f9cd338 and 91f77cf). The figures below come from the CI of
 d0ec9c3 (its run folders' command logs), before the regulator and the phase buffer of 480
 uA, unless a figure names another run; the output side's paragraph is that of f9cd338. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
 extraction, the LEF abstract and its committed copy, ring_range on bench ring_core,
