@@ -12,8 +12,7 @@ endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 # One thread a process: numpy's OpenBLAS otherwise starts a thread a core in every bench
-# script, and its import alone then costs about three times as much (docs/failures.md, CI's
-# time). Not OMP_NUM_THREADS: nproc honours it, and the JOBS_ counts below count the cores with
+# script, and its import alone then costs about three times as much. Not OMP_NUM_THREADS: nproc honours it, and the JOBS_ counts below count the cores with
 # nproc.
 export OPENBLAS_NUM_THREADS := 1
 # The Python of every recipe and bench: a virtual environment of the project's own in
@@ -31,9 +30,9 @@ N          ?= 12
 MC_SAMPLES ?= 100
 SHARE_SAMPLES ?= 20
 SHARE_JOBS ?= 4
-# Every corner with committed model parameters, and the configuration of each: urtide.model
+# Every corner with committed model parameters, and the configuration of each: urtide.spec
 # (CORNERS, config_of), read only when a recipe uses them
-CORNERS    ?= $(shell $(PYTHON) -c 'from urtide.model import CORNERS; print(*CORNERS)')
+CORNERS    ?= $(shell $(PYTHON) -c 'from urtide.spec import CORNERS; print(*CORNERS)')
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # make signoff runs the configurations side by side, each signoff run with its own number of
 # runs at once (-j): the models configuration signoff/urtide.toml the cores and four more, so
@@ -61,10 +60,10 @@ TIMED      := /usr/bin/time -f '%U %S %e'
 # BUILD/usage/NAME.rc
 name_of = $(basename $(notdir $(1)))
 jobs_of = $(or $(JOBS_$(call name_of,$(1))),$(NPROC))
-SIGNOFF_ONE = ( rc=0; $(PYTHON) docs/datasheet.py stamp-begin $(1) --run $(BUILD)/signoff && \
+SIGNOFF_ONE = ( rc=0; $(PYTHON) -m urtide.stamp begin $(1) --run $(BUILD)/signoff && \
 	  $(TIMED) -o $(BUILD)/usage/$(call name_of,$(1)).time signoff run -j $(call jobs_of,$(1)) $(1) \
 	  || rc=$$?; \
-	  $(PYTHON) docs/datasheet.py stamp $(1) --run $(BUILD)/signoff --exit $$rc \
+	  $(PYTHON) -m urtide.stamp end $(1) --run $(BUILD)/signoff --exit $$rc \
 	    --jobs $(call jobs_of,$(1)) || rc=$$?; \
 	  echo $$rc > $(BUILD)/usage/$(call name_of,$(1)).rc ) \
 	  > $(BUILD)/usage/$(call name_of,$(1)).out 2>&1 &
@@ -200,13 +199,19 @@ spacing-shares: $(PY_READY) ## the phase buffers' and the ring's shares of the s
 	  $(BUILD)/spacing-shares $(SHARE_SAMPLES) $(SHARE_JOBS)
 
 start: $(PY_READY) netlist layout ## the oscillator path's start at CORNER (bench ring_start): supply ramps, a dip, the start kicker
-	signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") ring_start --corner $(CORNER)
+	signoff sim $$($(PYTHON) -c "from urtide.spec import config_of; print(config_of('$(CORNER)'))") ring_start --corner $(CORNER)
 
 supply: $(PY_READY) netlist layout ## the ring's supply pushing at CORNER in both modes (bench supply_push with URTIDE_PUSH_TONES=full): DC and at 1 and 10 MHz, the time-interval error of a 5 mV tone
-	URTIDE_PUSH_TONES=full signoff sim $$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$(CORNER)'))") supply_push --corner $(CORNER)
+	URTIDE_PUSH_TONES=full signoff sim $$($(PYTHON) -c "from urtide.spec import config_of; print(config_of('$(CORNER)'))") supply_push --corner $(CORNER)
 
 loop: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop at CORNER and N: lock, static phase error, spur, power
-	signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N)
+	@# signoff shows a bench's output only at its end: the bench appends a line as each
+	@# stage starts to build/loop.progress (urtide.bench.stage), shown here as it comes
+	@mkdir -p build && : > build/loop.progress
+	@tail -n +1 -f build/loop.progress & tailpid=$$!; \
+	  URTIDE_PROGRESS=$(CURDIR)/build/loop.progress \
+	    signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N); rc=$$?; \
+	  sleep 1; kill $$tailpid; exit $$rc
 
 model: $(PY_READY) netlist layout pfd-layout ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
 	signoff sim signoff/urtide.toml model --corner $(CORNER)
@@ -214,9 +219,9 @@ model: $(PY_READY) netlist layout pfd-layout ## the loop model at CORNER: block 
 model-params: $(PY_READY) netlist layout pfd-layout ## regenerate the committed model parameters model/params/{tt,ss,ff,ss_cold,ff_hot}.txt from bench model's block runs (CORNERS to choose some)
 	@# signoff sim exits non-zero when a row is missed (the drift from the old set is one);
 	@# the set is installed only if the bench wrote it (signoff empties the run folder first).
-	@# each corner with its configuration (urtide.model.config_of).
+	@# each corner with its configuration (urtide.spec.config_of).
 	@for c in $(CORNERS); do \
-	  cfg=$$($(PYTHON) -c "from urtide.model import config_of; print(config_of('$$c'))") || exit 1; \
+	  cfg=$$($(PYTHON) -c "from urtide.spec import config_of; print(config_of('$$c'))") || exit 1; \
 	  echo "== model ($$c, $$cfg)"; \
 	  signoff sim $$cfg model --corner $$c --out $(BUILD)/signoff/model-params.$$c \
 	    || echo "== signoff sim exited $$? at $$c"; \

@@ -154,6 +154,7 @@ let vhold_rout_kohm = {$vh_plot}.vhold_rout_kohm
 * every figure into this plot (the off state's from op1, the transient's from the linearized
 * tran2, vhold_rout_kohm from its operating point's plot), then each to its digits (the
 * header): a count of decimals, or 10 plus a count of significant digits; trailing zeros kept
+* (the printing block: spice/print_figures.spice, after this control block)
 foreach fmt_fig ib_cp_off_ua ib_v2i_off_ua ivbp_off_ua bias_off_power_uw
   let $fmt_fig = op1.$fmt_fig
 end
@@ -161,48 +162,10 @@ foreach fmt_fig ib_cp_ua ib_v2i_ua ivbp_ua vhold_v bias_power_uw startup_us wake
   let $fmt_fig = tran2.$fmt_fig
 end
 compose fmt_nd values 13 13 13 13 3 3 3 4 2 2 1 2 13 3 3 3 3
-let fmt_j = 0
-foreach fmt_fig ib_cp_off_ua ib_v2i_off_ua ivbp_off_ua bias_off_power_uw ib_cp_ua ib_v2i_ua ivbp_ua vhold_v bias_power_uw startup_us wake_us t90_from_ramp_start_us vhold_rout_kohm ib_cp_pct_per_v ib_v2i_pct_per_v ivbp_pct_per_v unit_supply_pct_per_v
-  let fmt_x = $fmt_fig
-  let fmt_d = fmt_nd[fmt_j]
-  let fmt_j = fmt_j + 1
-  if fmt_d gt 9
-    let fmt_g = fmt_d - 10
-    let fmt_d = 0
-    if fmt_x ne 0
-      let fmt_d = fmt_g - 1 - floor(log10(abs(fmt_x)))
-    end
-    if fmt_d lt 0
-      let fmt_d = 0
-    end
-  end
-  let fmt_sc = 1
-  let fmt_q = 0
-  while fmt_q lt fmt_d
-    let fmt_sc = fmt_sc * 10
-    let fmt_q = fmt_q + 1
-  end
-  let fmt_k = nint(abs(fmt_x) * fmt_sc)
-  let fmt_ki = floor(fmt_k / fmt_sc)
-  let fmt_kf = fmt_k - fmt_sc * fmt_ki
-  set fmt_s = ""
-  if (fmt_x lt 0) and (fmt_k gt 0)
-    set fmt_s = "-"
-  end
-  set fmt_a = "$&fmt_ki"
-  if fmt_d gt 0
-    set fmt_p = ""
-    let fmt_lim = fmt_sc / 10
-    while (fmt_kf lt fmt_lim) and (fmt_lim gt 1)
-      set fmt_p = "{$fmt_p}0"
-      let fmt_lim = fmt_lim / 10
-    end
-    set fmt_b = "$&fmt_kf"
-    echo "$fmt_fig = {$fmt_s}{$fmt_a}.{$fmt_p}{$fmt_b}"
-  else
-    echo "$fmt_fig = {$fmt_s}{$fmt_a}"
-  end
-end
+set fmt_figs = ( ib_cp_off_ua ib_v2i_off_ua ivbp_off_ua bias_off_power_uw ib_cp_ua ib_v2i_ua ivbp_ua vhold_v bias_power_uw startup_us wake_us t90_from_ramp_start_us vhold_rout_kohm ib_cp_pct_per_v ib_v2i_pct_per_v ivbp_pct_per_v unit_supply_pct_per_v )
+.endc
+.include $ROOT/spice/print_figures.spice
+.control
 * the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
 shell python3 $ROOT/urtide/usage.py ngspice
 .endc

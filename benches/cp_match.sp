@@ -10,8 +10,9 @@ cp_match: charge pump UP/DN matching, leakage and net charge over the control wi
 *   lpf_leak_pa (worst |current| into the loop filter, cells/lpf.sch, with its hold off, vctrl swept over
 *   0.35 .. 0.80 V by its own source, vhold at 0.479 vdd as the bias block gives it).
 * Stimulus of the dc sweeps: ibias from a 20 uA bench current source; up/upb/dn/dnb static, from kit
-*   inverters driven by bench sources through 1 kOhm; icp3..icp0 and en through 1 kOhm from bench sources;
-*   out held by a voltage source (the loop filter's place). UP current = current into that source.
+*   inverters driven by bench sources through 1 kOhm (spice/pump_commands.spice); icp3..icp0 and en
+*   through 1 kOhm from bench sources (spice/pump_code.spice); out held by a voltage source (the loop
+*   filter's place). UP current = current into that source.
 * Stimulus of qnet_fc: the PFD (cells/pfd.sch) with ref and fb each a 100 ps-edge source through 50 ohm
 *   (the loop bench's reference), both rising at the same time, driving its own pump (Xdut2, same codes, its
 *   own 20 uA) with the loop deck's 4 fF line loads; Xdut2's out held at 0.575 V by its own source.
@@ -23,31 +24,14 @@ Vdd vdd 0 {vdd}
 * model feed the pump from the bias block.
 Iref vdd ibias 20u
 
-* UP and DN commands for the dc sweeps (static levels)
+* UP and DN commands for the dc sweeps (static levels): the sources, then their resistors and
+* kit inverters (spice/pump_commands.spice)
 Vsu su 0 dc 0
 Vsd sd 0 dc 0
-Rsu su sui 1k
-Rsd sd sdi 1k
-XU1 sun sui vdd 0 sg13g2_inv_1
-XU2 up sun vdd 0 sg13g2_inv_1
-XU3 sup sun vdd 0 sg13g2_inv_1
-XU4 upb sup vdd 0 sg13g2_inv_1
-XD1 sdn sdi vdd 0 sg13g2_inv_1
-XD2 dn sdn vdd 0 sg13g2_inv_1
-XD3 sdp sdn vdd 0 sg13g2_inv_1
-XD4 dnb sdp vdd 0 sg13g2_inv_1
+.include $ROOT/spice/pump_commands.spice
 
-* leg code N = 12 (icp3 icp2 = 1), en = 1
-V3 c3 0 {vdd}
-V2 c2 0 {vdd}
-V1 c1 0 0
-V0 c0 0 0
-Ven cen 0 {vdd}
-R3 c3 icp3 1k
-R2 c2 icp2 1k
-R1 c1 icp1 1k
-R0 c0 icp0 1k
-Ren cen en 1k
+* leg code N = 12 (icp3 icp2 = 1), en = 1: V3 .. V0 and Ven through 1 kohm (spice/pump_code.spice)
+.include $ROOT/spice/pump_code.spice
 
 Vout out 0 dc 0.575
 

@@ -23,10 +23,7 @@ divider_range: Urtide divider counts right at every N over 300 MHz to 3 GHz, wit
 *   rail-to-rail output stage stands in as the driver); en from a kit inverter; s2..s0 through 1 kohm
 *   (static register bits).  Load: 10 fF of fb route and the PFD's sg13g2_dfrbp_1 clock pin.
 * Cells: tspc_presc and swallow (with its flops dffs and dff), through spice/divider.spice.
-* Run: signoff sim signoff/urtide.toml divider_range --corner tt (also ss, ff).  CPU time (user time
-*   of /usr/bin/time -v, on a machine shared with other runs, load average 3 to 6 on 8 cores): tt 80 s,
-*   ss 77 s, ff 79 s.  The first version of this bench (six frequencies, four periods) took 1003 s at
-*   tt on the first version of the counters (load average near 10).
+* Run: signoff sim signoff/urtide.toml divider_range --corner tt (also ss, ff).
 * Limits are counts: tran step at most 1/20 of the input period (1/10 moved the ss limit: N = 11 then
 *   passed 3.5 GHz); en rises 0.3 ns + 1.3 input periods
 *   in; each run stops 10 input periods plus the checked fb periods after that (the first fb edge

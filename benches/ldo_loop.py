@@ -110,9 +110,9 @@ from pathlib import Path
 import numpy as np
 
 from urtide import bench, ldo, model, preset, ring
+from urtide.spec import F_OUT
 from urtide.spice import SpiceError, corner_includes, read_wrdata, run
 
-F_OUT = 600e6
 DV_V = 0.04                      # the second transient's vctrl step (V)
 # skipped after the kick: vring and the ring's current settle within about 15 ns of it, vreg
 # within about 25 ns (tt, band 0, 0.35 V, a scratch run)

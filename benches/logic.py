@@ -2,13 +2,14 @@
 loop model, and its reset test.
 
 1. benches/logic/logic_tb.sv (benches/logic/logic_corner.sv: pll_ctrl closed around the
-   model) with rtl/pll_ctrl.sv and the model model/pll_model.sv, compiled once into a
-   Verilator binary (--binary --timing, 2 build jobs, the C++ compiled at -O0: at -O1 the
-   compile took 2.4 times as long and saved less than it cost) and run from the project's
-   root once a corner, two at a time, with +corner=NAME +model_params=model/params/NAME.txt
-   for NAME = tt, ss, ff, ss_cold, ff_hot (urtide.model.CORNERS: the committed model
-   parameters of signoff/urtide.toml's corners and of the crossings of signoff/pvt.toml);
-   the counts of the runs are added up.
+   model; benches/logic/reg_bus.svh, its register-port tasks, on the include path) with
+   rtl/pll_ctrl.sv and the model model/pll_model.sv, compiled once into a Verilator binary
+   (--binary --timing, 2 build jobs, the C++ compiled at -O0: at -O1 the compile took 2.4
+   times as long and saved less than it cost) and run from the project's root once a corner,
+   two at a time, with +corner=NAME +model_params=model/params/NAME.txt for NAME = tt, ss,
+   ff, ss_cold, ff_hot (urtide.spec.CORNERS: the committed model parameters of
+   signoff/urtide.toml's corners and of the crossings of signoff/pvt.toml); the counts of
+   the runs are added up.
 2. benches/logic/reset_tb.sv with rtl/pll_ctrl.sv and rtl/pll_ctrl_cosim.sv under Icarus
    (iverilog -g2012, vvp).
 
@@ -38,7 +39,8 @@ import sys
 from pathlib import Path
 
 from urtide import bench
-from urtide.model import CORNERS, ROOT   # every corner with committed parameters
+from urtide.model import ROOT
+from urtide.spec import CORNERS   # every corner with committed parameters
 
 BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl"
@@ -106,8 +108,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
 
     model = args.model.resolve() if args.model else MODEL
-    needed = [BENCH / "logic_tb.sv", BENCH / "logic_corner.sv", BENCH / "reset_tb.sv",
-              RTL / "pll_ctrl.sv", RTL / "pll_ctrl_cosim.sv", model] + PARAMS
+    needed = [BENCH / "logic_tb.sv", BENCH / "logic_corner.sv", BENCH / "reg_bus.svh",
+              BENCH / "reset_tb.sv", RTL / "pll_ctrl.sv", RTL / "pll_ctrl_cosim.sv", model] + PARAMS
     missing = [str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
                for p in needed if not p.is_file()]
     if missing:
@@ -122,7 +124,7 @@ def main(argv=None):
     if vl_dir.exists():
         shutil.rmtree(vl_dir)
     rc, text = run([tool("verilator"), "--binary", "--timing", "-j", "2", "-Wno-fatal",
-                    "-CFLAGS", "-O0", "--top-module", "logic_tb", "-Mdir", vl_dir,
+                    "-CFLAGS", "-O0", "--top-module", "logic_tb", "-Mdir", vl_dir, f"-I{BENCH}",
                     BENCH / "logic_tb.sv", BENCH / "logic_corner.sv", RTL / "pll_ctrl.sv",
                     model], ROOT, out / "verilator_build.log", timeout=1200)
     binary = vl_dir / "Vlogic_tb"

@@ -99,9 +99,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from urtide import bench, blocks, logic, measure, model, params, preset, ring, spice
+from urtide.spec import FREF, LANE_LOAD, NDIVS
 from urtide.spice import KIT_CELLS, ROOT, SpiceError, read_wrdata
 
-FREF = 50e6
 TREF = 1.0 / FREF
 INITIAL_ERROR = 300e-12      # reference's 50 % crossing this long before fb's first edge (fb late)
 # The step run. The logic: pll_ctrl_cosim built with -DSTART_TRACKING starts in TRACK with
@@ -136,7 +136,6 @@ STEP_CYCLES = LOCK_RISE_CYCLES + WINDOW_CYCLES + MARGIN_CYCLES
 # from edge 3 within 1 ps).
 SETTLED_LEAD = 8
 SETTLED_CYCLES = SETTLED_LEAD + WINDOW_CYCLES
-LANE_LOAD = "100f"
 
 
 def numerics_from_env():
@@ -154,8 +153,9 @@ def ndiv_from_env():
         value = float(raw)
     except ValueError as exc:
         raise SpiceError(f"SIGNOFF_NDIV = {raw!r} is not a number") from exc
-    if value != int(value) or not 8 <= value <= 12:
-        raise SpiceError(f"SIGNOFF_NDIV = {raw!r} is not an integer N in 8..12")
+    if value != int(value) or int(value) not in NDIVS:
+        raise SpiceError(f"SIGNOFF_NDIV = {raw!r} is not an integer N in "
+                         f"{NDIVS[0]}..{NDIVS[-1]}")
     return int(value)
 
 
@@ -171,6 +171,8 @@ def mode_from_env():
     raise SpiceError(f"SIGNOFF_MODE = {raw!r} is not 0 (direct) or 1 (regulated)")
 
 
+# The waves that the loop's runs save and write, in their wrdata files' column order
+# (benches/plot_docs.py reads the step run's file with this list)
 WAVE_NAMES = ["v(ref)", "v(fb)", "v(locked)", "v(clk0)", "i(vdd)", "v(xpll.vctrl)"]
 
 
@@ -237,17 +239,15 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=ring.NUMERICS, 
         *spice.corner_includes(env),
         KIT_CELLS,
         f".include {ROOT / 'spice' / 'divider.spice'}",
+        f".include {ROOT / 'spice' / 'fb_driver.spice'}",
         f".include {ROOT / 'spice' / 'pll.spice'}",
         num.options(),
         "vdd vdd 0 {vdd}",
         "* 50 MHz reference: 100 ps edges through 50 ohm (corners on its flat parts: ref_source)",
         vref,
-        "rref refs ref 50",
-        *logic.pll_instance(),
-        "* lane loads",
-    ]
-    lines += [f"cl{k} clk{k} 0 {LANE_LOAD}" for k in range(8)]
-    lines += [
+        "* the reference's 50 ohm, the pll and the lane loads (spice/loop_bench.spice)",
+        f".param lane_load={LANE_LOAD}",
+        f".include {ROOT / 'spice' / 'loop_bench.spice'}",
         "* the logic: din = {clk_ref, fb, rst}, dout = codes, locked, search_fail",
         "vrst rst 0 0",
         "ain [ref fb rst] [ref_d fb_d rst_d] to_logic",
@@ -384,13 +384,20 @@ def main():
     vdd = env["vdd"]
     fout = FREF * ndiv
 
+    corner = env["SIGNOFF_CORNER"]
+    bench.stage("loop", f"{corner}, N = {ndiv}, the {mode} mode: preset (the band search on "
+                f"the committed model parameters, three ring runs for vctrl)")
     pre = preset.search_preset(env, fout, folder / "preset", num, mode=mode)
     bits = logic.build_logic(folder, pre.band, ndiv, lock_start=LOCK_START,
                              regulated=mode == "regulated")
     if bits[logic.OUT_NODES.index("en_reg")] != (mode == "regulated"):
         raise SpiceError(f"the logic's preset en_reg does not match the {mode} mode")
     code = logic.pump_code(bits)
+    bench.stage("loop", f"band {pre.band}, vctrl {pre.vctrl:.4f} V: start run (to fb's "
+                f"first edge, about {2.2 * ndiv:.0f} ring periods)")
     st = start(env, bits, ndiv, pre.vctrl, INITIAL_ERROR, folder, "start", num)
+    bench.stage("loop", f"step run ({STEP_CYCLES + 0.5} reference cycles) with the model's "
+                f"block runs and the pump's zero offset beside it")
     # the step run and, beside it, the model's block measurements and the pump's offset
     # (two ngspice runs at a time)
     with ThreadPoolExecutor(max_workers=2) as ex:
@@ -415,6 +422,8 @@ def main():
           f"{offset['offset_zero_ps']:.1f} ps", file=sys.stderr)
 
     # the settled run
+    bench.stage("loop", f"settled run (a start run, then {SETTLED_CYCLES + 0.5} reference "
+                f"cycles)")
     st2 = start(env, bits, ndiv, v_settled, offset["offset_zero_ps"] * 1e-12, folder,
                 "settled_start", num)
     w2 = closed_loop(env, bits, ndiv, st2, folder, "settled", SETTLED_CYCLES, num)
@@ -439,6 +448,7 @@ def main():
         print("loop: no step comparison in the regulated mode (the model's ring is the "
               "direct mode's)", file=sys.stderr)
     elif err_loop is not None:
+        bench.stage("loop", f"comparison with the model ({len(err_loop)} reference edges)")
         err_model = model_errors(params_path, p, pre.band, ndiv, code,
                                  figs["initial_phase_error_s"], len(err_loop),
                                  folder / "model" / "step", st.vctrl - v_settled)

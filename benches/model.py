@@ -41,8 +41,9 @@ import sys
 
 from urtide import bench, blocks, logic, model, params
 from urtide.bench import two_at_a_time
+from urtide.spec import FREF, NDIV, NDIVS, config_of
 
-RELOCK_N = 12
+RELOCK_N = NDIV
 
 # The printed digits of each figure (decimals in the figure's unit), and why. Two convergence
 # runs at tt decide them, each against the same run as the bench makes it:
@@ -104,7 +105,7 @@ def main():
     fresh, info = params.measure_corner(env, folder / "blocks", committed,
                                         runner=two_at_a_time,
                                         qnet_codes=(min(table.values()), max(table.values())))
-    command = f"signoff sim {model.config_of(corner)} model --corner {corner}"
+    command = f"signoff sim {config_of(corner)} model --corner {corner}"
     fresh_path = folder / f"params_{corner}.txt"
     fresh_path.write_text(model.format_params(fresh, params.header(env, info, command)))
     for name, t in info["steps"].items():
@@ -114,10 +115,10 @@ def main():
     print(f"model: largest drift from {committed_path.name}: {what}", file=sys.stderr)
 
     cases = []
-    for n in range(8, 13):
-        lo, hi = info["pairs"][n * model.FREF]
+    for n in NDIVS:
+        lo, hi = info["pairs"][n * FREF]
         cases += [(lo, n, table[n]), (hi, n, table[n])]
-    figs = model.loop_figures(fresh, cases)
+    figs = model.bandwidth_and_peaking(fresh, cases)
     for f in figs:
         print(f"model: N = {f['ndiv']} band {f['band']} code {f['code']}: vctrl "
               f"{f['vctrl']:.4f} V, I_cp {f['i_cp'] * 1e6:.2f} uA, K_vco "

@@ -9,7 +9,8 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   filter (cells/lpf.sch, hold off), with the loop deck's wire loads on up/upb/dn/dnb and vctrl;
 *   a 0 V ammeter between the pump's out and vctrl gives the charge. The filter starts at 0.575 V,
 *   near the loop's vctrl at every corner (the loop's presets at N = 12: 0.553 V tt, 0.569 V ss,
-*   0.559 V ff, bench loop on commit 5077be8's tree); it moves by under 0.3 mV over the run. The pump's 20 uA bias: a bench source.
+*   0.559 V ff, bench loop); it moves by under 0.3 mV over the run. The pump's 20 uA bias: a bench
+*   source; its code lines: spice/pump_code.spice.
 * ref: 100 ps edges through 50 ohm, as benches/loop.py.
 * fb: the divider's output stage and the fb driver of spice/pll.spice. The program counter's
 *   second flop (cells/dffs.sch, swallow's XF1) drives swallow's fb inverter (MPFB/MNFB, the same
@@ -17,9 +18,9 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   is a 50 MHz clock. The flop's clock and clkb come through swallow's clock inverter (MPCK/MNCK)
 *   from a kit buffer on a 100 ps-edge source; its set through swallow's set inverter, released
 *   by en at 1 ns (fb_div low until the first clock edge). fb_div is loaded as in the divider:
-*   the counter's first flop's d (a second dffs, XF0) and 12 fF of wire to the fb driver (two
-*   sg13g2_buf_1 in parallel, as xfbdrv0/xfbdrv1 in spice/pll.spice: keep the two alike) and its
-*   10 fF of wire.
+*   the counter's first flop's d (a second dffs, XF0) and 12 fF of wire to the fb driver (the
+*   subcircuit fb_driver of spice/fb_driver.spice, two sg13g2_buf_1 in parallel, as xfbdrv in
+*   spice/pll.spice) and its 10 fF of wire.
 * Sweep: the fb clock's period is dstep/2 longer than half the reference's, so fb - ref grows by
 *   dstep a reference cycle. A first short run measures the delay from the fb clock to fb; the
 *   sweep then starts nwarm cycles before the offset off0. Every cycle's offset and charge are
@@ -30,8 +31,6 @@ pfd_cp_offset: net charge per reference cycle of the PFD, pump and filter agains
 *   with 7 ps it moved from the 10 ps figure by 0.7 ps at ff and 0.04 ps at ss (scratch runs at code
 *   1100); the least-squares residual stays under 0.05 fC. A 5 ps run at ff stopped with 'timestep too
 *   small' at 19.6 ns (node vvh#branch; scratch run), the 10 and 7 ps runs did not.
-* Run time: about 1.9 CPU-minutes a corner (signoff sim under /usr/bin/time: 115 s ss, 111 s tt,
-*   110 s ff, user + system).
 
 .param vc0=0.575
 * the sweep's timing: set from the control block's constants (alterparam) before each run
@@ -62,11 +61,11 @@ XMPFB fbd q1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMNFB fbd q1 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XF0 fbd clkd clkb en_div set q0 vdd 0 dffs
 cw_fbd fbd 0 {12f*cap_cpara}
-* fb driver next to the PFD (spice/pll.spice, xfbdrv), the fb wire, and the start kicker's fb
-* inputs (cells/ring_kick.sch, as spice/pll.spice loads fb with it; its timer held empty here:
-* en_div low, vbp at vdd, ren open)
-XFBD0 fb fbd vdd 0 sg13g2_buf_1
-XFBD1 fb fbd vdd 0 sg13g2_buf_1
+* fb driver next to the PFD (spice/fb_driver.spice, as spice/pll.spice's xfbdrv), the fb wire,
+* and the start kicker's fb inputs (cells/ring_kick.sch, as spice/pll.spice loads fb with it; its
+* timer held empty here: en_div low, vbp at vdd, ren open)
+.include $ROOT/spice/fb_driver.spice
+XFBD fb fbd vdd 0 fb_driver
 cw_fb fb 0 {12f*cap_cpara}
 Xkick fb 0 0 ren_open vdd vdd 0 ring_kick
 
@@ -76,18 +75,10 @@ cw_upb upb 0 {4f*cap_cpara}
 cw_dn dn 0 {4f*cap_cpara}
 cw_dnb dnb 0 {4f*cap_cpara}
 
-* pump: code 1100 (the code for every N, cells/lpf.sch), enabled, 20 uA bias
+* pump: 20 uA bias; code 1100 (the code for every N, cells/lpf.sch), enabled, through 1 kohm
+* (spice/pump_code.spice)
 Iref vdd ibias 20u
-V3 c3 0 {vdd}
-V2 c2 0 {vdd}
-V1 c1 0 0
-V0 c0 0 0
-Ven cen 0 {vdd}
-R3 c3 icp3 1k
-R2 c2 icp2 1k
-R1 c1 icp1 1k
-R0 c0 icp0 1k
-Ren cen en 1k
+.include $ROOT/spice/pump_code.spice
 Xcp up upb dn dnb icp3 icp2 icp1 icp0 en ibias out vdd 0 cp
 
 * ammeter, filter (hold off: hold low, holdb high), vhold from a bench source

@@ -116,40 +116,13 @@ let dn_width_ps = (tdf - tdr) * 1e12
 let reset_pulse_ps = min(up_width_ps, dn_width_ps)
 let width_skew_ps = up_width_ps - dn_width_ps
 let window_skew_ps = ((tubr - tur) - (tdf - tdbf)) * 1e12
-* each figure to its digits (the header's convergence run): nd decimals, trailing zeros kept
+* each figure to its digits (the header's convergence run): nd decimals, trailing zeros kept (the
+* printing block: spice/print_figures.spice, after this control block)
 compose fmt_nd values 0 0 1 0 0
-let fmt_j = 0
-foreach fmt_fig reset_pulse_ps width_skew_ps window_skew_ps up_width_ps dn_width_ps
-  let fmt_x = $fmt_fig
-  let fmt_d = fmt_nd[fmt_j]
-  let fmt_j = fmt_j + 1
-  let fmt_sc = 1
-  let fmt_q = 0
-  while fmt_q lt fmt_d
-    let fmt_sc = fmt_sc * 10
-    let fmt_q = fmt_q + 1
-  end
-  let fmt_k = nint(abs(fmt_x) * fmt_sc)
-  let fmt_ki = floor(fmt_k / fmt_sc)
-  let fmt_kf = fmt_k - fmt_sc * fmt_ki
-  set fmt_s = ""
-  if (fmt_x lt 0) and (fmt_k gt 0)
-    set fmt_s = "-"
-  end
-  set fmt_a = "$&fmt_ki"
-  if fmt_d gt 0
-    set fmt_p = ""
-    let fmt_lim = fmt_sc / 10
-    while (fmt_kf lt fmt_lim) and (fmt_lim gt 1)
-      set fmt_p = "{$fmt_p}0"
-      let fmt_lim = fmt_lim / 10
-    end
-    set fmt_b = "$&fmt_kf"
-    echo "$fmt_fig = {$fmt_s}{$fmt_a}.{$fmt_p}{$fmt_b}"
-  else
-    echo "$fmt_fig = {$fmt_s}{$fmt_a}"
-  end
-end
+set fmt_figs = ( reset_pulse_ps width_skew_ps window_skew_ps up_width_ps dn_width_ps )
+.endc
+.include $ROOT/spice/print_figures.spice
+.control
 * the run's usage, its last control line: CPU and wall time of this ngspice (urtide.usage)
 shell python3 $ROOT/urtide/usage.py ngspice
 .endc

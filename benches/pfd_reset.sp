@@ -12,9 +12,8 @@ pfd_reset: PFD reset pulse, up/dn widths and linearity through zero, loaded by t
 * Load: the pump itself (cells/cp.sch) at pump code 1100 (the code for every N) with its output held at
 *   0.575 V, the middle of the control window, and its 20 uA bias from a bench source; the loop deck's
 *   4 fF wire load on each line.
-* Time step: 10 ps at most (it was 2 ps: 12 minutes at ss); a 5 ps run at tt moved reset_pulse_ps by
-*   0.5 ps, pfd_gain by 0.0001 and linearity_ps by 0.01 ps (scratch run). Run time (signoff sim under /usr/bin/time,
-*   user + system): 86 s ss, 84 s tt, 89 s ff on an earlier tree; 41 s at tt on the tree of ff9b866.
+* Time step: 10 ps at most; a 5 ps run at tt moved reset_pulse_ps by 0.5 ps, pfd_gain by 0.0001 and
+*   linearity_ps by 0.01 ps (scratch run).
 * Widths: from the rising to the falling vdd/2 crossing of up and of dn, inside each cycle.
 
 .param tref=20n
@@ -33,18 +32,10 @@ cw_upb upb 0 {4f*cap_cpara}
 cw_dn dn 0 {4f*cap_cpara}
 cw_dnb dnb 0 {4f*cap_cpara}
 
-* the pump as the load: code 1100 (icp3 icp2 = 1), en = 1
+* the pump as the load: its 20 uA reference; code 1100 (icp3 icp2 = 1), en = 1, through 1 kohm
+* (spice/pump_code.spice)
 Iref vdd ibias 20u
-V3 c3 0 {vdd}
-V2 c2 0 {vdd}
-V1 c1 0 0
-V0 c0 0 0
-Ven cen 0 {vdd}
-R3 c3 icp3 1k
-R2 c2 icp2 1k
-R1 c1 icp1 1k
-R0 c0 icp0 1k
-Ren cen en 1k
+.include $ROOT/spice/pump_code.spice
 Vout out 0 dc 0.575
 Xcp up upb dn dnb icp3 icp2 icp1 icp0 en ibias out vdd 0 cp
 

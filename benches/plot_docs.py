@@ -23,14 +23,17 @@ from pathlib import Path
 import numpy as np
 
 from urtide import measure
+from urtide.spec import NDIV, TARGETS_HZ, TYPICAL
 from urtide.spice import ROOT, SpiceError, deck_param, read_wrdata
 
+# The loop's saved waves in its wrdata files' column order: benches/loop.py's own list
+# (Python puts this script's folder, benches/, first on sys.path when it runs the script)
+from loop import WAVE_NAMES as LOOP_NAMES
+
 SIM = ROOT / "build" / "signoff"
-CORNER = "tt"
-NDIV = 12
+CORNER = TYPICAL
 RING_CSV = SIM / "urtide.sim.ring_bands" / "spec" / "ring_bands" / CORNER / "tuning.csv"
 LOOP_RUN = SIM / "urtide.sim.loop" / "spec" / "loop" / f"{CORNER}_ndiv_{float(NDIV)}"   # signoff names a run folder by its --at value as a number
-LOOP_NAMES = ["v(ref)", "v(fb)", "v(locked)", "v(clk0)", "i(vdd)", "v(xpll.vctrl)"]
 DPI = 100
 MAX_PNG_BYTES = 150_000
 
@@ -64,8 +67,8 @@ def tuning_plot(plt, csv_path, out):
         pts = sorted((float(r["vctrl_v"]), float(r["f_mhz"])) for r in rows if int(r["band"]) == c)
         v, f = zip(*pts)
         ax.plot(v, f, lw=0.9, color=plt.cm.viridis(c / max(codes)))
-    for target in (400, 450, 500, 550, 600):
-        ax.axhline(target, color="0.6", lw=0.6, ls="--")
+    for target in TARGETS_HZ:
+        ax.axhline(target / 1e6, color="0.6", lw=0.6, ls="--")
     sm = plt.cm.ScalarMappable(cmap=plt.cm.viridis,
                                norm=plt.Normalize(vmin=min(codes), vmax=max(codes)))
     fig.colorbar(sm, ax=ax, label="band code (0 = no capacitor)")

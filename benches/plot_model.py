@@ -12,8 +12,10 @@ import numpy as np
 
 from urtide import blocks, logic, model
 from urtide.model import ROOT
+from urtide.spec import FREF, NDIVS, TYPICAL
 
-OUT = ROOT / "docs" / "closed_loop_tt.png"
+CORNER = TYPICAL
+OUT = ROOT / "docs" / f"closed_loop_{CORNER}.png"
 
 
 def main():
@@ -21,14 +23,14 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    path = model.PARAMS_DIR / "tt.txt"
+    path = model.PARAMS_DIR / f"{CORNER}.txt"
     p = model.read_params(path)
     table = logic.pump_code_table(ROOT / "build" / "plot_model")
     f_vhold = model.vhold_frequencies(p)
     f = np.logspace(5, 8, 600)
     fig, ax = plt.subplots(figsize=(7, 4.2))
-    for n in range(8, 13):
-        for (band, _), style in zip(blocks.adjacent_pair(f_vhold, n * model.FREF), ("-", "--")):
+    for n in NDIVS:
+        for (band, _), style in zip(blocks.adjacent_pair(f_vhold, n * FREF), ("-", "--")):
             i_cp, k_vco, v = model.loop_values(p, band, n, table[n])
             loop = (i_cp, k_vco, n, p["r1_ohm"], p["c1_f"], p["c2_f"])
             h = np.abs(model.closed_loop(2j * np.pi * f, *loop))
@@ -43,7 +45,7 @@ def main():
     ax.set_ylim(-20, 4)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6.5, ncol=2)
-    ax.set_title("Closed-loop response at tt (model; " + path.name + ")", fontsize=9)
+    ax.set_title(f"Closed-loop response at {CORNER} (model; " + path.name + ")", fontsize=9)
     fig.tight_layout()
     OUT.parent.mkdir(exist_ok=True)
     fig.savefig(OUT, dpi=110)

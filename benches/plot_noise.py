@@ -16,9 +16,12 @@ import sys
 from pathlib import Path
 
 from urtide import noise
+from urtide.spec import CORNERS as ALL_CORNERS, CROSSINGS, TYPICAL
 from urtide.spice import ROOT
 
-CORNERS = ("tt", "ss", "ff")
+# A subset of urtide.spec.CORNERS: those of signoff/urtide.toml (the crossings left out),
+# whose budget tables the plots compare
+CORNERS = tuple(c for c in ALL_CORNERS if c not in CROSSINGS)
 LABELS = {"ring_stages": "ring stages", "ring_v2i": "V2I into vring",
           "ring_bias": "bias via the V2I", "pump": "pump (reset overlap)",
           "pump_bias": "bias via the pump", "r1": "R1 (4kTR)",
@@ -66,12 +69,12 @@ def main(argv):
         rj[c] = float(head["rj_ps"])
     worst = noise.worst_corner(rj)
     docs = ROOT / "docs"
-    keep = {f"phase_noise_{c}.png" for c in ("tt", worst)}
+    keep = {f"phase_noise_{c}.png" for c in (TYPICAL, worst)}
     for old in docs.glob("phase_noise_*.png"):
         if old.name not in keep:
             old.unlink()
             print(f"removed {old}")
-    for c in sorted({"tt", worst}):
+    for c in sorted({TYPICAL, worst}):
         plot(folder / f"phase_noise_{c}.txt", docs / f"phase_noise_{c}.png")
     return 0
 

@@ -53,10 +53,11 @@ from pathlib import Path
 from urtide import bench, model, preset, ring
 from urtide.measure import range_lines
 from urtide.ring import CODES, VMAX, VMIN
+from urtide.spec import F_OUT, TARGETS_HZ
 from urtide.spice import SpiceError
 
-TARGETS_MHZ = [400.0, 450.0, 500.0, 550.0, 600.0]
-POINT_MHZ = 600.0                # the point of the gain and power figures
+TARGETS_MHZ = [f / 1e6 for f in TARGETS_HZ]
+POINT_MHZ = F_OUT / 1e6          # the point of the gain and power figures
 DV_KVCO = 0.02                   # vctrl step either side of the 600 MHz point (V)
 
 

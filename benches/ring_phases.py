@@ -30,9 +30,9 @@ from pathlib import Path
 
 from urtide import bench, ring
 from urtide.measure import phase_spacing
+from urtide.spec import F_OUT as F_TARGET
 from urtide.spice import SpiceError, read_wrdata
 
-F_TARGET = 600e6
 FREQ_TOL = 0.01          # the spacing run must be within 1 % of 600 MHz
 SPREAD_TOL = 1e-12       # a spacing may move by this much over the periods measured (s)
 CLKS = [f"v(clk{k})" for k in range(8)]

@@ -16,13 +16,12 @@ ring_phases: the eight phases' spacing at the lane loads, 600 MHz, one mismatch 
 *     between the window's ends, lies nearer the middle of the window (a target above band
 *     0's middle takes band 0, below band 31's band 31). The bracket is looked for from band
 *     1 on (the 20 samples of `signoff sim signoff/urtide.toml ring_phases --corner tt`,
-*     extracted ring, tree of 820b3d2 with the phase buffer of 9ac1e7d, took bands 0 and 1;
-*     started at band 4 the search measured bands 4, 1 and 0, six runs, where two bands
-*     serve), each next band from the period interpolated in the code
-*     between the nearest bands measured either side (one side only: the period scaled as
-*     code + 19, the extracted ring at tt: band ends of a ring_phases sample, clean-clone
-*     CI of e2f5240, bands 2, 3, 4, 6 and 15; with the phase buffer of 9ac1e7d, bands 4, 1
-*     and 0 of sample 1 gave 20 to 21 and 19.5); with middles that fall with the code only one
+*     extracted ring, took bands 0 and 1; started at band 4 the search measured bands 4, 1
+*     and 0, six runs, where two bands serve), each next band from the period interpolated
+*     in the code between the nearest bands measured either side (one side only: the period
+*     scaled as code + 19, the extracted ring at tt: band ends of ring_phases samples, bands
+*     2, 3, 4, 6 and 15 of a sample of a CI run on an earlier phase buffer; bands 4, 1 and 0
+*     of sample 1 gave 20 to 21 and 19.5); with middles that fall with the code only one
 *     bracket exists, so it is the one serving_band's bisection finds. (Started at band 15
 *     with code + 11, the schematic ring's, the search took five bands, ten runs, about 60 %
 *     of a sample's time on the extracted ring.) Two runs a band, at the

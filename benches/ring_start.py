@@ -4,19 +4,20 @@ bench, run by signoff at every corner; the project's own row start_failures read
 
 The circuit is the oscillator path of spice/pll.spice: the bias block, the V2I, the drawn ring
 (signoff's extraction), the divider (s = 4, N = 12, the slowest fb and so the start kicker's
-hardest case in operation) clocked by lane 0's phase buffer, the fb driver (two kit
-sg13g2_buf_1), and the start kicker (cells/ring_kick.sch) between the enable and the ring's
-en, with the wire loads of spice/pll.spice on their nets. The deck places the core of the ring
-deck, spice/ring_harness.spice's osc_core (bias, V2I, ring, their wire loads, the pump's
-input-diode stand-in; the ring's en from the kicker), with its sources (urtide.ring), and of
-the lanes only what the start needs: lane 0's phase buffer, its lane load and dclk wire,
-driving the divider itself; each phase's wire; the seven other buffers each replaced by the
-ring deck's kit-capacitor stand-in of a buffer input on each of their two nodes
-(urtide.ring.DUMMY_LOAD, as bench ring_core loads the ring), since the start is the ring's
-and eight buffers cost two and a half times the CPU of one (the 200 ns ramp at tt, which
-starts the same with either). The enable and the band lines follow the supply (en high) or
-stay low until EN_DELAY after the ramp (en low); vctrl comes from a source through 1 kohm
-with 1 pF, at either end of the control window.
+hardest case in operation) clocked by lane 0's phase buffer, the fb driver
+(spice/fb_driver.spice: two kit sg13g2_buf_1), and the start kicker (cells/ring_kick.sch)
+between the enable and the ring's en, with the wire loads of spice/pll.spice on their nets.
+The deck places the core of the ring deck, spice/ring_harness.spice's osc_core (bias, V2I,
+ring, their wire loads, the pump's input-diode stand-in; the ring's en from the kicker), with
+its sources (urtide.ring), and of the lanes only what the start needs, the harness's
+osc_lane0: lane 0's phase buffer, its lane load and dclk wire, driving the divider itself;
+each phase's wire; the seven other buffers each replaced by the ring deck's kit-capacitor
+stand-in of a buffer input on each of their two nodes (urtide.ring.DUMMY_LOAD, as bench
+ring_core loads the ring), since the start is the ring's and eight buffers cost two and a
+half times the CPU of one (the 200 ns ramp at tt, which starts the same with either). The
+enable and the band lines follow the supply (en high) or stay low until EN_DELAY after the
+ramp (en low); vctrl comes from a source through 1 kohm with 1 pF, at either end of the
+control window.
 
 Devices (MOS): the ring 156 (extracted, with its 249 band capacitors), the bias 21, the V2I 13,
 the pump's diode stand-in 1, lane 0's buffer 17, the divider 106 (prescaler 28, swallow
@@ -72,10 +73,9 @@ from dataclasses import dataclass
 
 from urtide import bench, ring
 from urtide.measure import start_figures
+from urtide.spec import LANE_LOAD, NDIV   # lane 0's load (as in osc_lanes), the divider's N
 from urtide.spice import KIT_CELLS, ROOT, SpiceError, corner_includes, read_wrdata, run
 
-NDIV = 12
-LANE_LOAD = "100f"       # lane 0's load, as spice/ring_harness.spice's osc_lanes
 EN_DELAY = 100e-9        # en low: it rises this long after the ramp's end
 DIP_START = 50e-9        # the dip: from the supply's level, down in DIP_EDGE, DIP_HOLD at
 DIP_EDGE = 20e-9         # DIP_LOW, up in DIP_EDGE
@@ -271,23 +271,20 @@ def deck(env, case, tstep=TSTEP):
         KIT_CELLS,
         f".include {ring.HARNESS}",
         f".include {ROOT / 'spice' / 'divider.spice'}",
+        f".include {ROOT / 'spice' / 'fb_driver.spice'}",
         OPTIONS,
         *sources,
         "* the oscillator path's core: bias, V2I and the ring, whose en is the kicker's output",
         f"xosc vctrl en ren ereg b4 b3 b2 b1 b0 {ring.PHASES} vbp vring vdd_ro vdd 0 osc_core",
-        "* lane 0's phase buffer with its lane load and dclk wire, clocking the divider;",
-        "* each phase's wire to its buffers (spice/ring_harness.spice's osc_lanes)",
-        "xbuf0 ph0 ph4 clk0 vbp en vdd 0 phase_buf",
-        f"cl0 clk0 0 {LANE_LOAD}",
-        "cw_dclk0 clk0 0 {8f*cap_cpara}",
-        *[f"cw_ph{k} ph{k} 0 {{10f*cap_cpara}}" for k in range(8)],
-        "* the other buffer inputs: the ring deck's kit-capacitor stand-in, one each",
-        *[f"xcin{k} ph{k} 0 {ring.DUMMY_LOAD} m={1 if k in (0, 4) else 2}" for k in range(8)],
+        "* lane 0's phase buffer with its lane load and dclk wire, clocking the divider; each",
+        "* phase's wire to its buffers; the other buffer inputs, the ring deck's kit-capacitor",
+        "* stand-in (spice/ring_harness.spice's osc_lane0)",
+        f".param lane_load={LANE_LOAD}",
+        f"xlane0 {ring.PHASES} clk0 vbp en vdd 0 osc_lane0",
         "* divider on lane 0 (N = 12), fb driver and the start kicker, as in spice/pll.spice",
         *[f"vs{b} s{b} 0 {vdd if (s >> b) & 1 else 0.0}" for b in range(3)],
         "xdiv clk0 s2 s1 s0 en fb_div vdd 0 divider",
-        "xfbdrv0 fb fb_div vdd 0 sg13g2_buf_1",
-        "xfbdrv1 fb fb_div vdd 0 sg13g2_buf_1",
+        "xfbdrv fb fb_div vdd 0 fb_driver",
         "xkick fb en en ren vbp vdd 0 ring_kick",
         "cw_fbdiv fb_div 0 {12f*cap_cpara}",
         "cw_fb fb 0 {12f*cap_cpara}",

@@ -24,14 +24,12 @@ import sys
 import numpy as np
 
 from urtide import bench, logic, measure, model, spice
+from urtide.spec import FREF, LANE_LOAD, NDIV
 from urtide.spice import ROOT, SpiceError, read_wrdata
 
-FREF = 50e6
-NDIV = 12
 RUN_CYCLES = 5
 WINDOW_CYCLES = 2
 MAX_STEP = 100e-12
-LANE_LOAD = "100f"
 WAVES = ["i(vdd)"] + [f"v(clk{k})" for k in range(8)]
 
 
@@ -49,16 +47,16 @@ def deck(env, outs, band, ndiv):
         *spice.corner_includes(env),
         spice.KIT_CELLS,
         f".include {ROOT / 'spice' / 'divider.spice'}",
+        f".include {ROOT / 'spice' / 'fb_driver.spice'}",
         f".include {ROOT / 'spice' / 'pll.spice'}",
         ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-13",
         "vdd vdd 0 {vdd}",
         "* 50 MHz reference: 100 ps edges through 50 ohm",
         f"vref refs 0 pulse(0 {{vdd}} 1n 100p 100p {per / 2 - 100e-12:.4e} {per:.4e})",
-        "rref refs ref 50",
-        *logic.pll_instance(),
-        "* lane loads",
+        "* the reference's 50 ohm, the pll and the lane loads (spice/loop_bench.spice)",
+        f".param lane_load={LANE_LOAD}",
+        f".include {ROOT / 'spice' / 'loop_bench.spice'}",
     ]
-    lines += [f"cl{k} clk{k} 0 {LANE_LOAD}" for k in range(8)]
     lines.append("* the logic's outputs in standby, each from a source through 1 kohm")
     for name, bit in sorted(levels.items()):
         lines += [f"v_{name} {name}_s 0 {vdd if bit else 0.0}", f"r_{name} {name}_s {name} 1k"]

@@ -103,10 +103,9 @@ import sys
 from pathlib import Path
 
 from urtide import bench, logic, measure, model, preset, ring, supply
+from urtide.spec import F_OUT, NDIV
 from urtide.spice import SpiceError, read_wrdata, run
 
-F_OUT = 600e6
-NDIV = 12
 DV = 0.02                        # the DC runs' supply step either side (V)
 TONES_HZ = (1e6, 10e6)           # the two-tone run's tones (the full set)
 TONE_V = 0.01                    # each tone's amplitude on vdd (V)

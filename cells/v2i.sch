@@ -79,7 +79,7 @@ Measured (v2i_window, vring held at 0.80 V): iout 0.648 .. 1.258 mA (tt), 0.611 
 by 0.10 (0.35 V) to 0.19 mA/V (0.80 V) of vring from 0.75 to 0.85 V (tt), the mirror's output conductance
 (0.13 to 0.26 mA/V with the 0.35 um mirror).
 Checked by: benches/ring_bands.py (every band's range, Kvco at 600 MHz, every corner); its output current
-window by benches/ring_core.py window (bench v2i_window).} -600 -1400 0 0 0.25 0.25 {}
+window by benches/v2i_window.py (bench v2i_window).} -600 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -1000 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -600 -960 0 0 {name=p2 lab=en}
 C {iopin.sym} -600 -920 0 0 {name=p3 lab=ibias}

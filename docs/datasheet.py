@@ -3,18 +3,18 @@
 
     python3 docs/datasheet.py [--run build/signoff] [--out docs/datasheet.md]
                               [--readme README.md] [--allow-dirty]
-    python3 docs/datasheet.py stamp-begin CONFIG [--run build/signoff]
-    python3 docs/datasheet.py stamp CONFIG --exit RC [--run build/signoff]
 
-`make datasheet [RUN=DIR] [ALLOW_DIRTY=1]` runs the first form; `make signoff` runs the other
-two around each `signoff run CONFIG` (stamp-begin before, stamp after).
+`make datasheet [RUN=DIR] [ALLOW_DIRTY=1]` runs it. It only renders: the stamp of each run
+(which tree it ran, written by `make signoff` through urtide.stamp around each `signoff run
+CONFIG`) is checked here by urtide.stamp.read_stamp, and written there.
 
 What it reads. For each configuration signoff/NAME.toml (the limits file that it includes
 gives its corners and rows): the run folder RUN/NAME that `signoff run` left, i.e.
 spec/values.csv (row,where,value,unit,netlist), spec/table.md (signoff's own table: its
 status words), report.json (verdict, each row's status, the faults check), the lines
 `figure = value` that each bench printed in spec/BENCH/WHERE/*.log (the digits that the
-bench prints, which values.csv writes as floats), and the stamp RUN/NAME/run.txt. From the
+bench prints, which values.csv writes as floats), and the stamp RUN/NAME/run.txt
+(urtide.stamp). From the
 tree where it runs: spice/pll.spice (the top cell's ports and their comment lines),
 rtl/pll_ctrl.sv (module ports, register addresses, read-back words, reset values, checked
 against the register table of docs/sheet/tree.py), signoff/pending (open items, quoted word
@@ -22,8 +22,7 @@ for word) and docs/*.png (each must be in the plot table of docs/sheet/tree.py).
 
 Its parts, in docs/sheet/ (a package that this script imports from its own folder, which
 Python puts first on sys.path when it runs a script): common.py (the root, the refusal
-error, file and git access, the configurations), stamp.py (stamping a run and checking a
-stamp), run.py (reading the run: values, tables, report, printed figures, rows, kinds,
+error, file and git access, the configurations), run.py (reading the run: values, tables, report, printed figures, rows, kinds,
 corners), tree.py (reading the tree: the top cell's ports, the RTL's ports and register
 map, the plots, the faults' patches) and render.py (the datasheet and the README's
 results block). This script assembles them: build() reads, render() writes, main() is
@@ -35,7 +34,8 @@ that the limits do not define, a unit unlike the limit's, a printed figure that 
 or differs from values.csv, a row of the limits with no value unless signoff's report fails
 it and signoff/pending lists it, a status word that is not met / missed / not measured, a
 worst value or status that disagrees with signoff's table, a port or register that the
-tables of docs/sheet/tree.py no longer match. Stdlib only.
+tables of docs/sheet/tree.py no longer match. The standard library and urtide.stamp only
+(run it with the Python that has the project installed: make datasheet does).
 """
 
 import argparse
@@ -44,10 +44,10 @@ from pathlib import Path
 
 from sheet.common import ROOT, DatasheetError, config_paths, fail, git, load_config, rel
 from sheet.render import readme_block, render, rewrite_readme
-from sheet.run import (check_run_cells, collect_rows, conditions, read_pending, read_report,
-                       read_table, read_values)
-from sheet.stamp import STAMP, read_stamp, stamp_begin, stamp_end
-from sheet.tree import TREE_INPUTS, ctrl_ports, pll_ports, plots, register_map
+from sheet.run import (bench_figures, check_run_cells, collect_rows, conditions, read_pending,
+                       read_report, read_table, read_values)
+from urtide.stamp import STAMP, StampError, read_stamp
+from sheet.tree import BENCH_FIGURES, TREE_INPUTS, ctrl_ports, pll_ports, plots, register_map
 
 
 def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pending=None,
@@ -67,7 +67,10 @@ def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pen
         folder = run_dir / cfg["_name"]
         if not folder.is_dir():
             fail(f"{rel(folder)} is missing: no run of {cfg['_path']}")
-        stamp = read_stamp(folder, allow_dirty)
+        try:
+            stamp = read_stamp(folder, allow_dirty)
+        except StampError as e:
+            fail(str(e))
         if stamp["config"] != cfg["_path"]:
             fail(f"{rel(folder / STAMP)}: stamp of {stamp['config']}, not of {cfg['_path']}")
         check_run_cells(cfg, folder)
@@ -85,31 +88,21 @@ def build(run_dir, root=ROOT, allow_dirty=False, run_arg=None, configs=None, pen
     shown = f"`{rel(run_dir)}`"
     if Path(rel(run_dir)).is_absolute():   # outside the tree: no absolute path in the datasheet
         shown = "a folder outside the tree, `.../" + "/".join(run_dir.resolve().parts[-2:]) + "`"
-    ctx = {"root": root, "runs": runs, "pending": pending, "run_arg": shown,
+    conds = conditions(cfgs)
+    figures, left_out = bench_figures([(r["cfg"], run_dir / r["name"]) for r in runs],
+                                      BENCH_FIGURES, [c["name"] for c in conds["corners"]],
+                                      subset=configs is not None)
+    ctx = {"root": root, "runs": runs, "bench_figures": figures,
+           "bench_figures_left_out": left_out, "pending": pending, "run_arg": shown,
            "here": here, "pll_ports": pll_ports(root),
            "ctrl_ports": ctrl_ports(root), "registers": register_map(root),
-           "conditions": conditions(cfgs), "plots": plots(root)}
+           "conditions": conds, "plots": plots(root)}
     return ctx
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv and argv[0] in ("stamp-begin", "stamp"):
-            ap = argparse.ArgumentParser(prog=f"datasheet.py {argv[0]}")
-            ap.add_argument("config")
-            ap.add_argument("--run", default="build/signoff")
-            if argv[0] == "stamp":
-                ap.add_argument("--exit", type=int, required=True)
-                ap.add_argument("--jobs", type=int, help="the run's -j, for its command line")
-            a = ap.parse_args(argv[1:])
-            run = Path(a.run) if Path(a.run).is_absolute() else ROOT / a.run
-            if argv[0] == "stamp-begin":
-                p = stamp_begin(a.config, run)
-            else:
-                p = stamp_end(a.config, run, a.exit, a.jobs)
-            print(f"datasheet: wrote {rel(p)}")
-            return 0
         ap = argparse.ArgumentParser(prog="datasheet.py", description=__doc__.split("\n")[0])
         ap.add_argument("--run", default="build/signoff", help="the sign-off run folder")
         ap.add_argument("--out", default="docs/datasheet.md")

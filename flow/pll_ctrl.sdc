@@ -15,11 +15,10 @@ create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 # fb: the divider's output at its fastest, the ring's fastest band divided by N = 8. The
 # largest ring frequency in the project's records: 2.29 GHz, band 0 at the supply by the
 # loop model's straight-line extension past the control window at ff, and 1.68 GHz at the
-# window's top, 0.8 V (rtl/pll_ctrl.sv's header, band search: bench model's ring runs as
-# written at commit 4b0d71a, on the block schematics, before the ring was drawn and
-# extracted). The extracted ring runs 1060 MHz in
-# band 0 at the top of the V2I's window at ff (bench ring_core, fmax_b00_mhz = 1060.5 at
-# 1.225 mA: `signoff sim signoff/ring.toml ring_core --corner ff`, tree of 820b3d2).
+# window's top, 0.8 V (rtl/pll_ctrl.sv's header, band search: bench model's ring runs on
+# the block schematics, before the ring was drawn and extracted). The extracted ring runs
+# 1060 MHz in band 0 at the top of the V2I's window at ff (bench ring_core, fmax_b00_mhz =
+# 1060.5 at 1.225 mA: `signoff sim signoff/ring.toml ring_core --corner ff`).
 # 2.29 GHz / 8 = 286 MHz; with margin, 333 MHz (3.0 ns): 16 % over that, 2.5 times the
 # extracted ring's 133 MHz.
 set fb_period 3.0
@@ -40,8 +39,8 @@ set_timing_derate -late 1.05
 # bench's reference source, benches/loop.py), shared with the PFD's ref input. No kit cell
 # is as strong as 50 ohm; the strongest kit buffer stands for it.
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports clk_ref]
-# fb: the PLL's fb driver, two sg13g2_buf_1 in parallel next to the PFD (spice/pll.spice):
-# the drive of one sg13g2_buf_2.
+# fb: the PLL's fb driver, two sg13g2_buf_1 in parallel next to the PFD (spice/pll.spice's
+# xfbdrv, spice/fb_driver.spice): the drive of one sg13g2_buf_2.
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports fb]
 # rst_n and the register interface: the host's registers outside the IP, clocked by
 # clk_ref; a drive-2 kit buffer stands for each bus line's driver.
@@ -52,8 +51,8 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X $reg_inputs
 # charge that a 0 to 1.2 V step of 100 ps puts into it, over 1.2 V), plus 20 fF of wire
 # across the PLL's floorplan (about 250 um x 200 um at 0.08 fF/um, spice/pll.spice's
 # estimate), rounded up to 1 fF. The charges: a scratch ngspice deck of the blocks'
-# schematics (build/cells of make netlist, build/ring/ring.spice), tt, 27 C, tree of
-# 820b3d2, the other nets of each block held at their operating levels.
+# schematics (build/cells of make netlist, build/ring/ring.spice), tt, 27 C, the other nets
+# of each block held at their operating levels.
 #   band4..band0: the eight band banks' switch gates (NMOS 12 / 6 / 3 / 1.5 / 0.75 um by
 #     0.13 um in each bank, and a 0.15 um PMOS plate hold; cells/band_bank.sch):
 #     155.6 / 89.2 / 45.2 / 23.3 / 12.3 fF

@@ -16,6 +16,7 @@ import argparse
 from pathlib import Path
 
 from urtide import model, params
+from urtide.spec import CORNERS
 
 
 def install(src, corner):
@@ -40,7 +41,7 @@ def install(src, corner):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--install", required=True, help="a fresh set written by bench model")
-    ap.add_argument("--corner", required=True, choices=list(model.CORNERS))
+    ap.add_argument("--corner", required=True, choices=list(CORNERS))
     a = ap.parse_args()
     install(a.install, a.corner)
 

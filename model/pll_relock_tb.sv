@@ -33,10 +33,9 @@ module pll_relock_tb;
 
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b1;  // pulled low at 1 ps: a falling edge that every flop sees
-  logic       reg_we = 1'b0;
-  logic [3:0] reg_addr = 4'd3;
-  logic [7:0] reg_wdata = 8'd0;
-  logic [7:0] reg_rdata;
+  // the register port's variables and its task wr: a register write, taking effect at the
+  // rising edge it returns after (clock ref_clk, reg_we low 1 ps after that edge)
+`include "reg_bus.svh"
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
@@ -77,18 +76,6 @@ module pll_relock_tb;
                  now_s() * 1e6, band, icp, s, hold, en_cp, en_ring, en_div, locked, search_fail,
                  " vctrl %.4f f %.2f MHz", vctrl_v, fvco_hz / 1e6);
       end
-
-  // a register write, taking effect at the rising edge it returns after
-  task automatic wr(input logic [3:0] a, input logic [7:0] d);
-    @(negedge ref_clk);
-    reg_addr = a;
-    reg_wdata = d;
-    reg_we = 1'b1;
-    @(posedge ref_clk);
-    #1;
-    reg_we = 1'b0;
-    reg_addr = 4'd3;
-  endtask
 
   function automatic real now_s();
     realtime t;

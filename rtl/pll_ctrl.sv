@@ -3,7 +3,8 @@
 // Synthesisable SystemVerilog; one clock domain for the logic (clk_ref, the 50 MHz
 // reference) and a small counter domain on fb (the divider's output).
 // This header states the states, their timings and the rules with their reasons in
-// short; rtl/README.md has the derivations, the register map and the clock crossings.
+// short; rtl/README.md has the derivations and the clock crossings, the datasheet the
+// register map.
 //
 // ---------------------------------------------------------------- sequencer states
 // Outputs {hold, en_cp, en_ring, en_div} in each state; every output is a flop,

@@ -20,16 +20,11 @@
 * clocks the divider (TSPC /2/3 prescaler + pulse-swallow
 * counters, N = 8 + s), and every other lane carries the same extra load. The divider's output
 * (fb_div, the Q of one of the counters' own static flops, cells/dffs.sch; the kit flop that it replaced gave a 180 ps
-* edge at ss) reaches the PFD through a drive-2 fb driver placed next to it
-* (xfbdrv0/xfbdrv1): the PFD's fb flop then sees an edge
-* like the reference's (fb 40 / 57 / 83 ps 10-90 % at ff / tt / ss against the reference's
-* 80 ps, benches/pfd_cp_offset.sp), since a slower fb edge delays that flop's clock-to-Q
-* (39 ps late at ss with the divider's own edge), about 0.4 ps per ps of 10-90 % time.
-* Drive 2 rather than 4 or 1 (scratch runs of pfd_cp_offset at pump code 1100, zero of the
-* net charge at ss / tt / ff): sg13g2_buf_4 0.0 / +7.1 / +13.6 ps (fb 64 / 46 / 35 ps),
-* sg13g2_buf_2 -8.5 / +1.7 / +9.5 ps, sg13g2_buf_1 -28.7 ps at ss (143 ps edge). With the
-* loop's code 1100 and the driver below: -9.1 / +2.3 / +10.9 ps (pfd_cp_offset, fb from the
-* divider's own output stage: a dffs flop through swallow's fb inverter).
+* edge at ss) reaches the PFD through a drive-2 fb driver placed next to it (xfbdrv: the
+* subcircuit fb_driver of spice/fb_driver.spice, two kit sg13g2_buf_1 in parallel, whose
+* header gives its edges and why drive 2), so that the PFD's fb flop sees an edge like the
+* reference's. A deck that places pll includes spice/fb_driver.spice, as it includes
+* spice/divider.spice.
 * Wire loads are written as C = estimate * cap_cpara: the body of the kit's cparasitic
 * element, which follows the kit's capacitor corner (signoff refuses cparasitic by name).
 * The beta-multiplier bias feeds the pump and the V2I and gives vhold; its enable is tied on
@@ -46,7 +41,8 @@
 *   vreg 15 fF (the regulator beside the V2I, on to the ring),
 *   bias lines 10 fF each, each phase 10 fF (below).
 * Checked by: benches/loop.py (bench loop); the PFD, pump, filter and fb driver together by
-* benches/pfd_cp_offset.sp (its fb driver and wire loads are these: keep the two alike).
+* benches/pfd_cp_offset.sp (it places the same fb_driver; its wire loads are these: keep the
+* two alike).
 
 .subckt pll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0
 + icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div en_reg fb vdd vss
@@ -109,10 +105,9 @@ xcdm5 clk5 vss cap_cmim w=2.53u l=2.53u m=1
 xcdm6 clk6 vss cap_cmim w=2.53u l=2.53u m=1
 xcdm7 clk7 vss cap_cmim w=2.53u l=2.53u m=1
 
-* fb driver next to the PFD: two kit sg13g2_buf_1 in parallel, the drive of one sg13g2_buf_2
-* (the kit cells that reach this level are those the leaf cells use, and no cell uses buf_2)
-xfbdrv0 fb fb_div vdd vss sg13g2_buf_1
-xfbdrv1 fb fb_div vdd vss sg13g2_buf_1
+* fb driver next to the PFD (spice/fb_driver.spice: two kit sg13g2_buf_1 in parallel, the drive
+* of one sg13g2_buf_2)
+xfbdrv fb fb_div vdd vss fb_driver
 
 * estimated wire loads between blocks (the drawn ring's own wiring comes from its extraction).
 * cw_ph0..7: each phase from the drawn ring's bus end to its two buffer inputs, about 15 um of

@@ -71,8 +71,8 @@
 * simulates its extraction (capacitance) on bench ring_core.
 * Checked by: benches/ring_bands.py (signoff bench ring_bands: every band's range, Kvco and
 * power at 600 MHz, every corner); benches/ring_core.py (signoff/ring.toml bench ring_core: this
-* cell alone over the V2I's current window, every corner; signoff/urtide.toml bench
-* ring_spacing: the eight phases' spacing).
+* cell alone over the V2I's current window, every corner); benches/ring_spacing.py
+* (signoff/urtide.toml bench ring_spacing: the eight phases' spacing).
 .subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 en vring vdd vss
 xs1 ph0 ph4 ph1 ph5 vring vdd vss ring_stage
 xs2 ph1 ph5 ph2 ph6 vring vdd vss ring_stage

@@ -5,9 +5,9 @@
 * divider's input on lane 0). Bench fixture, not a block of the IP: the loop deck places
 * the blocks themselves (spice/pll.spice), and tests/test_ring_harness.py holds the two alike.
 *
-* Two subcircuits, so that a bench can keep the core and load the ring its own way (bench
+* Three subcircuits, so that a bench can keep the core and load the ring its own way (bench
 * ring_start drives the divider from lane 0 and stands kit capacitors in for the other
-* buffers' inputs):
+* buffers' inputs: osc_lane0 in place of osc_lanes):
 *
 * osc_core  vctrl en ren ereg b4 b3 b2 b1 b0 ph0..ph7 vbp vring vdd_ro vdd vss
 *   vctrl      in   the V2I's control voltage
@@ -27,6 +27,14 @@
 *   (phk, ph(k+4)), so that every node is the inp of one buffer and the inn of another,
 *   enabled by en; clkk with its 100 fF lane load and its dclk wire; lane 0 also with the
 *   divider's input, every other lane with the same load as a kit capacitor
+* osc_lane0 ph0..ph7 clk0 vbp en vdd vss
+*   the lanes as bench ring_start loads the ring: lane 0's phase buffer (inp ph0, inn ph4,
+*   enabled by en) with its lane load (the deck's .param lane_load, urtide.spec.LANE_LOAD)
+*   and its dclk wire, its output clk0 for the deck's divider; each phase's wire; and for
+*   the other seven buffers a kit capacitor on each of their inputs (cap_cmim 2.17 um x
+*   2.17 um, urtide.ring.DUMMY_LOAD: one on ph0 and ph4, which carry lane 0's buffer, two on
+*   every other node), since the start is the ring's and eight buffers cost two and a half
+*   times the CPU of one (the 200 ns ramp at tt, which starts the same with either)
 *
 * Loads and their sizes are spice/pll.spice's (its header gives the floorplan they come from):
 *   the bias's pump output ib_cp into a diode-connected NMOS that stands in for the pump's
@@ -102,3 +110,28 @@ xcdm5 clk5 vss cap_cmim w=2.53u l=2.53u
 xcdm6 clk6 vss cap_cmim w=2.53u l=2.53u
 xcdm7 clk7 vss cap_cmim w=2.53u l=2.53u
 .ends osc_lanes
+
+.subckt osc_lane0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 vbp en vdd vss
+* lane 0's phase buffer with its lane load and dclk wire (clk0 clocks the deck's divider)
+xbuf0 ph0 ph4 clk0 vbp en vdd vss phase_buf
+cl0 clk0 vss {lane_load}
+cw_dclk0 clk0 vss {8f*cap_cpara}
+* each phase's wire to its buffers, as osc_lanes
+cw_ph0 ph0 vss {10f*cap_cpara}
+cw_ph1 ph1 vss {10f*cap_cpara}
+cw_ph2 ph2 vss {10f*cap_cpara}
+cw_ph3 ph3 vss {10f*cap_cpara}
+cw_ph4 ph4 vss {10f*cap_cpara}
+cw_ph5 ph5 vss {10f*cap_cpara}
+cw_ph6 ph6 vss {10f*cap_cpara}
+cw_ph7 ph7 vss {10f*cap_cpara}
+* the other buffer inputs: the ring deck's kit-capacitor stand-in (urtide.ring.DUMMY_LOAD)
+xcin0 ph0 vss cap_cmim w=2.17u l=2.17u m=1
+xcin1 ph1 vss cap_cmim w=2.17u l=2.17u m=2
+xcin2 ph2 vss cap_cmim w=2.17u l=2.17u m=2
+xcin3 ph3 vss cap_cmim w=2.17u l=2.17u m=2
+xcin4 ph4 vss cap_cmim w=2.17u l=2.17u m=1
+xcin5 ph5 vss cap_cmim w=2.17u l=2.17u m=2
+xcin6 ph6 vss cap_cmim w=2.17u l=2.17u m=2
+xcin7 ph7 vss cap_cmim w=2.17u l=2.17u m=2
+.ends osc_lane0

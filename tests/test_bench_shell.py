@@ -83,3 +83,22 @@ def test_child_cpu_counts_waited_children():
     before = bench.child_cpu_s()
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
     assert bench.child_cpu_s() > before
+
+
+def test_stage_writes_stderr_and_appends_to_the_progress_file(monkeypatch, tmp_path, capsys):
+    progress = tmp_path / "p.log"
+    monkeypatch.setenv("URTIDE_PROGRESS", str(progress))
+    bench.stage("loop", "preset")
+    bench.stage("loop", "start run")
+    assert progress.read_text().splitlines() == ["loop: preset", "loop: start run"]
+    assert capsys.readouterr().err.splitlines() == ["loop: preset", "loop: start run"]
+    monkeypatch.delenv("URTIDE_PROGRESS")
+    bench.stage("loop", "settled run")
+    assert progress.read_text().count("\n") == 2
+    assert capsys.readouterr().err == "loop: settled run\n"
+
+
+def test_stage_into_a_missing_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("URTIDE_PROGRESS", str(tmp_path / "nowhere" / "p.log"))
+    with pytest.raises(OSError):
+        bench.stage("loop", "preset")

@@ -10,7 +10,26 @@ from benches import loop
 from benches import model as model_bench
 from benches import standby
 from urtide import logic, ring
-from urtide.spice import SpiceError
+from urtide.spec import LANE_LOAD
+from urtide.spice import ROOT, SpiceError
+
+
+def _expanded(text):
+    """A deck's lines with each .include of a project file under spice/ replaced by that
+    file's lines (its comments and blank lines left out), as ngspice reads them."""
+    out = []
+    for ln in text.splitlines():
+        w = ln.split()
+        if w[:1] == [".include"] and w[1].startswith(f"{ROOT / 'spice'}/"):
+            out += [x for x in open(w[1]).read().splitlines() if x and not x.startswith("*")]
+        else:
+            out.append(ln)
+    return out
+
+
+def _devices(lines):
+    """The element lines of lines: neither comments, continuations nor dot cards."""
+    return [ln for ln in lines if ln and ln[0] not in "*+."]
 
 
 # ------------------------------------------------------------ loop bench figures
@@ -148,8 +167,16 @@ def test_loop_deck_takes_the_logic_outputs_in_dout_order():
     # a preset bit of 1 inverts its output's digital node: the operating point sees the preset
     assert actrl.split("[")[2].split("]")[0].split() == [
         ("~" if b else "") + n + "_d" for n, b in zip(logic.OUT_NODES, bits)]
+    # the pll, its reference's 50 ohm and the lane loads come from spice/loop_bench.spice,
+    # right after the reference source, each lane loaded with the specification's load
+    assert f".include {ROOT / 'spice' / 'loop_bench.spice'}" in lines
+    assert f".param lane_load={LANE_LOAD}" in lines
+    lines = _expanded(text)
     k = lines.index(logic.pll_instance()[0])
     assert lines[k + 1] == logic.pll_instance()[1]
+    assert lines[k - 1] == "rref refs ref 50" and _devices(lines[:k - 1])[-1].startswith(
+        "vref refs 0 pwl(")
+    assert lines[k + 2:k + 10] == [f"cl{j} clk{j} 0 {{lane_load}}" for j in range(8)]
     with pytest.raises(SpiceError, match="18 preset bits"):
         loop.deck(env, bits[:18], 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
 
@@ -198,7 +225,12 @@ def test_standby_deck_drives_the_logic_outputs():
     assert [src[f"v_s{b}"] for b in range(3)] == [0, 0, 1.2]             # N - 8 = 4
     # every control input of the pll, and nothing else, is driven
     assert sorted(name[2:] for name in src) == sorted(logic.CONTROL)
-    assert logic.pll_instance()[1] in text
+    lines = _expanded(text)
+    k = lines.index(logic.pll_instance()[0])
+    assert lines[k + 1] == logic.pll_instance()[1]
+    assert lines[k - 1] == "rref refs ref 50" and _devices(lines[:k - 1])[-1].startswith(
+        "vref refs 0 pulse(")
+    assert f".param lane_load={LANE_LOAD}" in lines
 
 
 # ------------------------------------------------------------ model bench figures
@@ -255,7 +287,11 @@ def test_ring_start_deck_places_the_core_and_stops_at_decisions():
     assert len(core) == 1 and core[0].split()[3] == "ren"      # the ring's en: the kicker's
     assert f".include {ring.HARNESS}" in lines
     assert not any(ln.split()[-1:] == ["osc_lanes"] for ln in lines)
-    assert sum(ln.split()[-1:] == ["phase_buf"] for ln in lines) == 1
+    # the lanes as the start needs them: the harness's osc_lane0 (lane 0's buffer), once, with
+    # the specification's lane load as the deck's .param
+    assert [ln.split()[-1] for ln in lines if ln.split()[-1:] in (["osc_lane0"], ["phase_buf"])] \
+        == ["osc_lane0"]
+    assert f".param lane_load={rs.LANE_LOAD}" in lines
     assert f"stop when time > {t_up + rs.CHECK_STEP:.6e}" in lines
     assert "echo early_end $&decided" in lines
 

@@ -38,7 +38,7 @@ _load("sheet", ROOT / "docs" / "sheet" / "__init__.py", package=True)
 ds = _load("datasheet", ROOT / "docs" / "datasheet.py")
 from sheet import common, render, tree  # noqa: E402
 from sheet import run as reading  # noqa: E402
-from sheet import stamp as stamping  # noqa: E402
+from urtide import stamp as stamping  # noqa: E402
 
 
 def copy_run(tmp_path):
@@ -265,8 +265,25 @@ def test_stamp_begin_and_end(tmp_path):
 
 
 def test_stamp_without_begin_fails(tmp_path):
-    with pytest.raises(common.DatasheetError, match="stamp-begin"):
+    with pytest.raises(stamping.StampError, match="stamp begin"):
         stamping.stamp_end("tests/cases/datasheet/mini.toml", tmp_path, 0)
+
+
+def test_stamp_of_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(stamping.StampError, match="absent.toml is missing"):
+        stamping.stamp_begin("tests/cases/datasheet/absent.toml", tmp_path)
+
+
+def test_stamp_command_line_writes_and_refuses(tmp_path, capsys):
+    run = tmp_path / "signoff"
+    assert stamping.main(["begin", "tests/cases/datasheet/mini.toml", "--run", str(run)]) == 0
+    assert (run / "mini.begin").is_file()
+    assert stamping.main(["end", "tests/cases/datasheet/mini.toml", "--run", str(run)]) == 1
+    assert "end needs --exit" in capsys.readouterr().err
+    # signoff left no run folder: nothing to stamp
+    assert stamping.main(["end", "tests/cases/datasheet/mini.toml", "--run", str(run),
+                          "--exit", "0"]) == 1
+    assert "nothing to stamp" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------- pins, registers, README
@@ -456,3 +473,69 @@ def test_script_runs_from_its_own_folder(tmp_path):
     assert r.returncode == 0, r.stderr
     rc, here = run_main(CASE / "run", tmp_path)
     assert rc == 0 and out.read_text() == here.read_text()
+
+
+# ---------------------------------------------------------------- bench figures
+
+CORNERS5 = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+
+
+def test_corner_of_a_run_folder():
+    assert reading.corner_of_folder("tt", CORNERS5) == "tt"
+    assert reading.corner_of_folder("tt_ndiv_12", CORNERS5) == "tt"
+    # the longest corner name wins, in either order of the list
+    assert reading.corner_of_folder("ss_cold", CORNERS5) == "ss_cold"
+    assert reading.corner_of_folder("ss_cold", list(reversed(CORNERS5))) == "ss_cold"
+    assert reading.corner_of_folder("ss_cold_ndiv_8", CORNERS5) == "ss_cold"
+    assert reading.corner_of_folder("tt_sample_3", CORNERS5) is None
+    assert reading.corner_of_folder("sst", CORNERS5) is None
+
+
+def _bench_run(tmp_path, logs):
+    folder = tmp_path / "urtide"
+    for where, text in logs.items():
+        (folder / "spec" / "b" / where).mkdir(parents=True)
+        (folder / "spec" / "b" / where / "command.log").write_text(text)
+    cfg = {"bench": [{"name": "b"}], "spec": [{"name": "r", "figure": "b.row_ps"}]}
+    return [(cfg, folder)]
+
+
+def test_bench_figures_known_answer(tmp_path):
+    runs = _bench_run(tmp_path, {"tt_ndiv_12": "x_v = 0.5871\nx_v = 0.59\n",
+                                 "ss_cold": "x_v = 0.6543210987\n",
+                                 "tt_sample_1": "x_v = 9\n"})
+    figs, left = reading.bench_figures(runs, [("b", "x_v", "V", "m")], CORNERS5)
+    # the last printed line, shown to five digits at most; a sample's folder is no corner
+    assert figs == [("b", "x_v", "V", "m", {"tt": "0.59", "ss_cold": "0.65432"})]
+    assert left == []
+
+
+def test_bench_figures_refusals(tmp_path):
+    runs = _bench_run(tmp_path, {"tt": "x_v = 0.5\ny_v = garbled\n", "tt_ndiv_8": "x_v = 1\n"})
+    with pytest.raises(common.DatasheetError, match="is a row"):
+        reading.bench_figures(runs, [("b", "row_ps", "ps", "m")], CORNERS5)
+    with pytest.raises(common.DatasheetError, match="a second run of bench b at corner tt"):
+        reading.bench_figures(runs, [("b", "x_v", "V", "m")], CORNERS5)
+    (tmp_path / "urtide" / "spec" / "b" / "tt_ndiv_8" / "command.log").unlink()
+    (tmp_path / "urtide" / "spec" / "b" / "tt_ndiv_8").rmdir()
+    with pytest.raises(common.DatasheetError, match="is not a number"):
+        reading.bench_figures(runs, [("b", "y_v", "V", "m")], CORNERS5)
+    with pytest.raises(common.DatasheetError, match="no printed line 'z_v"):
+        reading.bench_figures(runs, [("b", "z_v", "V", "m")], CORNERS5)
+    with pytest.raises(common.DatasheetError, match="no configuration declares bench c"):
+        reading.bench_figures(runs, [("c", "x_v", "V", "m")], CORNERS5)
+    figs, left = reading.bench_figures(runs, [("c", "x_v", "V", "m")], CORNERS5, subset=True)
+    assert figs == [] and left == ["c.x_v"]
+    runs[0][0]["bench"].append({"name": "d"})
+    with pytest.raises(common.DatasheetError, match="no run of bench d"):
+        reading.bench_figures(runs, [("d", "x_v", "V", "m")], CORNERS5)
+
+
+def test_datasheet_shows_the_bench_figures_at_their_corners(tmp_path):
+    rc, out = run_main(CASE / "run", tmp_path)
+    assert rc == 0
+    text = out.read_text()
+    sec = text.split("## Bench figures beside the rows")[1].split("\n## ")[0]
+    line = next(x for x in sec.splitlines() if x.startswith("| model | standby_vctrl_v"))
+    assert line.endswith("| 0.573 | 0.54321 | 0.602 |"), line
+    assert "Left out, their benches being in none of the configurations chosen" in sec

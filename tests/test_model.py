@@ -683,19 +683,6 @@ def test_step_set_header_says_which_bands_are_copied_and_install_refuses_it(tmp_
     assert (tmp_path / "params" / "tt.txt").exists()
 
 
-def test_config_of_each_corner():
-    # the crossings are signoff/pvt.toml's, the others signoff/urtide.toml's
-    assert model.config_of("ss_cold") == "signoff/pvt.toml"
-    assert model.config_of("ff_hot") == "signoff/pvt.toml"
-    for c in ("tt", "ss", "ff"):
-        assert model.config_of(c) == "signoff/urtide.toml"
-    with pytest.raises(model.ParamError):
-        model.config_of("ss_hot")
-    # every corner with committed parameters has its file
-    for c in model.CORNERS:
-        assert (model.PARAMS_DIR / f"{c}.txt").is_file()
-
-
 def test_step_start_adds_the_offset_to_the_lock_point():
     # band 10 of the ideal set is 600 MHz at 0.55 V, 700 MHz/V: the lock vctrl for
     # 12 x 50 MHz is 0.55 V; an offset of -0.3 mV starts 0.3 mV below it, +0.3 mV above

@@ -65,15 +65,16 @@ def _caps(elements):
     return {k: sorted(v) for k, v in out.items()}
 
 
-def test_the_harness_has_its_two_subcircuits_with_their_ports():
+def test_the_harness_has_its_three_subcircuits_with_their_ports():
     sub = subckts(HARNESS.read_text())
-    assert sorted(sub) == ["osc_core", "osc_lanes"]
+    assert sorted(sub) == ["osc_core", "osc_lane0", "osc_lanes"]
     phases = [f"ph{k}" for k in range(8)]
     lanes = [f"clk{k}" for k in range(8)]
     assert sub["osc_core"][0] == ["vctrl", "en", "ren", "ereg", "b4", "b3", "b2", "b1", "b0",
                                   *phases,
                                   "vbp", "vring", "vdd_ro", "vdd", "vss"]
     assert sub["osc_lanes"][0] == [*phases, *lanes, "vbp", "en", "vdd", "vss"]
+    assert sub["osc_lane0"][0] == [*phases, "clk0", "vbp", "en", "vdd", "vss"]
 
 
 def test_the_core_places_the_oscillator_of_the_loop():
@@ -121,6 +122,27 @@ def test_the_lanes_load_every_ring_node_as_the_loop_does():
         assert sorted(v for v in pll_caps[f"clk{k}"]) == \
             sorted(["{8f*cap_cpara}"] + ([] if k == 0 else extra))
     assert [w[1] for w in pll if w[-1] == "divider"] == ["clk0"]
+
+
+def test_lane0_loads_every_ring_node_with_two_buffer_inputs_as_the_lanes_do():
+    lane0, lanes = _elements("osc_lane0"), _elements("osc_lanes")
+    # lane 0 as osc_lanes has it: its buffer, its dclk wire, and the lane load, here the
+    # deck's .param lane_load (urtide.spec.LANE_LOAD) in place of the literal 100 fF
+    assert _block(lane0, "phase_buf") == {"xbuf0": _block(lanes, "phase_buf")["xbuf0"]}
+    assert [w for w in lane0 if w[0] == "cw_dclk0"] == [w for w in lanes if w[0] == "cw_dclk0"]
+    assert [w for w in lane0 if w[0] == "cl0"] == [["cl0", "clk0", "vss", "{lane_load}"]]
+    assert [w for w in lanes if w[0] == "cl0"] == [["cl0", "clk0", "vss", "100f"]]
+    # each phase's wire, as osc_lanes
+    assert [w for w in lane0 if w[0].startswith("cw_ph")] == \
+        [w for w in lanes if w[0].startswith("cw_ph")]
+    # every node: one buffer input of lane 0's buffer or a stand-in for each of the two
+    stand = {w[1]: w for w in lane0 if w[0].startswith("xcin")}
+    assert sorted(stand) == [f"ph{k}" for k in range(8)]
+    for k in range(8):
+        w = stand[f"ph{k}"]
+        assert " ".join(w[3:-1]) == ring.DUMMY_LOAD and w[2] == "vss"
+        m = int(w[-1].removeprefix("m="))
+        assert m + (1 if k in (0, 4) else 0) == ring.BUFFER_INPUTS_PER_NODE
 
 
 def test_the_ring_deck_places_both_subcircuits_once():

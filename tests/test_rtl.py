@@ -361,8 +361,8 @@ RESTART_FIGURES = {
 
 def test_ring_restarts(tmp_path):
     vvp_file = tmp_path / "restart_tb.vvp"
-    build = run([tool("iverilog"), "-g2012", "-o", vvp_file, RESTART_TB, RTL / "pll_ctrl.sv"],
-                tmp_path)
+    build = run([tool("iverilog"), "-g2012", "-I", logic.SV_INCLUDE, "-o", vvp_file, RESTART_TB,
+                 RTL / "pll_ctrl.sv"], tmp_path)
     assert build.returncode == 0, build.stdout + build.stderr
     result = run([tool("vvp"), "-n", vvp_file], tmp_path)
     log = result.stdout + result.stderr

@@ -205,7 +205,9 @@ def test_ngspice_record_without_ngspice_fails():
 @pytest.mark.parametrize("script, label", [
     ("benches/ring_bands.py", "ring_bands"), ("benches/loop.py", "loop bench"),
     ("benches/model.py", "model bench"), ("benches/budget.py", "budget bench"),
-    ("benches/ring_core.py", "ring_core"), ("benches/ring_phases.py", "ring_phases"),
+    ("benches/ring_core.py", "ring_core"), ("benches/ring_core_buffers.py", "ring_core_buffers"),
+    ("benches/v2i_window.py", "v2i_window"), ("benches/ring_spacing.py", "ring_spacing"),
+    ("benches/ring_phases.py", "ring_phases"),
     ("benches/standby.py", "standby bench"), ("benches/ring_start.py", "ring_start")])
 def test_command_bench_without_signoff_fails_and_records(script, label):
     """Each command bench (and the spacing post script), started without signoff's

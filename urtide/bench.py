@@ -14,6 +14,7 @@ non-zero.
 
 import os
 import resource
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -69,6 +70,18 @@ def print_figures(pairs):
     """Print each (name, text) pair as the 'name = text' line that signoff reads."""
     for name, value in pairs:
         print(f"{name} = {value}")
+
+
+def stage(label, text):
+    """One progress line, 'LABEL: TEXT', as a stage of a bench starts: on stderr (the
+    command's log, which signoff shows only at the end) and, when URTIDE_PROGRESS names a
+    file, appended to it at once, so that a make target can show it live (make loop)."""
+    line = f"{label}: {text}"
+    print(line, file=sys.stderr, flush=True)
+    path = os.environ.get("URTIDE_PROGRESS")
+    if path:
+        with open(path, "a", encoding="utf-8") as f:
+            f.write(line + "\n")
 
 
 def run(main, label, post=False):

@@ -38,6 +38,7 @@ from pathlib import Path
 import numpy as np
 
 from urtide import measure, ring
+from urtide.spec import F_OUT, NDIV
 from urtide.spice import (KIT_CELLS, ROOT, SpiceError, corner_includes, meas_values,
                           read_wrdata, run)
 
@@ -53,8 +54,6 @@ LEG_STEP = 0.01
 # ff_hot; gmin stepping then converged). 1e12 ohm draws 1.3 pA at 1.26 V, a millionth of
 # the smallest leg current measured (a unit leg, about 2 uA).
 LEG_RSHUNT = 1e12
-TARGETS_HZ = [400e6, 450e6, 500e6, 550e6, 600e6]
-FREF = 50e6
 
 
 
@@ -213,6 +212,10 @@ def _bias_lines():
     ]
 
 
+# the UP and DN commands' resistors and kit inverters, after their sources vsu and vsd
+PUMP_COMMANDS = ROOT / "spice" / "pump_commands.spice"
+
+
 def _pump_stimulus(with_pfd, en="{vdd}"):
     """Bias block into the pump's ibias; icp3..0 from sources through 1 kohm, and en (its
     level: a number of volts, or the default, the deck's {vdd}) the same way."""
@@ -226,12 +229,9 @@ def _pump_stimulus(with_pfd, en="{vdd}"):
               "xdut up upb dn dnb icp3 icp2 icp1 icp0 en ib_cp out vdd 0 cp"]
     if not with_pfd:
         lines += [
-            "* UP and DN commands through kit inverters (upb one stage later), as in cp_match",
-            "vsu su 0 0", "vsd sd 0 0", "rsu su sui 1k", "rsd sd sdi 1k",
-            "xu1 sun sui vdd 0 sg13g2_inv_1", "xu2 up sun vdd 0 sg13g2_inv_1",
-            "xu3 sup sun vdd 0 sg13g2_inv_1", "xu4 upb sup vdd 0 sg13g2_inv_1",
-            "xd1 sdn sdi vdd 0 sg13g2_inv_1", "xd2 dn sdn vdd 0 sg13g2_inv_1",
-            "xd3 sdp sdn vdd 0 sg13g2_inv_1", "xd4 dnb sdp vdd 0 sg13g2_inv_1",
+            "* UP and DN commands: the sources, then their resistors and kit inverters (upb one",
+            "* stage later) as in cp_match (spice/pump_commands.spice)",
+            "vsu su 0 0", "vsd sd 0 0", f".include {PUMP_COMMANDS}",
         ]
     return lines
 
@@ -251,7 +251,7 @@ def pump_legs(env, folder):
     points = list(LEG_POINTS) + [vdd]
     lines = [f"* pump legs: each leg alone, UP and DN currents, corner {env['SIGNOFF_CORNER']}",
              "* measures: i(vout) over dc sweeps of the held output",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
+             *corner_includes(env), KIT_CELLS,
              f".options method=trap rshunt={LEG_RSHUNT:g}"] + _pump_stimulus(False)
     ctl = [".control", "set num_threads=1", "set numdgt=12"]
     # plots: leg k's UP sweep is dc(2k+1), its DN sweep dc(2k+2)
@@ -316,7 +316,7 @@ def pfd_pump(env, folder, codes, vout):
     tstop = t_from + PFD_PERIOD + 0.1e-9
     lines = [f"* pfd driving the pump, aligned edges, corner {env['SIGNOFF_CORNER']}",
              "* measures: up/dn pulse widths and the net charge into the held output per cycle",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
+             *corner_includes(env), KIT_CELLS,
              PFD_OPTIONS] + _pump_stimulus(True)
     lines = [ln.replace("vout out 0 dc 0.575", f"vout out 0 dc {vout:.4f}") for ln in lines]
     lines += [
@@ -412,7 +412,7 @@ def filter_values(env, folder):
     vdd = env["vdd"]
     lines = [f"* lpf: admittance at vctrl with hold = 0, corner {env['SIGNOFF_CORNER']}",
              "* measures: i(vac) over an ac analysis at FILTER_FREQS",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
+             *corner_includes(env), KIT_CELLS,
              "vdd vdd 0 {vdd}",
              "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
              "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
@@ -455,7 +455,7 @@ def hold_values(env, folder, di=2e-6):
     from vctrl open and with +-di forced into it."""
     lines = [f"* lpf hold path: bias vhold through the hold switch, corner {env['SIGNOFF_CORNER']}",
              "* measures: v(vctrl) open, and with a current forced into it either way",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
+             *corner_includes(env), KIT_CELLS,
              "vdd vdd 0 {vdd}",
              "xbias vdd ib_cp ib_v2i vbp vhold vdd 0 bias",
              "xmcpd ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
@@ -519,7 +519,7 @@ def standby_vctrl(env, folder, outs):
        constant (the leakage currents of the off pump, hold switch and V2I, at this
        corner's temperature)."""
     vdd = env["vdd"]
-    head = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS]
+    head = [*corner_includes(env), KIT_CELLS]
     hold, en_cp, en_ring, icp = outs["hold"], outs["en_cp"], outs["en_ring"], outs["icp"]
     lvl = lambda bit: vdd if bit else 0.0      # noqa: E731
     # 1. the PFD with fb stopped
@@ -610,10 +610,10 @@ def divider_figures(t_clk, t_en, t_fb, ndiv):
     return delay, float((t_fb[0] - delay - t_en) / period)
 
 
-DIV_CLOCK_HZ = 600e6     # the loop's clock at N = 12; its period must exceed the delay
+DIV_CLOCK_HZ = F_OUT     # the loop's clock at N = NDIV; its period must exceed the delay
 
 
-def divider_timing(env, folder, ndiv=12):
+def divider_timing(env, folder, ndiv=NDIV):
     """(div_delay_s, div_first_cycles) of spice/divider.spice at N = ndiv, from the first
     fb edge after en."""
     vdd = env["vdd"]
@@ -627,7 +627,7 @@ def divider_timing(env, folder, ndiv=12):
     lines = [f"* divider timing: clock-to-fb delay and first fb after en, corner "
              f"{env['SIGNOFF_CORNER']}",
              "* measures: rising edges of clk, en and fb (wrdata)",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
+             *corner_includes(env), KIT_CELLS,
              f".include {ROOT / 'spice' / 'divider.spice'}",
              ".options method=trap",
              "vdd vdd 0 {vdd}",
@@ -667,8 +667,10 @@ def offset_deck(env, vctrl, deck_text=None):
     code 1100 and the filter with the loop's own reference and divider edges, the net charge
     per reference cycle over an input-offset sweep) as a command bench runs it: the corner's
     includes and the kit's cells after its title line (signoff supplies them to the deck
-    bench), its filter started at vctrl instead of the deck's 0.575 V, and its control
-    block's usage line (signoff's run of the deck reads it) replaced by the end marker."""
+    bench), its filter started at vctrl instead of the deck's 0.575 V, its project files
+    (.include $ROOT/spice/..., which signoff resolves for the deck bench) included from ROOT,
+    and its control block's usage line (signoff's run of the deck reads it) replaced by the
+    end marker."""
     text = OFFSET_DECK.read_text() if deck_text is None else deck_text
     lines = text.splitlines()
     title, body = lines[0], lines[1:]
@@ -681,6 +683,8 @@ def offset_deck(env, vctrl, deck_text=None):
     body[usage[0]] = "echo urtide_done"
     if body[usage[0] - 1].startswith("* the run's usage"):
         del body[usage[0] - 1]
+    body = [f".include {ROOT}/{ln[len('.include $ROOT/'):]}" if ln.startswith(".include $ROOT/")
+            else ln for ln in body]
     return "\n".join([title, *corner_includes(env), KIT_CELLS, *body]) + "\n"
 
 

@@ -25,11 +25,14 @@ from pathlib import Path
 import numpy as np
 
 from urtide import measure
-from urtide.model import FREF, ROOT
+from urtide.model import ROOT
+from urtide.spec import FREF, NDIV, NDIVS
 
 # ---------------------------------------------------------------- the co-simulated logic
 
 COSIM = [ROOT / "rtl" / "pll_ctrl_cosim.sv", ROOT / "rtl" / "pll_ctrl.sv"]
+# The include path of every build (benches/logic/reg_bus.svh: the register-port tasks)
+SV_INCLUDE = ROOT / "benches" / "logic"
 # pll_ctrl_cosim's dout, most significant first: the nodes of the loop deck's logic outputs
 OUT_NODES = ("band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
              "s2", "s1", "s0", "hold", "en_cp", "en_ring", "en_div", "en_reg", "locked",
@@ -46,15 +49,15 @@ class LogicError(RuntimeError):
 
 
 def compile_sv(sources, folder, name, defines=(), what=None):
-    """folder/NAME.vvp from sources, by `iverilog -g2012 DEFINES`; returns its path. A
-    missing iverilog or vvp (which runs what it builds), or a failed build, fails."""
+    """folder/NAME.vvp from sources, by `iverilog -g2012 DEFINES -I SV_INCLUDE`; returns its
+    path. A missing iverilog or vvp (which runs what it builds), or a failed build, fails."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise LogicError("iverilog or vvp is not on PATH")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / f"{name}.vvp"
-    proc = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(out)]
-                          + [str(s) for s in sources], capture_output=True, text=True)
+    proc = subprocess.run(["iverilog", "-g2012", *defines, "-I", str(SV_INCLUDE), "-o",
+                           str(out)] + [str(s) for s in sources], capture_output=True, text=True)
     if proc.returncode != 0 or not out.exists():
         raise LogicError(f"iverilog failed on {what or name}: " + proc.stderr.strip())
     return out
@@ -132,7 +135,7 @@ def build_logic(folder, band, ndiv, lock_start=0, regulated=False):
 def pump_code_table(folder):
     """{N: icp code} of the register block's table at reset, N = 8..12: pll_ctrl_cosim
     built with -DNDIV=N -DSTART_TRACKING into folder/cosim_nN.vvp (preset_bits)."""
-    return {n: pump_code(preset_bits(folder, n, name=f"cosim_n{n}")) for n in range(8, 13)}
+    return {n: pump_code(preset_bits(folder, n, name=f"cosim_n{n}")) for n in NDIVS}
 
 
 # ---------------------------------------------------------------- the model's step response
@@ -163,8 +166,8 @@ def sv_phase_errors(params_path, start, n_cycles, folder, f_ref=FREF):
         if key not in start:
             raise ValueError(f"start has no {key}")
     ndiv = int(start["ndiv"])
-    if not 8 <= ndiv <= 12:
-        raise ValueError(f"N = {ndiv} is outside 8..12")
+    if ndiv not in NDIVS:
+        raise ValueError(f"N = {ndiv} is outside {NDIVS[0]}..{NDIVS[-1]}")
     args = ["vvp", "-n", str(vvp), f"+model_params={Path(params_path).resolve()}",
             f"+tb_band={int(start['band'])}", f"+tb_icp={int(start['code'])}",
             f"+tb_s={ndiv - 8}", f"+tb_cycles={int(n_cycles)}", f"+tb_tref={1 / f_ref:.15e}",
@@ -294,7 +297,7 @@ def lock_band(log_text):
     return int(found[0])
 
 
-def search_band(params_path, folder, ndiv=12):
+def search_band(params_path, folder, ndiv=NDIV):
     """THE BAND A BENCH RUNS IN at 50 MHz * ndiv: the one that the logic's band search chooses
     (rtl/pll_ctrl.sv from reset, its binary search and nearest-band step, closed around the
     loop model, model/pll_relock_tb.sv in Icarus) on the parameter set at params_path, read
@@ -312,7 +315,7 @@ def search_band(params_path, folder, ndiv=12):
     return lock_band(log)
 
 
-def run_relock(params_path, folder, ndiv=12, standby_us=5.0, after_us=6.0, wake_vctrl=None):
+def run_relock(params_path, folder, ndiv=NDIV, standby_us=5.0, after_us=6.0, wake_vctrl=None):
     """pll_relock_tb in Icarus with the parameter set at params_path: relock_figures of its
     log (the log is kept in folder as relock_nN.log). wake_vctrl (V): vctrl on both of the
     model's capacitors at the end of the standby, where a standby longer than the run leaves

@@ -56,18 +56,16 @@ from pathlib import Path
 
 import numpy as np
 
+from urtide.spec import FREF
+
 ROOT = Path(__file__).resolve().parent.parent
+# The committed parameters, one file a corner of urtide.spec.CORNERS (CORNER.txt)
 PARAMS_DIR = ROOT / "model" / "params"
-# The corners whose parameters are committed (model/params/CORNER.txt): the three of
-# signoff/urtide.toml and the crossings of signoff/pvt.toml.
-CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
-CROSSINGS = ("ss_cold", "ff_hot")
 
 NBAND = 32
 MAXP = 24                    # points a band or a leg at most (as the SystemVerilog model)
 SCALARS = ("r1_ohm", "c1_f", "c2_f", "vhold_v", "rhold_ohm", "pfd_overlap_s",
            "div_delay_s", "div_first_cycles", "ring_start_s")
-FREF = 50e6
 # A band's frequency is floored at this share of its lowest point, as model/pll_model.sv
 # floors it (its header: the V2I's floor current below the control window).
 RING_FLOOR_SHARE = 0.5
@@ -90,14 +88,6 @@ class Params:
 
 class ParamError(ValueError):
     """A parameter file that can't be read as the format says."""
-
-
-def config_of(corner):
-    """The configuration whose corner this is: signoff/pvt.toml for the crossings,
-    signoff/urtide.toml for the others (a corner not in CORNERS fails)."""
-    if corner not in CORNERS:
-        raise ParamError(f"corner {corner!r} has no committed parameters ({', '.join(CORNERS)})")
-    return "signoff/pvt.toml" if corner in CROSSINGS else "signoff/urtide.toml"
 
 
 def _num(tok, path, lineno):
@@ -642,7 +632,7 @@ def loop_values(p, band, ndiv, code, f_ref=FREF):
     return 0.5 * (iu + idn), ring_gain(p, band, v), v
 
 
-def loop_figures(p, cases, f_ref=FREF):
+def bandwidth_and_peaking(p, cases, f_ref=FREF):
     """Bandwidth and peaking of each case (band, N, pump code): a list of dicts with band,
     ndiv, code, vctrl, i_cp, k_vco, bw_hz, peaking_db (continuous time, the rows' figures)
     and peaking_sampled_db (the sampled loop's, for the record)."""

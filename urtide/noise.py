@@ -103,12 +103,10 @@ from pathlib import Path
 import numpy as np
 
 from urtide import measure, model, ring
-from urtide.spice import KIT_CELLS, ROOT, read_wrdata, run
+from urtide.spec import F_OUT, FREF as F_REF, NDIV
+from urtide.spice import KIT_CELLS, ROOT, corner_includes, read_wrdata, run
 
 K_BOLTZMANN = 1.380649e-23
-F_REF = model.FREF
-NDIV = 12
-F_OUT = NDIV * F_REF
 F_LO, F_HI = 1e4, 25e6            # the row's integration band (Hz)
 
 # ---- the ISF measurement
@@ -780,7 +778,7 @@ def measure_isf(env, band, vctrl, folder, f_guess=F_OUT, n=N_KICKS, steps=STEPS_
 def _noise_deck_head(env, title):
     return [f"* {title}, corner {env['SIGNOFF_CORNER']}",
             "* measures: output current noise through a 0 V source and a unit CCVS (.noise)",
-            f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
+            *corner_includes(env), KIT_CELLS,
             NOISE_OPTIONS]
 
 
@@ -917,18 +915,22 @@ def harmonic_series(fh, sh, f_p, n_max):
     return interp_loglog(fh, np.maximum(sh, 1e-300), k * f_p)
 
 
+FB_DRIVER = ROOT / "spice" / "fb_driver.spice"     # the fb driver, two kit buffers in parallel
+
+
 def fb_edge_jitter(env, folder):
     """The fb driver's edge jitter (s rms) from .noise of that output stage at its edge:
-    the two kit buffers of spice/pll.spice in parallel, their input at vdd (the pull-up
-    on), the output held at vdd/2 (the edge's middle) through a 0 V source: S_i, the
-    noise current (white, at 1 GHz) and I, the drive current there; the edge's slope from
-    a transient of the same stage with its load (the fb wire and a kit flop's clock pin,
-    as bench divider's load) driven by a 100 ps edge. Over the edge the output integrates
-    the noise for about t_e = (vdd / 2) / slope: sigma^2 = S_i t_e / (2 I^2)."""
+    spice/pll.spice's fb driver (spice/fb_driver.spice, two kit buffers in parallel), its
+    input at vdd (the pull-up on), the output held at vdd/2 (the edge's middle) through a
+    0 V source: S_i, the noise current (white, at 1 GHz) and I, the drive current there;
+    the edge's slope from a transient of the same stage with its load (the fb wire and a
+    kit flop's clock pin, as bench divider's load) driven by a 100 ps edge. Over the edge
+    the output integrates the noise for about t_e = (vdd / 2) / slope:
+    sigma^2 = S_i t_e / (2 I^2)."""
     vdd = env["vdd"]
     lines = _noise_deck_head(env, "the fb driver's drain noise at its edge")
-    lines += ["vdd vdd 0 {vdd}", "vin fbd 0 {vdd}",
-              "xb0 fbo fbd vdd 0 sg13g2_buf_1", "xb1 fbo fbd vdd 0 sg13g2_buf_1",
+    lines += [f".include {FB_DRIVER}", "vdd vdd 0 {vdd}", "vin fbd 0 {vdd}",
+              "xfb fbo fbd vdd 0 fb_driver",
               "vam fbo fbh 0", f"vh fbh 0 {vdd / 2:.6f}", "hm nout 0 vam 1",
               "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
     ctl = [".control", "set num_threads=1", "op", "echo nres idrv $&i(vam)",
@@ -940,11 +942,11 @@ def fb_edge_jitter(env, folder):
     s_i = float(r["sfb"][0]) ** 2
     lines = [f"* fb driver edge, corner {env['SIGNOFF_CORNER']}",
              "* measures: the slope of fb at vdd/2",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", KIT_CELLS,
+             *corner_includes(env), KIT_CELLS, f".include {FB_DRIVER}",
              ".options method=trap", "vdd vdd 0 {vdd}",
              "vin fin 0 pulse(0 {vdd} 0.2n 100p 100p 2n 4n)", "rin fin find 50",
              "xi0 fbd find vdd 0 sg13g2_inv_1", "xi1 fbdd fbd vdd 0 sg13g2_inv_1",
-             "xb0 fb fbdd vdd 0 sg13g2_buf_1", "xb1 fb fbdd vdd 0 sg13g2_buf_1",
+             "xfb fb fbdd vdd 0 fb_driver",
              "cw_fb fb 0 '12f*cap_cpara'",
              "xpfdq pfdq pfdqn fb vdd vdd vdd 0 sg13g2_dfrbp_1"]
     ctl = [".control", "set num_threads=1", "save v(fb)", "tran 1p 1.5n 0 1p",

@@ -39,6 +39,7 @@ from pathlib import Path
 
 from urtide import blocks, model, ring
 from urtide.bench import child_cpu_s
+from urtide.spec import F_OUT, TARGETS_HZ
 
 ROOT = model.ROOT
 QNET_CODES = (8, 12)     # the pump codes whose net charge is measured (the table's ends)
@@ -114,7 +115,7 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_COD
     f_vhold = step("ring_vhold", lambda: blocks.ring_at_vhold(env, vhold, folder, guess_vhold,
                                                               runner))
     near, pairs = {}, {}
-    for t in blocks.TARGETS_HZ:
+    for t in TARGETS_HZ:
         (lo, side_lo), (hi, side_hi) = blocks.adjacent_pair(f_vhold, t)
         near.setdefault(lo, set()).add(side_lo)
         near.setdefault(hi, set()).add(side_hi)
@@ -134,7 +135,7 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_COD
             if not fmin <= t <= fmax:
                 raise blocks.SpiceError(f"band {c} ({fmin / 1e6:.1f} .. {fmax / 1e6:.1f} MHz) "
                                         f"does not hold {t / 1e6:.0f} MHz")
-    timing = _timing_runs(env, folder, step, pairs[600e6][0], vhold, qnet_codes)
+    timing = _timing_runs(env, folder, step, pairs[F_OUT][0], vhold, qnet_codes)
 
     points = {}
     for c in ring.CODES:

@@ -13,6 +13,7 @@ committed set (for the estimate only; the figure comes from the ring deck's own 
 from pathlib import Path
 
 from urtide import logic, model, ring
+from urtide.spec import FREF, NDIVS
 
 
 def committed_path(env):
@@ -24,11 +25,12 @@ def committed_path(env):
     return path
 
 
-def ndiv_of(fout, f_ref=model.FREF):
+def ndiv_of(fout, f_ref=FREF):
     """N for an output frequency fout (Hz): a whole number in 8..12, else it fails."""
     n = fout / f_ref
-    if abs(n - round(n)) > 1e-9 or not 8 <= round(n) <= 12:
-        raise ValueError(f"{fout!r} Hz is not 50 MHz times an N of 8..12")
+    if abs(n - round(n)) > 1e-9 or round(n) not in NDIVS:
+        raise ValueError(f"{fout!r} Hz is not {f_ref / 1e6:g} MHz times an N of "
+                         f"{NDIVS[0]}..{NDIVS[-1]}")
     return int(round(n))
 
 

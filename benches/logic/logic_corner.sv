@@ -137,10 +137,9 @@ module logic_corner (
 
   // ---------------------------------------------------------------- DUT, model
   logic       rst_n = 1'b0;
-  logic       reg_we = 1'b0;
-  logic [3:0] reg_addr = 4'd3;
-  logic [7:0] reg_wdata = 8'd0;
-  logic [7:0] reg_rdata;
+  // the register port's variables and its tasks wr and rd (clock ref_clk, 1 ps past each
+  // event)
+`include "reg_bus.svh"
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
@@ -420,23 +419,7 @@ module logic_corner (
     repeat (n) @(posedge ref_clk);
   endtask
 
-  task automatic wr(input logic [3:0] a, input logic [7:0] d);
-    @(negedge ref_clk);
-    reg_addr  = a;
-    reg_wdata = d;
-    reg_we    = 1'b1;
-    @(posedge ref_clk);
-    #1;
-    reg_we   = 1'b0;
-    reg_addr = 4'd3;
-  endtask
-
-  task automatic rd(input logic [3:0] a, output logic [7:0] d);
-    reg_addr = a;
-    #1;
-    d = reg_rdata;
-    reg_addr = 4'd3;
-  endtask
+  // wr, rd: the register port's write and read, from reg_bus.svh (with the DUT's variables)
 
   // reset, then 3 rising edges: pll_ctrl takes writes from the third edge after rst_n
   task automatic do_reset();

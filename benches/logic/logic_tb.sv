@@ -1,7 +1,7 @@
 // logic_tb: the logic bench's top. One logic_corner harness: pll_ctrl closed around the
 // loop model with one corner's committed parameter file, the corner given at run time
 // (+corner=NAME +model_params=model/params/NAME.txt; benches/logic.py runs the binary
-// once for each corner of urtide.model.CORNERS). Prints
+// once for each corner of urtide.spec.CORNERS). Prints
 //   vl_failures = N   failed checks (band table included)
 //   vl_cases = N      the cases of the row logic_cases (search and lock at every N,
 //                     the unreachable references, the end-band trials that lock,

@@ -294,6 +294,24 @@ def render(ctx):
             if name not in {f["name"] for f in r["cfg"].get("fault", [])}:
                 fail(f"{r['name']}: report.json has fault {name}, the configuration does not")
     a("")
+    a("## Bench figures beside the rows")
+    a("")
+    a("Figures that the benches print beside their rows (each bench's printed lines in the "
+      "run folder), at every corner where the run holds the bench; a dash where it does not. "
+      "They gate nothing.")
+    a("")
+    names = [c["name"] for c in ctx["conditions"]["corners"]]
+    if ctx["bench_figures"]:
+        a("| Bench | Figure | Unit | What it is | " + " | ".join(names) + " |")
+        a("|---|---|---|---|" + "---|" * len(names))
+        for bench, name, unit, meaning, at in ctx["bench_figures"]:
+            a(f"| {bench} | {name} | {unit} | {md(meaning)} | "
+              + " | ".join(at.get(c, "-") for c in names) + " |")
+        a("")
+    if ctx["bench_figures_left_out"]:
+        a("Left out, their benches being in none of the configurations chosen (--config): "
+          + ", ".join(ctx["bench_figures_left_out"]) + ".")
+        a("")
     a("## Other checks and figures of the run")
     a("")
     a("The run's other checks that judged something (report.json; the rows and the faults "

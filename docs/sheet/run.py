@@ -170,22 +170,25 @@ def where_folder(where):
     return re.sub(r"[ =]+", "_", where.strip())
 
 
-def printed(folder, bench, where, name, value):
-    """The text that the bench printed for `name` at `where`, checked against values.csv."""
-    run = folder / "spec" / bench / where_folder(where)
-    if not run.is_dir():
-        fail(f"{rel(run)} is missing: bench {bench}'s run at {where!r}")
+def printed_text(run, name):
+    """The text that the bench printed last for `name` in the run folder `run` (its
+    command.log, else post.log, else run.log); a missing line fails."""
     pat = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
-    found = None
     for log in ("command.log", "post.log", "run.log"):
         p = run / log
         if p.is_file():
             hits = pat.findall(p.read_text(encoding="utf-8", errors="replace"))
             if hits:
-                found = hits[-1]
-                break
-    if found is None:
-        fail(f"{rel(run)}: no printed line '{name} = ...' in command.log, post.log or run.log")
+                return hits[-1]
+    fail(f"{rel(run)}: no printed line '{name} = ...' in command.log, post.log or run.log")
+
+
+def printed(folder, bench, where, name, value):
+    """The text that the bench printed for `name` at `where`, checked against values.csv."""
+    run = folder / "spec" / bench / where_folder(where)
+    if not run.is_dir():
+        fail(f"{rel(run)} is missing: bench {bench}'s run at {where!r}")
+    found = printed_text(run, name)
     try:
         same = abs(float(found) - float(value)) <= 1e-9 * max(1.0, abs(float(value)))
     except ValueError:
@@ -193,6 +196,62 @@ def printed(folder, bench, where, name, value):
     if not same:
         fail(f"{rel(run)}: {name} printed {found}, values.csv has {value}")
     return shown(found)
+
+
+def corner_of_folder(name, corners):
+    """The corner of a bench's run folder name (a where made a folder name: 'tt',
+    'tt_ndiv_12', 'ss_cold'): the longest corner name that it is or starts with and '_';
+    None for a mismatch sample's folder ('tt_sample_3') or a name of no corner."""
+    best = None
+    for c in corners:
+        if name == c or name.startswith(c + "_"):
+            if best is None or len(c) > len(best):
+                best = c
+    if best is None or "sample" in name[len(best):].split("_"):
+        return None
+    return best
+
+
+def bench_figures(runs, table, corners, subset=False):
+    """The figures of `table` ((bench, figure, unit, meaning) entries) at each corner, as
+    ([(bench, figure, unit, meaning, {corner: shown text})], [left-out bench.figure]), read
+    from each configuration's run folder (runs: [(cfg, folder)]) where the run holds the
+    bench. A figure that is a row of any configuration fails, as does a bench that no
+    configuration declares (unless subset: the configurations given are a choice, and the
+    entry is left out and listed), a declared bench with no run, two run folders at one
+    corner, or a run of the bench that did not print the figure or printed no number."""
+    rows = {spec.get("figure") for cfg, _ in runs for spec in cfg.get("spec", [])}
+    declared = {b.get("name") for cfg, _ in runs for b in cfg.get("bench", [])}
+    out, left_out = [], []
+    for bench, name, unit, meaning in table:
+        if f"{bench}.{name}" in rows:
+            fail(f"bench figure {bench}.{name} is a row: the rows' tables show it")
+        if bench not in declared:
+            if not subset:
+                fail(f"bench figure {bench}.{name}: no configuration declares bench {bench}")
+            left_out.append(f"{bench}.{name}")
+            continue
+        at = {}
+        for cfg, folder in runs:
+            bdir = folder / "spec" / bench
+            if not bdir.is_dir():
+                continue
+            for run in sorted(p for p in bdir.iterdir() if p.is_dir()):
+                c = corner_of_folder(run.name, corners)
+                if c is None:
+                    continue
+                if c in at:
+                    fail(f"{rel(run)}: a second run of bench {bench} at corner {c}")
+                text = printed_text(run, name)
+                try:
+                    float(text)
+                except ValueError:
+                    fail(f"{rel(run)}: {name} = {text!r} is not a number")
+                at[c] = shown(text)
+        if not at:
+            fail(f"bench figure {bench}.{name}: no run of bench {bench} in the run folders")
+        out.append((bench, name, unit, meaning, at))
+    return out, left_out
 
 
 SHOWN_DIGITS = 5   # significant digits kept of a figure printed in full (ngspice's print)

@@ -113,6 +113,44 @@ def ctrl_ports(root):
     return out
 
 
+# ---------------------------------------------------------------- bench figures
+
+# The figures that benches print beside their rows, which the datasheet shows at every
+# corner where the run holds the bench (docs/design.md's results point here): (bench,
+# figure, unit, meaning). A figure that is a row of a configuration is refused here (the
+# rows have their own tables), and so is one that a run of the bench did not print.
+BENCH_FIGURES = [
+    ("ring_bands", "band600", "", "the band that the logic's search chooses for 600 MHz on the corner's committed model parameters"),
+    ("ring_bands", "vctrl600_v", "V", "vctrl at 600 MHz in that band"),
+    ("ring_bands", "kvco600_mhz_per_v", "MHz/V", "the ring's gain there"),
+    ("ring_bands", "ring_power600_mw", "mW", "the power of the ring and the V2I from vdd there"),
+    ("loop", "band_preset", "", "the transistor loop's band (the logic's search on the "
+     "committed model parameters), N = 12"),
+    ("loop", "initial_phase_error_ps", "ps", "the step run's phase error at its first "
+     "reference edge (fb late)"),
+    ("loop", "settle_us", "us", "the step run's settling: from its first reference edge "
+     "to the edge from which every phase error stays under 80 ps"),
+    ("loop", "static_phase_drift_ps_per_cycle", "ps", "the settled run's window: the error's "
+     "drift a reference cycle"),
+    ("loop", "pump_offset_ps", "ps", "the pump's zero offset (the PFD's input offset where "
+     "the net charge a cycle is zero)"),
+    ("loop", "vctrl_settled_v", "V", "the settled run's vctrl"),
+    ("model", "standby_vctrl_v", "V", "vctrl where standby leaves it on the transistors "
+     "(vhold), the start of relock_long"),
+    ("standby", "standby_band", "", "the band kept through standby"),
+    ("standby", "lane_high_v", "V", "the highest lane output in standby"),
+    ("budget", "share_ring_v2i_pct", "%", "the noise budget's share of the V2I"),
+    ("budget", "share_ring_bias_pct", "%", "of the bias block through the V2I"),
+    ("budget", "share_r1_pct", "%", "of the filter's R1"),
+    ("budget", "share_ring_stages_pct", "%", "of the ring stages"),
+    ("budget", "l_ring_1mhz_with_flicker_dbc", "dBc/Hz", "the free-running ring's L(1 MHz), "
+     "flicker included"),
+    ("budget", "fom_white_db", "dB", "the ring's figure of merit from its white noise alone"),
+    ("ring_start", "start_kicks_max", "kicks", "the most times the ring's en fell after the supply came up in a case (the kicker's kicks)"),
+    ("ring_start", "start_time_max_us", "us", "the longest time from the supply's coming up to the oscillation, over the cases"),
+]
+
+
 # ---------------------------------------------------------------- registers
 
 # The register map, kept here and checked against rtl/pll_ctrl.sv's text each time the
@@ -124,8 +162,9 @@ def ctrl_ports(root):
 REGISTERS = [
     (0, "control", "A_CTRL", "{3'b000, reg_q, lolr_q, manual_q, standby_q, 1'b0}", [
         ("0", "start", "w", "0",
-         "write 1: restart the ring (RESTART, 4 cycles with en_ring low, when it runs), then "
-         "RING (a new search, or the manual band); ignored in BIAS and in standby; reads 0"),
+         "write 1: a new search, or the manual band: RING at once from FAIL or STANDBY "
+         "(en_ring low), else through RESTART (4 cycles with en_ring low; anew if one is under "
+         "way); ignored in BIAS and while the standby bit is set; reads 0"),
         ("1", "standby", "r/w", "standby_q",
          "1: standby (ring, pump and divider off, bias on, band code kept)"),
         ("2", "manual", "r/w", "manual_q", "1: no search, use the band register"),
@@ -152,7 +191,8 @@ REGISTERS = [
         ("0", "locked", "r", "locked_q", "the lock detector's output"),
         ("1", "search_fail", "r", "fail_q", "the end-band trial did not lock: safe state FAIL"),
         ("2", "busy", "r", "state:1",
-         "start-up, search (with its end-band trial) or wake under way; 1 out of reset (BIAS)"),
+         "a start-up, restart, search or wake under way: BIAS to RELEASE, WAKE, RESTART, and "
+         "TRACK in the end-band trial; 1 out of reset (BIAS)"),
         ("3", "lol", "r/w1c", "lol_q", "sticky loss of lock; write 1 clears"),
         ("4", "wr_refused", "r/w1c", "refused_q", "sticky: a write was refused; write 1 clears"),
         ("5", "ref_lost", "r/w1c", "rlost_q",

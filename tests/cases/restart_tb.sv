@@ -17,10 +17,11 @@ module restart_tb;
 
   logic       clk_ref = 1'b0;
   logic       rst_n = 1'b1;  // pulled low by reset(): a falling edge that every flop sees
-  logic       reg_we = 1'b0;
-  logic [3:0] reg_addr = 4'd3;
-  logic [7:0] reg_wdata = 8'd0;
-  logic [7:0] reg_rdata;
+  // the register port's variables and its task wr: a register write, taking effect at the
+  // rising edge it returns after (clock clk_ref, reg_we low 0.5 ns after that edge)
+`define REG_BUS_CLK clk_ref
+`define REG_BUS_DELAY 0.5
+`include "reg_bus.svh"
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
@@ -63,17 +64,6 @@ module restart_tb;
       failures++;
       $display("FAIL %s (at %0.1f ns)", what, $realtime);
     end
-  endtask
-
-  task automatic wr(input logic [3:0] a, input logic [7:0] d);
-    @(negedge clk_ref);
-    reg_addr  = a;
-    reg_wdata = d;
-    reg_we    = 1'b1;
-    @(posedge clk_ref);
-    #0.5;
-    reg_we   = 1'b0;
-    reg_addr = 4'd3;
   endtask
 
   // reset; the release at a falling edge, then cyc counts from 0

@@ -27,7 +27,12 @@ needs.
 
 `signoff` is the machine's sign-off command (Sign-off below); `signoff sim
 signoff/urtide.toml BENCH --corner C` runs one bench at one corner (signoff/pvt.toml for
-ss_cold and ff_hot); the other make targets are in *Commands in detail*.
+ss_cold and ff_hot); the other make targets are in *Commands in detail*. `make loop` prints
+a line as each of its stages starts (the preset, the start run, the step run, the settled
+run, the comparison with the model), with the cycles that it simulates; the tools' own
+output (Magic's drawing of the layouts) goes to log files under `build/`. Like every
+`signoff sim`, it exits non-zero when a row that it prints is missed, a row of the open list
+among them (power_target).
 
 ## Block diagram
 
@@ -122,67 +127,60 @@ run folders' `spec/table.md`, `values.csv` and `report.json`, stamped by `make s
 `make datasheet` writes the block and names the runs, and the verdicts are those runs'. The same benches run alone by `signoff sim signoff/urtide.toml BENCH
 --corner C` (`--at ndiv=12` for the loop; signoff/pvt.toml for ss_cold and ff_hot).
 `docs/datasheet.md` (`make datasheet RUN=...` on that run folder) has every row at every
-corner with its margin, kind and run; the block above is its summary; `docs/design.md`
-(*Results in detail*) has the other figures of the same runs. Kinds: *extracted
+corner with its margin, kind and run, and (*Bench figures beside the rows*) what the benches
+print besides their rows; the block above is its summary; `docs/design.md` (*Results in
+detail*) says what they mean. Kinds: *extracted
 CELLS, other blocks schematic* (a bench simulates the extracted layout of each drawn block
 that it holds, named in the kind; every other block is a transistor schematic with estimated
 wire loads: signoff's table calls these "on the schematic", since not every block is drawn),
 *schematic*, *extracted* (a drawn block alone), *model* (the loop model on parameters
 measured at that corner on the same netlists). The ring and the PFD are drawn: the benches
 that hold them name them in their kind (ring_start holds the ring; ring_bands, ring_phases
-and ring_start hold no PFD). The stretch rows are met.
+and ring_start hold no PFD).
 
 ## State
 
-Every binding row of the specification is built and, in the last clean-clone CI, met:
-phase_spacing's worst of 20 mismatch samples at tt is 8.1 against 10 ps (over 100 samples,
-`make spacing-mc`, one of them lies over 10 ps: docs/design.md, the spacing row); the
-configurations are SIGNOFF OPEN (only rows of the open list fail) or SIGNOFF PASS (Results
-above; the datasheet, `docs/datasheet.md`, has each figure at each corner with its kind
-and run); the stretch rows are met. Two blocks are drawn in Magic and
-signed off on their extraction: the ring with its band switches (`layout/ring.tcl`,
-`signoff/ring.toml`; `lef/ring.lef` is its LEF abstract for integration) and the PFD
-(`layout/pfd.tcl`, `signoff/pfd.toml`, the project's own rows); every bench that holds
-either, the loop's among them, simulates its extraction. Every other analog block is a
-transistor schematic with estimated wire loads. The logic (sequencer, frequency detector,
-band search, lock and loss of lock, standby and wake, register block) is whole and goes
-through the kit's stock OpenROAD flow (bench flow); the loop model and its equations are
-held to the transistor loop, which locks at tt, ss and ff from a phase step (the step run)
-and gives its static phase error, spur and power from a settled start (the settled run,
-settled at each corner); the noise budget (bench budget) gives the jitter estimate at every
-corner. Every bench that runs the oscillator at a target frequency runs in the band that
-the logic's own search chooses there, and the ring benches measure the band table one way
-(`urtide.ring.band_table`) on one oscillator harness (`spice/ring_harness.spice`). The
-crossings of process, supply and temperature, ss_cold (slow, 1.14 V, -20 C) and ff_hot
-(fast, 1.26 V, 105 C), where the oscillator's range and the loop's bandwidth take their
-extremes, are signed off in `signoff/pvt.toml`: the range on the oscillator and on the drawn
-ring alone, the model's rows (bandwidth, peaking, relock, the parameter check) and the
-jitter; the logic bench closes its loops around the model parameters of all five corners.
-The ring starts from any power-up: a ring that comes up latched in its common-mode state
-(its enable high while the supply ramps or dips) is started again by the start kicker
-(`cells/ring_kick.sch`) and by the logic's ring restarts (`rtl/README.md`), held by bench
-ring_start (row start_failures, the project's own) at all five corners and by the logic
-bench's latched-ring cases. The four faults of the specification (two in circuits, one in
-the logic, one in the ring's layout) and one more in the PFD's layout are planted and
-caught. The bias's unit currents ignore the supply (row bias_supply, the project's own,
-bench bias_op at all five corners). The ring's supply regulator (`cells/ldo.sch`) gives a
-regulated mode that control bit regulate selects (the logic's output en_reg): it holds the
-V2I's and the ring's supply at 1.2 times vring, so the V2I's headroom no longer follows vdd;
-in the direct mode, and in standby, its pass device is fully on. Its loop is held by bench
-ldo_loop (rows ldo_phase_margin and ldo_gain_margin, the project's own, at all five corners),
-its start by bench ring_start's regulated cases (row regulator_start), and the ring's supply
-pushing in the regulated mode by bench supply_push (rows supply_pushing_regulated and
-supply_tie_regulated; `make supply` runs both modes for the datasheet's comparison). Open
-(`signoff/pending`): the regulated mode's DC pushing and its 10 MHz tone miss the project's
-own rows at some corners (figures and attempts there and in `docs/failures.md`; at ss_cold
-the DC pushing is met by 0.03 %/V since the phase buffer of 480 uA); the
-transistor loop in the regulated mode ran once, at tt outside CI, and locked (bench loop
-with SIGNOFF_MODE = 1; no row reads it, for its cost), and the loop model has no regulated
-ring; two targets of the
-project's own on the output side are missed (spacing_target after four recorded attempts,
-power_target after three); CI's bars, 180 CPU-minutes and 30 minutes on this machine kind,
-are missed (the last clean-clone CI's figures and the levers left: the open list's
-ci_budget).
+Every row of the specification is built; the last clean-clone CI's verdicts and figures are
+in Results above and in the datasheet, and what is not met yet, with its figure and
+attempts, in the open list (`signoff/pending`, printed by CI and by `make pending`, and
+quoted in the datasheet's *Unmet*). Two blocks are drawn in Magic and signed off on their
+extraction: the ring with its band switches (`layout/ring.tcl`, `signoff/ring.toml`;
+`lef/ring.lef` is its LEF abstract for integration) and the PFD (`layout/pfd.tcl`,
+`signoff/pfd.toml`, the project's own rows); every bench that holds either, the loop's
+among them, simulates its extraction. Every other analog block is a transistor schematic
+with estimated wire loads. The logic (sequencer, frequency detector, band search, lock and
+loss of lock, standby and wake, register block) is whole and goes through the kit's stock
+OpenROAD flow (bench flow); the loop model and its equations are held to the transistor
+loop, which locks at tt, ss and ff from a phase step (the step run) and gives its static
+phase error, spur and power from a settled start (the settled run); the noise budget (bench
+budget) gives the jitter estimate at every corner. Every bench that runs the oscillator at
+a target frequency runs in the band that the logic's own search chooses there, and the
+ring benches measure the band table one way (`urtide.ring.band_table`) on one oscillator
+harness (`spice/ring_harness.spice`). The crossings of process, supply and temperature,
+ss_cold (slow, 1.14 V, -20 C) and ff_hot (fast, 1.26 V, 105 C), where the oscillator's
+range and the loop's bandwidth take their extremes, are signed off in `signoff/pvt.toml`:
+the range on the oscillator and on the drawn ring alone, the model's rows (bandwidth,
+peaking, relock, the parameter check) and the jitter; the logic bench closes its loops
+around the model parameters of all five corners. The ring starts from any power-up: a ring
+that comes up latched in its common-mode state (its enable high while the supply ramps or
+dips) is started again by the start kicker (`cells/ring_kick.sch`) and by the logic's ring
+restarts (`rtl/README.md`), held by bench ring_start (row start_failures, the project's
+own) at all five corners and by the logic bench's latched-ring cases. The four faults of
+the specification (two in circuits, one in the logic, one in the ring's layout) and one
+more in the PFD's layout are planted (the datasheet's *Faults caught*). The bias's unit
+currents ignore the supply (row bias_supply, the project's own, bench bias_op at all five
+corners). The ring's supply regulator (`cells/ldo.sch`) gives a regulated mode that control
+bit regulate selects (the logic's output en_reg): it holds the V2I's and the ring's supply
+at 1.2 times vring, so the V2I's headroom no longer follows vdd; in the direct mode, and in
+standby, its pass device is fully on. Its loop is held by bench ldo_loop (rows
+ldo_phase_margin and ldo_gain_margin, the project's own, at all five corners), its start by
+bench ring_start's regulated cases (row regulator_start), and the ring's supply pushing in
+the regulated mode by bench supply_push (rows supply_pushing_regulated and
+supply_tie_regulated; `make supply` runs both modes for the datasheet's comparison). The
+transistor loop in the regulated mode has no bench in CI and the loop model no regulated
+ring (the open list's regulator_loop). `make spacing-mc` runs the eight phases' mismatch
+over 100 fixed seeds and `make spacing-shares` splits the spread between the buffers and
+the ring (docs/design.md, the spacing row).
 
 ## Sign-off
 
@@ -212,8 +210,8 @@ command checks.
 | bias | `cells/bias.sch` | beta multiplier with start-up; the phase buffers' vbp from a separate diode, so their switching does not reach the reference |
 | ldo | `cells/ldo.sch` | the ring's supply regulator: PMOS pass device driven through a 1:40 replica, folded-cascode error amplifier comparing vreg / 1.2 with vring, series-RC compensation and a 122 pF MOS output capacitor; a start-up that holds the pass fully on until the ring's supply is up; off (pass fully on, no current) in the direct mode and in standby |
 | tspc_presc, swallow, dffs, dff | `cells/tspc_presc.sch`, `cells/swallow.sch`, `cells/dffs.sch`, `cells/dff.sch` | TSPC ÷2/3 prescaler; pulse-swallow counters (a two-flop Johnson program counter and a decision flop) of static master-slave flops, with and without set |
-| divider, pll | `spice/divider.spice`, `spice/pll.spice` | the levels above the leaf cells; the drive-2 fb driver next to the PFD |
-| pll_ctrl | `rtl/pll_ctrl.sv`, `rtl/pll_ctrl_cosim.sv` | the logic, and its wrapper for ngspice's d_cosim (Icarus); `rtl/README.md` has the register map and the timings |
+| divider, pll | `spice/divider.spice`, `spice/pll.spice`, `spice/fb_driver.spice` | the levels above the leaf cells; the drive-2 fb driver next to the PFD |
+| pll_ctrl | `rtl/pll_ctrl.sv`, `rtl/pll_ctrl_cosim.sv` | the logic, and its wrapper for ngspice's d_cosim (Icarus); `rtl/README.md` has the timings and their derivations, `docs/datasheet.md` the register map |
 | loop model | `model/pll_model.sv`, `urtide/model.py`, `model/params/{tt,ss,ff,ss_cold,ff_hot}.txt` | real-number SystemVerilog model of the analog loop, the loop's equations in Python, and the parameters of each corner (measured by `urtide/params.py` in bench model, installed by `model/gen_params.py`) |
 
 Each file's header gives its topology and the reason for each size. Schematics carry the
@@ -303,10 +301,10 @@ for `make datasheet`.
 | Folder | Holds |
 |---|---|
 | `cells/` | xschem leaf schematics (one block a file) and `xschemrc` |
-| `spice/` | hand-written SPICE above the leaf cells: ring, divider, pll; the ring benches' oscillator harness (`ring_harness.spice`) |
+| `spice/` | hand-written SPICE above the leaf cells: ring, divider, pll and the fb driver (`fb_driver.spice`); the benches' fixed circuit text: the ring benches' oscillator harness (`ring_harness.spice`), the whole-loop deck's lines (`loop_bench.spice`), the pump stand-in's code and command lines (`pump_code.spice`, `pump_commands.spice`) and the number-printing block (`print_figures.spice`) |
 | `layout/` | the Magic Tcl that draws the ring and the PFD and writes the ring's LEF abstract, and the script that plots a GDS |
 | `lef/` | the ring's LEF abstract (generated by `make lef`, committed for integration) |
-| `rtl/` | the control logic and its d_cosim wrapper (`rtl/README.md`: register map, lock detector) |
+| `rtl/` | the control logic and its d_cosim wrapper (`rtl/README.md`: timings, lock detector) |
 | `flow/` | the logic's OpenROAD flow: its configuration, SDC, the script of bench flow and its timing script |
 | `model/` | the real-number model, its step and relock benches, the parameter generator and the committed parameters |
 | `benches/` | ngspice decks and command benches (`benches/logic/`: the logic's bench; `standby.py`: the loop in the logic's standby state); `loop_behavioural.sp` is the development deck of the loop on behavioural blocks |

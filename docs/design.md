@@ -1,7 +1,7 @@
 # Urtide: the design
 
 The design narrative behind the README's table: the pump's law, the two drawn blocks, the
-noise budget, the logic's flow, and the results of the last clean-clone CI in detail. Each
+noise budget, the logic's flow, and what the datasheet's results mean. Each
 figure names the run that made it; each block's file header gives its topology and the
 reason for each size, and docs/failures.md each design failure with its cause and fix.
 
@@ -332,86 +332,41 @@ power_target (5 mW) stays on the open list with the loop's figure.
 
 ## Results in detail
 
-The README's Results and docs/datasheet.md hold the rows of the clean-clone `.ci/run` of
-5da1724 (`make datasheet` on its run folders; every figure equal to those of f9cd338 and 91f77cf). The figures below come from the CI of
-d0ec9c3 (its run folders' command logs), before the regulator and the phase buffer of 480
-uA, unless a figure names another run; the output side's paragraph is that of f9cd338. In that CI: `signoff run signoff/ring.toml` SIGNOFF PASS (DRC, LVS,
-extraction, the LEF abstract and its committed copy, ring_range on bench ring_core,
-fault_layout caught), `signoff run signoff/pvt.toml` SIGNOFF PASS, `signoff run
-signoff/pfd.toml` SIGNOFF PASS (the drawn PFD's section), and `signoff run
-signoff/urtide.toml` SIGNOFF OPEN: only the open list's two targets failed. The loop's
-figures are printed to the digits that its convergence run supports (the loop bench's
-comment in `signoff/urtide.toml`): phase errors to 10 ps, the spur to 10 dB, power to 0.01
-mW, the step error to 5 %; rj_ps to 0.1 ps (bench budget's convergence runs). Faults, each
-applied to a copy by `signoff run` and caught in that CI: `fault_logic` (the search decides
-its last step, bit 0, the wrong way round: `tests/faults/search_lsb_inverted.patch`) fails
-the logic bench; `fault_circuit_model_row` (the pump's largest DN leg one unit short,
-`tests/faults/cp_dn_leg_short.patch`) fails row model_parameters; `fault_circuit` (the
-bias's start-up device gated by vbn, so the bias never starts:
-`tests/faults/bias_startup_gate_on_vbn.patch`) fails the project's own row bias_current on
-bench bias_op; `fault_layout` (every bank's b0 switch on the b1 line,
-`tests/faults/bank_b0_gate_on_b1.patch`) fails LVS of the ring; `fault_pfd_ports` (the PFD's
-up and dn ports swapped) fails LVS of the PFD.
+Every figure of a clean-clone CI reaches the docs through `make datasheet` alone:
+docs/datasheet.md (and the README's Results block) is written from that CI's run folders,
+and names its commit. The datasheet's tables hold what the paragraphs below describe;
+this section explains them and keeps no figure of its own.
 
-The band at 600 MHz. Every bench that runs the oscillator at a target frequency takes the
-band that the logic's search chooses there (urtide.preset: rtl/pll_ctrl.sv's binary search
-and nearest-band step around the loop model, on the corner's committed parameters): bands 5
-/ 1 / 12 at tt / ss / ff and 0 / 16 at ss_cold / ff_hot, the bands of bench model's relock
-and of bench standby; bench ring_phases keeps its own rule for each mismatch sample
-(benches/ring_phases.sp's header: bands 4 and 5 at tt). The committed parameters were
-measured again on the band table that every bench now shares (urtide.ring.band_table), whose
-settle after a band step follows the capacitance switched off; the chains before it read a
-band up to 1.1 % low after such a step, and the search's band at tt was 4 on them
-(`failures.md` (docs/failures.md), *Ring*). 600 MHz lies at vctrl 0.587 / 0.557 / 0.611 V
-at tt / ss / ff and 0.668 / 0.598 V at ss_cold / ff_hot, at 610 / 550 / 594 / 718 / 420
-MHz/V (bench ring_bands).
-
-The closed loop (bench loop, N = 12): the step run starts 290 to 300 ps late and stays
-under 80 ps from 0.08 / 0.10 / 0.10 us after its first reference edge at tt / ss / ff;
-`locked` and every error in its last 10 of 26.5 cycles hold (locked = 1); the model's step
-response agrees within 5 / 10 / 5 %. Its window still moved (-23.7 / -44.8 / -17.8 ps, 1.10
-/ 1.32 / 0.95 ps a cycle: the zero's slow tail), so the static figures come from the settled
-run: both filter capacitors at 0.58750 / 0.55665 / 0.61117 V (the step run's window vctrl
-plus its drift's share), fb's first edge at the pump's zero offset (-1.5 / -13.2 / +9.0 ps,
-bench pfd_cp_offset's deck run in the bench), 18.5 cycles: static phase error 10 / 10 / 10 ps
-(printed to 10 ps), the window's drift under 0.05 ps a cycle at each corner
-(static_phase_settled = 1), spur -60 dBc, power 5.82 / 4.61 / 7.50 mW (with the phase buffer of 480 uA, the clean-clone
-CI of 91f77cf: 7.22 / 5.59 / 9.60 mW, locked = 1 and 10 ps at each corner). `make loop CORNER=ss
-N=11` on a fresh clone of ba0d115 with an empty HOME and nothing set up (the README's first
-command; 13.3 CPU-minutes) printed locked = 1, static_phase_error_ps = 10 (settled),
-ref_spur_dbc = -60, power_mw = 4.43, step_error_pct = 10, in band 2.
-
-The output side (eight phase buffers at 480 uA, `cells/phase_buf.sch`; docs/design.md, the
-spacing row; the clean-clone CI of f9cd338): the power at tt and 600 MHz is 7.22 mW (bench
-loop, N = 12; 5.76 mW with the buffers at 240 uA in the CI of de7f3fc); in standby (bench
-standby, the project's own row) 0.162 / 0.155 / 0.185 mW at tt / ss / ff, with every lane
-output at 0 V. The eight phases under mismatch (bench ring_phases, 20 fixed-seed samples at
-tt): worst 8.1 ps (sample 7), least 1.9 ps, none over the row's 10 ps, one over the
-project's 8 ps target; at ss with nominal devices 1.8 ps (stretch row spacing_ss_nominal).
-The range: band_margin_pct 14 % at ss (range_margin_ss) and 10 / 10 % at ss_cold / ff_hot
-(range_margin_goal), bench ring_bands.
-
-Standby and wake (bench model, N = 12, 5 us standby): relock_us 0.90 / 0.40 / 1.10 us at tt
-/ ss / ff and 2.58 / 1.30 us at ss_cold / ff_hot, and relock_long_us, from where the
-standby state leaves vctrl on the transistors (vhold: 0.573 / 0.543 / 0.602 / 0.544 /
-0.602 V), 0.90 / 0.40 / 1.12 / 2.60 / 1.30 us (the 1.76 us at tt before came from band 4,
-1.6 % farther from the target at vhold). The relock is the phase error's decay with the
-filter's R1 C1 once the frequency is caught (C1 of 41 units for it: `cells/lpf.sch`); the
-logic bench's wakes after a 1 us standby at N = 8 to 12 are printed in its log (0 failures
-at the five corners).
-
-The noise budget at 600 MHz (bench budget, 8 charge kicks a node class, in the search's
-band): 8.0 / 8.7 / 6.9 ps at tt / ss / ff and 9.8 / 6.3 ps at ss_cold / ff_hot; the V2I 67
-to 70 %, the bias block through the V2I 22 to 23 %, R1 4 %, the ring stages 1 to 4 %; the
-free-running ring's L(1 MHz) -92.8 / -92.9 / -93.6 / -92.2 / -94.9 dBc/Hz and its implied
-figure of merit from its white noise alone (fom_white_db) 148.6 to 149.6 dB, under the 165
-dB bound for ring oscillators; that L(1 MHz) includes flicker, so a figure of merit taken
-from it would be lower.
-
-The start (bench ring_start, six cases a corner, each ended once its verdict is decided):
-no failure at the five corners; the latest start 0.43 us after t_up (ss_cold), one kick at
-most; at ff the 2 us ramp with the enable high ran again with a 100 ps step after 'timestep
-too small' with 200 ps.
+- **Specification and Stretch rows**: every row at every corner, with its kind (schematic,
+  extracted, model) and its worst case. The loop's figures are printed to the digits that
+  its convergence run supports (the loop bench's comment in `signoff/urtide.toml`): phase
+  errors to 10 ps, the spur to 10 dB, power to 0.01 mW, the step error to 5 %; rj_ps to
+  0.1 ps (bench budget's convergence runs).
+- **Bench figures beside the rows**: what the benches print besides their rows, at each
+  corner. The band at 600 MHz (ring_bands' band600, the loop's band_preset, standby's
+  standby_band) is the one that the logic's search chooses there (urtide.preset:
+  rtl/pll_ctrl.sv's binary search and nearest-band step around the loop model, on the
+  corner's committed parameters); every bench that runs the oscillator at a target
+  frequency takes it, except bench ring_phases, which keeps its own rule for each mismatch
+  sample (benches/ring_phases.sp's header). The closed loop (bench loop, N = 12): the step
+  run starts about 300 ps late (initial_phase_error_ps) and settles (settle_us); its window
+  still moves with the zero's slow tail, so the static figures come from the settled run,
+  which starts both filter capacitors at the step run's window vctrl plus its drift's
+  share and fb's first edge at the pump's zero offset (pump_offset_ps, bench pfd_cp_offset's
+  deck run in the bench); static_phase_drift_ps_per_cycle is its window's drift. Standby
+  and wake (bench model): relock_long starts from where the standby state leaves vctrl on
+  the transistors (standby_vctrl_v, vhold); the relock is the phase error's decay with the
+  filter's R1 C1 once the frequency is caught (C1 of 41 units for it: `cells/lpf.sch`); the
+  logic bench's wakes after a 1 us standby at N = 8 to 12 are printed in its log. The noise
+  budget (bench budget, 8 charge kicks a node class, in the search's band): each source's
+  share, the free-running ring's L(1 MHz) with flicker, and its figure of merit from its
+  white noise alone (fom_white_db), to hold against the 165 dB bound for ring oscillators;
+  a figure of merit taken from the L(1 MHz) with flicker would be lower. The start (bench
+  ring_start, six cases a corner, each ended once its verdict is decided): the most kicks
+  and the latest start over the cases.
+- **Faults caught**: each planted fault (a patch under tests/faults/, applied to a copy by
+  `signoff run`) with the row or check it fails.
+- **Unmet**: the open list, word for word, with each item's figure and attempts.
 
 ![tuning curves](tuning_tt.png)
 

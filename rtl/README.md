@@ -2,7 +2,7 @@
 
 | File | What it is |
 |---|---|
-| `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header states the states, their timings and the rules in short, with their reasons; this page has their derivations, the register map and the clock-domain crossings. |
+| `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header states the states, their timings and the rules in short, with their reasons; this page has their derivations, the register map's reset parameters and the clock-domain crossings (the map itself is the datasheet's). |
 | `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[18:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, en_reg, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DREGULATE` (control bit regulate set out of reset), `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
 Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
@@ -17,7 +17,9 @@ pll_ctrl`, no `$dlatch`) and compiles the wrapper; `make logic` runs the bench t
 
 ## Ports
 
-As in the block table, except that `reg_addr` is 4 bits wide (`reg_addr[3:0]`): the
+Each port's meaning and clock domain is in the datasheet's *Pins* (docs/datasheet.md, from
+the table in docs/sheet/tree.py, checked against this RTL's module header). The ports are
+as in the block table, except that `reg_addr` is 4 bits wide (`reg_addr[3:0]`): the
 register block has nine registers; and one output more, `en_reg` (the ring's supply
 regulator on: control bit regulate while `en_ring` is high, a flop loaded with the same
 next state as `en_ring`, so it never runs without the ring). `rst_n` resets every flop asynchronously. Holding
@@ -313,16 +315,11 @@ to settle), and the logic bench prints its wakes after 1 us.
 ## Register map (clk_ref domain; written at clk_ref's rising edge while reg_we = 1)
 
 reg_rdata is combinational from reg_addr. reg_addr is 4 bits wide (the ports of the block
-table give 2).
-
-| addr | name | bits |
-|---|---|---|
-| 0 | control | 0 start (write 1: restart, a new search or the manual band: through RESTART when `en_ring` is high or in RESTART, RING at once from FAIL or STANDBY; ignored in BIAS and in standby; reads 0), 1 standby (r/w, reset 0), 2 manual (r/w, reset 0: no search, use the band register), 3 lol_restart (r/w, reset `LOL_RESTART_RESET` = 1), 4 regulate (r/w, reset `REGULATE_RESET` = 0: 1 selects the regulated mode, the ring's supply regulator on while the ring runs, output `en_reg`; 0 the direct mode); 7:5 read 0 |
-| 1 | band | 4:0 the band code; a write sets it and marks it valid (`code_valid`) at once, except during a search (STEP, NEAR, VERIFY and the end-band trial), when it is refused and `wr_refused` set |
-| 2 | ndiv | N = 8..12 (s = N - 8; icp = the table's code for N); a write outside 8..12 is refused (N unchanged) and sets `wr_refused` |
-| 3 | status | 0 locked, 1 search_fail, 2 busy (BIAS to RELEASE, WAKE, RESTART, and TRACK in the end-band trial: a start-up, a restart, a search or a wake under way), 3 lol (sticky loss of lock), 4 wr_refused (sticky), 5 ref_lost (sticky: the watchdog saw the reference stop), 6 in standby (in STANDBY now), 7 code_valid; write 1 to bits 3..5 to clear them; the other bits are read only |
-| 4..8 | pump code table | 3:0 the icp code for N = 8, 9, 10, 11, 12 (r/w) |
-| 9..15 | | read 0, writes ignored |
+table give 2). The map itself, each field with its access, reset value and meaning, is kept
+in one place: the datasheet's *Register map* (docs/datasheet.md), which `make datasheet`
+writes from the table in docs/sheet/tree.py after checking it against this RTL (each
+address's localparam, reg_rdata's read-back expression word for word, and each field's reset
+value).
 
 Reset values are parameters of `pll_ctrl`: `BAND_RESET` (16), `NDIV_RESET` (12, clamped to
 8..12), `LOL_RESTART_RESET` (1), `START_TRACKING` (0), and the pump code table

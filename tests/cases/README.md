@@ -84,7 +84,8 @@ Written for tests/test_rtl.py:
 - `restart_tb.sv`: rtl/pll_ctrl.sv with a synthetic 50 MHz fb that can come up latched (no fb
   while en_ring stays high, fb again once en_ring has been low a reference cycle and risen);
   it prints the timings of the ring restarts (lock from reset, the retry spans, FAIL) that
-  the test holds to the logic's constants.
+  the test holds to the logic's constants. Its register writes are benches/logic/reg_bus.svh's
+  (built with -I benches/logic).
 
 Written for tests/test_ldo.py (urtide/ldo.py, the helpers of bench ldo_loop):
 
