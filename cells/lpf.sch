@@ -36,8 +36,13 @@ Sizes, from the third-order charge-pump loop (Fahim, Clock Generators for SOC Pr
   C1 = 51.2 pF: cap_cmim unit w=l=28.8u (1.249 pF at 1.5 fF/um2 plus 40 aF/um edge) times m=41.
   C2 = 1.50 pF: cap_cmim w=l=31.6u. MIM plate area of the filter 35000 um2 (41 squares of 28.8 um, one of
     31.6 um).
-  MHN, MHP w=2u l=0.13u: on resistance a few kOhm at vhold, small against R1; while held, C1 follows vhold
-    through R1 with R1*C1 = 0.45 us at tt.
+  MHN, MHP w=2u l=0.13u: while held, C1 follows vhold through R1, the switch and vhold's source. The hold
+    path that the model measures (rhold, model/params: the switch and the source) is 9.9 / 12.3 / 8.2 / 16.7
+    / 8.1 kOhm at tt / ss / ff / ss_cold / ff_hot, of which vhold's own output resistance is 7.9 / 8.8 / 7.0 /
+    8.6 / 7.2 kOhm (bench bias_op's vhold_rout_kohm, the clean-clone CI of 5da1724), so the switch's share is
+    about 2.1 / 3.5 / 1.2 / 8.1 / 1.0 kOhm: small against R1 (8.75 kOhm at tt) except at ss_cold, where its
+    gates have the least overdrive at vhold. The hold's time constant, (R1 + rhold)(C1 + C2), is 0.97 us at
+    tt and 1.52 us at ss_cold (rtl/README's RING wait).
   MHP's n-well is tied to vhold (the cell has no vdd port): with vctrl above vhold its drain junction
   is forward biased. Leakage with the hold off (cp_match, lpf_leak_pa, the worst over 0.35 .. 0.80 V):
   0.8 pA at tt, 2.3 pA at ff, 0.2 nA at ss, where it is 2 pA at 0.575 V, 39 pA at 0.70 V and 0.2 nA

@@ -49,8 +49,11 @@ Spread under the kit's mismatch, as simulated (scratch deck, not in the project:
   spacing row).
 Sizes:
   MT  sg13_lv_pmos w=4u l=1u ng=2 m=24: 24 units of vbp (the shared 20 uA unit), 480 uA: a faster d2s and nm edge (the
-    rising edge's spread 1.93 to 1.82 ps with the mirror and RF path scaled, +0.12 mW a buffer). MT sits at about 0.1
-    V across it (the tail near 1.1 V): it works as a resistor to vdd, not as a current source.
+    rising edge's spread 1.93 to 1.82 ps with the mirror and RF path scaled, +0.12 mW a buffer). MT is in its linear
+    region at every corner, so it works as a resistor to vdd, not as a current source: source-drain 0.09 / 0.07 /
+    0.13 / 0.07 / 0.13 V with source-gate 0.69 / 0.74 / 0.63 / 0.73 / 0.63 V at tt / ss / ff / ss_cold / ff_hot
+    (operating point of the cell alone, inputs at 0.7 and 0 V either way round, vbp from a PMOS diode at 20 uA;
+    a scratch deck outside the project).
   M1A/B, M2A/B sg13_lv_pmos w=1.75u l=0.2u ng=2 each (3.5 um, four fingers a side), body at vdd: the gate area (and so
     the ring nodes' load, 8.3 fF an input at tt) of the cut before; L for the dl share.
   M3, M4 sg13_lv_nmos w=6u l=0.8u ng=2: the mirror at twice the width for twice the current (the same overdrive); a

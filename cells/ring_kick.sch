@@ -38,11 +38,16 @@ Sizes and reasons:
     the kick, the same with fb stopped high or low: 274 / 317 / 219 / 390 / 185 ns at tt / ss / ff / ss_cold /
     ff_hot; the kick lasts 8 / 16 / 6 to 7 / 10 to 12 / 11 ns; fb at 8 MHz (10 ns high) takes x to 0.52 V at most (ff_hot),
     under the 0.73 V threshold, and fb at 4 MHz is kicked at ff and ff_hot only (scratch transients of this cell
-    with the bias block, the phase buffers' 96 tail units on vbp and fb from a source). In operation fb runs at
+    with the bias block, the phase buffers' tail units on vbp and fb from a source). In operation fb runs at
     the ring's frequency over N = 8..12: at least 130 MHz / 12 = 11 MHz (band 31 at the window's bottom at
-    ss_cold, bench ring_bands), and en_div high without an fb edge lasts only the divider's first-edge latency
-    (under 11 ns) and one fb period. The timer is about 40 times longer than the longest fb period in operation,
-    and short against the logic's waits (its RING wait is 2.56 us).
+    ss_cold, bench ring_bands; 16 MHz in the search and with a lost reference, which hold vctrl at vhold:
+    band 31 at vhold at ss_cold, model/params/ss_cold.txt), and en_div high without an fb edge lasts only the
+    divider's first-edge latency (under 11 ns) and one fb period. So T_wd is only 2.0 to 4.3 times the longest
+    fb period in operation (91 ns); what keeps a running fb from tripping it is the division by six at every
+    edge: the margin in fb's frequency is between 1.4 (8 MHz trips it at no corner) and 2.7 (4 MHz trips it at
+    ff and ff_hot only) over the 11 MHz of TRACK's slowest fb, and 2 to 4 over the search's 16 MHz. Bench
+    kick_margin holds it at every corner (rows kick_false: no kick with fb at 16, 11 or 8 MHz; kick_stopped: a
+    kick with fb stopped high and low). T_wd is short against the logic's waits (its RING wait is 2.56 us).
   Schmitt: MP1, MP2, MN1, MN2 0.3 um, MN3 0.3 um, MP3 1 um (the P-side feedback, which lowers the falling
     threshold): thresholds 0.73 to 0.81 V rising and 0.35 to 0.38 V falling over the five corners (DC sweeps of
     the six devices alone); the hysteresis keeps a slowly rising x from toggling s.
@@ -56,7 +61,9 @@ Wire loads: the cell's nets are within about 20 um; their estimated wiring (unde
   ring, are in spice/pll.spice.
 Junction areas: left 0, so the kit's wrapper computes as/ad/ps/pd from w and ng.
 Checked by: benches/ring_start.py (signoff bench ring_start, every corner: the oscillator path with this cell
-  from supply ramps with en high and low, a dip, bands 0, 10 and 31 at both ends of the control window).} -600 -1500 0 0 0.25 0.25 {}
+  from supply ramps with en high and low, a dip, bands 0, 10 and 31 at both ends of the control window);
+  benches/kick_margin.sp (signoff bench kick_margin, every corner: this cell with the bias block, fb from a
+  source at the slowest frequencies in operation and stopped).} -600 -1500 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -1000 0 0 {name=p1 lab=fb}
 C {ipin.sym} -600 -960 0 0 {name=p2 lab=en_div}
 C {ipin.sym} -600 -920 0 0 {name=p3 lab=en_ring}

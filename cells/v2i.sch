@@ -53,7 +53,8 @@ ss_cold / ff_hot (`signoff sim signoff/pvt.toml ring_bands --corner C` on scratc
 3.5 x ibias and 12 um 5 / 10 %; 3 x and 11 um 4 / 15 %; 3.5 x and 11 um 8 / 8 % (taken); 4 x and 12 um
 7 / 6 %. More current at the same frequency costs power: the ring and V2I at 600 MHz drew 1.62 mW at ff_hot
 before and 1.88 mW now (ring_bands). MPD 12 and MPO 72 devices of 8/0.7 um (4 fingers): ratio 6,
-about 1.9 uA/um at the top current; at ss (vdd 1.14 V) the output leaves saturation near the top of the window:
+2.1 uA/um at the top current at tt (iout_hi_ma 1.22 mA into the ring at the window's top over MPO's 576 um:
+bench v2i_window, `signoff sim signoff/urtide.toml v2i_window --corner tt`, the tree after 7bc02d3); at ss (vdd 1.14 V) the output leaves saturation near the top of the window:
 iout at vctrl 0.80 V falls by 1.7 % from vring 0.85 to 0.90 V and by 3.4 % from 0.90 to 0.95 V, and the ring
 sits at 0.958 V there (v2i_window at ss). At ss_cold (1.14 V, -20 C) the ring sits at 0.933 V at the window's
 top, 0.207 V under vdd, and iout falls by 2.2 % from vring 0.90 to 0.95 V (v2i_window, signoff/pvt.toml). The

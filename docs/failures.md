@@ -555,6 +555,13 @@ are `signoff sim signoff/pvt.toml BENCH --corner C` on the tree of 1346bb5 with 
 - **With the drawn PFD the transistor loop at ss started with DN set** (step_error_pct 605): the
   pump pulled vctrl from 0.557 to 0.466 V before the first reference edge. Fix: the loop deck sets
   qu and qd in its initial condition, so the reset NAND clears both (scratch rerun: 0.7 mV).
+- **The start kicker's header gave its timer 40 times the longest fb period in operation**; its
+  own figures give 2.0 to 4.3 (T_wd 185 to 390 ns against fb's 91 ns at 11 MHz). Cause: a
+  figure not derived from the cell's own. Fix: the header states the margin in fb's frequency; bench
+  kick_margin (rows kick_false, kick_stopped) holds it at every corner.
+- **Bench kick_margin stopped at ss_cold: "timestep too small" at xbias.vcn** (fb stopped high).
+  Cause: no shunt for the kit rppd's internal nodes. Fix: `.options method=gear rshunt=1e12`
+  (`signoff sim signoff/pvt.toml kick_margin --corner ss_cold` runs).
 
 ## The supply (cells/bias.sch; benches bias_op, supply_push)
 

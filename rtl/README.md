@@ -52,7 +52,7 @@ from the next state, so no output glitches on a state change.
 | State | Outputs | What it does, and for how long |
 |---|---|---|
 | BIAS | 1 0 0 0 | After reset: the bias settles, the filter is held at vhold. A counted wait, BIAS_CYCLES = 64 reference cycles, 1.28 us: the bias reaches 90 % of its currents before its 1 us supply ramp ends, and wakes within 0.15 us, at every corner (bench bias_op). |
-| RING | 1 0 1 1 | Ring and divider on, filter held. RING_CYCLES = 128, 2.56 us: C1 follows vhold through R1 and the hold path (the hold switch and vhold's source), 8.75 + 10.0 kOhm into 51.2 pF at tt, a time constant of about 0.97 us (the committed model parameters of tt); 2.6 of them leave 7 % of a start offset, 18 mV of a 0.25 V one after a loss of lock, when the first search step counts; each later step counts 1.36 us later, the last 5.4 us later. |
+| RING | 1 0 1 1 | Ring and divider on, filter held. RING_CYCLES = 128, 2.56 us: C1 follows vhold through R1 and the hold path (the hold switch and vhold's source), 8.75 + 10.0 kOhm into 51.2 pF at tt, a time constant of about 0.97 us (the committed model parameters of tt); 2.6 of them leave 7 % of a start offset, 18 mV of a 0.25 V one after a loss of lock, when the first search step counts; each later step counts 1.36 us later, the last 5.4 us later. At ss_cold the hold path is slower: 9.55 + 16.7 kOhm into 57.9 pF (the committed model parameters of ss_cold), about 1.52 us, so the same wait is 1.7 time constants and leaves 19 % of a start offset, 46 mV of a 0.25 V one, when the first step (the code's top bit) counts, 8 % at the second and under 1 % at the last. Whether the top bit counts the right way with that offset is not run: the logic bench's searches start with vctrl at vhold, the model's start. |
 | STEP | 1 0 1 1 | One search step (Frequency detector and band search); five of them, then NEAR, or VERIFY if the code is 0. |
 | NEAR | 1 0 1 1 | One more count: the other band of the last pair. |
 | VERIFY | 1 0 1 1 | One more count, at code 0 only (is band 0 fast enough?). |
@@ -125,13 +125,15 @@ before every start of a ring that may have run:
   cycles means the start gave no clock: RESTART and RING again, 3 starts in all (2
   restarts, 2.64 us each). A running ring's first fb edge comes within about 25 ns of
   `en_ring` (the ring's first edge 5 to 13 ns after it, the divider's about 10 ns later),
-  and fb then runs at 17 MHz or more: 21 edges or more in those 64 cycles, which start
-  1.28 us after `en_ring`. A start that sees fb clears the count. After the third start
+  and fb then runs at 16 MHz or more (RING holds vctrl at vhold: band 31, the slowest, at
+  vhold at ss_cold, N = 12, model/params/ss_cold.txt): 20 edges or more in those 64 cycles,
+  which start 1.28 us after `en_ring`. A start that sees fb clears the count. After the third start
   without fb the sequence goes on as before: the search counts no fb, ends at code 0, the
   end-band trial sees no fb edge and its time-out leads to FAIL (`search_fail`); a start
   write from FAIL begins a new set of 3 starts.
-- Stopped ring in TRACK: 16 windows in a row with no fb edge (delta = 0; fb at its slowest,
-  17 MHz, leaves 2 at most) restart the ring through RESTART and RING whatever
+- Stopped ring in TRACK: 16 windows in a row with no fb edge (delta = 0; fb at its slowest in
+  TRACK, about 11 MHz, band 31 at the control window's bottom at ss_cold with N = 12, leaves 4
+  at most) restart the ring through RESTART and RING whatever
   `lol_restart` says, and set `lol` as a loss of lock does (not in the end-band trial, where
   no lock was lost). `lol_restart` = 0 keeps the band and the loop for a loop that still
   runs; a latched ring gives no fb however long the loop waits, so keeping it would leave
