@@ -12,10 +12,10 @@ bias_op: beta-multiplier bias, supply-ramp start-up and operating points
 *   ivbp_pct_per_v, and unit_supply_pct_per_v, the largest magnitude of the three with its
 *   sign. An operating point that does not hold its own supply (one that failed leaves the
 *   plot before it current) stops the run with exit status 1.
-* loads: each output into its consumers' own input devices: ib_cp into the pump's enable
-*   switch and reference diode (cells/cp.sch: MNS 2/0.13 um, MNREF 8 x 1/2 um), ib_v2i into the
+* loads: each output into its consumers' own input devices: ib_cp into the pump's reference
+*   diode (cells/cp.sch: MNREF 8 x 1/2 um, fed directly), ib_v2i into the
 *   V2I's (cells/v2i.sch: MB 2 x 4/2 um over MSB 2 x 4/0.13 um); vbp into the gates of the
-*   eight phase buffers' tails (cells/phase_buf.sch: MT, 12 vbp units each, 96 units, sources
+*   eight phase buffers' tails (cells/phase_buf.sch: MT, 24 vbp units each, 192 units, sources
 *   and drains at their own supply, so they load vbp by their gates only) and one more unit
 *   whose drain current is measured (ivbp_ua); vhold into the filter's C1 + C2 (cells/lpf.sch:
 *   51.2 + 1.5 pF at tt, one cap_cmim of the same area), as during the band search.
@@ -52,16 +52,15 @@ ren ens en 1k
 
 xbias en ib_cp ib_v2i vbp vhold vdd 0 bias
 
-* consumers, each current through a 0 V ammeter: the pump's input (switch on: gate at the
-* supply) and the V2I's (its MSB gate at the supply)
+* consumers, each current through a 0 V ammeter: the pump's input (its reference diode) and
+* the V2I's (its MSB gate at the supply)
 vmcp ib_cp ncp 0
-xncps ncp vdd ncpd 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xncp ncpd ncpd 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=8
+xncp ncp ncp 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=8
 vmv2i ib_v2i nv2i 0
 xnv2i nv2i nv2i nv2is 0 sg13_lv_nmos w=4u l=2u ng=2 m=2
 xnv2is nv2is vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=2
 * the eight phase buffers' tails on vbp (gates only), and one unit measured
-xpvbl vddl vbp vddl vddl sg13_lv_pmos w=4u l=1u ng=2 m=96
+xpvbl vddl vbp vddl vddl sg13_lv_pmos w=4u l=1u ng=2 m=192
 xpvb dvb vbp vddl vddl sg13_lv_pmos w=4u l=1u ng=2
 vmvb dvb nvb 0
 xnvb nvb nvb 0 0 sg13_lv_nmos w=2u l=1u ng=1

@@ -20,7 +20,7 @@ kick_margin: the start kicker's timer against the slowest fb that the loop runs 
 *   rising edge at 1.55 us; en_ring high. Window: 1.6 to 4.6 us, three microseconds, ten times
 *   the slowest corner's timer (390 ns at ss_cold, cells/ring_kick.sch).
 * Each run keeps the sample's mismatch (alterparam and reset).
-.options method=gear rshunt=1e12
+.options method=trap rshunt=1e12
 .param tfb=62.5n tfirst=1.55u
 
 vdd vdd 0 {vdd}

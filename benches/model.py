@@ -5,13 +5,18 @@
    extracted, the others their schematics)
    (urtide.params.measure_corner; urtide/blocks.py has the decks): the ring at vhold
    for every band and over the control window for the two bands next to each target, the
-   pump's legs, the PFD's reset overlap and the net charge per cycle, R1, C1, C2, vhold and
-   the hold path, the divider's delay, the ring's start after en. At most two ngspice runs
+   pump's legs and its turn-on after en, the PFD's reset overlap and the net charge per
+   cycle, R1, C1, C2, vhold and the hold path, the divider's delay, the ring's start after
+   en. At most two ngspice runs
    at a time. The fresh set is written to $SIGNOFF_DIR/params_CORNER.txt (the file that
    `make model-params` installs as model/params/CORNER.txt).
 2. parameter_drift_pct: the largest difference between the committed set
    model/params/CORNER.txt and the fresh one (urtide.model.drift_pct: each value on its own
-   scale, the net charge at the codes measured; the worst is named on stderr).
+   scale, the net charge at the codes measured, the pump's turn-on as the charge it misses;
+   the worst is named on stderr). A committed set that does not read (a record missing or
+   garbled, as after the format gained one) has no drift to print, so the row fails; stderr
+   says why, the ring runs take their generic guesses, and the fresh set is still measured
+   and written, to be installed.
 3. bw_min_mhz, bw_max_mhz, peaking_db: the loop's equations (urtide.model, Fahim, Clock
    Generators for SOC Processors, section 2.3) on the fresh set, over N = 8..12 and over
    both bands next to each N's target (50 MHz N), each N with the pump code of the register
@@ -99,7 +104,12 @@ def main():
     corner = env["SIGNOFF_CORNER"]
     folder = env["dir"]
     committed_path = model.PARAMS_DIR / f"{corner}.txt"
-    committed = model.read_params(committed_path)
+    try:
+        committed = model.read_params(committed_path)
+    except model.ParamError as exc:
+        # no silent default: no drift figure (its row fails), the fresh set still written
+        print(f"model: the committed set does not read, no drift: {exc}", file=sys.stderr)
+        committed = None
 
     table = logic.pump_code_table(folder / "logic")
     fresh, info = params.measure_corner(env, folder / "blocks", committed,
@@ -111,8 +121,9 @@ def main():
     for name, t in info["steps"].items():
         print(f"model: {name} simulations {t:.1f} CPU-s", file=sys.stderr)
 
-    drift, what = model.drift_pct(committed, fresh, qnet_codes=info["qnet_codes"])
-    print(f"model: largest drift from {committed_path.name}: {what}", file=sys.stderr)
+    if committed is not None:
+        drift, what = model.drift_pct(committed, fresh, qnet_codes=info["qnet_codes"])
+        print(f"model: largest drift from {committed_path.name}: {what}", file=sys.stderr)
 
     cases = []
     for n in NDIVS:
@@ -128,10 +139,11 @@ def main():
     bw = [f["bw_hz"] for f in figs]
     pk = [f["peaking_db"] for f in figs]
 
-    out = [("parameter_drift_pct", printed("parameter_drift_pct", drift)),
-           ("bw_min_mhz", printed("bw_min_mhz", min(bw) / 1e6)),
-           ("bw_max_mhz", printed("bw_max_mhz", max(bw) / 1e6)),
-           ("peaking_db", printed("peaking_db", max(pk)))]
+    out = [("parameter_drift_pct", printed("parameter_drift_pct", drift))] \
+        if committed is not None else []
+    out += [("bw_min_mhz", printed("bw_min_mhz", min(bw) / 1e6)),
+            ("bw_max_mhz", printed("bw_max_mhz", max(bw) / 1e6)),
+            ("peaking_db", printed("peaking_db", max(pk)))]
     try:
         relock = logic.run_relock(fresh_path, folder / "relock", ndiv=RELOCK_N)
     except logic.NoRelock as exc:

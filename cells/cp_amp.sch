@@ -17,14 +17,17 @@ Sizes and why:
   MP1..MP4 w=5u l=0.5u: low vsg (wide) for the input range, small gate area so the diode-node pole stays
     above 100 MHz at 10 uA; mirror ratio 1:4 raises the output current to 4x a side current.
   MN3/MN4 w=2u l=2u (x4): long for output resistance; gain 50..65 V/V at every corner.
-  en low: MEN pulls the bias gate to vss (no tail current), MEP pulls out to vdd
-    (in cp this turns the UP sources off), XINV makes enb.
-Uses in cp: XAM (UP/DN matching, ibias about 0.5 uA, compensated in cp by CC and RZ)
-  and XAB (unity-gain buffer for the dummy node, ibias 10 uA: sources or sinks 26..40 uA with 50 mV error).
+  en low: MEN pulls the bias gate to vss (no tail current), MEP pulls out to vdd, XINV makes enb.
+    With en high and no current into ibias the cell draws nothing (MT mirrors MB; every other branch
+    carries the tail's current).
+Uses in cp: XAM (UP/DN matching, ibias about 0.5 uA, compensated in cp by CC and RZ; en at vdd: it runs
+  whenever cp's bias runs, also while cp's en is low, so that vpu is at its level when the legs turn on)
+  and XAB (unity-gain buffer for the dummy node, ibias 10 uA: sources or sinks 26..40 uA with 50 mV error;
+  en = cp's en: off in standby, its own turn-on 24 to 41 ns, see cells/cp.sch).
 Junction areas and perimeters: left 0, computed by the kit's sg13_lv_nmos/pmos wrapper from w and ng.
 Wire load: CW1 3 fF on out (estimate: about 30 um of metal to the load), a capacitor of value C*cap_cpara,
   the kit's cparasitic corner factor (signoff takes no cparasitic device in a schematic).
-Checked by: benches/cp_match.sp (through cp).} -1400 -840 0 0 0.25 0.25 {}
+Checked by: benches/cp_match.sp (through cp).} -1400 -920 0 0 0.25 0.25 {}
 C {ipin.sym} -800 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -800 -160 0 0 {name=p2 lab=inn}
 C {opin.sym} -800 -120 0 0 {name=p3 lab=out}

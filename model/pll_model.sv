@@ -9,14 +9,19 @@
 //           runs whatever the enables are (it has no enable in the circuit either).
 //   cp      pump current = sum of the measured currents of the legs set in icp (UP and DN
 //           apart, each interpolated linearly in vctrl over the measured points, held
-//           at the end values outside them), while en_cp = 1. At each PFD reset the rest of
-//           the measured net charge per cycle, qnet(icp) - (I_up - I_dn) * pfd_overlap_s,
-//           goes into C2 at once (switch charge; qnet was measured at aligned edges with
-//           pulses pfd_overlap_s wide, so the model's net charge per aligned cycle is the
-//           measured one).
+//           at the end values outside them), while en_cp = 1, each times its turn-on
+//           fraction: the measured table of UP (DN) against the time since en_cp rose,
+//           linear between its points, 1 from its last point on (a pump on from time 0
+//           is steady). Within a segment the current is that line in time (the table's
+//           points are events), so the filter's input is a ramp and stays exact. At each
+//           PFD reset the rest of the measured net charge per cycle,
+//           qnet(icp) - (I_up - I_dn) * pfd_overlap_s, goes into C2 at once (switch charge;
+//           qnet was measured at aligned edges with pulses pfd_overlap_s wide, so the
+//           model's net charge per aligned cycle is the measured one); it is taken with the
+//           steady currents, during the turn-on too (the table holds the currents only).
 //   lpf     R1 in series with C1, in parallel with C2 (vctrl is the C2 node); hold = 1 ties
 //           vctrl to vhold_v through rhold_ohm. Solved exactly between events (a 2x2 linear
-//           system with a constant input: matrix exponential in closed form).
+//           system with an input linear in time: matrix exponential in closed form).
 //   v2i, ring   frequency f(band, vctrl) from the measured band table: a band measured at
 //           three or more vctrl points is a piecewise cubic Hermite curve through them
 //           (slope at each point from the parabola through it and its neighbours; beyond
@@ -43,7 +48,8 @@
 //           holds fb low; after en_div rises the first fb rise comes div_first_cycles ring
 //           cycles (plus div_delay_s) later, as measured.
 // Edge times are solved, not stepped: the next fb edge is found by Newton's method on the
-// integrated phase (to 1e-18 s), each event is processed at its exact time, and the
+// integrated phase (to 1e-18 s), each event (a turn-on table's point among them, while UP
+// or DN is set) is processed at its exact time, and the
 // simulator's delay (rounded to its 1 fs precision) only wakes the model.
 //
 // Ports (interfaces of the project, section 1): ref_clk, band, icp, s, hold, en_cp,
@@ -66,7 +72,8 @@
 // Times: `timescale 1ps/1fs; the model computes in seconds.
 // Runs under Icarus 13 (iverilog -g2012) and Verilator 5 (--binary --timing).
 // Checked by: tests/test_model.py (phase-step response against urtide/model.py's
-// equations, garbled parameter files, standby), bench model (relock with the logic).
+// equations, garbled parameter files, standby, the turn-on), bench model (relock with the
+// logic).
 
 `timescale 1ps / 1fs
 `default_nettype none
@@ -90,7 +97,7 @@ module pll_model #(
 
   // ------------------------------------------------------------------ constants
   localparam int NBAND = 32;
-  localparam int MAXP = 24;           // points a band or a leg at most
+  localparam int MAXP = 24;           // points a band, a leg or a turn-on table at most
   localparam real INF = 1.0e30;
   localparam real TOL = 2.0e-15;      // events this close to now are due (s): 2 fs
   localparam real PIECE = 10.0e-9;    // longest quadrature piece (s)
@@ -113,6 +120,10 @@ module pll_model #(
   real leg_dn[4][MAXP];
   int  leg_n[4];
 
+  real ton_t[2][MAXP];                // turn-on tables, [0] UP, [1] DN: time after en_cp
+  real ton_f[2][MAXP];                // rose (s), fraction of the steady current
+  int  ton_n[2];
+
   real qnet[16];
   bit  have_qnet[16];
 
@@ -121,7 +132,10 @@ module pll_model #(
   real v1, v2;              // C1 and C2 (vctrl) voltages
   real phi;                 // ring cycles since the divider's last count start
   int  n_cur;               // the count in progress (8..12)
-  real i_pump;              // pump current of the present segment (A, into vctrl)
+  real i_pump;              // pump current at t_s (A, into vctrl)
+  real i_ramp;              // its slope over the present segment (A/s)
+  real t_cp_on;             // when en_cp rose (-INF: on from time 0, steady)
+  real t_knee;              // the turn-on table's next point while UP or DN is set (INF: none)
   bit  hold_q, encp_q, enring_q, endiv_q, ref_q;
   logic [4:0] band_q;
   logic [3:0] icp_q;
@@ -137,11 +151,12 @@ module pll_model #(
   real fb_first;
   bit  print_edges, print_errors, warned_x;
 
-  // segment coefficients: x(tau) = E(tau) x0 + F(tau) b, x = [v1, v2]
-  real a11, a12, a21, a22, b1, b2, lam1, lam2;
-  real k0, k1, ke1, ke2;    // v2 over the segment in closed form (set_v2_form)
+  // segment coefficients: x(tau) = E(tau) x0 + F(tau) b + G(tau) r, x = [v1, v2], the input
+  // b + r tau
+  real a11, a12, a21, a22, b1, b2, r1d, r2d, lam1, lam2;
+  real k0, k1, k2, ke1, ke2;  // v2 over the segment in closed form (set_v2_form)
   // what the last prediction of t_cross assumed (update_prediction)
-  real last_i;
+  real last_i, last_ramp;
   bit  last_hold, last_run, last_div, jump;
   logic [4:0] last_band;
 
@@ -250,6 +265,7 @@ module pll_model #(
     if (fd == 0) fail({"cannot open parameter file ", path});
     for (int i = 0; i < NBAND; i++) ring_n[i] = 0;
     for (int i = 0; i < 4; i++) leg_n[i] = 0;
+    for (int i = 0; i < 2; i++) ton_n[i] = 0;
     for (int i = 0; i < 16; i++) have_qnet[i] = 0;
     lineno = 0;
     while (!$feof(fd)) begin
@@ -311,6 +327,20 @@ module pll_model #(
         leg_up[k][leg_n[k]] = b;
         leg_dn[k][leg_n[k]] = c;
         leg_n[k]++;
+      end else if (f0 == "turnon") begin
+        if (n != 4 || !(f1 == "UP" || f1 == "DN"))
+          fail({where, ": 'turnon UP|DN T_S FRACTION' expected"});
+        k = (f1 == "UP") ? 0 : 1;
+        a = to_real(f2);
+        b = to_real(f3);
+        if (field_bad) fail({where, ": 'turnon UP|DN T_S FRACTION' expected"});
+        if (ton_n[k] >= MAXP) fail({where, ": too many points"});
+        if (ton_n[k] == 0 && a != 0.0) fail({where, ": turn-on ", f1, " does not start at 0 s"});
+        if (ton_n[k] > 0 && !(a > ton_t[k][ton_n[k]-1]))
+          fail({where, ": turn-on ", f1, " points not in rising time"});
+        ton_t[k][ton_n[k]] = a;
+        ton_f[k][ton_n[k]] = b;
+        ton_n[k]++;
       end else if (f0 == "qnet") begin
         if (n != 3) fail({where, ": 'qnet CODE CHARGE_C' expected"});
         k = to_int(f1, 0, 15);
@@ -333,6 +363,8 @@ module pll_model #(
       fail({path, ": a scalar is out of range"});
     for (int i = 0; i < 4; i++)
       if (leg_n[i] == 0) fail($sformatf("%s: pump leg %0d has no point", path, i));
+    if (ton_n[0] == 0) fail({path, ": the pump's turn-on UP has no point"});
+    if (ton_n[1] == 0) fail({path, ": the pump's turn-on DN has no point"});
     prepare_ring(path);
   endtask
 
@@ -439,6 +471,41 @@ module pll_model #(
     return sum;
   endfunction
 
+  // The turn-on of UP (w = 0) or DN (w = 1) at time t (s): the piece of the table that t lies
+  // on, taken at t + TOL so that an event at a point starts the next piece (ton_n - 1: at or
+  // after the last point), and the fraction and its slope there. Linear between points,
+  // 1 from the last point on.
+  function automatic int ton_piece(input int w, input real t);
+    int i;
+    real tau;
+    tau = t - t_cp_on + TOL;
+    i = 0;
+    while (i < ton_n[w] - 1 && tau >= ton_t[w][i+1]) i++;
+    return i;
+  endfunction
+
+  function automatic real ton_slope(input int w, input real t);
+    int i;
+    i = ton_piece(w, t);
+    if (i == ton_n[w] - 1) return 0.0;
+    return (ton_f[w][i+1] - ton_f[w][i]) / (ton_t[w][i+1] - ton_t[w][i]);
+  endfunction
+
+  function automatic real ton_frac(input int w, input real t);
+    int i;
+    i = ton_piece(w, t);
+    if (i == ton_n[w] - 1) return 1.0;
+    return ton_f[w][i] + ton_slope(w, t) * (t - t_cp_on - ton_t[w][i]);
+  endfunction
+
+  // the next point of table w after t (INF: none)
+  function automatic real ton_next(input int w, input real t);
+    int i;
+    i = ton_piece(w, t);
+    if (i == ton_n[w] - 1) return INF;
+    return t_cp_on + ton_t[w][i+1];
+  endfunction
+
   // ------------------------------------------------------------------ filter segment
   // x' = A x + b with x = [v1, v2]; coefficients for the present inputs
   task automatic set_segment();
@@ -449,6 +516,8 @@ module pll_model #(
     a22 = -1.0 / (r1 * c2) - (hold_q ? 1.0 / (rhold * c2) : 0.0);
     b1 = 0.0;
     b2 = i_pump / c2 + (hold_q ? vhold / (rhold * c2) : 0.0);
+    r1d = 0.0;
+    r2d = i_ramp / c2;
     tr = a11 + a22;
     det = a11 * a22 - a12 * a21;
     disc = 0.25 * tr * tr - det;
@@ -471,47 +540,75 @@ module pll_model #(
     return ($exp(x) - 1.0) / lam;
   endfunction
 
+  // (exp(lam*tau) - 1 - lam*tau) / lam^2, the integral of exp(lam (tau - u)) u over u from 0
+  // to tau; by its series for |lam*tau| < 0.5 (to 16 terms), exact at lam = 0
+  function automatic real phi2(input real lam, input real tau);
+    real x, sum, term;
+    x = lam * tau;
+    if (x > -0.5 && x < 0.5) begin
+      term = 0.5;
+      sum = 0.5;
+      for (int k = 3; k < 18; k++) begin
+        term = term * x / k;
+        sum += term;
+      end
+      return tau * tau * sum;
+    end
+    return ($exp(x) - 1.0 - x) / (lam * lam);
+  endfunction
+
   // one component (which = 1: v1, 2: v2) of the state after tau from (x1, x2):
-  // E x + F b, E = (e1 (A - l2) - e2 (A - l1)) / (l1 - l2), F the same with (e^(l tau) - 1) / l
+  // E x + F b + G r, E = (e1 (A - l2) - e2 (A - l1)) / (l1 - l2), F the same with
+  // (e^(l tau) - 1) / l, G with (e^(l tau) - 1 - l tau) / l^2
   function automatic real propagate(input real tau, input real x1, input real x2,
                                     input int which);
-    real e1, e2, f1, f2, d;
+    real e1, e2, f1, f2, g1, g2, d;
     d = lam1 - lam2;
     e1 = $exp(lam1 * tau);
     e2 = $exp(lam2 * tau);
     f1 = phi1(lam1, tau);
     f2 = phi1(lam2, tau);
+    g1 = phi2(lam1, tau);
+    g2 = phi2(lam2, tau);
     if (which == 1)
       return ((e1 * (a11 - lam2) - e2 * (a11 - lam1)) * x1 + (e1 - e2) * a12 * x2
-              + (f1 * (a11 - lam2) - f2 * (a11 - lam1)) * b1 + (f1 - f2) * a12 * b2) / d;
+              + (f1 * (a11 - lam2) - f2 * (a11 - lam1)) * b1 + (f1 - f2) * a12 * b2
+              + (g1 * (a11 - lam2) - g2 * (a11 - lam1)) * r1d + (g1 - g2) * a12 * r2d) / d;
     return ((e1 - e2) * a21 * x1 + (e1 * (a22 - lam2) - e2 * (a22 - lam1)) * x2
-            + (f1 - f2) * a21 * b1 + (f1 * (a22 - lam2) - f2 * (a22 - lam1)) * b2) / d;
+            + (f1 - f2) * a21 * b1 + (f1 * (a22 - lam2) - f2 * (a22 - lam1)) * b2
+            + (g1 - g2) * a21 * r1d + (g1 * (a22 - lam2) - g2 * (a22 - lam1)) * r2d) / d;
   endfunction
 
   // v2 over the present segment from the state at t_s, in closed form:
-  // v2(tau) = k0 + k1 tau + ke1 exp(lam1 tau) + ke2 exp(lam2 tau) (the same as propagate)
+  // v2(tau) = k0 + k1 tau + k2 tau^2 + ke1 exp(lam1 tau) + ke2 exp(lam2 tau) (the same as
+  // propagate: e, f and g of each eigenvalue gathered by power of tau and exponential)
 
   task automatic set_v2_form();
-    real d, ce1, ce2, cf1, cf2;
+    real d, ce1, ce2, cf1, cf2, cg1, cg2;
     d = lam1 - lam2;
     ce1 = (a21 * v1 + (a22 - lam2) * v2) / d;
     ce2 = -(a21 * v1 + (a22 - lam1) * v2) / d;
     cf1 = (a21 * b1 + (a22 - lam2) * b2) / d;
     cf2 = -(a21 * b1 + (a22 - lam1) * b2) / d;
-    ke2 = ce2 + cf2 / lam2;
+    cg1 = (a21 * r1d + (a22 - lam2) * r2d) / d;
+    cg2 = -(a21 * r1d + (a22 - lam1) * r2d) / d;
+    ke2 = ce2 + cf2 / lam2 + cg2 / (lam2 * lam2);
     if (lam1 == 0.0) begin
-      k0 = ce1 - cf2 / lam2;
-      k1 = cf1;
+      k0 = ce1 - cf2 / lam2 - cg2 / (lam2 * lam2);
+      k1 = cf1 - cg2 / lam2;
+      k2 = 0.5 * cg1;
       ke1 = 0.0;
     end else begin
-      k0 = -cf1 / lam1 - cf2 / lam2;
-      k1 = 0.0;
-      ke1 = ce1 + cf1 / lam1;
+      k0 = -cf1 / lam1 - cf2 / lam2 - cg1 / (lam1 * lam1) - cg2 / (lam2 * lam2);
+      k1 = -cg1 / lam1 - cg2 / lam2;
+      k2 = 0.0;
+      ke1 = ce1 + cf1 / lam1 + cg1 / (lam1 * lam1);
     end
   endtask
 
   function automatic real v2_at(input real tau);
-    return k0 + k1 * tau + ((ke1 != 0.0) ? ke1 * $exp(lam1 * tau) : 0.0) + ke2 * $exp(lam2 * tau);
+    return k0 + k1 * tau + k2 * tau * tau + ((ke1 != 0.0) ? ke1 * $exp(lam1 * tau) : 0.0)
+         + ke2 * $exp(lam2 * tau);
   endfunction
 
   // ring cycles over [t_s + ta, t_s + tb] (Gauss-Legendre, 4 points a piece)
@@ -554,6 +651,10 @@ module pll_model #(
     y2 = propagate(tau, v1, v2, 2);
     v1 = y1;
     v2 = y2;
+    // the input's line, from the new start
+    i_pump += i_ramp * tau;
+    b1 += r1d * tau;
+    b2 += r2d * tau;
     t_s = t;
     set_v2_form();
   endtask
@@ -573,12 +674,26 @@ module pll_model #(
     set_outputs();
   endtask
 
-  // pump current and filter coefficients for the present state
+  // pump current (at t_s and its slope, each leg sum times its turn-on line), the turn-on's
+  // next point and the filter coefficients for the present state
   task automatic resegment();
+    real iu, id;
     i_pump = 0.0;
+    i_ramp = 0.0;
+    t_knee = INF;
     if (encp_q) begin
-      if (up_q) i_pump += pump_i(icp_q, 1'b1, v2);
-      if (dn_q) i_pump -= pump_i(icp_q, 1'b0, v2);
+      if (up_q) begin
+        iu = pump_i(icp_q, 1'b1, v2);
+        i_pump += iu * ton_frac(0, t_s);
+        i_ramp += iu * ton_slope(0, t_s);
+        t_knee = ton_next(0, t_s);
+      end
+      if (dn_q) begin
+        id = pump_i(icp_q, 1'b0, v2);
+        i_pump -= id * ton_frac(1, t_s);
+        i_ramp -= id * ton_slope(1, t_s);
+        if (ton_next(1, t_s) < t_knee) t_knee = ton_next(1, t_s);
+      end
     end
     set_segment();
   endtask
@@ -588,10 +703,11 @@ module pll_model #(
   // jump of phase or vctrl since): advancing along it leaves the predicted time valid.
   task automatic update_prediction();
     resegment();
-    if (jump || i_pump != last_i || hold_q != last_hold || band_q != last_band
-        || ring_run != last_run || endiv_q != last_div) begin
+    if (jump || i_pump != last_i || i_ramp != last_ramp || hold_q != last_hold
+        || band_q != last_band || ring_run != last_run || endiv_q != last_div) begin
       t_cross = predict_cross();
       last_i = i_pump;
+      last_ramp = i_ramp;
       last_hold = hold_q;
       last_band = band_q;
       last_run = ring_run;
@@ -678,6 +794,7 @@ module pll_model #(
       if (t_fall < te) begin te = t_fall; which = 3; end
       if (t_cross < te) begin te = t_cross; which = 4; end
       if (t_ring_on < te) begin te = t_ring_on; which = 5; end
+      if (t_knee < te) begin te = t_knee; which = 6; end
       if (which == 0 || te > now + TOL) break;
       advance(te);
       case (which)
@@ -702,6 +819,7 @@ module pll_model #(
           ring_run = 1;
           t_ring_on = INF;
         end
+        6: ;  // a turn-on point: the next piece of the line (update_prediction)
         default: ;
       endcase
       if (which == 4) jump = 1;
@@ -734,6 +852,8 @@ module pll_model #(
     icp_q = i_n;
     s_q = s_n;
     hold_q = h_n;
+    // the turn-on counts from en_cp's rise; a pump on from time 0 is steady
+    if (ecp_n && !encp_q) t_cp_on = (now == 0.0) ? -INF : now;
     encp_q = ecp_n;
     if (er_n != enring_q) begin
       enring_q = er_n;
@@ -807,6 +927,10 @@ module pll_model #(
     t_rise = INF;
     t_fall = INF;
     t_ring_on = INF;
+    i_ramp = 0.0;
+    t_cp_on = -INF;
+    t_knee = INF;
+    encp_q = 0;
     fb = 1'b0;
     phase_err_s = 0.0;
     // the enables as they are at time 0 count as already on: no start-up delay
@@ -827,6 +951,7 @@ module pll_model #(
       if (t_fall < t_next) t_next = t_fall;
       if (t_cross < t_next) t_next = t_cross;
       if (t_ring_on < t_next) t_next = t_ring_on;
+      if (t_knee < t_next) t_next = t_knee;
       wait_timer = (t_next < INF);
       rt_now = $realtime;
       d_ps = t_next * 1.0e12 - rt_now;

@@ -133,7 +133,9 @@ def test_ideal_file_reads_and_round_trips(tmp_path):
     p = model.read_params(IDEAL)
     assert p["r1_ohm"] == 7.5e3
     assert len(p.ring) == 32 and len(p.ring[10][0]) == 5
+    assert p.turnon == {"UP": ([0.0], [1.0]), "DN": ([0.0], [1.0])}
     text = model.format_params(p, ["a header line"])
+    assert "turnon UP 0 1.000000000e+00" in text and "turnon DN 0 1.000000000e+00" in text
     q = model.parse_params(text)
     assert model.drift_pct(p, q) == (0.0, "")
 
@@ -156,6 +158,13 @@ GARBLED = [
     ("leg 2 0.2 10.0e-6 10.0e-6", "leg 2 0.2 10.0e-6"),        # short record
     ("qnet 3 0", "bogus 3 0"),                                 # unknown record
     ("ring 12 0.55 5.5e8", "ring 32 0.55 5.5e8"),              # band out of range
+    ("turnon UP 0 1", ""),                                     # no turn-on UP
+    ("turnon DN 0 1", ""),                                     # no turn-on DN
+    ("turnon DN 0 1", "turnon DN 0 1x"),                       # not a number
+    ("turnon UP 0 1", "turnon up 0 1"),                        # unknown direction
+    ("turnon UP 0 1", "turnon UP 1e-9 1"),                     # not starting at 0
+    ("turnon UP 0 1", "turnon UP 0 1\nturnon UP 0 0.5"),       # times not rising
+    ("turnon DN 0 1", "turnon DN 0"),                          # short record
 ]
 
 
@@ -202,6 +211,118 @@ def test_drift_each_value_on_its_scale():
     q = model.read_params(IDEAL)
     q.ring[10] = ([0.40, 0.60, 0.75], [600e6 + 700e6 * (v - 0.55) for v in (0.40, 0.60, 0.75)])
     assert model.drift_pct(p, q)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+# ---------------------------------------------------------------- the pump's turn-on
+
+# Unequal pieces, UP rising to an overshoot then falling, DN falling then rising; with the
+# ideal set's 30 uA at code 12. Deficits (ns of the steady current, integral of 1 - f):
+#   UP: 0..20: 20 - 12 = 8; 20..50: 30 - 33 = -3; 50..60: 10 - 9.5 = 0.5; total 5.5
+#   DN: 0..10: 10 - 10 = 0; 10..40: 30 - 19.5 = 10.5; total 10.5
+TURNON_UP = [(0.0, 0.0), (20e-9, 1.2), (50e-9, 1.0), (60e-9, 0.9)]
+TURNON_DN = [(0.0, 1.5), (10e-9, 0.5), (40e-9, 0.8)]
+# a pump off for 100 ns (UP) or 40 ns (DN), then on over 1 ns: deficits 100.5 and 40.5 ns
+STEP_UP = [(0.0, 0.0), (100e-9, 0.0), (101e-9, 1.0)]
+STEP_DN = [(0.0, 0.0), (40e-9, 0.0), (41e-9, 1.0)]
+
+
+def _turnon_text(up, dn):
+    text = IDEAL.read_text()
+    old = "turnon UP 0 1\nturnon DN 0 1\n"
+    assert old in text
+    return text.replace(old, "".join(f"turnon UP {t!r} {x!r}\n" for t, x in up)
+                        + "".join(f"turnon DN {t!r} {x!r}\n" for t, x in dn))
+
+
+def _turnon_params(up, dn):
+    return model.parse_params(_turnon_text(up, dn))
+
+
+def test_turnon_fraction_is_linear_between_points_and_1_after_the_last():
+    p = _turnon_params(TURNON_UP, TURNON_DN)
+    known = {"UP": [(0.0, 0.0), (5e-9, 0.3), (20e-9, 1.2), (35e-9, 1.1), (50e-9, 1.0),
+                    (55e-9, 0.95), (59.9e-9, 0.901), (60e-9, 1.0), (1e-6, 1.0)],
+             "DN": [(0.0, 1.5), (2.5e-9, 1.25), (10e-9, 0.5), (25e-9, 0.65), (39e-9, 0.79),
+                    (40e-9, 1.0), (200e-9, 1.0)]}
+    for d, pts in known.items():
+        for t, x in pts:
+            assert model.turnon_fraction(p, d, t) == pytest.approx(x, abs=1e-12), (d, t)
+    assert model.turnon_deficit(p, "UP", 20e-9) == pytest.approx(8e-9, rel=1e-12)
+    assert model.turnon_deficit(p, "UP", 1e-6) == pytest.approx(5.5e-9, rel=1e-12)
+    assert model.turnon_deficit(p, "DN", 10e-9) == pytest.approx(0.0, abs=1e-21)
+    assert model.turnon_deficit(p, "DN", 25e-9) == pytest.approx(6.375e-9, rel=1e-12)
+    assert model.turnon_deficit(p, "DN", 1e-6) == pytest.approx(10.5e-9, rel=1e-12)
+    with pytest.raises(ValueError):
+        model.turnon_fraction(p, "UP", -1e-9)
+    # a one-point table is steady
+    q = model.read_params(IDEAL)
+    assert model.turnon_fraction(q, "UP", 0.0) == 1.0 and model.turnon_deficit(q, "DN", 1e-6) == 0
+
+
+def test_turnon_drift_is_the_charge_missed_on_the_window():
+    # UP on over 10 ns against over 20 ns: 5 ns of charge apart on a window of 20 ns
+    a = _turnon_params([(0.0, 0.0), (10e-9, 1.0)], [(0.0, 1.0)])
+    b = _turnon_params([(0.0, 0.0), (20e-9, 1.0)], [(0.0, 1.0)])
+    assert model.turnon_drift(a, b, "UP")[0] == pytest.approx(0.25, rel=1e-9)
+    assert model.turnon_drift(b, a, "UP")[0] == pytest.approx(0.25, rel=1e-9)
+    assert model.turnon_drift(a, b, "DN") == (0.0, 0.0)
+    d, what = model.drift_pct(a, b)
+    assert d == pytest.approx(25.0, rel=1e-9) and "turn-on UP" in what
+    assert model.drift_pct(b, a)[0] == pytest.approx(25.0, rel=1e-9)
+    # the largest difference inside a piece, where the lines cross: 0.5 against t / 20 ns
+    # cross at 10 ns, where the deficits are 5 and 7.5 ns (at 0 and 20 ns they agree):
+    # 2.5 ns on 20 ns, and the same on DN, in both orders
+    c = _turnon_params([(0.0, 0.5), (20e-9, 0.5)], [(0.0, 0.0), (20e-9, 1.0)])
+    e = _turnon_params([(0.0, 0.0), (20e-9, 1.0)], [(0.0, 0.5), (20e-9, 0.5)])
+    for x, y in ((c, e), (e, c)):
+        for dd in ("UP", "DN"):
+            share, t = model.turnon_drift(x, y, dd)
+            assert share == pytest.approx(0.125, rel=1e-9) and t == pytest.approx(10e-9)
+    # two tables whose times are a rounding apart (15 x 1e-9 against 15e-9) and the same
+    # fractions: no drift, and no piece between points a rounding apart
+    f = _turnon_params([(0.0, 0.0), (15e-9, 0.5), (20e-9, 1.0)], [(0.0, 1.0)])
+    g = _turnon_params([(0.0, 0.0), (15 * 1e-9, 0.5), (20e-9, 1.0)], [(0.0, 1.0)])
+    assert 15 * 1e-9 != 15e-9 and g.turnon["UP"][0][1] == 15 * 1e-9
+    assert model.turnon_drift(f, g, "UP")[0] == pytest.approx(0.0, abs=1e-12)
+    # the same table: no drift
+    assert model.drift_pct(c, _turnon_params([(0.0, 0.5), (20e-9, 0.5)],
+                                             [(0.0, 0.0), (20e-9, 1.0)])) == (0.0, "")
+
+
+def _turnon_run(tmp_path, up, dn, direction, on_at_0=False):
+    """The charge (C) the model's pump delivers in tests/cases/pll_model_turnon_tb.sv: en_cp
+    on over 50 .. 350 ns, one command held set (the filter's C1 + C2 = 42 pF)."""
+    tool("iverilog")
+    path = tmp_path / f"turnon_{direction}_{len(up)}_{len(dn)}_{on_at_0}.txt"
+    path.write_text(_turnon_text(up, dn))
+    vvp = logic.compile_sv([CASES / "pll_model_turnon_tb.sv", ROOT / "model" / "pll_model.sv"],
+                           tmp_path, "turnon_tb")
+    args = ["vvp", "-n", str(vvp), f"+model_params={path}", f"+tb_dir={direction}",
+            "+model_vctrl0=0.55"] + (["+tb_on_at_0"] if on_at_0 else [])
+    proc = subprocess.run(args, capture_output=True, text=True, cwd=tmp_path)
+    assert "tb_done" in proc.stdout and "error" not in proc.stdout, proc.stdout + proc.stderr
+    m = re.search(r"^turnon v_start (\S+) v_end (\S+)$", proc.stdout, re.MULTILINE)
+    return 42e-12 * (float(m.group(2)) - float(m.group(1)))
+
+
+def test_sv_pump_follows_its_turnon_tables(tmp_path):
+    i_cp, on = 30e-6, 300e-9
+    # off for 100.5 ns (UP) and 40.5 ns (DN) of the 300 ns: a swapped table gives the other
+    q_up = _turnon_run(tmp_path, STEP_UP, STEP_DN, "up")
+    q_dn = _turnon_run(tmp_path, STEP_UP, STEP_DN, "dn")
+    assert q_up == pytest.approx(i_cp * (on - 100.5e-9), rel=1e-6)
+    assert q_dn == pytest.approx(-i_cp * (on - 40.5e-9), rel=1e-6)
+    # unequal pieces rising then falling (UP) and falling then rising (DN), 1 after the
+    # last point (holding the last point's 0.9 would give 30 uA x 270.5 ns on UP)
+    q_up = _turnon_run(tmp_path, TURNON_UP, TURNON_DN, "up")
+    q_dn = _turnon_run(tmp_path, TURNON_UP, TURNON_DN, "dn")
+    assert q_up == pytest.approx(i_cp * (on - 5.5e-9), rel=1e-6)
+    assert q_dn == pytest.approx(-i_cp * (on - 10.5e-9), rel=1e-6)
+    p = _turnon_params(TURNON_UP, TURNON_DN)
+    assert q_up == pytest.approx(i_cp * (on - model.turnon_deficit(p, "UP", on)), rel=1e-6)
+    # a pump on from time 0 is steady: UP set at 10 ns, on to 350 ns
+    q0 = _turnon_run(tmp_path, STEP_UP, STEP_DN, "up", on_at_0=True)
+    assert q0 == pytest.approx(i_cp * 340e-9, rel=1e-6)
 
 
 # ---------------------------------------------------------------- ring and pump
@@ -536,6 +657,44 @@ def test_divider_figures_known_answer():
         blocks.divider_figures(t_clk, t_en, np.array([t_clk[4] + 1.5e-9]), 12)
     with pytest.raises(SpiceError):
         blocks.divider_figures(t_clk, t_en, np.array([]), 12)
+
+
+def _turnon_waves(sign=1, t_end=1.1e-6, tau=10e-9, steady=30e-6, second_en=False):
+    # en: a 1 ns ramp 0 .. 1.2 V from 19.5 ns (vdd/2 at 20 ns); the current 0 before en's
+    # crossing, steady (1 - exp(-t / tau)) after it; into the output for UP (sign +1), out
+    # of it for DN (i(vout) negative)
+    t = np.linspace(0.0, t_end, 220001)
+    v_en = np.clip((t - 19.5e-9) / 1e-9, 0.0, 1.0) * 1.2
+    if second_en:
+        v_en = np.where(t > 600e-9, 0.0, v_en) + np.where(t > 700e-9, 1.2, 0.0)
+    i = np.where(t > 20e-9, steady * (1 - np.exp(-(t - 20e-9) / tau)), 0.0)
+    return t, v_en, sign * i
+
+
+def test_turnon_table_known_answer():
+    for sign in (1, -1):
+        t, v_en, i = _turnon_waves(sign)
+        tab = blocks.turnon_table(t, v_en, i, 1.2, sign)
+        assert [g for g, _ in tab] == list(blocks.TURNON_GRID_S)
+        for g, x in tab:
+            assert x == pytest.approx(1 - math.exp(-g / 10e-9), abs=1e-4), g
+    # a slower turn-on reads slower: tau 20 ns gives 1 - e^-0.5 at 10 ns, not 1 - e^-1
+    tab = dict(blocks.turnon_table(*_turnon_waves(tau=20e-9)[:3], 1.2, 1))
+    assert tab[10e-9] == pytest.approx(1 - math.exp(-0.5), abs=1e-4)
+
+
+@pytest.mark.parametrize("kw,sign", [
+    ({}, -1),                          # UP read as DN: the steady current is negative
+    ({"sign": -1}, 1),                 # DN read as UP
+    ({"t_end": 380e-9}, 1),            # the steady tail starts before the last grid point
+    ({"second_en": True}, 1),          # en rises twice
+])
+def test_turnon_table_refuses_a_bad_run(kw, sign):
+    t, v_en, i = _turnon_waves(**kw)
+    with pytest.raises(SpiceError):
+        blocks.turnon_table(t, v_en, i, 1.2, sign)
+    with pytest.raises(SpiceError):
+        blocks.turnon_table(t, v_en[:-1], i, 1.2, 1)
 
 
 def test_start_delay_known_answer():

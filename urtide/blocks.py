@@ -18,7 +18,9 @@ What is measured, and on which circuit:
   pump      the pump (cells/cp.sch) fed by the bias block's ib_cp, UP and DN commands
             through kit inverters as in benches/cp_match.sp, its output held by a source:
             each leg alone (codes 1, 2, 4, 8), UP and DN currents from 0 V to vdd
-            (pump_legs, dc sweeps).
+            (pump_legs, dc sweeps); at code 1100, output at vhold, UP or DN static,
+            en rising: each current against time after en, as a fraction of its
+            steady value (pump_turnon, transients).
   pfd+pump  the PFD (cells/pfd.sch) driving the pump, ref and fb from 100 ps sources
             through kit buffers with their edges aligned, the output held at vhold: the
             reset overlap (the narrower of the up and dn pulses) and the net charge into
@@ -289,6 +291,85 @@ def pump_legs(env, folder):
             if VMIN <= v <= VMAX:
                 _check(up > 0 and dn > 0, f"leg {k} at {v} V: UP {up!r} A, DN {dn!r} A")
         out[k] = (points, ups, dns)
+    return out
+
+
+# The pump's turn-on (pump_turnon): the table's times after en's vdd/2 crossing (s), its code
+# (1100, the register block's at every N), when en rises, how long the run goes on after
+# it and the tail whose mean is the steady current. The steady tail starts 630 ns after the
+# last grid point: the pump is within 2 % of its current 77 to 130 ns after en (cells/cp.sch).
+# The grid is dense where the currents move: at tt, the charge of the table's line (linear
+# between its points) differs from the run's waveform's by at most 0.39 ns of the steady
+# current (UP) and 0.18 ns (DN) at any time up to 320 ns, against 1.05 and 0.18 ns with the
+# nine points 0, 2, 5, 10, 20, 40, 80, 160, 320 ns.
+TURNON_GRID_S = (0.0, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 15e-9, 20e-9, 25e-9, 30e-9, 40e-9, 50e-9,
+                 60e-9, 80e-9, 120e-9, 160e-9, 320e-9)
+TURNON_CODE = 12
+TURNON_EN_S = 20e-9
+TURNON_RUN_S = 1e-6
+TURNON_TAIL_S = 50e-9
+# gear with a 1 ns largest step: the run is a microsecond of slow settling after a fast edge
+TURNON_OPTIONS = ".options method=gear"
+TURNON_MAX_STEP = "1n"
+TURNON_WAVES = ["v(en)", "i(vout)"]
+
+
+def turnon_table(t, v_en, i_out, vdd, sign, grid=TURNON_GRID_S, tail_s=TURNON_TAIL_S):
+    """The turn-on table of one run: [(t_k, i(t_en + t_k) / i_steady)] for t_k in grid.
+
+    t, v_en, i_out: the run's time, en at the pump's pin and i(vout); sign +1 for UP (the
+    current into the held output), -1 for DN. t_en is en's one rising vdd/2 crossing; the
+    current is interpolated linearly between samples; i_steady is its time average over the
+    run's last tail_s (urtide.measure.window_mean), which must start after the last grid
+    point and be positive."""
+    t = np.asarray(t, dtype=float)
+    i = sign * np.asarray(i_out, dtype=float)
+    _check(sign in (1, -1), f"sign {sign!r} is not +1 or -1")
+    _check(t.ndim == 1 and t.size >= 2 and t.shape == i.shape == np.shape(v_en),
+           "turn-on waveforms of unequal lengths")
+    _check(bool(np.all(np.diff(t) > 0)), "turn-on run: time not increasing")
+    t_en = measure.crossings(t, v_en, vdd / 2, "rise")
+    _check(len(t_en) == 1, f"en crossed vdd/2 rising {len(t_en)} times")
+    t_en = float(t_en[0])
+    _check(bool(np.all(np.diff(grid) > 0)) and grid[0] == 0.0,
+           "the turn-on grid must start at 0 and rise")
+    t_tail = t[-1] - tail_s
+    _check(t_en + grid[-1] < t_tail, f"the steady tail ({t_tail * 1e9:.1f} ns) does not "
+           f"start after the last grid point ({(t_en + grid[-1]) * 1e9:.1f} ns)")
+    steady = measure.window_mean(t, i, t_tail, t[-1])
+    _check(steady > 0, f"steady current {steady!r} A is not positive")
+    return [(float(g), float(np.interp(t_en + g, t, i)) / steady) for g in grid]
+
+
+def pump_turnon(env, folder, vout):
+    """The pump's UP and DN current after en rises: {"UP": table, "DN": table}, each
+    turnon_table's [(t after en, fraction of the steady current)].
+
+    The pump deck of pump_legs at code TURNON_CODE, output held at vout (the filter's
+    operating level, vhold), UP (DN) static from the start: en low at the operating point,
+    rising at TURNON_EN_S from a 100 ps edge through the stimulus' 1 kOhm; a transient of
+    TURNON_RUN_S after it for each direction."""
+    vdd = env["vdd"]
+    tstop = TURNON_EN_S + TURNON_RUN_S
+    en = f"pulse(0 {{vdd}} {TURNON_EN_S - 50e-12:.4e} 100p 100p 1 2)"
+    lines = [f"* pump turn-on: UP and DN current after en rises, code {TURNON_CODE}, corner "
+             f"{env['SIGNOFF_CORNER']}",
+             "* measures: v(en) and i(vout) (wrdata), UP static, then DN static",
+             *corner_includes(env), KIT_CELLS, TURNON_OPTIONS] + _pump_stimulus(False, en=en)
+    _check("vout out 0 dc 0.575" in lines, "the pump stimulus has no held output")
+    lines = [ln.replace("vout out 0 dc 0.575", f"vout out 0 dc {vout:.4f}") for ln in lines]
+    ctl = [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale",
+           "set wr_vecnames", "save " + " ".join(TURNON_WAVES)] + set_icp(TURNON_CODE, vdd)
+    for name, (su, sd) in (("UP", (vdd, 0.0)), ("DN", (0.0, vdd))):
+        ctl += [f"alter vsu dc = {su}", f"alter vsd dc = {sd}",
+                f"tran 0.2n {tstop:.4e} 0 {TURNON_MAX_STEP}",
+                f"wrdata turnon_{name}.txt " + " ".join(TURNON_WAVES), "destroy all"]
+    ctl += ["echo urtide_done", ".endc", ".end"]
+    run("\n".join(lines + ctl) + "\n", folder, name="pump_turnon")
+    out = {}
+    for name, sign in (("UP", 1), ("DN", -1)):
+        w = read_wrdata(Path(folder) / f"turnon_{name}.txt", TURNON_WAVES)
+        out[name] = turnon_table(w["time"], w["v(en)"], w["i(vout)"], vdd, sign)
     return out
 
 

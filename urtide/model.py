@@ -42,7 +42,8 @@ The second-order loop without C2 (closed forms, used by the tests):
 Parameter files (model/params/{tt,ss,ff}.txt): read_params; the format is written in each
 file's header and in model/pll_model.sv, which reads the same file. The ring's curve
 f(band, vctrl) and the pump's current are interpolated here exactly as the SystemVerilog
-model does (ring_frequency, pump_current).
+model does (ring_frequency, pump_current), and so is the pump's turn-on after en_cp rises
+(turnon_fraction; turnon_deficit is the charge it misses against the steady current).
 
 The step comparison: step_start is the model's start from the transistor loop's (urtide.logic
 sv_phase_errors runs the SystemVerilog model from it), step_error_pct the largest difference
@@ -63,7 +64,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PARAMS_DIR = ROOT / "model" / "params"
 
 NBAND = 32
-MAXP = 24                    # points a band or a leg at most (as the SystemVerilog model)
+MAXP = 24                    # points a band, a leg or a turn-on table at most (as the
+                             # SystemVerilog model)
+TURNON = ("UP", "DN")        # the pump's two turn-on tables
 SCALARS = ("r1_ohm", "c1_f", "c2_f", "vhold_v", "rhold_ohm", "pfd_overlap_s",
            "div_delay_s", "div_first_cycles", "ring_start_s")
 # A band's frequency is floored at this share of its lowest point, as model/pll_model.sv
@@ -79,6 +82,7 @@ class Params:
     scalars: dict = field(default_factory=dict)
     ring: dict = field(default_factory=dict)      # band -> (list of vctrl, list of f)
     legs: dict = field(default_factory=dict)      # bit -> (vctrl, i_up, i_dn) lists
+    turnon: dict = field(default_factory=dict)    # "UP"/"DN" -> (list of t, list of fraction)
     qnet: dict = field(default_factory=dict)      # pump code -> charge per cycle (C)
     header: list = field(default_factory=list)    # the comment lines at the file's head
 
@@ -114,9 +118,12 @@ def parse_params(text, path="<text>"):
       scalar NAME VALUE            NAME one of SCALARS, each exactly once
       ring BAND VCTRL_V FREQ_HZ    BAND 0..31, f > 0, a band's points in rising vctrl
       leg BIT VCTRL_V IUP_A IDN_A  BIT 0..3, currents >= 0, points in rising vctrl
+      turnon DIR T_S FRACTION      DIR UP or DN: the pump's current T_S after en_cp rises as
+                                   a fraction of its steady value (turnon_fraction); points
+                                   in rising time, the first at 0
       qnet CODE CHARGE_C           CODE 0..15, once each
-    Every band and every leg needs at least one point, and some band three (to lend
-    its shape to the bands measured at one point).
+    Every band and every leg needs at least one point, some band three (to lend its shape
+    to the bands measured at one point), and UP and DN a turn-on table each.
     """
     p = Params()
     for lineno, line in enumerate(text.splitlines(), 1):
@@ -124,7 +131,7 @@ def parse_params(text, path="<text>"):
         if not f:
             continue
         if f[0].startswith("#"):
-            if not p.scalars and not p.ring and not p.legs and not p.qnet:
+            if not p.scalars and not p.ring and not p.legs and not p.turnon and not p.qnet:
                 p.header.append(line)
             continue
         kind = f[0]
@@ -165,6 +172,20 @@ def parse_params(text, path="<text>"):
             vs.append(v)
             ius.append(iu)
             ids.append(idn)
+        elif kind == "turnon":
+            if len(f) != 4 or f[1] not in TURNON:
+                raise ParamError(f"{path} line {lineno}: 'turnon UP|DN T_S FRACTION' expected")
+            t, x = _num(f[2], path, lineno), _num(f[3], path, lineno)
+            ts, xs = p.turnon.setdefault(f[1], ([], []))
+            if not ts and t != 0:
+                raise ParamError(f"{path} line {lineno}: turn-on {f[1]} does not start at 0 s")
+            if ts and not t > ts[-1]:
+                raise ParamError(f"{path} line {lineno}: turn-on {f[1]} points not in rising "
+                                 "time")
+            if len(ts) >= MAXP:
+                raise ParamError(f"{path} line {lineno}: turn-on {f[1]} has over {MAXP} points")
+            ts.append(t)
+            xs.append(x)
         elif kind == "qnet":
             if len(f) != 3:
                 raise ParamError(f"{path} line {lineno}: 'qnet CODE CHARGE_C' expected")
@@ -191,6 +212,9 @@ def parse_params(text, path="<text>"):
     for k in range(4):
         if k not in p.legs:
             raise ParamError(f"{path}: pump leg {k} has no point")
+    for d in TURNON:
+        if d not in p.turnon:
+            raise ParamError(f"{path}: the pump's turn-on {d} has no point")
     return p
 
 
@@ -204,7 +228,7 @@ def read_params(path):
 
 def format_params(p, header_lines):
     """The text of a parameter file: header_lines (each made a comment), the format's
-    description, then the records in the order scalars, ring, leg, qnet."""
+    description, then the records in the order scalars, ring, leg, turnon, qnet."""
     out = ["# " + h if not h.startswith("#") else h for h in header_lines]
     out += [
         "#",
@@ -214,6 +238,9 @@ def format_params(p, header_lines):
         "#                                     div_delay_s div_first_cycles ring_start_s",
         "#   ring BAND VCTRL_V FREQ_HZ         ring frequency; a band's points in rising vctrl",
         "#   leg BIT VCTRL_V IUP_A IDN_A       pump leg BIT (weight 2^BIT) alone, UP and DN currents",
+        "#   turnon UP|DN T_S FRACTION         pump current T_S after en_cp rises over its steady",
+        "#                                     value; points in rising time from 0, linear between",
+        "#                                     them, 1 from the last point on",
         "#   qnet CODE CHARGE_C                net charge into vctrl per reference cycle, aligned edges",
     ]
     for n in SCALARS:
@@ -224,6 +251,9 @@ def format_params(p, header_lines):
     for k in sorted(p.legs):
         for v, iu, idn in zip(*p.legs[k]):
             out.append(f"leg {k} {v:.9g} {iu:.9e} {idn:.9e}")
+    for d in TURNON:
+        for t, x in zip(*p.turnon[d]):
+            out.append(f"turnon {d} {t:.9g} {x:.9e}")
     for c in sorted(p.qnet):
         out.append(f"qnet {c} {p.qnet[c]:.9e}")
     text = "\n".join(out) + "\n"
@@ -244,7 +274,12 @@ def drift_pct(committed, fresh, qnet_codes=None):
     moves in one reset overlap, I_up * pfd_overlap_s (the charge scale of a cycle), for
     the codes in qnet_codes (the measured ones: the others are drawn from them, and a code
     far from them would magnify their change) or, by default, every code. Both sets must
-    hold net charges of the same codes.
+    hold net charges of the same codes. The pump's turn-on, UP and DN: the charge it misses
+    against its steady current up to each time, compared over the window of the tables
+    (up to 320 ns) on the window's steady charge (turnon_drift): the charge is what the
+    loop's wake sees, and a point's fraction on the steep part of the turn-on would count
+    a shift of a fraction of a nanosecond, which moves no charge to speak of, as a change
+    of several %.
     Returns (pct, what): the largest difference and the name of the value.
     """
     worst = (0.0, "")
@@ -282,6 +317,9 @@ def drift_pct(committed, fresh, qnet_codes=None):
         if not scale > 0:
             raise ValueError(f"code {c}: no charge scale (I_up {iup!r})")
         put(100 * abs(fresh.qnet[c] - committed.qnet[c]) / scale, f"qnet of code {c}")
+    for direction in TURNON:
+        share, t = turnon_drift(committed, fresh, direction)
+        put(100 * share, f"turn-on {direction} charge by {t * 1e9:.1f} ns")
     return worst
 
 
@@ -407,6 +445,67 @@ def pump_current(p, code, vctrl):
             iu += float(np.interp(vctrl, v, u))
             idn += float(np.interp(vctrl, v, d))
     return iu, idn
+
+
+def turnon_fraction(p, direction, tau):
+    """The pump's UP or DN current tau seconds after en_cp rises, as a fraction of its
+    steady value, as model/pll_model.sv scales the pump by it (module header): linear
+    between the table's points (the first at 0), 1 from the last point on (the steady
+    current, which the leg records give). A pump on from the simulation's start is steady."""
+    ts, xs = p.turnon[direction]
+    if not (math.isfinite(tau) and tau >= 0):
+        raise ValueError(f"turn-on time {tau!r} is not a time after en_cp's rise")
+    if tau >= ts[-1]:
+        return 1.0
+    i = 0
+    while tau >= ts[i + 1]:
+        i += 1
+    return xs[i] + (xs[i + 1] - xs[i]) * (tau - ts[i]) / (ts[i + 1] - ts[i])
+
+
+def turnon_deficit(p, direction, tau):
+    """The charge that the turn-on misses in the first tau seconds after en_cp rises, in
+    seconds of the steady current: the integral of 1 - turnon_fraction from 0 to tau (exact:
+    trapezoids between the points, nothing after the last)."""
+    ts, xs = p.turnon[direction]
+    if not (math.isfinite(tau) and tau >= 0):
+        raise ValueError(f"turn-on time {tau!r} is not a time after en_cp's rise")
+    total = 0.0
+    for i in range(len(ts) - 1):
+        if tau <= ts[i]:
+            break
+        b = min(ts[i + 1], tau)
+        xb = xs[i] + (xs[i + 1] - xs[i]) * (b - ts[i]) / (ts[i + 1] - ts[i])
+        total += (b - ts[i]) * (1 - 0.5 * (xs[i] + xb))
+    return total
+
+
+def turnon_drift(a, b, direction):
+    """(share, t): the largest difference of turnon_deficit between sets a and b over the
+    window from 0 to the later of their tables' last points, on the steady charge of that
+    window (the window's length; share 0 for two tables that end at 0), and the time of it.
+    Exact: between the two tables' points both fractions are lines, so the difference of
+    the deficits is largest at a point or where the two lines cross."""
+    window = max(a.turnon[direction][0][-1], b.turnon[direction][0][-1])
+    if window == 0:
+        return 0.0, 0.0
+    times = sorted(set(a.turnon[direction][0]) | set(b.turnon[direction][0]))
+    cands = list(times)
+    for t0, t1 in zip(times, times[1:]):
+        tm = 0.5 * (t0 + t1)
+        if not t0 < tm < t1:
+            continue          # two points a rounding apart: no piece between them
+        g0, gm = (turnon_fraction(a, direction, x) - turnon_fraction(b, direction, x)
+                  for x in (t0, tm))
+        slope = (gm - g0) / (tm - t0)
+        if slope != 0:
+            tc = t0 - g0 / slope
+            if t0 < tc < t1:
+                cands.append(tc)
+    best = max(cands, key=lambda t: abs(turnon_deficit(a, direction, t)
+                                        - turnon_deficit(b, direction, t)))
+    d = abs(turnon_deficit(a, direction, best) - turnon_deficit(b, direction, best))
+    return d / window, best
 
 
 # ---------------------------------------------------------------- continuous time (2.3)

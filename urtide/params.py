@@ -20,6 +20,9 @@ What the set holds, and from which circuit (urtide/blocks.py has the decks):
                         at vhold -/+ 0.09 V on the side where the band locks
                         (blocks.window_points)
   leg K V IUP IDN       each pump leg alone, at blocks.LEG_POINTS and vdd, fed by the bias block
+  turnon D T F          the pump's UP and DN current after en rises, at code 1100, output at
+                        vhold, the other command off: fractions of the steady current at
+                        blocks.TURNON_GRID_S (blocks.pump_turnon)
   qnet C Q              net charge per reference cycle of the PFD driving the pump at
                         aligned edges, output at vhold: measured at the smallest and the
                         largest code of the register block's pump code table; every other
@@ -72,11 +75,12 @@ def _timed(info):
 
 
 def _scalar_runs(env, folder, step):
-    """(vhold, rhold), (r1, c1, c2) and the pump's legs."""
+    """(vhold, rhold), (r1, c1, c2), the pump's legs and its turn-on (output at vhold)."""
     hold = step("hold", lambda: blocks.hold_values(env, folder))
     lpf = step("lpf", lambda: blocks.filter_values(env, folder))
     legs = step("legs", lambda: blocks.pump_legs(env, folder))
-    return hold, lpf, legs
+    turnon = step("turnon", lambda: blocks.pump_turnon(env, folder, hold[0]))
+    return hold, lpf, (legs, turnon)
 
 
 def _timing_runs(env, folder, step, band, vhold, qnet_codes):
@@ -105,7 +109,7 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_COD
     folder = Path(folder)
     info = {}
     step = _timed(info)
-    (vhold, rhold), lpf, legs = _scalar_runs(env, folder, step)
+    (vhold, rhold), lpf, pump = _scalar_runs(env, folder, step)
 
     def guess_vhold(code):
         if committed is not None:
@@ -143,7 +147,7 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_COD
         pts.update(curves.get(c, {}))
         vs = sorted(pts)
         points[c] = (vs, [pts[v] for v in vs])
-    p = _assemble(vhold, rhold, lpf, legs, timing, points)
+    p = _assemble(vhold, rhold, lpf, pump, timing, points)
     info["pairs"] = pairs
     info["qnet_codes"] = timing[1]
     return p, info
@@ -155,8 +159,8 @@ def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_
 
     The step from a preset start stays in one band: the set holds that band measured as
     measure_corner measures it (at vhold, at the window's ends and at vhold -/+ INNER_DV),
-    and every scalar, leg and net charge measured as there; the other 31 bands, which the
-    step never reads, are the committed set's, and info["copied_bands"] says so. This
+    and every scalar, leg, turn-on and net charge measured as there; the other 31 bands,
+    which the step never reads, are the committed set's, and info["copied_bands"] says so. This
     skips the vhold sweep of all 32 bands and the window runs of the other nine bands,
     most of measure_corner's simulation time."""
     folder = Path(folder)
@@ -164,7 +168,7 @@ def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_
     step = _timed(info)
     if band not in ring.CODES:
         raise ValueError(f"band {band!r} is not a band code")
-    (vhold, rhold), lpf, legs = _scalar_runs(env, folder, step)
+    (vhold, rhold), lpf, pump = _scalar_runs(env, folder, step)
     f_guess = model.ring_frequency(committed, band, vhold)
     f_vhold = {band: step("ring_vhold", lambda: ring.band_table(
         env, [(band, vhold)], folder, "ring_vhold_band", lambda c, v: f_guess)[(band, vhold)]["f"])}
@@ -183,16 +187,16 @@ def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_
     pts.update(curves[band])
     vs = sorted(pts)
     points[band] = (vs, [pts[v] for v in vs])
-    p = _assemble(vhold, rhold, lpf, legs, timing, points)
+    p = _assemble(vhold, rhold, lpf, pump, timing, points)
     info["pairs"] = {}
     info["qnet_codes"] = timing[1]
     info["copied_bands"] = [c for c in ring.CODES if c != band]
     return p, info
 
 
-def _assemble(vhold, rhold, lpf, legs, timing, points):
-    """A parameter set from its measured parts: the hold, the filter (r1, c1, c2), the legs,
-    _timing_runs' facts (the net charges measured, the other codes on their line) and each
+def _assemble(vhold, rhold, lpf, pump, timing, points):
+    """A parameter set from its measured parts: the hold, the filter (r1, c1, c2), the pump
+    (its legs and its turn-on tables), _timing_runs' facts (the net charges measured, the other codes on their line) and each
     band's (vctrl list, frequency list); it must read back."""
     r1, c1, c2 = lpf
     start_s, _, overlap, q, (div_delay, div_first) = timing
@@ -201,7 +205,9 @@ def _assemble(vhold, rhold, lpf, legs, timing, points):
                      pfd_overlap_s=overlap, div_delay_s=div_delay,
                      div_first_cycles=div_first, ring_start_s=start_s)
     p.ring = dict(points)
+    legs, turnon = pump
     p.legs = {k: legs[k] for k in range(4)}
+    p.turnon = {d: ([t for t, _ in turnon[d]], [x for _, x in turnon[d]]) for d in model.TURNON}
     for code in range(1, 16):
         p.qnet[code] = qnet_line(q, code)
     model.parse_params(model.format_params(p, ["check"]))

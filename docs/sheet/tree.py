@@ -166,7 +166,8 @@ REGISTERS = [
          "(en_ring low), else through RESTART (4 cycles with en_ring low; anew if one is under "
          "way); ignored in BIAS and while the standby bit is set; reads 0"),
         ("1", "standby", "r/w", "standby_q",
-         "1: standby (ring, pump and divider off, bias on, band code kept)"),
+         "1: standby (ring, pump and divider off, the pump's bias and amplifier "
+         "kept on for the wake; bias on, band code kept)"),
         ("2", "manual", "r/w", "manual_q", "1: no search, use the band register"),
         ("3", "lol_restart", "r/w", "lolr_q",
          "after a loss of lock: 1 restarts the search, 0 keeps the band with the loop running"),

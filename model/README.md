@@ -24,11 +24,24 @@ starts with `#` is a comment (the generated header is comments).
                                  div_delay_s div_first_cycles ring_start_s (each once)
     ring BAND VCTRL_V FREQ_HZ    band 0..31, a band's points in rising vctrl
     leg BIT VCTRL_V IUP_A IDN_A  pump leg BIT (weight 2^BIT) alone, points in rising vctrl
+    turnon UP|DN T_S FRACTION    the pump's UP (DN) current T_S after en_cp rises, as a
+                                 fraction of its steady value; points in rising time, the
+                                 first at 0
     qnet CODE CHARGE_C           net charge into vctrl per reference cycle at aligned edges
 
-Every band and leg needs a point, some band three. A record outside this grammar, a number
+Every band and leg needs a point, some band three, and UP and DN a turn-on table each. A record outside this grammar, a number
 that is not a whole decimal number (`7.5k`), a point out of order or a missing scalar stops
 both readers (tests/test_model.py holds them to the same garbled files).
+
+The turn-on tables are measured at code 1100 with the output at vhold and the other command
+off, the current's steady value being its mean over the run's last 50 ns
+(`urtide.blocks.pump_turnon`). The model scales the pump's UP and DN currents by them from
+en_cp's rise: linear between the points, 1 from the last point on (the steady current, which
+the leg records give); a pump whose en_cp is high from time 0 is steady
+(`urtide.model.turnon_fraction` is the same rule). A fraction may be negative (the kick at
+en's edge) or above 1 (the overshoot). The parameter check (`urtide.model.drift_pct`) compares
+the tables as the charge they miss against the steady current up to each time, over the
+tables' window, on the steady charge of that window (`urtide.model.turnon_drift`).
 
 ## Starting the model for a phase step
 

@@ -60,7 +60,7 @@ from the next state, so no output glitches on a state change.
 | RELEASE | 0 0 1 0 | One reference cycle: the hold is released with the pump and the divider still off (vctrl floats at vhold). |
 | TRACK | 0 1 1 1 | The loop runs; the lock detector drives `locked`. The pump and the divider come on at the same rising edge of the reference, the one that enters TRACK (the release rule, below). |
 | WAKE | 1 0 1 0 | After standby: the ring restarts (WAKE_CYCLES = 2), then RELEASE. |
-| STANDBY | 1 0 0 0 | Ring, pump and divider off; bias on; the band code is kept and the filter is held at vhold. |
+| STANDBY | 1 0 0 0 | Ring, pump and divider off (the pump's legs: its bias and replica amplifier stay on, so that it turns on within tens of ns at the wake, cells/cp.sch); bias on; the band code is kept and the filter is held at vhold. |
 | FAIL | 1 0 0 0 | The search failed (`search_fail`, the end-band trial below). |
 | RESTART | 1 0 0 0 | RESTART_CYCLES = 4 (80 ns), then RING: every entry to RING from a state with en_ring high (a loss of lock with lol_restart = 1, a start write, a lost reference, the restarts below) comes through here; from BIAS, STANDBY and FAIL (en_ring already low) RING follows at once. |
 

@@ -94,3 +94,11 @@ Written for tests/test_ldo.py (urtide/ldo.py, the helpers of bench ldo_loop):
   subcircuit `other` that also holds a device XMP. Known answers: the pass device XMP's gate is
   ng (which the replica XM6 shares); Tian's probe goes into ldo alone and changes XMP's gate
   only.
+
+Written for tests/test_model.py (the loop model, model/pll_model.sv):
+
+- `pll_model_turnon_tb.sv`: the model at pump code 12 with one command held set (UP from one
+  reference edge with fb stopped, or DN from fb's first edge with no reference edge) and
+  en_cp on from 50 to 350 ns (or from time 0), then 1 us for the filter to settle; it prints
+  vctrl at the start and at the end, whose difference times C1 + C2 is the charge the pump
+  delivered. The test gives it turn-on tables with known charges (typed in its comments).
