@@ -4,7 +4,10 @@ Urtide cosim_smoke: pll_ctrl co-simulated in ngspice through d_cosim (Icarus)
 *   en_cp}),
 *   codes_valid_ns (first time en_ring is high: when the logic's values reach the
 *   analog side), codes_steady (1 = no code moves after that), locked_at_us (when
-*   locked rises; the deck stops with an error if it never rises or falls again)
+*   locked rises; the deck stops with an error if it never rises or falls again),
+*   ref_ok_at_ns (when ref_ok, the fb-domain watchdog's flop, rises: 0 out of reset, up
+*   at the 3rd fb edge after the reference's Gray pair first moves; the deck stops with
+*   an error if it never rises or falls again)
 * For the logic built with -DSTART_TRACKING, the start that the transistor loop uses:
 * pll_ctrl starts in TRACK (hold 0, en_cp, en_ring, en_div 1, the preset codes) and its
 * lock detector raises locked at the 27th reference rising edge after its reset is
@@ -46,17 +49,18 @@ ain [ref fb rst] [ref_d fb_d rst_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * The logic: din = {clk_ref, fb, rst}, dout = {band[4:0], icp[3:0], s[2:0], hold,
-* en_cp, en_ring, en_div, en_reg, locked, search_fail}; first node = most significant bit
+* en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok}; first node = most
+* significant bit
 actrl [ref_d fb_d rst_d]
 + [band4_d band3_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d s2_d s1_d s0_d
-+  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d] pll_ctrl_cosim
++  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d ref_ok_d] pll_ctrl_cosim
 .model pll_ctrl_cosim d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p
 
 * Out of the logic
 aout [band4_d band3_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d s2_d s1_d s0_d
-+  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d]
++  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d ref_ok_d]
 + [band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 s2 s1 s0
-+  hold en_cp en_ring en_div en_reg locked search_fail] from_logic
++  hold en_cp en_ring en_div en_reg locked search_fail ref_ok] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 cl4 band4 0 10f
 cl3 band3 0 10f
@@ -77,6 +81,7 @@ ced en_div 0 10f
 cerg en_reg 0 10f
 clk locked 0 10f
 csf search_fail 0 10f
+cro ref_ok 0 10f
 
 .options method=trap
 
@@ -101,6 +106,7 @@ let en_w = (v(en_reg) gt vth)*8 + (v(en_div) gt vth)*4 + (v(en_ring) gt vth)*2 +
 let hold_w = v(hold) gt vth
 let sf_w = v(search_fail) gt vth
 let lk_w = v(locked) gt vth
+let rk_w = v(ref_ok) gt vth
 let last = length(time) - 1
 let band_code = band_w[last]
 let icp_code = icp_w[last]
@@ -117,6 +123,9 @@ let codes_moved = vecmax(moved * (time gt t_valid + 50p))
 * first sample with locked high, and no fall after it
 let t_lock = vecmin(time + (1 - lk_w))
 let lock_drops = vecmax((1 - lk_w) * (time gt t_lock))
+* first sample with ref_ok high, and no fall after it
+let t_refok = vecmin(time + (1 - rk_w))
+let refok_drops = vecmax((1 - rk_w) * (time gt t_refok))
 if t_valid ge 1
   echo cosim_smoke: error: the enables never came on
   quit 1
@@ -129,9 +138,18 @@ if lock_drops gt 0
   echo cosim_smoke: error: locked fell after it rose
   quit 1
 end
+if t_refok ge 1
+  echo cosim_smoke: error: ref_ok never rose
+  quit 1
+end
+if refok_drops gt 0
+  echo cosim_smoke: error: ref_ok fell after it rose
+  quit 1
+end
 let codes_valid_ns = t_valid * 1e9
 let locked_at_us = t_lock * 1e6
 let codes_steady = 1 - (codes_moved gt 0)
+let ref_ok_at_ns = t_refok * 1e9
 echo "band_code = $&band_code"
 echo "icp_code = $&icp_code"
 echo "s_code = $&s_code"
@@ -141,5 +159,6 @@ echo "search_fail_code = $&search_fail_code"
 echo "codes_valid_ns = $&codes_valid_ns"
 echo "codes_steady = $&codes_steady"
 echo "locked_at_us = $&locked_at_us"
+echo "ref_ok_at_ns = $&ref_ok_at_ns"
 .endc
 .end

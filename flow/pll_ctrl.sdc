@@ -83,6 +83,8 @@ set_load 0.020 [get_ports en_reg]
 #   locked, search_fail, reg_rdata: the host's register interface, which is outside the
 #   IP: a kit flop's D input (a few fF) and 10 fF of wire stand for it.
 set_load 0.015 [get_ports {locked search_fail reg_rdata[*]}]
+#   ref_ok: the SoC's synchroniser, outside the IP, stood for in the same way.
+set_load 0.015 [get_ports ref_ok]
 
 # ---------------------------------------------------------- port delays (clk_ref domain)
 set outside [at_mean_arrival clk_ref]
@@ -108,6 +110,18 @@ set analog_outputs [get_ports {band[*] icp[*] s[*] hold en_cp en_ring en_div en_
 set analog_max [expr {$ref_period - 2.0}]
 set_output_delay {*}$outside -max $analog_max $analog_outputs
 set_output_delay {*}$outside -min 0.0 $analog_outputs
+
+# -------------------------------------------------------------- port delays (fb domain)
+# ref_ok: a flop of the fb domain (the watchdog's) straight to its port, NOT synchronous to
+# clk_ref: the SoC reads it through its own synchroniser, so no clock of the reader times it.
+# Its path from the flop to the port is held to 2 ns after fb's edge, as the analog
+# controls' after clk_ref's (2 ns: the -max output delay is the fb period less 2 ns), and it
+# needs no hold beyond the edge.
+set fb_outside [at_mean_arrival fb]
+set fb_outputs [get_ports ref_ok]
+set fb_out_max [expr {$fb_period - 2.0}]
+set_output_delay {*}$fb_outside -max $fb_out_max $fb_outputs
+set_output_delay {*}$fb_outside -min 0.0 $fb_outputs
 
 # --------------------------------------------------------------------- the crossings
 # The synchroniser flops by their names in the netlist; a count that differs (a renamed or

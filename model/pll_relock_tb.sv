@@ -39,7 +39,7 @@ module pll_relock_tb;
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
-  logic       hold, en_cp, en_ring, en_div, en_reg, locked, search_fail;
+  logic       hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok;
   logic       fb;
   real        vctrl_v, fvco_hz, phase_err_s;
 
@@ -53,7 +53,7 @@ module pll_relock_tb;
       .clk_ref(ref_clk), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .band(band), .icp(icp), .s(s),
       .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .en_reg(en_reg),
-      .locked(locked), .search_fail(search_fail)
+      .locked(locked), .search_fail(search_fail), .ref_ok(ref_ok)
   );
 
   pll_model model (

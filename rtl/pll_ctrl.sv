@@ -30,7 +30,9 @@
 //                     start-up holds arm only while en_ring is low; from BIAS, STANDBY
 //                     and FAIL RING follows at once
 // Every wait is counted in reference cycles, so nothing waits for an fb edge; without a
-// reference the logic does not clock, and the fb-domain watchdog forces the safe outputs.
+// reference the logic does not clock, and the fb-domain watchdog forces the safe outputs
+// and drops ref_ok (while fb runs: with no reference at power-up the logic stays in BIAS,
+// ring off, and ref_ok keeps its reset value 0).
 //
 // ------------------------------------------------------------------------ rules
 // - Release rule: the divider is released at the rising edge where the pump turns on.
@@ -71,8 +73,10 @@
 // - Clocks: clk_ref and fb cross only through the fb Gray count (two flops), the
 //   watchdog's ref_lost flag and its acknowledge (two flops each way), and the
 //   reference's 2-bit Gray pair (two fb flops; WD_EDGES = 16 fb edges without a change
-//   of it: the reference has stopped). rst_n is asynchronous and active low; its release
-//   is brought into clk_ref by two flops.
+//   of it: the reference has stopped). The port ref_ok is the fb side's own verdict, a
+//   flop on fb: 1 from the first move of the pair it sees, 0 from the edge where the flag
+//   rises. rst_n is asynchronous and active low; its release is brought into clk_ref by
+//   two flops.
 //
 // Checked by: the logic bench (benches/logic.py runs benches/logic/logic_tb.sv, closed
 // around the loop model, in a Verilator binary, and the Icarus reset test
@@ -130,7 +134,17 @@ module pll_ctrl #(
     output logic       en_div,
     output logic       en_reg,
     output logic       locked,
-    output logic       search_fail
+    output logic       search_fail,
+    // ref_ok: the reference seen running by the fb-domain watchdog. A flop clocked by fb,
+    // NOT synchronous to clk_ref (bring it into another domain through a synchroniser).
+    // Reset to 0 by rst_n; rises at the 3rd fb edge after a move of the reference's Gray
+    // pair (two synchroniser flops, then the compare), 4th if the first flop misses it;
+    // falls with the watchdog's flag, at the 20th fb edge after the last move (21st), i.e.
+    // at most the 21st fb edge after the reference's last rising edge. It changes only at
+    // fb edges: while fb does not run (ring or divider off: BIAS, RESTART, DIV_OFF,
+    // RELEASE, WAKE, STANDBY, FAIL) it keeps its last value, and out of reset it stays 0
+    // until the ring runs and the pair is seen moving (rtl/README.md, Ports).
+    output logic       ref_ok
 );
 
   // ------------------------------------------------------------------ timing
@@ -246,6 +260,7 @@ module pll_ctrl #(
   logic       ack_s1, ack_s2;            // fb domain
   logic [5:0] wd_cnt;                    // fb edges since the last change of the pair
   logic       rl_flag;                   // fb domain: the reference has stopped
+  logic       ref_ok_q;                  // fb domain: the pair seen moving (port ref_ok)
 
   always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) begin
@@ -256,6 +271,7 @@ module pll_ctrl #(
       ack_s2  <= 1'b0;
       wd_cnt  <= '0;
       rl_flag <= 1'b0;
+      ref_ok_q <= 1'b0;
     end else begin
       rg_s1  <= ref_gray;
       rg_s2  <= rg_s1;
@@ -266,6 +282,10 @@ module pll_ctrl #(
       else if (wd_cnt != WD_MAX) wd_cnt <= wd_cnt + 1'b1;
       if (wd_cnt == WD_MAX) rl_flag <= 1'b1;
       else if (ack_s2) rl_flag <= 1'b0;
+      // ref_ok: up at a move of the pair, down where the flag rises (a move seen at the
+      // edge where the count stands at WD_MAX keeps it up: the reference runs again)
+      if (rg_s2 != rg_s3) ref_ok_q <= 1'b1;
+      else if (wd_cnt == WD_MAX) ref_ok_q <= 1'b0;
     end
 
   // ============================================================ clk_ref domain
@@ -803,6 +823,7 @@ module pll_ctrl #(
   assign en_reg      = en_reg_q;
   assign locked      = locked_q & ~rl_flag;
   assign search_fail = fail_q;
+  assign ref_ok      = ref_ok_q;
 
   assign busy = (state_q == ST_BIAS) || (state_q == ST_RING) || (state_q == ST_STEP) ||
                 (state_q == ST_VERIFY) || (state_q == ST_NEAR) || (state_q == ST_DIV_OFF) ||

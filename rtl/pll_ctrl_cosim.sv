@@ -7,8 +7,11 @@
 //   din[2:0]   = {clk_ref, fb, rst}
 //                rst: active high, asynchronous; a bench that does not reset the
 //                logic ties it to 0.
-//   dout[18:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div,
-//                 en_reg, locked, search_fail}
+//   dout[19:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div,
+//                 en_reg, locked, search_fail, ref_ok}
+//                ref_ok (dout[0], the last node): the fb-domain watchdog's flop, not
+//                synchronous to clk_ref (rtl/README.md, Ports); 0 out of reset, so its
+//                preset is 0.
 // Compile defines (defaults in brackets):
 //   -DBAND=<0..31> [16]   band code out of reset
 //   -DNDIV=<8..12> [12]   N out of reset: s = N - 8, icp = pll_ctrl's pump code table
@@ -31,7 +34,7 @@
 //                         many reference edges sooner (pll_ctrl's LOCK_START).
 //   -DOP_PRESET           see "Operating point" below.
 // Plusarg (Icarus): `vvp pll_ctrl_cosim.vvp +print_preset` prints one line
-//   `preset_dout = <19 binary digits, msb first>`, the value of dout out of reset for
+//   `preset_dout = <20 binary digits, msb first>`, the value of dout out of reset for
 //   the defines given, and exits 0: the bits that a deck writes with `~`. A build
 //   for Verilator leaves it out (see below).
 // Reset: a power-on reset pulls pll_ctrl's rst_n low at simulation time 0 (the
@@ -74,7 +77,7 @@
 
 module pll_ctrl_cosim (
     input  logic [ 2:0] din,
-    output logic [18:0] dout
+    output logic [19:0] dout
 );
 
   localparam int BAND_PRESET = `BAND;
@@ -105,9 +108,10 @@ module pll_ctrl_cosim (
   logic [ 4:0] band;
   logic [ 3:0] icp;
   logic [ 2:0] s;
-  logic        hold, en_cp, en_ring, en_div, en_reg, locked, search_fail;
-  logic [18:0] codes;
-  logic [18:0] preset;  // codes out of reset, taken at 1 ps
+  logic        hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok;
+  logic [19:0] codes;
+  logic [19:0] preset;  // codes out of reset, taken at 1 ps
+  localparam logic [19:0] EN_DIV_BIT = 20'b10000;  // en_div is dout[4]
 
   assign {clk_ref, fb, rst} = din;
 
@@ -124,9 +128,9 @@ module pll_ctrl_cosim (
   initial begin
     por_n  = 1'b1;
     out_on = 1'b0;
-    preset = 19'd0;
+    preset = 20'd0;
     #0 por_n = 1'b0;
-    #1 preset = TRACKING ? (codes & ~19'b1000) : codes;  // en_div is dout[3]
+    #1 preset = TRACKING ? (codes & ~EN_DIV_BIT) : codes;
 `ifndef VERILATOR
     // Icarus only: under d_cosim a Verilator build that calls $test$plusargs hung at
     // the start of the transient (tests/test_rtl.py, ngspice 45, Verilator 5.046)
@@ -164,11 +168,13 @@ module pll_ctrl_cosim (
       .en_div     (en_div),
       .en_reg     (en_reg),
       .locked     (locked),
-      .search_fail(search_fail)
+      .search_fail(search_fail),
+      .ref_ok     (ref_ok)
   );
 
-  assign codes = {band, icp, s, hold, en_cp, en_ring, en_div, en_reg, locked, search_fail};
-  assign dout  = out_on ? (codes ^ (OP_PRESET_ON ? preset : 19'd0)) : 19'd0;
+  assign codes = {band, icp, s, hold, en_cp, en_ring, en_div, en_reg, locked, search_fail,
+                  ref_ok};
+  assign dout  = out_on ? (codes ^ (OP_PRESET_ON ? preset : 20'd0)) : 20'd0;
 
   // reg_rdata (the status word) is not brought out.
   /* verilator lint_off UNUSEDSIGNAL */

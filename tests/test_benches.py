@@ -160,7 +160,7 @@ def test_printed_leaves_out_what_was_not_measured():
 
 def test_loop_deck_takes_the_logic_outputs_in_dout_order():
     env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
-    bits = [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0]
+    bits = [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 0]
     text = loop.deck(env, bits, 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
     lines = text.splitlines()
     actrl = next(ln for ln in lines if ln.startswith("actrl "))
@@ -177,8 +177,10 @@ def test_loop_deck_takes_the_logic_outputs_in_dout_order():
     assert lines[k - 1] == "rref refs ref 50" and _devices(lines[:k - 1])[-1].startswith(
         "vref refs 0 pwl(")
     assert lines[k + 2:k + 10] == [f"cl{j} clk{j} 0 {{lane_load}}" for j in range(8)]
-    with pytest.raises(SpiceError, match="18 preset bits"):
-        loop.deck(env, bits[:18], 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
+    # ref_ok, the last output, has its own node too, driven by the logic and by nothing else
+    assert "ref_ok_d" in actrl and " ref_ok]" in next(ln for ln in lines if ln.startswith("aout "))
+    with pytest.raises(SpiceError, match="19 preset bits"):
+        loop.deck(env, bits[:19], 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
 
 
 # ------------------------------------------------------------ standby bench figures

@@ -301,8 +301,22 @@ def test_pins_cover_the_subckt_and_drift_fails(tmp_path):
 
 
 def test_ctrl_ports_cover_the_module():
-    names = [p[0].split("[")[0] for p in tree.ctrl_ports(ROOT)]
+    ports = tree.ctrl_ports(ROOT)
+    names = [p[0].split("[")[0] for p in ports]
     assert names[:3] == ["clk_ref", "rst_n", "fb"] and "reg_rdata" in names
+    # ref_ok: the last port, an output of the fb domain, not synchronous to clk_ref
+    assert ports[-1][:3] == ("ref_ok", "output", "fb clock (asynchronous to clk_ref)")
+
+
+def test_ctrl_port_missing_from_the_module_fails(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    text = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+    cut = text.replace("    output logic       search_fail,\n", "    output logic       search_fail\n")
+    cut = cut.replace("    output logic       ref_ok\n", "")
+    assert cut.count("ref_ok") == text.count("ref_ok") - 1
+    (tmp_path / "rtl" / "pll_ctrl.sv").write_text(cut)
+    with pytest.raises(common.DatasheetError, match="names ports that"):
+        tree.ctrl_ports(tmp_path)
 
 
 @pytest.mark.parametrize("old, new, words", [

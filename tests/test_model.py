@@ -497,23 +497,28 @@ def test_sv_runs_under_verilator(tmp_path):
 # ---------------------------------------------------------------- the logic and the bench
 
 def test_parse_preset_and_the_pump_code_known_answer():
-    bits = logic.parse_preset("VCD info\npreset_dout = 0101011001000110100\n")
-    assert bits == [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0]
-    assert logic.pump_code(bits) == 12          # dout[13:10] = 1100
-    assert logic.pump_code(logic.parse_preset("preset_dout = 1000010000000111000")) == 8
-    assert logic.pump_code([0] * 5 + [0, 0, 1, 1] + [0] * 10) == 3
+    bits = logic.parse_preset("VCD info\npreset_dout = 01010110010001101000\n")
+    assert bits == [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 0]
+    assert logic.pump_code(bits) == 12          # dout[14:11] = 1100
+    assert logic.pump_code(logic.parse_preset("preset_dout = 10000100000001110001")) == 8
+    assert logic.pump_code([0] * 5 + [0, 0, 1, 1] + [0] * 11) == 3
     assert logic.OUT_NODES[logic.ICP] == ("icp3", "icp2", "icp1", "icp0")
+    # ref_ok is the last output (dout[0]); the others keep their places
+    assert len(logic.OUT_NODES) == 20 and logic.OUT_NODES[-1] == "ref_ok"
+    assert logic.OUT_NODES.index("search_fail") == 18 and logic.OUT_NODES.index("en_reg") == 16
+    assert "ref_ok" not in logic.CONTROL
 
 
 def test_pump_code_refuses_a_short_preset():
-    with pytest.raises(logic.LogicError, match="18 preset bits"):
-        logic.pump_code([0] * 18)
+    with pytest.raises(logic.LogicError, match="19 preset bits"):
+        logic.pump_code([0] * 19)
 
 
 @pytest.mark.parametrize("text", [
-    "", "preset_dout = 0101\n", "preset_dout = 010101100100011100x\n",
-    "preset_dout = 010101100100011100\n", "preset = 1000011001000111000\n",
-    "preset_dout = 0101011001000111000\npreset_dout = 0101011001000111000\n"])
+    "", "preset_dout = 0101\n", "preset_dout = 0101011001000110100x\n",
+    "preset_dout = 0101011001000111000\n", "preset = 10000110010001110000\n",
+    "preset_dout = 01010110010001110000\npreset_dout = 01010110010001110000\n",
+    "preset_dout = 010101100100011100000\n"])
 def test_parse_preset_missing_or_garbled_fails(text):
     with pytest.raises(logic.LogicError, match="preset_dout"):
         logic.parse_preset(text)

@@ -33,6 +33,12 @@ COSIM_SOURCES = [RTL / "pll_ctrl_cosim.sv", RTL / "pll_ctrl.sv"]
 # 27th clk_ref rising edge after its reset is released (at 1 ps), as its header states;
 # the deck's ref crosses vdd/2 first at 2.05 ns and then every 20 ns.
 LOCK_AT_US = (2.05 + 26 * 20.0) * 1e-3
+# Time ref_ok rises in the smoke deck: the reference's Gray pair (ref_div counted from 0 at
+# every rising edge, the registered Gray code of its bits 2:1) first moves at the 3rd rising
+# edge after the release, 42.05 ns; the fb side (fb crosses vdd/2 at 5.05 ns and every 20 ns)
+# samples it at 45.05 ns, re-times it at 65.05 ns and sees the move at its 3rd fb edge after
+# it, 85.05 ns (rtl/pll_ctrl.sv, port ref_ok).
+REF_OK_AT_NS = 5.05 + 4 * 20.0
 
 # The model line of the smoke deck, and the one that loads a vlnggen library.
 ICARUS_MODEL = 'simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"]'
@@ -132,11 +138,12 @@ def preset_bits(band, ndiv, tracking):
     """The preset of dout, most significant first, with the reset pump code table
     (PUMP_CODE at every N): tracking hold 0, en_cp and en_ring 1, en_div 0 (released at
     1 ps, so that the divider starts from its reset state); the cold start hold 1 and all
-    off."""
+    off; ref_ok (the last bit) 0 out of reset either way."""
     bits = [(band >> (4 - i)) & 1 for i in range(5)]
     bits += [(PUMP_CODE >> (3 - i)) & 1 for i in range(4)]
     bits += [((ndiv - 8) >> (2 - i)) & 1 for i in range(3)]
     bits += [0, 1, 1, 0, 0, 0, 0] if tracking else [1, 0, 0, 0, 0, 0, 0]
+    bits += [0]   # ref_ok
     return "".join(str(b) for b in bits)
 
 
@@ -156,7 +163,7 @@ def print_preset(folder, vvp_file):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = [l for l in result.stdout.splitlines() if l.strip()]
     assert len(lines) == 1, result.stdout
-    m = re.fullmatch(r"preset_dout = ([01]{19})", lines[0])
+    m = re.fullmatch(r"preset_dout = ([01]{20})", lines[0])
     assert m, lines[0]
     return m.group(1)
 
@@ -202,7 +209,7 @@ def test_preset_out_of_range_is_refused(tmp_path):
 
 SMOKE_FIGURES = [
     "band_code", "icp_code", "s_code", "en_code", "hold_code", "search_fail_code",
-    "codes_valid_ns", "codes_steady", "locked_at_us",
+    "codes_valid_ns", "codes_steady", "locked_at_us", "ref_ok_at_ns",
 ]
 
 
@@ -227,6 +234,7 @@ def check_smoke(result, band, ndiv, lock_at_us=LOCK_AT_US, en_code=7):
     assert figs["codes_steady"] == 1, log
     assert 0 <= figs["codes_valid_ns"] < 0.2, log
     assert abs(figs["locked_at_us"] - lock_at_us) < 0.005, log
+    assert abs(figs["ref_ok_at_ns"] - REF_OK_AT_NS) < 0.2, log
     return figs
 
 

@@ -2,10 +2,11 @@
 
 1. The co-simulated logic. rtl/pll_ctrl_cosim.sv wraps rtl/pll_ctrl.sv for ngspice's
    d_cosim: din = {clk_ref, fb, rst}, dout = OUT_NODES, most significant first (the band,
-   the pump code icp3..icp0, the divider's s, hold, the enables, locked, search_fail).
+   the pump code icp3..icp0, the divider's s, hold, the enables, locked, search_fail, and
+   last ref_ok, the fb-domain watchdog's flop).
    Built with -DNDIV=N -DSTART_TRACKING it starts tracking with the register block's
    presets for N, and `vvp ... +print_preset` prints the outputs' preset as one line
-   'preset_dout = <19 binary digits>' (preset_bits, parse_preset). -DBAND=B sets the band
+   'preset_dout = <20 binary digits>' (preset_bits, parse_preset). -DBAND=B sets the band
    preset, and -DOP_PRESET puts the preset on the outputs at the operating point
    (build_logic: the loop deck's logic). pump_code reads icp among the bits, and
    pump_code_table gives the register block's pump code for each N = 8..12.
@@ -34,12 +35,13 @@ COSIM = [ROOT / "rtl" / "pll_ctrl_cosim.sv", ROOT / "rtl" / "pll_ctrl.sv"]
 # The include path of every build (benches/logic/reg_bus.svh: the register-port tasks)
 SV_INCLUDE = ROOT / "benches" / "logic"
 # pll_ctrl_cosim's dout, most significant first: the nodes of the loop deck's logic outputs
+# (ref_ok last, dout[0]: added after the others, so that each of theirs keeps its index here)
 OUT_NODES = ("band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
              "s2", "s1", "s0", "hold", "en_cp", "en_ring", "en_div", "en_reg", "locked",
-             "search_fail")
+             "search_fail", "ref_ok")
 ICP = slice(OUT_NODES.index("icp3"), OUT_NODES.index("icp0") + 1)
-# The control inputs of spice/pll.spice's pll, in its pin order: the outputs but locked and
-# search_fail, which leave the IP
+# The control inputs of spice/pll.spice's pll, in its pin order: the outputs but locked,
+# search_fail and ref_ok, which leave the IP
 CONTROL = OUT_NODES[:OUT_NODES.index("en_reg") + 1]
 PRESET_TIMEOUT_S = 60        # a +print_preset run prints its line at time 0 and ends
 
@@ -87,18 +89,19 @@ def preset_bits(folder, ndiv, band=None, op_preset=False, name="pll_ctrl_cosim",
 
 
 def parse_preset(text):
-    """The 19 preset bits from the one 'preset_dout = <19 binary digits>' line that
-    pll_ctrl_cosim prints with +print_preset; none, two, or a garbled one fails."""
+    """The preset bits, one for each of OUT_NODES (20), from the one 'preset_dout = <20
+    binary digits>' line that pll_ctrl_cosim prints with +print_preset; none, two, or a
+    garbled one fails."""
     found = re.findall(r"^\s*preset_dout\s*=\s*(\S+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise LogicError(f"{len(found)} 'preset_dout' lines from the logic, not one")
-    if not re.fullmatch(r"[01]{19}", found[0]):
-        raise LogicError(f"preset_dout {found[0]!r} is not 19 binary digits")
+    if not re.fullmatch(rf"[01]{{{len(OUT_NODES)}}}", found[0]):
+        raise LogicError(f"preset_dout {found[0]!r} is not {len(OUT_NODES)} binary digits")
     return [int(c) for c in found[0]]
 
 
 def pump_code(bits):
-    """The pump code (icp3..icp0) among the preset bits (dout[13:10])."""
+    """The pump code (icp3..icp0) among the preset bits (dout[14:11])."""
     if len(bits) != len(OUT_NODES):
         raise LogicError(f"{len(bits)} preset bits, not {len(OUT_NODES)}")
     return int("".join(str(b) for b in bits[ICP]), 2)

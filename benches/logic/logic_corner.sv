@@ -12,7 +12,9 @@
 //
 // Cases counted in `cases` (the row logic_cases):
 //   search and lock at N = 8..12 (5 a corner): from reset, the whole start-up. Checked:
-//     the bias wait (ring off), the filter held and the pump off through the search,
+//     the bias wait (ring off, ref_ok 0 through it), ref_ok up within 300 ns of the ring's
+//     start (as in every case that starts from reset through start_search_lock), the
+//     filter held and the pump off through the search,
 //     five trial codes, most significant bit first, each step setting one bit and
 //     keeping the decisions before it; each decision against the model's own ring
 //     frequency during that step (kept when the ring is too fast; either way allowed
@@ -69,13 +71,24 @@
 //     end-band trial at code 0 without a restart in it, search_fail at its time-out, the
 //     safe state, no fb edge at all; then the ring mended and a start write: RING at
 //     once (no RESTART from FAIL), the search, lock, no restart.
+//   the reference lost while the loop tracks (1 a corner, N = 11, lol_restart 0): from
+//     lock, the reference stopped for 10 us and back, four times, each return a quarter of
+//     a period later. Checked: ref_ok falling at the 19th to 21st fb edge after the
+//     reference's last rising edge with hold 1, en_cp 0 and locked 0 forced, and held so
+//     for the stop; the ring and the divider running in the kept band at vhold (en_ring,
+//     the band code, fb's edges, the model's vctrl and ring frequency); back, ref_ok rising
+//     by the 4th fb edge after the reference's 2nd rising edge, no search (no STEP state,
+//     no restart, no hold rise, no band move), locked within 3 us of the return, ref_lost
+//     and lol set, busy 0, locked held (the case's comment above its task has the counts).
 // Other cases (in `others`), by corner to share the run time (none at the crossings):
 // tt: N written out of range, a band write during the search, the pump code table; a
 // cycle slip with the restart policy; a 1 % frequency error on the lock detector
 // (synthetic fb). ss: standby during a search; a cycle slip with the keep-band policy;
 // fb stopped at the DUT (the loss of lock's restart and two retries, each start without
 // fb; the search ends in the end-band trial at code 0, which sees no fb edge:
-// search_fail at its time-out). ff: the reference stopped; standby during the
+// search_fail at its time-out). ff: the reference stopped for 3 us with lol_restart 1
+// (ref_ok 0 while it is, up within 16 cycles of its return, which restarts the search:
+// the restart policy, which the counted case above does not take); standby during the
 // end-band trial of N = 8 (a band write refused in it, then a whole new search on wake).
 // Every check that fails prints one line `FAIL [corner: case] what (at t)` and counts
 // in `failures`; a case ends with a line `case ... passed` or `case ... MISSED`.
@@ -143,14 +156,14 @@ module logic_corner (
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
-  logic hold, en_cp, en_ring, en_div, en_reg, locked, search_fail;
+  logic hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok;
   logic fb_dut;
 
   pll_ctrl dut (
       .clk_ref(ref_clk), .rst_n(rst_n), .fb(fb_dut), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .band(band), .icp(icp), .s(s),
       .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .en_reg(en_reg),
-      .locked(locked), .search_fail(search_fail)
+      .locked(locked), .search_fail(search_fail), .ref_ok(ref_ok)
   );
 
   // the model's inputs: from the DUT, or from the bench while it measures the bands
@@ -364,6 +377,9 @@ module logic_corner (
       if (n_low <= NLOW) lo_outs[n_low-1] = (hold === 1'b1 && en_cp === 1'b0 && en_div === 1'b0);
     end
   always @(negedge hold) if (rec_on) t_hold_fall = $realtime;
+  // ref_ok's first rise since rec_start
+  real t_refok_first = -1.0;
+  always @(posedge ref_ok) if (rec_on && t_refok_first < 0.0) t_refok_first = $realtime;
 
   task automatic rec_start();
     n_low = 0;
@@ -371,6 +387,7 @@ module logic_corner (
     t_en_fall = -1.0;
     t_hold_fall = -1.0;
     t_en_first = -1.0;
+    t_refok_first = -1.0;
     latched_starts = 0;
     nrec = 0;
     hold_rises = 0;
@@ -648,6 +665,8 @@ module logic_corner (
     // bias wait: ring off, filter held
     check(en_ring === 1'b0 && hold === 1'b1 && en_cp === 1'b0,
           "after reset: not ring off, hold on, pump off");
+    // ref_ok: 0 out of reset and through BIAS (the ring off: no fb, the watchdog stands)
+    check(ref_ok === 1'b0, $sformatf("after reset: ref_ok %b (0 expected)", ref_ok));
     e = 0;
     for (int i = 0; i < 300; i++) begin
       @(posedge ref_clk);
@@ -656,6 +675,7 @@ module logic_corner (
       e++;
     end
     check(e >= 60, $sformatf("the ring came on %0d cycles after reset (bias wait)", e));
+    check(t_refok_first < 0.0, "ref_ok rose before the ring came on (in BIAS, without fb)");
     check(hold === 1'b1 && en_div === 1'b1 && en_cp === 1'b0,
           "ring on: not hold on, divider on, pump off");
     // search until the release or the failure
@@ -669,6 +689,11 @@ module logic_corner (
       end
     end
     check(got > 0, "no release and no search_fail within 800 cycles of the ring's start");
+    // ref_ok up once the ring runs: the 3rd fb edge after a move of the pair, which steps
+    // every 2 reference cycles; fb's first edge within about 25 ns of en_ring
+    check(ref_ok === 1'b1 && t_refok_first > t_en_first && t_refok_first - t_en_first < 300000.0,
+          $sformatf("ref_ok %b at the search's end, its first rise %0.1f ns after en_ring's (0 to 300 ns expected)",
+                    ref_ok, (t_refok_first - t_en_first) * 1e-3));
     fin = band;
     if (got > 0 && search_fail !== 1'b1) begin
       after_release(trial);
@@ -1513,18 +1538,33 @@ module logic_corner (
     forced = 1'b0;
     for (int i = 0; i < 3000; i++) begin
       #1000;
-      if (hold === 1'b1 && en_cp === 1'b0 && locked === 1'b0) begin
+      if (hold === 1'b1 && en_cp === 1'b0 && locked === 1'b0 && ref_ok === 1'b0) begin
         forced = 1'b1;
         info($sformatf("safe outputs forced %0.3f us after the reference stopped", t_us() - t0));
         break;
       end
     end
-    check(forced, "hold, en_cp, locked not forced within 3 us of the reference stopping");
+    check(forced, "hold, en_cp, locked not forced (and ref_ok not 0) within 3 us of the reference stopping");
     #(3000000 - (t_us() - t0) * 1e6);
-    check(hold === 1'b1 && en_cp === 1'b0 && locked === 1'b0, "safe outputs not held while the reference is stopped");
+    check(hold === 1'b1 && en_cp === 1'b0 && locked === 1'b0 && ref_ok === 1'b0,
+          "safe outputs not held (or ref_ok not 0) while the reference is stopped");
     rec_start();
     ref_run = 1'b1;
-    cycles(10);
+    // lol_restart 1: RESTART at the 3rd rising edge stops fb before the fb side has seen the
+    // pair move; ref_ok rises in the RING that follows, once the ring runs again (4 cycles
+    // of RESTART, the ring's start, 3 fb edges): within 16 reference cycles of the return
+    e = -1;
+    for (int i = 1; i <= 16; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (ref_ok === 1'b1) begin
+        e = i;
+        break;
+      end
+    end
+    check(e > 0, "ref_ok not 1 within 16 reference cycles of the reference's return (restart policy)");
+    if (e > 0) info($sformatf("ref_ok rose by the %0d th rising edge after the reference's return (restart policy)", e));
+    cycles(2);
     rd(4'd3, d);
     check(d[5] == 1'b1 && d[3] == 1'b1, $sformatf("status after the reference came back reads %b", d));
     wait_release(900, e);
@@ -1534,6 +1574,186 @@ module logic_corner (
     wr(4'd3, 8'h38);
     rd(4'd3, d);
     check(d[5:3] == 3'b000, $sformatf("sticky bits not cleared: status %b", d));
+    end_case();
+  endtask
+
+  // The reference lost while the loop tracks, with lol_restart 0 (the keep-band policy): a
+  // stop of REF_LOST_US, then the reference back; four times from one lock, each return a
+  // quarter of a reference period later than the one before (REF_RETURNS), so that the
+  // returns meet fb at phases spread over its period. ref_ok's counts (rtl/pll_ctrl.sv, port
+  // ref_ok; rtl/README.md, Clock domains): the pair's last move comes at the reference's last
+  // rising edge or the one before it, and the flag and ref_ok fall at the 20th fb edge after
+  // the move (3 edges of synchroniser and compare, 16 of the watchdog, 1 to set): at the 19th
+  // to the 21st fb edge after the last rising edge at lock, one fb edge a reference period
+  // there. Back, the pair first moves at the reference's 1st or 2nd rising edge and ref_ok
+  // rises at the 3rd fb edge after that move: no earlier than the 3rd fb edge after the 1st
+  // rising edge, no later than the 4th after the 2nd. Checked beside them: the safe outputs
+  // forced at ref_ok's fall and held while it is 0 (hold 1, en_cp 0, locked 0), the ring and
+  // the divider running in the kept band (en_ring and en_div high, the band code unchanged,
+  // 40 fb edges or more in every microsecond, the model's vctrl within 5 mV of its vhold and
+  // the ring within 0.2 % of the band's frequency there in the bench's band table at the end
+  // of the stop); back, no search (no STEP state, no restart: en_ring never falls, hold never
+  // rises, the band never moves), locked within 3 us of the reference's return, hold 0 and
+  // en_cp 1, ref_lost and lol set and busy 0 (cleared after each return), then locked held.
+  localparam real REF_LOST_US = 10.0;
+  localparam int  REF_RETURNS = 4;
+  localparam int  REF_OK_FALL_MIN = 19;  // fb edges after the reference's last rising edge
+  localparam int  REF_OK_FALL_MAX = 21;
+  localparam int  REF_OK_RISE_MIN = 3;   // fb edges after the returning reference's 1st edge
+  localparam int  REF_OK_RISE_MAX = 4;   // ... after its 2nd
+  localparam real RELOCK_REF_US = 3.0;   // locked again within this of the return
+  localparam logic [3:0] ST_STEP_CODE = 4'd2;  // pll_ctrl's state ST_STEP (its encoding)
+
+  // fb edges counted, and their count at the reference's last rising edge
+  int  fb_total = 0;
+  int  fb_at_ref = 0;
+  always @(posedge fb_dut) fb_total++;
+  always @(posedge ref_clk) fb_at_ref = fb_total;
+  // search steps seen (pll_ctrl's state 1 ps after each rising edge)
+  bit watch_step = 1'b0;
+  int steps_seen = 0;
+  always @(posedge ref_clk) #1 if (watch_step && dut.state_q == ST_STEP_CODE) steps_seen++;
+
+  // One stop of REF_LOST_US from lock, the return delay_ps later, and its checks (above).
+  task automatic ref_lost_once(input logic [4:0] kept, input real delay_ps, input int r);
+    bit fell, rose;
+    int e, k, k1, k2, fb0, fb1, fb_r1, fb_r2, bad_safe, bad_run, slice_min, samples;
+    logic [7:0] d;
+    real t_last, t_fall, t_ret, t_rise, dv, df, v_end, f_end;
+    string tag;
+    tag = $sformatf("return %0d (%0.0f ns late)", r + 1, delay_ps * 1e-3);
+    check(ref_ok === 1'b1 && locked === 1'b1,
+          $sformatf("%s, before the stop: ref_ok %b locked %b (both 1 expected)", tag, ref_ok, locked));
+    // the stop, after a falling edge: the last rising edge was half a period before
+    @(negedge ref_clk);
+    ref_run = 1'b0;
+    t_last = $realtime - TREF / 2.0;
+    fb0 = fb_at_ref;
+    // ref_ok's fall, polled every 100 ps (far under an fb period)
+    fell = 1'b0;
+    for (int i = 0; i < 30000; i++) begin
+      #100;
+      if (ref_ok !== 1'b1) begin
+        fell = 1'b1;
+        break;
+      end
+    end
+    t_fall = $realtime;
+    k = fb_total - fb0;
+    check(fell, $sformatf("%s: ref_ok did not fall within 3 us of the reference's last rising edge", tag));
+    if (fell) begin
+      check(k >= REF_OK_FALL_MIN && k <= REF_OK_FALL_MAX,
+            $sformatf("%s: ref_ok fell at the %0d th fb edge after the reference's last rising edge (%0d to %0d expected)",
+                      tag, k, REF_OK_FALL_MIN, REF_OK_FALL_MAX));
+      check(hold === 1'b1 && en_cp === 1'b0 && locked === 1'b0,
+            $sformatf("%s, at ref_ok's fall: hold %b en_cp %b locked %b (1 0 0 expected)", tag, hold,
+                      en_cp, locked));
+    end
+    // the rest of the stop, sampled every 10 ns; fb's edges counted a microsecond at a time
+    bad_safe = 0;
+    bad_run = 0;
+    slice_min = -1;
+    samples = 0;
+    fb1 = fb_total;
+    while ($realtime < t_last + REF_LOST_US * 1e6) begin
+      #10000;
+      if (!(ref_ok === 1'b0 && hold === 1'b1 && en_cp === 1'b0 && locked === 1'b0)) bad_safe++;
+      if (!(en_ring === 1'b1 && en_div === 1'b1 && band == kept)) bad_run++;
+      samples++;
+      if (samples % 100 == 0) begin
+        if (slice_min < 0 || fb_total - fb1 < slice_min) slice_min = fb_total - fb1;
+        fb1 = fb_total;
+      end
+    end
+    check(bad_safe == 0, $sformatf("%s: %0d of %0d samples while the reference was lost not ref_ok 0, hold 1, en_cp 0, locked 0",
+                                   tag, bad_safe, samples));
+    check(bad_run == 0, $sformatf("%s: %0d of %0d samples while the reference was lost with the ring or the divider off, or the band moved",
+                                  tag, bad_run, samples));
+    // fb at the band's frequency at vhold over N: about 50 edges a microsecond
+    check(slice_min >= 40, $sformatf("%s: %0d fb edges in the slowest microsecond of the stop (at least 40 expected)",
+                                     tag, slice_min));
+    v_end = vctrl_v;
+    f_end = fvco_hz;
+    dv = v_end - model.vhold;
+    df = f_end / ftab[kept] - 1.0;
+    check(dv < 0.005 && dv > -0.005,
+          $sformatf("%s: vctrl %0.4f V at the end of the stop, %0.1f mV from vhold", tag, v_end, dv * 1e3));
+    check(df < 0.002 && df > -0.002,
+          $sformatf("%s: the ring at %0.2f MHz at the end of the stop, %0.3f %% from band %0d's %0.2f MHz at vhold",
+                    tag, f_end * 1e-6, df * 100.0, kept, ftab[kept] * 1e-6));
+    #(delay_ps);
+    // the reference back: its first rising edge now
+    rec_start();
+    watch_step = 1'b1;
+    steps_seen = 0;
+    t_ret = $realtime;
+    fb_r1 = fb_total;
+    ref_run = 1'b1;
+    #1;
+    @(posedge ref_clk);  // the 2nd
+    fb_r2 = fb_total;
+    rose = 1'b0;
+    for (int i = 0; i < 10000; i++) begin
+      if (ref_ok === 1'b1) begin
+        rose = 1'b1;
+        break;
+      end
+      #100;
+    end
+    t_rise = $realtime;
+    k1 = fb_total - fb_r1;
+    k2 = fb_total - fb_r2;
+    check(rose, $sformatf("%s: ref_ok did not rise within 1 us of the reference's return", tag));
+    if (rose)
+      check(k1 >= REF_OK_RISE_MIN && k2 <= REF_OK_RISE_MAX,
+            $sformatf("%s: ref_ok rose at the %0d th fb edge after the returning reference's 1st rising edge, the %0d th after its 2nd (at least the %0d th, at most the %0d th expected)",
+                      tag, k1, k2, REF_OK_RISE_MIN, REF_OK_RISE_MAX));
+    // relock with the kept band: locked within RELOCK_REF_US of the return
+    e = -1;
+    while ($realtime < t_ret + RELOCK_REF_US * 1e6) begin
+      @(posedge ref_clk);
+      #1;
+      if (locked === 1'b1) begin
+        e = 1;
+        break;
+      end
+    end
+    check(e > 0, $sformatf("%s: locked not 1 within %0.1f us of the reference's return", tag, RELOCK_REF_US));
+    info($sformatf("%s: ref_ok fell %0.3f us after the reference's last rising edge (the %0d th fb edge after it), vctrl %0.4f V (vhold %0.4f V) and the ring %0.2f MHz at the end of the stop; back, ref_ok rose %0.3f us after the return (the %0d th fb edge after its 1st rising edge), locked %0.3f us after it",
+                   tag, (t_fall - t_last) * 1e-6, k, v_end, model.vhold, f_end * 1e-6,
+                   (t_rise - t_ret) * 1e-6, k1, (e > 0) ? t_us() - t_ret * 1e-6 : -1.0));
+    check(hold === 1'b0 && en_cp === 1'b1 && ref_ok === 1'b1,
+          $sformatf("%s, after the relock: hold %b en_cp %b ref_ok %b (0 1 1 expected)", tag, hold, en_cp,
+                    ref_ok));
+    rd(4'd3, d);
+    check(d[5] == 1'b1 && d[3] == 1'b1 && d[2] == 1'b0,
+          $sformatf("%s: status after the reference came back reads %b (ref_lost 1, lol 1, busy 0)", tag, d));
+    wr(4'd3, 8'h38);
+    hold_lock(100, $sformatf("after the relock of %s", tag));
+    check(steps_seen == 0, $sformatf("%s: %0d search steps (STEP) after the reference came back", tag, steps_seen));
+    check(n_low == 0, $sformatf("%s: en_ring fell %0d times after the reference came back (a restart)", tag, n_low));
+    check(hold_rises == 0 && band_moves == 0 && band == kept,
+          $sformatf("%s, after the reference came back: %0d hold rises, %0d band moves, band %0d (kept %0d)",
+                    tag, hold_rises, band_moves, band, kept));
+    watch_step = 1'b0;
+    rec_on = 1'b0;
+  endtask
+
+  task automatic case_ref_lost_in_track();
+    bit ok;
+    int n;
+    logic [4:0] kept;
+    n = 11;
+    begin_case($sformatf("reference lost for %0.0f us while the loop tracks, then back (%0d returns): ref_ok, no search, relock (N=%0d, lol_restart 0)",
+                         REF_LOST_US, REF_RETURNS, n), 1'b1);
+    ref_period = TREF;
+    start_search_lock(n, 1'b1, ok);
+    check(ok, "no lock before the reference stopped");
+    wr(4'd0, 8'h00);  // lol_restart = 0: keep the band and the loop
+    cycles(50);
+    kept = band;
+    for (int r = 0; r < REF_RETURNS; r++) ref_lost_once(kept, r * TREF / 4.0, r);
+    wr(4'd0, 8'h08);  // lol_restart back to 1, its reset value
     end_case();
   endtask
 
@@ -1568,6 +1788,7 @@ module logic_corner (
     case_latch_in_track(1'b1, 11);
     case_latch_in_track(1'b0, 9);
     case_never_starts();
+    case_ref_lost_in_track();
     case (PART)
       0: begin
         case_registers();

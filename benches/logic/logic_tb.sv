@@ -5,7 +5,8 @@
 //   vl_failures = N   failed checks (band table included)
 //   vl_cases = N      the cases of the row logic_cases (search and lock at every N,
 //                     the unreachable references, the end-band trials that lock,
-//                     standby with wake, the latched ring's restarts)
+//                     standby with wake, the latched ring's restarts, the reference
+//                     lost while the loop tracks)
 //   vl_others = N     the other cases (bad inputs), whose failures count in vl_failures
 // and ends with $finish (exit 0) either way: benches/logic.py reads the figures. A
 // harness that does not finish within its simulated-time limit counts as a failed

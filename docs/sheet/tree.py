@@ -50,6 +50,12 @@ CTRL_PORTS = {
                "is high (a flop of its own)"),
     "locked": ("clk_ref (gated by the fb-domain watchdog)", "the lock detector's output"),
     "search_fail": ("clk_ref", "the band search's end-band trial failed (safe state)"),
+    "ref_ok": ("fb clock (asynchronous to clk_ref)", "the reference seen running by the "
+               "fb-domain watchdog: a flop on fb, to be synchronised by its reader; 0 out of "
+               "reset, up at the 3rd fb edge after the reference's Gray pair moves, down at "
+               "the 21st fb edge after its last rising edge at most; it keeps its value while "
+               "fb does not run (ring or divider off), so it stays 0 in BIAS and with no "
+               "reference at power-up"),
 }
 
 
@@ -197,7 +203,8 @@ REGISTERS = [
         ("3", "lol", "r/w1c", "lol_q", "sticky loss of lock; write 1 clears"),
         ("4", "wr_refused", "r/w1c", "refused_q", "sticky: a write was refused; write 1 clears"),
         ("5", "ref_lost", "r/w1c", "rlost_q",
-         "sticky: the fb-domain watchdog saw the reference stop; write 1 clears"),
+         "sticky: the fb-domain watchdog saw the reference stop, set once the reference is "
+         "back (the port ref_ok shows the loss while it lasts); write 1 clears"),
         ("6", "standby", "r", "state:0", "in STANDBY now"),
         ("7", "code_valid", "r", "valid_q", "the band code is valid (a finished search or a written band)"),
     ]),

@@ -241,7 +241,9 @@ header (the fb Gray count into its falling-edge flop, the watchdog's flag and it
 acknowledge, the reference's Gray pair) bounded by set_max_delay on its first synchroniser
 flop and no other path between the clocks excepted; every port's delay and its load or
 driver from its neighbour (the band banks' switch gates, the pump's and divider's inputs,
-the fb driver, the register interface), with the reason beside each. Then `flow/sta.tcl`
+the fb driver, the register interface), with the reason beside each; `ref_ok`, the
+watchdog's flop on its port, in the fb domain (2 ns from fb's edge, for the SoC's own
+synchroniser). Then `flow/sta.tcl`
 times 6_final.odb in openroad at the slow and at the fast corner, one loaded at a time,
 with parasitics extracted afresh and a 5 % derate, early and late; `urtide/flow.py` reads
 the router's DRC report and the last antenna check, each against the route log's own

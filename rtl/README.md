@@ -3,7 +3,7 @@
 | File | What it is |
 |---|---|
 | `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header states the states, their timings and the rules in short, with their reasons; this page has their derivations, the register map's reset parameters and the clock-domain crossings (the map itself is the datasheet's). |
-| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[18:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, en_reg, locked, search_fail}`. Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DREGULATE` (control bit regulate set out of reset), `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
+| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[19:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok}` (ref_ok last, dout[0]: the fb-domain watchdog's flop, not synchronous to clk_ref, 0 out of reset). Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DREGULATE` (control bit regulate set out of reset), `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
 Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
 around the loop model `model/pll_model.sv` at every corner's committed parameters, in a
@@ -20,15 +20,40 @@ pll_ctrl`, no `$dlatch`) and compiles the wrapper; `make logic` runs the bench t
 Each port's meaning and clock domain is in the datasheet's *Pins* (docs/datasheet.md, from
 the table in docs/sheet/tree.py, checked against this RTL's module header). The ports are
 as in the block table, except that `reg_addr` is 4 bits wide (`reg_addr[3:0]`): the
-register block has nine registers; and one output more, `en_reg` (the ring's supply
+register block has nine registers; and two outputs more, `en_reg` (the ring's supply
 regulator on: control bit regulate while `en_ring` is high, a flop loaded with the same
-next state as `en_ring`, so it never runs without the ring). `rst_n` resets every flop asynchronously. Holding
+next state as `en_ring`, so it never runs without the ring) and `ref_ok` (below). `rst_n` resets every flop asynchronously. Holding
 `rst_n` low until vdd is within its range is recommended, no longer a condition: the ring
 starts differentially when `en_ring` rises with the supply up (its start-up holds,
 spice/ring.spice), and the reset holds `en_ring` low; a ring that comes up latched anyway
 (`en_ring` high while the supply ramps or dips) is restarted by the ring's start kicker
 within a few hundred ns (cells/ring_kick.sch, bench ring_start) and, failing that, by the
 logic (Ring restarts, below), at a cost of 2.64 us a restart.
+
+`ref_ok` (output): the reference seen running by the fb-domain watchdog. It is a flop
+clocked by fb, **not synchronous to clk_ref** (nor to any clock of the SoC): bring it into
+another domain through a synchroniser. It is 1 from the first move of the reference's Gray
+pair that the fb side sees and 0 from the fb edge at which the watchdog's flag rises (16 fb
+edges without a move), so it follows a lost reference while it lasts, which the status bit
+`ref_lost` (in the clk_ref domain) can only show once the reference is back. Its counts
+(Clock domains, below): it falls at the 20th fb edge after the pair's last move (the 21st if
+the first synchroniser flop misses the move), at most the 21st fb edge after the
+reference's last rising edge; it rises at the 3rd fb edge after the pair's first move (the
+4th), which comes at the returning reference's 1st or 2nd rising edge.
+
+Out of reset and without fb. `rst_n` resets it to 0, and it changes only at fb edges: it
+rises only once the fb side has seen the pair move, and while fb does not run it keeps its
+last value. fb runs only while the ring and the divider run (`en_ring` and `en_div` high:
+RING, the search states and TRACK); in BIAS, RESTART, DIV_OFF, RELEASE, WAKE, STANDBY and
+FAIL the watchdog cannot count. So after reset `ref_ok` is 0 through BIAS even with a good
+reference (the ring is off) and rises once RING has started the ring (within 300 ns of
+`en_ring`'s rise: the logic bench checks it at every search from reset); in standby and in
+FAIL it shows what the fb side saw when the ring stopped. A reference that stops while fb
+does not run is not seen: the logic then stands in that state (it does not clock) with
+`ref_ok` at its last value, 0 in BIAS but 1 in the others; those states hold the filter and
+keep the pump off, except RELEASE (one cycle: hold 0 with the pump and the divider off, so
+a reference that stops in it leaves vctrl floating). Read `ref_ok` while the ring runs, or
+as in "No reference at power-up" below.
 
 ## Sequencer
 
@@ -42,7 +67,8 @@ wait is counted in reference cycles; without fb the starts are retried, then the
 ends in the end-band trial at code 0, whose time-out leads to FAIL, and in TRACK the lock
 time-out (512 cycles) fires.
 Without a reference an fb-domain watchdog (16 fb edges without the reference's Gray pair
-moving) forces hold = 1, en_cp = 0 and locked = 0.
+moving) forces hold = 1, en_cp = 0 and locked = 0, and drops `ref_ok`; with no reference at
+power-up the logic stays in BIAS (No reference at power-up, below).
 
 ### States
 
@@ -343,6 +369,8 @@ clk_ref and fb are asynchronous. They cross only here:
 - clk_ref -> fb: a registered 2-bit Gray count that steps every 2 reference cycles (one bit
   changes at a time), two fb flops, for the watchdog: WD_EDGES = 16 fb edges without a
   change of it mean that the reference has stopped.
+- fb -> the SoC: `ref_ok`, a flop of the fb domain on its port (Ports, above), for the SoC's
+  own synchroniser: it crosses into no clk_ref flop.
 
 The watchdog. A running reference changes the Gray pair every 40 ns: fb at 200 MHz sees a
 change every 8 edges or fewer, 10 with the synchroniser, under 16 (fb at its top: about 133
@@ -357,11 +385,76 @@ vhold, the ring runs on in its band. When the reference returns, the clk_ref dom
 the flag as a loss of lock (search states restart from RING; TRACK follows `lol_restart`),
 sets `ref_lost`, and acknowledges.
 
+ref_ok's counts. The pair's registered Gray code steps at every second rising edge of the
+reference, so its last move comes at the reference's last rising edge E or at the one
+before. The fb side takes a move into its first flop (rg_s1) at the first fb edge after it
+(the second, if that edge comes too close for the flop), into the second (rg_s2) at the
+next, and sees it at the third, which compares rg_s2 with rg_s3: the watchdog's count
+restarts there, counts WD_EDGES = 16 more fb edges without a move, and at the next one the
+flag rises and `ref_ok` falls: the 20th fb edge after the move (21st). Counted from E: at
+most the 21st; at lock, where fb gives one edge a reference period, no fewer than the 19th
+(the move a period before E). The logic bench checks 19 to 21 at every corner (case
+"reference lost for 10 us while the loop tracks"); it saw the 19th and the 20th, 0.52 to
+0.65 us after E (the pump, on until the flag rises, pulls vctrl down and fb slows). Back,
+the pair's first move comes at the reference's 1st or 2nd rising edge and `ref_ok` rises at
+the 3rd fb edge after it (4th): no earlier than the 3rd fb edge after the 1st rising edge,
+no later than the 4th after the 2nd (checked; the bench saw the 3rd or the 4th after the
+1st, 0.04 to 0.08 us after the return). The flag itself clears later, three fb edges after
+the clk_ref domain's acknowledge, which comes at the reference's 3rd rising edge: `ref_ok`
+can be 1 for a few cycles while hold, en_cp and locked are still forced.
+
+The return in TRACK. With `lol_restart` = 0 the loop runs on in the kept band: the clk_ref
+domain takes the flag at the 3rd rising edge as a loss of lock in TRACK (`lol` and
+`ref_lost` set; `locked` then needs RELOCK_CYCLES = 128 windows), the flag clears three fb
+edges after the acknowledge and the pump comes on, with the filter at vhold and the
+divider running, and no search runs. The logic bench's case (N = 11, the reference stopped
+for 10 us from lock, four returns a quarter of a period apart, at every corner) checks the
+ring and the divider running in the kept band through the stop (the model's vctrl at vhold,
+its ring at the band's frequency there), no STEP state, no restart and `locked` within 3 us
+of the return; `locked` rose 2.62 to 2.74 us after it (3 cycles and the 128 windows, and up
+to 0.12 us more where windows fail while the loop pulls in the phase at which the
+reference came back).
+With `lol_restart` = 1 (the reset value) the return restarts the search (RESTART, RING, the
+steps), as a loss of lock does; RESTART stops fb at the 3rd rising edge, before the fb side
+has seen the pair move, so `ref_ok` rises only once the ring runs again in RING (by the 9th
+rising edge after the return in the bench's 3 us case at ff, which checks 16).
+
 Resets. rst_n is asynchronous and active low; it resets every flop at once. Its release is
 brought into the clk_ref domain by two flops whose output enables every state change there.
 The fb domain has no such synchroniser: its counters leave reset at 0, and the first count
 changes only bit 0 of each (binary 1, Gray 1), so a release close to an fb edge can only
 make that edge count or not.
+
+## No reference at power-up
+
+What the logic does. `rst_n` resets every flop; the clk_ref domain runs only from the third
+rising edge of the reference after `rst_n` rises, so with no reference it stays in BIAS
+with its reset outputs: hold 1, en_cp, en_ring, en_div and en_reg 0 (pump, ring, divider
+and regulator off, the filter held at vhold, the bias on), locked 0, search_fail 0, the
+band code and N at their reset values, and the status word (combinational, so it can be
+read without the reference) `busy` = 1 with `code_valid` 0. The ring is off in BIAS, so fb
+does not run and the watchdog cannot count: its flag stays 0 (the outputs are BIAS's, safe
+already, and nothing forces them) and `ref_ok` keeps its reset value 0. No register write
+is taken (a write needs a reference edge) and nothing times out: the logic waits as long as
+the reference is missing. When the reference starts, the logic starts as after a reset (two
+edges of synchroniser, BIAS's 64 cycles, RING, the search) with no new reset, and `ref_ok`
+rises in RING: 1.32 us after the reference's first edge `en_ring` rises, and `ref_ok`
+follows within 300 ns.
+
+What the SoC does. Keep `rst_n` low (or the PLL powered down) until its reference runs,
+where it can. Otherwise read `ref_ok` against a time-out on its own clock, counted from
+`rst_n`'s release or from the reference's start, whichever is later: `ref_ok` = 1 within
+7 us says that the reference runs and the ring sees it (1.32 us of BIAS, up to three
+starts of the ring if it comes up latched, 2.64 us each, Ring restarts, and 300 ns); then
+wait for `locked` (or `busy` = 0) as usual. `ref_ok` still 0 then, with `busy` 1, means
+that no reference has come: the PLL stands in BIAS, safe, and starts by itself when the
+reference comes (or take `rst_n` low again until it does); the one other way to that reading
+is a ring that gave no fb in any of its three starts, and that ends in `search_fail` within
+28 us (the end-band trial's time-out), which a missing reference never reaches. `ref_ok` =
+0 during BIAS is not a lost reference: there the fb side has no clock. The corner case at
+reset: a reference that stops in BIAS, or in any state where fb does not run (Ports,
+above), is not seen by the watchdog, and `ref_ok` keeps the value it had: 0 in BIAS, where
+it never rose, so the reading above still holds.
 
 ## Build
 
@@ -370,7 +463,7 @@ older Icarus.
 
     mkdir -p build/rtl
     iverilog -g2012 -DBAND=13 -DNDIV=12 -DSTART_TRACKING -o build/rtl/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
-    vvp -n build/rtl/pll_ctrl_cosim.vvp +print_preset    # preset_dout = 011011100100011100
+    vvp -n build/rtl/pll_ctrl_cosim.vvp +print_preset    # preset_dout = 01101110010001100000
 
 Verilator 5.046 through ngspice's `vlnggen`. vlnggen names its library after the first `*.v`
 argument. Given only `.sv` files it writes a hidden `.so`, so copy the wrapper to a `.v` name
@@ -389,9 +482,9 @@ ngspice's transient (Verilator 5.046, ngspice 45).
     .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
     actrl [ref_d fb_d rst_d]
     + [band4_d band3_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d s2_d s1_d s0_d
-    +  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d] pll_ctrl_cosim
+    +  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d ref_ok_d] pll_ctrl_cosim
     .model pll_ctrl_cosim d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p
-    aout [band4_d ... search_fail_d] [band4 ... search_fail] from_logic
+    aout [band4_d ... ref_ok_d] [band4 ... ref_ok] from_logic
     .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 For Verilator, use `simulation="./pll_ctrl_cosim.so"` and no `sim_args`.
