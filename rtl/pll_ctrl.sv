@@ -7,8 +7,9 @@
 // register map.
 //
 // ---------------------------------------------------------------- sequencer states
-// Outputs {hold, en_cp, en_ring, en_div} in each state; every output is a flop,
-// loaded from the next state, so no output glitches on a state change.
+// Outputs {hold, en_cp, en_ring, en_div} in each state; every state output is a flop,
+// loaded from the next state, so no output glitches on a state change (hold, en_cp and
+// locked then pass one gate with the fb-domain watchdog's flag: rtl/README, States).
 //   BIAS     1 0 0 0  after reset, BIAS_CYCLES = 64 (1.28 us): the bias reaches 90 % of
 //                     its currents before its 1 us supply ramp ends, at every corner
 //                     (bench bias_op)

@@ -72,8 +72,11 @@ power-up the logic stays in BIAS (No reference at power-up, below).
 
 ### States
 
-The outputs {hold, en_cp, en_ring, en_div} of each state; every output is a flop, loaded
-from the next state, so no output glitches on a state change.
+The outputs {hold, en_cp, en_ring, en_div} of each state; every state output is a flop,
+loaded from the next state, so no output glitches on a state change. hold, en_cp and
+locked then pass one gate with the fb-domain watchdog's flag (hold forced to 1, en_cp and
+locked to 0 while the reference is lost): two flops of two clock domains, which can give
+a glitch only where both change at once.
 
 | State | Outputs | What it does, and for how long |
 |---|---|---|
