@@ -634,3 +634,21 @@ ring-node record give its sigma; reruns with one part's mismatch off give the sh
   (falling edge 3.14 against 2.99), within the deck's sampling error (about 6.5 % at 120 copies);
   with M3, M4 and MN2 split too, 1.58 ps and 12 ps slower (their junctions). Cause: the pair's dl
   is a small share. Not kept: 32 more devices in every deck for about 4 % on a spacing.
+
+## The wake (cells/cp.sch, model/pll_model.sv; bench model, bench kick_margin)
+
+Scratch runs unless a bench is named: a turn-on deck (the bias block into the pump, code 1100, UP
+or DN static, out held at 0.55 V, en rising from a 100 ps edge through 1 kOhm; gear, 1 ns step).
+- **UP came on 169 / 185 / 252 ns after en (t50) and overshot +61 / 56 / 48 % (tt / ss /
+  ss_cold); DN in 7 to 15 ns.** Cause: en sat in the bias path; XAM's 0.5 uA bias came up late,
+  vpu slewed down from vdd and passed its level while fr sat near 0 V. Fix: the legs deselected by
+  NAND(icp_k, en), the bias and XAM always on: UP t50 11 / 12 / 21 ns, +21 / 14 / 5 %.
+- **Precharging vpu and fr while en is low** (transmission gates, XAM's bias cut in standby): UP
+  t50 9 / 9 / 17 ns but within 2 % at 89 / 110 / 171 ns against 77 / 101 / 130, +10 % at ss_cold
+  against +5 %, six more devices. Not kept.
+- **The UP gates' kick on vpu (about 175 mV) sets the remaining overshoot.** A 1 to 4 pF capacitor
+  from vpu to vdd cut the replica loop's phase margin from 67 to 51 / 41 / 32 deg at tt; MPG of
+  0.15/1 um removed the overshoot but moved t50 to 29 ns. Not kept.
+- **The model's pump came on at once**, so relock read a pump the transistors do not have. Fix:
+  bench model measures the turn-on into the parameters' turnon records, and model/pll_model.sv
+  follows them (relock 0.98 against 0.92 us at tt with a steady pump on the same set).
