@@ -635,7 +635,7 @@ ring-node record give its sigma; reruns with one part's mismatch off give the sh
   with M3, M4 and MN2 split too, 1.58 ps and 12 ps slower (their junctions). Cause: the pair's dl
   is a small share. Not kept: 32 more devices in every deck for about 4 % on a spacing.
 
-## The wake (cells/cp.sch, model/pll_model.sv; bench model, bench kick_margin)
+## The wake (cells/cp.sch, model/pll_model.sv; bench model)
 
 Scratch runs unless a bench is named: a turn-on deck (the bias block into the pump, code 1100, UP
 or DN static, out held at 0.55 V, en rising from a 100 ps edge through 1 kOhm; gear, 1 ns step).
