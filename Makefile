@@ -68,7 +68,7 @@ SIGNOFF_ONE = ( rc=0; $(PYTHON) -m urtide.stamp begin $(1) --run $(BUILD)/signof
 	  echo $$rc > $(BUILD)/usage/$(call name_of,$(1)).rc ) \
 	  > $(BUILD)/usage/$(call name_of,$(1)).out 2>&1 &
 
-.PHONY: spacing-mc spacing-shares venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start supply loop ring test pytest signoff pending plots datasheet clean
+.PHONY: spacing-mc spacing-shares venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start supply loop wake ring test pytest signoff pending plots datasheet clean
 
 help: ## list the targets (needs no PDK_ROOT)
 	@echo 'Urtide: make TARGET [CORNER=tt|ss|ff] [N=8..12]; every target but help needs PDK_ROOT.'
@@ -208,9 +208,20 @@ loop: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop at 
 	@# signoff shows a bench's output only at its end: the bench appends a line as each
 	@# stage starts to build/loop.progress (urtide.bench.stage), shown here as it comes
 	@mkdir -p build && : > build/loop.progress
-	@tail -n +1 -f build/loop.progress & tailpid=$$!; \
+	@# (the recipe runs under bash -e: the status is kept with ||, so the tail always stops)
+	@tail -n +1 -f build/loop.progress & tailpid=$$!; rc=0; \
 	  URTIDE_PROGRESS=$(CURDIR)/build/loop.progress \
-	    signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N); rc=$$?; \
+	    signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N) || rc=$$?; \
+	  sleep 1; kill $$tailpid; exit $$rc
+
+wake: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop's wake from the logic's standby at CORNER and N (the filter at vhold, the reference running; about 1.1 us after en_cp rises) against the loop model's wake from the same state, edge by edge (bench wake, no row; not in CI)
+	@# the crossings' configuration for ss_cold and ff_hot, signoff/urtide.toml for the others
+	@# (urtide.spec.config_of); progress lines as make loop shows them
+	@mkdir -p build && : > build/wake.progress
+	@cfg=$$($(PYTHON) -c "from urtide.spec import config_of; print(config_of('$(CORNER)'))") || exit 1; \
+	  tail -n +1 -f build/wake.progress & tailpid=$$!; rc=0; \
+	  URTIDE_PROGRESS=$(CURDIR)/build/wake.progress \
+	    signoff sim $$cfg wake --corner $(CORNER) --at ndiv=$(N) || rc=$$?; \
 	  sleep 1; kill $$tailpid; exit $$rc
 
 model: $(PY_READY) netlist layout pfd-layout ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)

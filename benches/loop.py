@@ -218,11 +218,15 @@ def ref_source(vdd, tdref, tstop, gap):
     return "vref refs 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
-def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=ring.NUMERICS, stop_at_fb=False):
+def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=ring.NUMERICS, stop_at_fb=False,
+         ring_kick=True, waves=WAVE_NAMES):
     """The loop deck. bits: the logic's preset outputs (urtide.logic.build_logic); ref_on
     False holds the reference low (the start run); stop_at_fb ends the run at fb's first
-    rising edge."""
+    rising edge. ring_kick False leaves the ring's nodes to the operating point (a ring that
+    the preset holds off: bench wake's standby); waves: the waves saved and written, in
+    their wrdata file's column order."""
     vdd = env["vdd"]
+    kick = f" v(xpll.ph0)=0 v(xpll.ph4)={0.6 * vdd:.3f}" if ring_kick else ""
     if ref_on:
         vref = ref_source(vdd, tdref, tstop, num.corner_gap)
     else:
@@ -257,7 +261,8 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=ring.NUMERICS, 
         "aout [" + " ".join(n + "_d" for n in logic.OUT_NODES) + "] [" + " ".join(logic.OUT_NODES)
         + "] from_logic",
         ".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
-        "* preset control voltage (both filter capacitors), a kick for the ring, the start",
+        "* preset control voltage (both filter capacitors), " +
+        ("a kick for the ring, the start" if ring_kick else "the ring left off, the start"),
         "* kicker's timer empty (its state after a running fb; in a DC operating point with fb",
         "* static the timer would stand at its trip point), and the PFD in reset: both flip-flop",
         "* outputs set, so the reset NAND clears both in the operating point and the loop",
@@ -265,14 +270,14 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=ring.NUMERICS, 
         "* came out with DN set at ss, and the pump pulled vctrl down 90 mV before the first",
         "* reference edge: docs/failures.md)",
         f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.nrc)={vctrl:.5f}"
-        f" v(xpll.ph0)=0 v(xpll.ph4)={0.6 * vdd:.3f} v(xpll.xkick.x)=0"
+        f"{kick} v(xpll.xkick.x)=0"
         f" v(xpll.xpfd.qu)={vdd:.3f} v(xpll.xpfd.qd)={vdd:.3f}",
         ".control",
         "set num_threads=1",
         "* the co-simulated logic makes ngspice cut the truncation-error tolerance trtol from",
         "* 7 to 1 (about 2.7 times the time points); xtrtol keeps the analog one",
         f"set xtrtol={num.trtol:g}",
-        "save " + " ".join(WAVE_NAMES),
+        "save " + " ".join(waves),
     ]
     if stop_at_fb:
         lines.append(f"stop when v(fb) > {vdd / 2:.4f}")
@@ -281,7 +286,7 @@ def deck(env, bits, ndiv, vctrl, tdref, tstop, ref_on, wave, num=ring.NUMERICS, 
         "rusage traniter tranpoints trantime accept rejected",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {wave} " + " ".join(WAVE_NAMES),
+        f"wrdata {wave} " + " ".join(waves),
         "echo urtide_done",
         ".endc",
         ".end",
@@ -323,31 +328,34 @@ def start(env, bits, ndiv, vctrl, error, folder, name, num=ring.NUMERICS):
 
 # ---------------------------------------------------------------- 4. the closed loop
 
-def closed_loop(env, bits, ndiv, st, folder, name, cycles, num=ring.NUMERICS):
+def closed_loop(env, bits, ndiv, st, folder, name, cycles, num=ring.NUMERICS, ring_kick=True,
+                waves=WAVE_NAMES):
     """A closed-loop run of `cycles` reference cycles and a half from the start st; returns
-    its waveforms."""
+    its waveforms (waves; ring_kick as deck takes it)."""
     tstop = st.tdref + (cycles + 0.5) * TREF + 0.2e-9
     wave = Path(folder) / f"{name}.txt"
-    spice.run(deck(env, bits, ndiv, st.vctrl, st.tdref, tstop, True, wave.name, num),
+    spice.run(deck(env, bits, ndiv, st.vctrl, st.tdref, tstop, True, wave.name, num,
+                   ring_kick=ring_kick, waves=waves),
               folder, name=name)
-    return read_wrdata(wave, WAVE_NAMES)
+    return read_wrdata(wave, waves)
 
 
 # ---------------------------------------------------------------- 5. the model
 
-def model_parameters(env, folder, band):
+def model_parameters(env, folder, band, command=None):
     """The model's parameters that its step response in band reads, measured afresh at
     this corner (urtide.params.measure_for_step: every scalar, leg and net charge,
     and band at vhold and over the window, one ngspice run at a time; the other bands,
-    which the step never reads, the committed set's), written to folder/params_CORNER.txt;
-    returns that path and the set."""
+    which the step never reads, the committed set's), written to folder/params_CORNER.txt
+    with a header that names command (default this bench's); returns that path and the
+    set."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = env["SIGNOFF_CORNER"]
     committed = model.read_params(model.PARAMS_DIR / f"{corner}.txt")
     p, info = params.measure_for_step(env, folder / "blocks", committed, band)
     path = folder / f"params_{corner}.txt"
-    command = f"signoff sim signoff/urtide.toml loop --corner {corner}"
+    command = command or f"signoff sim signoff/urtide.toml loop --corner {corner}"
     path.write_text(model.format_params(p, params.header(env, info, command)))
     return path, p
 

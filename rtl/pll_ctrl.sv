@@ -114,6 +114,11 @@ module pll_ctrl #(
     // 1: start in TRACK with the reset codes (the state after a search), code valid;
     // for a loop started near lock (co-simulation). 0: the whole start-up.
     parameter bit         START_TRACKING    = 1'b0,
+    // 1: start in STANDBY with the reset codes, the standby bit set and the code valid (the
+    // state that a standby after a search leaves), so that a standby = 0 write wakes the loop
+    // (WAKE, RELEASE, TRACK); for a wake co-simulated from standby. Not with START_TRACKING.
+    // 0: the whole start-up.
+    parameter bit         START_STANDBY     = 1'b0,
     // With START_TRACKING: passing windows that the lock detector holds as counted out of
     // reset (0 to LOCK_CYCLES - 1), so that `locked` rises LOCK_START windows sooner in a
     // co-simulated loop started near lock. 0 in the product.
@@ -207,7 +212,8 @@ module pll_ctrl #(
     ST_RESTART = 4'd11
   } state_t;
 
-  localparam state_t RESET_STATE = START_TRACKING ? ST_TRACK : ST_BIAS;
+  localparam state_t RESET_STATE = START_TRACKING ? ST_TRACK :
+                                   START_STANDBY ? ST_STANDBY : ST_BIAS;
 
   // {hold, en_cp, en_ring, en_div} of a state
   function automatic logic [3:0] outs_of(input state_t st);
@@ -761,8 +767,8 @@ module pll_ctrl #(
       trial_q   <= 1'b0;
       locked_q  <= 1'b0;
       fail_q    <= 1'b0;
-      valid_q   <= START_TRACKING;
-      standby_q <= 1'b0;
+      valid_q   <= START_TRACKING | START_STANDBY;
+      standby_q <= START_STANDBY;
       manual_q  <= 1'b0;
       lolr_q    <= LOL_RESTART_RESET;
       reg_q     <= REGULATE_RESET;

@@ -32,6 +32,17 @@
 //   -DLOCK_START=<0..23> [0]  with START_TRACKING: passing windows that the lock
 //                         detector holds as counted out of reset, so `locked` rises that
 //                         many reference edges sooner (pll_ctrl's LOCK_START).
+//   -DSTANDBY_PRESET      pll_ctrl starts in STANDBY (its START_STANDBY), the state that a
+//                         standby after a search leaves: hold 1, en_cp, en_ring, en_div 0,
+//                         band = BAND, code valid, the standby bit set. Not with
+//                         START_TRACKING.
+//   -DWAKE_EDGE=<3..1023> with STANDBY_PRESET: the wrapper writes the control register
+//                         (standby 0, lol_restart 1, regulate as REGULATE gives it, start
+//                         and manual 0) so that the write takes effect at that clk_ref
+//                         rising edge after the reset is released (counting from 1; from
+//                         the 3rd on the logic runs): WAKE follows at the next edge, RELEASE
+//                         two edges later, TRACK (en_cp and en_div on) four edges after the
+//                         write's edge. Without it the logic stays in standby.
 //   -DOP_PRESET           see "Operating point" below.
 // Plusarg (Icarus): `vvp pll_ctrl_cosim.vvp +print_preset` prints one line
 //   `preset_dout = <20 binary digits, msb first>`, the value of dout out of reset for
@@ -60,7 +71,8 @@
 // d_cosim's delay): the divider starts counting from that state, as after the release
 // at TRACK's entry, not from whatever state the operating point gives its flops (the
 // loop bench's first fb period was one input period short in a run from such a state).
-// The register port is not brought out: the codes are the presets.
+// The register port is not brought out: the codes are the presets, and the one write that
+// the wrapper makes is WAKE_EDGE's.
 
 `timescale 1ps / 1ps
 `default_nettype none
@@ -73,6 +85,9 @@
 `endif
 `ifndef LOCK_START
 `define LOCK_START 0
+`endif
+`ifndef WAKE_EDGE
+`define WAKE_EDGE 0
 `endif
 
 module pll_ctrl_cosim (
@@ -94,6 +109,12 @@ module pll_ctrl_cosim (
 `else
   localparam bit REGULATED = 1'b0;
 `endif
+`ifdef STANDBY_PRESET
+  localparam bit STANDBY = 1'b1;
+`else
+  localparam bit STANDBY = 1'b0;
+`endif
+  localparam int WAKE_AT = `WAKE_EDGE;  // 0: no wake write
 `ifdef OP_PRESET
   localparam bit OP_PRESET_ON = 1'b1;
 `else
@@ -112,6 +133,8 @@ module pll_ctrl_cosim (
   logic [19:0] codes;
   logic [19:0] preset;  // codes out of reset, taken at 1 ps
   localparam logic [19:0] EN_DIV_BIT = 20'b10000;  // en_div is dout[4]
+  logic [ 9:0] edges;   // clk_ref rising edges since the reset's release (saturating)
+  logic        wake_we;
 
   assign {clk_ref, fb, rst} = din;
 
@@ -122,6 +145,12 @@ module pll_ctrl_cosim (
       $fatal(1, "pll_ctrl_cosim: NDIV=%0d is outside 8..12", NDIV_PRESET);
     if (LOCK_PRESET < 0 || LOCK_PRESET > 23)
       $fatal(1, "pll_ctrl_cosim: LOCK_START=%0d is outside 0..23", LOCK_PRESET);
+    if (STANDBY && TRACKING)
+      $fatal(1, "pll_ctrl_cosim: STANDBY_PRESET and START_TRACKING together");
+    if (WAKE_AT != 0 && !STANDBY)
+      $fatal(1, "pll_ctrl_cosim: WAKE_EDGE=%0d without STANDBY_PRESET", WAKE_AT);
+    if (WAKE_AT != 0 && (WAKE_AT < 3 || WAKE_AT > 1023))
+      $fatal(1, "pll_ctrl_cosim: WAKE_EDGE=%0d is outside 3..1023", WAKE_AT);
   end
 
   // Power-on reset: 1 -> 0 at time 0 (after every process has started), 1 at 1 ps.
@@ -145,19 +174,29 @@ module pll_ctrl_cosim (
 
   assign rst_n = por_n & ~rst;
 
+  // The wake write: reg_we high from the rising edge before WAKE_EDGE to WAKE_EDGE, so that
+  // pll_ctrl takes the write at that edge (the count and pll_ctrl's flops change at the same
+  // edges, so the write is seen over exactly one of them).
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) edges <= '0;
+    else if (edges != 10'h3FF) edges <= edges + 1'b1;
+
+  assign wake_we = (WAKE_AT != 0) && (int'(edges) == WAKE_AT - 1);
+
   pll_ctrl #(
       .BAND_RESET    (BAND_CODE),
       .NDIV_RESET    (NDIV_PRESET),
       .START_TRACKING(TRACKING),
+      .START_STANDBY (STANDBY),
       .REGULATE_RESET(REGULATED),
       .LOCK_START    (LOCK_PRESET)
   ) u_ctrl (
       .clk_ref    (clk_ref),
       .rst_n      (rst_n),
       .fb         (fb),
-      .reg_we     (1'b0),
-      .reg_addr   (4'd3),
-      .reg_wdata  (8'd0),
+      .reg_we     (wake_we),
+      .reg_addr   (wake_we ? 4'd0 : 4'd3),
+      .reg_wdata  (wake_we ? {3'b000, REGULATED, 4'b1000} : 8'd0),
       .reg_rdata  (reg_rdata),
       .band       (band),
       .icp        (icp),

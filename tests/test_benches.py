@@ -183,6 +183,27 @@ def test_loop_deck_takes_the_logic_outputs_in_dout_order():
         loop.deck(env, bits[:19], 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
 
 
+def test_loop_deck_for_a_wake_leaves_the_ring_off_and_saves_the_enables():
+    """ring_kick=False (bench wake's standby): the .ic holds both filter capacitors at the
+    given vctrl, the kicker's timer and the PFD as always, and no kick for the ring; waves
+    sets what is saved and written. The default deck keeps its kick and its waves."""
+    env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
+    bits = [0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0]
+    waves = loop.WAVE_NAMES + ["v(hold)", "v(en_cp)"]
+    wake = loop.deck(env, bits, 12, 0.5437, 1e-9, 1.3e-6, True, "w.txt", ring_kick=False,
+                     waves=waves).splitlines()
+    ic = next(ln for ln in wake if ln.startswith(".ic "))
+    assert ic.split()[1:] == ["v(xpll.vctrl)=0.54370", "v(xpll.xlpf.nrc)=0.54370",
+                              "v(xpll.xkick.x)=0", "v(xpll.xpfd.qu)=1.200",
+                              "v(xpll.xpfd.qd)=1.200"]
+    assert "save " + " ".join(waves) in wake
+    assert next(ln for ln in wake if ln.startswith("wrdata ")) == "wrdata w.txt " + " ".join(waves)
+    plain = loop.deck(env, bits, 12, 0.55, 3.8e-9, 100e-9, True, "w.txt").splitlines()
+    ic = next(ln for ln in plain if ln.startswith(".ic "))
+    assert "v(xpll.ph0)=0 v(xpll.ph4)=0.720" in ic
+    assert "save " + " ".join(loop.WAVE_NAMES) in plain
+
+
 # ------------------------------------------------------------ standby bench figures
 
 

@@ -323,6 +323,8 @@ def test_ctrl_port_missing_from_the_module_fails(tmp_path):
     ("A_BAND = 4'd1", "A_BAND = 4'd9", "A_BAND is not 4'd1"),
     ("A_BAND:   reg_rdata = {3'b000, band_q};", "A_BAND:   reg_rdata = {band_q, 3'b000};", "read-back of A_BAND"),
     ("parameter logic [4:0] BAND_RESET        = 5'd16", "parameter logic [4:0] BAND_RESET        = 5'd40", "wider than bits"),
+    ("parameter bit         START_STANDBY     = 1'b0", "parameter bit         START_STANDBY     = 1'b1", "START_STANDBY's default is not 0"),
+    ("valid_q   <= START_TRACKING | START_STANDBY;", "valid_q   <= START_TRACKING | VALID_X;", "'VALID_X' is not a literal"),
 ])
 def test_register_table_drift_fails(tmp_path, old, new, words):
     (tmp_path / "rtl").mkdir()

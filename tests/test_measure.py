@@ -1146,3 +1146,118 @@ def test_window_mean_garbled():
         m.window_mean(t, x, 0.45, 0.55)             # one sample
     with pytest.raises(ValueError):
         m.window_mean(t, x, None, 1.0)              # missing bound
+
+
+# ---------------------------------------------------------------- the wake
+
+def _wake_edges(errors, release=7, n_ref=30, first=1.05e-9):
+    """Reference edges every T_REF from first, and an fb edge errors[j] after reference
+    edge release + j for each j."""
+    t_ref = edge_train(n_ref, first)
+    t_fb = t_ref[release:release + len(errors)] + np.asarray(errors)
+    return t_ref, t_fb
+
+
+def test_edge_index_picks_the_edge_that_made_the_event():
+    t_ref = edge_train(10, 1.05e-9)
+    assert m.edge_index(t_ref, t_ref[7] + 60 * PS, T_REF) == 7
+    assert m.edge_index(t_ref, t_ref[3], T_REF) == 3
+    with pytest.raises(ValueError, match="quarter period"):
+        m.edge_index(t_ref, t_ref[3] + 6e-9, T_REF)
+    with pytest.raises(ValueError):
+        m.edge_index([], 1e-9, T_REF)
+    with pytest.raises(ValueError):
+        m.edge_index(t_ref, float("nan"), T_REF)
+
+
+def test_wake_errors_pairs_by_count_from_the_release_edge():
+    # fb's first edge 9.0 ns after the release edge (beyond half a period), then decaying
+    # as 0.8^j: the nearest-edge pairing of phase_errors can't read it, the count can
+    err = 9.0e-9 * 0.8 ** np.arange(20)
+    t_ref, t_fb = _wake_edges(err)
+    k0, ref, got = m.wake_errors(t_ref, t_fb, T_REF, t_ref[7] + 45 * PS)
+    assert k0 == 7
+    assert np.allclose(ref, t_ref[7:27], rtol=0, atol=1e-18)
+    assert np.allclose(got, err, rtol=0, atol=1e-18)
+    with pytest.raises(m.CycleSlip):
+        m.phase_errors(t_ref[7:], t_fb, T_REF)
+
+
+def test_wake_errors_keeps_the_sign_and_the_release_edge():
+    # fb's first edge 6 ns after the release edge, then early (negative) by up to 2 ns
+    err = 8.0e-9 * 0.7 ** np.arange(15) - 2.0e-9
+    t_ref, t_fb = _wake_edges(err, release=5)
+    k0, _, got = m.wake_errors(t_ref, t_fb, T_REF, t_ref[5] + 30 * PS)
+    assert k0 == 5 and np.allclose(got, err, rtol=0, atol=1e-18)
+    assert got[0] > 0 and got[-1] < -1.9e-9
+    # a release edge one too early pairs every fb edge with the edge before its own: the
+    # first error then exceeds a whole period; one too late leaves fb's first edge before
+    # it. Neither passes.
+    with pytest.raises(m.CycleSlip):
+        m.wake_errors(t_ref, t_fb, T_REF, t_ref[4])
+    with pytest.raises(ValueError, match="before the release"):
+        m.wake_errors(t_ref, t_fb, T_REF, t_ref[6])
+
+
+def test_wake_errors_agree_with_phase_errors_within_half_a_period():
+    err = 4.0e-9 * np.cos(0.4 * np.arange(20)) * 0.8 ** np.arange(20)
+    t_ref, t_fb = _wake_edges(err)
+    _, ref_w, got_w = m.wake_errors(t_ref, t_fb, T_REF, t_ref[7])
+    ref_p, got_p = m.phase_errors(t_ref[7:27], t_fb, T_REF)
+    assert np.array_equal(ref_w, ref_p) and np.allclose(got_w, got_p, rtol=0, atol=1e-18)
+
+
+def test_wake_errors_refuse_what_they_cannot_pair():
+    err = 2.0e-9 * 0.8 ** np.arange(10)
+    t_ref, t_fb = _wake_edges(err)
+    release = t_ref[7]
+    with pytest.raises(ValueError, match="before the release"):
+        m.wake_errors(t_ref, np.concatenate(([t_ref[3] + 1e-9], t_fb)), T_REF, release)
+    with pytest.raises(ValueError, match="no fb edge"):
+        m.wake_errors(t_ref, [], T_REF, release)
+    with pytest.raises(ValueError, match="glitch"):
+        m.wake_errors(t_ref, np.sort(np.append(t_fb, t_fb[4] + 0.2e-9)), T_REF, release)
+    with pytest.raises(ValueError, match="quarter period"):
+        m.wake_errors(t_ref, t_fb, T_REF, release + 8e-9)
+    with pytest.raises(ValueError, match="not the period"):      # a period off by 2
+        m.wake_errors(t_ref, t_fb, 2 * T_REF, release)
+    with pytest.raises(ValueError):
+        m.wake_errors(t_ref, np.append(t_fb, np.nan), T_REF, release)
+    # fb 3 ns a cycle slower than the reference: the error passes a whole period at edge 7
+    # after the release, where the PFD slips
+    t_ref2, t_fb2 = _wake_edges(1e-9 + 3e-9 * np.arange(12))
+    with pytest.raises(m.CycleSlip, match="whole period"):
+        m.wake_errors(t_ref2, t_fb2, T_REF, release)
+    _, _, ok = m.wake_errors(t_ref2, t_fb2[:7], T_REF, release)     # up to 19 ns: read
+    assert ok[-1] == pytest.approx(19e-9, abs=1e-18)
+
+
+def test_settle_index_known_answers():
+    e = np.array([900, 120, 60, 40, -30, 49, 10, -5, 3, 2]) * PS
+    assert m.settle_index(e, 50 * PS, 3) == 3
+    assert m.settle_index(e, 50 * PS, 7) == 3
+    assert m.settle_index(e, 50 * PS, 8) is None          # only 7 edges stay under it
+    assert m.settle_index(e, 30 * PS, 3) == 6             # -30 and 49 ps are not under 30 ps
+    assert m.settle_index(np.append(e, 51 * PS), 50 * PS, 1) is None
+    assert m.settle_index(np.abs(e) * 0 + PS, 50 * PS, 10) == 0
+    with pytest.raises(ValueError):
+        m.settle_index([], 50 * PS, 3)
+    with pytest.raises(ValueError):
+        m.settle_index(e, 50 * PS, 0)
+
+
+def test_wake_difference_over_the_span_only():
+    a = 1e-9 * 0.9 ** np.arange(60)
+    d = np.zeros(60)
+    d[17] = 40 * PS                 # the largest inside the first microsecond (edges 0..49)
+    d[3] = -25 * PS
+    d[55] = 900 * PS                # after the span: not counted
+    worst, j, diff = m.wake_difference(a + d, a, T_REF, 1e-6)
+    assert j == 17 and worst == pytest.approx(40 * PS, abs=1e-18)
+    assert diff.size == 50 and diff[3] == pytest.approx(-25 * PS, abs=1e-18)
+    worst2, j2, _ = m.wake_difference(a, a + d, T_REF, 1e-6)     # either order: |a - b|
+    assert (j2, worst2) == (j, worst)
+    with pytest.raises(ValueError, match="hold 50 edges"):
+        m.wake_difference(a[:49], a[:49], T_REF, 1e-6)
+    with pytest.raises(ValueError):
+        m.wake_difference(a, a, 0.0, 1e-6)

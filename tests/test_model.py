@@ -608,6 +608,106 @@ def test_relock_figure_needs_a_held_lock():
         logic.relock_figures(_relock_log(20e-6, errs))
 
 
+# ---------------------------------------------------------------- the model's wake
+
+WAKE_LOG = """tb_band 5
+tb_outs 2.000000000000000e-12 1 0 0 0 0
+pll_model edge ref 1.050000000000000e-09
+pll_model edge ref 2.105000000000000e-08
+tb_outs 2.105000000000000e-08 1 0 1 0 0
+pll_model edge ref 4.105000000000000e-08
+tb_outs 4.105000000000000e-08 0 0 1 0 0
+pll_model edge ref 6.105000000000000e-08
+tb_outs 6.105000000000000e-08 0 0 1 1 0
+tb_outs 6.105000000000000e-08 0 1 1 1 0
+pll_model edge fb 6.790000000000000e-08
+pll_model edge ref 8.105000000000000e-08
+pll_model edge fb 8.590000000000000e-08
+tb_outs 9.000000000000000e-08 0 1 1 1 1
+tb_done
+"""
+
+
+def test_wake_log_known_answer():
+    w = logic.wake_log(WAKE_LOG)
+    assert w["band"] == 5
+    assert np.allclose(w["t_ref"], [1.05e-9, 21.05e-9, 41.05e-9, 61.05e-9, 81.05e-9])
+    assert np.allclose(w["t_fb"], [67.9e-9, 85.9e-9])
+    assert w["outs"][0] == (2e-12, dict(hold=1, en_cp=0, en_ring=0, en_div=0, locked=0))
+    assert len(w["outs"]) == 6
+    # the first change of each output to a level, not its level at the start
+    assert logic.first_change(w["outs"], "en_ring", 1) == pytest.approx(21.05e-9)
+    assert logic.first_change(w["outs"], "hold", 0) == pytest.approx(41.05e-9)
+    assert logic.first_change(w["outs"], "en_cp", 1) == pytest.approx(61.05e-9)
+    assert logic.first_change(w["outs"], "en_div", 1) == pytest.approx(61.05e-9)
+    assert logic.first_change(w["outs"], "locked", 1) == pytest.approx(90e-9)
+    assert logic.first_change(w["outs"], "hold", 1) is None       # hold never rises again
+    assert logic.first_change(w["outs"], "en_cp", 1, after=70e-9) is None
+    with pytest.raises(ValueError):
+        logic.first_change(w["outs"], "en_reg", 1)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tb_done\n", ""),                                              # unfinished
+    ("tb_band 5\n", ""),                                            # no band
+    ("tb_band 5\n", "tb_band 5\ntb_band 6\n"),                    # two
+    ("tb_band 5", "tb_band 40"),                                    # not a band code
+    ("1 0 1 0 0\n", "1 0 1 0\n"),                                  # a bit missing
+    ("1 0 1 0 0\n", "1 0 2 0 0\n"),                                # not a bit
+    ("tb_outs 4.105000000000000e-08", "tb_outs 1.0e-09"),           # time goes back
+    ("edge ref 4.105000000000000e-08", "edge ref 2.105000000000000e-08"),  # an edge twice
+    ("edge fb 8.590000000000000e-08", "edge fb 8.5x"),              # garbled time
+])
+def test_wake_log_refuses_a_garbled_log(old, new):
+    assert old in WAKE_LOG
+    with pytest.raises(ValueError):
+        logic.wake_log(WAKE_LOG.replace(old, new, 1))
+    with pytest.raises(ValueError):
+        logic.wake_log(WAKE_LOG.replace("tb_outs", "tb_out"))      # no tb_outs line
+
+
+@pytest.mark.parametrize("wake_edge", [4, 6])
+def test_sv_wake_follows_the_logic_from_standby(tmp_path, wake_edge):
+    """The model's wake from the standby preset on the committed tt set: the outputs change
+    at the reference edges that the logic's rules give after the wrapper's write at
+    wake_edge (en_ring at +1, hold at +3, en_cp and en_div at +4), vctrl starts where it is
+    set, and fb's first edge comes within the release rule's 6.6 to 10.2 ns of the release
+    edge, the pump then pulling the error down (fb late, positive)."""
+    tool("iverilog")
+    from urtide import measure
+    pp = ROOT / "model" / "params" / "tt.txt"
+    vh = model.read_params(pp).scalars["vhold_v"]
+    w = logic.sv_wake(pp, 5, 12, wake_edge, 40, tmp_path, 1.05e-9, vh)
+    assert w["band"] == 5 and w["t_ref"].size == 40
+    assert np.allclose(np.diff(w["t_ref"]), 20e-9, rtol=0, atol=1e-15)
+    assert w["t_ref"][0] == pytest.approx(1.05e-9, abs=1e-15)
+    edge = {k: measure.edge_index(w["t_ref"], logic.first_change(w["outs"], k, v), 20e-9) + 1
+            for k, v in (("en_ring", 1), ("hold", 0), ("en_cp", 1), ("en_div", 1))}
+    assert edge == dict(en_ring=wake_edge + 1, hold=wake_edge + 3, en_cp=wake_edge + 4,
+                        en_div=wake_edge + 4)
+    assert not np.any(w["t_fb"] < w["t_ref"][wake_edge + 3])       # fb stopped before TRACK
+    k0, _, err = measure.wake_errors(w["t_ref"], w["t_fb"], 20e-9,
+                                     logic.first_change(w["outs"], "en_cp", 1))
+    assert k0 == wake_edge + 3
+    assert 6.6e-9 <= err[0] <= 10.2e-9
+    assert err[10] < err[0] / 2
+    with pytest.raises(logic.LogicError, match="wake edge"):
+        logic.sv_wake(pp, 5, 12, 2, 40, tmp_path / "early", 1.05e-9, vh)
+
+
+def test_cosim_defines():
+    assert logic.cosim_defines(12, 5) == ["-DBAND=5", "-DNDIV=12", "-DSTART_TRACKING"]
+    assert logic.cosim_defines(10, 3, lock_start=12, regulated=True) == [
+        "-DBAND=3", "-DNDIV=10", "-DSTART_TRACKING", "-DLOCK_START=12", "-DREGULATE"]
+    assert logic.cosim_defines(12, 5, wake_edge=4) == [
+        "-DBAND=5", "-DNDIV=12", "-DSTANDBY_PRESET", "-DWAKE_EDGE=4"]
+    for bad in (2, 4.0, True, "4"):
+        with pytest.raises(logic.LogicError):
+            logic.cosim_defines(12, 5, wake_edge=bad)
+    with pytest.raises(logic.LogicError):
+        logic.cosim_defines(12, 5, lock_start=12, wake_edge=4)
+
+
 # ---------------------------------------------------------------- block arithmetic
 
 def test_pfd_levels():

@@ -205,6 +205,44 @@ def test_preset_out_of_range_is_refused(tmp_path):
     assert "NDIV=13 is outside 8..12" in result.stdout + result.stderr
 
 
+@pytest.mark.parametrize("band, ndiv", [(13, 12), (2, 9)])
+def test_standby_preset(tmp_path, band, ndiv):
+    """-DSTANDBY_PRESET: dout out of reset is the standby's (hold 1, the pump, ring and
+    divider off, the band and s given), the cold start's outputs; build_wake_logic builds
+    it for a deck and checks them."""
+    vvp_file = build_vvp(tmp_path, band, ndiv, "STANDBY_PRESET", "WAKE_EDGE=4")
+    assert print_preset(tmp_path, vvp_file) == preset_bits(band, ndiv, False)
+    bits = logic.build_wake_logic(tmp_path / "deck", band, ndiv, 4)
+    assert "".join(str(b) for b in bits) == preset_bits(band, ndiv, False)
+    assert (tmp_path / "deck" / "pll_ctrl_cosim.vvp").is_file()
+
+
+@pytest.mark.parametrize("defines, words", [
+    (["STANDBY_PRESET", "START_TRACKING"], "STANDBY_PRESET and START_TRACKING together"),
+    (["WAKE_EDGE=4"], "WAKE_EDGE=4 without STANDBY_PRESET"),
+    (["STANDBY_PRESET", "WAKE_EDGE=2"], "WAKE_EDGE=2 is outside 3..1023"),
+])
+def test_standby_preset_misuse_is_refused(tmp_path, defines, words):
+    vvp_file = build_vvp(tmp_path, 13, 12, *defines)
+    result = run([tool("vvp"), "-n", vvp_file, "+print_preset"], tmp_path)
+    assert result.returncode != 0
+    assert words in result.stdout + result.stderr
+
+
+def test_standby_preset_without_a_wake_stays_in_standby(tmp_path):
+    """Without -DWAKE_EDGE the wrapper writes nothing: the logic's outputs never leave the
+    standby's over 30 reference cycles (model/pll_wake_tb.sv around the loop model)."""
+    vvp_file = logic.compile_sv(logic.WAKE_SOURCES, tmp_path, "stay",
+                                ["-DBAND=13", "-DNDIV=12", "-DSTANDBY_PRESET"])
+    result = run([tool("vvp"), "-n", vvp_file, f"+model_params={ROOT / 'model/params/tt.txt'}",
+                  "+tb_cycles=30", "+model_print_edges"], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    w = logic.wake_log(result.stdout)
+    assert w["band"] == 13 and w["t_ref"].size == 30 and w["t_fb"].size == 0
+    assert [bits for _, bits in w["outs"]] == [dict(hold=1, en_cp=0, en_ring=0, en_div=0,
+                                                    locked=0)]
+
+
 # ---------------------------------------------------- ngspice co-simulation
 
 SMOKE_FIGURES = [

@@ -8,12 +8,18 @@
    presets for N, and `vvp ... +print_preset` prints the outputs' preset as one line
    'preset_dout = <20 binary digits>' (preset_bits, parse_preset). -DBAND=B sets the band
    preset, and -DOP_PRESET puts the preset on the outputs at the operating point
-   (build_logic: the loop deck's logic). pump_code reads icp among the bits, and
-   pump_code_table gives the register block's pump code for each N = 8..12.
+   (build_logic: the loop deck's logic). With -DSTANDBY_PRESET -DWAKE_EDGE=K in place of
+   -DSTART_TRACKING it starts in STANDBY and its wrapper ends the standby at the K-th
+   reference edge (build_wake_logic: the wake deck's logic; cosim_defines gives both sets).
+   pump_code reads icp among the bits, and pump_code_table gives the register block's pump
+   code for each N = 8..12.
 2. The model's step response: sv_phase_errors runs model/pll_model_step_tb.sv in Icarus
    and returns its phase error at each reference edge (the function that the loop bench
    compares with the transistor loop).
-3. The relock: run_relock runs model/pll_relock_tb.sv (rtl/pll_ctrl.sv around the model)
+3. The model's wake from the standby state (bench wake's comparison): sv_wake runs
+   model/pll_wake_tb.sv (pll_ctrl_cosim with the standby preset around the model), and
+   wake_log reads its log.
+4. The relock: run_relock runs model/pll_relock_tb.sv (rtl/pll_ctrl.sv around the model)
    through lock, standby and wake, and relock_figures reads its log.
 A tool that is missing, a build that fails, or a log without what it must print fails.
 """
@@ -65,16 +71,35 @@ def compile_sv(sources, folder, name, defines=(), what=None):
     return out
 
 
-def preset_bits(folder, ndiv, band=None, op_preset=False, name="pll_ctrl_cosim", lock_start=0,
-                regulated=False):
-    """The outputs' preset (OUT_NODES' bits, most significant first) of pll_ctrl_cosim
-    built into folder/NAME.vvp with -DNDIV=ndiv -DSTART_TRACKING, and -DBAND=band,
-    -DOP_PRESET, -DLOCK_START=lock_start and -DREGULATE (control bit regulate set: the
-    regulated mode) when given, as `vvp -n NAME.vvp +print_preset` in folder prints it."""
+def cosim_defines(ndiv, band=None, lock_start=0, regulated=False, wake_edge=None):
+    """The compile defines of pll_ctrl_cosim for a deck's logic: -DNDIV=ndiv, -DBAND=band
+    when given, and either -DSTART_TRACKING (with -DLOCK_START=lock_start when given) or,
+    with wake_edge, the standby preset -DSTANDBY_PRESET -DWAKE_EDGE=wake_edge (the logic in
+    STANDBY until the wrapper's write ends it at that reference edge); -DREGULATE (control
+    bit regulate set: the regulated mode) when regulated."""
     defines = ([] if band is None else [f"-DBAND={band}"]) + [f"-DNDIV={ndiv}"]
-    defines += (["-DOP_PRESET"] if op_preset else []) + ["-DSTART_TRACKING"]
-    defines += [f"-DLOCK_START={lock_start}"] if lock_start else []
+    if wake_edge is None:
+        defines += ["-DSTART_TRACKING"]
+        defines += [f"-DLOCK_START={lock_start}"] if lock_start else []
+    else:
+        if lock_start:
+            raise LogicError("LOCK_START is a preset of a start in TRACK, not of a standby")
+        if isinstance(wake_edge, bool) or not isinstance(wake_edge, int) or wake_edge < 3:
+            raise LogicError(f"wake edge {wake_edge!r}: the logic takes a write from the "
+                             f"3rd reference edge after its reset on")
+        defines += ["-DSTANDBY_PRESET", f"-DWAKE_EDGE={wake_edge}"]
     defines += ["-DREGULATE"] if regulated else []
+    return defines
+
+
+def preset_bits(folder, ndiv, band=None, op_preset=False, name="pll_ctrl_cosim", lock_start=0,
+                regulated=False, wake_edge=None):
+    """The outputs' preset (OUT_NODES' bits, most significant first) of pll_ctrl_cosim
+    built into folder/NAME.vvp with cosim_defines (-DNDIV=ndiv -DSTART_TRACKING, or the
+    standby preset with wake_edge) and -DOP_PRESET when op_preset, as `vvp -n NAME.vvp
+    +print_preset` in folder prints it."""
+    defines = cosim_defines(ndiv, band, lock_start, regulated, wake_edge)
+    defines += ["-DOP_PRESET"] if op_preset else []
     out = compile_sv(COSIM, folder, name, defines, "pll_ctrl_cosim")
     try:
         proc = subprocess.run(["vvp", "-n", out.name, "+print_preset"], cwd=out.parent,
@@ -135,6 +160,25 @@ def build_logic(folder, band, ndiv, lock_start=0, regulated=False):
                        regulated=regulated)
 
 
+def build_wake_logic(folder, band, ndiv, wake_edge, regulated=False):
+    """The wake deck's logic: pll_ctrl_cosim with the standby preset (band, N: the logic in
+    STANDBY with the code valid, -DSTANDBY_PRESET), the wrapper's write ending the standby
+    at reference edge wake_edge (-DWAKE_EDGE) and -DOP_PRESET, compiled into
+    folder/pll_ctrl_cosim.vvp; returns the preset bits (preset_bits), which must be the
+    standby's outputs (hold 1, the pump, ring and divider off, the band and s given)."""
+    bits = preset_bits(folder, ndiv, band=band, op_preset=True, regulated=regulated,
+                       wake_edge=wake_edge)
+    got = dict(zip(OUT_NODES, bits))
+    want = dict(hold=1, en_cp=0, en_ring=0, en_div=0, en_reg=0, locked=0, search_fail=0)
+    want.update({f"band{b}": (band >> b) & 1 for b in range(5)})
+    want.update({f"s{b}": ((ndiv - 8) >> b) & 1 for b in range(3)})
+    wrong = [n for n, v in want.items() if got[n] != v]
+    if wrong:
+        raise LogicError(f"the standby preset's outputs {', '.join(wrong)} are not the "
+                         f"standby's: {got}")
+    return bits
+
+
 def pump_code_table(folder):
     """{N: icp code} of the register block's table at reset, N = 8..12: pll_ctrl_cosim
     built with -DNDIV=N -DSTART_TRACKING into folder/cosim_nN.vvp (preset_bits)."""
@@ -188,6 +232,87 @@ def sv_phase_errors(params_path, start, n_cycles, folder, f_ref=FREF):
         if len(f) == 4 and f[:2] == ["pll_model", "edge"]:
             (t_ref if f[2] == "ref" else t_fb).append(float(f[3]))
     return measure.phase_errors(np.array(t_ref), np.array(t_fb), 1 / f_ref)
+
+
+# ---------------------------------------------------------------- the model's wake
+
+WAKE_SOURCES = [ROOT / "model" / "pll_wake_tb.sv", ROOT / "model" / "pll_model.sv", *COSIM]
+# The outputs that model/pll_wake_tb.sv prints on its tb_outs lines, in their order
+WAKE_OUTS = ("hold", "en_cp", "en_ring", "en_div", "locked")
+
+
+def wake_log(text):
+    """What a model/pll_wake_tb.sv log holds (with +model_print_edges): a dict of t_ref and
+    t_fb (the model's rising edges, s, numpy arrays), band (its tb_band line) and outs, a
+    list of (t, {name: bit}) from its tb_outs lines (WAKE_OUTS), the first the preset. A log
+    without tb_done, without one tb_band line or without a tb_outs line, a garbled one, or
+    times that do not increase, fails (ValueError)."""
+    if not re.search(r"^tb_done\s*$", text, re.MULTILINE):
+        raise ValueError("the wake run did not finish (no tb_done)")
+    t_ref, t_fb, outs, bands = [], [], [], []
+    for ln in text.splitlines():
+        f = ln.split()
+        if len(f) == 4 and f[:2] == ["pll_model", "edge"] and f[2] in ("ref", "fb"):
+            (t_ref if f[2] == "ref" else t_fb).append(float(f[3]))
+        elif f and f[0] == "tb_outs":
+            if len(f) != 2 + len(WAKE_OUTS) or any(x not in ("0", "1") for x in f[2:]):
+                raise ValueError(f"tb_outs line {ln!r}: a time and {len(WAKE_OUTS)} bits "
+                                 f"expected")
+            outs.append((float(f[1]), dict(zip(WAKE_OUTS, (int(x) for x in f[2:])))))
+        elif f and f[0] == "tb_band":
+            if len(f) != 2 or not re.fullmatch(r"\d+", f[1]) or int(f[1]) > 31:
+                raise ValueError(f"tb_band line {ln!r}: one band code expected")
+            bands.append(int(f[1]))
+    if len(bands) != 1:
+        raise ValueError(f"{len(bands)} tb_band lines in the wake log, not one")
+    if not outs:
+        raise ValueError("the wake log has no tb_outs line")
+    times = [t for t, _ in outs]
+    # two outputs may change at one time (en_cp and en_div at TRACK's entry); edges may not
+    for name, seq, strict in (("tb_outs", times, False), ("ref edge", t_ref, True),
+                              ("fb edge", t_fb, True)):
+        back = any((b <= a) if strict else (b < a) for a, b in zip(seq, seq[1:]))
+        if back or not all(np.isfinite(seq)):
+            raise ValueError(f"the wake log's {name} times do not increase")
+    return dict(t_ref=np.array(t_ref), t_fb=np.array(t_fb), band=bands[0], outs=outs)
+
+
+def first_change(outs, name, value, after=-np.inf):
+    """The time of the first tb_outs entry (wake_log's outs) after `after` at which output
+    name takes value from another; None when it never does."""
+    if name not in WAKE_OUTS:
+        raise ValueError(f"{name!r} is not one of the wake log's outputs {WAKE_OUTS}")
+    prev = outs[0][1][name] if outs else None
+    for t, bits in outs[1:]:
+        if bits[name] == value and prev != value and t > after:
+            return t
+        prev = bits[name]
+    return None
+
+
+def sv_wake(params_path, band, ndiv, wake_edge, n_cycles, folder, t_ref_first, vctrl0,
+            f_ref=FREF, regulated=False):
+    """The model's wake from the standby state: model/pll_wake_tb.sv in Icarus, with
+    pll_ctrl_cosim built as the wake deck's logic is (cosim_defines with wake_edge; no
+    -DOP_PRESET) around the model on the parameter set at params_path, vctrl on both of its
+    capacitors at vctrl0 (V), the reference's first rising edge at t_ref_first (s) and
+    n_cycles of them. Returns wake_log of its log (kept as folder/wake_tb.log); the band it
+    printed must be band."""
+    defines = cosim_defines(ndiv, band, regulated=regulated, wake_edge=wake_edge)
+    vvp = compile_sv(WAKE_SOURCES, folder, "wake_tb", defines, "the wake testbench")
+    args = ["vvp", "-n", str(vvp), f"+model_params={Path(params_path).resolve()}",
+            f"+model_vctrl0={float(vctrl0):.12f}", f"+tb_tref={1 / f_ref:.15e}",
+            f"+tb_ref_first={float(t_ref_first):.15e}", f"+tb_cycles={int(n_cycles)}",
+            "+model_print_edges"]
+    proc = subprocess.run(args, capture_output=True, text=True, cwd=vvp.parent)
+    log = proc.stdout + proc.stderr
+    (vvp.parent / "wake_tb.log").write_text(log)
+    if proc.returncode != 0 or "error" in proc.stdout or "FATAL" in log:
+        raise LogicError(f"the model's wake run failed (exit {proc.returncode}): " + log[-1500:])
+    out = wake_log(log)
+    if out["band"] != band:
+        raise LogicError(f"the model's wake ran in band {out['band']}, not {band}")
+    return out
 
 
 # ---------------------------------------------------------------- the relock

@@ -42,6 +42,10 @@ __all__ = [
     "phase_spacing",
     "loop_figures",
     "start_figures",
+    "edge_index",
+    "wake_errors",
+    "settle_index",
+    "wake_difference",
 ]
 
 
@@ -939,3 +943,103 @@ def start_figures(t, vd, fb, ren, vdd, t_up, window, min_periods, min_swing, min
         t_run = max(first - t_up, 0.0)
     return {"runs": runs, "periods": int(in_win.size), "fb_edges": fb_n,
             "kicks": int(len(ren_falls)), "t_run": t_run}
+
+
+# ---------------------------------------------------------------- the wake
+
+def edge_index(t_ref, t_event, period, name="the event"):
+    """The index of the reference edge (t_ref, increasing) nearest t_event (s), which must
+    lie within a quarter period of it: an output of the logic changes just after the
+    reference edge that clocks it, so this is the edge that made it. An event farther
+    from every edge, or garbled input, raises ValueError."""
+    t_ref = _array("t_ref", t_ref)
+    _increasing("t_ref", t_ref)
+    t_event = _scalar(name, t_event)
+    period = _scalar("period", period, positive=True)
+    k = int(np.argmin(np.abs(t_ref - t_event)))
+    if abs(t_ref[k] - t_event) > period / 4:
+        raise ValueError(f"{name} at {t_event!r} s is not within a quarter period of a "
+                         f"reference edge (the nearest at {t_ref[k]!r} s)")
+    return k
+
+
+def wake_errors(t_ref, t_fb, period, t_release, period_tol=0.05):
+    """Reference-to-feedback phase error (s) at each reference edge of a wake, from the
+    release edge on: (k0, ref_times, errors).
+
+    t_release (s): when the pump and the divider come on (en_cp's rise, TRACK's entry);
+    the release edge k0 is the reference edge that made it (edge_index). While the divider
+    is stopped every reference edge sets the PFD's UP, and fb's first edge after the
+    release resets the UP of the release edge (rtl/README, the release rule); from then on
+    the PFD pairs each reference edge with the next fb edge for as long as the error stays
+    within one period. So the j-th fb rising edge after the release edge is reference edge
+    k0 + j's: errors[j] = t_fb[j] - t_ref[k0 + j] (fb late: positive), for every j that
+    both records hold. (phase_errors pairs each reference edge with its nearest fb edge,
+    which is its own only while the error is under half a period; fb's first edge after a
+    release comes 6.6 to 10.2 ns after the release edge, so a wake needs this pairing. Where
+    every error is under half a period the two agree.)
+
+    Raises ValueError on garbled input (empty, NaN, not increasing, a reference interval
+    not within period_tol of period), on an fb edge before the release edge (the divider
+    was to be stopped), on no fb edge after it, and on two fb edges closer than half a
+    period (a glitch, or a divider that miscounts); CycleSlip when an error reaches a whole
+    period (the PFD slips a cycle there and the pairing by count no longer holds)."""
+    t_ref = _array("t_ref", t_ref)
+    _increasing("t_ref", t_ref)
+    period = _scalar("period", period, positive=True)
+    period_tol = _scalar("period_tol", period_tol, positive=True)
+    _check_period(t_ref, period, period_tol)
+    t_fb = np.asarray([] if t_fb is None else t_fb, dtype=float)
+    if t_fb.ndim != 1 or not np.all(np.isfinite(t_fb)):
+        raise ValueError("t_fb is not a 1-D array of finite times")
+    k0 = edge_index(t_ref, t_release, period, "the release")
+    if np.any(t_fb < t_ref[k0]):
+        raise ValueError(f"{int(np.sum(t_fb < t_ref[k0]))} fb edge(s) before the release "
+                         f"edge at {t_ref[k0]!r} s: the divider was to be stopped")
+    if t_fb.size == 0:
+        raise ValueError("no fb edge after the release")
+    _increasing("t_fb", t_fb)
+    d = np.diff(t_fb)
+    if np.any(d < period / 2):
+        k = int(np.argmax(d < period / 2))
+        raise ValueError(f"fb edges {k} and {k + 1} are {d[k]!r} s apart, under half a "
+                         f"reference period: a glitch or a miscount")
+    n = min(t_fb.size, t_ref.size - k0)
+    ref = t_ref[k0:k0 + n].copy()
+    err = t_fb[:n] - ref
+    bad = np.nonzero(np.abs(err) >= period)[0]
+    if bad.size:
+        j = int(bad[0])
+        raise CycleSlip(f"the error at reference edge {k0 + j} ({j} after the release) is "
+                        f"{err[j]!r} s, a whole period or more: the PFD slipped a cycle")
+    return k0, ref, err
+
+
+def settle_index(errors, limit, hold):
+    """The first index k from which every |error| to the record's end is under limit, with
+    at least hold errors from k on; None when the record holds no such stretch (the
+    error is over limit at the end, or under it only for its last hold - 1 errors)."""
+    e = _array("errors", errors)
+    limit = _scalar("limit", limit, positive=True)
+    hold = _integer("hold", hold, 1)
+    bad = np.nonzero(np.abs(e) >= limit)[0]
+    k = int(bad[-1]) + 1 if bad.size else 0
+    return k if e.size - k >= hold else None
+
+
+def wake_difference(errors_a, errors_b, period, span):
+    """The per-edge difference of two wakes' errors (wake_errors of each, edge j after its
+    release against edge j), errors_a - errors_b, over the edges of the first span (s)
+    after the release: j * period < span. Both must hold every one of those edges.
+    Returns (largest |difference|, its edge j, the differences over the span)."""
+    a = _array("errors_a", errors_a)
+    b = _array("errors_b", errors_b)
+    period = _scalar("period", period, positive=True)
+    span = _scalar("span", span, positive=True)
+    n = int(math.ceil(span / period - 1e-9))
+    if a.size < n or b.size < n:
+        raise ValueError(f"the first {span!r} s after the release hold {n} edges; the "
+                         f"records give {a.size} and {b.size}")
+    diff = a[:n] - b[:n]
+    j = int(np.argmax(np.abs(diff)))
+    return float(abs(diff[j])), j, diff

@@ -223,6 +223,12 @@ def _rtl_params(text):
 
 def _sv_value(lit, params):
     lit = lit.strip().rstrip(",;").strip()
+    if "|" in lit:
+        # an OR of literals and parameters (valid_q's reset: START_TRACKING | START_STANDBY)
+        value = 0
+        for term in lit.split("|"):
+            value |= _sv_value(term, params)
+        return value
     if lit in params:
         return _sv_value(params[lit], params)
     m = re.fullmatch(r"(?:(\d+)?'([bdh]))?([0-9a-fA-F_]+)", lit)
@@ -244,8 +250,9 @@ def register_map(root):
     resets = dict(re.findall(r"^\s*(\w+_q)\s*<=\s*([^;]+);", blk.group(1), re.M))
     if "valid_q" not in resets:
         fail(f"{rel(path)}: no reset block with valid_q (state_q's reset block)")
-    if params.get("START_TRACKING") not in ("1'b0", "0"):
-        fail(f"{rel(path)}: START_TRACKING's default is not 0: the reset values here assume the whole start-up")
+    for preset in ("START_TRACKING", "START_STANDBY"):
+        if params.get(preset) not in ("1'b0", "0"):
+            fail(f"{rel(path)}: {preset}'s default is not 0: the reset values here assume the whole start-up")
 
     def reset_of(src):
         if src.startswith("P:"):

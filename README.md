@@ -245,10 +245,11 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
     make model CORNER=tt         # the loop model: parameter drift, bandwidth, peaking, relock
     make logic                   # the logic's bench around the model, and its reset test
     make start CORNER=ss_cold    # the oscillator path's start: supply ramps and a dip, the start kicker
+    make wake CORNER=ss_cold N=12  # the transistor loop's wake from standby against the model's, edge by edge
     make flow                    # the logic through the stock OpenROAD flow: slack at slow and fast, routing violations
 
-`make loop`, `make model`, `make logic` and `make start` run their bench through `signoff sim` (not a
-sign-off) and print its figures; their run folders are `build/signoff/CONFIG.sim.BENCH/` (`urtide`, or `pvt` for `make start` at ss_cold and ff_hot).
+`make loop`, `make model`, `make logic`, `make start` and `make wake` run their bench through `signoff sim` (not a
+sign-off) and print its figures; their run folders are `build/signoff/CONFIG.sim.BENCH/` (`urtide`, or `pvt` for `make start` and `make wake` at ss_cold and ff_hot). Bench wake has no row, so `signoff run` (and CI) leaves it out.
 `.ci/run` prints at its end the usage table (`make usage`, `urtide/usage.py`): the CPU
 (user + system) and wall time of every bench run at every corner and in every fault run, as
 each run records them, against the bench's time-out, the CPU of each `signoff run` and of

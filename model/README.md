@@ -8,6 +8,7 @@ One parameter set a corner, read by two forms of the loop that cannot drift apar
 | `params/{tt,ss,ff,ss_cold,ff_hot}.txt` | The committed parameter sets (generated; the file's first lines say by what and from which run). |
 | `gen_params.py` | The installer: `--install` copies a fresh set from a bench run into `params/`; the measurement itself is `urtide.params.measure_corner`, which runs the block measurements of `urtide/blocks.py` at a corner (bench `model` calls it). |
 | `pll_model_step_tb.sv` | The model alone with constant codes, from a chosen start: the phase-step run (`urtide.logic.sv_phase_errors`). |
+| `pll_wake_tb.sv` | The co-simulated logic's wrapper `rtl/pll_ctrl_cosim.sv`, built with the standby preset (`-DSTANDBY_PRESET -DWAKE_EDGE=K`), around the model: the wake from standby with the filter at vhold, bench `wake`'s model side (`urtide.logic.sv_wake`). |
 | `pll_relock_tb.sv` | The logic `rtl/pll_ctrl.sv` around the model: search, lock, standby, wake (the relock figure of bench `model`). Its register writes are `benches/logic/reg_bus.svh`'s, on the include path of `urtide.logic.compile_sv`. |
 
 The equations are in `urtide/model.py` (Fahim, *Clock Generators for SOC Processors*,

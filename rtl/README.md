@@ -3,7 +3,7 @@
 | File | What it is |
 |---|---|
 | `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header states the states, their timings and the rules in short, with their reasons; this page has their derivations, the register map's reset parameters and the clock-domain crossings (the map itself is the datasheet's). |
-| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[19:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok}` (ref_ok last, dout[0]: the fb-domain watchdog's flop, not synchronous to clk_ref, 0 out of reset). Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DREGULATE` (control bit regulate set out of reset), `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
+| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[19:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok}` (ref_ok last, dout[0]: the fb-domain watchdog's flop, not synchronous to clk_ref, 0 out of reset). Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DREGULATE` (control bit regulate set out of reset), `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DSTANDBY_PRESET` (STANDBY out of reset, code valid), `-DWAKE_EDGE=3..1023` (with STANDBY_PRESET: the wrapper's write of standby = 0 takes effect at that clk_ref rising edge), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
 Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
 around the loop model `model/pll_model.sv` at every corner's committed parameters, in a
@@ -341,7 +341,9 @@ search, and needs no search; the kept band runs within a band step of the target
 Without a valid code, wake runs the whole search from RING. The relock figure holds for a
 standby of any length (the filter is held at vhold throughout; the bias stays on); the
 README's results give it (bench model at N = 12, after 5 us and after a standby long enough
-to settle), and the logic bench prints its wakes after 1 us.
+to settle), and the logic bench prints its wakes after 1 us. Bench wake (`make wake`) runs the
+wake on the transistors from the standby state (the filter at vhold, the reference running)
+beside the model's wake from the same state, edge by edge (benches/wake.py).
 
 ## Register map (clk_ref domain; written at clk_ref's rising edge while reg_we = 1)
 
@@ -353,7 +355,7 @@ address's localparam, reg_rdata's read-back expression word for word, and each f
 value).
 
 Reset values are parameters of `pll_ctrl`: `BAND_RESET` (16), `NDIV_RESET` (12, clamped to
-8..12), `LOL_RESTART_RESET` (1), `START_TRACKING` (0), and the pump code table
+8..12), `LOL_RESTART_RESET` (1), `START_TRACKING` (0), `START_STANDBY` (0), and the pump code table
 `ICP_N8`..`ICP_N12` in one marked block at the top of the parameter list: code 1100 (30 uA)
 at every N, from the measured oscillator gain (the block's comment gives the figures: this
 ring's gain grows in proportion to its frequency, so Icp * Kvco / N is held by a constant
@@ -468,6 +470,11 @@ older Icarus.
     iverilog -g2012 -DBAND=13 -DNDIV=12 -DSTART_TRACKING -o build/rtl/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
     vvp -n build/rtl/pll_ctrl_cosim.vvp +print_preset    # preset_dout = 01101110010001100000
 
+The standby preset of a wake (bench wake), the standby ending at the 4th clk_ref edge:
+
+    iverilog -g2012 -DBAND=13 -DNDIV=12 -DSTANDBY_PRESET -DWAKE_EDGE=4 -o build/rtl/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
+    vvp -n build/rtl/pll_ctrl_cosim.vvp +print_preset    # preset_dout = 01101110010010000000
+
 Verilator 5.046 through ngspice's `vlnggen`. vlnggen names its library after the first `*.v`
 argument. Given only `.sv` files it writes a hidden `.so`, so copy the wrapper to a `.v` name
 first:
@@ -495,6 +502,14 @@ For Verilator, use `simulation="./pll_ctrl_cosim.so"` and no `sim_args`.
 - A loop started near lock builds the logic with `-DSTART_TRACKING`: TRACK from reset (hold
   0, en_cp, en_ring, en_div 1, the preset codes, code valid), the lock detector counting
   from the start. Without it the logic runs its whole start-up from BIAS (ring off).
+- A loop woken from standby (bench wake) builds it with `-DSTANDBY_PRESET -DWAKE_EDGE=K` in
+  place of `-DSTART_TRACKING`: STANDBY from reset (hold 1, en_cp, en_ring, en_div 0, the
+  preset codes, code valid, the standby bit set); the wrapper's one register write
+  (standby 0, lol_restart 1) takes effect at the K-th clk_ref rising edge after the reset's
+  release (K >= 3: the logic runs from the third), and the logic's own rules follow: en_ring
+  rises at edge K + 1 (WAKE), hold falls at K + 3 (RELEASE), en_cp and en_div rise at K + 4
+  (TRACK). Without `-DWAKE_EDGE` the logic stays in standby. The same build around the loop
+  model (model/pll_wake_tb.sv) gives the model's wake from that state.
 - ngspice resolves the vvp (or `.so`) path against its working folder, not the deck's folder.
   Run the deck from the folder that holds the file (e.g. `build/rtl`).
 - If the file is missing, ngspice can hang at the start of the transient. A deck should check
