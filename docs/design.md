@@ -332,6 +332,30 @@ ps), 2.7 ps on the row's draw (10.8 to 8.1 ps) and 3.9 ps on the largest of 100 
 10.1 ps): about 1.5 mW a ps of the expected worst case. The project's own target
 power_target (5 mW) stays on the open list with the loop's figure.
 
+## The wake on the transistors
+
+`make wake CORNER=ss_cold N=12` (bench wake, not in CI: a fresh clone of 6cc2b5e, 16.3
+CPU-minutes) runs the whole transistor loop from the logic's standby (STANDBY preset with the
+band code valid, both filter capacitors at vhold 0.5438 V, the reference running, the ring,
+pump and divider off) through WAKE, RELEASE and TRACK for 1.1 us after en_cp rises, and the
+loop model from the same state (model/pll_wake_tb.sv, the committed parameters with the pump's
+measured turn-on), in band 0. The phase error at each reference edge from the release
+(edge 0 = en_cp's rise; fb late is positive), in ns:
+
+| edge | 0 | 1 | 2 | 3 | 5 | 10 | 20 | 30 | 40 | 49 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | 10.81 | 13.98 | 15.05 | 14.63 | 11.89 | 6.61 | 5.45 | 3.48 | 2.06 | 1.25 |
+| model | 8.35 | 11.06 | 12.10 | 12.06 | 10.96 | 8.53 | 5.48 | 3.49 | 2.22 | 1.48 |
+
+Both start far from the reference: fb's first edge after the release comes 6 clk0 edges after
+en_div on the transistors against the model's 4.0 cycles (its div_first_cycles), and the ring
+runs about 2 % under the model's band curve just after its start; the largest difference,
+2.96 ns, is at edge 2, and from edge 20 on the two agree within 0.25 ns. locked rises at 0.74
+us in both; neither error is under 50 ps by the run's end (0.83 and 1.08 ns at 1.12 us), so
+the run shows the start of the relock, not its end (bench model's relock at ss_cold, 2.50 us,
+follows the model to its end). The same run with the model's pump on at once (the tree before
+the turn-on records) differed by up to 5.5 ns.
+
 ## Results in detail
 
 Every figure of a clean-clone CI reaches the docs through `make datasheet` alone:
