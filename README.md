@@ -200,7 +200,7 @@ command checks.
 | Block | File | What it is |
 |---|---|---|
 | pfd | `cells/pfd.sch`, `layout/pfd.tcl` | tri-state PFD of two kit flip-flops; complementary outputs made of like, delay-matched edges; a kit buffer in the reset path; drawn in Magic from the kit's standard cells, extracted for every bench that holds it |
-| cp, cp_amp | `cells/cp.sch`, `cells/cp_amp.sch` | current-steering pump, legs 8:4:2:1 units of 2.5 uA switched by the pump code; replica amplifier matches UP to DN (Fahim, section 3.4); a unity buffer holds the dummy node at vctrl |
+| cp, cp_amp | `cells/cp.sch`, `cells/cp_amp.sch` | current-steering pump, legs 8:4:2:1 units of 2.5 uA switched by the pump code and its enable; replica amplifier matches UP to DN (Fahim, section 3.4); a unity buffer holds the dummy node at vctrl; its bias and replica amplifier stay on while the enable is low, so that it turns on within tens of ns at a wake (the model follows its measured turn-on) |
 | lpf | `cells/lpf.sch` | R1 = 8.75 kOhm (rppd) with C1 = 51.2 pF, C2 = 1.50 pF (cap_cmim); transmission gate to vhold for the search |
 | v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current of 3.5 times the bias's unit; its floor mirror's gate through a 160 kHz RC (switched out while the ring is off), which keeps the bias block's noise out of the ring; its output mirror at L = 0.7 um for its flicker noise; its leg switches take the enable at its own supply's level |
 | ring_stage, band_bank | `cells/ring_stage.sch`, `cells/band_bank.sch` | pseudo-differential current-starved stage with weak cross-coupling; 5-bit binary cap_cmim bank with NMOS switches, and a minimum PMOS that holds each switched-off capacitor's bottom plate at its node |
