@@ -1,7 +1,7 @@
 Urtide cosim_smoke: pll_ctrl co-simulated in ngspice through d_cosim (Icarus)
 * measures: band_code icp_code s_code en_code hold_code search_fail_code (codes read
-*   from the dac_bridge outputs at the end of the run; en_code = {en_reg en_div en_ring
-*   en_cp}),
+*   from the dac_bridge outputs at the end of the run; en_code = {en_bias en_reg en_div
+*   en_ring en_cp}),
 *   codes_valid_ns (first time en_ring is high: when the logic's values reach the
 *   analog side), codes_steady (1 = no code moves after that), locked_at_us (when
 *   locked rises; the deck stops with an error if it never rises or falls again),
@@ -49,18 +49,18 @@ ain [ref fb rst] [ref_d fb_d rst_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * The logic: din = {clk_ref, fb, rst}, dout = {band[4:0], icp[3:0], s[2:0], hold,
-* en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok}; first node = most
+* en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok, en_bias}; first node = most
 * significant bit
 actrl [ref_d fb_d rst_d]
 + [band4_d band3_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d s2_d s1_d s0_d
-+  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d ref_ok_d] pll_ctrl_cosim
++  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d ref_ok_d en_bias_d] pll_ctrl_cosim
 .model pll_ctrl_cosim d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p
 
 * Out of the logic
 aout [band4_d band3_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d s2_d s1_d s0_d
-+  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d ref_ok_d]
++  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d ref_ok_d en_bias_d]
 + [band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 s2 s1 s0
-+  hold en_cp en_ring en_div en_reg locked search_fail ref_ok] from_logic
++  hold en_cp en_ring en_div en_reg locked search_fail ref_ok en_bias] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 cl4 band4 0 10f
 cl3 band3 0 10f
@@ -82,6 +82,7 @@ cerg en_reg 0 10f
 clk locked 0 10f
 csf search_fail 0 10f
 cro ref_ok 0 10f
+ceb en_bias 0 10f
 
 .options method=trap
 
@@ -102,7 +103,7 @@ let vth = v(vdd)[0] / 2
 let band_w = (v(band4) gt vth)*16 + (v(band3) gt vth)*8 + (v(band2) gt vth)*4 + (v(band1) gt vth)*2 + (v(band0) gt vth)
 let icp_w = (v(icp3) gt vth)*8 + (v(icp2) gt vth)*4 + (v(icp1) gt vth)*2 + (v(icp0) gt vth)
 let s_w = (v(s2) gt vth)*4 + (v(s1) gt vth)*2 + (v(s0) gt vth)
-let en_w = (v(en_reg) gt vth)*8 + (v(en_div) gt vth)*4 + (v(en_ring) gt vth)*2 + (v(en_cp) gt vth)
+let en_w = (v(en_bias) gt vth)*16 + (v(en_reg) gt vth)*8 + (v(en_div) gt vth)*4 + (v(en_ring) gt vth)*2 + (v(en_cp) gt vth)
 let hold_w = v(hold) gt vth
 let sf_w = v(search_fail) gt vth
 let lk_w = v(locked) gt vth

@@ -35,6 +35,15 @@
    logic's standby outputs, which the relock run prints); the relock run again with the
    model's vctrl set there at the end of the standby (+tb_wake_vctrl). Not printed when
    the loop does not relock with the kept band (the row fails; stderr says why).
+5. relock_powerdown_us: the start from the power-down (control bit powerdown) to lock, in
+   the model with the fresh set, N = 12: the relock run of item 4 with a power-down of
+   PD_US after the wake's run, the model's vctrl set to 0 V at its end (+tb_pd_vctrl: where
+   a longer power-down leaves the filter, C1 following vhold, which is 0 with the bias off),
+   then the clear; the time from the clear to `locked` rising, through BIAS (64 cycles: the
+   model's bias back pll_model's BIAS_WAKE_S after en_bias), RING (128 cycles: the filter
+   pulled back to vhold) and, with the band code kept valid, no search: the release and
+   the loop's own lock (urtide.logic.powerdown_relock; a search or a moved band prints
+   nothing, stderr says why). No row reads it.
 The noise budget and its jitter figure are bench budget's (benches/budget.py), not this
 bench's: the fault that reruns this bench at every corner does not carry it.
 Also printed: the bench's usage, cpu_s and wall_s (urtide.usage).
@@ -49,6 +58,7 @@ from urtide.bench import two_at_a_time
 from urtide.spec import FREF, NDIV, NDIVS, config_of
 
 RELOCK_N = NDIV
+PD_US = 1.0              # item 5's power-down (us); its end sets vctrl to 0 V
 
 # The printed digits of each figure (decimals in the figure's unit), and why. Two convergence
 # runs at tt decide them, each against the same run as the bench makes it:
@@ -85,11 +95,14 @@ RELOCK_N = NDIV
 #   0.96 us on another run's fresh set): the search took band 5 instead of band 4 (both hold
 #   600 MHz), a choice that a shift of the frequencies by under 0.35 % decided, so the figure
 #   rests on that choice far more than on its second decimal.
+# - relock_powerdown_us: from the clear's reference edge to locked's rise at a reference
+#   edge, on the 20 ns grid: to 0.01 us, as relock_us.
 # - standby_vctrl_v: an operating point (urtide.blocks.standby_vctrl) that no run of its own
 #   tested; bench bias_op's operating points held to 2e-5 of themselves with tighter
 #   tolerances: to 1 mV.
 PRINT_DIGITS = {"parameter_drift_pct": 1, "bw_min_mhz": 1, "bw_max_mhz": 1, "peaking_db": 2,
-                "relock_us": 2, "standby_vctrl_v": 3, "relock_long_us": 2}
+                "relock_us": 2, "standby_vctrl_v": 3, "relock_long_us": 2,
+                "relock_powerdown_us": 2}
 
 
 def printed(name, value):
@@ -169,6 +182,19 @@ def main():
                   f"{v_eq:.4f} V at the wake): {exc}", file=sys.stderr)
         else:
             out.append(("relock_long_us", printed("relock_long_us", long["relock_s"] * 1e6)))
+    try:
+        pd = logic.run_relock(fresh_path, folder / "relock_powerdown", ndiv=RELOCK_N,
+                              powerdown_us=PD_US, pd_vctrl=0.0)
+    except logic.NoRelock as exc:
+        print(f"model: no relock with the kept band after the power-down: {exc}",
+              file=sys.stderr)
+    else:
+        t_pd = pd["relock_powerdown_s"]
+        if t_pd is None:
+            raise RuntimeError("the power-down run printed no power-down lines")
+        print(f"model: power-down outputs {pd['powerdown_outs']}; from the clear to locked "
+              f"{t_pd * 1e6:.3f} us", file=sys.stderr)
+        out.append(("relock_powerdown_us", printed("relock_powerdown_us", t_pd * 1e6)))
     bench.print_figures(out)
     return 0
 

@@ -80,6 +80,9 @@ set_load 0.028 [get_ports en_div]
 #   en_reg: the ring's supply regulator's enable, a small enable inverter's gates (a few fF),
 #   with 10 fF of wire (an estimate)
 set_load 0.020 [get_ports en_reg]
+#   en_bias: the bias block's enable (cells/bias.sch: its inverter MI1/MI2 and the pull-ups
+#   MPD and MPD2, 3.5 um of gate at 0.13 um: about 5 fF), with 10 fF of wire (an estimate)
+set_load 0.015 [get_ports en_bias]
 #   locked, search_fail, reg_rdata: the host's register interface, which is outside the
 #   IP: a kit flop's D input (a few fF) and 10 fF of wire stand for it.
 set_load 0.015 [get_ports {locked search_fail reg_rdata[*]}]
@@ -106,7 +109,7 @@ set_output_delay {*}$outside -min 0.0 $host_outputs
 # of it: the release rule switches the pump and the divider on at one rising edge, with
 # 9.8 ns or more to the next one (rtl/pll_ctrl.sv's header), and a band change settles
 # for SETTLE_CYCLES before a count. No analog input has a hold time.
-set analog_outputs [get_ports {band[*] icp[*] s[*] hold en_cp en_ring en_div en_reg}]
+set analog_outputs [get_ports {band[*] icp[*] s[*] hold en_cp en_ring en_div en_reg en_bias}]
 set analog_max [expr {$ref_period - 2.0}]
 set_output_delay {*}$outside -max $analog_max $analog_outputs
 set_output_delay {*}$outside -min 0.0 $analog_outputs

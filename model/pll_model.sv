@@ -42,6 +42,18 @@
 //           moved no phase error of an 80-cycle step run of pll_model_step_tb by more
 //           than 1e-20 s). en_ring = 0 stops the ring at once (phase kept) and holds fb
 //           low; after en_ring rises the ring runs again ring_start_s later.
+//   bias    en_bias = 0 (the power-down) turns the bias block off: vhold is 0 (hold = 1 then
+//           ties vctrl to 0 V through rhold_ohm), the pump carries no current (nor the PFD's
+//           switch charge) and the V2I none, so the ring stops (phase kept, fb low) as with
+//           en_ring = 0. After en_bias rises the bias's currents and vhold return
+//           BIAS_WAKE_S later (a step), and a ring enabled then starts ring_start_s after
+//           that. BIAS_WAKE_S (a module parameter, not a measured scalar of the parameter
+//           file): 50 ns, the slowest of bench bias_op's wake (en low for 1 us, then high:
+//           the pump's bias current at 90 % of its steady value, benches/bias_op.sp) at the
+//           five corners, 0.030 / 0.046 / 0.022 us at tt / ss / ff and 0.035 / 0.029 us at
+//           ss_cold / ff_hot, rounded up. The logic waits BIAS_CYCLES (1.28 us) after the
+//           bias's enable before it starts the ring, so the figure only has to be well
+//           under that.
 //   divider N = 8 + s (s above 4 acts as 4, as in the circuit), taken at each fb period's
 //           start: fb rises div_delay_s after the ring completes N more cycles, and falls
 //           four ring periods (at the frequency of the rise) after it rose. en_div = 0
@@ -53,7 +65,7 @@
 // simulator's delay (rounded to its 1 fs precision) only wakes the model.
 //
 // Ports (interfaces of the project, section 1): ref_clk, band, icp, s, hold, en_cp,
-// en_ring, en_div in; fb, vctrl_v (V), fvco_hz (Hz, 0 when the ring is stopped),
+// en_ring, en_div, en_bias in; fb, vctrl_v (V), fvco_hz (Hz, 0 when the ring is stopped),
 // phase_err_s (fb edge minus ref edge of the last pair, s, fb late > 0: updated at each
 // PFD reset) out. The real outputs are updated at every event (ref edges, fb edges, PFD
 // resets, input changes). An unknown (X or Z) input is taken as 0, with one warning.
@@ -79,7 +91,9 @@
 `default_nettype none
 
 module pll_model #(
-    parameter string PARAM_FILE = "model/params/tt.txt"
+    parameter string PARAM_FILE = "model/params/tt.txt",
+    // the bias's start after en_bias rises (s): see "bias" above
+    parameter real   BIAS_WAKE_S = 50.0e-9
 ) (
     input  logic       ref_clk,
     input  logic [4:0] band,
@@ -89,6 +103,7 @@ module pll_model #(
     input  logic       en_cp,
     input  logic       en_ring,
     input  logic       en_div,
+    input  logic       en_bias,
     output logic       fb,
     output real        vctrl_v,
     output real        fvco_hz,
@@ -142,6 +157,9 @@ module pll_model #(
   logic [2:0] s_q;
   bit  ring_run;            // the ring oscillates now
   real t_ring_on;           // when a starting ring starts (INF: not starting)
+  bit  enbias_q;            // en_bias as last taken
+  bit  bias_on;             // the bias's currents and vhold are up
+  real t_bias_on;           // when a starting bias is up (INF: not starting)
   bit  up_q, dn_q;          // PFD state
   real t_up, t_dn;          // when UP and DN were set (s)
   real t_reset;             // pending PFD reset (INF: none)
@@ -515,7 +533,7 @@ module pll_model #(
     a21 = 1.0 / (r1 * c2);
     a22 = -1.0 / (r1 * c2) - (hold_q ? 1.0 / (rhold * c2) : 0.0);
     b1 = 0.0;
-    b2 = i_pump / c2 + (hold_q ? vhold / (rhold * c2) : 0.0);
+    b2 = i_pump / c2 + ((hold_q && bias_on) ? vhold / (rhold * c2) : 0.0);
     r1d = 0.0;
     r2d = i_ramp / c2;
     tr = a11 + a22;
@@ -681,7 +699,7 @@ module pll_model #(
     i_pump = 0.0;
     i_ramp = 0.0;
     t_knee = INF;
-    if (encp_q) begin
+    if (encp_q && bias_on) begin
       if (up_q) begin
         iu = pump_i(icp_q, 1'b1, v2);
         i_pump += iu * ton_frac(0, t_s);
@@ -753,7 +771,7 @@ module pll_model #(
     real q_rest, iu, id;
     iu = pump_i(icp_q, 1'b1, v2);
     id = pump_i(icp_q, 1'b0, v2);
-    if (encp_q) begin
+    if (encp_q && bias_on) begin
       if (!have_qnet[icp_q] && icp_q != 4'd0)
         fail($sformatf("no qnet record for pump code %0d", icp_q));
       q_rest = (icp_q == 4'd0) ? 0.0 : qnet[icp_q] - (iu - id) * t_ovl;
@@ -794,6 +812,7 @@ module pll_model #(
       if (t_fall < te) begin te = t_fall; which = 3; end
       if (t_cross < te) begin te = t_cross; which = 4; end
       if (t_ring_on < te) begin te = t_ring_on; which = 5; end
+      if (t_bias_on < te) begin te = t_bias_on; which = 7; end
       if (t_knee < te) begin te = t_knee; which = 6; end
       if (which == 0 || te > now + TOL) break;
       advance(te);
@@ -820,10 +839,32 @@ module pll_model #(
           t_ring_on = INF;
         end
         6: ;  // a turn-on point: the next piece of the line (update_prediction)
+        7: begin
+          bias_on = 1;
+          t_bias_on = INF;
+          jump = 1;
+          ring_follow(te);
+        end
         default: ;
       endcase
       if (which == 4) jump = 1;
       update_prediction();
+    end
+  endtask
+
+  // the ring after a change of en_ring or of the bias at time now: it runs while both are
+  // on; stopped at once (phase kept, fb low), started ring_start_s after both are on (at
+  // time 0 at once)
+  task automatic ring_follow(input real now);
+    if (!(enring_q && bias_on)) begin
+      ring_run = 0;
+      t_ring_on = INF;
+      fb = 1'b0;
+      t_rise = INF;
+      t_fall = INF;
+    end else if (!ring_run && t_ring_on == INF) begin
+      if (now == 0.0) ring_run = 1;  // on from the start: no start-up delay
+      else t_ring_on = now + t_ring_start;
     end
   endtask
 
@@ -832,11 +873,11 @@ module pll_model #(
     logic [4:0] b_n;
     logic [3:0] i_n;
     logic [2:0] s_n;
-    bit h_n, ecp_n, er_n, ed_n, r_n;
+    bit h_n, ecp_n, er_n, ed_n, eb_n, r_n;
     // (^x === 1'bx, not $isunknown: Icarus 13 gave $isunknown of this concatenation 1
     // with every bit known)
     if (!warned_x && now > 0.0
-        && ((^{band, icp, s, hold, en_cp, en_ring, en_div, ref_clk}) === 1'bx)) begin
+        && ((^{band, icp, s, hold, en_cp, en_ring, en_div, en_bias, ref_clk}) === 1'bx)) begin
       $display("pll_model: warning: an input is unknown at %.3e s; taken as 0", now);
       warned_x = 1;
     end
@@ -855,19 +896,22 @@ module pll_model #(
     // the turn-on counts from en_cp's rise; a pump on from time 0 is steady
     if (ecp_n && !encp_q) t_cp_on = (now == 0.0) ? -INF : now;
     encp_q = ecp_n;
-    if (er_n != enring_q) begin
-      enring_q = er_n;
-      if (!er_n) begin
-        ring_run = 0;
-        t_ring_on = INF;
-        fb = 1'b0;
-        t_rise = INF;
-        t_fall = INF;
-      end else if (now == 0.0) begin
-        ring_run = 1;  // on from the start: no start-up delay
-      end else begin
-        t_ring_on = now + t_ring_start;
+    eb_n = known1(en_bias);
+    if (eb_n != enbias_q || er_n != enring_q) begin
+      if (eb_n != enbias_q) begin
+        enbias_q = eb_n;
+        jump = 1;
+        if (!eb_n) begin
+          bias_on = 0;
+          t_bias_on = INF;
+        end else if (now == 0.0) begin
+          bias_on = 1;  // on from the start: no start-up delay
+        end else begin
+          t_bias_on = now + BIAS_WAKE_S;
+        end
       end
+      enring_q = er_n;
+      ring_follow(now);
     end
     if (ed_n != endiv_q) begin
       endiv_q = ed_n;
@@ -936,7 +980,10 @@ module pll_model #(
     // the enables as they are at time 0 count as already on: no start-up delay
     enring_q = known1(en_ring);
     endiv_q = known1(en_div);
-    ring_run = enring_q;
+    enbias_q = known1(en_bias);
+    bias_on = enbias_q;
+    t_bias_on = INF;
+    ring_run = enring_q && bias_on;
     ref_q = 1'b0;
     band_q = known5(band);
     s_q = ((^s) === 1'bx) ? 3'd0 : s;
@@ -951,6 +998,7 @@ module pll_model #(
       if (t_fall < t_next) t_next = t_fall;
       if (t_cross < t_next) t_next = t_cross;
       if (t_ring_on < t_next) t_next = t_ring_on;
+      if (t_bias_on < t_next) t_next = t_bias_on;
       if (t_knee < t_next) t_next = t_knee;
       wait_timer = (t_next < INF);
       rt_now = $realtime;
@@ -963,7 +1011,7 @@ module pll_model #(
           else @(kernel_never);
           /* verilator lint_on ZERODLY */
         end
-        @(ref_clk or band or icp or s or hold or en_cp or en_ring or en_div);
+        @(ref_clk or band or icp or s or hold or en_cp or en_ring or en_div or en_bias);
       join_any
       disable fork;
       // (Verilator 5.046 truncates $realtime to whole units inside a product: take it

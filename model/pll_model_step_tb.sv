@@ -19,6 +19,7 @@ module pll_model_step_tb;
   logic [3:0] icp;
   logic [2:0] s;
   logic       hold, en_cp, en_ring, en_div;
+  logic       en_bias = 1'b1;  // the bias on throughout
   logic       fb;
   real        vctrl_v, fvco_hz, phase_err_s;
 
@@ -27,7 +28,7 @@ module pll_model_step_tb;
 
   pll_model dut (
       .ref_clk(ref_clk), .band(band), .icp(icp), .s(s), .hold(hold), .en_cp(en_cp),
-      .en_ring(en_ring), .en_div(en_div), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
+      .en_ring(en_ring), .en_div(en_div), .en_bias(en_bias), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
       .phase_err_s(phase_err_s)
   );
 

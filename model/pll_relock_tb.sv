@@ -8,6 +8,12 @@
 // +tb_wake_vctrl=V: at the end of the standby, before the wake, both of the model's
 // capacitors are set to V (pll_model's set_vctrl): where a standby longer than the run
 // leaves vctrl (bench model computes it from the transistors).
+// +tb_powerdown_us=T (T > 0): after that, a power-down (control register: powerdown = 1,
+// lol_restart kept) for T us, then the power-down cleared (powerdown = 0) and the run goes
+// on until `locked` rises (through BIAS, RING and, with the band code kept valid, no
+// search), at most 30 us. +tb_pd_vctrl=V: at the end of the power-down, before the clear,
+// both of the model's capacitors are set to V: where a power-down longer than the run
+// leaves vctrl (0 V: vhold is 0 with the bias off, and the filter follows it).
 // The reference is an ideal 50 MHz clock. Prints (for urtide.model.relock_figures):
 //   tb_locked T        time locked rose before standby (s)
 //   tb_lock_band B     the band code then: the band that the search chose (with
@@ -21,6 +27,15 @@
 //   tb_hold_rises K    rises of hold after the wake
 //   tb_searches K      rises of en_div with hold high after the wake: the divider runs
 //                      under a held filter only in a search (RING, STEP, NEAR, VERIFY)
+//   with +tb_powerdown_us:
+//   tb_powerdown T     the reference edge at which the power-down write took effect (s)
+//   tb_powerdown_outs H E R D G B C N  the logic's hold, en_cp, en_ring, en_div, en_reg,
+//                      en_bias, icp and band (decimal) at the end of the power-down
+//   tb_pd_vctrl V      with +tb_pd_vctrl: the vctrl set before the clear
+//   tb_pd_clear T      the reference edge at which the clear took effect (s)
+//   tb_pd_locked T     when `locked` rose after the clear (s)
+//   tb_pd_band B1 B2   band code before the power-down and when locked rose
+//   tb_pd_steps K      reference cycles in the search state STEP after the clear
 //   tb_done
 // and, with +model_print_edges (passed to the model), every ref and fb rising edge. A
 // lock that does not come within 60 us stops the run with $fatal.
@@ -39,13 +54,15 @@ module pll_relock_tb;
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
-  logic       hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok;
+  logic       hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok, en_bias;
   logic       fb;
   real        vctrl_v, fvco_hz, phase_err_s;
 
-  int  ndiv, hold_rises, searches;
-  real locked_us, standby_us, after_us, wake_vctrl;
-  bit  set_wake;
+  int  ndiv, hold_rises, searches, pd_steps;
+  real locked_us, standby_us, after_us, wake_vctrl, powerdown_us, pd_vctrl;
+  bit  set_wake, set_pd_vctrl, pd_counting;
+  logic [4:0] band_pd;
+  localparam logic [3:0] ST_STEP_CODE = 4'd2;  // pll_ctrl's state ST_STEP (its encoding)
   logic [4:0] band_before;
   bit  counting;
 
@@ -53,12 +70,12 @@ module pll_relock_tb;
       .clk_ref(ref_clk), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .band(band), .icp(icp), .s(s),
       .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .en_reg(en_reg),
-      .locked(locked), .search_fail(search_fail), .ref_ok(ref_ok)
+      .locked(locked), .search_fail(search_fail), .ref_ok(ref_ok), .en_bias(en_bias)
   );
 
   pll_model model (
       .ref_clk(ref_clk), .band(band), .icp(icp), .s(s), .hold(hold), .en_cp(en_cp),
-      .en_ring(en_ring), .en_div(en_div), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
+      .en_ring(en_ring), .en_div(en_div), .en_bias(en_bias), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
       .phase_err_s(phase_err_s)
   );
 
@@ -66,6 +83,7 @@ module pll_relock_tb;
 
   always @(posedge hold) if (counting) hold_rises++;
   always @(posedge en_div) if (counting && hold === 1'b1) searches++;
+  always @(posedge ref_clk) #1 if (pd_counting && ctrl.state_q == ST_STEP_CODE) pd_steps++;
 
   // +tb_trace: the logic's outputs whenever they change
   initial
@@ -93,6 +111,11 @@ module pll_relock_tb;
     if ($value$plusargs("tb_standby_us=%g", standby_us)) ;
     if ($value$plusargs("tb_after_us=%g", after_us)) ;
     set_wake = $value$plusargs("tb_wake_vctrl=%g", wake_vctrl);
+    powerdown_us = 0.0;
+    if ($value$plusargs("tb_powerdown_us=%g", powerdown_us)) ;
+    set_pd_vctrl = $value$plusargs("tb_pd_vctrl=%g", pd_vctrl);
+    pd_steps = 0;
+    pd_counting = 0;
     if (ndiv < 8 || ndiv > 12) $fatal(1, "pll_relock_tb: +tb_ndiv=%0d is outside 8..12", ndiv);
     hold_rises = 0;
     searches = 0;
@@ -137,6 +160,35 @@ module pll_relock_tb;
     $display("tb_band %0d %0d", band_before, band);
     $display("tb_hold_rises %0d", hold_rises);
     $display("tb_searches %0d", searches);
+    if (powerdown_us > 0.0) begin
+      counting = 0;
+      band_pd = band;
+      wr(4'd0, 8'h28);  // powerdown, lol_restart kept
+      $display("tb_powerdown %.15e", now_s() - 1.0e-12);
+      #(powerdown_us * 1.0e6);
+      $display("tb_powerdown_outs %0d %0d %0d %0d %0d %0d %0d %0d", hold, en_cp, en_ring,
+               en_div, en_reg, en_bias, icp, band);
+      if (set_pd_vctrl) begin
+        model.set_vctrl(pd_vctrl);
+        $display("tb_pd_vctrl %.6f", pd_vctrl);
+      end
+      pd_counting = 1;
+      wr(4'd0, 8'h08);  // powerdown cleared
+      $display("tb_pd_clear %.15e", now_s() - 1.0e-12);
+      fork
+        begin
+          wait (locked === 1'b1);
+        end
+        begin
+          #(30.0e6);
+          $fatal(1, "pll_relock_tb: no lock within 30 us of the power-down's clear");
+        end
+      join_any
+      disable fork;
+      $display("tb_pd_locked %.15e", now_s());
+      $display("tb_pd_band %0d %0d", band_pd, band);
+      $display("tb_pd_steps %0d", pd_steps);
+    end
     $display("tb_done");
     $finish;
   end

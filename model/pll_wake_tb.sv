@@ -26,11 +26,11 @@
 module pll_wake_tb;
   logic        ref_clk = 1'b0;
   logic        fb;
-  logic [19:0] dout;
+  logic [20:0] dout;
   logic [ 4:0] band;
   logic [ 3:0] icp;
   logic [ 2:0] s;
-  logic        hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok;
+  logic        hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok, en_bias;
   real         vctrl_v, fvco_hz, phase_err_s;
   real         tref, t_first;
   int          n_cycles;
@@ -40,11 +40,13 @@ module pll_wake_tb;
       .dout(dout)
   );
 
-  assign {band, icp, s, hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok} = dout;
+  assign {band, icp, s, hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok,
+          en_bias} = dout;
 
   pll_model model (
       .ref_clk(ref_clk), .band(band), .icp(icp), .s(s), .hold(hold), .en_cp(en_cp),
-      .en_ring(en_ring), .en_div(en_div), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
+      .en_ring(en_ring), .en_div(en_div), .en_bias(en_bias), .fb(fb), .vctrl_v(vctrl_v),
+      .fvco_hz(fvco_hz),
       .phase_err_s(phase_err_s)
   );
 

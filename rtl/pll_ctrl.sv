@@ -1,5 +1,6 @@
 // pll_ctrl: Urtide's control logic. Start-up sequencer, frequency detector, binary
-// band search, lock and loss-of-lock detection, standby and wake, register block.
+// band search, lock and loss-of-lock detection, standby and wake, power-down, register
+// block.
 // Synthesisable SystemVerilog; one clock domain for the logic (clk_ref, the 50 MHz
 // reference) and a small counter domain on fb (the divider's output).
 // This header states the states, their timings and the rules with their reasons in
@@ -25,6 +26,9 @@
 //                     edge (the release rule); the lock detector drives `locked`
 //   WAKE     1 0 1 0  after standby: the ring restarts (WAKE_CYCLES = 2), then RELEASE
 //   STANDBY  1 0 0 0  ring, pump and divider off; bias on; band kept; filter at vhold
+//   PWRDN    1 0 0 0  power-down (control bit powerdown): ring, pump, divider, regulator
+//                     and bias off (en_bias 0, so vhold falls to 0 and the filter with it);
+//                     band kept; left through BIAS and RING
 //   FAIL     1 0 0 0  the end-band trial did not lock (search_fail): the safe state
 //   RESTART  1 0 0 0  RESTART_CYCLES = 4 (80 ns), then RING: every entry to RING from a
 //                     state with en_ring high comes through here, since the ring's
@@ -61,11 +65,19 @@
 //   that fails. A loss of lock sets lol; lol_restart = 1 restarts the search, 0 keeps the
 //   band and the loop. TRACK without locked for ACQ_TIMEOUT = 512 cycles is a loss of
 //   lock (in the end-band trial, its failure).
-// - Standby: taken from every state but BIAS at the next rising edge, the filter held
-//   at vhold; a wake with a valid code needs no search (WAKE, RELEASE, TRACK).
+// - Standby: taken from every state but BIAS and PWRDN at the next rising edge, the filter
+//   held at vhold; a wake with a valid code needs no search (WAKE, RELEASE, TRACK).
+// - Power-down: control bit powerdown takes PWRDN from every state (over standby and a
+//   start) at the next rising edge; en_bias, a flop 1 out of reset, is 0 only there. A
+//   search under way (STEP, NEAR, VERIFY, the end-band trial) leaves the code not valid.
+//   Clearing the bit starts the bias again: BIAS (BIAS_CYCLES), RING (RING_CYCLES, the
+//   filter back at vhold), then, with the code valid at the clear and no start written
+//   since (pdkeep), no search: DIV_OFF, RELEASE, TRACK as in manual mode; else the whole
+//   search. Both the entry and the exit take effect at the edge that takes the write.
+//   Standby set at the clear: BIAS, then STANDBY.
 // - Regulated mode: control bit regulate selects the ring's supply regulator; en_reg is
 //   regulate while en_ring is high, a flop loaded with the same next state as en_ring, so
-//   the regulator runs only with the ring (off in BIAS, STANDBY, FAIL and RESTART). The
+//   the regulator runs only with the ring (off in BIAS, STANDBY, FAIL, RESTART and PWRDN). The
 //   search, lock and standby are the same in both modes; a write of the bit takes effect
 //   at the next rising edge, and a start write after it searches in the new mode.
 // - Registers (written at clk_ref's rising edge while reg_we = 1; reg_rdata
@@ -141,6 +153,9 @@ module pll_ctrl #(
     output logic       en_reg,
     output logic       locked,
     output logic       search_fail,
+    // en_bias: the bias block on, a flop, 1 out of reset; 0 only in PWRDN, the power-down
+    // that control bit powerdown selects: every current source of the macro off.
+    output logic       en_bias,
     // ref_ok: the reference seen running by the fb-domain watchdog. A flop clocked by fb,
     // NOT synchronous to clk_ref (bring it into another domain through a synchroniser).
     // Reset to 0 by rst_n; rises at the 3rd fb edge after a move of the reference's Gray
@@ -209,7 +224,8 @@ module pll_ctrl #(
     ST_STANDBY = 4'd8,
     ST_FAIL    = 4'd9,
     ST_NEAR    = 4'd10,
-    ST_RESTART = 4'd11
+    ST_RESTART = 4'd11,
+    ST_PWRDN   = 4'd12
   } state_t;
 
   localparam state_t RESET_STATE = START_TRACKING ? ST_TRACK :
@@ -230,6 +246,7 @@ module pll_ctrl #(
       ST_STANDBY: outs_of = 4'b1000;
       ST_FAIL:    outs_of = 4'b1000;
       ST_RESTART: outs_of = 4'b1000;
+      ST_PWRDN:   outs_of = 4'b1000;
       default:    outs_of = 4'b1000;
     endcase
   endfunction
@@ -366,6 +383,9 @@ module pll_ctrl #(
   logic       valid_q, valid_d;     // code_valid
   logic       standby_q, standby_d;
   logic       manual_q, manual_d;
+  logic       pd_q, pd_d;            // control bit powerdown
+  logic       pdkeep_q, pdkeep_d;    // PWRDN left with a valid code: no search after RING
+  logic       en_bias_q;
   logic       lolr_q, lolr_d;       // lol_restart
   logic       reg_q, reg_d;         // regulate: the ring's supply regulator selected
   logic       en_reg_q;             // en_reg: regulate while en_ring is high
@@ -389,7 +409,7 @@ module pll_ctrl #(
   logic       busy, in_standby;
 
   logic [8:0] acc_sum;
-  logic       w_start, w_standby, w_manual, w_lolr, w_reg, w_clr_lol, w_clr_refused, w_clr_rlost;
+  logic       w_start, w_standby, w_manual, w_lolr, w_reg, w_pd, w_clr_lol, w_clr_refused, w_clr_rlost;
   logic [4:0] w_band;
   logic [3:0] w_icp;
   logic [2:0] w_s;
@@ -414,7 +434,7 @@ module pll_ctrl #(
   endfunction
 
   // fields of a written word
-  assign {w_reg, w_lolr, w_manual, w_standby, w_start} = reg_wdata[4:0];
+  assign {w_pd, w_reg, w_lolr, w_manual, w_standby, w_start} = reg_wdata[5:0];
   assign {w_clr_rlost, w_clr_refused, w_clr_lol} = reg_wdata[5:3];
   assign w_band = reg_wdata[4:0];
   assign w_icp  = reg_wdata[3:0];
@@ -439,6 +459,8 @@ module pll_ctrl #(
     valid_d     = valid_q;
     standby_d   = standby_q;
     manual_d    = manual_q;
+    pd_d        = pd_q;
+    pdkeep_d    = pdkeep_q;
     lolr_d      = lolr_q;
     reg_d       = reg_q;
     lol_d       = lol_q;
@@ -462,6 +484,7 @@ module pll_ctrl #(
           manual_d  = w_manual;
           lolr_d    = w_lolr;
           reg_d     = w_reg;
+          pd_d      = w_pd;
         end
         A_BAND: begin
           if (state_q == ST_STEP || state_q == ST_VERIFY || state_q == ST_NEAR || trial_q)
@@ -496,8 +519,10 @@ module pll_ctrl #(
         if (timer_q == T_BIAS_END) begin
           timer_d = '0;
           tries_d = '0;
-          if (standby_q) state_d = ST_STANDBY;
-          else state_d = ST_RING;
+          if (standby_q) begin
+            state_d  = ST_STANDBY;
+            pdkeep_d = 1'b0;
+          end else state_d = ST_RING;
         end
       end
 
@@ -511,9 +536,10 @@ module pll_ctrl #(
         end else if (timer_q == T_RING_END) begin
           timer_d = '0;
           tries_d = (quiet_next >= Q_RING) ? TRIES_OUT : 2'd0;
-          if (manual_q) begin
-            valid_d = 1'b1;
-            state_d = ST_DIV_OFF;
+          if (manual_q || pdkeep_q) begin
+            valid_d  = 1'b1;
+            pdkeep_d = 1'b0;
+            state_d  = ST_DIV_OFF;
           end else begin
             band_d  = 5'b10000;
             bit_d   = 3'd4;
@@ -683,6 +709,19 @@ module pll_ctrl #(
         end
       end
 
+      ST_PWRDN: begin
+        // left at the edge that takes the clear, through the bias's start (BIAS), then RING;
+        // with the band code kept valid, no search follows (pdkeep), as in manual mode,
+        // unless a start is written with the clear (below)
+        if (!pd_d) begin
+          timer_d  = '0;
+          tries_d  = '0;
+          fail_d   = 1'b0;
+          pdkeep_d = valid_q;
+          state_d  = ST_BIAS;
+        end
+      end
+
       ST_FAIL: ;
 
       default: begin
@@ -730,7 +769,9 @@ module pll_ctrl #(
         default: rlost_d = 1'b1;
       endcase
     end
-    if (start_req && !standby_d && state_q != ST_BIAS) begin
+    // a start written after a power-down asks for the whole search
+    if (start_req) pdkeep_d = 1'b0;
+    if (start_req && !standby_d && !pd_d && state_q != ST_BIAS && state_q != ST_PWRDN) begin
       // en_ring low (FAIL, STANDBY): RING at once; else through RESTART (anew if under way)
       if (state_q == ST_FAIL || state_q == ST_STANDBY) state_d = ST_RING;
       else state_d = ST_RESTART;
@@ -741,12 +782,25 @@ module pll_ctrl #(
       locked_d = 1'b0;
       trial_d  = 1'b0;
     end
-    if (standby_d && state_q != ST_STANDBY && state_q != ST_BIAS) begin
+    if (standby_d && state_q != ST_STANDBY && state_q != ST_BIAS && state_q != ST_PWRDN) begin
       state_d  = ST_STANDBY;
       timer_d  = '0;
       acc_d    = '0;
       locked_d = 1'b0;
       trial_d  = 1'b0;
+      pdkeep_d = 1'b0;
+      if (state_q == ST_STEP || state_q == ST_VERIFY || state_q == ST_NEAR || trial_q)
+        valid_d = 1'b0;
+    end
+    if (pd_d && state_q != ST_PWRDN) begin
+      // power-down overrides every other state, standby included; the band code is kept
+      // (valid unless a search was under way); pdkeep is set at the clear
+      state_d  = ST_PWRDN;
+      timer_d  = '0;
+      acc_d    = '0;
+      locked_d = 1'b0;
+      trial_d  = 1'b0;
+      pdkeep_d = 1'b0;
       if (state_q == ST_STEP || state_q == ST_VERIFY || state_q == ST_NEAR || trial_q)
         valid_d = 1'b0;
     end
@@ -770,6 +824,9 @@ module pll_ctrl #(
       valid_q   <= START_TRACKING | START_STANDBY;
       standby_q <= START_STANDBY;
       manual_q  <= 1'b0;
+      pd_q      <= 1'b0;
+      pdkeep_q  <= 1'b0;
+      en_bias_q <= 1'b1;
       lolr_q    <= LOL_RESTART_RESET;
       reg_q     <= REGULATE_RESET;
       en_reg_q  <= REGULATE_RESET & RESET_OUTS[1];
@@ -798,6 +855,9 @@ module pll_ctrl #(
       valid_q   <= valid_d;
       standby_q <= standby_d;
       manual_q  <= manual_d;
+      pd_q      <= pd_d;
+      pdkeep_q  <= pdkeep_d;
+      en_bias_q <= (state_d != ST_PWRDN);
       lolr_q    <= lolr_d;
       reg_q     <= reg_d;
       en_reg_q  <= reg_d & outs_next[1];
@@ -831,6 +891,7 @@ module pll_ctrl #(
   assign locked      = locked_q & ~rl_flag;
   assign search_fail = fail_q;
   assign ref_ok      = ref_ok_q;
+  assign en_bias     = en_bias_q;
 
   assign busy = (state_q == ST_BIAS) || (state_q == ST_RING) || (state_q == ST_STEP) ||
                 (state_q == ST_VERIFY) || (state_q == ST_NEAR) || (state_q == ST_DIV_OFF) ||
@@ -840,7 +901,7 @@ module pll_ctrl #(
 
   always_comb
     case (reg_addr)
-      A_CTRL:   reg_rdata = {3'b000, reg_q, lolr_q, manual_q, standby_q, 1'b0};
+      A_CTRL:   reg_rdata = {2'b00, pd_q, reg_q, lolr_q, manual_q, standby_q, 1'b0};
       A_BAND:   reg_rdata = {3'b000, band_q};
       A_NDIV:   reg_rdata = 8'd8 + {5'b00000, s_q};
       A_STATUS: reg_rdata = {valid_q, in_standby, rlost_q, refused_q, lol_q, busy,

@@ -7,11 +7,13 @@
 //   din[2:0]   = {clk_ref, fb, rst}
 //                rst: active high, asynchronous; a bench that does not reset the
 //                logic ties it to 0.
-//   dout[19:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div,
-//                 en_reg, locked, search_fail, ref_ok}
-//                ref_ok (dout[0], the last node): the fb-domain watchdog's flop, not
-//                synchronous to clk_ref (rtl/README.md, Ports); 0 out of reset, so its
-//                preset is 0.
+//   dout[20:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div,
+//                 en_reg, locked, search_fail, ref_ok, en_bias}
+//                ref_ok (dout[1]): the fb-domain watchdog's flop, not synchronous to
+//                clk_ref (rtl/README.md, Ports); 0 out of reset, so its preset is 0.
+//                en_bias (dout[0], the last node): the bias block on, 1 out of reset
+//                (0 only in power-down). Each was added after the others, so that
+//                each earlier node keeps its place counted from the first.
 // Compile defines (defaults in brackets):
 //   -DBAND=<0..31> [16]   band code out of reset
 //   -DNDIV=<8..12> [12]   N out of reset: s = N - 8, icp = pll_ctrl's pump code table
@@ -45,7 +47,7 @@
 //                         write's edge. Without it the logic stays in standby.
 //   -DOP_PRESET           see "Operating point" below.
 // Plusarg (Icarus): `vvp pll_ctrl_cosim.vvp +print_preset` prints one line
-//   `preset_dout = <20 binary digits, msb first>`, the value of dout out of reset for
+//   `preset_dout = <21 binary digits, msb first>`, the value of dout out of reset for
 //   the defines given, and exits 0: the bits that a deck writes with `~`. A build
 //   for Verilator leaves it out (see below).
 // Reset: a power-on reset pulls pll_ctrl's rst_n low at simulation time 0 (the
@@ -92,7 +94,7 @@
 
 module pll_ctrl_cosim (
     input  logic [ 2:0] din,
-    output logic [19:0] dout
+    output logic [20:0] dout
 );
 
   localparam int BAND_PRESET = `BAND;
@@ -129,10 +131,10 @@ module pll_ctrl_cosim (
   logic [ 4:0] band;
   logic [ 3:0] icp;
   logic [ 2:0] s;
-  logic        hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok;
-  logic [19:0] codes;
-  logic [19:0] preset;  // codes out of reset, taken at 1 ps
-  localparam logic [19:0] EN_DIV_BIT = 20'b10000;  // en_div is dout[4]
+  logic        hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok, en_bias;
+  logic [20:0] codes;
+  logic [20:0] preset;  // codes out of reset, taken at 1 ps
+  localparam logic [20:0] EN_DIV_BIT = 21'b100000;  // en_div is dout[5]
   logic [ 9:0] edges;   // clk_ref rising edges since the reset's release (saturating)
   logic        wake_we;
 
@@ -157,7 +159,7 @@ module pll_ctrl_cosim (
   initial begin
     por_n  = 1'b1;
     out_on = 1'b0;
-    preset = 20'd0;
+    preset = 21'd0;
     #0 por_n = 1'b0;
     #1 preset = TRACKING ? (codes & ~EN_DIV_BIT) : codes;
 `ifndef VERILATOR
@@ -208,12 +210,13 @@ module pll_ctrl_cosim (
       .en_reg     (en_reg),
       .locked     (locked),
       .search_fail(search_fail),
-      .ref_ok     (ref_ok)
+      .ref_ok     (ref_ok),
+      .en_bias    (en_bias)
   );
 
   assign codes = {band, icp, s, hold, en_cp, en_ring, en_div, en_reg, locked, search_fail,
-                  ref_ok};
-  assign dout  = out_on ? (codes ^ (OP_PRESET_ON ? preset : 20'd0)) : 20'd0;
+                  ref_ok, en_bias};
+  assign dout  = out_on ? (codes ^ (OP_PRESET_ON ? preset : 21'd0)) : 21'd0;
 
   // reg_rdata (the status word) is not brought out.
   /* verilator lint_off UNUSEDSIGNAL */

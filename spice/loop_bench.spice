@@ -12,7 +12,7 @@
 *
 * Nodes: refs in (the reference source's node); ref, fb and clk0 .. clk7 out (the PLL's
 *   reference input, its fb and its lanes); band4 .. band0, icp3 .. icp0, s2 s1 s0, hold,
-*   en_cp, en_ring, en_div, en_reg in (the control inputs, on nodes of their own names, as
+*   en_cp, en_ring, en_div, en_reg, en_bias in (the control inputs, on nodes of their own names, as
 *   urtide.logic.CONTROL and pll_instance have them: the loop drives them from the logic,
 *   the standby bench from sources); vdd the supply.
 * Params: lane_load, each lane's load (a .param of the deck, from urtide.spec.LANE_LOAD: the
@@ -21,7 +21,7 @@
 *   real source impedance with real edges; the deck's source gives the 100 ps edges).
 rref refs ref 50
 xpll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0
-+ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div en_reg fb vdd 0 pll
++ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div en_reg en_bias fb vdd 0 pll
 * lane loads
 cl0 clk0 0 {lane_load}
 cl1 clk1 0 {lane_load}

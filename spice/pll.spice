@@ -9,6 +9,7 @@
 *   hold                 in   1 holds vctrl at vhold (band search)
 *   en_cp en_ring en_div in   enables from the logic (standby turns them off)
 *   en_reg               in   the ring's supply regulator on (regulated mode); 0: the direct mode
+*   en_bias              in   the bias block on; 0: the power-down, every current source off
 *   fb                   out  divided clock as the PFD sees it (after the fb driver; to the logic's lock detector)
 *   vdd vss                   supply 1.2 V +-5 %
 *
@@ -27,9 +28,9 @@
 * spice/divider.spice.
 * Wire loads are written as C = estimate * cap_cpara: the body of the kit's cparasitic
 * element, which follows the kit's capacitor corner (signoff refuses cparasitic by name).
-* The beta-multiplier bias feeds the pump and the V2I and gives vhold; its enable is tied on
-* here, since the bias stays on in standby; its vbp output (a diode of its own) biases the
-* phase buffers' tails.
+* The beta-multiplier bias feeds the pump and the V2I and gives vhold; its enable is the
+* logic's en_bias, high but in the power-down (the bias stays on in standby); its vbp output
+* (a diode of its own) biases the phase buffers' tails.
 *
 * Estimated wire loads of the nets between blocks, from a floorplan of
 * about 250 um x 200 um with the filter capacitors at one side:
@@ -45,10 +46,10 @@
 * two alike).
 
 .subckt pll ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 band4 band3 band2 band1 band0
-+ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div en_reg fb vdd vss
++ icp3 icp2 icp1 icp0 s2 s1 s0 hold en_cp en_ring en_div en_reg en_bias fb vdd vss
 
-* bias, always on
-xbias vdd ib_cp ib_v2i vbp vhold vdd vss bias
+* bias, on but in the power-down (en_bias from the logic)
+xbias en_bias ib_cp ib_v2i vbp vhold vdd vss bias
 
 * phase detection and pump
 xpfd ref fb up upb dn dnb vdd vss pfd

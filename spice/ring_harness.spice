@@ -48,7 +48,8 @@
 
 .subckt osc_core vctrl en ren ereg b4 b3 b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbp vring
 + vdd_ro vdd vss
-* the bias block, enabled as in spice/pll.spice (it stays on in standby)
+* the bias block, on (in spice/pll.spice its enable is en_bias, high in every state but the
+* power-down, where the ring is off)
 xbias vdd ib_cp ib_v2i vbp vhold vdd vss bias
 * ib_cp's load: the pump's input diode stand-in
 xmcpd ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1

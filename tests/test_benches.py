@@ -160,7 +160,7 @@ def test_printed_leaves_out_what_was_not_measured():
 
 def test_loop_deck_takes_the_logic_outputs_in_dout_order():
     env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
-    bits = [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 0]
+    bits = [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1]
     text = loop.deck(env, bits, 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
     lines = text.splitlines()
     actrl = next(ln for ln in lines if ln.startswith("actrl "))
@@ -177,10 +177,14 @@ def test_loop_deck_takes_the_logic_outputs_in_dout_order():
     assert lines[k - 1] == "rref refs ref 50" and _devices(lines[:k - 1])[-1].startswith(
         "vref refs 0 pwl(")
     assert lines[k + 2:k + 10] == [f"cl{j} clk{j} 0 {{lane_load}}" for j in range(8)]
-    # ref_ok, the last output, has its own node too, driven by the logic and by nothing else
-    assert "ref_ok_d" in actrl and " ref_ok]" in next(ln for ln in lines if ln.startswith("aout "))
-    with pytest.raises(SpiceError, match="19 preset bits"):
-        loop.deck(env, bits[:19], 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
+    # ref_ok has its own node too, driven by the logic and by nothing else; en_bias, the last
+    # output (preset 1: written with ~), drives the pll's pin en_bias
+    aout = next(ln for ln in lines if ln.startswith("aout "))
+    assert "ref_ok_d" in actrl and " ref_ok " in aout and " en_bias]" in aout
+    assert actrl.split("[")[2].split("]")[0].split()[-1] == "~en_bias_d"
+    assert "en_bias" in lines[k + 1].split()
+    with pytest.raises(SpiceError, match="20 preset bits"):
+        loop.deck(env, bits[:20], 12, 0.55, 3.8e-9, 100e-9, True, "w.txt")
 
 
 def test_loop_deck_for_a_wake_leaves_the_ring_off_and_saves_the_enables():
@@ -188,7 +192,7 @@ def test_loop_deck_for_a_wake_leaves_the_ring_off_and_saves_the_enables():
     given vctrl, the kicker's timer and the PFD as always, and no kick for the ring; waves
     sets what is saved and written. The default deck keeps its kick and its waves."""
     env = {"vdd": 1.2, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
-    bits = [0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0]
+    bits = [0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0, 1]
     waves = loop.WAVE_NAMES + ["v(hold)", "v(en_cp)"]
     wake = loop.deck(env, bits, 12, 0.5437, 1e-9, 1.3e-6, True, "w.txt", ring_kick=False,
                      waves=waves).splitlines()
@@ -256,6 +260,41 @@ def test_standby_deck_drives_the_logic_outputs():
     assert f".param lane_load={LANE_LOAD}" in lines
 
 
+def test_standby_deck_in_the_powerdown_drives_en_bias_and_en_reg():
+    env = {"vdd": 1.2, "SIGNOFF_CORNER": "ff_hot", "SIGNOFF_HEADER": "H", "SIGNOFF_NETLIST": "N"}
+    pd = logic.powerdown_outs(["1", "0", "0", "0", "0", "0", "12", "5"])
+    text, _ = standby.deck(env, pd, pd["band"], 12, "powerdown")
+    src = {ln.split()[0]: float(ln.split()[3]) for ln in text.splitlines()
+           if ln.startswith("v_")}
+    assert src["v_en_bias"] == 0 and src["v_en_reg"] == 0 and src["v_hold"] == 1.2
+    assert src["v_en_ring"] == 0 and src["v_en_cp"] == 0 and src["v_en_div"] == 0
+    assert [src[f"v_band{b}"] for b in range(5)] == [1.2, 0, 1.2, 0, 0]  # the kept band 5
+    assert sorted(name[2:] for name in src) == sorted(logic.CONTROL)
+    assert "wrdata powerdown.txt" in text
+    # the standby deck: the bias on, the regulator off
+    sb, _ = standby.deck(env, dict(hold=1, en_cp=0, en_ring=0, en_div=0, icp=12), 5, 12)
+    assert "v_en_bias en_bias_s 0 1.2" in sb and "v_en_reg en_reg_s 0 0.0" in sb
+    assert "wrdata standby.txt" in sb
+    with pytest.raises(ValueError):
+        standby.deck(env, pd, 5, 12, "sleep")
+    with pytest.raises(KeyError):            # power-down outputs without en_bias
+        standby.deck(env, dict(hold=1, en_cp=0, en_ring=0, en_div=0, icp=12), 5, 12,
+                     "powerdown")
+
+
+def test_powerdown_power_printed_digits():
+    t = standby.power_uw_text
+    assert t(1.2345e-6) == "1.23"            # three significant digits, in uW
+    assert t(0.012345e-6) == "0.0123"        # a leakage keeps its digits
+    assert t(4.996e-6) == "5.00"
+    assert t(123.4e-6) == "123.4"            # at least one decimal
+    assert t(0.0) == "0.000"
+    assert "e" not in t(3.2e-12)             # fixed notation, never an exponent
+    for bad in (float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            t(bad)
+
+
 # ------------------------------------------------------------ model bench figures
 
 
@@ -270,6 +309,7 @@ def test_model_bench_prints_to_the_digits_of_its_convergence_run():
     assert p("parameter_drift_pct", 0.357) == "0.4"        # to 0.1 %
     assert p("parameter_drift_pct", 14.582) == "14.6"
     assert p("standby_vctrl_v", 0.57276) == "0.573"
+    assert p("relock_powerdown_us", 219 * 0.02 + 1e-6) == "4.38"
     # a figure that rounds to zero from below is printed without its sign
     assert p("standby_vctrl_v", -0.0004) == "0.000"
     with pytest.raises(KeyError):

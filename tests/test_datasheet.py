@@ -335,6 +335,47 @@ def test_register_table_drift_fails(tmp_path, old, new, words):
         tree.register_map(tmp_path)
 
 
+def test_powerdown_in_the_tables():
+    """The power-down: the pll's port group en_bias (after en_reg), pll_ctrl's port en_bias,
+    and the control word's field 5 powerdown (r/w, reset 0) with bits 7:6 read 0."""
+    groups = tree.pll_ports(ROOT)
+    names = [g[0] for g in groups]
+    assert names.index("en_bias") == names.index("en_reg") + 1
+    g = groups[names.index("en_bias")]
+    assert g[1] == "in" and g[2] == tree.PLL_DOMAINS["en_bias"] and "power-down" in g[3]
+    ports = {p[0]: p for p in tree.ctrl_ports(ROOT)}
+    assert ports["en_bias"][1] == "output" and ports["en_bias"][2] == "clk_ref"
+    regs = {name: (word, fields) for _addr, name, word, fields in tree.register_map(ROOT)}
+    word, fields = regs["control"]
+    by_bits = {f[0]: f for f in fields}
+    assert by_bits["5"][1:4] == ("powerdown", "r/w", 0)
+    assert by_bits["7:6"][1:4] == ("-", "r", 0)
+    assert "7:5" not in by_bits and word == 0x08      # lol_restart 1 out of reset
+
+
+@pytest.mark.parametrize("old, new, words", [
+    # the read-back without the bit: the table's expression is no longer the RTL's
+    ("A_CTRL:   reg_rdata = {2'b00, pd_q, reg_q, lolr_q, manual_q, standby_q, 1'b0};",
+     "A_CTRL:   reg_rdata = {3'b000, reg_q, lolr_q, manual_q, standby_q, 1'b0};",
+     "read-back of A_CTRL"),
+    # the bit's flop not reset to 0: its reset value is wider than its one bit
+    ("      pd_q      <= 1'b0;", "      pd_q      <= 2'd2;", "wider than bits"),
+])
+def test_powerdown_drift_fails(tmp_path, old, new, words):
+    (tmp_path / "rtl").mkdir()
+    text = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+    assert old in text
+    (tmp_path / "rtl" / "pll_ctrl.sv").write_text(text.replace(old, new))
+    with pytest.raises(common.DatasheetError, match=re.escape(words)):
+        tree.register_map(tmp_path)
+
+
+def test_pll_port_en_bias_without_a_domain_fails(tmp_path, monkeypatch):
+    monkeypatch.delitem(tree.PLL_DOMAINS, "en_bias")
+    with pytest.raises(common.DatasheetError, match="no domain for the port group en_bias"):
+        tree.pll_ports(ROOT)
+
+
 def test_register_resets_against_icarus(tmp_path):
     """Every address read back in reset by Icarus against the table's reset words."""
     exe = tmp_path / "regs.vvp"

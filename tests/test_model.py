@@ -450,6 +450,10 @@ def _standby_run(tmp_path):
                              fb=f[11])
         elif f and f[0] == "first_fb_ps":
             out["first"] = float(f[1])
+        elif f and f[0] in ("bias_49ns_v", "bias_61ns_v", "bias_on_v"):
+            out[f[0]] = float(f[1])
+        elif f and f[0] == "bias_first_fb_ps":
+            out["bias_first_fb"] = float(f[1])
     return out
 
 
@@ -470,6 +474,49 @@ def test_sv_standby_stops_ring_and_divider_and_keeps_vctrl(tmp_path):
 def test_sv_hold_pulls_vctrl_to_vhold(tmp_path):
     r = _standby_run(tmp_path)
     assert r["hold"]["v"] == pytest.approx(0.55, abs=1e-4)
+
+
+def _held_filter(v0, vhold, t, start=None):
+    """Both capacitors (v1, v2) of params_ideal's filter after t (s) held at vhold through
+    rhold from (v0, v0) (or from start, a pair), pump off: x(t) = vhold + expm(A t) (x0 -
+    vhold), in closed form by A's eigenvectors."""
+    r1, c1, c2, rh = 7.5e3, 40e-12, 2e-12, 9.0e3
+    a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1)],
+                  [1 / (r1 * c2), -1 / (r1 * c2) - 1 / (rh * c2)]])
+    lam, vec = np.linalg.eig(a)
+    x0 = np.array([v0, v0]) if start is None else np.asarray(start, dtype=float)
+    x = vec @ np.diag(np.exp(lam * t)) @ np.linalg.inv(vec) @ (x0 - vhold)
+    return vhold + x
+
+
+def test_sv_powerdown_collapses_vhold_and_the_bias_returns(tmp_path):
+    """en_bias = 0: vhold 0, so the held filter falls from 0.55 V to 0 by the filter's own
+    equations; en_bias back: vctrl stays until BIAS_WAKE_S (50 ns), then rises toward vhold
+    by the same equations; a ring enabled without the bias does not run, and its first fb
+    edge comes the bias's 50 ns, ring_start_s (5 ns), 4 ring periods and div_delay_s (0.4
+    ns) after en_bias rises (pll_model_standby_tb's last phases, params_ideal)."""
+    r = _standby_run(tmp_path)
+    pd = r["pwrdn"]
+    assert pd["edges"] == 0 and pd["fvco"] == 0.0 and pd["fb"] == "0"
+    v_hold = r["hold"]["v"]
+    # each sample shows vctrl 5 ns before it (the model's last event, a reference edge):
+    # 2 and 4 us into the power-down, less 5 ns
+    assert pd["vmid"] == pytest.approx(_held_filter(v_hold, 0.0, 2e-6 - 5e-9)[1], abs=2e-6)
+    assert pd["v"] == pytest.approx(_held_filter(v_hold, 0.0, 4e-6 - 5e-9)[1], abs=2e-6)
+    assert 0 < pd["v"] < 1e-3
+    # 49 ns after the rise (its event at 45 ns): still falling, vhold still 0
+    assert r["bias_49ns_v"] == pytest.approx(_held_filter(v_hold, 0.0, 4.045e-6)[1], abs=2e-6)
+    # 61 ns (its event at 55 ns): 5 ns of vhold back, from 50 ns on
+    v50 = _held_filter(v_hold, 0.0, 4.05e-6)
+    x = _held_filter(0.0, 0.55, 5e-9, start=v50)
+    assert r["bias_61ns_v"] == pytest.approx(x[1], abs=2e-6)
+    assert r["bias_61ns_v"] > 0.05
+    assert r["bias"]["v"] == pytest.approx(0.55, abs=1e-4)
+    nb = r["nobias"]
+    assert nb["edges"] == 0 and nb["fvco"] == 0.0 and nb["fb"] == "0"
+    assert nb["v"] == pytest.approx(nb["vmid"], abs=1e-9)        # released, pump off: kept
+    f = 600e6 + 700e6 * (r["bias_on_v"] - 0.55)                  # band 10: 700 MHz/V
+    assert r["bias_first_fb"] == pytest.approx((50e-9 + 5e-9 + 4 / f + 0.4e-9) * 1e12, abs=2)
 
 
 def test_sv_runs_under_verilator(tmp_path):
@@ -497,28 +544,30 @@ def test_sv_runs_under_verilator(tmp_path):
 # ---------------------------------------------------------------- the logic and the bench
 
 def test_parse_preset_and_the_pump_code_known_answer():
-    bits = logic.parse_preset("VCD info\npreset_dout = 01010110010001101000\n")
-    assert bits == [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 0]
-    assert logic.pump_code(bits) == 12          # dout[14:11] = 1100
-    assert logic.pump_code(logic.parse_preset("preset_dout = 10000100000001110001")) == 8
-    assert logic.pump_code([0] * 5 + [0, 0, 1, 1] + [0] * 11) == 3
+    bits = logic.parse_preset("VCD info\npreset_dout = 010101100100011010001\n")
+    assert bits == [0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1]
+    assert logic.pump_code(bits) == 12          # dout[15:12] = 1100
+    assert logic.pump_code(logic.parse_preset("preset_dout = 100001000000011100011")) == 8
+    assert logic.pump_code([0] * 5 + [0, 0, 1, 1] + [0] * 12) == 3
     assert logic.OUT_NODES[logic.ICP] == ("icp3", "icp2", "icp1", "icp0")
-    # ref_ok is the last output (dout[0]); the others keep their places
-    assert len(logic.OUT_NODES) == 20 and logic.OUT_NODES[-1] == "ref_ok"
+    # en_bias is the last output (dout[0]), ref_ok the one before; the others keep their places
+    assert len(logic.OUT_NODES) == 21 and logic.OUT_NODES[-2:] == ("ref_ok", "en_bias")
     assert logic.OUT_NODES.index("search_fail") == 18 and logic.OUT_NODES.index("en_reg") == 16
     assert "ref_ok" not in logic.CONTROL
+    # the pll's control pins: en_bias after en_reg
+    assert logic.CONTROL[-2:] == ("en_reg", "en_bias")
 
 
 def test_pump_code_refuses_a_short_preset():
-    with pytest.raises(logic.LogicError, match="19 preset bits"):
-        logic.pump_code([0] * 19)
+    with pytest.raises(logic.LogicError, match="20 preset bits"):
+        logic.pump_code([0] * 20)
 
 
 @pytest.mark.parametrize("text", [
-    "", "preset_dout = 0101\n", "preset_dout = 0101011001000110100x\n",
-    "preset_dout = 0101011001000111000\n", "preset = 10000110010001110000\n",
-    "preset_dout = 01010110010001110000\npreset_dout = 01010110010001110000\n",
-    "preset_dout = 010101100100011100000\n"])
+    "", "preset_dout = 0101\n", "preset_dout = 01010110010001101001x\n",
+    "preset_dout = 01010110010001110000\n", "preset = 100001100100011100001\n",
+    "preset_dout = 010101100100011100001\npreset_dout = 010101100100011100001\n",
+    "preset_dout = 0101011001000111000011\n"])
 def test_parse_preset_missing_or_garbled_fails(text):
     with pytest.raises(logic.LogicError, match="preset_dout"):
         logic.parse_preset(text)
@@ -531,6 +580,10 @@ def test_control_bits_and_the_pll_instance():
     assert [bits[f"icp{b}"] for b in range(4)] == [0, 0, 1, 1]
     assert [bits[f"s{b}"] for b in range(3)] == [0, 0, 1]            # N - 8 = 4
     assert (bits["hold"], bits["en_cp"], bits["en_ring"], bits["en_div"]) == (1, 0, 1, 0)
+    # en_reg 0 and en_bias 1 by default (the bias on in every state but the power-down)
+    assert (bits["en_reg"], bits["en_bias"]) == (0, 1)
+    pd = logic.control_bits(5, 12, 12, 1, 0, 0, 0, en_reg=0, en_bias=0)
+    assert (pd["hold"], pd["en_ring"], pd["en_reg"], pd["en_bias"]) == (1, 0, 0, 0)
     # spice/pll.spice's pll: ref, eight lanes, the control inputs in dout order, fb
     words = " ".join(logic.pll_instance()).replace("+ ", "").split()
     assert words[:10] == ["xpll", "ref"] + [f"clk{k}" for k in range(8)]
@@ -596,6 +649,63 @@ def test_standby_outs():
                 ["1", "0", "x", "0", "12"]):
         with pytest.raises(ValueError):
             logic.standby_outs(bad)
+
+
+def _pd_lines(clear=3.0e-5, locked=3.5e-5, band=(9, 9), steps=0):
+    return (f"tb_powerdown 2.9e-05\ntb_powerdown_outs 1 0 0 0 0 0 12 9\ntb_pd_vctrl 0.000000\n"
+            f"tb_pd_clear {clear:.15e}\ntb_pd_locked {locked:.15e}\n"
+            f"tb_pd_band {band[0]} {band[1]}\ntb_pd_steps {steps}\n")
+
+
+def test_powerdown_outs_and_relock_known_answer():
+    log = _relock_log(20e-6, [400e-12 * 0.8 ** k for k in range(120)])
+    r = logic.relock_figures(log)
+    assert r["powerdown_outs"] is None and r["relock_powerdown_s"] is None
+    r = logic.relock_figures(log.replace("tb_done", _pd_lines() + "tb_done"))
+    assert r["powerdown_outs"] == dict(hold=1, en_cp=0, en_ring=0, en_div=0, en_reg=0,
+                                       en_bias=0, icp=12, band=9)
+    assert r["relock_powerdown_s"] == pytest.approx(5.0e-6, abs=1e-15)
+    # edges of the power-down phase (after tb_powerdown) are not the wake's: a large error
+    # there leaves the relock figure as it was
+    base = logic.relock_figures(log)["relock_s"]
+    late = "".join(f"pll_model edge ref {t:.15e}\npll_model edge fb {t + 3e-9:.15e}\n"
+                   for t in (3.0e-5 + k * 20e-9 for k in range(60)))
+    r = logic.relock_figures(log.replace("tb_done", _pd_lines() + late + "tb_done"))
+    assert r["relock_s"] == pytest.approx(base, abs=1e-15)
+    assert logic.powerdown_outs(["0", "1", "1", "1", "1", "1", "3", "31"]) == dict(
+        hold=0, en_cp=1, en_ring=1, en_div=1, en_reg=1, en_bias=1, icp=3, band=31)
+
+
+@pytest.mark.parametrize("bad", [
+    ["1", "0", "0", "0", "0", "12", "9"],            # a field short
+    ["1", "0", "0", "0", "0", "0", "12", "9", "1"],  # one too many
+    ["1", "0", "0", "0", "0", "2", "12", "9"],       # en_bias not a bit
+    ["1", "0", "0", "0", "0", "0", "16", "9"],       # icp over 4 bits
+    ["1", "0", "0", "0", "0", "0", "12", "32"],      # band over 5 bits
+    ["1", "0", "0", "0", "0", "x", "12", "9"],
+])
+def test_powerdown_outs_garbled_fails(bad):
+    with pytest.raises(ValueError, match="tb_powerdown_outs"):
+        logic.powerdown_outs(bad)
+
+
+def test_powerdown_relock_refuses_a_bad_run():
+    log = _relock_log(20e-6, [400e-12 * 0.8 ** k for k in range(120)])
+    # a search after the clear, or a moved band: no relock with the kept band
+    for kw in (dict(steps=68), dict(band=(9, 10))):
+        with pytest.raises(logic.NoRelock):
+            logic.relock_figures(log.replace("tb_done", _pd_lines(**kw) + "tb_done"))
+    # locked before the clear, a line missing, a garbled line, a line twice
+    with pytest.raises(ValueError, match="not after"):
+        logic.relock_figures(log.replace("tb_done", _pd_lines(locked=2.0e-5) + "tb_done"))
+    cut = _pd_lines().replace("tb_pd_steps 0\n", "")
+    with pytest.raises(ValueError, match="tb_pd_steps"):
+        logic.relock_figures(log.replace("tb_done", cut + "tb_done"))
+    with pytest.raises(ValueError, match="garbled"):
+        logic.relock_figures(log.replace("tb_done", _pd_lines().replace(
+            "tb_pd_steps 0", "tb_pd_steps x") + "tb_done"))
+    with pytest.raises(ValueError, match="twice"):
+        logic.relock_figures(log.replace("tb_done", _pd_lines() + _pd_lines() + "tb_done"))
 
 
 def test_relock_figure_needs_a_held_lock():

@@ -9,6 +9,9 @@
 - the ring's restarts (tests/cases/restart_tb.sv, Icarus, a synthetic ring that can come
   up latched): RESTART, RING's retry, the stopped-ring rule in TRACK and FAIL after the
   last start, cycle for cycle, and the lock-from-reset and wake timings unchanged by them.
+- the power-down (tests/cases/powerdown_tb.sv, Icarus, the same synthetic ring): control
+  bit powerdown, PWRDN's outputs and read-back, its exit through BIAS and RING, cycle for
+  cycle.
 - benches/logic.py: its figure parser, and its refusal to run without its files.
 The logic bench itself (its cases and figures) is signoff's bench `logic`, not a test.
 A missing tool fails a test; nothing here is skipped.
@@ -138,12 +141,13 @@ def preset_bits(band, ndiv, tracking):
     """The preset of dout, most significant first, with the reset pump code table
     (PUMP_CODE at every N): tracking hold 0, en_cp and en_ring 1, en_div 0 (released at
     1 ps, so that the divider starts from its reset state); the cold start hold 1 and all
-    off; ref_ok (the last bit) 0 out of reset either way."""
+    off; ref_ok 0 and en_bias (the last bit) 1 out of reset either way."""
     bits = [(band >> (4 - i)) & 1 for i in range(5)]
     bits += [(PUMP_CODE >> (3 - i)) & 1 for i in range(4)]
     bits += [((ndiv - 8) >> (2 - i)) & 1 for i in range(3)]
     bits += [0, 1, 1, 0, 0, 0, 0] if tracking else [1, 0, 0, 0, 0, 0, 0]
     bits += [0]   # ref_ok
+    bits += [1]   # en_bias
     return "".join(str(b) for b in bits)
 
 
@@ -163,7 +167,7 @@ def print_preset(folder, vvp_file):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = [l for l in result.stdout.splitlines() if l.strip()]
     assert len(lines) == 1, result.stdout
-    m = re.fullmatch(r"preset_dout = ([01]{20})", lines[0])
+    m = re.fullmatch(r"preset_dout = ([01]{21})", lines[0])
     assert m, lines[0]
     return m.group(1)
 
@@ -260,7 +264,7 @@ def run_deck(folder, deck_text=None):
     return run([tool("ngspice"), "-b", deck], folder)
 
 
-def check_smoke(result, band, ndiv, lock_at_us=LOCK_AT_US, en_code=7):
+def check_smoke(result, band, ndiv, lock_at_us=LOCK_AT_US, en_code=23):
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     figs = figures(log, SMOKE_FIGURES)
@@ -285,9 +289,10 @@ def test_cosim_smoke_icarus(tmp_path, band, ndiv):
 
 def test_cosim_regulated_mode(tmp_path):
     """With -DREGULATE the control bit regulate is set out of reset: en_reg follows
-    en_ring, high while the loop tracks (en_code 15 = en_reg, en_div, en_ring, en_cp)."""
+    en_ring, high while the loop tracks (en_code 31 = en_bias, en_reg, en_div, en_ring,
+    en_cp; 23 without en_reg)."""
     build_vvp(tmp_path, 13, 12, "START_TRACKING", "REGULATE")
-    check_smoke(run_deck(tmp_path), 13, 12, en_code=15)
+    check_smoke(run_deck(tmp_path), 13, 12, en_code=31)
 
 
 def test_cosim_lock_start(tmp_path):
@@ -417,6 +422,61 @@ def test_ring_restarts(tmp_path):
     assert figs["failures"] == 0, log
     got = {k: figs[k] for k in RESTART_FIGURES}
     assert got == RESTART_FIGURES, log
+
+
+# ------------------------------------------------------------ the power-down
+
+POWERDOWN_TB = ROOT / "tests" / "cases" / "powerdown_tb.sv"
+RELEASE_AFTER_RING = 128 + 1          # RING, DIV_OFF: no search (the code kept valid)
+POWERDOWN_FIGURES = {
+    # the power-down from lock: {en_bias, hold, en_cp, en_ring, en_div, en_reg, locked} =
+    # 0100000, band 0 kept (the synthetic ring's search), the control word 8'h28 (powerdown,
+    # lol_restart), the status 8'h80 (code_valid; busy 0, standby 0, locked 0)
+    "pd_outs": 0b0100000, "pd_band": 0, "pd_ctrl": 0x28, "pd_status": 0x80,
+    # the clear, counted from the edge that takes it: en_bias up at it (seen at the next
+    # edge), BIAS 64 cycles, RING and DIV_OFF, the release, locked 26 edges after it
+    "clear_bias_cycles": 1, "clear_ring_cycles": 64,
+    "clear_release_cycles": 64 + RELEASE_AFTER_RING,
+    "clear_lock_cycles": 64 + RELEASE_AFTER_RING + 26, "clear_steps": 0, "clear_ctrl": 0x08,
+    # in a search: code_valid 0; the clear: BIAS, then a whole search (five steps of 68)
+    "pd_search_status": 0x00, "search_ring_cycles": 64,
+    "search_release_cycles": 64 + 128 + 6 * 68 + 1, "search_steps": 5 * 68,
+    # every bit written: start reads 0, bits 7:6 read 0
+    "ff_ctrl": 0x3E,
+    # a start written with the clear: the whole search
+    "start_release_cycles": 64 + 128 + 6 * 68 + 1, "start_steps": 5 * 68,
+    # standby set at the clear: BIAS, then STANDBY (status standby and code_valid), the
+    # ring off; the wake without a search
+    "standby_bias_cycles": 1, "standby_status": 0xC0, "standby_en_ring": 0,
+    "standby_wake_steps": 0,
+}
+
+
+def test_powerdown_state_and_its_exit(tmp_path):
+    """Control bit powerdown: PWRDN's outputs and read-back, its exit through BIAS and RING
+    with no search when the code is valid, a whole search after one in a search or with a
+    start written, standby at the clear, cycle for cycle (tests/cases/powerdown_tb.sv)."""
+    vvp_file = tmp_path / "powerdown_tb.vvp"
+    build = run([tool("iverilog"), "-g2012", "-I", logic.SV_INCLUDE, "-o", vvp_file,
+                 POWERDOWN_TB, RTL / "pll_ctrl.sv"], tmp_path)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", vvp_file], tmp_path)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    figs = figures(log, list(POWERDOWN_FIGURES) + ["failures"])
+    assert figs["failures"] == 0, log
+    assert {k: int(figs[k]) for k in POWERDOWN_FIGURES} == POWERDOWN_FIGURES, log
+
+
+def test_powerdown_bit_in_the_rtl():
+    """The control word's field 5 and the state: written from reg_wdata[5], read back as
+    pd_q, PWRDN's outputs those of the held, stopped states, en_bias its own flop."""
+    text = (RTL / "pll_ctrl.sv").read_text()
+    assert "assign {w_pd, w_reg, w_lolr, w_manual, w_standby, w_start} = reg_wdata[5:0];" in text
+    assert "A_CTRL:   reg_rdata = {2'b00, pd_q, reg_q, lolr_q, manual_q, standby_q, 1'b0};" in text
+    assert re.search(r"ST_PWRDN:\s+outs_of = 4'b1000;", text)
+    assert "en_bias_q <= 1'b1;" in text and "en_bias_q <= (state_d != ST_PWRDN);" in text
+    assert logic.OUT_NODES[-1] == "en_bias" and logic.CONTROL[-1] == "en_bias"
 
 
 # ---------------------------------------------------- the logic bench's script

@@ -2,11 +2,11 @@
 
 1. The co-simulated logic. rtl/pll_ctrl_cosim.sv wraps rtl/pll_ctrl.sv for ngspice's
    d_cosim: din = {clk_ref, fb, rst}, dout = OUT_NODES, most significant first (the band,
-   the pump code icp3..icp0, the divider's s, hold, the enables, locked, search_fail, and
-   last ref_ok, the fb-domain watchdog's flop).
+   the pump code icp3..icp0, the divider's s, hold, the enables, locked, search_fail,
+   ref_ok, the fb-domain watchdog's flop, and last en_bias, the bias block's enable).
    Built with -DNDIV=N -DSTART_TRACKING it starts tracking with the register block's
    presets for N, and `vvp ... +print_preset` prints the outputs' preset as one line
-   'preset_dout = <20 binary digits>' (preset_bits, parse_preset). -DBAND=B sets the band
+   'preset_dout = <21 binary digits>' (preset_bits, parse_preset). -DBAND=B sets the band
    preset, and -DOP_PRESET puts the preset on the outputs at the operating point
    (build_logic: the loop deck's logic). With -DSTANDBY_PRESET -DWAKE_EDGE=K in place of
    -DSTART_TRACKING it starts in STANDBY and its wrapper ends the standby at the K-th
@@ -20,7 +20,8 @@
    model/pll_wake_tb.sv (pll_ctrl_cosim with the standby preset around the model), and
    wake_log reads its log.
 4. The relock: run_relock runs model/pll_relock_tb.sv (rtl/pll_ctrl.sv around the model)
-   through lock, standby and wake, and relock_figures reads its log.
+   through lock, standby and wake, and, when asked, a power-down and its clear to lock again;
+   relock_figures reads its log.
 A tool that is missing, a build that fails, or a log without what it must print fails.
 """
 
@@ -41,14 +42,15 @@ COSIM = [ROOT / "rtl" / "pll_ctrl_cosim.sv", ROOT / "rtl" / "pll_ctrl.sv"]
 # The include path of every build (benches/logic/reg_bus.svh: the register-port tasks)
 SV_INCLUDE = ROOT / "benches" / "logic"
 # pll_ctrl_cosim's dout, most significant first: the nodes of the loop deck's logic outputs
-# (ref_ok last, dout[0]: added after the others, so that each of theirs keeps its index here)
+# (ref_ok, then en_bias last, dout[0]: each added after the others, so that each earlier
+# node keeps its index here)
 OUT_NODES = ("band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
              "s2", "s1", "s0", "hold", "en_cp", "en_ring", "en_div", "en_reg", "locked",
-             "search_fail", "ref_ok")
+             "search_fail", "ref_ok", "en_bias")
 ICP = slice(OUT_NODES.index("icp3"), OUT_NODES.index("icp0") + 1)
 # The control inputs of spice/pll.spice's pll, in its pin order: the outputs but locked,
-# search_fail and ref_ok, which leave the IP
-CONTROL = OUT_NODES[:OUT_NODES.index("en_reg") + 1]
+# search_fail and ref_ok, which leave the IP (en_bias follows en_reg among the pins)
+CONTROL = OUT_NODES[:OUT_NODES.index("en_reg") + 1] + ("en_bias",)
 PRESET_TIMEOUT_S = 60        # a +print_preset run prints its line at time 0 and ends
 
 
@@ -114,7 +116,7 @@ def preset_bits(folder, ndiv, band=None, op_preset=False, name="pll_ctrl_cosim",
 
 
 def parse_preset(text):
-    """The preset bits, one for each of OUT_NODES (20), from the one 'preset_dout = <20
+    """The preset bits, one for each of OUT_NODES (21), from the one 'preset_dout = <21
     binary digits>' line that pll_ctrl_cosim prints with +print_preset; none, two, or a
     garbled one fails."""
     found = re.findall(r"^\s*preset_dout\s*=\s*(\S+)\s*$", text, re.MULTILINE)
@@ -126,7 +128,7 @@ def parse_preset(text):
 
 
 def pump_code(bits):
-    """The pump code (icp3..icp0) among the preset bits (dout[14:11])."""
+    """The pump code (icp3..icp0) among the preset bits (dout[15:12])."""
     if len(bits) != len(OUT_NODES):
         raise LogicError(f"{len(bits)} preset bits, not {len(OUT_NODES)}")
     return int("".join(str(b) for b in bits[ICP]), 2)
@@ -139,13 +141,15 @@ def pll_instance():
             "+ " + " ".join(CONTROL[5:]) + " fb vdd 0 pll"]
 
 
-def control_bits(band, icp, ndiv, hold, en_cp, en_ring, en_div, en_reg=0):
+def control_bits(band, icp, ndiv, hold, en_cp, en_ring, en_div, en_reg=0, en_bias=1):
     """{input: 0 or 1} of the pll's control inputs (CONTROL) for the band, the pump code
-    icp, N (s = N - 8) and the four levels."""
+    icp, N (s = N - 8) and the levels (en_bias 1, the bias on, in every state but the
+    power-down)."""
     bits = {f"band{b}": (band >> b) & 1 for b in range(5)}
     bits.update({f"icp{b}": (icp >> b) & 1 for b in range(4)})
     bits.update({f"s{b}": ((ndiv - 8) >> b) & 1 for b in range(3)})
-    bits.update(hold=hold, en_cp=en_cp, en_ring=en_ring, en_div=en_div, en_reg=en_reg)
+    bits.update(hold=hold, en_cp=en_cp, en_ring=en_ring, en_div=en_div, en_reg=en_reg,
+                en_bias=en_bias)
     if sorted(bits) != sorted(CONTROL):
         raise LogicError(f"control inputs {sorted(bits)} are not the pll's {sorted(CONTROL)}")
     return bits
@@ -347,12 +351,15 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
     """Relock after the wake from a pll_relock_tb log (with +model_print_edges).
 
     The phase error at each reference edge after the wake from fb's first edge on, up to
-    fb's last (nearest_errors: a slip while it settles is taken); relock_s = the first edge from which
+    fb's last before a power-down phase (tb_powerdown) if the run has one (nearest_errors:
+    a slip while it settles is taken); relock_s = the first edge from which
     every error is under limit, minus the wake time. At least hold_cycles edges must
     follow it, the band must be the same before standby and at the end, and no search may
     have run after the wake (hold rising, or the divider on under a held filter). Returns
-    dict relock_s, band, hold_rises, t_wake, last_error_s, standby_outs; a log with a
-    line missing fails; a relock not made with the kept band is NoRelock.
+    dict relock_s, band, hold_rises, t_wake, last_error_s, standby_outs, powerdown_outs
+    (powerdown_outs; None without a power-down phase) and relock_powerdown_s
+    (powerdown_relock; None without one); a log with a line missing fails; a relock not
+    made with the kept band is NoRelock.
     """
     t_ref, t_fb, tags = [], [], {}
     for ln in log_text.splitlines():
@@ -360,7 +367,9 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
         if len(f) == 4 and f[:2] == ["pll_model", "edge"] and f[2] in ("ref", "fb"):
             (t_ref if f[2] == "ref" else t_fb).append(float(f[3]))
         elif f and f[0] in ("tb_wake", "tb_standby", "tb_locked", "tb_band", "tb_hold_rises",
-                            "tb_searches", "tb_standby_outs", "tb_wake_vctrl"):
+                            "tb_searches", "tb_standby_outs", "tb_wake_vctrl", "tb_powerdown",
+                            "tb_powerdown_outs", "tb_pd_vctrl", "tb_pd_clear", "tb_pd_locked",
+                            "tb_pd_band", "tb_pd_steps"):
             if f[0] in tags:
                 raise ValueError(f"{f[0]} appears twice in the log")
             tags[f[0]] = f[1:]
@@ -374,13 +383,17 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
     rises = int(tags["tb_hold_rises"][0])
     searches = int(tags["tb_searches"][0])
     outs = standby_outs(tags.get("tb_standby_outs"))
+    pd_outs = powerdown_outs(tags.get("tb_powerdown_outs"))
+    pd_relock = powerdown_relock(tags)
     if b0 != b1:
         raise NoRelock(f"the band moved from {b0} to {b1} over standby and wake")
     if rises or searches:
         raise NoRelock(f"a search ran after the wake: hold rose {rises} times, the divider "
                        f"ran {searches} times under a held filter")
-    t_ref = np.array([t for t in t_ref if t > t_wake])
-    t_fb = np.array([t for t in t_fb if t > t_wake])
+    # the wake's run ends where a power-down phase begins (its edges are not the wake's)
+    t_end = float(tags["tb_powerdown"][0]) if "tb_powerdown" in tags else np.inf
+    t_ref = np.array([t for t in t_ref if t_wake < t < t_end])
+    t_fb = np.array([t for t in t_fb if t_wake < t < t_end])
     if t_fb.size == 0:
         raise ValueError("no fb edge after the wake")
     # reference edges from half a period before fb's first edge to half a period after its
@@ -395,7 +408,8 @@ def relock_figures(log_text, limit=RELOCK_LIMIT_S, hold_cycles=RELOCK_HOLD_CYCLE
                        f"{ref.size - k} edges only, not {hold_cycles}; the last ten errors "
                        f"{', '.join(f'{x * 1e12:.1f}' for x in err[-10:])} ps")
     return dict(relock_s=float(ref[k] - t_wake), band=b0, hold_rises=rises, t_wake=t_wake,
-                last_error_s=float(err[-1]), standby_outs=outs)
+                last_error_s=float(err[-1]), standby_outs=outs, powerdown_outs=pd_outs,
+                relock_powerdown_s=pd_relock)
 
 
 def standby_outs(fields):
@@ -411,6 +425,56 @@ def standby_outs(fields):
     if any(out[n] not in (0, 1) for n in names[:4]) or not 0 <= out["icp"] <= 15:
         raise ValueError(f"tb_standby_outs {' '.join(fields)!r}: bits or a 4-bit code expected")
     return out
+
+
+POWERDOWN_OUT_NAMES = ("hold", "en_cp", "en_ring", "en_div", "en_reg", "en_bias", "icp", "band")
+
+
+def powerdown_outs(fields):
+    """The logic's outputs at the end of the power-down from the fields of pll_relock_tb's
+    'tb_powerdown_outs HOLD EN_CP EN_RING EN_DIV EN_REG EN_BIAS ICP BAND' line: a dict of
+    those names (bits 0/1, icp 0..15, band 0..31), or None when the log has no such line; a
+    garbled line fails."""
+    if fields is None:
+        return None
+    names = POWERDOWN_OUT_NAMES
+    if len(fields) != len(names) or not all(re.fullmatch(r"\d+", x) for x in fields):
+        raise ValueError(f"tb_powerdown_outs {' '.join(fields)!r}: {len(names)} whole numbers "
+                         "expected")
+    out = dict(zip(names, (int(x) for x in fields)))
+    if (any(out[n] not in (0, 1) for n in names[:6]) or not 0 <= out["icp"] <= 15
+            or not 0 <= out["band"] <= 31):
+        raise ValueError(f"tb_powerdown_outs {' '.join(fields)!r}: bits, a 4-bit code and a "
+                         "5-bit band expected")
+    return out
+
+
+def powerdown_relock(tags):
+    """The time (s) from the power-down's clear to `locked` from pll_relock_tb's tags
+    (tb_pd_clear, tb_pd_locked, tb_pd_band, tb_pd_steps: {name: fields}), or None when the
+    run had no power-down (no tb_pd_clear). A line missing or garbled, or a lock before the
+    clear, fails; a search after the clear (a STEP cycle) or a band that moved is NoRelock."""
+    if "tb_pd_clear" not in tags:
+        return None
+    for k in ("tb_pd_locked", "tb_pd_band", "tb_pd_steps"):
+        if k not in tags:
+            raise ValueError(f"the relock log has tb_pd_clear but no {k} line")
+    try:
+        t_clear = float(tags["tb_pd_clear"][0])
+        t_lock = float(tags["tb_pd_locked"][0])
+        b0, b1 = (int(x) for x in tags["tb_pd_band"])
+        steps = int(tags["tb_pd_steps"][0])
+    except (ValueError, IndexError) as exc:
+        raise ValueError(f"a garbled power-down line in the relock log: {exc}") from exc
+    if len(tags["tb_pd_clear"]) != 1 or len(tags["tb_pd_locked"]) != 1 or steps < 0:
+        raise ValueError("a garbled power-down line in the relock log")
+    if not t_lock > t_clear:
+        raise ValueError(f"locked at {t_lock:.3e} s, not after the power-down's clear at "
+                         f"{t_clear:.3e} s")
+    if steps or b0 != b1:
+        raise NoRelock(f"a search ran after the power-down's clear: {steps} STEP cycles, the "
+                       f"band from {b0} to {b1}")
+    return t_lock - t_clear
 
 
 def lock_band(log_text):
@@ -443,17 +507,22 @@ def search_band(params_path, folder, ndiv=NDIV):
     return lock_band(log)
 
 
-def run_relock(params_path, folder, ndiv=NDIV, standby_us=5.0, after_us=6.0, wake_vctrl=None):
+def run_relock(params_path, folder, ndiv=NDIV, standby_us=5.0, after_us=6.0, wake_vctrl=None,
+               powerdown_us=None, pd_vctrl=None):
     """pll_relock_tb in Icarus with the parameter set at params_path: relock_figures of its
     log (the log is kept in folder as relock_nN.log). wake_vctrl (V): vctrl on both of the
     model's capacitors at the end of the standby, where a standby longer than the run leaves
-    it (+tb_wake_vctrl)."""
+    it (+tb_wake_vctrl). powerdown_us: a power-down phase of that length after the wake's
+    run, cleared to lock again (+tb_powerdown_us); pd_vctrl (V): vctrl set on both
+    capacitors at its end, before the clear (+tb_pd_vctrl)."""
     vvp = compile_sv(RELOCK_SOURCES, folder, "relock_tb", what="the relock bench")
     folder = vvp.parent
     proc = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={Path(params_path).resolve()}",
                            f"+tb_ndiv={ndiv}", f"+tb_standby_us={standby_us}",
                            f"+tb_after_us={after_us}", "+model_print_edges"]
-                          + ([] if wake_vctrl is None else [f"+tb_wake_vctrl={wake_vctrl:.6f}"]),
+                          + ([] if wake_vctrl is None else [f"+tb_wake_vctrl={wake_vctrl:.6f}"])
+                          + ([] if powerdown_us is None else [f"+tb_powerdown_us={powerdown_us}"])
+                          + ([] if pd_vctrl is None else [f"+tb_pd_vctrl={pd_vctrl:.6f}"]),
                           capture_output=True, text=True, cwd=folder)
     log = proc.stdout + proc.stderr
     (folder / f"relock_n{ndiv}.log").write_text(log)

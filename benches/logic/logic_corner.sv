@@ -80,6 +80,20 @@
 //     by the 4th fb edge after the reference's 2nd rising edge, no search (no STEP state,
 //     no restart, no hold rise, no band move), locked within 3 us of the return, ref_lost
 //     and lol set, busy 0, locked held (the case's comment above its task has the counts).
+//   the power-down from lock (1 a corner, N = 10): lock; the power-down write (control bit
+//     powerdown): en_bias 0, hold 1, the pump, ring, divider and regulator off, locked 0,
+//     the band kept, busy 0, standby 0, code_valid 1, the control word read back with the
+//     bit; for 10 us no fb edge, the model's ring stopped, vctrl under 10 mV (vhold is 0
+//     with the bias off); the clear: en_bias up at the edge that takes it, BIAS (64 cycles:
+//     ring off, hold 1), RING, no search (no STEP state, no band move, no hold rise): the release 129
+//     cycles after en_ring's rise (RING and DIV_OFF), the pump and the divider on together,
+//     not an end-band trial, locked (the time from the clear to locked printed), locked
+//     held, code_valid 1.
+//   the power-down during a search (1 a corner, N = 11, at the third trial code): the same
+//     outputs with code_valid 0; the clear: BIAS, then a whole search (the release 537
+//     cycles after en_ring's rise, five trial codes, the search's checks), and lock.
+//   Every case: en_bias is 0 exactly in pll_ctrl's state PWRDN, and then with hold 1 and
+//     every other enable off (a monitor).
 // Other cases (in `others`), by corner to share the run time (none at the crossings):
 // tt: N written out of range, a band write during the search, the pump code table; a
 // cycle slip with the restart policy; a 1 % frequency error on the lock detector
@@ -156,14 +170,14 @@ module logic_corner (
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
-  logic hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok;
+  logic hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok, en_bias;
   logic fb_dut;
 
   pll_ctrl dut (
       .clk_ref(ref_clk), .rst_n(rst_n), .fb(fb_dut), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .band(band), .icp(icp), .s(s),
       .hold(hold), .en_cp(en_cp), .en_ring(en_ring), .en_div(en_div), .en_reg(en_reg),
-      .locked(locked), .search_fail(search_fail), .ref_ok(ref_ok)
+      .locked(locked), .search_fail(search_fail), .ref_ok(ref_ok), .en_bias(en_bias)
   );
 
   // the model's inputs: from the DUT, or from the bench while it measures the bands
@@ -172,7 +186,7 @@ module logic_corner (
   logic [4:0] m_band;
   logic [3:0] m_icp;
   logic [2:0] m_s;
-  logic m_hold, m_en_cp, m_en_ring, m_en_div;
+  logic m_hold, m_en_cp, m_en_ring, m_en_div, m_en_bias;
   bit   ring_en = 1'b0;  // the model's en_ring: the logic's, held low while the ring is latched
   logic fb_model;
   real vctrl_v, fvco_hz, phase_err_s;
@@ -184,11 +198,13 @@ module logic_corner (
   assign m_en_cp   = tab_mode ? 1'b0 : en_cp;
   assign m_en_ring = tab_mode ? 1'b1 : ring_en;
   assign m_en_div  = tab_mode ? 1'b1 : en_div;
+  assign m_en_bias = tab_mode ? 1'b1 : en_bias;
 
   // PARAM_FILE is overridden by the plusarg +model_params (checked below)
   pll_model #(.PARAM_FILE("model/params/tt.txt")) model (
       .ref_clk(ref_clk), .band(m_band), .icp(m_icp), .s(m_s), .hold(m_hold),
-      .en_cp(m_en_cp), .en_ring(m_en_ring), .en_div(m_en_div), .fb(fb_model),
+      .en_cp(m_en_cp), .en_ring(m_en_ring), .en_div(m_en_div), .en_bias(m_en_bias),
+      .fb(fb_model),
       .vctrl_v(vctrl_v), .fvco_hz(fvco_hz), .phase_err_s(phase_err_s)
   );
 
@@ -291,16 +307,26 @@ module logic_corner (
   endtask
 
   // ---------------------------------------------------------------- monitors
-  // Invariants, checked 1 ps after every change of the five enables (they change
+  // Invariants, checked 1 ps after every change of the six enables (they change
   // together at a reference edge, or by the watchdog): the pump never runs while the
   // filter is held, nor without the ring and the divider; the regulator is on exactly
   // while the ring runs in the regulated mode (en_reg = control bit regulate and en_ring,
-  // the bit read from the register block's flop).
+  // the bit read from the register block's flop); the bias is off exactly in the
+  // power-down (pll_ctrl's state PWRDN), and then with hold 1 and every other enable off.
+  localparam logic [3:0] ST_PWRDN_CODE = 4'd12;  // pll_ctrl's state ST_PWRDN (its encoding)
   bit monitor_on = 1'b0;
-  int bad_hold_cp = 0, bad_cp_off = 0, bad_reg = 0;
-  always @(hold, en_cp, en_ring, en_div, en_reg) begin
+  int bad_hold_cp = 0, bad_cp_off = 0, bad_reg = 0, bad_bias = 0;
+  always @(hold, en_cp, en_ring, en_div, en_reg, en_bias) begin
     #1;
     if (monitor_on && rst_n) begin
+      if (en_bias !== (dut.state_q != ST_PWRDN_CODE) ||
+          (en_bias !== 1'b1 && !(hold === 1'b1 && en_cp === 1'b0 && en_ring === 1'b0 &&
+                                 en_div === 1'b0 && en_reg === 1'b0))) begin
+        if (bad_bias == 0)
+          check(1'b0, $sformatf("en_bias %b in state %0d with hold %b en_cp %b en_ring %b en_div %b en_reg %b",
+                                en_bias, dut.state_q, hold, en_cp, en_ring, en_div, en_reg));
+        bad_bias++;
+      end
       if (en_reg !== (dut.reg_q & en_ring)) begin
         if (bad_reg == 0)
           check(1'b0, $sformatf("en_reg %b with regulate %b and en_ring %b", en_reg, dut.reg_q,
@@ -1757,6 +1783,162 @@ module logic_corner (
     end_case();
   endtask
 
+  // ------------------------------------------------------------------ the power-down
+  localparam real PD_US = 10.0;  // the power-down's length: C1 follows vhold (0 V) down
+
+  // In the power-down (called 1 ps after the edge that took the write, plus a cycle):
+  // the bias and every enable off, hold 1, locked 0, the band kept, the status bits
+  // (busy 0, standby 0, code_valid as given), the control word read back with powerdown.
+  task automatic check_in_powerdown(input logic [4:0] kept, input bit valid, input string when);
+    logic [7:0] d;
+    check(en_bias === 1'b0 && hold === 1'b1 && en_cp === 1'b0 && en_ring === 1'b0 &&
+          en_div === 1'b0 && en_reg === 1'b0 && locked === 1'b0,
+          $sformatf("%s: en_bias %b hold %b en_cp %b en_ring %b en_div %b en_reg %b locked %b (0 1 0 0 0 0 0 expected)",
+                    when, en_bias, hold, en_cp, en_ring, en_div, en_reg, locked));
+    check(band == kept, $sformatf("%s: band %0d, kept %0d", when, band, kept));
+    rd(4'd3, d);
+    check(d[2] == 1'b0 && d[6] == 1'b0 && d[7] == valid,
+          $sformatf("%s: status reads %b (busy 0, standby 0, code_valid %b expected)", when, d,
+                    valid));
+    rd(4'd0, d);
+    check(d == 8'h28, $sformatf("%s: control reads %h (28: powerdown, lol_restart)", when, d));
+  endtask
+
+  // After the clear's write (called 1 ps after the edge that took it): en_bias up at that
+  // edge (BIAS entered), then BIAS (ring off, hold 1, pump and divider off) for BIAS_WAIT
+  // cycles, then RING. Returns the cycles from the write's edge to en_ring's rise.
+  task automatic check_pd_exit(output int ring_at);
+    int bad;
+    ring_at = -1;
+    bad = 0;
+    check(en_bias === 1'b1 && en_ring === 1'b0,
+          $sformatf("at the clear's edge: en_bias %b en_ring %b (1 0 expected: BIAS)", en_bias,
+                    en_ring));
+    for (int i = 1; i <= BIAS_WAIT + 20; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (en_ring === 1'b1) begin
+        ring_at = i;
+        break;
+      end
+      if (!(en_bias === 1'b1 && hold === 1'b1 && en_cp === 1'b0 && en_div === 1'b0)) bad++;
+    end
+    check(ring_at == BIAS_WAIT,
+          $sformatf("en_ring rose %0d cycles after the clear's edge (BIAS: %0d expected)", ring_at,
+                    BIAS_WAIT));
+    check(bad == 0, $sformatf("in BIAS after the power-down: %0d cycles without en_bias 1, hold 1, pump and divider off", bad));
+  endtask
+
+  // Power-down from lock (N = 10): the power-down write; the bias, the ring, the pump, the
+  // divider and the regulator off, hold 1, the band kept (code_valid 1), busy 0, for
+  // PD_US (no fb edge, the model's ring stopped, vctrl following vhold to 0 V); the clear:
+  // BIAS (BIAS_WAIT cycles), RING (RING_WAIT cycles), no search (no STEP state, the band
+  // never moves, hold never rises), the release (DIV_OFF, RELEASE: hold falls RING_WAIT + 1
+  // cycles after en_ring's rise), the pump and the divider on together (not an end-band
+  // trial), locked; the time from the clear to locked printed; locked held.
+  task automatic case_powerdown();
+    bit ok, trial;
+    int e, ring_at, rel;
+    logic [4:0] kept;
+    logic [7:0] d;
+    real t_clear, t_lock;
+    begin_case("power-down from lock, N=10, then cleared: BIAS, RING, no search, locked again", 1'b1);
+    ref_period = TREF;
+    start_search_lock(10, 1'b1, ok);
+    check(ok, "no lock before the power-down");
+    kept = band;
+    wr(4'd0, 8'h28);  // powerdown, lol_restart kept
+    cycles(1);
+    #1;
+    check_in_powerdown(kept, 1'b1, "power-down");
+    rec_start();  // from here: no fb edge, no band move, no hold rise
+    #(PD_US * 1.0e6);
+    check(fb_edges == 0, $sformatf("%0d fb edges in the power-down", fb_edges));
+    check(fvco_hz == 0.0, "the model's ring runs in the power-down");
+    check(vctrl_v < 0.01, $sformatf("vctrl %0.4f V after %0.0f us of power-down (vhold 0: under 10 mV expected)",
+                                    vctrl_v, PD_US));
+    check(band_moves == 0 && hold_rises == 0, "the band moved or hold rose in the power-down");
+    check_in_powerdown(kept, 1'b1, "end of the power-down");
+    info($sformatf("vctrl %0.4f V at the end of %0.0f us of power-down", vctrl_v, PD_US));
+    // the clear
+    rec_start();
+    steps_seen = 0;
+    watch_step = 1'b1;
+    wr(4'd0, 8'h08);
+    t_clear = t_us() - 1.0e-6;  // the edge that took the write
+    check_pd_exit(ring_at);
+    wait_release(RING_WAIT + 20, rel);
+    check(rel == RING_WAIT + 1,
+          $sformatf("hold fell %0d cycles after en_ring's rise (RING and DIV_OFF: %0d expected; a search takes %0d)",
+                    rel, RING_WAIT + 1, TO_RELEASE));
+    if (rel > 0) begin
+      after_release(trial);
+      check(!trial, "the release after the power-down is an end-band trial (busy 1)");
+      wait_locked(1'b1, ACQ + 50, e);
+      check(e > 0, "locked did not rise within the lock time-out after the power-down");
+      if (e > 0) begin
+        t_lock = t_us() - 1.0e-6;
+        info($sformatf("power-down cleared: en_ring %0d cycles, the release %0d cycles, locked %0d cycles after TRACK's first edge; from the clear to locked %0.3f us",
+                       ring_at, ring_at + rel, e, t_lock - t_clear));
+        hold_lock(100, "after the power-down");
+      end
+    end
+    watch_step = 1'b0;
+    check(steps_seen == 0, $sformatf("%0d search steps (STEP) after the power-down's clear", steps_seen));
+    check(band_moves == 0 && hold_rises == 0 && band == kept,
+          $sformatf("a search ran after the power-down: %0d band moves, %0d hold rises, band %0d (kept %0d)",
+                    band_moves, hold_rises, band, kept));
+    rd(4'd3, d);
+    check(d[7] == 1'b1 && d[2] == 1'b0 && d[0] == 1'b1,
+          $sformatf("status after the relock reads %b (code_valid 1, busy 0, locked 1)", d));
+    rec_on = 1'b0;
+    end_case();
+  endtask
+
+  // Power-down during a search (N = 11, at its third trial code): the code is not valid
+  // (code_valid 0); the power-down's outputs as above; the clear: BIAS, then a whole
+  // search (five trial codes), checked as every search, and lock.
+  task automatic case_powerdown_in_search();
+    int e, ring_at;
+    bit trial;
+    begin_case("power-down during a search, N=11, then cleared: BIAS and a whole new search", 1'b1);
+    ref_period = TREF;
+    rec_on = 1'b0;
+    monitor_on = 1'b0;
+    do_reset();
+    monitor_on = 1'b1;
+    rec_start();
+    wr(4'd2, 8'd11);
+    for (int i = 0; i < 800; i++) begin
+      @(posedge ref_clk);
+      if (ntrials() >= 3) break;
+    end
+    check(ntrials() >= 3, "the search did not reach its third step");
+    cycles(10);
+    wr(4'd0, 8'h28);
+    cycles(1);
+    #1;
+    check_in_powerdown(band, 1'b0, "power-down in the search");
+    #(PD_US * 1.0e6);
+    check_in_powerdown(band, 1'b0, "end of the power-down in the search");
+    rec_start();
+    wr(4'd0, 8'h08);
+    check_pd_exit(ring_at);
+    wait_release(TO_RELEASE + 20, e);
+    check(e == TO_RELEASE,
+          $sformatf("hold fell %0d cycles after en_ring's rise (a whole search: %0d expected)", e,
+                    TO_RELEASE));
+    check(ntrials() >= 5, $sformatf("%0d trial codes after the power-down in a search, expected a whole search", ntrials()));
+    if (e > 0) begin
+      after_release(trial);
+      check_search(11, 1e12 / ref_period, band, trial);
+      wait_locked(1'b1, ACQ + 50, e);
+      check(e > 0, "no lock after the power-down in a search");
+    end
+    rec_on = 1'b0;
+    end_case();
+  endtask
+
   // ------------------------------------------------------------------ sequence
   initial begin
     failures = 0;
@@ -1789,6 +1971,8 @@ module logic_corner (
     case_latch_in_track(1'b0, 9);
     case_never_starts();
     case_ref_lost_in_track();
+    case_powerdown();
+    case_powerdown_in_search();
     case (PART)
       0: begin
         case_registers();

@@ -38,21 +38,21 @@ module reset_tb;
   logic [3:0] icp[NI];
   logic [2:0] s[NI];
   logic       hold[NI], en_cp[NI], en_ring[NI], en_div[NI], en_reg[NI], locked[NI],
-              search_fail[NI], ref_ok[NI];
+              search_fail[NI], ref_ok[NI], en_bias[NI];
 
   pll_ctrl d0 (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(rdata[0]), .band(band[0]), .icp(icp[0]), .s(s[0]),
       .hold(hold[0]), .en_cp(en_cp[0]), .en_ring(en_ring[0]), .en_div(en_div[0]),
       .en_reg(en_reg[0]), .locked(locked[0]), .search_fail(search_fail[0]),
-      .ref_ok(ref_ok[0]));
+      .ref_ok(ref_ok[0]), .en_bias(en_bias[0]));
 
   pll_ctrl #(.BAND_RESET(5'd19), .NDIV_RESET(11), .START_TRACKING(1'b1)) d1 (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(rdata[1]), .band(band[1]), .icp(icp[1]), .s(s[1]),
       .hold(hold[1]), .en_cp(en_cp[1]), .en_ring(en_ring[1]), .en_div(en_div[1]),
       .en_reg(en_reg[1]), .locked(locked[1]), .search_fail(search_fail[1]),
-      .ref_ok(ref_ok[1]));
+      .ref_ok(ref_ok[1]), .en_bias(en_bias[1]));
 
   pll_ctrl #(.BAND_RESET(5'd0), .NDIV_RESET(3), .LOL_RESTART_RESET(1'b0), .REGULATE_RESET(1'b1),
              .ICP_N8(4'd1), .ICP_N9(4'd2), .ICP_N10(4'd4), .ICP_N11(4'd7), .ICP_N12(4'd15)) d2 (
@@ -60,16 +60,16 @@ module reset_tb;
       .reg_wdata(reg_wdata), .reg_rdata(rdata[2]), .band(band[2]), .icp(icp[2]), .s(s[2]),
       .hold(hold[2]), .en_cp(en_cp[2]), .en_ring(en_ring[2]), .en_div(en_div[2]),
       .en_reg(en_reg[2]), .locked(locked[2]), .search_fail(search_fail[2]),
-      .ref_ok(ref_ok[2]));
+      .ref_ok(ref_ok[2]), .en_bias(en_bias[2]));
 
   pll_ctrl #(.BAND_RESET(5'd31), .NDIV_RESET(20)) d3 (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb(fb), .reg_we(reg_we), .reg_addr(reg_addr),
       .reg_wdata(reg_wdata), .reg_rdata(rdata[3]), .band(band[3]), .icp(icp[3]), .s(s[3]),
       .hold(hold[3]), .en_cp(en_cp[3]), .en_ring(en_ring[3]), .en_div(en_div[3]),
       .en_reg(en_reg[3]), .locked(locked[3]), .search_fail(search_fail[3]),
-      .ref_ok(ref_ok[3]));
+      .ref_ok(ref_ok[3]), .en_bias(en_bias[3]));
 
-  logic [19:0] dout;
+  logic [20:0] dout;
   pll_ctrl_cosim dc (.din({clk_ref, fb, ~rst_n}), .dout(dout));
 
   // ------------------------------------------------------------ bookkeeping
@@ -84,14 +84,14 @@ module reset_tb;
     end
   endtask
 
-  // 12 ports an instance, then the wrapper's dout
-  localparam int NP = 12;
+  // 13 ports an instance, then the wrapper's dout
+  localparam int NP = 13;
   localparam int NPORTS = NP * NI + 1;
   bit [NPORTS-1:0] seen = '0;
   bit watching = 1'b0;
   bit watch_dout = 1'b0;
   string pname[NP] = '{"reg_rdata", "band", "icp", "s", "hold", "en_cp", "en_ring",
-                       "en_div", "en_reg", "locked", "search_fail", "ref_ok"};
+                       "en_div", "en_reg", "locked", "search_fail", "ref_ok", "en_bias"};
 
   task automatic flag(input int k, input bit u);
     if (u && !seen[k]) begin
@@ -109,7 +109,8 @@ module reset_tb;
   task automatic sample_unknown();
     bit [NPORTS-2:0] u;
     for (int i = 0; i < NI; i++)
-      u[NP*i +: NP] = {$isunknown(ref_ok[i]), $isunknown(search_fail[i]), $isunknown(locked[i]),
+      u[NP*i +: NP] = {$isunknown(en_bias[i]), $isunknown(ref_ok[i]), $isunknown(search_fail[i]),
+                       $isunknown(locked[i]),
                        $isunknown(en_reg[i]),
                        $isunknown(en_div[i]), $isunknown(en_ring[i]), $isunknown(en_cp[i]),
                        $isunknown(hold[i]), $isunknown(s[i]), $isunknown(icp[i]),
@@ -127,7 +128,7 @@ module reset_tb;
            band[2], icp[2], s[2], hold[2], en_cp[2], en_ring[2], en_div[2], en_reg[2],
            locked[2], search_fail[2], rdata[3], band[3], icp[3], s[3], hold[3], en_cp[3],
            en_ring[3], en_div[3], en_reg[3], locked[3], search_fail[3], ref_ok[0], ref_ok[1],
-           ref_ok[2], ref_ok[3])
+           ref_ok[2], ref_ok[3], en_bias[0], en_bias[1], en_bias[2], en_bias[3])
     if (watching) #0 sample_unknown();
 
   initial #0.002 watch_dout = 1'b1;  // the wrapper drives dout from 1 ps
@@ -166,12 +167,13 @@ module reset_tb;
           $sformatf("%s: d2 band %0d icp %0d s %0d ctl %b", when, band[2], icp[2], s[2], ctl(2)));
     check(band[3] === 5'd31 && icp[3] === 4'd12 && s[3] === 3'd4 && ctl(3) === 4'b1000,
           $sformatf("%s: d3 band %0d icp %0d s %0d ctl %b", when, band[3], icp[3], s[3], ctl(3)));
-    // ref_ok: 0 out of reset (the fb side has not yet seen the reference's Gray pair move)
+    // ref_ok: 0 out of reset (the fb side has not yet seen the reference's Gray pair move);
+    // en_bias: 1 out of reset (the bias on; 0 only in the power-down)
     for (int i = 0; i < NI; i++)
       check(locked[i] === 1'b0 && search_fail[i] === 1'b0 && en_reg[i] === 1'b0 &&
-            ref_ok[i] === 1'b0,
-            $sformatf("%s: d%0d locked %b search_fail %b en_reg %b ref_ok %b", when, i,
-                      locked[i], search_fail[i], en_reg[i], ref_ok[i]));
+            ref_ok[i] === 1'b0 && en_bias[i] === 1'b1,
+            $sformatf("%s: d%0d locked %b search_fail %b en_reg %b ref_ok %b en_bias %b", when,
+                      i, locked[i], search_fail[i], en_reg[i], ref_ok[i], en_bias[i]));
   endtask
 
   logic [7:0] d;

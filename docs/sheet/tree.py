@@ -24,6 +24,7 @@ PLL_DOMAINS = {
     "hold": "clk_ref: a level from pll_ctrl's flops",
     "en_cp": "clk_ref: levels from pll_ctrl's flops",
     "en_reg": "clk_ref: a level from pll_ctrl's flops",
+    "en_bias": "clk_ref: a level from pll_ctrl's flops",
     "fb": "fb, the divided clock (50 MHz at lock)",
     "vdd": "supply",
 }
@@ -48,6 +49,8 @@ CTRL_PORTS = {
     "en_div": ("clk_ref", "divider enable"),
     "en_reg": ("clk_ref", "the ring's supply regulator on: control bit regulate while en_ring "
                "is high (a flop of its own)"),
+    "en_bias": ("clk_ref", "the bias block on (a flop of its own, 1 out of reset); 0 only in "
+                "the power-down (PWRDN, control bit powerdown): every current source off"),
     "locked": ("clk_ref (gated by the fb-domain watchdog)", "the lock detector's output"),
     "search_fail": ("clk_ref", "the band search's end-band trial failed (safe state)"),
     "ref_ok": ("fb clock (asynchronous to clk_ref)", "the reference seen running by the "
@@ -166,11 +169,13 @@ BENCH_FIGURES = [
 # meaning); a reset source is a flop (its reset block line), "P:NAME" (a parameter's
 # default), "0" (a constant), or "state:..." (a function of the reset state).
 REGISTERS = [
-    (0, "control", "A_CTRL", "{3'b000, reg_q, lolr_q, manual_q, standby_q, 1'b0}", [
+    (0, "control", "A_CTRL", "{2'b00, pd_q, reg_q, lolr_q, manual_q, standby_q, 1'b0}", [
         ("0", "start", "w", "0",
          "write 1: a new search, or the manual band: RING at once from FAIL or STANDBY "
          "(en_ring low), else through RESTART (4 cycles with en_ring low; anew if one is under "
-         "way); ignored in BIAS and while the standby bit is set; reads 0"),
+         "way); ignored in BIAS and while the standby or the powerdown bit is set (a start "
+         "written in BIAS or in PWRDN after a power-down asks for the whole search after "
+         "RING); reads 0"),
         ("1", "standby", "r/w", "standby_q",
          "1: standby (ring, pump and divider off, the pump's bias and amplifier "
          "kept on for the wake; bias on, band code kept)"),
@@ -180,7 +185,12 @@ REGISTERS = [
         ("4", "regulate", "r/w", "reg_q",
          "1: the regulated mode, the ring's supply regulator on while the ring runs (en_reg); "
          "0: the direct mode"),
-        ("7:5", "-", "r", "0", "read 0"),
+        ("5", "powerdown", "r/w", "pd_q",
+         "1: power-down (PWRDN, over standby: ring, pump, divider, regulator and bias off, "
+         "en_bias 0, the filter held, the band code kept; not valid if a search was under "
+         "way); 0 again: BIAS (64 cycles), RING (128), then with the code valid no search "
+         "(DIV_OFF, RELEASE, TRACK), else the whole search"),
+        ("7:6", "-", "r", "0", "read 0"),
     ]),
     (1, "band", "A_BAND", "{3'b000, band_q}", [
         ("4:0", "band", "r/w", "band_q",

@@ -10,6 +10,17 @@
 //   div0     1 us, en_div = 0, en_cp = 0: fb low, the ring runs, vctrl kept
 //   first    en_div rises: `first_fb_ps T`, the time to the first fb edge
 //   hold     3 us, hold = 1, en_cp = 0: vctrl pulled to vhold
+//   pwrdn    4 us, the power-down: en_ring = en_div = en_bias = 0, hold = 1: vhold is 0 and
+//            vctrl follows it down
+//   then     en_bias rises: `bias_49ns_v V` and `bias_61ns_v V`, vctrl 49 and 61 ns later
+//            (vhold returns BIAS_WAKE_S = 50 ns after the rise; the model updates vctrl_v at
+//            its events, here the reference's edges every 10 ns, from the hold phase on
+//            5 ns before each sample: vctrl at 45 and 55 ns)
+//   bias     8 us, hold = 1: vctrl back at vhold
+//   nobias   1 us, hold = 0, en_bias = 0, en_ring = en_div = 1: the ring does not run
+//            without the bias; `bias_on_v V`, vctrl at its end; en_bias rises:
+//            `bias_first_fb_ps T`, the time to the first fb edge (the bias's start, the
+//            ring's, the divider's first count)
 // Plusarg +model_params=FILE as the model's.
 
 `timescale 1ps / 1fs
@@ -21,6 +32,7 @@ module pll_model_standby_tb;
   logic [3:0] icp = 4'd12;
   logic [2:0] s = 3'd4;
   logic       hold = 1'b0, en_cp = 1'b1, en_ring = 1'b1, en_div = 1'b1;
+  logic       en_bias = 1'b1;
   logic       fb;
   real        vctrl_v, fvco_hz, phase_err_s;
   int         edges;
@@ -29,7 +41,7 @@ module pll_model_standby_tb;
 
   pll_model dut (
       .ref_clk(ref_clk), .band(band), .icp(icp), .s(s), .hold(hold), .en_cp(en_cp),
-      .en_ring(en_ring), .en_div(en_div), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
+      .en_ring(en_ring), .en_div(en_div), .en_bias(en_bias), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
       .phase_err_s(phase_err_s)
   );
 
@@ -63,8 +75,35 @@ module pll_model_standby_tb;
     t_en = $realtime;
     @(posedge fb);
     $display("first_fb_ps %.3f", $realtime - t_en);
+    // from here each phase starts 5 ns after a reference edge, so that each sample of
+    // vctrl_v (updated at the model's events, the reference's edges every 10 ns) is its
+    // value 5 ns earlier, at an exact time
+    @(posedge ref_clk);
+    #5000;
     hold = 1'b1;
     phase("hold", 3.0);
+    // the power-down: every enable off and the bias off, the filter held (vhold 0)
+    en_ring = 1'b0;
+    en_div = 1'b0;
+    en_bias = 1'b0;
+    phase("pwrdn", 4.0);
+    // the bias on again: vhold returns BIAS_WAKE_S (50 ns) later
+    en_bias = 1'b1;
+    #49000 $display("bias_49ns_v %.9f", vctrl_v);
+    #12000 $display("bias_61ns_v %.9f", vctrl_v);
+    phase("bias", 8.0);
+    // the ring waits for the bias: the filter released (vctrl kept), the ring and the
+    // divider enabled with the bias off, then the bias on
+    hold = 1'b0;
+    en_bias = 1'b0;
+    en_ring = 1'b1;
+    en_div = 1'b1;
+    phase("nobias", 1.0);
+    $display("bias_on_v %.9f", vctrl_v);
+    t_en = $realtime;
+    en_bias = 1'b1;
+    @(posedge fb);
+    $display("bias_first_fb_ps %.3f", $realtime - t_en);
     $display("tb_done");
     $finish;
   end

@@ -19,6 +19,7 @@ module pll_model_turnon_tb;
   logic [3:0] icp = 4'd12;
   logic [2:0] s = 3'd4;
   logic       hold = 1'b0, en_cp = 1'b0, en_ring = 1'b0, en_div = 1'b0;
+  logic       en_bias = 1'b1;  // the bias on throughout
   logic       fb;
   real        vctrl_v, fvco_hz, phase_err_s;
   real        v_start;
@@ -26,7 +27,7 @@ module pll_model_turnon_tb;
 
   pll_model dut (
       .ref_clk(ref_clk), .band(band), .icp(icp), .s(s), .hold(hold), .en_cp(en_cp),
-      .en_ring(en_ring), .en_div(en_div), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
+      .en_ring(en_ring), .en_div(en_div), .en_bias(en_bias), .fb(fb), .vctrl_v(vctrl_v), .fvco_hz(fvco_hz),
       .phase_err_s(phase_err_s)
   );
 

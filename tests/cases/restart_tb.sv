@@ -25,7 +25,7 @@ module restart_tb;
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
-  logic       hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok;
+  logic       hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok, en_bias;
   logic       fb = 1'b0;
 
   pll_ctrl dut (.*);

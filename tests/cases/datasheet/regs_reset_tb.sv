@@ -10,7 +10,7 @@ module regs_reset_tb;
   logic [4:0] band;
   logic [3:0] icp;
   logic [2:0] s;
-  logic hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok;
+  logic hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok, en_bias;
   pll_ctrl dut (.*);
   initial begin
     #100 rst_n = 1'b0;  // a falling edge: the flops reset at once

@@ -4,12 +4,12 @@ One parameter set a corner, read by two forms of the loop that cannot drift apar
 
 | File | What it is |
 |---|---|
-| `pll_model.sv` | Real-number SystemVerilog model of the analog loop (PFD with its reset overlap, pump legs and net charge per cycle, R1-C1 parallel C2 with the hold switch to vhold, ring f(band, vctrl) from the band table, divider N = 8 + s with its delay, standby). Exact edge times: the filter is solved in closed form between events, the ring's phase integrated, the next fb edge found by Newton's method. Runs under Icarus 13 (`iverilog -g2012`) and Verilator 5 (`--binary --timing`). Its header has the port list, the starting state and the plusargs. |
+| `pll_model.sv` | Real-number SystemVerilog model of the analog loop (PFD with its reset overlap, pump legs and net charge per cycle, R1-C1 parallel C2 with the hold switch to vhold, ring f(band, vctrl) from the band table, divider N = 8 + s with its delay, standby, the bias's enable en_bias: in the power-down vhold 0 and no pump or V2I current, the bias back BIAS_WAKE_S = 50 ns after en_bias rises, a documented constant from bench bias_op's wake). Exact edge times: the filter is solved in closed form between events, the ring's phase integrated, the next fb edge found by Newton's method. Runs under Icarus 13 (`iverilog -g2012`) and Verilator 5 (`--binary --timing`). Its header has the port list, the starting state and the plusargs. |
 | `params/{tt,ss,ff,ss_cold,ff_hot}.txt` | The committed parameter sets (generated; the file's first lines say by what and from which run). |
 | `gen_params.py` | The installer: `--install` copies a fresh set from a bench run into `params/`; the measurement itself is `urtide.params.measure_corner`, which runs the block measurements of `urtide/blocks.py` at a corner (bench `model` calls it). |
 | `pll_model_step_tb.sv` | The model alone with constant codes, from a chosen start: the phase-step run (`urtide.logic.sv_phase_errors`). |
 | `pll_wake_tb.sv` | The co-simulated logic's wrapper `rtl/pll_ctrl_cosim.sv`, built with the standby preset (`-DSTANDBY_PRESET -DWAKE_EDGE=K`), around the model: the wake from standby with the filter at vhold, bench `wake`'s model side (`urtide.logic.sv_wake`). |
-| `pll_relock_tb.sv` | The logic `rtl/pll_ctrl.sv` around the model: search, lock, standby, wake (the relock figure of bench `model`). Its register writes are `benches/logic/reg_bus.svh`'s, on the include path of `urtide.logic.compile_sv`. |
+| `pll_relock_tb.sv` | The logic `rtl/pll_ctrl.sv` around the model: search, lock, standby, wake (the relock figure of bench `model`), and with `+tb_powerdown_us` a power-down and its clear to lock again (bench model's relock_powerdown_us; bench standby's power-down outputs). Its register writes are `benches/logic/reg_bus.svh`'s, on the include path of `urtide.logic.compile_sv`. |
 
 The equations are in `urtide/model.py` (Fahim, *Clock Generators for SOC Processors*,
 sections 2.3 and 2.4): open-loop gain, closed-loop transfer, -3 dB bandwidth, peaking, and

@@ -2,8 +2,8 @@
 
 | File | What it is |
 |---|---|
-| `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, register block. Its header states the states, their timings and the rules in short, with their reasons; this page has their derivations, the register map's reset parameters and the clock-domain crossings (the map itself is the datasheet's). |
-| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[19:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok}` (ref_ok last, dout[0]: the fb-domain watchdog's flop, not synchronous to clk_ref, 0 out of reset). Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DREGULATE` (control bit regulate set out of reset), `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DSTANDBY_PRESET` (STANDBY out of reset, code valid), `-DWAKE_EDGE=3..1023` (with STANDBY_PRESET: the wrapper's write of standby = 0 takes effect at that clk_ref rising edge), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
+| `pll_ctrl.sv` | Synthesisable SystemVerilog of the logic: start-up sequencer, frequency detector, binary band search, lock and loss-of-lock detection, standby and wake, power-down, register block. Its header states the states, their timings and the rules in short, with their reasons; this page has their derivations, the register map's reset parameters and the clock-domain crossings (the map itself is the datasheet's). |
+| `pll_ctrl_cosim.sv` | Wrapper for ngspice's `d_cosim`, for simulation only: one input vector `din[2:0] = {clk_ref, fb, rst}`, one output vector `dout[20:0] = {band[4:0], icp[3:0], s[2:0], hold, en_cp, en_ring, en_div, en_reg, locked, search_fail, ref_ok, en_bias}` (ref_ok dout[1]: the fb-domain watchdog's flop, not synchronous to clk_ref, 0 out of reset; en_bias last, dout[0]: the bias block's enable, 1 out of reset; each added after the others, so every earlier node keeps its place). Defines `-DBAND=0..31`, `-DNDIV=8..12`, `-DSTART_TRACKING`, `-DREGULATE` (control bit regulate set out of reset), `-DLOCK_START=0..23` (with START_TRACKING: lock-detector windows held as counted out of reset; the loop bench's step run takes 12), `-DSTANDBY_PRESET` (STANDBY out of reset, code valid), `-DWAKE_EDGE=3..1023` (with STANDBY_PRESET: the wrapper's write of standby = 0 takes effect at that clk_ref rising edge), `-DOP_PRESET`; plusarg `+print_preset` (Icarus). |
 
 Checked by the signoff bench `logic` (`benches/logic.py`: `benches/logic/logic_tb.sv` closed
 around the loop model `model/pll_model.sv` at every corner's committed parameters, in a
@@ -20,9 +20,11 @@ pll_ctrl`, no `$dlatch`) and compiles the wrapper; `make logic` runs the bench t
 Each port's meaning and clock domain is in the datasheet's *Pins* (docs/datasheet.md, from
 the table in docs/sheet/tree.py, checked against this RTL's module header). The ports are
 as in the block table, except that `reg_addr` is 4 bits wide (`reg_addr[3:0]`): the
-register block has nine registers; and two outputs more, `en_reg` (the ring's supply
+register block has nine registers; and three outputs more, `en_reg` (the ring's supply
 regulator on: control bit regulate while `en_ring` is high, a flop loaded with the same
-next state as `en_ring`, so it never runs without the ring) and `ref_ok` (below). `rst_n` resets every flop asynchronously. Holding
+next state as `en_ring`, so it never runs without the ring), `en_bias` (the bias block on,
+to spice/pll.spice's pin en_bias: a flop loaded from the next state, 1 out of reset and in
+every state but PWRDN, the power-down, below) and `ref_ok` (below). `rst_n` resets every flop asynchronously. Holding
 `rst_n` low until vdd is within its range is recommended, no longer a condition: the ring
 starts differentially when `en_ring` rises with the supply up (its start-up holds,
 spice/ring.spice), and the reset holds `en_ring` low; a ring that comes up latched anyway
@@ -62,7 +64,8 @@ ring and divider on, filter held), five search steps (STEP) and one more count, 
 nearest-band step (NEAR) or, at code 0, VERIFY, DIV_OFF (the divider stopped for a
 cycle), RELEASE (the hold released, the pump and the divider still off, one cycle), TRACK
 (the loop runs: the pump and the divider come on at the same rising edge of the
-reference). STANDBY, WAKE and FAIL as below; RESTART under Ring restarts. Every
+reference). STANDBY, WAKE and FAIL as below; RESTART under Ring restarts; PWRDN under
+Power-down. Every
 wait is counted in reference cycles; without fb the starts are retried, then the search
 ends in the end-band trial at code 0, whose time-out leads to FAIL, and in TRACK the lock
 time-out (512 cycles) fires.
@@ -90,6 +93,7 @@ a glitch only where both change at once.
 | TRACK | 0 1 1 1 | The loop runs; the lock detector drives `locked`. The pump and the divider come on at the same rising edge of the reference, the one that enters TRACK (the release rule, below). |
 | WAKE | 1 0 1 0 | After standby: the ring restarts (WAKE_CYCLES = 2), then RELEASE. |
 | STANDBY | 1 0 0 0 | Ring, pump and divider off (the pump's legs: its bias and replica amplifier stay on, so that it turns on within tens of ns at the wake, cells/cp.sch); bias on; the band code is kept and the filter is held at vhold. |
+| PWRDN | 1 0 0 0 | The power-down (control bit powerdown): ring, pump, divider and regulator off and the bias off too (`en_bias` 0, its only state with it 0: every current source of the macro off, vhold falls to 0 through RH2 and the held filter with it); the band code is kept. Left when the bit is cleared: BIAS, RING, then with the code valid no search (Power-down, below). |
 | FAIL | 1 0 0 0 | The search failed (`search_fail`, the end-band trial below). |
 | RESTART | 1 0 0 0 | RESTART_CYCLES = 4 (80 ns), then RING: every entry to RING from a state with en_ring high (a loss of lock with lol_restart = 1, a start write, a lost reference, the restarts below) comes through here; from BIAS, STANDBY and FAIL (en_ring already low) RING follows at once. |
 
@@ -324,7 +328,8 @@ A reference lost during the trial restarts the search, as in the search's other 
 
 ## Standby and wake
 
-Standby (control bit 1) is taken from every state but BIAS (which ends first) at the next
+Standby (control bit 1) is taken from every state but BIAS (which ends first) and PWRDN (the
+power-down, which overrides it: below) at the next
 rising edge: ring, pump and divider off and the hold switch closed at that edge, so the
 filter is held at vhold for as long as the standby lasts, the band code is kept, the bias
 stays on. (A floating vctrl drifts: the running reference keeps the PFD's UP set, and the
@@ -344,6 +349,44 @@ README's results give it (bench model at N = 12, after 5 us and after a standby 
 to settle), and the logic bench prints its wakes after 1 us. Bench wake (`make wake`) runs the
 wake on the transistors from the standby state (the filter at vhold, the reference running)
 beside the model's wake from the same state, edge by edge (benches/wake.py).
+
+## Power-down
+
+Power-down (control bit 5, `powerdown`, r/w, reset 0, read back in the control word, which
+reads `{2'b00, powerdown, regulate, lol_restart, manual, standby, 0}`) is taken from every
+state at the next rising edge, over standby, a start write and BIAS: PWRDN, with hold 1 and
+`en_cp`, `en_ring`, `en_div`, `en_reg` and `en_bias` 0. `en_bias` is the bias block's
+enable (cells/bias.sch: with it low every PMOS of the bias is off and vhold falls to 0
+through RH2), so every current source of the macro is off: the pump's legs and its
+amplifier, the V2I, the ring, the regulator and the phase buffers' tails all take their
+currents from the bias. What is left is leakage and the PFD, which has no enable and keeps
+switching with the reference (bench standby's powerdown_power_uw: 2.27 uW at tt, 17.0 uW at
+ff_hot). With en_reg 0 the ring's regulator stands in its direct mode, its pass device on
+and vreg at vdd, so its MOS output capacitor (cells/ldo.sch, XMCO) keeps its gate leakage:
+at ff_hot's operating point in the power-down 3.7 of the regulator's 4.3 uA, beside the
+pump's 3.6 uA, the eight phase buffers' 0.49 uA each and the PFD's switching (1.5 uW; 1.1
+of the 2.27 uW at tt), each block's supply measured apart on a copy of the deck. The hold switch stays
+closed, so the filter follows vhold down to 0 V. `locked` is 0; the status reads busy 0,
+standby 0 (not STANDBY), and `code_valid` as at the write: the band code is kept, valid
+unless a search was under way (STEP, NEAR, VERIFY or the end-band trial), which then ends
+with the code not valid, as in standby. A band written in PWRDN is taken and marked valid.
+
+Clearing the bit leaves PWRDN at the rising edge that takes the write (as the power-down's
+write takes effect at its own edge): `en_bias` rises with BIAS, whose
+BIAS_CYCLES = 64 (1.28 us) are the bias's start (its wake is 0.030 / 0.046 / 0.022 us at
+tt / ss / ff and 0.035 / 0.029 us at ss_cold / ff_hot, bench bias_op's wake_us: the pump's
+bias current at 90 % 1 us after en fell), then RING (128 cycles, ring and divider on, filter
+held: C1 comes back from 0 V to vhold, 2.6 of the hold path's time constants at tt, 1.7 at
+ss_cold, as after a loss of lock, States above). Then, with the code valid at the clear and
+no start written since (the flop `pdkeep`, set at the clear), no search, as in manual mode:
+RING, DIV_OFF, RELEASE, TRACK in the kept band; otherwise the whole search from RING. With
+standby set at the clear: BIAS, then STANDBY (the wake then as from any standby). A start
+write in PWRDN (with the bit cleared in the same write) or in BIAS after it asks for the
+whole search. The time from the clear to `locked`: the logic bench prints it at every corner
+(case "power-down from lock": BIAS 1.28 us, RING 2.56 us, DIV_OFF and RELEASE, then the
+loop's own lock), and bench model prints relock_powerdown_us (N = 12, the model's vctrl set
+to 0 V at the end of the power-down; the model's bias returns 50 ns after `en_bias`,
+pll_model's BIAS_WAKE_S, within BIAS).
 
 ## Register map (clk_ref domain; written at clk_ref's rising edge while reg_we = 1)
 
@@ -468,12 +511,12 @@ older Icarus.
 
     mkdir -p build/rtl
     iverilog -g2012 -DBAND=13 -DNDIV=12 -DSTART_TRACKING -o build/rtl/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
-    vvp -n build/rtl/pll_ctrl_cosim.vvp +print_preset    # preset_dout = 01101110010001100000
+    vvp -n build/rtl/pll_ctrl_cosim.vvp +print_preset    # preset_dout = 011011100100011000001
 
 The standby preset of a wake (bench wake), the standby ending at the 4th clk_ref edge:
 
     iverilog -g2012 -DBAND=13 -DNDIV=12 -DSTANDBY_PRESET -DWAKE_EDGE=4 -o build/rtl/pll_ctrl_cosim.vvp rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
-    vvp -n build/rtl/pll_ctrl_cosim.vvp +print_preset    # preset_dout = 01101110010010000000
+    vvp -n build/rtl/pll_ctrl_cosim.vvp +print_preset    # preset_dout = 011011100100100000001
 
 Verilator 5.046 through ngspice's `vlnggen`. vlnggen names its library after the first `*.v`
 argument. Given only `.sv` files it writes a hidden `.so`, so copy the wrapper to a `.v` name
@@ -492,9 +535,9 @@ ngspice's transient (Verilator 5.046, ngspice 45).
     .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
     actrl [ref_d fb_d rst_d]
     + [band4_d band3_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d s2_d s1_d s0_d
-    +  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d ref_ok_d] pll_ctrl_cosim
+    +  hold_d en_cp_d en_ring_d en_div_d en_reg_d locked_d search_fail_d ref_ok_d en_bias_d] pll_ctrl_cosim
     .model pll_ctrl_cosim d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"] delay=10p
-    aout [band4_d ... ref_ok_d] [band4 ... ref_ok] from_logic
+    aout [band4_d ... en_bias_d] [band4 ... en_bias] from_logic
     .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 For Verilator, use `simulation="./pll_ctrl_cosim.so"` and no `sim_args`.

@@ -86,6 +86,11 @@ Written for tests/test_rtl.py:
   it prints the timings of the ring restarts (lock from reset, the retry spans, FAIL) that
   the test holds to the logic's constants. Its register writes are benches/logic/reg_bus.svh's
   (built with -I benches/logic).
+- `powerdown_tb.sv`: rtl/pll_ctrl.sv with the same synthetic fb (never latched); it prints
+  the power-down's outputs and read-back words and the timings of its exit (en_bias, en_ring,
+  the release and lock after the clear, the STEP cycles after it) from lock, from a search, with
+  a start written with the clear and with standby set at it, which the test holds to the
+  logic's constants. Register writes as restart_tb.sv's.
 
 Written for tests/test_ldo.py (urtide/ldo.py, the helpers of bench ldo_loop):
 
