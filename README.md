@@ -178,7 +178,13 @@ bench ring_start's regulated cases (row regulator_start), and the ring's supply 
 the regulated mode by bench supply_push (rows supply_pushing_regulated and
 supply_tie_regulated; `make supply` runs both modes for the datasheet's comparison). The
 transistor loop in the regulated mode has no bench in CI and the loop model no regulated
-ring (the open list's regulator_loop). `make spacing-mc` runs the eight phases' mismatch
+ring (the open list's regulator_loop). The logic has a power-down (control bit powerdown: the bias block off through the logic's
+en_bias, the band code kept, the exit through the bias's start and RING to the kept band)
+and gives the integrator ref_ok, the fb-domain watchdog's view of the reference (rtl/README);
+the pump turns on within tens of ns at a wake and the model follows its measured turn-on;
+`make wake` runs the transistor loop's wake from standby against the model's (docs/design.md,
+the wake on the transistors), and bench kick_margin holds the start kicker's timer against
+the slowest fb in operation. `make spacing-mc` runs the eight phases' mismatch
 over 100 fixed seeds and `make spacing-shares` splits the spread between the buffers and
 the ring (docs/design.md, the spacing row).
 
