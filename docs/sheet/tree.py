@@ -146,6 +146,8 @@ BENCH_FIGURES = [
     ("loop", "vctrl_settled_v", "V", "the settled run's vctrl"),
     ("model", "standby_vctrl_v", "V", "vctrl where standby leaves it on the transistors "
      "(vhold), the start of relock_long"),
+    ("model", "relock_powerdown_us", "us", "the time from the power-down's clear to locked: "
+     "the bias's start, RING and the relock in the kept band"),
     ("standby", "standby_band", "", "the band kept through standby"),
     ("standby", "lane_high_v", "V", "the highest lane output in standby"),
     ("budget", "share_ring_v2i_pct", "%", "the noise budget's share of the V2I"),
