@@ -652,3 +652,13 @@ or DN static, out held at 0.55 V, en rising from a 100 ps edge through 1 kOhm; g
 - **The model's pump came on at once**, so relock read a pump the transistors do not have. Fix:
   bench model measures the turn-on into the parameters' turnon records, and model/pll_model.sv
   follows them (relock 0.98 against 0.92 us at tt with a steady pump on the same set).
+- **The power-down's first cut kept its no-search flag through a standby and missed a band
+  written while powered down; a start written with the clear was lost.** Cause: the flag was
+  set on entry. Fix: set at the clear from code_valid, cleared by a start, a standby and RING's
+  end; the clear takes effect at its write's edge (the logic bench's power-down cases).
+- **The datasheet's pin table lost en_bias and ref_ok**: the port comment held ");", which ends
+  the module header for its parser. Fix: reworded (tests/test_datasheet.py's drift case).
+- **The power-down draws 7.85 uW at ff and 17.0 uW at ff_hot against 5 uW** (bench standby).
+  Cause: the regulator's MOS output capacitor at the full supply, the PFD still switching with
+  the reference, the prescaler's dynamic nodes mid-rail, the pump's and buffers' leakage. Not
+  fixed (the open list).
