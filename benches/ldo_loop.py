@@ -162,7 +162,7 @@ def numerics():
 # ---------------------------------------------------------------- the transients
 
 RING_LINE = "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 ren vring vreg vss ring\n"
-LDO_LINE = "xldo ereg ib_v2i vring vreg vdd_ro vss ldo\n"
+LDO_LINE = "xldo ereg vdd ib_v2i vring vreg vdd_ro vss ldo\n"
 METER = "vimr"                   # the ammeter in the ring's supply pin (in osc_core)
 WAVES = ["v(ph0)", "v(ph4)", "v(vring)", "v(xosc.vreg)", f"i(v.xosc.{METER})",
          "v(xosc.xldo.ng)"]

@@ -23,6 +23,8 @@ WINDOW_CYCLES:
   lane_low_v          the lowest
   powerdown_power_uw  mean power from vdd in the power-down (the bias off: leakage and the
                       PFD's switching), in uW to three significant digits (power_uw_text)
+  powerdown_lane_high_v  the highest level of any lane output over the window in the power-down
+                      (the outputs park low there too; no row reads it)
 Also printed: standby_band, the kept band. Exits non-zero when a simulation or a
 measurement fails, or the logic printed no outputs of a state.
 """
@@ -63,7 +65,10 @@ def deck(env, outs, band, ndiv, state="standby"):
         f".include {ROOT / 'spice' / 'divider.spice'}",
         f".include {ROOT / 'spice' / 'fb_driver.spice'}",
         f".include {ROOT / 'spice' / 'pll.spice'}",
-        ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-13",
+        "* noopiter: the operating point by gmin stepping from the start (the first plain Newton",
+        "* attempt of the power-down deck met a singular matrix at ff_hot before gmin stepping solved",
+        "* it, and at ss_cold the deck found no operating point: 'timestep too small' at node ref)",
+        ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-13 noopiter",
         "vdd vdd 0 {vdd}",
         "* 50 MHz reference: 100 ps edges through 50 ohm",
         f"vref refs 0 pulse(0 {{vdd}} 1n 100p 100p {per / 2 - 100e-12:.4e} {per:.4e})",
@@ -138,12 +143,13 @@ def main():
         raise SpiceError(f"the power-down kept band {pd['band']}, the standby {relock['band']}")
     p, high, low = run_state(env, folder, outs, relock["band"], "standby")
     print(f"standby: the logic's outputs {outs}, band {relock['band']}", file=sys.stderr)
-    p_pd, _, _ = run_state(env, folder, pd, pd["band"], "powerdown")
+    p_pd, pd_high, _ = run_state(env, folder, pd, pd["band"], "powerdown")
     print(f"standby: the logic's outputs in the power-down {pd}", file=sys.stderr)
     bench.print_figures([("standby_band", relock["band"]),
                          ("standby_power_mw", f"{p * 1e3:.3f}"),
                          ("lane_high_v", f"{high:.3f}"), ("lane_low_v", f"{low:.3f}"),
-                         ("powerdown_power_uw", power_uw_text(p_pd))])
+                         ("powerdown_power_uw", power_uw_text(p_pd)),
+                         ("powerdown_lane_high_v", f"{pd_high:.3f}")])
     return 0
 
 

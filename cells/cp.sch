@@ -29,7 +29,8 @@ en: it deselects the legs and turns XAB off, nothing else. The bias (MNREF, MNA/
   the pump (vdd pin and ibias, en low, bias on): 54.0 / 57.2 / 55.8 uA at tt / ss / ff (38.9 uA ss_cold,
   80.0 uA ff_hot), about 65 to 70 uW.
   Bias off (ibias = 0): MNREF, MNA and MPA1/MPA2 carry nothing, so XAM, XAB and the replica stop; with en low
-  the pump draws 0.06 / 0.41 / 0.03 uA at tt / ss / ff (3.9 uA leakage at ff_hot).
+  the pump draws 0.06 / 0.41 / 0.03 uA at tt / ss / ff (3.9 uA leakage at ff_hot; 1.4 uA with cp_amp's parking devices, MPNB and MNNC, in
+  XAB: bench standby's power-down deck, a scratch split with each block on a supply of its own).
   Why: with en in the bias path (an NMOS switch in ibias, a pull-down on the DN gate line, a pull-up on vbpa
   and XAM's enable) XAM's 0.5 uA bias came up 40 to 60 ns after en, vpu then slewed down from vdd at about
   3 V/us and passed its level while fr was still near 0 V: UP reached half its current 169 / 185 / 252 ns after

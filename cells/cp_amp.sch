@@ -17,7 +17,12 @@ Sizes and why:
   MP1..MP4 w=5u l=0.5u: low vsg (wide) for the input range, small gate area so the diode-node pole stays
     above 100 MHz at 10 uA; mirror ratio 1:4 raises the output current to 4x a side current.
   MN3/MN4 w=2u l=2u (x4): long for output resistance; gain 50..65 V/V at every corner.
-  en low: MEN pulls the bias gate to vss (no tail current), MEP pulls out to vdd, XINV makes enb.
+  en low: MEN pulls the bias gate to vss (no tail current), MEP pulls out to vdd, XINV makes enb, MPNB pulls
+    nb to vdd (MP2 and MP3 off) and MNNC pulls nc to vss (MN3 and MN4 off). Without MPNB and MNNC the mirrors
+    carried the pair's leakage: nb sat 0.18 V under vdd, MP3 passed 0.85 uA into MN3's diode, nc rose to 0.11 V
+    and MN4, with vdd across it, sank 1.5 uA from out held at vdd (XAB in the power-down at ff_hot: bench standby's
+    power-down deck, scratch operating point). MPNB and MNNC are 0.3/0.13 um: they only park their nodes; in XAM
+    (en at vdd) they are off.
     With en high and no current into ibias the cell draws nothing (MT mirrors MB; every other branch
     carries the tail's current).
 Uses in cp: XAM (UP/DN matching, ibias about 0.5 uA, compensated in cp by CC and RZ; en at vdd: it runs
@@ -101,3 +106,13 @@ C {lab_pin.sym} 1620 500 0 1 {name=l50 lab=vdd}
 C {capa.sym} 2000 500 0 0 {name=CW1 value='3f*cap_cpara' m=1}
 C {lab_pin.sym} 2000 470 0 0 {name=l51 lab=out}
 C {lab_pin.sym} 2000 530 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 830 0 0 {name=MPNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 800 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 830 0 0 {name=l54 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 860 0 1 {name=l55 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 830 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 830 0 0 {name=MNNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 800 0 1 {name=l57 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 380 830 0 0 {name=l58 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 420 860 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 830 0 1 {name=l60 sig_type=std_logic lab=vss}

@@ -8,7 +8,7 @@ T {ldo: the ring's supply regulator (Urtide). With en high (the regulated mode) 
 V2I's output mirror (cells/v2i.sch: MPO from vreg into vring) keeps a source-drain voltage of 0.2 x vring, 0.17 to
 0.18 V at the corners' 600 MHz points, that no longer follows vdd; with en low (the direct mode, and the logic's
 standby) the pass device is fully on and the V2I and the ring sit on vdd less a few mV, as before the regulator.
-Ports: en (in: the logic's en_reg, high = regulate), ibias (in: the V2I's input-diode gate line ib_v2i; the NMOS
+Ports: en (in: the logic's en_reg, high = regulate), bias_on (in: the logic's en_bias, low = the power-down), ibias (in: the V2I's input-diode gate line ib_v2i; the NMOS
   units below copy it, 10 uA a unit of 4/2 um with 2 fingers, 5 uA a 2/2 um device), vring (in: the ring's supply
   node, sensed only: gate loads), vreg (out: the V2I's and the ring's supply), vdd, vss.
 Topology: PMOS pass device MP from vdd to vreg. A folded-cascode error amplifier (NMOS pair M1/M2 on the tail MT,
@@ -32,7 +32,14 @@ Start-up: hold = NOT (en AND NOT vrlow), vrlow from the skewed inverter MVP/MVN 
   MPU pulls o1 to vdd; when hold falls, M5 starts at its current limit (ML) with the pass fully on and the loop
   brings vreg down to 1.2 vring from above, so vring does not fall back through the trip.
 Standby and power-down: en low opens every bias leg (MSB1, MSB2, MSBR, MTS, MSL at their sources) and the divider
-  (MDS), so the regulator draws only leakage; the pass stays fully on.
+  (MDS), so the regulator draws only leakage; in standby (bias_on high) the pass stays fully on. In the power-down
+  (bias_on low) MHNS opens MHN's path and MPOFF pulls ng to vdd, so the pass is off: fully on, it held MCO's 10,000
+  um2 of thin gate oxide at the full supply, whose gate current (3.7 uA at ff_hot, 2.0 uA at ff) was most of the
+  power-down's leakage. Off, the pass still leaks about 2.8 uA at ff_hot (its 1,200 um at L = 0.13 um, vgs 0) into
+  MCO's gate current, and vreg settles at 1.14 V there, so the regulator's power-down leakage falls from 5.44 to
+  3.75 uW at ff_hot and from 2.59 to 0.04 uW at ff (scratch split of bench standby's power-down deck, each block on a
+  supply of its own). When bias_on rises, MHN pulls ng to vss as in any start (hold is high while en is low or vring
+  is low), so the V2I starts from vreg at vdd as before.
 Compensation: CZ and RZ in series from o1 to vss (CZ on o1, so the resistor always sees vss) make the amplifier an integrator with a zero at 1 / (2 pi RZ CZ) = 2.1 MHz;
   the output capacitor MCO then sets the loop's second pole, and CFF across RT adds a zero at 3.9 MHz (with the
   pole of RT || RB at 4.6 MHz). The load is the V2I's output, a current source (0.35 to 1.5 mA over the window and
@@ -44,7 +51,9 @@ Sizes (values at tt from a scratch DC/AC deck of the kit's devices):
     ss; L at the minimum for the least gate capacitance at that width (L = 0.2 um with 185 units moved the 10 MHz
     pushing from 40 to 61 MHz/V, and 240 units raised the 10 MHz error: docs/failures.md). M6 3 units (1:40): about
     27 uA at the 600 MHz point; a larger replica share lowered the 10 MHz error at ff and raised it at ss.
-  MCG 16/0.2 um (a small drop), MDR 2/0.2 um on MBR (5 uA), MSD 4/0.13 um, MHN 4/0.13 um, MPU 2/0.13 um: switches.
+  MCG 16/0.2 um (a small drop), MDR 2/0.2 um on MBR (5 uA), MSD 4/0.13 um, MHN 4/0.13 um, MPU 2/0.13 um: switches;
+    MHNS 8/0.13 um (2 fingers, twice MHN: little added to the start's pull-down), MPOFF 1/0.13 um (ng's 2 pF to vdd
+    in tens of ns, a power-down lasts microseconds or more).
   RT 0.5 x 64 um and RB 0.5 x 320 um rppd (32.6 and 162.6 kohm, ratio 1.2007), about 5 uA; CFF cap_cmim 29 x 29 um
     (1.27 pF); MDS 4/0.13 um opens the divider in the direct mode.
   Bias lines: MB1, MB2 2/2 um (5 uA each) into the PMOS diodes MPB 2/1 um (vbpf, the fold sources' gate) and MPBC
@@ -68,6 +77,7 @@ Figures: bench ldo_loop (Tian's probe at the pass device's gate; bands 0 and 31 
   600 MHz point, the same commands): see its header and the datasheet; the start from supply ramps in the
   regulated mode: bench ring_start's regulated cases (row regulator_start).} -800 -1620 0 0 0.25 0.25 {}
 C {ipin.sym} -800 -400 0 0 {name=p1 lab=en}
+C {ipin.sym} -800 -380 0 0 {name=p7 lab=bias_on}
 C {ipin.sym} -800 -360 0 0 {name=p2 lab=ibias}
 C {ipin.sym} -800 -320 0 0 {name=p3 lab=vring}
 C {opin.sym} -800 -280 0 0 {name=p4 lab=vreg}
@@ -161,7 +171,7 @@ C {lab_pin.sym} 20 440 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=MHN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 1 {name=l69 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 240 440 0 0 {name=l70 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 280 470 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 470 0 1 {name=l71 sig_type=std_logic lab=shn}
 C {lab_pin.sym} 280 440 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=MPU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 1 {name=l73 sig_type=std_logic lab=vdd}
@@ -306,3 +316,13 @@ C {lab_pin.sym} 260 1350 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {capa.sym} 520 1320 0 0 {name=CW_vfb value='5f*cap_cpara' m=1}
 C {lab_pin.sym} 520 1290 0 1 {name=l181 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 520 1350 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1650 0 0 {name=MHNS l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1620 0 1 {name=l183 sig_type=std_logic lab=shn}
+C {lab_pin.sym} -20 1650 0 0 {name=l184 sig_type=std_logic lab=bias_on}
+C {lab_pin.sym} 20 1680 0 1 {name=l185 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1650 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1650 0 0 {name=MPOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1620 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 1650 0 0 {name=l188 sig_type=std_logic lab=bias_on}
+C {lab_pin.sym} 420 1680 0 1 {name=l189 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 420 1650 0 1 {name=l190 sig_type=std_logic lab=vdd}

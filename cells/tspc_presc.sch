@@ -6,6 +6,7 @@ S {}
 E {}
 T {tspc_presc: TSPC divide-by-2/3 dual-modulus prescaler (Urtide divider, first stage)
 Ports: clk (in, full-swing clock: lane 0's phase_buf output), mc (in, modulus control from swallow),
+en (in: the divider's en, the logic's en_div; low parks q1 and q2b),
 out (out, divided clock for the swallow counters, rising edge = count edge), vdd, vss (supplies).
 mc = 1: divide by 3.  mc = 0: divide by 2.
 Topology: two true-single-phase-clock flip-flops, each a p-latch (clocked PMOS), a precharged
@@ -30,6 +31,12 @@ Speed at ss (scratch runs): alone, with mc held high and 20 fF on out, it divide
 by 4 at 3.6 GHz; in the divider it counts right up to 3.45 GHz and fails first at 3.5 GHz (N = 9 to 11), in a
 divide-by-2 cycle that follows a divide-by-3 one: a1 starts that cycle at 0.4 V instead of 0 and is 0.53 V
 at the edge that reads it, though mc fell 176 ps after out rose.  This stage, not mc, sets the ceiling.
+Parking (en low: standby and the power-down, where clk is parked low): with clk low the n-latches' outputs q1 and
+q2b have no driver (their PMOS's gate is the precharged b1 or b2, their clocked NMOS is off), so they drifted by
+leakage to mid-rail and the q1b, q2 and FF1 gates on them drew crowbar current: 3.9 uW of the 7.9 uW power-down
+at ff (-20 C), scratch split of bench standby's power-down deck. MK1 and MK2 (0.15/0.13 um, gate enb from XPINV,
+the kit's sg13g2_inv_1) hold q1 and q2b low, a valid state (q1, q2) = (0, 1) from which the count starts; with en
+high they are off and add a drain junction each to q1 and q2b.
 Junction areas and perimeters are left 0, so the kit wrapper computes them from w and ng.
 Wire loads, capacitors of C times cap_cpara (the kit's cparasitic corner factor; signoff takes no
 cparasitic device in a schematic): clk 2 fF (clock line across both flip-flops), q1 1 fF (to FF1, FF2 and
@@ -37,6 +44,7 @@ the output chain); the out and mc routes to swallow are in spice/divider.spice.
 Checked by: benches/divider_range.sp (count at every N at 0.3 GHz, 50 N and 3.3 GHz, power, fb high time).} -900 -1500 0 0 0.25 0.25 {}
 C {ipin.sym} -900 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -900 -250 0 0 {name=p2 lab=mc}
+C {ipin.sym} -900 -225 0 0 {name=p6 lab=en}
 C {opin.sym} -900 -200 0 0 {name=p3 lab=out}
 C {iopin.sym} -900 -150 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -900 -100 0 0 {name=p5 lab=vss}
@@ -191,3 +199,16 @@ C {lab_pin.sym} 650 -270 0 1 {name=l114 lab=vss}
 C {capa.sym} 650 -150 0 0 {name=CW_q1 value='1f*cap_cpara' m=1}
 C {lab_pin.sym} 650 -180 0 1 {name=l115 lab=q1}
 C {lab_pin.sym} 650 -120 0 1 {name=l116 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 830 0 0 {name=XPINV VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 830 0 0 {name=l117 sig_type=std_logic lab=en}
+C {lab_pin.sym} 40 830 0 1 {name=l118 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 830 0 0 {name=MK1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 800 0 1 {name=l119 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 380 830 0 0 {name=l120 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 420 860 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 830 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 830 0 0 {name=MK2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 800 0 1 {name=l123 sig_type=std_logic lab=q2b}
+C {lab_pin.sym} 780 830 0 0 {name=l124 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 820 860 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 830 0 1 {name=l126 sig_type=std_logic lab=vss}

@@ -3,7 +3,8 @@
 * Ports, in order:
 *   clk       in   full-swing VCO clock: lane 0's phase_buf output clk0, 0.3 to 3 GHz
 *   s2 s1 s0  in   swallow count s = 0..4 (N - 8), static between register writes; s > 4 acts as 4
-*   en        in   1 = count; 0 = counters held in reset, fb low (standby)
+*   en        in   1 = count; 0 = counters held in reset, fb low, the prescaler's dynamic nodes
+*                  parked (standby and the power-down)
 *   fb        out  divided clock to the PFD: its rising edge is the timing edge
 *   vdd vss        supplies
 *
@@ -21,7 +22,7 @@
 *   half the input rate or less and are static CMOS with reset (en).
 * - Simulation cost: the loop is simulated whole on transistors, and its cost per Newton iteration
 *   follows its MOS count.  The counters are 78 MOS (the first version, of six kit flops, three
-*   mux2 and four gates: 264): the divider is 106 MOS, the loop 505 (691 before).
+*   mux2 and four gates: 264): the divider is 110 MOS with the prescaler's parking devices.
 * - Modulus-control timing: the counters clock on the prescaler output's rising edge and the
 *   prescaler reads mc two input periods later.  mc is a flop output; the decision it loads was
 *   made during the previous cycle.  mc settles 344 to 403 ps after the input edge at ss (scratch
@@ -46,8 +47,8 @@
 * Cells: tspc_presc and swallow come from their netlists (build/cells/NAME.spice, made by
 * 'make netlist'; swallow's holds dffs and dff); include those, and the kit's standard cells for
 * the bench's parts, before this file.
-* Transistors: 28 in tspc_presc, 78 in swallow (two dffs of 20, one dff of 16, 22 in the clock,
-* set and fb inverters, the decision gate and its inverter): 106.
+* Transistors: 32 in tspc_presc (28, its enable inverter and two parking devices), 78 in swallow (two dffs of 20, one dff of 16, 22 in the clock,
+* set and fb inverters, the decision gate and its inverter): 110.
 * Measured by divider_range (schematic, transient; signoff sim signoff/urtide.toml divider_range
 * --corner C): every N counts right at 0.3 GHz, at 50 N and at 3.3 GHz at tt, ss and ff; at
 * 600 MHz, N = 12: fb high 9.96 ns (tt), 9.95 (ss), 9.97 (ff); first fb edge 7.1 ns (tt), 7.3 (ss),
@@ -56,7 +57,7 @@
 * after en, fb high time and power at 600 MHz, N = 12).
 
 .subckt divider clk s2 s1 s0 en fb vdd vss
-xpresc clk mc pout vdd vss tspc_presc
+xpresc clk mc en pout vdd vss tspc_presc
 xswallow pout s2 s1 s0 en mc fb vdd vss swallow
 cw_pout pout vss '2f*cap_cpara'
 cw_mc mc vss '2f*cap_cpara'

@@ -60,8 +60,9 @@ xholdb holdb hold vdd vss sg13g2_inv_1
 xlpf vctrl hold holdb vhold vss lpf
 
 * oscillator: the V2I and the ring on vreg, the output of the ring's supply regulator
-* (cells/ldo.sch: vreg = 1.2 x vring with en_reg high, vdd less its pass drop with it low)
-xldo en_reg ib_v2i vring vreg vdd vss ldo
+* (cells/ldo.sch: vreg = 1.2 x vring with en_reg high, vdd less its pass drop with it low; its
+* pass off in the power-down, en_bias low)
+xldo en_reg en_bias ib_v2i vring vreg vdd vss ldo
 xv2i vctrl en_ring ib_v2i vring vreg vss v2i
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band4 band3 band2 band1 band0 ren vring vreg vss ring
 * start kicker between the logic's en_ring and the ring's en: it holds the ring for about 10 ns

@@ -54,7 +54,7 @@ xbias vdd ib_cp ib_v2i vbp vhold vdd vss bias
 * ib_cp's load: the pump's input diode stand-in
 xmcpd ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 * the ring's supply regulator on vdd_ro; the V2I and the ring on its output vreg
-xldo ereg ib_v2i vring vreg vdd_ro vss ldo
+xldo ereg vdd ib_v2i vring vreg vdd_ro vss ldo
 xv2i vctrl en ib_v2i vring vreg vss v2i
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 b4 b3 b2 b1 b0 ren vring vreg vss ring
 * the wire loads of spice/pll.spice on the oscillator's nets

@@ -292,7 +292,7 @@ def test_ac_core_swaps_the_ring_for_its_load_and_nothing_else():
     assert core.startswith(".subckt osc_core_ac vctrl en ereg vbp vring vdd_ro vdd vss\n")
     assert "rring vring vring_0 300" in new and "vring0 vring_0 vss 0.600000" in new
     assert "cring vring vss 7e-13" in new
-    assert "xldo ereg ib_v2i vring vreg vdd_ro vss ldo_tian" in new
+    assert "xldo ereg vdd ib_v2i vring vreg vdd_ro vss ldo_tian" in new
     gone = {ldo_loop.RING_LINE.strip(), ldo_loop.LDO_LINE.strip()}
     assert [ln for ln in orig if ln not in gone] == \
         [ln for ln in new

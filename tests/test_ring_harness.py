@@ -85,9 +85,9 @@ def test_the_core_places_the_oscillator_of_the_loop():
     for cell in ("bias", "ldo", "v2i", "ring"):
         mine = {k: [rename.get(n, n) for n in v] for k, v in _block(core, cell).items()}
         theirs = _block(pll, cell)
-        if cell == "bias":
-            # the loop's bias enable is en_bias (low only in the power-down, ring off); the
-            # harness holds the bias on
+        if cell in ("bias", "ldo"):
+            # the loop's bias enable, and the regulator's bias_on, is en_bias (low only in the
+            # power-down, ring off); the harness holds the bias on
             theirs = {k: [{"en_bias": "vdd"}.get(n, n) for n in v] for k, v in theirs.items()}
         if cell == "ring":
             theirs = {k: [{"band4": "b4", "band3": "b3", "band2": "b2", "band1": "b1",

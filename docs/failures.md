@@ -660,5 +660,12 @@ or DN static, out held at 0.55 V, en rising from a 100 ps edge through 1 kOhm; g
   the module header for its parser. Fix: reworded (tests/test_datasheet.py's drift case).
 - **The power-down draws 7.85 uW at ff and 17.0 uW at ff_hot against 5 uW** (bench standby).
   Cause: the regulator's MOS output capacitor at the full supply, the PFD still switching with
-  the reference, the prescaler's dynamic nodes mid-rail, the pump's and buffers' leakage. Not
-  fixed (the open list).
+  the reference, the prescaler's dynamic nodes mid-rail, the pump's and buffers' leakage.
+  First attempt: the regulator's pass off in the power-down (port bias_on), the prescaler's q1
+  and q2b parked low (port en), cp_amp's mirrors parked (MPNB, MNNC): 1.24 / 1.52 / 1.35 uW at
+  tt / ss / ff, met, 12.5 uW at ff_hot, missed (bench standby; ss_cold 1.0 uW once the deck took
+  its operating point by gmin stepping, noopiter). What is left at ff_hot (scratch split, uW):
+  the eight buffers 4.96 (0.62 each: the off device of each inverter with the full supply
+  across it, MN2 alone 0.33 uA), the regulator 3.75 (the pass off still leaks 2.8 uA into MCO's
+  gate current, vreg at 1.14 V), the pump 1.73, the PFD 1.49, the bias 0.29, the divider 0.20.
+  The buffers and the regulator alone exceed 5 uW: the open list.
