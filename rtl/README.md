@@ -360,12 +360,13 @@ enable (cells/bias.sch: with it low every PMOS of the bias is off and vhold fall
 through RH2), so every current source of the macro is off: the pump's legs and its
 amplifier, the V2I, the ring, the regulator and the phase buffers' tails all take their
 currents from the bias. What is left is leakage and the PFD, which has no enable and keeps
-switching with the reference (bench standby's powerdown_power_uw: 2.27 uW at tt, 17.0 uW at
-ff_hot). With en_reg 0 the ring's regulator stands in its direct mode, its pass device on
-and vreg at vdd, so its MOS output capacitor (cells/ldo.sch, XMCO) keeps its gate leakage:
-at ff_hot's operating point in the power-down 3.7 of the regulator's 4.3 uA, beside the
-pump's 3.6 uA, the eight phase buffers' 0.49 uA each and the PFD's switching (1.5 uW; 1.1
-of the 2.27 uW at tt), each block's supply measured apart on a copy of the deck. The hold switch stays
+switching with the reference (bench standby's powerdown_power_uw: 1.24 uW at tt, 12.5 uW at
+ff_hot). `en_bias` also turns the ring's regulator's pass device off (cells/ldo.sch, port
+bias_on), so its MOS output capacitor no longer sits at the full supply; the divider's en
+(en_div 0) parks the prescaler's dynamic nodes. At ff_hot what is left is the eight phase
+buffers' leakage (0.49 uA each), the regulator's pass device off (2.8 uA into its capacitor's
+gate current), the pump's 1.4 uA and the PFD's switching (1.5 uW), each block's supply
+measured apart on a copy of the deck (docs/failures.md, the wake). The hold switch stays
 closed, so the filter follows vhold down to 0 V. `locked` is 0; the status reads busy 0,
 standby 0 (not STANDBY), and `code_valid` as at the write: the band code is kept, valid
 unless a search was under way (STEP, NEAR, VERIFY or the end-band trial), which then ends
