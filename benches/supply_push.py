@@ -38,18 +38,26 @@ the regulated mode runs unless URTIDE_PUSH_TONES=full, below):
     place of the 10 MHz run: push_1mhz_mhz_per_v, push_10mhz_mhz_per_v, tie_5mv_1mhz_ps,
     tie_5mv_10mhz_ps and the same with _reg.
 
-Accuracy: 50 time steps a period at most (33 ps, the loop bench's step) in every run, the
+Accuracy: 100 time steps a period at most (15 ps) in every run, the
 ring deck's own options (trap, ngspice's default tolerances); URTIDE_PUSH_CONVERGENCE=1 runs
 the convergence run (numerics()). Writes point.txt (the runs' frequencies) and tone.csv
 (each period's middle and frequency) in its run folder.
 
 Digits: two significant digits. The convergence run (URTIDE_PUSH_CONVERGENCE=1, tt, `signoff
-sim signoff/pvt.toml supply_push --corner tt`, tree of this bench's first commit) moved the
-DC pushing from 239.3 to 241.2 MHz/V (0.8 %), the 10 MHz pushing from 163.6 to 162.1 MHz/V
-(0.9 %) and the 1 MHz pushing from 142 to 155 MHz/V (9 %: the fit of one period of the 1 MHz
-tone beside the cubic for the drift; fits over 0.05 to 1.05 us and 0.2 to 1.2 us gave 142 to
-158 MHz/V on these runs), so the 1 MHz figures are good to about 10 %, the others to about
-1 %.
+sim signoff/pvt.toml supply_push --corner tt`, tree of this bench's first commit, then at 50
+steps a period) moved the direct mode's DC pushing from 239.3 to 241.2 MHz/V (0.8 %), the 10
+MHz pushing from 163.6 to 162.1 MHz/V (0.9 %) and the 1 MHz pushing from 142 to 155 MHz/V (9
+%: the fit of one period of the 1 MHz tone beside the cubic for the drift; fits over 0.05 to
+1.05 us and 0.2 to 1.2 us gave 142 to 158 MHz/V on these runs), so the 1 MHz figures are good
+to about 10 %, the others to about 1 %. The regulated mode's DC pushing is a difference of
+0.5 to 1 MHz between two runs, and at 50 steps a period it was not converged: at ss_cold its
+two runs gave -2.0 %/V, against -3.48 %/V at 100 steps a period (its runs on two trees whose
+ring side is the same agreed within 0.03 %/V, where at 50 steps they differed by 0.14, and a
+settle of 200 or 500 periods at 50 steps gave -2.3 to -3.0) and -3.57 %/V at 200 steps with
+the convergence run's tolerances and counts (scratch copies of the bench's two DC decks,
+docs/failures.md, the regulated mode). So the bench takes 100 steps a period: its regulated
+DC figures are good to about 0.1 %/V, and the tones' figures did not move (13 / 22 / 10 / 18 /
+15 ps at 100 steps, as at 50).
 
 Figures (the direct mode, the design before the regulator: `signoff sim signoff/urtide.toml
 supply_push --corner C` for tt, ss, ff and `signoff sim signoff/pvt.toml supply_push --corner
@@ -76,22 +84,23 @@ is the V2I's own supply path and the buffers', the regulated mode's work.
 
 The regulated mode (the ring's supply regulator, cells/ldo.sch, at the direct mode's 600 MHz
 point; `signoff sim signoff/urtide.toml supply_push --corner C` for tt, ss, ff and `signoff
-sim signoff/pvt.toml supply_push --corner C` for ss_cold, ff_hot, tree of 889ea73, ff_hot on
-75227ff; f0_reg in MHz, k_vdd_reg in MHz/V and %/V, the 10 MHz pushing in MHz/V, the
-time-interval error of a 5 mV tone at 10 MHz in ps p-p):
+sim signoff/pvt.toml supply_push --corner C` for ss_cold, ff_hot, at 100 steps a period, tree
+of 1b86f2a with STEPS at 100; f0_reg in MHz, k_vdd_reg in MHz/V and %/V, the 10 MHz pushing in
+MHz/V, the time-interval error of a 5 mV tone at 10 MHz in ps p-p):
 
     corner   f0_reg  k_vdd_reg     push 10 MHz  TIE 10 MHz
-    tt       557.5   -21  -3.8 %/V   43           13
-    ss       574.7   -16  -2.8 %/V   76           23
-    ff       539.1   -6.6 -1.2 %/V   34           9.9
-    ss_cold  577.5   -8.9 -1.5 %/V   61           18
-    ff_hot   544.6   -6.5 -1.2 %/V   54           16
+    tt       557.8   -19  -3.4 %/V   42           13
+    ss       575     -20  -3.4 %/V   75           22
+    ff       541.5   -13  -2.4 %/V   36           10
+    ss_cold  577.9   -20  -3.5 %/V   62           18
+    ff_hot   544.9   -6.4 -1.2 %/V   53           15
 
 against 22 to 39 %/V and 32 to 73 ps in the direct mode (above). The regulated ring runs 4
 to 10 % slower at the same band and vctrl (the V2I's mirror has 0.2 vring across it in
-place of vdd - vring). The DC figures come from differences of 0.1 to 0.9 MHz between runs
-that each settle from their own operating point; the convergence run above was made in the
-direct mode only, so their second digit is not backed by one.
+place of vdd - vring). Where the DC pushing comes from at ss_cold (scratch copies of the two
+DC decks at 100 steps a period, each time one set of lines held at 1.14 V while the others
+followed vdd): the phase buffers' D2S tails (their MT's source) -6.0 %/V, the enables +0.9,
+the regulator's pin +0.3, the other lines together +1.3 (docs/failures.md, the regulated mode).
 
 Environment: signoff's SIGNOFF_* variables (urtide.bench.corner_env). Prints 'name = value'
 lines only for the figures; exits non-zero when any simulation or measurement fails.
@@ -112,7 +121,7 @@ TONE_V = 0.01                    # each tone's amplitude on vdd (V)
 TIE_V = 0.005                    # the tone of the time-interval error figures (V)
 FIT = (0.1e-6, 1.1e-6)           # the two-tone fit's window (s): whole periods of both
 FIT_10M = (0.1e-6, 0.3e-6)       # the 10 MHz run's window: two periods
-STEPS = 50                       # time steps a period
+STEPS = 100                      # time steps a period (Digits, in the header)
 DC_ACC = ring.Accuracy(nper=40, settle=16, steps=STEPS, min_settle_s=5e-9)
 
 

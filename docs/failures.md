@@ -600,6 +600,13 @@ changed; "the LDO's pin" is the regulator's supply pin vdd_ro.
 - **signoff/pvt.toml failed at ff_hot on the preset's operating point** (clean-clone CI of
   74c25e0, singular matrix at an rppd's inner node). Fix: rshunt 1e12 ohm in the ring decks'
   options (de7f3fc): no warning, the same periods within 1e-5.
+- **The regulated DC pushing read -2.0 %/V at ss_cold and met its row, where the converged figure is
+  -3.5 %/V** (bench supply_push at 50 steps a period; the gate of branch i30 read -2.1 on the same
+  ring side). Cause: a difference of 0.5 MHz between two runs, below the 50-step runs' error. Fix:
+  100 steps a period: -3.48 %/V (both trees within 0.03), -3.57 at 200 steps with tighter
+  tolerances; tt / ss / ff / ff_hot -3.4 / -3.4 / -2.4 / -1.2. Where it comes from at ss_cold
+  (one set of lines held at 1.14 V a run): the buffers' D2S tails -6.0 %/V, the enables +0.9,
+  the regulator's pin +0.3, the rest +1.3. Not fixed: the open list.
 - **Row phase_spacing missed, 10.8 ps at tt, sample 8 of 20** (clean-clone CIs of b6f4320, 74c25e0,
   de7f3fc). Cause: the new devices moved ngspice's mismatch draw (mean 6.3 against 5.9 ps). Fixed
   later by the buffer at 480 uA (the spacing row's margin, below).
