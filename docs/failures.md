@@ -607,6 +607,16 @@ changed; "the LDO's pin" is the regulator's supply pin vdd_ro.
   tolerances; tt / ss / ff / ff_hot -3.4 / -3.4 / -2.4 / -1.2. Where it comes from at ss_cold
   (one set of lines held at 1.14 V a run): the buffers' D2S tails -6.0 %/V, the enables +0.9,
   the regulator's pin +0.3, the rest +1.3. Not fixed: the open list.
+- **The buffers' input pair with its body on its tail** (scratch, the two DC decks at ss_cold,
+  100 steps): -3.69 %/V against -3.45, no help: the tail follows vdd, so the pair's Vsg and its
+  load on the ring nodes follow it whatever the body. I1's PMOS on a fixed supply (d2s's level
+  fixed): -3.71, no help. Not kept.
+- **The buffers' inputs AC-coupled** (scratch, the same decks: 30 fF from each ring node to its
+  pair gate, 1 Mohm or 200 kohm from the gate to a bias at vdd - 0.63 V, both ideal elements, so
+  the pair's operating point follows vdd with its tail): +1.92 / +1.95 %/V at ss_cold, against
+  -3.45, and the ring 1.0 to 1.5 % faster (less load on its nodes). What is left is the enables' and the
+  regulator's share. Not in the cells: the kit's capacitors and resistors, the bias line, and
+  the spacing row's spread with such an input are not yet run.
 - **Row phase_spacing missed, 10.8 ps at tt, sample 8 of 20** (clean-clone CIs of b6f4320, 74c25e0,
   de7f3fc). Cause: the new devices moved ngspice's mismatch draw (mean 6.3 against 5.9 ps). Fixed
   later by the buffer at 480 uA (the spacing row's margin, below).
