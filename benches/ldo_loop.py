@@ -189,9 +189,10 @@ def metered_harness(folder):
 
 
 def stand_in_lanes():
-    """In place of osc_lanes: each node's wire and two buffer inputs' stand-ins."""
+    """In place of osc_lanes: each node's wire (spice/pll.spice's) and two buffer inputs'
+    stand-ins."""
     return ["* the phase buffers' inputs as the ring deck's stand-ins (bench ring_start's)",
-            *[f"cw_ph{k} ph{k} 0 {{10f*cap_cpara}}" for k in range(8)],
+            *[f"cw_ph{k} ph{k} 0 {{{'8.9f' if k in (0, 4) else '10f'}*cap_cpara}}" for k in range(8)],
             *[f"xcin{k} ph{k} 0 {ring.DUMMY_LOAD} m={ring.BUFFER_INPUTS_PER_NODE}"
               for k in range(8)]]
 

@@ -114,8 +114,13 @@ xfbdrv fb fb_div vdd vss fb_driver
 * estimated wire loads between blocks (the drawn ring's own wiring comes from its extraction).
 * cw_ph0..7: each phase from the drawn ring's bus end to its two buffer inputs, about 15 um of
 * shielded Metal3 at the drawn bus's extracted density (0.66 fF/um: 65 to 67 fF on its 99 um
-* tracks), equal for the eight phases: the buffers sit in pairs (k, k+4) at the bus's end, each
-* pair on the same two tracks.
+* tracks): the buffers sit in pairs (k, k+4) at the bus's end, each pair on the same two tracks,
+* and the pair (0, 4) about 1.7 um nearer, 8.9 fF against 10 fF. Why: the drawn ring's last stage,
+* whose outputs ph4 and ph0 cross, runs late (nominal devices, bench ring_phases at tt with
+* --samples 0: spacings 3-4 and 7-0 +1.2 and +0.8 ps, the largest 1.2 ps); with ph0 and ph4
+* 1.1 fF lighter the largest is 0.8 ps (+0.8 and +0.4; 0.9 ps at 9.3 fF; 1.0 fF more on ph3 and
+* ph7 instead moved spacing 2-3 and left 3-4: scratch runs of the bench's nominal deck). A load
+* without mismatch: the samples' draws stay as they were.
 cw_vctrl vctrl vss {30f*cap_cpara}
 cw_up up vss {4f*cap_cpara}
 cw_upb upb vss {4f*cap_cpara}
@@ -126,11 +131,11 @@ cw_fb fb vss {12f*cap_cpara}
 cw_ren ren vss {2f*cap_cpara}
 cw_vring vring vss {15f*cap_cpara}
 cw_vreg vreg vss {15f*cap_cpara}
-cw_ph0 ph0 vss {10f*cap_cpara}
+cw_ph0 ph0 vss {8.9f*cap_cpara}
 cw_ph1 ph1 vss {10f*cap_cpara}
 cw_ph2 ph2 vss {10f*cap_cpara}
 cw_ph3 ph3 vss {10f*cap_cpara}
-cw_ph4 ph4 vss {10f*cap_cpara}
+cw_ph4 ph4 vss {8.9f*cap_cpara}
 cw_ph5 ph5 vss {10f*cap_cpara}
 cw_ph6 ph6 vss {10f*cap_cpara}
 cw_ph7 ph7 vss {10f*cap_cpara}

@@ -40,7 +40,8 @@
 *   the bias's pump output ib_cp into a diode-connected NMOS that stands in for the pump's
 *   input diode (w = 2 um, l = 2 um); wires vring 15 fF, vreg 15 fF, ib_v2i, ib_cp and vbp
 *   10 fF each,
-*   each phase node 10 fF (from the drawn ring's bus end to its two buffer inputs), each
+*   each phase node 10 fF, ph0 and ph4 8.9 fF (from the drawn ring's bus end to its two buffer
+*   inputs: spice/pll.spice says why), each
 *   lane's dclk wire 8 fF; the divider's input 10 fF on clk0 (a deck with tspc_presc itself
 *   there ran within 0.01 MHz of one with 10 fF at 600 MHz), and on clk1..7 a kit cap_cmim
 *   of the same size, 2.53 um x 2.53 um: 1.5 fF/um2 x 6.40 um2 + 40 aF/um x 10.1 um = 10.0
@@ -68,11 +69,11 @@ cw_vbp vbp vss {10f*cap_cpara}
 .subckt osc_lanes ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
 + vbp en vdd vss
 * each phase's wire from the drawn ring's bus end to its two buffer inputs
-cw_ph0 ph0 vss {10f*cap_cpara}
+cw_ph0 ph0 vss {8.9f*cap_cpara}
 cw_ph1 ph1 vss {10f*cap_cpara}
 cw_ph2 ph2 vss {10f*cap_cpara}
 cw_ph3 ph3 vss {10f*cap_cpara}
-cw_ph4 ph4 vss {10f*cap_cpara}
+cw_ph4 ph4 vss {8.9f*cap_cpara}
 cw_ph5 ph5 vss {10f*cap_cpara}
 cw_ph6 ph6 vss {10f*cap_cpara}
 cw_ph7 ph7 vss {10f*cap_cpara}
@@ -118,11 +119,11 @@ xbuf0 ph0 ph4 clk0 vbp en vdd vss phase_buf
 cl0 clk0 vss {lane_load}
 cw_dclk0 clk0 vss {8f*cap_cpara}
 * each phase's wire to its buffers, as osc_lanes
-cw_ph0 ph0 vss {10f*cap_cpara}
+cw_ph0 ph0 vss {8.9f*cap_cpara}
 cw_ph1 ph1 vss {10f*cap_cpara}
 cw_ph2 ph2 vss {10f*cap_cpara}
 cw_ph3 ph3 vss {10f*cap_cpara}
-cw_ph4 ph4 vss {10f*cap_cpara}
+cw_ph4 ph4 vss {8.9f*cap_cpara}
 cw_ph5 ph5 vss {10f*cap_cpara}
 cw_ph6 ph6 vss {10f*cap_cpara}
 cw_ph7 ph7 vss {10f*cap_cpara}

@@ -117,7 +117,10 @@ def test_the_lanes_load_every_ring_node_as_the_loop_does():
     caps = _caps(lanes)
     pll_caps = _caps(pll)
     for k in range(8):
-        assert caps[f"ph{k}"] == pll_caps[f"ph{k}"] == ["{10f*cap_cpara}"]
+        # ph0 and ph4, the drawn ring's last stage's outputs, carry 1.1 fF less wire (the trim
+        # of spice/pll.spice)
+        wire = "{8.9f*cap_cpara}" if k in (0, 4) else "{10f*cap_cpara}"
+        assert caps[f"ph{k}"] == pll_caps[f"ph{k}"] == [wire]
     # each lane: its 100 fF load and its dclk wire, lane 0 the divider's input, every other
     # lane the kit capacitor that stands in for it (in the loop the divider itself on clk0)
     for k in range(8):

@@ -617,6 +617,11 @@ changed; "the LDO's pin" is the regulator's supply pin vdd_ro.
   -3.45, and the ring 1.0 to 1.5 % faster (less load on its nodes). What is left is the enables' and the
   regulator's share. Not in the cells: the kit's capacitors and resistors, the bias line, and
   the spacing row's spread with such an input are not yet run.
+- **The AC-coupled inputs in the cell** (branch i38: cap_cmim 4.42 um, about 30 fF; rhigh 0.5 x 68
+  um, about 200 kohm, to vbp, which sits near the bias that the scratch runs took): bench
+  supply_push +0.94 %/V at tt and +1.9 at ss_cold, but the 10 MHz tone's error 21 ps at ss_cold
+  against 18, and bench phase_buf_drive finds no edge (its inputs start 0.7 V apart from the
+  operating point, and the coupling holds that for its 8 ns). Not kept yet.
 - **Row phase_spacing missed, 10.8 ps at tt, sample 8 of 20** (clean-clone CIs of b6f4320, 74c25e0,
   de7f3fc). Cause: the new devices moved ngspice's mismatch draw (mean 6.3 against 5.9 ps). Fixed
   later by the buffer at 480 uA (the spacing row's margin, below).
