@@ -621,7 +621,10 @@ changed; "the LDO's pin" is the regulator's supply pin vdd_ro.
   um, about 200 kohm, to vbp, which sits near the bias that the scratch runs took): bench
   supply_push +0.94 %/V at tt and +1.9 at ss_cold, but the 10 MHz tone's error 21 ps at ss_cold
   against 18, and bench phase_buf_drive finds no edge (its inputs start 0.7 V apart from the
-  operating point, and the coupling holds that for its 8 ns). Not kept yet.
+  operating point, and the coupling holds that for its 8 ns). At 50 kohm (about 2 ns): +0.99 /
+  +2.0 %/V at tt / ss_cold, but the tone's error 15 / 23 ps against 13 / 18, the duty at 1.5 GHz
+  60 % (phase_buf_drive), and bench ring_phases' record does not settle (a spacing moves 6 ps
+  over its chains). Not kept: the DC pushing is mended, the tone and the lanes are not.
 - **Row phase_spacing missed, 10.8 ps at tt, sample 8 of 20** (clean-clone CIs of b6f4320, 74c25e0,
   de7f3fc). Cause: the new devices moved ngspice's mismatch draw (mean 6.3 against 5.9 ps). Fixed
   later by the buffer at 480 uA (the spacing row's margin, below).
