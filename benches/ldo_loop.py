@@ -188,15 +188,11 @@ def metered_harness(folder):
     return path
 
 
-# each phase's wire (spice/pll.spice's cw_ph0..7, with the trim of ph0, ph4, ph3 and ph7)
-PHASE_WIRE = {0: "8.4f", 1: "10f", 2: "10f", 3: "10.5f", 4: "8.4f", 5: "10f", 6: "10f", 7: "10.5f"}
-
-
 def stand_in_lanes():
     """In place of osc_lanes: each node's wire (spice/pll.spice's) and two buffer inputs'
     stand-ins."""
     return ["* the phase buffers' inputs as the ring deck's stand-ins (bench ring_start's)",
-            *[f"cw_ph{k} ph{k} 0 {{{PHASE_WIRE[k]}*cap_cpara}}" for k in range(8)],
+            *[f"cw_ph{k} ph{k} 0 {{{'8.9f' if k in (0, 4) else '10f'}*cap_cpara}}" for k in range(8)],
             *[f"xcin{k} ph{k} 0 {ring.DUMMY_LOAD} m={ring.BUFFER_INPUTS_PER_NODE}"
               for k in range(8)]]
 

@@ -115,13 +115,12 @@ xfbdrv fb fb_div vdd vss fb_driver
 * cw_ph0..7: each phase from the drawn ring's bus end to its two buffer inputs, about 15 um of
 * shielded Metal3 at the drawn bus's extracted density (0.66 fF/um: 65 to 67 fF on its 99 um
 * tracks): the buffers sit in pairs (k, k+4) at the bus's end, each pair on the same two tracks,
-* and the pair (0, 4) about 2.4 um nearer (8.4 fF), the pair (3, 7) about 0.8 um farther (10.5
-* fF), against 10 fF. Why: the drawn ring's last stage, whose outputs ph4 and ph0 cross, runs
-* late (nominal devices, bench ring_phases at tt with --samples 0: spacings 3-4 and 7-0 +1.2 and
-* +0.8 ps, the largest 1.2 ps, rms 0.67 ps over the eight); with this trim the largest is 0.6 ps
-* and the rms 0.35 (scratch runs of the bench's nominal deck over ph0/ph4 at 10, 9.3, 8.9 and 8.4
-* fF and ph3/ph7 at 10, 10.5 and 11 fF: 8.9 and 10 gave 0.8 ps and 0.46, 8.4 and 10 0.6 and 0.39,
-* 8.9 and 11 0.9 and 0.46). A load without mismatch: the samples' draws stay as they were.
+* and the pair (0, 4) about 1.7 um nearer, 8.9 fF against 10 fF. Why: the drawn ring's last stage,
+* whose outputs ph4 and ph0 cross, runs late (nominal devices, bench ring_phases at tt with
+* --samples 0: spacings 3-4 and 7-0 +1.2 and +0.8 ps, the largest 1.2 ps); with ph0 and ph4
+* 1.1 fF lighter the largest is 0.8 ps (+0.8 and +0.4; 0.9 ps at 9.3 fF; 1.0 fF more on ph3 and
+* ph7 instead moved spacing 2-3 and left 3-4: scratch runs of the bench's nominal deck). A load
+* without mismatch: the samples' draws stay as they were.
 cw_vctrl vctrl vss {30f*cap_cpara}
 cw_up up vss {4f*cap_cpara}
 cw_upb upb vss {4f*cap_cpara}
@@ -132,14 +131,14 @@ cw_fb fb vss {12f*cap_cpara}
 cw_ren ren vss {2f*cap_cpara}
 cw_vring vring vss {15f*cap_cpara}
 cw_vreg vreg vss {15f*cap_cpara}
-cw_ph0 ph0 vss {8.4f*cap_cpara}
+cw_ph0 ph0 vss {8.9f*cap_cpara}
 cw_ph1 ph1 vss {10f*cap_cpara}
 cw_ph2 ph2 vss {10f*cap_cpara}
-cw_ph3 ph3 vss {10.5f*cap_cpara}
-cw_ph4 ph4 vss {8.4f*cap_cpara}
+cw_ph3 ph3 vss {10f*cap_cpara}
+cw_ph4 ph4 vss {8.9f*cap_cpara}
 cw_ph5 ph5 vss {10f*cap_cpara}
 cw_ph6 ph6 vss {10f*cap_cpara}
-cw_ph7 ph7 vss {10.5f*cap_cpara}
+cw_ph7 ph7 vss {10f*cap_cpara}
 cw_ibcp ib_cp vss {10f*cap_cpara}
 cw_ibv2i ib_v2i vss {10f*cap_cpara}
 cw_vbp vbp vss {10f*cap_cpara}

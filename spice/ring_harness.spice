@@ -40,7 +40,7 @@
 *   the bias's pump output ib_cp into a diode-connected NMOS that stands in for the pump's
 *   input diode (w = 2 um, l = 2 um); wires vring 15 fF, vreg 15 fF, ib_v2i, ib_cp and vbp
 *   10 fF each,
-*   each phase node 10 fF, ph0 and ph4 8.4 fF, ph3 and ph7 10.5 fF (from the drawn ring's bus end to its two buffer
+*   each phase node 10 fF, ph0 and ph4 8.9 fF (from the drawn ring's bus end to its two buffer
 *   inputs: spice/pll.spice says why), each
 *   lane's dclk wire 8 fF; the divider's input 10 fF on clk0 (a deck with tspc_presc itself
 *   there ran within 0.01 MHz of one with 10 fF at 600 MHz), and on clk1..7 a kit cap_cmim
@@ -69,14 +69,14 @@ cw_vbp vbp vss {10f*cap_cpara}
 .subckt osc_lanes ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
 + vbp en vdd vss
 * each phase's wire from the drawn ring's bus end to its two buffer inputs
-cw_ph0 ph0 vss {8.4f*cap_cpara}
+cw_ph0 ph0 vss {8.9f*cap_cpara}
 cw_ph1 ph1 vss {10f*cap_cpara}
 cw_ph2 ph2 vss {10f*cap_cpara}
-cw_ph3 ph3 vss {10.5f*cap_cpara}
-cw_ph4 ph4 vss {8.4f*cap_cpara}
+cw_ph3 ph3 vss {10f*cap_cpara}
+cw_ph4 ph4 vss {8.9f*cap_cpara}
 cw_ph5 ph5 vss {10f*cap_cpara}
 cw_ph6 ph6 vss {10f*cap_cpara}
-cw_ph7 ph7 vss {10.5f*cap_cpara}
+cw_ph7 ph7 vss {10f*cap_cpara}
 xbuf0 ph0 ph4 clk0 vbp en vdd vss phase_buf
 xbuf1 ph1 ph5 clk1 vbp en vdd vss phase_buf
 xbuf2 ph2 ph6 clk2 vbp en vdd vss phase_buf
@@ -119,14 +119,14 @@ xbuf0 ph0 ph4 clk0 vbp en vdd vss phase_buf
 cl0 clk0 vss {lane_load}
 cw_dclk0 clk0 vss {8f*cap_cpara}
 * each phase's wire to its buffers, as osc_lanes
-cw_ph0 ph0 vss {8.4f*cap_cpara}
+cw_ph0 ph0 vss {8.9f*cap_cpara}
 cw_ph1 ph1 vss {10f*cap_cpara}
 cw_ph2 ph2 vss {10f*cap_cpara}
-cw_ph3 ph3 vss {10.5f*cap_cpara}
-cw_ph4 ph4 vss {8.4f*cap_cpara}
+cw_ph3 ph3 vss {10f*cap_cpara}
+cw_ph4 ph4 vss {8.9f*cap_cpara}
 cw_ph5 ph5 vss {10f*cap_cpara}
 cw_ph6 ph6 vss {10f*cap_cpara}
-cw_ph7 ph7 vss {10.5f*cap_cpara}
+cw_ph7 ph7 vss {10f*cap_cpara}
 * the other buffer inputs: the ring deck's kit-capacitor stand-in (urtide.ring.DUMMY_LOAD)
 xcin0 ph0 vss cap_cmim w=2.17u l=2.17u m=1
 xcin1 ph1 vss cap_cmim w=2.17u l=2.17u m=2

@@ -117,10 +117,9 @@ def test_the_lanes_load_every_ring_node_as_the_loop_does():
     caps = _caps(lanes)
     pll_caps = _caps(pll)
     for k in range(8):
-        # the trim of spice/pll.spice: ph0 and ph4, the drawn ring's last stage's outputs, on
-        # 1.6 fF less wire, ph3 and ph7 on 0.5 fF more
-        wire = {0: "{8.4f*cap_cpara}", 4: "{8.4f*cap_cpara}", 3: "{10.5f*cap_cpara}",
-                7: "{10.5f*cap_cpara}"}.get(k, "{10f*cap_cpara}")
+        # ph0 and ph4, the drawn ring's last stage's outputs, carry 1.1 fF less wire (the trim
+        # of spice/pll.spice)
+        wire = "{8.9f*cap_cpara}" if k in (0, 4) else "{10f*cap_cpara}"
         assert caps[f"ph{k}"] == pll_caps[f"ph{k}"] == [wire]
     # each lane: its 100 fF load and its dclk wire, lane 0 the divider's input, every other
     # lane the kit capacitor that stands in for it (in the loop the divider itself on clk0)

@@ -312,13 +312,11 @@ Where the spread comes from (scratch runs, `docs/failures.md`, the spacing row's
   the last stage's crossed outputs (that cause is a reading of the topology, not a
   simulation). These are the levers left: the ring's stage NMOS area and its layout's symmetry.
 - The systematic part, trimmed at the level above: ph0 and ph4, the last stage's outputs, run
-  on 8.4 fF of wire and ph3 and ph7 on 10.5 fF, against 10 fF (spice/pll.spice, which gives the
-  small grid of trims that was run), which takes the nominal devices' largest spacing error
-  from 1.2 to 0.6 ps at tt (rms over the eight 0.67 to 0.35 ps) and from 1.8 to 1.1 ps at ss
-  (`signoff sim signoff/urtide.toml ring_phases --corner C --samples 0`). A wire load draws no
+  on 8.9 fF of wire against 10 fF (spice/pll.spice), which takes the nominal devices' largest
+  spacing error from 1.2 to 0.8 ps at tt and from 1.8 to 1.3 ps at ss (`signoff sim
+  signoff/urtide.toml ring_phases --corner C --samples 0`, abc82a6). A wire load draws no
   mismatch, so the 20 samples kept their draws: their largest went from 8.3 ps (sample 13) to
-  7.8 ps (sample 19) on main's buffer; the first trim, ph0 and ph4 at 8.9 fF alone, gave 0.8 ps
-  nominal and 8.1 ps.
+  8.1 ps (sample 19).
 
 Levers, ranked by the buffer's rising-edge sigma gained per mW of the eight buffers (the
 scratch deck of 120 copies, seed 7; power from the same deck):
