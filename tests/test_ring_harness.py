@@ -166,3 +166,13 @@ def test_the_ring_deck_places_both_subcircuits_once():
 def test_a_subcircuit_without_its_end_fails():
     with pytest.raises(AssertionError, match="no .ends"):
         subckts(".subckt a x y\nr1 x y 1k\n")
+
+
+def test_ldo_loops_stand_in_lanes_carry_the_loops_phase_wires():
+    # bench ldo_loop writes the phase wires itself (stand_in_lanes): they must be the
+    # harness's osc_lanes wires, the trim of spice/pll.spice included
+    from benches import ldo_loop
+    theirs = {w[1]: w[3] for w in _elements("osc_lanes") if w[0].startswith("cw_ph")}
+    mine = {w.split()[1]: w.split()[3] for w in ldo_loop.stand_in_lanes()
+            if w.startswith("cw_ph")}
+    assert len(mine) == 8 and mine == theirs
