@@ -46,6 +46,8 @@ JOBS_urtide := $(shell echo $$(( $(NPROC) + 4 )))
 JOBS_pvt   := $(shell echo $$(( ($(NPROC) + 1) / 2 )))
 JOBS_ring  := 2
 JOBS_pfd   := 1
+# make relock: its three corners at once (each run holds two ngspice at a time)
+RELOCK_JOBS ?= 3
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -68,7 +70,7 @@ SIGNOFF_ONE = ( rc=0; $(PYTHON) -m urtide.stamp begin $(1) --run $(BUILD)/signof
 	  echo $$rc > $(BUILD)/usage/$(call name_of,$(1)).rc ) \
 	  > $(BUILD)/usage/$(call name_of,$(1)).out 2>&1 &
 
-.PHONY: spacing-mc spacing-shares venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start supply loop wake ring test pytest signoff pending plots datasheet clean
+.PHONY: spacing-mc spacing-shares venv usage help netlist ring-netlist pfd-netlist layout lef pfd-layout layout-png rtl model model-params model-plot budget noise-plot logic flow blocks start supply loop wake relock ring test pytest signoff pending plots datasheet clean
 
 help: ## list the targets (needs no PDK_ROOT)
 	@echo 'Urtide: make TARGET [CORNER=tt|ss|ff] [N=8..12]; every target but help needs PDK_ROOT.'
@@ -214,7 +216,7 @@ loop: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop at 
 	    signoff sim signoff/urtide.toml loop --corner $(CORNER) --at ndiv=$(N) || rc=$$?; \
 	  sleep 1; kill $$tailpid; exit $$rc
 
-wake: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop's wake from the logic's standby at CORNER and N (the filter at vhold, the reference running; about 1.1 us after en_cp rises) against the loop model's wake from the same state, edge by edge (bench wake, no row; not in CI)
+wake: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop's wake from the logic's standby at CORNER and N (the filter at vhold, the reference running; 3.5 us after en_cp rises) against the loop model's wake from the same state, edge by edge (bench wake; not in CI)
 	@# the crossings' configuration for ss_cold and ff_hot, signoff/urtide.toml for the others
 	@# (urtide.spec.config_of); progress lines as make loop shows them
 	@mkdir -p build && : > build/wake.progress
@@ -223,6 +225,9 @@ wake: $(PY_READY) netlist layout pfd-layout rtl ## the whole transistor loop's w
 	  URTIDE_PROGRESS=$(CURDIR)/build/wake.progress \
 	    signoff sim $$cfg wake --corner $(CORNER) --at ndiv=$(N) || rc=$$?; \
 	  sleep 1; kill $$tailpid; exit $$rc
+
+relock: $(PY_READY) netlist layout pfd-layout rtl ## the transistor loop's relock from standby at tt, ss and ss_cold, judged by signoff (longrun/wake.toml: bench wake, row relock_transistor; not in CI, about 45 CPU-minutes a corner)
+	signoff run -j $(RELOCK_JOBS) longrun/wake.toml
 
 model: $(PY_READY) netlist layout pfd-layout ## the loop model at CORNER: block runs, parameter drift, bandwidth, peaking, relock (bench model)
 	signoff sim signoff/urtide.toml model --corner $(CORNER)

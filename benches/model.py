@@ -7,13 +7,14 @@
    for every band and over the control window for the two bands next to each target, the
    pump's legs and its turn-on after en, the PFD's reset overlap and the net charge per
    cycle, R1, C1, C2, vhold and the hold path, the divider's delay, the ring's start after
-   en. At most two ngspice runs
+   en and its frequency after it from the standby's operating point (the ring's wake table,
+   urtide.blocks.ring_wake). At most two ngspice runs
    at a time. The fresh set is written to $SIGNOFF_DIR/params_CORNER.txt (the file that
    `make model-params` installs as model/params/CORNER.txt).
 2. parameter_drift_pct: the largest difference between the committed set
    model/params/CORNER.txt and the fresh one (urtide.model.drift_pct: each value on its own
-   scale, the net charge at the codes measured, the pump's turn-on as the charge it misses;
-   the worst is named on stderr). A committed set that does not read (a record missing or
+   scale, the net charge at the codes measured, the pump's turn-on as the charge it misses,
+   the ring's wake point by point; the worst is named on stderr). A committed set that does not read (a record missing or
    garbled, as after the format gained one) has no drift to print, so the row fails; stderr
    says why, the ring runs take their generic guesses, and the fresh set is still measured
    and written, to be installed.

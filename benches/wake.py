@@ -21,7 +21,9 @@ model holds the direct mode's ring; SIGNOFF_MODE = 1 fails).
     edge at TDREF, both filter capacitors at vhold (.ic), the ring left off to the operating
     point (no kick), the kicker's timer empty and the PFD from reset as in every loop deck;
     RELEASE_EDGE - 1 + AFTER_CYCLES cycles and a half, so that the loop runs AFTER_CYCLES
-    reference cycles (1.12 us) after en_cp rises. Beside it (a second ngspice run at a
+    reference cycles (3.5 us) after en_cp rises: long enough for the relock, at most 3 us
+    from the wake write (row relock_transistor of longrun/wake.toml), and HOLD_EDGES under
+    50 ps after it, at tt, ss and ss_cold. Beside it (a second ngspice run at a
     time), bench loop's model_parameters(): the model's parameters measured afresh at the
     corner in the band (the scalars, vhold among them, the pump's legs and net charge, the
     band at vhold and over the window, the ring's start and the divider's timing).
@@ -76,7 +78,7 @@ WAKE_EDGE = 4
 RING_EDGE = WAKE_EDGE + 1
 HOLD_EDGE = WAKE_EDGE + 3
 RELEASE_EDGE = WAKE_EDGE + 4
-AFTER_CYCLES = 56            # reference cycles run after en_cp rises (1.12 us)
+AFTER_CYCLES = 175           # reference cycles run after en_cp rises (3.5 us)
 CYCLES = RELEASE_EDGE - 1 + AFTER_CYCLES
 SPAN_S = 1e-6                # the comparison's span after en_cp's rise
 LIMIT_S = logic.RELOCK_LIMIT_S   # 50 ps: bench model's relock limit

@@ -16,14 +16,35 @@ Bias filter: MF's gate (ibf) is MB's gate (ibias) through RF with MCF to vss, a 
 above it, where the loop no longer suppresses the ring's noise (bench budget, schematic ring: the
 bias through the V2I was 75 % of the jitter estimate, 18.4 ps at tt, before any filter; bench model
 on the extraction with a 0.4 MHz filter: 34 % of 10.9 ps at tt, 12.0 ps at ss).
-RF rppd 0.5 x 192 um (about 100 kohm); MCF an NMOS gate capacitor of 8 x 10/10 um (about 10 pF,
-in inversion at MB's Vgs; about eight times the density of a cap_cmim, 1.5 fF/um2). MRS (NMOS 2/0.13 um, gate enb
-from the inverter MIP/MIN, 1 and 0.5/0.13 um; a PMOS with its gate at 0 V stayed off at ibias's
-0.46 V) shorts RF while en is low: at start-up (the logic's BIAS wait, ring off) and in standby
-ibf follows ibias, so the 1 us time constant does not hold back a start or a wake: 3.84 us after
-a 1 us supply ramp (BIAS and RING waits; en at 1.28 us) iout is 0.1 % (tt) and 0.25 % (ss) short
-of its final value (a scratch deck of bias and V2I, vctrl 0.56 V, vring held at 0.8 V). RF carries
-no DC, so opening MRS at en leaves ibf where it is (its gate step couples about 0.1 mV onto MCF).
+RF rppd 0.5 x 192 um (about 100 kohm); CF a cap_cmim of 8 x 28.8 x 28.8 um (10.0 pF, 6600 um2 of MIM plate, a
+fifth of the loop filter's). A MIM, not a MOS gate capacitor of eight times the density: the thin oxide of an NMOS
+gate of 8 x 10/10 um leaks 8 nA at ff_hot, which through RF would hold ibf 0.8 mV under ibias in operation and move
+it there over RF CF after every release of the short below (the ring 0.11 % fast 500 ns after a wake at ff_hot);
+the MIM plate leaks nothing, so ibf sits at ibias at every corner.
+MRS (NMOS 4/0.13 um, 2 fingers; a PMOS with its gate at 0 V stayed off at ibias's 0.46 V) shorts RF while en is
+low and for a few hundred ns after it rises: at start-up (the logic's BIAS wait, ring off), in standby and through
+a wake's first hundreds of ns ibf follows ibias, so the 1 us time constant holds back neither a start nor a wake.
+The wake: at en's rise MSF closes and MF's channel forms from its gate's charge, so ibf and ibias step down
+together by 5 to 7 mV and come back with the bias diode MB's time constant on CF, about 45 ns at tt and 75 ns at
+ss_cold: the ring runs 1.1 / 1.2 / 0.9 / 1.6 / 1.0 % slow 20 ns after en, 0.49 / 0.65 / 0.34 / 0.66 / 0.42 % at
+TRACK (60 ns) and 0.06 / 0.15 / 0.03 / 0.12 / 0.04 % at 200 ns at tt / ss / ff / ss_cold / ff_hot (bench osc_wake,
+`signoff sim signoff/urtide.toml osc_wake --corner C`, signoff/pvt.toml for ss_cold and ff_hot, the tree after
+548a528: the search's band for 600 MHz at vhold, vctrl held); the loop model follows that wake as measured
+(urtide.blocks.ring_wake). Released at en, MRS would leave ibf to come back through RF CF instead (the ring 2.1 %
+slow 20 ns after en at tt and still 0.7 % at 1 us), a creep that the loop tracks with a standing error for
+microseconds. MRS's gate enr is an inverter of eni: its pull-up MRP (PMOS 0.5/0.13 um) closes
+MRS at once when en falls; its pull-down, the switch MRE (NMOS 0.5/0.13 um) over MRD (NMOS 0.15/2 um, gate ibias: a
+copy of MB at 1/53 of its current, 0.4 uA at tt), ramps the gate capacitor MCR (NMOS 7/7 um, about 0.6 pF) down,
+0.76 mV/ns at tt, 0.32 at ss_cold, 1.5 at ff_hot, so MRS opens as enr passes ibias + Vt: enr is at ibias + 0.4 V
+about 0.52 / 0.46 / 0.92 / 0.33 us after en at tt / ss / ss_cold / ff_hot (the ramp follows the bias current, as MB's
+time constant does). MRS's width weighs what the release leaves: the ibf that MRS has not yet brought to ibias
+(at 2 um its on-resistance at ss, with 1.14 V on its gate and 0.43 V and the body effect on its source, is about
+13 kohm, which leaves ibf 0.4 mV low at the release) against its gate's fall after it has opened, coupled onto CF
+through its overlap (at 8 um ibf ends 0.15 mV low, the ring 0.066 % slow 2.9 us after en at ss_cold; scratch runs
+of bench osc_wake); at 4 um the ring stays within 0.035 / 0.048 / 0.052 / 0.028 / 0.027 % of its settled frequency
+from 500 ns to 2 us after en at tt / ss / ff / ss_cold / ff_hot (bench osc_wake's osc_wake_creep_pct, row
+wake_creep). No static current: in standby MRE is
+off, in operation enr sits at 0 V.
 en low: MSF and MSV open the two legs at their sources and MPEN pulls pd to vdd, so iout is off
 (ibias keeps flowing in MB through MSB: the bias block stays on in standby).
 eni: MSF, MSV and MPEN take the enable through a second inverter (MIP2/MIN2, 2 and 1/0.13 um, after
@@ -80,7 +101,7 @@ Measured (v2i_window, vring held at 0.80 V): iout 0.648 .. 1.258 mA (tt), 0.611 
 by 0.10 (0.35 V) to 0.19 mA/V (0.80 V) of vring from 0.75 to 0.85 V (tt), the mirror's output conductance
 (0.13 to 0.26 mA/V with the 0.35 um mirror).
 Checked by: benches/ring_bands.py (every band's range, Kvco at 600 MHz, every corner); its output current
-window by benches/v2i_window.py (bench v2i_window).} -600 -1400 0 0 0.25 0.25 {}
+window by benches/v2i_window.py (bench v2i_window); the wake by benches/osc_wake.py (bench osc_wake).} -600 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -1000 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -600 -960 0 0 {name=p2 lab=en}
 C {iopin.sym} -600 -920 0 0 {name=p3 lab=ibias}
@@ -138,14 +159,12 @@ C {lab_pin.sym} 20 400 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RF w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l39 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1200 30 0 1 {name=l40 sig_type=std_logic lab=ibf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MCF l=10u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 0 0 0 {name=l42 sig_type=std_logic lab=ibf}
-C {lab_pin.sym} 1420 30 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CF model=cap_cmim w=28.8u l=28.8u m=8 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l41 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 1400 30 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MRS l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l45 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1580 0 0 0 {name=l46 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1580 0 0 0 {name=l46 sig_type=std_logic lab=enr}
 C {lab_pin.sym} 1620 30 0 1 {name=l47 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 1620 0 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -168,3 +187,23 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l61 sig_type=std_logic lab=eni}
 C {lab_pin.sym} 2380 0 0 0 {name=l62 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2420 30 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 0 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 0 0 0 {name=l66 sig_type=std_logic lab=eni}
+C {lab_pin.sym} 2620 30 0 1 {name=l67 sig_type=std_logic lab=enr}
+C {lab_pin.sym} 2620 0 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l69 sig_type=std_logic lab=enr}
+C {lab_pin.sym} 2780 0 0 0 {name=l70 sig_type=std_logic lab=eni}
+C {lab_pin.sym} 2820 30 0 1 {name=l71 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 2820 0 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MRD l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l73 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 2980 0 0 0 {name=l74 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3020 30 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 0 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MCR l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3180 0 0 0 {name=l78 sig_type=std_logic lab=enr}
+C {lab_pin.sym} 3220 30 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 0 0 1 {name=l80 sig_type=std_logic lab=vss}

@@ -41,7 +41,12 @@
 //           each piece of at most 10 ns, with vctrl exact at each point; pieces of 2.5 ns
 //           moved no phase error of an 80-cycle step run of pll_model_step_tb by more
 //           than 1e-20 s). en_ring = 0 stops the ring at once (phase kept) and holds fb
-//           low; after en_ring rises the ring runs again ring_start_s later.
+//           low; after en_ring rises the ring runs again ring_start_s later, at f times its
+//           wake fraction: the measured table of the ring's frequency over its settled one
+//           against the time since the ring's enable came (en_ring's rise with the bias up),
+//           the first point's fraction before it, linear between its points, 1 from its last
+//           point on (a ring on from time 0 is settled); the quadrature's pieces end at the
+//           table's points.
 //   bias    en_bias = 0 (the power-down) turns the bias block off: vhold is 0 (hold = 1 then
 //           ties vctrl to 0 V through rhold_ohm), the pump carries no current (nor the PFD's
 //           switch charge) and the V2I none, so the ring stops (phase kept, fb low) as with
@@ -139,6 +144,10 @@ module pll_model #(
   real ton_f[2][MAXP];                // rose (s), fraction of the steady current
   int  ton_n[2];
 
+  real rw_t[MAXP];                    // the ring's wake table: time after the ring's enable
+  real rw_f[MAXP];                    // came (s), fraction of the settled frequency
+  int  rw_n;
+
   real qnet[16];
   bit  have_qnet[16];
 
@@ -157,6 +166,7 @@ module pll_model #(
   logic [2:0] s_q;
   bit  ring_run;            // the ring oscillates now
   real t_ring_on;           // when a starting ring starts (INF: not starting)
+  real t_ring_en;           // when the ring's enable came (-INF: on from time 0, settled)
   bit  enbias_q;            // en_bias as last taken
   bit  bias_on;             // the bias's currents and vhold are up
   real t_bias_on;           // when a starting bias is up (INF: not starting)
@@ -284,6 +294,7 @@ module pll_model #(
     for (int i = 0; i < NBAND; i++) ring_n[i] = 0;
     for (int i = 0; i < 4; i++) leg_n[i] = 0;
     for (int i = 0; i < 2; i++) ton_n[i] = 0;
+    rw_n = 0;
     for (int i = 0; i < 16; i++) have_qnet[i] = 0;
     lineno = 0;
     while (!$feof(fd)) begin
@@ -359,6 +370,18 @@ module pll_model #(
         ton_t[k][ton_n[k]] = a;
         ton_f[k][ton_n[k]] = b;
         ton_n[k]++;
+      end else if (f0 == "ringwake") begin
+        if (n != 3) fail({where, ": 'ringwake T_S FRACTION' expected"});
+        a = to_real(f1);
+        b = to_real(f2);
+        if (field_bad) fail({where, ": 'ringwake T_S FRACTION' expected"});
+        if (rw_n >= MAXP) fail({where, ": too many points"});
+        if (!(a > ((rw_n > 0) ? rw_t[rw_n-1] : 0.0)))
+          fail({where, ": the ring's wake points are not in rising time after 0 s"});
+        if (!(b > 0.0)) fail({where, ": the ring's wake fraction is not positive"});
+        rw_t[rw_n] = a;
+        rw_f[rw_n] = b;
+        rw_n++;
       end else if (f0 == "qnet") begin
         if (n != 3) fail({where, ": 'qnet CODE CHARGE_C' expected"});
         k = to_int(f1, 0, 15);
@@ -383,6 +406,7 @@ module pll_model #(
       if (leg_n[i] == 0) fail($sformatf("%s: pump leg %0d has no point", path, i));
     if (ton_n[0] == 0) fail({path, ": the pump's turn-on UP has no point"});
     if (ton_n[1] == 0) fail({path, ": the pump's turn-on DN has no point"});
+    if (rw_n == 0) fail({path, ": the ring's wake has no point"});
     prepare_ring(path);
   endtask
 
@@ -467,6 +491,24 @@ module pll_model #(
       f = ring_f[b][0] * curve(r, v) / curve(r, ring_v[b][0]);
     end
     return (f > ring_floor[b]) ? f : ring_floor[b];
+  endfunction
+
+  // The ring's wake fraction at time t (s): the first point's before it, linear between
+  // points, 1 from the last point on (and for a ring on from time 0, t_ring_en = -INF).
+  function automatic real rw_frac(input real t);
+    real tau;
+    int i;
+    tau = t - t_ring_en;
+    if (tau >= rw_t[rw_n-1]) return 1.0;
+    if (tau <= rw_t[0]) return rw_f[0];
+    i = 0;
+    while (tau >= rw_t[i+1]) i++;
+    return rw_f[i] + (rw_f[i+1] - rw_f[i]) * (tau - rw_t[i]) / (rw_t[i+1] - rw_t[i]);
+  endfunction
+
+  // the running ring's frequency at vctrl v and time t (s): its band's curve times the wake
+  function automatic real f_run(input real v, input real t);
+    return f_ring(int'(band_q), v) * rw_frac(t);
   endfunction
 
   function automatic real leg_i(input int k, input bit up, input real v);
@@ -629,18 +671,18 @@ module pll_model #(
          + ke2 * $exp(lam2 * tau);
   endfunction
 
-  // ring cycles over [t_s + ta, t_s + tb] (Gauss-Legendre, 4 points a piece)
-  function automatic real cycles_between(input real ta, input real tb);
+  // ring cycles over [t_s + ta, t_s + tb] (ta <= tb) on which the wake fraction is one line
+  // (Gauss-Legendre, 4 points a piece)
+  function automatic real cycles_piece(input real ta, input real tb);
     int np;
-    real h, a, sum, tau;
+    real h, a, sum, tau, x;
     real gx[4], gw[4];
     gx[0] = -0.8611363115940526; gw[0] = 0.3478548451374538;
     gx[1] = -0.3399810435848563; gw[1] = 0.6521451548625461;
     gx[2] = 0.3399810435848563;  gw[2] = 0.6521451548625461;
     gx[3] = 0.8611363115940526;  gw[3] = 0.3478548451374538;
     tau = tb - ta;
-    if (tau == 0.0) return 0.0;
-    if (tau < 0.0) return -cycles_between(tb, ta);
+    if (tau <= 0.0) return 0.0;
     np = int'(tau / PIECE + 0.5);
     if (np * PIECE < tau) np++;
     if (np < 1) np = 1;
@@ -648,10 +690,29 @@ module pll_model #(
     sum = 0.0;
     for (int p = 0; p < np; p++) begin
       a = ta + p * h;
-      for (int g = 0; g < 4; g++)
-        sum += gw[g] * f_ring(int'(band_q), v2_at(a + 0.5 * h * (gx[g] + 1.0)));
+      for (int g = 0; g < 4; g++) begin
+        x = a + 0.5 * h * (gx[g] + 1.0);
+        sum += gw[g] * f_run(v2_at(x), t_s + x);
+      end
     end
     return 0.5 * h * sum;
+  endfunction
+
+  // ring cycles over [t_s + ta, t_s + tb]: the pieces between the wake table's points
+  function automatic real cycles_between(input real ta, input real tb);
+    real a, bp, sum;
+    if (tb == ta) return 0.0;
+    if (tb < ta) return -cycles_between(tb, ta);
+    a = ta;
+    sum = 0.0;
+    for (int i = 0; i < rw_n; i++) begin
+      bp = t_ring_en + rw_t[i] - t_s;
+      if (bp > a && bp < tb) begin
+        sum += cycles_piece(a, bp);
+        a = bp;
+      end
+    end
+    return sum + cycles_piece(a, tb);
   endfunction
 
   function automatic real cycles(input real tau);
@@ -740,10 +801,10 @@ module pll_model #(
     if (!(ring_run && endiv_q)) return INF;
     if (phi >= n_cur) return t_s;
     // Newton's method on the phase; each step adds the integral over the last correction
-    tau = (n_cur - phi) / f_ring(int'(band_q), v2);
+    tau = (n_cur - phi) / f_run(v2, t_s);
     g = phi + cycles(tau) - n_cur;
     for (int it = 0; it < 40; it++) begin
-      f = f_ring(int'(band_q), v2_at(tau));
+      f = f_run(v2_at(tau), t_s + tau);
       dtau = -g / f;
       if (tau + dtau < 0.0) dtau = -tau;
       g += cycles_between(tau, tau + dtau);
@@ -797,7 +858,7 @@ module pll_model #(
 
   task automatic set_outputs();
     vctrl_v = v2;
-    fvco_hz = ring_run ? f_ring(int'(band_q), v2) : 0.0;
+    fvco_hz = ring_run ? f_run(v2, t_s) : 0.0;
   endtask
 
   // process every internal event due by time now (s)
@@ -822,7 +883,7 @@ module pll_model #(
           fb = 1'b1;
           t_rise = INF;
           if (print_edges) $display("pll_model edge fb %.15e", te);
-          t_fall = te + FB_HIGH_CYCLES / f_ring(int'(band_q), v2);
+          t_fall = te + FB_HIGH_CYCLES / f_run(v2, te);
           pfd_edge(1'b0, te);
         end
         3: begin
@@ -854,7 +915,7 @@ module pll_model #(
 
   // the ring after a change of en_ring or of the bias at time now: it runs while both are
   // on; stopped at once (phase kept, fb low), started ring_start_s after both are on (at
-  // time 0 at once)
+  // time 0 at once), its wake counted from when both came on (from time 0: settled)
   task automatic ring_follow(input real now);
     if (!(enring_q && bias_on)) begin
       ring_run = 0;
@@ -863,8 +924,13 @@ module pll_model #(
       t_rise = INF;
       t_fall = INF;
     end else if (!ring_run && t_ring_on == INF) begin
-      if (now == 0.0) ring_run = 1;  // on from the start: no start-up delay
-      else t_ring_on = now + t_ring_start;
+      if (now == 0.0) begin
+        ring_run = 1;  // on from the start: no start-up delay, settled
+        t_ring_en = -INF;
+      end else begin
+        t_ring_on = now + t_ring_start;
+        t_ring_en = now;
+      end
     end
   endtask
 
@@ -933,7 +999,7 @@ module pll_model #(
     // the start: the divider's count placed for fb's first edge at fb_first
     if (start_pending && now == 0.0) begin
       if (ring_run && endiv_q)
-        phi = n_cur - (fb_first - t_div) * f_ring(int'(band_q), v2);
+        phi = n_cur - (fb_first - t_div) * f_run(v2, 0.0);
       jump = 1;
     end
     update_prediction();
@@ -971,6 +1037,7 @@ module pll_model #(
     t_rise = INF;
     t_fall = INF;
     t_ring_on = INF;
+    t_ring_en = -INF;
     i_ramp = 0.0;
     t_cp_on = -INF;
     t_knee = INF;

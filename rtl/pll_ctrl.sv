@@ -52,7 +52,8 @@
 // - Frequency detector: fb's 5-bit Gray count, sampled at clk_ref's falling edge (exact
 //   at lock) and re-timed at its rising edge. A step keeps its bit ("too fast") when its
 //   window's count exceeds W = 64: wrong decisions fall only within 1/W = 1.6 % above the
-//   target, under the smallest band step.
+//   target (the smallest band step, at the table's slow end, is 1.52 to 1.73 % over the
+//   corners: rtl/README.md).
 // - Band search: binary, most significant bit first, code 0 the fastest band, then NEAR.
 //   A search that ends at code 0 or 31 runs the end-band trial: the loop released in
 //   that band, passed when locked rises (RELOCK_CYCLES = 128 windows: a frequency error

@@ -1261,3 +1261,47 @@ def test_wake_difference_over_the_span_only():
         m.wake_difference(a[:49], a[:49], T_REF, 1e-6)
     with pytest.raises(ValueError):
         m.wake_difference(a, a, 0.0, 1e-6)
+
+
+# ------------------------------------------------------------ the oscillator path's wake
+
+def test_window_frequencies_known_answers():
+    # 600 MHz for 100 ns after t_start, then 594 MHz (1 % slower)
+    p1, p2 = 1 / 600e6, 1 / 594e6
+    n1 = 60
+    c = np.concatenate((2e-9 + p1 * np.arange(n1 + 1),
+                        2e-9 + p1 * n1 + p2 * np.arange(1, 200)))
+    f = m.window_frequencies(c, 2e-9, [0.0, 50e-9, 150e-9], 16)
+    assert f[0] == pytest.approx(600e6, rel=1e-12)
+    assert f[1] == pytest.approx(600e6, rel=1e-12)          # 16 periods end before 100 ns
+    assert f[2] == pytest.approx(594e6, rel=1e-12)
+    # a window of 8 periods is the same frequency: the count is not off by one
+    assert m.window_frequencies(c, 2e-9, [150e-9], 8)[0] == pytest.approx(594e6, rel=1e-12)
+    with pytest.raises(ValueError, match="needs 17 crossings"):
+        m.window_frequencies(c, 2e-9, [440e-9], 16)       # the record ends too soon
+    with pytest.raises(ValueError):
+        m.window_frequencies(c, 2e-9, [50e-9, 20e-9], 16)  # offsets not increasing
+    with pytest.raises(ValueError):
+        m.window_frequencies(c, 2e-9, [-1e-9], 16)
+    with pytest.raises(ValueError):
+        m.window_frequencies(c[::-1], 2e-9, [0.0], 16)
+    with pytest.raises(ValueError):
+        m.window_frequencies(np.append(c, np.nan), 2e-9, [0.0], 16)
+    with pytest.raises(ValueError):
+        m.window_frequencies(c, 2e-9, [0.0], 0)
+
+
+def test_largest_deviation_keeps_the_sign_in_either_order():
+    ref = 500e6
+    d, k = m.largest_deviation([499e6, 502e6, 500.5e6], ref)
+    assert (k, d) == (1, pytest.approx(0.004, rel=1e-12))
+    d, k = m.largest_deviation([500.5e6, 498e6, 501e6], ref)
+    assert (k, d) == (1, pytest.approx(-0.004, rel=1e-12))
+    d, k = m.largest_deviation([501e6, 498e6], ref)
+    assert (k, d) == (1, pytest.approx(-0.004, rel=1e-12))
+    with pytest.raises(ValueError):
+        m.largest_deviation([], ref)
+    with pytest.raises(ValueError):
+        m.largest_deviation([500e6], 0.0)
+    with pytest.raises(ValueError):
+        m.largest_deviation([500e6, np.inf], ref)

@@ -136,6 +136,7 @@ def test_ideal_file_reads_and_round_trips(tmp_path):
     assert p.turnon == {"UP": ([0.0], [1.0]), "DN": ([0.0], [1.0])}
     text = model.format_params(p, ["a header line"])
     assert "turnon UP 0 1.000000000e+00" in text and "turnon DN 0 1.000000000e+00" in text
+    assert p.ringwake == ([1e-9], [1.0]) and "ringwake 1e-09 1.000000000e+00" in text
     q = model.parse_params(text)
     assert model.drift_pct(p, q) == (0.0, "")
 
@@ -165,6 +166,12 @@ GARBLED = [
     ("turnon UP 0 1", "turnon UP 1e-9 1"),                     # not starting at 0
     ("turnon UP 0 1", "turnon UP 0 1\nturnon UP 0 0.5"),       # times not rising
     ("turnon DN 0 1", "turnon DN 0"),                          # short record
+    ("ringwake 1e-9 1", ""),                                   # no ring wake
+    ("ringwake 1e-9 1", "ringwake 0 1"),                       # not after 0
+    ("ringwake 1e-9 1", "ringwake 1e-9 1\nringwake 1e-9 0.9"),  # times not rising
+    ("ringwake 1e-9 1", "ringwake 1e-9 -0.5"),                 # not positive
+    ("ringwake 1e-9 1", "ringwake 1e-9"),                      # short record
+    ("ringwake 1e-9 1", "ringwake 1e-9 1x"),                   # not a number
 ]
 
 
@@ -323,6 +330,94 @@ def test_sv_pump_follows_its_turnon_tables(tmp_path):
     # a pump on from time 0 is steady: UP set at 10 ns, on to 350 ns
     q0 = _turnon_run(tmp_path, STEP_UP, STEP_DN, "up", on_at_0=True)
     assert q0 == pytest.approx(i_cp * 340e-9, rel=1e-6)
+
+
+# ---------------------------------------------------------------- the ring's wake
+
+# 0.5 of the settled frequency until 200 ns after the enable, then up to 1 over 1 ns
+HALF_WAKE = [(10e-9, 0.5), (200e-9, 0.5), (201e-9, 1.0)]
+# unequal pieces: 0.98 held before its first point, up to 1.004 and back to 1
+RISE_WAKE = [(15e-9, 0.98), (40e-9, 0.995), (90e-9, 1.004), (300e-9, 1.0)]
+
+
+def _ringwake_text(points):
+    text = IDEAL.read_text()
+    old = "ringwake 1e-9 1\n"
+    assert old in text
+    return text.replace(old, "".join(f"ringwake {t!r} {x!r}\n" for t, x in points))
+
+
+def test_ringwake_fraction_holds_the_first_point_and_is_1_after_the_last():
+    p = model.parse_params(_ringwake_text(RISE_WAKE))
+    for t, x in ((0.0, 0.98), (5e-9, 0.98), (15e-9, 0.98), (27.5e-9, 0.9875),
+                 (65e-9, 0.9995), (90e-9, 1.004), (195e-9, 1.002), (300e-9, 1.0),
+                 (1e-3, 1.0)):
+        assert model.ringwake_fraction(p, t) == pytest.approx(x, abs=1e-12), t
+    with pytest.raises(ValueError):
+        model.ringwake_fraction(p, -1e-9)
+    with pytest.raises(ValueError):
+        model.ringwake_fraction(p, float("nan"))
+    q = model.parse_params(model.format_params(p, ["h"]))
+    assert q.ringwake == p.ringwake
+
+
+def test_drift_compares_the_ring_wake_pointwise():
+    c = model.parse_params(_ringwake_text(RISE_WAKE))
+    f = model.parse_params(_ringwake_text([(15e-9, 0.96), (40e-9, 0.995), (90e-9, 1.004),
+                                           (300e-9, 1.0)]))
+    d, what = model.drift_pct(c, f)
+    assert d == pytest.approx(2.0, rel=1e-9) and "wake at 15.0 ns" in what
+    assert model.drift_pct(f, c)[0] == pytest.approx(2.0, rel=1e-9)     # either order
+    # the same curve at other points: no drift
+    g = model.parse_params(_ringwake_text([(15e-9, 0.98), (27.5e-9, 0.9875), (90e-9, 1.004),
+                                           (300e-9, 1.0)]))
+    assert model.drift_pct(c, g)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def _wake_cycles(points, f, t_start, tau):
+    """Ring cycles from t_start (after the enable) to tau at f times the wake fraction:
+    exact, the fraction being linear between its points."""
+    ts = [t_start, tau] + [t for t, _ in points if t_start < t < tau]
+    ts = sorted(set(ts))
+    p = model.parse_params(_ringwake_text(points))
+    return sum(f * (b - a) * 0.5 * (model.ringwake_fraction(p, a) + model.ringwake_fraction(p, b))
+               for a, b in zip(ts, ts[1:]))
+
+
+def _ringwake_edges(tmp_path, points, on_at_0=False):
+    tool("iverilog")
+    path = tmp_path / f"ringwake_{len(points)}_{on_at_0}.txt"
+    path.write_text(_ringwake_text(points))
+    vvp = logic.compile_sv([CASES / "pll_model_ringwake_tb.sv", ROOT / "model" / "pll_model.sv"],
+                           tmp_path, "ringwake_tb")
+    args = ["vvp", "-n", str(vvp), f"+model_params={path}", "+model_print_edges"] + \
+        (["+tb_on_at_0"] if on_at_0 else [])
+    proc = subprocess.run(args, capture_output=True, text=True, cwd=tmp_path)
+    assert "tb_done" in proc.stdout and "error" not in proc.stdout, proc.stdout + proc.stderr
+    return [float(x) for x in re.findall(r"^pll_model edge fb (\S+)$", proc.stdout, re.MULTILINE)]
+
+
+@pytest.mark.parametrize("points", [HALF_WAKE, RISE_WAKE])
+def test_sv_ring_follows_its_wake_table(tmp_path, points):
+    # the ideal set: band 10 at vhold 600 MHz, ring_start_s 5 ns, the first fb edge after
+    # div_first_cycles = 4 cycles, then every 12, each div_delay_s = 0.4 ns after its count
+    f, t_en, start, delay = 600e6, 100e-9, 5e-9, 0.4e-9
+    edges = _ringwake_edges(tmp_path, points)
+    assert len(edges) > 10
+    for k, t in enumerate(edges):
+        tau = t - delay - t_en
+        assert _wake_cycles(points, f, start, tau) == pytest.approx(4 + 12 * k, abs=1e-6), k
+    if points is HALF_WAKE:
+        # half the frequency until 200 ns: the 4th edge at 4 + 36 = 40 cycles, 133.3 ns of
+        # the ring at 300 MHz after its start (a settled ring gives 66.7 ns)
+        assert edges[3] - delay - t_en - start == pytest.approx(40 / 300e6, rel=1e-9)
+
+
+def test_sv_ring_on_from_time_0_is_settled(tmp_path):
+    edges = _ringwake_edges(tmp_path, HALF_WAKE, on_at_0=True)
+    # counting from 0 at time 0: every 12 cycles of 600 MHz, div_delay_s later
+    for k, t in enumerate(edges[:20]):
+        assert t == pytest.approx((12 * (k + 1)) / 600e6 + 0.4e-9, abs=1e-15), k
 
 
 # ---------------------------------------------------------------- ring and pump
@@ -910,6 +1005,36 @@ def test_turnon_table_refuses_a_bad_run(kw, sign):
         blocks.turnon_table(t, v_en, i, 1.2, sign)
     with pytest.raises(SpiceError):
         blocks.turnon_table(t, v_en[:-1], i, 1.2, 1)
+
+
+def test_wake_figures_known_answer():
+    # en at 1 ns, the ring's first crossing 4 ns later; periods 2 % long at first, coming
+    # back as exp(-t / 50 ns) to 1.6 ns; the run ends at 400 ns
+    t_en, t0, period = 1e-9, 5e-9, 1.6e-9
+    tc = [t0]
+    while tc[-1] < 399e-9 - 2 * period:
+        tc.append(tc[-1] + period * (1 + 0.02 * np.exp(-(tc[-1] - t_en) / 50e-9)))
+    tc = np.array(tc)
+    start, pts = blocks.wake_figures(t_en, tc, 400e-9)
+    assert start == pytest.approx(blocks.start_delay(t_en, tc, 3, 5), abs=1e-18)
+    times = [t for t, _ in pts]
+    assert np.all(np.diff(times) > 0) and pts[-1][1] == 1.0
+    # each point's fraction is the settled period over its window's mean period
+    for t, x in pts[:-1]:
+        assert x == pytest.approx(1 / (1 + 0.02 * np.exp(-t / 50e-9)), abs=5e-4), t
+    assert pts[0][1] < 0.985 and pts[-2][1] > 0.9998
+    # the first point is the window of crossings 3 .. 7
+    assert times[0] == pytest.approx(0.5 * (tc[3] + tc[7]) - t_en, abs=1e-18)
+    with pytest.raises(SpiceError):
+        blocks.wake_figures(t_en, tc[:20], 400e-9)          # too few crossings
+    with pytest.raises(SpiceError):
+        blocks.wake_figures(t_en, tc[::-1], 400e-9)
+    with pytest.raises(SpiceError):
+        blocks.wake_figures(t_en, tc, 300e-9)               # crossings after the run's end
+    with pytest.raises(SpiceError):
+        blocks.wake_figures(6e-9, tc, 400e-9)               # a crossing before en
+    with pytest.raises(SpiceError):
+        blocks.wake_figures(t_en, tc[:60], 400e-9)          # a window runs into the end's
 
 
 def test_start_delay_known_answer():

@@ -13,8 +13,9 @@ What is measured, and on which circuit:
             transient a control level, the band stepping through the codes): every band at
             vhold (ring_at_vhold), and, for the two bands whose vhold frequencies bracket
             each target (adjacent_pair), the window's ends and one point 0.09 V from vhold
-            on the side where the band locks (ring_curves). ring_start: the ring deck with
-            en rising.
+            on the side where the band locks (ring_curves). ring_wake: the ring deck with
+            en rising from the standby's operating point: the ring's start and its
+            frequency after it (wake_figures).
   pump      the pump (cells/cp.sch) fed by the bias block's ib_cp, UP and DN commands
             through kit inverters as in benches/cp_match.sp, its output held by a source:
             each leg alone (codes 1, 2, 4, 8), UP and DN currents from 0 V to vdd
@@ -68,29 +69,77 @@ def _check(cond, msg):
 
 # The ring's table (every band at vhold, the window points of the bands next to each target)
 # is urtide.ring.band_table's, the band table every bench measures the same way.
-# the start run: en rises at EN_RISE_S, then this long (the V2I's 0.7 um output mirror
-# starts the ring about 2 ns later than its 0.35 um one did: the first crossing 6.4 ns after
-# en at ss, band 0 at vhold, and six crossings are needed)
-START_RUN_S = 24e-9
-START_STEPS = 25                 # its largest step: this share of a 1.3 GHz period
+# The wake run (ring_wake): en rises at urtide.ring.EN_RISE_S from the operating point with
+# en low (the logic's standby as the oscillator path sees it: the V2I, the ring and the
+# buffers off, the bias on), then this long; its largest step is this share of a 1.3 GHz
+# period. The V2I's floor gate starts a few mV low at every wake (its floor device's channel
+# forms from that node's charge) and comes back with the bias diode's time constant, about
+# 45 ns at tt and 75 ns at ss_cold, before its filter resistor's short is released
+# (cells/v2i.sch); 320 ns is four of ss_cold's time constants after the table's last point.
+WAKE_RUN_S = 320e-9
+START_STEPS = 25
+# The table's points: the window of WAKE_WINDOW periods from crossing START_K0 (the first
+# that start_delay reads), then one from the first crossing after each offset (after en) of
+# WAKE_OFFSETS_S that starts after the window before has ended; the settled frequency is
+# the mean over the run's last WAKE_END_PERIODS periods, whose window's middle is the last
+# point, at 1.
+START_K0 = 3
+WAKE_WINDOW = 4
+WAKE_OFFSETS_S = (20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 100e-9, 130e-9, 160e-9, 200e-9,
+                  250e-9)
+WAKE_END_PERIODS = 16
 
 
-def ring_start(env, code, vctrl, folder):
-    """ring_start_s: the ring deck with en rising at urtide.ring.EN_RISE_S (band code, vctrl
-    held): start_delay of its crossings. The V2I and the bias are still settling then (the
-    periods still shrink by about 0.3 % a period at tt), so the figure is the start
-    of a ring at the period of crossings 3 to 5, to about a period."""
+def ring_wake(env, code, vctrl, folder):
+    """(ring_start_s, wake table): the ring deck in band code at vctrl (held), en rising at
+    urtide.ring.EN_RISE_S from the operating point with en low, for WAKE_RUN_S;
+    wake_figures of its crossings."""
     vdd = env["vdd"]
-    seg = ring.Segment(int(code), float(vctrl), 0.0, ring.EN_RISE_S + START_RUN_S, 0)
-    wave = "ring_start.txt"
+    seg = ring.Segment(int(code), float(vctrl), 0.0, ring.EN_RISE_S + WAKE_RUN_S, 0)
+    wave = "ring_wake.txt"
     f_fast = 1.3e9
     run(ring.table_deck(env, [seg], 1 / (f_fast * START_STEPS), wave, from_en=True), folder,
-        name="ring_start")
+        name="ring_wake")
     w = read_wrdata(Path(folder) / wave, ring.TABLE_WAVES)
     t_e = measure.crossings(w["time"], w["v(en)"], vdd / 2, "rise")
     _check(len(t_e) == 1, f"en crossed vdd/2 {len(t_e)} times")
     tc = measure.crossings(w["time"], w["v(ph0)"] - w["v(ph4)"], 0.0, "rise")
-    return start_delay(t_e[0], tc[tc > t_e[0]])
+    return wake_figures(t_e[0], tc[tc > t_e[0]], ring.EN_RISE_S + WAKE_RUN_S)
+
+
+def wake_figures(t_en, t_cross, t_end, offsets=WAKE_OFFSETS_S, window=WAKE_WINDOW,
+                 end_periods=WAKE_END_PERIODS, k0=START_K0):
+    """(start_s, [(t, fraction)]) from the rising zero crossings t_cross of ph0 - ph4 after
+    en rose at t_en, in a run that ends at t_end: start_delay's start, and the wake table:
+    each point's time after en is its window's middle, its fraction the window's mean
+    frequency over the settled one (the last end_periods periods of the run); the first
+    window runs over crossings k0 .. k0 + window, the others from the first crossing after
+    each offset that starts at or after the window before ends, and the last point is the
+    end window's middle at 1. Fails on too few crossings, a window that does not end
+    before the end window starts, or garbled input."""
+    t_cross = np.asarray(t_cross, dtype=float)
+    _check(t_cross.ndim == 1 and np.all(np.isfinite(t_cross)) and np.all(np.diff(t_cross) > 0),
+           "crossings are not an increasing array of finite times")
+    _check(t_cross.size > k0 + window + end_periods, f"{t_cross.size} crossings, "
+           f"{k0 + window + end_periods + 1} needed")
+    _check(t_cross[0] > t_en and t_cross[-1] <= t_end, "a crossing lies outside the run "
+           "after en")
+    start_s = start_delay(t_en, t_cross, k0, k0 + 2)
+    e0 = t_cross.size - 1 - end_periods
+    f_end = end_periods / (t_cross[-1] - t_cross[e0])
+    starts = [k0]
+    for o in offsets:
+        k = int(np.searchsorted(t_cross, t_en + o, side="right"))
+        if k >= starts[-1] + window:
+            starts.append(k)
+    pts = []
+    for k in starts:
+        _check(k + window <= e0, f"the window at crossing {k} runs into the end window "
+               f"(crossing {e0})")
+        f = window / (t_cross[k + window] - t_cross[k])
+        pts.append((0.5 * (t_cross[k] + t_cross[k + window]) - t_en, f / f_end))
+    pts.append((0.5 * (t_cross[e0] + t_cross[-1]) - t_en, 1.0))
+    return start_s, pts
 
 
 def start_delay(t_en, t_cross, k0=3, k0_end=5):

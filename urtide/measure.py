@@ -46,6 +46,8 @@ __all__ = [
     "wake_errors",
     "settle_index",
     "wake_difference",
+    "window_frequencies",
+    "largest_deviation",
 ]
 
 
@@ -1043,3 +1045,38 @@ def wake_difference(errors_a, errors_b, period, span):
     diff = a[:n] - b[:n]
     j = int(np.argmax(np.abs(diff)))
     return float(abs(diff[j])), j, diff
+
+
+def window_frequencies(t_cross, t_start, offsets, periods):
+    """The mean frequency (Hz) over a window of whole periods at each offset after t_start:
+    for offset o, the first periods + 1 crossings t_cross (rising, of one sign, increasing)
+    later than t_start + o, and periods over their span. A window that the record does not
+    hold to its end, an offset that is negative or not increasing, or garbled input
+    raises ValueError."""
+    c = _array("t_cross", t_cross, min_len=2)
+    _increasing("t_cross", c)
+    t_start = _scalar("t_start", t_start)
+    periods = _integer("periods", periods, 1)
+    offs = _array("offsets", offsets)
+    _increasing("offsets", offs)
+    if offs[0] < 0:
+        raise ValueError(f"offset {offs[0]!r} s lies before t_start")
+    out = []
+    for o in offs:
+        k = int(np.searchsorted(c, t_start + o, side="right"))
+        if k + periods >= c.size:
+            raise ValueError(f"the window {o!r} s after t_start needs {periods + 1} "
+                             f"crossings; the record holds {c.size - k} after it")
+        out.append(periods / (c[k + periods] - c[k]))
+    return np.asarray(out)
+
+
+def largest_deviation(values, reference):
+    """The value of values (a 1-D array) farthest from reference, as a signed share of it:
+    (values[k] - reference) / reference at the k of the largest magnitude, and k. Garbled
+    input or a reference that is not positive raises ValueError."""
+    v = _array("values", values)
+    reference = _scalar("reference", reference, positive=True)
+    d = (v - reference) / reference
+    k = int(np.argmax(np.abs(d)))
+    return float(d[k]), k

@@ -43,7 +43,8 @@ Parameter files (model/params/{tt,ss,ff}.txt): read_params; the format is writte
 file's header and in model/pll_model.sv, which reads the same file. The ring's curve
 f(band, vctrl) and the pump's current are interpolated here exactly as the SystemVerilog
 model does (ring_frequency, pump_current), and so is the pump's turn-on after en_cp rises
-(turnon_fraction; turnon_deficit is the charge it misses against the steady current).
+(turnon_fraction; turnon_deficit is the charge it misses against the steady current), and
+the ring's frequency after its enable rises (ringwake_fraction).
 
 The step comparison: step_start is the model's start from the transistor loop's (urtide.logic
 sv_phase_errors runs the SystemVerilog model from it), step_error_pct the largest difference
@@ -83,6 +84,7 @@ class Params:
     ring: dict = field(default_factory=dict)      # band -> (list of vctrl, list of f)
     legs: dict = field(default_factory=dict)      # bit -> (vctrl, i_up, i_dn) lists
     turnon: dict = field(default_factory=dict)    # "UP"/"DN" -> (list of t, list of fraction)
+    ringwake: tuple = field(default_factory=lambda: ([], []))  # (list of t, list of fraction)
     qnet: dict = field(default_factory=dict)      # pump code -> charge per cycle (C)
     header: list = field(default_factory=list)    # the comment lines at the file's head
 
@@ -121,9 +123,14 @@ def parse_params(text, path="<text>"):
       turnon DIR T_S FRACTION      DIR UP or DN: the pump's current T_S after en_cp rises as
                                    a fraction of its steady value (turnon_fraction); points
                                    in rising time, the first at 0
+      ringwake T_S FRACTION        the ring's frequency T_S after its enable rises as a
+                                   fraction of its settled frequency at the same band and
+                                   vctrl (ringwake_fraction); points in rising time, the first
+                                   after 0, fractions positive
       qnet CODE CHARGE_C           CODE 0..15, once each
     Every band and every leg needs at least one point, some band three (to lend its shape
-    to the bands measured at one point), and UP and DN a turn-on table each.
+    to the bands measured at one point), UP and DN a turn-on table each, and the ring's
+    wake a table.
     """
     p = Params()
     for lineno, line in enumerate(text.splitlines(), 1):
@@ -131,7 +138,7 @@ def parse_params(text, path="<text>"):
         if not f:
             continue
         if f[0].startswith("#"):
-            if not p.scalars and not p.ring and not p.legs and not p.turnon and not p.qnet:
+            if not (p.scalars or p.ring or p.legs or p.turnon or p.qnet or p.ringwake[0]):
                 p.header.append(line)
             continue
         kind = f[0]
@@ -186,6 +193,21 @@ def parse_params(text, path="<text>"):
                 raise ParamError(f"{path} line {lineno}: turn-on {f[1]} has over {MAXP} points")
             ts.append(t)
             xs.append(x)
+        elif kind == "ringwake":
+            if len(f) != 3:
+                raise ParamError(f"{path} line {lineno}: 'ringwake T_S FRACTION' expected")
+            t, x = _num(f[1], path, lineno), _num(f[2], path, lineno)
+            ts, xs = p.ringwake
+            if not t > (ts[-1] if ts else 0.0):
+                raise ParamError(f"{path} line {lineno}: the ring's wake points are not in "
+                                 "rising time after 0 s")
+            if not x > 0:
+                raise ParamError(f"{path} line {lineno}: the ring's wake fraction {x!r} is not "
+                                 "positive")
+            if len(ts) >= MAXP:
+                raise ParamError(f"{path} line {lineno}: the ring's wake has over {MAXP} points")
+            ts.append(t)
+            xs.append(x)
         elif kind == "qnet":
             if len(f) != 3:
                 raise ParamError(f"{path} line {lineno}: 'qnet CODE CHARGE_C' expected")
@@ -215,6 +237,8 @@ def parse_params(text, path="<text>"):
     for d in TURNON:
         if d not in p.turnon:
             raise ParamError(f"{path}: the pump's turn-on {d} has no point")
+    if not p.ringwake[0]:
+        raise ParamError(f"{path}: the ring's wake has no point")
     return p
 
 
@@ -228,7 +252,7 @@ def read_params(path):
 
 def format_params(p, header_lines):
     """The text of a parameter file: header_lines (each made a comment), the format's
-    description, then the records in the order scalars, ring, leg, turnon, qnet."""
+    description, then the records in the order scalars, ring, leg, turnon, ringwake, qnet."""
     out = ["# " + h if not h.startswith("#") else h for h in header_lines]
     out += [
         "#",
@@ -241,6 +265,10 @@ def format_params(p, header_lines):
         "#   turnon UP|DN T_S FRACTION         pump current T_S after en_cp rises over its steady",
         "#                                     value; points in rising time from 0, linear between",
         "#                                     them, 1 from the last point on",
+        "#   ringwake T_S FRACTION             ring frequency T_S after its enable rises over its",
+        "#                                     settled one (same band, vctrl); points in rising",
+        "#                                     time after 0, the first point's before it, linear",
+        "#                                     between them, 1 from the last point on",
         "#   qnet CODE CHARGE_C                net charge into vctrl per reference cycle, aligned edges",
     ]
     for n in SCALARS:
@@ -254,6 +282,8 @@ def format_params(p, header_lines):
     for d in TURNON:
         for t, x in zip(*p.turnon[d]):
             out.append(f"turnon {d} {t:.9g} {x:.9e}")
+    for t, x in zip(*p.ringwake):
+        out.append(f"ringwake {t:.9g} {x:.9e}")
     for c in sorted(p.qnet):
         out.append(f"qnet {c} {p.qnet[c]:.9e}")
     text = "\n".join(out) + "\n"
@@ -279,7 +309,9 @@ def drift_pct(committed, fresh, qnet_codes=None):
     (up to 320 ns) on the window's steady charge (turnon_drift): the charge is what the
     loop's wake sees, and a point's fraction on the steep part of the turn-on would count
     a shift of a fraction of a nanosecond, which moves no charge to speak of, as a change
-    of several %.
+    of several %. The ring's wake: each fraction of the fresh table against the committed
+    set's ringwake_fraction at its time, in % of the settled frequency (as a ring frequency
+    is compared).
     Returns (pct, what): the largest difference and the name of the value.
     """
     worst = (0.0, "")
@@ -320,6 +352,8 @@ def drift_pct(committed, fresh, qnet_codes=None):
     for direction in TURNON:
         share, t = turnon_drift(committed, fresh, direction)
         put(100 * share, f"turn-on {direction} charge by {t * 1e9:.1f} ns")
+    for t, x in zip(*fresh.ringwake):
+        put(100 * abs(x - ringwake_fraction(committed, t)), f"ring's wake at {t * 1e9:.1f} ns")
     return worst
 
 
@@ -457,6 +491,25 @@ def turnon_fraction(p, direction, tau):
         raise ValueError(f"turn-on time {tau!r} is not a time after en_cp's rise")
     if tau >= ts[-1]:
         return 1.0
+    i = 0
+    while tau >= ts[i + 1]:
+        i += 1
+    return xs[i] + (xs[i + 1] - xs[i]) * (tau - ts[i]) / (ts[i + 1] - ts[i])
+
+
+def ringwake_fraction(p, tau):
+    """The ring's frequency tau seconds after its enable rises (en_ring with the bias up), as
+    a fraction of its settled frequency at the same band and vctrl, as model/pll_model.sv
+    scales the ring by it (module header): the first point's fraction before it, linear
+    between points, 1 from the last point on. A ring on from the simulation's start is
+    settled."""
+    ts, xs = p.ringwake
+    if not (math.isfinite(tau) and tau >= 0):
+        raise ValueError(f"wake time {tau!r} is not a time after the ring's enable")
+    if tau >= ts[-1]:
+        return 1.0
+    if tau <= ts[0]:
+        return xs[0]
     i = 0
     while tau >= ts[i + 1]:
         i += 1

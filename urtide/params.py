@@ -15,6 +15,9 @@ What the set holds, and from which circuit (urtide/blocks.py has the decks):
   div_delay_s           clock-to-fb delay of spice/divider.spice at 600 MHz, N = 12
   div_first_cycles      clock cycles from en to the edge that makes the first fb rise
   ring_start_s          when a ring at its period after start-up would have started, after en
+  ringwake T F          the ring's frequency after en rises from the standby's operating
+                        point, over its settled one, in the search's band for 600 MHz at vhold
+                        (blocks.ring_wake, the same run as ring_start_s)
   ring B V F            every band at vhold; the two adjacent bands whose vhold frequencies
                         bracket each target (400 .. 600 MHz) also at the window's ends and
                         at vhold -/+ 0.09 V on the side where the band locks
@@ -84,15 +87,16 @@ def _scalar_runs(env, folder, step):
 
 
 def _timing_runs(env, folder, step, band, vhold, qnet_codes):
-    """The ring's start in band, the PFD's overlap and net charges at qnet_codes (one or
-    two codes of 1..15) and the divider's timing: (start_s, codes, overlap, q, div)."""
-    start_s = step("ring_start", lambda: blocks.ring_start(env, band, vhold, folder))
+    """The ring's start and wake in band, the PFD's overlap and net charges at qnet_codes
+    (one or two codes of 1..15) and the divider's timing: ((start_s, wake table), codes,
+    overlap, q, div)."""
+    start_s, wake = step("ring_wake", lambda: blocks.ring_wake(env, band, vhold, folder))
     codes = sorted(set(int(c) for c in qnet_codes))
     if not codes or not all(1 <= c <= 15 for c in codes) or len(codes) > 2:
         raise ValueError(f"qnet codes {qnet_codes!r}: one or two codes of 1..15")
     overlap, q = step("pfd_pump", lambda: blocks.pfd_pump(env, folder, codes, vhold))
     div = step("divider", lambda: blocks.divider_timing(env, folder))
-    return start_s, codes, overlap, q, div
+    return (start_s, wake), codes, overlap, q, div
 
 
 def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_CODES):
@@ -199,7 +203,7 @@ def _assemble(vhold, rhold, lpf, pump, timing, points):
     (its legs and its turn-on tables), _timing_runs' facts (the net charges measured, the other codes on their line) and each
     band's (vctrl list, frequency list); it must read back."""
     r1, c1, c2 = lpf
-    start_s, _, overlap, q, (div_delay, div_first) = timing
+    (start_s, wake), _, overlap, q, (div_delay, div_first) = timing
     p = model.Params()
     p.scalars = dict(r1_ohm=r1, c1_f=c1, c2_f=c2, vhold_v=vhold, rhold_ohm=rhold,
                      pfd_overlap_s=overlap, div_delay_s=div_delay,
@@ -208,6 +212,7 @@ def _assemble(vhold, rhold, lpf, pump, timing, points):
     legs, turnon = pump
     p.legs = {k: legs[k] for k in range(4)}
     p.turnon = {d: ([t for t, _ in turnon[d]], [x for _, x in turnon[d]]) for d in model.TURNON}
+    p.ringwake = ([t for t, _ in wake], [x for _, x in wake])
     for code in range(1, 16):
         p.qnet[code] = qnet_line(q, code)
     model.parse_params(model.format_params(p, ["check"]))

@@ -148,6 +148,11 @@ BENCH_FIGURES = [
      "(vhold), the start of relock_long"),
     ("model", "relock_powerdown_us", "us", "the time from the power-down's clear to locked: "
      "the bias's start, RING and the relock in the kept band"),
+    ("osc_wake", "osc_wake_dev_0020ns_pct", "%", "the oscillator path's frequency 20 ns after "
+     "a wake from standby against its settled one (the search's band for 600 MHz at vhold)"),
+    ("osc_wake", "osc_wake_dev_0060ns_pct", "%", "the same at 60 ns, the wake's TRACK, where "
+     "the loop closes"),
+    ("osc_wake", "osc_wake_dev_0200ns_pct", "%", "the same at 200 ns"),
     ("standby", "standby_band", "", "the band kept through standby"),
     ("standby", "lane_high_v", "V", "the highest lane output in standby"),
     ("budget", "share_ring_v2i_pct", "%", "the noise budget's share of the V2I"),

@@ -189,7 +189,12 @@ en_bias, the band code kept, the exit through the bias's start and RING to the k
 and gives the integrator ref_ok, the fb-domain watchdog's view of the reference (rtl/README);
 the pump turns on within tens of ns at a wake and the model follows its measured turn-on;
 `make wake` runs the transistor loop's wake from standby against the model's (docs/design.md,
-the wake on the transistors), and bench kick_margin holds the start kicker's timer against
+the wake on the transistors), `make relock` holds the transistor loop's relock from standby to
+the same 3 us as the model's row at tt, ss and ss_cold (longrun/wake.toml, row
+relock_transistor, the project's own; not in CI: about 45 CPU-minutes a corner; its last
+figures in the open list's relock_transistor), bench osc_wake (row wake_creep, the project's
+own, at all five corners) holds the oscillator path's frequency after a wake to its settled
+one, and bench kick_margin holds the start kicker's timer against
 the slowest fb in operation. `make spacing-mc` runs the eight phases' mismatch
 over 100 fixed seeds and `make spacing-shares` splits the spread between the buffers and
 the ring (docs/design.md, the spacing row).
@@ -214,7 +219,7 @@ command checks.
 | pfd | `cells/pfd.sch`, `layout/pfd.tcl` | tri-state PFD of two kit flip-flops; complementary outputs made of like, delay-matched edges; a kit buffer in the reset path; drawn in Magic from the kit's standard cells, extracted for every bench that holds it |
 | cp, cp_amp | `cells/cp.sch`, `cells/cp_amp.sch` | current-steering pump, legs 8:4:2:1 units of 2.5 uA switched by the pump code and its enable; replica amplifier matches UP to DN (Fahim, section 3.4); a unity buffer holds the dummy node at vctrl; its bias and replica amplifier stay on while the enable is low, so that it turns on within tens of ns at a wake (the model follows its measured turn-on) |
 | lpf | `cells/lpf.sch` | R1 = 8.75 kOhm (rppd) with C1 = 51.2 pF, C2 = 1.50 pF (cap_cmim); transmission gate to vhold for the search |
-| v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current of 3.5 times the bias's unit; its floor mirror's gate through a 160 kHz RC (switched out while the ring is off), which keeps the bias block's noise out of the ring; its output mirror at L = 0.7 um for its flicker noise; its leg switches take the enable at its own supply's level |
+| v2i | `cells/v2i.sch` | source-degenerated NMOS V2I with a fixed floor current of 3.5 times the bias's unit; its floor mirror's gate through a 160 kHz RC of rppd and cap_cmim (switched out while the ring is off and for a few hundred ns after it starts, so that a wake starts the ring at its settled current), which keeps the bias block's noise out of the ring; its output mirror at L = 0.7 um for its flicker noise; its leg switches take the enable at its own supply's level |
 | ring_stage, band_bank | `cells/ring_stage.sch`, `cells/band_bank.sch` | pseudo-differential current-starved stage with weak cross-coupling; 5-bit binary cap_cmim bank with NMOS switches, and a minimum PMOS that holds each switched-off capacitor's bottom plate at its node |
 | ring | `spice/ring.spice`, `layout/ring.tcl` | four stages, eight banks, start-up holds; drawn in Magic on the kit's device generators, extracted for every bench that holds it |
 | ring_kick | `cells/ring_kick.sch` | start kicker between the logic's en_ring and the ring's en: a missing-edge timer on fb (two switched capacitors, so it times out alike whichever level fb stops at) that holds the ring for about 10 ns when fb has stopped for a few hundred ns while the divider counts, so that a ring that came up latched in its common-mode state starts again |
@@ -258,10 +263,13 @@ Needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
     make logic                   # the logic's bench around the model, and its reset test
     make start CORNER=ss_cold    # the oscillator path's start: supply ramps and a dip, the start kicker
     make wake CORNER=ss_cold N=12  # the transistor loop's wake from standby against the model's, edge by edge
+    make relock                  # the transistor loop's relock from standby at tt, ss and ss_cold, judged by signoff (not in CI)
     make flow                    # the logic through the stock OpenROAD flow: slack at slow and fast, routing violations
 
 `make loop`, `make model`, `make logic`, `make start` and `make wake` run their bench through `signoff sim` (not a
-sign-off) and print its figures; their run folders are `build/signoff/CONFIG.sim.BENCH/` (`urtide`, or `pvt` for `make start` and `make wake` at ss_cold and ff_hot). Bench wake has no row, so `signoff run` (and CI) leaves it out.
+sign-off) and print its figures; their run folders are `build/signoff/CONFIG.sim.BENCH/` (`urtide`, or `pvt` for `make start` and `make wake` at ss_cold and ff_hot). Bench wake has no row in signoff/, so `signoff run` (and CI) leaves it out; `make relock` runs it
+through longrun/wake.toml, whose row relock_transistor signoff judges (its run folder
+`build/signoff/wake/`).
 `.ci/run` prints at its end the usage table (`make usage`, `urtide/usage.py`): the CPU
 (user + system) and wall time of every bench run at every corner and in every fault run, as
 each run records them, against the bench's time-out, the CPU of each `signoff run` and of
@@ -324,5 +332,6 @@ for `make datasheet`.
 | `urtide/` | measurement code (crossings, phase error, lock, spur, power, phase spacing), the ring deck and its band rule, the blocks' runs for the model, the loop's equations, the noise budget, the ngspice runner, and the benches' usage records with CI's table of them |
 | `tests/` | tests of the project's own code; `tests/cases/` their inputs, `tests/faults/` the planted bugs |
 | `signoff/` | `urtide.toml`, `ring.toml` (benches, cells, faults), `pvt.toml` (the crossings ss_cold and ff_hot), `pfd.toml` (the drawn PFD, with its own rows), `*.limits.toml` (the specification's limits, locked), `pending` (open items) |
+| `longrun/` | `wake.toml`: the configuration of the runs too long for CI (the transistor loop's relock, `make relock`) |
 | `docs/` | `design.md` (the design narrative), `datasheet.md` (generated by `make datasheet`), `failures.md` (design failures: symptom, cause, fix) and the plots |
 | `build/` | everything generated (not committed) |

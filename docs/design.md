@@ -316,7 +316,12 @@ Where the spread comes from (scratch runs, `docs/failures.md`, the spacing row's
   spacing error from 1.2 to 0.8 ps at tt and from 1.8 to 1.3 ps at ss (`signoff sim
   signoff/urtide.toml ring_phases --corner C --samples 0`, abc82a6). A wire load draws no
   mismatch, so the 20 samples kept their draws: their largest went from 8.3 ps (sample 13) to
-  8.1 ps (sample 19).
+  8.1 ps (sample 19). The V2I's four devices of its filter's delayed release (cells/v2i.sch),
+  which come before the lanes in every deck, drew the samples anew: their largest is 7.6 ps
+  (sample 13; `signoff sim signoff/urtide.toml ring_phases --corner tt --samples 20`, the tree
+  after 548a528), under the project's 8 ps target on this draw, but not by the spread that
+  `make spacing-mc` gave over 100 samples on the tree before (8 of them over 8 ps; not rerun
+  on this one).
 
 Levers, ranked by the buffer's rising-edge sigma gained per mW of the eight buffers (the
 scratch deck of 120 copies, seed 7; power from the same deck):
@@ -340,27 +345,42 @@ power_target (5 mW) stays on the open list with the loop's figure.
 
 ## The wake on the transistors
 
-`make wake CORNER=ss_cold N=12` (bench wake, not in CI: a fresh clone of 6cc2b5e, 16.3
-CPU-minutes) runs the whole transistor loop from the logic's standby (STANDBY preset with the
-band code valid, both filter capacitors at vhold 0.5438 V, the reference running, the ring,
-pump and divider off) through WAKE, RELEASE and TRACK for 1.1 us after en_cp rises, and the
-loop model from the same state (model/pll_wake_tb.sv, the committed parameters with the pump's
-measured turn-on), in band 0. The phase error at each reference edge from the release
-(edge 0 = en_cp's rise; fb late is positive), in ns:
+`make relock` (longrun/wake.toml, bench wake at N = 12; not in CI, about 45 CPU-minutes a
+corner) runs the whole transistor loop from the logic's standby (the STANDBY preset with the
+band code valid, both filter capacitors at vhold, the reference running, the ring, pump and
+divider off) through WAKE, RELEASE and TRACK for 3.5 us after en_cp rises, and the loop model
+from the same state (model/pll_wake_tb.sv on the parameters measured afresh beside the run,
+the pump's turn-on and the ring's wake among them); signoff holds the transistors' relock, from
+the wake write's reference edge to the first edge from which the error stays under 50 ps, to
+the model row's 3 us (row relock_transistor, the project's own). The phase error at reference
+edges after the release (fb late positive), in ps, from the run of the tree after 548a528
+(`signoff run -j 3 longrun/wake.toml`, SIGNOFF PASS):
 
-| edge | 0 | 1 | 2 | 3 | 5 | 10 | 20 | 30 | 40 | 49 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| transistors | 10.81 | 13.98 | 15.05 | 14.63 | 11.89 | 6.61 | 5.45 | 3.48 | 2.06 | 1.25 |
-| model | 8.35 | 11.06 | 12.10 | 12.06 | 10.96 | 8.53 | 5.48 | 3.49 | 2.22 | 1.48 |
+| corner, band | | 0 | 0.1 us | 0.2 us | 0.5 us | 1 us | 1.5 us | 2 us | 2.5 us | 3 us | relock |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 5 | transistors | 6709 | 1408 | 74 | -164 | -33 | -3 | -5 | -3 | -2 | 0.98 us |
+| | model | 7410 | 3833 | 1886 | 589 | 145 | 35 | 8 | 1 | -1 | 1.46 us |
+| ss, 1 | transistors | 7967 | 237 | -2409 | -1535 | -534 | -190 | -85 | -44 | -27 | 2.50 us |
+| | model | 7267 | 1700 | -754 | -777 | -270 | -94 | -33 | -13 | -5 | 1.90 us |
+| ss_cold, 0 | transistors | 7929 | 10368 | 6189 | 4212 | 1370 | 435 | 132 | 38 | -2 | 2.42 us |
+| | model | 8570 | 12303 | 9746 | 5020 | 1619 | 521 | 165 | 49 | 11 | 2.58 us |
 
-Both start far from the reference: fb's first edge after the release comes 6 clk0 edges after
-en_div on the transistors against the model's 4.0 cycles (its div_first_cycles), and the ring
-runs about 2 % under the model's band curve just after its start; the largest difference,
-2.96 ns, is at edge 2, and from edge 20 on the two agree within 0.25 ns. locked rises at 0.74
-us in both; neither error is under 50 ps by the run's end (0.83 and 1.08 ns at 1.12 us), so
-the run shows the start of the relock, not its end (bench model's relock at ss_cold, 2.50 us,
-follows the model to its end). The same run with the model's pump on at once (the tree before
-the turn-on records) differed by up to 5.5 ns.
+Both start far from the reference: fb's first edge after the release comes 6.7 to 8.0 ns after
+the release edge (the release rule, rtl/README). `locked` rises 0.58 us after the write at tt
+and ss, 0.72 us at ss_cold (0.80 us in the model), while the error is still 0.1 to 4 ns. The
+two loops differ most in the first 0.2 us (up to 2.4 / 1.9 / 3.8 ns at tt / ss / ss_cold), where
+the transistors catch the phase sooner and, at ss, overshoot to -2.4 ns against the model's
+-0.8 ns; the relock is the tail of the filter's zero once the frequency is caught. At ss_cold
+the loop starts in band 0, 13.5 % slow at vhold (the search's end band for 600 MHz), the
+frequency error that sets the relock there.
+
+Bench osc_wake (row wake_creep, at all five corners) holds the ring's frequency after a wake
+to within 0.1 % of its settled one from 0.5 us on, where a creep would move with the V2I's
+1 us filter and the loop would track it with a standing error (cells/v2i.sch); what is left of
+the wake's step in its first hundreds of ns the model follows (its ringwake table, measured by
+bench model). Bench model's own relock (model/pll_relock_tb.sv:
+lock, 5 us of standby, wake) reads 1.12 / 2.16 / 2.48 us at tt / ss / ss_cold on the fresh
+sets of the same tree (`make model-params`).
 
 ## Results in detail
 

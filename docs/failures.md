@@ -694,3 +694,45 @@ or DN static, out held at 0.55 V, en rising from a 100 ps edge through 1 kOhm; g
   across it, MN2 alone 0.33 uA), the regulator 3.75 (the pass off still leaks 2.8 uA into MCO's
   gate current, vreg at 1.14 V), the pump 1.73, the PFD 1.49, the bias 0.29, the divider 0.20.
   The buffers and the regulator alone exceed 5 uW: the open list.
+
+## The V2I's floor at a wake (cells/v2i.sch, model/pll_model.sv; benches osc_wake, wake, model)
+
+Bench osc_wake's figures are those of its runs (`signoff sim signoff/urtide.toml osc_wake
+--corner C`, signoff/pvt.toml for ss_cold and ff_hot), on scratch copies of the tree for the cuts
+not kept; the frequency's deviation from the settled one, vctrl held at vhold.
+- **Relock from standby on the transistors took 2.96 / 3.78 / 3.62 us at tt / ss / ss_cold
+  against the model's 1.04 / 2.16 / 2.50 us** (the whole loop woken from the standby state at
+  N = 12 and run on until its error stayed under 50 ps; fb early by 60 ps to 1 ns for
+  microseconds after the frequency was caught). Cause: MRS, which shorts the V2I's filter
+  resistor RF in standby, opened at en's rise while MSF closed; MF's channel then formed from
+  its gate's charge, ibf stepped down by 5 to 8 mV and came back through RF and its capacitor
+  (1 us), and the loop tracked the ring's creep with a standing error. Bench osc_wake on that
+  cut at tt: -2.12 / -1.19 / -0.72 / -0.17 % at 20 ns / 0.5 / 1 / 2.9 us after en. The benches
+  had missed it: the model's ring ran its settled band curve from ring_start_s on, bench wake
+  compared within 0.25 ns over 1.1 us, and bench loop starts with the enables high.
+- **First fix, MRS released 250 ns after en by a ramp of its gate** (MRP, MRE, MRD from the bias
+  current, MCR 5/5 um): the step came back with the bias diode's time constant (45 ns at tt)
+  through MRS, but ibf was still 0.18 mV low at the release: -0.06 % at 0.5 us, -0.02 % at 2 us
+  at tt with lane 0's buffer alone. MCR 7/7 um, the release at about 0.5 us at tt: within
+  0.02 % from 0.5 us on at tt.
+- **With all eight buffers the ring drifted by -0.09 % from 0.5 to 2.9 us after any start**, a
+  wake or a start with the enables high and the ring kicked alike (the buffers' tails on the
+  bias's vbp line, whose trim loop settles over microseconds): not the V2I's. Bench osc_wake
+  loads the ring with lane 0's buffer and kit capacitors for the other inputs (the wake's own
+  deviation with one and with eight agreed within 0.1 % of the frequency over 0.5 us).
+- **At ff_hot the ring ran 0.11 % fast 200 to 500 ns after the release**, coming back over 1 us.
+  Cause: the filter capacitor, an NMOS gate capacitor, leaked 8 nA through RF at 105 C, so ibf sat
+  0.8 mV under ibias in operation, while the short held it at ibias. Fix: a cap_cmim of 10 pF
+  (CF, 6600 um2): within 0.03 % at ff_hot.
+- **At ss, MRS of 2/0.13 um was barely on** (1.14 V on its gate, 0.43 V with body effect on its
+  source: about 13 kohm), so ibf lagged ibias by 0.4 mV at the release: -0.095 % at 0.5 us. At
+  8 um its gate's fall after it had opened coupled onto CF through its overlap: -0.066 % at
+  2.9 us at ss_cold. Taken: 4 um, within 0.035 / 0.048 / 0.052 / 0.028 / 0.027 % from 0.5 to 2 us
+  at tt / ss / ff / ss_cold / ff_hot (row wake_creep, at most 0.1 %).
+- **What stays: the step's first hundreds of ns** (1.1 / 1.2 / 0.9 / 1.6 / 1.0 % slow 20 ns after
+  en, 0.49 / 0.65 / 0.34 / 0.66 / 0.42 % at TRACK). The model now follows it: bench model
+  measures the ring's frequency after en from the standby's operating point into the parameters'
+  ringwake table (urtide.blocks.ring_wake), and model/pll_model.sv scales the ring by it from the
+  ring's enable on (relock 1.12 / 2.16 / 1.38 / 2.48 / 1.22 us at tt / ss / ff / ss_cold / ff_hot
+  on the fresh sets of `make model-params`, against 1.04 / 2.16 / 1.38 / 2.50 / 1.18 in the
+  clean-clone CI of ed215e0).

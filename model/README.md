@@ -28,9 +28,13 @@ starts with `#` is a comment (the generated header is comments).
     turnon UP|DN T_S FRACTION    the pump's UP (DN) current T_S after en_cp rises, as a
                                  fraction of its steady value; points in rising time, the
                                  first at 0
+    ringwake T_S FRACTION        the ring's frequency T_S after its enable rises, as a
+                                 fraction of its settled frequency at the same band and
+                                 vctrl; points in rising time, the first after 0
     qnet CODE CHARGE_C           net charge into vctrl per reference cycle at aligned edges
 
-Every band and leg needs a point, some band three, and UP and DN a turn-on table each. A record outside this grammar, a number
+Every band and leg needs a point, some band three, UP and DN a turn-on table each, and the
+ring's wake a table. A record outside this grammar, a number
 that is not a whole decimal number (`7.5k`), a point out of order or a missing scalar stops
 both readers (tests/test_model.py holds them to the same garbled files).
 
@@ -43,6 +47,17 @@ the leg records give); a pump whose en_cp is high from time 0 is steady
 en's edge) or above 1 (the overshoot). The parameter check (`urtide.model.drift_pct`) compares
 the tables as the charge they miss against the steady current up to each time, over the
 tables' window, on the steady charge of that window (`urtide.model.turnon_drift`).
+
+The ring's wake table is measured in the search's band for 600 MHz at vhold, from the
+standby's operating point (the V2I, the ring and the buffers off, the bias on) with en
+rising, on the ring deck (`urtide.blocks.ring_wake`): each point the mean frequency over a
+few periods at its time after en, over the mean frequency at the run's end, where the V2I
+has settled (bench osc_wake bounds what is left after it). The model scales the ring's
+frequency by it from the time the ring's enable came (en_ring's rise with the bias up): the
+first point's fraction before it, linear between the points, 1 from the last point on; a ring
+on from time 0 is settled (`urtide.model.ringwake_fraction` is the same rule). The parameter
+check compares each fresh fraction with the committed table at its time, in % of the settled
+frequency.
 
 ## Starting the model for a phase step
 

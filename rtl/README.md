@@ -186,11 +186,14 @@ In short: fb's 5-bit Gray count is sampled on clk_ref's falling edge (exact at l
 fb's edges sit on the rising edges) and re-timed on its rising edge; each step counts a
 window of 64 reference cycles and keeps its bit when the count exceeds 64 (the ring is too
 fast; code 0 is the fastest band). Wrong decisions can only fall within 1/64 = 1.6 % above
-the target, under the smallest band step of the table (at its slow end, in the committed
-model parameters). After the five steps a sixth count (NEAR) takes the other band of the
-last pair (k, k + 1) and keeps the one whose count is nearer 64: the loop is released in the
-band that runs nearer the target at vhold (the wake starts there too). Search: 6 × 68
-cycles = 8.2 us.
+the target; the smallest band step of the table, at its slow end (bands 29 to 31 at vhold in
+the committed model parameters), is 1.64 % at tt, 1.72 % at ss, 1.73 % at ss_cold, 1.52 % at
+ff and 1.53 % at ff_hot, under the detector's 1.6 % at ff and ff_hot (Window W below). After
+the five steps a sixth count (NEAR) takes the other band of the last pair (k, k + 1) and
+keeps the one whose count is nearer 64: the loop is released in the band of that pair that
+runs nearer the target at vhold (the wake starts there too), or in an end band where the
+search ended there (600 MHz at ss_cold: band 0, 13.5 % slow at vhold; 400 MHz at ff_hot:
+band 31, 8.9 % fast). Search: 6 × 68 cycles = 8.2 us.
 
 ### Frequency detector
 
@@ -207,11 +210,13 @@ within one.
 Window W = WINDOW_CYCLES = 64. A step decides "too fast" when the sum exceeds W. That is
 certain when fb is faster than the reference, and a "too slow" decision is certain when fb
 is slower than (W + 1)/W of it: the only wrong decisions fall within 1/W = 1.6 % above the
-target, under the smallest band step of the table (2.3 % at ff, 2.4 % at tt and ss, at its
-high-code, slow end, between the bands' frequencies at vhold in the committed model
-parameters), so the search ends at most one band from the code that an exact count would
-give. W = 32 (3.1 %) would not be under the smallest step; W = 128 would double the search
-time for no band that needs it.
+target. The smallest band step of the table, at its high-code, slow end (bands 29 to 31,
+between the bands' frequencies at vhold in the committed model parameters), is 1.64 % at tt,
+1.72 % at ss and 1.73 % at ss_cold, over 1/W, so there the search ends at most one band from
+the code that an exact count would give; at ff (1.52 %) and ff_hot (1.53 %) it is under 1/W,
+two adjacent bands of the slow end can both fall inside it, and the binary steps can end two
+bands from that code, of which NEAR then moves one. W = 32 (3.1 %) would be over every band
+step of the table at every corner; W = 128 would double the search time.
 
 Search time: 5 steps of SETTLE_CYCLES (4) + W cycles = 340 reference cycles, 6.8 us, plus
 the sixth count of 68 cycles (NEAR, or VERIFY when the code is 0). Fahim, *Clock Generators
@@ -342,13 +347,17 @@ Wake (standby = 0) with a valid code (a finished search, or a band written by so
 WAKE starts the ring with the pump off and the filter still held for 2 cycles, RELEASE
 releases the hold for one more, and TRACK switches the pump and the divider on at the same
 rising edge (the release rule above): the loop starts from vhold in the kept band, as after a
-search, and needs no search; the kept band runs within a band step of the target at vhold.
+search, and needs no search; the kept band runs within a band step of the target at vhold,
+except where the search ended in an end band (600 MHz at ss_cold: band 0, 13.5 % slow; 400 MHz
+at ff_hot: band 31, 8.9 % fast), from where the loop and every wake start that far off.
 Without a valid code, wake runs the whole search from RING. The relock figure holds for a
 standby of any length (the filter is held at vhold throughout; the bias stays on); the
 README's results give it (bench model at N = 12, after 5 us and after a standby long enough
 to settle), and the logic bench prints its wakes after 1 us. Bench wake (`make wake`) runs the
 wake on the transistors from the standby state (the filter at vhold, the reference running)
-beside the model's wake from the same state, edge by edge (benches/wake.py).
+beside the model's wake from the same state, edge by edge (benches/wake.py), and `make relock`
+holds that wake's relock to the same 3 us at tt, ss and ss_cold (longrun/wake.toml; docs/design.md,
+the wake on the transistors).
 
 ## Power-down
 

@@ -102,6 +102,9 @@ Written for tests/test_ldo.py (urtide/ldo.py, the helpers of bench ldo_loop):
 
 Written for tests/test_model.py (the loop model, model/pll_model.sv):
 
+- `pll_model_ringwake_tb.sv`: the model in band 10 at vhold with the pump off, the ring and
+  the divider enabled at 100 ns (or from time 0); the test reads the fb edges that it prints
+  against a wake table with a known phase (typed in the test).
 - `pll_model_turnon_tb.sv`: the model at pump code 12 with one command held set (UP from one
   reference edge with fb stopped, or DN from fb's first edge with no reference edge) and
   en_cp on from 50 to 350 ns (or from time 0), then 1 us for the filter to settle; it prints
