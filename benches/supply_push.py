@@ -191,7 +191,13 @@ def dc_run(env, band, vctrl, vdd, mode, folder, name, num):
     margin = 1.1 if mode == "direct" else 1.3
     ctl = ring.control_head() + ring.run_block("dc", f"{F_OUT:.6e}", margin, acc, 1.1) + \
         ring.control_tail()
-    log = run("\n".join(with_options(head, options) + ctl) + "\n", folder, name=name)
+    # noopiter: each DC point's operating point by gmin stepping from the start, as bench
+    # standby's decks take theirs (the first plain Newton attempt of the regulated mode's run
+    # at the nominal supply met a singular matrix at ss_cold, check nodes xosc.vreg and
+    # vsense#branch, before gmin stepping solved it: the clean-clone CI of 23be276, a warning
+    # that the runner fails; with noopiter that deck ran without one)
+    log = run("\n".join(with_options(head, options + " noopiter") + ctl) + "\n", folder,
+              name=name)
     return ring.parse(log, ["dc"], acc.nper, acc.settle_tol)["dc"]["f"]
 
 

@@ -139,7 +139,13 @@ REF_L_DBC = ((1e4, -140.0), (1e5, -150.0), (1e9, -150.0))
 DIV_STAGES = 12                  # gate stages of the fb edge's path (an estimate, see above)
 FOM_BOUND_DB = 165.0
 
-NOISE_OPTIONS = ".options method=trap"    # no KLU: it breaks .noise
+# No KLU: it breaks .noise. rshunt 1e12 ohm, every node to ground, as in the ring deck
+# (urtide.ring.OPTIONS): the operating point of the V2I's noise deck at ff_hot passed through a
+# singular matrix at the bias's rppd inner node n.xbias.xrh1.nr1#i2 before gmin stepping solved
+# it (the clean-clone CI of 23be276, a warning that the runner fails); with the shunt the deck
+# ran without one, and its output noise vectors, of the same names, moved by under 2e-6 of
+# themselves (a scratch rerun of that deck).
+NOISE_OPTIONS = ".options method=trap rshunt=1e12"
 
 
 class NoiseError(ValueError):
