@@ -11,7 +11,7 @@ fixed floor of 70 uA, so the ring never stops. MB's source goes through MSB, alw
 switch (gate at vdd), two units as MB has two, and MSF is seven as MF is seven: both sources sit at the same
 drop, so the floor is 3.5 x ibias. MV with rppd RV in its source adds (vctrl - Vgs(MV))/RV, growing over the window 0.35 .. 0.80 V.
 Both sink from the PMOS diode MPD (node pd), mirrored 1:6 by MPO into iout.
-Bias filter: MF's gate (ibf) is MB's gate (ibias) through RF with MCF to vss, a low-pass at about
+Bias filter: MF's gate (ibf) is MB's gate (ibias) through RF with CF to vss, a low-pass at about
 160 kHz, so the bias block's current noise and MB's own, multiplied by 21 into the ring, are cut
 above it, where the loop no longer suppresses the ring's noise (bench budget, schematic ring: the
 bias through the V2I was 75 % of the jitter estimate, 18.4 ps at tt, before any filter; bench model
@@ -36,8 +36,8 @@ microseconds. MRS's gate enr is an inverter of eni: its pull-up MRP (PMOS 0.5/0.
 MRS at once when en falls; its pull-down, the switch MRE (NMOS 0.5/0.13 um) over MRD (NMOS 0.15/2 um, gate ibias: a
 copy of MB at 1/53 of its current, 0.4 uA at tt), ramps the gate capacitor MCR (NMOS 7/7 um, about 0.6 pF) down,
 0.76 mV/ns at tt, 0.32 at ss_cold, 1.5 at ff_hot, so MRS opens as enr passes ibias + Vt: enr is at ibias + 0.4 V
-about 0.52 / 0.46 / 0.92 / 0.33 us after en at tt / ss / ss_cold / ff_hot (the ramp follows the bias current, as MB's
-time constant does). MRS's width weighs what the release leaves: the ibf that MRS has not yet brought to ibias
+about 0.52 / 0.46 / 0.92 / 0.33 us after en at tt / ss / ss_cold / ff_hot (scratch runs of bench osc_wake with MRS at
+8 um; the ramp follows the bias current, as MB's time constant does). MRS's width weighs what the release leaves: the ibf that MRS has not yet brought to ibias
 (at 2 um its on-resistance at ss, with 1.14 V on its gate and 0.43 V and the body effect on its source, is about
 13 kohm, which leaves ibf 0.4 mV low at the release) against its gate's fall after it has opened, coupled onto CF
 through its overlap (at 8 um ibf ends 0.15 mV low, the ring 0.066 % slow 2.9 us after en at ss_cold; scratch runs
