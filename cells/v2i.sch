@@ -79,8 +79,9 @@ bench v2i_window, `signoff sim signoff/urtide.toml v2i_window --corner tt`, the 
 iout at vctrl 0.80 V falls by 1.7 % from vring 0.85 to 0.90 V and by 3.4 % from 0.90 to 0.95 V, and the ring
 sits at 0.958 V there (v2i_window at ss). At ss_cold (1.14 V, -20 C) the ring sits at 0.933 V at the window's
 top, 0.207 V under vdd, and iout falls by 2.2 % from vring 0.90 to 0.95 V (v2i_window, signoff/pvt.toml). The
-noise budget with this mirror: rj 7.9 / 8.7 / 7.0 / 9.8 / 6.3 ps at tt / ss / ff / ss_cold / ff_hot (bench
-model), under the stretch row's 10 ps at all five, so the mirror was not lengthened again.
+noise budget with this mirror: rj 7.4 / 7.7 / 7.2 / 8.6 / 6.3 ps at tt / ss / ff / ss_cold / ff_hot (bench
+budget, the clean-clone CI of a378526, with CF a MIM), under the stretch row's 10 ps at all five, so the mirror
+was not lengthened again.
 L = 0.7 um, twice the 0.35 um of the cut before at the same W/L (the same current density and headroom): four
 times the gate area, a quarter of the mirror's flicker noise, which was about 78 % of the jitter estimate (bench
 model's noise budget); the pd pole lands at iout/vctrl's 3 dB bandwidth of 70 MHz (tt) and 60 MHz (ss), 18

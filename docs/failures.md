@@ -723,7 +723,12 @@ not kept; the frequency's deviation from the settled one, vctrl held at vhold.
 - **At ff_hot the ring ran 0.11 % fast 200 to 500 ns after the release**, coming back over 1 us.
   Cause: the filter capacitor, an NMOS gate capacitor, leaked 8 nA through RF at 105 C, so ibf sat
   0.8 mV under ibias in operation, while the short held it at ibias. Fix: a cap_cmim of 10 pF
-  (CF, 6600 um2): within 0.03 % at ff_hot.
+  (CF, 6600 um2): within 0.03 % at ff_hot. The noise budget moved with it (bench budget, the
+  clean-clone CIs of ed215e0 and a378526): the bias block's share through the V2I 18.0 / 18.2 /
+  17.2 % to 15.5 / 14.1 / 13.0 % at tt / ss / ss_cold (18.4 and 19.8 % at ff and ff_hot, unmoved),
+  rj 7.7 / 8.1 / 9.2 to 7.4 / 7.7 / 8.6 ps; a MOS gate capacitor holds less as its gate nears
+  threshold, as at the slow corners, so its filter's corner rose there (a reading of the
+  device, not simulated apart).
 - **At ss, MRS of 2/0.13 um was barely on** (1.14 V on its gate, 0.43 V with body effect on its
   source: about 13 kohm), so ibf lagged ibias by 0.4 mV at the release: -0.095 % at 0.5 us. At
   8 um its gate's fall after it had opened coupled onto CF through its overlap: -0.066 % at
