@@ -26,7 +26,9 @@ frequency over the first 0.5 us (scratch runs of this bench at tt on 3 us, 2026-
     slow node at its operating level), the ring kicked (.ic), SETTLED_SKIP_S skipped and
     SETTLED_PERIODS periods measured.
 Both with the loop deck's tolerances (urtide.ring.NUMERICS) and at most 1 / STEPS of the
-period that the committed set gives for the band at vhold.
+period that the committed set gives for the band at vhold; URTIDE_OSC_WAKE_CONVERGENCE=1
+runs both with twice the steps and every tolerance halved (NUMERICS.halved()), the
+convergence run that the printed digits rest on (signoff/urtide.toml's comment).
 
 The frequency of the wake run at each offset of OFFSETS_S after en's 50 % crossing is the
 mean over the WINDOW_PERIODS whole periods after it (urtide.measure.window_frequencies, on
@@ -78,9 +80,18 @@ IBF = "v(xosc.xv2i.ibf)"
 WAVES = ["v(ph0)", "v(ph4)", "v(en)", IBF]
 
 
+def numerics():
+    """(steps a period, the .options line): the bench's, or with
+    URTIDE_OSC_WAKE_CONVERGENCE=1 twice the steps and the tolerances halved."""
+    if bench.flag("URTIDE_OSC_WAKE_CONVERGENCE") == "1":
+        return 2 * STEPS, rdeck.NUMERICS.halved().options()
+    return STEPS, rdeck.NUMERICS.options()
+
+
 def deck(env, band, vhold, f_guess, wake):
     """The ring deck at band and vhold; wake: en low in the operating point and rising at
     EN_RISE_S, no kick, RUN_S after it; else en high and kicked, the settled run."""
+    steps, options = numerics()
     vdd = env["vdd"]
     head = rdeck.deck_at(env, band, vhold, "wake" if wake else "settled")
     if head.count(rdeck.OSC_LANES) != 1:
@@ -104,12 +115,14 @@ def deck(env, band, vhold, f_guess, wake):
         tstop = EN_RISE_S + RUN_S
     else:
         tstop = SETTLED_SKIP_S + (SETTLED_PERIODS + 2) * 1.3 / f_guess
-    tmax = 1.0 / (STEPS * 1.3 * f_guess)
+    tmax = 1.0 / (steps * 1.3 * f_guess)
     wave = "wake.txt" if wake else "settled.txt"
     ctl = [".control", "set num_threads=1", "save " + " ".join(WAVES),
            f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}", "set wr_singlescale", "set wr_vecnames",
            f"wrdata {wave} " + " ".join(WAVES), "echo urtide_done", ".endc", ".end"]
-    return text.replace(rdeck.OPTIONS + "\n", rdeck.NUMERICS.options() + "\n", 1) + \
+    if text.count(rdeck.OPTIONS + "\n") != 1:
+        raise SpiceError("the ring deck's options line is not found once")
+    return text.replace(rdeck.OPTIONS + "\n", options + "\n", 1) + \
         "\n".join(ctl) + "\n", wave
 
 
@@ -149,8 +162,8 @@ def main(argv):
     creep, _ = largest_deviation(late, f_set)
     k = int(abs(tw - (t_en[0] + TRACK_OFFSET_S)).argmin())
     out = [("osc_wake_band", str(band)), ("osc_wake_vhold_v", f"{vhold:.4f}"),
-           ("osc_wake_f_settled_mhz", f"{f_set / 1e6:.2f}")]
-    out += [(f"osc_wake_dev_{round(o * 1e9):04d}ns_pct", f"{100 * d:.3f}") for o, d in devs]
+           ("osc_wake_f_settled_mhz", f"{f_set / 1e6:.0f}")]
+    out += [(f"osc_wake_dev_{round(o * 1e9):04d}ns_pct", f"{100 * d:.2f}") for o, d in devs]
     out += [("osc_wake_ibf_dev_mv", f"{1e3 * (ww[IBF][k] - ibf_set):.2f}"),
             ("osc_wake_creep_pct", f"{100 * creep:.3f}")]
     bench.print_figures(out)

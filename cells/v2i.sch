@@ -26,10 +26,9 @@ low and for a few hundred ns after it rises: at start-up (the logic's BIAS wait,
 a wake's first hundreds of ns ibf follows ibias, so the 1 us time constant holds back neither a start nor a wake.
 The wake: at en's rise MSF closes and MF's channel forms from its gate's charge, so ibf and ibias step down
 together by 5 to 7 mV and come back with the bias diode MB's time constant on CF, about 45 ns at tt and 75 ns at
-ss_cold: the ring runs 1.1 / 1.2 / 0.9 / 1.6 / 1.0 % slow 20 ns after en, 0.49 / 0.65 / 0.34 / 0.66 / 0.42 % at
-TRACK (60 ns) and 0.06 / 0.15 / 0.03 / 0.12 / 0.04 % at 200 ns at tt / ss / ff / ss_cold / ff_hot (bench osc_wake,
-`signoff sim signoff/urtide.toml osc_wake --corner C`, signoff/pvt.toml for ss_cold and ff_hot, the tree after
-548a528: the search's band for 600 MHz at vhold, vctrl held); the loop model follows that wake as measured
+ss_cold: the ring runs 1.1 / 1.2 / 0.9 / 1.6 / 1.0 % slow 20 ns after en, 0.49 / 0.65 / 0.34 / 0.67 / 0.42 % at
+TRACK (60 ns) and 0.06 / 0.15 / 0.03 / 0.12 / 0.04 % at 200 ns at tt / ss / ff / ss_cold / ff_hot (bench osc_wake
+in the clean-clone CI of a378526: the search's band for 600 MHz at vhold, vctrl held); the loop model follows that wake as measured
 (urtide.blocks.ring_wake). Released at en, MRS would leave ibf to come back through RF CF instead (the ring 2.1 %
 slow 20 ns after en at tt and still 0.7 % at 1 us), a creep that the loop tracks with a standing error for
 microseconds. MRS's gate enr is an inverter of eni: its pull-up MRP (PMOS 0.5/0.13 um) closes
@@ -41,9 +40,9 @@ about 0.52 / 0.46 / 0.92 / 0.33 us after en at tt / ss / ss_cold / ff_hot (scrat
 (at 2 um its on-resistance at ss, with 1.14 V on its gate and 0.43 V and the body effect on its source, is about
 13 kohm, which leaves ibf 0.4 mV low at the release) against its gate's fall after it has opened, coupled onto CF
 through its overlap (at 8 um ibf ends 0.15 mV low, the ring 0.066 % slow 2.9 us after en at ss_cold; scratch runs
-of bench osc_wake); at 4 um the ring stays within 0.035 / 0.048 / 0.052 / 0.028 / 0.027 % of its settled frequency
+of bench osc_wake); at 4 um the ring stays within 0.037 / 0.048 / 0.052 / 0.031 / 0.027 % of its settled frequency
 from 500 ns to 2 us after en at tt / ss / ff / ss_cold / ff_hot (bench osc_wake's osc_wake_creep_pct, row
-wake_creep). No static current: in standby MRE is
+wake_creep, in that CI). No static current: in standby MRE is
 off, in operation enr sits at 0 V.
 en low: MSF and MSV open the two legs at their sources and MPEN pulls pd to vdd, so iout is off
 (ibias keeps flowing in MB through MSB: the bias block stays on in standby).

@@ -318,8 +318,7 @@ Where the spread comes from (scratch runs, `docs/failures.md`, the spacing row's
   mismatch, so the 20 samples kept their draws: their largest went from 8.3 ps (sample 13) to
   8.1 ps (sample 19). The V2I's four devices of its filter's delayed release (cells/v2i.sch),
   which come before the lanes in every deck, drew the samples anew: their largest is 7.6 ps
-  (sample 13; `signoff sim signoff/urtide.toml ring_phases --corner tt --samples 20`, the tree
-  after 548a528), under the project's 8 ps target on this draw, but not by the spread that
+  (sample 13; the clean-clone CI of a378526), under the project's 8 ps target on this draw, but not by the spread that
   `make spacing-mc` gave over 100 samples on the tree before (8 of them over 8 ps; not rerun
   on this one).
 
@@ -353,7 +352,7 @@ from the same state (model/pll_wake_tb.sv on the parameters measured afresh besi
 the pump's turn-on and the ring's wake among them); signoff holds the transistors' relock, from
 the wake write's reference edge to the first edge from which the error stays under 50 ps, to
 the model row's 3 us (row relock_transistor, the project's own). The phase error at reference
-edges after the release (fb late positive), in ps, from the run of the tree after 548a528
+edges after the release (fb late positive), in ps, from the run of the tree of 23be276
 (`signoff run -j 3 longrun/wake.toml`, SIGNOFF PASS):
 
 | corner, band | | 0 | 0.1 us | 0.2 us | 0.5 us | 1 us | 1.5 us | 2 us | 2.5 us | 3 us | relock |

@@ -732,10 +732,10 @@ not kept; the frequency's deviation from the settled one, vctrl held at vhold.
 - **At ss, MRS of 2/0.13 um was barely on** (1.14 V on its gate, 0.43 V with body effect on its
   source: about 13 kohm), so ibf lagged ibias by 0.4 mV at the release: -0.095 % at 0.5 us. At
   8 um its gate's fall after it had opened coupled onto CF through its overlap: -0.066 % at
-  2.9 us at ss_cold. Taken: 4 um, within 0.035 / 0.048 / 0.052 / 0.028 / 0.027 % from 0.5 to 2 us
-  at tt / ss / ff / ss_cold / ff_hot (row wake_creep, at most 0.1 %).
+  2.9 us at ss_cold. Taken: 4 um, within 0.037 / 0.048 / 0.052 / 0.031 / 0.027 % from 0.5 to 2 us
+  at tt / ss / ff / ss_cold / ff_hot (row wake_creep, at most 0.1 %; the clean-clone CI of a378526).
 - **What stays: the step's first hundreds of ns** (1.1 / 1.2 / 0.9 / 1.6 / 1.0 % slow 20 ns after
-  en, 0.49 / 0.65 / 0.34 / 0.66 / 0.42 % at TRACK). The model now follows it: bench model
+  en, 0.49 / 0.65 / 0.34 / 0.67 / 0.42 % at TRACK, in that CI). The model now follows it: bench model
   measures the ring's frequency after en from the standby's operating point into the parameters'
   ringwake table (urtide.blocks.ring_wake), and model/pll_model.sv scales the ring by it from the
   ring's enable on (relock 1.12 / 2.16 / 1.38 / 2.48 / 1.22 us at tt / ss / ff / ss_cold / ff_hot
