@@ -34,7 +34,8 @@ SIGNOFF_NDIV fails), each a function of its own that returns what the next needs
     corner what the model's step response reads (urtide.params.measure_for_step: the
     scalars, the pump's legs and net charge as bench model measures them, and the preset
     band at vhold and over the window; the other 31 bands, which a step in one band never
-    reads, are the committed set's, and the written set says so), then the pump's zero
+    reads, are the committed set's, and so are the ring's start and wake, which a step with
+    the ring on from time 0 never reads, and the written set says so), then the pump's zero
     offset (urtide.blocks.pump_offset: bench pfd_cp_offset's deck with the filter at the
     preset vctrl: the input offset at which the net charge per reference cycle is zero).
     urtide.measure.loop_figures gives, over the last WINDOW_CYCLES cycles:
@@ -343,18 +344,20 @@ def closed_loop(env, bits, ndiv, st, folder, name, cycles, num=ring.NUMERICS, ri
 
 # ---------------------------------------------------------------- 5. the model
 
-def model_parameters(env, folder, band, command=None):
+def model_parameters(env, folder, band, command=None, ring_wake=False):
     """The model's parameters that its step response in band reads, measured afresh at
     this corner (urtide.params.measure_for_step: every scalar, leg and net charge,
     and band at vhold and over the window, one ngspice run at a time; the other bands,
-    which the step never reads, the committed set's), written to folder/params_CORNER.txt
-    with a header that names command (default this bench's); returns that path and the
-    set."""
+    which the step never reads, the committed set's, and so are the ring's start and wake
+    unless ring_wake: bench wake's model starts the ring, this bench's step does not),
+    written to folder/params_CORNER.txt with a header that names command (default this
+    bench's); returns that path and the set."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = env["SIGNOFF_CORNER"]
     committed = model.read_params(model.PARAMS_DIR / f"{corner}.txt")
-    p, info = params.measure_for_step(env, folder / "blocks", committed, band)
+    p, info = params.measure_for_step(env, folder / "blocks", committed, band,
+                                      ring_wake=ring_wake)
     path = folder / f"params_{corner}.txt"
     command = command or f"signoff sim signoff/urtide.toml loop --corner {corner}"
     path.write_text(model.format_params(p, params.header(env, info, command)))

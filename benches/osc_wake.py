@@ -9,9 +9,10 @@ direct mode, the V2I, the drawn ring from signoff's extraction) with the lanes a
 ring_start loads the ring (the harness's osc_lane0: lane 0's phase buffer with its lane
 load and the divider's input, each phase's wire, and a kit capacitor for each other buffer
 input), in the band that the logic's search chooses for 600 MHz (N = 12) on the corner's
-committed model parameters (urtide.preset.search_band), with vctrl held at the bias block's
-vhold through the filter's hold switch at the corner (urtide.blocks.hold_values), through
-1 kohm with 1 pF, as the filter holds it through a standby and the wake's WAKE and RELEASE.
+committed model parameters (urtide.preset.search_band), with vctrl held at vhold, as the
+filter holds it through a standby and the wake's WAKE and RELEASE: the bias block's vhold
+through the filter's hold switch at the corner (urtide.blocks.hold_values, an operating
+point), given by the deck's source through its 1 kohm with 1 pF.
 One buffer, not eight: eight cost 2.2 times the CPU, and after any start of the ring they
 move its frequency by themselves: a run with all eight, started with en high and the ring
 kicked, drifted by -0.09 % from 0.5 to 2.9 us at tt (their tails on the bias's vbp line,
@@ -63,7 +64,6 @@ from pathlib import Path
 from urtide import bench, blocks, model, preset
 from urtide import ring as rdeck
 from urtide.measure import crossings, largest_deviation, window_frequencies
-from urtide.spec import LANE_LOAD
 from urtide.spice import SpiceError, read_wrdata, run
 
 FOUT = 600e6                 # the relock's target (N = 12, the relock rows' N)
@@ -97,9 +97,7 @@ def deck(env, band, vhold, f_guess, wake):
     if head.count(rdeck.OSC_LANES) != 1:
         raise SpiceError("the ring deck's lanes are not found once")
     k = head.index(rdeck.OSC_LANES)
-    head[k:k + 1] = [f".param lane_load={LANE_LOAD}",
-                     f"xlane0 {rdeck.PHASES} clk0 vbp en vdd 0 osc_lane0",
-                     "* the divider's input on lane 0, as in osc_lanes",
+    head[k:k + 1] = [*rdeck.lane0_lines(), "* the divider's input on lane 0, as in osc_lanes",
                      "cld clk0 0 10f"]
     text = "\n".join(head) + "\n"
     if wake:

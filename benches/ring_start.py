@@ -73,7 +73,7 @@ from dataclasses import dataclass
 
 from urtide import bench, ring
 from urtide.measure import start_figures
-from urtide.spec import LANE_LOAD, NDIV   # lane 0's load (as in osc_lanes), the divider's N
+from urtide.spec import NDIV   # the divider's N
 from urtide.spice import KIT_CELLS, ROOT, SpiceError, corner_includes, read_wrdata, run
 
 EN_DELAY = 100e-9        # en low: it rises this long after the ramp's end
@@ -279,8 +279,7 @@ def deck(env, case, tstep=TSTEP):
         "* lane 0's phase buffer with its lane load and dclk wire, clocking the divider; each",
         "* phase's wire to its buffers; the other buffer inputs, the ring deck's kit-capacitor",
         "* stand-in (spice/ring_harness.spice's osc_lane0)",
-        f".param lane_load={LANE_LOAD}",
-        f"xlane0 {ring.PHASES} clk0 vbp en vdd 0 osc_lane0",
+        *ring.lane0_lines(),
         "* divider on lane 0 (N = 12), fb driver and the start kicker, as in spice/pll.spice",
         *[f"vs{b} s{b} 0 {vdd if (s >> b) & 1 else 0.0}" for b in range(3)],
         "xdiv clk0 s2 s1 s0 en fb_div vdd 0 divider",

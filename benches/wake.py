@@ -26,7 +26,8 @@ model holds the direct mode's ring; SIGNOFF_MODE = 1 fails).
     50 ps after it, at tt, ss and ss_cold. Beside it (a second ngspice run at a
     time), bench loop's model_parameters(): the model's parameters measured afresh at the
     corner in the band (the scalars, vhold among them, the pump's legs and net charge, the
-    band at vhold and over the window, the ring's start and the divider's timing).
+    band at vhold and over the window, the ring's start and its wake table after en, and
+    the divider's timing).
  4. The model's wake from the same state: urtide.logic.sv_wake, model/pll_wake_tb.sv in
     Icarus: pll_ctrl_cosim built with the same standby preset and WAKE_EDGE around the loop
     model on the fresh parameters, both of the model's capacitors at the same vhold, the
@@ -180,7 +181,8 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_run = ex.submit(loop.closed_loop, env, bits, ndiv, st, folder, "wake", CYCLES, num,
                           ring_kick=False, waves=WAVES)
-        f_par = ex.submit(loop.model_parameters, env, folder / "model", band, command)
+        f_par = ex.submit(loop.model_parameters, env, folder / "model", band, command,
+                          ring_wake=True)
         w = f_run.result()
         params_path, p = f_par.result()
     if abs(p.scalars["vhold_v"] - vhold) > 1e-6:

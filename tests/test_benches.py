@@ -354,7 +354,7 @@ def test_ring_start_deck_places_the_core_and_stops_at_decisions():
     # the specification's lane load as the deck's .param
     assert [ln.split()[-1] for ln in lines if ln.split()[-1:] in (["osc_lane0"], ["phase_buf"])] \
         == ["osc_lane0"]
-    assert f".param lane_load={rs.LANE_LOAD}" in lines
+    assert f".param lane_load={LANE_LOAD}" in lines
     assert f"stop when time > {t_up + rs.CHECK_STEP:.6e}" in lines
     assert "echo early_end $&decided" in lines
 

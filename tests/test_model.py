@@ -1163,7 +1163,10 @@ def test_step_set_header_says_which_bands_are_copied_and_install_refuses_it(tmp_
     assert "urtide/params.py (measure_for_step)" in head[1]
     assert "the ring's extracted layout" in head[3]
     assert params.COPIED_MARK in head[4] and "band 3, measured afresh" in head[4]
-    assert "bands 0, 1, 2, 4," in head[4]
+    assert "bands 0, 1, 2, 4," in head[4] and "ringwake" not in head[4]
+    # a step whose ring's start and wake are the committed set's says so too
+    head_w = params.header(env, dict(info, copied_wake=True), "signoff sim ... loop")
+    assert "ring_start_s and the ringwake table" in head_w[4]
     # a step comparison's set is never installed as a corner's set
     p = model.read_params(model.PARAMS_DIR / "tt.txt")
     src = tmp_path / "params_tt.txt"
@@ -1190,3 +1193,21 @@ def test_step_start_adds_the_offset_to_the_lock_point():
         st = model.step_start(p, 10, 12, 12, 300e-12, vctrl_offset_v=off)
         assert st["vctrl_v"] == pytest.approx(0.55 + off, abs=1e-9)
         assert (st["band"], st["ndiv"], st["code"], st["initial_error_s"]) == (10, 12, 12, 300e-12)
+
+
+def test_step_set_takes_the_ring_wake_given_instead_of_its_run(tmp_path):
+    # _timing_runs with a wake given runs no ring deck for it: the figures come back as
+    # given (the step stand-in records each run by name and runs none)
+    calls = []
+
+    def step(name, fn):
+        calls.append(name)
+        return {"pfd_pump": (0.0, 0.0), "ring_wake": (0.0, [])}.get(name)
+
+    given = (7e-9, [(1.5e-8, 0.97), (3e-7, 1.0)])
+    (start, wake), codes, _, _, _ = params._timing_runs(None, tmp_path, step, 3, 0.55, (8, 12),
+                                                        given)
+    assert (start, wake) == given and codes == [8, 12]
+    assert calls == ["pfd_pump", "divider"]
+    params._timing_runs(None, tmp_path, step, 3, 0.55, (8, 12))
+    assert calls[2] == "ring_wake"

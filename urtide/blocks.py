@@ -75,7 +75,11 @@ def _check(cond, msg):
 # period. The V2I's floor gate starts a few mV low at every wake (its floor device's channel
 # forms from that node's charge) and comes back with the bias diode's time constant, about
 # 45 ns at tt and 75 ns at ss_cold, before its filter resistor's short is released
-# (cells/v2i.sch); 320 ns is four of ss_cold's time constants after the table's last point.
+# (cells/v2i.sch). The settled frequency is the run's own end, its last 16 periods about 290
+# to 320 ns after en, where bench osc_wake (its offsets of 200 and 500 ns) finds the ring
+# within about 0.1 % of its settled frequency at ss and ss_cold and 0.05 % at the others: the
+# table's fractions are that much high at most, the model's ring that much nearer its
+# settled frequency than the ring in the first 320 ns.
 WAKE_RUN_S = 320e-9
 START_STEPS = 25
 # The table's points: the window of WAKE_WINDOW periods from crossing START_K0 (the first

@@ -86,11 +86,15 @@ def _scalar_runs(env, folder, step):
     return hold, lpf, (legs, turnon)
 
 
-def _timing_runs(env, folder, step, band, vhold, qnet_codes):
+def _timing_runs(env, folder, step, band, vhold, qnet_codes, ring_wake=None):
     """The ring's start and wake in band, the PFD's overlap and net charges at qnet_codes
     (one or two codes of 1..15) and the divider's timing: ((start_s, wake table), codes,
-    overlap, q, div)."""
-    start_s, wake = step("ring_wake", lambda: blocks.ring_wake(env, band, vhold, folder))
+    overlap, q, div). ring_wake: (start_s, wake table) to take in place of the ring's wake
+    run (None: measured)."""
+    if ring_wake is None:
+        start_s, wake = step("ring_wake", lambda: blocks.ring_wake(env, band, vhold, folder))
+    else:
+        start_s, wake = ring_wake
     codes = sorted(set(int(c) for c in qnet_codes))
     if not codes or not all(1 <= c <= 15 for c in codes) or len(codes) > 2:
         raise ValueError(f"qnet codes {qnet_codes!r}: one or two codes of 1..15")
@@ -157,7 +161,8 @@ def measure_corner(env, folder, committed=None, runner=None, qnet_codes=QNET_COD
     return p, info
 
 
-def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_CODES):
+def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_CODES,
+                     ring_wake=True):
     """The parameter set that the model's step response from a preset start reads, measured
     afresh at the corner (bench loop's comparison), and the facts of the run.
 
@@ -166,7 +171,10 @@ def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_
     and every scalar, leg, turn-on and net charge measured as there; the other 31 bands,
     which the step never reads, are the committed set's, and info["copied_bands"] says so. This
     skips the vhold sweep of all 32 bands and the window runs of the other nine bands,
-    most of measure_corner's simulation time."""
+    most of measure_corner's simulation time. ring_wake False: the ring's start and wake
+    (ring_start_s, the ringwake table), which a step with the ring on from time 0 never
+    reads, are the committed set's too, and info["copied_wake"] says so (their run is 320 ns
+    of the ring deck)."""
     folder = Path(folder)
     info = {}
     step = _timed(info)
@@ -184,7 +192,9 @@ def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_
 
     curves = step("ring_window", lambda: blocks.ring_curves(
         env, {band: {"below", "above"}}, f_vhold, vhold, folder, guess_window, runner))
-    timing = _timing_runs(env, folder, step, band, vhold, qnet_codes)
+    copied_wake = None if ring_wake else (committed.scalars["ring_start_s"],
+                                          list(zip(*committed.ringwake)))
+    timing = _timing_runs(env, folder, step, band, vhold, qnet_codes, copied_wake)
 
     points = {c: (list(committed.ring[c][0]), list(committed.ring[c][1])) for c in ring.CODES}
     pts = {vhold: f_vhold[band]}
@@ -195,6 +205,7 @@ def measure_for_step(env, folder, committed, band, runner=None, qnet_codes=QNET_
     info["pairs"] = {}
     info["qnet_codes"] = timing[1]
     info["copied_bands"] = [c for c in ring.CODES if c != band]
+    info["copied_wake"] = not ring_wake
     return p, info
 
 
@@ -254,7 +265,9 @@ def header(env, info, command):
     if copied:
         kept = [c for c in ring.CODES if c not in copied]
         bands_line = (f"# {COPIED_MARK}: bands {', '.join(str(c) for c in copied)} (the step "
-                      f"runs in band {', '.join(str(c) for c in kept)}, measured afresh).")
+                      f"runs in band {', '.join(str(c) for c in kept)}, measured afresh)"
+                      + ("; ring_start_s and the ringwake table (the step starts with the ring "
+                         "on)." if info.get("copied_wake") else "."))
     else:
         bands_line = f"# Bands near each target (vhold pair, also measured over the window): {pairs}."
     return [

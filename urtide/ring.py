@@ -41,6 +41,7 @@ from pathlib import Path
 import numpy as np
 
 from urtide.measure import crossings, window_mean
+from urtide.spec import LANE_LOAD
 from urtide.spice import ROOT, SpiceError, corner_includes, read_wrdata, run
 
 VMIN, VMAX = 0.35, 0.80          # control window (V): the pump's matched window
@@ -94,6 +95,15 @@ PHASES = " ".join(f"ph{k}" for k in range(8))
 LANES = " ".join(f"clk{k}" for k in range(8))
 OSC_CORE = f"xosc vctrl en en ereg b4 b3 b2 b1 b0 {PHASES} vbp vring vdd_ro vdd 0 osc_core"
 OSC_LANES = f"xlanes {PHASES} {LANES} vbp en vdd 0 osc_lanes"
+# The lanes as bench ring_start and bench osc_wake load the ring (the harness's osc_lane0:
+# lane 0's buffer with its lane load, kit capacitors for the other buffer inputs)
+OSC_LANE0 = f"xlane0 {PHASES} clk0 vbp en vdd 0 osc_lane0"
+
+
+def lane0_lines():
+    """The lines that place osc_lane0 with its lane load (urtide.spec.LANE_LOAD)."""
+    return [f".param lane_load={LANE_LOAD}", OSC_LANE0]
+
 # The ring cell alone on the ring decks' lines (bench ring_core's deck)
 RING_CELL = f"xring {PHASES} b4 b3 b2 b1 b0 en vring vdd_ro 0 ring"
 AMMETER = "vsense vdd vdd_ro 0"

@@ -741,3 +741,12 @@ not kept; the frequency's deviation from the settled one, vctrl held at vhold.
   ring's enable on (relock 1.12 / 2.16 / 1.38 / 2.48 / 1.22 us at tt / ss / ff / ss_cold / ff_hot
   on the fresh sets of `make model-params`, against 1.04 / 2.16 / 1.38 / 2.50 / 1.18 in the
   clean-clone CI of ed215e0).
+- **The first clean-clone CI of these V2I changes (23be276) failed at two operating points**:
+  the V2I's noise deck at ff_hot (bench budget: a singular matrix at the bias's rppd inner
+  node n.xbias.xrh1.nr1#i2) and the regulated mode's DC run at ss_cold (bench supply_push:
+  xosc.vreg and vsense#branch), each in the first plain Newton attempt before gmin stepping
+  solved it, a warning that the runner fails. Cause: the V2I's new devices moved that attempt's
+  path (the same supply_push deck with the V2I before met none, nor with any one of its
+  changes taken back). Fix: the noise decks take the ring deck's rshunt of 1e12 ohm
+  (urtide/noise.py) and supply_push's DC points noopiter, as bench standby's decks do; the
+  reruns gave the same figures.
